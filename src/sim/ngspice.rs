@@ -1,0 +1,149 @@
+//! One ngspice batch run: write the deck into the worker's run folder, run
+//! `ngspice -b -n` (no user .spiceinit) single-threaded, and read the tagged
+//! records. Every failure names the cell, arc, grid point, deck path, exit
+//! status and the tail of stderr.
+use super::records::{parse_records, Records};
+use std::fmt;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+/// What a job is, for messages: cell, arc (or the deck's part) and the design
+/// point. Grid points are named by the record that failed.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct JobLabel {
+    pub cell: String,
+    pub part: String,
+    pub point: String,
+}
+
+impl fmt::Display for JobLabel {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "cell {} / {} / point {}", self.cell, self.part, self.point)
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct SimError {
+    pub label: JobLabel,
+    /// The record (arc.edge.grid point.quantity) or stage that failed.
+    pub what: String,
+    pub deck: PathBuf,
+    pub status: Option<i32>,
+    pub stderr_tail: String,
+}
+
+impl fmt::Display for SimError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(
+            f,
+            "ngspice failed for {}: {}\n  deck: {}\n  exit status: {}\n  stderr tail:\n{}",
+            self.label,
+            self.what,
+            self.deck.display(),
+            self.status.map(|s| s.to_string()).unwrap_or_else(|| "none (not started or killed)".into()),
+            indent(&self.stderr_tail)
+        )
+    }
+}
+
+impl std::error::Error for SimError {}
+
+fn indent(s: &str) -> String {
+    if s.trim().is_empty() {
+        return "    (empty)".into();
+    }
+    s.lines().map(|l| format!("    {l}")).collect::<Vec<_>>().join("\n")
+}
+
+fn tail(s: &str, n: usize) -> String {
+    let lines: Vec<&str> = s.lines().collect();
+    lines[lines.len().saturating_sub(n)..].join("\n")
+}
+
+/// The ngspice binary: $IRSMITH_NGSPICE, else `ngspice` on PATH.
+pub fn ngspice_bin() -> String {
+    std::env::var("IRSMITH_NGSPICE").unwrap_or_else(|_| "ngspice".to_string())
+}
+
+/// `ngspice -v` output, part of every cache key. Fails if ngspice is missing.
+pub fn ngspice_version() -> Result<String, String> {
+    static V: OnceLock<Result<String, String>> = OnceLock::new();
+    V.get_or_init(|| {
+        let bin = ngspice_bin();
+        let out = Command::new(&bin)
+            .arg("-v")
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .map_err(|e| format!("cannot run ngspice ('{bin}'): {e}; install ngspice 45 or set IRSMITH_NGSPICE"))?;
+        let text = String::from_utf8_lossy(&out.stdout).to_string();
+        if !out.status.success() || !text.contains("ngspice") {
+            return Err(format!("'{bin} -v' did not identify ngspice (status {:?}): {}", out.status.code(), tail(&text, 3)));
+        }
+        // Keep the identifying lines only; drop build dates that vary by binary? No:
+        // a different binary is a different simulator, so the whole text counts.
+        Ok(text)
+    })
+    .clone()
+}
+
+/// Run one deck in `run_dir` (created if absent) and return its records. All
+/// names in `expected` must be present with finite values.
+pub fn run_deck(label: &JobLabel, deck_text: &str, run_dir: &Path, expected: &[String]) -> Result<Records, SimError> {
+    let deck = run_dir.join("deck.sp");
+    let err = |what: String, status: Option<i32>, stderr: &str| SimError {
+        label: label.clone(),
+        what,
+        deck: deck.clone(),
+        status,
+        stderr_tail: tail(stderr, 15),
+    };
+    std::fs::create_dir_all(run_dir).map_err(|e| err(format!("cannot create run folder: {e}"), None, ""))?;
+    std::fs::write(&deck, deck_text).map_err(|e| err(format!("cannot write deck: {e}"), None, ""))?;
+    let bin = ngspice_bin();
+    let out = Command::new(&bin)
+        .args(["-b", "-n", "deck.sp"])
+        .current_dir(run_dir)
+        .env("OMP_NUM_THREADS", "1")
+        .env_remove("SPICE_SCRIPTS")
+        .output()
+        .map_err(|e| err(format!("cannot start '{bin}': {e}"), None, ""))?;
+    let stdout = String::from_utf8_lossy(&out.stdout);
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    std::fs::write(run_dir.join("ngspice.log"), format!("{stdout}\n--- stderr ---\n{stderr}")).ok();
+    let status = out.status.code();
+    if !out.status.success() {
+        return Err(err("non-zero exit".into(), status, &stderr));
+    }
+    // ngspice exits 0 after many errors in batch mode: treat its error lines
+    // about the circuit as failures too.
+    for l in stderr.lines().chain(stdout.lines()) {
+        let lt = l.trim_start();
+        if lt.starts_with("Error on line")
+            || lt.contains("could not find a valid modelname")
+            || lt.starts_with("Error: circuit not parsed")
+            || lt.contains("unknown subckt")
+            || lt.contains("Unable to find definition of model")
+            || lt.contains("timestep too small")
+        {
+            return Err(err(format!("ngspice reported: {lt}"), status, &stderr));
+        }
+    }
+    let (recs, bad) = parse_records(&stdout);
+    if let Some(b) = bad.first() {
+        return Err(err(format!("measure {b} failed (no value){}", more(&bad)), status, &stderr));
+    }
+    let missing: Vec<String> = expected.iter().filter(|n| !recs.contains_key(*n)).cloned().collect();
+    if let Some(m) = missing.first() {
+        return Err(err(format!("measure {m} missing from the output{}", more(&missing)), status, &stderr));
+    }
+    Ok(recs)
+}
+
+fn more(v: &[String]) -> String {
+    if v.len() > 1 {
+        format!(" (and {} more)", v.len() - 1)
+    } else {
+        String::new()
+    }
+}

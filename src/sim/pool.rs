@@ -1,0 +1,107 @@
+//! The job pool: the caller builds the full sorted list of pure jobs; the
+//! pool only runs them, one ngspice per worker, each worker in its own run
+//! folder, and fills the cache.
+use super::cache::{cache_key, Cache};
+use super::ngspice::{ngspice_version, run_deck, JobLabel, SimError};
+use super::records::Records;
+use rayon::prelude::*;
+use std::io::Write;
+use std::path::PathBuf;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+#[derive(Clone, Debug)]
+pub struct Job {
+    pub label: JobLabel,
+    pub deck: String,
+    /// Record names the deck must produce.
+    pub expected: Vec<String>,
+}
+
+pub struct Pool {
+    pub workers: usize,
+    pub run_root: PathBuf,
+    pub cache: Cache,
+    pub progress: bool,
+}
+
+#[derive(Default, Debug, Clone, Copy)]
+pub struct PoolStats {
+    pub jobs: usize,
+    pub cached: usize,
+    pub ran: usize,
+    pub failed: usize,
+    pub wall_s: f64,
+}
+
+impl Pool {
+    /// Run all jobs (sorted by label first). Results come back in the sorted
+    /// order together with their labels.
+    pub fn run(&self, mut jobs: Vec<Job>) -> Result<(Vec<(JobLabel, Result<Records, SimError>)>, PoolStats), String> {
+        jobs.sort_by(|a, b| a.label.cmp(&b.label));
+        let version = ngspice_version()?;
+        let t0 = std::time::Instant::now();
+        let n = jobs.len();
+        let done = AtomicUsize::new(0);
+        let cached = AtomicUsize::new(0);
+        let ran = AtomicUsize::new(0);
+        let failed = AtomicUsize::new(0);
+        let pool = rayon::ThreadPoolBuilder::new()
+            .num_threads(self.workers.max(1))
+            .build()
+            .map_err(|e| format!("cannot start the job pool: {e}"))?;
+        let results: Vec<(JobLabel, Result<Records, SimError>)> = pool.install(|| {
+            jobs.par_iter()
+                .map(|job| {
+                    let key = cache_key(&job.deck, &version);
+                    let res = match self.cache.get(&key) {
+                        Some(r) if job.expected.iter().all(|e| r.contains_key(e)) => {
+                            cached.fetch_add(1, Ordering::Relaxed);
+                            Ok(r)
+                        }
+                        _ => {
+                            let w = rayon::current_thread_index().unwrap_or(0);
+                            let dir = self.run_root.join(format!("w{w}"));
+                            let r = run_deck(&job.label, &job.deck, &dir, &job.expected);
+                            ran.fetch_add(1, Ordering::Relaxed);
+                            match &r {
+                                Ok(recs) => {
+                                    if let Err(e) = self.cache.put(&key, &job.label.to_string(), recs) {
+                                        eprintln!("warning: cache write failed for {}: {e}", job.label);
+                                    }
+                                }
+                                Err(_) => {
+                                    failed.fetch_add(1, Ordering::Relaxed);
+                                }
+                            }
+                            r
+                        }
+                    };
+                    let d = done.fetch_add(1, Ordering::Relaxed) + 1;
+                    if self.progress {
+                        let mut e = std::io::stderr().lock();
+                        let _ = write!(
+                            e,
+                            "\r[{d}/{n}] cached {} ran {} failed {}  {:.0} s ",
+                            cached.load(Ordering::Relaxed),
+                            ran.load(Ordering::Relaxed),
+                            failed.load(Ordering::Relaxed),
+                            t0.elapsed().as_secs_f64()
+                        );
+                        if d == n {
+                            let _ = writeln!(e);
+                        }
+                    }
+                    (job.label.clone(), res)
+                })
+                .collect()
+        });
+        let stats = PoolStats {
+            jobs: n,
+            cached: cached.into_inner(),
+            ran: ran.into_inner(),
+            failed: failed.into_inner(),
+            wall_s: t0.elapsed().as_secs_f64(),
+        };
+        Ok((results, stats))
+    }
+}
