@@ -9,3 +9,5 @@ pub mod records;
 
 pub use ngspice::{JobLabel, SimError};
 pub use records::Records;
+pub mod characterise;
+pub mod result;

@@ -1,0 +1,212 @@
+//! SPICE deck rendering: the templates under decks/ filled for one cell at
+//! one design point. Rendering is pure and deterministic (the cache key is the
+//! deck text), so the same inputs always give the same bytes.
+
+pub mod kit;
+pub mod netlist;
+pub mod template;
+pub mod vth;
+
+pub use kit::Kit;
+pub use netlist::Netlist;
+
+use crate::cells::CellDef;
+use crate::point::Coded;
+use template::fill;
+
+/// Everything a cell deck needs from the Liberty header and the grid.
+#[derive(Clone, Debug)]
+pub struct Conditions {
+    pub vdd: f64,
+    pub temp_c: f64,
+    pub corner: String,
+    /// Thresholds in percent of VDD.
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_pct_rise: f64,
+    pub slew_upper_pct_rise: f64,
+    pub slew_lower_pct_fall: f64,
+    pub slew_upper_pct_fall: f64,
+    pub slew_derate: f64,
+}
+
+/// The cell's table grid: index_1 slews (s), index_2 loads (F).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Grid {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+/// Full 0-100 % ramp time of a source whose table slew is `slew`.
+pub fn ramp_time(slew: f64, c: &Conditions) -> f64 {
+    let frac = 0.5 * ((c.slew_upper_pct_rise - c.slew_lower_pct_rise) + (c.slew_upper_pct_fall - c.slew_lower_pct_fall)) / 100.0;
+    slew * c.slew_derate / frac
+}
+
+/// Time each edge gets to settle: the ramp twice over, plus a margin that
+/// grows with the load (60 ns/pF is several output time constants for the
+/// weakest cell here). The deck checks the output settled at the window end.
+pub fn edge_window(tr: f64, load: f64) -> f64 {
+    2.0 * tr + 4e-9 + 60e-9 / 1e-12 * load
+}
+
+/// Format a number for a deck: fixed, round-trippable, deterministic.
+pub fn num(v: f64) -> String {
+    format!("{v:.6e}")
+}
+
+/// Record names every cell deck must print.
+pub fn expected_records(cell: &CellDef, grid: &Grid) -> Vec<String> {
+    let mut v = Vec::new();
+    for (k, _) in cell.leakage_states().iter().enumerate() {
+        v.push(format!("leak.s{k}"));
+    }
+    for pin in cell.inputs {
+        for i in 0..grid.slews.len() {
+            for j in 0..grid.loads.len() {
+                for q in ARC_QUANTITIES {
+                    v.push(format!("{pin}.{i}.{j}.{q}"));
+                }
+            }
+        }
+    }
+    v
+}
+
+pub const ARC_QUANTITIES: [&str; 10] = [
+    "cell_fall",
+    "fall_transition",
+    "cell_rise",
+    "rise_transition",
+    "q_fall",
+    "q_rise",
+    "qin_rise",
+    "qin_fall",
+    "v_end_fall",
+    "v_end_rise",
+];
+
+/// Render the cell deck for one design point.
+pub fn cell_deck(kit: &Kit, cell: &CellDef, netlist: &Netlist, point: &Coded, cond: &Conditions, grid: &Grid, title: &str) -> String {
+    let phys = point.to_physical();
+    let scaled = netlist.scaled(&phys);
+    let dut_ports: Vec<String> = cell
+        .ports
+        .iter()
+        .map(|p| match *p {
+            "VPWR" | "VPB" => "vdd".to_string(),
+            "VGND" | "VNB" => "0".to_string(),
+            other => other.to_lowercase(),
+        })
+        .collect();
+    let sources: Vec<String> = cell
+        .inputs
+        .iter()
+        .map(|p| format!("v{} {} 0 pulse(0 0 0 1e-12 1e-12 1e-9 2e-9)", p.to_lowercase(), p.to_lowercase()))
+        .collect();
+    let delvto = vth::delvto_block(netlist, &phys);
+    let leakage = leakage_block(cell, cond);
+    let arcs = arcs_block(cell, cond, grid);
+    let out = fill(
+        template::CELL,
+        &[
+            ("TITLE", title.to_string()),
+            ("MODEL_LIB", kit.model_lib.display().to_string()),
+            ("CORNER", cond.corner.clone()),
+            ("TEMP", format!("{}", cond.temp_c)),
+            ("NETLIST", scaled.text()),
+            ("VDD", num(cond.vdd)),
+            ("DUT_PORTS", dut_ports.join(" ")),
+            ("CELL", cell.name.to_string()),
+            ("INPUT_SOURCES", sources.join("\n")),
+            ("OUTPUT", cell.output.to_lowercase()),
+            ("DELVTO", delvto),
+            ("LEAKAGE", leakage),
+            ("ARCS", arcs),
+        ],
+    );
+    out
+}
+
+fn leakage_block(cell: &CellDef, cond: &Conditions) -> String {
+    let mut s = String::new();
+    for (k, (vals, when)) in cell.leakage_states().iter().enumerate() {
+        let set: Vec<String> = cell
+            .inputs
+            .iter()
+            .zip(vals)
+            .map(|(p, b)| {
+                let v = if *b { num(cond.vdd) } else { num(0.0) };
+                format!("alter @v{}[pulse] = [ {v} {v} 0 1e-12 1e-12 1e-9 2e-9 ]", p.to_lowercase())
+            })
+            .collect();
+        s.push_str(&fill(
+            template::LEAKAGE,
+            &[("K", k.to_string()), ("WHEN", when.clone()), ("SET_INPUTS", set.join("\n"))],
+        ));
+    }
+    s
+}
+
+fn arcs_block(cell: &CellDef, c: &Conditions, grid: &Grid) -> String {
+    let mut s = String::new();
+    for pin in cell.inputs {
+        s.push_str(&format!("* ---- arc {pin} -> {}: side inputs at their non-controlling value\n", cell.output));
+        for (side, high) in cell.sensitizing_sides(pin) {
+            let v = if high { num(c.vdd) } else { num(0.0) };
+            s.push_str(&format!("alter @v{}[pulse] = [ {v} {v} 0 1e-12 1e-12 1e-9 2e-9 ]\n", side.to_lowercase()));
+        }
+        for (i, slew) in grid.slews.iter().enumerate() {
+            for (j, load) in grid.loads.iter().enumerate() {
+                let tr = ramp_time(*slew, c);
+                let w = edge_window(tr, *load);
+                let t1 = 0.1e-9;
+                let t2 = t1 + w;
+                let t3 = t2 + w;
+                let pct = |p: f64| num(c.vdd * p / 100.0);
+                s.push_str(&fill(
+                    template::ARC_POINT,
+                    &[
+                        ("PIN", pin.to_string()),
+                        ("PIN_LC", pin.to_lowercase()),
+                        ("PIN_NODE", pin.to_lowercase()),
+                        ("OUTPUT", cell.output.to_lowercase()),
+                        ("I", i.to_string()),
+                        ("J", j.to_string()),
+                        ("SLEW", num(*slew)),
+                        ("LOAD", num(*load)),
+                        ("VDD", num(c.vdd)),
+                        ("T1", num(t1)),
+                        ("TR", num(tr)),
+                        ("PW", num(w - tr)),
+                        ("PER", num(4.0 * w)),
+                        ("TSTEP", num((tr / 100.0).min(1e-12))),
+                        ("TMAX", num(t3 / 200.0)),
+                        ("TSTOP", num(t3)),
+                        ("T2", num(t2)),
+                        ("T3", num(t3)),
+                        ("T2_END", num(t2 - 1e-12)),
+                        ("T3_END", num(t3 - 1e-12)),
+                        ("VIN_TH_R", pct(c.input_threshold_pct_rise)),
+                        ("VIN_TH_F", pct(c.input_threshold_pct_fall)),
+                        ("VOUT_TH_F", pct(c.output_threshold_pct_fall)),
+                        ("VOUT_TH_R", pct(c.output_threshold_pct_rise)),
+                        ("V_HI_F", pct(c.slew_upper_pct_fall)),
+                        ("V_LO_F", pct(c.slew_lower_pct_fall)),
+                        ("V_LO_R", pct(c.slew_lower_pct_rise)),
+                        ("V_HI_R", pct(c.slew_upper_pct_rise)),
+                    ],
+                ));
+            }
+        }
+        // Park this input high again so the next arc's side inputs are set.
+        s.push_str(&format!(
+            "alter @v{}[pulse] = [ {v} {v} 0 1e-12 1e-12 1e-9 2e-9 ]\n",
+            pin.to_lowercase(),
+            v = num(c.vdd)
+        ));
+    }
+    s
+}

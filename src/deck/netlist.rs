@@ -1,0 +1,326 @@
+//! Our cell netlists: a plain subcircuit of sky130_fd_pr__nfet_01v8 and
+//! sky130_fd_pr__pfet_01v8 devices. Parsed so that a design point can scale
+//! every device's W and L by type, and so that its sizes can be checked
+//! against the kit cell it is sized like.
+use crate::point::Physical;
+use std::path::Path;
+
+pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
+pub const PFET: &str = "sky130_fd_pr__pfet_01v8";
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Kind {
+    N,
+    P,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    /// drain, gate, source, bulk
+    pub nodes: [String; 4],
+    pub model: String,
+    pub kind: Kind,
+    /// Width and length in the kit's scaled units (um).
+    pub w: f64,
+    pub l: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Netlist {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub comments: Vec<String>,
+    pub devices: Vec<Device>,
+}
+
+fn fmt_um(v: f64) -> String {
+    // Six decimals of a micron: exact for every ratio used here and stable.
+    let s = format!("{v:.6}");
+    let s = s.trim_end_matches('0');
+    s.trim_end_matches('.').to_string()
+}
+
+impl Netlist {
+    pub fn read(path: &Path) -> Result<Netlist, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read netlist {}: {e}", path.display()))?;
+        Netlist::parse(&text, &path.display().to_string())
+    }
+
+    /// Parse one `.subckt ... .ends` of X-device lines.
+    pub fn parse(text: &str, label: &str) -> Result<Netlist, String> {
+        let mut name = None;
+        let mut ports = Vec::new();
+        let mut comments = Vec::new();
+        let mut devices = Vec::new();
+        let mut ended = false;
+        for (ln, raw) in text.lines().enumerate() {
+            let line = raw.trim();
+            let at = || format!("{label}:{}", ln + 1);
+            if line.is_empty() {
+                continue;
+            }
+            if line.starts_with('*') {
+                if name.is_none() {
+                    comments.push(raw.to_string());
+                }
+                continue;
+            }
+            if ended {
+                return Err(format!("{}: text after .ends: '{line}'", at()));
+            }
+            let toks: Vec<&str> = line.split_whitespace().collect();
+            let head = toks[0].to_ascii_lowercase();
+            if head == ".subckt" {
+                if name.is_some() {
+                    return Err(format!("{}: a second .subckt (one netlist per file)", at()));
+                }
+                if toks.len() < 3 {
+                    return Err(format!("{}: .subckt needs a name and ports", at()));
+                }
+                name = Some(toks[1].to_string());
+                ports = toks[2..].iter().map(|s| s.to_string()).collect();
+            } else if head == ".ends" {
+                if name.is_none() {
+                    return Err(format!("{}: .ends before .subckt", at()));
+                }
+                ended = true;
+            } else if head.starts_with('x') {
+                if name.is_none() {
+                    return Err(format!("{}: device outside a .subckt", at()));
+                }
+                if toks.len() < 8 {
+                    return Err(format!("{}: device line needs d g s b model w= l=: '{line}'", at()));
+                }
+                let model = toks[5].to_string();
+                let kind = match model.as_str() {
+                    NFET => Kind::N,
+                    PFET => Kind::P,
+                    m => return Err(format!("{}: model '{m}' is not {NFET} or {PFET}", at())),
+                };
+                let mut w = None;
+                let mut l = None;
+                for t in &toks[6..] {
+                    let (k, v) = t.split_once('=').ok_or_else(|| format!("{}: parameter '{t}' is not key=value", at()))?;
+                    let val: f64 = v.parse().map_err(|_| format!("{}: {k}='{v}' is not a number in um", at()))?;
+                    if !(val.is_finite() && val > 0.0) {
+                        return Err(format!("{}: {k}={v} must be positive", at()));
+                    }
+                    match k.to_ascii_lowercase().as_str() {
+                        "w" => w = Some(val),
+                        "l" => l = Some(val),
+                        other => return Err(format!("{}: unexpected parameter '{other}'", at())),
+                    }
+                }
+                let (Some(w), Some(l)) = (w, l) else {
+                    return Err(format!("{}: device needs both w= and l=", at()));
+                };
+                devices.push(Device {
+                    name: toks[0].to_string(),
+                    nodes: [toks[1].into(), toks[2].into(), toks[3].into(), toks[4].into()],
+                    model,
+                    kind,
+                    w,
+                    l,
+                });
+            } else {
+                return Err(format!("{}: unexpected line '{line}'", at()));
+            }
+        }
+        let name = name.ok_or_else(|| format!("{label}: no .subckt"))?;
+        if !ended {
+            return Err(format!("{label}: .subckt {name} has no .ends"));
+        }
+        if devices.is_empty() {
+            return Err(format!("{label}: .subckt {name} has no devices"));
+        }
+        for d in &devices {
+            for n in &d.nodes {
+                if n.is_empty() {
+                    return Err(format!("{label}: device {} has an empty node", d.name));
+                }
+            }
+        }
+        Ok(Netlist { name, ports, comments, devices })
+    }
+
+    /// Every device of a type scaled by that type's L and W ratio.
+    pub fn scaled(&self, p: &Physical) -> Netlist {
+        let mut n = self.clone();
+        for d in &mut n.devices {
+            let (lr, wr) = match d.kind {
+                Kind::N => (p.l_ratio_n, p.w_ratio_n),
+                Kind::P => (p.l_ratio_p, p.w_ratio_p),
+            };
+            d.w *= wr;
+            d.l *= lr;
+        }
+        n
+    }
+
+    pub fn text(&self) -> String {
+        let mut s = String::new();
+        for c in &self.comments {
+            s.push_str(c);
+            s.push('\n');
+        }
+        s.push_str(&format!(".subckt {} {}\n", self.name, self.ports.join(" ")));
+        for d in &self.devices {
+            s.push_str(&format!(
+                "{} {} {} {} {} {} w={} l={}\n",
+                d.name,
+                d.nodes[0],
+                d.nodes[1],
+                d.nodes[2],
+                d.nodes[3],
+                d.model,
+                fmt_um(d.w),
+                fmt_um(d.l)
+            ));
+        }
+        s.push_str(&format!(".ends {}\n", self.name));
+        s
+    }
+}
+
+/// A device of a shipped kit cell: type, gate pin, W and L (um).
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitDevice {
+    pub kind: Kind,
+    pub gate: String,
+    pub w: f64,
+    pub l: f64,
+}
+
+/// Read the devices of `cell` from the kit's sky130_fd_sc_hd.spice text
+/// (sizes written as e.g. w=650000u, i.e. 0.65 in the kit's um scale).
+pub fn kit_devices(kit_spice: &str, cell: &str) -> Result<(Vec<String>, Vec<KitDevice>), String> {
+    let head = format!(".subckt {cell} ");
+    let start = kit_spice.find(&head).ok_or_else(|| format!("kit netlist has no .subckt {cell}"))?;
+    let body = &kit_spice[start..];
+    let end = body.find(".ends").ok_or_else(|| format!("kit .subckt {cell} has no .ends"))?;
+    let mut lines = body[..end].lines();
+    let ports: Vec<String> = lines.next().unwrap().split_whitespace().skip(2).map(|s| s.to_string()).collect();
+    let mut devs = Vec::new();
+    for l in lines {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if t.is_empty() || !t[0].starts_with('X') {
+            continue;
+        }
+        let kind = if t[5].contains("nfet") { Kind::N } else if t[5].contains("pfet") { Kind::P } else { continue };
+        let mut w = None;
+        let mut len = None;
+        for p in &t[6..] {
+            if let Some((k, v)) = p.split_once('=') {
+                let v = parse_kit_num(v).ok_or_else(|| format!("kit {cell}: cannot read '{p}'"))?;
+                match k {
+                    "w" => w = Some(v),
+                    "l" => len = Some(v),
+                    _ => {}
+                }
+            }
+        }
+        devs.push(KitDevice {
+            kind,
+            gate: t[2].to_string(),
+            w: w.ok_or_else(|| format!("kit {cell}: device {} has no w", t[0]))?,
+            l: len.ok_or_else(|| format!("kit {cell}: device {} has no l", t[0]))?,
+        });
+    }
+    Ok((ports, devs))
+}
+
+/// `650000u` -> 0.65 (the kit scales by 1e-6 twice: the u suffix and .option scale).
+fn parse_kit_num(v: &str) -> Option<f64> {
+    if let Some(x) = v.strip_suffix('u') {
+        x.parse::<f64>().ok().map(|x| x * 1e-6)
+    } else {
+        v.parse().ok()
+    }
+}
+
+/// Compare our netlist with the kit cell: same ports, and the same multiset
+/// of (type, gate pin, W, L) -- the finger count is the number of devices.
+/// Returns each difference found; empty means the sizes match.
+pub fn compare_with_kit(ours: &Netlist, kit_ports: &[String], kit: &[KitDevice]) -> Vec<String> {
+    let mut diffs = Vec::new();
+    if ours.ports != kit_ports {
+        diffs.push(format!("ports {:?} differ from the kit's {:?}", ours.ports, kit_ports));
+    }
+    let key = |k: Kind, g: &str, w: f64, l: f64| (k, g.to_string(), (w * 1e4).round() as i64, (l * 1e4).round() as i64);
+    let mut a: Vec<_> = ours.devices.iter().map(|d| key(d.kind, &d.nodes[1], d.w, d.l)).collect();
+    let mut b: Vec<_> = kit.iter().map(|d| key(d.kind, &d.gate, d.w, d.l)).collect();
+    a.sort();
+    b.sort();
+    if a != b {
+        for d in &ours.devices {
+            let k = key(d.kind, &d.nodes[1], d.w, d.l);
+            if !b.contains(&k) {
+                diffs.push(format!("device {} ({:?}, gate {}, W={} L={}) has no kit device of that size", d.name, d.kind, d.nodes[1], d.w, d.l));
+            }
+        }
+        if a.len() != b.len() {
+            diffs.push(format!("{} devices, the kit cell has {}", a.len(), b.len()));
+        }
+        if diffs.is_empty() {
+            diffs.push("device counts per (type, gate, W, L) differ from the kit's".into());
+        }
+    }
+    diffs
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::point::Coded;
+
+    const INV: &str = "* c\n.subckt inv A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n.ends inv\n";
+
+    #[test]
+    fn parses_and_renders_stably() {
+        let n = Netlist::parse(INV, "inv").unwrap();
+        assert_eq!(n.devices.len(), 2);
+        let t = n.text();
+        assert_eq!(Netlist::parse(&t, "again").unwrap(), n);
+        assert_eq!(n.text(), t);
+    }
+
+    #[test]
+    fn scales_by_type() {
+        let n = Netlist::parse(INV, "inv").unwrap();
+        let p = Coded([0.0, 0.0, 1.0, -1.0, -1.0, 1.0]).to_physical();
+        let s = n.scaled(&p);
+        assert!((s.devices[0].l - 0.15).abs() < 1e-12, "N L ratio 1.00");
+        assert!((s.devices[0].w - 0.715).abs() < 1e-12, "N W ratio 1.10");
+        assert!((s.devices[1].l - 0.165).abs() < 1e-12, "P L ratio 1.10");
+        assert!((s.devices[1].w - 0.9).abs() < 1e-12, "P W ratio 0.90");
+        assert!(s.text().contains("w=0.715 l=0.15"));
+    }
+
+    #[test]
+    fn garbled_netlists_are_errors_naming_the_line() {
+        for (bad, what) in [
+            (INV.replace("w=0.65", "w=abc"), "inv:3"),
+            (INV.replace(".ends inv\n", ""), "no .ends"),
+            (INV.replace("sky130_fd_pr__nfet_01v8", "nmos_x"), "model 'nmos_x'"),
+            (INV.replace(" l=0.15\nX1", " k=1\nX1"), "unexpected parameter"),
+            (INV.replace(".subckt", ".sbckt"), "unexpected line"),
+            ("".to_string(), "no .subckt"),
+        ] {
+            let e = Netlist::parse(&bad, "inv").unwrap_err();
+            assert!(e.contains(what), "{e} should mention {what}");
+        }
+    }
+
+    #[test]
+    fn kit_comparison_catches_a_doubled_length() {
+        let kit = "x\n.subckt k A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n";
+        let (ports, devs) = kit_devices(kit, "k").unwrap();
+        let n = Netlist::parse(INV, "inv").unwrap();
+        assert!(compare_with_kit(&n, &ports, &devs).is_empty());
+        let bad = Netlist::parse(&INV.replace("w=0.65 l=0.15", "w=0.65 l=0.30"), "inv").unwrap();
+        let d = compare_with_kit(&bad, &ports, &devs);
+        assert_eq!(d.len(), 1, "{d:?}");
+        assert!(d[0].contains("L=0.3"));
+    }
+}

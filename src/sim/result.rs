@@ -1,0 +1,153 @@
+//! Measured responses of one cell at one design point, in SI units, built
+//! from a cell deck's records. Each response is checked against the cell's
+//! declared function before it is trusted.
+use super::records::Records;
+use crate::cells::CellDef;
+use crate::deck::{Conditions, Grid};
+use crate::point::Coded;
+use crate::table::Table;
+use serde::{Deserialize, Serialize};
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ArcResult {
+    /// The input pin (Liberty related_pin).
+    pub pin: String,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    /// Internal energy per output-rising transition (J).
+    pub rise_power: Table,
+    /// Internal energy per output-falling transition (J).
+    pub fall_power: Table,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PinCap {
+    pub pin: String,
+    /// Charge drawn while the pin rises, over VDD (F).
+    pub rise: f64,
+    /// Charge returned while the pin falls, over VDD (F).
+    pub fall: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Leakage {
+    pub when: String,
+    /// Current drawn from VPWR (A).
+    pub current: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct CellResult {
+    pub cell: String,
+    pub point: Coded,
+    pub vdd: f64,
+    pub arcs: Vec<ArcResult>,
+    pub pin_caps: Vec<PinCap>,
+    pub leakage: Vec<Leakage>,
+}
+
+/// The grid point whose input charge gives the pin capacitance: the fourth
+/// slew (mid-table) at the smallest load, where the output swing is quick
+/// and complete within the edge window.
+pub const PINCAP_SLEW_INDEX: usize = 3;
+pub const PINCAP_LOAD_INDEX: usize = 0;
+
+impl CellResult {
+    pub fn arc(&self, pin: &str) -> Option<&ArcResult> {
+        self.arcs.iter().find(|a| a.pin == pin)
+    }
+
+    /// Cell leakage power (W): the mean over the states, each state equally
+    /// likely, as the kit's cell_leakage_power is.
+    pub fn cell_leakage_power(&self) -> f64 {
+        self.vdd * self.leakage.iter().map(|l| l.current).sum::<f64>() / self.leakage.len() as f64
+    }
+}
+
+/// Build a CellResult from a deck's records. `split` is the Liberty header's
+/// switching_power_split_model: true gives each transition half of C*V^2.
+pub fn from_records(cell: &CellDef, point: &Coded, cond: &Conditions, grid: &Grid, split: bool, r: &Records) -> Result<CellResult, String> {
+    let vdd = cond.vdd;
+    let get = |name: &str| -> Result<f64, String> { r.get(name).copied().ok_or_else(|| format!("cell {}: record {name} missing", cell.name)) };
+    let mut arcs = Vec::new();
+    let mut pin_caps = Vec::new();
+    // Settled output levels must match the cell's function: inputs all high
+    // (the arc input high, sides at their non-controlling value) and the arc
+    // input low.
+    let all_high: Vec<bool> = cell.inputs.iter().map(|_| true).collect();
+    let out_after_rise = cell.eval(&all_high);
+    for (k, pin) in cell.inputs.iter().enumerate() {
+        let mut one_low = all_high.clone();
+        one_low[k] = false;
+        let out_after_fall = cell.eval(&one_low);
+        if out_after_rise || !out_after_fall {
+            return Err(format!("cell {}: arc {pin} is not negative unate by its function; no deck for it", cell.name));
+        }
+        let n1 = grid.slews.len();
+        let n2 = grid.loads.len();
+        let t = |q: &str, f: &dyn Fn(f64, usize, usize) -> Result<f64, String>| -> Result<Table, String> {
+            let mut values = vec![vec![0.0; n2]; n1];
+            for i in 0..n1 {
+                for j in 0..n2 {
+                    let v = get(&format!("{pin}.{i}.{j}.{q}"))?;
+                    values[i][j] = f(v, i, j)?;
+                }
+            }
+            Ok(Table::new(grid.slews.clone(), grid.loads.clone(), values))
+        };
+        // Settling and function check at every grid point.
+        for i in 0..n1 {
+            for j in 0..n2 {
+                let lo = get(&format!("{pin}.{i}.{j}.v_end_fall"))?;
+                let hi = get(&format!("{pin}.{i}.{j}.v_end_rise"))?;
+                if lo > 0.01 * vdd || hi < 0.99 * vdd {
+                    return Err(format!(
+                        "cell {} arc {pin} grid point ({i},{j}): output did not settle to its function's level (low end {lo:.4} V, high end {hi:.4} V)",
+                        cell.name
+                    ));
+                }
+            }
+        }
+        let id = |v: f64, _: usize, _: usize| -> Result<f64, String> { Ok(v) };
+        let derate = cond.slew_derate;
+        let tr = |v: f64, i: usize, j: usize| -> Result<f64, String> {
+            if v <= 0.0 {
+                return Err(format!("cell {} arc {pin} grid point ({i},{j}): transition {v:e} s is not positive", cell.name));
+            }
+            Ok(v / derate)
+        };
+        let cv2 = |j: usize| grid.loads[j] * vdd * vdd;
+        let share = if split { 0.5 } else { 1.0 };
+        // i(vvpwr) is negative while the supply delivers charge.
+        let e_rise = |q: f64, _: usize, j: usize| -> Result<f64, String> { Ok(-q * vdd - share * cv2(j)) };
+        let e_fall = |q: f64, _: usize, j: usize| -> Result<f64, String> { Ok(-q * vdd - if split { 0.5 * cv2(j) } else { 0.0 }) };
+        let arc = ArcResult {
+            pin: pin.to_string(),
+            cell_rise: t("cell_rise", &id)?,
+            cell_fall: t("cell_fall", &id)?,
+            rise_transition: t("rise_transition", &tr)?,
+            fall_transition: t("fall_transition", &tr)?,
+            rise_power: t("q_rise", &e_rise)?,
+            fall_power: t("q_fall", &e_fall)?,
+        };
+        let qr = get(&format!("{pin}.{PINCAP_SLEW_INDEX}.{PINCAP_LOAD_INDEX}.qin_rise"))?;
+        let qf = get(&format!("{pin}.{PINCAP_SLEW_INDEX}.{PINCAP_LOAD_INDEX}.qin_fall"))?;
+        let (rise, fall) = (-qr / vdd, qf / vdd);
+        if rise <= 0.0 || fall <= 0.0 {
+            return Err(format!("cell {} pin {pin}: input charge gives a non-positive capacitance (rise {rise:e} F, fall {fall:e} F)", cell.name));
+        }
+        pin_caps.push(PinCap { pin: pin.to_string(), rise, fall });
+        arcs.push(arc);
+    }
+    let mut leakage = Vec::new();
+    for (k, (_, when)) in cell.leakage_states().iter().enumerate() {
+        let i = get(&format!("leak.s{k}"))?;
+        if i <= 0.0 {
+            return Err(format!("cell {} leakage state {when}: VPWR current {i:e} A is not positive", cell.name));
+        }
+        leakage.push(Leakage { when: when.clone(), current: i });
+    }
+    Ok(CellResult { cell: cell.name.to_string(), point: *point, vdd, arcs, pin_caps, leakage })
+}
