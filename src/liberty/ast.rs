@@ -1,0 +1,240 @@
+//! The generic Liberty tree and its writer.
+//!
+//! A group is `name (args) { items }`; an item is a simple attribute
+//! `name : value ;`, a complex attribute `name (v1, v2, ...) ;` or a nested
+//! group. `Display for Group` writes Liberty that `parse_liberty` reads back
+//! to an equal tree.
+use std::fmt::{self, Write};
+
+/// An attribute value.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Value {
+    /// A bare number: `1.8`, `-0.5`, `1e-3`.
+    Number(f64),
+    /// A quoted string, without its quotes; escapes are kept as written.
+    Str(String),
+    /// A bare word or expression: `top`, `library`, `A & B`.
+    Word(String),
+}
+
+impl Value {
+    pub fn as_f64(&self) -> Option<f64> {
+        match self {
+            Value::Number(x) => Some(*x),
+            _ => None,
+        }
+    }
+
+    /// The text of a string or word (numbers are not text).
+    pub fn as_str(&self) -> Option<&str> {
+        match self {
+            Value::Str(s) | Value::Word(s) => Some(s),
+            Value::Number(_) => None,
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Item {
+    /// `name : value ;`
+    Attr(String, Value),
+    /// `name (a, b, ...) ;`
+    Complex(String, Vec<Value>),
+    Group(Group),
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Group {
+    pub name: String,
+    /// The names in the parentheses, without quotes: `cell ("inv")` -> ["inv"].
+    pub args: Vec<String>,
+    pub items: Vec<Item>,
+}
+
+impl Group {
+    pub fn new(name: &str, args: &[&str]) -> Group {
+        Group {
+            name: name.to_string(),
+            args: args.iter().map(|a| a.to_string()).collect(),
+            items: Vec::new(),
+        }
+    }
+
+    /// The first argument, or "" for `leakage_power ()`.
+    pub fn arg(&self) -> &str {
+        self.args.first().map(String::as_str).unwrap_or("")
+    }
+
+    /// The value of the first simple attribute `name`.
+    pub fn attr(&self, name: &str) -> Option<&Value> {
+        self.items.iter().find_map(|it| match it {
+            Item::Attr(n, v) if n == name => Some(v),
+            _ => None,
+        })
+    }
+
+    /// The values of the first complex attribute `name`.
+    pub fn complex(&self, name: &str) -> Option<&[Value]> {
+        self.items.iter().find_map(|it| match it {
+            Item::Complex(n, v) if n == name => Some(v.as_slice()),
+            _ => None,
+        })
+    }
+
+    /// Every complex attribute `name`, in order (e.g. voltage_map).
+    pub fn complexes<'a, 'n>(
+        &'a self,
+        name: &'n str,
+    ) -> impl Iterator<Item = &'a [Value]> + use<'a, 'n> {
+        self.items.iter().filter_map(move |it| match it {
+            Item::Complex(n, v) if n == name => Some(v.as_slice()),
+            _ => None,
+        })
+    }
+
+    /// Every nested group `name`, in order.
+    pub fn groups<'a, 'n>(
+        &'a self,
+        name: &'n str,
+    ) -> impl Iterator<Item = &'a Group> + use<'a, 'n> {
+        self.items.iter().filter_map(move |it| match it {
+            Item::Group(g) if g.name == name => Some(g),
+            _ => None,
+        })
+    }
+
+    /// The first nested group `name` whose first argument is `arg`.
+    pub fn group(&self, name: &str, arg: &str) -> Option<&Group> {
+        self.groups(name).find(|g| g.arg() == arg)
+    }
+
+    pub fn push_attr(&mut self, name: &str, value: Value) {
+        self.items.push(Item::Attr(name.to_string(), value));
+    }
+
+    pub fn push_complex(&mut self, name: &str, values: Vec<Value>) {
+        self.items.push(Item::Complex(name.to_string(), values));
+    }
+
+    pub fn push_group(&mut self, group: Group) {
+        self.items.push(Item::Group(group));
+    }
+}
+
+/// Shortest text that reads back to the same f64; exponent form only where
+/// plain decimals would run long.
+pub fn format_number(x: f64) -> String {
+    let a = x.abs();
+    if a == 0.0 || (1e-4..1e15).contains(&a) {
+        format!("{x}")
+    } else {
+        format!("{x:e}")
+    }
+}
+
+impl fmt::Display for Value {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            Value::Number(x) => f.write_str(&format_number(*x)),
+            Value::Str(s) => write!(f, "\"{s}\""),
+            Value::Word(w) => f.write_str(w),
+        }
+    }
+}
+
+const INDENT: &str = "    ";
+
+fn write_group(out: &mut impl Write, g: &Group, depth: usize) -> fmt::Result {
+    let pad = INDENT.repeat(depth);
+    write!(out, "{pad}{} (", g.name)?;
+    for (k, a) in g.args.iter().enumerate() {
+        if k > 0 {
+            out.write_str(", ")?;
+        }
+        write!(out, "\"{a}\"")?;
+    }
+    out.write_str(") {\n")?;
+    for it in &g.items {
+        match it {
+            Item::Attr(n, v) => writeln!(out, "{pad}{INDENT}{n} : {v};")?,
+            Item::Complex(n, vs) => {
+                write!(out, "{pad}{INDENT}{n}(")?;
+                // A table's rows go one a line, joined by backslash-newline.
+                let rows = n == "values" && vs.len() > 1;
+                for (k, v) in vs.iter().enumerate() {
+                    if k > 0 {
+                        if rows {
+                            write!(out, ", \\\n{pad}{INDENT}{INDENT}")?;
+                        } else {
+                            out.write_str(", ")?;
+                        }
+                    }
+                    write!(out, "{v}")?;
+                }
+                out.write_str(");\n")?;
+            }
+            Item::Group(sub) => write_group(out, sub, depth + 1)?,
+        }
+    }
+    writeln!(out, "{pad}}}")
+}
+
+impl fmt::Display for Group {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write_group(f, self, 0)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn values_rows_are_written_one_a_line() {
+        let mut g = Group::new("cell_rise", &["del_1_7_7"]);
+        g.push_complex("index_1", vec![Value::Str("0.01, 0.02".into())]);
+        g.push_complex(
+            "values",
+            vec![Value::Str("1, 2".into()), Value::Str("3, 4".into())],
+        );
+        let text = g.to_string();
+        assert_eq!(
+            text,
+            "cell_rise (\"del_1_7_7\") {\n    index_1(\"0.01, 0.02\");\n    values(\"1, 2\", \\\n        \"3, 4\");\n}\n"
+        );
+    }
+
+    #[test]
+    fn numbers_keep_their_value_in_text() {
+        for x in [
+            0.0, 1.0, -0.5, 0.0005, 0.563059, 1e-20, 1.5e-5, 25.0, 1e16, -3.25e-12,
+        ] {
+            let s = format_number(x);
+            assert_eq!(s.parse::<f64>().unwrap(), x, "{s}");
+        }
+        assert_eq!(format_number(25.0), "25");
+        assert_eq!(format_number(1e-20), "1e-20");
+    }
+
+    #[test]
+    fn accessors_find_first_of_a_name() {
+        let mut g = Group::new("library", &["x"]);
+        g.push_attr("time_unit", Value::Str("1ns".into()));
+        g.push_attr("time_unit", Value::Str("1ps".into()));
+        g.push_complex(
+            "voltage_map",
+            vec![Value::Str("VPWR".into()), Value::Number(1.8)],
+        );
+        g.push_complex(
+            "voltage_map",
+            vec![Value::Str("VGND".into()), Value::Number(0.0)],
+        );
+        g.push_group(Group::new("cell", &["a"]));
+        g.push_group(Group::new("cell", &["b"]));
+        assert_eq!(g.attr("time_unit").and_then(Value::as_str), Some("1ns"));
+        assert_eq!(g.complexes("voltage_map").count(), 2);
+        assert_eq!(g.group("cell", "b").map(|c| c.arg()), Some("b"));
+        assert!(g.group("cell", "c").is_none());
+        assert_eq!(Group::new("leakage_power", &[]).arg(), "");
+    }
+}

@@ -1,0 +1,385 @@
+//! Joins per-cell library files into one library.
+//!
+//! The header (everything but cells) comes from the first library; the
+//! cells of all libraries follow in order. Libraries whose units,
+//! thresholds, voltage_maps or operating conditions differ cannot share a
+//! header, so that is an error naming the library and the attribute.
+//! Table templates are joined: one that only a later library defines is
+//! added, one defined differently twice is an error.
+use std::collections::HashMap;
+use std::path::Path;
+
+use super::ast::{Group, Item, Value};
+use super::error::LibertyError;
+use super::parse::read_liberty;
+
+/// Simple attributes that must agree.
+const SAME_ATTRS: &[&str] = &[
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "nom_voltage",
+    "nom_temperature",
+    "nom_process",
+    "default_operating_conditions",
+];
+
+/// Groups joined by name: a later library may add one, not redefine it.
+const TEMPLATES: &[&str] = &["lu_table_template", "power_lut_template"];
+
+fn show(v: Option<&Value>) -> String {
+    v.map_or("missing".to_string(), |v| v.to_string())
+}
+
+fn show_list(v: Option<&[Value]>) -> String {
+    v.map_or("missing".to_string(), |vs| {
+        format!(
+            "({})",
+            vs.iter()
+                .map(Value::to_string)
+                .collect::<Vec<_>>()
+                .join(", ")
+        )
+    })
+}
+
+/// voltage_map entries as a sorted list, so their order does not matter.
+fn voltage_maps(g: &Group) -> Vec<String> {
+    let mut v: Vec<String> = g
+        .complexes("voltage_map")
+        .map(|vs| show_list(Some(vs)))
+        .collect();
+    v.sort();
+    v
+}
+
+fn operating_conditions(g: &Group) -> Vec<&Group> {
+    let mut v: Vec<&Group> = g.groups("operating_conditions").collect();
+    v.sort_by(|a, b| a.args.cmp(&b.args));
+    v
+}
+
+/// Why `b`'s header cannot share `a`'s, naming the attribute.
+fn header_difference(a: &Group, b: &Group, a_label: &str) -> Option<String> {
+    for attr in SAME_ATTRS {
+        let (x, y) = (a.attr(attr), b.attr(attr));
+        if x != y {
+            return Some(format!(
+                "{attr} is {} but {} in {a_label}",
+                show(y),
+                show(x)
+            ));
+        }
+    }
+    let attr = "capacitive_load_unit";
+    let (x, y) = (a.complex(attr), b.complex(attr));
+    if x != y {
+        return Some(format!(
+            "{attr} is {} but {} in {a_label}",
+            show_list(y),
+            show_list(x)
+        ));
+    }
+    let (x, y) = (voltage_maps(a), voltage_maps(b));
+    if x != y {
+        return Some(format!(
+            "voltage_map entries are [{}] but [{}] in {a_label}",
+            y.join(" "),
+            x.join(" ")
+        ));
+    }
+    let (x, y) = (operating_conditions(a), operating_conditions(b));
+    if x != y {
+        let names = |v: &[&Group]| {
+            v.iter()
+                .map(|g| g.arg().to_string())
+                .collect::<Vec<_>>()
+                .join(", ")
+        };
+        let which = if names(&x) == names(&y) {
+            "differ in content"
+        } else {
+            "differ in names"
+        };
+        return Some(format!(
+            "operating_conditions ({}) {which} from those of {a_label} ({})",
+            names(&y),
+            names(&x)
+        ));
+    }
+    None
+}
+
+fn merge_labelled(libs: &[Group], labels: &[String], name: &str) -> Result<Group, LibertyError> {
+    let Some(first) = libs.first() else {
+        return Err(LibertyError::new(name, "no libraries to merge"));
+    };
+    let mut header: Vec<Item> = Vec::new();
+    let mut cells: Vec<Item> = Vec::new();
+    let mut cell_from: HashMap<String, usize> = HashMap::new();
+    for (k, (lib, label)) in libs.iter().zip(labels).enumerate() {
+        let err = |m: String| LibertyError::new(label, m);
+        if k > 0 {
+            if let Some(m) = header_difference(first, lib, &labels[0]) {
+                return Err(err(m));
+            }
+        }
+        for it in &lib.items {
+            match it {
+                Item::Group(g) if g.name == "cell" => {
+                    if let Some(j) = cell_from.insert(g.arg().to_string(), k) {
+                        return Err(err(format!("cell `{}` is also in {}", g.arg(), labels[j])));
+                    }
+                    cells.push(it.clone());
+                }
+                _ if k == 0 => header.push(it.clone()),
+                Item::Group(g) if TEMPLATES.contains(&g.name.as_str()) => {
+                    let known = header.iter().find_map(|h| match h {
+                        Item::Group(h) if h.name == g.name && h.args == g.args => Some(h),
+                        _ => None,
+                    });
+                    match known {
+                        None => header.push(it.clone()),
+                        Some(h) if h == g => {}
+                        Some(_) => {
+                            return Err(err(format!(
+                                "{} `{}` is defined differently in an earlier library",
+                                g.name,
+                                g.arg()
+                            )))
+                        }
+                    }
+                }
+                _ => {}
+            }
+        }
+    }
+    header.extend(cells);
+    Ok(Group {
+        name: first.name.clone(),
+        args: vec![name.to_string()],
+        items: header,
+    })
+}
+
+/// Merges parsed libraries into one named `name`. Errors name the library
+/// by its position and name.
+pub fn merge_libraries(libs: &[Group], name: &str) -> Result<Group, LibertyError> {
+    let labels: Vec<String> = libs
+        .iter()
+        .enumerate()
+        .map(|(k, g)| format!("library #{} `{}`", k + 1, g.arg()))
+        .collect();
+    merge_labelled(libs, &labels, name)
+}
+
+/// Reads and merges library files; errors name the file.
+pub fn merge_library_files(paths: &[impl AsRef<Path>], name: &str) -> Result<Group, LibertyError> {
+    let libs = paths
+        .iter()
+        .map(|p| read_liberty(p.as_ref()))
+        .collect::<Result<Vec<_>, _>>()?;
+    let labels: Vec<String> = paths
+        .iter()
+        .map(|p| p.as_ref().display().to_string())
+        .collect();
+    merge_labelled(&libs, &labels, name)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::parse::parse_liberty;
+
+    fn lib(name: &str, extra_header: &str, cells: &[&str]) -> String {
+        let cells: String = cells
+            .iter()
+            .map(|c| format!("    cell (\"{c}\") {{ area : 1; }}\n"))
+            .collect();
+        format!(
+            r#"library ("{name}") {{
+    time_unit : "1ns";
+    capacitive_load_unit(1, "pf");
+    input_threshold_pct_rise : 50;
+    slew_upper_threshold_pct_rise : 80;
+    nom_temperature : 25;
+    voltage_map("VPWR", 1.8);
+    voltage_map("VGND", 0);
+    operating_conditions ("tt") {{ voltage : 1.8; temperature : 25; }}
+    lu_table_template ("del_2") {{ variable_1 : "input_net_transition"; index_1("1, 2"); }}
+{extra_header}{cells}}}
+"#
+        )
+    }
+
+    fn parse(text: &str) -> Group {
+        parse_liberty(text, "t.lib").unwrap()
+    }
+
+    fn cell_names(g: &Group) -> Vec<&str> {
+        g.groups("cell").map(|c| c.arg()).collect()
+    }
+
+    #[test]
+    fn header_from_first_and_cells_in_order() {
+        let a = parse(&lib("a", "    revision : 1;\n", &["inv_4", "nand3_1"]));
+        let b = parse(&lib("b", "    revision : 2;\n", &["o21ai_1"]));
+        let m = merge_libraries(&[a.clone(), b], "merged").unwrap();
+        assert_eq!((m.name.as_str(), m.arg()), ("library", "merged"));
+        assert_eq!(cell_names(&m), vec!["inv_4", "nand3_1", "o21ai_1"]);
+        assert_eq!(m.attr("revision"), Some(&Value::Number(1.0)));
+        // Header items keep the first library's order, and come before cells.
+        let non_cell: Vec<&Item> = a
+            .items
+            .iter()
+            .filter(|it| !matches!(it, Item::Group(g) if g.name == "cell"))
+            .collect();
+        assert_eq!(
+            m.items[..non_cell.len()].iter().collect::<Vec<_>>(),
+            non_cell
+        );
+        assert_eq!(parse_liberty(&m.to_string(), "merged").unwrap(), m);
+        // In the other order, the other header and cell order.
+        let b = parse(&lib("b", "    revision : 2;\n", &["o21ai_1"]));
+        let m = merge_libraries(&[b, a], "merged").unwrap();
+        assert_eq!(cell_names(&m), vec!["o21ai_1", "inv_4", "nand3_1"]);
+        assert_eq!(m.attr("revision"), Some(&Value::Number(2.0)));
+    }
+
+    #[test]
+    fn voltage_map_order_does_not_matter() {
+        let a = parse(&lib("a", "", &["x"]));
+        let b = parse(&lib("b", "", &["y"]).replace(
+            "voltage_map(\"VPWR\", 1.8);\n    voltage_map(\"VGND\", 0);",
+            "voltage_map(\"VGND\", 0);\n    voltage_map(\"VPWR\", 1.8);",
+        ));
+        assert!(merge_libraries(&[a, b], "m").is_ok());
+    }
+
+    fn merge_err(from: &str, to: &str) -> LibertyError {
+        let a = parse(&lib("a", "", &["x"]));
+        let text = lib("b", "", &["y"]);
+        let changed = text.replacen(from, to, 1);
+        assert_ne!(changed, text, "test edit `{from}` did not apply");
+        merge_libraries(&[a, parse(&changed)], "m").unwrap_err()
+    }
+
+    #[test]
+    fn differing_headers_fail_naming_library_and_attribute() {
+        for (from, to, attr) in [
+            ("\"1ns\"", "\"1ps\"", "time_unit"),
+            ("(1, \"pf\")", "(1, \"ff\")", "capacitive_load_unit"),
+            (
+                "input_threshold_pct_rise : 50",
+                "input_threshold_pct_rise : 40",
+                "input_threshold_pct_rise",
+            ),
+            (
+                "slew_upper_threshold_pct_rise : 80",
+                "slew_upper_threshold_pct_rise : 90",
+                "slew_upper_threshold_pct_rise",
+            ),
+            (
+                "slew_upper_threshold_pct_rise : 80;",
+                "",
+                "slew_upper_threshold_pct_rise",
+            ),
+            (
+                "nom_temperature : 25",
+                "nom_temperature : 100",
+                "nom_temperature",
+            ),
+            (
+                "voltage_map(\"VPWR\", 1.8)",
+                "voltage_map(\"VPWR\", 1.6)",
+                "voltage_map",
+            ),
+            ("voltage_map(\"VGND\", 0);", "", "voltage_map"),
+            (
+                "temperature : 25; }",
+                "temperature : 100; }",
+                "operating_conditions",
+            ),
+            (
+                "operating_conditions (\"tt\")",
+                "operating_conditions (\"ss\")",
+                "operating_conditions",
+            ),
+        ] {
+            let e = merge_err(from, to);
+            assert_eq!(e.label, "library #2 `b`", "{e}");
+            assert!(
+                e.message.contains(attr) && e.message.contains("library #1 `a`"),
+                "{attr}: {e}"
+            );
+        }
+    }
+
+    #[test]
+    fn templates_are_joined() {
+        let a = parse(&lib("a", "", &["x"]));
+        let b = parse(&lib("b", "    power_lut_template (\"p1\") { variable_1 : \"input_transition_time\"; index_1(\"1\"); }\n", &["y"]));
+        let m = merge_libraries(&[a, b], "m").unwrap();
+        assert!(m.group("power_lut_template", "p1").is_some());
+        assert!(m.group("lu_table_template", "del_2").is_some());
+        assert_eq!(m.groups("lu_table_template").count(), 1);
+        let e = merge_err("index_1(\"1, 2\")", "index_1(\"1, 3\")");
+        assert!(
+            e.message
+                .contains("lu_table_template `del_2` is defined differently"),
+            "{e}"
+        );
+    }
+
+    #[test]
+    fn duplicate_cells_and_empty_input_fail() {
+        let a = parse(&lib("a", "", &["x"]));
+        let b = parse(&lib("b", "", &["x"]));
+        let e = merge_libraries(&[a, b], "m").unwrap_err();
+        assert!(
+            e.to_string().contains("cell `x` is also in library #1 `a`"),
+            "{e}"
+        );
+        assert!(merge_libraries(&[], "m")
+            .unwrap_err()
+            .to_string()
+            .contains("no libraries"));
+    }
+
+    #[test]
+    fn files_are_named_in_errors() {
+        let dir = std::env::temp_dir().join(format!("irsmith-merge-test-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let (pa, pb) = (dir.join("a.lib"), dir.join("b.lib"));
+        std::fs::write(&pa, lib("a", "", &["x"])).unwrap();
+        std::fs::write(&pb, lib("b", "", &["y"]).replace("\"1ns\"", "\"1ps\"")).unwrap();
+        let e = merge_library_files(&[&pa, &pb], "m").unwrap_err();
+        assert_eq!(e.label, pb.display().to_string());
+        assert!(
+            e.message.contains("time_unit") && e.message.contains(&pa.display().to_string()),
+            "{e}"
+        );
+        std::fs::write(&pb, lib("b", "", &["y"])).unwrap();
+        let m = merge_library_files(&[&pa, &pb], "m").unwrap();
+        assert_eq!(cell_names(&m), vec!["x", "y"]);
+        let missing = dir.join("nokit.lib");
+        let e = merge_library_files(&[&pa, &missing], "m").unwrap_err();
+        assert!(
+            e.to_string().contains("nokit.lib") && e.message.contains("cannot read"),
+            "{e}"
+        );
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+}

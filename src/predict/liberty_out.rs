@@ -1,0 +1,257 @@
+//! Liberty for predicted cells, one library file per cell. Units, thresholds
+//! and nominal conditions are those read from the shipped sky130_fd_sc_hd tt
+//! header, so our tables and the kit's mean the same thing; every number in
+//! a table comes from our own runs or the fitted surrogate.
+use crate::cells::CellDef;
+use crate::liberty::ast::format_number;
+use crate::liberty::{Group, Header, Value};
+use crate::sim::result::CellResult;
+use crate::table::Table;
+
+pub const DELAY_TEMPLATE: &str = "del_1_7_7";
+pub const POWER_TEMPLATE: &str = "power_outputs_1";
+
+fn s(v: &str) -> Value {
+    Value::Str(v.to_string())
+}
+fn n(v: f64) -> Value {
+    Value::Number(v)
+}
+fn w(v: &str) -> Value {
+    Value::Word(v.to_string())
+}
+
+fn list(v: &[f64], scale: f64) -> Value {
+    Value::Str(v.iter().map(|x| format_number(x / scale)).collect::<Vec<_>>().join(", "))
+}
+
+/// The operating-conditions name the kit uses for this corner.
+pub fn corner_name(h: &Header) -> String {
+    let t = h.nom_temperature.round() as i64;
+    let t = if t < 0 { format!("n{}", -t) } else { format!("{t:03}") };
+    let v = format!("{:.2}", h.nom_voltage).replace('.', "v");
+    format!("tt_{t}C_{}", v.trim_end_matches('0'))
+}
+
+fn template(kind: &str, name: &str, n1: usize, n2: usize, power: bool) -> Group {
+    let mut g = Group::new(kind, &[name]);
+    g.push_attr("variable_1", w("input_net_transition"));
+    g.push_attr("variable_2", w("total_output_net_capacitance"));
+    if power {
+        // power_lut_template takes the kit's variable name for the slew axis.
+        g.items.clear();
+        g.push_attr("variable_1", w("input_transition_time"));
+        g.push_attr("variable_2", w("total_output_net_capacitance"));
+    }
+    let idx = |k: usize| Value::Str((1..=k).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+    g.push_complex("index_1", vec![idx(n1)]);
+    g.push_complex("index_2", vec![idx(n2)]);
+    g
+}
+
+/// The library header: units, thresholds, operating conditions, voltage
+/// maps and templates.
+pub fn library_header(name: &str, h: &Header, n1: usize, n2: usize) -> Group {
+    let mut lib = Group::new("library", &[name]);
+    lib.push_complex("technology", vec![w("cmos")]);
+    lib.push_attr("delay_model", w("table_lookup"));
+    lib.push_attr("time_unit", s(&unit_text(h.time_unit, "s")));
+    lib.push_attr("voltage_unit", s(&unit_text(h.voltage_unit, "V")));
+    lib.push_attr("leakage_power_unit", s(&unit_text(h.leakage_power_unit, "W")));
+    lib.push_attr("current_unit", s(&unit_text(h.current_unit, "A")));
+    lib.push_complex("capacitive_load_unit", vec![n(1.0), w(&cap_unit_word(h.capacitive_load_unit))]);
+    lib.push_attr("nom_process", n(h.nom_process));
+    lib.push_attr("nom_temperature", n(h.nom_temperature));
+    lib.push_attr("nom_voltage", n(h.nom_voltage / h.voltage_unit));
+    for (k, v) in [
+        ("input_threshold_pct_rise", h.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", h.input_threshold_pct_fall),
+        ("output_threshold_pct_rise", h.output_threshold_pct_rise),
+        ("output_threshold_pct_fall", h.output_threshold_pct_fall),
+        ("slew_lower_threshold_pct_rise", h.slew_lower_threshold_pct_rise),
+        ("slew_lower_threshold_pct_fall", h.slew_lower_threshold_pct_fall),
+        ("slew_upper_threshold_pct_rise", h.slew_upper_threshold_pct_rise),
+        ("slew_upper_threshold_pct_fall", h.slew_upper_threshold_pct_fall),
+        ("slew_derate_from_library", h.slew_derate_from_library),
+    ] {
+        lib.push_attr(k, n(v));
+    }
+    lib.push_attr("switching_power_split_model", s(if h.switching_power_split_model { "true" } else { "false" }));
+    lib.push_attr("default_cell_leakage_power", n(0.0));
+    lib.push_attr("default_fanout_load", n(1.0));
+    lib.push_attr("default_inout_pin_cap", n(0.0));
+    lib.push_attr("default_input_pin_cap", n(0.0));
+    lib.push_attr("default_output_pin_cap", n(0.0));
+    lib.push_attr("default_max_transition", n(1.5e-9 / h.time_unit));
+    let oc = corner_name(h);
+    lib.push_attr("default_operating_conditions", s(&oc));
+    let mut g = Group::new("operating_conditions", &[&oc]);
+    g.push_attr("voltage", n(h.nom_voltage / h.voltage_unit));
+    g.push_attr("process", n(h.nom_process));
+    g.push_attr("temperature", n(h.nom_temperature));
+    g.push_attr("tree_type", s("balanced_tree"));
+    lib.push_group(g);
+    let vdd = h.nom_voltage / h.voltage_unit;
+    for (name, v) in [("VGND", 0.0), ("VNB", 0.0), ("VPB", vdd), ("VPWR", vdd)] {
+        lib.push_complex("voltage_map", vec![s(name), n(v)]);
+    }
+    lib.push_group(template("lu_table_template", DELAY_TEMPLATE, n1, n2, false));
+    lib.push_group(template("power_lut_template", POWER_TEMPLATE, n1, n2, true));
+    lib
+}
+
+fn unit_text(si: f64, base: &str) -> String {
+    for (p, sc) in [("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("", 1.0), ("k", 1e3)] {
+        let k = si / sc;
+        for m in [1.0, 10.0, 100.0] {
+            if (k - m).abs() < 1e-9 * m {
+                return format!("{}{p}{base}", m as i64);
+            }
+        }
+    }
+    panic!("unit {si} {base} is not a power of ten of an SI prefix")
+}
+
+fn cap_unit_word(si: f64) -> String {
+    for (p, sc) in [("ff", 1e-15), ("pf", 1e-12)] {
+        if (si / sc - 1.0).abs() < 1e-9 {
+            return p.to_string();
+        }
+    }
+    panic!("capacitive_load_unit {si} F is neither 1 ff nor 1 pf")
+}
+
+fn table(kind: &str, tmpl: &str, t: &Table, h: &Header, value_scale: f64) -> Group {
+    let mut g = Group::new(kind, &[tmpl]);
+    g.push_complex("index_1", vec![list(&t.index_1, h.time_unit)]);
+    g.push_complex("index_2", vec![list(&t.index_2, h.capacitive_load_unit)]);
+    g.push_complex("values", t.values.iter().map(|r| list(r, value_scale)).collect());
+    g
+}
+
+/// Unateness of `pin` from the cell's function: negative when raising the
+/// pin never raises the output, positive when it never lowers it.
+pub fn timing_sense(cell: &CellDef, pin: &str) -> &'static str {
+    let k = cell.inputs.iter().position(|p| *p == pin).expect("pin of the cell");
+    let n = cell.inputs.len();
+    let (mut up, mut down) = (false, false);
+    for v in 0..(1usize << n) {
+        if (v >> k) & 1 == 1 {
+            continue;
+        }
+        let lo: Vec<bool> = (0..n).map(|i| (v >> i) & 1 == 1).collect();
+        let mut hi = lo.clone();
+        hi[k] = true;
+        let (a, b) = (cell.eval(&lo), cell.eval(&hi));
+        up |= !a && b;
+        down |= a && !b;
+    }
+    match (up, down) {
+        (false, true) => "negative_unate",
+        (true, false) => "positive_unate",
+        _ => "non_unate",
+    }
+}
+
+/// Gate area (sum of W*L, um^2) of the netlist: a stand-in for a layout
+/// area, which our netlists do not have; it only orders cells for mapping.
+pub fn gate_area(netlist: &crate::deck::Netlist) -> f64 {
+    netlist.devices.iter().map(|d| d.w * d.l).sum()
+}
+
+/// One cell's group in Liberty units.
+pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64) -> Group {
+    let mut c = Group::new("cell", &[def.name]);
+    c.push_attr("area", n((area * 1e4).round() / 1e4));
+    let leak_unit = h.leakage_power_unit;
+    c.push_attr("cell_leakage_power", n(r.cell_leakage_power() / leak_unit));
+    for l in &r.leakage {
+        let mut g = Group::new("leakage_power", &[]);
+        g.push_attr("when", s(&l.when));
+        g.push_attr("related_pg_pin", s("VPWR"));
+        g.push_attr("value", n(r.vdd * l.current / leak_unit));
+        c.push_group(g);
+    }
+    for (pg, ty, bias) in [("VGND", "primary_ground", Some("VNB")), ("VNB", "pwell", None), ("VPB", "nwell", None), ("VPWR", "primary_power", Some("VPB"))] {
+        let mut g = Group::new("pg_pin", &[pg]);
+        g.push_attr("pg_type", s(ty));
+        g.push_attr("voltage_name", s(pg));
+        if let Some(b) = bias {
+            g.push_attr("related_bias_pin", s(b));
+        } else {
+            g.push_attr("physical_connection", s("device_layer"));
+        }
+        c.push_group(g);
+    }
+    for pin in def.inputs {
+        let pc = r.pin_caps.iter().find(|p| p.pin == *pin).expect("every input has a capacitance");
+        let mut g = Group::new("pin", &[pin]);
+        g.push_attr("direction", s("input"));
+        g.push_attr("capacitance", n(0.5 * (pc.rise + pc.fall) / h.capacitive_load_unit));
+        g.push_attr("rise_capacitance", n(pc.rise / h.capacitive_load_unit));
+        g.push_attr("fall_capacitance", n(pc.fall / h.capacitive_load_unit));
+        g.push_attr("related_power_pin", s("VPWR"));
+        g.push_attr("related_ground_pin", s("VGND"));
+        c.push_group(g);
+    }
+    let mut out = Group::new("pin", &[def.output]);
+    out.push_attr("direction", s("output"));
+    out.push_attr("function", s(def.function));
+    out.push_attr("related_power_pin", s("VPWR"));
+    out.push_attr("related_ground_pin", s("VGND"));
+    if let Some(a) = r.arcs.first() {
+        out.push_attr("max_capacitance", n(a.cell_rise.index_2.last().copied().unwrap_or(0.0) / h.capacitive_load_unit));
+    }
+    for a in &r.arcs {
+        let mut ip = Group::new("internal_power", &[]);
+        ip.push_attr("related_pin", s(&a.pin));
+        ip.push_attr("related_pg_pin", s("VPWR"));
+        ip.push_group(table("rise_power", POWER_TEMPLATE, &a.rise_power, h, h.energy_unit));
+        ip.push_group(table("fall_power", POWER_TEMPLATE, &a.fall_power, h, h.energy_unit));
+        out.push_group(ip);
+    }
+    for a in &r.arcs {
+        let mut t = Group::new("timing", &[]);
+        t.push_attr("related_pin", s(&a.pin));
+        t.push_attr("timing_sense", w(timing_sense(def, &a.pin)));
+        t.push_attr("timing_type", w("combinational"));
+        t.push_group(table("cell_rise", DELAY_TEMPLATE, &a.cell_rise, h, h.time_unit));
+        t.push_group(table("cell_fall", DELAY_TEMPLATE, &a.cell_fall, h, h.time_unit));
+        t.push_group(table("rise_transition", DELAY_TEMPLATE, &a.rise_transition, h, h.time_unit));
+        t.push_group(table("fall_transition", DELAY_TEMPLATE, &a.fall_transition, h, h.time_unit));
+        out.push_group(t);
+    }
+    c.push_group(out);
+    c
+}
+
+/// A whole single-cell library.
+pub fn cell_library(lib_name: &str, def: &CellDef, r: &CellResult, h: &Header, area: f64) -> Group {
+    let a = &r.arcs[0].cell_rise;
+    let mut lib = library_header(lib_name, h, a.index_1.len(), a.index_2.len());
+    lib.push_group(cell_group(def, r, h, area));
+    lib
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn senses_from_function() {
+        for c in crate::cells::CELLS {
+            for p in c.inputs {
+                assert_eq!(timing_sense(c, p), "negative_unate", "{} {p}", c.name);
+            }
+        }
+    }
+
+    #[test]
+    fn unit_words() {
+        assert_eq!(unit_text(1e-9, "s"), "1ns");
+        assert_eq!(unit_text(1e-9, "W"), "1nW");
+        assert_eq!(unit_text(1e-3, "A"), "1mA");
+        assert_eq!(unit_text(1.0, "V"), "1V");
+        assert_eq!(cap_unit_word(1e-12), "pf");
+    }
+}

@@ -1,0 +1,218 @@
+//! The per-cell surrogate: an Eq. (1) quadratic for every response.
+//!
+//! Responses (the specification, item 3, and the paper's Eqs. (4) and (8)):
+//! - delay change Td1 - Td0 at each table point (cell_rise, cell_fall);
+//! - rise/fall transition at each table point;
+//! - internal energy at each table point (rise_power, fall_power);
+//! - rise/fall capacitance of each input pin;
+//! - ln(I_leak / I_leak0) of each `when` state.
+//!
+//! A prediction adds the delay change to the simulated nominal table and
+//! scales the nominal leakage by exp() of the fitted log ratio.
+use crate::fit::{class_summary, fit_many, Quadratic, NTERMS};
+use crate::point::Coded;
+use crate::sim::result::{ArcResult, CellResult, Leakage, PinCap};
+use crate::table::Table;
+use serde::{Deserialize, Serialize};
+
+pub type Beta = Vec<f64>;
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct TableModel {
+    /// beta[i][j]: the 28 coefficients at grid point (i, j).
+    pub beta: Vec<Vec<Beta>>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ArcModel {
+    pub pin: String,
+    /// Delay change from the nominal table.
+    pub d_cell_rise: TableModel,
+    pub d_cell_fall: TableModel,
+    pub rise_transition: TableModel,
+    pub fall_transition: TableModel,
+    pub rise_power: TableModel,
+    pub fall_power: TableModel,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CellModel {
+    pub cell: String,
+    pub nominal: CellResult,
+    pub arcs: Vec<ArcModel>,
+    /// (pin, rise beta, fall beta)
+    pub pin_caps: Vec<(String, Beta, Beta)>,
+    /// (when, beta of ln(I/I0))
+    pub leakage: Vec<(String, Beta)>,
+    /// Adjusted R^2 per response, by class.
+    pub adj_r2: Vec<(String, Vec<f64>)>,
+    pub n_points: usize,
+}
+
+/// The response classes reported with adjusted R^2.
+pub const CLASSES: [&str; 5] = ["delay", "transition", "energy", "pin_capacitance", "leakage"];
+
+pub fn eval(beta: &[f64], x: &Coded) -> f64 {
+    let t = crate::fit::terms(&x.0);
+    beta.iter().zip(t.iter()).map(|(b, t)| b * t).sum()
+}
+
+fn eval_table(nominal: &Table, m: &TableModel, x: &Coded, add_to_nominal: bool) -> Table {
+    let mut t = nominal.clone();
+    for (i, row) in t.values.iter_mut().enumerate() {
+        for (j, v) in row.iter_mut().enumerate() {
+            let f = eval(&m.beta[i][j], x);
+            *v = if add_to_nominal { *v + f } else { f };
+        }
+    }
+    t
+}
+
+impl CellModel {
+    /// Predicted responses at `x`.
+    pub fn predict(&self, x: &Coded) -> CellResult {
+        let n = &self.nominal;
+        let arcs = self
+            .arcs
+            .iter()
+            .map(|m| {
+                let a = n.arc(&m.pin).expect("nominal has every modelled arc");
+                ArcResult {
+                    pin: m.pin.clone(),
+                    cell_rise: eval_table(&a.cell_rise, &m.d_cell_rise, x, true),
+                    cell_fall: eval_table(&a.cell_fall, &m.d_cell_fall, x, true),
+                    rise_transition: eval_table(&a.rise_transition, &m.rise_transition, x, false),
+                    fall_transition: eval_table(&a.fall_transition, &m.fall_transition, x, false),
+                    rise_power: eval_table(&a.rise_power, &m.rise_power, x, false),
+                    fall_power: eval_table(&a.fall_power, &m.fall_power, x, false),
+                }
+            })
+            .collect();
+        let pin_caps = self.pin_caps.iter().map(|(p, r, f)| PinCap { pin: p.clone(), rise: eval(r, x), fall: eval(f, x) }).collect();
+        let leakage = self
+            .leakage
+            .iter()
+            .map(|(w, b)| {
+                let i0 = n.leakage.iter().find(|l| &l.when == w).expect("nominal has every state").current;
+                Leakage { when: w.clone(), current: i0 * eval(b, x).exp() }
+            })
+            .collect();
+        CellResult { cell: n.cell.clone(), point: *x, vdd: n.vdd, arcs, pin_caps, leakage }
+    }
+}
+
+/// Fit every response of one cell from its nominal run and training runs.
+/// `training` must not contain a hold-out point (the caller's contract, and
+/// checked here against the hold-out list).
+pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellModel, String> {
+    for t in training {
+        if crate::doe::holdout_points().iter().any(|h| h.0.iter().zip(t.point.0.iter()).all(|(a, b)| (a - b).abs() < 1e-9)) {
+            return Err(format!("cell {}: a hold-out point {:?} was offered to the fit", nominal.cell, t.point.0));
+        }
+        if t.cell != nominal.cell {
+            return Err(format!("cell {}: training result of cell {} mixed in", nominal.cell, t.cell));
+        }
+    }
+    let mut runs: Vec<&CellResult> = training.iter().collect();
+    if !runs.iter().any(|r| r.point == nominal.point) {
+        runs.push(nominal);
+    }
+    let points: Vec<Coded> = runs.iter().map(|r| r.point).collect();
+    // Gather every response as a column over the runs, remembering where it goes.
+    let mut responses: Vec<Vec<f64>> = Vec::new();
+    let mut class_of: Vec<&'static str> = Vec::new();
+    let mut push = |v: Vec<f64>, class: &'static str, responses: &mut Vec<Vec<f64>>| {
+        responses.push(v);
+        class_of.push(class);
+        responses.len() - 1
+    };
+    struct ArcIdx {
+        pin: String,
+        idx: [Vec<Vec<usize>>; 6],
+    }
+    let mut arc_idx = Vec::new();
+    for a0 in &nominal.arcs {
+        let arcs: Vec<&ArcResult> = runs
+            .iter()
+            .map(|r| r.arc(&a0.pin).ok_or_else(|| format!("cell {}: run at {:?} lacks arc {}", r.cell, r.point.0, a0.pin)))
+            .collect::<Result<_, _>>()?;
+        let n1 = a0.cell_rise.index_1.len();
+        let n2 = a0.cell_rise.index_2.len();
+        let mut idx: [Vec<Vec<usize>>; 6] = Default::default();
+        for (q, slot) in idx.iter_mut().enumerate() {
+            *slot = vec![vec![0; n2]; n1];
+            for i in 0..n1 {
+                for j in 0..n2 {
+                    let (col, class): (Vec<f64>, &'static str) = match q {
+                        0 => (arcs.iter().map(|a| a.cell_rise.values[i][j] - a0.cell_rise.values[i][j]).collect(), "delay"),
+                        1 => (arcs.iter().map(|a| a.cell_fall.values[i][j] - a0.cell_fall.values[i][j]).collect(), "delay"),
+                        2 => (arcs.iter().map(|a| a.rise_transition.values[i][j]).collect(), "transition"),
+                        3 => (arcs.iter().map(|a| a.fall_transition.values[i][j]).collect(), "transition"),
+                        4 => (arcs.iter().map(|a| a.rise_power.values[i][j]).collect(), "energy"),
+                        _ => (arcs.iter().map(|a| a.fall_power.values[i][j]).collect(), "energy"),
+                    };
+                    slot[i][j] = push(col, class, &mut responses);
+                }
+            }
+        }
+        arc_idx.push(ArcIdx { pin: a0.pin.clone(), idx });
+    }
+    let mut cap_idx = Vec::new();
+    for pc in &nominal.pin_caps {
+        let get = |r: &CellResult| r.pin_caps.iter().find(|p| p.pin == pc.pin).cloned().ok_or_else(|| format!("cell {}: no pin capacitance of {}", r.cell, pc.pin));
+        let caps: Vec<PinCap> = runs.iter().map(|r| get(r)).collect::<Result<_, _>>()?;
+        let ri = push(caps.iter().map(|c| c.rise).collect(), "pin_capacitance", &mut responses);
+        let fi = push(caps.iter().map(|c| c.fall).collect(), "pin_capacitance", &mut responses);
+        cap_idx.push((pc.pin.clone(), ri, fi));
+    }
+    let mut leak_idx = Vec::new();
+    for l0 in &nominal.leakage {
+        let col: Vec<f64> = runs
+            .iter()
+            .map(|r| {
+                r.leakage
+                    .iter()
+                    .find(|l| l.when == l0.when)
+                    .map(|l| (l.current / l0.current).ln())
+                    .ok_or_else(|| format!("cell {}: no leakage state {}", r.cell, l0.when))
+            })
+            .collect::<Result<_, _>>()?;
+        leak_idx.push((l0.when.clone(), push(col, "leakage", &mut responses)));
+    }
+    let fits: Vec<Quadratic> = fit_many(&points, &responses).map_err(|e| format!("cell {}: {e}", nominal.cell))?;
+    let beta = |k: usize| -> Beta { fits[k].beta.to_vec() };
+    let table = |m: &Vec<Vec<usize>>| TableModel { beta: m.iter().map(|r| r.iter().map(|k| beta(*k)).collect()).collect() };
+    let arcs = arc_idx
+        .iter()
+        .map(|a| ArcModel {
+            pin: a.pin.clone(),
+            d_cell_rise: table(&a.idx[0]),
+            d_cell_fall: table(&a.idx[1]),
+            rise_transition: table(&a.idx[2]),
+            fall_transition: table(&a.idx[3]),
+            rise_power: table(&a.idx[4]),
+            fall_power: table(&a.idx[5]),
+        })
+        .collect();
+    let mut adj: Vec<(String, Vec<f64>)> = CLASSES.iter().map(|c| (c.to_string(), Vec::new())).collect();
+    for (k, f) in fits.iter().enumerate() {
+        let slot = adj.iter_mut().find(|(c, _)| c == class_of[k]).expect("known class");
+        slot.1.push(f.adj_r2);
+    }
+    debug_assert_eq!(NTERMS, 28);
+    Ok(CellModel {
+        cell: nominal.cell.clone(),
+        nominal: nominal.clone(),
+        arcs,
+        pin_caps: cap_idx.into_iter().map(|(p, r, f)| (p, beta(r), beta(f))).collect(),
+        leakage: leak_idx.into_iter().map(|(w, k)| (w, beta(k))).collect(),
+        adj_r2: adj,
+        n_points: points.len(),
+    })
+}
+
+/// min and median adjusted R^2 of one class over several cells.
+pub fn adj_r2_summary(models: &[CellModel], class: &str) -> Result<crate::fit::Summary, String> {
+    let v: Vec<f64> = models.iter().flat_map(|m| m.adj_r2.iter().filter(|(c, _)| c == class).flat_map(|(_, v)| v.clone())).collect();
+    class_summary(&v).map_err(|e| format!("adjusted R^2 of class {class}: {e}"))
+}
