@@ -10,6 +10,7 @@ pub mod check;
 pub mod deck;
 pub mod doe;
 pub mod fit;
+pub mod flow;
 pub mod liberty;
 pub mod point;
 pub mod predict;

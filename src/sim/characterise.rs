@@ -76,3 +76,50 @@ impl Setup {
         }
     }
 }
+
+/// Conditions of the run from the shipped Liberty header: the corner's
+/// voltage and temperature, the delay and slew thresholds and the derate.
+pub fn conditions_from_header(h: &crate::liberty::Header, corner: &str) -> Conditions {
+    Conditions {
+        vdd: h.nom_voltage,
+        temp_c: h.nom_temperature,
+        corner: corner.to_string(),
+        input_threshold_pct_rise: h.input_threshold_pct_rise,
+        input_threshold_pct_fall: h.input_threshold_pct_fall,
+        output_threshold_pct_rise: h.output_threshold_pct_rise,
+        output_threshold_pct_fall: h.output_threshold_pct_fall,
+        slew_lower_pct_rise: h.slew_lower_threshold_pct_rise,
+        slew_upper_pct_rise: h.slew_upper_threshold_pct_rise,
+        slew_lower_pct_fall: h.slew_lower_threshold_pct_fall,
+        slew_upper_pct_fall: h.slew_upper_threshold_pct_fall,
+        slew_derate: h.slew_derate_from_library,
+    }
+}
+
+impl Setup {
+    /// Everything from the kit, read in place: header, each cell's own grid
+    /// (the kit counterpart's index_1/index_2), and our netlists, whose sizes
+    /// are checked against the kit cells first.
+    pub fn from_kit(kit: Kit, root: &std::path::Path, cells: Vec<&'static CellDef>) -> Result<(Setup, crate::liberty::Header, crate::liberty::Group), String> {
+        let (lib, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
+        let cond = conditions_from_header(&header, "tt");
+        let kit_spice = std::fs::read_to_string(&kit.cell_spice).map_err(|e| format!("cannot read {}: {e}", kit.cell_spice.display()))?;
+        let mut netlists = BTreeMap::new();
+        let mut grids = BTreeMap::new();
+        for c in &cells {
+            let n = Netlist::read(&c.netlist_path(root))?;
+            if n.name != c.name {
+                return Err(format!("{}: .subckt is named {}, expected {}", c.netlist_path(root).display(), n.name, c.name));
+            }
+            let (ports, devs) = crate::deck::netlist::kit_devices(&kit_spice, c.kit_name)?;
+            let diffs = crate::deck::netlist::compare_with_kit(&n, &ports, &devs);
+            if !diffs.is_empty() {
+                return Err(format!("cell {}: netlist sizes differ from {}: {}", c.name, c.kit_name, diffs.join("; ")));
+            }
+            let (s, l) = crate::liberty::cell_grid(&lib, c.kit_name).map_err(|e| e.to_string())?;
+            grids.insert(c.name.to_string(), Grid { slews: s, loads: l });
+            netlists.insert(c.name.to_string(), n);
+        }
+        Ok((Setup { kit, cells, netlists, grids, cond, split: header.switching_power_split_model }, header, lib))
+    }
+}

@@ -1,0 +1,7 @@
+//! check
+pub mod compare;
+pub mod gates;
+pub use gates::run_gates;
+pub mod path;
+pub mod sta;
+pub mod synth;

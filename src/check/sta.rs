@@ -1,0 +1,636 @@
+//! OpenSTA gates: a Liberty file reads with no Warning or Error, a mapped
+//! netlist links and times with none, and path arrivals for the timed-path
+//! check. The Tcl scripts live in sta/ and are built into the binary; each run
+//! writes them into its own scratch folder.
+//!
+//! A run passes only if the binary starts, exits 0, prints no line with
+//! "Warning" or "Error", and prints the completion marker that each script
+//! writes as its last act, so a crash or a silent early exit is never a pass.
+use std::io::Read;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::{Duration, Instant};
+
+const READ_LIBERTY_TCL: &str = include_str!("../../sta/read_liberty.tcl");
+const LOAD_DESIGN_TCL: &str = include_str!("../../sta/load_design.tcl");
+const TIME_DESIGN_TCL: &str = include_str!("../../sta/time_design.tcl");
+const PATH_ARRIVAL_TCL: &str = include_str!("../../sta/path_arrival.tcl");
+
+/// Printed by every script as its last line.
+pub const DONE_MARKER: &str = "IRSMITH_STA_DONE";
+/// No OpenSTA run here takes more than seconds; a hang is a failure.
+const STA_TIMEOUT: Duration = Duration::from_secs(300);
+
+/// The OpenSTA binary: $IRSMITH_STA, else `sta` on PATH.
+pub fn sta_bin() -> String {
+    std::env::var("IRSMITH_STA").unwrap_or_else(|_| "sta".to_string())
+}
+
+/// Output of one external tool run.
+pub(crate) struct ToolRun {
+    pub stdout: String,
+    pub stderr: String,
+    pub status: Option<i32>,
+}
+
+/// Run `bin args` in `dir` with extra environment, reading both pipes while
+/// it runs and killing it past `timeout`. `tool` and `env_var` name the tool
+/// and its override in messages.
+pub(crate) fn run_tool(
+    tool: &str,
+    env_var: &str,
+    bin: &str,
+    args: &[&str],
+    envs: &[(&str, String)],
+    dir: &Path,
+    timeout: Duration,
+) -> Result<ToolRun, String> {
+    let mut cmd = Command::new(bin);
+    cmd.args(args).current_dir(dir).stdin(Stdio::null()).stdout(Stdio::piped()).stderr(Stdio::piped());
+    for (k, v) in envs {
+        cmd.env(k, v);
+    }
+    let mut child = cmd.spawn().map_err(|e| format!("cannot run {tool} ('{bin}'): {e}; install {tool} or set {env_var} to its binary"))?;
+    let mut out_pipe = child.stdout.take().expect("piped stdout");
+    let mut err_pipe = child.stderr.take().expect("piped stderr");
+    let t_out = std::thread::spawn(move || {
+        let mut s = Vec::new();
+        out_pipe.read_to_end(&mut s).ok();
+        s
+    });
+    let t_err = std::thread::spawn(move || {
+        let mut s = Vec::new();
+        err_pipe.read_to_end(&mut s).ok();
+        s
+    });
+    let start = Instant::now();
+    let status = loop {
+        match child.try_wait() {
+            Ok(Some(st)) => break st,
+            Ok(None) if start.elapsed() > timeout => {
+                child.kill().ok();
+                child.wait().ok();
+                return Err(format!("{tool} ('{bin}') did not finish within {} s in {}", timeout.as_secs(), dir.display()));
+            }
+            Ok(None) => std::thread::sleep(Duration::from_millis(10)),
+            Err(e) => return Err(format!("waiting for {tool} ('{bin}') failed: {e}")),
+        }
+    };
+    let stdout = String::from_utf8_lossy(&t_out.join().unwrap_or_default()).to_string();
+    let stderr = String::from_utf8_lossy(&t_err.join().unwrap_or_default()).to_string();
+    Ok(ToolRun { stdout, stderr, status: status.code() })
+}
+
+/// A fresh folder under the system temp dir, for runs that get no work dir.
+pub(crate) fn scratch_dir(tag: &str) -> Result<PathBuf, String> {
+    static N: AtomicUsize = AtomicUsize::new(0);
+    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.subsec_nanos()).unwrap_or(0);
+    let d = std::env::temp_dir().join(format!("irsmith-{tag}-{}-{}-{nanos}", std::process::id(), N.fetch_add(1, Ordering::Relaxed)));
+    std::fs::create_dir_all(&d).map_err(|e| format!("cannot create scratch folder {}: {e}", d.display()))?;
+    Ok(d)
+}
+
+/// Judge one OpenSTA run: exit status, Warning/Error lines, marker.
+/// `what` names the input for messages.
+pub fn judge_sta_output(what: &str, stdout: &str, stderr: &str, status: Option<i32>) -> Result<(), String> {
+    let flagged: Vec<&str> = stdout.lines().chain(stderr.lines()).filter(|l| l.contains("Warning") || l.contains("Error")).collect();
+    let mut problems = Vec::new();
+    if status != Some(0) {
+        problems.push(format!("exit status {}", status.map(|s| s.to_string()).unwrap_or_else(|| "none (killed)".into())));
+    }
+    if !flagged.is_empty() {
+        problems.push(format!("{} Warning/Error line(s):\n    {}", flagged.len(), flagged.join("\n    ")));
+    }
+    if !stdout.lines().any(|l| l.trim() == DONE_MARKER) {
+        problems.push(format!("no completion marker {DONE_MARKER} (the script stopped early)"));
+    }
+    if problems.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("OpenSTA on {what}: {}", problems.join("; ")))
+    }
+}
+
+/// Write the scripts into `dir` and run `script` there with `envs`.
+fn run_sta_script(what: &str, script: &str, envs: &[(&str, String)], dir: &Path) -> Result<String, String> {
+    for (name, text) in [
+        ("read_liberty.tcl", READ_LIBERTY_TCL),
+        ("load_design.tcl", LOAD_DESIGN_TCL),
+        ("time_design.tcl", TIME_DESIGN_TCL),
+        ("path_arrival.tcl", PATH_ARRIVAL_TCL),
+    ] {
+        std::fs::write(dir.join(name), text).map_err(|e| format!("cannot write {}: {e}", dir.join(name).display()))?;
+    }
+    let script_path = dir.join(script).display().to_string();
+    let bin = sta_bin();
+    let run = run_tool("OpenSTA", "IRSMITH_STA", &bin, &["-no_init", "-no_splash", "-exit", &script_path], envs, dir, STA_TIMEOUT)?;
+    std::fs::write(dir.join("sta.log"), format!("{}\n--- stderr ---\n{}", run.stdout, run.stderr)).ok();
+    judge_sta_output(what, &run.stdout, &run.stderr, run.status)?;
+    Ok(run.stdout)
+}
+
+fn abs(p: &Path) -> Result<String, String> {
+    let a = std::fs::canonicalize(p).map_err(|e| format!("cannot find {}: {e}", p.display()))?;
+    Ok(a.display().to_string())
+}
+
+/// OpenSTA reads `lib` with no Warning or Error.
+pub fn sta_reads_clean(lib: &Path) -> Result<(), String> {
+    let lib_abs = abs(lib)?;
+    let dir = scratch_dir("sta-read")?;
+    let r = run_sta_script(&format!("Liberty {}", lib.display()), "read_liberty.tcl", &[("IRSMITH_LIB", lib_abs)], &dir);
+    std::fs::remove_dir_all(&dir).ok();
+    r.map(|_| ())
+}
+
+/// Rise or fall, of a signal or of the edge that starts a path.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn flip(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
+/// One pin of an OpenSTA path report.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ReportPoint {
+    /// `port` or `instance/PIN`.
+    pub pin: String,
+    /// Cell name, or `in`/`out` for ports.
+    pub cell: String,
+    pub edge: Edge,
+    pub time_ns: f64,
+}
+
+/// The data-arrival part of one `report_checks -format full` path.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PathReport {
+    pub startpoint: String,
+    pub endpoint: String,
+    pub points: Vec<ReportPoint>,
+    pub arrival_ns: f64,
+}
+
+impl PathReport {
+    /// Delay from the input port `port` to the end of the path (ns): the
+    /// arrival less the port's own arrival (the SDC input delay).
+    pub fn delay_from(&self, port: &str) -> Result<f64, String> {
+        let p =
+            self.points.iter().find(|p| p.pin == port && p.cell == "in").ok_or_else(|| format!("path report has no input port {port}"))?;
+        Ok(self.arrival_ns - p.time_ns)
+    }
+
+    /// Instance names along the path, in order (each instance once).
+    pub fn instances(&self) -> Vec<String> {
+        let mut v: Vec<String> = Vec::new();
+        for p in &self.points {
+            if let Some((inst, _)) = p.pin.rsplit_once('/') {
+                if v.last().map(|l| l != inst).unwrap_or(true) {
+                    v.push(inst.to_string());
+                }
+            }
+        }
+        v
+    }
+}
+
+fn is_num(t: &str) -> bool {
+    t.parse::<f64>().map(|v| v.is_finite()).unwrap_or(false)
+}
+
+/// Parse one path of `report_checks -format full` (any -fields). Every line
+/// of the arrival part must be understood; "No paths found.", a missing
+/// header, point or arrival line is an error naming the line.
+pub fn parse_path_report(text: &str) -> Result<PathReport, String> {
+    if text.lines().any(|l| l.trim() == "No paths found.") {
+        return Err("OpenSTA found no path (\"No paths found.\")".into());
+    }
+    let lines: Vec<&str> = text.lines().collect();
+    let field = |key: &str| -> Result<String, String> {
+        let l = lines.iter().find_map(|l| l.trim().strip_prefix(key)).ok_or_else(|| format!("path report has no '{key}' line"))?;
+        l.split_whitespace().next().map(str::to_string).ok_or_else(|| format!("path report: empty '{key}' line"))
+    };
+    let startpoint = field("Startpoint:")?;
+    let endpoint = field("Endpoint:")?;
+    let head = lines
+        .iter()
+        .position(|l| l.contains("Time") && l.trim_end().ends_with("Description"))
+        .ok_or("path report has no column header (Time ... Description)")?;
+    if !lines.get(head + 1).map(|l| !l.trim().is_empty() && l.trim().chars().all(|c| c == '-')).unwrap_or(false) {
+        return Err(format!("path report line {}: expected a dashed rule under the column header", head + 2));
+    }
+    let mut points = Vec::new();
+    let mut arrival = None;
+    for (k, raw) in lines.iter().enumerate().skip(head + 2) {
+        let n = k + 1;
+        let l = raw.trim();
+        let bad = || format!("path report line {n}: cannot parse '{l}'");
+        let toks: Vec<&str> = l.split_whitespace().collect();
+        let nums = toks.iter().take_while(|t| is_num(t)).count();
+        let rest = &toks[nums..];
+        if rest == ["data", "arrival", "time"] {
+            if nums != 1 {
+                return Err(bad());
+            }
+            arrival = Some(toks[0].parse::<f64>().unwrap());
+            break;
+        }
+        if nums == 0 {
+            return Err(bad());
+        }
+        let time: f64 = toks[nums - 1].parse().unwrap();
+        match rest {
+            ["clock", ..] => {}
+            [e, "input", "external", "delay"] if *e == "^" || *e == "v" => {}
+            [e, pin, cell] if (*e == "^" || *e == "v") && cell.starts_with('(') && cell.ends_with(')') && cell.len() > 2 => {
+                points.push(ReportPoint {
+                    pin: pin.to_string(),
+                    cell: cell[1..cell.len() - 1].to_string(),
+                    edge: if *e == "^" { Edge::Rise } else { Edge::Fall },
+                    time_ns: time,
+                });
+            }
+            _ => return Err(bad()),
+        }
+    }
+    let arrival_ns = arrival.ok_or("path report has no 'data arrival time' line")?;
+    let last = points.last().ok_or("path report has no pin on its path")?;
+    if last.pin != endpoint {
+        return Err(format!("path report ends at {} but its endpoint is {endpoint}", last.pin));
+    }
+    if (last.time_ns - arrival_ns).abs() > 1e-6 {
+        return Err(format!("path report: arrival {arrival_ns} differs from the endpoint's time {}", last.time_ns));
+    }
+    Ok(PathReport { startpoint, endpoint, points, arrival_ns })
+}
+
+/// The text between `IRSMITH_REPORT tag` and the next `IRSMITH_REPORT_END`.
+fn report_block<'a>(out: &'a str, tag: &str) -> Result<&'a str, String> {
+    let open = format!("IRSMITH_REPORT {tag}\n");
+    let s = out.find(&open).ok_or_else(|| format!("OpenSTA output has no '{tag}' report"))? + open.len();
+    let e = out[s..].find("IRSMITH_REPORT_END").ok_or_else(|| format!("OpenSTA output: '{tag}' report is not closed"))?;
+    Ok(&out[s..s + e])
+}
+
+/// The scripts fix the report units at ns and pF; check OpenSTA says so.
+fn check_units(out: &str) -> Result<(), String> {
+    let s = out.find("IRSMITH_UNITS_BEGIN").ok_or("OpenSTA output has no unit report")?;
+    let e = out[s..].find("IRSMITH_UNITS_END").ok_or("OpenSTA unit report is not closed")?;
+    let block = &out[s..s + e];
+    for want in [["time", "1ns"], ["capacitance", "1pF"]] {
+        if !block.lines().any(|l| l.split_whitespace().collect::<Vec<_>>() == want) {
+            return Err(format!("OpenSTA units are not '{} {}':\n{block}", want[0], want[1]));
+        }
+    }
+    Ok(())
+}
+
+/// What `sta_times_clean` found: the worst max path and the full output.
+#[derive(Clone, Debug)]
+pub struct StaReport {
+    pub worst: PathReport,
+    pub text: String,
+}
+
+fn design_env(lib: &Path, netlist: &Path, top: &str, sdc: &Path) -> Result<Vec<(&'static str, String)>, String> {
+    Ok(vec![("IRSMITH_LIB", abs(lib)?), ("IRSMITH_NETLIST", abs(netlist)?), ("IRSMITH_TOP", top.to_string()), ("IRSMITH_SDC", abs(sdc)?)])
+}
+
+/// OpenSTA links `netlist` (top `top`) against `lib`, reads `sdc`, passes
+/// check_setup and reports the worst path, all with no Warning or Error.
+pub fn sta_times_clean(lib: &Path, netlist: &Path, top: &str, sdc: &Path) -> Result<StaReport, String> {
+    let envs = design_env(lib, netlist, top, sdc)?;
+    let dir = scratch_dir("sta-time")?;
+    let what = format!("netlist {} with {} and {}", netlist.display(), lib.display(), sdc.display());
+    let r = run_sta_script(&what, "time_design.tcl", &envs, &dir);
+    std::fs::remove_dir_all(&dir).ok();
+    let text = r?;
+    check_units(&text)?;
+    let worst = parse_path_report(report_block(&text, "worst")?).map_err(|e| format!("{what}: {e}"))?;
+    Ok(StaReport { worst, text })
+}
+
+/// Rise and fall path reports from port `from` to port `to`, with the side
+/// inputs held at `cases` by set_case_analysis. Runs in `work`.
+#[allow(clippy::too_many_arguments)]
+pub fn path_arrivals(
+    lib: &Path,
+    netlist: &Path,
+    top: &str,
+    sdc: &Path,
+    from: &str,
+    to: &str,
+    cases: &[(String, bool)],
+    work: &Path,
+) -> Result<(PathReport, PathReport), String> {
+    let mut envs = design_env(lib, netlist, top, sdc)?;
+    envs.push(("IRSMITH_FROM", from.to_string()));
+    envs.push(("IRSMITH_TO", to.to_string()));
+    let cases_s: Vec<String> = cases.iter().map(|(p, v)| format!("{p} {}", *v as u8)).collect();
+    envs.push(("IRSMITH_CASES", cases_s.join(" ")));
+    std::fs::create_dir_all(work).map_err(|e| format!("cannot create {}: {e}", work.display()))?;
+    let what = format!("path {from} -> {to} of {}", netlist.display());
+    let text = run_sta_script(&what, "path_arrival.tcl", &envs, work)?;
+    check_units(&text)?;
+    let rise = parse_path_report(report_block(&text, "rise")?).map_err(|e| format!("{what}, {from} rising: {e}"))?;
+    let fall = parse_path_report(report_block(&text, "fall")?).map_err(|e| format!("{what}, {from} falling: {e}"))?;
+    Ok((rise, fall))
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+    use std::sync::Mutex;
+
+    /// Tests that set IRSMITH_STA / IRSMITH_YOSYS hold this lock, and so do
+    /// tests that run the tools, so no test sees another's override.
+    pub(crate) static TOOL_ENV: Mutex<()> = Mutex::new(());
+
+    pub(crate) fn lock() -> std::sync::MutexGuard<'static, ()> {
+        TOOL_ENV.lock().unwrap_or_else(|e| e.into_inner())
+    }
+
+    /// A minimal clean library: one inverter with scalar tables.
+    pub(crate) const MINI_LIB: &str = r#"library (mini) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  pulling_resistance_unit : "1kohm";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  nom_voltage : 1.8;
+  cell (inv) {
+    area : 1;
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (Y) {
+      direction : output;
+      function : "(!A)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.02"); }
+        cell_fall (scalar) { values ("0.01"); }
+        rise_transition (scalar) { values ("0.03"); }
+        fall_transition (scalar) { values ("0.02"); }
+      }
+    }
+  }
+}
+"#;
+
+    /// Scalar-table Liberty of our three cells, written by the test: enough
+    /// for Yosys and OpenSTA to run the whole flow. Its delays are not ours,
+    /// so only the flow is checked, not the verdict.
+    pub(crate) fn scalar_lib() -> String {
+        let cell = |name: &str, ins: &[&str], func: &str, area: f64, d: f64| {
+            let pins: String = ins.iter().map(|p| format!("    pin ({p}) {{ direction : input; capacitance : 0.0024; }}\n")).collect();
+            let arcs: String = ins
+                .iter()
+                .map(|p| {
+                    format!(
+                        "      timing () {{ related_pin : \"{p}\"; timing_sense : negative_unate;\n        cell_rise (scalar) {{ values (\"{d}\"); }}\n        cell_fall (scalar) {{ values (\"{:.4}\"); }}\n        rise_transition (scalar) {{ values (\"0.04\"); }}\n        fall_transition (scalar) {{ values (\"0.03\"); }} }}\n",
+                        d * 0.8
+                    )
+                })
+                .collect();
+            format!("  cell ({name}) {{\n    area : {area};\n{pins}    pin (Y) {{ direction : output; function : \"{func}\";\n{arcs}    }}\n  }}\n")
+        };
+        let head = MINI_LIB;
+        let head = &head[..head.find("  cell (inv)").unwrap()];
+        format!(
+            "{head}{}{}{}}}\n",
+            cell("inv_4", &["A"], "(!A)", 6.256, 0.03),
+            cell("nand2_1", &["A", "B"], "(!A) | (!B)", 3.75, 0.05),
+            cell("nand3_1", &["A", "B", "C"], "(!A) | (!B) | (!C)", 5.0, 0.07)
+        )
+    }
+
+    pub(crate) fn write_tmp(tag: &str, name: &str, text: &str) -> PathBuf {
+        let d = scratch_dir(tag).unwrap();
+        let p = d.join(name);
+        std::fs::write(&p, text).unwrap();
+        p
+    }
+
+    #[test]
+    fn clean_minimal_library_passes() {
+        let _g = lock();
+        let p = write_tmp("t-clean", "mini.lib", MINI_LIB);
+        sta_reads_clean(&p).unwrap();
+    }
+
+    #[test]
+    fn syntax_error_fails() {
+        let _g = lock();
+        let p = write_tmp("t-garbled", "g.lib", &MINI_LIB.replace("pin (A) {", "pin (A {"));
+        let e = sta_reads_clean(&p).unwrap_err();
+        assert!(e.contains("syntax error") && e.contains("g.lib"), "{e}");
+    }
+
+    #[test]
+    fn truncated_and_empty_libraries_fail() {
+        let _g = lock();
+        let p = write_tmp("t-trunc", "t.lib", &MINI_LIB[..300]);
+        assert!(sta_reads_clean(&p).is_err());
+        let p = write_tmp("t-empty", "e.lib", "");
+        assert!(sta_reads_clean(&p).is_err());
+        assert!(sta_reads_clean(Path::new("/nonexistent/irsmith.lib")).unwrap_err().contains("cannot find"));
+    }
+
+    #[test]
+    fn a_library_opensta_warns_on_fails() {
+        let _g = lock();
+        // A timing arc to a pin that does not exist: OpenSTA warns and goes on.
+        let p = write_tmp("t-warn", "w.lib", &MINI_LIB.replace("related_pin : \"A\";", "related_pin : \"Z\";"));
+        let e = sta_reads_clean(&p).unwrap_err();
+        assert!(e.contains("Warning") && e.contains("port Z not found"), "{e}");
+    }
+
+    #[test]
+    fn missing_sta_binary_is_a_clear_error() {
+        let _g = lock();
+        let p = write_tmp("t-nobin", "mini.lib", MINI_LIB);
+        std::env::set_var("IRSMITH_STA", "/nonexistent/irsmith-no-sta");
+        let r = sta_reads_clean(&p);
+        std::env::remove_var("IRSMITH_STA");
+        let e = r.unwrap_err();
+        assert!(e.contains("cannot run OpenSTA") && e.contains("IRSMITH_STA"), "{e}");
+    }
+
+    const TWO_CELLS: &str = "module chain(a, b, y);
+  input a;
+  input b;
+  output y;
+  wire _0_;
+  nand2_1 _1_ ( .A(a), .B(b), .Y(_0_) );
+  inv_4 _2_ ( .A(_0_), .Y(y) );
+endmodule
+";
+    const SDC: &str = "create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition 0.05 [all_inputs]
+set_load 0.01 [all_outputs]
+";
+
+    fn timing_case(tag: &str, netlist: &str, sdc: &str) -> (PathBuf, Result<StaReport, String>) {
+        let d = scratch_dir(tag).unwrap();
+        std::fs::write(d.join("cells.lib"), scalar_lib()).unwrap();
+        std::fs::write(d.join("m.v"), netlist).unwrap();
+        std::fs::write(d.join("c.sdc"), sdc).unwrap();
+        let r = sta_times_clean(&d.join("cells.lib"), &d.join("m.v"), "chain", &d.join("c.sdc"));
+        (d, r)
+    }
+
+    #[test]
+    fn times_a_mapped_netlist_clean() {
+        let _g = lock();
+        let (d, r) = timing_case("t-time", TWO_CELLS, SDC);
+        let r = r.unwrap();
+        // scalar arcs: nand2_1 then inv_4, the worst input edge (falling a
+        // or b: nand2 rises 0.05, inv falls 0.024) vs (0.04 + 0.03)
+        assert!((r.worst.arrival_ns - 0.074).abs() < 1e-9, "{}", r.worst.arrival_ns);
+        assert_eq!(r.worst.endpoint, "y");
+        std::fs::remove_dir_all(d).ok();
+    }
+
+    #[test]
+    fn timing_fails_on_unconstrained_design_unknown_cell_or_garbled_inputs() {
+        let _g = lock();
+        let no_clock: String = SDC.lines().filter(|l| !l.contains("vclk")).map(|l| format!("{l}\n")).collect();
+        let (_, r) = timing_case("t-time-noclk", TWO_CELLS, &no_clock);
+        assert!(r.unwrap_err().contains("unconstrained"));
+        let (_, r) = timing_case("t-time-cell", &TWO_CELLS.replace("inv_4 _2_", "buf_2 _2_"), SDC);
+        assert!(r.unwrap_err().contains("buf_2"));
+        let (_, r) = timing_case("t-time-sdc", TWO_CELLS, &SDC.replace("[all_inputs]\nset_load", "[all_inputs\nset_load"));
+        assert!(r.is_err());
+        let (_, r) = timing_case("t-time-v", &TWO_CELLS.replace("endmodule", ""), SDC);
+        assert!(r.is_err());
+    }
+
+    #[test]
+    fn judge_needs_status_zero_no_warning_and_the_marker() {
+        let ok = format!("read\n{DONE_MARKER}\n");
+        judge_sta_output("x", &ok, "", Some(0)).unwrap();
+        assert!(judge_sta_output("x", &ok, "", Some(1)).unwrap_err().contains("exit status 1"));
+        assert!(judge_sta_output("x", &ok, "", None).is_err());
+        assert!(judge_sta_output("x", "read\n", "", Some(0)).unwrap_err().contains("completion marker"));
+        let e = judge_sta_output("x", &ok, "Warning 1294: a.lib line 3, port Z not found.\n", Some(0)).unwrap_err();
+        assert!(e.contains("port Z not found"), "{e}");
+        assert!(judge_sta_output("x", &format!("Error: bad\n{DONE_MARKER}\n"), "", Some(0)).is_err());
+    }
+
+    pub(crate) const REPORT: &str = "Startpoint: a (input port clocked by vclk)
+Endpoint: y (output port clocked by vclk)
+Path Group: vclk
+Path Type: max
+
+      Delay        Time   Description
+-----------------------------------------------------------------
+   0.000000    0.000000   clock vclk (rise edge)
+   0.000000    0.000000   clock network delay (ideal)
+   0.100000    0.100000 ^ input external delay
+   0.000000    0.100000 ^ a (in)
+   0.000000    0.100000 ^ _19_/A (inv_4)
+   0.022817    0.122817 v _19_/Y (inv_4)
+   0.000000    0.122817 v _21_/B (nand3_1)
+   0.058737    0.181554 ^ _21_/Y (nand3_1)
+   0.000000    0.181554 ^ y (out)
+               0.181554   data arrival time
+
+  10.000000   10.000000   clock vclk (rise edge)
+   0.000000   10.000000   output external delay
+              10.000000   data required time
+-----------------------------------------------------------------
+               9.818446   slack (MET)
+";
+
+    #[test]
+    fn parses_a_full_path_report() {
+        let r = parse_path_report(REPORT).unwrap();
+        assert_eq!(r.startpoint, "a");
+        assert_eq!(r.endpoint, "y");
+        assert_eq!(r.points.len(), 6);
+        assert_eq!(r.points[0], ReportPoint { pin: "a".into(), cell: "in".into(), edge: Edge::Rise, time_ns: 0.1 });
+        assert_eq!(r.points[2].edge, Edge::Fall);
+        assert_eq!(r.points[4].cell, "nand3_1");
+        assert_eq!(r.arrival_ns, 0.181554);
+        assert!((r.delay_from("a").unwrap() - 0.081554).abs() < 1e-12);
+        assert!(r.delay_from("b").is_err());
+        assert_eq!(r.instances(), vec!["_19_".to_string(), "_21_".to_string()]);
+    }
+
+    #[test]
+    fn parses_a_report_with_more_fields() {
+        let t = "Startpoint: a (input port)
+Endpoint: y (output port)
+
+Fanout         Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------------
+                                  0.000000    0.000000 v input external delay
+     1    0.008600    0.050000    0.000000    0.000000 v a (in)
+                      0.050000    0.000000    0.000000 v _19_/A (inv_4)
+     1    0.010000    0.021021    0.040109    0.040109 ^ _19_/Y (inv_4)
+                      0.021021    0.000000    0.040109 ^ y (out)
+                                              0.040109   data arrival time
+";
+        let r = parse_path_report(t).unwrap();
+        assert_eq!(r.points.len(), 4);
+        assert_eq!(r.arrival_ns, 0.040109);
+    }
+
+    #[test]
+    fn garbled_reports_fail() {
+        // A time that is not a number.
+        let e = parse_path_report(&REPORT.replace("0.058737    0.181554 ^ _21_/Y", "0.058737    0.18x554 ^ _21_/Y")).unwrap_err();
+        assert!(e.contains("cannot parse"), "{e}");
+        // An unknown line inside the path.
+        assert!(
+            parse_path_report(&REPORT.replace("   0.000000    0.100000 ^ _19_/A (inv_4)\n", "   0.0 0.1 ^ _19_/A inv_4 extra\n")).is_err()
+        );
+        // Cut before the arrival line.
+        let cut = &REPORT[..REPORT.find("               0.181554   data arrival time").unwrap()];
+        assert!(parse_path_report(cut).unwrap_err().contains("data arrival time"));
+        // Arrival disagreeing with the last point.
+        assert!(parse_path_report(&REPORT.replace("0.181554   data arrival", "0.281554   data arrival")).is_err());
+        // No header, no path, empty text.
+        assert!(parse_path_report(&REPORT.replace("Description", "Desc")).is_err());
+        assert!(parse_path_report("No paths found.\n").unwrap_err().contains("no path"));
+        assert!(parse_path_report("").is_err());
+    }
+
+    #[test]
+    fn report_blocks_and_units_must_be_present() {
+        let out = "IRSMITH_UNITS_BEGIN\n time 1ns\n capacitance 1pF\nIRSMITH_UNITS_END\nIRSMITH_REPORT rise\nabc\nIRSMITH_REPORT_END\n";
+        check_units(out).unwrap();
+        assert_eq!(report_block(out, "rise").unwrap(), "abc\n");
+        assert!(report_block(out, "fall").is_err());
+        assert!(report_block("IRSMITH_REPORT rise\nabc\n", "rise").is_err());
+        assert!(check_units(&out.replace("1ns", "1ps")).is_err());
+        assert!(check_units("time 1ns\n").is_err());
+    }
+}

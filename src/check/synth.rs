@@ -1,0 +1,422 @@
+//! Yosys gate: map a small design onto a Liberty library and read back the
+//! mapped netlist. The script is sta/synth.ys.tmpl, built into the binary.
+//! A run fails on a non-zero exit, an ERROR or a Yosys warning, a missing
+//! output, an empty netlist, or a cell the library does not define.
+use super::sta::run_tool;
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+use std::time::Duration;
+
+const SYNTH_TMPL: &str = include_str!("../../sta/synth.ys.tmpl");
+const YOSYS_TIMEOUT: Duration = Duration::from_secs(600);
+
+/// The Yosys binary: $IRSMITH_YOSYS, else `yosys` on PATH.
+pub fn yosys_bin() -> String {
+    std::env::var("IRSMITH_YOSYS").unwrap_or_else(|_| "yosys".to_string())
+}
+
+/// Cell names a Liberty text defines (`cell (name)` or `cell ("name")`).
+pub fn liberty_cell_names(text: &str) -> BTreeSet<String> {
+    let b = text.as_bytes();
+    let mut names = BTreeSet::new();
+    let mut i = 0;
+    while let Some(k) = text[i..].find("cell") {
+        let s = i + k;
+        i = s + 4;
+        let before_ok = s == 0 || matches!(b[s - 1], b' ' | b'\t' | b'\n' | b'\r' | b'{' | b';');
+        let rest = text[i..].trim_start();
+        if !before_ok || !rest.starts_with('(') {
+            continue;
+        }
+        if let Some(close) = rest.find(')') {
+            let name = rest[1..close].trim().trim_matches('"').trim();
+            if !name.is_empty() && rest[close + 1..].trim_start().starts_with('{') {
+                names.insert(name.to_string());
+            }
+        }
+    }
+    names
+}
+
+/// One instance of a mapped netlist.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    /// Pin name -> net name (or a constant `1'h0` / `1'h1`).
+    pub pins: BTreeMap<String, String>,
+}
+
+/// A flat gate-level netlist as Yosys `write_verilog -noattr -noexpr` writes
+/// it: scalar ports, instances with named pin connections, plain assigns.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Netlist {
+    pub module: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub instances: Vec<Instance>,
+    /// `assign lhs = rhs;` pairs.
+    pub assigns: Vec<(String, String)>,
+}
+
+/// Split Verilog text into tokens, dropping comments; escaped identifiers
+/// (`\name `) keep their backslash and end at whitespace.
+fn tokens(text: &str) -> Vec<String> {
+    let mut out = Vec::new();
+    let c: Vec<char> = text.chars().collect();
+    let mut i = 0;
+    while i < c.len() {
+        let ch = c[i];
+        if ch.is_whitespace() {
+            i += 1;
+        } else if ch == '/' && c.get(i + 1) == Some(&'/') {
+            while i < c.len() && c[i] != '\n' {
+                i += 1;
+            }
+        } else if ch == '/' && c.get(i + 1) == Some(&'*') {
+            i += 2;
+            while i + 1 < c.len() && !(c[i] == '*' && c[i + 1] == '/') {
+                i += 1;
+            }
+            i += 2;
+        } else if ch == '\\' {
+            let s = i;
+            while i < c.len() && !c[i].is_whitespace() {
+                i += 1;
+            }
+            out.push(c[s..i].iter().collect());
+        } else if ch.is_alphanumeric() || ch == '_' || ch == '$' || ch == '\'' {
+            let s = i;
+            while i < c.len() && (c[i].is_alphanumeric() || c[i] == '_' || c[i] == '$' || c[i] == '\'') {
+                i += 1;
+            }
+            out.push(c[s..i].iter().collect());
+        } else {
+            out.push(ch.to_string());
+            i += 1;
+        }
+    }
+    out
+}
+
+/// Parse the one module of a mapped netlist. `what` names the file.
+pub fn parse_netlist(text: &str, what: &str) -> Result<Netlist, String> {
+    let t = tokens(text);
+    let err = |m: String| format!("mapped netlist {what}: {m}");
+    let mut i = t.iter().position(|x| x == "module").ok_or_else(|| err("no module".into()))?;
+    let module = t.get(i + 1).cloned().ok_or_else(|| err("module has no name".into()))?;
+    i = t[i..].iter().position(|x| x == ";").map(|k| i + k + 1).ok_or_else(|| err("module header not closed".into()))?;
+    let mut nl = Netlist { module, inputs: vec![], outputs: vec![], instances: vec![], assigns: vec![] };
+    let mut ended = false;
+    while i < t.len() {
+        let kw = t[i].as_str();
+        let stmt_end = t[i..].iter().position(|x| x == ";" || x == "endmodule").map(|k| i + k);
+        match kw {
+            "endmodule" => {
+                ended = true;
+                break;
+            }
+            "input" | "output" | "wire" => {
+                let e = stmt_end.ok_or_else(|| err(format!("'{kw}' not closed")))?;
+                let body = &t[i + 1..e];
+                if body.iter().any(|x| x == "[") {
+                    return Err(err(format!("bus declaration '{kw} {}' is not supported (scalar ports only)", body.join(" "))));
+                }
+                let names = body.iter().filter(|x| *x != ",").cloned();
+                match kw {
+                    "input" => nl.inputs.extend(names),
+                    "output" => nl.outputs.extend(names),
+                    _ => {}
+                }
+                i = e + 1;
+            }
+            "assign" => {
+                let e = stmt_end.ok_or_else(|| err("assign not closed".into()))?;
+                match &t[i + 1..e] {
+                    [l, eq, r] if eq == "=" => nl.assigns.push((l.clone(), r.clone())),
+                    other => return Err(err(format!("assign '{}' is not a plain net copy", other.join(" ")))),
+                }
+                i = e + 1;
+            }
+            _ => {
+                // cell instance: CELL NAME ( .PIN(net), ... );
+                let e = stmt_end.ok_or_else(|| err(format!("statement at '{kw}' not closed")))?;
+                let s = &t[i..e];
+                if s.len() < 4 || s[2] != "(" || s[s.len() - 1] != ")" {
+                    return Err(err(format!("cannot parse statement '{}'", s.join(" "))));
+                }
+                let mut pins = BTreeMap::new();
+                let mut k = 3;
+                while k < s.len() - 1 {
+                    match &s[k..] {
+                        [dot, pin, open, net, close, ..] if dot == "." && open == "(" && close == ")" => {
+                            if pins.insert(pin.clone(), net.clone()).is_some() {
+                                return Err(err(format!("instance {} connects pin {pin} twice", s[1])));
+                            }
+                            k += 5;
+                            if s[k] == "," {
+                                k += 1;
+                            }
+                        }
+                        _ => return Err(err(format!("instance {}: cannot parse connection at '{}'", s[1], s[k..].join(" ")))),
+                    }
+                }
+                nl.instances.push(Instance { name: s[1].clone(), cell: s[0].clone(), pins });
+                i = e + 1;
+            }
+        }
+    }
+    if !ended {
+        return Err(err("no endmodule".into()));
+    }
+    Ok(nl)
+}
+
+fn plain_path(p: &Path, what: &str) -> Result<String, String> {
+    let a = std::fs::canonicalize(p).map_err(|e| format!("cannot find {what} {}: {e}", p.display()))?;
+    let s = a.display().to_string();
+    if s.chars().any(|c| c.is_whitespace() || c == ';' || c == '"') {
+        return Err(format!("{what} path '{s}' has a space, ';' or '\"', which a Yosys script cannot carry"));
+    }
+    Ok(s)
+}
+
+/// Map `design` (top module `top`) onto the Liberty `lib` with Yosys in
+/// `work`; return the path of the mapped netlist (`work/mapped.v`).
+pub fn map_design(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<PathBuf, String> {
+    std::fs::create_dir_all(work).map_err(|e| format!("cannot create {}: {e}", work.display()))?;
+    let lib_s = plain_path(lib, "Liberty")?;
+    let design_s = plain_path(design, "design")?;
+    let work_abs = plain_path(work, "work folder")?;
+    if top.is_empty() || !top.chars().all(|c| c.is_alphanumeric() || c == '_') {
+        return Err(format!("top module name '{top}' is not a plain identifier"));
+    }
+    let out = Path::new(&work_abs).join("mapped.v");
+    std::fs::remove_file(&out).ok();
+    let script = SYNTH_TMPL
+        .replace("{{DESIGN}}", &design_s)
+        .replace("{{TOP}}", top)
+        .replace("{{LIB}}", &lib_s)
+        .replace("{{OUT}}", &out.display().to_string());
+    std::fs::write(Path::new(&work_abs).join("synth.ys"), &script).map_err(|e| format!("cannot write synth.ys in {work_abs}: {e}"))?;
+    // abc keeps its files under TMPDIR and stalls when the path is long or
+    // TERM is unset: give each run a short TMPDIR of its own.
+    let tmp = short_tmpdir()?;
+    let bin = yosys_bin();
+    let run = run_tool(
+        "Yosys",
+        "IRSMITH_YOSYS",
+        &bin,
+        &["-q", "-l", "yosys.log", "-s", "synth.ys"],
+        &[("TMPDIR", tmp.display().to_string()), ("TERM", "xterm".to_string())],
+        Path::new(&work_abs),
+        YOSYS_TIMEOUT,
+    );
+    std::fs::remove_dir_all(&tmp).ok();
+    let run = run?;
+    let log = std::fs::read_to_string(Path::new(&work_abs).join("yosys.log")).unwrap_or_default();
+    let what = format!("Yosys mapping {} onto {}", design.display(), lib.display());
+    judge_yosys_output(&what, &log, &run.stdout, &run.stderr, run.status)?;
+    let text = std::fs::read_to_string(&out).map_err(|e| format!("{what}: no mapped netlist {}: {e}", out.display()))?;
+    let nl = parse_netlist(&text, &out.display().to_string())?;
+    let lib_text = std::fs::read_to_string(lib).map_err(|e| format!("cannot read Liberty {}: {e}", lib.display()))?;
+    check_mapped(&nl, &liberty_cell_names(&lib_text), &what)?;
+    Ok(out)
+}
+
+fn short_tmpdir() -> Result<PathBuf, String> {
+    use std::sync::atomic::{AtomicUsize, Ordering};
+    static N: AtomicUsize = AtomicUsize::new(0);
+    let d = PathBuf::from(format!("/tmp/ys.{}.{}", std::process::id(), N.fetch_add(1, Ordering::Relaxed)));
+    std::fs::create_dir_all(&d).map_err(|e| format!("cannot create {}: {e}", d.display()))?;
+    Ok(d)
+}
+
+/// Judge a Yosys run: exit status, ERROR lines and Yosys's own warnings.
+/// ABC's chatter (lines starting `ABC:`) is not Yosys's verdict and is kept
+/// out; a warning there that matters shows up as a bad netlist instead.
+pub fn judge_yosys_output(what: &str, log: &str, stdout: &str, stderr: &str, status: Option<i32>) -> Result<(), String> {
+    let flagged: Vec<&str> = log
+        .lines()
+        .chain(stdout.lines())
+        .chain(stderr.lines())
+        .filter(|l| !l.trim_start().starts_with("ABC:"))
+        .filter(|l| l.contains("ERROR") || l.trim_start().starts_with("Warning:"))
+        .collect();
+    let mut problems = Vec::new();
+    if status != Some(0) {
+        problems.push(format!("exit status {}", status.map(|s| s.to_string()).unwrap_or_else(|| "none (killed)".into())));
+    }
+    if !flagged.is_empty() {
+        let mut seen = BTreeSet::new();
+        let uniq: Vec<&str> = flagged.into_iter().filter(|l| seen.insert(*l)).collect();
+        problems.push(format!("{} ERROR/Warning line(s):\n    {}", uniq.len(), uniq.join("\n    ")));
+    }
+    if log.trim().is_empty() {
+        problems.push("empty log".into());
+    }
+    if problems.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("{what}: {}", problems.join("; ")))
+    }
+}
+
+/// A mapped netlist has instances, and only of cells the library defines.
+pub fn check_mapped(nl: &Netlist, lib_cells: &BTreeSet<String>, what: &str) -> Result<(), String> {
+    if nl.instances.is_empty() {
+        return Err(format!("{what}: the mapped netlist of {} has no cell instance", nl.module));
+    }
+    let foreign: BTreeSet<String> = nl.instances.iter().filter(|i| !lib_cells.contains(&i.cell)).map(|i| i.cell.clone()).collect();
+    if !foreign.is_empty() {
+        return Err(format!(
+            "{what}: mapped netlist uses cell(s) not in the library: {}",
+            foreign.into_iter().collect::<Vec<_>>().join(", ")
+        ));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+    use crate::check::sta::scratch_dir;
+    use crate::check::sta::tests::{lock, scalar_lib, MINI_LIB};
+
+    pub(crate) const MAPPED: &str = "/* Generated by Yosys */
+module chain(a, b, y);
+  input a;
+  wire a;
+  input b;
+  wire b;
+  output y;
+  wire y;
+  wire _0_;
+  nand2_1 _1_ (
+    .A(a),
+    .B(b),
+    .Y(_0_)
+  );
+  inv_4 _2_ (
+    .A(_0_),
+    .Y(y)
+  );
+endmodule
+";
+
+    #[test]
+    fn reads_a_mapped_netlist() {
+        let nl = parse_netlist(MAPPED, "inline").unwrap();
+        assert_eq!(nl.module, "chain");
+        assert_eq!(nl.inputs, vec!["a", "b"]);
+        assert_eq!(nl.outputs, vec!["y"]);
+        assert_eq!(nl.instances.len(), 2);
+        assert_eq!(nl.instances[0].cell, "nand2_1");
+        assert_eq!(nl.instances[0].pins["B"], "b");
+        assert_eq!(nl.instances[1].pins["Y"], "y");
+    }
+
+    #[test]
+    fn garbled_netlists_fail() {
+        assert!(parse_netlist(&MAPPED.replace("endmodule", ""), "x").unwrap_err().contains("endmodule"));
+        assert!(parse_netlist(&MAPPED.replace(".B(b),", ".B b,"), "x").is_err());
+        assert!(parse_netlist(&MAPPED.replace("input a;", "input [1:0] a;"), "x").unwrap_err().contains("bus"));
+        assert!(parse_netlist("", "x").is_err());
+        let nl = parse_netlist(&MAPPED.replace("  wire _0_;", "  assign y = a;"), "x").unwrap();
+        assert_eq!(nl.assigns, vec![("y".to_string(), "a".to_string())]);
+        assert!(parse_netlist(&MAPPED.replace("  wire _0_;", "  assign y = a & b;"), "x").is_err());
+    }
+
+    #[test]
+    fn finds_liberty_cell_names() {
+        let t = "library (l) {\n cell (\"inv_4\") {\n cell_footprint : \"x\";\n cell_rise (t) {}\n }\n cell(nand2_1){ }\n}";
+        let n = liberty_cell_names(t);
+        assert_eq!(n.into_iter().collect::<Vec<_>>(), vec!["inv_4".to_string(), "nand2_1".to_string()]);
+        assert_eq!(liberty_cell_names(MINI_LIB).into_iter().collect::<Vec<_>>(), vec!["inv".to_string()]);
+    }
+
+    #[test]
+    fn foreign_or_no_cells_fail() {
+        let nl = parse_netlist(MAPPED, "x").unwrap();
+        let lib: BTreeSet<String> = ["inv_4", "nand2_1"].iter().map(|s| s.to_string()).collect();
+        check_mapped(&nl, &lib, "t").unwrap();
+        let only_inv: BTreeSet<String> = ["inv_4"].iter().map(|s| s.to_string()).collect();
+        assert!(check_mapped(&nl, &only_inv, "t").unwrap_err().contains("nand2_1"));
+        let empty = Netlist { instances: vec![], ..nl };
+        assert!(check_mapped(&empty, &lib, "t").unwrap_err().contains("no cell instance"));
+    }
+
+    #[test]
+    fn yosys_judge_flags_errors_and_warnings_not_abc_chatter() {
+        let log = "1. Executing\nABC: Warning: The network is combinational\n";
+        judge_yosys_output("t", log, "", "", Some(0)).unwrap();
+        assert!(judge_yosys_output("t", log, "", "", Some(1)).is_err());
+        assert!(judge_yosys_output("t", &format!("{log}Warning: Replacing memory\n"), "", "", Some(0)).is_err());
+        assert!(judge_yosys_output("t", log, "", "ERROR: Can't open input file\n", Some(0)).is_err());
+        assert!(judge_yosys_output("t", "", "", "", Some(0)).is_err());
+    }
+
+    const NAND_DESIGN: &str = "module top (a, b, y);\n input a, b;\n output y;\n assign y = ~(a & b);\nendmodule\n";
+
+    fn setup(tag: &str, design: &str) -> PathBuf {
+        let d = scratch_dir(tag).unwrap();
+        std::fs::write(d.join("cells.lib"), scalar_lib()).unwrap();
+        std::fs::write(d.join("top.v"), design).unwrap();
+        d
+    }
+
+    #[test]
+    fn maps_a_tiny_design_with_yosys() {
+        let _g = lock();
+        let d = setup("t-ys", NAND_DESIGN);
+        let out = map_design(&d.join("cells.lib"), &d.join("top.v"), "top", &d.join("work")).unwrap();
+        let nl = parse_netlist(&std::fs::read_to_string(out).unwrap(), "mapped").unwrap();
+        assert_eq!(nl.instances.len(), 1);
+        assert_eq!(nl.instances[0].cell, "nand2_1");
+    }
+
+    #[test]
+    fn a_cell_the_library_lacks_fails() {
+        let _g = lock();
+        // A flip-flop: the library has none, so Yosys leaves its own cell.
+        let d = setup("t-ys-ff", "module top (clk, a, y);\n input clk, a;\n output reg y;\n always @(posedge clk) y <= ~a;\nendmodule\n");
+        let e = map_design(&d.join("cells.lib"), &d.join("top.v"), "top", &d.join("work")).unwrap_err();
+        assert!(e.contains("not in the library") && e.contains("DFF"), "{e}");
+    }
+
+    #[test]
+    fn an_empty_design_fails() {
+        let _g = lock();
+        let d = setup("t-ys-empty", "module top (a, y);\n input a;\n output y;\n assign y = a;\nendmodule\n");
+        let e = map_design(&d.join("cells.lib"), &d.join("top.v"), "top", &d.join("work")).unwrap_err();
+        assert!(e.contains("no cell instance"), "{e}");
+    }
+
+    #[test]
+    fn a_garbled_library_fails() {
+        let _g = lock();
+        let d = setup("t-ys-badlib", NAND_DESIGN);
+        let lib = scalar_lib();
+        std::fs::write(d.join("cells.lib"), &lib[..lib.len() / 2]).unwrap();
+        assert!(map_design(&d.join("cells.lib"), &d.join("top.v"), "top", &d.join("work")).is_err());
+    }
+
+    #[test]
+    fn garbled_design_fails() {
+        let _g = lock();
+        let d = setup("t-ys-bad", "module top (a, y);\n input a\n output y;\n assign y = ~a;\n");
+        let e = map_design(&d.join("cells.lib"), &d.join("top.v"), "top", &d.join("work")).unwrap_err();
+        assert!(e.contains("ERROR"), "{e}");
+    }
+
+    #[test]
+    fn missing_yosys_binary_is_a_clear_error() {
+        let _g = lock();
+        let d = setup("t-ys-nobin", NAND_DESIGN);
+        std::env::set_var("IRSMITH_YOSYS", "/nonexistent/irsmith-no-yosys");
+        let r = map_design(&d.join("cells.lib"), &d.join("top.v"), "top", &d.join("work"));
+        std::env::remove_var("IRSMITH_YOSYS");
+        let e = r.unwrap_err();
+        assert!(e.contains("cannot run Yosys") && e.contains("IRSMITH_YOSYS"), "{e}");
+    }
+}

@@ -1,0 +1,168 @@
+//! The steps the CLI runs, with their files under the output folder:
+//! results/<set>.json (CellResults), model.json (surrogates), lib/*.lib
+//! (Liberty), reports/*.txt. Bulk results stay out of the repository.
+use crate::cells::{self, CellDef};
+use crate::deck::Kit;
+use crate::doe;
+use crate::point::Coded;
+use crate::predict::model::{fit_cell, CellModel};
+use crate::sim::cache::Cache;
+use crate::sim::characterise::{NamedPoint, Setup};
+use crate::sim::pool::{Pool, PoolStats};
+use crate::sim::result::CellResult;
+use std::path::{Path, PathBuf};
+
+/// The pair whose cross-term beta_ij is checked at the four corners of that
+/// pair (others at 0): x1 (dVth P) and x3 (L ratio P).
+pub const CORNER_PAIR: (usize, usize) = (0, 2);
+
+#[derive(Clone, Debug)]
+pub struct Paths {
+    pub root: PathBuf,
+    pub out: PathBuf,
+    pub cache: PathBuf,
+    pub runs: PathBuf,
+}
+
+impl Paths {
+    pub fn new(root: &Path, out: &Path, cache: &Path) -> Paths {
+        Paths { root: root.to_path_buf(), out: out.to_path_buf(), cache: cache.to_path_buf(), runs: out.join("runs") }
+    }
+    pub fn results(&self, set: &str) -> PathBuf {
+        self.out.join("results").join(format!("{set}.json"))
+    }
+    pub fn model(&self) -> PathBuf {
+        self.out.join("model.json")
+    }
+    pub fn lib_dir(&self) -> PathBuf {
+        self.out.join("lib")
+    }
+    pub fn reports(&self) -> PathBuf {
+        self.out.join("reports")
+    }
+}
+
+/// The named design points of a set.
+pub fn point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
+    let named = |prefix: &str, pts: Vec<Coded>| pts.into_iter().enumerate().map(|(k, p)| NamedPoint { name: format!("{prefix}-{k:02}"), point: p }).collect::<Vec<_>>();
+    Ok(match set {
+        "nominal" => vec![NamedPoint { name: "nominal".into(), point: Coded::NOMINAL }],
+        "train" => named("train", doe::training_design()),
+        "holdout" => named("hold", doe::holdout_points()),
+        "corners" => named("corner", doe::pair_corners(CORNER_PAIR.0, CORNER_PAIR.1)),
+        other => return Err(format!("unknown point set '{other}' (nominal, train, holdout, corners)")),
+    })
+}
+
+pub const SETS: [&str; 4] = ["nominal", "train", "holdout", "corners"];
+
+pub fn select_cells(names: &[String]) -> Result<Vec<&'static CellDef>, String> {
+    if names.is_empty() {
+        return Ok(cells::CELLS.iter().collect());
+    }
+    names.iter().map(|n| cells::find(n).ok_or_else(|| format!("unknown cell '{n}' (known: inv_4, nand2_1, nand3_1)"))).collect()
+}
+
+pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
+    let dir = path.parent().ok_or_else(|| format!("{} has no folder", path.display()))?;
+    std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    let tmp = dir.join(format!(".{}.tmp{}", path.file_name().unwrap().to_string_lossy(), std::process::id()));
+    std::fs::write(&tmp, text).map_err(|e| format!("cannot write {}: {e}", tmp.display()))?;
+    std::fs::rename(&tmp, path).map_err(|e| format!("cannot rename to {}: {e}", path.display()))
+}
+
+pub fn read_results(path: &Path) -> Result<Vec<CellResult>, String> {
+    let t = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e} (run `irsmith characterise` first)", path.display()))?;
+    serde_json::from_str(&t).map_err(|e| format!("{}: not a results file: {e}", path.display()))
+}
+
+pub fn read_models(path: &Path) -> Result<Vec<CellModel>, String> {
+    let t = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e} (run `irsmith fit` first)", path.display()))?;
+    serde_json::from_str(&t).map_err(|e| format!("{}: not a model file: {e}", path.display()))
+}
+
+/// Run one point set for the cells; write results/<set>.json and return the
+/// pool's counts.
+pub fn characterise(paths: &Paths, kit: &str, cells: Vec<&'static CellDef>, set: &str, jobs: usize, progress: bool) -> Result<PoolStats, String> {
+    let kit = Kit::locate(kit)?;
+    let (setup, _, _) = Setup::from_kit(kit, &paths.root, cells)?;
+    let points = point_set(set)?;
+    let pool = Pool { workers: jobs, run_root: paths.runs.clone(), cache: Cache::new(&paths.cache), progress };
+    let (results, stats) = setup.run(&pool, &points).map_err(|e| e.join("\n"))?;
+    write_atomic(&paths.results(set), &serde_json::to_string(&results).map_err(|e| e.to_string())?)?;
+    Ok(stats)
+}
+
+/// Fit every cell from the nominal and training results.
+pub fn fit(paths: &Paths) -> Result<Vec<CellModel>, String> {
+    let nominal = read_results(&paths.results("nominal"))?;
+    let train = read_results(&paths.results("train"))?;
+    let mut models = Vec::new();
+    for n in &nominal {
+        let t: Vec<CellResult> = train.iter().filter(|r| r.cell == n.cell).cloned().collect();
+        models.push(fit_cell(n, &t)?);
+    }
+    write_atomic(&paths.model(), &serde_json::to_string(&models).map_err(|e| e.to_string())?)?;
+    Ok(models)
+}
+
+pub fn append_run_log(paths: &Paths, line: &str) -> Result<(), String> {
+    use std::io::Write;
+    let p = paths.reports().join("runs.txt");
+    std::fs::create_dir_all(paths.reports()).map_err(|e| e.to_string())?;
+    let mut f = std::fs::OpenOptions::new().create(true).append(true).open(&p).map_err(|e| format!("{}: {e}", p.display()))?;
+    writeln!(f, "{line}").map_err(|e| e.to_string())
+}
+
+/// Adjusted R^2 per response class (min and median over every response of
+/// every cell), beside the paper's values, which are a comparison only.
+pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
+    use crate::predict::model::{adj_r2_summary, CLASSES};
+    let mut s = String::from("Adjusted R^2 of the Eq. (1) fits per response class (min / median over responses)\n");
+    s.push_str(&format!("points per fit: {}\n", models.iter().map(|m| m.n_points.to_string()).collect::<Vec<_>>().join(", ")));
+    for c in CLASSES {
+        let sm = adj_r2_summary(models, c)?;
+        let paper = match c {
+            "delay" => "paper (inverter delay): 0.995",
+            "leakage" => "paper (inverter leakage): 0.968",
+            _ => "paper: no figure",
+        };
+        s.push_str(&format!("{c:<16} min {:.5}  median {:.5}  ({} responses)   {paper}\n", sm.min, sm.median, sm.count));
+    }
+    Ok(s)
+}
+
+/// Predicted Liberty for point `x`, one file per cell; each file passes the
+/// power-pin checks before it is kept.
+pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<PathBuf>, String> {
+    let kit = Kit::locate(kit)?;
+    let models = read_models(&paths.model())?;
+    let (_, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
+    let mut written = Vec::new();
+    for m in &models {
+        let def = cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?;
+        let netlist = crate::deck::Netlist::read(&def.netlist_path(&paths.root))?;
+        let r = m.predict(x);
+        let lib = crate::predict::liberty_out::cell_library(&format!("irsmith_{}_{}", def.name, crate::predict::liberty_out::corner_name(&header)), def, &r, &header, crate::predict::liberty_out::gate_area(&netlist));
+        let problems = crate::liberty::check_power_pins(&lib);
+        if !problems.is_empty() {
+            return Err(format!("cell {}: written Liberty fails the power-pin checks: {}", def.name, problems.join("; ")));
+        }
+        let p = dir.join(format!("{}.lib", def.name));
+        write_atomic(&p, &lib.to_string())?;
+        written.push(p);
+    }
+    Ok(written)
+}
+
+pub fn merge(files: &[PathBuf], name: &str, output: &Path) -> Result<(), String> {
+    if files.is_empty() {
+        return Err("merge: no Liberty files given".into());
+    }
+    let lib = crate::liberty::merge_library_files(files, name).map_err(|e| e.to_string())?;
+    let problems = crate::liberty::check_power_pins(&lib);
+    if !problems.is_empty() {
+        return Err(format!("merged library fails the power-pin checks: {}", problems.join("; ")));
+    }
+    write_atomic(output, &lib.to_string())
+}
