@@ -13,8 +13,11 @@ use crate::sim::result::CellResult;
 use std::path::{Path, PathBuf};
 
 /// The pair whose cross-term beta_ij is checked at the four corners of that
-/// pair (others at 0): x1 (dVth P) and x3 (L ratio P).
-pub const CORNER_PAIR: (usize, usize) = (0, 2);
+/// pair (others at 0): x1 (dVth P) and x2 (dVth N), the Vth pair of the
+/// paper's Tables 4 and 5. Of the 15 pairs, its cross-term moves the delay
+/// tables most at its corners (up to 6 times the delay limit in the
+/// training fit of 2026-12-17), so a wrong beta_12 shows there.
+pub const CORNER_PAIR: (usize, usize) = (0, 1);
 
 #[derive(Clone, Debug)]
 pub struct Paths {

@@ -67,7 +67,8 @@ pub fn judge(items: &[Item], limit: Limit) -> Result<Verdict, String> {
         }
         let e = it.error();
         let a = limit.allowed(it.reference);
-        let ratio = e / a;
+        // An exact limit (allowed 0): a match is ratio 0, any error infinite.
+        let ratio = if a > 0.0 { e / a } else if e == 0.0 { 0.0 } else { f64::INFINITY };
         if ratio > v.worst_ratio {
             v.worst_ratio = ratio;
             v.worst_label = it.label.clone();
@@ -203,6 +204,17 @@ mod tests {
         // Not the min or the max.
         assert_ne!(median(&[0.9, 0.1, 0.5]).unwrap(), 0.9);
         assert_ne!(median(&[0.9, 0.1, 0.5]).unwrap(), 0.1);
+    }
+
+    #[test]
+    fn exact_limit_judges_a_match_and_a_mismatch() {
+        let exact = Limit { rel: 0.0, abs: 0.0 };
+        let v = judge(&[Item::new("sense", -1.0, -1.0)], exact).unwrap();
+        assert!(v.pass());
+        assert_eq!(v.worst_label, "sense");
+        let v = judge(&[Item::new("ok", -1.0, -1.0), Item::new("wrong", 1.0, -1.0)], exact).unwrap();
+        assert!(!v.pass());
+        assert_eq!(v.worst_label, "wrong");
     }
 
     #[test]

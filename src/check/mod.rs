@@ -5,3 +5,5 @@ pub use gates::run_gates;
 pub mod path;
 pub mod sta;
 pub mod synth;
+pub mod independent;
+pub mod vth;

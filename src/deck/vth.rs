@@ -5,10 +5,18 @@
 //! Sign: a positive dVth raises |Vth| for both types. BSIM4 adds delvto to
 //! the signed vth0, so an NMOS gets +delvto and a PMOS -delvto.
 //!
-//! Gain: delvto does not move the constant-current Vth one for one in these
-//! model bins (the PMOS bin moves about 0.92 V per V). The maps below turn a
-//! requested Vth shift into the delvto that gives it; the Id-Vg test
-//! (tests/vth_shift.rs) checks the result within 2 mV.
+//! Gain: delvto does not move the constant-current Vth (|Id| = 100 nA * W/L
+//! at |Vds| = 50 mV) one for one in these models, and for the PMOS not at a
+//! constant rate: at W 1.0 L 0.15 um it moves 0.898 V per V of delvto that
+//! lowers |Vth| by 100 mV and 0.916 V per V that raises it, and up to 2 %
+//! more at L ratio 1.10. A constant PMOS gain leaves 2.1 mV or more of error
+//! somewhere on the +-100 mV x L/W corner set, so each type gets a quadratic
+//! |delvto| = a1 * dVth + a2 * dVth^2. The coefficients are a least-squares
+//! fit over the nominal geometry and the four L ratio 1.00/1.10 x W ratio
+//! 0.90/1.10 corners (a fit at nominal alone leaves the PMOS at 2.0 mV at
+//! L 1.10 W 1.10), from raw delvto of -140..140 mV in 20 mV steps, tt, 25 C
+//! (`check::vth::calibrate`). The Id-Vg test (tests/vth_shift.rs) re-runs
+//! that calibration and checks every shift within 2 mV.
 use super::netlist::{Kind, Netlist};
 use super::template::{fill, DELVTO};
 use super::num;
@@ -17,15 +25,19 @@ use crate::point::Physical;
 /// delvto (signed, as BSIM4 takes it) for a requested |Vth| shift.
 pub fn delvto_for(kind: Kind, dvth: f64) -> f64 {
     match kind {
-        Kind::N => DELVTO_PER_VTH_N * dvth,
-        Kind::P => -DELVTO_PER_VTH_P * dvth,
+        Kind::N => DELVTO_PER_VTH_N * dvth + DELVTO_PER_VTH2_N * dvth * dvth,
+        Kind::P => -(DELVTO_PER_VTH_P * dvth + DELVTO_PER_VTH2_P * dvth * dvth),
     }
 }
 
-/// delvto per volt of constant-current Vth shift, NMOS.
-pub const DELVTO_PER_VTH_N: f64 = 1.0 / 1.008;
-/// delvto per volt of constant-current Vth shift, PMOS.
-pub const DELVTO_PER_VTH_P: f64 = 1.0 / 0.906;
+/// |delvto| per volt of constant-current Vth shift, NMOS (linear term).
+pub const DELVTO_PER_VTH_N: f64 = 0.98986;
+/// Quadratic term of the NMOS map (1/V).
+pub const DELVTO_PER_VTH2_N: f64 = -0.02765;
+/// |delvto| per volt of constant-current Vth shift, PMOS (linear term).
+pub const DELVTO_PER_VTH_P: f64 = 1.09411;
+/// Quadratic term of the PMOS map (1/V).
+pub const DELVTO_PER_VTH2_P: f64 = -0.11115;
 
 /// The .control lines that add the point's delvto to every device.
 pub fn delvto_block(netlist: &Netlist, p: &Physical) -> String {
@@ -57,5 +69,13 @@ mod tests {
         assert!(delvto_for(Kind::N, 0.1) > 0.0);
         assert!(delvto_for(Kind::P, 0.1) < 0.0, "PMOS vth0 is negative: a higher |Vth| is a negative delvto");
         assert_eq!(delvto_for(Kind::N, 0.0), 0.0);
+        // The quadratic term never turns the sign over the +-100 mV range.
+        for k in -10..=10 {
+            let dv = k as f64 * 0.01;
+            if k != 0 {
+                assert_eq!(delvto_for(Kind::N, dv).signum(), dv.signum(), "{dv}");
+                assert_eq!(delvto_for(Kind::P, dv).signum(), -dv.signum(), "{dv}");
+            }
+        }
     }
 }

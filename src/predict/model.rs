@@ -85,6 +85,8 @@ impl CellModel {
                     fall_transition: eval_table(&a.fall_transition, &m.fall_transition, x, false),
                     rise_power: eval_table(&a.rise_power, &m.rise_power, x, false),
                     fall_power: eval_table(&a.fall_power, &m.fall_power, x, false),
+                    out_after_input_rise: a.out_after_input_rise,
+                    out_after_input_fall: a.out_after_input_fall,
                 }
             })
             .collect();

@@ -20,6 +20,10 @@ pub struct ArcResult {
     pub rise_power: Table,
     /// Internal energy per output-falling transition (J).
     pub fall_power: Table,
+    /// Settled output voltage after the input rose, and after it fell, at
+    /// grid point (0,0): the simulated sense of the arc.
+    pub out_after_input_rise: f64,
+    pub out_after_input_fall: f64,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -131,6 +135,8 @@ pub fn from_records(cell: &CellDef, point: &Coded, cond: &Conditions, grid: &Gri
             fall_transition: t("fall_transition", &tr)?,
             rise_power: t("q_rise", &e_rise)?,
             fall_power: t("q_fall", &e_fall)?,
+            out_after_input_rise: get(&format!("{pin}.0.0.v_end_fall"))?,
+            out_after_input_fall: get(&format!("{pin}.0.0.v_end_rise"))?,
         };
         let qr = get(&format!("{pin}.{PINCAP_SLEW_INDEX}.{PINCAP_LOAD_INDEX}.qin_rise"))?;
         let qf = get(&format!("{pin}.{PINCAP_SLEW_INDEX}.{PINCAP_LOAD_INDEX}.qin_fall"))?;

@@ -1,0 +1,56 @@
+# irsmith: the main job and the tests.
+#   make        characterise the default cells, fit, write the predicted
+#               Liberty of the nominal point and merge it (out/lib/)
+#   make test   everything CI runs: unit and integration tests, the main job,
+#               every sign-off gate, the planted faults, then UNMET.md
+JOBS    ?= $(shell nproc)
+OUT     ?= out
+CACHE   ?= cache
+IRSMITH := target/release/irsmith
+RUN     := $(IRSMITH) --out $(OUT) --cache $(CACHE)
+MERGED  := $(OUT)/lib/irsmith_tt_025C_1v80.lib
+CELLS   := inv_4 nand2_1 nand3_1
+
+.PHONY: all build characterise fit lib test unit signoff faults unmet clean
+
+all: lib
+
+build:
+	cargo build --release --locked
+
+characterise: build
+	$(RUN) characterise --set all -j $(JOBS)
+
+fit: characterise
+	$(RUN) fit
+
+lib: fit
+	rm -rf $(OUT)/lib
+	$(RUN) predict
+	$(RUN) merge -o $(MERGED) $(addprefix $(OUT)/lib/,$(addsuffix .lib,$(CELLS)))
+
+unit: build
+	cargo test --release --locked -- --test-threads=$(JOBS)
+
+signoff: lib
+	$(RUN) check all
+
+faults: lib
+	bash tests/faults/run.sh
+
+unmet:
+	@echo "==== UNMET.md (unmet figures and what is not built yet)"
+	@cat UNMET.md
+
+# Every step runs even when an earlier one fails, so the log shows them
+# all; the target fails if any did.
+test: build
+	@st=0; \
+	$(MAKE) --no-print-directory unit || st=1; \
+	$(MAKE) --no-print-directory signoff || st=1; \
+	$(MAKE) --no-print-directory faults || st=1; \
+	$(MAKE) --no-print-directory unmet; \
+	exit $$st
+
+clean:
+	rm -rf $(OUT)

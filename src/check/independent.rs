@@ -1,0 +1,828 @@
+//! Independent measurements of every Liberty entry type at the nominal point,
+//! each made another way than the cell deck (decks/cell.sp), and their
+//! comparison with the Liberty values.
+//!
+//! - cell_rise/cell_fall, rise/fall_transition: a PWL input (not PULSE) of the
+//!   same 20-80 % slew, Gear integration, a tran of its own per edge started
+//!   from the settled state, crossing times from `when` measures; delays and
+//!   slews are computed here from the crossing times.
+//! - rise_power/fall_power: from the ground-side current, not the supply's.
+//!   By charge conservation the charge VPWR gave is what left through
+//!   VGND/VNB plus what the load took (C times its actual voltage change)
+//!   less what the input sources pushed in (gate charge that left through
+//!   the supply rails); E = VDD*Q - the cell deck's share of C*V^2.
+//! - cycle_energy: one tran with both edges; the VPWR energy over the cycle
+//!   must equal rise_power + fall_power + C*V^2 whatever the split.
+//! - capacitance: small-signal input admittance, C = Im(Y)/(2 pi f), at a
+//!   few frequencies at each bias of a DC sweep of the pin over 0..VDD with
+//!   the side inputs at their non-controlling value; the output follows the
+//!   DC transfer, so Miller feedback is included. Its mean over the sweep is
+//!   the quasi-static charge for a full swing over VDD.
+//! - rise/fall_capacitance: a constant current charges (discharges) the pin
+//!   from one rail; the time it takes to reach the other rail times the
+//!   current is the charge of the full swing, over VDD. The full swing, not
+//!   20-80 %: the Liberty value is the charge of the whole edge, and most of
+//!   the Miller charge falls inside 20-80 %, so a 20-80 % figure is larger.
+//! - timing_sense: the sign of the output change between the pin's two DC
+//!   levels (-1 negative_unate, +1 positive_unate).
+//! - leakage: the VGND+VNB current at each state by `op`, with gmin and
+//!   abstol a thousand and a hundred times finer than the cell deck's.
+use crate::cells::CellDef;
+use crate::deck::template::fill;
+use crate::deck::{num, ramp_time, Grid};
+use crate::point::Coded;
+use crate::sim::characterise::Setup;
+use crate::sim::ngspice::JobLabel;
+use crate::sim::pool::{Job, Pool};
+use crate::sim::Records;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+pub const CELL: &str = include_str!("../../decks/check_cell.sp");
+pub const EDGE: &str = include_str!("../../decks/check_edge.sp");
+pub const CYCLE: &str = include_str!("../../decks/check_cycle.sp");
+pub const ACBIAS: &str = include_str!("../../decks/check_acbias.sp");
+pub const LEAK: &str = include_str!("../../decks/check_leak.sp");
+pub const CCAP: &str = include_str!("../../decks/check_ccap.sp");
+
+/// Simulator options of the transient and AC decks: the cell deck's
+/// tolerances (which held delays within 0.3 % of a 0.05 ps fixed step) with
+/// Gear integration in place of its trapezoidal rule.
+const TRAN_OPTIONS: &str = "gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7 trtol=1 chgtol=1e-17 method=gear";
+/// Leakage: gmin 1e-15 S on each junction is 1.8 fA at 1.8 V, several
+/// percent of the smallest states (about 30 fA); 1e-18 S leaves under 0.1 %.
+const LEAK_OPTIONS: &str = "gmin=1e-18 abstol=1e-17 reltol=1e-5 vntol=1e-8";
+
+/// AC frequencies (Hz): a decade apart and low, so that the three agree
+/// (checked) if the measurement is quasi-static. Low because the node
+/// between two series NMOS, with both nearly off, has a pole near 10-100 kHz:
+/// on nand2_1 pin B the mean capacitance is 0.8 % lower at 100 kHz than at
+/// 10 Hz, and 0.04 % lower at 1 kHz.
+pub const AC_F_LO: f64 = 10.0;
+pub const AC_F_HI: f64 = 1e3;
+pub const AC_FREQS: usize = 3;
+/// Bias steps of the pin's DC sweep: 5 mV at 1.8 V, fine enough for the
+/// narrow Miller peak at the switching point (checked against 2.5 mV: the
+/// mean moved by under 0.05 %).
+pub const AC_STEPS: usize = 360;
+/// Largest spread allowed between the AC frequencies' means.
+pub const AC_QUASI_STATIC_SPREAD: f64 = 0.005;
+/// Constant-current drive: the current is set from the pin's gate area so
+/// that the full swing takes about CCAP_SWING_S; the tran runs three times
+/// as long. Slow enough that a 0.5 fF-loaded output follows the pin.
+pub const CCAP_SWING_S: f64 = 1e-9;
+/// Rough gate capacitance per um^2 (F) for that estimate only: Cox of the
+/// 4.15 nm oxide plus overlaps, not a measured value.
+const CCAP_EST_F_PER_UM2: f64 = 10e-15;
+/// A settled output is within this fraction of VDD of its rail.
+pub const SETTLED: f64 = 0.01;
+
+/// The grid points checked on each arc: the four table corners and the
+/// centre.
+pub fn check_points(grid: &Grid) -> Vec<(usize, usize)> {
+    let (a, b) = (grid.slews.len() - 1, grid.loads.len() - 1);
+    vec![(0, 0), (0, b), (a, 0), (a, b), (a / 2, b / 2)]
+}
+
+/// One independently measured value, in SI units.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Item {
+    /// The input pin (Liberty related_pin or the capacitance's pin).
+    pub pin: String,
+    /// Liberty's name: cell_rise, cell_fall, rise_transition,
+    /// fall_transition, rise_power, fall_power, cycle_energy, capacitance,
+    /// rise_capacitance, fall_capacitance, or timing_sense (-1/+1).
+    pub quantity: String,
+    /// Grid point (index_1, index_2) of table quantities.
+    pub point: Option<(usize, usize)>,
+    /// The load at that point (F): cycle_energy needs C*V^2.
+    pub load: Option<f64>,
+    pub value: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct LeakItem {
+    pub when: String,
+    /// VDD times the VGND+VNB current (W).
+    pub power: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Independent {
+    pub cell: String,
+    pub vdd: f64,
+    pub items: Vec<Item>,
+    pub leakage: Vec<LeakItem>,
+}
+
+fn label(cell: &CellDef, part: String) -> JobLabel {
+    JobLabel { cell: cell.name.to_string(), part, point: "nominal (independent)".into() }
+}
+
+/// Subcircuit port -> testbench node.
+fn dut_ports(cell: &CellDef, suffix: &str) -> String {
+    cell.ports
+        .iter()
+        .map(|p| match *p {
+            "VPWR" | "VPB" => "vdd".to_string(),
+            "VGND" | "VNB" => "vss".to_string(),
+            o if o == cell.output => format!("{}{suffix}", o.to_lowercase()),
+            o => o.to_lowercase(),
+        })
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// The output level for the pin at `pin_high` with the sides sensitizing.
+fn out_level(cell: &CellDef, pin: &str, pin_high: bool) -> bool {
+    let sides = cell.sensitizing_sides(pin);
+    let v: Vec<bool> = cell.inputs.iter().map(|p| if *p == pin { pin_high } else { sides.iter().find(|(s, _)| s == p).map(|(_, h)| *h).unwrap_or(true) }).collect();
+    cell.eval(&v)
+}
+
+fn side_sources(setup: &Setup, cell: &CellDef, pin: &str) -> String {
+    cell.sensitizing_sides(pin)
+        .iter()
+        .map(|(s, high)| format!("v{} {} 0 dc {}\n", s.to_lowercase(), s.to_lowercase(), num(if *high { setup.cond.vdd } else { 0.0 })))
+        .collect()
+}
+
+fn cell_deck(setup: &Setup, cell: &CellDef, title: &str, method: &str, options: &str, instances: &str, sources: &str, body: &str) -> String {
+    let netlist = setup.netlists[cell.name].scaled(&Coded::NOMINAL.to_physical());
+    fill(
+        CELL,
+        &[
+            ("TITLE", title.to_string()),
+            ("METHOD", method.to_string()),
+            ("MODEL_LIB", setup.kit.model_lib.display().to_string()),
+            ("CORNER", setup.cond.corner.clone()),
+            ("TEMP", format!("{}", setup.cond.temp_c)),
+            ("OPTIONS", options.to_string()),
+            ("NETLIST", netlist.text()),
+            ("VDD", num(setup.cond.vdd)),
+            ("INSTANCES", instances.trim_end().to_string()),
+            ("SOURCES", sources.trim_end().to_string()),
+            ("BODY", body.trim_end().to_string()),
+        ],
+    )
+}
+
+/// Edge timing of one tran: start of the ramp, its length and the stop time.
+struct EdgeTimes {
+    tr: f64,
+    t1: f64,
+    tstop: f64,
+    tstep: f64,
+    tmax: f64,
+}
+
+/// The ramp starts at 20 ps; the output then gets 5 ns plus 60 ns per pF of
+/// load to settle (the weakest output here settles to 0.1 % in about half).
+fn edge_times(setup: &Setup, slew: f64, load: f64) -> EdgeTimes {
+    let tr = ramp_time(slew, &setup.cond);
+    let t1 = 20e-12;
+    let tstop = t1 + tr + 5e-9 + 60e-9 / 1e-12 * load;
+    EdgeTimes { tr, t1, tstop, tstep: (tr / 100.0).min(1e-12), tmax: tstop / 200.0 }
+}
+
+const EDGES: [(&str, bool); 2] = [("inrise", true), ("infall", false)];
+
+fn timing_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) {
+    let c = &setup.cond;
+    let grid = &setup.grids[cell.name];
+    let vdd = c.vdd;
+    let pct = |p: f64| num(vdd * p / 100.0);
+    let out = cell.output.to_lowercase();
+    let pin_lc = pin.to_lowercase();
+    let mut body = String::new();
+    let mut expected = Vec::new();
+    for (i, j) in check_points(grid) {
+        let (slew, load) = (grid.slews[i], grid.loads[j]);
+        let et = edge_times(setup, slew, load);
+        for (edge, in_rise) in EDGES {
+            let out_rises = out_level(cell, pin, in_rise) && !out_level(cell, pin, !in_rise);
+            let key = format!("{pin}.{i}.{j}.{edge}");
+            let mut qin = String::new();
+            for s in cell.inputs {
+                let s = s.to_lowercase();
+                qin.push_str(&format!("meas tran qin_{s} integ i(v{s}) from=0 to={}\necho IRS {key}.qin_{s} $&qin_{s}\n", num(et.tstop)));
+                expected.push(format!("{key}.qin_{s}"));
+            }
+            let (vlo, vhi) = if out_rises { (c.slew_lower_pct_rise, c.slew_upper_pct_rise) } else { (c.slew_lower_pct_fall, c.slew_upper_pct_fall) };
+            body.push_str(&fill(
+                EDGE,
+                &[
+                    ("PIN", pin.to_string()),
+                    ("I", i.to_string()),
+                    ("J", j.to_string()),
+                    ("IN_EDGE", if in_rise { "rising".into() } else { "falling".into() }),
+                    ("TR", num(et.tr)),
+                    ("SLEW", num(slew)),
+                    ("LOAD", num(load)),
+                    ("PIN_LC", pin_lc.clone()),
+                    ("V0", num(if in_rise { 0.0 } else { vdd })),
+                    ("V1", num(if in_rise { vdd } else { 0.0 })),
+                    ("T1", num(et.t1)),
+                    ("T1R", num(et.t1 + et.tr)),
+                    ("TSTEP", num(et.tstep)),
+                    ("TSTOP", num(et.tstop)),
+                    ("TMAX", num(et.tmax)),
+                    ("VIN_TH", pct(if in_rise { c.input_threshold_pct_rise } else { c.input_threshold_pct_fall })),
+                    ("IN_DIR", if in_rise { "rise".into() } else { "fall".into() }),
+                    ("OUTPUT", out.clone()),
+                    ("VOUT_TH", pct(if out_rises { c.output_threshold_pct_rise } else { c.output_threshold_pct_fall })),
+                    ("OUT_DIR", if out_rises { "rise".into() } else { "fall".into() }),
+                    ("V_LO", pct(vlo)),
+                    ("V_HI", pct(vhi)),
+                    ("T0", num(0.0)),
+                    ("T_END", num(et.tstop - 1e-12)),
+                    ("QIN", qin.trim_end().to_string()),
+                    ("KEY", key.clone()),
+                ],
+            ));
+            for q in ["tin", "tout", "tlo", "thi", "qgnd", "ybeg", "yend"] {
+                expected.push(format!("{key}.{q}"));
+            }
+        }
+        // The full cycle: up, settle, down, settle.
+        let t2 = et.tstop;
+        let tstop = 2.0 * et.tstop - et.t1;
+        let key = format!("{pin}.{i}.{j}.cycle");
+        body.push_str(&fill(
+            CYCLE,
+            &[
+                ("PIN", pin.to_string()),
+                ("I", i.to_string()),
+                ("J", j.to_string()),
+                ("PIN_LC", pin_lc.clone()),
+                ("T1", num(et.t1)),
+                ("T1R", num(et.t1 + et.tr)),
+                ("VDD", num(vdd)),
+                ("T2", num(t2)),
+                ("T2R", num(t2 + et.tr)),
+                ("LOAD", num(load)),
+                ("TSTEP", num(et.tstep)),
+                ("TSTOP", num(tstop)),
+                ("TMAX", num(tstop / 400.0)),
+                ("T_END", num(tstop - 1e-12)),
+                ("OUTPUT", out.clone()),
+                ("KEY", key.clone()),
+            ],
+        ));
+        for q in ["qsup", "ymid", "yend"] {
+            expected.push(format!("{key}.{q}"));
+        }
+    }
+    let sources = format!("v{pin_lc} {pin_lc} 0 pwl(0 0 1 0)\n{}", side_sources(setup, cell, pin));
+    let instances = format!("Xdut {} {}\ncload {out} 0 1f", dut_ports(cell, ""), cell.name);
+    let deck = cell_deck(
+        setup,
+        cell,
+        &format!("{} pin {pin}: delay, transition and energy", cell.name),
+        "PWL input, Gear integration, one tran per edge; energy from the ground-side current.",
+        TRAN_OPTIONS,
+        &instances,
+        &sources,
+        &body,
+    );
+    (deck, expected)
+}
+
+fn acap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) {
+    let vdd = setup.cond.vdd;
+    let pin_lc = pin.to_lowercase();
+    let out = cell.output.to_lowercase();
+    let mut body = String::new();
+    let mut expected = Vec::new();
+    for k in 0..=AC_STEPS {
+        let v = vdd * k as f64 / AC_STEPS as f64;
+        let mut echo = String::new();
+        for f in 0..AC_FREQS {
+            echo.push_str(&format!("let c{f} = real(cin[{f}])\necho IRS {pin}.acap.{k}.f{f} $&c{f}\n"));
+            expected.push(format!("{pin}.acap.{k}.f{f}"));
+        }
+        body.push_str(&fill(
+            ACBIAS,
+            &[
+                ("PIN", pin.to_string()),
+                ("K", k.to_string()),
+                ("VIN", num(v)),
+                ("PIN_LC", pin_lc.clone()),
+                ("F_LO", num(AC_F_LO)),
+                ("F_HI", num(AC_F_HI)),
+                ("ECHO", echo.trim_end().to_string()),
+            ],
+        ));
+    }
+    // The DC transfer's end points give the timing sense.
+    for (name, v) in [("y_in_low", 0.0), ("y_in_high", vdd)] {
+        body.push_str(&format!("alter v{pin_lc} dc = {}\nop\nlet yo = v({out})\necho IRS {pin}.{name} $&yo\ndestroy all\n", num(v)));
+        expected.push(format!("{pin}.{name}"));
+    }
+    let load = setup.grids[cell.name].loads[0];
+    let sources = format!("v{pin_lc} {pin_lc} 0 dc 0 ac 1\n{}", side_sources(setup, cell, pin));
+    let instances = format!("Xdut {} {}\ncload {out} 0 {}", dut_ports(cell, ""), cell.name, num(load));
+    let deck = cell_deck(
+        setup,
+        cell,
+        &format!("{} pin {pin}: small-signal input capacitance over a DC sweep", cell.name),
+        "AC input admittance at each bias of the pin; load at the grid's smallest.",
+        TRAN_OPTIONS,
+        &instances,
+        &sources,
+        &body,
+    );
+    (deck, expected)
+}
+
+/// Gate area (um^2) of the devices the pin drives.
+fn gate_area(setup: &Setup, cell: &CellDef, pin: &str) -> f64 {
+    setup.netlists[cell.name].devices.iter().filter(|d| d.nodes[1] == pin).map(|d| d.w * d.l).sum()
+}
+
+/// The constant current of the charge measurement (A).
+fn ccap_current(setup: &Setup, cell: &CellDef, pin: &str) -> f64 {
+    gate_area(setup, cell, pin) * CCAP_EST_F_PER_UM2 * setup.cond.vdd / CCAP_SWING_S
+}
+
+const CCAP_ONSET: f64 = 1e-12;
+
+fn ccap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) {
+    let vdd = setup.cond.vdd;
+    let pin_lc = pin.to_lowercase();
+    let out = cell.output.to_lowercase();
+    let i0 = ccap_current(setup, cell, pin);
+    let load = setup.grids[cell.name].loads[0];
+    let (pr, pf) = (format!("{pin_lc}_r"), format!("{pin_lc}_f"));
+    let (or, of) = (format!("{out}_r"), format!("{out}_f"));
+    let ports = |pin_node: &str, suffix: &str| {
+        cell.ports
+            .iter()
+            .map(|p| match *p {
+                "VPWR" | "VPB" => "vdd".to_string(),
+                "VGND" | "VNB" => "vss".to_string(),
+                o if o == cell.output => format!("{}{suffix}", o.to_lowercase()),
+                o if o == pin => pin_node.to_string(),
+                o => o.to_lowercase(),
+            })
+            .collect::<Vec<_>>()
+            .join(" ")
+    };
+    let instances = format!(
+        "Xr {} {c}\nXf {} {c}\ncr {or} 0 {l}\ncf {of} 0 {l}",
+        ports(&pr, "_r"),
+        ports(&pf, "_f"),
+        c = cell.name,
+        l = num(load)
+    );
+    let onset = format!("pwl(0 0 {} {})", num(CCAP_ONSET), num(i0));
+    let sources = format!(
+        "iccr 0 {pr} {onset}\niccf {pf} 0 {onset}\n* the pins start at the rails (held for the operating point only)\n.ic v({pr})=0 v({pf})={}\n{}",
+        num(vdd),
+        side_sources(setup, cell, pin)
+    );
+    let tstop = 3.0 * CCAP_SWING_S;
+    let body = fill(
+        CCAP,
+        &[
+            ("PIN", pin.to_string()),
+            ("I0", num(i0)),
+            ("TSTEP", num(1e-13)),
+            ("TSTOP", num(tstop)),
+            ("TMAX", num(tstop / 2000.0)),
+            ("PIN_R", pr.clone()),
+            ("PIN_F", pf.clone()),
+            ("OUT_R", or),
+            ("OUT_F", of),
+            ("VDD", num(vdd)),
+        ],
+    );
+    let deck = cell_deck(
+        setup,
+        cell,
+        &format!("{} pin {pin}: rise/fall capacitance by constant-current charge", cell.name),
+        "Two copies of the cell; a current source drives each pin across its full swing.",
+        TRAN_OPTIONS,
+        &instances,
+        &sources,
+        &body,
+    );
+    let expected = ["trise", "tfall", "yr", "yf"].iter().map(|q| format!("{pin}.ccap.{q}")).collect();
+    (deck, expected)
+}
+
+fn leak_deck(setup: &Setup, cell: &CellDef) -> (String, Vec<String>) {
+    let mut body = String::new();
+    let mut expected = Vec::new();
+    for (k, (vals, when)) in cell.leakage_states().iter().enumerate() {
+        let set: Vec<String> = cell
+            .inputs
+            .iter()
+            .zip(vals)
+            .map(|(p, b)| format!("alter v{} dc = {}", p.to_lowercase(), num(if *b { setup.cond.vdd } else { 0.0 })))
+            .collect();
+        body.push_str(&fill(LEAK, &[("K", k.to_string()), ("WHEN", when.clone()), ("SET_INPUTS", set.join("\n"))]));
+        expected.push(format!("leak.s{k}"));
+    }
+    let sources: String = cell.inputs.iter().map(|p| format!("v{} {} 0 dc 0\n", p.to_lowercase(), p.to_lowercase())).collect();
+    // The output unloaded: any load would return its current outside VGND.
+    let instances = format!("Xdut {} {}", dut_ports(cell, ""), cell.name);
+    let deck = cell_deck(
+        setup,
+        cell,
+        &format!("{}: leakage per state", cell.name),
+        "Operating point per input state; the current through VGND and VNB, not VPWR.",
+        LEAK_OPTIONS,
+        &instances,
+        &sources,
+        &body,
+    );
+    (deck, expected)
+}
+
+/// Every independent job for one cell at the nominal point, sorted by label.
+pub fn independent_jobs(setup: &Setup, cell: &CellDef) -> Vec<Job> {
+    let mut jobs = Vec::new();
+    let (deck, expected) = leak_deck(setup, cell);
+    jobs.push(Job { label: label(cell, "independent leakage".into()), deck, expected });
+    for pin in cell.inputs {
+        for (part, (deck, expected)) in [
+            ("timing", timing_deck(setup, cell, pin)),
+            ("acap", acap_deck(setup, cell, pin)),
+            ("ccap", ccap_deck(setup, cell, pin)),
+        ] {
+            jobs.push(Job { label: label(cell, format!("independent {part} {pin}")), deck, expected });
+        }
+    }
+    jobs.sort_by(|a, b| a.label.cmp(&b.label));
+    jobs
+}
+
+fn getter<'a>(cell: &'a CellDef, part: &'a str, r: &'a Records) -> impl Fn(&str) -> Result<f64, String> + 'a {
+    move |name: &str| {
+        r.get(name)
+            .copied()
+            .filter(|v| v.is_finite())
+            .ok_or_else(|| format!("cell {} {part}: record {name} missing", cell.name))
+    }
+}
+
+fn records_of<'a>(cell: &CellDef, part: &str, by_job: &'a BTreeMap<JobLabel, Records>) -> Result<&'a Records, String> {
+    by_job
+        .get(&label(cell, part.to_string()))
+        .ok_or_else(|| format!("cell {}: no records of the '{part}' job", cell.name))
+}
+
+/// Build the independent values from the records of `independent_jobs`.
+pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLabel, Records>) -> Result<Independent, String> {
+    let c = &setup.cond;
+    let vdd = c.vdd;
+    let grid = &setup.grids[cell.name];
+    let mut items = Vec::new();
+    let item = |pin: &str, q: &str, point: Option<(usize, usize)>, load: Option<f64>, value: f64| Item {
+        pin: pin.to_string(),
+        quantity: q.to_string(),
+        point,
+        load,
+        value,
+    };
+    for pin in cell.inputs {
+        // Timing and energy.
+        let part = format!("independent timing {pin}");
+        let r = records_of(cell, &part, by_job)?;
+        let get = getter(cell, &part, r);
+        for (i, j) in check_points(grid) {
+            let load = grid.loads[j];
+            let at = format!("cell {} pin {pin} grid point ({i},{j})", cell.name);
+            for (edge, in_rise) in EDGES {
+                let key = format!("{pin}.{i}.{j}.{edge}");
+                let out_rises = out_level(cell, pin, in_rise) && !out_level(cell, pin, !in_rise);
+                let (y0, y1) = (get(&format!("{key}.ybeg"))?, get(&format!("{key}.yend"))?);
+                let (want0, want1) = if out_rises { (0.0, vdd) } else { (vdd, 0.0) };
+                if (y0 - want0).abs() > SETTLED * vdd || (y1 - want1).abs() > SETTLED * vdd {
+                    return Err(format!("{at}, input {edge}: output not settled at its function's levels (start {y0:.4} V, end {y1:.4} V)"));
+                }
+                let delay = get(&format!("{key}.tout"))? - get(&format!("{key}.tin"))?;
+                let (tlo, thi) = (get(&format!("{key}.tlo"))?, get(&format!("{key}.thi"))?);
+                let slew = if out_rises { thi - tlo } else { tlo - thi } / c.slew_derate;
+                if !(slew > 0.0) {
+                    return Err(format!("{at}, input {edge}: transition {slew:e} s is not positive"));
+                }
+                let mut qin = 0.0;
+                for s in cell.inputs {
+                    // i(v) is the current into the source's + node.
+                    qin -= get(&format!("{key}.qin_{}", s.to_lowercase()))?;
+                }
+                let q_vpwr = get(&format!("{key}.qgnd"))? + load * (y1 - y0) - qin;
+                let cv2 = load * vdd * vdd;
+                let energy = vdd * q_vpwr
+                    - if setup.split {
+                        0.5 * cv2
+                    } else if out_rises {
+                        cv2
+                    } else {
+                        0.0
+                    };
+                let (d, t, e) = if out_rises { ("cell_rise", "rise_transition", "rise_power") } else { ("cell_fall", "fall_transition", "fall_power") };
+                items.push(item(pin, d, Some((i, j)), Some(load), delay));
+                items.push(item(pin, t, Some((i, j)), Some(load), slew));
+                items.push(item(pin, e, Some((i, j)), Some(load), energy));
+            }
+            let key = format!("{pin}.{i}.{j}.cycle");
+            let (ym, ye) = (get(&format!("{key}.ymid"))?, get(&format!("{key}.yend"))?);
+            let (after_up, after_down) = (out_level(cell, pin, true), out_level(cell, pin, false));
+            let lvl = |b: bool| if b { vdd } else { 0.0 };
+            if (ym - lvl(after_up)).abs() > SETTLED * vdd || (ye - lvl(after_down)).abs() > SETTLED * vdd {
+                return Err(format!("{at}, cycle: output not settled (after the rise {ym:.4} V, at the end {ye:.4} V)"));
+            }
+            items.push(item(pin, "cycle_energy", Some((i, j)), Some(load), -vdd * get(&format!("{key}.qsup"))?));
+        }
+
+        // Capacitance by AC over the DC sweep, and the timing sense.
+        let part = format!("independent acap {pin}");
+        let r = records_of(cell, &part, by_job)?;
+        let get = getter(cell, &part, r);
+        let mut means = Vec::new();
+        for f in 0..AC_FREQS {
+            let mut integral = 0.0;
+            let mut prev = get(&format!("{pin}.acap.0.f{f}"))?;
+            for k in 1..=AC_STEPS {
+                let cur = get(&format!("{pin}.acap.{k}.f{f}"))?;
+                integral += 0.5 * (prev + cur) * vdd / AC_STEPS as f64;
+                prev = cur;
+            }
+            means.push(integral / vdd);
+        }
+        let (lo, hi) = means.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), v| (a.min(*v), b.max(*v)));
+        if !(lo > 0.0) || (hi - lo) > AC_QUASI_STATIC_SPREAD * lo {
+            return Err(format!("cell {} pin {pin}: AC capacitance is not quasi-static over {AC_F_LO:e}..{AC_F_HI:e} Hz (means {means:?} F)", cell.name));
+        }
+        items.push(item(pin, "capacitance", None, None, means[0]));
+        let (ylo, yhi) = (get(&format!("{pin}.y_in_low"))?, get(&format!("{pin}.y_in_high"))?);
+        if (yhi - ylo).abs() < 0.5 * vdd {
+            return Err(format!("cell {} pin {pin}: output does not follow the pin (input low {ylo:.4} V, high {yhi:.4} V)", cell.name));
+        }
+        items.push(item(pin, "timing_sense", None, None, (yhi - ylo).signum()));
+
+        // Rise/fall capacitance by constant-current charge.
+        let part = format!("independent ccap {pin}");
+        let r = records_of(cell, &part, by_job)?;
+        let get = getter(cell, &part, r);
+        let i0 = ccap_current(setup, cell, pin);
+        // Charge of the PWL current up to t: it ramps over the onset.
+        let q = |t: f64| i0 * (t - 0.5 * CCAP_ONSET);
+        let (tr, tf) = (get(&format!("{pin}.ccap.trise"))?, get(&format!("{pin}.ccap.tfall"))?);
+        let (yr, yf) = (get(&format!("{pin}.ccap.yr"))?, get(&format!("{pin}.ccap.yf"))?);
+        let lvl = |b: bool| if b { vdd } else { 0.0 };
+        if (yr - lvl(out_level(cell, pin, true))).abs() > SETTLED * vdd || (yf - lvl(out_level(cell, pin, false))).abs() > SETTLED * vdd {
+            return Err(format!("cell {} pin {pin}: output not settled when the driven pin reached the rail ({yr:.4} V, {yf:.4} V)", cell.name));
+        }
+        items.push(item(pin, "rise_capacitance", None, None, q(tr) / vdd));
+        items.push(item(pin, "fall_capacitance", None, None, q(tf) / vdd));
+    }
+
+    let part = "independent leakage";
+    let r = records_of(cell, part, by_job)?;
+    let get = getter(cell, part, r);
+    let mut leakage = Vec::new();
+    for (k, (_, when)) in cell.leakage_states().iter().enumerate() {
+        let i = get(&format!("leak.s{k}"))?;
+        if !(i > 0.0) {
+            return Err(format!("cell {} leakage state {when}: VGND current {i:e} A is not positive", cell.name));
+        }
+        leakage.push(LeakItem { when: when.clone(), power: vdd * i });
+    }
+    Ok(Independent { cell: cell.name.to_string(), vdd, items, leakage })
+}
+
+/// Run the jobs on `pool` and build the values; every failed job is named.
+pub fn run_independent(setup: &Setup, cell: &CellDef, pool: &Pool) -> Result<Independent, String> {
+    let (results, _) = pool.run(independent_jobs(setup, cell))?;
+    let mut by = BTreeMap::new();
+    let mut errors = Vec::new();
+    for (l, r) in results {
+        match r {
+            Ok(rec) => {
+                by.insert(l, rec);
+            }
+            Err(e) => errors.push(e.to_string()),
+        }
+    }
+    if !errors.is_empty() {
+        return Err(errors.join("\n"));
+    }
+    independent_values(setup, cell, &by)
+}
+
+/// One tolerance: |Liberty - independent| <= max(rel * |independent|, abs).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Tol {
+    pub rel: f64,
+    pub abs: f64,
+}
+
+impl Tol {
+    pub fn limit(&self, independent: f64) -> f64 {
+        (self.rel * independent.abs()).max(self.abs)
+    }
+}
+
+/// The project's own tolerances for the comparison with the independent
+/// measurements (not the specification's), each with its reason. They are
+/// for a characterised Liberty (the cell deck's values), not a fitted one.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Tolerances {
+    /// cell_rise, cell_fall.
+    pub delay: Tol,
+    /// rise_transition, fall_transition.
+    pub transition: Tol,
+    /// rise_power, fall_power.
+    pub energy: Tol,
+    /// rise_power + fall_power + C*V^2 against one cycle's supply energy.
+    pub cycle_energy: Tol,
+    /// capacitance, rise_capacitance, fall_capacitance.
+    pub capacitance: Tol,
+    /// Leakage power per state.
+    pub leakage: Tol,
+}
+
+/// - delay 1 % / 0.2 ps: the two methods agreed within 0.25 % at every
+///   checked point of inv_4, nand2_1 and nand3_1 (0.016 ps on a -23 ps
+///   delay); 1 % is four times that and fifty times below a factor of 2.
+///   0.2 ps covers delays near zero, where 1 % is below the runs' time
+///   resolution.
+/// - transition 1 % / 0.2 ps: measured agreement 0.2 %; same reasoning.
+/// - energy 1 % / 0.2 fJ: measured 0.16 % wherever |E| > 10 fJ; at the
+///   small loads fall_power is the difference of two terms of 1-3 fJ
+///   (VDD*Q and C*V^2/2) and the methods agree within 0.05 fJ there.
+/// - cycle energy 1 % / 0.2 fJ: measured 0.6 % (0.05 fJ) at the smallest.
+/// - capacitance 2 % / 0.01 fF: the cell deck measures the charge of a
+///   0.2 ns edge, this check the quasi-static one; on the pins low in a
+///   series stack the stack's inner node does not settle within an edge and
+///   the edge charge is up to 0.8 % below (measured, nand3_1 C).
+/// - leakage 3 % / 1e-18 W: two operating points at equal gmin agree within
+///   0.4 %; this check uses gmin 1e-18 S, where the value is converged.
+pub const PROJECT_TOLERANCES: Tolerances = Tolerances {
+    delay: Tol { rel: 0.01, abs: 0.2e-12 },
+    transition: Tol { rel: 0.01, abs: 0.2e-12 },
+    energy: Tol { rel: 0.01, abs: 0.2e-15 },
+    cycle_energy: Tol { rel: 0.01, abs: 0.2e-15 },
+    capacitance: Tol { rel: 0.02, abs: 0.01e-15 },
+    leakage: Tol { rel: 0.03, abs: 1e-18 },
+};
+
+impl Tolerances {
+    /// The tolerance of a quantity; None for one this check does not know
+    /// (timing_sense is compared exactly).
+    pub fn for_quantity(&self, q: &str) -> Option<Tol> {
+        Some(match q {
+            "cell_rise" | "cell_fall" => self.delay,
+            "rise_transition" | "fall_transition" => self.transition,
+            "rise_power" | "fall_power" => self.energy,
+            "cycle_energy" => self.cycle_energy,
+            "capacitance" | "rise_capacitance" | "fall_capacitance" => self.capacitance,
+            "leakage_power" => self.leakage,
+            "timing_sense" => Tol { rel: 0.0, abs: 0.0 },
+            _ => return None,
+        })
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Verdict {
+    Pass,
+    Fail,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Finding {
+    /// Input pin, or the state's `when` for leakage_power.
+    pub pin: String,
+    pub quantity: String,
+    pub point: Option<(usize, usize)>,
+    pub liberty: Option<f64>,
+    pub independent: f64,
+    /// Liberty - independent.
+    pub error: Option<f64>,
+    pub limit: f64,
+    pub verdict: Verdict,
+    /// Why it failed (empty on a pass).
+    pub reason: String,
+}
+
+fn judge(pin: &str, q: &str, point: Option<(usize, usize)>, lib: Option<f64>, ind: f64, tol: Option<Tol>, what: &str) -> Finding {
+    let mut f = Finding {
+        pin: pin.to_string(),
+        quantity: q.to_string(),
+        point,
+        liberty: lib,
+        independent: ind,
+        error: None,
+        limit: f64::NAN,
+        verdict: Verdict::Fail,
+        reason: String::new(),
+    };
+    let Some(tol) = tol else {
+        f.reason = format!("no tolerance for quantity '{q}'");
+        return f;
+    };
+    f.limit = tol.limit(ind);
+    if !ind.is_finite() {
+        f.reason = format!("independent value {ind} is not a number");
+        return f;
+    }
+    match lib {
+        None => f.reason = format!("Liberty has no {what}"),
+        Some(l) if !l.is_finite() => f.reason = format!("Liberty {what} is {l}"),
+        Some(l) => {
+            let e = l - ind;
+            f.error = Some(e);
+            if e.abs() <= f.limit {
+                f.verdict = Verdict::Pass;
+            } else {
+                f.reason = format!("|{e:.4e}| is past the limit {:.4e}", f.limit);
+            }
+        }
+    }
+    f
+}
+
+/// Compare every independent value with Liberty's. `lib_values(pin,
+/// quantity, point)` gives a Liberty value in SI units: timing and power
+/// tables at a grid point, capacitances with no point, timing_sense as -1
+/// (negative_unate) or +1 (positive_unate), and leakage_power with the
+/// state's `when` in place of the pin. A missing value fails, never skips.
+pub fn compare(indep: &Independent, lib_values: impl Fn(&str, &str, Option<(usize, usize)>) -> Option<f64>, tol: &Tolerances) -> Vec<Finding> {
+    let mut out = Vec::new();
+    if indep.items.is_empty() || indep.leakage.is_empty() {
+        out.push(judge(&indep.cell, "independent values", None, None, f64::NAN, None, "value"));
+        out.last_mut().unwrap().reason = format!("cell {}: the independent measurement is empty ({} items, {} leakage states)", indep.cell, indep.items.len(), indep.leakage.len());
+    }
+    for it in &indep.items {
+        let t = tol.for_quantity(&it.quantity);
+        let (lib, what) = if it.quantity == "cycle_energy" {
+            let r = lib_values(&it.pin, "rise_power", it.point);
+            let f = lib_values(&it.pin, "fall_power", it.point);
+            let lib = match (r, f, it.load) {
+                (Some(r), Some(f), Some(c)) => Some(r + f + c * indep.vdd * indep.vdd),
+                _ => None,
+            };
+            (lib, format!("rise_power + fall_power at this point (rise {r:?}, fall {f:?}, load {:?})", it.load))
+        } else {
+            (lib_values(&it.pin, &it.quantity, it.point), it.quantity.clone())
+        };
+        out.push(judge(&it.pin, &it.quantity, it.point, lib, it.value, t, &what));
+    }
+    for l in &indep.leakage {
+        let lib = lib_values(&l.when, "leakage_power", None);
+        out.push(judge(&l.when, "leakage_power", None, lib, l.power, tol.for_quantity("leakage_power"), "leakage_power"));
+    }
+    out
+}
+
+/// The rise/fall pairs whose swap the comparison must be able to see.
+pub const EDGE_PAIRS: [(&str, &str); 4] = [
+    ("cell_rise", "cell_fall"),
+    ("rise_transition", "fall_transition"),
+    ("rise_power", "fall_power"),
+    ("rise_capacitance", "fall_capacitance"),
+];
+
+/// Whether a swap of one rise/fall pair at one point is caught.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Separation {
+    pub pin: String,
+    pub rise_quantity: String,
+    pub fall_quantity: String,
+    pub point: Option<(usize, usize)>,
+    pub rise: f64,
+    pub fall: f64,
+    /// Twice the larger of the two limits.
+    pub needed: f64,
+    /// |rise - fall| > needed: a swapped pair fails with room to spare.
+    pub distinguishable: bool,
+}
+
+/// Per pin, pair and point: do rise and fall differ by more than twice the
+/// tolerance?
+pub fn edge_separation(indep: &Independent, tol: &Tolerances) -> Vec<Separation> {
+    let mut out = Vec::new();
+    for (rq, fq) in EDGE_PAIRS {
+        for r in indep.items.iter().filter(|i| i.quantity == rq) {
+            let Some(f) = indep.items.iter().find(|i| i.quantity == fq && i.pin == r.pin && i.point == r.point) else { continue };
+            let t = tol.for_quantity(rq).expect("edge pairs have tolerances");
+            let needed = 2.0 * t.limit(r.value).max(t.limit(f.value));
+            out.push(Separation {
+                pin: r.pin.clone(),
+                rise_quantity: rq.into(),
+                fall_quantity: fq.into(),
+                point: r.point,
+                rise: r.value,
+                fall: f.value,
+                needed,
+                distinguishable: (r.value - f.value).abs() > needed,
+            });
+        }
+    }
+    out
+}

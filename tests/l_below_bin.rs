@@ -1,0 +1,73 @@
+//! The kit's nfet_01v8/pfet_01v8 have no model bin below L = 0.15 um, which
+//! is why the L ratio range is 1.00..1.10. A deck at L ratio 0.90 (L = 0.135
+//! um) must fail through `run_deck` with an error that names the deck and the
+//! cause, and give no value. Needs ngspice and $PDK_ROOT/sky130A.
+use irsmith::cells;
+use irsmith::check::vth::{idvg_job, Geometry, Shift};
+use irsmith::deck::{cell_deck, expected_records, Conditions, Grid, Kit, Netlist};
+use irsmith::point::Coded;
+use irsmith::sim::ngspice::{run_deck, JobLabel};
+use std::path::{Path, PathBuf};
+
+fn cond() -> Conditions {
+    Conditions {
+        vdd: 1.8,
+        temp_c: 25.0,
+        corner: "tt".into(),
+        input_threshold_pct_rise: 50.0,
+        input_threshold_pct_fall: 50.0,
+        output_threshold_pct_rise: 50.0,
+        output_threshold_pct_fall: 50.0,
+        slew_lower_pct_rise: 20.0,
+        slew_upper_pct_rise: 80.0,
+        slew_lower_pct_fall: 20.0,
+        slew_upper_pct_fall: 80.0,
+        slew_derate: 1.0,
+    }
+}
+
+fn run_dir(tag: &str) -> PathBuf {
+    let d = std::env::temp_dir().join(format!("irsmith-lbin-{tag}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    d
+}
+
+fn assert_fails_naming_deck_and_cause(label: &JobLabel, deck: &str, expected: &[String], tag: &str) {
+    let dir = run_dir(tag);
+    let r = run_deck(label, deck, &dir, expected);
+    let e = match r {
+        Ok(recs) => panic!("a deck at L = 0.135 um gave values: {recs:?}"),
+        Err(e) => e,
+    };
+    let text = e.to_string();
+    let deck_path = dir.join("deck.sp");
+    assert_eq!(e.deck, deck_path);
+    assert!(text.contains(&deck_path.display().to_string()), "error does not name the deck:\n{text}");
+    assert!(text.contains("could not find a valid modelname"), "error does not name the cause:\n{text}");
+    assert!(text.contains(&label.cell), "error does not name the cell:\n{text}");
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+#[test]
+fn cell_deck_at_l_ratio_0_90_fails_with_a_clear_error() {
+    let kit = Kit::locate(irsmith::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
+    let cell = cells::find("inv_4").unwrap();
+    let netlist = Netlist::read(&cell.netlist_path(Path::new(env!("CARGO_MANIFEST_DIR")))).unwrap();
+    // Coded L = -3 on both types is L ratio 0.90, outside the design range.
+    let point = Coded([0.0, 0.0, -3.0, -3.0, 0.0, 0.0]);
+    let p = point.to_physical();
+    assert!((p.l_ratio_n - 0.90).abs() < 1e-12 && (p.l_ratio_p - 0.90).abs() < 1e-12);
+    let grid = Grid { slews: vec![0.1e-9], loads: vec![1e-15] };
+    let deck = cell_deck(&kit, cell, &netlist, &point, &cond(), &grid, "inv_4 at L ratio 0.90");
+    assert!(deck.contains("l=0.135"), "the deck must really carry L = 0.135 um");
+    let label = JobLabel { cell: "inv_4".into(), part: "arcs+leakage".into(), point: "L ratio 0.90".into() };
+    assert_fails_naming_deck_and_cause(&label, &deck, &expected_records(cell, &grid), "cell");
+}
+
+#[test]
+fn idvg_deck_at_l_ratio_0_90_fails_with_a_clear_error() {
+    let kit = Kit::locate(irsmith::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
+    let job = idvg_job(&kit, &cond(), &[Geometry { l_ratio: 0.9, w_ratio: 1.0 }], Shift::Requested(0.0));
+    assert!(job.deck.contains("l=0.135"));
+    assert_fails_naming_deck_and_cause(&job.label, &job.deck, &job.expected, "idvg");
+}

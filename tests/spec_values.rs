@@ -1,0 +1,138 @@
+//! The code's limits, ranges, thresholds, corner and the timed path's SDC
+//! against SPEC.md, which records the specification's figures with their
+//! section. A row that cannot be read, or a key the test expects and SPEC.md
+//! lacks, fails.
+use irsmith::check::gates::{DELAY_LIMIT, ENERGY_LIMIT, KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, LEAKAGE_LIMIT};
+use irsmith::check::path::{chain_sdc, CORNER, PATH_LIMIT, TEMP_C, VDD};
+use irsmith::point::{DVTH_HALF_RANGE_V, L_RATIO_MAX, L_RATIO_MIN, W_RATIO_MAX, W_RATIO_MIN};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// key -> value text from SPEC.md's table.
+fn spec_table(text: &str) -> Result<BTreeMap<String, String>, String> {
+    let mut m = BTreeMap::new();
+    let mut in_table = false;
+    for (n, line) in text.lines().enumerate() {
+        let l = line.trim();
+        if l.starts_with("| key |") {
+            in_table = true;
+            continue;
+        }
+        if !in_table {
+            continue;
+        }
+        if l.starts_with("|---") {
+            continue;
+        }
+        if !l.starts_with('|') {
+            if !m.is_empty() {
+                break;
+            }
+            continue;
+        }
+        let cells: Vec<&str> = l.trim_matches('|').split('|').map(|c| c.trim()).collect();
+        if cells.len() != 3 || cells[0].is_empty() || cells[1].is_empty() || cells[2].is_empty() {
+            return Err(format!("SPEC.md line {}: not a `| key | value | section |` row: {l}", n + 1));
+        }
+        if m.insert(cells[0].to_string(), cells[1].to_string()).is_some() {
+            return Err(format!("SPEC.md line {}: key {} twice", n + 1, cells[0]));
+        }
+    }
+    if m.is_empty() {
+        return Err("SPEC.md has no `| key | value | section |` table".into());
+    }
+    Ok(m)
+}
+
+fn num(m: &BTreeMap<String, String>, key: &str) -> f64 {
+    let v = m.get(key).unwrap_or_else(|| panic!("SPEC.md has no row {key}"));
+    v.parse().unwrap_or_else(|_| panic!("SPEC.md row {key}: '{v}' is not a number"))
+}
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-12 * a.abs().max(b.abs()).max(1e-30)
+}
+
+#[test]
+fn code_matches_spec_md() {
+    let text = std::fs::read_to_string(root().join("SPEC.md")).expect("SPEC.md at the project root");
+    let m = spec_table(&text).unwrap();
+    let checks: Vec<(&str, f64)> = vec![
+        ("holdout.points", irsmith::doe::holdout_points().len() as f64),
+        ("holdout.delay.rel", DELAY_LIMIT.rel),
+        ("holdout.delay.abs_s", DELAY_LIMIT.abs),
+        ("holdout.energy.rel", ENERGY_LIMIT.rel),
+        ("holdout.energy.abs_j", ENERGY_LIMIT.abs),
+        ("holdout.leakage.rel", LEAKAGE_LIMIT.rel),
+        ("holdout.leakage.abs_a", LEAKAGE_LIMIT.abs),
+        ("kit.delay_median", KIT_DELAY_MEDIAN),
+        ("kit.power_median", KIT_POWER_MEDIAN),
+        ("path.limit", PATH_LIMIT),
+        ("range.dvth_v", DVTH_HALF_RANGE_V),
+        ("range.l_ratio_min", L_RATIO_MIN),
+        ("range.l_ratio_max", L_RATIO_MAX),
+        ("range.w_ratio_min", W_RATIO_MIN),
+        ("range.w_ratio_max", W_RATIO_MAX),
+        ("corner.temp_c", TEMP_C),
+        ("corner.vdd_v", VDD),
+        ("fit.terms", irsmith::fit::NTERMS as f64),
+    ];
+    let mut bad = Vec::new();
+    for (k, code) in &checks {
+        let s = num(&m, k);
+        if !close(s, *code) {
+            bad.push(format!("{k}: SPEC.md {s}, code {code}"));
+        }
+    }
+    assert_eq!(m.get("corner.name").map(String::as_str), Some(CORNER));
+    let sdc = chain_sdc(root()).expect("tests/cases/chain.sdc");
+    if !close(num(&m, "path.sdc.input_transition_ns"), sdc.input_transition_ns) {
+        bad.push(format!("path SDC input transition {} differs from SPEC.md", sdc.input_transition_ns));
+    }
+    if !close(num(&m, "path.sdc.load_pf"), sdc.load_pf) {
+        bad.push(format!("path SDC load {} differs from SPEC.md", sdc.load_pf));
+    }
+    assert!(bad.is_empty(), "code differs from SPEC.md:\n{}", bad.join("\n"));
+}
+
+/// The thresholds and corner are read from the shipped header at run time;
+/// SPEC.md records what that header says, and the conditions a deck gets
+/// must be those values.
+#[test]
+fn header_conditions_match_spec_md() {
+    let text = std::fs::read_to_string(root().join("SPEC.md")).unwrap();
+    let m = spec_table(&text).unwrap();
+    let kit = irsmith::deck::Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+    let (_, h) = irsmith::liberty::read_library(&kit.liberty_tt).unwrap();
+    let c = irsmith::sim::characterise::conditions_from_header(&h, "tt");
+    for (k, v) in [
+        ("threshold.input_pct", c.input_threshold_pct_rise),
+        ("threshold.input_pct", c.input_threshold_pct_fall),
+        ("threshold.output_pct", c.output_threshold_pct_rise),
+        ("threshold.output_pct", c.output_threshold_pct_fall),
+        ("threshold.slew_lower_pct", c.slew_lower_pct_rise),
+        ("threshold.slew_lower_pct", c.slew_lower_pct_fall),
+        ("threshold.slew_upper_pct", c.slew_upper_pct_rise),
+        ("threshold.slew_upper_pct", c.slew_upper_pct_fall),
+        ("threshold.slew_derate", c.slew_derate),
+        ("corner.temp_c", c.temp_c),
+        ("corner.vdd_v", c.vdd),
+    ] {
+        assert!(close(num(&m, k), v), "{k}: SPEC.md {} vs header-derived {v}", num(&m, k));
+    }
+    assert_eq!(c.corner, m["corner.name"]);
+    assert_eq!(m.get("grid.source").map(String::as_str), Some("kit-cell-cell_rise"));
+}
+
+#[test]
+fn garbled_spec_table_fails() {
+    assert!(spec_table("no table here").is_err());
+    assert!(spec_table("| key | value | section |\n|---|---|---|\n| a | 1 |\n").is_err());
+    assert!(spec_table("| key | value | section |\n|---|---|---|\n| a | 1 | s |\n| a | 2 | s |\n").is_err());
+    let m = spec_table("| key | value | section |\n|---|---|---|\n| a | 1 | s |\n").unwrap();
+    assert_eq!(m["a"], "1");
+}
