@@ -33,7 +33,7 @@ unit: build
 	cargo test --release --locked -- --test-threads=$(JOBS)
 
 signoff: lib
-	$(RUN) check all
+	$(RUN) check all -j $(JOBS)
 
 faults: lib
 	bash tests/faults/run.sh

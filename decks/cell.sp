@@ -3,9 +3,11 @@
 * operating point, then every arc over the 7x7 grid by `alter` in .control.
 .lib {{MODEL_LIB}} {{CORNER}}
 .option temp={{TEMP}} tnom={{TEMP}}
-.option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7 trtol=1 chgtol=1e-17
+.option gmin=1e-18 abstol=1e-15 reltol=1e-4 vntol=1e-7 trtol=1 chgtol=1e-17
 * Tolerances fine enough for 1 pA of leakage: the default gmin (1e-12 S)
-* alone would put 1.8 pA across each junction at 1.8 V. trtol=1 with
+* alone would put 1.8 pA across each junction at 1.8 V, and 1e-15 S still
+* moved the 30-100 fA states of the NAND stacks by up to 10 % against an
+* independent run (1e-21 S gives the same values as 1e-18 S). trtol=1 with
 * reltol=1e-4 keeps delays and slews within 0.3 % of a 0.05 ps fixed-step
 * run at a tenth of its cost.
 

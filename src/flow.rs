@@ -141,12 +141,13 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
     let kit = Kit::locate(kit)?;
     let models = read_models(&paths.model())?;
     let (_, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
+    let ex = crate::check::unmet::read_exclusions(&paths.root)?;
     let mut written = Vec::new();
     for m in &models {
         let def = cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?;
         let netlist = crate::deck::Netlist::read(&def.netlist_path(&paths.root))?;
         let r = m.predict(x);
-        let lib = crate::predict::liberty_out::cell_library(&format!("irsmith_{}_{}", def.name, crate::predict::liberty_out::corner_name(&header)), def, &r, &header, crate::predict::liberty_out::gate_area(&netlist));
+        let lib = crate::predict::liberty_out::cell_library(&format!("irsmith_{}_{}", def.name, crate::predict::liberty_out::corner_name(&header)), def, &r, &header, crate::predict::liberty_out::gate_area(&netlist), &ex);
         let problems = crate::liberty::check_power_pins(&lib);
         if !problems.is_empty() {
             return Err(format!("cell {}: written Liberty fails the power-pin checks: {}", def.name, problems.join("; ")));

@@ -40,6 +40,7 @@ fn assert_fails_naming_deck_and_cause(label: &JobLabel, deck: &str, expected: &[
         Err(e) => e,
     };
     let text = e.to_string();
+    eprintln!("{text}");
     let deck_path = dir.join("deck.sp");
     assert_eq!(e.deck, deck_path);
     assert!(text.contains(&deck_path.display().to_string()), "error does not name the deck:\n{text}");

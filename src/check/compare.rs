@@ -144,9 +144,12 @@ mod tests {
 
     #[test]
     fn allowed_is_the_larger_of_the_two() {
-        assert_eq!(DELAY.allowed(100e-12), 5e-12);
+        assert!((DELAY.allowed(100e-12) - 5e-12).abs() < 1e-24);
         assert_eq!(DELAY.allowed(10e-12), 2e-12);
-        assert_eq!(DELAY.allowed(-100e-12), 5e-12);
+        assert!((DELAY.allowed(-100e-12) - 5e-12).abs() < 1e-24);
+        // Just either side of the crossover (40 ps): the larger term wins.
+        assert_eq!(DELAY.allowed(39e-12), 2e-12);
+        assert!(DELAY.allowed(41e-12) > 2e-12);
     }
 
     #[test]

@@ -2,6 +2,7 @@
 //! <out>/reports/<gate>.txt and gives a verdict; a gate that cannot run (a
 //! missing tool, file or result) fails, it is never a pass or a skip.
 use super::compare::{histogram, judge, median, rel_error, Item, Limit, Verdict};
+use super::unmet::{arc_left_out, leakage_left_out, read_exclusions, Exclusion};
 use crate::cells::{self, CellDef};
 use crate::deck::Kit;
 use crate::flow::{self, read_models, read_results, Paths};
@@ -29,7 +30,7 @@ pub const SENSE_LIMIT: Limit = Limit { rel: 0.0, abs: 0.0 };
 pub const KIT_DELAY_MEDIAN: f64 = 0.25;
 pub const KIT_POWER_MEDIAN: f64 = 0.40;
 
-pub const GATES: [&str; 8] = ["netlists", "cache", "liberty", "synth", "holdout", "corners", "kit", "path"];
+pub const GATES: [&str; 9] = ["netlists", "cache", "liberty", "synth", "holdout", "corners", "kit", "entries", "path"];
 
 pub struct Outcome {
     pub gate: String,
@@ -90,11 +91,11 @@ pub fn result_table<'a>(r: &'a CellResult, class: &str, pin: &str) -> Result<&'a
 
 /// Items comparing a written-and-read-back Liberty cell with direct results,
 /// by class name (table classes, leakage, pin_capacitance).
-pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, tag: &str) -> Result<Vec<(String, Vec<Item>)>, String> {
+pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, tag: &str, ex: &[Exclusion]) -> Result<Vec<(String, Vec<Item>)>, String> {
     let mut out = Vec::new();
     for (class, _) in TABLE_CLASSES {
         let mut items = Vec::new();
-        for pin in def.inputs {
+        for pin in def.inputs.iter().filter(|p| !arc_left_out(ex, def.name, p)) {
             let l = liberty_table(lib, def.output, class, pin)?;
             let d = result_table(direct, class, pin)?;
             if l.index_1 != d.index_1 && l.index_1.iter().zip(&d.index_1).any(|(a, b)| rel_error(*a, *b) > 1e-6) {
@@ -110,7 +111,7 @@ pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, tag: &str) -> 
     // Timing sense: -1 negative_unate, +1 positive_unate, 0 non_unate, from
     // the Liberty and from the direct run's settled output levels.
     let mut sense = Vec::new();
-    for pin in def.inputs {
+    for pin in def.inputs.iter().filter(|p| !arc_left_out(ex, def.name, p)) {
         let out = lib.pin(def.output).ok_or_else(|| format!("cell {}: no pin {}", def.name, def.output))?;
         let tg = out.timing.iter().find(|g| g.related_pin == *pin).ok_or_else(|| format!("cell {}: no timing group for {pin}", def.name))?;
         let lib_sense = match tg.timing_sense.as_deref() {
@@ -132,7 +133,7 @@ pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, tag: &str) -> 
     }
     out.push(("timing_sense".into(), sense));
     let mut leak = Vec::new();
-    for l in &direct.leakage {
+    for l in direct.leakage.iter().filter(|l| !leakage_left_out(ex, def.name, &l.when)) {
         let lp = lib
             .leakage_power
             .iter()
@@ -169,11 +170,11 @@ pub fn class_limit(class: &str) -> Limit {
 
 /// Write the predicted Liberty of `model` at `x` into `dir`, read it back and
 /// return the typed cell: comparisons see what a tool would read.
-pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty::Header, root: &Path, dir: &Path) -> Result<Cell, String> {
+pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty::Header, root: &Path, dir: &Path, ex: &[Exclusion]) -> Result<Cell, String> {
     let def = cells::find(&model.cell).ok_or_else(|| format!("unknown cell {}", model.cell))?;
     let netlist = crate::deck::Netlist::read(&def.netlist_path(root))?;
     let r = model.predict(x);
-    let lib = liberty_out::cell_library(&format!("irsmith_{}", def.name), def, &r, header, liberty_out::gate_area(&netlist));
+    let lib = liberty_out::cell_library(&format!("irsmith_{}", def.name), def, &r, header, liberty_out::gate_area(&netlist), ex);
     let p = dir.join(format!("{}.lib", def.name));
     flow::write_atomic(&p, &lib.to_string())?;
     let (g, h) = liberty::read_library(&p).map_err(|e| e.to_string())?;
@@ -185,10 +186,11 @@ pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty
 pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result<Outcome, String> {
     let models = read_models(&paths.model())?;
     let direct = read_results(&paths.results(set))?;
+    let ex = read_exclusions(&paths.root)?;
     let (_, header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let mut report = String::new();
     let _ = writeln!(report, "{title}: predicted Liberty (written, read back) against direct ngspice runs at {} results", direct.len());
-    let _ = writeln!(report, "limits (the specification's): delay and transition 5 % or 2 ps; internal energy 5 % or 1 fJ; leakage 5 % or 1 pA; pin capacitance 5 %");
+    let _ = writeln!(report, "limits (the specification's): delay and transition 5 % or 2 ps; internal energy 5 % or 1 fJ; leakage 5 % or 1 pA; pin capacitance 5 %; timing_sense exact");
     let mut pass = true;
     let mut missed_cells = Vec::new();
     for m in &models {
@@ -198,19 +200,29 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
             return Err(format!("{title}: no direct runs of cell {}", m.cell));
         }
         let mut by_class: Vec<(String, Vec<Item>)> = Vec::new();
+        let mut left_out: Vec<(String, Vec<Item>)> = Vec::new();
         for (k, r) in runs.iter().enumerate() {
             let dir = paths.out.join("check").join(set).join(format!("{}-{k:02}", m.cell));
-            let cell = written_cell(m, &r.point, &header, &paths.root, &dir)?;
-            for (class, items) in cell_items(def, &cell, r, &format!("point {k:02}"))? {
+            let cell = written_cell(m, &r.point, &header, &paths.root, &dir, &ex)?;
+            for (class, items) in cell_items(def, &cell, r, &format!("point {k:02}"), &ex)? {
                 match by_class.iter_mut().find(|(c, _)| *c == class) {
                     Some(slot) => slot.1.extend(items),
                     None => by_class.push((class, items)),
+                }
+            }
+            for (entry, items) in left_out_items(def, &m.predict(&r.point), r, &format!("point {k:02}"), &ex)? {
+                match left_out.iter_mut().find(|(c, _)| *c == entry) {
+                    Some(slot) => slot.1.extend(items),
+                    None => left_out.push((entry, items)),
                 }
             }
         }
         let mut cell_pass = true;
         let _ = writeln!(report, "\ncell {} ({} points)", m.cell, runs.len());
         for (class, items) in &by_class {
+            if items.is_empty() {
+                continue;
+            }
             let limit = class_limit(class);
             let v: Verdict = judge(items, limit).map_err(|e| format!("{title} {} {class}: {e}", m.cell))?;
             let _ = writeln!(
@@ -223,7 +235,7 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
                 v.worst_label,
                 100.0 * v.worst_rel
             );
-            let ratios: Vec<f64> = items.iter().map(|it| it.error() / limit.allowed(it.reference)).collect();
+            let ratios: Vec<f64> = items.iter().map(|it| ratio_of(it, limit)).collect();
             for line in histogram(&format!("{} {class}", m.cell), &ratios).lines() {
                 let _ = writeln!(report, "    {line}");
             }
@@ -232,15 +244,63 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
             }
             cell_pass &= v.pass();
         }
+        for (entry, items) in &left_out {
+            let limit = if entry.starts_with("leakage") { LEAKAGE_LIMIT } else { DELAY_LIMIT };
+            let v = judge(items, limit).map_err(|e| format!("{title} {} {entry}: {e}", m.cell))?;
+            let _ = writeln!(
+                report,
+                "  left out (UNMET.md): {} {entry}: surrogate worst error {:.3e} (allowed {:.3e}, ratio {:.3}), worst relative {:.2} %{}",
+                m.cell,
+                v.worst_error,
+                v.worst_allowed,
+                v.worst_ratio,
+                100.0 * v.worst_rel,
+                if v.pass() { "; within the limits at these points" } else { "" }
+            );
+        }
         if !cell_pass {
             missed_cells.push(m.cell.clone());
         }
         pass &= cell_pass;
     }
     if !missed_cells.is_empty() {
-        let _ = writeln!(report, "\ncells whose surrogate misses: {}", missed_cells.join(", "));
+        let _ = writeln!(report, "\ncells with a written entry that misses: {}", missed_cells.join(", "));
     }
     Ok(Outcome { gate: set.to_string(), pass, report })
+}
+
+fn ratio_of(it: &Item, limit: Limit) -> f64 {
+    let a = limit.allowed(it.reference);
+    if a > 0.0 {
+        it.error() / a
+    } else if it.error() == 0.0 {
+        0.0
+    } else {
+        f64::INFINITY
+    }
+}
+
+/// The surrogate's values of the left-out entries against direct runs, for
+/// the report: (entry name, items). The arc entries pool the arc's delay
+/// and transition tables, judged by the delay limit.
+pub fn left_out_items(def: &CellDef, predicted: &CellResult, direct: &CellResult, tag: &str, ex: &[Exclusion]) -> Result<Vec<(String, Vec<Item>)>, String> {
+    let mut out = Vec::new();
+    for l in direct.leakage.iter().filter(|l| leakage_left_out(ex, def.name, &l.when)) {
+        let p = predicted.leakage.iter().find(|q| q.when == l.when).ok_or_else(|| format!("no predicted state {}", l.when))?;
+        out.push((format!("leakage when {}", l.when), vec![Item::new(format!("{tag} {} leakage when {}", def.name, l.when), p.current, l.current)]));
+    }
+    for pin in def.inputs.iter().filter(|p| arc_left_out(ex, def.name, p)) {
+        let mut items = Vec::new();
+        for class in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+            let pt = result_table(predicted, class, pin)?;
+            let dt = result_table(direct, class, pin)?;
+            for (i, j, v) in dt.iter_points() {
+                items.push(Item::new(format!("{tag} {} {pin} {class} ({i},{j})", def.name), pt.values[i][j], v));
+            }
+        }
+        out.push((format!("arc {pin}"), items));
+    }
+    Ok(out)
 }
 
 /// Kit agreement at the nominal point: median relative error per cell over
@@ -254,26 +314,32 @@ pub fn kit_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
     for m in &models {
         let def = cells::find(&m.cell).ok_or_else(|| format!("unknown cell {}", m.cell))?;
         let dir = paths.out.join("check").join("kit");
-        let ours = written_cell(m, &crate::point::Coded::NOMINAL, &kit_header, &paths.root, &dir)?;
+        let ex = read_exclusions(&paths.root)?;
+        let ours = written_cell(m, &crate::point::Coded::NOMINAL, &kit_header, &paths.root, &dir, &ex)?;
         let theirs = liberty::read_cell(&kit_lib, &kit_header, def.kit_name).map_err(|e| e.to_string())?;
-        let (v, t) = kit_medians(def, &ours, &theirs, &mut report)?;
-        let dp = v <= KIT_DELAY_MEDIAN;
-        let pp = t <= KIT_POWER_MEDIAN;
+        let (v, t) = kit_medians(def, &ours, &theirs, &mut report, &ex)?;
+        let (dp, pp) = kit_verdict(v, t);
         let _ = writeln!(report, "cell {}: delay tables median {:.1} % ({}), power tables median {:.1} % ({})", m.cell, 100.0 * v, if dp { "PASS" } else { "MISS" }, 100.0 * t, if pp { "PASS" } else { "MISS" });
         pass &= dp && pp;
     }
     Ok(Outcome { gate: "kit".into(), pass, report })
 }
 
+/// (delay median within its limit, power median within its limit); a NaN
+/// median is a miss.
+pub fn kit_verdict(delay_median: f64, power_median: f64) -> (bool, bool) {
+    (delay_median <= KIT_DELAY_MEDIAN, power_median <= KIT_POWER_MEDIAN)
+}
+
 /// Median relative errors (delay tables, power tables) of `ours` against
 /// `theirs`, read by table lookup at our grid points; per-class medians are
 /// written to `report`.
-pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, report: &mut String) -> Result<(f64, f64), String> {
+pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, report: &mut String, ex: &[Exclusion]) -> Result<(f64, f64), String> {
     let mut delay = Vec::new();
     let mut power = Vec::new();
     for (class, _) in TABLE_CLASSES {
         let mut cls = Vec::new();
-        for pin in def.inputs {
+        for pin in def.inputs.iter().filter(|p| !arc_left_out(ex, def.name, p)) {
             let o = liberty_table(ours, def.output, class, pin)?;
             let k = liberty_table(theirs, def.output, class, pin)?;
             for (i, j, v) in o.iter_points() {
@@ -415,7 +481,82 @@ pub fn cache_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
     Ok(Outcome { gate: "cache".into(), pass, report })
 }
 
-pub fn run_one(paths: &Paths, kit: &Kit, gate: &str) -> Outcome {
+/// Each Liberty entry type of the written nominal library against an
+/// independent deck that measures it another way (src/check/independent.rs),
+/// under the project's own tolerances (PROJECT_TOLERANCES, each with its
+/// reason there).
+pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String> {
+    use super::independent::{compare, edge_separation, run_independent, Verdict as V, PROJECT_TOLERANCES};
+    use crate::sim::cache::Cache;
+    use crate::sim::characterise::Setup;
+    use crate::sim::pool::Pool;
+    let ex = read_exclusions(&paths.root)?;
+    let mut report = String::from("Liberty entries of the nominal library (out/lib) against independent decks (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; capacitance: AC admittance and constant-current charge; leakage: VGND current)\n");
+    let mut pass = true;
+    for def in cells::CELLS {
+        let (setup, _, _) = Setup::from_kit(kit.clone(), &paths.root, vec![def])?;
+        let pool = Pool { workers: jobs.max(1), run_root: paths.out.join("check").join("entries").join("runs"), cache: Cache::new(&paths.cache), progress: false };
+        let mut indep = run_independent(&setup, def, &pool)?;
+        indep.leakage.retain(|l| !leakage_left_out(&ex, def.name, &l.when));
+        indep.items.retain(|i| !arc_left_out(&ex, def.name, &i.pin) || i.quantity.ends_with("capacitance"));
+        let f = paths.lib_dir().join(format!("{}.lib", def.name));
+        let (g, h) = liberty::read_library(&f).map_err(|e| e.to_string())?;
+        let cell = liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())?;
+        let lib_values = |pin: &str, q: &str, point: Option<(usize, usize)>| -> Option<f64> {
+            match q {
+                "leakage_power" => cell.leakage_power.iter().find(|l| l.when.as_deref() == Some(pin)).map(|l| l.value),
+                "capacitance" => cell.pin(pin)?.capacitance,
+                "rise_capacitance" => cell.pin(pin)?.rise_capacitance,
+                "fall_capacitance" => cell.pin(pin)?.fall_capacitance,
+                "timing_sense" => {
+                    let tg = cell.pin(def.output)?.timing.iter().find(|g| g.related_pin == pin)?;
+                    match tg.timing_sense.as_deref()? {
+                        "negative_unate" => Some(-1.0),
+                        "positive_unate" => Some(1.0),
+                        _ => Some(0.0),
+                    }
+                }
+                _ => {
+                    let (i, j) = point?;
+                    let t = liberty_table(&cell, def.output, q, pin).ok()?;
+                    t.values.get(i)?.get(j).copied()
+                }
+            }
+        };
+        let findings = compare(&indep, lib_values, &PROJECT_TOLERANCES);
+        let bad: Vec<_> = findings.iter().filter(|f| f.verdict == V::Fail).collect();
+        let sep = edge_separation(&indep, &PROJECT_TOLERANCES);
+        let seen = sep.iter().filter(|s| s.distinguishable).count();
+        let _ = writeln!(
+            report,
+            "{} {}: {} of {} entries agree; rise/fall pairs separable by more than twice the tolerance at {} of {} checked points",
+            if bad.is_empty() { "PASS" } else { "MISS" },
+            def.name,
+            findings.len() - bad.len(),
+            findings.len(),
+            seen,
+            sep.len()
+        );
+        let mut by_q: Vec<(String, f64)> = Vec::new();
+        for f in &findings {
+            let r = f.error.map(|e| e.abs() / f.limit.max(f64::MIN_POSITIVE)).unwrap_or(f64::INFINITY);
+            match by_q.iter_mut().find(|(q, _)| *q == f.quantity) {
+                Some(s) => s.1 = s.1.max(r),
+                None => by_q.push((f.quantity.clone(), r)),
+            }
+        }
+        for (q, r) in &by_q {
+            let _ = writeln!(report, "    {q:<18} worst error / tolerance {r:.3}");
+        }
+        for b in bad.iter().take(8) {
+            let _ = writeln!(report, "    miss: {} {} {:?}: Liberty {:?} vs independent {:.4e}: {}", b.pin, b.quantity, b.point, b.liberty, b.independent, b.reason);
+        }
+        pass &= bad.is_empty();
+    }
+    Ok(Outcome { gate: "entries".into(), pass, report })
+}
+
+pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
     let r = match gate {
         "netlists" => netlists_gate(paths, kit),
         "cache" => cache_gate(paths, kit),
@@ -425,6 +566,7 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str) -> Outcome {
         "corners" => accuracy_gate(paths, kit, "corners", "cross-term corners"),
         "kit" => kit_gate(paths, kit),
         "path" => path_gate(paths),
+        "entries" => entries_gate(paths, kit, jobs),
         other => Err(format!("unknown gate '{other}' (known: {})", GATES.join(", "))),
     };
     match r {
@@ -433,12 +575,12 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str) -> Outcome {
     }
 }
 
-pub fn run_gates(paths: &Paths, kit: &str, gate: &str, _jobs: usize) -> Result<(), String> {
+pub fn run_gates(paths: &Paths, kit: &str, gate: &str, jobs: usize) -> Result<(), String> {
     let kit = Kit::locate(kit)?;
     let list: Vec<&str> = if gate == "all" { GATES.to_vec() } else { vec![gate] };
     let mut failed = Vec::new();
     for g in &list {
-        let o = run_one(paths, &kit, g);
+        let o = run_one(paths, &kit, g, jobs);
         println!("==== gate {}: {}", o.gate, if o.pass { "PASS" } else { "FAIL" });
         print!("{}", o.report);
         flow::write_atomic(&paths.reports().join(format!("{}.txt", o.gate)), &o.report)?;
@@ -451,5 +593,199 @@ pub fn run_gates(paths: &Paths, kit: &str, gate: &str, _jobs: usize) -> Result<(
         Ok(())
     } else {
         Err(format!("gates failed: {}", failed.join(", ")))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::sim::result::{ArcResult, Leakage, PinCap};
+    use crate::table::Table;
+
+    fn header() -> liberty::Header {
+        let kit = Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+        liberty::read_library(&kit.liberty_tt).unwrap().1
+    }
+
+    /// A nand2_1 result whose table corners all differ.
+    fn synthetic() -> CellResult {
+        let s: Vec<f64> = (0..7).map(|i| 0.01e-9 * (1.0 + i as f64)).collect();
+        let l: Vec<f64> = (0..7).map(|j| 0.001e-12 * (1.0 + 2.0 * j as f64)).collect();
+        let t = |base: f64, a: f64, b: f64| Table::new(s.clone(), l.clone(), (0..7).map(|i| (0..7).map(|j| base + a * i as f64 + b * j as f64 + 1e-3 * base * (i * j) as f64).collect()).collect());
+        let arc = |pin: &str, k: f64| ArcResult {
+            pin: pin.into(),
+            cell_rise: t(100e-12 * k, 20e-12, 30e-12),
+            cell_fall: t(80e-12 * k, 15e-12, 25e-12),
+            rise_transition: t(60e-12 * k, 10e-12, 40e-12),
+            fall_transition: t(50e-12 * k, 9e-12, 35e-12),
+            rise_power: t(20e-15 * k, 1e-15, 2e-15),
+            fall_power: t(-10e-15 * k, 0.5e-15, -3e-15),
+            out_after_input_rise: 0.0,
+            out_after_input_fall: 1.8,
+        };
+        CellResult {
+            cell: "nand2_1".into(),
+            point: crate::point::Coded::NOMINAL,
+            vdd: 1.8,
+            arcs: vec![arc("A", 1.0), arc("B", 1.3)],
+            pin_caps: vec![PinCap { pin: "A".into(), rise: 2.4e-15, fall: 2.3e-15 }, PinCap { pin: "B".into(), rise: 2.5e-15, fall: 2.2e-15 }],
+            leakage: ["!A&!B", "!A&B", "A&!B", "A&B"].iter().enumerate().map(|(k, w)| Leakage { when: w.to_string(), current: 1e-12 * 10f64.powi(k as i32) }).collect(),
+        }
+    }
+
+    fn written(r: &CellResult, ex: &[Exclusion]) -> Cell {
+        let def = cells::find("nand2_1").unwrap();
+        let lib = liberty_out::cell_library("t", def, r, &header(), 1.0, ex);
+        let (g, h) = liberty::parse_library(&lib.to_string(), "synthetic").unwrap();
+        liberty::read_cell(&g, &h, "nand2_1").unwrap()
+    }
+
+    /// Judge every class; return (class, failures) for the classes that fail.
+    fn misses(lib: &Cell, direct: &CellResult, ex: &[Exclusion]) -> Vec<(String, usize)> {
+        let def = cells::find("nand2_1").unwrap();
+        cell_items(def, lib, direct, "t", ex)
+            .unwrap()
+            .into_iter()
+            .filter(|(_, items)| !items.is_empty())
+            .map(|(c, items)| {
+                let v = judge(&items, class_limit(&c)).unwrap();
+                (c, v.failures.len())
+            })
+            .filter(|(_, n)| *n > 0)
+            .collect()
+    }
+
+    #[test]
+    fn written_liberty_reads_back_equal_to_the_result() {
+        let r = synthetic();
+        assert!(misses(&written(&r, &[]), &r, &[]).is_empty());
+    }
+
+    /// One table point of one class moved just past, or just inside, its
+    /// limit: relative and absolute terms, above and below the reference.
+    #[test]
+    fn one_point_just_past_its_limit_fails_only_its_class() {
+        let r = synthetic();
+        let lib = written(&r, &[]);
+        // Per class: the point with the largest |value| (relative term
+        // rules) and the one with the smallest (absolute term rules).
+        for (class, abs) in [("cell_rise", 2e-12), ("fall_transition", 2e-12), ("rise_power", 1e-15), ("fall_power", 1e-15)] {
+            let pick = |d: &CellResult| result_table(d, class, "B").unwrap().clone();
+            let t0 = pick(&r);
+            let pts: Vec<(usize, usize, f64)> = t0.iter_points().collect();
+            let big = pts.iter().cloned().fold(pts[0], |a, b| if b.2.abs() > a.2.abs() { b } else { a });
+            let small = pts.iter().cloned().fold(pts[0], |a, b| if b.2.abs() < a.2.abs() { b } else { a });
+            let mut cases = vec![((big.0, big.1), "rel")];
+            assert!(0.05 * big.2.abs() > 1.2 * abs, "{class}: no point where the relative term rules");
+            if 0.05 * small.2.abs() < 0.8 * abs {
+                cases.push(((small.0, small.1), "abs"));
+            }
+            for ((i, j), kind) in cases {
+                for sign in [1.0f64, -1.0] {
+                    for (factor, expect_fail) in [(1.01, true), (0.99, false)] {
+                        let mut d = r.clone();
+                        let t = match class {
+                            "cell_rise" => &mut d.arcs[1].cell_rise,
+                            "fall_transition" => &mut d.arcs[1].fall_transition,
+                            "rise_power" => &mut d.arcs[1].rise_power,
+                            _ => &mut d.arcs[1].fall_power,
+                        };
+                        let v: f64 = t.values[i][j];
+                        // Move the direct value d = v - sign * delta so the
+                        // written v sits `factor` times the allowed error
+                        // from it: relative term delta = 0.05 factor |d|,
+                        // absolute term delta = factor * abs.
+                        let delta = if kind == "rel" { 0.05 * factor * v.abs() / (1.0 + 0.05 * factor * sign * v.signum()) } else { factor * abs };
+                        t.values[i][j] = v - sign * delta;
+                        let m = misses(&lib, &d, &[]);
+                        if expect_fail {
+                            assert_eq!(m, vec![(class.to_string(), 1)], "{class} {kind} sign {sign}: {m:?}");
+                        } else {
+                            assert!(m.is_empty(), "{class} {kind} sign {sign} just inside: {m:?}");
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn one_leakage_state_and_one_pin_and_one_sense_fail_alone() {
+        let r = synthetic();
+        let lib = written(&r, &[]);
+        // Leakage: relative term on a 1 nA state, absolute term on a 1 pA one,
+        // just past and just inside, the direct value above and below.
+        for (k, rel) in [(3usize, true), (0, false)] {
+            for sign in [1.0f64, -1.0] {
+                for (factor, expect_fail) in [(1.02, true), (0.98, false)] {
+                    let mut d = r.clone();
+                    let i = d.leakage[k].current;
+                    let delta = if rel { 0.05 * factor * i / (1.0 - 0.05 * factor * sign) } else { factor * 1e-12 };
+                    d.leakage[k].current = i + sign * delta;
+                    let m = misses(&lib, &d, &[]);
+                    if expect_fail {
+                        assert_eq!(m, vec![("leakage".to_string(), 1)], "state {k} sign {sign}: {m:?}");
+                    } else {
+                        assert!(m.is_empty(), "state {k} sign {sign} just inside: {m:?}");
+                    }
+                }
+            }
+        }
+        let mut d = r.clone();
+        d.pin_caps[1].fall *= 1.06;
+        assert_eq!(misses(&lib, &d, &[]), vec![("pin_capacitance".to_string(), 1)], "fall_capacitance misses; the mean moves 3 %, within 5 %");
+        let mut d = r.clone();
+        d.arcs[0].out_after_input_rise = 1.8;
+        d.arcs[0].out_after_input_fall = 0.0;
+        assert_eq!(misses(&lib, &d, &[]), vec![("timing_sense".to_string(), 1)]);
+    }
+
+    #[test]
+    fn left_out_entries_are_not_written_nor_judged() {
+        let r = synthetic();
+        let ex = vec![
+            Exclusion { cell: "nand2_1".into(), entry: super::super::unmet::Entry::Leakage("A&B".into()) },
+            Exclusion { cell: "nand2_1".into(), entry: super::super::unmet::Entry::Arc("B".into()) },
+        ];
+        let lib = written(&r, &ex);
+        assert!(lib.leakage_power.iter().all(|l| l.when.as_deref() != Some("A&B")));
+        assert!(lib.cell_leakage_power.is_none(), "cell_leakage_power averages every state");
+        assert!(lib.pin("Y").unwrap().timing.iter().all(|t| t.related_pin != "B"));
+        let mut d = r.clone();
+        d.leakage[3].current *= 2.0;
+        d.arcs[1].cell_rise.values[3][3] *= 2.0;
+        assert!(misses(&lib, &d, &ex).is_empty(), "left-out entries are reported, not judged");
+        // ... but a written entry still is.
+        d.arcs[0].cell_rise.values[3][3] *= 2.0;
+        assert_eq!(misses(&lib, &d, &ex), vec![("cell_rise".to_string(), 1)]);
+    }
+
+    #[test]
+    fn kit_median_limits_just_inside_and_just_past() {
+        assert!(kit_verdict(0.2499, 0.3999) == (true, true));
+        assert!(kit_verdict(0.2501, 0.3999) == (false, true));
+        assert!(kit_verdict(0.2499, 0.4001) == (true, false));
+        assert!(kit_verdict(f64::NAN, 0.1) == (false, true), "an undecided median is a miss");
+    }
+
+    #[test]
+    fn gates_that_cannot_read_their_input_fail() {
+        let d = std::env::temp_dir().join(format!("irsmith-gates-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(d.join("out/results")).unwrap();
+        let paths = Paths::new(Path::new(env!("CARGO_MANIFEST_DIR")), &d.join("out"), &d.join("cache"));
+        let kit = Kit::locate("sky130A").unwrap();
+        for g in ["holdout", "corners", "kit", "liberty", "synth", "path"] {
+            let o = run_one(&paths, &kit, g, 1);
+            assert!(!o.pass && o.report.contains("could not run"), "{g}: {}", o.report);
+        }
+        // Garbled results and model files.
+        std::fs::write(d.join("out/model.json"), "[{\"cell\": ").unwrap();
+        std::fs::write(d.join("out/results/holdout.json"), "not json").unwrap();
+        let o = run_one(&paths, &kit, "holdout", 1);
+        assert!(!o.pass && o.report.contains("could not run"), "{}", o.report);
+        let o = run_one(&paths, &kit, "nokit-gate", 1);
+        assert!(!o.pass);
+        let _ = std::fs::remove_dir_all(&d);
     }
 }

@@ -34,6 +34,7 @@ use crate::point::Coded;
 use crate::sim::characterise::Setup;
 use crate::sim::ngspice::JobLabel;
 use crate::sim::pool::{Job, Pool};
+use crate::sim::result::CellResult;
 use crate::sim::Records;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -553,7 +554,7 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
             }
             means.push(integral / vdd);
         }
-        let (lo, hi) = means.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), v| (a.min(*v), b.max(*v)));
+        let (lo, hi) = least_greatest(&means);
         if !(lo > 0.0) || (hi - lo) > AC_QUASI_STATIC_SPREAD * lo {
             return Err(format!("cell {} pin {pin}: AC capacitance is not quasi-static over {AC_F_LO:e}..{AC_F_HI:e} Hz (means {means:?} F)", cell.name));
         }
@@ -595,6 +596,12 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
     Ok(Independent { cell: cell.name.to_string(), vdd, items, leakage })
 }
 
+/// The least and greatest of `v` (NaN-free input; an empty one gives
+/// (inf, -inf), which no check passes).
+fn least_greatest(v: &[f64]) -> (f64, f64) {
+    v.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), x| (a.min(*x), b.max(*x)))
+}
+
 /// Run the jobs on `pool` and build the values; every failed job is named.
 pub fn run_independent(setup: &Setup, cell: &CellDef, pool: &Pool) -> Result<Independent, String> {
     let (results, _) = pool.run(independent_jobs(setup, cell))?;
@@ -612,6 +619,39 @@ pub fn run_independent(setup: &Setup, cell: &CellDef, pool: &Pool) -> Result<Ind
         return Err(errors.join("\n"));
     }
     independent_values(setup, cell, &by)
+}
+
+/// The cell deck's value of an entry, in the terms of `compare`'s
+/// `lib_values`: capacitance is the mean of rise and fall as the Liberty
+/// writer has it, and timing_sense is -1 for every arc, the only sense
+/// `from_records` accepts.
+pub fn cell_result_value(r: &CellResult, pin: &str, q: &str, point: Option<(usize, usize)>) -> Option<f64> {
+    if q == "leakage_power" {
+        return r.leakage.iter().find(|l| l.when == pin).map(|l| r.vdd * l.current);
+    }
+    if let Some(pc) = r.pin_caps.iter().find(|c| c.pin == pin) {
+        match q {
+            "capacitance" => return Some(0.5 * (pc.rise + pc.fall)),
+            "rise_capacitance" => return Some(pc.rise),
+            "fall_capacitance" => return Some(pc.fall),
+            _ => {}
+        }
+    }
+    let a = r.arc(pin)?;
+    if q == "timing_sense" {
+        return Some(-1.0);
+    }
+    let t = match q {
+        "cell_rise" => &a.cell_rise,
+        "cell_fall" => &a.cell_fall,
+        "rise_transition" => &a.rise_transition,
+        "fall_transition" => &a.fall_transition,
+        "rise_power" => &a.rise_power,
+        "fall_power" => &a.fall_power,
+        _ => return None,
+    };
+    let (i, j) = point?;
+    t.values.get(i)?.get(j).copied()
 }
 
 /// One tolerance: |Liberty - independent| <= max(rel * |independent|, abs).
@@ -825,4 +865,485 @@ pub fn edge_separation(indep: &Independent, tol: &Tolerances) -> Vec<Separation>
         }
     }
     out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells;
+    use crate::deck::{Conditions, Kit, Netlist};
+    use std::collections::HashMap;
+
+    fn cond() -> Conditions {
+        Conditions {
+            vdd: 1.8,
+            temp_c: 25.0,
+            corner: "tt".into(),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_pct_rise: 20.0,
+            slew_upper_pct_rise: 80.0,
+            slew_lower_pct_fall: 20.0,
+            slew_upper_pct_fall: 80.0,
+            slew_derate: 1.0,
+        }
+    }
+
+    const INV: &str = ".subckt inv_4 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n.ends inv_4\n";
+
+    fn setup() -> Setup {
+        let cell = cells::find("inv_4").unwrap();
+        let mut netlists = BTreeMap::new();
+        netlists.insert("inv_4".to_string(), Netlist::parse(INV, "inv").unwrap());
+        let mut grids = BTreeMap::new();
+        grids.insert("inv_4".to_string(), Grid { slews: vec![0.01e-9, 0.1e-9, 1.0e-9], loads: vec![1e-15, 10e-15, 100e-15] });
+        Setup {
+            kit: Kit { name: "k".into(), root: "/k".into(), model_lib: "/k/m.lib".into(), liberty_tt: "/k/l".into(), cell_spice: "/k/s".into() },
+            cells: vec![cell],
+            netlists,
+            grids,
+            cond: cond(),
+            split: true,
+        }
+    }
+
+    #[test]
+    fn check_points_are_corners_and_centre() {
+        let g = Grid { slews: vec![0.0; 7], loads: vec![0.0; 7] };
+        assert_eq!(check_points(&g), vec![(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]);
+        let g = Grid { slews: vec![0.0; 3], loads: vec![0.0; 4] };
+        assert_eq!(check_points(&g), vec![(0, 0), (0, 3), (2, 0), (2, 3), (1, 1)]);
+    }
+
+    #[test]
+    fn least_greatest_on_unequal_inputs_in_both_orders() {
+        assert_eq!(least_greatest(&[1.0, 3.0, 2.0]), (1.0, 3.0));
+        assert_eq!(least_greatest(&[3.0, 1.0, 2.0]), (1.0, 3.0));
+        assert_eq!(least_greatest(&[2.0, 3.0, 1.0]), (1.0, 3.0));
+        let (lo, hi) = least_greatest(&[]);
+        assert!(lo > hi, "an empty input gives no range");
+    }
+
+    #[test]
+    fn decks_are_built_the_other_way() {
+        let s = setup();
+        let cell = s.cells[0];
+        let jobs = independent_jobs(&s, cell);
+        let parts: Vec<&str> = jobs.iter().map(|j| j.label.part.as_str()).collect();
+        assert_eq!(parts, vec!["independent acap A", "independent ccap A", "independent leakage", "independent timing A"]);
+        let t = &jobs[3].deck;
+        assert!(t.contains("method=gear"));
+        assert!(!t.to_lowercase().contains("pulse"), "timing input is PWL, not PULSE");
+        assert!(t.contains("alter @va[pwl] = [ 0 0 2.000000e-11 0"));
+        // One tran per edge (two per point) plus the cycle, over five points.
+        assert_eq!(t.matches("\ntran ").count(), 15);
+        assert!(t.contains("meas tran tout when v(y)=9.000000e-1 fall=1"));
+        assert!(t.contains("meas tran tout when v(y)=9.000000e-1 rise=1"));
+        assert!(t.contains("integ i(vvgnd)"));
+        assert!(t.contains("Xdut a vss vss vdd vdd y inv_4"));
+        let a = &jobs[0].deck;
+        assert_eq!(a.matches("\nac dec 1 ").count(), AC_STEPS + 1);
+        assert!(a.contains("alter va dc = 1.800000e0"));
+        assert_eq!(jobs[0].expected.len(), (AC_STEPS + 1) * AC_FREQS + 2);
+        let c = &jobs[1].deck;
+        assert!(c.contains(".ic v(a_r)=0 v(a_f)=1.800000e0"));
+        assert!(c.contains("Xr a_r vss vss vdd vdd y_r inv_4"));
+        let l = &jobs[2].deck;
+        assert!(l.contains("gmin=1e-18"));
+        assert!(l.contains("let ignd = i(vvgnd)") && !l.contains("i(vvpwr)"));
+        assert_eq!(jobs[2].expected, vec!["leak.s0".to_string(), "leak.s1".into()]);
+    }
+
+    /// Records a well-behaved inverter run would give.
+    fn records(s: &Setup) -> BTreeMap<JobLabel, Records> {
+        let vdd = s.cond.vdd;
+        let mut by = BTreeMap::new();
+        for j in independent_jobs(s, s.cells[0]) {
+            let mut r = Records::new();
+            for name in &j.expected {
+                let rising = name.contains(".inrise.");
+                let v = match name.rsplit('.').next().unwrap() {
+                    "tin" => 1e-10,
+                    "tout" => if rising { 1.3e-10 } else { 1.4e-10 },
+                    "thi" => if rising { 1.2e-10 } else { 1.6e-10 },
+                    "tlo" => if rising { 1.5e-10 } else { 1.25e-10 },
+                    "qgnd" => 5e-15,
+                    "qin_a" => if rising { -4e-15 } else { 4e-15 },
+                    "ybeg" => if rising { vdd } else { 0.0 },
+                    "yend" => if rising { 0.0 } else { vdd },
+                    "qsup" => -1e-14,
+                    "ymid" => 0.0,
+                    "y_in_low" => vdd,
+                    "y_in_high" => 0.0,
+                    "trise" | "tfall" => 1e-9,
+                    "yr" => 0.0,
+                    "yf" => vdd,
+                    _ if name.contains(".acap.") => 2e-15,
+                    _ if name.starts_with("leak.") => 1e-12,
+                    other => panic!("no test value for {other} ({name})"),
+                };
+                r.insert(name.clone(), v);
+            }
+            by.insert(j.label, r);
+        }
+        by
+    }
+
+    fn find<'a>(ind: &'a Independent, q: &str, p: Option<(usize, usize)>) -> &'a Item {
+        ind.items.iter().find(|i| i.quantity == q && i.point == p).unwrap_or_else(|| panic!("no {q} at {p:?}"))
+    }
+
+    #[test]
+    fn values_from_records() {
+        let s = setup();
+        let ind = independent_values(&s, s.cells[0], &records(&s)).unwrap();
+        let close = |a: f64, b: f64| (a - b).abs() <= 1e-9 * b.abs().max(1e-30);
+        let p = Some((2, 2));
+        // Input rise -> output fall for the inverter.
+        assert!(close(find(&ind, "cell_fall", p).value, 3e-11));
+        assert!(close(find(&ind, "fall_transition", p).value, 3e-11));
+        assert!(close(find(&ind, "cell_rise", p).value, 4e-11));
+        assert!(close(find(&ind, "rise_transition", p).value, 3.5e-11));
+        // Fall: Q_vpwr = Q_gnd + C dV - Q_in = 5 fC - C*1.8 - 4 fC.
+        let c = 100e-15;
+        let vdd = 1.8;
+        let q_fall = 5e-15 + c * (0.0 - vdd) - 4e-15;
+        assert!(close(find(&ind, "fall_power", p).value, vdd * q_fall - 0.5 * c * vdd * vdd));
+        let q_rise = 5e-15 + c * vdd + 4e-15;
+        assert!(close(find(&ind, "rise_power", p).value, vdd * q_rise - 0.5 * c * vdd * vdd));
+        assert!(close(find(&ind, "cycle_energy", p).value, 1.8e-14));
+        assert!(close(find(&ind, "capacitance", None).value, 2e-15));
+        assert_eq!(find(&ind, "timing_sense", None).value, -1.0);
+        let i0 = ccap_current(&s, s.cells[0], "A");
+        assert!(close(find(&ind, "rise_capacitance", None).value, i0 * (1e-9 - 0.5e-12) / vdd));
+        assert_eq!(ind.leakage.len(), 2);
+        assert!(close(ind.leakage[1].power, 1.8e-12));
+        assert_eq!(ind.leakage[1].when, "A");
+        // 5 points x (3 + 3 + 1) + capacitance, sense, rise and fall capacitance.
+        assert_eq!(ind.items.len(), 5 * 7 + 4);
+    }
+
+    #[test]
+    fn removed_or_garbled_records_are_errors() {
+        let s = setup();
+        let base = records(&s);
+        let cell = s.cells[0];
+        let edit = |f: &dyn Fn(&mut BTreeMap<JobLabel, Records>)| {
+            let mut b = base.clone();
+            f(&mut b);
+            independent_values(&s, cell, &b).unwrap_err()
+        };
+        let timing = label(cell, "independent timing A".into());
+        let acap = label(cell, "independent acap A".into());
+        let ccap = label(cell, "independent ccap A".into());
+        let e = edit(&|b| {
+            b.get_mut(&timing).unwrap().remove("A.2.2.inrise.tout");
+        });
+        assert!(e.contains("A.2.2.inrise.tout missing"), "{e}");
+        let e = edit(&|b| {
+            b.remove(&label(cell, "independent leakage".into()));
+        });
+        assert!(e.contains("no records of the 'independent leakage' job"), "{e}");
+        let e = edit(&|b| {
+            b.get_mut(&timing).unwrap().insert("A.0.2.infall.yend".into(), 1.7);
+        });
+        assert!(e.contains("grid point (0,2)") && e.contains("not settled"), "{e}");
+        let e = edit(&|b| {
+            b.get_mut(&timing).unwrap().insert("A.0.0.cycle.ymid".into(), 0.9);
+        });
+        assert!(e.contains("cycle: output not settled"), "{e}");
+        let e = edit(&|b| {
+            b.get_mut(&timing).unwrap().insert("A.0.0.infall.thi".into(), 1.0e-10);
+        });
+        assert!(e.contains("not positive"), "{e}");
+        let e = edit(&|b| {
+            let r = b.get_mut(&acap).unwrap();
+            for k in 0..=AC_STEPS {
+                r.insert(format!("A.acap.{k}.f2"), 2.02e-15);
+            }
+        });
+        assert!(e.contains("not quasi-static"), "{e}");
+        let e = edit(&|b| {
+            b.get_mut(&acap).unwrap().insert("A.y_in_high".into(), 1.0);
+        });
+        assert!(e.contains("does not follow"), "{e}");
+        let e = edit(&|b| {
+            b.get_mut(&ccap).unwrap().insert("A.ccap.yr".into(), 0.5);
+        });
+        assert!(e.contains("not settled"), "{e}");
+        let e = edit(&|b| {
+            b.get_mut(&label(cell, "independent leakage".into())).unwrap().insert("leak.s0".into(), -1e-12);
+        });
+        assert!(e.contains("state !A") && e.contains("not positive"), "{e}");
+        let e = edit(&|b| {
+            b.get_mut(&timing).unwrap().insert("A.0.0.inrise.qgnd".into(), f64::NAN);
+        });
+        assert!(e.contains("qgnd missing"), "{e}");
+    }
+
+    /// A small independent set: one of each quantity at one point.
+    fn sample() -> Independent {
+        let it = |q: &str, point: Option<(usize, usize)>, v: f64| Item { pin: "A".into(), quantity: q.into(), point, load: point.map(|_| 10e-15), value: v };
+        let p = Some((0, 0));
+        Independent {
+            cell: "inv_4".into(),
+            vdd: 1.8,
+            items: vec![
+                it("cell_rise", p, 50e-12),
+                it("cell_fall", p, 40e-12),
+                it("rise_transition", p, 60e-12),
+                it("fall_transition", p, 45e-12),
+                it("rise_power", p, 30e-15),
+                it("fall_power", p, -10e-15),
+                it("cycle_energy", p, 30e-15 - 10e-15 + 10e-15 * 1.8 * 1.8),
+                it("capacitance", None, 8e-15),
+                it("rise_capacitance", None, 8.1e-15),
+                it("fall_capacitance", None, 7.9e-15),
+                it("timing_sense", None, -1.0),
+            ],
+            leakage: vec![LeakItem { when: "!A".into(), power: 1e-12 }, LeakItem { when: "A".into(), power: 2e-9 }],
+        }
+    }
+
+    type Lib = HashMap<(String, String, Option<(usize, usize)>), f64>;
+
+    fn lib_of(ind: &Independent) -> Lib {
+        let mut m: Lib = ind.items.iter().filter(|i| i.quantity != "cycle_energy").map(|i| ((i.pin.clone(), i.quantity.clone(), i.point), i.value)).collect();
+        for l in &ind.leakage {
+            m.insert((l.when.clone(), "leakage_power".into(), None), l.power);
+        }
+        m
+    }
+
+    fn run(ind: &Independent, lib: &Lib) -> Vec<Finding> {
+        compare(ind, |p, q, pt| lib.get(&(p.to_string(), q.to_string(), pt)).copied(), &PROJECT_TOLERANCES)
+    }
+
+    fn failed(f: &[Finding]) -> Vec<String> {
+        f.iter().filter(|x| x.verdict == Verdict::Fail).map(|x| format!("{} {} {:?}", x.pin, x.quantity, x.point)).collect()
+    }
+
+    #[test]
+    fn equal_values_pass_and_every_item_is_judged() {
+        let ind = sample();
+        let f = run(&ind, &lib_of(&ind));
+        assert_eq!(f.len(), ind.items.len() + ind.leakage.len());
+        assert!(failed(&f).is_empty(), "{:?}", failed(&f));
+    }
+
+    #[test]
+    fn just_inside_and_just_past_each_tolerance_on_each_side() {
+        // Each quantity at a value where the relative term rules and one
+        // where the absolute floor rules.
+        let t = PROJECT_TOLERANCES;
+        let cases: Vec<(&str, Option<(usize, usize)>, f64)> = vec![
+            ("cell_rise", Some((0, 0)), 50e-12),
+            ("cell_rise", Some((0, 0)), 5e-12),
+            ("fall_transition", Some((0, 0)), 45e-12),
+            ("fall_transition", Some((0, 0)), 2e-12),
+            ("rise_power", Some((0, 0)), 30e-15),
+            ("fall_power", Some((0, 0)), -2e-15),
+            ("capacitance", None, 8e-15),
+            ("capacitance", None, 0.1e-15),
+            ("fall_capacitance", None, 7.9e-15),
+        ];
+        for (q, p, v) in cases {
+            let mut ind = sample();
+            ind.items.iter_mut().find(|i| i.quantity == q && i.point == p).unwrap().value = v;
+            let lim = t.for_quantity(q).unwrap().limit(v);
+            for (k, pass) in [(0.999, true), (1.001, false)] {
+                for side in [1.0, -1.0] {
+                    let mut lib = lib_of(&ind);
+                    lib.insert(("A".into(), q.into(), p), v + side * k * lim);
+                    let bad = failed(&run(&ind, &lib));
+                    // cycle_energy follows rise_power/fall_power: judge only q.
+                    let this: Vec<_> = bad.iter().filter(|b| b.contains(&format!(" {q} "))).collect();
+                    assert_eq!(this.is_empty(), pass, "{q} at {v:e}, {k} x limit, side {side}: {bad:?}");
+                }
+            }
+        }
+        // cycle_energy and leakage by their own tolerance.
+        for (k, pass) in [(0.999, true), (1.001, false)] {
+            for side in [1.0, -1.0] {
+                let ind = sample();
+                let ce = find(&ind, "cycle_energy", Some((0, 0))).value;
+                let mut lib = lib_of(&ind);
+                *lib.get_mut(&("A".into(), "rise_power".into(), Some((0, 0)))).unwrap() += side * k * t.cycle_energy.limit(ce);
+                let bad = failed(&compare(&ind, |p, q, pt| if q == "rise_power" { lib.get(&(p.into(), q.into(), pt)).copied() } else { lib_of(&ind).get(&(p.into(), q.into(), pt)).copied() }, &Tolerances { energy: Tol { rel: 1.0, abs: 1.0 }, ..t }));
+                assert_eq!(bad.is_empty(), pass, "cycle_energy {k} {side}: {bad:?}");
+                let mut lib = lib_of(&ind);
+                lib.insert(("!A".into(), "leakage_power".into(), None), 1e-12 + side * k * t.leakage.limit(1e-12));
+                let bad = failed(&run(&ind, &lib));
+                assert_eq!(bad.is_empty(), pass, "leakage {k} {side}: {bad:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn one_item_failing_among_many_passing() {
+        for side in [1.0, -1.0] {
+            let ind = sample();
+            let mut lib = lib_of(&ind);
+            let lim = PROJECT_TOLERANCES.transition.limit(60e-12);
+            lib.insert(("A".into(), "rise_transition".into(), Some((0, 0))), 60e-12 + side * 1.01 * lim);
+            assert_eq!(failed(&run(&ind, &lib)), vec!["A rise_transition Some((0, 0))".to_string()]);
+        }
+        let ind = sample();
+        let mut lib = lib_of(&ind);
+        lib.insert(("A".into(), "leakage_power".into(), None), 2e-9 * 1.031);
+        assert_eq!(failed(&run(&ind, &lib)), vec!["A leakage_power None".to_string()]);
+    }
+
+    #[test]
+    fn a_missing_value_fails_never_skips() {
+        let ind = sample();
+        for key in lib_of(&ind).keys() {
+            let mut lib = lib_of(&ind);
+            lib.remove(key);
+            let f = run(&ind, &lib);
+            let bad: Vec<&Finding> = f.iter().filter(|x| x.verdict == Verdict::Fail).collect();
+            assert!(!bad.is_empty(), "{key:?} removed but nothing failed");
+            assert!(bad.iter().all(|b| b.reason.contains("Liberty has no")), "{key:?}: {bad:?}");
+        }
+        // NaN is no value either.
+        let mut lib = lib_of(&ind);
+        lib.insert(("A".into(), "capacitance".into(), None), f64::NAN);
+        assert_eq!(failed(&run(&ind, &lib)), vec!["A capacitance None".to_string()]);
+        // An empty measurement fails as a whole.
+        let empty = Independent { cell: "inv_4".into(), vdd: 1.8, items: vec![], leakage: vec![] };
+        assert_eq!(failed(&run(&empty, &Lib::new())).len(), 1);
+        // A quantity without a tolerance fails.
+        let mut odd = sample();
+        odd.items.push(Item { pin: "A".into(), quantity: "cell_rize".into(), point: None, load: None, value: 1.0 });
+        let mut lib = lib_of(&odd);
+        lib.insert(("A".into(), "cell_rize".into(), None), 1.0);
+        let f = run(&odd, &lib);
+        assert!(f.iter().any(|x| x.quantity == "cell_rize" && x.verdict == Verdict::Fail && x.reason.contains("no tolerance")));
+    }
+
+    #[test]
+    fn factor_two_swapped_edge_and_sense_are_caught() {
+        let ind = sample();
+        for (key, v) in lib_of(&ind) {
+            if key.1 == "timing_sense" {
+                continue;
+            }
+            for k in [2.0, 0.5] {
+                let mut lib = lib_of(&ind);
+                lib.insert(key.clone(), v * k);
+                let bad = failed(&run(&ind, &lib));
+                assert!(bad.contains(&format!("{} {} {:?}", key.0, key.1, key.2)), "{key:?} x{k} not caught: {bad:?}");
+            }
+        }
+        for (r, f) in EDGE_PAIRS {
+            let mut lib = lib_of(&ind);
+            let p = if r.contains("capacitance") { None } else { Some((0, 0)) };
+            let rv = lib[&("A".to_string(), r.to_string(), p)];
+            let fv = lib[&("A".to_string(), f.to_string(), p)];
+            lib.insert(("A".into(), r.into(), p), fv);
+            lib.insert(("A".into(), f.into(), p), rv);
+            let bad = failed(&run(&ind, &lib));
+            let sep = edge_separation(&ind, &PROJECT_TOLERANCES).into_iter().find(|s| s.rise_quantity == r).unwrap();
+            if sep.distinguishable {
+                assert!(bad.contains(&format!("A {r} {p:?}")) && bad.contains(&format!("A {f} {p:?}")), "{r}/{f} swap not caught: {bad:?}");
+            }
+        }
+        let mut lib = lib_of(&ind);
+        lib.insert(("A".into(), "timing_sense".into(), None), 1.0);
+        assert_eq!(failed(&run(&ind, &lib)), vec!["A timing_sense None".to_string()]);
+    }
+
+    /// The real run: inv_4 at the nominal point, the cell deck against the
+    /// independent measurements (ngspice and $PDK_ROOT/sky130A needed). The
+    /// grid is the kit's inv_4 grid, typed in here.
+    #[test]
+    fn inv_4_cell_deck_agrees_with_the_independent_runs() {
+        use crate::sim::cache::Cache;
+        use crate::sim::characterise::NamedPoint;
+        let cell = cells::find("inv_4").unwrap();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut s = setup();
+        s.kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
+        s.netlists.insert("inv_4".into(), Netlist::read(&cell.netlist_path(root)).unwrap());
+        let ns = |v: &[f64], u: f64| v.iter().map(|x| x * u).collect::<Vec<f64>>();
+        s.grids.insert(
+            "inv_4".into(),
+            Grid {
+                slews: ns(&[0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5], 1e-9),
+                loads: ns(&[0.0005, 0.00161275, 0.00520193, 0.0167788, 0.0541202, 0.174565, 0.563059], 1e-12),
+            },
+        );
+        let dir = std::env::temp_dir().join(format!("irsmith-indep-test-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2);
+        let pool = Pool { workers, run_root: dir.join("run"), cache: Cache::new(dir.join("cache")), progress: false };
+        let (res, _) = s.run(&pool, &[NamedPoint { name: "nominal".into(), point: Coded::NOMINAL }]).unwrap_or_else(|e| panic!("{}", e.join("\n")));
+        let ind = run_independent(&s, cell, &pool).unwrap_or_else(|e| panic!("{e}"));
+        let _ = std::fs::remove_dir_all(&dir);
+        let r = &res[0];
+        let lib = |p: &str, q: &str, pt: Option<(usize, usize)>| cell_result_value(r, p, q, pt);
+        let f = compare(&ind, lib, &PROJECT_TOLERANCES);
+        for x in &f {
+            eprintln!(
+                "{} {} {:?}: Liberty {:.5e} independent {:.5e} error {:+.3} %",
+                x.pin,
+                x.quantity,
+                x.point,
+                x.liberty.unwrap_or(f64::NAN),
+                x.independent,
+                100.0 * x.error.unwrap_or(f64::NAN) / x.independent.abs()
+            );
+        }
+        assert_eq!(f.len(), 5 * 7 + 4 + 2);
+        assert!(failed(&f).is_empty(), "{:#?}", f.iter().filter(|x| x.verdict == Verdict::Fail).collect::<Vec<_>>());
+        // Every timing, transition and power pair is swappable-detectable.
+        let seps = edge_separation(&ind, &PROJECT_TOLERANCES);
+        for s in seps.iter().filter(|s| s.rise_quantity != "rise_capacitance") {
+            assert!(s.distinguishable, "{s:?}");
+        }
+        // The same real values with planted faults: a factor 2, a swapped
+        // edge and a swapped sense are each caught on that entry.
+        let p = Some((3, 3));
+        let planted = |fault: &dyn Fn(&str, &str, Option<(usize, usize)>) -> Option<f64>| failed(&compare(&ind, fault, &PROJECT_TOLERANCES));
+        let bad = planted(&|pn, q, pt| lib(pn, q, pt).map(|v| if q == "cell_rise" && pt == p { 2.0 * v } else { v }));
+        assert_eq!(bad, vec!["A cell_rise Some((3, 3))".to_string()]);
+        fn swap(q: &str) -> &str {
+            match q {
+                "rise_transition" => "fall_transition",
+                "fall_transition" => "rise_transition",
+                o => o,
+            }
+        }
+        let bad = planted(&|pn, q, pt| lib(pn, if pt == p { swap(q) } else { q }, pt));
+        assert_eq!(bad, vec!["A fall_transition Some((3, 3))".to_string(), "A rise_transition Some((3, 3))".to_string()]);
+        let bad = planted(&|pn, q, pt| lib(pn, q, pt).map(|v| if q == "timing_sense" { -v } else { v }));
+        assert_eq!(bad, vec!["A timing_sense None".to_string()]);
+    }
+
+    #[test]
+    fn edge_separation_uses_the_larger_limit_in_both_orders() {
+        let t = PROJECT_TOLERANCES;
+        let mk = |r: f64, f: f64| {
+            let mut ind = sample();
+            ind.items.iter_mut().find(|i| i.quantity == "cell_rise").unwrap().value = r;
+            ind.items.iter_mut().find(|i| i.quantity == "cell_fall").unwrap().value = f;
+            edge_separation(&ind, &t).into_iter().find(|s| s.rise_quantity == "cell_rise").unwrap()
+        };
+        // 100 ps vs 98.01 ps: limits 1.0 and 0.98 ps; needed is twice the
+        // larger (2 ps), so a 1.99 ps gap is not enough (twice the smaller
+        // limit, 1.96 ps, would wrongly call it distinguishable).
+        for (r, f) in [(100e-12, 98.01e-12), (98.01e-12, 100e-12)] {
+            let s = mk(r, f);
+            assert!((s.needed - 2.0e-12).abs() < 1e-18, "{r} {f}: {}", s.needed);
+            assert!(!s.distinguishable, "a 1.99 ps gap is not more than 2 ps");
+        }
+        for (r, f) in [(100e-12, 97.9e-12), (97.9e-12, 100e-12)] {
+            assert!(mk(r, f).distinguishable);
+        }
+        let seps = edge_separation(&sample(), &t);
+        assert_eq!(seps.len(), EDGE_PAIRS.len());
+        assert!(!seps.iter().find(|s| s.rise_quantity == "rise_capacitance").unwrap().distinguishable);
+    }
 }

@@ -7,3 +7,4 @@ pub mod sta;
 pub mod synth;
 pub mod independent;
 pub mod vth;
+pub mod unmet;

@@ -7,16 +7,17 @@
 //!
 //! Gain: delvto does not move the constant-current Vth (|Id| = 100 nA * W/L
 //! at |Vds| = 50 mV) one for one in these models, and for the PMOS not at a
-//! constant rate: at W 1.0 L 0.15 um it moves 0.898 V per V of delvto that
-//! lowers |Vth| by 100 mV and 0.916 V per V that raises it, and up to 2 %
-//! more at L ratio 1.10. A constant PMOS gain leaves 2.1 mV or more of error
-//! somewhere on the +-100 mV x L/W corner set, so each type gets a quadratic
-//! |delvto| = a1 * dVth + a2 * dVth^2. The coefficients are a least-squares
-//! fit over the nominal geometry and the four L ratio 1.00/1.10 x W ratio
-//! 0.90/1.10 corners (a fit at nominal alone leaves the PMOS at 2.0 mV at
-//! L 1.10 W 1.10), from raw delvto of -140..140 mV in 20 mV steps, tt, 25 C
-//! (`check::vth::calibrate`). The Id-Vg test (tests/vth_shift.rs) re-runs
-//! that calibration and checks every shift within 2 mV.
+//! constant rate: at W 1.0 L 0.15 um a 100 mV delvto moves |Vth| by 89.8 mV
+//! when it lowers |Vth| and by 91.6 mV when it raises it, and up to 2 %
+//! more at L ratio 1.10. The best constant PMOS gain still leaves 2.1 mV of
+//! error somewhere on the +-100 mV x L/W corner set, so each type gets a
+//! quadratic |delvto| = a1 * dVth + a2 * dVth^2. The coefficients are a
+//! least-squares fit over the nominal geometry and the four L ratio
+//! 1.00/1.10 x W ratio 0.90/1.10 corners (a fit at nominal alone leaves
+//! the PMOS at 2.0 mV at L 1.10 W 1.10), from raw delvto of -140..140 mV
+//! in 20 mV steps, tt, 25 C (`check::vth::calibrate`). The Id-Vg test
+//! (tests/vth_shift.rs) re-runs that calibration and checks every shift
+//! within 2 mV.
 use super::netlist::{Kind, Netlist};
 use super::template::{fill, DELVTO};
 use super::num;

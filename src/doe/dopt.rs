@@ -1,4 +1,4 @@
-//! The training design: a D-optimal 36-run subset of the 3^6 grid for the
+//! A D-optimal 36-run subset of the 3^6 grid for the
 //! 28-term quadratic of Eq. (1).
 //!
 //! Why this design:
@@ -22,7 +22,7 @@
 //! drawn in sequence and exchanged in parallel; the winner is chosen in
 //! start order, so threads do not change the result.
 //!
-//! The result is pinned in TRAINING_DESIGN, which `training_design`
+//! The result is pinned in D_OPTIMAL_DESIGN, which `d_optimal_design`
 //! returns without searching (the search takes seconds, and a design that
 //! moved would invalidate every cached training run). The test
 //! `search_reproduces_the_pinned_design` reruns the search and must match
@@ -40,7 +40,7 @@ use crate::fit::{design_matrix, numerical_rank, terms, NTERMS};
 use crate::point::{Coded, NVAR};
 
 /// Runs in the training design: 28 terms + 8 residual degrees of freedom.
-pub const N_TRAIN: usize = 36;
+pub const N_DOPT: usize = 36;
 /// Seed of the exchange's random starts. Fixed: changing it changes the
 /// design and so invalidates every cached training run.
 pub const TRAIN_SEED: u64 = 0x1b5e_7a11_d0e0_0001;
@@ -75,19 +75,19 @@ pub fn candidates() -> Vec<Coded> {
         .collect()
 }
 
-/// The D-optimal training design (N_TRAIN points, sorted in candidate
+/// The D-optimal training design (N_DOPT points, sorted in candidate
 /// order): the pinned result of the search from TRAIN_SEED.
-pub fn training_design() -> Vec<Coded> {
-    TRAINING_DESIGN
+pub fn d_optimal_design() -> Vec<Coded> {
+    D_OPTIMAL_DESIGN
         .iter()
         .map(|r| Coded(r.map(f64::from)))
         .collect()
 }
 
-/// Output of `d_optimal(N_TRAIN, TRAIN_SEED, N_STARTS)`, coded levels, in
+/// Output of `d_optimal(N_DOPT, TRAIN_SEED, N_STARTS)`, coded levels, in
 /// candidate order. 21 points are cube corners and 15 have two variables at
 /// 0; ln det(X'X/n) = -19.01698, cond(X'X) = 246.4.
-const TRAINING_DESIGN: [[i8; NVAR]; N_TRAIN] = [
+const D_OPTIMAL_DESIGN: [[i8; NVAR]; N_DOPT] = [
     [-1, -1, -1, -1, 1, 1],
     [-1, -1, -1, 0, -1, 0],
     [-1, -1, -1, 1, 1, -1],
@@ -147,8 +147,8 @@ pub fn design_stats(points: &[Coded]) -> (f64, f64) {
 }
 
 /// Best of `starts` modified-Fedorov runs for an `n`-point design, as
-/// candidate points sorted in candidate order. `training_design` is this
-/// at (N_TRAIN, TRAIN_SEED, N_STARTS); exposed so the pinned table can be
+/// candidate points sorted in candidate order. `d_optimal_design` is this
+/// at (N_DOPT, TRAIN_SEED, N_STARTS); exposed so the pinned table can be
 /// audited. Panics unless NTERMS <= n <= 729 and starts >= 1.
 pub fn d_optimal(n: usize, seed: u64, starts: usize) -> Vec<Coded> {
     let cand = candidates();
@@ -356,27 +356,27 @@ mod tests {
 
     #[test]
     fn search_reproduces_the_pinned_design() {
-        let searched = format!("{:?}", d_optimal(N_TRAIN, TRAIN_SEED, N_STARTS));
-        assert_eq!(searched, format!("{:?}", training_design()));
+        let searched = format!("{:?}", d_optimal(N_DOPT, TRAIN_SEED, N_STARTS));
+        assert_eq!(searched, format!("{:?}", d_optimal_design()));
     }
 
     #[test]
     fn search_is_deterministic() {
         // Same seed twice (a short search), byte-equal; another seed differs.
-        let a = format!("{:?}", d_optimal(N_TRAIN, TRAIN_SEED, 16));
-        let b = format!("{:?}", d_optimal(N_TRAIN, TRAIN_SEED, 16));
+        let a = format!("{:?}", d_optimal(N_DOPT, TRAIN_SEED, 16));
+        let b = format!("{:?}", d_optimal(N_DOPT, TRAIN_SEED, 16));
         assert_eq!(a, b);
         assert_eq!(
-            format!("{:?}", training_design()),
-            format!("{:?}", training_design())
+            format!("{:?}", d_optimal_design()),
+            format!("{:?}", d_optimal_design())
         );
-        assert_ne!(a, format!("{:?}", d_optimal(N_TRAIN, TRAIN_SEED + 1, 16)));
+        assert_ne!(a, format!("{:?}", d_optimal(N_DOPT, TRAIN_SEED + 1, 16)));
     }
 
     #[test]
     fn design_has_36_distinct_grid_points_of_full_rank() {
-        let d = training_design();
-        assert_eq!(d.len(), N_TRAIN);
+        let d = d_optimal_design();
+        assert_eq!(d.len(), N_DOPT);
         let cand = candidates();
         assert_eq!(cand.len(), 729);
         for p in &d {
@@ -393,7 +393,7 @@ mod tests {
 
     #[test]
     fn pinned_design_stats() {
-        let d = training_design();
+        let d = d_optimal_design();
         let (logdet, cond) = design_stats(&d);
         eprintln!("ln det(X'X/n) = {logdet:.9}, cond(X'X) = {cond:.6}");
         assert!((logdet - (-19.016979467)).abs() < 1e-8, "{logdet}");
@@ -408,16 +408,16 @@ mod tests {
 
     #[test]
     fn exchange_beats_random_designs() {
-        let (best, _) = design_stats(&training_design());
+        let (best, _) = design_stats(&d_optimal_design());
         let cand = candidates();
         let f = rows();
         let mut rng = SplitMix64::new(1);
         for _ in 0..20 {
-            let start = random_start(&f, N_TRAIN, &mut rng);
+            let start = random_start(&f, N_DOPT, &mut rng);
             let pts: Vec<Coded> = start.iter().map(|k| cand[*k]).collect();
             let (random, _) = design_stats(&pts);
             let (ld, _) = exchange(&f, start);
-            let ex = ld - NTERMS as f64 * (N_TRAIN as f64).ln();
+            let ex = ld - NTERMS as f64 * (N_DOPT as f64).ln();
             assert!(
                 random < ex && ex <= best + 1e-9,
                 "{random} -> {ex}, best {best}"
@@ -431,7 +431,7 @@ mod tests {
         // det(M')/det(M) - 1 computed from two Cholesky factorisations.
         let f = rows();
         let mut rng = SplitMix64::new(3);
-        let design = random_start(&f, N_TRAIN, &mut rng);
+        let design = random_start(&f, N_DOPT, &mut rng);
         let m = information(&f, &design);
         let minv = inverse(&m).unwrap();
         let (i, j) = (
@@ -457,7 +457,7 @@ mod tests {
     fn rank_one_updates_track_the_inverse() {
         let f = rows();
         let mut rng = SplitMix64::new(4);
-        let design = random_start(&f, N_TRAIN, &mut rng);
+        let design = random_start(&f, N_DOPT, &mut rng);
         let m = information(&f, &design);
         let mut minv = inverse(&m).unwrap();
         let mut d: Vec<f64> = f.iter().map(|fj| dot(fj, &mat_vec(&minv, fj))).collect();
@@ -492,7 +492,7 @@ mod tests {
 
     #[test]
     fn corner_pairs_of_the_training_design() {
-        let d = training_design();
+        let d = d_optimal_design();
         let pairs = pairs_with_all_corners(&d);
         for i in 0..NVAR {
             for j in i + 1..NVAR {
@@ -510,7 +510,7 @@ mod tests {
 
     #[test]
     fn design_stats_of_singular_and_short_designs() {
-        let short = &training_design()[..27];
+        let short = &d_optimal_design()[..27];
         assert_eq!(design_stats(short), (f64::NEG_INFINITY, f64::INFINITY));
         let flat: Vec<Coded> = candidates().into_iter().filter(|p| p.0[5] == 0.0).collect();
         assert_eq!(design_stats(&flat), (f64::NEG_INFINITY, f64::INFINITY));

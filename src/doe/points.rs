@@ -1,5 +1,5 @@
 //! Hold-out and check points: everything that is not the training design.
-use super::dopt::training_design;
+use super::design::training_design;
 use super::splitmix::SplitMix64;
 use crate::point::{Coded, NVAR};
 

@@ -240,7 +240,7 @@ fn adjusted_r2(r2: f64, n: usize, p: usize) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::doe::{training_design, SplitMix64};
+    use crate::doe::{d_optimal_design, SplitMix64};
 
     /// The 3^6 full factorial, built here independently of the doe module.
     fn full_factorial() -> Vec<Coded> {
@@ -272,7 +272,7 @@ mod tests {
 
     #[test]
     fn recovers_a_known_quadratic_from_the_training_design() {
-        let pts = training_design();
+        let pts = d_optimal_design();
         let truth = random_beta(7);
         let y: Vec<f64> = pts.iter().map(|p| eval(&truth, p)).collect();
         let q = fit(&pts, &y).unwrap();
@@ -336,7 +336,7 @@ mod tests {
 
     #[test]
     fn zero_variance_response_has_r2_one() {
-        let pts = training_design();
+        let pts = d_optimal_design();
         for c in [0.0, 3.5, -2e-15] {
             let q = fit(&pts, &vec![c; pts.len()]).unwrap();
             assert_eq!(q.r2, 1.0, "constant {c}");
@@ -465,7 +465,7 @@ mod tests {
 
     #[test]
     fn non_finite_and_mismatched_inputs_are_errors() {
-        let pts = training_design();
+        let pts = d_optimal_design();
         let y = vec![1.0; pts.len()];
         let mut bad = pts.clone();
         bad[4].0[2] = f64::NAN;
@@ -506,7 +506,7 @@ mod tests {
 
     #[test]
     fn fit_is_invariant_to_response_order() {
-        let pts = training_design();
+        let pts = d_optimal_design();
         let mut g = SplitMix64::new(99);
         let resp: Vec<Vec<f64>> = (0..7)
             .map(|_| pts.iter().map(|_| g.next_f64() * 10.0 - 5.0).collect())
@@ -528,7 +528,7 @@ mod tests {
 
     #[test]
     fn fit_is_invariant_to_point_order() {
-        let pts = training_design();
+        let pts = d_optimal_design();
         let mut g = SplitMix64::new(5);
         let y: Vec<f64> = pts.iter().map(|_| g.next_f64()).collect();
         let a = fit(&pts, &y).unwrap();
@@ -542,7 +542,7 @@ mod tests {
 
     #[test]
     fn time_36_points_by_5000_responses() {
-        let pts = training_design();
+        let pts = d_optimal_design();
         let mut g = SplitMix64::new(11);
         let resp: Vec<Vec<f64>> = (0..5000)
             .map(|_| pts.iter().map(|_| g.next_f64()).collect())

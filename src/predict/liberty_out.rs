@@ -3,6 +3,7 @@
 //! header, so our tables and the kit's mean the same thing; every number in
 //! a table comes from our own runs or the fitted surrogate.
 use crate::cells::CellDef;
+use crate::check::unmet::{arc_left_out, leakage_left_out, Exclusion};
 use crate::liberty::ast::format_number;
 use crate::liberty::{Group, Header, Value};
 use crate::sim::result::CellResult;
@@ -159,13 +160,18 @@ pub fn gate_area(netlist: &crate::deck::Netlist) -> f64 {
     netlist.devices.iter().map(|d| d.w * d.l).sum()
 }
 
-/// One cell's group in Liberty units.
-pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64) -> Group {
+/// One cell's group in Liberty units. Entries on UNMET.md's left-out list
+/// are not written: a left-out leakage state takes cell_leakage_power (the
+/// mean over every state) with it, a left-out arc its timing and
+/// internal_power groups.
+pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Exclusion]) -> Group {
     let mut c = Group::new("cell", &[def.name]);
     c.push_attr("area", n((area * 1e4).round() / 1e4));
     let leak_unit = h.leakage_power_unit;
-    c.push_attr("cell_leakage_power", n(r.cell_leakage_power() / leak_unit));
-    for l in &r.leakage {
+    if !r.leakage.iter().any(|l| leakage_left_out(ex, def.name, &l.when)) {
+        c.push_attr("cell_leakage_power", n(r.cell_leakage_power() / leak_unit));
+    }
+    for l in r.leakage.iter().filter(|l| !leakage_left_out(ex, def.name, &l.when)) {
         let mut g = Group::new("leakage_power", &[]);
         g.push_attr("when", s(&l.when));
         g.push_attr("related_pg_pin", s("VPWR"));
@@ -202,7 +208,8 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64) -> Group
     if let Some(a) = r.arcs.first() {
         out.push_attr("max_capacitance", n(a.cell_rise.index_2.last().copied().unwrap_or(0.0) / h.capacitive_load_unit));
     }
-    for a in &r.arcs {
+    let arcs: Vec<_> = r.arcs.iter().filter(|a| !arc_left_out(ex, def.name, &a.pin)).collect();
+    for a in &arcs {
         let mut ip = Group::new("internal_power", &[]);
         ip.push_attr("related_pin", s(&a.pin));
         ip.push_attr("related_pg_pin", s("VPWR"));
@@ -210,7 +217,7 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64) -> Group
         ip.push_group(table("fall_power", POWER_TEMPLATE, &a.fall_power, h, h.energy_unit));
         out.push_group(ip);
     }
-    for a in &r.arcs {
+    for a in &arcs {
         let mut t = Group::new("timing", &[]);
         t.push_attr("related_pin", s(&a.pin));
         t.push_attr("timing_sense", w(timing_sense(def, &a.pin)));
@@ -226,10 +233,10 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64) -> Group
 }
 
 /// A whole single-cell library.
-pub fn cell_library(lib_name: &str, def: &CellDef, r: &CellResult, h: &Header, area: f64) -> Group {
+pub fn cell_library(lib_name: &str, def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Exclusion]) -> Group {
     let a = &r.arcs[0].cell_rise;
     let mut lib = library_header(lib_name, h, a.index_1.len(), a.index_2.len());
-    lib.push_group(cell_group(def, r, h, area));
+    lib.push_group(cell_group(def, r, h, area, ex));
     lib
 }
 

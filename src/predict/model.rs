@@ -7,8 +7,12 @@
 //! - rise/fall capacitance of each input pin;
 //! - ln(I_leak / I_leak0) of each `when` state.
 //!
-//! A prediction adds the delay change to the simulated nominal table and
-//! scales the nominal leakage by exp() of the fitted log ratio.
+//! A prediction is anchored at the simulated nominal run, as Eqs. (4) and (8)
+//! are (the change is zero at the nominal point): every response is the
+//! nominal value plus f(x) - f(x_nominal), and leakage is the nominal
+//! leakage times exp(g(x) - g(x_nominal)). At the nominal point the written
+//! Liberty is the characterised one; elsewhere the least-squares surface
+//! moves it.
 use crate::fit::{class_summary, fit_many, Quadratic, NTERMS};
 use crate::point::Coded;
 use crate::sim::result::{ArcResult, CellResult, Leakage, PinCap};
@@ -57,12 +61,16 @@ pub fn eval(beta: &[f64], x: &Coded) -> f64 {
     beta.iter().zip(t.iter()).map(|(b, t)| b * t).sum()
 }
 
-fn eval_table(nominal: &Table, m: &TableModel, x: &Coded, add_to_nominal: bool) -> Table {
+/// f(x) - f(x_nominal): the fitted change from the nominal point.
+pub fn change(beta: &[f64], x: &Coded) -> f64 {
+    eval(beta, x) - eval(beta, &Coded::NOMINAL)
+}
+
+fn eval_table(nominal: &Table, m: &TableModel, x: &Coded) -> Table {
     let mut t = nominal.clone();
     for (i, row) in t.values.iter_mut().enumerate() {
         for (j, v) in row.iter_mut().enumerate() {
-            let f = eval(&m.beta[i][j], x);
-            *v = if add_to_nominal { *v + f } else { f };
+            *v += change(&m.beta[i][j], x);
         }
     }
     t
@@ -79,24 +87,31 @@ impl CellModel {
                 let a = n.arc(&m.pin).expect("nominal has every modelled arc");
                 ArcResult {
                     pin: m.pin.clone(),
-                    cell_rise: eval_table(&a.cell_rise, &m.d_cell_rise, x, true),
-                    cell_fall: eval_table(&a.cell_fall, &m.d_cell_fall, x, true),
-                    rise_transition: eval_table(&a.rise_transition, &m.rise_transition, x, false),
-                    fall_transition: eval_table(&a.fall_transition, &m.fall_transition, x, false),
-                    rise_power: eval_table(&a.rise_power, &m.rise_power, x, false),
-                    fall_power: eval_table(&a.fall_power, &m.fall_power, x, false),
+                    cell_rise: eval_table(&a.cell_rise, &m.d_cell_rise, x),
+                    cell_fall: eval_table(&a.cell_fall, &m.d_cell_fall, x),
+                    rise_transition: eval_table(&a.rise_transition, &m.rise_transition, x),
+                    fall_transition: eval_table(&a.fall_transition, &m.fall_transition, x),
+                    rise_power: eval_table(&a.rise_power, &m.rise_power, x),
+                    fall_power: eval_table(&a.fall_power, &m.fall_power, x),
                     out_after_input_rise: a.out_after_input_rise,
                     out_after_input_fall: a.out_after_input_fall,
                 }
             })
             .collect();
-        let pin_caps = self.pin_caps.iter().map(|(p, r, f)| PinCap { pin: p.clone(), rise: eval(r, x), fall: eval(f, x) }).collect();
+        let pin_caps = self
+            .pin_caps
+            .iter()
+            .map(|(p, r, f)| {
+                let c0 = n.pin_caps.iter().find(|c| &c.pin == p).expect("nominal has every pin");
+                PinCap { pin: p.clone(), rise: c0.rise + change(r, x), fall: c0.fall + change(f, x) }
+            })
+            .collect();
         let leakage = self
             .leakage
             .iter()
             .map(|(w, b)| {
                 let i0 = n.leakage.iter().find(|l| &l.when == w).expect("nominal has every state").current;
-                Leakage { when: w.clone(), current: i0 * eval(b, x).exp() }
+                Leakage { when: w.clone(), current: i0 * change(b, x).exp() }
             })
             .collect();
         CellResult { cell: n.cell.clone(), point: *x, vdd: n.vdd, arcs, pin_caps, leakage }
@@ -217,4 +232,21 @@ pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellMod
 pub fn adj_r2_summary(models: &[CellModel], class: &str) -> Result<crate::fit::Summary, String> {
     let v: Vec<f64> = models.iter().flat_map(|m| m.adj_r2.iter().filter(|(c, _)| c == class).flat_map(|(_, v)| v.clone())).collect();
     class_summary(&v).map_err(|e| format!("adjusted R^2 of class {class}: {e}"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn change_is_zero_at_nominal_and_follows_the_surface_elsewhere() {
+        let mut beta = vec![0.0; NTERMS];
+        beta[0] = 5.0; // intercept: cancels
+        beta[3] = 2.0; // x3 (L ratio P), -1 at nominal
+        beta[crate::fit::term_index(0, 1)] = 1.5;
+        assert_eq!(change(&beta, &Coded::NOMINAL), 0.0);
+        let x = Coded([1.0, 1.0, 0.0, -1.0, 0.0, 0.0]);
+        // f(x) = 5 + 2*0 + 1.5*1*1 ; f(x0) = 5 + 2*(-1) + 0
+        assert!((change(&beta, &x) - (1.5 + 2.0)).abs() < 1e-12);
+    }
 }

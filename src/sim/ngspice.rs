@@ -112,11 +112,10 @@ pub fn run_deck(label: &JobLabel, deck_text: &str, run_dir: &Path, expected: &[S
     let stderr = String::from_utf8_lossy(&out.stderr);
     std::fs::write(run_dir.join("ngspice.log"), format!("{stdout}\n--- stderr ---\n{stderr}")).ok();
     let status = out.status.code();
-    if !out.status.success() {
-        return Err(err("non-zero exit".into(), status, &stderr));
-    }
-    // ngspice exits 0 after many errors in batch mode: treat its error lines
-    // about the circuit as failures too.
+    // ngspice exits 0 after many errors in batch mode: its error lines about
+    // the circuit are failures too, and they name the cause when it exits
+    // non-zero.
+    let mut cause = None;
     for l in stderr.lines().chain(stdout.lines()) {
         let lt = l.trim_start();
         if lt.starts_with("Error on line")
@@ -126,8 +125,19 @@ pub fn run_deck(label: &JobLabel, deck_text: &str, run_dir: &Path, expected: &[S
             || lt.contains("Unable to find definition of model")
             || lt.contains("timestep too small")
         {
-            return Err(err(format!("ngspice reported: {lt}"), status, &stderr));
+            cause = Some(lt.to_string());
+            break;
         }
+    }
+    if !out.status.success() {
+        let what = match &cause {
+            Some(c) => format!("non-zero exit; ngspice reported: {c}"),
+            None => "non-zero exit".to_string(),
+        };
+        return Err(err(what, status, &stderr));
+    }
+    if let Some(c) = cause {
+        return Err(err(format!("ngspice reported: {c}"), status, &stderr));
     }
     let (recs, bad) = parse_records(&stdout);
     if let Some(b) = bad.first() {
