@@ -28,8 +28,18 @@ pub struct Paths {
 }
 
 impl Paths {
+    /// Absolute paths (tools run in their own folders); `out` and `cache`
+    /// are created if absent.
     pub fn new(root: &Path, out: &Path, cache: &Path) -> Paths {
-        Paths { root: root.to_path_buf(), out: out.to_path_buf(), cache: cache.to_path_buf(), runs: out.join("runs") }
+        let abs = |p: &Path| -> PathBuf {
+            if p.is_absolute() {
+                p.to_path_buf()
+            } else {
+                std::env::current_dir().map(|c| c.join(p)).unwrap_or_else(|_| p.to_path_buf())
+            }
+        };
+        let (root, out, cache) = (abs(root), abs(out), abs(cache));
+        Paths { runs: out.join("runs"), root, out, cache }
     }
     pub fn results(&self, set: &str) -> PathBuf {
         self.out.join("results").join(format!("{set}.json"))
@@ -141,7 +151,10 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
     let kit = Kit::locate(kit)?;
     let models = read_models(&paths.model())?;
     let (_, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
-    let ex = crate::check::unmet::read_exclusions(&paths.root)?;
+    let ex = exclusions_at(paths, x)?;
+    for e in &ex {
+        eprintln!("irsmith: left out of {}.lib (on UNMET.md: its surrogate misses): {:?}", e.cell, e.entry);
+    }
     let mut written = Vec::new();
     for m in &models {
         let def = cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?;
@@ -157,6 +170,14 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
         written.push(p);
     }
     Ok(written)
+}
+
+/// The entries left out of the library written at `x`: none at the nominal
+/// point, where the prediction is the characterised run itself (anchored,
+/// see predict::model), and UNMET.md's list everywhere else.
+pub fn exclusions_at(paths: &Paths, x: &Coded) -> Result<Vec<crate::check::unmet::Exclusion>, String> {
+    let ex = crate::check::unmet::read_exclusions(&paths.root)?;
+    Ok(if *x == Coded::NOMINAL { Vec::new() } else { ex })
 }
 
 pub fn merge(files: &[PathBuf], name: &str, output: &Path) -> Result<(), String> {

@@ -186,7 +186,7 @@ pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty
 pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result<Outcome, String> {
     let models = read_models(&paths.model())?;
     let direct = read_results(&paths.results(set))?;
-    let ex = read_exclusions(&paths.root)?;
+    let all_ex = read_exclusions(&paths.root)?;
     let (_, header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let mut report = String::new();
     let _ = writeln!(report, "{title}: predicted Liberty (written, read back) against direct ngspice runs at {} results", direct.len());
@@ -202,6 +202,7 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
         let mut by_class: Vec<(String, Vec<Item>)> = Vec::new();
         let mut left_out: Vec<(String, Vec<Item>)> = Vec::new();
         for (k, r) in runs.iter().enumerate() {
+            let ex = if r.point == crate::point::Coded::NOMINAL { Vec::new() } else { all_ex.clone() };
             let dir = paths.out.join("check").join(set).join(format!("{}-{k:02}", m.cell));
             let cell = written_cell(m, &r.point, &header, &paths.root, &dir, &ex)?;
             for (class, items) in cell_items(def, &cell, r, &format!("point {k:02}"), &ex)? {
@@ -314,7 +315,8 @@ pub fn kit_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
     for m in &models {
         let def = cells::find(&m.cell).ok_or_else(|| format!("unknown cell {}", m.cell))?;
         let dir = paths.out.join("check").join("kit");
-        let ex = read_exclusions(&paths.root)?;
+        // The nominal library is the characterised run: nothing left out.
+        let ex: Vec<Exclusion> = Vec::new();
         let ours = written_cell(m, &crate::point::Coded::NOMINAL, &kit_header, &paths.root, &dir, &ex)?;
         let theirs = liberty::read_cell(&kit_lib, &kit_header, def.kit_name).map_err(|e| e.to_string())?;
         let (v, t) = kit_medians(def, &ours, &theirs, &mut report, &ex)?;
@@ -419,7 +421,7 @@ pub fn path_gate(paths: &Paths) -> Result<Outcome, String> {
     let lib = paths.lib_dir().join(MERGED_LIB);
     let work = paths.out.join("check").join("path");
     let r = super::path::check_timed_path(&paths.root, &lib, &paths.root.join(super::path::CHAIN_DESIGN), super::path::CHAIN_TOP, &paths.root.join(super::path::CHAIN_SDC), &work)?;
-    Ok(Outcome { gate: "path".into(), pass: r.pass, report: r.summary() })
+    Ok(Outcome { gate: "path".into(), pass: r.pass, report: format!("{}\n", r.summary()) })
 }
 
 /// Our netlists against the kit cells' pins, widths, lengths and fingers.
@@ -490,7 +492,8 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
     use crate::sim::cache::Cache;
     use crate::sim::characterise::Setup;
     use crate::sim::pool::Pool;
-    let ex = read_exclusions(&paths.root)?;
+    // The nominal library holds every entry (it is the characterised run).
+    let ex: Vec<Exclusion> = Vec::new();
     let mut report = String::from("Liberty entries of the nominal library (out/lib) against independent decks (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; capacitance: AC admittance and constant-current charge; leakage: VGND current)\n");
     let mut pass = true;
     for def in cells::CELLS {
