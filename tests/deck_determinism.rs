@@ -24,3 +24,15 @@ fn same_deck_bytes_every_time() {
     let q = NamedPoint { name: "p".into(), point: Coded([0.31, -0.7, 0.05, 0.9, -1.0, 0.2]) };
     assert_ne!(setup.deck(all[0], &q), first[0]);
 }
+
+#[test]
+fn deck_text_does_not_depend_on_the_point_name() {
+    let kit = Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let c = cells::find("inv_4").unwrap();
+    let (setup, _, _) = Setup::from_kit(kit, root, vec![c]).unwrap();
+    let x = Coded([0.1, 0.2, 0.3, 0.4, 0.5, 0.6]);
+    let a = setup.deck(c, &NamedPoint { name: "train-03".into(), point: x });
+    let b = setup.deck(c, &NamedPoint { name: "hold-11".into(), point: x });
+    assert_eq!(a, b, "the same simulation must share one cache entry");
+}

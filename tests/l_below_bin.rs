@@ -9,21 +9,10 @@ use irsmith::point::Coded;
 use irsmith::sim::ngspice::{run_deck, JobLabel};
 use std::path::{Path, PathBuf};
 
+/// The tt conditions from the kit's shipped header, read in place.
 fn cond() -> Conditions {
-    Conditions {
-        vdd: 1.8,
-        temp_c: 25.0,
-        corner: "tt".into(),
-        input_threshold_pct_rise: 50.0,
-        input_threshold_pct_fall: 50.0,
-        output_threshold_pct_rise: 50.0,
-        output_threshold_pct_fall: 50.0,
-        slew_lower_pct_rise: 20.0,
-        slew_upper_pct_rise: 80.0,
-        slew_lower_pct_fall: 20.0,
-        slew_upper_pct_fall: 80.0,
-        slew_derate: 1.0,
-    }
+    let kit = irsmith::deck::Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+    irsmith::sim::characterise::kit_conditions(&kit).expect("the kit's tt header")
 }
 
 fn run_dir(tag: &str) -> PathBuf {

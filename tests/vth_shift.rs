@@ -10,21 +10,10 @@ use irsmith::sim::cache::Cache;
 use irsmith::sim::pool::Pool;
 use std::path::PathBuf;
 
+/// The tt conditions from the kit's shipped header, read in place.
 fn cond() -> Conditions {
-    Conditions {
-        vdd: 1.8,
-        temp_c: 25.0,
-        corner: "tt".into(),
-        input_threshold_pct_rise: 50.0,
-        input_threshold_pct_fall: 50.0,
-        output_threshold_pct_rise: 50.0,
-        output_threshold_pct_fall: 50.0,
-        slew_lower_pct_rise: 20.0,
-        slew_upper_pct_rise: 80.0,
-        slew_lower_pct_fall: 20.0,
-        slew_upper_pct_fall: 80.0,
-        slew_derate: 1.0,
-    }
+    let kit = irsmith::deck::Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+    irsmith::sim::characterise::kit_conditions(&kit).expect("the kit's tt header")
 }
 
 /// A pool with a fresh cache and run folder of its own, so every run here

@@ -874,21 +874,10 @@ mod tests {
     use crate::deck::{Conditions, Kit, Netlist};
     use std::collections::HashMap;
 
+    /// The tt conditions from the kit's shipped header, read in place.
     fn cond() -> Conditions {
-        Conditions {
-            vdd: 1.8,
-            temp_c: 25.0,
-            corner: "tt".into(),
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_pct_rise: 20.0,
-            slew_upper_pct_rise: 80.0,
-            slew_lower_pct_fall: 20.0,
-            slew_upper_pct_fall: 80.0,
-            slew_derate: 1.0,
-        }
+        let kit = crate::deck::Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+        crate::sim::characterise::kit_conditions(&kit).expect("the kit's tt header")
     }
 
     const INV: &str = ".subckt inv_4 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n.ends inv_4\n";
@@ -1256,25 +1245,16 @@ mod tests {
     }
 
     /// The real run: inv_4 at the nominal point, the cell deck against the
-    /// independent measurements (ngspice and $PDK_ROOT/sky130A needed). The
-    /// grid is the kit's inv_4 grid, typed in here.
+    /// independent measurements (ngspice and $PDK_ROOT/sky130A needed), on
+    /// the kit inv_4's own grid read from the shipped Liberty.
     #[test]
     fn inv_4_cell_deck_agrees_with_the_independent_runs() {
         use crate::sim::cache::Cache;
         use crate::sim::characterise::NamedPoint;
         let cell = cells::find("inv_4").unwrap();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let mut s = setup();
-        s.kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
-        s.netlists.insert("inv_4".into(), Netlist::read(&cell.netlist_path(root)).unwrap());
-        let ns = |v: &[f64], u: f64| v.iter().map(|x| x * u).collect::<Vec<f64>>();
-        s.grids.insert(
-            "inv_4".into(),
-            Grid {
-                slews: ns(&[0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5], 1e-9),
-                loads: ns(&[0.0005, 0.00161275, 0.00520193, 0.0167788, 0.0541202, 0.174565, 0.563059], 1e-12),
-            },
-        );
+        let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
+        let (s, _, _) = Setup::from_kit(kit, root, vec![cell]).unwrap();
         let dir = std::env::temp_dir().join(format!("irsmith-indep-test-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&dir);
         let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2);

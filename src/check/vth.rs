@@ -363,21 +363,10 @@ mod tests {
         assert!(fit_quadratic(&[]).is_err());
     }
 
+    /// The tt conditions from the kit's shipped header, read in place.
     fn cond() -> Conditions {
-        Conditions {
-            vdd: 1.8,
-            temp_c: 25.0,
-            corner: "tt".into(),
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_pct_rise: 20.0,
-            slew_upper_pct_rise: 80.0,
-            slew_lower_pct_fall: 20.0,
-            slew_upper_pct_fall: 80.0,
-            slew_derate: 1.0,
-        }
+        let kit = crate::deck::Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+        crate::sim::characterise::kit_conditions(&kit).expect("the kit's tt header")
     }
 
     fn kit() -> Kit {

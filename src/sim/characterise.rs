@@ -28,7 +28,10 @@ pub struct Setup {
 
 impl Setup {
     pub fn deck(&self, cell: &CellDef, p: &NamedPoint) -> String {
-        let title = format!("{} at {} {:?}", cell.name, p.name, p.point.0);
+        // The title names the cell only: the deck text (and so the cache
+        // key) is a function of what is simulated, not of the point's name
+        // or the set it came from.
+        let title = cell.name.to_string();
         cell_deck(&self.kit, cell, &self.netlists[cell.name], &p.point, &self.cond, &self.grids[cell.name], &title)
     }
 
@@ -122,4 +125,11 @@ impl Setup {
         }
         Ok((Setup { kit, cells, netlists, grids, cond, split: header.switching_power_split_model }, header, lib))
     }
+}
+
+/// The tt conditions read from the kit's shipped header (tests and checks
+/// that need a Conditions without a whole Setup).
+pub fn kit_conditions(kit: &Kit) -> Result<Conditions, String> {
+    let (_, h) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
+    Ok(conditions_from_header(&h, "tt"))
 }

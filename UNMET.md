@@ -32,3 +32,35 @@ held-out worst from 8.6 % to 3.3 %), which Eq. (1) does not have. The C->Y
 cell_fall at the slowest input slew and smallest load sits near 0 ps, so the
 2 ps floor is the limit there, and the quadratic's error over a +-150 ps swing
 of that delay is about 2 ps.
+
+## Not built yet
+
+From the specification, in its order; each is a row until it is built and
+checked.
+
+| item | what | section |
+|---|---|---|
+| cell o21ai_1 | netlist, decks, fit, Liberty | item 1 |
+| cell xnor2_1 | netlist, decks (non-unate arcs), fit, Liberty | item 1 |
+| cell mux2i_1 | netlist, decks, fit, Liberty | item 1 |
+| cell dlxtp_1 | netlist, latch decks (D->Q, GATE->Q, setup/hold), fit, Liberty | item 1 |
+| hidden power | mux2i_1 select toggling with the output held; dlxtp_1 D toggling with GATE low | item 2 |
+| input-pin power | internal_power groups on input pins | item 2 |
+| latch group | the Liberty `latch` group of dlxtp_1 | item 4 |
+| pair fits | the one-variable-pair fits after the paper's Tables 4 and 5 | item 3 |
+| Lagrange search | Eqs. (9) and (10): the P/N L and W shift that keeps delay and minimises leakage, checked by direct runs | next release |
+| ss and ff corners | characterisation, fits and Liberty at ss and ff | next release |
+| SPEF and SDF | none is written, so none is read by OpenSTA | CI |
+| surrogate playback | the fitted model (out/model.json) is read by neither tool and is not yet played back in ngspice against the transistor netlist | CI |
+| extracted netlists | only plain netlists; the 10 % kit median for extracted netlists is not attempted | CI |
+| the compass | the specification leaves missed cells out of "the written library and the compass"; no compass is built | CI |
+| faults on o21ai_1 and xnor2_1 | the specification's forms (rise/fall power swapped on the xnor2 arc, one NMOS length doubled in o21ai_1) come with those cells; the same faults run today on nand2_1 | Proof |
+
+## Figures met only in part
+
+| figure | what is met | why not all |
+|---|---|---|
+| L up to +-10 % (item 3) | L ratio 1.00 to 1.10 | the kit has no model bin below L = 0.15 um, where our cells are drawn; a deck at 0.135 um stops with "could not find a valid modelname" (tests/l_below_bin.rs) |
+| beta_ij caught at +-3-level corners (Proof) | caught at the four +-1 coded corners of the dVth P x dVth N pair (+-100 mV, the ends of the range) | the coded range has no level beyond +-1 |
+| held-out spread | 20 uniform points, as drawn from the fixed seed | no held-out point has x4 (L ratio N) below -0.46 (L ratio N under 1.027) or x3 (L ratio P) below -0.64 (under 1.018): the shortest channels, where the kit cells sit, are checked only at the nominal point |
+| rise/fall capacitance swap | caught for a factor of 2 | rise_capacitance and fall_capacitance of our cells differ by at most 2 %, under the independent check's 2 % tolerance, so a swap of the two cannot be seen |
