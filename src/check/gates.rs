@@ -311,7 +311,7 @@ pub fn kit_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
     let (kit_lib, kit_header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let mut report = String::from("kit agreement at the nominal point: predicted Liberty against the shipped sky130_fd_sc_hd tt tables\n");
     let _ = writeln!(report, "limits (the specification's, plain netlists): median error over a cell's delay tables <= {:.0} %, over its power tables <= {:.0} %", 100.0 * KIT_DELAY_MEDIAN, 100.0 * KIT_POWER_MEDIAN);
-    let mut pass = true;
+    let mut medians = Vec::new();
     for m in &models {
         let def = cells::find(&m.cell).ok_or_else(|| format!("unknown cell {}", m.cell))?;
         let dir = paths.out.join("check").join("kit");
@@ -322,15 +322,20 @@ pub fn kit_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
         let (v, t) = kit_medians(def, &ours, &theirs, &mut report, &ex)?;
         let (dp, pp) = kit_verdict(v, t);
         let _ = writeln!(report, "cell {}: delay tables median {:.1} % ({}), power tables median {:.1} % ({})", m.cell, 100.0 * v, if dp { "PASS" } else { "MISS" }, 100.0 * t, if pp { "PASS" } else { "MISS" });
-        pass &= dp && pp;
+        medians.push((m.cell.clone(), v, t));
     }
-    Ok(Outcome { gate: "kit".into(), pass, report })
+    Ok(Outcome { gate: "kit".into(), pass: kit_cells_pass(&medians), report })
 }
 
 /// (delay median within its limit, power median within its limit); a NaN
 /// median is a miss.
 pub fn kit_verdict(delay_median: f64, power_median: f64) -> (bool, bool) {
     (delay_median <= KIT_DELAY_MEDIAN, power_median <= KIT_POWER_MEDIAN)
+}
+
+/// The kit gate over several cells: every cell within both limits.
+pub fn kit_cells_pass(medians: &[(String, f64, f64)]) -> bool {
+    !medians.is_empty() && medians.iter().all(|(_, d, p)| kit_verdict(*d, *p) == (true, true))
 }
 
 /// Median relative errors (delay tables, power tables) of `ours` against
@@ -540,15 +545,7 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
             seen,
             sep.len()
         );
-        let mut by_q: Vec<(String, f64)> = Vec::new();
-        for f in &findings {
-            let r = f.error.map(|e| e.abs() / f.limit.max(f64::MIN_POSITIVE)).unwrap_or(f64::INFINITY);
-            match by_q.iter_mut().find(|(q, _)| *q == f.quantity) {
-                Some(s) => s.1 = s.1.max(r),
-                None => by_q.push((f.quantity.clone(), r)),
-            }
-        }
-        for (q, r) in &by_q {
+        for (q, r) in &worst_by_quantity(&findings) {
             let _ = writeln!(report, "    {q:<18} worst error / tolerance {r:.3}");
         }
         for b in bad.iter().take(8) {
@@ -557,6 +554,20 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
         pass &= bad.is_empty();
     }
     Ok(Outcome { gate: "entries".into(), pass, report })
+}
+
+/// The greatest |error| / tolerance per quantity, in first-seen order; a
+/// finding with no error (a missing value) counts as infinite.
+pub fn worst_by_quantity(findings: &[super::independent::Finding]) -> Vec<(String, f64)> {
+    let mut by_q: Vec<(String, f64)> = Vec::new();
+    for f in findings {
+        let r = f.error.map(|e| e.abs() / f.limit.max(f64::MIN_POSITIVE)).unwrap_or(f64::INFINITY);
+        match by_q.iter_mut().find(|(q, _)| *q == f.quantity) {
+            Some(s) => s.1 = s.1.max(r),
+            None => by_q.push((f.quantity.clone(), r)),
+        }
+    }
+    by_q
 }
 
 pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
@@ -761,6 +772,35 @@ mod tests {
         // ... but a written entry still is.
         d.arcs[0].cell_rise.values[3][3] *= 2.0;
         assert_eq!(misses(&lib, &d, &ex), vec![("cell_rise".to_string(), 1)]);
+    }
+
+    #[test]
+    fn worst_by_quantity_in_both_orders() {
+        use super::super::independent::{Finding, Verdict as V};
+        let f = |q: &str, e: Option<f64>| Finding { pin: "A".into(), quantity: q.into(), point: None, liberty: None, independent: 1.0, error: e, limit: 1.0, verdict: V::Pass, reason: String::new() };
+        let a = vec![f("cell_rise", Some(0.2)), f("cell_rise", Some(-0.7)), f("rise_power", Some(0.1))];
+        let mut b = a.clone();
+        b.reverse();
+        for v in [a, b] {
+            let w = worst_by_quantity(&v);
+            let cr = w.iter().find(|(q, _)| q == "cell_rise").unwrap().1;
+            assert!((cr - 0.7).abs() < 1e-12, "{w:?}");
+        }
+        assert!(worst_by_quantity(&[f("x", None)])[0].1.is_infinite());
+    }
+
+    #[test]
+    fn kit_gate_fails_when_one_cell_misses_one_term() {
+        let ok = |c: &str| (c.to_string(), 0.2, 0.3);
+        assert!(kit_cells_pass(&[ok("a"), ok("b"), ok("c")]));
+        for (d, p) in [(0.2501, 0.3), (0.2, 0.4001)] {
+            for k in 0..3 {
+                let mut v = vec![ok("a"), ok("b"), ok("c")];
+                v[k] = ("x".into(), d, p);
+                assert!(!kit_cells_pass(&v), "cell {k} with medians {d} {p}");
+            }
+        }
+        assert!(!kit_cells_pass(&[]), "no cell compared is not a pass");
     }
 
     #[test]

@@ -160,6 +160,12 @@ pub fn gate_area(netlist: &crate::deck::Netlist) -> f64 {
     netlist.devices.iter().map(|d| d.w * d.l).sum()
 }
 
+/// The greatest load the tables were characterised at (F): the output's
+/// max_capacitance, so no tool reads past the grid.
+pub fn max_load(r: &CellResult) -> Option<f64> {
+    r.arcs.iter().flat_map(|a| a.cell_rise.index_2.iter().copied()).fold(None, |m: Option<f64>, v| Some(m.map_or(v, |m| m.max(v))))
+}
+
 /// One cell's group in Liberty units. Entries on UNMET.md's left-out list
 /// are not written: a left-out leakage state takes cell_leakage_power (the
 /// mean over every state) with it, a left-out arc its timing and
@@ -205,8 +211,8 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Ex
     out.push_attr("function", s(def.function));
     out.push_attr("related_power_pin", s("VPWR"));
     out.push_attr("related_ground_pin", s("VGND"));
-    if let Some(a) = r.arcs.first() {
-        out.push_attr("max_capacitance", n(a.cell_rise.index_2.last().copied().unwrap_or(0.0) / h.capacitive_load_unit));
+    if let Some(cmax) = max_load(r) {
+        out.push_attr("max_capacitance", n(cmax / h.capacitive_load_unit));
     }
     let arcs: Vec<_> = r.arcs.iter().filter(|a| !arc_left_out(ex, def.name, &a.pin)).collect();
     for a in &arcs {
@@ -251,6 +257,29 @@ mod tests {
                 assert_eq!(timing_sense(c, p), "negative_unate", "{} {p}", c.name);
             }
         }
+    }
+
+    #[test]
+    fn max_load_is_the_greatest_in_either_order() {
+        use crate::sim::result::ArcResult;
+        let t = |l: Vec<f64>| Table::new(vec![1e-11], l.clone(), vec![vec![0.0; l.len()]]);
+        let arc = |l: Vec<f64>| ArcResult {
+            pin: "A".into(),
+            cell_rise: t(l.clone()),
+            cell_fall: t(l.clone()),
+            rise_transition: t(l.clone()),
+            fall_transition: t(l.clone()),
+            rise_power: t(l.clone()),
+            fall_power: t(l),
+            out_after_input_rise: 0.0,
+            out_after_input_fall: 1.8,
+        };
+        let mk = |arcs| CellResult { cell: "inv_4".into(), point: crate::point::Coded::NOMINAL, vdd: 1.8, arcs, pin_caps: vec![], leakage: vec![] };
+        assert_eq!(max_load(&mk(vec![arc(vec![1e-15, 5e-13, 2e-14])])), Some(5e-13));
+        assert_eq!(max_load(&mk(vec![arc(vec![5e-13, 1e-15, 2e-14])])), Some(5e-13));
+        assert_eq!(max_load(&mk(vec![arc(vec![1e-15]), arc(vec![3e-13])])), Some(3e-13));
+        assert_eq!(max_load(&mk(vec![arc(vec![3e-13]), arc(vec![1e-15])])), Some(3e-13));
+        assert_eq!(max_load(&mk(vec![])), None);
     }
 
     #[test]

@@ -14,12 +14,12 @@ and prints the same reports under out/reports/.
 
 | set | ngspice runs | wall |
 |---|---|---|
-| nominal (3 cells) | 3 | 10.4 s |
-| training (69 points x 3 cells) | 207 | 363.6 s |
-| direct sweep at the 20 held-out points (x 3 cells) | 60 | 99.3 s |
-| dVth pair corners (4 x 3 cells) | 12 | 13.6 s |
+| nominal (3 cells) | 3 | 9.6 s |
+| training (69 points x 3 cells) | 207 | 269.8 s |
+| direct sweep at the 20 held-out points (x 3 cells) | 60 | 79.9 s |
+| dVth pair corners (4 x 3 cells) | 12 | 23.6 s |
 
-All runs together took 36 min of CPU. One run (a cell at a point: leakage
+All runs together took 36 min of CPU (34.2 min user, 2.1 min system). One run (a cell at a point: leakage
 per state and every arc over the 7x7 grid) costs 6 to 15 s, of which about
 6 s is loading the kit's model library.
 
@@ -73,6 +73,19 @@ tests/cases/chain.v mapped by Yosys, path a -> y through 8 cells (inv_4,
 nand3_1, five nand2_1, inv_4), input transition 0.05 ns, load 0.01 pF:
 OpenSTA 286.03 ps / 296.92 ps (input rise / fall) against ngspice 282.48 ps /
 296.09 ps: 1.26 % and 0.28 % (limit 10 %).
+
+## Planted faults (tests/faults/run.sh)
+
+Each caught by a value outside its tolerance, the gate's report naming it:
+
+| fault | gate | caught at |
+|---|---|---|
+| beta_12 (dVth P x dVth N) negated | corners | inv_4 cell_fall (6,3): 10.6 ps against 2 ps allowed |
+| L left out of the cache key | cache | inv_4 cell_rise (6,0): 51.8 ps against 7.0 ps |
+| rise_power / fall_power swapped on nand2_1 A | holdout | rise_power (5,6): 39.7 x the limit |
+| energy written in fJ under a pJ header | holdout | rise_power: 20080 x the limit |
+| nand2_1 NMOS X2 length doubled | netlists | X2 L = 0.30 um has no kit device of that size |
+| timing_sense written positive_unate | holdout | timing_sense +1 against the simulated -1 |
 
 ## Independent decks at the nominal point
 
