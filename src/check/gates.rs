@@ -502,14 +502,15 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
     let mut report = String::from("Liberty entries of the nominal library (out/lib) against independent decks (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; capacitance: AC admittance and constant-current charge; leakage: VGND current)\n");
     let mut pass = true;
     for def in cells::CELLS {
+        // The Liberty first: a missing or garbled file fails before any run.
+        let f = paths.lib_dir().join(format!("{}.lib", def.name));
+        let (g, h) = liberty::read_library(&f).map_err(|e| e.to_string())?;
+        let cell = liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())?;
         let (setup, _, _) = Setup::from_kit(kit.clone(), &paths.root, vec![def])?;
         let pool = Pool { workers: jobs.max(1), run_root: paths.out.join("check").join("entries").join("runs"), cache: Cache::new(&paths.cache), progress: false };
         let mut indep = run_independent(&setup, def, &pool)?;
         indep.leakage.retain(|l| !leakage_left_out(&ex, def.name, &l.when));
         indep.items.retain(|i| !arc_left_out(&ex, def.name, &i.pin) || i.quantity.ends_with("capacitance"));
-        let f = paths.lib_dir().join(format!("{}.lib", def.name));
-        let (g, h) = liberty::read_library(&f).map_err(|e| e.to_string())?;
-        let cell = liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())?;
         let lib_values = |pin: &str, q: &str, point: Option<(usize, usize)>| -> Option<f64> {
             match q {
                 "leakage_power" => cell.leakage_power.iter().find(|l| l.when.as_deref() == Some(pin)).map(|l| l.value),
@@ -829,6 +830,14 @@ mod tests {
         assert!(!o.pass && o.report.contains("could not run"), "{}", o.report);
         let o = run_one(&paths, &kit, "nokit-gate", 1);
         assert!(!o.pass);
+        let o = run_one(&paths, &kit, "entries", 1);
+        assert!(!o.pass && o.report.contains("could not run"), "entries: {}", o.report);
+        // A project folder without cells/: the gates that read the netlists.
+        let bare = Paths::new(&d.join("bare"), &d.join("out"), &d.join("cache"));
+        for g in ["netlists", "cache"] {
+            let o = run_one(&bare, &kit, g, 1);
+            assert!(!o.pass && o.report.contains("could not run"), "{g}: {}", o.report);
+        }
         let _ = std::fs::remove_dir_all(&d);
     }
 }

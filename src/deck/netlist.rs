@@ -322,5 +322,22 @@ mod tests {
         let d = compare_with_kit(&bad, &ports, &devs);
         assert_eq!(d.len(), 1, "{d:?}");
         assert!(d[0].contains("L=0.3"));
+        // Just past the 0.1 nm rounding of the comparison, above and below,
+        // in W and in L; just inside passes.
+        for (from, to, same) in [
+            ("w=0.65 l=0.15", "w=0.6502 l=0.15", false),
+            ("w=0.65 l=0.15", "w=0.6498 l=0.15", false),
+            ("w=0.65 l=0.15", "w=0.65 l=0.1502", false),
+            ("w=0.65 l=0.15", "w=0.65 l=0.1498", false),
+            ("w=0.65 l=0.15", "w=0.65004 l=0.15", true),
+        ] {
+            let n = Netlist::parse(&INV.replace(from, to), "inv").unwrap();
+            assert_eq!(compare_with_kit(&n, &ports, &devs).is_empty(), same, "{to}");
+        }
+        // A finger more or less, or a pin renamed.
+        let extra = INV.replace(".ends inv", "X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends inv");
+        assert!(!compare_with_kit(&Netlist::parse(&extra, "inv").unwrap(), &ports, &devs).is_empty());
+        let renamed = INV.replace("VPB VPWR Y", "VPB VPWR Z").replace("Y A", "Z A");
+        assert!(!compare_with_kit(&Netlist::parse(&renamed, "inv").unwrap(), &ports, &devs).is_empty());
     }
 }

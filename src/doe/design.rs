@@ -10,12 +10,12 @@
 //!   points fall. Eq. (1) cannot follow every response exactly over the
 //!   +-100 mV range; with interior points the least-squares quadratic is the
 //!   best fit over the whole box instead of at its faces.
-//! - Measured on 2026-12-17 (reports/irsmith.md, "Design"): the D-optimal
-//!   design alone missed the held-out delay limit by up to 2.1 times at slow
-//!   input slews, a Latin hypercube alone missed it by 2 times at the pair
-//!   corners; the composite stays within it on every delay table but two.
-//!   The hold-out points were used for that comparison of designs; no fit
-//!   ever used them.
+//! - Measured on 2026-12-17 (reports/irsmith.md, "Designs compared"): the
+//!   D-optimal design alone missed the held-out delay limit by up to 2.1
+//!   times at slow input slews, a Latin hypercube alone missed it by 2 times
+//!   at the pair corners; the composite stays within it on every delay table
+//!   but the cell_fall of nand3_1 arcs B and C (UNMET.md). The hold-out
+//!   points were used for that comparison of designs; no fit ever used them.
 //! 69 runs in all (28 terms + 41 margin), every point distinct.
 use super::dopt::d_optimal_design;
 use super::splitmix::SplitMix64;

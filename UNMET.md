@@ -27,8 +27,9 @@ with no delay). Figures from the run of 2026-12-17 (reports/irsmith.md).
 
 Why: these are the states with every PMOS off, whose leakage spans a factor
 of about 600 over the design space; ln(I) there needs third-order terms in
-dVth P and L P (adding x1^2 x3, x1^3 and x1 x3^2 to a trial fit took the
-held-out worst from 8.6 % to 3.3 %), which Eq. (1) does not have. The C->Y
+dVth P and L P, which Eq. (1) does not have: in an offline trial on the
+design-comparison runs of 2026-12-17, adding x1^2 x3, x1^3 and x1 x3^2 to the
+fit took the held-out worst from 8.6 % to 3.3 %. The C->Y
 cell_fall at the slowest input slew and smallest load sits near 0 ps, so the
 2 ps floor is the limit there, and the quadratic's error over a +-150 ps swing
 of that delay is about 2 ps.
