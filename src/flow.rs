@@ -153,7 +153,7 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
     let (_, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let ex = exclusions_at(paths, x)?;
     for e in &ex {
-        eprintln!("irsmith: left out of {}.lib (on UNMET.md: its surrogate misses): {:?}", e.cell, e.entry);
+        eprintln!("irsmith: left out of {}.lib (on UNMET.md: its surrogate misses): {}", e.cell, e.entry);
     }
     let mut written = Vec::new();
     for m in &models {

@@ -13,6 +13,15 @@ pub enum Entry {
     Arc(String),
 }
 
+impl std::fmt::Display for Entry {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            Entry::Leakage(w) => write!(f, "leakage when {w}"),
+            Entry::Arc(p) => write!(f, "arc {p}"),
+        }
+    }
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Exclusion {
     pub cell: String,
