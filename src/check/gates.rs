@@ -78,15 +78,7 @@ pub fn liberty_table<'a>(cell: &'a Cell, output: &str, class: &str, pin: &str) -
 
 pub fn result_table<'a>(r: &'a CellResult, class: &str, pin: &str) -> Result<&'a crate::table::Table, String> {
     let a = r.arc(pin).ok_or_else(|| format!("cell {}: no arc {pin} in the results", r.cell))?;
-    Ok(match class {
-        "cell_rise" => &a.cell_rise,
-        "cell_fall" => &a.cell_fall,
-        "rise_transition" => &a.rise_transition,
-        "fall_transition" => &a.fall_transition,
-        "rise_power" => &a.rise_power,
-        "fall_power" => &a.fall_power,
-        _ => return Err(format!("unknown table class {class}")),
-    })
+    a.table(class).ok_or_else(|| format!("unknown table class {class}"))
 }
 
 /// Items comparing a written-and-read-back Liberty cell with direct results,

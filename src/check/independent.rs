@@ -641,15 +641,7 @@ pub fn cell_result_value(r: &CellResult, pin: &str, q: &str, point: Option<(usiz
     if q == "timing_sense" {
         return Some(-1.0);
     }
-    let t = match q {
-        "cell_rise" => &a.cell_rise,
-        "cell_fall" => &a.cell_fall,
-        "rise_transition" => &a.rise_transition,
-        "fall_transition" => &a.fall_transition,
-        "rise_power" => &a.rise_power,
-        "fall_power" => &a.fall_power,
-        _ => return None,
-    };
+    let t = a.table(q)?;
     let (i, j) = point?;
     t.values.get(i)?.get(j).copied()
 }

@@ -58,6 +58,21 @@ pub struct CellResult {
 pub const PINCAP_SLEW_INDEX: usize = 3;
 pub const PINCAP_LOAD_INDEX: usize = 0;
 
+impl ArcResult {
+    /// A table by its Liberty name (cell_rise ... fall_power).
+    pub fn table(&self, name: &str) -> Option<&Table> {
+        Some(match name {
+            "cell_rise" => &self.cell_rise,
+            "cell_fall" => &self.cell_fall,
+            "rise_transition" => &self.rise_transition,
+            "fall_transition" => &self.fall_transition,
+            "rise_power" => &self.rise_power,
+            "fall_power" => &self.fall_power,
+            _ => return None,
+        })
+    }
+}
+
 impl CellResult {
     pub fn arc(&self, pin: &str) -> Option<&ArcResult> {
         self.arcs.iter().find(|a| a.pin == pin)
