@@ -99,9 +99,9 @@ The specification names sky130_fd_pr__pfet_01v8; the kit's cells use
 pfet_01v8_hvt. Ours follow the specification. Measured at the nominal point
 (run of 2026-12-17, `make`, ngspice-45): against the shipped tt tables our
 cell_rise is faster, median error 31.4 % (inv_4), 18.7 % (nand2_1) and
-28.4 % (nand3_1), and rise_transition 21.6 %, 7.7 % and 17.9 %, while
+26.9 % (nand3_1), and rise_transition 21.6 %, 7.7 % and 16.3 %, while
 cell_fall and fall_transition (NMOS only) sit at 4.8-9.3 %; over each cell's
-four delay tables the medians are 19.6 %, 9.0 % and 16.2 %, inside the
+four delay tables the medians are 19.6 %, 9.0 % and 15.3 %, inside the
 specification's 25 % for plain netlists. Leakage of the states with every
 PMOS off is 127 to 272 times the kit's (inv_4 `A`: 2.02 nW against
 0.0074 nW); the states with an NMOS off are within a factor of 0.58 to 2.5.

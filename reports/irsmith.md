@@ -19,7 +19,10 @@ and prints the same reports under out/reports/.
 | direct sweep at the 20 held-out points (x 3 cells) | 60 | 79.9 s |
 | dVth pair corners (4 x 3 cells) | 12 | 23.6 s |
 
-All runs together took 36 min of CPU (34.2 min user, 2.1 min system). One run (a cell at a point: leakage
+All runs together took 36 min of CPU (34.2 min user, 2.1 min system).
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone (2 cores,
+JOBS=2: build, cargo test, these runs, every gate and the planted faults)
+took 1774 s (29.6 min) on 2026-12-17; on 8 cores about 9 min. One run (a cell at a point: leakage
 per state and every arc over the 7x7 grid) costs 6 to 15 s, of which about
 6 s is loading the kit's model library.
 
@@ -63,7 +66,7 @@ histograms are in out/reports/holdout.txt and corners.txt.
 |---|---|---|
 | inv_4 | 19.6 % | 3.6 % |
 | nand2_1 | 9.0 % | 18.6 % |
-| nand3_1 | 16.2 % | 18.4 % |
+| nand3_1 | 15.3 % | 17.3 % |
 
 Limits (the specification's, plain netlists): 25 % and 40 %.
 
