@@ -185,6 +185,7 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
     let _ = writeln!(report, "limits (the specification's): delay and transition 5 % or 2 ps; internal energy 5 % or 1 fJ; leakage 5 % or 1 pA; pin capacitance 5 %; timing_sense exact");
     let mut pass = true;
     let mut missed_cells = Vec::new();
+    let mut all_ratios: Vec<(String, Vec<f64>)> = Vec::new();
     for m in &models {
         let def = cells::find(&m.cell).ok_or_else(|| format!("unknown cell {}", m.cell))?;
         let runs: Vec<&CellResult> = direct.iter().filter(|r| r.cell == m.cell).collect();
@@ -232,6 +233,10 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
             for line in histogram(&format!("{} {class}", m.cell), &ratios).lines() {
                 let _ = writeln!(report, "    {line}");
             }
+            match all_ratios.iter_mut().find(|(c, _)| c == class) {
+                Some(s) => s.1.extend(ratios.iter().copied()),
+                None => all_ratios.push((class.clone(), ratios.clone())),
+            }
             for f in v.failures.iter().take(5) {
                 let _ = writeln!(report, "    miss: {f}");
             }
@@ -255,6 +260,12 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
             missed_cells.push(m.cell.clone());
         }
         pass &= cell_pass;
+    }
+    let _ = writeln!(report, "\nerror histograms per arc class, every cell and point");
+    for (class, ratios) in &all_ratios {
+        for line in histogram(class, ratios).lines() {
+            let _ = writeln!(report, "  {line}");
+        }
     }
     if !missed_cells.is_empty() {
         let _ = writeln!(report, "\ncells with a written entry that misses: {}", missed_cells.join(", "));
@@ -780,6 +791,28 @@ mod tests {
             assert!((cr - 0.7).abs() < 1e-12, "{w:?}");
         }
         assert!(worst_by_quantity(&[f("x", None)])[0].1.is_infinite());
+    }
+
+    /// The liberty gate over several files: one file with a pg_pin whose
+    /// voltage_name has no voltage_map fails the gate while the others pass.
+    #[test]
+    fn liberty_gate_fails_on_one_bad_file_among_good_ones() {
+        let d = std::env::temp_dir().join(format!("irsmith-libgate-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        let paths = Paths::new(Path::new(env!("CARGO_MANIFEST_DIR")), &d.join("out"), &d.join("cache"));
+        let r = synthetic();
+        let good = liberty_out::cell_library("t", cells::find("nand2_1").unwrap(), &r, &header(), 1.0, &[]).to_string();
+        std::fs::create_dir_all(paths.lib_dir()).unwrap();
+        for f in ["a.lib", "b.lib", MERGED_LIB] {
+            std::fs::write(paths.lib_dir().join(f), &good).unwrap();
+        }
+        let o = liberty_gate(&paths).unwrap();
+        assert!(o.pass, "{}", o.report);
+        std::fs::write(paths.lib_dir().join("b.lib"), good.replace("voltage_name : \"VPB\"", "voltage_name : \"VNW\"")).unwrap();
+        let o = liberty_gate(&paths).unwrap();
+        assert!(!o.pass, "{}", o.report);
+        assert_eq!(o.report.matches("MISS").count(), 1, "{}", o.report);
+        let _ = std::fs::remove_dir_all(&d);
     }
 
     #[test]
