@@ -25,14 +25,14 @@ with no delay). Figures from the run of 2026-12-17 (reports/irsmith.md).
 | nand3_1 | arc B | cell_fall at (1.5 ns, 1.3 fF): 2.21 ps at the dVth corners (1.11 x); 1.90 ps held-out | 5 % or 2 ps |
 | nand3_1 | arc C | cell_fall at (1.5 ns, 0.5 fF): 2.13 ps held-out (1.06 x), 2.39 ps at the dVth corners (1.20 x) | 5 % or 2 ps |
 
-Why: these are the states with every PMOS off, whose leakage spans a factor
-of about 600 over the design space; ln(I) there needs third-order terms in
+Why, for leakage: these are the states with every PMOS off, whose leakage
+spans a factor of about 600 over the design space; ln(I) there needs third-order terms in
 dVth P and L P, which Eq. (1) does not have: in an offline trial on the
 design-comparison runs of 2026-12-17, adding x1^2 x3, x1^3 and x1 x3^2 to the
-fit took the held-out worst from 8.6 % to 3.3 %. The C->Y
-cell_fall at the slowest input slew and smallest load sits near 0 ps, so the
-2 ps floor is the limit there, and the quadratic's error over a +-150 ps swing
-of that delay is about 2 ps.
+fit took the held-out worst from 8.6 % to 3.3 %. Why, for nand3_1 B and C:
+their cell_fall at the slowest input slew and the smallest loads sits near
+0 ps, so the 2 ps floor is the limit there, and the quadratic's error over the
++-150 ps swing of that delay across the design space is about 2 ps.
 
 ## Not built yet
 
