@@ -53,6 +53,17 @@ pub struct CellModel {
     pub n_points: usize,
 }
 
+/// The table responses in the order of ArcModel's fields: (Liberty table,
+/// response class, fitted as the change from nominal).
+const RESPONSE_TABLES: [(&str, &str, bool); 6] = [
+    ("cell_rise", "delay", true),
+    ("cell_fall", "delay", true),
+    ("rise_transition", "transition", false),
+    ("fall_transition", "transition", false),
+    ("rise_power", "energy", false),
+    ("fall_power", "energy", false),
+];
+
 /// The response classes reported with adjusted R^2.
 pub const CLASSES: [&str; 5] = ["delay", "transition", "energy", "pin_capacitance", "leakage"];
 
@@ -160,14 +171,11 @@ pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellMod
             *slot = vec![vec![0; n2]; n1];
             for i in 0..n1 {
                 for j in 0..n2 {
-                    let (col, class): (Vec<f64>, &'static str) = match q {
-                        0 => (arcs.iter().map(|a| a.cell_rise.values[i][j] - a0.cell_rise.values[i][j]).collect(), "delay"),
-                        1 => (arcs.iter().map(|a| a.cell_fall.values[i][j] - a0.cell_fall.values[i][j]).collect(), "delay"),
-                        2 => (arcs.iter().map(|a| a.rise_transition.values[i][j]).collect(), "transition"),
-                        3 => (arcs.iter().map(|a| a.fall_transition.values[i][j]).collect(), "transition"),
-                        4 => (arcs.iter().map(|a| a.rise_power.values[i][j]).collect(), "energy"),
-                        _ => (arcs.iter().map(|a| a.fall_power.values[i][j]).collect(), "energy"),
-                    };
+                    // Delays are fitted as the change from nominal (Eq. (4)),
+                    // the rest as values.
+                    let (name, class, delta) = RESPONSE_TABLES[q];
+                    let v0 = if delta { a0.table(name).expect("table name").values[i][j] } else { 0.0 };
+                    let col: Vec<f64> = arcs.iter().map(|a| a.table(name).expect("table name").values[i][j] - v0).collect();
                     slot[i][j] = push(col, class, &mut responses);
                 }
             }
