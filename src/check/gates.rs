@@ -182,7 +182,7 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
     let (_, header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let mut report = String::new();
     let _ = writeln!(report, "{title}: predicted Liberty (written, read back) against direct ngspice runs at {} results", direct.len());
-    let _ = writeln!(report, "limits (the specification's): delay and transition 5 % or 2 ps; internal energy 5 % or 1 fJ; leakage 5 % or 1 pA; pin capacitance 5 %; timing_sense exact");
+    let _ = writeln!(report, "limits: the specification's delay 5 % or 2 ps (also applied here to transitions), internal energy 5 % or 1 fJ, leakage 5 % or 1 pA; its 5 % applied to pin capacitance; timing_sense exact");
     let mut pass = true;
     let mut missed_cells = Vec::new();
     let mut all_ratios: Vec<(String, Vec<f64>)> = Vec::new();

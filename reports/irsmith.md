@@ -28,9 +28,10 @@ per state and every arc over the 7x7 grid) costs 6 to 15 s, of which about
 
 ## Held-out accuracy (20 points, predicted Liberty written and read back)
 
-Worst error over all cells, as a fraction of the specification's limit
-(delay and transition 5 % or 2 ps, energy 5 % or 1 fJ, leakage 5 % or 1 pA;
-pin capacitance 5 %), on the entries written for variant points:
+Worst error over all cells, as a fraction of the limit (the specification's
+delay 5 % or 2 ps, applied to transitions too; energy 5 % or 1 fJ; leakage 5 %
+or 1 pA; its 5 % applied to pin capacitance), on the entries written for
+variant points:
 
 | arc class | worst error / limit | where |
 |---|---|---|
