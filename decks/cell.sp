@@ -1,7 +1,7 @@
 * irsmith cell deck: {{TITLE}}
 * One ngspice process per (cell, design point): leakage per state by
 * operating point, then every arc over the 7x7 grid by `alter` in .control.
-.lib {{MODEL_LIB}} {{CORNER}}
+{{MODELS}}
 .option temp={{TEMP}} tnom={{TEMP}}
 .option gmin=1e-18 abstol=1e-15 reltol=1e-4 vntol=1e-7 trtol=1 chgtol=1e-17
 * Tolerances fine enough for 1 pA of leakage: the default gmin (1e-12 S)
@@ -12,8 +12,11 @@
 * run at a tenth of its cost.
 
 {{NETLIST}}
-* Testbench: VPWR and VPB on one supply, VGND and VNB at ground.
+* Testbench: VPWR and VPB on supplies of their own at the same voltage
+* (the energy and leakage written count both, as one rail; the VPB part is
+* recorded apart), VGND and VNB at ground.
 vvpwr vdd 0 {{VDD}}
+vvpb vpb 0 {{VDD}}
 Xdut {{DUT_PORTS}} {{CELL}}
 {{INPUT_SOURCES}}
 cload {{OUTPUT}} 0 1f

@@ -1,6 +1,6 @@
 * irsmith independent check deck: {{TITLE}}
 * {{METHOD}}
-.lib {{MODEL_LIB}} {{CORNER}}
+{{MODELS}}
 .option temp={{TEMP}} tnom={{TEMP}}
 .option {{OPTIONS}}
 

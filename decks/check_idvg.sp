@@ -2,7 +2,7 @@
 * One nfet_01v8 and one pfet_01v8 per geometry at |Vds| = 50 mV, gate swept
 * over 0..VDD. The constant-current Vth of a device is the |Vgs| at which
 * |Id| = 100 nA * W/L.
-.lib {{MODEL_LIB}} {{CORNER}}
+{{MODELS}}
 .option temp={{TEMP}} tnom={{TEMP}}
 .option gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7
 

@@ -61,9 +61,11 @@ pub fn point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
     Ok(match set {
         "nominal" => vec![NamedPoint { name: "nominal".into(), point: Coded::NOMINAL }],
         "train" => named("train", doe::training_design()),
+        "select" => named("sel", doe::selection_points()),
+        "pool" => named("pool", doe::candidate_pool()),
         "holdout" => named("hold", doe::holdout_points()),
         "corners" => named("corner", doe::pair_corners(CORNER_PAIR.0, CORNER_PAIR.1)),
-        other => return Err(format!("unknown point set '{other}' (nominal, train, holdout, corners)")),
+        other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, pool)")),
     })
 }
 

@@ -4,7 +4,8 @@
 //! cause, and give no value. Needs ngspice and $PDK_ROOT/sky130A.
 use irsmith::cells;
 use irsmith::check::vth::{idvg_job, Geometry, Shift};
-use irsmith::deck::{cell_deck, expected_records, Conditions, Grid, Kit, Netlist};
+use irsmith::deck::{cell_deck, expected_records, Conditions, Grid, Kit, Models, Netlist};
+use std::sync::Arc;
 use irsmith::point::Coded;
 use irsmith::sim::ngspice::{run_deck, JobLabel};
 use std::path::{Path, PathBuf};
@@ -21,9 +22,9 @@ fn run_dir(tag: &str) -> PathBuf {
     d
 }
 
-fn assert_fails_naming_deck_and_cause(label: &JobLabel, deck: &str, expected: &[String], tag: &str) {
+fn assert_fails_naming_deck_and_cause(label: &JobLabel, deck: &str, staged: &[(String, Arc<str>)], expected: &[String], tag: &str) {
     let dir = run_dir(tag);
-    let r = run_deck(label, deck, &dir, expected);
+    let r = run_deck(label, deck, staged, &dir, expected);
     let e = match r {
         Ok(recs) => panic!("a deck at L = 0.135 um gave values: {recs:?}"),
         Err(e) => e,
@@ -48,16 +49,19 @@ fn cell_deck_at_l_ratio_0_90_fails_with_a_clear_error() {
     let p = point.to_physical();
     assert!((p.l_ratio_n - 0.90).abs() < 1e-12 && (p.l_ratio_p - 0.90).abs() < 1e-12);
     let grid = Grid { slews: vec![0.1e-9], loads: vec![1e-15] };
-    let deck = cell_deck(&kit, cell, &netlist, &point, &cond(), &grid, "inv_4 at L ratio 0.90");
+    let models = irsmith::sim::characterise::models_for(&kit, "tt", std::iter::once(&netlist)).unwrap();
+    let deck = cell_deck(&models, cell, &netlist, &point, &cond(), &grid, "inv_4 at L ratio 0.90");
     assert!(deck.contains("l=0.135"), "the deck must really carry L = 0.135 um");
     let label = JobLabel { cell: "inv_4".into(), part: "arcs+leakage".into(), point: "L ratio 0.90".into() };
-    assert_fails_naming_deck_and_cause(&label, &deck, &expected_records(cell, &grid), "cell");
+    let staged = vec![(irsmith::deck::models::STAGED_NAME.to_string(), models.text.clone())];
+    assert_fails_naming_deck_and_cause(&label, &deck, &staged, &expected_records(cell, &netlist, &grid), "cell");
 }
 
 #[test]
 fn idvg_deck_at_l_ratio_0_90_fails_with_a_clear_error() {
     let kit = Kit::locate(irsmith::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
-    let job = idvg_job(&kit, &cond(), &[Geometry { l_ratio: 0.9, w_ratio: 1.0 }], Shift::Requested(0.0));
+    let models: Models = irsmith::check::vth::idvg_models(&kit, &cond()).unwrap();
+    let job = idvg_job(&models, &cond(), &[Geometry { l_ratio: 0.9, w_ratio: 1.0 }], Shift::Requested(0.0));
     assert!(job.deck.contains("l=0.135"));
-    assert_fails_naming_deck_and_cause(&job.label, &job.deck, &job.expected, "idvg");
+    assert_fails_naming_deck_and_cause(&job.label, &job.deck, &job.staged, &job.expected, "idvg");
 }

@@ -86,9 +86,10 @@ fn a_mapping_with_the_wrong_sign_fails_the_verdict() {
     let (pool, dir) = pool("wrongsign");
     let geoms = [Geometry::NOMINAL];
     let dv = 0.1;
+    let models = irsmith::check::vth::idvg_models(&kit(), &cond()).unwrap();
     let jobs = vec![
-        idvg_job(&kit(), &cond(), &geoms, Shift::Raw { n: 0.0, p: 0.0 }),
-        idvg_job(&kit(), &cond(), &geoms, Shift::Raw { n: -delvto_for(Kind::N, dv), p: -delvto_for(Kind::P, dv) }),
+        idvg_job(&models, &cond(), &geoms, Shift::Raw { n: 0.0, p: 0.0 }),
+        idvg_job(&models, &cond(), &geoms, Shift::Raw { n: -delvto_for(Kind::N, dv), p: -delvto_for(Kind::P, dv) }),
     ];
     let (res, _) = pool.run(jobs).unwrap();
     let _ = std::fs::remove_dir_all(&dir);

@@ -155,8 +155,7 @@ fn cell_deck(setup: &Setup, cell: &CellDef, title: &str, method: &str, options: 
         &[
             ("TITLE", title.to_string()),
             ("METHOD", method.to_string()),
-            ("MODEL_LIB", setup.kit.model_lib.display().to_string()),
-            ("CORNER", setup.cond.corner.clone()),
+            ("MODELS", setup.models.deck_lines()),
             ("TEMP", format!("{}", setup.cond.temp_c)),
             ("OPTIONS", options.to_string()),
             ("NETLIST", netlist.text()),
@@ -445,14 +444,14 @@ fn leak_deck(setup: &Setup, cell: &CellDef) -> (String, Vec<String>) {
 pub fn independent_jobs(setup: &Setup, cell: &CellDef) -> Vec<Job> {
     let mut jobs = Vec::new();
     let (deck, expected) = leak_deck(setup, cell);
-    jobs.push(Job { label: label(cell, "independent leakage".into()), deck, expected });
+    jobs.push(Job { label: label(cell, "independent leakage".into()), deck, expected, staged: setup.staged() });
     for pin in cell.inputs {
         for (part, (deck, expected)) in [
             ("timing", timing_deck(setup, cell, pin)),
             ("acap", acap_deck(setup, cell, pin)),
             ("ccap", ccap_deck(setup, cell, pin)),
         ] {
-            jobs.push(Job { label: label(cell, format!("independent {part} {pin}")), deck, expected });
+            jobs.push(Job { label: label(cell, format!("independent {part} {pin}")), deck, expected, staged: setup.staged() });
         }
     }
     jobs.sort_by(|a, b| a.label.cmp(&b.label));
@@ -887,6 +886,7 @@ mod tests {
             grids,
             cond: cond(),
             split: true,
+            models: crate::deck::Models { text: "* none\n".into(), digest: "0".into(), note: "test".into() },
         }
     }
 

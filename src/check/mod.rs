@@ -1,10 +1,14 @@
-//! check
+//! The sign-off gates (`irsmith check`) and what they compare with.
+pub mod accuracy;
 pub mod compare;
 pub mod gates;
-pub use gates::run_gates;
+pub mod independent;
+pub mod kit_gate;
 pub mod path;
+pub mod sim_gates;
 pub mod sta;
 pub mod synth;
-pub mod independent;
-pub mod vth;
+pub mod tool_gates;
 pub mod unmet;
+pub mod vth;
+pub use gates::run_gates;

@@ -372,7 +372,7 @@ pub fn path_records() -> Vec<String> {
 /// side inputs at their constants, outputs loaded by the SDC load.
 /// `subckts` maps each cell name to its netlist text.
 pub fn path_deck(
-    model_lib: &Path,
+    models: &crate::deck::Models,
     subckts: &BTreeMap<String, String>,
     nl: &Netlist,
     path: &TimedPath,
@@ -392,7 +392,8 @@ pub fn path_deck(
         path.output,
         path.instances().join(" ")
     ));
-    d.push_str(&format!(".lib {} {CORNER}\n", model_lib.display()));
+    d.push_str(&models.deck_lines());
+    d.push('\n');
     // The same temperature and tolerance as the cell characterisation decks.
     d.push_str(&format!(".option temp={TEMP_C} tnom={TEMP_C}\n.option reltol=1e-4\n\n"));
     let used: BTreeSet<&str> = nl.instances.iter().map(|i| i.cell.as_str()).collect();
@@ -590,7 +591,7 @@ fn read_subckts(root: &Path, nl: &Netlist) -> Result<BTreeMap<String, String>, S
 /// sensitize the path, time it in ngspice on the cells under `root`/cells,
 /// compare. Intermediate files go under `work`. An error is a check that
 /// could not run; a PathCheck with pass == false is a measured miss.
-pub fn check_timed_path(root: &Path, lib: &Path, design: &Path, top: &str, sdc: &Path, work: &Path) -> Result<PathCheck, String> {
+pub fn check_timed_path(kit: &Kit, root: &Path, lib: &Path, design: &Path, top: &str, sdc: &Path, work: &Path) -> Result<PathCheck, String> {
     let sdc_text = std::fs::read_to_string(sdc).map_err(|e| format!("cannot read SDC {}: {e}", sdc.display()))?;
     let sdc_vals = read_path_sdc(&sdc_text, &sdc.display().to_string())?;
     let mapped: PathBuf = map_design(lib, design, top, &work.join("synth"))?;
@@ -606,10 +607,13 @@ pub fn check_timed_path(root: &Path, lib: &Path, design: &Path, top: &str, sdc: 
     check_report_path(&fall_rep, &path, Edge::Fall)?;
     let sta_rise = rise_rep.delay_from(&path.input)? * 1e-9;
     let sta_fall = fall_rep.delay_from(&path.input)? * 1e-9;
-    let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT)?;
-    let deck = path_deck(&kit.model_lib, &read_subckts(root, &nl)?, &nl, &path, &sides, &sdc_vals)?;
+    let subckts = read_subckts(root, &nl)?;
+    let netlists: Vec<crate::deck::Netlist> = subckts.iter().map(|(c, t)| crate::deck::Netlist::parse(t, c)).collect::<Result<_, _>>()?;
+    let models = crate::sim::characterise::models_for(kit, CORNER, netlists.iter())?;
+    let deck = path_deck(&models, &subckts, &nl, &path, &sides, &sdc_vals)?;
     let label = JobLabel { cell: top.to_string(), part: format!("timed path {} -> {}", path.input, path.output), point: "nominal".into() };
-    let recs = run_deck(&label, &deck, &work.join("spice"), &path_records()).map_err(|e| e.to_string())?;
+    let staged = vec![(crate::deck::models::STAGED_NAME.to_string(), models.text.clone())];
+    let recs = run_deck(&label, &deck, &staged, &work.join("spice"), &path_records()).map_err(|e| e.to_string())?;
     check_settled(&path, &recs)?;
     let rise = compare_edge(Edge::Rise, sta_rise, recs["path.rise"])?;
     let fall = compare_edge(Edge::Fall, sta_fall, recs["path.fall"])?;
@@ -868,8 +872,9 @@ endmodule
         let s = sensitize(&nl, &p).unwrap();
         let subckts = read_subckts(&root(), &nl).unwrap();
         let sdc = PathSdc { input_transition_ns: 0.05, load_pf: 0.01 };
-        let d = path_deck(Path::new("/kit/sky130.lib.spice"), &subckts, &nl, &p, &s, &sdc).unwrap();
-        assert!(d.contains(".lib /kit/sky130.lib.spice tt\n"));
+        let models = crate::deck::Models { text: "* none\n".into(), digest: "d1g".into(), note: "test models".into() };
+        let d = path_deck(&models, &subckts, &nl, &p, &s, &sdc).unwrap();
+        assert!(d.contains("* models sha256 d1g\n.include \"models.spice\"\n"), "{d}");
         assert!(d.contains(".option temp=25 tnom=25"));
         assert!(d.contains(".subckt inv_4 ") && d.contains(".subckt nand2_1 ") && d.contains(".subckt nand3_1 "));
         assert!(d.contains("xn3 n_w4 n_d n_e 0 0 vdd vdd n_w5 nand3_1\n"), "{d}");
@@ -889,7 +894,8 @@ endmodule
         let d = scratch_dir("t-path").unwrap();
         let lib = d.join("scalar.lib");
         std::fs::write(&lib, crate::check::sta::tests::scalar_lib()).unwrap();
-        let r = check_timed_path(&root(), &lib, &root().join(CHAIN_DESIGN), CHAIN_TOP, &root().join(CHAIN_SDC), &d.join("work")).unwrap();
+        let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).unwrap();
+        let r = check_timed_path(&kit, &root(), &lib, &root().join(CHAIN_DESIGN), CHAIN_TOP, &root().join(CHAIN_SDC), &d.join("work")).unwrap();
         assert!(r.path.hops.len() >= MIN_PATH_CELLS);
         // STA with scalar tables: the path delay is the sum of the arcs.
         let sum = |rise_in: bool| -> f64 {

@@ -6,7 +6,7 @@
 use crate::deck::netlist::{Device, Kind, Netlist, NFET, PFET};
 use crate::deck::template::{fill, DELVTO};
 use crate::deck::vth::delvto_block;
-use crate::deck::{num, Conditions, Kit};
+use crate::deck::{num, Conditions, Kit, Models};
 use crate::point::Physical;
 use crate::sim::ngspice::JobLabel;
 use crate::sim::pool::{Job, Pool};
@@ -119,7 +119,13 @@ fn idvg_netlist(geoms: &[Geometry]) -> Netlist {
 }
 
 /// The Id-Vg deck for `geoms` at one shift.
-pub fn idvg_deck(kit: &Kit, cond: &Conditions, geoms: &[Geometry], shift: Shift) -> String {
+/// The model subset the Id-Vg decks load: nfet_01v8 and pfet_01v8.
+pub fn idvg_models(kit: &Kit, cond: &Conditions) -> Result<Models, String> {
+    let devices = [NFET.to_string(), PFET.to_string()].into_iter().collect();
+    Models::subset(kit, &cond.corner, &devices, &|_| "the Id-Vg deck".to_string())
+}
+
+pub fn idvg_deck(models: &Models, cond: &Conditions, geoms: &[Geometry], shift: Shift) -> String {
     let net = idvg_netlist(geoms);
     let delvto = match shift {
         Shift::Requested(dv) => {
@@ -160,8 +166,7 @@ pub fn idvg_deck(kit: &Kit, cond: &Conditions, geoms: &[Geometry], shift: Shift)
         IDVG,
         &[
             ("TITLE", title),
-            ("MODEL_LIB", kit.model_lib.display().to_string()),
-            ("CORNER", cond.corner.clone()),
+            ("MODELS", models.deck_lines()),
             ("TEMP", format!("{}", cond.temp_c)),
             ("NETLIST", net.text()),
             ("DUT_PORTS", net.ports.join(" ")),
@@ -186,11 +191,12 @@ fn shift_name(shift: Shift) -> String {
     }
 }
 
-pub fn idvg_job(kit: &Kit, cond: &Conditions, geoms: &[Geometry], shift: Shift) -> Job {
+pub fn idvg_job(models: &Models, cond: &Conditions, geoms: &[Geometry], shift: Shift) -> Job {
     Job {
         label: JobLabel { cell: "idvg".into(), part: shift_name(shift), point: format!("{} geometries", geoms.len()) },
-        deck: idvg_deck(kit, cond, geoms, shift),
+        deck: idvg_deck(models, cond, geoms, shift),
         expected: expected(geoms),
+        staged: vec![(crate::deck::models::STAGED_NAME.to_string(), models.text.clone())],
     }
 }
 
@@ -212,7 +218,8 @@ pub fn vths_from_records(geoms: &[Geometry], r: &Records) -> Result<BTreeMap<(Ki
 }
 
 fn run_shifts(kit: &Kit, cond: &Conditions, pool: &Pool, geoms: &[Geometry], shifts: &[Shift]) -> Result<Vec<BTreeMap<(Kind, usize), f64>>, String> {
-    let jobs: Vec<Job> = shifts.iter().map(|s| idvg_job(kit, cond, geoms, *s)).collect();
+    let models = idvg_models(kit, cond)?;
+    let jobs: Vec<Job> = shifts.iter().map(|s| idvg_job(&models, cond, geoms, *s)).collect();
     let labels: Vec<JobLabel> = jobs.iter().map(|j| j.label.clone()).collect();
     let (results, _) = pool.run(jobs)?;
     let by: BTreeMap<JobLabel, _> = results.into_iter().collect();
@@ -369,15 +376,15 @@ mod tests {
         crate::sim::characterise::kit_conditions(&kit).expect("the kit's tt header")
     }
 
-    fn kit() -> Kit {
-        Kit { name: "k".into(), root: "/k".into(), model_lib: "/k/m.lib".into(), liberty_tt: "/k/l".into(), cell_spice: "/k/s".into() }
+    fn models() -> Models {
+        Models { text: "* none\n".into(), digest: "0".into(), note: "test".into() }
     }
 
     #[test]
     fn deck_applies_the_mapping_to_every_device() {
         let g = Geometry::check_set();
         assert_eq!(g.len(), 5);
-        let d = idvg_deck(&kit(), &cond(), &g, Shift::Requested(0.1));
+        let d = idvg_deck(&models(), &cond(), &g, Shift::Requested(0.1));
         // Ten devices, each with the cell deck's read-and-add lines.
         assert_eq!(d.matches("alter @m.xdut.").count(), 10);
         assert!(d.contains(&format!("@m.xdut.xn0.msky130_fd_pr__nfet_01v8[delvto] + ({})", num(delvto_for(Kind::N, 0.1)))));
@@ -386,7 +393,7 @@ mod tests {
         assert!(d.contains("XN4 dn4 gn 0 0 sky130_fd_pr__nfet_01v8 w=0.715 l=0.165"));
         assert!(d.contains(&format!("when i(vdn4)={}", num(-100e-9 * 0.715 / 0.165))));
         assert!(d.contains(&format!("when i(vdp4)={}", num(100e-9 * 1.1 / 0.165))));
-        let raw = idvg_deck(&kit(), &cond(), &g, Shift::Raw { n: 0.03, p: -0.03 });
+        let raw = idvg_deck(&models(), &cond(), &g, Shift::Raw { n: 0.03, p: -0.03 });
         assert!(raw.contains(&format!("msky130_fd_pr__pfet_01v8[delvto] + ({})", num(-0.03))));
     }
 

@@ -3,11 +3,13 @@
 //! deck text), so the same inputs always give the same bytes.
 
 pub mod kit;
+pub mod models;
 pub mod netlist;
 pub mod template;
 pub mod vth;
 
 pub use kit::Kit;
+pub use models::Models;
 pub use netlist::Netlist;
 
 use crate::cells::CellDef;
@@ -57,11 +59,21 @@ pub fn num(v: f64) -> String {
     format!("{v:.6e}")
 }
 
+/// The operating-point current parts recorded per device and leakage
+/// state (BSIM4 names).
+pub const DEVICE_CURRENTS: [&str; 6] = ["id", "ibd", "ibs", "igidl", "igisl", "isub"];
+
 /// Record names every cell deck must print.
-pub fn expected_records(cell: &CellDef, grid: &Grid) -> Vec<String> {
+pub fn expected_records(cell: &CellDef, netlist: &Netlist, grid: &Grid) -> Vec<String> {
     let mut v = Vec::new();
     for (k, _) in cell.leakage_states().iter().enumerate() {
         v.push(format!("leak.s{k}"));
+        v.push(format!("leak.s{k}.vpb"));
+        for d in &netlist.devices {
+            for q in DEVICE_CURRENTS {
+                v.push(format!("leak.s{k}.{}.{q}", d.name.to_lowercase()));
+            }
+        }
     }
     for pin in cell.inputs {
         for i in 0..grid.slews.len() {
@@ -75,13 +87,15 @@ pub fn expected_records(cell: &CellDef, grid: &Grid) -> Vec<String> {
     v
 }
 
-pub const ARC_QUANTITIES: [&str; 10] = [
+pub const ARC_QUANTITIES: [&str; 12] = [
     "cell_fall",
     "fall_transition",
     "cell_rise",
     "rise_transition",
     "q_fall",
     "q_rise",
+    "q_fall_vpb",
+    "q_rise_vpb",
     "qin_rise",
     "qin_fall",
     "v_end_fall",
@@ -89,14 +103,15 @@ pub const ARC_QUANTITIES: [&str; 10] = [
 ];
 
 /// Render the cell deck for one design point.
-pub fn cell_deck(kit: &Kit, cell: &CellDef, netlist: &Netlist, point: &Coded, cond: &Conditions, grid: &Grid, title: &str) -> String {
+pub fn cell_deck(models: &Models, cell: &CellDef, netlist: &Netlist, point: &Coded, cond: &Conditions, grid: &Grid, title: &str) -> String {
     let phys = point.to_physical();
     let scaled = netlist.scaled(&phys);
     let dut_ports: Vec<String> = cell
         .ports
         .iter()
         .map(|p| match *p {
-            "VPWR" | "VPB" => "vdd".to_string(),
+            "VPWR" => "vdd".to_string(),
+            "VPB" => "vpb".to_string(),
             "VGND" | "VNB" => "0".to_string(),
             other => other.to_lowercase(),
         })
@@ -107,14 +122,13 @@ pub fn cell_deck(kit: &Kit, cell: &CellDef, netlist: &Netlist, point: &Coded, co
         .map(|p| format!("v{} {} 0 pulse(0 0 0 1e-12 1e-12 1e-9 2e-9)", p.to_lowercase(), p.to_lowercase()))
         .collect();
     let delvto = vth::delvto_block(netlist, &phys);
-    let leakage = leakage_block(cell, cond);
+    let leakage = leakage_block(cell, netlist, cond);
     let arcs = arcs_block(cell, cond, grid);
     let out = fill(
         template::CELL,
         &[
             ("TITLE", title.to_string()),
-            ("MODEL_LIB", kit.model_lib.display().to_string()),
-            ("CORNER", cond.corner.clone()),
+            ("MODELS", models.deck_lines()),
             ("TEMP", format!("{}", cond.temp_c)),
             ("NETLIST", scaled.text()),
             ("VDD", num(cond.vdd)),
@@ -130,7 +144,7 @@ pub fn cell_deck(kit: &Kit, cell: &CellDef, netlist: &Netlist, point: &Coded, co
     out
 }
 
-fn leakage_block(cell: &CellDef, cond: &Conditions) -> String {
+fn leakage_block(cell: &CellDef, netlist: &Netlist, cond: &Conditions) -> String {
     let mut s = String::new();
     for (k, (vals, when)) in cell.leakage_states().iter().enumerate() {
         let set: Vec<String> = cell
@@ -142,9 +156,20 @@ fn leakage_block(cell: &CellDef, cond: &Conditions) -> String {
                 format!("alter @v{}[pulse] = [ {v} {v} 0 1e-12 1e-12 1e-9 2e-9 ]", p.to_lowercase())
             })
             .collect();
+        let devices: String = netlist
+            .devices
+            .iter()
+            .enumerate()
+            .map(|(m, d)| {
+                fill(
+                    template::DEVICE_CURRENTS,
+                    &[("K", m.to_string()), ("S", k.to_string()), ("DEV", d.name.to_lowercase()), ("MODEL", d.model.clone())],
+                )
+            })
+            .collect();
         s.push_str(&fill(
             template::LEAKAGE,
-            &[("K", k.to_string()), ("WHEN", when.clone()), ("SET_INPUTS", set.join("\n"))],
+            &[("K", k.to_string()), ("WHEN", when.clone()), ("SET_INPUTS", set.join("\n")), ("DEVICE_CURRENTS", devices.trim_end().to_string())],
         ));
     }
     s

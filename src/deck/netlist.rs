@@ -14,6 +14,18 @@ pub enum Kind {
     P,
 }
 
+/// The type of a sky130_fd_pr FET from its model name.
+pub fn kind_of(model: &str) -> Option<Kind> {
+    let rest = model.strip_prefix("sky130_fd_pr__")?;
+    if rest.starts_with("nfet_") || rest.starts_with("special_nfet_") {
+        Some(Kind::N)
+    } else if rest.starts_with("pfet_") || rest.starts_with("special_pfet_") {
+        Some(Kind::P)
+    } else {
+        None
+    }
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
@@ -93,10 +105,12 @@ impl Netlist {
                     return Err(format!("{}: device line needs d g s b model w= l=: '{line}'", at()));
                 }
                 let model = toks[5].to_string();
-                let kind = match model.as_str() {
-                    NFET => Kind::N,
-                    PFET => Kind::P,
-                    m => return Err(format!("{}: model '{m}' is not {NFET} or {PFET}", at())),
+                // Any sky130_fd_pr FET: the type is in its name. Whether the
+                // kit defines it is the model subset's check, which names the
+                // device (src/deck/models.rs).
+                let kind = match kind_of(&model) {
+                    Some(k) => k,
+                    None => return Err(format!("{}: model '{model}' is not a sky130_fd_pr__nfet_* or sky130_fd_pr__pfet_* device", at())),
                 };
                 let mut w = None;
                 let mut l = None;

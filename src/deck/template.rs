@@ -4,6 +4,7 @@ pub const CELL: &str = include_str!("../../decks/cell.sp");
 pub const DELVTO: &str = include_str!("../../decks/delvto.sp");
 pub const LEAKAGE: &str = include_str!("../../decks/leakage.sp");
 pub const ARC_POINT: &str = include_str!("../../decks/arc_point.sp");
+pub const DEVICE_CURRENTS: &str = include_str!("../../decks/device_currents.sp");
 
 /// Replace every `{{KEY}}`. Panics on a placeholder left unfilled or a key
 /// that the template does not use: both are programming errors in a deck.

@@ -76,6 +76,30 @@ pub fn maximin_lhs(n: usize, seed: u64, tries: usize) -> Vec<Coded> {
     best.expect("tries >= 1").1
 }
 
+/// Seed of the study pool's hypercube.
+pub const POOL_SEED: u64 = 0x9001_c0de_5eed_0004;
+/// Points of the study pool's hypercube.
+pub const N_POOL_LHS: usize = 96;
+
+/// Candidate points from which training designs are assembled and compared
+/// in the study (`irsmith characterise --set pool`): the 15 D-optimal points
+/// that are not cube corners, the 12 face centres, the centre and a
+/// maximin Latin hypercube of N_POOL_LHS points from POOL_SEED. No gate
+/// reads them.
+pub fn candidate_pool() -> Vec<Coded> {
+    let mut v: Vec<Coded> = d_optimal_design().into_iter().filter(|p| p.0.iter().any(|x| x.abs() != 1.0)).collect();
+    for d in 0..NVAR {
+        for s in [-1.0, 1.0] {
+            let mut c = [0.0; NVAR];
+            c[d] = s;
+            v.push(Coded(c));
+        }
+    }
+    v.push(Coded([0.0; NVAR]));
+    v.extend(maximin_lhs(N_POOL_LHS, POOL_SEED, LHS_TRIES));
+    v
+}
+
 /// The training design: corner points, then the hypercube.
 pub fn training_design() -> Vec<Coded> {
     let mut v = corner_points();

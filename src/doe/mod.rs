@@ -6,10 +6,10 @@ mod dopt;
 mod points;
 mod splitmix;
 
-pub use design::{corner_points, maximin_lhs, training_design, LHS_SEED, LHS_TRIES, N_LHS};
+pub use design::{candidate_pool, corner_points, maximin_lhs, training_design, LHS_SEED, LHS_TRIES, N_LHS, N_POOL_LHS, POOL_SEED};
 pub use dopt::{candidates, d_optimal, d_optimal_design, design_stats, N_DOPT, N_STARTS, TRAIN_SEED};
 pub use points::{
-    holdout_points, is_training_point, pair_corners, pairs_with_all_corners, HOLDOUT_SEED,
-    N_HOLDOUT,
+    holdout_points, is_holdout_point, is_selection_point, is_training_point, jittered_lhs, pair_corners, pairs_with_all_corners, same_point,
+    selection_points, uniform_points, HOLDOUT_SEED, N_HOLDOUT, N_SELECTION, SELECTION_SEED,
 };
 pub use splitmix::SplitMix64;

@@ -3,21 +3,63 @@ use super::design::training_design;
 use super::splitmix::SplitMix64;
 use crate::point::{Coded, NVAR};
 
-/// Hold-out points: never fitted, only compared against direct runs.
+/// Hold-out points: never fitted, never used to choose anything, only
+/// compared against direct runs by the held-out gate.
 pub const N_HOLDOUT: usize = 20;
-/// Seed of the hold-out points; fixed and different from TRAIN_SEED.
-pub const HOLDOUT_SEED: u64 = 0x40d0_0a7e_5eed_0002;
+/// Seed of the hold-out points; fixed and different from every other seed.
+/// Redrawn once (issue "variant libraries", item 3) as a Latin hypercube:
+/// the earlier uniform draw from 0x40d0_0a7e_5eed_0002 left L ratio N below
+/// 1.027 unvisited and had been used to compare training designs.
+pub const HOLDOUT_SEED: u64 = 0x40d0_0a7e_5eed_0b0e;
+/// Selection points: every choice made while designing the fit (training
+/// design, response transforms, terms) is judged on these, never on the
+/// hold-out points.
+pub const N_SELECTION: usize = 20;
+/// Seed of the selection points; fixed, the project's third seed.
+pub const SELECTION_SEED: u64 = 0x5e1e_c7a5_eed0_0003;
 /// Two points closer than this in every coordinate are the same point.
 const SAME_POINT_TOL: f64 = 1e-9;
 
-/// N_HOLDOUT points uniform in [-1, 1)^6 from SplitMix64(HOLDOUT_SEED).
-/// The caller keeps them out of every fit (see [`is_training_point`]).
+/// N_HOLDOUT points of a Latin hypercube from SplitMix64(HOLDOUT_SEED). The
+/// caller keeps them out of every fit and every choice (see
+/// [`is_training_point`], [`is_selection_point`]).
 pub fn holdout_points() -> Vec<Coded> {
-    uniform_points(HOLDOUT_SEED, N_HOLDOUT)
+    jittered_lhs(HOLDOUT_SEED, N_HOLDOUT)
 }
 
-/// `count` points uniform in [-1, 1)^6, coordinates drawn in order x1..x6.
-fn uniform_points(seed: u64, count: usize) -> Vec<Coded> {
+/// N_SELECTION points of a Latin hypercube from SplitMix64(SELECTION_SEED),
+/// drawn the same way as the hold-out points so that a choice made on them
+/// is judged on the same spread.
+pub fn selection_points() -> Vec<Coded> {
+    jittered_lhs(SELECTION_SEED, N_SELECTION)
+}
+
+/// A Latin hypercube of `n` points in [-1, 1]^6: each variable's range is
+/// cut into n equal strata, every stratum holds one point, at a uniform
+/// place inside it. Per variable x1..x6: a Fisher-Yates permutation of the
+/// strata, then one uniform draw per point. So each variable's whole range
+/// is visited, its ends included (the lowest stratum of an L ratio is
+/// 1.000..1.005).
+pub fn jittered_lhs(seed: u64, n: usize) -> Vec<Coded> {
+    assert!(n >= 1, "jittered_lhs: no points");
+    let mut g = SplitMix64::new(seed);
+    let mut pts = vec![[0.0; NVAR]; n];
+    for d in 0..NVAR {
+        let mut perm: Vec<usize> = (0..n).collect();
+        for i in (1..n).rev() {
+            let j = g.below(i as u64 + 1) as usize;
+            perm.swap(i, j);
+        }
+        for (i, p) in pts.iter_mut().enumerate() {
+            p[d] = -1.0 + 2.0 * (perm[i] as f64 + g.next_f64()) / n as f64;
+        }
+    }
+    pts.into_iter().map(Coded).collect()
+}
+
+/// `count` points uniform in [-1, 1)^6, coordinates drawn in order x1..x6
+/// (the scoring draws of studies; no gate uses them).
+pub fn uniform_points(seed: u64, count: usize) -> Vec<Coded> {
     let mut g = SplitMix64::new(seed);
     (0..count)
         .map(|_| {
@@ -30,13 +72,23 @@ fn uniform_points(seed: u64, count: usize) -> Vec<Coded> {
         .collect()
 }
 
+/// True when `p` is one of the selection points.
+pub fn is_selection_point(p: &Coded) -> bool {
+    selection_points().iter().any(|t| same_point(t, p))
+}
+
+/// True when `p` is one of the hold-out points.
+pub fn is_holdout_point(p: &Coded) -> bool {
+    holdout_points().iter().any(|t| same_point(t, p))
+}
+
 /// True when `p` coincides (to 1e-9 in every coordinate) with a point of
 /// the training design.
 pub fn is_training_point(p: &Coded) -> bool {
     training_design().iter().any(|t| same_point(t, p))
 }
 
-fn same_point(a: &Coded, b: &Coded) -> bool {
+pub fn same_point(a: &Coded, b: &Coded) -> bool {
     a.0.iter()
         .zip(&b.0)
         .all(|(x, y)| (x - y).abs() <= SAME_POINT_TOL)
@@ -107,22 +159,40 @@ mod tests {
             .all(|p| p.0.iter().any(|v| v.abs() > 1e-3 && v.abs() < 1.0 - 1e-3)));
     }
 
+    /// One point in each of the n strata of every variable, for the hold-out
+    /// and the selection set: the ends of every range are visited (the L
+    /// ratios' lowest stratum is 1.000..1.005, where the kit's cells sit).
     #[test]
-    fn holdout_spreads_over_the_range() {
-        // 20 uniform draws per variable: each variable takes both signs.
-        let h = holdout_points();
-        for v in 0..NVAR {
-            let lo = h.iter().map(|p| p.0[v]).fold(f64::INFINITY, f64::min);
-            let hi = h.iter().map(|p| p.0[v]).fold(f64::NEG_INFINITY, f64::max);
-            assert!(lo < 0.0 && hi > 0.0, "variable {v}: [{lo}, {hi}]");
+    fn holdout_and_selection_are_latin_hypercubes() {
+        for (name, h, n) in [("hold-out", holdout_points(), N_HOLDOUT), ("selection", selection_points(), N_SELECTION)] {
+            assert_eq!(h.len(), n);
+            for v in 0..NVAR {
+                let mut strata: Vec<usize> = h.iter().map(|p| ((p.0[v] + 1.0) / 2.0 * n as f64).floor() as usize).collect();
+                strata.sort_unstable();
+                assert_eq!(strata, (0..n).collect::<Vec<_>>(), "{name} variable {v}");
+            }
         }
+        // The lowest L ratio N of the hold-out set is within its first stratum.
+        let lo = holdout_points().iter().map(|p| p.0[3]).fold(f64::INFINITY, f64::min);
+        assert!(lo < -0.9, "{lo}");
     }
 
     #[test]
-    fn different_seeds_give_different_holdout_sets() {
-        assert_ne!(HOLDOUT_SEED, super::super::dopt::TRAIN_SEED);
-        let a = uniform_points(HOLDOUT_SEED, N_HOLDOUT);
-        let b = uniform_points(HOLDOUT_SEED + 1, N_HOLDOUT);
+    fn seeds_differ_and_sets_are_disjoint() {
+        let seeds = [HOLDOUT_SEED, SELECTION_SEED, super::super::dopt::TRAIN_SEED, super::super::design::LHS_SEED];
+        for i in 0..seeds.len() {
+            for j in i + 1..seeds.len() {
+                assert_ne!(seeds[i], seeds[j]);
+            }
+        }
+        for p in holdout_points() {
+            assert!(!is_selection_point(&p) && !is_training_point(&p));
+        }
+        for p in selection_points() {
+            assert!(!is_holdout_point(&p) && !is_training_point(&p));
+        }
+        let a = jittered_lhs(HOLDOUT_SEED, N_HOLDOUT);
+        let b = jittered_lhs(HOLDOUT_SEED + 1, N_HOLDOUT);
         assert!(a.iter().zip(&b).all(|(p, q)| !same_point(p, q)));
     }
 

@@ -271,6 +271,8 @@ mod tests {
             fall_transition: t(l.clone()),
             rise_power: t(l.clone()),
             fall_power: t(l),
+            rise_vpb_energy: None,
+            fall_vpb_energy: None,
             out_after_input_rise: 0.0,
             out_after_input_fall: 1.8,
         };

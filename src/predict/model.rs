@@ -104,6 +104,8 @@ impl CellModel {
                     fall_transition: eval_table(&a.fall_transition, &m.fall_transition, x),
                     rise_power: eval_table(&a.rise_power, &m.rise_power, x),
                     fall_power: eval_table(&a.fall_power, &m.fall_power, x),
+                    rise_vpb_energy: None,
+                    fall_vpb_energy: None,
                     out_after_input_rise: a.out_after_input_rise,
                     out_after_input_fall: a.out_after_input_fall,
                 }
@@ -122,7 +124,7 @@ impl CellModel {
             .iter()
             .map(|(w, b)| {
                 let i0 = n.leakage.iter().find(|l| &l.when == w).expect("nominal has every state").current;
-                Leakage { when: w.clone(), current: i0 * change(b, x).exp() }
+                Leakage { when: w.clone(), current: i0 * change(b, x).exp(), vpb: None, devices: Vec::new() }
             })
             .collect();
         CellResult { cell: n.cell.clone(), point: *x, vdd: n.vdd, arcs, pin_caps, leakage }
@@ -130,12 +132,15 @@ impl CellModel {
 }
 
 /// Fit every response of one cell from its nominal run and training runs.
-/// `training` must not contain a hold-out point (the caller's contract, and
-/// checked here against the hold-out list).
+/// `training` must not contain a hold-out or selection point (the caller's
+/// contract, and checked here against both lists).
 pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellModel, String> {
     for t in training {
-        if crate::doe::holdout_points().iter().any(|h| h.0.iter().zip(t.point.0.iter()).all(|(a, b)| (a - b).abs() < 1e-9)) {
+        if crate::doe::is_holdout_point(&t.point) {
             return Err(format!("cell {}: a hold-out point {:?} was offered to the fit", nominal.cell, t.point.0));
+        }
+        if crate::doe::is_selection_point(&t.point) {
+            return Err(format!("cell {}: a selection point {:?} was offered to the fit", nominal.cell, t.point.0));
         }
         if t.cell != nominal.cell {
             return Err(format!("cell {}: training result of cell {} mixed in", nominal.cell, t.cell));

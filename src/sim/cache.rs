@@ -12,12 +12,19 @@ pub fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|b| format!("{b:02x}")).collect()
 }
 
-/// The cache key of a deck: SHA-256 over the deck text and the simulator's
+/// The cache key of a deck: SHA-256 over the deck text, the name and text
+/// of every file staged beside it (the device models), and the simulator's
 /// version text.
-pub fn cache_key(deck_text: &str, ngspice_version: &str) -> String {
+pub fn cache_key(deck_text: &str, staged: &[(String, std::sync::Arc<str>)], ngspice_version: &str) -> String {
     let mut h = Sha256::new();
-    h.update(b"irsmith-cache-v1\0");
+    h.update(b"irsmith-cache-v2\0");
     h.update(deck_text.as_bytes());
+    for (name, text) in staged {
+        h.update(b"\0staged\0");
+        h.update(name.as_bytes());
+        h.update(b"\0");
+        h.update(text.as_bytes());
+    }
     h.update(b"\0ngspice-version\0");
     h.update(ngspice_version.as_bytes());
     hex(&h.finalize())
@@ -120,17 +127,20 @@ mod tests {
     }
 
     #[test]
-    fn key_covers_deck_text_and_version() {
-        let a = cache_key("X0 a b c d nfet w=0.65 l=0.15", "ngspice-45");
-        assert_eq!(a, cache_key("X0 a b c d nfet w=0.65 l=0.15", "ngspice-45"));
-        assert_ne!(a, cache_key("X0 a b c d nfet w=0.65 l=0.165", "ngspice-45"));
-        assert_ne!(a, cache_key("X0 a b c d nfet w=0.65 l=0.15", "ngspice-44"));
+    fn key_covers_deck_text_staged_files_and_version() {
+        let m = |t: &str| vec![("models.spice".to_string(), std::sync::Arc::<str>::from(t))];
+        let a = cache_key("X0 a b c d nfet w=0.65 l=0.15", &m("vth0=0.5"), "ngspice-45");
+        assert_eq!(a, cache_key("X0 a b c d nfet w=0.65 l=0.15", &m("vth0=0.5"), "ngspice-45"));
+        assert_ne!(a, cache_key("X0 a b c d nfet w=0.65 l=0.165", &m("vth0=0.5"), "ngspice-45"));
+        assert_ne!(a, cache_key("X0 a b c d nfet w=0.65 l=0.15", &m("vth0=0.5"), "ngspice-44"));
+        assert_ne!(a, cache_key("X0 a b c d nfet w=0.65 l=0.15", &m("vth0=0.51"), "ngspice-45"));
+        assert_ne!(a, cache_key("X0 a b c d nfet w=0.65 l=0.15", &[], "ngspice-45"));
     }
 
     #[test]
     fn round_trip_and_damaged_entry_is_dropped() {
         let c = Cache::new(tmpdir("rt"));
-        let key = cache_key("deck", "v");
+        let key = cache_key("deck", &[], "v");
         let mut r = Records::new();
         r.insert("a.tf".into(), 1.5e-10);
         c.put(&key, "t", &r).unwrap();
@@ -152,8 +162,8 @@ mod tests {
     #[test]
     fn entry_under_another_key_is_not_trusted() {
         let c = Cache::new(tmpdir("mv"));
-        let k1 = cache_key("deck1", "v");
-        let k2 = cache_key("deck2", "v");
+        let k1 = cache_key("deck1", &[], "v");
+        let k2 = cache_key("deck2", &[], "v");
         let mut r = Records::new();
         r.insert("x".into(), 1.0);
         c.put(&k1, "t", &r).unwrap();

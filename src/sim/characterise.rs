@@ -4,7 +4,7 @@ use super::ngspice::JobLabel;
 use super::pool::{Job, Pool, PoolStats};
 use super::result::{from_records, CellResult};
 use crate::cells::CellDef;
-use crate::deck::{cell_deck, expected_records, Conditions, Grid, Kit, Netlist};
+use crate::deck::{cell_deck, expected_records, Conditions, Grid, Kit, Models, Netlist};
 use crate::point::Coded;
 use std::collections::BTreeMap;
 
@@ -24,6 +24,8 @@ pub struct Setup {
     pub cond: Conditions,
     /// The header's switching_power_split_model.
     pub split: bool,
+    /// The device models every deck loads (the kit's subset for the corner).
+    pub models: Models,
 }
 
 impl Setup {
@@ -32,7 +34,12 @@ impl Setup {
         // key) is a function of what is simulated, not of the point's name
         // or the set it came from.
         let title = cell.name.to_string();
-        cell_deck(&self.kit, cell, &self.netlists[cell.name], &p.point, &self.cond, &self.grids[cell.name], &title)
+        cell_deck(&self.models, cell, &self.netlists[cell.name], &p.point, &self.cond, &self.grids[cell.name], &title)
+    }
+
+    /// The files every job stages beside its deck: the models.
+    pub fn staged(&self) -> Vec<(String, std::sync::Arc<str>)> {
+        vec![(crate::deck::models::STAGED_NAME.to_string(), self.models.text.clone())]
     }
 
     /// The jobs for every cell at every point, sorted.
@@ -43,7 +50,8 @@ impl Setup {
                 jobs.push(Job {
                     label: JobLabel { cell: cell.name.to_string(), part: "arcs+leakage".into(), point: p.name.clone() },
                     deck: self.deck(cell, p),
-                    expected: expected_records(cell, &self.grids[cell.name]),
+                    expected: expected_records(cell, &self.netlists[cell.name], &self.grids[cell.name]),
+                    staged: self.staged(),
                 });
             }
         }
@@ -101,12 +109,13 @@ pub fn conditions_from_header(h: &crate::liberty::Header, corner: &str) -> Condi
 
 impl Setup {
     /// Everything from the kit, read in place: header, each cell's own grid
-    /// (the kit counterpart's index_1/index_2), and our netlists, whose sizes
-    /// are checked against the kit cells first.
+    /// (the kit counterpart's index_1/index_2), our netlists, and the model
+    /// subset of the devices they instantiate. Any netlist is taken: the
+    /// comparison of sizes with the kit cell is the netlists gate's, for
+    /// the committed cells.
     pub fn from_kit(kit: Kit, root: &std::path::Path, cells: Vec<&'static CellDef>) -> Result<(Setup, crate::liberty::Header, crate::liberty::Group), String> {
         let (lib, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
         let cond = conditions_from_header(&header, "tt");
-        let kit_spice = std::fs::read_to_string(&kit.cell_spice).map_err(|e| format!("cannot read {}: {e}", kit.cell_spice.display()))?;
         let mut netlists = BTreeMap::new();
         let mut grids = BTreeMap::new();
         for c in &cells {
@@ -114,17 +123,30 @@ impl Setup {
             if n.name != c.name {
                 return Err(format!("{}: .subckt is named {}, expected {}", c.netlist_path(root).display(), n.name, c.name));
             }
-            let (ports, devs) = crate::deck::netlist::kit_devices(&kit_spice, c.kit_name)?;
-            let diffs = crate::deck::netlist::compare_with_kit(&n, &ports, &devs);
-            if !diffs.is_empty() {
-                return Err(format!("cell {}: netlist sizes differ from {}: {}", c.name, c.kit_name, diffs.join("; ")));
-            }
             let (s, l) = crate::liberty::cell_grid(&lib, c.kit_name).map_err(|e| e.to_string())?;
             grids.insert(c.name.to_string(), Grid { slews: s, loads: l });
             netlists.insert(c.name.to_string(), n);
         }
-        Ok((Setup { kit, cells, netlists, grids, cond, split: header.switching_power_split_model }, header, lib))
+        let models = models_for(&kit, &cond.corner, netlists.values())?;
+        Ok((Setup { kit, cells, netlists, grids, cond, split: header.switching_power_split_model, models }, header, lib))
     }
+}
+
+/// The model subset for every device model the netlists instantiate; a
+/// device the subset cannot hold is an error naming it and its netlist.
+pub fn models_for<'a>(kit: &Kit, corner: &str, netlists: impl Iterator<Item = &'a Netlist>) -> Result<Models, String> {
+    let mut users: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    for n in netlists {
+        for d in &n.devices {
+            let u = users.entry(d.model.clone()).or_default();
+            let who = format!("{} {}", n.name, d.name);
+            if !u.contains(&who) {
+                u.push(who);
+            }
+        }
+    }
+    let devices = users.keys().cloned().collect();
+    Models::subset(kit, corner, &devices, &|d| users.get(d).map(|u| u.join(", ")).unwrap_or_default())
 }
 
 /// The tt conditions read from the kit's shipped header (tests and checks

@@ -89,7 +89,7 @@ pub fn ngspice_version() -> Result<String, String> {
 
 /// Run one deck in `run_dir` (created if absent) and return its records. All
 /// names in `expected` must be present with finite values.
-pub fn run_deck(label: &JobLabel, deck_text: &str, run_dir: &Path, expected: &[String]) -> Result<Records, SimError> {
+pub fn run_deck(label: &JobLabel, deck_text: &str, staged: &[(String, std::sync::Arc<str>)], run_dir: &Path, expected: &[String]) -> Result<Records, SimError> {
     let deck = run_dir.join("deck.sp");
     let err = |what: String, status: Option<i32>, stderr: &str| SimError {
         label: label.clone(),
@@ -99,6 +99,10 @@ pub fn run_deck(label: &JobLabel, deck_text: &str, run_dir: &Path, expected: &[S
         stderr_tail: tail(stderr, 15),
     };
     std::fs::create_dir_all(run_dir).map_err(|e| err(format!("cannot create run folder: {e}"), None, ""))?;
+    for (name, text) in staged {
+        let p = run_dir.join(name);
+        std::fs::write(&p, text.as_bytes()).map_err(|e| err(format!("cannot write {}: {e}", p.display()), None, ""))?;
+    }
     std::fs::write(&deck, deck_text).map_err(|e| err(format!("cannot write deck: {e}"), None, ""))?;
     let bin = ngspice_bin();
     let out = Command::new(&bin)

@@ -15,6 +15,9 @@ pub struct Job {
     pub deck: String,
     /// Record names the deck must produce.
     pub expected: Vec<String>,
+    /// Files written into the run folder beside the deck (name, text): the
+    /// device models the deck includes. Part of the cache key.
+    pub staged: Vec<(String, std::sync::Arc<str>)>,
 }
 
 pub struct Pool {
@@ -52,7 +55,7 @@ impl Pool {
         let results: Vec<(JobLabel, Result<Records, SimError>)> = pool.install(|| {
             jobs.par_iter()
                 .map(|job| {
-                    let key = cache_key(&job.deck, &version);
+                    let key = cache_key(&job.deck, &job.staged, &version);
                     let res = match self.cache.get(&key) {
                         Some(r) if job.expected.iter().all(|e| r.contains_key(e)) => {
                             cached.fetch_add(1, Ordering::Relaxed);
@@ -61,7 +64,7 @@ impl Pool {
                         _ => {
                             let w = rayon::current_thread_index().unwrap_or(0);
                             let dir = self.run_root.join(format!("w{w}"));
-                            let r = run_deck(&job.label, &job.deck, &dir, &job.expected);
+                            let r = run_deck(&job.label, &job.deck, &job.staged, &dir, &job.expected);
                             ran.fetch_add(1, Ordering::Relaxed);
                             match &r {
                                 Ok(recs) => {

@@ -20,6 +20,12 @@ pub struct ArcResult {
     pub rise_power: Table,
     /// Internal energy per output-falling transition (J).
     pub fall_power: Table,
+    /// The part of each edge's supply energy drawn through VPB (the n-well
+    /// tie) rather than VPWR, VDD times its charge (J): rise_power and
+    /// fall_power count both rails, the kit's related_pg_pin names VPWR.
+    /// Measured runs only (None in a prediction).
+    pub rise_vpb_energy: Option<Table>,
+    pub fall_vpb_energy: Option<Table>,
     /// Settled output voltage after the input rose, and after it fell, at
     /// grid point (0,0): the simulated sense of the arc.
     pub out_after_input_rise: f64,
@@ -38,8 +44,40 @@ pub struct PinCap {
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Leakage {
     pub when: String,
-    /// Current drawn from VPWR (A).
+    /// Current drawn from VPWR and VPB together (A).
     pub current: f64,
+    /// The part of it drawn through VPB (A); None in a prediction.
+    pub vpb: Option<f64>,
+    /// The operating point's current parts of each device in this state
+    /// (BSIM4 signs, A), in device-name order.
+    pub devices: Vec<DeviceCurrents>,
+}
+
+/// One device's operating-point currents in one leakage state.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct DeviceCurrents {
+    pub device: String,
+    /// Drain current (channel).
+    pub id: f64,
+    /// Bulk-drain and bulk-source junction currents.
+    pub ibd: f64,
+    pub ibs: f64,
+    /// Gate-induced drain and source leakage.
+    pub igidl: f64,
+    pub igisl: f64,
+    /// Impact-ionisation substrate current.
+    pub isub: f64,
+}
+
+impl Leakage {
+    /// The junction part: |ibd| + |ibs| summed over the devices.
+    pub fn junction(&self) -> f64 {
+        self.devices.iter().map(|d| d.ibd.abs() + d.ibs.abs()).sum()
+    }
+    /// The GIDL part: |igidl| + |igisl| summed over the devices.
+    pub fn gidl(&self) -> f64 {
+        self.devices.iter().map(|d| d.igidl.abs() + d.igisl.abs()).sum()
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -140,8 +178,11 @@ pub fn from_records(cell: &CellDef, point: &Coded, cond: &Conditions, grid: &Gri
         let cv2 = |j: usize| grid.loads[j] * vdd * vdd;
         let share = if split { 0.5 } else { 1.0 };
         // i(vvpwr) is negative while the supply delivers charge.
-        let e_rise = |q: f64, _: usize, j: usize| -> Result<f64, String> { Ok(-q * vdd - share * cv2(j)) };
-        let e_fall = |q: f64, _: usize, j: usize| -> Result<f64, String> { Ok(-q * vdd - if split { 0.5 * cv2(j) } else { 0.0 }) };
+        // The supply charge of an edge counts VPWR and VPB together.
+        let both = |q: &str, i: usize, j: usize| -> Result<f64, String> { Ok(get(&format!("{pin}.{i}.{j}.{q}"))? + get(&format!("{pin}.{i}.{j}.{q}_vpb"))?) };
+        let e_rise = |_: f64, i: usize, j: usize| -> Result<f64, String> { Ok(-both("q_rise", i, j)? * vdd - share * cv2(j)) };
+        let e_fall = |_: f64, i: usize, j: usize| -> Result<f64, String> { Ok(-both("q_fall", i, j)? * vdd - if split { 0.5 * cv2(j) } else { 0.0 }) };
+        let e_vpb = |q: f64, _: usize, _: usize| -> Result<f64, String> { Ok(-q * vdd) };
         let arc = ArcResult {
             pin: pin.to_string(),
             cell_rise: t("cell_rise", &id)?,
@@ -150,6 +191,8 @@ pub fn from_records(cell: &CellDef, point: &Coded, cond: &Conditions, grid: &Gri
             fall_transition: t("fall_transition", &tr)?,
             rise_power: t("q_rise", &e_rise)?,
             fall_power: t("q_fall", &e_fall)?,
+            rise_vpb_energy: Some(t("q_rise_vpb", &e_vpb)?),
+            fall_vpb_energy: Some(t("q_fall_vpb", &e_vpb)?),
             out_after_input_rise: get(&format!("{pin}.0.0.v_end_fall"))?,
             out_after_input_fall: get(&format!("{pin}.0.0.v_end_rise"))?,
         };
@@ -168,7 +211,21 @@ pub fn from_records(cell: &CellDef, point: &Coded, cond: &Conditions, grid: &Gri
         if i <= 0.0 {
             return Err(format!("cell {} leakage state {when}: VPWR current {i:e} A is not positive", cell.name));
         }
-        leakage.push(Leakage { when: when.clone(), current: i });
+        let prefix = format!("leak.s{k}.");
+        let names: Vec<String> = r
+            .keys()
+            .filter_map(|n| n.strip_prefix(&prefix).and_then(|rest| rest.strip_suffix(".id")).map(|d| d.to_string()))
+            .filter(|d| !d.contains('.'))
+            .collect();
+        let mut devices = Vec::new();
+        for d in names {
+            let q = |what: &str| get(&format!("{prefix}{d}.{what}"));
+            devices.push(DeviceCurrents { id: q("id")?, ibd: q("ibd")?, ibs: q("ibs")?, igidl: q("igidl")?, igisl: q("igisl")?, isub: q("isub")?, device: d });
+        }
+        if devices.is_empty() {
+            return Err(format!("cell {} leakage state {when}: no device currents recorded", cell.name));
+        }
+        leakage.push(Leakage { when: when.clone(), current: i, vpb: Some(get(&format!("leak.s{k}.vpb"))?), devices });
     }
     Ok(CellResult { cell: cell.name.to_string(), point: *point, vdd, arcs, pin_caps, leakage })
 }
