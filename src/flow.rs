@@ -167,8 +167,10 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
         if !problems.is_empty() {
             return Err(format!("cell {}: written Liberty fails the power-pin checks: {}", def.name, problems.join("; ")));
         }
+        // Notes at the top of the file: what it is and how it was made.
+        let notes = vec![format!("irsmith {}: predicted Liberty of cell {} at coded point {:?}", env!("CARGO_PKG_VERSION"), def.name, x.0)];
         let p = dir.join(format!("{}.lib", def.name));
-        write_atomic(&p, &lib.to_string())?;
+        write_atomic(&p, &format!("{}{lib}", crate::liberty::comment_block(&notes)))?;
         written.push(p);
     }
     Ok(written)

@@ -179,6 +179,25 @@ fn write_group(out: &mut impl Write, g: &Group, depth: usize) -> fmt::Result {
     writeln!(out, "{pad}}}")
 }
 
+/// A `/* ... */` comment block, one note per line, for the top of a written
+/// Liberty file (readers skip it). A `*/` inside a note is broken up so the
+/// comment cannot end early.
+pub fn comment_block(notes: &[String]) -> String {
+    if notes.is_empty() {
+        return String::new();
+    }
+    let mut s = String::from("/*\n");
+    for n in notes {
+        for line in n.lines() {
+            s.push_str(" * ");
+            s.push_str(&line.replace("*/", "* /"));
+            s.push('\n');
+        }
+    }
+    s.push_str(" */\n");
+    s
+}
+
 impl fmt::Display for Group {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         write_group(f, self, 0)
@@ -188,6 +207,18 @@ impl fmt::Display for Group {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn comment_block_reads_back_as_nothing() {
+        let notes = vec!["variant point (a, b)".to_string(), "left out: x */ y".to_string()];
+        let c = comment_block(&notes);
+        assert!(c.starts_with("/*\n * variant point (a, b)\n") && c.ends_with(" */\n"), "{c}");
+        assert!(!c[2..c.len() - 3].contains("*/"), "{c}");
+        let g = Group::new("library", &["x"]);
+        let back = crate::liberty::parse_liberty(&format!("{c}{g}"), "t").unwrap();
+        assert_eq!(back.name, "library");
+        assert_eq!(comment_block(&[]), "");
+    }
 
     #[test]
     fn values_rows_are_written_one_a_line() {

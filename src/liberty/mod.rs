@@ -15,7 +15,7 @@ pub mod merge;
 pub mod parse;
 pub mod typed;
 
-pub use ast::{Group, Item, Value};
+pub use ast::{comment_block, Group, Item, Value};
 pub use cell::{
     cell_grid, find_cell, read_cell, read_table, Cell, InternalPower, LeakagePower, PgPin, Pin,
     Timing,
