@@ -63,10 +63,28 @@ pub fn point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
         "train" => named("train", doe::training_design()),
         "select" => named("sel", doe::selection_points()),
         "pool" => named("pool", doe::candidate_pool()),
+        "edges" => named("edge", edge_points()),
+        "dvends" => named("dvend", doe::dvth_pair_ends(doe::DVTH_ENDS_TEST_SEED, doe::DVTH_ENDS_DRAWS)),
         "holdout" => named("hold", doe::holdout_points()),
         "corners" => named("corner", doe::pair_corners(CORNER_PAIR.0, CORNER_PAIR.1)),
-        other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, pool)")),
+        other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, pool, edges, dvends)")),
     })
+}
+
+/// The pair corners of every pair of variables but the corners gate's own
+/// (CORNER_PAIR): 56 points at the ends of two ranges at once, for the
+/// study of training designs (`irsmith characterise --set edges`); no gate
+/// reads them.
+pub fn edge_points() -> Vec<Coded> {
+    let mut v = Vec::new();
+    for i in 0..crate::point::NVAR {
+        for j in i + 1..crate::point::NVAR {
+            if (i, j) != CORNER_PAIR {
+                v.extend(doe::pair_corners(i, j));
+            }
+        }
+    }
+    v
 }
 
 pub const SETS: [&str; 4] = ["nominal", "train", "holdout", "corners"];
@@ -139,7 +157,8 @@ pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
         let sm = adj_r2_summary(models, c)?;
         let paper = match c {
             "delay" => "paper (inverter delay): 0.995",
-            "leakage" => "paper (inverter leakage): 0.968",
+            "leakage" => "paper (inverter leakage): 0.968; here the channel part of each state",
+            "leakage_other" => "junction and GIDL parts; paper: no figure",
             _ => "paper: no figure",
         };
         s.push_str(&format!("{c:<16} min {:.5}  median {:.5}  ({} responses)   {paper}\n", sm.min, sm.median, sm.count));

@@ -15,4 +15,5 @@ pub mod liberty;
 pub mod point;
 pub mod predict;
 pub mod sim;
+pub mod study;
 pub mod table;

@@ -56,6 +56,9 @@ enum Cmd {
         name: String,
         files: Vec<PathBuf>,
     },
+    /// Compare training designs and fit choices on the selection set
+    /// (needs results of the sets pool, select, edges and nominal).
+    Study,
     /// Run sign-off gates (all, or one by name).
     Check {
         #[arg(default_value = "all")]
@@ -105,6 +108,11 @@ fn run(cli: Cli) -> Result<(), String> {
             flow::merge(&files, &name, &output)?;
             println!("wrote {}", output.display());
             Ok(())
+        }
+        Cmd::Study => {
+            let text = irsmith::study::run_study(&paths)?;
+            print!("{text}");
+            flow::write_atomic(&paths.reports().join("study.txt"), &text)
         }
         Cmd::Check { gate, jobs } => irsmith::check::run_gates(&paths, &cli.kit, &gate, jobs),
     }

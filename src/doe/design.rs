@@ -1,36 +1,58 @@
-//! The training design: a composite of the corner points of the D-optimal
-//! 3-level design (dopt.rs) and a maximin Latin hypercube.
+//! The training design: the 21 all-corner points of the D-optimal 3-level
+//! design, the 12 face centres, a 96-point maximin Latin hypercube and 16
+//! points at the ends of the dVth P x dVth N pair (145 runs a cell).
 //!
-//! Why this design:
-//! - The corners (21 of the 36 D-optimal points have every variable at +-1)
-//!   pin the quadratic at the ends of the ranges, where variants are asked
-//!   for, so the surface is not extrapolated there.
-//! - The Latin hypercube (N_LHS points, one per stratum in each variable,
-//!   spread by the maximin distance) fills the interior, where the held-out
-//!   points fall. Eq. (1) cannot follow every response exactly over the
-//!   +-100 mV range; with interior points the least-squares quadratic is the
-//!   best fit over the whole box instead of at its faces.
-//! - Measured on 2026-12-17 (reports/irsmith.md, "Designs compared"): the
-//!   D-optimal design alone missed the held-out delay limit by up to 2.1
-//!   times at slow input slews, a Latin hypercube alone missed it by 2 times
-//!   at the pair corners; the composite stays within it on every delay table
-//!   but the cell_fall of nand3_1 arcs B and C (UNMET.md). The hold-out
-//!   points were used for that comparison of designs; no fit ever used them.
-//! 69 runs in all (28 terms + 41 margin), every point distinct.
+//! Why this design (the surrogate study, reports/irsmith.md "Surrogate
+//! study", `irsmith study`; no held-out point was used):
+//! - Eq. (1) cannot follow every response exactly over the +-100 mV range:
+//!   the delays at the slowest input slew swing through zero, where the
+//!   2 ps floor rules, and a full cubic fits them ten times closer than the
+//!   quadratic. So the least-squares quadratic trades its error between the
+//!   interior of the box and its ends, and the design decides where.
+//! - The hypercube (one point per stratum of every variable, spread by the
+//!   maximin distance) covers the interior evenly, as the held-out and
+//!   selection sets do; the face centres pin each variable's ends.
+//! - The first choice, face centres and hypercube alone (108 runs), was the
+//!   best on the selection set (worst 0.49 of the limit); run through the
+//!   gates it passed the held-out set but missed the dVth-pair corners
+//!   (nand3_1 B and C cell_fall up to 1.29 times the limit). A separate set
+//!   of dVth-pair end points (DVTH_ENDS_TEST_SEED, not the gate's points)
+//!   was then drawn, and the design chosen again on the worst over the
+//!   selection set, the 56 edge points and those end points: adding the cube
+//!   corners and 16 dVth-pair end points costs the interior (selection
+//!   worst 0.80) and brings every set within 0.90 of the limit.
+//! Every point is distinct.
 use super::dopt::d_optimal_design;
 use super::splitmix::SplitMix64;
 use crate::point::{Coded, NVAR};
 
-/// Latin hypercube size.
-pub const N_LHS: usize = 48;
-/// Seed of the hypercube's permutations.
-pub const LHS_SEED: u64 = 0x1a75_0c0b_e5ee_d003;
+/// Latin hypercube size of the training design.
+pub const N_LHS: usize = 96;
+/// Seed of the training hypercube's permutations.
+pub const LHS_SEED: u64 = 0x9001_c0de_5eed_0004;
 /// Hypercubes drawn; the one with the largest smallest distance is kept.
 pub const LHS_TRIES: usize = 3000;
+/// The spine's 48-point hypercube (a study group now): its size and seed.
+pub const N_LHS48: usize = 48;
+pub const LHS48_SEED: u64 = 0x1a75_0c0b_e5ee_d003;
 
 /// The D-optimal points with every variable at a corner level.
 pub fn corner_points() -> Vec<Coded> {
     d_optimal_design().into_iter().filter(|p| p.0.iter().all(|v| v.abs() == 1.0)).collect()
+}
+
+/// The 12 face centres: one variable at -1 or +1, the others at 0, in
+/// variable order, - before +.
+pub fn face_centres() -> Vec<Coded> {
+    let mut v = Vec::new();
+    for d in 0..NVAR {
+        for s in [-1.0, 1.0] {
+            let mut c = [0.0; NVAR];
+            c[d] = s;
+            v.push(Coded(c));
+        }
+    }
+    v
 }
 
 /// A maximin Latin hypercube of `n` points in [-1, 1]^6: each variable
@@ -76,35 +98,62 @@ pub fn maximin_lhs(n: usize, seed: u64, tries: usize) -> Vec<Coded> {
     best.expect("tries >= 1").1
 }
 
-/// Seed of the study pool's hypercube.
-pub const POOL_SEED: u64 = 0x9001_c0de_5eed_0004;
-/// Points of the study pool's hypercube.
-pub const N_POOL_LHS: usize = 96;
+/// Seed and size of the draws of the dVth-pair end points in training.
+pub const DVTH_ENDS_SEED: u64 = 0x0e4d_5eed_0000_0005;
+pub const DVTH_ENDS_DRAWS: usize = 4;
+/// The same, for the study's separate test set of such points.
+pub const DVTH_ENDS_TEST_SEED: u64 = 0x0e4d_5eed_7e57_0006;
 
-/// Candidate points from which training designs are assembled and compared
-/// in the study (`irsmith characterise --set pool`): the 15 D-optimal points
-/// that are not cube corners, the 12 face centres, the centre and a
-/// maximin Latin hypercube of N_POOL_LHS points from POOL_SEED. No gate
-/// reads them.
-pub fn candidate_pool() -> Vec<Coded> {
-    let mut v: Vec<Coded> = d_optimal_design().into_iter().filter(|p| p.0.iter().any(|x| x.abs() != 1.0)).collect();
-    for d in 0..NVAR {
-        for s in [-1.0, 1.0] {
-            let mut c = [0.0; NVAR];
-            c[d] = s;
-            v.push(Coded(c));
+/// Points at the four ends of the dVth P x dVth N pair (x1, x2 = +-1), the
+/// other four variables taken from a Latin hypercube of `draws` points
+/// from `seed` (one draw for each of the four ends in turn): 4 x `draws`
+/// points.
+pub fn dvth_pair_ends(seed: u64, draws: usize) -> Vec<Coded> {
+    let others = super::points::jittered_lhs(seed, draws);
+    let mut v = Vec::new();
+    for o in &others {
+        for s1 in [-1.0, 1.0] {
+            for s2 in [-1.0, 1.0] {
+                let mut c = o.0;
+                c[0] = s1;
+                c[1] = s2;
+                v.push(Coded(c));
+            }
         }
     }
-    v.push(Coded([0.0; NVAR]));
-    v.extend(maximin_lhs(N_POOL_LHS, POOL_SEED, LHS_TRIES));
     v
 }
 
-/// The training design: corner points, then the hypercube.
+/// The training design: the all-corner D-optimal points, the face centres,
+/// the hypercube and the dVth-pair end points.
 pub fn training_design() -> Vec<Coded> {
     let mut v = corner_points();
+    v.extend(face_centres());
     v.extend(maximin_lhs(N_LHS, LHS_SEED, LHS_TRIES));
+    v.extend(dvth_pair_ends(DVTH_ENDS_SEED, DVTH_ENDS_DRAWS));
     v
+}
+
+/// The groups of candidate points the surrogate study assembles training
+/// designs from (`irsmith characterise --set pool`, `irsmith study`), in
+/// order: C21 the all-corner D-optimal points, L48 the spine's hypercube,
+/// D15 the other D-optimal points, F12 the face centres, Z the centre, L96
+/// the training hypercube. No gate reads them.
+pub fn study_groups() -> Vec<(&'static str, Vec<Coded>)> {
+    vec![
+        ("C21", corner_points()),
+        ("L48", maximin_lhs(N_LHS48, LHS48_SEED, LHS_TRIES)),
+        ("D15", d_optimal_design().into_iter().filter(|p| p.0.iter().any(|x| x.abs() != 1.0)).collect()),
+        ("F12", face_centres()),
+        ("Z", vec![Coded([0.0; NVAR])]),
+        ("L96", maximin_lhs(N_LHS, LHS_SEED, LHS_TRIES)),
+        ("V16", dvth_pair_ends(DVTH_ENDS_SEED, DVTH_ENDS_DRAWS)),
+    ]
+}
+
+/// Every point of the study groups, in group order.
+pub fn candidate_pool() -> Vec<Coded> {
+    study_groups().into_iter().flat_map(|(_, p)| p).collect()
 }
 
 #[cfg(test)]
@@ -113,10 +162,10 @@ mod tests {
     use crate::doe::holdout_points;
 
     #[test]
-    fn composite_is_deterministic_distinct_in_range_and_full_rank() {
+    fn training_design_is_distinct_in_range_and_full_rank() {
         let a = training_design();
-        assert_eq!(format!("{a:?}"), format!("{:?}", training_design()));
-        assert_eq!(a.len(), 21 + N_LHS);
+        assert_eq!(a.len(), 21 + 12 + N_LHS + 4 * DVTH_ENDS_DRAWS);
+        assert_eq!(&a[21..33], &face_centres()[..]);
         assert!(a.iter().all(|p| p.in_range()));
         for i in 0..a.len() {
             for j in (i + 1)..a.len() {
@@ -128,6 +177,30 @@ mod tests {
         for h in holdout_points() {
             assert!(!crate::doe::is_training_point(&h));
         }
+    }
+
+    #[test]
+    fn face_centres_have_one_variable_at_an_end() {
+        let f = face_centres();
+        assert_eq!(f.len(), 12);
+        assert_eq!(f[0].0, [-1.0, 0.0, 0.0, 0.0, 0.0, 0.0]);
+        assert_eq!(f[11].0, [0.0, 0.0, 0.0, 0.0, 0.0, 1.0]);
+        assert!(f.iter().all(|p| p.0.iter().filter(|v| v.abs() == 1.0).count() == 1 && p.0.iter().filter(|v| **v == 0.0).count() == 5));
+    }
+
+    #[test]
+    fn study_groups_hold_the_training_design() {
+        let g = study_groups();
+        let names: Vec<&str> = g.iter().map(|(n, _)| *n).collect();
+        assert_eq!(names, ["C21", "L48", "D15", "F12", "Z", "L96", "V16"]);
+        let sizes: Vec<usize> = g.iter().map(|(_, p)| p.len()).collect();
+        assert_eq!(sizes, [21, 48, 15, 12, 1, 96, 16]);
+        let mut t = g[0].1.clone();
+        for k in [3, 5, 6] {
+            t.extend(g[k].1.clone());
+        }
+        assert_eq!(t, training_design());
+        assert_eq!(candidate_pool().len(), 209);
     }
 
     #[test]

@@ -179,7 +179,7 @@ mod tests {
 
     #[test]
     fn seeds_differ_and_sets_are_disjoint() {
-        let seeds = [HOLDOUT_SEED, SELECTION_SEED, super::super::dopt::TRAIN_SEED, super::super::design::LHS_SEED];
+        let seeds = [HOLDOUT_SEED, SELECTION_SEED, super::super::dopt::TRAIN_SEED, super::super::design::LHS_SEED, super::super::design::LHS48_SEED];
         for i in 0..seeds.len() {
             for j in i + 1..seeds.len() {
                 assert_ne!(seeds[i], seeds[j]);

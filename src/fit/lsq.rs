@@ -83,6 +83,8 @@ pub enum FitError {
     },
     /// The design does not identify all coefficients.
     RankDeficient { n: usize, rank: usize, p: usize },
+    /// A least-squares weight is not positive and finite.
+    BadWeight { point: usize, value: f64 },
 }
 
 impl fmt::Display for FitError {
@@ -108,6 +110,7 @@ impl fmt::Display for FitError {
                 f,
                 "quadratic fit: design of {n} points has rank {rank}, {p} coefficients need rank {p}"
             ),
+            FitError::BadWeight { point, value } => write!(f, "quadratic fit: weight of design point {point} is {value}, not positive and finite"),
         }
     }
 }
@@ -206,6 +209,57 @@ pub fn fit_many(points: &[Coded], responses: &[Vec<f64>]) -> Result<Vec<Quadrati
         .collect())
 }
 
+/// Fit Eq. (1) to one response by weighted linear least squares: minimise
+/// sum_k w_k (y_k - f(x_k))^2. R^2, adjusted R^2 and rms are those of the
+/// fitted surface against the unweighted training values, as for
+/// [`fit_many`]. Every weight must be positive and finite.
+pub fn fit_weighted(points: &[Coded], response: &[f64], weights: &[f64]) -> Result<Quadratic, FitError> {
+    let n = points.len();
+    if weights.len() != n {
+        return Err(FitError::LengthMismatch { response: 0, len: weights.len(), n });
+    }
+    if let Some(point) = weights.iter().position(|w| !(w.is_finite() && *w > 0.0)) {
+        return Err(FitError::BadWeight { point, value: weights[point] });
+    }
+    // Scaling each row by sqrt(w) turns the weighted problem into an
+    // ordinary one; fit_many checks the design and solves it.
+    let sw: Vec<f64> = weights.iter().map(|w| w.sqrt()).collect();
+    let p = NTERMS;
+    if n < p {
+        return Err(FitError::TooFewPoints { n, p });
+    }
+    let x = design_matrix(points);
+    let xw = DMatrix::from_fn(n, p, |r, c| sw[r] * x[(r, c)]);
+    let yw: Vec<f64> = response.iter().zip(&sw).map(|(y, s)| y * s).collect();
+    if response.len() != n {
+        return Err(FitError::LengthMismatch { response: 0, len: response.len(), n });
+    }
+    if let Some(point) = response.iter().position(|v| !v.is_finite()) {
+        return Err(FitError::NonFiniteResponse { response: 0, point, value: response[point] });
+    }
+    let sv = xw.clone().svd(false, false).singular_values;
+    let rank = numerical_rank(sv.as_slice(), n, p);
+    if rank < p {
+        return Err(FitError::RankDeficient { n, rank, p });
+    }
+    let qr = xw.qr();
+    let r = qr.r();
+    let mut b = qr.q().transpose() * nalgebra::DVector::from_vec(yw);
+    if !r.solve_upper_triangular_mut(&mut b) {
+        let rank = r.diagonal().iter().filter(|d| **d != 0.0).count();
+        return Err(FitError::RankDeficient { n, rank, p });
+    }
+    let yhat = &x * &b;
+    let mean = response.iter().sum::<f64>() / n as f64;
+    let sst: f64 = response.iter().map(|v| (v - mean) * (v - mean)).sum();
+    let sse: f64 = (0..n).map(|k| (response[k] - yhat[k]).powi(2)).sum();
+    let scale = response.iter().fold(0.0_f64, |m, v| m.max(v.abs()));
+    let r2 = r_squared(sst, sse, n, scale);
+    let mut beta = [0.0; NTERMS];
+    beta.copy_from_slice(b.as_slice());
+    Ok(Quadratic { beta, r2, adj_r2: adjusted_r2(r2, n, p), rms: (sse / n as f64).sqrt(), n })
+}
+
 /// Fit Eq. (1) to one response.
 pub fn fit(points: &[Coded], response: &[f64]) -> Result<Quadratic, FitError> {
     Ok(fit_many(points, &[response.to_vec()])?.remove(0))
@@ -292,6 +346,35 @@ mod tests {
         assert!((q.predict(&x) - eval(&truth, &x)).abs() < 1e-9);
         assert!((q.beta_ij(4, 2) - truth[term_index(2, 4)]).abs() < 1e-9);
         assert!((q.beta_i(3) - truth[4]).abs() < 1e-9);
+    }
+
+    /// Weighted least squares: equal weights give the ordinary fit; a
+    /// response that Eq. (1) cannot follow is fitted closer where the
+    /// weights are larger; bad weights are errors.
+    #[test]
+    fn weighted_fit_follows_its_weights() {
+        let pts = full_factorial();
+        let truth = random_beta(11);
+        let y: Vec<f64> = pts.iter().map(|p| eval(&truth, p) + 0.3 * p.0[0] * p.0[1] * p.0[1]).collect();
+        let plain = fit(&pts, &y).unwrap();
+        let same = fit_weighted(&pts, &y, &vec![2.5; pts.len()]).unwrap();
+        for k in 0..NTERMS {
+            assert!((plain.beta[k] - same.beta[k]).abs() < 1e-9, "beta[{k}]");
+        }
+        assert!((plain.r2 - same.r2).abs() < 1e-12);
+        // Heavy weights where x1 > 0: the residual there shrinks, elsewhere it grows.
+        let w: Vec<f64> = pts.iter().map(|p| if p.0[0] > 0.0 { 100.0 } else { 1.0 }).collect();
+        let heavy = fit_weighted(&pts, &y, &w).unwrap();
+        let worst = |q: &Quadratic, pos: bool| pts.iter().zip(&y).filter(|(p, _)| (p.0[0] > 0.0) == pos).map(|(p, v)| (q.predict(p) - v).abs()).fold(0.0, f64::max);
+        assert!(worst(&heavy, true) < 0.5 * worst(&plain, true), "{} vs {}", worst(&heavy, true), worst(&plain, true));
+        assert!(worst(&heavy, false) > worst(&plain, false));
+        // A zero, negative or NaN weight, or a short weight list.
+        for bad in [0.0, -1.0, f64::NAN] {
+            let mut w = vec![1.0; pts.len()];
+            w[5] = bad;
+            assert!(matches!(fit_weighted(&pts, &y, &w), Err(FitError::BadWeight { point: 5, .. })));
+        }
+        assert!(matches!(fit_weighted(&pts, &y, &[1.0; 3]), Err(FitError::LengthMismatch { .. })));
     }
 
     #[test]

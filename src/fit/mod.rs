@@ -6,7 +6,7 @@ mod terms;
 
 pub(crate) use lsq::numerical_rank;
 pub use lsq::{
-    design_matrix, fit, fit_many, FitError, Quadratic, CONSTANT_FIT_REL, ZERO_VARIANCE_REL,
+    design_matrix, fit, fit_many, fit_weighted, FitError, Quadratic, CONSTANT_FIT_REL, ZERO_VARIANCE_REL,
 };
 pub use summary::{class_summary, Summary, SummaryError};
 pub use terms::{linear_index, term_index, terms, NTERMS};

@@ -5,7 +5,25 @@
 //! - rise/fall transition at each table point;
 //! - internal energy at each table point (rise_power, fall_power);
 //! - rise/fall capacitance of each input pin;
-//! - ln(I_leak / I_leak0) of each `when` state.
+//! - ln(I_leak / I_leak0) of each `when` state, per part: the state's
+//!   current is split into the parts the operating point gives (the
+//!   junction currents and the GIDL of every device, and the channel
+//!   current, which is the rest), each fitted as ln of itself, and summed.
+//!   Why: at the high-Vth, long-L end of the range the channel current of
+//!   the states with every PMOS off falls to a few pA, where GIDL (about
+//!   1.4 pA a device, nearly flat over the range) is a third of the total;
+//!   ln of the sum then bends where the quadratic cannot follow (chosen on
+//!   the selection set: reports/irsmith.md, "Surrogate study").
+//!
+//! Table responses and pin capacitances are fitted by weighted linear
+//! least squares, each training value weighted by 1 / allowed^2, allowed
+//! being the specification's held-out limit at that value (delay 5 % or
+//! 2 ps, energy 5 % or 1 fJ, capacitance 5 %): the fit minimises the squared
+//! error in units of the limit it is judged by. Why: the delays at the
+//! slowest slew swing through zero (about -140 ps to +260 ps over the
+//! range), where the 2 ps floor rules; unweighted least squares spends its
+//! fit on the large values, where 5 % allows up to 13 ps (chosen on the
+//! selection set, same report).
 //!
 //! A prediction is anchored at the simulated nominal run, as Eqs. (4) and (8)
 //! are (the change is zero at the nominal point): every response is the
@@ -13,7 +31,8 @@
 //! leakage times exp(g(x) - g(x_nominal)). At the nominal point the written
 //! Liberty is the characterised one; elsewhere the least-squares surface
 //! moves it.
-use crate::fit::{class_summary, fit_many, Quadratic, NTERMS};
+use crate::check::gates::{DELAY_LIMIT, ENERGY_LIMIT, PIN_CAP_LIMIT};
+use crate::fit::{class_summary, fit_many, fit_weighted, Quadratic, NTERMS};
 use crate::point::Coded;
 use crate::sim::result::{ArcResult, CellResult, Leakage, PinCap};
 use crate::table::Table;
@@ -46,11 +65,55 @@ pub struct CellModel {
     pub arcs: Vec<ArcModel>,
     /// (pin, rise beta, fall beta)
     pub pin_caps: Vec<(String, Beta, Beta)>,
-    /// (when, beta of ln(I/I0))
-    pub leakage: Vec<(String, Beta)>,
+    /// Per `when` state, the parts of its current, each fitted apart.
+    pub leakage: Vec<LeakageModel>,
     /// Adjusted R^2 per response, by class.
     pub adj_r2: Vec<(String, Vec<f64>)>,
     pub n_points: usize,
+}
+
+/// One leakage state: I(x) = sum over parts of I0_part * exp(g(x) - g(x0)).
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct LeakageModel {
+    pub when: String,
+    pub parts: Vec<LeakagePart>,
+}
+
+/// One part of a state's current: its nominal value (A) and the beta of
+/// ln(I_part / I_part0).
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct LeakagePart {
+    pub part: String,
+    pub nominal: f64,
+    pub beta: Beta,
+}
+
+/// The parts a state's current is split into, from the operating point's
+/// device currents: (name, value). The channel part is the total less the
+/// others, so the parts sum to the measured current exactly.
+pub fn leakage_parts(l: &Leakage) -> [(&'static str, f64); 3] {
+    let junction = l.junction();
+    let gidl = l.gidl();
+    [("channel", l.current - junction - gidl), ("junction", junction), ("gidl", gidl)]
+}
+
+impl LeakageModel {
+    pub fn predict(&self, x: &Coded) -> f64 {
+        self.parts.iter().map(|p| p.nominal * change(&p.beta, x).exp()).sum()
+    }
+}
+
+/// Weights of a table response's training values: 1 / allowed^2 under the
+/// class's held-out limit (the fit minimises the error in units of the
+/// limit). `values` are the full table values, not the change from nominal.
+pub fn limit_weights(class: &str, values: &[f64]) -> Vec<f64> {
+    let limit = match class {
+        "delay" | "transition" => DELAY_LIMIT,
+        "energy" => ENERGY_LIMIT,
+        "pin_capacitance" => PIN_CAP_LIMIT,
+        other => panic!("no held-out limit for response class {other}"),
+    };
+    values.iter().map(|v| 1.0 / limit.allowed(*v).powi(2)).collect()
 }
 
 /// The table responses in the order of ArcModel's fields: (Liberty table,
@@ -65,7 +128,10 @@ const RESPONSE_TABLES: [(&str, &str, bool); 6] = [
 ];
 
 /// The response classes reported with adjusted R^2.
-pub const CLASSES: [&str; 5] = ["delay", "transition", "energy", "pin_capacitance", "leakage"];
+/// "leakage" is the channel part of each state (or its total when the parts
+/// are not split), the response of the paper's Eq. (8); "leakage_other" the
+/// junction and GIDL parts.
+pub const CLASSES: [&str; 6] = ["delay", "transition", "energy", "pin_capacitance", "leakage", "leakage_other"];
 
 pub fn eval(beta: &[f64], x: &Coded) -> f64 {
     let t = crate::fit::terms(&x.0);
@@ -119,22 +185,76 @@ impl CellModel {
                 PinCap { pin: p.clone(), rise: c0.rise + change(r, x), fall: c0.fall + change(f, x) }
             })
             .collect();
-        let leakage = self
-            .leakage
-            .iter()
-            .map(|(w, b)| {
-                let i0 = n.leakage.iter().find(|l| &l.when == w).expect("nominal has every state").current;
-                Leakage { when: w.clone(), current: i0 * change(b, x).exp(), vpb: None, devices: Vec::new() }
-            })
-            .collect();
+        let leakage = self.leakage.iter().map(|m| Leakage { when: m.when.clone(), current: m.predict(x), vpb: None, devices: Vec::new() }).collect();
         CellResult { cell: n.cell.clone(), point: *x, vdd: n.vdd, arcs, pin_caps, leakage }
     }
+}
+
+/// How `fit_cell_with` fits: the choices the surrogate study compares
+/// (reports/irsmith.md, "Surrogate study"). `FitOptions::CHOSEN` is what
+/// `irsmith fit` uses.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct FitOptions {
+    /// How table and pin-capacitance responses are weighted.
+    pub weights: Weights,
+    /// Fit each leakage state's parts apart (true) or ln of its total.
+    pub leakage_parts: bool,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Weights {
+    /// Plain least squares.
+    Plain,
+    /// Each training value weighted by 1 / allowed^2 (`limit_weights`).
+    Limit,
+    /// The delay tables (cell_rise, cell_fall) fitted toward the smallest
+    /// worst error by Lawson's iteration (weights multiplied by each
+    /// point's |residual| and renormalised, MINIMAX_ITERATIONS times, the
+    /// fit with the smallest worst residual kept); the rest as `Limit`.
+    Minimax,
+}
+
+/// Lawson iterations of `Weights::Minimax`.
+pub const MINIMAX_ITERATIONS: usize = 60;
+
+impl FitOptions {
+    pub const CHOSEN: FitOptions = FitOptions { weights: Weights::Limit, leakage_parts: true };
+}
+
+/// Lawson's iteration toward the minimax (Chebyshev) fit of one response:
+/// still Eq. (1) fitted by weighted linear least squares at every step.
+fn minimax_fit(points: &[Coded], y: &[f64]) -> Result<Quadratic, crate::fit::FitError> {
+    let n = y.len();
+    let mut w = vec![1.0 / n as f64; n];
+    let mut best: Option<(f64, Quadratic)> = None;
+    for _ in 0..MINIMAX_ITERATIONS {
+        let q = fit_weighted(points, y, &w)?;
+        let r: Vec<f64> = points.iter().zip(y).map(|(p, v)| (q.predict(p) - v).abs()).collect();
+        let worst = r.iter().cloned().fold(0.0, f64::max);
+        if best.as_ref().is_none_or(|(b, _)| worst < *b) {
+            best = Some((worst, q));
+        }
+        let next: Vec<f64> = w.iter().zip(&r).map(|(w, r)| w * r).collect();
+        let sum: f64 = next.iter().sum();
+        if !(sum > 0.0) {
+            break;
+        }
+        // A floor keeps every weight positive (fit_weighted refuses zero).
+        w = next.iter().map(|v| (v / sum).max(1e-12)).collect();
+    }
+    Ok(best.expect("at least one iteration").1)
+}
+
+/// Fit every response of one cell from its nominal run and training runs,
+/// as `irsmith fit` does (FitOptions::CHOSEN).
+pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellModel, String> {
+    fit_cell_with(nominal, training, FitOptions::CHOSEN)
 }
 
 /// Fit every response of one cell from its nominal run and training runs.
 /// `training` must not contain a hold-out or selection point (the caller's
 /// contract, and checked here against both lists).
-pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellModel, String> {
+pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOptions) -> Result<CellModel, String> {
     for t in training {
         if crate::doe::is_holdout_point(&t.point) {
             return Err(format!("cell {}: a hold-out point {:?} was offered to the fit", nominal.cell, t.point.0));
@@ -151,11 +271,14 @@ pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellMod
         runs.push(nominal);
     }
     let points: Vec<Coded> = runs.iter().map(|r| r.point).collect();
-    // Gather every response as a column over the runs, remembering where it goes.
+    // Gather every response as a column over the runs, remembering where it
+    // goes, with its least-squares weights (None: unweighted).
     let mut responses: Vec<Vec<f64>> = Vec::new();
+    let mut weights: Vec<Option<Vec<f64>>> = Vec::new();
     let mut class_of: Vec<&'static str> = Vec::new();
-    let mut push = |v: Vec<f64>, class: &'static str, responses: &mut Vec<Vec<f64>>| {
+    let mut push = |v: Vec<f64>, w: Option<Vec<f64>>, class: &'static str, responses: &mut Vec<Vec<f64>>| {
         responses.push(v);
+        weights.push(w);
         class_of.push(class);
         responses.len() - 1
     };
@@ -164,6 +287,7 @@ pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellMod
         idx: [Vec<Vec<usize>>; 6],
     }
     let mut arc_idx = Vec::new();
+    let mut minimax: Vec<usize> = Vec::new();
     for a0 in &nominal.arcs {
         let arcs: Vec<&ArcResult> = runs
             .iter()
@@ -177,11 +301,16 @@ pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellMod
             for i in 0..n1 {
                 for j in 0..n2 {
                     // Delays are fitted as the change from nominal (Eq. (4)),
-                    // the rest as values.
+                    // the rest as values; the weights follow the full values.
                     let (name, class, delta) = RESPONSE_TABLES[q];
                     let v0 = if delta { a0.table(name).expect("table name").values[i][j] } else { 0.0 };
-                    let col: Vec<f64> = arcs.iter().map(|a| a.table(name).expect("table name").values[i][j] - v0).collect();
-                    slot[i][j] = push(col, class, &mut responses);
+                    let full: Vec<f64> = arcs.iter().map(|a| a.table(name).expect("table name").values[i][j]).collect();
+                    let w = (opt.weights != Weights::Plain).then(|| limit_weights(class, &full));
+                    let k = push(full.iter().map(|v| v - v0).collect(), w, class, &mut responses);
+                    if opt.weights == Weights::Minimax && class == "delay" {
+                        minimax.push(k);
+                    }
+                    slot[i][j] = k;
                 }
             }
         }
@@ -191,25 +320,62 @@ pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellMod
     for pc in &nominal.pin_caps {
         let get = |r: &CellResult| r.pin_caps.iter().find(|p| p.pin == pc.pin).cloned().ok_or_else(|| format!("cell {}: no pin capacitance of {}", r.cell, pc.pin));
         let caps: Vec<PinCap> = runs.iter().map(|r| get(r)).collect::<Result<_, _>>()?;
-        let ri = push(caps.iter().map(|c| c.rise).collect(), "pin_capacitance", &mut responses);
-        let fi = push(caps.iter().map(|c| c.fall).collect(), "pin_capacitance", &mut responses);
+        let rise: Vec<f64> = caps.iter().map(|c| c.rise).collect();
+        let fall: Vec<f64> = caps.iter().map(|c| c.fall).collect();
+        let weighted = opt.weights != Weights::Plain;
+        let (wr, wf) = (weighted.then(|| limit_weights("pin_capacitance", &rise)), weighted.then(|| limit_weights("pin_capacitance", &fall)));
+        let ri = push(rise, wr, "pin_capacitance", &mut responses);
+        let fi = push(fall, wf, "pin_capacitance", &mut responses);
         cap_idx.push((pc.pin.clone(), ri, fi));
     }
-    let mut leak_idx = Vec::new();
+    // Leakage: each part of each state as ln(I_part / I_part0). A part that
+    // is zero in the nominal run and in every training run (GIDL in a state
+    // with no device biased for it) is not fitted; a part that is positive
+    // in some runs and not in others cannot be fitted in ln and is an error.
+    let mut leak_idx: Vec<(String, Vec<(&'static str, f64, usize)>)> = Vec::new();
     for l0 in &nominal.leakage {
-        let col: Vec<f64> = runs
+        let states: Vec<&Leakage> = runs
             .iter()
-            .map(|r| {
-                r.leakage
-                    .iter()
-                    .find(|l| l.when == l0.when)
-                    .map(|l| (l.current / l0.current).ln())
-                    .ok_or_else(|| format!("cell {}: no leakage state {}", r.cell, l0.when))
-            })
+            .map(|r| r.leakage.iter().find(|l| l.when == l0.when).ok_or_else(|| format!("cell {}: no leakage state {}", r.cell, l0.when)))
             .collect::<Result<_, _>>()?;
-        leak_idx.push((l0.when.clone(), push(col, "leakage", &mut responses)));
+        let split = |l: &Leakage| -> Vec<(&'static str, f64)> { if opt.leakage_parts { leakage_parts(l).to_vec() } else { vec![("total", l.current)] } };
+        let parts0 = split(l0);
+        let mut parts = Vec::new();
+        for (k, (name, v0)) in parts0.iter().enumerate() {
+            let vals: Vec<f64> = states.iter().map(|l| split(l)[k].1).collect();
+            if *v0 == 0.0 && vals.iter().all(|v| *v == 0.0) {
+                continue;
+            }
+            if !(*v0 > 0.0 && vals.iter().all(|v| *v > 0.0)) {
+                let bad = vals.iter().cloned().fold(*v0, f64::min);
+                return Err(format!("cell {} leakage state {}: the {name} part is not positive at every run (least {bad:e} A), so it cannot be fitted as ln of itself", nominal.cell, l0.when));
+            }
+            let col: Vec<f64> = vals.iter().map(|v| (v / v0).ln()).collect();
+            let class = if matches!(*name, "channel" | "total") { "leakage" } else { "leakage_other" };
+            parts.push((*name, *v0, push(col, None, class, &mut responses)));
+        }
+        if parts.is_empty() {
+            return Err(format!("cell {} leakage state {}: no part of its current is positive", nominal.cell, l0.when));
+        }
+        leak_idx.push((l0.when.clone(), parts));
     }
-    let fits: Vec<Quadratic> = fit_many(&points, &responses).map_err(|e| format!("cell {}: {e}", nominal.cell))?;
+    // The unweighted responses are fitted together (one factorisation);
+    // each weighted one on its own.
+    let plain: Vec<usize> = (0..responses.len()).filter(|k| weights[*k].is_none()).collect();
+    let plain_cols: Vec<Vec<f64>> = plain.iter().map(|k| responses[*k].clone()).collect();
+    let plain_fits = fit_many(&points, &plain_cols).map_err(|e| format!("cell {}: {e}", nominal.cell))?;
+    let mut fits: Vec<Option<Quadratic>> = vec![None; responses.len()];
+    for (k, f) in plain.iter().zip(plain_fits) {
+        fits[*k] = Some(f);
+    }
+    for k in 0..responses.len() {
+        if minimax.contains(&k) {
+            fits[k] = Some(minimax_fit(&points, &responses[k]).map_err(|e| format!("cell {}: {e}", nominal.cell))?);
+        } else if let Some(w) = &weights[k] {
+            fits[k] = Some(fit_weighted(&points, &responses[k], w).map_err(|e| format!("cell {}: {e}", nominal.cell))?);
+        }
+    }
+    let fits: Vec<Quadratic> = fits.into_iter().map(|f| f.expect("every response fitted")).collect();
     let beta = |k: usize| -> Beta { fits[k].beta.to_vec() };
     let table = |m: &Vec<Vec<usize>>| TableModel { beta: m.iter().map(|r| r.iter().map(|k| beta(*k)).collect()).collect() };
     let arcs = arc_idx
@@ -235,7 +401,10 @@ pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellMod
         nominal: nominal.clone(),
         arcs,
         pin_caps: cap_idx.into_iter().map(|(p, r, f)| (p, beta(r), beta(f))).collect(),
-        leakage: leak_idx.into_iter().map(|(w, k)| (w, beta(k))).collect(),
+        leakage: leak_idx
+            .into_iter()
+            .map(|(when, parts)| LeakageModel { when, parts: parts.into_iter().map(|(part, nominal, k)| LeakagePart { part: part.to_string(), nominal, beta: beta(k) }).collect() })
+            .collect(),
         adj_r2: adj,
         n_points: points.len(),
     })
@@ -250,6 +419,71 @@ pub fn adj_r2_summary(models: &[CellModel], class: &str) -> Result<crate::fit::S
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    use crate::sim::result::DeviceCurrents;
+
+    fn state(current: f64, ibd: f64, igidl: f64) -> Leakage {
+        let d = DeviceCurrents { device: "x0".into(), id: 0.0, ibd: -ibd, ibs: 0.0, igidl, igisl: 0.0, isub: 0.0 };
+        Leakage { when: "A".into(), current, vpb: None, devices: vec![d] }
+    }
+
+    #[test]
+    fn leakage_parts_sum_to_the_current() {
+        let p = leakage_parts(&state(1.0e-9, 1e-14, 2e-12));
+        assert_eq!(p.map(|(n, _)| n), ["channel", "junction", "gidl"]);
+        assert!((p[1].1 - 1e-14).abs() < 1e-30, "junction is |ibd| + |ibs|");
+        assert!((p[2].1 - 2e-12).abs() < 1e-30);
+        assert!((p.iter().map(|(_, v)| v).sum::<f64>() - 1.0e-9).abs() < 1e-24);
+    }
+
+    /// A state whose channel part falls exponentially with x1 over a flat
+    /// GIDL floor: the parts model follows it, ln of the total does not.
+    #[test]
+    fn parts_follow_a_floor_that_ln_of_the_total_misses() {
+        let pts = crate::doe::training_design();
+        let mk = |x: &Coded| {
+            // ln of the channel part is a quadratic: Eq. (1) holds it exactly.
+            let ch = 1e-9 * (-6.0 * x.0[0] + 0.5 * x.0[0] * x.0[0] + 0.1 * x.0[2]).exp();
+            state(ch + 2e-12 + 1e-14, 1e-14, 2e-12)
+        };
+        let cell = |p: &Coded, l: Leakage| CellResult { cell: "inv_4".into(), point: *p, vdd: 1.8, arcs: vec![], pin_caps: vec![], leakage: vec![l] };
+        let nominal = cell(&Coded::NOMINAL, mk(&Coded::NOMINAL));
+        let train: Vec<CellResult> = pts.iter().map(|p| cell(p, mk(p))).collect();
+        let parts = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage_parts: true }).unwrap();
+        let total = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage_parts: false }).unwrap();
+        assert_eq!(parts.leakage[0].parts.len(), 3);
+        assert_eq!(total.leakage[0].parts.len(), 1);
+        // At nominal both give the characterised current exactly.
+        assert_eq!(parts.leakage[0].predict(&Coded::NOMINAL), nominal.leakage[0].current);
+        let x = Coded([1.0, 0.3, 0.5, -0.2, 0.1, 0.0]);
+        let truth = mk(&x).current;
+        let e = |m: &CellModel| (m.leakage[0].predict(&x) - truth).abs() / truth;
+        assert!(e(&parts) < 1e-6 && e(&total) > 0.05, "parts {} total {}", e(&parts), e(&total));
+    }
+
+    #[test]
+    fn a_part_zero_everywhere_is_dropped_and_a_mixed_one_is_an_error() {
+        let pts = crate::doe::training_design();
+        let cell = |p: &Coded, l: Leakage| CellResult { cell: "inv_4".into(), point: *p, vdd: 1.8, arcs: vec![], pin_caps: vec![], leakage: vec![l] };
+        let nominal = cell(&Coded::NOMINAL, state(1e-12, 1e-14, 0.0));
+        let train: Vec<CellResult> = pts.iter().map(|p| cell(p, state(1e-12 * (1.0 + 0.1 * p.0[0]), 1e-14, 0.0))).collect();
+        let m = fit_cell(&nominal, &train).unwrap();
+        assert_eq!(m.leakage[0].parts.iter().map(|p| p.part.as_str()).collect::<Vec<_>>(), ["channel", "junction"]);
+        let mut mixed = train.clone();
+        mixed[3].leakage[0] = state(1e-12, 1e-14, 1e-13);
+        let e = fit_cell(&nominal, &mixed).unwrap_err();
+        assert!(e.contains("gidl part is not positive at every run"), "{e}");
+    }
+
+    #[test]
+    fn limit_weights_are_the_inverse_square_of_the_allowed_error() {
+        let w = limit_weights("delay", &[1e-12, 100e-12, -200e-12]);
+        assert!((w[0] - 1.0 / (2e-12f64).powi(2)).abs() < 1e-6 * w[0], "the 2 ps floor rules below 40 ps");
+        assert!((w[1] - 1.0 / (5e-12f64).powi(2)).abs() < 1e-6 * w[1]);
+        assert!((w[2] - 1.0 / (10e-12f64).powi(2)).abs() < 1e-6 * w[2], "negative delays by their magnitude");
+        let e = limit_weights("energy", &[0.0, 1e-13]);
+        assert!((e[0] - 1e30).abs() < 1e18 && (e[1] - 1.0 / (5e-15f64).powi(2)).abs() < 1e-6 * e[1]);
+    }
 
     #[test]
     fn change_is_zero_at_nominal_and_follows_the_surface_elsewhere() {

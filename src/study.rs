@@ -1,0 +1,212 @@
+//! The surrogate study (`irsmith study`): training designs and fit choices
+//! compared on the selection set, never on the held-out points.
+//!
+//! Each variant is a training design assembled from the study's candidate
+//! groups (crate::doe::study_groups, simulated by `characterise --set
+//! pool`) and a way of fitting (predict::model::FitOptions). Every variant
+//! is fitted per cell and its predictions compared with the direct runs at
+//! the 20 selection points (the choice) and, as a second look at the ends of
+//! the ranges, at the 56 edge points (pair corners of every pair but the
+//! corners gate's own). The figure per class is the worst error over every
+//! cell, entry and point, as a fraction of the specification's held-out
+//! limit; the table is written to <out>/reports/study.txt.
+use crate::check::compare::{judge, Item, Limit};
+use crate::check::gates::{LEAKAGE_LIMIT, PIN_CAP_LIMIT, TABLE_CLASSES};
+use crate::doe::{same_point, study_groups};
+use crate::flow::{read_results, Paths};
+use crate::predict::model::{fit_cell_with, FitOptions, Weights};
+use crate::sim::result::CellResult;
+use std::fmt::Write;
+
+/// One candidate: a name, the study groups of its training design, and how
+/// it is fitted.
+#[derive(Clone, Debug)]
+pub struct Variant {
+    pub name: &'static str,
+    pub groups: &'static [&'static str],
+    pub opt: FitOptions,
+}
+
+const fn v(name: &'static str, groups: &'static [&'static str], weights: Weights, leakage_parts: bool) -> Variant {
+    Variant { name, groups, opt: FitOptions { weights, leakage_parts } }
+}
+
+/// Every variant tried, the spine's fit first and the chosen one marked in
+/// the report.
+pub const VARIANTS: [Variant; 22] = [
+    v("spine: C21+L48, plain LS, ln total", &["C21", "L48"], Weights::Plain, false),
+    v("C21+L48, plain LS, leakage parts", &["C21", "L48"], Weights::Plain, true),
+    v("C21+L48, limit-weighted, parts", &["C21", "L48"], Weights::Limit, true),
+    v("C21+L48, minimax delays, parts", &["C21", "L48"], Weights::Minimax, true),
+    v("L96, plain LS, parts", &["L96"], Weights::Plain, true),
+    v("L96, limit-weighted, parts", &["L96"], Weights::Limit, true),
+    v("F12+L96, plain LS, parts", &["F12", "L96"], Weights::Plain, true),
+    v("F12+L96, limit-weighted, ln total", &["F12", "L96"], Weights::Limit, false),
+    v("F12+L96, limit-weighted, parts", &["F12", "L96"], Weights::Limit, true),
+    v("F12+L96, minimax delays, parts", &["F12", "L96"], Weights::Minimax, true),
+    v("L48+L96, limit-weighted, parts", &["L48", "L96"], Weights::Limit, true),
+    v("C21+L96, limit-weighted, parts", &["C21", "L96"], Weights::Limit, true),
+    v("C21+L48+L96, limit-weighted, parts", &["C21", "L48", "L96"], Weights::Limit, true),
+    v("all 193, limit-weighted, parts", &["C21", "L48", "D15", "F12", "Z", "L96"], Weights::Limit, true),
+    v("F12+L96+V16, plain LS, parts", &["F12", "L96", "V16"], Weights::Plain, true),
+    v("F12+L96+V16, limit-weighted, parts", &["F12", "L96", "V16"], Weights::Limit, true),
+    v("L96+V16, limit-weighted, parts", &["L96", "V16"], Weights::Limit, true),
+    v("C21+F12+L96, limit-weighted, parts", &["C21", "F12", "L96"], Weights::Limit, true),
+    v("C21+L96+V16, limit-weighted, parts", &["C21", "L96", "V16"], Weights::Limit, true),
+    v("C21+F12+L96+V16, limit-weighted, parts", &["C21", "F12", "L96", "V16"], Weights::Limit, true),
+    v("D15+F12+L96+V16, limit-weighted, parts", &["D15", "F12", "L96", "V16"], Weights::Limit, true),
+    v("all 209, limit-weighted, parts", &["C21", "L48", "D15", "F12", "Z", "L96", "V16"], Weights::Limit, true),
+];
+
+/// The variant `irsmith fit` uses (the first choice on the selection set
+/// alone was VARIANTS[8]; see crate::doe training_design): its training design is
+/// crate::doe::training_design and its options FitOptions::CHOSEN.
+pub const CHOSEN: usize = 19;
+
+/// The classes reported, in order.
+pub const CLASSES: [&str; 8] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "leakage", "pin_capacitance"];
+
+fn limit(class: &str) -> Limit {
+    match class {
+        "leakage" => LEAKAGE_LIMIT,
+        "pin_capacitance" => PIN_CAP_LIMIT,
+        c => TABLE_CLASSES.iter().find(|(n, _)| *n == c).map(|(_, l)| *l).expect("a table class"),
+    }
+}
+
+/// Items comparing a prediction with a direct run, by class.
+pub fn result_items(pred: &CellResult, direct: &CellResult, tag: &str) -> Result<Vec<(&'static str, Vec<Item>)>, String> {
+    let mut out: Vec<(&'static str, Vec<Item>)> = CLASSES.iter().map(|c| (*c, Vec::new())).collect();
+    let slot = |out: &mut Vec<(&'static str, Vec<Item>)>, c: &str| out.iter().position(|(n, _)| *n == c).expect("class");
+    for d in &direct.arcs {
+        let p = pred.arc(&d.pin).ok_or_else(|| format!("{tag}: no predicted arc {}", d.pin))?;
+        for (class, _) in TABLE_CLASSES {
+            let (tp, td) = (p.table(class).expect("class"), d.table(class).expect("class"));
+            if tp.index_1 != td.index_1 || tp.index_2 != td.index_2 {
+                return Err(format!("{tag} {} {class}: grids differ", d.pin));
+            }
+            let k = slot(&mut out, class);
+            for (i, j, v) in td.iter_points() {
+                out[k].1.push(Item::new(format!("{tag} {} {}->{class} ({i},{j})", direct.cell, d.pin), tp.values[i][j], v));
+            }
+        }
+    }
+    let k = slot(&mut out, "leakage");
+    for l in &direct.leakage {
+        let p = pred.leakage.iter().find(|q| q.when == l.when).ok_or_else(|| format!("{tag}: no predicted state {}", l.when))?;
+        out[k].1.push(Item::new(format!("{tag} {} leakage when {}", direct.cell, l.when), p.current, l.current));
+    }
+    let k = slot(&mut out, "pin_capacitance");
+    for c in &direct.pin_caps {
+        let p = pred.pin_caps.iter().find(|q| q.pin == c.pin).ok_or_else(|| format!("{tag}: no predicted pin {}", c.pin))?;
+        out[k].1.push(Item::new(format!("{tag} {} pin {} rise", direct.cell, c.pin), p.rise, c.rise));
+        out[k].1.push(Item::new(format!("{tag} {} pin {} fall", direct.cell, c.pin), p.fall, c.fall));
+    }
+    Ok(out)
+}
+
+/// Worst error / limit per class over `tests`, with where it was.
+pub fn worst_by_class(pairs: &[(CellResult, &CellResult)]) -> Result<Vec<(&'static str, f64, String)>, String> {
+    let mut all: Vec<(&'static str, Vec<Item>)> = CLASSES.iter().map(|c| (*c, Vec::new())).collect();
+    for (k, (pred, direct)) in pairs.iter().enumerate() {
+        for (class, items) in result_items(pred, direct, &format!("point {k:02}"))? {
+            all.iter_mut().find(|(c, _)| *c == class).expect("class").1.extend(items);
+        }
+    }
+    all.into_iter()
+        .map(|(class, items)| {
+            let v = judge(&items, limit(class)).map_err(|e| format!("class {class}: {e}"))?;
+            Ok((class, v.worst_ratio, v.worst_label))
+        })
+        .collect()
+}
+
+fn runs_of<'a>(all: &'a [CellResult], cell: &str) -> Vec<&'a CellResult> {
+    all.iter().filter(|r| r.cell == cell).collect()
+}
+
+/// Run the study; returns the report text.
+pub fn run_study(paths: &Paths) -> Result<String, String> {
+    let pool = read_results(&paths.results("pool"))?;
+    let select = read_results(&paths.results("select"))?;
+    let edges = read_results(&paths.results("edges"))?;
+    let dvends = read_results(&paths.results("dvends"))?;
+    let nominal = read_results(&paths.results("nominal"))?;
+    let groups = study_groups();
+    let mut s = String::new();
+    let _ = writeln!(s, "Surrogate study: worst error / the specification's held-out limit per class, over every cell (inv_4, nand2_1, nand3_1), entry and point");
+    let _ = writeln!(s, "judged on the {} selection points (the choice); second line: the 56 edge points (pair corners of every pair but dVth P x dVth N)", crate::doe::N_SELECTION);
+    let _ = writeln!(s, "groups: C21 all-corner D-optimal points, L48 the spine's hypercube, D15 other D-optimal points, F12 face centres, Z centre, L96 the training hypercube");
+    let _ = writeln!(s, "{:<38} {:>4}  {}", "variant", "runs", CLASSES.map(|c| format!("{:>9}", short(c))).join(" "));
+    for (vi, var) in VARIANTS.iter().enumerate() {
+        let mut sel_pairs: Vec<(CellResult, &CellResult)> = Vec::new();
+        let mut edge_pairs: Vec<(CellResult, &CellResult)> = Vec::new();
+        let mut end_pairs: Vec<(CellResult, &CellResult)> = Vec::new();
+        let mut runs_per_cell = 0;
+        for n in &nominal {
+            let cell_pool = runs_of(&pool, &n.cell);
+            let mut train: Vec<CellResult> = Vec::new();
+            for g in var.groups {
+                let pts = &groups.iter().find(|(name, _)| name == g).ok_or_else(|| format!("no study group {g}"))?.1;
+                for p in pts {
+                    let r = cell_pool.iter().find(|r| same_point(&r.point, p)).ok_or_else(|| format!("cell {}: group {g} point {:?} is not in results/pool.json (run `irsmith characterise --set pool`)", n.cell, p.0))?;
+                    train.push((*r).clone());
+                }
+            }
+            runs_per_cell = train.len();
+            let model = fit_cell_with(n, &train, var.opt)?;
+            let sel = runs_of(&select, &n.cell);
+            let edg = runs_of(&edges, &n.cell);
+            if sel.len() != crate::doe::N_SELECTION || edg.is_empty() {
+                return Err(format!("cell {}: {} selection and {} edge runs", n.cell, sel.len(), edg.len()));
+            }
+            for d in sel {
+                sel_pairs.push((model.predict(&d.point), d));
+            }
+            for d in edg {
+                edge_pairs.push((model.predict(&d.point), d));
+            }
+            for d in runs_of(&dvends, &n.cell) {
+                end_pairs.push((model.predict(&d.point), d));
+            }
+        }
+        let ws = worst_by_class(&sel_pairs)?;
+        let we = worst_by_class(&edge_pairs)?;
+        let wv = worst_by_class(&end_pairs)?;
+        let mark = if vi == CHOSEN { " (chosen)" } else { "" };
+        let _ = writeln!(s, "{:<38} {:>4}  {}", format!("{}{mark}", var.name), runs_per_cell, ws.iter().map(|(_, r, _)| format!("{r:>9.2}")).collect::<Vec<_>>().join(" "));
+        let _ = writeln!(s, "{:<38} {:>4}  {}", "   at the edge points", "", we.iter().map(|(_, r, _)| format!("{r:>9.2}")).collect::<Vec<_>>().join(" "));
+        let _ = writeln!(s, "{:<38} {:>4}  {}", "   at the dVth-pair end test points", "", wv.iter().map(|(_, r, _)| format!("{r:>9.2}")).collect::<Vec<_>>().join(" "));
+        if vi == CHOSEN {
+            for (c, r, at) in &ws {
+                let _ = writeln!(s, "      chosen, selection worst {c}: {r:.3} at {at}");
+            }
+        }
+    }
+    Ok(s)
+}
+
+fn short(c: &str) -> &str {
+    match c {
+        "rise_transition" => "rise_tran",
+        "fall_transition" => "fall_tran",
+        "rise_power" => "rise_pow",
+        "fall_power" => "fall_pow",
+        "pin_capacitance" => "pin_cap",
+        other => other,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_chosen_variant_is_what_fit_uses() {
+        let c = &VARIANTS[CHOSEN];
+        assert_eq!(c.opt, FitOptions::CHOSEN);
+        let g = study_groups();
+        let pts: Vec<_> = c.groups.iter().flat_map(|n| g.iter().find(|(m, _)| m == n).unwrap().1.clone()).collect();
+        assert_eq!(pts, crate::doe::training_design());
+    }
+}
