@@ -1,11 +1,14 @@
 //! The steps the CLI runs, with their files under the output folder:
-//! results/<set>.json (CellResults), model.json (surrogates), lib/*.lib
-//! (Liberty), reports/*.txt. Bulk results stay out of the repository.
+//! results/<set>.json (CellResults), model.json (surrogates under a header
+//! naming the run that made them), lib/*.lib (Liberty of the nominal point),
+//! lib-variants/<name>/*.lib (Liberty of a variant), reports/*.txt. Bulk
+//! results stay out of the repository.
 use crate::cells::{self, CellDef};
 use crate::deck::Kit;
 use crate::doe;
 use crate::point::Coded;
 use crate::predict::model::{fit_cell, CellModel};
+use crate::predict::model_file::{ModelFile, ModelHeader, ResultsDigest};
 use crate::sim::cache::Cache;
 use crate::sim::characterise::{NamedPoint, Setup};
 use crate::sim::pool::{Pool, PoolStats};
@@ -50,6 +53,10 @@ impl Paths {
     pub fn lib_dir(&self) -> PathBuf {
         self.out.join("lib")
     }
+    /// The folder of a variant's Liberty, apart from the nominal lib/.
+    pub fn variant_lib_dir(&self, name: &str) -> PathBuf {
+        self.out.join("lib-variants").join(name)
+    }
     pub fn reports(&self) -> PathBuf {
         self.out.join("reports")
     }
@@ -87,13 +94,27 @@ pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
 }
 
 pub fn read_results(path: &Path) -> Result<Vec<CellResult>, String> {
-    let t = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e} (run `irsmith characterise` first)", path.display()))?;
-    serde_json::from_str(&t).map_err(|e| format!("{}: not a results file: {e}", path.display()))
+    read_results_hashed(path).map(|(r, _)| r)
 }
 
-pub fn read_models(path: &Path) -> Result<Vec<CellModel>, String> {
+/// A results file and the SHA-256 of its bytes.
+pub fn read_results_hashed(path: &Path) -> Result<(Vec<CellResult>, String), String> {
+    let t = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e} (run `irsmith characterise` first)", path.display()))?;
+    let r = serde_json::from_str(&t).map_err(|e| format!("{}: not a results file: {e}", path.display()))?;
+    Ok((r, crate::predict::model_file::sha256_hex(t.as_bytes())))
+}
+
+/// The model file, checked (crate::predict::sanity::check_model_file), and
+/// the SHA-256 of its bytes.
+pub fn read_model_file(path: &Path) -> Result<(ModelFile, String), String> {
     let t = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e} (run `irsmith fit` first)", path.display()))?;
-    serde_json::from_str(&t).map_err(|e| format!("{}: not a model file: {e}", path.display()))
+    let f = crate::predict::model_file::parse_model_file(&t, &path.display().to_string())?;
+    Ok((f, crate::predict::model_file::sha256_hex(t.as_bytes())))
+}
+
+/// Every cell's model from the model file, checked before use.
+pub fn read_models(path: &Path) -> Result<Vec<CellModel>, String> {
+    read_model_file(path).map(|(f, _)| f.cells)
 }
 
 /// Run one point set for the cells; write results/<set>.json and return the
@@ -108,17 +129,41 @@ pub fn characterise(paths: &Paths, kit: &str, cells: Vec<&'static CellDef>, set:
     Ok(stats)
 }
 
-/// Fit every cell from the nominal and training results.
+/// Fit every cell from the nominal and training results and write
+/// model.json with its header (the checks `predict` makes pass first).
 pub fn fit(paths: &Paths) -> Result<Vec<CellModel>, String> {
-    let nominal = read_results(&paths.results("nominal"))?;
-    let train = read_results(&paths.results("train"))?;
+    let (nominal, nominal_sha) = read_results_hashed(&paths.results("nominal"))?;
+    let (train, train_sha) = read_results_hashed(&paths.results("train"))?;
     let mut models = Vec::new();
     for n in &nominal {
         let t: Vec<CellResult> = train.iter().filter(|r| r.cell == n.cell).cloned().collect();
         models.push(fit_cell(n, &t)?);
     }
-    write_atomic(&paths.model(), &serde_json::to_string(&models).map_err(|e| e.to_string())?)?;
-    Ok(models)
+    let digests = vec![ResultsDigest { file: "results/nominal.json".into(), sha256: nominal_sha }, ResultsDigest { file: "results/train.json".into(), sha256: train_sha }];
+    let header = model_header(&models, &train, digests)?;
+    let file = ModelFile { header, cells: models };
+    crate::predict::sanity::check_model_file(&file).map_err(|e| format!("the fitted model fails its own checks: {e}"))?;
+    write_atomic(&paths.model(), &serde_json::to_string(&file).map_err(|e| e.to_string())?)?;
+    Ok(file.cells)
+}
+
+/// The provenance of a fit. Nothing in it depends on the time or the
+/// folder, so model.json is byte-identical for the same inputs.
+pub fn model_header(models: &[CellModel], train: &[CellResult], results: Vec<ResultsDigest>) -> Result<ModelHeader, String> {
+    let ngspice = crate::predict::model_file::ngspice_id_line(&crate::sim::ngspice::ngspice_version()?)?;
+    let mut points: Vec<[u64; crate::point::NVAR]> = train.iter().map(|r| r.point.0.map(f64::to_bits)).collect();
+    points.sort_unstable();
+    points.dedup();
+    Ok(ModelHeader {
+        irsmith: env!("CARGO_PKG_VERSION").to_string(),
+        ngspice,
+        training_set: "train".into(),
+        training_points: points.len(),
+        train_seed: format!("{:#018x}", doe::TRAIN_SEED),
+        lhs_seed: format!("{:#018x}", doe::LHS_SEED),
+        cells: models.iter().map(|m| m.cell.clone()).collect(),
+        results,
+    })
 }
 
 pub fn append_run_log(paths: &Paths, line: &str) -> Result<(), String> {
@@ -147,11 +192,34 @@ pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
     Ok(s)
 }
 
+/// Where `predict` writes without --lib-dir: lib/ at the nominal point (the
+/// Makefile merges it), lib-variants/<name>/ elsewhere, so a variant never
+/// overwrites the nominal library.
+pub fn default_lib_dir(paths: &Paths, x: &Coded) -> PathBuf {
+    match crate::variant::variant_name(x) {
+        None => paths.lib_dir(),
+        Some(name) => paths.variant_lib_dir(&name),
+    }
+}
+
 /// Predicted Liberty for point `x`, one file per cell; each file passes the
-/// power-pin checks before it is kept.
+/// power-pin checks before it is kept. The model file is checked when read,
+/// and what it predicts at `x` for every cell before any file is written.
 pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<PathBuf>, String> {
+    if !x.in_range() {
+        return Err(format!("point {:?} is outside the fitted range [-1, 1]", x.0));
+    }
+    let (file, model_sha) = read_model_file(&paths.model())?;
+    for m in &file.cells {
+        crate::predict::sanity::check_prediction(m, x).map_err(|e| format!("{}: {e}; nothing written", paths.model().display()))?;
+    }
+    // The variant's point and the run that made the model, for every file.
+    let mut variant_notes = vec![format!("point (physical): {}", crate::variant::describe_physical(x)), format!("point (coded): {}", crate::variant::describe_coded(x))];
+    variant_notes.extend(crate::predict::model_file::provenance_notes(&file.header, &model_sha));
+    // A variant's library name carries its point; cell names stay.
+    let lib_suffix = crate::variant::variant_name(x).map(|n| format!("_{n}")).unwrap_or_default();
+    let models = file.cells;
     let kit = Kit::locate(kit)?;
-    let models = read_models(&paths.model())?;
     let (_, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let ex = exclusions_at(paths, x)?;
     for e in &ex {
@@ -162,13 +230,14 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
         let def = cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?;
         let netlist = crate::deck::Netlist::read(&def.netlist_path(&paths.root))?;
         let r = m.predict(x);
-        let lib = crate::predict::liberty_out::cell_library(&format!("irsmith_{}_{}", def.name, crate::predict::liberty_out::corner_name(&header)), def, &r, &header, crate::predict::liberty_out::gate_area(&netlist), &ex);
+        let lib = crate::predict::liberty_out::cell_library(&format!("irsmith_{}_{}{lib_suffix}", def.name, crate::predict::liberty_out::corner_name(&header)), def, &r, &header, crate::predict::liberty_out::gate_area(&netlist), &ex);
         let problems = crate::liberty::check_power_pins(&lib);
         if !problems.is_empty() {
             return Err(format!("cell {}: written Liberty fails the power-pin checks: {}", def.name, problems.join("; ")));
         }
         // Notes at the top of the file: what it is and how it was made.
-        let notes = vec![format!("irsmith {}: predicted Liberty of cell {} at coded point {:?}", env!("CARGO_PKG_VERSION"), def.name, x.0)];
+        let mut notes = vec![format!("irsmith {}: predicted Liberty of cell {} at coded point {:?}", env!("CARGO_PKG_VERSION"), def.name, x.0)];
+        notes.extend(variant_notes.iter().cloned());
         let p = dir.join(format!("{}.lib", def.name));
         write_atomic(&p, &format!("{}{lib}", crate::liberty::comment_block(&notes)))?;
         written.push(p);

@@ -16,3 +16,4 @@ pub mod point;
 pub mod predict;
 pub mod sim;
 pub mod table;
+pub mod variant;

@@ -40,11 +40,30 @@ enum Cmd {
     /// Fit the quadratic surrogate of every response from nominal + training runs.
     Fit,
     /// Write the predicted Liberty of a variant point, one file per cell.
+    #[command(after_help = irsmith::variant::PREDICT_HELP)]
     Predict {
-        /// Coded point x1..x6 in [-1, 1] (dVthP, dVthN, LrP, LrN, WrP, WrN); default nominal.
-        #[arg(long, value_delimiter = ',', allow_hyphen_values = true)]
-        point: Vec<f64>,
-        /// Output folder for the .lib files (default <out>/lib).
+        /// Threshold-voltage shift of every PMOS, with its unit: -100mV..100mV [nominal 0mV].
+        #[arg(long = "dvth-p", help_heading = "Variant point", value_name = "SHIFT", allow_hyphen_values = true)]
+        dvth_p: Option<String>,
+        /// Threshold-voltage shift of every NMOS, with its unit: -100mV..100mV [nominal 0mV].
+        #[arg(long = "dvth-n", help_heading = "Variant point", value_name = "SHIFT", allow_hyphen_values = true)]
+        dvth_n: Option<String>,
+        /// Channel-length ratio of every PMOS: 1.00..1.10 [nominal 1.00].
+        #[arg(long = "l-p", help_heading = "Variant point", value_name = "RATIO", allow_hyphen_values = true)]
+        l_p: Option<String>,
+        /// Channel-length ratio of every NMOS: 1.00..1.10 [nominal 1.00].
+        #[arg(long = "l-n", help_heading = "Variant point", value_name = "RATIO", allow_hyphen_values = true)]
+        l_n: Option<String>,
+        /// Channel-width ratio of every PMOS: 0.90..1.10 [nominal 1.00].
+        #[arg(long = "w-p", help_heading = "Variant point", value_name = "RATIO", allow_hyphen_values = true)]
+        w_p: Option<String>,
+        /// Channel-width ratio of every NMOS: 0.90..1.10 [nominal 1.00].
+        #[arg(long = "w-n", help_heading = "Variant point", value_name = "RATIO", allow_hyphen_values = true)]
+        w_n: Option<String>,
+        /// The point in coded units instead, six values in -1..1 (dVth P, dVth N, L P, L N, W P, W N) [nominal 0,0,-1,-1,0,0].
+        #[arg(long, help_heading = "Variant point", value_name = "X1,..,X6", value_delimiter = ',', allow_hyphen_values = true)]
+        point: Vec<String>,
+        /// Output folder for the .lib files (default <out>/lib at the nominal point, <out>/lib-variants/<name> elsewhere).
         #[arg(long)]
         lib_dir: Option<PathBuf>,
     },
@@ -85,17 +104,12 @@ fn run(cli: Cli) -> Result<(), String> {
             print!("{text}");
             flow::write_atomic(&paths.reports().join("fit.txt"), &text)
         }
-        Cmd::Predict { point, lib_dir } => {
-            let x = if point.is_empty() {
-                irsmith::point::Coded::NOMINAL
-            } else {
-                let a: [f64; 6] = point.as_slice().try_into().map_err(|_| format!("--point needs 6 coded values, got {}", point.len()))?;
-                irsmith::point::Coded(a)
-            };
-            if !x.in_range() {
-                return Err(format!("--point {:?} is outside the fitted range [-1, 1]", x.0));
-            }
-            let dir = lib_dir.unwrap_or_else(|| paths.lib_dir());
+        Cmd::Predict { dvth_p, dvth_n, l_p, l_n, w_p, w_n, point, lib_dir } => {
+            use irsmith::variant;
+            let x = variant::resolve(&variant::PointArgs { point, physical: [dvth_p, dvth_n, l_p, l_n, w_p, w_n] })?;
+            println!("point (physical): {}", variant::describe_physical(&x));
+            println!("point (coded):    {}", variant::describe_coded(&x));
+            let dir = lib_dir.unwrap_or_else(|| flow::default_lib_dir(&paths, &x));
             for f in flow::predict(&paths, &cli.kit, &x, &dir)? {
                 println!("wrote {}", f.display());
             }

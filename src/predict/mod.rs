@@ -1,4 +1,7 @@
-//! Prediction: the fitted surrogate per cell and the Liberty it writes.
+//! Prediction: the fitted surrogate per cell, the model file that holds
+//! it, the checks on both before use, and the Liberty it writes.
 
 pub mod model;
+pub mod model_file;
+pub mod sanity;
 pub mod liberty_out;
