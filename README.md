@@ -28,15 +28,62 @@ fails on a missing tool.
 
     irsmith characterise --set nominal|train|holdout|corners|all [--cells inv_4,...] [-j N]
     irsmith fit
-    irsmith predict [--point x1,x2,x3,x4,x5,x6] [--lib-dir DIR]
+    irsmith predict [--dvth-p 50mV] [--dvth-n -20mV] [--l-p 1.05] [--l-n 1.00] [--w-p 0.95] [--w-n 1.10] [--lib-dir DIR]
+    irsmith predict --point x1,x2,x3,x4,x5,x6 [--lib-dir DIR]
     irsmith merge -o OUT.lib IN.lib...
     irsmith check all|netlists|cache|liberty|synth|holdout|corners|kit|entries|path [-j N]
 
 Global options: `--kit` (default sky130A, under $PDK_ROOT), `--out`
 (default out), `--cache` (default cache), `--root` (the project folder).
-A point is given in coded units [-1, 1]: x1 dVth P, x2 dVth N (+-100 mV; a
-positive shift raises |Vth|), x3 L ratio P, x4 L ratio N (1.00..1.10), x5 W
-ratio P, x6 W ratio N (0.90..1.10). The nominal point is (0, 0, -1, -1, 0, 0).
+
+`predict` takes the variant point in physical terms; each option is
+optional and an unnamed variable is nominal:
+
+| option | variable | range | nominal |
+|---|---|---|---|
+| `--dvth-p`, `--dvth-n` | Vth shift of every PMOS / NMOS, with its unit (`mV` or `V`; a bare number is refused); positive raises \|Vth\| | -100 mV .. +100 mV | 0 mV |
+| `--l-p`, `--l-n` | channel-length ratio to the drawn length | 1.00 .. 1.10 (the kit has no model bin below L = 0.15 um) | 1.00 |
+| `--w-p`, `--w-n` | channel-width ratio to the drawn width | 0.90 .. 1.10 | 1.00 |
+
+or, instead (the two forms are exclusive), `--point` with six coded values
+in -1 .. 1 in the same order (x1 dVth P, x2 dVth N, x3 L ratio P, x4 L
+ratio N, x5 W ratio P, x6 W ratio N): dVth = 100 mV * x, L ratio = 1.05 +
+0.05 * x, W ratio = 1.00 + 0.10 * x. The nominal point is dVth 0 mV and
+every ratio 1.00, which is coded (0, 0, -1, -1, 0, 0): the nominal L is -1
+in coded units, so `--point 0.5,0,0,0,0,0` sets both L ratios to 1.05. "PMOS
++50 mV, NMOS L ratio 1.05" is `--dvth-p 50mV --l-n 1.05`, coded
+(0.5, 0, -1, 0, 0, 0). A value outside its range, or not a number, is an
+error naming the variable; `predict` prints the point in both forms before
+it writes, and `predict --help` states the ranges.
+
+Where the files go: the nominal point to `<out>/lib/` (library names
+`irsmith_<cell>_tt_025C_1v8`; `make` merges these), any other point to
+`<out>/lib-variants/<name>/`, where `<name>` spells the point
+(`vtp50_vtn0_lp1_ln1p05_wp1_wn1` for the example: dVth in mV, `m` for a
+minus sign, `p` for the decimal point), so a variant never overwrites the
+nominal library. `--lib-dir` overrides either. A variant's library name
+ends in `_<name>`; its cell names are the nominal ones. Each written file
+opens with a comment block giving the point (physical and coded), the
+SHA-256 of model.json and the run that made the model.
+
+`fit` writes `<out>/model.json` as a header and the cells' models. The
+header records the irsmith version, the first line of `ngspice -v` as `fit`
+ran it (the results files do not record their simulator; each run's cache
+key holds the full text), the training set (`train`), its number of design
+points, TRAIN_SEED and LHS_SEED, the cell list and the SHA-256 of
+results/nominal.json and results/train.json; it holds no date, so the same
+inputs give the same bytes. `predict` and the gates check the file before
+use: a header with its provenance, a cell set equal to the header's list,
+28 coefficients per response, each a number, and every coefficient table
+shaped as its nominal table and that as its grid. `predict` then checks
+what each cell's model gives at the requested point before any file is
+written: every value a number; transitions, pin capacitances and leakage
+positive (a delay or internal energy may be negative); and, as a physical
+sanity bound (not an accuracy limit), every table value within 1000 times
+the largest magnitude of its nominal table, each pin capacitance within
+1000 times its nominal value, and each state's leakage within a factor of
+1000 of its nominal value. Any failure is an error naming the cell and the
+entry.
 
 ## How it works
 
