@@ -17,3 +17,4 @@ pub mod predict;
 pub mod sim;
 pub mod study;
 pub mod table;
+pub mod variant;
