@@ -50,8 +50,10 @@ pub fn coefficient_sets(m: &CellModel) -> Vec<(String, &[f64])> {
         v.push((format!("pin {pin} rise_capacitance"), r.as_slice()));
         v.push((format!("pin {pin} fall_capacitance"), f.as_slice()));
     }
-    for (when, b) in &m.leakage {
-        v.push((format!("leakage when {when}"), b.as_slice()));
+    for lm in &m.leakage {
+        for p in &lm.parts {
+            v.push((format!("leakage when {} ({} part)", lm.when, p.part), p.beta.as_slice()));
+        }
     }
     v
 }
@@ -169,14 +171,29 @@ pub fn check_cell_model(m: &CellModel) -> Result<(), String> {
             return Err(format!("cell {c} pin {}: capacitance in the nominal run but not modelled", p0.pin));
         }
     }
-    for (when, _) in &m.leakage {
+    for lm in &m.leakage {
+        let when = &lm.when;
         let l0 = n.leakage.iter().find(|l| &l.when == when).ok_or_else(|| format!("cell {c} leakage when {when}: modelled but absent from the nominal run"))?;
         if !(l0.current.is_finite() && l0.current > 0.0) {
             return Err(format!("cell {c} leakage when {when}: nominal current {:e} A is not a positive number", l0.current));
         }
+        // Each part anchors ln(I_part / I_part0): its nominal must be a
+        // positive number, and the parts must add up to the state's current.
+        if lm.parts.is_empty() {
+            return Err(format!("cell {c} leakage when {when}: no part modelled"));
+        }
+        for p in &lm.parts {
+            if !(p.nominal.is_finite() && p.nominal > 0.0) {
+                return Err(format!("cell {c} leakage when {when} ({} part): nominal {:e} A is not a positive number", p.part, p.nominal));
+            }
+        }
+        let sum: f64 = lm.parts.iter().map(|p| p.nominal).sum();
+        if (sum - l0.current).abs() > 1e-9 * l0.current {
+            return Err(format!("cell {c} leakage when {when}: its parts add up to {sum:e} A, the nominal run has {:e} A", l0.current));
+        }
     }
     for l0 in &n.leakage {
-        if !m.leakage.iter().any(|(w, _)| *w == l0.when) {
+        if !m.leakage.iter().any(|lm| lm.when == l0.when) {
             return Err(format!("cell {c} leakage when {}: in the nominal run but not modelled", l0.when));
         }
     }
@@ -279,6 +296,10 @@ mod tests {
         }
     }
 
+    fn total_part(when: &str, nominal: f64) -> crate::predict::model::LeakageModel {
+        crate::predict::model::LeakageModel { when: when.into(), parts: vec![crate::predict::model::LeakagePart { part: "total".into(), nominal, beta: vec![0.0; NTERMS] }] }
+    }
+
     /// A whole model of one cell: every coefficient zero, so it predicts
     /// the nominal run everywhere until a test sets one.
     fn cell_model(cell: &str, pins: &[&str]) -> CellModel {
@@ -307,7 +328,7 @@ mod tests {
             nominal,
             arcs,
             pin_caps: pins.iter().map(|p| (p.to_string(), vec![0.0; NTERMS], vec![0.0; NTERMS])).collect(),
-            leakage: vec![("!A".into(), vec![0.0; NTERMS]), ("A".into(), vec![0.0; NTERMS])],
+            leakage: vec![total_part("!A", 1e-10), total_part("A", 3e-10)],
             adj_r2: vec![],
             n_points: 70,
         }
@@ -388,10 +409,10 @@ mod tests {
         f.cells[1].pin_caps[1].2.truncate(20);
         expect_err(check_model_file(&f), &["cell nand2_1", "pin B fall_capacitance", "20 coefficients"]);
         let mut f = good();
-        f.cells[1].leakage[1].1.truncate(20);
+        f.cells[1].leakage[1].parts[0].beta.truncate(20);
         expect_err(check_model_file(&f), &["cell nand2_1", "leakage when A", "20 coefficients"]);
         let mut f = good();
-        f.cells[1].leakage[0].1.push(0.0);
+        f.cells[1].leakage[0].parts[0].beta.push(0.0);
         expect_err(check_model_file(&f), &["leakage when !A", "29 coefficients"]);
     }
 
@@ -559,7 +580,7 @@ mod tests {
         let l = crate::fit::linear_index(0);
         let mut m = cell_model("inv_4", &["A"]);
         for (ln_ratio, ok) in [(SANITY_FACTOR.ln() - 1e-4, true), (SANITY_FACTOR.ln() + 1e-4, false), (-SANITY_FACTOR.ln() + 1e-4, true), (-SANITY_FACTOR.ln() - 1e-4, false)] {
-            m.leakage[1].1[l] = ln_ratio;
+            m.leakage[1].parts[0].beta[l] = ln_ratio;
             let r = check_prediction(&m, &X1);
             assert_eq!(r.is_ok(), ok, "ln ratio {ln_ratio}: {r:?}");
             if !ok {
@@ -567,9 +588,9 @@ mod tests {
             }
         }
         // Underflow to zero is not positive; overflow is not a number.
-        m.leakage[1].1[l] = -800.0;
+        m.leakage[1].parts[0].beta[l] = -800.0;
         expect_err(check_prediction(&m, &X1), &["leakage when A", "not positive"]);
-        m.leakage[1].1[l] = 800.0;
+        m.leakage[1].parts[0].beta[l] = 800.0;
         expect_err(check_prediction(&m, &X1), &["leakage when A", "not a number"]);
         // A nominal leakage that is not positive cannot anchor ln(I/I0).
         let mut f = good();
