@@ -125,3 +125,17 @@ fn cache_key_follows_one_model_parameter() {
     assert_ne!(keys(copied), original, "one model parameter changed gives a new key");
     let _ = std::fs::remove_dir_all(&d);
 }
+
+/// The kit gate's hvt copy (built from an inline netlist): the subset
+/// holds sky130_fd_pr__pfet_01v8_hvt and the NMOS, and not pfet_01v8, which
+/// no device of the copy uses any more.
+#[test]
+fn subset_of_an_hvt_copy_holds_the_hvt_pmos() {
+    use irsmith::deck::netlist::{PFET, PFET_HVT};
+    let inv = "* inline\n.subckt inv A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n.ends inv\n";
+    let n = Netlist::parse(inv, "inline").unwrap().with_model(PFET, PFET_HVT).unwrap();
+    let m = models_for(&kit(), "tt", [&n].into_iter()).unwrap();
+    assert!(m.text.contains(".subckt  sky130_fd_pr__pfet_01v8_hvt ") || m.text.contains(".subckt sky130_fd_pr__pfet_01v8_hvt "), "no hvt subcircuit in the subset");
+    assert!(m.text.contains("sky130_fd_pr__nfet_01v8 "));
+    assert!(!m.text.contains(".subckt  sky130_fd_pr__pfet_01v8 ") && !m.text.contains(".subckt sky130_fd_pr__pfet_01v8 "), "pfet_01v8 is not asked for");
+}

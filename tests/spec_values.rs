@@ -2,7 +2,7 @@
 //! against SPEC.md, which records the specification's figures with their
 //! section. A row that cannot be read, or a key the test expects and SPEC.md
 //! lacks, fails.
-use irsmith::check::gates::{DELAY_LIMIT, ENERGY_LIMIT, KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, LEAKAGE_LIMIT};
+use irsmith::check::gates::{DELAY_LIMIT, ENERGY_LIMIT, KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, KIT_WIDER, LEAKAGE_LIMIT};
 use irsmith::check::path::{chain_sdc, CORNER, PATH_LIMIT, TEMP_C, VDD};
 use irsmith::point::{DVTH_HALF_RANGE_V, L_RATIO_MAX, L_RATIO_MIN, W_RATIO_MAX, W_RATIO_MIN};
 use std::collections::BTreeMap;
@@ -55,6 +55,67 @@ fn num(m: &BTreeMap<String, String>, key: &str) -> f64 {
 
 fn close(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-12 * a.abs().max(b.abs()).max(1e-30)
+}
+
+/// The wider kit bounds, `kit.wider.<class>` rows, against the code's
+/// KIT_WIDER, both ways: every code figure has its row with the same value,
+/// every row its code figure. A row that does not read is an error.
+fn wider_rows_match_code(m: &BTreeMap<String, String>, code: &[(&str, f64)]) -> Result<(), String> {
+    let mut bad = Vec::new();
+    for (k, v) in m.iter().filter(|(k, _)| k.starts_with("kit.wider.")) {
+        let class = &k["kit.wider.".len()..];
+        let val: f64 = v.parse().map_err(|_| format!("SPEC.md row {k}: '{v}' is not a number"))?;
+        match code.iter().find(|(c, _)| *c == class) {
+            Some((_, c)) if close(*c, val) => {}
+            Some((_, c)) => bad.push(format!("{k}: SPEC.md {val}, code {c}")),
+            None => bad.push(format!("{k}: SPEC.md has it, the code has no wider bound for {class}")),
+        }
+    }
+    for (class, c) in code {
+        if !m.contains_key(&format!("kit.wider.{class}")) {
+            bad.push(format!("kit.wider.{class}: the code has {c}, SPEC.md has no row"));
+        }
+    }
+    if bad.is_empty() {
+        Ok(())
+    } else {
+        Err(bad.join("\n"))
+    }
+}
+
+#[test]
+fn wider_kit_bounds_match_spec_md() {
+    let text = std::fs::read_to_string(root().join("SPEC.md")).expect("SPEC.md at the project root");
+    let m = spec_table(&text).unwrap();
+    assert!(!KIT_WIDER.is_empty());
+    wider_rows_match_code(&m, KIT_WIDER).unwrap();
+    // Each figure has its measured reason under its own heading.
+    for (class, _) in KIT_WIDER {
+        assert!(text.contains(&format!("## A wider kit bound for {class}")), "SPEC.md gives no reason for the wider bound of {class}");
+    }
+}
+
+/// The row removed, its value garbled or changed, or a row the code does
+/// not have: each fails.
+#[test]
+fn missing_or_garbled_wider_row_fails() {
+    let text = std::fs::read_to_string(root().join("SPEC.md")).unwrap();
+    let (class, v) = KIT_WIDER[0];
+    let key = format!("| kit.wider.{class} | ");
+    let line = text.lines().find(|l| l.starts_with(&key)).expect("the row").to_string();
+    let cases = [
+        ("removed", text.replace(&format!("{line}\n"), "")),
+        ("garbled value", text.replace(&line, &line.replacen(&format!("| {v} |"), "| 0.33x |", 1))),
+        ("other value", text.replace(&line, &line.replacen(&format!("| {v} |"), &format!("| {} |", v + 0.01), 1))),
+        ("extra class", text.replace(&line, &format!("{line}\n| kit.wider.cell_fall | 0.30 | s |"))),
+    ];
+    for (what, t) in cases {
+        assert_ne!(t, text, "{what}: the case did not change SPEC.md");
+        let r = spec_table(&t).and_then(|m| wider_rows_match_code(&m, KIT_WIDER));
+        assert!(r.is_err(), "{what}: passed");
+    }
+    // A row without its section column does not read at all.
+    assert!(spec_table(&text.replace(&line, &format!("| kit.wider.{class} | {v} |"))).is_err());
 }
 
 #[test]

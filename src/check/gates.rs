@@ -25,6 +25,13 @@ pub const SENSE_LIMIT: Limit = Limit { rel: 0.0, abs: 0.0 };
 /// tables 40 %.
 pub const KIT_DELAY_MEDIAN: f64 = 0.25;
 pub const KIT_POWER_MEDIAN: f64 = 0.40;
+/// Wider kit-median bounds, one figure per table class, each at most twice
+/// the specification's (its CI paragraph: "a wider bound needs a measured
+/// reason, and is one figure for a class of arcs, twice this brief's at
+/// most"). SPEC.md gives each with its measured reason; the kit gate
+/// applies one to a class of a cell only where that run's hvt copy of the
+/// cell is within the specification's figure (src/check/kit_gate.rs).
+pub const KIT_WIDER: &[(&str, f64)] = &[("cell_rise", 0.33)];
 
 pub const GATES: [&str; 9] = ["netlists", "cache", "liberty", "synth", "holdout", "corners", "kit", "entries", "path"];
 
@@ -58,7 +65,7 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
         "synth" => synth_gate(paths),
         "holdout" => accuracy_gate(paths, kit, "holdout", "held-out accuracy"),
         "corners" => accuracy_gate(paths, kit, "corners", "cross-term corners"),
-        "kit" => kit_gate(paths, kit),
+        "kit" => kit_gate(paths, kit, jobs),
         "path" => path_gate(paths, kit),
         "entries" => entries_gate(paths, kit, jobs),
         other => Err(format!("unknown gate '{other}' (known: {})", GATES.join(", "))),
@@ -120,6 +127,14 @@ mod tests {
             let o = run_one(&bare, &kit, g, 1);
             assert!(!o.pass && o.report.contains("could not run"), "{g}: {}", o.report);
         }
+        // The kit gate reads UNMET.md for its listed misses: missing, or a
+        // row of its section garbled.
+        let o = run_one(&bare, &kit, "kit", 1);
+        assert!(!o.pass && o.report.contains("could not run") && o.report.contains("UNMET.md"), "kit: {}", o.report);
+        std::fs::create_dir_all(d.join("bare")).unwrap();
+        std::fs::write(d.join("bare/UNMET.md"), "## Kit agreement per table class\n| cell | class | median error | bound |\n|---|---|---|---|\n| nand3_1 | fall_power | fifty-eight | 40 % |\n").unwrap();
+        let o = run_one(&bare, &kit, "kit", 1);
+        assert!(!o.pass && o.report.contains("could not run") && o.report.contains("median error"), "kit: {}", o.report);
         let _ = std::fs::remove_dir_all(&d);
     }
 }

@@ -74,6 +74,66 @@ pub fn parse_exclusions(text: &str) -> Result<Vec<Exclusion>, String> {
     Ok(out)
 }
 
+/// The section of UNMET.md that lists kit-agreement misses per table class.
+pub const KIT_SECTION: &str = "## Kit agreement per table class";
+
+/// One listed kit miss: a table class of a cell whose median error against
+/// the kit's tables misses its bound, with the median the list gives.
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitMiss {
+    pub cell: String,
+    pub class: String,
+    /// The measured median, in percent, as the row writes it.
+    pub median_pct: f64,
+}
+
+/// Read the table under KIT_SECTION: rows `| cell | class | median error |
+/// bound |` with a known cell, a Liberty table class and the median error
+/// written as `<number> %` first in its column. A row that does not read is
+/// an error; a missing section is an empty list.
+pub fn parse_kit_misses(text: &str) -> Result<Vec<KitMiss>, String> {
+    let mut out = Vec::new();
+    let mut in_section = false;
+    let mut header_seen = false;
+    for (n, line) in text.lines().enumerate() {
+        let l = line.trim();
+        if l.starts_with("## ") {
+            in_section = l == KIT_SECTION;
+            continue;
+        }
+        if !in_section || !l.starts_with('|') {
+            continue;
+        }
+        if !header_seen {
+            header_seen = true; // the column names
+            continue;
+        }
+        if l.starts_with("|---") || l.starts_with("| ---") {
+            continue;
+        }
+        let at = || format!("UNMET.md line {} ({KIT_SECTION})", n + 1);
+        let cells: Vec<&str> = l.trim_matches('|').split('|').map(|c| c.trim()).collect();
+        if cells.len() != 4 {
+            return Err(format!("{}: expected | cell | class | median error | bound |, found {l}", at()));
+        }
+        let cell = cells[0].trim_matches('`').to_string();
+        if crate::cells::find(&cell).is_none() {
+            return Err(format!("{}: unknown cell '{cell}'", at()));
+        }
+        let class = cells[1].trim_matches('`').to_string();
+        if !super::gates::TABLE_CLASSES.iter().any(|(c, _)| *c == class) {
+            return Err(format!("{}: '{class}' is not a Liberty table class", at()));
+        }
+        let median_pct = cells[2]
+            .split_once('%')
+            .and_then(|(v, _)| v.trim().parse::<f64>().ok())
+            .filter(|v| v.is_finite() && *v >= 0.0)
+            .ok_or_else(|| format!("{}: median error '{}' does not start with '<number> %'", at(), cells[2]))?;
+        out.push(KitMiss { cell, class, median_pct });
+    }
+    Ok(out)
+}
+
 pub fn read_exclusions(root: &std::path::Path) -> Result<Vec<Exclusion>, String> {
     let p = root.join("UNMET.md");
     let t = std::fs::read_to_string(&p).map_err(|e| format!("cannot read {}: {e}", p.display()))?;
@@ -102,6 +162,29 @@ mod tests {
         assert!(!leakage_left_out(&e, "inv_4", "!A"));
         assert!(arc_left_out(&e, "nand3_1", "B"));
         assert!(!arc_left_out(&e, "inv_4", "A"), "rows of other sections do not count");
+    }
+
+    const K: &str = "# x\n## Left out of the written library\n| cell | entry | worst error | limit |\n|---|---|---|---|\n| inv_4 | arc A | 1 | 2 |\n## Kit agreement per table class\ntext\n| cell | class | median error | bound |\n|---|---|---|---|\n| nand3_1 | fall_power | 58.1 % (hvt 57.0 %) | the specification's 40 % |\n| inv_4 | cell_rise | 31.4 % | 25 % |\n## Next\n| nand2_1 | cell_fall | 9 % | 25 % |\n";
+
+    #[test]
+    fn reads_the_kit_misses_of_its_section_only() {
+        let k = parse_kit_misses(K).unwrap();
+        assert_eq!(
+            k,
+            vec![
+                KitMiss { cell: "nand3_1".into(), class: "fall_power".into(), median_pct: 58.1 },
+                KitMiss { cell: "inv_4".into(), class: "cell_rise".into(), median_pct: 31.4 }
+            ]
+        );
+        assert_eq!(parse_kit_misses("# nothing\n").unwrap(), vec![]);
+        assert_eq!(parse_exclusions(K).unwrap().len(), 1, "the kit rows are not exclusions");
+    }
+
+    #[test]
+    fn garbled_kit_miss_rows_fail() {
+        for (from, to) in [("| 58.1 % (hvt 57.0 %) |", "| 58.1 |"), ("| 58.1 %", "| about 58 %"), ("fall_power", "fall_energy"), ("| nand3_1 |", "| nokit_cell |"), ("| 31.4 % | 25 % |", "| 31.4 % |")] {
+            assert!(parse_kit_misses(&K.replace(from, to)).is_err(), "{from} -> {to}");
+        }
     }
 
     #[test]

@@ -7,6 +7,11 @@ use std::path::Path;
 
 pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
 pub const PFET: &str = "sky130_fd_pr__pfet_01v8";
+/// The PMOS of the kit's own sky130_fd_sc_hd cells (high Vth). Our netlists
+/// keep PFET as the specification names it; the kit gate builds copies with
+/// this model at run time to measure how much of the gap to the kit's
+/// tables is the device choice (src/check/kit_gate.rs).
+pub const PFET_HVT: &str = "sky130_fd_pr__pfet_01v8_hvt";
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Kind {
@@ -172,6 +177,28 @@ impl Netlist {
         n
     }
 
+    /// A copy with every device of model `from` changed to model `to`
+    /// (same type, nodes, W and L), and a comment line that says so. An
+    /// error if no device uses `from` or the two models differ in type: a
+    /// substitution that changes nothing or flips a device is not the one
+    /// asked for.
+    pub fn with_model(&self, from: &str, to: &str) -> Result<Netlist, String> {
+        if kind_of(from).is_none() || kind_of(from) != kind_of(to) {
+            return Err(format!("netlist {}: cannot put {to} in place of {from}: not two sky130_fd_pr FETs of one type", self.name));
+        }
+        let mut n = self.clone();
+        let mut changed = 0;
+        for d in n.devices.iter_mut().filter(|d| d.model == from) {
+            d.model = to.to_string();
+            changed += 1;
+        }
+        if changed == 0 {
+            return Err(format!("netlist {}: no device uses {from}", self.name));
+        }
+        n.comments.push(format!("* Built at run time by irsmith: {changed} device(s) {from} -> {to}; W, L and nodes unchanged."));
+        Ok(n)
+    }
+
     pub fn text(&self) -> String {
         let mut s = String::new();
         for c in &self.comments {
@@ -297,6 +324,27 @@ mod tests {
         let t = n.text();
         assert_eq!(Netlist::parse(&t, "again").unwrap(), n);
         assert_eq!(n.text(), t);
+    }
+
+    /// The kit gate's substitution on an inline netlist: the PMOS changes
+    /// model and nothing else does; a model no device uses, or one of the
+    /// other type, is an error.
+    #[test]
+    fn pfet_hvt_substitution_changes_the_pmos_model_only() {
+        let n = Netlist::parse(INV, "inv").unwrap();
+        let h = n.with_model(PFET, PFET_HVT).unwrap();
+        assert_eq!(h.devices[0], n.devices[0], "the NMOS is untouched");
+        assert_eq!(h.devices[1].model, "sky130_fd_pr__pfet_01v8_hvt");
+        assert_eq!(h.devices[1].kind, Kind::P);
+        assert_eq!((h.devices[1].w, h.devices[1].l, &h.devices[1].nodes), (1.0, 0.15, &n.devices[1].nodes));
+        let t = h.text();
+        assert!(t.contains("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"), "{t}");
+        assert!(t.lines().filter(|l| l.starts_with('X')).all(|l| !l.contains("sky130_fd_pr__pfet_01v8 ")), "no pfet_01v8 device left: {t}");
+        assert!(t.contains("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"));
+        assert_eq!(Netlist::parse(&t, "hvt").unwrap().devices, h.devices, "the copy reads back");
+        assert!(h.with_model(PFET, PFET_HVT).unwrap_err().contains("no device uses"), "nothing left to change");
+        assert!(n.with_model(PFET, NFET).is_err(), "a PMOS never becomes an NMOS");
+        assert!(n.with_model("sky130_fd_pr__res_nokit", PFET_HVT).is_err());
     }
 
     #[test]

@@ -114,18 +114,30 @@ impl Setup {
     /// comparison of sizes with the kit cell is the netlists gate's, for
     /// the committed cells.
     pub fn from_kit(kit: Kit, root: &std::path::Path, cells: Vec<&'static CellDef>) -> Result<(Setup, crate::liberty::Header, crate::liberty::Group), String> {
-        let (lib, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
-        let cond = conditions_from_header(&header, "tt");
         let mut netlists = BTreeMap::new();
-        let mut grids = BTreeMap::new();
         for c in &cells {
             let n = Netlist::read(&c.netlist_path(root))?;
             if n.name != c.name {
                 return Err(format!("{}: .subckt is named {}, expected {}", c.netlist_path(root).display(), n.name, c.name));
             }
+            netlists.insert(c.name.to_string(), n);
+        }
+        Setup::from_kit_netlists(kit, cells, netlists)
+    }
+
+    /// As `from_kit`, with netlists given (by cell name) instead of read
+    /// from cells/: the kit gate's copies built at run time.
+    pub fn from_kit_netlists(kit: Kit, cells: Vec<&'static CellDef>, netlists: BTreeMap<String, Netlist>) -> Result<(Setup, crate::liberty::Header, crate::liberty::Group), String> {
+        let (lib, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
+        let cond = conditions_from_header(&header, "tt");
+        let mut grids = BTreeMap::new();
+        for c in &cells {
+            let n = netlists.get(c.name).ok_or_else(|| format!("no netlist for cell {}", c.name))?;
+            if n.name != c.name {
+                return Err(format!("netlist of cell {}: .subckt is named {}, expected {}", c.name, n.name, c.name));
+            }
             let (s, l) = crate::liberty::cell_grid(&lib, c.kit_name).map_err(|e| e.to_string())?;
             grids.insert(c.name.to_string(), Grid { slews: s, loads: l });
-            netlists.insert(c.name.to_string(), n);
         }
         let models = models_for(&kit, &cond.corner, netlists.values())?;
         Ok((Setup { kit, cells, netlists, grids, cond, split: header.switching_power_split_model, models }, header, lib))

@@ -85,7 +85,7 @@ ratio P, x6 W ratio N (0.90..1.10). The nominal point is (0, 0, -1, -1, 0, 0).
 | synth | Yosys (abc with an explicit script) maps tests/cases/chain.v onto the merged library; OpenSTA links and times it with no warning |
 | holdout | predicted Liberty at the 20 held-out points against direct runs: the specification's limits, with a histogram per arc class |
 | corners | the same at the four corners of the dVth P x dVth N pair |
-| kit | medians against the shipped tt tables at the nominal point |
+| kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, power tables) and per table class; also characterises hvt copies of our netlists (below) and prints both medians per class |
 | entries | each entry type of the nominal Liberty against an independent deck that measures it another way |
 | path | OpenSTA's arrival over an 8-cell path of the mapped design against ngspice on the transistor netlists |
 
@@ -106,6 +106,21 @@ specification's 25 % for plain netlists. Leakage of the states with every
 PMOS off is 127 to 272 times the kit's (inv_4 `A`: 2.02 nW against
 0.0074 nW); the states with an NMOS off are within a factor of 0.58 to 2.5.
 Our netlists also have no wiring parasitics and no diffusion areas.
+
+The kit gate measures how much of this is the PMOS model on every run: it
+builds copies of our netlists with sky130_fd_pr__pfet_01v8_hvt in place of
+pfet_01v8 (nothing else changed; the committed netlists stay as they are),
+characterises them at the nominal point (three decks, about 6 s without the
+cache) and compares both with the shipped tables per table class. On
+2026-12-17 the hvt copies put cell_rise at 2.8 % (inv_4), 10.0 % (nand2_1)
+and 6.9 % (nand3_1) against 31.4 %, 18.7 % and 26.9 % with pfet_01v8. That
+measured shift is the reason for the one wider bound the gate applies, 33 %
+for the cell_rise class (SPEC.md, "A wider kit bound for cell_rise"), and
+only to a cell whose hvt copy is within the specification's 25 % on the same
+run. nand3_1 fall_power, 58.1 % against the specification's 40 %, is not
+explained by the device (its hvt copy measures 64.0 %); it misses, and the
+gate fails on it unless UNMET.md lists it with that median (section "Kit
+agreement per table class").
 
 ## Numbers
 

@@ -18,6 +18,7 @@ fails that test.
 | holdout.leakage.abs_a | 1e-12 | specification, Proof |
 | kit.delay_median | 0.25 | specification, Proof and CI ("25% (plain)" for netlists without extraction) |
 | kit.power_median | 0.40 | specification, Proof |
+| kit.wider.cell_rise | 0.33 | the project's wider bound for the cell_rise class under the specification's CI ("a wider bound needs a measured reason, and is one figure for a class of arcs, twice this brief's at most"); reason measured below, "A wider kit bound for cell_rise" |
 | path.limit | 0.10 | specification, CI ("10% over whole timed paths") |
 | range.dvth_v | 0.100 | specification, item 3 ("Vth up to +-100 mV") |
 | range.l_ratio_min | 1.00 | specification, item 3 ("L up to +-10%"); lower side not reachable, see below |
@@ -46,3 +47,42 @@ The kit has no model bin below L = 0.15 um: ngspice stops with "could not find
 a valid modelname" at 0.135 um (tests/l_below_bin.rs runs that deck and
 expects the error and no value). Our cells are drawn at 0.15 um, so the L
 ratio spans 1.00 to 1.10, the upper half of the specification's +-10 %.
+
+## A wider kit bound for cell_rise
+
+The specification's kit bound for delay tables is a median of 25 % (plain
+netlists). Per table class, our cell_rise misses it in two cells; the kit
+gate applies a wider bound of 33 % to the cell_rise class only, for this
+measured reason.
+
+Our netlists use sky130_fd_pr__pfet_01v8, as the specification names it; the
+kit's cells use pfet_01v8_hvt. The kit gate builds copies of our netlists at
+run time with pfet_01v8_hvt in place of pfet_01v8 (nothing else changed),
+characterises them at the nominal point and compares both with the shipped
+tt tables. Median relative error of cell_rise against the kit, from
+`irsmith check kit` on 2026-12-17 (ngspice-45, sky130A, tt, 25 C, 1.8 V; the
+nominal results of the run in reports/irsmith.md, refitted with `irsmith
+fit`):
+
+| cell | pfet_01v8 | pfet_01v8_hvt | shift |
+|---|---|---|---|
+| inv_4 | 31.4 % | 2.8 % | 28.6 points |
+| nand2_1 | 18.7 % | 10.0 % | 8.7 points |
+| nand3_1 | 26.9 % | 6.9 % | 20.0 points |
+
+With the kit's device every cell's cell_rise is inside 25 %; the PMOS model
+accounts for 8.7 to 28.6 points of the median. The figure is the
+specification's 25 % plus the least of these shifts, 8.7 points, rounded
+down to a whole percent: 33 %, under the specification's cap of twice its
+figure (50 %). The other classes need no wider bound: cell_fall,
+fall_transition and the power classes move by at most a few points with the
+device (the NMOS is the same), and rise_transition is inside 25 % in every
+cell (21.5 % at most, inv_4). nand3_1 fall_power (58.1 % against 40 %) gets
+no wider bound: its hvt copy measures 64.0 %, so the device does not explain
+it.
+
+The kit gate re-measures this on every run (three hvt decks, about 6 s
+without the cache) and prints both medians per class. It applies 33 % to
+cell_rise of a cell only where that cell's hvt copy is within 25 % on the
+same run, and drops the wider bound altogether if 25 % plus the least shift
+over the cells of that run falls below 33 %.
