@@ -879,8 +879,24 @@ endmodule
         assert!(d.contains(".subckt inv_4 ") && d.contains(".subckt nand2_1 ") && d.contains(".subckt nand3_1 "));
         assert!(d.contains("xn3 n_w4 n_d n_e 0 0 vdd vdd n_w5 nand3_1\n"), "{d}");
         assert!(d.contains("v_n_b n_b 0 1.800000e0"));
-        // 20-80 % of the ramp is the SDC slew: full ramp = 0.05 ns / 0.6.
-        assert!(d.contains(&format!("{:.6e} 1.800000e0", 1e-9 + 0.05e-9 / 0.6)), "{d}");
+        // The input's PWL, read back: low until 1 ns, a linear ramp to VDD;
+        // by linear interpolation its 20 % and 80 % crossings lie the SDC's
+        // 0.05 ns apart, and the falling edge mirrors it.
+        let pwl: Vec<f64> = d
+            .lines()
+            .find_map(|l| l.strip_prefix("vin n_a 0 pwl("))
+            .expect("a PWL source on the path input")
+            .trim_end_matches(')')
+            .split_whitespace()
+            .map(|t| t.parse().unwrap())
+            .collect();
+        let pts: Vec<(f64, f64)> = pwl.chunks(2).map(|c| (c[0], c[1])).collect();
+        assert_eq!(pts.len(), 5, "{pts:?}");
+        let crossing = |a: (f64, f64), b: (f64, f64), v: f64| a.0 + (v - a.1) / (b.1 - a.1) * (b.0 - a.0);
+        assert_eq!((pts[1].0, pts[1].1, pts[2].1), (1e-9, 0.0, 1.8));
+        let rise = crossing(pts[1], pts[2], 0.8 * 1.8) - crossing(pts[1], pts[2], 0.2 * 1.8);
+        let fall = crossing(pts[3], pts[4], 0.2 * 1.8) - crossing(pts[3], pts[4], 0.8 * 1.8);
+        assert!((rise - 0.05e-9).abs() < 1e-14 && (fall - 0.05e-9).abs() < 1e-14, "20-80 % times {rise:e}, {fall:e}");
         assert!(d.contains("cload0 n_y 0 1.000000e-14"));
         assert!(d.contains("targ v(n_y) val=9.000000e-1 rise=1"));
         for r in path_records() {
@@ -888,14 +904,23 @@ endmodule
         }
     }
 
+    /// The whole flow with a scalar library, then twice more with every
+    /// delay of that library scaled so that the STA delay of one edge sits a
+    /// chosen distance from the spice delay of the first run: 8 % above it
+    /// for the rising input (inside the 10 % limit) and 12 % below it for the
+    /// falling input (past it). The verdicts and errors are judged against
+    /// those set distances, not recomputed from the check's own fields.
     #[test]
     fn whole_flow_runs_with_a_scalar_library() {
         let _g = lock();
         let d = scratch_dir("t-path").unwrap();
-        let lib = d.join("scalar.lib");
-        std::fs::write(&lib, crate::check::sta::tests::scalar_lib()).unwrap();
         let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).unwrap();
-        let r = check_timed_path(&kit, &root(), &lib, &root().join(CHAIN_DESIGN), CHAIN_TOP, &root().join(CHAIN_SDC), &d.join("work")).unwrap();
+        let run = |tag: &str, f: f64| -> PathCheck {
+            let lib = d.join(format!("scalar-{tag}.lib"));
+            std::fs::write(&lib, crate::check::sta::tests::scalar_lib_scaled(f)).unwrap();
+            check_timed_path(&kit, &root(), &lib, &root().join(CHAIN_DESIGN), CHAIN_TOP, &root().join(CHAIN_SDC), &d.join(format!("work-{tag}"))).unwrap()
+        };
+        let r = run("1", 1.0);
         assert!(r.path.hops.len() >= MIN_PATH_CELLS);
         // STA with scalar tables: the path delay is the sum of the arcs.
         let sum = |rise_in: bool| -> f64 {
@@ -925,9 +950,21 @@ endmodule
         // Spice delays of our cells: positive and in a plausible range.
         for e in [&r.rise, &r.fall] {
             assert!(e.spice_s > 20e-12 && e.spice_s < 2e-9, "{e:?}");
-            assert_eq!(e.pass, e.rel_error <= PATH_LIMIT);
         }
-        assert_eq!(r.pass, r.rise.pass && r.fall.pass);
+        assert_eq!((r.rise.edge, r.fall.edge), (Edge::Rise, Edge::Fall));
+        // Rising input: STA at 1.08 times the spice delay.
+        let up = run("up", 1.08 * r.rise.spice_s / r.rise.sta_s);
+        // Falling input: STA at 0.88 times the spice delay.
+        let down = run("down", 0.88 * r.fall.spice_s / r.fall.sta_s);
+        for x in [&up, &down] {
+            assert_eq!(x.path, r.path, "the scaled library maps and times the same path");
+            assert_eq!((x.rise.spice_s, x.fall.spice_s), (r.rise.spice_s, r.fall.spice_s), "the spice bench does not read the Liberty");
+        }
+        assert!((up.rise.rel_error - 0.08).abs() < 1e-5, "{:?}", up.rise);
+        assert!(up.rise.pass, "8 % is inside the 10 % limit: {:?}", up.rise);
+        assert!((down.fall.rel_error - 0.12).abs() < 1e-5, "{:?}", down.fall);
+        assert!(!down.fall.pass && !down.pass, "12 % below is past the 10 % limit and fails the path: {:?}", down.fall);
+        assert!(down.summary().contains("FAIL"), "{}", down.summary());
         std::fs::remove_dir_all(d).ok();
     }
 

@@ -403,16 +403,24 @@ pub(crate) mod tests {
 "#;
 
     /// Scalar-table Liberty of our three cells, written by the test: enough
-    /// for Yosys and OpenSTA to run the whole flow. Its delays are not ours,
-    /// so only the flow is checked, not the verdict.
+    /// for Yosys and OpenSTA to run the whole flow. Its delays are not ours;
+    /// the path test scales them (scalar_lib_scaled) to put the STA delay a
+    /// chosen distance from the measured spice delay.
     pub(crate) fn scalar_lib() -> String {
+        scalar_lib_scaled(1.0)
+    }
+
+    /// scalar_lib with every cell_rise and cell_fall value times `f`
+    /// (written to 1e-9 ns, so the scaling is exact to OpenSTA's float).
+    pub(crate) fn scalar_lib_scaled(f: f64) -> String {
         let cell = |name: &str, ins: &[&str], func: &str, area: f64, d: f64| {
+            let d = d * f;
             let pins: String = ins.iter().map(|p| format!("    pin ({p}) {{ direction : input; capacitance : 0.0024; }}\n")).collect();
             let arcs: String = ins
                 .iter()
                 .map(|p| {
                     format!(
-                        "      timing () {{ related_pin : \"{p}\"; timing_sense : negative_unate;\n        cell_rise (scalar) {{ values (\"{d}\"); }}\n        cell_fall (scalar) {{ values (\"{:.4}\"); }}\n        rise_transition (scalar) {{ values (\"0.04\"); }}\n        fall_transition (scalar) {{ values (\"0.03\"); }} }}\n",
+                        "      timing () {{ related_pin : \"{p}\"; timing_sense : negative_unate;\n        cell_rise (scalar) {{ values (\"{d:.9}\"); }}\n        cell_fall (scalar) {{ values (\"{:.9}\"); }}\n        rise_transition (scalar) {{ values (\"0.04\"); }}\n        fall_transition (scalar) {{ values (\"0.03\"); }} }}\n",
                         d * 0.8
                     )
                 })

@@ -115,8 +115,23 @@ mod tests {
     #[test]
     fn composite_is_deterministic_distinct_in_range_and_full_rank() {
         let a = training_design();
-        assert_eq!(format!("{a:?}"), format!("{:?}", training_design()));
         assert_eq!(a.len(), 21 + N_LHS);
+        // Fixed: the corners are the pinned D-optimal table's, and the first
+        // and last hypercube points are those the run of 2026-12-17
+        // simulated (results/train.json, train-21 and train-68), bit for
+        // bit. Another seed, number of tries or stratum level moves them.
+        assert_eq!(a[..21], corner_points()[..]);
+        assert_eq!(a[21].0, [0.9148936170212766, 0.48936170212765967, -0.7446808510638299, -0.4042553191489362, 0.10638297872340434, 0.4042553191489361]);
+        assert_eq!(a[68].0, [-0.23404255319148934, -1.0, 0.06382978723404256, 1.0000000000000002, 0.23404255319148945, -0.36170212765957444]);
+        // The kept hypercube's smallest squared distance, as that run's.
+        let h = &a[21..];
+        let mut dmin = f64::INFINITY;
+        for i in 0..h.len() {
+            for j in (i + 1)..h.len() {
+                dmin = dmin.min((0..NVAR).map(|k| (h[i].0[k] - h[j].0[k]).powi(2)).sum::<f64>());
+            }
+        }
+        assert!((dmin - 0.6210955183340878).abs() < 1e-12, "{dmin}");
         assert!(a.iter().all(|p| p.in_range()));
         for i in 0..a.len() {
             for j in (i + 1)..a.len() {

@@ -360,17 +360,27 @@ mod tests {
         assert_eq!(searched, format!("{:?}", d_optimal_design()));
     }
 
+    /// A short search (16 starts) gives the same design on one thread and
+    /// on three (the winner is chosen in start order, not finishing order),
+    /// and that design is the one recorded here: ln det(X'X/n), cond(X'X)
+    /// and its first and last points. Another seed gives another design.
     #[test]
     fn search_is_deterministic() {
-        // Same seed twice (a short search), byte-equal; another seed differs.
-        let a = format!("{:?}", d_optimal(N_DOPT, TRAIN_SEED, 16));
-        let b = format!("{:?}", d_optimal(N_DOPT, TRAIN_SEED, 16));
-        assert_eq!(a, b);
-        assert_eq!(
-            format!("{:?}", d_optimal_design()),
-            format!("{:?}", d_optimal_design())
-        );
-        assert_ne!(a, format!("{:?}", d_optimal(N_DOPT, TRAIN_SEED + 1, 16)));
+        let on = |threads: usize| {
+            rayon::ThreadPoolBuilder::new()
+                .num_threads(threads)
+                .build()
+                .unwrap()
+                .install(|| d_optimal(N_DOPT, TRAIN_SEED, 16))
+        };
+        let a = on(1);
+        assert_eq!(a, on(3), "one thread and three differ");
+        let (logdet, cond) = design_stats(&a);
+        assert!((logdet - (-20.196879789394256)).abs() < 1e-9, "{logdet}");
+        assert!((cond - 145.15646858410793).abs() < 1e-6, "{cond}");
+        assert_eq!(a[0].0, [-1.0, -1.0, -1.0, -1.0, 1.0, 0.0]);
+        assert_eq!(a[35].0, [1.0, 1.0, 1.0, 1.0, 1.0, -1.0]);
+        assert_ne!(a, d_optimal(N_DOPT, TRAIN_SEED + 1, 16));
     }
 
     #[test]

@@ -144,7 +144,12 @@ mod tests {
     fn holdout_is_fixed_in_range_distinct_and_off_the_training_design() {
         let h = holdout_points();
         assert_eq!(h.len(), N_HOLDOUT);
-        assert_eq!(format!("{h:?}"), format!("{:?}", holdout_points()));
+        // Fixed: the first and last points are those the run of 2026-12-17
+        // simulated (results/holdout.json, hold-00 and hold-19), bit for
+        // bit. Another seed, draw order or stratum formula moves them.
+        assert_eq!(h[0].0, [0.2507564512356186, 0.44595221908421356, 0.8409247323130351, 0.9638441248288423, -0.36356318138618715, -0.7796546981269447]);
+        assert_eq!(h[19].0, [0.012700839243544593, -0.5350557260412157, -0.8422014098438118, 0.5314721074839721, -0.9596733783305681, 0.2081985632051757]);
+        assert_eq!(selection_points()[0].0, [0.31378313311075523, -0.5842976145322083, 0.9180128685409852, 0.7029975040747725, -0.7912496448163197, -0.17156956881973395]);
         for (k, p) in h.iter().enumerate() {
             assert!(p.in_range(), "hold-out {k} {p:?} out of range");
             assert!(!is_training_point(p), "hold-out {k} is a training point");
@@ -152,7 +157,7 @@ mod tests {
                 assert!(!same_point(p, q));
             }
         }
-        // Uniform draws are not stuck on the grid: some coordinate of every
+        // The draws are not stuck on the grid: some coordinate of every
         // point is strictly inside (-1, 1) and off 0.
         assert!(h
             .iter()
