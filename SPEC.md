@@ -74,10 +74,11 @@ With the kit's device every cell's cell_rise is inside 25 %; the PMOS model
 accounts for 8.7 to 28.6 points of the median. The figure is the
 specification's 25 % plus the least of these shifts, 8.7 points, rounded
 down to a whole percent: 33 %, under the specification's cap of twice its
-figure (50 %). The other classes need no wider bound: cell_fall,
-fall_transition and the power classes move by at most a few points with the
-device (the NMOS is the same), and rise_transition is inside 25 % in every
-cell (21.5 % at most, inv_4). nand3_1 fall_power (58.1 % against 40 %) gets
+figure (50 %). The other classes need no wider bound: with the hvt device
+cell_fall moves by at most 0.7 points and fall_transition by at most 0.1
+(the NMOS is the same), the power classes by 2.2 to 7.0 points in either
+direction, and rise_transition is inside 25 % in every cell (21.5 % at
+most, inv_4; hvt 6.1 %). nand3_1 fall_power (58.1 % against 40 %) gets
 no wider bound: its hvt copy measures 64.0 %, so the device does not explain
 it.
 
