@@ -199,6 +199,14 @@ pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
     let mut s = String::from("Adjusted R^2 of the Eq. (1) fits per response class (min / median over responses)\n");
     s.push_str(&format!("points per fit: {}\n", models.iter().map(|m| m.n_points.to_string()).collect::<Vec<_>>().join(", ")));
     for c in CLASSES {
+        // Junction and GIDL parts are fitted only where a state has them;
+        // a model without any has no such class (every other class must
+        // have responses).
+        let present = models.iter().any(|m| m.adj_r2.iter().any(|(k, v)| k == c && !v.is_empty()));
+        if c == "leakage_other" && !present {
+            s.push_str(&format!("{c:<16} no responses: no state has a junction or GIDL part\n"));
+            continue;
+        }
         let sm = adj_r2_summary(models, c)?;
         let paper = match c {
             "delay" => "paper (inverter delay): 0.995",

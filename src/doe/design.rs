@@ -165,7 +165,24 @@ mod tests {
     fn training_design_is_distinct_in_range_and_full_rank() {
         let a = training_design();
         assert_eq!(a.len(), 21 + 12 + N_LHS + 4 * DVTH_ENDS_DRAWS);
+        assert_eq!(a[..21], corner_points()[..]);
         assert_eq!(&a[21..33], &face_centres()[..]);
+        // Fixed: the first and last hypercube points and the first dVth-pair
+        // end point are those the run of 2026-12-17 simulated
+        // (results/train.json), bit for bit. Another seed, number of tries,
+        // draw order or stratum level moves them.
+        assert_eq!(a[33].0, [-0.9368421052631579, 0.7263157894736841, 0.7473684210526315, 0.24210526315789466, 0.6631578947368421, -0.8105263157894737]);
+        assert_eq!(a[128].0, [0.26315789473684215, 0.24210526315789466, -0.5368421052631579, 0.5789473684210527, -0.010526315789473646, 0.4947368421052631]);
+        assert_eq!(a[129].0, [-1.0, -1.0, -0.24131626759264846, -0.9118760055066121, 0.5900313464370002, -0.14097999812191198]);
+        // The kept hypercube's smallest squared distance, as that run's.
+        let h = &a[33..129];
+        let mut dmin = f64::INFINITY;
+        for i in 0..h.len() {
+            for j in (i + 1)..h.len() {
+                dmin = dmin.min((0..NVAR).map(|k| (h[i].0[k] - h[j].0[k]).powi(2)).sum::<f64>());
+            }
+        }
+        assert!((dmin - 0.3793905817174514).abs() < 1e-12, "{dmin}");
         assert!(a.iter().all(|p| p.in_range()));
         for i in 0..a.len() {
             for j in (i + 1)..a.len() {
@@ -201,6 +218,10 @@ mod tests {
         }
         assert_eq!(t, training_design());
         assert_eq!(candidate_pool().len(), 209);
+        // The spine's hypercube, as its run of 2026-12-17 simulated it
+        // (then results/train.json, train-21 and train-68).
+        assert_eq!(g[1].1[0].0, [0.9148936170212766, 0.48936170212765967, -0.7446808510638299, -0.4042553191489362, 0.10638297872340434, 0.4042553191489361]);
+        assert_eq!(g[1].1[47].0, [-0.23404255319148934, -1.0, 0.06382978723404256, 1.0000000000000002, 0.23404255319148945, -0.36170212765957444]);
     }
 
     #[test]
