@@ -216,6 +216,39 @@ pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
         };
         s.push_str(&format!("{c:<16} min {:.5}  median {:.5}  ({} responses)   {paper}\n", sm.min, sm.median, sm.count));
     }
+    s.push_str(&vpb_report(models)?);
+    Ok(s)
+}
+
+/// The part of each edge's internal energy drawn through VPB at the nominal
+/// run: rise_power and fall_power count VPWR and VPB together (the decks
+/// hold them on two sources at one voltage), while the kit's related_pg_pin
+/// names VPWR; VPWR alone would differ from what is written by this much.
+pub fn vpb_report(models: &[CellModel]) -> Result<String, String> {
+    // A report, not a check: a nominal run without the VPB tables (results
+    // written before they were recorded) is said so.
+    let mut s = String::from("energy drawn through VPB per edge at the nominal run (the written energy counts VPWR and VPB together):\n");
+    for m in models {
+        let mut worst: Option<(f64, String)> = None;
+        let mut missing = false;
+        for a in &m.nominal.arcs {
+            for (edge, t) in [("rise", &a.rise_vpb_energy), ("fall", &a.fall_vpb_energy)] {
+                let Some(t) = t.as_ref() else {
+                    missing = true;
+                    continue;
+                };
+                for (i, j, v) in t.iter_points() {
+                    if worst.as_ref().is_none_or(|(w, _)| v.abs() > *w) {
+                        worst = Some((v.abs(), format!("arc {} {edge}_power ({i},{j}): {v:.3e} J", a.pin)));
+                    }
+                }
+            }
+        }
+        match worst {
+            Some((w, at)) if !missing => s.push_str(&format!("  {:<8} greatest |E_VPB| {:.2} fJ at {at}\n", m.cell, w * 1e15)),
+            _ => s.push_str(&format!("  {:<8} not recorded in its nominal run\n", m.cell)),
+        }
+    }
     Ok(s)
 }
 
