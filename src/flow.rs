@@ -151,15 +151,22 @@ pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
 /// power-pin checks before it is kept.
 pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<PathBuf>, String> {
     let kit = Kit::locate(kit)?;
-    let models = read_models(&paths.model())?;
+    let (models, model_sha256) = crate::check::verdicts::read_models_hashed(&paths.model())?;
     let (_, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
-    let ex = exclusions_at(paths, x)?;
-    for e in &ex {
-        eprintln!("irsmith: left out of {}.lib (on UNMET.md: its surrogate misses): {}", e.cell, e.entry);
+    let left_out = exclusions_at(paths, &models, &model_sha256, x)?;
+    let ex: Vec<crate::check::entry::Exclusion> = left_out.iter().map(|v| v.exclusion()).collect::<Result<_, _>>()?;
+    for v in &left_out {
+        eprintln!("irsmith: left out of {}.lib (its verdict misses): {}", v.cell, v.describe());
     }
     let mut written = Vec::new();
     for m in &models {
         let def = cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?;
+        // A missed pin capacitance leaves the whole cell out: a cell without
+        // its pin capacitance is not usable by a tool.
+        if crate::check::entry::cell_left_out(&ex, def.name) {
+            eprintln!("irsmith: cell {} is not written: a pin capacitance of it misses", def.name);
+            continue;
+        }
         let netlist = crate::deck::Netlist::read(&def.netlist_path(&paths.root))?;
         let r = m.predict(x);
         let lib = crate::predict::liberty_out::cell_library(&format!("irsmith_{}_{}", def.name, crate::predict::liberty_out::corner_name(&header)), def, &r, &header, crate::predict::liberty_out::gate_area(&netlist), &ex);
@@ -168,7 +175,11 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
             return Err(format!("cell {}: written Liberty fails the power-pin checks: {}", def.name, problems.join("; ")));
         }
         // Notes at the top of the file: what it is and how it was made.
-        let notes = vec![format!("irsmith {}: predicted Liberty of cell {} at coded point {:?}", env!("CARGO_PKG_VERSION"), def.name, x.0)];
+        let mut notes = vec![format!("irsmith {}: predicted Liberty of cell {} at coded point {:?}", env!("CARGO_PKG_VERSION"), def.name, x.0)];
+        // The entries left out of this file, each with its verdict.
+        for v in left_out.iter().filter(|v| v.cell == def.name) {
+            notes.push(format!("left out (its verdict misses the specification's limit): {}", v.describe()));
+        }
         let p = dir.join(format!("{}.lib", def.name));
         write_atomic(&p, &format!("{}{lib}", crate::liberty::comment_block(&notes)))?;
         written.push(p);
@@ -176,12 +187,16 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
     Ok(written)
 }
 
-/// The entries left out of the library written at `x`: none at the nominal
-/// point, where the prediction is the characterised run itself (anchored,
-/// see predict::model), and UNMET.md's list everywhere else.
-pub fn exclusions_at(paths: &Paths, x: &Coded) -> Result<Vec<crate::check::unmet::Exclusion>, String> {
-    let ex = crate::check::unmet::read_exclusions(&paths.root)?;
-    Ok(if *x == Coded::NOMINAL { Vec::new() } else { ex })
+/// The entries left out of the library written at `x`, with their
+/// verdicts: none at the nominal point, where the prediction is the
+/// characterised run itself (anchored, see predict::model), and everywhere
+/// else exactly the entries whose verdict misses. The verdicts
+/// (out/verdicts.json) are read and checked against model.json at every
+/// point, the nominal one too: missing, garbled or made for another model
+/// is an error.
+pub fn exclusions_at(paths: &Paths, models: &[CellModel], model_sha256: &str, x: &Coded) -> Result<Vec<crate::check::verdicts::EntryVerdict>, String> {
+    let v = crate::check::verdicts::read_verdicts(paths, models, model_sha256)?;
+    Ok(if *x == Coded::NOMINAL { Vec::new() } else { v.missed().into_iter().cloned().collect() })
 }
 
 pub fn merge(files: &[PathBuf], name: &str, output: &Path) -> Result<(), String> {
@@ -194,4 +209,48 @@ pub fn merge(files: &[PathBuf], name: &str, output: &Path) -> Result<(), String>
         return Err(format!("merged library fails the power-pin checks: {}", problems.join("; ")));
     }
     write_atomic(output, &lib.to_string())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::check::accuracy::fixtures::{gate_case, models};
+    use crate::check::verdicts::verdicts_path;
+
+    /// predict needs verdicts made for the model it reads, at the nominal
+    /// point too; a missed pin capacitance leaves the cell's file out.
+    #[test]
+    fn predict_follows_the_verdicts_and_refuses_stale_or_missing_ones() {
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "corners" {
+                let r = rs.iter_mut().find(|r| r.cell == "inv_4").unwrap();
+                r.pin_caps[0].fall *= 1.1;
+            }
+        };
+        let c = gate_case("predict", &[], &models(), &plant, true);
+        let x = doe::holdout_points()[3];
+        let dir = c.dir.join("lib");
+        let files = predict(&c.paths, "sky130A", &x, &dir).unwrap();
+        let names: Vec<String> = files.iter().map(|f| f.file_name().unwrap().to_string_lossy().to_string()).collect();
+        assert_eq!(names, vec!["nand2_1.lib", "nand3_1.lib"], "inv_4 is left out whole");
+        let files = predict(&c.paths, "sky130A", &Coded::NOMINAL, &c.dir.join("nominal")).unwrap();
+        assert_eq!(files.len(), 3, "nothing is left out at the nominal point");
+        // Verdicts for another model.json, garbled, missing: an error at
+        // every point.
+        let model = std::fs::read_to_string(c.paths.model()).unwrap();
+        std::fs::write(c.paths.model(), format!(" {model}")).unwrap();
+        for p in [x, Coded::NOMINAL] {
+            let e = predict(&c.paths, "sky130A", &p, &dir).unwrap_err();
+            assert!(e.contains("made for another model.json") && e.contains("run irsmith validate"), "{e}");
+        }
+        std::fs::write(c.paths.model(), &model).unwrap();
+        std::fs::write(verdicts_path(&c.paths), "{\"model_sha256\": 3}").unwrap();
+        for p in [x, Coded::NOMINAL] {
+            assert!(predict(&c.paths, "sky130A", &p, &dir).unwrap_err().contains("not a verdicts file"));
+        }
+        std::fs::remove_file(verdicts_path(&c.paths)).unwrap();
+        for p in [x, Coded::NOMINAL] {
+            assert!(predict(&c.paths, "sky130A", &p, &dir).unwrap_err().contains("run irsmith validate"));
+        }
+    }
 }

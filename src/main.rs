@@ -39,7 +39,15 @@ enum Cmd {
     },
     /// Fit the quadratic surrogate of every response from nominal + training runs.
     Fit,
-    /// Write the predicted Liberty of a variant point, one file per cell.
+    /// Judge every Liberty entry of every modelled cell at the held-out and
+    /// dVth pair-corner points against direct runs; write out/verdicts.json.
+    Validate {
+        /// Parallel ngspice workers (one thread each).
+        #[arg(long, short = 'j', default_value_t = 2)]
+        jobs: usize,
+    },
+    /// Write the predicted Liberty of a variant point, one file per cell;
+    /// the entries whose verdict misses are left out.
     Predict {
         /// Coded point x1..x6 in [-1, 1] (dVthP, dVthN, LrP, LrN, WrP, WrN); default nominal.
         #[arg(long, value_delimiter = ',', allow_hyphen_values = true)]
@@ -84,6 +92,17 @@ fn run(cli: Cli) -> Result<(), String> {
             let text = flow::fit_report(&models)?;
             print!("{text}");
             flow::write_atomic(&paths.reports().join("fit.txt"), &text)
+        }
+        Cmd::Validate { jobs } => {
+            let (v, lines) = irsmith::check::validate::validate(&paths, &cli.kit, jobs)?;
+            for l in lines {
+                println!("{l}");
+            }
+            for e in &v.verdicts {
+                println!("{} {}", if e.pass { "PASS" } else { "MISS" }, e.describe());
+            }
+            println!("verdicts: {} entries, {} miss; wrote {}", v.verdicts.len(), v.missed().len(), irsmith::check::verdicts::verdicts_path(&paths).display());
+            Ok(())
         }
         Cmd::Predict { point, lib_dir } => {
             let x = if point.is_empty() {

@@ -1,10 +1,13 @@
 //! The held-out and corner accuracy gates: predicted Liberty, written and
 //! read back, against direct ngspice runs, entry by entry.
-use super::compare::{histogram, judge, rel_error, Item, Limit, Verdict};
-use super::unmet::{arc_left_out, leakage_left_out, read_exclusions, Exclusion};
+use super::compare::{histogram, judge, Item, Limit, Verdict};
+use super::entry::{cell_entries, cell_left_out, model_entries, Entry, Exclusion};
+use super::unmet::read_exclusions;
+use super::validate::{check_direct_points, class_limit, entry_items, worst, Judged, CLASSES};
+use super::verdicts::read_model_and_verdicts;
 use crate::cells::{self, CellDef};
 use crate::deck::Kit;
-use crate::flow::{self, read_models, read_results, Paths};
+use crate::flow::{self, read_results, Paths};
 use crate::liberty::{self, Cell};
 use crate::predict::liberty_out;
 use crate::predict::model::CellModel;
@@ -45,88 +48,30 @@ pub fn result_table<'a>(r: &'a CellResult, class: &str, pin: &str) -> Result<&'a
 }
 
 /// Items comparing a written-and-read-back Liberty cell with direct results,
-/// by class name (table classes, leakage, pin_capacitance).
+/// by class (check::validate::CLASSES, in order), over every entry of the
+/// cell that `ex` does not leave out.
 pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, tag: &str, ex: &[Exclusion]) -> Result<Vec<(String, Vec<Item>)>, String> {
-    let mut out = Vec::new();
-    for (class, _) in TABLE_CLASSES {
-        let mut items = Vec::new();
-        for pin in def.inputs.iter().filter(|p| !arc_left_out(ex, def.name, p)) {
-            let l = liberty_table(lib, def.output, class, pin)?;
-            let d = result_table(direct, class, pin)?;
-            if l.index_1 != d.index_1 && l.index_1.iter().zip(&d.index_1).any(|(a, b)| rel_error(*a, *b) > 1e-6) {
-                return Err(format!("cell {} {class} {pin}: index_1 differs from the direct run's", def.name));
-            }
-            for (i, j, v) in d.iter_points() {
-                let lv = l.values.get(i).and_then(|r| r.get(j)).copied().ok_or_else(|| format!("cell {} {class} {pin}: no value at ({i},{j})", def.name))?;
-                items.push(Item::new(format!("{tag} {} {pin}->{} {class} ({i},{j})", def.name, def.output), lv, v));
-            }
+    let mut out: Vec<(String, Vec<Item>)> = CLASSES.iter().map(|c| (c.to_string(), Vec::new())).collect();
+    for e in cell_entries(def) {
+        if ex.contains(&Exclusion { cell: def.name.to_string(), entry: e.clone() }) {
+            continue;
         }
-        out.push((class.to_string(), items));
+        for j in entry_items(def, lib, direct, &e, tag)? {
+            out.iter_mut().find(|(c, _)| c == j.class).expect("known class").1.push(j.item);
+        }
     }
-    // Timing sense: -1 negative_unate, +1 positive_unate, 0 non_unate, from
-    // the Liberty and from the direct run's settled output levels.
-    let mut sense = Vec::new();
-    for pin in def.inputs.iter().filter(|p| !arc_left_out(ex, def.name, p)) {
-        let out = lib.pin(def.output).ok_or_else(|| format!("cell {}: no pin {}", def.name, def.output))?;
-        let tg = out.timing.iter().find(|g| g.related_pin == *pin).ok_or_else(|| format!("cell {}: no timing group for {pin}", def.name))?;
-        let lib_sense = match tg.timing_sense.as_deref() {
-            Some("negative_unate") => -1.0,
-            Some("positive_unate") => 1.0,
-            Some("non_unate") => 0.0,
-            other => return Err(format!("cell {} arc {pin}: timing_sense {other:?} is not a Liberty sense", def.name)),
-        };
-        let a = direct.arc(pin).ok_or_else(|| format!("cell {}: no arc {pin}", def.name))?;
-        let swing = a.out_after_input_rise - a.out_after_input_fall;
-        let sim_sense = if swing < -0.5 * direct.vdd {
-            -1.0
-        } else if swing > 0.5 * direct.vdd {
-            1.0
-        } else {
-            0.0
-        };
-        sense.push(Item::new(format!("{tag} {} {pin}->{} timing_sense", def.name, def.output), lib_sense, sim_sense));
-    }
-    out.push(("timing_sense".into(), sense));
-    let mut leak = Vec::new();
-    for l in direct.leakage.iter().filter(|l| !leakage_left_out(ex, def.name, &l.when)) {
-        let lp = lib
-            .leakage_power
-            .iter()
-            .find(|g| g.when.as_deref().map(normalise_when) == Some(normalise_when(&l.when)))
-            .ok_or_else(|| format!("cell {}: no leakage_power for when \"{}\"", def.name, l.when))?;
-        // Leakage power over VDD: the current the state draws.
-        leak.push(Item::new(format!("{tag} {} leakage when {}", def.name, l.when), lp.value / direct.vdd, l.current));
-    }
-    out.push(("leakage".into(), leak));
-    let mut caps = Vec::new();
-    for pc in &direct.pin_caps {
-        let p = lib.pin(&pc.pin).ok_or_else(|| format!("cell {}: no pin {}", def.name, pc.pin))?;
-        let get = |v: Option<f64>, what: &str| v.ok_or_else(|| format!("cell {} pin {}: no {what}", def.name, pc.pin));
-        caps.push(Item::new(format!("{tag} {} pin {} rise_capacitance", def.name, pc.pin), get(p.rise_capacitance, "rise_capacitance")?, pc.rise));
-        caps.push(Item::new(format!("{tag} {} pin {} fall_capacitance", def.name, pc.pin), get(p.fall_capacitance, "fall_capacitance")?, pc.fall));
-        caps.push(Item::new(format!("{tag} {} pin {} capacitance", def.name, pc.pin), get(p.capacitance, "capacitance")?, 0.5 * (pc.rise + pc.fall)));
-    }
-    out.push(("pin_capacitance".into(), caps));
     Ok(out)
 }
 
-fn normalise_when(w: &str) -> String {
-    w.replace(' ', "").replace('*', "&")
-}
-
-pub fn class_limit(class: &str) -> Limit {
-    match class {
-        "leakage" => LEAKAGE_LIMIT,
-        "pin_capacitance" => PIN_CAP_LIMIT,
-        "timing_sense" => SENSE_LIMIT,
-        c => TABLE_CLASSES.iter().find(|(n, _)| *n == c).map(|(_, l)| *l).expect("known class"),
-    }
-}
-
 /// Write the predicted Liberty of `model` at `x` into `dir`, read it back and
-/// return the typed cell: comparisons see what a tool would read.
+/// return the typed cell: comparisons see what a tool would read. A cell
+/// whose pin capacitance is left out is not written at all (see
+/// check::entry), so asking for it is an error.
 pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty::Header, root: &Path, dir: &Path, ex: &[Exclusion]) -> Result<Cell, String> {
     let def = cells::find(&model.cell).ok_or_else(|| format!("unknown cell {}", model.cell))?;
+    if cell_left_out(ex, def.name) {
+        return Err(format!("cell {} is left out of the written library (a pin capacitance misses): no Liberty to read", def.name));
+    }
     let netlist = crate::deck::Netlist::read(&def.netlist_path(root))?;
     let r = model.predict(x);
     let lib = liberty_out::cell_library(&format!("irsmith_{}", def.name), def, &r, header, liberty_out::gate_area(&netlist), ex);
@@ -136,48 +81,99 @@ pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty
     liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())
 }
 
+/// Whether a written cell holds the group of an entry (a left-out entry
+/// must not be there).
+fn entry_written(def: &CellDef, c: &Cell, e: &Entry) -> bool {
+    let out = c.pin(def.output);
+    match e {
+        Entry::Leakage(w) => c.cell_leakage_power.is_some() || c.leakage_power.iter().any(|l| l.when.as_deref() == Some(w.as_str())),
+        Entry::Timing(p) => out.is_some_and(|o| o.timing.iter().any(|t| t.related_pin == *p)),
+        Entry::InternalPower(p) => out.is_some_and(|o| o.internal_power.iter().any(|t| t.related_pin.as_deref() == Some(p.as_str()))),
+        Entry::PinCapacitance(_) => true,
+    }
+}
+
 /// Compare predictions (through written Liberty) with direct runs at the
-/// points of a result set, per cell and class.
+/// points of a result set, per cell and class. What is written follows the
+/// verdicts (out/verdicts.json, checked against model.json): an entry whose
+/// verdict misses is left out, measured here with nothing left out and
+/// reported with its error; a left-out entry that misses at these points
+/// and is not on UNMET.md's list fails the gate. Every cell of the cell set
+/// must be modelled and every class must have a written item judged.
 pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result<Outcome, String> {
-    let models = read_models(&paths.model())?;
+    let (models, verdicts) = read_model_and_verdicts(paths)?;
+    let missed = verdicts.exclusions()?;
+    let listed = read_exclusions(&paths.root)?;
     let direct = read_results(&paths.results(set))?;
-    let all_ex = read_exclusions(&paths.root)?;
+    let declared = flow::point_set(set)?;
     let (_, header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let mut report = String::new();
     let _ = writeln!(report, "{title}: predicted Liberty (written, read back) against direct ngspice runs at {} results", direct.len());
     let _ = writeln!(report, "limits: the specification's delay 5 % or 2 ps (also applied here to transitions), internal energy 5 % or 1 fJ, leakage 5 % or 1 pA; its 5 % applied to pin capacitance; timing_sense exact");
+    let _ = writeln!(report, "left out: the {} entries whose verdict misses (out/verdicts.json, model sha256 {}); each is measured here as predicted with nothing left out; one that misses here and is not on UNMET.md's list fails the gate", missed.len(), verdicts.model_sha256);
+    let names: Vec<&str> = cells::CELLS.iter().map(|c| c.name).collect();
+    if let Err(e) = check_direct_points(set, &declared, &direct, &names) {
+        let _ = writeln!(report, "MISS direct runs: {e}");
+        return Ok(Outcome { gate: set.to_string(), pass: false, report });
+    }
+    let _ = writeln!(
+        report,
+        "direct runs: exactly the {} declared {set} points for each of {}{}",
+        declared.len(),
+        names.join(", "),
+        if set == "holdout" { "; none is a training or selection point" } else { "" }
+    );
+    if let Some(m) = models.iter().find(|m| cells::find(&m.cell).is_none()) {
+        return Err(format!("model of unknown cell {}", m.cell));
+    }
     let mut pass = true;
     let mut missed_cells = Vec::new();
-    let mut all_ratios: Vec<(String, Vec<f64>)> = Vec::new();
-    for m in &models {
-        let def = cells::find(&m.cell).ok_or_else(|| format!("unknown cell {}", m.cell))?;
-        let runs: Vec<&CellResult> = direct.iter().filter(|r| r.cell == m.cell).collect();
-        if runs.is_empty() {
-            return Err(format!("{title}: no direct runs of cell {}", m.cell));
-        }
-        let mut by_class: Vec<(String, Vec<Item>)> = Vec::new();
-        let mut left_out: Vec<(String, Vec<Item>)> = Vec::new();
-        for (k, r) in runs.iter().enumerate() {
-            let ex = if r.point == crate::point::Coded::NOMINAL { Vec::new() } else { all_ex.clone() };
-            let dir = paths.out.join("check").join(set).join(format!("{}-{k:02}", m.cell));
-            let cell = written_cell(m, &r.point, &header, &paths.root, &dir, &ex)?;
-            for (class, items) in cell_items(def, &cell, r, &format!("point {k:02}"), &ex)? {
-                match by_class.iter_mut().find(|(c, _)| *c == class) {
-                    Some(slot) => slot.1.extend(items),
-                    None => by_class.push((class, items)),
-                }
-            }
-            for (entry, items) in left_out_items(def, &m.predict(&r.point), r, &format!("point {k:02}"), &ex)? {
-                match left_out.iter_mut().find(|(c, _)| *c == entry) {
-                    Some(slot) => slot.1.extend(items),
-                    None => left_out.push((entry, items)),
+    let mut all_ratios: Vec<(String, Vec<f64>)> = CLASSES.iter().map(|c| (c.to_string(), Vec::new())).collect();
+    for def in cells::CELLS {
+        let Some(m) = models.iter().find(|m| m.cell == def.name) else {
+            let _ = writeln!(report, "
+MISS cell {}: no model in model.json, nothing judged", def.name);
+            pass = false;
+            missed_cells.push(def.name.to_string());
+            continue;
+        };
+        let entries = model_entries(def, m)?;
+        let cell_ex: Vec<Exclusion> = missed.iter().filter(|e| e.cell == def.name).cloned().collect();
+        let mut by_class: Vec<(String, Vec<Item>)> = CLASSES.iter().map(|c| (c.to_string(), Vec::new())).collect();
+        let mut left_out: Vec<(Entry, Vec<Judged>)> = Vec::new();
+        for (k, p) in declared.iter().enumerate() {
+            let r = direct.iter().find(|r| r.cell == def.name && crate::doe::same_point(&r.point, &p.point)).expect("checked above");
+            // At the nominal point the prediction is the characterised run:
+            // nothing is left out there.
+            let ex = if r.point == crate::point::Coded::NOMINAL { Vec::new() } else { cell_ex.clone() };
+            let dir = paths.out.join("check").join(set).join(format!("{}-{k:02}", def.name));
+            let written = if cell_left_out(&ex, def.name) { None } else { Some(written_cell(m, &r.point, &header, &paths.root, &dir, &ex)?) };
+            let full = if ex.is_empty() { None } else { Some(written_cell(m, &r.point, &header, &paths.root, &dir.join("nothing-left-out"), &[])?) };
+            for e in &entries {
+                let is_out = written.is_none() || ex.iter().any(|x| x.entry == *e);
+                if is_out {
+                    if let Some(w) = &written {
+                        if entry_written(def, w, e) {
+                            return Err(format!("cell {} {e}: written at {} although its verdict misses", def.name, p.name));
+                        }
+                    }
+                    let items = entry_items(def, full.as_ref().expect("something is left out"), r, e, &p.name)?;
+                    match left_out.iter_mut().find(|(x, _)| x == e) {
+                        Some(slot) => slot.1.extend(items),
+                        None => left_out.push((e.clone(), items)),
+                    }
+                } else {
+                    for j in entry_items(def, written.as_ref().expect("written"), r, e, &p.name)? {
+                        by_class.iter_mut().find(|(c, _)| c == j.class).expect("known class").1.push(j.item);
+                    }
                 }
             }
         }
         let mut cell_pass = true;
-        let _ = writeln!(report, "\ncell {} ({} points)", m.cell, runs.len());
+        let _ = writeln!(report, "\ncell {} ({} points)", m.cell, declared.len());
         for (class, items) in &by_class {
             if items.is_empty() {
+                let _ = writeln!(report, "  {class:<16} none written: every entry of it is left out (below)");
                 continue;
             }
             let limit = class_limit(class);
@@ -196,42 +192,46 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
             for line in histogram(&format!("{} {class}", m.cell), &ratios).lines() {
                 let _ = writeln!(report, "    {line}");
             }
-            match all_ratios.iter_mut().find(|(c, _)| c == class) {
-                Some(s) => s.1.extend(ratios.iter().copied()),
-                None => all_ratios.push((class.clone(), ratios.clone())),
-            }
+            all_ratios.iter_mut().find(|(c, _)| c == class).expect("known class").1.extend(ratios.iter().copied());
             for f in v.failures.iter().take(5) {
                 let _ = writeln!(report, "    miss: {f}");
             }
             cell_pass &= v.pass();
         }
         for (entry, items) in &left_out {
-            let limit = if entry.starts_with("leakage") { LEAKAGE_LIMIT } else { DELAY_LIMIT };
-            let v = judge(items, limit).map_err(|e| format!("{title} {} {entry}: {e}", m.cell))?;
-            let _ = writeln!(
-                report,
-                "  left out (UNMET.md): {} {entry}: surrogate worst error {:.3e} (allowed {:.3e}, ratio {:.3}), worst relative {:.2} %{}",
-                m.cell,
-                v.worst_error,
-                v.worst_allowed,
-                v.worst_ratio,
-                100.0 * v.worst_rel,
-                if v.pass() { "; within the limits at these points" } else { "" }
-            );
+            let (w, _) = worst(items.iter().map(|j| (j, ())))?.ok_or_else(|| format!("{title} {} {entry}: nothing measured", m.cell))?;
+            let past = items.iter().filter(|j| j.misses()).count();
+            let ratio = if w.ratio().is_finite() { format!("{:.3}", w.ratio()) } else { "infinite".into() };
+            let what = format!("{} {entry}: worst error {:.3e} (allowed {:.3e}, ratio {ratio}) at {}; {past} of {} items past the limit", m.cell, w.item.error(), w.allowed(), w.item.label, items.len());
+            let is_listed = listed.contains(&Exclusion { cell: m.cell.clone(), entry: entry.clone() });
+            let why = if cell_ex.iter().any(|x| x.entry == *entry) { "its verdict misses" } else { "with its cell: a pin capacitance misses" };
+            if past == 0 {
+                let _ = writeln!(report, "  left out ({why}): {what}; within the limits at these points");
+            } else if is_listed {
+                let _ = writeln!(report, "  left out ({why}), listed on UNMET.md: {what}");
+            } else {
+                let _ = writeln!(report, "  MISS left out ({why}), not on UNMET.md: {what}");
+                cell_pass = false;
+            }
         }
         if !cell_pass {
             missed_cells.push(m.cell.clone());
         }
         pass &= cell_pass;
     }
-    let _ = writeln!(report, "\nerror histograms per arc class, every cell and point");
+    let _ = writeln!(report, "\nerror histograms per arc class, every cell and point (written entries)");
     for (class, ratios) in &all_ratios {
+        if ratios.is_empty() {
+            let _ = writeln!(report, "  MISS {class}: no written item judged at any cell or point");
+            pass = false;
+            continue;
+        }
         for line in histogram(class, ratios).lines() {
             let _ = writeln!(report, "  {line}");
         }
     }
     if !missed_cells.is_empty() {
-        let _ = writeln!(report, "\ncells with a written entry that misses: {}", missed_cells.join(", "));
+        let _ = writeln!(report, "\ncells with a miss that fails the gate: {}", missed_cells.join(", "));
     }
     Ok(Outcome { gate: set.to_string(), pass, report })
 }
@@ -247,33 +247,12 @@ fn ratio_of(it: &Item, limit: Limit) -> f64 {
     }
 }
 
-/// The surrogate's values of the left-out entries against direct runs, for
-/// the report: (entry name, items). The arc entries pool the arc's delay
-/// and transition tables, judged by the delay limit.
-pub fn left_out_items(def: &CellDef, predicted: &CellResult, direct: &CellResult, tag: &str, ex: &[Exclusion]) -> Result<Vec<(String, Vec<Item>)>, String> {
-    let mut out = Vec::new();
-    for l in direct.leakage.iter().filter(|l| leakage_left_out(ex, def.name, &l.when)) {
-        let p = predicted.leakage.iter().find(|q| q.when == l.when).ok_or_else(|| format!("no predicted state {}", l.when))?;
-        out.push((format!("leakage when {}", l.when), vec![Item::new(format!("{tag} {} leakage when {}", def.name, l.when), p.current, l.current)]));
-    }
-    for pin in def.inputs.iter().filter(|p| arc_left_out(ex, def.name, p)) {
-        let mut items = Vec::new();
-        for class in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
-            let pt = result_table(predicted, class, pin)?;
-            let dt = result_table(direct, class, pin)?;
-            for (i, j, v) in dt.iter_points() {
-                items.push(Item::new(format!("{tag} {} {pin} {class} ({i},{j})", def.name), pt.values[i][j], v));
-            }
-        }
-        out.push((format!("arc {pin}"), items));
-    }
-    Ok(out)
-}
-
 /// Test fixtures shared by the gate tests.
 #[cfg(test)]
 pub(crate) mod fixtures {
     use super::*;
+    use crate::predict::model::{ArcModel, TableModel};
+    use crate::sim::characterise::NamedPoint;
     use crate::sim::result::{ArcResult, Leakage, PinCap};
     use crate::table::Table;
 
@@ -282,18 +261,21 @@ pub(crate) mod fixtures {
         liberty::read_library(&kit.liberty_tt).unwrap().1
     }
 
-    /// A nand2_1 result whose table corners all differ.
-    pub fn synthetic() -> CellResult {
+    /// A result of `def` whose table corners all differ. Every table has a
+    /// point where the absolute term of its limit rules (the smallest value:
+    /// delays under 40 ps, energies under 20 fJ) and one where the relative
+    /// term rules (the largest).
+    pub fn synthetic_cell(def: &CellDef) -> CellResult {
         let s: Vec<f64> = (0..7).map(|i| 0.01e-9 * (1.0 + i as f64)).collect();
         let l: Vec<f64> = (0..7).map(|j| 0.001e-12 * (1.0 + 2.0 * j as f64)).collect();
         let t = |base: f64, a: f64, b: f64| Table::new(s.clone(), l.clone(), (0..7).map(|i| (0..7).map(|j| base + a * i as f64 + b * j as f64 + 1e-3 * base * (i * j) as f64).collect()).collect());
         let arc = |pin: &str, k: f64| ArcResult {
             pin: pin.into(),
-            cell_rise: t(100e-12 * k, 20e-12, 30e-12),
-            cell_fall: t(80e-12 * k, 15e-12, 25e-12),
-            rise_transition: t(60e-12 * k, 10e-12, 40e-12),
-            fall_transition: t(50e-12 * k, 9e-12, 35e-12),
-            rise_power: t(20e-15 * k, 1e-15, 2e-15),
+            cell_rise: t(10e-12 * k, 20e-12, 30e-12),
+            cell_fall: t(8e-12 * k, 15e-12, 25e-12),
+            rise_transition: t(6e-12 * k, 10e-12, 40e-12),
+            fall_transition: t(5e-12 * k, 9e-12, 35e-12),
+            rise_power: t(2e-15 * k, 2e-15, 3e-15),
             fall_power: t(-10e-15 * k, 0.5e-15, -3e-15),
             rise_vpb_energy: None,
             fall_vpb_energy: None,
@@ -301,21 +283,109 @@ pub(crate) mod fixtures {
             out_after_input_fall: 1.8,
         };
         CellResult {
-            cell: "nand2_1".into(),
+            cell: def.name.into(),
             point: crate::point::Coded::NOMINAL,
             vdd: 1.8,
-            arcs: vec![arc("A", 1.0), arc("B", 1.3)],
-            pin_caps: vec![PinCap { pin: "A".into(), rise: 2.4e-15, fall: 2.3e-15 }, PinCap { pin: "B".into(), rise: 2.5e-15, fall: 2.2e-15 }],
-            leakage: ["!A&!B", "!A&B", "A&!B", "A&B"].iter().enumerate().map(|(k, w)| Leakage { when: w.to_string(), current: 1e-12 * 10f64.powi(k as i32), vpb: None, devices: vec![] }).collect(),
+            arcs: def.inputs.iter().enumerate().map(|(k, p)| arc(p, 1.0 + 0.3 * k as f64)).collect(),
+            pin_caps: def.inputs.iter().enumerate().map(|(k, p)| PinCap { pin: p.to_string(), rise: 2.4e-15 + 0.1e-15 * k as f64, fall: 2.3e-15 - 0.1e-15 * k as f64 }).collect(),
+            leakage: def.leakage_states().into_iter().enumerate().map(|(k, (_, w))| Leakage { when: w, current: 1e-12 * 10f64.powi((k % 4) as i32), vpb: None, devices: vec![] }).collect(),
         }
+    }
+
+    /// The nand2_1 result (states !A&!B .. A&B at 1 pA .. 1 nA).
+    pub fn synthetic() -> CellResult {
+        synthetic_cell(cells::find("nand2_1").unwrap())
+    }
+
+    /// A model of every cell of the cell set whose prediction is its
+    /// synthetic result at every point (every coefficient 0).
+    pub fn models() -> Vec<CellModel> {
+        let zero = || vec![0.0; crate::fit::NTERMS];
+        let table = || TableModel { beta: vec![vec![zero(); 7]; 7] };
+        cells::CELLS
+            .iter()
+            .map(|def| CellModel {
+                cell: def.name.into(),
+                nominal: synthetic_cell(def),
+                arcs: def.inputs.iter().map(|p| ArcModel { pin: p.to_string(), d_cell_rise: table(), d_cell_fall: table(), rise_transition: table(), fall_transition: table(), rise_power: table(), fall_power: table() }).collect(),
+                pin_caps: def.inputs.iter().map(|p| (p.to_string(), zero(), zero())).collect(),
+                leakage: def.leakage_states().into_iter().map(|(_, w)| (w, zero())).collect(),
+                adj_r2: vec![],
+                n_points: 0,
+            })
+            .collect()
+    }
+
+    /// Direct runs equal to each model's prediction at `points`, cell by
+    /// cell.
+    pub fn runs_at(models: &[CellModel], points: &[NamedPoint]) -> Vec<CellResult> {
+        models.iter().flat_map(|m| points.iter().map(move |p| m.predict(&p.point))).collect()
+    }
+
+    /// An output and project folder for a gate: the cells' netlists, an
+    /// UNMET.md with `unmet_rows` in its left-out table, the models, the
+    /// held-out and corner runs equal to the predictions (changed by
+    /// `plant`), and verdicts made from `verdict_sets` (the runs before
+    /// `plant` when None).
+    pub struct GateCase {
+        pub dir: std::path::PathBuf,
+        pub paths: Paths,
+    }
+
+    impl Drop for GateCase {
+        fn drop(&mut self) {
+            let _ = std::fs::remove_dir_all(&self.dir);
+        }
+    }
+
+    pub fn gate_case(name: &str, unmet_rows: &[&str], models: &[CellModel], plant: &dyn Fn(&str, &mut Vec<CellResult>), verdicts_from_planted: bool) -> GateCase {
+        use crate::check::validate::{judge_sets, SetRuns};
+        let dir = std::env::temp_dir().join(format!("irsmith-gate-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        let root = dir.join("root");
+        std::fs::create_dir_all(&root).unwrap();
+        for d in ["cells", "tests"] {
+            std::os::unix::fs::symlink(Path::new(env!("CARGO_MANIFEST_DIR")).join(d), root.join(d)).unwrap();
+        }
+        let mut unmet = String::from("# UNMET\n\n## Left out of the written library\n\n| cell | entry | measured worst error | limit |\n|---|---|---|---|\n");
+        for r in unmet_rows {
+            unmet.push_str(r);
+            unmet.push('\n');
+        }
+        std::fs::write(root.join("UNMET.md"), unmet).unwrap();
+        let paths = Paths::new(&root, &dir.join("out"), &dir.join("cache"));
+        let text = serde_json::to_string(models).unwrap();
+        flow::write_atomic(&paths.model(), &text).unwrap();
+        let hash = crate::check::verdicts::sha256_hex(text.as_bytes());
+        let all = self::models();
+        let mut sets = Vec::new();
+        for s in ["holdout", "corners"] {
+            let points = flow::point_set(s).unwrap();
+            let clean = runs_at(&all, &points);
+            let mut planted = clean.clone();
+            plant(s, &mut planted);
+            flow::write_atomic(&paths.results(s), &serde_json::to_string(&planted).unwrap()).unwrap();
+            let direct = if verdicts_from_planted { planted } else { clean };
+            let direct: Vec<CellResult> = direct.into_iter().filter(|r| models.iter().any(|m| m.cell == r.cell)).collect();
+            sets.push(SetRuns { set: s.to_string(), points, direct });
+        }
+        if !models.is_empty() {
+            let v = judge_sets(models, &hash, &header(), &root, &dir.join("work"), &sets).unwrap();
+            flow::write_atomic(&crate::check::verdicts::verdicts_path(&paths), &serde_json::to_string(&v).unwrap()).unwrap();
+        } else {
+            let mut v = crate::check::verdicts::tests::verdicts_for(&[], &hash, &[]);
+            v.verdicts.clear();
+            flow::write_atomic(&crate::check::verdicts::verdicts_path(&paths), &serde_json::to_string(&v).unwrap()).unwrap();
+        }
+        GateCase { dir, paths }
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    use super::fixtures::{header, synthetic};
+    use crate::check::entry::Entry;
+    use super::fixtures::{gate_case, header, models, synthetic};
 
     fn written(r: &CellResult, ex: &[Exclusion]) -> Cell {
         let def = cells::find("nand2_1").unwrap();
@@ -346,30 +416,28 @@ mod tests {
     }
 
     /// One table point of one class moved just past, or just inside, its
-    /// limit: relative and absolute terms, above and below the reference.
+    /// limit: for every table class the relative term (at its largest
+    /// value) and the absolute term (at its smallest), the direct value
+    /// above and below the written one.
     #[test]
     fn one_point_just_past_its_limit_fails_only_its_class() {
         let r = synthetic();
         let lib = written(&r, &[]);
-        // Per class: the point with the largest |value| (relative term
-        // rules) and the one with the smallest (absolute term rules).
-        for (class, abs) in [("cell_rise", 2e-12), ("fall_transition", 2e-12), ("rise_power", 1e-15), ("fall_power", 1e-15)] {
-            let pick = |d: &CellResult| result_table(d, class, "B").unwrap().clone();
-            let t0 = pick(&r);
+        for (class, abs) in [("cell_rise", 2e-12), ("cell_fall", 2e-12), ("rise_transition", 2e-12), ("fall_transition", 2e-12), ("rise_power", 1e-15), ("fall_power", 1e-15)] {
+            let t0 = result_table(&r, class, "B").unwrap().clone();
             let pts: Vec<(usize, usize, f64)> = t0.iter_points().collect();
             let big = pts.iter().cloned().fold(pts[0], |a, b| if b.2.abs() > a.2.abs() { b } else { a });
             let small = pts.iter().cloned().fold(pts[0], |a, b| if b.2.abs() < a.2.abs() { b } else { a });
-            let mut cases = vec![((big.0, big.1), "rel")];
             assert!(0.05 * big.2.abs() > 1.2 * abs, "{class}: no point where the relative term rules");
-            if 0.05 * small.2.abs() < 0.8 * abs {
-                cases.push(((small.0, small.1), "abs"));
-            }
-            for ((i, j), kind) in cases {
+            assert!(0.05 * (small.2.abs() + 1.1 * abs) < 0.8 * abs, "{class}: no point where the absolute term rules");
+            for ((i, j), kind) in [((big.0, big.1), "rel"), ((small.0, small.1), "abs")] {
                 for sign in [1.0f64, -1.0] {
                     for (factor, expect_fail) in [(1.01, true), (0.99, false)] {
                         let mut d = r.clone();
                         let t = match class {
                             "cell_rise" => &mut d.arcs[1].cell_rise,
+                            "cell_fall" => &mut d.arcs[1].cell_fall,
+                            "rise_transition" => &mut d.arcs[1].rise_transition,
                             "fall_transition" => &mut d.arcs[1].fall_transition,
                             "rise_power" => &mut d.arcs[1].rise_power,
                             _ => &mut d.arcs[1].fall_power,
@@ -415,33 +483,211 @@ mod tests {
                 }
             }
         }
-        let mut d = r.clone();
-        d.pin_caps[1].fall *= 1.06;
-        assert_eq!(misses(&lib, &d, &[]), vec![("pin_capacitance".to_string(), 1)], "fall_capacitance misses; the mean moves 3 %, within 5 %");
+        // Pin capacitance (5 %, no absolute term): rise and fall of pin B,
+        // the direct value below and above the written one; just past fails
+        // that one item (the mean moves half as far), just inside passes.
+        for which in ["rise", "fall"] {
+            for sign in [1.0f64, -1.0] {
+                for (factor, expect_fail) in [(1.01, true), (0.99, false)] {
+                    let mut d = r.clone();
+                    let c = if which == "rise" { &mut d.pin_caps[1].rise } else { &mut d.pin_caps[1].fall };
+                    // Written w, direct w / (1 + sign 0.05 factor): the error
+                    // is 0.05 factor of the direct value.
+                    *c /= 1.0 + sign * 0.05 * factor;
+                    let m = misses(&lib, &d, &[]);
+                    if expect_fail {
+                        assert_eq!(m, vec![("pin_capacitance".to_string(), 1)], "{which} {sign}: {m:?}");
+                    } else {
+                        assert!(m.is_empty(), "{which} {sign} just inside: {m:?}");
+                    }
+                }
+            }
+        }
         let mut d = r.clone();
         d.arcs[0].out_after_input_rise = 1.8;
         d.arcs[0].out_after_input_fall = 0.0;
         assert_eq!(misses(&lib, &d, &[]), vec![("timing_sense".to_string(), 1)]);
     }
 
+    /// The written table must sit on the direct run's grid: index_1,
+    /// index_2 and their lengths.
+    #[test]
+    fn a_grid_that_differs_in_either_index_or_length_is_an_error() {
+        let r = synthetic();
+        let lib = written(&r, &[]);
+        let def = cells::find("nand2_1").unwrap();
+        assert!(cell_items(def, &lib, &r, "t", &[]).is_ok());
+        let mut d = r.clone();
+        d.arcs[0].cell_fall.index_2[6] *= 1.01;
+        let e = cell_items(def, &lib, &d, "t", &[]).unwrap_err();
+        assert!(e.contains("index_2"), "{e}");
+        let mut d = r.clone();
+        d.arcs[1].rise_power.index_1[0] *= 0.99;
+        assert!(cell_items(def, &lib, &d, "t", &[]).unwrap_err().contains("index_1"));
+        // One load fewer in the direct run: zip would hide it.
+        let mut d = r.clone();
+        d.arcs[0].cell_rise.index_2.pop();
+        for row in d.arcs[0].cell_rise.values.iter_mut() {
+            row.pop();
+        }
+        assert!(cell_items(def, &lib, &d, "t", &[]).unwrap_err().contains("index_2 has 7 values"));
+        let mut d = r.clone();
+        d.arcs[0].cell_rise.values.pop();
+        d.arcs[0].cell_rise.index_1.pop();
+        assert!(cell_items(def, &lib, &d, "t", &[]).unwrap_err().contains("index_1 has 7 values"));
+    }
+
     #[test]
     fn left_out_entries_are_not_written_nor_judged() {
         let r = synthetic();
         let ex = vec![
-            Exclusion { cell: "nand2_1".into(), entry: super::super::unmet::Entry::Leakage("A&B".into()) },
-            Exclusion { cell: "nand2_1".into(), entry: super::super::unmet::Entry::Arc("B".into()) },
+            Exclusion { cell: "nand2_1".into(), entry: Entry::Leakage("A&B".into()) },
+            Exclusion { cell: "nand2_1".into(), entry: Entry::Timing("B".into()) },
+            Exclusion { cell: "nand2_1".into(), entry: Entry::InternalPower("A".into()) },
         ];
         let lib = written(&r, &ex);
         assert!(lib.leakage_power.iter().all(|l| l.when.as_deref() != Some("A&B")));
         assert!(lib.cell_leakage_power.is_none(), "cell_leakage_power averages every state");
-        assert!(lib.pin("Y").unwrap().timing.iter().all(|t| t.related_pin != "B"));
+        let y = lib.pin("Y").unwrap();
+        assert!(y.timing.iter().all(|t| t.related_pin != "B"));
+        assert!(y.timing.iter().any(|t| t.related_pin == "A"));
+        assert!(y.internal_power.iter().all(|t| t.related_pin.as_deref() != Some("A")));
+        assert!(y.internal_power.iter().any(|t| t.related_pin.as_deref() == Some("B")));
         let mut d = r.clone();
         d.leakage[3].current *= 2.0;
         d.arcs[1].cell_rise.values[3][3] *= 2.0;
+        d.arcs[0].rise_power.values[3][3] *= 2.0;
         assert!(misses(&lib, &d, &ex).is_empty(), "left-out entries are reported, not judged");
         // ... but a written entry still is.
         d.arcs[0].cell_rise.values[3][3] *= 2.0;
-        assert_eq!(misses(&lib, &d, &ex), vec![("cell_rise".to_string(), 1)]);
+        d.arcs[1].fall_power.values[3][3] *= 2.0;
+        assert_eq!(misses(&lib, &d, &ex), vec![("cell_rise".to_string(), 1), ("fall_power".to_string(), 1)]);
     }
 
+    fn gate(c: &fixtures::GateCase, set: &str) -> Outcome {
+        crate::check::gates::run_one(&c.paths, &Kit::locate("sky130A").unwrap(), set, 1)
+    }
+
+    /// Nudge one value of one run of `cell` at the `k`-th point of a set.
+    fn nudge(rs: &mut [CellResult], cell: &str, k: usize, f: &dyn Fn(&mut CellResult)) {
+        let r = rs.iter_mut().filter(|r| r.cell == cell).nth(k).unwrap();
+        f(r);
+    }
+
+    #[test]
+    fn holdout_and_corner_gates_pass_clean_runs() {
+        for set in ["holdout", "corners"] {
+            let c = gate_case(&format!("clean-{set}"), &[], &models(), &|_, _| {}, false);
+            let o = gate(&c, set);
+            assert!(o.pass, "{}", o.report);
+            assert!(!o.report.contains("MISS"), "{}", o.report);
+        }
+    }
+
+    /// The corner gate on its own: one cell_fall item of nand3_1 at one
+    /// corner just past its absolute term fails that class of that cell
+    /// while every other class and cell passes; just inside passes.
+    #[test]
+    fn corners_gate_fails_on_one_item_just_past_its_limit() {
+        for (delta, expect_pass) in [(2.02e-12, false), (1.98e-12, true)] {
+            let plant = move |s: &str, rs: &mut Vec<CellResult>| {
+                if s == "corners" {
+                    nudge(rs, "nand3_1", 2, &|r| r.arcs[1].cell_fall.values[0][0] -= delta);
+                }
+            };
+            let c = gate_case(&format!("corner-{expect_pass}"), &[], &models(), &plant, false);
+            let o = gate(&c, "corners");
+            assert_eq!(o.pass, expect_pass, "{}", o.report);
+            if !expect_pass {
+                let miss: Vec<&str> = o.report.lines().filter(|l| l.contains("MISS")).collect();
+                assert_eq!(miss.len(), 1, "{}", o.report);
+                assert!(miss[0].contains("cell_fall        MISS") && miss[0].contains("corner-02 nand3_1 B->Y cell_fall (0,0)"), "{}", miss[0]);
+                assert!(o.report.contains("cells with a miss that fails the gate: nand3_1"));
+            }
+            // The held-out gate does not see it.
+            assert!(gate(&c, "holdout").pass);
+        }
+    }
+
+    /// An entry whose verdict misses is left out, measured and reported; it
+    /// fails the gate unless UNMET.md lists it.
+    #[test]
+    fn a_left_out_miss_fails_unless_listed() {
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "holdout" {
+                nudge(rs, "nand2_1", 5, &|r| r.arcs[0].rise_power.values[6][6] *= 1.2);
+            }
+        };
+        let c = gate_case("leftout", &[], &models(), &plant, true);
+        let o = gate(&c, "holdout");
+        assert!(!o.pass, "{}", o.report);
+        assert!(o.report.contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 arc A internal_power: worst error"), "{}", o.report);
+        assert!(o.report.contains("rise_power       PASS"), "the written entries pass: {}", o.report);
+        let c = gate_case("leftout-listed", &["| nand2_1 | arc A internal_power | 20 % | 5 % or 1 fJ |"], &models(), &plant, true);
+        let o = gate(&c, "holdout");
+        assert!(o.pass, "{}", o.report);
+        assert!(o.report.contains("left out (its verdict misses), listed on UNMET.md: nand2_1 arc A internal_power"), "{}", o.report);
+        // The corner gate measures the same entry within its limits there.
+        let o = gate(&c, "corners");
+        assert!(o.pass && o.report.contains("within the limits at these points"), "{}", o.report);
+    }
+
+    /// A pin capacitance that misses leaves the whole cell out; the gate
+    /// measures its entries and fails while the miss is not listed.
+    #[test]
+    fn a_missed_pin_capacitance_leaves_the_cell_out() {
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "corners" {
+                nudge(rs, "inv_4", 1, &|r| r.pin_caps[0].rise *= 1.2);
+            }
+        };
+        let c = gate_case("pincap", &[], &models(), &plant, true);
+        let o = gate(&c, "corners");
+        assert!(!o.pass, "{}", o.report);
+        assert!(o.report.contains("MISS left out (its verdict misses), not on UNMET.md: inv_4 pin A capacitance"), "{}", o.report);
+        assert!(o.report.contains("left out (with its cell: a pin capacitance misses): inv_4 arc A timing"), "{}", o.report);
+        assert!(o.report.contains("cell_rise        none written"), "{}", o.report);
+    }
+
+    /// Every cell of the cell set must be judged: a model with one cell, or
+    /// none, fails both gates.
+    #[test]
+    fn a_model_short_of_cells_fails() {
+        let one: Vec<CellModel> = models().into_iter().filter(|m| m.cell == "nand2_1").collect();
+        let c = gate_case("onecell", &[], &one, &|_, _| {}, false);
+        for set in ["holdout", "corners"] {
+            let o = gate(&c, set);
+            assert!(!o.pass, "{}", o.report);
+            assert!(o.report.contains("MISS cell inv_4: no model in model.json"), "{}", o.report);
+        }
+        let c = gate_case("nocell", &[], &[], &|_, _| {}, false);
+        for set in ["holdout", "corners"] {
+            let o = gate(&c, set);
+            assert!(!o.pass, "{}", o.report);
+        }
+    }
+
+    /// Planted: the held-out results are training points (each cell's first
+    /// twenty training runs); the gate fails on its point check.
+    #[test]
+    fn holdout_results_at_training_points_fail() {
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "holdout" {
+                let train = flow::point_set("train").unwrap();
+                let mut k = 0;
+                for r in rs.iter_mut() {
+                    r.point = train[k % train.len().min(20)].point;
+                    k += 1;
+                }
+            }
+        };
+        let c = gate_case("trainpts", &[], &models(), &plant, false);
+        let o = gate(&c, "holdout");
+        assert!(!o.pass, "{}", o.report);
+        assert!(o.report.contains("MISS direct runs: the holdout run of inv_4 at") && o.report.contains("is a training point"), "{}", o.report);
+        // A missing verdicts file or one for another model: cannot run.
+        std::fs::remove_file(crate::check::verdicts::verdicts_path(&c.paths)).unwrap();
+        let o = gate(&c, "corners");
+        assert!(!o.pass && o.report.contains("could not run") && o.report.contains("run irsmith validate"), "{}", o.report);
+    }
 }

@@ -26,7 +26,7 @@ pub const SENSE_LIMIT: Limit = Limit { rel: 0.0, abs: 0.0 };
 pub const KIT_DELAY_MEDIAN: f64 = 0.25;
 pub const KIT_POWER_MEDIAN: f64 = 0.40;
 
-pub const GATES: [&str; 9] = ["netlists", "cache", "liberty", "synth", "holdout", "corners", "kit", "entries", "path"];
+pub const GATES: [&str; 10] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "kit", "entries", "path"];
 
 pub struct Outcome {
     pub gate: String,
@@ -54,8 +54,9 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
     let r = match gate {
         "netlists" => netlists_gate(paths, kit),
         "cache" => cache_gate(paths, kit),
-        "liberty" => liberty_gate(paths),
-        "synth" => synth_gate(paths),
+        "verdicts" => super::verdicts::verdicts_gate(paths),
+        "liberty" => liberty_gate(paths, kit),
+        "synth" => synth_gate(paths, kit),
         "holdout" => accuracy_gate(paths, kit, "holdout", "held-out accuracy"),
         "corners" => accuracy_gate(paths, kit, "corners", "cross-term corners"),
         "kit" => kit_gate(paths, kit),
@@ -101,7 +102,7 @@ mod tests {
         std::fs::create_dir_all(d.join("out/results")).unwrap();
         let paths = Paths::new(Path::new(env!("CARGO_MANIFEST_DIR")), &d.join("out"), &d.join("cache"));
         let kit = Kit::locate("sky130A").unwrap();
-        for g in ["holdout", "corners", "kit", "liberty", "synth", "path"] {
+        for g in ["verdicts", "holdout", "corners", "kit", "liberty", "synth", "path"] {
             let o = run_one(&paths, &kit, g, 1);
             assert!(!o.pass && o.report.contains("could not run"), "{g}: {}", o.report);
         }

@@ -1,6 +1,6 @@
 //! The kit gate: the nominal Liberty against the shipped tt tables.
 use super::compare::{median, rel_error};
-use super::unmet::{arc_left_out, Exclusion};
+use super::entry::{table_left_out, Exclusion};
 use crate::cells::{self, CellDef};
 use crate::deck::Kit;
 use crate::flow::{read_models, Paths};
@@ -52,7 +52,7 @@ pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, report: &mut Strin
     let mut power = Vec::new();
     for (class, _) in TABLE_CLASSES {
         let mut cls = Vec::new();
-        for pin in def.inputs.iter().filter(|p| !arc_left_out(ex, def.name, p)) {
+        for pin in def.inputs.iter().filter(|p| !table_left_out(ex, def.name, p, class)) {
             let o = liberty_table(ours, def.output, class, pin)?;
             let k = liberty_table(theirs, def.output, class, pin)?;
             for (i, j, v) in o.iter_points() {

@@ -1,7 +1,7 @@
 //! The gates on our netlists and the simulation cache, and the entries
 //! gate: each Liberty entry type against an independent deck.
 use super::compare::{judge, Item};
-use super::unmet::{arc_left_out, leakage_left_out, Exclusion};
+use super::entry::{leakage_left_out, table_left_out, Exclusion};
 use crate::cells::{self};
 use crate::deck::Kit;
 use crate::flow::Paths;
@@ -91,7 +91,7 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
         let pool = Pool { workers: jobs.max(1), run_root: paths.out.join("check").join("entries").join("runs"), cache: Cache::new(&paths.cache), progress: false };
         let mut indep = run_independent(&setup, def, &pool)?;
         indep.leakage.retain(|l| !leakage_left_out(&ex, def.name, &l.when));
-        indep.items.retain(|i| !arc_left_out(&ex, def.name, &i.pin) || i.quantity.ends_with("capacitance"));
+        indep.items.retain(|i| i.quantity.ends_with("capacitance") || !table_left_out(&ex, def.name, &i.pin, &i.quantity));
         let lib_values = |pin: &str, q: &str, point: Option<(usize, usize)>| -> Option<f64> {
             match q {
                 "leakage_power" => cell.leakage_power.iter().find(|l| l.when.as_deref() == Some(pin)).map(|l| l.value),

@@ -1,7 +1,7 @@
 //! The gates that run OpenSTA and Yosys: every Liberty read clean, the
 //! test design mapped and timed, and the timed path against ngspice.
 use crate::deck::Kit;
-use crate::flow::Paths;
+use crate::flow::{self, Paths};
 use crate::liberty::{self};
 use std::fmt::Write;
 use std::path::PathBuf;
@@ -21,20 +21,38 @@ fn liberty_files(paths: &Paths) -> Result<Vec<PathBuf>, String> {
     }
     Ok(v)
 }
-/// OpenSTA reads every Liberty written with no error or warning, and our
-/// own reader finds no power-pin problem in any of them.
-pub fn liberty_gate(paths: &Paths) -> Result<Outcome, String> {
-    let files = liberty_files(paths)?;
-    if !files.iter().any(|f| f.ends_with(MERGED_LIB)) {
-        return Err(format!("the merged library {MERGED_LIB} is missing from {}", paths.lib_dir().display()));
+/// The variant library the liberty and synth gates also read: the
+/// predicted Liberty at the first held-out point, written by `predict` with
+/// the entries whose verdict misses left out, one file per cell under
+/// out/check/variant/lib, merged under a library name of its own.
+pub const VARIANT_LIB_NAME: &str = "irsmith_hold00_tt_025C_1v80";
+
+/// Write the variant library; (merged file, per-cell files, what it is).
+pub fn variant_library(paths: &Paths, kit: &Kit) -> Result<(PathBuf, Vec<PathBuf>, String), String> {
+    let x = crate::doe::holdout_points()[0];
+    let dir = paths.out.join("check").join("variant");
+    let lib_dir = dir.join("lib");
+    // A cell left out by its verdicts must not be read from an earlier run.
+    if lib_dir.exists() {
+        std::fs::remove_dir_all(&lib_dir).map_err(|e| format!("cannot clear {}: {e}", lib_dir.display()))?;
     }
-    let mut report = String::from("every Liberty written, read by OpenSTA and by the project's reader\n");
+    let files = flow::predict(paths, &kit.name, &x, &lib_dir)?;
+    let merged = dir.join(format!("{VARIANT_LIB_NAME}.lib"));
+    flow::merge(&files, VARIANT_LIB_NAME, &merged)?;
+    let coded: Vec<String> = x.0.iter().map(|v| format!("{v:.4}")).collect();
+    Ok((merged, files, format!("variant library {VARIANT_LIB_NAME} (held-out point hold-00, coded {})", coded.join(", "))))
+}
+
+/// OpenSTA and the project's reader on each file; (all clean, report lines
+/// naming `library` and the file).
+pub fn liberty_files_clean(library: &str, files: &[PathBuf]) -> (bool, String) {
+    let mut report = String::new();
     let mut pass = true;
-    for f in &files {
+    for f in files {
         let sta = super::sta::sta_reads_clean(f);
         let own = liberty::read_liberty(f).map_err(|e| e.to_string()).map(|g| liberty::check_power_pins(&g));
         let ok = sta.is_ok() && matches!(&own, Ok(p) if p.is_empty());
-        let _ = writeln!(report, "{} {}: OpenSTA {}; power-pin check {}", if ok { "PASS" } else { "MISS" }, f.display(), match &sta {
+        let _ = writeln!(report, "{} {library}: {}: OpenSTA {}; power-pin check {}", if ok { "PASS" } else { "MISS" }, f.display(), match &sta {
             Ok(()) => "clean".to_string(),
             Err(e) => e.clone(),
         }, match &own {
@@ -44,19 +62,53 @@ pub fn liberty_gate(paths: &Paths) -> Result<Outcome, String> {
         });
         pass &= ok;
     }
-    Ok(Outcome { gate: "liberty".into(), pass, report })
+    (pass, report)
+}
+
+/// OpenSTA reads every Liberty written with no error or warning, and our
+/// own reader finds no power-pin problem in any of them: the nominal
+/// library (out/lib) and the variant library at the first held-out point.
+pub fn liberty_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
+    let files = liberty_files(paths)?;
+    if !files.iter().any(|f| f.ends_with(MERGED_LIB)) {
+        return Err(format!("the merged library {MERGED_LIB} is missing from {}", paths.lib_dir().display()));
+    }
+    let mut report = String::from("every Liberty written, read by OpenSTA and by the project's reader\n");
+    let (p1, r1) = liberty_files_clean(&format!("nominal library ({})", paths.lib_dir().display()), &files);
+    report.push_str(&r1);
+    let (merged, mut vfiles, what) = variant_library(paths, kit)?;
+    vfiles.push(merged);
+    let (p2, r2) = liberty_files_clean(&what, &vfiles);
+    report.push_str(&r2);
+    Ok(Outcome { gate: "liberty".into(), pass: p1 && p2, report })
 }
 
 /// Yosys maps the test design with the merged library, OpenSTA links and
-/// times the mapped netlist with no warning.
-pub fn synth_gate(paths: &Paths) -> Result<Outcome, String> {
-    let lib = paths.lib_dir().join(MERGED_LIB);
-    let work = paths.out.join("check").join("synth");
+/// times the mapped netlist with no warning: the nominal library and the
+/// variant library at the first held-out point, each on its own line.
+pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
+    let nominal = paths.lib_dir().join(MERGED_LIB);
+    if !nominal.is_file() {
+        return Err(format!("the merged library {} is missing (run `make` first)", nominal.display()));
+    }
+    let (variant, _, what) = variant_library(paths, kit)?;
     let design = paths.root.join(super::path::CHAIN_DESIGN);
-    let mapped = super::synth::map_design(&lib, &design, super::path::CHAIN_TOP, &work)?;
-    let rep = super::sta::sta_times_clean(&lib, &mapped, super::path::CHAIN_TOP, &paths.root.join(super::path::CHAIN_SDC))?;
-    let report = format!("Yosys mapped {} with {}; OpenSTA timed it with no warning\nworst path arrival {:.4} ns\n", design.display(), lib.display(), rep.worst.arrival_ns);
-    Ok(Outcome { gate: "synth".into(), pass: true, report })
+    let mut report = String::new();
+    let mut pass = true;
+    for (label, tag, lib) in [(format!("nominal library {}", nominal.display()), "nominal", nominal.clone()), (format!("{what} {}", variant.display()), "variant", variant)] {
+        let work = paths.out.join("check").join("synth").join(tag);
+        let r = super::synth::map_design(&lib, &design, super::path::CHAIN_TOP, &work).and_then(|mapped| super::sta::sta_times_clean(&lib, &mapped, super::path::CHAIN_TOP, &paths.root.join(super::path::CHAIN_SDC)));
+        match r {
+            Ok(rep) => {
+                let _ = writeln!(report, "PASS {label}: Yosys mapped {}; OpenSTA timed it with no warning; worst path arrival {:.4} ns", design.display(), rep.worst.arrival_ns);
+            }
+            Err(e) => {
+                let _ = writeln!(report, "MISS {label}: {e}");
+                pass = false;
+            }
+        }
+    }
+    Ok(Outcome { gate: "synth".into(), pass, report })
 }
 
 /// The timed path: OpenSTA from the predicted Liberty against ngspice on the
@@ -72,31 +124,69 @@ pub fn path_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::accuracy::fixtures::{header, synthetic};
+    use crate::check::accuracy::fixtures::{gate_case, header, models, synthetic};
     use crate::predict::liberty_out;
     use crate::cells;
-    use std::path::Path;
+    use crate::sim::result::CellResult;
 
-    /// The liberty gate over several files: one file with a pg_pin whose
-    /// voltage_name has no voltage_map fails the gate while the others pass.
+    /// Several files: one with a pg_pin whose voltage_name has no
+    /// voltage_map fails while the others pass, and the line names it.
     #[test]
-    fn liberty_gate_fails_on_one_bad_file_among_good_ones() {
+    fn one_bad_liberty_file_among_good_ones_fails() {
         let d = std::env::temp_dir().join(format!("irsmith-libgate-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&d);
-        let paths = Paths::new(Path::new(env!("CARGO_MANIFEST_DIR")), &d.join("out"), &d.join("cache"));
+        std::fs::create_dir_all(&d).unwrap();
         let r = synthetic();
         let good = liberty_out::cell_library("t", cells::find("nand2_1").unwrap(), &r, &header(), 1.0, &[]).to_string();
-        std::fs::create_dir_all(paths.lib_dir()).unwrap();
-        for f in ["a.lib", "b.lib", MERGED_LIB] {
-            std::fs::write(paths.lib_dir().join(f), &good).unwrap();
+        let files: Vec<PathBuf> = ["a.lib", "b.lib", MERGED_LIB].iter().map(|f| d.join(f)).collect();
+        for f in &files {
+            std::fs::write(f, &good).unwrap();
         }
-        let o = liberty_gate(&paths).unwrap();
-        assert!(o.pass, "{}", o.report);
-        std::fs::write(paths.lib_dir().join("b.lib"), good.replace("voltage_name : \"VPB\"", "voltage_name : \"VNW\"")).unwrap();
-        let o = liberty_gate(&paths).unwrap();
-        assert!(!o.pass, "{}", o.report);
-        assert_eq!(o.report.matches("MISS").count(), 1, "{}", o.report);
+        let (pass, report) = liberty_files_clean("some library", &files);
+        assert!(pass, "{report}");
+        std::fs::write(&files[1], good.replace("voltage_name : \"VPB\"", "voltage_name : \"VNW\"")).unwrap();
+        let (pass, report) = liberty_files_clean("some library", &files);
+        assert!(!pass, "{report}");
+        assert_eq!(report.matches("MISS").count(), 1, "{report}");
+        assert!(report.lines().any(|l| l.starts_with("MISS some library: ") && l.contains("b.lib")), "{report}");
         let _ = std::fs::remove_dir_all(&d);
     }
 
+    /// Both gates read the nominal library and the variant library at the
+    /// first held-out point, which leaves out the entry whose verdict misses
+    /// and names it at its top. Without verdicts no variant can be written
+    /// and both gates fail.
+    #[test]
+    fn liberty_and_synth_gates_read_the_nominal_and_the_variant_library() {
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "holdout" {
+                let r = rs.iter_mut().filter(|r| r.cell == "nand2_1").nth(5).unwrap();
+                r.arcs[0].rise_power.values[6][6] *= 1.2;
+            }
+        };
+        let c = gate_case("toolgates", &[], &models(), &plant, true);
+        let kit = Kit::locate("sky130A").unwrap();
+        let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
+        flow::merge(&files, "irsmith_tt_025C_1v80", &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
+        let o = liberty_gate(&c.paths, &kit).unwrap();
+        assert!(o.pass, "{}", o.report);
+        assert!(o.report.lines().any(|l| l.starts_with("PASS nominal library")), "{}", o.report);
+        assert!(o.report.lines().any(|l| l.starts_with("PASS variant library irsmith_hold00_tt_025C_1v80 (held-out point hold-00") && l.contains("irsmith_hold00_tt_025C_1v80.lib")), "{}", o.report);
+        let text = std::fs::read_to_string(c.paths.out.join("check/variant/lib/nand2_1.lib")).unwrap();
+        assert!(text.contains("left out (its verdict misses the specification's limit): nand2_1 arc A internal_power: worst error"), "{text}");
+        let (g, h) = liberty::parse_library(&text, "variant").unwrap();
+        let cell = liberty::read_cell(&g, &h, "nand2_1").unwrap();
+        let y = cell.pin("Y").unwrap();
+        assert!(y.internal_power.iter().all(|p| p.related_pin.as_deref() != Some("A")));
+        assert_eq!(y.timing.len(), 2);
+        let nominal = std::fs::read_to_string(c.paths.lib_dir().join("nand2_1.lib")).unwrap();
+        assert!(!nominal.contains("left out"), "nothing is left out at the nominal point");
+        let o = synth_gate(&c.paths, &kit).unwrap();
+        assert!(o.pass, "{}", o.report);
+        assert!(o.report.lines().any(|l| l.starts_with("PASS nominal library")) && o.report.lines().any(|l| l.starts_with("PASS variant library")), "{}", o.report);
+        std::fs::remove_file(crate::check::verdicts::verdicts_path(&c.paths)).unwrap();
+        for e in [liberty_gate(&c.paths, &kit).err(), synth_gate(&c.paths, &kit).err()] {
+            assert!(e.as_deref().is_some_and(|e| e.contains("run irsmith validate")), "{e:?}");
+        }
+    }
 }

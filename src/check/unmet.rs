@@ -1,38 +1,16 @@
-//! The entries left out of the written library because their surrogate
-//! misses, read from UNMET.md's table "Left out of the written library".
-//! `predict` leaves each of them out; the accuracy gates judge everything
-//! else and report these with their measured error.
-
-/// One left-out Liberty entry.
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub enum Entry {
-    /// The leakage_power group of one `when` state (and with it the cell's
-    /// cell_leakage_power, an average over every state).
-    Leakage(String),
-    /// Every timing and internal_power group of one related pin.
-    Arc(String),
-}
-
-impl std::fmt::Display for Entry {
-    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        match self {
-            Entry::Leakage(w) => write!(f, "leakage when {w}"),
-            Entry::Arc(p) => write!(f, "arc {p}"),
-        }
-    }
-}
-
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub struct Exclusion {
-    pub cell: String,
-    pub entry: Entry,
-}
+//! UNMET.md's table "Left out of the written library": the entries whose
+//! surrogate misses, listed by name with their measured error. The list is
+//! not read by `predict` (its verdicts, out/verdicts.json, decide what is
+//! left out); the `verdicts` gate compares it with them both ways, and the
+//! held-out and corner gates read it to tell a listed miss from one that
+//! is not on the list.
+use super::entry::{Entry, Exclusion};
 
 pub const SECTION: &str = "## Left out of the written library";
 
 /// Read the table under SECTION: rows `| cell | entry | worst error | limit |`
-/// with entry `leakage when <when>` or `arc <pin>`. A row that does not read
-/// is an error; a missing section is an empty list.
+/// with an entry name of [`Entry`]. A row that does not read is an error; a
+/// missing section is an empty list.
 pub fn parse_exclusions(text: &str) -> Result<Vec<Exclusion>, String> {
     let mut out = Vec::new();
     let mut in_section = false;
@@ -58,18 +36,15 @@ pub fn parse_exclusions(text: &str) -> Result<Vec<Exclusion>, String> {
             return Err(format!("UNMET.md line {}: expected | cell | entry | worst error | limit |, found {l}", n + 1));
         }
         let cell = cells[0].trim_matches('`').to_string();
-        let e = cells[1].trim_matches('`');
-        let entry = if let Some(w) = e.strip_prefix("leakage when ") {
-            Entry::Leakage(w.trim().to_string())
-        } else if let Some(p) = e.strip_prefix("arc ") {
-            Entry::Arc(p.trim().to_string())
-        } else {
-            return Err(format!("UNMET.md line {}: entry '{e}' is neither `leakage when <state>` nor `arc <pin>`", n + 1));
-        };
+        let entry: Entry = cells[1].trim_matches('`').parse().map_err(|e| format!("UNMET.md line {}: {e}", n + 1))?;
         if crate::cells::find(&cell).is_none() {
             return Err(format!("UNMET.md line {}: unknown cell '{cell}'", n + 1));
         }
-        out.push(Exclusion { cell, entry });
+        let ex = Exclusion { cell, entry };
+        if out.contains(&ex) {
+            return Err(format!("UNMET.md line {}: {} {} is listed twice", n + 1, ex.cell, ex.entry));
+        }
+        out.push(ex);
     }
     Ok(out)
 }
@@ -80,19 +55,12 @@ pub fn read_exclusions(root: &std::path::Path) -> Result<Vec<Exclusion>, String>
     parse_exclusions(&t)
 }
 
-pub fn leakage_left_out(ex: &[Exclusion], cell: &str, when: &str) -> bool {
-    ex.iter().any(|e| e.cell == cell && e.entry == Entry::Leakage(when.to_string()))
-}
-
-pub fn arc_left_out(ex: &[Exclusion], cell: &str, pin: &str) -> bool {
-    ex.iter().any(|e| e.cell == cell && e.entry == Entry::Arc(pin.to_string()))
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::check::entry::{leakage_left_out, timing_left_out};
 
-    const T: &str = "# x\n## Other\n| a | b | c | d |\n| inv_4 | arc A | 1 | 2 |\n## Left out of the written library\ntext\n| cell | entry | worst error | limit |\n|---|---|---|---|\n| inv_4 | leakage when A | 8.6 % | 5 % or 1 pA |\n| nand3_1 | arc B | 2.3 ps | 5 % or 2 ps |\n## Next\n| inv_4 | arc A | 1 | 2 |\n";
+    const T: &str = "# x\n## Other\n| a | b | c | d |\n| inv_4 | arc A timing | 1 | 2 |\n## Left out of the written library\ntext\n| cell | entry | worst error | limit |\n|---|---|---|---|\n| inv_4 | leakage when A | 8.6 % | 5 % or 1 pA |\n| nand3_1 | arc B timing | 2.3 ps | 5 % or 2 ps |\n## Next\n| inv_4 | arc A timing | 1 | 2 |\n";
 
     #[test]
     fn reads_only_its_section() {
@@ -100,15 +68,17 @@ mod tests {
         assert_eq!(e.len(), 2);
         assert!(leakage_left_out(&e, "inv_4", "A"));
         assert!(!leakage_left_out(&e, "inv_4", "!A"));
-        assert!(arc_left_out(&e, "nand3_1", "B"));
-        assert!(!arc_left_out(&e, "inv_4", "A"), "rows of other sections do not count");
+        assert!(timing_left_out(&e, "nand3_1", "B"));
+        assert!(!timing_left_out(&e, "inv_4", "A"), "rows of other sections do not count");
     }
 
     #[test]
     fn garbled_rows_fail() {
-        assert!(parse_exclusions(&T.replace("| nand3_1 | arc B | 2.3 ps | 5 % or 2 ps |", "| nand3_1 | arc B | 2.3 ps |")).is_err());
-        assert!(parse_exclusions(&T.replace("arc B", "timing B")).is_err());
+        assert!(parse_exclusions(&T.replace("| nand3_1 | arc B timing | 2.3 ps | 5 % or 2 ps |", "| nand3_1 | arc B timing | 2.3 ps |")).is_err());
+        assert!(parse_exclusions(&T.replace("arc B timing", "timing B")).is_err());
+        assert!(parse_exclusions(&T.replace("arc B timing", "arc B")).is_err(), "the old name of an arc entry is not read");
         assert!(parse_exclusions(&T.replace("| nand3_1 | arc B", "| nokit_cell | arc B")).is_err());
+        assert!(parse_exclusions(&T.replace("| nand3_1 | arc B timing", "| inv_4 | leakage when A")).is_err(), "a row listed twice");
         assert_eq!(parse_exclusions("# nothing\n").unwrap(), vec![]);
     }
 }

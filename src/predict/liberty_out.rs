@@ -3,7 +3,7 @@
 //! header, so our tables and the kit's mean the same thing; every number in
 //! a table comes from our own runs or the fitted surrogate.
 use crate::cells::CellDef;
-use crate::check::unmet::{arc_left_out, leakage_left_out, Exclusion};
+use crate::check::entry::{leakage_left_out, power_left_out, timing_left_out, Exclusion};
 use crate::liberty::ast::format_number;
 use crate::liberty::{Group, Header, Value};
 use crate::sim::result::CellResult;
@@ -166,10 +166,14 @@ pub fn max_load(r: &CellResult) -> Option<f64> {
     r.arcs.iter().flat_map(|a| a.cell_rise.index_2.iter().copied()).fold(None, |m: Option<f64>, v| Some(m.map_or(v, |m| m.max(v))))
 }
 
-/// One cell's group in Liberty units. Entries on UNMET.md's left-out list
-/// are not written: a left-out leakage state takes cell_leakage_power (the
-/// mean over every state) with it, a left-out arc its timing and
-/// internal_power groups.
+/// One cell's group in Liberty units. The entries left out (those whose
+/// verdict misses, see check::verdicts) are not written: a left-out leakage
+/// state takes cell_leakage_power (the mean over every state) with it; a
+/// left-out `arc <pin> timing` its timing group; a left-out `arc <pin>
+/// internal_power` its internal_power group. A left-out pin capacitance
+/// leaves the whole cell out of the written library (a cell without its pin
+/// capacitance is not usable), which the caller does: it never asks for
+/// this group then.
 pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Exclusion]) -> Group {
     let mut c = Group::new("cell", &[def.name]);
     c.push_attr("area", n((area * 1e4).round() / 1e4));
@@ -214,8 +218,7 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Ex
     if let Some(cmax) = max_load(r) {
         out.push_attr("max_capacitance", n(cmax / h.capacitive_load_unit));
     }
-    let arcs: Vec<_> = r.arcs.iter().filter(|a| !arc_left_out(ex, def.name, &a.pin)).collect();
-    for a in &arcs {
+    for a in r.arcs.iter().filter(|a| !power_left_out(ex, def.name, &a.pin)) {
         let mut ip = Group::new("internal_power", &[]);
         ip.push_attr("related_pin", s(&a.pin));
         ip.push_attr("related_pg_pin", s("VPWR"));
@@ -223,7 +226,7 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Ex
         ip.push_group(table("fall_power", POWER_TEMPLATE, &a.fall_power, h, h.energy_unit));
         out.push_group(ip);
     }
-    for a in &arcs {
+    for a in r.arcs.iter().filter(|a| !timing_left_out(ex, def.name, &a.pin)) {
         let mut t = Group::new("timing", &[]);
         t.push_attr("related_pin", s(&a.pin));
         t.push_attr("timing_sense", w(timing_sense(def, &a.pin)));

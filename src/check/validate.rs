@@ -1,0 +1,433 @@
+//! `irsmith validate`: the verdict of every Liberty entry of every modelled
+//! cell. At every hold-out point and every dVth pair corner, the predicted
+//! Liberty is written with nothing left out, read back (what a tool would
+//! read) and compared with the direct ngspice run entry by entry, under the
+//! specification's limits ("Proof"; constants in check::gates). The worst
+//! item of each entry over both sets is its verdict (out/verdicts.json).
+use super::accuracy::{liberty_table, result_table, written_cell};
+use super::compare::{rel_error, Item, Limit};
+use super::entry::{model_entries, Entry};
+use super::gates::*;
+use super::verdicts::{read_models_hashed, verdicts_path, EntryVerdict, PointRef, SetPoints, VerdictsFile, VERDICT_SETS};
+use crate::cells::{self, CellDef};
+use crate::flow::{self, Paths};
+use crate::liberty::{self, Cell};
+use crate::predict::model::CellModel;
+use crate::sim::characterise::NamedPoint;
+use crate::sim::result::CellResult;
+use crate::table::Table;
+use std::path::Path;
+
+/// One compared value of an entry: its class (the report's grouping), the
+/// Liberty table or attribute, the grid point for a table, and the item.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Judged {
+    pub class: &'static str,
+    pub table: &'static str,
+    pub grid: Option<(usize, usize)>,
+    /// index_1 (s) and index_2 (F) at the grid point.
+    pub index: Option<(f64, f64)>,
+    pub item: Item,
+}
+
+/// The classes of the reports, in order, with the limit each is judged by.
+/// Transitions take the delay limit (delay tables of the same timing
+/// group); pin capacitance the specification's 5 % with no absolute floor.
+pub const CLASSES: [&str; 9] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "timing_sense", "leakage", "pin_capacitance"];
+
+pub fn class_limit(class: &str) -> Limit {
+    match class {
+        "leakage" => LEAKAGE_LIMIT,
+        "pin_capacitance" => PIN_CAP_LIMIT,
+        "timing_sense" => SENSE_LIMIT,
+        c => TABLE_CLASSES.iter().find(|(n, _)| *n == c).map(|(_, l)| *l).expect("known class"),
+    }
+}
+
+impl Judged {
+    pub fn allowed(&self) -> f64 {
+        class_limit(self.class).allowed(self.item.reference)
+    }
+    /// error / allowed; an exact limit gives 0 for a match and infinity for
+    /// any difference.
+    pub fn ratio(&self) -> f64 {
+        let (e, a) = (self.item.error(), self.allowed());
+        if a > 0.0 {
+            e / a
+        } else if e == 0.0 {
+            0.0
+        } else {
+            f64::INFINITY
+        }
+    }
+    pub fn misses(&self) -> bool {
+        self.item.error() > self.allowed()
+    }
+}
+
+/// The written table must sit on the direct run's grid: both indexes, their
+/// lengths, and the shape of the values.
+pub fn same_grid(written: &Table, direct: &Table, what: &str) -> Result<(), String> {
+    for (name, a, b) in [("index_1", &written.index_1, &direct.index_1), ("index_2", &written.index_2, &direct.index_2)] {
+        if a.len() != b.len() {
+            return Err(format!("{what}: {name} has {} values, the direct run's {}", a.len(), b.len()));
+        }
+        if let Some(k) = (0..a.len()).find(|&k| rel_error(a[k], b[k]) > 1e-6) {
+            return Err(format!("{what}: {name}[{k}] is {:e}, the direct run's {:e}", a[k], b[k]));
+        }
+    }
+    if written.values.len() != direct.values.len() || written.values.iter().zip(&direct.values).any(|(r, s)| r.len() != s.len()) {
+        return Err(format!("{what}: the values are not {}x{}", direct.values.len(), direct.index_2.len()));
+    }
+    Ok(())
+}
+
+fn normalise_when(w: &str) -> String {
+    w.replace(' ', "").replace('*', "&")
+}
+
+/// Timing sense as a number: -1 negative_unate, +1 positive_unate, 0
+/// non_unate; from the Liberty, and from the direct run's settled output
+/// levels.
+fn liberty_sense(s: Option<&str>) -> Option<f64> {
+    match s {
+        Some("negative_unate") => Some(-1.0),
+        Some("positive_unate") => Some(1.0),
+        Some("non_unate") => Some(0.0),
+        _ => None,
+    }
+}
+
+fn simulated_sense(direct: &CellResult, pin: &str) -> Result<f64, String> {
+    let a = direct.arc(pin).ok_or_else(|| format!("cell {}: no arc {pin} in the direct run", direct.cell))?;
+    let swing = a.out_after_input_rise - a.out_after_input_fall;
+    Ok(if swing < -0.5 * direct.vdd {
+        -1.0
+    } else if swing > 0.5 * direct.vdd {
+        1.0
+    } else {
+        0.0
+    })
+}
+
+/// Every item of one entry of a written-and-read-back cell against the
+/// direct run. The entry must be written; a missing group or value is an
+/// error, never a skipped item.
+pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, entry: &Entry, tag: &str) -> Result<Vec<Judged>, String> {
+    let mut out = Vec::new();
+    match entry {
+        Entry::Timing(pin) | Entry::InternalPower(pin) => {
+            let classes: &[&'static str] = if matches!(entry, Entry::Timing(_)) { &["cell_rise", "cell_fall", "rise_transition", "fall_transition"] } else { &["rise_power", "fall_power"] };
+            for &class in classes {
+                let l = liberty_table(lib, def.output, class, pin)?;
+                let d = result_table(direct, class, pin)?;
+                same_grid(l, d, &format!("cell {} arc {pin} {class}", def.name))?;
+                for (i, j, v) in d.iter_points() {
+                    let label = format!("{tag} {} {pin}->{} {class} ({i},{j})", def.name, def.output);
+                    out.push(Judged { class, table: class, grid: Some((i, j)), index: Some((d.index_1[i], d.index_2[j])), item: Item::new(label, l.values[i][j], v) });
+                }
+            }
+            if matches!(entry, Entry::Timing(_)) {
+                let o = lib.pin(def.output).ok_or_else(|| format!("cell {}: no pin {}", def.name, def.output))?;
+                let tg = o.timing.iter().find(|g| g.related_pin == *pin).ok_or_else(|| format!("cell {}: no timing group for {pin}", def.name))?;
+                let ls = liberty_sense(tg.timing_sense.as_deref()).ok_or_else(|| format!("cell {} arc {pin}: timing_sense {:?} is not a Liberty sense", def.name, tg.timing_sense))?;
+                let label = format!("{tag} {} {pin}->{} timing_sense", def.name, def.output);
+                out.push(Judged { class: "timing_sense", table: "timing_sense", grid: None, index: None, item: Item::new(label, ls, simulated_sense(direct, pin)?) });
+            }
+        }
+        Entry::Leakage(when) => {
+            let l = direct.leakage.iter().find(|l| l.when == *when).ok_or_else(|| format!("cell {}: no leakage state {when} in the direct run", def.name))?;
+            let lp = lib
+                .leakage_power
+                .iter()
+                .find(|g| g.when.as_deref().map(normalise_when) == Some(normalise_when(when)))
+                .ok_or_else(|| format!("cell {}: no leakage_power for when \"{when}\"", def.name))?;
+            // Leakage power over VDD: the current the state draws.
+            out.push(Judged { class: "leakage", table: "leakage_power", grid: None, index: None, item: Item::new(format!("{tag} {} leakage when {when}", def.name), lp.value / direct.vdd, l.current) });
+        }
+        Entry::PinCapacitance(pin) => {
+            let pc = direct.pin_caps.iter().find(|p| p.pin == *pin).ok_or_else(|| format!("cell {}: no capacitance of pin {pin} in the direct run", def.name))?;
+            let p = lib.pin(pin).ok_or_else(|| format!("cell {}: no pin {pin}", def.name))?;
+            let get = |v: Option<f64>, what: &str| v.ok_or_else(|| format!("cell {} pin {pin}: no {what}", def.name));
+            for (table, w, d) in [("rise_capacitance", p.rise_capacitance, pc.rise), ("fall_capacitance", p.fall_capacitance, pc.fall), ("capacitance", p.capacitance, 0.5 * (pc.rise + pc.fall))] {
+                out.push(Judged { class: "pin_capacitance", table, grid: None, index: None, item: Item::new(format!("{tag} {} pin {pin} {table}", def.name), get(w, table)?, d) });
+            }
+        }
+    }
+    if out.is_empty() {
+        return Err(format!("cell {} {entry}: no item to judge", def.name));
+    }
+    Ok(out)
+}
+
+/// The worst of several judged items: the largest error / allowed ratio
+/// (the first of equals). Non-finite values are an error; none is None.
+pub fn worst<'a, T>(items: impl IntoIterator<Item = (&'a Judged, T)>) -> Result<Option<(&'a Judged, T)>, String> {
+    let mut best: Option<(&Judged, T)> = None;
+    for (j, t) in items {
+        if !j.item.value.is_finite() || !j.item.reference.is_finite() {
+            return Err(format!("{}: value {} or reference {} is not finite", j.item.label, j.item.value, j.item.reference));
+        }
+        if best.as_ref().map_or(true, |(b, _)| j.ratio() > b.ratio()) {
+            best = Some((j, t));
+        }
+    }
+    Ok(best)
+}
+
+/// The direct runs of one set: exactly the declared points (count, each
+/// matched once) for every cell of `cells`, no other cell. The hold-out set
+/// must also hold no training and no selection point.
+pub fn check_direct_points(set: &str, declared: &[NamedPoint], direct: &[CellResult], cells: &[&str]) -> Result<(), String> {
+    if let Some(r) = direct.iter().find(|r| !cells.contains(&r.cell.as_str())) {
+        return Err(format!("{set} results hold cell {}, which is not one of {cells:?}", r.cell));
+    }
+    if set == "holdout" {
+        for r in direct {
+            if crate::doe::is_training_point(&r.point) {
+                return Err(format!("the {set} run of {} at {:?} is a training point", r.cell, r.point.0));
+            }
+            if crate::doe::is_selection_point(&r.point) {
+                return Err(format!("the {set} run of {} at {:?} is a selection point", r.cell, r.point.0));
+            }
+        }
+    }
+    for c in cells {
+        let runs: Vec<&CellResult> = direct.iter().filter(|r| r.cell == *c).collect();
+        if runs.len() != declared.len() {
+            return Err(format!("{set} results hold {} runs of cell {c}, the set declares {} points", runs.len(), declared.len()));
+        }
+        for p in declared {
+            let n = runs.iter().filter(|r| crate::doe::same_point(&r.point, &p.point)).count();
+            if n != 1 {
+                return Err(format!("{set} results hold {n} runs of cell {c} at declared point {} {:?}", p.name, p.point.0));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The direct runs of one point set.
+pub struct SetRuns {
+    pub set: String,
+    pub points: Vec<NamedPoint>,
+    pub direct: Vec<CellResult>,
+}
+
+/// Judge every entry of every model at every point of `sets`; the
+/// predicted Liberty of each (cell, point) is written under `work` with
+/// nothing left out and read back. An entry with no judged item, or a
+/// non-finite value, is an error.
+pub fn judge_sets(models: &[CellModel], model_sha256: &str, header: &liberty::Header, root: &Path, work: &Path, sets: &[SetRuns]) -> Result<VerdictsFile, String> {
+    if models.is_empty() {
+        return Err("model.json holds no cell: nothing to validate".into());
+    }
+    let names: Vec<&str> = models.iter().map(|m| m.cell.as_str()).collect();
+    for s in sets {
+        check_direct_points(&s.set, &s.points, &s.direct, &names)?;
+    }
+    let set_points: Vec<SetPoints> = sets
+        .iter()
+        .map(|s| SetPoints { set: s.set.clone(), points: s.points.iter().map(|p| PointRef { set: s.set.clone(), name: p.name.clone(), coded: p.point }).collect() })
+        .collect();
+    let mut verdicts = Vec::new();
+    for m in models {
+        let def = cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?;
+        let entries = model_entries(def, m)?;
+        // Per entry: every judged item with the point it was judged at.
+        let mut judged: Vec<Vec<(Judged, &PointRef)>> = vec![Vec::new(); entries.len()];
+        for (s, sp) in sets.iter().zip(&set_points) {
+            for (k, (np, pref)) in s.points.iter().zip(&sp.points).enumerate() {
+                let r = s.direct.iter().find(|r| r.cell == m.cell && crate::doe::same_point(&r.point, &np.point)).expect("checked above");
+                let dir = work.join(&s.set).join(format!("{}-{k:02}", m.cell));
+                let cell = written_cell(m, &np.point, header, root, &dir, &[])?;
+                for (e, slot) in entries.iter().zip(judged.iter_mut()) {
+                    for j in entry_items(def, &cell, r, e, &format!("{} {}", s.set, np.name))? {
+                        slot.push((j, pref));
+                    }
+                }
+            }
+        }
+        for (e, items) in entries.iter().zip(&judged) {
+            let (w, p) = worst(items.iter().map(|(j, p)| (j, *p)))?.ok_or_else(|| format!("cell {} {e}: no item was judged at any point", m.cell))?;
+            let allowed = w.allowed();
+            verdicts.push(EntryVerdict {
+                cell: m.cell.clone(),
+                entry: e.to_string(),
+                items: items.len(),
+                worst_error: w.item.error(),
+                allowed,
+                ratio: w.ratio(),
+                table: w.table.to_string(),
+                grid: w.grid.map(|(i, j)| [i, j]),
+                index: w.index.map(|(a, b)| [a, b]),
+                predicted: w.item.value,
+                direct: w.item.reference,
+                point: p.clone(),
+                pass: w.item.error() <= allowed,
+            });
+        }
+    }
+    Ok(VerdictsFile { model_sha256: model_sha256.to_string(), sets: set_points, verdicts })
+}
+
+/// The command: characterise the hold-out and pair-corner sets for the
+/// modelled cells (the cache makes a rerun free), judge, and write
+/// out/verdicts.json atomically. Returns the verdicts and one line per set
+/// run.
+pub fn validate(paths: &Paths, kit: &str, jobs: usize) -> Result<(VerdictsFile, Vec<String>), String> {
+    let (models, hash) = read_models_hashed(&paths.model())?;
+    if models.is_empty() {
+        return Err(format!("{} holds no cell: nothing to validate", paths.model().display()));
+    }
+    let cells: Vec<&'static CellDef> = models.iter().map(|m| cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))).collect::<Result<_, _>>()?;
+    let k = crate::deck::Kit::locate(kit)?;
+    let (_, header) = liberty::read_library(&k.liberty_tt).map_err(|e| e.to_string())?;
+    let mut lines = Vec::new();
+    let mut sets = Vec::new();
+    for s in VERDICT_SETS {
+        let st = flow::characterise(paths, kit, cells.clone(), s, jobs, true)?;
+        let line = format!("set {s}: {} ngspice jobs, {} run, {} from cache, wall {:.1} s, {} workers", st.jobs, st.ran, st.cached, st.wall_s, jobs);
+        flow::append_run_log(paths, &line)?;
+        lines.push(line);
+        sets.push(SetRuns { set: s.to_string(), points: flow::point_set(s)?, direct: flow::read_results(&paths.results(s))? });
+    }
+    let v = judge_sets(&models, &hash, &header, &paths.root, &paths.out.join("check").join("validate"), &sets)?;
+    let text = serde_json::to_string_pretty(&v).map_err(|e| format!("cannot write the verdicts: {e}"))?;
+    flow::write_atomic(&verdicts_path(paths), &text)?;
+    Ok((v, lines))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::check::accuracy::fixtures::{header, models, runs_at};
+
+    fn sets_from(models: &[CellModel]) -> Vec<SetRuns> {
+        VERDICT_SETS.iter().map(|s| {
+            let points = flow::point_set(s).unwrap();
+            SetRuns { set: s.to_string(), direct: runs_at(models, &points), points }
+        }).collect()
+    }
+
+    fn work(name: &str) -> std::path::PathBuf {
+        let d = std::env::temp_dir().join(format!("irsmith-validate-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        d
+    }
+
+    fn verdict<'a>(v: &'a VerdictsFile, cell: &str, entry: &str) -> &'a EntryVerdict {
+        v.verdicts.iter().find(|x| x.cell == cell && x.entry == entry).unwrap()
+    }
+
+    #[test]
+    fn every_entry_gets_a_verdict_and_one_item_past_its_limit_misses_alone() {
+        let m = models();
+        let w = work("one");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut sets = sets_from(&m);
+        let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
+        v.check(&m, "h").unwrap();
+        assert_eq!(v.verdicts.len(), (2 + 3) + (4 + 2 * 3) + (8 + 3 * 3), "every state and every pin's three entries");
+        assert!(v.verdicts.iter().all(|x| x.pass), "{:?}", v.missed());
+        // One cell_fall value of nand3_1 arc B at one corner, just past its
+        // absolute term (the value is small); then just inside.
+        let c2 = sets[1].points[2].point;
+        let r = sets[1].direct.iter_mut().find(|r| r.cell == "nand3_1" && crate::doe::same_point(&r.point, &c2)).unwrap();
+        let t = &mut r.arcs[1].cell_fall;
+        let v0 = t.values[0][0];
+        assert!(0.05 * v0.abs() < 2e-12, "the absolute term rules at (0,0)");
+        t.values[0][0] = v0 - 2.02e-12;
+        let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
+        let missed: Vec<String> = v.missed().iter().map(|x| format!("{} {}", x.cell, x.entry)).collect();
+        assert_eq!(missed, vec!["nand3_1 arc B timing".to_string()]);
+        let x = verdict(&v, "nand3_1", "arc B timing");
+        assert_eq!((x.table.as_str(), x.grid, x.point.name.as_str(), x.point.set.as_str()), ("cell_fall", Some([0, 0]), "corner-02", "corners"));
+        assert!((x.worst_error - 2.02e-12).abs() < 1e-16 && x.allowed == 2e-12 && x.ratio > 1.0);
+        let c2 = sets[1].points[2].point;
+        let r = sets[1].direct.iter_mut().find(|r| r.cell == "nand3_1" && crate::doe::same_point(&r.point, &c2)).unwrap();
+        r.arcs[1].cell_fall.values[0][0] = v0 - 1.98e-12;
+        let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
+        assert!(v.missed().is_empty());
+        let _ = std::fs::remove_dir_all(&w);
+    }
+
+    /// The verdict is the worst item whichever set (and order) holds it.
+    #[test]
+    fn the_verdict_is_the_worst_item_in_either_order() {
+        let m = models();
+        let w = work("order");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for (hold, corner) in [(1.5e-12, 0.5e-12), (0.5e-12, 1.5e-12)] {
+            let mut sets = sets_from(&m);
+            for (s, d) in [(0usize, hold), (1usize, corner)] {
+                let r = sets[s].direct.iter_mut().find(|r| r.cell == "inv_4").unwrap();
+                r.arcs[0].cell_rise.values[0][0] += d;
+            }
+            let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
+            let x = verdict(&v, "inv_4", "arc A timing");
+            assert_eq!(x.point.set, if hold > corner { "holdout" } else { "corners" });
+            assert!((x.worst_error - 1.5e-12).abs() < 1e-17, "{}", x.worst_error);
+        }
+        let a = Judged { class: "cell_rise", table: "cell_rise", grid: None, index: None, item: Item::new("a", 101e-12, 100e-12) };
+        let b = Judged { item: Item::new("b", 104e-12, 100e-12), ..a.clone() };
+        for v in [vec![(&a, 1), (&b, 2)], vec![(&b, 2), (&a, 1)]] {
+            assert_eq!(worst(v).unwrap().unwrap().1, 2);
+        }
+        let _ = std::fs::remove_dir_all(&w);
+    }
+
+    #[test]
+    fn a_sense_mismatch_and_bad_inputs_are_never_a_pass() {
+        let m = models();
+        let w = work("bad");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut sets = sets_from(&m);
+        let r = sets[0].direct.iter_mut().find(|r| r.cell == "nand2_1").unwrap();
+        r.arcs[0].out_after_input_rise = 1.8;
+        r.arcs[0].out_after_input_fall = 0.0;
+        let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
+        let x = verdict(&v, "nand2_1", "arc A timing");
+        assert!(!x.pass && x.ratio.is_infinite() && x.table == "timing_sense");
+        assert_eq!(v.missed().len(), 1);
+        // A non-finite direct value.
+        let mut s2 = sets_from(&m);
+        s2[1].direct[0].leakage[0].current = f64::NAN;
+        assert!(judge_sets(&m, "h", &header(), root, &w, &s2).is_err());
+        // A direct run missing a leakage state: that entry has nothing to judge.
+        let mut s2 = sets_from(&m);
+        s2[0].direct[0].leakage.pop();
+        assert!(judge_sets(&m, "h", &header(), root, &w, &s2).is_err());
+        // A missing point, an extra cell, no model.
+        let mut s2 = sets_from(&m);
+        s2[1].direct.pop();
+        assert!(judge_sets(&m, "h", &header(), root, &w, &s2).is_err());
+        assert!(judge_sets(&m[..1], "h", &header(), root, &w, &sets_from(&m)).is_err());
+        assert!(judge_sets(&[], "h", &header(), root, &w, &[]).is_err());
+        let _ = std::fs::remove_dir_all(&w);
+    }
+
+    #[test]
+    fn the_hold_out_runs_must_be_the_declared_unseen_points() {
+        let m = models();
+        let names: Vec<&str> = m.iter().map(|x| x.cell.as_str()).collect();
+        let hold = flow::point_set("holdout").unwrap();
+        let direct = runs_at(&m, &hold);
+        check_direct_points("holdout", &hold, &direct, &names).unwrap();
+        // Planted: the hold-out results are the first training points.
+        let train = flow::point_set("train").unwrap();
+        let planted = runs_at(&m, &train[..hold.len()]);
+        let e = check_direct_points("holdout", &hold, &planted, &names).unwrap_err();
+        assert!(e.contains("is a training point"), "{e}");
+        let sel = flow::point_set("select").unwrap();
+        let e = check_direct_points("holdout", &hold, &runs_at(&m, &sel), &names).unwrap_err();
+        assert!(e.contains("is a selection point"), "{e}");
+        // One point twice, another missing; one cell short.
+        let mut twice = direct.clone();
+        let k = twice.iter().position(|r| r.cell == "nand2_1").unwrap();
+        twice[k + 1].point = twice[k].point;
+        assert!(check_direct_points("holdout", &hold, &twice, &names).is_err());
+        let short: Vec<CellResult> = direct.iter().filter(|r| r.cell != "inv_4").cloned().collect();
+        assert!(check_direct_points("holdout", &hold, &short, &names).is_err());
+    }
+}

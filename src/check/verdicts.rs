@@ -1,0 +1,458 @@
+//! out/verdicts.json: one verdict per Liberty entry of every modelled cell,
+//! written by `irsmith validate` from the held-out and pair-corner runs, for
+//! the model.json whose SHA-256 it records. `predict` leaves out exactly the
+//! entries whose verdict misses; the `verdicts` gate compares those with
+//! UNMET.md's list. A file that is missing, garbled, incomplete or made for
+//! another model is an error everywhere it is read, never an empty list.
+use super::entry::{model_entries, Entry, Exclusion};
+use super::gates::Outcome;
+use crate::cells;
+use crate::flow::Paths;
+use crate::point::Coded;
+use crate::predict::model::CellModel;
+use serde::{Deserialize, Serialize};
+use sha2::{Digest, Sha256};
+use std::fmt::Write;
+use std::path::Path;
+
+/// The point sets a verdict is judged over, in order.
+pub const VERDICT_SETS: [&str; 2] = ["holdout", "corners"];
+
+/// One design point of a set, as the verdicts file names it.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PointRef {
+    pub set: String,
+    pub name: String,
+    pub coded: Coded,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct SetPoints {
+    pub set: String,
+    pub points: Vec<PointRef>,
+}
+
+/// The verdict of one entry of one cell over every point of every set: its
+/// worst item (largest error / allowed ratio), in SI units.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct EntryVerdict {
+    pub cell: String,
+    /// The entry's name (see check::entry).
+    pub entry: String,
+    /// How many items were judged for it.
+    pub items: usize,
+    pub worst_error: f64,
+    /// The error allowed at that item.
+    pub allowed: f64,
+    /// worst_error / allowed; infinite for a mismatch under an exact limit
+    /// (timing_sense), written as the string "infinite".
+    #[serde(with = "ratio_json")]
+    pub ratio: f64,
+    /// The Liberty table or attribute of the worst item (cell_fall,
+    /// leakage_power, fall_capacitance, timing_sense, ...).
+    pub table: String,
+    /// Its grid point (index_1 row, index_2 column) and the index values
+    /// there (s, F), for a table.
+    pub grid: Option<[usize; 2]>,
+    pub index: Option<[f64; 2]>,
+    /// The written-and-read-back value and the direct run's (leakage as a
+    /// current, A; timing_sense as -1 negative, +1 positive, 0 non-unate).
+    pub predicted: f64,
+    pub direct: f64,
+    pub point: PointRef,
+    pub pass: bool,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct VerdictsFile {
+    /// SHA-256 (hex) of the model.json bytes that were judged.
+    pub model_sha256: String,
+    pub sets: Vec<SetPoints>,
+    pub verdicts: Vec<EntryVerdict>,
+}
+
+mod ratio_json {
+    use serde::{Deserialize, Deserializer, Serialize, Serializer};
+
+    #[derive(Serialize, Deserialize)]
+    #[serde(untagged)]
+    enum R {
+        N(f64),
+        S(String),
+    }
+
+    pub fn serialize<S: Serializer>(v: &f64, s: S) -> Result<S::Ok, S::Error> {
+        if v.is_finite() {
+            s.serialize_f64(*v)
+        } else if *v == f64::INFINITY {
+            s.serialize_str("infinite")
+        } else {
+            Err(serde::ser::Error::custom(format!("ratio {v} is neither finite nor +infinite")))
+        }
+    }
+
+    pub fn deserialize<'de, D: Deserializer<'de>>(d: D) -> Result<f64, D::Error> {
+        match R::deserialize(d)? {
+            R::N(v) => Ok(v),
+            R::S(s) if s == "infinite" => Ok(f64::INFINITY),
+            R::S(s) => Err(serde::de::Error::custom(format!("ratio '{s}' is not a number nor \"infinite\""))),
+        }
+    }
+}
+
+/// SHA-256 of a file's bytes, hex.
+pub fn sha256_hex(bytes: &[u8]) -> String {
+    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
+}
+
+/// model.json read once: the models and the SHA-256 of the bytes they came
+/// from.
+pub fn read_models_hashed(path: &Path) -> Result<(Vec<CellModel>, String), String> {
+    let bytes = std::fs::read(path).map_err(|e| format!("cannot read {}: {e} (run `irsmith fit` first)", path.display()))?;
+    let models: Vec<CellModel> = serde_json::from_slice(&bytes).map_err(|e| format!("{}: not a model file: {e}", path.display()))?;
+    Ok((models, sha256_hex(&bytes)))
+}
+
+pub fn verdicts_path(paths: &Paths) -> std::path::PathBuf {
+    paths.out.join("verdicts.json")
+}
+
+/// The unit word of a table's values in a verdict (SI).
+pub fn unit_of(table: &str) -> &'static str {
+    match table {
+        "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition" => "s",
+        "rise_power" | "fall_power" => "J",
+        "leakage_power" => "A",
+        "timing_sense" => "(sense)",
+        _ => "F",
+    }
+}
+
+impl EntryVerdict {
+    pub fn exclusion(&self) -> Result<Exclusion, String> {
+        Ok(Exclusion { cell: self.cell.clone(), entry: self.entry.parse::<Entry>()? })
+    }
+
+    /// One line: the entry, its worst error against the allowed error, and
+    /// where (table, grid point, set, point and its coded coordinates).
+    pub fn describe(&self) -> String {
+        let grid = match (self.grid, self.index) {
+            (Some([i, j]), Some([s, c])) => format!(" ({i},{j}) at slew {:.4} ns, load {:.4} fF", s * 1e9, c * 1e15),
+            _ => String::new(),
+        };
+        let coded: Vec<String> = self.point.coded.0.iter().map(|v| format!("{v:.4}")).collect();
+        format!(
+            "{} {}: worst error {:.3e} {u} (allowed {:.3e} {u}, ratio {}) in {}{grid}, predicted {:.4e} against direct {:.4e}, at {} point {} (coded {}), over {} items",
+            self.cell,
+            self.entry,
+            self.worst_error,
+            self.allowed,
+            if self.ratio.is_finite() { format!("{:.3}", self.ratio) } else { "infinite".into() },
+            self.table,
+            self.predicted,
+            self.direct,
+            self.point.set,
+            self.point.name,
+            coded.join(", "),
+            self.items,
+            u = unit_of(&self.table),
+        )
+    }
+}
+
+impl VerdictsFile {
+    /// The verdicts that miss.
+    pub fn missed(&self) -> Vec<&EntryVerdict> {
+        self.verdicts.iter().filter(|v| !v.pass).collect()
+    }
+
+    pub fn exclusions(&self) -> Result<Vec<Exclusion>, String> {
+        self.missed().into_iter().map(|v| v.exclusion()).collect()
+    }
+
+    pub fn find(&self, ex: &Exclusion) -> Option<&EntryVerdict> {
+        self.verdicts.iter().find(|v| v.cell == ex.cell && v.entry.parse::<Entry>().ok().as_ref() == Some(&ex.entry))
+    }
+
+    /// Check the file against the model it is read with: the hash, the sets
+    /// and their points (the declared hold-out and pair-corner points), and
+    /// one well-formed verdict for every entry of every modelled cell.
+    pub fn check(&self, models: &[CellModel], model_sha256: &str) -> Result<(), String> {
+        if self.model_sha256 != model_sha256 {
+            return Err(format!("the verdicts were made for another model.json (sha256 {}, model.json now {model_sha256}): run irsmith validate", self.model_sha256));
+        }
+        let names: Vec<&str> = self.sets.iter().map(|s| s.set.as_str()).collect();
+        if names != VERDICT_SETS {
+            return Err(format!("the verdicts cover the sets {names:?}, not {VERDICT_SETS:?}: run irsmith validate"));
+        }
+        for s in &self.sets {
+            let declared = crate::flow::point_set(&s.set)?;
+            let ok = declared.len() == s.points.len() && declared.iter().zip(&s.points).all(|(d, p)| d.name == p.name && p.set == s.set && crate::doe::same_point(&d.point, &p.coded));
+            if !ok {
+                return Err(format!("the verdicts' {} points are not the declared {} points of that set: run irsmith validate", s.set, declared.len()));
+            }
+        }
+        let mut seen = vec![false; self.verdicts.len()];
+        for m in models {
+            let def = cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?;
+            for e in model_entries(def, m)? {
+                let name = e.to_string();
+                let k: Vec<usize> = (0..self.verdicts.len()).filter(|&k| self.verdicts[k].cell == m.cell && self.verdicts[k].entry == name).collect();
+                if k.len() != 1 {
+                    return Err(format!("the verdicts hold {} records of {} {name}, not one: run irsmith validate", k.len(), m.cell));
+                }
+                seen[k[0]] = true;
+            }
+        }
+        if let Some(k) = seen.iter().position(|s| !s) {
+            let v = &self.verdicts[k];
+            return Err(format!("the verdicts hold {} {}, which is no entry of the model: run irsmith validate", v.cell, v.entry));
+        }
+        for v in &self.verdicts {
+            let what = format!("verdict of {} {}", v.cell, v.entry);
+            v.entry.parse::<Entry>().map_err(|e| format!("{what}: {e}"))?;
+            for (n, x) in [("worst_error", v.worst_error), ("allowed", v.allowed), ("predicted", v.predicted), ("direct", v.direct)] {
+                if !x.is_finite() {
+                    return Err(format!("{what}: {n} {x} is not finite"));
+                }
+            }
+            if v.items == 0 || v.worst_error < 0.0 || v.allowed < 0.0 || v.ratio.is_nan() || v.ratio < 0.0 {
+                return Err(format!("{what}: garbled (items {}, error {}, allowed {}, ratio {})", v.items, v.worst_error, v.allowed, v.ratio));
+            }
+            if v.pass != (v.worst_error <= v.allowed) {
+                return Err(format!("{what}: pass {} disagrees with error {:e} against allowed {:e}", v.pass, v.worst_error, v.allowed));
+            }
+            if !self.sets.iter().any(|s| s.set == v.point.set && s.points.iter().any(|p| p == &v.point)) {
+                return Err(format!("{what}: its point {} {} is not one of the verdicts' points", v.point.set, v.point.name));
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Read out/verdicts.json and check it against `models` (see
+/// [`VerdictsFile::check`]).
+pub fn read_verdicts(paths: &Paths, models: &[CellModel], model_sha256: &str) -> Result<VerdictsFile, String> {
+    let p = verdicts_path(paths);
+    let t = std::fs::read_to_string(&p).map_err(|e| format!("cannot read {}: {e} (run irsmith validate)", p.display()))?;
+    let v: VerdictsFile = serde_json::from_str(&t).map_err(|e| format!("{}: not a verdicts file: {e} (run irsmith validate)", p.display()))?;
+    v.check(models, model_sha256).map_err(|e| format!("{}: {e}", p.display()))?;
+    Ok(v)
+}
+
+/// The model and its checked verdicts, both read from the output folder.
+pub fn read_model_and_verdicts(paths: &Paths) -> Result<(Vec<CellModel>, VerdictsFile), String> {
+    let (models, hash) = read_models_hashed(&paths.model())?;
+    let v = read_verdicts(paths, &models, &hash)?;
+    Ok((models, v))
+}
+
+/// The `verdicts` gate: the entries whose verdict misses against UNMET.md's
+/// table "Left out of the written library", both ways. An entry on one
+/// side only fails, named with its verdict.
+pub fn verdicts_gate(paths: &Paths) -> Result<Outcome, String> {
+    let (_, v) = read_model_and_verdicts(paths)?;
+    let listed = super::unmet::read_exclusions(&paths.root)?;
+    let (pass, report) = compare_with_list(&v, &listed)?;
+    Ok(Outcome { gate: "verdicts".into(), pass, report })
+}
+
+/// (pass, report) of the comparison of the missed verdicts with a list.
+pub fn compare_with_list(v: &VerdictsFile, listed: &[Exclusion]) -> Result<(bool, String), String> {
+    let missed = v.missed();
+    let mut report = format!(
+        "verdicts of model sha256 {} ({} entries, {} miss) against UNMET.md's table \"Left out of the written library\" ({} rows)\n",
+        v.model_sha256,
+        v.verdicts.len(),
+        missed.len(),
+        listed.len()
+    );
+    let mut pass = true;
+    for m in &missed {
+        let ex = m.exclusion()?;
+        if listed.contains(&ex) {
+            let _ = writeln!(report, "PASS listed and its verdict misses: {}", m.describe());
+        } else {
+            let _ = writeln!(report, "MISS not on UNMET.md but its verdict misses: {}", m.describe());
+            pass = false;
+        }
+    }
+    for l in listed {
+        match v.find(l) {
+            Some(vd) if vd.pass => {
+                let _ = writeln!(report, "MISS on UNMET.md but its verdict passes: {}", vd.describe());
+                pass = false;
+            }
+            Some(_) => {}
+            None => {
+                let _ = writeln!(report, "MISS on UNMET.md but no verdict holds it: {} {}", l.cell, l.entry);
+                pass = false;
+            }
+        }
+    }
+    Ok((pass, report))
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+
+    /// A verdicts file for `models`: one verdict per entry, all passing but
+    /// those in `miss`.
+    pub fn verdicts_for(models: &[CellModel], hash: &str, miss: &[(&str, &str)]) -> VerdictsFile {
+        let sets: Vec<SetPoints> = VERDICT_SETS
+            .iter()
+            .map(|s| SetPoints { set: s.to_string(), points: crate::flow::point_set(s).unwrap().into_iter().map(|p| PointRef { set: s.to_string(), name: p.name, coded: p.point }).collect() })
+            .collect();
+        let mut verdicts = Vec::new();
+        for m in models {
+            let def = cells::find(&m.cell).unwrap();
+            for e in model_entries(def, m).unwrap() {
+                let bad = miss.iter().any(|(c, n)| *c == m.cell && *n == e.to_string());
+                verdicts.push(EntryVerdict {
+                    cell: m.cell.clone(),
+                    entry: e.to_string(),
+                    items: 3,
+                    worst_error: if bad { 2.2e-12 } else { 1e-12 },
+                    allowed: 2e-12,
+                    ratio: if bad { 1.1 } else { 0.5 },
+                    table: "cell_fall".into(),
+                    grid: Some([6, 0]),
+                    index: Some([1.5e-9, 0.5e-15]),
+                    predicted: 10e-12,
+                    direct: 11e-12,
+                    point: sets[1].points[1].clone(),
+                    pass: !bad,
+                });
+            }
+        }
+        VerdictsFile { model_sha256: hash.into(), sets, verdicts }
+    }
+
+    fn ex(cell: &str, e: &str) -> Exclusion {
+        Exclusion { cell: cell.into(), entry: e.parse().unwrap() }
+    }
+
+    #[test]
+    fn missed_entries_and_the_list_agree_or_fail_named() {
+        let models = crate::check::accuracy::fixtures::models();
+        let v = verdicts_for(&models, "h", &[("nand3_1", "arc B timing"), ("inv_4", "leakage when A")]);
+        let both = vec![ex("nand3_1", "arc B timing"), ex("inv_4", "leakage when A")];
+        let (pass, rep) = compare_with_list(&v, &both).unwrap();
+        assert!(pass, "{rep}");
+        // A miss that the list does not hold.
+        let (pass, rep) = compare_with_list(&v, &both[..1]).unwrap();
+        assert!(!pass);
+        assert_eq!(rep.matches("MISS").count(), 1, "{rep}");
+        assert!(rep.contains("MISS not on UNMET.md but its verdict misses: inv_4 leakage when A: worst error 2.200e-12"), "{rep}");
+        // A listed entry whose verdict passes.
+        let mut more = both.clone();
+        more.push(ex("nand2_1", "arc A internal_power"));
+        let (pass, rep) = compare_with_list(&v, &more).unwrap();
+        assert!(!pass);
+        assert_eq!(rep.matches("MISS").count(), 1, "{rep}");
+        assert!(rep.contains("MISS on UNMET.md but its verdict passes: nand2_1 arc A internal_power: worst error 1.000e-12"), "{rep}");
+    }
+
+    #[test]
+    fn a_verdicts_file_reads_back_and_its_checks_hold() {
+        let models = crate::check::accuracy::fixtures::models();
+        let mut v = verdicts_for(&models, "h", &[("nand2_1", "arc A timing")]);
+        v.verdicts[0].ratio = f64::INFINITY;
+        v.verdicts[0].worst_error = 2.0;
+        v.verdicts[0].allowed = 0.0;
+        v.verdicts[0].pass = false;
+        let text = serde_json::to_string(&v).unwrap();
+        assert!(text.contains("\"ratio\":\"infinite\""));
+        let back: VerdictsFile = serde_json::from_str(&text).unwrap();
+        assert_eq!(back, v);
+        back.check(&models, "h").unwrap();
+        assert_eq!(back.exclusions().unwrap().len(), 2);
+        assert!(back.check(&models, "other").unwrap_err().contains("run irsmith validate"));
+        // Incomplete, doubled, inconsistent, non-finite, foreign points.
+        let mut w = v.clone();
+        w.verdicts.pop();
+        assert!(w.check(&models, "h").is_err());
+        let mut w = v.clone();
+        w.verdicts.push(w.verdicts[3].clone());
+        assert!(w.check(&models, "h").is_err());
+        let mut w = v.clone();
+        w.verdicts[3].pass = false;
+        assert!(w.check(&models, "h").is_err());
+        let mut w = v.clone();
+        w.verdicts[3].predicted = f64::NAN;
+        assert!(w.check(&models, "h").is_err());
+        let mut w = v.clone();
+        w.verdicts[3].items = 0;
+        assert!(w.check(&models, "h").is_err());
+        let mut w = v.clone();
+        w.sets[0].points.pop();
+        assert!(w.check(&models, "h").is_err());
+        let mut w = v.clone();
+        w.verdicts[3].point.coded.0[0] = 0.5;
+        assert!(w.check(&models, "h").is_err());
+        let mut w = v.clone();
+        w.verdicts[3].entry = "arc A delay".into();
+        assert!(w.check(&models, "h").is_err());
+    }
+
+    /// The gate on files: agreement, a miss on one side only (each way), a
+    /// UNMET row that does not parse, garbled or missing verdicts, and
+    /// verdicts made for another model.
+    #[test]
+    fn verdicts_gate_compares_the_files_both_ways() {
+        use crate::check::accuracy::fixtures::{gate_case, models};
+        use crate::sim::result::CellResult;
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "corners" {
+                let r = rs.iter_mut().filter(|r| r.cell == "nand3_1").nth(2).unwrap();
+                r.arcs[1].cell_fall.values[0][0] -= 2.5e-12;
+            }
+        };
+        let row = "| nand3_1 | arc B timing | 2.5 ps at the dVth corners | 5 % or 2 ps |";
+        let c = gate_case("vgate", &[row], &models(), &plant, true);
+        let kit = crate::deck::Kit::locate("sky130A").unwrap();
+        let run = || crate::check::gates::run_one(&c.paths, &kit, "verdicts", 1);
+        let unmet = |rows: &[&str]| {
+            let mut t = String::from("# UNMET\n\n## Left out of the written library\n\n| cell | entry | measured worst error | limit |\n|---|---|---|---|\n");
+            for r in rows {
+                t.push_str(r);
+                t.push('\n');
+            }
+            std::fs::write(c.paths.root.join("UNMET.md"), t).unwrap();
+        };
+        let o = run();
+        assert!(o.pass, "{}", o.report);
+        assert!(o.report.contains("PASS listed and its verdict misses: nand3_1 arc B timing: worst error 2.500e-12 s"), "{}", o.report);
+        // The miss is not listed.
+        unmet(&[]);
+        let o = run();
+        assert!(!o.pass && o.report.contains("MISS not on UNMET.md but its verdict misses: nand3_1 arc B timing: worst error 2.500e-12 s (allowed 2.000e-12 s, ratio 1.250) in cell_fall (0,0)"), "{}", o.report);
+        // Listed, but the verdict passes.
+        unmet(&[row, "| inv_4 | leakage when A | 9 % | 5 % or 1 pA |"]);
+        let o = run();
+        assert!(!o.pass && o.report.contains("MISS on UNMET.md but its verdict passes: inv_4 leakage when A: worst error"), "{}", o.report);
+        assert_eq!(o.report.matches("MISS").count(), 1, "{}", o.report);
+        // A row that does not parse: the gate cannot run.
+        unmet(&[row, "| inv_4 | arc A | 2 ps | 5 % or 2 ps |"]);
+        let o = run();
+        assert!(!o.pass && o.report.contains("could not run") && o.report.contains("UNMET.md line"), "{}", o.report);
+        unmet(&[row]);
+        assert!(run().pass);
+        // Verdicts made for another model.json.
+        let model = std::fs::read_to_string(c.paths.model()).unwrap();
+        std::fs::write(c.paths.model(), format!("{model}\n")).unwrap();
+        let o = run();
+        assert!(!o.pass && o.report.contains("could not run") && o.report.contains("made for another model.json") && o.report.contains("run irsmith validate"), "{}", o.report);
+        std::fs::write(c.paths.model(), &model).unwrap();
+        // Garbled, then missing.
+        let vp = verdicts_path(&c.paths);
+        let text = std::fs::read_to_string(&vp).unwrap();
+        std::fs::write(&vp, &text[..text.len() / 2]).unwrap();
+        let o = run();
+        assert!(!o.pass && o.report.contains("could not run") && o.report.contains("not a verdicts file"), "{}", o.report);
+        std::fs::remove_file(&vp).unwrap();
+        let o = run();
+        assert!(!o.pass && o.report.contains("could not run") && o.report.contains("run irsmith validate"), "{}", o.report);
+    }
+}
