@@ -1,6 +1,8 @@
 # irsmith: the main job and the tests.
-#   make        characterise the default cells, fit, write the predicted
-#               Liberty of the nominal point and merge it (out/lib/)
+#   make        characterise the default cells (nominal and training
+#               points), fit, validate (held-out and dVth pair-corner runs:
+#               out/verdicts.json), write the predicted Liberty of the
+#               nominal point and merge it (out/lib/)
 #   make test   everything CI runs: unit and integration tests, the main job,
 #               every sign-off gate, the planted faults, then UNMET.md
 JOBS    ?= $(shell nproc)
@@ -11,7 +13,7 @@ RUN     := $(IRSMITH) --out $(OUT) --cache $(CACHE)
 MERGED  := $(OUT)/lib/irsmith_tt_025C_1v80.lib
 CELLS   := inv_4 nand2_1 nand3_1
 
-.PHONY: all build characterise fit lib test unit signoff faults unmet clean
+.PHONY: all build characterise fit validate lib test unit signoff faults unmet clean
 
 all: lib
 
@@ -19,12 +21,18 @@ build:
 	cargo build --release --locked
 
 characterise: build
-	$(RUN) characterise --set all -j $(JOBS)
+	$(RUN) characterise --set nominal -j $(JOBS)
+	$(RUN) characterise --set train -j $(JOBS)
 
 fit: characterise
 	$(RUN) fit
 
-lib: fit
+# The held-out and pair-corner runs and the verdict of every entry; predict
+# leaves out the entries whose verdict misses.
+validate: fit
+	$(RUN) validate -j $(JOBS)
+
+lib: validate
 	rm -rf $(OUT)/lib
 	$(RUN) predict
 	$(RUN) merge -o $(MERGED) $(addprefix $(OUT)/lib/,$(addsuffix .lib,$(CELLS)))

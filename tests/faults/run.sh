@@ -5,8 +5,12 @@
 # must hold a MISS line and must not say the gate could not run (a simulator
 # or tool error is not a catch).
 #
-# Uses the main job's results (out/results, out/model.json) and cache, copied
-# or read, never written by a faulty build except in its own folders.
+# Uses the main job's results (out/results, out/model.json, out/verdicts.json)
+# and cache, copied or read, never written by a faulty build except in its own
+# folders. The faults the held-out and corner gates judge run `validate` with
+# the faulty copy first: the verdicts decide what is left out, so a fault
+# that makes an entry miss leaves it out, and the gate must then report it as
+# a MISS that is not on UNMET.md's list, naming the entry and its error.
 set -u
 ROOT="$(cd "$(dirname "$0")/../.." && pwd)"
 OUT="${OUT:-$ROOT/out}"
@@ -14,17 +18,18 @@ CACHE="${CACHE:-$ROOT/cache}"
 WORK="$(mktemp -d /tmp/irsmith-faults.XXXXXX)"
 export CARGO_TARGET_DIR="$WORK/target"
 
-# patch | commands before the gate | gate | report text that must appear
+# patch | commands before the gate (comma-separated) | gate | report text that must appear
+LEFT="MISS left out (its verdict misses), not on UNMET.md:"
 FAULTS=(
-  "beta-negated.patch|fit|corners|cell_fall        MISS"
+  "beta-negated.patch|fit,validate -j 2|corners|$LEFT nand2_1 arc B timing: worst error"
   "cache-key-drops-l.patch||cache|MISS"
-  "power-swap.patch||holdout|rise_power       MISS"
-  "energy-unit.patch||holdout|rise_power       MISS"
+  "power-swap.patch|validate -j 2|holdout|$LEFT nand2_1 arc A internal_power: worst error"
+  "energy-unit.patch|validate -j 2|holdout|$LEFT inv_4 arc A internal_power: worst error"
   "nand2-nmos-length.patch||netlists|MISS nand2_1"
-  "timing-sense.patch||holdout|timing_sense     MISS"
+  "timing-sense.patch|validate -j 2|holdout|$LEFT inv_4 arc A timing: worst error 2.000e0 (allowed 0.000e0, ratio infinite)"
 )
 
-for f in results/nominal.json results/train.json results/holdout.json results/corners.json model.json; do
+for f in results/nominal.json results/train.json results/holdout.json results/corners.json model.json verdicts.json; do
   [ -f "$OUT/$f" ] || { echo "faults: cannot run: $OUT/$f is missing (run make first)"; echo "faults: 0 passed, ${#FAULTS[@]} failed"; exit 1; }
 done
 
@@ -45,10 +50,15 @@ for row in "${FAULTS[@]}"; do
   bin="$CARGO_TARGET_DIR/release/irsmith"
   fout="$WORK/out-$name"
   mkdir -p "$fout"
-  cp -r "$OUT/results" "$OUT/model.json" "$fout/"
+  cp -r "$OUT/results" "$OUT/model.json" "$OUT/verdicts.json" "$fout/"
   args=(--root "$src" --out "$fout" --cache "$CACHE")
-  if [ -n "$pre" ]; then
-    "$bin" "${args[@]}" $pre > "$WORK/$name.pre" 2>&1 || { echo "  MISSED: '$pre' failed before the gate"; tail -5 "$WORK/$name.pre"; missed=$((missed+1)); continue; }
+  failed_pre=""
+  IFS=',' read -r -a steps <<<"$pre"
+  for step in "${steps[@]}"; do
+    "$bin" "${args[@]}" $step >> "$WORK/$name.pre" 2>&1 || { failed_pre="$step"; break; }
+  done
+  if [ -n "$failed_pre" ]; then
+    echo "  MISSED: '$failed_pre' failed before the gate"; tail -5 "$WORK/$name.pre"; missed=$((missed+1)); continue
   fi
   "$bin" "${args[@]}" check "$gate" > "$WORK/$name.gate" 2>&1
   st=$?
