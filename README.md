@@ -13,7 +13,9 @@ leakage tables of a cell variant before it is simulated in full.
     make         # the main job: characterise inv_4, nand2_1, nand3_1, fit, write out/lib/*.lib
     make test    # every test; .ci/run calls this
 
-`make` runs `irsmith characterise --set all`, `irsmith fit`, `irsmith predict`
+`make` runs `irsmith characterise` on the nominal and training points,
+`irsmith fit`, `irsmith validate` (the held-out and dVth pair-corner runs and
+the verdict of every Liberty entry, out/verdicts.json), `irsmith predict`
 (the nominal point) and `irsmith merge` into
 `out/lib/irsmith_tt_025C_1v80.lib`. `make test` runs the unit and integration
 tests (`cargo test`), the main job, every sign-off gate (`irsmith check all`),
@@ -28,9 +30,23 @@ fails on a missing tool.
 
     irsmith characterise --set nominal|train|holdout|corners|all [--cells inv_4,...] [-j N]
     irsmith fit
+    irsmith validate [-j N]
     irsmith predict [--point x1,x2,x3,x4,x5,x6] [--lib-dir DIR]
     irsmith merge -o OUT.lib IN.lib...
-    irsmith check all|netlists|cache|liberty|synth|holdout|corners|kit|entries|path [-j N]
+    irsmith check all|netlists|cache|verdicts|liberty|synth|holdout|corners|kit|entries|path [-j N]
+
+`validate` characterises the 20 held-out points and the four dVth P x dVth N
+corners (the cache makes a rerun free), writes the predicted Liberty of every
+modelled cell at each of them with nothing left out, reads it back and
+compares it with the direct run entry by entry under the specification's
+limits ("Proof"). It writes out/verdicts.json: the SHA-256 of the model.json
+it judged, the sets and points, and per entry of every cell its worst error,
+the error allowed there, their ratio, the table and grid point, the design
+point and whether it passes. The entries are `leakage when <state>`,
+`arc <pin> timing` (cell_rise, cell_fall, rise_transition, fall_transition
+and timing_sense), `arc <pin> internal_power` (rise_power, fall_power) and
+`pin <pin> capacitance`. `predict` needs these verdicts, made for the
+model.json it reads (else: "run irsmith validate").
 
 Global options: `--kit` (default sky130A, under $PDK_ROOT), `--out`
 (default out), `--cache` (default cache), `--root` (the project folder).
@@ -73,7 +89,8 @@ ratio P, x6 W ratio N (0.90..1.10). The nominal point is (0, 0, -1, -1, 0, 0).
   state with when and related_pg_pin, cell_leakage_power, pin capacitances,
   function, timing with timing_sense, internal_power with related_pin and
   related_pg_pin), one file per cell.
-- `src/check` and `sta/`: the sign-off gates (below).
+- `src/check` and `sta/`: `validate` and the verdicts (check::validate,
+  check::verdicts, check::entry) and the sign-off gates (below).
 
 ## Sign-off gates (`irsmith check`)
 
@@ -81,17 +98,27 @@ ratio P, x6 W ratio N (0.90..1.10). The nominal point is (0, 0, -1, -1, 0, 0).
 |---|---|
 | netlists | our netlists against the kit cells' pins, W, L and finger counts |
 | cache | a deck that differs from a cached one only in L gets its own results |
-| liberty | OpenSTA reads every Liberty written with no warning; our reader checks voltage_map, pg_pin voltage names and related power/ground pins |
-| synth | Yosys (abc with an explicit script) maps tests/cases/chain.v onto the merged library; OpenSTA links and times it with no warning |
-| holdout | predicted Liberty at the 20 held-out points against direct runs: the specification's limits, with a histogram per arc class |
-| corners | the same at the four corners of the dVth P x dVth N pair |
+| verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict |
+| liberty | OpenSTA reads every Liberty written with no warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: the nominal library (out/lib) and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); each line names its library |
+| synth | Yosys (abc with an explicit script) maps tests/cases/chain.v onto the merged nominal library and onto the merged variant library, and OpenSTA links and times each with no warning; each line names its library |
+| holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged |
+| corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
 | kit | medians against the shipped tt tables at the nominal point |
 | entries | each entry type of the nominal Liberty against an independent deck that measures it another way |
 | path | OpenSTA's arrival over an 8-cell path of the mapped design against ngspice on the transistor netlists |
 
-Entries whose surrogate misses are listed in UNMET.md and left out of the
-Liberty written for a variant point; the gates judge everything written and
-report the left-out entries with their error.
+The Liberty written for a variant point leaves out exactly the entries whose
+verdict misses: a leakage state takes its leakage_power group and the cell's
+cell_leakage_power; `arc <pin> timing` its timing group; `arc <pin>
+internal_power` its internal_power group; a missed pin capacitance leaves the
+whole cell out of the written library (a cell without its pin capacitance is
+not usable). Each written file names each left-out entry and its verdict in
+the comment block at its top. At the nominal point nothing is left out: the
+prediction there is the characterised run (the verdicts are still read and
+checked). UNMET.md must list exactly the entries whose verdict misses (the
+`verdicts` gate). The held-out and corner gates judge everything written and
+report each left-out entry with its error at their points; one that misses
+there and is not on UNMET.md's list fails the gate.
 
 ## Our netlists and the kit's
 

@@ -7,23 +7,30 @@ no release while it holds a row. `make test` prints it at its end.
 ## Left out of the written library
 
 Entries whose Eq. (1) surrogate misses the specification's held-out limits
-(section "Proof") at the 20 held-out points or at the four dVth pair corners.
-`irsmith predict` leaves each of them out of the Liberty it writes for a
-variant point (a left-out leakage state takes the cell's cell_leakage_power
-with it; a left-out arc its timing and internal_power groups), and the
-held-out and corner gates report their measured error on every run. The
-library written at the nominal point keeps them: there the prediction is the
-characterised run itself, not the surrogate. A variant library without the
-nand3_1 B and C arcs cannot be mapped by Yosys's abc (it asserts on a pin
-with no delay). Figures from the run of 2026-12-17 (reports/irsmith.md).
+(section "Proof") at the 20 held-out points or at the four dVth pair corners:
+exactly the entries whose verdict in out/verdicts.json (`irsmith validate`)
+misses, which the `verdicts` gate checks both ways. The entry column uses the
+verdicts' names: `leakage when <state>`, `arc <pin> timing`, `arc <pin>
+internal_power`, `pin <pin> capacitance`. `irsmith predict` leaves each of
+them out of the Liberty it writes for a variant point (a left-out leakage
+state takes the cell's cell_leakage_power with it; a left-out timing or
+internal_power entry its group; a left-out pin capacitance the whole cell),
+and the held-out and corner gates report their measured error on every run.
+The library written at the nominal point keeps them: there the prediction is
+the characterised run itself, not the surrogate. A variant library without
+the nand3_1 B and C timing groups cannot be mapped by Yosys's abc ("ABC
+failed with status 6": a pin with no delay), so the `synth` gate fails on the
+variant library at the first held-out point while these two entries miss.
+Figures from the run of 2026-12-17 (reports/irsmith.md), before the held-out
+set was redrawn; they are to be refreshed from the next full run.
 
 | cell | entry | measured worst error | limit |
 |---|---|---|---|
 | inv_4 | leakage when A | 9.6 % held-out (1.92 x the limit), 7.1 % at the dVth corners | 5 % or 1 pA |
 | nand2_1 | leakage when A&B | 9.6 % held-out (1.92 x), 7.1 % at the dVth corners | 5 % or 1 pA |
 | nand3_1 | leakage when A&B&C | 9.6 % held-out (1.92 x), 7.1 % at the dVth corners | 5 % or 1 pA |
-| nand3_1 | arc B | cell_fall at (1.5 ns, 1.3 fF): 2.21 ps at the dVth corners (1.11 x); 1.90 ps held-out | 5 % or 2 ps |
-| nand3_1 | arc C | cell_fall at (1.5 ns, 0.5 fF): 2.13 ps held-out (1.06 x), 2.39 ps at the dVth corners (1.20 x) | 5 % or 2 ps |
+| nand3_1 | arc B timing | cell_fall at (1.5 ns, 1.3 fF): 2.21 ps at the dVth corners (1.11 x); 1.90 ps held-out | 5 % or 2 ps |
+| nand3_1 | arc C timing | cell_fall at (1.5 ns, 0.5 fF): 2.13 ps held-out (1.06 x), 2.39 ps at the dVth corners (1.20 x) | 5 % or 2 ps |
 
 Why, for leakage: these are the states with every PMOS off, whose leakage
 spans a factor of about 600 over the design space; ln(I) there needs third-order terms in
