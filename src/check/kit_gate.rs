@@ -19,7 +19,8 @@
 //!   otherwise fails the gate unless UNMET.md lists it by cell and class
 //!   with its measured median (MISS-LISTED).
 use super::compare::{median, rel_error};
-use super::unmet::{parse_kit_misses, Exclusion, KitMiss, KIT_SECTION};
+use super::entry::{table_left_out, Exclusion};
+use super::unmet::{parse_kit_misses, KitMiss, KIT_SECTION};
 use crate::cells::{self, CellDef};
 use crate::deck::netlist::{PFET, PFET_HVT};
 use crate::deck::{Kit, Netlist};
@@ -311,7 +312,7 @@ pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, ex: &[Exclusion]) 
     let mut classes = Vec::new();
     for (class, _) in TABLE_CLASSES {
         let mut cls = Vec::new();
-        for pin in def.inputs.iter().filter(|p| !super::unmet::arc_left_out(ex, def.name, p)) {
+        for pin in def.inputs.iter().filter(|p| !table_left_out(ex, def.name, p, class)) {
             let o = liberty_table(ours, def.output, class, pin)?;
             let k = liberty_table(theirs, def.output, class, pin)?;
             for (i, j, v) in o.iter_points() {

@@ -26,9 +26,12 @@ pub struct ModelHeader {
     pub training_set: String,
     /// Distinct design points in that set.
     pub training_points: usize,
-    /// crate::doe::TRAIN_SEED and LHS_SEED, hex.
+    /// The seeds of the training design (crate::doe): TRAIN_SEED (the
+    /// D-optimal search whose corner points it takes), LHS_SEED (its
+    /// hypercube) and DVTH_ENDS_SEED (its dVth-pair end points), hex.
     pub train_seed: String,
     pub lhs_seed: String,
+    pub dvth_ends_seed: String,
     /// The cells modelled, in file order.
     pub cells: Vec<String>,
     pub results: Vec<ResultsDigest>,
@@ -75,7 +78,7 @@ pub fn provenance_notes(h: &ModelHeader, model_sha256: &str) -> Vec<String> {
     let results = h.results.iter().map(|r| format!("{} sha256 {}", r.file, r.sha256)).collect::<Vec<_>>().join(", ");
     vec![
         format!("model: model.json sha256 {model_sha256}, fitted by irsmith {} (ngspice at fit: {})", h.irsmith, h.ngspice),
-        format!("fitted from: training set {} ({} design points) and the nominal run, TRAIN_SEED {}, LHS_SEED {}; cells {}", h.training_set, h.training_points, h.train_seed, h.lhs_seed, h.cells.join(" ")),
+        format!("fitted from: training set {} ({} design points) and the nominal run, TRAIN_SEED {}, LHS_SEED {}, DVTH_ENDS_SEED {}; cells {}", h.training_set, h.training_points, h.train_seed, h.lhs_seed, h.dvth_ends_seed, h.cells.join(" ")),
         format!("results fitted from: {results}"),
     ]
 }
@@ -95,5 +98,25 @@ mod tests {
     #[test]
     fn sha256_of_known_text() {
         assert_eq!(sha256_hex(b"abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+    }
+}
+
+/// A model file around `cells` with a header as `fit` would write it, for
+/// tests that need one on disk.
+#[cfg(test)]
+pub fn file_for_test(cells: Vec<CellModel>) -> ModelFile {
+    ModelFile {
+        header: ModelHeader {
+            irsmith: env!("CARGO_PKG_VERSION").into(),
+            ngspice: "ngspice-45 : Circuit level simulation program".into(),
+            training_set: "train".into(),
+            training_points: 145,
+            train_seed: format!("{:#018x}", crate::doe::TRAIN_SEED),
+            lhs_seed: format!("{:#018x}", crate::doe::LHS_SEED),
+            dvth_ends_seed: format!("{:#018x}", crate::doe::DVTH_ENDS_SEED),
+            cells: cells.iter().map(|m| m.cell.clone()).collect(),
+            results: vec![ResultsDigest { file: "results/train.json".into(), sha256: "ab".repeat(32) }],
+        },
+        cells,
     }
 }

@@ -62,7 +62,7 @@ pub fn coefficient_sets(m: &CellModel) -> Vec<(String, &[f64])> {
 /// of cells equal to the header's list, and every cell's model whole.
 pub fn check_model_file(f: &ModelFile) -> Result<(), String> {
     let h = &f.header;
-    for (field, v) in [("irsmith", &h.irsmith), ("ngspice", &h.ngspice), ("training_set", &h.training_set), ("train_seed", &h.train_seed), ("lhs_seed", &h.lhs_seed)] {
+    for (field, v) in [("irsmith", &h.irsmith), ("ngspice", &h.ngspice), ("training_set", &h.training_set), ("train_seed", &h.train_seed), ("lhs_seed", &h.lhs_seed), ("dvth_ends_seed", &h.dvth_ends_seed)] {
         if v.trim().is_empty() {
             return Err(format!("header field {field} is empty"));
         }
@@ -343,6 +343,7 @@ mod tests {
                 training_points: 69,
                 train_seed: "0x1b5e7a11d0e00001".into(),
                 lhs_seed: "0x1a750c0be5eed003".into(),
+                dvth_ends_seed: "0x0e4d5eed00000005".into(),
                 cells: cells.iter().map(|m| m.cell.clone()).collect(),
                 results: vec![ResultsDigest { file: "results/train.json".into(), sha256: "ab".repeat(32) }],
             },
