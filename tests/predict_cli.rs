@@ -26,6 +26,28 @@ fn irsmith(out: &Path, args: &[&str]) -> (i32, String, String) {
     (o.status.code().unwrap_or(-1), String::from_utf8_lossy(&o.stdout).to_string(), String::from_utf8_lossy(&o.stderr).to_string())
 }
 
+/// The verdicts `irsmith validate` would write for the model in `out`,
+/// with direct runs that are the exact responses `result` gives at the
+/// held-out and corner points (so every entry passes), made here without
+/// ngspice.
+fn write_verdicts(out: &Path) {
+    use irsmith::check::validate::{judge_sets, SetRuns};
+    let (models, sha) = irsmith::check::verdicts::read_models_hashed(&out.join("model.json")).unwrap();
+    let kit = irsmith::deck::Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+    let (_, header) = irsmith::liberty::read_library(&kit.liberty_tt).unwrap();
+    let sets: Vec<SetRuns> = ["holdout", "corners"]
+        .iter()
+        .map(|s| {
+            let points = irsmith::flow::point_set(s).unwrap();
+            let direct = points.iter().map(|p| result(&p.point)).collect();
+            SetRuns { set: s.to_string(), points, direct }
+        })
+        .collect();
+    let v = judge_sets(&models, &sha, &header, Path::new(env!("CARGO_MANIFEST_DIR")), &out.join("check/validate"), &sets).unwrap();
+    assert!(v.verdicts.iter().all(|e| e.pass), "an exact quadratic must pass every entry");
+    std::fs::write(out.join("verdicts.json"), serde_json::to_string(&v).unwrap()).unwrap();
+}
+
 /// No Liberty folder under `out`.
 fn nothing_written(out: &Path) -> bool {
     !out.join("lib").exists() && !out.join("lib-variants").exists()
@@ -151,6 +173,7 @@ fn a_variant_goes_to_its_own_folder_and_records_its_point_and_model() {
     assert_eq!(header["results"][1]["sha256"], serde_json::json!(sha("results/train.json")));
     assert_eq!(header["results"][0]["sha256"], serde_json::json!(sha("results/nominal.json")));
     assert!(header["ngspice"].as_str().unwrap().starts_with("ngspice"), "{header}");
+    write_verdicts(&d);
 
     // The user's example: PMOS +50 mV, NMOS L ratio 1.05.
     let (code, text, err) = irsmith(&d, &["predict", "--dvth-p", "50mV", "--l-n", "1.05"]);
