@@ -76,14 +76,7 @@ pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, tag: &str, ex:
             other => return Err(format!("cell {} arc {pin}: timing_sense {other:?} is not a Liberty sense", def.name)),
         };
         let a = direct.arc(pin).ok_or_else(|| format!("cell {}: no arc {pin}", def.name))?;
-        let swing = a.out_after_input_rise - a.out_after_input_fall;
-        let sim_sense = if swing < -0.5 * direct.vdd {
-            -1.0
-        } else if swing > 0.5 * direct.vdd {
-            1.0
-        } else {
-            0.0
-        };
+        let sim_sense = simulated_sense(a, direct.vdd);
         sense.push(Item::new(format!("{tag} {} {pin}->{} timing_sense", def.name, def.output), lib_sense, sim_sense));
     }
     out.push(("timing_sense".into(), sense));
@@ -108,6 +101,20 @@ pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, tag: &str, ex:
     }
     out.push(("pin_capacitance".into(), caps));
     Ok(out)
+}
+
+/// The sense an arc simulated, from its settled output after the input
+/// rose and after it fell: -1 negative_unate, +1 positive_unate, 0 when the
+/// output moved by less than half the supply either way (non_unate here).
+pub fn simulated_sense(a: &crate::sim::result::ArcResult, vdd: f64) -> f64 {
+    let swing = a.out_after_input_rise - a.out_after_input_fall;
+    if swing < -0.5 * vdd {
+        -1.0
+    } else if swing > 0.5 * vdd {
+        1.0
+    } else {
+        0.0
+    }
 }
 
 fn normalise_when(w: &str) -> String {

@@ -53,7 +53,7 @@ pub const MERGED_LIB: &str = "irsmith_tt_025C_1v80.lib";
 pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
     let r = match gate {
         "netlists" => netlists_gate(paths, kit),
-        "cache" => cache_gate(paths, kit),
+        "cache" => cache_gate(paths, kit, jobs),
         "liberty" => liberty_gate(paths),
         "synth" => synth_gate(paths),
         "holdout" => accuracy_gate(paths, kit, "holdout", "held-out accuracy"),

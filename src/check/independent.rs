@@ -27,6 +27,15 @@
 //!   levels (-1 negative_unate, +1 positive_unate).
 //! - leakage: the VGND+VNB current at each state by `op`, with gmin and
 //!   abstol a thousand and a hundred times finer than the cell deck's.
+//! - cell_leakage_power: the mean over the states of those leakage decks.
+//! - max_capacitance: the greatest load at which the timing decks ran and
+//!   found the output settled at its function's levels (the decks check
+//!   every edge; an unsettled one is an error, never a value).
+//!
+//! Every deck here simulates the kit's own transistor netlist of the cell
+//! (read in place from its sky130_fd_sc_hd.spice, `kit_netlist_setup`), not
+//! ours from cells/: the Liberty comes from our netlist, so a netlist that
+//! differs from the kit cell it is sized like shows as a value.
 use crate::cells::CellDef;
 use crate::deck::template::fill;
 use crate::deck::{num, ramp_time, Grid};
@@ -88,11 +97,14 @@ pub fn check_points(grid: &Grid) -> Vec<(usize, usize)> {
 /// One independently measured value, in SI units.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Item {
-    /// The input pin (Liberty related_pin or the capacitance's pin).
+    /// The input pin (Liberty related_pin or the capacitance's pin); the
+    /// output pin for max_capacitance; empty for cell_leakage_power, an
+    /// attribute of the cell.
     pub pin: String,
     /// Liberty's name: cell_rise, cell_fall, rise_transition,
     /// fall_transition, rise_power, fall_power, cycle_energy, capacitance,
-    /// rise_capacitance, fall_capacitance, or timing_sense (-1/+1).
+    /// rise_capacitance, fall_capacitance, timing_sense (-1/+1),
+    /// max_capacitance or cell_leakage_power.
     pub quantity: String,
     /// Grid point (index_1, index_2) of table quantities.
     pub point: Option<(usize, usize)>,
@@ -440,6 +452,26 @@ fn leak_deck(setup: &Setup, cell: &CellDef) -> (String, Vec<String>) {
     (deck, expected)
 }
 
+/// The setup of the independent decks: `setup` with each cell's netlist
+/// replaced by the kit's own transistor netlist of the cell it is sized
+/// like (src/deck/netlist.rs `kit_netlist`: the kit's devices, nodes and
+/// sizes, its pfet_01v8_hvt as the specification's pfet_01v8), and the
+/// model subset of those devices. The kit cell's pins must be ours, in our
+/// order: the decks connect the instance by our pin list.
+pub fn kit_netlist_setup(setup: &Setup) -> Result<Setup, String> {
+    let kit_spice = std::fs::read_to_string(&setup.kit.cell_spice).map_err(|e| format!("cannot read the kit's cell netlists {}: {e}", setup.kit.cell_spice.display()))?;
+    let mut s = setup.clone();
+    for c in &setup.cells {
+        let n = crate::deck::netlist::kit_netlist(&kit_spice, c.kit_name, c.name)?;
+        if n.ports != c.ports {
+            return Err(format!("kit {} has pins {:?}, cell {} has {:?}", c.kit_name, n.ports, c.name, c.ports));
+        }
+        s.netlists.insert(c.name.to_string(), n);
+    }
+    s.models = crate::sim::characterise::models_for(&s.kit, &s.cond.corner, s.netlists.values())?;
+    Ok(s)
+}
+
 /// Every independent job for one cell at the nominal point, sorted by label.
 pub fn independent_jobs(setup: &Setup, cell: &CellDef) -> Vec<Job> {
     let mut jobs = Vec::new();
@@ -581,6 +613,12 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
         items.push(item(pin, "fall_capacitance", None, None, q(tf) / vdd));
     }
 
+    // Every timing item above comes from an edge whose output settled at
+    // its function's levels (checked, else an error): their greatest load is
+    // the greatest the independent decks drove.
+    let cmax = greatest_settled_load(&items).ok_or_else(|| format!("cell {}: no timing deck ran, so no load is known to settle", cell.name))?;
+    items.push(item(cell.output, "max_capacitance", None, Some(cmax), cmax));
+
     let part = "independent leakage";
     let r = records_of(cell, part, by_job)?;
     let get = getter(cell, part, r);
@@ -592,7 +630,25 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
         }
         leakage.push(LeakItem { when: when.clone(), power: vdd * i });
     }
+    // cell_leakage_power: each state equally likely, as the kit's is.
+    items.push(item("", "cell_leakage_power", None, None, mean_leakage(&leakage)));
     Ok(Independent { cell: cell.name.to_string(), vdd, items, leakage })
+}
+
+/// The greatest load of the timing items (cell_rise/cell_fall), or None
+/// when there is none.
+pub fn greatest_settled_load(items: &[Item]) -> Option<f64> {
+    items
+        .iter()
+        .filter(|i| i.quantity == "cell_rise" || i.quantity == "cell_fall")
+        .filter_map(|i| i.load)
+        .fold(None, |m: Option<f64>, v| Some(m.map_or(v, |m| m.max(v))))
+}
+
+/// The mean leakage power over the states (NaN for none, which no check
+/// passes).
+pub fn mean_leakage(states: &[LeakItem]) -> f64 {
+    states.iter().map(|l| l.power).sum::<f64>() / states.len() as f64
 }
 
 /// The least and greatest of `v` (NaN-free input; an empty one gives
@@ -621,12 +677,17 @@ pub fn run_independent(setup: &Setup, cell: &CellDef, pool: &Pool) -> Result<Ind
 }
 
 /// The cell deck's value of an entry, in the terms of `compare`'s
-/// `lib_values`: capacitance is the mean of rise and fall as the Liberty
-/// writer has it, and timing_sense is -1 for every arc, the only sense
-/// `from_records` accepts.
+/// `lib_values`, as the Liberty writer has it: capacitance is the mean of
+/// rise and fall, timing_sense the sense the run simulated (the settled
+/// output after the input rose against after it fell, as the accuracy
+/// gates read it), max_capacitance the greatest load of the tables and
+/// cell_leakage_power the mean over the states.
 pub fn cell_result_value(r: &CellResult, pin: &str, q: &str, point: Option<(usize, usize)>) -> Option<f64> {
-    if q == "leakage_power" {
-        return r.leakage.iter().find(|l| l.when == pin).map(|l| r.vdd * l.current);
+    match q {
+        "leakage_power" => return r.leakage.iter().find(|l| l.when == pin).map(|l| r.vdd * l.current),
+        "cell_leakage_power" => return (!r.leakage.is_empty()).then(|| r.cell_leakage_power()),
+        "max_capacitance" => return crate::predict::liberty_out::max_load(r),
+        _ => {}
     }
     if let Some(pc) = r.pin_caps.iter().find(|c| c.pin == pin) {
         match q {
@@ -638,7 +699,7 @@ pub fn cell_result_value(r: &CellResult, pin: &str, q: &str, point: Option<(usiz
     }
     let a = r.arc(pin)?;
     if q == "timing_sense" {
-        return Some(-1.0);
+        return Some(super::accuracy::simulated_sense(a, r.vdd));
     }
     let t = a.table(q)?;
     let (i, j) = point?;
@@ -673,8 +734,10 @@ pub struct Tolerances {
     pub cycle_energy: Tol,
     /// capacitance, rise_capacitance, fall_capacitance.
     pub capacitance: Tol,
-    /// Leakage power per state.
+    /// Leakage power per state, and cell_leakage_power (their mean).
     pub leakage: Tol,
+    /// max_capacitance against the greatest load the timing decks drove.
+    pub max_capacitance: Tol,
 }
 
 /// - delay 1 % / 0.2 ps: the two methods agreed within 0.25 % at every
@@ -693,6 +756,11 @@ pub struct Tolerances {
 ///   the edge charge is up to 0.8 % below (measured, nand3_1 C).
 /// - leakage 3 % / 1e-18 W: two operating points at equal gmin agree within
 ///   0.4 %; this check uses gmin 1e-18 S, where the value is converged.
+///   cell_leakage_power, the mean of the states, by the same tolerance.
+/// - max_capacitance 1e-6 relative, no absolute term: both sides are a load
+///   of the kit cell's own grid, written to Liberty text and read back with
+///   a unit factor; anything past that rounding is another load (the least
+///   grid load in place of the greatest is a factor of about 1000).
 pub const PROJECT_TOLERANCES: Tolerances = Tolerances {
     delay: Tol { rel: 0.01, abs: 0.2e-12 },
     transition: Tol { rel: 0.01, abs: 0.2e-12 },
@@ -700,6 +768,7 @@ pub const PROJECT_TOLERANCES: Tolerances = Tolerances {
     cycle_energy: Tol { rel: 0.01, abs: 0.2e-15 },
     capacitance: Tol { rel: 0.02, abs: 0.01e-15 },
     leakage: Tol { rel: 0.03, abs: 1e-18 },
+    max_capacitance: Tol { rel: 1e-6, abs: 0.0 },
 };
 
 impl Tolerances {
@@ -712,7 +781,8 @@ impl Tolerances {
             "rise_power" | "fall_power" => self.energy,
             "cycle_energy" => self.cycle_energy,
             "capacitance" | "rise_capacitance" | "fall_capacitance" => self.capacitance,
-            "leakage_power" => self.leakage,
+            "leakage_power" | "cell_leakage_power" => self.leakage,
+            "max_capacitance" => self.max_capacitance,
             "timing_sense" => Tol { rel: 0.0, abs: 0.0 },
             _ => return None,
         })
@@ -727,7 +797,8 @@ pub enum Verdict {
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Finding {
-    /// Input pin, or the state's `when` for leakage_power.
+    /// Input pin, or the state's `when` for leakage_power (as in Item for
+    /// the other quantities).
     pub pin: String,
     pub quantity: String,
     pub point: Option<(usize, usize)>,
@@ -781,8 +852,9 @@ fn judge(pin: &str, q: &str, point: Option<(usize, usize)>, lib: Option<f64>, in
 /// Compare every independent value with Liberty's. `lib_values(pin,
 /// quantity, point)` gives a Liberty value in SI units: timing and power
 /// tables at a grid point, capacitances with no point, timing_sense as -1
-/// (negative_unate) or +1 (positive_unate), and leakage_power with the
-/// state's `when` in place of the pin. A missing value fails, never skips.
+/// (negative_unate) or +1 (positive_unate), leakage_power with the state's
+/// `when` in place of the pin, max_capacitance with the output pin and
+/// cell_leakage_power with an empty pin. A missing value fails, never skips.
 pub fn compare(indep: &Independent, lib_values: impl Fn(&str, &str, Option<(usize, usize)>) -> Option<f64>, tol: &Tolerances) -> Vec<Finding> {
     let mut out = Vec::new();
     if indep.items.is_empty() || indep.leakage.is_empty() {
@@ -1002,8 +1074,41 @@ mod tests {
         assert_eq!(ind.leakage.len(), 2);
         assert!(close(ind.leakage[1].power, 1.8e-12));
         assert_eq!(ind.leakage[1].when, "A");
-        // 5 points x (3 + 3 + 1) + capacitance, sense, rise and fall capacitance.
-        assert_eq!(ind.items.len(), 5 * 7 + 4);
+        assert_eq!(find(&ind, "max_capacitance", None).value, 100e-15);
+        assert_eq!(find(&ind, "max_capacitance", None).pin, "Y");
+        assert!(close(find(&ind, "cell_leakage_power", None).value, 1.8e-12));
+        // 5 points x (3 + 3 + 1) + capacitance, sense, rise and fall
+        // capacitance, max_capacitance and cell_leakage_power.
+        assert_eq!(ind.items.len(), 5 * 7 + 6);
+    }
+
+    /// cell_leakage_power is the mean of unequal states whatever their order,
+    /// and max_capacitance the greatest load whatever the grid's order.
+    #[test]
+    fn mean_leakage_and_greatest_load_from_records_in_both_orders() {
+        let close = |a: f64, b: f64| (a - b).abs() <= 1e-12 * b.abs();
+        for (s0, s1) in [(1e-12, 3e-12), (3e-12, 1e-12)] {
+            let s = setup();
+            let mut by = records(&s);
+            let leak = by.get_mut(&label(s.cells[0], "independent leakage".into())).unwrap();
+            leak.insert("leak.s0".into(), s0);
+            leak.insert("leak.s1".into(), s1);
+            let ind = independent_values(&s, s.cells[0], &by).unwrap();
+            let mean = find(&ind, "cell_leakage_power", None).value;
+            assert!(close(mean, 1.8 * 2e-12), "{mean:e}");
+            // The Liberty holding the least or the greatest state fails.
+            for wrong in [1.8 * 1e-12, 1.8 * 3e-12] {
+                let mut ind = ind.clone();
+                let lib = lib_with(&mut ind, ("", "cell_leakage_power", None), wrong);
+                assert_eq!(failed(&run(&ind, &lib)), vec![" cell_leakage_power None".to_string()], "{wrong:e}");
+            }
+        }
+        for loads in [vec![1e-15, 10e-15, 100e-15], vec![100e-15, 10e-15, 1e-15]] {
+            let mut s = setup();
+            s.grids.get_mut("inv_4").unwrap().loads = loads;
+            let ind = independent_values(&s, s.cells[0], &records(&s)).unwrap();
+            assert_eq!(find(&ind, "max_capacitance", None).value, 100e-15);
+        }
     }
 
     #[test]
@@ -1064,28 +1169,56 @@ mod tests {
         assert!(e.contains("qgnd missing"), "{e}");
     }
 
-    /// A small independent set: one of each quantity at one point.
+    /// A small independent set: every table quantity of pin A at two grid
+    /// points (loads 10 and 20 fF), the pin's capacitances and sense, the
+    /// output's max_capacitance, two leakage states and their mean.
     fn sample() -> Independent {
-        let it = |q: &str, point: Option<(usize, usize)>, v: f64| Item { pin: "A".into(), quantity: q.into(), point, load: point.map(|_| 10e-15), value: v };
-        let p = Some((0, 0));
-        Independent {
-            cell: "inv_4".into(),
-            vdd: 1.8,
-            items: vec![
-                it("cell_rise", p, 50e-12),
-                it("cell_fall", p, 40e-12),
-                it("rise_transition", p, 60e-12),
-                it("fall_transition", p, 45e-12),
-                it("rise_power", p, 30e-15),
-                it("fall_power", p, -10e-15),
-                it("cycle_energy", p, 30e-15 - 10e-15 + 10e-15 * 1.8 * 1.8),
-                it("capacitance", None, 8e-15),
-                it("rise_capacitance", None, 8.1e-15),
-                it("fall_capacitance", None, 7.9e-15),
-                it("timing_sense", None, -1.0),
-            ],
-            leakage: vec![LeakItem { when: "!A".into(), power: 1e-12 }, LeakItem { when: "A".into(), power: 2e-9 }],
+        let it = |q: &str, point: Option<(usize, usize)>, load: f64, v: f64| Item { pin: "A".into(), quantity: q.into(), point, load: point.map(|_| load), value: v };
+        let mut items = Vec::new();
+        for (p, c, k) in [(Some((0, 0)), 10e-15, 1.0), (Some((1, 1)), 20e-15, 1.5)] {
+            items.extend([
+                it("cell_rise", p, c, k * 50e-12),
+                it("cell_fall", p, c, k * 40e-12),
+                it("rise_transition", p, c, k * 60e-12),
+                it("fall_transition", p, c, k * 45e-12),
+                it("rise_power", p, c, k * 30e-15),
+                it("fall_power", p, c, k * -10e-15),
+                it("cycle_energy", p, c, k * 30e-15 - k * 10e-15 + c * 1.8 * 1.8),
+            ]);
         }
+        items.extend([
+            it("capacitance", None, 0.0, 8e-15),
+            it("rise_capacitance", None, 0.0, 8.1e-15),
+            it("fall_capacitance", None, 0.0, 7.9e-15),
+            it("timing_sense", None, 0.0, -1.0),
+            Item { pin: "Y".into(), quantity: "max_capacitance".into(), point: None, load: Some(20e-15), value: 20e-15 },
+            Item { pin: "".into(), quantity: "cell_leakage_power".into(), point: None, load: None, value: 0.5 * (1e-12 + 2e-9) },
+        ]);
+        Independent { cell: "inv_4".into(), vdd: 1.8, items, leakage: vec![LeakItem { when: "!A".into(), power: 1e-12 }, LeakItem { when: "A".into(), power: 2e-9 }] }
+    }
+
+    /// Set one independent value (leakage_power by its state's `when`).
+    fn set_independent(ind: &mut Independent, pin: &str, q: &str, p: Option<(usize, usize)>, v: f64) {
+        if q == "leakage_power" {
+            ind.leakage.iter_mut().find(|l| l.when == pin).unwrap().power = v;
+        } else {
+            ind.items.iter_mut().find(|i| i.pin == pin && i.quantity == q && i.point == p).unwrap_or_else(|| panic!("no {pin} {q} {p:?}")).value = v;
+        }
+    }
+
+    /// The Liberty equal to the independent values but for `key`, which is
+    /// set to `value`; each cycle's independent energy is then set to the
+    /// Liberty rise_power + fall_power + C*V^2 at its point, so that no item
+    /// but `key` can fail.
+    fn lib_with(ind: &mut Independent, key: (&str, &str, Option<(usize, usize)>), value: f64) -> Lib {
+        let mut lib = lib_of(ind);
+        lib.insert((key.0.into(), key.1.into(), key.2), value);
+        let vdd = ind.vdd;
+        for c in ind.items.iter_mut().filter(|i| i.quantity == "cycle_energy") {
+            let g = |q: &str| lib[&(c.pin.clone(), q.to_string(), c.point)];
+            c.value = g("rise_power") + g("fall_power") + c.load.unwrap() * vdd * vdd;
+        }
+        lib
     }
 
     type Lib = HashMap<(String, String, Option<(usize, usize)>), f64>;
@@ -1114,50 +1247,86 @@ mod tests {
         assert!(failed(&f).is_empty(), "{:?}", failed(&f));
     }
 
+    #[derive(Clone, Copy, Debug, PartialEq)]
+    enum Term {
+        Rel,
+        Abs,
+    }
+
+    /// Every quantity, at a value where the relative term of its tolerance
+    /// rules and at one where the absolute term rules: 0.999 of the limit
+    /// passes and 1.001 fails, above and below, and only that item fails
+    /// among the sample's others (two grid points, two states).
     #[test]
-    fn just_inside_and_just_past_each_tolerance_on_each_side() {
-        // Each quantity at a value where the relative term rules and one
-        // where the absolute floor rules.
+    fn just_inside_and_just_past_each_term_of_each_tolerance_on_each_side() {
+        use Term::*;
         let t = PROJECT_TOLERANCES;
-        let cases: Vec<(&str, Option<(usize, usize)>, f64)> = vec![
-            ("cell_rise", Some((0, 0)), 50e-12),
-            ("cell_rise", Some((0, 0)), 5e-12),
-            ("fall_transition", Some((0, 0)), 45e-12),
-            ("fall_transition", Some((0, 0)), 2e-12),
-            ("rise_power", Some((0, 0)), 30e-15),
-            ("fall_power", Some((0, 0)), -2e-15),
-            ("capacitance", None, 8e-15),
-            ("capacitance", None, 0.1e-15),
-            ("fall_capacitance", None, 7.9e-15),
+        let (p0, p1) = (Some((0, 0)), Some((1, 1)));
+        let cases: Vec<(&str, &str, Option<(usize, usize)>, f64, Term)> = vec![
+            ("A", "cell_rise", p0, 50e-12, Rel),
+            ("A", "cell_rise", p1, 5e-12, Abs),
+            ("A", "cell_fall", p1, 60e-12, Rel),
+            ("A", "cell_fall", p0, 3e-12, Abs),
+            ("A", "rise_transition", p0, 60e-12, Rel),
+            ("A", "rise_transition", p1, 4e-12, Abs),
+            ("A", "fall_transition", p1, 45e-12, Rel),
+            ("A", "fall_transition", p0, 2e-12, Abs),
+            ("A", "rise_power", p0, 30e-15, Rel),
+            ("A", "rise_power", p1, 5e-15, Abs),
+            ("A", "fall_power", p1, -30e-15, Rel),
+            ("A", "fall_power", p0, -2e-15, Abs),
+            ("A", "cycle_energy", p0, 52.4e-15, Rel),
+            ("A", "cycle_energy", p1, 5e-15, Abs),
+            ("A", "capacitance", None, 8e-15, Rel),
+            ("A", "capacitance", None, 0.1e-15, Abs),
+            ("A", "rise_capacitance", None, 8.1e-15, Rel),
+            ("A", "rise_capacitance", None, 0.2e-15, Abs),
+            ("A", "fall_capacitance", None, 7.9e-15, Rel),
+            ("A", "fall_capacitance", None, 0.3e-15, Abs),
+            ("!A", "leakage_power", None, 1e-12, Rel),
+            ("A", "leakage_power", None, 1e-17, Abs),
+            ("", "cell_leakage_power", None, 1e-9, Rel),
+            ("", "cell_leakage_power", None, 2e-17, Abs),
+            ("Y", "max_capacitance", None, 20e-15, Rel),
         ];
-        for (q, p, v) in cases {
-            let mut ind = sample();
-            ind.items.iter_mut().find(|i| i.quantity == q && i.point == p).unwrap().value = v;
-            let lim = t.for_quantity(q).unwrap().limit(v);
+        for &(pin, q, p, v, term) in &cases {
+            let tol = t.for_quantity(q).unwrap();
+            // The case exercises the term it claims.
+            match term {
+                Rel => assert!(tol.rel * v.abs() > tol.abs, "{q} {v:e}: the relative term does not rule"),
+                Abs => assert!(tol.rel * v.abs() < tol.abs, "{q} {v:e}: the absolute term does not rule"),
+            }
+            let lim = tol.limit(v);
             for (k, pass) in [(0.999, true), (1.001, false)] {
                 for side in [1.0, -1.0] {
-                    let mut lib = lib_of(&ind);
-                    lib.insert(("A".into(), q.into(), p), v + side * k * lim);
+                    let mut ind = sample();
+                    let lib = if q == "cycle_energy" {
+                        // The Liberty's rise_power (and the independent one
+                        // with it) such that rise + fall + C*V^2 is off the
+                        // independent cycle energy v by k limits.
+                        let c = ind.items.iter().find(|i| i.quantity == q && i.point == p).unwrap().load.unwrap();
+                        let f = find(&ind, "fall_power", p).value;
+                        let r = v + side * k * lim - f - c * ind.vdd * ind.vdd;
+                        set_independent(&mut ind, pin, "rise_power", p, r);
+                        set_independent(&mut ind, pin, q, p, v);
+                        lib_of(&ind)
+                    } else {
+                        set_independent(&mut ind, pin, q, p, v);
+                        lib_with(&mut ind, (pin, q, p), v + side * k * lim)
+                    };
                     let bad = failed(&run(&ind, &lib));
-                    // cycle_energy follows rise_power/fall_power: judge only q.
-                    let this: Vec<_> = bad.iter().filter(|b| b.contains(&format!(" {q} "))).collect();
-                    assert_eq!(this.is_empty(), pass, "{q} at {v:e}, {k} x limit, side {side}: {bad:?}");
+                    let want: Vec<String> = if pass { vec![] } else { vec![format!("{pin} {q} {p:?}")] };
+                    assert_eq!(bad, want, "{q} at {v:e} ({term:?} term), {k} x limit, side {side}");
                 }
             }
         }
-        // cycle_energy and leakage by their own tolerance.
-        for (k, pass) in [(0.999, true), (1.001, false)] {
-            for side in [1.0, -1.0] {
-                let ind = sample();
-                let ce = find(&ind, "cycle_energy", Some((0, 0))).value;
-                let mut lib = lib_of(&ind);
-                *lib.get_mut(&("A".into(), "rise_power".into(), Some((0, 0)))).unwrap() += side * k * t.cycle_energy.limit(ce);
-                let bad = failed(&compare(&ind, |p, q, pt| if q == "rise_power" { lib.get(&(p.into(), q.into(), pt)).copied() } else { lib_of(&ind).get(&(p.into(), q.into(), pt)).copied() }, &Tolerances { energy: Tol { rel: 1.0, abs: 1.0 }, ..t }));
-                assert_eq!(bad.is_empty(), pass, "cycle_energy {k} {side}: {bad:?}");
-                let mut lib = lib_of(&ind);
-                lib.insert(("!A".into(), "leakage_power".into(), None), 1e-12 + side * k * t.leakage.limit(1e-12));
-                let bad = failed(&run(&ind, &lib));
-                assert_eq!(bad.is_empty(), pass, "leakage {k} {side}: {bad:?}");
+        // Every quantity with a tolerance is in the list, with both terms
+        // where it has two (max_capacitance has no absolute term).
+        for q in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "cycle_energy", "capacitance", "rise_capacitance", "fall_capacitance", "leakage_power", "cell_leakage_power", "max_capacitance"] {
+            let tol = t.for_quantity(q).unwrap();
+            for term in [Rel, Abs] {
+                let has_term = if term == Rel { tol.rel > 0.0 } else { tol.abs > 0.0 };
+                assert_eq!(cases.iter().any(|c| c.1 == q && c.4 == term), has_term, "{q} {term:?}");
             }
         }
     }
@@ -1218,27 +1387,119 @@ mod tests {
                 assert!(bad.contains(&format!("{} {} {:?}", key.0, key.1, key.2)), "{key:?} x{k} not caught: {bad:?}");
             }
         }
-        for (r, f) in EDGE_PAIRS {
-            let mut lib = lib_of(&ind);
-            let p = if r.contains("capacitance") { None } else { Some((0, 0)) };
-            let rv = lib[&("A".to_string(), r.to_string(), p)];
-            let fv = lib[&("A".to_string(), f.to_string(), p)];
-            lib.insert(("A".into(), r.into(), p), fv);
-            lib.insert(("A".into(), f.into(), p), rv);
-            let bad = failed(&run(&ind, &lib));
-            let sep = edge_separation(&ind, &PROJECT_TOLERANCES).into_iter().find(|s| s.rise_quantity == r).unwrap();
-            if sep.distinguishable {
-                assert!(bad.contains(&format!("A {r} {p:?}")) && bad.contains(&format!("A {f} {p:?}")), "{r}/{f} swap not caught: {bad:?}");
-            }
-        }
         let mut lib = lib_of(&ind);
         lib.insert(("A".into(), "timing_sense".into(), None), 1.0);
         assert_eq!(failed(&run(&ind, &lib)), vec!["A timing_sense None".to_string()]);
     }
 
-    /// The real run: inv_4 at the nominal point, the cell deck against the
-    /// independent measurements (ngspice and $PDK_ROOT/sky130A needed), on
-    /// the kit inv_4's own grid read from the shipped Liberty.
+    /// A swap of rise and fall is caught on every pair whose two values
+    /// differ by more than twice the tolerance. The sample's rise and fall
+    /// capacitance (8.1 and 7.9 fF) do not; here rise_capacitance is 8.6 fF,
+    /// 0.7 fF from fall against twice 2 % of 8.6 fF (0.344 fF), so the swap
+    /// of that pair must be caught too. The precondition is asserted for
+    /// every pair, not assumed.
+    #[test]
+    fn every_separable_swap_is_caught_capacitance_included() {
+        let mut ind = sample();
+        set_independent(&mut ind, "A", "rise_capacitance", None, 8.6e-15);
+        let seps = edge_separation(&ind, &PROJECT_TOLERANCES);
+        assert_eq!(seps.len(), 3 * 2 + 1, "three table pairs at two points, the capacitance pair once");
+        for sep in &seps {
+            assert!(sep.distinguishable, "the test needs every pair separable: {sep:?}");
+            let (r, f, p) = (sep.rise_quantity.as_str(), sep.fall_quantity.as_str(), sep.point);
+            let mut lib = lib_of(&ind);
+            let rv = lib[&("A".to_string(), r.to_string(), p)];
+            let fv = lib[&("A".to_string(), f.to_string(), p)];
+            lib.insert(("A".into(), r.into(), p), fv);
+            lib.insert(("A".into(), f.into(), p), rv);
+            let mut bad = failed(&run(&ind, &lib));
+            bad.sort();
+            let mut want = vec![format!("A {r} {p:?}"), format!("A {f} {p:?}")];
+            want.sort();
+            assert_eq!(bad, want, "{r}/{f} at {p:?} swapped");
+        }
+    }
+
+    /// cell_result_value reads the sense the run simulated: a positive-unate
+    /// arc gives +1 (and the comparison with a +1 independent sense passes),
+    /// a negative one -1, an output that does not follow 0.
+    #[test]
+    fn cell_result_value_reads_the_simulated_sense_and_the_cell_attributes() {
+        use crate::sim::result::{ArcResult, Leakage, PinCap};
+        use crate::table::Table;
+        let mk = |after_rise: f64, after_fall: f64, loads: Vec<f64>| {
+            let t = Table::new(vec![1e-11, 1e-10], loads.clone(), vec![vec![1e-11; loads.len()]; 2]);
+            let arc = ArcResult {
+                pin: "A".into(),
+                cell_rise: t.clone(),
+                cell_fall: t.clone(),
+                rise_transition: t.clone(),
+                fall_transition: t.clone(),
+                rise_power: t.clone(),
+                fall_power: t,
+                rise_vpb_energy: None,
+                fall_vpb_energy: None,
+                out_after_input_rise: after_rise,
+                out_after_input_fall: after_fall,
+            };
+            let lk = |when: &str, i: f64| Leakage { when: when.into(), current: i, vpb: None, devices: vec![] };
+            CellResult { cell: "inv_4".into(), point: Coded::NOMINAL, vdd: 1.8, arcs: vec![arc], pin_caps: vec![PinCap { pin: "A".into(), rise: 2e-15, fall: 1e-15 }], leakage: vec![lk("!A", 1e-12), lk("A", 3e-12)] }
+        };
+        let pos = mk(1.8, 0.0, vec![1e-15, 5e-14]);
+        assert_eq!(cell_result_value(&pos, "A", "timing_sense", None), Some(1.0));
+        assert_eq!(cell_result_value(&mk(0.0, 1.8, vec![1e-15, 5e-14]), "A", "timing_sense", None), Some(-1.0));
+        assert_eq!(cell_result_value(&mk(0.9, 0.9, vec![1e-15, 5e-14]), "A", "timing_sense", None), Some(0.0));
+        let mut ind = sample();
+        set_independent(&mut ind, "A", "timing_sense", None, 1.0);
+        let sense_only = |r: &CellResult| {
+            let lib = lib_of(&ind);
+            failed(&compare(&ind, |p, q, pt| if q == "timing_sense" { cell_result_value(r, p, q, pt) } else { lib.get(&(p.to_string(), q.to_string(), pt)).copied() }, &PROJECT_TOLERANCES))
+        };
+        assert!(sense_only(&pos).is_empty(), "a positive-unate run against a positive independent sense");
+        assert_eq!(sense_only(&mk(0.0, 1.8, vec![1e-15, 5e-14])), vec!["A timing_sense None".to_string()]);
+        // max_capacitance: the greatest load in either order of the grid;
+        // cell_leakage_power: the mean of the states; capacitance: the mean
+        // of rise and fall.
+        assert_eq!(cell_result_value(&pos, "Y", "max_capacitance", None), Some(5e-14));
+        assert_eq!(cell_result_value(&mk(1.8, 0.0, vec![5e-14, 1e-15]), "Y", "max_capacitance", None), Some(5e-14));
+        assert!((cell_result_value(&pos, "", "cell_leakage_power", None).unwrap() - 1.8 * 2e-12).abs() < 1e-27);
+        assert_eq!(cell_result_value(&pos, "A", "capacitance", None), Some(0.5 * (2e-15 + 1e-15)));
+    }
+
+    /// The independent decks run the kit's own netlist of the cell: its
+    /// devices and node names, pfet_01v8_hvt replaced by pfet_01v8 (kit
+    /// sky130A read in place).
+    #[test]
+    fn independent_decks_simulate_the_kit_netlist() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
+        let def = cells::find("nand2_1").unwrap();
+        let (ours, _, _) = Setup::from_kit(kit, root, vec![def]).unwrap();
+        let s = kit_netlist_setup(&ours).unwrap();
+        let n = &s.netlists["nand2_1"];
+        assert_eq!(n.name, "nand2_1");
+        let x2 = n.devices.iter().find(|d| d.name == "X2").unwrap();
+        assert_eq!(x2.nodes, ["VGND".to_string(), "B".into(), "a_113_47#".into(), "VNB".into()]);
+        assert_eq!((x2.w, x2.l), (0.65, 0.15));
+        assert!(n.devices.iter().filter(|d| d.kind == crate::deck::netlist::Kind::P).all(|d| d.model == crate::deck::netlist::PFET));
+        for j in independent_jobs(&s, def) {
+            let devices: Vec<&str> = j.deck.lines().filter(|l| l.starts_with('X') && !l.starts_with("Xdut") && !l.starts_with("Xr ") && !l.starts_with("Xf ")).collect();
+            assert_eq!(devices.len(), 4, "{}: {devices:?}", j.label);
+            assert!(j.deck.contains("a_113_47#") && devices.iter().all(|l| !l.contains("_hvt") && !l.contains(" n1 ")), "{}: {devices:?}", j.label);
+        }
+        assert!(s.models.text.contains("sky130_fd_pr__pfet_01v8"));
+        // Ours (inner node n1) is the one the cell deck runs, not these.
+        assert!(ours.netlists["nand2_1"].devices.iter().any(|d| d.nodes[2] == "n1"));
+        // A kit without its cell netlists cannot give the setup.
+        let mut gone = ours.clone();
+        gone.kit.cell_spice = "/nonexistent/sky130_fd_sc_hd.spice".into();
+        assert!(kit_netlist_setup(&gone).unwrap_err().contains("cannot read the kit's cell netlists"));
+    }
+
+    /// The real run: inv_4 at the nominal point, the cell deck on our
+    /// netlist against the independent measurements on the kit's netlist
+    /// (ngspice and $PDK_ROOT/sky130A needed), on the kit inv_4's own grid
+    /// read from the shipped Liberty.
     #[test]
     fn inv_4_cell_deck_agrees_with_the_independent_runs() {
         use crate::sim::cache::Cache;
@@ -1252,7 +1513,7 @@ mod tests {
         let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2);
         let pool = Pool { workers, run_root: dir.join("run"), cache: Cache::new(dir.join("cache")), progress: false };
         let (res, _) = s.run(&pool, &[NamedPoint { name: "nominal".into(), point: Coded::NOMINAL }]).unwrap_or_else(|e| panic!("{}", e.join("\n")));
-        let ind = run_independent(&s, cell, &pool).unwrap_or_else(|e| panic!("{e}"));
+        let ind = run_independent(&kit_netlist_setup(&s).unwrap(), cell, &pool).unwrap_or_else(|e| panic!("{e}"));
         let _ = std::fs::remove_dir_all(&dir);
         let r = &res[0];
         let lib = |p: &str, q: &str, pt: Option<(usize, usize)>| cell_result_value(r, p, q, pt);
@@ -1268,7 +1529,7 @@ mod tests {
                 100.0 * x.error.unwrap_or(f64::NAN) / x.independent.abs()
             );
         }
-        assert_eq!(f.len(), 5 * 7 + 4 + 2);
+        assert_eq!(f.len(), 5 * 7 + 6 + 2);
         assert!(failed(&f).is_empty(), "{:#?}", f.iter().filter(|x| x.verdict == Verdict::Fail).collect::<Vec<_>>());
         // Every timing, transition and power pair is swappable-detectable.
         let seps = edge_separation(&ind, &PROJECT_TOLERANCES);
@@ -1315,7 +1576,7 @@ mod tests {
             assert!(mk(r, f).distinguishable);
         }
         let seps = edge_separation(&sample(), &t);
-        assert_eq!(seps.len(), EDGE_PAIRS.len());
+        assert_eq!(seps.len(), 3 * 2 + 1);
         assert!(!seps.iter().find(|s| s.rise_quantity == "rise_capacitance").unwrap().distinguishable);
     }
 }

@@ -1,6 +1,5 @@
 //! The gates on our netlists and the simulation cache, and the entries
 //! gate: each Liberty entry type against an independent deck.
-use super::compare::{judge, Item};
 use super::unmet::{arc_left_out, leakage_left_out, Exclusion};
 use crate::cells::{self};
 use crate::deck::Kit;
@@ -8,7 +7,7 @@ use crate::flow::Paths;
 use crate::liberty::{self};
 use std::fmt::Write;
 use super::gates::*;
-use super::accuracy::{liberty_table, result_table};
+use super::accuracy::liberty_table;
 
 /// Our netlists against the kit cells' pins, widths, lengths and fingers.
 pub fn netlists_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
@@ -25,76 +24,181 @@ pub fn netlists_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
     Ok(Outcome { gate: "netlists".into(), pass, report })
 }
 
-/// The cache returns what a fresh run gives: inv_4 at the nominal point and
-/// at the point that differs from it only in L (both L ratios 1.10) run
-/// through one new cache, then the L point again with no cache. The two runs
-/// of the L point must agree within the held-out limits; a cache key that
-/// missed the L values would hand back the nominal results.
-pub fn cache_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
+/// The cache gate's points: the nominal point with one coded variable moved
+/// to +1 (L from its nominal -1, the others from 0), one point per variable.
+pub fn one_variable_points() -> Vec<crate::sim::characterise::NamedPoint> {
+    use crate::point::{Coded, NVAR, VAR_NAMES};
+    (0..NVAR)
+        .map(|k| {
+            let mut x = Coded::NOMINAL;
+            x.0[k] = 1.0;
+            crate::sim::characterise::NamedPoint { name: format!("x{} {}", k + 1, VAR_NAMES[k]), point: x }
+        })
+        .collect()
+}
+
+/// What a one-variable point sets, in physical units, for the report.
+fn physical_change(k: usize, x: &crate::point::Coded) -> String {
+    let p = x.to_physical();
+    match k {
+        0 => format!("dVth P {:+.0} mV", 1e3 * p.dvth_p),
+        1 => format!("dVth N {:+.0} mV", 1e3 * p.dvth_n),
+        2 => format!("L ratio P {:.2}", p.l_ratio_p),
+        3 => format!("L ratio N {:.2}", p.l_ratio_n),
+        4 => format!("W ratio P {:.2}", p.w_ratio_p),
+        _ => format!("W ratio N {:.2}", p.w_ratio_n),
+    }
+}
+
+/// The records of two runs that are not exactly equal: a name on one side
+/// only, or a value that differs by any amount (one ulp is a difference).
+/// Empty means every record is equal.
+pub fn unequal_records(a: &crate::sim::Records, b: &crate::sim::Records, a_name: &str, b_name: &str) -> Vec<String> {
+    let mut out = Vec::new();
+    for (k, va) in a {
+        match b.get(k) {
+            None => out.push(format!("{k} only in the {a_name} run")),
+            Some(vb) if va != vb => out.push(format!("{k}: {a_name} {va:e}, {b_name} {vb:e}")),
+            Some(_) => {}
+        }
+    }
+    for k in b.keys().filter(|k| !a.contains_key(*k)) {
+        out.push(format!("{k} only in the {b_name} run"));
+    }
+    out
+}
+
+/// Copy a cache folder (two levels: key prefix, entry files).
+fn copy_tree(from: &std::path::Path, to: &std::path::Path) -> Result<(), String> {
+    std::fs::create_dir_all(to).map_err(|e| format!("cannot create {}: {e}", to.display()))?;
+    for e in std::fs::read_dir(from).map_err(|e| format!("cannot read {}: {e}", from.display()))? {
+        let e = e.map_err(|e| e.to_string())?;
+        let (src, dst) = (e.path(), to.join(e.file_name()));
+        if src.is_dir() {
+            copy_tree(&src, &dst)?;
+        } else {
+            std::fs::copy(&src, &dst).map_err(|e| format!("cannot copy {}: {e}", src.display()))?;
+        }
+    }
+    Ok(())
+}
+
+/// The cache returns what a fresh run gives, for a deck that differs from a
+/// cached one in any one of the six variables. inv_4 at the nominal point
+/// fills a seed cache; then for each variable, the point that differs from
+/// the nominal point in that variable only runs through a copy of the seed
+/// cache (so that cache first holds the nominal result and nothing else)
+/// and again through an empty cache of its own. Every record of the two
+/// runs must be equal, exactly: a cache key that left out that variable
+/// would hand back the nominal records. A point whose records all equal the
+/// nominal point's cannot tell, and fails as undecided.
+pub fn cache_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String> {
     use crate::sim::cache::Cache;
     use crate::sim::characterise::{NamedPoint, Setup};
     use crate::sim::pool::Pool;
+    use crate::sim::Records;
+    use std::path::{Path, PathBuf};
     let cell = cells::find("inv_4").expect("inv_4 is a cell");
     let (setup, _, _) = Setup::from_kit(kit.clone(), &paths.root, vec![cell])?;
     let work = paths.out.join("check").join("cache");
     let _ = std::fs::remove_dir_all(&work);
+    let run_point = |p: &NamedPoint, cache: &Path, runs: &Path| -> Result<Records, String> {
+        let pool = Pool { workers: 1, run_root: runs.to_path_buf(), cache: Cache::new(cache), progress: false };
+        let (results, _) = pool.run(setup.plan(std::slice::from_ref(p)))?;
+        let (label, r) = results.into_iter().next().ok_or_else(|| format!("inv_4 at {}: no job was planned", p.name))?;
+        let r = r.map_err(|e| e.to_string())?;
+        if r.is_empty() {
+            return Err(format!("{label}: no records"));
+        }
+        Ok(r)
+    };
     let nominal = NamedPoint { name: "nominal".into(), point: crate::point::Coded::NOMINAL };
-    let mut lx = crate::point::Coded::NOMINAL;
-    lx.0[2] = 1.0;
-    lx.0[3] = 1.0;
-    let lpoint = NamedPoint { name: "l-max".into(), point: lx };
-    let cached = Pool { workers: 1, run_root: work.join("runs"), cache: Cache::new(work.join("cache")), progress: false };
-    // First the nominal point fills the cache, then the L point reads it.
-    setup.run(&cached, std::slice::from_ref(&nominal)).map_err(|e| e.join("\n"))?;
-    let (via_cache, _) = setup.run(&cached, std::slice::from_ref(&lpoint)).map_err(|e| e.join("\n"))?;
-    let fresh_pool = Pool { workers: 1, run_root: work.join("runs-fresh"), cache: Cache::new(work.join("cache-fresh")), progress: false };
-    let (fresh, _) = setup.run(&fresh_pool, std::slice::from_ref(&lpoint)).map_err(|e| e.join("\n"))?;
-    let (a, b) = (&via_cache[0], &fresh[0]);
-    let mut report = String::from("cache: inv_4 at L ratio 1.10 read through a cache that first held the nominal point, against a run with an empty cache\n");
+    let seed = work.join("seed");
+    let nominal_records = run_point(&nominal, &seed, &work.join("runs-seed"))?;
+    let points = one_variable_points();
+    // Twelve runs: each point through its copy of the seed cache, and with
+    // an empty cache of its own; `jobs` at a time.
+    let mut tasks: Vec<(usize, bool, PathBuf)> = Vec::new();
+    for (k, _) in points.iter().enumerate() {
+        let via = work.join(format!("cache-x{}", k + 1));
+        copy_tree(&seed, &via)?;
+        tasks.push((k, true, via));
+        tasks.push((k, false, work.join(format!("empty-x{}", k + 1))));
+    }
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let done: std::sync::Mutex<Vec<Option<Result<Records, String>>>> = std::sync::Mutex::new(vec![None; tasks.len()]);
+    std::thread::scope(|sc| {
+        for _ in 0..jobs.max(1).min(tasks.len()) {
+            sc.spawn(|| loop {
+                let t = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+                let Some((k, via, cache)) = tasks.get(t) else { break };
+                let runs = work.join(format!("runs-x{}-{}", k + 1, if *via { "cache" } else { "empty" }));
+                let r = run_point(&points[*k], cache, &runs);
+                done.lock().expect("no worker panicked")[t] = Some(r);
+            });
+        }
+    });
+    let done = done.into_inner().expect("no worker panicked");
+    let mut report = String::from(
+        "cache: inv_4 at each point that differs from the nominal point in one variable only (coded +1), run through a cache that first held only the nominal point's result, against the same point run with an empty cache; every record must be equal (exact, no tolerance)\n",
+    );
     let mut pass = true;
-    for (class, limit) in TABLE_CLASSES {
-        let items: Vec<Item> = b
-            .arcs
-            .iter()
-            .flat_map(|arc| {
-                let t = result_table(b, class, &arc.pin).expect("class");
-                let u = result_table(a, class, &arc.pin).expect("class");
-                t.iter_points().map(move |(i, j, v)| Item::new(format!("{} {class} ({i},{j})", arc.pin), u.values[i][j], v)).collect::<Vec<_>>()
-            })
-            .collect();
-        let v = judge(&items, limit)?;
-        let _ = writeln!(report, "  {class:<16} {} worst error {:.3e} (allowed {:.3e}) at {}", if v.pass() { "PASS" } else { "MISS" }, v.worst_error, v.worst_allowed, v.worst_label);
-        pass &= v.pass();
+    for (k, p) in points.iter().enumerate() {
+        let get = |via: bool| -> Result<&Records, String> {
+            let t = tasks.iter().position(|(kk, v, _)| *kk == k && *v == via).expect("planned");
+            done[t].as_ref().expect("every task ran").as_ref().map_err(|e| e.clone())
+        };
+        let (via, fresh) = (get(true)?, get(false)?);
+        let what = format!("{} ({})", p.name, physical_change(k, &p.point));
+        let d = unequal_records(via, fresh, "cached", "fresh");
+        let moved = unequal_records(&nominal_records, fresh, "nominal", "fresh").len();
+        let verdict = if !d.is_empty() {
+            format!("MISS {what}: {} of {} records differ between the run through the cache and the fresh run (first: {})", d.len(), fresh.len().max(via.len()), d[0])
+        } else if moved == 0 {
+            format!("MISS {what}: undecided: every record equals the nominal point's, so the run cannot show whether the cache kept them apart")
+        } else {
+            format!("PASS {what}: {} records, all equal; {moved} of them differ from the nominal point's", fresh.len())
+        };
+        pass &= verdict.starts_with("PASS");
+        let _ = writeln!(report, "  {verdict}");
     }
     Ok(Outcome { gate: "cache".into(), pass, report })
 }
 
 /// Each Liberty entry type of the written nominal library against an
-/// independent deck that measures it another way (src/check/independent.rs),
-/// under the project's own tolerances (PROJECT_TOLERANCES, each with its
-/// reason there).
+/// independent deck that measures it another way (src/check/independent.rs)
+/// on the kit's own transistor netlist of the cell, under the project's own
+/// tolerances (PROJECT_TOLERANCES, each with its reason there). The Liberty
+/// comes from our netlist in cells/, so a device of ours that differs from
+/// the kit cell's shows as a value here.
 pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String> {
-    use super::independent::{compare, edge_separation, run_independent, Verdict as V, PROJECT_TOLERANCES};
+    use super::independent::{compare, edge_separation, kit_netlist_setup, run_independent, Verdict as V, PROJECT_TOLERANCES};
     use crate::sim::cache::Cache;
     use crate::sim::characterise::Setup;
     use crate::sim::pool::Pool;
     // The nominal library holds every entry (it is the characterised run).
     let ex: Vec<Exclusion> = Vec::new();
-    let mut report = String::from("Liberty entries of the nominal library (out/lib) against independent decks (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; capacitance: AC admittance and constant-current charge; leakage: VGND current)\n");
+    let mut report = String::from("Liberty entries of the nominal library (out/lib, from our netlists) against independent decks on the kit's own transistor netlists (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; capacitance: AC admittance and constant-current charge; leakage: VGND current; cell_leakage_power: mean of the states; max_capacitance: greatest load driven and settled)\n");
     let mut pass = true;
     for def in cells::CELLS {
         // The Liberty first: a missing or garbled file fails before any run.
         let f = paths.lib_dir().join(format!("{}.lib", def.name));
         let (g, h) = liberty::read_library(&f).map_err(|e| e.to_string())?;
         let cell = liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())?;
-        let (setup, _, _) = Setup::from_kit(kit.clone(), &paths.root, vec![def])?;
+        let (ours, _, _) = Setup::from_kit(kit.clone(), &paths.root, vec![def])?;
+        let setup = kit_netlist_setup(&ours)?;
         let pool = Pool { workers: jobs.max(1), run_root: paths.out.join("check").join("entries").join("runs"), cache: Cache::new(&paths.cache), progress: false };
         let mut indep = run_independent(&setup, def, &pool)?;
+        let states = indep.leakage.len();
         indep.leakage.retain(|l| !leakage_left_out(&ex, def.name, &l.when));
-        indep.items.retain(|i| !arc_left_out(&ex, def.name, &i.pin) || i.quantity.ends_with("capacitance"));
+        // A left-out state takes cell_leakage_power out of the Liberty too.
+        let all_states = indep.leakage.len() == states;
+        indep.items.retain(|i| if i.quantity == "cell_leakage_power" { all_states } else { !arc_left_out(&ex, def.name, &i.pin) || i.quantity.ends_with("capacitance") });
         let lib_values = |pin: &str, q: &str, point: Option<(usize, usize)>| -> Option<f64> {
             match q {
                 "leakage_power" => cell.leakage_power.iter().find(|l| l.when.as_deref() == Some(pin)).map(|l| l.value),
+                "cell_leakage_power" => cell.cell_leakage_power,
+                "max_capacitance" => cell.pin(pin)?.max_capacitance,
                 "capacitance" => cell.pin(pin)?.capacitance,
                 "rise_capacitance" => cell.pin(pin)?.rise_capacitance,
                 "fall_capacitance" => cell.pin(pin)?.fall_capacitance,
@@ -127,11 +231,32 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
             seen,
             sep.len()
         );
+        for s in sep.iter().filter(|s| !s.distinguishable) {
+            let _ = writeln!(report, "    not separable, so a swap of this pair is not caught here: {} {}/{} {:?} ({:.4e} vs {:.4e}, twice the tolerance {:.4e})", s.pin, s.rise_quantity, s.fall_quantity, s.point, s.rise, s.fall, s.needed);
+        }
         for (q, r) in &worst_by_quantity(&findings) {
             let _ = writeln!(report, "    {q:<18} worst error / tolerance {r:.3}");
         }
-        for b in bad.iter().take(8) {
-            let _ = writeln!(report, "    miss: {} {} {:?}: Liberty {:?} vs independent {:.4e}: {}", b.pin, b.quantity, b.point, b.liberty, b.independent, b.reason);
+        // Up to three misses of each pin and quantity, so that every entry
+        // type that misses is named.
+        let mut shown: Vec<(&str, &str, usize)> = Vec::new();
+        for b in &bad {
+            let n = match shown.iter_mut().find(|(p, q, _)| *p == b.pin && *q == b.quantity) {
+                Some(e) => {
+                    e.2 += 1;
+                    e.2
+                }
+                None => {
+                    shown.push((&b.pin, &b.quantity, 1));
+                    1
+                }
+            };
+            if n <= 3 {
+                let _ = writeln!(report, "    miss: {} {} {} {:?}: Liberty {:?} vs independent {:.4e}: {}", def.name, b.pin, b.quantity, b.point, b.liberty, b.independent, b.reason);
+            }
+        }
+        if bad.len() > shown.iter().map(|s| s.2.min(3)).sum::<usize>() {
+            let _ = writeln!(report, "    ({} misses in all)", bad.len());
         }
         pass &= bad.is_empty();
     }
@@ -169,6 +294,49 @@ mod tests {
             assert!((cr - 0.7).abs() < 1e-12, "{w:?}");
         }
         assert!(worst_by_quantity(&[f("x", None)])[0].1.is_infinite());
+    }
+
+    #[test]
+    fn one_variable_points_differ_from_nominal_in_one_variable_each() {
+        use crate::point::Coded;
+        let pts = one_variable_points();
+        assert_eq!(pts.len(), 6);
+        for (k, p) in pts.iter().enumerate() {
+            for v in 0..6 {
+                let want = if v == k { 1.0 } else { Coded::NOMINAL.0[v] };
+                assert_eq!(p.point.0[v], want, "{} variable {v}", p.name);
+            }
+            assert_ne!(p.point, Coded::NOMINAL);
+        }
+        assert_eq!(pts[2].name, "x3 LrP");
+        assert_eq!(pts[4].name, "x5 WrP");
+        assert_eq!(physical_change(4, &pts[4].point), "W ratio P 1.10");
+        assert_eq!(physical_change(0, &pts[0].point), "dVth P +100 mV");
+    }
+
+    /// The cache gate's judge is exact: equal records pass, a value one ulp
+    /// away fails (up and down), and so does a record on one side only.
+    #[test]
+    fn exact_record_equality_fails_on_one_ulp_and_on_a_missing_record() {
+        use crate::sim::Records;
+        let mut a = Records::new();
+        a.insert("A.0.0.cell_rise".into(), 2.5e-11);
+        a.insert("A.0.0.cell_fall".into(), 1.9e-11);
+        a.insert("leak.s0".into(), 3.0e-12);
+        assert!(unequal_records(&a, &a.clone(), "cached", "fresh").is_empty());
+        for up in [true, false] {
+            let mut b = a.clone();
+            let v = b.get_mut("A.0.0.cell_fall").unwrap();
+            *v = f64::from_bits(if up { v.to_bits() + 1 } else { v.to_bits() - 1 });
+            let d = unequal_records(&a, &b, "cached", "fresh");
+            assert_eq!(d.len(), 1, "{d:?}");
+            assert!(d[0].starts_with("A.0.0.cell_fall:"), "{d:?}");
+            assert_eq!(unequal_records(&b, &a, "cached", "fresh").len(), 1);
+        }
+        let mut b = a.clone();
+        b.remove("leak.s0");
+        assert_eq!(unequal_records(&a, &b, "cached", "fresh"), vec!["leak.s0 only in the cached run".to_string()]);
+        assert_eq!(unequal_records(&b, &a, "cached", "fresh"), vec!["leak.s0 only in the fresh run".to_string()]);
     }
 
 }

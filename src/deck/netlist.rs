@@ -245,12 +245,76 @@ pub fn kit_devices(kit_spice: &str, cell: &str) -> Result<(Vec<String>, Vec<KitD
 }
 
 /// `650000u` -> 0.65 (the kit scales by 1e-6 twice: the u suffix and .option scale).
+/// Divided, not multiplied by 1e-6: 650000 / 1e6 is the double nearest 0.65.
 fn parse_kit_num(v: &str) -> Option<f64> {
     if let Some(x) = v.strip_suffix('u') {
-        x.parse::<f64>().ok().map(|x| x * 1e-6)
+        x.parse::<f64>().ok().map(|x| x / 1e6)
     } else {
         v.parse().ok()
     }
+}
+
+/// The PMOS model of the kit's sky130_fd_sc_hd cells and the one the
+/// specification names (item 1) and our netlists use in its place.
+pub const KIT_PFET_HVT: &str = "sky130_fd_pr__pfet_01v8_hvt";
+
+/// The kit's own transistor netlist of `kit_cell`, read from the text of its
+/// sky130_fd_sc_hd.spice, as a Netlist named `name` (our subcircuit name, so
+/// that a deck instantiates it as it does ours). Device names, node names
+/// (a_113_47# and the like), order and sizes are the kit's: w=650000u under
+/// the kit's .option scale=1.0u is 0.65 um, our netlists' unit. The only
+/// change is the PMOS model: sky130_fd_pr__pfet_01v8_hvt becomes
+/// sky130_fd_pr__pfet_01v8, as the specification names it. Every line of
+/// the subcircuit must be read: a continuation line, a parameter other than
+/// w and l, or a device that is not a sky130_fd_pr FET is an error naming it.
+pub fn kit_netlist(kit_spice: &str, kit_cell: &str, name: &str) -> Result<Netlist, String> {
+    let mut lines = kit_spice.lines().enumerate().skip_while(|(_, l)| {
+        let t: Vec<&str> = l.split_whitespace().take(2).collect();
+        !(t.len() == 2 && t[0].eq_ignore_ascii_case(".subckt") && t[1] == kit_cell)
+    });
+    let (_, head) = lines.next().ok_or_else(|| format!("kit netlist has no .subckt {kit_cell}"))?;
+    let ports: Vec<String> = head.split_whitespace().skip(2).map(|s| s.to_string()).collect();
+    let mut devices = Vec::new();
+    let mut ended = false;
+    for (ln, raw) in lines {
+        let line = raw.trim();
+        let at = || format!("kit {kit_cell} (line {} of its spice file)", ln + 1);
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let t: Vec<&str> = line.split_whitespace().collect();
+        if t[0].eq_ignore_ascii_case(".ends") {
+            ended = true;
+            break;
+        }
+        if !t[0].starts_with(['X', 'x']) || t.len() < 8 {
+            return Err(format!("{}: cannot read '{line}' as a device line (X d g s b model w= l=)", at()));
+        }
+        let model = if t[5] == KIT_PFET_HVT { PFET.to_string() } else { t[5].to_string() };
+        let kind = kind_of(&model).ok_or_else(|| format!("{}: model '{}' is not a sky130_fd_pr FET", at(), t[5]))?;
+        let (mut w, mut l) = (None, None);
+        for p in &t[6..] {
+            let (k, v) = p.split_once('=').ok_or_else(|| format!("{}: parameter '{p}' is not key=value", at()))?;
+            let v = parse_kit_num(v).filter(|v| v.is_finite() && *v > 0.0).ok_or_else(|| format!("{}: cannot read '{p}' as a positive size", at()))?;
+            match k {
+                "w" => w = Some(v),
+                "l" => l = Some(v),
+                other => return Err(format!("{}: parameter '{other}' is not w or l", at())),
+            }
+        }
+        let (Some(w), Some(l)) = (w, l) else {
+            return Err(format!("{}: device {} needs both w= and l=", at(), t[0]));
+        };
+        devices.push(Device { name: t[0].to_string(), nodes: [t[1].into(), t[2].into(), t[3].into(), t[4].into()], model, kind, w, l });
+    }
+    if !ended {
+        return Err(format!("kit .subckt {kit_cell} has no .ends"));
+    }
+    if devices.is_empty() {
+        return Err(format!("kit .subckt {kit_cell} has no devices"));
+    }
+    let comments = vec![format!("* {name}: the kit's own {kit_cell}, read from its sky130_fd_sc_hd.spice; {KIT_PFET_HVT} replaced by {PFET}")];
+    Ok(Netlist { name: name.to_string(), ports, comments, devices })
 }
 
 /// Compare our netlist with the kit cell: same ports, and the same multiset
@@ -324,6 +388,52 @@ mod tests {
             let e = Netlist::parse(&bad, "inv").unwrap_err();
             assert!(e.contains(what), "{e} should mention {what}");
         }
+    }
+
+    /// A kit cell as the kit's sky130_fd_sc_hd.spice writes one.
+    const KIT_NAND2: &str = "* header\n.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n\n.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\nX1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\nX2 VGND B a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX3 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n";
+
+    #[test]
+    fn kit_cell_becomes_a_netlist_of_its_own_devices() {
+        let n = kit_netlist(KIT_NAND2, "sky130_fd_sc_hd__nand2_1", "nand2_1").unwrap();
+        assert_eq!(n.name, "nand2_1");
+        assert_eq!(n.ports, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+        assert_eq!(n.devices.len(), 4, "the next cell's devices are not read");
+        let names: Vec<&str> = n.devices.iter().map(|d| d.name.as_str()).collect();
+        assert_eq!(names, ["X0", "X1", "X2", "X3"]);
+        let x2 = &n.devices[2];
+        assert_eq!(x2.nodes, ["VGND".to_string(), "B".into(), "a_113_47#".into(), "VNB".into()]);
+        assert_eq!((x2.kind, x2.model.as_str(), x2.w, x2.l), (Kind::N, NFET, 0.65, 0.15));
+        // 1e+06u under scale=1.0u is 1.0 um; the hvt PMOS becomes pfet_01v8.
+        let x0 = &n.devices[0];
+        assert_eq!((x0.kind, x0.model.as_str(), x0.w, x0.l), (Kind::P, PFET, 1.0, 0.15));
+        let t = n.text();
+        assert!(t.lines().filter(|l| l.starts_with('X')).all(|l| !l.contains("_hvt")) && t.contains("X2 VGND B a_113_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"), "{t}");
+        assert_eq!(Netlist::parse(&t, "again").unwrap(), n, "renders as a netlist our parser reads back");
+        // The same sizes as the netlist sized like it, by the netlists gate's comparison.
+        let (ports, devs) = kit_devices(KIT_NAND2, "sky130_fd_sc_hd__nand2_1").unwrap();
+        assert!(compare_with_kit(&n, &ports, &devs).is_empty());
+        // A doubled length in the kit text shows in the netlist.
+        let long = KIT_NAND2.replace("a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", "a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=300000u");
+        assert_eq!(kit_netlist(&long, "sky130_fd_sc_hd__nand2_1", "nand2_1").unwrap().devices[2].l, 0.3);
+    }
+
+    #[test]
+    fn unreadable_kit_cells_are_errors() {
+        let c = "sky130_fd_sc_hd__nand2_1";
+        for (bad, what) in [
+            (KIT_NAND2.replace("l=150000u\nX3", "l=150000u nf=2\nX3"), "parameter 'nf'"),
+            (KIT_NAND2.replace("X3 a_113_47#", "+ a_113_47#"), "cannot read"),
+            (KIT_NAND2.replace("X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt", "X1 VPWR B Y VPB sky130_fd_pr__res_generic_po"), "not a sky130_fd_pr FET"),
+            (KIT_NAND2.replace("w=1e+06u l=150000u\nX1", "w=abcu l=150000u\nX1"), "cannot read 'w=abcu'"),
+            (KIT_NAND2.replace("w=650000u l=150000u\nX3", "l=150000u l=150000u\nX3"), "needs both"),
+            (KIT_NAND2.trim_end().trim_end_matches(".ends").to_string(), "no .ends"),
+        ] {
+            let e = kit_netlist(&bad, c, "nand2_1").unwrap_err();
+            assert!(e.contains(what), "{e} should mention {what}");
+        }
+        let e = kit_netlist(KIT_NAND2, "sky130_fd_sc_hd__nand2", "nand2_1").unwrap_err();
+        assert!(e.contains("no .subckt sky130_fd_sc_hd__nand2"), "a name's prefix is not the cell: {e}");
     }
 
     #[test]

@@ -2,25 +2,36 @@
 # Planted faults. Each patch here is a deliberate test bug: it is applied to
 # a copy of the project (never to the project itself), the copy is built, and
 # the gate named below must fail on a value outside its tolerance: its report
-# must hold a MISS line and must not say the gate could not run (a simulator
-# or tool error is not a catch).
+# must hold the expected MISS text naming the value and must not say the gate
+# could not run (a simulator or tool error is not a catch).
 #
 # Uses the main job's results (out/results, out/model.json) and cache, copied
-# or read, never written by a faulty build except in its own folders.
+# or read, never written by a faulty build except in its own folders. The
+# shared cache is content-keyed: a faulty copy's runs land under their own
+# keys, and what it did not change comes from the cache.
 set -u
 ROOT="$(cd "$(dirname "$0")/../.." && pwd)"
 OUT="${OUT:-$ROOT/out}"
 CACHE="${CACHE:-$ROOT/cache}"
+JOBS="${JOBS:-3}"
 WORK="$(mktemp -d /tmp/irsmith-faults.XXXXXX)"
-export CARGO_TARGET_DIR="$WORK/target"
 
-# patch | commands before the gate | gate | report text that must appear
+# Steps a copy runs before its gate, one word each: `nominal` and `train`
+# characterise that point set, any other word is that irsmith command.
+# REFIT re-characterises the copy and writes its nominal Liberty. A
+# `validate` step will sit before `predict` once that command exists in the
+# project: add the one word there.
+REFIT="nominal train fit predict"
+
+# patch | steps before the gate | gate | report text that must appear
 FAULTS=(
   "beta-negated.patch|fit|corners|cell_fall        MISS"
-  "cache-key-drops-l.patch||cache|MISS"
+  "cache-key-drops-l.patch||cache|MISS x3 LrP"
+  "cache-key-drops-w.patch||cache|MISS x5 WrP"
   "power-swap.patch||holdout|rise_power       MISS"
   "energy-unit.patch||holdout|rise_power       MISS"
   "nand2-nmos-length.patch||netlists|MISS nand2_1"
+  "nand2-nmos-length.patch|$REFIT|entries|miss: nand2_1 B cell_fall"
   "timing-sense.patch||holdout|timing_sense     MISS"
 )
 
@@ -28,29 +39,64 @@ for f in results/nominal.json results/train.json results/holdout.json results/co
   [ -f "$OUT/$f" ] || { echo "faults: cannot run: $OUT/$f is missing (run make first)"; echo "faults: 0 passed, ${#FAULTS[@]} failed"; exit 1; }
 done
 
+copy_project() {
+  mkdir -p "$1" && ( cd "$ROOT" && git ls-files -z | rsync -a --from0 --files-from=- ./ "$1/" )
+}
+
+# One build of the unpatched project gives the dependencies every copy
+# starts from. Each copy then builds in a target folder of its own with no
+# irsmith artifact in it, so its binary is built from that copy even when
+# its patch touches no Rust file (a netlist, a deck).
+BASE_TARGET="$WORK/target-base"
+if ! copy_project "$WORK/base" || ! CARGO_TARGET_DIR="$BASE_TARGET" cargo build -q --release --locked -j "$JOBS" --manifest-path "$WORK/base/Cargo.toml" 2> "$WORK/base.build"; then
+  echo "faults: cannot run: the unpatched project does not build"; tail -5 "$WORK/base.build"
+  echo "faults: 0 passed, ${#FAULTS[@]} failed"; exit 1
+fi
+
+step() {
+  local bin="$1" word="$2"; shift 2
+  case "$word" in
+    nominal|train) "$bin" "$@" characterise --set "$word" -j "$JOBS" ;;
+    *) "$bin" "$@" "$word" ;;
+  esac
+}
+
 caught=0; missed=0
 for row in "${FAULTS[@]}"; do
   IFS='|' read -r patch pre gate expect <<<"$row"
-  name="${patch%.patch}"
+  name="${patch%.patch}-$gate"
   src="$WORK/$name"
-  echo "==== fault $name (gate $gate)"
-  mkdir -p "$src"
-  ( cd "$ROOT" && git ls-files -z | rsync -a --from0 --files-from=- ./ "$src/" ) || { echo "  could not copy the project"; missed=$((missed+1)); continue; }
+  echo "==== fault ${patch%.patch} (gate $gate${pre:+, after: $pre})"
+  copy_project "$src" || { echo "  MISSED: could not copy the project"; missed=$((missed+1)); continue; }
   if ! patch -s -p1 -d "$src" < "$ROOT/tests/faults/$patch"; then
     echo "  MISSED: the patch does not apply"; missed=$((missed+1)); continue
   fi
-  if ! cargo build -q --release --locked --manifest-path "$src/Cargo.toml" 2> "$WORK/$name.build"; then
+  target="$WORK/target-$name"
+  cp -a "$BASE_TARGET" "$target"
+  rm -rf "$target"/release/irsmith "$target"/release/irsmith.d "$target"/release/libirsmith.* \
+    "$target"/release/deps/irsmith-* "$target"/release/deps/libirsmith-* \
+    "$target"/release/.fingerprint/irsmith-* "$target"/release/build/irsmith-*
+  bin="$target/release/irsmith"
+  if [ -e "$bin" ]; then
+    echo "  MISSED: could not clear the previous binary from $target"; missed=$((missed+1)); continue
+  fi
+  if ! CARGO_TARGET_DIR="$target" cargo build -q --release --locked -j "$JOBS" --manifest-path "$src/Cargo.toml" 2> "$WORK/$name.build" || [ ! -x "$bin" ]; then
     echo "  MISSED: the faulty copy does not build"; tail -5 "$WORK/$name.build"; missed=$((missed+1)); continue
   fi
-  bin="$CARGO_TARGET_DIR/release/irsmith"
   fout="$WORK/out-$name"
   mkdir -p "$fout"
   cp -r "$OUT/results" "$OUT/model.json" "$fout/"
   args=(--root "$src" --out "$fout" --cache "$CACHE")
-  if [ -n "$pre" ]; then
-    "$bin" "${args[@]}" $pre > "$WORK/$name.pre" 2>&1 || { echo "  MISSED: '$pre' failed before the gate"; tail -5 "$WORK/$name.pre"; missed=$((missed+1)); continue; }
+  failed_step=""
+  for word in $pre; do
+    if ! step "$bin" "$word" "${args[@]}" >> "$WORK/$name.pre" 2>&1; then
+      failed_step="$word"; break
+    fi
+  done
+  if [ -n "$failed_step" ]; then
+    echo "  MISSED: step '$failed_step' failed before the gate"; tail -5 "$WORK/$name.pre"; missed=$((missed+1)); continue
   fi
-  "$bin" "${args[@]}" check "$gate" > "$WORK/$name.gate" 2>&1
+  "$bin" "${args[@]}" check "$gate" -j "$JOBS" > "$WORK/$name.gate" 2>&1
   st=$?
   if [ $st -ne 0 ] && grep -q -- "$expect" "$WORK/$name.gate" && ! grep -q "could not run" "$WORK/$name.gate"; then
     echo "  caught: $(grep -m1 -- "$expect" "$WORK/$name.gate" | sed 's/^ *//')"
@@ -60,6 +106,8 @@ for row in "${FAULTS[@]}"; do
     sed 's/^/    /' "$WORK/$name.gate" | head -40
     missed=$((missed+1))
   fi
+  # The copy's own target folder is not needed once its gate has run.
+  rm -rf "$target"
 done
-echo "faults: $caught passed, $missed failed"
+echo "faults: $caught passed, $missed failed (logs in $WORK)"
 [ "$missed" -eq 0 ]

@@ -80,13 +80,13 @@ ratio P, x6 W ratio N (0.90..1.10). The nominal point is (0, 0, -1, -1, 0, 0).
 | gate | what it does |
 |---|---|
 | netlists | our netlists against the kit cells' pins, W, L and finger counts |
-| cache | a deck that differs from a cached one only in L gets its own results |
+| cache | for each of the six variables, inv_4 at the point that differs from the nominal point in that variable only, run through a cache that first held the nominal result, gives exactly (every record equal) what it gives with an empty cache |
 | liberty | OpenSTA reads every Liberty written with no warning; our reader checks voltage_map, pg_pin voltage names and related power/ground pins |
 | synth | Yosys (abc with an explicit script) maps tests/cases/chain.v onto the merged library; OpenSTA links and times it with no warning |
 | holdout | predicted Liberty at the 20 held-out points against direct runs: the specification's limits, with a histogram per arc class |
 | corners | the same at the four corners of the dVth P x dVth N pair |
 | kit | medians against the shipped tt tables at the nominal point |
-| entries | each entry type of the nominal Liberty against an independent deck that measures it another way |
+| entries | each entry type of the nominal Liberty (including cell_leakage_power and max_capacitance) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), so a netlist of ours that differs from the kit cell shows as a value |
 | path | OpenSTA's arrival over an 8-cell path of the mapped design against ngspice on the transistor netlists |
 
 Entries whose surrogate misses are listed in UNMET.md and left out of the
