@@ -150,19 +150,29 @@ pub fn cache_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, Stri
         };
         let (via, fresh) = (get(true)?, get(false)?);
         let what = format!("{} ({})", p.name, physical_change(k, &p.point));
-        let d = unequal_records(via, fresh, "cached", "fresh");
-        let moved = unequal_records(&nominal_records, fresh, "nominal", "fresh").len();
-        let verdict = if !d.is_empty() {
-            format!("MISS {what}: {} of {} records differ between the run through the cache and the fresh run (first: {})", d.len(), fresh.len().max(via.len()), d[0])
-        } else if moved == 0 {
-            format!("MISS {what}: undecided: every record equals the nominal point's, so the run cannot show whether the cache kept them apart")
-        } else {
-            format!("PASS {what}: {} records, all equal; {moved} of them differ from the nominal point's", fresh.len())
-        };
-        pass &= verdict.starts_with("PASS");
+        let (ok, verdict) = cache_verdict(&what, via, fresh, &nominal_records);
+        pass &= ok;
         let _ = writeln!(report, "  {verdict}");
     }
     Ok(Outcome { gate: "cache".into(), pass, report })
+}
+
+/// One point of the cache gate: the run through the cache must equal the
+/// fresh run exactly, and the fresh run must differ from the nominal one
+/// (else the point cannot show that the cache kept them apart: undecided,
+/// a miss).
+pub fn cache_verdict(what: &str, via: &crate::sim::Records, fresh: &crate::sim::Records, nominal: &crate::sim::Records) -> (bool, String) {
+    let d = unequal_records(via, fresh, "cached", "fresh");
+    let moved = unequal_records(nominal, fresh, "nominal", "fresh").len();
+    if !d.is_empty() {
+        (false, format!("MISS {what}: {} of {} records differ between the run through the cache and the fresh run (first: {})", d.len(), fresh.len().max(via.len()), d[0]))
+    } else if fresh.is_empty() {
+        (false, format!("MISS {what}: undecided: the runs gave no records"))
+    } else if moved == 0 {
+        (false, format!("MISS {what}: undecided: every record equals the nominal point's, so the run cannot show whether the cache kept them apart"))
+    } else {
+        (true, format!("PASS {what}: {} records, all equal; {moved} of them differ from the nominal point's", fresh.len()))
+    }
 }
 
 /// Each Liberty entry type of the written nominal library against an
@@ -337,6 +347,24 @@ mod tests {
         b.remove("leak.s0");
         assert_eq!(unequal_records(&a, &b, "cached", "fresh"), vec!["leak.s0 only in the cached run".to_string()]);
         assert_eq!(unequal_records(&b, &a, "cached", "fresh"), vec!["leak.s0 only in the fresh run".to_string()]);
+    }
+
+    /// The verdict of one point: equal and moved from nominal passes; a
+    /// cached run that returned the nominal records misses naming the point;
+    /// a point whose records equal the nominal ones is undecided, a miss.
+    #[test]
+    fn cache_verdict_passes_only_an_exact_and_decided_point() {
+        use crate::sim::Records;
+        let rec = |v: f64| -> Records { [("A.0.0.cell_rise".to_string(), v), ("leak.s0".to_string(), 1e-12)].into_iter().collect() };
+        let (nominal, point) = (rec(2.5e-11), rec(2.7e-11));
+        let (ok, v) = cache_verdict("x5 WrP", &point, &point.clone(), &nominal);
+        assert!(ok && v.starts_with("PASS x5 WrP"), "{v}");
+        let (ok, v) = cache_verdict("x5 WrP", &nominal, &point, &nominal);
+        assert!(!ok && v.starts_with("MISS x5 WrP") && v.contains("1 of 2 records differ"), "{v}");
+        let (ok, v) = cache_verdict("x5 WrP", &nominal, &nominal.clone(), &nominal);
+        assert!(!ok && v.contains("undecided"), "{v}");
+        let (ok, _) = cache_verdict("x5 WrP", &Records::new(), &Records::new(), &nominal);
+        assert!(!ok, "no records is no pass");
     }
 
 }
