@@ -242,7 +242,7 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
             sep.len()
         );
         for s in sep.iter().filter(|s| !s.distinguishable) {
-            let _ = writeln!(report, "    not separable, so a swap of this pair is not caught here: {} {}/{} {:?} ({:.4e} vs {:.4e}, twice the tolerance {:.4e})", s.pin, s.rise_quantity, s.fall_quantity, s.point, s.rise, s.fall, s.needed);
+            let _ = writeln!(report, "    not separable: {} {}/{} {:?} differ by less than twice the tolerance ({:.4e} vs {:.4e}, twice the tolerance {:.4e}), so a swap of this pair is not sure to be caught", s.pin, s.rise_quantity, s.fall_quantity, s.point, s.rise, s.fall, s.needed);
         }
         for (q, r) in &worst_by_quantity(&findings) {
             let _ = writeln!(report, "    {q:<18} worst error / tolerance {r:.3}");
