@@ -63,6 +63,20 @@ pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, tag: &str, ex:
     Ok(out)
 }
 
+/// The sense an arc simulated, from its settled output after the input
+/// rose and after it fell: -1 negative_unate, +1 positive_unate, 0 when the
+/// output moved by less than half the supply either way (non_unate here).
+pub fn simulated_sense(a: &crate::sim::result::ArcResult, vdd: f64) -> f64 {
+    let swing = a.out_after_input_rise - a.out_after_input_fall;
+    if swing < -0.5 * vdd {
+        -1.0
+    } else if swing > 0.5 * vdd {
+        1.0
+    } else {
+        0.0
+    }
+}
+
 /// Write the predicted Liberty of `model` at `x` into `dir`, read it back and
 /// return the typed cell: comparisons see what a tool would read. A cell
 /// whose pin capacitance is left out is not written at all (see

@@ -60,7 +60,7 @@ pub const MERGED_LIB: &str = "irsmith_tt_025C_1v80.lib";
 pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
     let r = match gate {
         "netlists" => netlists_gate(paths, kit),
-        "cache" => cache_gate(paths, kit),
+        "cache" => cache_gate(paths, kit, jobs),
         "verdicts" => super::verdicts::verdicts_gate(paths),
         "liberty" => liberty_gate(paths, kit),
         "synth" => synth_gate(paths, kit),

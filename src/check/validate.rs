@@ -100,14 +100,7 @@ fn liberty_sense(s: Option<&str>) -> Option<f64> {
 
 fn simulated_sense(direct: &CellResult, pin: &str) -> Result<f64, String> {
     let a = direct.arc(pin).ok_or_else(|| format!("cell {}: no arc {pin} in the direct run", direct.cell))?;
-    let swing = a.out_after_input_rise - a.out_after_input_fall;
-    Ok(if swing < -0.5 * direct.vdd {
-        -1.0
-    } else if swing > 0.5 * direct.vdd {
-        1.0
-    } else {
-        0.0
-    })
+    Ok(super::accuracy::simulated_sense(a, direct.vdd))
 }
 
 /// Every item of one entry of a written-and-read-back cell against the

@@ -144,14 +144,14 @@ entry.
 | gate | what it does |
 |---|---|
 | netlists | our netlists against the kit cells' pins, W, L and finger counts |
-| cache | a deck that differs from a cached one only in L gets its own results |
+| cache | for each of the six variables, inv_4 at the point that differs from the nominal point in that variable only, run through a cache that first held the nominal result, gives exactly (every record equal) what it gives with an empty cache |
 | verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict |
 | liberty | OpenSTA reads every Liberty written with no warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: the nominal library (out/lib) and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); each line names its library |
 | synth | Yosys (abc with an explicit script) maps tests/cases/chain.v onto the merged nominal library and onto the merged variant library, and OpenSTA links and times each with no warning; each line names its library |
 | holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged |
 | corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
 | kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, power tables) and per table class; also characterises hvt copies of our netlists (below) and prints both medians per class |
-| entries | each entry type of the nominal Liberty against an independent deck that measures it another way |
+| entries | each entry type of the nominal Liberty (including cell_leakage_power and max_capacitance) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), so a netlist of ours that differs from the kit cell shows as a value |
 | path | OpenSTA's arrival over an 8-cell path of the mapped design against ngspice on the transistor netlists |
 
 The Liberty written for a variant point leaves out exactly the entries whose
