@@ -44,7 +44,7 @@ signoff: lib
 	$(RUN) check all -j $(JOBS)
 
 faults: lib
-	bash tests/faults/run.sh
+	JOBS=$(JOBS) OUT=$(abspath $(OUT)) CACHE=$(abspath $(CACHE)) bash tests/faults/run.sh
 
 unmet:
 	@echo "==== UNMET.md (unmet figures and what is not built yet)"

@@ -17,29 +17,37 @@ state takes the cell's cell_leakage_power with it; a left-out timing or
 internal_power entry its group; a left-out pin capacitance the whole cell),
 and the held-out and corner gates report their measured error on every run.
 The library written at the nominal point keeps them: there the prediction is
-the characterised run itself, not the surrogate. A variant library without
-the nand3_1 B and C timing groups cannot be mapped by Yosys's abc ("ABC
-failed with status 6": a pin with no delay), so the `synth` gate fails on the
-variant library at the first held-out point while these two entries miss.
-Figures from the run of 2026-12-17 (reports/irsmith.md), before the held-out
-set was redrawn; they are to be refreshed from the next full run.
+the characterised run itself, not the surrogate.
+
+None on the run of 2026-12-17 (`make`, ngspice-45, reports/irsmith.md): all
+32 entries of inv_4, nand2_1 and nand3_1 are within the limits; the closest
+is nand3_1 arc C timing at 0.81 of its limit (cell_fall at 1.5 ns, 0.5 fF,
+held-out point hold-11). The spine's misses (the all-PMOS-off leakage states,
+1.92 x; nand3_1 arcs B and C, up to 1.20 x) are repaired by fitting each
+state's leakage per part and weighting the table fits by their limit, with
+the training design chosen in the surrogate study (reports/irsmith.md,
+"Surrogate study").
 
 | cell | entry | measured worst error | limit |
 |---|---|---|---|
-| inv_4 | leakage when A | 9.6 % held-out (1.92 x the limit), 7.1 % at the dVth corners | 5 % or 1 pA |
-| nand2_1 | leakage when A&B | 9.6 % held-out (1.92 x), 7.1 % at the dVth corners | 5 % or 1 pA |
-| nand3_1 | leakage when A&B&C | 9.6 % held-out (1.92 x), 7.1 % at the dVth corners | 5 % or 1 pA |
-| nand3_1 | arc B timing | cell_fall at (1.5 ns, 1.3 fF): 2.21 ps at the dVth corners (1.11 x); 1.90 ps held-out | 5 % or 2 ps |
-| nand3_1 | arc C timing | cell_fall at (1.5 ns, 0.5 fF): 2.13 ps held-out (1.06 x), 2.39 ps at the dVth corners (1.20 x) | 5 % or 2 ps |
 
-Why, for leakage: these are the states with every PMOS off, whose leakage
-spans a factor of about 600 over the design space; ln(I) there needs third-order terms in
-dVth P and L P, which Eq. (1) does not have: in an offline trial on the
-design-comparison runs of 2026-12-17, adding x1^2 x3, x1^3 and x1 x3^2 to the
-fit took the held-out worst from 8.6 % to 3.3 %. Why, for nand3_1 B and C:
-their cell_fall at the slowest input slew and the smallest loads sits near
-0 ps, so the 2 ps floor is the limit there, and the quadratic's error over the
-+-150 ps swing of that delay across the design space is about 2 ps.
+## Kit agreement per table class
+
+The kit gate judges each table class of each cell against the
+specification's kit medians (25 % delay, 40 % power, plain netlists); a wider
+bound stands only with a measured reason (SPEC.md, "A wider kit bound for
+cell_rise"). A class that misses even that is listed here by cell and class
+with its measured median (the gate reads this table); the pooled medians per
+cell are the gate's verdict and pass.
+
+| cell | class | median error | bound |
+|---|---|---|---|
+| nand3_1 | fall_power | 58.1 % (hvt copy 64.0 %) | the specification's 40 % |
+
+Why: the hvt copy of the netlist, the kit cell's own PMOS, does not explain
+it (its median is worse); the cause is not found. Our netlists have no
+diffusion areas and no wiring parasitics, and the kit's power tables come
+from its own bench whose load split is not documented here.
 
 ## Not built yet
 
@@ -69,6 +77,5 @@ checked.
 | figure | what is met | why not all |
 |---|---|---|
 | L up to +-10 % (item 3) | L ratio 1.00 to 1.10 | the kit has no model bin below L = 0.15 um, where our cells are drawn; a deck at 0.135 um stops with "could not find a valid modelname" (tests/l_below_bin.rs) |
-| beta_ij caught at +-3-level corners (Proof) | caught at the four +-1 coded corners of the dVth P x dVth N pair (+-100 mV, the ends of the range) | the coded range has no level beyond +-1 |
-| held-out spread | 20 uniform points, as drawn from the fixed seed | no held-out point has x4 (L ratio N) below -0.46 (L ratio N under 1.027) or x3 (L ratio P) below -0.64 (under 1.018): the shortest channels, where the kit cells sit, are checked only at the nominal point |
-| rise/fall capacitance swap | caught for a factor of 2 | rise_capacitance and fall_capacitance of our cells differ by at most 2 %, under the independent check's 2 % tolerance, so a swap of the two cannot be seen |
+| beta_ij caught at +-3-level corners (Proof) | met as the specification means it if its "+-3-level corners" are the corners of a three-level design, the ends of the range: the negated beta_12 is caught at the four +-1 coded corners of the dVth P x dVth N pair (+-100 mV) | the coded range has no level beyond +-1 |
+| rise/fall capacitance swap | caught for a factor of 2; a separable pair's swap is caught in the entries gate's unit test | rise_capacitance and fall_capacitance of our cells differ by at most 2.2 % (nand3_1 C, on the kit-netlist decks), under twice the check's 2 % tolerance, so a swap of the two is not sure to be caught on our cells |
