@@ -72,9 +72,10 @@ pub fn point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
         "pool" => named("pool", doe::candidate_pool()),
         "edges" => named("edge", edge_points()),
         "dvends" => named("dvend", doe::dvth_pair_ends(doe::DVTH_ENDS_TEST_SEED, doe::DVTH_ENDS_DRAWS)),
+        "score" => named("score", doe::uniform_points(SCORE_SEED, SCORE_POINTS)),
         "holdout" => named("hold", doe::holdout_points()),
         "corners" => named("corner", doe::pair_corners(CORNER_PAIR.0, CORNER_PAIR.1)),
-        other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, pool, edges, dvends)")),
+        other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, pool, edges, dvends, score)")),
     })
 }
 
@@ -93,6 +94,12 @@ pub fn edge_points() -> Vec<Coded> {
     }
     v
 }
+
+/// A fresh draw of points uniform over the whole box, scored by `irsmith
+/// study` once the fit is chosen: a score, never a gate, and never used to
+/// choose anything.
+pub const SCORE_SEED: u64 = 0x5c0e_d4a3_f3e5_0007;
+pub const SCORE_POINTS: usize = 10;
 
 pub const SETS: [&str; 4] = ["nominal", "train", "holdout", "corners"];
 

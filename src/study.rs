@@ -108,8 +108,9 @@ pub fn result_items(pred: &CellResult, direct: &CellResult, tag: &str) -> Result
 /// Worst error / limit per class over `tests`, with where it was.
 pub fn worst_by_class(pairs: &[(CellResult, &CellResult)]) -> Result<Vec<(&'static str, f64, String)>, String> {
     let mut all: Vec<(&'static str, Vec<Item>)> = CLASSES.iter().map(|c| (*c, Vec::new())).collect();
-    for (k, (pred, direct)) in pairs.iter().enumerate() {
-        for (class, items) in result_items(pred, direct, &format!("point {k:02}"))? {
+    for (pred, direct) in pairs {
+        let tag = format!("({})", direct.point.0.iter().map(|v| format!("{v:.3}")).collect::<Vec<_>>().join(", "));
+        for (class, items) in result_items(pred, direct, &tag)? {
             all.iter_mut().find(|(c, _)| *c == class).expect("class").1.extend(items);
         }
     }
@@ -182,6 +183,22 @@ pub fn run_study(paths: &Paths) -> Result<String, String> {
                 let _ = writeln!(s, "      chosen, selection worst {c}: {r:.3} at {at}");
             }
         }
+    }
+    // The chosen fit at a fresh uniform draw over the whole box (a score:
+    // drawn after the choice, used for nothing else).
+    let score = read_results(&paths.results("score"))?;
+    let var = &VARIANTS[CHOSEN];
+    let mut pairs: Vec<(CellResult, &CellResult)> = Vec::new();
+    for n in &nominal {
+        let train: Vec<CellResult> = pool.iter().filter(|r| r.cell == n.cell && crate::doe::is_training_point(&r.point)).cloned().collect();
+        let model = fit_cell_with(n, &train, var.opt)?;
+        for d in runs_of(&score, &n.cell) {
+            pairs.push((model.predict(&d.point), d));
+        }
+    }
+    let _ = writeln!(s, "\nchosen fit at the {} points of a fresh uniform draw (seed {:#018x}), a score, not a gate:", crate::flow::SCORE_POINTS, crate::flow::SCORE_SEED);
+    for (c, r, at) in worst_by_class(&pairs)? {
+        let _ = writeln!(s, "  {c:<16} worst {r:.3} of the limit at {at}");
     }
     Ok(s)
 }

@@ -51,7 +51,12 @@ copy_project() {
 # starts from. Each copy then builds in a target folder of its own with no
 # irsmith artifact in it, so its binary is built from that copy even when
 # its patch touches no Rust file (a netlist, a deck).
+# The project's own release build, when there is one, seeds it: the crates
+# it depends on are the same (Cargo.lock), so only irsmith is compiled again.
 BASE_TARGET="$WORK/target-base"
+if [ -d "$ROOT/target/release/deps" ]; then
+  mkdir -p "$BASE_TARGET" && cp -a "$ROOT/target/release" "$BASE_TARGET/release"
+fi
 if ! copy_project "$WORK/base" || ! CARGO_TARGET_DIR="$BASE_TARGET" cargo build -q --release --locked -j "$JOBS" --manifest-path "$WORK/base/Cargo.toml" 2> "$WORK/base.build"; then
   echo "faults: cannot run: the unpatched project does not build"; tail -5 "$WORK/base.build"
   echo "faults: 0 passed, ${#FAULTS[@]} failed"; exit 1

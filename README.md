@@ -28,12 +28,13 @@ fails on a missing tool.
 
 ## The CLI
 
-    irsmith characterise --set nominal|train|holdout|corners|all [--cells inv_4,...] [-j N]
+    irsmith characterise --set nominal|train|holdout|corners|all|select|pool|edges|dvends|score [--cells inv_4,...] [-j N]
     irsmith fit
     irsmith validate [-j N]
     irsmith predict [--dvth-p 50mV] [--dvth-n -20mV] [--l-p 1.05] [--l-n 1.00] [--w-p 0.95] [--w-n 1.10] [--lib-dir DIR]
     irsmith predict --point x1,x2,x3,x4,x5,x6 [--lib-dir DIR]
     irsmith merge -o OUT.lib IN.lib...
+    irsmith study
     irsmith check all|netlists|cache|verdicts|liberty|synth|holdout|corners|kit|entries|path [-j N]
 
 `validate` characterises the 20 held-out points and the four dVth P x dVth N
@@ -48,6 +49,11 @@ point and whether it passes. The entries are `leakage when <state>`,
 and timing_sense), `arc <pin> internal_power` (rise_power, fall_power) and
 `pin <pin> capacitance`. `predict` needs these verdicts, made for the
 model.json it reads (else: "run irsmith validate").
+
+`study` compares training designs and fit choices on the selection set
+(reports/irsmith.md, "Surrogate study"); it needs the results of the sets
+select, pool, edges, dvends, score and nominal, which `make` does not run.
+The sets `all` runs are nominal, train, holdout and corners.
 
 Global options: `--kit` (default sky130A, under $PDK_ROOT), `--out`
 (default out), `--cache` (default cache), `--root` (the project folder).
@@ -86,7 +92,7 @@ SHA-256 of model.json and the run that made the model.
 header records the irsmith version, the first line of `ngspice -v` as `fit`
 ran it (the results files do not record their simulator; each run's cache
 key holds the full text), the training set (`train`), its number of design
-points, TRAIN_SEED and LHS_SEED, the cell list and the SHA-256 of
+points, TRAIN_SEED, LHS_SEED and DVTH_ENDS_SEED, the cell list and the SHA-256 of
 results/nominal.json and results/train.json; it holds no date, so the same
 inputs give the same bytes. `predict` and the gates check the file before
 use: a header with its provenance, a cell set equal to the header's list,
@@ -107,28 +113,61 @@ entry.
   the kit's sky130_fd_sc_hd cells (pins, widths, lengths, finger counts; the
   `netlists` gate compares them with the kit's netlist at run time).
 - `decks/`: SPICE deck templates. One ngspice process per (cell, design
-  point) loads the kit's combined/sky130.lib.spice once (about 6 s), adds the
-  point's delvto to every device, finds leakage per `when` state by operating
-  point, and loops every arc over the cell's 7x7 grid (the kit cell's own
-  index_1/index_2, read from the shipped tt Liberty) with `alter`, measuring
-  cell_rise/cell_fall (50 %), rise/fall_transition (20-80 %, with
-  slew_derate_from_library), the supply charge of each edge and the input
-  charge. Internal energy per transition = VDD x the VPWR charge of that edge
-  - C V^2 / 2 (switching_power_split_model is true in the kit header).
+  point) adds the point's delvto to every device, finds leakage per `when`
+  state by operating point (with each device's current parts: drain current,
+  junction currents, GIDL, substrate current), and loops every arc over the
+  cell's 7x7 grid (the kit cell's own index_1/index_2, read from the shipped
+  tt Liberty) with `alter`, measuring cell_rise/cell_fall (50 %),
+  rise/fall_transition (20-80 %, with slew_derate_from_library), the supply
+  charge of each edge and the input charge. Internal energy per transition
+  = VDD x the supply charge of that edge - C V^2 / 2
+  (switching_power_split_model is true in the kit header).
+- The supply: the decks hold VPWR and VPB on two sources at the same voltage
+  and the written energy and leakage count both (what the cell draws from
+  its supply rail, the n-well tie included); the kit's related_pg_pin names
+  VPWR. VPWR alone would give less or more per edge by the VPB part, which
+  `irsmith fit` reports: at the nominal run (2026-12-17, ngspice-45) at most
+  0.48 fJ (inv_4), 0.47 fJ (nand2_1) and 1.00 fJ (nand3_1) per edge, and
+  5.4 pA (inv_4 `A`, the GIDL of the off PMOS into the n-well) of leakage.
+- The device models: ngspice loads, instead of the kit's whole
+  combined/sky130.lib.spice (about 6 s a run), a model text built at run time
+  from it, read in place (src/deck/models.rs): the corner section's `.param`
+  switches, every included file of parameters only (parameters_fet_<corner>,
+  parameters_res_nom, parameters_cap_nom, models_global with `.option
+  scale=1.0u`) and the `.subckt` blocks of the devices our netlists name
+  (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8; the hvt copies of the
+  kit gate add pfet_01v8_hvt). It is staged into each run folder as
+  models.spice (under the output folder, never committed); a device no
+  subcircuit file of the section defines is an error naming it and the
+  netlist. tests/model_subset.rs runs inv_4 at the nominal point and at the
+  all-+1 corner through the subset and through the whole library: every
+  record agrees within 1e-6 relative (or 1e-18 absolute).
 - `src/sim`: the job pool (rayon, one single-threaded ngspice per worker, each
   in its own run folder, `-n` so no user .spiceinit applies) and the cache
-  (key = SHA-256 of the full deck text and the `ngspice -v` output; entries
-  written by rename and checked against their own checksum before use).
-  Every failure names the cell, the design point, the record (arc, edge, grid
+  (key = SHA-256 of the full deck text, the name and text of every file
+  staged beside it (the models) and the `ngspice -v` output; entries written
+  by rename and checked against their own checksum before use). Every
+  failure names the cell, the design point, the record (arc, edge, grid
   point), the deck path, the exit status and the tail of stderr.
-- `src/doe`: the training design (69 points: the 21 corner points of a
-  D-optimal 3-level design and a 48-point maximin Latin hypercube, fixed
-  seeds; see src/doe/design.rs for why) and 20 held-out points from another
-  fixed seed, never used by a fit.
-- `src/fit`: the 28-term quadratic, fitted by QR least squares for every
-  response at once: delay change Td1 - Td0 (Eq. (4)), transitions, internal
-  energy at each table point, pin capacitances, and ln(I_leak / I_leak0) per
-  state (Eq. (8)). Predictions are anchored at the characterised nominal run.
+  `characterise` takes any netlist; the comparison of sizes with the kit
+  cell is the `netlists` gate's, for the committed cells.
+- `src/doe`: the training design (145 points: the 21 all-corner points of a
+  D-optimal 3-level design, the 12 face centres, a 96-point maximin Latin
+  hypercube and 16 points at the ends of the dVth P x dVth N pair; fixed
+  seeds; src/doe/design.rs says why), the 20 selection points (a Latin
+  hypercube from SELECTION_SEED: every choice of design, weights and
+  responses was judged on them) and the 20 held-out points (a Latin
+  hypercube from HOLDOUT_SEED, redrawn once for this: judged by the held-out
+  gate only, never fitted, never used to choose).
+- `src/fit`: the 28-term quadratic of Eq. (1), fitted by linear least
+  squares (QR): delay change Td1 - Td0 (Eq. (4)), transitions and internal
+  energy at each table point and pin capacitances, each training value
+  weighted by 1 / allowed^2 under its held-out limit (so the fit minimises
+  the error in units of the limit it is judged by); and ln(I / I0) (Eq. (8))
+  of each part of each state's leakage (the channel current, the junction
+  currents, the GIDL; summed back). Predictions are anchored at the
+  characterised nominal run. `src/study.rs` is the study that chose these
+  (`irsmith study`).
 - `src/liberty`: a nom reader (generic group/attribute tree whose Display is
   the writer, and a typed layer for the header and cells) used both to read
   the kit at run time and to read back everything written.
