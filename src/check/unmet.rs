@@ -8,17 +8,17 @@ use super::entry::{Entry, Exclusion};
 
 pub const SECTION: &str = "## Left out of the written library";
 
-/// Read the table under SECTION: rows `| cell | entry | worst error | limit |`
-/// with an entry name of [`Entry`]. A row that does not read is an error; a
-/// missing section is an empty list.
-pub fn parse_exclusions(text: &str) -> Result<Vec<Exclusion>, String> {
+/// The rows of the four-column table under `section` (its heading line):
+/// (line number, the four cells). The column-name row and the rule row are
+/// skipped; a row of another width is an error naming `columns`.
+fn section_rows<'a>(text: &'a str, section: &str, columns: &str) -> Result<Vec<(usize, Vec<&'a str>)>, String> {
     let mut out = Vec::new();
     let mut in_section = false;
     let mut header_seen = false;
     for (n, line) in text.lines().enumerate() {
         let l = line.trim();
         if l.starts_with("## ") {
-            in_section = l == SECTION;
+            in_section = l == section;
             continue;
         }
         if !in_section || !l.starts_with('|') {
@@ -33,16 +33,27 @@ pub fn parse_exclusions(text: &str) -> Result<Vec<Exclusion>, String> {
         }
         let cells: Vec<&str> = l.trim_matches('|').split('|').map(|c| c.trim()).collect();
         if cells.len() != 4 {
-            return Err(format!("UNMET.md line {}: expected | cell | entry | worst error | limit |, found {l}", n + 1));
+            return Err(format!("UNMET.md line {} ({section}): expected {columns}, found {l}", n + 1));
         }
+        out.push((n + 1, cells));
+    }
+    Ok(out)
+}
+
+/// Read the table under SECTION: rows `| cell | entry | worst error | limit |`
+/// with an entry name of [`Entry`]. A row that does not read is an error; a
+/// missing section is an empty list.
+pub fn parse_exclusions(text: &str) -> Result<Vec<Exclusion>, String> {
+    let mut out = Vec::new();
+    for (n, cells) in section_rows(text, SECTION, "| cell | entry | worst error | limit |")? {
         let cell = cells[0].trim_matches('`').to_string();
-        let entry: Entry = cells[1].trim_matches('`').parse().map_err(|e| format!("UNMET.md line {}: {e}", n + 1))?;
+        let entry: Entry = cells[1].trim_matches('`').parse().map_err(|e| format!("UNMET.md line {n}: {e}"))?;
         if crate::cells::find(&cell).is_none() {
-            return Err(format!("UNMET.md line {}: unknown cell '{cell}'", n + 1));
+            return Err(format!("UNMET.md line {n}: unknown cell '{cell}'"));
         }
         let ex = Exclusion { cell, entry };
         if out.contains(&ex) {
-            return Err(format!("UNMET.md line {}: {} {} is listed twice", n + 1, ex.cell, ex.entry));
+            return Err(format!("UNMET.md line {n}: {} {} is listed twice", ex.cell, ex.entry));
         }
         out.push(ex);
     }
@@ -68,29 +79,8 @@ pub struct KitMiss {
 /// an error; a missing section is an empty list.
 pub fn parse_kit_misses(text: &str) -> Result<Vec<KitMiss>, String> {
     let mut out = Vec::new();
-    let mut in_section = false;
-    let mut header_seen = false;
-    for (n, line) in text.lines().enumerate() {
-        let l = line.trim();
-        if l.starts_with("## ") {
-            in_section = l == KIT_SECTION;
-            continue;
-        }
-        if !in_section || !l.starts_with('|') {
-            continue;
-        }
-        if !header_seen {
-            header_seen = true; // the column names
-            continue;
-        }
-        if l.starts_with("|---") || l.starts_with("| ---") {
-            continue;
-        }
-        let at = || format!("UNMET.md line {} ({KIT_SECTION})", n + 1);
-        let cells: Vec<&str> = l.trim_matches('|').split('|').map(|c| c.trim()).collect();
-        if cells.len() != 4 {
-            return Err(format!("{}: expected | cell | class | median error | bound |, found {l}", at()));
-        }
+    for (n, cells) in section_rows(text, KIT_SECTION, "| cell | class | median error | bound |")? {
+        let at = || format!("UNMET.md line {n} ({KIT_SECTION})");
         let cell = cells[0].trim_matches('`').to_string();
         if crate::cells::find(&cell).is_none() {
             return Err(format!("{}: unknown cell '{cell}'", at()));
