@@ -138,7 +138,7 @@ pub fn run_study(paths: &Paths) -> Result<String, String> {
     let _ = writeln!(s, "Surrogate study: worst error / the specification's held-out limit per class, over every cell (inv_4, nand2_1, nand3_1), entry and point");
     let _ = writeln!(s, "judged on the {} selection points (the choice); second line: the 56 edge points (pair corners of every pair but dVth P x dVth N)", crate::doe::N_SELECTION);
     let _ = writeln!(s, "groups: C21 all-corner D-optimal points, L48 the spine's hypercube, D15 other D-optimal points, F12 face centres, Z centre, L96 the training hypercube");
-    let _ = writeln!(s, "{:<38} {:>4}  {}", "variant", "runs", CLASSES.map(|c| format!("{:>9}", short(c))).join(" "));
+    let _ = writeln!(s, "{:<48} {:>4}  {}", "variant", "runs", CLASSES.map(|c| format!("{:>9}", short(c))).join(" "));
     for (vi, var) in VARIANTS.iter().enumerate() {
         let mut sel_pairs: Vec<(CellResult, &CellResult)> = Vec::new();
         let mut edge_pairs: Vec<(CellResult, &CellResult)> = Vec::new();
@@ -175,9 +175,9 @@ pub fn run_study(paths: &Paths) -> Result<String, String> {
         let we = worst_by_class(&edge_pairs)?;
         let wv = worst_by_class(&end_pairs)?;
         let mark = if vi == CHOSEN { " (chosen)" } else { "" };
-        let _ = writeln!(s, "{:<38} {:>4}  {}", format!("{}{mark}", var.name), runs_per_cell, ws.iter().map(|(_, r, _)| format!("{r:>9.2}")).collect::<Vec<_>>().join(" "));
-        let _ = writeln!(s, "{:<38} {:>4}  {}", "   at the edge points", "", we.iter().map(|(_, r, _)| format!("{r:>9.2}")).collect::<Vec<_>>().join(" "));
-        let _ = writeln!(s, "{:<38} {:>4}  {}", "   at the dVth-pair end test points", "", wv.iter().map(|(_, r, _)| format!("{r:>9.2}")).collect::<Vec<_>>().join(" "));
+        let _ = writeln!(s, "{:<48} {:>4}  {}", format!("{}{mark}", var.name), runs_per_cell, ws.iter().map(|(_, r, _)| format!("{r:>9.2}")).collect::<Vec<_>>().join(" "));
+        let _ = writeln!(s, "{:<48} {:>4}  {}", "   at the edge points", "", we.iter().map(|(_, r, _)| format!("{r:>9.2}")).collect::<Vec<_>>().join(" "));
+        let _ = writeln!(s, "{:<48} {:>4}  {}", "   at the dVth-pair end test points", "", wv.iter().map(|(_, r, _)| format!("{r:>9.2}")).collect::<Vec<_>>().join(" "));
         if vi == CHOSEN {
             for (c, r, at) in &ws {
                 let _ = writeln!(s, "      chosen, selection worst {c}: {r:.3} at {at}");
