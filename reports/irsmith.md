@@ -22,22 +22,26 @@ reports under out/reports/.
 Every deck now loads a model text built at run time from the kit's combined
 library (README, "How it works"), staged beside the deck, instead of the
 whole `.lib` (about 6 s a run). Measured on this machine, 2026-12-17, with
-an empty cache, both runs at the same time with 4 workers each (so each saw
-the same load):
+an empty cache, 4 workers each, the two runs started a minute apart and
+running side by side (so each saw about the same load):
 
 | | ngspice runs | CPU (user + system) | wall |
 |---|---|---|---|
-| before: the spine's `make` (HEAD 5d2bcb6, `characterise --set all`: 69 training points) | 282 | CPU_BEFORE | WALL_BEFORE |
-| after: `make` now (nominal, 145 training points, then `validate`: 20 held-out and 4 corner points) | 507 | CPU_AFTER | WALL_AFTER |
+| before: the spine's `make` (HEAD 5d2bcb6, `characterise --set all`: 69 training points) | 282 | 1825 s (30.4 min) | 470 s |
+| after: `make` now (nominal, 145 training points, then `validate`: 20 held-out and 4 corner points) | 510 | 1218 s (20.3 min) | 323 s |
 
-Per run: CPU_PER_RUN_BEFORE s before, CPU_PER_RUN_AFTER s after. The
-training design grew from 69 to 145 points (the surrogate study below), so
-`make` runs 1.8 times as many decks in less CPU time.
+Per run: 6.5 s of CPU before, 2.4 s after (a run is one cell at one point:
+leakage per state and every arc over the 7x7 grid). The training design grew
+from 69 to 145 points (the surrogate study below), so `make` runs 1.8 times
+as many decks in two thirds of the CPU time.
 
 `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone (2 cores,
 JOBS=2: build, cargo test, `make`, every gate and the planted faults):
-CI_AFTER (HEAD CI_HEAD), against CI_BEFORE for the spine's HEAD 5d2bcb6 run
-the same way on cores 2 and 3 at the same time.
+1381 s (23.0 min, HEAD ed6f874: 274 unit tests and the integration tests,
+`signoff: 10 passed, 0 failed`, `faults: 8 passed, 0 failed`, exit 0),
+against 1536 s (25.6 min) for the spine's HEAD 5d2bcb6 run the same way on
+cores 2 and 3 at the same time (9 gates, 6 faults). The spine's note gave
+1774 s for its own run on a machine of this kind.
 
 ## Held-out accuracy (20 points, predicted Liberty written and read back)
 
@@ -237,4 +241,19 @@ variables.
 
 ## Planted faults (tests/faults/run.sh)
 
-FAULTS_TABLE
+Each caught by a value outside its tolerance, the gate's report naming it
+(the clean-clone CI run above). The faults judged by the held-out and corner
+gates run `validate` with the faulty copy first: the verdicts leave the
+missed entries out, and the gate fails on each missed entry that UNMET.md
+does not list, with its error.
+
+| fault | gate | caught at |
+|---|---|---|
+| beta_12 (dVth P x dVth N) negated | corners | nand2_1 arc B timing: cell_rise (6,0) at corner-01, 18.3 ps against 2.6 ps allowed (7.2 x) |
+| L left out of the cache key | cache | x3 (L ratio P 1.10): 586 of 688 records differ between the cached and the fresh run |
+| W left out of the cache key | cache | x5 (W ratio P 1.10): 590 of 688 records differ |
+| rise_power / fall_power swapped on nand2_1 A | holdout | nand2_1 arc A internal_power: fall_power (6,4) at hold-09, 49.1 x the limit |
+| energy written in fJ under a pJ header | holdout | inv_4 arc A internal_power: 20434 x the limit |
+| nand2_1 NMOS X2 length doubled | netlists | X2 L = 0.30 um has no kit device of that size |
+| the same, after re-characterising the copy | entries | nand2_1 B cell_fall (0,0): 25.4 ps written against 19.4 ps on the kit's netlist (tolerance 0.2 ps) |
+| timing_sense written positive_unate | holdout | inv_4 arc A timing: timing_sense +1 against the simulated -1 |
