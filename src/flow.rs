@@ -70,36 +70,14 @@ pub fn point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
         "train" => named("train", doe::training_design()),
         "select" => named("sel", doe::selection_points()),
         "pool" => named("pool", doe::candidate_pool()),
-        "edges" => named("edge", edge_points()),
+        "edges" => named("edge", doe::edge_points(CORNER_PAIR)),
         "dvends" => named("dvend", doe::dvth_pair_ends(doe::DVTH_ENDS_TEST_SEED, doe::DVTH_ENDS_DRAWS)),
-        "score" => named("score", doe::uniform_points(SCORE_SEED, SCORE_POINTS)),
+        "score" => named("score", doe::uniform_points(doe::SCORE_SEED, doe::SCORE_POINTS)),
         "holdout" => named("hold", doe::holdout_points()),
         "corners" => named("corner", doe::pair_corners(CORNER_PAIR.0, CORNER_PAIR.1)),
         other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, pool, edges, dvends, score)")),
     })
 }
-
-/// The pair corners of every pair of variables but the corners gate's own
-/// (CORNER_PAIR): 56 points at the ends of two ranges at once, for the
-/// study of training designs (`irsmith characterise --set edges`); no gate
-/// reads them.
-pub fn edge_points() -> Vec<Coded> {
-    let mut v = Vec::new();
-    for i in 0..crate::point::NVAR {
-        for j in i + 1..crate::point::NVAR {
-            if (i, j) != CORNER_PAIR {
-                v.extend(doe::pair_corners(i, j));
-            }
-        }
-    }
-    v
-}
-
-/// A fresh draw of points uniform over the whole box, scored by `irsmith
-/// study` once the fit is chosen: a score, never a gate, and never used to
-/// choose anything.
-pub const SCORE_SEED: u64 = 0x5c0e_d4a3_f3e5_0007;
-pub const SCORE_POINTS: usize = 10;
 
 pub const SETS: [&str; 4] = ["nominal", "train", "holdout", "corners"];
 
@@ -224,7 +202,7 @@ pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
         };
         s.push_str(&format!("{c:<16} min {:.5}  median {:.5}  ({} responses)   {paper}\n", sm.min, sm.median, sm.count));
     }
-    s.push_str(&vpb_report(models)?);
+    s.push_str(&vpb_report(models));
     Ok(s)
 }
 
@@ -232,7 +210,7 @@ pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
 /// run: rise_power and fall_power count VPWR and VPB together (the decks
 /// hold them on two sources at one voltage), while the kit's related_pg_pin
 /// names VPWR; VPWR alone would differ from what is written by this much.
-pub fn vpb_report(models: &[CellModel]) -> Result<String, String> {
+pub fn vpb_report(models: &[CellModel]) -> String {
     // A report, not a check: a nominal run without the VPB tables (results
     // written before they were recorded) is said so.
     let mut s = String::from("energy drawn through VPB per edge at the nominal run (the written energy counts VPWR and VPB together):\n");
@@ -257,7 +235,7 @@ pub fn vpb_report(models: &[CellModel]) -> Result<String, String> {
             _ => s.push_str(&format!("  {:<8} not recorded in its nominal run\n", m.cell)),
         }
     }
-    Ok(s)
+    s
 }
 
 /// Where `predict` writes without --lib-dir: lib/ at the nominal point (the
@@ -288,9 +266,8 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
     let lib_suffix = crate::variant::variant_name(x).map(|n| format!("_{n}")).unwrap_or_default();
     let models = file.cells;
     let kit = Kit::locate(kit)?;
-    let model_sha256 = model_sha;
     let (_, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
-    let left_out = exclusions_at(paths, &models, &model_sha256, x)?;
+    let left_out = exclusions_at(paths, &models, &model_sha, x)?;
     let ex: Vec<crate::check::entry::Exclusion> = left_out.iter().map(|v| v.exclusion()).collect::<Result<_, _>>()?;
     for v in &left_out {
         eprintln!("irsmith: left out of {}.lib (its verdict misses): {}", v.cell, v.describe());
@@ -352,6 +329,26 @@ pub fn merge(files: &[PathBuf], name: &str, output: &Path) -> Result<(), String>
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The greatest |E_VPB| of a cell, with VPB tables whose values are
+    /// unequal and of both signs, in both orders: the magnitude of the most
+    /// negative value wins over a smaller positive one, and swapping the
+    /// tables does not change it.
+    #[test]
+    fn vpb_report_names_the_greatest_magnitude_in_either_order() {
+        use crate::table::Table;
+        let mut m = crate::check::accuracy::fixtures::models().remove(0);
+        let t = |v: [f64; 2]| Table::new(vec![1e-11, 2e-11], vec![1e-15], vec![vec![v[0]], vec![v[1]]]);
+        for (rise, fall) in [([0.2e-15, -0.9e-15], [0.5e-15, 0.1e-15]), ([0.5e-15, 0.1e-15], [0.2e-15, -0.9e-15])] {
+            m.nominal.arcs[0].rise_vpb_energy = Some(t(rise));
+            m.nominal.arcs[0].fall_vpb_energy = Some(t(fall));
+            let r = vpb_report(std::slice::from_ref(&m));
+            assert!(r.contains("greatest |E_VPB| 0.90 fJ"), "{r}");
+            assert!(r.contains("(1,0): -9.000e-16 J"), "{r}");
+        }
+        m.nominal.arcs[0].fall_vpb_energy = None;
+        assert!(vpb_report(std::slice::from_ref(&m)).contains("not recorded in its nominal run"));
+    }
     use crate::check::accuracy::fixtures::{gate_case, models};
     use crate::check::verdicts::verdicts_path;
 

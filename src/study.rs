@@ -10,8 +10,8 @@
 //! corners gate's own). The figure per class is the worst error over every
 //! cell, entry and point, as a fraction of the specification's held-out
 //! limit; the table is written to <out>/reports/study.txt.
-use crate::check::compare::{judge, Item, Limit};
-use crate::check::gates::{LEAKAGE_LIMIT, PIN_CAP_LIMIT, TABLE_CLASSES};
+use crate::check::compare::{judge, Item};
+use crate::check::gates::TABLE_CLASSES;
 use crate::doe::{same_point, study_groups};
 use crate::flow::{read_results, Paths};
 use crate::predict::model::{fit_cell_with, FitOptions, Weights};
@@ -66,14 +66,6 @@ pub const CHOSEN: usize = 19;
 /// The classes reported, in order.
 pub const CLASSES: [&str; 8] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "leakage", "pin_capacitance"];
 
-fn limit(class: &str) -> Limit {
-    match class {
-        "leakage" => LEAKAGE_LIMIT,
-        "pin_capacitance" => PIN_CAP_LIMIT,
-        c => TABLE_CLASSES.iter().find(|(n, _)| *n == c).map(|(_, l)| *l).expect("a table class"),
-    }
-}
-
 /// Items comparing a prediction with a direct run, by class.
 pub fn result_items(pred: &CellResult, direct: &CellResult, tag: &str) -> Result<Vec<(&'static str, Vec<Item>)>, String> {
     let mut out: Vec<(&'static str, Vec<Item>)> = CLASSES.iter().map(|c| (*c, Vec::new())).collect();
@@ -116,7 +108,7 @@ pub fn worst_by_class(pairs: &[(CellResult, &CellResult)]) -> Result<Vec<(&'stat
     }
     all.into_iter()
         .map(|(class, items)| {
-            let v = judge(&items, limit(class)).map_err(|e| format!("class {class}: {e}"))?;
+            let v = judge(&items, crate::check::validate::class_limit(class)).map_err(|e| format!("class {class}: {e}"))?;
             Ok((class, v.worst_ratio, v.worst_label))
         })
         .collect()
@@ -196,7 +188,7 @@ pub fn run_study(paths: &Paths) -> Result<String, String> {
             pairs.push((model.predict(&d.point), d));
         }
     }
-    let _ = writeln!(s, "\nchosen fit at the {} points of a fresh uniform draw (seed {:#018x}), a score, not a gate:", crate::flow::SCORE_POINTS, crate::flow::SCORE_SEED);
+    let _ = writeln!(s, "\nchosen fit at the {} points of a fresh uniform draw (seed {:#018x}), a score, not a gate:", crate::doe::SCORE_POINTS, crate::doe::SCORE_SEED);
     for (c, r, at) in worst_by_class(&pairs)? {
         let _ = writeln!(s, "  {c:<16} worst {r:.3} of the limit at {at}");
     }

@@ -32,7 +32,8 @@ fn irsmith(out: &Path, args: &[&str]) -> (i32, String, String) {
 /// ngspice.
 fn write_verdicts(out: &Path) {
     use irsmith::check::validate::{judge_sets, SetRuns};
-    let (models, sha) = irsmith::check::verdicts::read_models_hashed(&out.join("model.json")).unwrap();
+    let (file, sha) = irsmith::flow::read_model_file(&out.join("model.json")).unwrap();
+    let models = file.cells;
     let kit = irsmith::deck::Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
     let (_, header) = irsmith::liberty::read_library(&kit.liberty_tt).unwrap();
     let sets: Vec<SetRuns> = ["holdout", "corners"]

@@ -373,7 +373,7 @@ pub(crate) mod fixtures {
         let paths = Paths::new(&root, &dir.join("out"), &dir.join("cache"));
         let text = serde_json::to_string(&crate::predict::model_file::file_for_test(models.to_vec())).unwrap();
         flow::write_atomic(&paths.model(), &text).unwrap();
-        let hash = crate::check::verdicts::sha256_hex(text.as_bytes());
+        let hash = crate::sim::cache::sha256_hex(text.as_bytes());
         let all = self::models();
         let mut sets = Vec::new();
         for s in ["holdout", "corners"] {

@@ -8,7 +8,7 @@ use super::accuracy::{liberty_table, result_table, written_cell};
 use super::compare::{rel_error, Item, Limit};
 use super::entry::{model_entries, Entry};
 use super::gates::*;
-use super::verdicts::{read_models_hashed, verdicts_path, EntryVerdict, PointRef, SetPoints, VerdictsFile, VERDICT_SETS};
+use super::verdicts::{verdicts_path, EntryVerdict, PointRef, SetPoints, VerdictsFile, VERDICT_SETS};
 use crate::cells::{self, CellDef};
 use crate::flow::{self, Paths};
 use crate::liberty::{self, Cell};
@@ -269,7 +269,7 @@ pub fn judge_sets(models: &[CellModel], model_sha256: &str, header: &liberty::He
 /// out/verdicts.json atomically. Returns the verdicts and one line per set
 /// run.
 pub fn validate(paths: &Paths, kit: &str, jobs: usize) -> Result<(VerdictsFile, Vec<String>), String> {
-    let (models, hash) = read_models_hashed(&paths.model())?;
+    let (models, hash) = crate::flow::read_model_file(&paths.model()).map(|(f, sha)| (f.cells, sha))?;
     if models.is_empty() {
         return Err(format!("{} holds no cell: nothing to validate", paths.model().display()));
     }

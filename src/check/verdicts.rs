@@ -11,9 +11,7 @@ use crate::flow::Paths;
 use crate::point::Coded;
 use crate::predict::model::CellModel;
 use serde::{Deserialize, Serialize};
-use sha2::{Digest, Sha256};
 use std::fmt::Write;
-use std::path::Path;
 
 /// The point sets a verdict is judged over, in order.
 pub const VERDICT_SETS: [&str; 2] = ["holdout", "corners"];
@@ -98,17 +96,6 @@ mod ratio_json {
             R::S(s) => Err(serde::de::Error::custom(format!("ratio '{s}' is not a number nor \"infinite\""))),
         }
     }
-}
-
-/// SHA-256 of a file's bytes, hex.
-pub fn sha256_hex(bytes: &[u8]) -> String {
-    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
-}
-
-/// model.json read once: the models and the SHA-256 of the bytes they came
-/// from.
-pub fn read_models_hashed(path: &Path) -> Result<(Vec<CellModel>, String), String> {
-    crate::flow::read_model_file(path).map(|(f, sha)| (f.cells, sha))
 }
 
 pub fn verdicts_path(paths: &Paths) -> std::path::PathBuf {
@@ -240,7 +227,7 @@ pub fn read_verdicts(paths: &Paths, models: &[CellModel], model_sha256: &str) ->
 
 /// The model and its checked verdicts, both read from the output folder.
 pub fn read_model_and_verdicts(paths: &Paths) -> Result<(Vec<CellModel>, VerdictsFile), String> {
-    let (models, hash) = read_models_hashed(&paths.model())?;
+    let (models, hash) = crate::flow::read_model_file(&paths.model()).map(|(f, sha)| (f.cells, sha))?;
     let v = read_verdicts(paths, &models, &hash)?;
     Ok((models, v))
 }

@@ -37,14 +37,6 @@ pub struct Models {
     pub note: String,
 }
 
-fn sha_hex(parts: &[&[u8]]) -> String {
-    let mut h = Sha256::new();
-    for p in parts {
-        h.update(p);
-    }
-    crate::sim::cache::hex(&h.finalize())
-}
-
 fn read(p: &Path) -> Result<String, String> {
     std::fs::read_to_string(p).map_err(|e| format!("cannot read model file {}: {e}", p.display()))
 }
@@ -233,7 +225,7 @@ impl Models {
             ));
         }
         text.push_str(&format!("* left out (define nothing the cells use): {}\n", left_out.join(", ")));
-        let digest = sha_hex(&[text.as_bytes()]);
+        let digest = crate::sim::cache::sha256_hex(text.as_bytes());
         let note = format!("subset of {} section {corner} ({})", kit.name, devices.iter().cloned().collect::<Vec<_>>().join(", "));
         Ok(Models { text: Arc::from(text), digest, note })
     }

@@ -72,6 +72,28 @@ pub fn uniform_points(seed: u64, count: usize) -> Vec<Coded> {
         .collect()
 }
 
+/// A fresh draw of points uniform over the whole box, scored by `irsmith
+/// study` once the fit is chosen: a score, never a gate, and never used to
+/// choose anything.
+pub const SCORE_SEED: u64 = 0x5c0e_d4a3_f3e5_0007;
+pub const SCORE_POINTS: usize = 10;
+
+/// The pair corners of every pair of variables but `except` (the corners
+/// gate's own pair): 56 points at the ends of two ranges at once, for the
+/// study of training designs (`irsmith characterise --set edges`); no gate
+/// reads them.
+pub fn edge_points(except: (usize, usize)) -> Vec<Coded> {
+    let mut v = Vec::new();
+    for i in 0..NVAR {
+        for j in i + 1..NVAR {
+            if (i, j) != except {
+                v.extend(pair_corners(i, j));
+            }
+        }
+    }
+    v
+}
+
 /// True when `p` is one of the selection points.
 pub fn is_selection_point(p: &Coded) -> bool {
     selection_points().iter().any(|t| same_point(t, p))
@@ -213,6 +235,15 @@ mod tests {
         let mut off = d[0];
         off.0[3] += 2.0 * SAME_POINT_TOL;
         assert!(!is_training_point(&off));
+    }
+
+    #[test]
+    fn edge_points_leave_out_only_the_given_pair() {
+        let e = edge_points((0, 1));
+        assert_eq!(e.len(), 14 * 4);
+        assert_eq!(pairs_with_all_corners(&e).len(), 14);
+        assert!(!pairs_with_all_corners(&e).contains(&(0, 1)));
+        assert!(pairs_with_all_corners(&edge_points((2, 5))).contains(&(0, 1)));
     }
 
     #[test]

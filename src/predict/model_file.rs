@@ -43,11 +43,7 @@ pub struct ModelFile {
     pub cells: Vec<CellModel>,
 }
 
-/// SHA-256 of some bytes, lowercase hex.
-pub fn sha256_hex(bytes: &[u8]) -> String {
-    use sha2::{Digest, Sha256};
-    crate::sim::cache::hex(&Sha256::digest(bytes))
-}
+pub use crate::sim::cache::sha256_hex;
 
 /// The line of `ngspice -v` output that names the simulator and its
 /// version (e.g. "ngspice-45 : Circuit level simulation program"), without

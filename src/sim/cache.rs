@@ -12,6 +12,12 @@ pub fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|b| format!("{b:02x}")).collect()
 }
 
+/// SHA-256 of some bytes, lowercase hex (cache keys, model and results
+/// digests, the model subset's digest).
+pub fn sha256_hex(bytes: &[u8]) -> String {
+    hex(&Sha256::digest(bytes))
+}
+
 /// The cache key of a deck: SHA-256 over the deck text, the name and text
 /// of every file staged beside it (the device models), and the simulator's
 /// version text.
