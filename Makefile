@@ -11,7 +11,7 @@ CACHE   ?= cache
 IRSMITH := target/release/irsmith
 RUN     := $(IRSMITH) --out $(OUT) --cache $(CACHE)
 MERGED  := $(OUT)/lib/irsmith_tt_025C_1v80.lib
-CELLS   := inv_4 nand2_1 nand3_1
+CELLS   := inv_4 nand2_1 nand3_1 o21ai_1 xnor2_1
 
 .PHONY: all build characterise fit validate lib test unit signoff faults unmet clean
 

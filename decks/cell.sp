@@ -1,6 +1,7 @@
 * irsmith cell deck: {{TITLE}}
 * One ngspice process per (cell, design point): leakage per state by
-* operating point, then every arc over the 7x7 grid by `alter` in .control.
+* operating point, then every sensitising arc over the 7x7 grid, then every
+* input edge with the output held (input-pin power), by `alter` in .control.
 {{MODELS}}
 .option temp={{TEMP}} tnom={{TEMP}}
 .option gmin=1e-18 abstol=1e-15 reltol=1e-4 vntol=1e-7 trtol=1 chgtol=1e-17
@@ -28,5 +29,6 @@ set num_threads=1
 {{DELVTO}}
 {{LEAKAGE}}
 {{ARCS}}
+{{HOLDS}}
 .endc
 .end

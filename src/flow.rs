@@ -83,9 +83,9 @@ pub const SETS: [&str; 4] = ["nominal", "train", "holdout", "corners"];
 
 pub fn select_cells(names: &[String]) -> Result<Vec<&'static CellDef>, String> {
     if names.is_empty() {
-        return Ok(cells::CELLS.iter().collect());
+        return Ok(cells::all().iter().collect());
     }
-    names.iter().map(|n| cells::find(n).ok_or_else(|| format!("unknown cell '{n}' (known: inv_4, nand2_1, nand3_1)"))).collect()
+    names.iter().map(|n| cells::find(n).ok_or_else(|| format!("unknown cell '{n}' (known: {})", cells::names()))).collect()
 }
 
 pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {

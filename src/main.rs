@@ -97,6 +97,8 @@ enum Cmd {
 
 fn run(cli: Cli) -> Result<(), String> {
     let paths = Paths::new(&cli.root, &cli.out, &cli.cache);
+    // The cell set of this root (cells/*.toml beside their netlists).
+    irsmith::cells::init(&paths.root)?;
     match cli.cmd {
         Cmd::Characterise { set, cells, jobs } => {
             let cells = flow::select_cells(&cells)?;

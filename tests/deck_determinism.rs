@@ -10,7 +10,7 @@ use std::path::Path;
 fn same_deck_bytes_every_time() {
     let kit = Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let all: Vec<&'static cells::CellDef> = cells::CELLS.iter().collect();
+    let all: Vec<&'static cells::CellDef> = cells::all().iter().collect();
     let p = NamedPoint { name: "p".into(), point: Coded([0.31, -0.7, 0.05, 1.0, -1.0, 0.2]) };
     let (setup, _, _) = Setup::from_kit(kit.clone(), root, all.clone()).unwrap();
     let first: Vec<String> = all.iter().map(|c| setup.deck(c, &p)).collect();

@@ -119,6 +119,8 @@ fn tbl(f: impl Fn(usize, usize) -> f64) -> Table {
 fn result(x: &Coded) -> CellResult {
     let arc = ArcResult {
         pin: "A".into(),
+        when: None,
+        sense: "negative_unate".into(),
         cell_rise: tbl(|i, j| delay(x, i, j)),
         cell_fall: tbl(|i, j| 0.9 * delay(x, i, j)),
         rise_transition: tbl(|i, j| transition(x, i, j)),
@@ -137,6 +139,7 @@ fn result(x: &Coded) -> CellResult {
         point: *x,
         vdd: 1.8,
         arcs: vec![arc],
+        input_power: vec![],
         pin_caps: vec![PinCap { pin: "A".into(), rise: c, fall: 0.95 * c }],
         leakage: vec![Leakage { when: "!A".into(), ..leak(1e-9) }, Leakage { when: "A".into(), ..leak(2e-9) }],
     }

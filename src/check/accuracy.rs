@@ -16,21 +16,42 @@ use std::fmt::Write;
 use std::path::Path;
 use super::gates::*;
 
-pub fn liberty_table<'a>(cell: &'a Cell, output: &str, class: &str, pin: &str) -> Result<&'a crate::table::Table, String> {
+/// Split an arc or holding-vector label ("B1 when A1&!A2") into its pin
+/// and `when`.
+pub fn split_label(label: &str) -> (&str, Option<&str>) {
+    match label.split_once(" when ") {
+        Some((p, w)) => (p, Some(w)),
+        None => (label, None),
+    }
+}
+
+/// `when` strings compared without spaces and with `*` as `&`.
+pub fn same_when(a: Option<&str>, b: Option<&str>) -> bool {
+    let n = |w: Option<&str>| w.map(|w| w.replace(' ', "").replace('*', "&"));
+    n(a) == n(b)
+}
+
+/// The written table of class `class` of arc `label` on the output pin.
+pub fn liberty_table<'a>(cell: &'a Cell, output: &str, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
     let out = cell.pin(output).ok_or_else(|| format!("cell {}: no pin {output}", cell.name))?;
+    let (pin, when) = split_label(label);
     let t = if class.ends_with("_power") {
         let ip = out
             .internal_power
             .iter()
-            .find(|g| g.related_pin.as_deref() == Some(pin))
-            .ok_or_else(|| format!("cell {}: no internal_power with related_pin {pin}", cell.name))?;
+            .find(|g| g.related_pin.as_deref() == Some(pin) && same_when(g.when.as_deref(), when))
+            .ok_or_else(|| format!("cell {}: no internal_power with related_pin {pin} and when {when:?}", cell.name))?;
         if class == "rise_power" {
             ip.rise_power.as_ref()
         } else {
             ip.fall_power.as_ref()
         }
     } else {
-        let tg = out.timing.iter().find(|g| g.related_pin == pin).ok_or_else(|| format!("cell {}: no timing group with related_pin {pin}", cell.name))?;
+        let tg = out
+            .timing
+            .iter()
+            .find(|g| g.related_pin == pin && same_when(g.when.as_deref(), when))
+            .ok_or_else(|| format!("cell {}: no timing group with related_pin {pin} and when {when:?}", cell.name))?;
         match class {
             "cell_rise" => tg.cell_rise.as_ref(),
             "cell_fall" => tg.cell_fall.as_ref(),
@@ -39,11 +60,25 @@ pub fn liberty_table<'a>(cell: &'a Cell, output: &str, class: &str, pin: &str) -
             _ => None,
         }
     };
-    t.ok_or_else(|| format!("cell {}: arc {pin} has no {class} table", cell.name))
+    t.ok_or_else(|| format!("cell {}: arc {label} has no {class} table", cell.name))
 }
 
-pub fn result_table<'a>(r: &'a CellResult, class: &str, pin: &str) -> Result<&'a crate::table::Table, String> {
-    let a = r.arc(pin).ok_or_else(|| format!("cell {}: no arc {pin} in the results", r.cell))?;
+/// The written input-pin power table (rise_power or fall_power) of holding
+/// vector `label` on its input pin.
+pub fn liberty_input_power<'a>(cell: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
+    let (pin, when) = split_label(label);
+    let p = cell.pin(pin).ok_or_else(|| format!("cell {}: no pin {pin}", cell.name))?;
+    let ip = p
+        .internal_power
+        .iter()
+        .find(|g| same_when(g.when.as_deref(), when))
+        .ok_or_else(|| format!("cell {}: pin {pin} has no internal_power with when {when:?}", cell.name))?;
+    let t = if class == "rise_power" { ip.rise_power.as_ref() } else { ip.fall_power.as_ref() };
+    t.ok_or_else(|| format!("cell {}: input-pin power {label} has no {class} table", cell.name))
+}
+
+pub fn result_table<'a>(r: &'a CellResult, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
+    let a = r.arc(label).ok_or_else(|| format!("cell {}: no arc {label} in the results", r.cell))?;
     a.table(class).ok_or_else(|| format!("unknown table class {class}"))
 }
 
@@ -101,8 +136,18 @@ fn entry_written(def: &CellDef, c: &Cell, e: &Entry) -> bool {
     let out = c.pin(def.output);
     match e {
         Entry::Leakage(w) => c.cell_leakage_power.is_some() || c.leakage_power.iter().any(|l| l.when.as_deref() == Some(w.as_str())),
-        Entry::Timing(p) => out.is_some_and(|o| o.timing.iter().any(|t| t.related_pin == *p)),
-        Entry::InternalPower(p) => out.is_some_and(|o| o.internal_power.iter().any(|t| t.related_pin.as_deref() == Some(p.as_str()))),
+        Entry::Timing(l) => {
+            let (p, w) = split_label(l);
+            out.is_some_and(|o| o.timing.iter().any(|t| t.related_pin == p && same_when(t.when.as_deref(), w)))
+        }
+        Entry::InternalPower(l) => {
+            let (p, w) = split_label(l);
+            out.is_some_and(|o| o.internal_power.iter().any(|t| t.related_pin.as_deref() == Some(p) && same_when(t.when.as_deref(), w)))
+        }
+        Entry::InputPower(l) => {
+            let (p, w) = split_label(l);
+            c.pin(p).is_some_and(|pin| pin.internal_power.iter().any(|t| same_when(t.when.as_deref(), w)))
+        }
         Entry::PinCapacitance(_) => true,
     }
 }
@@ -125,7 +170,7 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
     let _ = writeln!(report, "{title}: predicted Liberty (written, read back) against direct ngspice runs at {} results", direct.len());
     let _ = writeln!(report, "limits: the specification's delay 5 % or 2 ps (also applied here to transitions), internal energy 5 % or 1 fJ, leakage 5 % or 1 pA; its 5 % applied to pin capacitance; timing_sense exact");
     let _ = writeln!(report, "left out: the {} entries whose verdict misses (out/verdicts.json, model sha256 {}); each is measured here as predicted with nothing left out; one that misses here and is not on UNMET.md's list fails the gate", missed.len(), verdicts.model_sha256);
-    let names: Vec<&str> = cells::CELLS.iter().map(|c| c.name).collect();
+    let names: Vec<&str> = cells::all().iter().map(|c| c.name).collect();
     if let Err(e) = check_direct_points(set, &declared, &direct, &names) {
         let _ = writeln!(report, "MISS direct runs: {e}");
         return Ok(Outcome { gate: set.to_string(), pass: false, report });
@@ -143,7 +188,7 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
     let mut pass = true;
     let mut missed_cells = Vec::new();
     let mut all_ratios: Vec<(String, Vec<f64>)> = CLASSES.iter().map(|c| (c.to_string(), Vec::new())).collect();
-    for def in cells::CELLS {
+    for def in cells::all() {
         let Some(m) = models.iter().find(|m| m.cell == def.name) else {
             let _ = writeln!(report, "
 MISS cell {}: no model in model.json, nothing judged", def.name);
@@ -283,8 +328,10 @@ pub(crate) mod fixtures {
         let s: Vec<f64> = (0..7).map(|i| 0.01e-9 * (1.0 + i as f64)).collect();
         let l: Vec<f64> = (0..7).map(|j| 0.001e-12 * (1.0 + 2.0 * j as f64)).collect();
         let t = |base: f64, a: f64, b: f64| Table::new(s.clone(), l.clone(), (0..7).map(|i| (0..7).map(|j| base + a * i as f64 + b * j as f64 + 1e-3 * base * (i * j) as f64).collect()).collect());
-        let arc = |pin: &str, k: f64| ArcResult {
-            pin: pin.into(),
+        let arc = |a: &crate::cells::ArcSpec, k: f64| ArcResult {
+            pin: a.pin.into(),
+            when: a.when(),
+            sense: a.sense.liberty().into(),
             cell_rise: t(10e-12 * k, 20e-12, 30e-12),
             cell_fall: t(8e-12 * k, 15e-12, 25e-12),
             rise_transition: t(6e-12 * k, 10e-12, 40e-12),
@@ -300,7 +347,16 @@ pub(crate) mod fixtures {
             cell: def.name.into(),
             point: crate::point::Coded::NOMINAL,
             vdd: 1.8,
-            arcs: def.inputs.iter().enumerate().map(|(k, p)| arc(p, 1.0 + 0.3 * k as f64)).collect(),
+            arcs: def.arcs().iter().enumerate().map(|(k, a)| arc(a, 1.0 + 0.3 * k as f64)).collect(),
+            input_power: def
+                .holds()
+                .iter()
+                .enumerate()
+                .map(|(k, h)| {
+                    let col = |base: f64| Table::new(s.clone(), vec![l[0]], (0..7).map(|i| vec![base * (1.0 + 0.01 * i as f64) * (1.0 + 0.1 * k as f64)]).collect());
+                    crate::sim::result::InputPower { pin: h.pin.into(), when: h.when(), output_high: h.out, rise_power: col(-3e-15), fall_power: col(4e-15) }
+                })
+                .collect(),
             pin_caps: def.inputs.iter().enumerate().map(|(k, p)| PinCap { pin: p.to_string(), rise: 2.4e-15 + 0.1e-15 * k as f64, fall: 2.3e-15 - 0.1e-15 * k as f64 }).collect(),
             leakage: def.leakage_states().into_iter().enumerate().map(|(k, (_, w))| Leakage { when: w, current: 1e-12 * 10f64.powi((k % 4) as i32), vpb: None, devices: vec![] }).collect(),
         }
@@ -316,12 +372,14 @@ pub(crate) mod fixtures {
     pub fn models() -> Vec<CellModel> {
         let zero = || vec![0.0; crate::fit::NTERMS];
         let table = || TableModel { beta: vec![vec![zero(); 7]; 7] };
-        cells::CELLS
+        let column = || TableModel { beta: vec![vec![zero(); 1]; 7] };
+        cells::all()
             .iter()
             .map(|def| CellModel {
                 cell: def.name.into(),
                 nominal: synthetic_cell(def),
-                arcs: def.inputs.iter().map(|p| ArcModel { pin: p.to_string(), d_cell_rise: table(), d_cell_fall: table(), rise_transition: table(), fall_transition: table(), rise_power: table(), fall_power: table() }).collect(),
+                arcs: def.arcs().iter().map(|a| ArcModel { pin: a.pin.to_string(), when: a.when(), d_cell_rise: table(), d_cell_fall: table(), rise_transition: table(), fall_transition: table(), rise_power: table(), fall_power: table() }).collect(),
+                input_power: def.holds().iter().map(|h| crate::predict::model::InputPowerModel { pin: h.pin.to_string(), when: h.when(), rise_power: column(), fall_power: column() }).collect(),
                 pin_caps: def.inputs.iter().map(|p| (p.to_string(), zero(), zero())).collect(),
                 leakage: {
                     let nominal = synthetic_cell(def);

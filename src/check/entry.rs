@@ -3,10 +3,14 @@
 //! written library" use:
 //! - `leakage when <state>`: one leakage_power group (and with it the
 //!   cell's cell_leakage_power, the mean over every state);
-//! - `arc <pin> timing`: the timing group of one related pin (cell_rise,
-//!   cell_fall, rise_transition, fall_transition, timing_sense);
-//! - `arc <pin> internal_power`: the internal_power group of one related
-//!   pin (rise_power, fall_power);
+//! - `arc <arc> timing`: the timing group of one sensitising arc (cell_rise,
+//!   cell_fall, rise_transition, fall_transition, timing_sense); an arc is
+//!   named by its pin and side vector, "B1 when A1&!A2", or by its pin
+//!   alone in a cell with one input;
+//! - `arc <arc> internal_power`: the output's internal_power group of one
+//!   arc (rise_power, fall_power);
+//! - `pin <pin> when <vector> internal_power`: the input pin's
+//!   internal_power group of one holding vector (input-pin power);
 //! - `pin <pin> capacitance`: capacitance, rise_capacitance and
 //!   fall_capacitance of one input pin. A cell without its pin capacitance
 //!   is not usable by a tool, so a missed pin capacitance leaves the whole
@@ -20,6 +24,7 @@ pub enum Entry {
     Timing(String),
     InternalPower(String),
     PinCapacitance(String),
+    InputPower(String),
 }
 
 impl std::fmt::Display for Entry {
@@ -29,6 +34,7 @@ impl std::fmt::Display for Entry {
             Entry::Timing(p) => write!(f, "arc {p} timing"),
             Entry::InternalPower(p) => write!(f, "arc {p} internal_power"),
             Entry::PinCapacitance(p) => write!(f, "pin {p} capacitance"),
+            Entry::InputPower(l) => write!(f, "pin {l} internal_power"),
         }
     }
 }
@@ -37,8 +43,13 @@ impl std::str::FromStr for Entry {
     type Err = String;
     /// The exact names of Display; anything else is an error.
     fn from_str(s: &str) -> Result<Entry, String> {
-        let bad = || format!("entry '{s}' is none of `leakage when <state>`, `arc <pin> timing`, `arc <pin> internal_power`, `pin <pin> capacitance`");
+        let bad = || format!("entry '{s}' is none of `leakage when <state>`, `arc <arc> timing`, `arc <arc> internal_power`, `pin <pin> capacitance`, `pin <pin> when <vector> internal_power`");
         let plain = |p: &str| !p.is_empty() && p.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+        // An arc or holding vector: "B1" or "B1 when A1&!A2".
+        let label = |l: &str| match l.split_once(" when ") {
+            None => plain(l),
+            Some((p, w)) => plain(p) && !w.is_empty() && w.split('&').all(|t| plain(t.strip_prefix('!').unwrap_or(t))),
+        };
         if let Some(w) = s.strip_prefix("leakage when ") {
             if w.is_empty() || w.contains(char::is_whitespace) {
                 return Err(bad());
@@ -46,16 +57,19 @@ impl std::str::FromStr for Entry {
             return Ok(Entry::Leakage(w.to_string()));
         }
         if let Some(rest) = s.strip_prefix("arc ") {
-            if let Some(p) = rest.strip_suffix(" timing").filter(|p| plain(p)) {
+            if let Some(p) = rest.strip_suffix(" timing").filter(|p| label(p)) {
                 return Ok(Entry::Timing(p.to_string()));
             }
-            if let Some(p) = rest.strip_suffix(" internal_power").filter(|p| plain(p)) {
+            if let Some(p) = rest.strip_suffix(" internal_power").filter(|p| label(p)) {
                 return Ok(Entry::InternalPower(p.to_string()));
             }
             return Err(bad());
         }
         if let Some(p) = s.strip_prefix("pin ").and_then(|r| r.strip_suffix(" capacitance")).filter(|p| plain(p)) {
             return Ok(Entry::PinCapacitance(p.to_string()));
+        }
+        if let Some(p) = s.strip_prefix("pin ").and_then(|r| r.strip_suffix(" internal_power")).filter(|p| label(p)) {
+            return Ok(Entry::InputPower(p.to_string()));
         }
         Err(bad())
     }
@@ -76,12 +90,20 @@ pub fn leakage_left_out(ex: &[Exclusion], cell: &str, when: &str) -> bool {
     has(ex, cell, Entry::Leakage(when.to_string()))
 }
 
-pub fn timing_left_out(ex: &[Exclusion], cell: &str, pin: &str) -> bool {
-    has(ex, cell, Entry::Timing(pin.to_string()))
+/// Whether the timing group of arc `label` is left out.
+pub fn timing_left_out(ex: &[Exclusion], cell: &str, label: &str) -> bool {
+    has(ex, cell, Entry::Timing(label.to_string()))
 }
 
-pub fn power_left_out(ex: &[Exclusion], cell: &str, pin: &str) -> bool {
-    has(ex, cell, Entry::InternalPower(pin.to_string()))
+/// Whether the output internal_power group of arc `label` is left out.
+pub fn power_left_out(ex: &[Exclusion], cell: &str, label: &str) -> bool {
+    has(ex, cell, Entry::InternalPower(label.to_string()))
+}
+
+/// Whether the input-pin internal_power group of holding vector `label` is
+/// left out.
+pub fn input_power_left_out(ex: &[Exclusion], cell: &str, label: &str) -> bool {
+    has(ex, cell, Entry::InputPower(label.to_string()))
 }
 
 /// The whole cell is left out when one of its pin capacitances is: a cell
@@ -100,13 +122,20 @@ pub fn table_left_out(ex: &[Exclusion], cell: &str, pin: &str, class: &str) -> b
 }
 
 /// Every entry of a cell, in a fixed order: its leakage states, then per
-/// input pin its timing, internal_power and capacitance.
+/// input pin the timing and internal_power of each of its arcs, its
+/// capacitance, and the input-pin power of each of its holding vectors.
 pub fn cell_entries(def: &CellDef) -> Vec<Entry> {
     let mut out: Vec<Entry> = def.leakage_states().into_iter().map(|(_, w)| Entry::Leakage(w)).collect();
-    for p in def.inputs {
-        out.push(Entry::Timing(p.to_string()));
-        out.push(Entry::InternalPower(p.to_string()));
+    let (arcs, holds) = (def.arcs(), def.holds());
+    for p in &def.inputs {
+        for a in arcs.iter().filter(|a| a.pin == *p) {
+            out.push(Entry::Timing(a.label()));
+            out.push(Entry::InternalPower(a.label()));
+        }
         out.push(Entry::PinCapacitance(p.to_string()));
+        for h in holds.iter().filter(|h| h.pin == *p) {
+            out.push(Entry::InputPower(h.label()));
+        }
     }
     out
 }
@@ -123,14 +152,22 @@ pub fn model_entries(def: &CellDef, m: &CellModel) -> Result<Vec<Entry>, String>
     if model_states != want {
         return Err(format!("model of cell {}: leakage states {model_states:?}, the cell has {want:?}", def.name));
     }
-    let mut arcs: Vec<&str> = m.arcs.iter().map(|a| a.pin.as_str()).collect();
+    let mut arcs: Vec<String> = m.arcs.iter().map(|a| a.label()).collect();
+    let mut want_arcs: Vec<String> = def.arcs().iter().map(|a| a.label()).collect();
     let mut caps: Vec<&str> = m.pin_caps.iter().map(|(p, _, _)| p.as_str()).collect();
     let mut inputs: Vec<&str> = def.inputs.to_vec();
-    arcs.sort_unstable();
+    let mut holds: Vec<String> = m.input_power.iter().map(|h| h.label()).collect();
+    let mut want_holds: Vec<String> = def.holds().iter().map(|h| h.label()).collect();
+    for v in [&mut arcs, &mut want_arcs, &mut holds, &mut want_holds] {
+        v.sort_unstable();
+    }
     caps.sort_unstable();
     inputs.sort_unstable();
-    if arcs != inputs || caps != inputs {
-        return Err(format!("model of cell {}: arcs {arcs:?} and pin capacitances {caps:?}, the cell's inputs are {inputs:?}", def.name));
+    if arcs != want_arcs || caps != inputs || holds != want_holds {
+        return Err(format!(
+            "model of cell {}: arcs {arcs:?}, pin capacitances {caps:?} and input-pin powers {holds:?}; the cell has arcs {want_arcs:?}, inputs {inputs:?} and holding vectors {want_holds:?}",
+            def.name
+        ));
     }
     Ok(cell_entries(def))
 }
@@ -141,10 +178,18 @@ mod tests {
 
     #[test]
     fn names_read_back_exactly() {
-        for e in [Entry::Leakage("A&!B".into()), Entry::Timing("B".into()), Entry::InternalPower("C".into()), Entry::PinCapacitance("A".into())] {
+        for e in [
+            Entry::Leakage("A&!B".into()),
+            Entry::Timing("B".into()),
+            Entry::Timing("B1 when A1&!A2".into()),
+            Entry::InternalPower("C".into()),
+            Entry::InternalPower("A when !B".into()),
+            Entry::PinCapacitance("A".into()),
+            Entry::InputPower("A1 when !A2&!B1".into()),
+        ] {
             assert_eq!(e.to_string().parse::<Entry>().unwrap(), e);
         }
-        for bad in ["arc B", "arc B delay", "leakage when ", "pin A cap", "arc  timing", "timing B", "arc B timing extra"] {
+        for bad in ["arc B", "arc B delay", "leakage when ", "pin A cap", "arc  timing", "timing B", "arc B timing extra", "arc B when  timing", "arc B when A& timing", "pin A when internal_power", "pin A when !A !B internal_power"] {
             assert!(bad.parse::<Entry>().is_err(), "{bad}");
         }
     }

@@ -148,13 +148,18 @@ fn dut_ports(cell: &CellDef, suffix: &str) -> String {
 
 /// The output level for the pin at `pin_high` with the sides sensitizing.
 fn out_level(cell: &CellDef, pin: &str, pin_high: bool) -> bool {
-    let sides = cell.sensitizing_sides(pin);
+    let sides = first_arc_sides(cell, pin);
     let v: Vec<bool> = cell.inputs.iter().map(|p| if *p == pin { pin_high } else { sides.iter().find(|(s, _)| s == p).map(|(_, h)| *h).unwrap_or(true) }).collect();
     cell.eval(&v)
 }
 
+/// The side vector of the first sensitising arc of `pin`.
+fn first_arc_sides(cell: &CellDef, pin: &str) -> Vec<(&'static str, bool)> {
+    cell.arcs().into_iter().find(|a| a.pin == pin).map(|a| a.sides).unwrap_or_default()
+}
+
 fn side_sources(setup: &Setup, cell: &CellDef, pin: &str) -> String {
-    cell.sensitizing_sides(pin)
+    first_arc_sides(cell, pin)
         .iter()
         .map(|(s, high)| format!("v{} {} 0 dc {}\n", s.to_lowercase(), s.to_lowercase(), num(if *high { setup.cond.vdd } else { 0.0 })))
         .collect()
@@ -215,7 +220,7 @@ fn timing_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>
             let out_rises = out_level(cell, pin, in_rise) && !out_level(cell, pin, !in_rise);
             let key = format!("{pin}.{i}.{j}.{edge}");
             let mut qin = String::new();
-            for s in cell.inputs {
+            for s in &cell.inputs {
                 let s = s.to_lowercase();
                 qin.push_str(&format!("meas tran qin_{s} integ i(v{s}) from=0 to={}\necho IRS {key}.qin_{s} $&qin_{s}\n", num(et.tstop)));
                 expected.push(format!("{key}.qin_{s}"));
@@ -477,7 +482,7 @@ pub fn independent_jobs(setup: &Setup, cell: &CellDef) -> Vec<Job> {
     let mut jobs = Vec::new();
     let (deck, expected) = leak_deck(setup, cell);
     jobs.push(Job { label: label(cell, "independent leakage".into()), deck, expected, staged: setup.staged() });
-    for pin in cell.inputs {
+    for pin in &cell.inputs {
         for (part, (deck, expected)) in [
             ("timing", timing_deck(setup, cell, pin)),
             ("acap", acap_deck(setup, cell, pin)),
@@ -518,7 +523,7 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
         load,
         value,
     };
-    for pin in cell.inputs {
+    for pin in &cell.inputs {
         // Timing and energy.
         let part = format!("independent timing {pin}");
         let r = records_of(cell, &part, by_job)?;
@@ -541,7 +546,7 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
                     return Err(format!("{at}, input {edge}: transition {slew:e} s is not positive"));
                 }
                 let mut qin = 0.0;
-                for s in cell.inputs {
+                for s in &cell.inputs {
                     // i(v) is the current into the source's + node.
                     qin -= get(&format!("{key}.qin_{}", s.to_lowercase()))?;
                 }
@@ -1431,6 +1436,8 @@ mod tests {
             let t = Table::new(vec![1e-11, 1e-10], loads.clone(), vec![vec![1e-11; loads.len()]; 2]);
             let arc = ArcResult {
                 pin: "A".into(),
+                when: None,
+                sense: "negative_unate".into(),
                 cell_rise: t.clone(),
                 cell_fall: t.clone(),
                 rise_transition: t.clone(),
@@ -1443,7 +1450,7 @@ mod tests {
                 out_after_input_fall: after_fall,
             };
             let lk = |when: &str, i: f64| Leakage { when: when.into(), current: i, vpb: None, devices: vec![] };
-            CellResult { cell: "inv_4".into(), point: Coded::NOMINAL, vdd: 1.8, arcs: vec![arc], pin_caps: vec![PinCap { pin: "A".into(), rise: 2e-15, fall: 1e-15 }], leakage: vec![lk("!A", 1e-12), lk("A", 3e-12)] }
+            CellResult { cell: "inv_4".into(), point: Coded::NOMINAL, vdd: 1.8, arcs: vec![arc], input_power: vec![], pin_caps: vec![PinCap { pin: "A".into(), rise: 2e-15, fall: 1e-15 }], leakage: vec![lk("!A", 1e-12), lk("A", 3e-12)] }
         };
         let pos = mk(1.8, 0.0, vec![1e-15, 5e-14]);
         assert_eq!(cell_result_value(&pos, "A", "timing_sense", None), Some(1.0));

@@ -159,7 +159,7 @@ pub fn longest_path(nl: &Netlist) -> Result<TimedPath, String> {
     let mut out_net: Vec<String> = Vec::new();
     for (k, inst) in nl.instances.iter().enumerate() {
         let def = cell_def(&inst.cell, &inst.name)?;
-        for p in def.inputs {
+        for p in &def.inputs {
             let net = inst.pins.get(*p).ok_or_else(|| format!("instance {}: input pin {p} unconnected", inst.name))?;
             sinks.entry(canon(&cm, net).to_string()).or_default().push((k, p.to_string()));
         }
@@ -251,7 +251,7 @@ pub fn evaluate(nl: &Netlist, values: &BTreeMap<String, bool>) -> Result<BTreeMa
             let inst = &nl.instances[k];
             let def = cell_def(&inst.cell, &inst.name)?;
             let mut ins = Vec::new();
-            for p in def.inputs {
+            for p in &def.inputs {
                 let net = inst.pins.get(*p).ok_or_else(|| format!("instance {}: input pin {p} unconnected", inst.name))?;
                 match is_const(canon(&cm, net)).or_else(|| v.get(canon(&cm, net)).copied()) {
                     Some(b) => ins.push(b),
@@ -301,7 +301,7 @@ pub fn sensitize(nl: &Netlist, path: &TimedPath) -> Result<Vec<(String, bool)>, 
             let inst = by_name[h.instance.as_str()];
             let def = cell_def(&inst.cell, &inst.name)?;
             let mut side_in = Vec::new();
-            for p in def.inputs {
+            for p in &def.inputs {
                 let net = &inst.pins[*p];
                 if *p == h.pin {
                     side_in.push(None);

@@ -14,7 +14,7 @@ pub fn netlists_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
     let kit_spice = std::fs::read_to_string(&kit.cell_spice).map_err(|e| format!("cannot read {}: {e}", kit.cell_spice.display()))?;
     let mut report = String::from("our netlists against the kit cells they are sized like (pins, W, L, finger count)\n");
     let mut pass = true;
-    for c in cells::CELLS {
+    for c in cells::all() {
         let n = crate::deck::Netlist::read(&c.netlist_path(&paths.root))?;
         let (ports, devs) = crate::deck::netlist::kit_devices(&kit_spice, c.kit_name)?;
         let d = crate::deck::netlist::compare_with_kit(&n, &ports, &devs);
@@ -190,7 +190,7 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
     let ex: Vec<Exclusion> = Vec::new();
     let mut report = String::from("Liberty entries of the nominal library (out/lib, from our netlists) against independent decks on the kit's own transistor netlists (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; capacitance: AC admittance and constant-current charge; leakage: VGND current; cell_leakage_power: mean of the states; max_capacitance: greatest load driven and settled)\n");
     let mut pass = true;
-    for def in cells::CELLS {
+    for def in cells::all() {
         // The Liberty first: a missing or garbled file fails before any run.
         let f = paths.lib_dir().join(format!("{}.lib", def.name));
         let (g, h) = liberty::read_library(&f).map_err(|e| e.to_string())?;

@@ -33,13 +33,16 @@ pub struct Judged {
 /// The classes of the reports, in order, with the limit each is judged by.
 /// Transitions take the delay limit (delay tables of the same timing
 /// group); pin capacitance the specification's 5 % with no absolute floor.
-pub const CLASSES: [&str; 9] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "timing_sense", "leakage", "pin_capacitance"];
+/// Input-pin power ("input_rise_power", "input_fall_power") takes the
+/// energy limit, as the specification's internal energy.
+pub const CLASSES: [&str; 11] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "input_rise_power", "input_fall_power", "timing_sense", "leakage", "pin_capacitance"];
 
 pub fn class_limit(class: &str) -> Limit {
     match class {
         "leakage" => LEAKAGE_LIMIT,
         "pin_capacitance" => PIN_CAP_LIMIT,
         "timing_sense" => SENSE_LIMIT,
+        "input_rise_power" | "input_fall_power" => ENERGY_LIMIT,
         c => TABLE_CLASSES.iter().find(|(n, _)| *n == c).map(|(_, l)| *l).expect("known class"),
     }
 }
@@ -98,8 +101,8 @@ fn liberty_sense(s: Option<&str>) -> Option<f64> {
     }
 }
 
-fn simulated_sense(direct: &CellResult, pin: &str) -> Result<f64, String> {
-    let a = direct.arc(pin).ok_or_else(|| format!("cell {}: no arc {pin} in the direct run", direct.cell))?;
+fn simulated_sense(direct: &CellResult, label: &str) -> Result<f64, String> {
+    let a = direct.arc(label).ok_or_else(|| format!("cell {}: no arc {label} in the direct run", direct.cell))?;
     Ok(super::accuracy::simulated_sense(a, direct.vdd))
 }
 
@@ -122,10 +125,28 @@ pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, entry: &Entry
             }
             if matches!(entry, Entry::Timing(_)) {
                 let o = lib.pin(def.output).ok_or_else(|| format!("cell {}: no pin {}", def.name, def.output))?;
-                let tg = o.timing.iter().find(|g| g.related_pin == *pin).ok_or_else(|| format!("cell {}: no timing group for {pin}", def.name))?;
+                let (p, w) = super::accuracy::split_label(pin);
+                let tg = o.timing.iter().find(|g| g.related_pin == p && super::accuracy::same_when(g.when.as_deref(), w)).ok_or_else(|| format!("cell {}: no timing group for {pin}", def.name))?;
                 let ls = liberty_sense(tg.timing_sense.as_deref()).ok_or_else(|| format!("cell {} arc {pin}: timing_sense {:?} is not a Liberty sense", def.name, tg.timing_sense))?;
                 let label = format!("{tag} {} {pin}->{} timing_sense", def.name, def.output);
                 out.push(Judged { class: "timing_sense", table: "timing_sense", grid: None, index: None, item: Item::new(label, ls, simulated_sense(direct, pin)?) });
+            }
+        }
+        Entry::InputPower(label) => {
+            let ip = direct.input_power(label).ok_or_else(|| format!("cell {}: no input-pin power {label} in the direct run", def.name))?;
+            for (class, name) in [("input_rise_power", "rise_power"), ("input_fall_power", "fall_power")] {
+                let l = super::accuracy::liberty_input_power(lib, name, label)?;
+                let d = ip.table(name).expect("table name");
+                if l.index_1.len() != d.index_1.len() || l.values.len() != d.values.len() || l.values.iter().any(|r| r.len() != 1) {
+                    return Err(format!("cell {} input-pin power {label} {name}: the written table is not {} values over the input transition", def.name, d.index_1.len()));
+                }
+                if let Some(k) = (0..d.index_1.len()).find(|&k| rel_error(l.index_1[k], d.index_1[k]) > 1e-6) {
+                    return Err(format!("cell {} input-pin power {label} {name}: index_1[{k}] is {:e}, the direct run's {:e}", def.name, l.index_1[k], d.index_1[k]));
+                }
+                for (i, _, v) in d.iter_points() {
+                    let item = Item::new(format!("{tag} {} pin {label} {name} ({i})", def.name), l.values[i][0], v);
+                    out.push(Judged { class, table: name, grid: Some((i, 0)), index: Some((d.index_1[i], d.index_2[0])), item });
+                }
             }
         }
         Entry::Leakage(when) => {

@@ -12,7 +12,7 @@ pub use kit::Kit;
 pub use models::Models;
 pub use netlist::Netlist;
 
-use crate::cells::CellDef;
+use crate::cells::{CellDef, Sense};
 use crate::point::Coded;
 use template::fill;
 
@@ -75,12 +75,19 @@ pub fn expected_records(cell: &CellDef, netlist: &Netlist, grid: &Grid) -> Vec<S
             }
         }
     }
-    for pin in cell.inputs {
+    for arc in cell.arcs() {
         for i in 0..grid.slews.len() {
             for j in 0..grid.loads.len() {
                 for q in ARC_QUANTITIES {
-                    v.push(format!("{pin}.{i}.{j}.{q}"));
+                    v.push(format!("{}.{i}.{j}.{q}", arc.id()));
                 }
+            }
+        }
+    }
+    for h in cell.holds() {
+        for i in 0..grid.slews.len() {
+            for q in HOLD_QUANTITIES {
+                v.push(format!("hold.{}.{i}.{q}", h.id()));
             }
         }
     }
@@ -101,6 +108,8 @@ pub const ARC_QUANTITIES: [&str; 12] = [
     "v_end_fall",
     "v_end_rise",
 ];
+
+pub const HOLD_QUANTITIES: [&str; 8] = ["q_rise", "q_fall", "q_rise_vpb", "q_fall_vpb", "qin_rise", "qin_fall", "v_min", "v_max"];
 
 /// Render the cell deck for one design point.
 pub fn cell_deck(models: &Models, cell: &CellDef, netlist: &Netlist, point: &Coded, cond: &Conditions, grid: &Grid, title: &str) -> String {
@@ -124,6 +133,7 @@ pub fn cell_deck(models: &Models, cell: &CellDef, netlist: &Netlist, point: &Cod
     let delvto = vth::delvto_block(netlist, &phys);
     let leakage = leakage_block(cell, netlist, cond);
     let arcs = arcs_block(cell, cond, grid);
+    let holds = holds_block(cell, cond, grid);
     let out = fill(
         template::CELL,
         &[
@@ -139,6 +149,7 @@ pub fn cell_deck(models: &Models, cell: &CellDef, netlist: &Netlist, point: &Cod
             ("DELVTO", delvto),
             ("LEAKAGE", leakage),
             ("ARCS", arcs),
+            ("HOLDS", holds),
         ],
     );
     out
@@ -175,63 +186,132 @@ fn leakage_block(cell: &CellDef, netlist: &Netlist, cond: &Conditions) -> String
     s
 }
 
+/// `alter` lines that hold every input but `pin` at its side value.
+fn set_sides(sides: &[(&str, bool)], c: &Conditions) -> String {
+    let mut s = String::new();
+    for (side, high) in sides {
+        let v = if *high { num(c.vdd) } else { num(0.0) };
+        s.push_str(&format!("alter @v{}[pulse] = [ {v} {v} 0 1e-12 1e-12 1e-9 2e-9 ]\n", side.to_lowercase()));
+    }
+    s
+}
+
+/// The timing of one input pulse at table slew `slew` and load `load`: the
+/// input rises at t1 and falls at t2, the run ends at t3.
+struct EdgeTimes {
+    tr: f64,
+    w: f64,
+    t1: f64,
+    t2: f64,
+    t3: f64,
+}
+
+fn edge_times(slew: f64, load: f64, c: &Conditions) -> EdgeTimes {
+    let tr = ramp_time(slew, c);
+    let w = edge_window(tr, load);
+    let t1 = 0.1e-9;
+    EdgeTimes { tr, w, t1, t2: t1 + w, t3: t1 + 2.0 * w }
+}
+
+fn pulse_vars(pin: &str, e: &EdgeTimes, c: &Conditions) -> Vec<(&'static str, String)> {
+    vec![
+        ("PIN_LC", pin.to_lowercase()),
+        ("VDD", num(c.vdd)),
+        ("T1", num(e.t1)),
+        ("TR", num(e.tr)),
+        ("PW", num(e.w - e.tr)),
+        ("PER", num(4.0 * e.w)),
+        ("TSTEP", num((e.tr / 100.0).min(1e-12))),
+        ("TMAX", num(e.t3 / 200.0)),
+        ("TSTOP", num(e.t3)),
+        ("T2", num(e.t2)),
+        ("T3", num(e.t3)),
+    ]
+}
+
+/// Every sensitising arc (cells::CellDef::arcs) over the grid: the side
+/// inputs are set, the pin pulses high then low, and the output edge that
+/// follows each input edge is measured. A negative-unate arc's output falls
+/// after the input rises; a positive-unate arc's rises.
 fn arcs_block(cell: &CellDef, c: &Conditions, grid: &Grid) -> String {
     let mut s = String::new();
-    for pin in cell.inputs {
-        s.push_str(&format!("* ---- arc {pin} -> {}: side inputs at their non-controlling value\n", cell.output));
-        for (side, high) in cell.sensitizing_sides(pin) {
-            let v = if high { num(c.vdd) } else { num(0.0) };
-            s.push_str(&format!("alter @v{}[pulse] = [ {v} {v} 0 1e-12 1e-12 1e-9 2e-9 ]\n", side.to_lowercase()));
-        }
+    for arc in cell.arcs() {
+        s.push_str(&format!("* ---- arc {} -> {} ({})\n", arc.label(), cell.output, arc.sense.liberty()));
+        s.push_str(&set_sides(&arc.sides, c));
+        let pct = |p: f64| num(c.vdd * p / 100.0);
         for (i, slew) in grid.slews.iter().enumerate() {
             for (j, load) in grid.loads.iter().enumerate() {
-                let tr = ramp_time(*slew, c);
-                let w = edge_window(tr, *load);
-                let t1 = 0.1e-9;
-                let t2 = t1 + w;
-                let t3 = t2 + w;
-                let pct = |p: f64| num(c.vdd * p / 100.0);
-                s.push_str(&fill(
-                    template::ARC_POINT,
-                    &[
-                        ("PIN", pin.to_string()),
-                        ("PIN_LC", pin.to_lowercase()),
-                        ("PIN_NODE", pin.to_lowercase()),
-                        ("OUTPUT", cell.output.to_lowercase()),
-                        ("I", i.to_string()),
-                        ("J", j.to_string()),
-                        ("SLEW", num(*slew)),
-                        ("LOAD", num(*load)),
-                        ("VDD", num(c.vdd)),
-                        ("T1", num(t1)),
-                        ("TR", num(tr)),
-                        ("PW", num(w - tr)),
-                        ("PER", num(4.0 * w)),
-                        ("TSTEP", num((tr / 100.0).min(1e-12))),
-                        ("TMAX", num(t3 / 200.0)),
-                        ("TSTOP", num(t3)),
-                        ("T2", num(t2)),
-                        ("T3", num(t3)),
-                        ("T2_END", num(t2 - 1e-12)),
-                        ("T3_END", num(t3 - 1e-12)),
-                        ("VIN_TH_R", pct(c.input_threshold_pct_rise)),
-                        ("VIN_TH_F", pct(c.input_threshold_pct_fall)),
-                        ("VOUT_TH_F", pct(c.output_threshold_pct_fall)),
-                        ("VOUT_TH_R", pct(c.output_threshold_pct_rise)),
-                        ("V_HI_F", pct(c.slew_upper_pct_fall)),
-                        ("V_LO_F", pct(c.slew_lower_pct_fall)),
-                        ("V_LO_R", pct(c.slew_lower_pct_rise)),
-                        ("V_HI_R", pct(c.slew_upper_pct_rise)),
-                    ],
-                ));
+                let e = edge_times(*slew, *load, c);
+                // (input edge, its threshold) that makes the output fall and rise,
+                // and the windows of the output's fall and rise.
+                let (fall_in, rise_in, fall_win, rise_win) = match arc.sense {
+                    Sense::Negative => (("rise", c.input_threshold_pct_rise), ("fall", c.input_threshold_pct_fall), (e.t1, e.t2), (e.t2, e.t3)),
+                    Sense::Positive => (("fall", c.input_threshold_pct_fall), ("rise", c.input_threshold_pct_rise), (e.t2, e.t3), (e.t1, e.t2)),
+                };
+                let mut vars = pulse_vars(arc.pin, &e, c);
+                vars.extend([
+                    ("LABEL", arc.label()),
+                    ("SENSE", arc.sense.liberty().to_string()),
+                    ("ID", arc.id()),
+                    ("PIN_NODE", arc.pin.to_lowercase()),
+                    ("OUTPUT", cell.output.to_lowercase()),
+                    ("I", i.to_string()),
+                    ("J", j.to_string()),
+                    ("SLEW", num(*slew)),
+                    ("LOAD", num(*load)),
+                    ("IN_EDGE_CF", fall_in.0.to_string()),
+                    ("VIN_TH_CF", pct(fall_in.1)),
+                    ("IN_EDGE_CR", rise_in.0.to_string()),
+                    ("VIN_TH_CR", pct(rise_in.1)),
+                    ("F_FROM", num(fall_win.0)),
+                    ("F_TO", num(fall_win.1)),
+                    ("R_FROM", num(rise_win.0)),
+                    ("R_TO", num(rise_win.1)),
+                    ("F_END", num(fall_win.1 - 1e-12)),
+                    ("R_END", num(rise_win.1 - 1e-12)),
+                    ("VOUT_TH_F", pct(c.output_threshold_pct_fall)),
+                    ("VOUT_TH_R", pct(c.output_threshold_pct_rise)),
+                    ("V_HI_F", pct(c.slew_upper_pct_fall)),
+                    ("V_LO_F", pct(c.slew_lower_pct_fall)),
+                    ("V_LO_R", pct(c.slew_lower_pct_rise)),
+                    ("V_HI_R", pct(c.slew_upper_pct_rise)),
+                ]);
+                s.push_str(&fill(template::ARC_POINT, &vars));
             }
         }
-        // Park this input high again so the next arc's side inputs are set.
-        s.push_str(&format!(
-            "alter @v{}[pulse] = [ {v} {v} 0 1e-12 1e-12 1e-9 2e-9 ]\n",
-            pin.to_lowercase(),
-            v = num(c.vdd)
-        ));
+    }
+    s
+}
+
+/// The load of the input-pin power runs: the grid's smallest (the output
+/// holds, so its load takes no charge but for coupling).
+pub fn hold_load(grid: &Grid) -> f64 {
+    grid.loads[0]
+}
+
+/// Every holding vector (cells::CellDef::holds) over the grid's slews: the
+/// side inputs are set so that the output holds, and the pin pulses high
+/// then low; the supply charge of each input edge is its input-pin energy.
+fn holds_block(cell: &CellDef, c: &Conditions, grid: &Grid) -> String {
+    let mut s = String::new();
+    for h in cell.holds() {
+        s.push_str(&format!("* ---- input-pin power {}: {} held {}\n", h.label(), cell.output, if h.out { "high" } else { "low" }));
+        s.push_str(&set_sides(&h.sides, c));
+        for (i, slew) in grid.slews.iter().enumerate() {
+            let load = hold_load(grid);
+            let e = edge_times(*slew, load, c);
+            let mut vars = pulse_vars(h.pin, &e, c);
+            vars.extend([
+                ("LABEL", h.label()),
+                ("ID", h.id()),
+                ("OUTPUT", cell.output.to_lowercase()),
+                ("LEVEL", (if h.out { "high" } else { "low" }).to_string()),
+                ("I", i.to_string()),
+                ("SLEW", num(*slew)),
+                ("LOAD", num(load)),
+            ]);
+            s.push_str(&fill(template::HOLD_POINT, &vars));
+        }
     }
     s
 }

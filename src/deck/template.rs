@@ -5,6 +5,7 @@ pub const DELVTO: &str = include_str!("../../decks/delvto.sp");
 pub const LEAKAGE: &str = include_str!("../../decks/leakage.sp");
 pub const ARC_POINT: &str = include_str!("../../decks/arc_point.sp");
 pub const DEVICE_CURRENTS: &str = include_str!("../../decks/device_currents.sp");
+pub const HOLD_POINT: &str = include_str!("../../decks/hold_point.sp");
 
 /// Replace every `{{KEY}}`. Panics on a placeholder left unfilled or a key
 /// that the template does not use: both are programming errors in a deck.

@@ -3,7 +3,7 @@
 //! header, so our tables and the kit's mean the same thing; every number in
 //! a table comes from our own runs or the fitted surrogate.
 use crate::cells::CellDef;
-use crate::check::entry::{leakage_left_out, power_left_out, timing_left_out, Exclusion};
+use crate::check::entry::{input_power_left_out, leakage_left_out, power_left_out, timing_left_out, Exclusion};
 use crate::liberty::ast::format_number;
 use crate::liberty::{Group, Header, Value};
 use crate::sim::result::CellResult;
@@ -11,6 +11,9 @@ use crate::table::Table;
 
 pub const DELAY_TEMPLATE: &str = "del_1_7_7";
 pub const POWER_TEMPLATE: &str = "power_outputs_1";
+/// The kit's template of input-pin power: one variable, the input
+/// transition.
+pub const INPUT_POWER_TEMPLATE: &str = "power_inputs_1";
 
 fn s(v: &str) -> Value {
     Value::Str(v.to_string())
@@ -98,6 +101,10 @@ pub fn library_header(name: &str, h: &Header, n1: usize, n2: usize) -> Group {
     }
     lib.push_group(template("lu_table_template", DELAY_TEMPLATE, n1, n2, false));
     lib.push_group(template("power_lut_template", POWER_TEMPLATE, n1, n2, true));
+    let mut g = Group::new("power_lut_template", &[INPUT_POWER_TEMPLATE]);
+    g.push_attr("variable_1", w("input_transition_time"));
+    g.push_complex("index_1", vec![Value::Str((1..=n1).map(|i| i.to_string()).collect::<Vec<_>>().join(", "))]);
+    lib.push_group(g);
     lib
 }
 
@@ -122,6 +129,16 @@ fn cap_unit_word(si: f64) -> String {
     panic!("capacitive_load_unit {si} F is neither 1 ff nor 1 pf")
 }
 
+/// A one-variable table over the input transition (the input-pin power of
+/// `power_inputs_1`): the table's single column.
+fn table_1d(kind: &str, tmpl: &str, t: &Table, h: &Header, value_scale: f64) -> Group {
+    let mut g = Group::new(kind, &[tmpl]);
+    g.push_complex("index_1", vec![list(&t.index_1, h.time_unit)]);
+    let col: Vec<f64> = t.values.iter().map(|r| r[0]).collect();
+    g.push_complex("values", vec![list(&col, value_scale)]);
+    g
+}
+
 fn table(kind: &str, tmpl: &str, t: &Table, h: &Header, value_scale: f64) -> Group {
     let mut g = Group::new(kind, &[tmpl]);
     g.push_complex("index_1", vec![list(&t.index_1, h.time_unit)]);
@@ -130,28 +147,9 @@ fn table(kind: &str, tmpl: &str, t: &Table, h: &Header, value_scale: f64) -> Gro
     g
 }
 
-/// Unateness of `pin` from the cell's function: negative when raising the
-/// pin never raises the output, positive when it never lowers it.
+/// Unateness of `pin` over all its side vectors, from the cell's function.
 pub fn timing_sense(cell: &CellDef, pin: &str) -> &'static str {
-    let k = cell.inputs.iter().position(|p| *p == pin).expect("pin of the cell");
-    let n = cell.inputs.len();
-    let (mut up, mut down) = (false, false);
-    for v in 0..(1usize << n) {
-        if (v >> k) & 1 == 1 {
-            continue;
-        }
-        let lo: Vec<bool> = (0..n).map(|i| (v >> i) & 1 == 1).collect();
-        let mut hi = lo.clone();
-        hi[k] = true;
-        let (a, b) = (cell.eval(&lo), cell.eval(&hi));
-        up |= !a && b;
-        down |= a && !b;
-    }
-    match (up, down) {
-        (false, true) => "negative_unate",
-        (true, false) => "positive_unate",
-        _ => "non_unate",
-    }
+    cell.timing_sense(pin)
 }
 
 /// Gate area (sum of W*L, um^2) of the netlist: a stand-in for a layout
@@ -199,7 +197,7 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Ex
         }
         c.push_group(g);
     }
-    for pin in def.inputs {
+    for pin in &def.inputs {
         let pc = r.pin_caps.iter().find(|p| p.pin == *pin).expect("every input has a capacitance");
         let mut g = Group::new("pin", &[pin]);
         g.push_attr("direction", s("input"));
@@ -208,6 +206,17 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Ex
         g.push_attr("fall_capacitance", n(pc.fall / h.capacitive_load_unit));
         g.push_attr("related_power_pin", s("VPWR"));
         g.push_attr("related_ground_pin", s("VGND"));
+        // Input-pin power: one group per holding vector, under its `when`.
+        for p in r.input_power.iter().filter(|p| p.pin == *pin && !input_power_left_out(ex, def.name, &p.label())) {
+            let mut ip = Group::new("internal_power", &[]);
+            if let Some(wh) = &p.when {
+                ip.push_attr("when", s(wh));
+            }
+            ip.push_attr("related_pg_pin", s("VPWR"));
+            ip.push_group(table_1d("rise_power", INPUT_POWER_TEMPLATE, &p.rise_power, h, h.energy_unit));
+            ip.push_group(table_1d("fall_power", INPUT_POWER_TEMPLATE, &p.fall_power, h, h.energy_unit));
+            g.push_group(ip);
+        }
         c.push_group(g);
     }
     let mut out = Group::new("pin", &[def.output]);
@@ -218,18 +227,28 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Ex
     if let Some(cmax) = max_load(r) {
         out.push_attr("max_capacitance", n(cmax / h.capacitive_load_unit));
     }
-    for a in r.arcs.iter().filter(|a| !power_left_out(ex, def.name, &a.pin)) {
+    for a in r.arcs.iter().filter(|a| !power_left_out(ex, def.name, &a.label())) {
         let mut ip = Group::new("internal_power", &[]);
         ip.push_attr("related_pin", s(&a.pin));
+        if let Some(wh) = &a.when {
+            ip.push_attr("when", s(wh));
+        }
         ip.push_attr("related_pg_pin", s("VPWR"));
         ip.push_group(table("rise_power", POWER_TEMPLATE, &a.rise_power, h, h.energy_unit));
         ip.push_group(table("fall_power", POWER_TEMPLATE, &a.fall_power, h, h.energy_unit));
         out.push_group(ip);
     }
-    for a in r.arcs.iter().filter(|a| !timing_left_out(ex, def.name, &a.pin)) {
+    for a in r.arcs.iter().filter(|a| !timing_left_out(ex, def.name, &a.label())) {
+        let spec = def.arc(&a.label()).expect("every result arc is an arc of the cell");
         let mut t = Group::new("timing", &[]);
         t.push_attr("related_pin", s(&a.pin));
-        t.push_attr("timing_sense", w(timing_sense(def, &a.pin)));
+        // One group per sensitising vector: its `when` for tools that do
+        // case analysis and its sdf_cond for SDF annotation.
+        if let (Some(wh), Some(sdf)) = (spec.when(), spec.sdf_cond()) {
+            t.push_attr("when", s(&wh));
+            t.push_attr("sdf_cond", s(&sdf));
+        }
+        t.push_attr("timing_sense", w(spec.sense.liberty()));
         t.push_attr("timing_type", w("combinational"));
         t.push_group(table("cell_rise", DELAY_TEMPLATE, &a.cell_rise, h, h.time_unit));
         t.push_group(table("cell_fall", DELAY_TEMPLATE, &a.cell_fall, h, h.time_unit));
@@ -255,9 +274,10 @@ mod tests {
 
     #[test]
     fn senses_from_function() {
-        for c in crate::cells::CELLS {
-            for p in c.inputs {
-                assert_eq!(timing_sense(c, p), "negative_unate", "{} {p}", c.name);
+        for c in crate::cells::all() {
+            for p in &c.inputs {
+                let want = if c.name == "xnor2_1" { "non_unate" } else { "negative_unate" };
+                assert_eq!(timing_sense(c, p), want, "{} {p}", c.name);
             }
         }
     }
@@ -268,6 +288,8 @@ mod tests {
         let t = |l: Vec<f64>| Table::new(vec![1e-11], l.clone(), vec![vec![0.0; l.len()]]);
         let arc = |l: Vec<f64>| ArcResult {
             pin: "A".into(),
+            when: None,
+            sense: "negative_unate".into(),
             cell_rise: t(l.clone()),
             cell_fall: t(l.clone()),
             rise_transition: t(l.clone()),
@@ -279,7 +301,7 @@ mod tests {
             out_after_input_rise: 0.0,
             out_after_input_fall: 1.8,
         };
-        let mk = |arcs| CellResult { cell: "inv_4".into(), point: crate::point::Coded::NOMINAL, vdd: 1.8, arcs, pin_caps: vec![], leakage: vec![] };
+        let mk = |arcs| CellResult { cell: "inv_4".into(), point: crate::point::Coded::NOMINAL, vdd: 1.8, arcs, input_power: vec![], pin_caps: vec![], leakage: vec![] };
         assert_eq!(max_load(&mk(vec![arc(vec![1e-15, 5e-13, 2e-14])])), Some(5e-13));
         assert_eq!(max_load(&mk(vec![arc(vec![5e-13, 1e-15, 2e-14])])), Some(5e-13));
         assert_eq!(max_load(&mk(vec![arc(vec![1e-15]), arc(vec![3e-13])])), Some(3e-13));

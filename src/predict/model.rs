@@ -34,7 +34,7 @@
 use crate::check::gates::{DELAY_LIMIT, ENERGY_LIMIT, PIN_CAP_LIMIT};
 use crate::fit::{class_summary, fit_many, fit_weighted, Quadratic, NTERMS};
 use crate::point::Coded;
-use crate::sim::result::{ArcResult, CellResult, Leakage, PinCap};
+use crate::sim::result::{ArcResult, CellResult, InputPower, Leakage, PinCap};
 use crate::table::Table;
 use serde::{Deserialize, Serialize};
 
@@ -49,6 +49,7 @@ pub struct TableModel {
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct ArcModel {
     pub pin: String,
+    pub when: Option<String>,
     /// Delay change from the nominal table.
     pub d_cell_rise: TableModel,
     pub d_cell_fall: TableModel,
@@ -63,6 +64,7 @@ pub struct CellModel {
     pub cell: String,
     pub nominal: CellResult,
     pub arcs: Vec<ArcModel>,
+    pub input_power: Vec<InputPowerModel>,
     /// (pin, rise beta, fall beta)
     pub pin_caps: Vec<(String, Beta, Beta)>,
     /// Per `when` state, the parts of its current, each fitted apart.
@@ -70,6 +72,28 @@ pub struct CellModel {
     /// Adjusted R^2 per response, by class.
     pub adj_r2: Vec<(String, Vec<f64>)>,
     pub n_points: usize,
+}
+
+/// Input-pin power of one holding vector: rise_power and fall_power over
+/// the input transition, each point its own Eq. (1) response.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct InputPowerModel {
+    pub pin: String,
+    pub when: Option<String>,
+    pub rise_power: TableModel,
+    pub fall_power: TableModel,
+}
+
+impl ArcModel {
+    pub fn label(&self) -> String {
+        crate::sim::result::label_from(&self.pin, &self.when)
+    }
+}
+
+impl InputPowerModel {
+    pub fn label(&self) -> String {
+        crate::sim::result::label_from(&self.pin, &self.when)
+    }
 }
 
 /// One leakage state: I(x) = sum over parts of I0_part * exp(g(x) - g(x0)).
@@ -131,7 +155,8 @@ const RESPONSE_TABLES: [(&str, &str, bool); 6] = [
 /// "leakage" is the channel part of each state (or its total when the parts
 /// are not split), the response of the paper's Eq. (8); "leakage_other" the
 /// junction and GIDL parts.
-pub const CLASSES: [&str; 6] = ["delay", "transition", "energy", "pin_capacitance", "leakage", "leakage_other"];
+/// "input_energy" is the input-pin power of the holding vectors.
+pub const CLASSES: [&str; 7] = ["delay", "transition", "energy", "input_energy", "pin_capacitance", "leakage", "leakage_other"];
 
 pub fn eval(beta: &[f64], x: &Coded) -> f64 {
     let t = crate::fit::terms(&x.0);
@@ -161,9 +186,11 @@ impl CellModel {
             .arcs
             .iter()
             .map(|m| {
-                let a = n.arc(&m.pin).expect("nominal has every modelled arc");
+                let a = n.arc(&m.label()).expect("nominal has every modelled arc");
                 ArcResult {
                     pin: m.pin.clone(),
+                    when: m.when.clone(),
+                    sense: a.sense.clone(),
                     cell_rise: eval_table(&a.cell_rise, &m.d_cell_rise, x),
                     cell_fall: eval_table(&a.cell_fall, &m.d_cell_fall, x),
                     rise_transition: eval_table(&a.rise_transition, &m.rise_transition, x),
@@ -177,6 +204,20 @@ impl CellModel {
                 }
             })
             .collect();
+        let input_power = self
+            .input_power
+            .iter()
+            .map(|m| {
+                let p = n.input_power(&m.label()).expect("nominal has every modelled input-pin power");
+                InputPower {
+                    pin: m.pin.clone(),
+                    when: m.when.clone(),
+                    output_high: p.output_high,
+                    rise_power: eval_table(&p.rise_power, &m.rise_power, x),
+                    fall_power: eval_table(&p.fall_power, &m.fall_power, x),
+                }
+            })
+            .collect();
         let pin_caps = self
             .pin_caps
             .iter()
@@ -186,7 +227,7 @@ impl CellModel {
             })
             .collect();
         let leakage = self.leakage.iter().map(|m| Leakage { when: m.when.clone(), current: m.predict(x), vpb: None, devices: Vec::new() }).collect();
-        CellResult { cell: n.cell.clone(), point: *x, vdd: n.vdd, arcs, pin_caps, leakage }
+        CellResult { cell: n.cell.clone(), point: *x, vdd: n.vdd, arcs, input_power, pin_caps, leakage }
     }
 }
 
@@ -284,6 +325,7 @@ pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOpti
     };
     struct ArcIdx {
         pin: String,
+        when: Option<String>,
         idx: [Vec<Vec<usize>>; 6],
     }
     let mut arc_idx = Vec::new();
@@ -291,7 +333,7 @@ pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOpti
     for a0 in &nominal.arcs {
         let arcs: Vec<&ArcResult> = runs
             .iter()
-            .map(|r| r.arc(&a0.pin).ok_or_else(|| format!("cell {}: run at {:?} lacks arc {}", r.cell, r.point.0, a0.pin)))
+            .map(|r| r.arc(&a0.label()).ok_or_else(|| format!("cell {}: run at {:?} lacks arc {}", r.cell, r.point.0, a0.label())))
             .collect::<Result<_, _>>()?;
         let n1 = a0.cell_rise.index_1.len();
         let n2 = a0.cell_rise.index_2.len();
@@ -314,7 +356,28 @@ pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOpti
                 }
             }
         }
-        arc_idx.push(ArcIdx { pin: a0.pin.clone(), idx });
+        arc_idx.push(ArcIdx { pin: a0.pin.clone(), when: a0.when.clone(), idx });
+    }
+    // Input-pin power: each slew point of rise_power and fall_power of each
+    // holding vector, as values, weighted like the output energies.
+    let mut ip_idx: Vec<(String, Option<String>, [Vec<Vec<usize>>; 2])> = Vec::new();
+    for p0 in &nominal.input_power {
+        let label = p0.label();
+        let ps: Vec<&InputPower> = runs
+            .iter()
+            .map(|r| r.input_power(&label).ok_or_else(|| format!("cell {}: run at {:?} lacks input-pin power {label}", r.cell, r.point.0)))
+            .collect::<Result<_, _>>()?;
+        let mut idx: [Vec<Vec<usize>>; 2] = Default::default();
+        for (q, name) in ["rise_power", "fall_power"].iter().enumerate() {
+            let t0 = p0.table(name).expect("table name");
+            idx[q] = vec![vec![0; t0.index_2.len()]; t0.index_1.len()];
+            for (i, j, _) in t0.iter_points() {
+                let full: Vec<f64> = ps.iter().map(|p| p.table(name).expect("table name").values[i][j]).collect();
+                let w = (opt.weights != Weights::Plain).then(|| limit_weights("energy", &full));
+                idx[q][i][j] = push(full, w, "input_energy", &mut responses);
+            }
+        }
+        ip_idx.push((p0.pin.clone(), p0.when.clone(), idx));
     }
     let mut cap_idx = Vec::new();
     for pc in &nominal.pin_caps {
@@ -382,6 +445,7 @@ pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOpti
         .iter()
         .map(|a| ArcModel {
             pin: a.pin.clone(),
+            when: a.when.clone(),
             d_cell_rise: table(&a.idx[0]),
             d_cell_fall: table(&a.idx[1]),
             rise_transition: table(&a.idx[2]),
@@ -400,6 +464,7 @@ pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOpti
         cell: nominal.cell.clone(),
         nominal: nominal.clone(),
         arcs,
+        input_power: ip_idx.iter().map(|(pin, when, idx)| InputPowerModel { pin: pin.clone(), when: when.clone(), rise_power: table(&idx[0]), fall_power: table(&idx[1]) }).collect(),
         pin_caps: cap_idx.into_iter().map(|(p, r, f)| (p, beta(r), beta(f))).collect(),
         leakage: leak_idx
             .into_iter()
@@ -446,7 +511,7 @@ mod tests {
             let ch = 1e-9 * (-6.0 * x.0[0] + 0.5 * x.0[0] * x.0[0] + 0.1 * x.0[2]).exp();
             state(ch + 2e-12 + 1e-14, 1e-14, 2e-12)
         };
-        let cell = |p: &Coded, l: Leakage| CellResult { cell: "inv_4".into(), point: *p, vdd: 1.8, arcs: vec![], pin_caps: vec![], leakage: vec![l] };
+        let cell = |p: &Coded, l: Leakage| CellResult { cell: "inv_4".into(), point: *p, vdd: 1.8, arcs: vec![], input_power: vec![], pin_caps: vec![], leakage: vec![l] };
         let nominal = cell(&Coded::NOMINAL, mk(&Coded::NOMINAL));
         let train: Vec<CellResult> = pts.iter().map(|p| cell(p, mk(p))).collect();
         let parts = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage_parts: true }).unwrap();
@@ -464,7 +529,7 @@ mod tests {
     #[test]
     fn a_part_zero_everywhere_is_dropped_and_a_mixed_one_is_an_error() {
         let pts = crate::doe::training_design();
-        let cell = |p: &Coded, l: Leakage| CellResult { cell: "inv_4".into(), point: *p, vdd: 1.8, arcs: vec![], pin_caps: vec![], leakage: vec![l] };
+        let cell = |p: &Coded, l: Leakage| CellResult { cell: "inv_4".into(), point: *p, vdd: 1.8, arcs: vec![], input_power: vec![], pin_caps: vec![], leakage: vec![l] };
         let nominal = cell(&Coded::NOMINAL, state(1e-12, 1e-14, 0.0));
         let train: Vec<CellResult> = pts.iter().map(|p| cell(p, state(1e-12 * (1.0 + 0.1 * p.0[0]), 1e-14, 0.0))).collect();
         let m = fit_cell(&nominal, &train).unwrap();

@@ -41,7 +41,16 @@ pub fn coefficient_sets(m: &CellModel) -> Vec<(String, &[f64])> {
         for (name, t) in arc_tables(a) {
             for (i, row) in t.beta.iter().enumerate() {
                 for (j, b) in row.iter().enumerate() {
-                    v.push((format!("arc {} {name} at index ({i}, {j})", a.pin), b.as_slice()));
+                    v.push((format!("arc {} {name} at index ({i}, {j})", a.label()), b.as_slice()));
+                }
+            }
+        }
+    }
+    for h in &m.input_power {
+        for (name, t) in [("rise_power", &h.rise_power), ("fall_power", &h.fall_power)] {
+            for (i, row) in t.beta.iter().enumerate() {
+                for (j, b) in row.iter().enumerate() {
+                    v.push((format!("pin {} {name} at index ({i}, {j})", h.label()), b.as_slice()));
                 }
             }
         }
@@ -140,9 +149,9 @@ pub fn check_cell_model(m: &CellModel) -> Result<(), String> {
         return Err(format!("cell {c}: no arc is modelled"));
     }
     for a in &m.arcs {
-        let a0 = n.arc(&a.pin).ok_or_else(|| format!("cell {c} arc {}: modelled but absent from the nominal run", a.pin))?;
+        let a0 = n.arc(&a.label()).ok_or_else(|| format!("cell {c} arc {}: modelled but absent from the nominal run", a.label()))?;
         for (name, t) in arc_tables(a) {
-            let entry = format!("arc {} {name}", a.pin);
+            let entry = format!("arc {} {name}", a.label());
             let t0 = a0.table(name).expect("a Liberty table name");
             check_grid(c, &entry, t0)?;
             if t.beta.len() != t0.values.len() {
@@ -156,8 +165,22 @@ pub fn check_cell_model(m: &CellModel) -> Result<(), String> {
         }
     }
     for a0 in &n.arcs {
-        if !m.arcs.iter().any(|a| a.pin == a0.pin) {
-            return Err(format!("cell {c} arc {}: in the nominal run but not modelled", a0.pin));
+        if !m.arcs.iter().any(|a| a.label() == a0.label()) {
+            return Err(format!("cell {c} arc {}: in the nominal run but not modelled", a0.label()));
+        }
+    }
+    for h in &m.input_power {
+        let h0 = n.input_power(&h.label()).ok_or_else(|| format!("cell {c} pin {}: input-pin power modelled but absent from the nominal run", h.label()))?;
+        for (name, t) in [("rise_power", &h.rise_power), ("fall_power", &h.fall_power)] {
+            let t0 = h0.table(name).expect("a Liberty table name");
+            if t.beta.len() != t0.values.len() || t.beta.iter().zip(&t0.values).any(|(r, r0)| r.len() != r0.len()) {
+                return Err(format!("cell {c} pin {} {name}: coefficient table is not shaped as the nominal table ({} x {})", h.label(), t0.values.len(), t0.values.first().map_or(0, |r| r.len())));
+            }
+        }
+    }
+    for h0 in &n.input_power {
+        if !m.input_power.iter().any(|h| h.label() == h0.label()) {
+            return Err(format!("cell {c} pin {}: input-pin power in the nominal run but not modelled", h0.label()));
         }
     }
     for (pin, _, _) in &m.pin_caps {
@@ -214,13 +237,13 @@ pub fn check_prediction(m: &CellModel, x: &Coded) -> Result<(), String> {
     let r = m.predict(x);
     let n = &m.nominal;
     for a in &r.arcs {
-        let a0 = n.arc(&a.pin).ok_or_else(|| format!("cell {c} arc {}: absent from the nominal run", a.pin))?;
+        let a0 = n.arc(&a.label()).ok_or_else(|| format!("cell {c} arc {}: absent from the nominal run", a.label()))?;
         for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"] {
             let (t, t0) = (a.table(name).expect("a Liberty table name"), a0.table(name).expect("a Liberty table name"));
             let unit = if name.ends_with("power") { "J" } else { "s" };
             let largest = largest_magnitude(t0);
             for (i, j, v) in t.iter_points() {
-                let at = format!("cell {c} arc {} {name} at index ({i}, {j})", a.pin);
+                let at = format!("cell {c} arc {} {name} at index ({i}, {j})", a.label());
                 if !v.is_finite() {
                     return Err(format!("{at}: the model predicts a value that is not a number ({v})"));
                 }
@@ -283,6 +306,8 @@ mod tests {
     fn arc(pin: &str) -> ArcResult {
         ArcResult {
             pin: pin.into(),
+            when: None,
+            sense: "negative_unate".into(),
             cell_rise: table(1e-11),
             cell_fall: table(0.8e-11),
             rise_transition: table(2e-11),
@@ -308,6 +333,7 @@ mod tests {
             point: Coded::NOMINAL,
             vdd: 1.8,
             arcs: pins.iter().map(|p| arc(p)).collect(),
+            input_power: vec![],
             pin_caps: pins.iter().map(|p| PinCap { pin: p.to_string(), rise: 2e-15, fall: 1.9e-15 }).collect(),
             leakage: vec![Leakage { when: "!A".into(), current: 1e-10, vpb: None, devices: vec![] }, Leakage { when: "A".into(), current: 3e-10, vpb: None, devices: vec![] }],
         };
@@ -315,6 +341,7 @@ mod tests {
             .iter()
             .map(|p| ArcModel {
                 pin: p.to_string(),
+                when: None,
                 d_cell_rise: zero_model(2, 3),
                 d_cell_fall: zero_model(2, 3),
                 rise_transition: zero_model(2, 3),
@@ -327,6 +354,7 @@ mod tests {
             cell: cell.into(),
             nominal,
             arcs,
+            input_power: vec![],
             pin_caps: pins.iter().map(|p| (p.to_string(), vec![0.0; NTERMS], vec![0.0; NTERMS])).collect(),
             leakage: vec![total_part("!A", 1e-10), total_part("A", 3e-10)],
             adj_r2: vec![],

@@ -2,7 +2,7 @@
 //! from a cell deck's records. Each response is checked against the cell's
 //! declared function before it is trusted.
 use super::records::Records;
-use crate::cells::CellDef;
+use crate::cells::{CellDef, Sense};
 use crate::deck::{Conditions, Grid};
 use crate::point::Coded;
 use crate::table::Table;
@@ -12,6 +12,12 @@ use serde::{Deserialize, Serialize};
 pub struct ArcResult {
     /// The input pin (Liberty related_pin).
     pub pin: String,
+    /// The side inputs' vector as a Liberty `when` ("A1&!A2"); None for a
+    /// cell with one input.
+    pub when: Option<String>,
+    /// "negative_unate" or "positive_unate": the output's edge after the
+    /// input rises is a fall or a rise.
+    pub sense: String,
     pub cell_rise: Table,
     pub cell_fall: Table,
     pub rise_transition: Table,
@@ -30,6 +36,43 @@ pub struct ArcResult {
     /// grid point (0,0): the simulated sense of the arc.
     pub out_after_input_rise: f64,
     pub out_after_input_fall: f64,
+}
+
+/// Input-pin power of one holding vector: the energy drawn from the supply
+/// (VPWR and VPB) while `pin` rises, and while it falls, with the other
+/// inputs at `when` so that the output holds. A one-axis table over the
+/// input transition (index_2 holds the one load it was run at).
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct InputPower {
+    pub pin: String,
+    pub when: Option<String>,
+    /// The output level held.
+    pub output_high: bool,
+    /// Energy per input-rising edge (J).
+    pub rise_power: Table,
+    /// Energy per input-falling edge (J).
+    pub fall_power: Table,
+}
+
+impl InputPower {
+    pub fn label(&self) -> String {
+        label_from(&self.pin, &self.when)
+    }
+    pub fn table(&self, name: &str) -> Option<&Table> {
+        match name {
+            "rise_power" => Some(&self.rise_power),
+            "fall_power" => Some(&self.fall_power),
+            _ => None,
+        }
+    }
+}
+
+/// "B1" or "B1 when A1&!A2" (cells::label_of).
+pub fn label_from(pin: &str, when: &Option<String>) -> String {
+    match when {
+        None => pin.to_string(),
+        Some(w) => format!("{pin} when {w}"),
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -86,6 +129,8 @@ pub struct CellResult {
     pub point: Coded,
     pub vdd: f64,
     pub arcs: Vec<ArcResult>,
+    /// Input-pin power of every holding vector.
+    pub input_power: Vec<InputPower>,
     pub pin_caps: Vec<PinCap>,
     pub leakage: Vec<Leakage>,
 }
@@ -97,6 +142,11 @@ pub const PINCAP_SLEW_INDEX: usize = 3;
 pub const PINCAP_LOAD_INDEX: usize = 0;
 
 impl ArcResult {
+    /// "B1" or "B1 when A1&!A2": the arc's name in verdicts and reports.
+    pub fn label(&self) -> String {
+        label_from(&self.pin, &self.when)
+    }
+
     /// A table by its Liberty name (cell_rise ... fall_power).
     pub fn table(&self, name: &str) -> Option<&Table> {
         Some(match name {
@@ -112,8 +162,14 @@ impl ArcResult {
 }
 
 impl CellResult {
-    pub fn arc(&self, pin: &str) -> Option<&ArcResult> {
-        self.arcs.iter().find(|a| a.pin == pin)
+    /// The arc of this label ("B1 when A1&!A2").
+    pub fn arc(&self, label: &str) -> Option<&ArcResult> {
+        self.arcs.iter().find(|a| a.label() == label)
+    }
+
+    /// The input-pin power of this label.
+    pub fn input_power(&self, label: &str) -> Option<&InputPower> {
+        self.input_power.iter().find(|p| p.label() == label)
     }
 
     /// Cell leakage power (W): the mean over the states, each state equally
@@ -129,49 +185,58 @@ pub fn from_records(cell: &CellDef, point: &Coded, cond: &Conditions, grid: &Gri
     let vdd = cond.vdd;
     let get = |name: &str| -> Result<f64, String> { r.get(name).copied().ok_or_else(|| format!("cell {}: record {name} missing", cell.name)) };
     let mut arcs = Vec::new();
-    let mut pin_caps = Vec::new();
-    // Settled output levels must match the cell's function: inputs all high
-    // (the arc input high, sides at their non-controlling value) and the arc
-    // input low.
-    let all_high: Vec<bool> = cell.inputs.iter().map(|_| true).collect();
-    let out_after_rise = cell.eval(&all_high);
-    for (k, pin) in cell.inputs.iter().enumerate() {
-        let mut one_low = all_high.clone();
-        one_low[k] = false;
-        let out_after_fall = cell.eval(&one_low);
-        if out_after_rise || !out_after_fall {
-            return Err(format!("cell {}: arc {pin} is not negative unate by its function; no deck for it", cell.name));
-        }
-        let n1 = grid.slews.len();
-        let n2 = grid.loads.len();
+    let mut pin_caps: Vec<PinCap> = Vec::new();
+    let n1 = grid.slews.len();
+    let n2 = grid.loads.len();
+    for spec in cell.arcs() {
+        let id = spec.id();
+        let label = spec.label();
+        let pin = spec.pin;
         let t = |q: &str, f: &dyn Fn(f64, usize, usize) -> Result<f64, String>| -> Result<Table, String> {
             let mut values = vec![vec![0.0; n2]; n1];
             for i in 0..n1 {
                 for j in 0..n2 {
-                    let v = get(&format!("{pin}.{i}.{j}.{q}"))?;
+                    let v = get(&format!("{id}.{i}.{j}.{q}"))?;
                     values[i][j] = f(v, i, j)?;
                 }
             }
             Ok(Table::new(grid.slews.clone(), grid.loads.clone(), values))
         };
-        // Settling and function check at every grid point.
+        // The settled output after each input edge must be the function's
+        // level for this side vector, at every grid point: low at the end of
+        // the output-fall window and high at the end of the output-rise
+        // window, and the function must say the output falls after the
+        // input edge the deck measured it after.
+        let side = |at: bool| -> bool {
+            let v: Vec<bool> = cell.inputs.iter().map(|p| if *p == pin { at } else { spec.sides.iter().find(|(s, _)| s == p).expect("side").1 }).collect();
+            cell.eval(&v)
+        };
+        let (after_rise, after_fall) = (side(true), side(false));
+        let falls_after_rise = spec.sense == Sense::Negative;
+        if after_rise == after_fall || after_rise == falls_after_rise {
+            return Err(format!("cell {} arc {label}: the function gives {} after the input rises and {} after it falls, not the {} arc the deck measured", cell.name, u8::from(after_rise), u8::from(after_fall), spec.sense.liberty()));
+        }
         for i in 0..n1 {
             for j in 0..n2 {
-                let lo = get(&format!("{pin}.{i}.{j}.v_end_fall"))?;
-                let hi = get(&format!("{pin}.{i}.{j}.v_end_rise"))?;
+                let lo = get(&format!("{id}.{i}.{j}.v_end_fall"))?;
+                let hi = get(&format!("{id}.{i}.{j}.v_end_rise"))?;
                 if lo > 0.01 * vdd || hi < 0.99 * vdd {
                     return Err(format!(
-                        "cell {} arc {pin} grid point ({i},{j}): output did not settle to its function's level (low end {lo:.4} V, high end {hi:.4} V)",
-                        cell.name
+                        "cell {} arc {label} grid point ({i},{j}): the output did not settle to its function's level (function: {} after the input rises, {} after it falls; simulated {:.4} V and {:.4} V)",
+                        cell.name,
+                        u8::from(after_rise),
+                        u8::from(after_fall),
+                        if falls_after_rise { lo } else { hi },
+                        if falls_after_rise { hi } else { lo },
                     ));
                 }
             }
         }
-        let id = |v: f64, _: usize, _: usize| -> Result<f64, String> { Ok(v) };
+        let id_f = |v: f64, _: usize, _: usize| -> Result<f64, String> { Ok(v) };
         let derate = cond.slew_derate;
         let tr = |v: f64, i: usize, j: usize| -> Result<f64, String> {
             if v <= 0.0 {
-                return Err(format!("cell {} arc {pin} grid point ({i},{j}): transition {v:e} s is not positive", cell.name));
+                return Err(format!("cell {} arc {label} grid point ({i},{j}): transition {v:e} s is not positive", cell.name));
             }
             Ok(v / derate)
         };
@@ -179,32 +244,40 @@ pub fn from_records(cell: &CellDef, point: &Coded, cond: &Conditions, grid: &Gri
         let share = if split { 0.5 } else { 1.0 };
         // i(vvpwr) is negative while the supply delivers charge.
         // The supply charge of an edge counts VPWR and VPB together.
-        let both = |q: &str, i: usize, j: usize| -> Result<f64, String> { Ok(get(&format!("{pin}.{i}.{j}.{q}"))? + get(&format!("{pin}.{i}.{j}.{q}_vpb"))?) };
+        let both = |q: &str, i: usize, j: usize| -> Result<f64, String> { Ok(get(&format!("{id}.{i}.{j}.{q}"))? + get(&format!("{id}.{i}.{j}.{q}_vpb"))?) };
         let e_rise = |_: f64, i: usize, j: usize| -> Result<f64, String> { Ok(-both("q_rise", i, j)? * vdd - share * cv2(j)) };
         let e_fall = |_: f64, i: usize, j: usize| -> Result<f64, String> { Ok(-both("q_fall", i, j)? * vdd - if split { 0.5 * cv2(j) } else { 0.0 }) };
         let e_vpb = |q: f64, _: usize, _: usize| -> Result<f64, String> { Ok(-q * vdd) };
+        let (v_rise_end, v_fall_end) = (get(&format!("{id}.0.0.v_end_fall"))?, get(&format!("{id}.0.0.v_end_rise"))?);
         let arc = ArcResult {
             pin: pin.to_string(),
-            cell_rise: t("cell_rise", &id)?,
-            cell_fall: t("cell_fall", &id)?,
+            when: spec.when(),
+            sense: spec.sense.liberty().to_string(),
+            cell_rise: t("cell_rise", &id_f)?,
+            cell_fall: t("cell_fall", &id_f)?,
             rise_transition: t("rise_transition", &tr)?,
             fall_transition: t("fall_transition", &tr)?,
             rise_power: t("q_rise", &e_rise)?,
             fall_power: t("q_fall", &e_fall)?,
             rise_vpb_energy: Some(t("q_rise_vpb", &e_vpb)?),
             fall_vpb_energy: Some(t("q_fall_vpb", &e_vpb)?),
-            out_after_input_rise: get(&format!("{pin}.0.0.v_end_fall"))?,
-            out_after_input_fall: get(&format!("{pin}.0.0.v_end_rise"))?,
+            out_after_input_rise: if falls_after_rise { v_rise_end } else { v_fall_end },
+            out_after_input_fall: if falls_after_rise { v_fall_end } else { v_rise_end },
         };
-        let qr = get(&format!("{pin}.{PINCAP_SLEW_INDEX}.{PINCAP_LOAD_INDEX}.qin_rise"))?;
-        let qf = get(&format!("{pin}.{PINCAP_SLEW_INDEX}.{PINCAP_LOAD_INDEX}.qin_fall"))?;
-        let (rise, fall) = (-qr / vdd, qf / vdd);
-        if rise <= 0.0 || fall <= 0.0 {
-            return Err(format!("cell {} pin {pin}: input charge gives a non-positive capacitance (rise {rise:e} F, fall {fall:e} F)", cell.name));
+        // A pin's capacitance comes from its first sensitising arc (in the
+        // cell's arc order), as one figure per pin as Liberty has it.
+        if !pin_caps.iter().any(|c| c.pin == pin) {
+            let qr = get(&format!("{id}.{PINCAP_SLEW_INDEX}.{PINCAP_LOAD_INDEX}.qin_rise"))?;
+            let qf = get(&format!("{id}.{PINCAP_SLEW_INDEX}.{PINCAP_LOAD_INDEX}.qin_fall"))?;
+            let (rise, fall) = (-qr / vdd, qf / vdd);
+            if rise <= 0.0 || fall <= 0.0 {
+                return Err(format!("cell {} pin {pin}: input charge gives a non-positive capacitance (rise {rise:e} F, fall {fall:e} F)", cell.name));
+            }
+            pin_caps.push(PinCap { pin: pin.to_string(), rise, fall });
         }
-        pin_caps.push(PinCap { pin: pin.to_string(), rise, fall });
         arcs.push(arc);
     }
+    let input_power = input_power_from_records(cell, cond, grid, &get)?;
     let mut leakage = Vec::new();
     for (k, (_, when)) in cell.leakage_states().iter().enumerate() {
         let i = get(&format!("leak.s{k}"))?;
@@ -227,5 +300,44 @@ pub fn from_records(cell: &CellDef, point: &Coded, cond: &Conditions, grid: &Gri
         }
         leakage.push(Leakage { when: when.clone(), current: i, vpb: Some(get(&format!("leak.s{k}.vpb"))?), devices });
     }
-    Ok(CellResult { cell: cell.name.to_string(), point: *point, vdd, arcs, pin_caps, leakage })
+    Ok(CellResult { cell: cell.name.to_string(), point: *point, vdd, arcs, input_power, pin_caps, leakage })
+}
+
+/// Input-pin power of every holding vector. The output must hold the
+/// function's level through both input edges (within half the supply): a
+/// vector whose output switched is an error naming it, not a value. The
+/// energy of an edge is the charge the supply (VPWR and VPB) delivers over
+/// it, times VDD (see the README, "Input-pin power", for the sign).
+fn input_power_from_records(cell: &CellDef, cond: &Conditions, grid: &Grid, get: &dyn Fn(&str) -> Result<f64, String>) -> Result<Vec<InputPower>, String> {
+    let vdd = cond.vdd;
+    let load = crate::deck::hold_load(grid);
+    let mut out = Vec::new();
+    for h in cell.holds() {
+        let (id, label) = (h.id(), h.label());
+        let level = if h.out { vdd } else { 0.0 };
+        let mut rise = Vec::new();
+        let mut fall = Vec::new();
+        for i in 0..grid.slews.len() {
+            let q = |what: &str| get(&format!("hold.{id}.{i}.{what}"));
+            let (lo, hi) = (q("v_min")?, q("v_max")?);
+            if (lo - level).abs() > 0.5 * vdd || (hi - level).abs() > 0.5 * vdd {
+                return Err(format!(
+                    "cell {} input-pin power {label} slew point {i}: the function holds {} {}, the output moved between {lo:.4} V and {hi:.4} V",
+                    cell.name,
+                    cell.output,
+                    if h.out { "high" } else { "low" }
+                ));
+            }
+            rise.push(vec![-(q("q_rise")? + q("q_rise_vpb")?) * vdd]);
+            fall.push(vec![-(q("q_fall")? + q("q_fall_vpb")?) * vdd]);
+        }
+        out.push(InputPower {
+            pin: h.pin.to_string(),
+            when: h.when(),
+            output_high: h.out,
+            rise_power: Table::new(grid.slews.clone(), vec![load], rise),
+            fall_power: Table::new(grid.slews.clone(), vec![load], fall),
+        });
+    }
+    Ok(out)
 }

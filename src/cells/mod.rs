@@ -1,0 +1,504 @@
+//! The cell set, described as data: each cell is a small TOML file beside
+//! its netlist under cells/ (Liberty name, the kit cell it is sized like,
+//! pins with their directions in netlist order, the output's Liberty
+//! function, its area). Adding a combinational cell needs a netlist and its
+//! description, no Rust change. The function is parsed (function.rs) and its
+//! truth table gives the leakage states (every input combination), every
+//! sensitising side vector of each input with the arc's timing sense, and
+//! the holding vectors under which an input toggles with the output held
+//! (input-pin power).
+pub mod function;
+
+use function::Expr;
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
+
+/// The power and ground pins every cell has, by the kit's names; the deck
+/// ties them to its rails by these names.
+pub const PG_PINS: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
+const PG_TYPES: [(&str, &str); 4] = [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")];
+
+/// Where a cell's written area comes from.
+#[derive(Clone, Debug, PartialEq)]
+pub enum AreaSource {
+    /// The SIZE of the kit cell's MACRO in the kit's LEF, read at run time.
+    KitLef,
+    /// A footprint given in the description (um^2), for a cell with no kit
+    /// layout.
+    Given(f64),
+}
+
+#[derive(Clone, Debug)]
+pub struct CellDef {
+    /// Our subcircuit and Liberty cell name.
+    pub name: &'static str,
+    /// The shipped sky130_fd_sc_hd cell it is sized like.
+    pub kit_name: &'static str,
+    /// Subcircuit pins in netlist order.
+    pub ports: Vec<&'static str>,
+    pub inputs: Vec<&'static str>,
+    pub output: &'static str,
+    /// Liberty function of the output, as written in the description.
+    pub function: &'static str,
+    pub expr: Expr,
+    pub area: AreaSource,
+    /// The description file it was read from.
+    pub source: PathBuf,
+}
+
+/// One sensitising arc: `pin` toggles with the other inputs at `sides`, and
+/// the output follows it (positive) or its inverse (negative).
+#[derive(Clone, Debug, PartialEq)]
+pub struct ArcSpec {
+    pub pin: &'static str,
+    /// Every other input and its value, in the cell's input order.
+    pub sides: Vec<(&'static str, bool)>,
+    pub sense: Sense,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+}
+
+impl Sense {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+        }
+    }
+}
+
+/// One holding vector: `pin` toggles with the other inputs at `sides` and
+/// the output stays at `out`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct HoldSpec {
+    pub pin: &'static str,
+    pub sides: Vec<(&'static str, bool)>,
+    pub out: bool,
+}
+
+/// The Liberty `when` of a side vector: "A1&!A2"; None with no side input.
+pub fn when_of(sides: &[(&str, bool)]) -> Option<String> {
+    if sides.is_empty() {
+        return None;
+    }
+    Some(sides.iter().map(|(p, b)| if *b { p.to_string() } else { format!("!{p}") }).collect::<Vec<_>>().join("&"))
+}
+
+/// The same condition in SDF's syntax, for `sdf_cond`: "A1 == 1'b1 && A2 == 1'b0".
+pub fn sdf_cond_of(sides: &[(&str, bool)]) -> Option<String> {
+    if sides.is_empty() {
+        return None;
+    }
+    Some(sides.iter().map(|(p, b)| format!("{p} == 1'b{}", u8::from(*b))).collect::<Vec<_>>().join(" && "))
+}
+
+/// The name an arc or holding vector goes by in verdicts, reports and
+/// model files: "B1" alone, or "B1 when A1&!A2".
+pub fn label_of(pin: &str, sides: &[(&str, bool)]) -> String {
+    match when_of(sides) {
+        None => pin.to_string(),
+        Some(w) => format!("{pin} when {w}"),
+    }
+}
+
+/// The deck's record prefix of an arc or holding vector: the pin, then the
+/// side values as bits in input order ("B1_11"); the pin alone with no side.
+pub fn record_id(pin: &str, sides: &[(&str, bool)]) -> String {
+    if sides.is_empty() {
+        return pin.to_string();
+    }
+    format!("{pin}_{}", sides.iter().map(|(_, b)| if *b { '1' } else { '0' }).collect::<String>())
+}
+
+impl ArcSpec {
+    pub fn when(&self) -> Option<String> {
+        when_of(&self.sides)
+    }
+    pub fn sdf_cond(&self) -> Option<String> {
+        sdf_cond_of(&self.sides)
+    }
+    pub fn label(&self) -> String {
+        label_of(self.pin, &self.sides)
+    }
+    pub fn id(&self) -> String {
+        record_id(self.pin, &self.sides)
+    }
+}
+
+impl HoldSpec {
+    pub fn when(&self) -> Option<String> {
+        when_of(&self.sides)
+    }
+    pub fn label(&self) -> String {
+        label_of(self.pin, &self.sides)
+    }
+    pub fn id(&self) -> String {
+        record_id(self.pin, &self.sides)
+    }
+}
+
+// ---- the description files
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CellFile {
+    name: String,
+    kit_cell: String,
+    /// "kit_lef", or a number (um^2).
+    area: toml::Value,
+    pins: Vec<PinFile>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PinFile {
+    name: String,
+    direction: String,
+    #[serde(default)]
+    function: Option<String>,
+}
+
+fn leak(s: String) -> &'static str {
+    Box::leak(s.into_boxed_str())
+}
+
+impl CellDef {
+    /// Read one description; every inconsistency is an error naming the file.
+    pub fn from_toml(text: &str, source: &Path) -> Result<CellDef, String> {
+        let at = source.display();
+        let f: CellFile = toml::from_str(text).map_err(|e| format!("{at}: {e}"))?;
+        let mut ports = Vec::new();
+        let mut inputs = Vec::new();
+        let mut output = None;
+        for p in &f.pins {
+            if ports.contains(&p.name.as_str()) {
+                return Err(format!("{at}: pin {} is listed twice", p.name));
+            }
+            match p.direction.as_str() {
+                "input" => inputs.push(leak(p.name.clone())),
+                "output" => {
+                    let fun = p.function.clone().ok_or_else(|| format!("{at}: output pin {} has no function", p.name))?;
+                    if output.replace((leak(p.name.clone()), fun)).is_some() {
+                        return Err(format!("{at}: more than one output pin (only single-output combinational cells are described as data)"));
+                    }
+                }
+                d => {
+                    let want = PG_TYPES.iter().find(|(n, _)| *n == p.name).map(|(_, t)| *t);
+                    if want != Some(d) {
+                        return Err(format!(
+                            "{at}: pin {} has direction '{d}': a signal pin is input or output, and the power pins are VGND primary_ground, VNB pwell, VPB nwell, VPWR primary_power",
+                            p.name
+                        ));
+                    }
+                }
+            }
+            if p.function.is_some() && p.direction != "output" {
+                return Err(format!("{at}: pin {} has a function but is not an output", p.name));
+            }
+            ports.push(leak(p.name.clone()));
+        }
+        for pg in PG_PINS {
+            if !ports.contains(&pg) {
+                return Err(format!("{at}: power pin {pg} is missing"));
+            }
+        }
+        let (output, function) = output.ok_or_else(|| format!("{at}: no output pin"))?;
+        if inputs.is_empty() {
+            return Err(format!("{at}: no input pin"));
+        }
+        let expr = Expr::parse(&function).map_err(|e| format!("{at}: pin {output}: {e}"))?;
+        let vars = expr.vars();
+        if let Some(v) = vars.iter().find(|v| !inputs.contains(&v.as_str())) {
+            return Err(format!("{at}: the function of {output} reads {v}, which is not an input pin"));
+        }
+        if let Some(i) = inputs.iter().find(|i| !vars.iter().any(|v| v == *i)) {
+            return Err(format!("{at}: input pin {i} does not appear in the function of {output} (it would have no arc)"));
+        }
+        let area = match &f.area {
+            toml::Value::String(s) if s == "kit_lef" => AreaSource::KitLef,
+            toml::Value::Float(a) if *a > 0.0 => AreaSource::Given(*a),
+            toml::Value::Integer(a) if *a > 0 => AreaSource::Given(*a as f64),
+            other => return Err(format!("{at}: area {other} is neither \"kit_lef\" nor a positive number of um^2")),
+        };
+        let stem = source.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
+        if stem != f.name {
+            return Err(format!("{at}: describes cell {} but is named {stem}.toml", f.name));
+        }
+        let def = CellDef { name: leak(f.name), kit_name: leak(f.kit_cell), ports, inputs, output, function: leak(function), expr, area, source: source.to_path_buf() };
+        if def.arcs().is_empty() {
+            return Err(format!("{at}: the function has no sensitising arc"));
+        }
+        Ok(def)
+    }
+
+    /// Evaluate the output for one input vector (same order as `inputs`).
+    pub fn eval(&self, v: &[bool]) -> bool {
+        assert_eq!(v.len(), self.inputs.len(), "one value per input of {}", self.name);
+        let val = |p: &str| self.inputs.iter().position(|q| *q == p).map(|k| v[k]);
+        self.expr.eval(&val).expect("the function reads only the cell's inputs (checked on reading)")
+    }
+
+    /// The output with `pin` at `at` and the others at `sides`.
+    fn eval_with(&self, pin: &str, at: bool, sides: &[(&'static str, bool)]) -> bool {
+        let v: Vec<bool> = self.inputs.iter().map(|p| if *p == pin { at } else { sides.iter().find(|(s, _)| s == p).expect("every side").1 }).collect();
+        self.eval(&v)
+    }
+
+    /// Every assignment of the inputs other than `pin`, in binary order with
+    /// the first input as the most significant bit.
+    fn side_vectors(&self, pin: &str) -> Vec<Vec<(&'static str, bool)>> {
+        let others: Vec<&'static str> = self.inputs.iter().copied().filter(|p| *p != pin).collect();
+        let n = others.len();
+        (0..1usize << n).map(|k| others.iter().enumerate().map(|(i, p)| (*p, (k >> (n - 1 - i)) & 1 == 1)).collect()).collect()
+    }
+
+    /// Every sensitising arc, by input in input order, then side vectors in
+    /// binary order.
+    pub fn arcs(&self) -> Vec<ArcSpec> {
+        let mut out = Vec::new();
+        for pin in &self.inputs {
+            for sides in self.side_vectors(pin) {
+                let (lo, hi) = (self.eval_with(pin, false, &sides), self.eval_with(pin, true, &sides));
+                if lo != hi {
+                    out.push(ArcSpec { pin, sides, sense: if hi { Sense::Positive } else { Sense::Negative } });
+                }
+            }
+        }
+        out
+    }
+
+    /// Every holding vector: an input toggling with the output held.
+    pub fn holds(&self) -> Vec<HoldSpec> {
+        let mut out = Vec::new();
+        for pin in &self.inputs {
+            for sides in self.side_vectors(pin) {
+                let (lo, hi) = (self.eval_with(pin, false, &sides), self.eval_with(pin, true, &sides));
+                if lo == hi {
+                    out.push(HoldSpec { pin, sides, out: lo });
+                }
+            }
+        }
+        out
+    }
+
+    /// The arc of this label ("B1 when A1&!A2").
+    pub fn arc(&self, label: &str) -> Option<ArcSpec> {
+        self.arcs().into_iter().find(|a| a.label() == label)
+    }
+
+    /// The pin-level unateness of `pin` over every side vector.
+    pub fn timing_sense(&self, pin: &str) -> &'static str {
+        let senses: Vec<Sense> = self.arcs().iter().filter(|a| a.pin == pin).map(|a| a.sense).collect();
+        if senses.iter().all(|s| *s == Sense::Negative) {
+            "negative_unate"
+        } else if senses.iter().all(|s| *s == Sense::Positive) {
+            "positive_unate"
+        } else {
+            "non_unate"
+        }
+    }
+
+    /// The netlist path beside the description.
+    pub fn netlist_path(&self, _root: &Path) -> PathBuf {
+        self.source.with_extension("spice")
+    }
+
+    /// Every input combination as a Liberty `when` string, in binary order
+    /// with the first input as the most significant bit.
+    pub fn leakage_states(&self) -> Vec<(Vec<bool>, String)> {
+        let n = self.inputs.len();
+        (0..(1usize << n))
+            .map(|k| {
+                let v: Vec<bool> = (0..n).map(|i| (k >> (n - 1 - i)) & 1 == 1).collect();
+                let sides: Vec<(&str, bool)> = self.inputs.iter().copied().zip(v.iter().copied()).collect();
+                (v, when_of(&sides).expect("a cell has inputs"))
+            })
+            .collect()
+    }
+}
+
+/// Read every cells/*.toml under `dir`, sorted by cell name.
+pub fn load_dir(dir: &Path) -> Result<Vec<CellDef>, String> {
+    let mut files: Vec<PathBuf> = std::fs::read_dir(dir)
+        .map_err(|e| format!("cannot read the cell folder {}: {e}", dir.display()))?
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.extension().is_some_and(|x| x == "toml"))
+        .collect();
+    files.sort();
+    let mut cells = Vec::new();
+    for f in files {
+        let text = std::fs::read_to_string(&f).map_err(|e| format!("cannot read {}: {e}", f.display()))?;
+        let c = CellDef::from_toml(&text, &f)?;
+        let spice = c.source.with_extension("spice");
+        if !spice.is_file() {
+            return Err(format!("{}: no netlist {} beside it", f.display(), spice.display()));
+        }
+        cells.push(c);
+    }
+    if cells.is_empty() {
+        return Err(format!("no cell description (*.toml) in {}", dir.display()));
+    }
+    Ok(cells)
+}
+
+static CATALOG: OnceLock<&'static [CellDef]> = OnceLock::new();
+
+/// Read the cell set of project root `root` (its cells/ folder) once, for
+/// the whole run. Called by the CLI before anything else; a second call
+/// with another root is an error.
+pub fn init(root: &Path) -> Result<(), String> {
+    let dir = root.join("cells");
+    if let Some(c) = CATALOG.get() {
+        let same = c.first().is_some_and(|d| d.source.parent() == Some(dir.as_path()));
+        return if same { Ok(()) } else { Err(format!("the cell set is already read from another folder than {}", dir.display())) };
+    }
+    let cells = load_dir(&dir)?;
+    let _ = CATALOG.set(Box::leak(cells.into_boxed_slice()));
+    Ok(())
+}
+
+/// Every cell of the run. Without `init` (unit tests), the project's own
+/// cells/ folder.
+pub fn all() -> &'static [CellDef] {
+    CATALOG.get_or_init(|| {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        Box::leak(load_dir(&dir).unwrap_or_else(|e| panic!("{e}")).into_boxed_slice())
+    })
+}
+
+pub fn find(name: &str) -> Option<&'static CellDef> {
+    all().iter().find(|c| c.name == name)
+}
+
+/// The names of every cell, for messages.
+pub fn names() -> String {
+    all().iter().map(|c| c.name).collect::<Vec<_>>().join(", ")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn def(text: &str) -> Result<CellDef, String> {
+        CellDef::from_toml(text, Path::new("/x/t.toml"))
+    }
+
+    const PG: &str = r#"{ name = "VGND", direction = "primary_ground" }, { name = "VNB", direction = "pwell" }, { name = "VPB", direction = "nwell" }, { name = "VPWR", direction = "primary_power" }"#;
+
+    fn described(function: &str, inputs: &[&str]) -> String {
+        let ins: Vec<String> = inputs.iter().map(|p| format!(r#"{{ name = "{p}", direction = "input" }}"#)).collect();
+        format!("name = \"t\"\nkit_cell = \"k\"\narea = 1.5\npins = [ {}, {PG}, {{ name = \"Y\", direction = \"output\", function = \"{function}\" }} ]\n", ins.join(", "))
+    }
+
+    #[test]
+    fn leakage_states_cover_every_combination() {
+        let c = find("nand3_1").unwrap();
+        let s = c.leakage_states();
+        assert_eq!(s.len(), 8);
+        assert_eq!(s[0].1, "!A&!B&!C");
+        assert_eq!(s[7].1, "A&B&C");
+        assert_eq!(s[3].1, "!A&B&C");
+        assert_eq!(find("o21ai_1").unwrap().leakage_states().len(), 8);
+        assert_eq!(find("xnor2_1").unwrap().leakage_states().len(), 4);
+    }
+
+    #[test]
+    fn committed_cells_read_and_evaluate() {
+        let c = find("nand2_1").unwrap();
+        assert!(c.eval(&[false, true]));
+        assert!(!c.eval(&[true, true]));
+        assert!(find("inv_4").unwrap().eval(&[false]));
+        let o = find("o21ai_1").unwrap();
+        assert_eq!(o.inputs, ["A1", "A2", "B1"]);
+        assert!(!o.eval(&[true, false, true]) && o.eval(&[false, false, true]) && o.eval(&[true, true, false]));
+        let x = find("xnor2_1").unwrap();
+        assert!(x.eval(&[false, false]) && !x.eval(&[true, false]) && x.eval(&[true, true]));
+        assert_eq!(all().iter().map(|c| c.name).collect::<Vec<_>>(), ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
+    }
+
+    #[test]
+    fn o21ai_arcs_are_every_sensitising_vector() {
+        let o = find("o21ai_1").unwrap();
+        let labels: Vec<String> = o.arcs().iter().map(|a| a.label()).collect();
+        assert_eq!(labels, ["A1 when !A2&B1", "A2 when !A1&B1", "B1 when !A1&A2", "B1 when A1&!A2", "B1 when A1&A2"]);
+        assert!(o.arcs().iter().all(|a| a.sense == Sense::Negative));
+        assert_eq!(o.timing_sense("B1"), "negative_unate");
+        let b = o.arc("B1 when A1&!A2").unwrap();
+        assert_eq!(b.id(), "B1_10");
+        assert_eq!(b.sdf_cond().unwrap(), "A1 == 1'b1 && A2 == 1'b0");
+    }
+
+    #[test]
+    fn xnor2_has_both_senses_per_input() {
+        let x = find("xnor2_1").unwrap();
+        let arcs = x.arcs();
+        let got: Vec<(String, Sense)> = arcs.iter().map(|a| (a.label(), a.sense)).collect();
+        assert_eq!(
+            got,
+            [
+                ("A when !B".to_string(), Sense::Negative),
+                ("A when B".to_string(), Sense::Positive),
+                ("B when !A".to_string(), Sense::Negative),
+                ("B when A".to_string(), Sense::Positive)
+            ]
+        );
+        assert_eq!(x.timing_sense("A"), "non_unate");
+        assert!(x.holds().is_empty(), "an XNOR output follows every input edge");
+    }
+
+    #[test]
+    fn o21ai_holding_vectors() {
+        let o = find("o21ai_1").unwrap();
+        let got: Vec<(String, bool)> = o.holds().iter().map(|h| (h.label(), h.out)).collect();
+        assert_eq!(
+            got,
+            [
+                ("A1 when !A2&!B1".to_string(), true),
+                ("A1 when A2&!B1".to_string(), true),
+                ("A1 when A2&B1".to_string(), false),
+                ("A2 when !A1&!B1".to_string(), true),
+                ("A2 when A1&!B1".to_string(), true),
+                ("A2 when A1&B1".to_string(), false),
+                ("B1 when !A1&!A2".to_string(), true),
+            ]
+        );
+        // inv_4 has no holding vector; nand2_1 A holds Y high with B low.
+        assert!(find("inv_4").unwrap().holds().is_empty());
+        let n: Vec<String> = find("nand2_1").unwrap().holds().iter().map(|h| h.label()).collect();
+        assert_eq!(n, ["A when !B", "B when !A"]);
+    }
+
+    #[test]
+    fn description_errors_name_the_problem() {
+        assert!(def(&described("!(A&B)", &["A", "B"])).is_ok());
+        assert!(def(&described("!(A&C)", &["A", "B"])).unwrap_err().contains("reads C"));
+        assert!(def(&described("!A", &["A", "B"])).unwrap_err().contains("B does not appear"));
+        assert!(def(&described("!(A&", &["A"])).unwrap_err().contains("cannot read Liberty function"));
+        assert!(def(&described("A|!A", &["A"])).unwrap_err().contains("no sensitising arc"));
+        let no_vpb = described("!A", &["A"]).replace(r#"{ name = "VPB", direction = "nwell" }, "#, "");
+        assert!(def(&no_vpb).unwrap_err().contains("VPB is missing"));
+        let wrong_pg = described("!A", &["A"]).replace(r#""VPB", direction = "nwell""#, r#""VPB", direction = "pwell""#);
+        assert!(def(&wrong_pg).unwrap_err().contains("direction 'pwell'"));
+        let lef = described("!A", &["A"]).replace("area = 1.5", "area = \"kit_lef\"");
+        assert_eq!(def(&lef).unwrap().area, AreaSource::KitLef);
+        let bad_area = described("!A", &["A"]).replace("area = 1.5", "area = -2.0");
+        assert!(def(&bad_area).unwrap_err().contains("area"));
+        let unknown = described("!A", &["A"]) + "colour = \"red\"\n";
+        assert!(def(&unknown).is_err());
+        let misnamed = CellDef::from_toml(&described("!A", &["A"]), Path::new("/x/u.toml")).unwrap_err();
+        assert!(misnamed.contains("named u.toml"), "{misnamed}");
+    }
+
+    #[test]
+    fn when_strings() {
+        assert_eq!(when_of(&[]), None);
+        assert_eq!(when_of(&[("A1", true), ("A2", false)]).unwrap(), "A1&!A2");
+        assert_eq!(label_of("B1", &[("A1", true), ("A2", false)]), "B1 when A1&!A2");
+        assert_eq!(record_id("A", &[]), "A");
+    }
+}
