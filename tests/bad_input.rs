@@ -101,6 +101,7 @@ fn garbled_liberty_header() {
     std::fs::create_dir_all(fake.join("libs.ref/sky130_fd_sc_hd/lib")).unwrap();
     std::os::unix::fs::symlink(real.join("libs.tech"), fake.join("libs.tech")).unwrap();
     std::os::unix::fs::symlink(real.join("libs.ref/sky130_fd_sc_hd/spice"), fake.join("libs.ref/sky130_fd_sc_hd/spice")).unwrap();
+    std::os::unix::fs::symlink(real.join("libs.ref/sky130_fd_sc_hd/lef"), fake.join("libs.ref/sky130_fd_sc_hd/lef")).unwrap();
     let name = "sky130_fd_sc_hd__tt_025C_1v80.lib";
     let text = std::fs::read_to_string(real.join("libs.ref/sky130_fd_sc_hd/lib").join(name)).unwrap();
     assert!(text.contains("time_unit : \"1ns\";"));

@@ -105,7 +105,7 @@ fn cache_key_follows_one_model_parameter() {
     let copy_root = d.join("kitcopy");
     let copy_combined = copy_root.join("libs.tech/combined");
     copy_tree(&combined, &copy_combined);
-    let copied = Kit { name: k.name.clone(), root: copy_root.clone(), model_lib: copy_combined.join("sky130.lib.spice"), liberty_tt: k.liberty_tt.clone(), cell_spice: k.cell_spice.clone() };
+    let copied = Kit { name: k.name.clone(), root: copy_root.clone(), model_lib: copy_combined.join("sky130.lib.spice"), liberty_tt: k.liberty_tt.clone(), cell_spice: k.cell_spice.clone(), lef: k.lef.clone() };
     let cell = cells::find("inv_4").unwrap();
     let keys = |kit: Kit| -> Vec<String> {
         let (s, _, _) = Setup::from_kit(kit, root(), vec![cell]).unwrap();

@@ -952,7 +952,7 @@ mod tests {
         let mut grids = BTreeMap::new();
         grids.insert("inv_4".to_string(), Grid { slews: vec![0.01e-9, 0.1e-9, 1.0e-9], loads: vec![1e-15, 10e-15, 100e-15] });
         Setup {
-            kit: Kit { name: "k".into(), root: "/k".into(), model_lib: "/k/m.lib".into(), liberty_tt: "/k/l".into(), cell_spice: "/k/s".into() },
+            kit: Kit { name: "k".into(), root: "/k".into(), model_lib: "/k/m.lib".into(), liberty_tt: "/k/l".into(), cell_spice: "/k/s".into(), lef: "/k/f".into() },
             cells: vec![cell],
             netlists,
             grids,

@@ -12,6 +12,9 @@ pub struct Kit {
     pub liberty_tt: PathBuf,
     /// The shipped sky130_fd_sc_hd cell netlists (sizes to check against).
     pub cell_spice: PathBuf,
+    /// The shipped sky130_fd_sc_hd LEF: each cell's footprint (MACRO SIZE),
+    /// the area a Liberty cell is given (src/deck/lef.rs).
+    pub lef: PathBuf,
 }
 
 pub const DEFAULT_KIT: &str = "sky130A";
@@ -29,12 +32,13 @@ impl Kit {
             model_lib: root.join("libs.tech/combined/sky130.lib.spice"),
             liberty_tt: root.join("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
             cell_spice: root.join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
+            lef: root.join("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"),
             root,
         };
         if !kit.root.is_dir() {
             return Err(format!("kit '{name}' not found: no folder {} (PDK_ROOT={})", kit.root.display(), pdk_root.display()));
         }
-        for f in [&kit.model_lib, &kit.liberty_tt, &kit.cell_spice] {
+        for f in [&kit.model_lib, &kit.liberty_tt, &kit.cell_spice, &kit.lef] {
             if !f.is_file() {
                 return Err(format!("kit '{name}' is incomplete: missing {}", f.display()));
             }
@@ -65,5 +69,26 @@ mod tests {
     fn sky130a_is_found_in_place() {
         let k = Kit::locate(DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
         assert!(k.model_lib.ends_with("combined/sky130.lib.spice"));
+        assert!(k.lef.ends_with("sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef") && k.lef.is_file());
+    }
+
+    /// A kit folder with every file but the LEF is incomplete, and the
+    /// error names the LEF (a made-up folder with empty stand-in files).
+    #[test]
+    fn missing_lef_is_an_error_naming_it() {
+        let d = std::env::temp_dir().join(format!("irsmith-kit-lef-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        let root = d.join("nokit");
+        for f in ["libs.tech/combined/sky130.lib.spice", "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"] {
+            std::fs::create_dir_all(root.join(f).parent().unwrap()).unwrap();
+            std::fs::write(root.join(f), "").unwrap();
+        }
+        let e = Kit::locate_in(&d, "nokit").unwrap_err();
+        assert!(e.contains("missing") && e.contains("sky130_fd_sc_hd.lef"), "{e}");
+        let lef = root.join("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+        std::fs::create_dir_all(lef.parent().unwrap()).unwrap();
+        std::fs::write(&lef, "").unwrap();
+        assert!(Kit::locate_in(&d, "nokit").is_ok(), "with the LEF in place the kit is complete");
+        std::fs::remove_dir_all(&d).unwrap();
     }
 }

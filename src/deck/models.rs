@@ -282,7 +282,7 @@ mod tests {
         std::fs::write(d.join("p.spice"), "* params\n.option scale=1.0u\n.param\n+ x = 1\n").unwrap();
         std::fs::write(d.join("m.spice"), model_text).unwrap();
         std::fs::write(d.join("o.spice"), ".model d1 d\n").unwrap();
-        let kit = Kit { name: "k".into(), root: d.clone(), model_lib: d.join("lib.spice"), liberty_tt: d.join("l"), cell_spice: d.join("s") };
+        let kit = Kit { name: "k".into(), root: d.clone(), model_lib: d.join("lib.spice"), liberty_tt: d.join("l"), cell_spice: d.join("s"), lef: d.join("f") };
         (kit, d)
     }
 
