@@ -2,10 +2,12 @@
 //! one design point. Rendering is pure and deterministic (the cache key is the
 //! deck text), so the same inputs always give the same bytes.
 
+pub mod connectivity;
 pub mod kit;
 pub mod lef;
 pub mod models;
 pub mod netlist;
+pub mod switch;
 pub mod template;
 pub mod vth;
 

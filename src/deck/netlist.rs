@@ -346,20 +346,25 @@ pub fn kit_netlist(kit_spice: &str, kit_cell: &str, name: &str) -> Result<Netlis
 
 /// Compare our netlist with the kit cell: same ports, and the same multiset
 /// of (type, gate pin, W, L) -- the finger count is the number of devices.
+/// A gate on an internal node (the next stage of a two-stage cell such as
+/// xnor2_1) counts as "an internal node" whatever its name: internal names
+/// are ours to choose, and which internal node it is is the connectivity
+/// comparison's question (src/deck/connectivity.rs).
 /// Returns each difference found; empty means the sizes match.
 pub fn compare_with_kit(ours: &Netlist, kit_ports: &[String], kit: &[KitDevice]) -> Vec<String> {
     let mut diffs = Vec::new();
     if ours.ports != kit_ports {
         diffs.push(format!("ports {:?} differ from the kit's {:?}", ours.ports, kit_ports));
     }
-    let key = |k: Kind, g: &str, w: f64, l: f64| (k, g.to_string(), (w * 1e4).round() as i64, (l * 1e4).round() as i64);
-    let mut a: Vec<_> = ours.devices.iter().map(|d| key(d.kind, &d.nodes[1], d.w, d.l)).collect();
-    let mut b: Vec<_> = kit.iter().map(|d| key(d.kind, &d.gate, d.w, d.l)).collect();
+    let gate = |g: &str, ports: &[String]| if ports.iter().any(|p| p == g) { g.to_string() } else { "(internal node)".to_string() };
+    let key = |k: Kind, g: String, w: f64, l: f64| (k, g, (w * 1e4).round() as i64, (l * 1e4).round() as i64);
+    let mut a: Vec<_> = ours.devices.iter().map(|d| key(d.kind, gate(&d.nodes[1], &ours.ports), d.w, d.l)).collect();
+    let mut b: Vec<_> = kit.iter().map(|d| key(d.kind, gate(&d.gate, kit_ports), d.w, d.l)).collect();
     a.sort();
     b.sort();
     if a != b {
         for d in &ours.devices {
-            let k = key(d.kind, &d.nodes[1], d.w, d.l);
+            let k = key(d.kind, gate(&d.nodes[1], &ours.ports), d.w, d.l);
             if !b.contains(&k) {
                 diffs.push(format!("device {} ({:?}, gate {}, W={} L={}) has no kit device of that size", d.name, d.kind, d.nodes[1], d.w, d.l));
             }
@@ -511,5 +516,18 @@ mod tests {
         assert!(!compare_with_kit(&Netlist::parse(&extra, "inv").unwrap(), &ports, &devs).is_empty());
         let renamed = INV.replace("VPB VPWR Y", "VPB VPWR Z").replace("Y A", "Z A");
         assert!(!compare_with_kit(&Netlist::parse(&renamed, "inv").unwrap(), &ports, &devs).is_empty());
+    }
+
+    /// A gate on an internal node (a two-stage cell's second stage) is
+    /// compared as "an internal node", whatever either side names it; a
+    /// gate moved from that node to a pin is a difference.
+    #[test]
+    fn internal_gate_names_are_ours_to_choose() {
+        let kit = "x\n.subckt k A VGND VNB VPB VPWR X\nX0 a_1# A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX1 a_1# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\nX2 X a_1# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX3 X a_1# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n";
+        let (ports, devs) = kit_devices(kit, "k").unwrap();
+        let buf = ".subckt buf A VGND VNB VPB VPWR X\nX0 m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 m A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\nX2 X m VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX3 X m VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n.ends buf\n";
+        assert!(compare_with_kit(&Netlist::parse(buf, "buf").unwrap(), &ports, &devs).is_empty());
+        let d = compare_with_kit(&Netlist::parse(&buf.replace("X2 X m", "X2 X A"), "buf").unwrap(), &ports, &devs);
+        assert_eq!(d, ["device counts per (type, gate, W, L) differ from the kit's"], "two NMOS on A, one on the internal node: the kit has one and two");
     }
 }
