@@ -9,18 +9,59 @@ use std::fmt::Write;
 use super::gates::*;
 use super::accuracy::liberty_table;
 
-/// Our netlists against the kit cells' pins, widths, lengths and fingers.
-pub fn netlists_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
-    let kit_spice = std::fs::read_to_string(&kit.cell_spice).map_err(|e| format!("cannot read {}: {e}", kit.cell_spice.display()))?;
-    let mut report = String::from("our netlists against the kit cells they are sized like (pins, W, L, finger count)\n");
+/// One netlist the netlists gate judges: our netlist file, the kit cell it
+/// is sized like, and the function its output must compute.
+pub struct NetlistCase<'a> {
+    pub name: &'a str,
+    pub kit_name: &'a str,
+    pub netlist: std::path::PathBuf,
+    pub inputs: &'a [&'a str],
+    pub output: &'a str,
+    /// The output's level for an input vector in the order of `inputs`.
+    pub function: &'a dyn Fn(&[bool]) -> bool,
+}
+
+/// What differs between one netlist and its kit cell: sizes per (type,
+/// gate, W, L) with the finger count, connectivity up to internal node
+/// names, and the switch-level function with VPWR high and VGND low, each
+/// difference prefixed by which check found it. Empty means the cell
+/// passes. A kit cell that cannot be read is an error, not a pass.
+pub fn netlist_findings(n: &crate::deck::Netlist, kit_spice: &str, kit_name: &str, inputs: &[&str], output: &str, function: &dyn Fn(&[bool]) -> bool) -> Result<Vec<String>, String> {
+    use crate::deck::netlist::{compare_with_kit, kit_devices, kit_netlist};
+    let (ports, devs) = kit_devices(kit_spice, kit_name)?;
+    let kit = kit_netlist(kit_spice, kit_name, &n.name)?;
+    let mut out: Vec<String> = compare_with_kit(n, &ports, &devs).into_iter().map(|d| format!("sizes: {d}")).collect();
+    out.extend(crate::deck::connectivity::compare_connectivity(n, &kit).into_iter().map(|d| format!("connectivity: {d}")));
+    out.extend(crate::deck::switch::check_function(n, inputs, output, function).into_iter().map(|d| format!("function: {d}")));
+    Ok(out)
+}
+
+/// The netlists gate over `cases`: every case is read and judged; the gate
+/// passes only when each has no finding. A netlist that cannot be read
+/// stops the gate with an error (it cannot run, which is a fail).
+pub fn netlists_verdict(cases: &[NetlistCase], kit_spice: &str) -> Result<(bool, String), String> {
+    let mut report = String::from("our netlists against the kit cells they are sized like: pins, W, L and finger count; connectivity up to internal node names (type, model, gate, {drain, source}, body, W, L per device); switch-level output for every input vector against the cell's function\n");
     let mut pass = true;
-    for c in cells::CELLS {
-        let n = crate::deck::Netlist::read(&c.netlist_path(&paths.root))?;
-        let (ports, devs) = crate::deck::netlist::kit_devices(&kit_spice, c.kit_name)?;
-        let d = crate::deck::netlist::compare_with_kit(&n, &ports, &devs);
-        let _ = writeln!(report, "{} {} vs {}: {}", if d.is_empty() { "PASS" } else { "MISS" }, c.name, c.kit_name, if d.is_empty() { "same sizes".to_string() } else { d.join("; ") });
+    for c in cases {
+        let n = crate::deck::Netlist::read(&c.netlist)?;
+        let d = netlist_findings(&n, kit_spice, c.kit_name, c.inputs, c.output, c.function)?;
+        let what = if d.is_empty() { format!("same sizes, same connectivity up to internal node names, {} = the function in all {} input vectors", c.output, 1usize << c.inputs.len()) } else { d.join("; ") };
+        let _ = writeln!(report, "{} {} vs {}: {what}", if d.is_empty() { "PASS" } else { "MISS" }, c.name, c.kit_name);
         pass &= d.is_empty();
     }
+    Ok((pass, report))
+}
+
+/// Our netlists against the kit cells: sizes, connectivity and function.
+pub fn netlists_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
+    let kit_spice = std::fs::read_to_string(&kit.cell_spice).map_err(|e| format!("cannot read {}: {e}", kit.cell_spice.display()))?;
+    let functions: Vec<Box<dyn Fn(&[bool]) -> bool>> = cells::CELLS.iter().map(|c| Box::new(move |v: &[bool]| c.eval(v)) as Box<dyn Fn(&[bool]) -> bool>).collect();
+    let cases: Vec<NetlistCase> = cells::CELLS
+        .iter()
+        .zip(&functions)
+        .map(|(c, f)| NetlistCase { name: c.name, kit_name: c.kit_name, netlist: c.netlist_path(&paths.root), inputs: c.inputs, output: c.output, function: f.as_ref() })
+        .collect();
+    let (pass, report) = netlists_verdict(&cases, &kit_spice)?;
     Ok(Outcome { gate: "netlists".into(), pass, report })
 }
 
@@ -290,6 +331,110 @@ pub fn worst_by_quantity(findings: &[super::independent::Finding]) -> Vec<(Strin
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn kit_spice() -> String {
+        let k = Kit::locate(crate::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
+        std::fs::read_to_string(&k.cell_spice).unwrap()
+    }
+
+    fn root() -> std::path::PathBuf {
+        std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn nand(v: &[bool]) -> bool {
+        !v.iter().all(|b| *b)
+    }
+
+    /// Each committed netlist, and the two new ones that are not yet cells
+    /// of the flow, against the kit cell it is sized like: same sizes, same
+    /// connectivity up to internal node names, and the Liberty function of
+    /// the kit cell at switch level.
+    #[test]
+    fn every_netlist_matches_its_kit_cell() {
+        let kit = kit_spice();
+        for c in cells::CELLS {
+            let n = crate::deck::Netlist::read(&c.netlist_path(&root())).unwrap();
+            let d = netlist_findings(&n, &kit, c.kit_name, c.inputs, c.output, &|v| c.eval(v)).unwrap();
+            assert!(d.is_empty(), "{}: {d:?}", c.name);
+        }
+        // Kit functions: o21ai_1 "(!A1&!A2) | (!B1)", xnor2_1 "(!A&!B) | (A&B)".
+        let o21ai = |v: &[bool]| (!v[0] && !v[1]) || !v[2];
+        let xnor2 = |v: &[bool]| (!v[0] && !v[1]) || (v[0] && v[1]);
+        let new: [(&str, &[&str], &dyn Fn(&[bool]) -> bool, usize, usize); 2] = [("o21ai_1", &["A1", "A2", "B1"], &o21ai, 3, 3), ("xnor2_1", &["A", "B"], &xnor2, 5, 5)];
+        for (name, inputs, f, nn, np) in new {
+            let n = crate::deck::Netlist::read(&root().join("cells").join(format!("{name}.spice"))).unwrap();
+            let kit_name = format!("sky130_fd_sc_hd__{name}");
+            let d = netlist_findings(&n, &kit, &kit_name, inputs, "Y", f).unwrap();
+            assert!(d.is_empty(), "{name}: {d:?}");
+            let count = |k| n.devices.iter().filter(|d| d.kind == k).count();
+            assert_eq!((count(crate::deck::netlist::Kind::N), count(crate::deck::netlist::Kind::P)), (nn, np), "{name}");
+            assert!(n.devices.iter().all(|d| d.model == crate::deck::netlist::NFET || d.model == crate::deck::netlist::PFET), "{name}");
+            // The kit cell's ports, in its order.
+            assert_eq!(n.ports, crate::deck::netlist::kit_netlist(&kit, &kit_name, name).unwrap().ports);
+            // The function check is not empty-handed: its inverse misses in every vector.
+            assert_eq!(netlist_findings(&n, &kit, &kit_name, inputs, "Y", &|v| !f(v)).unwrap().len(), 1 << inputs.len(), "{name}");
+        }
+    }
+
+    /// The case: nand2_1 with the drain of PMOS X0 on a dangling
+    /// node keeps every type, gate, W and L, so the size comparison alone
+    /// passes it; connectivity and the function at A=0 B=1 do not.
+    #[test]
+    fn dangling_drain_copy_fails_connectivity_and_function() {
+        let n = crate::deck::Netlist::read(&root().join("tests/cases/nand2_1_dangling_drain.spice")).unwrap();
+        let d = netlist_findings(&n, &kit_spice(), "sky130_fd_sc_hd__nand2_1", &["A", "B"], "Y", &nand).unwrap();
+        assert!(!d.iter().any(|m| m.starts_with("sizes:")), "sizes alone pass it: {d:?}");
+        assert!(d.iter().any(|m| m.starts_with("connectivity: device X0 ") && m.contains("drain dangle")), "{d:?}");
+        let f: Vec<_> = d.iter().filter(|m| m.starts_with("function:")).collect();
+        assert_eq!(f, ["function: A=0 B=1: Y is Floating, the function gives 1"], "{d:?}");
+    }
+
+    /// nand2_1 judged against an AND misses in every vector, and against a
+    /// function that differs from NAND in one vector only, in that vector.
+    #[test]
+    fn wrong_function_fails() {
+        let n = crate::deck::Netlist::read(&root().join("cells/nand2_1.spice")).unwrap();
+        let kit = kit_spice();
+        let d = netlist_findings(&n, &kit, "sky130_fd_sc_hd__nand2_1", &["A", "B"], "Y", &|v| v[0] && v[1]).unwrap();
+        assert_eq!(d.len(), 4, "{d:?}");
+        assert!(d.iter().all(|m| m.starts_with("function:")), "sizes and connectivity agree: {d:?}");
+        let one_off = |v: &[bool]| if v == [true, false] { false } else { nand(v) };
+        let d = netlist_findings(&n, &kit, "sky130_fd_sc_hd__nand2_1", &["A", "B"], "Y", &one_off).unwrap();
+        assert_eq!(d, ["function: A=1 B=0: Y is High, the function gives 0"]);
+    }
+
+    /// Three cells, one of them the dangling-drain copy: the gate misses and
+    /// names that cell only; with the real nand2_1 it passes. A netlist that
+    /// is missing or garbled, or a kit cell that is not in the kit text, is
+    /// an error (the gate cannot run), never a pass.
+    #[test]
+    fn one_bad_cell_fails_the_gate_and_a_missing_input_stops_it() {
+        let kit = kit_spice();
+        let case = |name: &'static str, file: &str, f: &'static dyn Fn(&[bool]) -> bool| {
+            let c = cells::find(name).unwrap();
+            NetlistCase { name, kit_name: c.kit_name, netlist: root().join(file), inputs: c.inputs, output: c.output, function: f }
+        };
+        fn inv(v: &[bool]) -> bool {
+            !v[0]
+        }
+        let good = [case("inv_4", "cells/inv_4.spice", &inv), case("nand2_1", "cells/nand2_1.spice", &nand), case("nand3_1", "cells/nand3_1.spice", &nand)];
+        let (pass, report) = netlists_verdict(&good, &kit).unwrap();
+        assert!(pass, "{report}");
+        let bad = [case("inv_4", "cells/inv_4.spice", &inv), case("nand2_1", "tests/cases/nand2_1_dangling_drain.spice", &nand), case("nand3_1", "cells/nand3_1.spice", &nand)];
+        let (pass, report) = netlists_verdict(&bad, &kit).unwrap();
+        assert!(!pass, "{report}");
+        let lines: Vec<&str> = report.lines().skip(1).collect();
+        assert!(lines[0].starts_with("PASS inv_4") && lines[1].starts_with("MISS nand2_1") && lines[2].starts_with("PASS nand3_1"), "{report}");
+        assert!(netlists_verdict(&[case("inv_4", "cells/no_such_cell.spice", &inv)], &kit).unwrap_err().contains("cannot read netlist"));
+        let e = netlists_verdict(&good, &kit.replace(".subckt sky130_fd_sc_hd__nand3_1 ", ".subckt sky130_fd_sc_hd__nand3_x ")).unwrap_err();
+        assert!(e.contains("no .subckt sky130_fd_sc_hd__nand3_1"), "{e}");
+        let dir = std::env::temp_dir().join(format!("irsmith-netlists-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("inv_4.spice"), std::fs::read_to_string(root().join("cells/inv_4.spice")).unwrap().replace("w=0.65", "w=O.65")).unwrap();
+        let garbled = [NetlistCase { netlist: dir.join("inv_4.spice"), ..case("inv_4", "", &inv) }];
+        assert!(netlists_verdict(&garbled, &kit).is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
 
     #[test]
     fn worst_by_quantity_in_both_orders() {

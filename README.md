@@ -111,7 +111,11 @@ entry.
 
 - `cells/`: our own transistor netlists, one subcircuit per file, sized like
   the kit's sky130_fd_sc_hd cells (pins, widths, lengths, finger counts; the
-  `netlists` gate compares them with the kit's netlist at run time).
+  `netlists` gate compares them with the kit's netlist at run time, sizes and
+  connectivity, and checks their switch-level function). o21ai_1.spice and
+  xnor2_1.spice are there but not yet cells of the flow (src/cells.rs lists
+  inv_4, nand2_1 and nand3_1): the unit tests of the netlists gate's
+  per-cell check judge them, the gate itself does not yet.
 - `decks/`: SPICE deck templates. One ngspice process per (cell, design
   point) adds the point's delvto to every device, finds leakage per `when`
   state by operating point (with each device's current parts: drain current,
@@ -182,7 +186,7 @@ entry.
 
 | gate | what it does |
 |---|---|
-| netlists | our netlists against the kit cells' pins, W, L and finger counts |
+| netlists | our netlists against the kit cells' pins, W, L and finger counts; against the kit cell's netlist device by device up to internal node names (type, model, gate, {drain, source}, body, W, L); and, at switch level, the output for every input vector against the cell's function (a floating, conflicting or unresolved output is a miss) |
 | cache | for each of the six variables, inv_4 at the point that differs from the nominal point in that variable only, run through a cache that first held the nominal result, gives exactly (every record equal) what it gives with an empty cache |
 | verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict |
 | liberty | OpenSTA reads every Liberty written with no warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: the nominal library (out/lib) and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); each line names its library |
