@@ -281,9 +281,9 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
             eprintln!("irsmith: cell {} is not written: a pin capacitance of it misses", def.name);
             continue;
         }
-        let netlist = crate::deck::Netlist::read(&def.netlist_path(&paths.root))?;
         let r = m.predict(x);
-        let lib = crate::predict::liberty_out::cell_library(&format!("irsmith_{}_{}{lib_suffix}", def.name, crate::predict::liberty_out::corner_name(&header)), def, &r, &header, crate::predict::liberty_out::gate_area(&netlist), &ex);
+        let area = def.area_um2(&kit)?;
+        let lib = crate::predict::liberty_out::cell_library(&format!("irsmith_{}_{}{lib_suffix}", def.name, crate::predict::liberty_out::corner_name(&header)), def, &r, &header, Some(area), &ex);
         let problems = crate::liberty::check_power_pins(&lib);
         if !problems.is_empty() {
             return Err(format!("cell {}: written Liberty fails the power-pin checks: {}", def.name, problems.join("; ")));
@@ -367,9 +367,9 @@ mod tests {
         let dir = c.dir.join("lib");
         let files = predict(&c.paths, "sky130A", &x, &dir).unwrap();
         let names: Vec<String> = files.iter().map(|f| f.file_name().unwrap().to_string_lossy().to_string()).collect();
-        assert_eq!(names, vec!["nand2_1.lib", "nand3_1.lib"], "inv_4 is left out whole");
+        assert_eq!(names, vec!["nand2_1.lib", "nand3_1.lib", "o21ai_1.lib", "xnor2_1.lib"], "inv_4 is left out whole");
         let files = predict(&c.paths, "sky130A", &Coded::NOMINAL, &c.dir.join("nominal")).unwrap();
-        assert_eq!(files.len(), 3, "nothing is left out at the nominal point");
+        assert_eq!(files.len(), 5, "nothing is left out at the nominal point");
         // Verdicts for another model.json, garbled, missing: an error at
         // every point.
         let model = std::fs::read_to_string(c.paths.model()).unwrap();

@@ -303,9 +303,22 @@ impl CellDef {
         }
     }
 
-    /// The netlist path beside the description.
-    pub fn netlist_path(&self, _root: &Path) -> PathBuf {
-        self.source.with_extension("spice")
+    /// The written area (um^2): the SIZE of the kit cell's MACRO in the
+    /// kit's LEF, read in place, or the footprint the description gives.
+    pub fn area_um2(&self, kit: &crate::deck::Kit) -> Result<f64, String> {
+        match self.area {
+            AreaSource::Given(a) => Ok(a),
+            AreaSource::KitLef => {
+                let text = std::fs::read_to_string(&kit.lef).map_err(|e| format!("cell {}: cannot read the kit's LEF {}: {e}", self.name, kit.lef.display()))?;
+                crate::deck::lef::lef_area(&text, self.kit_name).map_err(|e| format!("cell {}: {e}", self.name))
+            }
+        }
+    }
+
+    /// The netlist under project root `root`: cells/<name>.spice, beside
+    /// the description (the CLI reads the cell set from the same root).
+    pub fn netlist_path(&self, root: &Path) -> PathBuf {
+        root.join("cells").join(format!("{}.spice", self.name))
     }
 
     /// Every input combination as a Liberty `when` string, in binary order

@@ -121,9 +121,10 @@ pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty
     if cell_left_out(ex, def.name) {
         return Err(format!("cell {} is left out of the written library (a pin capacitance misses): no Liberty to read", def.name));
     }
-    let netlist = crate::deck::Netlist::read(&def.netlist_path(root))?;
+    let _ = root;
     let r = model.predict(x);
-    let lib = liberty_out::cell_library(&format!("irsmith_{}", def.name), def, &r, header, liberty_out::gate_area(&netlist), ex);
+    // A copy to read back and compare, not a written library: no area.
+    let lib = liberty_out::cell_library(&format!("irsmith_{}", def.name), def, &r, header, None, ex);
     let p = dir.join(format!("{}.lib", def.name));
     flow::write_atomic(&p, &lib.to_string())?;
     let (g, h) = liberty::read_library(&p).map_err(|e| e.to_string())?;
@@ -340,8 +341,8 @@ pub(crate) mod fixtures {
             fall_power: t(-10e-15 * k, 0.5e-15, -3e-15),
             rise_vpb_energy: None,
             fall_vpb_energy: None,
-            out_after_input_rise: 0.0,
-            out_after_input_fall: 1.8,
+            out_after_input_rise: if a.sense == crate::cells::Sense::Negative { 0.0 } else { 1.8 },
+            out_after_input_fall: if a.sense == crate::cells::Sense::Negative { 1.8 } else { 0.0 },
         };
         CellResult {
             cell: def.name.into(),
@@ -464,7 +465,7 @@ mod tests {
 
     fn written(r: &CellResult, ex: &[Exclusion]) -> Cell {
         let def = cells::find("nand2_1").unwrap();
-        let lib = liberty_out::cell_library("t", def, r, &header(), 1.0, ex);
+        let lib = liberty_out::cell_library("t", def, r, &header(), Some(1.0), ex);
         let (g, h) = liberty::parse_library(&lib.to_string(), "synthetic").unwrap();
         liberty::read_cell(&g, &h, "nand2_1").unwrap()
     }
@@ -499,7 +500,7 @@ mod tests {
         let r = synthetic();
         let lib = written(&r, &[]);
         for (class, abs) in [("cell_rise", 2e-12), ("cell_fall", 2e-12), ("rise_transition", 2e-12), ("fall_transition", 2e-12), ("rise_power", 1e-15), ("fall_power", 1e-15)] {
-            let t0 = result_table(&r, class, "B").unwrap().clone();
+            let t0 = result_table(&r, class, "B when A").unwrap().clone();
             let pts: Vec<(usize, usize, f64)> = t0.iter_points().collect();
             let big = pts.iter().cloned().fold(pts[0], |a, b| if b.2.abs() > a.2.abs() { b } else { a });
             let small = pts.iter().cloned().fold(pts[0], |a, b| if b.2.abs() < a.2.abs() { b } else { a });
@@ -617,8 +618,8 @@ mod tests {
         let r = synthetic();
         let ex = vec![
             Exclusion { cell: "nand2_1".into(), entry: Entry::Leakage("A&B".into()) },
-            Exclusion { cell: "nand2_1".into(), entry: Entry::Timing("B".into()) },
-            Exclusion { cell: "nand2_1".into(), entry: Entry::InternalPower("A".into()) },
+            Exclusion { cell: "nand2_1".into(), entry: Entry::Timing("B when A".into()) },
+            Exclusion { cell: "nand2_1".into(), entry: Entry::InternalPower("A when B".into()) },
         ];
         let lib = written(&r, &ex);
         assert!(lib.leakage_power.iter().all(|l| l.when.as_deref() != Some("A&B")));
@@ -676,7 +677,7 @@ mod tests {
             if !expect_pass {
                 let miss: Vec<&str> = o.report.lines().filter(|l| l.contains("MISS")).collect();
                 assert_eq!(miss.len(), 1, "{}", o.report);
-                assert!(miss[0].contains("cell_fall        MISS") && miss[0].contains("corner-02 nand3_1 B->Y cell_fall (0,0)"), "{}", miss[0]);
+                assert!(miss[0].contains("cell_fall        MISS") && miss[0].contains("corner-02 nand3_1 B when A&C->Y cell_fall (0,0)"), "{}", miss[0]);
                 assert!(o.report.contains("cells with a miss that fails the gate: nand3_1"));
             }
             // The held-out gate does not see it.
@@ -696,12 +697,12 @@ mod tests {
         let c = gate_case("leftout", &[], &models(), &plant, true);
         let o = gate(&c, "holdout");
         assert!(!o.pass, "{}", o.report);
-        assert!(o.report.contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 arc A internal_power: worst error"), "{}", o.report);
+        assert!(o.report.contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 arc A when B internal_power: worst error"), "{}", o.report);
         assert!(o.report.contains("rise_power       PASS"), "the written entries pass: {}", o.report);
-        let c = gate_case("leftout-listed", &["| nand2_1 | arc A internal_power | 20 % | 5 % or 1 fJ |"], &models(), &plant, true);
+        let c = gate_case("leftout-listed", &["| nand2_1 | arc A when B internal_power | 20 % | 5 % or 1 fJ |"], &models(), &plant, true);
         let o = gate(&c, "holdout");
         assert!(o.pass, "{}", o.report);
-        assert!(o.report.contains("left out (its verdict misses), listed on UNMET.md: nand2_1 arc A internal_power"), "{}", o.report);
+        assert!(o.report.contains("left out (its verdict misses), listed on UNMET.md: nand2_1 arc A when B internal_power"), "{}", o.report);
         // The corner gate measures the same entry within its limits there.
         let o = gate(&c, "corners");
         assert!(o.pass && o.report.contains("within the limits at these points"), "{}", o.report);

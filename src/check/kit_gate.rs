@@ -285,7 +285,7 @@ pub fn hvt_nominal(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], jobs: us
 /// Write a characterised result as Liberty into `dir`, read it back: the
 /// hvt copies are compared through the same writer and reader as ours.
 pub fn written_result(def: &CellDef, r: &CellResult, header: &liberty::Header, dir: &std::path::Path) -> Result<Cell, String> {
-    let lib = liberty_out::cell_library(&format!("irsmith_hvt_{}", def.name), def, r, header, 1.0, &[]);
+    let lib = liberty_out::cell_library(&format!("irsmith_hvt_{}", def.name), def, r, header, None, &[]);
     let p = dir.join(format!("{}.lib", def.name));
     write_atomic(&p, &lib.to_string())?;
     let (g, h) = liberty::read_library(&p).map_err(|e| e.to_string())?;
@@ -303,18 +303,57 @@ pub fn kit_cells_pass(medians: &[(String, f64, f64)]) -> bool {
     !medians.is_empty() && medians.iter().all(|(_, d, p)| kit_verdict(*d, *p) == (true, true))
 }
 
+/// The kit's table of class `class` for our arc `label`. The kit writes
+/// one timing group per related pin and sense and one internal_power group
+/// per related pin, none with a `when`: a timing table is the kit's group
+/// of the same pin and timing_sense, a power table its group of the same
+/// pin (or of the same pin and `when`, where the kit has one). Every one of
+/// our arcs of a pin is compared with it; none or several candidates is an
+/// error.
+pub fn kit_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
+    use super::accuracy::{same_when, split_label};
+    let spec = def.arc(label).ok_or_else(|| format!("cell {}: no arc {label}", def.name))?;
+    let (pin, when) = split_label(label);
+    let out = theirs.pin(def.output).ok_or_else(|| format!("kit cell {}: no pin {}", theirs.name, def.output))?;
+    let t = if class.ends_with("_power") {
+        let with_when: Vec<_> = out.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some(pin) && g.when.is_some() && same_when(g.when.as_deref(), when)).collect();
+        let plain: Vec<_> = out.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some(pin) && g.when.is_none()).collect();
+        let g = match (with_when.as_slice(), plain.as_slice()) {
+            ([g], _) => *g,
+            ([], [g]) => *g,
+            _ => return Err(format!("kit cell {}: {} internal_power groups of {pin} with when {when:?} and {} without, not one", theirs.name, with_when.len(), plain.len())),
+        };
+        if class == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() }
+    } else {
+        let groups: Vec<_> = out.timing.iter().filter(|g| g.related_pin == pin && g.timing_sense.as_deref() == Some(spec.sense.liberty())).collect();
+        let [g] = groups.as_slice() else {
+            return Err(format!("kit cell {}: {} timing groups of {pin} with timing_sense {}, not one", theirs.name, groups.len(), spec.sense.liberty()));
+        };
+        match class {
+            "cell_rise" => g.cell_rise.as_ref(),
+            "cell_fall" => g.cell_fall.as_ref(),
+            "rise_transition" => g.rise_transition.as_ref(),
+            "fall_transition" => g.fall_transition.as_ref(),
+            _ => None,
+        }
+    };
+    t.ok_or_else(|| format!("kit cell {}: the group for {label} has no {class} table", theirs.name))
+}
+
 /// Median relative errors of `ours` against `theirs`, per table class and
 /// pooled (delay and transition tables; power tables), read by table lookup
-/// in `theirs` at our grid points.
+/// in `theirs` at our grid points, over every arc of the cell (each
+/// sensitising vector compared with the kit's group of its pin, kit_table).
 pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, ex: &[Exclusion]) -> Result<CellMedians, String> {
     let mut delay = Vec::new();
     let mut power = Vec::new();
     let mut classes = Vec::new();
+    let arcs = def.arcs();
     for (class, _) in TABLE_CLASSES {
         let mut cls = Vec::new();
-        for pin in def.inputs.iter().filter(|p| !table_left_out(ex, def.name, p, class)) {
-            let o = liberty_table(ours, def.output, class, pin)?;
-            let k = liberty_table(theirs, def.output, class, pin)?;
+        for label in arcs.iter().map(|a| a.label()).filter(|l| !table_left_out(ex, def.name, l, class)) {
+            let o = liberty_table(ours, def.output, class, &label)?;
+            let k = kit_table(def, theirs, class, &label)?;
             for (i, j, v) in o.iter_points() {
                 let kv = k.lookup(o.index_1[i], o.index_2[j]);
                 cls.push(rel_error(v, kv));

@@ -354,7 +354,7 @@ mod tests {
         let kit = kit_spice();
         for c in cells::all() {
             let n = crate::deck::Netlist::read(&c.netlist_path(&root())).unwrap();
-            let d = netlist_findings(&n, &kit, c.kit_name, c.inputs, c.output, &|v| c.eval(v)).unwrap();
+            let d = netlist_findings(&n, &kit, c.kit_name, &c.inputs, c.output, &|v| c.eval(v)).unwrap();
             assert!(d.is_empty(), "{}: {d:?}", c.name);
         }
         // Kit functions: o21ai_1 "(!A1&!A2) | (!B1)", xnor2_1 "(!A&!B) | (A&B)".

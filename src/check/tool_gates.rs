@@ -137,7 +137,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(&d);
         std::fs::create_dir_all(&d).unwrap();
         let r = synthetic();
-        let good = liberty_out::cell_library("t", cells::find("nand2_1").unwrap(), &r, &header(), 1.0, &[]).to_string();
+        let good = liberty_out::cell_library("t", cells::find("nand2_1").unwrap(), &r, &header(), Some(1.0), &[]).to_string();
         let files: Vec<PathBuf> = ["a.lib", "b.lib", MERGED_LIB].iter().map(|f| d.join(f)).collect();
         for f in &files {
             std::fs::write(f, &good).unwrap();
@@ -173,7 +173,7 @@ mod tests {
         assert!(o.report.lines().any(|l| l.starts_with("PASS nominal library")), "{}", o.report);
         assert!(o.report.lines().any(|l| l.starts_with("PASS variant library irsmith_hold00_tt_025C_1v80 (held-out point hold-00") && l.contains("irsmith_hold00_tt_025C_1v80.lib")), "{}", o.report);
         let text = std::fs::read_to_string(c.paths.out.join("check/variant/lib/nand2_1.lib")).unwrap();
-        assert!(text.contains("left out (its verdict misses the specification's limit): nand2_1 arc A internal_power: worst error"), "{text}");
+        assert!(text.contains("left out (its verdict misses the specification's limit): nand2_1 arc A when B internal_power: worst error"), "{text}");
         let (g, h) = liberty::parse_library(&text, "variant").unwrap();
         let cell = liberty::read_cell(&g, &h, "nand2_1").unwrap();
         let y = cell.pin("Y").unwrap();

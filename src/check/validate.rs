@@ -342,7 +342,12 @@ mod tests {
         let mut sets = sets_from(&m);
         let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
         v.check(&m, "h").unwrap();
-        assert_eq!(v.verdicts.len(), (2 + 3) + (4 + 2 * 3) + (8 + 3 * 3), "every state and every pin's three entries");
+        // Per cell: its leakage states, the timing and internal_power of every
+        // arc, every pin's capacitance, and the input-pin power of every
+        // holding vector.
+        let want: usize = crate::cells::all().iter().map(|c| c.leakage_states().len() + 2 * c.arcs().len() + c.inputs.len() + c.holds().len()).sum();
+        assert_eq!(want, (2 + 2 + 1) + (4 + 4 + 2 + 2) + (8 + 6 + 3 + 9) + (8 + 10 + 3 + 7) + (4 + 8 + 2));
+        assert_eq!(v.verdicts.len(), want, "every state, arc, pin and holding vector");
         assert!(v.verdicts.iter().all(|x| x.pass), "{:?}", v.missed());
         // One cell_fall value of nand3_1 arc B at one corner, just past its
         // absolute term (the value is small); then just inside.
@@ -354,8 +359,8 @@ mod tests {
         t.values[0][0] = v0 - 2.02e-12;
         let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
         let missed: Vec<String> = v.missed().iter().map(|x| format!("{} {}", x.cell, x.entry)).collect();
-        assert_eq!(missed, vec!["nand3_1 arc B timing".to_string()]);
-        let x = verdict(&v, "nand3_1", "arc B timing");
+        assert_eq!(missed, vec!["nand3_1 arc B when A&C timing".to_string()]);
+        let x = verdict(&v, "nand3_1", "arc B when A&C timing");
         assert_eq!((x.table.as_str(), x.grid, x.point.name.as_str(), x.point.set.as_str()), ("cell_fall", Some([0, 0]), "corner-02", "corners"));
         assert!((x.worst_error - 2.02e-12).abs() < 1e-16 && x.allowed == 2e-12 && x.ratio > 1.0);
         let c2 = sets[1].points[2].point;
@@ -401,7 +406,7 @@ mod tests {
         r.arcs[0].out_after_input_rise = 1.8;
         r.arcs[0].out_after_input_fall = 0.0;
         let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
-        let x = verdict(&v, "nand2_1", "arc A timing");
+        let x = verdict(&v, "nand2_1", "arc A when B timing");
         assert!(!x.pass && x.ratio.is_infinite() && x.table == "timing_sense");
         assert_eq!(v.missed().len(), 1);
         // A non-finite direct value.

@@ -321,8 +321,8 @@ pub(crate) mod tests {
     #[test]
     fn missed_entries_and_the_list_agree_or_fail_named() {
         let models = crate::check::accuracy::fixtures::models();
-        let v = verdicts_for(&models, "h", &[("nand3_1", "arc B timing"), ("inv_4", "leakage when A")]);
-        let both = vec![ex("nand3_1", "arc B timing"), ex("inv_4", "leakage when A")];
+        let v = verdicts_for(&models, "h", &[("nand3_1", "arc B when A&C timing"), ("inv_4", "leakage when A")]);
+        let both = vec![ex("nand3_1", "arc B when A&C timing"), ex("inv_4", "leakage when A")];
         let (pass, rep) = compare_with_list(&v, &both).unwrap();
         assert!(pass, "{rep}");
         // A miss that the list does not hold.
@@ -332,17 +332,17 @@ pub(crate) mod tests {
         assert!(rep.contains("MISS not on UNMET.md but its verdict misses: inv_4 leakage when A: worst error 2.200e-12"), "{rep}");
         // A listed entry whose verdict passes.
         let mut more = both.clone();
-        more.push(ex("nand2_1", "arc A internal_power"));
+        more.push(ex("nand2_1", "arc A when B internal_power"));
         let (pass, rep) = compare_with_list(&v, &more).unwrap();
         assert!(!pass);
         assert_eq!(rep.matches("MISS").count(), 1, "{rep}");
-        assert!(rep.contains("MISS on UNMET.md but its verdict passes: nand2_1 arc A internal_power: worst error 1.000e-12"), "{rep}");
+        assert!(rep.contains("MISS on UNMET.md but its verdict passes: nand2_1 arc A when B internal_power: worst error 1.000e-12"), "{rep}");
     }
 
     #[test]
     fn a_verdicts_file_reads_back_and_its_checks_hold() {
         let models = crate::check::accuracy::fixtures::models();
-        let mut v = verdicts_for(&models, "h", &[("nand2_1", "arc A timing")]);
+        let mut v = verdicts_for(&models, "h", &[("nand2_1", "arc A when B timing")]);
         v.verdicts[0].ratio = f64::INFINITY;
         v.verdicts[0].worst_error = 2.0;
         v.verdicts[0].allowed = 0.0;
@@ -394,7 +394,7 @@ pub(crate) mod tests {
                 r.arcs[1].cell_fall.values[0][0] -= 2.5e-12;
             }
         };
-        let row = "| nand3_1 | arc B timing | 2.5 ps at the dVth corners | 5 % or 2 ps |";
+        let row = "| nand3_1 | arc B when A&C timing | 2.5 ps at the dVth corners | 5 % or 2 ps |";
         let c = gate_case("vgate", &[row], &models(), &plant, true);
         let kit = crate::deck::Kit::locate("sky130A").unwrap();
         let run = || crate::check::gates::run_one(&c.paths, &kit, "verdicts", 1);
@@ -408,11 +408,11 @@ pub(crate) mod tests {
         };
         let o = run();
         assert!(o.pass, "{}", o.report);
-        assert!(o.report.contains("PASS listed and its verdict misses: nand3_1 arc B timing: worst error 2.500e-12 s"), "{}", o.report);
+        assert!(o.report.contains("PASS listed and its verdict misses: nand3_1 arc B when A&C timing: worst error 2.500e-12 s"), "{}", o.report);
         // The miss is not listed.
         unmet(&[]);
         let o = run();
-        assert!(!o.pass && o.report.contains("MISS not on UNMET.md but its verdict misses: nand3_1 arc B timing: worst error 2.500e-12 s (allowed 2.000e-12 s, ratio 1.250) in cell_fall (0,0)"), "{}", o.report);
+        assert!(!o.pass && o.report.contains("MISS not on UNMET.md but its verdict misses: nand3_1 arc B when A&C timing: worst error 2.500e-12 s (allowed 2.000e-12 s, ratio 1.250) in cell_fall (0,0)"), "{}", o.report);
         // Listed, but the verdict passes.
         unmet(&[row, "| inv_4 | leakage when A | 9 % | 5 % or 1 pA |"]);
         let o = run();

@@ -152,12 +152,6 @@ pub fn timing_sense(cell: &CellDef, pin: &str) -> &'static str {
     cell.timing_sense(pin)
 }
 
-/// Gate area (sum of W*L, um^2) of the netlist: a stand-in for a layout
-/// area, which our netlists do not have; it only orders cells for mapping.
-pub fn gate_area(netlist: &crate::deck::Netlist) -> f64 {
-    netlist.devices.iter().map(|d| d.w * d.l).sum()
-}
-
 /// The greatest load the tables were characterised at (F): the output's
 /// max_capacitance, so no tool reads past the grid.
 pub fn max_load(r: &CellResult) -> Option<f64> {
@@ -172,9 +166,13 @@ pub fn max_load(r: &CellResult) -> Option<f64> {
 /// leaves the whole cell out of the written library (a cell without its pin
 /// capacitance is not usable), which the caller does: it never asks for
 /// this group then.
-pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Exclusion]) -> Group {
+pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: Option<f64>, ex: &[Exclusion]) -> Group {
     let mut c = Group::new("cell", &[def.name]);
-    c.push_attr("area", n((area * 1e4).round() / 1e4));
+    // The cell's footprint (um^2), cells::CellDef::area; the copies written
+    // only to be read back and compared carry none.
+    if let Some(area) = area {
+        c.push_attr("area", n(area));
+    }
     let leak_unit = h.leakage_power_unit;
     if !r.leakage.iter().any(|l| leakage_left_out(ex, def.name, &l.when)) {
         c.push_attr("cell_leakage_power", n(r.cell_leakage_power() / leak_unit));
@@ -261,7 +259,7 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Ex
 }
 
 /// A whole single-cell library.
-pub fn cell_library(lib_name: &str, def: &CellDef, r: &CellResult, h: &Header, area: f64, ex: &[Exclusion]) -> Group {
+pub fn cell_library(lib_name: &str, def: &CellDef, r: &CellResult, h: &Header, area: Option<f64>, ex: &[Exclusion]) -> Group {
     let a = &r.arcs[0].cell_rise;
     let mut lib = library_header(lib_name, h, a.index_1.len(), a.index_2.len());
     lib.push_group(cell_group(def, r, h, area, ex));

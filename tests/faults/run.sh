@@ -29,10 +29,10 @@ REFIT="nominal train fit validate predict"
 # patch | steps before the gate | gate | report text that must appear
 LEFT="MISS left out (its verdict misses), not on UNMET.md:"
 FAULTS=(
-  "beta-negated.patch|fit validate|corners|$LEFT nand2_1 arc B timing: worst error"
+  "beta-negated.patch|fit validate|corners|$LEFT nand2_1 arc B when A timing: worst error"
   "cache-key-drops-l.patch||cache|MISS x3 LrP"
   "cache-key-drops-w.patch||cache|MISS x5 WrP"
-  "power-swap.patch|validate|holdout|$LEFT nand2_1 arc A internal_power: worst error"
+  "power-swap.patch|validate|holdout|$LEFT nand2_1 arc A when B internal_power: worst error"
   "energy-unit.patch|validate|holdout|$LEFT inv_4 arc A internal_power: worst error"
   "nand2-nmos-length.patch||netlists|MISS nand2_1"
   "nand2-nmos-length.patch|$REFIT|entries|miss: nand2_1 B cell_fall"
