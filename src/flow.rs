@@ -323,12 +323,38 @@ pub fn merge(files: &[PathBuf], name: &str, output: &Path) -> Result<(), String>
     if !problems.is_empty() {
         return Err(format!("merged library fails the power-pin checks: {}", problems.join("; ")));
     }
-    write_atomic(output, &lib.to_string())
+    // The notes of the inputs (what made each: point, model, seeds, left-out
+    // entries), each line once, under a line naming the merge.
+    let mut notes = vec![format!("irsmith {} merge of {} per-cell files ({}) into library {name}; their notes follow", env!("CARGO_PKG_VERSION"), files.len(), files.iter().map(|f| f.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default()).collect::<Vec<_>>().join(", "))];
+    for f in files {
+        let text = std::fs::read_to_string(f).map_err(|e| format!("cannot read {}: {e}", f.display()))?;
+        for l in leading_comment(&text) {
+            if !notes.contains(&l) {
+                notes.push(l);
+            }
+        }
+    }
+    write_atomic(output, &format!("{}{lib}", crate::liberty::comment_block(&notes)))
+}
+
+/// The lines of a file's leading `/* ... */` block, without their ` * `.
+pub fn leading_comment(text: &str) -> Vec<String> {
+    let t = text.trim_start();
+    let Some(body) = t.strip_prefix("/*") else { return Vec::new() };
+    let Some(end) = body.find("*/") else { return Vec::new() };
+    body[..end].lines().map(|l| l.trim().trim_start_matches('*').trim().to_string()).filter(|l| !l.is_empty()).collect()
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn leading_comment_lines() {
+        assert_eq!(leading_comment("/*\n * a b\n * c\n */\nlibrary (x) {}"), ["a b", "c"]);
+        assert!(leading_comment("library (x) {}").is_empty());
+        assert!(leading_comment("/* open").is_empty());
+    }
 
     /// The greatest |E_VPB| of a cell, with VPB tables whose values are
     /// unequal and of both signs, in both orders: the magnitude of the most

@@ -86,6 +86,9 @@ enum Cmd {
     /// Compare training designs and fit choices on the selection set
     /// (needs results of the sets pool, select, edges and nominal).
     Study,
+    /// Write the compass (out/reports/coverage.md): one row per cell x arc
+    /// type x corner x format written, with its held-out and kit error.
+    Coverage,
     /// Run sign-off gates (all, or one by name).
     Check {
         #[arg(default_value = "all")]
@@ -148,6 +151,14 @@ fn run(cli: Cli) -> Result<(), String> {
             let text = irsmith::study::run_study(&paths)?;
             print!("{text}");
             flow::write_atomic(&paths.reports().join("study.txt"), &text)
+        }
+        Cmd::Coverage => {
+            let kit = irsmith::deck::Kit::locate(&cli.kit)?;
+            let text = irsmith::check::coverage::coverage(&paths, &kit)?;
+            let p = paths.reports().join("coverage.md");
+            flow::write_atomic(&p, &text)?;
+            println!("wrote {}", p.display());
+            Ok(())
         }
         Cmd::Check { gate, jobs } => irsmith::check::run_gates(&paths, &cli.kit, &gate, jobs),
     }

@@ -71,15 +71,15 @@ pub fn result_items(pred: &CellResult, direct: &CellResult, tag: &str) -> Result
     let mut out: Vec<(&'static str, Vec<Item>)> = CLASSES.iter().map(|c| (*c, Vec::new())).collect();
     let slot = |out: &mut Vec<(&'static str, Vec<Item>)>, c: &str| out.iter().position(|(n, _)| *n == c).expect("class");
     for d in &direct.arcs {
-        let p = pred.arc(&d.pin).ok_or_else(|| format!("{tag}: no predicted arc {}", d.pin))?;
+        let p = pred.arc(&d.label()).ok_or_else(|| format!("{tag}: no predicted arc {}", d.label()))?;
         for (class, _) in TABLE_CLASSES {
             let (tp, td) = (p.table(class).expect("class"), d.table(class).expect("class"));
             if tp.index_1 != td.index_1 || tp.index_2 != td.index_2 {
-                return Err(format!("{tag} {} {class}: grids differ", d.pin));
+                return Err(format!("{tag} {} {class}: grids differ", d.label()));
             }
             let k = slot(&mut out, class);
             for (i, j, v) in td.iter_points() {
-                out[k].1.push(Item::new(format!("{tag} {} {}->{class} ({i},{j})", direct.cell, d.pin), tp.values[i][j], v));
+                out[k].1.push(Item::new(format!("{tag} {} {}->{class} ({i},{j})", direct.cell, d.label()), tp.values[i][j], v));
             }
         }
     }

@@ -33,7 +33,7 @@ pub const KIT_POWER_MEDIAN: f64 = 0.40;
 /// cell is within the specification's figure (src/check/kit_gate.rs).
 pub const KIT_WIDER: &[(&str, f64)] = &[("cell_rise", 0.33)];
 
-pub const GATES: [&str; 10] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "kit", "entries", "path"];
+pub const GATES: [&str; 12] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "kit", "entries", "path", "coverage", "samples"];
 
 pub struct Outcome {
     pub gate: String,
@@ -69,6 +69,8 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
         "kit" => kit_gate(paths, kit, jobs),
         "path" => path_gate(paths, kit),
         "entries" => entries_gate(paths, kit, jobs),
+        "coverage" => super::coverage::coverage_gate(paths, kit),
+        "samples" => super::samples::samples_gate(paths),
         other => Err(format!("unknown gate '{other}' (known: {})", GATES.join(", "))),
     };
     match r {

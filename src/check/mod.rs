@@ -1,11 +1,13 @@
 //! The sign-off gates (`irsmith check`) and what they compare with.
 pub mod accuracy;
 pub mod compare;
+pub mod coverage;
 pub mod entry;
 pub mod gates;
 pub mod independent;
 pub mod kit_gate;
 pub mod path;
+pub mod samples;
 pub mod sim_gates;
 pub mod sta;
 pub mod synth;

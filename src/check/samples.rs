@@ -1,0 +1,171 @@
+//! The committed samples (samples/): the merged Liberty of the nominal
+//! point and of one variant point, as `make` writes them. The `samples`
+//! gate compares the fresh files with them value by value, so a change of
+//! any number shows in review (`make samples` copies the fresh ones in).
+//!
+//! Tolerance: a number agrees when |a - b| <= 1e-4 * max(|a|, |b|) + 1e-9
+//! (in the file's own units: ns, pF, pJ, nW). Why: the same ngspice on the
+//! same decks gives the same records on this machine (two runs of `make`
+//! wrote identical files), but another host's libm may round a last bit
+//! otherwise, and ngspice's time-step control (reltol 1e-4) can carry such
+//! a bit into a delay at its own tolerance; 1e-4 is that tolerance, far
+//! below any change of a deck, a model or the fit (the planted faults move
+//! values by tens of percent). Every other item (names, strings, the
+//! structure of groups) must be equal, except the comment block.
+use super::gates::Outcome;
+use crate::flow::Paths;
+use crate::liberty::ast::{Group, Item, Value};
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+pub const REL_TOL: f64 = 1e-4;
+pub const ABS_TOL: f64 = 1e-9;
+
+/// The variant of the committed variant sample, as `make` predicts it.
+pub const SAMPLE_VARIANT: &str = "vtp50_vtn0_lp1_ln1p05_wp1_wn1";
+
+/// (committed sample under the root, the fresh file under the output folder).
+pub fn sample_pairs(paths: &Paths) -> Vec<(PathBuf, PathBuf)> {
+    vec![
+        (paths.root.join("samples").join(super::gates::MERGED_LIB), paths.lib_dir().join(super::gates::MERGED_LIB)),
+        (paths.root.join("samples").join(format!("irsmith_{SAMPLE_VARIANT}.lib")), paths.variant_lib_dir(SAMPLE_VARIANT).join(format!("irsmith_{SAMPLE_VARIANT}.lib"))),
+    ]
+}
+
+fn numbers_of(v: &Value) -> Option<Vec<f64>> {
+    match v {
+        Value::Number(x) => Some(vec![*x]),
+        Value::Str(s) => s.split(',').map(|p| p.trim().parse::<f64>().ok()).collect(),
+        Value::Word(_) => None,
+    }
+}
+
+/// Whether two numbers agree under the samples' tolerance.
+pub fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() <= REL_TOL * a.abs().max(b.abs()) + ABS_TOL
+}
+
+fn value_diff(path: &str, a: &Value, b: &Value, out: &mut Vec<String>) {
+    match (numbers_of(a), numbers_of(b)) {
+        (Some(x), Some(y)) if x.len() == y.len() && matches!((a, b), (Value::Number(_), Value::Number(_)) | (Value::Str(_), Value::Str(_))) => {
+            for (k, (p, q)) in x.iter().zip(&y).enumerate() {
+                if !close(*p, *q) {
+                    out.push(format!("{path}[{k}]: sample {p:e}, this run {q:e}"));
+                }
+            }
+        }
+        _ => {
+            if a != b {
+                out.push(format!("{path}: sample {a}, this run {b}"));
+            }
+        }
+    }
+}
+
+/// Every difference between two Liberty trees, by path, item by item.
+pub fn tree_diff(path: &str, a: &Group, b: &Group, out: &mut Vec<String>) {
+    let here = format!("{path}/{}({})", a.name, a.args.join(","));
+    if a.name != b.name || a.args != b.args {
+        out.push(format!("{here}: this run has {}({}) here", b.name, b.args.join(",")));
+        return;
+    }
+    if a.items.len() != b.items.len() {
+        out.push(format!("{here}: {} items in the sample, {} in this run", a.items.len(), b.items.len()));
+    }
+    for (x, y) in a.items.iter().zip(&b.items) {
+        match (x, y) {
+            (Item::Attr(n, v), Item::Attr(m, w)) if n == m => value_diff(&format!("{here}/{n}"), v, w, out),
+            (Item::Complex(n, v), Item::Complex(m, w)) if n == m => {
+                if v.len() != w.len() {
+                    out.push(format!("{here}/{n}: {} values in the sample, {} in this run", v.len(), w.len()));
+                }
+                for (k, (p, q)) in v.iter().zip(w).enumerate() {
+                    value_diff(&format!("{here}/{n}#{k}"), p, q, out);
+                }
+            }
+            (Item::Group(g), Item::Group(h)) => tree_diff(&here, g, h, out),
+            _ => out.push(format!("{here}: items differ in kind or name ({} against {})", item_name(x), item_name(y))),
+        }
+    }
+}
+
+fn item_name(i: &Item) -> String {
+    match i {
+        Item::Attr(n, _) | Item::Complex(n, _) => n.clone(),
+        Item::Group(g) => format!("{}({})", g.name, g.args.join(",")),
+    }
+}
+
+fn read(p: &Path) -> Result<Group, String> {
+    crate::liberty::read_liberty(p).map_err(|e| e.to_string())
+}
+
+/// The gate over both samples.
+pub fn samples_gate(paths: &Paths) -> Result<Outcome, String> {
+    let mut report = format!("the committed samples against this run's merged libraries, value by value (|a - b| <= {REL_TOL:e} x the larger + {ABS_TOL:e} in the file's units; all else equal)\n");
+    let mut pass = true;
+    for (sample, fresh) in sample_pairs(paths) {
+        let (a, b) = (read(&sample)?, read(&fresh)?);
+        let mut d = Vec::new();
+        tree_diff("", &a, &b, &mut d);
+        let _ = writeln!(report, "{} {} against {}: {}", if d.is_empty() { "PASS" } else { "MISS" }, sample.display(), fresh.display(), if d.is_empty() { "every value agrees".to_string() } else { format!("{} differences", d.len()) });
+        for x in d.iter().take(20) {
+            let _ = writeln!(report, "  {x}");
+        }
+        pass &= d.is_empty();
+    }
+    if !pass {
+        let _ = writeln!(report, "run `make samples` and commit samples/ when the change is meant");
+    }
+    Ok(Outcome { gate: "samples".into(), pass, report })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::parse::parse_liberty;
+
+    const LIB: &str = r#"library (l) { time_unit : "1ns"; cell (c) { area : 5.0048; pin (Y) { function : "(!A)"; timing () { related_pin : "A"; when : "B"; cell_rise (del) { index_1 ("0.01, 0.02"); values ("0.100, 0.200", "0.300, 0.400"); } } } } }"#;
+
+    fn diff(b: &str) -> Vec<String> {
+        let mut d = Vec::new();
+        tree_diff("", &parse_liberty(LIB, "a").unwrap(), &parse_liberty(b, "b").unwrap(), &mut d);
+        d
+    }
+
+    #[test]
+    fn equal_files_agree() {
+        assert!(diff(LIB).is_empty());
+    }
+
+    /// One value just past the tolerance, each way, fails naming it; just
+    /// inside passes.
+    #[test]
+    fn one_value_just_past_the_tolerance_fails_alone() {
+        for (v, bad) in [("0.30004", true), ("0.29996", true), ("0.30002", false), ("0.29998", false)] {
+            let d = diff(&LIB.replace("0.300,", &format!("{v},")));
+            assert_eq!(!d.is_empty(), bad, "{v}: {d:?}");
+            if bad {
+                assert_eq!(d.len(), 1);
+                assert!(d[0].contains("cell_rise(del)/values#1[0]"), "{}", d[0]);
+            }
+        }
+        let d = diff(&LIB.replace("5.0048", "5.0058"));
+        assert!(d.len() == 1 && d[0].contains("area"), "{d:?}");
+    }
+
+    #[test]
+    fn other_strings_structure_or_a_non_number_fail() {
+        assert!(!diff(&LIB.replace(r#"when : "B""#, r#"when : "!B""#)).is_empty());
+        assert!(!diff(&LIB.replace(r#"related_pin : "A"; "#, "")).is_empty());
+        assert!(!diff(&LIB.replace("0.400", "abc")).is_empty());
+        assert!(!diff(&LIB.replace(r#"values ("0.100, 0.200", "0.300, 0.400")"#, r#"values ("0.100, 0.200")"#)).is_empty());
+    }
+
+    #[test]
+    fn a_missing_sample_or_fresh_file_fails() {
+        let d = std::env::temp_dir().join(format!("irsmith-samples-{}", std::process::id()));
+        let paths = Paths::new(&d.join("root"), &d.join("out"), &d.join("cache"));
+        assert!(samples_gate(&paths).is_err());
+    }
+}
