@@ -123,10 +123,12 @@ pub fn read_models(path: &Path) -> Result<Vec<CellModel>, String> {
 /// Run one point set for the cells; write results/<set>.json and return the
 /// pool's counts.
 pub fn characterise(paths: &Paths, kit: &str, cells: Vec<&'static CellDef>, set: &str, jobs: usize, progress: bool) -> Result<PoolStats, String> {
+    let cache = Cache::new(&paths.cache);
+    cache.probe()?;
     let kit = Kit::locate(kit)?;
     let (setup, _, _) = Setup::from_kit(kit, &paths.root, cells)?;
     let points = point_set(set)?;
-    let pool = Pool { workers: jobs, run_root: paths.runs.clone(), cache: Cache::new(&paths.cache), progress };
+    let pool = Pool { workers: jobs, run_root: paths.runs.clone(), cache, progress };
     let (results, stats) = setup.run(&pool, &points).map_err(|e| e.join("\n"))?;
     write_atomic(&paths.results(set), &serde_json::to_string(&results).map_err(|e| e.to_string())?)?;
     Ok(stats)

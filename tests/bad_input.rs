@@ -110,3 +110,25 @@ fn garbled_liberty_header() {
     assert!(err.contains(name) && err.contains("time_unit"), "{err}");
     assert_eq!(snapshot(&cache), before, "the cache changed");
 }
+
+/// A cache folder that cannot be written stops `characterise` and
+/// `validate` before any job, with an error naming the folder, and nothing
+/// is written to the results. The folder sits under a regular file, so
+/// this holds when the tests run as root too (a read-only mode would not
+/// stop root's writes).
+#[test]
+fn unwritable_cache_folder() {
+    let d = scratch("cache");
+    std::fs::write(d.join("file"), "a regular file").unwrap();
+    let cache = d.join("file").join("cache");
+    let (ok, err) = irsmith(root(), &d.join("out"), &cache, "sky130A", &[]);
+    assert!(!ok);
+    assert!(err.contains(&format!("the cache folder {} cannot be written", cache.display())), "{err}");
+    assert!(!d.join("out").join("results").exists(), "results were written");
+    let o = Command::new(env!("CARGO_BIN_EXE_irsmith"))
+        .args(["--root", root().to_str().unwrap(), "--out", d.join("out").to_str().unwrap(), "--cache", cache.to_str().unwrap(), "validate", "-j", "1"])
+        .output()
+        .unwrap();
+    let err = String::from_utf8_lossy(&o.stderr);
+    assert!(!o.status.success() && err.contains(&format!("the cache folder {} cannot be written", cache.display())), "{err}");
+}

@@ -269,6 +269,8 @@ pub fn judge_sets(models: &[CellModel], model_sha256: &str, header: &liberty::He
 /// out/verdicts.json atomically. Returns the verdicts and one line per set
 /// run.
 pub fn validate(paths: &Paths, kit: &str, jobs: usize) -> Result<(VerdictsFile, Vec<String>), String> {
+    // Every set runs through the cache: an unwritable one fails here, first.
+    crate::sim::cache::Cache::new(&paths.cache).probe()?;
     let (models, hash) = crate::flow::read_model_file(&paths.model()).map(|(f, sha)| (f.cells, sha))?;
     if models.is_empty() {
         return Err(format!("{} holds no cell: nothing to validate", paths.model().display()));

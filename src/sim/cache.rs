@@ -96,6 +96,39 @@ impl Cache {
         std::fs::rename(&tmp, &p)
     }
 
+    /// Make sure entries can be stored: create the folder, write a probe
+    /// file and rename it into place the way `put` stores an entry, then
+    /// remove it. A folder that is read-only, full or under a file fails
+    /// here, naming the folder, before any job runs; without this, every
+    /// job of a long run would warn once and nothing would be cached.
+    pub fn probe(&self) -> Result<(), String> {
+        use std::io::Write;
+        use std::sync::atomic::{AtomicUsize, Ordering};
+        static PROBES: AtomicUsize = AtomicUsize::new(0);
+        let fail = |what: &str, e: std::io::Error| format!("the cache folder {} cannot be written ({what}: {e}); give a writable folder with --cache", self.dir.display());
+        std::fs::create_dir_all(&self.dir).map_err(|e| fail("cannot create it", e))?;
+        // Unique per process and call: other processes may share the folder.
+        let n = PROBES.fetch_add(1, Ordering::Relaxed);
+        let name = format!(".probe.{}.{n}", std::process::id());
+        let tmp = self.dir.join(format!("{name}.tmp"));
+        let probe = self.dir.join(&name);
+        let write = || -> std::io::Result<()> {
+            let mut f = std::fs::File::create(&tmp)?;
+            f.write_all(b"irsmith cache probe\n")?;
+            // A full disk may only refuse the bytes when they are flushed.
+            f.sync_all()
+        };
+        if let Err(e) = write() {
+            let _ = std::fs::remove_file(&tmp);
+            return Err(fail("cannot write a file in it", e));
+        }
+        if let Err(e) = std::fs::rename(&tmp, &probe) {
+            let _ = std::fs::remove_file(&tmp);
+            return Err(fail("cannot rename a file in it", e));
+        }
+        std::fs::remove_file(&probe).map_err(|e| fail("cannot remove a file from it", e))
+    }
+
     /// Number of entries (for reports and tests).
     pub fn len(&self) -> usize {
         count_json(&self.dir)
@@ -163,6 +196,27 @@ mod tests {
         std::fs::write(&p, &t[..t.len() / 2]).unwrap();
         assert_eq!(c.get(&key), None);
         let _ = std::fs::remove_dir_all(&c.dir);
+    }
+
+    /// A cache folder that cannot be written fails the probe, naming the
+    /// folder. Tests may run as root, where a read-only mode does not stop
+    /// writes, so the folder is put under a regular file: creating it
+    /// fails for every user.
+    #[test]
+    fn probe_fails_on_a_folder_that_cannot_be_written_and_leaves_nothing() {
+        let d = tmpdir("probe");
+        std::fs::create_dir_all(&d).unwrap();
+        let file = d.join("file");
+        std::fs::write(&file, "a regular file").unwrap();
+        let bad = Cache::new(file.join("cache"));
+        let e = bad.probe().unwrap_err();
+        assert!(e.contains(&bad.dir.display().to_string()) && e.contains("cannot be written"), "{e}");
+        // A writable folder passes and is left as it was: no probe file stays.
+        let good = Cache::new(d.join("cache"));
+        good.probe().unwrap();
+        good.probe().unwrap();
+        assert_eq!(std::fs::read_dir(&good.dir).unwrap().count(), 0, "the probe left a file behind");
+        let _ = std::fs::remove_dir_all(&d);
     }
 
     #[test]

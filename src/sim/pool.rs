@@ -41,6 +41,8 @@ impl Pool {
     /// order together with their labels.
     pub fn run(&self, mut jobs: Vec<Job>) -> Result<(Vec<(JobLabel, Result<Records, SimError>)>, PoolStats), String> {
         jobs.sort_by(|a, b| a.label.cmp(&b.label));
+        // An unwritable cache fails the run before any job, not once per job.
+        self.cache.probe()?;
         let version = ngspice_version()?;
         let t0 = std::time::Instant::now();
         let n = jobs.len();
@@ -106,5 +108,26 @@ impl Pool {
             wall_s: t0.elapsed().as_secs_f64(),
         };
         Ok((results, stats))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A pool whose cache folder cannot be written fails before any job
+    /// (the folder sits under a regular file, so this holds for root too).
+    #[test]
+    fn unwritable_cache_fails_the_run_naming_the_folder() {
+        let d = std::env::temp_dir().join(format!("irsmith-pool-test-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        std::fs::write(d.join("file"), "a regular file").unwrap();
+        let cache = d.join("file").join("cache");
+        let pool = Pool { workers: 1, run_root: d.join("runs"), cache: Cache::new(&cache), progress: false };
+        let e = pool.run(Vec::new()).err().expect("an unwritable cache is an error");
+        assert!(e.contains(&cache.display().to_string()) && e.contains("cannot be written"), "{e}");
+        assert!(!d.join("runs").exists(), "no job ran");
+        let _ = std::fs::remove_dir_all(&d);
     }
 }
