@@ -121,14 +121,33 @@ impl Group {
     }
 }
 
-/// Shortest text that reads back to the same f64; exponent form only where
-/// plain decimals would run long.
+/// Significant digits of every number written to Liberty. The tightest
+/// comparison of written Liberty numbers in the project is 1e-6 relative
+/// (the written table indexes against the direct run's grid in
+/// check::validate::same_grid, and max_capacitance in the entries gate's
+/// PROJECT_TOLERANCES); 7 digits round by at most 5e-7 relative, inside it,
+/// where 6 would round by up to 5e-6. The kit's grids have at most 6
+/// significant digits, so they are written back exactly.
+pub const SIGNIFICANT_DIGITS: usize = 7;
+
+/// A number rounded to SIGNIFICANT_DIGITS, in its shortest text (so 25 is
+/// `25` and 0.12247399999999999 is `0.122474`); exponent form only where
+/// plain decimals would run long. Small and negative values keep their
+/// digits: the count is of significant digits, not of decimal places.
 pub fn format_number(x: f64) -> String {
-    let a = x.abs();
-    if a == 0.0 || (1e-4..1e15).contains(&a) {
-        format!("{x}")
+    if x == 0.0 {
+        // -0 too: no sign on a zero.
+        return "0".to_string();
+    }
+    // The exponent form rounds to the digits wanted; reading it back gives
+    // the f64 nearest to the rounded decimal, whose shortest text is that
+    // decimal with its trailing zeros dropped.
+    let r: f64 = format!("{:.*e}", SIGNIFICANT_DIGITS - 1, x).parse().unwrap_or(x);
+    let a = r.abs();
+    if (1e-4..1e15).contains(&a) {
+        format!("{r}")
     } else {
-        format!("{x:e}")
+        format!("{r:e}")
     }
 }
 
@@ -237,14 +256,50 @@ mod tests {
 
     #[test]
     fn numbers_keep_their_value_in_text() {
+        // Numbers of 7 significant digits or fewer read back exactly.
         for x in [
-            0.0, 1.0, -0.5, 0.0005, 0.563059, 1e-20, 1.5e-5, 25.0, 1e16, -3.25e-12,
+            0.0, 1.0, -0.5, 0.0005, 0.563059, 1e-20, 1.5e-5, 25.0, 1e16, -3.25e-12, 0.0230506, 1234567.0,
         ] {
             let s = format_number(x);
             assert_eq!(s.parse::<f64>().unwrap(), x, "{s}");
         }
         assert_eq!(format_number(25.0), "25");
+        assert_eq!(format_number(-0.0), "0");
         assert_eq!(format_number(1e-20), "1e-20");
+    }
+
+    /// 7 significant digits, whatever the size or sign: the float noise of
+    /// a unit conversion goes, the digits of small and negative values stay.
+    #[test]
+    fn numbers_are_written_with_seven_significant_digits() {
+        for (x, text) in [
+            (0.12247399999999999, "0.122474"),
+            (0.122474e-9 / 1e-9, "0.122474"),
+            (1.2345678, "1.234568"),
+            (-1.2345678, "-1.234568"),
+            (0.00012345678, "0.0001234568"),
+            (1.2345678e-5, "1.234568e-5"),
+            (-9.87654321e-14, "-9.876543e-14"),
+            (3.0000004e-15, "3e-15"),
+            (3.0000005e-15, "3.000001e-15"),
+            (1.8, "1.8"),
+            (100.0, "100"),
+            (25.0, "25"),
+            (123456789.0, "123456800"),
+            (1e16, "1e16"),
+        ] {
+            assert_eq!(format_number(x), text, "{x:e}");
+        }
+        // The rounding stays inside the tightest comparison of written
+        // numbers (1e-6 relative), over many mantissas and exponents.
+        let mut x = 1.0000004999e-18;
+        while x < 1e18 {
+            for v in [x, -x] {
+                let back: f64 = format_number(v).parse().unwrap();
+                assert!(((back - v) / v).abs() <= 5.0000001e-7, "{v:e} -> {back:e}");
+            }
+            x *= 1.37731;
+        }
     }
 
     #[test]

@@ -568,10 +568,32 @@ pub(crate) mod tests {
         assert!(h.switching_power_split_model);
     }
 
+    /// The kit's tree reads back from the writer's text with the same
+    /// groups, attributes and strings, and every bare number rounded to the
+    /// writer's significant digits (ast::format_number), nothing else.
     #[test]
     fn kit_round_trips_through_the_writer() {
+        fn rounded(g: &Group) -> Group {
+            let num = |v: &Value| match v {
+                Value::Number(x) => Value::Number(format_number(*x).parse().unwrap()),
+                other => other.clone(),
+            };
+            let items = g
+                .items
+                .iter()
+                .map(|it| match it {
+                    Item::Attr(n, v) => Item::Attr(n.clone(), num(v)),
+                    Item::Complex(n, vs) => Item::Complex(n.clone(), vs.iter().map(num).collect()),
+                    Item::Group(sub) => Item::Group(rounded(sub)),
+                })
+                .collect();
+            Group { name: g.name.clone(), args: g.args.clone(), items }
+        }
         let (lib, _) = kit();
         let written = lib.to_string();
-        assert_eq!(&parse_liberty(&written, "kit written").unwrap(), lib);
+        let back = parse_liberty(&written, "kit written").unwrap();
+        assert_eq!(back, rounded(lib));
+        // Written again, the text does not change.
+        assert_eq!(back.to_string(), written);
     }
 }

@@ -287,6 +287,18 @@ mod tests {
         assert_eq!(max_load(&mk(vec![])), None);
     }
 
+    /// The per-cell writer rounds every table number to the Liberty
+    /// format's significant digits: a grid point that gained float noise in
+    /// the unit conversion is written as the kit wrote it, and small and
+    /// negative energies keep their digits.
+    #[test]
+    fn table_numbers_are_written_with_the_liberty_digits() {
+        let slew = 0.122474e-9;
+        assert_ne!(format!("{}", slew / 1e-9), "0.122474", "the conversion no longer adds noise; pick another value");
+        assert_eq!(list(&[0.01e-9, slew, 1.5e-9], 1e-9), Value::Str("0.01, 0.122474, 1.5".into()));
+        assert_eq!(list(&[-3.7983e-15, 1.23456789e-20, 2e-12], 1e-12), Value::Str("-0.0037983, 1.234568e-8, 2".into()));
+    }
+
     #[test]
     fn unit_words() {
         assert_eq!(unit_text(1e-9, "s"), "1ns");
