@@ -153,7 +153,7 @@ fn axis_of(variable: &str) -> Option<Axis> {
 }
 
 /// The numbers of an index or values row: quoted comma lists or bare numbers.
-fn numbers(vals: &[Value]) -> Result<Vec<f64>, String> {
+pub(crate) fn numbers(vals: &[Value]) -> Result<Vec<f64>, String> {
     let mut out = Vec::new();
     for v in vals {
         match v {

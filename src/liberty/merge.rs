@@ -9,7 +9,8 @@
 use std::collections::HashMap;
 use std::path::Path;
 
-use super::ast::{Group, Item, Value};
+use super::ast::{format_number, Group, Item, Value};
+use super::cell::numbers;
 use super::error::LibertyError;
 use super::parse::read_liberty;
 
@@ -122,7 +123,62 @@ fn header_difference(a: &Group, b: &Group, a_label: &str) -> Option<String> {
     None
 }
 
+/// The complex attributes that hold a table's numbers.
+const TABLE_ATTRS: &[&str] = &["index_1", "index_2", "index_3", "values"];
+
+/// A group as its path names it: `cell_rise ("del_1_7_7")`, and a timing
+/// or internal_power group by its related_pin, as they have no name.
+fn group_label(g: &Group) -> String {
+    let args = g.args.iter().map(|a| format!("\"{a}\"")).collect::<Vec<_>>().join(", ");
+    match g.attr("related_pin").and_then(Value::as_str) {
+        Some(p) if g.args.is_empty() => format!("{} (related_pin {p})", g.name),
+        _ => format!("{} ({args})", g.name),
+    }
+}
+
+/// Read every number of every index and values attribute in `g` and below
+/// and write it back in the project's number format (ast::format_number),
+/// so the merged file holds numbers only, written one way. A piece that is
+/// not a number fails, naming the cell (or the header), the group path,
+/// the attribute and its text; it is never passed through for a tool to
+/// warn about.
+fn renumber_tables(g: &mut Group, cell: Option<&str>, path: &mut Vec<String>) -> Result<(), String> {
+    for it in g.items.iter_mut() {
+        match it {
+            Item::Complex(n, vs) if TABLE_ATTRS.contains(&n.as_str()) => {
+                for v in vs.iter_mut() {
+                    let xs = numbers(std::slice::from_ref(v)).map_err(|e| {
+                        let place = match cell {
+                            Some(c) => format!("cell `{c}`"),
+                            None => "library header".to_string(),
+                        };
+                        format!("{place}, group {}: {n}: {e}", path.join(" / "))
+                    })?;
+                    *v = match v {
+                        Value::Number(_) => Value::Number(xs[0]),
+                        _ => Value::Str(xs.iter().map(|x| format_number(*x)).collect::<Vec<_>>().join(", ")),
+                    };
+                }
+            }
+            Item::Group(sub) => {
+                let cell = if sub.name == "cell" && cell.is_none() { Some(sub.arg().to_string()) } else { cell.map(str::to_string) };
+                path.push(group_label(sub));
+                renumber_tables(sub, cell.as_deref(), path)?;
+                path.pop();
+            }
+            _ => {}
+        }
+    }
+    Ok(())
+}
+
 fn merge_labelled(libs: &[Group], labels: &[String], name: &str) -> Result<Group, LibertyError> {
+    let mut libs = libs.to_vec();
+    for (lib, label) in libs.iter_mut().zip(labels) {
+        let mut path = vec![group_label(lib)];
+        renumber_tables(lib, None, &mut path).map_err(|m| LibertyError::new(label, m))?;
+    }
+    let libs = &libs[..];
     let Some(first) = libs.first() else {
         return Err(LibertyError::new(name, "no libraries to merge"));
     };
@@ -356,6 +412,49 @@ mod tests {
             .unwrap_err()
             .to_string()
             .contains("no libraries"));
+    }
+
+    /// A piece of a table that is not a number fails the merge, naming the
+    /// file, the cell, the group and the text; one bad table among good
+    /// ones is enough.
+    #[test]
+    fn a_table_value_that_is_not_a_number_fails_naming_file_cell_group_and_text() {
+        let table = |values: &str| {
+            format!(
+                "pin (\"Y\") {{ direction : output; timing () {{ related_pin : \"A\"; cell_rise (\"del_2\") {{ index_1(\"1, 2\"); values({values}); }} }} }}"
+            )
+        };
+        let with_cell = |name: &str, body: &str| {
+            let cell = format!("{name}_c");
+            let text = lib(name, "", &[&cell]);
+            let plain = format!("cell (\"{cell}\") {{ area : 1; }}");
+            assert!(text.contains(&plain));
+            text.replace(&plain, &format!("cell (\"{cell}\") {{ area : 1; {body} }}"))
+        };
+        let dir = std::env::temp_dir().join(format!("irsmith-merge-nan-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let (pa, pb) = (dir.join("a.lib"), dir.join("b.lib"));
+        std::fs::write(&pa, with_cell("a", &table("\"0.1, 0.2\""))).unwrap();
+        std::fs::write(&pb, with_cell("b", &table("\"0.1, abc\""))).unwrap();
+        let e = merge_library_files(&[&pa, &pb], "m").unwrap_err();
+        assert_eq!(e.label, pb.display().to_string(), "{e}");
+        for part in ["cell `b_c`", "cell_rise (\"del_2\")", "timing (related_pin A)", "values", "`abc`", "\"0.1, abc\""] {
+            assert!(e.message.contains(part), "{part}: {e}");
+        }
+        // In the other order the bad file is still the one named.
+        let e = merge_library_files(&[&pb, &pa], "m").unwrap_err();
+        assert_eq!(e.label, pb.display().to_string(), "{e}");
+        // An index too, and a bare word.
+        std::fs::write(&pb, with_cell("b", &table("\"0.1, 0.2\"")).replace("index_1(\"1, 2\")", "index_1(\"1, 2x\")")).unwrap();
+        let e = merge_library_files(&[&pa, &pb], "m").unwrap_err();
+        assert!(e.message.contains("index_1") && e.message.contains("`2x`"), "{e}");
+        std::fs::write(&pb, with_cell("b", &table("\"0.1\", nan"))).unwrap();
+        assert!(merge_library_files(&[&pa, &pb], "m").is_err());
+        // Good numbers pass and are written in the project's format.
+        std::fs::write(&pb, with_cell("b", &table("\"0.12247399999999999, 2.50\""))).unwrap();
+        let m = merge_library_files(&[&pa, &pb], "m").unwrap();
+        assert!(m.to_string().contains("values(\"0.122474, 2.5\")"), "{m}");
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 
     #[test]
