@@ -1,6 +1,7 @@
 //! Bad input gets a clear error that names the input and leaves the cache
-//! unchanged: a wrong kit name (the made-up `nokit`), a missing ngspice, a
-//! garbled netlist and a garbled Liberty header.
+//! unchanged: a wrong kit name (the made-up `nokit`), a missing ngspice, an
+//! ngspice of another release, a garbled netlist, a garbled Liberty header
+//! and a cache folder that cannot be written.
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -69,6 +70,24 @@ fn missing_ngspice() {
     assert!(!ok);
     assert!(err.contains("cannot run ngspice") && err.contains("/nonexistent/ngspice"), "{err}");
     assert_eq!(snapshot(&cache), before, "the cache changed");
+}
+
+/// An ngspice of another release (a stub script written here that prints
+/// ngspice-44's banner for `-v`) is refused, naming the release found, and
+/// the cache is left as it was.
+#[test]
+fn ngspice_of_another_release() {
+    use std::os::unix::fs::PermissionsExt;
+    let d = scratch("ngspice44");
+    let (cache, before) = seeded_cache(&d);
+    let stub = d.join("ngspice");
+    std::fs::write(&stub, "#!/bin/sh\necho '******'\necho '** ngspice-44 : Circuit level simulation program'\necho '******'\nexit 0\n").unwrap();
+    std::fs::set_permissions(&stub, std::fs::Permissions::from_mode(0o755)).unwrap();
+    let (ok, err) = irsmith(root(), &d.join("out"), &cache, "sky130A", &[("IRSMITH_NGSPICE", stub.to_str().unwrap())]);
+    assert!(!ok);
+    assert!(err.contains("is ngspice 44 ('ngspice-44 : Circuit level simulation program')") && err.contains("needs ngspice 45") && err.contains(stub.to_str().unwrap()), "{err}");
+    assert_eq!(snapshot(&cache), before, "the cache changed");
+    assert!(!d.join("out").join("results").exists(), "results were written");
 }
 
 #[test]

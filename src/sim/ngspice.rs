@@ -66,7 +66,35 @@ pub fn ngspice_bin() -> String {
     std::env::var("IRSMITH_NGSPICE").unwrap_or_else(|_| "ngspice".to_string())
 }
 
-/// `ngspice -v` output, part of every cache key. Fails if ngspice is missing.
+/// The ngspice release the project runs: its decks, measures and cached
+/// results were made with it.
+pub const NGSPICE_MAJOR: u32 = 45;
+
+/// The release `ngspice -v` names (`ngspice-45`, `ngspice-45.2`): its
+/// major number and the line that names it.
+pub fn version_major(text: &str) -> Result<(u32, String), String> {
+    for l in text.lines() {
+        let Some(at) = l.find("ngspice-") else { continue };
+        let digits: String = l[at + "ngspice-".len()..].chars().take_while(|c| c.is_ascii_digit()).collect();
+        if let Ok(m) = digits.parse::<u32>() {
+            return Ok((m, l.trim().trim_matches('*').trim().to_string()));
+        }
+    }
+    Err(format!("no line names an ngspice release (ngspice-<number>): {}", tail(text, 3).replace('\n', " / ")))
+}
+
+/// Accept `ngspice -v` output of release NGSPICE_MAJOR only; another
+/// release is refused, naming what was found.
+pub fn check_version(bin: &str, text: &str) -> Result<(), String> {
+    let (major, line) = version_major(text).map_err(|e| format!("'{bin} -v': {e}; irsmith needs ngspice {NGSPICE_MAJOR}"))?;
+    if major != NGSPICE_MAJOR {
+        return Err(format!("'{bin}' is ngspice {major} ('{line}'); irsmith needs ngspice {NGSPICE_MAJOR}: install it or set IRSMITH_NGSPICE to its binary"));
+    }
+    Ok(())
+}
+
+/// `ngspice -v` output, part of every cache key. Fails if ngspice is
+/// missing or is not release NGSPICE_MAJOR.
 pub fn ngspice_version() -> Result<String, String> {
     static V: OnceLock<Result<String, String>> = OnceLock::new();
     V.get_or_init(|| {
@@ -80,6 +108,7 @@ pub fn ngspice_version() -> Result<String, String> {
         if !out.status.success() || !text.contains("ngspice") {
             return Err(format!("'{bin} -v' did not identify ngspice (status {:?}): {}", out.status.code(), tail(&text, 3)));
         }
+        check_version(&bin, &text)?;
         // Keep the identifying lines only; drop build dates that vary by binary? No:
         // a different binary is a different simulator, so the whole text counts.
         Ok(text)
@@ -159,5 +188,29 @@ fn more(v: &[String]) -> String {
         format!(" (and {} more)", v.len() - 1)
     } else {
         String::new()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const V45: &str = "******\n** ngspice-45 : Circuit level simulation program\n** Compiled with KLU Direct Linear Solver\n******\n";
+
+    #[test]
+    fn only_release_45_is_accepted_and_another_is_named() {
+        assert_eq!(version_major(V45).unwrap(), (45, "ngspice-45 : Circuit level simulation program".to_string()));
+        assert!(check_version("ngspice", V45).is_ok());
+        assert!(check_version("ngspice", &V45.replace("ngspice-45 ", "ngspice-45.2 ")).is_ok());
+        // Just below and just above, and a far one.
+        for other in [44, 46, 4, 450] {
+            let e = check_version("/x/ngspice", &V45.replace("ngspice-45 ", &format!("ngspice-{other} "))).unwrap_err();
+            assert!(e.contains(&format!("is ngspice {other} ('ngspice-{other} :")) && e.contains("needs ngspice 45") && e.contains("/x/ngspice"), "{e}");
+        }
+        // No release named at all: refused, not taken for 45.
+        for text in ["** ngspice : Circuit level simulation program\n", "", "** ngspice-x1\n"] {
+            let e = check_version("ngspice", text).unwrap_err();
+            assert!(e.contains("no line names an ngspice release"), "{e}");
+        }
     }
 }
