@@ -81,11 +81,54 @@ pub fn point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
 
 pub const SETS: [&str; 4] = ["nominal", "train", "holdout", "corners"];
 
+/// The cells named on the command line, each once, in the order first
+/// named (`--cells inv_4,inv_4` runs inv_4 once); every cell when none is
+/// named.
 pub fn select_cells(names: &[String]) -> Result<Vec<&'static CellDef>, String> {
     if names.is_empty() {
         return Ok(cells::CELLS.iter().collect());
     }
-    names.iter().map(|n| cells::find(n).ok_or_else(|| format!("unknown cell '{n}' (known: inv_4, nand2_1, nand3_1)"))).collect()
+    let mut out: Vec<&'static CellDef> = Vec::new();
+    for n in names {
+        let c = cells::find(n).ok_or_else(|| format!("unknown cell '{n}' (known: inv_4, nand2_1, nand3_1)"))?;
+        if !out.iter().any(|d| d.name == c.name) {
+            out.push(c);
+        }
+    }
+    Ok(out)
+}
+
+/// The results of a set after a run of `run` cells: their new results
+/// replace every result of theirs in `old`, the other cells' results stay.
+/// Cells come in name order, each cell's points in the order of its
+/// source, as a run of every cell writes them. New results that hold one
+/// cell at one point twice, or a cell that was not run, are an error.
+pub fn merge_results(old: Vec<CellResult>, new: Vec<CellResult>, run: &[&str]) -> Result<Vec<CellResult>, String> {
+    for (k, r) in new.iter().enumerate() {
+        if !run.contains(&r.cell.as_str()) {
+            return Err(format!("a result of cell {} among the results of a run of {}", r.cell, run.join(", ")));
+        }
+        if new[..k].iter().any(|q| q.cell == r.cell && doe::same_point(&q.point, &r.point)) {
+            return Err(format!("cell {} has two results at the point {:?}", r.cell, r.point.0));
+        }
+    }
+    let mut out: Vec<CellResult> = old.into_iter().filter(|r| !run.contains(&r.cell.as_str())).collect();
+    out.extend(new);
+    // Stable: each cell's points keep their order.
+    out.sort_by(|a, b| a.cell.cmp(&b.cell));
+    Ok(out)
+}
+
+/// The results kept from an earlier run of other cells must sit at the
+/// set's points of today: results at other points (a design that changed
+/// since) would be fitted or judged beside the new ones.
+fn check_kept_points(kept: &[CellResult], points: &[NamedPoint], file: &Path) -> Result<(), String> {
+    for r in kept {
+        if !points.iter().any(|p| doe::same_point(&p.point, &r.point)) {
+            return Err(format!("{}: cell {} has a result at {:?}, not a point of this set; run that cell again (--cells {}) or every cell", file.display(), r.cell, r.point.0, r.cell));
+        }
+    }
+    Ok(())
 }
 
 pub fn write_atomic(path: &Path, text: &str) -> Result<(), String> {
@@ -121,16 +164,31 @@ pub fn read_models(path: &Path) -> Result<Vec<CellModel>, String> {
 }
 
 /// Run one point set for the cells; write results/<set>.json and return the
-/// pool's counts.
+/// pool's counts. A run of some cells replaces those cells' results in the
+/// file and keeps the others' (merge_results); a run of every cell writes
+/// the file afresh.
 pub fn characterise(paths: &Paths, kit: &str, cells: Vec<&'static CellDef>, set: &str, jobs: usize, progress: bool) -> Result<PoolStats, String> {
     let cache = Cache::new(&paths.cache);
     cache.probe()?;
     let kit = Kit::locate(kit)?;
-    let (setup, _, _) = Setup::from_kit(kit, &paths.root, cells)?;
     let points = point_set(set)?;
+    let run: Vec<&str> = cells.iter().map(|c| c.name).collect();
+    let file = paths.results(set);
+    let every_cell = cells::CELLS.iter().all(|c| run.contains(&c.name));
+    // Read before any job runs: a file that cannot be merged into fails first.
+    let old = if every_cell || !file.exists() {
+        Vec::new()
+    } else {
+        let old = read_results(&file).map_err(|e| format!("{e}; cannot keep the other cells' results (remove it, or run every cell)"))?;
+        let kept: Vec<CellResult> = old.iter().filter(|r| !run.contains(&r.cell.as_str())).cloned().collect();
+        check_kept_points(&kept, &points, &file)?;
+        old
+    };
+    let (setup, _, _) = Setup::from_kit(kit, &paths.root, cells)?;
     let pool = Pool { workers: jobs, run_root: paths.runs.clone(), cache, progress };
     let (results, stats) = setup.run(&pool, &points).map_err(|e| e.join("\n"))?;
-    write_atomic(&paths.results(set), &serde_json::to_string(&results).map_err(|e| e.to_string())?)?;
+    let results = merge_results(old, results, &run)?;
+    write_atomic(&file, &serde_json::to_string(&results).map_err(|e| e.to_string())?)?;
     Ok(stats)
 }
 
@@ -331,6 +389,60 @@ pub fn merge(files: &[PathBuf], name: &str, output: &Path) -> Result<(), String>
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn result(cell: &str, x1: f64, vdd: f64) -> CellResult {
+        CellResult { cell: cell.into(), point: Coded([x1, 0.0, -1.0, -1.0, 0.0, 0.0]), vdd, arcs: vec![], pin_caps: vec![], leakage: vec![] }
+    }
+
+    /// A run of one cell replaces that cell's results and keeps the
+    /// others' (a fit then sees every cell's training points, not one);
+    /// the cells come in name order whatever the order of the file.
+    #[test]
+    fn a_run_of_some_cells_replaces_only_their_results() {
+        let new = vec![result("inv_4", 0.0, 2.0), result("inv_4", 0.5, 2.0)];
+        for old in [
+            vec![result("inv_4", 0.0, 1.0), result("inv_4", 0.5, 1.0), result("nand2_1", 0.0, 1.0), result("nand2_1", 0.5, 1.0), result("nand3_1", 0.0, 1.0)],
+            vec![result("nand3_1", 0.0, 1.0), result("nand2_1", 0.0, 1.0), result("nand2_1", 0.5, 1.0), result("inv_4", 0.0, 1.0), result("inv_4", 0.5, 1.0)],
+        ] {
+            let m = merge_results(old, new.clone(), &["inv_4"]).unwrap();
+            let cells: Vec<(&str, f64, f64)> = m.iter().map(|r| (r.cell.as_str(), r.point.0[0], r.vdd)).collect();
+            assert_eq!(cells, vec![("inv_4", 0.0, 2.0), ("inv_4", 0.5, 2.0), ("nand2_1", 0.0, 1.0), ("nand2_1", 0.5, 1.0), ("nand3_1", 0.0, 1.0)]);
+        }
+        // A cell run at fewer points than before keeps only the new ones.
+        let m = merge_results(vec![result("inv_4", 0.0, 1.0), result("inv_4", 0.5, 1.0)], vec![result("inv_4", 0.0, 2.0)], &["inv_4"]).unwrap();
+        assert_eq!(m.len(), 1);
+        // Into an empty file, and a run of every cell: only the new results.
+        let all = vec![result("inv_4", 0.0, 2.0), result("nand2_1", 0.0, 2.0)];
+        assert_eq!(merge_results(vec![], all.clone(), &["inv_4", "nand2_1"]).unwrap(), all);
+        assert_eq!(merge_results(vec![result("inv_4", 0.0, 1.0), result("nand2_1", 0.0, 1.0)], all.clone(), &["inv_4", "nand2_1"]).unwrap(), all);
+    }
+
+    /// One cell twice at a point, or a cell that was not run, is refused:
+    /// results never pile up twice in the file.
+    #[test]
+    fn merged_results_hold_each_cell_and_point_once() {
+        let e = merge_results(vec![], vec![result("inv_4", 0.0, 2.0), result("inv_4", 0.0, 2.0)], &["inv_4"]).unwrap_err();
+        assert!(e.contains("inv_4 has two results"), "{e}");
+        let e = merge_results(vec![], vec![result("nand2_1", 0.0, 2.0)], &["inv_4"]).unwrap_err();
+        assert!(e.contains("nand2_1"), "{e}");
+        // A cell named twice on the command line runs once.
+        let names = |v: &[&str]| select_cells(&v.iter().map(|s| s.to_string()).collect::<Vec<_>>()).unwrap().iter().map(|c| c.name).collect::<Vec<_>>();
+        assert_eq!(names(&["inv_4", "inv_4"]), vec!["inv_4"]);
+        assert_eq!(names(&["nand2_1", "inv_4", "nand2_1"]), vec!["nand2_1", "inv_4"]);
+        assert_eq!(names(&[]).len(), cells::CELLS.len());
+        assert!(select_cells(&["inv_4".into(), "nokit_cell".into()]).is_err());
+    }
+
+    /// Kept results at points that are not the set's points (a design that
+    /// changed since) are refused, naming the file and the cell.
+    #[test]
+    fn kept_results_must_sit_at_the_sets_points() {
+        let points = vec![NamedPoint { name: "a".into(), point: result("x", 0.0, 1.0).point }, NamedPoint { name: "b".into(), point: result("x", 0.5, 1.0).point }];
+        let f = Path::new("out/results/train.json");
+        assert!(check_kept_points(&[result("nand2_1", 0.5, 1.0), result("nand3_1", 0.0, 1.0)], &points, f).is_ok());
+        let e = check_kept_points(&[result("nand2_1", 0.5, 1.0), result("nand3_1", 0.25, 1.0)], &points, f).unwrap_err();
+        assert!(e.contains("train.json") && e.contains("cell nand3_1") && e.contains("--cells nand3_1"), "{e}");
+    }
 
     /// The greatest |E_VPB| of a cell, with VPB tables whose values are
     /// unequal and of both signs, in both orders: the magnitude of the most

@@ -30,7 +30,9 @@ enum Cmd {
     Characterise {
         #[arg(long, default_value = "all")]
         set: String,
-        /// Cells (default: every cell).
+        /// Cells, comma-separated (default: every cell). A cell named twice
+        /// runs once. Their results replace theirs in <out>/results/<set>.json;
+        /// the other cells' results there stay.
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
         /// Parallel ngspice workers (one thread each).
