@@ -78,6 +78,11 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
 }
 
 pub fn run_gates(paths: &Paths, kit: &str, gate: &str, jobs: usize) -> Result<(), String> {
+    // An unknown name fails before anything runs or is written: no report
+    // file is made for a gate that does not exist.
+    if gate != "all" && !GATES.contains(&gate) {
+        return Err(format!("unknown gate '{gate}' (known: all, {})", GATES.join(", ")));
+    }
     let kit = Kit::locate(kit)?;
     let list: Vec<&str> = if gate == "all" { GATES.to_vec() } else { vec![gate] };
     let mut failed = Vec::new();
@@ -102,6 +107,20 @@ pub fn run_gates(paths: &Paths, kit: &str, gate: &str, jobs: usize) -> Result<()
 mod tests {
     use super::*;
     use std::path::Path;
+
+    /// `check bogus` fails naming the gate and the known ones, and writes
+    /// nothing: no reports folder, no report file.
+    #[test]
+    fn an_unknown_gate_fails_before_anything_is_written() {
+        let d = std::env::temp_dir().join(format!("irsmith-gates-unknown-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        let paths = Paths::new(Path::new(env!("CARGO_MANIFEST_DIR")), &d.join("out"), &d.join("cache"));
+        for g in ["bogus", "All", "cache ", ""] {
+            let e = run_gates(&paths, "sky130A", g, 1).unwrap_err();
+            assert!(e.contains(&format!("unknown gate '{g}'")) && e.contains("netlists") && e.contains("path"), "{e}");
+            assert!(!d.exists(), "{g}: something was written under {}", d.display());
+        }
+    }
     #[test]
     fn gates_that_cannot_read_their_input_fail() {
         let d = std::env::temp_dir().join(format!("irsmith-gates-{}", std::process::id()));
