@@ -323,7 +323,7 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
     let mut variant_notes = vec![format!("point (physical): {}", crate::variant::describe_physical(x)), format!("point (coded): {}", crate::variant::describe_coded(x))];
     variant_notes.extend(crate::predict::model_file::provenance_notes(&file.header, &model_sha));
     // A variant's library name carries its point; cell names stay.
-    let lib_suffix = crate::variant::variant_name(x).map(|n| format!("_{n}")).unwrap_or_default();
+    let variant = crate::variant::variant_name(x);
     let models = file.cells;
     let kit = Kit::locate(kit)?;
     let (_, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
@@ -343,7 +343,8 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
         }
         let netlist = crate::deck::Netlist::read(&def.netlist_path(&paths.root))?;
         let r = m.predict(x);
-        let lib = crate::predict::liberty_out::cell_library(&format!("irsmith_{}_{}{lib_suffix}", def.name, crate::predict::liberty_out::corner_name(&header)), def, &r, &header, crate::predict::liberty_out::gate_area(&netlist), &ex);
+        let name = crate::predict::liberty_out::library_name(def.name, &header, variant.as_deref())?;
+        let lib = crate::predict::liberty_out::cell_library(&name, def, &r, &header, crate::predict::liberty_out::gate_area(&netlist), &ex);
         let problems = crate::liberty::check_power_pins(&lib);
         if !problems.is_empty() {
             return Err(format!("cell {}: written Liberty fails the power-pin checks: {}", def.name, problems.join("; ")));

@@ -81,7 +81,7 @@ enum Cmd {
     Merge {
         #[arg(long, short = 'o')]
         output: PathBuf,
-        #[arg(long, default_value = "irsmith_tt_025C_1v80")]
+        #[arg(long, default_value = irsmith::predict::liberty_out::MERGED_LIB_NAME)]
         name: String,
         files: Vec<PathBuf>,
     },

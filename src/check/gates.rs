@@ -54,7 +54,7 @@ pub const TABLE_CLASSES: [(&str, Limit); 6] = [
 
 /// Every table value of a Liberty cell, by (class, pin, i, j), in SI units.
 
-pub const MERGED_LIB: &str = "irsmith_tt_025C_1v80.lib";
+pub const MERGED_LIB: &str = crate::predict::liberty_out::MERGED_LIB_FILE;
 
 
 pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {

@@ -25,7 +25,7 @@ fn liberty_files(paths: &Paths) -> Result<Vec<PathBuf>, String> {
 /// predicted Liberty at the first held-out point, written by `predict` with
 /// the entries whose verdict misses left out, one file per cell under
 /// out/check/variant/lib, merged under a library name of its own.
-pub const VARIANT_LIB_NAME: &str = "irsmith_hold00_tt_025C_1v80";
+pub const VARIANT_LIB_NAME: &str = concat!("irsmith_hold00_", crate::predict::liberty_out::corner!());
 
 /// Write the variant library; (merged file, per-cell files, what it is).
 pub fn variant_library(paths: &Paths, kit: &Kit) -> Result<(PathBuf, Vec<PathBuf>, String), String> {
@@ -167,7 +167,7 @@ mod tests {
         let c = gate_case("toolgates", &[], &models(), &plant, true);
         let kit = Kit::locate("sky130A").unwrap();
         let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
-        flow::merge(&files, "irsmith_tt_025C_1v80", &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
+        flow::merge(&files, liberty_out::MERGED_LIB_NAME, &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
         let o = liberty_gate(&c.paths, &kit).unwrap();
         assert!(o.pass, "{}", o.report);
         assert!(o.report.lines().any(|l| l.starts_with("PASS nominal library")), "{}", o.report);

@@ -26,12 +26,46 @@ fn list(v: &[f64], scale: f64) -> Value {
     Value::Str(v.iter().map(|x| format_number(x / scale)).collect::<Vec<_>>().join(", "))
 }
 
-/// The operating-conditions name the kit uses for this corner.
+/// The corner every library of the project is named by, spelt as the kit
+/// spells it (its tt file sky130_fd_sc_hd__tt_025C_1v80.lib and that
+/// file's operating_conditions): written once here; the merged library's
+/// name (the Makefile's, `merge`'s default, the gates') is built from it,
+/// and `corner_name` of the kit's header must give it (`library_name`
+/// refuses a header that does not).
+macro_rules! corner {
+    () => {
+        "tt_025C_1v80"
+    };
+}
+pub(crate) use corner;
+pub const CORNER: &str = corner!();
+/// The merged nominal library: its name, and its file under <out>/lib (the
+/// Makefile's MERGED; a test reads the Makefile).
+pub const MERGED_LIB_NAME: &str = concat!("irsmith_", corner!());
+pub const MERGED_LIB_FILE: &str = concat!("irsmith_", corner!(), ".lib");
+
+/// The operating-conditions name the kit uses for this corner: the
+/// temperature in three digits (`n` for a minus sign), the voltage with two
+/// decimals, `v` for the point (25 C, 1.8 V: tt_025C_1v80).
 pub fn corner_name(h: &Header) -> String {
     let t = h.nom_temperature.round() as i64;
     let t = if t < 0 { format!("n{}", -t) } else { format!("{t:03}") };
     let v = format!("{:.2}", h.nom_voltage).replace('.', "v");
-    format!("tt_{t}C_{}", v.trim_end_matches('0'))
+    format!("tt_{t}C_{v}")
+}
+
+/// The library name of one cell's file: irsmith_<cell>_<corner>, and
+/// `_<variant>` after it for a variant point. The header's corner must be
+/// CORNER, the one the merged library is named by.
+pub fn library_name(cell: &str, h: &Header, variant: Option<&str>) -> Result<String, String> {
+    let corner = corner_name(h);
+    if corner != CORNER {
+        return Err(format!("the kit's header is of corner {corner}, but the libraries are named for {CORNER}"));
+    }
+    Ok(match variant {
+        Some(v) => format!("irsmith_{cell}_{corner}_{v}"),
+        None => format!("irsmith_{cell}_{corner}"),
+    })
 }
 
 fn template(kind: &str, name: &str, n1: usize, n2: usize, power: bool) -> Group {
@@ -297,6 +331,38 @@ mod tests {
         assert_ne!(format!("{}", slew / 1e-9), "0.122474", "the conversion no longer adds noise; pick another value");
         assert_eq!(list(&[0.01e-9, slew, 1.5e-9], 1e-9), Value::Str("0.01, 0.122474, 1.5".into()));
         assert_eq!(list(&[-3.7983e-15, 1.23456789e-20, 2e-12], 1e-12), Value::Str("-0.0037983, 1.234568e-8, 2".into()));
+    }
+
+    /// The per-cell files and the merged library spell the corner alike:
+    /// the kit header's corner is CORNER, each cell's library name carries
+    /// it, the merged name and file are built from it, and the Makefile
+    /// merges into that file. The spelling keeps two decimals of the
+    /// voltage, as the kit's names do.
+    #[test]
+    fn per_cell_and_merged_library_names_agree_on_the_corner() {
+        let h = crate::check::accuracy::fixtures::header();
+        assert_eq!(corner_name(&h), CORNER);
+        let kit = crate::deck::Kit::locate(crate::deck::kit::DEFAULT_KIT).unwrap();
+        assert!(kit.liberty_tt.to_string_lossy().ends_with(&format!("__{CORNER}.lib")), "{}", kit.liberty_tt.display());
+        assert_eq!(library_name("inv_4", &h, None).unwrap(), "irsmith_inv_4_tt_025C_1v80");
+        assert_eq!(library_name("inv_4", &h, Some("vtp50_vtn0_lp1_ln1p05_wp1_wn1")).unwrap(), "irsmith_inv_4_tt_025C_1v80_vtp50_vtn0_lp1_ln1p05_wp1_wn1");
+        assert_eq!(MERGED_LIB_NAME, format!("irsmith_{}", corner_name(&h)));
+        assert_eq!(MERGED_LIB_FILE, format!("{MERGED_LIB_NAME}.lib"));
+        assert_eq!(crate::check::gates::MERGED_LIB, MERGED_LIB_FILE);
+        assert!(crate::check::tool_gates::VARIANT_LIB_NAME.ends_with(&format!("_{CORNER}")));
+        let makefile = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/Makefile")).unwrap();
+        let merged: Vec<&str> = makefile.lines().filter(|l| l.starts_with("MERGED ")).collect();
+        assert_eq!(merged.len(), 1, "one MERGED line in the Makefile");
+        assert_eq!(merged[0].split(":=").nth(1).map(str::trim), Some(format!("$(OUT)/lib/{MERGED_LIB_FILE}").as_str()), "{}", merged[0]);
+        // Other corners, as the kit's file names spell them; a header of
+        // another corner is refused a library name.
+        for (t, v, name) in [(25.0, 1.6, "tt_025C_1v60"), (-40.0, 1.95, "tt_n40C_1v95"), (100.0, 1.4, "tt_100C_1v40"), (25.0, 1.8, "tt_025C_1v80")] {
+            let mut o = h.clone();
+            o.nom_temperature = t;
+            o.nom_voltage = v;
+            assert_eq!(corner_name(&o), name);
+            assert_eq!(library_name("inv_4", &o, None).is_ok(), name == CORNER, "{name}");
+        }
     }
 
     #[test]

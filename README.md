@@ -79,7 +79,8 @@ error naming the variable; `predict` prints the point in both forms before
 it writes, and `predict --help` states the ranges.
 
 Where the files go: the nominal point to `<out>/lib/` (library names
-`irsmith_<cell>_tt_025C_1v8`; `make` merges these), any other point to
+`irsmith_<cell>_tt_025C_1v80`, the corner spelt as the kit spells it and
+as the merged library is named; `make` merges these), any other point to
 `<out>/lib-variants/<name>/`, where `<name>` spells the point
 (`vtp50_vtn0_lp1_ln1p05_wp1_wn1` for the example: dVth in mV, `m` for a
 minus sign, `p` for the decimal point), so a variant never overwrites the
