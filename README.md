@@ -21,10 +21,26 @@ the verdict of every Liberty entry, out/verdicts.json), `irsmith predict`
 tests (`cargo test`), the main job, every sign-off gate (`irsmith check all`),
 the planted faults (`tests/faults/run.sh`) and prints UNMET.md.
 
-Needs: Rust stable (rayon, nalgebra, clap, nom; also sha2, serde and
-serde_json), ngspice 45, OpenSTA (`sta`), Yosys, and the sky130A kit under
-$PDK_ROOT, read in place. `.ci/run` installs the Debian packages it uses and
-fails on a missing tool.
+Needs, for `make` and `make test` (each is run, none is optional):
+
+- Rust stable with `cargo` (crates: rayon, nalgebra, clap, nom; also sha2,
+  serde and serde_json);
+- ngspice release 45: `ngspice` on PATH, or the binary named by the
+  environment variable `IRSMITH_NGSPICE`. Another release is refused with
+  an error naming the release it reports;
+- OpenSTA as `sta` on PATH, or the binary named by `IRSMITH_STA` (the
+  liberty, synth and path gates);
+- Yosys as `yosys` on PATH, or the binary named by `IRSMITH_YOSYS` (the
+  synth and path gates);
+- GNU `make` and `bash`; for the planted faults (`tests/faults/run.sh`):
+  `git` (lists the project's files), `rsync` (copies them into each faulty
+  copy) and `patch` (applies each fault), with the usual coreutils, grep
+  and sed;
+- the sky130A kit under $PDK_ROOT, read in place.
+
+`.ci/run` installs make, patch, git and rsync from Debian packages where
+they are missing and fails naming cargo, ngspice, sta, yosys or the kit
+when one of them is missing.
 
 ## The CLI
 
@@ -56,7 +72,15 @@ select, pool, edges, dvends, score and nominal, which `make` does not run.
 The sets `all` runs are nominal, train, holdout and corners.
 
 Global options: `--kit` (default sky130A, under $PDK_ROOT), `--out`
-(default out), `--cache` (default cache), `--root` (the project folder).
+(default out), `--cache` (default cache; it must be writable:
+`characterise`, `validate` and each gate that runs ngspice write and remove
+a probe file there first and stop with an error naming the folder if they
+cannot), `--root` (the project folder).
+
+`characterise --cells` runs only the cells named (a cell named twice runs
+once); their results replace theirs in `<out>/results/<set>.json` and the
+other cells' results there stay, so a rerun of one cell leaves `fit` with
+every cell. Results kept from other cells must sit at the set's points.
 
 `predict` takes the variant point in physical terms; each option is
 optional and an unnamed variable is nominal:
@@ -87,7 +111,13 @@ minus sign, `p` for the decimal point), so a variant never overwrites the
 nominal library. `--lib-dir` overrides either. A variant's library name
 ends in `_<name>`; its cell names are the nominal ones. Each written file
 opens with a comment block giving the point (physical and coded), the
-SHA-256 of model.json and the run that made the model.
+SHA-256 of model.json and the run that made the model. Every number in the
+written Liberty (per-cell files and `merge`'s output) has 7 significant
+digits: they round by at most 5e-7 relative, inside the tightest check of
+written numbers (1e-6 relative: the written grid against the direct run's,
+and max_capacitance in the entries gate). `merge` reads every index and
+values entry as a number and fails naming the file, cell, group and text
+of one that is not.
 
 `fit` writes `<out>/model.json` as a header and the cells' models. The
 header records the irsmith version, the first line of `ngspice -v` as `fit`
