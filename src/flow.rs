@@ -101,21 +101,22 @@ pub fn select_cells(names: &[String]) -> Result<Vec<&'static CellDef>, String> {
 /// The results of a set after a run of `run` cells: their new results
 /// replace every result of theirs in `old`, the other cells' results stay.
 /// Cells come in name order, each cell's points in the order of its
-/// source, as a run of every cell writes them. New results that hold one
-/// cell at one point twice, or a cell that was not run, are an error.
+/// source, as a run of every cell writes them. A new result of a cell that
+/// was not run, or one cell with two results at one point (new, or kept
+/// from a file an earlier `--cells inv_4,inv_4` wrote), is an error.
 pub fn merge_results(old: Vec<CellResult>, new: Vec<CellResult>, run: &[&str]) -> Result<Vec<CellResult>, String> {
-    for (k, r) in new.iter().enumerate() {
-        if !run.contains(&r.cell.as_str()) {
-            return Err(format!("a result of cell {} among the results of a run of {}", r.cell, run.join(", ")));
-        }
-        if new[..k].iter().any(|q| q.cell == r.cell && doe::same_point(&q.point, &r.point)) {
-            return Err(format!("cell {} has two results at the point {:?}", r.cell, r.point.0));
-        }
+    if let Some(r) = new.iter().find(|r| !run.contains(&r.cell.as_str())) {
+        return Err(format!("a result of cell {} among the results of a run of {}", r.cell, run.join(", ")));
     }
     let mut out: Vec<CellResult> = old.into_iter().filter(|r| !run.contains(&r.cell.as_str())).collect();
     out.extend(new);
     // Stable: each cell's points keep their order.
     out.sort_by(|a, b| a.cell.cmp(&b.cell));
+    for (k, r) in out.iter().enumerate() {
+        if out[..k].iter().any(|q| q.cell == r.cell && doe::same_point(&q.point, &r.point)) {
+            return Err(format!("cell {} has two results at the point {:?}", r.cell, r.point.0));
+        }
+    }
     Ok(out)
 }
 
@@ -187,7 +188,7 @@ pub fn characterise(paths: &Paths, kit: &str, cells: Vec<&'static CellDef>, set:
     let (setup, _, _) = Setup::from_kit(kit, &paths.root, cells)?;
     let pool = Pool { workers: jobs, run_root: paths.runs.clone(), cache, progress };
     let (results, stats) = setup.run(&pool, &points).map_err(|e| e.join("\n"))?;
-    let results = merge_results(old, results, &run)?;
+    let results = merge_results(old, results, &run).map_err(|e| format!("{}: {e}; nothing written", file.display()))?;
     write_atomic(&file, &serde_json::to_string(&results).map_err(|e| e.to_string())?)?;
     Ok(stats)
 }
@@ -426,6 +427,9 @@ mod tests {
         assert!(e.contains("inv_4 has two results"), "{e}");
         let e = merge_results(vec![], vec![result("nand2_1", 0.0, 2.0)], &["inv_4"]).unwrap_err();
         assert!(e.contains("nand2_1"), "{e}");
+        // Twice in the file, kept for a cell not run this time.
+        let e = merge_results(vec![result("nand2_1", 0.5, 1.0), result("nand2_1", 0.5, 1.0)], vec![result("inv_4", 0.0, 2.0)], &["inv_4"]).unwrap_err();
+        assert!(e.contains("nand2_1 has two results"), "{e}");
         // A cell named twice on the command line runs once.
         let names = |v: &[&str]| select_cells(&v.iter().map(|s| s.to_string()).collect::<Vec<_>>()).unwrap().iter().map(|c| c.name).collect::<Vec<_>>();
         assert_eq!(names(&["inv_4", "inv_4"]), vec!["inv_4"]);
