@@ -12,8 +12,14 @@ IRSMITH := target/release/irsmith
 RUN     := $(IRSMITH) --out $(OUT) --cache $(CACHE)
 MERGED  := $(OUT)/lib/irsmith_tt_025C_1v80.lib
 CELLS   := inv_4 nand2_1 nand3_1 o21ai_1 xnor2_1
+# The variant point of the committed variant sample (samples/), in physical
+# terms, and the folder name `predict` gives it.
+VARIANT_ARGS := --dvth-p 50mV --l-n 1.05
+VARIANT      := vtp50_vtn0_lp1_ln1p05_wp1_wn1
+VARIANT_DIR  := $(OUT)/lib-variants/$(VARIANT)
+VARIANT_LIB  := $(VARIANT_DIR)/irsmith_$(VARIANT).lib
 
-.PHONY: all build characterise fit validate lib test unit signoff faults unmet clean
+.PHONY: all build characterise fit validate lib test unit signoff faults unmet clean samples coverage
 
 all: lib
 
@@ -33,9 +39,24 @@ validate: fit
 	$(RUN) validate -j $(JOBS)
 
 lib: validate
-	rm -rf $(OUT)/lib
+	rm -rf $(OUT)/lib $(VARIANT_DIR)
 	$(RUN) predict
 	$(RUN) merge -o $(MERGED) $(addprefix $(OUT)/lib/,$(addsuffix .lib,$(CELLS)))
+	$(RUN) predict $(VARIANT_ARGS)
+	$(RUN) merge -o $(VARIANT_LIB) --name irsmith_$(VARIANT) $(addprefix $(VARIANT_DIR)/,$(addsuffix .lib,$(CELLS)))
+	$(RUN) coverage
+
+# Copy this run's merged libraries and compass into the committed samples/
+# and reports/coverage.md (the `samples` and `coverage` gates compare them
+# with every later run).
+samples: lib
+	mkdir -p samples
+	cp $(MERGED) samples/
+	cp $(VARIANT_LIB) samples/
+	cp $(OUT)/reports/coverage.md reports/coverage.md
+
+coverage: lib
+	cp $(OUT)/reports/coverage.md reports/coverage.md
 
 unit: build
 	cargo test --release --locked -- --test-threads=$(JOBS)

@@ -1,6 +1,7 @@
 //! Bad input gets a clear error that names the input and leaves the cache
-//! unchanged: a wrong kit name (the made-up `nokit`), a missing ngspice, a
-//! garbled netlist and a garbled Liberty header.
+//! unchanged: a wrong kit name (the made-up `nokit`), a missing ngspice, an
+//! ngspice of another release, a garbled netlist, a garbled Liberty header
+//! and a cache folder that cannot be written.
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -71,15 +72,35 @@ fn missing_ngspice() {
     assert_eq!(snapshot(&cache), before, "the cache changed");
 }
 
+/// An ngspice of another release (a stub script written here that prints
+/// ngspice-44's banner for `-v`) is refused, naming the release found, and
+/// the cache is left as it was.
+#[test]
+fn ngspice_of_another_release() {
+    use std::os::unix::fs::PermissionsExt;
+    let d = scratch("ngspice44");
+    let (cache, before) = seeded_cache(&d);
+    let stub = d.join("ngspice");
+    std::fs::write(&stub, "#!/bin/sh\necho '******'\necho '** ngspice-44 : Circuit level simulation program'\necho '******'\nexit 0\n").unwrap();
+    std::fs::set_permissions(&stub, std::fs::Permissions::from_mode(0o755)).unwrap();
+    let (ok, err) = irsmith(root(), &d.join("out"), &cache, "sky130A", &[("IRSMITH_NGSPICE", stub.to_str().unwrap())]);
+    assert!(!ok);
+    assert!(err.contains("is ngspice 44 ('ngspice-44 : Circuit level simulation program')") && err.contains("needs ngspice 45") && err.contains(stub.to_str().unwrap()), "{err}");
+    assert_eq!(snapshot(&cache), before, "the cache changed");
+    assert!(!d.join("out").join("results").exists(), "results were written");
+}
+
 #[test]
 fn garbled_netlist() {
     let d = scratch("netlist");
     let (cache, before) = seeded_cache(&d);
     let proj = d.join("proj");
     std::fs::create_dir_all(proj.join("cells")).unwrap();
-    for c in ["inv_4", "nand2_1", "nand3_1"] {
-        let f = format!("{c}.spice");
-        std::fs::copy(root().join("cells").join(&f), proj.join("cells").join(&f)).unwrap();
+    for c in ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"] {
+        for ext in ["spice", "toml"] {
+            let f = format!("{c}.{ext}");
+            std::fs::copy(root().join("cells").join(&f), proj.join("cells").join(&f)).unwrap();
+        }
     }
     let p = proj.join("cells/inv_4.spice");
     let t = std::fs::read_to_string(&p).unwrap().replacen("w=0.65", "w=0.6x5", 1);
@@ -110,4 +131,26 @@ fn garbled_liberty_header() {
     assert!(!ok);
     assert!(err.contains(name) && err.contains("time_unit"), "{err}");
     assert_eq!(snapshot(&cache), before, "the cache changed");
+}
+
+/// A cache folder that cannot be written stops `characterise` and
+/// `validate` before any job, with an error naming the folder, and nothing
+/// is written to the results. The folder sits under a regular file, so
+/// this holds when the tests run as root too (a read-only mode would not
+/// stop root's writes).
+#[test]
+fn unwritable_cache_folder() {
+    let d = scratch("cache");
+    std::fs::write(d.join("file"), "a regular file").unwrap();
+    let cache = d.join("file").join("cache");
+    let (ok, err) = irsmith(root(), &d.join("out"), &cache, "sky130A", &[]);
+    assert!(!ok);
+    assert!(err.contains(&format!("the cache folder {} cannot be written", cache.display())), "{err}");
+    assert!(!d.join("out").join("results").exists(), "results were written");
+    let o = Command::new(env!("CARGO_BIN_EXE_irsmith"))
+        .args(["--root", root().to_str().unwrap(), "--out", d.join("out").to_str().unwrap(), "--cache", cache.to_str().unwrap(), "validate", "-j", "1"])
+        .output()
+        .unwrap();
+    let err = String::from_utf8_lossy(&o.stderr);
+    assert!(!o.status.success() && err.contains(&format!("the cache folder {} cannot be written", cache.display())), "{err}");
 }
