@@ -23,8 +23,13 @@ WORK="$(mktemp -d /tmp/irsmith-faults.XXXXXX)"
 # Steps a copy runs before its gate, one word each: `nominal` and `train`
 # characterise that point set, `validate` runs with -j, any other word is
 # that irsmith command. REFIT re-characterises the copy and writes its
-# nominal Liberty.
+# nominal Liberty. NOMINAL re-characterises only the nominal point (the
+# training results are the main job's): the Liberty written at the nominal
+# point is that characterised run itself, so a netlist fault shows in it
+# without a new training set (about 150 CPU-s for o21ai_1's held-out and
+# corner runs in `validate`, against about 900 for a new training set).
 REFIT="nominal train fit validate predict"
+NOMINAL="nominal fit validate predict"
 
 # patch | steps before the gate | gate | report text that must appear
 LEFT="MISS left out (its verdict misses), not on UNMET.md:"
@@ -37,6 +42,9 @@ FAULTS=(
   "nand2-nmos-length.patch||netlists|MISS nand2_1"
   "nand2-nmos-length.patch|$REFIT|entries|miss: nand2_1 B cell_fall"
   "timing-sense.patch|validate|holdout|$LEFT inv_4 arc A timing: worst error 2.000e0 (allowed 0.000e0, ratio infinite)"
+  "xnor2-power-swap.patch|validate|holdout|$LEFT xnor2_1 arc A when B internal_power: worst error"
+  "o21ai1-nmos-length.patch||netlists|MISS o21ai_1"
+  "o21ai1-nmos-length.patch|$NOMINAL|entries|miss: o21ai_1 A1"
 )
 
 for f in results/nominal.json results/train.json results/holdout.json results/corners.json model.json verdicts.json; do
