@@ -14,7 +14,7 @@ use crate::check::compare::{judge, Item};
 use crate::check::gates::TABLE_CLASSES;
 use crate::doe::{same_point, study_groups};
 use crate::flow::{read_results, Paths};
-use crate::predict::model::{fit_cell_with, FitOptions, Weights};
+use crate::predict::model::{fit_cell_with, FitOptions, LeakageSplit, Weights};
 use crate::sim::result::CellResult;
 use std::fmt::Write;
 
@@ -28,12 +28,13 @@ pub struct Variant {
 }
 
 const fn v(name: &'static str, groups: &'static [&'static str], weights: Weights, leakage_parts: bool) -> Variant {
-    Variant { name, groups, opt: FitOptions { weights, leakage_parts } }
+    let leakage = if leakage_parts { LeakageSplit::Parts } else { LeakageSplit::Total };
+    Variant { name, groups, opt: FitOptions { weights, leakage } }
 }
 
 /// Every variant tried, the spine's fit first and the chosen one marked in
 /// the report.
-pub const VARIANTS: [Variant; 22] = [
+pub const VARIANTS: [Variant; 23] = [
     v("spine: C21+L48, plain LS, ln total", &["C21", "L48"], Weights::Plain, false),
     v("C21+L48, plain LS, leakage parts", &["C21", "L48"], Weights::Plain, true),
     v("C21+L48, limit-weighted, parts", &["C21", "L48"], Weights::Limit, true),
@@ -56,12 +57,15 @@ pub const VARIANTS: [Variant; 22] = [
     v("C21+F12+L96+V16, limit-weighted, parts", &["C21", "F12", "L96", "V16"], Weights::Limit, true),
     v("D15+F12+L96+V16, limit-weighted, parts", &["D15", "F12", "L96", "V16"], Weights::Limit, true),
     v("all 209, limit-weighted, parts", &["C21", "L48", "D15", "F12", "Z", "L96", "V16"], Weights::Limit, true),
+    Variant { name: "C21+F12+L96+V16, limit-weighted, parts by supply device", groups: &["C21", "F12", "L96", "V16"], opt: FitOptions { weights: Weights::Limit, leakage: LeakageSplit::SupplyParts } },
 ];
 
 /// The variant `irsmith fit` uses (the first choice on the selection set
-/// alone was VARIANTS[8]; see crate::doe training_design): its training design is
+/// alone was VARIANTS[8]; see crate::doe training_design; then VARIANTS[19],
+/// whose leakage split the selection set of the five cells replaced, see
+/// reports/irsmith.md "Leakage by supply device"): its training design is
 /// crate::doe::training_design and its options FitOptions::CHOSEN.
-pub const CHOSEN: usize = 19;
+pub const CHOSEN: usize = 22;
 
 /// The classes reported, in order.
 pub const CLASSES: [&str; 8] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "leakage", "pin_capacitance"];

@@ -112,13 +112,82 @@ pub struct LeakagePart {
     pub beta: Beta,
 }
 
+/// How a state's leakage is fitted: ln of its total, ln of each of its
+/// parts (channel, junction, GIDL), or ln of each part with the channel
+/// part split further by the supply devices it flows through.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum LeakageSplit {
+    Total,
+    Parts,
+    SupplyParts,
+}
+
+/// A supply device whose nominal channel current is below this (1 fA, a
+/// thousandth of the specification's 1 pA floor) gets no part of its own:
+/// its share goes to the largest part (such currents are a device with no
+/// voltage across it, numerical noise that may be exactly zero in a run).
+pub const SUPPLY_PART_FLOOR: f64 = 1e-15;
+
 /// The parts a state's current is split into, from the operating point's
 /// device currents: (name, value). The channel part is the total less the
-/// others, so the parts sum to the measured current exactly.
+/// junction currents and the GIDL of every device, so the parts sum to the
+/// measured current exactly.
 pub fn leakage_parts(l: &Leakage) -> [(&'static str, f64); 3] {
     let junction = l.junction();
     let gidl = l.gidl();
     [("channel", l.current - junction - gidl), ("junction", junction), ("gidl", gidl)]
+}
+
+/// The supply devices (drain or source on VPWR) that get a channel part of
+/// their own in a state, from its nominal run: those at or above
+/// SUPPLY_PART_FLOOR, largest first (ties by name). Empty when none.
+pub fn supply_part_devices(l0: &Leakage) -> Vec<String> {
+    let mut v: Vec<(&str, f64)> = l0.devices.iter().filter(|d| d.supply && d.id.abs() >= SUPPLY_PART_FLOOR).map(|d| (d.device.as_str(), d.id.abs())).collect();
+    v.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.cmp(b.0)));
+    v.into_iter().map(|(d, _)| d.to_string()).collect()
+}
+
+/// A state's parts under `split`: for SupplyParts, the channel part is
+/// divided among `devices` (supply_part_devices of the nominal run) in
+/// proportion to each one's |id| among every supply device's, the shares
+/// of the others going to the first (largest); the parts still sum to the
+/// measured current. Why: a state can leak through an off PMOS and through
+/// an off NMOS fed by an on PMOS at once (xnor2_1 A&!B), two currents that
+/// move in opposite directions with dVth P and dVth N; ln of their sum
+/// bends where the quadratic cannot follow, each alone does not (chosen on
+/// the selection set: reports/irsmith.md, "Leakage by supply device").
+pub fn split_leakage(l: &Leakage, split: LeakageSplit, devices: &[String]) -> Result<Vec<(String, f64)>, String> {
+    match split {
+        LeakageSplit::Total => Ok(vec![("total".to_string(), l.current)]),
+        LeakageSplit::Parts => Ok(leakage_parts(l).iter().map(|(n, v)| (n.to_string(), *v)).collect()),
+        LeakageSplit::SupplyParts => {
+            let [(_, channel), junction, gidl] = leakage_parts(l);
+            let mut out = Vec::new();
+            if devices.is_empty() {
+                out.push(("channel".to_string(), channel));
+            } else {
+                let all: f64 = l.devices.iter().filter(|d| d.supply).map(|d| d.id.abs()).sum();
+                if !(all > 0.0) {
+                    return Err(format!("leakage state {}: no supply device carries a channel current, so the channel part cannot be split", l.when));
+                }
+                let id = |name: &str| -> Result<f64, String> { l.devices.iter().find(|d| d.device == name && d.supply).map(|d| d.id.abs()).ok_or_else(|| format!("leakage state {}: no supply device {name}", l.when)) };
+                let mut kept = 0.0;
+                let mut shares = Vec::new();
+                for d in devices {
+                    let v = id(d)?;
+                    kept += v;
+                    shares.push(v);
+                }
+                shares[0] += all - kept;
+                for (d, v) in devices.iter().zip(shares) {
+                    out.push((format!("channel {d}"), channel * v / all));
+                }
+            }
+            out.push((junction.0.to_string(), junction.1));
+            out.push((gidl.0.to_string(), gidl.1));
+            Ok(out)
+        }
+    }
 }
 
 impl LeakageModel {
@@ -238,8 +307,8 @@ impl CellModel {
 pub struct FitOptions {
     /// How table and pin-capacitance responses are weighted.
     pub weights: Weights,
-    /// Fit each leakage state's parts apart (true) or ln of its total.
-    pub leakage_parts: bool,
+    /// How each leakage state is split before it is fitted in ln.
+    pub leakage: LeakageSplit,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -259,7 +328,7 @@ pub enum Weights {
 pub const MINIMAX_ITERATIONS: usize = 60;
 
 impl FitOptions {
-    pub const CHOSEN: FitOptions = FitOptions { weights: Weights::Limit, leakage_parts: true };
+    pub const CHOSEN: FitOptions = FitOptions { weights: Weights::Limit, leakage: LeakageSplit::SupplyParts };
 }
 
 /// Lawson's iteration toward the minimax (Chebyshev) fit of one response:
@@ -395,17 +464,19 @@ pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOpti
     // is zero in the nominal run and in every training run (GIDL in a state
     // with no device biased for it) is not fitted; a part that is positive
     // in some runs and not in others cannot be fitted in ln and is an error.
-    let mut leak_idx: Vec<(String, Vec<(&'static str, f64, usize)>)> = Vec::new();
+    let mut leak_idx: Vec<(String, Vec<(String, f64, usize)>)> = Vec::new();
     for l0 in &nominal.leakage {
         let states: Vec<&Leakage> = runs
             .iter()
             .map(|r| r.leakage.iter().find(|l| l.when == l0.when).ok_or_else(|| format!("cell {}: no leakage state {}", r.cell, l0.when)))
             .collect::<Result<_, _>>()?;
-        let split = |l: &Leakage| -> Vec<(&'static str, f64)> { if opt.leakage_parts { leakage_parts(l).to_vec() } else { vec![("total", l.current)] } };
-        let parts0 = split(l0);
+        let devices = supply_part_devices(l0);
+        let split = |l: &Leakage| split_leakage(l, opt.leakage, &devices).map_err(|e| format!("cell {} at {:?}: {e}", nominal.cell, l.when));
+        let parts0 = split(l0)?;
+        let all: Vec<Vec<(String, f64)>> = states.iter().map(|l| split(l)).collect::<Result<_, _>>()?;
         let mut parts = Vec::new();
         for (k, (name, v0)) in parts0.iter().enumerate() {
-            let vals: Vec<f64> = states.iter().map(|l| split(l)[k].1).collect();
+            let vals: Vec<f64> = all.iter().map(|p| p[k].1).collect();
             if *v0 == 0.0 && vals.iter().all(|v| *v == 0.0) {
                 continue;
             }
@@ -414,8 +485,8 @@ pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOpti
                 return Err(format!("cell {} leakage state {}: the {name} part is not positive at every run (least {bad:e} A), so it cannot be fitted as ln of itself", nominal.cell, l0.when));
             }
             let col: Vec<f64> = vals.iter().map(|v| (v / v0).ln()).collect();
-            let class = if matches!(*name, "channel" | "total") { "leakage" } else { "leakage_other" };
-            parts.push((*name, *v0, push(col, None, class, &mut responses)));
+            let class = if name.starts_with("channel") || name == "total" { "leakage" } else { "leakage_other" };
+            parts.push((name.clone(), *v0, push(col, None, class, &mut responses)));
         }
         if parts.is_empty() {
             return Err(format!("cell {} leakage state {}: no part of its current is positive", nominal.cell, l0.when));
@@ -468,7 +539,7 @@ pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOpti
         pin_caps: cap_idx.into_iter().map(|(p, r, f)| (p, beta(r), beta(f))).collect(),
         leakage: leak_idx
             .into_iter()
-            .map(|(when, parts)| LeakageModel { when, parts: parts.into_iter().map(|(part, nominal, k)| LeakagePart { part: part.to_string(), nominal, beta: beta(k) }).collect() })
+            .map(|(when, parts)| LeakageModel { when, parts: parts.into_iter().map(|(part, nominal, k)| LeakagePart { part, nominal, beta: beta(k) }).collect() })
             .collect(),
         adj_r2: adj,
         n_points: points.len(),
@@ -488,7 +559,7 @@ mod tests {
     use crate::sim::result::DeviceCurrents;
 
     fn state(current: f64, ibd: f64, igidl: f64) -> Leakage {
-        let d = DeviceCurrents { device: "x0".into(), id: 0.0, ibd: -ibd, ibs: 0.0, igidl, igisl: 0.0, isub: 0.0 };
+        let d = DeviceCurrents { device: "x0".into(), id: 0.0, ibd: -ibd, ibs: 0.0, igidl, igisl: 0.0, isub: 0.0, supply: false };
         Leakage { when: "A".into(), current, vpb: None, devices: vec![d] }
     }
 
@@ -514,8 +585,8 @@ mod tests {
         let cell = |p: &Coded, l: Leakage| CellResult { cell: "inv_4".into(), point: *p, vdd: 1.8, arcs: vec![], input_power: vec![], pin_caps: vec![], leakage: vec![l] };
         let nominal = cell(&Coded::NOMINAL, mk(&Coded::NOMINAL));
         let train: Vec<CellResult> = pts.iter().map(|p| cell(p, mk(p))).collect();
-        let parts = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage_parts: true }).unwrap();
-        let total = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage_parts: false }).unwrap();
+        let parts = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage: LeakageSplit::Parts }).unwrap();
+        let total = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage: LeakageSplit::Total }).unwrap();
         assert_eq!(parts.leakage[0].parts.len(), 3);
         assert_eq!(total.leakage[0].parts.len(), 1);
         // At nominal both give the characterised current exactly.
@@ -524,6 +595,41 @@ mod tests {
         let truth = mk(&x).current;
         let e = |m: &CellModel| (m.leakage[0].predict(&x) - truth).abs() / truth;
         assert!(e(&parts) < 1e-6 && e(&total) > 0.05, "parts {} total {}", e(&parts), e(&total));
+    }
+
+    /// A state that leaks through an off PMOS (x0) and through an off NMOS
+    /// fed by an on PMOS (x1): the two move in opposite directions with x1
+    /// and x2. Split by supply device, each is an exponential of a
+    /// quadratic and the fit holds them; ln of their sum does not.
+    #[test]
+    fn supply_parts_hold_two_paths_that_ln_of_the_channel_misses() {
+        let pts = crate::doe::training_design();
+        let dev = |name: &str, id: f64| DeviceCurrents { device: name.into(), id, ibd: 0.0, ibs: 0.0, igidl: 0.0, igisl: 0.0, isub: 0.0, supply: true };
+        let mk = |x: &Coded| {
+            let p = 1e-10 * (-4.0 * x.0[0]).exp();
+            let n = 1e-12 * (-4.0 * x.0[1]).exp();
+            // x2 is a supply device with no voltage across it: below the floor.
+            Leakage { when: "A".into(), current: p + n + 1e-19, vpb: None, devices: vec![dev("x0", p), dev("x1", n), dev("x2", 1e-19)] }
+        };
+        let cell = |p: &Coded, l: Leakage| CellResult { cell: "inv_4".into(), point: *p, vdd: 1.8, arcs: vec![], input_power: vec![], pin_caps: vec![], leakage: vec![l] };
+        let nominal = cell(&Coded::NOMINAL, mk(&Coded::NOMINAL));
+        let train: Vec<CellResult> = pts.iter().map(|p| cell(p, mk(p))).collect();
+        assert_eq!(supply_part_devices(&nominal.leakage[0]), ["x0", "x1"], "largest first; x2 under the floor");
+        let sup = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage: LeakageSplit::SupplyParts }).unwrap();
+        let par = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage: LeakageSplit::Parts }).unwrap();
+        assert_eq!(sup.leakage[0].parts.iter().map(|p| p.part.as_str()).collect::<Vec<_>>(), ["channel x0", "channel x1"]);
+        let sum: f64 = sup.leakage[0].parts.iter().map(|p| p.nominal).sum();
+        assert!((sum - nominal.leakage[0].current).abs() < 1e-12 * sum, "the parts add up to the current");
+        let x = Coded([1.0, -1.0, 0.0, -1.0, 0.0, 0.0]);
+        let truth = mk(&x).current;
+        let e = |m: &CellModel| (m.leakage[0].predict(&x) - truth).abs() / truth;
+        assert!(e(&sup) < 1e-6 && e(&par) > 0.05, "supply parts {} parts {}", e(&sup), e(&par));
+        // A run where no supply device carries current cannot be split.
+        let mut bad = train.clone();
+        for d in bad[4].leakage[0].devices.iter_mut() {
+            d.id = 0.0;
+        }
+        assert!(fit_cell_with(&nominal, &bad, FitOptions::CHOSEN).unwrap_err().contains("cannot be split"));
     }
 
     #[test]

@@ -73,7 +73,7 @@ impl Setup {
                 Ok(recs) => {
                     let cell = self.cells.iter().find(|c| c.name == label.cell).expect("planned cell");
                     let p = by_name[label.point.as_str()];
-                    match from_records(cell, &p.point, &self.cond, &self.grids[cell.name], self.split, &recs) {
+                    match from_records(cell, &self.netlists[cell.name], &p.point, &self.cond, &self.grids[cell.name], self.split, &recs) {
                         Ok(c) => out.push(c),
                         Err(e) => errors.push(format!("{label}: {e}")),
                     }

@@ -110,6 +110,11 @@ pub struct DeviceCurrents {
     pub igisl: f64,
     /// Impact-ionisation substrate current.
     pub isub: f64,
+    /// The device's drain or source is the VPWR rail: its channel current
+    /// is drawn from the supply (the fit splits the state's channel part by
+    /// these devices, predict::model::leakage_parts).
+    #[serde(default)]
+    pub supply: bool,
 }
 
 impl Leakage {
@@ -181,7 +186,7 @@ impl CellResult {
 
 /// Build a CellResult from a deck's records. `split` is the Liberty header's
 /// switching_power_split_model: true gives each transition half of C*V^2.
-pub fn from_records(cell: &CellDef, point: &Coded, cond: &Conditions, grid: &Grid, split: bool, r: &Records) -> Result<CellResult, String> {
+pub fn from_records(cell: &CellDef, netlist: &crate::deck::Netlist, point: &Coded, cond: &Conditions, grid: &Grid, split: bool, r: &Records) -> Result<CellResult, String> {
     let vdd = cond.vdd;
     let get = |name: &str| -> Result<f64, String> { r.get(name).copied().ok_or_else(|| format!("cell {}: record {name} missing", cell.name)) };
     let mut arcs = Vec::new();
@@ -293,7 +298,9 @@ pub fn from_records(cell: &CellDef, point: &Coded, cond: &Conditions, grid: &Gri
         let mut devices = Vec::new();
         for d in names {
             let q = |what: &str| get(&format!("{prefix}{d}.{what}"));
-            devices.push(DeviceCurrents { id: q("id")?, ibd: q("ibd")?, ibs: q("ibs")?, igidl: q("igidl")?, igisl: q("igisl")?, isub: q("isub")?, device: d });
+            let dev = netlist.devices.iter().find(|x| x.name.to_lowercase() == d).ok_or_else(|| format!("cell {} leakage state {when}: device {d} is not in the netlist", cell.name))?;
+            let supply = dev.nodes[0] == "VPWR" || dev.nodes[2] == "VPWR";
+            devices.push(DeviceCurrents { id: q("id")?, ibd: q("ibd")?, ibs: q("ibs")?, igidl: q("igidl")?, igisl: q("igisl")?, isub: q("isub")?, device: d, supply });
         }
         if devices.is_empty() {
             return Err(format!("cell {} leakage state {when}: no device currents recorded", cell.name));

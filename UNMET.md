@@ -10,8 +10,10 @@ Entries whose Eq. (1) surrogate misses the specification's held-out limits
 (section "Proof") at the 20 held-out points or at the four dVth pair corners:
 exactly the entries whose verdict in out/verdicts.json (`irsmith validate`)
 misses, which the `verdicts` gate checks both ways. The entry column uses the
-verdicts' names: `leakage when <state>`, `arc <pin> timing`, `arc <pin>
-internal_power`, `pin <pin> capacitance`. `irsmith predict` leaves each of
+verdicts' names: `leakage when <state>`, `arc <arc> timing`, `arc <arc>
+internal_power` (an arc is its pin and side vector, `B1 when A1&!A2`, or
+its pin alone in a one-input cell), `pin <pin> capacitance` and `pin <pin>
+when <vector> internal_power` (input-pin power). `irsmith predict` leaves each of
 them out of the Liberty it writes for a variant point (a left-out leakage
 state takes the cell's cell_leakage_power with it; a left-out timing or
 internal_power entry its group; a left-out pin capacitance the whole cell),
@@ -19,17 +21,21 @@ and the held-out and corner gates report their measured error on every run.
 The library written at the nominal point keeps them: there the prediction is
 the characterised run itself, not the surrogate.
 
-None on the run of 2026-12-17 (`make`, ngspice-45, reports/irsmith.md): all
-32 entries of inv_4, nand2_1 and nand3_1 are within the limits; the closest
-is nand3_1 arc C timing at 0.81 of its limit (cell_fall at 1.5 ns, 0.5 fF,
-held-out point hold-11). The spine's misses (the all-PMOS-off leakage states,
-1.92 x; nand3_1 arcs B and C, up to 1.20 x) are repaired by fitting each
-state's leakage per part and weighting the table fits by their limit, with
-the training design chosen in the surrogate study (reports/irsmith.md,
-"Surrogate study").
+On the run of 2026-12-17 (`make`, ngspice-45, reports/irsmith.md), 82 of
+the 85 entries of inv_4, nand2_1, nand3_1, o21ai_1 and xnor2_1 are within
+the limits. Three leakage states of xnor2_1 miss, all at held-out point
+hold-12 (coded 0.3897, -0.2855, 0.7274, -0.7191, 0.4675, 0.7725), all
+predicted 11 to 16 % high; their channel part (the off PMOS paths: the A-B
+series stack and the PMOS driven by the internal node, summed) is the part
+that misses, while the same point puts nand2_1's all-PMOS-off state within
+3.7 %. They are left out of the variant libraries (the nominal library
+keeps them) until a model that holds them is chosen on the selection set.
 
 | cell | entry | measured worst error | limit |
 |---|---|---|---|
+| xnor2_1 | leakage when !A&B | 2.94 pA (2.22 x the limit): 29.43 pA predicted, 26.49 pA direct, at hold-12 | 5 % or 1 pA |
+| xnor2_1 | leakage when A&!B | 3.07 pA (3.07 x the limit): 22.37 pA predicted, 19.30 pA direct, at hold-12 | 5 % or 1 pA |
+| xnor2_1 | leakage when A&B | 3.41 pA (2.57 x the limit): 29.94 pA predicted, 26.53 pA direct, at hold-12 | 5 % or 1 pA |
 
 ## Misses found by independent draws
 
@@ -65,21 +71,17 @@ checked.
 
 | item | what | section |
 |---|---|---|
-| cell o21ai_1 | netlist, decks, fit, Liberty | item 1 |
-| cell xnor2_1 | netlist, decks (non-unate arcs), fit, Liberty | item 1 |
 | cell mux2i_1 | netlist, decks, fit, Liberty | item 1 |
 | cell dlxtp_1 | netlist, latch decks (D->Q, GATE->Q, setup/hold), fit, Liberty | item 1 |
-| hidden power | mux2i_1 select toggling with the output held; dlxtp_1 D toggling with GATE low | item 2 |
-| input-pin power | internal_power groups on input pins | item 2 |
+| hidden power of mux2i_1 and dlxtp_1 | mux2i_1 select toggling with the output held; dlxtp_1 D toggling with GATE low (the input-pin power of the combinational cells, which is this kind of entry, is built) | item 2 |
 | latch group | the Liberty `latch` group of dlxtp_1 | item 4 |
 | pair fits | the one-variable-pair fits after the paper's Tables 4 and 5 | item 3 |
 | Lagrange search | Eqs. (9) and (10): the P/N L and W shift that keeps delay and minimises leakage, checked by direct runs | next release |
 | ss and ff corners | characterisation, fits and Liberty at ss and ff | next release |
-| SPEF and SDF | none is written, so none is read by OpenSTA | CI |
+| SPEF and SDF | none is written, so none is read by OpenSTA (the timing groups carry `sdf_cond` for a later SDF) | CI |
 | surrogate playback | the fitted model (out/model.json) is read by neither tool and is not yet played back in ngspice against the transistor netlist | CI |
 | extracted netlists | only plain netlists; the 10 % kit median for extracted netlists is not attempted | CI |
-| the compass | the specification leaves missed cells out of "the written library and the compass"; no compass is built | CI |
-| faults on o21ai_1 and xnor2_1 | the specification's forms (rise/fall power swapped on the xnor2 arc, one NMOS length doubled in o21ai_1) come with those cells; the same faults run today on nand2_1 | Proof |
+| a cache that fills up mid-run | the cache folder is probed before every run (an unwritable one is an error), but a write that fails later in a run (a disk that fills) gives a warning per job and the run goes on uncached | the developers' guide (a check that can't run fails) |
 
 ## Figures met only in part
 
