@@ -19,7 +19,7 @@
 //!   otherwise fails the gate unless UNMET.md lists it by cell and class
 //!   with its measured median (MISS-LISTED).
 use super::compare::{median, rel_error};
-use super::entry::{table_left_out, Exclusion};
+use super::entry::{input_power_left_out, table_left_out, Exclusion};
 use super::unmet::{parse_kit_misses, KitMiss, KIT_SECTION};
 use crate::cells::{self, CellDef};
 use crate::deck::netlist::{PFET, PFET_HVT};
@@ -30,7 +30,7 @@ use crate::predict::liberty_out;
 use crate::sim::cache::Cache;
 use crate::sim::characterise::{NamedPoint, Setup};
 use crate::sim::pool::Pool;
-use crate::sim::result::CellResult;
+use crate::sim::result::{CellResult, PINCAP_SLEW_INDEX};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use super::gates::*;
@@ -55,8 +55,8 @@ pub fn wider_bound(wider: &[(&str, f64)], class: &str) -> Option<f64> {
 /// known table class, above the specification's figure and at most twice it.
 pub fn check_wider(wider: &[(&str, f64)]) -> Result<(), String> {
     for (k, (class, w)) in wider.iter().enumerate() {
-        if !TABLE_CLASSES.iter().any(|(c, _)| c == class) {
-            return Err(format!("wider kit bound for '{class}', which is not a table class"));
+        if !KIT_CLASSES.contains(class) {
+            return Err(format!("wider kit bound for '{class}', which is not a kit gate class"));
         }
         if wider[..k].iter().any(|(c, _)| c == class) {
             return Err(format!("two wider kit bounds for {class}: one figure per class"));
@@ -155,8 +155,13 @@ pub struct ClassRow {
 /// Per-class and pooled medians of one cell against the kit.
 #[derive(Clone, Debug, PartialEq)]
 pub struct CellMedians {
-    /// (class, median) in TABLE_CLASSES order.
+    /// (class, median) in KIT_CLASSES order; a cell without a holding
+    /// vector has no input-pin power class.
     pub classes: Vec<(String, f64)>,
+    /// (class, arc or holding vector label, median over that one table):
+    /// how each of our vectors of a pin compares with the kit's single
+    /// group of that pin.
+    pub per_arc: Vec<(String, String, f64)>,
     /// Over the delay and transition tables.
     pub delay: f64,
     /// Over the power tables.
@@ -183,7 +188,7 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     }
     let (hvt, hvt_note) = hvt_nominal(paths, kit, &defs, jobs)?;
     let mut report = String::from("kit agreement at the nominal point: predicted Liberty against the shipped sky130_fd_sc_hd tt tables\n");
-    let _ = writeln!(report, "limits (the specification's, plain netlists): median error over a cell's delay and transition tables <= {:.0} %, over its power tables <= {:.0} %; the same figures per table class", 100.0 * KIT_DELAY_MEDIAN, 100.0 * KIT_POWER_MEDIAN);
+    let _ = writeln!(report, "limits (the specification's, plain netlists): median error over a cell's delay and transition tables <= {:.0} %, over its output pin's power tables <= {:.0} %; the same figures per table class, and the power figure for the input-pin power classes {} (each holding vector against the kit's one input-pin group of its pin; not in the pooled power median)", 100.0 * KIT_DELAY_MEDIAN, 100.0 * KIT_POWER_MEDIAN, INPUT_POWER_CLASSES.join(" and "));
     let _ = writeln!(report, "wider bounds per class (SPEC.md, each with its measured reason; applied to a class of a cell only where its hvt copy is within the specification's figure on this run): {}", if KIT_WIDER.is_empty() { "none".to_string() } else { KIT_WIDER.iter().map(|(c, w)| format!("{c} {:.0} %", 100.0 * w)).collect::<Vec<_>>().join(", ") });
     let _ = writeln!(report, "hvt copies: our netlists with {PFET_HVT} in place of {PFET}, built at run time, nominal point: {hvt_note}");
     // Every cell's medians first: a wider bound stands on the shifts of
@@ -234,6 +239,9 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
             let _ = writeln!(report, "  {cell} {class:<16} median {:>5.1} %   median {:>5.1} %   {bound:<20} {}", 100.0 * med, 100.0 * hm, v.word());
             rows.push(ClassRow { cell: cell.clone(), class: class.clone(), ours: *med, hvt: hm, verdict: v });
         }
+        if !o.classes.iter().any(|(c, _)| INPUT_POWER_CLASSES.contains(&c.as_str())) {
+            let _ = writeln!(report, "  {cell} {}: no holding vector (every input edge switches the output), so no input-pin power to compare: no row in these classes, neither a pass nor a zero", INPUT_POWER_CLASSES.join(", "));
+        }
         let (dp, pp) = kit_verdict(o.delay, o.power);
         let _ = writeln!(report, "cell {cell}: delay tables median {:.1} % ({}; hvt {:.1} %), power tables median {:.1} % ({}; hvt {:.1} %)", 100.0 * o.delay, if dp { "PASS" } else { "MISS" }, 100.0 * h.delay, 100.0 * o.power, if pp { "PASS" } else { "MISS" }, 100.0 * h.power);
         pooled.push((cell.clone(), o.delay, o.power));
@@ -253,6 +261,18 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
             }
         }
     }
+    // How each of our vectors of a pin compares with the kit's single
+    // group of that pin (the kit writes no `when`).
+    let _ = writeln!(report, "per arc and holding vector: median relative error of each of our tables against the kit's one group of its pin (timing: of its pin and sense), pfet_01v8 netlists");
+    for (cell, o, _) in &measured {
+        for class in KIT_CLASSES {
+            let v: Vec<String> = o.per_arc.iter().filter(|(c, _, _)| c == class).map(|(_, l, m)| format!("{l} {:.1} %", 100.0 * m)).collect();
+            if !v.is_empty() {
+                let _ = writeln!(report, "  {cell} {class:<16} {}", v.join(", "));
+            }
+        }
+    }
+    report.push_str(&convention_study(paths, kit, &defs, &kit_lib, &kit_header, jobs)?);
     let misses: Vec<String> = rows.iter().filter(|r| !r.verdict.ok()).map(|r| format!("{} {} {:.1} %", r.cell, r.class, 100.0 * r.ours)).collect();
     if !misses.is_empty() {
         let _ = writeln!(report, "classes that miss and are not on UNMET.md ({KIT_SECTION}, with the measured median): {}", misses.join(", "));
@@ -343,21 +363,29 @@ pub fn kit_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) 
 /// Median relative errors of `ours` against `theirs`, per table class and
 /// pooled (delay and transition tables; power tables), read by table lookup
 /// in `theirs` at our grid points, over every arc of the cell (each
-/// sensitising vector compared with the kit's group of its pin, kit_table).
+/// sensitising vector compared with the kit's group of its pin, kit_table),
+/// and per input-pin power class over every holding vector (each compared
+/// with the kit's input-pin group of its pin, kit_input_table). A cell
+/// without a holding vector has no input-pin power class at all: no row,
+/// neither a pass nor a zero.
 pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, ex: &[Exclusion]) -> Result<CellMedians, String> {
     let mut delay = Vec::new();
     let mut power = Vec::new();
     let mut classes = Vec::new();
+    let mut per_arc = Vec::new();
     let arcs = def.arcs();
     for (class, _) in TABLE_CLASSES {
         let mut cls = Vec::new();
         for label in arcs.iter().map(|a| a.label()).filter(|l| !table_left_out(ex, def.name, l, class)) {
             let o = liberty_table(ours, def.output, class, &label)?;
             let k = kit_table(def, theirs, class, &label)?;
+            let mut arc = Vec::new();
             for (i, j, v) in o.iter_points() {
                 let kv = k.lookup(o.index_1[i], o.index_2[j]);
-                cls.push(rel_error(v, kv));
+                arc.push(rel_error(v, kv));
             }
+            per_arc.push((class.to_string(), label.clone(), median(&arc).map_err(|e| format!("cell {} {class} {label}: {e}", def.name))?));
+            cls.extend(arc);
         }
         let med = median(&cls).map_err(|e| format!("cell {} {class}: {e}", def.name))?;
         classes.push((class.to_string(), med));
@@ -367,14 +395,309 @@ pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, ex: &[Exclusion]) 
             delay.extend(cls);
         }
     }
-    Ok(CellMedians { classes, delay: median(&delay)?, power: median(&power)? })
+    // The input-pin power classes are judged on their own against the
+    // specification's 40 %, and left out of the pooled power median: the
+    // pooled figure stays the median over the output pin's power tables,
+    // the same set of tables for every cell (inv_4 and xnor2_1 have no
+    // holding vector), and a 1-D input-pin table would weigh 7 points
+    // against a 2-D table's 49 for no reason of its own.
+    let holds: Vec<String> = def.holds().iter().map(|h| h.label()).filter(|l| !input_power_left_out(ex, def.name, l)).collect();
+    if !holds.is_empty() {
+        for class in INPUT_POWER_CLASSES {
+            let mut cls = Vec::new();
+            for label in &holds {
+                let o = input_pin_table(ours, class, label)?;
+                let k = kit_input_table(def, theirs, class, label)?;
+                let mut hold = Vec::new();
+                for (i, _, v) in o.iter_points() {
+                    hold.push(rel_error(v, k.lookup(o.index_1[i], 0.0)));
+                }
+                per_arc.push((class.to_string(), label.clone(), median(&hold).map_err(|e| format!("cell {} {class} {label}: {e}", def.name))?));
+                cls.extend(hold);
+            }
+            classes.push((class.to_string(), median(&cls).map_err(|e| format!("cell {} {class}: {e}", def.name))?));
+        }
+    }
+    Ok(CellMedians { classes, per_arc, delay: median(&delay)?, power: median(&power)? })
 }
 
+/// The kit gate's classes of the input-pin power tables: the rise_power and
+/// fall_power of an input pin's internal_power (power_inputs_1), one class
+/// each. Two classes, not one: the kit's input-pin tables have opposite
+/// signs on the two edges (o21ai_1 A1: about -4.0 fJ rising, +4.0 fJ
+/// falling), so one median over both would let a wrong sign or size on one
+/// edge hide behind the other; and the output arcs' power is judged per
+/// edge (rise_power, fall_power) too.
+pub const INPUT_POWER_CLASSES: [&str; 2] = ["input_rise_power", "input_fall_power"];
+
+/// Every class the kit gate judges: the output pin's table classes, then
+/// the input-pin power classes. A wider bound or an UNMET.md row names one
+/// of these.
+pub const KIT_CLASSES: [&str; 8] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "input_rise_power", "input_fall_power"];
+
+/// The Liberty table of an input-pin power class: input_rise_power is the
+/// input pin's rise_power (energy per rising input edge), input_fall_power
+/// its fall_power.
+pub fn input_power_table_name(class: &str) -> Option<&'static str> {
+    match class {
+        "input_rise_power" => Some("rise_power"),
+        "input_fall_power" => Some("fall_power"),
+        _ => None,
+    }
+}
+
+/// Our written input-pin power table of class `class` for the holding
+/// vector `label` ("A1 when A2&B1"): the internal_power group of the input
+/// pin with that `when`.
+pub fn input_pin_table<'a>(cell: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
+    use super::accuracy::{same_when, split_label};
+    let name = input_power_table_name(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
+    let (pin, when) = split_label(label);
+    let p = cell.pin(pin).ok_or_else(|| format!("cell {}: no pin {pin}", cell.name))?;
+    let g = p.internal_power.iter().find(|g| same_when(g.when.as_deref(), when)).ok_or_else(|| format!("cell {}: pin {pin} has no internal_power with when {when:?}", cell.name))?;
+    let t = if name == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() };
+    t.ok_or_else(|| format!("cell {}: the input-pin power of {label} has no {name} table", cell.name))
+}
+
+/// The kit's input-pin power table of class `class` for our holding vector
+/// `label`. The kit writes one internal_power group per input pin, with no
+/// `when`: each of our holding vectors of the pin is compared with it (or
+/// with the kit's group of the same `when`, where it has one). A kit pin
+/// without input-pin power, or with several candidate groups, or a group
+/// without the table, is an error: nothing to compare is not a pass.
+pub fn kit_input_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
+    use super::accuracy::{same_when, split_label};
+    let name = input_power_table_name(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
+    if !def.holds().iter().any(|h| h.label() == label) {
+        return Err(format!("cell {}: no holding vector {label}", def.name));
+    }
+    let (pin, when) = split_label(label);
+    let p = theirs.pin(pin).ok_or_else(|| format!("kit cell {}: no pin {pin}", theirs.name))?;
+    let with_when: Vec<_> = p.internal_power.iter().filter(|g| g.when.is_some() && same_when(g.when.as_deref(), when)).collect();
+    let plain: Vec<_> = p.internal_power.iter().filter(|g| g.when.is_none()).collect();
+    let g = match (with_when.as_slice(), plain.as_slice()) {
+        ([g], _) => *g,
+        ([], [g]) => *g,
+        _ => return Err(format!("kit cell {}: pin {pin} has {} input-pin internal_power groups with when {when:?} and {} without, not one", theirs.name, with_when.len(), plain.len())),
+    };
+    let t = if name == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() };
+    t.ok_or_else(|| format!("kit cell {}: the input-pin internal_power of {pin} has no {name} table", theirs.name))
+}
+
+// ---- the input-pin power convention study
+
+/// A candidate convention for the energy of one input-pin edge, from the
+/// records of the hold deck over that edge (decks/hold_point.sp): the
+/// charges q_vpwr, q_vpb and q_in are ngspice's integrals of i(vvpwr),
+/// i(vvpb) and of the input source's current over the edge, negative while
+/// a source delivers charge.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Convention {
+    /// (a) VDD times the charge VPWR and VPB deliver: what is written.
+    SupplyBoth,
+    /// (b) VDD times the charge VPWR alone delivers.
+    VpwrOnly,
+    /// (c) (a) plus the input driver's energy less the pin's 1/2 C V^2. The
+    /// hold deck records the input source's charge, not its energy, so the
+    /// driver is taken as one fed from VDD: on the rising edge it draws VDD
+    /// times the charge the pin takes, of which 1/2 C V^2 (C the pin's
+    /// charge over VDD) is the input net's switching energy; on the falling
+    /// edge it draws nothing and the pin's 1/2 C V^2 is again the net's.
+    /// Both edges come to (a) - VDD q_in / 2.
+    SupplyAndDriver,
+    /// (d) (a) with the pin's 1/2 C V^2 the other way round, (a) + VDD q_in
+    /// / 2: not a convention the Liberty reference describes, the mirror of
+    /// (c), to show which edge the pin's own share belongs to.
+    SupplyLessDriver,
+}
+
+pub const CONVENTIONS: [Convention; 4] = [Convention::SupplyBoth, Convention::VpwrOnly, Convention::SupplyAndDriver, Convention::SupplyLessDriver];
+
+impl Convention {
+    pub fn name(self) -> &'static str {
+        match self {
+            Convention::SupplyBoth => "(a) VDD x charge of VPWR+VPB",
+            Convention::VpwrOnly => "(b) VDD x charge of VPWR only",
+            Convention::SupplyAndDriver => "(c) (a) + driver energy - pin CV^2/2",
+            Convention::SupplyLessDriver => "(d) (a) - driver energy + pin CV^2/2",
+        }
+    }
+
+    /// The energy of one edge (J).
+    pub fn energy(self, vdd: f64, q_vpwr: f64, q_vpb: f64, q_in: f64) -> f64 {
+        let both = -(q_vpwr + q_vpb) * vdd;
+        match self {
+            Convention::SupplyBoth => both,
+            Convention::VpwrOnly => -q_vpwr * vdd,
+            Convention::SupplyAndDriver => both - 0.5 * q_in * vdd,
+            Convention::SupplyLessDriver => both + 0.5 * q_in * vdd,
+        }
+    }
+}
+
+/// One compared point of the study: a holding vector's edge at one slew,
+/// the kit's value there (table lookup at our index_1) and ours under each
+/// of CONVENTIONS, in that order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct StudyPoint {
+    pub cell: String,
+    pub label: String,
+    /// input_rise_power or input_fall_power.
+    pub class: String,
+    pub slew: f64,
+    pub kit: f64,
+    pub values: Vec<f64>,
+}
+
+/// The study's points of one cell from its nominal hold records (`get` reads
+/// a record by name, "hold.<id>.<i>.q_rise" ...), against the kit cell.
+pub fn study_points(def: &CellDef, vdd: f64, slews: &[f64], get: &dyn Fn(&str) -> Result<f64, String>, theirs: &Cell) -> Result<Vec<StudyPoint>, String> {
+    let mut out = Vec::new();
+    for h in def.holds() {
+        let (id, label) = (h.id(), h.label());
+        for class in INPUT_POWER_CLASSES {
+            let k = kit_input_table(def, theirs, class, &label)?;
+            let edge = if class == "input_rise_power" { "rise" } else { "fall" };
+            for (i, slew) in slews.iter().enumerate() {
+                let q = |what: &str| get(&format!("hold.{id}.{i}.{what}"));
+                let (qp, qb, qi) = (q(&format!("q_{edge}"))?, q(&format!("q_{edge}_vpb"))?, q(&format!("qin_{edge}"))?);
+                out.push(StudyPoint {
+                    cell: def.name.to_string(),
+                    label: label.clone(),
+                    class: class.to_string(),
+                    slew: *slew,
+                    kit: k.lookup(*slew, 0.0),
+                    values: CONVENTIONS.iter().map(|c| c.energy(vdd, qp, qb, qi)).collect(),
+                });
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// How one convention reproduces the kit over a set of points.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConventionFit {
+    pub convention: Convention,
+    /// Median relative error against the kit's value.
+    pub median: f64,
+    /// Points where ours and the kit's have the same sign, of `count`.
+    pub signs_agree: usize,
+    pub count: usize,
+}
+
+/// Each convention's median relative error and sign agreement over `points`.
+pub fn convention_fits(points: &[StudyPoint]) -> Result<Vec<ConventionFit>, String> {
+    let mut out = Vec::new();
+    for (k, c) in CONVENTIONS.iter().enumerate() {
+        let errs: Vec<f64> = points.iter().map(|p| rel_error(p.values[k], p.kit)).collect();
+        let signs_agree = points.iter().filter(|p| p.values[k] != 0.0 && p.kit != 0.0 && (p.values[k] > 0.0) == (p.kit > 0.0)).count();
+        out.push(ConventionFit { convention: *c, median: median(&errs).map_err(|e| format!("convention {}: {e}", c.name()))?, signs_agree, count: points.len() });
+    }
+    Ok(out)
+}
+
+/// The convention that reproduces the kit best: the least median error
+/// among those whose sign agrees at every point, or None when none does
+/// (or a median is undecided).
+pub fn best_convention(fits: &[ConventionFit]) -> Option<Convention> {
+    if fits.iter().any(|f| f.median.is_nan()) {
+        return None;
+    }
+    fits.iter().filter(|f| f.count > 0 && f.signs_agree == f.count).min_by(|a, b| a.median.total_cmp(&b.median)).map(|f| f.convention)
+}
+
+/// The records of the plain netlists' nominal decks, run through the same
+/// plan and pool as the characterisation (cache hits where the main run
+/// left them), with the note of how many ran.
+pub fn plain_nominal_records(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], jobs: usize) -> Result<(Setup, Vec<(String, crate::sim::records::Records)>, String), String> {
+    let (setup, _, _) = Setup::from_kit(kit.clone(), &paths.root, defs.to_vec())?;
+    let pool = Pool { workers: jobs.max(1), run_root: paths.out.join("check").join("kit").join("runs-plain"), cache: Cache::new(&paths.cache), progress: false };
+    let points = vec![NamedPoint { name: "nominal".into(), point: crate::point::Coded::NOMINAL }];
+    let (results, stats) = pool.run(setup.plan(&points))?;
+    let mut out = Vec::new();
+    let mut errors = Vec::new();
+    for (label, r) in results {
+        match r {
+            Ok(recs) => out.push((label.cell.clone(), recs)),
+            Err(e) => errors.push(e.to_string()),
+        }
+    }
+    if !errors.is_empty() {
+        return Err(format!("nominal runs of the plain netlists failed:\n{}", errors.join("\n")));
+    }
+    Ok((setup, out, format!("{} decks, {} run by ngspice, {} from the cache, {:.1} s", stats.jobs, stats.ran, stats.cached, stats.wall_s)))
+}
+
+/// The study's report section: per convention the median relative error
+/// and sign agreement over every holding vector of every cell, then per
+/// cell, pin and edge, and each vector's values at the middle slew. Checks
+/// first that (a) from the raw records is what the characterisation
+/// writes (from_records on the same records).
+pub fn convention_study(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, jobs: usize) -> Result<String, String> {
+    let (setup, recs, note) = plain_nominal_records(paths, kit, defs, jobs)?;
+    let mut all = Vec::new();
+    for def in defs {
+        let (_, r) = recs.iter().find(|(c, _)| c == def.name).ok_or_else(|| format!("no nominal run of cell {}", def.name))?;
+        let get = |n: &str| -> Result<f64, String> { r.get(n).copied().ok_or_else(|| format!("cell {}: record {n} missing", def.name)) };
+        let grid = &setup.grids[def.name];
+        let theirs = liberty::read_cell(kit_lib, kit_header, def.kit_name).map_err(|e| e.to_string())?;
+        let pts = study_points(def, setup.cond.vdd, &grid.slews, &get, &theirs)?;
+        let written = crate::sim::result::from_records(def, &crate::point::Coded::NOMINAL, &setup.cond, grid, setup.split, r)?;
+        for p in &pts {
+            let ip = written.input_power(&p.label).ok_or_else(|| format!("cell {}: characterisation has no input-pin power {}", def.name, p.label))?;
+            let t = ip.table(input_power_table_name(&p.class).expect("input class")).expect("rise or fall");
+            let i = grid.slews.iter().position(|s| *s == p.slew).expect("grid slew");
+            if t.values[i][0] != p.values[0] {
+                return Err(format!("cell {} {} {} slew {i}: convention (a) gives {:e} J, the characterisation {:e} J: the study does not read what is written", def.name, p.label, p.class, p.values[0], t.values[i][0]));
+            }
+        }
+        all.extend(pts);
+    }
+    let fj = |v: f64| format!("{:+.3}", v * 1e15);
+    let mut s = String::new();
+    let _ = writeln!(s, "input-pin power convention study: the nominal hold decks of the plain netlists ({note}), every holding vector, both edges, every slew of our index_1, against the kit's input-pin rise_power/fall_power looked up there; (a) is what is written");
+    if all.is_empty() {
+        let _ = writeln!(s, "  no cell has a holding vector: nothing to study");
+        return Ok(s);
+    }
+    let fits = convention_fits(&all)?;
+    for f in &fits {
+        let _ = writeln!(s, "  {:<40} median relative error {:>7.1} %   sign agrees at {}/{} points", f.convention.name(), 100.0 * f.median, f.signs_agree, f.count);
+    }
+    let _ = writeln!(
+        s,
+        "  best (least median among the conventions whose sign agrees everywhere): {}",
+        best_convention(&fits).map(|c| c.name()).unwrap_or("none: no convention agrees in sign at every point")
+    );
+    let _ = writeln!(s, "  per cell, pin and edge, median relative error per convention (a) (b) (c) (d):");
+    let mut groups: Vec<(String, String, String)> = Vec::new();
+    for p in &all {
+        let key = (p.cell.clone(), crate::check::accuracy::split_label(&p.label).0.to_string(), p.class.clone());
+        if !groups.contains(&key) {
+            groups.push(key);
+        }
+    }
+    for (cell, pin, class) in &groups {
+        let sub: Vec<StudyPoint> = all.iter().filter(|p| &p.cell == cell && crate::check::accuracy::split_label(&p.label).0 == pin && &p.class == class).cloned().collect();
+        let f = convention_fits(&sub)?;
+        let _ = writeln!(s, "    {cell} {pin} {class:<16} {}", f.iter().map(|f| format!("{:>7.1} %", 100.0 * f.median)).collect::<Vec<_>>().join(" "));
+    }
+    let mid = PINCAP_SLEW_INDEX;
+    let _ = writeln!(s, "  values at slew point {mid} of our index_1 (fJ): kit, then (a) (b) (c) (d)");
+    for def in defs {
+        let slew = setup.grids[def.name].slews[mid];
+        for p in all.iter().filter(|p| p.cell == def.name && p.slew == slew) {
+            let _ = writeln!(s, "    {} {:<22} {:<16} kit {}   ours {}", p.cell, p.label, p.class, fj(p.kit), p.values.iter().map(|v| fj(*v)).collect::<Vec<_>>().join(" "));
+        }
+    }
+    Ok(s)
+}
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::accuracy::fixtures::{header, synthetic};
+    use crate::check::accuracy::fixtures::{header, synthetic, synthetic_cell};
 
     #[test]
     fn kit_gate_fails_when_one_cell_misses_one_term() {
@@ -404,7 +727,7 @@ mod tests {
     /// no wider bound and with one whose hvt reason holds.
     #[test]
     fn class_limits_just_inside_and_just_past_the_specification() {
-        for (class, b) in [("cell_rise", 0.25), ("cell_fall", 0.25), ("rise_transition", 0.25), ("fall_transition", 0.25), ("rise_power", 0.40), ("fall_power", 0.40)] {
+        for (class, b) in [("cell_rise", 0.25), ("cell_fall", 0.25), ("rise_transition", 0.25), ("fall_transition", 0.25), ("rise_power", 0.40), ("fall_power", 0.40), ("input_rise_power", 0.40), ("input_fall_power", 0.40)] {
             assert_eq!(spec_bound(class), b, "{class}");
             assert_eq!(class_verdict(class, b - 1e-4, 0.9, &[], false), ClassVerdict::Pass, "{class} just inside");
             assert_eq!(class_verdict(class, b + 1e-4, 0.0, &[], false), ClassVerdict::Miss, "{class} just past, no wider bound");
@@ -482,8 +805,10 @@ mod tests {
     /// the pooled medians pass.
     #[test]
     fn one_class_of_one_cell_fails_the_gate_while_the_rest_pass() {
-        let classes: Vec<&str> = TABLE_CLASSES.iter().map(|(c, _)| *c).collect();
-        let good = || -> Vec<ClassRow> { ["a", "b", "c"].iter().flat_map(|cell| classes.iter().map(move |c| row(cell, c, 0.5 * spec_bound(c), 0.1, false))).collect() };
+        // Cell "c" has no holding vector: no input-pin power rows at all.
+        let classes: Vec<&str> = KIT_CLASSES.to_vec();
+        let good = || -> Vec<ClassRow> { ["a", "b", "c"].iter().flat_map(|cell| classes.iter().filter(move |c| *cell != "c" || !INPUT_POWER_CLASSES.contains(c)).map(move |c| row(cell, c, 0.5 * spec_bound(c), 0.1, false))).collect() };
+        assert_eq!(good().len(), 8 + 8 + 6);
         let pooled: Vec<(String, f64, f64)> = ["a", "b", "c"].iter().map(|c| (c.to_string(), 0.2, 0.3)).collect();
         assert!(kit_pass(&pooled, &good()));
         assert!(!kit_pass(&pooled, &[]), "no class compared is not a pass");
@@ -566,7 +891,11 @@ mod tests {
             let k = kit_copy(&r, &|c, pin, i, j| base(c) + if pin != big { 0.0 } else if i == 0 && j == 0 { 5.0 } else { 0.2 });
             let theirs = written_result(def, &k, &h, &d.join(format!("kit-{big}"))).unwrap();
             let m = kit_medians(def, &ours, &theirs, &[]).unwrap();
-            for (class, med) in &m.classes {
+            // kit_copy leaves the input-pin power as it is: those classes
+            // are exact, and they are not in the pooled power median below.
+            assert_eq!(m.class("input_rise_power"), Some(0.0));
+            assert_eq!(m.class("input_fall_power"), Some(0.0));
+            for (class, med) in m.classes.iter().filter(|(c, _)| !INPUT_POWER_CLASSES.contains(&c.as_str())) {
                 // 98 values: 49 at base, 48 at base + 0.2, one at base + 5:
                 // the middle pair is base and base + 0.2.
                 let want = base(class) + 0.1;
@@ -581,5 +910,208 @@ mod tests {
             assert!((m.power - 0.30).abs() < 2e-4, "{big}: pooled power median {}", m.power);
         }
         let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// `cell` with every input pin's internal_power replaced by one group
+    /// without `when`, as the kit writes it, tables from `rise(pin, i)` and
+    /// `fall(pin, i)` over `slews`.
+    fn kit_input_groups(cell: &Cell, def: &CellDef, slews: &[f64], rise: &dyn Fn(&str, usize) -> f64, fall: &dyn Fn(&str, usize) -> f64) -> Cell {
+        let mut k = cell.clone();
+        for p in k.pins.iter_mut().filter(|p| def.inputs.contains(&p.name.as_str())) {
+            let t = |f: &dyn Fn(&str, usize) -> f64| crate::table::Table::new(slews.to_vec(), vec![], (0..slews.len()).map(|i| vec![f(&p.name, i)]).collect());
+            p.internal_power = vec![crate::liberty::cell::InternalPower { related_pin: None, related_pg_pin: None, when: None, rise_power: Some(t(rise)), fall_power: Some(t(fall)) }];
+        }
+        k
+    }
+
+    fn kit_rise(_: &str, i: usize) -> f64 {
+        -3e-15 * (1.0 + 0.05 * i as f64)
+    }
+    fn kit_fall(_: &str, i: usize) -> f64 {
+        4e-15 * (1.0 + 0.05 * i as f64)
+    }
+
+    /// The input-pin power classes: nand3_1 has three holding vectors per
+    /// pin, each compared with the kit's one group of its pin. Per pin the
+    /// three vectors carry unequal errors (rise 5 %, 20 %, 300 %; fall 1 %,
+    /// 50 %, 90 %): each class's median is the middle one, not the least or
+    /// the greatest, whichever vector carries which; the per-vector medians
+    /// follow the vectors; the pooled power median is not moved.
+    #[test]
+    fn input_power_medians_are_medians_in_either_order() {
+        let def = cells::find("nand3_1").unwrap();
+        let h = header();
+        let d = std::env::temp_dir().join(format!("irsmith-kitin-{}", std::process::id()));
+        let base = synthetic_cell(def);
+        let slews = base.input_power[0].rise_power.index_1.clone();
+        for (n, (er, ef)) in [([0.05, 0.20, 3.0], [0.01, 0.5, 0.9]), ([3.0, 0.20, 0.05], [0.9, 0.5, 0.01])].into_iter().enumerate() {
+            let mut r = base.clone();
+            let holds = def.holds();
+            for (k, ip) in r.input_power.iter_mut().enumerate() {
+                let m = holds[..k].iter().filter(|h| h.pin == holds[k].pin).count();
+                for i in 0..slews.len() {
+                    ip.rise_power.values[i][0] = kit_rise(&ip.pin, i) * (1.0 + er[m]);
+                    ip.fall_power.values[i][0] = kit_fall(&ip.pin, i) * (1.0 + ef[m]);
+                }
+            }
+            let ours = written_result(def, &r, &h, &d.join(format!("ours{n}"))).unwrap();
+            let theirs = kit_input_groups(&ours, def, &slews, &kit_rise, &kit_fall);
+            let m = kit_medians(def, &ours, &theirs, &[]).unwrap();
+            let near = |a: Option<f64>, b: f64| a.is_some_and(|a| (a - b).abs() < 1e-4);
+            assert!(near(m.class("input_rise_power"), 0.20), "order {n}: {:?} (least 0.05, greatest 3.0)", m.class("input_rise_power"));
+            assert!(near(m.class("input_fall_power"), 0.5), "order {n}: {:?} (least 0.01, greatest 0.9)", m.class("input_fall_power"));
+            for (k, hd) in holds.iter().enumerate() {
+                let mm = holds[..k].iter().filter(|x| x.pin == hd.pin).count();
+                let arc = |c: &str| m.per_arc.iter().find(|(cl, l, _)| cl == c && *l == hd.label()).map(|(_, _, v)| *v);
+                assert!(near(arc("input_rise_power"), er[mm]), "{} {:?}", hd.label(), arc("input_rise_power"));
+                assert!(near(arc("input_fall_power"), ef[mm]), "{} {:?}", hd.label(), arc("input_fall_power"));
+            }
+            // The same kit cell without the input-pin groups' change: the
+            // pooled power median is the output pin's alone.
+            let plain = kit_medians(def, &ours, &ours, &[]).unwrap();
+            assert_eq!(m.power, plain.power);
+        }
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// Cells without a holding vector have no input-pin power class: no
+    /// row, not a pass and not a zero.
+    #[test]
+    fn cells_without_holding_vectors_have_no_input_power_row() {
+        let h = header();
+        let d = std::env::temp_dir().join(format!("irsmith-kitnohold-{}", std::process::id()));
+        for name in ["inv_4", "xnor2_1"] {
+            let def = cells::find(name).unwrap();
+            assert!(def.holds().is_empty(), "{name}");
+            let ours = written_result(def, &synthetic_cell(def), &h, &d.join(name)).unwrap();
+            let m = kit_medians(def, &ours, &ours, &[]).unwrap();
+            assert_eq!(m.classes.len(), 6, "{name}: {:?}", m.classes);
+            assert!(m.class("input_rise_power").is_none() && m.class("input_fall_power").is_none());
+        }
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// A kit cell whose input pin lacks its input-pin power, or a table of
+    /// it, or has two groups where one is wanted, is an error, not a pass.
+    #[test]
+    fn kit_cell_lacking_input_pin_power_is_an_error() {
+        let def = cells::find("nand2_1").unwrap();
+        let h = header();
+        let d = std::env::temp_dir().join(format!("irsmith-kitnoin-{}", std::process::id()));
+        let r = synthetic_cell(def);
+        let slews = r.input_power[0].rise_power.index_1.clone();
+        let ours = written_result(def, &r, &h, &d.join("ours")).unwrap();
+        let kit = kit_input_groups(&ours, def, &slews, &kit_rise, &kit_fall);
+        kit_medians(def, &ours, &kit, &[]).unwrap();
+        let pin = |k: &Cell, name: &str| -> usize { k.pins.iter().position(|p| p.name == name).unwrap() };
+        let mut none = kit.clone();
+        let pb = pin(&none, "B");
+        none.pins[pb].internal_power.clear();
+        let e = kit_medians(def, &ours, &none, &[]).unwrap_err();
+        assert!(e.contains("pin B has 0 input-pin internal_power groups"), "{e}");
+        let mut no_fall = kit.clone();
+        let pa = pin(&no_fall, "A");
+        no_fall.pins[pa].internal_power[0].fall_power = None;
+        let e = kit_medians(def, &ours, &no_fall, &[]).unwrap_err();
+        assert!(e.contains("internal_power of A has no fall_power"), "{e}");
+        let mut two = kit.clone();
+        let pb2 = pin(&two, "B");
+        let g = two.pins[pb2].internal_power[0].clone();
+        two.pins[pb2].internal_power.push(g);
+        let e = kit_medians(def, &ours, &two, &[]).unwrap_err();
+        assert!(e.contains("pin B has 0 input-pin internal_power groups with when Some(\"!A\") and 2 without"), "{e}");
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// Hold records of nand2_1 at every slew: the VPWR, VPB and input
+    /// source charges of each edge (ngspice signs: negative while a source
+    /// delivers).
+    fn hold_records(def: &CellDef, n: usize, q: [f64; 6]) -> crate::sim::records::Records {
+        let mut r = crate::sim::records::Records::new();
+        for h in def.holds() {
+            for i in 0..n {
+                for (k, what) in ["q_rise", "q_rise_vpb", "qin_rise", "q_fall", "q_fall_vpb", "qin_fall"].iter().enumerate() {
+                    r.insert(format!("hold.{}.{i}.{what}", h.id()), q[k] * (1.0 + 0.01 * i as f64));
+                }
+            }
+        }
+        r
+    }
+
+    /// The study: a kit that is VDD x the VPWR charge is reproduced by (b)
+    /// exactly, and (a) is off by the VPB share; a kit that is (a) is
+    /// reproduced by (a). Signs are counted per point.
+    #[test]
+    fn convention_study_finds_the_convention_the_kit_was_made_with() {
+        let def = cells::find("nand2_1").unwrap();
+        let h = header();
+        let d = std::env::temp_dir().join(format!("irsmith-kitconv-{}", std::process::id()));
+        let r = synthetic_cell(def);
+        let slews = r.input_power[0].rise_power.index_1.clone();
+        let ours = written_result(def, &r, &h, &d.join("ours")).unwrap();
+        let vdd = 1.8;
+        // Rising: VPWR takes back 2.0 fC, VPB 0.4 fC, the pin takes 2.4 fC;
+        // falling the other way.
+        let q = [2.0e-15, 0.4e-15, -2.4e-15, -2.0e-15, -0.4e-15, 2.3e-15];
+        let recs = hold_records(def, slews.len(), q);
+        let get = |n: &str| recs.get(n).copied().ok_or_else(|| format!("record {n} missing"));
+        let scale = |i: usize| 1.0 + 0.01 * i as f64;
+        for (kit_conv, want_a, want_b) in [(Convention::VpwrOnly, 0.2, 0.0), (Convention::SupplyBoth, 0.0, 1.0 / 6.0)] {
+            let e = |qp: f64, qb: f64, qi: f64, i: usize| kit_conv.energy(vdd, qp * scale(i), qb * scale(i), qi * scale(i));
+            let kit = kit_input_groups(&ours, def, &slews, &|_, i| e(q[0], q[1], q[2], i), &|_, i| e(q[3], q[4], q[5], i));
+            let pts = study_points(def, vdd, &slews, &get, &kit).unwrap();
+            assert_eq!(pts.len(), 2 * 2 * slews.len());
+            let fits = convention_fits(&pts).unwrap();
+            assert!((fits[0].median - want_a).abs() < 1e-9, "{kit_conv:?}: (a) {}", fits[0].median);
+            assert!((fits[1].median - want_b).abs() < 1e-9, "{kit_conv:?}: (b) {}", fits[1].median);
+            assert!(fits.iter().all(|f| f.count == pts.len()));
+            assert_eq!(fits[0].signs_agree, pts.len());
+            assert_eq!(best_convention(&fits), Some(kit_conv));
+        }
+        // (c) on the rise: -(2.4 fC) 1.8 V + 1.2 fC 1.8 V = -2.16 fJ.
+        let c = Convention::SupplyAndDriver.energy(vdd, q[0], q[1], q[2]);
+        assert!((c + 2.16e-15).abs() < 1e-24, "{c}");
+        let dd = Convention::SupplyLessDriver.energy(vdd, q[3], q[4], q[5]);
+        assert!((dd - (2.4e-15 * 1.8 + 0.5 * 2.3e-15 * 1.8)).abs() < 1e-24, "{dd}");
+        // A record missing is an error, never a default.
+        let mut short = recs.clone();
+        short.remove(&format!("hold.{}.3.q_fall_vpb", def.holds()[1].id()));
+        let get = |n: &str| short.get(n).copied().ok_or_else(|| format!("record {n} missing"));
+        assert!(study_points(def, vdd, &slews, &get, &ours).is_err());
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// The best convention is the least median, not the greatest, in either
+    /// order, among those whose sign agrees at every point; a NaN median
+    /// leaves it undecided.
+    #[test]
+    fn best_convention_is_the_least_median_with_every_sign_agreeing() {
+        let f = |c, median, signs_agree| ConventionFit { convention: c, median, signs_agree, count: 10 };
+        let a = vec![f(Convention::SupplyBoth, 0.30, 10), f(Convention::VpwrOnly, 0.12, 10), f(Convention::SupplyAndDriver, 0.05, 4), f(Convention::SupplyLessDriver, 0.90, 10)];
+        let mut b = a.clone();
+        b.reverse();
+        for v in [&a, &b] {
+            assert_eq!(best_convention(v), Some(Convention::VpwrOnly), "the least median among the sign-agreeing ones");
+        }
+        let mut one_off = a.clone();
+        one_off[1].signs_agree = 9;
+        assert_eq!(best_convention(&one_off), Some(Convention::SupplyBoth), "one point of the wrong sign disqualifies");
+        let mut nan = a.clone();
+        nan[3].median = f64::NAN;
+        assert_eq!(best_convention(&nan), None);
+        let none: Vec<ConventionFit> = a.iter().map(|x| ConventionFit { signs_agree: 0, ..x.clone() }).collect();
+        assert_eq!(best_convention(&none), None);
+    }
+
+    #[test]
+    fn kit_classes_are_the_table_classes_then_the_input_classes() {
+        let t: Vec<&str> = TABLE_CLASSES.iter().map(|(c, _)| *c).collect();
+        assert_eq!(&KIT_CLASSES[..6], t.as_slice());
+        assert_eq!(&KIT_CLASSES[6..], INPUT_POWER_CLASSES.as_slice());
+        assert_eq!(input_power_table_name("input_rise_power"), Some("rise_power"));
+        assert_eq!(input_power_table_name("input_fall_power"), Some("fall_power"));
+        assert_eq!(input_power_table_name("rise_power"), None);
+        check_wider(&[("input_fall_power", 0.8)]).unwrap();
+        assert!(check_wider(&[("input_fall_power", 0.8001)]).is_err());
     }
 }

@@ -74,7 +74,8 @@ pub struct KitMiss {
 }
 
 /// Read the table under KIT_SECTION: rows `| cell | class | median error |
-/// bound |` with a known cell, a Liberty table class and the median error
+/// bound |` with a known cell, a class of the kit gate (a Liberty table
+/// class or an input-pin power class) and the median error
 /// written as `<number> %` first in its column. A row that does not read is
 /// an error; a missing section is an empty list.
 pub fn parse_kit_misses(text: &str) -> Result<Vec<KitMiss>, String> {
@@ -86,8 +87,8 @@ pub fn parse_kit_misses(text: &str) -> Result<Vec<KitMiss>, String> {
             return Err(format!("{}: unknown cell '{cell}'", at()));
         }
         let class = cells[1].trim_matches('`').to_string();
-        if !super::gates::TABLE_CLASSES.iter().any(|(c, _)| *c == class) {
-            return Err(format!("{}: '{class}' is not a Liberty table class", at()));
+        if !super::kit_gate::KIT_CLASSES.contains(&class.as_str()) {
+            return Err(format!("{}: '{class}' is not a class the kit gate judges", at()));
         }
         let median_pct = cells[2]
             .split_once('%')
@@ -135,12 +136,15 @@ mod tests {
             ]
         );
         assert_eq!(parse_kit_misses("# nothing\n").unwrap(), vec![]);
+        // The input-pin power classes of the kit gate are listed the same way.
+        let k = parse_kit_misses(&K.replace("| inv_4 | cell_rise | 31.4 %", "| o21ai_1 | input_rise_power | 31.4 %")).unwrap();
+        assert_eq!(k[1], KitMiss { cell: "o21ai_1".into(), class: "input_rise_power".into(), median_pct: 31.4 });
         assert_eq!(parse_exclusions(K).unwrap().len(), 1, "the kit rows are not exclusions");
     }
 
     #[test]
     fn garbled_kit_miss_rows_fail() {
-        for (from, to) in [("| 58.1 % (hvt 57.0 %) |", "| 58.1 |"), ("| 58.1 %", "| about 58 %"), ("fall_power", "fall_energy"), ("| nand3_1 |", "| nokit_cell |"), ("| 31.4 % | 25 % |", "| 31.4 % |")] {
+        for (from, to) in [("| 58.1 % (hvt 57.0 %) |", "| 58.1 |"), ("| 58.1 %", "| about 58 %"), ("fall_power", "fall_energy"), ("fall_power", "input_power"), ("| nand3_1 |", "| nokit_cell |"), ("| 31.4 % | 25 % |", "| 31.4 % |")] {
             assert!(parse_kit_misses(&K.replace(from, to)).is_err(), "{from} -> {to}");
         }
     }
