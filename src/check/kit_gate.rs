@@ -277,6 +277,17 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     if !misses.is_empty() {
         let _ = writeln!(report, "classes that miss and are not on UNMET.md ({KIT_SECTION}, with the measured median): {}", misses.join(", "));
     }
+    let pooled_misses: Vec<String> = pooled
+        .iter()
+        .flat_map(|(cell, d, p)| {
+            let (dp, pp) = kit_verdict(*d, *p);
+            [(!dp).then(|| format!("{cell} delay and transition tables {:.1} %", 100.0 * d)), (!pp).then(|| format!("{cell} power tables {:.1} %", 100.0 * p))]
+        })
+        .flatten()
+        .collect();
+    if !pooled_misses.is_empty() {
+        let _ = writeln!(report, "cells whose pooled median misses the specification's figure (a pooled median is not excused by UNMET.md): {}", pooled_misses.join(", "));
+    }
     Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled, &rows), report })
 }
 
@@ -427,7 +438,8 @@ pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, ex: &[Exclusion]) 
 /// signs on the two edges (o21ai_1 A1: about -4.0 fJ rising, +4.0 fJ
 /// falling), so one median over both would let a wrong sign or size on one
 /// edge hide behind the other; and the output arcs' power is judged per
-/// edge (rise_power, fall_power) too.
+/// edge (rise_power, fall_power) too. The names are the held-out and
+/// corner gates' classes of the same tables (check::validate::CLASSES).
 pub const INPUT_POWER_CLASSES: [&str; 2] = ["input_rise_power", "input_fall_power"];
 
 /// Every class the kit gate judges: the output pin's table classes, then
@@ -1108,6 +1120,7 @@ mod tests {
         let t: Vec<&str> = TABLE_CLASSES.iter().map(|(c, _)| *c).collect();
         assert_eq!(&KIT_CLASSES[..6], t.as_slice());
         assert_eq!(&KIT_CLASSES[6..], INPUT_POWER_CLASSES.as_slice());
+        assert!(INPUT_POWER_CLASSES.iter().all(|c| crate::check::validate::CLASSES.contains(c)), "the held-out gate's names of the same tables");
         assert_eq!(input_power_table_name("input_rise_power"), Some("rise_power"));
         assert_eq!(input_power_table_name("input_fall_power"), Some("fall_power"));
         assert_eq!(input_power_table_name("rise_power"), None);

@@ -210,6 +210,77 @@ checked). UNMET.md must list exactly the entries whose verdict misses (the
 report each left-out entry with its error at their points; one that misses
 there and is not on UNMET.md's list fails the gate.
 
+## Input-pin power
+
+What is written: every input pin gets one internal_power group per holding
+vector (the other inputs set so that the output holds; `when` is that
+vector), on the kit's power_inputs_1 template, one table over the input
+transition (the kit cell's index_1), related_pg_pin VPWR. rise_power is the
+energy of a rising input edge, fall_power of a falling one: VDD times the
+charge VPWR and VPB deliver over that edge (decks/hold_point.sp,
+src/sim/result.rs), with the output held, so no load share is subtracted;
+the charge the input source gives the pin is not counted (it is the input
+net's switching energy, its driver's). A negative value is charge the
+supply takes back: a rising input turns the pin's PMOS off and its channel
+and gate charge returns into VPWR and the n-well; a falling input draws it
+again. inv_4 and xnor2_1 have no holding vector (every input edge switches
+the output) and so no input-pin power groups.
+
+The sign and size: the kit's own input-pin tables are what this is compared
+with (o21ai_1 A1: rise_power about -4.0 fJ, fall_power about +4.0 fJ, nearly
+flat in slew). The kit gate's report has a study of four conventions
+computed from the same nominal hold records (the plain netlists' nominal
+decks, run through the characterisation's plan and pool), each against the
+kit's input-pin rise_power/fall_power looked up at our index_1, over every
+holding vector of every cell, both edges and all seven slews (252 points:
+nand2_1 2 vectors, nand3_1 9, o21ai_1 7):
+
+| convention | median relative error | sign agrees |
+|---|---|---|
+| (a) VDD x charge of VPWR and VPB (what is written) | 16.1 % | 252 of 252 |
+| (b) VDD x charge of VPWR only | 29.8 % | 245 of 252 |
+| (c) (a) plus the input driver's energy less the pin's C V^2 / 2 | 88.8 % | 222 of 252 |
+| (d) (a) with the pin's C V^2 / 2 the other way round | 56.0 % | 252 of 252 |
+
+(c) is the candidate the Liberty convention suggests where a bench counts the
+input net's driver: the hold deck records the input source's charge, not its
+energy, so the driver is taken as one fed from VDD (it draws VDD times the
+pin's charge on the rising edge, nothing on the falling one) and C is the
+pin's charge over VDD; both edges come to (a) - VDD q_in / 2. (d) is not a
+convention the Liberty reference describes: it is the mirror of (c), there
+to show which edge the pin's own share would belong to. (a) reproduces the
+kit best, in sign at every point and in size: at the middle slew o21ai_1 A1
+(when !A2&!B1) gives -3.55 and +3.55 fJ against the kit's -3.97 and
++3.99 fJ, where (b) gives -2.97 and +2.97 fJ. Per cell, pin and edge (a) is
+the least of the four everywhere but on o21ai_1 B1 rising, where (b) is at
+7.6 % and (a) at 15.5 %. The written convention stays (a).
+
+The kit writes one input-pin group per pin with no `when`; each of our
+holding vectors of a pin is compared with it. Two vectors sit far from it:
+nand3_1 A when B&!C rising (-1.16 fJ against the kit's -3.71 fJ; its fall
+is +4.08 fJ like the other vectors of A) and o21ai_1 A2 when A1&B1 (-1.62
+and +1.62 fJ against -4.24 and +4.24 fJ; there the A1 PMOS is off between
+VPWR and the A2 PMOS, and VPWR alone delivers 0.00 fJ: the whole edge goes
+through the n-well). The kit's table is closest to the vectors whose
+toggling PMOS sits on VPWR with no stack node in between.
+
+The kit gate judges these tables as two classes of their own,
+input_rise_power and input_fall_power (two, not one: the kit's tables have
+opposite signs on the two edges, and one median over both would let a wrong
+sign or size on one edge hide behind the other), against the
+specification's 40 % power median. They are not in a cell's pooled power
+median: that stays the median over the output pin's power tables, the same
+set of tables for every cell. A cell without a holding vector has no row in
+these classes, which the report says (neither a pass nor a zero). Medians
+on the run below (input_rise_power, input_fall_power; hvt copies in
+brackets): nand2_1 12.2 % and 14.7 % (19.5 %, 21.5 %), nand3_1 16.1 % and
+16.2 % (23.3 %, 23.4 %), o21ai_1 16.1 % and 16.2 % (22.3 %, 23.3 %); all
+pass.
+
+The run: the five-cell flow of 2026-12-17 at commit 66da30d (out/ of that
+run, ngspice-45), then `irsmith --out out --cache <its cache> check kit -j
+3`; the study's five nominal decks all came from the cache.
+
 ## Our netlists and the kit's
 
 The specification names sky130_fd_pr__pfet_01v8; the kit's cells use
