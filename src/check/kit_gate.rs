@@ -518,8 +518,8 @@ pub enum Convention {
     /// Both edges come to (a) - VDD q_in / 2.
     SupplyAndDriver,
     /// (d) (a) with the pin's 1/2 C V^2 the other way round, (a) + VDD q_in
-    /// / 2: not a convention the Liberty reference describes, the mirror of
-    /// (c), to show which edge the pin's own share belongs to.
+    /// / 2: taken from no reference, the mirror of (c), to show which edge
+    /// the pin's own share belongs to.
     SupplyLessDriver,
 }
 

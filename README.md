@@ -242,13 +242,16 @@ nand2_1 2 vectors, nand3_1 9, o21ai_1 7):
 | (c) (a) plus the input driver's energy less the pin's C V^2 / 2 | 88.8 % | 222 of 252 |
 | (d) (a) with the pin's C V^2 / 2 the other way round | 56.0 % | 252 of 252 |
 
-(c) is the candidate the Liberty convention suggests where a bench counts the
-input net's driver: the hold deck records the input source's charge, not its
-energy, so the driver is taken as one fed from VDD (it draws VDD times the
-pin's charge on the rising edge, nothing on the falling one) and C is the
-pin's charge over VDD; both edges come to (a) - VDD q_in / 2. (d) is not a
-convention the Liberty reference describes: it is the mirror of (c), there
-to show which edge the pin's own share would belong to. (a) reproduces the
+(c) counts the input net's driver as well, less the pin's own switching
+energy: the hold deck records the input source's charge, not its energy, so
+the driver is taken as one fed from VDD (it draws VDD times the pin's charge
+on the rising edge, nothing on the falling one) and C is the pin's charge
+over VDD; both edges come to (a) - VDD q_in / 2. (d) is taken from no
+reference: it is the mirror of (c), there to show which edge the pin's own
+share would belong to. The Liberty reference's own text on input-pin
+internal_power was not read for this: the stored copies of the Liberty User
+Guide and Reference Manual that the search reached gave their opening pages
+only. (a) reproduces the
 kit best, in sign at every point and in size: at the middle slew o21ai_1 A1
 (when !A2&!B1) gives -3.55 and +3.55 fJ against the kit's -3.97 and
 +3.99 fJ, where (b) gives -2.97 and +2.97 fJ. Per cell, pin and edge (a) is
