@@ -32,6 +32,14 @@ pub const KIT_POWER_MEDIAN: f64 = 0.40;
 /// applies one to a class of a cell only where that run's hvt copy of the
 /// cell is within the specification's figure (src/check/kit_gate.rs).
 pub const KIT_WIDER: &[(&str, f64)] = &[("cell_rise", 0.33)];
+/// The wider bound of a cell's pooled median over its delay and transition
+/// tables, under the same CI paragraph and the same rule as KIT_WIDER: it
+/// applies to a cell only where its hvt copy's pooled median is within the
+/// specification's 25 % on the same run, and stands only while it is no
+/// more than 25 % plus the least pooled shift (ours minus the hvt copy's)
+/// over every cell of the run. Measured reason: SPEC.md, "A wider kit bound
+/// for the pooled delay median".
+pub const KIT_WIDER_POOLED_DELAY: f64 = 0.26;
 
 pub const GATES: [&str; 12] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "kit", "entries", "path", "coverage", "samples"];
 

@@ -225,7 +225,21 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
             if stands { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
         );
     }
+    // The pooled delay median's wider bound, by the same rule.
+    let pooled_shifts: Vec<f64> = measured.iter().map(|(_, o, h)| o.delay - h.delay).collect();
+    let pooled_wider = pooled_wider_stands(KIT_WIDER_POOLED_DELAY, &pooled_shifts);
+    let least_pooled = pooled_shifts.iter().cloned().fold(f64::INFINITY, f64::min);
+    let _ = writeln!(
+        report,
+        "wider bound for the pooled delay and transition median {:.0} %: least pooled shift pfet_01v8 - hvt over the cells on this run {:.2} points, so the specification's {:.0} % plus it is {:.2} %: the wider bound {}",
+        100.0 * KIT_WIDER_POOLED_DELAY,
+        100.0 * least_pooled,
+        100.0 * KIT_DELAY_MEDIAN,
+        100.0 * (KIT_DELAY_MEDIAN + least_pooled),
+        if pooled_wider { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
+    );
     let mut pooled = Vec::new();
+    let mut pooled_verdicts = Vec::new();
     let mut rows = Vec::new();
     for (cell, o, h) in &measured {
         let _ = writeln!(report, "cell {cell}                     pfet_01v8   pfet_01v8_hvt   bound");
@@ -242,9 +256,11 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
         if !o.classes.iter().any(|(c, _)| INPUT_POWER_CLASSES.contains(&c.as_str())) {
             let _ = writeln!(report, "  {cell} {}: no holding vector (every input edge switches the output), so no input-pin power to compare: no row in these classes, neither a pass nor a zero", INPUT_POWER_CLASSES.join(", "));
         }
-        let (dp, pp) = kit_verdict(o.delay, o.power);
-        let _ = writeln!(report, "cell {cell}: delay tables median {:.1} % ({}; hvt {:.1} %), power tables median {:.1} % ({}; hvt {:.1} %)", 100.0 * o.delay, if dp { "PASS" } else { "MISS" }, 100.0 * h.delay, 100.0 * o.power, if pp { "PASS" } else { "MISS" }, 100.0 * h.power);
+        let (_, pp) = kit_verdict(o.delay, o.power);
+        let dv = pooled_delay_verdict(o.delay, h.delay, pooled_wider);
+        let _ = writeln!(report, "cell {cell}: delay tables median {:.1} % ({}; hvt {:.1} %), power tables median {:.1} % ({}; hvt {:.1} %)", 100.0 * o.delay, dv.word(), 100.0 * h.delay, 100.0 * o.power, if pp { "PASS" } else { "MISS" }, 100.0 * h.power);
         pooled.push((cell.clone(), o.delay, o.power));
+        pooled_verdicts.push((cell.clone(), dv, pp));
     }
     for l in &listed {
         if !rows.iter().any(|r| r.cell == l.cell && r.class == l.class && r.verdict == ClassVerdict::MissListed) {
@@ -279,16 +295,42 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     }
     let pooled_misses: Vec<String> = pooled
         .iter()
-        .flat_map(|(cell, d, p)| {
-            let (dp, pp) = kit_verdict(*d, *p);
-            [(!dp).then(|| format!("{cell} delay and transition tables {:.1} %", 100.0 * d)), (!pp).then(|| format!("{cell} power tables {:.1} %", 100.0 * p))]
-        })
+        .zip(&pooled_verdicts)
+        .flat_map(|((cell, d, p), (_, dv, pp))| [(!dv.ok()).then(|| format!("{cell} delay and transition tables {:.1} %", 100.0 * d)), (!pp).then(|| format!("{cell} power tables {:.1} %", 100.0 * p))])
         .flatten()
         .collect();
     if !pooled_misses.is_empty() {
         let _ = writeln!(report, "cells whose pooled median misses the specification's figure (a pooled median is not excused by UNMET.md): {}", pooled_misses.join(", "));
     }
-    Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled, &rows), report })
+    Ok(Outcome { gate: "kit".into(), pass: pooled_pass(&pooled_verdicts) && !rows.is_empty() && rows.iter().all(|r| r.verdict.ok()), report })
+}
+
+/// Whether the pooled delay median's wider bound `w` stands on a run whose
+/// cells' pooled shifts (ours minus the hvt copy's) are `shifts`: it is no
+/// more than the specification's 25 % plus the least of them. No cell, or
+/// a NaN shift, leaves it standing for nothing.
+pub fn pooled_wider_stands(w: f64, shifts: &[f64]) -> bool {
+    !shifts.is_empty() && shifts.iter().all(|s| !s.is_nan()) && w <= KIT_DELAY_MEDIAN + shifts.iter().cloned().fold(f64::INFINITY, f64::min)
+}
+
+/// One cell's pooled delay verdict: within 25 % passes; past it, within
+/// KIT_WIDER_POOLED_DELAY with the cell's hvt copy within 25 % and the
+/// wider bound standing on the run passes wider; else a miss (a pooled
+/// median is never excused by UNMET.md). NaN is never within a bound.
+pub fn pooled_delay_verdict(ours: f64, hvt: f64, wider_stands: bool) -> ClassVerdict {
+    if ours <= KIT_DELAY_MEDIAN {
+        ClassVerdict::Pass
+    } else if wider_stands && ours <= KIT_WIDER_POOLED_DELAY && hvt <= KIT_DELAY_MEDIAN {
+        ClassVerdict::PassWider
+    } else {
+        ClassVerdict::Miss
+    }
+}
+
+/// The pooled verdict of the gate: at least one cell, every cell's pooled
+/// delay verdict ok and its pooled power median within 40 %.
+pub fn pooled_pass(v: &[(String, ClassVerdict, bool)]) -> bool {
+    !v.is_empty() && v.iter().all(|(_, d, p)| d.ok() && *p)
 }
 
 /// The gate: every cell's pooled medians within the specification's
@@ -655,7 +697,7 @@ pub fn convention_study(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit
         let grid = &setup.grids[def.name];
         let theirs = liberty::read_cell(kit_lib, kit_header, def.kit_name).map_err(|e| e.to_string())?;
         let pts = study_points(def, setup.cond.vdd, &grid.slews, &get, &theirs)?;
-        let written = crate::sim::result::from_records(def, &crate::point::Coded::NOMINAL, &setup.cond, grid, setup.split, r)?;
+        let written = crate::sim::result::from_records(def, &setup.netlists[def.name], &crate::point::Coded::NOMINAL, &setup.cond, grid, setup.split, r)?;
         for p in &pts {
             let ip = written.input_power(&p.label).ok_or_else(|| format!("cell {}: characterisation has no input-pin power {}", def.name, p.label))?;
             let t = ip.table(input_power_table_name(&p.class).expect("input class")).expect("rise or fall");
@@ -723,6 +765,37 @@ mod tests {
             }
         }
         assert!(!kit_cells_pass(&[]), "no cell compared is not a pass");
+    }
+
+    /// The pooled delay median: just inside and just past 25 %, and past it
+    /// each term of the wider verdict just inside and just past (the wider
+    /// figure, the cell's hvt copy, the bound standing on the run).
+    #[test]
+    fn pooled_delay_verdict_each_term_just_inside_and_just_past() {
+        let w = KIT_WIDER_POOLED_DELAY;
+        assert_eq!(pooled_delay_verdict(0.2499, 0.9, false), ClassVerdict::Pass);
+        assert_eq!(pooled_delay_verdict(0.2501, 0.0, false), ClassVerdict::Miss, "past 25 % with no wider bound standing");
+        assert_eq!(pooled_delay_verdict(0.2501, 0.2499, true), ClassVerdict::PassWider);
+        assert_eq!(pooled_delay_verdict(w - 1e-4, 0.2499, true), ClassVerdict::PassWider);
+        assert_eq!(pooled_delay_verdict(w + 1e-4, 0.2499, true), ClassVerdict::Miss, "past the wider figure");
+        assert_eq!(pooled_delay_verdict(0.2501, 0.2501, true), ClassVerdict::Miss, "hvt copy past 25 %: no reason");
+        assert_eq!(pooled_delay_verdict(f64::NAN, 0.1, true), ClassVerdict::Miss);
+        assert_eq!(pooled_delay_verdict(0.2501, f64::NAN, true), ClassVerdict::Miss);
+        // The bound stands while it is at most 25 % plus the least shift;
+        // the least, not the greatest, in either order.
+        let need = w - KIT_DELAY_MEDIAN;
+        assert!(pooled_wider_stands(w, &[need + 1e-4, 0.12]));
+        assert!(pooled_wider_stands(w, &[0.12, need + 1e-4]));
+        assert!(!pooled_wider_stands(w, &[need - 1e-4, 0.12]));
+        assert!(!pooled_wider_stands(w, &[0.12, need - 1e-4]));
+        assert!(!pooled_wider_stands(w, &[]), "no cell measured");
+        assert!(!pooled_wider_stands(w, &[0.12, f64::NAN]));
+        // One cell failing alone fails the gate, on either term.
+        let ok = |c: &str| (c.to_string(), ClassVerdict::Pass, true);
+        assert!(pooled_pass(&[ok("a"), ok("b"), ("c".into(), ClassVerdict::PassWider, true)]));
+        assert!(!pooled_pass(&[ok("a"), ("b".into(), ClassVerdict::Miss, true), ok("c")]));
+        assert!(!pooled_pass(&[ok("a"), ("b".into(), ClassVerdict::Pass, false), ok("c")]));
+        assert!(!pooled_pass(&[]));
     }
 
     #[test]

@@ -58,9 +58,19 @@ cell are the gate's verdict and pass.
 | cell | class | median error | bound |
 |---|---|---|---|
 | nand3_1 | fall_power | 58.1 % (hvt copy 64.0 %) | the specification's 40 % |
+| o21ai_1 | fall_power | 42.3 % (hvt copy 55.3 %) | the specification's 40 % |
+| xnor2_1 | rise_transition | 26.0 % (hvt copy 10.5 %) | the specification's 25 % |
+| xnor2_1 | fall_power | 68.8 % (hvt copy 71.0 %) | the specification's 40 % |
 
-Why: the hvt copy of the netlist, the kit cell's own PMOS, does not explain
-it (its median is worse); the cause is not found. Our netlists have no
+Why: for the three fall_power rows the hvt copy of the netlist, the kit
+cell's own PMOS, does not explain them (its median is worse); the cause is
+not found. The kit writes one internal_power group per pin; each of our
+side vectors is compared with it, and for xnor2_1 the kit's group is near
+our positive-unate vector (A when B: fall_power 25.1 %) and far from the
+negative one (A when !B: 114.3 %). xnor2_1 rise_transition is explained by
+the PMOS (hvt copy 10.5 %), but no wider bound for its class can stand: the
+least rise_transition shift over the cells is negative (SPEC.md, "A wider
+kit bound for the pooled delay median"). Our netlists have no
 diffusion areas and no wiring parasitics, and the kit's power tables come
 from its own bench whose load split is not documented here.
 
