@@ -10,14 +10,18 @@ leakage tables of a cell variant before it is simulated in full.
 
 ## Two commands
 
-    make         # the main job: characterise inv_4, nand2_1, nand3_1, fit, write out/lib/*.lib
+    make         # the main job: characterise the cells of cells/, fit, validate, write out/lib/*.lib
     make test    # every test; .ci/run calls this
+    make samples # copy this run's merged libraries into samples/ and its compass into reports/coverage.md
 
-`make` runs `irsmith characterise` on the nominal and training points,
-`irsmith fit`, `irsmith validate` (the held-out and dVth pair-corner runs and
-the verdict of every Liberty entry, out/verdicts.json), `irsmith predict`
-(the nominal point) and `irsmith merge` into
-`out/lib/irsmith_tt_025C_1v80.lib`. `make test` runs the unit and integration
+`make` runs `irsmith characterise` on the nominal and training points of
+the five cells (inv_4, nand2_1, nand3_1, o21ai_1, xnor2_1), `irsmith fit`,
+`irsmith validate` (the held-out and dVth pair-corner runs and the verdict
+of every Liberty entry, out/verdicts.json), `irsmith predict` (the nominal
+point) and `irsmith merge` into `out/lib/irsmith_tt_025C_1v80.lib`, then the
+same for the variant of the committed sample (`predict --dvth-p 50mV --l-n
+1.05`, merged into out/lib-variants/vtp50_vtn0_lp1_ln1p05_wp1_wn1/) and
+`irsmith coverage` (the compass, out/reports/coverage.md). `make test` runs the unit and integration
 tests (`cargo test`), the main job, every sign-off gate (`irsmith check all`),
 the planted faults (`tests/faults/run.sh`) and prints UNMET.md.
 
@@ -49,9 +53,10 @@ when one of them is missing.
     irsmith validate [-j N]
     irsmith predict [--dvth-p 50mV] [--dvth-n -20mV] [--l-p 1.05] [--l-n 1.00] [--w-p 0.95] [--w-n 1.10] [--lib-dir DIR]
     irsmith predict --point x1,x2,x3,x4,x5,x6 [--lib-dir DIR]
-    irsmith merge -o OUT.lib IN.lib...
+    irsmith merge -o OUT.lib [--name LIB] IN.lib...
+    irsmith coverage
     irsmith study
-    irsmith check all|netlists|cache|verdicts|liberty|synth|holdout|corners|kit|entries|path [-j N]
+    irsmith check all|netlists|cache|verdicts|liberty|synth|holdout|corners|kit|entries|path|coverage|samples [-j N]
 
 `validate` characterises the 20 held-out points and the four dVth P x dVth N
 corners (the cache makes a rerun free), writes the predicted Liberty of every
@@ -61,10 +66,15 @@ limits ("Proof"). It writes out/verdicts.json: the SHA-256 of the model.json
 it judged, the sets and points, and per entry of every cell its worst error,
 the error allowed there, their ratio, the table and grid point, the design
 point and whether it passes. The entries are `leakage when <state>`,
-`arc <pin> timing` (cell_rise, cell_fall, rise_transition, fall_transition
-and timing_sense), `arc <pin> internal_power` (rise_power, fall_power) and
-`pin <pin> capacitance`. `predict` needs these verdicts, made for the
+`arc <arc> timing` (cell_rise, cell_fall, rise_transition, fall_transition
+and timing_sense), `arc <arc> internal_power` (rise_power, fall_power),
+`pin <pin> capacitance` and `pin <pin> when <vector> internal_power` (the
+input-pin power of one holding vector). An arc is an input pin with one
+sensitising vector of the other inputs: `B1 when A1&!A2`, or the pin alone
+in a one-input cell. `predict` needs these verdicts, made for the
 model.json it reads (else: "run irsmith validate").
+
+`coverage` writes the compass (below, "The compass and the samples").
 
 `study` compares training designs and fit choices on the selection set
 (reports/irsmith.md, "Surrogate study"); it needs the results of the sets
@@ -140,23 +150,42 @@ entry.
 
 ## How it works
 
-- `cells/`: our own transistor netlists, one subcircuit per file, sized like
-  the kit's sky130_fd_sc_hd cells (pins, widths, lengths, finger counts; the
-  `netlists` gate compares them with the kit's netlist at run time, sizes and
-  connectivity, and checks their switch-level function). o21ai_1.spice and
-  xnor2_1.spice are there but not yet cells of the flow (src/cells.rs lists
-  inv_4, nand2_1 and nand3_1): the unit tests of the netlists gate's
-  per-cell check judge them, the gate itself does not yet.
+- `cells/`: the cell set, as data. Each cell is a netlist (one subcircuit
+  per file, sized like a kit sky130_fd_sc_hd cell: pins, widths, lengths,
+  finger counts) and a description beside it, `<cell>.toml`: its Liberty
+  name, the kit cell it is sized like, its pins in netlist order with their
+  directions (input, output, and the power pins VGND, VNB, VPB, VPWR by
+  their pg_type), the output's Liberty function and its area (`"kit_lef"`:
+  the SIZE of the kit cell's MACRO in the kit's LEF, read in place; or a
+  number of square microns). Adding a combinational cell needs these two
+  files and no Rust change. `src/cells` reads them (the `toml` crate) and
+  parses the function with its own nom parser (Liberty's `!` `'` `^` `&`
+  `*` space `|` `+`, parentheses, 0 and 1; inversion binds first, then XOR,
+  then AND, then OR). The truth table gives the leakage states (every input
+  combination), the sensitising arcs (every vector of the other inputs
+  under which the pin controls the output, with its sense: o21ai_1 B1 has
+  three, A1 and A2 one each; xnor2_1 has a negative- and a positive-unate
+  arc per input) and the holding vectors (the pin toggles, the output holds:
+  input-pin power). The `netlists` gate compares each netlist with the kit
+  cell's netlist (sizes; connectivity device by device up to internal node
+  names) and checks its switch-level function against the description for
+  every input vector. Before a result is trusted, each arc's settled output
+  after each input edge must be the function's level for its vector (an
+  error names the cell, arc and grid point), and each holding vector's
+  output must hold.
 - `decks/`: SPICE deck templates. One ngspice process per (cell, design
   point) adds the point's delvto to every device, finds leakage per `when`
   state by operating point (with each device's current parts: drain current,
-  junction currents, GIDL, substrate current), and loops every arc over the
-  cell's 7x7 grid (the kit cell's own index_1/index_2, read from the shipped
+  junction currents, GIDL, substrate current), and loops every sensitising
+  arc (the side inputs set to its vector; a positive-unate arc measured from
+  the input edge of the same direction) over the cell's 7x7 grid (the kit cell's own index_1/index_2, read from the shipped
   tt Liberty) with `alter`, measuring cell_rise/cell_fall (50 %),
   rise/fall_transition (20-80 %, with slew_derate_from_library), the supply
   charge of each edge and the input charge. Internal energy per transition
   = VDD x the supply charge of that edge - C V^2 / 2
-  (switching_power_split_model is true in the kit header).
+  (switching_power_split_model is true in the kit header). Then every
+  holding vector over the grid's seven slews at its smallest load: the
+  input-pin energy of each input edge (below, "Input-pin power").
 - The supply: the decks hold VPWR and VPB on two sources at the same voltage
   and the written energy and leakage count both (what the cell draws from
   its supply rail, the n-well tie included); the kit's related_pg_pin names
@@ -199,17 +228,27 @@ entry.
   energy at each table point and pin capacitances, each training value
   weighted by 1 / allowed^2 under its held-out limit (so the fit minimises
   the error in units of the limit it is judged by); and ln(I / I0) (Eq. (8))
-  of each part of each state's leakage (the channel current, the junction
-  currents, the GIDL; summed back). Predictions are anchored at the
+  of each part of each state's leakage (the junction currents, the GIDL, and
+  the channel current split by the supply devices it flows through, each
+  VPWR-side device's share of it; summed back). Why the supply split: a
+  state can leak through an off PMOS and through an off NMOS fed by an on
+  PMOS at once (xnor2_1 A&!B), two currents that move in opposite
+  directions with dVth P and dVth N; chosen on the selection set (reports/
+  irsmith.md, "Leakage by supply device"). Input-pin energies are fitted
+  like the output energies, per slew point. Predictions are anchored at the
   characterised nominal run. `src/study.rs` is the study that chose these
   (`irsmith study`).
 - `src/liberty`: a nom reader (generic group/attribute tree whose Display is
   the writer, and a typed layer for the header and cells) used both to read
   the kit at run time and to read back everything written.
 - `src/predict`: the Liberty writer (pg_pin, voltage_map, leakage_power per
-  state with when and related_pg_pin, cell_leakage_power, pin capacitances,
-  function, timing with timing_sense, internal_power with related_pin and
-  related_pg_pin), one file per cell.
+  state with when and related_pg_pin, cell_leakage_power, area, pin
+  capacitances, input-pin internal_power per holding vector with `when` on
+  the kit's power_inputs_1 template, function, one timing group per
+  sensitising arc with `when`, `sdf_cond` and timing_sense, one output
+  internal_power group per arc with related_pin, `when` and
+  related_pg_pin), one file per cell. Numbers are written with 7
+  significant digits.
 - `src/check` and `sta/`: `validate` and the verdicts (check::validate,
   check::verdicts, check::entry) and the sign-off gates (below).
 
@@ -227,6 +266,8 @@ entry.
 | kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, power tables) and per table class; also characterises hvt copies of our netlists (below) and prints both medians per class |
 | entries | each entry type of the nominal Liberty (including cell_leakage_power and max_capacitance) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), so a netlist of ours that differs from the kit cell shows as a value |
 | path | OpenSTA's arrival over an 8-cell path of the mapped design against ngspice on the transistor netlists |
+| coverage | the committed compass, reports/coverage.md, is the one this run generates (`irsmith coverage`), line for line |
+| samples | the committed samples/ (the merged nominal library and the merged library of the sample variant) against this run's, value by value |
 
 The Liberty written for a variant point leaves out exactly the entries whose
 verdict misses: a leakage state takes its leakage_power group and the cell's
@@ -314,6 +355,33 @@ pass.
 The run: the five-cell flow of 2026-12-17 at commit 66da30d (out/ of that
 run, ngspice-45), then `irsmith --out out --cache <its cache> check kit -j
 3`; the study's five nominal decks all came from the cache.
+
+## The compass and the samples
+
+reports/coverage.md is the specification's compass: one row per cell, arc
+type (timing by sense, output internal_power, input-pin internal_power,
+leakage_power per state, pin capacitance), corner (tt_025C_1v80, the one
+written) and format (Liberty), with the worst held-out error over the row's
+entries as a fraction of the specification's limit (out/verdicts.json) and,
+for the timing and output power rows, the cell's pooled median against the
+shipped tables. A row with an entry that misses is left out of it, as the
+entry is left out of the written library, and listed under the table (and
+on UNMET.md). `irsmith coverage` writes it from the run's own files;
+`make samples` copies it to reports/coverage.md, and the `coverage` gate
+fails when the committed one differs from the fresh one.
+
+samples/ holds the merged nominal library (irsmith_tt_025C_1v80.lib) and the
+merged library of one variant point, `--dvth-p 50mV --l-n 1.05`
+(irsmith_vtp50_vtn0_lp1_ln1p05_wp1_wn1.lib), each with the comment block of
+the run that made it (model SHA-256, seeds, ngspice). The `samples` gate
+reads both and this run's, item by item: names, strings and group structure
+must be equal, and numbers within 1e-4 relative (plus 1e-9 in the file's
+units). Why that tolerance: the same ngspice on the same decks gives the
+same records on one machine, but another host's libm may round a last bit
+otherwise and ngspice's time-step control (reltol 1e-4) can carry it into a
+delay at that size; any change of a deck, a model or the fit moves values
+far more. A change that is meant is committed with `make samples`, so it
+shows in review.
 
 ## Our netlists and the kit's
 
