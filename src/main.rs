@@ -87,7 +87,12 @@ enum Cmd {
     },
     /// Compare training designs and fit choices on the selection set
     /// (needs results of the sets pool, select, edges and nominal).
-    Study,
+    Study {
+        /// Compare only the leakage splits, on the selection set (needs
+        /// results of the sets nominal, train and select).
+        #[arg(long)]
+        leakage: bool,
+    },
     /// Write the compass (out/reports/coverage.md): one row per cell x arc
     /// type x corner x format written, with its held-out and kit error.
     Coverage,
@@ -149,10 +154,10 @@ fn run(cli: Cli) -> Result<(), String> {
             println!("wrote {}", output.display());
             Ok(())
         }
-        Cmd::Study => {
-            let text = irsmith::study::run_study(&paths)?;
+        Cmd::Study { leakage } => {
+            let (text, file) = if leakage { (irsmith::study::run_leakage_study(&paths)?, "study-leakage.txt") } else { (irsmith::study::run_study(&paths)?, "study.txt") };
             print!("{text}");
-            flow::write_atomic(&paths.reports().join("study.txt"), &text)
+            flow::write_atomic(&paths.reports().join(file), &text)
         }
         Cmd::Coverage => {
             let kit = irsmith::deck::Kit::locate(&cli.kit)?;

@@ -199,6 +199,44 @@ pub fn run_study(paths: &Paths) -> Result<String, String> {
     Ok(s)
 }
 
+/// The leakage split compared on the selection set (`irsmith study
+/// --leakage`): every cell fitted on the training set (results/train.json
+/// and the nominal run) with the chosen design and weights and each
+/// LeakageSplit, its predicted leakage judged at the selection points
+/// (results/select.json) under the specification's leakage limit; per cell
+/// and split the worst error / limit and where it was. The held-out set is
+/// not read.
+pub fn run_leakage_study(paths: &Paths) -> Result<String, String> {
+    let nominal = read_results(&paths.results("nominal"))?;
+    let train = read_results(&paths.results("train"))?;
+    let select = read_results(&paths.results("select"))?;
+    let splits = [("ln of the total", LeakageSplit::Total), ("ln of each part (channel, junction, GIDL)", LeakageSplit::Parts), ("parts, the channel by supply device", LeakageSplit::SupplyParts)];
+    let mut s = String::new();
+    let _ = writeln!(s, "Leakage split on the selection set: worst error / the specification's leakage limit (5 % or 1 pA) over every state and selection point, per cell; fitted on the training design (results/train.json + nominal), limit-weighted tables");
+    for n in &nominal {
+        let tr: Vec<CellResult> = runs_of(&train, &n.cell).into_iter().cloned().collect();
+        let sel = runs_of(&select, &n.cell);
+        if tr.is_empty() || sel.len() != crate::doe::N_SELECTION {
+            return Err(format!("cell {}: {} training and {} selection runs (run `irsmith characterise --set select` for every cell)", n.cell, tr.len(), sel.len()));
+        }
+        for (name, split) in splits {
+            let model = fit_cell_with(n, &tr, FitOptions { weights: Weights::Limit, leakage: split })?;
+            let mut items = Vec::new();
+            for d in &sel {
+                let p = model.predict(&d.point);
+                for l in &d.leakage {
+                    let q = p.leakage.iter().find(|q| q.when == l.when).ok_or_else(|| format!("cell {}: no predicted state {}", n.cell, l.when))?;
+                    items.push(Item::new(format!("{} leakage when {} at ({})", n.cell, l.when, d.point.0.iter().map(|v| format!("{v:.3}")).collect::<Vec<_>>().join(", ")), q.current, l.current));
+                }
+            }
+            let v = judge(&items, crate::check::gates::LEAKAGE_LIMIT).map_err(|e| format!("cell {}: {e}", n.cell))?;
+            let mark = if split == FitOptions::CHOSEN.leakage { " (chosen)" } else { "" };
+            let _ = writeln!(s, "  {:<8} {:<42} worst {:.2} at {}{mark}", n.cell, name, v.worst_ratio, v.worst_label);
+        }
+    }
+    Ok(s)
+}
+
 fn short(c: &str) -> &str {
     match c {
         "rise_transition" => "rise_tran",
