@@ -2,11 +2,20 @@
 //! OpenSTA with the Liberty under test and by ngspice on our transistor
 //! netlists, both edges within the specification's timed-path limit (10 %).
 //!
-//! The path is the longest input-to-output path by cell count (ties: input
-//! name, then instance and pin names). The other inputs are held at the first
+//! The path is the longest input-to-output path by cell count among those
+//! that cross at least one o21ai_1 and one xnor2_1 (PATH_MUST_CROSS; ties:
+//! input name, then instance and pin names). The other inputs are held at the first
 //! vector, in binary order, that sensitizes it: every gate on the path sees
 //! its side pins steady at values that let the path pin control the output,
-//! so the transition travels this path alone.
+//! so the transition travels this path alone. Under that vector each cell on
+//! the path takes one of its sensitising arcs (cells::CellDef::arcs: the pin
+//! and the side values, with the arc's sense); a non-unate cell (xnor2_1)
+//! takes its positive or its negative arc by its side value, so the edge at
+//! each net follows those arcs. OpenSTA is given the same vector by
+//! set_case_analysis (sta/path_arrival.tcl): every timing group of our cells
+//! has a `when`, and without case analysis OpenSTA keeps every conditional
+//! arc of a pin and takes the slowest, of either sense for xnor2_1. Its
+//! report must walk the same pins with the same edge at each.
 use super::sta::{path_arrivals, sta_times_clean, Edge, PathReport};
 use super::synth::{map_design, parse_netlist, Netlist};
 use crate::cells;
@@ -20,20 +29,26 @@ use std::path::{Path, PathBuf};
 pub const PATH_LIMIT: f64 = 0.10;
 /// A timed path goes through at least this many cells.
 pub const MIN_PATH_CELLS: usize = 5;
+/// Cells the timed path must cross, one arc of each at least: o21ai_1, a
+/// cell with three side vectors on one pin (B1), and xnor2_1, the non-unate
+/// cell, so that the path check judges the conditional arcs of both.
+pub const PATH_MUST_CROSS: [&str; 2] = ["o21ai_1", "xnor2_1"];
 /// Supply and temperature of the tt corner the cells are characterised at.
 pub const VDD: f64 = 1.8;
 pub const TEMP_C: f64 = 25.0;
 pub const CORNER: &str = "tt";
 
-/// The test design of the timed-path check, under the project root.
-pub const CHAIN_DESIGN: &str = "tests/cases/chain.v";
-pub const CHAIN_SDC: &str = "tests/cases/chain.sdc";
-pub const CHAIN_TOP: &str = "chain";
+/// The test design of the synth and timed-path gates, under the project
+/// root, and its constraints (chain.sdc: all inputs and outputs, so it
+/// serves any design; SPEC.md records its values).
+pub const PATH_DESIGN: &str = "tests/cases/signoff.v";
+pub const PATH_SDC: &str = "tests/cases/chain.sdc";
+pub const PATH_TOP: &str = "signoff";
 
 /// The constraint values of the timed-path check as chain.sdc sets them, for
 /// a test that compares them with the specification's.
 pub fn chain_sdc(root: &Path) -> Result<PathSdc, String> {
-    let p = root.join(CHAIN_SDC);
+    let p = root.join(PATH_SDC);
     let text = std::fs::read_to_string(&p).map_err(|e| format!("cannot read SDC {}: {e}", p.display()))?;
     read_path_sdc(&text, &p.display().to_string())
 }
@@ -98,14 +113,58 @@ impl TimedPath {
     pub fn instances(&self) -> Vec<String> {
         self.hops.iter().map(|h| h.instance.clone()).collect()
     }
-    /// Output edge for a given input edge: every cell here inverts.
-    pub fn output_edge(&self, input: Edge) -> Edge {
-        if self.hops.len().is_multiple_of(2) {
-            input
-        } else {
-            input.flip()
+}
+
+/// A path with the side vector that sensitizes it and, for each hop, the
+/// sensitising arc of its cell that the vector selects.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SensitizedPath {
+    pub path: TimedPath,
+    /// Every other input port and its value, in port order.
+    pub sides: Vec<(String, bool)>,
+    /// One arc per hop, in path order.
+    pub arcs: Vec<cells::ArcSpec>,
+}
+
+impl SensitizedPath {
+    /// The edge entering each hop, then the output's edge, for an `input`
+    /// edge at the path input: a negative arc flips the edge, a positive
+    /// arc keeps it.
+    pub fn edges(&self, input: Edge) -> Vec<Edge> {
+        let mut e = vec![input];
+        for a in &self.arcs {
+            let last = *e.last().expect("starts with the input edge");
+            e.push(if a.sense == cells::Sense::Negative { last.flip() } else { last });
         }
+        e
     }
+
+    /// The output's edge for an `input` edge.
+    pub fn output_edge(&self, input: Edge) -> Edge {
+        *self.edges(input).last().expect("at least the input edge")
+    }
+
+    /// Each hop's arc in words: "_20_ xnor2_1 A when B (positive_unate)".
+    pub fn arc_names(&self) -> Vec<String> {
+        self.path.hops.iter().zip(&self.arcs).map(|(h, a)| format!("{} {} {} ({})", h.instance, h.cell, a.label(), a.sense.liberty())).collect()
+    }
+}
+
+/// The path must cross at least one arc of each cell of `cells`; an error
+/// names the cells it misses and the cells it does cross.
+pub fn check_crosses(sp: &SensitizedPath, cells: &[&str]) -> Result<(), String> {
+    let missing: Vec<&str> = cells.iter().copied().filter(|c| !sp.path.hops.iter().any(|h| h.cell == *c)).collect();
+    if missing.is_empty() {
+        return Ok(());
+    }
+    Err(format!(
+        "the timed path {} -> {} crosses no arc of {} (it must cross at least one arc of each of {}); its arcs: {}",
+        sp.path.input,
+        sp.path.output,
+        missing.join(", "),
+        cells.join(", "),
+        if sp.arcs.is_empty() { "none".to_string() } else { sp.arc_names().join(", ") }
+    ))
 }
 
 fn cell_def(cell: &str, inst: &str) -> Result<&'static cells::CellDef, String> {
@@ -153,10 +212,27 @@ fn better(a: &Suffix, b: &Suffix) -> bool {
 /// The longest input-to-output path by cell count; ties go to the smaller
 /// input name, then the smaller (instance, pin) sequence, then output name.
 pub fn longest_path(nl: &Netlist) -> Result<TimedPath, String> {
+    longest_path_through(nl, &[])
+}
+
+/// The longest input-to-output path by cell count among the paths that
+/// cross at least one instance of each cell of `must` (ties as in
+/// longest_path). abc maps the critical path of a design onto its fastest
+/// cells (nand2_1, inv_4 with the written tables), so the longest path of
+/// the whole design seldom crosses the slower o21ai_1 and xnor2_1; the path
+/// check times the longest one that does. An error names the cells of
+/// `must` the netlist does not use, or says that no one path crosses them
+/// all.
+pub fn longest_path_through(nl: &Netlist, must: &[&str]) -> Result<TimedPath, String> {
+    if must.len() > 16 {
+        return Err(format!("a path can be asked to cross at most 16 cells, not {}", must.len()));
+    }
     let cm = canon_map(nl);
     // sinks of each net: (instance index, pin)
     let mut sinks: BTreeMap<String, Vec<(usize, String)>> = BTreeMap::new();
     let mut out_net: Vec<String> = Vec::new();
+    // bit of each instance's cell in `must` (0 if none)
+    let mut bit: Vec<u32> = Vec::new();
     for (k, inst) in nl.instances.iter().enumerate() {
         let def = cell_def(&inst.cell, &inst.name)?;
         for p in &def.inputs {
@@ -165,31 +241,32 @@ pub fn longest_path(nl: &Netlist) -> Result<TimedPath, String> {
         }
         let y = inst.pins.get(def.output).ok_or_else(|| format!("instance {}: output pin {} unconnected", inst.name, def.output))?;
         out_net.push(canon(&cm, y).to_string());
+        bit.push(must.iter().position(|c| *c == inst.cell).map(|j| 1u32 << j).unwrap_or(0));
     }
     let mut outputs_of: BTreeMap<String, Vec<String>> = BTreeMap::new();
     for o in &nl.outputs {
         outputs_of.entry(canon(&cm, o).to_string()).or_default().push(o.clone());
     }
-    // best suffix from each net to an output, by depth-first search with memo
-    fn best_from(
-        net: &str,
-        nl: &Netlist,
-        sinks: &BTreeMap<String, Vec<(usize, String)>>,
-        out_net: &[String],
-        outputs_of: &BTreeMap<String, Vec<String>>,
-        memo: &mut BTreeMap<String, Option<Suffix>>,
-        onstack: &mut BTreeSet<String>,
-    ) -> Result<Option<Suffix>, String> {
-        if let Some(m) = memo.get(net) {
+    struct Graph<'a> {
+        nl: &'a Netlist,
+        sinks: BTreeMap<String, Vec<(usize, String)>>,
+        out_net: Vec<String>,
+        bit: Vec<u32>,
+        outputs_of: BTreeMap<String, Vec<String>>,
+    }
+    // best suffix from `net` to an output that crosses every cell whose bit
+    // is set in `need`, by depth-first search with memo
+    fn best_from(g: &Graph, net: &str, need: u32, memo: &mut BTreeMap<(String, u32), Option<Suffix>>, onstack: &mut BTreeSet<String>) -> Result<Option<Suffix>, String> {
+        if let Some(m) = memo.get(&(net.to_string(), need)) {
             return Ok(m.clone());
         }
         if !onstack.insert(net.to_string()) {
             return Err(format!("combinational loop through net {net}"));
         }
-        let mut best: Option<Suffix> = outputs_of.get(net).and_then(|o| o.iter().min()).map(|o| (Vec::new(), o.clone()));
-        for (k, pin) in sinks.get(net).map(|v| v.as_slice()).unwrap_or(&[]) {
-            if let Some((rest, out)) = best_from(&out_net[*k], nl, sinks, out_net, outputs_of, memo, onstack)? {
-                let mut hops = vec![(nl.instances[*k].name.clone(), pin.clone())];
+        let mut best: Option<Suffix> = if need == 0 { g.outputs_of.get(net).and_then(|o| o.iter().min()).map(|o| (Vec::new(), o.clone())) } else { None };
+        for (k, pin) in g.sinks.get(net).map(|v| v.as_slice()).unwrap_or(&[]) {
+            if let Some((rest, out)) = best_from(g, &g.out_net[*k], need & !g.bit[*k], memo, onstack)? {
+                let mut hops = vec![(g.nl.instances[*k].name.clone(), pin.clone())];
                 hops.extend(rest);
                 let cand = (hops, out);
                 if best.as_ref().map(|b| better(&cand, b)).unwrap_or(true) {
@@ -198,27 +275,40 @@ pub fn longest_path(nl: &Netlist) -> Result<TimedPath, String> {
             }
         }
         onstack.remove(net);
-        memo.insert(net.to_string(), best.clone());
+        memo.insert((net.to_string(), need), best.clone());
         Ok(best)
     }
+    let g = Graph { nl, sinks, out_net, bit, outputs_of };
+    let all: u32 = if must.is_empty() { 0 } else { (1u32 << must.len()) - 1 };
     let mut memo = BTreeMap::new();
     let mut onstack = BTreeSet::new();
     let mut best: Option<(String, Suffix)> = None;
     let mut inputs = nl.inputs.clone();
     inputs.sort();
     for i in &inputs {
-        if let Some(s) = best_from(canon(&cm, i), nl, &sinks, &out_net, &outputs_of, &mut memo, &mut onstack)? {
+        if let Some(s) = best_from(&g, canon(&cm, i), all, &mut memo, &mut onstack)? {
             // inputs in name order: replace only on a strictly longer path
             if best.as_ref().map(|(_, b)| s.0.len() > b.0.len()).unwrap_or(true) {
                 best = Some((i.clone(), s));
             }
         }
     }
-    let (input, (hops, output)) = best.ok_or_else(|| format!("design {} has no path from an input to an output", nl.module))?;
+    let (input, (hops, output)) = best.ok_or_else(|| {
+        if must.is_empty() {
+            return format!("design {} has no path from an input to an output", nl.module);
+        }
+        let unused: Vec<&str> = must.iter().copied().filter(|c| !nl.instances.iter().any(|i| i.cell == *c)).collect();
+        if unused.is_empty() {
+            format!("design {}: no input-to-output path crosses an instance of each of {} (each is used, on different paths)", nl.module, must.join(", "))
+        } else {
+            format!("design {}: no input-to-output path crosses an instance of each of {}: the mapped netlist uses no {}", nl.module, must.join(", "), unused.join(", no "))
+        }
+    })?;
     if hops.len() < MIN_PATH_CELLS {
         return Err(format!(
-            "design {}: the longest path ({input} -> {output}) has {} cells; the timed path needs at least {MIN_PATH_CELLS}",
+            "design {}: the longest path ({input} -> {output}){} has {} cells; the timed path needs at least {MIN_PATH_CELLS}",
             nl.module,
+            if must.is_empty() { String::new() } else { format!(" through {}", must.join(" and ")) },
             hops.len()
         ));
     }
@@ -228,8 +318,8 @@ pub fn longest_path(nl: &Netlist) -> Result<TimedPath, String> {
     for (name, pin) in hops {
         let k = by_name[name.as_str()];
         let inst = &nl.instances[k];
-        path.push(Hop { instance: name, pin, cell: inst.cell.clone(), from_net: from.clone(), to_net: out_net[k].clone() });
-        from = out_net[k].clone();
+        path.push(Hop { instance: name, pin, cell: inst.cell.clone(), from_net: from.clone(), to_net: g.out_net[k].clone() });
+        from = g.out_net[k].clone();
     }
     Ok(TimedPath { input, output, hops: path })
 }
@@ -332,6 +422,49 @@ pub fn sensitize(nl: &Netlist, path: &TimedPath) -> Result<Vec<(String, bool)>, 
     ))
 }
 
+/// The arc each hop of `path` takes under the side values `sides`: its pin
+/// and the steady values of its other pins, looked up among the cell's
+/// sensitising arcs. A hop whose side pins toggle or whose pin values make
+/// no arc of the cell is an error: the vector does not sensitize the path.
+pub fn path_arcs(nl: &Netlist, path: &TimedPath, sides: &[(String, bool)]) -> Result<Vec<cells::ArcSpec>, String> {
+    let cm = canon_map(nl);
+    let mut vals: BTreeMap<String, bool> = sides.iter().cloned().collect();
+    vals.insert(path.input.clone(), false);
+    let lo = evaluate(nl, &vals)?;
+    vals.insert(path.input.clone(), true);
+    let hi = evaluate(nl, &vals)?;
+    let value = |m: &BTreeMap<String, bool>, net: &str| is_const(canon(&cm, net)).or_else(|| m.get(canon(&cm, net)).copied());
+    let by_name: BTreeMap<&str, &super::synth::Instance> = nl.instances.iter().map(|i| (i.name.as_str(), i)).collect();
+    let mut arcs = Vec::new();
+    for h in &path.hops {
+        let inst = by_name.get(h.instance.as_str()).ok_or_else(|| format!("path instance {} is not in the netlist", h.instance))?;
+        let def = cell_def(&inst.cell, &inst.name)?;
+        let mut side_vals: Vec<(&str, bool)> = Vec::new();
+        for p in def.inputs.iter().filter(|p| **p != h.pin) {
+            let net = inst.pins.get(*p).ok_or_else(|| format!("instance {}: input pin {p} unconnected", inst.name))?;
+            match (value(&lo, net), value(&hi, net)) {
+                (Some(a), Some(b)) if a == b => side_vals.push((*p, a)),
+                _ => return Err(format!("instance {} ({}): side pin {p} is not steady while {} toggles: the vector does not sensitize the path", inst.name, inst.cell, path.input)),
+            }
+        }
+        let arc = def
+            .arcs()
+            .into_iter()
+            .find(|a| a.pin == h.pin && a.sides.iter().map(|(p, v)| (*p, *v)).eq(side_vals.iter().copied()))
+            .ok_or_else(|| format!("instance {} ({}): pin {} with {} is no sensitising arc of the cell", inst.name, inst.cell, h.pin, cells::label_of(&h.pin, &side_vals)))?;
+        arcs.push(arc);
+    }
+    Ok(arcs)
+}
+
+/// `path` with the first side vector that sensitizes it (sensitize) and the
+/// arc each hop takes under it (path_arcs).
+pub fn sensitized_path(nl: &Netlist, path: &TimedPath) -> Result<SensitizedPath, String> {
+    let sides = sensitize(nl, path)?;
+    let arcs = path_arcs(nl, path, &sides)?;
+    Ok(SensitizedPath { path: path.clone(), sides, arcs })
+}
+
 /// SPICE-safe node name for a net.
 fn node(net: &str) -> String {
     if let Some(b) = is_const(net) {
@@ -371,27 +504,18 @@ pub fn path_records() -> Vec<String> {
 /// 20-80 % time is the SDC input transition (rising first, then falling),
 /// side inputs at their constants, outputs loaded by the SDC load.
 /// `subckts` maps each cell name to its netlist text.
-pub fn path_deck(
-    models: &crate::deck::Models,
-    subckts: &BTreeMap<String, String>,
-    nl: &Netlist,
-    path: &TimedPath,
-    sides: &[(String, bool)],
-    sdc: &PathSdc,
-) -> Result<String, String> {
+pub fn path_deck(models: &crate::deck::Models, subckts: &BTreeMap<String, String>, nl: &Netlist, sp: &SensitizedPath, sdc: &PathSdc) -> Result<String, String> {
+    let (path, sides) = (&sp.path, &sp.sides);
     let cm = canon_map(nl);
     let (ramp, t1, w) = bench_times(path, sdc);
     let t2 = t1 + w;
     let tstop = t2 + w;
     let f = |v: f64| format!("{v:.6e}");
     let mut d = String::new();
-    d.push_str(&format!(
-        "* irsmith timed path of {}: {} -> {} through {}\n",
-        nl.module,
-        path.input,
-        path.output,
-        path.instances().join(" ")
-    ));
+    d.push_str(&format!("* irsmith timed path of {}: {} -> {} through {}\n", nl.module, path.input, path.output, path.instances().join(" ")));
+    for a in sp.arc_names() {
+        d.push_str(&format!("*   arc {a}\n"));
+    }
     d.push_str(&models.deck_lines());
     d.push('\n');
     // The same temperature and tolerance as the cell characterisation decks.
@@ -442,8 +566,10 @@ pub fn path_deck(
     }
     let vout = node(canon(&cm, &path.output));
     let half = f(VDD / 2.0);
-    let out_rise = path.output_edge(Edge::Rise).name();
-    let out_fall = path.output_edge(Edge::Fall).name();
+    // The output's edges follow the arcs the side values select (a positive
+    // xnor2_1 arc keeps the edge).
+    let out_rise = sp.output_edge(Edge::Rise).name();
+    let out_fall = sp.output_edge(Edge::Fall).name();
     d.push_str("\n.control\nset noaskquit\n");
     d.push_str(&format!("tran 1p {} 0 2p\n", f(tstop)));
     d.push_str(&format!("meas tran drise trig v({vin}) val={half} rise=1 targ v({vout}) val={half} {out_rise}=1\n"));
@@ -459,8 +585,9 @@ pub fn path_deck(
 
 /// The output settled at the rail the logic says before each input edge and
 /// at the end (within 10 % of VDD).
-pub fn check_settled(path: &TimedPath, recs: &Records) -> Result<(), String> {
-    let start_high = path.output_edge(Edge::Rise) == Edge::Fall;
+pub fn check_settled(sp: &SensitizedPath, recs: &Records) -> Result<(), String> {
+    let path = &sp.path;
+    let start_high = sp.output_edge(Edge::Rise) == Edge::Fall;
     for (name, high) in [("path.v0", start_high), ("path.v1", !start_high), ("path.v2", start_high)] {
         let v = recs.get(name).copied().ok_or_else(|| format!("record {name} missing"))?;
         let ok = if high { v > 0.9 * VDD } else { v < 0.1 * VDD };
@@ -503,8 +630,7 @@ pub fn compare_edge(edge: Edge, sta_s: f64, spice_s: f64) -> Result<EdgeCheck, S
 #[derive(Clone, Debug, PartialEq)]
 pub struct PathCheck {
     pub design: String,
-    pub path: TimedPath,
-    pub sides: Vec<(String, bool)>,
+    pub path: SensitizedPath,
     pub rise: EdgeCheck,
     pub fall: EdgeCheck,
     /// Both edges within PATH_LIMIT.
@@ -512,9 +638,9 @@ pub struct PathCheck {
 }
 
 impl PathCheck {
-    pub fn new(design: &str, path: TimedPath, sides: Vec<(String, bool)>, rise: EdgeCheck, fall: EdgeCheck) -> PathCheck {
+    pub fn new(design: &str, path: SensitizedPath, rise: EdgeCheck, fall: EdgeCheck) -> PathCheck {
         let pass = rise.pass && fall.pass;
-        PathCheck { design: design.to_string(), path, sides, rise, fall, pass }
+        PathCheck { design: design.to_string(), path, rise, fall, pass }
     }
 
     /// Worst relative error over the two edges.
@@ -533,12 +659,15 @@ impl PathCheck {
                 if c.pass { "pass" } else { "FAIL" }
             )
         };
+        let sides: Vec<String> = self.path.sides.iter().map(|(p, v)| format!("{p}={}", u8::from(*v))).collect();
         format!(
-            "timed path of {} ({} -> {} through {}): {}; {}; limit {:.0} % (the specification's timed-path limit): {}",
+            "timed path of {} ({} -> {} through {}; arcs {}; side inputs held at {}): {}; {}; limit {:.0} % (the specification's timed-path limit): {}",
             self.design,
-            self.path.input,
-            self.path.output,
-            self.path.instances().join(" "),
+            self.path.path.input,
+            self.path.path.output,
+            self.path.path.instances().join(" "),
+            self.path.arc_names().join(", "),
+            if sides.is_empty() { "none".to_string() } else { sides.join(" ") },
             e(&self.rise),
             e(&self.fall),
             100.0 * PATH_LIMIT,
@@ -547,26 +676,33 @@ impl PathCheck {
     }
 }
 
-/// The STA report must walk exactly our path, entering each cell at its pin,
-/// starting with the requested edge.
-pub fn check_report_path(rep: &PathReport, path: &TimedPath, edge: Edge) -> Result<(), String> {
-    let first = rep.points.first().ok_or("empty STA path")?;
-    if first.pin != path.input || first.edge != edge {
-        return Err(format!("STA path starts at {} {:?}, expected {} {:?}", first.pin, first.edge, path.input, edge));
+/// The STA report must walk exactly our path, entering each cell at its pin
+/// and leaving at its output, starting with the requested edge at the path
+/// input, with the edge at every pin that the sensitised arcs give (so a
+/// report through another arc of a non-unate pin fails on its edges).
+pub fn check_report_path(rep: &PathReport, sp: &SensitizedPath, edge: Edge) -> Result<(), String> {
+    let path = &sp.path;
+    let edges = sp.edges(edge);
+    let mut want: Vec<(String, String, Edge)> = vec![(path.input.clone(), "in".to_string(), edges[0])];
+    for (k, h) in path.hops.iter().enumerate() {
+        let def = cell_def(&h.cell, &h.instance)?;
+        want.push((format!("{}/{}", h.instance, h.pin), h.cell.clone(), edges[k]));
+        want.push((format!("{}/{}", h.instance, def.output), h.cell.clone(), edges[k + 1]));
     }
-    let entered: Vec<String> = rep.points.iter().filter(|p| p.pin.contains('/')).map(|p| p.pin.clone()).step_by(2).collect();
-    let want: Vec<String> = path.hops.iter().map(|h| format!("{}/{}", h.instance, h.pin)).collect();
-    if entered != want || rep.instances() != path.instances() || rep.endpoint != path.output {
+    want.push((path.output.clone(), "out".to_string(), edges[path.hops.len()]));
+    let got: Vec<(String, String, Edge)> = rep.points.iter().map(|p| (p.pin.clone(), p.cell.clone(), p.edge)).collect();
+    let show = |v: &[(String, String, Edge)]| v.iter().map(|(p, c, e)| format!("{} {p} ({c})", if *e == Edge::Rise { "^" } else { "v" })).collect::<Vec<_>>().join(", ");
+    if got != want || rep.endpoint != path.output {
+        let first = got.iter().zip(&want).position(|(g, w)| g != w).unwrap_or(got.len().min(want.len()));
         return Err(format!(
-            "STA timed another path: {} -> {} through [{}], expected through [{}]",
+            "STA timed another path or other edges for the input {} ({} -> {}), first difference at point {}: got [{}], expected [{}]",
+            edge.name(),
             rep.startpoint,
             rep.endpoint,
-            rep.points.iter().map(|p| p.pin.as_str()).collect::<Vec<_>>().join(" "),
-            want.join(" ")
+            first + 1,
+            show(&got),
+            show(&want)
         ));
-    }
-    if rep.points.last().map(|p| p.edge) != Some(path.output_edge(edge)) {
-        return Err(format!("STA path ends with the wrong output edge for input {}", edge.name()));
     }
     Ok(())
 }
@@ -600,24 +736,27 @@ pub fn check_timed_path(kit: &Kit, root: &Path, lib: &Path, design: &Path, top: 
         &std::fs::read_to_string(&mapped).map_err(|e| format!("cannot read {}: {e}", mapped.display()))?,
         &mapped.display().to_string(),
     )?;
-    let path = longest_path(&nl)?;
-    let sides = sensitize(&nl, &path)?;
-    let (rise_rep, fall_rep) = path_arrivals(lib, &mapped, top, sdc, &path.input, &path.output, &sides, &work.join("sta"))?;
-    check_report_path(&rise_rep, &path, Edge::Rise)?;
-    check_report_path(&fall_rep, &path, Edge::Fall)?;
+    let path = longest_path_through(&nl, &PATH_MUST_CROSS)?;
+    let sp = sensitized_path(&nl, &path)?;
+    check_crosses(&sp, &PATH_MUST_CROSS)?;
+    // The side inputs go to OpenSTA as set_case_analysis, so that it times
+    // the arcs the vector selects and not the slowest arc of each pin.
+    let (rise_rep, fall_rep) = path_arrivals(lib, &mapped, top, sdc, &path.input, &path.output, &sp.sides, &work.join("sta"))?;
+    check_report_path(&rise_rep, &sp, Edge::Rise)?;
+    check_report_path(&fall_rep, &sp, Edge::Fall)?;
     let sta_rise = rise_rep.delay_from(&path.input)? * 1e-9;
     let sta_fall = fall_rep.delay_from(&path.input)? * 1e-9;
     let subckts = read_subckts(root, &nl)?;
     let netlists: Vec<crate::deck::Netlist> = subckts.iter().map(|(c, t)| crate::deck::Netlist::parse(t, c)).collect::<Result<_, _>>()?;
     let models = crate::sim::characterise::models_for(kit, CORNER, netlists.iter())?;
-    let deck = path_deck(&models, &subckts, &nl, &path, &sides, &sdc_vals)?;
+    let deck = path_deck(&models, &subckts, &nl, &sp, &sdc_vals)?;
     let label = JobLabel { cell: top.to_string(), part: format!("timed path {} -> {}", path.input, path.output), point: "nominal".into() };
     let staged = vec![(crate::deck::models::STAGED_NAME.to_string(), models.text.clone())];
     let recs = run_deck(&label, &deck, &staged, &work.join("spice"), &path_records()).map_err(|e| e.to_string())?;
-    check_settled(&path, &recs)?;
+    check_settled(&sp, &recs)?;
     let rise = compare_edge(Edge::Rise, sta_rise, recs["path.rise"])?;
     let fall = compare_edge(Edge::Fall, sta_fall, recs["path.fall"])?;
-    Ok(PathCheck::new(top, path, sides, rise, fall))
+    Ok(PathCheck::new(top, sp, rise, fall))
 }
 
 #[cfg(test)]
@@ -660,7 +799,6 @@ endmodule
         assert_eq!(p.hops[0].pin, "A");
         assert_eq!(p.hops[2].pin, "B");
         assert_eq!(p.hops[4].pin, "A");
-        assert_eq!(p.output_edge(Edge::Rise), Edge::Rise);
         // Swap the names of a and b: b (now "a") still wins, entering at B.
         let swapped = TINY.replace(".A(a), .B(b)", ".A(b), .B(a)");
         let p2 = longest_path(&parse_netlist(&swapped, "t").unwrap()).unwrap();
@@ -678,6 +816,116 @@ endmodule
         assert_eq!(p.input, "e");
         assert_eq!(p.hops.len(), 7);
         assert_eq!(p.instances(), vec!["j1", "j2", "j3", "j4", "j5", "n3", "i3"]);
+    }
+
+    /// TINY's 6-cell path from a to y crosses neither o21ai_1 nor xnor2_1;
+    /// a second output z is reached from d and e through a shorter path
+    /// that crosses both: x1 = xnor2(d, e), o1 = o21ai(x1, c, b), then
+    /// three inverters (5 cells).
+    fn crossing() -> String {
+        TINY.replace("output y;", "output y; output z;")
+            .replace("wire w5;", "wire w5; wire x1; wire o1; wire v1; wire v2;")
+            .replace(
+                "endmodule",
+                "  xnor2_1 x1 ( .A(d), .B(e), .Y(x1) );\n  o21ai_1 o1 ( .A1(x1), .A2(c), .B1(b), .Y(o1) );\n  inv_4 v1 ( .A(o1), .Y(v1) );\n  inv_4 v2 ( .A(v1), .Y(v2) );\n  inv_4 v3 ( .A(v2), .Y(z) );\nendmodule",
+            )
+    }
+
+    #[test]
+    fn picks_the_longest_path_that_crosses_the_named_cells() {
+        let nl = parse_netlist(&crossing(), "t").unwrap();
+        assert_eq!(longest_path(&nl).unwrap().instances(), vec!["n1", "i1", "n2", "i2", "n3", "i3"]);
+        // d and e both reach z through 5 cells: d wins by name.
+        let p = longest_path_through(&nl, &PATH_MUST_CROSS).unwrap();
+        assert_eq!((p.input.as_str(), p.output.as_str()), ("d", "z"));
+        assert_eq!(p.instances(), vec!["x1", "o1", "v1", "v2", "v3"]);
+        assert_eq!((p.hops[0].pin.as_str(), p.hops[1].pin.as_str()), ("A", "A1"));
+        assert_eq!(longest_path_through(&nl, &["xnor2_1"]).unwrap(), p);
+        // One cell asked for, used on the long path: that path again.
+        assert_eq!(longest_path_through(&nl, &["nand3_1"]).unwrap().instances(), vec!["n1", "i1", "n2", "i2", "n3", "i3"]);
+        // An inverter before one pin of x1 makes that crossing path the
+        // longer: it wins whichever input name is smaller.
+        for (pin, input, other) in [(".B(e)", "e", "d"), (".A(d)", "d", "e")] {
+            let t = crossing().replace("wire x1;", "wire x1; wire u1;").replace(pin, ".X(u1)").replace(".X(u1)", &pin.replace(&format!("({input})"), "(u1)")).replace("endmodule", &format!("  inv_4 u1 ( .A({input}), .Y(u1) );\nendmodule"));
+            let p = longest_path_through(&parse_netlist(&t, "t").unwrap(), &PATH_MUST_CROSS).unwrap();
+            assert_eq!((p.input.as_str(), p.hops.len()), (input, 6), "the 6-cell path from {input}, not the 5-cell one from {other}");
+            assert_eq!(p.instances(), vec!["u1", "x1", "o1", "v1", "v2", "v3"]);
+        }
+    }
+
+    #[test]
+    fn the_crossing_path_needs_both_cells_on_one_path_and_five_cells() {
+        // No o21ai_1 at all: named, and xnor2_1 is not.
+        let t = crossing().replace("o21ai_1 o1 ( .A1(x1), .A2(c), .B1(b), .Y(o1) );", "nand3_1 o1 ( .A(x1), .B(c), .C(b), .Y(o1) );");
+        let e = longest_path_through(&parse_netlist(&t, "t").unwrap(), &PATH_MUST_CROSS).unwrap_err();
+        assert!(e.contains("uses no o21ai_1") && !e.contains("no xnor2_1"), "{e}");
+        // No xnor2_1: named, and o21ai_1 is not.
+        let t = crossing().replace("xnor2_1 x1 ( .A(d), .B(e), .Y(x1) );", "nand2_1 x1 ( .A(d), .B(e), .Y(x1) );");
+        let e = longest_path_through(&parse_netlist(&t, "t").unwrap(), &PATH_MUST_CROSS).unwrap_err();
+        assert!(e.contains("uses no xnor2_1") && !e.contains("no o21ai_1"), "{e}");
+        // Both used, on different paths (the xnor2_1 drives a third output).
+        let t = crossing().replace(".A1(x1)", ".A1(a)").replace("output z;", "output z; output q;").replace("endmodule", "  inv_4 q1 ( .A(x1), .Y(q) );\nendmodule");
+        let e = longest_path_through(&parse_netlist(&t, "t").unwrap(), &PATH_MUST_CROSS).unwrap_err();
+        assert!(e.contains("on different paths"), "{e}");
+        // Just past the five-cell minimum: four cells fail, naming the cells
+        // it must cross; five pass (above).
+        let t = crossing().replace("inv_4 v3 ( .A(v2), .Y(z) );", "").replace(".A(v1), .Y(v2)", ".A(v1), .Y(z)");
+        let e = longest_path_through(&parse_netlist(&t, "t").unwrap(), &PATH_MUST_CROSS).unwrap_err();
+        assert!(e.contains("through o21ai_1 and xnor2_1 has 4 cells") && e.contains("at least 5"), "{e}");
+    }
+
+    /// The side value of xnor2_1 picks its arc: B = 1 the positive arc
+    /// (the edge is kept), B = 0 the negative one (the edge flips); the
+    /// output's edges follow.
+    #[test]
+    fn xnor2_side_value_decides_the_arc_and_the_edges() {
+        let nl = parse_netlist(&crossing(), "t").unwrap();
+        let p = longest_path_through(&nl, &PATH_MUST_CROSS).unwrap();
+        let sides = |e: bool| -> Vec<(String, bool)> { [("a", false), ("b", true), ("c", false), ("e", e)].iter().map(|(n, v)| (n.to_string(), *v)).collect() };
+        let neg = path_arcs(&nl, &p, &sides(false)).unwrap();
+        let pos = path_arcs(&nl, &p, &sides(true)).unwrap();
+        assert_eq!((neg[0].label(), neg[0].sense), ("A when !B".to_string(), crate::cells::Sense::Negative));
+        assert_eq!((pos[0].label(), pos[0].sense), ("A when B".to_string(), crate::cells::Sense::Positive));
+        assert_eq!(neg[1].label(), "A1 when !A2&B1");
+        let sp = |arcs: Vec<crate::cells::ArcSpec>, e: bool| SensitizedPath { path: p.clone(), sides: sides(e), arcs };
+        // 5 cells: four negative arcs and the xnor2_1's.
+        assert_eq!(sp(neg, false).edges(Edge::Rise), vec![Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall]);
+        assert_eq!(sp(pos.clone(), true).edges(Edge::Rise), vec![Edge::Rise, Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall, Edge::Rise]);
+        assert_eq!(sp(pos, true).output_edge(Edge::Fall), Edge::Fall);
+        // The first vector in binary order (a, b, c, e): b = 1 for B1, c = 0
+        // for A2, e = 0 first: the negative arc.
+        let s = sensitized_path(&nl, &p).unwrap();
+        assert_eq!(s.sides, sides(false));
+        assert_eq!(s.arc_names()[0], "x1 xnor2_1 A when !B (negative_unate)");
+        // A side pin that moves with the path input: no arc.
+        let t = crossing().replace(".A2(c)", ".A2(d)");
+        let nl2 = parse_netlist(&t, "t").unwrap();
+        let e = path_arcs(&nl2, &p, &sides(false)).unwrap_err();
+        assert!(e.contains("side pin A2 is not steady"), "{e}");
+        // A side value under which the pin has no arc: o21ai_1 A1 with B1 = 0.
+        let mut b0 = sides(false);
+        b0[1].1 = false;
+        let e = path_arcs(&nl, &p, &b0).unwrap_err();
+        assert!(e.contains("A1 when !A2&!B1 is no sensitising arc"), "{e}");
+    }
+
+    #[test]
+    fn a_path_crossing_too_few_cells_fails_naming_them() {
+        let nl = parse_netlist(&crossing(), "t").unwrap();
+        let through = sensitized_path(&nl, &longest_path_through(&nl, &PATH_MUST_CROSS).unwrap()).unwrap();
+        check_crosses(&through, &PATH_MUST_CROSS).unwrap();
+        let long = sensitized_path(&nl, &longest_path(&nl).unwrap()).unwrap();
+        let e = check_crosses(&long, &PATH_MUST_CROSS).unwrap_err();
+        assert!(e.contains("crosses no arc of o21ai_1, xnor2_1") && e.contains("n3 nand3_1 A when B&C"), "{e}");
+        // One of the two missing: only that one is named.
+        let mut one = through.clone();
+        one.path.hops[0].cell = "nand2_1".into();
+        let e = check_crosses(&one, &PATH_MUST_CROSS).unwrap_err();
+        assert!(e.contains("crosses no arc of xnor2_1 (") && !e.contains("no arc of o21ai_1"), "{e}");
+        let mut other = through.clone();
+        other.path.hops[1].cell = "nand3_1".into();
+        let e = check_crosses(&other, &PATH_MUST_CROSS).unwrap_err();
+        assert!(e.contains("crosses no arc of o21ai_1 (") && !e.contains("xnor2_1 (it"), "{e}");
     }
 
     #[test]
@@ -804,8 +1052,8 @@ endmodule
         assert!(compare_edge(Edge::Fall, 1e-10, f64::NAN).is_err());
     }
 
-    fn dummy_path() -> TimedPath {
-        TimedPath { input: "a".into(), output: "y".into(), hops: vec![] }
+    fn dummy_path() -> SensitizedPath {
+        SensitizedPath { path: TimedPath { input: "a".into(), output: "y".into(), hops: vec![] }, sides: vec![], arcs: vec![] }
     }
 
     #[test]
@@ -813,35 +1061,40 @@ endmodule
         let good = |e| compare_edge(e, 1.05e-10, 1e-10).unwrap();
         let high = |e| compare_edge(e, 1.2e-10, 1e-10).unwrap();
         let low = |e| compare_edge(e, 0.8e-10, 1e-10).unwrap();
-        assert!(PathCheck::new("d", dummy_path(), vec![], good(Edge::Rise), good(Edge::Fall)).pass);
-        assert!(!PathCheck::new("d", dummy_path(), vec![], high(Edge::Rise), good(Edge::Fall)).pass);
-        assert!(!PathCheck::new("d", dummy_path(), vec![], good(Edge::Rise), low(Edge::Fall)).pass);
-        assert!(!PathCheck::new("d", dummy_path(), vec![], low(Edge::Rise), good(Edge::Fall)).pass);
-        assert!(!PathCheck::new("d", dummy_path(), vec![], good(Edge::Rise), high(Edge::Fall)).pass);
+        assert!(PathCheck::new("d", dummy_path(), good(Edge::Rise), good(Edge::Fall)).pass);
+        assert!(!PathCheck::new("d", dummy_path(), high(Edge::Rise), good(Edge::Fall)).pass);
+        assert!(!PathCheck::new("d", dummy_path(), good(Edge::Rise), low(Edge::Fall)).pass);
+        assert!(!PathCheck::new("d", dummy_path(), low(Edge::Rise), good(Edge::Fall)).pass);
+        assert!(!PathCheck::new("d", dummy_path(), good(Edge::Rise), high(Edge::Fall)).pass);
     }
 
     #[test]
     fn worst_error_is_the_larger_edge_in_both_orders() {
         let a = compare_edge(Edge::Rise, 1.02e-10, 1e-10).unwrap();
         let b = compare_edge(Edge::Fall, 1.07e-10, 1e-10).unwrap();
-        let p1 = PathCheck::new("d", dummy_path(), vec![], a.clone(), b.clone());
-        let p2 = PathCheck::new("d", dummy_path(), vec![], b, a);
+        let p1 = PathCheck::new("d", dummy_path(), a.clone(), b.clone());
+        let p2 = PathCheck::new("d", dummy_path(), b, a);
         assert!((p1.worst_error() - 0.07).abs() < 1e-9);
         assert!((p2.worst_error() - 0.07).abs() < 1e-9);
     }
 
     #[test]
     fn settle_check_follows_the_output_edge() {
-        let mut p = longest_path(&tiny()).unwrap(); // 6 cells: output follows input
+        let nl = tiny();
+        let mut p = sensitized_path(&nl, &longest_path(&nl).unwrap()).unwrap(); // 6 negative arcs: output follows input
         let recs = |v0: f64, v1: f64, v2: f64| -> Records {
             [("path.v0", v0), ("path.v1", v1), ("path.v2", v2)].iter().map(|(k, v)| (k.to_string(), *v)).collect()
         };
         check_settled(&p, &recs(0.0, 1.8, 0.0)).unwrap();
         assert!(check_settled(&p, &recs(1.8, 0.0, 1.8)).is_err());
         assert!(check_settled(&p, &recs(0.0, 1.5, 0.0)).is_err());
-        p.hops.pop(); // odd: output inverts
+        p.arcs.pop(); // odd count of negative arcs: output inverts
         check_settled(&p, &recs(1.8, 0.0, 1.8)).unwrap();
         assert!(check_settled(&p, &recs(0.0, 1.8, 0.0)).is_err());
+        // A positive arc in place of a negative one flips it back.
+        p.arcs[0] = crate::cells::find("xnor2_1").unwrap().arc("A when B").unwrap();
+        check_settled(&p, &recs(0.0, 1.8, 0.0)).unwrap();
+        assert!(check_settled(&p, &recs(1.8, 0.0, 1.8)).is_err());
     }
 
     #[test]
@@ -854,26 +1107,43 @@ endmodule
             from_net: String::new(),
             to_net: String::new(),
         };
-        let p = TimedPath { input: "a".into(), output: "y".into(), hops: vec![hop("_19_", "A", "inv_4"), hop("_21_", "B", "nand3_1")] };
+        let nand3 = crate::cells::find("nand3_1").unwrap();
+        let p = SensitizedPath {
+            path: TimedPath { input: "a".into(), output: "y".into(), hops: vec![hop("_19_", "A", "inv_4"), hop("_21_", "B", "nand3_1")] },
+            sides: vec![],
+            arcs: vec![crate::cells::find("inv_4").unwrap().arcs()[0].clone(), nand3.arc("B when A&C").unwrap()],
+        };
         check_report_path(&rep, &p, Edge::Rise).unwrap();
         assert!(check_report_path(&rep, &p, Edge::Fall).is_err());
         let mut other = p.clone();
-        other.hops[1].pin = "A".into();
+        other.path.hops[1].pin = "A".into();
         assert!(check_report_path(&rep, &other, Edge::Rise).is_err());
         let mut short = p.clone();
-        short.hops.pop();
+        short.path.hops.pop();
+        short.arcs.pop();
         assert!(check_report_path(&rep, &short, Edge::Rise).is_err());
+        // Same pins, but our arcs say the second cell keeps the edge (a
+        // positive arc): the report's rising output is then the wrong edge.
+        let mut positive = p.clone();
+        positive.path.hops[1].cell = "xnor2_1".into();
+        positive.arcs[1] = crate::cells::find("xnor2_1").unwrap().arc("B when A").unwrap();
+        let rep_x = crate::check::sta::parse_path_report(&crate::check::sta::tests::REPORT.replace("(nand3_1)", "(xnor2_1)")).unwrap();
+        let e = check_report_path(&rep_x, &positive, Edge::Rise).unwrap_err();
+        assert!(e.contains("point 5") && e.contains("v _21_/Y (xnor2_1)"), "{e}");
+        // With the negative arc of the same pin the report agrees.
+        positive.arcs[1] = crate::cells::find("xnor2_1").unwrap().arc("B when !A").unwrap();
+        check_report_path(&rep_x, &positive, Edge::Rise).unwrap();
     }
 
     #[test]
     fn deck_holds_the_bench() {
         let nl = tiny();
         let p = longest_path(&nl).unwrap();
-        let s = sensitize(&nl, &p).unwrap();
+        let sp = sensitized_path(&nl, &p).unwrap();
         let subckts = read_subckts(&root(), &nl).unwrap();
         let sdc = PathSdc { input_transition_ns: 0.05, load_pf: 0.01 };
         let models = crate::deck::Models { text: "* none\n".into(), digest: "d1g".into(), note: "test models".into() };
-        let d = path_deck(&models, &subckts, &nl, &p, &s, &sdc).unwrap();
+        let d = path_deck(&models, &subckts, &nl, &sp, &sdc).unwrap();
         assert!(d.contains("* models sha256 d1g\n.include \"models.spice\"\n"), "{d}");
         assert!(d.contains(".option temp=25 tnom=25"));
         assert!(d.contains(".subckt inv_4 ") && d.contains(".subckt nand2_1 ") && d.contains(".subckt nand3_1 "));
@@ -918,28 +1188,29 @@ endmodule
         let run = |tag: &str, f: f64| -> PathCheck {
             let lib = d.join(format!("scalar-{tag}.lib"));
             std::fs::write(&lib, crate::check::sta::tests::scalar_lib_scaled(f)).unwrap();
-            check_timed_path(&kit, &root(), &lib, &root().join(CHAIN_DESIGN), CHAIN_TOP, &root().join(CHAIN_SDC), &d.join(format!("work-{tag}"))).unwrap()
+            check_timed_path(&kit, &root(), &lib, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join(format!("work-{tag}"))).unwrap()
         };
         let r = run("1", 1.0);
-        assert!(r.path.hops.len() >= MIN_PATH_CELLS);
-        // STA with scalar tables: the path delay is the sum of the arcs.
+        assert!(r.path.path.hops.len() >= MIN_PATH_CELLS);
+        check_crosses(&r.path, &PATH_MUST_CROSS).unwrap();
+        // STA with scalar tables: the path delay is the sum of the arcs. Each
+        // timing group of a pin has its own delay in the scalar library, so
+        // the sum holds only if OpenSTA timed the very arcs the side vector
+        // selects (set_case_analysis), not the slowest arc of each pin.
         let sum = |rise_in: bool| -> f64 {
+            let edges = r.path.edges(if rise_in { Edge::Rise } else { Edge::Fall });
             r.path
+                .path
                 .hops
                 .iter()
+                .zip(&r.path.arcs)
                 .enumerate()
-                .map(|(k, h)| {
-                    let base = match h.cell.as_str() {
-                        "inv_4" => 0.03,
-                        "nand2_1" => 0.05,
-                        _ => 0.07,
-                    };
-                    // cells invert: hop k's output rises when k is odd for a rising input
-                    let out_rises = (k % 2 == 1) == rise_in;
-                    if out_rises {
-                        base
+                .map(|(k, (h, a))| {
+                    let rise = crate::check::sta::tests::scalar_arc_rise(crate::cells::find(&h.cell).unwrap(), a, 1.0);
+                    if edges[k + 1] == Edge::Rise {
+                        rise
                     } else {
-                        base * 0.8
+                        rise * 0.8
                     }
                 })
                 .sum::<f64>()
@@ -968,16 +1239,60 @@ endmodule
         std::fs::remove_dir_all(d).ok();
     }
 
+    /// The sign-off design on the five-cell scalar library: every cell is
+    /// used, the longest path crossing o21ai_1 and xnor2_1 is deep enough
+    /// and sensitizable, and OpenSTA with the side inputs held by
+    /// set_case_analysis reports exactly its pins and edges. Without case
+    /// analysis OpenSTA takes the slowest arc of each pin; the scalar
+    /// library makes the positive xnor2_1 arcs the slower ones, so the
+    /// negative xnor2_1 arc of this path is replaced and the edge check
+    /// fails. Mapped counts: inv_4 x19, nand2_1 x24, nand3_1 x5, o21ai_1 x3,
+    /// xnor2_1 x14 (recorded in tests/cases/signoff.v).
     #[test]
-    fn chain_maps_onto_all_three_cells_with_a_deep_path() {
+    fn signoff_design_maps_onto_all_five_cells_and_sta_needs_case_analysis() {
         let _g = lock();
-        let d = scratch_dir("t-chain").unwrap();
+        let d = scratch_dir("t-signoff").unwrap();
         let lib = d.join("scalar.lib");
         std::fs::write(&lib, crate::check::sta::tests::scalar_lib()).unwrap();
-        let mapped = map_design(&lib, &root().join(CHAIN_DESIGN), CHAIN_TOP, &d.join("w")).unwrap();
+        let mapped = map_design(&lib, &root().join(PATH_DESIGN), PATH_TOP, &d.join("w")).unwrap();
         let nl = parse_netlist(&std::fs::read_to_string(&mapped).unwrap(), "mapped").unwrap();
-        let used: BTreeSet<&str> = nl.instances.iter().map(|i| i.cell.as_str()).collect();
-        assert_eq!(used, ["inv_4", "nand2_1", "nand3_1"].into_iter().collect());
-        assert!(longest_path(&nl).unwrap().hops.len() >= MIN_PATH_CELLS);
+        let counts = crate::check::synth::cell_counts(&nl);
+        assert_eq!(crate::check::synth::counts_text(&counts), "inv_4 x19, nand2_1 x24, nand3_1 x5, o21ai_1 x3, xnor2_1 x14");
+        let p = longest_path_through(&nl, &PATH_MUST_CROSS).unwrap();
+        assert!(p.hops.len() >= MIN_PATH_CELLS);
+        let sp = sensitized_path(&nl, &p).unwrap();
+        check_crosses(&sp, &PATH_MUST_CROSS).unwrap();
+        let k = sp.path.hops.iter().position(|h| h.cell == "xnor2_1").unwrap();
+        assert_eq!(sp.arcs[k].sense, crate::cells::Sense::Negative, "{:?}", sp.arc_names());
+        let sdc = root().join(PATH_SDC);
+        let (rise, fall) = path_arrivals(&lib, &mapped, PATH_TOP, &sdc, &p.input, &p.output, &sp.sides, &d.join("sta-cases")).unwrap();
+        check_report_path(&rise, &sp, Edge::Rise).unwrap();
+        check_report_path(&fall, &sp, Edge::Fall).unwrap();
+        let (rise, fall) = path_arrivals(&lib, &mapped, PATH_TOP, &sdc, &p.input, &p.output, &[], &d.join("sta-none")).unwrap();
+        let xnor = format!("{}/{}", sp.path.hops[k].instance, sp.path.hops[k].pin);
+        for (rep, edge) in [(rise, Edge::Rise), (fall, Edge::Fall)] {
+            let e = check_report_path(&rep, &sp, edge).unwrap_err();
+            assert!(e.contains("STA timed another path or other edges") && e.contains(&xnor), "{e}");
+        }
+        std::fs::remove_dir_all(d).ok();
+    }
+
+    /// A library without one of the cells the path must cross: the gate's
+    /// check stops with an error naming that cell, before any simulation.
+    #[test]
+    fn a_path_without_o21ai_or_xnor2_fails_naming_it() {
+        let _g = lock();
+        let d = scratch_dir("t-path-miss").unwrap();
+        let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).unwrap();
+        for missing in PATH_MUST_CROSS {
+            let defs: Vec<&crate::cells::CellDef> = ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"].iter().filter(|c| **c != missing).map(|c| crate::cells::find(c).unwrap()).collect();
+            let lib = d.join(format!("no-{missing}.lib"));
+            std::fs::write(&lib, crate::check::sta::tests::scalar_lib_of(&defs, 1.0)).unwrap();
+            let e = check_timed_path(&kit, &root(), &lib, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join(format!("w-{missing}"))).unwrap_err();
+            assert!(e.contains(&format!("uses no {missing}")), "{e}");
+            let other = PATH_MUST_CROSS.iter().find(|c| **c != missing).unwrap();
+            assert!(!e.contains(&format!("uses no {other}")), "{e}");
+        }
+        std::fs::remove_dir_all(d).ok();
     }
 }

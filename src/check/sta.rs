@@ -402,39 +402,71 @@ pub(crate) mod tests {
 }
 "#;
 
-    /// Scalar-table Liberty of our three cells, written by the test: enough
-    /// for Yosys and OpenSTA to run the whole flow. Its delays are not ours;
-    /// the path test scales them (scalar_lib_scaled) to put the STA delay a
-    /// chosen distance from the measured spice delay.
+    /// Scalar-table Liberty of the five cells of the cell set, written by
+    /// the test in the layout the project's writer uses (one timing group
+    /// per sensitising vector, each with its `when`, `sdf_cond` and sense,
+    /// from cells::CellDef::arcs) and with the kit LEF footprints as areas:
+    /// enough for Yosys and OpenSTA to run the whole flow. Its delays are not
+    /// ours; the path test scales them (scalar_lib_scaled) to put the STA
+    /// delay a chosen distance from the measured spice delay.
     pub(crate) fn scalar_lib() -> String {
         scalar_lib_scaled(1.0)
+    }
+
+    /// The scalar delay (ns) of each cell's output rise in scalar_lib, for
+    /// the first arc of a pin; its fall is 0.8 times the rise. Each further
+    /// arc of the same pin (another side vector) is SCALAR_STEP slower and a
+    /// positive arc SCALAR_POSITIVE_EXTRA slower still, so every timing group
+    /// of a pin has its own delay and a tool that takes another arc of the
+    /// pin than the sensitised one shows in the path delay.
+    pub(crate) const SCALAR_DELAY: [(&str, f64); 5] = [("inv_4", 0.03), ("nand2_1", 0.05), ("nand3_1", 0.07), ("o21ai_1", 0.06), ("xnor2_1", 0.08)];
+    pub(crate) const SCALAR_STEP: f64 = 0.004;
+    pub(crate) const SCALAR_POSITIVE_EXTRA: f64 = 0.02;
+    /// Kit LEF footprints (um^2), the areas the writer gives the five cells.
+    pub(crate) const SCALAR_AREA: [(&str, f64); 5] = [("inv_4", 6.256), ("nand2_1", 3.7536), ("nand3_1", 5.0048), ("o21ai_1", 5.0048), ("xnor2_1", 8.7584)];
+
+    /// The scalar cell_rise (ns) of arc `arc` of `def` in
+    /// scalar_lib_scaled(f); its cell_fall is 0.8 times that.
+    pub(crate) fn scalar_arc_rise(def: &crate::cells::CellDef, arc: &crate::cells::ArcSpec, f: f64) -> f64 {
+        let base = SCALAR_DELAY.iter().find(|(c, _)| *c == def.name).expect("a cell of scalar_lib").1;
+        let k = def.arcs().iter().filter(|a| a.pin == arc.pin).position(|a| a == arc).expect("an arc of the cell");
+        let extra = if arc.sense == crate::cells::Sense::Positive { SCALAR_POSITIVE_EXTRA } else { 0.0 };
+        (base + SCALAR_STEP * k as f64 + extra) * f
     }
 
     /// scalar_lib with every cell_rise and cell_fall value times `f`
     /// (written to 1e-9 ns, so the scaling is exact to OpenSTA's float).
     pub(crate) fn scalar_lib_scaled(f: f64) -> String {
-        let cell = |name: &str, ins: &[&str], func: &str, area: f64, d: f64| {
-            let d = d * f;
-            let pins: String = ins.iter().map(|p| format!("    pin ({p}) {{ direction : input; capacitance : 0.0024; }}\n")).collect();
-            let arcs: String = ins
+        scalar_lib_of(&SCALAR_AREA.iter().map(|(c, _)| crate::cells::find(c).expect("a cell of the cell set")).collect::<Vec<_>>(), f)
+    }
+
+    /// A scalar library of `defs` (cells of the cell set).
+    pub(crate) fn scalar_lib_of(defs: &[&crate::cells::CellDef], f: f64) -> String {
+        let cell = |def: &crate::cells::CellDef| {
+            let area = SCALAR_AREA.iter().find(|(c, _)| *c == def.name).map(|(_, a)| *a).unwrap_or(10.0);
+            let pins: String = def.inputs.iter().map(|p| format!("    pin ({p}) {{ direction : input; capacitance : 0.0024; }}\n")).collect();
+            let arcs: String = def
+                .arcs()
                 .iter()
-                .map(|p| {
+                .map(|a| {
+                    let d = scalar_arc_rise(def, a, f);
+                    let cond = match (a.when(), a.sdf_cond()) {
+                        (Some(w), Some(s)) => format!(" when : \"{w}\"; sdf_cond : \"{s}\";"),
+                        _ => String::new(),
+                    };
                     format!(
-                        "      timing () {{ related_pin : \"{p}\"; timing_sense : negative_unate;\n        cell_rise (scalar) {{ values (\"{d:.9}\"); }}\n        cell_fall (scalar) {{ values (\"{:.9}\"); }}\n        rise_transition (scalar) {{ values (\"0.04\"); }}\n        fall_transition (scalar) {{ values (\"0.03\"); }} }}\n",
+                        "      timing () {{ related_pin : \"{}\";{cond} timing_sense : {};\n        cell_rise (scalar) {{ values (\"{d:.9}\"); }}\n        cell_fall (scalar) {{ values (\"{:.9}\"); }}\n        rise_transition (scalar) {{ values (\"0.04\"); }}\n        fall_transition (scalar) {{ values (\"0.03\"); }} }}\n",
+                        a.pin,
+                        a.sense.liberty(),
                         d * 0.8
                     )
                 })
                 .collect();
-            format!("  cell ({name}) {{\n    area : {area};\n{pins}    pin (Y) {{ direction : output; function : \"{func}\";\n{arcs}    }}\n  }}\n")
+            format!("  cell ({}) {{\n    area : {area};\n{pins}    pin ({}) {{ direction : output; function : \"{}\";\n{arcs}    }}\n  }}\n", def.name, def.output, def.function)
         };
         let head = MINI_LIB;
         let head = &head[..head.find("  cell (inv)").unwrap()];
-        format!(
-            "{head}{}{}{}}}\n",
-            cell("inv_4", &["A"], "(!A)", 6.256, 0.03),
-            cell("nand2_1", &["A", "B"], "(!A) | (!B)", 3.75, 0.05),
-            cell("nand3_1", &["A", "B", "C"], "(!A) | (!B) | (!C)", 5.0, 0.07)
-        )
+        format!("{head}{}}}\n", defs.iter().map(|d| cell(d)).collect::<String>())
     }
 
     pub(crate) fn write_tmp(tag: &str, name: &str, text: &str) -> PathBuf {

@@ -1,7 +1,9 @@
 //! Yosys gate: map a small design onto a Liberty library and read back the
 //! mapped netlist. The script is sta/synth.ys.tmpl, built into the binary.
 //! A run fails on a non-zero exit, an ERROR or a Yosys warning, a missing
-//! output, an empty netlist, or a cell the library does not define.
+//! output, an empty netlist, or a cell the library does not define. The synth
+//! gate also fails if a cell the library defines is never used
+//! (map_every_cell), so the test design exercises the whole library.
 use super::sta::run_tool;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -277,6 +279,52 @@ pub fn check_mapped(nl: &Netlist, lib_cells: &BTreeSet<String>, what: &str) -> R
     Ok(())
 }
 
+/// Instances per cell of a mapped netlist.
+pub fn cell_counts(nl: &Netlist) -> BTreeMap<String, usize> {
+    let mut m = BTreeMap::new();
+    for i in &nl.instances {
+        *m.entry(i.cell.clone()).or_insert(0) += 1;
+    }
+    m
+}
+
+/// Every cell the library defines is used at least once in the mapped
+/// netlist; the error names each unused cell. Returns the instance count of
+/// each cell.
+pub fn check_every_cell_used(nl: &Netlist, lib_cells: &BTreeSet<String>, what: &str) -> Result<BTreeMap<String, usize>, String> {
+    let counts = cell_counts(nl);
+    let unused: Vec<&str> = lib_cells.iter().filter(|c| !counts.contains_key(*c)).map(|c| c.as_str()).collect();
+    if !unused.is_empty() {
+        return Err(format!(
+            "{what}: the mapped netlist of {} never uses {} of the library ({} used: {})",
+            nl.module,
+            unused.join(", "),
+            if unused.len() == 1 { "this cell" } else { "these cells" },
+            counts_text(&counts)
+        ));
+    }
+    Ok(counts)
+}
+
+/// "inv_4 x6, nand2_1 x8".
+pub fn counts_text(counts: &BTreeMap<String, usize>) -> String {
+    if counts.is_empty() {
+        return "none".into();
+    }
+    counts.iter().map(|(c, n)| format!("{c} x{n}")).collect::<Vec<_>>().join(", ")
+}
+
+/// map_design, then check that the mapped netlist uses every cell of `lib`;
+/// (mapped netlist, instances per cell).
+pub fn map_every_cell(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<(PathBuf, BTreeMap<String, usize>), String> {
+    let out = map_design(lib, design, top, work)?;
+    let text = std::fs::read_to_string(&out).map_err(|e| format!("cannot read {}: {e}", out.display()))?;
+    let nl = parse_netlist(&text, &out.display().to_string())?;
+    let lib_text = std::fs::read_to_string(lib).map_err(|e| format!("cannot read Liberty {}: {e}", lib.display()))?;
+    let counts = check_every_cell_used(&nl, &liberty_cell_names(&lib_text), &format!("Yosys mapping {} onto {}", design.display(), lib.display()))?;
+    Ok((out, counts))
+}
+
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
@@ -344,6 +392,55 @@ endmodule
         assert!(check_mapped(&nl, &only_inv, "t").unwrap_err().contains("nand2_1"));
         let empty = Netlist { instances: vec![], ..nl };
         assert!(check_mapped(&empty, &lib, "t").unwrap_err().contains("no cell instance"));
+    }
+
+    fn set(names: &[&str]) -> BTreeSet<String> {
+        names.iter().map(|s| s.to_string()).collect()
+    }
+
+    /// Every cell of the library used: pass with the counts. One cell of
+    /// the library unused while the others are used: fail naming it alone;
+    /// two unused: both named.
+    #[test]
+    fn an_unused_library_cell_fails_naming_it() {
+        let nl = parse_netlist(&MAPPED.replace("  inv_4 _2_ (", "  nand2_1 _3_ (\n    .A(a),\n    .B(b),\n    .Y(_1_)\n  );\n  inv_4 _2_ ("), "x").unwrap();
+        let counts = check_every_cell_used(&nl, &set(&["inv_4", "nand2_1"]), "t").unwrap();
+        assert_eq!(counts.into_iter().collect::<Vec<_>>(), vec![("inv_4".to_string(), 1), ("nand2_1".to_string(), 2)]);
+        let e = check_every_cell_used(&nl, &set(&["inv_4", "nand2_1", "xnor2_1"]), "t").unwrap_err();
+        assert!(e.contains("never uses xnor2_1 of the library") && e.contains("inv_4 x1, nand2_1 x2"), "{e}");
+        assert!(!e.contains("o21ai_1"), "{e}");
+        let e = check_every_cell_used(&nl, &set(&["inv_4", "nand2_1", "o21ai_1", "xnor2_1"]), "t").unwrap_err();
+        assert!(e.contains("never uses o21ai_1, xnor2_1 of the library"), "{e}");
+        assert_eq!(counts_text(&BTreeMap::new()), "none");
+    }
+
+    /// The scalar five-cell library with one more cell, nand2_spare, marked
+    /// dont_use so that abc cannot use it.
+    fn lib_with_spare_cell() -> String {
+        let lib = scalar_lib();
+        let end = lib.rfind('}').unwrap();
+        let spare = "  cell (nand2_spare) {\n    area : 3.7536;\n    dont_use : true;\n    pin (A) { direction : input; capacitance : 0.0024; }\n    pin (B) { direction : input; capacitance : 0.0024; }\n    pin (Y) { direction : output; function : \"(!A) | (!B)\";\n      timing () { related_pin : \"A\"; timing_sense : negative_unate;\n        cell_rise (scalar) { values (\"0.01\"); }\n        cell_fall (scalar) { values (\"0.01\"); }\n        rise_transition (scalar) { values (\"0.04\"); }\n        fall_transition (scalar) { values (\"0.03\"); } }\n      timing () { related_pin : \"B\"; timing_sense : negative_unate;\n        cell_rise (scalar) { values (\"0.01\"); }\n        cell_fall (scalar) { values (\"0.01\"); }\n        rise_transition (scalar) { values (\"0.04\"); }\n        fall_transition (scalar) { values (\"0.03\"); } }\n    }\n  }\n";
+        format!("{}{spare}{}", &lib[..end], &lib[end..])
+    }
+
+    /// The sign-off design maps onto every cell of the five-cell scalar
+    /// library (counts recorded in tests/cases/signoff.v); with one extra
+    /// cell the design cannot use, the same mapping fails naming that cell.
+    #[test]
+    fn the_signoff_design_uses_every_cell_and_a_spare_cell_fails() {
+        let _g = lock();
+        let design = Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::check::path::PATH_DESIGN);
+        let d = scratch_dir("t-ys-every").unwrap();
+        std::fs::write(d.join("five.lib"), scalar_lib()).unwrap();
+        let (_, counts) = map_every_cell(&d.join("five.lib"), &design, crate::check::path::PATH_TOP, &d.join("w5")).unwrap();
+        assert_eq!(counts.keys().map(|s| s.as_str()).collect::<Vec<_>>(), vec!["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
+        std::fs::write(d.join("six.lib"), lib_with_spare_cell()).unwrap();
+        let e = map_every_cell(&d.join("six.lib"), &design, crate::check::path::PATH_TOP, &d.join("w6")).unwrap_err();
+        assert!(e.contains("never uses nand2_spare of the library") && e.contains("six.lib"), "{e}");
+        for c in ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"] {
+            assert!(!e.contains(&format!("{c},")) && !e.contains(&format!("uses {c} ")), "only the spare cell is named as unused: {e}");
+        }
+        std::fs::remove_dir_all(d).ok();
     }
 
     #[test]

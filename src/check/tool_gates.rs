@@ -83,7 +83,8 @@ pub fn liberty_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
     Ok(Outcome { gate: "liberty".into(), pass: p1 && p2, report })
 }
 
-/// Yosys maps the test design with the merged library, OpenSTA links and
+/// Yosys maps the test design with the merged library onto every cell the
+/// library defines (a cell never used fails, named), OpenSTA links and
 /// times the mapped netlist with no warning: the nominal library and the
 /// variant library at the first held-out point, each on its own line.
 pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
@@ -92,15 +93,22 @@ pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
         return Err(format!("the merged library {} is missing (run `make` first)", nominal.display()));
     }
     let (variant, _, what) = variant_library(paths, kit)?;
-    let design = paths.root.join(super::path::CHAIN_DESIGN);
+    let design = paths.root.join(super::path::PATH_DESIGN);
     let mut report = String::new();
     let mut pass = true;
     for (label, tag, lib) in [(format!("nominal library {}", nominal.display()), "nominal", nominal.clone()), (format!("{what} {}", variant.display()), "variant", variant)] {
         let work = paths.out.join("check").join("synth").join(tag);
-        let r = super::synth::map_design(&lib, &design, super::path::CHAIN_TOP, &work).and_then(|mapped| super::sta::sta_times_clean(&lib, &mapped, super::path::CHAIN_TOP, &paths.root.join(super::path::CHAIN_SDC)));
+        let r = super::synth::map_every_cell(&lib, &design, super::path::PATH_TOP, &work)
+            .and_then(|(mapped, counts)| super::sta::sta_times_clean(&lib, &mapped, super::path::PATH_TOP, &paths.root.join(super::path::PATH_SDC)).map(|rep| (counts, rep)));
         match r {
-            Ok(rep) => {
-                let _ = writeln!(report, "PASS {label}: Yosys mapped {}; OpenSTA timed it with no warning; worst path arrival {:.4} ns", design.display(), rep.worst.arrival_ns);
+            Ok((counts, rep)) => {
+                let _ = writeln!(
+                    report,
+                    "PASS {label}: Yosys mapped {} onto every cell of the library ({}); OpenSTA timed it with no warning; worst path arrival {:.4} ns",
+                    design.display(),
+                    super::synth::counts_text(&counts),
+                    rep.worst.arrival_ns
+                );
             }
             Err(e) => {
                 let _ = writeln!(report, "MISS {label}: {e}");
@@ -116,7 +124,7 @@ pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
 pub fn path_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
     let lib = paths.lib_dir().join(MERGED_LIB);
     let work = paths.out.join("check").join("path");
-    let r = super::path::check_timed_path(kit, &paths.root, &lib, &paths.root.join(super::path::CHAIN_DESIGN), super::path::CHAIN_TOP, &paths.root.join(super::path::CHAIN_SDC), &work)?;
+    let r = super::path::check_timed_path(kit, &paths.root, &lib, &paths.root.join(super::path::PATH_DESIGN), super::path::PATH_TOP, &paths.root.join(super::path::PATH_SDC), &work)?;
     Ok(Outcome { gate: "path".into(), pass: r.pass, report: format!("{}\n", r.summary()) })
 }
 
@@ -184,6 +192,20 @@ mod tests {
         let o = synth_gate(&c.paths, &kit).unwrap();
         assert!(o.pass, "{}", o.report);
         assert!(o.report.lines().any(|l| l.starts_with("PASS nominal library")) && o.report.lines().any(|l| l.starts_with("PASS variant library")), "{}", o.report);
+        // Counts of tests/cases/signoff.v on this synthetic library.
+        assert!(o.report.contains("onto every cell of the library (inv_4 x5, nand2_1 x1, nand3_1 x1, o21ai_1 x1, xnor2_1 x17)"), "{}", o.report);
+        // One cell more in the nominal library, which abc may not use: the
+        // nominal line misses naming it, the variant line still passes.
+        let merged = c.paths.lib_dir().join(MERGED_LIB);
+        let text = std::fs::read_to_string(&merged).unwrap();
+        let end = text.rfind('}').unwrap();
+        let spare = "  cell (nand2_spare) {\n    area : 3.7536;\n    dont_use : true;\n    pin (A) { direction : input; capacitance : 0.0024; }\n    pin (B) { direction : input; capacitance : 0.0024; }\n    pin (Y) { direction : output; function : \"(!A) | (!B)\"; }\n  }\n";
+        std::fs::write(&merged, format!("{}{spare}{}", &text[..end], &text[end..])).unwrap();
+        let o = synth_gate(&c.paths, &kit).unwrap();
+        assert!(!o.pass, "{}", o.report);
+        assert!(o.report.lines().any(|l| l.starts_with("MISS nominal library") && l.contains("never uses nand2_spare of the library")), "{}", o.report);
+        assert!(o.report.lines().any(|l| l.starts_with("PASS variant library")), "{}", o.report);
+        std::fs::write(&merged, &text).unwrap();
         std::fs::remove_file(crate::check::verdicts::verdicts_path(&c.paths)).unwrap();
         for e in [liberty_gate(&c.paths, &kit).err(), synth_gate(&c.paths, &kit).err()] {
             assert!(e.as_deref().is_some_and(|e| e.contains("run irsmith validate")), "{e:?}");
