@@ -190,12 +190,12 @@ entry.
 | cache | for each of the six variables, inv_4 at the point that differs from the nominal point in that variable only, run through a cache that first held the nominal result, gives exactly (every record equal) what it gives with an empty cache |
 | verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict |
 | liberty | OpenSTA reads every Liberty written with no warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: the nominal library (out/lib) and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); each line names its library |
-| synth | Yosys (abc with an explicit script) maps tests/cases/chain.v onto the merged nominal library and onto the merged variant library, and OpenSTA links and times each with no warning; each line names its library |
+| synth | Yosys (abc with an explicit script) maps tests/cases/signoff.v onto the merged nominal library and onto the merged variant library; the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning; each line names its library and the mapped cell counts |
 | holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged |
 | corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
 | kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, power tables) and per table class; also characterises hvt copies of our netlists (below) and prints both medians per class |
 | entries | each entry type of the nominal Liberty (including cell_leakage_power and max_capacitance) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), so a netlist of ours that differs from the kit cell shows as a value |
-| path | OpenSTA's arrival over an 8-cell path of the mapped design against ngspice on the transistor netlists |
+| path | the longest path of the mapped tests/cases/signoff.v that crosses at least one o21ai_1 and one xnor2_1 arc, sensitised by the first side vector in binary order: OpenSTA's arrival (side inputs held by set_case_analysis) against ngspice on the transistor netlists, both input edges within the specification's 10 % over the whole path; the report names each arc taken (pin, `when`, sense) |
 
 The Liberty written for a variant point leaves out exactly the entries whose
 verdict misses: a leakage state takes its leakage_power group and the cell's
@@ -209,6 +209,71 @@ checked). UNMET.md must list exactly the entries whose verdict misses (the
 `verdicts` gate). The held-out and corner gates judge everything written and
 report each left-out entry with its error at their points; one that misses
 there and is not on UNMET.md's list fails the gate.
+
+## Conditional arcs: what OpenSTA and Yosys/abc see
+
+Every timing group our writer emits for a cell with side inputs carries a
+`when` (and the same condition as `sdf_cond`); there is no unconditional
+group. Measured on the merged nominal library of the five-cell run
+(out/lib/irsmith_tt_025C_1v80.lib, 2026-12-17, OpenSTA 3.1.0, Yosys 0.69),
+with the SDC of the path gate (tests/cases/chain.sdc: 0.05 ns input
+transition, 0.01 pF load):
+
+- OpenSTA without case analysis keeps every conditional arc of a pin and
+  `report_checks -path_delay max` takes the slowest per edge (`-path_delay
+  min` the fastest). o21ai_1 B1 -> Y, one cell between ports: with no case
+  analysis 88.97 ps (Y falling) and 109.45 ps (Y rising), the arc `when
+  A1&!A2`; with set_case_analysis A1=1 A2=0 the same; A1=0 A2=1 80.17 ps and
+  108.72 ps; A1=1 A2=1 67.71 ps and 108.24 ps (min paths with no case
+  analysis: 67.71 ps and 108.24 ps). For the non-unate xnor2_1 the slowest arc
+  may be of the other sense, so the output edge changes too: A -> Y with no
+  case analysis gives A rising -> Y rising 114.74 ps (the positive arc `when
+  B`) and A falling -> Y rising 176.10 ps; with B=0 it is A rising -> Y
+  falling 94.33 ps.
+- The path gate therefore holds every side input of the timed path by
+  set_case_analysis at the value the ngspice bench drives (sta/path_arrival.tcl
+  reads them from the check), and checks that OpenSTA's report walks the
+  same pins with the edge at each pin that the selected arcs give. On the
+  signoff design (path c1 -> y, 7 cells, through xnor2_1 `B when !A` and
+  o21ai_1 `B1 when A1&!A2`) the falling input without case analysis is timed
+  through the positive xnor2_1 arc `B when A`: OpenSTA reports the output
+  falling at 330.66 ps, where the sensitised path has it rising at
+  301.83 ps (ngspice 295.90 ps). The rising input gives the same arcs and
+  327.81 ps either way.
+- OpenSTA reads the library with no warning (the liberty gate fails on any):
+  it reads `when` in timing groups and in the internal_power groups on input
+  pins (which have no related_pin) as a logic function of the cell's ports,
+  and accepts `sdf_cond`, a Liberty attribute of timing groups. Checked by
+  experiment on xnor2_1.lib: a `when` that names a port the cell lacks gives
+  "Warning 1130: ... when references unknown port Q" (for the timing group
+  and for the input-pin power group), while the same unknown port in
+  `sdf_cond` reads with no message: OpenSTA's reading does not check
+  `sdf_cond`, and a clean read says nothing about it.
+- Yosys hands the Liberty to abc, which reads it as its SCL library (the
+  Yosys log shows `read_scl`). As abc's Liberty reader is written
+  (Scl_LibertyReadSclStr, Scl_LibertyComputeWorstCase), it takes every
+  timing group of a related pin and, table by table (cell_rise, cell_fall,
+  rise_transition, fall_transition), the pointwise maximum over the groups
+  with the same index vectors, and the timing_sense of the first group;
+  `map` then gives each pin one delay from those tables. Checked with
+  `yosys-abc` (`read_lib -w`, `dump_genlib -G 100`) on a scalar library
+  whose three B1 groups of o21ai_1 have 60, 64 and 68 ps: B1 gets 68 ps, and
+  500 ps when the third group is set to 500 ps (the timing_sense part was
+  read in the source, not tested). So abc maps with the slowest of every
+  pin's arcs, point by point of the tables, much as OpenSTA times a max path
+  with no case analysis (OpenSTA takes one arc per path).
+- The per-pin delays `dump_genlib -G 100` prints for the nominal library
+  (average slew 53 ps): nand2_1 A 34.0, B 41.1 ps; nand3_1 41.0 to 52.8 ps;
+  inv_4 25.5 ps; o21ai_1 A1 65.1, A2 55.6, B1 42.3 ps; xnor2_1 A 94.8,
+  B 87.3 ps. In the designs tried on this library (4-bit adders with and
+  without flags, the AND-OR chain of the earlier test design, parity trees
+  with an OR-AND-invert) abc put no xnor2_1 on the longest path (the XORs
+  there became nand2_1 and inv_4), and an o21ai_1 only in the parity-tree
+  designs: on tests/cases/signoff.v the longest path, a0 -> y,
+  8 cells, crosses o21ai_1 A2 and no xnor2_1. So the path gate times the
+  longest path that crosses both (src/check/path.rs, longest_path_through:
+  c1 -> y, 7 cells); a mapped netlist with no such path fails the gate,
+  naming the missing cell.
 
 ## Our netlists and the kit's
 
