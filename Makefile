@@ -44,7 +44,7 @@ lib: validate
 	$(RUN) merge -o $(MERGED) $(addprefix $(OUT)/lib/,$(addsuffix .lib,$(CELLS)))
 	$(RUN) predict $(VARIANT_ARGS)
 	$(RUN) merge -o $(VARIANT_LIB) --name irsmith_$(VARIANT) $(addprefix $(VARIANT_DIR)/,$(addsuffix .lib,$(CELLS)))
-	$(RUN) coverage
+	$(RUN) coverage -j $(JOBS)
 
 # Copy this run's merged libraries and compass into the committed samples/
 # and reports/coverage.md (the `samples` and `coverage` gates compare them

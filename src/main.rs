@@ -95,7 +95,11 @@ enum Cmd {
     },
     /// Write the compass (out/reports/coverage.md): one row per cell x arc
     /// type x corner x format written, with its held-out and kit error.
-    Coverage,
+    Coverage {
+        /// Parallel ngspice workers for the hvt copies of the kit rule.
+        #[arg(long, short = 'j', default_value_t = 2)]
+        jobs: usize,
+    },
     /// Run sign-off gates (all, or one by name).
     Check {
         #[arg(default_value = "all")]
@@ -159,9 +163,9 @@ fn run(cli: Cli) -> Result<(), String> {
             print!("{text}");
             flow::write_atomic(&paths.reports().join(file), &text)
         }
-        Cmd::Coverage => {
+        Cmd::Coverage { jobs } => {
             let kit = irsmith::deck::Kit::locate(&cli.kit)?;
-            let text = irsmith::check::coverage::coverage(&paths, &kit)?;
+            let text = irsmith::check::coverage::coverage(&paths, &kit, jobs)?;
             let p = paths.reports().join("coverage.md");
             flow::write_atomic(&p, &text)?;
             println!("wrote {}", p.display());

@@ -77,7 +77,7 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
         "kit" => kit_gate(paths, kit, jobs),
         "path" => path_gate(paths, kit),
         "entries" => entries_gate(paths, kit, jobs),
-        "coverage" => super::coverage::coverage_gate(paths, kit),
+        "coverage" => super::coverage::coverage_gate(paths, kit, jobs),
         "samples" => super::samples::samples_gate(paths),
         other => Err(format!("unknown gate '{other}' (known: {})", GATES.join(", "))),
     };

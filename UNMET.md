@@ -21,21 +21,22 @@ and the held-out and corner gates report their measured error on every run.
 The library written at the nominal point keeps them: there the prediction is
 the characterised run itself, not the surrogate.
 
-On the run of 2026-12-17 (`make`, ngspice-45, reports/irsmith.md), 82 of
-the 85 entries of inv_4, nand2_1, nand3_1, o21ai_1 and xnor2_1 are within
-the limits. Three leakage states of xnor2_1 miss, all at held-out point
-hold-12 (coded 0.3897, -0.2855, 0.7274, -0.7191, 0.4675, 0.7725), all
-predicted 11 to 16 % high; their channel part (the off PMOS paths: the A-B
-series stack and the PMOS driven by the internal node, summed) is the part
-that misses, while the same point puts nand2_1's all-PMOS-off state within
-3.7 %. They are left out of the variant libraries (the nominal library
-keeps them) until a model that holds them is chosen on the selection set.
+None on the run of 2026-12-17 (`make`, ngspice-45, reports/irsmith.md): all
+85 entries of inv_4, nand2_1, nand3_1, o21ai_1 and xnor2_1 are within the
+limits; the closest is nand3_1 arc C when A&B timing at 0.81 of its limit
+(cell_fall at 1.5 ns, 0.5 fF, held-out point hold-11), then o21ai_1 leakage
+when A1&!A2&B1 at 0.81. On the first fit of the five cells, three leakage
+states of xnor2_1 missed at held-out point hold-12 (2.22 to 3.07 times the
+limit, all predicted 11 to 16 % high): a state that leaks through an off
+PMOS and through an off NMOS fed by an on PMOS at once, which ln of the
+summed channel current cannot follow. That outcome led to a second look, on
+the selection set only: splitting the channel part by the supply device it
+flows through took xnor2_1 from 2.24 to 0.72 of the limit there (reports/
+irsmith.md, "Leakage by supply device"), and the held-out set was then run
+once more on the new fit.
 
 | cell | entry | measured worst error | limit |
 |---|---|---|---|
-| xnor2_1 | leakage when !A&B | 2.94 pA (2.22 x the limit): 29.43 pA predicted, 26.49 pA direct, at hold-12 | 5 % or 1 pA |
-| xnor2_1 | leakage when A&!B | 3.07 pA (3.07 x the limit): 22.37 pA predicted, 19.30 pA direct, at hold-12 | 5 % or 1 pA |
-| xnor2_1 | leakage when A&B | 3.41 pA (2.57 x the limit): 29.94 pA predicted, 26.53 pA direct, at hold-12 | 5 % or 1 pA |
 
 ## Misses found by independent draws
 
