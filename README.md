@@ -191,8 +191,11 @@ entry.
   its supply rail, the n-well tie included); the kit's related_pg_pin names
   VPWR. VPWR alone would give less or more per edge by the VPB part, which
   `irsmith fit` reports: at the nominal run (2026-12-17, ngspice-45) at most
-  0.48 fJ (inv_4), 0.47 fJ (nand2_1) and 1.00 fJ (nand3_1) per edge, and
-  5.4 pA (inv_4 `A`, the GIDL of the off PMOS into the n-well) of leakage.
+  0.48 fJ (inv_4), 0.47 fJ (nand2_1), 1.00 fJ (nand3_1), 2.22 fJ (o21ai_1)
+  and 2.07 fJ (xnor2_1) per output edge, and 5.4 pA (inv_4 `A`, the GIDL of
+  the off PMOS into the n-well) of leakage. On the input edges of a
+  holding vector the VPB part can be all of it (o21ai_1 A2 when A1&B1:
+  VPWR alone delivers 0.00 fJ; README "Input-pin power").
 - The device models: ngspice loads, instead of the kit's whole
   combined/sky130.lib.spice (about 6 s a run), a model text built at run time
   from it, read in place (src/deck/models.rs): the corner section's `.param`
@@ -452,30 +455,39 @@ transition, 0.01 pF load):
 
 The specification names sky130_fd_pr__pfet_01v8; the kit's cells use
 pfet_01v8_hvt. Ours follow the specification. Measured at the nominal point
-(run of 2026-12-17, `make`, ngspice-45): against the shipped tt tables our
-cell_rise is faster, median error 31.4 % (inv_4), 18.7 % (nand2_1) and
-26.9 % (nand3_1), and rise_transition 21.6 %, 7.7 % and 16.3 %, while
-cell_fall and fall_transition (NMOS only) sit at 4.8-9.3 %; over each cell's
-four delay tables the medians are 19.6 %, 9.0 % and 15.3 %, inside the
-specification's 25 % for plain netlists. Leakage of the states with every
-PMOS off is 127 to 272 times the kit's (inv_4 `A`: 2.02 nW against
-0.0074 nW); the states with an NMOS off are within a factor of 0.58 to 2.5.
-Our netlists also have no wiring parasitics and no diffusion areas.
+(run of 2026-12-17, `irsmith check kit`, ngspice-45): against the shipped tt
+tables our cell_rise is faster, median error 31.4 % (inv_4), 18.7 %
+(nand2_1), 26.9 % (nand3_1), 23.8 % (o21ai_1) and 29.3 % (xnor2_1), while
+cell_fall and fall_transition of the one-stage cells (NMOS only) sit at 4.8
+to 16.2 %. Over each cell's delay and transition tables the medians are
+19.6 %, 9.0 %, 15.3 %, 17.0 % and 25.2 %. xnor2_1 is the one cell whose
+output falls through a PMOS stage too (its positive-unate arcs: the
+internal node rises first), so its cell_fall (20.6 %) and its pooled median
+move with the PMOS model. Leakage of the states with every PMOS off is
+127 to 272 times the kit's (inv_4 `A`: 2.02 nW against 0.0074 nW); the
+states with an NMOS off are within a factor of 0.58 to 2.5. Our netlists
+also have no wiring parasitics and no diffusion areas.
 
 The kit gate measures how much of this is the PMOS model on every run: it
 builds copies of our netlists with sky130_fd_pr__pfet_01v8_hvt in place of
 pfet_01v8 (nothing else changed; the committed netlists stay as they are),
-characterises them at the nominal point (three decks, about 6 s without the
-cache) and compares both with the shipped tables per table class. On
-2026-12-17 the hvt copies put cell_rise at 2.8 % (inv_4), 10.0 % (nand2_1)
-and 6.9 % (nand3_1) against 31.4 %, 18.7 % and 26.9 % with pfet_01v8. That
-measured shift is the reason for the one wider bound the gate applies, 33 %
-for the cell_rise class (SPEC.md, "A wider kit bound for cell_rise"), and
-only to a cell whose hvt copy is within the specification's 25 % on the same
-run. nand3_1 fall_power, 58.1 % against the specification's 40 %, is not
-explained by the device (its hvt copy measures 64.0 %); it misses, and the
-gate fails on it unless UNMET.md lists it with that median (section "Kit
-agreement per table class").
+characterises them at the nominal point (five decks) and compares both with
+the shipped tables per table class. On 2026-12-17 the hvt copies put
+cell_rise at 2.8 % (inv_4), 10.0 % (nand2_1), 6.9 % (nand3_1), 7.8 %
+(o21ai_1) and 14.2 % (xnor2_1), and xnor2_1's pooled delay and transition
+median at 13.0 % (25.2 % with pfet_01v8). These measured shifts are the
+reasons for the two wider bounds the gate applies, each only to a cell
+whose hvt copy is within the specification's 25 % on the same run and only
+while the run's least shift over every cell supports it: 33 % for the
+cell_rise class (SPEC.md, "A wider kit bound for cell_rise") and 26 % for a
+cell's pooled delay and transition median (SPEC.md, "A wider kit bound for
+the pooled delay median"; on this run it stands with a margin of 0.03
+points). The classes that miss without such a reason fail the gate unless
+UNMET.md lists them with their median (section "Kit agreement per table
+class"): nand3_1 fall_power 58.1 %, o21ai_1 fall_power 42.3 % and xnor2_1
+fall_power 68.8 % (their hvt copies are worse: the device does not explain
+them) and xnor2_1 rise_transition 26.0 % (hvt 10.5 %, but the least
+rise_transition shift over the cells is negative, so no wider bound).
 
 ## Numbers
 
