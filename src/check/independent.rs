@@ -1,30 +1,57 @@
 //! Independent measurements of every Liberty entry type at the nominal point,
 //! each made another way than the cell deck (decks/cell.sp), and their
-//! comparison with the Liberty values.
+//! comparison with the Liberty values. The timing and output-power entries
+//! are measured per arc (every sensitising side vector of every input,
+//! `CellDef::arcs`), the input-pin power per holding vector
+//! (`CellDef::holds`), the capacitances per pin.
 //!
 //! - cell_rise/cell_fall, rise/fall_transition: a PWL input (not PULSE) of the
-//!   same 20-80 % slew, Gear integration, a tran of its own per edge started
-//!   from the settled state, crossing times from `when` measures; delays and
-//!   slews are computed here from the crossing times.
+//!   same 20-80 % slew, Gear integration, the side inputs at the arc's
+//!   vector, crossing times from `when` measures; delays and slews are
+//!   computed here from the crossing times. The rising input edge is a tran
+//!   of its own from the settled state; the falling one is measured after a
+//!   rising one, in the cycle's tran, as the cell deck orders its edges: a
+//!   node that no device drives while the input is high (xnor2_1's PMOS
+//!   stack node on arc B when A) keeps the charge the rising edge left on
+//!   it, and its DC value in a tran of its own made xnor2_1's cell_fall 4 %
+//!   slower there. The output edge that follows an input edge is the
+//!   function's: on a positive-unate arc the output rises after the input
+//!   rises, so cell_rise is measured from the input's rising edge.
 //! - rise_power/fall_power: from the ground-side current, not the supply's.
 //!   By charge conservation the charge VPWR gave is what left through
 //!   VGND/VNB plus what the load took (C times its actual voltage change)
 //!   less what the input sources pushed in (gate charge that left through
 //!   the supply rails); E = VDD*Q - the cell deck's share of C*V^2.
 //! - cycle_energy: one tran with both edges; the VPWR energy over the cycle
-//!   must equal rise_power + fall_power + C*V^2 whatever the split.
+//!   must equal rise_power + fall_power + C*V^2 whatever the split. The
+//!   same tran gives the falling edge from the ground side, so for that
+//!   edge this checks the charge balance (the supply's current against the
+//!   ground's, the load's and the inputs'), not a second simulation.
+//! - input-pin power (input_rise_power, input_fall_power: the rise_power and
+//!   fall_power of the input pin's internal_power group with that `when`):
+//!   the same charge balance over each input edge's window with the side
+//!   inputs at the holding vector, the output held and loaded with the
+//!   grid's smallest load as in the cell deck, the input rising from the
+//!   settled state and falling after it (as above: nand3_1 B when !A&!C has
+//!   two such nodes, and its fall energy was 22-27 % higher from their DC
+//!   value); E = VDD*Q, nothing subtracted (the output does not switch). The
+//!   output must start and end each window at the function's level and
+//!   never leave it by half the supply.
 //! - capacitance: small-signal input admittance, C = Im(Y)/(2 pi f), at a
 //!   few frequencies at each bias of a DC sweep of the pin over 0..VDD with
-//!   the side inputs at their non-controlling value; the output follows the
-//!   DC transfer, so Miller feedback is included. Its mean over the sweep is
-//!   the quasi-static charge for a full swing over VDD.
+//!   the side inputs at the pin's first arc's vector (the cell deck's pin
+//!   capacitance comes from that arc); the output follows the DC transfer,
+//!   so Miller feedback is included. Its mean over the sweep is the
+//!   quasi-static charge for a full swing over VDD.
 //! - rise/fall_capacitance: a constant current charges (discharges) the pin
 //!   from one rail; the time it takes to reach the other rail times the
 //!   current is the charge of the full swing, over VDD. The full swing, not
 //!   20-80 %: the Liberty value is the charge of the whole edge, and most of
 //!   the Miller charge falls inside 20-80 %, so a 20-80 % figure is larger.
-//! - timing_sense: the sign of the output change between the pin's two DC
-//!   levels (-1 negative_unate, +1 positive_unate).
+//!   Side inputs as for capacitance.
+//! - timing_sense, per arc: the sign of the output change between the pin's
+//!   two DC levels with the side inputs at the arc's vector, by `op` (-1
+//!   negative_unate, +1 positive_unate).
 //! - leakage: the VGND+VNB current at each state by `op`, with gmin and
 //!   abstol a thousand and a hundred times finer than the cell deck's.
 //! - cell_leakage_power: the mean over the states of those leakage decks.
@@ -36,14 +63,14 @@
 //! (read in place from its sky130_fd_sc_hd.spice, `kit_netlist_setup`), not
 //! ours from cells/: the Liberty comes from our netlist, so a netlist that
 //! differs from the kit cell it is sized like shows as a value.
-use crate::cells::CellDef;
+use crate::cells::{ArcSpec, CellDef, HoldSpec};
 use crate::deck::template::fill;
-use crate::deck::{num, ramp_time, Grid};
+use crate::deck::{hold_load, num, ramp_time, Grid};
 use crate::point::Coded;
 use crate::sim::characterise::Setup;
 use crate::sim::ngspice::JobLabel;
 use crate::sim::pool::{Job, Pool};
-use crate::sim::result::CellResult;
+use crate::sim::result::{label_from, CellResult};
 use crate::sim::Records;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -54,6 +81,8 @@ pub const CYCLE: &str = include_str!("../../decks/check_cycle.sp");
 pub const ACBIAS: &str = include_str!("../../decks/check_acbias.sp");
 pub const LEAK: &str = include_str!("../../decks/check_leak.sp");
 pub const CCAP: &str = include_str!("../../decks/check_ccap.sp");
+pub const HOLD: &str = include_str!("../../decks/check_hold.sp");
+pub const SENSE: &str = include_str!("../../decks/check_sense.sp");
 
 /// Simulator options of the transient and AC decks: the cell deck's
 /// tolerances (which held delays within 0.3 % of a 0.05 ps fixed step) with
@@ -67,9 +96,14 @@ const LEAK_OPTIONS: &str = "gmin=1e-18 abstol=1e-17 reltol=1e-5 vntol=1e-8";
 /// (checked) if the measurement is quasi-static. Low because the node
 /// between two series NMOS, with both nearly off, has a pole near 10-100 kHz:
 /// on nand2_1 pin B the mean capacitance is 0.8 % lower at 100 kHz than at
-/// 10 Hz, and 0.04 % lower at 1 kHz.
-pub const AC_F_LO: f64 = 10.0;
-pub const AC_F_HI: f64 = 1e3;
+/// 10 Hz, and 0.04 % lower at 1 kHz. Lower still for xnor2_1 pin B with A
+/// low: the kit cell's node a_129_47# sits between two NMOS that are both
+/// off while B is low (A's to ground, B's to the NAND node a_47_47#), held
+/// only by leakage, and the mean is 0.09 % higher at 100 Hz and 1.6 % higher at
+/// 1 kHz than at 10 Hz; from 0.01 Hz to 10 Hz it moves by under 0.001 %
+/// (ngspice runs of that deck at each decade).
+pub const AC_F_LO: f64 = 0.1;
+pub const AC_F_HI: f64 = 10.0;
 pub const AC_FREQS: usize = 3;
 /// Bias steps of the pin's DC sweep: 5 mV at 1.8 V, fine enough for the
 /// narrow Miller peak at the switching point (checked against 2.5 mV: the
@@ -79,13 +113,25 @@ pub const AC_STEPS: usize = 360;
 pub const AC_QUASI_STATIC_SPREAD: f64 = 0.005;
 /// Constant-current drive: the current is set from the pin's gate area so
 /// that the full swing takes about CCAP_SWING_S; the tran runs three times
-/// as long. Slow enough that a 0.5 fF-loaded output follows the pin.
-pub const CCAP_SWING_S: f64 = 1e-9;
+/// as long. Slow enough that a 0.5 fF-loaded output follows the pin: the
+/// Miller current of the moving gate, through the pull-up or pull-down
+/// that holds the output, keeps the output off its rail while the pin still
+/// moves. At 1 ns that offset was 21 mV (1.2 % of VDD, past SETTLED) when
+/// the pin reached the rail on o21ai_1 A2 and xnor2_1 B, whose pull-up is
+/// two PMOS in series, and the charge was short by that Miller part (0.5 %
+/// of o21ai_1 A2's fall_capacitance); at 3 ns it is at most 7 mV.
+pub const CCAP_SWING_S: f64 = 3e-9;
 /// Rough gate capacitance per um^2 (F) for that estimate only: Cox of the
 /// 4.15 nm oxide plus overlaps, not a measured value.
 const CCAP_EST_F_PER_UM2: f64 = 10e-15;
 /// A settled output is within this fraction of VDD of its rail.
 pub const SETTLED: f64 = 0.01;
+/// A held output (input-pin power) never moves further than this fraction
+/// of VDD from its level during the input edge: the cell deck's criterion
+/// (src/sim/result.rs), so that a glitch that a following gate would read
+/// as the other level is an error, and the coupling bump of a held output
+/// is not (0.17 V above VDD at the smallest load on nand3_1 A when B&!C).
+pub const HELD: f64 = 0.5;
 
 /// The grid points checked on each arc: the four table corners and the
 /// centre.
@@ -94,23 +140,48 @@ pub fn check_points(grid: &Grid) -> Vec<(usize, usize)> {
     vec![(0, 0), (0, b), (a, 0), (a, b), (a / 2, b / 2)]
 }
 
+/// The slew points checked on each holding vector (the input-pin power is
+/// a table over the input transition only): the slews of the check points,
+/// each once, in grid order; the load is the cell deck's (`hold_load`).
+pub fn hold_check_slews(grid: &Grid) -> Vec<usize> {
+    let mut v: Vec<usize> = check_points(grid).into_iter().map(|(i, _)| i).collect();
+    v.sort_unstable();
+    v.dedup();
+    v
+}
+
 /// One independently measured value, in SI units.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Item {
-    /// The input pin (Liberty related_pin or the capacitance's pin); the
-    /// output pin for max_capacitance; empty for cell_leakage_power, an
-    /// attribute of the cell.
+    /// The input pin (Liberty related_pin, the capacitance's pin or the pin
+    /// of an input-pin power); the output pin for max_capacitance; empty
+    /// for cell_leakage_power, an attribute of the cell.
     pub pin: String,
+    /// The side inputs' vector as a Liberty `when` ("A1&!A2") of an arc's
+    /// or a holding vector's item; None for a pin's capacitance, a cell
+    /// attribute and the arc of a one-input cell.
+    #[serde(default)]
+    pub when: Option<String>,
     /// Liberty's name: cell_rise, cell_fall, rise_transition,
     /// fall_transition, rise_power, fall_power, cycle_energy, capacitance,
     /// rise_capacitance, fall_capacitance, timing_sense (-1/+1),
-    /// max_capacitance or cell_leakage_power.
+    /// max_capacitance or cell_leakage_power; input_rise_power and
+    /// input_fall_power for the rise_power and fall_power of the input
+    /// pin's internal_power group (input-pin power).
     pub quantity: String,
-    /// Grid point (index_1, index_2) of table quantities.
+    /// Grid point (index_1, index_2) of table quantities; (slew point, 0)
+    /// for input-pin power, a table over the input transition only.
     pub point: Option<(usize, usize)>,
     /// The load at that point (F): cycle_energy needs C*V^2.
     pub load: Option<f64>,
     pub value: f64,
+}
+
+impl Item {
+    /// The arc or holding vector ("B1 when A1&!A2"), or the pin alone.
+    pub fn label(&self) -> String {
+        label_from(&self.pin, &self.when)
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -146,23 +217,38 @@ fn dut_ports(cell: &CellDef, suffix: &str) -> String {
         .join(" ")
 }
 
-/// The output level for the pin at `pin_high` with the sides sensitizing.
-fn out_level(cell: &CellDef, pin: &str, pin_high: bool) -> bool {
-    let sides = first_arc_sides(cell, pin);
+/// The output level with `pin` at `pin_high` and the other inputs at
+/// `sides` (an input not in `sides` high).
+fn out_level(cell: &CellDef, pin: &str, sides: &[(&str, bool)], pin_high: bool) -> bool {
     let v: Vec<bool> = cell.inputs.iter().map(|p| if *p == pin { pin_high } else { sides.iter().find(|(s, _)| s == p).map(|(_, h)| *h).unwrap_or(true) }).collect();
     cell.eval(&v)
 }
 
-/// The side vector of the first sensitising arc of `pin`.
+/// The side vector of the first sensitising arc of `pin`: the one the cell
+/// deck takes the pin's capacitance from (src/sim/result.rs), so the
+/// capacitance decks here set it too.
 fn first_arc_sides(cell: &CellDef, pin: &str) -> Vec<(&'static str, bool)> {
     cell.arcs().into_iter().find(|a| a.pin == pin).map(|a| a.sides).unwrap_or_default()
 }
 
-fn side_sources(setup: &Setup, cell: &CellDef, pin: &str) -> String {
-    first_arc_sides(cell, pin)
-        .iter()
-        .map(|(s, high)| format!("v{} {} 0 dc {}\n", s.to_lowercase(), s.to_lowercase(), num(if *high { setup.cond.vdd } else { 0.0 })))
-        .collect()
+/// DC sources holding the side inputs at `sides`.
+fn side_sources(setup: &Setup, sides: &[(&str, bool)]) -> String {
+    sides.iter().map(|(s, high)| format!("v{} {} 0 dc {}\n", s.to_lowercase(), s.to_lowercase(), num(if *high { setup.cond.vdd } else { 0.0 }))).collect()
+}
+
+/// `meas` and `echo` lines of the charge every input source pushes into
+/// the cell from `from` to `to` (the toggling pin's and the sides', whose
+/// gates couple too), recorded as `<key>.qin_<pin>`; `tag` keeps the
+/// measure names of two windows of one tran apart.
+fn input_charge_lines(cell: &CellDef, key: &str, from: f64, to: f64, tag: &str, expected: &mut Vec<String>) -> String {
+    let mut qin = String::new();
+    for s in &cell.inputs {
+        let s = s.to_lowercase();
+        let m = format!("qin_{s}{tag}");
+        qin.push_str(&format!("meas tran {m} integ i(v{s}) from={} to={}\necho IRS {key}.qin_{s} $&{m}\n", num(from), num(to)));
+        expected.push(format!("{key}.qin_{s}"));
+    }
+    qin
 }
 
 fn cell_deck(setup: &Setup, cell: &CellDef, title: &str, method: &str, options: &str, instances: &str, sources: &str, body: &str) -> String {
@@ -204,71 +290,79 @@ fn edge_times(setup: &Setup, slew: f64, load: f64) -> EdgeTimes {
 
 const EDGES: [(&str, bool); 2] = [("inrise", true), ("infall", false)];
 
-fn timing_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) {
+/// The timing, energy and sense deck of one arc: the side inputs at the
+/// arc's vector; at each check point the rising input edge in a tran of its
+/// own from the settled state, then the full cycle (rise, settle, fall,
+/// settle) whose second half gives the falling edge, as the cell deck
+/// orders its edges; then the pin's two DC levels by `op`.
+fn timing_deck(setup: &Setup, cell: &CellDef, arc: &ArcSpec) -> (String, Vec<String>) {
     let c = &setup.cond;
     let grid = &setup.grids[cell.name];
     let vdd = c.vdd;
     let pct = |p: f64| num(vdd * p / 100.0);
     let out = cell.output.to_lowercase();
+    let pin = arc.pin;
     let pin_lc = pin.to_lowercase();
+    let id = arc.id();
+    // The output's edge after each input edge: it rose if the function's
+    // level after that edge is high.
+    let out_edge = |in_rise: bool| {
+        let rises = out_level(cell, pin, &arc.sides, in_rise);
+        let th = pct(if rises { c.output_threshold_pct_rise } else { c.output_threshold_pct_fall });
+        let (lo, hi) = if rises { (c.slew_lower_pct_rise, c.slew_upper_pct_rise) } else { (c.slew_lower_pct_fall, c.slew_upper_pct_fall) };
+        (th, (if rises { "rise" } else { "fall" }).to_string(), pct(lo), pct(hi))
+    };
     let mut body = String::new();
     let mut expected = Vec::new();
     for (i, j) in check_points(grid) {
         let (slew, load) = (grid.slews[i], grid.loads[j]);
         let et = edge_times(setup, slew, load);
-        for (edge, in_rise) in EDGES {
-            let out_rises = out_level(cell, pin, in_rise) && !out_level(cell, pin, !in_rise);
-            let key = format!("{pin}.{i}.{j}.{edge}");
-            let mut qin = String::new();
-            for s in &cell.inputs {
-                let s = s.to_lowercase();
-                qin.push_str(&format!("meas tran qin_{s} integ i(v{s}) from=0 to={}\necho IRS {key}.qin_{s} $&qin_{s}\n", num(et.tstop)));
-                expected.push(format!("{key}.qin_{s}"));
-            }
-            let (vlo, vhi) = if out_rises { (c.slew_lower_pct_rise, c.slew_upper_pct_rise) } else { (c.slew_lower_pct_fall, c.slew_upper_pct_fall) };
-            body.push_str(&fill(
-                EDGE,
-                &[
-                    ("PIN", pin.to_string()),
-                    ("I", i.to_string()),
-                    ("J", j.to_string()),
-                    ("IN_EDGE", if in_rise { "rising".into() } else { "falling".into() }),
-                    ("TR", num(et.tr)),
-                    ("SLEW", num(slew)),
-                    ("LOAD", num(load)),
-                    ("PIN_LC", pin_lc.clone()),
-                    ("V0", num(if in_rise { 0.0 } else { vdd })),
-                    ("V1", num(if in_rise { vdd } else { 0.0 })),
-                    ("T1", num(et.t1)),
-                    ("T1R", num(et.t1 + et.tr)),
-                    ("TSTEP", num(et.tstep)),
-                    ("TSTOP", num(et.tstop)),
-                    ("TMAX", num(et.tmax)),
-                    ("VIN_TH", pct(if in_rise { c.input_threshold_pct_rise } else { c.input_threshold_pct_fall })),
-                    ("IN_DIR", if in_rise { "rise".into() } else { "fall".into() }),
-                    ("OUTPUT", out.clone()),
-                    ("VOUT_TH", pct(if out_rises { c.output_threshold_pct_rise } else { c.output_threshold_pct_fall })),
-                    ("OUT_DIR", if out_rises { "rise".into() } else { "fall".into() }),
-                    ("V_LO", pct(vlo)),
-                    ("V_HI", pct(vhi)),
-                    ("T0", num(0.0)),
-                    ("T_END", num(et.tstop - 1e-12)),
-                    ("QIN", qin.trim_end().to_string()),
-                    ("KEY", key.clone()),
-                ],
-            ));
-            for q in ["tin", "tout", "tlo", "thi", "qgnd", "ybeg", "yend"] {
-                expected.push(format!("{key}.{q}"));
-            }
+        // The rising input edge.
+        let key = format!("{id}.{i}.{j}.inrise");
+        let qin = input_charge_lines(cell, &key, 0.0, et.tstop, "", &mut expected);
+        let (vout_th, out_dir, v_lo, v_hi) = out_edge(true);
+        body.push_str(&fill(
+            EDGE,
+            &[
+                ("ARC", arc.label()),
+                ("I", i.to_string()),
+                ("J", j.to_string()),
+                ("TR", num(et.tr)),
+                ("SLEW", num(slew)),
+                ("LOAD", num(load)),
+                ("PIN_LC", pin_lc.clone()),
+                ("VDD", num(vdd)),
+                ("T1", num(et.t1)),
+                ("T1R", num(et.t1 + et.tr)),
+                ("TSTEP", num(et.tstep)),
+                ("TSTOP", num(et.tstop)),
+                ("TMAX", num(et.tmax)),
+                ("VIN_TH", pct(c.input_threshold_pct_rise)),
+                ("OUTPUT", out.clone()),
+                ("VOUT_TH", vout_th),
+                ("OUT_DIR", out_dir),
+                ("V_LO", v_lo),
+                ("V_HI", v_hi),
+                ("T_END", num(et.tstop - 1e-12)),
+                ("QIN", qin.trim_end().to_string()),
+                ("KEY", key.clone()),
+            ],
+        ));
+        for q in ["tin", "tout", "tlo", "thi", "qgnd", "ybeg", "yend"] {
+            expected.push(format!("{key}.{q}"));
         }
-        // The full cycle: up, settle, down, settle.
+        // The full cycle: up, settle, down, settle; the falling edge is
+        // measured in its second half.
         let t2 = et.tstop;
         let tstop = 2.0 * et.tstop - et.t1;
-        let key = format!("{pin}.{i}.{j}.cycle");
+        let key = format!("{id}.{i}.{j}.cycle");
+        let fall_key = format!("{id}.{i}.{j}.infall");
+        let qin = input_charge_lines(cell, &fall_key, t2, tstop, "", &mut expected);
+        let (vout_th, out_dir, v_lo, v_hi) = out_edge(false);
         body.push_str(&fill(
             CYCLE,
             &[
-                ("PIN", pin.to_string()),
+                ("ARC", arc.label()),
                 ("I", i.to_string()),
                 ("J", j.to_string()),
                 ("PIN_LC", pin_lc.clone()),
@@ -283,20 +377,103 @@ fn timing_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>
                 ("TMAX", num(tstop / 400.0)),
                 ("T_END", num(tstop - 1e-12)),
                 ("OUTPUT", out.clone()),
+                ("VIN_TH", pct(c.input_threshold_pct_fall)),
+                ("VOUT_TH", vout_th),
+                ("OUT_DIR", out_dir),
+                ("V_LO", v_lo),
+                ("V_HI", v_hi),
+                ("QIN", qin.trim_end().to_string()),
                 ("KEY", key.clone()),
+                ("FALL_KEY", fall_key.clone()),
             ],
         ));
         for q in ["qsup", "ymid", "yend"] {
             expected.push(format!("{key}.{q}"));
         }
+        for q in ["tin", "tout", "tlo", "thi", "qgnd", "ybeg", "yend"] {
+            expected.push(format!("{fall_key}.{q}"));
+        }
     }
-    let sources = format!("v{pin_lc} {pin_lc} 0 pwl(0 0 1 0)\n{}", side_sources(setup, cell, pin));
+    // The DC transfer's end points at the arc's side vector give its sense.
+    for (name, v) in [("pin_low", 0.0), ("pin_high", vdd)] {
+        let key = format!("{id}.dc.{name}");
+        body.push_str(&fill(SENSE, &[("LABEL", arc.label()), ("V", num(v)), ("PIN_LC", pin_lc.clone()), ("OUTPUT", out.clone()), ("KEY", key.clone())]));
+        expected.push(key);
+    }
+    let sources = format!("v{pin_lc} {pin_lc} 0 pwl(0 0 1 0)\n{}", side_sources(setup, &arc.sides));
     let instances = format!("Xdut {} {}\ncload {out} 0 1f", dut_ports(cell, ""), cell.name);
     let deck = cell_deck(
         setup,
         cell,
-        &format!("{} pin {pin}: delay, transition and energy", cell.name),
-        "PWL input, Gear integration, one tran per edge; energy from the ground-side current.",
+        &format!("{} arc {} ({}): delay, transition, energy and sense", cell.name, arc.label(), arc.sense.liberty()),
+        "PWL input, Gear integration; the rising edge from the settled state, the falling edge after it; energy from the ground-side current; sense from the DC end points.",
+        TRAN_OPTIONS,
+        &instances,
+        &sources,
+        &body,
+    );
+    (deck, expected)
+}
+
+/// The input-pin power deck of one holding vector: the side inputs at the
+/// vector, the output loaded with the cell deck's hold load, and at each
+/// checked slew one tran in which the pin rises from the settled state and
+/// falls after it, as in the cell deck.
+fn hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String>) {
+    let c = &setup.cond;
+    let grid = &setup.grids[cell.name];
+    let vdd = c.vdd;
+    let out = cell.output.to_lowercase();
+    let pin_lc = h.pin.to_lowercase();
+    let load = hold_load(grid);
+    let mut body = String::new();
+    let mut expected = Vec::new();
+    for i in hold_check_slews(grid) {
+        let slew = grid.slews[i];
+        let et = edge_times(setup, slew, load);
+        let t2 = et.tstop;
+        let tstop = 2.0 * et.tstop - et.t1;
+        let (key_r, key_f) = (format!("hold.{}.{i}.inrise", h.id()), format!("hold.{}.{i}.infall", h.id()));
+        let mut qin = input_charge_lines(cell, &key_r, 0.0, t2, "_r", &mut expected);
+        qin.push_str(&input_charge_lines(cell, &key_f, t2, tstop, "_f", &mut expected));
+        body.push_str(&fill(
+            HOLD,
+            &[
+                ("LABEL", h.label()),
+                ("OUTPUT", out.clone()),
+                ("LEVEL", (if h.out { "high" } else { "low" }).to_string()),
+                ("I", i.to_string()),
+                ("TR", num(et.tr)),
+                ("SLEW", num(slew)),
+                ("LOAD", num(load)),
+                ("PIN_LC", pin_lc.clone()),
+                ("VDD", num(vdd)),
+                ("T1", num(et.t1)),
+                ("T1R", num(et.t1 + et.tr)),
+                ("T2", num(t2)),
+                ("T2R", num(t2 + et.tr)),
+                ("TSTEP", num(et.tstep)),
+                ("TSTOP", num(tstop)),
+                ("TMAX", num(tstop / 400.0)),
+                ("T_END", num(tstop - 1e-12)),
+                ("QIN", qin.trim_end().to_string()),
+                ("KEY_R", key_r.clone()),
+                ("KEY_F", key_f.clone()),
+            ],
+        ));
+        for key in [&key_r, &key_f] {
+            for q in ["qgnd", "ybeg", "yend", "ymin", "ymax"] {
+                expected.push(format!("{key}.{q}"));
+            }
+        }
+    }
+    let sources = format!("v{pin_lc} {pin_lc} 0 pwl(0 0 1 0)\n{}", side_sources(setup, &h.sides));
+    let instances = format!("Xdut {} {}\ncload {out} 0 {}", dut_ports(cell, ""), cell.name, num(load));
+    let deck = cell_deck(
+        setup,
+        cell,
+        &format!("{} input-pin power {}: {} held {}", cell.name, h.label(), cell.output, if h.out { "high" } else { "low" }),
+        "PWL input, Gear integration, the rising edge from the settled state and the falling edge after it; energy from the ground-side current.",
         TRAN_OPTIONS,
         &instances,
         &sources,
@@ -331,13 +508,14 @@ fn acap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) 
             ],
         ));
     }
-    // The DC transfer's end points give the timing sense.
+    // The DC transfer's end points: the output must follow the pin at this
+    // side vector, else the sweep holds no Miller charge.
     for (name, v) in [("y_in_low", 0.0), ("y_in_high", vdd)] {
         body.push_str(&format!("alter v{pin_lc} dc = {}\nop\nlet yo = v({out})\necho IRS {pin}.{name} $&yo\ndestroy all\n", num(v)));
         expected.push(format!("{pin}.{name}"));
     }
     let load = setup.grids[cell.name].loads[0];
-    let sources = format!("v{pin_lc} {pin_lc} 0 dc 0 ac 1\n{}", side_sources(setup, cell, pin));
+    let sources = format!("v{pin_lc} {pin_lc} 0 dc 0 ac 1\n{}", side_sources(setup, &first_arc_sides(cell, pin)));
     let instances = format!("Xdut {} {}\ncload {out} 0 {}", dut_ports(cell, ""), cell.name, num(load));
     let deck = cell_deck(
         setup,
@@ -396,7 +574,7 @@ fn ccap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) 
     let sources = format!(
         "iccr 0 {pr} {onset}\niccf {pf} 0 {onset}\n* the pins start at the rails (held for the operating point only)\n.ic v({pr})=0 v({pf})={}\n{}",
         num(vdd),
-        side_sources(setup, cell, pin)
+        side_sources(setup, &first_arc_sides(cell, pin))
     );
     let tstop = 3.0 * CCAP_SWING_S;
     let body = fill(
@@ -477,19 +655,31 @@ pub fn kit_netlist_setup(setup: &Setup) -> Result<Setup, String> {
     Ok(s)
 }
 
-/// Every independent job for one cell at the nominal point, sorted by label.
+/// The job label part of an arc's timing deck and of a holding vector's
+/// input-pin power deck.
+pub fn timing_part(arc: &ArcSpec) -> String {
+    format!("independent timing {}", arc.label())
+}
+pub fn hold_part(h: &HoldSpec) -> String {
+    format!("independent input power {}", h.label())
+}
+
+/// Every independent job for one cell at the nominal point, sorted by
+/// label: leakage; per arc its timing deck; per input pin its two
+/// capacitance decks; per holding vector its input-pin power deck.
 pub fn independent_jobs(setup: &Setup, cell: &CellDef) -> Vec<Job> {
     let mut jobs = Vec::new();
-    let (deck, expected) = leak_deck(setup, cell);
-    jobs.push(Job { label: label(cell, "independent leakage".into()), deck, expected, staged: setup.staged() });
+    let job = |part: String, (deck, expected): (String, Vec<String>)| Job { label: label(cell, part), deck, expected, staged: setup.staged() };
+    jobs.push(job("independent leakage".into(), leak_deck(setup, cell)));
+    for arc in cell.arcs() {
+        jobs.push(job(timing_part(&arc), timing_deck(setup, cell, &arc)));
+    }
     for pin in &cell.inputs {
-        for (part, (deck, expected)) in [
-            ("timing", timing_deck(setup, cell, pin)),
-            ("acap", acap_deck(setup, cell, pin)),
-            ("ccap", ccap_deck(setup, cell, pin)),
-        ] {
-            jobs.push(Job { label: label(cell, format!("independent {part} {pin}")), deck, expected, staged: setup.staged() });
-        }
+        jobs.push(job(format!("independent acap {pin}"), acap_deck(setup, cell, pin)));
+        jobs.push(job(format!("independent ccap {pin}"), ccap_deck(setup, cell, pin)));
+    }
+    for h in cell.holds() {
+        jobs.push(job(hold_part(&h), hold_deck(setup, cell, &h)));
     }
     jobs.sort_by(|a, b| a.label.cmp(&b.label));
     jobs
@@ -510,33 +700,48 @@ fn records_of<'a>(cell: &CellDef, part: &str, by_job: &'a BTreeMap<JobLabel, Rec
         .ok_or_else(|| format!("cell {}: no records of the '{part}' job", cell.name))
 }
 
+/// The charge VPWR (with VPB) delivered over one tran, by charge
+/// conservation from the records under `key`: what left through VGND/VNB
+/// plus what the load took (C times its actual voltage change) less what
+/// every input source pushed in.
+fn supply_charge(cell: &CellDef, get: &dyn Fn(&str) -> Result<f64, String>, key: &str, load: f64, y0: f64, y1: f64) -> Result<f64, String> {
+    let mut qin = 0.0;
+    for s in &cell.inputs {
+        // i(v) is the current into the source's + node.
+        qin -= get(&format!("{key}.qin_{}", s.to_lowercase()))?;
+    }
+    Ok(get(&format!("{key}.qgnd"))? + load * (y1 - y0) - qin)
+}
+
 /// Build the independent values from the records of `independent_jobs`.
 pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLabel, Records>) -> Result<Independent, String> {
     let c = &setup.cond;
     let vdd = c.vdd;
     let grid = &setup.grids[cell.name];
     let mut items = Vec::new();
-    let item = |pin: &str, q: &str, point: Option<(usize, usize)>, load: Option<f64>, value: f64| Item {
+    let item = |pin: &str, when: &Option<String>, q: &str, point: Option<(usize, usize)>, load: Option<f64>, value: f64| Item {
         pin: pin.to_string(),
+        when: when.clone(),
         quantity: q.to_string(),
         point,
         load,
         value,
     };
-    for pin in &cell.inputs {
-        // Timing and energy.
-        let part = format!("independent timing {pin}");
+    let lvl = |b: bool| if b { vdd } else { 0.0 };
+    for arc in cell.arcs() {
+        // Timing, energy and sense of one arc.
+        let (pin, when, id) = (arc.pin, arc.when(), arc.id());
+        let part = timing_part(&arc);
         let r = records_of(cell, &part, by_job)?;
         let get = getter(cell, &part, r);
         for (i, j) in check_points(grid) {
             let load = grid.loads[j];
-            let at = format!("cell {} pin {pin} grid point ({i},{j})", cell.name);
+            let at = format!("cell {} arc {} grid point ({i},{j})", cell.name, arc.label());
             for (edge, in_rise) in EDGES {
-                let key = format!("{pin}.{i}.{j}.{edge}");
-                let out_rises = out_level(cell, pin, in_rise) && !out_level(cell, pin, !in_rise);
+                let key = format!("{id}.{i}.{j}.{edge}");
+                let out_rises = out_level(cell, pin, &arc.sides, in_rise);
                 let (y0, y1) = (get(&format!("{key}.ybeg"))?, get(&format!("{key}.yend"))?);
-                let (want0, want1) = if out_rises { (0.0, vdd) } else { (vdd, 0.0) };
-                if (y0 - want0).abs() > SETTLED * vdd || (y1 - want1).abs() > SETTLED * vdd {
+                if (y0 - lvl(!out_rises)).abs() > SETTLED * vdd || (y1 - lvl(out_rises)).abs() > SETTLED * vdd {
                     return Err(format!("{at}, input {edge}: output not settled at its function's levels (start {y0:.4} V, end {y1:.4} V)"));
                 }
                 let delay = get(&format!("{key}.tout"))? - get(&format!("{key}.tin"))?;
@@ -545,12 +750,7 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
                 if !(slew > 0.0) {
                     return Err(format!("{at}, input {edge}: transition {slew:e} s is not positive"));
                 }
-                let mut qin = 0.0;
-                for s in &cell.inputs {
-                    // i(v) is the current into the source's + node.
-                    qin -= get(&format!("{key}.qin_{}", s.to_lowercase()))?;
-                }
-                let q_vpwr = get(&format!("{key}.qgnd"))? + load * (y1 - y0) - qin;
+                let q_vpwr = supply_charge(cell, &get, &key, load, y0, y1)?;
                 let cv2 = load * vdd * vdd;
                 let energy = vdd * q_vpwr
                     - if setup.split {
@@ -561,21 +761,28 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
                         0.0
                     };
                 let (d, t, e) = if out_rises { ("cell_rise", "rise_transition", "rise_power") } else { ("cell_fall", "fall_transition", "fall_power") };
-                items.push(item(pin, d, Some((i, j)), Some(load), delay));
-                items.push(item(pin, t, Some((i, j)), Some(load), slew));
-                items.push(item(pin, e, Some((i, j)), Some(load), energy));
+                items.push(item(pin, &when, d, Some((i, j)), Some(load), delay));
+                items.push(item(pin, &when, t, Some((i, j)), Some(load), slew));
+                items.push(item(pin, &when, e, Some((i, j)), Some(load), energy));
             }
-            let key = format!("{pin}.{i}.{j}.cycle");
+            let key = format!("{id}.{i}.{j}.cycle");
             let (ym, ye) = (get(&format!("{key}.ymid"))?, get(&format!("{key}.yend"))?);
-            let (after_up, after_down) = (out_level(cell, pin, true), out_level(cell, pin, false));
-            let lvl = |b: bool| if b { vdd } else { 0.0 };
+            let (after_up, after_down) = (out_level(cell, pin, &arc.sides, true), out_level(cell, pin, &arc.sides, false));
             if (ym - lvl(after_up)).abs() > SETTLED * vdd || (ye - lvl(after_down)).abs() > SETTLED * vdd {
                 return Err(format!("{at}, cycle: output not settled (after the rise {ym:.4} V, at the end {ye:.4} V)"));
             }
-            items.push(item(pin, "cycle_energy", Some((i, j)), Some(load), -vdd * get(&format!("{key}.qsup"))?));
+            items.push(item(pin, &when, "cycle_energy", Some((i, j)), Some(load), -vdd * get(&format!("{key}.qsup"))?));
         }
+        let (ylo, yhi) = (get(&format!("{id}.dc.pin_low"))?, get(&format!("{id}.dc.pin_high"))?);
+        if (yhi - ylo).abs() < 0.5 * vdd {
+            return Err(format!("cell {} arc {}: output does not follow the pin at the arc's side vector (pin low {ylo:.4} V, high {yhi:.4} V)", cell.name, arc.label()));
+        }
+        items.push(item(pin, &when, "timing_sense", None, None, (yhi - ylo).signum()));
+    }
 
-        // Capacitance by AC over the DC sweep, and the timing sense.
+    for pin in &cell.inputs {
+        let sides = first_arc_sides(cell, pin);
+        // Capacitance by AC over the DC sweep.
         let part = format!("independent acap {pin}");
         let r = records_of(cell, &part, by_job)?;
         let get = getter(cell, &part, r);
@@ -594,12 +801,11 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
         if !(lo > 0.0) || (hi - lo) > AC_QUASI_STATIC_SPREAD * lo {
             return Err(format!("cell {} pin {pin}: AC capacitance is not quasi-static over {AC_F_LO:e}..{AC_F_HI:e} Hz (means {means:?} F)", cell.name));
         }
-        items.push(item(pin, "capacitance", None, None, means[0]));
+        items.push(item(pin, &None, "capacitance", None, None, means[0]));
         let (ylo, yhi) = (get(&format!("{pin}.y_in_low"))?, get(&format!("{pin}.y_in_high"))?);
         if (yhi - ylo).abs() < 0.5 * vdd {
             return Err(format!("cell {} pin {pin}: output does not follow the pin (input low {ylo:.4} V, high {yhi:.4} V)", cell.name));
         }
-        items.push(item(pin, "timing_sense", None, None, (yhi - ylo).signum()));
 
         // Rise/fall capacitance by constant-current charge.
         let part = format!("independent ccap {pin}");
@@ -610,19 +816,44 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
         let q = |t: f64| i0 * (t - 0.5 * CCAP_ONSET);
         let (tr, tf) = (get(&format!("{pin}.ccap.trise"))?, get(&format!("{pin}.ccap.tfall"))?);
         let (yr, yf) = (get(&format!("{pin}.ccap.yr"))?, get(&format!("{pin}.ccap.yf"))?);
-        let lvl = |b: bool| if b { vdd } else { 0.0 };
-        if (yr - lvl(out_level(cell, pin, true))).abs() > SETTLED * vdd || (yf - lvl(out_level(cell, pin, false))).abs() > SETTLED * vdd {
+        if (yr - lvl(out_level(cell, pin, &sides, true))).abs() > SETTLED * vdd || (yf - lvl(out_level(cell, pin, &sides, false))).abs() > SETTLED * vdd {
             return Err(format!("cell {} pin {pin}: output not settled when the driven pin reached the rail ({yr:.4} V, {yf:.4} V)", cell.name));
         }
-        items.push(item(pin, "rise_capacitance", None, None, q(tr) / vdd));
-        items.push(item(pin, "fall_capacitance", None, None, q(tf) / vdd));
+        items.push(item(pin, &None, "rise_capacitance", None, None, q(tr) / vdd));
+        items.push(item(pin, &None, "fall_capacitance", None, None, q(tf) / vdd));
+    }
+
+    // Input-pin power of every holding vector.
+    let load = hold_load(grid);
+    for h in cell.holds() {
+        let part = hold_part(&h);
+        let r = records_of(cell, &part, by_job)?;
+        let get = getter(cell, &part, r);
+        let level = lvl(h.out);
+        for i in hold_check_slews(grid) {
+            for (edge, in_rise) in EDGES {
+                let key = format!("hold.{}.{i}.{edge}", h.id());
+                let at = format!("cell {} input-pin power {} slew point {i}, input {edge}", cell.name, h.label());
+                let (y0, y1) = (get(&format!("{key}.ybeg"))?, get(&format!("{key}.yend"))?);
+                let (ymin, ymax) = (get(&format!("{key}.ymin"))?, get(&format!("{key}.ymax"))?);
+                if (y0 - level).abs() > SETTLED * vdd || (y1 - level).abs() > SETTLED * vdd {
+                    return Err(format!("{at}: the function holds {} {}, the output starts at {y0:.4} V and ends at {y1:.4} V", cell.output, if h.out { "high" } else { "low" }));
+                }
+                if (ymin - level).abs() > HELD * vdd || (ymax - level).abs() > HELD * vdd {
+                    return Err(format!("{at}: the function holds {} {}, the output moved between {ymin:.4} V and {ymax:.4} V", cell.output, if h.out { "high" } else { "low" }));
+                }
+                let energy = vdd * supply_charge(cell, &get, &key, load, y0, y1)?;
+                let q = if in_rise { "input_rise_power" } else { "input_fall_power" };
+                items.push(item(h.pin, &h.when(), q, Some((i, 0)), Some(load), energy));
+            }
+        }
     }
 
     // Every timing item above comes from an edge whose output settled at
     // its function's levels (checked, else an error): their greatest load is
     // the greatest the independent decks drove.
     let cmax = greatest_settled_load(&items).ok_or_else(|| format!("cell {}: no timing deck ran, so no load is known to settle", cell.name))?;
-    items.push(item(cell.output, "max_capacitance", None, Some(cmax), cmax));
+    items.push(item(cell.output, &None, "max_capacitance", None, Some(cmax), cmax));
 
     let part = "independent leakage";
     let r = records_of(cell, part, by_job)?;
@@ -636,7 +867,7 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
         leakage.push(LeakItem { when: when.clone(), power: vdd * i });
     }
     // cell_leakage_power: each state equally likely, as the kit's is.
-    items.push(item("", "cell_leakage_power", None, None, mean_leakage(&leakage)));
+    items.push(item("", &None, "cell_leakage_power", None, None, mean_leakage(&leakage)));
     Ok(Independent { cell: cell.name.to_string(), vdd, items, leakage })
 }
 
@@ -664,7 +895,17 @@ fn least_greatest(v: &[f64]) -> (f64, f64) {
 
 /// Run the jobs on `pool` and build the values; every failed job is named.
 pub fn run_independent(setup: &Setup, cell: &CellDef, pool: &Pool) -> Result<Independent, String> {
-    let (results, _) = pool.run(independent_jobs(setup, cell))?;
+    let (mut v, _) = run_independent_cells(&[(setup, cell)], pool)?;
+    v.pop().ok_or_else(|| format!("cell {}: no independent values", cell.name))
+}
+
+/// The jobs of several cells (each with its setup) in one pool run, so
+/// that the workers stay busy across cells; the values in the order of
+/// `cases`, with the pool's counts. Every failed job is named; one failed
+/// job fails the whole run (no cell's values are partial).
+pub fn run_independent_cells(cases: &[(&Setup, &CellDef)], pool: &Pool) -> Result<(Vec<Independent>, crate::sim::pool::PoolStats), String> {
+    let jobs: Vec<Job> = cases.iter().flat_map(|(s, c)| independent_jobs(s, c)).collect();
+    let (results, stats) = pool.run(jobs)?;
     let mut by = BTreeMap::new();
     let mut errors = Vec::new();
     for (l, r) in results {
@@ -678,20 +919,28 @@ pub fn run_independent(setup: &Setup, cell: &CellDef, pool: &Pool) -> Result<Ind
     if !errors.is_empty() {
         return Err(errors.join("\n"));
     }
-    independent_values(setup, cell, &by)
+    let values = cases.iter().map(|(s, c)| independent_values(s, c, &by)).collect::<Result<Vec<_>, String>>()?;
+    Ok((values, stats))
 }
 
 /// The cell deck's value of an entry, in the terms of `compare`'s
-/// `lib_values`, as the Liberty writer has it: capacitance is the mean of
-/// rise and fall, timing_sense the sense the run simulated (the settled
-/// output after the input rose against after it fell, as the accuracy
-/// gates read it), max_capacitance the greatest load of the tables and
-/// cell_leakage_power the mean over the states.
-pub fn cell_result_value(r: &CellResult, pin: &str, q: &str, point: Option<(usize, usize)>) -> Option<f64> {
+/// `lib_values` (`label` an arc's or holding vector's label, a pin, a
+/// leakage state's `when`), as the Liberty writer has it: capacitance is
+/// the mean of rise and fall, timing_sense the sense the run simulated on
+/// that arc (the settled output after the input rose against after it
+/// fell, as the accuracy gates read it), max_capacitance the greatest load
+/// of the tables and cell_leakage_power the mean over the states.
+pub fn cell_result_value(r: &CellResult, label: &str, q: &str, point: Option<(usize, usize)>) -> Option<f64> {
+    let pin = label;
     match q {
         "leakage_power" => return r.leakage.iter().find(|l| l.when == pin).map(|l| r.vdd * l.current),
         "cell_leakage_power" => return (!r.leakage.is_empty()).then(|| r.cell_leakage_power()),
         "max_capacitance" => return crate::predict::liberty_out::max_load(r),
+        "input_rise_power" | "input_fall_power" => {
+            let t = r.input_power(label)?.table(input_power_table(q)?)?;
+            let (i, j) = point?;
+            return t.values.get(i)?.get(j).copied();
+        }
         _ => {}
     }
     if let Some(pc) = r.pin_caps.iter().find(|c| c.pin == pin) {
@@ -702,13 +951,24 @@ pub fn cell_result_value(r: &CellResult, pin: &str, q: &str, point: Option<(usiz
             _ => {}
         }
     }
-    let a = r.arc(pin)?;
+    let a = r.arc(label)?;
     if q == "timing_sense" {
         return Some(super::accuracy::simulated_sense(a, r.vdd));
     }
     let t = a.table(q)?;
     let (i, j) = point?;
     t.values.get(i)?.get(j).copied()
+}
+
+/// The table of the input pin's internal_power group that an input-pin
+/// power quantity names: rise_power for input_rise_power, fall_power for
+/// input_fall_power.
+pub fn input_power_table(q: &str) -> Option<&'static str> {
+    match q {
+        "input_rise_power" => Some("rise_power"),
+        "input_fall_power" => Some("fall_power"),
+        _ => None,
+    }
 }
 
 /// One tolerance: |Liberty - independent| <= max(rel * |independent|, abs).
@@ -735,6 +995,8 @@ pub struct Tolerances {
     pub transition: Tol,
     /// rise_power, fall_power.
     pub energy: Tol,
+    /// Input-pin power: the input pin's rise_power and fall_power.
+    pub input_energy: Tol,
     /// rise_power + fall_power + C*V^2 against one cycle's supply energy.
     pub cycle_energy: Tol,
     /// capacitance, rise_capacitance, fall_capacitance.
@@ -747,18 +1009,36 @@ pub struct Tolerances {
 
 /// - delay 1 % / 0.2 ps: the two methods agreed within 0.25 % at every
 ///   checked point of inv_4, nand2_1 and nand3_1 (0.016 ps on a -23 ps
-///   delay); 1 % is four times that and fifty times below a factor of 2.
+///   delay), and of every arc of the five cells (o21ai_1 and xnor2_1 too:
+///   at most 0.25 of the limit); 1 % is four times that and fifty times
+///   below a factor of 2.
 ///   0.2 ps covers delays near zero, where 1 % is below the runs' time
 ///   resolution.
-/// - transition 1 % / 0.2 ps: measured agreement 0.2 %; same reasoning.
+/// - transition 1 % / 0.2 ps: measured agreement 0.2 % (0.31 of the limit
+///   on every arc of the five cells); same reasoning.
 /// - energy 1 % / 0.2 fJ: measured 0.16 % wherever |E| > 10 fJ; at the
 ///   small loads fall_power is the difference of two terms of 1-3 fJ
 ///   (VDD*Q and C*V^2/2) and the methods agree within 0.05 fJ there.
 /// - cycle energy 1 % / 0.2 fJ: measured 0.6 % (0.05 fJ) at the smallest.
+/// - input-pin power 1 % / 0.05 fJ: the values are -3.6 to +4.1 fJ and at
+///   least 1.1 fJ in size on our cells, so the absolute term rules. On the
+///   vectors whose internal nodes are all driven the methods agree within
+///   0.2 % (0.008 fJ); where a node no device drives is charged through the
+///   toggling input (nand3_1 A when B&!C, o21ai_1 B1 when !A1&!A2) within
+///   0.032 fJ (2.8 %, fastest slew). There a run at 0.2 ps steps converges
+///   on -1.150 fJ; this check gives -1.159 fJ and the cell deck -1.191 fJ,
+///   most of the gap being the cell deck's time steps. 0.05 fJ is 1.6 times
+///   that worst gap and a quarter of the output energies' 0.2 fJ, which
+///   covers a difference of two terms (VDD*Q and C*V^2/2) that input-pin
+///   power does not have. A factor of 2 moves the smallest value by 0.56 fJ,
+///   a sign error by twice the value, and a swap of rise and fall by their
+///   difference (at least 3.2 fJ: rise_power is negative and fall_power
+///   positive on every vector here): each ten times the limit or more.
 /// - capacitance 2 % / 0.01 fF: the cell deck measures the charge of a
 ///   0.2 ns edge, this check the quasi-static one; on the pins low in a
 ///   series stack the stack's inner node does not settle within an edge and
-///   the edge charge is up to 0.8 % below (measured, nand3_1 C).
+///   the edge charge is up to 0.8 % below (measured, nand3_1 C); on the
+///   five cells at most 0.57 of the limit (xnor2_1 A, 1.1 %).
 /// - leakage 3 % / 1e-18 W: two operating points at equal gmin agree within
 ///   0.4 %; this check uses gmin 1e-18 S, where the value is converged.
 ///   cell_leakage_power, the mean of the states, by the same tolerance.
@@ -770,6 +1050,7 @@ pub const PROJECT_TOLERANCES: Tolerances = Tolerances {
     delay: Tol { rel: 0.01, abs: 0.2e-12 },
     transition: Tol { rel: 0.01, abs: 0.2e-12 },
     energy: Tol { rel: 0.01, abs: 0.2e-15 },
+    input_energy: Tol { rel: 0.01, abs: 0.05e-15 },
     cycle_energy: Tol { rel: 0.01, abs: 0.2e-15 },
     capacitance: Tol { rel: 0.02, abs: 0.01e-15 },
     leakage: Tol { rel: 0.03, abs: 1e-18 },
@@ -784,6 +1065,7 @@ impl Tolerances {
             "cell_rise" | "cell_fall" => self.delay,
             "rise_transition" | "fall_transition" => self.transition,
             "rise_power" | "fall_power" => self.energy,
+            "input_rise_power" | "input_fall_power" => self.input_energy,
             "cycle_energy" => self.cycle_energy,
             "capacitance" | "rise_capacitance" | "fall_capacitance" => self.capacitance,
             "leakage_power" | "cell_leakage_power" => self.leakage,
@@ -805,6 +1087,9 @@ pub struct Finding {
     /// Input pin, or the state's `when` for leakage_power (as in Item for
     /// the other quantities).
     pub pin: String,
+    /// The arc's or holding vector's side vector (as in Item).
+    #[serde(default)]
+    pub when: Option<String>,
     pub quantity: String,
     pub point: Option<(usize, usize)>,
     pub liberty: Option<f64>,
@@ -817,9 +1102,28 @@ pub struct Finding {
     pub reason: String,
 }
 
-fn judge(pin: &str, q: &str, point: Option<(usize, usize)>, lib: Option<f64>, ind: f64, tol: Option<Tol>, what: &str) -> Finding {
+impl Finding {
+    /// The arc or holding vector ("B1 when A1&!A2"), the pin, the leakage
+    /// state, or empty for a cell attribute.
+    pub fn label(&self) -> String {
+        label_from(&self.pin, &self.when)
+    }
+
+    /// Where the item sits: "grid point (i,j)", "slew point i" for an
+    /// input-pin power, or nothing.
+    pub fn at(&self) -> String {
+        match self.point {
+            Some((i, _)) if self.quantity.starts_with("input_") => format!("slew point {i}"),
+            Some((i, j)) => format!("grid point ({i},{j})"),
+            None => String::new(),
+        }
+    }
+}
+
+fn judge(pin: &str, when: &Option<String>, q: &str, point: Option<(usize, usize)>, lib: Option<f64>, ind: f64, tol: Option<Tol>, what: &str) -> Finding {
     let mut f = Finding {
         pin: pin.to_string(),
+        when: when.clone(),
         quantity: q.to_string(),
         point,
         liberty: lib,
@@ -854,52 +1158,63 @@ fn judge(pin: &str, q: &str, point: Option<(usize, usize)>, lib: Option<f64>, in
     f
 }
 
-/// Compare every independent value with Liberty's. `lib_values(pin,
-/// quantity, point)` gives a Liberty value in SI units: timing and power
-/// tables at a grid point, capacitances with no point, timing_sense as -1
-/// (negative_unate) or +1 (positive_unate), leakage_power with the state's
-/// `when` in place of the pin, max_capacitance with the output pin and
-/// cell_leakage_power with an empty pin. A missing value fails, never skips.
+/// Compare every independent value with Liberty's. `lib_values(label,
+/// quantity, point)` gives a Liberty value in SI units, `label` being the
+/// item's arc or holding vector ("B1 when A1&!A2", or the pin alone in a
+/// one-input cell): an arc's timing and output power tables at a grid
+/// point (its timing and internal_power group: related_pin and `when`),
+/// its timing_sense as -1 (negative_unate) or +1 (positive_unate), the
+/// input pin's rise_power/fall_power of that `when` as input_rise_power/
+/// input_fall_power at (slew point, 0); capacitances by pin with no point,
+/// leakage_power with the state's `when` in place of the label,
+/// max_capacitance with the output pin and cell_leakage_power with an
+/// empty label. A missing value fails, never skips.
 pub fn compare(indep: &Independent, lib_values: impl Fn(&str, &str, Option<(usize, usize)>) -> Option<f64>, tol: &Tolerances) -> Vec<Finding> {
     let mut out = Vec::new();
     if indep.items.is_empty() || indep.leakage.is_empty() {
-        out.push(judge(&indep.cell, "independent values", None, None, f64::NAN, None, "value"));
+        out.push(judge(&indep.cell, &None, "independent values", None, None, f64::NAN, None, "value"));
         out.last_mut().unwrap().reason = format!("cell {}: the independent measurement is empty ({} items, {} leakage states)", indep.cell, indep.items.len(), indep.leakage.len());
     }
     for it in &indep.items {
         let t = tol.for_quantity(&it.quantity);
+        let label = it.label();
         let (lib, what) = if it.quantity == "cycle_energy" {
-            let r = lib_values(&it.pin, "rise_power", it.point);
-            let f = lib_values(&it.pin, "fall_power", it.point);
+            let r = lib_values(&label, "rise_power", it.point);
+            let f = lib_values(&label, "fall_power", it.point);
             let lib = match (r, f, it.load) {
                 (Some(r), Some(f), Some(c)) => Some(r + f + c * indep.vdd * indep.vdd),
                 _ => None,
             };
             (lib, format!("rise_power + fall_power at this point (rise {r:?}, fall {f:?}, load {:?})", it.load))
+        } else if let Some(t) = input_power_table(&it.quantity) {
+            (lib_values(&label, &it.quantity, it.point), format!("{t} in the internal_power of input pin {} with this when", it.pin))
         } else {
-            (lib_values(&it.pin, &it.quantity, it.point), it.quantity.clone())
+            (lib_values(&label, &it.quantity, it.point), it.quantity.clone())
         };
-        out.push(judge(&it.pin, &it.quantity, it.point, lib, it.value, t, &what));
+        out.push(judge(&it.pin, &it.when, &it.quantity, it.point, lib, it.value, t, &what));
     }
     for l in &indep.leakage {
         let lib = lib_values(&l.when, "leakage_power", None);
-        out.push(judge(&l.when, "leakage_power", None, lib, l.power, tol.for_quantity("leakage_power"), "leakage_power"));
+        out.push(judge(&l.when, &None, "leakage_power", None, lib, l.power, tol.for_quantity("leakage_power"), "leakage_power"));
     }
     out
 }
 
 /// The rise/fall pairs whose swap the comparison must be able to see.
-pub const EDGE_PAIRS: [(&str, &str); 4] = [
+pub const EDGE_PAIRS: [(&str, &str); 5] = [
     ("cell_rise", "cell_fall"),
     ("rise_transition", "fall_transition"),
     ("rise_power", "fall_power"),
     ("rise_capacitance", "fall_capacitance"),
+    ("input_rise_power", "input_fall_power"),
 ];
 
 /// Whether a swap of one rise/fall pair at one point is caught.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Separation {
     pub pin: String,
+    #[serde(default)]
+    pub when: Option<String>,
     pub rise_quantity: String,
     pub fall_quantity: String,
     pub point: Option<(usize, usize)>,
@@ -911,17 +1226,24 @@ pub struct Separation {
     pub distinguishable: bool,
 }
 
-/// Per pin, pair and point: do rise and fall differ by more than twice the
-/// tolerance?
+impl Separation {
+    pub fn label(&self) -> String {
+        label_from(&self.pin, &self.when)
+    }
+}
+
+/// Per arc (or pin, or holding vector), pair and point: do rise and fall
+/// differ by more than twice the tolerance?
 pub fn edge_separation(indep: &Independent, tol: &Tolerances) -> Vec<Separation> {
     let mut out = Vec::new();
     for (rq, fq) in EDGE_PAIRS {
         for r in indep.items.iter().filter(|i| i.quantity == rq) {
-            let Some(f) = indep.items.iter().find(|i| i.quantity == fq && i.pin == r.pin && i.point == r.point) else { continue };
+            let Some(f) = indep.items.iter().find(|i| i.quantity == fq && i.pin == r.pin && i.when == r.when && i.point == r.point) else { continue };
             let t = tol.for_quantity(rq).expect("edge pairs have tolerances");
             let needed = 2.0 * t.limit(r.value).max(t.limit(f.value));
             out.push(Separation {
                 pin: r.pin.clone(),
+                when: r.when.clone(),
                 rise_quantity: rq.into(),
                 fall_quantity: fq.into(),
                 point: r.point,
@@ -995,11 +1317,15 @@ mod tests {
         assert!(t.contains("method=gear"));
         assert!(!t.to_lowercase().contains("pulse"), "timing input is PWL, not PULSE");
         assert!(t.contains("alter @va[pwl] = [ 0 0 2.000000e-11 0"));
-        // One tran per edge (two per point) plus the cycle, over five points.
-        assert_eq!(t.matches("\ntran ").count(), 15);
-        assert!(t.contains("meas tran tout when v(y)=9.000000e-1 fall=1"));
-        assert!(t.contains("meas tran tout when v(y)=9.000000e-1 rise=1"));
+        // The rising edge's tran and the cycle's, over five points.
+        assert_eq!(t.matches("\ntran ").count(), 10);
+        assert!(t.contains("meas tran tout when v(y)=9.000000e-1 fall=1\n"));
+        // The falling input edge is measured in the cycle, after the rise.
+        assert!(t.contains("meas tran tin when v(a)=9.000000e-1 fall=1 td="));
+        assert!(t.contains("meas tran tout when v(y)=9.000000e-1 rise=1 td="));
         assert!(t.contains("integ i(vvgnd)"));
+        // The sense from the DC end points.
+        assert_eq!(t.matches("\nop\n").count(), 2);
         assert!(t.contains("Xdut a vss vss vdd vdd y inv_4"));
         let a = &jobs[0].deck;
         assert_eq!(a.matches("\nac dec 1 ").count(), AC_STEPS + 1);
@@ -1014,33 +1340,108 @@ mod tests {
         assert_eq!(jobs[2].expected, vec!["leak.s0".to_string(), "leak.s1".into()]);
     }
 
-    /// Records a well-behaved inverter run would give.
+    /// The test setup of `name` on its netlist in cells/ (no simulator runs
+    /// here), with the same small grid as `setup`.
+    fn setup_for(name: &str) -> Setup {
+        let cell = cells::find(name).unwrap();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut s = setup();
+        s.cells = vec![cell];
+        s.netlists.clear();
+        s.netlists.insert(name.to_string(), Netlist::read(&cell.netlist_path(root)).unwrap());
+        let g = s.grids.remove("inv_4").unwrap();
+        s.grids.clear();
+        s.grids.insert(name.to_string(), g);
+        s
+    }
+
+    /// The toggling pin's input charge of an edge in the mock records (C,
+    /// into its source: negative while the pin rises); each side source's.
+    const MOCK_QIN: f64 = 4e-15;
+    const MOCK_QIN_SIDE: f64 = 0.25e-15;
+    /// The mock's VGND charge of an arc's edge, and of a holding vector's
+    /// rising and falling edge.
+    const MOCK_QGND: f64 = 5e-15;
+    const MOCK_HOLD_QGND: (f64, f64) = (1e-15, 2e-15);
+    const MOCK_HOLD_QIN: f64 = 3e-15;
+
+    /// Records a well-behaved run of the cell of `s` would give, for every
+    /// record its jobs expect: the output at the function's level after each
+    /// edge of each arc (falling 30 ps and rising 40 ps after the input
+    /// edge), held with a 50 mV bump on each holding vector.
     fn records(s: &Setup) -> BTreeMap<JobLabel, Records> {
         let vdd = s.cond.vdd;
+        let cell = s.cells[0];
+        let lvl = |b: bool| if b { vdd } else { 0.0 };
+        let (arcs, holds) = (cell.arcs(), cell.holds());
         let mut by = BTreeMap::new();
-        for j in independent_jobs(s, s.cells[0]) {
+        for j in independent_jobs(s, cell) {
             let mut r = Records::new();
             for name in &j.expected {
-                let rising = name.contains(".inrise.");
-                let v = match name.rsplit('.').next().unwrap() {
-                    "tin" => 1e-10,
-                    "tout" => if rising { 1.3e-10 } else { 1.4e-10 },
-                    "thi" => if rising { 1.2e-10 } else { 1.6e-10 },
-                    "tlo" => if rising { 1.5e-10 } else { 1.25e-10 },
-                    "qgnd" => 5e-15,
-                    "qin_a" => if rising { -4e-15 } else { 4e-15 },
-                    "ybeg" => if rising { vdd } else { 0.0 },
-                    "yend" => if rising { 0.0 } else { vdd },
-                    "qsup" => -1e-14,
-                    "ymid" => 0.0,
-                    "y_in_low" => vdd,
-                    "y_in_high" => 0.0,
-                    "trise" | "tfall" => 1e-9,
-                    "yr" => 0.0,
-                    "yf" => vdd,
-                    _ if name.contains(".acap.") => 2e-15,
-                    _ if name.starts_with("leak.") => 1e-12,
-                    other => panic!("no test value for {other} ({name})"),
+                let parts: Vec<&str> = name.split('.').collect();
+                let last = *parts.last().unwrap();
+                let in_rise = name.contains(".inrise.");
+                // The input charge of the toggling pin, or of a side.
+                let qin = |pin: &str| {
+                    let toggling = last == format!("qin_{}", pin.to_lowercase());
+                    match (toggling, in_rise) {
+                        (true, true) => -1.0,
+                        (true, false) => 1.0,
+                        (false, _) => 0.0,
+                    }
+                };
+                let v = if parts[0] == "leak" {
+                    1e-12
+                } else if parts[0] == "hold" {
+                    let h = holds.iter().find(|h| h.id() == parts[1]).unwrap_or_else(|| panic!("{name}"));
+                    let level = lvl(h.out);
+                    match last {
+                        "qgnd" => if in_rise { MOCK_HOLD_QGND.0 } else { MOCK_HOLD_QGND.1 },
+                        "ybeg" | "yend" => level,
+                        "ymin" => level - 0.05,
+                        "ymax" => level + 0.05,
+                        q if q.starts_with("qin_") => if qin(h.pin) != 0.0 { qin(h.pin) * MOCK_HOLD_QIN } else { MOCK_QIN_SIDE },
+                        other => panic!("no test value for {other} ({name})"),
+                    }
+                } else if !["acap", "ccap", "y_in_low", "y_in_high"].contains(&parts[1]) {
+                    let a = arcs.iter().find(|a| a.id() == parts[0]).unwrap_or_else(|| panic!("{name}"));
+                    let up = |pin_high: bool| out_level(cell, a.pin, &a.sides, pin_high);
+                    if parts[1] == "dc" {
+                        lvl(up(last == "pin_high"))
+                    } else if parts[3] == "cycle" {
+                        match last {
+                            "qsup" => -1e-14,
+                            "ymid" => lvl(up(true)),
+                            "yend" => lvl(up(false)),
+                            other => panic!("no test value for {other} ({name})"),
+                        }
+                    } else {
+                        let out_rises = up(in_rise);
+                        match last {
+                            "tin" => 1e-10,
+                            "tout" => if out_rises { 1.4e-10 } else { 1.3e-10 },
+                            "thi" => if out_rises { 1.6e-10 } else { 1.2e-10 },
+                            "tlo" => if out_rises { 1.25e-10 } else { 1.5e-10 },
+                            "qgnd" => MOCK_QGND,
+                            "ybeg" => lvl(!out_rises),
+                            "yend" => lvl(out_rises),
+                            q if q.starts_with("qin_") => if qin(a.pin) != 0.0 { qin(a.pin) * MOCK_QIN } else { MOCK_QIN_SIDE },
+                            other => panic!("no test value for {other} ({name})"),
+                        }
+                    }
+                } else {
+                    // The capacitance decks of a pin, at its first arc's sides.
+                    let pin = cell.inputs.iter().find(|p| **p == parts[0]).unwrap_or_else(|| panic!("{name}"));
+                    let up = |pin_high: bool| lvl(out_level(cell, pin, &first_arc_sides(cell, pin), pin_high));
+                    match last {
+                        "y_in_low" => up(false),
+                        "y_in_high" => up(true),
+                        "trise" | "tfall" => 1e-9,
+                        "yr" => up(true),
+                        "yf" => up(false),
+                        _ if name.contains(".acap.") => 2e-15,
+                        other => panic!("no test value for {other} ({name})"),
+                    }
                 };
                 r.insert(name.clone(), v);
             }
@@ -1178,7 +1579,7 @@ mod tests {
     /// points (loads 10 and 20 fF), the pin's capacitances and sense, the
     /// output's max_capacitance, two leakage states and their mean.
     fn sample() -> Independent {
-        let it = |q: &str, point: Option<(usize, usize)>, load: f64, v: f64| Item { pin: "A".into(), quantity: q.into(), point, load: point.map(|_| load), value: v };
+        let it = |q: &str, point: Option<(usize, usize)>, load: f64, v: f64| Item { pin: "A".into(), when: None, quantity: q.into(), point, load: point.map(|_| load), value: v };
         let mut items = Vec::new();
         for (p, c, k) in [(Some((0, 0)), 10e-15, 1.0), (Some((1, 1)), 20e-15, 1.5)] {
             items.extend([
@@ -1196,18 +1597,51 @@ mod tests {
             it("rise_capacitance", None, 0.0, 8.1e-15),
             it("fall_capacitance", None, 0.0, 7.9e-15),
             it("timing_sense", None, 0.0, -1.0),
-            Item { pin: "Y".into(), quantity: "max_capacitance".into(), point: None, load: Some(20e-15), value: 20e-15 },
-            Item { pin: "".into(), quantity: "cell_leakage_power".into(), point: None, load: None, value: 0.5 * (1e-12 + 2e-9) },
+            Item { pin: "Y".into(), when: None, quantity: "max_capacitance".into(), point: None, load: Some(20e-15), value: 20e-15 },
+            Item { pin: "".into(), when: None, quantity: "cell_leakage_power".into(), point: None, load: None, value: 0.5 * (1e-12 + 2e-9) },
         ]);
         Independent { cell: "inv_4".into(), vdd: 1.8, items, leakage: vec![LeakItem { when: "!A".into(), power: 1e-12 }, LeakItem { when: "A".into(), power: 2e-9 }] }
     }
 
-    /// Set one independent value (leakage_power by its state's `when`).
-    fn set_independent(ind: &mut Independent, pin: &str, q: &str, p: Option<(usize, usize)>, v: f64) {
+    /// `sample` and, as a cell of two inputs has them, a second arc (B when
+    /// A, positive unate) at the same two points, and the input-pin power of
+    /// two holding vectors at slew points 0 and 2: A when !B (rise -3.5 fJ,
+    /// fall 4.1 fJ, unequal) and B when !A (rise -3.55 fJ, fall 3.55 fJ, a
+    /// swap there being a sign error).
+    fn sample_arcs() -> Independent {
+        let mut ind = sample();
+        let it = |pin: &str, when: &str, q: &str, point: Option<(usize, usize)>, load: Option<f64>, v: f64| Item { pin: pin.into(), when: Some(when.into()), quantity: q.into(), point, load, value: v };
+        for (p, c, k) in [(Some((0, 0)), 10e-15, 1.0), (Some((1, 1)), 20e-15, 1.5)] {
+            ind.items.extend([
+                it("B", "A", "cell_rise", p, Some(c), k * 70e-12),
+                it("B", "A", "cell_fall", p, Some(c), k * 55e-12),
+                it("B", "A", "rise_transition", p, Some(c), k * 80e-12),
+                it("B", "A", "fall_transition", p, Some(c), k * 50e-12),
+                it("B", "A", "rise_power", p, Some(c), k * 35e-15),
+                it("B", "A", "fall_power", p, Some(c), k * -12e-15),
+                it("B", "A", "cycle_energy", p, Some(c), k * 35e-15 - k * 12e-15 + c * 1.8 * 1.8),
+            ]);
+        }
+        ind.items.push(it("B", "A", "timing_sense", None, None, 1.0));
+        for (i, k) in [(0, 1.0), (2, 1.01)] {
+            let p = Some((i, 0));
+            ind.items.extend([
+                it("A", "!B", "input_rise_power", p, Some(10e-15), k * -3.5e-15),
+                it("A", "!B", "input_fall_power", p, Some(10e-15), k * 4.1e-15),
+                it("B", "!A", "input_rise_power", p, Some(10e-15), k * -3.55e-15),
+                it("B", "!A", "input_fall_power", p, Some(10e-15), k * 3.55e-15),
+            ]);
+        }
+        ind
+    }
+
+    /// Set one independent value by its label (an arc's or holding
+    /// vector's, or the pin; leakage_power by its state's `when`).
+    fn set_independent(ind: &mut Independent, label: &str, q: &str, p: Option<(usize, usize)>, v: f64) {
         if q == "leakage_power" {
-            ind.leakage.iter_mut().find(|l| l.when == pin).unwrap().power = v;
+            ind.leakage.iter_mut().find(|l| l.when == label).unwrap().power = v;
         } else {
-            ind.items.iter_mut().find(|i| i.pin == pin && i.quantity == q && i.point == p).unwrap_or_else(|| panic!("no {pin} {q} {p:?}")).value = v;
+            ind.items.iter_mut().find(|i| i.label() == label && i.quantity == q && i.point == p).unwrap_or_else(|| panic!("no {label} {q} {p:?}")).value = v;
         }
     }
 
@@ -1220,7 +1654,7 @@ mod tests {
         lib.insert((key.0.into(), key.1.into(), key.2), value);
         let vdd = ind.vdd;
         for c in ind.items.iter_mut().filter(|i| i.quantity == "cycle_energy") {
-            let g = |q: &str| lib[&(c.pin.clone(), q.to_string(), c.point)];
+            let g = |q: &str| lib[&(c.label(), q.to_string(), c.point)];
             c.value = g("rise_power") + g("fall_power") + c.load.unwrap() * vdd * vdd;
         }
         lib
@@ -1228,8 +1662,21 @@ mod tests {
 
     type Lib = HashMap<(String, String, Option<(usize, usize)>), f64>;
 
+    /// The mock records' cycle energies are not their edges' sum: set each
+    /// to rise_power + fall_power + C*V^2 of its arc and point, so that a
+    /// Liberty equal to the independent values passes.
+    fn with_consistent_cycles(mut ind: Independent) -> Independent {
+        let vdd = ind.vdd;
+        let items = ind.items.clone();
+        for c in ind.items.iter_mut().filter(|i| i.quantity == "cycle_energy") {
+            let g = |q: &str| items.iter().find(|i| i.label() == c.label() && i.quantity == q && i.point == c.point).unwrap().value;
+            c.value = g("rise_power") + g("fall_power") + c.load.unwrap() * vdd * vdd;
+        }
+        ind
+    }
+
     fn lib_of(ind: &Independent) -> Lib {
-        let mut m: Lib = ind.items.iter().filter(|i| i.quantity != "cycle_energy").map(|i| ((i.pin.clone(), i.quantity.clone(), i.point), i.value)).collect();
+        let mut m: Lib = ind.items.iter().filter(|i| i.quantity != "cycle_energy").map(|i| ((i.label(), i.quantity.clone(), i.point), i.value)).collect();
         for l in &ind.leakage {
             m.insert((l.when.clone(), "leakage_power".into(), None), l.power);
         }
@@ -1241,7 +1688,7 @@ mod tests {
     }
 
     fn failed(f: &[Finding]) -> Vec<String> {
-        f.iter().filter(|x| x.verdict == Verdict::Fail).map(|x| format!("{} {} {:?}", x.pin, x.quantity, x.point)).collect()
+        f.iter().filter(|x| x.verdict == Verdict::Fail).map(|x| format!("{} {} {:?}", x.label(), x.quantity, x.point)).collect()
     }
 
     #[test]
@@ -1261,7 +1708,9 @@ mod tests {
     /// Every quantity, at a value where the relative term of its tolerance
     /// rules and at one where the absolute term rules: 0.999 of the limit
     /// passes and 1.001 fails, above and below, and only that item fails
-    /// among the sample's others (two grid points, two states).
+    /// among the sample's others (two arcs at two grid points, two holding
+    /// vectors at two slew points, two states). An arc with a side vector
+    /// (B when A) and both input-pin power quantities are among the cases.
     #[test]
     fn just_inside_and_just_past_each_term_of_each_tolerance_on_each_side() {
         use Term::*;
@@ -1293,6 +1742,13 @@ mod tests {
             ("", "cell_leakage_power", None, 1e-9, Rel),
             ("", "cell_leakage_power", None, 2e-17, Abs),
             ("Y", "max_capacitance", None, 20e-15, Rel),
+            ("B when A", "cell_fall", p0, 55e-12, Rel),
+            ("B when A", "rise_power", p1, 1e-15, Abs),
+            ("B when A", "cycle_energy", p1, 60e-15, Rel),
+            ("A when !B", "input_rise_power", Some((0, 0)), -8e-15, Rel),
+            ("A when !B", "input_rise_power", Some((2, 0)), -3.5e-15, Abs),
+            ("B when !A", "input_fall_power", Some((2, 0)), 8e-15, Rel),
+            ("A when !B", "input_fall_power", Some((0, 0)), 4.1e-15, Abs),
         ];
         for &(pin, q, p, v, term) in &cases {
             let tol = t.for_quantity(q).unwrap();
@@ -1304,13 +1760,13 @@ mod tests {
             let lim = tol.limit(v);
             for (k, pass) in [(0.999, true), (1.001, false)] {
                 for side in [1.0, -1.0] {
-                    let mut ind = sample();
+                    let mut ind = sample_arcs();
                     let lib = if q == "cycle_energy" {
                         // The Liberty's rise_power (and the independent one
                         // with it) such that rise + fall + C*V^2 is off the
                         // independent cycle energy v by k limits.
-                        let c = ind.items.iter().find(|i| i.quantity == q && i.point == p).unwrap().load.unwrap();
-                        let f = find(&ind, "fall_power", p).value;
+                        let of = |q: &str| ind.items.iter().find(|i| i.label() == pin && i.quantity == q && i.point == p).unwrap().clone();
+                        let (c, f) = (of(q).load.unwrap(), of("fall_power").value);
                         let r = v + side * k * lim - f - c * ind.vdd * ind.vdd;
                         set_independent(&mut ind, pin, "rise_power", p, r);
                         set_independent(&mut ind, pin, q, p, v);
@@ -1327,7 +1783,7 @@ mod tests {
         }
         // Every quantity with a tolerance is in the list, with both terms
         // where it has two (max_capacitance has no absolute term).
-        for q in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "cycle_energy", "capacitance", "rise_capacitance", "fall_capacitance", "leakage_power", "cell_leakage_power", "max_capacitance"] {
+        for q in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "cycle_energy", "capacitance", "rise_capacitance", "fall_capacitance", "leakage_power", "cell_leakage_power", "max_capacitance", "input_rise_power", "input_fall_power"] {
             let tol = t.for_quantity(q).unwrap();
             for term in [Rel, Abs] {
                 let has_term = if term == Rel { tol.rel > 0.0 } else { tol.abs > 0.0 };
@@ -1371,7 +1827,7 @@ mod tests {
         assert_eq!(failed(&run(&empty, &Lib::new())).len(), 1);
         // A quantity without a tolerance fails.
         let mut odd = sample();
-        odd.items.push(Item { pin: "A".into(), quantity: "cell_rize".into(), point: None, load: None, value: 1.0 });
+        odd.items.push(Item { pin: "A".into(), when: None, quantity: "cell_rize".into(), point: None, load: None, value: 1.0 });
         let mut lib = lib_of(&odd);
         lib.insert(("A".into(), "cell_rize".into(), None), 1.0);
         let f = run(&odd, &lib);
@@ -1562,6 +2018,82 @@ mod tests {
         assert_eq!(bad, vec!["A timing_sense None".to_string()]);
     }
 
+    /// The cell deck's nominal run of `name` on our netlist and the
+    /// independent runs on the kit's netlist, one ngspice at a time, in a
+    /// cache of the test's own (ngspice and $PDK_ROOT/sky130A needed).
+    fn real_nominal(name: &str) -> (CellResult, Independent) {
+        use crate::sim::cache::Cache;
+        use crate::sim::characterise::NamedPoint;
+        let cell = cells::find(name).unwrap();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
+        let (s, _, _) = Setup::from_kit(kit, root, vec![cell]).unwrap();
+        let dir = std::env::temp_dir().join(format!("irsmith-indep-test-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        let pool = Pool { workers: 1, run_root: dir.join("run"), cache: Cache::new(dir.join("cache")), progress: false };
+        let (mut res, _) = s.run(&pool, &[NamedPoint { name: "nominal".into(), point: Coded::NOMINAL }]).unwrap_or_else(|e| panic!("{}", e.join("\n")));
+        let ind = run_independent(&kit_netlist_setup(&s).unwrap(), cell, &pool).unwrap_or_else(|e| panic!("{e}"));
+        let _ = std::fs::remove_dir_all(&dir);
+        (res.remove(0), ind)
+    }
+
+    /// The real run of xnor2_1, two arcs of each sense per input: every
+    /// entry agrees; a Liberty that gives the positive-unate arc A when B
+    /// the values of A when !B (the lookup without `when`), or the opposite
+    /// sense, fails on that arc alone.
+    #[test]
+    fn xnor2_1_cell_deck_agrees_with_the_independent_runs_on_both_senses() {
+        let (r, ind) = real_nominal("xnor2_1");
+        let lib = |l: &str, q: &str, pt: Option<(usize, usize)>| cell_result_value(&r, l, q, pt);
+        let f = compare(&ind, lib, &PROJECT_TOLERANCES);
+        assert_eq!(f.len(), 4 * (5 * 7 + 1) + 2 * 3 + 2 + 4);
+        assert!(failed(&f).is_empty(), "{:#?}", f.iter().filter(|x| x.verdict == Verdict::Fail).collect::<Vec<_>>());
+        assert_eq!(item(&ind, "A when B", "timing_sense", None).value, 1.0);
+        assert_eq!(item(&ind, "A when !B", "timing_sense", None).value, -1.0);
+        let planted = |fault: &dyn Fn(&str, &str, Option<(usize, usize)>) -> Option<f64>| failed(&compare(&ind, fault, &PROJECT_TOLERANCES));
+        let bad = planted(&|l, q, pt| lib(if l == "A when B" { "A when !B" } else { l }, q, pt));
+        assert!(!bad.is_empty() && bad.iter().all(|b| b.starts_with("A when B ")), "{bad:?}");
+        assert!(bad.contains(&"A when B timing_sense None".to_string()), "{bad:?}");
+        let bad = planted(&|l, q, pt| lib(l, q, pt).map(|v| if q == "timing_sense" && l == "B when A" { -v } else { v }));
+        assert_eq!(bad, vec!["B when A timing_sense None".to_string()]);
+        let p = Some((3, 3));
+        let bad = planted(&|l, q, pt| lib(l, q, pt).map(|v| if l == "B when A" && q == "cell_rise" && pt == p { 2.0 * v } else { v }));
+        assert_eq!(bad, vec!["B when A cell_rise Some((3, 3))".to_string()]);
+    }
+
+    /// The real run of o21ai_1, five arcs and seven holding vectors: every
+    /// entry agrees; on the real input-pin power a factor of 2, a sign
+    /// error and a swap of rise and fall are each caught on that item.
+    #[test]
+    fn o21ai_1_cell_deck_agrees_with_the_independent_runs_input_pin_power_included() {
+        let (r, ind) = real_nominal("o21ai_1");
+        let lib = |l: &str, q: &str, pt: Option<(usize, usize)>| cell_result_value(&r, l, q, pt);
+        let f = compare(&ind, lib, &PROJECT_TOLERANCES);
+        assert_eq!(f.len(), 5 * 36 + 3 * 3 + 7 * 3 * 2 + 2 + 8);
+        assert!(failed(&f).is_empty(), "{:#?}", f.iter().filter(|x| x.verdict == Verdict::Fail).collect::<Vec<_>>());
+        let planted = |fault: &dyn Fn(&str, &str, Option<(usize, usize)>) -> Option<f64>| failed(&compare(&ind, fault, &PROJECT_TOLERANCES));
+        let p = Some((3, 0));
+        for h in cells::find("o21ai_1").unwrap().holds() {
+            let hl = h.label();
+            for q in ["input_rise_power", "input_fall_power"] {
+                for k in [2.0, 0.5, -1.0] {
+                    let bad = planted(&|l, qq, pt| lib(l, qq, pt).map(|v| if l == hl && qq == q && pt == p { k * v } else { v }));
+                    assert_eq!(bad, vec![format!("{hl} {q} {p:?}")], "x{k}");
+                }
+            }
+            fn swap(q: &str) -> &str {
+                match q {
+                    "input_rise_power" => "input_fall_power",
+                    "input_fall_power" => "input_rise_power",
+                    o => o,
+                }
+            }
+            let mut bad = planted(&|l, q, pt| lib(l, if l == hl && pt == p { swap(q) } else { q }, pt));
+            bad.sort();
+            assert_eq!(bad, vec![format!("{hl} input_fall_power {p:?}"), format!("{hl} input_rise_power {p:?}")]);
+        }
+    }
+
     #[test]
     fn edge_separation_uses_the_larger_limit_in_both_orders() {
         let t = PROJECT_TOLERANCES;
@@ -1585,5 +2117,309 @@ mod tests {
         let seps = edge_separation(&sample(), &t);
         assert_eq!(seps.len(), 3 * 2 + 1);
         assert!(!seps.iter().find(|s| s.rise_quantity == "rise_capacitance").unwrap().distinguishable);
+    }
+
+    #[test]
+    fn hold_check_slews_are_the_check_points_slews_once_each() {
+        let g = |n: usize| Grid { slews: vec![0.0; n], loads: vec![0.0; 4] };
+        assert_eq!(hold_check_slews(&g(7)), vec![0, 3, 6]);
+        assert_eq!(hold_check_slews(&g(3)), vec![0, 1, 2]);
+        assert_eq!(hold_check_slews(&g(2)), vec![0, 1]);
+    }
+
+    /// Every arc of o21ai_1 and xnor2_1 has a timing deck of its own, with
+    /// the side inputs at its vector; every holding vector an input-pin
+    /// power deck; the capacitance decks stay per pin. A positive-unate
+    /// arc's output rises after the input rises.
+    #[test]
+    fn jobs_cover_every_arc_and_holding_vector() {
+        let s = setup_for("o21ai_1");
+        let jobs = independent_jobs(&s, s.cells[0]);
+        let parts: Vec<&str> = jobs.iter().map(|j| j.label.part.as_str()).collect();
+        let mut want: Vec<String> = vec!["independent leakage".into()];
+        want.extend(["A1 when !A2&B1", "A2 when !A1&B1", "B1 when !A1&A2", "B1 when A1&!A2", "B1 when A1&A2"].iter().map(|l| format!("independent timing {l}")));
+        want.extend(["A1", "A2", "B1"].iter().flat_map(|p| [format!("independent acap {p}"), format!("independent ccap {p}")]));
+        want.extend(
+            ["A1 when !A2&!B1", "A1 when A2&!B1", "A1 when A2&B1", "A2 when !A1&!B1", "A2 when A1&!B1", "A2 when A1&B1", "B1 when !A1&!A2"]
+                .iter()
+                .map(|l| format!("independent input power {l}")),
+        );
+        want.sort();
+        assert_eq!(parts, want);
+        let deck = |part: &str| &jobs.iter().find(|j| j.label.part == part).unwrap().deck;
+        let t = deck("independent timing B1 when A1&!A2");
+        assert!(t.contains("va1 a1 0 dc 1.800000e0\nva2 a2 0 dc 0.000000e0\n"), "the arc's side vector");
+        assert!(t.contains("meas tran tout when v(y)=9.000000e-1 fall=1\n") && t.contains("meas tran tout when v(y)=9.000000e-1 rise=1 td="));
+        // Capacitance at the pin's first arc's vector (B1 when !A1&A2).
+        assert!(deck("independent acap B1").contains("va1 a1 0 dc 0.000000e0\nva2 a2 0 dc 1.800000e0\n"));
+        let h = deck("independent input power A1 when A2&B1");
+        assert!(h.contains("va2 a2 0 dc 1.800000e0\nvb1 b1 0 dc 1.800000e0\n"));
+        assert!(h.contains("cload y 0 1.000000e-15"), "the cell deck's hold load, the grid's least");
+        assert!(h.contains("method=gear") && !h.to_lowercase().contains("pulse"));
+        assert!(h.contains("integ i(vvgnd)") && !h.contains("i(vvpwr)"), "energy from the ground side");
+        // Both edges in one tran per checked slew: the fall after the rise.
+        assert_eq!(h.matches("\ntran ").count(), 3);
+        assert!(h.contains("alter @va1[pwl] = [ 0 0 2.000000e-11 0 "));
+
+        let s = setup_for("xnor2_1");
+        let jobs = independent_jobs(&s, s.cells[0]);
+        let t = &jobs.iter().find(|j| j.label.part == "independent timing A when B").unwrap().deck;
+        assert!(t.contains("(positive_unate)"));
+        assert!(t.contains("vb b 0 dc 1.800000e0"));
+        // Input rises: the output rises; input falls: the output falls.
+        assert!(t.contains("meas tran tout when v(y)=9.000000e-1 rise=1\n"));
+        assert!(t.contains("meas tran tout when v(y)=9.000000e-1 fall=1 td="));
+        assert!(t.contains("meas tran tlo when v(y)=3.600000e-1 rise=1\n"));
+        assert!(!jobs.iter().any(|j| j.label.part.starts_with("independent input power")), "xnor2_1 has no holding vector");
+    }
+
+    fn item<'a>(ind: &'a Independent, label: &str, q: &str, p: Option<(usize, usize)>) -> &'a Item {
+        ind.items.iter().find(|i| i.label() == label && i.quantity == q && i.point == p).unwrap_or_else(|| panic!("no {label} {q} at {p:?}"))
+    }
+
+    /// xnor2_1: on the positive-unate arc A when B, cell_rise is the delay
+    /// after the input's rising edge and cell_fall after its falling edge;
+    /// on the negative-unate A when !B the other way round. Each arc's
+    /// sense is the DC transfer's at its own side vector.
+    #[test]
+    fn positive_unate_arcs_from_records() {
+        let s = setup_for("xnor2_1");
+        let cell = s.cells[0];
+        let mut by = records(&s);
+        let timing = |l: &str| label(cell, format!("independent timing {l}"));
+        by.get_mut(&timing("A when B")).unwrap().insert("A_1.2.2.inrise.tout".into(), 1.45e-10);
+        by.get_mut(&timing("A when !B")).unwrap().insert("A_0.2.2.inrise.tout".into(), 1.35e-10);
+        let ind = independent_values(&s, cell, &by).unwrap();
+        let close = |a: f64, b: f64| (a - b).abs() <= 1e-9 * b.abs();
+        let p = Some((2, 2));
+        assert!(close(item(&ind, "A when B", "cell_rise", p).value, 4.5e-11));
+        assert!(close(item(&ind, "A when B", "cell_fall", p).value, 3e-11));
+        assert!(close(item(&ind, "A when !B", "cell_fall", p).value, 3.5e-11));
+        assert!(close(item(&ind, "A when !B", "cell_rise", p).value, 4e-11));
+        // The output rose after the input rose: rise_power from that edge,
+        // the side input B's source counted too.
+        let (c, vdd) = (100e-15, 1.8);
+        let q_rise = MOCK_QGND + c * vdd - (MOCK_QIN - MOCK_QIN_SIDE);
+        assert!(close(item(&ind, "A when B", "rise_power", p).value, vdd * q_rise - 0.5 * c * vdd * vdd));
+        let q_fall = MOCK_QGND - c * vdd + (MOCK_QIN + MOCK_QIN_SIDE);
+        assert!(close(item(&ind, "A when B", "fall_power", p).value, vdd * q_fall - 0.5 * c * vdd * vdd));
+        for (l, sense) in [("A when !B", -1.0), ("A when B", 1.0), ("B when !A", -1.0), ("B when A", 1.0)] {
+            assert_eq!(item(&ind, l, "timing_sense", None).value, sense, "{l}");
+        }
+        // Four arcs of 5 points x 7 and a sense; two pins' capacitances;
+        // max_capacitance and cell_leakage_power.
+        assert_eq!(ind.items.len(), 4 * (5 * 7 + 1) + 2 * 3 + 2);
+        // The DC transfer of A when B turned over gives -1 there, which the
+        // Liberty's positive_unate fails.
+        let mut flip = by.clone();
+        let r = flip.get_mut(&timing("A when B")).unwrap();
+        r.insert("A_1.dc.pin_low".into(), vdd);
+        r.insert("A_1.dc.pin_high".into(), 0.0);
+        let ind = with_consistent_cycles(independent_values(&s, cell, &flip).unwrap());
+        assert_eq!(item(&ind, "A when B", "timing_sense", None).value, -1.0);
+        let mut lib = lib_of(&ind);
+        lib.insert(("A when B".into(), "timing_sense".into(), None), 1.0);
+        assert_eq!(failed(&run(&ind, &lib)), vec!["A when B timing_sense None".to_string()]);
+        // An output that settles at the negative arc's levels on the
+        // positive arc is an error naming the arc.
+        let mut wrong = by.clone();
+        let r = wrong.get_mut(&timing("A when B")).unwrap();
+        r.insert("A_1.0.0.inrise.ybeg".into(), vdd);
+        r.insert("A_1.0.0.inrise.yend".into(), 0.0);
+        let e = independent_values(&s, cell, &wrong).unwrap_err();
+        assert!(e.contains("cell xnor2_1 arc A when B grid point (0,0), input inrise: output not settled"), "{e}");
+        // An output that does not follow the pin at the arc's side vector.
+        let mut flat = by.clone();
+        flat.get_mut(&timing("B when A")).unwrap().insert("B_1.dc.pin_high".into(), 0.5);
+        let e = independent_values(&s, cell, &flat).unwrap_err();
+        assert!(e.contains("arc B when A: output does not follow the pin"), "{e}");
+    }
+
+    /// o21ai_1: every holding vector gives its input pin's rise and fall
+    /// energy at each checked slew, from the ground-side charge, the input
+    /// sources' charge and the load's.
+    #[test]
+    fn input_pin_power_from_records() {
+        let s = setup_for("o21ai_1");
+        let cell = s.cells[0];
+        let mut by = records(&s);
+        let vdd = 1.8;
+        // Held high, the output ends the rising edge's window 15 mV low.
+        let hold = |l: &str| label(cell, format!("independent input power {l}"));
+        by.get_mut(&hold("A1 when !A2&!B1")).unwrap().insert("hold.A1_00.1.inrise.yend".into(), vdd - 0.015);
+        let ind = independent_values(&s, cell, &by).unwrap();
+        let close = |a: f64, b: f64| (a - b).abs() <= 1e-9 * b.abs();
+        // Two side sources each take 0.25 fC; the pin's gives 3 fC when it
+        // rises and takes it back when it falls.
+        let e_rise = vdd * (MOCK_HOLD_QGND.0 - (MOCK_HOLD_QIN - 2.0 * MOCK_QIN_SIDE));
+        let e_fall = vdd * (MOCK_HOLD_QGND.1 + (MOCK_HOLD_QIN + 2.0 * MOCK_QIN_SIDE));
+        for i in 0..3 {
+            let p = Some((i, 0));
+            for l in ["A1 when A2&B1", "B1 when !A1&!A2", "A2 when A1&!B1"] {
+                let r = item(&ind, l, "input_rise_power", p);
+                assert!(close(r.value, e_rise), "{l} {i}: {:e}", r.value);
+                assert_eq!(r.load, Some(1e-15));
+                assert!(close(item(&ind, l, "input_fall_power", p).value, e_fall), "{l} {i}");
+            }
+        }
+        assert!(close(item(&ind, "A1 when !A2&!B1", "input_rise_power", Some((1, 0))).value, e_rise + vdd * 1e-15 * -0.015));
+        assert_eq!(item(&ind, "A1 when A2&B1", "input_rise_power", Some((0, 0))).pin, "A1");
+        assert_eq!(item(&ind, "A1 when A2&B1", "input_rise_power", Some((0, 0))).when.as_deref(), Some("A2&B1"));
+        // Five arcs of 5 x 7 and a sense, three pins' capacitances, seven
+        // holding vectors of 3 slews x 2 edges, and the two cell items.
+        assert_eq!(ind.items.len(), 5 * 36 + 3 * 3 + 7 * 6 + 2);
+    }
+
+    /// The held output: it must start and end each window within 1 % of
+    /// VDD of the function's level and never leave it by half the supply,
+    /// each checked just inside and just past, above and below; a missing
+    /// or garbled record or job is an error naming it.
+    #[test]
+    fn held_output_and_missing_hold_records_are_errors() {
+        let s = setup_for("o21ai_1");
+        let cell = s.cells[0];
+        let base = records(&s);
+        let vdd = s.cond.vdd;
+        let try_with = |l: &str, name: &str, v: f64| {
+            let mut b = base.clone();
+            b.get_mut(&label(cell, format!("independent input power {l}"))).unwrap().insert(name.into(), v);
+            independent_values(&s, cell, &b)
+        };
+        // A1 when A2&B1 holds Y low, A1 when A2&!B1 holds it high.
+        for (l, id, level, away) in [("A1 when A2&B1", "A1_11", 0.0, 1.0), ("A1 when A2&!B1", "A1_10", vdd, -1.0)] {
+            for (q, lim, what) in [("ymax", HELD, "moved between"), ("ymin", HELD, "moved between"), ("ybeg", SETTLED, "starts at"), ("yend", SETTLED, "ends at")] {
+                // ymin below a low level and ymax above a high one move
+                // towards the rail only: the limit there is the same.
+                for dir in [away, -away] {
+                    let name = format!("hold.{id}.1.infall.{q}");
+                    assert!(try_with(l, &name, level + dir * 0.99 * lim * vdd).is_ok(), "{l} {q} just inside ({dir})");
+                    let e = try_with(l, &name, level + dir * 1.01 * lim * vdd).unwrap_err();
+                    assert!(e.contains(&format!("cell o21ai_1 input-pin power {l} slew point 1, input infall")) && e.contains(what), "{l} {q} {dir}: {e}");
+                }
+            }
+        }
+        let mut b = base.clone();
+        b.get_mut(&label(cell, "independent input power A2 when A1&B1".into())).unwrap().remove("hold.A2_11.2.inrise.qgnd");
+        assert!(independent_values(&s, cell, &b).unwrap_err().contains("record hold.A2_11.2.inrise.qgnd missing"));
+        let e = try_with("B1 when !A1&!A2", "hold.B1_00.0.infall.qin_a2", f64::NAN).unwrap_err();
+        assert!(e.contains("qin_a2 missing"), "{e}");
+        let mut b = base.clone();
+        b.remove(&label(cell, "independent input power A2 when A1&B1".into()));
+        assert!(independent_values(&s, cell, &b).unwrap_err().contains("no records of the 'independent input power A2 when A1&B1' job"));
+        let mut b = base.clone();
+        b.remove(&label(cell, "independent timing B1 when A1&A2".into()));
+        assert!(independent_values(&s, cell, &b).unwrap_err().contains("no records of the 'independent timing B1 when A1&A2' job"));
+    }
+
+    /// Input-pin power with a factor of 2 or 1/2, a sign error, or rise and
+    /// fall swapped at one slew point: each caught on that item, for both
+    /// holding vectors of the sample (unequal rise and fall, and rise near
+    /// -fall).
+    #[test]
+    fn input_power_factor_two_sign_and_swap_are_caught() {
+        let ind = sample_arcs();
+        for l in ["A when !B", "B when !A"] {
+            for p in [Some((0, 0)), Some((2, 0))] {
+                for q in ["input_rise_power", "input_fall_power"] {
+                    let key = (l.to_string(), q.to_string(), p);
+                    for k in [2.0, 0.5, -1.0] {
+                        let mut lib = lib_of(&ind);
+                        *lib.get_mut(&key).unwrap() *= k;
+                        assert_eq!(failed(&run(&ind, &lib)), vec![format!("{l} {q} {p:?}")], "{l} {q} {p:?} x{k}");
+                    }
+                }
+                let mut lib = lib_of(&ind);
+                let (r, f) = ((l.to_string(), "input_rise_power".to_string(), p), (l.to_string(), "input_fall_power".to_string(), p));
+                let (rv, fv) = (lib[&r], lib[&f]);
+                lib.insert(r, fv);
+                lib.insert(f, rv);
+                let mut bad = failed(&run(&ind, &lib));
+                bad.sort();
+                assert_eq!(bad, vec![format!("{l} input_fall_power {p:?}"), format!("{l} input_rise_power {p:?}")]);
+            }
+        }
+        // The separation check sees the input-pin power pair too.
+        let seps: Vec<Separation> = edge_separation(&ind, &PROJECT_TOLERANCES).into_iter().filter(|s| s.rise_quantity == "input_rise_power").collect();
+        assert_eq!(seps.len(), 4);
+        assert!(seps.iter().all(|s| s.distinguishable), "{seps:?}");
+        assert_eq!(seps[0].label(), "A when !B");
+    }
+
+    /// A cell's many arcs and holding vectors: one arc's value (or one
+    /// holding vector's) off its tolerance fails that item alone, named by
+    /// its label; a Liberty that gives every arc of a pin its first arc's
+    /// values (the lookup without `when`) fails where the arcs differ.
+    #[test]
+    fn one_arc_or_holding_vector_failing_among_a_cells_many() {
+        let s = setup_for("o21ai_1");
+        let ind = with_consistent_cycles(independent_values(&s, s.cells[0], &records(&s)).unwrap());
+        assert!(failed(&run(&ind, &lib_of(&ind))).is_empty());
+        let t = PROJECT_TOLERANCES;
+        for side in [1.0, -1.0] {
+            let mut lib = lib_of(&ind);
+            let key = ("B1 when A1&!A2".to_string(), "cell_fall".to_string(), Some((2, 0)));
+            let v = lib[&key];
+            lib.insert(key, v + side * 1.01 * t.delay.limit(v));
+            assert_eq!(failed(&run(&ind, &lib)), vec!["B1 when A1&!A2 cell_fall Some((2, 0))".to_string()]);
+            let mut lib = lib_of(&ind);
+            let key = ("A2 when A1&B1".to_string(), "input_fall_power".to_string(), Some((1, 0)));
+            let v = lib[&key];
+            lib.insert(key, v + side * 1.01 * t.input_energy.limit(v));
+            assert_eq!(failed(&run(&ind, &lib)), vec!["A2 when A1&B1 input_fall_power Some((1, 0))".to_string()]);
+        }
+        // B1's arcs differ at one point; a lookup by pin alone misses there.
+        let mut ind = ind;
+        set_independent(&mut ind, "B1 when A1&A2", "cell_rise", Some((1, 1)), 4.2e-11);
+        let lib = lib_of(&ind);
+        let by_pin = |l: &str, q: &str, p: Option<(usize, usize)>| {
+            let first = if l.starts_with("B1 when ") && !q.starts_with("input_") { "B1 when !A1&A2" } else { l };
+            lib.get(&(first.to_string(), q.to_string(), p)).copied()
+        };
+        let bad: Vec<String> = compare(&ind, by_pin, &PROJECT_TOLERANCES).iter().filter(|f| f.verdict == Verdict::Fail).map(|f| format!("{} {} {:?}", f.label(), f.quantity, f.point)).collect();
+        assert_eq!(bad, vec!["B1 when A1&A2 cell_rise Some((1, 1))".to_string()]);
+        assert!(failed(&run(&ind, &lib)).is_empty());
+    }
+
+    /// The cell deck's value by label: an arc's table, its simulated sense,
+    /// an input-pin power at (slew point, 0); an unknown label is None.
+    #[test]
+    fn cell_result_value_reads_arcs_and_input_power_by_label() {
+        use crate::sim::result::{ArcResult, InputPower};
+        use crate::table::Table;
+        let t = |v: f64| Table::new(vec![1e-11, 1e-10], vec![1e-15, 5e-14], vec![vec![v, v + 1.0]; 2]);
+        let arc = |when: &str, v: f64, sense: &str, after_rise: f64| ArcResult {
+            pin: "A".into(),
+            when: Some(when.into()),
+            sense: sense.into(),
+            cell_rise: t(v),
+            cell_fall: t(v + 10.0),
+            rise_transition: t(v + 20.0),
+            fall_transition: t(v + 30.0),
+            rise_power: t(v + 40.0),
+            fall_power: t(v + 50.0),
+            rise_vpb_energy: None,
+            fall_vpb_energy: None,
+            out_after_input_rise: after_rise,
+            out_after_input_fall: 1.8 - after_rise,
+        };
+        let col = |v: f64| Table::new(vec![1e-11, 1e-10], vec![1e-15], vec![vec![v], vec![v + 1.0]]);
+        let r = CellResult {
+            cell: "xnor2_1".into(),
+            point: Coded::NOMINAL,
+            vdd: 1.8,
+            arcs: vec![arc("!B", 100.0, "negative_unate", 0.0), arc("B", 200.0, "positive_unate", 1.8)],
+            input_power: vec![InputPower { pin: "A".into(), when: Some("C".into()), output_high: true, rise_power: col(-3.0), fall_power: col(4.0) }],
+            pin_caps: vec![],
+            leakage: vec![],
+        };
+        assert_eq!(cell_result_value(&r, "A when !B", "cell_fall", Some((1, 1))), Some(111.0));
+        assert_eq!(cell_result_value(&r, "A when B", "cell_fall", Some((1, 1))), Some(211.0));
+        assert_eq!(cell_result_value(&r, "A when B", "timing_sense", None), Some(1.0));
+        assert_eq!(cell_result_value(&r, "A when !B", "timing_sense", None), Some(-1.0));
+        assert_eq!(cell_result_value(&r, "A when C", "input_rise_power", Some((1, 0))), Some(-2.0));
+        assert_eq!(cell_result_value(&r, "A when C", "input_fall_power", Some((0, 0))), Some(4.0));
+        assert_eq!(cell_result_value(&r, "A when C", "input_fall_power", Some((0, 1))), None);
+        assert_eq!(cell_result_value(&r, "A when !C", "input_fall_power", Some((0, 0))), None);
+        assert_eq!(cell_result_value(&r, "A", "cell_rise", Some((0, 0))), None);
     }
 }

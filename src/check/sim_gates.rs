@@ -216,94 +216,126 @@ pub fn cache_verdict(what: &str, via: &crate::sim::Records, fresh: &crate::sim::
     }
 }
 
+/// The written value of one entry in the terms of `independent::compare`'s
+/// `lib_values`: `label` is an arc or holding vector ("B1 when A1&!A2"), a
+/// pin (capacitances, max_capacitance on the output), a leakage state's
+/// `when` (leakage_power) or empty (cell_leakage_power). An arc's tables
+/// and timing_sense come from the output's timing and internal_power group
+/// with its related_pin and `when`; input-pin power from the input pin's
+/// internal_power group with that `when`. Anything missing is None.
+pub fn liberty_value(def: &cells::CellDef, cell: &liberty::Cell, label: &str, q: &str, point: Option<(usize, usize)>) -> Option<f64> {
+    use super::accuracy::{liberty_input_power, same_when, split_label};
+    use super::independent::input_power_table;
+    let at = |t: &crate::table::Table| -> Option<f64> {
+        let (i, j) = point?;
+        t.values.get(i)?.get(j).copied()
+    };
+    match q {
+        "leakage_power" => cell.leakage_power.iter().find(|l| l.when.as_deref() == Some(label)).map(|l| l.value),
+        "cell_leakage_power" => cell.cell_leakage_power,
+        "max_capacitance" => cell.pin(label)?.max_capacitance,
+        "capacitance" => cell.pin(label)?.capacitance,
+        "rise_capacitance" => cell.pin(label)?.rise_capacitance,
+        "fall_capacitance" => cell.pin(label)?.fall_capacitance,
+        "timing_sense" => {
+            let (pin, when) = split_label(label);
+            let tg = cell.pin(def.output)?.timing.iter().find(|g| g.related_pin == pin && same_when(g.when.as_deref(), when))?;
+            match tg.timing_sense.as_deref()? {
+                "negative_unate" => Some(-1.0),
+                "positive_unate" => Some(1.0),
+                _ => Some(0.0),
+            }
+        }
+        q if input_power_table(q).is_some() => at(liberty_input_power(cell, input_power_table(q)?, label).ok()?),
+        _ => at(liberty_table(cell, def.output, q, label).ok()?),
+    }
+}
+
 /// Each Liberty entry type of the written nominal library against an
 /// independent deck that measures it another way (src/check/independent.rs)
 /// on the kit's own transistor netlist of the cell, under the project's own
-/// tolerances (PROJECT_TOLERANCES, each with its reason there). The Liberty
-/// comes from our netlist in cells/, so a device of ours that differs from
-/// the kit cell's shows as a value here.
+/// tolerances (PROJECT_TOLERANCES, each with its reason there): every arc's
+/// timing and internal_power group (by related_pin and `when`), every
+/// holding vector's input-pin power, every pin's capacitances, the leakage
+/// states and the cell attributes. The Liberty comes from our netlist in
+/// cells/, so a device of ours that differs from the kit cell's shows as a
+/// value here.
 pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String> {
-    use super::independent::{compare, edge_separation, kit_netlist_setup, run_independent, Verdict as V, PROJECT_TOLERANCES};
+    use super::entry::{input_power_left_out, power_left_out};
+    use super::independent::{compare, edge_separation, input_power_table, kit_netlist_setup, run_independent_cells, Verdict as V, PROJECT_TOLERANCES};
     use crate::sim::cache::Cache;
     use crate::sim::characterise::Setup;
     use crate::sim::pool::Pool;
     // The nominal library holds every entry (it is the characterised run).
     let ex: Vec<Exclusion> = Vec::new();
-    let mut report = String::from("Liberty entries of the nominal library (out/lib, from our netlists) against independent decks on the kit's own transistor netlists (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; capacitance: AC admittance and constant-current charge; leakage: VGND current; cell_leakage_power: mean of the states; max_capacitance: greatest load driven and settled)\n");
-    let mut pass = true;
+    let mut report = String::from("Liberty entries of the nominal library (out/lib, from our netlists) against independent decks on the kit's own transistor netlists, every arc (sensitising side vector) of every input and every holding vector (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; input-pin power: VGND charge of each input edge with the output held; timing_sense: DC end points at the arc's side vector; capacitance: AC admittance and constant-current charge; leakage: VGND current; cell_leakage_power: mean of the states; max_capacitance: greatest load driven and settled)\n");
+    // The Liberty first: a missing or garbled file fails before any run.
+    let mut cases = Vec::new();
     for def in cells::all() {
-        // The Liberty first: a missing or garbled file fails before any run.
         let f = paths.lib_dir().join(format!("{}.lib", def.name));
         let (g, h) = liberty::read_library(&f).map_err(|e| e.to_string())?;
         let cell = liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())?;
         let (ours, _, _) = Setup::from_kit(kit.clone(), &paths.root, vec![def])?;
-        let setup = kit_netlist_setup(&ours)?;
-        let pool = Pool { workers: jobs.max(1), run_root: paths.out.join("check").join("entries").join("runs"), cache: Cache::new(&paths.cache), progress: false };
-        let mut indep = run_independent(&setup, def, &pool)?;
+        cases.push((def, cell, kit_netlist_setup(&ours)?));
+    }
+    // Every cell's decks in one pool run.
+    let pool = Pool { workers: jobs.max(1), run_root: paths.out.join("check").join("entries").join("runs"), cache: Cache::new(&paths.cache), progress: false };
+    let runs: Vec<(&Setup, &cells::CellDef)> = cases.iter().map(|(d, _, s)| (s, *d)).collect();
+    let (values, stats) = run_independent_cells(&runs, &pool)?;
+    let _ = writeln!(report, "{} independent decks ({} from the cache, {} run), wall {:.1} s", stats.jobs, stats.cached, stats.ran, stats.wall_s);
+    let mut pass = true;
+    for ((def, cell, _), mut indep) in cases.iter().zip(values) {
         let states = indep.leakage.len();
         indep.leakage.retain(|l| !leakage_left_out(&ex, def.name, &l.when));
         // A left-out state takes cell_leakage_power out of the Liberty too.
         let all_states = indep.leakage.len() == states;
-        indep.items.retain(|i| if i.quantity == "cell_leakage_power" { all_states } else { i.quantity.ends_with("capacitance") || !table_left_out(&ex, def.name, &i.pin, &i.quantity) });
-        let lib_values = |pin: &str, q: &str, point: Option<(usize, usize)>| -> Option<f64> {
-            match q {
-                "leakage_power" => cell.leakage_power.iter().find(|l| l.when.as_deref() == Some(pin)).map(|l| l.value),
-                "cell_leakage_power" => cell.cell_leakage_power,
-                "max_capacitance" => cell.pin(pin)?.max_capacitance,
-                "capacitance" => cell.pin(pin)?.capacitance,
-                "rise_capacitance" => cell.pin(pin)?.rise_capacitance,
-                "fall_capacitance" => cell.pin(pin)?.fall_capacitance,
-                "timing_sense" => {
-                    let tg = cell.pin(def.output)?.timing.iter().find(|g| g.related_pin == pin)?;
-                    match tg.timing_sense.as_deref()? {
-                        "negative_unate" => Some(-1.0),
-                        "positive_unate" => Some(1.0),
-                        _ => Some(0.0),
-                    }
-                }
-                _ => {
-                    let (i, j) = point?;
-                    let t = liberty_table(&cell, def.output, q, pin).ok()?;
-                    t.values.get(i)?.get(j).copied()
-                }
-            }
-        };
-        let findings = compare(&indep, lib_values, &PROJECT_TOLERANCES);
+        indep.items.retain(|i| match i.quantity.as_str() {
+            "cell_leakage_power" => all_states,
+            q if q.ends_with("capacitance") => true,
+            q if input_power_table(q).is_some() => !input_power_left_out(&ex, def.name, &i.label()),
+            "cycle_energy" => !power_left_out(&ex, def.name, &i.label()),
+            q => !table_left_out(&ex, def.name, &i.label(), q),
+        });
+        let findings = compare(&indep, |label, q, point| liberty_value(def, cell, label, q, point), &PROJECT_TOLERANCES);
         let bad: Vec<_> = findings.iter().filter(|f| f.verdict == V::Fail).collect();
         let sep = edge_separation(&indep, &PROJECT_TOLERANCES);
         let seen = sep.iter().filter(|s| s.distinguishable).count();
         let _ = writeln!(
             report,
-            "{} {}: {} of {} entries agree; rise/fall pairs separable by more than twice the tolerance at {} of {} checked points",
+            "{} {}: {} of {} entries agree ({} arcs, {} holding vectors, {} pins); rise/fall pairs separable by more than twice the tolerance at {} of {} checked points",
             if bad.is_empty() { "PASS" } else { "MISS" },
             def.name,
             findings.len() - bad.len(),
             findings.len(),
+            def.arcs().len(),
+            def.holds().len(),
+            def.inputs.len(),
             seen,
             sep.len()
         );
         for s in sep.iter().filter(|s| !s.distinguishable) {
-            let _ = writeln!(report, "    not separable: {} {}/{} {:?} differ by less than twice the tolerance ({:.4e} vs {:.4e}, twice the tolerance {:.4e}), so a swap of this pair is not sure to be caught", s.pin, s.rise_quantity, s.fall_quantity, s.point, s.rise, s.fall, s.needed);
+            let _ = writeln!(report, "    not separable: {} {}/{} {:?} differ by less than twice the tolerance ({:.4e} vs {:.4e}, twice the tolerance {:.4e}), so a swap of this pair is not sure to be caught", s.label(), s.rise_quantity, s.fall_quantity, s.point, s.rise, s.fall, s.needed);
         }
         for (q, r) in &worst_by_quantity(&findings) {
             let _ = writeln!(report, "    {q:<18} worst error / tolerance {r:.3}");
         }
-        // Up to three misses of each pin and quantity, so that every entry
-        // type that misses is named.
-        let mut shown: Vec<(&str, &str, usize)> = Vec::new();
+        // Up to three misses of each arc (pin, state) and quantity, so that
+        // every entry type that misses is named.
+        let mut shown: Vec<(String, &str, usize)> = Vec::new();
         for b in &bad {
-            let n = match shown.iter_mut().find(|(p, q, _)| *p == b.pin && *q == b.quantity) {
+            let label = b.label();
+            let n = match shown.iter_mut().find(|(l, q, _)| *l == label && *q == b.quantity) {
                 Some(e) => {
                     e.2 += 1;
                     e.2
                 }
                 None => {
-                    shown.push((&b.pin, &b.quantity, 1));
+                    shown.push((label, &b.quantity, 1));
                     1
                 }
             };
             if n <= 3 {
-                let _ = writeln!(report, "    miss: {} {} {} {:?}: Liberty {:?} vs independent {:.4e}: {}", def.name, b.pin, b.quantity, b.point, b.liberty, b.independent, b.reason);
+                let _ = writeln!(report, "    {}", miss_line(def.name, b));
             }
         }
         if bad.len() > shown.iter().map(|s| s.2.min(3)).sum::<usize>() {
@@ -312,6 +344,21 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
         pass &= bad.is_empty();
     }
     Ok(Outcome { gate: "entries".into(), pass, report })
+}
+
+/// One miss of the entries gate: cell, pin and quantity first (the words
+/// the planted-fault run looks for), then the arc or holding vector when
+/// it has a side vector, then the grid or slew point, both values and why.
+pub fn miss_line(cell: &str, b: &super::independent::Finding) -> String {
+    let what = match &b.when {
+        Some(_) if b.quantity.starts_with("input_") => format!(", pin {}", b.label()),
+        Some(_) => format!(", arc {}", b.label()),
+        None => String::new(),
+    };
+    let at = b.at();
+    let at = if at.is_empty() { at } else { format!(", {at}") };
+    let lib = b.liberty.map_or("none".to_string(), |v| format!("{v:.4e}"));
+    format!("miss: {cell} {} {}{what}{at}: Liberty {lib} vs independent {:.4e}: {}", b.pin, b.quantity, b.independent, b.reason)
 }
 
 /// The greatest |error| / tolerance per quantity, in first-seen order; a
@@ -439,7 +486,7 @@ mod tests {
     #[test]
     fn worst_by_quantity_in_both_orders() {
         use super::super::independent::{Finding, Verdict as V};
-        let f = |q: &str, e: Option<f64>| Finding { pin: "A".into(), quantity: q.into(), point: None, liberty: None, independent: 1.0, error: e, limit: 1.0, verdict: V::Pass, reason: String::new() };
+        let f = |q: &str, e: Option<f64>| Finding { pin: "A".into(), when: None, quantity: q.into(), point: None, liberty: None, independent: 1.0, error: e, limit: 1.0, verdict: V::Pass, reason: String::new() };
         let a = vec![f("cell_rise", Some(0.2)), f("cell_rise", Some(-0.7)), f("rise_power", Some(0.1))];
         let mut b = a.clone();
         b.reverse();
@@ -510,6 +557,165 @@ mod tests {
         assert!(!ok && v.contains("undecided"), "{v}");
         let (ok, _) = cache_verdict("x5 WrP", &Records::new(), &Records::new(), &nominal);
         assert!(!ok, "no records is no pass");
+    }
+
+    /// A nominal run of `def` with a distinct value in every table of every
+    /// arc and holding vector (so that a lookup of the wrong group shows),
+    /// as the cell deck's result would carry it, on a 3 x 3 grid.
+    fn distinct_result(def: &cells::CellDef) -> crate::sim::result::CellResult {
+        use crate::sim::result::{ArcResult, CellResult, InputPower, Leakage, PinCap};
+        use crate::table::Table;
+        let (slews, loads) = (vec![0.01e-9, 0.1e-9, 1.0e-9], vec![1e-15, 10e-15, 100e-15]);
+        let t = |base: f64| Table::new(slews.clone(), loads.clone(), (0..3).map(|i| (0..3).map(|j| base * (1.0 + 0.1 * i as f64 + 0.01 * j as f64)).collect()).collect());
+        let col = |base: f64| Table::new(slews.clone(), vec![loads[0]], (0..3).map(|i| vec![base * (1.0 + 0.1 * i as f64)]).collect());
+        let arcs = def
+            .arcs()
+            .iter()
+            .enumerate()
+            .map(|(k, a)| {
+                let d = 1e-11 * (1.0 + k as f64);
+                let positive = a.sense == cells::Sense::Positive;
+                ArcResult {
+                    pin: a.pin.to_string(),
+                    when: a.when(),
+                    sense: a.sense.liberty().to_string(),
+                    cell_rise: t(d),
+                    cell_fall: t(1.1 * d),
+                    rise_transition: t(1.2 * d),
+                    fall_transition: t(1.3 * d),
+                    rise_power: t(1e-15 * (2.0 + k as f64)),
+                    fall_power: t(-1e-16 * (3.0 + k as f64)),
+                    rise_vpb_energy: None,
+                    fall_vpb_energy: None,
+                    out_after_input_rise: if positive { 1.8 } else { 0.0 },
+                    out_after_input_fall: if positive { 0.0 } else { 1.8 },
+                }
+            })
+            .collect();
+        let input_power = def
+            .holds()
+            .iter()
+            .enumerate()
+            .map(|(k, h)| InputPower { pin: h.pin.to_string(), when: h.when(), output_high: h.out, rise_power: col(-1e-15 * (3.0 + 0.1 * k as f64)), fall_power: col(1e-15 * (4.0 + 0.1 * k as f64)) })
+            .collect();
+        let pin_caps = def.inputs.iter().enumerate().map(|(k, p)| PinCap { pin: p.to_string(), rise: 2e-15 + 1e-16 * k as f64, fall: 1.9e-15 + 1e-16 * k as f64 }).collect();
+        let leakage = def.leakage_states().iter().enumerate().map(|(k, (_, w))| Leakage { when: w.clone(), current: 1e-12 * (1.0 + k as f64), vpb: None, devices: vec![] }).collect();
+        CellResult { cell: def.name.to_string(), point: crate::point::Coded::NOMINAL, vdd: 1.8, arcs, input_power, pin_caps, leakage }
+    }
+
+    /// The Liberty writer's text of `r`, read back as a tool reads it.
+    fn written_and_read(def: &cells::CellDef, r: &crate::sim::result::CellResult) -> liberty::Cell {
+        let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
+        let (_, header) = liberty::read_library(&kit.liberty_tt).unwrap();
+        let lib = crate::predict::liberty_out::cell_library("t", def, r, &header, None, &[]);
+        let (g, h) = liberty::parse_library(&format!("{lib}"), "t").unwrap();
+        liberty::read_cell(&g, &h, def.name).unwrap()
+    }
+
+    /// The gate's Liberty lookup reads each arc's own timing and
+    /// internal_power group (related_pin and `when`), each holding vector's
+    /// input-pin power, and each arc's timing_sense, as written: every value
+    /// equals the run's, for o21ai_1 and xnor2_1 (both senses). A label
+    /// whose `when` has no group gives none.
+    #[test]
+    fn liberty_value_reads_each_arc_and_holding_vector_by_when() {
+        use super::super::independent::cell_result_value;
+        for name in ["o21ai_1", "xnor2_1", "nand2_1"] {
+            let def = cells::find(name).unwrap();
+            let r = distinct_result(def);
+            let cell = written_and_read(def, &r);
+            let close = |a: f64, b: f64| (a - b).abs() <= 1e-6 * b.abs();
+            for a in def.arcs() {
+                let l = a.label();
+                for q in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"] {
+                    for (i, j) in [(0, 0), (1, 2), (2, 1)] {
+                        let (w, d) = (liberty_value(def, &cell, &l, q, Some((i, j))), cell_result_value(&r, &l, q, Some((i, j))));
+                        assert!(close(w.unwrap(), d.unwrap()), "{name} {l} {q} ({i},{j}): {w:?} vs {d:?}");
+                    }
+                }
+                let sense = if a.sense == cells::Sense::Positive { 1.0 } else { -1.0 };
+                assert_eq!(liberty_value(def, &cell, &l, "timing_sense", None), Some(sense), "{name} {l}");
+                assert_eq!(cell_result_value(&r, &l, "timing_sense", None), Some(sense), "{name} {l}");
+            }
+            for h in def.holds() {
+                let l = h.label();
+                for q in ["input_rise_power", "input_fall_power"] {
+                    for i in 0..3 {
+                        let (w, d) = (liberty_value(def, &cell, &l, q, Some((i, 0))), cell_result_value(&r, &l, q, Some((i, 0))));
+                        assert!(close(w.unwrap(), d.unwrap()), "{name} {l} {q} {i}: {w:?} vs {d:?}");
+                    }
+                }
+            }
+            for p in &def.inputs {
+                for q in ["capacitance", "rise_capacitance", "fall_capacitance"] {
+                    assert!(close(liberty_value(def, &cell, p, q, None).unwrap(), cell_result_value(&r, p, q, None).unwrap()), "{name} {p} {q}");
+                }
+            }
+        }
+        let def = cells::find("o21ai_1").unwrap();
+        let cell = written_and_read(def, &distinct_result(def));
+        // No arc B1 when !A1&!A2 (it holds the output), no holding vector
+        // A1 when !A2&B1 (it is an arc), no pin-level group for B1.
+        assert_eq!(liberty_value(def, &cell, "B1 when !A1&!A2", "cell_rise", Some((0, 0))), None);
+        assert_eq!(liberty_value(def, &cell, "B1 when !A1&!A2", "timing_sense", None), None);
+        assert_eq!(liberty_value(def, &cell, "A1 when !A2&B1", "input_rise_power", Some((0, 0))), None);
+        assert_eq!(liberty_value(def, &cell, "B1", "cell_rise", Some((0, 0))), None);
+        assert!(liberty_value(def, &cell, "B1 when !A1&!A2", "input_rise_power", Some((0, 0))).is_some());
+        assert_eq!(liberty_value(def, &cell, "B1 when !A1&!A2", "input_rise_power", Some((3, 0))), None, "past the table");
+    }
+
+    /// A miss names the cell, the pin and quantity (the words the planted
+    /// fault's row looks for), the arc or holding vector, and where.
+    #[test]
+    fn miss_line_names_cell_arc_quantity_and_point() {
+        use super::super::independent::{Finding, Verdict as V};
+        let f = |pin: &str, when: Option<&str>, q: &str, point: Option<(usize, usize)>| Finding {
+            pin: pin.into(),
+            when: when.map(|w| w.to_string()),
+            quantity: q.into(),
+            point,
+            liberty: Some(2e-11),
+            independent: 1e-11,
+            error: Some(1e-11),
+            limit: 1e-13,
+            verdict: V::Fail,
+            reason: "past".into(),
+        };
+        let m = miss_line("nand2_1", &f("B", Some("A"), "cell_fall", Some((2, 6))));
+        assert!(m.starts_with("miss: nand2_1 B cell_fall, arc B when A, grid point (2,6): Liberty 2.0000e-11 vs independent 1.0000e-11: past"), "{m}");
+        let m = miss_line("o21ai_1", &f("A1", Some("A2&!B1"), "input_rise_power", Some((3, 0))));
+        assert!(m.starts_with("miss: o21ai_1 A1 input_rise_power, pin A1 when A2&!B1, slew point 3: "), "{m}");
+        let m = miss_line("inv_4", &f("A", None, "capacitance", None));
+        assert!(m.starts_with("miss: inv_4 A capacitance: Liberty"), "{m}");
+        let mut none = f("A", None, "cell_rise", Some((0, 0)));
+        none.liberty = None;
+        assert!(miss_line("inv_4", &none).contains("Liberty none vs"));
+    }
+
+    /// The entries gate reads every cell's Liberty before any run: a
+    /// missing or garbled file stops it with an error naming the file.
+    #[test]
+    fn entries_gate_cannot_run_without_a_readable_liberty() {
+        let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
+        let dir = std::env::temp_dir().join(format!("irsmith-entries-gate-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        let paths = Paths::new(&root(), &dir.join("out"), &dir.join("cache"));
+        std::fs::create_dir_all(paths.lib_dir()).unwrap();
+        let e = entries_gate(&paths, &kit, 1).err().expect("the gate cannot run");
+        assert!(e.contains("inv_4.lib") && e.contains("cannot read"), "{e}");
+        let def = cells::find("inv_4").unwrap();
+        let r = distinct_result(def);
+        let (_, header) = liberty::read_library(&kit.liberty_tt).unwrap();
+        let text = format!("{}", crate::predict::liberty_out::cell_library("t", def, &r, &header, None, &[]));
+        std::fs::write(paths.lib_dir().join("inv_4.lib"), &text[..text.len() / 2]).unwrap();
+        let e = entries_gate(&paths, &kit, 1).err().expect("the gate cannot run");
+        assert!(e.contains("inv_4.lib"), "{e}");
+        // inv_4 readable, nand2_1 missing: still no run.
+        std::fs::write(paths.lib_dir().join("inv_4.lib"), &text).unwrap();
+        let e = entries_gate(&paths, &kit, 1).err().expect("the gate cannot run");
+        assert!(e.contains("nand2_1.lib"), "{e}");
+        assert!(!paths.out.join("check").join("entries").exists(), "no deck ran");
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 
 }
