@@ -86,7 +86,10 @@ pub const SENSE: &str = include_str!("../../decks/check_sense.sp");
 
 /// Simulator options of the transient and AC decks: the cell deck's
 /// tolerances (which held delays within 0.3 % of a 0.05 ps fixed step) with
-/// Gear integration in place of its trapezoidal rule.
+/// Gear integration in place of its trapezoidal rule. gmin is 1e-15 S here
+/// and 1e-18 S in the cell deck: on the input-pin power deck of nand3_1 A
+/// when B&!C, whose inner stack nodes only leakage holds, the energy moved
+/// by 0.01 % between the two.
 const TRAN_OPTIONS: &str = "gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7 trtol=1 chgtol=1e-17 method=gear";
 /// Leakage: gmin 1e-15 S on each junction is 1.8 fA at 1.8 V, several
 /// percent of the smallest states (about 30 fA); 1e-18 S leaves under 0.1 %.
