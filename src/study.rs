@@ -131,7 +131,7 @@ pub fn run_study(paths: &Paths) -> Result<String, String> {
     let nominal = read_results(&paths.results("nominal"))?;
     let groups = study_groups();
     let mut s = String::new();
-    let _ = writeln!(s, "Surrogate study: worst error / the specification's held-out limit per class, over every cell (inv_4, nand2_1, nand3_1), entry and point");
+    let _ = writeln!(s, "Surrogate study: worst error / the specification's held-out limit per class, over every cell of the nominal results, entry and point");
     let _ = writeln!(s, "judged on the {} selection points (the choice); second line: the 56 edge points (pair corners of every pair but dVth P x dVth N)", crate::doe::N_SELECTION);
     let _ = writeln!(s, "groups: C21 all-corner D-optimal points, L48 the spine's hypercube, D15 other D-optimal points, F12 face centres, Z centre, L96 the training hypercube");
     let _ = writeln!(s, "{:<48} {:>4}  {}", "variant", "runs", CLASSES.map(|c| format!("{:>9}", short(c))).join(" "));

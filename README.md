@@ -266,16 +266,17 @@ entry.
 | synth | Yosys (abc with an explicit script) maps tests/cases/signoff.v onto the merged nominal library and onto the merged variant library; the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning; each line names its library and the mapped cell counts |
 | holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged |
 | corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
-| kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, power tables) and per table class; also characterises hvt copies of our netlists (below) and prints both medians per class |
-| entries | each entry type of the nominal Liberty (including cell_leakage_power and max_capacitance) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), so a netlist of ours that differs from the kit cell shows as a value |
+| kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes included (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study |
+| entries | each entry type of the nominal Liberty (including cell_leakage_power, max_capacitance and input-pin power) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), every arc at its own side vector (both senses) and every holding vector, so a netlist of ours that differs from the kit cell shows as a value |
 | path | the longest path of the mapped tests/cases/signoff.v that crosses at least one o21ai_1 and one xnor2_1 arc, sensitised by the first side vector in binary order: OpenSTA's arrival (side inputs held by set_case_analysis) against ngspice on the transistor netlists, both input edges within the specification's 10 % over the whole path; the report names each arc taken (pin, `when`, sense) |
 | coverage | the committed compass, reports/coverage.md, is the one this run generates (`irsmith coverage`), line for line |
 | samples | the committed samples/ (the merged nominal library and the merged library of the sample variant) against this run's, value by value |
 
 The Liberty written for a variant point leaves out exactly the entries whose
 verdict misses: a leakage state takes its leakage_power group and the cell's
-cell_leakage_power; `arc <pin> timing` its timing group; `arc <pin>
-internal_power` its internal_power group; a missed pin capacitance leaves the
+cell_leakage_power; `arc <arc> timing` its timing group; `arc <arc>
+internal_power` its internal_power group; `pin <pin> when <vector>
+internal_power` the input pin's group; a missed pin capacitance leaves the
 whole cell out of the written library (a cell without its pin capacitance is
 not usable). Each written file names each left-out entry and its verdict in
 the comment block at its top. At the nominal point nothing is left out: the
