@@ -348,3 +348,124 @@ fn input_power_from_records(cell: &CellDef, cond: &Conditions, grid: &Grid, get:
     }
     Ok(out)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::deck::{expected_records, Netlist};
+
+    fn cond() -> Conditions {
+        Conditions {
+            vdd: 1.8,
+            temp_c: 25.0,
+            corner: "tt".into(),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_pct_rise: 20.0,
+            slew_upper_pct_rise: 80.0,
+            slew_lower_pct_fall: 20.0,
+            slew_upper_pct_fall: 80.0,
+            slew_derate: 1.0,
+        }
+    }
+
+    /// Records of a clean run of `cell` on a 4x2 grid: every output settled
+    /// at its level, every held output held, every state leaking.
+    fn records(cell: &CellDef) -> (Netlist, Grid, Records) {
+        let n = Netlist::read(&cell.netlist_path(std::path::Path::new(env!("CARGO_MANIFEST_DIR")))).unwrap();
+        // Four slews: the pin capacitance is read at the fourth (PINCAP_SLEW_INDEX).
+        let grid = Grid { slews: vec![1e-11, 2e-11, 5e-11, 1e-10], loads: vec![1e-15, 1e-14] };
+        let mut r = Records::new();
+        for name in expected_records(cell, &n, &grid) {
+            let q = name.rsplit('.').next().unwrap();
+            let v = match q {
+                "v_end_fall" => 0.0,
+                "v_end_rise" => 1.8,
+                "qin_rise" => -4e-15,
+                "qin_fall" => 4e-15,
+                "q_rise" | "q_fall" | "q_rise_vpb" | "q_fall_vpb" => -1e-14,
+                "v_min" | "v_max" => 0.0,
+                _ if name.starts_with("leak.") => 1e-12,
+                _ => 2e-11,
+            };
+            r.insert(name, v);
+        }
+        // Held outputs sit at the function's level.
+        for h in cell.holds() {
+            for i in 0..grid.slews.len() {
+                for q in ["v_min", "v_max"] {
+                    r.insert(format!("hold.{}.{i}.{q}", h.id()), if h.out { 1.8 } else { 0.0 });
+                }
+            }
+        }
+        (n, grid, r)
+    }
+
+    #[test]
+    fn a_clean_run_reads_with_both_senses() {
+        let cell = crate::cells::find("xnor2_1").unwrap();
+        let (n, g, r) = records(cell);
+        let c = from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &r).unwrap();
+        let pos = c.arc("A when B").unwrap();
+        assert_eq!(pos.sense, "positive_unate");
+        // Positive: the output is high after the input rises.
+        assert_eq!((pos.out_after_input_rise, pos.out_after_input_fall), (1.8, 0.0));
+        let neg = c.arc("A when !B").unwrap();
+        assert_eq!((neg.out_after_input_rise, neg.out_after_input_fall), (0.0, 1.8));
+        assert_eq!(c.leakage.len(), 4);
+        assert!(c.leakage[0].devices.iter().any(|d| d.supply) && c.leakage[0].devices.iter().any(|d| !d.supply));
+    }
+
+    /// An output that did not reach its function's level at one grid point
+    /// of one arc is an error naming the cell, the arc and its vector, and
+    /// the point.
+    #[test]
+    fn an_unsettled_arc_is_an_error_naming_it() {
+        let cell = crate::cells::find("o21ai_1").unwrap();
+        let (n, g, mut r) = records(cell);
+        r.insert("B1_10.1.0.v_end_fall".into(), 0.05);
+        let e = from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &r).unwrap_err();
+        assert!(e.contains("cell o21ai_1 arc B1 when A1&!A2 grid point (1,0)") && e.contains("did not settle"), "{e}");
+        // Just inside 1 % of the supply is settled.
+        r.insert("B1_10.1.0.v_end_fall".into(), 0.017);
+        assert!(from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &r).is_ok());
+    }
+
+    /// A held output that moved more than half the supply is an error
+    /// naming the holding vector; a record missing is an error naming it.
+    #[test]
+    fn a_held_output_that_moved_or_a_missing_record_is_an_error() {
+        let cell = crate::cells::find("o21ai_1").unwrap();
+        let (n, g, r) = records(cell);
+        let mut bad = r.clone();
+        bad.insert("hold.A1_00.0.v_min".into(), 0.89);
+        let e = from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &bad).unwrap_err();
+        assert!(e.contains("input-pin power A1 when !A2&!B1 slew point 0") && e.contains("holds Y high"), "{e}");
+        let mut ok = r.clone();
+        ok.insert("hold.A1_00.0.v_min".into(), 0.91);
+        assert!(from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &ok).is_ok(), "a glitch under half the supply is held");
+        let mut missing = r.clone();
+        missing.remove("hold.B1_00.1.q_fall");
+        assert!(from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &missing).unwrap_err().contains("record hold.B1_00.1.q_fall missing"));
+    }
+
+    /// Input-pin energy is the supply's (VPWR and VPB) charge over the input
+    /// edge times VDD, delivered positive: a supply that takes charge back
+    /// while the input rises gives a negative rise_power.
+    #[test]
+    fn input_pin_energy_sign_and_size() {
+        let cell = crate::cells::find("nand2_1").unwrap();
+        let (n, g, mut r) = records(cell);
+        r.insert("hold.A_0.0.q_rise".into(), 1.5e-15);
+        r.insert("hold.A_0.0.q_rise_vpb".into(), 0.5e-15);
+        r.insert("hold.A_0.0.q_fall".into(), -1.5e-15);
+        r.insert("hold.A_0.0.q_fall_vpb".into(), -0.7e-15);
+        let c = from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &r).unwrap();
+        let p = c.input_power("A when !B").unwrap();
+        assert!((p.rise_power.values[0][0] - (-2.0e-15 * 1.8)).abs() < 1e-27);
+        assert!((p.fall_power.values[0][0] - (2.2e-15 * 1.8)).abs() < 1e-27);
+        assert_eq!(p.rise_power.index_2, vec![1e-15], "run at the grid's smallest load");
+    }
+}
