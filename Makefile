@@ -51,8 +51,9 @@ lib: validate
 # with every later run).
 samples: lib
 	mkdir -p samples
-	cp $(MERGED) samples/
-	cp $(VARIANT_LIB) samples/
+	for f in $(MERGED) $(VARIANT_LIB); do \
+	  { echo "/* samples/: $$(basename $$f) as \`make\` wrote it on $$(date -u +%F) with $$(ngspice -v 2>/dev/null | grep -m1 -o 'ngspice-[0-9]*') (irsmith predict, merge; \`make samples\` copied it here). */"; cat $$f; } > samples/$$(basename $$f); \
+	done
 	cp $(OUT)/reports/coverage.md reports/coverage.md
 
 coverage: lib
