@@ -136,6 +136,10 @@ impl Setup {
             if n.name != c.name {
                 return Err(format!("netlist of cell {}: .subckt is named {}, expected {}", c.name, n.name, c.name));
             }
+            // The deck wires the subcircuit by the description's pin order.
+            if n.ports.iter().map(|p| p.as_str()).ne(c.ports.iter().copied()) {
+                return Err(format!("netlist of cell {}: .subckt pins {:?} are not the description's pins in order {:?} ({})", c.name, n.ports, c.ports, c.source.display()));
+            }
             let (s, l) = crate::liberty::cell_grid(&lib, c.kit_name).map_err(|e| e.to_string())?;
             grids.insert(c.name.to_string(), Grid { slews: s, loads: l });
         }
@@ -159,6 +163,26 @@ pub fn models_for<'a>(kit: &Kit, corner: &str, netlists: impl Iterator<Item = &'
     }
     let devices = users.keys().cloned().collect();
     Models::subset(kit, corner, &devices, &|d| users.get(d).map(|u| u.join(", ")).unwrap_or_default())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A netlist whose pins are in another order than its description's is
+    /// an error naming both (the deck wires the subcircuit by position).
+    #[test]
+    fn pins_out_of_the_descriptions_order_are_an_error() {
+        let kit = Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+        let cell = crate::cells::find("nand2_1").unwrap();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let n = Netlist::read(&cell.netlist_path(root)).unwrap();
+        let mut swapped = n.clone();
+        swapped.ports.swap(0, 1);
+        let e = Setup::from_kit_netlists(kit.clone(), vec![cell], [(cell.name.to_string(), swapped)].into_iter().collect()).err().unwrap();
+        assert!(e.contains(".subckt pins") && e.contains("nand2_1.toml"), "{e}");
+        assert!(Setup::from_kit_netlists(kit, vec![cell], [(cell.name.to_string(), n)].into_iter().collect()).is_ok());
+    }
 }
 
 /// The tt conditions read from the kit's shipped header (tests and checks
