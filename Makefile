@@ -17,7 +17,7 @@ CELLS   := inv_4 nand2_1 nand3_1 o21ai_1 xnor2_1
 VARIANT_ARGS := --dvth-p 50mV --l-n 1.05
 VARIANT      := vtp50_vtn0_lp1_ln1p05_wp1_wn1
 VARIANT_DIR  := $(OUT)/lib-variants/$(VARIANT)
-VARIANT_LIB  := $(VARIANT_DIR)/irsmith_$(VARIANT).lib
+VARIANT_LIB  := $(VARIANT_DIR)/irsmith_tt_025C_1v80_$(VARIANT).lib
 
 .PHONY: all build characterise fit validate lib test unit signoff faults unmet clean samples coverage
 
@@ -43,7 +43,7 @@ lib: validate
 	$(RUN) predict
 	$(RUN) merge -o $(MERGED) $(addprefix $(OUT)/lib/,$(addsuffix .lib,$(CELLS)))
 	$(RUN) predict $(VARIANT_ARGS)
-	$(RUN) merge -o $(VARIANT_LIB) --name irsmith_$(VARIANT) $(addprefix $(VARIANT_DIR)/,$(addsuffix .lib,$(CELLS)))
+	$(RUN) merge -o $(VARIANT_LIB) --name irsmith_tt_025C_1v80_$(VARIANT) $(addprefix $(VARIANT_DIR)/,$(addsuffix .lib,$(CELLS)))
 	$(RUN) coverage -j $(JOBS)
 
 # Copy this run's merged libraries and compass into the committed samples/

@@ -31,8 +31,9 @@ pub struct Paths {
 }
 
 impl Paths {
-    /// Absolute paths (tools run in their own folders); `out` and `cache`
-    /// are created if absent.
+    /// Absolute paths (tools run in their own folders). Nothing is created
+    /// here: each step creates the folders it writes (write_atomic), and the
+    /// cache folder is made and probed by the pool before any job.
     pub fn new(root: &Path, out: &Path, cache: &Path) -> Paths {
         let abs = |p: &Path| -> PathBuf {
             if p.is_absolute() {

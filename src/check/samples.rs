@@ -24,11 +24,17 @@ pub const ABS_TOL: f64 = 1e-9;
 /// The variant of the committed variant sample, as `make` predicts it.
 pub const SAMPLE_VARIANT: &str = "vtp50_vtn0_lp1_ln1p05_wp1_wn1";
 
+/// The variant sample's file: the merged library named as the per-cell
+/// files are, irsmith_<corner>_<point> (the Makefile's VARIANT_LIB).
+pub fn sample_variant_lib() -> String {
+    format!("irsmith_{}_{SAMPLE_VARIANT}.lib", crate::predict::liberty_out::CORNER)
+}
+
 /// (committed sample under the root, the fresh file under the output folder).
 pub fn sample_pairs(paths: &Paths) -> Vec<(PathBuf, PathBuf)> {
     vec![
         (paths.root.join("samples").join(super::gates::MERGED_LIB), paths.lib_dir().join(super::gates::MERGED_LIB)),
-        (paths.root.join("samples").join(format!("irsmith_{SAMPLE_VARIANT}.lib")), paths.variant_lib_dir(SAMPLE_VARIANT).join(format!("irsmith_{SAMPLE_VARIANT}.lib"))),
+        (paths.root.join("samples").join(sample_variant_lib()), paths.variant_lib_dir(SAMPLE_VARIANT).join(sample_variant_lib())),
     ]
 }
 
@@ -160,6 +166,15 @@ mod tests {
         assert!(!diff(&LIB.replace(r#"related_pin : "A"; "#, "")).is_empty());
         assert!(!diff(&LIB.replace("0.400", "abc")).is_empty());
         assert!(!diff(&LIB.replace(r#"values ("0.100, 0.200", "0.300, 0.400")"#, r#"values ("0.100, 0.200")"#)).is_empty());
+    }
+
+    /// The Makefile writes the variant sample under the name the gate reads.
+    #[test]
+    fn the_makefile_writes_the_sample_the_gate_reads() {
+        let mk = std::fs::read_to_string(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("Makefile")).unwrap();
+        assert!(mk.contains(&format!("VARIANT      := {SAMPLE_VARIANT}\n")), "Makefile VARIANT");
+        assert!(mk.contains("VARIANT_LIB  := $(VARIANT_DIR)/irsmith_tt_025C_1v80_$(VARIANT).lib"));
+        assert_eq!(sample_variant_lib(), format!("irsmith_tt_025C_1v80_{SAMPLE_VARIANT}.lib"));
     }
 
     #[test]

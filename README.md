@@ -376,7 +376,7 @@ fails when the committed one differs from the fresh one.
 
 samples/ holds the merged nominal library (irsmith_tt_025C_1v80.lib) and the
 merged library of one variant point, `--dvth-p 50mV --l-n 1.05`
-(irsmith_vtp50_vtn0_lp1_ln1p05_wp1_wn1.lib), each with the comment block of
+(irsmith_tt_025C_1v80_vtp50_vtn0_lp1_ln1p05_wp1_wn1.lib, named as the per-cell files of a variant are), each with the comment block of
 the run that made it (model SHA-256, seeds, ngspice). The `samples` gate
 reads both and this run's, item by item: names, strings and group structure
 must be equal, and numbers within 1e-4 relative (plus 1e-9 in the file's
