@@ -92,6 +92,7 @@ checked.
 | SPEF and SDF | none is written, so none is read by OpenSTA (the timing groups carry `sdf_cond` for a later SDF) | CI |
 | surrogate playback | the fitted model (out/model.json) is read by neither tool and is not yet played back in ngspice against the transistor netlist | CI |
 | extracted netlists | only plain netlists; the 10 % kit median for extracted netlists is not attempted | CI |
+| versions of OpenSTA and Yosys | `.ci/run` prints them (OpenSTA 3.1.0, Yosys 0.69 here) but no gate refuses another release, as the ngspice check does for ngspice 45 | the developers' guide (a check that can't run fails) |
 | a cache that fills up mid-run | the cache folder is probed before every run (an unwritable one is an error), but a write that fails later in a run (a disk that fills) gives a warning per job and the run goes on uncached | the developers' guide (a check that can't run fails) |
 
 ## Figures met only in part
