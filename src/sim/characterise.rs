@@ -140,6 +140,12 @@ impl Setup {
             if n.ports.iter().map(|p| p.as_str()).ne(c.ports.iter().copied()) {
                 return Err(format!("netlist of cell {}: .subckt pins {:?} are not the description's pins in order {:?} ({})", c.name, n.ports, c.ports, c.source.display()));
             }
+            // Before anything is simulated: the netlist's switch-level output
+            // for every input vector is the described function's.
+            let wrong = crate::deck::switch::check_function(n, &c.inputs, c.output, &|v: &[bool]| c.eval(v));
+            if !wrong.is_empty() {
+                return Err(format!("netlist of cell {}: at switch level it is not the function {} of its description: {}", c.name, c.function, wrong.join("; ")));
+            }
             let (s, l) = crate::liberty::cell_grid(&lib, c.kit_name).map_err(|e| e.to_string())?;
             grids.insert(c.name.to_string(), Grid { slews: s, loads: l });
         }
@@ -181,7 +187,16 @@ mod tests {
         swapped.ports.swap(0, 1);
         let e = Setup::from_kit_netlists(kit.clone(), vec![cell], [(cell.name.to_string(), swapped)].into_iter().collect()).err().unwrap();
         assert!(e.contains(".subckt pins") && e.contains("nand2_1.toml"), "{e}");
-        assert!(Setup::from_kit_netlists(kit, vec![cell], [(cell.name.to_string(), n)].into_iter().collect()).is_ok());
+        assert!(Setup::from_kit_netlists(kit.clone(), vec![cell], [(cell.name.to_string(), n.clone())].into_iter().collect()).is_ok());
+        // The two PMOS gates swapped onto one input: Y = !(A & B) no more.
+        let mut wrong = n.clone();
+        for d in wrong.devices.iter_mut() {
+            if d.nodes[1] == "B" && d.kind == crate::deck::netlist::Kind::P {
+                d.nodes[1] = "A".into();
+            }
+        }
+        let e = Setup::from_kit_netlists(kit, vec![cell], [(cell.name.to_string(), wrong)].into_iter().collect()).err().unwrap();
+        assert!(e.contains("not the function (!A) | (!B)") && e.contains("A=1 B=0"), "{e}");
     }
 }
 
