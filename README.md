@@ -169,7 +169,10 @@ entry.
   input-pin power). The `netlists` gate compares each netlist with the kit
   cell's netlist (sizes; connectivity device by device up to internal node
   names) and checks its switch-level function against the description for
-  every input vector. Before a result is trusted, each arc's settled output
+  every input vector; `characterise` refuses, before any deck runs, a
+  netlist whose pins are not in the description's order or whose
+  switch-level function is not the described one. Before a result is
+  trusted, each arc's settled output
   after each input edge must be the function's level for its vector (an
   error names the cell, arc and grid point), and each holding vector's
   output must hold.
