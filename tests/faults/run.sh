@@ -22,13 +22,13 @@ WORK="$(mktemp -d /tmp/irsmith-faults.XXXXXX)"
 
 # Steps a copy runs before its gate, one word each: `nominal` and `train`
 # characterise that point set, `validate` runs with -j, any other word is
-# that irsmith command. REFIT re-characterises the copy and writes its
-# nominal Liberty. NOMINAL re-characterises only the nominal point (the
-# training results are the main job's): the Liberty written at the nominal
-# point is that characterised run itself, so a netlist fault shows in it
-# without a new training set (about 150 CPU-s for o21ai_1's held-out and
-# corner runs in `validate`, against about 900 for a new training set).
-REFIT="nominal train fit validate predict"
+# that irsmith command. NOMINAL re-characterises the copy's nominal point
+# (the training results are the main job's), fits, validates and writes its
+# nominal Liberty: the Liberty written at the nominal point is that
+# characterised run itself, so a netlist fault shows in it without a new
+# training set (`validate` runs the faulty cell's 24 held-out and corner
+# points: about 150 CPU-s for o21ai_1, against about 1000 for a new
+# training set of 145 points).
 NOMINAL="nominal fit validate predict"
 
 # patch | steps before the gate | gate | report text that must appear
@@ -40,7 +40,7 @@ FAULTS=(
   "power-swap.patch|validate|holdout|$LEFT nand2_1 arc A when B internal_power: worst error"
   "energy-unit.patch|validate|holdout|$LEFT inv_4 arc A internal_power: worst error"
   "nand2-nmos-length.patch||netlists|MISS nand2_1"
-  "nand2-nmos-length.patch|$REFIT|entries|miss: nand2_1 B cell_fall"
+  "nand2-nmos-length.patch|$NOMINAL|entries|miss: nand2_1 B cell_fall"
   "timing-sense.patch|validate|holdout|$LEFT inv_4 arc A timing: worst error 2.000e0 (allowed 0.000e0, ratio infinite)"
   "xnor2-power-swap.patch|validate|holdout|$LEFT xnor2_1 arc A when B internal_power: worst error"
   "o21ai1-nmos-length.patch||netlists|MISS o21ai_1"
@@ -80,7 +80,8 @@ step() {
 }
 
 caught=0; missed=0
-for row in "${FAULTS[@]}"; do
+for row_index in "${!FAULTS[@]}"; do
+  row="${FAULTS[$row_index]}"
   IFS='|' read -r patch pre gate expect <<<"$row"
   name="${patch%.patch}-$gate"
   src="$WORK/$name"
@@ -89,17 +90,22 @@ for row in "${FAULTS[@]}"; do
   if ! patch -s -p1 -d "$src" < "$ROOT/tests/faults/$patch"; then
     echo "  MISSED: the patch does not apply"; missed=$((missed+1)); continue
   fi
-  target="$WORK/target-$name"
-  cp -a "$BASE_TARGET" "$target"
-  rm -rf "$target"/release/irsmith "$target"/release/irsmith.d "$target"/release/libirsmith.* \
-    "$target"/release/deps/irsmith-* "$target"/release/deps/libirsmith-* \
-    "$target"/release/.fingerprint/irsmith-* "$target"/release/build/irsmith-*
+  # One build per patch: rows of the same patch (a copy with the same
+  # files) share its binary, built from the first row's copy.
+  target="$WORK/target-${patch%.patch}"
   bin="$target/release/irsmith"
-  if [ -e "$bin" ]; then
-    echo "  MISSED: could not clear the previous binary from $target"; missed=$((missed+1)); continue
-  fi
-  if ! CARGO_TARGET_DIR="$target" cargo build -q --release --locked -j "$JOBS" --manifest-path "$src/Cargo.toml" 2> "$WORK/$name.build" || [ ! -x "$bin" ]; then
-    echo "  MISSED: the faulty copy does not build"; tail -5 "$WORK/$name.build"; missed=$((missed+1)); continue
+  if [ ! -e "$target/.built" ]; then
+    cp -a "$BASE_TARGET" "$target"
+    rm -rf "$target"/release/irsmith "$target"/release/irsmith.d "$target"/release/libirsmith.* \
+      "$target"/release/deps/irsmith-* "$target"/release/deps/libirsmith-* \
+      "$target"/release/.fingerprint/irsmith-* "$target"/release/build/irsmith-*
+    if [ -e "$bin" ]; then
+      echo "  MISSED: could not clear the previous binary from $target"; missed=$((missed+1)); continue
+    fi
+    if ! CARGO_TARGET_DIR="$target" cargo build -q --release --locked -j "$JOBS" --manifest-path "$src/Cargo.toml" 2> "$WORK/$name.build" || [ ! -x "$bin" ]; then
+      echo "  MISSED: the faulty copy does not build"; tail -5 "$WORK/$name.build"; missed=$((missed+1)); continue
+    fi
+    touch "$target/.built"
   fi
   fout="$WORK/out-$name"
   mkdir -p "$fout"
@@ -124,8 +130,12 @@ for row in "${FAULTS[@]}"; do
     sed 's/^/    /' "$WORK/$name.gate" | head -40
     missed=$((missed+1))
   fi
-  # The copy's own target folder is not needed once its gate has run.
-  rm -rf "$target"
+  # The patch's target folder is not needed once its last row has run.
+  later=0
+  for r in "${FAULTS[@]:$((row_index+1))}"; do
+    [ "${r%%|*}" = "$patch" ] && later=1
+  done
+  [ "$later" = 1 ] || rm -rf "$target"
 done
 echo "faults: $caught passed, $missed failed (logs in $WORK)"
 [ "$missed" -eq 0 ]
