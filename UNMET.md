@@ -52,9 +52,12 @@ check finds them inside. Not a gate of CI: a random draw is a score.
 The kit gate judges each table class of each cell against the
 specification's kit medians (25 % delay, 40 % power, plain netlists); a wider
 bound stands only with a measured reason (SPEC.md, "A wider kit bound for
-cell_rise"). A class that misses even that is listed here by cell and class
-with its measured median (the gate reads this table); the pooled medians per
-cell are the gate's verdict and pass.
+cell_rise", and for a cell's pooled delay median "A wider kit bound for the
+pooled delay median"). A class that misses even that is listed here by cell
+and class with its measured median (the gate reads this table); the pooled
+medians per cell are the gate's verdict and pass (xnor2_1's delay and
+transition median, 25.2 %, under the wider pooled bound of 26 %, its hvt
+copy at 13.0 %).
 
 | cell | class | median error | bound |
 |---|---|---|---|
@@ -101,5 +104,7 @@ checked.
 |---|---|---|
 | L up to +-10 % (item 3) | L ratio 1.00 to 1.10 | the kit has no model bin below L = 0.15 um, where our cells are drawn; a deck at 0.135 um stops with "could not find a valid modelname" (tests/l_below_bin.rs) |
 | beta_ij caught at +-3-level corners (Proof) | met as the specification means it if its "+-3-level corners" are the corners of a three-level design, the ends of the range: the negated beta_12 is caught at the four +-1 coded corners of the dVth P x dVth N pair (+-100 mV) | the coded range has no level beyond +-1 |
-| each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) | the energy drawn through VPB per edge, which `irsmith fit` reports and the README quotes (at most 1.00 fJ, nand3_1), comes from the cell decks alone; no independent deck measures it yet |
-| rise/fall capacitance swap | caught for a factor of 2; a separable pair's swap is caught in the entries gate's unit test | rise_capacitance and fall_capacitance of our cells differ by at most 2.2 % (nand3_1 C, on the kit-netlist decks), under twice the check's 2 % tolerance, so a swap of the two is not sure to be caught on our cells |
+| each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) | the energy drawn through VPB per edge, which `irsmith fit` reports and the README quotes (at most 2.22 fJ, o21ai_1), comes from the cell decks alone; no independent deck measures it yet |
+| rise/fall capacitance swap | caught for a factor of 2; a separable pair's swap is caught in the entries gate's unit test | rise_capacitance and fall_capacitance of our cells differ by at most 2.2 % (nand3_1 C, on the kit-netlist decks), under twice the check's 2 % tolerance, so a swap of the two is not sure to be caught on our cells; two xnor2_1 timing pairs are also close (cell_rise and cell_fall of A when B at (0,6), the transitions of B when A at (3,3)) |
+| a positive-unate arc on the timed path | the path gate times an xnor2_1 arc and an o21ai_1 arc against ngspice | on the mapped sign-off design the xnor2_1 arc on the timed path is the negative-unate one (B when !A); a positive-unate arc is timed against OpenSTA only in the path gate's unit tests, not against ngspice |
+| input-pin power at the fastest slew | within the held-out and entries tolerances | the cell deck's time step puts nand3_1 A when B&!C rising at -1.191 fJ where a 0.2 ps fixed-step run converges on -1.150 fJ (3.6 %, inside the entries gate's 0.05 fJ; found by the entries gate's work, not corrected) |
