@@ -161,12 +161,28 @@ records equal for all six variables.
 ## Planted faults (tests/faults/run.sh)
 
 Each caught by a value outside its tolerance, the gate's report naming it
-(FAULTS_RUN). The faults judged by the held-out and corner gates run
+(`JOBS=5 OUT=out CACHE=cache bash tests/faults/run.sh` in /work/main on 2026-12-18 against the outputs of the run above: `faults: 11 passed, 0 failed`). The faults judged by the held-out and corner gates run
 `validate` with the faulty copy first: the verdicts leave the missed entries
 out, and the gate fails on each missed entry that UNMET.md does not list,
 with its error.
 
-FAULTS_TABLE
+| fault | gate | caught at |
+|---|---|---|
+| beta_12 (dVth P x dVth N) negated | corners | nand2_1 arc B when A timing: cell_rise (6,0) at corner-01, 18.3 ps against 2.56 ps allowed (7.2 x) |
+| L left out of the cache key | cache | x3 (L ratio P 1.10): 586 of 688 records differ between the cached and the fresh run |
+| W left out of the cache key | cache | x5 (W ratio P 1.10): 590 of 688 records differ |
+| rise_power / fall_power swapped on nand2_1 A when B | holdout | nand2_1 arc A when B internal_power: fall_power (6,4) at hold-09, 49.1 x the limit |
+| rise_power / fall_power swapped on xnor2_1 A when B (the specification's form) | holdout | xnor2_1 arc A when B internal_power: fall_power (6,5) at hold-09, 80.0 x the limit (1896 of 1960 items past it) |
+| energy written in fJ under a pJ header | holdout | inv_4 arc A internal_power: 20434 x the limit |
+| nand2_1 NMOS X2 length doubled | netlists | X2 L = 0.30 um has no kit device of that size, nor of that connectivity |
+| the same, its nominal point re-characterised | entries | nand2_1 B cell_fall, arc B when A, (0,0): 25.41 ps written against 19.41 ps on the kit's netlist (tolerance 0.2 ps) |
+| o21ai_1 NMOS X2 (gate A1) length doubled (the specification's form) | netlists | X2 L = 0.30 um has no kit device of that size, nor of that connectivity |
+| the same, its nominal point re-characterised | entries | o21ai_1 A1 cell_fall, arc A1 when !A2&B1, (0,0): 35.79 ps written against 27.10 ps on the kit's netlist (tolerance 0.27 ps) |
+| timing_sense written the other way | holdout | inv_4 arc A timing: timing_sense +1 against the simulated -1 |
+
+The two netlist faults re-characterise only the nominal point of the copy
+(the training results are the main job's): the Liberty of the nominal point
+is that run itself, so the fault shows there without a new training set.
 
 ## CI time
 
