@@ -28,7 +28,7 @@ the planted faults (`tests/faults/run.sh`) and prints UNMET.md.
 Needs, for `make` and `make test` (each is run, none is optional):
 
 - Rust stable with `cargo` (crates: rayon, nalgebra, clap, nom; also sha2,
-  serde and serde_json);
+  serde, serde_json and toml, the last for the cell descriptions);
 - ngspice release 45: `ngspice` on PATH, or the binary named by the
   environment variable `IRSMITH_NGSPICE`. Another release is refused with
   an error naming the release it reports;
