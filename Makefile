@@ -11,7 +11,8 @@ CACHE   ?= cache
 IRSMITH := target/release/irsmith
 RUN     := $(IRSMITH) --out $(OUT) --cache $(CACHE)
 MERGED  := $(OUT)/lib/irsmith_tt_025C_1v80.lib
-CELLS   := inv_4 nand2_1 nand3_1 o21ai_1 xnor2_1
+# Every cell described under cells/ (a <cell>.toml beside its netlist).
+CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 # The variant point of the committed variant sample (samples/), in physical
 # terms, and the folder name `predict` gives it.
 VARIANT_ARGS := --dvth-p 50mV --l-n 1.05
