@@ -56,9 +56,10 @@ copy_project() {
 }
 
 # One build of the unpatched project gives the dependencies every copy
-# starts from. Each copy then builds in a target folder of its own with no
-# irsmith artifact in it, so its binary is built from that copy even when
-# its patch touches no Rust file (a netlist, a deck).
+# starts from, and the binary of the patches that touch only cells/. Every
+# other patch builds once, in a target folder of its own with no irsmith
+# artifact in it, so its binary is built from its copy even when the patch
+# touches no Rust file (a deck is compiled in).
 # The project's own release build, when there is one, seeds it: the crates
 # it depends on are the same (Cargo.lock), so only irsmith is compiled again.
 BASE_TARGET="$WORK/target-base"
@@ -91,10 +92,16 @@ for row_index in "${!FAULTS[@]}"; do
     echo "  MISSED: the patch does not apply"; missed=$((missed+1)); continue
   fi
   # One build per patch: rows of the same patch (a copy with the same
-  # files) share its binary, built from the first row's copy.
+  # files) share its binary, built from the first row's copy. A patch that
+  # touches only cells/ (netlists and descriptions, read at run time, never
+  # compiled in) runs the unpatched build: its binary would be the same.
   target="$WORK/target-${patch%.patch}"
   bin="$target/release/irsmith"
-  if [ ! -e "$target/.built" ]; then
+  touched="$(grep '^+++ ' "$ROOT/tests/faults/$patch" | awk '{print $2}' | sed 's#^b/##')"
+  if [ -n "$touched" ] && ! grep -qv '^cells/' <<<"$touched"; then
+    bin="$BASE_TARGET/release/irsmith"
+    [ -x "$bin" ] || { echo "  MISSED: no unpatched build to run"; missed=$((missed+1)); continue; }
+  elif [ ! -e "$target/.built" ]; then
     cp -a "$BASE_TARGET" "$target"
     rm -rf "$target"/release/irsmith "$target"/release/irsmith.d "$target"/release/libirsmith.* \
       "$target"/release/deps/irsmith-* "$target"/release/deps/libirsmith-* \
