@@ -93,6 +93,9 @@ fn wider_kit_bounds_match_spec_md() {
     for (class, _) in KIT_WIDER {
         assert!(text.contains(&format!("## A wider kit bound for {class}")), "SPEC.md gives no reason for the wider bound of {class}");
     }
+    assert!(text.contains("## A wider kit bound for the pooled delay median"), "SPEC.md gives no reason for the wider pooled bound");
+    // At most twice the specification's figure, and above it.
+    assert!(KIT_WIDER_POOLED_DELAY > KIT_DELAY_MEDIAN && KIT_WIDER_POOLED_DELAY <= 2.0 * KIT_DELAY_MEDIAN);
 }
 
 /// The row removed, its value garbled or changed, or a row the code does

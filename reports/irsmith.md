@@ -20,17 +20,18 @@ out/reports/.
 
 | cell | arcs (sensitising vectors) | holding vectors (input-pin power) | leakage states | ngspice CPU a run |
 |---|---|---|---|---|
-| inv_4 | 1 | 0 | 2 | 1.1 s |
-| nand2_1 | 2 | 2 | 4 | 1.7 s |
-| nand3_1 | 3 | 9 | 8 | 4.4 s |
-| o21ai_1 | 5 (A1, A2, and B1 under A1,A2 = 01, 10, 11) | 7 | 8 | 5.8 s |
-| xnor2_1 | 4 (per input one negative-, one positive-unate) | 0 | 4 | 7.3 s |
+| inv_4 | 1 | 0 | 2 | 1.3 s |
+| nand2_1 | 2 | 2 | 4 | 2.0 s |
+| nand3_1 | 3 | 9 | 8 | 4.7 s |
+| o21ai_1 | 5 (A1, A2, and B1 under A1,A2 = 01, 10, 11) | 7 | 8 | 6.7 s |
+| xnor2_1 | 4 (per input one negative-, one positive-unate) | 0 | 4 | 8.2 s |
 
 A run is one cell at one design point: every leakage state by operating
 point, every arc over the 7x7 grid, every holding vector over the 7 slews.
-CPU: user time of `irsmith characterise --set nominal --cells <cell> -j 1`
-with an empty cache, 2026-12-17, on this machine while other jobs ran (load
-about 8 on 8 cores), so an upper figure. `make` runs 850 decks: 5 nominal,
+CPU: user + system time of `taskset -c 5 irsmith characterise --set
+nominal --cells <cell> -j 1` with an empty cache, 2026-12-18, on this
+machine (load about 3.6 on 8 cores): 22.8 s for the five cells at one
+point. `make` runs 850 decks: 5 nominal,
 725 training (145 points), 100 held-out, 20 at the dVth pair corners.
 
 ## Held-out accuracy (20 points, predicted Liberty written and read back)
@@ -186,7 +187,20 @@ is that run itself, so the fault shows there without a new training set.
 
 ## CI time
 
-CI_TIME
+`HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a
+fresh clone (2 cores, JOBS=2: build, `cargo test`, `make` with an empty
+cache, every gate, the planted faults, UNMET.md), on this machine:
+
+| HEAD | wall | user + system CPU | of which `characterise --set train` (725 decks) | result |
+|---|---|---|---|---|
+| dee1dd7 (2026-12-18) | 2986 s (49.8 min) | 5160 s + 519 s | 1673 s wall | 356 unit tests and the integration tests pass, `signoff: 12 passed, 0 failed`, `faults: 11 passed, 0 failed`, exit 0 |
+| CI2_HEAD | CI2_WALL | CI2_CPU | CI2_TRAIN | CI2_RESULT |
+
+The training set is two thirds of the time: 145 points of five cells, 22.8
+CPU-s a point (the table above). The later HEAD builds each fault patch
+once (rows of one patch share it) and runs the patches that touch only
+cells/ on the unpatched build, and its nand2_1 length fault re-characterises
+the nominal point only (the first run re-trained nand2_1 for it).
 
 ## The kit model subset: ngspice CPU time (the previous run, three cells)
 
