@@ -194,7 +194,7 @@ cache, every gate, the planted faults, UNMET.md), on this machine:
 | HEAD | wall | user + system CPU | of which `characterise --set train` (725 decks) | result |
 |---|---|---|---|---|
 | dee1dd7 (2026-12-18) | 2986 s (49.8 min) | 5160 s + 519 s | 1673 s wall | 356 unit tests and the integration tests pass, `signoff: 12 passed, 0 failed`, `faults: 11 passed, 0 failed`, exit 0 |
-| CI2_HEAD | CI2_WALL | CI2_CPU | CI2_TRAIN | CI2_RESULT |
+| 23805d4 (2026-12-18) | 2879 s (48.0 min) | 4958 s + 488 s | 1706 s wall | 362 unit tests and the integration tests pass, `signoff: 12 passed, 0 failed`, `faults: 11 passed, 0 failed`, exit 0 |
 
 The training set is two thirds of the time: 145 points of five cells, 22.8
 CPU-s a point (the table above). The later HEAD builds each fault patch
