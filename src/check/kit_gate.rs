@@ -302,7 +302,7 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     if !pooled_misses.is_empty() {
         let _ = writeln!(report, "cells whose pooled median misses the specification's figure (a pooled median is not excused by UNMET.md): {}", pooled_misses.join(", "));
     }
-    Ok(Outcome { gate: "kit".into(), pass: pooled_pass(&pooled_verdicts) && !rows.is_empty() && rows.iter().all(|r| r.verdict.ok()), report })
+    Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled_verdicts, &rows), report })
 }
 
 /// Whether the pooled delay median's wider bound `w` stands on a run whose
@@ -333,10 +333,10 @@ pub fn pooled_pass(v: &[(String, ClassVerdict, bool)]) -> bool {
     !v.is_empty() && v.iter().all(|(_, d, p)| d.ok() && *p)
 }
 
-/// The gate: every cell's pooled medians within the specification's
-/// figures, and no class verdict a plain MISS.
-pub fn kit_pass(pooled: &[(String, f64, f64)], rows: &[ClassRow]) -> bool {
-    kit_cells_pass(pooled) && !rows.is_empty() && rows.iter().all(|r| r.verdict.ok())
+/// The gate: every cell's pooled verdicts ok (pooled_pass), at least one
+/// class compared, and no class verdict a plain MISS.
+pub fn kit_pass(pooled: &[(String, ClassVerdict, bool)], rows: &[ClassRow]) -> bool {
+    pooled_pass(pooled) && !rows.is_empty() && rows.iter().all(|r| r.verdict.ok())
 }
 
 /// Characterise the hvt copies of `defs` at the nominal point. Returns the
@@ -371,10 +371,6 @@ pub fn kit_verdict(delay_median: f64, power_median: f64) -> (bool, bool) {
     (delay_median <= KIT_DELAY_MEDIAN, power_median <= KIT_POWER_MEDIAN)
 }
 
-/// The pooled verdict over several cells: every cell within both limits.
-pub fn kit_cells_pass(medians: &[(String, f64, f64)]) -> bool {
-    !medians.is_empty() && medians.iter().all(|(_, d, p)| kit_verdict(*d, *p) == (true, true))
-}
 
 /// The kit's table of class `class` for our arc `label`. The kit writes
 /// one timing group per related pin and sense and one internal_power group
@@ -753,18 +749,24 @@ mod tests {
     use super::*;
     use crate::check::accuracy::fixtures::{header, synthetic, synthetic_cell};
 
+    /// A cell's pooled verdicts from its medians, with no wider pooled
+    /// bound standing (the strict figures).
+    fn pooled(cell: &str, delay: f64, power: f64) -> (String, ClassVerdict, bool) {
+        (cell.to_string(), pooled_delay_verdict(delay, 1.0, false), kit_verdict(delay, power).1)
+    }
+
     #[test]
     fn kit_gate_fails_when_one_cell_misses_one_term() {
-        let ok = |c: &str| (c.to_string(), 0.2, 0.3);
-        assert!(kit_cells_pass(&[ok("a"), ok("b"), ok("c")]));
+        let ok = |c: &str| pooled(c, 0.2, 0.3);
+        assert!(pooled_pass(&[ok("a"), ok("b"), ok("c")]));
         for (d, p) in [(0.2501, 0.3), (0.2, 0.4001)] {
             for k in 0..3 {
                 let mut v = vec![ok("a"), ok("b"), ok("c")];
-                v[k] = ("x".into(), d, p);
-                assert!(!kit_cells_pass(&v), "cell {k} with medians {d} {p}");
+                v[k] = pooled("x", d, p);
+                assert!(!pooled_pass(&v), "cell {k} with medians {d} {p}");
             }
         }
-        assert!(!kit_cells_pass(&[]), "no cell compared is not a pass");
+        assert!(!pooled_pass(&[]), "no cell compared is not a pass");
     }
 
     /// The pooled delay median: just inside and just past 25 %, and past it
@@ -894,7 +896,7 @@ mod tests {
         let classes: Vec<&str> = KIT_CLASSES.to_vec();
         let good = || -> Vec<ClassRow> { ["a", "b", "c"].iter().flat_map(|cell| classes.iter().filter(move |c| *cell != "c" || !INPUT_POWER_CLASSES.contains(c)).map(move |c| row(cell, c, 0.5 * spec_bound(c), 0.1, false))).collect() };
         assert_eq!(good().len(), 8 + 8 + 6);
-        let pooled: Vec<(String, f64, f64)> = ["a", "b", "c"].iter().map(|c| (c.to_string(), 0.2, 0.3)).collect();
+        let pooled: Vec<(String, ClassVerdict, bool)> = ["a", "b", "c"].iter().map(|c| pooled(c, 0.2, 0.3)).collect();
         assert!(kit_pass(&pooled, &good()));
         assert!(!kit_pass(&pooled, &[]), "no class compared is not a pass");
         for k in 0..good().len() {
@@ -919,7 +921,7 @@ mod tests {
         }
         // The pooled verdict still fails the gate with every class passing.
         let mut p = pooled.clone();
-        p[1].1 = 0.2501;
+        p[1] = super::tests::pooled("b", 0.2501, 0.3);
         assert!(!kit_pass(&p, &good()));
     }
 
