@@ -44,7 +44,7 @@ fn write_verdicts(out: &Path) {
             SetRuns { set: s.to_string(), points, direct }
         })
         .collect();
-    let v = judge_sets(&models, &sha, &header, Path::new(env!("CARGO_MANIFEST_DIR")), &out.join("check/validate"), &sets).unwrap();
+    let v = judge_sets(&models, &sha, &header, &out.join("check/validate"), &sets).unwrap();
     assert!(v.verdicts.iter().all(|e| e.pass), "an exact quadratic must pass every entry");
     std::fs::write(out.join("verdicts.json"), serde_json::to_string(&v).unwrap()).unwrap();
 }

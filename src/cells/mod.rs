@@ -100,7 +100,12 @@ pub fn sdf_cond_of(sides: &[(&str, bool)]) -> Option<String> {
 /// The name an arc or holding vector goes by in verdicts, reports and
 /// model files: "B1" alone, or "B1 when A1&!A2".
 pub fn label_of(pin: &str, sides: &[(&str, bool)]) -> String {
-    match when_of(sides) {
+    label_with_when(pin, &when_of(sides))
+}
+
+/// The same name from a pin and its `when` (as results and models keep it).
+pub fn label_with_when(pin: &str, when: &Option<String>) -> String {
+    match when {
         None => pin.to_string(),
         Some(w) => format!("{pin} when {w}"),
     }

@@ -116,12 +116,11 @@ pub fn simulated_sense(a: &crate::sim::result::ArcResult, vdd: f64) -> f64 {
 /// return the typed cell: comparisons see what a tool would read. A cell
 /// whose pin capacitance is left out is not written at all (see
 /// check::entry), so asking for it is an error.
-pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty::Header, root: &Path, dir: &Path, ex: &[Exclusion]) -> Result<Cell, String> {
+pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty::Header, dir: &Path, ex: &[Exclusion]) -> Result<Cell, String> {
     let def = cells::find(&model.cell).ok_or_else(|| format!("unknown cell {}", model.cell))?;
     if cell_left_out(ex, def.name) {
         return Err(format!("cell {} is left out of the written library (a pin capacitance misses): no Liberty to read", def.name));
     }
-    let _ = root;
     let r = model.predict(x);
     // A copy to read back and compare, not a written library: no area.
     let lib = liberty_out::cell_library(&format!("irsmith_{}", def.name), def, &r, header, None, ex);
@@ -207,8 +206,8 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
             // nothing is left out there.
             let ex = if r.point == crate::point::Coded::NOMINAL { Vec::new() } else { cell_ex.clone() };
             let dir = paths.out.join("check").join(set).join(format!("{}-{k:02}", def.name));
-            let written = if cell_left_out(&ex, def.name) { None } else { Some(written_cell(m, &r.point, &header, &paths.root, &dir, &ex)?) };
-            let full = if ex.is_empty() { None } else { Some(written_cell(m, &r.point, &header, &paths.root, &dir.join("nothing-left-out"), &[])?) };
+            let written = if cell_left_out(&ex, def.name) { None } else { Some(written_cell(m, &r.point, &header, &dir, &ex)?) };
+            let full = if ex.is_empty() { None } else { Some(written_cell(m, &r.point, &header, &dir.join("nothing-left-out"), &[])?) };
             for e in &entries {
                 let is_out = written.is_none() || ex.iter().any(|x| x.entry == *e);
                 if is_out {
@@ -446,7 +445,7 @@ pub(crate) mod fixtures {
             sets.push(SetRuns { set: s.to_string(), points, direct });
         }
         if !models.is_empty() {
-            let v = judge_sets(models, &hash, &header(), &root, &dir.join("work"), &sets).unwrap();
+            let v = judge_sets(models, &hash, &header(), &dir.join("work"), &sets).unwrap();
             flow::write_atomic(&crate::check::verdicts::verdicts_path(&paths), &serde_json::to_string(&v).unwrap()).unwrap();
         } else {
             let mut v = crate::check::verdicts::tests::verdicts_for(&[], &hash, &[]);

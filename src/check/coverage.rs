@@ -157,7 +157,7 @@ pub fn coverage(paths: &Paths, kit: &Kit, jobs: usize) -> Result<String, String>
     let (hvt, _) = hvt_nominal(paths, kit, &defs, jobs)?;
     let mut measured = Vec::new();
     for (m, def) in models.iter().zip(&defs) {
-        let ours = super::accuracy::written_cell(m, &crate::point::Coded::NOMINAL, &kit_header, &paths.root, &dir, &[])?;
+        let ours = super::accuracy::written_cell(m, &crate::point::Coded::NOMINAL, &kit_header, &dir, &[])?;
         let theirs = liberty::read_cell(&kit_lib, &kit_header, def.kit_name).map_err(|e| e.to_string())?;
         let r = hvt.iter().find(|r| r.cell == m.cell).ok_or_else(|| format!("no hvt run of cell {}", m.cell))?;
         let hvt_cell = written_result(def, r, &kit_header, &dir.join("hvt"))?;

@@ -70,7 +70,7 @@ use crate::point::Coded;
 use crate::sim::characterise::Setup;
 use crate::sim::ngspice::JobLabel;
 use crate::sim::pool::{Job, Pool};
-use crate::sim::result::{label_from, CellResult};
+use crate::sim::result::CellResult;
 use crate::sim::Records;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -183,7 +183,7 @@ pub struct Item {
 impl Item {
     /// The arc or holding vector ("B1 when A1&!A2"), or the pin alone.
     pub fn label(&self) -> String {
-        label_from(&self.pin, &self.when)
+        crate::cells::label_with_when(&self.pin, &self.when)
     }
 }
 
@@ -1109,7 +1109,7 @@ impl Finding {
     /// The arc or holding vector ("B1 when A1&!A2"), the pin, the leakage
     /// state, or empty for a cell attribute.
     pub fn label(&self) -> String {
-        label_from(&self.pin, &self.when)
+        crate::cells::label_with_when(&self.pin, &self.when)
     }
 
     /// Where the item sits: "grid point (i,j)", "slew point i" for an
@@ -1231,7 +1231,7 @@ pub struct Separation {
 
 impl Separation {
     pub fn label(&self) -> String {
-        label_from(&self.pin, &self.when)
+        crate::cells::label_with_when(&self.pin, &self.when)
     }
 }
 

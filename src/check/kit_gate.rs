@@ -198,7 +198,7 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
         let dir = paths.out.join("check").join("kit");
         // The nominal library is the characterised run: nothing left out.
         let ex: Vec<Exclusion> = Vec::new();
-        let ours = written_cell(m, &crate::point::Coded::NOMINAL, &kit_header, &paths.root, &dir, &ex)?;
+        let ours = written_cell(m, &crate::point::Coded::NOMINAL, &kit_header, &dir, &ex)?;
         let theirs = liberty::read_cell(&kit_lib, &kit_header, def.kit_name).map_err(|e| e.to_string())?;
         let r = hvt.iter().find(|r| r.cell == m.cell).ok_or_else(|| format!("no hvt run of cell {}", m.cell))?;
         let hvt_cell = written_result(def, r, &kit_header, &dir.join("hvt"))?;

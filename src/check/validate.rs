@@ -85,10 +85,6 @@ pub fn same_grid(written: &Table, direct: &Table, what: &str) -> Result<(), Stri
     Ok(())
 }
 
-fn normalise_when(w: &str) -> String {
-    w.replace(' ', "").replace('*', "&")
-}
-
 /// Timing sense as a number: -1 negative_unate, +1 positive_unate, 0
 /// non_unate; from the Liberty, and from the direct run's settled output
 /// levels.
@@ -154,7 +150,7 @@ pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, entry: &Entry
             let lp = lib
                 .leakage_power
                 .iter()
-                .find(|g| g.when.as_deref().map(normalise_when) == Some(normalise_when(when)))
+                .find(|g| super::accuracy::same_when(g.when.as_deref(), Some(when)))
                 .ok_or_else(|| format!("cell {}: no leakage_power for when \"{when}\"", def.name))?;
             // Leakage power over VDD: the current the state draws.
             out.push(Judged { class: "leakage", table: "leakage_power", grid: None, index: None, item: Item::new(format!("{tag} {} leakage when {when}", def.name), lp.value / direct.vdd, l.current) });
@@ -232,7 +228,7 @@ pub struct SetRuns {
 /// predicted Liberty of each (cell, point) is written under `work` with
 /// nothing left out and read back. An entry with no judged item, or a
 /// non-finite value, is an error.
-pub fn judge_sets(models: &[CellModel], model_sha256: &str, header: &liberty::Header, root: &Path, work: &Path, sets: &[SetRuns]) -> Result<VerdictsFile, String> {
+pub fn judge_sets(models: &[CellModel], model_sha256: &str, header: &liberty::Header, work: &Path, sets: &[SetRuns]) -> Result<VerdictsFile, String> {
     if models.is_empty() {
         return Err("model.json holds no cell: nothing to validate".into());
     }
@@ -254,7 +250,7 @@ pub fn judge_sets(models: &[CellModel], model_sha256: &str, header: &liberty::He
             for (k, (np, pref)) in s.points.iter().zip(&sp.points).enumerate() {
                 let r = s.direct.iter().find(|r| r.cell == m.cell && crate::doe::same_point(&r.point, &np.point)).expect("checked above");
                 let dir = work.join(&s.set).join(format!("{}-{k:02}", m.cell));
-                let cell = written_cell(m, &np.point, header, root, &dir, &[])?;
+                let cell = written_cell(m, &np.point, header, &dir, &[])?;
                 for (e, slot) in entries.iter().zip(judged.iter_mut()) {
                     for j in entry_items(def, &cell, r, e, &format!("{} {}", s.set, np.name))? {
                         slot.push((j, pref));
@@ -308,7 +304,7 @@ pub fn validate(paths: &Paths, kit: &str, jobs: usize) -> Result<(VerdictsFile, 
         lines.push(line);
         sets.push(SetRuns { set: s.to_string(), points: flow::point_set(s)?, direct: flow::read_results(&paths.results(s))? });
     }
-    let v = judge_sets(&models, &hash, &header, &paths.root, &paths.out.join("check").join("validate"), &sets)?;
+    let v = judge_sets(&models, &hash, &header, &paths.out.join("check").join("validate"), &sets)?;
     let text = serde_json::to_string_pretty(&v).map_err(|e| format!("cannot write the verdicts: {e}"))?;
     flow::write_atomic(&verdicts_path(paths), &text)?;
     Ok((v, lines))
@@ -340,9 +336,8 @@ mod tests {
     fn every_entry_gets_a_verdict_and_one_item_past_its_limit_misses_alone() {
         let m = models();
         let w = work("one");
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let mut sets = sets_from(&m);
-        let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
+        let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
         v.check(&m, "h").unwrap();
         // Per cell: its leakage states, the timing and internal_power of every
         // arc, every pin's capacitance, and the input-pin power of every
@@ -359,7 +354,7 @@ mod tests {
         let v0 = t.values[0][0];
         assert!(0.05 * v0.abs() < 2e-12, "the absolute term rules at (0,0)");
         t.values[0][0] = v0 - 2.02e-12;
-        let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
+        let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
         let missed: Vec<String> = v.missed().iter().map(|x| format!("{} {}", x.cell, x.entry)).collect();
         assert_eq!(missed, vec!["nand3_1 arc B when A&C timing".to_string()]);
         let x = verdict(&v, "nand3_1", "arc B when A&C timing");
@@ -368,7 +363,7 @@ mod tests {
         let c2 = sets[1].points[2].point;
         let r = sets[1].direct.iter_mut().find(|r| r.cell == "nand3_1" && crate::doe::same_point(&r.point, &c2)).unwrap();
         r.arcs[1].cell_fall.values[0][0] = v0 - 1.98e-12;
-        let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
+        let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
         assert!(v.missed().is_empty());
         let _ = std::fs::remove_dir_all(&w);
     }
@@ -378,14 +373,13 @@ mod tests {
     fn the_verdict_is_the_worst_item_in_either_order() {
         let m = models();
         let w = work("order");
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         for (hold, corner) in [(1.5e-12, 0.5e-12), (0.5e-12, 1.5e-12)] {
             let mut sets = sets_from(&m);
             for (s, d) in [(0usize, hold), (1usize, corner)] {
                 let r = sets[s].direct.iter_mut().find(|r| r.cell == "inv_4").unwrap();
                 r.arcs[0].cell_rise.values[0][0] += d;
             }
-            let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
+            let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
             let x = verdict(&v, "inv_4", "arc A timing");
             assert_eq!(x.point.set, if hold > corner { "holdout" } else { "corners" });
             assert!((x.worst_error - 1.5e-12).abs() < 1e-17, "{}", x.worst_error);
@@ -402,29 +396,28 @@ mod tests {
     fn a_sense_mismatch_and_bad_inputs_are_never_a_pass() {
         let m = models();
         let w = work("bad");
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let mut sets = sets_from(&m);
         let r = sets[0].direct.iter_mut().find(|r| r.cell == "nand2_1").unwrap();
         r.arcs[0].out_after_input_rise = 1.8;
         r.arcs[0].out_after_input_fall = 0.0;
-        let v = judge_sets(&m, "h", &header(), root, &w, &sets).unwrap();
+        let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
         let x = verdict(&v, "nand2_1", "arc A when B timing");
         assert!(!x.pass && x.ratio.is_infinite() && x.table == "timing_sense");
         assert_eq!(v.missed().len(), 1);
         // A non-finite direct value.
         let mut s2 = sets_from(&m);
         s2[1].direct[0].leakage[0].current = f64::NAN;
-        assert!(judge_sets(&m, "h", &header(), root, &w, &s2).is_err());
+        assert!(judge_sets(&m, "h", &header(), &w, &s2).is_err());
         // A direct run missing a leakage state: that entry has nothing to judge.
         let mut s2 = sets_from(&m);
         s2[0].direct[0].leakage.pop();
-        assert!(judge_sets(&m, "h", &header(), root, &w, &s2).is_err());
+        assert!(judge_sets(&m, "h", &header(), &w, &s2).is_err());
         // A missing point, an extra cell, no model.
         let mut s2 = sets_from(&m);
         s2[1].direct.pop();
-        assert!(judge_sets(&m, "h", &header(), root, &w, &s2).is_err());
-        assert!(judge_sets(&m[..1], "h", &header(), root, &w, &sets_from(&m)).is_err());
-        assert!(judge_sets(&[], "h", &header(), root, &w, &[]).is_err());
+        assert!(judge_sets(&m, "h", &header(), &w, &s2).is_err());
+        assert!(judge_sets(&m[..1], "h", &header(), &w, &sets_from(&m)).is_err());
+        assert!(judge_sets(&[], "h", &header(), &w, &[]).is_err());
         let _ = std::fs::remove_dir_all(&w);
     }
 

@@ -181,11 +181,6 @@ fn table(kind: &str, tmpl: &str, t: &Table, h: &Header, value_scale: f64) -> Gro
     g
 }
 
-/// Unateness of `pin` over all its side vectors, from the cell's function.
-pub fn timing_sense(cell: &CellDef, pin: &str) -> &'static str {
-    cell.timing_sense(pin)
-}
-
 /// The greatest load the tables were characterised at (F): the output's
 /// max_capacitance, so no tool reads past the grid.
 pub fn max_load(r: &CellResult) -> Option<f64> {
@@ -309,7 +304,7 @@ mod tests {
         for c in crate::cells::all() {
             for p in &c.inputs {
                 let want = if c.name == "xnor2_1" { "non_unate" } else { "negative_unate" };
-                assert_eq!(timing_sense(c, p), want, "{} {p}", c.name);
+                assert_eq!(c.timing_sense(p), want, "{} {p}", c.name);
             }
         }
     }

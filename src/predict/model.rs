@@ -86,13 +86,13 @@ pub struct InputPowerModel {
 
 impl ArcModel {
     pub fn label(&self) -> String {
-        crate::sim::result::label_from(&self.pin, &self.when)
+        crate::cells::label_with_when(&self.pin, &self.when)
     }
 }
 
 impl InputPowerModel {
     pub fn label(&self) -> String {
-        crate::sim::result::label_from(&self.pin, &self.when)
+        crate::cells::label_with_when(&self.pin, &self.when)
     }
 }
 

@@ -56,7 +56,7 @@ pub struct InputPower {
 
 impl InputPower {
     pub fn label(&self) -> String {
-        label_from(&self.pin, &self.when)
+        crate::cells::label_with_when(&self.pin, &self.when)
     }
     pub fn table(&self, name: &str) -> Option<&Table> {
         match name {
@@ -67,13 +67,6 @@ impl InputPower {
     }
 }
 
-/// "B1" or "B1 when A1&!A2" (cells::label_of).
-pub fn label_from(pin: &str, when: &Option<String>) -> String {
-    match when {
-        None => pin.to_string(),
-        Some(w) => format!("{pin} when {w}"),
-    }
-}
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct PinCap {
@@ -149,7 +142,7 @@ pub const PINCAP_LOAD_INDEX: usize = 0;
 impl ArcResult {
     /// "B1" or "B1 when A1&!A2": the arc's name in verdicts and reports.
     pub fn label(&self) -> String {
-        label_from(&self.pin, &self.when)
+        crate::cells::label_with_when(&self.pin, &self.when)
     }
 
     /// A table by its Liberty name (cell_rise ... fall_power).
