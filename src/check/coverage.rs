@@ -11,7 +11,7 @@
 //! review.
 use super::entry::Entry;
 use super::gates::{KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, KIT_WIDER_POOLED_DELAY};
-use super::kit_gate::{hvt_nominal, kit_medians, pooled_delay_verdict, pooled_wider_stands, written_result, CellMedians, INPUT_POWER_CLASSES};
+use super::kit_gate::{measure_against_kit, pooled_delay_verdict, pooled_wider_stands, CellMedians, INPUT_POWER_CLASSES};
 use super::verdicts::{read_model_and_verdicts, EntryVerdict};
 use crate::cells;
 use crate::deck::Kit;
@@ -154,19 +154,11 @@ pub fn coverage(paths: &Paths, kit: &Kit, jobs: usize) -> Result<String, String>
     for m in &models {
         defs.push(cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?);
     }
-    let (hvt, _) = hvt_nominal(paths, kit, &defs, jobs)?;
-    let mut measured = Vec::new();
-    for (m, def) in models.iter().zip(&defs) {
-        let ours = super::accuracy::written_cell(m, &crate::point::Coded::NOMINAL, &kit_header, &dir, &[])?;
-        let theirs = liberty::read_cell(&kit_lib, &kit_header, def.kit_name).map_err(|e| e.to_string())?;
-        let r = hvt.iter().find(|r| r.cell == m.cell).ok_or_else(|| format!("no hvt run of cell {}", m.cell))?;
-        let hvt_cell = written_result(def, r, &kit_header, &dir.join("hvt"))?;
-        measured.push((kit_medians(def, &ours, &theirs, &[])?, kit_medians(def, &hvt_cell, &theirs, &[])?));
-    }
-    let shifts: Vec<f64> = measured.iter().map(|(o, h)| o.delay - h.delay).collect();
+    let (measured, _) = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &dir, jobs)?;
+    let shifts: Vec<f64> = measured.iter().map(|(_, o, h)| o.delay - h.delay).collect();
     let stands = pooled_wider_stands(KIT_WIDER_POOLED_DELAY, &shifts);
     let mut rows = Vec::new();
-    for ((m, def), (o, h)) in models.iter().zip(&defs).zip(&measured) {
+    for ((m, def), (_, o, h)) in models.iter().zip(&defs).zip(&measured) {
         let vs: Vec<&EntryVerdict> = verdicts.verdicts.iter().filter(|v| v.cell == m.cell).collect();
         if vs.is_empty() {
             return Err(format!("cell {}: no verdict in out/verdicts.json", m.cell));

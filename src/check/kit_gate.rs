@@ -186,24 +186,13 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     for m in &models {
         defs.push(cells::find(&m.cell).ok_or_else(|| format!("unknown cell {}", m.cell))?);
     }
-    let (hvt, hvt_note) = hvt_nominal(paths, kit, &defs, jobs)?;
+    // Every cell's medians first: a wider bound stands on the shifts of
+    // every cell of its class.
+    let (measured, hvt_note) = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &paths.out.join("check").join("kit"), jobs)?;
     let mut report = String::from("kit agreement at the nominal point: predicted Liberty against the shipped sky130_fd_sc_hd tt tables\n");
     let _ = writeln!(report, "limits (the specification's, plain netlists): median error over a cell's delay and transition tables <= {:.0} %, over its output pin's power tables <= {:.0} %; the same figures per table class, and the power figure for the input-pin power classes {} (each holding vector against the kit's one input-pin group of its pin; not in the pooled power median)", 100.0 * KIT_DELAY_MEDIAN, 100.0 * KIT_POWER_MEDIAN, INPUT_POWER_CLASSES.join(" and "));
     let _ = writeln!(report, "wider bounds per class (SPEC.md, each with its measured reason; applied to a class of a cell only where its hvt copy is within the specification's figure on this run): {}", if KIT_WIDER.is_empty() { "none".to_string() } else { KIT_WIDER.iter().map(|(c, w)| format!("{c} {:.0} %", 100.0 * w)).collect::<Vec<_>>().join(", ") });
     let _ = writeln!(report, "hvt copies: our netlists with {PFET_HVT} in place of {PFET}, built at run time, nominal point: {hvt_note}");
-    // Every cell's medians first: a wider bound stands on the shifts of
-    // every cell of its class.
-    let mut measured = Vec::new();
-    for (m, def) in models.iter().zip(&defs) {
-        let dir = paths.out.join("check").join("kit");
-        // The nominal library is the characterised run: nothing left out.
-        let ex: Vec<Exclusion> = Vec::new();
-        let ours = written_cell(m, &crate::point::Coded::NOMINAL, &kit_header, &dir, &ex)?;
-        let theirs = liberty::read_cell(&kit_lib, &kit_header, def.kit_name).map_err(|e| e.to_string())?;
-        let r = hvt.iter().find(|r| r.cell == m.cell).ok_or_else(|| format!("no hvt run of cell {}", m.cell))?;
-        let hvt_cell = written_result(def, r, &kit_header, &dir.join("hvt"))?;
-        measured.push((m.cell.clone(), kit_medians(def, &ours, &theirs, &ex)?, kit_medians(def, &hvt_cell, &theirs, &ex)?));
-    }
     let mut shifts = Vec::new();
     for (cell, o, h) in &measured {
         for (class, med) in &o.classes {
@@ -303,6 +292,25 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
         let _ = writeln!(report, "cells whose pooled median misses the specification's figure (a pooled median is not excused by UNMET.md): {}", pooled_misses.join(", "));
     }
     Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled_verdicts, &rows), report })
+}
+
+/// Every modelled cell's medians against the kit at the nominal point, for
+/// our netlist and for its hvt copy (characterised here, from the cache
+/// once made): (cell, ours, hvt), and a note of the hvt runs. The nominal
+/// library is the characterised run, so nothing is left out. The kit gate
+/// and the compass both judge from this.
+#[allow(clippy::too_many_arguments)]
+pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::model::CellModel], defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, dir: &std::path::Path, jobs: usize) -> Result<(Vec<(String, CellMedians, CellMedians)>, String), String> {
+    let (hvt, note) = hvt_nominal(paths, kit, defs, jobs)?;
+    let mut measured = Vec::new();
+    for (m, def) in models.iter().zip(defs) {
+        let ours = written_cell(m, &crate::point::Coded::NOMINAL, kit_header, dir, &[])?;
+        let theirs = liberty::read_cell(kit_lib, kit_header, def.kit_name).map_err(|e| e.to_string())?;
+        let r = hvt.iter().find(|r| r.cell == m.cell).ok_or_else(|| format!("no hvt run of cell {}", m.cell))?;
+        let hvt_cell = written_result(def, r, kit_header, &dir.join("hvt"))?;
+        measured.push((m.cell.clone(), kit_medians(def, &ours, &theirs, &[])?, kit_medians(def, &hvt_cell, &theirs, &[])?));
+    }
+    Ok((measured, note))
 }
 
 /// Whether the pooled delay median's wider bound `w` stands on a run whose
