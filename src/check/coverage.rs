@@ -170,9 +170,17 @@ pub fn coverage(paths: &Paths, kit: &Kit, jobs: usize) -> Result<String, String>
 
 /// The gate: the committed compass is the fresh one, line for line.
 pub fn coverage_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<super::gates::Outcome, String> {
-    let fresh = coverage(paths, kit, jobs)?;
     let p = paths.root.join(COVERAGE_MD);
     let committed = std::fs::read_to_string(&p).map_err(|e| format!("cannot read {}: {e}", p.display()))?;
+    let fresh = coverage(paths, kit, jobs)?;
+    let (pass, report) = compare_compass(&committed, &fresh);
+    flow_write(paths, &fresh)?;
+    Ok(super::gates::Outcome { gate: "coverage".into(), pass, report })
+}
+
+/// The committed compass against the fresh one, line by line: (pass,
+/// report naming each line that differs, a missing line as `<none>`).
+pub fn compare_compass(committed: &str, fresh: &str) -> (bool, String) {
     let mut report = format!("the committed {COVERAGE_MD} against the one this run generates\n");
     let (a, b): (Vec<&str>, Vec<&str>) = (committed.lines().collect(), fresh.lines().collect());
     let mut diffs = 0;
@@ -185,10 +193,9 @@ pub fn coverage_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<super::gat
             }
         }
     }
-    let pass = diffs == 0;
+    let pass = diffs == 0 && !b.is_empty();
     let _ = writeln!(report, "{}", if pass { format!("PASS {} lines agree", a.len()) } else { format!("{diffs} lines differ: run `make coverage` and commit the new {COVERAGE_MD} when the change is meant") });
-    flow_write(paths, &fresh)?;
-    Ok(super::gates::Outcome { gate: "coverage".into(), pass, report })
+    (pass, report)
 }
 
 fn flow_write(paths: &Paths, text: &str) -> Result<(), String> {
@@ -288,6 +295,26 @@ mod tests {
             assert_eq!(get("internal_power (output, per arc)"), pp, "{d} {p}");
             assert!(get("leakage_power (per state)"), "leakage is not judged by the kit median");
         }
+    }
+
+    /// The committed compass with one row changed, one line missing or
+    /// garbled fails naming the line; the same text passes; a missing
+    /// committed file stops the gate before anything is measured.
+    #[test]
+    fn a_changed_missing_or_garbled_compass_line_fails() {
+        let fresh = "# Coverage\n| a | 0.70 |\n| b | 0.81 |\n";
+        assert!(compare_compass(fresh, fresh).0);
+        let (pass, rep) = compare_compass(&fresh.replace("0.81", "0.82"), fresh);
+        assert!(!pass && rep.contains("MISS line 3") && rep.contains("1 lines differ"), "{rep}");
+        let (pass, rep) = compare_compass("# Coverage\n| a | 0.70 |\n", fresh);
+        assert!(!pass && rep.contains("committed: <none>"), "{rep}");
+        assert!(!compare_compass("\u{0}garbled", fresh).0);
+        assert!(!compare_compass("", "").0, "an empty compass is no pass");
+        let d = std::env::temp_dir().join(format!("irsmith-coverage-{}", std::process::id()));
+        let paths = Paths::new(&d.join("root"), &d.join("out"), &d.join("cache"));
+        let kit = Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+        let e = coverage_gate(&paths, &kit, 1).err().expect("no committed compass is an error");
+        assert!(e.contains("reports/coverage.md"), "{e}");
     }
 
     #[test]
