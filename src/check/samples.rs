@@ -5,8 +5,10 @@
 //!
 //! Tolerance: a number agrees when |a - b| <= 1e-4 * max(|a|, |b|) + 1e-9
 //! (in the file's own units: ns, pF, pJ, nW). Why: the same ngspice on the
-//! same decks gives the same records on this machine (two runs of `make`
-//! wrote identical files), but another host's libm may round a last bit
+//! same decks gives the same records on this machine (the clean-clone CI
+//! runs of 2026-12-18, each with an empty cache, wrote results/train.json
+//! and the merged nominal library byte for byte as the main run did), but
+//! another host's libm may round a last bit
 //! otherwise, and ngspice's time-step control (reltol 1e-4) can carry such
 //! a bit into a delay at its own tolerance; 1e-4 is that tolerance, far
 //! below any change of a deck, a model or the fit (the planted faults move

@@ -615,6 +615,15 @@ mod tests {
         let nominal = cell(&Coded::NOMINAL, mk(&Coded::NOMINAL));
         let train: Vec<CellResult> = pts.iter().map(|p| cell(p, mk(p))).collect();
         assert_eq!(supply_part_devices(&nominal.leakage[0]), ["x0", "x1"], "largest first; x2 under the floor");
+        // The largest first whatever the order of the devices, and the
+        // first of the list (the largest) takes the shares under the floor.
+        let mut rev = nominal.leakage[0].clone();
+        rev.devices.reverse();
+        assert_eq!(supply_part_devices(&rev), ["x0", "x1"]);
+        let parts = split_leakage(&rev, LeakageSplit::SupplyParts, &supply_part_devices(&rev)).unwrap();
+        let (p, n) = (1e-10, 1e-12);
+        let all = p + n + 1e-19;
+        assert!((parts[0].1 - rev.current * (p + 1e-19) / all).abs() < 1e-24 && (parts[1].1 - rev.current * n / all).abs() < 1e-24, "{parts:?}");
         let sup = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage: LeakageSplit::SupplyParts }).unwrap();
         let par = fit_cell_with(&nominal, &train, FitOptions { weights: Weights::Plain, leakage: LeakageSplit::Parts }).unwrap();
         assert_eq!(sup.leakage[0].parts.iter().map(|p| p.part.as_str()).collect::<Vec<_>>(), ["channel x0", "channel x1"]);
