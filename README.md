@@ -384,9 +384,10 @@ the run that made it (model SHA-256, seeds, ngspice). The `samples` gate
 reads both and this run's, item by item: names, strings and group structure
 must be equal, and numbers within 1e-4 relative (plus 1e-9 in the file's
 units). Why that tolerance: the same ngspice on the same decks gives the
-same records on one machine (three runs with empty caches on 2026-12-18
-wrote byte-identical training results and merged libraries), but another
-host's libm may round a last bit
+same records (the clean-clone run of 2026-12-18 at HEAD d41a495, on
+another machine of this kind than the one whose `make samples` wrote them,
+wrote both merged libraries byte for byte as committed, apart from the
+samples' first comment line), but another host's libm may round a last bit
 otherwise and ngspice's time-step control (reltol 1e-4) can carry it into a
 delay at that size; any change of a deck, a model or the fit moves values
 far more. A change that is meant is committed with `make samples`, so it

@@ -92,7 +92,7 @@ checked.
 | pair fits | the one-variable-pair fits after the paper's Tables 4 and 5 | item 3 |
 | Lagrange search | Eqs. (9) and (10): the P/N L and W shift that keeps delay and minimises leakage, checked by direct runs | next release |
 | ss and ff corners | characterisation, fits and Liberty at ss and ff | next release |
-| SPEF and SDF | none is written, so none is read by OpenSTA (the timing groups carry `sdf_cond` for a later SDF) | CI |
+| SPEF and SDF | none is written, so none is read by OpenSTA (the timing groups carry `sdf_cond` for a later SDF); with no SPEF there is no RC corner, so the specification's test of corner-RC pairs against its values has nothing to compare yet (SDC, thresholds, limits and the tt corner are compared, tests/spec_values.rs) | CI |
 | surrogate playback | the fitted model (out/model.json) is read by neither tool and is not yet played back in ngspice against the transistor netlist | CI |
 | extracted netlists | only plain netlists; the 10 % kit median for extracted netlists is not attempted | CI |
 | versions of OpenSTA and Yosys | `.ci/run` prints them (OpenSTA 3.1.0, Yosys 0.69 here) but no gate refuses another release, as the ngspice check does for ngspice 45 | the developers' guide (a check that can't run fails) |
@@ -107,4 +107,5 @@ checked.
 | each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) | the energy drawn through VPB per edge, which `irsmith fit` reports and the README quotes (at most 2.22 fJ, o21ai_1), comes from the cell decks alone; no independent deck measures it yet |
 | rise/fall capacitance swap | caught for a factor of 2; a separable pair's swap is caught in the entries gate's unit test | rise_capacitance and fall_capacitance of our cells differ by at most 2.2 % (nand3_1 C, on the kit-netlist decks), under twice the check's 2 % tolerance, so a swap of the two is not sure to be caught on our cells; two xnor2_1 timing pairs are also close (cell_rise and cell_fall of A when B at (0,6), the transitions of B when A at (3,3)) |
 | a positive-unate arc on the timed path | the path gate times an xnor2_1 arc and an o21ai_1 arc against ngspice | on the mapped sign-off design the xnor2_1 arc on the timed path is the negative-unate one (B when !A); a positive-unate arc is timed against OpenSTA only in the path gate's unit tests, not against ngspice |
+| energy in pJ labelled fJ (Proof, planted faults) | a unit off by 1000 is planted and caught (tests/faults/energy-unit.patch: energies written in fJ under the library's pJ unit, 1000 times too large; the held-out gate, 20434 x the limit) | the specification's form is the other direction, pJ values under an fJ label (1000 times too small); it is not planted on its own, and no gate compares a report's fJ figures with an independent simulation |
 | input-pin power at the fastest slew | within the held-out and entries tolerances | the cell deck's time step puts nand3_1 A when B&!C rising at -1.191 fJ where a 0.2 ps fixed-step run converges on -1.150 fJ (3.6 %, inside the entries gate's 0.05 fJ; found by the entries gate's work, not corrected) |

@@ -125,7 +125,9 @@ per table class. cell_rise passes the wider 33 % where the hvt copy is
 inside 25 % (SPEC.md, "A wider kit bound for cell_rise"); xnor2_1's pooled
 delay and transition median passes the wider 26 % (SPEC.md, "A wider kit
 bound for the pooled delay median"; the least pooled shift over the cells
-is 1.03 points, so it stands with 0.03 points to spare). The classes listed
+is 1.03 points, so the bound stands while 25 % plus that shift, 26.03 %,
+is at least 26 %: 0.03 points to spare for the rule; xnor2_1's 25.2 % is
+0.8 points under the bound). The classes listed
 on UNMET.md ("Kit agreement per table class"): nand3_1, o21ai_1 and xnor2_1
 fall_power, xnor2_1 rise_transition.
 
