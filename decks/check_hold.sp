@@ -2,8 +2,9 @@
 * (20-80 % slew {{SLEW}} s), load {{LOAD}} F. The input rises from the
 * settled state and falls after the rise, as in the cell deck (a node no
 * device drives keeps the charge the rising edge left on it); each edge's
-* window gives the charge that left through VGND/VNB and the input
-* sources' charge, whose balance is the supply's.
+* window gives the charge that left through VGND/VNB, the input
+* sources' charge and the output's level at each end; with the load's
+* change of charge, their balance is the charge the supply delivered.
 alter @v{{PIN_LC}}[pwl] = [ 0 0 {{T1}} 0 {{T1R}} {{VDD}} {{T2}} {{VDD}} {{T2R}} 0 ]
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
 meas tran qgnd_r integ i(vvgnd) from=0 to={{T2}}

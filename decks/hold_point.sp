@@ -1,6 +1,7 @@
 * input-pin power {{LABEL}}: {{OUTPUT}} held {{LEVEL}}; slew point {{I}}: {{SLEW}} s (20-80 %), load {{LOAD}} F
-* The input rises at T1 and falls at T2; the supply charge of each input
-* edge is the energy of that edge (the output does not switch).
+* The input rises at T1 and falls at T2; VDD times the charge VPWR and VPB
+* deliver over each input edge is the energy written for that edge (the
+* output does not switch).
 alter @v{{PIN_LC}}[pulse] = [ 0 {{VDD}} {{T1}} {{TR}} {{TR}} {{PW}} {{PER}} ]
 alter cload {{LOAD}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
