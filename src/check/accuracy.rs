@@ -31,49 +31,75 @@ pub fn same_when(a: Option<&str>, b: Option<&str>) -> bool {
     n(a) == n(b)
 }
 
-/// The written table of class `class` of arc `label` on the output pin.
-pub fn liberty_table<'a>(cell: &'a Cell, output: &str, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
+/// The output pin's timing group of arc `label` ("B1 when A1&!A2"): the one
+/// with its related_pin and `when`.
+pub fn timing_group<'a>(cell: &'a Cell, output: &str, label: &str) -> Result<&'a liberty::Timing, String> {
     let out = cell.pin(output).ok_or_else(|| format!("cell {}: no pin {output}", cell.name))?;
     let (pin, when) = split_label(label);
-    let t = if class.ends_with("_power") {
-        let ip = out
-            .internal_power
-            .iter()
-            .find(|g| g.related_pin.as_deref() == Some(pin) && same_when(g.when.as_deref(), when))
-            .ok_or_else(|| format!("cell {}: no internal_power with related_pin {pin} and when {when:?}", cell.name))?;
-        if class == "rise_power" {
-            ip.rise_power.as_ref()
-        } else {
-            ip.fall_power.as_ref()
-        }
-    } else {
-        let tg = out
-            .timing
-            .iter()
-            .find(|g| g.related_pin == pin && same_when(g.when.as_deref(), when))
-            .ok_or_else(|| format!("cell {}: no timing group with related_pin {pin} and when {when:?}", cell.name))?;
-        match class {
-            "cell_rise" => tg.cell_rise.as_ref(),
-            "cell_fall" => tg.cell_fall.as_ref(),
-            "rise_transition" => tg.rise_transition.as_ref(),
-            "fall_transition" => tg.fall_transition.as_ref(),
-            _ => None,
-        }
+    out.timing
+        .iter()
+        .find(|g| g.related_pin == pin && same_when(g.when.as_deref(), when))
+        .ok_or_else(|| format!("cell {}: no timing group with related_pin {pin} and when {when:?}", cell.name))
+}
+
+/// The output pin's internal_power group of arc `label`: the one with its
+/// related_pin and `when`.
+pub fn output_power_group<'a>(cell: &'a Cell, output: &str, label: &str) -> Result<&'a liberty::InternalPower, String> {
+    let out = cell.pin(output).ok_or_else(|| format!("cell {}: no pin {output}", cell.name))?;
+    let (pin, when) = split_label(label);
+    out.internal_power
+        .iter()
+        .find(|g| g.related_pin.as_deref() == Some(pin) && same_when(g.when.as_deref(), when))
+        .ok_or_else(|| format!("cell {}: no internal_power with related_pin {pin} and when {when:?}", cell.name))
+}
+
+/// The input pin's internal_power group of holding vector `label` ("A1
+/// when A2&B1"): the group of pin A1 with that `when`.
+pub fn input_power_group<'a>(cell: &'a Cell, label: &str) -> Result<&'a liberty::InternalPower, String> {
+    let (pin, when) = split_label(label);
+    let p = cell.pin(pin).ok_or_else(|| format!("cell {}: no pin {pin}", cell.name))?;
+    p.internal_power
+        .iter()
+        .find(|g| same_when(g.when.as_deref(), when))
+        .ok_or_else(|| format!("cell {}: pin {pin} has no internal_power with when {when:?}", cell.name))
+}
+
+/// Timing sense as a number: -1 negative_unate, +1 positive_unate, 0
+/// non_unate (the terms of `simulated_sense`). A missing or unknown sense
+/// gives None: no value, so whatever compares it fails.
+pub fn liberty_sense(s: Option<&str>) -> Option<f64> {
+    match s {
+        Some("negative_unate") => Some(-1.0),
+        Some("positive_unate") => Some(1.0),
+        Some("non_unate") => Some(0.0),
+        _ => None,
+    }
+}
+
+/// The written table of class `class` of arc `label` on the output pin: a
+/// delay or transition table of its timing group, or rise_power or
+/// fall_power of its internal_power group. Any other class is an error.
+pub fn liberty_table<'a>(cell: &'a Cell, output: &str, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
+    let t = match class {
+        "rise_power" => output_power_group(cell, output, label)?.rise_power.as_ref(),
+        "fall_power" => output_power_group(cell, output, label)?.fall_power.as_ref(),
+        "cell_rise" => timing_group(cell, output, label)?.cell_rise.as_ref(),
+        "cell_fall" => timing_group(cell, output, label)?.cell_fall.as_ref(),
+        "rise_transition" => timing_group(cell, output, label)?.rise_transition.as_ref(),
+        "fall_transition" => timing_group(cell, output, label)?.fall_transition.as_ref(),
+        _ => return Err(format!("cell {}: '{class}' is not a table class of an arc", cell.name)),
     };
     t.ok_or_else(|| format!("cell {}: arc {label} has no {class} table", cell.name))
 }
 
-/// The written input-pin power table (rise_power or fall_power) of holding
-/// vector `label` on its input pin.
+/// The written input-pin power table (`class` rise_power or fall_power) of
+/// holding vector `label` on its input pin. Any other class is an error.
 pub fn liberty_input_power<'a>(cell: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    let (pin, when) = split_label(label);
-    let p = cell.pin(pin).ok_or_else(|| format!("cell {}: no pin {pin}", cell.name))?;
-    let ip = p
-        .internal_power
-        .iter()
-        .find(|g| same_when(g.when.as_deref(), when))
-        .ok_or_else(|| format!("cell {}: pin {pin} has no internal_power with when {when:?}", cell.name))?;
-    let t = if class == "rise_power" { ip.rise_power.as_ref() } else { ip.fall_power.as_ref() };
+    let t = match class {
+        "rise_power" => input_power_group(cell, label)?.rise_power.as_ref(),
+        "fall_power" => input_power_group(cell, label)?.fall_power.as_ref(),
+        _ => return Err(format!("cell {}: '{class}' is not an input-pin power table (rise_power or fall_power)", cell.name)),
+    };
     t.ok_or_else(|| format!("cell {}: input-pin power {label} has no {class} table", cell.name))
 }
 
@@ -133,21 +159,11 @@ pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty
 /// Whether a written cell holds the group of an entry (a left-out entry
 /// must not be there).
 fn entry_written(def: &CellDef, c: &Cell, e: &Entry) -> bool {
-    let out = c.pin(def.output);
     match e {
         Entry::Leakage(w) => c.cell_leakage_power.is_some() || c.leakage_power.iter().any(|l| l.when.as_deref() == Some(w.as_str())),
-        Entry::Timing(l) => {
-            let (p, w) = split_label(l);
-            out.is_some_and(|o| o.timing.iter().any(|t| t.related_pin == p && same_when(t.when.as_deref(), w)))
-        }
-        Entry::InternalPower(l) => {
-            let (p, w) = split_label(l);
-            out.is_some_and(|o| o.internal_power.iter().any(|t| t.related_pin.as_deref() == Some(p) && same_when(t.when.as_deref(), w)))
-        }
-        Entry::InputPower(l) => {
-            let (p, w) = split_label(l);
-            c.pin(p).is_some_and(|pin| pin.internal_power.iter().any(|t| same_when(t.when.as_deref(), w)))
-        }
+        Entry::Timing(l) => timing_group(c, def.output, l).is_ok(),
+        Entry::InternalPower(l) => output_power_group(c, def.output, l).is_ok(),
+        Entry::InputPower(l) => input_power_group(c, l).is_ok(),
         Entry::PinCapacitance(_) => true,
     }
 }
@@ -534,6 +550,49 @@ mod tests {
                 }
             }
         }
+    }
+
+    #[test]
+    fn liberty_sense_is_a_liberty_sense_or_none() {
+        assert_eq!(liberty_sense(Some("negative_unate")), Some(-1.0));
+        assert_eq!(liberty_sense(Some("positive_unate")), Some(1.0));
+        assert_eq!(liberty_sense(Some("non_unate")), Some(0.0));
+        for bad in [None, Some("foo"), Some(""), Some("Negative_unate"), Some("negative_unate ")] {
+            assert_eq!(liberty_sense(bad), None, "{bad:?}");
+        }
+    }
+
+    /// Each group finder takes the group of its label's pin and `when`
+    /// only: an arc's timing and output internal_power group, a holding
+    /// vector's input-pin group; a label of the other kind, an unknown pin
+    /// or output, or a table class of the other kind is an error.
+    #[test]
+    fn group_finders_take_the_group_of_the_label() {
+        let r = synthetic();
+        let lib = written(&r, &[]);
+        for arc in ["A when B", "B when A"] {
+            let (pin, when) = split_label(arc);
+            let t = timing_group(&lib, "Y", arc).unwrap();
+            assert!(t.related_pin == pin && same_when(t.when.as_deref(), when), "{arc}");
+            let g = output_power_group(&lib, "Y", arc).unwrap();
+            assert!(g.related_pin.as_deref() == Some(pin) && same_when(g.when.as_deref(), when), "{arc}");
+            assert!(input_power_group(&lib, arc).is_err(), "{arc} is an arc, not a holding vector");
+            assert!(liberty_table(&lib, "Y", "cell_rise", arc).is_ok());
+            for bad in ["input_rise_power", "timing_sense", "cycle_energy", "rise_powerx"] {
+                assert!(liberty_table(&lib, "Y", bad, arc).is_err(), "{bad}");
+            }
+        }
+        for hold in ["A when !B", "B when !A"] {
+            assert!(input_power_group(&lib, hold).unwrap().when.as_deref() == split_label(hold).1);
+            assert!(timing_group(&lib, "Y", hold).is_err() && output_power_group(&lib, "Y", hold).is_err(), "{hold} is a holding vector");
+            assert!(liberty_input_power(&lib, "rise_power", hold).is_ok() && liberty_input_power(&lib, "fall_power", hold).is_ok());
+            for bad in ["input_rise_power", "cell_rise", ""] {
+                assert!(liberty_input_power(&lib, bad, hold).is_err(), "{bad}");
+            }
+        }
+        assert!(timing_group(&lib, "Z", "A when B").is_err());
+        assert!(timing_group(&lib, "Y", "A").is_err(), "every arc of nand2_1 has its when");
+        assert!(input_power_group(&lib, "C when !B").is_err());
     }
 
     #[test]

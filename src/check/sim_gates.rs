@@ -222,9 +222,10 @@ pub fn cache_verdict(what: &str, via: &crate::sim::Records, fresh: &crate::sim::
 /// `when` (leakage_power) or empty (cell_leakage_power). An arc's tables
 /// and timing_sense come from the output's timing and internal_power group
 /// with its related_pin and `when`; input-pin power from the input pin's
-/// internal_power group with that `when`. Anything missing is None.
+/// internal_power group with that `when`. Anything missing is None, and so
+/// is a timing_sense that is not a Liberty sense (accuracy::liberty_sense).
 pub fn liberty_value(def: &cells::CellDef, cell: &liberty::Cell, label: &str, q: &str, point: Option<(usize, usize)>) -> Option<f64> {
-    use super::accuracy::{liberty_input_power, same_when, split_label};
+    use super::accuracy::{liberty_input_power, liberty_sense, timing_group};
     use super::independent::input_power_table;
     let at = |t: &crate::table::Table| -> Option<f64> {
         let (i, j) = point?;
@@ -237,15 +238,7 @@ pub fn liberty_value(def: &cells::CellDef, cell: &liberty::Cell, label: &str, q:
         "capacitance" => cell.pin(label)?.capacitance,
         "rise_capacitance" => cell.pin(label)?.rise_capacitance,
         "fall_capacitance" => cell.pin(label)?.fall_capacitance,
-        "timing_sense" => {
-            let (pin, when) = split_label(label);
-            let tg = cell.pin(def.output)?.timing.iter().find(|g| g.related_pin == pin && same_when(g.when.as_deref(), when))?;
-            match tg.timing_sense.as_deref()? {
-                "negative_unate" => Some(-1.0),
-                "positive_unate" => Some(1.0),
-                _ => Some(0.0),
-            }
-        }
+        "timing_sense" => liberty_sense(timing_group(cell, def.output, label).ok()?.timing_sense.as_deref()),
         q if input_power_table(q).is_some() => at(liberty_input_power(cell, input_power_table(q)?, label).ok()?),
         _ => at(liberty_table(cell, def.output, q, label).ok()?),
     }
@@ -662,6 +655,72 @@ mod tests {
         assert_eq!(liberty_value(def, &cell, "B1", "cell_rise", Some((0, 0))), None);
         assert!(liberty_value(def, &cell, "B1 when !A1&!A2", "input_rise_power", Some((0, 0))).is_some());
         assert_eq!(liberty_value(def, &cell, "B1 when !A1&!A2", "input_rise_power", Some((3, 0))), None, "past the table");
+    }
+
+    /// The independent values of `def` equal to the run `r` (as the cell
+    /// deck's values are read, cell_result_value): every arc's tables at
+    /// three grid points and its timing_sense, every holding vector's
+    /// input-pin power at each slew, every pin's capacitances, the leakage
+    /// states.
+    fn independent_of(def: &cells::CellDef, r: &crate::sim::result::CellResult) -> super::super::independent::Independent {
+        use super::super::independent::{cell_result_value, Independent, Item, LeakItem};
+        let mut items = Vec::new();
+        let mut push = |pin: &str, when: Option<String>, q: &str, point: Option<(usize, usize)>| {
+            let label = crate::cells::label_with_when(pin, &when);
+            let value = cell_result_value(r, &label, q, point).unwrap_or_else(|| panic!("{label} {q} {point:?}"));
+            items.push(Item { pin: pin.to_string(), when, quantity: q.to_string(), point, load: None, value });
+        };
+        for a in def.arcs() {
+            for q in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"] {
+                for p in [(0, 0), (1, 2), (2, 1)] {
+                    push(a.pin, a.when(), q, Some(p));
+                }
+            }
+            push(a.pin, a.when(), "timing_sense", None);
+        }
+        for h in def.holds() {
+            for q in ["input_rise_power", "input_fall_power"] {
+                for i in 0..3 {
+                    push(h.pin, h.when(), q, Some((i, 0)));
+                }
+            }
+        }
+        for p in &def.inputs {
+            for q in ["capacitance", "rise_capacitance", "fall_capacitance"] {
+                push(p, None, q, None);
+            }
+        }
+        let leakage = r.leakage.iter().map(|l| LeakItem { when: l.when.clone(), power: r.vdd * l.current }).collect();
+        Independent { cell: def.name.to_string(), vdd: r.vdd, items, leakage }
+    }
+
+    /// A timing group whose timing_sense is missing or is no Liberty sense
+    /// ("foo") has no sense value: the entries comparison fails on that
+    /// arc's timing_sense alone, for each arc of o21ai_1 and xnor2_1 (both
+    /// senses), every other item of the cell passing.
+    #[test]
+    fn a_missing_or_garbled_timing_sense_fails_its_arc_alone() {
+        use super::super::independent::{compare, Verdict as V, PROJECT_TOLERANCES};
+        for name in ["o21ai_1", "xnor2_1"] {
+            let def = cells::find(name).unwrap();
+            let r = distinct_result(def);
+            let clean = written_and_read(def, &r);
+            let ind = independent_of(def, &r);
+            let judge = |cell: &liberty::Cell| compare(&ind, |l, q, p| liberty_value(def, cell, l, q, p), &PROJECT_TOLERANCES);
+            let all = judge(&clean);
+            assert!(all.len() > 40 && all.iter().all(|f| f.verdict == V::Pass), "{name}: {:?}", all.iter().filter(|f| f.verdict != V::Pass).collect::<Vec<_>>());
+            for a in def.arcs() {
+                for sense in [None, Some("foo".to_string())] {
+                    let mut cell = clean.clone();
+                    let out = cell.pins.iter_mut().find(|p| p.name == def.output).unwrap();
+                    let g = out.timing.iter_mut().find(|g| g.related_pin == a.pin && crate::check::accuracy::same_when(g.when.as_deref(), a.when().as_deref())).unwrap();
+                    g.timing_sense = sense.clone();
+                    assert_eq!(liberty_value(def, &cell, &a.label(), "timing_sense", None), None, "{name} {} {sense:?}", a.label());
+                    let bad: Vec<(String, String)> = judge(&cell).into_iter().filter(|f| f.verdict == V::Fail).map(|f| (f.label(), f.quantity)).collect();
+                    assert_eq!(bad, vec![(a.label(), "timing_sense".to_string())], "{name} {} {sense:?}", a.label());
+                }
+            }
+        }
     }
 
     /// A miss names the cell, the pin and quantity (the words the planted

@@ -4,10 +4,11 @@
 //! read) and compared with the direct ngspice run entry by entry, under the
 //! specification's limits ("Proof"; constants in check::gates). The worst
 //! item of each entry over both sets is its verdict (out/verdicts.json).
-use super::accuracy::{liberty_table, result_table, written_cell};
+use super::accuracy::{liberty_input_power, liberty_sense, liberty_table, result_table, timing_group, written_cell};
 use super::compare::{rel_error, Item, Limit};
 use super::entry::{model_entries, Entry};
 use super::gates::*;
+use super::independent::input_power_table;
 use super::verdicts::{verdicts_path, EntryVerdict, PointRef, SetPoints, VerdictsFile, VERDICT_SETS};
 use crate::cells::{self, CellDef};
 use crate::flow::{self, Paths};
@@ -68,35 +69,32 @@ impl Judged {
     }
 }
 
+/// One written index (`name`, index_1 or index_2) against the direct run's:
+/// the same length and each value within 1e-6 relative (the writer's
+/// number format rounds; a grid point moved by more is another grid).
+pub fn same_index(name: &str, written: &[f64], direct: &[f64], what: &str) -> Result<(), String> {
+    if written.len() != direct.len() {
+        return Err(format!("{what}: {name} has {} values, the direct run's {}", written.len(), direct.len()));
+    }
+    if let Some(k) = (0..written.len()).find(|&k| rel_error(written[k], direct[k]) > 1e-6) {
+        return Err(format!("{what}: {name}[{k}] is {:e}, the direct run's {:e}", written[k], direct[k]));
+    }
+    Ok(())
+}
+
 /// The written table must sit on the direct run's grid: both indexes, their
 /// lengths, and the shape of the values.
 pub fn same_grid(written: &Table, direct: &Table, what: &str) -> Result<(), String> {
-    for (name, a, b) in [("index_1", &written.index_1, &direct.index_1), ("index_2", &written.index_2, &direct.index_2)] {
-        if a.len() != b.len() {
-            return Err(format!("{what}: {name} has {} values, the direct run's {}", a.len(), b.len()));
-        }
-        if let Some(k) = (0..a.len()).find(|&k| rel_error(a[k], b[k]) > 1e-6) {
-            return Err(format!("{what}: {name}[{k}] is {:e}, the direct run's {:e}", a[k], b[k]));
-        }
-    }
+    same_index("index_1", &written.index_1, &direct.index_1, what)?;
+    same_index("index_2", &written.index_2, &direct.index_2, what)?;
     if written.values.len() != direct.values.len() || written.values.iter().zip(&direct.values).any(|(r, s)| r.len() != s.len()) {
         return Err(format!("{what}: the values are not {}x{}", direct.values.len(), direct.index_2.len()));
     }
     Ok(())
 }
 
-/// Timing sense as a number: -1 negative_unate, +1 positive_unate, 0
-/// non_unate; from the Liberty, and from the direct run's settled output
-/// levels.
-fn liberty_sense(s: Option<&str>) -> Option<f64> {
-    match s {
-        Some("negative_unate") => Some(-1.0),
-        Some("positive_unate") => Some(1.0),
-        Some("non_unate") => Some(0.0),
-        _ => None,
-    }
-}
-
+/// The sense arc `label` simulated in the direct run, from its settled
+/// output levels (accuracy::simulated_sense), in liberty_sense's terms.
 fn simulated_sense(direct: &CellResult, label: &str) -> Result<f64, String> {
     let a = direct.arc(label).ok_or_else(|| format!("cell {}: no arc {label} in the direct run", direct.cell))?;
     Ok(super::accuracy::simulated_sense(a, direct.vdd))
@@ -120,9 +118,7 @@ pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, entry: &Entry
                 }
             }
             if matches!(entry, Entry::Timing(_)) {
-                let o = lib.pin(def.output).ok_or_else(|| format!("cell {}: no pin {}", def.name, def.output))?;
-                let (p, w) = super::accuracy::split_label(pin);
-                let tg = o.timing.iter().find(|g| g.related_pin == p && super::accuracy::same_when(g.when.as_deref(), w)).ok_or_else(|| format!("cell {}: no timing group for {pin}", def.name))?;
+                let tg = timing_group(lib, def.output, pin)?;
                 let ls = liberty_sense(tg.timing_sense.as_deref()).ok_or_else(|| format!("cell {} arc {pin}: timing_sense {:?} is not a Liberty sense", def.name, tg.timing_sense))?;
                 let label = format!("{tag} {} {pin}->{} timing_sense", def.name, def.output);
                 out.push(Judged { class: "timing_sense", table: "timing_sense", grid: None, index: None, item: Item::new(label, ls, simulated_sense(direct, pin)?) });
@@ -130,15 +126,15 @@ pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, entry: &Entry
         }
         Entry::InputPower(label) => {
             let ip = direct.input_power(label).ok_or_else(|| format!("cell {}: no input-pin power {label} in the direct run", def.name))?;
-            for (class, name) in [("input_rise_power", "rise_power"), ("input_fall_power", "fall_power")] {
-                let l = super::accuracy::liberty_input_power(lib, name, label)?;
+            for class in ["input_rise_power", "input_fall_power"] {
+                let name = input_power_table(class).expect("an input-pin power class");
+                let l = liberty_input_power(lib, name, label)?;
                 let d = ip.table(name).expect("table name");
+                let what = format!("cell {} input-pin power {label} {name}", def.name);
                 if l.index_1.len() != d.index_1.len() || l.values.len() != d.values.len() || l.values.iter().any(|r| r.len() != 1) {
-                    return Err(format!("cell {} input-pin power {label} {name}: the written table is not {} values over the input transition", def.name, d.index_1.len()));
+                    return Err(format!("{what}: the written table is not {} values over the input transition", d.index_1.len()));
                 }
-                if let Some(k) = (0..d.index_1.len()).find(|&k| rel_error(l.index_1[k], d.index_1[k]) > 1e-6) {
-                    return Err(format!("cell {} input-pin power {label} {name}: index_1[{k}] is {:e}, the direct run's {:e}", def.name, l.index_1[k], d.index_1[k]));
-                }
+                same_index("index_1", &l.index_1, &d.index_1, &what)?;
                 for (i, _, v) in d.iter_points() {
                     let item = Item::new(format!("{tag} {} pin {label} {name} ({i})", def.name), l.values[i][0], v);
                     out.push(Judged { class, table: name, grid: Some((i, 0)), index: Some((d.index_1[i], d.index_2[0])), item });
@@ -390,6 +386,66 @@ mod tests {
             assert_eq!(worst(v).unwrap().unwrap().1, 2);
         }
         let _ = std::fs::remove_dir_all(&w);
+    }
+
+    /// The written input-pin power must sit on the direct run's slews: a
+    /// table one slew short, one with a second column, an index_1 shifted
+    /// past the 1e-6 rounding allowance, and a missing group or table are
+    /// errors; a shift within the allowance is not. A timing group with no
+    /// timing_sense or one that is no Liberty sense is an error too.
+    #[test]
+    fn a_bad_written_input_pin_power_or_sense_is_an_error() {
+        let def = crate::cells::find("nand2_1").unwrap();
+        let r = crate::check::accuracy::fixtures::synthetic();
+        let text = crate::predict::liberty_out::cell_library("t", def, &r, &header(), None, &[]).to_string();
+        let (g, h) = liberty::parse_library(&text, "t").unwrap();
+        let lib = liberty::read_cell(&g, &h, "nand2_1").unwrap();
+        let e = Entry::InputPower("A when !B".into());
+        assert_eq!(entry_items(def, &lib, &r, &e, "t").unwrap().len(), 2 * 7);
+        let edit = |f: &dyn Fn(&mut crate::liberty::InternalPower)| {
+            let mut c = lib.clone();
+            let g = c.pins.iter_mut().find(|p| p.name == "A").unwrap().internal_power.iter_mut().find(|g| g.when.as_deref() == Some("!B")).unwrap();
+            f(g);
+            entry_items(def, &c, &r, &e, "t")
+        };
+        let e1 = edit(&|g| {
+            let t = g.rise_power.as_mut().unwrap();
+            t.index_1.pop();
+            t.values.pop();
+        })
+        .unwrap_err();
+        assert!(e1.contains("input-pin power A when !B rise_power: the written table is not 7 values"), "{e1}");
+        let e1 = edit(&|g| g.fall_power.as_mut().unwrap().values[2].push(1e-15)).unwrap_err();
+        assert!(e1.contains("fall_power: the written table is not 7 values"), "{e1}");
+        let e1 = edit(&|g| g.fall_power.as_mut().unwrap().index_1[4] *= 1.0 + 2e-6).unwrap_err();
+        assert!(e1.contains("input-pin power A when !B fall_power: index_1[4] is"), "{e1}");
+        assert!(edit(&|g| g.fall_power.as_mut().unwrap().index_1[4] *= 1.0 + 0.5e-6).is_ok());
+        assert!(edit(&|g| g.rise_power = None).unwrap_err().contains("has no rise_power table"));
+        assert!(edit(&|g| g.when = Some("B".into())).unwrap_err().contains("pin A has no internal_power with when"));
+        let t = Entry::Timing("A when B".into());
+        assert!(entry_items(def, &lib, &r, &t, "t").is_ok());
+        for sense in [None, Some("foo".to_string())] {
+            let mut c = lib.clone();
+            c.pins.iter_mut().find(|p| p.name == "Y").unwrap().timing.iter_mut().find(|g| g.related_pin == "A").unwrap().timing_sense = sense.clone();
+            let err = entry_items(def, &c, &r, &t, "t").unwrap_err();
+            assert!(err.contains("arc A when B: timing_sense") && err.contains("is not a Liberty sense"), "{sense:?}: {err}");
+        }
+    }
+
+    /// same_index: the same length and each value within 1e-6 relative.
+    #[test]
+    fn same_index_just_inside_and_just_past_in_either_direction() {
+        let a = vec![1e-11, 1e-10, 1e-9];
+        assert!(same_index("index_1", &a, &a, "t").is_ok());
+        for dir in [1.0, -1.0] {
+            let mut b = a.clone();
+            b[1] *= 1.0 + dir * 0.99e-6;
+            assert!(same_index("index_1", &b, &a, "t").is_ok() && same_index("index_1", &a, &b, "t").is_ok(), "{dir}");
+            b[1] = a[1] * (1.0 + dir * 1.01e-6);
+            assert_eq!(same_index("index_2", &b, &a, "t").unwrap_err(), format!("t: index_2[1] is {:e}, the direct run's {:e}", b[1], a[1]));
+        }
+        assert_eq!(same_index("index_1", &a[..2], &a, "t").unwrap_err(), "t: index_1 has 2 values, the direct run's 3");
+        assert!(same_index("index_1", &a, &a[..2], "t").is_err());
     }
 
     #[test]
