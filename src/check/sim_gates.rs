@@ -1,6 +1,5 @@
 //! The gates on our netlists and the simulation cache, and the entries
 //! gate: each Liberty entry type against an independent deck.
-use super::entry::{leakage_left_out, table_left_out, Exclusion};
 use crate::cells::{self};
 use crate::deck::Kit;
 use crate::flow::Paths;
@@ -254,13 +253,10 @@ pub fn liberty_value(def: &cells::CellDef, cell: &liberty::Cell, label: &str, q:
 /// cells/, so a device of ours that differs from the kit cell's shows as a
 /// value here.
 pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String> {
-    use super::entry::{input_power_left_out, power_left_out};
-    use super::independent::{compare, edge_separation, input_power_table, kit_netlist_setup, run_independent_cells, Verdict as V, PROJECT_TOLERANCES};
+    use super::independent::{compare, edge_separation, kit_netlist_setup, run_independent_cells, Verdict as V, PROJECT_TOLERANCES};
     use crate::sim::cache::Cache;
     use crate::sim::characterise::Setup;
     use crate::sim::pool::Pool;
-    // The nominal library holds every entry (it is the characterised run).
-    let ex: Vec<Exclusion> = Vec::new();
     let mut report = String::from("Liberty entries of the nominal library (out/lib, from our netlists) against independent decks on the kit's own transistor netlists, every arc (sensitising side vector) of every input and every holding vector (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; input-pin power: VGND charge of each input edge with the output held; timing_sense: DC end points at the arc's side vector; capacitance: AC admittance and constant-current charge; leakage: VGND current; cell_leakage_power: mean of the states; max_capacitance: greatest load driven and settled)\n");
     // The Liberty first: a missing or garbled file fails before any run.
     let mut cases = Vec::new();
@@ -277,18 +273,9 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
     let (values, stats) = run_independent_cells(&runs, &pool)?;
     let _ = writeln!(report, "{} independent decks ({} from the cache, {} run), wall {:.1} s", stats.jobs, stats.cached, stats.ran, stats.wall_s);
     let mut pass = true;
-    for ((def, cell, _), mut indep) in cases.iter().zip(values) {
-        let states = indep.leakage.len();
-        indep.leakage.retain(|l| !leakage_left_out(&ex, def.name, &l.when));
-        // A left-out state takes cell_leakage_power out of the Liberty too.
-        let all_states = indep.leakage.len() == states;
-        indep.items.retain(|i| match i.quantity.as_str() {
-            "cell_leakage_power" => all_states,
-            q if q.ends_with("capacitance") => true,
-            q if input_power_table(q).is_some() => !input_power_left_out(&ex, def.name, &i.label()),
-            "cycle_energy" => !power_left_out(&ex, def.name, &i.label()),
-            q => !table_left_out(&ex, def.name, &i.label(), q),
-        });
+    // The nominal library holds every entry (it is the characterised run):
+    // every independent item is compared.
+    for ((def, cell, _), indep) in cases.iter().zip(values) {
         let findings = compare(&indep, |label, q, point| liberty_value(def, cell, label, q, point), &PROJECT_TOLERANCES);
         let bad: Vec<_> = findings.iter().filter(|f| f.verdict == V::Fail).collect();
         let sep = edge_separation(&indep, &PROJECT_TOLERANCES);
@@ -385,10 +372,12 @@ mod tests {
         !v.iter().all(|b| *b)
     }
 
-    /// Each committed netlist, and the two new ones that are not yet cells
-    /// of the flow, against the kit cell it is sized like: same sizes, same
-    /// connectivity up to internal node names, and the Liberty function of
-    /// the kit cell at switch level.
+    /// Every cell's netlist against the kit cell it is sized like: same
+    /// sizes, same connectivity up to internal node names, and the cell's
+    /// own function at switch level. Then o21ai_1 and xnor2_1 once more
+    /// against the kit's Liberty function of the cell, written out here by
+    /// hand rather than taken from the cell set's eval, with their NMOS and
+    /// PMOS counts and the kit cell's port order.
     #[test]
     fn every_netlist_matches_its_kit_cell() {
         let kit = kit_spice();
@@ -400,8 +389,8 @@ mod tests {
         // Kit functions: o21ai_1 "(!A1&!A2) | (!B1)", xnor2_1 "(!A&!B) | (A&B)".
         let o21ai = |v: &[bool]| (!v[0] && !v[1]) || !v[2];
         let xnor2 = |v: &[bool]| (!v[0] && !v[1]) || (v[0] && v[1]);
-        let new: [(&str, &[&str], &dyn Fn(&[bool]) -> bool, usize, usize); 2] = [("o21ai_1", &["A1", "A2", "B1"], &o21ai, 3, 3), ("xnor2_1", &["A", "B"], &xnor2, 5, 5)];
-        for (name, inputs, f, nn, np) in new {
+        let by_hand: [(&str, &[&str], &dyn Fn(&[bool]) -> bool, usize, usize); 2] = [("o21ai_1", &["A1", "A2", "B1"], &o21ai, 3, 3), ("xnor2_1", &["A", "B"], &xnor2, 5, 5)];
+        for (name, inputs, f, nn, np) in by_hand {
             let n = crate::deck::Netlist::read(&root().join("cells").join(format!("{name}.spice"))).unwrap();
             let kit_name = format!("sky130_fd_sc_hd__{name}");
             let d = netlist_findings(&n, &kit, &kit_name, inputs, "Y", f).unwrap();
