@@ -282,6 +282,15 @@ struct EdgeTimes {
     tmax: f64,
 }
 
+impl EdgeTimes {
+    /// The falling edge that follows the rise in one tran: it starts at
+    /// the rise's stop time and gets the same time to settle as the rise
+    /// had from its start. Returns (its start, the tran's stop time).
+    fn then_fall(&self) -> (f64, f64) {
+        (self.tstop, 2.0 * self.tstop - self.t1)
+    }
+}
+
 /// The ramp starts at 20 ps; the output then gets 5 ns plus 60 ns per pF of
 /// load to settle (the weakest output here settles to 0.1 % in about half).
 fn edge_times(setup: &Setup, slew: f64, load: f64) -> EdgeTimes {
@@ -356,8 +365,7 @@ fn timing_deck(setup: &Setup, cell: &CellDef, arc: &ArcSpec) -> (String, Vec<Str
         }
         // The full cycle: up, settle, down, settle; the falling edge is
         // measured in its second half.
-        let t2 = et.tstop;
-        let tstop = 2.0 * et.tstop - et.t1;
+        let (t2, tstop) = et.then_fall();
         let key = format!("{id}.{i}.{j}.cycle");
         let fall_key = format!("{id}.{i}.{j}.infall");
         let qin = input_charge_lines(cell, &fall_key, t2, tstop, "", &mut expected);
@@ -390,9 +398,9 @@ fn timing_deck(setup: &Setup, cell: &CellDef, arc: &ArcSpec) -> (String, Vec<Str
                 ("FALL_KEY", fall_key.clone()),
             ],
         ));
-        for q in ["qsup", "ymid", "yend"] {
-            expected.push(format!("{key}.{q}"));
-        }
+        // The deck also echoes the cycle's ymid and yend, the same measures
+        // as the falling edge's ybeg and yend below; only those are read.
+        expected.push(format!("{key}.qsup"));
         for q in ["tin", "tout", "tlo", "thi", "qgnd", "ybeg", "yend"] {
             expected.push(format!("{fall_key}.{q}"));
         }
@@ -434,8 +442,7 @@ fn hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String
     for i in hold_check_slews(grid) {
         let slew = grid.slews[i];
         let et = edge_times(setup, slew, load);
-        let t2 = et.tstop;
-        let tstop = 2.0 * et.tstop - et.t1;
+        let (t2, tstop) = et.then_fall();
         let (key_r, key_f) = (format!("hold.{}.{i}.inrise", h.id()), format!("hold.{}.{i}.infall", h.id()));
         let mut qin = input_charge_lines(cell, &key_r, 0.0, t2, "_r", &mut expected);
         qin.push_str(&input_charge_lines(cell, &key_f, t2, tstop, "_f", &mut expected));
@@ -768,12 +775,12 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
                 items.push(item(pin, &when, t, Some((i, j)), Some(load), slew));
                 items.push(item(pin, &when, e, Some((i, j)), Some(load), energy));
             }
+            // The cycle's output after the rise and at its end are the
+            // infall edge's ybeg and yend (decks/check_cycle.sp echoes the
+            // same measures under both keys), judged above against the same
+            // levels: on an arc the output after the rise is the level the
+            // fall starts from.
             let key = format!("{id}.{i}.{j}.cycle");
-            let (ym, ye) = (get(&format!("{key}.ymid"))?, get(&format!("{key}.yend"))?);
-            let (after_up, after_down) = (out_level(cell, pin, &arc.sides, true), out_level(cell, pin, &arc.sides, false));
-            if (ym - lvl(after_up)).abs() > SETTLED * vdd || (ye - lvl(after_down)).abs() > SETTLED * vdd {
-                return Err(format!("{at}, cycle: output not settled (after the rise {ym:.4} V, at the end {ye:.4} V)"));
-            }
             items.push(item(pin, &when, "cycle_energy", Some((i, j)), Some(load), -vdd * get(&format!("{key}.qsup"))?));
         }
         let (ylo, yhi) = (get(&format!("{id}.dc.pin_low"))?, get(&format!("{id}.dc.pin_high"))?);
@@ -894,12 +901,6 @@ pub fn mean_leakage(states: &[LeakItem]) -> f64 {
 /// (inf, -inf), which no check passes).
 fn least_greatest(v: &[f64]) -> (f64, f64) {
     v.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), x| (a.min(*x), b.max(*x)))
-}
-
-/// Run the jobs on `pool` and build the values; every failed job is named.
-pub fn run_independent(setup: &Setup, cell: &CellDef, pool: &Pool) -> Result<Independent, String> {
-    let (mut v, _) = run_independent_cells(&[(setup, cell)], pool)?;
-    v.pop().ok_or_else(|| format!("cell {}: no independent values", cell.name))
 }
 
 /// The jobs of several cells (each with its setup) in one pool run, so
@@ -1275,6 +1276,12 @@ mod tests {
 
     const INV: &str = ".subckt inv_4 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n.ends inv_4\n";
 
+    /// One cell's jobs on `pool` and its values; every failed job is named.
+    fn run_independent(setup: &Setup, cell: &CellDef, pool: &Pool) -> Result<Independent, String> {
+        let (mut v, _) = run_independent_cells(&[(setup, cell)], pool)?;
+        v.pop().ok_or_else(|| format!("cell {}: no independent values", cell.name))
+    }
+
     fn setup() -> Setup {
         let cell = cells::find("inv_4").unwrap();
         let mut netlists = BTreeMap::new();
@@ -1414,8 +1421,6 @@ mod tests {
                     } else if parts[3] == "cycle" {
                         match last {
                             "qsup" => -1e-14,
-                            "ymid" => lvl(up(true)),
-                            "yend" => lvl(up(false)),
                             other => panic!("no test value for {other} ({name})"),
                         }
                     } else {
@@ -1545,10 +1550,6 @@ mod tests {
             b.get_mut(&timing).unwrap().insert("A.0.2.infall.yend".into(), 1.7);
         });
         assert!(e.contains("grid point (0,2)") && e.contains("not settled"), "{e}");
-        let e = edit(&|b| {
-            b.get_mut(&timing).unwrap().insert("A.0.0.cycle.ymid".into(), 0.9);
-        });
-        assert!(e.contains("cycle: output not settled"), "{e}");
         let e = edit(&|b| {
             b.get_mut(&timing).unwrap().insert("A.0.0.infall.thi".into(), 1.0e-10);
         });
