@@ -46,9 +46,9 @@ impl std::str::FromStr for Entry {
         let bad = || format!("entry '{s}' is none of `leakage when <state>`, `arc <arc> timing`, `arc <arc> internal_power`, `pin <pin> capacitance`, `pin <pin> when <vector> internal_power`");
         let plain = |p: &str| !p.is_empty() && p.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
         // An arc or holding vector: "B1" or "B1 when A1&!A2".
-        let label = |l: &str| match l.split_once(" when ") {
-            None => plain(l),
-            Some((p, w)) => plain(p) && !w.is_empty() && w.split('&').all(|t| plain(t.strip_prefix('!').unwrap_or(t))),
+        let label = |l: &str| match super::accuracy::split_label(l) {
+            (p, None) => plain(p),
+            (p, Some(w)) => plain(p) && !w.is_empty() && w.split('&').all(|t| plain(t.strip_prefix('!').unwrap_or(t))),
         };
         if let Some(w) = s.strip_prefix("leakage when ") {
             if w.is_empty() || w.contains(char::is_whitespace) {
@@ -68,7 +68,10 @@ impl std::str::FromStr for Entry {
         if let Some(p) = s.strip_prefix("pin ").and_then(|r| r.strip_suffix(" capacitance")).filter(|p| plain(p)) {
             return Ok(Entry::PinCapacitance(p.to_string()));
         }
-        if let Some(p) = s.strip_prefix("pin ").and_then(|r| r.strip_suffix(" internal_power")).filter(|p| label(p)) {
+        // A holding vector always names its side vector (the output is held
+        // only by some other input's level), so `pin A internal_power`
+        // names none.
+        if let Some(p) = s.strip_prefix("pin ").and_then(|r| r.strip_suffix(" internal_power")).filter(|p| label(p) && super::accuracy::split_label(p).1.is_some()) {
             return Ok(Entry::InputPower(p.to_string()));
         }
         Err(bad())
@@ -112,12 +115,19 @@ pub fn cell_left_out(ex: &[Exclusion], cell: &str) -> bool {
     ex.iter().any(|x| x.cell == cell && matches!(x.entry, Entry::PinCapacitance(_)))
 }
 
-/// Whether a table class (Liberty name) of arc `pin` is left out.
-pub fn table_left_out(ex: &[Exclusion], cell: &str, pin: &str, class: &str) -> bool {
-    if class.ends_with("_power") {
-        power_left_out(ex, cell, pin)
-    } else {
-        timing_left_out(ex, cell, pin)
+/// Whether the group that holds class `class` of `label` is left out: a
+/// class of the timing group (its four tables and timing_sense) or of the
+/// output's internal_power group (rise_power, fall_power) of arc `label`,
+/// or of the input pin's internal_power group (input_rise_power,
+/// input_fall_power) of holding vector `label`. No other class is ever
+/// left out: its item is judged, so a missing value fails rather than
+/// being skipped.
+pub fn table_left_out(ex: &[Exclusion], cell: &str, label: &str, class: &str) -> bool {
+    match class {
+        "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition" | "timing_sense" => timing_left_out(ex, cell, label),
+        "rise_power" | "fall_power" => power_left_out(ex, cell, label),
+        "input_rise_power" | "input_fall_power" => input_power_left_out(ex, cell, label),
+        _ => false,
     }
 }
 
@@ -189,7 +199,7 @@ mod tests {
         ] {
             assert_eq!(e.to_string().parse::<Entry>().unwrap(), e);
         }
-        for bad in ["arc B", "arc B delay", "leakage when ", "pin A cap", "arc  timing", "timing B", "arc B timing extra", "arc B when  timing", "arc B when A& timing", "pin A when internal_power", "pin A when !A !B internal_power"] {
+        for bad in ["arc B", "arc B delay", "leakage when ", "pin A cap", "arc  timing", "timing B", "arc B timing extra", "arc B when  timing", "arc B when A& timing", "pin A when internal_power", "pin A when !A !B internal_power", "pin A internal_power"] {
             assert!(bad.parse::<Entry>().is_err(), "{bad}");
         }
     }
@@ -201,5 +211,40 @@ mod tests {
         assert!(!cell_left_out(&ex, "inv_4"));
         assert!(table_left_out(&ex, "inv_4", "A", "cell_fall"));
         assert!(!table_left_out(&ex, "inv_4", "A", "rise_power"));
+    }
+
+    /// Each class asks the exclusion of the group that holds it: the timing
+    /// group's classes the arc's timing, rise_power and fall_power the
+    /// arc's output internal_power, input_rise_power and input_fall_power
+    /// the holding vector's input-pin power; a class of no group is never
+    /// left out.
+    #[test]
+    fn each_class_asks_its_own_group() {
+        let (arc, hold) = ("A when B", "A when !B");
+        let only = |e: Entry| vec![Exclusion { cell: "nand2_1".into(), entry: e }];
+        let timing = only(Entry::Timing(arc.into()));
+        let power = only(Entry::InternalPower(arc.into()));
+        let input = only(Entry::InputPower(hold.into()));
+        for class in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "timing_sense"] {
+            assert!(table_left_out(&timing, "nand2_1", arc, class), "{class}");
+            assert!(!table_left_out(&power, "nand2_1", arc, class), "{class}");
+            assert!(!table_left_out(&timing, "nand3_1", arc, class), "{class}: another cell");
+        }
+        for class in ["rise_power", "fall_power"] {
+            assert!(table_left_out(&power, "nand2_1", arc, class), "{class}");
+            assert!(!table_left_out(&timing, "nand2_1", arc, class), "{class}");
+            // The input-pin group of a holding vector is not the arc's.
+            assert!(!table_left_out(&input, "nand2_1", hold, class), "{class}");
+        }
+        for class in ["input_rise_power", "input_fall_power"] {
+            assert!(table_left_out(&input, "nand2_1", hold, class), "{class}");
+            // Ending in _power does not make it the output's group.
+            assert!(!table_left_out(&only(Entry::InternalPower(hold.into())), "nand2_1", hold, class), "{class}");
+            assert!(!table_left_out(&only(Entry::InputPower("B when !A".into())), "nand2_1", hold, class), "{class}: another vector");
+        }
+        let all = [timing, power, input].concat();
+        for class in ["cycle_energy", "capacitance", "bogus_power", ""] {
+            assert!(!table_left_out(&all, "nand2_1", arc, class) && !table_left_out(&all, "nand2_1", hold, class), "{class}");
+        }
     }
 }
