@@ -1,6 +1,8 @@
-//! README names, in the section that gives the test command, every tool
-//! `make test` runs: the ones .ci/run installs or requires, the ones the
-//! planted-fault script calls, and the variable that names ngspice.
+//! README names, in the section that gives the test command: the tools of
+//! .ci/run's `for` loops (the ones it installs or requires); git, rsync and
+//! patch, which the planted-fault script tests/faults/run.sh calls (it also
+//! calls grep, sed and awk, which this test does not look for); the
+//! variable that names ngspice, the ngspice release and the kit's folder.
 use std::path::Path;
 
 fn read(rel: &str) -> String {
@@ -35,7 +37,8 @@ fn readme_names_every_tool_make_test_needs() {
     let section = test_section();
     let mut tools = ci_tools();
     assert!(tools.len() >= 8, "the tool loops of .ci/run were not found: {tools:?}");
-    // What tests/faults/run.sh calls beyond the build.
+    // Three tools tests/faults/run.sh calls beyond the build (its grep, sed
+    // and awk are not looked for).
     let faults = read("tests/faults/run.sh");
     for (call, tool) in [("git ls-files", "git"), ("rsync ", "rsync"), ("patch -s", "patch")] {
         assert!(faults.contains(call), "tests/faults/run.sh no longer calls `{call}`: update this test");
