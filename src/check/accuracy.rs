@@ -168,6 +168,15 @@ fn entry_written(def: &CellDef, c: &Cell, e: &Entry) -> bool {
     }
 }
 
+/// A left-out entry must be absent from the written cell: a writer that
+/// ignored the exclusion is an error naming the entry and the point.
+fn not_written(def: &CellDef, written: &Cell, e: &Entry, at: &str) -> Result<(), String> {
+    if entry_written(def, written, e) {
+        return Err(format!("cell {} {e}: written at {at} although its verdict misses", def.name));
+    }
+    Ok(())
+}
+
 /// Compare predictions (through written Liberty) with direct runs at the
 /// points of a result set, per cell and class. What is written follows the
 /// verdicts (out/verdicts.json, checked against model.json): an entry whose
@@ -228,9 +237,7 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
                 let is_out = written.is_none() || ex.iter().any(|x| x.entry == *e);
                 if is_out {
                     if let Some(w) = &written {
-                        if entry_written(def, w, e) {
-                            return Err(format!("cell {} {e}: written at {} although its verdict misses", def.name, p.name));
-                        }
+                        not_written(def, w, e, &p.name)?;
                     }
                     let items = entry_items(def, full.as_ref().expect("something is left out"), r, e, &p.name)?;
                     match left_out.iter_mut().find(|(x, _)| x == e) {
@@ -552,6 +559,56 @@ mod tests {
         }
     }
 
+    /// Input-pin power against ENERGY_LIMIT: one slew point of one holding
+    /// vector's rise_power or fall_power moved just past (1.01) or just
+    /// inside (0.99) its limit, the direct value above and below the
+    /// written one, on the 1 fJ floor (a vector of a few fJ) and on the
+    /// 5 % term (the other vector, written ten times larger); only that
+    /// class fails, with one item.
+    #[test]
+    fn one_input_pin_power_point_just_past_its_limit_fails_only_its_class() {
+        let mut r = synthetic();
+        // nand2_1's second holding vector, B when !A, at 30 to 46 fJ.
+        let ip = &mut r.input_power[1];
+        for t in [&mut ip.rise_power, &mut ip.fall_power] {
+            for row in t.values.iter_mut() {
+                row[0] *= 10.0;
+            }
+        }
+        let lib = written(&r, &[]);
+        assert!(misses(&lib, &r, &[]).is_empty());
+        for (class, name) in [("input_rise_power", "rise_power"), ("input_fall_power", "fall_power")] {
+            for (k, kind) in [(0usize, "abs"), (1, "rel")] {
+                let t0 = r.input_power[k].table(name).unwrap().clone();
+                let pts: Vec<(usize, usize, f64)> = t0.iter_points().collect();
+                // The absolute term at the smallest value of the small
+                // vector, the relative term at the largest of the large one.
+                let (i, _, v) = if kind == "abs" { pts.iter().cloned().fold(pts[0], |a, b| if b.2.abs() < a.2.abs() { b } else { a }) } else { pts.iter().cloned().fold(pts[0], |a, b| if b.2.abs() > a.2.abs() { b } else { a }) };
+                if kind == "abs" {
+                    assert!(0.05 * (v.abs() + 1.1e-15) < 0.8e-15, "{class}: the absolute term does not rule at {v:e}");
+                } else {
+                    assert!(0.05 * v.abs() > 1.2e-15, "{class}: the relative term does not rule at {v:e}");
+                }
+                for sign in [1.0f64, -1.0] {
+                    for (factor, expect_fail) in [(1.01, true), (0.99, false)] {
+                        let mut d = r.clone();
+                        let t = if name == "rise_power" { &mut d.input_power[k].rise_power } else { &mut d.input_power[k].fall_power };
+                        // Direct d = v - sign * delta, `factor` times the
+                        // allowed error from the written v (see above).
+                        let delta = if kind == "rel" { 0.05 * factor * v.abs() / (1.0 + 0.05 * factor * sign * v.signum()) } else { factor * 1e-15 };
+                        t.values[i][0] = v - sign * delta;
+                        let m = misses(&lib, &d, &[]);
+                        if expect_fail {
+                            assert_eq!(m, vec![(class.to_string(), 1)], "{class} {kind} sign {sign}: {m:?}");
+                        } else {
+                            assert!(m.is_empty(), "{class} {kind} sign {sign} just inside: {m:?}");
+                        }
+                    }
+                }
+            }
+        }
+    }
+
     #[test]
     fn liberty_sense_is_a_liberty_sense_or_none() {
         assert_eq!(liberty_sense(Some("negative_unate")), Some(-1.0));
@@ -593,6 +650,26 @@ mod tests {
         assert!(timing_group(&lib, "Z", "A when B").is_err());
         assert!(timing_group(&lib, "Y", "A").is_err(), "every arc of nand2_1 has its when");
         assert!(input_power_group(&lib, "C when !B").is_err());
+    }
+
+    /// A left-out entry found in the written cell (a writer that ignored
+    /// its exclusion) is an error naming it; written as the exclusion asks,
+    /// it is absent. Each kind of entry, input-pin power included.
+    #[test]
+    fn a_left_out_entry_in_the_written_cell_is_an_error() {
+        let r = synthetic();
+        let def = cells::find("nand2_1").unwrap();
+        for e in [Entry::InputPower("A when !B".into()), Entry::InputPower("B when !A".into()), Entry::Timing("B when A".into()), Entry::InternalPower("A when B".into()), Entry::Leakage("A&B".into())] {
+            let ex = vec![Exclusion { cell: "nand2_1".into(), entry: e.clone() }];
+            assert!(not_written(def, &written(&r, &ex), &e, "holdout-05").is_ok(), "{e}");
+            let err = not_written(def, &written(&r, &[]), &e, "holdout-05").unwrap_err();
+            assert_eq!(err, format!("cell nand2_1 {e}: written at holdout-05 although its verdict misses"));
+            // The other holding vector stays written.
+            if let Entry::InputPower(l) = &e {
+                let other = if l == "A when !B" { "B when !A" } else { "A when !B" };
+                assert!(entry_written(def, &written(&r, &ex), &Entry::InputPower(other.into())), "{other}");
+            }
+        }
     }
 
     #[test]
@@ -764,6 +841,37 @@ mod tests {
         // The corner gate measures the same entry within its limits there.
         let o = gate(&c, "corners");
         assert!(o.pass && o.report.contains("within the limits at these points"), "{}", o.report);
+    }
+
+    /// An input-pin power whose verdict misses (nand2_1 pin A when !B, one
+    /// rise_power point 2 fJ off at one held-out point, past the 1 fJ
+    /// floor) is left out, measured and reported: a MISS while UNMET.md
+    /// does not list it, a pass once it does.
+    #[test]
+    fn a_left_out_input_pin_power_fails_unless_listed() {
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "holdout" {
+                nudge(rs, "nand2_1", 5, &|r| r.input_power.iter_mut().find(|p| p.label() == "A when !B").unwrap().rise_power.values[6][0] += 2e-15);
+            }
+        };
+        let c = gate_case("leftout-input", &[], &models(), &plant, true);
+        let o = gate(&c, "holdout");
+        assert!(!o.pass, "{}", o.report);
+        let miss: Vec<&str> = o.report.lines().filter(|l| l.contains("MISS")).collect();
+        assert_eq!(miss.len(), 1, "{}", o.report);
+        assert!(miss[0].contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 pin A when !B internal_power: worst error"), "{}", o.report);
+        assert!(o.report.contains("input_rise_power PASS"), "the written holding vectors pass: {}", o.report);
+        assert!(o.report.contains("cells with a miss that fails the gate: nand2_1"), "{}", o.report);
+        let c = gate_case("leftout-input-listed", &["| nand2_1 | pin A when !B internal_power | 2.0 fJ | 5 % or 1 fJ |"], &models(), &plant, true);
+        let o = gate(&c, "holdout");
+        assert!(o.pass, "{}", o.report);
+        assert!(o.report.contains("left out (its verdict misses), listed on UNMET.md: nand2_1 pin A when !B internal_power: worst error"), "{}", o.report);
+        // Another cell's row, or another vector's, does not list it.
+        for (k, row) in ["| nand3_1 | pin A when !B internal_power | 2.0 fJ | 5 % or 1 fJ |", "| nand2_1 | pin B when !A internal_power | 2.0 fJ | 5 % or 1 fJ |"].iter().enumerate() {
+            let c = gate_case(&format!("leftout-input-other{k}"), &[row], &models(), &plant, true);
+            let o = gate(&c, "holdout");
+            assert!(!o.pass && o.report.contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 pin A when !B internal_power"), "{row}: {}", o.report);
+        }
     }
 
     /// A pin capacitance that misses leaves the whole cell out; the gate

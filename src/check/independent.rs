@@ -1579,6 +1579,104 @@ mod tests {
         assert!(e.contains("qgnd missing"), "{e}");
     }
 
+    /// The settled checks of inv_4's records, each just inside (0.99 of
+    /// its limit) and just past (1.01), above and below the level: an
+    /// arc's edge start and end (ybeg, yend) at SETTLED of VDD for the
+    /// rising and the falling input edge; the constant-current decks' end
+    /// levels (yr, yf) at SETTLED; the DC transfer of the arc and of the
+    /// capacitance deck, |pin high - pin low| against half of VDD, in both
+    /// directions.
+    #[test]
+    fn settled_and_following_outputs_just_inside_and_just_past() {
+        let s = setup();
+        let cell = s.cells[0];
+        let base = records(&s);
+        let vdd = s.cond.vdd;
+        let with = |part: &str, vals: &[(String, f64)]| {
+            let mut b = base.clone();
+            let r = b.get_mut(&label(cell, part.into())).unwrap();
+            for (k, v) in vals {
+                r.insert(k.clone(), *v);
+            }
+            independent_values(&s, cell, &b)
+        };
+        // inv_4: the output falls after the input rises and rises after it
+        // falls.
+        for (edge, start, end) in [("inrise", vdd, 0.0), ("infall", 0.0, vdd)] {
+            for (q, level) in [("ybeg", start), ("yend", end)] {
+                for dir in [1.0, -1.0] {
+                    let key = format!("A.0.2.{edge}.{q}");
+                    assert!(with("independent timing A", &[(key.clone(), level + dir * 0.99 * SETTLED * vdd)]).is_ok(), "{key} just inside ({dir})");
+                    let e = with("independent timing A", &[(key.clone(), level + dir * 1.01 * SETTLED * vdd)]).unwrap_err();
+                    assert!(e.contains(&format!("cell inv_4 arc A grid point (0,2), input {edge}: output not settled")), "{key} {dir}: {e}");
+                }
+            }
+        }
+        for (q, level) in [("yr", 0.0), ("yf", vdd)] {
+            for dir in [1.0, -1.0] {
+                let key = format!("A.ccap.{q}");
+                assert!(with("independent ccap A", &[(key.clone(), level + dir * 0.99 * SETTLED * vdd)]).is_ok(), "{key} just inside ({dir})");
+                let e = with("independent ccap A", &[(key.clone(), level + dir * 1.01 * SETTLED * vdd)]).unwrap_err();
+                assert!(e.contains("cell inv_4 pin A: output not settled when the driven pin reached the rail"), "{key} {dir}: {e}");
+            }
+        }
+        for (part, lo, hi, what) in [("independent timing A", "A.dc.pin_low", "A.dc.pin_high", "arc A: output does not follow the pin"), ("independent acap A", "A.y_in_low", "A.y_in_high", "pin A: output does not follow the pin")] {
+            // The output from 0.2 V up or down by k VDD as the pin goes high.
+            for up in [true, false] {
+                for (k, ok) in [(0.51, true), (0.49, false)] {
+                    let (a, b) = (0.2, 0.2 + k * vdd);
+                    let (ylo, yhi) = if up { (a, b) } else { (b, a) };
+                    let r = with(part, &[(lo.to_string(), ylo), (hi.to_string(), yhi)]);
+                    if ok {
+                        let ind = r.unwrap_or_else(|e| panic!("{part} {k} {up}: {e}"));
+                        if part.contains("timing") {
+                            assert_eq!(find(&ind, "timing_sense", None).value, if up { 1.0 } else { -1.0 });
+                        }
+                    } else {
+                        let e = r.unwrap_err();
+                        assert!(e.contains(what), "{part} {k} {up}: {e}");
+                    }
+                }
+            }
+        }
+    }
+
+    /// The AC capacitance is quasi-static when its frequencies' means
+    /// spread by at most AC_QUASI_STATIC_SPREAD of the least: the highest
+    /// (f2) or the lowest (f0) frequency's mean moved above or below the
+    /// others by 0.99 of it passes, by 1.01 fails.
+    #[test]
+    fn ac_spread_just_inside_and_just_past() {
+        let s = setup();
+        let cell = s.cells[0];
+        let base = records(&s);
+        let c0 = 2e-15;
+        for f in [2, 0] {
+            for dir in [1.0, -1.0] {
+                for (k, ok) in [(0.99, true), (1.01, false)] {
+                    let mut b = base.clone();
+                    let r = b.get_mut(&label(cell, "independent acap A".into())).unwrap();
+                    // Moved down, the spread is measured from the moved
+                    // (least) mean: d / (1 - d) of it.
+                    let d = k * AC_QUASI_STATIC_SPREAD;
+                    let v = if dir > 0.0 { c0 * (1.0 + d) } else { c0 * (1.0 - d / (1.0 + d)) };
+                    for step in 0..=AC_STEPS {
+                        r.insert(format!("A.acap.{step}.f{f}"), v);
+                    }
+                    let res = independent_values(&s, cell, &b);
+                    if ok {
+                        let ind = res.unwrap_or_else(|e| panic!("f{f} {dir} {k}: {e}"));
+                        let want = if f == 0 { v } else { c0 };
+                        assert!((find(&ind, "capacitance", None).value - want).abs() <= 1e-9 * want, "the lowest frequency's mean is the value");
+                    } else {
+                        let e = res.unwrap_err();
+                        assert!(e.contains("cell inv_4 pin A: AC capacitance is not quasi-static"), "f{f} {dir} {k}: {e}");
+                    }
+                }
+            }
+        }
+    }
+
     /// A small independent set: every table quantity of pin A at two grid
     /// points (loads 10 and 20 fF), the pin's capacitances and sense, the
     /// output's max_capacitance, two leakage states and their mean.

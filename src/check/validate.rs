@@ -338,9 +338,16 @@ mod tests {
         // Per cell: its leakage states, the timing and internal_power of every
         // arc, every pin's capacitance, and the input-pin power of every
         // holding vector.
-        let want: usize = crate::cells::all().iter().map(|c| c.leakage_states().len() + 2 * c.arcs().len() + c.inputs.len() + c.holds().len()).sum();
-        assert_eq!(want, (2 + 2 + 1) + (4 + 4 + 2 + 2) + (8 + 6 + 3 + 9) + (8 + 10 + 3 + 7) + (4 + 8 + 2));
+        let count = |c: &CellDef| c.leakage_states().len() + 2 * c.arcs().len() + c.inputs.len() + c.holds().len();
+        let want: usize = crate::cells::all().iter().map(|c| count(c)).sum();
         assert_eq!(v.verdicts.len(), want, "every state, arc, pin and holding vector");
+        // The count, and the verdicts, of five cells counted by hand (states
+        // + 2 x arcs + pins + holding vectors); a cell added to the set is
+        // counted by the sum above.
+        for (name, n) in [("inv_4", 2 + 2 + 1), ("nand2_1", 4 + 4 + 2 + 2), ("nand3_1", 8 + 6 + 3 + 9), ("o21ai_1", 8 + 10 + 3 + 7), ("xnor2_1", 4 + 8 + 2)] {
+            assert_eq!(count(crate::cells::find(name).unwrap()), n, "{name}");
+            assert_eq!(v.verdicts.iter().filter(|x| x.cell == name).count(), n, "{name}");
+        }
         assert!(v.verdicts.iter().all(|x| x.pass), "{:?}", v.missed());
         // One cell_fall value of nand3_1 arc B at one corner, just past its
         // absolute term (the value is small); then just inside.
@@ -384,6 +391,69 @@ mod tests {
         let b = Judged { item: Item::new("b", 104e-12, 100e-12), ..a.clone() };
         for v in [vec![(&a, 1), (&b, 2)], vec![(&b, 2), (&a, 1)]] {
             assert_eq!(worst(v).unwrap().unwrap().1, 2);
+        }
+        let _ = std::fs::remove_dir_all(&w);
+    }
+
+    /// The direct run of `cell` at the `k`-th point of set `s`.
+    fn run_at<'a>(sets: &'a mut [SetRuns], s: usize, k: usize, cell: &str) -> &'a mut CellResult {
+        let p = sets[s].points[k].point;
+        sets[s].direct.iter_mut().find(|r| r.cell == cell && crate::doe::same_point(&r.point, &p)).unwrap()
+    }
+
+    /// One input-pin power item (nand2_1 pin A when !B, rise_power or
+    /// fall_power at slew point 0 at one corner, a value of a few fJ where
+    /// the 1 fJ floor rules) just past its limit misses that entry alone,
+    /// the direct value above or below; just inside, nothing misses.
+    #[test]
+    fn one_input_pin_power_item_past_its_limit_misses_alone() {
+        // nand2_1 alone (to keep the test short): the other eleven of its
+        // twelve entries must pass.
+        let m: Vec<CellModel> = models().into_iter().filter(|x| x.cell == "nand2_1").collect();
+        let w = work("input-one");
+        for name in ["rise_power", "fall_power"] {
+            for sign in [1.0, -1.0] {
+                for (factor, miss) in [(1.02, true), (0.98, false)] {
+                    let mut sets = sets_from(&m);
+                    let ip = run_at(&mut sets, 1, 2, "nand2_1").input_power.iter_mut().find(|p| p.label() == "A when !B").unwrap();
+                    let t = if name == "rise_power" { &mut ip.rise_power } else { &mut ip.fall_power };
+                    assert!(0.05 * t.values[0][0].abs() < 0.5e-15, "the 1 fJ floor rules at slew point 0");
+                    t.values[0][0] += sign * factor * 1e-15;
+                    let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
+                    let missed: Vec<String> = v.missed().iter().map(|x| format!("{} {}", x.cell, x.entry)).collect();
+                    if miss {
+                        assert_eq!(missed, vec!["nand2_1 pin A when !B internal_power".to_string()], "{name} {sign}");
+                        let x = verdict(&v, "nand2_1", "pin A when !B internal_power");
+                        assert_eq!((x.table.as_str(), x.grid, x.point.name.as_str(), x.point.set.as_str()), (name, Some([0, 0]), "corner-02", "corners"));
+                        assert!((x.worst_error - factor * 1e-15).abs() < 1e-18 && x.allowed == 1e-15, "{x:?}");
+                    } else {
+                        assert!(missed.is_empty(), "{name} {sign} just inside: {missed:?}");
+                    }
+                }
+            }
+        }
+        let _ = std::fs::remove_dir_all(&w);
+    }
+
+    /// The verdict of an input-pin power is its worst item whichever set
+    /// and whichever table (rise_power, fall_power) holds it.
+    #[test]
+    fn the_input_pin_power_verdict_is_the_worst_item_in_either_order() {
+        // nand2_1 alone: the verdict is per entry, other cells add nothing.
+        let m: Vec<CellModel> = models().into_iter().filter(|x| x.cell == "nand2_1").collect();
+        let w = work("input-order");
+        for (big, small) in [((0usize, "rise_power"), (1usize, "fall_power")), ((1, "fall_power"), (0, "rise_power")), ((1, "rise_power"), (0, "fall_power")), ((0, "fall_power"), (1, "rise_power"))] {
+            let mut sets = sets_from(&m);
+            for ((s, name), d) in [(big, 0.75e-15), (small, 0.25e-15)] {
+                let ip = run_at(&mut sets, s, 1, "nand2_1").input_power.iter_mut().find(|p| p.label() == "B when !A").unwrap();
+                let t = if name == "rise_power" { &mut ip.rise_power } else { &mut ip.fall_power };
+                t.values[3][0] += d;
+            }
+            let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
+            let x = verdict(&v, "nand2_1", "pin B when !A internal_power");
+            assert!(x.pass);
+            assert_eq!((x.point.set.as_str(), x.table.as_str(), x.grid), (VERDICT_SETS[big.0], big.1, Some([3, 0])), "{big:?} {small:?}");
+            assert!((x.worst_error - 0.75e-15).abs() < 1e-18, "{}", x.worst_error);
         }
         let _ = std::fs::remove_dir_all(&w);
     }
