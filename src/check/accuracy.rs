@@ -31,49 +31,75 @@ pub fn same_when(a: Option<&str>, b: Option<&str>) -> bool {
     n(a) == n(b)
 }
 
-/// The written table of class `class` of arc `label` on the output pin.
-pub fn liberty_table<'a>(cell: &'a Cell, output: &str, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
+/// The output pin's timing group of arc `label` ("B1 when A1&!A2"): the one
+/// with its related_pin and `when`.
+pub fn timing_group<'a>(cell: &'a Cell, output: &str, label: &str) -> Result<&'a liberty::Timing, String> {
     let out = cell.pin(output).ok_or_else(|| format!("cell {}: no pin {output}", cell.name))?;
     let (pin, when) = split_label(label);
-    let t = if class.ends_with("_power") {
-        let ip = out
-            .internal_power
-            .iter()
-            .find(|g| g.related_pin.as_deref() == Some(pin) && same_when(g.when.as_deref(), when))
-            .ok_or_else(|| format!("cell {}: no internal_power with related_pin {pin} and when {when:?}", cell.name))?;
-        if class == "rise_power" {
-            ip.rise_power.as_ref()
-        } else {
-            ip.fall_power.as_ref()
-        }
-    } else {
-        let tg = out
-            .timing
-            .iter()
-            .find(|g| g.related_pin == pin && same_when(g.when.as_deref(), when))
-            .ok_or_else(|| format!("cell {}: no timing group with related_pin {pin} and when {when:?}", cell.name))?;
-        match class {
-            "cell_rise" => tg.cell_rise.as_ref(),
-            "cell_fall" => tg.cell_fall.as_ref(),
-            "rise_transition" => tg.rise_transition.as_ref(),
-            "fall_transition" => tg.fall_transition.as_ref(),
-            _ => None,
-        }
+    out.timing
+        .iter()
+        .find(|g| g.related_pin == pin && same_when(g.when.as_deref(), when))
+        .ok_or_else(|| format!("cell {}: no timing group with related_pin {pin} and when {when:?}", cell.name))
+}
+
+/// The output pin's internal_power group of arc `label`: the one with its
+/// related_pin and `when`.
+pub fn output_power_group<'a>(cell: &'a Cell, output: &str, label: &str) -> Result<&'a liberty::InternalPower, String> {
+    let out = cell.pin(output).ok_or_else(|| format!("cell {}: no pin {output}", cell.name))?;
+    let (pin, when) = split_label(label);
+    out.internal_power
+        .iter()
+        .find(|g| g.related_pin.as_deref() == Some(pin) && same_when(g.when.as_deref(), when))
+        .ok_or_else(|| format!("cell {}: no internal_power with related_pin {pin} and when {when:?}", cell.name))
+}
+
+/// The input pin's internal_power group of holding vector `label` ("A1
+/// when A2&B1"): the group of pin A1 with that `when`.
+pub fn input_power_group<'a>(cell: &'a Cell, label: &str) -> Result<&'a liberty::InternalPower, String> {
+    let (pin, when) = split_label(label);
+    let p = cell.pin(pin).ok_or_else(|| format!("cell {}: no pin {pin}", cell.name))?;
+    p.internal_power
+        .iter()
+        .find(|g| same_when(g.when.as_deref(), when))
+        .ok_or_else(|| format!("cell {}: pin {pin} has no internal_power with when {when:?}", cell.name))
+}
+
+/// Timing sense as a number: -1 negative_unate, +1 positive_unate, 0
+/// non_unate (the terms of `simulated_sense`). A missing or unknown sense
+/// gives None: no value, so whatever compares it fails.
+pub fn liberty_sense(s: Option<&str>) -> Option<f64> {
+    match s {
+        Some("negative_unate") => Some(-1.0),
+        Some("positive_unate") => Some(1.0),
+        Some("non_unate") => Some(0.0),
+        _ => None,
+    }
+}
+
+/// The written table of class `class` of arc `label` on the output pin: a
+/// delay or transition table of its timing group, or rise_power or
+/// fall_power of its internal_power group. Any other class is an error.
+pub fn liberty_table<'a>(cell: &'a Cell, output: &str, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
+    let t = match class {
+        "rise_power" => output_power_group(cell, output, label)?.rise_power.as_ref(),
+        "fall_power" => output_power_group(cell, output, label)?.fall_power.as_ref(),
+        "cell_rise" => timing_group(cell, output, label)?.cell_rise.as_ref(),
+        "cell_fall" => timing_group(cell, output, label)?.cell_fall.as_ref(),
+        "rise_transition" => timing_group(cell, output, label)?.rise_transition.as_ref(),
+        "fall_transition" => timing_group(cell, output, label)?.fall_transition.as_ref(),
+        _ => return Err(format!("cell {}: '{class}' is not a table class of an arc", cell.name)),
     };
     t.ok_or_else(|| format!("cell {}: arc {label} has no {class} table", cell.name))
 }
 
-/// The written input-pin power table (rise_power or fall_power) of holding
-/// vector `label` on its input pin.
+/// The written input-pin power table (`class` rise_power or fall_power) of
+/// holding vector `label` on its input pin. Any other class is an error.
 pub fn liberty_input_power<'a>(cell: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    let (pin, when) = split_label(label);
-    let p = cell.pin(pin).ok_or_else(|| format!("cell {}: no pin {pin}", cell.name))?;
-    let ip = p
-        .internal_power
-        .iter()
-        .find(|g| same_when(g.when.as_deref(), when))
-        .ok_or_else(|| format!("cell {}: pin {pin} has no internal_power with when {when:?}", cell.name))?;
-    let t = if class == "rise_power" { ip.rise_power.as_ref() } else { ip.fall_power.as_ref() };
+    let t = match class {
+        "rise_power" => input_power_group(cell, label)?.rise_power.as_ref(),
+        "fall_power" => input_power_group(cell, label)?.fall_power.as_ref(),
+        _ => return Err(format!("cell {}: '{class}' is not an input-pin power table (rise_power or fall_power)", cell.name)),
+    };
     t.ok_or_else(|| format!("cell {}: input-pin power {label} has no {class} table", cell.name))
 }
 
@@ -133,23 +159,22 @@ pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty
 /// Whether a written cell holds the group of an entry (a left-out entry
 /// must not be there).
 fn entry_written(def: &CellDef, c: &Cell, e: &Entry) -> bool {
-    let out = c.pin(def.output);
     match e {
         Entry::Leakage(w) => c.cell_leakage_power.is_some() || c.leakage_power.iter().any(|l| l.when.as_deref() == Some(w.as_str())),
-        Entry::Timing(l) => {
-            let (p, w) = split_label(l);
-            out.is_some_and(|o| o.timing.iter().any(|t| t.related_pin == p && same_when(t.when.as_deref(), w)))
-        }
-        Entry::InternalPower(l) => {
-            let (p, w) = split_label(l);
-            out.is_some_and(|o| o.internal_power.iter().any(|t| t.related_pin.as_deref() == Some(p) && same_when(t.when.as_deref(), w)))
-        }
-        Entry::InputPower(l) => {
-            let (p, w) = split_label(l);
-            c.pin(p).is_some_and(|pin| pin.internal_power.iter().any(|t| same_when(t.when.as_deref(), w)))
-        }
+        Entry::Timing(l) => timing_group(c, def.output, l).is_ok(),
+        Entry::InternalPower(l) => output_power_group(c, def.output, l).is_ok(),
+        Entry::InputPower(l) => input_power_group(c, l).is_ok(),
         Entry::PinCapacitance(_) => true,
     }
+}
+
+/// A left-out entry must be absent from the written cell: a writer that
+/// ignored the exclusion is an error naming the entry and the point.
+fn not_written(def: &CellDef, written: &Cell, e: &Entry, at: &str) -> Result<(), String> {
+    if entry_written(def, written, e) {
+        return Err(format!("cell {} {e}: written at {at} although its verdict misses", def.name));
+    }
+    Ok(())
 }
 
 /// Compare predictions (through written Liberty) with direct runs at the
@@ -212,9 +237,7 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
                 let is_out = written.is_none() || ex.iter().any(|x| x.entry == *e);
                 if is_out {
                     if let Some(w) = &written {
-                        if entry_written(def, w, e) {
-                            return Err(format!("cell {} {e}: written at {} although its verdict misses", def.name, p.name));
-                        }
+                        not_written(def, w, e, &p.name)?;
                     }
                     let items = entry_items(def, full.as_ref().expect("something is left out"), r, e, &p.name)?;
                     match left_out.iter_mut().find(|(x, _)| x == e) {
@@ -536,6 +559,119 @@ mod tests {
         }
     }
 
+    /// Input-pin power against ENERGY_LIMIT: one slew point of one holding
+    /// vector's rise_power or fall_power moved just past (1.01) or just
+    /// inside (0.99) its limit, the direct value above and below the
+    /// written one, on the 1 fJ floor (a vector of a few fJ) and on the
+    /// 5 % term (the other vector, written ten times larger); only that
+    /// class fails, with one item.
+    #[test]
+    fn one_input_pin_power_point_just_past_its_limit_fails_only_its_class() {
+        let mut r = synthetic();
+        // nand2_1's second holding vector, B when !A, at 30 to 46 fJ.
+        let ip = &mut r.input_power[1];
+        for t in [&mut ip.rise_power, &mut ip.fall_power] {
+            for row in t.values.iter_mut() {
+                row[0] *= 10.0;
+            }
+        }
+        let lib = written(&r, &[]);
+        assert!(misses(&lib, &r, &[]).is_empty());
+        for (class, name) in [("input_rise_power", "rise_power"), ("input_fall_power", "fall_power")] {
+            for (k, kind) in [(0usize, "abs"), (1, "rel")] {
+                let t0 = r.input_power[k].table(name).unwrap().clone();
+                let pts: Vec<(usize, usize, f64)> = t0.iter_points().collect();
+                // The absolute term at the smallest value of the small
+                // vector, the relative term at the largest of the large one.
+                let (i, _, v) = if kind == "abs" { pts.iter().cloned().fold(pts[0], |a, b| if b.2.abs() < a.2.abs() { b } else { a }) } else { pts.iter().cloned().fold(pts[0], |a, b| if b.2.abs() > a.2.abs() { b } else { a }) };
+                if kind == "abs" {
+                    assert!(0.05 * (v.abs() + 1.1e-15) < 0.8e-15, "{class}: the absolute term does not rule at {v:e}");
+                } else {
+                    assert!(0.05 * v.abs() > 1.2e-15, "{class}: the relative term does not rule at {v:e}");
+                }
+                for sign in [1.0f64, -1.0] {
+                    for (factor, expect_fail) in [(1.01, true), (0.99, false)] {
+                        let mut d = r.clone();
+                        let t = if name == "rise_power" { &mut d.input_power[k].rise_power } else { &mut d.input_power[k].fall_power };
+                        // Direct d = v - sign * delta, `factor` times the
+                        // allowed error from the written v (see above).
+                        let delta = if kind == "rel" { 0.05 * factor * v.abs() / (1.0 + 0.05 * factor * sign * v.signum()) } else { factor * 1e-15 };
+                        t.values[i][0] = v - sign * delta;
+                        let m = misses(&lib, &d, &[]);
+                        if expect_fail {
+                            assert_eq!(m, vec![(class.to_string(), 1)], "{class} {kind} sign {sign}: {m:?}");
+                        } else {
+                            assert!(m.is_empty(), "{class} {kind} sign {sign} just inside: {m:?}");
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn liberty_sense_is_a_liberty_sense_or_none() {
+        assert_eq!(liberty_sense(Some("negative_unate")), Some(-1.0));
+        assert_eq!(liberty_sense(Some("positive_unate")), Some(1.0));
+        assert_eq!(liberty_sense(Some("non_unate")), Some(0.0));
+        for bad in [None, Some("foo"), Some(""), Some("Negative_unate"), Some("negative_unate ")] {
+            assert_eq!(liberty_sense(bad), None, "{bad:?}");
+        }
+    }
+
+    /// Each group finder takes the group of its label's pin and `when`
+    /// only: an arc's timing and output internal_power group, a holding
+    /// vector's input-pin group; a label of the other kind, an unknown pin
+    /// or output, or a table class of the other kind is an error.
+    #[test]
+    fn group_finders_take_the_group_of_the_label() {
+        let r = synthetic();
+        let lib = written(&r, &[]);
+        for arc in ["A when B", "B when A"] {
+            let (pin, when) = split_label(arc);
+            let t = timing_group(&lib, "Y", arc).unwrap();
+            assert!(t.related_pin == pin && same_when(t.when.as_deref(), when), "{arc}");
+            let g = output_power_group(&lib, "Y", arc).unwrap();
+            assert!(g.related_pin.as_deref() == Some(pin) && same_when(g.when.as_deref(), when), "{arc}");
+            assert!(input_power_group(&lib, arc).is_err(), "{arc} is an arc, not a holding vector");
+            assert!(liberty_table(&lib, "Y", "cell_rise", arc).is_ok());
+            for bad in ["input_rise_power", "timing_sense", "cycle_energy", "rise_powerx"] {
+                assert!(liberty_table(&lib, "Y", bad, arc).is_err(), "{bad}");
+            }
+        }
+        for hold in ["A when !B", "B when !A"] {
+            assert!(input_power_group(&lib, hold).unwrap().when.as_deref() == split_label(hold).1);
+            assert!(timing_group(&lib, "Y", hold).is_err() && output_power_group(&lib, "Y", hold).is_err(), "{hold} is a holding vector");
+            assert!(liberty_input_power(&lib, "rise_power", hold).is_ok() && liberty_input_power(&lib, "fall_power", hold).is_ok());
+            for bad in ["input_rise_power", "cell_rise", ""] {
+                assert!(liberty_input_power(&lib, bad, hold).is_err(), "{bad}");
+            }
+        }
+        assert!(timing_group(&lib, "Z", "A when B").is_err());
+        assert!(timing_group(&lib, "Y", "A").is_err(), "every arc of nand2_1 has its when");
+        assert!(input_power_group(&lib, "C when !B").is_err());
+    }
+
+    /// A left-out entry found in the written cell (a writer that ignored
+    /// its exclusion) is an error naming it; written as the exclusion asks,
+    /// it is absent. Each kind of entry, input-pin power included.
+    #[test]
+    fn a_left_out_entry_in_the_written_cell_is_an_error() {
+        let r = synthetic();
+        let def = cells::find("nand2_1").unwrap();
+        for e in [Entry::InputPower("A when !B".into()), Entry::InputPower("B when !A".into()), Entry::Timing("B when A".into()), Entry::InternalPower("A when B".into()), Entry::Leakage("A&B".into())] {
+            let ex = vec![Exclusion { cell: "nand2_1".into(), entry: e.clone() }];
+            assert!(not_written(def, &written(&r, &ex), &e, "holdout-05").is_ok(), "{e}");
+            let err = not_written(def, &written(&r, &[]), &e, "holdout-05").unwrap_err();
+            assert_eq!(err, format!("cell nand2_1 {e}: written at holdout-05 although its verdict misses"));
+            // The other holding vector stays written.
+            if let Entry::InputPower(l) = &e {
+                let other = if l == "A when !B" { "B when !A" } else { "A when !B" };
+                assert!(entry_written(def, &written(&r, &ex), &Entry::InputPower(other.into())), "{other}");
+            }
+        }
+    }
+
     #[test]
     fn one_leakage_state_and_one_pin_and_one_sense_fail_alone() {
         let r = synthetic();
@@ -705,6 +841,37 @@ mod tests {
         // The corner gate measures the same entry within its limits there.
         let o = gate(&c, "corners");
         assert!(o.pass && o.report.contains("within the limits at these points"), "{}", o.report);
+    }
+
+    /// An input-pin power whose verdict misses (nand2_1 pin A when !B, one
+    /// rise_power point 2 fJ off at one held-out point, past the 1 fJ
+    /// floor) is left out, measured and reported: a MISS while UNMET.md
+    /// does not list it, a pass once it does.
+    #[test]
+    fn a_left_out_input_pin_power_fails_unless_listed() {
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "holdout" {
+                nudge(rs, "nand2_1", 5, &|r| r.input_power.iter_mut().find(|p| p.label() == "A when !B").unwrap().rise_power.values[6][0] += 2e-15);
+            }
+        };
+        let c = gate_case("leftout-input", &[], &models(), &plant, true);
+        let o = gate(&c, "holdout");
+        assert!(!o.pass, "{}", o.report);
+        let miss: Vec<&str> = o.report.lines().filter(|l| l.contains("MISS")).collect();
+        assert_eq!(miss.len(), 1, "{}", o.report);
+        assert!(miss[0].contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 pin A when !B internal_power: worst error"), "{}", o.report);
+        assert!(o.report.contains("input_rise_power PASS"), "the written holding vectors pass: {}", o.report);
+        assert!(o.report.contains("cells with a miss that fails the gate: nand2_1"), "{}", o.report);
+        let c = gate_case("leftout-input-listed", &["| nand2_1 | pin A when !B internal_power | 2.0 fJ | 5 % or 1 fJ |"], &models(), &plant, true);
+        let o = gate(&c, "holdout");
+        assert!(o.pass, "{}", o.report);
+        assert!(o.report.contains("left out (its verdict misses), listed on UNMET.md: nand2_1 pin A when !B internal_power: worst error"), "{}", o.report);
+        // Another cell's row, or another vector's, does not list it.
+        for (k, row) in ["| nand3_1 | pin A when !B internal_power | 2.0 fJ | 5 % or 1 fJ |", "| nand2_1 | pin B when !A internal_power | 2.0 fJ | 5 % or 1 fJ |"].iter().enumerate() {
+            let c = gate_case(&format!("leftout-input-other{k}"), &[row], &models(), &plant, true);
+            let o = gate(&c, "holdout");
+            assert!(!o.pass && o.report.contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 pin A when !B internal_power"), "{row}: {}", o.report);
+        }
     }
 
     /// A pin capacitance that misses leaves the whole cell out; the gate

@@ -1,6 +1,5 @@
 //! The gates on our netlists and the simulation cache, and the entries
 //! gate: each Liberty entry type against an independent deck.
-use super::entry::{leakage_left_out, table_left_out, Exclusion};
 use crate::cells::{self};
 use crate::deck::Kit;
 use crate::flow::Paths;
@@ -222,9 +221,10 @@ pub fn cache_verdict(what: &str, via: &crate::sim::Records, fresh: &crate::sim::
 /// `when` (leakage_power) or empty (cell_leakage_power). An arc's tables
 /// and timing_sense come from the output's timing and internal_power group
 /// with its related_pin and `when`; input-pin power from the input pin's
-/// internal_power group with that `when`. Anything missing is None.
+/// internal_power group with that `when`. Anything missing is None, and so
+/// is a timing_sense that is not a Liberty sense (accuracy::liberty_sense).
 pub fn liberty_value(def: &cells::CellDef, cell: &liberty::Cell, label: &str, q: &str, point: Option<(usize, usize)>) -> Option<f64> {
-    use super::accuracy::{liberty_input_power, same_when, split_label};
+    use super::accuracy::{liberty_input_power, liberty_sense, timing_group};
     use super::independent::input_power_table;
     let at = |t: &crate::table::Table| -> Option<f64> {
         let (i, j) = point?;
@@ -237,15 +237,7 @@ pub fn liberty_value(def: &cells::CellDef, cell: &liberty::Cell, label: &str, q:
         "capacitance" => cell.pin(label)?.capacitance,
         "rise_capacitance" => cell.pin(label)?.rise_capacitance,
         "fall_capacitance" => cell.pin(label)?.fall_capacitance,
-        "timing_sense" => {
-            let (pin, when) = split_label(label);
-            let tg = cell.pin(def.output)?.timing.iter().find(|g| g.related_pin == pin && same_when(g.when.as_deref(), when))?;
-            match tg.timing_sense.as_deref()? {
-                "negative_unate" => Some(-1.0),
-                "positive_unate" => Some(1.0),
-                _ => Some(0.0),
-            }
-        }
+        "timing_sense" => liberty_sense(timing_group(cell, def.output, label).ok()?.timing_sense.as_deref()),
         q if input_power_table(q).is_some() => at(liberty_input_power(cell, input_power_table(q)?, label).ok()?),
         _ => at(liberty_table(cell, def.output, q, label).ok()?),
     }
@@ -261,13 +253,10 @@ pub fn liberty_value(def: &cells::CellDef, cell: &liberty::Cell, label: &str, q:
 /// cells/, so a device of ours that differs from the kit cell's shows as a
 /// value here.
 pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String> {
-    use super::entry::{input_power_left_out, power_left_out};
-    use super::independent::{compare, edge_separation, input_power_table, kit_netlist_setup, run_independent_cells, Verdict as V, PROJECT_TOLERANCES};
+    use super::independent::{compare, edge_separation, kit_netlist_setup, run_independent_cells, Verdict as V, PROJECT_TOLERANCES};
     use crate::sim::cache::Cache;
     use crate::sim::characterise::Setup;
     use crate::sim::pool::Pool;
-    // The nominal library holds every entry (it is the characterised run).
-    let ex: Vec<Exclusion> = Vec::new();
     let mut report = String::from("Liberty entries of the nominal library (out/lib, from our netlists) against independent decks on the kit's own transistor netlists, every arc (sensitising side vector) of every input and every holding vector (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; input-pin power: VGND charge of each input edge with the output held; timing_sense: DC end points at the arc's side vector; capacitance: AC admittance and constant-current charge; leakage: VGND current; cell_leakage_power: mean of the states; max_capacitance: greatest load driven and settled)\n");
     // The Liberty first: a missing or garbled file fails before any run.
     let mut cases = Vec::new();
@@ -284,18 +273,9 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
     let (values, stats) = run_independent_cells(&runs, &pool)?;
     let _ = writeln!(report, "{} independent decks ({} from the cache, {} run), wall {:.1} s", stats.jobs, stats.cached, stats.ran, stats.wall_s);
     let mut pass = true;
-    for ((def, cell, _), mut indep) in cases.iter().zip(values) {
-        let states = indep.leakage.len();
-        indep.leakage.retain(|l| !leakage_left_out(&ex, def.name, &l.when));
-        // A left-out state takes cell_leakage_power out of the Liberty too.
-        let all_states = indep.leakage.len() == states;
-        indep.items.retain(|i| match i.quantity.as_str() {
-            "cell_leakage_power" => all_states,
-            q if q.ends_with("capacitance") => true,
-            q if input_power_table(q).is_some() => !input_power_left_out(&ex, def.name, &i.label()),
-            "cycle_energy" => !power_left_out(&ex, def.name, &i.label()),
-            q => !table_left_out(&ex, def.name, &i.label(), q),
-        });
+    // The nominal library holds every entry (it is the characterised run):
+    // every independent item is compared.
+    for ((def, cell, _), indep) in cases.iter().zip(values) {
         let findings = compare(&indep, |label, q, point| liberty_value(def, cell, label, q, point), &PROJECT_TOLERANCES);
         let bad: Vec<_> = findings.iter().filter(|f| f.verdict == V::Fail).collect();
         let sep = edge_separation(&indep, &PROJECT_TOLERANCES);
@@ -392,10 +372,12 @@ mod tests {
         !v.iter().all(|b| *b)
     }
 
-    /// Each committed netlist, and the two new ones that are not yet cells
-    /// of the flow, against the kit cell it is sized like: same sizes, same
-    /// connectivity up to internal node names, and the Liberty function of
-    /// the kit cell at switch level.
+    /// Every cell's netlist against the kit cell it is sized like: same
+    /// sizes, same connectivity up to internal node names, and the cell's
+    /// own function at switch level. Then o21ai_1 and xnor2_1 once more
+    /// against the kit's Liberty function of the cell, written out here by
+    /// hand rather than taken from the cell set's eval, with their NMOS and
+    /// PMOS counts and the kit cell's port order.
     #[test]
     fn every_netlist_matches_its_kit_cell() {
         let kit = kit_spice();
@@ -407,8 +389,8 @@ mod tests {
         // Kit functions: o21ai_1 "(!A1&!A2) | (!B1)", xnor2_1 "(!A&!B) | (A&B)".
         let o21ai = |v: &[bool]| (!v[0] && !v[1]) || !v[2];
         let xnor2 = |v: &[bool]| (!v[0] && !v[1]) || (v[0] && v[1]);
-        let new: [(&str, &[&str], &dyn Fn(&[bool]) -> bool, usize, usize); 2] = [("o21ai_1", &["A1", "A2", "B1"], &o21ai, 3, 3), ("xnor2_1", &["A", "B"], &xnor2, 5, 5)];
-        for (name, inputs, f, nn, np) in new {
+        let by_hand: [(&str, &[&str], &dyn Fn(&[bool]) -> bool, usize, usize); 2] = [("o21ai_1", &["A1", "A2", "B1"], &o21ai, 3, 3), ("xnor2_1", &["A", "B"], &xnor2, 5, 5)];
+        for (name, inputs, f, nn, np) in by_hand {
             let n = crate::deck::Netlist::read(&root().join("cells").join(format!("{name}.spice"))).unwrap();
             let kit_name = format!("sky130_fd_sc_hd__{name}");
             let d = netlist_findings(&n, &kit, &kit_name, inputs, "Y", f).unwrap();
@@ -662,6 +644,72 @@ mod tests {
         assert_eq!(liberty_value(def, &cell, "B1", "cell_rise", Some((0, 0))), None);
         assert!(liberty_value(def, &cell, "B1 when !A1&!A2", "input_rise_power", Some((0, 0))).is_some());
         assert_eq!(liberty_value(def, &cell, "B1 when !A1&!A2", "input_rise_power", Some((3, 0))), None, "past the table");
+    }
+
+    /// The independent values of `def` equal to the run `r` (as the cell
+    /// deck's values are read, cell_result_value): every arc's tables at
+    /// three grid points and its timing_sense, every holding vector's
+    /// input-pin power at each slew, every pin's capacitances, the leakage
+    /// states.
+    fn independent_of(def: &cells::CellDef, r: &crate::sim::result::CellResult) -> super::super::independent::Independent {
+        use super::super::independent::{cell_result_value, Independent, Item, LeakItem};
+        let mut items = Vec::new();
+        let mut push = |pin: &str, when: Option<String>, q: &str, point: Option<(usize, usize)>| {
+            let label = crate::cells::label_with_when(pin, &when);
+            let value = cell_result_value(r, &label, q, point).unwrap_or_else(|| panic!("{label} {q} {point:?}"));
+            items.push(Item { pin: pin.to_string(), when, quantity: q.to_string(), point, load: None, value });
+        };
+        for a in def.arcs() {
+            for q in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"] {
+                for p in [(0, 0), (1, 2), (2, 1)] {
+                    push(a.pin, a.when(), q, Some(p));
+                }
+            }
+            push(a.pin, a.when(), "timing_sense", None);
+        }
+        for h in def.holds() {
+            for q in ["input_rise_power", "input_fall_power"] {
+                for i in 0..3 {
+                    push(h.pin, h.when(), q, Some((i, 0)));
+                }
+            }
+        }
+        for p in &def.inputs {
+            for q in ["capacitance", "rise_capacitance", "fall_capacitance"] {
+                push(p, None, q, None);
+            }
+        }
+        let leakage = r.leakage.iter().map(|l| LeakItem { when: l.when.clone(), power: r.vdd * l.current }).collect();
+        Independent { cell: def.name.to_string(), vdd: r.vdd, items, leakage }
+    }
+
+    /// A timing group whose timing_sense is missing or is no Liberty sense
+    /// ("foo") has no sense value: the entries comparison fails on that
+    /// arc's timing_sense alone, for each arc of o21ai_1 and xnor2_1 (both
+    /// senses), every other item of the cell passing.
+    #[test]
+    fn a_missing_or_garbled_timing_sense_fails_its_arc_alone() {
+        use super::super::independent::{compare, Verdict as V, PROJECT_TOLERANCES};
+        for name in ["o21ai_1", "xnor2_1"] {
+            let def = cells::find(name).unwrap();
+            let r = distinct_result(def);
+            let clean = written_and_read(def, &r);
+            let ind = independent_of(def, &r);
+            let judge = |cell: &liberty::Cell| compare(&ind, |l, q, p| liberty_value(def, cell, l, q, p), &PROJECT_TOLERANCES);
+            let all = judge(&clean);
+            assert!(all.len() > 40 && all.iter().all(|f| f.verdict == V::Pass), "{name}: {:?}", all.iter().filter(|f| f.verdict != V::Pass).collect::<Vec<_>>());
+            for a in def.arcs() {
+                for sense in [None, Some("foo".to_string())] {
+                    let mut cell = clean.clone();
+                    let out = cell.pins.iter_mut().find(|p| p.name == def.output).unwrap();
+                    let g = out.timing.iter_mut().find(|g| g.related_pin == a.pin && crate::check::accuracy::same_when(g.when.as_deref(), a.when().as_deref())).unwrap();
+                    g.timing_sense = sense.clone();
+                    assert_eq!(liberty_value(def, &cell, &a.label(), "timing_sense", None), None, "{name} {} {sense:?}", a.label());
+                    let bad: Vec<(String, String)> = judge(&cell).into_iter().filter(|f| f.verdict == V::Fail).map(|f| (f.label(), f.quantity)).collect();
+                    assert_eq!(bad, vec![(a.label(), "timing_sense".to_string())], "{name} {} {sense:?}", a.label());
+                }
+            }
+        }
     }
 
     /// A miss names the cell, the pin and quantity (the words the planted
