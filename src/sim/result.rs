@@ -105,8 +105,10 @@ pub struct DeviceCurrents {
     pub isub: f64,
     /// The device's drain or source is the VPWR rail: its channel current
     /// is drawn from the supply (the fit splits the state's channel part by
-    /// these devices, predict::model::leakage_parts).
-    #[serde(default)]
+    /// these devices, predict::model::leakage_parts). Required in a results
+    /// file: a file written before the field existed must be refused, not
+    /// read as "no supply device", which would drop the split for the cells
+    /// `characterise --cells` keeps from it.
     pub supply: bool,
 }
 
@@ -460,5 +462,36 @@ mod tests {
         assert!((p.rise_power.values[0][0] - (-2.0e-15 * 1.8)).abs() < 1e-27);
         assert!((p.fall_power.values[0][0] - (2.2e-15 * 1.8)).abs() < 1e-27);
         assert_eq!(p.rise_power.index_2, vec![1e-15], "run at the grid's smallest load");
+    }
+
+    /// A results file whose devices lack `supply` (written before the field
+    /// existed) is refused by read_results, as one where it is not a bool;
+    /// the same file with it reads back whole.
+    #[test]
+    fn a_results_file_without_the_supply_flag_is_refused() {
+        let cell = crate::cells::find("nand2_1").unwrap();
+        let (n, g, r) = records(cell);
+        let c = from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &r).unwrap();
+        let text = serde_json::to_string(&vec![c.clone()]).unwrap();
+        let (with_true, with_false) = (text.matches(",\"supply\":true").count(), text.matches(",\"supply\":false").count());
+        assert!(with_true > 0 && with_false > 0, "both kinds of device are in the file");
+        let d = std::env::temp_dir().join(format!("irsmith-results-supply-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let f = d.join("train.json");
+        std::fs::write(&f, &text).unwrap();
+        assert_eq!(crate::flow::read_results(&f).unwrap(), vec![c]);
+        // Every device without it, or only one device without it.
+        let old = text.replace(",\"supply\":true", "").replace(",\"supply\":false", "");
+        let one = text.replacen(",\"supply\":false", "", 1);
+        let garbled = text.replacen(",\"supply\":true", ",\"supply\":\"yes\"", 1);
+        for (what, t) in [("every device", &old), ("one device", &one)] {
+            std::fs::write(&f, t).unwrap();
+            let e = crate::flow::read_results(&f).unwrap_err();
+            assert!(e.contains("not a results file") && e.contains("missing field `supply`"), "{what}: {e}");
+        }
+        std::fs::write(&f, &garbled).unwrap();
+        let e = crate::flow::read_results(&f).unwrap_err();
+        assert!(e.contains("not a results file") && e.contains("expected a boolean"), "{e}");
+        std::fs::remove_dir_all(&d).unwrap();
     }
 }
