@@ -202,20 +202,11 @@ pub fn from_records(cell: &CellDef, netlist: &crate::deck::Netlist, point: &Code
             }
             Ok(Table::new(grid.slews.clone(), grid.loads.clone(), values))
         };
-        // The settled output after each input edge must be the function's
-        // level for this side vector, at every grid point: low at the end of
-        // the output-fall window and high at the end of the output-rise
-        // window, and the function must say the output falls after the
-        // input edge the deck measured it after.
-        let side = |at: bool| -> bool {
-            let v: Vec<bool> = cell.inputs.iter().map(|p| if *p == pin { at } else { spec.sides.iter().find(|(s, _)| s == p).expect("side").1 }).collect();
-            cell.eval(&v)
-        };
-        let (after_rise, after_fall) = (side(true), side(false));
+        // The settled output at every grid point must be the function's
+        // level: low at the end of the output-fall window and high at the end
+        // of the output-rise window. Which window follows the input's rise
+        // is the arc's sense, which cell.arcs() took from the function.
         let falls_after_rise = spec.sense == Sense::Negative;
-        if after_rise == after_fall || after_rise == falls_after_rise {
-            return Err(format!("cell {} arc {label}: the function gives {} after the input rises and {} after it falls, not the {} arc the deck measured", cell.name, u8::from(after_rise), u8::from(after_fall), spec.sense.liberty()));
-        }
         for i in 0..n1 {
             for j in 0..n2 {
                 let lo = get(&format!("{id}.{i}.{j}.v_end_fall"))?;
@@ -224,8 +215,8 @@ pub fn from_records(cell: &CellDef, netlist: &crate::deck::Netlist, point: &Code
                     return Err(format!(
                         "cell {} arc {label} grid point ({i},{j}): the output did not settle to its function's level (function: {} after the input rises, {} after it falls; simulated {:.4} V and {:.4} V)",
                         cell.name,
-                        u8::from(after_rise),
-                        u8::from(after_fall),
+                        u8::from(!falls_after_rise),
+                        u8::from(falls_after_rise),
                         if falls_after_rise { lo } else { hi },
                         if falls_after_rise { hi } else { lo },
                     ));
@@ -248,7 +239,9 @@ pub fn from_records(cell: &CellDef, netlist: &crate::deck::Netlist, point: &Code
         let e_rise = |_: f64, i: usize, j: usize| -> Result<f64, String> { Ok(-both("q_rise", i, j)? * vdd - share * cv2(j)) };
         let e_fall = |_: f64, i: usize, j: usize| -> Result<f64, String> { Ok(-both("q_fall", i, j)? * vdd - if split { 0.5 * cv2(j) } else { 0.0 }) };
         let e_vpb = |q: f64, _: usize, _: usize| -> Result<f64, String> { Ok(-q * vdd) };
-        let (v_rise_end, v_fall_end) = (get(&format!("{id}.0.0.v_end_fall"))?, get(&format!("{id}.0.0.v_end_rise"))?);
+        // The (0,0) records: the output's level at the end of its fall
+        // window and at the end of its rise window.
+        let (v_end_fall, v_end_rise) = (get(&format!("{id}.0.0.v_end_fall"))?, get(&format!("{id}.0.0.v_end_rise"))?);
         let arc = ArcResult {
             pin: pin.to_string(),
             when: spec.when(),
@@ -261,8 +254,8 @@ pub fn from_records(cell: &CellDef, netlist: &crate::deck::Netlist, point: &Code
             fall_power: t("q_fall", &e_fall)?,
             rise_vpb_energy: Some(t("q_rise_vpb", &e_vpb)?),
             fall_vpb_energy: Some(t("q_fall_vpb", &e_vpb)?),
-            out_after_input_rise: if falls_after_rise { v_rise_end } else { v_fall_end },
-            out_after_input_fall: if falls_after_rise { v_fall_end } else { v_rise_end },
+            out_after_input_rise: if falls_after_rise { v_end_fall } else { v_end_rise },
+            out_after_input_fall: if falls_after_rise { v_end_rise } else { v_end_fall },
         };
         // A pin's capacitance comes from its first sensitising arc (in the
         // cell's arc order), as one figure per pin as Liberty has it.
@@ -493,5 +486,122 @@ mod tests {
         let e = crate::flow::read_results(&f).unwrap_err();
         assert!(e.contains("not a results file") && e.contains("expected a boolean"), "{e}");
         std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    /// The settle check at its limits, 1 % and 99 % of the supply (0.018 V
+    /// and 1.782 V at 1.8 V), on each record of a negative-unate arc; the
+    /// message gives the function's levels and the simulated ones in the
+    /// order of the input's edges.
+    #[test]
+    fn the_settle_check_just_inside_and_just_past_each_level() {
+        let cell = crate::cells::find("o21ai_1").unwrap();
+        let (n, g, r) = records(cell);
+        let run = |q: &str, v: f64| {
+            let mut r = r.clone();
+            r.insert(format!("B1_10.1.0.{q}"), v);
+            from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &r)
+        };
+        assert!(run("v_end_rise", 1.783).is_ok());
+        let e = run("v_end_rise", 1.781).unwrap_err();
+        assert!(e.contains("cell o21ai_1 arc B1 when A1&!A2 grid point (1,0)") && e.contains("function: 0 after the input rises, 1 after it falls; simulated 0.0000 V and 1.7810 V"), "{e}");
+        assert!(run("v_end_fall", 0.017).is_ok());
+        let e = run("v_end_fall", 0.019).unwrap_err();
+        assert!(e.contains("grid point (1,0)") && e.contains("simulated 0.0190 V and 1.8000 V"), "{e}");
+        // One grid point of one arc among every other settled one.
+        let e = run("v_end_rise", 0.9).unwrap_err();
+        assert!(e.contains("arc B1 when A1&!A2 grid point (1,0)"), "{e}");
+    }
+
+    /// A positive-unate arc (xnor2_1 A when B: the output rises after the
+    /// input rises) that did not settle is an error too, with the levels in
+    /// the positive order.
+    #[test]
+    fn an_unsettled_positive_unate_arc_is_an_error() {
+        let cell = crate::cells::find("xnor2_1").unwrap();
+        let (n, g, r) = records(cell);
+        let mut bad = r.clone();
+        bad.insert("A_1.0.1.v_end_rise".into(), 1.7);
+        let e = from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &bad).unwrap_err();
+        assert!(e.contains("cell xnor2_1 arc A when B grid point (0,1)") && e.contains("function: 1 after the input rises, 0 after it falls; simulated 1.7000 V and 0.0000 V"), "{e}");
+        let mut bad = r.clone();
+        bad.insert("A_1.0.1.v_end_fall".into(), 0.05);
+        let e = from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &bad).unwrap_err();
+        assert!(e.contains("cell xnor2_1 arc A when B grid point (0,1)") && e.contains("simulated 1.8000 V and 0.0500 V"), "{e}");
+        let mut ok = r.clone();
+        ok.insert("A_1.0.1.v_end_rise".into(), 1.783);
+        ok.insert("A_1.0.1.v_end_fall".into(), 0.017);
+        assert!(from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &ok).is_ok());
+    }
+
+    /// The hold check at half the supply (0.9 V) on each side of each held
+    /// level: o21ai_1 A1 when A2&B1 holds Y low, A1 when !A2&!B1 holds it
+    /// high.
+    #[test]
+    fn the_hold_check_just_inside_and_just_past_half_the_supply() {
+        let cell = crate::cells::find("o21ai_1").unwrap();
+        let (n, g, r) = records(cell);
+        let run = |id: &str, q: &str, v: f64| {
+            let mut r = r.clone();
+            r.insert(format!("hold.{id}.1.{q}"), v);
+            from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &r)
+        };
+        for (id, q, inside, past, label, held) in [
+            ("A1_11", "v_max", 0.89, 0.91, "A1 when A2&B1", "low"),
+            ("A1_11", "v_min", -0.89, -0.91, "A1 when A2&B1", "low"),
+            ("A1_00", "v_min", 0.91, 0.89, "A1 when !A2&!B1", "high"),
+            ("A1_00", "v_max", 2.69, 2.71, "A1 when !A2&!B1", "high"),
+        ] {
+            assert!(run(id, q, inside).is_ok(), "{id} {q} {inside}");
+            let e = run(id, q, past).unwrap_err();
+            assert!(e.contains(&format!("cell o21ai_1 input-pin power {label} slew point 1: the function holds Y {held}")), "{id} {q} {past}: {e}");
+        }
+    }
+
+    /// A transition that is not positive is an error naming the arc and
+    /// grid point: zero or negative fails, a tiny positive one passes, in
+    /// rise_transition and in fall_transition alike.
+    #[test]
+    fn a_transition_that_is_not_positive_is_an_error() {
+        let cell = crate::cells::find("nand2_1").unwrap();
+        let (n, g, r) = records(cell);
+        for q in ["rise_transition", "fall_transition"] {
+            let run = |v: f64| {
+                let mut r = r.clone();
+                r.insert(format!("B_1.2.1.{q}"), v);
+                from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &r)
+            };
+            assert!(run(1e-18).is_ok(), "{q}");
+            for bad in [0.0, -1e-12] {
+                let e = run(bad).unwrap_err();
+                assert!(e.contains("cell nand2_1 arc B when A grid point (2,1): transition") && e.contains("is not positive"), "{q} {bad}: {e}");
+            }
+        }
+    }
+
+    /// A pin capacitance (from the input charge of the pin's first arc at
+    /// PINCAP_SLEW_INDEX, PINCAP_LOAD_INDEX) that is not positive is an
+    /// error naming the pin: zero fails, a tiny positive one passes, the
+    /// rise and the fall one each alone. Another arc of the pin is not read.
+    #[test]
+    fn a_pin_capacitance_that_is_not_positive_is_an_error() {
+        let cell = crate::cells::find("o21ai_1").unwrap();
+        let (n, g, r) = records(cell);
+        let first = cell.arcs().into_iter().find(|a| a.pin == "B1").unwrap().id();
+        assert_eq!(first, "B1_01");
+        let at = |id: &str, q: &str| format!("{id}.{PINCAP_SLEW_INDEX}.{PINCAP_LOAD_INDEX}.{q}");
+        let run = |id: &str, q: &str, v: f64| {
+            let mut r = r.clone();
+            r.insert(at(id, q), v);
+            from_records(cell, &n, &Coded::NOMINAL, &cond(), &g, true, &r)
+        };
+        // The charge drawn while the pin rises is negative, returned while it falls positive.
+        for (q, bad, tiny) in [("qin_rise", 0.0, -1e-30), ("qin_fall", 0.0, 1e-30), ("qin_rise", 1e-18, -1e-30), ("qin_fall", -1e-18, 1e-30)] {
+            let e = run(&first, q, bad).unwrap_err();
+            assert!(e.contains("cell o21ai_1 pin B1: input charge gives a non-positive capacitance"), "{q} {bad}: {e}");
+            let c = run(&first, q, tiny).unwrap();
+            let p = c.pin_caps.iter().find(|p| p.pin == "B1").unwrap();
+            assert!(p.rise > 0.0 && p.fall > 0.0 && (p.rise < 1e-29 || p.fall < 1e-29), "{q}: {p:?}");
+        }
+        assert!(run("B1_10", "qin_rise", 0.0).is_ok(), "the pin's second arc is not its capacitance");
     }
 }
