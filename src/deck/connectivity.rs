@@ -2,13 +2,13 @@
 //! node by node: the same circuit up to the names of internal nodes. The
 //! netlists gate compares sizes per (type, gate, W, L) as well; that alone
 //! passes a netlist whose drain is on the wrong node, which this does not.
-use super::netlist::{Device, Kind, Netlist};
+use super::netlist::{size_key, Device, Kind, Netlist};
 use std::collections::{BTreeMap, BTreeSet};
 
 /// A device as the comparison sees it: type and model, gate, the unordered
 /// {drain, source} pair (a FET is symmetric, the kit writes either order),
-/// body, and W and L rounded to 0.1 nm as the size comparison rounds them
-/// (compare_with_kit in src/deck/netlist.rs).
+/// body, and W and L rounded to 0.1 nm by the size comparison's own
+/// size_key (src/deck/netlist.rs).
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
 struct Sig {
     kind: Kind,
@@ -18,10 +18,6 @@ struct Sig {
     body: String,
     w: i64,
     l: i64,
-}
-
-fn size_key(v: f64) -> i64 {
-    (v * 1e4).round() as i64
 }
 
 /// The device's signature with each node renamed by `name`; None if a node
@@ -296,4 +292,5 @@ mod tests {
         assert_eq!(d.len(), 1, "{d:?}");
         assert!(d[0].starts_with("no renaming of the internal nodes (n1, n2)") && d[0].contains("without a kit counterpart"), "{d:?}");
     }
+
 }

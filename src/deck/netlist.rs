@@ -224,51 +224,21 @@ impl Netlist {
     }
 }
 
-/// A device of a shipped kit cell: type, gate pin, W and L (um).
-#[derive(Clone, Debug, PartialEq)]
-pub struct KitDevice {
-    pub kind: Kind,
-    pub gate: String,
-    pub w: f64,
-    pub l: f64,
+/// A width or length in um as a whole number of 0.1 nm: the rounding under
+/// which both comparisons with the kit cell (sizes here, connectivity in
+/// src/deck/connectivity.rs) call two sizes the same, so that the decimal
+/// noise of the kit's 650000u / 1e6 and our 0.65 does not count.
+pub(crate) fn size_key(um: f64) -> i64 {
+    (um * 1e4).round() as i64
 }
 
-/// Read the devices of `cell` from the kit's sky130_fd_sc_hd.spice text
-/// (sizes written as e.g. w=650000u, i.e. 0.65 in the kit's um scale).
-pub fn kit_devices(kit_spice: &str, cell: &str) -> Result<(Vec<String>, Vec<KitDevice>), String> {
-    let head = format!(".subckt {cell} ");
-    let start = kit_spice.find(&head).ok_or_else(|| format!("kit netlist has no .subckt {cell}"))?;
-    let body = &kit_spice[start..];
-    let end = body.find(".ends").ok_or_else(|| format!("kit .subckt {cell} has no .ends"))?;
-    let mut lines = body[..end].lines();
-    let ports: Vec<String> = lines.next().unwrap().split_whitespace().skip(2).map(|s| s.to_string()).collect();
-    let mut devs = Vec::new();
-    for l in lines {
-        let t: Vec<&str> = l.split_whitespace().collect();
-        if t.is_empty() || !t[0].starts_with('X') {
-            continue;
-        }
-        let kind = if t[5].contains("nfet") { Kind::N } else if t[5].contains("pfet") { Kind::P } else { continue };
-        let mut w = None;
-        let mut len = None;
-        for p in &t[6..] {
-            if let Some((k, v)) = p.split_once('=') {
-                let v = parse_kit_num(v).ok_or_else(|| format!("kit {cell}: cannot read '{p}'"))?;
-                match k {
-                    "w" => w = Some(v),
-                    "l" => len = Some(v),
-                    _ => {}
-                }
-            }
-        }
-        devs.push(KitDevice {
-            kind,
-            gate: t[2].to_string(),
-            w: w.ok_or_else(|| format!("kit {cell}: device {} has no w", t[0]))?,
-            l: len.ok_or_else(|| format!("kit {cell}: device {} has no l", t[0]))?,
-        });
-    }
-    Ok((ports, devs))
+/// The kit cell's ports and devices as `kit_netlist` reads them (every line
+/// of its subcircuit read, the hvt PMOS renamed). Kept only for the
+/// netlists gate's call in src/check/sim_gates.rs, which reads kit_netlist
+/// as well: once that call passes the ports and devices of its own
+/// kit_netlist to compare_with_kit, this has no caller.
+pub fn kit_devices(kit_spice: &str, cell: &str) -> Result<(Vec<String>, Vec<Device>), String> {
+    kit_netlist(kit_spice, cell, cell).map(|n| (n.ports, n.devices))
 }
 
 /// `650000u` -> 0.65 (the kit scales by 1e-6 twice: the u suffix and .option scale).
@@ -344,28 +314,28 @@ pub fn kit_netlist(kit_spice: &str, kit_cell: &str, name: &str) -> Result<Netlis
     Ok(Netlist { name: name.to_string(), ports, comments, devices })
 }
 
-/// Compare our netlist with the kit cell: same ports, and the same multiset
-/// of (type, gate pin, W, L) -- the finger count is the number of devices.
-/// A gate on an internal node (the next stage of a two-stage cell such as
-/// xnor2_1) counts as "an internal node" whatever its name: internal names
-/// are ours to choose, and which internal node it is is the connectivity
-/// comparison's question (src/deck/connectivity.rs).
+/// Compare our netlist with the kit cell, given as the ports and devices
+/// of its netlist as `kit_netlist` reads it: same ports, and the same
+/// multiset of (type, gate pin, W, L) -- the finger count is the number of
+/// devices. A gate on an internal node (the next stage of a two-stage cell
+/// such as xnor2_1) counts as "an internal node" whatever its name:
+/// internal names are ours to choose, and which internal node it is is the
+/// connectivity comparison's question (src/deck/connectivity.rs).
 /// Returns each difference found; empty means the sizes match.
-pub fn compare_with_kit(ours: &Netlist, kit_ports: &[String], kit: &[KitDevice]) -> Vec<String> {
+pub fn compare_with_kit(ours: &Netlist, kit_ports: &[String], kit: &[Device]) -> Vec<String> {
     let mut diffs = Vec::new();
     if ours.ports != kit_ports {
         diffs.push(format!("ports {:?} differ from the kit's {:?}", ours.ports, kit_ports));
     }
     let gate = |g: &str, ports: &[String]| if ports.iter().any(|p| p == g) { g.to_string() } else { "(internal node)".to_string() };
-    let key = |k: Kind, g: String, w: f64, l: f64| (k, g, (w * 1e4).round() as i64, (l * 1e4).round() as i64);
-    let mut a: Vec<_> = ours.devices.iter().map(|d| key(d.kind, gate(&d.nodes[1], &ours.ports), d.w, d.l)).collect();
-    let mut b: Vec<_> = kit.iter().map(|d| key(d.kind, gate(&d.gate, kit_ports), d.w, d.l)).collect();
+    let key = |d: &Device, ports: &[String]| (d.kind, gate(&d.nodes[1], ports), size_key(d.w), size_key(d.l));
+    let mut a: Vec<_> = ours.devices.iter().map(|d| key(d, &ours.ports)).collect();
+    let mut b: Vec<_> = kit.iter().map(|d| key(d, kit_ports)).collect();
     a.sort();
     b.sort();
     if a != b {
         for d in &ours.devices {
-            let k = key(d.kind, gate(&d.nodes[1], &ours.ports), d.w, d.l);
-            if !b.contains(&k) {
+            if !b.contains(&key(d, &ours.ports)) {
                 diffs.push(format!("device {} ({:?}, gate {}, W={} L={}) has no kit device of that size", d.name, d.kind, d.nodes[1], d.w, d.l));
             }
         }
@@ -463,9 +433,13 @@ mod tests {
         let t = n.text();
         assert!(t.lines().filter(|l| l.starts_with('X')).all(|l| !l.contains("_hvt")) && t.contains("X2 VGND B a_113_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"), "{t}");
         assert_eq!(Netlist::parse(&t, "again").unwrap(), n, "renders as a netlist our parser reads back");
-        // The same sizes as the netlist sized like it, by the netlists gate's comparison.
-        let (ports, devs) = kit_devices(KIT_NAND2, "sky130_fd_sc_hd__nand2_1").unwrap();
-        assert!(compare_with_kit(&n, &ports, &devs).is_empty());
+        // The same sizes as a netlist of ours sized like it (its own
+        // internal node name), by the netlists gate's comparison; the gate's
+        // kit_devices gives the same ports and devices.
+        let ours = ".subckt nand2_1 A B VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\nX1 VPWR B Y VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\nX2 VGND B n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX3 n1 A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n";
+        assert!(compare_with_kit(&Netlist::parse(ours, "nand2_1").unwrap(), &n.ports, &n.devices).is_empty());
+        assert_eq!(kit_devices(KIT_NAND2, "sky130_fd_sc_hd__nand2_1").unwrap(), (n.ports.clone(), n.devices.clone()));
+        assert!(kit_devices(&KIT_NAND2.replace("l=150000u\nX3", "l=150000u nf=2\nX3"), "sky130_fd_sc_hd__nand2_1").unwrap_err().contains("parameter 'nf'"), "read as strictly as kit_netlist");
         // A doubled length in the kit text shows in the netlist.
         let long = KIT_NAND2.replace("a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", "a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=300000u");
         assert_eq!(kit_netlist(&long, "sky130_fd_sc_hd__nand2_1", "nand2_1").unwrap().devices[2].l, 0.3);
@@ -492,11 +466,12 @@ mod tests {
     #[test]
     fn kit_comparison_catches_a_doubled_length() {
         let kit = "x\n.subckt k A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n";
-        let (ports, devs) = kit_devices(kit, "k").unwrap();
+        let k = kit_netlist(kit, "k", "inv").unwrap();
+        let (ports, devs) = (&k.ports, &k.devices);
         let n = Netlist::parse(INV, "inv").unwrap();
-        assert!(compare_with_kit(&n, &ports, &devs).is_empty());
+        assert!(compare_with_kit(&n, ports, devs).is_empty());
         let bad = Netlist::parse(&INV.replace("w=0.65 l=0.15", "w=0.65 l=0.30"), "inv").unwrap();
-        let d = compare_with_kit(&bad, &ports, &devs);
+        let d = compare_with_kit(&bad, ports, devs);
         assert_eq!(d.len(), 1, "{d:?}");
         assert!(d[0].contains("L=0.3"));
         // Just past the 0.1 nm rounding of the comparison, above and below,
@@ -509,13 +484,13 @@ mod tests {
             ("w=0.65 l=0.15", "w=0.65004 l=0.15", true),
         ] {
             let n = Netlist::parse(&INV.replace(from, to), "inv").unwrap();
-            assert_eq!(compare_with_kit(&n, &ports, &devs).is_empty(), same, "{to}");
+            assert_eq!(compare_with_kit(&n, ports, devs).is_empty(), same, "{to}");
         }
         // A finger more or less, or a pin renamed.
         let extra = INV.replace(".ends inv", "X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends inv");
-        assert!(!compare_with_kit(&Netlist::parse(&extra, "inv").unwrap(), &ports, &devs).is_empty());
+        assert!(!compare_with_kit(&Netlist::parse(&extra, "inv").unwrap(), ports, devs).is_empty());
         let renamed = INV.replace("VPB VPWR Y", "VPB VPWR Z").replace("Y A", "Z A");
-        assert!(!compare_with_kit(&Netlist::parse(&renamed, "inv").unwrap(), &ports, &devs).is_empty());
+        assert!(!compare_with_kit(&Netlist::parse(&renamed, "inv").unwrap(), ports, devs).is_empty());
     }
 
     /// A gate on an internal node (a two-stage cell's second stage) is
@@ -524,10 +499,11 @@ mod tests {
     #[test]
     fn internal_gate_names_are_ours_to_choose() {
         let kit = "x\n.subckt k A VGND VNB VPB VPWR X\nX0 a_1# A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX1 a_1# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\nX2 X a_1# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX3 X a_1# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n";
-        let (ports, devs) = kit_devices(kit, "k").unwrap();
+        let k = kit_netlist(kit, "k", "buf").unwrap();
+        let (ports, devs) = (&k.ports, &k.devices);
         let buf = ".subckt buf A VGND VNB VPB VPWR X\nX0 m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 m A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\nX2 X m VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX3 X m VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\n.ends buf\n";
-        assert!(compare_with_kit(&Netlist::parse(buf, "buf").unwrap(), &ports, &devs).is_empty());
-        let d = compare_with_kit(&Netlist::parse(&buf.replace("X2 X m", "X2 X A"), "buf").unwrap(), &ports, &devs);
+        assert!(compare_with_kit(&Netlist::parse(buf, "buf").unwrap(), ports, devs).is_empty());
+        let d = compare_with_kit(&Netlist::parse(&buf.replace("X2 X m", "X2 X A"), "buf").unwrap(), ports, devs);
         assert_eq!(d, ["device counts per (type, gate, W, L) differ from the kit's"], "two NMOS on A, one on the internal node: the kit has one and two");
     }
 }
