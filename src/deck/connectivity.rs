@@ -293,4 +293,26 @@ mod tests {
         assert!(d[0].starts_with("no renaming of the internal nodes (n1, n2)") && d[0].contains("without a kit counterpart"), "{d:?}");
     }
 
+    /// Every device has its kit counterpart when internal nodes are blurred
+    /// and the node and device counts agree, but one internal node of ours
+    /// carries devices no kit node carries together: that node alone is
+    /// named, before any renaming is searched. Kit: k1 {0.65}, k2 {0.65,
+    /// 1.0}, k3 {1.0} (NMOS channel terminals by W); ours: n1 {0.65}, n2
+    /// {0.65}, n3 {1.0, 1.0}, where n1 and n2 each match k1.
+    #[test]
+    fn an_internal_node_with_no_kit_node_of_its_devices_is_named() {
+        let kit = ".subckt k A B C D VGND VNB VPB VPWR Y\nX0 k1 A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX1 Y B k2 VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\nX2 k2 C VGND VNB sky130_fd_pr__nfet_01v8 w=1e+06u l=150000u\nX3 Y D k3 VNB sky130_fd_pr__nfet_01v8 w=1e+06u l=150000u\n.ends\n";
+        let kit = kit_netlist(kit, "k", "k").unwrap();
+        let ours = ".subckt k A B C D VGND VNB VPB VPWR Y\nX0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 Y B n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX2 n3 C VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15\nX3 Y D n3 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15\n.ends\n";
+        assert_eq!(compare_connectivity(&net(ours), &kit), ["internal node n3 (2 device terminals on it) has no kit node with the same devices on it"]);
+        // The kit's shape under our names matches.
+        let same = ours.replace("X2 n3 C VGND", "X2 n2 C VGND").replace("X0 n1 A", "X0 n3 A").replace("X3 Y D n3", "X3 Y D n1");
+        assert!(compare_connectivity(&net(&same), &kit).is_empty());
+        // Two such nodes are both named.
+        let two = ours.replace("X0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65", "X0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1.0").replace("X2 n3 C VGND VNB sky130_fd_pr__nfet_01v8 w=1.0", "X2 n3 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65");
+        let kit_two = kit.text().replace("X0 k1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65", "X0 k1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1").replace("X2 k2 C VGND VNB sky130_fd_pr__nfet_01v8 w=1", "X2 k2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65");
+        let d = compare_connectivity(&net(&two), &net(&kit_two));
+        assert_eq!(d.len(), 2, "{d:?}");
+        assert!(d.iter().all(|m| m.contains("has no kit node with the same devices on it")), "{d:?}");
+    }
 }
