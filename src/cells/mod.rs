@@ -296,18 +296,6 @@ impl CellDef {
         self.arcs().into_iter().find(|a| a.label() == label)
     }
 
-    /// The pin-level unateness of `pin` over every side vector.
-    pub fn timing_sense(&self, pin: &str) -> &'static str {
-        let senses: Vec<Sense> = self.arcs().iter().filter(|a| a.pin == pin).map(|a| a.sense).collect();
-        if senses.iter().all(|s| *s == Sense::Negative) {
-            "negative_unate"
-        } else if senses.iter().all(|s| *s == Sense::Positive) {
-            "positive_unate"
-        } else {
-            "non_unate"
-        }
-    }
-
     /// The written area (um^2): the SIZE of the kit cell's MACRO in the
     /// kit's LEF, read in place, or the footprint the description gives.
     pub fn area_um2(&self, kit: &crate::deck::Kit) -> Result<f64, String> {
@@ -445,7 +433,6 @@ mod tests {
         let labels: Vec<String> = o.arcs().iter().map(|a| a.label()).collect();
         assert_eq!(labels, ["A1 when !A2&B1", "A2 when !A1&B1", "B1 when !A1&A2", "B1 when A1&!A2", "B1 when A1&A2"]);
         assert!(o.arcs().iter().all(|a| a.sense == Sense::Negative));
-        assert_eq!(o.timing_sense("B1"), "negative_unate");
         let b = o.arc("B1 when A1&!A2").unwrap();
         assert_eq!(b.id(), "B1_10");
         assert_eq!(b.sdf_cond().unwrap(), "A1 == 1'b1 && A2 == 1'b0");
@@ -465,7 +452,6 @@ mod tests {
                 ("B when A".to_string(), Sense::Positive)
             ]
         );
-        assert_eq!(x.timing_sense("A"), "non_unate");
         assert!(x.holds().is_empty(), "an XNOR output follows every input edge");
     }
 

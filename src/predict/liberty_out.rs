@@ -300,16 +300,6 @@ mod tests {
     use super::*;
 
     #[test]
-    fn senses_from_function() {
-        for c in crate::cells::all() {
-            for p in &c.inputs {
-                let want = if c.name == "xnor2_1" { "non_unate" } else { "negative_unate" };
-                assert_eq!(c.timing_sense(p), want, "{} {p}", c.name);
-            }
-        }
-    }
-
-    #[test]
     fn max_load_is_the_greatest_in_either_order() {
         use crate::sim::result::ArcResult;
         let t = |l: Vec<f64>| Table::new(vec![1e-11], l.clone(), vec![vec![0.0; l.len()]]);
@@ -387,5 +377,46 @@ mod tests {
         assert_eq!(unit_text(1e-3, "A"), "1mA");
         assert_eq!(unit_text(1.0, "V"), "1V");
         assert_eq!(cap_unit_word(1e-12), "pf");
+    }
+
+    /// The written timing_sense of every arc of every committed cell is the
+    /// sense its function gives: evaluated here from the group's own
+    /// related_pin and `when`, and equal to the arc's ArcSpec.sense. The
+    /// result's own sense field is garbled first: the writer must not take
+    /// it from there. Named cells pin the senses down: xnor2_1 has one arc
+    /// of each sense per input, o21ai_1 only negative ones.
+    #[test]
+    fn every_written_timing_sense_is_the_functions() {
+        let h = crate::check::accuracy::fixtures::header();
+        let mut written = std::collections::BTreeMap::new();
+        for def in crate::cells::all() {
+            let mut r = crate::check::accuracy::fixtures::synthetic_cell(def);
+            for a in &mut r.arcs {
+                a.sense = "garbled".into();
+            }
+            let c = cell_group(def, &r, &h, Some(1.0), &[]);
+            let out = c.group("pin", def.output).unwrap();
+            let groups: Vec<&Group> = out.groups("timing").collect();
+            assert_eq!(groups.len(), def.arcs().len(), "{}: one timing group per arc", def.name);
+            for t in groups {
+                let pin = t.attr("related_pin").and_then(Value::as_str).unwrap();
+                let when = t.attr("when").and_then(Value::as_str).map(str::to_string);
+                let sense = t.attr("timing_sense").and_then(Value::as_str).unwrap().to_string();
+                // The side values from the `when` text ("A1&!A2").
+                let sides: Vec<(&str, bool)> = when.as_deref().map_or(vec![], |w| w.split('&').map(|p| p.strip_prefix('!').map_or((p, true), |q| (q, false))).collect());
+                let at = |v: bool| def.eval(&def.inputs.iter().map(|p| if *p == pin { v } else { sides.iter().find(|(q, _)| q == p).unwrap().1 }).collect::<Vec<_>>());
+                let (lo, hi) = (at(false), at(true));
+                assert_ne!(lo, hi, "{} {pin} when {when:?}: a timing group on a vector that does not sensitise", def.name);
+                assert_eq!(sense, if hi { "positive_unate" } else { "negative_unate" }, "{} {pin} when {when:?}", def.name);
+                let label = crate::cells::label_with_when(pin, &when);
+                assert_eq!(sense, def.arc(&label).unwrap().sense.liberty(), "{} {label}", def.name);
+                written.insert((def.name, label), sense);
+            }
+        }
+        let of = |cell: &str| written.iter().filter(|((c, _), _)| *c == cell).map(|((_, l), s)| (l.as_str(), s.as_str())).collect::<Vec<_>>();
+        assert_eq!(of("xnor2_1"), [("A when !B", "negative_unate"), ("A when B", "positive_unate"), ("B when !A", "negative_unate"), ("B when A", "positive_unate")]);
+        let o21ai = of("o21ai_1");
+        assert_eq!(o21ai.len(), 5);
+        assert!(o21ai.iter().all(|(_, s)| *s == "negative_unate"), "{o21ai:?}");
     }
 }
