@@ -86,7 +86,8 @@ enum Cmd {
         files: Vec<PathBuf>,
     },
     /// Compare training designs and fit choices on the selection set
-    /// (needs results of the sets pool, select, edges and nominal).
+    /// (needs results of the sets pool, select, edges, dvends, score and
+    /// nominal).
     Study {
         /// Compare only the leakage splits, on the selection set (needs
         /// results of the sets nominal, train and select).
