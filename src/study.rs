@@ -220,7 +220,7 @@ pub fn run_leakage_study(paths: &Paths) -> Result<String, String> {
             return Err(format!("cell {}: {} training and {} selection runs (run `irsmith characterise --set select` for every cell)", n.cell, tr.len(), sel.len()));
         }
         for (name, split) in splits {
-            let model = fit_cell_with(n, &tr, FitOptions { weights: Weights::Limit, leakage: split })?;
+            let model = fit_cell_with(n, &tr, FitOptions { leakage: split, ..FitOptions::CHOSEN })?;
             let mut items = Vec::new();
             for d in &sel {
                 let p = model.predict(&d.point);
@@ -259,5 +259,16 @@ mod tests {
         let g = study_groups();
         let pts: Vec<_> = c.groups.iter().flat_map(|n| g.iter().find(|(m, _)| m == n).unwrap().1.clone()).collect();
         assert_eq!(pts, crate::doe::training_design());
+    }
+
+    /// The leakage study fits with the chosen weights and each split; its
+    /// report's header calls the tables limit-weighted, which holds while
+    /// the chosen weights are Weights::Limit (the options it used before it
+    /// took them from FitOptions::CHOSEN).
+    #[test]
+    fn the_leakage_study_uses_the_chosen_weights() {
+        for split in [LeakageSplit::Total, LeakageSplit::Parts, LeakageSplit::SupplyParts] {
+            assert_eq!(FitOptions { leakage: split, ..FitOptions::CHOSEN }, FitOptions { weights: Weights::Limit, leakage: split });
+        }
     }
 }
