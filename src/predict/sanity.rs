@@ -5,17 +5,18 @@
 //! The checks walk the model through `coefficient_sets` and the predicted
 //! CellResult, not through the fitting code, so a change in how a response
 //! is fitted needs only its coefficients listed there.
-use super::model::{ArcModel, CellModel, TableModel};
+use super::model::{ArcModel, CellModel, InputPowerModel, TableModel};
 use super::model_file::ModelFile;
 use crate::fit::NTERMS;
 use crate::point::Coded;
 use crate::table::Table;
 
 /// A physical sanity bound, not an accuracy limit: a predicted table value
-/// (delay, transition, internal energy) whose magnitude exceeds this many
-/// times the largest magnitude in its nominal table, a pin capacitance
-/// beyond this many times its nominal value, or a state's leakage more than
-/// this factor above or below its nominal value, is refused. Within the
+/// (delay, transition, internal energy, input-pin energy) whose magnitude
+/// exceeds this many times the largest magnitude in its nominal table, a
+/// pin capacitance beyond this many times its nominal value, or a state's
+/// leakage more than this factor above or below its nominal value, is
+/// refused. Within the
 /// fitted ranges (dVth +-100 mV, L ratio 1.00..1.10, W ratio 0.90..1.10) a
 /// delay moves by tens of percent and a leakage by about a decade per
 /// 100 mV of Vth; a factor of 1000 is out of reach of any variant there and
@@ -34,6 +35,12 @@ pub fn arc_tables(a: &ArcModel) -> [(&'static str, &TableModel); 6] {
     ]
 }
 
+/// The table models of a holding vector's input-pin power with the Liberty
+/// table each one moves.
+pub fn input_power_tables(h: &InputPowerModel) -> [(&'static str, &TableModel); 2] {
+    [("rise_power", &h.rise_power), ("fall_power", &h.fall_power)]
+}
+
 /// Every coefficient vector of a cell model with the entry it belongs to.
 pub fn coefficient_sets(m: &CellModel) -> Vec<(String, &[f64])> {
     let mut v: Vec<(String, &[f64])> = Vec::new();
@@ -47,7 +54,7 @@ pub fn coefficient_sets(m: &CellModel) -> Vec<(String, &[f64])> {
         }
     }
     for h in &m.input_power {
-        for (name, t) in [("rise_power", &h.rise_power), ("fall_power", &h.fall_power)] {
+        for (name, t) in input_power_tables(h) {
             for (i, row) in t.beta.iter().enumerate() {
                 for (j, b) in row.iter().enumerate() {
                     v.push((format!("pin {} {name} at index ({i}, {j})", h.label()), b.as_slice()));
@@ -128,6 +135,23 @@ fn check_grid(cell: &str, entry: &str, t: &Table) -> Result<(), String> {
     Ok(())
 }
 
+/// A table model against the nominal table it moves: the nominal table on
+/// its grid and all numbers (check_grid), and one coefficient vector per
+/// nominal value, row by row. For arcs and input-pin power alike.
+fn check_table_model(cell: &str, entry: &str, t: &TableModel, t0: &Table) -> Result<(), String> {
+    check_grid(cell, entry, t0)?;
+    let grid = format!("grid {} x {}", t0.index_1.len(), t0.index_2.len());
+    if t.beta.len() != t0.values.len() {
+        return Err(format!("cell {cell} {entry}: coefficient table has {} rows, the nominal table {} ({grid})", t.beta.len(), t0.values.len()));
+    }
+    for (i, (row, row0)) in t.beta.iter().zip(t0.values.iter()).enumerate() {
+        if row.len() != row0.len() {
+            return Err(format!("cell {cell} {entry}: coefficient table row {i} has {} entries, the nominal table {} ({grid})", row.len(), row0.len()));
+        }
+    }
+    Ok(())
+}
+
 /// One cell: 28 finite coefficients per response, table models shaped as
 /// their nominal tables and those as their grid, and every modelled arc,
 /// pin and state present in the nominal run (and no nominal one unmodelled).
@@ -151,17 +175,7 @@ pub fn check_cell_model(m: &CellModel) -> Result<(), String> {
     for a in &m.arcs {
         let a0 = n.arc(&a.label()).ok_or_else(|| format!("cell {c} arc {}: modelled but absent from the nominal run", a.label()))?;
         for (name, t) in arc_tables(a) {
-            let entry = format!("arc {} {name}", a.label());
-            let t0 = a0.table(name).expect("a Liberty table name");
-            check_grid(c, &entry, t0)?;
-            if t.beta.len() != t0.values.len() {
-                return Err(format!("cell {c} {entry}: coefficient table has {} rows, the nominal table {} (grid {} x {})", t.beta.len(), t0.values.len(), t0.index_1.len(), t0.index_2.len()));
-            }
-            for (i, (row, row0)) in t.beta.iter().zip(t0.values.iter()).enumerate() {
-                if row.len() != row0.len() {
-                    return Err(format!("cell {c} {entry}: coefficient table row {i} has {} entries, the nominal table {} (grid {} x {})", row.len(), row0.len(), t0.index_1.len(), t0.index_2.len()));
-                }
-            }
+            check_table_model(c, &format!("arc {} {name}", a.label()), t, a0.table(name).expect("a Liberty table name"))?;
         }
     }
     for a0 in &n.arcs {
@@ -171,11 +185,8 @@ pub fn check_cell_model(m: &CellModel) -> Result<(), String> {
     }
     for h in &m.input_power {
         let h0 = n.input_power(&h.label()).ok_or_else(|| format!("cell {c} pin {}: input-pin power modelled but absent from the nominal run", h.label()))?;
-        for (name, t) in [("rise_power", &h.rise_power), ("fall_power", &h.fall_power)] {
-            let t0 = h0.table(name).expect("a Liberty table name");
-            if t.beta.len() != t0.values.len() || t.beta.iter().zip(&t0.values).any(|(r, r0)| r.len() != r0.len()) {
-                return Err(format!("cell {c} pin {} {name}: coefficient table is not shaped as the nominal table ({} x {})", h.label(), t0.values.len(), t0.values.first().map_or(0, |r| r.len())));
-            }
+        for (name, t) in input_power_tables(h) {
+            check_table_model(c, &format!("pin {} {name}", h.label()), t, h0.table(name).expect("a Liberty table name"))?;
         }
     }
     for h0 in &n.input_power {
@@ -228,10 +239,32 @@ pub fn largest_magnitude(t: &Table) -> f64 {
     t.values.iter().flatten().fold(0.0, |m: f64, v| m.max(v.abs()))
 }
 
+/// A predicted table against its nominal one: every value a number, a
+/// transition (`transition`) positive, and none beyond SANITY_FACTOR times
+/// the largest magnitude in the nominal table (a delay or an energy may be
+/// negative, but not absurdly so). `at` names the table, `unit` is its unit.
+fn check_predicted_table(at: &str, t: &Table, t0: &Table, unit: &str, transition: bool) -> Result<(), String> {
+    let largest = largest_magnitude(t0);
+    for (i, j, v) in t.iter_points() {
+        let at = format!("{at} at index ({i}, {j})");
+        if !v.is_finite() {
+            return Err(format!("{at}: the model predicts a value that is not a number ({v})"));
+        }
+        if transition && v <= 0.0 {
+            return Err(format!("{at}: the model predicts a transition of {v:e} {unit}, which is not positive"));
+        }
+        if v.abs() > SANITY_FACTOR * largest {
+            return Err(format!("{at}: the model predicts {v:e} {unit}, beyond {SANITY_FACTOR} times the largest magnitude in its nominal table ({largest:e} {unit}); not a physical value"));
+        }
+    }
+    Ok(())
+}
+
 /// What `m` predicts at `x`: every value a number; transitions, pin
 /// capacitances and leakage positive (a delay may be negative at the
-/// slowest slew, an internal energy may be negative); and each within
-/// SANITY_FACTOR of its nominal counterpart. Call after check_cell_model.
+/// slowest slew, an internal or input-pin energy may be negative); and each
+/// within SANITY_FACTOR of its nominal counterpart. Call after
+/// check_cell_model.
 pub fn check_prediction(m: &CellModel, x: &Coded) -> Result<(), String> {
     let c = &m.cell;
     let r = m.predict(x);
@@ -241,19 +274,14 @@ pub fn check_prediction(m: &CellModel, x: &Coded) -> Result<(), String> {
         for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"] {
             let (t, t0) = (a.table(name).expect("a Liberty table name"), a0.table(name).expect("a Liberty table name"));
             let unit = if name.ends_with("power") { "J" } else { "s" };
-            let largest = largest_magnitude(t0);
-            for (i, j, v) in t.iter_points() {
-                let at = format!("cell {c} arc {} {name} at index ({i}, {j})", a.label());
-                if !v.is_finite() {
-                    return Err(format!("{at}: the model predicts a value that is not a number ({v})"));
-                }
-                if name.ends_with("transition") && v <= 0.0 {
-                    return Err(format!("{at}: the model predicts a transition of {v:e} s, which is not positive"));
-                }
-                if v.abs() > SANITY_FACTOR * largest {
-                    return Err(format!("{at}: the model predicts {v:e} {unit}, beyond {SANITY_FACTOR} times the largest magnitude in its nominal table ({largest:e} {unit}); not a physical value"));
-                }
-            }
+            check_predicted_table(&format!("cell {c} arc {} {name}", a.label()), t, t0, unit, name.ends_with("transition"))?;
+        }
+    }
+    for p in &r.input_power {
+        let p0 = n.input_power(&p.label()).ok_or_else(|| format!("cell {c} pin {}: input-pin power absent from the nominal run", p.label()))?;
+        for name in ["rise_power", "fall_power"] {
+            let (t, t0) = (p.table(name).expect("a Liberty table name"), p0.table(name).expect("a Liberty table name"));
+            check_predicted_table(&format!("cell {c} pin {} {name}", p.label()), t, t0, "J", false)?;
         }
     }
     for p in &r.pin_caps {
@@ -292,7 +320,7 @@ pub fn check_prediction(m: &CellModel, x: &Coded) -> Result<(), String> {
 mod tests {
     use super::*;
     use crate::predict::model_file::{parse_model_file, ModelHeader, ResultsDigest};
-    use crate::sim::result::{ArcResult, CellResult, Leakage, PinCap};
+    use crate::sim::result::{ArcResult, CellResult, InputPower, Leakage, PinCap};
 
     /// A 2 x 3 table whose entries all differ.
     fn table(base: f64) -> Table {
@@ -321,6 +349,24 @@ mod tests {
         }
     }
 
+    /// A one-load column over three slews, as input-pin power is tabled.
+    fn column(v: [f64; 3]) -> Table {
+        Table::new(vec![1e-11, 1e-10, 1e-9], vec![1e-15], v.iter().map(|x| vec![*x]).collect())
+    }
+
+    /// The holding vectors of a two-input cell (`pin` when the other low),
+    /// nominal rise_power -1, -2, 4 fJ (largest magnitude 4 fJ, at slew 2)
+    /// and fall_power 2, 3, 5 fJ; with one input, none.
+    fn holds(pins: &[&str]) -> (Vec<InputPower>, Vec<InputPowerModel>) {
+        if pins.len() != 2 {
+            return (vec![], vec![]);
+        }
+        let when = |k: usize| Some(format!("!{}", pins[1 - k]));
+        let nominal = (0..2).map(|k| InputPower { pin: pins[k].into(), when: when(k), output_high: true, rise_power: column([-1e-15, -2e-15, 4e-15]), fall_power: column([2e-15, 3e-15, 5e-15]) }).collect();
+        let models = (0..2).map(|k| InputPowerModel { pin: pins[k].into(), when: when(k), rise_power: zero_model(3, 1), fall_power: zero_model(3, 1) }).collect();
+        (nominal, models)
+    }
+
     fn total_part(when: &str, nominal: f64) -> crate::predict::model::LeakageModel {
         crate::predict::model::LeakageModel { when: when.into(), parts: vec![crate::predict::model::LeakagePart { part: "total".into(), nominal, beta: vec![0.0; NTERMS] }] }
     }
@@ -328,12 +374,13 @@ mod tests {
     /// A whole model of one cell: every coefficient zero, so it predicts
     /// the nominal run everywhere until a test sets one.
     fn cell_model(cell: &str, pins: &[&str]) -> CellModel {
+        let (input_power, input_power_models) = holds(pins);
         let nominal = CellResult {
             cell: cell.into(),
             point: Coded::NOMINAL,
             vdd: 1.8,
             arcs: pins.iter().map(|p| arc(p)).collect(),
-            input_power: vec![],
+            input_power,
             pin_caps: pins.iter().map(|p| PinCap { pin: p.to_string(), rise: 2e-15, fall: 1.9e-15 }).collect(),
             leakage: vec![Leakage { when: "!A".into(), current: 1e-10, vpb: None, devices: vec![] }, Leakage { when: "A".into(), current: 3e-10, vpb: None, devices: vec![] }],
         };
@@ -354,7 +401,7 @@ mod tests {
             cell: cell.into(),
             nominal,
             arcs,
-            input_power: vec![],
+            input_power: input_power_models,
             pin_caps: pins.iter().map(|p| (p.to_string(), vec![0.0; NTERMS], vec![0.0; NTERMS])).collect(),
             leakage: vec![total_part("!A", 1e-10), total_part("A", 3e-10)],
             adj_r2: vec![],
@@ -659,5 +706,81 @@ mod tests {
         let mut f = good();
         f.cells[0].nominal.cell = "nand2_1".into();
         expect_err(check_model_file(&f), &["cell inv_4", "nominal run is of cell nand2_1"]);
+    }
+
+    /// The nominal input-pin power tables are checked as the arcs' are: a
+    /// value or an index that is not a number, in one table among the
+    /// four, is an error naming it; a coefficient table not shaped as its
+    /// nominal table is too.
+    #[test]
+    fn a_nominal_input_power_table_that_is_not_a_number_or_off_its_shape_fails() {
+        let f = good();
+        assert_eq!(f.cells[1].input_power.len(), 2);
+        check_model_file(&f).unwrap();
+        for bad in [f64::NAN, f64::INFINITY] {
+            let mut f = good();
+            f.cells[1].nominal.input_power[1].fall_power.values[2][0] = bad;
+            expect_err(check_model_file(&f), &["cell nand2_1", "pin B when !A fall_power", "nominal table holds a value that is not a number"]);
+        }
+        let mut f = good();
+        f.cells[1].nominal.input_power[0].rise_power.index_1[1] = f64::NAN;
+        expect_err(check_model_file(&f), &["pin A when !B rise_power", "not a number"]);
+        let mut f = good();
+        f.cells[1].input_power[0].rise_power.beta.pop();
+        expect_err(check_model_file(&f), &["cell nand2_1", "pin A when !B rise_power", "coefficient table has 2 rows, the nominal table 3 (grid 3 x 1)"]);
+        let mut f = good();
+        f.cells[1].input_power[1].fall_power.beta[1].clear();
+        expect_err(check_model_file(&f), &["pin B when !A fall_power", "row 1 has 0 entries, the nominal table 1"]);
+        let mut f = good();
+        f.cells[1].nominal.input_power[1].rise_power.values[0].push(1e-15);
+        expect_err(check_model_file(&f), &["pin B when !A rise_power", "nominal table row 0 has 2 values, its index_2 has 1"]);
+    }
+
+    /// A runaway input-pin power coefficient (1e6 on x1) is caught at a
+    /// variant point, as an arc's is; at the nominal point it moves nothing.
+    #[test]
+    fn a_runaway_input_power_coefficient_is_caught() {
+        let mut m = cell_model("nand2_1", &["A", "B"]);
+        m.input_power[0].rise_power.beta[0][0][crate::fit::linear_index(0)] = 1e6;
+        check_cell_model(&m).unwrap();
+        expect_err(check_prediction(&m, &X1), &["cell nand2_1 pin A when !B rise_power at index (0, 0)", "1e6 J", "1000 times"]);
+        check_prediction(&m, &Coded::NOMINAL).unwrap();
+        // Overflow is not a number.
+        m.input_power[0].rise_power.beta[0][0][crate::fit::linear_index(0)] = 1e308;
+        m.input_power[0].rise_power.beta[0][0][crate::fit::linear_index(1)] = 1e308;
+        expect_err(check_prediction(&m, &Coded([1.0, 1.0, -1.0, -1.0, 0.0, 0.0])), &["pin A when !B rise_power at index (0, 0)", "not a number"]);
+    }
+
+    /// The input-pin energy bound just inside and just past SANITY_FACTOR
+    /// times the largest magnitude of its nominal table (4 fJ; the point
+    /// moved holds -1 fJ), above and below zero; one table past it among
+    /// the four is named alone.
+    #[test]
+    fn the_input_power_bound_just_inside_and_just_past_on_each_side() {
+        let bound = SANITY_FACTOR * 4e-15;
+        let at = |k: usize, name: &str, i: usize, delta: f64| {
+            let mut m = cell_model("nand2_1", &["A", "B"]);
+            let t = if name == "rise_power" { &mut m.input_power[k].rise_power } else { &mut m.input_power[k].fall_power };
+            t.beta[i][0][crate::fit::linear_index(0)] = delta;
+            check_prediction(&m, &X1)
+        };
+        for s in [1.0, -1.0] {
+            at(0, "rise_power", 0, s * 0.9999 * bound + 1e-15).unwrap_or_else(|e| panic!("{s}: {e}"));
+            expect_err(at(0, "rise_power", 0, s * 1.0001 * bound + 1e-15), &["cell nand2_1 pin A when !B rise_power at index (0, 0)", "1000 times the largest magnitude in its nominal table (4e-15 J)"]);
+        }
+        // fall_power of B when !A is 2, 3, 5 fJ: largest 5 fJ, slew 1 holds 3 fJ.
+        let e = at(1, "fall_power", 1, 1.0001 * SANITY_FACTOR * 5e-15 - 3e-15).unwrap_err();
+        assert!(e.starts_with("cell nand2_1 pin B when !A fall_power at index (1, 0): "), "{e}");
+        at(1, "fall_power", 1, 0.9999 * SANITY_FACTOR * 5e-15 - 3e-15).unwrap();
+    }
+
+    #[test]
+    fn input_power_missing_on_either_side_is_an_error() {
+        let mut f = good();
+        f.cells[1].nominal.input_power.remove(1);
+        expect_err(check_model_file(&f), &["cell nand2_1 pin B when !A", "input-pin power modelled but absent from the nominal run"]);
+        let mut f = good();
+        f.cells[1].input_power.remove(0);
+        expect_err(check_model_file(&f), &["cell nand2_1 pin A when !B", "in the nominal run but not modelled"]);
     }
 }
