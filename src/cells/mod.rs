@@ -81,6 +81,14 @@ pub struct HoldSpec {
     pub out: bool,
 }
 
+/// Every vector of `n` inputs, in binary order with the first input as the
+/// most significant bit: the one order of the leakage states, of the side
+/// vectors of each arc and holding vector, and of the netlists gate's
+/// switch-level vectors (the Liberty output's group order follows it).
+pub fn binary_vectors(n: usize) -> Vec<Vec<bool>> {
+    (0..(1usize << n)).map(|k| (0..n).map(|i| (k >> (n - 1 - i)) & 1 == 1).collect()).collect()
+}
+
 /// The Liberty `when` of a side vector: "A1&!A2"; None with no side input.
 pub fn when_of(sides: &[(&str, bool)]) -> Option<String> {
     if sides.is_empty() {
@@ -255,11 +263,10 @@ impl CellDef {
     }
 
     /// Every assignment of the inputs other than `pin`, in binary order with
-    /// the first input as the most significant bit.
+    /// the first of them as the most significant bit.
     fn side_vectors(&self, pin: &str) -> Vec<Vec<(&'static str, bool)>> {
         let others: Vec<&'static str> = self.inputs.iter().copied().filter(|p| *p != pin).collect();
-        let n = others.len();
-        (0..1usize << n).map(|k| others.iter().enumerate().map(|(i, p)| (*p, (k >> (n - 1 - i)) & 1 == 1)).collect()).collect()
+        binary_vectors(others.len()).into_iter().map(|v| others.iter().copied().zip(v).collect()).collect()
     }
 
     /// Every sensitising arc, by input in input order, then side vectors in
@@ -317,10 +324,9 @@ impl CellDef {
     /// Every input combination as a Liberty `when` string, in binary order
     /// with the first input as the most significant bit.
     pub fn leakage_states(&self) -> Vec<(Vec<bool>, String)> {
-        let n = self.inputs.len();
-        (0..(1usize << n))
-            .map(|k| {
-                let v: Vec<bool> = (0..n).map(|i| (k >> (n - 1 - i)) & 1 == 1).collect();
+        binary_vectors(self.inputs.len())
+            .into_iter()
+            .map(|v| {
                 let sides: Vec<(&str, bool)> = self.inputs.iter().copied().zip(v.iter().copied()).collect();
                 (v, when_of(&sides).expect("a cell has inputs"))
             })
@@ -496,6 +502,21 @@ mod tests {
         assert!(def(&unknown).is_err());
         let misnamed = CellDef::from_toml(&described("!A", &["A"]), Path::new("/x/u.toml")).unwrap_err();
         assert!(misnamed.contains("named u.toml"), "{misnamed}");
+    }
+
+    #[test]
+    fn vectors_in_binary_order() {
+        assert_eq!(binary_vectors(2), [vec![false, false], vec![false, true], vec![true, false], vec![true, true]]);
+        assert_eq!(binary_vectors(0), [Vec::<bool>::new()]);
+        let three = binary_vectors(3);
+        assert_eq!((three.len(), &three[1], &three[4], &three[6]), (8, &vec![false, false, true], &vec![true, false, false], &vec![true, true, false]));
+        // The side vectors of an arc follow it over the other inputs: o21ai_1's
+        // A2 arcs and holds run through A1, B1 in that order.
+        let o = find("o21ai_1").unwrap();
+        let a2: Vec<Vec<(&str, bool)>> = o.side_vectors("A2");
+        assert_eq!(a2, [vec![("A1", false), ("B1", false)], vec![("A1", false), ("B1", true)], vec![("A1", true), ("B1", false)], vec![("A1", true), ("B1", true)]]);
+        let states: Vec<Vec<bool>> = o.leakage_states().into_iter().map(|(v, _)| v).collect();
+        assert_eq!(states, binary_vectors(3));
     }
 
     #[test]

@@ -126,12 +126,6 @@ pub fn evaluate(n: &Netlist, inputs: &[(&str, bool)], vdd: &str, gnd: &str) -> R
     Err(format!("netlist {}: the switch-level levels did not settle", n.name))
 }
 
-/// Every input vector, in binary order with the first input as the most
-/// significant bit (the order of the leakage states).
-pub fn vectors(n_inputs: usize) -> Vec<Vec<bool>> {
-    (0..(1usize << n_inputs)).map(|k| (0..n_inputs).map(|i| (k >> (n_inputs - 1 - i)) & 1 == 1).collect()).collect()
-}
-
 fn vector_name(inputs: &[&str], v: &[bool]) -> String {
     inputs.iter().zip(v).map(|(p, b)| format!("{p}={}", *b as u8)).collect::<Vec<_>>().join(" ")
 }
@@ -147,7 +141,8 @@ pub fn check_function(n: &Netlist, inputs: &[&str], output: &str, f: &dyn Fn(&[b
         return vec![format!("netlist {}: output '{output}' is not one of its ports {:?}", n.name, n.ports)];
     }
     let mut out = Vec::new();
-    for v in vectors(inputs.len()) {
+    // The vectors in the leakage states' order (cells::binary_vectors).
+    for v in crate::cells::binary_vectors(inputs.len()) {
         let assign: Vec<(&str, bool)> = inputs.iter().copied().zip(v.iter().copied()).collect();
         let levels = match evaluate(n, &assign, "VPWR", "VGND") {
             Ok(l) => l,
@@ -260,11 +255,5 @@ mod tests {
         assert!(evaluate(&n, &[("A", true)], "VDD", "VGND").is_err());
         assert_eq!(check_function(&n, &["A"], "Z", &|v| !v[0]).len(), 1, "a missing output is a message, not a pass");
         assert_eq!(check_function(&n, &["Q"], "Y", &|v| !v[0]).len(), 1, "an input that is not a port is a message");
-    }
-
-    #[test]
-    fn vectors_in_binary_order() {
-        assert_eq!(vectors(2), [vec![false, false], vec![false, true], vec![true, false], vec![true, true]]);
-        assert_eq!(vectors(0), [Vec::<bool>::new()]);
     }
 }
