@@ -526,4 +526,95 @@ mod tests {
         assert_eq!(label_of("B1", &[("A1", true), ("A2", false)]), "B1 when A1&!A2");
         assert_eq!(record_id("A", &[]), "A");
     }
+
+    /// Each inconsistency of the pins is refused with its own message; the
+    /// same description without it reads.
+    #[test]
+    fn pin_inconsistencies_are_refused() {
+        let ok = described("!A", &["A"]);
+        assert!(def(&ok).is_ok());
+        let input = r#"{ name = "A", direction = "input" }"#;
+        let output = r#"{ name = "Y", direction = "output", function = "!A" }"#;
+        for (text, what) in [
+            (ok.replace(input, &format!("{input}, {input}")), "pin A is listed twice"),
+            (ok.replace(output, &format!(r#"{output}, {{ name = "Z", direction = "output", function = "A" }}"#)), "more than one output pin"),
+            (ok.replace(output, r#"{ name = "Y", direction = "output" }"#), "output pin Y has no function"),
+            (ok.replace(input, r#"{ name = "A", direction = "input", function = "1" }"#), "pin A has a function but is not an output"),
+            (ok.replace(&format!("{input}, "), "").replace("function = \"!A\"", "function = \"1\""), "no input pin"),
+            (ok.replace(&format!(", {output}"), ""), "no output pin"),
+        ] {
+            assert_ne!(text, ok, "{what}: the replacement applied");
+            let e = def(&text).unwrap_err();
+            assert!(e.starts_with("/x/t.toml: ") && e.contains(what), "{what}: {e}");
+        }
+        // Text that is not TOML, or no pins at all.
+        assert!(def("name = \"t\"\npins = [").unwrap_err().starts_with("/x/t.toml: "));
+        assert!(def(&ok[..ok.find("pins").unwrap()]).unwrap_err().contains("pins"));
+    }
+
+    /// The area: "kit_lef", or a positive number of um^2, integer or not;
+    /// zero either way, a negative number or another word is refused.
+    #[test]
+    fn area_is_kit_lef_or_a_positive_number() {
+        let with = |a: &str| def(&described("!A", &["A"]).replace("area = 1.5", &format!("area = {a}")));
+        assert_eq!(with("3").unwrap().area, AreaSource::Given(3.0));
+        assert_eq!(with("1e-9").unwrap().area, AreaSource::Given(1e-9));
+        assert_eq!(with("\"kit_lef\"").unwrap().area, AreaSource::KitLef);
+        for bad in ["0", "0.0", "-1", "-0.5", "\"lef\"", "true"] {
+            let e = with(bad).unwrap_err();
+            assert!(e.contains("is neither \"kit_lef\" nor a positive number of um^2"), "{bad}: {e}");
+        }
+        assert!(def(&described("!A", &["A"]).replace("area = 1.5\n", "")).unwrap_err().contains("area"), "no area at all");
+    }
+
+    fn scratch(tag: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("irsmith-cells-{tag}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        d
+    }
+
+    /// A folder of descriptions: read sorted by name, each beside its
+    /// netlist; one description without its .spice among others fails
+    /// naming both files; an empty folder, or one that does not exist,
+    /// fails naming it.
+    #[test]
+    fn load_dir_needs_every_netlist_and_a_cell() {
+        let d = scratch("load");
+        for name in ["u", "t"] {
+            std::fs::write(d.join(format!("{name}.toml")), described("!A", &["A"]).replace("name = \"t\"", &format!("name = \"{name}\""))).unwrap();
+            std::fs::write(d.join(format!("{name}.spice")), "* not read here\n").unwrap();
+        }
+        std::fs::write(d.join("notes.txt"), "not a description").unwrap();
+        assert_eq!(load_dir(&d).unwrap().iter().map(|c| c.name).collect::<Vec<_>>(), ["t", "u"]);
+        std::fs::remove_file(d.join("u.spice")).unwrap();
+        let e = load_dir(&d).unwrap_err();
+        assert!(e.contains(&format!("{}: no netlist {} beside it", d.join("u.toml").display(), d.join("u.spice").display())), "{e}");
+        let empty = scratch("empty");
+        std::fs::write(empty.join("t.spice"), "* a netlist alone\n").unwrap();
+        assert!(load_dir(&empty).unwrap_err().contains(&format!("no cell description (*.toml) in {}", empty.display())));
+        let gone = empty.join("nothing");
+        assert!(load_dir(&gone).unwrap_err().contains("cannot read the cell folder"));
+        std::fs::remove_dir_all(&d).unwrap();
+        std::fs::remove_dir_all(&empty).unwrap();
+    }
+
+    /// The cell set is read from one root for the whole run: the project's
+    /// own (which `all` reads without `init`) again is fine, another root
+    /// is refused, even one whose cells/ would read.
+    #[test]
+    fn init_refuses_a_second_root() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        init(root).unwrap();
+        init(root).unwrap();
+        assert_eq!(all().len(), load_dir(&root.join("cells")).unwrap().len());
+        let other = scratch("init");
+        std::fs::create_dir_all(other.join("cells")).unwrap();
+        std::fs::copy(root.join("cells/inv_4.toml"), other.join("cells/inv_4.toml")).unwrap();
+        std::fs::copy(root.join("cells/inv_4.spice"), other.join("cells/inv_4.spice")).unwrap();
+        assert!(load_dir(&other.join("cells")).is_ok());
+        let e = init(&other).unwrap_err();
+        assert!(e.contains(&format!("already read from another folder than {}", other.join("cells").display())), "{e}");
+        std::fs::remove_dir_all(&other).unwrap();
+    }
 }
