@@ -510,7 +510,7 @@ mod tests {
         assert_eq!(binary_vectors(0), [Vec::<bool>::new()]);
         let three = binary_vectors(3);
         assert_eq!((three.len(), &three[1], &three[4], &three[6]), (8, &vec![false, false, true], &vec![true, false, false], &vec![true, true, false]));
-        // The side vectors of an arc follow it over the other inputs: o21ai_1's
+        // The side vectors of a pin take that order over the other inputs: o21ai_1's
         // A2 arcs and holds run through A1, B1 in that order.
         let o = find("o21ai_1").unwrap();
         let a2: Vec<Vec<(&str, bool)>> = o.side_vectors("A2");
