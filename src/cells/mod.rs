@@ -81,6 +81,14 @@ pub struct HoldSpec {
     pub out: bool,
 }
 
+/// Every vector of `n` inputs, in binary order with the first input as the
+/// most significant bit: the one order of the leakage states, of the side
+/// vectors of each arc and holding vector, and of the netlists gate's
+/// switch-level vectors (the Liberty output's group order follows it).
+pub fn binary_vectors(n: usize) -> Vec<Vec<bool>> {
+    (0..(1usize << n)).map(|k| (0..n).map(|i| (k >> (n - 1 - i)) & 1 == 1).collect()).collect()
+}
+
 /// The Liberty `when` of a side vector: "A1&!A2"; None with no side input.
 pub fn when_of(sides: &[(&str, bool)]) -> Option<String> {
     if sides.is_empty() {
@@ -255,11 +263,10 @@ impl CellDef {
     }
 
     /// Every assignment of the inputs other than `pin`, in binary order with
-    /// the first input as the most significant bit.
+    /// the first of them as the most significant bit.
     fn side_vectors(&self, pin: &str) -> Vec<Vec<(&'static str, bool)>> {
         let others: Vec<&'static str> = self.inputs.iter().copied().filter(|p| *p != pin).collect();
-        let n = others.len();
-        (0..1usize << n).map(|k| others.iter().enumerate().map(|(i, p)| (*p, (k >> (n - 1 - i)) & 1 == 1)).collect()).collect()
+        binary_vectors(others.len()).into_iter().map(|v| others.iter().copied().zip(v).collect()).collect()
     }
 
     /// Every sensitising arc, by input in input order, then side vectors in
@@ -296,18 +303,6 @@ impl CellDef {
         self.arcs().into_iter().find(|a| a.label() == label)
     }
 
-    /// The pin-level unateness of `pin` over every side vector.
-    pub fn timing_sense(&self, pin: &str) -> &'static str {
-        let senses: Vec<Sense> = self.arcs().iter().filter(|a| a.pin == pin).map(|a| a.sense).collect();
-        if senses.iter().all(|s| *s == Sense::Negative) {
-            "negative_unate"
-        } else if senses.iter().all(|s| *s == Sense::Positive) {
-            "positive_unate"
-        } else {
-            "non_unate"
-        }
-    }
-
     /// The written area (um^2): the SIZE of the kit cell's MACRO in the
     /// kit's LEF, read in place, or the footprint the description gives.
     pub fn area_um2(&self, kit: &crate::deck::Kit) -> Result<f64, String> {
@@ -329,10 +324,9 @@ impl CellDef {
     /// Every input combination as a Liberty `when` string, in binary order
     /// with the first input as the most significant bit.
     pub fn leakage_states(&self) -> Vec<(Vec<bool>, String)> {
-        let n = self.inputs.len();
-        (0..(1usize << n))
-            .map(|k| {
-                let v: Vec<bool> = (0..n).map(|i| (k >> (n - 1 - i)) & 1 == 1).collect();
+        binary_vectors(self.inputs.len())
+            .into_iter()
+            .map(|v| {
                 let sides: Vec<(&str, bool)> = self.inputs.iter().copied().zip(v.iter().copied()).collect();
                 (v, when_of(&sides).expect("a cell has inputs"))
             })
@@ -445,7 +439,6 @@ mod tests {
         let labels: Vec<String> = o.arcs().iter().map(|a| a.label()).collect();
         assert_eq!(labels, ["A1 when !A2&B1", "A2 when !A1&B1", "B1 when !A1&A2", "B1 when A1&!A2", "B1 when A1&A2"]);
         assert!(o.arcs().iter().all(|a| a.sense == Sense::Negative));
-        assert_eq!(o.timing_sense("B1"), "negative_unate");
         let b = o.arc("B1 when A1&!A2").unwrap();
         assert_eq!(b.id(), "B1_10");
         assert_eq!(b.sdf_cond().unwrap(), "A1 == 1'b1 && A2 == 1'b0");
@@ -465,7 +458,6 @@ mod tests {
                 ("B when A".to_string(), Sense::Positive)
             ]
         );
-        assert_eq!(x.timing_sense("A"), "non_unate");
         assert!(x.holds().is_empty(), "an XNOR output follows every input edge");
     }
 
@@ -513,10 +505,116 @@ mod tests {
     }
 
     #[test]
+    fn vectors_in_binary_order() {
+        assert_eq!(binary_vectors(2), [vec![false, false], vec![false, true], vec![true, false], vec![true, true]]);
+        assert_eq!(binary_vectors(0), [Vec::<bool>::new()]);
+        let three = binary_vectors(3);
+        assert_eq!((three.len(), &three[1], &three[4], &three[6]), (8, &vec![false, false, true], &vec![true, false, false], &vec![true, true, false]));
+        // The side vectors of a pin take that order over the other inputs: o21ai_1's
+        // A2 arcs and holds run through A1, B1 in that order.
+        let o = find("o21ai_1").unwrap();
+        let a2: Vec<Vec<(&str, bool)>> = o.side_vectors("A2");
+        assert_eq!(a2, [vec![("A1", false), ("B1", false)], vec![("A1", false), ("B1", true)], vec![("A1", true), ("B1", false)], vec![("A1", true), ("B1", true)]]);
+        let states: Vec<Vec<bool>> = o.leakage_states().into_iter().map(|(v, _)| v).collect();
+        assert_eq!(states, binary_vectors(3));
+    }
+
+    #[test]
     fn when_strings() {
         assert_eq!(when_of(&[]), None);
         assert_eq!(when_of(&[("A1", true), ("A2", false)]).unwrap(), "A1&!A2");
         assert_eq!(label_of("B1", &[("A1", true), ("A2", false)]), "B1 when A1&!A2");
         assert_eq!(record_id("A", &[]), "A");
+    }
+
+    /// Each inconsistency of the pins is refused with its own message; the
+    /// same description without it reads.
+    #[test]
+    fn pin_inconsistencies_are_refused() {
+        let ok = described("!A", &["A"]);
+        assert!(def(&ok).is_ok());
+        let input = r#"{ name = "A", direction = "input" }"#;
+        let output = r#"{ name = "Y", direction = "output", function = "!A" }"#;
+        for (text, what) in [
+            (ok.replace(input, &format!("{input}, {input}")), "pin A is listed twice"),
+            (ok.replace(output, &format!(r#"{output}, {{ name = "Z", direction = "output", function = "A" }}"#)), "more than one output pin"),
+            (ok.replace(output, r#"{ name = "Y", direction = "output" }"#), "output pin Y has no function"),
+            (ok.replace(input, r#"{ name = "A", direction = "input", function = "1" }"#), "pin A has a function but is not an output"),
+            (ok.replace(&format!("{input}, "), "").replace("function = \"!A\"", "function = \"1\""), "no input pin"),
+            (ok.replace(&format!(", {output}"), ""), "no output pin"),
+        ] {
+            assert_ne!(text, ok, "{what}: the replacement applied");
+            let e = def(&text).unwrap_err();
+            assert!(e.starts_with("/x/t.toml: ") && e.contains(what), "{what}: {e}");
+        }
+        // Text that is not TOML, or no pins at all.
+        assert!(def("name = \"t\"\npins = [").unwrap_err().starts_with("/x/t.toml: "));
+        assert!(def(&ok[..ok.find("pins").unwrap()]).unwrap_err().contains("pins"));
+    }
+
+    /// The area: "kit_lef", or a positive number of um^2, integer or not;
+    /// zero either way, a negative number or another word is refused.
+    #[test]
+    fn area_is_kit_lef_or_a_positive_number() {
+        let with = |a: &str| def(&described("!A", &["A"]).replace("area = 1.5", &format!("area = {a}")));
+        assert_eq!(with("3").unwrap().area, AreaSource::Given(3.0));
+        assert_eq!(with("1e-9").unwrap().area, AreaSource::Given(1e-9));
+        assert_eq!(with("\"kit_lef\"").unwrap().area, AreaSource::KitLef);
+        for bad in ["0", "0.0", "-1", "-0.5", "\"lef\"", "true"] {
+            let e = with(bad).unwrap_err();
+            assert!(e.contains("is neither \"kit_lef\" nor a positive number of um^2"), "{bad}: {e}");
+        }
+        assert!(def(&described("!A", &["A"]).replace("area = 1.5\n", "")).unwrap_err().contains("area"), "no area at all");
+    }
+
+    fn scratch(tag: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("irsmith-cells-{tag}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        d
+    }
+
+    /// A folder of descriptions: read sorted by name, each beside its
+    /// netlist; one description without its .spice among others fails
+    /// naming both files; an empty folder, or one that does not exist,
+    /// fails naming it.
+    #[test]
+    fn load_dir_needs_every_netlist_and_a_cell() {
+        let d = scratch("load");
+        for name in ["u", "t"] {
+            std::fs::write(d.join(format!("{name}.toml")), described("!A", &["A"]).replace("name = \"t\"", &format!("name = \"{name}\""))).unwrap();
+            std::fs::write(d.join(format!("{name}.spice")), "* not read here\n").unwrap();
+        }
+        std::fs::write(d.join("notes.txt"), "not a description").unwrap();
+        assert_eq!(load_dir(&d).unwrap().iter().map(|c| c.name).collect::<Vec<_>>(), ["t", "u"]);
+        std::fs::remove_file(d.join("u.spice")).unwrap();
+        let e = load_dir(&d).unwrap_err();
+        assert!(e.contains(&format!("{}: no netlist {} beside it", d.join("u.toml").display(), d.join("u.spice").display())), "{e}");
+        let empty = scratch("empty");
+        std::fs::write(empty.join("t.spice"), "* a netlist alone\n").unwrap();
+        assert!(load_dir(&empty).unwrap_err().contains(&format!("no cell description (*.toml) in {}", empty.display())));
+        let gone = empty.join("nothing");
+        assert!(load_dir(&gone).unwrap_err().contains("cannot read the cell folder"));
+        std::fs::remove_dir_all(&d).unwrap();
+        std::fs::remove_dir_all(&empty).unwrap();
+    }
+
+    /// The cell set is read from one root for the whole run: the project's
+    /// own (which `all` reads without `init`) again is fine, another root
+    /// is refused, even one whose cells/ would read.
+    #[test]
+    fn init_refuses_a_second_root() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        init(root).unwrap();
+        init(root).unwrap();
+        assert_eq!(all().len(), load_dir(&root.join("cells")).unwrap().len());
+        let other = scratch("init");
+        std::fs::create_dir_all(other.join("cells")).unwrap();
+        std::fs::copy(root.join("cells/inv_4.toml"), other.join("cells/inv_4.toml")).unwrap();
+        std::fs::copy(root.join("cells/inv_4.spice"), other.join("cells/inv_4.spice")).unwrap();
+        assert!(load_dir(&other.join("cells")).is_ok());
+        let e = init(&other).unwrap_err();
+        assert!(e.contains(&format!("already read from another folder than {}", other.join("cells").display())), "{e}");
+        std::fs::remove_dir_all(&other).unwrap();
     }
 }
