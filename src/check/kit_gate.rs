@@ -34,7 +34,8 @@ use crate::sim::result::{CellResult, PINCAP_SLEW_INDEX};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use super::gates::*;
-use super::accuracy::{liberty_table, written_cell};
+use super::accuracy::{liberty_input_power, liberty_table, written_cell};
+use super::independent::input_power_table;
 
 /// The specification's median bound of a table class: 40 % for the power
 /// tables, 25 % for the delay and transition tables.
@@ -388,18 +389,13 @@ pub fn kit_verdict(delay_median: f64, power_median: f64) -> (bool, bool) {
 /// our arcs of a pin is compared with it; none or several candidates is an
 /// error.
 pub fn kit_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    use super::accuracy::{same_when, split_label};
+    use super::accuracy::split_label;
     let spec = def.arc(label).ok_or_else(|| format!("cell {}: no arc {label}", def.name))?;
     let (pin, when) = split_label(label);
     let out = theirs.pin(def.output).ok_or_else(|| format!("kit cell {}: no pin {}", theirs.name, def.output))?;
     let t = if class.ends_with("_power") {
-        let with_when: Vec<_> = out.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some(pin) && g.when.is_some() && same_when(g.when.as_deref(), when)).collect();
-        let plain: Vec<_> = out.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some(pin) && g.when.is_none()).collect();
-        let g = match (with_when.as_slice(), plain.as_slice()) {
-            ([g], _) => *g,
-            ([], [g]) => *g,
-            _ => return Err(format!("kit cell {}: {} internal_power groups of {pin} with when {when:?} and {} without, not one", theirs.name, with_when.len(), plain.len())),
-        };
+        let g = group_for_when(out.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some(pin)), when)
+            .map_err(|(with_when, plain)| format!("kit cell {}: {with_when} internal_power groups of {pin} with when {when:?} and {plain} without, not one", theirs.name))?;
         if class == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() }
     } else {
         let groups: Vec<_> = out.timing.iter().filter(|g| g.related_pin == pin && g.timing_sense.as_deref() == Some(spec.sense.liberty())).collect();
@@ -415,6 +411,26 @@ pub fn kit_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) 
         }
     };
     t.ok_or_else(|| format!("kit cell {}: the group for {label} has no {class} table", theirs.name))
+}
+
+/// The one internal_power group among `groups` for our `when`: the group
+/// with the same `when` where there is exactly one, else the one group
+/// without a `when` (how the kit writes its groups). Neither being one is
+/// Err with the two counts (with that `when`, without any), for the caller
+/// to word: several candidates, or none, leave nothing to compare.
+fn group_for_when<'a>(groups: impl Iterator<Item = &'a liberty::cell::InternalPower>, when: Option<&str>) -> Result<&'a liberty::cell::InternalPower, (usize, usize)> {
+    let (mut with_when, mut plain) = (Vec::new(), Vec::new());
+    for g in groups {
+        if g.when.is_none() {
+            plain.push(g);
+        } else if super::accuracy::same_when(g.when.as_deref(), when) {
+            with_when.push(g);
+        }
+    }
+    match (with_when.as_slice(), plain.as_slice()) {
+        ([g], _) | ([], [g]) => Ok(*g),
+        _ => Err((with_when.len(), plain.len())),
+    }
 }
 
 /// Median relative errors of `ours` against `theirs`, per table class and
@@ -461,9 +477,10 @@ pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, ex: &[Exclusion]) 
     let holds: Vec<String> = def.holds().iter().map(|h| h.label()).filter(|l| !input_power_left_out(ex, def.name, l)).collect();
     if !holds.is_empty() {
         for class in INPUT_POWER_CLASSES {
+            let name = input_power_table(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
             let mut cls = Vec::new();
             for label in &holds {
-                let o = input_pin_table(ours, class, label)?;
+                let o = liberty_input_power(ours, name, label)?;
                 let k = kit_input_table(def, theirs, class, label)?;
                 let mut hold = Vec::new();
                 for (i, _, v) in o.iter_points() {
@@ -493,30 +510,6 @@ pub const INPUT_POWER_CLASSES: [&str; 2] = ["input_rise_power", "input_fall_powe
 /// of these.
 pub const KIT_CLASSES: [&str; 8] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "input_rise_power", "input_fall_power"];
 
-/// The Liberty table of an input-pin power class: input_rise_power is the
-/// input pin's rise_power (energy per rising input edge), input_fall_power
-/// its fall_power.
-pub fn input_power_table_name(class: &str) -> Option<&'static str> {
-    match class {
-        "input_rise_power" => Some("rise_power"),
-        "input_fall_power" => Some("fall_power"),
-        _ => None,
-    }
-}
-
-/// Our written input-pin power table of class `class` for the holding
-/// vector `label` ("A1 when A2&B1"): the internal_power group of the input
-/// pin with that `when`.
-pub fn input_pin_table<'a>(cell: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    use super::accuracy::{same_when, split_label};
-    let name = input_power_table_name(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
-    let (pin, when) = split_label(label);
-    let p = cell.pin(pin).ok_or_else(|| format!("cell {}: no pin {pin}", cell.name))?;
-    let g = p.internal_power.iter().find(|g| same_when(g.when.as_deref(), when)).ok_or_else(|| format!("cell {}: pin {pin} has no internal_power with when {when:?}", cell.name))?;
-    let t = if name == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() };
-    t.ok_or_else(|| format!("cell {}: the input-pin power of {label} has no {name} table", cell.name))
-}
-
 /// The kit's input-pin power table of class `class` for our holding vector
 /// `label`. The kit writes one internal_power group per input pin, with no
 /// `when`: each of our holding vectors of the pin is compared with it (or
@@ -524,20 +517,15 @@ pub fn input_pin_table<'a>(cell: &'a Cell, class: &str, label: &str) -> Result<&
 /// without input-pin power, or with several candidate groups, or a group
 /// without the table, is an error: nothing to compare is not a pass.
 pub fn kit_input_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    use super::accuracy::{same_when, split_label};
-    let name = input_power_table_name(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
+    use super::accuracy::split_label;
+    let name = input_power_table(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
     if !def.holds().iter().any(|h| h.label() == label) {
         return Err(format!("cell {}: no holding vector {label}", def.name));
     }
     let (pin, when) = split_label(label);
     let p = theirs.pin(pin).ok_or_else(|| format!("kit cell {}: no pin {pin}", theirs.name))?;
-    let with_when: Vec<_> = p.internal_power.iter().filter(|g| g.when.is_some() && same_when(g.when.as_deref(), when)).collect();
-    let plain: Vec<_> = p.internal_power.iter().filter(|g| g.when.is_none()).collect();
-    let g = match (with_when.as_slice(), plain.as_slice()) {
-        ([g], _) => *g,
-        ([], [g]) => *g,
-        _ => return Err(format!("kit cell {}: pin {pin} has {} input-pin internal_power groups with when {when:?} and {} without, not one", theirs.name, with_when.len(), plain.len())),
-    };
+    let g = group_for_when(p.internal_power.iter(), when)
+        .map_err(|(with_when, plain)| format!("kit cell {}: pin {pin} has {with_when} input-pin internal_power groups with when {when:?} and {plain} without, not one", theirs.name))?;
     let t = if name == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() };
     t.ok_or_else(|| format!("kit cell {}: the input-pin internal_power of {pin} has no {name} table", theirs.name))
 }
@@ -704,7 +692,7 @@ pub fn convention_study(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit
         let written = crate::sim::result::from_records(def, &setup.netlists[def.name], &crate::point::Coded::NOMINAL, &setup.cond, grid, setup.split, r)?;
         for p in &pts {
             let ip = written.input_power(&p.label).ok_or_else(|| format!("cell {}: characterisation has no input-pin power {}", def.name, p.label))?;
-            let t = ip.table(input_power_table_name(&p.class).expect("input class")).expect("rise or fall");
+            let t = ip.table(input_power_table(&p.class).expect("input class")).expect("rise or fall");
             let i = grid.slews.iter().position(|s| *s == p.slew).expect("grid slew");
             if t.values[i][0] != p.values[0] {
                 return Err(format!("cell {} {} {} slew {i}: convention (a) gives {:e} J, the characterisation {:e} J: the study does not read what is written", def.name, p.label, p.class, p.values[0], t.values[i][0]));
@@ -1204,9 +1192,10 @@ mod tests {
         assert_eq!(&KIT_CLASSES[..6], t.as_slice());
         assert_eq!(&KIT_CLASSES[6..], INPUT_POWER_CLASSES.as_slice());
         assert!(INPUT_POWER_CLASSES.iter().all(|c| crate::check::validate::CLASSES.contains(c)), "the held-out gate's names of the same tables");
-        assert_eq!(input_power_table_name("input_rise_power"), Some("rise_power"));
-        assert_eq!(input_power_table_name("input_fall_power"), Some("fall_power"));
-        assert_eq!(input_power_table_name("rise_power"), None);
+        // The kit gate reads each input-pin class's table through the
+        // held-out gate's map of the same names.
+        assert_eq!(INPUT_POWER_CLASSES.map(input_power_table), [Some("rise_power"), Some("fall_power")]);
+        assert_eq!(input_power_table("rise_power"), None);
         check_wider(&[("input_fall_power", 0.8)]).unwrap();
         assert!(check_wider(&[("input_fall_power", 0.8001)]).is_err());
     }
