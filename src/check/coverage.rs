@@ -11,7 +11,7 @@
 //! review.
 use super::entry::Entry;
 use super::gates::{KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, KIT_WIDER_POOLED_DELAY};
-use super::kit_gate::{measure_against_kit, pooled_delay_verdict, pooled_wider_stands, CellMedians, INPUT_POWER_CLASSES};
+use super::kit_gate::{measure_against_kit, pooled_delay_verdict, pooled_power_ok, CellMedians, INPUT_POWER_CLASSES};
 use super::verdicts::{read_model_and_verdicts, EntryVerdict};
 use crate::cells;
 use crate::deck::Kit;
@@ -19,8 +19,8 @@ use crate::flow::Paths;
 use crate::liberty;
 use std::fmt::Write;
 
-/// The one corner and format written today.
-pub const CORNER: &str = "tt_025C_1v80";
+/// The one corner and format written today: the corner is the writer's.
+pub use crate::predict::liberty_out::CORNER;
 pub const FORMAT: &str = "Liberty";
 
 /// The committed compass, under the project root.
@@ -72,7 +72,7 @@ pub struct KitFigures {
 pub fn kit_figures(ours: &CellMedians, hvt_delay: f64, wider_stands: bool) -> KitFigures {
     let dv = pooled_delay_verdict(ours.delay, hvt_delay, wider_stands);
     let timing = (format!("{:.1} % ({}: {:.0} %{})", 100.0 * ours.delay, dv.word(), 100.0 * KIT_DELAY_MEDIAN, if dv == super::kit_gate::ClassVerdict::PassWider { format!(", wider {:.0} %, hvt copy {:.1} %", 100.0 * KIT_WIDER_POOLED_DELAY, 100.0 * hvt_delay) } else { String::new() }), dv.ok());
-    let power = (format!("{:.1} % ({:.0} %)", 100.0 * ours.power, 100.0 * KIT_POWER_MEDIAN), ours.power <= KIT_POWER_MEDIAN);
+    let power = (format!("{:.1} % ({:.0} %)", 100.0 * ours.power, 100.0 * KIT_POWER_MEDIAN), pooled_power_ok(ours.power));
     let ins: Vec<(String, f64)> = INPUT_POWER_CLASSES.iter().filter_map(|c| ours.class(c).map(|m| (c.to_string(), m))).collect();
     let input_power = (!ins.is_empty()).then(|| (format!("{} ({:.0} %)", ins.iter().map(|(c, m)| format!("{} {:.1} %", c.trim_start_matches("input_").trim_end_matches("_power"), 100.0 * m)).collect::<Vec<_>>().join(", "), 100.0 * KIT_POWER_MEDIAN), ins.iter().all(|(_, m)| *m <= KIT_POWER_MEDIAN)));
     KitFigures { timing, power, input_power }
@@ -154,11 +154,10 @@ pub fn coverage(paths: &Paths, kit: &Kit, jobs: usize) -> Result<String, String>
     for m in &models {
         defs.push(cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?);
     }
-    let (measured, _) = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &dir, jobs)?;
-    let shifts: Vec<f64> = measured.iter().map(|(_, o, h)| o.delay - h.delay).collect();
-    let stands = pooled_wider_stands(KIT_WIDER_POOLED_DELAY, &shifts);
+    let measured = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &dir, jobs)?;
+    let stands = measured.pooled_wider_stands;
     let mut rows = Vec::new();
-    for ((m, def), (_, o, h)) in models.iter().zip(&defs).zip(&measured) {
+    for ((m, def), (_, o, h)) in models.iter().zip(&defs).zip(&measured.cells) {
         let vs: Vec<&EntryVerdict> = verdicts.verdicts.iter().filter(|v| v.cell == m.cell).collect();
         if vs.is_empty() {
             return Err(format!("cell {}: no verdict in out/verdicts.json", m.cell));

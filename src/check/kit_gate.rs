@@ -70,23 +70,34 @@ pub fn check_wider(wider: &[(&str, f64)]) -> Result<(), String> {
     Ok(())
 }
 
+/// The least of `v`; None when `v` is empty or holds a NaN: no shift
+/// measured, or one undecided, is no reason for a wider bound.
+pub fn least(v: &[f64]) -> Option<f64> {
+    if v.is_empty() || v.iter().any(|x| x.is_nan()) {
+        return None;
+    }
+    Some(v.iter().copied().fold(f64::INFINITY, f64::min))
+}
+
 /// The least shift (our median minus the hvt copy's) of `class` over the
 /// cells in `shifts` (cell, class, shift); None when no cell has the class
 /// or a shift is NaN.
 pub fn least_shift(shifts: &[(String, String, f64)], class: &str) -> Option<f64> {
-    let v: Vec<f64> = shifts.iter().filter(|(_, c, _)| c == class).map(|(_, _, s)| *s).collect();
-    if v.is_empty() || v.iter().any(|s| s.is_nan()) {
-        return None;
-    }
-    Some(v.into_iter().fold(f64::INFINITY, f64::min))
+    least(&shifts.iter().filter(|(_, c, _)| c == class).map(|(_, _, s)| *s).collect::<Vec<_>>())
 }
 
-/// The wider bounds that this run's measurement supports: a class's figure
-/// stands when it is no more than the specification's figure plus the
-/// least shift of that class over every cell measured, the part of the
-/// median error that the PMOS device accounts for in each cell.
+/// The rule every wider bound stands on: the figure `w` is no more than the
+/// specification's figure `spec` plus the least shift over every cell
+/// measured (the part of the median error that the PMOS device accounts
+/// for in each cell); no least shift, no wider bound.
+fn wider_stands(w: f64, spec: f64, least_shift: Option<f64>) -> bool {
+    least_shift.is_some_and(|l| w <= spec + l)
+}
+
+/// The wider bounds that this run's measurement supports (wider_stands,
+/// per class).
 pub fn supported_wider<'a>(wider: &[(&'a str, f64)], shifts: &[(String, String, f64)]) -> Vec<(&'a str, f64)> {
-    wider.iter().filter(|(c, w)| least_shift(shifts, c).is_some_and(|l| *w <= spec_bound(c) + l)).copied().collect()
+    wider.iter().filter(|(c, w)| wider_stands(*w, spec_bound(c), least_shift(shifts, c))).copied().collect()
 }
 
 /// Verdict on one class of one cell.
@@ -189,13 +200,14 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     }
     // Every cell's medians first: a wider bound stands on the shifts of
     // every cell of its class.
-    let (measured, hvt_note) = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &paths.out.join("check").join("kit"), jobs)?;
+    let m = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &paths.out.join("check").join("kit"), jobs)?;
+    let (measured, hvt_note) = (&m.cells, &m.hvt_note);
     let mut report = String::from("kit agreement at the nominal point: predicted Liberty against the shipped sky130_fd_sc_hd tt tables\n");
     let _ = writeln!(report, "limits (the specification's, plain netlists): median error over a cell's delay and transition tables <= {:.0} %, over its output pin's power tables <= {:.0} %; the same figures per table class, and the power figure for the input-pin power classes {} (each holding vector against the kit's one input-pin group of its pin; not in the pooled power median)", 100.0 * KIT_DELAY_MEDIAN, 100.0 * KIT_POWER_MEDIAN, INPUT_POWER_CLASSES.join(" and "));
     let _ = writeln!(report, "wider bounds per class (SPEC.md, each with its measured reason; applied to a class of a cell only where its hvt copy is within the specification's figure on this run): {}", if KIT_WIDER.is_empty() { "none".to_string() } else { KIT_WIDER.iter().map(|(c, w)| format!("{c} {:.0} %", 100.0 * w)).collect::<Vec<_>>().join(", ") });
     let _ = writeln!(report, "hvt copies: our netlists with {PFET_HVT} in place of {PFET}, built at run time, nominal point: {hvt_note}");
     let mut shifts = Vec::new();
-    for (cell, o, h) in &measured {
+    for (cell, o, h) in measured {
         for (class, med) in &o.classes {
             let hm = h.class(class).ok_or_else(|| format!("no hvt median for {cell} {class}"))?;
             shifts.push((cell.clone(), class.clone(), med - hm));
@@ -209,29 +221,27 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
             report,
             "wider bound {class} {:.0} %: least shift pfet_01v8 - hvt over the cells on this run {}, so the specification's {:.0} % plus it is {}: the wider bound {}",
             100.0 * w,
-            least.map(|l| format!("{:.1} points", 100.0 * l)).unwrap_or_else(|| "none (no cell measured)".into()),
+            least.map(|l| format!("{:.1} points", 100.0 * l)).unwrap_or_else(|| "none (no cell measured, or a shift undecided)".into()),
             100.0 * spec_bound(class),
             least.map(|l| format!("{:.1} %", 100.0 * (spec_bound(class) + l))).unwrap_or_else(|| "undecided".into()),
             if stands { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
         );
     }
-    // The pooled delay median's wider bound, by the same rule.
-    let pooled_shifts: Vec<f64> = measured.iter().map(|(_, o, h)| o.delay - h.delay).collect();
-    let pooled_wider = pooled_wider_stands(KIT_WIDER_POOLED_DELAY, &pooled_shifts);
-    let least_pooled = pooled_shifts.iter().cloned().fold(f64::INFINITY, f64::min);
+    // The pooled delay median's wider bound, by the same rule (measured
+    // with the medians, so that the compass reads the same verdict).
+    let pooled_wider = m.pooled_wider_stands;
     let _ = writeln!(
         report,
-        "wider bound for the pooled delay and transition median {:.0} %: least pooled shift pfet_01v8 - hvt over the cells on this run {:.2} points, so the specification's {:.0} % plus it is {:.2} %: the wider bound {}",
+        "wider bound for the pooled delay and transition median {:.0} %: least pooled shift pfet_01v8 - hvt over the cells on this run {}, so the specification's {:.0} % plus it is {}: the wider bound {}",
         100.0 * KIT_WIDER_POOLED_DELAY,
-        100.0 * least_pooled,
+        m.least_pooled_shift.map(|l| format!("{:.2} points", 100.0 * l)).unwrap_or_else(|| "none (no cell measured, or a shift undecided)".into()),
         100.0 * KIT_DELAY_MEDIAN,
-        100.0 * (KIT_DELAY_MEDIAN + least_pooled),
+        m.least_pooled_shift.map(|l| format!("{:.2} %", 100.0 * (KIT_DELAY_MEDIAN + l))).unwrap_or_else(|| "undecided".into()),
         if pooled_wider { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
     );
-    let mut pooled = Vec::new();
     let mut pooled_verdicts = Vec::new();
     let mut rows = Vec::new();
-    for (cell, o, h) in &measured {
+    for (cell, o, h) in measured {
         let _ = writeln!(report, "cell {cell}                     pfet_01v8   pfet_01v8_hvt   bound");
         for (class, med) in &o.classes {
             let hm = h.class(class).ok_or_else(|| format!("no hvt median for {cell} {class}"))?;
@@ -246,10 +256,9 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
         if !o.classes.iter().any(|(c, _)| INPUT_POWER_CLASSES.contains(&c.as_str())) {
             let _ = writeln!(report, "  {cell} {}: no holding vector (every input edge switches the output), so no input-pin power to compare: no row in these classes, neither a pass nor a zero", INPUT_POWER_CLASSES.join(", "));
         }
-        let (_, pp) = kit_verdict(o.delay, o.power);
+        let pp = pooled_power_ok(o.power);
         let dv = pooled_delay_verdict(o.delay, h.delay, pooled_wider);
         let _ = writeln!(report, "cell {cell}: delay tables median {:.1} % ({}; hvt {:.1} %), power tables median {:.1} % ({}; hvt {:.1} %)", 100.0 * o.delay, dv.word(), 100.0 * h.delay, 100.0 * o.power, if pp { "PASS" } else { "MISS" }, 100.0 * h.power);
-        pooled.push((cell.clone(), o.delay, o.power));
         pooled_verdicts.push((cell.clone(), dv, pp));
     }
     for l in &listed {
@@ -270,7 +279,7 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     // How each of our vectors of a pin compares with the kit's single
     // group of that pin (the kit writes no `when`).
     let _ = writeln!(report, "per arc and holding vector: median relative error of each of our tables against the kit's one group of its pin (timing: of its pin and sense), pfet_01v8 netlists");
-    for (cell, o, _) in &measured {
+    for (cell, o, _) in measured {
         for class in KIT_CLASSES {
             let v: Vec<String> = o.per_arc.iter().filter(|(c, _, _)| c == class).map(|(_, l, m)| format!("{l} {:.1} %", 100.0 * m)).collect();
             if !v.is_empty() {
@@ -283,10 +292,10 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     if !misses.is_empty() {
         let _ = writeln!(report, "classes that miss and are not on UNMET.md ({KIT_SECTION}, with the measured median): {}", misses.join(", "));
     }
-    let pooled_misses: Vec<String> = pooled
+    let pooled_misses: Vec<String> = measured
         .iter()
         .zip(&pooled_verdicts)
-        .flat_map(|((cell, d, p), (_, dv, pp))| [(!dv.ok()).then(|| format!("{cell} delay and transition tables {:.1} %", 100.0 * d)), (!pp).then(|| format!("{cell} power tables {:.1} %", 100.0 * p))])
+        .flat_map(|((cell, o, _), (_, dv, pp))| [(!dv.ok()).then(|| format!("{cell} delay and transition tables {:.1} %", 100.0 * o.delay)), (!pp).then(|| format!("{cell} power tables {:.1} %", 100.0 * o.power))])
         .flatten()
         .collect();
     if !pooled_misses.is_empty() {
@@ -295,13 +304,29 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled_verdicts, &rows), report })
 }
 
+/// What measure_against_kit finds: the kit gate and the compass both judge
+/// from it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitMeasurement {
+    /// (cell, our medians, the hvt copy's medians), per modelled cell.
+    pub cells: Vec<(String, CellMedians, CellMedians)>,
+    /// How many hvt decks ran and how many came from the cache.
+    pub hvt_note: String,
+    /// The least pooled delay shift (ours minus the hvt copy's) over the
+    /// cells; None with no cell or a NaN shift.
+    pub least_pooled_shift: Option<f64>,
+    /// Whether KIT_WIDER_POOLED_DELAY stands on these shifts
+    /// (pooled_wider_stands).
+    pub pooled_wider_stands: bool,
+}
+
 /// Every modelled cell's medians against the kit at the nominal point, for
 /// our netlist and for its hvt copy (characterised here, from the cache
-/// once made): (cell, ours, hvt), and a note of the hvt runs. The nominal
-/// library is the characterised run, so nothing is left out. The kit gate
-/// and the compass both judge from this.
+/// once made), and whether the pooled delay median's wider bound stands on
+/// them. The nominal library is the characterised run, so nothing is left
+/// out.
 #[allow(clippy::too_many_arguments)]
-pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::model::CellModel], defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, dir: &std::path::Path, jobs: usize) -> Result<(Vec<(String, CellMedians, CellMedians)>, String), String> {
+pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::model::CellModel], defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, dir: &std::path::Path, jobs: usize) -> Result<KitMeasurement, String> {
     let (hvt, note) = hvt_nominal(paths, kit, defs, jobs)?;
     let mut measured = Vec::new();
     for (m, def) in models.iter().zip(defs) {
@@ -311,7 +336,8 @@ pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::m
         let hvt_cell = written_result(def, r, kit_header, &dir.join("hvt"))?;
         measured.push((m.cell.clone(), kit_medians(def, &ours, &theirs, &[])?, kit_medians(def, &hvt_cell, &theirs, &[])?));
     }
-    Ok((measured, note))
+    let pooled_shifts: Vec<f64> = measured.iter().map(|(_, o, h)| o.delay - h.delay).collect();
+    Ok(KitMeasurement { cells: measured, hvt_note: note, least_pooled_shift: least(&pooled_shifts), pooled_wider_stands: pooled_wider_stands(KIT_WIDER_POOLED_DELAY, &pooled_shifts) })
 }
 
 /// Whether the pooled delay median's wider bound `w` stands on a run whose
@@ -319,7 +345,7 @@ pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::m
 /// more than the specification's 25 % plus the least of them. No cell, or
 /// a NaN shift, leaves it standing for nothing.
 pub fn pooled_wider_stands(w: f64, shifts: &[f64]) -> bool {
-    !shifts.is_empty() && shifts.iter().all(|s| !s.is_nan()) && w <= KIT_DELAY_MEDIAN + shifts.iter().cloned().fold(f64::INFINITY, f64::min)
+    wider_stands(w, KIT_DELAY_MEDIAN, least(shifts))
 }
 
 /// One cell's pooled delay verdict: within 25 % passes; past it, within
@@ -374,10 +400,11 @@ pub fn written_result(def: &CellDef, r: &CellResult, header: &liberty::Header, d
     liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())
 }
 
-/// (delay median within its limit, power median within its limit); a NaN
-/// median is a miss.
-pub fn kit_verdict(delay_median: f64, power_median: f64) -> (bool, bool) {
-    (delay_median <= KIT_DELAY_MEDIAN, power_median <= KIT_POWER_MEDIAN)
+/// Whether a cell's pooled power median (over its output pin's power
+/// tables) is within the specification's 40 %; a NaN median is a miss. The
+/// kit gate and the compass both judge it here.
+pub fn pooled_power_ok(power_median: f64) -> bool {
+    power_median <= KIT_POWER_MEDIAN
 }
 
 
@@ -748,7 +775,7 @@ mod tests {
     /// A cell's pooled verdicts from its medians, with no wider pooled
     /// bound standing (the strict figures).
     fn pooled(cell: &str, delay: f64, power: f64) -> (String, ClassVerdict, bool) {
-        (cell.to_string(), pooled_delay_verdict(delay, 1.0, false), kit_verdict(delay, power).1)
+        (cell.to_string(), pooled_delay_verdict(delay, 1.0, false), pooled_power_ok(power))
     }
 
     #[test]
@@ -788,6 +815,7 @@ mod tests {
         assert!(!pooled_wider_stands(w, &[0.12, need - 1e-4]));
         assert!(!pooled_wider_stands(w, &[]), "no cell measured");
         assert!(!pooled_wider_stands(w, &[0.12, f64::NAN]));
+        assert!(!pooled_wider_stands(w, &[f64::NAN, 0.12]));
         // One cell failing alone fails the gate, on either term.
         let ok = |c: &str| (c.to_string(), ClassVerdict::Pass, true);
         assert!(pooled_pass(&[ok("a"), ok("b"), ("c".into(), ClassVerdict::PassWider, true)]));
@@ -796,12 +824,14 @@ mod tests {
         assert!(!pooled_pass(&[]));
     }
 
+    /// The pooled power median just inside and just past 40 %, and NaN; the
+    /// pooled delay median's limits are pooled_delay_verdict's test.
     #[test]
-    fn kit_median_limits_just_inside_and_just_past() {
-        assert!(kit_verdict(0.2499, 0.3999) == (true, true));
-        assert!(kit_verdict(0.2501, 0.3999) == (false, true));
-        assert!(kit_verdict(0.2499, 0.4001) == (true, false));
-        assert!(kit_verdict(f64::NAN, 0.1) == (false, true), "an undecided median is a miss");
+    fn pooled_power_limit_just_inside_and_just_past() {
+        assert!(pooled_power_ok(0.3999));
+        assert!(pooled_power_ok(KIT_POWER_MEDIAN));
+        assert!(!pooled_power_ok(0.4001));
+        assert!(!pooled_power_ok(f64::NAN), "an undecided median is a miss");
     }
 
     const W: [(&str, f64); 2] = [("cell_rise", 0.40), ("fall_power", 0.70)];
@@ -877,6 +907,14 @@ mod tests {
         let mut n = shifts(&a);
         n[1].2 = f64::NAN;
         assert_eq!(least_shift(&n, "cell_rise"), None, "an undecided shift is no reason");
+        // The one least under both: the least of unequal values in either
+        // order, None on nothing or on a NaN in either place.
+        assert_eq!(least(&[0.3, 0.1, 0.2]), Some(0.1));
+        assert_eq!(least(&[0.2, 0.1, 0.3]), Some(0.1));
+        assert_eq!(least(&[-0.003, 0.087]), Some(-0.003));
+        assert_eq!(least(&[]), None);
+        assert_eq!(least(&[f64::NAN, 0.1]), None);
+        assert_eq!(least(&[0.1, f64::NAN]), None);
     }
 
     fn row(cell: &str, class: &str, ours: f64, hvt: f64, listed: bool) -> ClassRow {
