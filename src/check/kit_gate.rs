@@ -1,23 +1,47 @@
-//! The kit gate: the nominal Liberty against the shipped tt tables.
+//! The kit gate: the nominal Liberty against the shipped tt tables, for
+//! every modelled cell (model.json), at the nominal point.
 //!
-//! Two verdicts, both on every run:
-//! - per cell, the median relative error over its four delay and transition
-//!   tables and over its two power tables, against the specification's 25 %
-//!   and 40 % ("Proof"; CI: "25% (plain)");
-//! - per cell and table class (cell_rise ... fall_power), the median over
-//!   that class's tables, against the same figures. A class may pass a
-//!   wider bound (KIT_WIDER, one figure per class, at most twice the
-//!   specification's, each with its measured reason in SPEC.md) only where
-//!   this run's measurement gives the reason: the same netlists with
-//!   sky130_fd_pr__pfet_01v8_hvt, the kit cells' PMOS, in place of
-//!   pfet_01v8 bring that class of that cell inside the specification's
-//!   figure. The hvt copies are built here at run time from cells/*.spice
-//!   and characterised at the nominal point (three cells, one deck each).
-//!   The figure itself must stand on the same run: it may be no more than
-//!   the specification's figure plus the least shift (our median minus the
-//!   hvt copy's) of that class over every cell. A class that misses
-//!   otherwise fails the gate unless UNMET.md lists it by cell and class
-//!   with its measured median (MISS-LISTED).
+//! How a table is compared: each of our tables is read at its own grid
+//! points and the kit's table is looked up there (relative error per
+//! point). The kit writes one timing group per related pin and
+//! timing_sense and one internal_power group per related pin, none with a
+//! `when`, so each of our arcs (one per sensitising side vector) is
+//! compared with the kit's group of its pin and sense (kit_table), and each
+//! holding vector's input-pin power with the kit's one input-pin group of
+//! its pin (kit_input_table).
+//!
+//! The verdicts, all on every run:
+//! - per cell, pooled: the median over its delay and transition tables
+//!   against the specification's 25 %, and over its output pin's power
+//!   tables against 40 % ("Proof"; CI: "25% (plain)"). The pooled delay
+//!   median may pass KIT_WIDER_POOLED_DELAY instead (SPEC.md, "A wider kit
+//!   bound for the pooled delay median") where the cell's hvt copy is within
+//!   25 % and the bound stands on this run (below). A pooled median is never
+//!   excused by UNMET.md.
+//! - per cell and class (KIT_CLASSES: the six output table classes, then
+//!   the input-pin power classes input_rise_power and input_fall_power, 40 %
+//!   each; a cell without a holding vector has no input-pin row, neither a
+//!   pass nor a zero): the median over that class's tables against the
+//!   specification's figure. A class may pass its wider bound (KIT_WIDER,
+//!   one figure per class, at most twice the specification's, each with its
+//!   measured reason in SPEC.md) where the cell's hvt copy brings that class
+//!   within the specification's figure and the bound stands on this run. A
+//!   class that misses otherwise fails the gate unless UNMET.md ("Kit
+//!   agreement per table class") lists it by cell and class with its
+//!   measured median (MISS-LISTED).
+//!
+//! The hvt copies: our netlists with sky130_fd_pr__pfet_01v8_hvt, the kit
+//! cells' PMOS, in place of pfet_01v8, built here at run time from
+//! cells/*.spice and characterised at the nominal point (one deck per cell,
+//! from the cache once made). A wider bound stands only while it is no more
+//! than the specification's figure plus the least shift (our median minus
+//! the hvt copy's) of its class, or of the pooled median, over every cell
+//! of the run; no cell, or an undecided shift, and it does not stand.
+//!
+//! The report also gives each arc's and holding vector's own median, and the
+//! input-pin power convention study (convention_study: which of four
+//! conventions for the energy of an input edge reproduces the kit's
+//! input-pin tables); the study is reported, not judged.
 use super::compare::{median, rel_error};
 use super::entry::{input_power_left_out, table_left_out, Exclusion};
 use super::unmet::{parse_kit_misses, KitMiss, KIT_SECTION};
