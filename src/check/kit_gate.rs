@@ -1136,6 +1136,169 @@ mod tests {
         let _ = std::fs::remove_dir_all(&d);
     }
 
+    /// `ours` with its output pin written as the kit writes it: one timing
+    /// group per related pin and timing_sense and one internal_power group
+    /// per related pin, none with a `when` (each the first of ours of its
+    /// pin, and sense).
+    fn kit_shaped(ours: &Cell, output: &str) -> Cell {
+        let mut k = ours.clone();
+        let out = k.pins.iter_mut().find(|p| p.name == output).unwrap();
+        let mut timing: Vec<crate::liberty::cell::Timing> = Vec::new();
+        for g in &out.timing {
+            if !timing.iter().any(|t| t.related_pin == g.related_pin && t.timing_sense == g.timing_sense) {
+                timing.push(crate::liberty::cell::Timing { when: None, ..g.clone() });
+            }
+        }
+        let mut power: Vec<crate::liberty::cell::InternalPower> = Vec::new();
+        for g in &out.internal_power {
+            if !power.iter().any(|p| p.related_pin == g.related_pin) {
+                power.push(crate::liberty::cell::InternalPower { when: None, ..g.clone() });
+            }
+        }
+        out.timing = timing;
+        out.internal_power = power;
+        k
+    }
+
+    const DELAY_CLASSES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+    fn timing_table<'a>(g: &'a crate::liberty::cell::Timing, class: &str) -> &'a crate::table::Table {
+        match class {
+            "cell_rise" => g.cell_rise.as_ref(),
+            "cell_fall" => g.cell_fall.as_ref(),
+            "rise_transition" => g.rise_transition.as_ref(),
+            _ => g.fall_transition.as_ref(),
+        }
+        .unwrap()
+    }
+
+    fn power_table<'a>(g: &'a crate::liberty::cell::InternalPower, class: &str) -> &'a crate::table::Table {
+        if class == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() }.unwrap()
+    }
+
+    /// Against a kit-shaped o21ai_1, B1's three side vectors (A1 or A2 or
+    /// both high) all land on the kit's one timing group of B1 and its one
+    /// internal_power group, table by table; every arc of the cell finds its
+    /// kit table and the medians come out.
+    #[test]
+    fn kit_table_takes_the_kits_one_group_for_every_side_vector() {
+        let def = cells::find("o21ai_1").unwrap();
+        let d = std::env::temp_dir().join(format!("irsmith-kittab-o21-{}", std::process::id()));
+        let ours = written_result(def, &synthetic_cell(def), &header(), &d).unwrap();
+        let kit = kit_shaped(&ours, def.output);
+        let out = kit.pin(def.output).unwrap();
+        let b1: Vec<String> = def.arcs().iter().filter(|a| a.pin == "B1").map(|a| a.label()).collect();
+        assert_eq!(b1.len(), 3, "{b1:?}");
+        let tg: Vec<_> = out.timing.iter().filter(|g| g.related_pin == "B1").collect();
+        let pg: Vec<_> = out.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some("B1")).collect();
+        assert_eq!((tg.len(), pg.len()), (1, 1));
+        for label in &b1 {
+            for class in DELAY_CLASSES {
+                assert!(std::ptr::eq(kit_table(def, &kit, class, label).unwrap(), timing_table(tg[0], class)), "{label} {class}");
+            }
+            for class in ["rise_power", "fall_power"] {
+                assert!(std::ptr::eq(kit_table(def, &kit, class, label).unwrap(), power_table(pg[0], class)), "{label} {class}");
+            }
+        }
+        kit_medians(def, &ours, &kit, &[]).unwrap();
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// Against a kit-shaped xnor2_1 (two timing groups per pin, one per
+    /// sense), each arc takes the group of its own timing_sense: A when !B
+    /// the negative_unate one, A when B the positive_unate one, and so for
+    /// B; the power of both arcs of a pin is the pin's one group.
+    #[test]
+    fn kit_table_picks_the_kit_timing_group_by_timing_sense() {
+        let def = cells::find("xnor2_1").unwrap();
+        let d = std::env::temp_dir().join(format!("irsmith-kittab-xnor-{}", std::process::id()));
+        let ours = written_result(def, &synthetic_cell(def), &header(), &d).unwrap();
+        let kit = kit_shaped(&ours, def.output);
+        let out = kit.pin(def.output).unwrap();
+        assert_eq!(out.timing.len(), 4);
+        for pin in ["A", "B"] {
+            let arcs: Vec<_> = def.arcs().into_iter().filter(|a| a.pin == pin).collect();
+            let senses: Vec<&str> = arcs.iter().map(|a| a.sense.liberty()).collect();
+            assert!(senses.contains(&"negative_unate") && senses.contains(&"positive_unate"), "{pin}: {senses:?}");
+            for a in &arcs {
+                let want = out.timing.iter().find(|g| g.related_pin == pin && g.timing_sense.as_deref() == Some(a.sense.liberty())).unwrap();
+                let other = out.timing.iter().find(|g| g.related_pin == pin && g.timing_sense.as_deref() != Some(a.sense.liberty())).unwrap();
+                for class in DELAY_CLASSES {
+                    let t = kit_table(def, &kit, class, &a.label()).unwrap();
+                    assert!(std::ptr::eq(t, timing_table(want, class)), "{} {class}", a.label());
+                    assert!(t != timing_table(other, class), "{} {class}: the two groups differ", a.label());
+                }
+                let pg = out.internal_power.iter().find(|g| g.related_pin.as_deref() == Some(pin)).unwrap();
+                assert!(std::ptr::eq(kit_table(def, &kit, "fall_power", &a.label()).unwrap(), power_table(pg, "fall_power")));
+            }
+        }
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// A kit cell with no timing group of the arc's pin and sense, or two,
+    /// or the group without the table, or no output internal_power group of
+    /// the pin, or two, is an error, not a pass. A group with the arc's own
+    /// `when` is taken over the one without, and two of those are an error.
+    #[test]
+    fn kit_table_with_none_or_two_candidate_groups_is_an_error() {
+        let def = cells::find("o21ai_1").unwrap();
+        let d = std::env::temp_dir().join(format!("irsmith-kittab-err-{}", std::process::id()));
+        let ours = written_result(def, &synthetic_cell(def), &header(), &d).unwrap();
+        let kit = kit_shaped(&ours, def.output);
+        let label = def.arcs().iter().find(|a| a.pin == "B1").unwrap().label();
+        let when = label.split_once(" when ").unwrap().1.to_string();
+        let out_ix = kit.pins.iter().position(|p| p.name == def.output).unwrap();
+        let edit = |f: &dyn Fn(&mut crate::liberty::cell::Pin)| -> Cell {
+            let mut k = kit.clone();
+            f(&mut k.pins[out_ix]);
+            k
+        };
+        let err = |k: &Cell, class: &str| kit_table(def, k, class, &label).unwrap_err();
+        // Timing: none of the pin and sense (removed; or of the other sense
+        // only), two, one without the table.
+        let none = edit(&|p| p.timing.retain(|g| g.related_pin != "B1"));
+        let e = err(&none, "cell_rise");
+        assert!(e.contains("0 timing groups of B1 with timing_sense negative_unate, not one"), "{e}");
+        let other_sense = edit(&|p| p.timing.iter_mut().filter(|g| g.related_pin == "B1").for_each(|g| g.timing_sense = Some("positive_unate".into())));
+        assert!(err(&other_sense, "cell_fall").contains("0 timing groups of B1"));
+        let two = edit(&|p| {
+            let g = p.timing.iter().find(|g| g.related_pin == "B1").unwrap().clone();
+            p.timing.push(g);
+        });
+        let e = err(&two, "rise_transition");
+        assert!(e.contains("2 timing groups of B1 with timing_sense negative_unate, not one"), "{e}");
+        let no_fall = edit(&|p| p.timing.iter_mut().filter(|g| g.related_pin == "B1").for_each(|g| g.cell_fall = None));
+        let e = err(&no_fall, "cell_fall");
+        assert!(e.contains(&format!("the group for {label} has no cell_fall table")), "{e}");
+        kit_table(def, &no_fall, "cell_rise", &label).unwrap();
+        assert!(kit_medians(def, &ours, &no_fall, &[]).is_err(), "the medians stop on it too");
+        // Power: none of the pin, two without a `when`, one without the
+        // table.
+        let none = edit(&|p| p.internal_power.retain(|g| g.related_pin.as_deref() != Some("B1")));
+        let e = err(&none, "rise_power");
+        assert!(e.contains(&format!("0 internal_power groups of B1 with when Some({when:?}) and 0 without, not one")), "{e}");
+        let pg = kit.pins[out_ix].internal_power.iter().find(|g| g.related_pin.as_deref() == Some("B1")).unwrap().clone();
+        let two = edit(&|p| p.internal_power.push(pg.clone()));
+        let e = err(&two, "fall_power");
+        assert!(e.contains("0 internal_power groups of B1 with when") && e.contains("and 2 without, not one"), "{e}");
+        let no_rise = edit(&|p| p.internal_power.iter_mut().filter(|g| g.related_pin.as_deref() == Some("B1")).for_each(|g| g.rise_power = None));
+        assert!(err(&no_rise, "rise_power").contains("has no rise_power table"));
+        kit_table(def, &no_rise, "fall_power", &label).unwrap();
+        // A group with the arc's own `when` beside the plain one is the
+        // one taken; two such groups are an error.
+        let own = crate::liberty::cell::InternalPower { when: Some(when.clone()), ..pg.clone() };
+        let with_own = edit(&|p| p.internal_power.insert(0, own.clone()));
+        let t = kit_table(def, &with_own, "rise_power", &label).unwrap();
+        assert!(std::ptr::eq(t, with_own.pins[out_ix].internal_power[0].rise_power.as_ref().unwrap()));
+        let two_own = edit(&|p| {
+            p.internal_power.insert(0, own.clone());
+            p.internal_power.insert(0, own.clone());
+        });
+        let e = err(&two_own, "rise_power");
+        assert!(e.contains("2 internal_power groups of B1 with when") && e.contains("and 1 without, not one"), "{e}");
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
     /// A kit cell whose input pin lacks its input-pin power, or a table of
     /// it, or has two groups where one is wanted, is an error, not a pass.
     #[test]
