@@ -185,4 +185,95 @@ mod tests {
         let paths = Paths::new(&d.join("root"), &d.join("out"), &d.join("cache"));
         assert!(samples_gate(&paths).is_err());
     }
+
+    /// The absolute term rules near 0: a difference just inside 1e-9 agrees
+    /// and just past it does not, above and below.
+    #[test]
+    fn close_near_zero_the_absolute_term_rules() {
+        for b in [0.9e-9, -0.9e-9] {
+            assert!(close(0.0, b) && close(b, 0.0), "{b}");
+        }
+        for b in [1.1e-9, -1.1e-9] {
+            assert!(!close(0.0, b) && !close(b, 0.0), "{b}");
+        }
+    }
+
+    /// A Number value (area : 5.0048) just inside and just past its
+    /// tolerance (1e-4 x 5.0048 + 1e-9, about 5.0e-4), above and below.
+    #[test]
+    fn a_number_just_past_its_tolerance_fails_above_and_below() {
+        for (v, bad) in [("5.0052", false), ("5.0044", false), ("5.0054", true), ("5.0042", true)] {
+            let d = diff(&LIB.replace("5.0048", v));
+            assert_eq!(!d.is_empty(), bad, "{v}: {d:?}");
+            if bad {
+                assert!(d.len() == 1 && d[0].contains("/area[0]"), "{d:?}");
+            }
+        }
+    }
+
+    /// Both samples and both fresh files written from LIB under a scratch
+    /// root and output folder, the fresh ones edited by `nominal` and
+    /// `variant`.
+    fn gate_files(name: &str, nominal: &dyn Fn(&str) -> String, variant: &dyn Fn(&str) -> String) -> (PathBuf, Paths) {
+        let d = std::env::temp_dir().join(format!("irsmith-samples-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        let paths = Paths::new(&d.join("root"), &d.join("out"), &d.join("cache"));
+        for (k, (sample, fresh)) in sample_pairs(&paths).into_iter().enumerate() {
+            for (p, text) in [(sample, LIB.to_string()), (fresh, if k == 0 { nominal(LIB) } else { variant(LIB) })] {
+                std::fs::create_dir_all(p.parent().unwrap()).unwrap();
+                std::fs::write(&p, text).unwrap();
+            }
+        }
+        (d, paths)
+    }
+
+    /// One sample agrees and the other differs by one value: the gate
+    /// fails, and only the differing file's line says MISS, whichever of
+    /// the two it is.
+    #[test]
+    fn one_sample_differing_fails_the_gate_alone() {
+        let same = |t: &str| t.to_string();
+        let off = |t: &str| t.replace("0.300,", "0.301,");
+        let (d, paths) = gate_files("same", &same, &same);
+        let o = samples_gate(&paths).unwrap();
+        assert!(o.pass && o.report.matches("\nPASS ").count() == 2 && !o.report.contains("MISS"), "{}", o.report);
+        let _ = std::fs::remove_dir_all(&d);
+        for (k, (nominal, variant)) in [(&off as &dyn Fn(&str) -> String, &same as &dyn Fn(&str) -> String), (&same, &off)].into_iter().enumerate() {
+            let (d, paths) = gate_files(&format!("one{k}"), nominal, variant);
+            let o = samples_gate(&paths).unwrap();
+            assert!(!o.pass, "{}", o.report);
+            let files: Vec<&str> = o.report.lines().filter(|l| l.starts_with("PASS ") || l.starts_with("MISS ")).collect();
+            assert_eq!(files.len(), 2, "{}", o.report);
+            let bad = &sample_pairs(&paths)[k].0;
+            for l in &files {
+                let is_bad = l.contains(&format!(" {} against ", bad.display()));
+                assert_eq!(l.starts_with("MISS "), is_bad, "{l}");
+            }
+            assert!(o.report.contains("cell_rise(del)/values#1[0]: sample 3e-1, this run 3.01e-1"), "{}", o.report);
+            let _ = std::fs::remove_dir_all(&d);
+        }
+    }
+
+    /// A garbled sample or fresh file (a parse error) fails the gate, and so
+    /// does a sample whose fresh file is missing.
+    #[test]
+    fn a_garbled_or_missing_file_fails_the_gate() {
+        let same = |t: &str| t.to_string();
+        let garbled = |t: &str| t.replace("cell (c) {", "cell (c) {{");
+        assert!(crate::liberty::parse::parse_liberty(&garbled(LIB), "g").is_err(), "the garbled text does not parse");
+        let (d, paths) = gate_files("garbled-fresh", &same, &garbled);
+        let e = samples_gate(&paths).err().expect("a garbled fresh file is an error");
+        assert!(e.contains(&sample_pairs(&paths)[1].1.display().to_string()), "{e}");
+        let _ = std::fs::remove_dir_all(&d);
+        let (d, paths) = gate_files("garbled-sample", &same, &same);
+        std::fs::write(&sample_pairs(&paths)[0].0, garbled(LIB)).unwrap();
+        let e = samples_gate(&paths).err().expect("a garbled sample is an error");
+        assert!(e.contains(&sample_pairs(&paths)[0].0.display().to_string()), "{e}");
+        let _ = std::fs::remove_dir_all(&d);
+        let (d, paths) = gate_files("no-fresh", &same, &same);
+        std::fs::remove_file(&sample_pairs(&paths)[1].1).unwrap();
+        let e = samples_gate(&paths).err().expect("a sample without its fresh file is an error");
+        assert!(e.contains("cannot read") && e.contains(&sample_pairs(&paths)[1].1.display().to_string()), "{e}");
+        let _ = std::fs::remove_dir_all(&d);
+    }
 }
