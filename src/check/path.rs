@@ -17,13 +17,13 @@
 //! arc of a pin and takes the slowest, of either sense for xnor2_1. Its
 //! report must walk the same pins with the same edge at each.
 use super::sta::{path_arrivals, sta_times_clean, Edge, PathReport};
-use super::synth::{map_design, parse_netlist, Netlist};
+use super::synth::{map_design, Netlist};
 use crate::cells;
 use crate::deck::Kit;
 use crate::sim::ngspice::run_deck;
 use crate::sim::{JobLabel, Records};
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 /// The specification's timed-path limit: |sta - spice| / spice.
 pub const PATH_LIMIT: f64 = 0.10;
@@ -730,12 +730,8 @@ fn read_subckts(root: &Path, nl: &Netlist) -> Result<BTreeMap<String, String>, S
 pub fn check_timed_path(kit: &Kit, root: &Path, lib: &Path, design: &Path, top: &str, sdc: &Path, work: &Path) -> Result<PathCheck, String> {
     let sdc_text = std::fs::read_to_string(sdc).map_err(|e| format!("cannot read SDC {}: {e}", sdc.display()))?;
     let sdc_vals = read_path_sdc(&sdc_text, &sdc.display().to_string())?;
-    let mapped: PathBuf = map_design(lib, design, top, &work.join("synth"))?;
+    let (mapped, nl) = map_design(lib, design, top, &work.join("synth"))?;
     sta_times_clean(lib, &mapped, top, sdc)?;
-    let nl = parse_netlist(
-        &std::fs::read_to_string(&mapped).map_err(|e| format!("cannot read {}: {e}", mapped.display()))?,
-        &mapped.display().to_string(),
-    )?;
     let path = longest_path_through(&nl, &PATH_MUST_CROSS)?;
     let sp = sensitized_path(&nl, &path)?;
     check_crosses(&sp, &PATH_MUST_CROSS)?;
@@ -763,6 +759,8 @@ pub fn check_timed_path(kit: &Kit, root: &Path, lib: &Path, design: &Path, top: 
 mod tests {
     use super::*;
     use crate::check::sta::scratch_dir;
+    use crate::check::synth::parse_netlist;
+    use std::path::PathBuf;
     use crate::check::sta::tests::lock;
 
     fn root() -> PathBuf {
@@ -1254,8 +1252,7 @@ endmodule
         let d = scratch_dir("t-signoff").unwrap();
         let lib = d.join("scalar.lib");
         std::fs::write(&lib, crate::check::sta::tests::scalar_lib()).unwrap();
-        let mapped = map_design(&lib, &root().join(PATH_DESIGN), PATH_TOP, &d.join("w")).unwrap();
-        let nl = parse_netlist(&std::fs::read_to_string(&mapped).unwrap(), "mapped").unwrap();
+        let (mapped, nl) = map_design(&lib, &root().join(PATH_DESIGN), PATH_TOP, &d.join("w")).unwrap();
         let counts = crate::check::synth::cell_counts(&nl);
         assert_eq!(crate::check::synth::counts_text(&counts), "inv_4 x19, nand2_1 x24, nand3_1 x5, o21ai_1 x3, xnor2_1 x14");
         let p = longest_path_through(&nl, &PATH_MUST_CROSS).unwrap();

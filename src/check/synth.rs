@@ -184,8 +184,26 @@ fn plain_path(p: &Path, what: &str) -> Result<String, String> {
 }
 
 /// Map `design` (top module `top`) onto the Liberty `lib` with Yosys in
-/// `work`; return the path of the mapped netlist (`work/mapped.v`).
-pub fn map_design(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<PathBuf, String> {
+/// `work`; return the path of the mapped netlist (`work/mapped.v`) and the
+/// netlist as read from it, checked (check_mapped).
+pub fn map_design(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<(PathBuf, Netlist), String> {
+    let m = map_and_read(lib, design, top, work)?;
+    check_mapped(&m.netlist, &m.lib_cells, &m.what)?;
+    Ok((m.out, m.netlist))
+}
+
+/// A Yosys mapping read back once: the mapped netlist's path and the
+/// netlist, the cells the library defines, and the run's name for errors.
+struct Mapped {
+    out: PathBuf,
+    netlist: Netlist,
+    lib_cells: BTreeSet<String>,
+    what: String,
+}
+
+/// Run Yosys (map_design's work), judge its output, and read the mapped
+/// netlist and the library's cell names, once for every check made on them.
+fn map_and_read(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<Mapped, String> {
     std::fs::create_dir_all(work).map_err(|e| format!("cannot create {}: {e}", work.display()))?;
     let lib_s = plain_path(lib, "Liberty")?;
     let design_s = plain_path(design, "design")?;
@@ -220,10 +238,9 @@ pub fn map_design(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<P
     let what = format!("Yosys mapping {} onto {}", design.display(), lib.display());
     judge_yosys_output(&what, &log, &run.stdout, &run.stderr, run.status)?;
     let text = std::fs::read_to_string(&out).map_err(|e| format!("{what}: no mapped netlist {}: {e}", out.display()))?;
-    let nl = parse_netlist(&text, &out.display().to_string())?;
+    let netlist = parse_netlist(&text, &out.display().to_string())?;
     let lib_text = std::fs::read_to_string(lib).map_err(|e| format!("cannot read Liberty {}: {e}", lib.display()))?;
-    check_mapped(&nl, &liberty_cell_names(&lib_text), &what)?;
-    Ok(out)
+    Ok(Mapped { out, netlist, lib_cells: liberty_cell_names(&lib_text), what })
 }
 
 fn short_tmpdir() -> Result<PathBuf, String> {
@@ -317,12 +334,10 @@ pub fn counts_text(counts: &BTreeMap<String, usize>) -> String {
 /// map_design, then check that the mapped netlist uses every cell of `lib`;
 /// (mapped netlist, instances per cell).
 pub fn map_every_cell(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<(PathBuf, BTreeMap<String, usize>), String> {
-    let out = map_design(lib, design, top, work)?;
-    let text = std::fs::read_to_string(&out).map_err(|e| format!("cannot read {}: {e}", out.display()))?;
-    let nl = parse_netlist(&text, &out.display().to_string())?;
-    let lib_text = std::fs::read_to_string(lib).map_err(|e| format!("cannot read Liberty {}: {e}", lib.display()))?;
-    let counts = check_every_cell_used(&nl, &liberty_cell_names(&lib_text), &format!("Yosys mapping {} onto {}", design.display(), lib.display()))?;
-    Ok((out, counts))
+    let m = map_and_read(lib, design, top, work)?;
+    check_mapped(&m.netlist, &m.lib_cells, &m.what)?;
+    let counts = check_every_cell_used(&m.netlist, &m.lib_cells, &m.what)?;
+    Ok((m.out, counts))
 }
 
 #[cfg(test)]
@@ -466,8 +481,8 @@ endmodule
     fn maps_a_tiny_design_with_yosys() {
         let _g = lock();
         let d = setup("t-ys", NAND_DESIGN);
-        let out = map_design(&d.join("cells.lib"), &d.join("top.v"), "top", &d.join("work")).unwrap();
-        let nl = parse_netlist(&std::fs::read_to_string(out).unwrap(), "mapped").unwrap();
+        let (out, nl) = map_design(&d.join("cells.lib"), &d.join("top.v"), "top", &d.join("work")).unwrap();
+        assert_eq!(nl, parse_netlist(&std::fs::read_to_string(&out).unwrap(), &out.display().to_string()).unwrap(), "the netlist returned is the one written");
         assert_eq!(nl.instances.len(), 1);
         assert_eq!(nl.instances[0].cell, "nand2_1");
     }
