@@ -364,12 +364,66 @@ pub fn evaluate(nl: &Netlist, values: &BTreeMap<String, bool>) -> Result<BTreeMa
     Ok(v)
 }
 
+/// The design's net values with the path input low and with it high, the
+/// other inputs at the side values: what sensitize and path_arcs both judge
+/// a hop by.
+struct Toggle {
+    cm: BTreeMap<String, String>,
+    lo: BTreeMap<String, bool>,
+    hi: BTreeMap<String, bool>,
+}
+
+impl Toggle {
+    fn new(nl: &Netlist, input: &str, sides: &[(String, bool)]) -> Result<Toggle, String> {
+        let mut vals: BTreeMap<String, bool> = sides.iter().cloned().collect();
+        vals.insert(input.to_string(), false);
+        let lo = evaluate(nl, &vals)?;
+        vals.insert(input.to_string(), true);
+        let hi = evaluate(nl, &vals)?;
+        Ok(Toggle { cm: canon_map(nl), lo, hi })
+    }
+
+    /// A net's value with the input low and with it high (a constant is
+    /// the same in both; an unknown net is None).
+    fn values(&self, net: &str) -> (Option<bool>, Option<bool>) {
+        let net = canon(&self.cm, net);
+        let v = |m: &BTreeMap<String, bool>| is_const(net).or_else(|| m.get(net).copied());
+        (v(&self.lo), v(&self.hi))
+    }
+
+    fn toggles(&self, net: &str) -> bool {
+        let (a, b) = self.values(net);
+        a != b
+    }
+
+    /// The values of the side pins (every input of `inst` but `pin`), in
+    /// the cell's input order, when each is steady and known while the
+    /// input toggles; else Ok(Err(the first side pin that is not)). An
+    /// unconnected input is an error.
+    fn steady_sides(&self, inst: &super::synth::Instance, def: &cells::CellDef, pin: &str) -> Result<Result<Vec<(&'static str, bool)>, &'static str>, String> {
+        let mut out = Vec::new();
+        for p in def.inputs.iter().filter(|p| **p != pin) {
+            let net = inst.pins.get(*p).ok_or_else(|| format!("instance {}: input pin {p} unconnected", inst.name))?;
+            match self.values(net) {
+                (Some(a), Some(b)) if a == b => out.push((*p, a)),
+                _ => return Ok(Err(*p)),
+            }
+        }
+        Ok(Ok(out))
+    }
+}
+
+/// The instance of hop `h` and its cell.
+fn hop_instance<'a>(by_name: &BTreeMap<&str, &'a super::synth::Instance>, h: &Hop) -> Result<(&'a super::synth::Instance, &'static cells::CellDef), String> {
+    let inst = *by_name.get(h.instance.as_str()).ok_or_else(|| format!("path instance {} is not in the netlist", h.instance))?;
+    Ok((inst, cell_def(&inst.cell, &inst.name)?))
+}
+
 /// Side-input values (in port order) that sensitize `path`: the first vector
 /// in binary order (first side input most significant) under which toggling
 /// the path input toggles every net of the path, each path gate's side pins
 /// stay put and let the path pin control the gate, and the output toggles.
 pub fn sensitize(nl: &Netlist, path: &TimedPath) -> Result<Vec<(String, bool)>, String> {
-    let cm = canon_map(nl);
     let sides: Vec<String> = nl.inputs.iter().filter(|i| **i != path.input).cloned().collect();
     if sides.len() > 20 {
         return Err(format!("design {} has {} side inputs; the search covers at most 20", nl.module, sides.len()));
@@ -378,37 +432,22 @@ pub fn sensitize(nl: &Netlist, path: &TimedPath) -> Result<Vec<(String, bool)>, 
     let n = sides.len();
     'vector: for k in 0..(1u64 << n) {
         let side_vals: Vec<(String, bool)> = sides.iter().enumerate().map(|(j, s)| (s.clone(), (k >> (n - 1 - j)) & 1 == 1)).collect();
-        let mut vals: BTreeMap<String, bool> = side_vals.iter().cloned().collect();
-        vals.insert(path.input.clone(), false);
-        let lo = evaluate(nl, &vals)?;
-        vals.insert(path.input.clone(), true);
-        let hi = evaluate(nl, &vals)?;
-        let value = |m: &BTreeMap<String, bool>, net: &str| is_const(canon(&cm, net)).or_else(|| m.get(canon(&cm, net)).copied());
+        let t = Toggle::new(nl, &path.input, &side_vals)?;
         for h in &path.hops {
-            if value(&lo, &h.from_net) == value(&hi, &h.from_net) || value(&lo, &h.to_net) == value(&hi, &h.to_net) {
+            if !t.toggles(&h.from_net) || !t.toggles(&h.to_net) {
                 continue 'vector;
             }
-            let inst = by_name[h.instance.as_str()];
-            let def = cell_def(&inst.cell, &inst.name)?;
-            let mut side_in = Vec::new();
-            for p in &def.inputs {
-                let net = &inst.pins[*p];
-                if *p == h.pin {
-                    side_in.push(None);
-                    continue;
-                }
-                let (a, b) = (value(&lo, net), value(&hi, net));
-                if a != b || a.is_none() {
-                    continue 'vector;
-                }
-                side_in.push(a);
-            }
-            let with = |x: bool| -> Vec<bool> { side_in.iter().map(|s| s.unwrap_or(x)).collect() };
+            let (inst, def) = hop_instance(&by_name, h)?;
+            let Ok(steady) = t.steady_sides(inst, def, &h.pin)? else {
+                continue 'vector;
+            };
+            // The path pin controls the gate under the steady side values.
+            let with = |x: bool| -> Vec<bool> { def.inputs.iter().map(|p| steady.iter().find(|(q, _)| q == p).map_or(x, |(_, v)| *v)).collect() };
             if def.eval(&with(false)) == def.eval(&with(true)) {
                 continue 'vector;
             }
         }
-        if value(&lo, &path.output) == value(&hi, &path.output) {
+        if !t.toggles(&path.output) {
             continue;
         }
         return Ok(side_vals);
@@ -427,26 +466,12 @@ pub fn sensitize(nl: &Netlist, path: &TimedPath) -> Result<Vec<(String, bool)>, 
 /// sensitising arcs. A hop whose side pins toggle or whose pin values make
 /// no arc of the cell is an error: the vector does not sensitize the path.
 pub fn path_arcs(nl: &Netlist, path: &TimedPath, sides: &[(String, bool)]) -> Result<Vec<cells::ArcSpec>, String> {
-    let cm = canon_map(nl);
-    let mut vals: BTreeMap<String, bool> = sides.iter().cloned().collect();
-    vals.insert(path.input.clone(), false);
-    let lo = evaluate(nl, &vals)?;
-    vals.insert(path.input.clone(), true);
-    let hi = evaluate(nl, &vals)?;
-    let value = |m: &BTreeMap<String, bool>, net: &str| is_const(canon(&cm, net)).or_else(|| m.get(canon(&cm, net)).copied());
+    let t = Toggle::new(nl, &path.input, sides)?;
     let by_name: BTreeMap<&str, &super::synth::Instance> = nl.instances.iter().map(|i| (i.name.as_str(), i)).collect();
     let mut arcs = Vec::new();
     for h in &path.hops {
-        let inst = by_name.get(h.instance.as_str()).ok_or_else(|| format!("path instance {} is not in the netlist", h.instance))?;
-        let def = cell_def(&inst.cell, &inst.name)?;
-        let mut side_vals: Vec<(&str, bool)> = Vec::new();
-        for p in def.inputs.iter().filter(|p| **p != h.pin) {
-            let net = inst.pins.get(*p).ok_or_else(|| format!("instance {}: input pin {p} unconnected", inst.name))?;
-            match (value(&lo, net), value(&hi, net)) {
-                (Some(a), Some(b)) if a == b => side_vals.push((*p, a)),
-                _ => return Err(format!("instance {} ({}): side pin {p} is not steady while {} toggles: the vector does not sensitize the path", inst.name, inst.cell, path.input)),
-            }
-        }
+        let (inst, def) = hop_instance(&by_name, h)?;
+        let side_vals = t.steady_sides(inst, def, &h.pin)?.map_err(|p| format!("instance {} ({}): side pin {p} is not steady while {} toggles: the vector does not sensitize the path", inst.name, inst.cell, path.input))?;
         let arc = def
             .arcs()
             .into_iter()
@@ -964,6 +989,20 @@ endmodule
         let s = sensitize(&nl, &p).unwrap();
         let want: Vec<(String, bool)> = ["b", "c", "d", "e"].iter().map(|n| (n.to_string(), true)).collect();
         assert_eq!(s, want);
+    }
+
+    /// A path naming an instance the netlist lacks is an error from both
+    /// sensitize and path_arcs, not a pass and not a panic.
+    #[test]
+    fn a_path_instance_not_in_the_netlist_is_an_error() {
+        let nl = tiny();
+        let mut p = longest_path(&nl).unwrap();
+        let sides = sensitize(&nl, &p).unwrap();
+        path_arcs(&nl, &p, &sides).unwrap();
+        let last = p.hops.len() - 1;
+        p.hops[last].instance = "nope".into();
+        assert!(sensitize(&nl, &p).unwrap_err().contains("path instance nope is not in the netlist"));
+        assert!(path_arcs(&nl, &p, &sides).unwrap_err().contains("path instance nope is not in the netlist"));
     }
 
     #[test]
