@@ -1,23 +1,47 @@
-//! The kit gate: the nominal Liberty against the shipped tt tables.
+//! The kit gate: the nominal Liberty against the shipped tt tables, for
+//! every modelled cell (model.json), at the nominal point.
 //!
-//! Two verdicts, both on every run:
-//! - per cell, the median relative error over its four delay and transition
-//!   tables and over its two power tables, against the specification's 25 %
-//!   and 40 % ("Proof"; CI: "25% (plain)");
-//! - per cell and table class (cell_rise ... fall_power), the median over
-//!   that class's tables, against the same figures. A class may pass a
-//!   wider bound (KIT_WIDER, one figure per class, at most twice the
-//!   specification's, each with its measured reason in SPEC.md) only where
-//!   this run's measurement gives the reason: the same netlists with
-//!   sky130_fd_pr__pfet_01v8_hvt, the kit cells' PMOS, in place of
-//!   pfet_01v8 bring that class of that cell inside the specification's
-//!   figure. The hvt copies are built here at run time from cells/*.spice
-//!   and characterised at the nominal point (three cells, one deck each).
-//!   The figure itself must stand on the same run: it may be no more than
-//!   the specification's figure plus the least shift (our median minus the
-//!   hvt copy's) of that class over every cell. A class that misses
-//!   otherwise fails the gate unless UNMET.md lists it by cell and class
-//!   with its measured median (MISS-LISTED).
+//! How a table is compared: each of our tables is read at its own grid
+//! points and the kit's table is looked up there (relative error per
+//! point). The kit writes one timing group per related pin and
+//! timing_sense and one internal_power group per related pin, none with a
+//! `when`, so each of our arcs (one per sensitising side vector) is
+//! compared with the kit's group of its pin and sense (kit_table), and each
+//! holding vector's input-pin power with the kit's one input-pin group of
+//! its pin (kit_input_table).
+//!
+//! The verdicts, all on every run:
+//! - per cell, pooled: the median over its delay and transition tables
+//!   against the specification's 25 %, and over its output pin's power
+//!   tables against 40 % ("Proof"; CI: "25% (plain)"). The pooled delay
+//!   median may pass KIT_WIDER_POOLED_DELAY instead (SPEC.md, "A wider kit
+//!   bound for the pooled delay median") where the cell's hvt copy is within
+//!   25 % and the bound stands on this run (below). A pooled median is never
+//!   excused by UNMET.md.
+//! - per cell and class (KIT_CLASSES: the six output table classes, then
+//!   the input-pin power classes input_rise_power and input_fall_power, 40 %
+//!   each; a cell without a holding vector has no input-pin row, neither a
+//!   pass nor a zero): the median over that class's tables against the
+//!   specification's figure. A class may pass its wider bound (KIT_WIDER,
+//!   one figure per class, at most twice the specification's, each with its
+//!   measured reason in SPEC.md) where the cell's hvt copy brings that class
+//!   within the specification's figure and the bound stands on this run. A
+//!   class that misses otherwise fails the gate unless UNMET.md ("Kit
+//!   agreement per table class") lists it by cell and class with its
+//!   measured median (MISS-LISTED).
+//!
+//! The hvt copies: our netlists with sky130_fd_pr__pfet_01v8_hvt, the kit
+//! cells' PMOS, in place of pfet_01v8, built here at run time from
+//! cells/*.spice and characterised at the nominal point (one deck per cell,
+//! from the cache once made). A wider bound stands only while it is no more
+//! than the specification's figure plus the least shift (our median minus
+//! the hvt copy's) of its class, or of the pooled median, over every cell
+//! of the run; no cell, or an undecided shift, and it does not stand.
+//!
+//! The report also gives each arc's and holding vector's own median, and the
+//! input-pin power convention study (convention_study: which of four
+//! conventions for the energy of an input edge reproduces the kit's
+//! input-pin tables); the study is reported, not judged.
 use super::compare::{median, rel_error};
 use super::entry::{input_power_left_out, table_left_out, Exclusion};
 use super::unmet::{parse_kit_misses, KitMiss, KIT_SECTION};
@@ -34,7 +58,8 @@ use crate::sim::result::{CellResult, PINCAP_SLEW_INDEX};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use super::gates::*;
-use super::accuracy::{liberty_table, written_cell};
+use super::accuracy::{liberty_input_power, liberty_table, written_cell};
+use super::independent::input_power_table;
 
 /// The specification's median bound of a table class: 40 % for the power
 /// tables, 25 % for the delay and transition tables.
@@ -69,23 +94,34 @@ pub fn check_wider(wider: &[(&str, f64)]) -> Result<(), String> {
     Ok(())
 }
 
+/// The least of `v`; None when `v` is empty or holds a NaN: no shift
+/// measured, or one undecided, is no reason for a wider bound.
+pub fn least(v: &[f64]) -> Option<f64> {
+    if v.is_empty() || v.iter().any(|x| x.is_nan()) {
+        return None;
+    }
+    Some(v.iter().copied().fold(f64::INFINITY, f64::min))
+}
+
 /// The least shift (our median minus the hvt copy's) of `class` over the
 /// cells in `shifts` (cell, class, shift); None when no cell has the class
 /// or a shift is NaN.
 pub fn least_shift(shifts: &[(String, String, f64)], class: &str) -> Option<f64> {
-    let v: Vec<f64> = shifts.iter().filter(|(_, c, _)| c == class).map(|(_, _, s)| *s).collect();
-    if v.is_empty() || v.iter().any(|s| s.is_nan()) {
-        return None;
-    }
-    Some(v.into_iter().fold(f64::INFINITY, f64::min))
+    least(&shifts.iter().filter(|(_, c, _)| c == class).map(|(_, _, s)| *s).collect::<Vec<_>>())
 }
 
-/// The wider bounds that this run's measurement supports: a class's figure
-/// stands when it is no more than the specification's figure plus the
-/// least shift of that class over every cell measured, the part of the
-/// median error that the PMOS device accounts for in each cell.
+/// The rule every wider bound stands on: the figure `w` is no more than the
+/// specification's figure `spec` plus the least shift over every cell
+/// measured (the part of the median error that the PMOS device accounts
+/// for in each cell); no least shift, no wider bound.
+fn wider_stands(w: f64, spec: f64, least_shift: Option<f64>) -> bool {
+    least_shift.is_some_and(|l| w <= spec + l)
+}
+
+/// The wider bounds that this run's measurement supports (wider_stands,
+/// per class).
 pub fn supported_wider<'a>(wider: &[(&'a str, f64)], shifts: &[(String, String, f64)]) -> Vec<(&'a str, f64)> {
-    wider.iter().filter(|(c, w)| least_shift(shifts, c).is_some_and(|l| *w <= spec_bound(c) + l)).copied().collect()
+    wider.iter().filter(|(c, w)| wider_stands(*w, spec_bound(c), least_shift(shifts, c))).copied().collect()
 }
 
 /// Verdict on one class of one cell.
@@ -188,13 +224,14 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     }
     // Every cell's medians first: a wider bound stands on the shifts of
     // every cell of its class.
-    let (measured, hvt_note) = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &paths.out.join("check").join("kit"), jobs)?;
+    let m = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &paths.out.join("check").join("kit"), jobs)?;
+    let (measured, hvt_note) = (&m.cells, &m.hvt_note);
     let mut report = String::from("kit agreement at the nominal point: predicted Liberty against the shipped sky130_fd_sc_hd tt tables\n");
     let _ = writeln!(report, "limits (the specification's, plain netlists): median error over a cell's delay and transition tables <= {:.0} %, over its output pin's power tables <= {:.0} %; the same figures per table class, and the power figure for the input-pin power classes {} (each holding vector against the kit's one input-pin group of its pin; not in the pooled power median)", 100.0 * KIT_DELAY_MEDIAN, 100.0 * KIT_POWER_MEDIAN, INPUT_POWER_CLASSES.join(" and "));
     let _ = writeln!(report, "wider bounds per class (SPEC.md, each with its measured reason; applied to a class of a cell only where its hvt copy is within the specification's figure on this run): {}", if KIT_WIDER.is_empty() { "none".to_string() } else { KIT_WIDER.iter().map(|(c, w)| format!("{c} {:.0} %", 100.0 * w)).collect::<Vec<_>>().join(", ") });
     let _ = writeln!(report, "hvt copies: our netlists with {PFET_HVT} in place of {PFET}, built at run time, nominal point: {hvt_note}");
     let mut shifts = Vec::new();
-    for (cell, o, h) in &measured {
+    for (cell, o, h) in measured {
         for (class, med) in &o.classes {
             let hm = h.class(class).ok_or_else(|| format!("no hvt median for {cell} {class}"))?;
             shifts.push((cell.clone(), class.clone(), med - hm));
@@ -208,29 +245,27 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
             report,
             "wider bound {class} {:.0} %: least shift pfet_01v8 - hvt over the cells on this run {}, so the specification's {:.0} % plus it is {}: the wider bound {}",
             100.0 * w,
-            least.map(|l| format!("{:.1} points", 100.0 * l)).unwrap_or_else(|| "none (no cell measured)".into()),
+            least.map(|l| format!("{:.1} points", 100.0 * l)).unwrap_or_else(|| "none (no cell measured, or a shift undecided)".into()),
             100.0 * spec_bound(class),
             least.map(|l| format!("{:.1} %", 100.0 * (spec_bound(class) + l))).unwrap_or_else(|| "undecided".into()),
             if stands { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
         );
     }
-    // The pooled delay median's wider bound, by the same rule.
-    let pooled_shifts: Vec<f64> = measured.iter().map(|(_, o, h)| o.delay - h.delay).collect();
-    let pooled_wider = pooled_wider_stands(KIT_WIDER_POOLED_DELAY, &pooled_shifts);
-    let least_pooled = pooled_shifts.iter().cloned().fold(f64::INFINITY, f64::min);
+    // The pooled delay median's wider bound, by the same rule (measured
+    // with the medians, so that the compass reads the same verdict).
+    let pooled_wider = m.pooled_wider_stands;
     let _ = writeln!(
         report,
-        "wider bound for the pooled delay and transition median {:.0} %: least pooled shift pfet_01v8 - hvt over the cells on this run {:.2} points, so the specification's {:.0} % plus it is {:.2} %: the wider bound {}",
+        "wider bound for the pooled delay and transition median {:.0} %: least pooled shift pfet_01v8 - hvt over the cells on this run {}, so the specification's {:.0} % plus it is {}: the wider bound {}",
         100.0 * KIT_WIDER_POOLED_DELAY,
-        100.0 * least_pooled,
+        m.least_pooled_shift.map(|l| format!("{:.2} points", 100.0 * l)).unwrap_or_else(|| "none (no cell measured, or a shift undecided)".into()),
         100.0 * KIT_DELAY_MEDIAN,
-        100.0 * (KIT_DELAY_MEDIAN + least_pooled),
+        m.least_pooled_shift.map(|l| format!("{:.2} %", 100.0 * (KIT_DELAY_MEDIAN + l))).unwrap_or_else(|| "undecided".into()),
         if pooled_wider { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
     );
-    let mut pooled = Vec::new();
     let mut pooled_verdicts = Vec::new();
     let mut rows = Vec::new();
-    for (cell, o, h) in &measured {
+    for (cell, o, h) in measured {
         let _ = writeln!(report, "cell {cell}                     pfet_01v8   pfet_01v8_hvt   bound");
         for (class, med) in &o.classes {
             let hm = h.class(class).ok_or_else(|| format!("no hvt median for {cell} {class}"))?;
@@ -245,10 +280,9 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
         if !o.classes.iter().any(|(c, _)| INPUT_POWER_CLASSES.contains(&c.as_str())) {
             let _ = writeln!(report, "  {cell} {}: no holding vector (every input edge switches the output), so no input-pin power to compare: no row in these classes, neither a pass nor a zero", INPUT_POWER_CLASSES.join(", "));
         }
-        let (_, pp) = kit_verdict(o.delay, o.power);
+        let pp = pooled_power_ok(o.power);
         let dv = pooled_delay_verdict(o.delay, h.delay, pooled_wider);
         let _ = writeln!(report, "cell {cell}: delay tables median {:.1} % ({}; hvt {:.1} %), power tables median {:.1} % ({}; hvt {:.1} %)", 100.0 * o.delay, dv.word(), 100.0 * h.delay, 100.0 * o.power, if pp { "PASS" } else { "MISS" }, 100.0 * h.power);
-        pooled.push((cell.clone(), o.delay, o.power));
         pooled_verdicts.push((cell.clone(), dv, pp));
     }
     for l in &listed {
@@ -269,7 +303,7 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     // How each of our vectors of a pin compares with the kit's single
     // group of that pin (the kit writes no `when`).
     let _ = writeln!(report, "per arc and holding vector: median relative error of each of our tables against the kit's one group of its pin (timing: of its pin and sense), pfet_01v8 netlists");
-    for (cell, o, _) in &measured {
+    for (cell, o, _) in measured {
         for class in KIT_CLASSES {
             let v: Vec<String> = o.per_arc.iter().filter(|(c, _, _)| c == class).map(|(_, l, m)| format!("{l} {:.1} %", 100.0 * m)).collect();
             if !v.is_empty() {
@@ -282,10 +316,10 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     if !misses.is_empty() {
         let _ = writeln!(report, "classes that miss and are not on UNMET.md ({KIT_SECTION}, with the measured median): {}", misses.join(", "));
     }
-    let pooled_misses: Vec<String> = pooled
+    let pooled_misses: Vec<String> = measured
         .iter()
         .zip(&pooled_verdicts)
-        .flat_map(|((cell, d, p), (_, dv, pp))| [(!dv.ok()).then(|| format!("{cell} delay and transition tables {:.1} %", 100.0 * d)), (!pp).then(|| format!("{cell} power tables {:.1} %", 100.0 * p))])
+        .flat_map(|((cell, o, _), (_, dv, pp))| [(!dv.ok()).then(|| format!("{cell} delay and transition tables {:.1} %", 100.0 * o.delay)), (!pp).then(|| format!("{cell} power tables {:.1} %", 100.0 * o.power))])
         .flatten()
         .collect();
     if !pooled_misses.is_empty() {
@@ -294,13 +328,29 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled_verdicts, &rows), report })
 }
 
+/// What measure_against_kit finds: the kit gate and the compass both judge
+/// from it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitMeasurement {
+    /// (cell, our medians, the hvt copy's medians), per modelled cell.
+    pub cells: Vec<(String, CellMedians, CellMedians)>,
+    /// How many hvt decks ran and how many came from the cache.
+    pub hvt_note: String,
+    /// The least pooled delay shift (ours minus the hvt copy's) over the
+    /// cells; None with no cell or a NaN shift.
+    pub least_pooled_shift: Option<f64>,
+    /// Whether KIT_WIDER_POOLED_DELAY stands on these shifts
+    /// (pooled_wider_stands).
+    pub pooled_wider_stands: bool,
+}
+
 /// Every modelled cell's medians against the kit at the nominal point, for
 /// our netlist and for its hvt copy (characterised here, from the cache
-/// once made): (cell, ours, hvt), and a note of the hvt runs. The nominal
-/// library is the characterised run, so nothing is left out. The kit gate
-/// and the compass both judge from this.
+/// once made), and whether the pooled delay median's wider bound stands on
+/// them. The nominal library is the characterised run, so nothing is left
+/// out.
 #[allow(clippy::too_many_arguments)]
-pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::model::CellModel], defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, dir: &std::path::Path, jobs: usize) -> Result<(Vec<(String, CellMedians, CellMedians)>, String), String> {
+pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::model::CellModel], defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, dir: &std::path::Path, jobs: usize) -> Result<KitMeasurement, String> {
     let (hvt, note) = hvt_nominal(paths, kit, defs, jobs)?;
     let mut measured = Vec::new();
     for (m, def) in models.iter().zip(defs) {
@@ -310,7 +360,8 @@ pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::m
         let hvt_cell = written_result(def, r, kit_header, &dir.join("hvt"))?;
         measured.push((m.cell.clone(), kit_medians(def, &ours, &theirs, &[])?, kit_medians(def, &hvt_cell, &theirs, &[])?));
     }
-    Ok((measured, note))
+    let pooled_shifts: Vec<f64> = measured.iter().map(|(_, o, h)| o.delay - h.delay).collect();
+    Ok(KitMeasurement { cells: measured, hvt_note: note, least_pooled_shift: least(&pooled_shifts), pooled_wider_stands: pooled_wider_stands(KIT_WIDER_POOLED_DELAY, &pooled_shifts) })
 }
 
 /// Whether the pooled delay median's wider bound `w` stands on a run whose
@@ -318,7 +369,7 @@ pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::m
 /// more than the specification's 25 % plus the least of them. No cell, or
 /// a NaN shift, leaves it standing for nothing.
 pub fn pooled_wider_stands(w: f64, shifts: &[f64]) -> bool {
-    !shifts.is_empty() && shifts.iter().all(|s| !s.is_nan()) && w <= KIT_DELAY_MEDIAN + shifts.iter().cloned().fold(f64::INFINITY, f64::min)
+    wider_stands(w, KIT_DELAY_MEDIAN, least(shifts))
 }
 
 /// One cell's pooled delay verdict: within 25 % passes; past it, within
@@ -373,10 +424,11 @@ pub fn written_result(def: &CellDef, r: &CellResult, header: &liberty::Header, d
     liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())
 }
 
-/// (delay median within its limit, power median within its limit); a NaN
-/// median is a miss.
-pub fn kit_verdict(delay_median: f64, power_median: f64) -> (bool, bool) {
-    (delay_median <= KIT_DELAY_MEDIAN, power_median <= KIT_POWER_MEDIAN)
+/// Whether a cell's pooled power median (over its output pin's power
+/// tables) is within the specification's 40 %; a NaN median is a miss. The
+/// kit gate and the compass both judge it here.
+pub fn pooled_power_ok(power_median: f64) -> bool {
+    power_median <= KIT_POWER_MEDIAN
 }
 
 
@@ -388,18 +440,13 @@ pub fn kit_verdict(delay_median: f64, power_median: f64) -> (bool, bool) {
 /// our arcs of a pin is compared with it; none or several candidates is an
 /// error.
 pub fn kit_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    use super::accuracy::{same_when, split_label};
+    use super::accuracy::split_label;
     let spec = def.arc(label).ok_or_else(|| format!("cell {}: no arc {label}", def.name))?;
     let (pin, when) = split_label(label);
     let out = theirs.pin(def.output).ok_or_else(|| format!("kit cell {}: no pin {}", theirs.name, def.output))?;
     let t = if class.ends_with("_power") {
-        let with_when: Vec<_> = out.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some(pin) && g.when.is_some() && same_when(g.when.as_deref(), when)).collect();
-        let plain: Vec<_> = out.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some(pin) && g.when.is_none()).collect();
-        let g = match (with_when.as_slice(), plain.as_slice()) {
-            ([g], _) => *g,
-            ([], [g]) => *g,
-            _ => return Err(format!("kit cell {}: {} internal_power groups of {pin} with when {when:?} and {} without, not one", theirs.name, with_when.len(), plain.len())),
-        };
+        let g = group_for_when(out.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some(pin)), when)
+            .map_err(|(with_when, plain)| format!("kit cell {}: {with_when} internal_power groups of {pin} with when {when:?} and {plain} without, not one", theirs.name))?;
         if class == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() }
     } else {
         let groups: Vec<_> = out.timing.iter().filter(|g| g.related_pin == pin && g.timing_sense.as_deref() == Some(spec.sense.liberty())).collect();
@@ -415,6 +462,26 @@ pub fn kit_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) 
         }
     };
     t.ok_or_else(|| format!("kit cell {}: the group for {label} has no {class} table", theirs.name))
+}
+
+/// The one internal_power group among `groups` for our `when`: the group
+/// with the same `when` where there is exactly one, else the one group
+/// without a `when` (how the kit writes its groups). Neither being one is
+/// Err with the two counts (with that `when`, without any), for the caller
+/// to word: several candidates, or none, leave nothing to compare.
+fn group_for_when<'a>(groups: impl Iterator<Item = &'a liberty::cell::InternalPower>, when: Option<&str>) -> Result<&'a liberty::cell::InternalPower, (usize, usize)> {
+    let (mut with_when, mut plain) = (Vec::new(), Vec::new());
+    for g in groups {
+        if g.when.is_none() {
+            plain.push(g);
+        } else if super::accuracy::same_when(g.when.as_deref(), when) {
+            with_when.push(g);
+        }
+    }
+    match (with_when.as_slice(), plain.as_slice()) {
+        ([g], _) | ([], [g]) => Ok(*g),
+        _ => Err((with_when.len(), plain.len())),
+    }
 }
 
 /// Median relative errors of `ours` against `theirs`, per table class and
@@ -461,9 +528,10 @@ pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, ex: &[Exclusion]) 
     let holds: Vec<String> = def.holds().iter().map(|h| h.label()).filter(|l| !input_power_left_out(ex, def.name, l)).collect();
     if !holds.is_empty() {
         for class in INPUT_POWER_CLASSES {
+            let name = input_power_table(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
             let mut cls = Vec::new();
             for label in &holds {
-                let o = input_pin_table(ours, class, label)?;
+                let o = liberty_input_power(ours, name, label)?;
                 let k = kit_input_table(def, theirs, class, label)?;
                 let mut hold = Vec::new();
                 for (i, _, v) in o.iter_points() {
@@ -493,30 +561,6 @@ pub const INPUT_POWER_CLASSES: [&str; 2] = ["input_rise_power", "input_fall_powe
 /// of these.
 pub const KIT_CLASSES: [&str; 8] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "input_rise_power", "input_fall_power"];
 
-/// The Liberty table of an input-pin power class: input_rise_power is the
-/// input pin's rise_power (energy per rising input edge), input_fall_power
-/// its fall_power.
-pub fn input_power_table_name(class: &str) -> Option<&'static str> {
-    match class {
-        "input_rise_power" => Some("rise_power"),
-        "input_fall_power" => Some("fall_power"),
-        _ => None,
-    }
-}
-
-/// Our written input-pin power table of class `class` for the holding
-/// vector `label` ("A1 when A2&B1"): the internal_power group of the input
-/// pin with that `when`.
-pub fn input_pin_table<'a>(cell: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    use super::accuracy::{same_when, split_label};
-    let name = input_power_table_name(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
-    let (pin, when) = split_label(label);
-    let p = cell.pin(pin).ok_or_else(|| format!("cell {}: no pin {pin}", cell.name))?;
-    let g = p.internal_power.iter().find(|g| same_when(g.when.as_deref(), when)).ok_or_else(|| format!("cell {}: pin {pin} has no internal_power with when {when:?}", cell.name))?;
-    let t = if name == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() };
-    t.ok_or_else(|| format!("cell {}: the input-pin power of {label} has no {name} table", cell.name))
-}
-
 /// The kit's input-pin power table of class `class` for our holding vector
 /// `label`. The kit writes one internal_power group per input pin, with no
 /// `when`: each of our holding vectors of the pin is compared with it (or
@@ -524,20 +568,15 @@ pub fn input_pin_table<'a>(cell: &'a Cell, class: &str, label: &str) -> Result<&
 /// without input-pin power, or with several candidate groups, or a group
 /// without the table, is an error: nothing to compare is not a pass.
 pub fn kit_input_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    use super::accuracy::{same_when, split_label};
-    let name = input_power_table_name(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
+    use super::accuracy::split_label;
+    let name = input_power_table(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
     if !def.holds().iter().any(|h| h.label() == label) {
         return Err(format!("cell {}: no holding vector {label}", def.name));
     }
     let (pin, when) = split_label(label);
     let p = theirs.pin(pin).ok_or_else(|| format!("kit cell {}: no pin {pin}", theirs.name))?;
-    let with_when: Vec<_> = p.internal_power.iter().filter(|g| g.when.is_some() && same_when(g.when.as_deref(), when)).collect();
-    let plain: Vec<_> = p.internal_power.iter().filter(|g| g.when.is_none()).collect();
-    let g = match (with_when.as_slice(), plain.as_slice()) {
-        ([g], _) => *g,
-        ([], [g]) => *g,
-        _ => return Err(format!("kit cell {}: pin {pin} has {} input-pin internal_power groups with when {when:?} and {} without, not one", theirs.name, with_when.len(), plain.len())),
-    };
+    let g = group_for_when(p.internal_power.iter(), when)
+        .map_err(|(with_when, plain)| format!("kit cell {}: pin {pin} has {with_when} input-pin internal_power groups with when {when:?} and {plain} without, not one", theirs.name))?;
     let t = if name == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() };
     t.ok_or_else(|| format!("kit cell {}: the input-pin internal_power of {pin} has no {name} table", theirs.name))
 }
@@ -704,7 +743,7 @@ pub fn convention_study(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit
         let written = crate::sim::result::from_records(def, &setup.netlists[def.name], &crate::point::Coded::NOMINAL, &setup.cond, grid, setup.split, r)?;
         for p in &pts {
             let ip = written.input_power(&p.label).ok_or_else(|| format!("cell {}: characterisation has no input-pin power {}", def.name, p.label))?;
-            let t = ip.table(input_power_table_name(&p.class).expect("input class")).expect("rise or fall");
+            let t = ip.table(input_power_table(&p.class).expect("input class")).expect("rise or fall");
             let i = grid.slews.iter().position(|s| *s == p.slew).expect("grid slew");
             if t.values[i][0] != p.values[0] {
                 return Err(format!("cell {} {} {} slew {i}: convention (a) gives {:e} J, the characterisation {:e} J: the study does not read what is written", def.name, p.label, p.class, p.values[0], t.values[i][0]));
@@ -760,7 +799,7 @@ mod tests {
     /// A cell's pooled verdicts from its medians, with no wider pooled
     /// bound standing (the strict figures).
     fn pooled(cell: &str, delay: f64, power: f64) -> (String, ClassVerdict, bool) {
-        (cell.to_string(), pooled_delay_verdict(delay, 1.0, false), kit_verdict(delay, power).1)
+        (cell.to_string(), pooled_delay_verdict(delay, 1.0, false), pooled_power_ok(power))
     }
 
     #[test]
@@ -800,6 +839,7 @@ mod tests {
         assert!(!pooled_wider_stands(w, &[0.12, need - 1e-4]));
         assert!(!pooled_wider_stands(w, &[]), "no cell measured");
         assert!(!pooled_wider_stands(w, &[0.12, f64::NAN]));
+        assert!(!pooled_wider_stands(w, &[f64::NAN, 0.12]));
         // One cell failing alone fails the gate, on either term.
         let ok = |c: &str| (c.to_string(), ClassVerdict::Pass, true);
         assert!(pooled_pass(&[ok("a"), ok("b"), ("c".into(), ClassVerdict::PassWider, true)]));
@@ -808,12 +848,14 @@ mod tests {
         assert!(!pooled_pass(&[]));
     }
 
+    /// The pooled power median just inside and just past 40 %, and NaN; the
+    /// pooled delay median's limits are pooled_delay_verdict's test.
     #[test]
-    fn kit_median_limits_just_inside_and_just_past() {
-        assert!(kit_verdict(0.2499, 0.3999) == (true, true));
-        assert!(kit_verdict(0.2501, 0.3999) == (false, true));
-        assert!(kit_verdict(0.2499, 0.4001) == (true, false));
-        assert!(kit_verdict(f64::NAN, 0.1) == (false, true), "an undecided median is a miss");
+    fn pooled_power_limit_just_inside_and_just_past() {
+        assert!(pooled_power_ok(0.3999));
+        assert!(pooled_power_ok(KIT_POWER_MEDIAN));
+        assert!(!pooled_power_ok(0.4001));
+        assert!(!pooled_power_ok(f64::NAN), "an undecided median is a miss");
     }
 
     const W: [(&str, f64); 2] = [("cell_rise", 0.40), ("fall_power", 0.70)];
@@ -889,6 +931,14 @@ mod tests {
         let mut n = shifts(&a);
         n[1].2 = f64::NAN;
         assert_eq!(least_shift(&n, "cell_rise"), None, "an undecided shift is no reason");
+        // The one least under both: the least of unequal values in either
+        // order, None on nothing or on a NaN in either place.
+        assert_eq!(least(&[0.3, 0.1, 0.2]), Some(0.1));
+        assert_eq!(least(&[0.2, 0.1, 0.3]), Some(0.1));
+        assert_eq!(least(&[-0.003, 0.087]), Some(-0.003));
+        assert_eq!(least(&[]), None);
+        assert_eq!(least(&[f64::NAN, 0.1]), None);
+        assert_eq!(least(&[0.1, f64::NAN]), None);
     }
 
     fn row(cell: &str, class: &str, ours: f64, hvt: f64, listed: bool) -> ClassRow {
@@ -1086,6 +1136,169 @@ mod tests {
         let _ = std::fs::remove_dir_all(&d);
     }
 
+    /// `ours` with its output pin written as the kit writes it: one timing
+    /// group per related pin and timing_sense and one internal_power group
+    /// per related pin, none with a `when` (each the first of ours of its
+    /// pin, and sense).
+    fn kit_shaped(ours: &Cell, output: &str) -> Cell {
+        let mut k = ours.clone();
+        let out = k.pins.iter_mut().find(|p| p.name == output).unwrap();
+        let mut timing: Vec<crate::liberty::cell::Timing> = Vec::new();
+        for g in &out.timing {
+            if !timing.iter().any(|t| t.related_pin == g.related_pin && t.timing_sense == g.timing_sense) {
+                timing.push(crate::liberty::cell::Timing { when: None, ..g.clone() });
+            }
+        }
+        let mut power: Vec<crate::liberty::cell::InternalPower> = Vec::new();
+        for g in &out.internal_power {
+            if !power.iter().any(|p| p.related_pin == g.related_pin) {
+                power.push(crate::liberty::cell::InternalPower { when: None, ..g.clone() });
+            }
+        }
+        out.timing = timing;
+        out.internal_power = power;
+        k
+    }
+
+    const DELAY_CLASSES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+    fn timing_table<'a>(g: &'a crate::liberty::cell::Timing, class: &str) -> &'a crate::table::Table {
+        match class {
+            "cell_rise" => g.cell_rise.as_ref(),
+            "cell_fall" => g.cell_fall.as_ref(),
+            "rise_transition" => g.rise_transition.as_ref(),
+            _ => g.fall_transition.as_ref(),
+        }
+        .unwrap()
+    }
+
+    fn power_table<'a>(g: &'a crate::liberty::cell::InternalPower, class: &str) -> &'a crate::table::Table {
+        if class == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() }.unwrap()
+    }
+
+    /// Against a kit-shaped o21ai_1, B1's three side vectors (A1 or A2 or
+    /// both high) all land on the kit's one timing group of B1 and its one
+    /// internal_power group, table by table; every arc of the cell finds its
+    /// kit table and the medians come out.
+    #[test]
+    fn kit_table_takes_the_kits_one_group_for_every_side_vector() {
+        let def = cells::find("o21ai_1").unwrap();
+        let d = std::env::temp_dir().join(format!("irsmith-kittab-o21-{}", std::process::id()));
+        let ours = written_result(def, &synthetic_cell(def), &header(), &d).unwrap();
+        let kit = kit_shaped(&ours, def.output);
+        let out = kit.pin(def.output).unwrap();
+        let b1: Vec<String> = def.arcs().iter().filter(|a| a.pin == "B1").map(|a| a.label()).collect();
+        assert_eq!(b1.len(), 3, "{b1:?}");
+        let tg: Vec<_> = out.timing.iter().filter(|g| g.related_pin == "B1").collect();
+        let pg: Vec<_> = out.internal_power.iter().filter(|g| g.related_pin.as_deref() == Some("B1")).collect();
+        assert_eq!((tg.len(), pg.len()), (1, 1));
+        for label in &b1 {
+            for class in DELAY_CLASSES {
+                assert!(std::ptr::eq(kit_table(def, &kit, class, label).unwrap(), timing_table(tg[0], class)), "{label} {class}");
+            }
+            for class in ["rise_power", "fall_power"] {
+                assert!(std::ptr::eq(kit_table(def, &kit, class, label).unwrap(), power_table(pg[0], class)), "{label} {class}");
+            }
+        }
+        kit_medians(def, &ours, &kit, &[]).unwrap();
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// Against a kit-shaped xnor2_1 (two timing groups per pin, one per
+    /// sense), each arc takes the group of its own timing_sense: A when !B
+    /// the negative_unate one, A when B the positive_unate one, and so for
+    /// B; the power of both arcs of a pin is the pin's one group.
+    #[test]
+    fn kit_table_picks_the_kit_timing_group_by_timing_sense() {
+        let def = cells::find("xnor2_1").unwrap();
+        let d = std::env::temp_dir().join(format!("irsmith-kittab-xnor-{}", std::process::id()));
+        let ours = written_result(def, &synthetic_cell(def), &header(), &d).unwrap();
+        let kit = kit_shaped(&ours, def.output);
+        let out = kit.pin(def.output).unwrap();
+        assert_eq!(out.timing.len(), 4);
+        for pin in ["A", "B"] {
+            let arcs: Vec<_> = def.arcs().into_iter().filter(|a| a.pin == pin).collect();
+            let senses: Vec<&str> = arcs.iter().map(|a| a.sense.liberty()).collect();
+            assert!(senses.contains(&"negative_unate") && senses.contains(&"positive_unate"), "{pin}: {senses:?}");
+            for a in &arcs {
+                let want = out.timing.iter().find(|g| g.related_pin == pin && g.timing_sense.as_deref() == Some(a.sense.liberty())).unwrap();
+                let other = out.timing.iter().find(|g| g.related_pin == pin && g.timing_sense.as_deref() != Some(a.sense.liberty())).unwrap();
+                for class in DELAY_CLASSES {
+                    let t = kit_table(def, &kit, class, &a.label()).unwrap();
+                    assert!(std::ptr::eq(t, timing_table(want, class)), "{} {class}", a.label());
+                    assert!(t != timing_table(other, class), "{} {class}: the two groups differ", a.label());
+                }
+                let pg = out.internal_power.iter().find(|g| g.related_pin.as_deref() == Some(pin)).unwrap();
+                assert!(std::ptr::eq(kit_table(def, &kit, "fall_power", &a.label()).unwrap(), power_table(pg, "fall_power")));
+            }
+        }
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// A kit cell with no timing group of the arc's pin and sense, or two,
+    /// or the group without the table, or no output internal_power group of
+    /// the pin, or two, is an error, not a pass. A group with the arc's own
+    /// `when` is taken over the one without, and two of those are an error.
+    #[test]
+    fn kit_table_with_none_or_two_candidate_groups_is_an_error() {
+        let def = cells::find("o21ai_1").unwrap();
+        let d = std::env::temp_dir().join(format!("irsmith-kittab-err-{}", std::process::id()));
+        let ours = written_result(def, &synthetic_cell(def), &header(), &d).unwrap();
+        let kit = kit_shaped(&ours, def.output);
+        let label = def.arcs().iter().find(|a| a.pin == "B1").unwrap().label();
+        let when = label.split_once(" when ").unwrap().1.to_string();
+        let out_ix = kit.pins.iter().position(|p| p.name == def.output).unwrap();
+        let edit = |f: &dyn Fn(&mut crate::liberty::cell::Pin)| -> Cell {
+            let mut k = kit.clone();
+            f(&mut k.pins[out_ix]);
+            k
+        };
+        let err = |k: &Cell, class: &str| kit_table(def, k, class, &label).unwrap_err();
+        // Timing: none of the pin and sense (removed; or of the other sense
+        // only), two, one without the table.
+        let none = edit(&|p| p.timing.retain(|g| g.related_pin != "B1"));
+        let e = err(&none, "cell_rise");
+        assert!(e.contains("0 timing groups of B1 with timing_sense negative_unate, not one"), "{e}");
+        let other_sense = edit(&|p| p.timing.iter_mut().filter(|g| g.related_pin == "B1").for_each(|g| g.timing_sense = Some("positive_unate".into())));
+        assert!(err(&other_sense, "cell_fall").contains("0 timing groups of B1"));
+        let two = edit(&|p| {
+            let g = p.timing.iter().find(|g| g.related_pin == "B1").unwrap().clone();
+            p.timing.push(g);
+        });
+        let e = err(&two, "rise_transition");
+        assert!(e.contains("2 timing groups of B1 with timing_sense negative_unate, not one"), "{e}");
+        let no_fall = edit(&|p| p.timing.iter_mut().filter(|g| g.related_pin == "B1").for_each(|g| g.cell_fall = None));
+        let e = err(&no_fall, "cell_fall");
+        assert!(e.contains(&format!("the group for {label} has no cell_fall table")), "{e}");
+        kit_table(def, &no_fall, "cell_rise", &label).unwrap();
+        assert!(kit_medians(def, &ours, &no_fall, &[]).is_err(), "the medians stop on it too");
+        // Power: none of the pin, two without a `when`, one without the
+        // table.
+        let none = edit(&|p| p.internal_power.retain(|g| g.related_pin.as_deref() != Some("B1")));
+        let e = err(&none, "rise_power");
+        assert!(e.contains(&format!("0 internal_power groups of B1 with when Some({when:?}) and 0 without, not one")), "{e}");
+        let pg = kit.pins[out_ix].internal_power.iter().find(|g| g.related_pin.as_deref() == Some("B1")).unwrap().clone();
+        let two = edit(&|p| p.internal_power.push(pg.clone()));
+        let e = err(&two, "fall_power");
+        assert!(e.contains("0 internal_power groups of B1 with when") && e.contains("and 2 without, not one"), "{e}");
+        let no_rise = edit(&|p| p.internal_power.iter_mut().filter(|g| g.related_pin.as_deref() == Some("B1")).for_each(|g| g.rise_power = None));
+        assert!(err(&no_rise, "rise_power").contains("has no rise_power table"));
+        kit_table(def, &no_rise, "fall_power", &label).unwrap();
+        // A group with the arc's own `when` beside the plain one is the
+        // one taken; two such groups are an error.
+        let own = crate::liberty::cell::InternalPower { when: Some(when.clone()), ..pg.clone() };
+        let with_own = edit(&|p| p.internal_power.insert(0, own.clone()));
+        let t = kit_table(def, &with_own, "rise_power", &label).unwrap();
+        assert!(std::ptr::eq(t, with_own.pins[out_ix].internal_power[0].rise_power.as_ref().unwrap()));
+        let two_own = edit(&|p| {
+            p.internal_power.insert(0, own.clone());
+            p.internal_power.insert(0, own.clone());
+        });
+        let e = err(&two_own, "rise_power");
+        assert!(e.contains("2 internal_power groups of B1 with when") && e.contains("and 1 without, not one"), "{e}");
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
     /// A kit cell whose input pin lacks its input-pin power, or a table of
     /// it, or has two groups where one is wanted, is an error, not a pass.
     #[test]
@@ -1204,9 +1417,10 @@ mod tests {
         assert_eq!(&KIT_CLASSES[..6], t.as_slice());
         assert_eq!(&KIT_CLASSES[6..], INPUT_POWER_CLASSES.as_slice());
         assert!(INPUT_POWER_CLASSES.iter().all(|c| crate::check::validate::CLASSES.contains(c)), "the held-out gate's names of the same tables");
-        assert_eq!(input_power_table_name("input_rise_power"), Some("rise_power"));
-        assert_eq!(input_power_table_name("input_fall_power"), Some("fall_power"));
-        assert_eq!(input_power_table_name("rise_power"), None);
+        // The kit gate reads each input-pin class's table through the
+        // held-out gate's map of the same names.
+        assert_eq!(INPUT_POWER_CLASSES.map(input_power_table), [Some("rise_power"), Some("fall_power")]);
+        assert_eq!(input_power_table("rise_power"), None);
         check_wider(&[("input_fall_power", 0.8)]).unwrap();
         assert!(check_wider(&[("input_fall_power", 0.8001)]).is_err());
     }
