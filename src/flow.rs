@@ -148,7 +148,7 @@ pub fn read_results(path: &Path) -> Result<Vec<CellResult>, String> {
 /// A results file and the SHA-256 of its bytes.
 pub fn read_results_hashed(path: &Path) -> Result<(Vec<CellResult>, String), String> {
     let t = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e} (run `irsmith characterise` first)", path.display()))?;
-    let r = serde_json::from_str(&t).map_err(|e| format!("{}: not a results file: {e}", path.display()))?;
+    let r = serde_json::from_str(&t).map_err(|e| format!("{}: not a results file: {e} (a file written by an earlier irsmith is not read: run `irsmith characterise` for its set again)", path.display()))?;
     Ok((r, crate::predict::model_file::sha256_hex(t.as_bytes())))
 }
 

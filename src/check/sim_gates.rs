@@ -26,10 +26,9 @@ pub struct NetlistCase<'a> {
 /// difference prefixed by which check found it. Empty means the cell
 /// passes. A kit cell that cannot be read is an error, not a pass.
 pub fn netlist_findings(n: &crate::deck::Netlist, kit_spice: &str, kit_name: &str, inputs: &[&str], output: &str, function: &dyn Fn(&[bool]) -> bool) -> Result<Vec<String>, String> {
-    use crate::deck::netlist::{compare_with_kit, kit_devices, kit_netlist};
-    let (ports, devs) = kit_devices(kit_spice, kit_name)?;
+    use crate::deck::netlist::{compare_with_kit, kit_netlist};
     let kit = kit_netlist(kit_spice, kit_name, &n.name)?;
-    let mut out: Vec<String> = compare_with_kit(n, &ports, &devs).into_iter().map(|d| format!("sizes: {d}")).collect();
+    let mut out: Vec<String> = compare_with_kit(n, &kit.ports, &kit.devices).into_iter().map(|d| format!("sizes: {d}")).collect();
     out.extend(crate::deck::connectivity::compare_connectivity(n, &kit).into_iter().map(|d| format!("connectivity: {d}")));
     out.extend(crate::deck::switch::check_function(n, inputs, output, function).into_iter().map(|d| format!("function: {d}")));
     Ok(out)

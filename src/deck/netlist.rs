@@ -232,15 +232,6 @@ pub(crate) fn size_key(um: f64) -> i64 {
     (um * 1e4).round() as i64
 }
 
-/// The kit cell's ports and devices as `kit_netlist` reads them (every line
-/// of its subcircuit read, the hvt PMOS renamed). Kept only for the
-/// netlists gate's call in src/check/sim_gates.rs, which reads kit_netlist
-/// as well: once that call passes the ports and devices of its own
-/// kit_netlist to compare_with_kit, this has no caller.
-pub fn kit_devices(kit_spice: &str, cell: &str) -> Result<(Vec<String>, Vec<Device>), String> {
-    kit_netlist(kit_spice, cell, cell).map(|n| (n.ports, n.devices))
-}
-
 /// `650000u` -> 0.65 (the kit scales by 1e-6 twice: the u suffix and .option scale).
 /// Divided, not multiplied by 1e-6: 650000 / 1e6 is the double nearest 0.65.
 fn parse_kit_num(v: &str) -> Option<f64> {
@@ -434,12 +425,9 @@ mod tests {
         assert!(t.lines().filter(|l| l.starts_with('X')).all(|l| !l.contains("_hvt")) && t.contains("X2 VGND B a_113_47# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"), "{t}");
         assert_eq!(Netlist::parse(&t, "again").unwrap(), n, "renders as a netlist our parser reads back");
         // The same sizes as a netlist of ours sized like it (its own
-        // internal node name), by the netlists gate's comparison; the gate's
-        // kit_devices gives the same ports and devices.
+        // internal node name), by the netlists gate's comparison.
         let ours = ".subckt nand2_1 A B VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\nX1 VPWR B Y VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15\nX2 VGND B n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX3 n1 A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n";
         assert!(compare_with_kit(&Netlist::parse(ours, "nand2_1").unwrap(), &n.ports, &n.devices).is_empty());
-        assert_eq!(kit_devices(KIT_NAND2, "sky130_fd_sc_hd__nand2_1").unwrap(), (n.ports.clone(), n.devices.clone()));
-        assert!(kit_devices(&KIT_NAND2.replace("l=150000u\nX3", "l=150000u nf=2\nX3"), "sky130_fd_sc_hd__nand2_1").unwrap_err().contains("parameter 'nf'"), "read as strictly as kit_netlist");
         // A doubled length in the kit text shows in the netlist.
         let long = KIT_NAND2.replace("a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", "a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=300000u");
         assert_eq!(kit_netlist(&long, "sky130_fd_sc_hd__nand2_1", "nand2_1").unwrap().devices[2].l, 0.3);

@@ -63,7 +63,7 @@ pub fn parse_model_file(text: &str, what: &str) -> Result<ModelFile, String> {
     if text.trim_start().starts_with('[') {
         return Err(format!("{what}: a bare list of cell models without a header (the format before model files recorded their run); run `irsmith fit` again"));
     }
-    let f: ModelFile = serde_json::from_str(text).map_err(|e| format!("{what}: not a model file: {e}"))?;
+    let f: ModelFile = serde_json::from_str(text).map_err(|e| format!("{what}: not a model file: {e} (a model written by an earlier irsmith is not read: run `irsmith fit` again)"))?;
     super::sanity::check_model_file(&f).map_err(|e| format!("{what}: {e}"))?;
     Ok(f)
 }

@@ -452,6 +452,23 @@ mod tests {
         assert_eq!(back.header, f.header);
     }
 
+    /// A model written before a device's supply flag existed is refused
+    /// with the advice to fit again, not read as a model without supply
+    /// devices.
+    #[test]
+    fn a_model_without_the_supply_flag_is_refused_with_advice() {
+        let mut f = good();
+        let dev = |supply: bool| crate::sim::result::DeviceCurrents { device: "x0".into(), id: 1e-10, ibd: 0.0, ibs: 0.0, igidl: 0.0, igisl: 0.0, isub: 0.0, supply };
+        f.cells[0].nominal.leakage[0].devices = vec![dev(true)];
+        f.cells[1].nominal.leakage[0].devices = vec![dev(false)];
+        let text = serde_json::to_string(&f).unwrap();
+        assert!(parse_model_file(&text, "model.json").is_ok(), "with the flag it reads");
+        assert!(text.contains(",\"supply\":true") && text.contains(",\"supply\":false"), "the model holds devices with the flag");
+        let old = text.replace(",\"supply\":true", "").replace(",\"supply\":false", "");
+        let e = parse_model_file(&old, "model.json").map(|_| ()).unwrap_err();
+        assert!(e.contains("not a model file") && e.contains("missing field `supply`") && e.contains("run `irsmith fit` again"), "{e}");
+    }
+
     #[test]
     fn a_coefficient_table_row_short_is_an_error_not_a_panic() {
         let mut f = good();

@@ -480,7 +480,7 @@ mod tests {
         for (what, t) in [("every device", &old), ("one device", &one)] {
             std::fs::write(&f, t).unwrap();
             let e = crate::flow::read_results(&f).unwrap_err();
-            assert!(e.contains("not a results file") && e.contains("missing field `supply`"), "{what}: {e}");
+            assert!(e.contains("not a results file") && e.contains("missing field `supply`") && e.contains("run `irsmith characterise`"), "{what}: {e}");
         }
         std::fs::write(&f, &garbled).unwrap();
         let e = crate::flow::read_results(&f).unwrap_err();
