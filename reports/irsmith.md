@@ -198,8 +198,23 @@ cache, every gate, the planted faults, UNMET.md), on this machine:
 | dee1dd7 (2026-12-18) | 2986 s (49.8 min) | 5160 s + 519 s | 1673 s wall | 356 unit tests and the integration tests pass, `signoff: 12 passed, 0 failed`, `faults: 11 passed, 0 failed`, exit 0 |
 | 23805d4 (2026-12-18) | 2879 s (48.0 min) | 4958 s + 488 s | 1706 s wall | 362 unit tests and the integration tests pass, `signoff: 12 passed, 0 failed`, `faults: 11 passed, 0 failed`, exit 0 |
 
+On another machine of the same kind (8 vCPUs, "Intel(R) Xeon(R) Processor
+@ 2.00GHz", the machine of the read-through on 2026-12-18), the same work
+costs far more. One point of the five cells, measured the same way
+(`taskset -c N irsmith characterise --set nominal --cells <cell> -j 1`, empty
+cache, five cells side by side on five cores), took 61.7 CPU-s (inv_4 3.5,
+nand2_1 5.2, nand3_1 12.2, o21ai_1 20.2, xnor2_1 20.6), against 22.8 above:
+2.7 times. There, the clean clone of 52ec697 pinned to 2 cores (taskset -c
+0,1, nothing else running) had built, passed 403 unit tests (458 s) and the
+integration tests, and run 547 of the 725 training decks when it was stopped
+at 50.7 min (06:18 UTC, started 05:27). It could not have ended within 60
+minutes, so UNMET.md lists the CI time as not met on that machine. The same
+clone on 6 cores (taskset -c 2-7, alongside that run for its first 45
+minutes) passed in 2415 s: `signoff: 12 passed, 0 failed`, `faults: 11
+passed, 0 failed`, exit 0.
+
 The training set is two thirds of the time: 145 points of five cells, 22.8
-CPU-s a point (the table above). The later HEAD builds each fault patch
+CPU-s a point on the first machine (the table above). The later HEAD builds each fault patch
 once (rows of one patch share it) and runs the patches that touch only
 cells/ on the unpatched build, and its nand2_1 length fault re-characterises
 the nominal point only (the first run re-trained nand2_1 for it).
