@@ -1,2 +1,2 @@
-let dv{{K}} = @m.xdut.{{DEV}}.m{{MODEL}}[delvto] + ({{SHIFT}})
-alter @m.xdut.{{DEV}}.m{{MODEL}}[delvto] = $&dv{{K}}
+let dv{{K}} = @m.{{INST}}.{{DEV}}.m{{MODEL}}[delvto] + ({{SHIFT}})
+alter @m.{{INST}}.{{DEV}}.m{{MODEL}}[delvto] = $&dv{{K}}

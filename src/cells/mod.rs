@@ -45,6 +45,53 @@ pub struct CellDef {
     pub area: AreaSource,
     /// The description file it was read from.
     pub source: PathBuf,
+    /// A latch's state, enable and data pins (Liberty's `latch` group);
+    /// None for a combinational cell.
+    pub latch: Option<Latch>,
+    /// The width (um) at which the netlist draws every device the kit cell
+    /// draws narrower (and special_nfet_01v8 as nfet_01v8): the models the
+    /// specification names have no bin below W = 0.42 um at L = 0.15 um.
+    /// None: every device as the kit's.
+    pub min_width: Option<f64>,
+}
+
+/// A transparent latch as Liberty's `latch (state, state_n)` group has it:
+/// the state follows `data_in` while `enable` is high and holds while it
+/// is low. The output's function is the state variable.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Latch {
+    pub state: &'static str,
+    pub state_n: &'static str,
+    pub enable: &'static str,
+    pub data_in: &'static str,
+    /// The netlist nodes that hold the state and its inverse.
+    pub node_state: &'static str,
+    pub node_state_n: &'static str,
+}
+
+/// The kind of an arc as Liberty's timing_type has it, and how its deck
+/// drives it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ArcKind {
+    /// A combinational arc: `when` and `sdf_cond` from its side vector.
+    Combinational,
+    /// A latch's data to output while the enable is high: combinational in
+    /// Liberty, written without `when` as the transparent phase is its only
+    /// sensitising condition (the deck holds the enable high).
+    Transparent,
+    /// A latch's enable rising: the output takes the data's value; Liberty
+    /// timing_type rising_edge, non_unate.
+    RisingEdge,
+}
+
+impl ArcKind {
+    /// Liberty's timing_type.
+    pub fn timing_type(self) -> &'static str {
+        match self {
+            ArcKind::Combinational | ArcKind::Transparent => "combinational",
+            ArcKind::RisingEdge => "rising_edge",
+        }
+    }
 }
 
 /// One sensitising arc: `pin` toggles with the other inputs at `sides`, and
@@ -55,12 +102,15 @@ pub struct ArcSpec {
     /// Every other input and its value, in the cell's input order.
     pub sides: Vec<(&'static str, bool)>,
     pub sense: Sense,
+    pub kind: ArcKind,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Sense {
     Positive,
     Negative,
+    /// Either output edge follows the same input edge (a latch's enable).
+    NonUnate,
 }
 
 impl Sense {
@@ -68,6 +118,7 @@ impl Sense {
         match self {
             Sense::Positive => "positive_unate",
             Sense::Negative => "negative_unate",
+            Sense::NonUnate => "non_unate",
         }
     }
 }
@@ -79,6 +130,9 @@ pub struct HoldSpec {
     pub pin: &'static str,
     pub sides: Vec<(&'static str, bool)>,
     pub out: bool,
+    /// A latch's stored state through the edges (the held output); part of
+    /// the `when` ("!GATE&Q"). None for a combinational cell.
+    pub stored: Option<bool>,
 }
 
 /// Every vector of `n` inputs, in binary order with the first input as the
@@ -129,11 +183,19 @@ pub fn record_id(pin: &str, sides: &[(&str, bool)]) -> String {
 }
 
 impl ArcSpec {
+    /// The Liberty `when`: the side vector of a combinational arc; none for
+    /// a latch's arcs (the kit writes them without).
     pub fn when(&self) -> Option<String> {
-        when_of(&self.sides)
+        match self.kind {
+            ArcKind::Combinational => when_of(&self.sides),
+            ArcKind::Transparent | ArcKind::RisingEdge => None,
+        }
     }
     pub fn sdf_cond(&self) -> Option<String> {
-        sdf_cond_of(&self.sides)
+        match self.kind {
+            ArcKind::Combinational => sdf_cond_of(&self.sides),
+            ArcKind::Transparent | ArcKind::RisingEdge => None,
+        }
     }
     pub fn label(&self) -> String {
         label_of(self.pin, &self.sides)
@@ -145,13 +207,21 @@ impl ArcSpec {
 
 impl HoldSpec {
     pub fn when(&self) -> Option<String> {
-        when_of(&self.sides)
+        let w = when_of(&self.sides);
+        match (self.stored, w) {
+            (None, w) => w,
+            (Some(q), Some(w)) => Some(format!("{w}&{}Q", if q { "" } else { "!" })),
+            (Some(q), None) => Some(format!("{}Q", if q { "" } else { "!" })),
+        }
     }
     pub fn label(&self) -> String {
-        label_of(self.pin, &self.sides)
+        label_with_when(self.pin, &self.when())
     }
     pub fn id(&self) -> String {
-        record_id(self.pin, &self.sides)
+        match self.stored {
+            None => record_id(self.pin, &self.sides),
+            Some(q) => format!("{}_q{}", record_id(self.pin, &self.sides), u8::from(q)),
+        }
     }
 }
 
@@ -165,6 +235,20 @@ struct CellFile {
     /// "kit_lef", or a number (um^2).
     area: toml::Value,
     pins: Vec<PinFile>,
+    #[serde(default)]
+    latch: Option<LatchFile>,
+    #[serde(default)]
+    min_width: Option<f64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LatchFile {
+    state: [String; 2],
+    enable: String,
+    data_in: String,
+    node_state: String,
+    node_state_n: String,
 }
 
 #[derive(Deserialize)]
@@ -226,11 +310,34 @@ impl CellDef {
         }
         let expr = Expr::parse(&function).map_err(|e| format!("{at}: pin {output}: {e}"))?;
         let vars = expr.vars();
-        if let Some(v) = vars.iter().find(|v| !inputs.contains(&v.as_str())) {
-            return Err(format!("{at}: the function of {output} reads {v}, which is not an input pin"));
+        let latch = match f.latch {
+            None => None,
+            Some(l) => {
+                let known = |p: &str| inputs.iter().find(|i| **i == p).copied();
+                let enable = known(&l.enable).ok_or_else(|| format!("{at}: the latch's enable {} is not an input pin", l.enable))?;
+                let data_in = known(&l.data_in).ok_or_else(|| format!("{at}: the latch's data_in {} is not an input pin", l.data_in))?;
+                if enable == data_in || inputs.len() != 2 {
+                    return Err(format!("{at}: a latch is described with two inputs, its enable and its data_in, each once"));
+                }
+                if expr != Expr::Var(l.state[0].clone()) {
+                    return Err(format!("{at}: the function of {output} is {function}; a latch's output is its state variable {}", l.state[0]));
+                }
+                let [state, state_n] = l.state;
+                Some(Latch { state: leak(state), state_n: leak(state_n), enable, data_in, node_state: leak(l.node_state), node_state_n: leak(l.node_state_n) })
+            }
+        };
+        if latch.is_none() {
+            if let Some(v) = vars.iter().find(|v| !inputs.contains(&v.as_str())) {
+                return Err(format!("{at}: the function of {output} reads {v}, which is not an input pin"));
+            }
+            if let Some(i) = inputs.iter().find(|i| !vars.iter().any(|v| v == *i)) {
+                return Err(format!("{at}: input pin {i} does not appear in the function of {output} (it would have no arc)"));
+            }
         }
-        if let Some(i) = inputs.iter().find(|i| !vars.iter().any(|v| v == *i)) {
-            return Err(format!("{at}: input pin {i} does not appear in the function of {output} (it would have no arc)"));
+        if let Some(w) = f.min_width {
+            if !(w.is_finite() && w > 0.0) {
+                return Err(format!("{at}: min_width {w} is not a positive width in um"));
+            }
         }
         let area = match &f.area {
             toml::Value::String(s) if s == "kit_lef" => AreaSource::KitLef,
@@ -242,7 +349,7 @@ impl CellDef {
         if stem != f.name {
             return Err(format!("{at}: describes cell {} but is named {stem}.toml", f.name));
         }
-        let def = CellDef { name: leak(f.name), kit_name: leak(f.kit_cell), ports, inputs, output, function: leak(function), expr, area, source: source.to_path_buf() };
+        let def = CellDef { name: leak(f.name), kit_name: leak(f.kit_cell), ports, inputs, output, function: leak(function), expr, area, source: source.to_path_buf(), latch, min_width: f.min_width };
         if def.arcs().is_empty() {
             return Err(format!("{at}: the function has no sensitising arc"));
         }
@@ -252,6 +359,7 @@ impl CellDef {
     /// Evaluate the output for one input vector (same order as `inputs`).
     pub fn eval(&self, v: &[bool]) -> bool {
         assert_eq!(v.len(), self.inputs.len(), "one value per input of {}", self.name);
+        assert!(self.latch.is_none(), "{} is a latch: its output is not a function of its inputs (use transparent())", self.name);
         let val = |p: &str| self.inputs.iter().position(|q| *q == p).map(|k| v[k]);
         self.expr.eval(&val).expect("the function reads only the cell's inputs (checked on reading)")
     }
@@ -272,12 +380,19 @@ impl CellDef {
     /// Every sensitising arc, by input in input order, then side vectors in
     /// binary order.
     pub fn arcs(&self) -> Vec<ArcSpec> {
+        if let Some(l) = &self.latch {
+            // D->Q while GATE is high, then GATE->Q on GATE's rise.
+            return vec![
+                ArcSpec { pin: l.data_in, sides: vec![(l.enable, true)], sense: Sense::Positive, kind: ArcKind::Transparent },
+                ArcSpec { pin: l.enable, sides: vec![], sense: Sense::NonUnate, kind: ArcKind::RisingEdge },
+            ];
+        }
         let mut out = Vec::new();
         for pin in &self.inputs {
             for sides in self.side_vectors(pin) {
                 let (lo, hi) = (self.eval_with(pin, false, &sides), self.eval_with(pin, true, &sides));
                 if lo != hi {
-                    out.push(ArcSpec { pin, sides, sense: if hi { Sense::Positive } else { Sense::Negative } });
+                    out.push(ArcSpec { pin, sides, sense: if hi { Sense::Positive } else { Sense::Negative }, kind: ArcKind::Combinational });
                 }
             }
         }
@@ -286,12 +401,25 @@ impl CellDef {
 
     /// Every holding vector: an input toggling with the output held.
     pub fn holds(&self) -> Vec<HoldSpec> {
+        if let Some(l) = &self.latch {
+            // The data pin toggling with the latch closed (the hidden power),
+            // and the enable toggling with the data equal to the state (the
+            // output holds through both of its edges), each at either state.
+            let mut out = Vec::new();
+            for q in [false, true] {
+                out.push(HoldSpec { pin: l.data_in, sides: vec![(l.enable, false)], out: q, stored: Some(q) });
+            }
+            for q in [false, true] {
+                out.push(HoldSpec { pin: l.enable, sides: vec![(l.data_in, q)], out: q, stored: Some(q) });
+            }
+            return out;
+        }
         let mut out = Vec::new();
         for pin in &self.inputs {
             for sides in self.side_vectors(pin) {
                 let (lo, hi) = (self.eval_with(pin, false, &sides), self.eval_with(pin, true, &sides));
                 if lo == hi {
-                    out.push(HoldSpec { pin, sides, out: lo });
+                    out.push(HoldSpec { pin, sides, out: lo, stored: None });
                 }
             }
         }
@@ -324,6 +452,9 @@ impl CellDef {
     /// Every input combination as a Liberty `when` string, in binary order
     /// with the first input as the most significant bit.
     pub fn leakage_states(&self) -> Vec<(Vec<bool>, String)> {
+        if let Some(l) = &self.latch {
+            return self.latch_states(l).into_iter().map(|(d, g, q)| (vec![d, g], format!("{}{}&{}{}&{}{}", if d { "" } else { "!" }, l.data_in, if g { "" } else { "!" }, l.enable, if q { "" } else { "!" }, self.output))).collect();
+        }
         binary_vectors(self.inputs.len())
             .into_iter()
             .map(|v| {
@@ -331,6 +462,48 @@ impl CellDef {
                 (v, when_of(&sides).expect("a cell has inputs"))
             })
             .collect()
+    }
+}
+
+impl CellDef {
+    /// A latch's consistent states (data_in, enable, stored state): every
+    /// combination but those where the enable is high and the state differs
+    /// from the data (the latch is transparent). Binary order of (data_in,
+    /// enable, state).
+    pub fn latch_states(&self, _l: &Latch) -> Vec<(bool, bool, bool)> {
+        let mut out = Vec::new();
+        for v in binary_vectors(3) {
+            let (d, g, q) = (v[0], v[1], v[2]);
+            if !g || q == d {
+                out.push((d, g, q));
+            }
+        }
+        out
+    }
+
+    /// The output of a latch's leakage state k, or of a combinational
+    /// cell's input vector k: the level the state must show.
+    pub fn state_output(&self, k: usize) -> bool {
+        match &self.latch {
+            Some(l) => self.latch_states(l)[k].2,
+            None => self.eval(&self.leakage_states()[k].0),
+        }
+    }
+
+    /// The output of a latch with the enable high (Q follows the data);
+    /// None with it low. A combinational cell's output for the vector.
+    pub fn transparent(&self, v: &[bool]) -> Option<bool> {
+        match &self.latch {
+            None => Some(self.eval(v)),
+            Some(l) => {
+                let at = |p: &str| self.inputs.iter().position(|i| *i == p).map(|k| v[k]).expect("latch pins are inputs");
+                if at(l.enable) {
+                    Some(at(l.data_in))
+                } else {
+                    None
+                }
+            }
+        }
     }
 }
 

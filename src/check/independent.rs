@@ -655,7 +655,7 @@ pub fn kit_netlist_setup(setup: &Setup) -> Result<Setup, String> {
     let kit_spice = std::fs::read_to_string(&setup.kit.cell_spice).map_err(|e| format!("cannot read the kit's cell netlists {}: {e}", setup.kit.cell_spice.display()))?;
     let mut s = setup.clone();
     for c in &setup.cells {
-        let n = crate::deck::netlist::kit_netlist(&kit_spice, c.kit_name, c.name)?;
+        let n = crate::deck::netlist::kit_netlist_as_drawn(&kit_spice, c.kit_name, c.name, c.min_width)?;
         if n.ports != c.ports {
             return Err(format!("kit {} has pins {:?}, cell {} has {:?}", c.kit_name, n.ports, c.name, c.ports));
         }

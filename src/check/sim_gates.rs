@@ -14,10 +14,13 @@ pub struct NetlistCase<'a> {
     pub name: &'a str,
     pub kit_name: &'a str,
     pub netlist: std::path::PathBuf,
+    /// The cell description's min_width (the kit's narrower devices drawn at it).
+    pub min_width: Option<f64>,
     pub inputs: &'a [&'a str],
     pub output: &'a str,
-    /// The output's level for an input vector in the order of `inputs`.
-    pub function: &'a dyn Fn(&[bool]) -> bool,
+    /// The output's level for an input vector in the order of `inputs`;
+    /// None where the cell's inputs do not decide it (a closed latch).
+    pub function: &'a dyn Fn(&[bool]) -> Option<bool>,
 }
 
 /// What differs between one netlist and its kit cell: sizes per (type,
@@ -25,12 +28,12 @@ pub struct NetlistCase<'a> {
 /// names, and the switch-level function with VPWR high and VGND low, each
 /// difference prefixed by which check found it. Empty means the cell
 /// passes. A kit cell that cannot be read is an error, not a pass.
-pub fn netlist_findings(n: &crate::deck::Netlist, kit_spice: &str, kit_name: &str, inputs: &[&str], output: &str, function: &dyn Fn(&[bool]) -> bool) -> Result<Vec<String>, String> {
-    use crate::deck::netlist::{compare_with_kit, kit_netlist};
-    let kit = kit_netlist(kit_spice, kit_name, &n.name)?;
+pub fn netlist_findings(n: &crate::deck::Netlist, kit_spice: &str, kit_name: &str, min_width: Option<f64>, inputs: &[&str], output: &str, function: &dyn Fn(&[bool]) -> Option<bool>) -> Result<Vec<String>, String> {
+    use crate::deck::netlist::{compare_with_kit, kit_netlist_as_drawn};
+    let kit = kit_netlist_as_drawn(kit_spice, kit_name, &n.name, min_width)?;
     let mut out: Vec<String> = compare_with_kit(n, &kit.ports, &kit.devices).into_iter().map(|d| format!("sizes: {d}")).collect();
     out.extend(crate::deck::connectivity::compare_connectivity(n, &kit).into_iter().map(|d| format!("connectivity: {d}")));
-    out.extend(crate::deck::switch::check_function(n, inputs, output, function).into_iter().map(|d| format!("function: {d}")));
+    out.extend(crate::deck::switch::check_function_where(n, inputs, output, function).into_iter().map(|d| format!("function: {d}")));
     Ok(out)
 }
 
@@ -42,8 +45,10 @@ pub fn netlists_verdict(cases: &[NetlistCase], kit_spice: &str) -> Result<(bool,
     let mut pass = true;
     for c in cases {
         let n = crate::deck::Netlist::read(&c.netlist)?;
-        let d = netlist_findings(&n, kit_spice, c.kit_name, c.inputs, c.output, c.function)?;
-        let what = if d.is_empty() { format!("same sizes, same connectivity up to internal node names, {} = the function in all {} input vectors", c.output, 1usize << c.inputs.len()) } else { d.join("; ") };
+        let d = netlist_findings(&n, kit_spice, c.kit_name, c.min_width, c.inputs, c.output, c.function)?;
+        let decided = crate::cells::binary_vectors(c.inputs.len()).iter().filter(|v| (c.function)(v).is_some()).count();
+        let vectors = if decided == 1usize << c.inputs.len() { format!("all {decided} input vectors") } else { format!("the {decided} input vectors that decide it (the others hold a stored state)") };
+        let what = if d.is_empty() { format!("same sizes, same connectivity up to internal node names, {} = the function in {vectors}", c.output) } else { d.join("; ") };
         let _ = writeln!(report, "{} {} vs {}: {what}", if d.is_empty() { "PASS" } else { "MISS" }, c.name, c.kit_name);
         pass &= d.is_empty();
     }
@@ -53,11 +58,11 @@ pub fn netlists_verdict(cases: &[NetlistCase], kit_spice: &str) -> Result<(bool,
 /// Our netlists against the kit cells: sizes, connectivity and function.
 pub fn netlists_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
     let kit_spice = std::fs::read_to_string(&kit.cell_spice).map_err(|e| format!("cannot read {}: {e}", kit.cell_spice.display()))?;
-    let functions: Vec<Box<dyn Fn(&[bool]) -> bool>> = cells::all().iter().map(|c| Box::new(move |v: &[bool]| c.eval(v)) as Box<dyn Fn(&[bool]) -> bool>).collect();
+    let functions: Vec<Box<dyn Fn(&[bool]) -> Option<bool>>> = cells::all().iter().map(|c| Box::new(move |v: &[bool]| c.transparent(v)) as Box<dyn Fn(&[bool]) -> Option<bool>>).collect();
     let cases: Vec<NetlistCase> = cells::all()
         .iter()
         .zip(&functions)
-        .map(|(c, f)| NetlistCase { name: c.name, kit_name: c.kit_name, netlist: c.netlist_path(&paths.root), inputs: &c.inputs, output: c.output, function: f.as_ref() })
+        .map(|(c, f)| NetlistCase { name: c.name, kit_name: c.kit_name, netlist: c.netlist_path(&paths.root), min_width: c.min_width, inputs: &c.inputs, output: c.output, function: f.as_ref() })
         .collect();
     let (pass, report) = netlists_verdict(&cases, &kit_spice)?;
     Ok(Outcome { gate: "netlists".into(), pass, report })
@@ -382,7 +387,7 @@ mod tests {
         let kit = kit_spice();
         for c in cells::all() {
             let n = crate::deck::Netlist::read(&c.netlist_path(&root())).unwrap();
-            let d = netlist_findings(&n, &kit, c.kit_name, &c.inputs, c.output, &|v| c.eval(v)).unwrap();
+            let d = netlist_findings(&n, &kit, c.kit_name, c.min_width, &c.inputs, c.output, &|v| c.transparent(v)).unwrap();
             assert!(d.is_empty(), "{}: {d:?}", c.name);
         }
         // Kit functions: o21ai_1 "(!A1&!A2) | (!B1)", xnor2_1 "(!A&!B) | (A&B)".
@@ -392,7 +397,7 @@ mod tests {
         for (name, inputs, f, nn, np) in by_hand {
             let n = crate::deck::Netlist::read(&root().join("cells").join(format!("{name}.spice"))).unwrap();
             let kit_name = format!("sky130_fd_sc_hd__{name}");
-            let d = netlist_findings(&n, &kit, &kit_name, inputs, "Y", f).unwrap();
+            let d = netlist_findings(&n, &kit, &kit_name, None, inputs, "Y", &|v: &[bool]| Some(f(v))).unwrap();
             assert!(d.is_empty(), "{name}: {d:?}");
             let count = |k| n.devices.iter().filter(|d| d.kind == k).count();
             assert_eq!((count(crate::deck::netlist::Kind::N), count(crate::deck::netlist::Kind::P)), (nn, np), "{name}");
@@ -400,7 +405,7 @@ mod tests {
             // The kit cell's ports, in its order.
             assert_eq!(n.ports, crate::deck::netlist::kit_netlist(&kit, &kit_name, name).unwrap().ports);
             // The function check is not empty-handed: its inverse misses in every vector.
-            assert_eq!(netlist_findings(&n, &kit, &kit_name, inputs, "Y", &|v| !f(v)).unwrap().len(), 1 << inputs.len(), "{name}");
+            assert_eq!(netlist_findings(&n, &kit, &kit_name, None, inputs, "Y", &|v: &[bool]| Some(!f(v))).unwrap().len(), 1 << inputs.len(), "{name}");
         }
     }
 
@@ -410,7 +415,7 @@ mod tests {
     #[test]
     fn dangling_drain_copy_fails_connectivity_and_function() {
         let n = crate::deck::Netlist::read(&root().join("tests/cases/nand2_1_dangling_drain.spice")).unwrap();
-        let d = netlist_findings(&n, &kit_spice(), "sky130_fd_sc_hd__nand2_1", &["A", "B"], "Y", &nand).unwrap();
+        let d = netlist_findings(&n, &kit_spice(), "sky130_fd_sc_hd__nand2_1", None, &["A", "B"], "Y", &|v: &[bool]| Some(nand(v))).unwrap();
         assert!(!d.iter().any(|m| m.starts_with("sizes:")), "sizes alone pass it: {d:?}");
         assert!(d.iter().any(|m| m.starts_with("connectivity: device X0 ") && m.contains("drain dangle")), "{d:?}");
         let f: Vec<_> = d.iter().filter(|m| m.starts_with("function:")).collect();
@@ -423,11 +428,11 @@ mod tests {
     fn wrong_function_fails() {
         let n = crate::deck::Netlist::read(&root().join("cells/nand2_1.spice")).unwrap();
         let kit = kit_spice();
-        let d = netlist_findings(&n, &kit, "sky130_fd_sc_hd__nand2_1", &["A", "B"], "Y", &|v| v[0] && v[1]).unwrap();
+        let d = netlist_findings(&n, &kit, "sky130_fd_sc_hd__nand2_1", None, &["A", "B"], "Y", &|v: &[bool]| Some(v[0] && v[1])).unwrap();
         assert_eq!(d.len(), 4, "{d:?}");
         assert!(d.iter().all(|m| m.starts_with("function:")), "sizes and connectivity agree: {d:?}");
-        let one_off = |v: &[bool]| if v == [true, false] { false } else { nand(v) };
-        let d = netlist_findings(&n, &kit, "sky130_fd_sc_hd__nand2_1", &["A", "B"], "Y", &one_off).unwrap();
+        let one_off = |v: &[bool]| Some(if v == [true, false] { false } else { nand(v) });
+        let d = netlist_findings(&n, &kit, "sky130_fd_sc_hd__nand2_1", None, &["A", "B"], "Y", &one_off).unwrap();
         assert_eq!(d, ["function: A=1 B=0: Y is High, the function gives 0"]);
     }
 
@@ -438,12 +443,15 @@ mod tests {
     #[test]
     fn one_bad_cell_fails_the_gate_and_a_missing_input_stops_it() {
         let kit = kit_spice();
-        let case = |name: &'static str, file: &str, f: &'static dyn Fn(&[bool]) -> bool| {
+        let case = |name: &'static str, file: &str, f: &'static dyn Fn(&[bool]) -> Option<bool>| {
             let c = cells::find(name).unwrap();
-            NetlistCase { name, kit_name: c.kit_name, netlist: root().join(file), inputs: &c.inputs, output: c.output, function: f }
+            NetlistCase { name, kit_name: c.kit_name, netlist: root().join(file), min_width: c.min_width, inputs: &c.inputs, output: c.output, function: f }
         };
-        fn inv(v: &[bool]) -> bool {
-            !v[0]
+        fn inv(v: &[bool]) -> Option<bool> {
+            Some(!v[0])
+        }
+        fn nand(v: &[bool]) -> Option<bool> {
+            Some(!v.iter().all(|b| *b))
         }
         let good = [case("inv_4", "cells/inv_4.spice", &inv), case("nand2_1", "cells/nand2_1.spice", &nand), case("nand3_1", "cells/nand3_1.spice", &nand)];
         let (pass, report) = netlists_verdict(&good, &kit).unwrap();

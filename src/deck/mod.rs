@@ -15,7 +15,7 @@ pub use kit::Kit;
 pub use models::Models;
 pub use netlist::Netlist;
 
-use crate::cells::{CellDef, Sense};
+use crate::cells::{ArcKind, CellDef, HoldSpec, Latch, Sense};
 use crate::point::Coded;
 use template::fill;
 
@@ -66,18 +66,36 @@ pub fn num(v: f64) -> String {
 /// state (BSIM4 names).
 pub const DEVICE_CURRENTS: [&str; 6] = ["id", "ibd", "ibs", "igidl", "igisl", "isub"];
 
-/// Record names every cell deck must print.
+/// Record names every cell deck must print (for a latch, its cell deck and
+/// its leakage deck together).
 pub fn expected_records(cell: &CellDef, netlist: &Netlist, grid: &Grid) -> Vec<String> {
+    let mut v = expected_leakage_records(cell, netlist);
+    v.extend(expected_transient_records(cell, grid));
+    v
+}
+
+/// The leakage records: per state its current, VPB part and device
+/// currents; a latch's states also record their output level.
+pub fn expected_leakage_records(cell: &CellDef, netlist: &Netlist) -> Vec<String> {
     let mut v = Vec::new();
     for (k, _) in cell.leakage_states().iter().enumerate() {
         v.push(format!("leak.s{k}"));
         v.push(format!("leak.s{k}.vpb"));
+        if cell.latch.is_some() {
+            v.push(format!("leak.s{k}.out"));
+        }
         for d in &netlist.devices {
             for q in DEVICE_CURRENTS {
                 v.push(format!("leak.s{k}.{}.{q}", d.name.to_lowercase()));
             }
         }
     }
+    v
+}
+
+/// The arcs' and holding vectors' records.
+pub fn expected_transient_records(cell: &CellDef, grid: &Grid) -> Vec<String> {
+    let mut v = Vec::new();
     for arc in cell.arcs() {
         for i in 0..grid.slews.len() {
             for j in 0..grid.loads.len() {
@@ -134,7 +152,11 @@ pub fn cell_deck(models: &Models, cell: &CellDef, netlist: &Netlist, point: &Cod
         .map(|p| format!("v{} {} 0 pulse(0 0 0 1e-12 1e-12 1e-9 2e-9)", p.to_lowercase(), p.to_lowercase()))
         .collect();
     let delvto = vth::delvto_block(netlist, &phys);
-    let leakage = leakage_block(cell, netlist, cond);
+    let leakage = if cell.latch.is_some() {
+        "* leakage: the cell's latch leakage deck (one instance per state)\n".to_string()
+    } else {
+        leakage_block(cell, netlist, cond)
+    };
     let arcs = arcs_block(cell, cond, grid);
     let holds = holds_block(cell, cond, grid);
     let out = fill(
@@ -177,7 +199,7 @@ fn leakage_block(cell: &CellDef, netlist: &Netlist, cond: &Conditions) -> String
             .map(|(m, d)| {
                 fill(
                     template::DEVICE_CURRENTS,
-                    &[("K", m.to_string()), ("S", k.to_string()), ("DEV", d.name.to_lowercase()), ("MODEL", d.model.clone())],
+                    &[("K", m.to_string()), ("S", k.to_string()), ("INST", "xdut".to_string()), ("DEV", d.name.to_lowercase()), ("MODEL", d.model.clone())],
                 )
             })
             .collect();
@@ -239,6 +261,12 @@ fn pulse_vars(pin: &str, e: &EdgeTimes, c: &Conditions) -> Vec<(&'static str, St
 fn arcs_block(cell: &CellDef, c: &Conditions, grid: &Grid) -> String {
     let mut s = String::new();
     for arc in cell.arcs() {
+        if arc.kind == ArcKind::RisingEdge {
+            let l = cell.latch.as_ref().expect("a rising_edge arc is a latch's");
+            s.push_str(&format!("* ---- arc {} -> {} (rising_edge, {})\n", arc.label(), cell.output, arc.sense.liberty()));
+            s.push_str(&latch_edge_block(cell, l, &arc.id(), c, grid));
+            continue;
+        }
         s.push_str(&format!("* ---- arc {} -> {} ({})\n", arc.label(), cell.output, arc.sense.liberty()));
         s.push_str(&set_sides(&arc.sides, c));
         let pct = |p: f64| num(c.vdd * p / 100.0);
@@ -250,6 +278,7 @@ fn arcs_block(cell: &CellDef, c: &Conditions, grid: &Grid) -> String {
                 let (fall_in, rise_in, fall_win, rise_win) = match arc.sense {
                     Sense::Negative => (("rise", c.input_threshold_pct_rise), ("fall", c.input_threshold_pct_fall), (e.t1, e.t2), (e.t2, e.t3)),
                     Sense::Positive => (("fall", c.input_threshold_pct_fall), ("rise", c.input_threshold_pct_rise), (e.t2, e.t3), (e.t1, e.t2)),
+                    Sense::NonUnate => unreachable!("a non-unate arc is a latch's rising_edge arc, rendered above"),
                 };
                 let mut vars = pulse_vars(arc.pin, &e, c);
                 vars.extend([
@@ -298,6 +327,11 @@ pub fn hold_load(grid: &Grid) -> f64 {
 fn holds_block(cell: &CellDef, c: &Conditions, grid: &Grid) -> String {
     let mut s = String::new();
     for h in cell.holds() {
+        if let Some(l) = &cell.latch {
+            s.push_str(&format!("* ---- input-pin power {}: {} held {}\n", h.label(), cell.output, if h.out { "high" } else { "low" }));
+            s.push_str(&latch_hold_block(cell, l, &h, c, grid));
+            continue;
+        }
         s.push_str(&format!("* ---- input-pin power {}: {} held {}\n", h.label(), cell.output, if h.out { "high" } else { "low" }));
         s.push_str(&set_sides(&h.sides, c));
         for (i, slew) in grid.slews.iter().enumerate() {
@@ -317,4 +351,204 @@ fn holds_block(cell: &CellDef, c: &Conditions, grid: &Grid) -> String {
         }
     }
     s
+}
+
+/// The ramp of a latch deck's edges that are not the measured one (the
+/// data's edges in the enable's arc, the enable's closing edge in the
+/// data's hidden power): 10 ps, 0-100 %.
+pub const LATCH_FAST_EDGE: f64 = 10e-12;
+
+/// Time a latch deck leaves after an edge that is not measured before the
+/// next one (the clock buffers and the data inverter settle well within it).
+pub const LATCH_SETTLE: f64 = 0.3e-9;
+
+/// The enable's rising_edge arc over the grid (decks/latch_edge_point.sp):
+/// the output rises on the first rise of the enable and falls on the second.
+fn latch_edge_block(cell: &CellDef, l: &Latch, id: &str, c: &Conditions, grid: &Grid) -> String {
+    let mut s = String::new();
+    let pct = |p: f64| num(c.vdd * p / 100.0);
+    for (i, slew) in grid.slews.iter().enumerate() {
+        for (j, load) in grid.loads.iter().enumerate() {
+            let tr = ramp_time(*slew, c);
+            let w = edge_window(tr, *load);
+            let t_c1 = 0.1e-9;
+            let t_d1 = t_c1 + tr + LATCH_SETTLE;
+            let t1 = t_d1 + LATCH_FAST_EDGE + LATCH_SETTLE;
+            let t_c2 = t1 + w;
+            let per = t_c2 - t_c1;
+            let t2 = t1 + per;
+            let t_d2 = t_d1 + per;
+            let t3 = t2 + w;
+            let vars: Vec<(&str, String)> = vec![
+                ("LABEL", l.enable.to_string()),
+                ("OUTPUT", cell.output.to_lowercase()),
+                ("ENABLE", l.enable.to_string()),
+                ("DATA", l.data_in.to_string()),
+                ("EN_LC", l.enable.to_lowercase()),
+                ("EN_NODE", l.enable.to_lowercase()),
+                ("DATA_LC", l.data_in.to_lowercase()),
+                ("I", i.to_string()),
+                ("J", j.to_string()),
+                ("ID", id.to_string()),
+                ("SLEW", num(*slew)),
+                ("LOAD", num(*load)),
+                ("VDD", num(c.vdd)),
+                ("TR", num(tr)),
+                ("TF", num(LATCH_FAST_EDGE)),
+                ("T_C1", num(t_c1)),
+                ("T_C2", num(t_c2)),
+                ("T_D1", num(t_d1)),
+                ("T_D2", num(t_d2)),
+                ("PW_LOW", num(t1 - t_c1 - tr)),
+                ("PER", num(per)),
+                ("PW_D", num(per - LATCH_FAST_EDGE)),
+                ("PER_D", num(4.0 * per)),
+                ("T1", num(t1)),
+                ("T2", num(t2)),
+                ("T3", num(t3)),
+                ("TSTEP", num((tr / 100.0).min(1e-12))),
+                ("TMAX", num(t3 / 200.0)),
+                ("TSTOP", num(t3)),
+                ("R_END", num(t_c2 - 1e-12)),
+                ("F_END", num(t3 - 1e-12)),
+                ("VIN_TH_R", pct(c.input_threshold_pct_rise)),
+                ("VOUT_TH_F", pct(c.output_threshold_pct_fall)),
+                ("VOUT_TH_R", pct(c.output_threshold_pct_rise)),
+                ("V_HI_F", pct(c.slew_upper_pct_fall)),
+                ("V_LO_F", pct(c.slew_lower_pct_fall)),
+                ("V_LO_R", pct(c.slew_lower_pct_rise)),
+                ("V_HI_R", pct(c.slew_upper_pct_rise)),
+            ];
+            s.push_str(&fill(template::LATCH_EDGE_POINT, &vars));
+        }
+    }
+    s
+}
+
+/// A pulse source's parameters `V1 V2 TD TR TF PW PER`.
+fn pulse(v1: f64, v2: f64, td: f64, tr: f64, tf: f64, pw: f64, per: f64) -> String {
+    [v1, v2, td, tr, tf, pw, per].iter().map(|v| num(*v)).collect::<Vec<_>>().join(" ")
+}
+
+/// A latch's input-pin power over the grid's slews
+/// (decks/latch_hold_point.sp). The data pin with the latch closed: the
+/// enable starts high with the data at the state, closes with a fast edge,
+/// then the data leaves the state and comes back. The enable with the data
+/// at the state: the enable closes and opens again, the output holding.
+fn latch_hold_block(cell: &CellDef, l: &Latch, h: &HoldSpec, c: &Conditions, grid: &Grid) -> String {
+    let mut s = String::new();
+    let q = h.stored.expect("a latch's holding vector has its state");
+    let vq = if q { c.vdd } else { 0.0 };
+    let vnq = c.vdd - vq;
+    let load = hold_load(grid);
+    for (i, slew) in grid.slews.iter().enumerate() {
+        let tr = ramp_time(*slew, c);
+        let w = edge_window(tr, load);
+        let (en_pulse, data_pulse, t1, sequence, first_is_rise) = if h.pin == l.data_in {
+            // The enable closes at 0.1 ns and stays closed.
+            let t1 = 0.1e-9 + LATCH_FAST_EDGE + LATCH_SETTLE;
+            let en = pulse(c.vdd, 0.0, 0.1e-9, LATCH_FAST_EDGE, LATCH_FAST_EDGE, 1.0, 2.0);
+            let d = pulse(vq, vnq, t1, tr, tr, w - tr, 4.0 * w);
+            let seq = format!("The enable closes at 1e-10 s with a fast edge; the data leaves the state at {} and comes back at {}.", num(t1), num(t1 + w));
+            (en, d, t1, seq, !q)
+        } else {
+            let t1 = 0.1e-9;
+            let en = pulse(c.vdd, 0.0, t1, tr, tr, w - tr, 4.0 * w);
+            let d = pulse(vq, vq, 0.0, LATCH_FAST_EDGE, LATCH_FAST_EDGE, 1.0, 2.0);
+            let seq = format!("The data stays at the state; the enable falls at {} and rises at {}.", num(t1), num(t1 + w));
+            (en, d, t1, seq, false)
+        };
+        let (t2, t3) = (t1 + w, t1 + 2.0 * w);
+        let (r, f) = if first_is_rise { ((t1, t2), (t2, t3)) } else { ((t2, t3), (t1, t2)) };
+        let vars: Vec<(&str, String)> = vec![
+            ("LABEL", h.label()),
+            ("OUTPUT", cell.output.to_lowercase()),
+            ("LEVEL", (if h.out { "high" } else { "low" }).to_string()),
+            ("ENABLE", l.enable.to_string()),
+            ("DATA", l.data_in.to_string()),
+            ("PIN", h.pin.to_string()),
+            ("SEQUENCE", sequence),
+            ("EN_LC", l.enable.to_lowercase()),
+            ("DATA_LC", l.data_in.to_lowercase()),
+            ("PIN_LC", h.pin.to_lowercase()),
+            ("EN_PULSE", en_pulse),
+            ("DATA_PULSE", data_pulse),
+            ("I", i.to_string()),
+            ("ID", h.id()),
+            ("SLEW", num(*slew)),
+            ("LOAD", num(load)),
+            ("T1", num(t1)),
+            ("TSTEP", num((tr / 100.0).min(1e-12))),
+            ("TMAX", num(t3 / 200.0)),
+            ("TSTOP", num(t3)),
+            ("R_FROM", num(r.0)),
+            ("R_TO", num(r.1)),
+            ("F_FROM", num(f.0)),
+            ("F_TO", num(f.1)),
+        ];
+        s.push_str(&fill(template::LATCH_HOLD_POINT, &vars));
+    }
+    s
+}
+
+/// A latch's leakage deck for one design point (decks/latch_leakage.sp):
+/// one instance per consistent state, inputs tied to the state's levels, the
+/// storage nodes .nodeset to the state, one operating point for all.
+pub fn latch_leakage_deck(models: &Models, cell: &CellDef, netlist: &Netlist, point: &Coded, cond: &Conditions, title: &str) -> String {
+    let l = cell.latch.as_ref().expect("a latch");
+    let phys = point.to_physical();
+    let scaled = netlist.scaled(&phys);
+    let states = cell.leakage_states();
+    let lv = |b: bool| num(if b { cond.vdd } else { 0.0 });
+    let mut inst = String::new();
+    let mut delvto = String::new();
+    let mut body = String::new();
+    let ndev = netlist.devices.len();
+    for (k, (_, when)) in states.iter().enumerate() {
+        let (d, g, q) = cell.latch_states(l)[k];
+        let ports: Vec<String> = cell
+            .ports
+            .iter()
+            .map(|p| match *p {
+                "VPWR" => format!("vdd{k}"),
+                "VPB" => format!("vpb{k}"),
+                "VGND" | "VNB" => "0".to_string(),
+                other => format!("{}{k}", other.to_lowercase()),
+            })
+            .collect();
+        inst.push_str(&format!("* state {k}: {when}\n"));
+        inst.push_str(&format!("vvpwr{k} vdd{k} 0 {}\nvvpb{k} vpb{k} 0 {}\n", num(cond.vdd), num(cond.vdd)));
+        inst.push_str(&format!("v{}{k} {}{k} 0 {}\n", l.data_in.to_lowercase(), l.data_in.to_lowercase(), lv(d)));
+        inst.push_str(&format!("v{}{k} {}{k} 0 {}\n", l.enable.to_lowercase(), l.enable.to_lowercase(), lv(g)));
+        inst.push_str(&format!("xs{k} {} {}\n", ports.join(" "), cell.name));
+        inst.push_str(&format!(".nodeset v(xs{k}.{})={} v(xs{k}.{})={}\n", l.node_state, lv(q), l.node_state_n, lv(!q)));
+        delvto.push_str(&vth::delvto_block_for(netlist, &phys, &format!("xs{k}"), k * ndev));
+        let devices: String = netlist
+            .devices
+            .iter()
+            .enumerate()
+            .map(|(m, dv)| {
+                fill(
+                    template::DEVICE_CURRENTS,
+                    &[("K", (k * ndev + m).to_string()), ("S", k.to_string()), ("INST", format!("xs{k}")), ("DEV", dv.name.to_lowercase()), ("MODEL", dv.model.clone())],
+                )
+            })
+            .collect();
+        body.push_str(&fill(
+            template::LATCH_LEAKAGE_STATE,
+            &[("K", k.to_string()), ("WHEN", when.clone()), ("OUTPUT", cell.output.to_lowercase()), ("DEVICE_CURRENTS", devices.trim_end().to_string())],
+        ));
+    }
+    fill(
+        template::LATCH_LEAKAGE,
+        &[
+            ("TITLE", title.to_string()),
+            ("MODELS", models.deck_lines()),
+            ("TEMP", format!("{}", cond.temp_c)),
+            ("NETLIST", scaled.text()),
+            ("INSTANCES", inst.trim_end().to_string()),
+            ("DELVTO", delvto.trim_end().to_string()),
+            ("STATES", body.trim_end().to_string()),
+        ],
+    )
 }

@@ -305,6 +305,30 @@ pub fn kit_netlist(kit_spice: &str, kit_cell: &str, name: &str) -> Result<Netlis
     Ok(Netlist { name: name.to_string(), ports, comments, devices })
 }
 
+/// The kit cell as our netlist draws it where the description says it
+/// deviates (cells::CellDef::min_width): sky130_fd_pr__special_nfet_01v8
+/// becomes sky130_fd_pr__nfet_01v8 (the model the specification names), and
+/// a device narrower than `min_width` is drawn at it (nfet_01v8 and
+/// pfet_01v8 have no model bin below W = 0.42 um at L = 0.15 um). Without a
+/// `min_width` the kit netlist is returned as `kit_netlist` reads it.
+pub fn kit_netlist_as_drawn(kit_spice: &str, kit_cell: &str, name: &str, min_width: Option<f64>) -> Result<Netlist, String> {
+    let mut n = kit_netlist(kit_spice, kit_cell, name)?;
+    let Some(wmin) = min_width else { return Ok(n) };
+    for d in &mut n.devices {
+        if d.model == SPECIAL_NFET {
+            d.model = NFET.to_string();
+        }
+        if d.w < wmin {
+            d.w = wmin;
+        }
+    }
+    n.comments.push(format!("* drawn as our netlist draws it: {SPECIAL_NFET} as {NFET}, every W below {wmin} um at {wmin} um"));
+    Ok(n)
+}
+
+/// The kit's NMOS of some tri-state stages (dlxtp_1).
+pub const SPECIAL_NFET: &str = "sky130_fd_pr__special_nfet_01v8";
+
 /// Compare our netlist with the kit cell, given as the ports and devices
 /// of its netlist as `kit_netlist` reads it: same ports, and the same
 /// multiset of (type, gate pin, W, L) -- the finger count is the number of

@@ -137,10 +137,18 @@ fn vector_name(inputs: &[&str], v: &[bool]) -> String {
 /// netlist that cannot be evaluated, or has no such output node, gives a
 /// message too: a check that cannot run is not a pass.
 pub fn check_function(n: &Netlist, inputs: &[&str], output: &str, f: &dyn Fn(&[bool]) -> bool) -> Vec<String> {
+    check_function_where(n, inputs, output, &|v: &[bool]| Some(f(v)))
+}
+
+/// The same where the function decides the output: a vector for which `f`
+/// gives None (a latch closed, its output the stored state) is not judged
+/// here; the rest are, and at least one must be.
+pub fn check_function_where(n: &Netlist, inputs: &[&str], output: &str, f: &dyn Fn(&[bool]) -> Option<bool>) -> Vec<String> {
     if !n.ports.iter().any(|p| p == output) {
         return vec![format!("netlist {}: output '{output}' is not one of its ports {:?}", n.name, n.ports)];
     }
     let mut out = Vec::new();
+    let mut judged = 0;
     // The vectors in the leakage states' order (cells::binary_vectors).
     for v in crate::cells::binary_vectors(inputs.len()) {
         let assign: Vec<(&str, bool)> = inputs.iter().copied().zip(v.iter().copied()).collect();
@@ -148,12 +156,16 @@ pub fn check_function(n: &Netlist, inputs: &[&str], output: &str, f: &dyn Fn(&[b
             Ok(l) => l,
             Err(e) => return vec![e],
         };
-        let want = f(&v);
+        let Some(want) = f(&v) else { continue };
+        judged += 1;
         let got = levels.get(output).copied().unwrap_or(Level::Floating);
         let ok = matches!((got, want), (Level::High, true) | (Level::Low, false));
         if !ok {
             out.push(format!("{}: {output} is {got:?}, the function gives {}", vector_name(inputs, &v), want as u8));
         }
+    }
+    if judged == 0 {
+        out.push(format!("netlist {}: the function decides {output} for no input vector, so nothing was checked", n.name));
     }
     out
 }

@@ -6,6 +6,10 @@ pub const LEAKAGE: &str = include_str!("../../decks/leakage.sp");
 pub const ARC_POINT: &str = include_str!("../../decks/arc_point.sp");
 pub const DEVICE_CURRENTS: &str = include_str!("../../decks/device_currents.sp");
 pub const HOLD_POINT: &str = include_str!("../../decks/hold_point.sp");
+pub const LATCH_EDGE_POINT: &str = include_str!("../../decks/latch_edge_point.sp");
+pub const LATCH_HOLD_POINT: &str = include_str!("../../decks/latch_hold_point.sp");
+pub const LATCH_LEAKAGE: &str = include_str!("../../decks/latch_leakage.sp");
+pub const LATCH_LEAKAGE_STATE: &str = include_str!("../../decks/latch_leakage_state.sp");
 
 /// Replace every `{{KEY}}`. Panics on a placeholder left unfilled or a key
 /// that the template does not use: both are programming errors in a deck.

@@ -42,6 +42,12 @@ pub const DELVTO_PER_VTH2_P: f64 = -0.11115;
 
 /// The .control lines that add the point's delvto to every device.
 pub fn delvto_block(netlist: &Netlist, p: &Physical) -> String {
+    delvto_block_for(netlist, p, "xdut", 0)
+}
+
+/// The same for the instance `inst` of the cell, numbering the control
+/// variables from `first` (a deck with several instances gives each its own).
+pub fn delvto_block_for(netlist: &Netlist, p: &Physical, inst: &str, first: usize) -> String {
     let mut s = String::new();
     for (k, d) in netlist.devices.iter().enumerate() {
         let dv = match d.kind {
@@ -51,7 +57,8 @@ pub fn delvto_block(netlist: &Netlist, p: &Physical) -> String {
         s.push_str(&fill(
             DELVTO,
             &[
-                ("K", k.to_string()),
+                ("K", (first + k).to_string()),
+                ("INST", inst.to_string()),
                 ("DEV", d.name.to_lowercase()),
                 ("MODEL", d.model.clone()),
                 ("SHIFT", num(delvto_for(d.kind, dv))),

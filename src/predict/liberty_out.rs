@@ -224,10 +224,21 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: Option<f64>, 
         }
         c.push_group(g);
     }
+    // A latch: its state variables and the pins that drive them, as the
+    // kit's own latch cells have it.
+    if let Some(l) = &def.latch {
+        let mut g = Group::new("latch", &[l.state, l.state_n]);
+        g.push_attr("enable", s(l.enable));
+        g.push_attr("data_in", s(l.data_in));
+        c.push_group(g);
+    }
     for pin in &def.inputs {
         let pc = r.pin_caps.iter().find(|p| p.pin == *pin).expect("every input has a capacitance");
         let mut g = Group::new("pin", &[pin]);
         g.push_attr("direction", s("input"));
+        if let Some(l) = &def.latch {
+            g.push_attr("clock", s(if *pin == l.enable { "true" } else { "false" }));
+        }
         g.push_attr("capacitance", n(0.5 * (pc.rise + pc.fall) / h.capacitive_load_unit));
         g.push_attr("rise_capacitance", n(pc.rise / h.capacitive_load_unit));
         g.push_attr("fall_capacitance", n(pc.fall / h.capacitive_load_unit));
@@ -276,7 +287,7 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: Option<f64>, 
             t.push_attr("sdf_cond", s(&sdf));
         }
         t.push_attr("timing_sense", w(spec.sense.liberty()));
-        t.push_attr("timing_type", w("combinational"));
+        t.push_attr("timing_type", w(spec.kind.timing_type()));
         t.push_group(table("cell_rise", DELAY_TEMPLATE, &a.cell_rise, h, h.time_unit));
         t.push_group(table("cell_fall", DELAY_TEMPLATE, &a.cell_fall, h, h.time_unit));
         t.push_group(table("rise_transition", DELAY_TEMPLATE, &a.rise_transition, h, h.time_unit));

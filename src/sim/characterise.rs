@@ -4,7 +4,7 @@ use super::ngspice::JobLabel;
 use super::pool::{Job, Pool, PoolStats};
 use super::result::{from_records, CellResult};
 use crate::cells::CellDef;
-use crate::deck::{cell_deck, expected_records, Conditions, Grid, Kit, Models, Netlist};
+use crate::deck::{cell_deck, expected_leakage_records, expected_records, expected_transient_records, latch_leakage_deck, Conditions, Grid, Kit, Models, Netlist};
 use crate::point::Coded;
 use std::collections::BTreeMap;
 
@@ -42,17 +42,39 @@ impl Setup {
         vec![(crate::deck::models::STAGED_NAME.to_string(), self.models.text.clone())]
     }
 
-    /// The jobs for every cell at every point, sorted.
+    /// A latch's leakage deck at one point (one instance per state).
+    pub fn leakage_deck(&self, cell: &CellDef, p: &NamedPoint) -> String {
+        latch_leakage_deck(&self.models, cell, &self.netlists[cell.name], &p.point, &self.cond, cell.name)
+    }
+
+    /// The jobs for every cell at every point, sorted: one deck per cell and
+    /// point, and for a latch a second one for its leakage states.
     pub fn plan(&self, points: &[NamedPoint]) -> Vec<Job> {
         let mut jobs = Vec::new();
         for cell in &self.cells {
             for p in points {
-                jobs.push(Job {
-                    label: JobLabel { cell: cell.name.to_string(), part: "arcs+leakage".into(), point: p.name.clone() },
-                    deck: self.deck(cell, p),
-                    expected: expected_records(cell, &self.netlists[cell.name], &self.grids[cell.name]),
-                    staged: self.staged(),
-                });
+                let (netlist, grid) = (&self.netlists[cell.name], &self.grids[cell.name]);
+                if cell.latch.is_some() {
+                    jobs.push(Job {
+                        label: JobLabel { cell: cell.name.to_string(), part: "arcs".into(), point: p.name.clone() },
+                        deck: self.deck(cell, p),
+                        expected: expected_transient_records(cell, grid),
+                        staged: self.staged(),
+                    });
+                    jobs.push(Job {
+                        label: JobLabel { cell: cell.name.to_string(), part: "leakage".into(), point: p.name.clone() },
+                        deck: self.leakage_deck(cell, p),
+                        expected: expected_leakage_records(cell, netlist),
+                        staged: self.staged(),
+                    });
+                } else {
+                    jobs.push(Job {
+                        label: JobLabel { cell: cell.name.to_string(), part: "arcs+leakage".into(), point: p.name.clone() },
+                        deck: self.deck(cell, p),
+                        expected: expected_records(cell, netlist, grid),
+                        staged: self.staged(),
+                    });
+                }
             }
         }
         jobs.sort_by(|a, b| a.label.cmp(&b.label));
@@ -67,17 +89,30 @@ impl Setup {
         let by_name: BTreeMap<&str, &NamedPoint> = points.iter().map(|p| (p.name.as_str(), p)).collect();
         let mut out = Vec::new();
         let mut errors = Vec::new();
+        // Merge the records of every deck of one (cell, point): a latch has
+        // two; a failed deck fails its (cell, point).
+        let mut merged: BTreeMap<(String, String), Result<crate::sim::records::Records, ()>> = BTreeMap::new();
         for (label, r) in results {
+            let key = (label.cell.clone(), label.point.clone());
             match r {
-                Err(e) => errors.push(e.to_string()),
+                Err(e) => {
+                    errors.push(e.to_string());
+                    merged.insert(key, Err(()));
+                }
                 Ok(recs) => {
-                    let cell = self.cells.iter().find(|c| c.name == label.cell).expect("planned cell");
-                    let p = by_name[label.point.as_str()];
-                    match from_records(cell, &self.netlists[cell.name], &p.point, &self.cond, &self.grids[cell.name], self.split, &recs) {
-                        Ok(c) => out.push(c),
-                        Err(e) => errors.push(format!("{label}: {e}")),
+                    if let Ok(m) = merged.entry(key).or_insert_with(|| Ok(Default::default())) {
+                        m.extend(recs);
                     }
                 }
+            }
+        }
+        for ((cell_name, point), recs) in merged {
+            let Ok(recs) = recs else { continue };
+            let cell = self.cells.iter().find(|c| c.name == cell_name).expect("planned cell");
+            let p = by_name[point.as_str()];
+            match from_records(cell, &self.netlists[cell.name], &p.point, &self.cond, &self.grids[cell.name], self.split, &recs) {
+                Ok(c) => out.push(c),
+                Err(e) => errors.push(format!("cell {cell_name} / point {point}: {e}")),
             }
         }
         if errors.is_empty() {
@@ -142,7 +177,7 @@ impl Setup {
             }
             // Before anything is simulated: the netlist's switch-level output
             // for every input vector is the described function's.
-            let wrong = crate::deck::switch::check_function(n, &c.inputs, c.output, &|v: &[bool]| c.eval(v));
+            let wrong = crate::deck::switch::check_function_where(n, &c.inputs, c.output, &|v: &[bool]| c.transparent(v));
             if !wrong.is_empty() {
                 return Err(format!("netlist of cell {}: at switch level it is not the function {} of its description: {}", c.name, c.function, wrong.join("; ")));
             }

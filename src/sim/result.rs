@@ -254,6 +254,8 @@ pub fn from_records(cell: &CellDef, netlist: &crate::deck::Netlist, point: &Code
             fall_power: t("q_fall", &e_fall)?,
             rise_vpb_energy: Some(t("q_rise_vpb", &e_vpb)?),
             fall_vpb_energy: Some(t("q_fall_vpb", &e_vpb)?),
+            // A latch's rising_edge arc: the output after the enable's first
+            // rise (data high) and after its second (data low).
             out_after_input_rise: if falls_after_rise { v_end_fall } else { v_end_rise },
             out_after_input_fall: if falls_after_rise { v_end_rise } else { v_end_fall },
         };
@@ -274,6 +276,20 @@ pub fn from_records(cell: &CellDef, netlist: &crate::deck::Netlist, point: &Code
     let mut leakage = Vec::new();
     for (k, (_, when)) in cell.leakage_states().iter().enumerate() {
         let i = get(&format!("leak.s{k}"))?;
+        if cell.latch.is_some() {
+            // The state started from .nodeset must still be there: a state
+            // that flipped at the operating point is an error, not a value.
+            let out = get(&format!("leak.s{k}.out"))?;
+            let want = cell.state_output(k);
+            let ok = if want { out >= 0.99 * vdd } else { out <= 0.01 * vdd };
+            if !ok {
+                return Err(format!(
+                    "cell {} leakage state {when}: the output is {out:.4} V at the operating point, not the state's {} (the stored value did not hold)",
+                    cell.name,
+                    u8::from(want)
+                ));
+            }
+        }
         if i <= 0.0 {
             return Err(format!("cell {} leakage state {when}: VPWR current {i:e} A is not positive", cell.name));
         }
