@@ -4,7 +4,9 @@
 * {{ENABLE}} rises at {{T1}}: {{OUTPUT}} rises. {{ENABLE}} closes again at {{T_C2}},
 * {{DATA}} falls, and {{ENABLE}} rises at {{T2}}: {{OUTPUT}} falls. Every edge
 * of {{ENABLE}} has the grid's ramp; {{DATA}}'s edges are fast and fall
-* outside the two measured windows.
+* outside the two measured windows. The output's high level is read just
+* before the second rise (it must have held through the closing edge and
+* the data's fall), its low level at the end.
 alter @v{{EN_LC}}[pulse] = [ {{VDD}} 0 {{T_C1}} {{TR}} {{TR}} {{PW_LOW}} {{PER}} ]
 alter @v{{DATA_LC}}[pulse] = [ 0 {{VDD}} {{T_D1}} {{TF}} {{TF}} {{PW_D}} {{PER_D}} ]
 alter cload {{LOAD}}

@@ -114,6 +114,18 @@ pub enum Sense {
 }
 
 impl Sense {
+    /// The settled output (in units of VDD) after the arc's input rose and
+    /// after it fell: a negative-unate arc's output is low then high, a
+    /// positive one's high then low; a latch's rising_edge arc (the data
+    /// high) leaves the output high after the enable rose and holds it
+    /// there after the enable fell.
+    pub fn settled_levels(self) -> (f64, f64) {
+        match self {
+            Sense::Negative => (0.0, 1.0),
+            Sense::Positive => (1.0, 0.0),
+            Sense::NonUnate => (1.0, 1.0),
+        }
+    }
     pub fn liberty(self) -> &'static str {
         match self {
             Sense::Positive => "positive_unate",
@@ -197,8 +209,10 @@ impl ArcSpec {
             ArcKind::Transparent | ArcKind::RisingEdge => None,
         }
     }
+    /// The arc's name: its pin and its `when` ("B1 when A1&!A2"; a latch's
+    /// arcs by their pin alone, as they are written).
     pub fn label(&self) -> String {
-        label_of(self.pin, &self.sides)
+        label_with_when(self.pin, &self.when())
     }
     pub fn id(&self) -> String {
         record_id(self.pin, &self.sides)
@@ -603,7 +617,7 @@ mod tests {
         assert!(!o.eval(&[true, false, true]) && o.eval(&[false, false, true]) && o.eval(&[true, true, false]));
         let x = find("xnor2_1").unwrap();
         assert!(x.eval(&[false, false]) && !x.eval(&[true, false]) && x.eval(&[true, true]));
-        assert_eq!(all().iter().map(|c| c.name).collect::<Vec<_>>(), ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
+        assert_eq!(all().iter().map(|c| c.name).collect::<Vec<_>>(), ["dlxtp_1", "inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
     }
 
     #[test]
@@ -789,5 +803,50 @@ mod tests {
         let e = init(&other).unwrap_err();
         assert!(e.contains(&format!("already read from another folder than {}", other.join("cells").display())), "{e}");
         std::fs::remove_dir_all(&other).unwrap();
+    }
+
+    /// The latch as data: its two arcs with their timing types, the four
+    /// input-pin power vectors at either stored state, the six consistent
+    /// states in binary order of (D, GATE, Q), the transparent function.
+    #[test]
+    fn dlxtp_1_is_described_as_a_latch() {
+        let c = find("dlxtp_1").unwrap();
+        let l = c.latch.as_ref().unwrap();
+        assert_eq!((l.state, l.state_n, l.enable, l.data_in), ("IQ", "IQ_N", "GATE", "D"));
+        assert_eq!(c.min_width, Some(0.47));
+        let arcs = c.arcs();
+        let got: Vec<(String, &str, &str, Option<String>)> = arcs.iter().map(|a| (a.label(), a.sense.liberty(), a.kind.timing_type(), a.when())).collect();
+        assert_eq!(got, [("D".to_string(), "positive_unate", "combinational", None), ("GATE".to_string(), "non_unate", "rising_edge", None)]);
+        // The D arc is run with GATE high; its record prefix says so.
+        assert_eq!(arcs[0].sides, [("GATE", true)]);
+        assert_eq!(arcs[0].id(), "D_1");
+        assert_eq!(arcs[0].sdf_cond(), None);
+        let holds: Vec<String> = c.holds().iter().map(|h| h.label()).collect();
+        assert_eq!(holds, ["D when !GATE&!Q", "D when !GATE&Q", "GATE when !D&!Q", "GATE when D&Q"]);
+        assert_eq!(c.holds()[1].id(), "D_0_q1");
+        let states: Vec<String> = c.leakage_states().into_iter().map(|(_, w)| w).collect();
+        assert_eq!(states, ["!D&!GATE&!Q", "!D&!GATE&Q", "!D&GATE&!Q", "D&!GATE&!Q", "D&!GATE&Q", "D&GATE&Q"]);
+        assert_eq!((0..6).map(|k| c.state_output(k)).collect::<Vec<_>>(), [false, true, false, false, true, true]);
+        assert_eq!([c.transparent(&[true, true]), c.transparent(&[false, true]), c.transparent(&[true, false])], [Some(true), Some(false), None]);
+    }
+
+    /// A latch description that does not hold together is refused, naming
+    /// what is wrong.
+    #[test]
+    fn a_bad_latch_description_is_refused() {
+        let base = |function: &str, latch: &str| {
+            format!("name = \"t\"\nkit_cell = \"k\"\narea = 1.5\npins = [ {{ name = \"D\", direction = \"input\" }}, {{ name = \"G\", direction = \"input\" }}, {PG}, {{ name = \"Q\", direction = \"output\", function = \"{function}\" }} ]\n[latch]\n{latch}\n")
+        };
+        let good = "state = [\"IQ\", \"IQ_N\"]\nenable = \"G\"\ndata_in = \"D\"\nnode_state = \"m\"\nnode_state_n = \"mn\"";
+        assert!(def(&base("IQ", good)).is_ok());
+        assert!(def(&base("D", good)).unwrap_err().contains("a latch's output is its state variable IQ"));
+        assert!(def(&base("IQ", &good.replace("enable = \"G\"", "enable = \"E\""))).unwrap_err().contains("enable E is not an input pin"));
+        assert!(def(&base("IQ", &good.replace("data_in = \"D\"", "data_in = \"G\""))).unwrap_err().contains("two inputs"));
+        assert!(def(&base("IQ", &good.replace("node_state_n = \"mn\"", ""))).is_err(), "a missing storage node is refused");
+        // Without a latch group the state variable is an unknown pin.
+        let t = base("IQ", good);
+        let comb = t[..t.find("[latch]").unwrap()].to_string();
+        assert!(def(&comb).unwrap_err().contains("reads IQ, which is not an input pin"));
+        assert!(def(&format!("min_width = 0.0\n{t}")).unwrap_err().contains("min_width"));
     }
 }

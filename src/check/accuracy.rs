@@ -363,8 +363,8 @@ pub(crate) mod fixtures {
             fall_power: t(-10e-15 * k, 0.5e-15, -3e-15),
             rise_vpb_energy: None,
             fall_vpb_energy: None,
-            out_after_input_rise: if a.sense == crate::cells::Sense::Negative { 0.0 } else { 1.8 },
-            out_after_input_fall: if a.sense == crate::cells::Sense::Negative { 1.8 } else { 0.0 },
+            out_after_input_rise: 1.8 * a.sense.settled_levels().0,
+            out_after_input_fall: 1.8 * a.sense.settled_levels().1,
         };
         CellResult {
             cell: def.name.into(),
@@ -926,7 +926,9 @@ mod tests {
         let c = gate_case("trainpts", &[], &models(), &plant, false);
         let o = gate(&c, "holdout");
         assert!(!o.pass, "{}", o.report);
-        assert!(o.report.contains("MISS direct runs: the holdout run of inv_4 at") && o.report.contains("is a training point"), "{}", o.report);
+        // The first run of the set (the first cell's, in name order) is named.
+        let first = cells::all()[0].name;
+        assert!(o.report.contains(&format!("MISS direct runs: the holdout run of {first} at")) && o.report.contains("is a training point"), "{}", o.report);
         // A missing verdicts file or one for another model: cannot run.
         std::fs::remove_file(crate::check::verdicts::verdicts_path(&c.paths)).unwrap();
         let o = gate(&c, "corners");

@@ -36,7 +36,7 @@ pub fn arc_type(def: &cells::CellDef, e: &Entry) -> Result<String, String> {
     Ok(match e {
         Entry::Timing(l) => {
             let a = def.arc(l).ok_or_else(|| format!("cell {}: no arc {l}", def.name))?;
-            format!("timing combinational {}", a.sense.liberty())
+            format!("timing {} {}", a.kind.timing_type(), a.sense.liberty())
         }
         Entry::InternalPower(_) => "internal_power (output, per arc)".into(),
         Entry::InputPower(_) => INPUT_POWER_ROW.into(),

@@ -563,7 +563,6 @@ mod tests {
             .enumerate()
             .map(|(k, a)| {
                 let d = 1e-11 * (1.0 + k as f64);
-                let positive = a.sense == cells::Sense::Positive;
                 ArcResult {
                     pin: a.pin.to_string(),
                     when: a.when(),
@@ -576,8 +575,8 @@ mod tests {
                     fall_power: t(-1e-16 * (3.0 + k as f64)),
                     rise_vpb_energy: None,
                     fall_vpb_energy: None,
-                    out_after_input_rise: if positive { 1.8 } else { 0.0 },
-                    out_after_input_fall: if positive { 0.0 } else { 1.8 },
+                    out_after_input_rise: 1.8 * a.sense.settled_levels().0,
+                    out_after_input_fall: 1.8 * a.sense.settled_levels().1,
                 }
             })
             .collect();

@@ -138,7 +138,7 @@ pub fn idvg_deck(models: &Models, cond: &Conditions, geoms: &[Geometry], shift: 
             .enumerate()
             .map(|(k, d)| {
                 let s = if d.kind == Kind::N { n } else { p };
-                fill(DELVTO, &[("K", k.to_string()), ("DEV", d.name.to_lowercase()), ("MODEL", d.model.clone()), ("SHIFT", num(s))])
+                fill(DELVTO, &[("K", k.to_string()), ("INST", "xdut".to_string()), ("DEV", d.name.to_lowercase()), ("MODEL", d.model.clone()), ("SHIFT", num(s))])
             })
             .collect(),
     };

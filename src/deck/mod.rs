@@ -409,7 +409,9 @@ fn latch_edge_block(cell: &CellDef, l: &Latch, id: &str, c: &Conditions, grid: &
                 ("TSTEP", num((tr / 100.0).min(1e-12))),
                 ("TMAX", num(t3 / 200.0)),
                 ("TSTOP", num(t3)),
-                ("R_END", num(t_c2 - 1e-12)),
+                // Just before the second rise: the output rose and held
+                // through the enable's closing edge and the data's fall.
+                ("R_END", num(t2 - 1e-12)),
                 ("F_END", num(t3 - 1e-12)),
                 ("VIN_TH_R", pct(c.input_threshold_pct_rise)),
                 ("VOUT_TH_F", pct(c.output_threshold_pct_fall)),

@@ -254,10 +254,15 @@ pub fn from_records(cell: &CellDef, netlist: &crate::deck::Netlist, point: &Code
             fall_power: t("q_fall", &e_fall)?,
             rise_vpb_energy: Some(t("q_rise_vpb", &e_vpb)?),
             fall_vpb_energy: Some(t("q_fall_vpb", &e_vpb)?),
-            // A latch's rising_edge arc: the output after the enable's first
-            // rise (data high) and after its second (data low).
+            // A latch's rising_edge arc: the output after the enable rose
+            // with the data high, and after the enable fell (read before the
+            // next rise: held high).
             out_after_input_rise: if falls_after_rise { v_end_fall } else { v_end_rise },
-            out_after_input_fall: if falls_after_rise { v_end_rise } else { v_end_fall },
+            out_after_input_fall: match spec.sense {
+                Sense::NonUnate => v_end_rise,
+                _ if falls_after_rise => v_end_rise,
+                _ => v_end_fall,
+            },
         };
         // A pin's capacitance comes from its first sensitising arc (in the
         // cell's arc order), as one figure per pin as Liberty has it.

@@ -80,6 +80,27 @@ a valid modelname" at 0.135 um (tests/l_below_bin.rs runs that deck and
 expects the error and no value). Our cells are drawn at 0.15 um, so the L
 ratio spans 1.00 to 1.10, the upper half of the specification's +-10 %.
 
+## The widths of dlxtp_1
+
+The kit's sky130_fd_sc_hd__dlxtp_1 draws three NMOS of its tri-states as
+sky130_fd_pr__special_nfet_01v8 at W = 0.36 um, and nine devices at
+W = 0.42 um. The specification names nfet_01v8 and pfet_01v8 (item 1), and
+neither has a model bin below W = 0.42 um at L = 0.15 um: ngspice stops
+with "could not find a valid modelname" (tried during the issue "mux2i_1
+and dlxtp_1": W = 0.36, 0.39, 0.40, 0.41 and 0.415 um). So those devices
+cannot be nfet_01v8 at the kit's width, and at the kit's 0.42 um a W ratio
+below 1.00 (the design's range is 0.90 to 1.10, item 3's "W on the same
+range") would leave every such device without a bin. Our dlxtp_1 draws
+all twelve at W = 0.47 um: 0.47 x 0.90 = 0.423 um keeps the whole W range
+inside the bins, so the cell is fitted over the same design as every other
+cell (tests/w_below_bin.rs runs the latch's leakage deck at W ratio 0.90
+with these widths, and expects the error with the kit's 0.42 um). The
+cell's description says so (`min_width = 0.47`), and the netlists gate and
+the entries gate compare it with the kit cell drawn the same way
+(special_nfet_01v8 as nfet_01v8, every narrower device at 0.47 um). Its
+effect against the kit's tables is in the README ("Our netlists and the
+kit's").
+
 ## A wider kit bound for cell_rise
 
 The specification's kit bound for delay tables is a median of 25 % (plain
