@@ -194,6 +194,63 @@ pub fn characterise(paths: &Paths, kit: &str, cells: Vec<&'static CellDef>, set:
     Ok(stats)
 }
 
+/// The file of a set's latch timing constraints (sim::constraint), beside
+/// its results: a type of its own, so results/<set>.json keeps its form.
+pub fn constraints_path(paths: &Paths, set: &str) -> PathBuf {
+    paths.out.join("results").join(format!("constraints_{set}.json"))
+}
+
+/// The point sets whose latch constraints `characterise` runs: the nominal
+/// one only (the constraints are not fitted).
+pub const CONSTRAINT_SETS: [&str; 1] = ["nominal"];
+
+/// The latch timing constraints of the cells at the set's points (only for
+/// a set of CONSTRAINT_SETS and cells that are latches; None otherwise),
+/// written to results/constraints_<set>.json. A run of some cells replaces
+/// their entries there and keeps the other cells'.
+pub fn characterise_constraints(paths: &Paths, kit: &str, cells: Vec<&'static CellDef>, set: &str, jobs: usize, progress: bool) -> Result<Option<crate::sim::constraint::RunStats>, String> {
+    if !CONSTRAINT_SETS.contains(&set) || !cells.iter().any(|c| c.latch.is_some()) {
+        return Ok(None);
+    }
+    let latches: Vec<&'static CellDef> = cells.into_iter().filter(|c| c.latch.is_some()).collect();
+    let run: Vec<&str> = latches.iter().map(|c| c.name).collect();
+    let file = constraints_path(paths, set);
+    let old: Vec<crate::sim::constraint::CellConstraints> = if file.exists() {
+        let t = std::fs::read_to_string(&file).map_err(|e| format!("cannot read {}: {e}", file.display()))?;
+        serde_json::from_str(&t).map_err(|e| format!("{}: not a constraints file: {e}; remove it or run every latch", file.display()))?
+    } else {
+        Vec::new()
+    };
+    let cache = Cache::new(&paths.cache);
+    cache.probe()?;
+    let kit = Kit::locate(kit)?;
+    let points = point_set(set)?;
+    let (setup, header, lib) = Setup::from_kit(kit, &paths.root, latches)?;
+    let pool = Pool { workers: jobs, run_root: paths.runs.clone(), cache, progress };
+    let (new, stats) = crate::sim::constraint::run(&setup, &pool, &lib, &header, &points)?;
+    let mut all: Vec<crate::sim::constraint::CellConstraints> = old.into_iter().filter(|c| !run.contains(&c.cell.as_str())).collect();
+    all.extend(new);
+    all.sort_by(|a, b| a.cell.cmp(&b.cell));
+    write_atomic(&file, &serde_json::to_string(&all).map_err(|e| e.to_string())?)?;
+    Ok(Some(stats))
+}
+
+/// The latch constraints of `cell` at the nominal point from
+/// results/constraints_nominal.json: None for a cell that is not a latch;
+/// for a latch, a missing or garbled file, or one without the cell, is an
+/// error naming the command that writes it.
+pub fn nominal_constraints(paths: &Paths, def: &CellDef) -> Result<Option<crate::sim::constraint::CellConstraints>, String> {
+    if def.latch.is_none() {
+        return Ok(None);
+    }
+    let file = constraints_path(paths, "nominal");
+    let again = format!("run `irsmith characterise --set nominal --cells {}`", def.name);
+    let t = std::fs::read_to_string(&file).map_err(|e| format!("cannot read {}: {e} ({again})", file.display()))?;
+    let all: Vec<crate::sim::constraint::CellConstraints> = serde_json::from_str(&t).map_err(|e| format!("{}: not a constraints file: {e} ({again})", file.display()))?;
+    let c = all.into_iter().find(|c| c.cell == def.name && c.point == Coded::NOMINAL).ok_or_else(|| format!("{}: no constraints of cell {} at the nominal point ({again})", file.display(), def.name))?;
+    Ok(Some(c))
+}
+
 /// Fit every cell from the nominal and training results and write
 /// model.json with its header (the checks `predict` makes pass first).
 pub fn fit(paths: &Paths) -> Result<Vec<CellModel>, String> {
@@ -353,7 +410,11 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
         let r = m.predict(x);
         let name = crate::predict::liberty_out::library_name(def.name, &header, variant.as_deref())?;
         let area = def.area_um2(&kit)?;
-        let lib = crate::predict::liberty_out::cell_library(&name, def, &r, &header, Some(area), &ex);
+        // A latch's timing constraints are characterised at the nominal
+        // point only (they are not fitted): its nominal library carries
+        // them, a variant's does not.
+        let cons = if *x == Coded::NOMINAL { nominal_constraints(paths, def)? } else { None };
+        let lib = crate::predict::liberty_out::cell_library_with_constraints(&name, def, &r, &header, Some(area), &ex, cons.as_ref());
         let problems = crate::liberty::check_power_pins(&lib);
         if !problems.is_empty() {
             return Err(format!("cell {}: written Liberty fails the power-pin checks: {}", def.name, problems.join("; ")));

@@ -123,6 +123,11 @@ fn run(cli: Cli) -> Result<(), String> {
                 let line = format!("set {s}: {} ngspice jobs, {} run, {} from cache, wall {:.1} s, {} workers", st.jobs, st.ran, st.cached, st.wall_s, jobs);
                 println!("{line}");
                 flow::append_run_log(&paths, &line)?;
+                if let Some(c) = flow::characterise_constraints(&paths, &cli.kit, cells.clone(), &s, jobs, true)? {
+                    let line = format!("set {s} latch constraints: {} rounds, {} ngspice jobs, {} run, {} from cache, wall {:.1} s, {} workers", c.rounds, c.jobs, c.ran, c.cached, c.wall_s, jobs);
+                    println!("{line}");
+                    flow::append_run_log(&paths, &line)?;
+                }
             }
             Ok(())
         }

@@ -3,6 +3,7 @@
 //! deck text), so the same inputs always give the same bytes.
 
 pub mod connectivity;
+pub mod constraint;
 pub mod kit;
 pub mod lef;
 pub mod models;

@@ -8,6 +8,7 @@ pub const DEVICE_CURRENTS: &str = include_str!("../../decks/device_currents.sp")
 pub const HOLD_POINT: &str = include_str!("../../decks/hold_point.sp");
 pub const LATCH_EDGE_POINT: &str = include_str!("../../decks/latch_edge_point.sp");
 pub const LATCH_HOLD_POINT: &str = include_str!("../../decks/latch_hold_point.sp");
+pub const LATCH_CONSTRAINT_POINT: &str = include_str!("../../decks/latch_constraint_point.sp");
 pub const LATCH_LEAKAGE: &str = include_str!("../../decks/latch_leakage.sp");
 pub const LATCH_LEAKAGE_STATE: &str = include_str!("../../decks/latch_leakage_state.sp");
 

@@ -6,6 +6,7 @@ use crate::cells::CellDef;
 use crate::check::entry::{input_power_left_out, leakage_left_out, power_left_out, timing_left_out, Exclusion};
 use crate::liberty::ast::format_number;
 use crate::liberty::{Group, Header, Value};
+use crate::sim::constraint::CellConstraints;
 use crate::sim::result::CellResult;
 use crate::table::Table;
 
@@ -277,7 +278,9 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: Option<f64>, 
         out.push_group(ip);
     }
     for a in r.arcs.iter().filter(|a| !timing_left_out(ex, def.name, &a.label())) {
-        let spec = def.arc(&a.label()).expect("every result arc is an arc of the cell");
+        // By pin and `when`: a latch's arcs are written without `when`
+        // though their sensitising side is named in their label.
+        let spec = def.arcs().into_iter().find(|sp| sp.pin == a.pin && sp.when() == a.when).expect("every result arc is an arc of the cell");
         let mut t = Group::new("timing", &[]);
         t.push_attr("related_pin", s(&a.pin));
         // One group per sensitising vector: its `when` for tools that do
@@ -300,10 +303,108 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: Option<f64>, 
 
 /// A whole single-cell library.
 pub fn cell_library(lib_name: &str, def: &CellDef, r: &CellResult, h: &Header, area: Option<f64>, ex: &[Exclusion]) -> Group {
+    cell_library_with_constraints(lib_name, def, r, h, area, ex, None)
+}
+
+/// A whole single-cell library, with a latch's timing constraints when
+/// given: their templates join the header and their groups the pins. With
+/// None it is cell_library's library, byte for byte.
+pub fn cell_library_with_constraints(lib_name: &str, def: &CellDef, r: &CellResult, h: &Header, area: Option<f64>, ex: &[Exclusion], cons: Option<&CellConstraints>) -> Group {
     let a = &r.arcs[0].cell_rise;
     let mut lib = library_header(lib_name, h, a.index_1.len(), a.index_2.len());
-    lib.push_group(cell_group(def, r, h, area, ex));
+    let mut cell = cell_group(def, r, h, area, ex);
+    if let Some(c) = cons {
+        add_constraints(&mut lib, &mut cell, c, h);
+    }
+    lib.push_group(cell);
     lib
+}
+
+/// The template of a setup or hold table: the kit's two variables, named
+/// by its shape as the kit names its own (vio_3_3_1 for 3 x 3).
+pub fn constraint_template_2d(n1: usize, n2: usize) -> String {
+    format!("vio_{n1}_{n2}_1")
+}
+
+/// The template of a min_pulse_width table, one variable (the kit's
+/// constraint_3_0_1 for 3 values).
+pub fn constraint_template_1d(n: usize) -> String {
+    format!("constraint_{n}_0_1")
+}
+
+fn indices(k: usize) -> Value {
+    Value::Str((1..=k).map(|i| i.to_string()).collect::<Vec<_>>().join(", "))
+}
+
+/// A constraint table over (related pin transition, constrained pin
+/// transition) in the library's time unit.
+fn constraint_table(kind: &str, t: &Table, h: &Header) -> Group {
+    if t.index_2.is_empty() {
+        let mut g = Group::new(kind, &[&constraint_template_1d(t.index_1.len())]);
+        g.push_complex("index_1", vec![list(&t.index_1, h.time_unit)]);
+        let col: Vec<f64> = t.values.iter().map(|r| r[0]).collect();
+        g.push_complex("values", vec![list(&col, h.time_unit)]);
+        g
+    } else {
+        let mut g = Group::new(kind, &[&constraint_template_2d(t.index_1.len(), t.index_2.len())]);
+        g.push_complex("index_1", vec![list(&t.index_1, h.time_unit)]);
+        g.push_complex("index_2", vec![list(&t.index_2, h.time_unit)]);
+        g.push_complex("values", t.values.iter().map(|r| list(r, h.time_unit)).collect());
+        g
+    }
+}
+
+/// A latch's setup_falling and hold_falling groups on its data pin and
+/// min_pulse_width on its enable, as the kit writes them (with
+/// violation_delay_degrade_pct, declared by a define as in the kit's
+/// header), and the templates they name.
+pub fn add_constraints(lib: &mut Group, cell: &mut Group, c: &CellConstraints, h: &Header) {
+    lib.push_complex("define", vec![w("violation_delay_degrade_pct"), w("timing"), w("string")]);
+    let mut shapes: Vec<(usize, usize)> = c.constraints.iter().flat_map(|k| [&k.rise_constraint, &k.fall_constraint]).map(|t| (t.index_1.len(), t.index_2.len())).collect();
+    shapes.push((c.min_pulse_width.rise_constraint.index_1.len(), 0));
+    shapes.sort_unstable();
+    shapes.dedup();
+    for (n1, n2) in shapes {
+        if n2 == 0 {
+            let mut g = Group::new("lu_table_template", &[&constraint_template_1d(n1)]);
+            g.push_attr("variable_1", w("related_pin_transition"));
+            g.push_complex("index_1", vec![indices(n1)]);
+            lib.push_group(g);
+        } else {
+            let mut g = Group::new("lu_table_template", &[&constraint_template_2d(n1, n2)]);
+            g.push_attr("variable_1", w("related_pin_transition"));
+            g.push_attr("variable_2", w("constrained_pin_transition"));
+            g.push_complex("index_1", vec![indices(n1)]);
+            g.push_complex("index_2", vec![indices(n2)]);
+            lib.push_group(g);
+        }
+    }
+    let pin = |cell: &mut Group, name: &str| -> usize {
+        cell.items.iter().position(|it| matches!(it, crate::liberty::Item::Group(g) if g.name == "pin" && g.arg() == name)).expect("the constrained pin is a pin of the cell")
+    };
+    for k in &c.constraints {
+        let mut t = Group::new("timing", &[]);
+        t.push_attr("related_pin", s(&k.related_pin));
+        t.push_attr("timing_type", w(&k.timing_type));
+        t.push_attr("violation_delay_degrade_pct", n(c.violation_delay_degrade_pct));
+        t.push_group(constraint_table("rise_constraint", &k.rise_constraint, h));
+        t.push_group(constraint_table("fall_constraint", &k.fall_constraint, h));
+        let at = pin(cell, &k.pin);
+        if let crate::liberty::Item::Group(g) = &mut cell.items[at] {
+            g.push_group(t);
+        }
+    }
+    let m = &c.min_pulse_width;
+    let mut t = Group::new("timing", &[]);
+    t.push_attr("related_pin", s(&m.pin));
+    t.push_attr("related_output_pin", s(&m.related_output_pin));
+    t.push_attr("timing_type", w("min_pulse_width"));
+    t.push_attr("violation_delay_degrade_pct", n(c.violation_delay_degrade_pct));
+    t.push_group(constraint_table("rise_constraint", &m.rise_constraint, h));
+    let at = pin(cell, &m.pin);
+    if let crate::liberty::Item::Group(g) = &mut cell.items[at] {
+        g.push_group(t);
+    }
 }
 
 #[cfg(test)]
@@ -381,6 +482,67 @@ mod tests {
         }
     }
 
+    /// Constraints of a latch whose every value differs (negative ones
+    /// too), on the kit's 3 x 3 and 3-value shapes.
+    pub(crate) fn synthetic_constraints(def: &CellDef) -> CellConstraints {
+        use crate::sim::constraint::{ConstraintResult, MinPulseWidth};
+        let l = def.latch.as_ref().unwrap();
+        let s = vec![0.01e-9, 0.5e-9, 1.5e-9];
+        let t = |base: f64| Table::new(s.clone(), s.clone(), (0..3).map(|i| (0..3).map(|j| base + 0.0123e-9 * i as f64 - 0.0456e-9 * j as f64).collect()).collect());
+        let c = |tt: &str, b: f64| ConstraintResult { pin: l.data_in.into(), related_pin: l.enable.into(), timing_type: tt.into(), rise_constraint: t(b), fall_constraint: t(b + 0.0011e-9) };
+        let m = Table::new(s.clone(), vec![], vec![vec![0.096e-9], vec![0.159e-9], vec![0.182e-9]]);
+        CellConstraints {
+            cell: def.name.into(),
+            point: crate::point::Coded::NOMINAL,
+            violation_delay_degrade_pct: 10.0,
+            constraints: vec![c("setup_falling", 0.114e-9), c("hold_falling", -0.11e-9)],
+            min_pulse_width: MinPulseWidth { pin: l.enable.into(), related_output_pin: def.output.into(), rise_constraint: m.clone(), data_rise: m.clone(), data_fall: m },
+            rounds: 15,
+            probes: 632,
+        }
+    }
+
+    /// A latch's library with its constraints: the project's reader reads
+    /// the cell and the constraint tables back equal to what was written
+    /// (within the written digits), OpenSTA reads it with no warning, and
+    /// without constraints the library is cell_library's byte for byte; the
+    /// templates and the define come only with the constraints.
+    #[test]
+    fn latch_constraints_are_written_and_read_back() {
+        let h = crate::check::accuracy::fixtures::header();
+        let def = crate::cells::find("dlxtp_1").unwrap();
+        let r = crate::check::accuracy::fixtures::synthetic_cell(def);
+        let plain = cell_library("t", def, &r, &h, Some(1.0), &[]).to_string();
+        assert_eq!(cell_library_with_constraints("t", def, &r, &h, Some(1.0), &[], None).to_string(), plain);
+        assert!(!plain.contains("vio_") && !plain.contains("constraint_3_0_1") && !plain.contains("violation_delay_degrade_pct"));
+        let c = synthetic_constraints(def);
+        let text = cell_library_with_constraints("t", def, &r, &h, Some(1.0), &[], Some(&c)).to_string();
+        let (lib, hh) = crate::liberty::parse_library(&text, "t").unwrap();
+        crate::liberty::read_cell(&lib, &hh, def.name).unwrap();
+        let back = crate::liberty::constraint::cell_constraints(&lib, &hh, def.name).unwrap();
+        assert_eq!(back.len(), 3);
+        let close = |a: &Table, b: &Table| {
+            a.index_1.len() == b.index_1.len()
+                && a.index_2.len() == b.index_2.len()
+                && a.iter_points().zip(b.iter_points()).all(|((_, _, x), (_, _, y))| (x - y).abs() <= 1e-6 * x.abs().max(1e-12))
+                && a.index_1.iter().chain(&a.index_2).zip(b.index_1.iter().chain(&b.index_2)).all(|(x, y)| (x - y).abs() <= 1e-6 * x.abs())
+        };
+        for (k, w) in c.constraints.iter().zip(&back[..2]) {
+            assert_eq!((w.pin.as_str(), w.related_pin.as_str(), w.timing_type.as_str(), w.violation_delay_degrade_pct), (k.pin.as_str(), k.related_pin.as_str(), k.timing_type.as_str(), Some(10.0)));
+            assert!(close(&k.rise_constraint, w.rise_constraint.as_ref().unwrap()) && close(&k.fall_constraint, w.fall_constraint.as_ref().unwrap()), "{}", k.timing_type);
+        }
+        let m = &back[2];
+        assert_eq!((m.pin.as_str(), m.related_pin.as_str(), m.related_output_pin.as_deref(), m.timing_type.as_str()), ("GATE", "GATE", Some("Q"), "min_pulse_width"));
+        assert!(close(&c.min_pulse_width.rise_constraint, m.rise_constraint.as_ref().unwrap()) && m.fall_constraint.is_none());
+        let dir = std::env::temp_dir().join(format!("irsmith-cons-lib-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let f = dir.join("dlxtp_1.lib");
+        std::fs::write(&f, &text).unwrap();
+        let sta = crate::check::sta::sta_reads_clean(&f);
+        std::fs::remove_dir_all(&dir).ok();
+        sta.unwrap();
+    }
+
     #[test]
     fn unit_words() {
         assert_eq!(unit_text(1e-9, "s"), "1ns");
@@ -413,19 +575,32 @@ mod tests {
                 let pin = t.attr("related_pin").and_then(Value::as_str).unwrap();
                 let when = t.attr("when").and_then(Value::as_str).map(str::to_string);
                 let sense = t.attr("timing_sense").and_then(Value::as_str).unwrap().to_string();
+                // A latch's enable arc is non_unate on its rising edge, as
+                // the kit writes it; its data arc is judged below with the
+                // enable at its side value.
+                let spec = def.arcs().into_iter().find(|sp| sp.pin == pin && sp.when() == when).unwrap();
+                if spec.kind == crate::cells::ArcKind::RisingEdge {
+                    assert_eq!((sense.as_str(), t.attr("timing_type").and_then(Value::as_str)), ("non_unate", Some("rising_edge")), "{} {pin}", def.name);
+                    written.insert((def.name, pin.to_string()), sense);
+                    continue;
+                }
                 // The side values from the `when` text ("A1&!A2").
-                let sides: Vec<(&str, bool)> = when.as_deref().map_or(vec![], |w| w.split('&').map(|p| p.strip_prefix('!').map_or((p, true), |q| (q, false))).collect());
-                let at = |v: bool| def.eval(&def.inputs.iter().map(|p| if *p == pin { v } else { sides.iter().find(|(q, _)| q == p).unwrap().1 }).collect::<Vec<_>>());
+                let mut sides: Vec<(&str, bool)> = when.as_deref().map_or(vec![], |w| w.split('&').map(|p| p.strip_prefix('!').map_or((p, true), |q| (q, false))).collect());
+                if when.is_none() && def.latch.is_some() {
+                    sides = spec.sides.clone();
+                }
+                let at = |v: bool| def.transparent(&def.inputs.iter().map(|p| if *p == pin { v } else { sides.iter().find(|(q, _)| q == p).unwrap().1 }).collect::<Vec<_>>()).expect("the arc's side vector makes the output a function of the pin");
                 let (lo, hi) = (at(false), at(true));
                 assert_ne!(lo, hi, "{} {pin} when {when:?}: a timing group on a vector that does not sensitise", def.name);
                 assert_eq!(sense, if hi { "positive_unate" } else { "negative_unate" }, "{} {pin} when {when:?}", def.name);
                 let label = crate::cells::label_with_when(pin, &when);
-                assert_eq!(sense, def.arc(&label).unwrap().sense.liberty(), "{} {label}", def.name);
+                assert_eq!(sense, spec.sense.liberty(), "{} {label}", def.name);
                 written.insert((def.name, label), sense);
             }
         }
         let of = |cell: &str| written.iter().filter(|((c, _), _)| *c == cell).map(|((_, l), s)| (l.as_str(), s.as_str())).collect::<Vec<_>>();
         assert_eq!(of("xnor2_1"), [("A when !B", "negative_unate"), ("A when B", "positive_unate"), ("B when !A", "negative_unate"), ("B when A", "positive_unate")]);
+        assert_eq!(of("dlxtp_1"), [("D", "positive_unate"), ("GATE", "non_unate")]);
         let o21ai = of("o21ai_1");
         assert_eq!(o21ai.len(), 5);
         assert!(o21ai.iter().all(|(_, s)| *s == "negative_unate"), "{o21ai:?}");

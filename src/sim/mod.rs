@@ -10,4 +10,5 @@ pub mod records;
 pub use ngspice::{JobLabel, SimError};
 pub use records::Records;
 pub mod characterise;
+pub mod constraint;
 pub mod result;

@@ -1,0 +1,327 @@
+//! A latch's timing-constraint decks (decks/latch_constraint_point.sp): one
+//! transient per probe, that is per (kind, edge of the data pin, grid
+//! point, offset). The waveforms of every probe and the bracket each
+//! search starts from are fixed here; sim::constraint chooses the offsets
+//! and judges the records.
+//!
+//! Setup and hold share one waveform: the enable starts high with the data
+//! at the old value (transparent, so the operating point is that value),
+//! the data moves to the new value with its 50 % point at t_d and the
+//! enable falls with its 50 % point at t_g, both at their grid slews. The
+//! setup offset is s = t_g - t_d (the data before the closing edge is
+//! positive), the hold offset h = t_d - t_g (the data after it is
+//! positive), as Liberty's setup_falling and hold_falling measure them.
+//! Setup passes when the output ends at the new value, hold when it keeps
+//! the old (captured) one. A Liberty constraint's rise_constraint is the
+//! constrained pin rising, so the probes of rise_constraint move the data
+//! from low to high.
+//!
+//! min_pulse_width: the enable starts high with the data at the old value,
+//! closes with a fast edge, the data moves to the new value with a fast
+//! edge while it is closed, then the enable pulses high with its grid slew
+//! on both edges and a width w between its 50 % points. When w is shorter
+//! than the full ramp, the pulse is a triangle of the same slopes whose
+//! peak is below VDD (so any w >= 0 is drawn). It passes when the output
+//! ends at the new value.
+//!
+//! Every probe then opens the enable again (fast edge) after the time at
+//! which it is judged: the output follows the data's final value, so the
+//! data-to-output crossing the deck measures always exists. In a probe
+//! whose output did not move before, that crossing comes after the reopen,
+//! so its delay is long and the setup judgement fails it on the delay too.
+use super::template::{fill, LATCH_CONSTRAINT_POINT};
+use super::{num, ramp_time, Conditions, LATCH_FAST_EDGE, LATCH_SETTLE};
+use crate::cells::{CellDef, Latch};
+
+/// The three searches of a latch.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Kind {
+    Setup,
+    Hold,
+    MinPulseWidth,
+}
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Setup => "setup",
+            Kind::Hold => "hold",
+            Kind::MinPulseWidth => "mpw",
+        }
+    }
+    /// Liberty's timing_type.
+    pub fn timing_type(self) -> &'static str {
+        match self {
+            Kind::Setup => "setup_falling",
+            Kind::Hold => "hold_falling",
+            Kind::MinPulseWidth => "min_pulse_width",
+        }
+    }
+}
+
+/// Which end of a search's bracket, or its midpoint, a probe simulates.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Tag {
+    Lo,
+    Hi,
+    Mid,
+}
+
+impl Tag {
+    pub fn name(self) -> &'static str {
+        match self {
+            Tag::Lo => "lo",
+            Tag::Hi => "hi",
+            Tag::Mid => "mid",
+        }
+    }
+}
+
+/// One search: a kind, the data pin's edge and a grid point. `i` indexes
+/// the enable's slews (index_1, related_pin_transition), `j` the data's
+/// (index_2, constrained_pin_transition; 0 for min_pulse_width, whose data
+/// edge is fast).
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Entry {
+    pub kind: Kind,
+    /// The data pin rises (rise_constraint) or falls (fall_constraint).
+    /// For min_pulse_width: the data's edge before the pulse.
+    pub data_rise: bool,
+    pub i: usize,
+    pub j: usize,
+}
+
+impl Entry {
+    pub fn id(&self) -> String {
+        format!("{}.{}.{}.{}", self.kind.name(), if self.data_rise { "rise" } else { "fall" }, self.i, self.j)
+    }
+}
+
+/// One transient: a search at one offset (s, h or w, in seconds).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Probe {
+    pub entry: Entry,
+    pub tag: Tag,
+    pub offset: f64,
+    /// The enable's table slew (s, 20-80 % of the kit's thresholds).
+    pub slew_en: f64,
+    /// The data's table slew; None for min_pulse_width (fast edge).
+    pub slew_data: Option<f64>,
+}
+
+impl Probe {
+    /// The record prefix: `<entry id>.<tag>`.
+    pub fn id(&self) -> String {
+        format!("{}.{}", self.entry.id(), self.tag.name())
+    }
+}
+
+/// The quantities every probe records.
+pub const PROBE_QUANTITIES: [&str; 4] = ["dq", "v_max", "v_min", "v_end"];
+
+/// Time after the data's or the pulse's last possible edge before the
+/// output is judged: several times the latch's D->Q and GATE->Q delays at
+/// the smallest load (under 0.3 ns at nominal).
+pub const JUDGE_SETTLE: f64 = 1.0e-9;
+
+/// The bracket [lo, hi] a search starts from, from the two ramps (0-100 %)
+/// alone, so that lo fails and hi passes by construction of the waveform
+/// (round 0 simulates both and checks it):
+/// - setup: at lo the data's ramp starts LATCH_SETTLE after the enable's
+///   has ended (the latch is closed: the old value stays); at hi the
+///   data's ramp ends JUDGE_SETTLE before the enable's starts;
+/// - hold: at lo the data's ramp ends JUDGE_SETTLE before the enable's
+///   starts (the output follows: the captured value is lost); at hi it
+///   starts LATCH_SETTLE after the enable's has ended;
+/// - min_pulse_width: lo = 0 (the pulse just touches the threshold), hi =
+///   the full ramp plus JUDGE_SETTLE of full swing.
+pub fn bracket(kind: Kind, slew_en: f64, slew_data: Option<f64>, c: &Conditions) -> (f64, f64) {
+    let tr_g = ramp_time(slew_en, c);
+    let tr_d = slew_data.map_or(LATCH_FAST_EDGE, |s| ramp_time(s, c));
+    let half = 0.5 * (tr_g + tr_d);
+    match kind {
+        Kind::Setup => (-(half + LATCH_SETTLE), half + JUDGE_SETTLE),
+        Kind::Hold => (-(half + JUDGE_SETTLE), half + LATCH_SETTLE),
+        Kind::MinPulseWidth => (0.0, tr_g + JUDGE_SETTLE),
+    }
+}
+
+/// Start of a ramp of length `tr` that crosses `pct` % of the swing at `t`.
+fn ramp_start(t: f64, tr: f64, rising: bool, pct: f64) -> f64 {
+    if rising {
+        t - tr * pct / 100.0
+    } else {
+        t - tr * (1.0 - pct / 100.0)
+    }
+}
+
+fn pwl(points: &[(f64, f64)]) -> String {
+    points.iter().map(|(t, v)| format!("{} {}", num(*t), num(*v))).collect::<Vec<_>>().join(" ")
+}
+
+/// A plateau shorter than this is drawn as the triangle of full height: the
+/// deck's numbers (num) cannot hold two PWL times closer than about 1e-15 s
+/// apart at these times, and ngspice warns on equal ones.
+const MIN_PLATEAU: f64 = 5e-15;
+
+/// The rendered transient of one probe.
+pub fn probe_block(cell: &CellDef, l: &Latch, p: &Probe, c: &Conditions, load: f64) -> String {
+    let v = c.vdd;
+    let (th_r, th_f) = (c.input_threshold_pct_rise, c.input_threshold_pct_fall);
+    let tr_g = ramp_time(p.slew_en, c);
+    let (lo, hi) = bracket(p.entry.kind, p.slew_en, p.slew_data, c);
+    let rise = p.entry.data_rise;
+    let (old, new) = if rise { (0.0, v) } else { (v, 0.0) };
+    let th_d = if rise { th_r } else { th_f };
+    let edge_word = if rise { "rise" } else { "fall" };
+    let (en_pwl, data_pwl, t_chk, sequence, criterion) = match p.entry.kind {
+        Kind::Setup | Kind::Hold => {
+            let tr_d = ramp_time(p.slew_data.expect("setup and hold have a data slew"), c);
+            // t_g is placed so that the data's earliest ramp (the bracket's
+            // end that puts it first) starts LATCH_SETTLE after time 0.
+            let first = if p.entry.kind == Kind::Setup { hi } else { -lo };
+            let last = if p.entry.kind == Kind::Setup { -lo } else { hi };
+            let t_g = LATCH_SETTLE + first + tr_d;
+            let t_d = if p.entry.kind == Kind::Setup { t_g - p.offset } else { t_g + p.offset };
+            let gs = ramp_start(t_g, tr_g, false, th_f);
+            let ds = ramp_start(t_d, tr_d, rise, th_d);
+            let t_chk = t_g + last + tr_d + JUDGE_SETTLE;
+            let t_open = t_chk + LATCH_FAST_EDGE;
+            let en = pwl(&[(0.0, v), (gs, v), (gs + tr_g, 0.0), (t_open, 0.0), (t_open + LATCH_FAST_EDGE, v)]);
+            let d = pwl(&[(0.0, old), (ds, old), (ds + tr_d, new)]);
+            let seq = format!(
+                "The enable starts high with the data at {} (the operating point holds it), the data's 50 % point is at {}, the enable's falling 50 % point at {}; the output is judged at {}, then the enable opens again at {}.",
+                num(old),
+                num(t_d),
+                num(t_g),
+                num(t_chk),
+                num(t_open)
+            );
+            let crit = if p.entry.kind == Kind::Setup {
+                "setup passes when the output ends within violation_delay_degrade_pct of VDD of the new value and its delay from the data (dq) is at most (1 + violation_delay_degrade_pct/100) times dq at the bracket's large end".to_string()
+            } else {
+                "hold passes when the output's excursion from the captured (old) value stays below violation_delay_degrade_pct of VDD up to the judging time".to_string()
+            };
+            (en, d, t_chk, seq, crit)
+        }
+        Kind::MinPulseWidth => {
+            let t_close = 0.1e-9;
+            let t_dc = t_close + LATCH_FAST_EDGE + LATCH_SETTLE;
+            let ps = t_dc + LATCH_FAST_EDGE + LATCH_SETTLE;
+            let w = p.offset;
+            // Full swing when the plateau exists, else a triangle of the
+            // same slopes: its 50 %-to-50 % width is tr_g (2 Vp - thr - thf) / VDD.
+            let full = tr_g * (2.0 - (th_r + th_f) / 100.0);
+            let mut pts = vec![(0.0, v), (t_close, v), (t_close + LATCH_FAST_EDGE, 0.0), (ps, 0.0)];
+            if w - full >= MIN_PLATEAU {
+                let fs = ps + tr_g + (w - full);
+                pts.extend([(ps + tr_g, v), (fs, v), (fs + tr_g, 0.0)]);
+            } else {
+                let vp = (0.5 * (th_r + th_f) / 100.0 * v + w * v / (2.0 * tr_g)).min(v);
+                let tp = tr_g * vp / v;
+                pts.extend([(ps + tp, vp), (ps + 2.0 * tp, 0.0)]);
+            }
+            // The pulse ends by ps + 2 tr_g + w - full <= ps + 2 tr_g + hi.
+            let t_chk = ps + tr_g + hi + tr_g + JUDGE_SETTLE;
+            let t_open = t_chk + LATCH_FAST_EDGE;
+            pts.extend([(t_open, 0.0), (t_open + LATCH_FAST_EDGE, v)]);
+            let d = pwl(&[(0.0, old), (t_dc, old), (t_dc + LATCH_FAST_EDGE, new)]);
+            let seq = format!(
+                "The enable starts high with the data at {} (the operating point holds it), closes at {}, the data moves to {} at {} with both edges fast, and the enable pulses high from {} with a width of {} s between its 50 % points; the output is judged at {}, then the enable opens again at {}.",
+                num(old),
+                num(t_close),
+                num(new),
+                num(t_dc),
+                num(ps),
+                num(w),
+                num(t_chk),
+                num(t_open)
+            );
+            let crit = "min_pulse_width passes when the output ends within violation_delay_degrade_pct of VDD of the new value".to_string();
+            (pwl(&pts), d, t_chk, seq, crit)
+        }
+    };
+    let t_open = t_chk + LATCH_FAST_EDGE;
+    let tstop = t_open + LATCH_FAST_EDGE + JUDGE_SETTLE;
+    let pct = |p: f64| num(v * p / 100.0);
+    let slews = match p.slew_data {
+        Some(sd) => num(sd),
+        None => format!("fast ({} s ramp)", num(LATCH_FAST_EDGE)),
+    };
+    let vars: Vec<(&str, String)> = vec![
+        ("KIND", p.entry.kind.timing_type().to_string()),
+        ("DATA", l.data_in.to_string()),
+        ("EDGE", edge_word.to_string()),
+        ("ENABLE", l.enable.to_string()),
+        ("I", p.entry.i.to_string()),
+        ("J", p.entry.j.to_string()),
+        ("TAG", p.tag.name().to_string()),
+        ("OFFSET", num(p.offset)),
+        ("SLEW_EN", num(p.slew_en)),
+        ("SLEW_DATA", slews),
+        ("LOAD", num(load)),
+        ("SEQUENCE", sequence),
+        ("CRITERION", criterion),
+        ("EN_LC", l.enable.to_lowercase()),
+        ("DATA_LC", l.data_in.to_lowercase()),
+        ("EN_PWL", en_pwl),
+        ("DATA_PWL", data_pwl),
+        ("TSTEP", num(1e-12)),
+        ("TSTOP", num(tstop)),
+        ("TMAX", num(PROBE_TMAX)),
+        ("VIN_TH", pct(th_d)),
+        ("DATA_EDGE", edge_word.to_string()),
+        ("OUTPUT", cell.output.to_lowercase()),
+        ("VOUT_TH", pct(if rise { c.output_threshold_pct_rise } else { c.output_threshold_pct_fall })),
+        ("OUT_EDGE", edge_word.to_string()),
+        ("T_CHK", num(t_chk)),
+        ("ID", p.id()),
+    ];
+    fill(LATCH_CONSTRAINT_POINT, &vars)
+}
+
+/// The largest time step of a probe: the searches resolve 0.5 ps, and the
+/// sources' corners are breakpoints; between them 5 ps keeps the output's
+/// waveform smooth at the smallest load.
+pub const PROBE_TMAX: f64 = 5e-12;
+
+/// A latch's constraint deck: the cell deck (decks/cell.sp) with the data
+/// and enable on PWL sources, no leakage and the probes as its transients.
+pub fn constraint_deck(models: &super::Models, cell: &CellDef, netlist: &super::Netlist, point: &crate::point::Coded, cond: &Conditions, probes: &[Probe], load: f64, title: &str) -> String {
+    let l = cell.latch.as_ref().expect("constraint decks are a latch's");
+    let phys = point.to_physical();
+    let scaled = netlist.scaled(&phys);
+    let dut_ports: Vec<String> = cell
+        .ports
+        .iter()
+        .map(|p| match *p {
+            "VPWR" => "vdd".to_string(),
+            "VPB" => "vpb".to_string(),
+            "VGND" | "VNB" => "0".to_string(),
+            other => other.to_lowercase(),
+        })
+        .collect();
+    let sources: Vec<String> = cell.inputs.iter().map(|p| format!("v{} {} 0 pwl(0 0 1e-9 0)", p.to_lowercase(), p.to_lowercase())).collect();
+    let mut body = format!("* ---- timing constraints of {} against {} (sim::constraint), one transient per probe\n", l.data_in, l.enable);
+    for p in probes {
+        body.push_str(&probe_block(cell, l, p, cond, load));
+    }
+    fill(
+        super::template::CELL,
+        &[
+            ("TITLE", title.to_string()),
+            ("MODELS", models.deck_lines()),
+            ("TEMP", format!("{}", cond.temp_c)),
+            ("NETLIST", scaled.text()),
+            ("VDD", num(cond.vdd)),
+            ("DUT_PORTS", dut_ports.join(" ")),
+            ("CELL", cell.name.to_string()),
+            ("INPUT_SOURCES", sources.join("\n")),
+            ("OUTPUT", cell.output.to_lowercase()),
+            ("DELVTO", super::vth::delvto_block(netlist, &phys)),
+            ("LEAKAGE", "* leakage: none in a timing-constraint deck\n".to_string()),
+            ("ARCS", body),
+            ("HOLDS", String::new()),
+        ],
+    )
+}
