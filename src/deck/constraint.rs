@@ -325,3 +325,110 @@ pub fn constraint_deck(models: &super::Models, cell: &CellDef, netlist: &super::
         ],
     )
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn cond() -> Conditions {
+        crate::sim::characterise::kit_conditions(&crate::deck::Kit::locate("sky130A").expect("sky130A under $PDK_ROOT")).unwrap()
+    }
+
+    /// The PWL points of source `name` in a rendered probe.
+    fn pwl_of(text: &str, name: &str) -> Vec<(f64, f64)> {
+        let at = text.find(&format!("alter @v{name}[pwl] = [ ")).unwrap();
+        let rest = &text[at..];
+        let body = &rest[rest.find("= [").unwrap() + 3..];
+        let body = &body[..body.find(']').unwrap()];
+        let v: Vec<f64> = body.split_whitespace().map(|x| x.parse().unwrap()).collect();
+        v.chunks(2).map(|c| (c[0], c[1])).collect()
+    }
+
+    /// The times at which a PWL waveform crosses `level` (linear pieces).
+    fn crossings(w: &[(f64, f64)], level: f64) -> Vec<f64> {
+        w.windows(2)
+            .filter_map(|p| {
+                let ((t0, v0), (t1, v1)) = (p[0], p[1]);
+                ((v0 - level) * (v1 - level) < 0.0).then(|| t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+            })
+            .collect()
+    }
+
+    fn latch() -> (&'static CellDef, &'static Latch) {
+        let c = crate::cells::find("dlxtp_1").unwrap();
+        (c, c.latch.as_ref().unwrap())
+    }
+
+    /// Setup and hold offsets are where the waveforms put them: s = t_g -
+    /// t_d and h = t_d - t_g between the 50 % points, the data moving in
+    /// the edge's direction, at every end of the brackets and within; the
+    /// data's ramp starts after time 0 and the enable's reopening comes
+    /// after the judging time.
+    #[test]
+    fn setup_and_hold_offsets_are_the_waveforms() {
+        let c = cond();
+        let (cell, l) = latch();
+        let half = c.vdd / 2.0;
+        for kind in [Kind::Setup, Kind::Hold] {
+            for rise in [true, false] {
+                for (se, sd) in [(0.01e-9, 1.5e-9), (1.5e-9, 0.01e-9), (0.5e-9, 0.5e-9)] {
+                    let (lo, hi) = bracket(kind, se, Some(sd), &c);
+                    for off in [lo, hi, 0.5 * (lo + hi), -0.1234e-9] {
+                        let p = Probe { entry: Entry { kind, data_rise: rise, i: 0, j: 0 }, tag: Tag::Mid, offset: off, slew_en: se, slew_data: Some(sd) };
+                        let t = probe_block(cell, l, &p, &c, 0.5e-15);
+                        let (g, d) = (pwl_of(&t, "gate"), pwl_of(&t, "d"));
+                        let (tg, td) = (crossings(&g, half), crossings(&d, half));
+                        assert_eq!(td.len(), 1, "{t}");
+                        assert_eq!(tg.len(), 2, "the closing edge and the reopening: {t}");
+                        let got = if kind == Kind::Setup { tg[0] - td[0] } else { td[0] - tg[0] };
+                        assert!((got - off).abs() < 2e-15, "{kind:?} {rise} {se} {sd}: {got} vs {off}");
+                        assert_eq!(d.last().unwrap().1 > d[0].1, rise, "the data moves in the edge's direction");
+                        assert!(d[1].0 > 0.0 && g[1].0 > 0.0);
+                        let chk: f64 = t.lines().find(|x| x.starts_with("meas tran yend")).unwrap().rsplit("at=").next().unwrap().parse().unwrap();
+                        assert!(tg[1] > chk && d.last().unwrap().0 < chk, "judged before the reopening, after the data's edge");
+                    }
+                }
+            }
+        }
+    }
+
+    /// min_pulse_width: the enable's width between its 50 % points is the
+    /// offset, as a triangle below the full ramp and a trapezoid above it,
+    /// just either side of the full ramp and at the bracket's ends; the
+    /// data's edge comes while the enable is closed, before the pulse.
+    #[test]
+    fn the_pulse_width_is_the_offset() {
+        let c = cond();
+        let (cell, l) = latch();
+        let half = c.vdd / 2.0;
+        for se in [0.01e-9, 0.5e-9, 1.5e-9] {
+            let full = ramp_time(se, &c);
+            let (lo, hi) = bracket(Kind::MinPulseWidth, se, None, &c);
+            for w in [0.3 * full, full - 1e-13, full + 1e-13, full + 2e-15, hi, lo + 1e-12] {
+                let p = Probe { entry: Entry { kind: Kind::MinPulseWidth, data_rise: false, i: 0, j: 0 }, tag: Tag::Mid, offset: w, slew_en: se, slew_data: None };
+                let t = probe_block(cell, l, &p, &c, 0.5e-15);
+                let g = pwl_of(&t, "gate");
+                let x = crossings(&g, half);
+                assert_eq!(x.len(), 4, "close, pulse up and down, reopen: {t}");
+                assert!((x[2] - x[1] - w).abs() < 6e-15, "{se} {w}: {}", x[2] - x[1]);
+                assert!(g.windows(2).all(|p| p[1].0 > p[0].0), "PWL times increase: {g:?}");
+                let d = crossings(&pwl_of(&t, "d"), half);
+                assert!(d.len() == 1 && d[0] > x[0] && d[0] < x[1]);
+            }
+        }
+    }
+
+    /// The deck is the same bytes for the same probes, and another offset
+    /// is another deck (the cache key).
+    #[test]
+    fn the_deck_is_deterministic() {
+        let kit = crate::deck::Kit::locate("sky130A").unwrap();
+        let (cell, _) = latch();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (setup, _, _) = crate::sim::characterise::Setup::from_kit(kit, root, vec![cell]).unwrap();
+        let p = |off: f64| vec![Probe { entry: Entry { kind: Kind::Setup, data_rise: true, i: 1, j: 2 }, tag: Tag::Mid, offset: off, slew_en: 0.5e-9, slew_data: Some(1.5e-9) }];
+        let deck = |off: f64| constraint_deck(&setup.models, cell, &setup.netlists[cell.name], &crate::point::Coded::NOMINAL, &setup.cond, &p(off), 0.5e-15, "t");
+        assert_eq!(deck(0.1e-9), deck(0.1e-9));
+        assert_ne!(deck(0.1e-9), deck(0.1e-9 + 0.5e-12));
+    }
+}
