@@ -563,6 +563,42 @@ mod tests {
         m.nominal.arcs[0].fall_vpb_energy = None;
         assert!(vpb_report(std::slice::from_ref(&m)).contains("not recorded in its nominal run"));
     }
+    /// A latch's nominal library needs its constraints: a missing file, a
+    /// garbled one, one without the cell or with it at another point is an
+    /// error naming the command that writes it; a cell that is not a latch
+    /// needs none; the constraints of the set's other sets are not run.
+    #[test]
+    fn nominal_constraints_are_read_or_refused_named() {
+        let d = std::env::temp_dir().join(format!("irsmith-cons-flow-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        let paths = Paths::new(&d, &d.join("out"), &d.join("cache"));
+        let latch = cells::find("dlxtp_1").unwrap();
+        let inv = cells::find("inv_4").unwrap();
+        assert_eq!(nominal_constraints(&paths, inv).unwrap(), None);
+        let e = nominal_constraints(&paths, latch).unwrap_err();
+        assert!(e.contains("constraints_nominal.json") && e.contains("irsmith characterise --set nominal --cells dlxtp_1"), "{e}");
+        write_atomic(&constraints_path(&paths, "nominal"), "[{\"cell\": 3}]").unwrap();
+        let e = nominal_constraints(&paths, latch).unwrap_err();
+        assert!(e.contains("not a constraints file") && e.contains("--cells dlxtp_1"), "{e}");
+        let mut c = crate::predict::liberty_out::tests::synthetic_constraints(latch);
+        c.cell = "other".into();
+        write_atomic(&constraints_path(&paths, "nominal"), &serde_json::to_string(&vec![c.clone()]).unwrap()).unwrap();
+        assert!(nominal_constraints(&paths, latch).unwrap_err().contains("no constraints of cell dlxtp_1 at the nominal point"));
+        c.cell = "dlxtp_1".into();
+        c.point = Coded([0.5, 0.0, -1.0, -1.0, 0.0, 0.0]);
+        write_atomic(&constraints_path(&paths, "nominal"), &serde_json::to_string(&vec![c.clone()]).unwrap()).unwrap();
+        assert!(nominal_constraints(&paths, latch).unwrap_err().contains("no constraints of cell dlxtp_1 at the nominal point"));
+        c.point = Coded::NOMINAL;
+        write_atomic(&constraints_path(&paths, "nominal"), &serde_json::to_string(&vec![c.clone()]).unwrap()).unwrap();
+        assert_eq!(nominal_constraints(&paths, latch).unwrap(), Some(c));
+        // Not a set of CONSTRAINT_SETS, or no latch among the cells: nothing
+        // runs (no kit, cache or ngspice is asked).
+        assert!(characterise_constraints(&paths, "no-such-kit", vec![latch], "train", 1, false).unwrap().is_none());
+        assert!(characterise_constraints(&paths, "no-such-kit", vec![inv], "nominal", 1, false).unwrap().is_none());
+        assert!(characterise_constraints(&paths, "no-such-kit", vec![inv, latch], "nominal", 1, false).is_err());
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
     use crate::check::accuracy::fixtures::{gate_case, models};
     use crate::check::verdicts::verdicts_path;
 

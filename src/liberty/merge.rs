@@ -201,6 +201,21 @@ fn merge_labelled(libs: &[Group], labels: &[String], name: &str) -> Result<Group
                     cells.push(it.clone());
                 }
                 _ if k == 0 => header.push(it.clone()),
+                // A user attribute a later library declares (a latch's
+                // violation_delay_degrade_pct) is declared in the merged
+                // header too, beside the first library's declarations; the
+                // same attribute declared otherwise is an error.
+                Item::Complex(n, vs) if n == "define" => {
+                    let same_attr = |h: &Item| matches!(h, Item::Complex(m, ws) if m == "define" && ws.first() == vs.first() && ws.get(1) == vs.get(1));
+                    match header.iter().find(|h| same_attr(h)) {
+                        Some(Item::Complex(_, ws)) if ws == vs => {}
+                        Some(_) => return Err(err(format!("define {} is declared differently in an earlier library", show_list(Some(vs))))),
+                        None => {
+                            let at = header.iter().rposition(|h| matches!(h, Item::Complex(m, _) if m == "define")).map_or(0, |p| p + 1);
+                            header.insert(at, it.clone());
+                        }
+                    }
+                }
                 Item::Group(g) if TEMPLATES.contains(&g.name.as_str()) => {
                     let known = header.iter().find_map(|h| match h {
                         Item::Group(h) if h.name == g.name && h.args == g.args => Some(h),
@@ -397,6 +412,24 @@ mod tests {
                 .contains("lu_table_template `del_2` is defined differently"),
             "{e}"
         );
+    }
+
+    /// A define of a later library joins the merged header once, in
+    /// either order of the libraries; one declared otherwise fails.
+    #[test]
+    fn defines_are_joined() {
+        let d = "    define(violation_delay_degrade_pct, timing, string);\n";
+        let defines = |m: &Group| m.complexes("define").map(|v| show_list(Some(v))).collect::<Vec<_>>();
+        for order in [[0, 1], [1, 0]] {
+            let libs = [parse(&lib("a", "", &["x"])), parse(&lib("b", d, &["y"]))];
+            let m = merge_libraries(&[libs[order[0]].clone(), libs[order[1]].clone()], "m").unwrap();
+            assert_eq!(defines(&m), vec!["(violation_delay_degrade_pct, timing, string)"], "{order:?}");
+            assert_eq!(parse_liberty(&m.to_string(), "m").unwrap(), m);
+        }
+        let twice = merge_libraries(&[parse(&lib("a", d, &["x"])), parse(&lib("b", d, &["y"]))], "m").unwrap();
+        assert_eq!(defines(&twice).len(), 1);
+        let e = merge_libraries(&[parse(&lib("a", d, &["x"])), parse(&lib("b", &d.replace("string", "float"), &["y"]))], "m").unwrap_err();
+        assert!(e.to_string().contains("define (violation_delay_degrade_pct, timing, float) is declared differently"), "{e}");
     }
 
     #[test]

@@ -408,7 +408,7 @@ pub fn add_constraints(lib: &mut Group, cell: &mut Group, c: &CellConstraints, h
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     #[test]
