@@ -613,6 +613,9 @@ mod tests {
             }
         };
         let c = gate_case("predict", &[], &models(), &plant, true);
+        // A latch's nominal library carries its constraints, from their file.
+        let cons: Vec<crate::sim::constraint::CellConstraints> = cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
+        write_atomic(&constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
         let x = doe::holdout_points()[3];
         let dir = c.dir.join("lib");
         let files = predict(&c.paths, "sky130A", &x, &dir).unwrap();
