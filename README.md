@@ -258,6 +258,69 @@ entry.
 - `src/check` and `sta/`: `validate` and the verdicts (check::validate,
   check::verdicts, check::entry) and the sign-off gates (below).
 
+## Latches (dlxtp_1)
+
+dlxtp_1 is described as data like the other cells, with a `[latch]` table in
+its description: Liberty's `latch ("IQ","IQ_N")` group (enable GATE,
+data_in D; Q's function is "IQ") and the two netlist nodes that hold IQ
+and IQ_N. Its switch-level function is checked where the inputs decide it
+(GATE high: Q = D); with GATE low the output is the stored state.
+
+- Arcs: D -> Q with GATE held high (combinational, positive_unate, written
+  without `when` as the kit writes it; the cell deck's arc template with
+  GATE as a side input at 1) and GATE -> Q (timing_type rising_edge,
+  non_unate; decks/latch_edge_point.sp: GATE starts high with D low, so
+  the operating point is the stored 0; GATE closes, D rises, GATE rises
+  and Q rises; GATE closes again, D falls, GATE rises and Q falls. GATE's
+  edges have the grid's ramp, D's are 10 ps and lie outside the measured
+  windows. Q's high level is read just before the second rise, so it must
+  have held through GATE's fall and D's fall).
+- Input-pin power (decks/latch_hold_point.sp), each at either stored
+  state, written with its `when`: D toggling with GATE low, the hidden
+  power (`D when !GATE&!Q`, `D when !GATE&Q`), and GATE toggling with D
+  equal to the state, the output held (`GATE when !D&!Q`, `GATE when
+  D&Q`). Every sequence starts with GATE high, so the operating point of
+  each transient is unique.
+- Leakage of the six consistent (D, GATE, Q) states (Q = D where GATE is
+  high), each with `when`: a deck of its own per design point
+  (decks/latch_leakage.sp) with one instance of the cell per state on
+  supplies of its own, the held states started by `.nodeset` on the
+  storage nodes (the pass that holds them is released before the operating
+  point is solved, so the value is the circuit's own operating point), and
+  each state's output read after it and checked: a state that flipped is
+  an error, not a value.
+- Timing constraints at the nominal point (`irsmith characterise --set
+  nominal`, out/results/constraints_nominal.json; decks/
+  latch_constraint_point.sp, src/sim/constraint.rs): setup_falling and
+  hold_falling of D against GATE on the kit cell's 3 x 3 constraint grid
+  (index_1 GATE's slew, index_2 D's slew, read from the kit's Liberty at
+  run time; rise_constraint is D rising, fall_constraint D falling) and
+  min_pulse_width of GATE high on the kit's three GATE slews. Offsets are
+  between 50 % points. Each value is a bisection in rounds: round 0
+  simulates both ends of a bracket built from the two ramps, which must
+  fail at its low end and pass at its high end (else an error naming the
+  cell, table, grid point and both ends); each later round simulates the
+  midpoint of every open search, all searches of one point in one deck; a
+  search closes at 0.5 ps, and one still open after 14 rounds is an error.
+  The value written is the least offset found to pass. With p = the kit
+  groups' violation_delay_degrade_pct (10): setup passes when Q ends within
+  p % of VDD of the new value and the D -> Q delay is at most (1 + p/100)
+  times its value at the bracket's large end; hold passes when Q's
+  excursion from the captured value stays below p % of VDD (a kept hold has
+  no delay to degrade); min_pulse_width passes when Q ends within p % of
+  VDD of the new value, the greater width over D's two edges written. The
+  kit's min_pulse_width at 0.5 and 1.5 ns is the full 0-100 % ramp of the
+  pulse (0.833 and 2.5 ns); ours lets the pulse be a triangle below VDD and
+  finds the shorter width at which the latch still takes the value.
+  The constraints are characterised at the nominal point only and are not
+  fitted (a bisection costs about 210 CPU-s a point, 145 training points
+  would be over eight hours of CPU): the nominal library carries them, a
+  variant's library does not (UNMET.md).
+- Widths: nfet_01v8 and pfet_01v8 have no model bin below W = 0.42 um at
+  L = 0.15 um, so the devices the kit draws at 0.42 um and its three
+  special_nfet_01v8 at 0.36 um are drawn at 0.47 um (SPEC.md, "The widths
+  of dlxtp_1").
+
 ## Sign-off gates (`irsmith check`)
 
 | gate | what it does |
