@@ -197,7 +197,16 @@ impl ArcSpec {
             ArcKind::Transparent | ArcKind::RisingEdge => None,
         }
     }
+    /// The arc's name: its pin and its Liberty `when`, as results, models
+    /// and written groups name it (a latch's D arc is "D": its side GATE=1
+    /// is no `when`).
     pub fn label(&self) -> String {
+        label_with_when(self.pin, &self.when())
+    }
+    /// The arc with the side vector its deck holds ("D when GATE" for the
+    /// latch's D arc), as the arc decks' comments name it: the same as
+    /// label() for a combinational arc.
+    pub fn deck_label(&self) -> String {
         label_of(self.pin, &self.sides)
     }
     pub fn id(&self) -> String {

@@ -263,11 +263,11 @@ fn arcs_block(cell: &CellDef, c: &Conditions, grid: &Grid) -> String {
     for arc in cell.arcs() {
         if arc.kind == ArcKind::RisingEdge {
             let l = cell.latch.as_ref().expect("a rising_edge arc is a latch's");
-            s.push_str(&format!("* ---- arc {} -> {} (rising_edge, {})\n", arc.label(), cell.output, arc.sense.liberty()));
+            s.push_str(&format!("* ---- arc {} -> {} (rising_edge, {})\n", arc.deck_label(), cell.output, arc.sense.liberty()));
             s.push_str(&latch_edge_block(cell, l, &arc.id(), c, grid));
             continue;
         }
-        s.push_str(&format!("* ---- arc {} -> {} ({})\n", arc.label(), cell.output, arc.sense.liberty()));
+        s.push_str(&format!("* ---- arc {} -> {} ({})\n", arc.deck_label(), cell.output, arc.sense.liberty()));
         s.push_str(&set_sides(&arc.sides, c));
         let pct = |p: f64| num(c.vdd * p / 100.0);
         for (i, slew) in grid.slews.iter().enumerate() {
@@ -282,7 +282,7 @@ fn arcs_block(cell: &CellDef, c: &Conditions, grid: &Grid) -> String {
                 };
                 let mut vars = pulse_vars(arc.pin, &e, c);
                 vars.extend([
-                    ("LABEL", arc.label()),
+                    ("LABEL", arc.deck_label()),
                     ("SENSE", arc.sense.liberty().to_string()),
                     ("ID", arc.id()),
                     ("PIN_NODE", arc.pin.to_lowercase()),
