@@ -3,25 +3,41 @@
 //!
 //! How a table is compared: each of our tables is read at its own grid
 //! points and the kit's table is looked up there (relative error per
-//! point). The kit writes one timing group per related pin and
-//! timing_sense and one internal_power group per related pin, none with a
-//! `when`, so each of our arcs (one per sensitising side vector) is
-//! compared with the kit's group of its pin and sense (kit_table), and each
-//! holding vector's input-pin power with the kit's one input-pin group of
-//! its pin (kit_input_table).
+//! point). The kit writes one timing group per related pin, timing_type
+//! and timing_sense and one internal_power group per related pin, none
+//! with a `when`, so each of our arcs (one per sensitising side vector) is
+//! compared with the kit's group of its pin, timing_type and sense
+//! (kit_table; dlxtp_1: D->Q combinational positive_unate, GATE->Q
+//! rising_edge non_unate), and each holding vector's input-pin power with
+//! the kit's one input-pin group of its pin (kit_input_table; dlxtp_1's D
+//! at either stored state against the kit's pin D). Constraint tables
+//! (setup, hold, min_pulse_width) are compared the same way, at our grid of
+//! (related pin transition, constrained pin transition), per class
+//! (CONSTRAINT_CLASSES). The kit gate compares no leakage.
 //!
 //! The verdicts, all on every run:
 //! - per cell, pooled: the median over its delay and transition tables
 //!   against the specification's 25 %, and over its output pin's power
 //!   tables against 40 % ("Proof"; CI: "25% (plain)"). The pooled delay
 //!   median may pass KIT_WIDER_POOLED_DELAY instead (SPEC.md, "A wider kit
-//!   bound for the pooled delay median") where the cell's hvt copy is within
-//!   25 % and the bound stands on this run (below). A pooled median is never
-//!   excused by UNMET.md.
+//!   bound for the pooled delay median"), or for a latch cell
+//!   KIT_WIDER_POOLED_DELAY_LATCH (the latch's arcs as a class of their
+//!   own, by the same rule), where the cell's hvt copy is within 25 % and
+//!   the bound stands on this run (below). A pooled median is never excused
+//!   by UNMET.md.
+//! - per cell, every output arc's timing_type and timing_sense, and a
+//!   latch's `when`, against the kit cell's, and every constraint group's
+//!   timing_type (arc_attribute_misses): a mismatch fails the gate, naming
+//!   the arc; it is never excused by UNMET.md.
+//! - per cell and constraint class the kit's cell has: judged as any class
+//!   where our library writes it; where it does not, NOT-BUILT on a latch
+//!   while LATCH_CONSTRAINTS_BUILT is false (reported, not failing), a MISS
+//!   otherwise.
 //! - per cell and class (KIT_CLASSES: the six output table classes, then
 //!   the input-pin power classes input_rise_power and input_fall_power, 40 %
 //!   each; a cell without a holding vector has no input-pin row, neither a
-//!   pass nor a zero): the median over that class's tables against the
+//!   pass nor a zero; then the constraint classes the kit's cell has, 25 %
+//!   each): the median over that class's tables against the
 //!   specification's figure. A class may pass its wider bound (KIT_WIDER,
 //!   one figure per class, at most twice the specification's, each with its
 //!   measured reason in SPEC.md) where the cell's hvt copy brings that class
@@ -36,7 +52,8 @@
 //! from the cache once made). A wider bound stands only while it is no more
 //! than the specification's figure plus the least shift (our median minus
 //! the hvt copy's) of its class, or of the pooled median, over every cell
-//! of the run; no cell, or an undecided shift, and it does not stand.
+//! of the run (the latch's pooled bound: over every latch cell of the run);
+//! no cell, or an undecided shift, and it does not stand.
 //!
 //! The report also gives each arc's and holding vector's own median, and the
 //! input-pin power convention study (convention_study: which of four
@@ -49,6 +66,7 @@ use crate::cells::{self, CellDef};
 use crate::deck::netlist::{PFET, PFET_HVT};
 use crate::deck::{Kit, Netlist};
 use crate::flow::{read_models, write_atomic, Paths};
+use crate::liberty::constraint::{cell_constraints, Constraint};
 use crate::liberty::{self, Cell};
 use crate::predict::liberty_out;
 use crate::sim::cache::Cache;
@@ -135,6 +153,9 @@ pub enum ClassVerdict {
     /// Missed, and UNMET.md lists it with this median.
     MissListed,
     Miss,
+    /// A constraint class the kit's latch cell has and our library does not
+    /// write yet (LATCH_CONSTRAINTS_BUILT false): reported, not judged.
+    NotBuilt,
 }
 
 impl ClassVerdict {
@@ -144,9 +165,11 @@ impl ClassVerdict {
             ClassVerdict::PassWider => "PASS-WIDER",
             ClassVerdict::MissListed => "MISS-LISTED",
             ClassVerdict::Miss => "MISS",
+            ClassVerdict::NotBuilt => "NOT-BUILT",
         }
     }
-    /// Whether the verdict lets CI pass.
+    /// Whether the verdict lets CI pass (NOT-BUILT does, until
+    /// LATCH_CONSTRAINTS_BUILT turns it into MISS).
     pub fn ok(self) -> bool {
         self != ClassVerdict::Miss
     }
@@ -216,6 +239,8 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     let unmet = std::fs::read_to_string(&unmet_path).map_err(|e| format!("cannot read {}: {e}", unmet_path.display()))?;
     let listed = parse_kit_misses(&unmet)?;
     check_wider(KIT_WIDER)?;
+    check_pooled_wider(KIT_WIDER_POOLED_DELAY)?;
+    check_pooled_wider(KIT_WIDER_POOLED_DELAY_LATCH)?;
     let models = read_models(&paths.model())?;
     let (kit_lib, kit_header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let mut defs = Vec::new();
@@ -263,9 +288,20 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
         m.least_pooled_shift.map(|l| format!("{:.2} %", 100.0 * (KIT_DELAY_MEDIAN + l))).unwrap_or_else(|| "undecided".into()),
         if pooled_wider { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
     );
+    let latch_cells: Vec<&str> = measured.iter().zip(&m.latch).filter(|(_, l)| **l).map(|((c, _, _), _)| c.as_str()).collect();
+    let _ = writeln!(
+        report,
+        "wider bound for a latch cell's pooled delay and transition median {:.0} % (the latch's arcs as a class of their own; latch cells on this run: {}): least pooled shift pfet_01v8 - hvt over the latch cells {}, so the specification's {:.0} % plus it is {}: the wider bound {}",
+        100.0 * KIT_WIDER_POOLED_DELAY_LATCH,
+        if latch_cells.is_empty() { "none".to_string() } else { latch_cells.join(", ") },
+        m.least_latch_pooled_shift.map(|l| format!("{:.2} points", 100.0 * l)).unwrap_or_else(|| "none (no latch cell measured, or a shift undecided)".into()),
+        100.0 * KIT_DELAY_MEDIAN,
+        m.least_latch_pooled_shift.map(|l| format!("{:.2} %", 100.0 * (KIT_DELAY_MEDIAN + l))).unwrap_or_else(|| "undecided".into()),
+        if m.latch_pooled_wider_stands { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
+    );
     let mut pooled_verdicts = Vec::new();
     let mut rows = Vec::new();
-    for (cell, o, h) in measured {
+    for (k, (cell, o, h)) in measured.iter().enumerate() {
         let _ = writeln!(report, "cell {cell}                     pfet_01v8   pfet_01v8_hvt   bound");
         for (class, med) in &o.classes {
             let hm = h.class(class).ok_or_else(|| format!("no hvt median for {cell} {class}"))?;
@@ -280,9 +316,37 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
         if !o.classes.iter().any(|(c, _)| INPUT_POWER_CLASSES.contains(&c.as_str())) {
             let _ = writeln!(report, "  {cell} {}: no holding vector (every input edge switches the output), so no input-pin power to compare: no row in these classes, neither a pass nor a zero", INPUT_POWER_CLASSES.join(", "));
         }
+        // The constraint classes the kit's cell has: judged where ours has
+        // them, NOT-BUILT or MISS where it has not.
+        let latch = m.latch[k];
+        let mut cons = Vec::new();
+        for c in &m.constraints[k] {
+            let hm = c.hvt.unwrap_or(f64::NAN);
+            let hvt_text = c.hvt.map(|v| format!("{:>5.1} %", 100.0 * v)).unwrap_or_else(|| "    -  ".into());
+            match c.ours {
+                Some(med) => {
+                    let v = class_verdict(&c.class, med, hm, &wider, is_listed(&listed, cell, &c.class, med));
+                    let _ = writeln!(report, "  {cell} {:<31} median {:>5.1} %   median {hvt_text}   {:.0} %                 {}", c.class, 100.0 * med, 100.0 * spec_bound(&c.class), v.word());
+                    rows.push(ClassRow { cell: cell.clone(), class: c.class.clone(), ours: med, hvt: hm, verdict: v });
+                    cons.push(med);
+                }
+                None => {
+                    let v = missing_constraint_verdict(latch, LATCH_CONSTRAINTS_BUILT);
+                    let _ = writeln!(report, "  {cell} {:<31} the kit cell has this class, our library does not write it: {}", c.class, v.word());
+                    rows.push(ClassRow { cell: cell.clone(), class: c.class.clone(), ours: f64::NAN, hvt: hm, verdict: v });
+                }
+            }
+        }
+        if !cons.is_empty() {
+            let _ = writeln!(report, "  {cell} constraint classes compared: {} of {}; median of their medians {:.1} % (reported, not judged: each class is judged on its own, and the pooled delay median stays over the delay and transition tables)", cons.len(), m.constraints[k].len(), 100.0 * median(&cons)?);
+        }
         let pp = pooled_power_ok(o.power);
-        let dv = pooled_delay_verdict(o.delay, h.delay, pooled_wider);
-        let _ = writeln!(report, "cell {cell}: delay tables median {:.1} % ({}; hvt {:.1} %), power tables median {:.1} % ({}; hvt {:.1} %)", 100.0 * o.delay, dv.word(), 100.0 * h.delay, 100.0 * o.power, if pp { "PASS" } else { "MISS" }, 100.0 * h.power);
+        let dv = m.pooled_delay_verdict(k);
+        let (w, _) = m.pooled_wider(k);
+        let _ = writeln!(report, "cell {cell}: delay tables median {:.1} % ({}; hvt {:.1} %; wider figure of its class {:.0} %), power tables median {:.1} % ({}; hvt {:.1} %)", 100.0 * o.delay, dv.word(), 100.0 * h.delay, 100.0 * w, 100.0 * o.power, if pp { "PASS" } else { "MISS" }, 100.0 * h.power);
+        for a in &m.attribute_misses[k] {
+            let _ = writeln!(report, "  MISS {a}");
+        }
         pooled_verdicts.push((cell.clone(), dv, pp));
     }
     for l in &listed {
@@ -325,7 +389,9 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     if !pooled_misses.is_empty() {
         let _ = writeln!(report, "cells whose pooled median misses the specification's figure (a pooled median is not excused by UNMET.md): {}", pooled_misses.join(", "));
     }
-    Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled_verdicts, &rows), report })
+    let attribute_misses: Vec<String> = m.attribute_misses.iter().flatten().cloned().collect();
+    let _ = writeln!(report, "timing_type, timing_sense and (latch) `when` of every arc against the kit cell's: {}", if attribute_misses.is_empty() { "every arc matches".to_string() } else { format!("{} misses (not excused by UNMET.md): {}", attribute_misses.len(), attribute_misses.join("; ")) });
+    Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled_verdicts, &rows, &attribute_misses), report })
 }
 
 /// What measure_against_kit finds: the kit gate and the compass both judge
@@ -342,6 +408,42 @@ pub struct KitMeasurement {
     /// Whether KIT_WIDER_POOLED_DELAY stands on these shifts
     /// (pooled_wider_stands).
     pub pooled_wider_stands: bool,
+    /// Per cell of `cells`: whether it is a latch (its pooled delay median
+    /// is judged by the latch class's wider bound).
+    pub latch: Vec<bool>,
+    /// The least pooled delay shift over the latch cells; None with no
+    /// latch cell or a NaN shift.
+    pub least_latch_pooled_shift: Option<f64>,
+    /// Whether KIT_WIDER_POOLED_DELAY_LATCH stands on the latch cells'
+    /// shifts.
+    pub latch_pooled_wider_stands: bool,
+    /// Per cell of `cells`: where its written arcs differ from the kit
+    /// cell's in timing_type, timing_sense or `when`
+    /// (arc_attribute_misses).
+    pub attribute_misses: Vec<Vec<String>>,
+    /// Per cell of `cells`: the kit cell's constraint classes with our
+    /// medians and the hvt copy's (constraint_medians).
+    pub constraints: Vec<Vec<ConstraintMedian>>,
+}
+
+impl KitMeasurement {
+    /// The pooled delay verdict of cell `k` of `cells`, by the wider bound
+    /// of its class: the latch bound for a latch, else
+    /// KIT_WIDER_POOLED_DELAY.
+    pub fn pooled_delay_verdict(&self, k: usize) -> ClassVerdict {
+        let (_, o, h) = &self.cells[k];
+        let (w, stands) = self.pooled_wider(k);
+        pooled_delay_verdict_with(o.delay, h.delay, w, stands)
+    }
+
+    /// The wider pooled figure of cell `k`'s class and whether it stands.
+    pub fn pooled_wider(&self, k: usize) -> (f64, bool) {
+        if self.latch[k] {
+            (KIT_WIDER_POOLED_DELAY_LATCH, self.latch_pooled_wider_stands)
+        } else {
+            (KIT_WIDER_POOLED_DELAY, self.pooled_wider_stands)
+        }
+    }
 }
 
 /// Every modelled cell's medians against the kit at the nominal point, for
@@ -353,15 +455,88 @@ pub struct KitMeasurement {
 pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::model::CellModel], defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, dir: &std::path::Path, jobs: usize) -> Result<KitMeasurement, String> {
     let (hvt, note) = hvt_nominal(paths, kit, defs, jobs)?;
     let mut measured = Vec::new();
+    let (mut attribute_misses, mut constraints) = (Vec::new(), Vec::new());
+    // The constraint groups of a Liberty file written here, read back.
+    let written_constraints = |p: std::path::PathBuf, cell: &str| -> Result<Vec<Constraint>, String> {
+        let (g, h) = liberty::read_library(&p).map_err(|e| e.to_string())?;
+        cell_constraints(&g, &h, cell).map_err(|e| e.to_string())
+    };
     for (m, def) in models.iter().zip(defs) {
         let ours = written_cell(m, &crate::point::Coded::NOMINAL, kit_header, dir, &[])?;
         let theirs = liberty::read_cell(kit_lib, kit_header, def.kit_name).map_err(|e| e.to_string())?;
         let r = hvt.iter().find(|r| r.cell == m.cell).ok_or_else(|| format!("no hvt run of cell {}", m.cell))?;
-        let hvt_cell = written_result(def, r, kit_header, &dir.join("hvt"))?;
+        let hvt_dir = dir.join("hvt");
+        let hvt_cell = written_result(def, r, kit_header, &hvt_dir)?;
+        let kit_c = cell_constraints(kit_lib, kit_header, def.kit_name).map_err(|e| e.to_string())?;
+        let ours_c = written_constraints(dir.join(format!("{}.lib", def.name)), def.name)?;
+        let hvt_c = written_constraints(hvt_dir.join(format!("{}.lib", def.name)), def.name)?;
+        attribute_misses.push(arc_attribute_misses(def, &ours, &theirs, &ours_c, &kit_c)?);
+        constraints.push(constraint_medians(&ours_c, &hvt_c, &kit_c).map_err(|e| format!("cell {}: {e}", def.name))?);
         measured.push((m.cell.clone(), kit_medians(def, &ours, &theirs, &[])?, kit_medians(def, &hvt_cell, &theirs, &[])?));
     }
+    let latch: Vec<bool> = defs.iter().map(|d| d.latch.is_some()).collect();
     let pooled_shifts: Vec<f64> = measured.iter().map(|(_, o, h)| o.delay - h.delay).collect();
-    Ok(KitMeasurement { cells: measured, hvt_note: note, least_pooled_shift: least(&pooled_shifts), pooled_wider_stands: pooled_wider_stands(KIT_WIDER_POOLED_DELAY, &pooled_shifts) })
+    let b = pooled_bounds(&pooled_shifts, &latch);
+    Ok(KitMeasurement {
+        cells: measured,
+        hvt_note: note,
+        least_pooled_shift: b.least,
+        pooled_wider_stands: b.stands,
+        latch,
+        least_latch_pooled_shift: b.least_latch,
+        latch_pooled_wider_stands: b.latch_stands,
+        attribute_misses,
+        constraints,
+    })
+}
+
+/// The two pooled wider bounds on one run (pooled_bounds).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PooledBounds {
+    /// The least pooled shift over every cell, and whether
+    /// KIT_WIDER_POOLED_DELAY stands on it.
+    pub least: Option<f64>,
+    pub stands: bool,
+    /// The least over the latch cells, and whether
+    /// KIT_WIDER_POOLED_DELAY_LATCH stands on it.
+    pub least_latch: Option<f64>,
+    pub latch_stands: bool,
+}
+
+/// The pooled bounds from each cell's pooled shift (ours minus the hvt
+/// copy's) and whether it is a latch. The combinational cells' bound keeps
+/// its least over every cell of the run, latches included, so that adding
+/// a class never widens another's; the latch bound's least is over the
+/// latch cells alone.
+pub fn pooled_bounds(shifts: &[f64], latch: &[bool]) -> PooledBounds {
+    let latch_shifts: Vec<f64> = shifts.iter().zip(latch).filter(|(_, l)| **l).map(|(s, _)| *s).collect();
+    let least_latch = least(&latch_shifts);
+    PooledBounds { least: least(shifts), stands: pooled_wider_stands(KIT_WIDER_POOLED_DELAY, shifts), least_latch, latch_stands: wider_stands(KIT_WIDER_POOLED_DELAY_LATCH, KIT_DELAY_MEDIAN, least_latch) }
+}
+
+/// The wider bound of a latch cell's pooled median over its delay and
+/// transition tables: the latch's arcs (GATE->Q, timing_type rising_edge;
+/// D->Q, the transparent path through the latch's storage loop) are a class
+/// of arcs of their own, told from the combinational cells' by the cell's
+/// latch group, not by their error. The rule is KIT_WIDER_POOLED_DELAY's:
+/// the specification's 25 % plus the least pooled shift (ours minus the hvt
+/// copy's) over every latch cell of the run, rounded down to a whole
+/// percent; it applies to a latch cell only where its hvt copy's pooled
+/// median is within 25 % on the same run, and stands only while 25 % plus
+/// that run's least latch shift is at least this figure. Measured at run
+/// time; the figure's own measurement is given where the bound is
+/// documented (the specification's CI paragraph: a measured reason, one
+/// figure for a class of arcs, at most twice the figure).
+pub const KIT_WIDER_POOLED_DELAY_LATCH: f64 = 0.35;
+
+/// A pooled wider bound must be above the specification's 25 % and at most
+/// twice it.
+pub fn check_pooled_wider(w: f64) -> Result<(), String> {
+    if w.is_finite() && w > KIT_DELAY_MEDIAN && w <= 2.0 * KIT_DELAY_MEDIAN {
+        Ok(())
+    } else {
+        Err(format!("wider pooled kit bound {w} is not above the specification's {KIT_DELAY_MEDIAN} and at most twice it"))
+    }
 }
 
 /// Whether the pooled delay median's wider bound `w` stands on a run whose
@@ -377,9 +552,15 @@ pub fn pooled_wider_stands(w: f64, shifts: &[f64]) -> bool {
 /// wider bound standing on the run passes wider; else a miss (a pooled
 /// median is never excused by UNMET.md). NaN is never within a bound.
 pub fn pooled_delay_verdict(ours: f64, hvt: f64, wider_stands: bool) -> ClassVerdict {
+    pooled_delay_verdict_with(ours, hvt, KIT_WIDER_POOLED_DELAY, wider_stands)
+}
+
+/// pooled_delay_verdict with the wider figure `w` of the cell's class
+/// (KIT_WIDER_POOLED_DELAY, or KIT_WIDER_POOLED_DELAY_LATCH for a latch).
+pub fn pooled_delay_verdict_with(ours: f64, hvt: f64, w: f64, wider_stands: bool) -> ClassVerdict {
     if ours <= KIT_DELAY_MEDIAN {
         ClassVerdict::Pass
-    } else if wider_stands && ours <= KIT_WIDER_POOLED_DELAY && hvt <= KIT_DELAY_MEDIAN {
+    } else if wider_stands && ours <= w && hvt <= KIT_DELAY_MEDIAN {
         ClassVerdict::PassWider
     } else {
         ClassVerdict::Miss
@@ -393,9 +574,11 @@ pub fn pooled_pass(v: &[(String, ClassVerdict, bool)]) -> bool {
 }
 
 /// The gate: every cell's pooled verdicts ok (pooled_pass), at least one
-/// class compared, and no class verdict a plain MISS.
-pub fn kit_pass(pooled: &[(String, ClassVerdict, bool)], rows: &[ClassRow]) -> bool {
-    pooled_pass(pooled) && !rows.is_empty() && rows.iter().all(|r| r.verdict.ok())
+/// class compared, no class verdict a plain MISS, and no arc whose
+/// timing_type, timing_sense or `when` differs from the kit's
+/// (`attribute_misses`, arc_attribute_misses; not excused by UNMET.md).
+pub fn kit_pass(pooled: &[(String, ClassVerdict, bool)], rows: &[ClassRow], attribute_misses: &[String]) -> bool {
+    pooled_pass(pooled) && !rows.is_empty() && rows.iter().all(|r| r.verdict.ok()) && attribute_misses.is_empty()
 }
 
 /// Characterise the hvt copies of `defs` at the nominal point. Returns the
@@ -432,10 +615,18 @@ pub fn pooled_power_ok(power_median: f64) -> bool {
 }
 
 
+/// A timing group's timing_type, Liberty's default (combinational) where
+/// the group writes none.
+pub fn timing_type_of(g: &liberty::Timing) -> &str {
+    g.timing_type.as_deref().unwrap_or("combinational")
+}
+
 /// The kit's table of class `class` for our arc `label`. The kit writes
-/// one timing group per related pin and sense and one internal_power group
-/// per related pin, none with a `when`: a timing table is the kit's group
-/// of the same pin and timing_sense, a power table its group of the same
+/// one timing group per related pin, timing_type and sense and one
+/// internal_power group per related pin, none with a `when`: a timing table
+/// is the kit's group of the same pin, timing_type (dlxtp_1: D->Q
+/// combinational, GATE->Q rising_edge) and timing_sense, a power table its
+/// group of the same
 /// pin (or of the same pin and `when`, where the kit has one). Every one of
 /// our arcs of a pin is compared with it; none or several candidates is an
 /// error.
@@ -449,9 +640,10 @@ pub fn kit_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) 
             .map_err(|(with_when, plain)| format!("kit cell {}: {with_when} internal_power groups of {pin} with when {when:?} and {plain} without, not one", theirs.name))?;
         if class == "rise_power" { g.rise_power.as_ref() } else { g.fall_power.as_ref() }
     } else {
-        let groups: Vec<_> = out.timing.iter().filter(|g| g.related_pin == pin && g.timing_sense.as_deref() == Some(spec.sense.liberty())).collect();
+        let tt = spec.kind.timing_type();
+        let groups: Vec<_> = out.timing.iter().filter(|g| g.related_pin == pin && timing_type_of(g) == tt && g.timing_sense.as_deref() == Some(spec.sense.liberty())).collect();
         let [g] = groups.as_slice() else {
-            return Err(format!("kit cell {}: {} timing groups of {pin} with timing_sense {}, not one", theirs.name, groups.len(), spec.sense.liberty()));
+            return Err(format!("kit cell {}: {} timing groups of {pin} with timing_type {tt} and timing_sense {}, not one", theirs.name, groups.len(), spec.sense.liberty()));
         };
         match class {
             "cell_rise" => g.cell_rise.as_ref(),
@@ -559,7 +751,202 @@ pub const INPUT_POWER_CLASSES: [&str; 2] = ["input_rise_power", "input_fall_powe
 /// Every class the kit gate judges: the output pin's table classes, then
 /// the input-pin power classes. A wider bound or an UNMET.md row names one
 /// of these.
-pub const KIT_CLASSES: [&str; 8] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "input_rise_power", "input_fall_power"];
+pub const KIT_CLASSES: [&str; 14] = [
+    "cell_rise",
+    "cell_fall",
+    "rise_transition",
+    "fall_transition",
+    "rise_power",
+    "fall_power",
+    "input_rise_power",
+    "input_fall_power",
+    "setup_falling.rise_constraint",
+    "setup_falling.fall_constraint",
+    "hold_falling.rise_constraint",
+    "hold_falling.fall_constraint",
+    "min_pulse_width.rise_constraint",
+    "min_pulse_width.fall_constraint",
+];
+
+/// The constraint classes (the last six of KIT_CLASSES): (class, Liberty
+/// timing_type, table). A class is the table of one timing_type, as the
+/// kit writes a latch's: setup and hold of D against GATE's fall, each with
+/// a rise_constraint and a fall_constraint table, and GATE's min_pulse_width
+/// (rise_constraint: the high pulse; fall_constraint: the low one, which
+/// the kit's dlxtp_1 does not write). Judged against the specification's
+/// 25 % (timing tables; spec_bound), each on its own: they are not in the
+/// pooled delay and transition median, which stays over the same set of
+/// tables for every cell.
+pub const CONSTRAINT_CLASSES: [(&str, &str, &str); 6] = [
+    ("setup_falling.rise_constraint", "setup_falling", "rise_constraint"),
+    ("setup_falling.fall_constraint", "setup_falling", "fall_constraint"),
+    ("hold_falling.rise_constraint", "hold_falling", "rise_constraint"),
+    ("hold_falling.fall_constraint", "hold_falling", "fall_constraint"),
+    ("min_pulse_width.rise_constraint", "min_pulse_width", "rise_constraint"),
+    ("min_pulse_width.fall_constraint", "min_pulse_width", "fall_constraint"),
+];
+
+/// Whether the latch's constraint classes are characterised and written
+/// (results/constraints_<set>.json, and timing groups on pin D related_pin
+/// GATE and on GATE in the Liberty). While false, a constraint class the
+/// kit's latch cell has and our library lacks is reported NOT-BUILT, which
+/// does not fail the gate; once true, it is a MISS. A class that is built is
+/// judged either way, and a constraint group of ours that the kit has not
+/// is always a miss (arc_attribute_misses).
+pub const LATCH_CONSTRAINTS_BUILT: bool = false;
+
+/// The verdict of a constraint class the kit has and our library lacks: on
+/// a latch cell NOT-BUILT until the constraints are built (`built`), a MISS
+/// after; on any other cell a MISS.
+pub fn missing_constraint_verdict(latch: bool, built: bool) -> ClassVerdict {
+    if latch && !built {
+        ClassVerdict::NotBuilt
+    } else {
+        ClassVerdict::Miss
+    }
+}
+
+/// One constraint class of one cell, as the kit has it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintMedian {
+    pub class: String,
+    /// Our median over the class's table; None where our library lacks it.
+    pub ours: Option<f64>,
+    /// The hvt copy's; None where its Liberty lacks it.
+    pub hvt: Option<f64>,
+}
+
+/// The table `name` (rise_constraint or fall_constraint) of a constraint
+/// group; None for any other name or an absent table.
+pub fn constraint_table<'a>(c: &'a Constraint, name: &str) -> Option<&'a crate::table::Table> {
+    match name {
+        "rise_constraint" => c.rise_constraint.as_ref(),
+        "fall_constraint" => c.fall_constraint.as_ref(),
+        _ => None,
+    }
+}
+
+/// The constraint class of a kit group's table: (timing_type, table) looked
+/// up in CONSTRAINT_CLASSES; a pair not there is an error (a class the gate
+/// does not know cannot be judged).
+pub fn constraint_class(timing_type: &str, table: &str) -> Result<&'static str, String> {
+    CONSTRAINT_CLASSES
+        .iter()
+        .find(|(_, t, n)| *t == timing_type && *n == table)
+        .map(|(c, _, _)| *c)
+        .ok_or_else(|| format!("constraint {timing_type} {table} is not a class the kit gate knows ({})", CONSTRAINT_CLASSES.map(|(c, _, _)| c).join(", ")))
+}
+
+/// The one group among `groups` of the same pin, related_pin and
+/// timing_type as `k`: Ok(None) where there is none, an error where there
+/// are several.
+fn same_constraint<'a>(groups: &'a [Constraint], k: &Constraint, whose: &str) -> Result<Option<&'a Constraint>, String> {
+    let m: Vec<&Constraint> = groups.iter().filter(|g| g.pin == k.pin && g.related_pin == k.related_pin && g.timing_type == k.timing_type).collect();
+    match m.as_slice() {
+        [] => Ok(None),
+        [g] => Ok(Some(*g)),
+        _ => Err(format!("{whose}: {} {} groups on pin {} related_pin {}, not one", m.len(), k.timing_type, k.pin, k.related_pin)),
+    }
+}
+
+/// Median relative error of our constraint table `o` against the kit's `k`,
+/// read at our grid points (related pin transition, constrained pin
+/// transition) by table lookup in the kit's. The two must have the same
+/// axes: a two-variable table against a one-variable one is not compared
+/// (an error, not a pass).
+pub fn constraint_median(o: &crate::table::Table, k: &crate::table::Table) -> Result<f64, String> {
+    if o.index_1.is_empty() != k.index_1.is_empty() || o.index_2.is_empty() != k.index_2.is_empty() {
+        return Err(format!("our table has {} related and {} constrained transitions, the kit's {} and {}: not the same variables", o.index_1.len(), o.index_2.len(), k.index_1.len(), k.index_2.len()));
+    }
+    let at = |idx: &[f64], n: usize| idx.get(n).copied().unwrap_or(0.0);
+    let errs: Vec<f64> = o.iter_points().map(|(i, j, v)| rel_error(v, k.lookup(at(&o.index_1, i), at(&o.index_2, j)))).collect();
+    median(&errs)
+}
+
+/// Each constraint class of the kit's cell (`theirs`, in CONSTRAINT_CLASSES
+/// order) with our median where our library has the class (`ours`) and the
+/// hvt copy's where its has it (`hvt`). A kit table of a class the gate
+/// does not know, or several groups where one is wanted, is an error.
+pub fn constraint_medians(ours: &[Constraint], hvt: &[Constraint], theirs: &[Constraint]) -> Result<Vec<ConstraintMedian>, String> {
+    let mut out: Vec<ConstraintMedian> = Vec::new();
+    for k in theirs {
+        for name in ["rise_constraint", "fall_constraint"] {
+            let Some(kt) = constraint_table(k, name) else { continue };
+            let class = constraint_class(&k.timing_type, name)?;
+            if out.iter().any(|m| m.class == class) {
+                return Err(format!("the kit has two {class} tables"));
+            }
+            let side = |groups: &[Constraint], whose: &str| -> Result<Option<f64>, String> {
+                match same_constraint(groups, k, whose)?.and_then(|g| constraint_table(g, name)) {
+                    None => Ok(None),
+                    Some(t) => constraint_median(t, kt).map(Some).map_err(|e| format!("{whose} {class}: {e}")),
+                }
+            };
+            out.push(ConstraintMedian { class: class.to_string(), ours: side(ours, "our library")?, hvt: side(hvt, "the hvt copy")? });
+        }
+    }
+    out.sort_by_key(|m| CONSTRAINT_CLASSES.iter().position(|(c, _, _)| *c == m.class));
+    Ok(out)
+}
+
+/// Where our written cell's arcs differ from the kit cell's in timing_type,
+/// timing_sense or (for a latch) `when`, each naming the arc: every output
+/// timing group of ours needs a kit group of its related_pin with the same
+/// timing_type and then the same timing_sense, and every kit group one of
+/// ours; every constraint group of ours needs a kit group of its pin,
+/// related_pin and timing_type (one the kit has and we lack is judged per
+/// class, constraint_medians). The `when` is compared for a latch only:
+/// its arcs are written without one, as the kit's are, while a
+/// combinational cell writes one group per side vector, each compared with
+/// the kit's one group of its pin (kit_table); a latch's output
+/// internal_power `when` is compared the same way.
+pub fn arc_attribute_misses(def: &CellDef, ours: &Cell, theirs: &Cell, our_constraints: &[Constraint], kit_constraints: &[Constraint]) -> Result<Vec<String>, String> {
+    use crate::cells::label_with_when;
+    let latch = def.latch.is_some();
+    let o = ours.pin(def.output).ok_or_else(|| format!("cell {}: no pin {}", ours.name, def.output))?;
+    let k = theirs.pin(def.output).ok_or_else(|| format!("kit cell {}: no pin {}", theirs.name, def.output))?;
+    let sense = |g: &liberty::Timing| g.timing_sense.clone().unwrap_or_else(|| "no timing_sense".into());
+    let mut misses = Vec::new();
+    for g in &o.timing {
+        let arc = format!("{} arc {}", def.name, label_with_when(&g.related_pin, &g.when));
+        let same_pin: Vec<&liberty::Timing> = k.timing.iter().filter(|t| t.related_pin == g.related_pin).collect();
+        let same_type: Vec<&liberty::Timing> = same_pin.iter().copied().filter(|t| timing_type_of(t) == timing_type_of(g)).collect();
+        let same_sense: Vec<&liberty::Timing> = same_type.iter().copied().filter(|t| t.timing_sense == g.timing_sense).collect();
+        let list = |v: &[&liberty::Timing], f: &dyn Fn(&liberty::Timing) -> String| v.iter().map(|t| f(t)).collect::<Vec<_>>().join(", ");
+        if same_pin.is_empty() {
+            misses.push(format!("{arc}: the kit cell has no timing group of related_pin {}", g.related_pin));
+        } else if same_type.is_empty() {
+            misses.push(format!("{arc}: timing_type {} where the kit's groups of {} have {}", timing_type_of(g), g.related_pin, list(&same_pin, &|t| timing_type_of(t).to_string())));
+        } else if same_sense.is_empty() {
+            misses.push(format!("{arc}: timing_sense {} where the kit's {} groups of {} have {}", sense(g), timing_type_of(g), g.related_pin, list(&same_type, &sense)));
+        } else if latch && !same_sense.iter().any(|t| super::accuracy::same_when(t.when.as_deref(), g.when.as_deref())) {
+            misses.push(format!("{arc}: when {:?} where the kit's {} {} group of {} has {}", g.when.as_deref().unwrap_or("none"), timing_type_of(g), sense(g), g.related_pin, list(&same_sense, &|t| format!("{:?}", t.when.as_deref().unwrap_or("none")))));
+        }
+    }
+    for t in &k.timing {
+        if !o.timing.iter().any(|g| g.related_pin == t.related_pin && timing_type_of(g) == timing_type_of(t) && g.timing_sense == t.timing_sense) {
+            misses.push(format!("{} kit arc {} {} {}: our library has no timing group of that related_pin, timing_type and timing_sense", def.name, t.related_pin, timing_type_of(t), sense(t)));
+        }
+    }
+    if latch {
+        for g in &o.internal_power {
+            let pin = g.related_pin.as_deref().unwrap_or("-");
+            let kit_pin: Vec<&liberty::InternalPower> = k.internal_power.iter().filter(|p| p.related_pin == g.related_pin).collect();
+            if !kit_pin.is_empty() && !kit_pin.iter().any(|p| super::accuracy::same_when(p.when.as_deref(), g.when.as_deref())) {
+                misses.push(format!("{} output internal_power of {pin}: when {:?} where the kit's has {}", def.name, g.when.as_deref().unwrap_or("none"), kit_pin.iter().map(|p| format!("{:?}", p.when.as_deref().unwrap_or("none"))).collect::<Vec<_>>().join(", ")));
+            }
+        }
+    }
+    for c in our_constraints {
+        if !kit_constraints.iter().any(|t| t.pin == c.pin && t.related_pin == c.related_pin && t.timing_type == c.timing_type) {
+            misses.push(format!("{} constraint on pin {} related_pin {}: timing_type {} where the kit's constraints of that pin and related_pin are {}", def.name, c.pin, c.related_pin, c.timing_type, {
+                let v: Vec<&str> = kit_constraints.iter().filter(|t| t.pin == c.pin && t.related_pin == c.related_pin).map(|t| t.timing_type.as_str()).collect();
+                if v.is_empty() { "none".to_string() } else { v.join(", ") }
+            }));
+        }
+    }
+    Ok(misses)
+}
 
 /// The kit's input-pin power table of class `class` for our holding vector
 /// `label`. The kit writes one internal_power group per input pin, with no
@@ -951,12 +1338,33 @@ mod tests {
     #[test]
     fn one_class_of_one_cell_fails_the_gate_while_the_rest_pass() {
         // Cell "c" has no holding vector: no input-pin power rows at all.
+        // Cell "a" is a latch with every constraint class; "b" and "c" have
+        // none.
         let classes: Vec<&str> = KIT_CLASSES.to_vec();
-        let good = || -> Vec<ClassRow> { ["a", "b", "c"].iter().flat_map(|cell| classes.iter().filter(move |c| *cell != "c" || !INPUT_POWER_CLASSES.contains(c)).map(move |c| row(cell, c, 0.5 * spec_bound(c), 0.1, false))).collect() };
-        assert_eq!(good().len(), 8 + 8 + 6);
+        let is_constraint = |c: &str| CONSTRAINT_CLASSES.iter().any(|(k, _, _)| *k == c);
+        let good = || -> Vec<ClassRow> {
+            ["a", "b", "c"]
+                .iter()
+                .flat_map(|cell| classes.iter().filter(move |c| (*cell != "c" || !INPUT_POWER_CLASSES.contains(c)) && (*cell == "a" || !is_constraint(c))).map(move |c| row(cell, c, 0.5 * spec_bound(c), 0.1, false)))
+                .collect()
+        };
+        assert_eq!(good().len(), 14 + 8 + 6);
         let pooled: Vec<(String, ClassVerdict, bool)> = ["a", "b", "c"].iter().map(|c| pooled(c, 0.2, 0.3)).collect();
-        assert!(kit_pass(&pooled, &good()));
-        assert!(!kit_pass(&pooled, &[]), "no class compared is not a pass");
+        assert!(kit_pass(&pooled, &good(), &[]));
+        assert!(!kit_pass(&pooled, &[], &[]), "no class compared is not a pass");
+        // One arc whose timing_type, sense or `when` differs from the kit's
+        // fails the gate with every class and pooled median passing.
+        assert!(!kit_pass(&pooled, &good(), &["dlxtp_1 arc GATE: timing_type combinational".to_string()]));
+        // A constraint class not built: NOT-BUILT passes until the
+        // constraints are built, then it is a MISS; on a combinational
+        // cell it is a MISS at once.
+        for (latch, built, pass) in [(true, false, true), (true, true, false), (false, false, false), (false, true, false)] {
+            let mut rows = good();
+            let k = rows.iter().position(|r| r.class == "hold_falling.fall_constraint").unwrap();
+            rows[k].ours = f64::NAN;
+            rows[k].verdict = missing_constraint_verdict(latch, built);
+            assert_eq!(kit_pass(&pooled, &rows, &[]), pass, "latch {latch} built {built}");
+        }
         for k in 0..good().len() {
             let (cell, class) = (good()[k].cell.clone(), good()[k].class.clone());
             let b = spec_bound(&class);
@@ -974,13 +1382,13 @@ mod tests {
             for (ours, hvt, listed, pass) in cases {
                 let mut rows = good();
                 rows[k] = row(&cell, &class, ours, hvt, listed);
-                assert_eq!(kit_pass(&pooled, &rows), pass, "{cell} {class} at {ours} (hvt {hvt}, listed {listed})");
+                assert_eq!(kit_pass(&pooled, &rows, &[]), pass, "{cell} {class} at {ours} (hvt {hvt}, listed {listed})");
             }
         }
         // The pooled verdict still fails the gate with every class passing.
         let mut p = pooled.clone();
         p[1] = super::tests::pooled("b", 0.2501, 0.3);
-        assert!(!kit_pass(&p, &good()));
+        assert!(!kit_pass(&p, &good(), &[]));
     }
 
     #[test]
@@ -1258,7 +1666,7 @@ mod tests {
         // only), two, one without the table.
         let none = edit(&|p| p.timing.retain(|g| g.related_pin != "B1"));
         let e = err(&none, "cell_rise");
-        assert!(e.contains("0 timing groups of B1 with timing_sense negative_unate, not one"), "{e}");
+        assert!(e.contains("0 timing groups of B1 with timing_type combinational and timing_sense negative_unate, not one"), "{e}");
         let other_sense = edit(&|p| p.timing.iter_mut().filter(|g| g.related_pin == "B1").for_each(|g| g.timing_sense = Some("positive_unate".into())));
         assert!(err(&other_sense, "cell_fall").contains("0 timing groups of B1"));
         let two = edit(&|p| {
@@ -1266,7 +1674,7 @@ mod tests {
             p.timing.push(g);
         });
         let e = err(&two, "rise_transition");
-        assert!(e.contains("2 timing groups of B1 with timing_sense negative_unate, not one"), "{e}");
+        assert!(e.contains("2 timing groups of B1 with timing_type combinational and timing_sense negative_unate, not one"), "{e}");
         let no_fall = edit(&|p| p.timing.iter_mut().filter(|g| g.related_pin == "B1").for_each(|g| g.cell_fall = None));
         let e = err(&no_fall, "cell_fall");
         assert!(e.contains(&format!("the group for {label} has no cell_fall table")), "{e}");
@@ -1415,7 +1823,15 @@ mod tests {
     fn kit_classes_are_the_table_classes_then_the_input_classes() {
         let t: Vec<&str> = TABLE_CLASSES.iter().map(|(c, _)| *c).collect();
         assert_eq!(&KIT_CLASSES[..6], t.as_slice());
-        assert_eq!(&KIT_CLASSES[6..], INPUT_POWER_CLASSES.as_slice());
+        assert_eq!(&KIT_CLASSES[6..8], INPUT_POWER_CLASSES.as_slice());
+        assert_eq!(&KIT_CLASSES[8..], CONSTRAINT_CLASSES.map(|(c, _, _)| c).as_slice());
+        for (c, t, n) in CONSTRAINT_CLASSES {
+            assert_eq!(c, format!("{t}.{n}"));
+            assert_eq!(constraint_class(t, n), Ok(c));
+            assert_eq!(spec_bound(c), KIT_DELAY_MEDIAN, "{c}: a timing table");
+        }
+        assert!(constraint_class("setup_rising", "rise_constraint").unwrap_err().contains("not a class the kit gate knows"));
+        assert!(constraint_class("hold_falling", "cell_rise").is_err());
         assert!(INPUT_POWER_CLASSES.iter().all(|c| crate::check::validate::CLASSES.contains(c)), "the held-out gate's names of the same tables");
         // The kit gate reads each input-pin class's table through the
         // held-out gate's map of the same names.
@@ -1423,5 +1839,347 @@ mod tests {
         assert_eq!(input_power_table("rise_power"), None);
         check_wider(&[("input_fall_power", 0.8)]).unwrap();
         assert!(check_wider(&[("input_fall_power", 0.8001)]).is_err());
+    }
+
+    // ---- the latch: its pooled bound, its arcs' attributes, its
+    // constraints
+
+    /// The latch class's pooled figure: at most twice the specification's,
+    /// and each term of its verdict just inside and just past.
+    #[test]
+    fn latch_pooled_bound_each_term_just_inside_and_just_past() {
+        check_pooled_wider(KIT_WIDER_POOLED_DELAY).unwrap();
+        check_pooled_wider(KIT_WIDER_POOLED_DELAY_LATCH).unwrap();
+        check_pooled_wider(0.50).unwrap();
+        assert!(check_pooled_wider(0.5001).is_err(), "just past twice 25 %");
+        assert!(check_pooled_wider(0.25).is_err(), "not wider");
+        assert!(check_pooled_wider(f64::NAN).is_err());
+        let w = KIT_WIDER_POOLED_DELAY_LATCH;
+        assert_eq!(pooled_delay_verdict_with(0.2499, 0.9, w, false), ClassVerdict::Pass);
+        assert_eq!(pooled_delay_verdict_with(0.2501, 0.2499, w, false), ClassVerdict::Miss, "the bound does not stand");
+        assert_eq!(pooled_delay_verdict_with(w - 1e-4, 0.2499, w, true), ClassVerdict::PassWider);
+        assert_eq!(pooled_delay_verdict_with(w + 1e-4, 0.2499, w, true), ClassVerdict::Miss, "past the latch figure");
+        assert_eq!(pooled_delay_verdict_with(w - 1e-4, 0.2501, w, true), ClassVerdict::Miss, "hvt copy past 25 %");
+        assert_eq!(pooled_delay_verdict_with(f64::NAN, 0.1, w, true), ClassVerdict::Miss);
+        assert_eq!(pooled_delay_verdict_with(0.3, f64::NAN, w, true), ClassVerdict::Miss);
+    }
+
+    /// The latch bound stands on the least shift over the latch cells, not
+    /// the greatest, in either order; the combinational bound on the least
+    /// over every cell, latches included (a latch with the least shift takes
+    /// it down too).
+    #[test]
+    fn pooled_bounds_take_the_least_shift_of_each_class_in_either_order() {
+        let need = KIT_WIDER_POOLED_DELAY_LATCH - KIT_DELAY_MEDIAN;
+        let comb_need = KIT_WIDER_POOLED_DELAY - KIT_DELAY_MEDIAN;
+        // Two latches (shifts just above the latch need and far above) among
+        // combinational cells.
+        let a = ([0.115, comb_need + 1e-4, need + 1e-4, 0.20, need + 0.05], [false, false, true, false, true]);
+        let rev = |x: &([f64; 5], [bool; 5])| {
+            let (mut s, mut l) = *x;
+            s.reverse();
+            l.reverse();
+            (s, l)
+        };
+        for (s, l) in [a, rev(&a)] {
+            let b = pooled_bounds(&s, &l);
+            assert!(b.stands && b.latch_stands, "{s:?}");
+            assert!((b.least.unwrap() - (comb_need + 1e-4)).abs() < 1e-12);
+            assert!((b.least_latch.unwrap() - (need + 1e-4)).abs() < 1e-12);
+        }
+        // One latch just short of the need, the other well above: the latch
+        // bound falls, in either order; the combinational one is untouched.
+        let short = ([0.115, comb_need + 1e-4, need - 1e-4, 0.20, need + 0.05], [false, false, true, false, true]);
+        for (s, l) in [short, rev(&short)] {
+            let b = pooled_bounds(&s, &l);
+            assert!(b.stands && !b.latch_stands, "{s:?}");
+        }
+        // A latch whose shift is the least of the run takes the
+        // combinational bound down with it.
+        let low = ([0.115, comb_need + 1e-4, comb_need - 1e-4], [false, false, true]);
+        let b = pooled_bounds(&low.0, &low.1);
+        assert!(!b.stands && !b.latch_stands);
+        // No latch, or an undecided latch shift: no latch bound.
+        assert!(!pooled_bounds(&[0.1, 0.2], &[false, false]).latch_stands);
+        assert_eq!(pooled_bounds(&[0.1, 0.2], &[false, false]).least_latch, None);
+        assert!(!pooled_bounds(&[0.1, f64::NAN], &[false, true]).latch_stands);
+    }
+
+    fn medians_of(delay: f64) -> CellMedians {
+        CellMedians { classes: vec![], per_arc: vec![], delay, power: 0.2 }
+    }
+
+    fn measurement(cells: &[(&str, f64, f64, bool)], stands: bool, latch_stands: bool) -> KitMeasurement {
+        KitMeasurement {
+            cells: cells.iter().map(|(c, o, h, _)| (c.to_string(), medians_of(*o), medians_of(*h))).collect(),
+            hvt_note: String::new(),
+            least_pooled_shift: None,
+            pooled_wider_stands: stands,
+            latch: cells.iter().map(|c| c.3).collect(),
+            least_latch_pooled_shift: None,
+            latch_pooled_wider_stands: latch_stands,
+            attribute_misses: vec![vec![]; cells.len()],
+            constraints: vec![vec![]; cells.len()],
+        }
+    }
+
+    /// A latch cell is judged by the latch figure, a combinational cell by
+    /// KIT_WIDER_POOLED_DELAY: the same medians pass on one and miss on the
+    /// other, and each bound is applied only where it stands.
+    #[test]
+    fn each_cell_takes_its_own_class_pooled_bound() {
+        let m = measurement(&[("nand2_1", 0.30, 0.10, false), ("dlxtp_1", 0.30, 0.10, true), ("inv_4", 0.2550, 0.1, false), ("dlxtp_1", 0.2550, 0.1, true)], true, true);
+        assert_eq!(m.pooled_delay_verdict(0), ClassVerdict::Miss, "30 % is past the combinational 26 %");
+        assert_eq!(m.pooled_delay_verdict(1), ClassVerdict::PassWider);
+        assert_eq!(m.pooled_delay_verdict(2), ClassVerdict::PassWider);
+        assert_eq!(m.pooled_delay_verdict(3), ClassVerdict::PassWider);
+        let m = measurement(&[("inv_4", 0.2550, 0.1, false), ("dlxtp_1", 0.2550, 0.1, true)], true, false);
+        assert_eq!(m.pooled_delay_verdict(0), ClassVerdict::PassWider);
+        assert_eq!(m.pooled_delay_verdict(1), ClassVerdict::Miss, "the latch bound does not stand: the combinational one is not the latch's");
+        let m = measurement(&[("inv_4", 0.2550, 0.1, false), ("dlxtp_1", 0.2550, 0.1, true)], false, true);
+        assert_eq!(m.pooled_delay_verdict(0), ClassVerdict::Miss);
+        assert_eq!(m.pooled_delay_verdict(1), ClassVerdict::PassWider);
+        assert_eq!(m.pooled_wider(1), (KIT_WIDER_POOLED_DELAY_LATCH, true));
+        assert_eq!(m.pooled_wider(0), (KIT_WIDER_POOLED_DELAY, false));
+    }
+
+    fn kit_cell(def: &CellDef) -> Cell {
+        let (lib, h) = crate::liberty::typed::tests::kit();
+        crate::liberty::read_cell(lib, h, def.kit_name).unwrap()
+    }
+
+    fn kit_constraints(def: &CellDef) -> Vec<Constraint> {
+        let (lib, h) = crate::liberty::typed::tests::kit();
+        cell_constraints(lib, h, def.kit_name).unwrap()
+    }
+
+    /// Every cell's written arcs, as the writer writes them, match the kit
+    /// cell's timing_type and timing_sense (and, for the latch, `when`),
+    /// read from the kit's Liberty.
+    #[test]
+    fn every_written_cell_matches_the_kits_arc_attributes() {
+        let d = std::env::temp_dir().join(format!("irsmith-kitattr-all-{}", std::process::id()));
+        for def in cells::all() {
+            let ours = written_result(def, &synthetic_cell(def), &header(), &d.join(def.name)).unwrap();
+            let m = arc_attribute_misses(def, &ours, &kit_cell(def), &[], &kit_constraints(def)).unwrap();
+            assert!(m.is_empty(), "{}: {m:?}", def.name);
+        }
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// The latch against the kit's dlxtp_1: a swapped timing_type, a wrong
+    /// sense, a `when` the kit has not, an arc the kit has and we lack, each
+    /// alone among the arcs that match, is a miss naming the arc; a
+    /// constraint of a timing_type the kit has not is one too.
+    #[test]
+    fn latch_arc_attributes_against_the_kit_each_mismatch_named() {
+        let def = cells::find("dlxtp_1").unwrap();
+        let d = std::env::temp_dir().join(format!("irsmith-kitattr-{}", std::process::id()));
+        let ours = written_result(def, &synthetic_cell(def), &header(), &d).unwrap();
+        let kit = kit_cell(def);
+        let kc = kit_constraints(def);
+        assert!(arc_attribute_misses(def, &ours, &kit, &[], &kc).unwrap().is_empty());
+        let q = ours.pins.iter().position(|p| p.name == "Q").unwrap();
+        let edit = |f: &dyn Fn(&mut crate::liberty::cell::Pin)| -> Cell {
+            let mut c = ours.clone();
+            f(&mut c.pins[q]);
+            c
+        };
+        let misses = |c: &Cell| arc_attribute_misses(def, c, &kit, &[], &kc).unwrap();
+        let set = |pin: &'static str, f: &'static dyn Fn(&mut crate::liberty::cell::Timing)| move |p: &mut crate::liberty::cell::Pin| p.timing.iter_mut().filter(|g| g.related_pin == pin).for_each(f);
+        // The two timing_types swapped: each arc named, and each kit arc
+        // left without a counterpart.
+        let swapped = edit(&|p| {
+            set("D", &|g| g.timing_type = Some("rising_edge".into()))(p);
+            set("GATE", &|g| g.timing_type = Some("combinational".into()))(p);
+        });
+        let m = misses(&swapped);
+        assert!(m.iter().any(|x| x == "dlxtp_1 arc D: timing_type rising_edge where the kit's groups of D have combinational"), "{m:?}");
+        assert!(m.iter().any(|x| x == "dlxtp_1 arc GATE: timing_type combinational where the kit's groups of GATE have rising_edge"), "{m:?}");
+        assert!(m.iter().any(|x| x.starts_with("dlxtp_1 kit arc GATE rising_edge non_unate: our library has no")), "{m:?}");
+        assert_eq!(m.len(), 4, "{m:?}");
+        // One arc alone: GATE's timing_type, or no timing_type at all
+        // (Liberty's default, combinational).
+        let m = misses(&edit(&set("GATE", &|g| g.timing_type = None)));
+        assert_eq!(m.len(), 2, "{m:?}");
+        assert!(m[0].starts_with("dlxtp_1 arc GATE: timing_type combinational"), "{m:?}");
+        // A wrong sense on D alone.
+        let m = misses(&edit(&set("D", &|g| g.timing_sense = Some("negative_unate".into()))));
+        assert_eq!(m[0], "dlxtp_1 arc D: timing_sense negative_unate where the kit's combinational groups of D have positive_unate");
+        assert_eq!(m.len(), 2, "{m:?}");
+        let m = misses(&edit(&set("GATE", &|g| g.timing_sense = None)));
+        assert!(m[0].starts_with("dlxtp_1 arc GATE: timing_sense no timing_sense where"), "{m:?}");
+        // A `when` the kit has not, on GATE alone: the sense and type match,
+        // so it is the one miss.
+        let m = misses(&edit(&set("GATE", &|g| g.when = Some("D".into()))));
+        assert_eq!(m, vec!["dlxtp_1 arc GATE when D: when \"D\" where the kit's rising_edge non_unate group of GATE has \"none\"".to_string()]);
+        // The same on the output internal_power.
+        let m = misses(&edit(&|p| p.internal_power.iter_mut().filter(|g| g.related_pin.as_deref() == Some("D")).for_each(|g| g.when = Some("GATE".into()))));
+        assert_eq!(m, vec!["dlxtp_1 output internal_power of D: when \"GATE\" where the kit's has \"none\"".to_string()]);
+        // The GATE arc missing from ours.
+        let m = misses(&edit(&|p| p.timing.retain(|g| g.related_pin != "GATE")));
+        assert_eq!(m, vec!["dlxtp_1 kit arc GATE rising_edge non_unate: our library has no timing group of that related_pin, timing_type and timing_sense".to_string()]);
+        // A constraint of ours the kit has not (setup on GATE's rise), the
+        // others as the kit's.
+        let mut oc = kc.clone();
+        oc[0].timing_type = "setup_rising".into();
+        let m = arc_attribute_misses(def, &ours, &kit, &oc, &kc).unwrap();
+        assert_eq!(m, vec!["dlxtp_1 constraint on pin D related_pin GATE: timing_type setup_rising where the kit's constraints of that pin and related_pin are setup_falling, hold_falling".to_string()]);
+        assert!(arc_attribute_misses(def, &ours, &kit, &kc, &kc).unwrap().is_empty());
+        // A combinational cell's `when`s are its side vectors, not misses.
+        let o21 = cells::find("o21ai_1").unwrap();
+        let w = written_result(o21, &synthetic_cell(o21), &header(), &d.join("o21")).unwrap();
+        assert!(w.pin("Y").unwrap().timing.iter().all(|g| g.when.is_some()));
+        assert!(arc_attribute_misses(o21, &w, &kit_cell(o21), &[], &[]).unwrap().is_empty());
+        // No output pin on either side is an error, not a pass.
+        let mut none = ours.clone();
+        none.pins.retain(|p| p.name != "Q");
+        assert!(arc_attribute_misses(def, &none, &kit, &[], &kc).is_err());
+        assert!(arc_attribute_misses(def, &ours, &none, &[], &kc).is_err());
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// The latch's tables against the kit's dlxtp_1: the timing groups are
+    /// taken by (related_pin, timing_type, sense), the output power by
+    /// related pin, the input-pin power of D and GATE (our vectors at either
+    /// stored state) from the kit's one group of each pin; a kit GATE group
+    /// of another timing_type is not taken.
+    #[test]
+    fn latch_tables_take_the_kit_group_of_their_timing_type() {
+        let def = cells::find("dlxtp_1").unwrap();
+        let d = std::env::temp_dir().join(format!("irsmith-kitlatch-{}", std::process::id()));
+        let ours = written_result(def, &synthetic_cell(def), &header(), &d).unwrap();
+        let kit = kit_cell(def);
+        let q = kit.pin("Q").unwrap();
+        let gate = q.timing.iter().find(|g| g.related_pin == "GATE").unwrap();
+        assert_eq!(gate.timing_type.as_deref(), Some("rising_edge"));
+        assert!(std::ptr::eq(kit_table(def, &kit, "cell_fall", "GATE").unwrap(), gate.cell_fall.as_ref().unwrap()));
+        let dq = q.timing.iter().find(|g| g.related_pin == "D").unwrap();
+        assert!(std::ptr::eq(kit_table(def, &kit, "rise_transition", "D").unwrap(), dq.rise_transition.as_ref().unwrap()));
+        let holds: Vec<String> = def.holds().iter().map(|h| h.label()).collect();
+        assert!(holds.contains(&"D when !GATE&!Q".to_string()) && holds.contains(&"D when !GATE&Q".to_string()), "{holds:?}");
+        let kd = kit.pin("D").unwrap().internal_power[0].rise_power.as_ref().unwrap();
+        for h in holds.iter().filter(|h| h.starts_with("D ")) {
+            assert!(std::ptr::eq(kit_input_table(def, &kit, "input_rise_power", h).unwrap(), kd), "{h}");
+        }
+        let m = kit_medians(def, &ours, &kit, &[]).unwrap();
+        assert_eq!(m.classes.len(), 8, "{:?}", m.classes);
+        let mut other = kit.clone();
+        let qi = other.pins.iter().position(|p| p.name == "Q").unwrap();
+        other.pins[qi].timing.iter_mut().filter(|g| g.related_pin == "GATE").for_each(|g| g.timing_type = Some("falling_edge".into()));
+        let e = kit_table(def, &other, "cell_rise", "GATE").unwrap_err();
+        assert!(e.contains("0 timing groups of GATE with timing_type rising_edge and timing_sense non_unate, not one"), "{e}");
+        assert!(kit_medians(def, &ours, &other, &[]).is_err());
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// A latch's constraints, written by hand in Liberty: ours, the kit's.
+    /// `scale(table, i, j)` multiplies the kit's value at each point of
+    /// ours; `groups` picks which of our groups are written.
+    fn constraint_lib(groups: &[(&str, &str, &str, [[f64; 3]; 3], Option<[[f64; 3]; 3]>)], mpw: Option<[f64; 3]>) -> Vec<Constraint> {
+        let row = |r: &[f64; 3]| format!("\"{}, {}, {}\"", r[0], r[1], r[2]);
+        let tab = |name: &str, v: &[[f64; 3]; 3]| format!("{name} (\"vio_3_3_1\") {{ index_1(\"0.01, 0.5, 1.5\"); index_2(\"0.01, 0.5, 1.5\"); values({}, {}, {}); }}", row(&v[0]), row(&v[1]), row(&v[2]));
+        let mut d = String::new();
+        for (pin, rel, tt, rise, fall) in groups {
+            assert_eq!(*pin, "D");
+            d.push_str(&format!("timing () {{ related_pin : \"{rel}\"; timing_type : \"{tt}\"; {} {} }}\n", tab("rise_constraint", rise), fall.map(|f| tab("fall_constraint", &f)).unwrap_or_default()));
+        }
+        let g = mpw.map(|v| format!("timing () {{ related_pin : \"GATE\"; timing_type : \"min_pulse_width\"; rise_constraint (\"constraint_3_0_1\") {{ index_1(\"0.01, 0.5, 1.5\"); values({}); }} }}", row(&v))).unwrap_or_default();
+        let head = crate::liberty::typed::tests::HEADER.trim_end().strip_suffix('}').unwrap();
+        let text = format!("{head}\n  lu_table_template (\"constraint_3_0_1\") {{ variable_1 : \"related_pin_transition\"; index_1(\"1, 2, 3\"); }}\n  cell (\"l\") {{ pin (\"D\") {{ direction : \"input\"; {d} }} pin (\"GATE\") {{ direction : \"input\"; {g} }} }}\n}}\n");
+        let (lib, h) = crate::liberty::typed::parse_library(&text, "c.lib").unwrap();
+        cell_constraints(&lib, &h, "l").unwrap()
+    }
+
+    const KS: [[f64; 3]; 3] = [[0.19, 0.28, 0.31], [0.11, 0.19, 0.22], [0.05, 0.13, 0.16]];
+    const KH: [[f64; 3]; 3] = [[-0.18, -0.27, -0.30], [-0.085, -0.17, -0.20], [0.003, -0.084, -0.116]];
+
+    fn times(k: [[f64; 3]; 3], e: [[f64; 3]; 3]) -> [[f64; 3]; 3] {
+        let mut o = k;
+        for i in 0..3 {
+            for j in 0..3 {
+                o[i][j] = k[i][j] * (1.0 + e[i][j]);
+            }
+        }
+        o
+    }
+
+    /// Per constraint class the median over its table's points, neither
+    /// the least nor the greatest, in either order of the errors; a class
+    /// our library lacks is None (NOT-BUILT on a latch until the
+    /// constraints are built), and the hvt copy's median beside ours.
+    #[test]
+    fn constraint_medians_are_medians_in_either_order_and_missing_is_not_built() {
+        let kit = constraint_lib(&[("D", "GATE", "setup_falling", KS, Some(KS)), ("D", "GATE", "hold_falling", KH, Some(KH))], Some([0.18, 0.83, 2.5]));
+        // Nine unequal errors 0.01 .. 0.09 (median 0.05, least 0.01,
+        // greatest 0.09), and the same reversed.
+        let e = [[0.01, 0.02, 0.03], [0.04, 0.05, 0.06], [0.07, 0.08, 0.09]];
+        let mut r = e;
+        r.reverse();
+        for row in r.iter_mut() {
+            row.reverse();
+        }
+        for errs in [e, r] {
+            let ours = constraint_lib(&[("D", "GATE", "setup_falling", times(KS, errs), Some(times(KS, [[0.3; 3]; 3]))), ("D", "GATE", "hold_falling", times(KH, errs), None)], None);
+            let m = constraint_medians(&ours, &kit, &kit).unwrap();
+            let get = |c: &str| m.iter().find(|x| x.class == c).unwrap().clone();
+            assert_eq!(m.iter().map(|x| x.class.as_str()).collect::<Vec<_>>(), ["setup_falling.rise_constraint", "setup_falling.fall_constraint", "hold_falling.rise_constraint", "hold_falling.fall_constraint", "min_pulse_width.rise_constraint"]);
+            assert!((get("setup_falling.rise_constraint").ours.unwrap() - 0.05).abs() < 1e-9);
+            assert!((get("hold_falling.rise_constraint").ours.unwrap() - 0.05).abs() < 1e-9);
+            assert!((get("setup_falling.fall_constraint").ours.unwrap() - 0.3).abs() < 1e-9);
+            assert_eq!(get("hold_falling.fall_constraint").ours, None, "not written by ours");
+            assert_eq!(get("min_pulse_width.rise_constraint").ours, None);
+            assert_eq!(get("setup_falling.rise_constraint").hvt, Some(0.0), "the hvt copy (here the kit's own tables)");
+        }
+        // Just inside and just past the specification's 25 % on a
+        // constraint class.
+        for (err, v) in [(0.2499, ClassVerdict::Pass), (0.2501, ClassVerdict::Miss)] {
+            let ours = constraint_lib(&[("D", "GATE", "hold_falling", times(KH, [[err; 3]; 3]), Some(KH))], None);
+            let m = constraint_medians(&ours, &[], &kit).unwrap();
+            let c = m.iter().find(|x| x.class == "hold_falling.rise_constraint").unwrap();
+            assert_eq!(class_verdict(&c.class, c.ours.unwrap(), f64::NAN, &[], false), v, "{err}");
+            let f = m.iter().find(|x| x.class == "hold_falling.fall_constraint").unwrap();
+            assert_eq!(class_verdict(&f.class, f.ours.unwrap(), f64::NAN, &[], false), ClassVerdict::Pass);
+        }
+        assert_eq!(missing_constraint_verdict(true, false), ClassVerdict::NotBuilt);
+        assert!(ClassVerdict::NotBuilt.ok());
+        assert_eq!(missing_constraint_verdict(true, true), ClassVerdict::Miss);
+        assert_eq!(missing_constraint_verdict(false, false), ClassVerdict::Miss);
+        // With the kit's own dlxtp_1 as ours, every class is there and 0.
+        let def = cells::find("dlxtp_1").unwrap();
+        let kc = kit_constraints(def);
+        let m = constraint_medians(&kc, &kc, &kc).unwrap();
+        assert_eq!(m.len(), 5);
+        assert!(m.iter().all(|c| c.ours == Some(0.0)), "{m:?}");
+    }
+
+    /// Off the kit's grid: our points looked up in the kit's table; the
+    /// axes must agree; a class the gate does not know, or two groups where
+    /// one is wanted, is an error.
+    #[test]
+    fn constraint_medians_look_up_the_kit_and_refuse_what_they_cannot_compare() {
+        let kit = constraint_lib(&[("D", "GATE", "setup_falling", KS, None)], Some([0.18, 0.83, 2.5]));
+        // Ours 1-D at 0.25 ns (between the kit's first two points): the
+        // kit's value there is the linear interpolation.
+        let kt = kit[1].rise_constraint.as_ref().unwrap().clone();
+        let at = 0.5 * (0.18e-9 + 0.83e-9) - 0.5 * (0.83e-9 - 0.18e-9) * (0.01 / 0.49);
+        let ours = crate::table::Table::new(vec![0.25e-9], vec![], vec![vec![at * 1.1]]);
+        assert!((constraint_median(&ours, &kt).unwrap() - 0.1).abs() < 1e-9);
+        let two_d = crate::table::Table::new(vec![0.25e-9], vec![0.3e-9], vec![vec![at]]);
+        assert!(constraint_median(&two_d, &kt).unwrap_err().contains("not the same variables"));
+        // The kit with a class the gate does not know.
+        let unknown = constraint_lib(&[("D", "GATE", "setup_rising", KS, None)], None);
+        assert!(constraint_medians(&[], &[], &unknown).unwrap_err().contains("setup_rising rise_constraint is not a class the kit gate knows"));
+        // Two kit groups of one class; two of ours of one kit group.
+        let two = constraint_lib(&[("D", "GATE", "setup_falling", KS, None), ("D", "GATE", "setup_falling", KS, None)], None);
+        assert!(constraint_medians(&[], &[], &two).unwrap_err().contains("the kit has two setup_falling.rise_constraint tables"));
+        let e = constraint_medians(&two, &[], &kit).unwrap_err();
+        assert!(e.contains("our library: 2 setup_falling groups on pin D related_pin GATE, not one"), "{e}");
+        // Ours on another grid of the same variables is compared there.
+        let mut shifted = kit.clone();
+        let t = shifted[0].rise_constraint.as_mut().unwrap();
+        *t = crate::table::Table::new(vec![0.25e-9], vec![0.25e-9], vec![vec![kit[0].rise_constraint.as_ref().unwrap().lookup(0.25e-9, 0.25e-9) * 1.2]]);
+        let m = constraint_medians(&shifted, &[], &kit).unwrap();
+        assert!((m[0].ours.unwrap() - 0.2).abs() < 1e-9, "{m:?}");
     }
 }

@@ -10,6 +10,7 @@
 pub mod ast;
 pub mod cell;
 pub mod check;
+pub mod constraint;
 pub mod error;
 pub mod merge;
 pub mod parse;
