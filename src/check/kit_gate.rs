@@ -366,7 +366,7 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     }
     // How each of our vectors of a pin compares with the kit's single
     // group of that pin (the kit writes no `when`).
-    let _ = writeln!(report, "per arc and holding vector: median relative error of each of our tables against the kit's one group of its pin (timing: of its pin and sense), pfet_01v8 netlists");
+    let _ = writeln!(report, "per arc and holding vector: median relative error of each of our tables against the kit's one group of its pin (timing: of its pin, timing_type and sense), pfet_01v8 netlists");
     for (cell, o, _) in measured {
         for class in KIT_CLASSES {
             let v: Vec<String> = o.per_arc.iter().filter(|(c, _, _)| c == class).map(|(_, l, m)| format!("{l} {:.1} %", 100.0 * m)).collect();
@@ -1093,24 +1093,40 @@ pub fn best_convention(fits: &[ConventionFit]) -> Option<Convention> {
 
 /// The records of the plain netlists' nominal decks, run through the same
 /// plan and pool as the characterisation (cache hits where the main run
-/// left them), with the note of how many ran.
+/// left them), one set per cell (a latch's two decks merged), with the note
+/// of how many ran.
 pub fn plain_nominal_records(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], jobs: usize) -> Result<(Setup, Vec<(String, crate::sim::records::Records)>, String), String> {
     let (setup, _, _) = Setup::from_kit(kit.clone(), &paths.root, defs.to_vec())?;
     let pool = Pool { workers: jobs.max(1), run_root: paths.out.join("check").join("kit").join("runs-plain"), cache: Cache::new(&paths.cache), progress: false };
     let points = vec![NamedPoint { name: "nominal".into(), point: crate::point::Coded::NOMINAL }];
     let (results, stats) = pool.run(setup.plan(&points))?;
-    let mut out = Vec::new();
+    let mut ok = Vec::new();
     let mut errors = Vec::new();
     for (label, r) in results {
         match r {
-            Ok(recs) => out.push((label.cell.clone(), recs)),
+            Ok(recs) => ok.push((label.cell.clone(), recs)),
             Err(e) => errors.push(e.to_string()),
         }
     }
+    let out = records_per_cell(ok);
     if !errors.is_empty() {
         return Err(format!("nominal runs of the plain netlists failed:\n{}", errors.join("\n")));
     }
     Ok((setup, out, format!("{} decks, {} run by ngspice, {} from the cache, {:.1} s", stats.jobs, stats.ran, stats.cached, stats.wall_s)))
+}
+
+/// One record set per cell, in the order the cells first come: a latch's
+/// point is two decks (arcs and leakage), merged as the characterisation
+/// merges them.
+pub fn records_per_cell(decks: Vec<(String, crate::sim::records::Records)>) -> Vec<(String, crate::sim::records::Records)> {
+    let mut out: Vec<(String, crate::sim::records::Records)> = Vec::new();
+    for (cell, recs) in decks {
+        match out.iter_mut().find(|(c, _)| *c == cell) {
+            Some((_, m)) => m.extend(recs),
+            None => out.push((cell, recs)),
+        }
+    }
+    out
 }
 
 /// The study's report section: per convention the median relative error
@@ -2181,5 +2197,18 @@ mod tests {
         *t = crate::table::Table::new(vec![0.25e-9], vec![0.25e-9], vec![vec![kit[0].rise_constraint.as_ref().unwrap().lookup(0.25e-9, 0.25e-9) * 1.2]]);
         let m = constraint_medians(&shifted, &[], &kit).unwrap();
         assert!((m[0].ours.unwrap() - 0.2).abs() < 1e-9, "{m:?}");
+    }
+
+    /// A latch's two decks of one point come back as one record set; the
+    /// other cells' sets are left as they are, in the order they come.
+    #[test]
+    fn records_per_cell_merges_a_latchs_two_decks() {
+        let r = |v: &[(&str, f64)]| v.iter().map(|(k, x)| (k.to_string(), *x)).collect::<crate::sim::records::Records>();
+        let decks = vec![("dlxtp_1".to_string(), r(&[("D_1.0.0.cell_rise", 1.0)])), ("inv_4".to_string(), r(&[("A.0.0.cell_rise", 2.0)])), ("dlxtp_1".to_string(), r(&[("leak.s0", 3.0)]))];
+        let m = records_per_cell(decks);
+        assert_eq!(m.len(), 2);
+        assert_eq!(m[0].0, "dlxtp_1");
+        assert_eq!(m[0].1, r(&[("D_1.0.0.cell_rise", 1.0), ("leak.s0", 3.0)]));
+        assert_eq!(m[1], ("inv_4".to_string(), r(&[("A.0.0.cell_rise", 2.0)])));
     }
 }
