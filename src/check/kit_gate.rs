@@ -523,10 +523,11 @@ pub fn pooled_bounds(shifts: &[f64], latch: &[bool]) -> PooledBounds {
 /// copy's) over every latch cell of the run, rounded down to a whole
 /// percent; it applies to a latch cell only where its hvt copy's pooled
 /// median is within 25 % on the same run, and stands only while 25 % plus
-/// that run's least latch shift is at least this figure. Measured at run
-/// time; the figure's own measurement is given where the bound is
-/// documented (the specification's CI paragraph: a measured reason, one
-/// figure for a class of arcs, at most twice the figure).
+/// that run's least latch shift is at least this figure (the specification's
+/// CI paragraph: a measured reason, one figure for a class of arcs, at most
+/// twice the figure). The figure's measurement, `irsmith check kit` at the
+/// nominal point on 2026-12-18: dlxtp_1 28.9 % ours, 18.2 % its hvt copy,
+/// a shift of 10.63 points, so 35.63 %, rounded down to 35 %.
 pub const KIT_WIDER_POOLED_DELAY_LATCH: f64 = 0.35;
 
 /// A pooled wider bound must be above the specification's 25 % and at most
@@ -792,7 +793,10 @@ pub const CONSTRAINT_CLASSES: [(&str, &str, &str); 6] = [
 /// kit's latch cell has and our library lacks is reported NOT-BUILT, which
 /// does not fail the gate; once true, it is a MISS. A class that is built is
 /// judged either way, and a constraint group of ours that the kit has not
-/// is always a miss (arc_attribute_misses).
+/// is always a miss (arc_attribute_misses). Our constraint groups are read
+/// from the cell Liberty that measure_against_kit writes from the model's
+/// nominal prediction (written_cell), so they count as built only once that
+/// writer is given the constraint results.
 pub const LATCH_CONSTRAINTS_BUILT: bool = false;
 
 /// The verdict of a constraint class the kit has and our library lacks: on
