@@ -551,7 +551,7 @@ mod tests {
     #[test]
     fn vpb_report_names_the_greatest_magnitude_in_either_order() {
         use crate::table::Table;
-        let mut m = crate::check::accuracy::fixtures::models().remove(0);
+        let mut m = crate::check::accuracy::fixtures::models().into_iter().find(|m| m.cell == "inv_4").unwrap();
         let t = |v: [f64; 2]| Table::new(vec![1e-11, 2e-11], vec![1e-15], vec![vec![v[0]], vec![v[1]]]);
         for (rise, fall) in [([0.2e-15, -0.9e-15], [0.5e-15, 0.1e-15]), ([0.5e-15, 0.1e-15], [0.2e-15, -0.9e-15])] {
             m.nominal.arcs[0].rise_vpb_energy = Some(t(rise));
@@ -620,9 +620,11 @@ mod tests {
         let dir = c.dir.join("lib");
         let files = predict(&c.paths, "sky130A", &x, &dir).unwrap();
         let names: Vec<String> = files.iter().map(|f| f.file_name().unwrap().to_string_lossy().to_string()).collect();
-        assert_eq!(names, vec!["nand2_1.lib", "nand3_1.lib", "o21ai_1.lib", "xnor2_1.lib"], "inv_4 is left out whole");
+        let all: Vec<String> = cells::all().iter().map(|d| format!("{}.lib", d.name)).collect();
+        let want: Vec<String> = all.iter().filter(|n| *n != "inv_4.lib").cloned().collect();
+        assert_eq!(names, want, "inv_4 is left out whole");
         let files = predict(&c.paths, "sky130A", &Coded::NOMINAL, &c.dir.join("nominal")).unwrap();
-        assert_eq!(files.len(), 5, "nothing is left out at the nominal point");
+        assert_eq!(files.len(), all.len(), "nothing is left out at the nominal point");
         // Verdicts for another model.json, garbled, missing: an error at
         // every point.
         let model = std::fs::read_to_string(c.paths.model()).unwrap();

@@ -755,19 +755,22 @@ mod tests {
         let _ = std::fs::remove_dir_all(&dir);
         let paths = Paths::new(&root(), &dir.join("out"), &dir.join("cache"));
         std::fs::create_dir_all(paths.lib_dir()).unwrap();
+        // The gate reads the cells' files in name order: the first missing
+        // one stops it, then the first garbled one, then the second missing.
+        let (first, second) = (cells::all()[0], cells::all()[1]);
+        let (f1, f2) = (format!("{}.lib", first.name), format!("{}.lib", second.name));
         let e = entries_gate(&paths, &kit, 1).err().expect("the gate cannot run");
-        assert!(e.contains("inv_4.lib") && e.contains("cannot read"), "{e}");
-        let def = cells::find("inv_4").unwrap();
-        let r = distinct_result(def);
+        assert!(e.contains(&f1) && e.contains("cannot read"), "{e}");
+        let r = distinct_result(first);
         let (_, header) = liberty::read_library(&kit.liberty_tt).unwrap();
-        let text = format!("{}", crate::predict::liberty_out::cell_library("t", def, &r, &header, None, &[]));
-        std::fs::write(paths.lib_dir().join("inv_4.lib"), &text[..text.len() / 2]).unwrap();
+        let text = format!("{}", crate::predict::liberty_out::cell_library("t", first, &r, &header, None, &[]));
+        std::fs::write(paths.lib_dir().join(&f1), &text[..text.len() / 2]).unwrap();
         let e = entries_gate(&paths, &kit, 1).err().expect("the gate cannot run");
-        assert!(e.contains("inv_4.lib"), "{e}");
-        // inv_4 readable, nand2_1 missing: still no run.
-        std::fs::write(paths.lib_dir().join("inv_4.lib"), &text).unwrap();
+        assert!(e.contains(&f1), "{e}");
+        // The first readable, the second missing: still no run.
+        std::fs::write(paths.lib_dir().join(&f1), &text).unwrap();
         let e = entries_gate(&paths, &kit, 1).err().expect("the gate cannot run");
-        assert!(e.contains("nand2_1.lib"), "{e}");
+        assert!(e.contains(&f2), "{e}");
         assert!(!paths.out.join("check").join("entries").exists(), "no deck ran");
         std::fs::remove_dir_all(&dir).unwrap();
     }

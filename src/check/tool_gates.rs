@@ -173,6 +173,9 @@ mod tests {
             }
         };
         let c = gate_case("toolgates", &[], &models(), &plant, true);
+        // A latch's nominal library carries its constraints, from their file.
+        let cons: Vec<crate::sim::constraint::CellConstraints> = crate::cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
+        flow::write_atomic(&flow::constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
         let kit = Kit::locate("sky130A").unwrap();
         let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
         flow::merge(&files, liberty_out::MERGED_LIB_NAME, &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
