@@ -520,9 +520,9 @@ mod tests {
         let dir = c.dir.join("lib");
         let files = predict(&c.paths, "sky130A", &x, &dir).unwrap();
         let names: Vec<String> = files.iter().map(|f| f.file_name().unwrap().to_string_lossy().to_string()).collect();
-        assert_eq!(names, vec!["nand2_1.lib", "nand3_1.lib", "o21ai_1.lib", "xnor2_1.lib"], "inv_4 is left out whole");
+        assert_eq!(names, vec!["mux2i_1.lib", "nand2_1.lib", "nand3_1.lib", "o21ai_1.lib", "xnor2_1.lib"], "inv_4 is left out whole");
         let files = predict(&c.paths, "sky130A", &Coded::NOMINAL, &c.dir.join("nominal")).unwrap();
-        assert_eq!(files.len(), 5, "nothing is left out at the nominal point");
+        assert_eq!(files.len(), 6, "nothing is left out at the nominal point");
         // Verdicts for another model.json, garbled, missing: an error at
         // every point.
         let model = std::fs::read_to_string(c.paths.model()).unwrap();

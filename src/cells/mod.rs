@@ -430,7 +430,13 @@ mod tests {
         assert!(!o.eval(&[true, false, true]) && o.eval(&[false, false, true]) && o.eval(&[true, true, false]));
         let x = find("xnor2_1").unwrap();
         assert!(x.eval(&[false, false]) && !x.eval(&[true, false]) && x.eval(&[true, true]));
-        assert_eq!(all().iter().map(|c| c.name).collect::<Vec<_>>(), ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
+        let m = find("mux2i_1").unwrap();
+        assert_eq!((m.inputs.as_slice(), m.kit_name, m.function), (["A0", "A1", "S"].as_slice(), "sky130_fd_sc_hd__mux2i_1", "(!A0&!S) | (!A1&S)"));
+        // Y = !(S ? A1 : A0), each row of the truth table in binary order
+        // (A0 A1 S, S the least significant bit).
+        let truth: Vec<bool> = binary_vectors(3).iter().map(|v| m.eval(v)).collect();
+        assert_eq!(truth, [true, true, true, false, false, true, false, false]);
+        assert_eq!(all().iter().map(|c| c.name).collect::<Vec<_>>(), ["inv_4", "mux2i_1", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
     }
 
     #[test]
@@ -459,6 +465,54 @@ mod tests {
             ]
         );
         assert!(x.holds().is_empty(), "an XNOR output follows every input edge");
+    }
+
+    /// mux2i_1: A0 and A1 are negative on both values of the unselected
+    /// input; S is the one pin whose two arcs have opposite senses on a
+    /// three-input cell (positive with A0&!A1, negative with !A0&A1), each
+    /// with its own `when`, sdf_cond and record id.
+    #[test]
+    fn mux2i_arcs_take_both_senses_of_s() {
+        let m = find("mux2i_1").unwrap();
+        let got: Vec<(String, Sense)> = m.arcs().iter().map(|a| (a.label(), a.sense)).collect();
+        let n = Sense::Negative;
+        assert_eq!(
+            got,
+            [
+                ("A0 when !A1&!S".to_string(), n),
+                ("A0 when A1&!S".to_string(), n),
+                ("A1 when !A0&S".to_string(), n),
+                ("A1 when A0&S".to_string(), n),
+                ("S when !A0&A1".to_string(), n),
+                ("S when A0&!A1".to_string(), Sense::Positive),
+            ]
+        );
+        let (neg, pos) = (m.arc("S when !A0&A1").unwrap(), m.arc("S when A0&!A1").unwrap());
+        assert_eq!((neg.id(), neg.sdf_cond().unwrap()), ("S_01".to_string(), "A0 == 1'b0 && A1 == 1'b1".to_string()));
+        assert_eq!((pos.id(), pos.sdf_cond().unwrap()), ("S_10".to_string(), "A0 == 1'b1 && A1 == 1'b0".to_string()));
+        assert_eq!(m.arc("A1 when A0&!S"), None, "A1 does not reach Y while S is low");
+    }
+
+    /// mux2i_1's holding vectors: S toggling with A0 = A1 (Y held high with
+    /// both low, low with both high), and each data input toggling while
+    /// the other is selected, on both of the other's values.
+    #[test]
+    fn mux2i_holding_vectors() {
+        let m = find("mux2i_1").unwrap();
+        let got: Vec<(String, bool)> = m.holds().iter().map(|h| (h.label(), h.out)).collect();
+        assert_eq!(
+            got,
+            [
+                ("A0 when !A1&S".to_string(), true),
+                ("A0 when A1&S".to_string(), false),
+                ("A1 when !A0&!S".to_string(), true),
+                ("A1 when A0&!S".to_string(), false),
+                ("S when !A0&!A1".to_string(), true),
+                ("S when A0&A1".to_string(), false),
+            ]
+        );
+        assert_eq!(m.leakage_states().len(), 8);
+        assert_eq!(m.leakage_states()[1].1, "!A0&!A1&S");
     }
 
     #[test]

@@ -757,10 +757,11 @@ mod tests {
         std::fs::write(paths.lib_dir().join("inv_4.lib"), &text[..text.len() / 2]).unwrap();
         let e = entries_gate(&paths, &kit, 1).err().expect("the gate cannot run");
         assert!(e.contains("inv_4.lib"), "{e}");
-        // inv_4 readable, nand2_1 missing: still no run.
+        // inv_4 readable, the next cell by name (mux2i_1) missing: still no
+        // run.
         std::fs::write(paths.lib_dir().join("inv_4.lib"), &text).unwrap();
         let e = entries_gate(&paths, &kit, 1).err().expect("the gate cannot run");
-        assert!(e.contains("nand2_1.lib"), "{e}");
+        assert!(e.contains("mux2i_1.lib"), "{e}");
         assert!(!paths.out.join("check").join("entries").exists(), "no deck ran");
         std::fs::remove_dir_all(&dir).unwrap();
     }

@@ -81,7 +81,7 @@ mod tests {
     fn kit_lef_areas() {
         let k = crate::deck::Kit::locate(crate::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
         let text = std::fs::read_to_string(&k.lef).unwrap();
-        for (cell, w, h) in [("inv_4", 2.30, 2.72), ("nand2_1", 1.38, 2.72), ("nand3_1", 1.84, 2.72), ("o21ai_1", 1.84, 2.72), ("xnor2_1", 3.22, 2.72)] {
+        for (cell, w, h) in [("inv_4", 2.30, 2.72), ("mux2i_1", 3.68, 2.72), ("nand2_1", 1.38, 2.72), ("nand3_1", 1.84, 2.72), ("o21ai_1", 1.84, 2.72), ("xnor2_1", 3.22, 2.72)] {
             let a = lef_area(&text, &format!("sky130_fd_sc_hd__{cell}")).unwrap();
             assert!((a - w * h).abs() < 1e-9, "{cell}: {a}");
         }

@@ -384,7 +384,8 @@ mod tests {
     /// related_pin and `when`, and equal to the arc's ArcSpec.sense. The
     /// result's own sense field is garbled first: the writer must not take
     /// it from there. Named cells pin the senses down: xnor2_1 has one arc
-    /// of each sense per input, o21ai_1 only negative ones.
+    /// of each sense per input, o21ai_1 only negative ones, mux2i_1 one of
+    /// each sense on S alone.
     #[test]
     fn every_written_timing_sense_is_the_functions() {
         let h = crate::check::accuracy::fixtures::header();
@@ -418,5 +419,7 @@ mod tests {
         let o21ai = of("o21ai_1");
         assert_eq!(o21ai.len(), 5);
         assert!(o21ai.iter().all(|(_, s)| *s == "negative_unate"), "{o21ai:?}");
+        let n = "negative_unate";
+        assert_eq!(of("mux2i_1"), [("A0 when !A1&!S", n), ("A0 when A1&!S", n), ("A1 when !A0&S", n), ("A1 when A0&S", n), ("S when !A0&A1", n), ("S when A0&!A1", "positive_unate")]);
     }
 }
