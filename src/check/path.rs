@@ -1276,24 +1276,24 @@ endmodule
         std::fs::remove_dir_all(d).ok();
     }
 
-    /// The sign-off design on the five-cell scalar library: every cell is
+    /// The sign-off design on the six-cell scalar library: every cell is
     /// used, the longest path crossing o21ai_1 and xnor2_1 is deep enough
     /// and sensitizable, and OpenSTA with the side inputs held by
     /// set_case_analysis reports exactly its pins and edges. Without case
     /// analysis OpenSTA takes the slowest arc of each pin; the scalar
     /// library makes the positive xnor2_1 arcs the slower ones, so the
     /// negative xnor2_1 arc of this path is replaced and the edge check
-    /// fails. Mapped counts: inv_4 x19, nand2_1 x24, nand3_1 x5, o21ai_1 x3,
-    /// xnor2_1 x14 (recorded in tests/cases/signoff.v).
+    /// fails. Mapped counts: inv_4 x19, mux2i_1 x1, nand2_1 x24, nand3_1 x5,
+    /// o21ai_1 x3, xnor2_1 x14 (recorded in tests/cases/signoff.v).
     #[test]
-    fn signoff_design_maps_onto_all_five_cells_and_sta_needs_case_analysis() {
+    fn signoff_design_maps_onto_all_six_cells_and_sta_needs_case_analysis() {
         let _g = lock();
         let d = scratch_dir("t-signoff").unwrap();
         let lib = d.join("scalar.lib");
         std::fs::write(&lib, crate::check::sta::tests::scalar_lib()).unwrap();
         let (mapped, nl) = map_design(&lib, &root().join(PATH_DESIGN), PATH_TOP, &d.join("w")).unwrap();
         let counts = crate::check::synth::cell_counts(&nl);
-        assert_eq!(crate::check::synth::counts_text(&counts), "inv_4 x19, nand2_1 x24, nand3_1 x5, o21ai_1 x3, xnor2_1 x14");
+        assert_eq!(crate::check::synth::counts_text(&counts), "inv_4 x19, mux2i_1 x1, nand2_1 x24, nand3_1 x5, o21ai_1 x3, xnor2_1 x14");
         let p = longest_path_through(&nl, &PATH_MUST_CROSS).unwrap();
         assert!(p.hops.len() >= MIN_PATH_CELLS);
         let sp = sensitized_path(&nl, &p).unwrap();
@@ -1321,7 +1321,7 @@ endmodule
         let d = scratch_dir("t-path-miss").unwrap();
         let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).unwrap();
         for missing in PATH_MUST_CROSS {
-            let defs: Vec<&crate::cells::CellDef> = ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"].iter().filter(|c| **c != missing).map(|c| crate::cells::find(c).unwrap()).collect();
+            let defs: Vec<&crate::cells::CellDef> = ["inv_4", "mux2i_1", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"].iter().filter(|c| **c != missing).map(|c| crate::cells::find(c).unwrap()).collect();
             let lib = d.join(format!("no-{missing}.lib"));
             std::fs::write(&lib, crate::check::sta::tests::scalar_lib_of(&defs, 1.0)).unwrap();
             let e = check_timed_path(&kit, &root(), &lib, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join(format!("w-{missing}"))).unwrap_err();

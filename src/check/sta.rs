@@ -402,7 +402,7 @@ pub(crate) mod tests {
 }
 "#;
 
-    /// Scalar-table Liberty of the five cells of the cell set, written by
+    /// Scalar-table Liberty of the six cells of the cell set, written by
     /// the test in the layout the project's writer uses (one timing group
     /// per sensitising vector, each with its `when`, `sdf_cond` and sense,
     /// from cells::CellDef::arcs) and with the kit LEF footprints as areas:
@@ -419,11 +419,11 @@ pub(crate) mod tests {
     /// positive arc SCALAR_POSITIVE_EXTRA slower still, so every timing group
     /// of a pin has its own delay and a tool that takes another arc of the
     /// pin than the sensitised one shows in the path delay.
-    pub(crate) const SCALAR_DELAY: [(&str, f64); 5] = [("inv_4", 0.03), ("nand2_1", 0.05), ("nand3_1", 0.07), ("o21ai_1", 0.06), ("xnor2_1", 0.08)];
+    pub(crate) const SCALAR_DELAY: [(&str, f64); 6] = [("inv_4", 0.03), ("mux2i_1", 0.07), ("nand2_1", 0.05), ("nand3_1", 0.07), ("o21ai_1", 0.06), ("xnor2_1", 0.08)];
     pub(crate) const SCALAR_STEP: f64 = 0.004;
     pub(crate) const SCALAR_POSITIVE_EXTRA: f64 = 0.02;
-    /// Kit LEF footprints (um^2), the areas the writer gives the five cells.
-    pub(crate) const SCALAR_AREA: [(&str, f64); 5] = [("inv_4", 6.256), ("nand2_1", 3.7536), ("nand3_1", 5.0048), ("o21ai_1", 5.0048), ("xnor2_1", 8.7584)];
+    /// Kit LEF footprints (um^2), the areas the writer gives the six cells.
+    pub(crate) const SCALAR_AREA: [(&str, f64); 6] = [("inv_4", 6.256), ("mux2i_1", 10.0096), ("nand2_1", 3.7536), ("nand3_1", 5.0048), ("o21ai_1", 5.0048), ("xnor2_1", 8.7584)];
 
     /// The scalar cell_rise (ns) of arc `arc` of `def` in
     /// scalar_lib_scaled(f); its cell_fall is 0.8 times that.

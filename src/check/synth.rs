@@ -429,7 +429,7 @@ endmodule
         assert_eq!(counts_text(&BTreeMap::new()), "none");
     }
 
-    /// The scalar five-cell library with one more cell, nand2_spare, marked
+    /// The scalar six-cell library with one more cell, nand2_spare, marked
     /// dont_use so that abc cannot use it.
     fn lib_with_spare_cell() -> String {
         let lib = scalar_lib();
@@ -438,7 +438,7 @@ endmodule
         format!("{}{spare}{}", &lib[..end], &lib[end..])
     }
 
-    /// The sign-off design maps onto every cell of the five-cell scalar
+    /// The sign-off design maps onto every cell of the six-cell scalar
     /// library (counts recorded in tests/cases/signoff.v); with one extra
     /// cell the design cannot use, the same mapping fails naming that cell.
     #[test]
@@ -446,13 +446,13 @@ endmodule
         let _g = lock();
         let design = Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::check::path::PATH_DESIGN);
         let d = scratch_dir("t-ys-every").unwrap();
-        std::fs::write(d.join("five.lib"), scalar_lib()).unwrap();
-        let (_, counts) = map_every_cell(&d.join("five.lib"), &design, crate::check::path::PATH_TOP, &d.join("w5")).unwrap();
-        assert_eq!(counts.keys().map(|s| s.as_str()).collect::<Vec<_>>(), vec!["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
-        std::fs::write(d.join("six.lib"), lib_with_spare_cell()).unwrap();
-        let e = map_every_cell(&d.join("six.lib"), &design, crate::check::path::PATH_TOP, &d.join("w6")).unwrap_err();
-        assert!(e.contains("never uses nand2_spare of the library") && e.contains("six.lib"), "{e}");
-        for c in ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"] {
+        std::fs::write(d.join("six.lib"), scalar_lib()).unwrap();
+        let (_, counts) = map_every_cell(&d.join("six.lib"), &design, crate::check::path::PATH_TOP, &d.join("w6")).unwrap();
+        assert_eq!(counts.keys().map(|s| s.as_str()).collect::<Vec<_>>(), vec!["inv_4", "mux2i_1", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
+        std::fs::write(d.join("seven.lib"), lib_with_spare_cell()).unwrap();
+        let e = map_every_cell(&d.join("seven.lib"), &design, crate::check::path::PATH_TOP, &d.join("w7")).unwrap_err();
+        assert!(e.contains("never uses nand2_spare of the library") && e.contains("seven.lib"), "{e}");
+        for c in ["inv_4", "mux2i_1", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"] {
             assert!(!e.contains(&format!("{c},")) && !e.contains(&format!("uses {c} ")), "only the spare cell is named as unused: {e}");
         }
         std::fs::remove_dir_all(d).ok();
