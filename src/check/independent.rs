@@ -2275,6 +2275,37 @@ mod tests {
         assert!(!jobs.iter().any(|j| j.label.part.starts_with("independent input power")), "xnor2_1 has no holding vector");
     }
 
+    /// mux2i_1: a timing deck per arc, S in both senses (the output rises
+    /// after S rises on S when A0&!A1, falls on S when !A0&A1); an
+    /// input-pin power deck per holding vector, S toggling with A0 = A1
+    /// (output held high, then low) among them, its side sources at the
+    /// vector and S's own source the one that moves.
+    #[test]
+    fn mux2i_jobs_cover_both_senses_of_s_and_s_held_high_and_low() {
+        let s = setup_for("mux2i_1");
+        let jobs = independent_jobs(&s, s.cells[0]);
+        let parts: Vec<&str> = jobs.iter().map(|j| j.label.part.as_str()).collect();
+        let mut want: Vec<String> = vec!["independent leakage".into()];
+        want.extend(["A0 when !A1&!S", "A0 when A1&!S", "A1 when !A0&S", "A1 when A0&S", "S when !A0&A1", "S when A0&!A1"].iter().map(|l| format!("independent timing {l}")));
+        want.extend(["A0", "A1", "S"].iter().flat_map(|p| [format!("independent acap {p}"), format!("independent ccap {p}")]));
+        want.extend(["A0 when !A1&S", "A0 when A1&S", "A1 when !A0&!S", "A1 when A0&!S", "S when !A0&!A1", "S when A0&A1"].iter().map(|l| format!("independent input power {l}")));
+        want.sort();
+        assert_eq!(parts, want);
+        let deck = |part: &str| &jobs.iter().find(|j| j.label.part == part).unwrap().deck;
+        let pos = deck("independent timing S when A0&!A1");
+        assert!(pos.contains("(positive_unate)") && pos.contains("va0 a0 0 dc 1.800000e0\nva1 a1 0 dc 0.000000e0\n"), "{pos}");
+        assert!(pos.contains("meas tran tout when v(y)=9.000000e-1 rise=1\n") && pos.contains("meas tran tout when v(y)=9.000000e-1 fall=1 td="));
+        let neg = deck("independent timing S when !A0&A1");
+        assert!(neg.contains("(negative_unate)") && neg.contains("va0 a0 0 dc 0.000000e0\nva1 a1 0 dc 1.800000e0\n"), "{neg}");
+        assert!(neg.contains("meas tran tout when v(y)=9.000000e-1 fall=1\n") && neg.contains("meas tran tout when v(y)=9.000000e-1 rise=1 td="));
+        for (l, side) in [("S when !A0&!A1", "0.000000e0"), ("S when A0&A1", "1.800000e0")] {
+            let h = deck(&format!("independent input power {l}"));
+            assert!(h.contains(&format!("va0 a0 0 dc {side}\nva1 a1 0 dc {side}\n")), "{l}: {h}");
+            assert!(h.contains("alter @vs[pwl] = [ 0 0 2.000000e-11 0 "), "{l}: S is the pin that moves");
+            assert!(!h.contains("alter @va0[pwl]") && !h.contains("alter @va1[pwl]"), "{l}");
+        }
+    }
+
     fn item<'a>(ind: &'a Independent, label: &str, q: &str, p: Option<(usize, usize)>) -> &'a Item {
         ind.items.iter().find(|i| i.label() == label && i.quantity == q && i.point == p).unwrap_or_else(|| panic!("no {label} {q} at {p:?}"))
     }
