@@ -757,7 +757,7 @@ mod tests {
         std::fs::create_dir_all(paths.lib_dir()).unwrap();
         // The gate reads the cells' files in name order: the first missing
         // one stops it, then the first garbled one, then the second missing.
-        let (first, second) = (cells::all()[0], cells::all()[1]);
+        let (first, second) = (&cells::all()[0], &cells::all()[1]);
         let (f1, f2) = (format!("{}.lib", first.name), format!("{}.lib", second.name));
         let e = entries_gate(&paths, &kit, 1).err().expect("the gate cannot run");
         assert!(e.contains(&f1) && e.contains("cannot read"), "{e}");
