@@ -16,6 +16,15 @@
 //! has a `when`, and without case analysis OpenSTA keeps every conditional
 //! arc of a pin and takes the slowest, of either sense for xnor2_1. Its
 //! report must walk the same pins with the same edge at each.
+//!
+//! A second path is timed the same way: the longest one through the latch
+//! (LATCH_PATH_MUST_CROSS) from its data pin to its output, in its
+//! transparent phase. Its side vector holds the latch's enable high (a
+//! closed latch holds a value no vector decides, so no path through it
+//! toggles); OpenSTA, told the enable is high by set_case_analysis, times
+//! the latch's D->Q arc inside the path, and the spice bench runs the
+//! latch's transistor netlist with its enable at VDD. The gate passes only
+//! if both paths do (TimedPaths).
 use super::sta::{path_arrivals, sta_times_clean, Edge, PathReport};
 use super::synth::{map_design, Netlist};
 use crate::cells;
@@ -33,6 +42,13 @@ pub const MIN_PATH_CELLS: usize = 5;
 /// cell with three side vectors on one pin (B1), and xnor2_1, the non-unate
 /// cell, so that the path check judges the conditional arcs of both.
 pub const PATH_MUST_CROSS: [&str; 2] = ["o21ai_1", "xnor2_1"];
+/// The cell the second timed path must cross: the latch, from its data pin
+/// to its output with its enable held high (its transparent phase), so that
+/// the path check judges the latch's D->Q arc inside a path of cells.
+pub const LATCH_PATH_MUST_CROSS: [&str; 1] = ["dlxtp_1"];
+/// The timed paths, each by the cells it must cross: the combinational
+/// path, then the path through the latch.
+pub const TIMED_PATHS: [&[&str]; 2] = [&PATH_MUST_CROSS, &LATCH_PATH_MUST_CROSS];
 /// Supply and temperature of the tt corner the cells are characterised at.
 pub const VDD: f64 = 1.8;
 pub const TEMP_C: f64 = 25.0;
@@ -217,7 +233,8 @@ pub fn longest_path(nl: &Netlist) -> Result<TimedPath, String> {
 
 /// The longest input-to-output path by cell count among the paths that
 /// cross at least one instance of each cell of `must` (ties as in
-/// longest_path). abc maps the critical path of a design onto its fastest
+/// longest_path). A path enters a latch only at its data pin, and only when
+/// the latch's cell is in `must`. abc maps the critical path of a design onto its fastest
 /// cells (nand2_1, inv_4 with the written tables), so the longest path of
 /// the whole design seldom crosses the slower o21ai_1 and xnor2_1; the path
 /// check times the longest one that does. An error names the cells of
@@ -237,6 +254,14 @@ pub fn longest_path_through(nl: &Netlist, must: &[&str]) -> Result<TimedPath, St
         let def = cell_def(&inst.cell, &inst.name)?;
         for p in &def.inputs {
             let net = inst.pins.get(*p).ok_or_else(|| format!("instance {}: input pin {p} unconnected", inst.name))?;
+            // A latch is crossed from its data pin only (its enable starts a
+            // clock arc, not a data path), and only by a path asked to cross
+            // its cell: the combinational path stays combinational.
+            if let Some(l) = &def.latch {
+                if *p != l.data_in || !must.contains(&inst.cell.as_str()) {
+                    continue;
+                }
+            }
             sinks.entry(canon(&cm, net).to_string()).or_default().push((k, p.to_string()));
         }
         let y = inst.pins.get(def.output).ok_or_else(|| format!("instance {}: output pin {} unconnected", inst.name, def.output))?;
@@ -325,7 +350,10 @@ pub fn longest_path_through(nl: &Netlist, must: &[&str]) -> Result<TimedPath, St
 }
 
 /// Logic value of every net for one input vector (`values`: input port ->
-/// value). Nets are keyed by their canonical name (assigns resolved).
+/// value). Nets are keyed by their canonical name (assigns resolved). A
+/// latch with its enable high passes its data; with it low it holds a state
+/// the vector does not decide, so its output, and every net that reads it,
+/// has no value in the map (a path through it does not toggle).
 pub fn evaluate(nl: &Netlist, values: &BTreeMap<String, bool>) -> Result<BTreeMap<String, bool>, String> {
     let cm = canon_map(nl);
     let mut v: BTreeMap<String, bool> = BTreeMap::new();
@@ -333,6 +361,8 @@ pub fn evaluate(nl: &Netlist, values: &BTreeMap<String, bool>) -> Result<BTreeMa
         let b = values.get(i).ok_or_else(|| format!("no value for input {i}"))?;
         v.insert(canon(&cm, i).to_string(), *b);
     }
+    // Nets a closed latch holds, and the nets computed from them.
+    let mut held: BTreeSet<String> = BTreeSet::new();
     let mut left: Vec<usize> = (0..nl.instances.len()).collect();
     while !left.is_empty() {
         let before = left.len();
@@ -341,10 +371,15 @@ pub fn evaluate(nl: &Netlist, values: &BTreeMap<String, bool>) -> Result<BTreeMa
             let inst = &nl.instances[k];
             let def = cell_def(&inst.cell, &inst.name)?;
             let mut ins = Vec::new();
+            let mut reads_held = false;
             for p in &def.inputs {
                 let net = inst.pins.get(*p).ok_or_else(|| format!("instance {}: input pin {p} unconnected", inst.name))?;
                 match is_const(canon(&cm, net)).or_else(|| v.get(canon(&cm, net)).copied()) {
                     Some(b) => ins.push(b),
+                    None if held.contains(canon(&cm, net)) => {
+                        reads_held = true;
+                        ins.push(false);
+                    }
                     None => break,
                 }
             }
@@ -352,8 +387,14 @@ pub fn evaluate(nl: &Netlist, values: &BTreeMap<String, bool>) -> Result<BTreeMa
                 still.push(k);
                 continue;
             }
-            let y = inst.pins.get(def.output).ok_or_else(|| format!("instance {}: output pin {} unconnected", inst.name, def.output))?;
-            v.insert(canon(&cm, y).to_string(), def.eval(&ins));
+            let y = canon(&cm, inst.pins.get(def.output).ok_or_else(|| format!("instance {}: output pin {} unconnected", inst.name, def.output))?).to_string();
+            match if reads_held { None } else { def.transparent(&ins) } {
+                Some(b) => v.insert(y, b),
+                None => {
+                    held.insert(y);
+                    None
+                }
+            };
         }
         if still.len() == before {
             let names: Vec<&str> = still.iter().map(|k| nl.instances[*k].name.as_str()).collect();
@@ -441,10 +482,12 @@ pub fn sensitize(nl: &Netlist, path: &TimedPath) -> Result<Vec<(String, bool)>, 
             let Ok(steady) = t.steady_sides(inst, def, &h.pin)? else {
                 continue 'vector;
             };
-            // The path pin controls the gate under the steady side values.
+            // The path pin controls the gate under the steady side values
+            // (a latch: only with its enable high).
             let with = |x: bool| -> Vec<bool> { def.inputs.iter().map(|p| steady.iter().find(|(q, _)| q == p).map_or(x, |(_, v)| *v)).collect() };
-            if def.eval(&with(false)) == def.eval(&with(true)) {
-                continue 'vector;
+            match (def.transparent(&with(false)), def.transparent(&with(true))) {
+                (Some(lo), Some(hi)) if lo != hi => {}
+                _ => continue 'vector,
             }
         }
         if !t.toggles(&path.output) {
@@ -655,6 +698,8 @@ pub fn compare_edge(edge: Edge, sta_s: f64, spice_s: f64) -> Result<EdgeCheck, S
 #[derive(Clone, Debug, PartialEq)]
 pub struct PathCheck {
     pub design: String,
+    /// The cells the path was asked to cross (TIMED_PATHS).
+    pub through: Vec<String>,
     pub path: SensitizedPath,
     pub rise: EdgeCheck,
     pub fall: EdgeCheck,
@@ -663,9 +708,9 @@ pub struct PathCheck {
 }
 
 impl PathCheck {
-    pub fn new(design: &str, path: SensitizedPath, rise: EdgeCheck, fall: EdgeCheck) -> PathCheck {
+    pub fn new(design: &str, through: &[&str], path: SensitizedPath, rise: EdgeCheck, fall: EdgeCheck) -> PathCheck {
         let pass = rise.pass && fall.pass;
-        PathCheck { design: design.to_string(), path, rise, fall, pass }
+        PathCheck { design: design.to_string(), through: through.iter().map(|s| s.to_string()).collect(), path, rise, fall, pass }
     }
 
     /// Worst relative error over the two edges.
@@ -686,8 +731,9 @@ impl PathCheck {
         };
         let sides: Vec<String> = self.path.sides.iter().map(|(p, v)| format!("{p}={}", u8::from(*v))).collect();
         format!(
-            "timed path of {} ({} -> {} through {}; arcs {}; side inputs held at {}): {}; {}; limit {:.0} % (the specification's timed-path limit): {}",
+            "timed path of {} crossing {} ({} -> {} through {}; arcs {}; side inputs held at {}): {}; {}; limit {:.0} % (the specification's timed-path limit): {}",
             self.design,
+            self.through.join(" and "),
             self.path.path.input,
             self.path.path.output,
             self.path.path.instances().join(" "),
@@ -698,6 +744,39 @@ impl PathCheck {
             100.0 * PATH_LIMIT,
             if self.pass { "PASS" } else { "FAIL" }
         )
+    }
+}
+
+/// Every timed path of the gate (TIMED_PATHS, in order); the gate passes
+/// only if each of them does.
+#[derive(Clone, Debug, PartialEq)]
+pub struct TimedPaths {
+    pub paths: Vec<PathCheck>,
+    /// Every path passes (and there is at least one).
+    pub pass: bool,
+}
+
+impl TimedPaths {
+    pub fn new(paths: Vec<PathCheck>) -> TimedPaths {
+        let pass = !paths.is_empty() && paths.iter().all(|p| p.pass);
+        TimedPaths { paths, pass }
+    }
+
+    /// Worst relative error over every edge of every path; None with no path.
+    pub fn worst_error(&self) -> Option<f64> {
+        self.paths.iter().map(|p| p.worst_error()).reduce(f64::max)
+    }
+
+    /// One line per path, then the verdict with the failing paths named.
+    pub fn summary(&self) -> String {
+        let mut s: Vec<String> = self.paths.iter().map(|p| p.summary()).collect();
+        let failing: Vec<String> = self.paths.iter().filter(|p| !p.pass).map(|p| format!("{} -> {}", p.path.path.input, p.path.path.output)).collect();
+        s.push(match (self.pass, self.paths.is_empty()) {
+            (_, true) => "no timed path: FAIL".to_string(),
+            (true, false) => format!("{} timed paths, each within the limit: PASS", self.paths.len()),
+            (false, false) => format!("{} of {} timed paths past the limit ({}): FAIL", failing.len(), self.paths.len(), failing.join(", ")),
+        });
+        s.join("\n")
     }
 }
 
@@ -747,37 +826,88 @@ fn read_subckts(root: &Path, nl: &Netlist) -> Result<BTreeMap<String, String>, S
     Ok(m)
 }
 
-/// The whole timed-path check of `design` (top `top`) with Liberty `lib` and
-/// constraints `sdc`: map with Yosys, time with OpenSTA (clean), pick and
-/// sensitize the path, time it in ngspice on the cells under `root`/cells,
-/// compare. Intermediate files go under `work`. An error is a check that
-/// could not run; a PathCheck with pass == false is a measured miss.
-pub fn check_timed_path(kit: &Kit, root: &Path, lib: &Path, design: &Path, top: &str, sdc: &Path, work: &Path) -> Result<PathCheck, String> {
-    let sdc_text = std::fs::read_to_string(sdc).map_err(|e| format!("cannot read SDC {}: {e}", sdc.display()))?;
-    let sdc_vals = read_path_sdc(&sdc_text, &sdc.display().to_string())?;
+/// One timed path as OpenSTA times it: the cells it was asked to cross,
+/// the path with its side vector and arcs, and the STA delay (s) for the
+/// input rising and falling.
+#[derive(Clone, Debug, PartialEq)]
+pub struct StaPath {
+    pub through: Vec<String>,
+    pub path: SensitizedPath,
+    pub sta_rise: f64,
+    pub sta_fall: f64,
+}
+
+/// Map `design` (top `top`) onto `lib` with Yosys, time it with OpenSTA
+/// (clean), then for each of TIMED_PATHS pick and sensitize the path and
+/// time it with OpenSTA under its side vector. Files go under `work`.
+pub fn sta_paths(lib: &Path, design: &Path, top: &str, sdc: &Path, work: &Path) -> Result<(std::path::PathBuf, Netlist, Vec<StaPath>), String> {
     let (mapped, nl) = map_design(lib, design, top, &work.join("synth"))?;
     sta_times_clean(lib, &mapped, top, sdc)?;
-    let path = longest_path_through(&nl, &PATH_MUST_CROSS)?;
-    let sp = sensitized_path(&nl, &path)?;
-    check_crosses(&sp, &PATH_MUST_CROSS)?;
-    // The side inputs go to OpenSTA as set_case_analysis, so that it times
-    // the arcs the vector selects and not the slowest arc of each pin.
-    let (rise_rep, fall_rep) = path_arrivals(lib, &mapped, top, sdc, &path.input, &path.output, &sp.sides, &work.join("sta"))?;
-    check_report_path(&rise_rep, &sp, Edge::Rise)?;
-    check_report_path(&fall_rep, &sp, Edge::Fall)?;
-    let sta_rise = rise_rep.delay_from(&path.input)? * 1e-9;
-    let sta_fall = fall_rep.delay_from(&path.input)? * 1e-9;
-    let subckts = read_subckts(root, &nl)?;
+    let mut out = Vec::new();
+    for (k, must) in TIMED_PATHS.iter().enumerate() {
+        let path = longest_path_through(&nl, must)?;
+        let sp = sensitized_path(&nl, &path)?;
+        check_crosses(&sp, must)?;
+        // The side inputs go to OpenSTA as set_case_analysis, so that it
+        // times the arcs the vector selects and not the slowest arc of each
+        // pin; a latch's enable held high makes OpenSTA time its D->Q arc
+        // inside the path.
+        let (rise_rep, fall_rep) = path_arrivals(lib, &mapped, top, sdc, &path.input, &path.output, &sp.sides, &work.join(format!("sta-{k}")))?;
+        check_report_path(&rise_rep, &sp, Edge::Rise)?;
+        check_report_path(&fall_rep, &sp, Edge::Fall)?;
+        let sta_rise = rise_rep.delay_from(&path.input)? * 1e-9;
+        let sta_fall = fall_rep.delay_from(&path.input)? * 1e-9;
+        out.push(StaPath { through: must.iter().map(|s| s.to_string()).collect(), path: sp, sta_rise, sta_fall });
+    }
+    Ok((mapped, nl, out))
+}
+
+/// The spice delay (s) of each path for the input rising and falling: the
+/// bench of path_deck on the cells' transistor netlists under `root`/cells,
+/// the output checked to settle. Files go under `work`.
+pub fn spice_paths(kit: &Kit, root: &Path, nl: &Netlist, paths: &[StaPath], sdc: &PathSdc, work: &Path) -> Result<Vec<(f64, f64)>, String> {
+    let subckts = read_subckts(root, nl)?;
     let netlists: Vec<crate::deck::Netlist> = subckts.iter().map(|(c, t)| crate::deck::Netlist::parse(t, c)).collect::<Result<_, _>>()?;
     let models = crate::sim::characterise::models_for(kit, CORNER, netlists.iter())?;
-    let deck = path_deck(&models, &subckts, &nl, &sp, &sdc_vals)?;
-    let label = JobLabel { cell: top.to_string(), part: format!("timed path {} -> {}", path.input, path.output), point: "nominal".into() };
-    let staged = vec![(crate::deck::models::STAGED_NAME.to_string(), models.text.clone())];
-    let recs = run_deck(&label, &deck, &staged, &work.join("spice"), &path_records()).map_err(|e| e.to_string())?;
-    check_settled(&sp, &recs)?;
-    let rise = compare_edge(Edge::Rise, sta_rise, recs["path.rise"])?;
-    let fall = compare_edge(Edge::Fall, sta_fall, recs["path.fall"])?;
-    Ok(PathCheck::new(top, sp, rise, fall))
+    let mut out = Vec::new();
+    for (k, p) in paths.iter().enumerate() {
+        let sp = &p.path;
+        let deck = path_deck(&models, &subckts, nl, sp, sdc)?;
+        let label = JobLabel { cell: nl.module.clone(), part: format!("timed path {} -> {}", sp.path.input, sp.path.output), point: "nominal".into() };
+        let staged = vec![(crate::deck::models::STAGED_NAME.to_string(), models.text.clone())];
+        let recs = run_deck(&label, &deck, &staged, &work.join(format!("spice-{k}")), &path_records()).map_err(|e| e.to_string())?;
+        check_settled(sp, &recs)?;
+        out.push((recs["path.rise"], recs["path.fall"]));
+    }
+    Ok(out)
+}
+
+/// Each path's STA delays against its spice delays (one (rise, fall) pair
+/// per path, in order); a count that differs is an error.
+pub fn judge_paths(design: &str, paths: Vec<StaPath>, spice: &[(f64, f64)]) -> Result<TimedPaths, String> {
+    if paths.len() != spice.len() {
+        return Err(format!("{} timed paths but {} spice results", paths.len(), spice.len()));
+    }
+    let mut checks = Vec::new();
+    for (p, (sr, sf)) in paths.into_iter().zip(spice) {
+        let rise = compare_edge(Edge::Rise, p.sta_rise, *sr)?;
+        let fall = compare_edge(Edge::Fall, p.sta_fall, *sf)?;
+        let through: Vec<&str> = p.through.iter().map(|s| s.as_str()).collect();
+        checks.push(PathCheck::new(design, &through, p.path, rise, fall));
+    }
+    Ok(TimedPaths::new(checks))
+}
+
+/// The whole timed-path check of `design` (top `top`) with Liberty `lib` and
+/// constraints `sdc`: sta_paths, spice_paths, judge_paths. Intermediate
+/// files go under `work`. An error is a check that could not run; a
+/// TimedPaths with pass == false is a measured miss.
+pub fn check_timed_path(kit: &Kit, root: &Path, lib: &Path, design: &Path, top: &str, sdc: &Path, work: &Path) -> Result<TimedPaths, String> {
+    let sdc_text = std::fs::read_to_string(sdc).map_err(|e| format!("cannot read SDC {}: {e}", sdc.display()))?;
+    let sdc_vals = read_path_sdc(&sdc_text, &sdc.display().to_string())?;
+    let (_, nl, paths) = sta_paths(lib, design, top, sdc, work)?;
+    let spice = spice_paths(kit, root, &nl, &paths, &sdc_vals, work)?;
+    judge_paths(top, paths, &spice)
 }
 
 #[cfg(test)]
@@ -951,6 +1081,152 @@ endmodule
         assert!(e.contains("crosses no arc of o21ai_1 (") && !e.contains("xnor2_1 (it"), "{e}");
     }
 
+    /// A latch on a 6-cell path: a -> n1 -> i1 -> l1 (D, enable g) -> i2
+    /// -> n2 (side s) -> i3 -> y, and z = nand(s, b) beside it.
+    const LATCHED: &str = "module t(a, b, g, s, y, z);
+  input a; input b; input g; input s;
+  output y; output z;
+  wire w1; wire w2; wire q; wire w3; wire w4;
+  nand2_1 n1 ( .A(a), .B(b), .Y(w1) );
+  inv_4 i1 ( .A(w1), .Y(w2) );
+  dlxtp_1 l1 ( .D(w2), .GATE(g), .Q(q) );
+  inv_4 i2 ( .A(q), .Y(w3) );
+  nand2_1 n2 ( .A(w3), .B(s), .Y(w4) );
+  inv_4 i3 ( .A(w4), .Y(y) );
+  nand2_1 n3 ( .A(s), .B(b), .Y(z) );
+endmodule
+";
+
+    /// A path crosses the latch only when asked to, and then from its data
+    /// pin: without the latch asked for, the longest path is z's or y's
+    /// from s (2 cells, too short); with it, a's 6-cell path through D. An
+    /// enable reached through three inverters (a 7-cell path from g through
+    /// GATE) is still not taken: GATE starts a clock arc.
+    #[test]
+    fn a_path_crosses_the_latch_from_its_data_pin_only_when_asked() {
+        let nl = parse_netlist(LATCHED, "t").unwrap();
+        let e = longest_path(&nl).unwrap_err();
+        assert!(e.contains("has 2 cells"), "{e}");
+        let p = longest_path_through(&nl, &LATCH_PATH_MUST_CROSS).unwrap();
+        assert_eq!((p.input.as_str(), p.output.as_str()), ("a", "y"));
+        assert_eq!(p.instances(), vec!["n1", "i1", "l1", "i2", "n2", "i3"]);
+        assert_eq!(p.hops[2].pin, "D");
+        let t = LATCHED
+            .replace(".GATE(g)", ".GATE(e3)")
+            .replace("wire w4;", "wire w4; wire e1; wire e2; wire e3;")
+            .replace("endmodule", "  inv_4 j1 ( .A(g), .Y(e1) );\n  inv_4 j2 ( .A(e1), .Y(e2) );\n  inv_4 j3 ( .A(e2), .Y(e3) );\nendmodule");
+        let nl2 = parse_netlist(&t, "t").unwrap();
+        let p2 = longest_path_through(&nl2, &LATCH_PATH_MUST_CROSS).unwrap();
+        assert_eq!(p2.instances(), vec!["n1", "i1", "l1", "i2", "n2", "i3"]);
+        // No latch in the netlist: the error names the cell.
+        let e = longest_path_through(&tiny(), &LATCH_PATH_MUST_CROSS).unwrap_err();
+        assert!(e.contains("uses no dlxtp_1"), "{e}");
+    }
+
+    /// An open latch passes its data; a closed one holds a value the vector
+    /// does not decide, so its output and what reads it have none.
+    #[test]
+    fn evaluates_a_latch_open_and_closed() {
+        let nl = parse_netlist(LATCHED, "t").unwrap();
+        let v = |a, g| -> BTreeMap<String, bool> { [("a", a), ("b", true), ("g", g), ("s", true)].iter().map(|(k, x)| (k.to_string(), *x)).collect() };
+        for a in [false, true] {
+            let open = evaluate(&nl, &v(a, true)).unwrap();
+            assert_eq!((open["w2"], open["q"], open["y"]), (a, a, !a), "a = {a}");
+            let closed = evaluate(&nl, &v(a, false)).unwrap();
+            for net in ["q", "w3", "w4", "y"] {
+                assert!(!closed.contains_key(net), "{net} has no value behind a closed latch: {closed:?}");
+            }
+            assert_eq!((closed["w2"], closed["z"]), (a, false));
+        }
+    }
+
+    /// The path through the latch is sensitized only with the enable high:
+    /// the first vector in binary order (b, g, s) with b = 1 and s = 1 has
+    /// g = 0 and is passed over. The latch takes its D->Q arc (positive:
+    /// the edge is kept); with the enable low the latch has no arc.
+    #[test]
+    fn the_latch_path_needs_the_enable_high() {
+        let nl = parse_netlist(LATCHED, "t").unwrap();
+        let p = longest_path_through(&nl, &LATCH_PATH_MUST_CROSS).unwrap();
+        let sp = sensitized_path(&nl, &p).unwrap();
+        let want: Vec<(String, bool)> = [("b", true), ("g", true), ("s", true)].iter().map(|(n, v)| (n.to_string(), *v)).collect();
+        assert_eq!(sp.sides, want);
+        assert_eq!(sp.arc_names()[2], "l1 dlxtp_1 D when GATE (positive_unate)");
+        assert_eq!(sp.arcs[2].kind, crate::cells::ArcKind::Transparent);
+        assert_eq!(sp.edges(Edge::Rise), vec![Edge::Rise, Edge::Fall, Edge::Rise, Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall]);
+        check_crosses(&sp, &LATCH_PATH_MUST_CROSS).unwrap();
+        let mut closed = want.clone();
+        closed[1].1 = false;
+        let e = path_arcs(&nl, &p, &closed).unwrap_err();
+        assert!(e.contains("D when !GATE is no sensitising arc"), "{e}");
+        // The enable tied low: no vector sensitizes the path.
+        let tied = parse_netlist(&LATCHED.replace(".GATE(g)", ".GATE(1'h0)"), "t").unwrap();
+        assert!(sensitize(&tied, &p).unwrap_err().contains("no side-input vector"));
+        // The bench: the latch's netlist and its instance, the enable held
+        // at VDD by its side source.
+        let subckts = read_subckts(&root(), &nl).unwrap();
+        let models = crate::deck::Models { text: "* none\n".into(), digest: "d1g".into(), note: "test models".into() };
+        let d = path_deck(&models, &subckts, &nl, &sp, &PathSdc { input_transition_ns: 0.05, load_pf: 0.01 }).unwrap();
+        assert!(d.contains(".subckt dlxtp_1 D GATE VGND VNB VPB VPWR Q"), "{d}");
+        assert!(d.contains("xl1 n_w2 n_g 0 0 vdd vdd n_q dlxtp_1\n"), "{d}");
+        assert!(d.contains("v_n_g n_g 0 1.800000e0"), "{d}");
+    }
+
+    fn check_at(through: &[&str], rise_err: f64, fall_err: f64) -> PathCheck {
+        let mut sp = dummy_path();
+        sp.path.input = through.join("_");
+        PathCheck::new("d", through, sp, compare_edge(Edge::Rise, 1e-10 * (1.0 + rise_err), 1e-10).unwrap(), compare_edge(Edge::Fall, 1e-10 * (1.0 + fall_err), 1e-10).unwrap())
+    }
+
+    /// The gate passes only if every timed path does: one path just past
+    /// the limit among passing ones fails it in either order and is the
+    /// one named; no path at all fails.
+    #[test]
+    fn one_failing_path_among_several_fails_the_gate_in_either_order() {
+        let comb = check_at(&PATH_MUST_CROSS, 0.05, -0.03);
+        let latch_ok = check_at(&LATCH_PATH_MUST_CROSS, 0.0999, -0.0999);
+        let latch_high = check_at(&LATCH_PATH_MUST_CROSS, 0.1001, 0.0);
+        let latch_low = check_at(&LATCH_PATH_MUST_CROSS, 0.0, -0.1001);
+        assert!(TimedPaths::new(vec![comb.clone(), latch_ok.clone()]).pass);
+        assert!(TimedPaths::new(vec![latch_ok.clone(), comb.clone()]).pass);
+        for bad in [&latch_high, &latch_low] {
+            for order in [vec![comb.clone(), bad.clone()], vec![bad.clone(), comb.clone()]] {
+                let t = TimedPaths::new(order);
+                assert!(!t.pass);
+                let s = t.summary();
+                assert!(s.ends_with("1 of 2 timed paths past the limit (dlxtp_1 -> y): FAIL"), "{s}");
+                assert_eq!(s.lines().filter(|l| l.ends_with(": FAIL")).count(), 2, "the failing path's line and the verdict: {s}");
+            }
+        }
+        let s = TimedPaths::new(vec![comb.clone(), latch_ok]).summary();
+        assert!(s.ends_with("2 timed paths, each within the limit: PASS") && s.contains("crossing o21ai_1 and xnor2_1") && s.contains("crossing dlxtp_1"), "{s}");
+        let none = TimedPaths::new(vec![]);
+        assert!(!none.pass && none.summary().contains("no timed path: FAIL") && none.worst_error().is_none());
+    }
+
+    /// The judge needs one spice pair per timed path, each a positive
+    /// number: a missing or garbled spice result is an error, not a pass.
+    #[test]
+    fn judging_needs_a_spice_result_per_path() {
+        let sp = |through: &[&str]| StaPath { through: through.iter().map(|s| s.to_string()).collect(), path: dummy_path(), sta_rise: 1.05e-10, sta_fall: 0.97e-10 };
+        let two = vec![sp(&PATH_MUST_CROSS), sp(&LATCH_PATH_MUST_CROSS)];
+        let t = judge_paths("d", two.clone(), &[(1e-10, 1e-10), (1e-10, 1e-10)]).unwrap();
+        assert!(t.pass && t.paths.len() == 2 && t.paths[1].through == vec!["dlxtp_1".to_string()]);
+        assert!(judge_paths("d", two.clone(), &[(1e-10, 1e-10)]).unwrap_err().contains("2 timed paths but 1 spice results"));
+        assert!(judge_paths("d", two.clone(), &[]).is_err());
+        assert!(judge_paths("d", two.clone(), &[(1e-10, 1e-10), (f64::NAN, 1e-10)]).is_err());
+        assert!(judge_paths("d", two, &[(1e-10, 1e-10), (1e-10, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn worst_error_over_paths_is_the_largest_in_both_orders() {
+        let a = check_at(&PATH_MUST_CROSS, 0.02, -0.04);
+        let b = check_at(&LATCH_PATH_MUST_CROSS, -0.07, 0.01);
+        for v in [vec![a.clone(), b.clone()], vec![b, a]] {
+            assert!((TimedPaths::new(v).worst_error().unwrap() - 0.07).abs() < 1e-9);
+        }
+    }
+
     #[test]
     fn short_design_has_no_timed_path() {
         let nl = parse_netlist(crate::check::synth::tests::MAPPED, "m").unwrap();
@@ -1098,19 +1374,19 @@ endmodule
         let good = |e| compare_edge(e, 1.05e-10, 1e-10).unwrap();
         let high = |e| compare_edge(e, 1.2e-10, 1e-10).unwrap();
         let low = |e| compare_edge(e, 0.8e-10, 1e-10).unwrap();
-        assert!(PathCheck::new("d", dummy_path(), good(Edge::Rise), good(Edge::Fall)).pass);
-        assert!(!PathCheck::new("d", dummy_path(), high(Edge::Rise), good(Edge::Fall)).pass);
-        assert!(!PathCheck::new("d", dummy_path(), good(Edge::Rise), low(Edge::Fall)).pass);
-        assert!(!PathCheck::new("d", dummy_path(), low(Edge::Rise), good(Edge::Fall)).pass);
-        assert!(!PathCheck::new("d", dummy_path(), good(Edge::Rise), high(Edge::Fall)).pass);
+        assert!(PathCheck::new("d", &["x"], dummy_path(), good(Edge::Rise), good(Edge::Fall)).pass);
+        assert!(!PathCheck::new("d", &["x"], dummy_path(), high(Edge::Rise), good(Edge::Fall)).pass);
+        assert!(!PathCheck::new("d", &["x"], dummy_path(), good(Edge::Rise), low(Edge::Fall)).pass);
+        assert!(!PathCheck::new("d", &["x"], dummy_path(), low(Edge::Rise), good(Edge::Fall)).pass);
+        assert!(!PathCheck::new("d", &["x"], dummy_path(), good(Edge::Rise), high(Edge::Fall)).pass);
     }
 
     #[test]
     fn worst_error_is_the_larger_edge_in_both_orders() {
         let a = compare_edge(Edge::Rise, 1.02e-10, 1e-10).unwrap();
         let b = compare_edge(Edge::Fall, 1.07e-10, 1e-10).unwrap();
-        let p1 = PathCheck::new("d", dummy_path(), a.clone(), b.clone());
-        let p2 = PathCheck::new("d", dummy_path(), b, a);
+        let p1 = PathCheck::new("d", &["x"], dummy_path(), a.clone(), b.clone());
+        let p2 = PathCheck::new("d", &["x"], dummy_path(), b, a);
         assert!((p1.worst_error() - 0.07).abs() < 1e-9);
         assert!((p2.worst_error() - 0.07).abs() < 1e-9);
     }
@@ -1211,68 +1487,130 @@ endmodule
         }
     }
 
+    /// The scalar delay (s) the path's STA report sums for the input
+    /// `edge`: each hop's scalar arc in the edge it drives, the cells of
+    /// each name scaled by `f`.
+    fn scalar_sum(sp: &SensitizedPath, edge: Edge, f: &dyn Fn(&str) -> f64) -> Vec<f64> {
+        let edges = sp.edges(edge);
+        sp.path
+            .hops
+            .iter()
+            .zip(&sp.arcs)
+            .enumerate()
+            .map(|(k, (h, a))| {
+                let rise = crate::check::sta::tests::scalar_arc_rise(crate::cells::find(&h.cell).unwrap(), a, f(&h.cell));
+                1e-9 * if edges[k + 1] == Edge::Rise { rise } else { rise * 0.8 }
+            })
+            .collect()
+    }
+
     /// The whole flow with a scalar library, then twice more with every
     /// delay of that library scaled so that the STA delay of one edge sits a
     /// chosen distance from the spice delay of the first run: 8 % above it
     /// for the rising input (inside the 10 % limit) and 12 % below it for the
     /// falling input (past it). The verdicts and errors are judged against
     /// those set distances, not recomputed from the check's own fields.
+    /// Then twice with only the latch's delays scaled, so that the path
+    /// through the latch sits just past the limit, once above and once
+    /// below, while the combinational path is timed as in the first run:
+    /// the gate fails on that one path and names it. The first run is the
+    /// whole check; the scaled runs map and time with OpenSTA and are judged
+    /// against the first run's spice delays, as the bench reads no Liberty:
+    /// each scaled run's benches are built and must equal the first run's.
     #[test]
     fn whole_flow_runs_with_a_scalar_library() {
         let _g = lock();
         let d = scratch_dir("t-path").unwrap();
         let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).unwrap();
-        let run = |tag: &str, f: f64| -> PathCheck {
-            let lib = d.join(format!("scalar-{tag}.lib"));
-            std::fs::write(&lib, crate::check::sta::tests::scalar_lib_scaled(f)).unwrap();
-            check_timed_path(&kit, &root(), &lib, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join(format!("work-{tag}"))).unwrap()
+        let lib1 = d.join("scalar-1.lib");
+        std::fs::write(&lib1, crate::check::sta::tests::scalar_lib()).unwrap();
+        let all = check_timed_path(&kit, &root(), &lib1, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join("work-1")).unwrap();
+        let spice: Vec<(f64, f64)> = all.paths.iter().map(|p| (p.rise.spice_s, p.fall.spice_s)).collect();
+        let sdc = chain_sdc(&root()).unwrap();
+        let models = crate::deck::Models { text: "* none\n".into(), digest: "d1g".into(), note: "test models".into() };
+        let benches = |nl: &Netlist, paths: &[SensitizedPath]| -> Vec<String> {
+            let subckts = read_subckts(&root(), nl).unwrap();
+            paths.iter().map(|sp| path_deck(&models, &subckts, nl, sp, &sdc).unwrap()).collect()
         };
-        let r = run("1", 1.0);
+        let (_, nl1, _) = sta_paths(&lib1, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join("work-1-sta")).unwrap();
+        let benches1 = benches(&nl1, &all.paths.iter().map(|p| p.path.clone()).collect::<Vec<_>>());
+        let run_by = |tag: &str, f: &dyn Fn(&str) -> f64| -> TimedPaths {
+            let lib = d.join(format!("scalar-{tag}.lib"));
+            std::fs::write(&lib, crate::check::sta::tests::scalar_lib_by_cell(f)).unwrap();
+            let (_, nl, paths) = sta_paths(&lib, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join(format!("work-{tag}"))).unwrap();
+            assert_eq!(benches(&nl, &paths.iter().map(|p| p.path.clone()).collect::<Vec<_>>()), benches1, "{tag}: the spice benches do not depend on the Liberty");
+            judge_paths(PATH_TOP, paths, &spice).unwrap()
+        };
+        let run = |tag: &str, f: f64| run_by(tag, &|_| f);
+        assert_eq!(all.paths.len(), 2, "the combinational path and the path through the latch");
+        let r = &all.paths[0];
         assert!(r.path.path.hops.len() >= MIN_PATH_CELLS);
         check_crosses(&r.path, &PATH_MUST_CROSS).unwrap();
+        assert!(r.path.path.hops.iter().all(|h| h.cell != "dlxtp_1"), "the combinational path crosses no latch: {:?}", r.path.arc_names());
         // STA with scalar tables: the path delay is the sum of the arcs. Each
         // timing group of a pin has its own delay in the scalar library, so
         // the sum holds only if OpenSTA timed the very arcs the side vector
         // selects (set_case_analysis), not the slowest arc of each pin.
-        let sum = |rise_in: bool| -> f64 {
-            let edges = r.path.edges(if rise_in { Edge::Rise } else { Edge::Fall });
-            r.path
-                .path
-                .hops
-                .iter()
-                .zip(&r.path.arcs)
-                .enumerate()
-                .map(|(k, (h, a))| {
-                    let rise = crate::check::sta::tests::scalar_arc_rise(crate::cells::find(&h.cell).unwrap(), a, 1.0);
-                    if edges[k + 1] == Edge::Rise {
-                        rise
-                    } else {
-                        rise * 0.8
-                    }
-                })
-                .sum::<f64>()
-                * 1e-9
-        };
-        assert!((r.rise.sta_s - sum(true)).abs() < 1e-14, "{} vs {}", r.rise.sta_s, sum(true));
-        assert!((r.fall.sta_s - sum(false)).abs() < 1e-14);
-        // Spice delays of our cells: positive and in a plausible range.
-        for e in [&r.rise, &r.fall] {
-            assert!(e.spice_s > 20e-12 && e.spice_s < 2e-9, "{e:?}");
+        for p in &all.paths {
+            for (e, c) in [(Edge::Rise, &p.rise), (Edge::Fall, &p.fall)] {
+                let sum: f64 = scalar_sum(&p.path, e, &|_| 1.0).iter().sum();
+                assert!((c.sta_s - sum).abs() < 1e-14, "{:?}: {} vs {sum}", p.through, c.sta_s);
+            }
+            // Spice delays of our cells: positive and in a plausible range.
+            for e in [&p.rise, &p.fall] {
+                assert!(e.spice_s > 20e-12 && e.spice_s < 2e-9, "{e:?}");
+            }
+            assert_eq!((p.rise.edge, p.fall.edge), (Edge::Rise, Edge::Fall));
         }
-        assert_eq!((r.rise.edge, r.fall.edge), (Edge::Rise, Edge::Fall));
+        // The latch path: through the latch's data pin with its enable held
+        // high, the latch's D->Q arc in the report.
+        let l = &all.paths[1];
+        check_crosses(&l.path, &LATCH_PATH_MUST_CROSS).unwrap();
+        let k = l.path.path.hops.iter().position(|h| h.cell == "dlxtp_1").unwrap();
+        assert_eq!((l.path.path.hops[k].pin.as_str(), l.path.arcs[k].kind), ("D", crate::cells::ArcKind::Transparent));
+        assert!(l.path.sides.contains(&("g".to_string(), true)), "{:?}", l.path.sides);
+        assert!(k > 0 && k + 1 < l.path.path.hops.len(), "cells before and after the latch: {:?}", l.path.arc_names());
         // Rising input: STA at 1.08 times the spice delay.
         let up = run("up", 1.08 * r.rise.spice_s / r.rise.sta_s);
         // Falling input: STA at 0.88 times the spice delay.
         let down = run("down", 0.88 * r.fall.spice_s / r.fall.sta_s);
         for x in [&up, &down] {
-            assert_eq!(x.path, r.path, "the scaled library maps and times the same path");
-            assert_eq!((x.rise.spice_s, x.fall.spice_s), (r.rise.spice_s, r.fall.spice_s), "the spice bench does not read the Liberty");
+            assert_eq!(x.paths[0].path, r.path, "the scaled library maps and times the same path");
+            assert_eq!(x.paths[1].path, l.path, "the scaled library maps and times the same latch path");
         }
-        assert!((up.rise.rel_error - 0.08).abs() < 1e-5, "{:?}", up.rise);
-        assert!(up.rise.pass, "8 % is inside the 10 % limit: {:?}", up.rise);
-        assert!((down.fall.rel_error - 0.12).abs() < 1e-5, "{:?}", down.fall);
-        assert!(!down.fall.pass && !down.pass, "12 % below is past the 10 % limit and fails the path: {:?}", down.fall);
+        assert!((up.paths[0].rise.rel_error - 0.08).abs() < 1e-5, "{:?}", up.paths[0].rise);
+        assert!(up.paths[0].rise.pass, "8 % is inside the 10 % limit: {:?}", up.paths[0].rise);
+        assert!((down.paths[0].fall.rel_error - 0.12).abs() < 1e-5, "{:?}", down.paths[0].fall);
+        assert!(!down.paths[0].fall.pass && !down.paths[0].pass && !down.pass, "12 % below is past the 10 % limit and fails the path: {:?}", down.paths[0].fall);
         assert!(down.summary().contains("FAIL"), "{}", down.summary());
+        // The latch alone scaled: its share of the latch path's STA delay
+        // (scalar_sum's term for the latch hop) set so that the path sits
+        // 10.2 % above the spice delay for the rising input, then 10.2 %
+        // below it for the edge where the latch's share can carry it.
+        let latch_factor = |c: &EdgeCheck, target: f64| -> f64 {
+            let terms = scalar_sum(&l.path, c.edge, &|_| 1.0);
+            let rest: f64 = terms.iter().enumerate().filter(|(j, _)| *j != k).map(|(_, v)| v).sum();
+            (target * c.spice_s - rest) / terms[k]
+        };
+        let above = latch_factor(&l.rise, 1.102);
+        let low_edge = if latch_factor(&l.rise, 0.898) > latch_factor(&l.fall, 0.898) { &l.rise } else { &l.fall };
+        let below = latch_factor(low_edge, 0.898);
+        assert!(above > 0.0 && below > 0.0, "the latch's delay can carry the path past the limit: factors {above}, {below}");
+        for (tag, f, edge, want) in [("latch-up", above, Edge::Rise, 0.102), ("latch-down", below, low_edge.edge, 0.102)] {
+            let x = run_by(tag, &|c| if c == "dlxtp_1" { f } else { 1.0 });
+            assert_eq!(x.paths[0], all.paths[0], "{tag}: the combinational path is timed as before");
+            let c = if edge == Edge::Rise { &x.paths[1].rise } else { &x.paths[1].fall };
+            assert!((c.rel_error - want).abs() < 1e-5, "{tag}: {c:?}");
+            assert!(!c.pass && !x.paths[1].pass && !x.pass, "{tag}: 10.2 % is past the 10 % limit: {c:?}");
+            let s = x.summary();
+            let last = s.lines().last().unwrap();
+            let name = format!("{} -> {}", l.path.path.input, l.path.path.output);
+            // The latch path is named among the failing ones; the
+            // combinational path only if it failed in the first run too.
+            let failing: Vec<String> = x.paths.iter().filter(|p| !p.pass).map(|p| format!("{} -> {}", p.path.path.input, p.path.path.output)).collect();
+            assert!(failing.contains(&name) && failing.len() == 1 + usize::from(!all.paths[0].pass), "{tag}: {s}");
+            assert!(last.ends_with(&format!("past the limit ({}): FAIL", failing.join(", "))), "{tag}: {s}");
+        }
         std::fs::remove_dir_all(d).ok();
     }
 
@@ -1293,7 +1631,7 @@ endmodule
         std::fs::write(&lib, crate::check::sta::tests::scalar_lib()).unwrap();
         let (mapped, nl) = map_design(&lib, &root().join(PATH_DESIGN), PATH_TOP, &d.join("w")).unwrap();
         let counts = crate::check::synth::cell_counts(&nl);
-        assert_eq!(crate::check::synth::counts_text(&counts), "inv_4 x19, nand2_1 x24, nand3_1 x5, o21ai_1 x3, xnor2_1 x14");
+        assert_eq!(crate::check::synth::counts_text(&counts), "dlxtp_1 x1, inv_4 x20, nand2_1 x25, nand3_1 x5, o21ai_1 x4, xnor2_1 x14");
         let p = longest_path_through(&nl, &PATH_MUST_CROSS).unwrap();
         assert!(p.hops.len() >= MIN_PATH_CELLS);
         let sp = sensitized_path(&nl, &p).unwrap();
@@ -1310,10 +1648,22 @@ endmodule
             let e = check_report_path(&rep, &sp, edge).unwrap_err();
             assert!(e.contains("STA timed another path or other edges") && e.contains(&xnor), "{e}");
         }
+        // The path through the latch: with its enable held high OpenSTA
+        // walks the latch's D->Q arc inside the path, pin for pin; with the
+        // enable held low it finds no path through the closed latch.
+        let lp = longest_path_through(&nl, &LATCH_PATH_MUST_CROSS).unwrap();
+        let lsp = sensitized_path(&nl, &lp).unwrap();
+        assert!(lsp.sides.contains(&("g".to_string(), true)), "{:?}", lsp.sides);
+        let (rise, fall) = path_arrivals(&lib, &mapped, PATH_TOP, &sdc, &lp.input, &lp.output, &lsp.sides, &d.join("sta-latch")).unwrap();
+        check_report_path(&rise, &lsp, Edge::Rise).unwrap();
+        check_report_path(&fall, &lsp, Edge::Fall).unwrap();
+        let closed: Vec<(String, bool)> = lsp.sides.iter().map(|(p, v)| (p.clone(), if p == "g" { false } else { *v })).collect();
+        let e = path_arrivals(&lib, &mapped, PATH_TOP, &sdc, &lp.input, &lp.output, &closed, &d.join("sta-closed")).unwrap_err();
+        assert!(e.contains("no path"), "{e}");
         std::fs::remove_dir_all(d).ok();
     }
 
-    /// A library without one of the cells the path must cross: the gate's
+    /// A library without one of the cells the paths must cross: the gate's
     /// check stops with an error naming that cell, before any simulation.
     #[test]
     fn a_path_without_o21ai_or_xnor2_fails_naming_it() {
@@ -1321,7 +1671,7 @@ endmodule
         let d = scratch_dir("t-path-miss").unwrap();
         let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).unwrap();
         for missing in PATH_MUST_CROSS {
-            let defs: Vec<&crate::cells::CellDef> = ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"].iter().filter(|c| **c != missing).map(|c| crate::cells::find(c).unwrap()).collect();
+            let defs: Vec<&crate::cells::CellDef> = ["dlxtp_1", "inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"].iter().filter(|c| **c != missing).map(|c| crate::cells::find(c).unwrap()).collect();
             let lib = d.join(format!("no-{missing}.lib"));
             std::fs::write(&lib, crate::check::sta::tests::scalar_lib_of(&defs, 1.0)).unwrap();
             let e = check_timed_path(&kit, &root(), &lib, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join(format!("w-{missing}"))).unwrap_err();
@@ -1329,6 +1679,12 @@ endmodule
             let other = PATH_MUST_CROSS.iter().find(|c| **c != missing).unwrap();
             assert!(!e.contains(&format!("uses no {other}")), "{e}");
         }
+        // No latch cell: dfflibmap stops with an ERROR naming Yosys's latch.
+        let defs: Vec<&crate::cells::CellDef> = ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"].iter().map(|c| crate::cells::find(c).unwrap()).collect();
+        let lib = d.join("no-latch.lib");
+        std::fs::write(&lib, crate::check::sta::tests::scalar_lib_of(&defs, 1.0)).unwrap();
+        let e = check_timed_path(&kit, &root(), &lib, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join("w-no-latch")).unwrap_err();
+        assert!(e.contains("ERROR") && e.contains("$_DLATCH_P_"), "{e}");
         std::fs::remove_dir_all(d).ok();
     }
 }

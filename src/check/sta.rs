@@ -256,6 +256,9 @@ pub fn parse_path_report(text: &str) -> Result<PathReport, String> {
         let time: f64 = toks[nums - 1].parse().unwrap();
         match rest {
             ["clock", ..] => {}
+            // A path that starts at a latch: the time its data arrived
+            // while the latch was open, before its D pin.
+            ["time", "given", "to", "startpoint"] => {}
             [e, "input", "external", "delay"] if *e == "^" || *e == "v" => {}
             [e, pin, cell] if (*e == "^" || *e == "v") && cell.starts_with('(') && cell.ends_with(')') && cell.len() > 2 => {
                 points.push(ReportPoint {
@@ -270,7 +273,12 @@ pub fn parse_path_report(text: &str) -> Result<PathReport, String> {
     }
     let arrival_ns = arrival.ok_or("path report has no 'data arrival time' line")?;
     let last = points.last().ok_or("path report has no pin on its path")?;
-    if last.pin != endpoint {
+    // A path that ends at a latch names the latch instance as its endpoint
+    // ("Endpoint: lat (positive level-sensitive latch clocked by ...)") and
+    // ends at one of its pins.
+    let at_latch = lines.iter().any(|l| l.trim().strip_prefix("Endpoint:").is_some_and(|e| e.contains("level-sensitive latch")))
+        && last.pin.strip_prefix(&endpoint).is_some_and(|p| p.starts_with('/'));
+    if last.pin != endpoint && !at_latch {
         return Err(format!("path report ends at {} but its endpoint is {endpoint}", last.pin));
     }
     if (last.time_ns - arrival_ns).abs() > 1e-6 {
@@ -419,11 +427,11 @@ pub(crate) mod tests {
     /// positive arc SCALAR_POSITIVE_EXTRA slower still, so every timing group
     /// of a pin has its own delay and a tool that takes another arc of the
     /// pin than the sensitised one shows in the path delay.
-    pub(crate) const SCALAR_DELAY: [(&str, f64); 5] = [("inv_4", 0.03), ("nand2_1", 0.05), ("nand3_1", 0.07), ("o21ai_1", 0.06), ("xnor2_1", 0.08)];
+    pub(crate) const SCALAR_DELAY: [(&str, f64); 6] = [("dlxtp_1", 0.17), ("inv_4", 0.03), ("nand2_1", 0.05), ("nand3_1", 0.07), ("o21ai_1", 0.06), ("xnor2_1", 0.08)];
     pub(crate) const SCALAR_STEP: f64 = 0.004;
     pub(crate) const SCALAR_POSITIVE_EXTRA: f64 = 0.02;
-    /// Kit LEF footprints (um^2), the areas the writer gives the five cells.
-    pub(crate) const SCALAR_AREA: [(&str, f64); 5] = [("inv_4", 6.256), ("nand2_1", 3.7536), ("nand3_1", 5.0048), ("o21ai_1", 5.0048), ("xnor2_1", 8.7584)];
+    /// Kit LEF footprints (um^2), the areas the writer gives the cells.
+    pub(crate) const SCALAR_AREA: [(&str, f64); 6] = [("dlxtp_1", 15.0144), ("inv_4", 6.256), ("nand2_1", 3.7536), ("nand3_1", 5.0048), ("o21ai_1", 5.0048), ("xnor2_1", 8.7584)];
 
     /// The scalar cell_rise (ns) of arc `arc` of `def` in
     /// scalar_lib_scaled(f); its cell_fall is 0.8 times that.
@@ -437,14 +445,35 @@ pub(crate) mod tests {
     /// scalar_lib with every cell_rise and cell_fall value times `f`
     /// (written to 1e-9 ns, so the scaling is exact to OpenSTA's float).
     pub(crate) fn scalar_lib_scaled(f: f64) -> String {
-        scalar_lib_of(&SCALAR_AREA.iter().map(|(c, _)| crate::cells::find(c).expect("a cell of the cell set")).collect::<Vec<_>>(), f)
+        scalar_lib_by_cell(&|_| f)
+    }
+
+    /// scalar_lib with the delays of each cell times `f(cell)`.
+    pub(crate) fn scalar_lib_by_cell(f: &dyn Fn(&str) -> f64) -> String {
+        scalar_lib_of_by_cell(&SCALAR_AREA.iter().map(|(c, _)| crate::cells::find(c).expect("a cell of the cell set")).collect::<Vec<_>>(), f)
     }
 
     /// A scalar library of `defs` (cells of the cell set).
     pub(crate) fn scalar_lib_of(defs: &[&crate::cells::CellDef], f: f64) -> String {
+        scalar_lib_of_by_cell(defs, &|_| f)
+    }
+
+    /// A scalar library of `defs`, the delays of each cell times `f(cell)`.
+    /// A latch is written as the project's writer writes it: its latch
+    /// group, `clock` on its inputs and the timing_type of each arc.
+    pub(crate) fn scalar_lib_of_by_cell(defs: &[&crate::cells::CellDef], f: &dyn Fn(&str) -> f64) -> String {
         let cell = |def: &crate::cells::CellDef| {
+            let f = f(def.name);
             let area = SCALAR_AREA.iter().find(|(c, _)| *c == def.name).map(|(_, a)| *a).unwrap_or(10.0);
-            let pins: String = def.inputs.iter().map(|p| format!("    pin ({p}) {{ direction : input; capacitance : 0.0024; }}\n")).collect();
+            let clock = |p: &str| match &def.latch {
+                Some(l) => format!(" clock : \"{}\";", p == l.enable),
+                None => String::new(),
+            };
+            let latch = match &def.latch {
+                Some(l) => format!("    latch (\"{}\", \"{}\") {{ enable : \"{}\"; data_in : \"{}\"; }}\n", l.state, l.state_n, l.enable, l.data_in),
+                None => String::new(),
+            };
+            let pins: String = def.inputs.iter().map(|p| format!("    pin ({p}) {{ direction : input;{} capacitance : 0.0024; }}\n", clock(p))).collect();
             let arcs: String = def
                 .arcs()
                 .iter()
@@ -454,15 +483,16 @@ pub(crate) mod tests {
                         (Some(w), Some(s)) => format!(" when : \"{w}\"; sdf_cond : \"{s}\";"),
                         _ => String::new(),
                     };
+                    let ty = if def.latch.is_some() { format!(" timing_type : {};", a.kind.timing_type()) } else { String::new() };
                     format!(
-                        "      timing () {{ related_pin : \"{}\";{cond} timing_sense : {};\n        cell_rise (scalar) {{ values (\"{d:.9}\"); }}\n        cell_fall (scalar) {{ values (\"{:.9}\"); }}\n        rise_transition (scalar) {{ values (\"0.04\"); }}\n        fall_transition (scalar) {{ values (\"0.03\"); }} }}\n",
+                        "      timing () {{ related_pin : \"{}\";{cond} timing_sense : {};{ty}\n        cell_rise (scalar) {{ values (\"{d:.9}\"); }}\n        cell_fall (scalar) {{ values (\"{:.9}\"); }}\n        rise_transition (scalar) {{ values (\"0.04\"); }}\n        fall_transition (scalar) {{ values (\"0.03\"); }} }}\n",
                         a.pin,
                         a.sense.liberty(),
                         d * 0.8
                     )
                 })
                 .collect();
-            format!("  cell ({}) {{\n    area : {area};\n{pins}    pin ({}) {{ direction : output; function : \"{}\";\n{arcs}    }}\n  }}\n", def.name, def.output, def.function)
+            format!("  cell ({}) {{\n    area : {area};\n{latch}{pins}    pin ({}) {{ direction : output; function : \"{}\";\n{arcs}    }}\n  }}\n", def.name, def.output, def.function)
         };
         let head = MINI_LIB;
         let head = &head[..head.find("  cell (inv)").unwrap()];
@@ -622,6 +652,106 @@ Path Type: max
         assert!((r.delay_from("a").unwrap() - 0.081554).abs() < 1e-12);
         assert!(r.delay_from("b").is_err());
         assert_eq!(r.instances(), vec!["_19_".to_string(), "_21_".to_string()]);
+    }
+
+    /// OpenSTA's worst path of a design whose latch output feeds logic
+    /// (the sign-off design with the latch's enable as a clock): it starts
+    /// at the latch, after the time its data arrived while the latch was
+    /// open.
+    pub(crate) const LATCH_REPORT: &str = "Startpoint: lat (positive level-sensitive latch clocked by gclk)
+Endpoint: z (output port clocked by vclk)
+Path Group: vclk
+Path Type: max
+
+      Delay        Time   Description
+-----------------------------------------------------------------
+   0.000000    0.000000   clock gclk (rise edge)
+   0.000000    0.000000   clock network delay (ideal)
+   0.084813    0.084813   time given to startpoint
+   0.000000    0.084813 ^ lat/D (dlxtp_1)
+   0.174000    0.258813 ^ lat/Q (dlxtp_1)
+   0.016205    0.275018 v _12_/Y (inv_4)
+   0.024720    0.299738 ^ _13_/Y (nand2_1)
+   0.078438    0.378176 v _14_/Y (nand2_1)
+   0.000000    0.378176 v z (out)
+               0.378176   data arrival time
+
+  10.000000   10.000000   clock vclk (rise edge)
+";
+
+    #[test]
+    fn parses_a_path_that_starts_at_a_latch() {
+        let r = parse_path_report(LATCH_REPORT).unwrap();
+        assert_eq!((r.startpoint.as_str(), r.endpoint.as_str()), ("lat", "z"));
+        assert_eq!(r.points.len(), 6);
+        assert_eq!(r.points[1], ReportPoint { pin: "lat/Q".into(), cell: "dlxtp_1".into(), edge: Edge::Rise, time_ns: 0.258813 });
+        assert_eq!(r.arrival_ns, 0.378176);
+        assert_eq!(r.instances(), vec!["lat".to_string(), "_12_".to_string(), "_13_".to_string(), "_14_".to_string()]);
+        // The same line with other words is not understood.
+        assert!(parse_path_report(&LATCH_REPORT.replace("time given to startpoint", "time taken from startpoint")).unwrap_err().contains("cannot parse"));
+    }
+
+    /// A path that ends at a latch's data pin (a library with the latch's
+    /// setup check, where OpenSTA lets the data borrow time from the open
+    /// latch): the endpoint names the latch instance, the path ends at its
+    /// D pin. A path that ends at another instance's pin still fails.
+    #[test]
+    fn parses_a_path_that_ends_at_a_latch() {
+        let t = "Startpoint: c0 (input port clocked by vclk)
+Endpoint: flag_latch (positive level-sensitive latch clocked by gclk)
+Path Group: gclk
+Path Type: max
+
+      Delay        Time   Description
+-----------------------------------------------------------------
+   0.000000    0.000000   clock vclk (rise edge)
+   0.000000    0.000000   clock network delay (ideal)
+   0.000000    0.000000 v input external delay
+   0.000000    0.000000 v c0 (in)
+   0.184093    0.184093 ^ _098_/Y (xnor2_1)
+   0.084646    0.268739 v _118_/Y (nand2_1)
+   0.000000    0.268739 v flag_latch/D (dlxtp_1)
+               0.268739   data arrival time
+
+   0.000000    0.000000   clock gclk (rise edge)
+               0.000000 ^ flag_latch/GATE (dlxtp_1)
+   0.268739    0.268739   time borrowed from endpoint
+";
+        let r = parse_path_report(t).unwrap();
+        assert_eq!((r.endpoint.as_str(), r.points.last().unwrap().pin.as_str()), ("flag_latch", "flag_latch/D"));
+        assert_eq!(r.arrival_ns, 0.268739);
+        let e = parse_path_report(&t.replace("v flag_latch/D (dlxtp_1)", "v other/D (dlxtp_1)")).unwrap_err();
+        assert!(e.contains("ends at other/D but its endpoint is flag_latch"), "{e}");
+        let e = parse_path_report(&t.replace("level-sensitive latch", "edge-triggered flip-flop")).unwrap_err();
+        assert!(e.contains("ends at flag_latch/D but its endpoint is flag_latch"), "{e}");
+    }
+
+    /// The latch's Liberty as the project's writer writes it (latch group,
+    /// `clock` on its pins, the rising_edge arc of GATE), with a nand2_1
+    /// beside it, reads with no warning; the scalar library's latch too. A
+    /// latch group naming an enable or a data pin the cell lacks draws
+    /// OpenSTA's warnings and fails.
+    #[test]
+    fn the_written_latch_library_reads_clean_and_a_bad_latch_group_fails() {
+        let _g = lock();
+        let h = crate::check::accuracy::fixtures::header();
+        let def = crate::cells::find("dlxtp_1").unwrap();
+        let r = crate::check::accuracy::fixtures::synthetic_cell(def);
+        let text = crate::predict::liberty_out::cell_library("t", def, &r, &h, Some(15.0144), &[]).to_string();
+        for want in ["latch (\"IQ\", \"IQ_N\")", "enable : \"GATE\"", "data_in : \"D\"", "clock : \"true\"", "clock : \"false\"", "timing_type : rising_edge", "function : \"IQ\""] {
+            assert!(text.contains(want), "{want}: {text}");
+        }
+        let p = write_tmp("t-latch", "dlxtp_1.lib", &text);
+        sta_reads_clean(&p).unwrap();
+        let nand = crate::cells::find("nand2_1").unwrap();
+        let mut lib = crate::predict::liberty_out::cell_library("t", def, &r, &h, Some(15.0144), &[]);
+        lib.push_group(crate::predict::liberty_out::cell_group(nand, &crate::check::accuracy::fixtures::synthetic_cell(nand), &h, Some(3.7536), &[]));
+        sta_reads_clean(&write_tmp("t-latch2", "two.lib", &lib.to_string())).unwrap();
+        sta_reads_clean(&write_tmp("t-latch-scalar", "scalar.lib", &scalar_lib())).unwrap();
+        let e = sta_reads_clean(&write_tmp("t-latch-en", "en.lib", &text.replace("enable : \"GATE\"", "enable : \"GX\""))).unwrap_err();
+        assert!(e.contains("enable references unknown port GX") && e.contains("no latch enable found for D -> Q"), "{e}");
+        let e = sta_reads_clean(&write_tmp("t-latch-d", "d.lib", &text.replace("data_in : \"D\"", "data_in : \"DX\""))).unwrap_err();
+        assert!(e.contains("data_in references unknown port DX"), "{e}");
     }
 
     #[test]

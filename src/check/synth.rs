@@ -438,23 +438,71 @@ endmodule
         format!("{}{spare}{}", &lib[..end], &lib[end..])
     }
 
-    /// The sign-off design maps onto every cell of the five-cell scalar
-    /// library (counts recorded in tests/cases/signoff.v); with one extra
-    /// cell the design cannot use, the same mapping fails naming that cell.
+    /// The sign-off design maps onto every cell of the scalar library, the
+    /// latch included (counts recorded in tests/cases/signoff.v); with one
+    /// extra cell the design cannot use, the same mapping fails naming that
+    /// cell.
     #[test]
     fn the_signoff_design_uses_every_cell_and_a_spare_cell_fails() {
         let _g = lock();
         let design = Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::check::path::PATH_DESIGN);
         let d = scratch_dir("t-ys-every").unwrap();
-        std::fs::write(d.join("five.lib"), scalar_lib()).unwrap();
-        let (_, counts) = map_every_cell(&d.join("five.lib"), &design, crate::check::path::PATH_TOP, &d.join("w5")).unwrap();
-        assert_eq!(counts.keys().map(|s| s.as_str()).collect::<Vec<_>>(), vec!["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
-        std::fs::write(d.join("six.lib"), lib_with_spare_cell()).unwrap();
-        let e = map_every_cell(&d.join("six.lib"), &design, crate::check::path::PATH_TOP, &d.join("w6")).unwrap_err();
-        assert!(e.contains("never uses nand2_spare of the library") && e.contains("six.lib"), "{e}");
-        for c in ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"] {
+        std::fs::write(d.join("all.lib"), scalar_lib()).unwrap();
+        let (_, counts) = map_every_cell(&d.join("all.lib"), &design, crate::check::path::PATH_TOP, &d.join("w5")).unwrap();
+        assert_eq!(counts.keys().map(|s| s.as_str()).collect::<Vec<_>>(), vec!["dlxtp_1", "inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
+        assert_eq!(counts["dlxtp_1"], 1, "the design's one latch, mapped by dfflibmap");
+        std::fs::write(d.join("spare.lib"), lib_with_spare_cell()).unwrap();
+        let e = map_every_cell(&d.join("spare.lib"), &design, crate::check::path::PATH_TOP, &d.join("w6")).unwrap_err();
+        assert!(e.contains("never uses nand2_spare of the library") && e.contains("spare.lib"), "{e}");
+        for c in ["dlxtp_1", "inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"] {
             assert!(!e.contains(&format!("{c},")) && !e.contains(&format!("uses {c} ")), "only the spare cell is named as unused: {e}");
         }
+        std::fs::remove_dir_all(d).ok();
+    }
+
+    /// The latch of the sign-off design: dfflibmap maps Yosys's latch onto
+    /// the library's latch cell, abc leaves it as it is (its data from the
+    /// flag y, its enable the port g, its output into z's logic), and no
+    /// Yosys warning is given.
+    #[test]
+    fn the_signoff_latch_maps_onto_the_latch_cell() {
+        let _g = lock();
+        let design = Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::check::path::PATH_DESIGN);
+        let d = scratch_dir("t-ys-latch").unwrap();
+        std::fs::write(d.join("all.lib"), scalar_lib()).unwrap();
+        let (_, nl) = map_design(&d.join("all.lib"), &design, crate::check::path::PATH_TOP, &d.join("w")).unwrap();
+        let latches: Vec<&Instance> = nl.instances.iter().filter(|i| i.cell == "dlxtp_1").collect();
+        assert_eq!(latches.len(), 1, "{:?}", nl.instances);
+        let l = latches[0];
+        assert_eq!(l.pins.keys().map(|s| s.as_str()).collect::<Vec<_>>(), vec!["D", "GATE", "Q"]);
+        assert_eq!(l.pins["GATE"], "g");
+        let drives_y = nl.instances.iter().any(|i| i.pins.values().any(|n| n == &l.pins["D"]) && i.cell != "dlxtp_1") || nl.assigns.iter().any(|(a, b)| (a == "y" && b == &l.pins["D"]) || (b == "y" && a == &l.pins["D"]));
+        assert!(l.pins["D"] == "y" || drives_y, "the latch takes the flag y: {:?}", l);
+        assert!(nl.instances.iter().any(|i| i.cell != "dlxtp_1" && i.pins.values().any(|n| n == &l.pins["Q"])), "the latch output feeds z's logic");
+        std::fs::remove_dir_all(d).ok();
+    }
+
+    /// The sign-off design's z = !(s ? q : a0) is a mux2i_1 where the
+    /// library has one: a scalar mux2i_1 (written here, as the cell set of
+    /// this test may not have it) joins the scalar library, and the design
+    /// still uses every cell, mux2i_1 once.
+    #[test]
+    fn the_signoff_design_uses_a_mux2i_cell_where_the_library_has_one() {
+        let _g = lock();
+        let design = Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::check::path::PATH_DESIGN);
+        let d = scratch_dir("t-ys-mux").unwrap();
+        let lib = scalar_lib();
+        let end = lib.rfind('}').unwrap();
+        let arc = |pin: &str, sense: &str, r: f64| format!("      timing () {{ related_pin : \"{pin}\"; timing_sense : {sense};\n        cell_rise (scalar) {{ values (\"{r}\"); }}\n        cell_fall (scalar) {{ values (\"{}\"); }}\n        rise_transition (scalar) {{ values (\"0.04\"); }}\n        fall_transition (scalar) {{ values (\"0.03\"); }} }}\n", r * 0.8);
+        let mux = format!(
+            "  cell (mux2i_1) {{\n    area : 10.0096;\n    pin (A0) {{ direction : input; capacitance : 0.0024; }}\n    pin (A1) {{ direction : input; capacitance : 0.0024; }}\n    pin (S) {{ direction : input; capacitance : 0.0034; }}\n    pin (Y) {{ direction : output; function : \"(!A0&!S) | (!A1&S)\";\n{}{}{}    }}\n  }}\n",
+            arc("A0", "negative_unate", 0.08),
+            arc("A1", "negative_unate", 0.08),
+            arc("S", "non_unate", 0.09)
+        );
+        std::fs::write(d.join("mux.lib"), format!("{}{mux}{}", &lib[..end], &lib[end..])).unwrap();
+        let (_, counts) = map_every_cell(&d.join("mux.lib"), &design, crate::check::path::PATH_TOP, &d.join("w")).unwrap();
+        assert_eq!(counts.get("mux2i_1"), Some(&1), "{}", counts_text(&counts));
         std::fs::remove_dir_all(d).ok();
     }
 
@@ -490,10 +538,16 @@ endmodule
     #[test]
     fn a_cell_the_library_lacks_fails() {
         let _g = lock();
-        // A flip-flop: the library has none, so Yosys leaves its own cell.
+        // A flip-flop: the library has none (it has the latch, or no
+        // sequential cell at all); dfflibmap stops with an ERROR naming
+        // Yosys's flip-flop.
         let d = setup("t-ys-ff", "module top (clk, a, y);\n input clk, a;\n output reg y;\n always @(posedge clk) y <= ~a;\nendmodule\n");
         let e = map_design(&d.join("cells.lib"), &d.join("top.v"), "top", &d.join("work")).unwrap_err();
-        assert!(e.contains("not in the library") && e.contains("DFF"), "{e}");
+        assert!(e.contains("ERROR") && e.contains("$_DFF_P_"), "{e}");
+        let comb: Vec<&crate::cells::CellDef> = ["inv_4", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"].iter().map(|c| crate::cells::find(c).unwrap()).collect();
+        std::fs::write(d.join("comb.lib"), crate::check::sta::tests::scalar_lib_of(&comb, 1.0)).unwrap();
+        let e = map_design(&d.join("comb.lib"), &d.join("top.v"), "top", &d.join("work-comb")).unwrap_err();
+        assert!(e.contains("ERROR") && e.contains("$_DFF_P_"), "{e}");
     }
 
     #[test]

@@ -277,7 +277,11 @@ pub fn cell_group(def: &CellDef, r: &CellResult, h: &Header, area: Option<f64>, 
         out.push_group(ip);
     }
     for a in r.arcs.iter().filter(|a| !timing_left_out(ex, def.name, &a.label())) {
-        let spec = def.arc(&a.label()).expect("every result arc is an arc of the cell");
+        // By pin and `when`, as the result keeps them: a latch's arcs are
+        // written without `when`, so a result's label ("D") is not the
+        // arc's label ("D when GATE"); for a combinational cell the two
+        // lookups are the same.
+        let spec = def.arcs().into_iter().find(|s| s.pin == a.pin && s.when() == a.when).expect("every result arc is an arc of the cell");
         let mut t = Group::new("timing", &[]);
         t.push_attr("related_pin", s(&a.pin));
         // One group per sensitising vector: its `when` for tools that do
