@@ -234,10 +234,10 @@ pub fn longest_path(nl: &Netlist) -> Result<TimedPath, String> {
 /// The longest input-to-output path by cell count among the paths that
 /// cross at least one instance of each cell of `must` (ties as in
 /// longest_path). A path enters a latch only at its data pin, and only when
-/// the latch's cell is in `must`. abc maps the critical path of a design onto its fastest
-/// cells (nand2_1, inv_4 with the written tables), so the longest path of
-/// the whole design seldom crosses the slower o21ai_1 and xnor2_1; the path
-/// check times the longest one that does. An error names the cells of
+/// the latch's cell is in `must`. abc maps the critical path of a design
+/// onto its fastest cells (nand2_1, inv_4 with the written tables), so the
+/// longest path of the whole design seldom crosses the slower o21ai_1 and
+/// xnor2_1; the path check times the longest one that does. An error names the cells of
 /// `must` the netlist does not use, or says that no one path crosses them
 /// all.
 pub fn longest_path_through(nl: &Netlist, must: &[&str]) -> Result<TimedPath, String> {

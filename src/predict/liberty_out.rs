@@ -417,6 +417,16 @@ mod tests {
                 let pin = t.attr("related_pin").and_then(Value::as_str).unwrap();
                 let when = t.attr("when").and_then(Value::as_str).map(str::to_string);
                 let sense = t.attr("timing_sense").and_then(Value::as_str).unwrap().to_string();
+                // A latch's arcs carry no `when` and its output is no function
+                // of its inputs: each group is the arc of its pin, with that
+                // arc's sense and timing_type.
+                if def.latch.is_some() {
+                    let spec = def.arcs().into_iter().find(|a| a.pin == pin && a.when() == when).unwrap();
+                    assert_eq!(sense, spec.sense.liberty(), "{} {pin}", def.name);
+                    assert_eq!(t.attr("timing_type").and_then(Value::as_str), Some(spec.kind.timing_type()), "{} {pin}", def.name);
+                    written.insert((def.name, spec.label()), sense);
+                    continue;
+                }
                 // The side values from the `when` text ("A1&!A2").
                 let sides: Vec<(&str, bool)> = when.as_deref().map_or(vec![], |w| w.split('&').map(|p| p.strip_prefix('!').map_or((p, true), |q| (q, false))).collect());
                 let at = |v: bool| def.eval(&def.inputs.iter().map(|p| if *p == pin { v } else { sides.iter().find(|(q, _)| q == p).unwrap().1 }).collect::<Vec<_>>());
@@ -430,6 +440,9 @@ mod tests {
         }
         let of = |cell: &str| written.iter().filter(|((c, _), _)| *c == cell).map(|((_, l), s)| (l.as_str(), s.as_str())).collect::<Vec<_>>();
         assert_eq!(of("xnor2_1"), [("A when !B", "negative_unate"), ("A when B", "positive_unate"), ("B when !A", "negative_unate"), ("B when A", "positive_unate")]);
+        if crate::cells::find("dlxtp_1").is_some() {
+            assert_eq!(of("dlxtp_1"), [("D when GATE", "positive_unate"), ("GATE", "non_unate")]);
+        }
         let o21ai = of("o21ai_1");
         assert_eq!(o21ai.len(), 5);
         assert!(o21ai.iter().all(|(_, s)| *s == "negative_unate"), "{o21ai:?}");
