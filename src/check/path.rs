@@ -837,29 +837,36 @@ pub struct StaPath {
     pub sta_fall: f64,
 }
 
-/// Map `design` (top `top`) onto `lib` with Yosys, time it with OpenSTA
-/// (clean), then for each of TIMED_PATHS pick and sensitize the path and
-/// time it with OpenSTA under its side vector. Files go under `work`.
+/// Map `design` (top `top`) onto `lib` with Yosys, then time_paths. Files
+/// go under `work`.
 pub fn sta_paths(lib: &Path, design: &Path, top: &str, sdc: &Path, work: &Path) -> Result<(std::path::PathBuf, Netlist, Vec<StaPath>), String> {
     let (mapped, nl) = map_design(lib, design, top, &work.join("synth"))?;
-    sta_times_clean(lib, &mapped, top, sdc)?;
+    let paths = time_paths(lib, &mapped, &nl, top, sdc, work)?;
+    Ok((mapped, nl, paths))
+}
+
+/// Time the mapped netlist (file `mapped`, read as `nl`) with OpenSTA
+/// (clean), then for each of TIMED_PATHS pick and sensitize the path and
+/// time it with OpenSTA under its side vector. Files go under `work`.
+pub fn time_paths(lib: &Path, mapped: &Path, nl: &Netlist, top: &str, sdc: &Path, work: &Path) -> Result<Vec<StaPath>, String> {
+    sta_times_clean(lib, mapped, top, sdc)?;
     let mut out = Vec::new();
     for (k, must) in TIMED_PATHS.iter().enumerate() {
-        let path = longest_path_through(&nl, must)?;
-        let sp = sensitized_path(&nl, &path)?;
+        let path = longest_path_through(nl, must)?;
+        let sp = sensitized_path(nl, &path)?;
         check_crosses(&sp, must)?;
         // The side inputs go to OpenSTA as set_case_analysis, so that it
         // times the arcs the vector selects and not the slowest arc of each
         // pin; a latch's enable held high makes OpenSTA time its D->Q arc
         // inside the path.
-        let (rise_rep, fall_rep) = path_arrivals(lib, &mapped, top, sdc, &path.input, &path.output, &sp.sides, &work.join(format!("sta-{k}")))?;
+        let (rise_rep, fall_rep) = path_arrivals(lib, mapped, top, sdc, &path.input, &path.output, &sp.sides, &work.join(format!("sta-{k}")))?;
         check_report_path(&rise_rep, &sp, Edge::Rise)?;
         check_report_path(&fall_rep, &sp, Edge::Fall)?;
         let sta_rise = rise_rep.delay_from(&path.input)? * 1e-9;
         let sta_fall = fall_rep.delay_from(&path.input)? * 1e-9;
         out.push(StaPath { through: must.iter().map(|s| s.to_string()).collect(), path: sp, sta_rise, sta_fall });
     }
-    Ok((mapped, nl, out))
+    Ok(out)
 }
 
 /// The spice delay (s) of each path for the input rising and falling: the
@@ -1514,9 +1521,9 @@ endmodule
     /// through the latch sits just past the limit, once above and once
     /// below, while the combinational path is timed as in the first run:
     /// the gate fails on that one path and names it. The first run is the
-    /// whole check; the scaled runs map and time with OpenSTA and are judged
-    /// against the first run's spice delays, as the bench reads no Liberty:
-    /// each scaled run's benches are built and must equal the first run's.
+    /// whole check; the scaled runs time the first run's mapped netlist with
+    /// OpenSTA (abc may map a scaled library otherwise) and are judged
+    /// against the first run's spice delays: the bench reads no Liberty.
     #[test]
     fn whole_flow_runs_with_a_scalar_library() {
         let _g = lock();
@@ -1526,19 +1533,12 @@ endmodule
         std::fs::write(&lib1, crate::check::sta::tests::scalar_lib()).unwrap();
         let all = check_timed_path(&kit, &root(), &lib1, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join("work-1")).unwrap();
         let spice: Vec<(f64, f64)> = all.paths.iter().map(|p| (p.rise.spice_s, p.fall.spice_s)).collect();
-        let sdc = chain_sdc(&root()).unwrap();
-        let models = crate::deck::Models { text: "* none\n".into(), digest: "d1g".into(), note: "test models".into() };
-        let benches = |nl: &Netlist, paths: &[SensitizedPath]| -> Vec<String> {
-            let subckts = read_subckts(&root(), nl).unwrap();
-            paths.iter().map(|sp| path_deck(&models, &subckts, nl, sp, &sdc).unwrap()).collect()
-        };
-        let (_, nl1, _) = sta_paths(&lib1, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join("work-1-sta")).unwrap();
-        let benches1 = benches(&nl1, &all.paths.iter().map(|p| p.path.clone()).collect::<Vec<_>>());
+        let mapped1 = d.join("work-1").join("synth").join("mapped.v");
+        let nl1 = parse_netlist(&std::fs::read_to_string(&mapped1).unwrap(), "run 1").unwrap();
         let run_by = |tag: &str, f: &dyn Fn(&str) -> f64| -> TimedPaths {
             let lib = d.join(format!("scalar-{tag}.lib"));
             std::fs::write(&lib, crate::check::sta::tests::scalar_lib_by_cell(f)).unwrap();
-            let (_, nl, paths) = sta_paths(&lib, &root().join(PATH_DESIGN), PATH_TOP, &root().join(PATH_SDC), &d.join(format!("work-{tag}"))).unwrap();
-            assert_eq!(benches(&nl, &paths.iter().map(|p| p.path.clone()).collect::<Vec<_>>()), benches1, "{tag}: the spice benches do not depend on the Liberty");
+            let paths = time_paths(&lib, &mapped1, &nl1, PATH_TOP, &root().join(PATH_SDC), &d.join(format!("work-{tag}"))).unwrap();
             judge_paths(PATH_TOP, paths, &spice).unwrap()
         };
         let run = |tag: &str, f: f64| run_by(tag, &|_| f);
@@ -1575,8 +1575,8 @@ endmodule
         // Falling input: STA at 0.88 times the spice delay.
         let down = run("down", 0.88 * r.fall.spice_s / r.fall.sta_s);
         for x in [&up, &down] {
-            assert_eq!(x.paths[0].path, r.path, "the scaled library maps and times the same path");
-            assert_eq!(x.paths[1].path, l.path, "the scaled library maps and times the same latch path");
+            assert_eq!(x.paths[0].path, r.path, "the scaled library times the same path");
+            assert_eq!(x.paths[1].path, l.path, "the scaled library times the same latch path");
         }
         assert!((up.paths[0].rise.rel_error - 0.08).abs() < 1e-5, "{:?}", up.paths[0].rise);
         assert!(up.paths[0].rise.pass, "8 % is inside the 10 % limit: {:?}", up.paths[0].rise);

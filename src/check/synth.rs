@@ -462,7 +462,7 @@ endmodule
 
     /// The latch of the sign-off design: dfflibmap maps Yosys's latch onto
     /// the library's latch cell, abc leaves it as it is (its data from the
-    /// flag y, its enable the port g, its output into z's logic), and no
+    /// flag y, its enable the port g, its output into m's logic), and no
     /// Yosys warning is given.
     #[test]
     fn the_signoff_latch_maps_onto_the_latch_cell() {
@@ -478,11 +478,11 @@ endmodule
         assert_eq!(l.pins["GATE"], "g");
         let drives_y = nl.instances.iter().any(|i| i.pins.values().any(|n| n == &l.pins["D"]) && i.cell != "dlxtp_1") || nl.assigns.iter().any(|(a, b)| (a == "y" && b == &l.pins["D"]) || (b == "y" && a == &l.pins["D"]));
         assert!(l.pins["D"] == "y" || drives_y, "the latch takes the flag y: {:?}", l);
-        assert!(nl.instances.iter().any(|i| i.cell != "dlxtp_1" && i.pins.values().any(|n| n == &l.pins["Q"])), "the latch output feeds z's logic");
+        assert!(nl.instances.iter().any(|i| i.cell != "dlxtp_1" && i.pins.values().any(|n| n == &l.pins["Q"])), "the latch output feeds m's logic");
         std::fs::remove_dir_all(d).ok();
     }
 
-    /// The sign-off design's z = !(s ? q : a0) is a mux2i_1 where the
+    /// The sign-off design's m = !(s ? m1 : q) is a mux2i_1 where the
     /// library has one: a scalar mux2i_1 (written here, as the cell set of
     /// this test may not have it) joins the scalar library, and the design
     /// still uses every cell, mux2i_1 once.
