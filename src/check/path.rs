@@ -1158,7 +1158,7 @@ endmodule
         let sp = sensitized_path(&nl, &p).unwrap();
         let want: Vec<(String, bool)> = [("b", true), ("g", true), ("s", true)].iter().map(|(n, v)| (n.to_string(), *v)).collect();
         assert_eq!(sp.sides, want);
-        assert_eq!(sp.arc_names()[2], "l1 dlxtp_1 D when GATE (positive_unate)");
+        assert_eq!(sp.arc_names()[2], "l1 dlxtp_1 D (positive_unate)");
         assert_eq!(sp.arcs[2].kind, crate::cells::ArcKind::Transparent);
         assert_eq!(sp.edges(Edge::Rise), vec![Edge::Rise, Edge::Fall, Edge::Rise, Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall]);
         check_crosses(&sp, &LATCH_PATH_MUST_CROSS).unwrap();
@@ -1631,7 +1631,7 @@ endmodule
         std::fs::write(&lib, crate::check::sta::tests::scalar_lib()).unwrap();
         let (mapped, nl) = map_design(&lib, &root().join(PATH_DESIGN), PATH_TOP, &d.join("w")).unwrap();
         let counts = crate::check::synth::cell_counts(&nl);
-        assert_eq!(crate::check::synth::counts_text(&counts), "dlxtp_1 x1, inv_4 x20, nand2_1 x25, nand3_1 x5, o21ai_1 x4, xnor2_1 x14");
+        assert_eq!(crate::check::synth::counts_text(&counts), "dlxtp_1 x1, inv_4 x19, mux2i_1 x1, nand2_1 x24, nand3_1 x5, o21ai_1 x3, xnor2_1 x14");
         let p = longest_path_through(&nl, &PATH_MUST_CROSS).unwrap();
         assert!(p.hops.len() >= MIN_PATH_CELLS);
         let sp = sensitized_path(&nl, &p).unwrap();

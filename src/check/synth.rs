@@ -491,16 +491,9 @@ endmodule
         let _g = lock();
         let design = Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::check::path::PATH_DESIGN);
         let d = scratch_dir("t-ys-mux").unwrap();
-        let lib = scalar_lib();
-        let end = lib.rfind('}').unwrap();
-        let arc = |pin: &str, sense: &str, r: f64| format!("      timing () {{ related_pin : \"{pin}\"; timing_sense : {sense};\n        cell_rise (scalar) {{ values (\"{r}\"); }}\n        cell_fall (scalar) {{ values (\"{}\"); }}\n        rise_transition (scalar) {{ values (\"0.04\"); }}\n        fall_transition (scalar) {{ values (\"0.03\"); }} }}\n", r * 0.8);
-        let mux = format!(
-            "  cell (mux2i_1) {{\n    area : 10.0096;\n    pin (A0) {{ direction : input; capacitance : 0.0024; }}\n    pin (A1) {{ direction : input; capacitance : 0.0024; }}\n    pin (S) {{ direction : input; capacitance : 0.0034; }}\n    pin (Y) {{ direction : output; function : \"(!A0&!S) | (!A1&S)\";\n{}{}{}    }}\n  }}\n",
-            arc("A0", "negative_unate", 0.08),
-            arc("A1", "negative_unate", 0.08),
-            arc("S", "non_unate", 0.09)
-        );
-        std::fs::write(d.join("mux.lib"), format!("{}{mux}{}", &lib[..end], &lib[end..])).unwrap();
+        // The scalar library holds mux2i_1 (as the cell set does): the
+        // design's `m = !(s ? m1 : q)` maps onto one.
+        std::fs::write(d.join("mux.lib"), scalar_lib()).unwrap();
         let (_, counts) = map_every_cell(&d.join("mux.lib"), &design, crate::check::path::PATH_TOP, &d.join("w")).unwrap();
         assert_eq!(counts.get("mux2i_1"), Some(&1), "{}", counts_text(&counts));
         std::fs::remove_dir_all(d).ok();

@@ -196,7 +196,7 @@ mod tests {
         assert!(o.pass, "{}", o.report);
         assert!(o.report.lines().any(|l| l.starts_with("PASS nominal library")) && o.report.lines().any(|l| l.starts_with("PASS variant library")), "{}", o.report);
         // Counts of tests/cases/signoff.v on this synthetic library.
-        assert!(o.report.contains("onto every cell of the library (inv_4 x5, mux2i_1 x1, nand2_1 x1, nand3_1 x1, o21ai_1 x1, xnor2_1 x17)"), "{}", o.report);
+        assert!(o.report.contains("onto every cell of the library (dlxtp_1 x1, inv_4 x5, mux2i_1 x1, nand2_1 x1, nand3_1 x1, o21ai_1 x1, xnor2_1 x17)"), "{}", o.report);
         // One cell more in the nominal library, which abc may not use: the
         // nominal line misses naming it, the variant line still passes.
         let merged = c.paths.lib_dir().join(MERGED_LIB);

@@ -27,8 +27,8 @@
 //     10 cells, through dlxtp_1 D (g = 1, s = 0) and o21ai_1 A1
 //   the same library with a scalar mux2i_1 added: dlxtp_1 x1, inv_4 x13,
 //     mux2i_1 x1, nand2_1 x24, nand3_1 x7, o21ai_1 x1, xnor2_1 x13
-//   the scalar library of check::sta::tests: dlxtp_1 x1, inv_4 x20,
-//     nand2_1 x25, nand3_1 x5, o21ai_1 x4, xnor2_1 x14
+//   the scalar library of check::sta::tests (seven cells): dlxtp_1 x1,
+//     inv_4 x19, mux2i_1 x1, nand2_1 x24, nand3_1 x5, o21ai_1 x3, xnor2_1 x14
 module signoff (a0, a1, a2, a3, b0, b1, b2, b3, c0, c1, c2, c3, d0, d1, d2, d3, g, s, m1, y, eq, m);
   input a0, a1, a2, a3, b0, b1, b2, b3, c0, c1, c2, c3, d0, d1, d2, d3, g, s, m1;
   output y, eq, m;
