@@ -128,6 +128,7 @@ fn code_matches_spec_md() {
     let checks: Vec<(&str, f64)> = vec![
         ("holdout.points", irsmith::doe::holdout_points().len() as f64),
         ("kit.wider_pooled.delay", KIT_WIDER_POOLED_DELAY),
+        ("kit.wider_pooled.latch_delay", irsmith::check::kit_gate::KIT_WIDER_POOLED_DELAY_LATCH),
         ("holdout.delay.rel", DELAY_LIMIT.rel),
         ("holdout.delay.abs_s", DELAY_LIMIT.abs),
         ("holdout.energy.rel", ENERGY_LIMIT.rel),

@@ -13,7 +13,7 @@
 //! review.
 use super::entry::Entry;
 use super::gates::{KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, KIT_WIDER_POOLED_DELAY};
-use super::kit_gate::{measure_against_kit, pooled_delay_verdict, pooled_power_ok, CellMedians, INPUT_POWER_CLASSES};
+use super::kit_gate::{measure_against_kit, pooled_power_ok, CellMedians, INPUT_POWER_CLASSES};
 use super::verdicts::{read_model_and_verdicts, EntryVerdict};
 use crate::cells;
 use crate::deck::Kit;
@@ -87,8 +87,16 @@ pub struct KitFigures {
 }
 
 pub fn kit_figures(ours: &CellMedians, hvt_delay: f64, wider_stands: bool) -> KitFigures {
-    let dv = pooled_delay_verdict(ours.delay, hvt_delay, wider_stands);
-    let timing = (format!("{:.1} % ({}: {:.0} %{})", 100.0 * ours.delay, dv.word(), 100.0 * KIT_DELAY_MEDIAN, if dv == super::kit_gate::ClassVerdict::PassWider { format!(", wider {:.0} %, hvt copy {:.1} %", 100.0 * KIT_WIDER_POOLED_DELAY, 100.0 * hvt_delay) } else { String::new() }), dv.ok());
+    kit_figures_with(ours, hvt_delay, (KIT_WIDER_POOLED_DELAY, wider_stands))
+}
+
+/// kit_figures with the wider pooled figure of the cell's class and
+/// whether it stands (KitMeasurement::pooled_wider: a latch's arcs have a
+/// figure of their own), as the kit gate judges the cell.
+pub fn kit_figures_with(ours: &CellMedians, hvt_delay: f64, wider: (f64, bool)) -> KitFigures {
+    let (wider_figure, wider_stands) = wider;
+    let dv = super::kit_gate::pooled_delay_verdict_with(ours.delay, hvt_delay, wider_figure, wider_stands);
+    let timing = (format!("{:.1} % ({}: {:.0} %{})", 100.0 * ours.delay, dv.word(), 100.0 * KIT_DELAY_MEDIAN, if dv == super::kit_gate::ClassVerdict::PassWider { format!(", wider {:.0} %, hvt copy {:.1} %", 100.0 * wider_figure, 100.0 * hvt_delay) } else { String::new() }), dv.ok());
     let power = (format!("{:.1} % ({:.0} %)", 100.0 * ours.power, 100.0 * KIT_POWER_MEDIAN), pooled_power_ok(ours.power));
     let ins: Vec<(String, f64)> = INPUT_POWER_CLASSES.iter().filter_map(|c| ours.class(c).map(|m| (c.to_string(), m))).collect();
     let input_power = (!ins.is_empty()).then(|| (format!("{} ({:.0} %)", ins.iter().map(|(c, m)| format!("{} {:.1} %", c.trim_start_matches("input_").trim_end_matches("_power"), 100.0 * m)).collect::<Vec<_>>().join(", "), 100.0 * KIT_POWER_MEDIAN), ins.iter().all(|(_, m)| *m <= KIT_POWER_MEDIAN)));
@@ -172,7 +180,7 @@ pub fn render(rows: &[Row], model_sha: &str) -> String {
         }
     }
     let _ = writeln!(s);
-    let _ = writeln!(s, "Not written, so not in the compass: other corners (ss, ff), SPEF and SDF, the latch group (see UNMET.md).");
+    let _ = writeln!(s, "Not written, so not in the compass: other corners (ss, ff), SPEF and SDF, and a latch's timing constraints at a variant point (not fitted: its nominal library carries them, judged by the kit gate, not by held-out verdicts; see UNMET.md).");
     s
 }
 
@@ -188,14 +196,13 @@ pub fn coverage(paths: &Paths, kit: &Kit, jobs: usize) -> Result<String, String>
         defs.push(cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?);
     }
     let measured = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &dir, jobs)?;
-    let stands = measured.pooled_wider_stands;
     let mut rows = Vec::new();
-    for ((m, def), (_, o, h)) in models.iter().zip(&defs).zip(&measured.cells) {
+    for (k, ((m, def), (_, o, h))) in models.iter().zip(&defs).zip(&measured.cells).enumerate() {
         let vs: Vec<&EntryVerdict> = verdicts.verdicts.iter().filter(|v| v.cell == m.cell).collect();
         if vs.is_empty() {
             return Err(format!("cell {}: no verdict in out/verdicts.json", m.cell));
         }
-        rows.extend(cell_rows(def, &vs, Some(&kit_figures(o, h.delay, stands)))?);
+        rows.extend(cell_rows(def, &vs, Some(&kit_figures_with(o, h.delay, measured.pooled_wider(k))))?);
     }
     Ok(render(&rows, &verdicts.model_sha256))
 }
@@ -276,6 +283,13 @@ mod tests {
         assert!(!kit_figures(&m, 0.13, false).timing.1, "the bound does not stand");
         assert!(!kit_figures(&m, 0.2501, true).timing.1, "hvt copy past 25 %");
         assert!(!kit_figures(&medians(KIT_WIDER_POOLED_DELAY + 1e-4, 0.3), 0.13, true).timing.1, "past the wider figure");
+        // A latch's own figure: the same median passes under it, and just
+        // past it misses; the row names the figure it was judged by.
+        let w = super::super::kit_gate::KIT_WIDER_POOLED_DELAY_LATCH;
+        let l = kit_figures_with(&medians(w - 1e-4, 0.3), 0.13, (w, true));
+        assert!(l.timing.1 && l.timing.0.contains(&format!("wider {:.0} %", 100.0 * w)), "{:?}", l.timing);
+        assert!(!kit_figures_with(&medians(w + 1e-4, 0.3), 0.13, (w, true)).timing.1, "past the latch's figure");
+        assert!(!kit_figures_with(&medians(w - 1e-4, 0.3), 0.13, (w, false)).timing.1, "the latch's figure does not stand");
         let mut i = medians(0.1, 0.3);
         i.classes = vec![("input_rise_power".into(), 0.3999), ("input_fall_power".into(), 0.2)];
         assert!(kit_figures(&i, 0.0, false).input_power.unwrap().1);

@@ -55,7 +55,12 @@ impl Pool {
             .build()
             .map_err(|e| format!("cannot start the job pool: {e}"))?;
         let results: Vec<(JobLabel, Result<Records, SimError>)> = pool.install(|| {
+            // One job per work item: rayon would otherwise run a contiguous
+            // run of the sorted list (one cell's points) on one worker, so
+            // a costly cell, or the few jobs a cache does not hold, would
+            // queue behind each other while the other workers idle.
             jobs.par_iter()
+                .with_max_len(1)
                 .map(|job| {
                     let key = cache_key(&job.deck, &job.staged, &version);
                     let res = match self.cache.get(&key) {

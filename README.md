@@ -15,7 +15,7 @@ leakage tables of a cell variant before it is simulated in full.
     make samples # copy this run's merged libraries into samples/ and its compass into reports/coverage.md
 
 `make` runs `irsmith characterise` on the nominal and training points of
-the five cells (inv_4, nand2_1, nand3_1, o21ai_1, xnor2_1), `irsmith fit`,
+the seven cells (dlxtp_1, inv_4, mux2i_1, nand2_1, nand3_1, o21ai_1, xnor2_1; the latch dlxtp_1 also its timing constraints at the nominal point), `irsmith fit`,
 `irsmith validate` (the held-out and dVth pair-corner runs and the verdict
 of every Liberty entry, out/verdicts.json), `irsmith predict` (the nominal
 point) and `irsmith merge` into `out/lib/irsmith_tt_025C_1v80.lib`, then the
@@ -329,12 +329,12 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
 | cache | for each of the six variables, inv_4 at the point that differs from the nominal point in that variable only, run through a cache that first held the nominal result, gives exactly (every record equal) what it gives with an empty cache |
 | verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict |
 | liberty | OpenSTA reads every Liberty written with no warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: the nominal library (out/lib) and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); each line names its library |
-| synth | Yosys (abc with an explicit script) maps tests/cases/signoff.v onto the merged nominal library and onto the merged variant library; the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning; each line names its library and the mapped cell counts |
+| synth | Yosys maps tests/cases/signoff.v onto the merged nominal library and onto the merged variant library: the design's transparent latch (Yosys's own `$_DLATCH_P_`, read with `-icells`: an inferred latch draws Yosys's inference warning) by `dfflibmap` onto dlxtp_1 from its latch group, the logic by abc with an explicit script (an inverted 2:1 mux onto mux2i_1); the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning, the latch's enable `g` a clock (tests/cases/chain.sdc); each line names its library and the mapped cell counts |
 | holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged |
 | corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
-| kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes included (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study |
+| kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes and a latch's constraint classes (setup_falling, hold_falling, min_pulse_width; 25 %) included; every arc's timing_type and timing_sense, and a latch's `when`, against the kit cell's groups read at run time (a mismatch is a miss naming the arc) (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study |
 | entries | each entry type of the nominal Liberty (including cell_leakage_power, max_capacitance and input-pin power) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), every arc at its own side vector (both senses) and every holding vector, so a netlist of ours that differs from the kit cell shows as a value |
-| path | the longest path of the mapped tests/cases/signoff.v that crosses at least one o21ai_1 and one xnor2_1 arc, sensitised by the first side vector in binary order: OpenSTA's arrival (side inputs held by set_case_analysis) against ngspice on the transistor netlists, both input edges within the specification's 10 % over the whole path; the report names each arc taken (pin, `when`, sense) |
+| path | two paths of the mapped tests/cases/signoff.v: the longest that crosses at least one o21ai_1 and one xnor2_1 arc, and the longest through the latch's D pin in its transparent phase (`g` held high), each sensitised by the first side vector in binary order: OpenSTA's arrival (side inputs held by set_case_analysis) against ngspice on the transistor netlists, both input edges of both paths within the specification's 10 % over the whole path; the report names each arc taken (pin, `when`, sense) |
 | coverage | the committed compass, reports/coverage.md, is the one this run generates (`irsmith coverage`), line for line |
 | samples | the committed samples/ (the merged nominal library and the merged library of the sample variant) against this run's, value by value |
 

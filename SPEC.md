@@ -20,6 +20,7 @@ fails that test.
 | kit.power_median | 0.40 | specification, Proof |
 | kit.wider.cell_rise | 0.33 | the project's wider bound for the cell_rise class under the specification's CI ("a wider bound needs a measured reason, and is one figure for a class of arcs, twice this brief's at most"); reason measured below, "A wider kit bound for cell_rise" |
 | kit.wider_pooled.delay | 0.26 | the project's wider bound for a cell's pooled median over its delay and transition tables, under the specification's CI (as kit.wider.cell_rise); reason measured below, "A wider kit bound for the pooled delay median" |
+| kit.wider_pooled.latch_delay | 0.35 | the project's wider bound for a latch cell's pooled median over its delay and transition tables (the latch's arcs as a class of arcs of their own), under the specification's CI (as kit.wider.cell_rise); reason measured below, "A wider kit bound for the latch's pooled delay median" |
 | path.limit | 0.10 | specification, CI ("10% over whole timed paths") |
 | range.dvth_v | 0.100 | specification, item 3 ("Vth up to +-100 mV") |
 | range.l_ratio_min | 1.00 | specification, item 3 ("L up to +-10%"); lower side not reachable, see below |
@@ -100,6 +101,28 @@ the entries gate compare it with the kit cell drawn the same way
 (special_nfet_01v8 as nfet_01v8, every narrower device at 0.47 um). Its
 effect against the kit's tables is in the README ("Our netlists and the
 kit's").
+
+## A wider kit bound for the latch's pooled delay median
+
+A latch's arcs (the transparent D -> Q and the rising_edge GATE -> Q, each
+through four to five stages of our netlist) are a class of arcs of their
+own: the specification allows one wider figure for a class of arcs with a
+measured reason. dlxtp_1's pooled median over its delay and transition
+tables against the kit is 28.9 % with our pfet_01v8 and 18.2 % with its
+hvt copy (a shift of 10.6 points; `irsmith check kit`, 2026-12-18,
+ngspice-45; the five combinational cells' least shift is nand2_1's 1.03
+points, so the 26 % of the section above does not cover it). The rule is
+the one above, taken over the cells of this class: the specification's
+25 % plus the least pooled shift over every latch cell of the run, rounded
+down: 35 %, under the cap of twice the figure. It applies to a latch only
+where its hvt copy is within 25 % on the same run, and it stands only while
+25 % plus the least latch shift of that run is at least 35 % (the gate
+re-measures and prints it every time). With one latch cell the least over
+the class is that cell's own shift: the bound has none of the margin a
+least over several cells gives, and a second latch with a smaller shift
+would lower it. The latch's classes that miss even so are listed on
+UNMET.md (cell_rise, cell_fall, input-pin rise power), and the 26 % bound of
+the other cells still takes its least over every cell, the latch included.
 
 ## A wider kit bound for cell_rise
 

@@ -85,10 +85,7 @@ checked.
 
 | item | what | section |
 |---|---|---|
-| cell mux2i_1 | netlist, decks, fit, Liberty | item 1 |
-| cell dlxtp_1 | netlist, latch decks (D->Q, GATE->Q, setup/hold), fit, Liberty | item 1 |
-| hidden power of mux2i_1 and dlxtp_1 | mux2i_1 select toggling with the output held; dlxtp_1 D toggling with GATE low (the input-pin power of the combinational cells, which is this kind of entry, is built) | item 2 |
-| latch group | the Liberty `latch` group of dlxtp_1 | item 4 |
+| dlxtp_1's timing constraints at a variant point | setup_falling, hold_falling and min_pulse_width of dlxtp_1 are characterised at the nominal point only (a bisection of about 210 CPU-s a point; at the 145 training points over eight hours of CPU, past the CI's 60 minutes) and are not fitted: the nominal library carries them, a variant's library does not, and no held-out verdict judges them | the issue "mux2i_1 and dlxtp_1", item 5 |
 | pair fits | the one-variable-pair fits after the paper's Tables 4 and 5 | item 3 |
 | Lagrange search | Eqs. (9) and (10): the P/N L and W shift that keeps delay and minimises leakage, checked by direct runs | next release |
 | ss and ff corners | characterisation, fits and Liberty at ss and ff | next release |
