@@ -75,6 +75,10 @@ use crate::sim::Records;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
+/// The latch's decks and values (dlxtp_1), and the setup-time check.
+#[path = "independent_latch.rs"]
+pub mod latch;
+
 pub const CELL: &str = include_str!("../../decks/check_cell.sp");
 pub const EDGE: &str = include_str!("../../decks/check_edge.sp");
 pub const CYCLE: &str = include_str!("../../decks/check_cycle.sp");
@@ -90,10 +94,10 @@ pub const SENSE: &str = include_str!("../../decks/check_sense.sp");
 /// and 1e-18 S in the cell deck: on the input-pin power deck of nand3_1 A
 /// when B&!C, whose inner stack nodes only leakage holds, the energy moved
 /// by 0.01 % between the two.
-const TRAN_OPTIONS: &str = "gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7 trtol=1 chgtol=1e-17 method=gear";
+pub(super) const TRAN_OPTIONS: &str = "gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-7 trtol=1 chgtol=1e-17 method=gear";
 /// Leakage: gmin 1e-15 S on each junction is 1.8 fA at 1.8 V, several
 /// percent of the smallest states (about 30 fA); 1e-18 S leaves under 0.1 %.
-const LEAK_OPTIONS: &str = "gmin=1e-18 abstol=1e-17 reltol=1e-5 vntol=1e-8";
+pub(super) const LEAK_OPTIONS: &str = "gmin=1e-18 abstol=1e-17 reltol=1e-5 vntol=1e-8";
 
 /// AC frequencies (Hz): a decade apart and low, so that the three agree
 /// (checked) if the measurement is quasi-static. Low because the node
@@ -202,12 +206,12 @@ pub struct Independent {
     pub leakage: Vec<LeakItem>,
 }
 
-fn label(cell: &CellDef, part: String) -> JobLabel {
+pub(super) fn label(cell: &CellDef, part: String) -> JobLabel {
     JobLabel { cell: cell.name.to_string(), part, point: "nominal (independent)".into() }
 }
 
 /// Subcircuit port -> testbench node.
-fn dut_ports(cell: &CellDef, suffix: &str) -> String {
+pub(super) fn dut_ports(cell: &CellDef, suffix: &str) -> String {
     cell.ports
         .iter()
         .map(|p| match *p {
@@ -222,20 +226,35 @@ fn dut_ports(cell: &CellDef, suffix: &str) -> String {
 
 /// The output level with `pin` at `pin_high` and the other inputs at
 /// `sides` (an input not in `sides` high).
-fn out_level(cell: &CellDef, pin: &str, sides: &[(&str, bool)], pin_high: bool) -> bool {
+pub(super) fn out_level(cell: &CellDef, pin: &str, sides: &[(&str, bool)], pin_high: bool) -> bool {
     let v: Vec<bool> = cell.inputs.iter().map(|p| if *p == pin { pin_high } else { sides.iter().find(|(s, _)| s == p).map(|(_, h)| *h).unwrap_or(true) }).collect();
-    cell.eval(&v)
+    // A latch's output follows its data only with the enable high (its data
+    // arc's side vector); the timing decks here drive it only so.
+    cell.transparent(&v).unwrap_or_else(|| panic!("{}: the output is not a function of the inputs at {v:?} (the latch is closed)", cell.name))
 }
 
 /// The side vector of the first sensitising arc of `pin`: the one the cell
 /// deck takes the pin's capacitance from (src/sim/result.rs), so the
 /// capacitance decks here set it too.
-fn first_arc_sides(cell: &CellDef, pin: &str) -> Vec<(&'static str, bool)> {
+pub(super) fn first_arc_sides(cell: &CellDef, pin: &str) -> Vec<(&'static str, bool)> {
     cell.arcs().into_iter().find(|a| a.pin == pin).map(|a| a.sides).unwrap_or_default()
 }
 
+/// The side vector of a pin's capacitance decks: its first arc's (the one
+/// the cell deck takes the pin's capacitance from), and for a latch's
+/// enable, whose rising_edge arc has no side vector, the data high (the
+/// cell deck's enable capacitance comes from its edges with the data high).
+pub(super) fn cap_sides(cell: &CellDef, pin: &str) -> Vec<(&'static str, bool)> {
+    if let Some(l) = &cell.latch {
+        if pin == l.enable {
+            return vec![(l.data_in, true)];
+        }
+    }
+    first_arc_sides(cell, pin)
+}
+
 /// DC sources holding the side inputs at `sides`.
-fn side_sources(setup: &Setup, sides: &[(&str, bool)]) -> String {
+pub(super) fn side_sources(setup: &Setup, sides: &[(&str, bool)]) -> String {
     sides.iter().map(|(s, high)| format!("v{} {} 0 dc {}\n", s.to_lowercase(), s.to_lowercase(), num(if *high { setup.cond.vdd } else { 0.0 }))).collect()
 }
 
@@ -243,7 +262,7 @@ fn side_sources(setup: &Setup, sides: &[(&str, bool)]) -> String {
 /// the cell from `from` to `to` (the toggling pin's and the sides', whose
 /// gates couple too), recorded as `<key>.qin_<pin>`; `tag` keeps the
 /// measure names of two windows of one tran apart.
-fn input_charge_lines(cell: &CellDef, key: &str, from: f64, to: f64, tag: &str, expected: &mut Vec<String>) -> String {
+pub(super) fn input_charge_lines(cell: &CellDef, key: &str, from: f64, to: f64, tag: &str, expected: &mut Vec<String>) -> String {
     let mut qin = String::new();
     for s in &cell.inputs {
         let s = s.to_lowercase();
@@ -254,7 +273,7 @@ fn input_charge_lines(cell: &CellDef, key: &str, from: f64, to: f64, tag: &str, 
     qin
 }
 
-fn cell_deck(setup: &Setup, cell: &CellDef, title: &str, method: &str, options: &str, instances: &str, sources: &str, body: &str) -> String {
+pub(super) fn cell_deck(setup: &Setup, cell: &CellDef, title: &str, method: &str, options: &str, instances: &str, sources: &str, body: &str) -> String {
     let netlist = setup.netlists[cell.name].scaled(&Coded::NOMINAL.to_physical());
     fill(
         CELL,
@@ -274,12 +293,12 @@ fn cell_deck(setup: &Setup, cell: &CellDef, title: &str, method: &str, options: 
 }
 
 /// Edge timing of one tran: start of the ramp, its length and the stop time.
-struct EdgeTimes {
-    tr: f64,
-    t1: f64,
-    tstop: f64,
-    tstep: f64,
-    tmax: f64,
+pub(super) struct EdgeTimes {
+    pub(super) tr: f64,
+    pub(super) t1: f64,
+    pub(super) tstop: f64,
+    pub(super) tstep: f64,
+    pub(super) tmax: f64,
 }
 
 impl EdgeTimes {
@@ -293,21 +312,21 @@ impl EdgeTimes {
 
 /// The ramp starts at 20 ps; the output then gets 5 ns plus 60 ns per pF of
 /// load to settle (the weakest output here settles to 0.1 % in about half).
-fn edge_times(setup: &Setup, slew: f64, load: f64) -> EdgeTimes {
+pub(super) fn edge_times(setup: &Setup, slew: f64, load: f64) -> EdgeTimes {
     let tr = ramp_time(slew, &setup.cond);
     let t1 = 20e-12;
     let tstop = t1 + tr + 5e-9 + 60e-9 / 1e-12 * load;
     EdgeTimes { tr, t1, tstop, tstep: (tr / 100.0).min(1e-12), tmax: tstop / 200.0 }
 }
 
-const EDGES: [(&str, bool); 2] = [("inrise", true), ("infall", false)];
+pub(super) const EDGES: [(&str, bool); 2] = [("inrise", true), ("infall", false)];
 
 /// The timing, energy and sense deck of one arc: the side inputs at the
 /// arc's vector; at each check point the rising input edge in a tran of its
 /// own from the settled state, then the full cycle (rise, settle, fall,
 /// settle) whose second half gives the falling edge, as the cell deck
 /// orders its edges; then the pin's two DC levels by `op`.
-fn timing_deck(setup: &Setup, cell: &CellDef, arc: &ArcSpec) -> (String, Vec<String>) {
+pub(super) fn timing_deck(setup: &Setup, cell: &CellDef, arc: &ArcSpec) -> (String, Vec<String>) {
     let c = &setup.cond;
     let grid = &setup.grids[cell.name];
     let vdd = c.vdd;
@@ -444,6 +463,7 @@ fn hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String
         let et = edge_times(setup, slew, load);
         let (t2, tstop) = et.then_fall();
         let (key_r, key_f) = (format!("hold.{}.{i}.inrise", h.id()), format!("hold.{}.{i}.infall", h.id()));
+        let key_c = format!("hold.{}.{i}.cycle", h.id());
         let mut qin = input_charge_lines(cell, &key_r, 0.0, t2, "_r", &mut expected);
         qin.push_str(&input_charge_lines(cell, &key_f, t2, tstop, "_f", &mut expected));
         body.push_str(&fill(
@@ -469,6 +489,7 @@ fn hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String
                 ("QIN", qin.trim_end().to_string()),
                 ("KEY_R", key_r.clone()),
                 ("KEY_F", key_f.clone()),
+                ("KEY_CYCLE", key_c.clone()),
             ],
         ));
         for key in [&key_r, &key_f] {
@@ -476,6 +497,7 @@ fn hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String
                 expected.push(format!("{key}.{q}"));
             }
         }
+        expected.push(format!("{key_c}.qsup"));
     }
     let sources = format!("v{pin_lc} {pin_lc} 0 pwl(0 0 1 0)\n{}", side_sources(setup, &h.sides));
     let instances = format!("Xdut {} {}\ncload {out} 0 {}", dut_ports(cell, ""), cell.name, num(load));
@@ -492,7 +514,7 @@ fn hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String
     (deck, expected)
 }
 
-fn acap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) {
+pub(super) fn acap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) {
     let vdd = setup.cond.vdd;
     let pin_lc = pin.to_lowercase();
     let out = cell.output.to_lowercase();
@@ -525,7 +547,7 @@ fn acap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) 
         expected.push(format!("{pin}.{name}"));
     }
     let load = setup.grids[cell.name].loads[0];
-    let sources = format!("v{pin_lc} {pin_lc} 0 dc 0 ac 1\n{}", side_sources(setup, &first_arc_sides(cell, pin)));
+    let sources = format!("v{pin_lc} {pin_lc} 0 dc 0 ac 1\n{}", side_sources(setup, &cap_sides(cell, pin)));
     let instances = format!("Xdut {} {}\ncload {out} 0 {}", dut_ports(cell, ""), cell.name, num(load));
     let deck = cell_deck(
         setup,
@@ -546,13 +568,13 @@ fn gate_area(setup: &Setup, cell: &CellDef, pin: &str) -> f64 {
 }
 
 /// The constant current of the charge measurement (A).
-fn ccap_current(setup: &Setup, cell: &CellDef, pin: &str) -> f64 {
+pub(super) fn ccap_current(setup: &Setup, cell: &CellDef, pin: &str) -> f64 {
     gate_area(setup, cell, pin) * CCAP_EST_F_PER_UM2 * setup.cond.vdd / CCAP_SWING_S
 }
 
-const CCAP_ONSET: f64 = 1e-12;
+pub(super) const CCAP_ONSET: f64 = 1e-12;
 
-fn ccap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) {
+pub(super) fn ccap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) {
     let vdd = setup.cond.vdd;
     let pin_lc = pin.to_lowercase();
     let out = cell.output.to_lowercase();
@@ -584,7 +606,7 @@ fn ccap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Vec<String>) 
     let sources = format!(
         "iccr 0 {pr} {onset}\niccf {pf} 0 {onset}\n* the pins start at the rails (held for the operating point only)\n.ic v({pr})=0 v({pf})={}\n{}",
         num(vdd),
-        side_sources(setup, &first_arc_sides(cell, pin))
+        side_sources(setup, &cap_sides(cell, pin))
     );
     let tstop = 3.0 * CCAP_SWING_S;
     let body = fill(
@@ -678,6 +700,9 @@ pub fn hold_part(h: &HoldSpec) -> String {
 /// label: leakage; per arc its timing deck; per input pin its two
 /// capacitance decks; per holding vector its input-pin power deck.
 pub fn independent_jobs(setup: &Setup, cell: &CellDef) -> Vec<Job> {
+    if cell.latch.is_some() {
+        return latch::latch_jobs(setup, cell);
+    }
     let mut jobs = Vec::new();
     let job = |part: String, (deck, expected): (String, Vec<String>)| Job { label: label(cell, part), deck, expected, staged: setup.staged() };
     jobs.push(job("independent leakage".into(), leak_deck(setup, cell)));
@@ -695,7 +720,7 @@ pub fn independent_jobs(setup: &Setup, cell: &CellDef) -> Vec<Job> {
     jobs
 }
 
-fn getter<'a>(cell: &'a CellDef, part: &'a str, r: &'a Records) -> impl Fn(&str) -> Result<f64, String> + 'a {
+pub(super) fn getter<'a>(cell: &'a CellDef, part: &'a str, r: &'a Records) -> impl Fn(&str) -> Result<f64, String> + 'a {
     move |name: &str| {
         r.get(name)
             .copied()
@@ -704,7 +729,7 @@ fn getter<'a>(cell: &'a CellDef, part: &'a str, r: &'a Records) -> impl Fn(&str)
     }
 }
 
-fn records_of<'a>(cell: &CellDef, part: &str, by_job: &'a BTreeMap<JobLabel, Records>) -> Result<&'a Records, String> {
+pub(super) fn records_of<'a>(cell: &CellDef, part: &str, by_job: &'a BTreeMap<JobLabel, Records>) -> Result<&'a Records, String> {
     by_job
         .get(&label(cell, part.to_string()))
         .ok_or_else(|| format!("cell {}: no records of the '{part}' job", cell.name))
@@ -714,7 +739,7 @@ fn records_of<'a>(cell: &CellDef, part: &str, by_job: &'a BTreeMap<JobLabel, Rec
 /// conservation from the records under `key`: what left through VGND/VNB
 /// plus what the load took (C times its actual voltage change) less what
 /// every input source pushed in.
-fn supply_charge(cell: &CellDef, get: &dyn Fn(&str) -> Result<f64, String>, key: &str, load: f64, y0: f64, y1: f64) -> Result<f64, String> {
+pub(super) fn supply_charge(cell: &CellDef, get: &dyn Fn(&str) -> Result<f64, String>, key: &str, load: f64, y0: f64, y1: f64) -> Result<f64, String> {
     let mut qin = 0.0;
     for s in &cell.inputs {
         // i(v) is the current into the source's + node.
@@ -723,148 +748,205 @@ fn supply_charge(cell: &CellDef, get: &dyn Fn(&str) -> Result<f64, String>, key:
     Ok(get(&format!("{key}.qgnd"))? + load * (y1 - y0) - qin)
 }
 
-/// Build the independent values from the records of `independent_jobs`.
-pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLabel, Records>) -> Result<Independent, String> {
+fn item(pin: &str, when: &Option<String>, q: &str, point: Option<(usize, usize)>, load: Option<f64>, value: f64) -> Item {
+    Item { pin: pin.to_string(), when: when.clone(), quantity: q.to_string(), point, load, value }
+}
+
+/// The delay, transition and output energy of one measured output edge
+/// from its records under `key` (crossing times, ground-side charge, input
+/// charges, the output at the window's ends); `at` names it in errors. The
+/// output must start and end the window at the levels the edge implies.
+pub(super) fn edge_items(setup: &Setup, cell: &CellDef, get: &dyn Fn(&str) -> Result<f64, String>, key: &str, at: &str, pin: &str, when: &Option<String>, point: (usize, usize), load: f64, out_rises: bool) -> Result<Vec<Item>, String> {
     let c = &setup.cond;
     let vdd = c.vdd;
+    let lvl = |b: bool| if b { vdd } else { 0.0 };
+    let (y0, y1) = (get(&format!("{key}.ybeg"))?, get(&format!("{key}.yend"))?);
+    if (y0 - lvl(!out_rises)).abs() > SETTLED * vdd || (y1 - lvl(out_rises)).abs() > SETTLED * vdd {
+        return Err(format!("{at}: output not settled at its function's levels (start {y0:.4} V, end {y1:.4} V)"));
+    }
+    let delay = get(&format!("{key}.tout"))? - get(&format!("{key}.tin"))?;
+    let (tlo, thi) = (get(&format!("{key}.tlo"))?, get(&format!("{key}.thi"))?);
+    let slew = if out_rises { thi - tlo } else { tlo - thi } / c.slew_derate;
+    if !(slew > 0.0) {
+        return Err(format!("{at}: transition {slew:e} s is not positive"));
+    }
+    let q_vpwr = supply_charge(cell, get, key, load, y0, y1)?;
+    let cv2 = load * vdd * vdd;
+    let energy = vdd * q_vpwr
+        - if setup.split {
+            0.5 * cv2
+        } else if out_rises {
+            cv2
+        } else {
+            0.0
+        };
+    let (d, t, e) = if out_rises { ("cell_rise", "rise_transition", "rise_power") } else { ("cell_fall", "fall_transition", "fall_power") };
+    let p = Some(point);
+    Ok(vec![item(pin, when, d, p, Some(load), delay), item(pin, when, t, p, Some(load), slew), item(pin, when, e, p, Some(load), energy)])
+}
+
+/// Timing, energy and sense of one arc whose output follows the pin (a
+/// combinational arc, or a latch's data arc with the enable high), from
+/// the records of `timing_deck`.
+pub(super) fn arc_items(setup: &Setup, cell: &CellDef, arc: &ArcSpec, by_job: &BTreeMap<JobLabel, Records>) -> Result<Vec<Item>, String> {
+    let vdd = setup.cond.vdd;
     let grid = &setup.grids[cell.name];
     let mut items = Vec::new();
-    let item = |pin: &str, when: &Option<String>, q: &str, point: Option<(usize, usize)>, load: Option<f64>, value: f64| Item {
-        pin: pin.to_string(),
-        when: when.clone(),
-        quantity: q.to_string(),
-        point,
-        load,
-        value,
-    };
+    let (pin, when, id) = (arc.pin, arc.when(), arc.id());
+    let part = timing_part(arc);
+    let r = records_of(cell, &part, by_job)?;
+    let get = getter(cell, &part, r);
+    for (i, j) in check_points(grid) {
+        let load = grid.loads[j];
+        for (edge, in_rise) in EDGES {
+            let key = format!("{id}.{i}.{j}.{edge}");
+            let at = format!("cell {} arc {} grid point ({i},{j}), input {edge}", cell.name, arc.label());
+            let out_rises = out_level(cell, pin, &arc.sides, in_rise);
+            items.extend(edge_items(setup, cell, &get, &key, &at, pin, &when, (i, j), load, out_rises)?);
+        }
+        // The cycle's output after the rise and at its end are the
+        // infall edge's ybeg and yend (decks/check_cycle.sp echoes the
+        // same measures under both keys), judged above against the same
+        // levels: on an arc the output after the rise is the level the
+        // fall starts from.
+        let key = format!("{id}.{i}.{j}.cycle");
+        items.push(item(pin, &when, "cycle_energy", Some((i, j)), Some(load), -vdd * get(&format!("{key}.qsup"))?));
+    }
+    let (ylo, yhi) = (get(&format!("{id}.dc.pin_low"))?, get(&format!("{id}.dc.pin_high"))?);
+    if (yhi - ylo).abs() < 0.5 * vdd {
+        return Err(format!("cell {} arc {}: output does not follow the pin at the arc's side vector (pin low {ylo:.4} V, high {yhi:.4} V)", cell.name, arc.label()));
+    }
+    items.push(item(pin, &when, "timing_sense", None, None, (yhi - ylo).signum()));
+    Ok(items)
+}
+
+/// What the output of the capacitance decks must show: it follows the pin
+/// (the pin's first arc: the output at the function's level at either end,
+/// Miller charge included), or a latch's enable, whose output holds
+/// `Held(level)` at the end of either swing (the data at that level).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub(super) enum CapOutput {
+    Follows,
+    Held(bool),
+}
+
+/// A pin's capacitance (AC over the DC sweep) and rise/fall capacitance
+/// (constant-current charge), from the records of `acap_deck` and
+/// `ccap_deck` with the side inputs at `sides`.
+pub(super) fn cap_items(setup: &Setup, cell: &CellDef, pin: &str, sides: &[(&'static str, bool)], out: CapOutput, by_job: &BTreeMap<JobLabel, Records>) -> Result<Vec<Item>, String> {
+    let vdd = setup.cond.vdd;
     let lvl = |b: bool| if b { vdd } else { 0.0 };
-    for arc in cell.arcs() {
-        // Timing, energy and sense of one arc.
-        let (pin, when, id) = (arc.pin, arc.when(), arc.id());
-        let part = timing_part(&arc);
-        let r = records_of(cell, &part, by_job)?;
-        let get = getter(cell, &part, r);
-        for (i, j) in check_points(grid) {
-            let load = grid.loads[j];
-            let at = format!("cell {} arc {} grid point ({i},{j})", cell.name, arc.label());
-            for (edge, in_rise) in EDGES {
-                let key = format!("{id}.{i}.{j}.{edge}");
-                let out_rises = out_level(cell, pin, &arc.sides, in_rise);
-                let (y0, y1) = (get(&format!("{key}.ybeg"))?, get(&format!("{key}.yend"))?);
-                if (y0 - lvl(!out_rises)).abs() > SETTLED * vdd || (y1 - lvl(out_rises)).abs() > SETTLED * vdd {
-                    return Err(format!("{at}, input {edge}: output not settled at its function's levels (start {y0:.4} V, end {y1:.4} V)"));
-                }
-                let delay = get(&format!("{key}.tout"))? - get(&format!("{key}.tin"))?;
-                let (tlo, thi) = (get(&format!("{key}.tlo"))?, get(&format!("{key}.thi"))?);
-                let slew = if out_rises { thi - tlo } else { tlo - thi } / c.slew_derate;
-                if !(slew > 0.0) {
-                    return Err(format!("{at}, input {edge}: transition {slew:e} s is not positive"));
-                }
-                let q_vpwr = supply_charge(cell, &get, &key, load, y0, y1)?;
-                let cv2 = load * vdd * vdd;
-                let energy = vdd * q_vpwr
-                    - if setup.split {
-                        0.5 * cv2
-                    } else if out_rises {
-                        cv2
-                    } else {
-                        0.0
-                    };
-                let (d, t, e) = if out_rises { ("cell_rise", "rise_transition", "rise_power") } else { ("cell_fall", "fall_transition", "fall_power") };
-                items.push(item(pin, &when, d, Some((i, j)), Some(load), delay));
-                items.push(item(pin, &when, t, Some((i, j)), Some(load), slew));
-                items.push(item(pin, &when, e, Some((i, j)), Some(load), energy));
+    let mut items = Vec::new();
+    // Capacitance by AC over the DC sweep.
+    let part = format!("independent acap {pin}");
+    let r = records_of(cell, &part, by_job)?;
+    let get = getter(cell, &part, r);
+    let mut means = Vec::new();
+    for f in 0..AC_FREQS {
+        let mut integral = 0.0;
+        let mut prev = get(&format!("{pin}.acap.0.f{f}"))?;
+        for k in 1..=AC_STEPS {
+            let cur = get(&format!("{pin}.acap.{k}.f{f}"))?;
+            integral += 0.5 * (prev + cur) * vdd / AC_STEPS as f64;
+            prev = cur;
+        }
+        means.push(integral / vdd);
+    }
+    let (lo, hi) = least_greatest(&means);
+    if !(lo > 0.0) || (hi - lo) > AC_QUASI_STATIC_SPREAD * lo {
+        return Err(format!("cell {} pin {pin}: AC capacitance is not quasi-static over {AC_F_LO:e}..{AC_F_HI:e} Hz (means {means:?} F)", cell.name));
+    }
+    items.push(item(pin, &None, "capacitance", None, None, means[0]));
+    let (ylo, yhi) = (get(&format!("{pin}.y_in_low"))?, get(&format!("{pin}.y_in_high"))?);
+    match out {
+        CapOutput::Follows => {
+            if (yhi - ylo).abs() < 0.5 * vdd {
+                return Err(format!("cell {} pin {pin}: output does not follow the pin (input low {ylo:.4} V, high {yhi:.4} V)", cell.name));
             }
-            // The cycle's output after the rise and at its end are the
-            // infall edge's ybeg and yend (decks/check_cycle.sp echoes the
-            // same measures under both keys), judged above against the same
-            // levels: on an arc the output after the rise is the level the
-            // fall starts from.
-            let key = format!("{id}.{i}.{j}.cycle");
-            items.push(item(pin, &when, "cycle_energy", Some((i, j)), Some(load), -vdd * get(&format!("{key}.qsup"))?));
         }
-        let (ylo, yhi) = (get(&format!("{id}.dc.pin_low"))?, get(&format!("{id}.dc.pin_high"))?);
-        if (yhi - ylo).abs() < 0.5 * vdd {
-            return Err(format!("cell {} arc {}: output does not follow the pin at the arc's side vector (pin low {ylo:.4} V, high {yhi:.4} V)", cell.name, arc.label()));
+        // With the enable low the latch holds whichever state the
+        // operating point found, so only the open end is judged.
+        CapOutput::Held(level) => {
+            if (yhi - lvl(level)).abs() > SETTLED * vdd {
+                return Err(format!("cell {} pin {pin}: output {yhi:.4} V with the pin high, not the data's level {}", cell.name, u8::from(level)));
+            }
         }
-        items.push(item(pin, &when, "timing_sense", None, None, (yhi - ylo).signum()));
     }
 
-    for pin in &cell.inputs {
-        let sides = first_arc_sides(cell, pin);
-        // Capacitance by AC over the DC sweep.
-        let part = format!("independent acap {pin}");
-        let r = records_of(cell, &part, by_job)?;
-        let get = getter(cell, &part, r);
-        let mut means = Vec::new();
-        for f in 0..AC_FREQS {
-            let mut integral = 0.0;
-            let mut prev = get(&format!("{pin}.acap.0.f{f}"))?;
-            for k in 1..=AC_STEPS {
-                let cur = get(&format!("{pin}.acap.{k}.f{f}"))?;
-                integral += 0.5 * (prev + cur) * vdd / AC_STEPS as f64;
-                prev = cur;
-            }
-            means.push(integral / vdd);
-        }
-        let (lo, hi) = least_greatest(&means);
-        if !(lo > 0.0) || (hi - lo) > AC_QUASI_STATIC_SPREAD * lo {
-            return Err(format!("cell {} pin {pin}: AC capacitance is not quasi-static over {AC_F_LO:e}..{AC_F_HI:e} Hz (means {means:?} F)", cell.name));
-        }
-        items.push(item(pin, &None, "capacitance", None, None, means[0]));
-        let (ylo, yhi) = (get(&format!("{pin}.y_in_low"))?, get(&format!("{pin}.y_in_high"))?);
-        if (yhi - ylo).abs() < 0.5 * vdd {
-            return Err(format!("cell {} pin {pin}: output does not follow the pin (input low {ylo:.4} V, high {yhi:.4} V)", cell.name));
-        }
-
-        // Rise/fall capacitance by constant-current charge.
-        let part = format!("independent ccap {pin}");
-        let r = records_of(cell, &part, by_job)?;
-        let get = getter(cell, &part, r);
-        let i0 = ccap_current(setup, cell, pin);
-        // Charge of the PWL current up to t: it ramps over the onset.
-        let q = |t: f64| i0 * (t - 0.5 * CCAP_ONSET);
-        let (tr, tf) = (get(&format!("{pin}.ccap.trise"))?, get(&format!("{pin}.ccap.tfall"))?);
-        let (yr, yf) = (get(&format!("{pin}.ccap.yr"))?, get(&format!("{pin}.ccap.yf"))?);
-        if (yr - lvl(out_level(cell, pin, &sides, true))).abs() > SETTLED * vdd || (yf - lvl(out_level(cell, pin, &sides, false))).abs() > SETTLED * vdd {
-            return Err(format!("cell {} pin {pin}: output not settled when the driven pin reached the rail ({yr:.4} V, {yf:.4} V)", cell.name));
-        }
-        items.push(item(pin, &None, "rise_capacitance", None, None, q(tr) / vdd));
-        items.push(item(pin, &None, "fall_capacitance", None, None, q(tf) / vdd));
+    // Rise/fall capacitance by constant-current charge.
+    let part = format!("independent ccap {pin}");
+    let r = records_of(cell, &part, by_job)?;
+    let get = getter(cell, &part, r);
+    let i0 = ccap_current(setup, cell, pin);
+    // Charge of the PWL current up to t: it ramps over the onset.
+    let q = |t: f64| i0 * (t - 0.5 * CCAP_ONSET);
+    let (tr, tf) = (get(&format!("{pin}.ccap.trise"))?, get(&format!("{pin}.ccap.tfall"))?);
+    let (yr, yf) = (get(&format!("{pin}.ccap.yr"))?, get(&format!("{pin}.ccap.yf"))?);
+    let (wr, wf) = match out {
+        CapOutput::Follows => (out_level(cell, pin, sides, true), out_level(cell, pin, sides, false)),
+        CapOutput::Held(level) => (level, level),
+    };
+    if (yr - lvl(wr)).abs() > SETTLED * vdd || (yf - lvl(wf)).abs() > SETTLED * vdd {
+        return Err(format!("cell {} pin {pin}: output not settled when the driven pin reached the rail ({yr:.4} V, {yf:.4} V)", cell.name));
     }
+    items.push(item(pin, &None, "rise_capacitance", None, None, q(tr) / vdd));
+    items.push(item(pin, &None, "fall_capacitance", None, None, q(tf) / vdd));
+    Ok(items)
+}
 
-    // Input-pin power of every holding vector.
+/// Input-pin power of one holding vector at each checked slew: each edge's
+/// energy from the ground-side charge balance, and the supply's energy
+/// over the whole pulse (input_cycle_energy), which the written rise and
+/// fall energies must add up to.
+pub(super) fn hold_items(setup: &Setup, cell: &CellDef, h: &HoldSpec, by_job: &BTreeMap<JobLabel, Records>) -> Result<Vec<Item>, String> {
+    let vdd = setup.cond.vdd;
+    let grid = &setup.grids[cell.name];
     let load = hold_load(grid);
-    for h in cell.holds() {
-        let part = hold_part(&h);
-        let r = records_of(cell, &part, by_job)?;
-        let get = getter(cell, &part, r);
-        let level = lvl(h.out);
-        for i in hold_check_slews(grid) {
-            for (edge, in_rise) in EDGES {
-                let key = format!("hold.{}.{i}.{edge}", h.id());
-                let at = format!("cell {} input-pin power {} slew point {i}, input {edge}", cell.name, h.label());
-                let (y0, y1) = (get(&format!("{key}.ybeg"))?, get(&format!("{key}.yend"))?);
-                let (ymin, ymax) = (get(&format!("{key}.ymin"))?, get(&format!("{key}.ymax"))?);
-                if (y0 - level).abs() > SETTLED * vdd || (y1 - level).abs() > SETTLED * vdd {
-                    return Err(format!("{at}: the function holds {} {}, the output starts at {y0:.4} V and ends at {y1:.4} V", cell.output, if h.out { "high" } else { "low" }));
-                }
-                if (ymin - level).abs() > HELD * vdd || (ymax - level).abs() > HELD * vdd {
-                    return Err(format!("{at}: the function holds {} {}, the output moved between {ymin:.4} V and {ymax:.4} V", cell.output, if h.out { "high" } else { "low" }));
-                }
-                let energy = vdd * supply_charge(cell, &get, &key, load, y0, y1)?;
-                let q = if in_rise { "input_rise_power" } else { "input_fall_power" };
-                items.push(item(h.pin, &h.when(), q, Some((i, 0)), Some(load), energy));
+    let part = hold_part(h);
+    let r = records_of(cell, &part, by_job)?;
+    let get = getter(cell, &part, r);
+    let level = if h.out { vdd } else { 0.0 };
+    let mut items = Vec::new();
+    for i in hold_check_slews(grid) {
+        for (edge, in_rise) in EDGES {
+            let key = format!("hold.{}.{i}.{edge}", h.id());
+            let at = format!("cell {} input-pin power {} slew point {i}, input {edge}", cell.name, h.label());
+            let (y0, y1) = (get(&format!("{key}.ybeg"))?, get(&format!("{key}.yend"))?);
+            let (ymin, ymax) = (get(&format!("{key}.ymin"))?, get(&format!("{key}.ymax"))?);
+            if (y0 - level).abs() > SETTLED * vdd || (y1 - level).abs() > SETTLED * vdd {
+                return Err(format!("{at}: the function holds {} {}, the output starts at {y0:.4} V and ends at {y1:.4} V", cell.output, if h.out { "high" } else { "low" }));
             }
+            if (ymin - level).abs() > HELD * vdd || (ymax - level).abs() > HELD * vdd {
+                return Err(format!("{at}: the function holds {} {}, the output moved between {ymin:.4} V and {ymax:.4} V", cell.output, if h.out { "high" } else { "low" }));
+            }
+            let energy = vdd * supply_charge(cell, &get, &key, load, y0, y1)?;
+            let q = if in_rise { "input_rise_power" } else { "input_fall_power" };
+            items.push(item(h.pin, &h.when(), q, Some((i, 0)), Some(load), energy));
         }
+        // i(vvpwr) is negative while the supply delivers charge.
+        let qsup = get(&format!("hold.{}.{i}.cycle.qsup", h.id()))?;
+        items.push(item(h.pin, &h.when(), "input_cycle_energy", Some((i, 0)), Some(load), -vdd * qsup));
     }
+    Ok(items)
+}
 
-    // Every timing item above comes from an edge whose output settled at
-    // its function's levels (checked, else an error): their greatest load is
-    // the greatest the independent decks drove.
-    let cmax = greatest_settled_load(&items).ok_or_else(|| format!("cell {}: no timing deck ran, so no load is known to settle", cell.name))?;
-    items.push(item(cell.output, &None, "max_capacitance", None, Some(cmax), cmax));
-
+/// Build the independent values from the records of `independent_jobs`.
+pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLabel, Records>) -> Result<Independent, String> {
+    if cell.latch.is_some() {
+        return latch::latch_values(setup, cell, by_job);
+    }
+    let vdd = setup.cond.vdd;
+    let mut items = Vec::new();
+    for arc in cell.arcs() {
+        items.extend(arc_items(setup, cell, &arc, by_job)?);
+    }
+    for pin in &cell.inputs {
+        items.extend(cap_items(setup, cell, pin, &first_arc_sides(cell, pin), CapOutput::Follows, by_job)?);
+    }
+    // Input-pin power of every holding vector.
+    for h in cell.holds() {
+        items.extend(hold_items(setup, cell, &h, by_job)?);
+    }
     let part = "independent leakage";
     let r = records_of(cell, part, by_job)?;
     let get = getter(cell, part, r);
@@ -876,6 +958,17 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
         }
         leakage.push(LeakItem { when: when.clone(), power: vdd * i });
     }
+    finish(cell, vdd, items, leakage)
+}
+
+/// The cell items that follow from the others: max_capacitance and
+/// cell_leakage_power.
+pub(super) fn finish(cell: &CellDef, vdd: f64, mut items: Vec<Item>, leakage: Vec<LeakItem>) -> Result<Independent, String> {
+    // Every timing item comes from an edge whose output settled at its
+    // function's levels (checked, else an error): their greatest load is
+    // the greatest the independent decks drove.
+    let cmax = greatest_settled_load(&items).ok_or_else(|| format!("cell {}: no timing deck ran, so no load is known to settle", cell.name))?;
+    items.push(item(cell.output, &None, "max_capacitance", None, Some(cmax), cmax));
     // cell_leakage_power: each state equally likely, as the kit's is.
     items.push(item("", &None, "cell_leakage_power", None, None, mean_leakage(&leakage)));
     Ok(Independent { cell: cell.name.to_string(), vdd, items, leakage })
@@ -899,7 +992,7 @@ pub fn mean_leakage(states: &[LeakItem]) -> f64 {
 
 /// The least and greatest of `v` (NaN-free input; an empty one gives
 /// (inf, -inf), which no check passes).
-fn least_greatest(v: &[f64]) -> (f64, f64) {
+pub(super) fn least_greatest(v: &[f64]) -> (f64, f64) {
     v.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), x| (a.min(*x), b.max(*x)))
 }
 
@@ -1069,7 +1162,7 @@ impl Tolerances {
             "cell_rise" | "cell_fall" => self.delay,
             "rise_transition" | "fall_transition" => self.transition,
             "rise_power" | "fall_power" => self.energy,
-            "input_rise_power" | "input_fall_power" => self.input_energy,
+            "input_rise_power" | "input_fall_power" | "input_cycle_energy" => self.input_energy,
             "cycle_energy" => self.cycle_energy,
             "capacitance" | "rise_capacitance" | "fall_capacitance" => self.capacitance,
             "leakage_power" | "cell_leakage_power" => self.leakage,
@@ -1190,6 +1283,14 @@ pub fn compare(indep: &Independent, lib_values: impl Fn(&str, &str, Option<(usiz
                 _ => None,
             };
             (lib, format!("rise_power + fall_power at this point (rise {r:?}, fall {f:?}, load {:?})", it.load))
+        } else if it.quantity == "input_cycle_energy" {
+            let r = lib_values(&label, "input_rise_power", it.point);
+            let f = lib_values(&label, "input_fall_power", it.point);
+            let lib = match (r, f) {
+                (Some(r), Some(f)) => Some(r + f),
+                _ => None,
+            };
+            (lib, format!("rise_power + fall_power in the internal_power of input pin {} with this when (rise {r:?}, fall {f:?})", it.pin))
         } else if let Some(t) = input_power_table(&it.quantity) {
             (lib_values(&label, &it.quantity, it.point), format!("{t} in the internal_power of input pin {} with this when", it.pin))
         } else {
@@ -1374,6 +1475,9 @@ mod tests {
     const MOCK_QGND: f64 = 5e-15;
     const MOCK_HOLD_QGND: (f64, f64) = (1e-15, 2e-15);
     const MOCK_HOLD_QIN: f64 = 3e-15;
+    /// The mock's VPWR charge over a holding vector's whole pulse (into the
+    /// source: negative while it delivers).
+    const MOCK_HOLD_QSUP: f64 = -1.5e-15;
 
     /// Records a well-behaved run of the cell of `s` would give, for every
     /// record its jobs expect: the output at the function's level after each
@@ -1407,6 +1511,7 @@ mod tests {
                     let level = lvl(h.out);
                     match last {
                         "qgnd" => if in_rise { MOCK_HOLD_QGND.0 } else { MOCK_HOLD_QGND.1 },
+                        "qsup" => MOCK_HOLD_QSUP,
                         "ybeg" | "yend" => level,
                         "ymin" => level - 0.05,
                         "ymax" => level + 0.05,
@@ -1770,15 +1875,15 @@ mod tests {
     fn with_consistent_cycles(mut ind: Independent) -> Independent {
         let vdd = ind.vdd;
         let items = ind.items.clone();
-        for c in ind.items.iter_mut().filter(|i| i.quantity == "cycle_energy") {
+        for c in ind.items.iter_mut().filter(|i| i.quantity == "cycle_energy" || i.quantity == "input_cycle_energy") {
             let g = |q: &str| items.iter().find(|i| i.label() == c.label() && i.quantity == q && i.point == c.point).unwrap().value;
-            c.value = g("rise_power") + g("fall_power") + c.load.unwrap() * vdd * vdd;
+            c.value = if c.quantity == "cycle_energy" { g("rise_power") + g("fall_power") + c.load.unwrap() * vdd * vdd } else { g("input_rise_power") + g("input_fall_power") };
         }
         ind
     }
 
     fn lib_of(ind: &Independent) -> Lib {
-        let mut m: Lib = ind.items.iter().filter(|i| i.quantity != "cycle_energy").map(|i| ((i.label(), i.quantity.clone(), i.point), i.value)).collect();
+        let mut m: Lib = ind.items.iter().filter(|i| i.quantity != "cycle_energy" && i.quantity != "input_cycle_energy").map(|i| ((i.label(), i.quantity.clone(), i.point), i.value)).collect();
         for l in &ind.leakage {
             m.insert((l.when.clone(), "leakage_power".into(), None), l.power);
         }
@@ -2171,7 +2276,7 @@ mod tests {
         let (r, ind) = real_nominal("o21ai_1");
         let lib = |l: &str, q: &str, pt: Option<(usize, usize)>| cell_result_value(&r, l, q, pt);
         let f = compare(&ind, lib, &PROJECT_TOLERANCES);
-        assert_eq!(f.len(), 5 * 36 + 3 * 3 + 7 * 3 * 2 + 2 + 8);
+        assert_eq!(f.len(), 5 * 36 + 3 * 3 + 7 * 3 * 3 + 2 + 8);
         assert!(failed(&f).is_empty(), "{:#?}", f.iter().filter(|x| x.verdict == Verdict::Fail).collect::<Vec<_>>());
         let planted = |fault: &dyn Fn(&str, &str, Option<(usize, usize)>) -> Option<f64>| failed(&compare(&ind, fault, &PROJECT_TOLERANCES));
         let p = Some((3, 0));
@@ -2179,8 +2284,12 @@ mod tests {
             let hl = h.label();
             for q in ["input_rise_power", "input_fall_power"] {
                 for k in [2.0, 0.5, -1.0] {
-                    let bad = planted(&|l, qq, pt| lib(l, qq, pt).map(|v| if l == hl && qq == q && pt == p { k * v } else { v }));
-                    assert_eq!(bad, vec![format!("{hl} {q} {p:?}")], "x{k}");
+                    let mut bad = planted(&|l, qq, pt| lib(l, qq, pt).map(|v| if l == hl && qq == q && pt == p { k * v } else { v }));
+                    bad.sort();
+                    // The whole pulse's energy, their sum, misses too.
+                    let mut want = vec![format!("{hl} {q} {p:?}"), format!("{hl} input_cycle_energy {p:?}")];
+                    want.sort();
+                    assert_eq!(bad, want, "x{k}");
                 }
             }
             fn swap(q: &str) -> &str {
@@ -2258,7 +2367,11 @@ mod tests {
         assert!(h.contains("va2 a2 0 dc 1.800000e0\nvb1 b1 0 dc 1.800000e0\n"));
         assert!(h.contains("cload y 0 1.000000e-15"), "the cell deck's hold load, the grid's least");
         assert!(h.contains("method=gear") && !h.to_lowercase().contains("pulse"));
-        assert!(h.contains("integ i(vvgnd)") && !h.contains("i(vvpwr)"), "energy from the ground side");
+        // Each edge's energy from the ground side; the whole pulse's from
+        // the supply, and nothing else from it.
+        assert!(h.contains("meas tran qgnd_r integ i(vvgnd) from=0 to=") && h.contains("meas tran qgnd_f integ i(vvgnd) from="), "energy from the ground side");
+        assert_eq!(h.matches("i(vvpwr)").count(), 3, "the whole pulse's supply charge, once per slew");
+        assert!(h.contains("meas tran qsup integ i(vvpwr) from=0 to="));
         // Both edges in one tran per checked slew: the fall after the rise.
         assert_eq!(h.matches("\ntran ").count(), 3);
         assert!(h.contains("alter @va1[pwl] = [ 0 0 2.000000e-11 0 "));
@@ -2399,8 +2512,15 @@ mod tests {
         assert_eq!(item(&ind, "A1 when A2&B1", "input_rise_power", Some((0, 0))).pin, "A1");
         assert_eq!(item(&ind, "A1 when A2&B1", "input_rise_power", Some((0, 0))).when.as_deref(), Some("A2&B1"));
         // Five arcs of 5 x 7 and a sense, three pins' capacitances, seven
-        // holding vectors of 3 slews x 2 edges, and the two cell items.
-        assert_eq!(ind.items.len(), 5 * 36 + 3 * 3 + 7 * 6 + 2);
+        // holding vectors of 3 slews x (2 edges and the whole pulse), and
+        // the two cell items.
+        // The whole pulse's supply energy of each holding vector and slew.
+        for l in ["A1 when A2&B1", "B1 when !A1&!A2"] {
+            for i in 0..3 {
+                assert!(close(item(&ind, l, "input_cycle_energy", Some((i, 0))).value, -vdd * MOCK_HOLD_QSUP), "{l} {i}");
+            }
+        }
+        assert_eq!(ind.items.len(), 5 * 36 + 3 * 3 + 7 * 9 + 2);
     }
 
     /// The held output: it must start and end each window within 1 % of
@@ -2478,6 +2598,71 @@ mod tests {
         assert_eq!(seps[0].label(), "A when !B");
     }
 
+    /// `sample_arcs` with each holding vector's whole-pulse energy at each
+    /// point: the sum of its rise and fall.
+    fn sample_with_input_cycles() -> Independent {
+        let mut ind = sample_arcs();
+        let add: Vec<Item> = ind
+            .items
+            .iter()
+            .filter(|i| i.quantity == "input_rise_power")
+            .map(|r| {
+                let f = ind.items.iter().find(|f| f.quantity == "input_fall_power" && f.label() == r.label() && f.point == r.point).unwrap();
+                Item { quantity: "input_cycle_energy".into(), value: r.value + f.value, ..r.clone() }
+            })
+            .collect();
+        ind.items.extend(add);
+        ind
+    }
+
+    /// The whole pulse's supply energy of a holding vector against the
+    /// written rise_power + fall_power: moved by 0.99 of its limit above or
+    /// below it passes, by 1.01 fails, on that vector and point alone among
+    /// the four; a split moved between the two edges keeps the sum (the
+    /// edges fail, the pulse passes); a Liberty without one of the edges
+    /// fails the pulse too.
+    #[test]
+    fn input_cycle_energy_just_inside_and_just_past() {
+        let ind = sample_with_input_cycles();
+        assert_eq!(ind.items.iter().filter(|i| i.quantity == "input_cycle_energy").count(), 4);
+        let lib = lib_of(&ind);
+        assert!(failed(&run(&ind, &lib)).is_empty());
+        let t = PROJECT_TOLERANCES.input_energy;
+        for (l, p) in [("A when !B", Some((2, 0))), ("B when !A", Some((0, 0)))] {
+            let c = item(&ind, l, "input_cycle_energy", p).value;
+            for dir in [1.0, -1.0] {
+                for (k, ok) in [(0.99, true), (1.01, false)] {
+                    let mut moved = ind.clone();
+                    // The absolute term rules here (sums under 5 fJ), so the
+                    // limit does not move with the value.
+                    assert!(t.rel * (c.abs() + t.abs) < t.abs);
+                    set_independent(&mut moved, l, "input_cycle_energy", p, c + dir * k * t.abs);
+                    let bad = failed(&run(&moved, &lib));
+                    if ok {
+                        assert!(bad.is_empty(), "{l} {dir} {k}: {bad:?}");
+                    } else {
+                        assert_eq!(bad, vec![format!("{l} input_cycle_energy {p:?}")], "{l} {dir} {k}");
+                    }
+                }
+            }
+        }
+        // 1 fJ moved from the rise to the fall of A when !B at (0,0).
+        let mut lib2 = lib.clone();
+        let p = Some((0, 0));
+        *lib2.get_mut(&("A when !B".to_string(), "input_rise_power".to_string(), p)).unwrap() -= 1e-15;
+        *lib2.get_mut(&("A when !B".to_string(), "input_fall_power".to_string(), p)).unwrap() += 1e-15;
+        let mut bad = failed(&run(&ind, &lib2));
+        bad.sort();
+        assert_eq!(bad, vec![format!("A when !B input_fall_power {p:?}"), format!("A when !B input_rise_power {p:?}")]);
+        let mut lib3 = lib.clone();
+        lib3.remove(&("B when !A".to_string(), "input_fall_power".to_string(), Some((2, 0))));
+        let f = run(&ind, &lib3);
+        let mut bad = failed(&f);
+        bad.sort();
+        assert_eq!(bad, vec!["B when !A input_cycle_energy Some((2, 0))".to_string(), "B when !A input_fall_power Some((2, 0))".to_string()]);
+        assert!(f.iter().any(|x| x.quantity == "input_cycle_energy" && x.reason.contains("Liberty has no rise_power + fall_power")), "{f:#?}");
+    }
+
     /// A cell's many arcs and holding vectors: one arc's value (or one
     /// holding vector's) off its tolerance fails that item alone, named by
     /// its label; a Liberty that gives every arc of a pin its first arc's
@@ -2498,7 +2683,8 @@ mod tests {
             let key = ("A2 when A1&B1".to_string(), "input_fall_power".to_string(), Some((1, 0)));
             let v = lib[&key];
             lib.insert(key, v + side * 1.01 * t.input_energy.limit(v));
-            assert_eq!(failed(&run(&ind, &lib)), vec!["A2 when A1&B1 input_fall_power Some((1, 0))".to_string()]);
+            // The whole pulse's energy moves by as much, and misses too.
+            assert_eq!(failed(&run(&ind, &lib)), vec!["A2 when A1&B1 input_fall_power Some((1, 0))".to_string(), "A2 when A1&B1 input_cycle_energy Some((1, 0))".to_string()]);
         }
         // B1's arcs differ at one point; a lookup by pin alone misses there.
         let mut ind = ind;

@@ -1,0 +1,13 @@
+* leakage state {{K}}: when "{{WHEN}}". The state is written by an enable
+* pulse and held by a transient, not solved for by an operating point:
+* {{SEQUENCE}} The ground-side current (VGND and VNB) is averaged over the
+* last {{WINDOW}} s of a {{TSTOP}} s hold, when only leakage moves charge.
+alter @v{{EN_LC}}[pwl] = [ {{EN_PWL}} ]
+alter @v{{DATA_LC}}[pwl] = [ {{DATA_PWL}} ]
+tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
+meas tran qleak integ i(vvgnd) from={{T_A}} to={{TSTOP}}
+meas tran yo find v({{OUTPUT}}) at={{T_LAST}}
+let ileak = qleak / {{WINDOW}}
+echo IRS leak.s{{K}} $&ileak
+echo IRS leak.s{{K}}.out $&yo
+destroy all
