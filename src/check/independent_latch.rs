@@ -827,7 +827,644 @@ pub fn pool_runner(pool: &crate::sim::pool::Pool) -> impl FnMut(Vec<Job>) -> Res
 
 #[cfg(test)]
 mod tests {
+    use super::super::{compare, Finding, Verdict, PROJECT_TOLERANCES};
     use super::*;
+    use crate::deck::{Grid, Kit, Netlist};
+    use std::collections::HashMap;
+
+    fn cell() -> &'static CellDef {
+        crate::cells::find("dlxtp_1").unwrap()
+    }
+
+    /// dlxtp_1 on its netlist in cells/ (no simulator runs here), on a
+    /// 7 x 3 grid (slews 0.01..0.64 ns, loads 1, 10, 100 fF), with the tt
+    /// conditions of the kit's header.
+    fn setup() -> Setup {
+        let c = cell();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+        let cond = crate::sim::characterise::kit_conditions(&kit).expect("the kit's tt header");
+        let mut netlists = BTreeMap::new();
+        netlists.insert(c.name.to_string(), Netlist::read(&c.netlist_path(root)).unwrap());
+        let mut grids = BTreeMap::new();
+        grids.insert(c.name.to_string(), Grid { slews: (0..7).map(|k| 0.01e-9 * 2f64.powi(k)).collect(), loads: vec![1e-15, 10e-15, 100e-15] });
+        Setup {
+            kit: Kit { name: "k".into(), root: "/k".into(), model_lib: "/k/m.lib".into(), liberty_tt: "/k/l".into(), cell_spice: "/k/s".into(), lef: "/k/f".into() },
+            cells: vec![c],
+            netlists,
+            grids,
+            cond,
+            split: true,
+            models: crate::deck::Models { text: "* none\n".into(), digest: "0".into(), note: "test".into() },
+        }
+    }
+
+    /// The toggling or side input's charge of a mock edge.
+    const MOCK_QIN: f64 = 0.2e-15;
+    const MOCK_QGND: f64 = 5e-15;
+    const MOCK_HOLD_QGND: f64 = 1e-15;
+    const MOCK_QSUP: f64 = -2e-15;
+    const MOCK_LEAK: f64 = 0.5e-9;
+
+    /// Records a well-behaved run would give for every record the latch's
+    /// jobs expect: each output edge settled at its levels (the enable's
+    /// output falling 120 ps and rising 150 ps after its crossing), each
+    /// held output held with a 50 mV bump, each state's output at its level.
+    fn records(s: &Setup) -> BTreeMap<JobLabel, Records> {
+        let vdd = s.cond.vdd;
+        let c = s.cells[0];
+        let lvl = |b: bool| if b { vdd } else { 0.0 };
+        let holds = c.holds();
+        let mut by = BTreeMap::new();
+        for j in latch_jobs(s, c) {
+            let mut r = Records::new();
+            for name in &j.expected {
+                let parts: Vec<&str> = name.split('.').collect();
+                let last = *parts.last().unwrap();
+                let edge = |rises: bool, t0: f64, d: f64| match last {
+                    "tin" => Some(t0),
+                    "tout" => Some(t0 + d),
+                    "tlo" => Some(if rises { t0 + d - 20e-12 } else { t0 + d + 25e-12 }),
+                    "thi" => Some(if rises { t0 + d + 20e-12 } else { t0 + d - 25e-12 }),
+                    "qgnd" => Some(MOCK_QGND),
+                    "ybeg" => Some(lvl(!rises)),
+                    "yend" => Some(lvl(rises)),
+                    q if q.starts_with("qin_") => Some(MOCK_QIN),
+                    _ => None,
+                };
+                let v = if parts[0] == "leak" {
+                    let k: usize = parts[1][1..].parse().unwrap();
+                    if last == "out" {
+                        lvl(c.state_output(k))
+                    } else {
+                        MOCK_LEAK
+                    }
+                } else if parts[0] == "hold" {
+                    let h = holds.iter().find(|h| h.id() == parts[1]).unwrap_or_else(|| panic!("{name}"));
+                    match last {
+                        "qgnd" => MOCK_HOLD_QGND,
+                        "qsup" => MOCK_QSUP,
+                        "ybeg" | "yend" => lvl(h.out),
+                        "ymin" => lvl(h.out) - 0.05,
+                        "ymax" => lvl(h.out) + 0.05,
+                        q if q.starts_with("qin_") => MOCK_QIN,
+                        other => panic!("no test value for {other} ({name})"),
+                    }
+                } else if ["acap", "ccap", "y_in_low", "y_in_high"].contains(&parts[1]) {
+                    let enable = parts[0] == "GATE";
+                    match last {
+                        // With the enable low the state is either; not judged.
+                        "y_in_low" => if enable { 0.9 } else { 0.0 },
+                        "y_in_high" | "yr" => vdd,
+                        "yf" => if enable { vdd } else { 0.0 },
+                        "trise" | "tfall" => 1e-9,
+                        _ => 1.4e-15,
+                    }
+                } else if parts[0] == "GATE" {
+                    let rises = parts[3] == "outrise";
+                    edge(rises, 1e-9, if rises { 150e-12 } else { 120e-12 }).unwrap_or_else(|| panic!("no test value for {name}"))
+                } else if parts[1] == "dc" {
+                    lvl(last == "pin_high")
+                } else if parts[3] == "cycle" {
+                    -1e-14
+                } else {
+                    let rises = parts[3] == "inrise";
+                    edge(rises, 1e-10, if rises { 170e-12 } else { 160e-12 }).unwrap_or_else(|| panic!("no test value for {name}"))
+                };
+                r.insert(name.clone(), v);
+            }
+            by.insert(j.label, r);
+        }
+        by
+    }
+
+    fn part(s: &str) -> JobLabel {
+        label(cell(), s.to_string())
+    }
+
+    fn find<'a>(ind: &'a Independent, l: &str, q: &str, p: Option<(usize, usize)>) -> &'a Item {
+        ind.items.iter().find(|i| i.label() == l && i.quantity == q && i.point == p).unwrap_or_else(|| panic!("no {l} {q} {p:?}"))
+    }
+
+    #[test]
+    fn latch_decks_are_built_the_other_way() {
+        let s = setup();
+        let jobs = latch_jobs(&s, cell());
+        let parts: Vec<&str> = jobs.iter().map(|j| j.label.part.as_str()).collect();
+        let mut want = vec![
+            "independent acap D",
+            "independent acap GATE",
+            "independent ccap D",
+            "independent ccap GATE",
+            "independent input power D when !GATE&!Q",
+            "independent input power D when !GATE&Q",
+            "independent input power GATE when !D&!Q",
+            "independent input power GATE when D&Q",
+            "independent leakage",
+            "independent timing D when GATE",
+            "independent timing GATE",
+        ];
+        want.sort();
+        assert_eq!(parts, want);
+        let deck = |p: &str| &jobs.iter().find(|j| j.label.part == p).unwrap().deck;
+        for j in &jobs {
+            assert!(!j.deck.contains("[pulse]") && !j.deck.contains(" pulse("), "{}: PWL sources only", j.label.part);
+            assert!(j.deck.contains("method=gear"), "{}", j.label.part);
+        }
+        // The data arc: the enable held high as a side input.
+        let d = deck("independent timing D when GATE");
+        assert!(d.contains("vgate gate 0 dc 1.800000e0"));
+        assert!(d.contains("meas tran tout when v(q)=9.000000e-1 rise=1\n"), "the output rises after the data rises");
+        // The enable's arc: the write pulse first, the output's fall measured
+        // before its rise.
+        let g = deck("independent timing GATE");
+        assert!(g.contains("alter @vgate[pwl] = [ 0.000000e0 0.000000e0 2.000000e-11 0.000000e0 4.000000e-11 1.800000e0 "));
+        assert!(g.contains("alter @vd[pwl] = [ 0.000000e0 1.800000e0 "));
+        let (f, r) = (g.find("meas tran tout_f when v(q)=9.000000e-1 fall=1 td=").unwrap(), g.find("meas tran tout_r when v(q)=9.000000e-1 rise=1 td=").unwrap());
+        assert!(f < r);
+        assert_eq!(g.matches("\ntran ").count(), 5);
+        assert!(g.contains("integ i(vvgnd)") && !g.contains("i(vvpwr)"));
+        // The hidden power at a stored 1: the data falls first.
+        let h = deck("independent input power D when !GATE&Q");
+        assert!(h.contains("alter @vd[pwl] = [ 0.000000e0 1.800000e0 "));
+        assert!(h.contains("echo IRS hold.D_0_q1.0.infall.qgnd $&qgnd_1") && h.contains("echo IRS hold.D_0_q1.0.inrise.qgnd $&qgnd_2"));
+        assert!(h.contains("meas tran qsup integ i(vvpwr) from="));
+        let h = deck("independent input power D when !GATE&!Q");
+        assert!(h.contains("echo IRS hold.D_0_q0.0.inrise.qgnd $&qgnd_1"));
+        // The enable's power: it rises first.
+        let h = deck("independent input power GATE when D&Q");
+        assert!(h.contains("echo IRS hold.GATE_1_q1.3.inrise.qgnd $&qgnd_1"));
+        assert!(h.contains("alter @vd[pwl] = [ 0.000000e0 1.800000e0 1.000000e0 1.800000e0 ]"));
+        // The enable's capacitance with the data high.
+        assert!(deck("independent acap GATE").contains("vd d 0 dc 1.800000e0"));
+        assert!(deck("independent ccap GATE").contains("vd d 0 dc 1.800000e0"));
+        assert!(deck("independent acap D").contains("vgate gate 0 dc 1.800000e0"));
+        // Leakage: six held transients, the ground-side mean.
+        let l = deck("independent leakage");
+        assert_eq!(l.matches("\ntran ").count(), 6);
+        assert!(l.contains(&format!(".option {LATCH_LEAK_OPTIONS}")));
+        assert!(LATCH_LEAK_OPTIONS.starts_with(super::super::LEAK_OPTIONS), "the leakage operating points' options, with Gear");
+        assert!(l.contains("integ i(vvgnd)") && !l.contains("i(vvpwr)"));
+        assert!(l.contains("* leakage state 1: when \"!D&!GATE&Q\""));
+        assert_eq!(jobs.iter().find(|j| j.label.part == "independent leakage").unwrap().expected.len(), 12);
+    }
+
+    #[test]
+    fn latch_values_from_records() {
+        let s = setup();
+        let ind = latch_values(&s, cell(), &records(&s)).unwrap();
+        let close = |a: f64, b: f64| (a - b).abs() <= 1e-9 * b.abs().max(1e-30);
+        let (vdd, p) = (s.cond.vdd, Some((6, 2)));
+        let c = 100e-15;
+        // The enable's arc: the fall measured first, then the rise.
+        assert!(close(find(&ind, "GATE", "cell_fall", p).value, 120e-12));
+        assert!(close(find(&ind, "GATE", "cell_rise", p).value, 150e-12));
+        assert!(close(find(&ind, "GATE", "fall_transition", p).value, 50e-12));
+        assert!(close(find(&ind, "GATE", "rise_transition", p).value, 40e-12));
+        // Q_vpwr = Q_gnd + C dV - Q_in, Q_in the charge both inputs' sources
+        // pushed in (the mock's records are the charge into each source).
+        let q_rise = MOCK_QGND + c * vdd + 2.0 * MOCK_QIN;
+        assert!(close(find(&ind, "GATE", "rise_power", p).value, vdd * q_rise - 0.5 * c * vdd * vdd));
+        let q_fall = MOCK_QGND - c * vdd + 2.0 * MOCK_QIN;
+        assert!(close(find(&ind, "GATE", "fall_power", p).value, vdd * q_fall - 0.5 * c * vdd * vdd));
+        assert_eq!(find(&ind, "GATE", "timing_sense", None).value, 0.0);
+        // The data arc, written without `when`.
+        assert!(close(find(&ind, "D", "cell_rise", p).value, 170e-12));
+        assert_eq!(find(&ind, "D", "timing_sense", None).value, 1.0);
+        assert!(close(find(&ind, "D", "cycle_energy", p).value, 1.8e-14));
+        // Input-pin power of each stored state, and the whole pulse.
+        for l in ["D when !GATE&!Q", "D when !GATE&Q", "GATE when !D&!Q", "GATE when D&Q"] {
+            assert!(close(find(&ind, l, "input_cycle_energy", Some((3, 0))).value, -vdd * MOCK_QSUP), "{l}");
+            assert!(close(find(&ind, l, "input_rise_power", Some((0, 0))).value, vdd * (MOCK_HOLD_QGND + 2.0 * MOCK_QIN)), "{l}");
+        }
+        assert_eq!(ind.leakage.len(), 6);
+        assert_eq!(ind.leakage[5].when, "D&GATE&Q");
+        assert!(close(ind.leakage[2].power, vdd * MOCK_LEAK));
+        assert!(close(find(&ind, "", "cell_leakage_power", None).value, vdd * MOCK_LEAK));
+        assert_eq!(find(&ind, "Q", "max_capacitance", None).value, c);
+        // D: 5 points x 7 and a sense; GATE: 5 x 6 and a sense; two pins x 3;
+        // four holding vectors x 3 slews x 3; max_capacitance and
+        // cell_leakage_power.
+        assert_eq!(ind.items.len(), 36 + 31 + 6 + 36 + 2);
+    }
+
+    /// Each state's output at the end of its hold: within SETTLED of the
+    /// state's level passes, just past fails naming the state, above and
+    /// below, at a stored 0 and a stored 1; a state whose current is not
+    /// positive, a missing or garbled record and a missing job fail.
+    #[test]
+    fn leakage_state_must_hold_and_bad_records_fail() {
+        let s = setup();
+        let base = records(&s);
+        let vdd = s.cond.vdd;
+        let with = |job: &str, k: &str, v: f64| {
+            let mut b = base.clone();
+            b.get_mut(&part(job)).unwrap().insert(k.into(), v);
+            latch_values(&s, cell(), &b)
+        };
+        for (k, level, when) in [(0, 0.0, "!D&!GATE&!Q"), (4, vdd, "D&!GATE&Q")] {
+            for dir in [1.0, -1.0] {
+                let key = format!("leak.s{k}.out");
+                assert!(with("independent leakage", &key, level + dir * 0.99 * SETTLED * vdd).is_ok());
+                let e = with("independent leakage", &key, level + dir * 1.01 * SETTLED * vdd).unwrap_err();
+                assert!(e.contains(&format!("leakage state {when}: the output is")) && e.contains("did not hold"), "{e}");
+            }
+        }
+        let e = with("independent leakage", "leak.s3", -1e-12).unwrap_err();
+        assert!(e.contains("state D&!GATE&!Q") && e.contains("not positive"), "{e}");
+        let e = with("independent leakage", "leak.s2", f64::NAN).unwrap_err();
+        assert!(e.contains("leak.s2 missing"), "{e}");
+        let mut b = base.clone();
+        b.get_mut(&part("independent leakage")).unwrap().remove("leak.s5.out");
+        assert!(latch_values(&s, cell(), &b).unwrap_err().contains("leak.s5.out missing"));
+        let mut b = base.clone();
+        b.remove(&part("independent timing GATE"));
+        assert!(latch_values(&s, cell(), &b).unwrap_err().contains("no records of the 'independent timing GATE' job"));
+        // The enable's output edges at their levels; its capacitance with
+        // the output high at the open end.
+        let e = with("independent timing GATE", "GATE.3.1.outrise.yend", 0.5).unwrap_err();
+        assert!(e.contains("arc GATE (rising_edge) grid point (3,1), output rise: output not settled"), "{e}");
+        let e = with("independent timing GATE", "GATE.0.0.outfall.ybeg", 0.0).unwrap_err();
+        assert!(e.contains("grid point (0,0), output fall: output not settled"), "{e}");
+        let e = with("independent acap GATE", "GATE.y_in_high", 0.3).unwrap_err();
+        assert!(e.contains("pin GATE: output 0.3000 V with the pin high"), "{e}");
+        // The held level of the enable's capacitance decks, just inside and
+        // just past SETTLED, below and above the rail.
+        for (job, key, what) in [("independent acap GATE", "GATE.y_in_high", "with the pin high"), ("independent ccap GATE", "GATE.ccap.yf", "output not settled"), ("independent ccap GATE", "GATE.ccap.yr", "output not settled")] {
+            for dir in [1.0, -1.0] {
+                assert!(with(job, key, vdd + dir * 0.99 * SETTLED * vdd).is_ok(), "{key} {dir}");
+                let e = with(job, key, vdd + dir * 1.01 * SETTLED * vdd).unwrap_err();
+                assert!(e.contains("pin GATE") && e.contains(what), "{key} {dir}: {e}");
+            }
+        }
+        let e = with("independent ccap GATE", "GATE.ccap.yf", 0.0).unwrap_err();
+        assert!(e.contains("pin GATE: output not settled"), "{e}");
+        // The hidden power's held output.
+        let e = with("independent input power D when !GATE&Q", "hold.D_0_q1.3.infall.ymin", vdd - 0.51 * vdd).unwrap_err();
+        assert!(e.contains("input-pin power D when !GATE&Q slew point 3, input infall") && e.contains("moved between"), "{e}");
+        let e = with("independent input power GATE when !D&!Q", "hold.GATE_0_q0.0.cycle.qsup", f64::NAN).unwrap_err();
+        assert!(e.contains("cycle.qsup missing"), "{e}");
+    }
+
+    type Lib = HashMap<(String, String, Option<(usize, usize)>), f64>;
+
+    /// A Liberty equal to the independent values, the cycle items made
+    /// their edges' sums so that every item passes.
+    fn consistent(s: &Setup) -> (Independent, Lib) {
+        let mut ind = latch_values(s, cell(), &records(s)).unwrap();
+        let items = ind.items.clone();
+        let vdd = ind.vdd;
+        for c in ind.items.iter_mut().filter(|i| i.quantity.ends_with("cycle_energy")) {
+            let g = |q: &str| items.iter().find(|i| i.label() == c.label() && i.quantity == q && i.point == c.point).unwrap().value;
+            c.value = if c.quantity == "cycle_energy" { g("rise_power") + g("fall_power") + c.load.unwrap() * vdd * vdd } else { g("input_rise_power") + g("input_fall_power") };
+        }
+        // Unequal leakage states, so that the least and greatest differ.
+        for (k, l) in ind.leakage.iter_mut().enumerate() {
+            l.power = (0.7 + 0.05 * k as f64) * 1e-9;
+        }
+        let mean = super::super::mean_leakage(&ind.leakage);
+        ind.items.iter_mut().find(|i| i.quantity == "cell_leakage_power").unwrap().value = mean;
+        let mut lib: Lib = ind.items.iter().filter(|i| !i.quantity.ends_with("cycle_energy")).map(|i| ((i.label(), i.quantity.clone(), i.point), i.value)).collect();
+        for l in &ind.leakage {
+            lib.insert((l.when.clone(), "leakage_power".into(), None), l.power);
+        }
+        (ind, lib)
+    }
+
+    fn failed(f: &[Finding]) -> Vec<String> {
+        let mut v: Vec<String> = f.iter().filter(|x| x.verdict == Verdict::Fail).map(|x| format!("{} {} {:?}", x.label(), x.quantity, x.point)).collect();
+        v.sort();
+        v
+    }
+
+    fn run(ind: &Independent, lib: &Lib) -> Vec<Finding> {
+        compare(ind, |l, q, p| lib.get(&(l.to_string(), q.to_string(), p)).copied(), &PROJECT_TOLERANCES)
+    }
+
+    /// Among the latch's many entries: one state's leakage just past its
+    /// limit above or below fails alone (just inside passes); the least or
+    /// greatest state's value in place of the mean fails cell_leakage_power;
+    /// a factor of 2 on one point of the enable's arc fails that point; the
+    /// enable's arc written positive_unate fails its sense; the hidden
+    /// power's rise and fall swapped at one slew fail those two, not the
+    /// whole pulse; a missing state fails.
+    #[test]
+    fn one_latch_entry_failing_among_many() {
+        let s = setup();
+        let (ind, lib) = consistent(&s);
+        assert!(failed(&run(&ind, &lib)).is_empty(), "{:?}", failed(&run(&ind, &lib)));
+        let t = PROJECT_TOLERANCES.leakage;
+        for dir in [1.0, -1.0] {
+            for (k, ok) in [(0.99, true), (1.01, false)] {
+                let mut l2 = lib.clone();
+                let key = ("D&!GATE&Q".to_string(), "leakage_power".to_string(), None);
+                let v = ind.leakage[4].power;
+                l2.insert(key, v + dir * k * t.limit(v));
+                let bad = failed(&run(&ind, &l2));
+                assert_eq!(bad, if ok { vec![] } else { vec!["D&!GATE&Q leakage_power None".to_string()] }, "{dir} {k}");
+            }
+        }
+        for wrong in [ind.leakage[0].power, ind.leakage[5].power] {
+            let mut l2 = lib.clone();
+            l2.insert((String::new(), "cell_leakage_power".into(), None), wrong);
+            assert_eq!(failed(&run(&ind, &l2)), vec![" cell_leakage_power None".to_string()]);
+        }
+        let mut l2 = lib.clone();
+        *l2.get_mut(&("GATE".to_string(), "cell_fall".to_string(), Some((0, 2)))).unwrap() *= 2.0;
+        assert_eq!(failed(&run(&ind, &l2)), vec!["GATE cell_fall Some((0, 2))".to_string()]);
+        let mut l2 = lib.clone();
+        l2.insert(("GATE".to_string(), "timing_sense".to_string(), None), 1.0);
+        assert_eq!(failed(&run(&ind, &l2)), vec!["GATE timing_sense None".to_string()]);
+        let mut l2 = lib.clone();
+        let (r, f) = (("D when !GATE&Q".to_string(), "input_rise_power".to_string(), Some((3, 0))), ("D when !GATE&Q".to_string(), "input_fall_power".to_string(), Some((3, 0))));
+        // Unequal mock edges for the swap to show.
+        let mut ind2 = ind.clone();
+        for it in ind2.items.iter_mut().filter(|i| i.label() == "D when !GATE&Q" && i.point == Some((3, 0))) {
+            match it.quantity.as_str() {
+                "input_rise_power" => it.value = -1e-15,
+                "input_fall_power" => it.value = 4e-15,
+                "input_cycle_energy" => it.value = 3e-15,
+                _ => {}
+            }
+        }
+        l2.insert(r, 4e-15);
+        l2.insert(f, -1e-15);
+        assert_eq!(failed(&run(&ind2, &l2)), vec!["D when !GATE&Q input_fall_power Some((3, 0))".to_string(), "D when !GATE&Q input_rise_power Some((3, 0))".to_string()]);
+        let mut l2 = lib.clone();
+        l2.remove(&("!D&GATE&!Q".to_string(), "leakage_power".to_string(), None));
+        assert_eq!(failed(&run(&ind, &l2)), vec!["!D&GATE&!Q leakage_power None".to_string()]);
+    }
+
+    // ---- the setup check
+
+    const LIB_HEAD: &str = r#"library ("t") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    capacitive_load_unit(1.0000000000, "pf");
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : 25.000000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall :  80.00000000;
+    slew_upper_threshold_pct_rise :  80.00000000;
+    switching_power_split_model : "true";
+    lu_table_template ("cons_gd") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    lu_table_template ("cons_dg") {
+        variable_1 : "constrained_pin_transition";
+        variable_2 : "related_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+"#;
+
+    /// A hand-written library holding dlxtp_1's pin D with `timing` as its
+    /// only timing group (none when empty).
+    fn lib_text(timing: &str) -> String {
+        format!("{LIB_HEAD}    cell (\"dlxtp_1\") {{\n        pin (\"D\") {{\n            direction : \"input\";\n{timing}        }}\n    }}\n}}\n")
+    }
+
+    /// A setup_falling group: rise and fall tables on template `tmpl`.
+    fn setup_group(tmpl: &str, rise: &str, fall: &str) -> String {
+        format!(
+            "            timing () {{\n                related_pin : \"GATE\";\n                timing_type : \"setup_falling\";\n                rise_constraint (\"{tmpl}\") {{\n                    index_1(\"0.02, 0.4, 1.2\");\n                    index_2(\"0.03, 0.3, 0.9\");\n                    values({rise});\n                }}\n                fall_constraint (\"{tmpl}\") {{\n                    index_1(\"0.02, 0.4, 1.2\");\n                    index_2(\"0.03, 0.3, 0.9\");\n                    values({fall});\n                }}\n            }}\n"
+        )
+    }
+
+    const RISE: &str = r#""0.11, 0.12, 0.13", "0.21, 0.22, 0.23", "0.31, 0.32, 0.33""#;
+    const FALL: &str = r#""-0.05, 0.06, 0.07", "0.15, 0.16, 0.17", "0.25, 0.26, 0.27""#;
+
+    fn read(text: &str) -> Result<Option<Vec<SetupTable>>, String> {
+        let (g, h) = crate::liberty::parse_library(text, "t").map_err(|e| e.to_string())?;
+        read_setup(&g, &h, "dlxtp_1", cell().latch.as_ref().unwrap())
+    }
+
+    #[test]
+    fn written_setup_is_read_by_its_template_variables() {
+        let close = |a: f64, b: f64| (a - b).abs() <= 1e-12 * b.abs().max(1e-30);
+        let t = read(&lib_text(&setup_group("cons_gd", RISE, FALL))).unwrap().unwrap();
+        assert_eq!(t.len(), 2);
+        assert_eq!((t[0].edge, t[1].edge), (DataEdge::Rise, DataEdge::Fall));
+        assert!(close(t[0].enable_slews[1], 0.4e-9) && close(t[0].data_slews[2], 0.9e-9));
+        assert!(close(t[0].values[1][2], 0.23e-9), "row: the enable's slew");
+        assert!(close(t[1].values[0][0], -0.05e-9));
+        // The same numbers on a template with the data's slew first: the
+        // table is read transposed.
+        let t = read(&lib_text(&setup_group("cons_dg", RISE, FALL))).unwrap().unwrap();
+        assert!(close(t[0].enable_slews[1], 0.3e-9) && close(t[0].data_slews[2], 1.2e-9));
+        assert!(close(t[0].values[2][1], 0.23e-9));
+        assert_eq!(setup_points(&t).len(), 18);
+        // No such group: not built. A hold group alone is not a setup.
+        assert_eq!(read(&lib_text("")).unwrap(), None);
+        assert_eq!(read(&lib_text(&setup_group("cons_gd", RISE, FALL).replace("setup_falling", "hold_falling"))).unwrap(), None);
+        assert_eq!(read(&lib_text(&setup_group("cons_gd", RISE, FALL).replace("\"GATE\"", "\"CLK\""))).unwrap(), None);
+    }
+
+    #[test]
+    fn garbled_or_incomplete_setup_is_an_error() {
+        let g = setup_group("cons_gd", RISE, FALL);
+        for (bad, what) in [
+            (g.replace(RISE, r#""0.11, 0.12", "0.21, 0.22, 0.23", "0.31, 0.32, 0.33""#), "8 values for a 3x3 table"),
+            (g.replace(FALL, r#""-0.05, x, 0.07", "0.15, 0.16, 0.17", "0.25, 0.26, 0.27""#), "'x' is not a number"),
+            (g.replace("fall_constraint", "fall_whatever"), "fall_constraint: missing"),
+            (g.replace("\"cons_gd\"", "\"nope\""), "template 'nope' is not defined"),
+            (g.replace("0.02, 0.4, 1.2", "0.4, 0.02, 1.2"), "not increasing"),
+            (format!("{g}{g}"), "2 such groups"),
+        ] {
+            let e = read(&lib_text(&bad)).unwrap_err();
+            assert!(e.contains(what), "{what}: {e}");
+        }
+        let text = lib_text(&g).replace("variable_2 : \"constrained_pin_transition\";\n        index_1(\"1, 2, 3\");\n        index_2(\"1, 2, 3\");\n    }\n    lu_table_template (\"cons_dg\")", "variable_2 : \"input_net_transition\";\n        index_1(\"1, 2, 3\");\n        index_2(\"1, 2, 3\");\n    }\n    lu_table_template (\"cons_dg\")");
+        assert!(read(&text).unwrap_err().contains("are not related_pin_transition and constrained_pin_transition"));
+        let e = read(&lib_text(&g).replace("pin (\"D\")", "pin (\"E\")")).unwrap_err();
+        assert!(e.contains("no pin D"), "{e}");
+    }
+
+    fn tables() -> Vec<SetupTable> {
+        read(&lib_text(&setup_group("cons_gd", RISE, FALL))).unwrap().unwrap()
+    }
+
+    /// The written setup against the least captured one: written below it
+    /// by 0.99 of the limit passes, by 1.01 fails; above it by any amount
+    /// passes; one point failing among the 18 is the only miss; each with
+    /// the limit's absolute term (near zero) and its relative one.
+    #[test]
+    fn written_setup_against_the_capture_boundary() {
+        let t = tables();
+        let tol = PROJECT_TOLERANCES.delay;
+        let written: Vec<f64> = setup_points(&t).iter().map(|p| t.iter().find(|x| x.edge == p.edge).unwrap().values[p.point.0][p.point.1]).collect();
+        // Every boundary 30 ps under the written value: all pass.
+        let b: Vec<f64> = written.iter().map(|w| w - 30e-12).collect();
+        assert!(judge_setup(&t, &b, tol).iter().all(|f| f.verdict == SetupVerdict::Pass));
+        // One point's boundary above its written value: fall (0,0) is
+        // -50 ps (the absolute term rules), rise (2,1) 0.32 ns (the relative).
+        for (k, edge, pt) in [(9usize, DataEdge::Fall, (0usize, 0usize)), (7, DataEdge::Rise, (2, 1))] {
+            for (m, ok) in [(0.99, true), (1.01, false)] {
+                let mut b = b.clone();
+                // The boundary x with x - m * limit(x) = written.
+                let w = written[k];
+                let mut x = w;
+                for _ in 0..50 {
+                    x = w + m * tol.limit(x);
+                }
+                b[k] = x;
+                let f = judge_setup(&t, &b, tol);
+                let bad: Vec<_> = f.iter().filter(|f| f.verdict == SetupVerdict::Fail).collect();
+                if ok {
+                    assert!(bad.is_empty(), "{edge:?} {pt:?} {m}: {bad:?}");
+                } else {
+                    assert_eq!(bad.len(), 1, "{bad:?}");
+                    assert_eq!((bad[0].edge, bad[0].point), (Some(edge), Some(pt)));
+                    assert!(bad[0].reason.contains("keeps the old value"), "{}", bad[0].reason);
+                }
+            }
+        }
+        // Rise and fall tables swapped, each point judged against its own
+        // edge's boundary (10 ps under that edge's true written value): the
+        // fall values written as rise_constraint lie 60 ps or more under the
+        // rise boundaries and fail at all nine points; the rise values
+        // written as fall_constraint lie above the fall boundaries and pass.
+        let swapped: Vec<SetupTable> = t.iter().map(|x| SetupTable { edge: if x.edge == DataEdge::Rise { DataEdge::Fall } else { DataEdge::Rise }, ..x.clone() }).collect();
+        let truth = |e: DataEdge, p: (usize, usize)| t.iter().find(|x| x.edge == e).unwrap().values[p.0][p.1] - 10e-12;
+        let bs: Vec<f64> = setup_points(&swapped).iter().map(|p| truth(p.edge, p.point)).collect();
+        let f = judge_setup(&swapped, &bs, tol);
+        let bad: Vec<_> = f.iter().filter(|f| f.verdict == SetupVerdict::Fail).collect();
+        assert_eq!(bad.len(), 9);
+        assert!(bad.iter().all(|f| f.edge == Some(DataEdge::Rise)));
+        let b: Vec<f64> = written.iter().map(|w| w - 10e-12).collect();
+        // A count mismatch is a failure, not a pass.
+        let f = judge_setup(&t, &b[..17], tol);
+        assert_eq!(f.len(), 1);
+        assert_eq!(f[0].verdict, SetupVerdict::Fail);
+    }
+
+    #[test]
+    fn narrowing_keeps_the_boundary_above_every_failure() {
+        // Monotone: not captured below 0.3, captured from 0.4.
+        let tried = [(0.1, false), (0.2, false), (0.3, false), (0.4, true), (0.5, true)];
+        assert_eq!(narrow(0.0, 0.6, &tried), (0.3, 0.4));
+        let mut rev = tried;
+        rev.reverse();
+        assert_eq!(narrow(0.0, 0.6, &rev), (0.3, 0.4), "either order of the candidates");
+        // A capture below a failure does not count: the bracket is above
+        // the greatest failure.
+        assert_eq!(narrow(0.0, 0.6, &[(0.1, true), (0.2, false), (0.3, true), (0.4, false), (0.5, true)]), (0.4, 0.5));
+        assert_eq!(narrow(0.0, 0.6, &[(0.5, true), (0.4, false), (0.1, true)]), (0.4, 0.5));
+        // None captured: the upper end stays; all captured: the lower does.
+        assert_eq!(narrow(0.0, 0.6, &[(0.1, false), (0.5, false)]), (0.5, 0.6));
+        assert_eq!(narrow(0.0, 0.6, &[(0.1, true), (0.5, true)]), (0.0, 0.1));
+        // Captured: within SETTLED of the new value, either edge.
+        let vdd = 1.8;
+        assert!(captured(vdd * (1.0 - 0.99 * SETTLED), DataEdge::Rise, vdd) && !captured(vdd * (1.0 - 1.01 * SETTLED), DataEdge::Rise, vdd));
+        assert!(captured(vdd * 0.99 * SETTLED, DataEdge::Fall, vdd) && !captured(vdd * 1.01 * SETTLED, DataEdge::Fall, vdd));
+        assert!(!captured(0.0, DataEdge::Rise, vdd) && !captured(vdd, DataEdge::Fall, vdd));
+    }
+
+    /// A runner that answers every setup deck from a threshold per point:
+    /// the candidate's setup (read from the deck's own comment) captured
+    /// when at or above it.
+    fn mock_runner<'a>(s: &'a Setup, threshold: &'a dyn Fn(&str) -> f64, calls: &'a std::cell::Cell<usize>) -> impl FnMut(Vec<Job>) -> Result<BTreeMap<JobLabel, Records>, String> + 'a {
+        move |jobs: Vec<Job>| {
+            calls.set(calls.get() + 1);
+            let vdd = s.cond.vdd;
+            let mut by = BTreeMap::new();
+            for j in jobs {
+                let mut r = Records::new();
+                let lines: Vec<&str> = j.deck.lines().collect();
+                for (n, line) in lines.iter().enumerate() {
+                    let Some(rest) = line.strip_prefix("* setup of a ") else { continue };
+                    let rises = rest.starts_with("rising");
+                    let k: usize = rest.split("candidate ").nth(1).unwrap().split(':').next().unwrap().parse().unwrap();
+                    let sv: f64 = lines[n + 1].split("setup ").nth(1).unwrap().split(' ').next().unwrap().parse().unwrap();
+                    let key = j.expected.iter().find(|e| e.contains(&format!(".{k}.q")) && e.starts_with(&format!("setup.{}.", if rises { "rise" } else { "fall" }))).unwrap();
+                    let pt = key.split('.').take(4).collect::<Vec<_>>().join(".");
+                    let cap = sv >= threshold(&pt);
+                    r.insert(key.clone(), if cap == rises { vdd } else { 0.0 });
+                }
+                by.insert(j.label, r);
+            }
+            Ok(by)
+        }
+    }
+
+    #[test]
+    fn setup_search_finds_each_points_boundary() {
+        let s = setup();
+        let t = tables();
+        let points = setup_points(&t);
+        // Unequal thresholds per point and edge.
+        let thr = |pt: &str| {
+            let v: Vec<&str> = pt.split('.').collect();
+            let (g, d): (f64, f64) = (v[2].parse().unwrap(), v[3].parse().unwrap());
+            if v[1] == "rise" { 80e-12 + 13.7e-12 * g + 21.1e-12 * d } else { -60e-12 + 47.3e-12 * g - 3.1e-12 * d }
+        };
+        let calls = std::cell::Cell::new(0);
+        let b = setup_boundaries(&s, cell(), &points, &mut mock_runner(&s, &thr, &calls)).unwrap();
+        assert_eq!(calls.get(), SETUP_ROUNDS + 1);
+        for (p, b) in points.iter().zip(&b) {
+            let want = thr(&p.key());
+            // The least captured candidate: at or above the threshold, by
+            // less than the last round's step (0.04 ps).
+            assert!(*b >= want && *b - want < 0.05e-12, "{p:?}: {b:e} vs {want:e}");
+        }
+        // A point whose capture the range does not bracket is an error.
+        let never = |_: &str| 3e-9;
+        let e = setup_boundaries(&s, cell(), &points, &mut mock_runner(&s, &never, &calls)).unwrap_err();
+        assert!(e.contains("does not bracket the capture (captured at the least setup: false, at the greatest: false)"), "{e}");
+        let always = |_: &str| -2e-9;
+        let e = setup_boundaries(&s, cell(), &points, &mut mock_runner(&s, &always, &calls)).unwrap_err();
+        assert!(e.contains("captured at the least setup: true"), "{e}");
+        // A failed run fails the search; a missing record too.
+        let e = setup_boundaries(&s, cell(), &points, &mut |_| Err("ngspice failed".to_string())).unwrap_err();
+        assert_eq!(e, "ngspice failed");
+        let e = setup_boundaries(&s, cell(), &points, &mut |jobs: Vec<Job>| Ok(jobs.into_iter().map(|j| (j.label, Records::new())).collect())).unwrap_err();
+        assert!(e.contains("missing"), "{e}");
+        // The decks: PWL, the enable high from the start, one tran per
+        // candidate, the output read at the end.
+        let (deck, expected) = setup_deck(&s, cell(), &points[0], 0, &[0.0, 1e-10]);
+        assert_eq!(deck.matches("\ntran ").count(), 2);
+        assert!(deck.contains("alter @vgate[pwl] = [ 0.000000e0 1.800000e0 "));
+        assert!(deck.contains("alter @vd[pwl] = [ 0.000000e0 0.000000e0 "), "a rising data edge from 0");
+        assert_eq!(expected, vec!["setup.rise.0.0.r0.0.q".to_string(), "setup.rise.0.0.r0.1.q".into()]);
+    }
+
+    /// Without a setup_falling group the check is not built and runs
+    /// nothing; with one it judges every point.
+    #[test]
+    fn setup_check_not_built_or_judged() {
+        let s = setup();
+        let never = |_: &str| 0.0;
+        let calls = std::cell::Cell::new(0);
+        let (g, h) = crate::liberty::parse_library(&lib_text(""), "t").unwrap();
+        let f = setup_check(&s, cell(), &g, &h, &mut mock_runner(&s, &never, &calls)).unwrap();
+        assert_eq!(calls.get(), 0);
+        assert_eq!(f.len(), 1);
+        assert_eq!(f[0].verdict, SetupVerdict::NotBuilt);
+        assert!(f[0].reason.starts_with("not built"), "{}", f[0].reason);
+        let (g, h) = crate::liberty::parse_library(&lib_text(&setup_group("cons_gd", RISE, FALL)), "t").unwrap();
+        // Captured from 100 ps everywhere: the fall values under it fail
+        // ((0,0) -50 ps, (0,1) 60 ps, (0,2) 70 ps), the rest pass.
+        let thr = |_: &str| 100e-12;
+        let f = setup_check(&s, cell(), &g, &h, &mut mock_runner(&s, &thr, &calls)).unwrap();
+        assert_eq!(f.len(), 18);
+        let bad: Vec<_> = f.iter().filter(|f| f.verdict == SetupVerdict::Fail).map(|f| (f.edge.unwrap(), f.point.unwrap())).collect();
+        assert_eq!(bad, vec![(DataEdge::Fall, (0, 0)), (DataEdge::Fall, (0, 1)), (DataEdge::Fall, (0, 2))]);
+        let (g, h) = crate::liberty::parse_library(&lib_text(&setup_group("cons_gd", RISE, "\"1, 2\"")), "t").unwrap();
+        assert!(setup_check(&s, cell(), &g, &h, &mut mock_runner(&s, &thr, &calls)).unwrap_err().contains("2 values for a 3x3 table"));
+    }
 
     /// Not a test: writes the characterised Liberty of the cells in the
     /// results file $IRSMITH_RESULTS into the folder $IRSMITH_LIB_DIR, as
