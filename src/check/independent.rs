@@ -37,6 +37,10 @@
 //!   value); E = VDD*Q, nothing subtracted (the output does not switch). The
 //!   output must start and end each window at the function's level and
 //!   never leave it by half the supply.
+//! - input_cycle_energy, per holding vector and slew: VPWR's own energy over
+//!   the whole tran (both edges) against the written input rise_power +
+//!   fall_power, which must add up to it whatever their split, as
+//!   cycle_energy does for an arc.
 //! - capacitance: small-signal input admittance, C = Im(Y)/(2 pi f), at a
 //!   few frequencies at each bias of a DC sweep of the pin over 0..VDD with
 //!   the side inputs at the pin's first arc's vector (the cell deck's pin
@@ -58,6 +62,11 @@
 //! - max_capacitance: the greatest load at which the timing decks ran and
 //!   found the output settled at its function's levels (the decks check
 //!   every edge; an unsettled one is an error, never a value).
+//!
+//! A latch (dlxtp_1) has decks of its own (the `latch` module,
+//! independent_latch.rs): the same quantities, its enable's rising_edge arc,
+//! the hidden power of its data pin, the leakage of each stored state by a
+//! transient, and the setup time.
 //!
 //! Every deck here simulates the kit's own transistor netlist of the cell
 //! (read in place from its sky130_fd_sc_hd.spice, `kit_netlist_setup`), not
@@ -174,7 +183,8 @@ pub struct Item {
     /// rise_capacitance, fall_capacitance, timing_sense (-1/+1),
     /// max_capacitance or cell_leakage_power; input_rise_power and
     /// input_fall_power for the rise_power and fall_power of the input
-    /// pin's internal_power group (input-pin power).
+    /// pin's internal_power group (input-pin power), input_cycle_energy for
+    /// their sum.
     pub quantity: String,
     /// Grid point (index_1, index_2) of table quantities; (slew point, 0)
     /// for input-pin power, a table over the input transition only.
@@ -1131,6 +1141,9 @@ pub struct Tolerances {
 ///   a sign error by twice the value, and a swap of rise and fall by their
 ///   difference (at least 3.2 fJ: rise_power is negative and fall_power
 ///   positive on every vector here): each ten times the limit or more.
+///   input_cycle_energy (the whole pulse's energy against the written
+///   rise + fall) by the same tolerance: on the five cells at most 0.62 of
+///   it (nand3_1; nand2_1 0.17, o21ai_1 0.29).
 /// - capacitance 2 % / 0.01 fF: the cell deck measures the charge of a
 ///   0.2 ns edge, this check the quasi-static one; on the pins low in a
 ///   series stack the stack's inner node does not settle within an edge and
