@@ -961,7 +961,7 @@ mod tests {
             "independent input power GATE when !D&!Q",
             "independent input power GATE when D&Q",
             "independent leakage",
-            "independent timing D when GATE",
+            "independent timing D",
             "independent timing GATE",
         ];
         want.sort();
@@ -972,7 +972,7 @@ mod tests {
             assert!(j.deck.contains("method=gear"), "{}", j.label.part);
         }
         // The data arc: the enable held high as a side input.
-        let d = deck("independent timing D when GATE");
+        let d = deck("independent timing D");
         assert!(d.contains("vgate gate 0 dc 1.800000e0"));
         assert!(d.contains("meas tran tout when v(q)=9.000000e-1 rise=1\n"), "the output rises after the data rises");
         // The enable's arc: the write pulse first, the output's fall measured
@@ -1469,8 +1469,9 @@ mod tests {
     /// Not a test: writes the characterised Liberty of the cells in the
     /// results file $IRSMITH_RESULTS into the folder $IRSMITH_LIB_DIR, as
     /// `predict` writes a cell (its header from the kit's, its area from the
-    /// kit's LEF), so that the entries gate can be run on a nominal library
-    /// made of the cell deck's own values. Run by hand with --ignored.
+    /// kit's LEF, a latch's constraints from $IRSMITH_CONSTRAINTS when set),
+    /// so that the entries gate can be run on a nominal library made of the
+    /// cell deck's own values. Run by hand with --ignored.
     #[test]
     #[ignore]
     fn write_characterised_liberty() {
@@ -1479,10 +1480,15 @@ mod tests {
         crate::cells::init(root).ok();
         let kit = crate::deck::Kit::locate("sky130A").unwrap();
         let (_, header) = crate::liberty::read_library(&kit.liberty_tt).unwrap();
+        let cons: Vec<crate::sim::constraint::CellConstraints> = match std::env::var("IRSMITH_CONSTRAINTS") {
+            Ok(f) => serde_json::from_str(&std::fs::read_to_string(f).unwrap()).unwrap(),
+            Err(_) => Vec::new(),
+        };
         for r in crate::flow::read_results(std::path::Path::new(&results)).unwrap() {
             let def = crate::cells::find(&r.cell).unwrap();
             let name = crate::predict::liberty_out::library_name(def.name, &header, None).unwrap();
-            let lib = crate::predict::liberty_out::cell_library(&name, def, &r, &header, Some(def.area_um2(&kit).unwrap()), &[]);
+            let c = cons.iter().find(|c| c.cell == def.name && c.point == crate::point::Coded::NOMINAL);
+            let lib = crate::predict::liberty_out::cell_library_with_constraints(&name, def, &r, &header, Some(def.area_um2(&kit).unwrap()), &[], c);
             std::fs::write(std::path::Path::new(&dir).join(format!("{}.lib", def.name)), lib.to_string()).unwrap();
         }
     }
@@ -1542,5 +1548,28 @@ mod tests {
             println!("{} {:?} enable {:e} data {:e}: captured from {:.4e} s", p.edge.name(), p.point, p.enable_slew, p.data_slew, b);
         }
         println!("wall {:.1} s", t0.elapsed().as_secs_f64());
+    }
+
+    /// Not a test: the setup check of dlxtp_1 against the written
+    /// $IRSMITH_LIB_DIR/dlxtp_1.lib (cache $IRSMITH_CACHE, 3 workers),
+    /// every finding printed. Run by hand with --ignored.
+    #[test]
+    #[ignore]
+    fn print_setup_check() {
+        use crate::sim::cache::Cache;
+        use crate::sim::pool::Pool;
+        let (Ok(dir), Ok(cache)) = (std::env::var("IRSMITH_LIB_DIR"), std::env::var("IRSMITH_CACHE")) else { return };
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        crate::cells::init(root).ok();
+        let kit = crate::deck::Kit::locate("sky130A").unwrap();
+        let def = crate::cells::find("dlxtp_1").unwrap();
+        let (ours, _, _) = Setup::from_kit(kit, root, vec![def]).unwrap();
+        let s = super::super::kit_netlist_setup(&ours).unwrap();
+        let pool = Pool { workers: 3, run_root: std::path::Path::new(&dir).join("runs"), cache: Cache::new(std::path::Path::new(&cache)), progress: false };
+        let (g, h) = crate::liberty::read_library(&std::path::Path::new(&dir).join("dlxtp_1.lib")).unwrap();
+        let f = setup_check(&s, def, &g, &h, &mut pool_runner(&pool)).unwrap_or_else(|e| panic!("{e}"));
+        for x in &f {
+            println!("{:?} {:?} {:?} written {:?} captured from {:.4e} limit {:.2e} margin {:?} {}", x.verdict, x.edge, x.point, x.written, x.captured_from, x.limit, x.written.map(|w| w - x.captured_from), x.reason);
+        }
     }
 }
