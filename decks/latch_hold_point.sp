@@ -1,8 +1,9 @@
 * latch input-pin power {{LABEL}}: {{OUTPUT}} held {{LEVEL}}; slew point {{I}}: {{SLEW}} s (20-80 %), load {{LOAD}} F
 * {{ENABLE}} starts high with {{DATA}} at the state held (transparent: the
 * operating point is that state). {{SEQUENCE}}
-* VDD times the charge VPWR and VPB deliver over each edge of {{PIN}} is the
-* energy written for that edge.
+* VDD times the charge VPWR and VPB deliver over each edge of {{PIN}} in its
+* second cycle is the energy written for that edge; the output must hold
+* from its first edge ({{T1}}) to the end.
 alter @v{{EN_LC}}[pulse] = [ {{EN_PULSE}} ]
 alter @v{{DATA_LC}}[pulse] = [ {{DATA_PULSE}} ]
 alter cload {{LOAD}}

@@ -172,11 +172,16 @@ fn edge_deck(setup: &Setup, cell: &CellDef, arc_id: &str) -> (String, Vec<String
     (deck, expected)
 }
 
-/// The windows of a latch holding vector's tran: the first edge at t1, the
-/// second at t2, the end at t3; the write pulse's fall at t_w.
+/// The windows of a latch holding vector's tran: the pin's first cycle
+/// from t0 (after the write pulse's fall at t_w), not measured; the
+/// measured second cycle's first edge at t1, its second at t2, the end at
+/// t3. The second cycle is the one a toggling pin repeats, as the cell
+/// deck measures it: the first leaves charge on the nodes between two off
+/// devices of the tri-state stacks that later cycles find there.
 struct HoldTimes {
     tr: f64,
     t_w: f64,
+    t0: f64,
     t1: f64,
     t2: f64,
     t3: f64,
@@ -186,8 +191,9 @@ fn hold_times(setup: &Setup, slew: f64, load: f64) -> HoldTimes {
     let tr = ramp_time(slew, &setup.cond);
     let w = window(tr, load);
     let t_w = T_WRITE + FAST + window(FAST, load);
-    let t1 = t_w + FAST + SETTLE;
-    HoldTimes { tr, t_w, t1, t2: t1 + w, t3: t1 + 2.0 * w }
+    let t0 = t_w + FAST + SETTLE;
+    let t1 = t0 + 2.0 * w;
+    HoldTimes { tr, t_w, t0, t1, t2: t1 + w, t3: t1 + 2.0 * w }
 }
 
 /// Which input edge each window of a latch holding vector's tran holds:
@@ -219,12 +225,15 @@ fn latch_hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<
         let t = hold_times(setup, slew, load);
         let write = [(0.0, 0.0), (T_WRITE, 0.0), (T_WRITE + FAST, vdd), (t.t_w, vdd), (t.t_w + FAST, 0.0)];
         let (en, data, sequence) = if h.pin == l.data_in {
-            let d = pwl(&[(0.0, vq), (t.t1, vq), (t.t1 + t.tr, vdd - vq), (t.t2, vdd - vq), (t.t2 + t.tr, vq)]);
-            (pwl(&write), d, format!("The enable stays low; {} leaves the stored value at {} and comes back at {}.", l.data_in, num(t.t1), num(t.t2)))
+            let w = t.t2 - t.t1;
+            let d = pwl(&[(0.0, vq), (t.t0, vq), (t.t0 + t.tr, vdd - vq), (t.t0 + w, vdd - vq), (t.t0 + w + t.tr, vq), (t.t1, vq), (t.t1 + t.tr, vdd - vq), (t.t2, vdd - vq), (t.t2 + t.tr, vq)]);
+            (pwl(&write), d, format!("The enable stays low; {} leaves the stored value at {} and comes back at {}, and again at {} and {} (measured).", l.data_in, num(t.t0), num(t.t0 + w), num(t.t1), num(t.t2)))
         } else {
+            let w = t.t2 - t.t1;
             let mut e = write.to_vec();
+            e.extend([(t.t0, 0.0), (t.t0 + t.tr, vdd), (t.t0 + w, vdd), (t.t0 + w + t.tr, 0.0)]);
             e.extend([(t.t1, 0.0), (t.t1 + t.tr, vdd), (t.t2, vdd), (t.t2 + t.tr, 0.0)]);
-            (pwl(&e), pwl(&[(0.0, vq), (1.0, vq)]), format!("{} stays at the stored value; the enable rises at {} and falls at {}.", l.data_in, num(t.t1), num(t.t2)))
+            (pwl(&e), pwl(&[(0.0, vq), (1.0, vq)]), format!("{} stays at the stored value; the enable rises at {} and falls at {}, and again at {} and {} (measured).", l.data_in, num(t.t0), num(t.t0 + w), num(t.t1), num(t.t2)))
         };
         let (e1, e2) = hold_edge_order(l, h);
         let (key_1, key_2, key_c) = (format!("hold.{}.{i}.{e1}", h.id()), format!("hold.{}.{i}.{e2}", h.id()), format!("hold.{}.{i}.cycle", h.id()));

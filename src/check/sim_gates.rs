@@ -264,12 +264,14 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
     let mut report = String::from("Liberty entries of the nominal library (out/lib, from our netlists) against independent decks on the kit's own transistor netlists, every arc (sensitising side vector) of every input and every holding vector (delay/transition: PWL input, gear, crossing times; energy: VGND charge and cycle energy; input-pin power: VGND charge of each input edge with the output held; timing_sense: DC end points at the arc's side vector; capacitance: AC admittance and constant-current charge; leakage: VGND current; cell_leakage_power: mean of the states; max_capacitance: greatest load driven and settled)\n");
     // The Liberty first: a missing or garbled file fails before any run.
     let mut cases = Vec::new();
+    let mut libs = Vec::new();
     for def in cells::all() {
         let f = paths.lib_dir().join(format!("{}.lib", def.name));
         let (g, h) = liberty::read_library(&f).map_err(|e| e.to_string())?;
         let cell = liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())?;
         let (ours, _, _) = Setup::from_kit(kit.clone(), &paths.root, vec![def])?;
         cases.push((def, cell, kit_netlist_setup(&ours)?));
+        libs.push((g, h));
     }
     // Every cell's decks in one pool run.
     let pool = Pool { workers: jobs.max(1), run_root: paths.out.join("check").join("entries").join("runs"), cache: Cache::new(&paths.cache), progress: false };
@@ -324,6 +326,25 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
         }
         if bad.len() > shown.iter().map(|s| s.2.min(3)).sum::<usize>() {
             let _ = writeln!(report, "    ({} misses in all)", bad.len());
+        }
+        pass &= bad.is_empty();
+    }
+    // A latch's written setup_falling against the least setup whose value is
+    // still captured when the enable falls (another criterion than the
+    // written one's delay degradation): the written setup must not lie
+    // below it. A latch library without the group is a miss (the nominal
+    // library carries its constraints).
+    for ((def, _, s), (g, h)) in cases.iter().zip(&libs) {
+        if def.latch.is_none() {
+            continue;
+        }
+        use super::independent::latch::{pool_runner, setup_check, SetupVerdict};
+        let findings = setup_check(s, def, g, h, &mut pool_runner(&pool))?;
+        let bad: Vec<_> = findings.iter().filter(|f| f.verdict != SetupVerdict::Pass).collect();
+        let _ = writeln!(report, "{} {} setup_falling: {} of {} written setups at or above the least captured setup (the latest data edge whose value is still captured when the enable falls; within the delay tolerance)", if bad.is_empty() { "PASS" } else { "MISS" }, def.name, findings.len() - bad.len(), findings.len());
+        for b in &bad {
+            let why = if b.verdict == SetupVerdict::NotBuilt { "no setup_falling group in the written library".to_string() } else { b.reason.clone() };
+            let _ = writeln!(report, "    miss: {} setup_falling {:?} {:?}: {why}", def.name, b.edge, b.point);
         }
         pass &= bad.is_empty();
     }

@@ -447,20 +447,32 @@ fn latch_hold_block(cell: &CellDef, l: &Latch, h: &HoldSpec, c: &Conditions, gri
     for (i, slew) in grid.slews.iter().enumerate() {
         let tr = ramp_time(*slew, c);
         let w = edge_window(tr, load);
-        let (en_pulse, data_pulse, t1, sequence, first_is_rise) = if h.pin == l.data_in {
+        // The pin's pulse repeats, and the second of its two cycles is the
+        // one measured: the first starts from the operating point, where the
+        // nodes between two off devices of the latch's tri-state stacks sit
+        // at their leakage balance, not at the charge a cycle leaves on them
+        // (measured: GATE when D&Q at slew point 3, 9.518 fJ from the
+        // operating point against 9.263 fJ after a cycle).
+        let (en_pulse, data_pulse, t0, sequence, first_is_rise) = if h.pin == l.data_in {
             // The enable closes at 0.1 ns and stays closed.
-            let t1 = 0.1e-9 + LATCH_FAST_EDGE + LATCH_SETTLE;
+            let t0 = 0.1e-9 + LATCH_FAST_EDGE + LATCH_SETTLE;
             let en = pulse(c.vdd, 0.0, 0.1e-9, LATCH_FAST_EDGE, LATCH_FAST_EDGE, 1.0, 2.0);
-            let d = pulse(vq, vnq, t1, tr, tr, w - tr, 4.0 * w);
-            let seq = format!("The enable closes at 1e-10 s with a fast edge; the data leaves the state at {} and comes back at {}.", num(t1), num(t1 + w));
-            (en, d, t1, seq, !q)
+            let d = pulse(vq, vnq, t0, tr, tr, w - tr, 2.0 * w);
+            let seq = format!(
+                "The enable closes at 1e-10 s with a fast edge; the data leaves the state at {} and comes back at {}, twice (period {}); the second time is measured.",
+                num(t0),
+                num(t0 + w),
+                num(2.0 * w)
+            );
+            (en, d, t0, seq, !q)
         } else {
-            let t1 = 0.1e-9;
-            let en = pulse(c.vdd, 0.0, t1, tr, tr, w - tr, 4.0 * w);
+            let t0 = 0.1e-9;
+            let en = pulse(c.vdd, 0.0, t0, tr, tr, w - tr, 2.0 * w);
             let d = pulse(vq, vq, 0.0, LATCH_FAST_EDGE, LATCH_FAST_EDGE, 1.0, 2.0);
-            let seq = format!("The data stays at the state; the enable falls at {} and rises at {}.", num(t1), num(t1 + w));
-            (en, d, t1, seq, false)
+            let seq = format!("The data stays at the state; the enable falls at {} and rises at {}, twice (period {}); the second time is measured.", num(t0), num(t0 + w), num(2.0 * w));
+            (en, d, t0, seq, false)
         };
+        let t1 = t0 + 2.0 * w;
         let (t2, t3) = (t1 + w, t1 + 2.0 * w);
         let (r, f) = if first_is_rise { ((t1, t2), (t2, t3)) } else { ((t2, t3), (t1, t2)) };
         let vars: Vec<(&str, String)> = vec![
@@ -480,7 +492,7 @@ fn latch_hold_block(cell: &CellDef, l: &Latch, h: &HoldSpec, c: &Conditions, gri
             ("ID", h.id()),
             ("SLEW", num(*slew)),
             ("LOAD", num(load)),
-            ("T1", num(t1)),
+            ("T1", num(t0)),
             ("TSTEP", num((tr / 100.0).min(1e-12))),
             ("TMAX", num(t3 / 200.0)),
             ("TSTOP", num(t3)),
