@@ -21,19 +21,21 @@ and the held-out and corner gates report their measured error on every run.
 The library written at the nominal point keeps them: there the prediction is
 the characterised run itself, not the surrogate.
 
-None on the run of 2026-12-17 (`make`, ngspice-45, reports/irsmith.md): all
-85 entries of inv_4, nand2_1, nand3_1, o21ai_1 and xnor2_1 are within the
-limits; the closest is nand3_1 arc C when A&B timing at 0.81 of its limit
-(cell_fall at 1.5 ns, 0.5 fF, held-out point hold-11), then o21ai_1 leakage
-when A1&!A2&B1 at 0.81. On the first fit of the five cells, three leakage
-states of xnor2_1 missed at held-out point hold-12 (2.22 to 3.07 times the
-limit, all predicted 11 to 16 % high): a state that leaks through an off
-PMOS and through an off NMOS fed by an on PMOS at once, which ln of the
-summed channel current cannot follow. That outcome led to a second look, on
-the selection set only: splitting the channel part by the supply device it
-flows through took xnor2_1 from 2.24 to 0.72 of the limit there (reports/
-irsmith.md, "Leakage by supply device"), and the held-out set was then run
-once more on the new fit.
+None on the run of 2026-12-18 (`make`, ngspice-45, reports/irsmith.md): all
+130 entries of dlxtp_1, inv_4, mux2i_1, nand2_1, nand3_1, o21ai_1 and
+xnor2_1 are within the limits; the closest is nand3_1 arc C when A&B timing
+at 0.81 of its limit (cell_fall at 1.5 ns, 0.5 fF, held-out point hold-11),
+then o21ai_1 leakage when A1&!A2&B1 at 0.81; the new cells' closest are
+mux2i_1 leakage when A0&!A1&!S at 0.73 and dlxtp_1 leakage when D&!GATE&Q
+at 0.73 (hold-00). On the first fit of the five combinational cells of
+issue 6, three leakage states of xnor2_1 missed at held-out point hold-12
+(2.22 to 3.07 times the limit, all predicted 11 to 16 % high): a state that
+leaks through an off PMOS and through an off NMOS fed by an on PMOS at
+once, which ln of the summed channel current cannot follow. That outcome
+led to a second look, on the selection set only: splitting the channel
+part by the supply device it flows through took xnor2_1 from 2.24 to 0.72
+of the limit there (reports/irsmith.md, "Leakage by supply device"), and
+the held-out set was then run once more on the new fit.
 
 | cell | entry | measured worst error | limit |
 |---|---|---|---|
@@ -65,6 +67,37 @@ copy at 13.0 %).
 | o21ai_1 | fall_power | 42.3 % (hvt copy 55.3 %) | the specification's 40 % |
 | xnor2_1 | rise_transition | 26.0 % (hvt copy 10.5 %) | the specification's 25 % |
 | xnor2_1 | fall_power | 68.8 % (hvt copy 71.0 %) | the specification's 40 % |
+| mux2i_1 | fall_power | 73.9 % (hvt copy 89.2 %) | the specification's 40 % |
+| mux2i_1 | input_rise_power | 42.9 % (hvt copy 50.7 %) | the specification's 40 % |
+| dlxtp_1 | cell_rise | 36.3 % (hvt copy 23.2 %) | the project's wider 33 % for cell_rise |
+| dlxtp_1 | cell_fall | 34.5 % (hvt copy 22.9 %) | the specification's 25 % |
+| dlxtp_1 | input_rise_power | 53.2 % (hvt copy 54.9 %) | the specification's 40 % |
+| dlxtp_1 | setup_falling.rise_constraint | 39.7 % (no hvt copy run) | the specification's 25 % |
+| dlxtp_1 | setup_falling.fall_constraint | 39.3 % (no hvt copy run) | the specification's 25 % |
+| dlxtp_1 | hold_falling.rise_constraint | 39.7 % (no hvt copy run) | the specification's 25 % |
+| dlxtp_1 | hold_falling.fall_constraint | 48.5 % (no hvt copy run) | the specification's 25 % |
+| dlxtp_1 | min_pulse_width.rise_constraint | 80.9 % (no hvt copy run) | the specification's 25 % |
+
+Why, for the rows of mux2i_1 and dlxtp_1 (run of 2026-12-18): mux2i_1's
+fall_power and input_rise_power are not the PMOS model's (the hvt copy is
+worse); per side vector the far ones are those the kit's one group per pin
+does not match (fall_power A1 when A0&S 112 %, S when A0&!A1 234 %), and
+the kit's S input rise_power crosses zero between the 0.65 ns and 1.5 ns
+slews where ours crosses between 0.28 ns and 0.65 ns, so relative errors
+near the crossing are large. dlxtp_1's delays: its hvt copy brings every
+delay class within 23.2 % (its pooled median from 28.9 % to 18.2 %, which
+the latch's own wider pooled bound covers, SPEC.md), but no class bound
+is widened for its cell_fall (the least cell_fall shift over the cells is
+under a point) nor widened further for its cell_rise; our netlist has no
+diffusion areas and no wiring parasitics either, which a latch's internal
+nodes feel more than a one-stage cell's. Its input_rise_power is not the
+device's (hvt 54.9 %). Its constraints are ours a latch 40 % faster than
+the kit's would give (setup and hold smaller in size, with the kit's signs
+and trends; the kit gate runs no hvt copy of the constraints, so the
+device's share is not measured); its min_pulse_width is the least width at
+which the latch still takes the data, a pulse that may be a triangle below
+VDD, where the kit's at 0.5 and 1.5 ns is the full 0-100 % ramp of the
+pulse (0.833 and 2.5 ns).
 
 Why: for the three fall_power rows the hvt copy of the netlist, the kit
 cell's own PMOS, does not explain them (its median is worse); the cause is
