@@ -291,16 +291,7 @@ pub fn constraint_deck(models: &super::Models, cell: &CellDef, netlist: &super::
     let l = cell.latch.as_ref().expect("constraint decks are a latch's");
     let phys = point.to_physical();
     let scaled = netlist.scaled(&phys);
-    let dut_ports: Vec<String> = cell
-        .ports
-        .iter()
-        .map(|p| match *p {
-            "VPWR" => "vdd".to_string(),
-            "VPB" => "vpb".to_string(),
-            "VGND" | "VNB" => "0".to_string(),
-            other => other.to_lowercase(),
-        })
-        .collect();
+    let dut_ports = super::dut_ports(cell);
     let sources: Vec<String> = cell.inputs.iter().map(|p| format!("v{} {} 0 pwl(0 0 1e-9 0)", p.to_lowercase(), p.to_lowercase())).collect();
     let mut body = format!("* ---- timing constraints of {} against {} (sim::constraint), one transient per probe\n", l.data_in, l.enable);
     for p in probes {

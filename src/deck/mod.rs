@@ -133,12 +133,11 @@ pub const ARC_QUANTITIES: [&str; 12] = [
 
 pub const HOLD_QUANTITIES: [&str; 8] = ["q_rise", "q_fall", "q_rise_vpb", "q_fall_vpb", "qin_rise", "qin_fall", "v_min", "v_max"];
 
-/// Render the cell deck for one design point.
-pub fn cell_deck(models: &Models, cell: &CellDef, netlist: &Netlist, point: &Coded, cond: &Conditions, grid: &Grid, title: &str) -> String {
-    let phys = point.to_physical();
-    let scaled = netlist.scaled(&phys);
-    let dut_ports: Vec<String> = cell
-        .ports
+/// The cell's ports as the cell deck wires its instance: VPWR and VPB on
+/// their own supplies (vdd, vpb), VGND and VNB at ground, each signal pin
+/// on the node of its name.
+pub fn dut_ports(cell: &CellDef) -> Vec<String> {
+    cell.ports
         .iter()
         .map(|p| match *p {
             "VPWR" => "vdd".to_string(),
@@ -146,7 +145,14 @@ pub fn cell_deck(models: &Models, cell: &CellDef, netlist: &Netlist, point: &Cod
             "VGND" | "VNB" => "0".to_string(),
             other => other.to_lowercase(),
         })
-        .collect();
+        .collect()
+}
+
+/// Render the cell deck for one design point.
+pub fn cell_deck(models: &Models, cell: &CellDef, netlist: &Netlist, point: &Coded, cond: &Conditions, grid: &Grid, title: &str) -> String {
+    let phys = point.to_physical();
+    let scaled = netlist.scaled(&phys);
+    let dut_ports = dut_ports(cell);
     let sources: Vec<String> = cell
         .inputs
         .iter()

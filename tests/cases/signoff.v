@@ -18,15 +18,12 @@
 // parity path keeps the others' values.
 //
 // Mapped cell counts (Yosys 0.69, sta/synth.ys.tmpl), 2026-12-18:
-//   merged nominal library of the five predicted cells of the five-cell run
-//     with dlxtp_1 written from its nominal direct run: dlxtp_1 x1,
-//     inv_4 x14, nand2_1 x25, nand3_1 x7, o21ai_1 x2, xnor2_1 x13 (the five
-//     cells' counts of the five-cell run, and inv_4, nand2_1 and o21ai_1
-//     once more for the mux); timed paths c1 -> y, 7 cells, through
-//     xnor2_1 B and o21ai_1 B1 (the five-cell run's path), and a0 -> m,
-//     10 cells, through dlxtp_1 D (g = 1, s = 0) and o21ai_1 A1
-//   the same library with a scalar mux2i_1 added: dlxtp_1 x1, inv_4 x13,
-//     mux2i_1 x1, nand2_1 x24, nand3_1 x7, o21ai_1 x1, xnor2_1 x13
+//   merged nominal library of the seven-cell run (`make`, the synth gate):
+//     dlxtp_1 x1, inv_4 x13, mux2i_1 x1, nand2_1 x24, nand3_1 x7,
+//     o21ai_1 x1, xnor2_1 x13, and the same at the variant library of
+//     held-out point hold-00; timed paths c1 -> y, 7 cells, through xnor2_1
+//     B and o21ai_1 B1, and a0 -> m, 10 cells, through dlxtp_1 D (g = 1,
+//     s = 0), o21ai_1 A2 and mux2i_1 A0
 //   the scalar library of check::sta::tests (seven cells): dlxtp_1 x1,
 //     inv_4 x19, mux2i_1 x1, nand2_1 x24, nand3_1 x5, o21ai_1 x3, xnor2_1 x14
 module signoff (a0, a1, a2, a3, b0, b1, b2, b3, c0, c1, c2, c3, d0, d1, d2, d3, g, s, m1, y, eq, m);

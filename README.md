@@ -374,15 +374,21 @@ flat in slew). The kit gate's report has a study of four conventions
 computed from the same nominal hold records (the plain netlists' nominal
 decks, run through the characterisation's plan and pool), each against the
 kit's input-pin rise_power/fall_power looked up at our index_1, over every
-holding vector of every cell, both edges and all seven slews (252 points:
-nand2_1 2 vectors, nand3_1 9, o21ai_1 7):
+holding vector of every cell, both edges and all seven slews (392 points on
+the run of 2026-12-18: nand2_1 2 vectors, nand3_1 9, o21ai_1 7, mux2i_1 6,
+dlxtp_1 4):
 
 | convention | median relative error | sign agrees |
 |---|---|---|
-| (a) VDD x charge of VPWR and VPB (what is written) | 16.1 % | 252 of 252 |
-| (b) VDD x charge of VPWR only | 29.8 % | 245 of 252 |
-| (c) (a) plus the input driver's energy less the pin's C V^2 / 2 | 88.8 % | 222 of 252 |
-| (d) (a) with the pin's C V^2 / 2 the other way round | 56.0 % | 252 of 252 |
+| (a) VDD x charge of VPWR and VPB (what is written) | 16.8 % | 390 of 392 |
+| (b) VDD x charge of VPWR only | 30.0 % | 376 of 392 |
+| (c) (a) plus the input driver's energy less the pin's C V^2 / 2 | 88.2 % | 322 of 392 |
+| (d) (a) with the pin's C V^2 / 2 the other way round | 54.9 % | 381 of 392 |
+
+The two points where (a)'s sign differs are mux2i_1 S rising at the
+0.65 ns slew: the kit's S rise_power crosses zero between 0.65 and 1.5 ns,
+ours between 0.28 and 0.65 ns. On the five combinational cells of the run
+of 2026-12-17 (252 points) (a) agreed in sign at every point (16.1 %).
 
 (c) counts the input net's driver as well, less the pin's own switching
 energy: the hold deck records the input source's charge, not its energy, so
@@ -394,11 +400,14 @@ share would belong to. The Liberty reference's own text on input-pin
 internal_power was not read for this: the stored copies of the Liberty User
 Guide and Reference Manual that the search reached gave their opening pages
 only. (a) reproduces the
-kit best, in sign at every point and in size: at the middle slew o21ai_1 A1
-(when !A2&!B1) gives -3.55 and +3.55 fJ against the kit's -3.97 and
-+3.99 fJ, where (b) gives -2.97 and +2.97 fJ. Per cell, pin and edge (a) is
-the least of the four everywhere but on o21ai_1 B1 rising, where (b) is at
-7.6 % and (a) at 15.5 %. The written convention stays (a).
+kit best, in sign at all but the two points above and in size: at the
+middle slew o21ai_1 A1 (when !A2&!B1) gives -3.55 and +3.55 fJ against the
+kit's -3.97 and +3.99 fJ, where (b) gives -2.97 and +2.97 fJ. On the five
+combinational cells of 2026-12-17, per cell, pin and edge (a) was the least
+of the four everywhere but on o21ai_1 B1 rising, where (b) is at 7.6 % and
+(a) at 15.5 %; on the latch's pins (c) or (d) is nearer on some edges (the
+kit gate's report gives each). The written convention stays (a), one for
+every cell.
 
 The kit writes one input-pin group per pin with no `when`; each of our
 holding vectors of a pin is compared with it. Two vectors sit far from it:
@@ -522,6 +531,23 @@ transition, 0.01 pF load):
   naming the missing cell.
 
 ## Our netlists and the kit's
+
+The new cells of 2026-12-18 (`irsmith check kit`, the run in
+reports/irsmith.md): mux2i_1's pooled delay and transition median is
+19.4 % (hvt copy 9.5 %), its cell_rise 31.8 % (hvt 8.2 %); dlxtp_1's pooled
+median is 28.9 % (hvt copy 18.2 %): every stage of the latch has a PMOS,
+its D -> Q cell_rise at (0,0) is 174 ps against the kit's 290 ps. The
+latch's arcs are judged as a class of their own under a wider pooled bound
+of 35 % (SPEC.md, "A wider kit bound for the latch's pooled delay
+median"); its cell_rise (36.3 %), cell_fall (34.5 %), input-pin rise power
+(53.2 %) and its five constraint classes (39.3 to 80.9 %) miss and are on
+UNMET.md with their reasons, as are mux2i_1's fall_power (73.9 %) and
+input-pin rise power (42.9 %). dlxtp_1's devices at 0.47 um where the kit
+draws 0.42 and 0.36 um (SPEC.md, "The widths of dlxtp_1"): the same cell
+drawn at 0.42 um (its W ratio range then could not go below 1.00) has a
+pooled median of 27.9 %, one point closer to the kit (a one-off run of
+`irsmith characterise --set nominal` on a copy, 2026-12-18), and 18.2 %
+with hvt for both.
 
 The specification names sky130_fd_pr__pfet_01v8; the kit's cells use
 pfet_01v8_hvt. Ours follow the specification. Measured at the nominal point

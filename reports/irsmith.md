@@ -1,3 +1,61 @@
+# irsmith: the run of 2026-12-18 (seven cells)
+
+The run that made the figures of this section: `make lib JOBS=8` then
+`make samples`, `irsmith check all -j 8` and `tests/faults/run.sh`, in
+/work/main on 2026-12-18 (ngspice-45, OpenSTA 3.1.0, Yosys 0.69, sky130A
+under /opt/pdk), the same seeds as below. Cells: dlxtp_1, inv_4, mux2i_1,
+nand2_1, nand3_1, o21ai_1, xnor2_1. `make` runs 1360 decks: 8 nominal (one
+per cell, and dlxtp_1's leakage deck), 1160 training (145 points x 8), 160
+held-out, 32 at the dVth pair corners, and the 15 rounds of dlxtp_1's
+constraint bisection at the nominal point (632 probes, about 213 CPU-s).
+The sections after this one are the earlier runs' (five cells); their
+figures for those cells are unchanged on this run (the compass,
+reports/coverage.md, has every cell's).
+
+| cell | arcs | holding vectors (input-pin power) | leakage states | held-out worst / limit (entry) |
+|---|---|---|---|---|
+| mux2i_1 | 6 (A0, A1 each under two side vectors; S negative with A1=1, positive with A0=1) | 6 (S with A0 = A1, output held high and low: the hidden power; A0 unselected; A1 unselected) | 8 | 0.73 (leakage when A0&!A1&!S); timing 0.40 (cell_fall), output power 0.39 |
+| dlxtp_1 | 2 (D -> Q with GATE high, combinational; GATE -> Q, rising_edge, non_unate) | 4 (D with GATE low at either stored state: the hidden power; GATE with the output held) | 6 (D, GATE, Q consistent) | 0.73 (leakage when D&!GATE&Q); timing 0.18, output power 0.25, input-pin power 0.20, pin capacitance 0.01 |
+
+All 130 entries of the seven cells pass at the 20 held-out points and the
+four dVth pair corners (out/verdicts.json); the worst is still nand3_1 arc
+C when A&B timing at 0.81.
+
+Sign-off on this run: `signoff: 12 passed` (netlists, cache, verdicts,
+liberty, synth, holdout, corners, kit, entries, path, coverage, samples).
+
+- Yosys maps tests/cases/signoff.v onto every cell: dlxtp_1 x1 (dfflibmap,
+  from the latch group), inv_4 x13, mux2i_1 x1, nand2_1 x24, nand3_1 x7,
+  o21ai_1 x1, xnor2_1 x13; OpenSTA times it with no warning.
+- Timed paths against ngspice on the transistor netlists: c1 -> y (7
+  cells): 335.42 / 326.24 ps (2.81 %) input rising, 309.88 / 303.25 ps
+  (2.19 %) falling; a0 -> m through dlxtp_1 D in its transparent phase and
+  mux2i_1 A0 (10 cells): 681.53 / 675.49 ps (0.89 %) and 661.43 / 654.21 ps
+  (1.10 %); limit 10 %.
+- Entries gate (independent decks on the kit's netlists, dlxtp_1's drawn
+  as ours): dlxtp_1 117 of 117 entries agree (its six leakage states by a
+  20 us hold after a write pulse, Gear), mux2i_1 289 of 289 (S's hidden
+  power held high and low, and every holding vector's whole-pulse supply
+  energy against rise_power + fall_power); dlxtp_1's 18 written setups are
+  at or above the least setup at which the data is still captured.
+- Kit medians (ours / hvt copy): mux2i_1 pooled delay 19.4 % / 9.5 %,
+  power 24.6 %; dlxtp_1 pooled delay 28.9 % / 18.2 % (the latch's own
+  wider pooled bound of 35 %, SPEC.md), power 3.2 %. The classes that miss
+  are on UNMET.md with their medians.
+
+dlxtp_1's constraints at the nominal point, ours (kit) in ps, rows GATE's
+slew 0.01 / 0.5 / 1.5 ns, columns D's slew 0.01 / 0.5 / 1.5 ns
+(results/constraints_nominal.json of this run, the bisection's criterion in
+README, "Latches (dlxtp_1)"):
+
+| table | GATE 0.01 ns | GATE 0.5 ns | GATE 1.5 ns |
+|---|---|---|---|
+| setup_falling rise | 114.0 (194.9), 162.9 (279.7), 173.0 (311.8) | 84.4 (106.4), 126.6 (190.0), 132.5 (219.7) | 114.3 (47.4), 142.7 (127.3), 139.3 (155.8) |
+| setup_falling fall | 35.2 (37.4), 133.7 (196.7), 228.9 (365.6) | -72.3 (-136.5), 23.0 (22.8), 114.1 (188.0) | -160.6 (-312.7), -68.5 (-154.7), 19.3 (6.9) |
+| hold_falling rise | -110.7 (-183.5), -160.2 (-269.6), -170.2 (-303.0) | -62.9 (-85.3), -110.6 (-170.1), -117.5 (-202.3) | -31.8 (3.0), -79.1 (-84.3), -83.1 (-116.4) |
+| hold_falling fall | -30.0 (-26.1), -130.6 (-186.6), -226.1 (-356.7) | 76.2 (147.9), -20.5 (-12.6), -112.5 (-179.1) | 166.2 (326.5), 71.6 (166.0), -17.0 (2.0) |
+| min_pulse_width (GATE high) | 96.3 (177.5) | 158.9 (833.3) | 182.4 (2500) |
+
 # irsmith: the run of 2026-12-17 (five cells)
 
 The run that made these figures: `make JOBS=6` (`irsmith characterise --set
