@@ -201,13 +201,37 @@ pub fn constraints_path(paths: &Paths, set: &str) -> PathBuf {
 }
 
 /// The point sets whose latch constraints `characterise` runs: the nominal
-/// one only (the constraints are not fitted).
-pub const CONSTRAINT_SETS: [&str; 1] = ["nominal"];
+/// point, the constraints' training design (a subset of the training
+/// design, doe::constraint_training_design), and the sets `validate`
+/// judges them on; `select` and `train-study` (the points of the largest
+/// design the constraint study compares) are run for that study only.
+pub const CONSTRAINT_SETS: [&str; 6] = ["nominal", "train", "holdout", "corners", "select", "train-study"];
+
+/// The named points of a constraint set: those of point_set, except that
+/// `train` holds the constraints' training design only, each point under
+/// its name in the training set, and `train-study` those of the largest
+/// design `irsmith study --constraints` compares (ConstraintDesign::
+/// CornersFacesEnds).
+pub fn constraint_point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
+    match set {
+        "train" | "train-study" => {
+            let all = point_set("train")?;
+            let want = if set == "train" { doe::constraint_training_design() } else { doe::ConstraintDesign::CornersFacesEnds.points() };
+            let v: Vec<NamedPoint> = all.into_iter().filter(|p| want.iter().any(|q| doe::same_point(q, &p.point))).collect();
+            if v.len() != want.len() {
+                return Err(format!("the constraints' training design holds {} points, {} of them in the training design", want.len(), v.len()));
+            }
+            Ok(v)
+        }
+        s => point_set(s),
+    }
+}
 
 /// The latch timing constraints of the cells at the set's points (only for
 /// a set of CONSTRAINT_SETS and cells that are latches; None otherwise),
 /// written to results/constraints_<set>.json. A run of some cells replaces
-/// their entries there and keeps the other cells'.
+/// their entries there and keeps the other cells'. Every set but the
+/// nominal one seeds its brackets from results/constraints_nominal.json.
 pub fn characterise_constraints(paths: &Paths, kit: &str, cells: Vec<&'static CellDef>, set: &str, jobs: usize, progress: bool) -> Result<Option<crate::sim::constraint::RunStats>, String> {
     if !CONSTRAINT_SETS.contains(&set) || !cells.iter().any(|c| c.latch.is_some()) {
         return Ok(None);
@@ -221,18 +245,58 @@ pub fn characterise_constraints(paths: &Paths, kit: &str, cells: Vec<&'static Ce
     } else {
         Vec::new()
     };
+    let seeds = if set == "nominal" {
+        None
+    } else {
+        let mut v = Vec::new();
+        for c in &latches {
+            v.push(nominal_constraints(paths, c)?.expect("a latch"));
+        }
+        Some(v)
+    };
     let cache = Cache::new(&paths.cache);
     cache.probe()?;
     let kit = Kit::locate(kit)?;
-    let points = point_set(set)?;
+    let points = constraint_point_set(set)?;
     let (setup, header, lib) = Setup::from_kit(kit, &paths.root, latches)?;
     let pool = Pool { workers: jobs, run_root: paths.runs.clone(), cache, progress };
-    let (new, stats) = crate::sim::constraint::run(&setup, &pool, &lib, &header, &points)?;
+    let (new, stats) = crate::sim::constraint::run(&setup, &pool, &lib, &header, &points, seeds.as_deref())?;
     let mut all: Vec<crate::sim::constraint::CellConstraints> = old.into_iter().filter(|c| !run.contains(&c.cell.as_str())).collect();
     all.extend(new);
     all.sort_by(|a, b| a.cell.cmp(&b.cell));
     write_atomic(&file, &serde_json::to_string(&all).map_err(|e| e.to_string())?)?;
     Ok(Some(stats))
+}
+
+/// The latch constraints of every latch of `cells` at the points of a
+/// constraint set, from results/constraints_<set>.json: every latch at
+/// every point once, or an error naming the command that writes them.
+pub fn set_constraints(paths: &Paths, cells: &[&CellDef], set: &str) -> Result<Vec<crate::sim::constraint::CellConstraints>, String> {
+    let latches: Vec<&&CellDef> = cells.iter().filter(|c| c.latch.is_some()).collect();
+    if latches.is_empty() {
+        return Ok(Vec::new());
+    }
+    let file = constraints_path(paths, set);
+    let names: Vec<&str> = latches.iter().map(|c| c.name).collect();
+    let again = format!("run `irsmith characterise --set {set} --cells {}`", names.join(","));
+    let t = std::fs::read_to_string(&file).map_err(|e| format!("cannot read {}: {e} ({again})", file.display()))?;
+    let all: Vec<crate::sim::constraint::CellConstraints> = serde_json::from_str(&t).map_err(|e| format!("{}: not a constraints file: {e} ({again})", file.display()))?;
+    let points = constraint_point_set(set)?;
+    let mut out = Vec::new();
+    for c in &latches {
+        for p in &points {
+            let n = all.iter().filter(|k| k.cell == c.name && doe::same_point(&k.point, &p.point)).count();
+            if n != 1 {
+                return Err(format!("{}: {n} constraint runs of {} at point {} {:?}, one expected ({again})", file.display(), c.name, p.name, p.point.0));
+            }
+        }
+        let mine: Vec<&crate::sim::constraint::CellConstraints> = all.iter().filter(|k| k.cell == c.name).collect();
+        if mine.len() != points.len() {
+            return Err(format!("{}: {} constraint runs of {}, the set declares {} points ({again})", file.display(), mine.len(), c.name, points.len()));
+        }
+        out.extend(mine.into_iter().cloned());
+    }
+    Ok(out)
 }
 
 /// The latch constraints of `cell` at the nominal point from
@@ -257,11 +321,29 @@ pub fn fit(paths: &Paths) -> Result<Vec<CellModel>, String> {
     let (nominal, nominal_sha) = read_results_hashed(&paths.results("nominal"))?;
     let (train, train_sha) = read_results_hashed(&paths.results("train"))?;
     let mut models = Vec::new();
+    let mut digests = vec![ResultsDigest { file: "results/nominal.json".into(), sha256: nominal_sha }, ResultsDigest { file: "results/train.json".into(), sha256: train_sha }];
+    let mut latch_files = false;
     for n in &nominal {
         let t: Vec<CellResult> = train.iter().filter(|r| r.cell == n.cell).cloned().collect();
-        models.push(fit_cell(n, &t)?);
+        let mut m = fit_cell(n, &t)?;
+        let def = cells::find(&n.cell).ok_or_else(|| format!("results of unknown cell {}", n.cell))?;
+        if def.latch.is_some() {
+            // A latch's constraints: the nominal run and the constraints'
+            // training design (flow::constraint_point_set("train")).
+            let c0 = nominal_constraints(paths, def)?.expect("a latch");
+            let ct = set_constraints(paths, &[def], "train")?;
+            m.constraints = Some(crate::predict::constraint_model::fit_constraints(&c0, &ct)?);
+            latch_files = true;
+        }
+        models.push(m);
     }
-    let digests = vec![ResultsDigest { file: "results/nominal.json".into(), sha256: nominal_sha }, ResultsDigest { file: "results/train.json".into(), sha256: train_sha }];
+    if latch_files {
+        for set in ["nominal", "train"] {
+            let f = constraints_path(paths, set);
+            let t = std::fs::read(&f).map_err(|e| format!("cannot read {}: {e}", f.display()))?;
+            digests.push(ResultsDigest { file: format!("results/constraints_{set}.json"), sha256: crate::predict::model_file::sha256_hex(&t) });
+        }
+    }
     let header = model_header(&models, &train, digests)?;
     let file = ModelFile { header, cells: models };
     crate::predict::sanity::check_model_file(&file).map_err(|e| format!("the fitted model fails its own checks: {e}"))?;
@@ -410,10 +492,11 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
         let r = m.predict(x);
         let name = crate::predict::liberty_out::library_name(def.name, &header, variant.as_deref())?;
         let area = def.area_um2(&kit)?;
-        // A latch's timing constraints are characterised at the nominal
-        // point only (they are not fitted): its nominal library carries
-        // them, a variant's does not.
-        let cons = if *x == Coded::NOMINAL { nominal_constraints(paths, def)? } else { None };
+        // A latch's timing constraints: their own Eq. (1) fits, anchored at
+        // the characterised nominal run as every other entry (at the
+        // nominal point, that run itself); a group whose verdict misses is
+        // left out (add_constraints).
+        let cons = m.constraints.as_ref().map(|c| c.predict(x)).transpose().map_err(|e| format!("cell {}: {e}", def.name))?;
         let lib = crate::predict::liberty_out::cell_library_with_constraints(&name, def, &r, &header, Some(area), &ex, cons.as_ref());
         let problems = crate::liberty::check_power_pins(&lib);
         if !problems.is_empty() {
@@ -593,7 +676,13 @@ mod tests {
         assert_eq!(nominal_constraints(&paths, latch).unwrap(), Some(c));
         // Not a set of CONSTRAINT_SETS, or no latch among the cells: nothing
         // runs (no kit, cache or ngspice is asked).
-        assert!(characterise_constraints(&paths, "no-such-kit", vec![latch], "train", 1, false).unwrap().is_none());
+        assert!(characterise_constraints(&paths, "no-such-kit", vec![latch], "edges", 1, false).unwrap().is_none());
+        assert!(characterise_constraints(&paths, "no-such-kit", vec![inv], "train", 1, false).unwrap().is_none());
+        // A set after the nominal one needs the nominal constraints to seed
+        // its brackets: without them it is an error naming the command.
+        let _ = std::fs::remove_file(constraints_path(&paths, "nominal"));
+        let e = characterise_constraints(&paths, "no-such-kit", vec![latch], "train", 1, false).unwrap_err();
+        assert!(e.contains("irsmith characterise --set nominal --cells dlxtp_1"), "{e}");
         assert!(characterise_constraints(&paths, "no-such-kit", vec![inv], "nominal", 1, false).unwrap().is_none());
         assert!(characterise_constraints(&paths, "no-such-kit", vec![inv, latch], "nominal", 1, false).is_err());
         let _ = std::fs::remove_dir_all(&d);

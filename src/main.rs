@@ -26,7 +26,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Cmd {
-    /// Run ngspice on a set of design points (nominal, train, holdout, corners, all).
+    /// Run ngspice on a set of design points (nominal, train, holdout, corners, all; select and the latch constraints' train-study for `study`).
     Characterise {
         #[arg(long, default_value = "all")]
         set: String,
@@ -93,6 +93,11 @@ enum Cmd {
         /// results of the sets nominal, train and select).
         #[arg(long)]
         leakage: bool,
+        /// Compare only the latch constraints' training designs, on the
+        /// selection set (needs the latch constraints of the sets nominal,
+        /// train-study and select).
+        #[arg(long, conflicts_with = "leakage")]
+        constraints: bool,
     },
     /// Write the compass (out/reports/coverage.md): one row per cell x arc
     /// type x corner x format written, with its held-out and kit error.
@@ -119,12 +124,15 @@ fn run(cli: Cli) -> Result<(), String> {
             let cells = flow::select_cells(&cells)?;
             let sets: Vec<String> = if set == "all" { flow::SETS.iter().map(|s| s.to_string()).collect() } else { vec![set] };
             for s in sets {
-                let st = flow::characterise(&paths, &cli.kit, cells.clone(), &s, jobs, true)?;
-                let line = format!("set {s}: {} ngspice jobs, {} run, {} from cache, wall {:.1} s, {} workers", st.jobs, st.ran, st.cached, st.wall_s, jobs);
-                println!("{line}");
-                flow::append_run_log(&paths, &line)?;
+                // train-study is a set of latch constraints alone.
+                if s != "train-study" {
+                    let st = flow::characterise(&paths, &cli.kit, cells.clone(), &s, jobs, true)?;
+                    let line = format!("set {s}: {} ngspice jobs, {} run, {} from cache, wall {:.1} s, {} workers", st.jobs, st.ran, st.cached, st.wall_s, jobs);
+                    println!("{line}");
+                    flow::append_run_log(&paths, &line)?;
+                }
                 if let Some(c) = flow::characterise_constraints(&paths, &cli.kit, cells.clone(), &s, jobs, true)? {
-                    let line = format!("set {s} latch constraints: {} rounds, {} ngspice jobs, {} run, {} from cache, wall {:.1} s, {} workers", c.rounds, c.jobs, c.ran, c.cached, c.wall_s, jobs);
+                    let line = format!("set {s} latch constraints: {} rounds, {} ngspice jobs, {} run, {} from cache, wall {:.1} s, {} workers, {} seeded brackets widened", c.rounds, c.jobs, c.ran, c.cached, c.wall_s, jobs, c.widened);
                     println!("{line}");
                     flow::append_run_log(&paths, &line)?;
                 }
@@ -164,8 +172,14 @@ fn run(cli: Cli) -> Result<(), String> {
             println!("wrote {}", output.display());
             Ok(())
         }
-        Cmd::Study { leakage } => {
-            let (text, file) = if leakage { (irsmith::study::run_leakage_study(&paths)?, "study-leakage.txt") } else { (irsmith::study::run_study(&paths)?, "study.txt") };
+        Cmd::Study { leakage, constraints } => {
+            let (text, file) = if constraints {
+                (irsmith::study::run_constraint_study(&paths)?, "study-constraints.txt")
+            } else if leakage {
+                (irsmith::study::run_leakage_study(&paths)?, "study-leakage.txt")
+            } else {
+                (irsmith::study::run_study(&paths)?, "study.txt")
+            };
             print!("{text}");
             flow::write_atomic(&paths.reports().join(file), &text)
         }

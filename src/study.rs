@@ -237,6 +237,78 @@ pub fn run_leakage_study(paths: &Paths) -> Result<String, String> {
     Ok(s)
 }
 
+/// The latch constraints' training design compared on the selection set
+/// (`irsmith study --constraints`): each latch fitted on the nominal run
+/// and the points of each ConstraintDesign that `train-study` holds
+/// (results/constraints_train-study.json), its predicted constraints
+/// judged at the selection points (results/constraints_select.json) as
+/// the written Liberty would carry them, under the delay limit (5 % or 2
+/// ps); per latch, design and constraint group the worst error / limit and
+/// where it was. The held-out set is not read. The rule: the design with
+/// the fewest points whose worst is within STUDY_MARGIN of the limit in
+/// every group.
+pub fn run_constraint_study(paths: &Paths) -> Result<String, String> {
+    use crate::doe::ConstraintDesign;
+    use crate::predict::constraint_model::fit_constraints;
+    let defs: Vec<&crate::cells::CellDef> = crate::cells::all().iter().filter(|c| c.latch.is_some()).collect();
+    let train = crate::flow::set_constraints(paths, &defs, "train-study")?;
+    let select = crate::flow::set_constraints(paths, &defs, "select")?;
+    let mut s = String::new();
+    let _ = writeln!(s, "Latch constraints' training design on the selection set: worst error / the delay limit (5 % or 2 ps) over every table entry and selection point, per latch and group; fitted on the nominal run and each design's points (results/constraints_train-study.json), limit-weighted; chosen: the design with the fewest points whose worst is at most {STUDY_MARGIN} in every group");
+    let mut chosen: Option<ConstraintDesign> = None;
+    for d in [ConstraintDesign::CornersFaces, ConstraintDesign::CornersFacesEnds] {
+        let pts = d.points();
+        let mut all_within = true;
+        for def in &defs {
+            let n = crate::flow::nominal_constraints(paths, def)?.expect("a latch");
+            let tr: Vec<crate::sim::constraint::CellConstraints> = train.iter().filter(|c| c.cell == def.name && pts.iter().any(|p| crate::doe::same_point(p, &c.point))).cloned().collect();
+            if tr.len() != pts.len() {
+                return Err(format!("cell {}: {} of the {} points of design {} in results/constraints_train-study.json", def.name, tr.len(), pts.len(), d.name()));
+            }
+            let m = fit_constraints(&n, &tr)?;
+            let mut groups: Vec<(String, Vec<Item>)> = Vec::new();
+            for direct in select.iter().filter(|c| c.cell == def.name) {
+                let p = m.predict(&direct.point)?;
+                let at = direct.point.0.iter().map(|v| format!("{v:.3}")).collect::<Vec<_>>().join(", ");
+                let mut push = |g: &str, table: &str, a: &crate::table::Table, b: &crate::table::Table| {
+                    let items = a.iter_points().map(|(i, j, v)| Item::new(format!("{} {g} {table} ({i},{j}) at ({at})", def.name), v, b.values[i][j]));
+                    match groups.iter_mut().find(|(k, _)| k == g) {
+                        Some(slot) => slot.1.extend(items),
+                        None => groups.push((g.to_string(), items.collect())),
+                    }
+                };
+                for (gp, gd) in p.constraints.iter().zip(&direct.constraints) {
+                    push(&gp.timing_type, "rise_constraint", &gp.rise_constraint, &gd.rise_constraint);
+                    push(&gp.timing_type, "fall_constraint", &gp.fall_constraint, &gd.fall_constraint);
+                }
+                push("min_pulse_width", "rise_constraint", &p.min_pulse_width.rise_constraint, &direct.min_pulse_width.rise_constraint);
+            }
+            for (g, items) in &groups {
+                let v = judge(items, crate::check::gates::DELAY_LIMIT).map_err(|e| format!("cell {} {g}: {e}", def.name))?;
+                all_within &= v.worst_ratio <= STUDY_MARGIN;
+                let _ = writeln!(s, "  {:<8} {:<12} ({:>2} points + nominal) {:<16} worst {:.2} at {}", def.name, d.name(), pts.len(), g, v.worst_ratio, v.worst_label);
+            }
+        }
+        if all_within && chosen.is_none() {
+            chosen = Some(d);
+        }
+    }
+    match chosen {
+        Some(d) => {
+            let _ = writeln!(s, "chosen by the rule: {}{}", d.name(), if d == crate::doe::CONSTRAINT_DESIGN { " (the design in use)" } else { "; NOT the design in use: doe::CONSTRAINT_DESIGN must follow" });
+        }
+        None => {
+            let larger = ConstraintDesign::CornersFacesEnds;
+            let _ = writeln!(s, "no design meets the rule: the larger, {}, is taken{}, and the groups that miss their held-out verdict are left out of the written library", larger.name(), if larger == crate::doe::CONSTRAINT_DESIGN { " (the design in use)" } else { "; NOT the design in use: doe::CONSTRAINT_DESIGN must follow" });
+        }
+    }
+    Ok(s)
+}
+
+/// The margin the constraint study's rule asks of the selection set's
+/// worst (a fraction of the limit), as the training design was chosen.
+pub const STUDY_MARGIN: f64 = 0.8;
+
 fn short(c: &str) -> &str {
     match c {
         "rise_transition" => "rise_tran",

@@ -41,7 +41,7 @@ fn write_verdicts(out: &Path) {
         .map(|s| {
             let points = irsmith::flow::point_set(s).unwrap();
             let direct = points.iter().map(|p| result(&p.point)).collect();
-            SetRuns { set: s.to_string(), points, direct }
+            SetRuns { set: s.to_string(), points, direct, constraints: vec![] }
         })
         .collect();
     let v = judge_sets(&models, &sha, &header, &out.join("check/validate"), &sets).unwrap();

@@ -111,17 +111,29 @@ pub fn result_table<'a>(r: &'a CellResult, class: &str, label: &str) -> Result<&
 /// Items comparing a written-and-read-back Liberty cell with direct results,
 /// by class (check::validate::CLASSES, in order), over every entry of the
 /// cell that `ex` does not leave out.
-pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, tag: &str, ex: &[Exclusion]) -> Result<Vec<(String, Vec<Item>)>, String> {
+pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, direct_cons: Option<&crate::sim::constraint::CellConstraints>, tag: &str, ex: &[Exclusion]) -> Result<Vec<(String, Vec<Item>)>, String> {
     let mut out: Vec<(String, Vec<Item>)> = CLASSES.iter().map(|c| (c.to_string(), Vec::new())).collect();
     for e in cell_entries(def) {
         if ex.contains(&Exclusion { cell: def.name.to_string(), entry: e.clone() }) {
             continue;
         }
-        for j in entry_items(def, lib, direct, &e, tag)? {
+        for j in entry_items(def, lib, direct, direct_cons, &e, tag)? {
             out.iter_mut().find(|(c, _)| c == j.class).expect("known class").1.push(j.item);
         }
     }
     Ok(out)
+}
+
+/// The written constraint group of entry label `label` ("D setup_falling"):
+/// the one group of that pin and timing_type.
+pub fn written_constraint<'a>(cell: &'a Cell, label: &str) -> Result<&'a liberty::constraint::Constraint, String> {
+    let (pin, tt) = label.split_once(' ').ok_or_else(|| format!("'{label}' is not `<pin> <timing_type>`"))?;
+    let v: Vec<&liberty::constraint::Constraint> = cell.constraints.iter().filter(|c| c.pin == pin && c.timing_type == tt).collect();
+    match v.len() {
+        1 => Ok(v[0]),
+        0 => Err(format!("cell {}: pin {pin} has no {tt} group", cell.name)),
+        n => Err(format!("cell {}: pin {pin} has {n} {tt} groups", cell.name)),
+    }
 }
 
 /// The sense an arc simulated, from its settled output after the input
@@ -148,8 +160,9 @@ pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty
         return Err(format!("cell {} is left out of the written library (a pin capacitance misses): no Liberty to read", def.name));
     }
     let r = model.predict(x);
+    let cons = model.constraints.as_ref().map(|c| c.predict(x)).transpose()?;
     // A copy to read back and compare, not a written library: no area.
-    let lib = liberty_out::cell_library(&format!("irsmith_{}", def.name), def, &r, header, None, ex);
+    let lib = liberty_out::cell_library_with_constraints(&format!("irsmith_{}", def.name), def, &r, header, None, ex, cons.as_ref());
     let p = dir.join(format!("{}.lib", def.name));
     flow::write_atomic(&p, &lib.to_string())?;
     let (g, h) = liberty::read_library(&p).map_err(|e| e.to_string())?;
@@ -165,6 +178,7 @@ fn entry_written(def: &CellDef, c: &Cell, e: &Entry) -> bool {
         Entry::InternalPower(l) => output_power_group(c, def.output, l).is_ok(),
         Entry::InputPower(l) => input_power_group(c, l).is_ok(),
         Entry::PinCapacitance(_) => true,
+        Entry::Constraint(l) => written_constraint(c, l).is_ok(),
     }
 }
 
@@ -190,6 +204,8 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
     let listed = read_exclusions(&paths.root)?;
     let direct = read_results(&paths.results(set))?;
     let declared = flow::point_set(set)?;
+    let all_defs: Vec<&CellDef> = cells::all().iter().collect();
+    let direct_cons = flow::set_constraints(paths, &all_defs, set)?;
     let (_, header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let mut report = String::new();
     let _ = writeln!(report, "{title}: predicted Liberty (written, read back) against direct ngspice runs at {} results", direct.len());
@@ -213,6 +229,9 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
     let mut pass = true;
     let mut missed_cells = Vec::new();
     let mut all_ratios: Vec<(String, Vec<f64>)> = CLASSES.iter().map(|c| (c.to_string(), Vec::new())).collect();
+    // The classes of the left-out entries, each measured above with nothing
+    // left out: a class none of whose items is written is still judged.
+    let mut left_out_classes: Vec<&'static str> = Vec::new();
     for def in cells::all() {
         let Some(m) = models.iter().find(|m| m.cell == def.name) else {
             let _ = writeln!(report, "
@@ -233,19 +252,20 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
             let dir = paths.out.join("check").join(set).join(format!("{}-{k:02}", def.name));
             let written = if cell_left_out(&ex, def.name) { None } else { Some(written_cell(m, &r.point, &header, &dir, &ex)?) };
             let full = if ex.is_empty() { None } else { Some(written_cell(m, &r.point, &header, &dir.join("nothing-left-out"), &[])?) };
+            let dc = if def.latch.is_some() { Some(super::validate::direct_constraints(set, &direct_cons, def.name, &r.point)?) } else { None };
             for e in &entries {
                 let is_out = written.is_none() || ex.iter().any(|x| x.entry == *e);
                 if is_out {
                     if let Some(w) = &written {
                         not_written(def, w, e, &p.name)?;
                     }
-                    let items = entry_items(def, full.as_ref().expect("something is left out"), r, e, &p.name)?;
+                    let items = entry_items(def, full.as_ref().expect("something is left out"), r, dc, e, &p.name)?;
                     match left_out.iter_mut().find(|(x, _)| x == e) {
                         Some(slot) => slot.1.extend(items),
                         None => left_out.push((e.clone(), items)),
                     }
                 } else {
-                    for j in entry_items(def, written.as_ref().expect("written"), r, e, &p.name)? {
+                    for j in entry_items(def, written.as_ref().expect("written"), r, dc, e, &p.name)? {
                         by_class.iter_mut().find(|(c, _)| c == j.class).expect("known class").1.push(j.item);
                     }
                 }
@@ -281,6 +301,7 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
             cell_pass &= v.pass();
         }
         for (entry, items) in &left_out {
+            left_out_classes.extend(items.iter().map(|j| j.class));
             let (w, _) = worst(items.iter().map(|j| (j, ())))?.ok_or_else(|| format!("{title} {} {entry}: nothing measured", m.cell))?;
             let past = items.iter().filter(|j| j.misses()).count();
             let ratio = if w.ratio().is_finite() { format!("{:.3}", w.ratio()) } else { "infinite".into() };
@@ -304,8 +325,12 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
     let _ = writeln!(report, "\nerror histograms per arc class, every cell and point (written entries)");
     for (class, ratios) in &all_ratios {
         if ratios.is_empty() {
-            let _ = writeln!(report, "  MISS {class}: no written item judged at any cell or point");
-            pass = false;
+            if left_out_classes.contains(&class.as_str()) {
+                let _ = writeln!(report, "  {class}: none written, every entry of it is left out; measured above with nothing left out");
+            } else {
+                let _ = writeln!(report, "  MISS {class}: no written item judged at any cell or point");
+                pass = false;
+            }
             continue;
         }
         for line in histogram(class, ratios).lines() {
@@ -410,6 +435,18 @@ pub(crate) mod fixtures {
                 },
                 adj_r2: vec![],
                 n_points: 0,
+                constraints: def.latch.as_ref().map(|_| {
+                    let nominal = crate::predict::liberty_out::tests::synthetic_constraints(def);
+                    let t = |n1: usize, n2: usize| TableModel { beta: vec![vec![zero(); n2]; n1] };
+                    crate::predict::constraint_model::ConstraintModel {
+                        tables: nominal.constraints.iter().map(|c| crate::predict::constraint_model::ConstraintTables { timing_type: c.timing_type.clone(), rise_constraint: t(3, 3), fall_constraint: t(3, 3) }).collect(),
+                        mpw_data_rise: t(3, 1),
+                        mpw_data_fall: t(3, 1),
+                        nominal,
+                        n_points: 0,
+                        adj_r2: vec![],
+                    }
+                }),
             })
             .collect()
     }
@@ -418,6 +455,12 @@ pub(crate) mod fixtures {
     /// cell.
     pub fn runs_at(models: &[CellModel], points: &[NamedPoint]) -> Vec<CellResult> {
         models.iter().flat_map(|m| points.iter().map(move |p| m.predict(&p.point))).collect()
+    }
+
+    /// Direct constraint runs equal to each latch model's prediction at
+    /// `points`.
+    pub fn cons_at(models: &[CellModel], points: &[NamedPoint]) -> Vec<crate::sim::constraint::CellConstraints> {
+        models.iter().filter_map(|m| m.constraints.as_ref()).flat_map(|c| points.iter().map(move |p| c.predict(&p.point).unwrap())).collect()
     }
 
     /// An output and project folder for a gate: the cells' netlists, an
@@ -437,6 +480,11 @@ pub(crate) mod fixtures {
     }
 
     pub fn gate_case(name: &str, unmet_rows: &[&str], models: &[CellModel], plant: &dyn Fn(&str, &mut Vec<CellResult>), verdicts_from_planted: bool) -> GateCase {
+        gate_case_with(name, unmet_rows, models, plant, &|_, _| {}, verdicts_from_planted)
+    }
+
+    /// gate_case with a plant in the latches' direct constraint runs too.
+    pub fn gate_case_with(name: &str, unmet_rows: &[&str], models: &[CellModel], plant: &dyn Fn(&str, &mut Vec<CellResult>), plant_cons: &dyn Fn(&str, &mut Vec<crate::sim::constraint::CellConstraints>), verdicts_from_planted: bool) -> GateCase {
         use crate::check::validate::{judge_sets, SetRuns};
         let dir = std::env::temp_dir().join(format!("irsmith-gate-{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&dir);
@@ -465,7 +513,13 @@ pub(crate) mod fixtures {
             flow::write_atomic(&paths.results(s), &serde_json::to_string(&planted).unwrap()).unwrap();
             let direct = if verdicts_from_planted { planted } else { clean };
             let direct: Vec<CellResult> = direct.into_iter().filter(|r| models.iter().any(|m| m.cell == r.cell)).collect();
-            sets.push(SetRuns { set: s.to_string(), points, direct });
+            let clean_cons = cons_at(&all, &points);
+            let mut planted_cons = clean_cons.clone();
+            plant_cons(s, &mut planted_cons);
+            flow::write_atomic(&flow::constraints_path(&paths, s), &serde_json::to_string(&planted_cons).unwrap()).unwrap();
+            let cons = if verdicts_from_planted { planted_cons } else { clean_cons };
+            let constraints = cons.into_iter().filter(|c| models.iter().any(|m| m.cell == c.cell)).collect();
+            sets.push(SetRuns { set: s.to_string(), points, direct, constraints });
         }
         if !models.is_empty() {
             let v = judge_sets(models, &hash, &header(), &dir.join("work"), &sets).unwrap();
@@ -483,7 +537,7 @@ pub(crate) mod fixtures {
 mod tests {
     use super::*;
     use crate::check::entry::Entry;
-    use super::fixtures::{gate_case, header, models, synthetic};
+    use super::fixtures::{gate_case, gate_case_with, header, models, synthetic};
 
     fn written(r: &CellResult, ex: &[Exclusion]) -> Cell {
         let def = cells::find("nand2_1").unwrap();
@@ -495,7 +549,7 @@ mod tests {
     /// Judge every class; return (class, failures) for the classes that fail.
     fn misses(lib: &Cell, direct: &CellResult, ex: &[Exclusion]) -> Vec<(String, usize)> {
         let def = cells::find("nand2_1").unwrap();
-        cell_items(def, lib, direct, "t", ex)
+        cell_items(def, lib, direct, None, "t", ex)
             .unwrap()
             .into_iter()
             .filter(|(_, items)| !items.is_empty())
@@ -727,25 +781,25 @@ mod tests {
         let r = synthetic();
         let lib = written(&r, &[]);
         let def = cells::find("nand2_1").unwrap();
-        assert!(cell_items(def, &lib, &r, "t", &[]).is_ok());
+        assert!(cell_items(def, &lib, &r, None, "t", &[]).is_ok());
         let mut d = r.clone();
         d.arcs[0].cell_fall.index_2[6] *= 1.01;
-        let e = cell_items(def, &lib, &d, "t", &[]).unwrap_err();
+        let e = cell_items(def, &lib, &d, None, "t", &[]).unwrap_err();
         assert!(e.contains("index_2"), "{e}");
         let mut d = r.clone();
         d.arcs[1].rise_power.index_1[0] *= 0.99;
-        assert!(cell_items(def, &lib, &d, "t", &[]).unwrap_err().contains("index_1"));
+        assert!(cell_items(def, &lib, &d, None, "t", &[]).unwrap_err().contains("index_1"));
         // One load fewer in the direct run: zip would hide it.
         let mut d = r.clone();
         d.arcs[0].cell_rise.index_2.pop();
         for row in d.arcs[0].cell_rise.values.iter_mut() {
             row.pop();
         }
-        assert!(cell_items(def, &lib, &d, "t", &[]).unwrap_err().contains("index_2 has 7 values"));
+        assert!(cell_items(def, &lib, &d, None, "t", &[]).unwrap_err().contains("index_2 has 7 values"));
         let mut d = r.clone();
         d.arcs[0].cell_rise.values.pop();
         d.arcs[0].cell_rise.index_1.pop();
-        assert!(cell_items(def, &lib, &d, "t", &[]).unwrap_err().contains("index_1 has 7 values"));
+        assert!(cell_items(def, &lib, &d, None, "t", &[]).unwrap_err().contains("index_1 has 7 values"));
     }
 
     #[test]
@@ -817,6 +871,34 @@ mod tests {
             }
             // The held-out gate does not see it.
             assert!(gate(&c, "holdout").pass);
+        }
+    }
+
+    /// A latch's constraint group whose verdict misses (one setup_falling
+    /// value 3 ps past the direct run at one held-out point) is left out
+    /// and measured: listed on UNMET.md the gate passes, its class written
+    /// nowhere but judged in the left-out entry; not listed it fails. A
+    /// value 1.9 ps off passes everywhere.
+    #[test]
+    fn a_left_out_constraint_group_is_measured_and_fails_unless_listed() {
+        let plant = |d: f64| {
+            move |s: &str, cs: &mut Vec<crate::sim::constraint::CellConstraints>| {
+                if s == "holdout" {
+                    cs.iter_mut().filter(|c| c.cell == "dlxtp_1").nth(3).unwrap().constraints[0].rise_constraint.values[2][2] += d;
+                }
+            }
+        };
+        let row = "| dlxtp_1 | constraint D setup_falling | 3 ps | 5 % or 2 ps |";
+        for (listed, d, pass) in [(true, 3e-12, true), (false, 3e-12, false), (false, 1.9e-12, true)] {
+            let rows: Vec<&str> = if listed { vec![row] } else { vec![] };
+            let c = gate_case_with(&format!("cons-{listed}-{pass}"), &rows, &models(), &|_, _| {}, &plant(d), true);
+            let o = gate(&c, "holdout");
+            assert_eq!(o.pass, pass, "{listed} {d}: {}", o.report);
+            if d > 2e-12 {
+                assert!(o.report.contains("setup_falling: none written, every entry of it is left out"), "{}", o.report);
+                assert!(!o.report.contains("MISS setup_falling: no written item"), "{}", o.report);
+                assert!(o.report.contains(if listed { "left out (its verdict misses), listed on UNMET.md: dlxtp_1 constraint D setup_falling" } else { "MISS left out (its verdict misses), not on UNMET.md: dlxtp_1 constraint D setup_falling" }), "{}", o.report);
+            }
         }
     }
 

@@ -42,6 +42,7 @@ pub fn arc_type(def: &cells::CellDef, e: &Entry) -> Result<String, String> {
         Entry::InputPower(_) => INPUT_POWER_ROW.into(),
         Entry::Leakage(_) => "leakage_power (per state)".into(),
         Entry::PinCapacitance(_) => "pin capacitance".into(),
+        Entry::Constraint(l) => format!("timing {}", l.split_once(' ').map_or(l.as_str(), |(_, t)| t)),
     })
 }
 
@@ -180,7 +181,7 @@ pub fn render(rows: &[Row], model_sha: &str) -> String {
         }
     }
     let _ = writeln!(s);
-    let _ = writeln!(s, "Not written, so not in the compass: other corners (ss, ff), SPEF and SDF, and a latch's timing constraints at a variant point (not fitted: its nominal library carries them, judged by the kit gate, not by held-out verdicts; see UNMET.md).");
+    let _ = writeln!(s, "Not written, so not in the compass: other corners (ss, ff), SPEF and SDF (see UNMET.md). A latch's timing-constraint rows (setup_falling, hold_falling, min_pulse_width) carry their held-out verdicts; the kit gate judges their classes one by one (UNMET.md, \"Kit agreement per table class\"), not in a pooled figure, so their kit column reads \"not compared\".");
     s
 }
 

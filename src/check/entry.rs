@@ -14,7 +14,10 @@
 //! - `pin <pin> capacitance`: capacitance, rise_capacitance and
 //!   fall_capacitance of one input pin. A cell without its pin capacitance
 //!   is not usable by a tool, so a missed pin capacitance leaves the whole
-//!   cell out of the written library.
+//!   cell out of the written library;
+//! - `constraint <pin> <timing_type>`: one timing-constraint group of a
+//!   latch (setup_falling or hold_falling of its data pin with their
+//!   rise_constraint and fall_constraint, min_pulse_width of its enable).
 use crate::cells::CellDef;
 use crate::predict::model::CellModel;
 
@@ -25,7 +28,12 @@ pub enum Entry {
     InternalPower(String),
     PinCapacitance(String),
     InputPower(String),
+    /// "<pin> <timing_type>", as `D setup_falling`.
+    Constraint(String),
 }
+
+/// The timing types of a latch's constraint entries.
+pub const CONSTRAINT_ENTRY_TYPES: [&str; 3] = ["setup_falling", "hold_falling", "min_pulse_width"];
 
 impl std::fmt::Display for Entry {
     fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
@@ -35,6 +43,7 @@ impl std::fmt::Display for Entry {
             Entry::InternalPower(p) => write!(f, "arc {p} internal_power"),
             Entry::PinCapacitance(p) => write!(f, "pin {p} capacitance"),
             Entry::InputPower(l) => write!(f, "pin {l} internal_power"),
+            Entry::Constraint(l) => write!(f, "constraint {l}"),
         }
     }
 }
@@ -43,13 +52,19 @@ impl std::str::FromStr for Entry {
     type Err = String;
     /// The exact names of Display; anything else is an error.
     fn from_str(s: &str) -> Result<Entry, String> {
-        let bad = || format!("entry '{s}' is none of `leakage when <state>`, `arc <arc> timing`, `arc <arc> internal_power`, `pin <pin> capacitance`, `pin <pin> when <vector> internal_power`");
+        let bad = || format!("entry '{s}' is none of `leakage when <state>`, `arc <arc> timing`, `arc <arc> internal_power`, `pin <pin> capacitance`, `pin <pin> when <vector> internal_power`, `constraint <pin> <timing_type>`");
         let plain = |p: &str| !p.is_empty() && p.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
         // An arc or holding vector: "B1" or "B1 when A1&!A2".
         let label = |l: &str| match super::accuracy::split_label(l) {
             (p, None) => plain(p),
             (p, Some(w)) => plain(p) && !w.is_empty() && w.split('&').all(|t| plain(t.strip_prefix('!').unwrap_or(t))),
         };
+        if let Some(rest) = s.strip_prefix("constraint ") {
+            return match rest.split_once(' ') {
+                Some((p, t)) if plain(p) && CONSTRAINT_ENTRY_TYPES.contains(&t) => Ok(Entry::Constraint(rest.to_string())),
+                _ => Err(bad()),
+            };
+        }
         if let Some(w) = s.strip_prefix("leakage when ") {
             if w.is_empty() || w.contains(char::is_whitespace) {
                 return Err(bad());
@@ -109,6 +124,11 @@ pub fn input_power_left_out(ex: &[Exclusion], cell: &str, label: &str) -> bool {
     has(ex, cell, Entry::InputPower(label.to_string()))
 }
 
+/// Whether the constraint group `label` ("D setup_falling") is left out.
+pub fn constraint_left_out(ex: &[Exclusion], cell: &str, label: &str) -> bool {
+    has(ex, cell, Entry::Constraint(label.to_string()))
+}
+
 /// The whole cell is left out when one of its pin capacitances is: a cell
 /// without its pin capacitance is not usable.
 pub fn cell_left_out(ex: &[Exclusion], cell: &str) -> bool {
@@ -147,7 +167,21 @@ pub fn cell_entries(def: &CellDef) -> Vec<Entry> {
             out.push(Entry::InputPower(h.label()));
         }
     }
+    out.extend(constraint_entries(def));
     out
+}
+
+/// A latch's constraint entries: setup_falling and hold_falling of its
+/// data pin, min_pulse_width of its enable. None for another cell.
+pub fn constraint_entries(def: &CellDef) -> Vec<Entry> {
+    match &def.latch {
+        None => Vec::new(),
+        Some(l) => vec![
+            Entry::Constraint(format!("{} setup_falling", l.data_in)),
+            Entry::Constraint(format!("{} hold_falling", l.data_in)),
+            Entry::Constraint(format!("{} min_pulse_width", l.enable)),
+        ],
+    }
 }
 
 /// The entries of a cell ([`cell_entries`]), checked against its model: the
@@ -179,6 +213,14 @@ pub fn model_entries(def: &CellDef, m: &CellModel) -> Result<Vec<Entry>, String>
             def.name
         ));
     }
+    if def.latch.is_some() != m.constraints.is_some() {
+        return Err(format!(
+            "model of cell {}: {} constraint model, the cell {} a latch",
+            def.name,
+            if m.constraints.is_some() { "a" } else { "no" },
+            if def.latch.is_some() { "is" } else { "is not" }
+        ));
+    }
     Ok(cell_entries(def))
 }
 
@@ -196,10 +238,12 @@ mod tests {
             Entry::InternalPower("A when !B".into()),
             Entry::PinCapacitance("A".into()),
             Entry::InputPower("A1 when !A2&!B1".into()),
+            Entry::Constraint("D setup_falling".into()),
+            Entry::Constraint("GATE min_pulse_width".into()),
         ] {
             assert_eq!(e.to_string().parse::<Entry>().unwrap(), e);
         }
-        for bad in ["arc B", "arc B delay", "leakage when ", "pin A cap", "arc  timing", "timing B", "arc B timing extra", "arc B when  timing", "arc B when A& timing", "pin A when internal_power", "pin A when !A !B internal_power", "pin A internal_power"] {
+        for bad in ["arc B", "arc B delay", "leakage when ", "pin A cap", "arc  timing", "timing B", "arc B timing extra", "arc B when  timing", "arc B when A& timing", "pin A when internal_power", "pin A when !A !B internal_power", "pin A internal_power", "constraint D", "constraint D setup_rising_x", "constraint  setup_falling", "constraint D setup_falling x"] {
             assert!(bad.parse::<Entry>().is_err(), "{bad}");
         }
     }

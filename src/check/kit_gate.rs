@@ -468,14 +468,9 @@ pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::m
         let hvt_dir = dir.join("hvt");
         let hvt_cell = written_result(def, r, kit_header, &hvt_dir)?;
         let kit_c = cell_constraints(kit_lib, kit_header, def.kit_name).map_err(|e| e.to_string())?;
-        // A latch's constraints are characterised at the nominal point
-        // (results/constraints_nominal.json) and written into its nominal
-        // library with them: the copy compared here carries them too.
-        if let Some(cons) = crate::flow::nominal_constraints(paths, def)? {
-            let r = m.predict(&crate::point::Coded::NOMINAL);
-            let lib = crate::predict::liberty_out::cell_library_with_constraints(&format!("irsmith_{}", def.name), def, &r, kit_header, None, &[], Some(&cons));
-            crate::flow::write_atomic(&dir.join(format!("{}.lib", def.name)), &lib.to_string())?;
-        }
+        // A latch's copy carries its constraints: written_cell writes the
+        // model's prediction at the nominal point, which is the
+        // characterised nominal run (results/constraints_nominal.json).
         let ours_c = written_constraints(dir.join(format!("{}.lib", def.name)), def.name)?;
         let hvt_c = written_constraints(hvt_dir.join(format!("{}.lib", def.name)), def.name)?;
         attribute_misses.push(arc_attribute_misses(def, &ours, &theirs, &ours_c, &kit_c)?);
@@ -803,9 +798,8 @@ pub const CONSTRAINT_CLASSES: [(&str, &str, &str); 6] = [
 /// judged either way, and a constraint group of ours that the kit has not
 /// is always a miss (arc_attribute_misses). Our constraint groups are read
 /// from the cell Liberty that measure_against_kit writes from the model's
-/// nominal prediction with the nominal constraint results
-/// (results/constraints_nominal.json), as the nominal library has them:
-/// built, so a class the kit has and ours lacks is a miss.
+/// nominal prediction (the nominal constraint run, as the nominal library
+/// has them): built, so a class the kit has and ours lacks is a miss.
 pub const LATCH_CONSTRAINTS_BUILT: bool = true;
 
 /// The verdict of a constraint class the kit has and our library lacks: on

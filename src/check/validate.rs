@@ -15,6 +15,7 @@ use crate::flow::{self, Paths};
 use crate::liberty::{self, Cell};
 use crate::predict::model::CellModel;
 use crate::sim::characterise::NamedPoint;
+use crate::sim::constraint::CellConstraints;
 use crate::sim::result::CellResult;
 use crate::table::Table;
 use std::path::Path;
@@ -36,10 +37,14 @@ pub struct Judged {
 /// group); pin capacitance the specification's 5 % with no absolute floor.
 /// Input-pin power ("input_rise_power", "input_fall_power") takes the
 /// energy limit, as the specification's internal energy.
-pub const CLASSES: [&str; 11] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "input_rise_power", "input_fall_power", "timing_sense", "leakage", "pin_capacitance"];
+/// A latch's constraint groups ("setup_falling", "hold_falling",
+/// "min_pulse_width") take the delay limit, as the issue "mux2i_1 and
+/// dlxtp_1" (item 5) sets it for constraints.
+pub const CLASSES: [&str; 14] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "input_rise_power", "input_fall_power", "timing_sense", "leakage", "pin_capacitance", "setup_falling", "hold_falling", "min_pulse_width"];
 
 pub fn class_limit(class: &str) -> Limit {
     match class {
+        "setup_falling" | "hold_falling" | "min_pulse_width" => DELAY_LIMIT,
         "leakage" => LEAKAGE_LIMIT,
         "pin_capacitance" => PIN_CAP_LIMIT,
         "timing_sense" => SENSE_LIMIT,
@@ -103,9 +108,36 @@ fn simulated_sense(direct: &CellResult, label: &str) -> Result<f64, String> {
 /// Every item of one entry of a written-and-read-back cell against the
 /// direct run. The entry must be written; a missing group or value is an
 /// error, never a skipped item.
-pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, entry: &Entry, tag: &str) -> Result<Vec<Judged>, String> {
+pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, direct_cons: Option<&CellConstraints>, entry: &Entry, tag: &str) -> Result<Vec<Judged>, String> {
     let mut out = Vec::new();
     match entry {
+        Entry::Constraint(label) => {
+            let dc = direct_cons.ok_or_else(|| format!("cell {}: no direct constraint run to judge {entry} against", def.name))?;
+            if dc.cell != def.name || !crate::doe::same_point(&dc.point, &direct.point) {
+                return Err(format!("cell {} {entry}: the direct constraints are of cell {} at {:?}, the direct run's point is {:?}", def.name, dc.cell, dc.point.0, direct.point.0));
+            }
+            let w = super::accuracy::written_constraint(lib, label)?;
+            let (pin, tt) = label.split_once(' ').expect("a constraint entry names its pin and timing_type");
+            let class: &'static str = super::entry::CONSTRAINT_ENTRY_TYPES.iter().find(|t| **t == tt).expect("a parsed constraint entry");
+            let tables: Vec<(&'static str, Option<&Table>, &Table)> = if tt == "min_pulse_width" {
+                if dc.min_pulse_width.pin != pin {
+                    return Err(format!("cell {} {entry}: the direct run's min_pulse_width is of pin {}", def.name, dc.min_pulse_width.pin));
+                }
+                vec![("rise_constraint", w.rise_constraint.as_ref(), &dc.min_pulse_width.rise_constraint)]
+            } else {
+                let d = dc.constraints.iter().find(|c| c.pin == pin && c.timing_type == tt).ok_or_else(|| format!("cell {}: the direct run has no {tt} of pin {pin}", def.name))?;
+                vec![("rise_constraint", w.rise_constraint.as_ref(), &d.rise_constraint), ("fall_constraint", w.fall_constraint.as_ref(), &d.fall_constraint)]
+            };
+            for (table, l, d) in tables {
+                let what = format!("cell {} {entry} {table}", def.name);
+                let l = l.ok_or_else(|| format!("{what}: not written"))?;
+                same_grid(l, d, &what)?;
+                for (i, j, v) in d.iter_points() {
+                    let label = format!("{tag} {} {label} {table} ({i},{j})", def.name);
+                    out.push(Judged { class, table, grid: Some((i, j)), index: Some((d.index_1[i], d.index_2.get(j).copied().unwrap_or(0.0))), item: Item::new(label, l.values[i][j], v) });
+                }
+            }
+        }
         Entry::Timing(pin) | Entry::InternalPower(pin) => {
             let classes: &[&'static str] = if matches!(entry, Entry::Timing(_)) { &["cell_rise", "cell_fall", "rise_transition", "fall_transition"] } else { &["rise_power", "fall_power"] };
             for &class in classes {
@@ -218,6 +250,18 @@ pub struct SetRuns {
     pub set: String,
     pub points: Vec<NamedPoint>,
     pub direct: Vec<CellResult>,
+    /// The latches' direct constraint runs at the same points.
+    pub constraints: Vec<CellConstraints>,
+}
+
+/// The direct constraint run of latch `cell` at `point` among `cons`:
+/// exactly one, or an error.
+pub fn direct_constraints<'a>(set: &str, cons: &'a [CellConstraints], cell: &str, point: &crate::point::Coded) -> Result<&'a CellConstraints, String> {
+    let v: Vec<&CellConstraints> = cons.iter().filter(|c| c.cell == cell && crate::doe::same_point(&c.point, point)).collect();
+    match v.len() {
+        1 => Ok(v[0]),
+        n => Err(format!("{set}: {n} direct constraint runs of latch {cell} at {:?}, one expected", point.0)),
+    }
 }
 
 /// Judge every entry of every model at every point of `sets`; the
@@ -247,8 +291,9 @@ pub fn judge_sets(models: &[CellModel], model_sha256: &str, header: &liberty::He
                 let r = s.direct.iter().find(|r| r.cell == m.cell && crate::doe::same_point(&r.point, &np.point)).expect("checked above");
                 let dir = work.join(&s.set).join(format!("{}-{k:02}", m.cell));
                 let cell = written_cell(m, &np.point, header, &dir, &[])?;
+                let dc = if def.latch.is_some() { Some(direct_constraints(&s.set, &s.constraints, def.name, &np.point)?) } else { None };
                 for (e, slot) in entries.iter().zip(judged.iter_mut()) {
-                    for j in entry_items(def, &cell, r, e, &format!("{} {}", s.set, np.name))? {
+                    for j in entry_items(def, &cell, r, dc, e, &format!("{} {}", s.set, np.name))? {
                         slot.push((j, pref));
                     }
                 }
@@ -298,7 +343,12 @@ pub fn validate(paths: &Paths, kit: &str, jobs: usize) -> Result<(VerdictsFile, 
         let line = format!("set {s}: {} ngspice jobs, {} run, {} from cache, wall {:.1} s, {} workers", st.jobs, st.ran, st.cached, st.wall_s, jobs);
         flow::append_run_log(paths, &line)?;
         lines.push(line);
-        sets.push(SetRuns { set: s.to_string(), points: flow::point_set(s)?, direct: flow::read_results(&paths.results(s))? });
+        if let Some(c) = flow::characterise_constraints(paths, kit, cells.clone(), s, jobs, true)? {
+            let line = format!("set {s} latch constraints: {} rounds, {} ngspice jobs, {} run, {} from cache, wall {:.1} s, {} workers, {} seeded brackets widened", c.rounds, c.jobs, c.ran, c.cached, c.wall_s, jobs, c.widened);
+            flow::append_run_log(paths, &line)?;
+            lines.push(line);
+        }
+        sets.push(SetRuns { set: s.to_string(), points: flow::point_set(s)?, direct: flow::read_results(&paths.results(s))?, constraints: flow::set_constraints(paths, &cells, s)? });
     }
     let v = judge_sets(&models, &hash, &header, &paths.out.join("check").join("validate"), &sets)?;
     let text = serde_json::to_string_pretty(&v).map_err(|e| format!("cannot write the verdicts: {e}"))?;
@@ -314,7 +364,7 @@ mod tests {
     fn sets_from(models: &[CellModel]) -> Vec<SetRuns> {
         VERDICT_SETS.iter().map(|s| {
             let points = flow::point_set(s).unwrap();
-            SetRuns { set: s.to_string(), direct: runs_at(models, &points), points }
+            SetRuns { set: s.to_string(), direct: runs_at(models, &points), constraints: crate::check::accuracy::fixtures::cons_at(models, &points), points }
         }).collect()
     }
 
@@ -336,15 +386,15 @@ mod tests {
         let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
         v.check(&m, "h").unwrap();
         // Per cell: its leakage states, the timing and internal_power of every
-        // arc, every pin's capacitance, and the input-pin power of every
-        // holding vector.
-        let count = |c: &CellDef| c.leakage_states().len() + 2 * c.arcs().len() + c.inputs.len() + c.holds().len();
+        // arc, every pin's capacitance, the input-pin power of every
+        // holding vector, and a latch's three constraint groups.
+        let count = |c: &CellDef| c.leakage_states().len() + 2 * c.arcs().len() + c.inputs.len() + c.holds().len() + if c.latch.is_some() { 3 } else { 0 };
         let want: usize = crate::cells::all().iter().map(|c| count(c)).sum();
         assert_eq!(v.verdicts.len(), want, "every state, arc, pin and holding vector");
         // The count, and the verdicts, of the six cells counted by hand
         // (states + 2 x arcs + pins + holding vectors); a cell added to the
         // set is counted by the sum above.
-        for (name, n) in [("inv_4", 2 + 2 + 1), ("mux2i_1", 8 + 12 + 3 + 6), ("nand2_1", 4 + 4 + 2 + 2), ("nand3_1", 8 + 6 + 3 + 9), ("o21ai_1", 8 + 10 + 3 + 7), ("xnor2_1", 4 + 8 + 2)] {
+        for (name, n) in [("inv_4", 2 + 2 + 1), ("mux2i_1", 8 + 12 + 3 + 6), ("nand2_1", 4 + 4 + 2 + 2), ("nand3_1", 8 + 6 + 3 + 9), ("o21ai_1", 8 + 10 + 3 + 7), ("xnor2_1", 4 + 8 + 2), ("dlxtp_1", 6 + 4 + 2 + 4 + 3)] {
             assert_eq!(count(crate::cells::find(name).unwrap()), n, "{name}");
             assert_eq!(v.verdicts.iter().filter(|x| x.cell == name).count(), n, "{name}");
         }
@@ -368,6 +418,67 @@ mod tests {
         r.arcs[1].cell_fall.values[0][0] = v0 - 1.98e-12;
         let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
         assert!(v.missed().is_empty());
+        let _ = std::fs::remove_dir_all(&w);
+    }
+
+    /// A latch's constraint groups are judged under the delay limit at
+    /// every point: one setup_falling entry just past its absolute term (2
+    /// ps, a small value) or its relative term (5 %, a large one), above or
+    /// below the direct run, misses alone; just inside, nothing misses. The
+    /// written min_pulse_width is the greater data edge: a direct run whose
+    /// greater edge moves past the limit misses; one whose lesser edge
+    /// moves does not.
+    #[test]
+    fn one_constraint_entry_past_its_limit_misses_alone() {
+        let m = models();
+        let w = work("cons");
+        let base = sets_from(&m);
+        fn find(sets: &mut [SetRuns]) -> &mut crate::sim::constraint::CellConstraints {
+            let p = sets[0].points[7].point;
+            sets[0].constraints.iter_mut().find(|c| c.cell == "dlxtp_1" && crate::doe::same_point(&c.point, &p)).unwrap()
+        }
+        let v0 = {
+            let mut s = sets_from(&m);
+            let c = find(&mut s);
+            (c.constraints[0].rise_constraint.values[0][2], c.constraints[0].rise_constraint.values[2][0])
+        };
+        assert!(0.05 * v0.0.abs() < 2e-12 && 0.05 * v0.1.abs() > 2e-12, "(0,2) small, (2,0) large: {v0:?}");
+        // The relative term is 5 % of the direct value, which the planted
+        // error moves: e = 0.05 |v0 + e| at the limit (v0 > 0 here).
+        assert!(v0.1 > 0.0);
+        for (ij, relative) in [((0usize, 2usize), false), ((2, 0), true)] {
+            for sign in [1.0, -1.0] {
+                let allowed = if relative { 0.05 * v0.1 / (1.0 - 0.05 * sign) } else { 2e-12 };
+                for (k, pass) in [(1.01, false), (0.99, true)] {
+                    let mut sets = sets_from(&m);
+                    find(&mut sets).constraints[0].rise_constraint.values[ij.0][ij.1] += sign * k * allowed;
+                    let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
+                    let missed: Vec<String> = v.missed().iter().map(|x| format!("{} {}", x.cell, x.entry)).collect();
+                    if pass {
+                        assert!(missed.is_empty(), "{ij:?} {sign} {k}: {missed:?}");
+                    } else {
+                        assert_eq!(missed, vec!["dlxtp_1 constraint D setup_falling".to_string()], "{ij:?} {sign} {k}");
+                        let x = verdict(&v, "dlxtp_1", "constraint D setup_falling");
+                        assert_eq!((x.table.as_str(), x.grid, x.point.set.as_str()), ("rise_constraint", Some([ij.0, ij.1]), "holdout"));
+                    }
+                }
+            }
+        }
+        // min_pulse_width: the direct run's greater edge is what it writes.
+        let mut sets = sets_from(&m);
+        let c = find(&mut sets);
+        let mp = &mut c.min_pulse_width;
+        mp.data_rise.values[1][0] += 50e-12;
+        mp.rise_constraint = crate::sim::constraint::written_pulse_width(&mp.data_rise, &mp.data_fall);
+        let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
+        assert_eq!(v.missed().iter().map(|x| x.entry.clone()).collect::<Vec<_>>(), vec!["constraint GATE min_pulse_width".to_string()]);
+        let mut sets = sets_from(&m);
+        let c = find(&mut sets);
+        let mp = &mut c.min_pulse_width;
+        mp.data_fall.values[1][0] -= 50e-12;
+        mp.rise_constraint = crate::sim::constraint::written_pulse_width(&mp.data_rise, &mp.data_fall);
+        assert!(judge_sets(&m, "h", &header(), &w, &sets).unwrap().missed().is_empty(), "the lesser edge is not written");
+        drop(base);
         let _ = std::fs::remove_dir_all(&w);
     }
 
@@ -471,12 +582,12 @@ mod tests {
         let (g, h) = liberty::parse_library(&text, "t").unwrap();
         let lib = liberty::read_cell(&g, &h, "nand2_1").unwrap();
         let e = Entry::InputPower("A when !B".into());
-        assert_eq!(entry_items(def, &lib, &r, &e, "t").unwrap().len(), 2 * 7);
+        assert_eq!(entry_items(def, &lib, &r, None, &e, "t").unwrap().len(), 2 * 7);
         let edit = |f: &dyn Fn(&mut crate::liberty::InternalPower)| {
             let mut c = lib.clone();
             let g = c.pins.iter_mut().find(|p| p.name == "A").unwrap().internal_power.iter_mut().find(|g| g.when.as_deref() == Some("!B")).unwrap();
             f(g);
-            entry_items(def, &c, &r, &e, "t")
+            entry_items(def, &c, &r, None, &e, "t")
         };
         let e1 = edit(&|g| {
             let t = g.rise_power.as_mut().unwrap();
@@ -493,11 +604,11 @@ mod tests {
         assert!(edit(&|g| g.rise_power = None).unwrap_err().contains("has no rise_power table"));
         assert!(edit(&|g| g.when = Some("B".into())).unwrap_err().contains("pin A has no internal_power with when"));
         let t = Entry::Timing("A when B".into());
-        assert!(entry_items(def, &lib, &r, &t, "t").is_ok());
+        assert!(entry_items(def, &lib, &r, None, &t, "t").is_ok());
         for sense in [None, Some("foo".to_string())] {
             let mut c = lib.clone();
             c.pins.iter_mut().find(|p| p.name == "Y").unwrap().timing.iter_mut().find(|g| g.related_pin == "A").unwrap().timing_sense = sense.clone();
-            let err = entry_items(def, &c, &r, &t, "t").unwrap_err();
+            let err = entry_items(def, &c, &r, None, &t, "t").unwrap_err();
             assert!(err.contains("arc A when B: timing_sense") && err.contains("is not a Liberty sense"), "{sense:?}: {err}");
         }
     }

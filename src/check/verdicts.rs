@@ -105,7 +105,7 @@ pub fn verdicts_path(paths: &Paths) -> std::path::PathBuf {
 /// The unit word of a table's values in a verdict (SI).
 pub fn unit_of(table: &str) -> &'static str {
     match table {
-        "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition" => "s",
+        "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition" | "rise_constraint" | "fall_constraint" => "s",
         "rise_power" | "fall_power" => "J",
         "leakage_power" => "A",
         "timing_sense" => "(sense)",
@@ -121,7 +121,12 @@ impl EntryVerdict {
     /// One line: the entry, its worst error against the allowed error, and
     /// where (table, grid point, set, point and its coded coordinates).
     pub fn describe(&self) -> String {
+        // A constraint table's indexes are the related pin's transition and
+        // the constrained pin's (none for min_pulse_width), both in s.
+        let constraint = self.entry.starts_with("constraint ");
         let grid = match (self.grid, self.index) {
+            (Some([i, _]), Some([s, _])) if constraint && self.entry.ends_with(" min_pulse_width") => format!(" ({i}) at related pin transition {:.4} ns", s * 1e9),
+            (Some([i, j]), Some([s, c])) if constraint => format!(" ({i},{j}) at related pin transition {:.4} ns, constrained pin transition {:.4} ns", s * 1e9, c * 1e9),
             (Some([i, j]), Some([s, c])) => format!(" ({i},{j}) at slew {:.4} ns, load {:.4} fF", s * 1e9, c * 1e15),
             _ => String::new(),
         };

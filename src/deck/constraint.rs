@@ -21,8 +21,9 @@
 //! edge while it is closed, then the enable pulses high with its grid slew
 //! on both edges and a width w between its 50 % points. When w is shorter
 //! than the full ramp, the pulse is a triangle of the same slopes whose
-//! peak is below VDD (so any w >= 0 is drawn). It passes when the output
-//! ends at the new value.
+//! peak is below VDD; a negative w is a triangle whose peak stays below
+//! the 50 % threshold (down to MPW_LO_PEAK_PCT of VDD at the bracket's lo
+//! end). It passes when the output ends at the new value.
 //!
 //! Every probe then opens the enable again (fast edge) after the time at
 //! which it is judged: the output follows the data's final value, so the
@@ -65,6 +66,9 @@ pub enum Tag {
     Lo,
     Hi,
     Mid,
+    /// The setup reference of a seeded search: the full bracket's hi end,
+    /// placed on the full bracket (the data long before the closing edge).
+    Ref,
 }
 
 impl Tag {
@@ -73,6 +77,7 @@ impl Tag {
             Tag::Lo => "lo",
             Tag::Hi => "hi",
             Tag::Mid => "mid",
+            Tag::Ref => "ref",
         }
     }
 }
@@ -107,6 +112,10 @@ pub struct Probe {
     pub slew_en: f64,
     /// The data's table slew; None for min_pulse_width (fast edge).
     pub slew_data: Option<f64>,
+    /// The bracket the waveform is placed for (its earliest and latest
+    /// data edge): the search's starting bracket, fixed for every probe of
+    /// the search so that only the offset moves between its rounds.
+    pub window: (f64, f64),
 }
 
 impl Probe {
@@ -133,8 +142,12 @@ pub const JUDGE_SETTLE: f64 = 1.0e-9;
 /// - hold: at lo the data's ramp ends JUDGE_SETTLE before the enable's
 ///   starts (the output follows: the captured value is lost); at hi it
 ///   starts LATCH_SETTLE after the enable's has ended;
-/// - min_pulse_width: lo = 0 (the pulse just touches the threshold), hi =
-///   the full ramp plus JUDGE_SETTLE of full swing.
+/// - min_pulse_width: at lo the pulse is a triangle whose peak is
+///   MPW_LO_PEAK_PCT of VDD (a negative width: it never reaches the 50 %
+///   threshold), hi = the full ramp plus JUDGE_SETTLE of full swing. Why
+///   not lo = 0, the triangle that just touches 50 %: at a fast corner of
+///   the design (dVth -100 mV) that pulse already moves the latch at the
+///   1.5 ns slew, and a bracket that does not hold is an error.
 pub fn bracket(kind: Kind, slew_en: f64, slew_data: Option<f64>, c: &Conditions) -> (f64, f64) {
     let tr_g = ramp_time(slew_en, c);
     let tr_d = slew_data.map_or(LATCH_FAST_EDGE, |s| ramp_time(s, c));
@@ -142,9 +155,13 @@ pub fn bracket(kind: Kind, slew_en: f64, slew_data: Option<f64>, c: &Conditions)
     match kind {
         Kind::Setup => (-(half + LATCH_SETTLE), half + JUDGE_SETTLE),
         Kind::Hold => (-(half + JUDGE_SETTLE), half + LATCH_SETTLE),
-        Kind::MinPulseWidth => (0.0, tr_g + JUDGE_SETTLE),
+        Kind::MinPulseWidth => (-tr_g * (c.input_threshold_pct_rise + c.input_threshold_pct_fall - 2.0 * MPW_LO_PEAK_PCT) / 100.0, tr_g + JUDGE_SETTLE),
     }
 }
+
+/// The peak of the min_pulse_width bracket's lo pulse, % of VDD: 0.18 V
+/// at 1.8 V, below every device's threshold over the design's range.
+pub const MPW_LO_PEAK_PCT: f64 = 10.0;
 
 /// Start of a ramp of length `tr` that crosses `pct` % of the swing at `t`.
 fn ramp_start(t: f64, tr: f64, rising: bool, pct: f64) -> f64 {
@@ -169,7 +186,7 @@ pub fn probe_block(cell: &CellDef, l: &Latch, p: &Probe, c: &Conditions, load: f
     let v = c.vdd;
     let (th_r, th_f) = (c.input_threshold_pct_rise, c.input_threshold_pct_fall);
     let tr_g = ramp_time(p.slew_en, c);
-    let (lo, hi) = bracket(p.entry.kind, p.slew_en, p.slew_data, c);
+    let (lo, hi) = p.window;
     let rise = p.entry.data_rise;
     let (old, new) = if rise { (0.0, v) } else { (v, 0.0) };
     let th_d = if rise { th_r } else { th_f };
@@ -177,15 +194,22 @@ pub fn probe_block(cell: &CellDef, l: &Latch, p: &Probe, c: &Conditions, load: f
     let (en_pwl, data_pwl, t_chk, sequence, criterion) = match p.entry.kind {
         Kind::Setup | Kind::Hold => {
             let tr_d = ramp_time(p.slew_data.expect("setup and hold have a data slew"), c);
-            // t_g is placed so that the data's earliest ramp (the bracket's
-            // end that puts it first) starts LATCH_SETTLE after time 0.
+            // t_g is placed so that the data's earliest ramp (the window's
+            // end that puts it first) and the enable's ramp both start at
+            // least LATCH_SETTLE after time 0; the output is judged
+            // JUDGE_SETTLE after the later of the data's latest ramp and
+            // the enable's ramp has ended. On the full bracket the data's
+            // ends rule both (each end is JUDGE_SETTLE or LATCH_SETTLE
+            // beyond the ramps); a narrower window, seeded from the nominal
+            // result, may leave them to the enable.
             let first = if p.entry.kind == Kind::Setup { hi } else { -lo };
             let last = if p.entry.kind == Kind::Setup { -lo } else { hi };
-            let t_g = LATCH_SETTLE + first + tr_d;
+            let en_before = tr_g * (1.0 - th_f / 100.0);
+            let t_g = LATCH_SETTLE + f64::max(first + tr_d, en_before);
             let t_d = if p.entry.kind == Kind::Setup { t_g - p.offset } else { t_g + p.offset };
             let gs = ramp_start(t_g, tr_g, false, th_f);
             let ds = ramp_start(t_d, tr_d, rise, th_d);
-            let t_chk = t_g + last + tr_d + JUDGE_SETTLE;
+            let t_chk = t_g + f64::max(last + tr_d, tr_g - en_before) + JUDGE_SETTLE;
             let t_open = t_chk + LATCH_FAST_EDGE;
             let en = pwl(&[(0.0, v), (gs, v), (gs + tr_g, 0.0), (t_open, 0.0), (t_open + LATCH_FAST_EDGE, v)]);
             let d = pwl(&[(0.0, old), (ds, old), (ds + tr_d, new)]);
@@ -285,6 +309,14 @@ pub fn probe_block(cell: &CellDef, l: &Latch, p: &Probe, c: &Conditions, load: f
 /// waveform smooth at the smallest load.
 pub const PROBE_TMAX: f64 = 5e-12;
 
+/// The probes' tolerance, set in .control before the first transient: the
+/// deck's reltol=1e-4 is for the cell deck's picoamp leakage and its delays
+/// to 0.3 %; a probe is judged pass or fail at a 10 % criterion and its
+/// offset resolved to 0.5 ps, where 1e-3 moves the found constraint by
+/// less than the resolution at the nominal point and costs a fraction of
+/// the time (reports/irsmith.md, "Latch constraints at every design point").
+pub const PROBE_OPTIONS: &str = "* the probes' tolerance (deck::constraint::PROBE_OPTIONS)\noption reltol=1e-3\n";
+
 /// A latch's constraint deck: the cell deck (decks/cell.sp) with the data
 /// and enable on PWL sources, no leakage and the probes as its transients.
 pub fn constraint_deck(models: &super::Models, cell: &CellDef, netlist: &super::Netlist, point: &crate::point::Coded, cond: &Conditions, probes: &[Probe], load: f64, title: &str) -> String {
@@ -294,6 +326,7 @@ pub fn constraint_deck(models: &super::Models, cell: &CellDef, netlist: &super::
     let dut_ports = super::dut_ports(cell);
     let sources: Vec<String> = cell.inputs.iter().map(|p| format!("v{} {} 0 pwl(0 0 1e-9 0)", p.to_lowercase(), p.to_lowercase())).collect();
     let mut body = format!("* ---- timing constraints of {} against {} (sim::constraint), one transient per probe\n", l.data_in, l.enable);
+    body.push_str(PROBE_OPTIONS);
     for p in probes {
         body.push_str(&probe_block(cell, l, p, cond, load));
     }
@@ -364,8 +397,11 @@ mod tests {
             for rise in [true, false] {
                 for (se, sd) in [(0.01e-9, 1.5e-9), (1.5e-9, 0.01e-9), (0.5e-9, 0.5e-9)] {
                     let (lo, hi) = bracket(kind, se, Some(sd), &c);
-                    for off in [lo, hi, 0.5 * (lo + hi), -0.1234e-9] {
-                        let p = Probe { entry: Entry { kind, data_rise: rise, i: 0, j: 0 }, tag: Tag::Mid, offset: off, slew_en: se, slew_data: Some(sd) };
+                    // The full bracket, and narrow seeded windows on either
+                    // side of 0 (the enable's ramp then rules the placement).
+                    for (wlo, whi, offs) in [(lo, hi, vec![lo, hi, 0.5 * (lo + hi), -0.1234e-9]), (-0.05e-9, 0.08e-9, vec![-0.05e-9, 0.08e-9, 0.01e-9]), (0.1e-9, 0.3e-9, vec![0.1e-9, 0.3e-9]), (-0.3e-9, -0.2e-9, vec![-0.3e-9, -0.25e-9])] {
+                    for off in offs {
+                        let p = Probe { entry: Entry { kind, data_rise: rise, i: 0, j: 0 }, tag: Tag::Mid, offset: off, slew_en: se, slew_data: Some(sd), window: (wlo, whi) };
                         let t = probe_block(cell, l, &p, &c, 0.5e-15);
                         let (g, d) = (pwl_of(&t, "gate"), pwl_of(&t, "d"));
                         let (tg, td) = (crossings(&g, half), crossings(&d, half));
@@ -377,6 +413,8 @@ mod tests {
                         assert!(d[1].0 > 0.0 && g[1].0 > 0.0);
                         let chk: f64 = t.lines().find(|x| x.starts_with("meas tran yend")).unwrap().rsplit("at=").next().unwrap().parse().unwrap();
                         assert!(tg[1] > chk && d.last().unwrap().0 < chk, "judged before the reopening, after the data's edge");
+                        assert!(g[2].0 < chk, "judged after the enable's closing ramp has ended: {g:?} {chk}");
+                    }
                     }
                 }
             }
@@ -395,8 +433,8 @@ mod tests {
         for se in [0.01e-9, 0.5e-9, 1.5e-9] {
             let full = ramp_time(se, &c);
             let (lo, hi) = bracket(Kind::MinPulseWidth, se, None, &c);
-            for w in [0.3 * full, full - 1e-13, full + 1e-13, full + 2e-15, hi, lo + 1e-12] {
-                let p = Probe { entry: Entry { kind: Kind::MinPulseWidth, data_rise: false, i: 0, j: 0 }, tag: Tag::Mid, offset: w, slew_en: se, slew_data: None };
+            for w in [0.3 * full, full - 1e-13, full + 1e-13, full + 2e-15, hi, 1e-12] {
+                let p = Probe { entry: Entry { kind: Kind::MinPulseWidth, data_rise: false, i: 0, j: 0 }, tag: Tag::Mid, offset: w, slew_en: se, slew_data: None, window: (lo, hi) };
                 let t = probe_block(cell, l, &p, &c, 0.5e-15);
                 let g = pwl_of(&t, "gate");
                 let x = crossings(&g, half);
@@ -417,7 +455,7 @@ mod tests {
         let (cell, _) = latch();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let (setup, _, _) = crate::sim::characterise::Setup::from_kit(kit, root, vec![cell]).unwrap();
-        let p = |off: f64| vec![Probe { entry: Entry { kind: Kind::Setup, data_rise: true, i: 1, j: 2 }, tag: Tag::Mid, offset: off, slew_en: 0.5e-9, slew_data: Some(1.5e-9) }];
+        let p = |off: f64| vec![Probe { entry: Entry { kind: Kind::Setup, data_rise: true, i: 1, j: 2 }, tag: Tag::Mid, offset: off, slew_en: 0.5e-9, slew_data: Some(1.5e-9), window: (-3e-9, 3e-9) }];
         let deck = |off: f64| constraint_deck(&setup.models, cell, &setup.netlists[cell.name], &crate::point::Coded::NOMINAL, &setup.cond, &p(off), 0.5e-15, "t");
         assert_eq!(deck(0.1e-9), deck(0.1e-9));
         assert_ne!(deck(0.1e-9), deck(0.1e-9 + 0.5e-12));

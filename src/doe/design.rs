@@ -134,6 +134,60 @@ pub fn training_design() -> Vec<Coded> {
     v
 }
 
+/// The training designs the latch constraints' fit may take, each a
+/// subset of the training design (the nominal point is added to each fit):
+/// - CornersFaces: the 21 all-corner D-optimal points and the 12 face
+///   centres, a face-centred composite design of 33 runs (34 with the
+///   nominal point for Eq. (1)'s 28 terms);
+/// - CornersFacesEnds: those and the 16 dVth-pair end points (49).
+/// The whole training design (145 points) is not a candidate: at about 90
+/// CPU-s a point it would take over three hours of CPU.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ConstraintDesign {
+    CornersFaces,
+    CornersFacesEnds,
+}
+
+impl ConstraintDesign {
+    pub const ALL: [ConstraintDesign; 2] = [ConstraintDesign::CornersFaces, ConstraintDesign::CornersFacesEnds];
+    pub fn name(self) -> &'static str {
+        match self {
+            ConstraintDesign::CornersFaces => "C21+F12",
+            ConstraintDesign::CornersFacesEnds => "C21+F12+E16",
+        }
+    }
+    pub fn points(self) -> Vec<Coded> {
+        match self {
+            ConstraintDesign::CornersFaces => {
+                let mut v = corner_points();
+                v.extend(face_centres());
+                v
+            }
+            ConstraintDesign::CornersFacesEnds => {
+                let mut v = corner_points();
+                v.extend(face_centres());
+                v.extend(dvth_pair_ends(DVTH_ENDS_SEED, DVTH_ENDS_DRAWS));
+                v
+            }
+        }
+    }
+}
+
+/// The design the latch constraints are fitted on. A constraint point costs
+/// one bisection of every table entry (about 13 transients each, about 85
+/// CPU-s a point), several times a cell deck's CPU, so the rule is the
+/// smallest of ConstraintDesign::ALL whose fit is within 0.8 of the delay
+/// limit in every group on the selection set, else the larger
+/// (`irsmith study --constraints`, reports/irsmith.md, "Latch constraints
+/// at every design point"). Neither met it on the run of 2026-12-18
+/// (setup_falling 2.45 and 2.38 of the limit, hold_falling 1.26 and 1.16,
+/// min_pulse_width 0.89 and 0.70): the larger is taken.
+pub const CONSTRAINT_DESIGN: ConstraintDesign = ConstraintDesign::CornersFacesEnds;
+
+pub fn constraint_training_design() -> Vec<Coded> {
+    CONSTRAINT_DESIGN.points()
+}
+
 /// The groups of candidate points the surrogate study assembles training
 /// designs from (`irsmith characterise --set pool`, `irsmith study`), in
 /// order: C21 the all-corner D-optimal points, L48 the spine's hypercube,

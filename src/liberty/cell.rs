@@ -78,6 +78,10 @@ pub struct Cell {
     pub pg_pins: Vec<PgPin>,
     pub pins: Vec<Pin>,
     pub leakage_power: Vec<LeakagePower>,
+    /// The timing-constraint groups of its pins (liberty::constraint), in
+    /// the order of the file: none in a combinational cell.
+    #[serde(default)]
+    pub constraints: Vec<super::constraint::Constraint>,
 }
 
 impl Cell {
@@ -437,6 +441,7 @@ impl Cell {
             pg_pins,
             pins,
             leakage_power,
+            constraints: super::constraint::cell_constraints(lib, header, g.arg())?,
         })
     }
 }

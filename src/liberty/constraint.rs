@@ -9,7 +9,7 @@ use super::typed::{lib_label, Header};
 use crate::table::Table;
 
 /// One constraint group of a pin.
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Constraint {
     /// The constrained pin (the pin group it sits in).
     pub pin: String,

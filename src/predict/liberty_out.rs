@@ -314,7 +314,7 @@ pub fn cell_library_with_constraints(lib_name: &str, def: &CellDef, r: &CellResu
     let mut lib = library_header(lib_name, h, a.index_1.len(), a.index_2.len());
     let mut cell = cell_group(def, r, h, area, ex);
     if let Some(c) = cons {
-        add_constraints(&mut lib, &mut cell, c, h);
+        add_constraints(&mut lib, &mut cell, c, h, ex);
     }
     lib.push_group(cell);
     lib
@@ -358,10 +358,18 @@ fn constraint_table(kind: &str, t: &Table, h: &Header) -> Group {
 /// min_pulse_width on its enable, as the kit writes them (with
 /// violation_delay_degrade_pct, declared by a define as in the kit's
 /// header), and the templates they name.
-pub fn add_constraints(lib: &mut Group, cell: &mut Group, c: &CellConstraints, h: &Header) {
+pub fn add_constraints(lib: &mut Group, cell: &mut Group, c: &CellConstraints, h: &Header, ex: &[Exclusion]) {
+    use crate::check::entry::constraint_left_out;
+    let groups: Vec<&crate::sim::constraint::ConstraintResult> = c.constraints.iter().filter(|k| !constraint_left_out(ex, &c.cell, &format!("{} {}", k.pin, k.timing_type))).collect();
+    let mpw = !constraint_left_out(ex, &c.cell, &format!("{} min_pulse_width", c.min_pulse_width.pin));
+    if groups.is_empty() && !mpw {
+        return;
+    }
     lib.push_complex("define", vec![w("violation_delay_degrade_pct"), w("timing"), w("string")]);
-    let mut shapes: Vec<(usize, usize)> = c.constraints.iter().flat_map(|k| [&k.rise_constraint, &k.fall_constraint]).map(|t| (t.index_1.len(), t.index_2.len())).collect();
-    shapes.push((c.min_pulse_width.rise_constraint.index_1.len(), 0));
+    let mut shapes: Vec<(usize, usize)> = groups.iter().flat_map(|k| [&k.rise_constraint, &k.fall_constraint]).map(|t| (t.index_1.len(), t.index_2.len())).collect();
+    if mpw {
+        shapes.push((c.min_pulse_width.rise_constraint.index_1.len(), 0));
+    }
     shapes.sort_unstable();
     shapes.dedup();
     for (n1, n2) in shapes {
@@ -382,7 +390,7 @@ pub fn add_constraints(lib: &mut Group, cell: &mut Group, c: &CellConstraints, h
     let pin = |cell: &mut Group, name: &str| -> usize {
         cell.items.iter().position(|it| matches!(it, crate::liberty::Item::Group(g) if g.name == "pin" && g.arg() == name)).expect("the constrained pin is a pin of the cell")
     };
-    for k in &c.constraints {
+    for k in groups {
         let mut t = Group::new("timing", &[]);
         t.push_attr("related_pin", s(&k.related_pin));
         t.push_attr("timing_type", w(&k.timing_type));
@@ -393,6 +401,9 @@ pub fn add_constraints(lib: &mut Group, cell: &mut Group, c: &CellConstraints, h
         if let crate::liberty::Item::Group(g) = &mut cell.items[at] {
             g.push_group(t);
         }
+    }
+    if !mpw {
+        return;
     }
     let m = &c.min_pulse_width;
     let mut t = Group::new("timing", &[]);
@@ -499,6 +510,7 @@ pub(crate) mod tests {
             min_pulse_width: MinPulseWidth { pin: l.enable.into(), related_output_pin: def.output.into(), rise_constraint: m.clone(), data_rise: m.clone(), data_fall: m },
             rounds: 15,
             probes: 632,
+            widened: 0,
         }
     }
 

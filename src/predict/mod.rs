@@ -1,6 +1,7 @@
 //! Prediction: the fitted surrogate per cell, the model file that holds
 //! it, the checks on both before use, and the Liberty it writes.
 
+pub mod constraint_model;
 pub mod model;
 pub mod model_file;
 pub mod sanity;

@@ -72,6 +72,10 @@ pub struct CellModel {
     /// Adjusted R^2 per response, by class.
     pub adj_r2: Vec<(String, Vec<f64>)>,
     pub n_points: usize,
+    /// A latch's timing constraints (their own training design: absent
+    /// from every other cell's model).
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub constraints: Option<super::constraint_model::ConstraintModel>,
 }
 
 /// Input-pin power of one holding vector: rise_power and fall_power over
@@ -543,6 +547,7 @@ pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOpti
             .collect(),
         adj_r2: adj,
         n_points: points.len(),
+        constraints: None,
     })
 }
 

@@ -313,6 +313,19 @@ pub fn check_prediction(m: &CellModel, x: &Coded) -> Result<(), String> {
             return Err(format!("{at}: the model predicts {v:e} A, more than {SANITY_FACTOR} times away from its nominal {:e} A; not a physical value", l0.current));
         }
     }
+    // A latch's constraints: numbers, within SANITY_FACTOR of the largest
+    // magnitude of their nominal table (a setup or hold may be negative).
+    if let Some(cm) = &m.constraints {
+        let p = cm.predict(x).map_err(|e| format!("cell {c}: {e}"))?;
+        let n0 = &cm.nominal;
+        for (g, g0) in p.constraints.iter().zip(&n0.constraints) {
+            check_predicted_table(&format!("cell {c} {} rise_constraint", g.timing_type), &g.rise_constraint, &g0.rise_constraint, "s", false)?;
+            check_predicted_table(&format!("cell {c} {} fall_constraint", g.timing_type), &g.fall_constraint, &g0.fall_constraint, "s", false)?;
+        }
+        let (mp, mp0) = (&p.min_pulse_width, &n0.min_pulse_width);
+        check_predicted_table(&format!("cell {c} min_pulse_width (data rising)"), &mp.data_rise, &mp0.data_rise, "s", false)?;
+        check_predicted_table(&format!("cell {c} min_pulse_width (data falling)"), &mp.data_fall, &mp0.data_fall, "s", false)?;
+    }
     Ok(())
 }
 
@@ -406,6 +419,7 @@ mod tests {
             leakage: vec![total_part("!A", 1e-10), total_part("A", 3e-10)],
             adj_r2: vec![],
             n_points: 70,
+            constraints: None,
         }
     }
 

@@ -80,6 +80,10 @@ pub struct CellConstraints {
     /// Rounds run (round 0 included) and the probes simulated.
     pub rounds: usize,
     pub probes: usize,
+    /// Searches seeded from the nominal value whose bracket did not hold
+    /// there and was widened to the full one.
+    #[serde(default)]
+    pub widened: usize,
 }
 
 /// Pass or fail of one probe from its records. `reference_dq` is the
@@ -117,20 +121,77 @@ pub struct Search {
     pub lo: f64,
     pub hi: f64,
     pub reference_dq: Option<f64>,
+    /// The bracket from the ramps alone (deck::constraint::bracket).
+    pub full: (f64, f64),
+    /// The bracket the search started from, on which its probes' waveforms
+    /// are placed: `full`, or a narrower one seeded from the nominal value.
+    pub window: (f64, f64),
+    /// Both ends of `window` simulated and found to fail and pass.
+    pub checked: bool,
+    /// Seeded, and widened to the full bracket when the seed did not hold.
+    pub widened: bool,
 }
+
+/// A seeded bracket: the nominal value v0 +- (SEED_REL |v0| + SEED_ABS +
+/// SEED_RAMP x the longer of the two ramps, 0-100 %), inside the full
+/// bracket. Why the ramp term: at the slow slews a constraint moves with
+/// the inputs' switching thresholds, which the dVth pair moves; at the four
+/// dVth pair corners (run of 2026-12-18) the constraints moved from their
+/// nominal values by at most 0.5 |v0| + 228 ps at a 2.5 ns ramp, + 33 ps at
+/// 0.83 ns and less than 0.5 |v0| at the fastest. A bracket that does not
+/// hold at a point is widened to the full one there and checked again,
+/// never defaulted.
+pub const SEED_REL: f64 = 0.5;
+pub const SEED_ABS: f64 = 50e-12;
+pub const SEED_RAMP: f64 = 0.2;
 
 impl Search {
     pub fn new(entry: Entry, slew_en: f64, slew_data: Option<f64>, c: &Conditions) -> Search {
-        let (lo, hi) = bracket(entry.kind, slew_en, slew_data, c);
-        Search { entry, slew_en, slew_data, lo, hi, reference_dq: None }
+        let full = bracket(entry.kind, slew_en, slew_data, c);
+        Search { entry, slew_en, slew_data, lo: full.0, hi: full.1, reference_dq: None, full, window: full, checked: false, widened: false }
+    }
+    /// A search whose bracket is seeded from the nominal value `v0`.
+    pub fn seeded(entry: Entry, slew_en: f64, slew_data: Option<f64>, c: &Conditions, v0: f64) -> Search {
+        let mut s = Search::new(entry, slew_en, slew_data, c);
+        let ramp = f64::max(crate::deck::ramp_time(slew_en, c), slew_data.map_or(0.0, |sd| crate::deck::ramp_time(sd, c)));
+        let w = SEED_REL * v0.abs() + SEED_ABS + SEED_RAMP * ramp;
+        let (lo, hi) = (f64::max(s.full.0, v0 - w), f64::min(s.full.1, v0 + w));
+        if lo < hi {
+            s.window = (lo, hi);
+            s.lo = lo;
+            s.hi = hi;
+        }
+        s
+    }
+    fn seeded_now(&self) -> bool {
+        self.window != self.full
+    }
+    /// Back to the full bracket, to be checked again.
+    fn widen(&mut self) {
+        self.window = self.full;
+        self.lo = self.full.0;
+        self.hi = self.full.1;
+        self.checked = false;
+        self.reference_dq = None;
+        self.widened = true;
     }
     fn probe(&self, tag: Tag, offset: f64) -> Probe {
-        Probe { entry: self.entry, tag, offset, slew_en: self.slew_en, slew_data: self.slew_data }
+        let window = if tag == Tag::Ref { self.full } else { self.window };
+        Probe { entry: self.entry, tag, offset, slew_en: self.slew_en, slew_data: self.slew_data, window }
+    }
+    /// The probes that check the bracket: both ends, and for a seeded
+    /// setup search its reference at the full bracket's hi end.
+    fn check_probes(&self) -> Vec<Probe> {
+        let mut v = vec![self.probe(Tag::Lo, self.lo), self.probe(Tag::Hi, self.hi)];
+        if self.entry.kind == Kind::Setup && self.seeded_now() {
+            v.push(self.probe(Tag::Ref, self.full.1));
+        }
+        v
     }
     fn open(&self) -> bool {
-        self.hi - self.lo > RESOLUTION
+        !self.checked || self.hi - self.lo > RESOLUTION
     }
-    /// The table and grid point, for messages.
+/// The table and grid point, for messages.
     pub fn describe(&self) -> String {
         let e = &self.entry;
         let table = match e.kind {
@@ -149,59 +210,31 @@ impl Search {
 pub type RoundRunner<'a> = dyn FnMut(usize, &[(String, Vec<Probe>)]) -> Vec<Result<Records, String>> + 'a;
 
 /// Bisect every search of every unit (label, searches) by rounds, asking
-/// `run` for each round's probes. Returns the searches closed (each hi the
-/// value), the rounds run and the probes simulated; every failure is
-/// named (unit, table, grid point) and none gets a value.
-pub fn bisect(mut units: Vec<(String, Vec<Search>)>, vdd: f64, degrade_pct: f64, run: &mut RoundRunner<'_>) -> Result<(Vec<(String, Vec<Search>)>, usize, usize), Vec<String>> {
+/// `run` for each round's probes. A round simulates, per unit in one deck,
+/// the ends of every search not yet checked (round 0: all of them; and a
+/// seeded setup search's reference) and the midpoint of every checked one
+/// still open. A seeded bracket that does not hold is widened to the full
+/// one and checked in the next round; a full bracket that does not hold
+/// is an error. Returns the searches closed (each hi the value), the
+/// rounds run, the probes simulated and the searches widened; every
+/// failure is named (unit, table, grid point) and none gets a value.
+pub fn bisect(mut units: Vec<(String, Vec<Search>)>, vdd: f64, degrade_pct: f64, run: &mut RoundRunner<'_>) -> Result<(Vec<(String, Vec<Search>)>, usize, usize, usize), Vec<String>> {
     let mut errors = Vec::new();
     let mut probes_run = 0;
-    // Round 0: both ends of every search.
-    let asks: Vec<(String, Vec<Probe>)> = units.iter().map(|(u, ss)| (u.clone(), ss.iter().flat_map(|s| [s.probe(Tag::Lo, s.lo), s.probe(Tag::Hi, s.hi)]).collect())).collect();
-    probes_run += asks.iter().map(|a| a.1.len()).sum::<usize>();
-    let got = run(0, &asks);
-    for ((u, ss), r) in units.iter_mut().zip(got) {
-        let recs = match r {
-            Ok(r) => r,
-            Err(e) => {
-                errors.push(format!("{u}: round 0: {e}"));
-                continue;
-            }
-        };
-        for s in ss.iter_mut() {
-            let (plo, phi) = (s.probe(Tag::Lo, s.lo), s.probe(Tag::Hi, s.hi));
-            if s.entry.kind == Kind::Setup {
-                match recs.get(&format!("{}.dq", phi.id())) {
-                    Some(d) => s.reference_dq = Some(*d),
-                    None => {
-                        errors.push(format!("{u}: {}: record {}.dq is missing", s.describe(), phi.id()));
-                        continue;
-                    }
-                }
-            }
-            let verdict = judge(&plo, &recs, s.reference_dq, vdd, degrade_pct).and_then(|l| Ok((l, judge(&phi, &recs, s.reference_dq, vdd, degrade_pct)?)));
-            match verdict {
-                Err(e) => errors.push(format!("{u}: {}: {e}", s.describe())),
-                Ok((false, true)) => {}
-                Ok((l, h)) => errors.push(format!(
-                    "{u}: {}: the bracket does not hold: lo {:.4e} s {} (must fail), hi {:.4e} s {} (must pass)",
-                    s.describe(),
-                    s.lo,
-                    if l { "passes" } else { "fails" },
-                    s.hi,
-                    if h { "passes" } else { "fails" }
-                )),
-            }
-        }
-    }
-    if !errors.is_empty() {
-        return Err(errors);
-    }
-    let mut rounds = 1;
-    for k in 1..=MAX_ROUNDS {
-        let asks: Vec<(String, Vec<Probe>)> = units.iter().map(|(u, ss)| (u.clone(), ss.iter().filter(|s| s.open()).map(|s| s.probe(Tag::Mid, 0.5 * (s.lo + s.hi))).collect::<Vec<_>>())).filter(|a| !a.1.is_empty()).collect();
+    let mut rounds = 0;
+    let mut widened = 0;
+    // Halvings per (unit, search): each is limited to MAX_ROUNDS.
+    let mut halvings: Vec<Vec<usize>> = units.iter().map(|(_, ss)| vec![0; ss.len()]).collect();
+    loop {
+        let asks: Vec<(String, Vec<Probe>)> = units
+            .iter()
+            .map(|(u, ss)| (u.clone(), ss.iter().filter(|s| s.open()).flat_map(|s| if s.checked { vec![s.probe(Tag::Mid, 0.5 * (s.lo + s.hi))] } else { s.check_probes() }).collect::<Vec<_>>()))
+            .filter(|a| !a.1.is_empty())
+            .collect();
         if asks.is_empty() {
             break;
         }
+        let k = rounds;
         probes_run += asks.iter().map(|a| a.1.len()).sum::<usize>();
         let got = run(k, &asks);
         rounds += 1;
@@ -213,13 +246,52 @@ pub fn bisect(mut units: Vec<(String, Vec<Search>)>, vdd: f64, degrade_pct: f64,
                     continue;
                 }
             };
-            let ss = &mut units.iter_mut().find(|(v, _)| v == u).expect("asked unit").1;
-            for p in probes {
-                let s = ss.iter_mut().find(|s| s.entry == p.entry).expect("asked search");
-                match judge(p, &recs, s.reference_dq, vdd, degrade_pct) {
-                    Ok(true) => s.hi = p.offset,
-                    Ok(false) => s.lo = p.offset,
-                    Err(e) => errors.push(format!("{u}: {}: round {k}: {e}", s.describe())),
+            let ui = units.iter().position(|(v, _)| v == u).expect("asked unit");
+            let ss = &mut units[ui].1;
+            for (si, s) in ss.iter_mut().enumerate() {
+                if !probes.iter().any(|p| p.entry == s.entry) {
+                    continue;
+                }
+                if s.checked {
+                    let p = probes.iter().find(|p| p.entry == s.entry && p.tag == Tag::Mid).expect("asked midpoint");
+                    match judge(p, &recs, s.reference_dq, vdd, degrade_pct) {
+                        Ok(true) => s.hi = p.offset,
+                        Ok(false) => s.lo = p.offset,
+                        Err(e) => errors.push(format!("{u}: {}: round {k}: {e}", s.describe())),
+                    }
+                    halvings[ui][si] += 1;
+                    if s.open() && halvings[ui][si] >= MAX_ROUNDS {
+                        errors.push(format!("{u}: {}: {MAX_ROUNDS} rounds reached with the bracket [{:.4e}, {:.4e}] s still wider than {:.1e} s", s.describe(), s.lo, s.hi, RESOLUTION));
+                    }
+                    continue;
+                }
+                let (plo, phi) = (s.probe(Tag::Lo, s.lo), s.probe(Tag::Hi, s.hi));
+                if s.entry.kind == Kind::Setup {
+                    let reference = if s.seeded_now() { s.probe(Tag::Ref, s.full.1) } else { phi };
+                    match recs.get(&format!("{}.dq", reference.id())) {
+                        Some(d) => s.reference_dq = Some(*d),
+                        None => {
+                            errors.push(format!("{u}: {}: record {}.dq is missing", s.describe(), reference.id()));
+                            continue;
+                        }
+                    }
+                }
+                let verdict = judge(&plo, &recs, s.reference_dq, vdd, degrade_pct).and_then(|l| Ok((l, judge(&phi, &recs, s.reference_dq, vdd, degrade_pct)?)));
+                match verdict {
+                    Err(e) => errors.push(format!("{u}: {}: {e}", s.describe())),
+                    Ok((false, true)) => s.checked = true,
+                    Ok(_) if s.seeded_now() => {
+                        s.widen();
+                        widened += 1;
+                    }
+                    Ok((l, h)) => errors.push(format!(
+                        "{u}: {}: the bracket does not hold: lo {:.4e} s {} (must fail), hi {:.4e} s {} (must pass)",
+                        s.describe(),
+                        s.lo,
+                        if l { "passes" } else { "fails" },
+                        s.hi,
+                        if h { "passes" } else { "fails" }
+                    )),
                 }
             }
         }
@@ -227,16 +299,7 @@ pub fn bisect(mut units: Vec<(String, Vec<Search>)>, vdd: f64, degrade_pct: f64,
             return Err(errors);
         }
     }
-    for (u, ss) in &units {
-        for s in ss.iter().filter(|s| s.open()) {
-            errors.push(format!("{u}: {}: {MAX_ROUNDS} rounds reached with the bracket [{:.4e}, {:.4e}] s still wider than {:.1e} s", s.describe(), s.lo, s.hi, RESOLUTION));
-        }
-    }
-    if errors.is_empty() {
-        Ok((units, rounds, probes_run))
-    } else {
-        Err(errors)
-    }
+    Ok((units, rounds, probes_run, widened))
 }
 
 /// The kit cell's constraint grids, read at run time: the setup_falling
@@ -292,26 +355,63 @@ pub fn kit_grids(lib: &crate::liberty::Group, header: &crate::liberty::Header, c
     Ok(KitGrids { tables, mpw_slews: mt.index_1.clone(), degrade_pct: pct.expect("set above") })
 }
 
-/// The searches of one latch on the kit's grids.
-pub fn searches(g: &KitGrids, c: &Conditions) -> Vec<Search> {
+/// The searches of one latch on the kit's grids: on their full brackets,
+/// or seeded from the latch's nominal constraints (`seed`), which must sit
+/// on the same grids.
+pub fn searches(g: &KitGrids, c: &Conditions, seed: Option<&CellConstraints>) -> Result<Vec<Search>, String> {
     let mut out = Vec::new();
+    let make = |e: Entry, se: f64, sd: Option<f64>| -> Result<Search, String> {
+        Ok(match seed {
+            None => Search::new(e, se, sd, c),
+            Some(n) => Search::seeded(e, se, sd, c, n.value(e).ok_or_else(|| format!("the nominal constraints of {} have no value for {}", n.cell, e.id()))?),
+        })
+    };
     for (kind, rise, i1, i2) in &g.tables {
         for (i, se) in i1.iter().enumerate() {
             for (j, sd) in i2.iter().enumerate() {
-                out.push(Search::new(Entry { kind: *kind, data_rise: *rise, i, j }, *se, Some(*sd), c));
+                out.push(make(Entry { kind: *kind, data_rise: *rise, i, j }, *se, Some(*sd))?);
             }
         }
     }
     for rise in [true, false] {
         for (i, se) in g.mpw_slews.iter().enumerate() {
-            out.push(Search::new(Entry { kind: Kind::MinPulseWidth, data_rise: rise, i, j: 0 }, *se, None, c));
+            out.push(make(Entry { kind: Kind::MinPulseWidth, data_rise: rise, i, j: 0 }, *se, None)?);
         }
     }
-    out
+    if let Some(n) = seed {
+        // The seed must be on these grids: a nominal run on another grid
+        // would seed a search from another table point.
+        for (kind, rise, i1, i2) in &g.tables {
+            let t = n.table(*kind, *rise).ok_or_else(|| format!("the nominal constraints of {} have no {} table", n.cell, kind.timing_type()))?;
+            if &t.index_1 != i1 || &t.index_2 != i2 {
+                return Err(format!("the nominal constraints of {} are on another {} grid than the kit's; run the nominal set again", n.cell, kind.timing_type()));
+            }
+        }
+        if n.min_pulse_width.data_rise.index_1 != g.mpw_slews {
+            return Err(format!("the nominal constraints of {} are on another min_pulse_width grid than the kit's; run the nominal set again", n.cell));
+        }
+    }
+    Ok(out)
+}
+
+impl CellConstraints {
+    /// The table of a setup or hold search's kind and data edge.
+    pub fn table(&self, kind: Kind, data_rise: bool) -> Option<&Table> {
+        let c = self.constraints.iter().find(|c| c.timing_type == kind.timing_type())?;
+        Some(if data_rise { &c.rise_constraint } else { &c.fall_constraint })
+    }
+    /// The value found for one search (min_pulse_width: that data edge's).
+    pub fn value(&self, e: Entry) -> Option<f64> {
+        let t = match e.kind {
+            Kind::MinPulseWidth => if e.data_rise { &self.min_pulse_width.data_rise } else { &self.min_pulse_width.data_fall },
+            k => self.table(k, e.data_rise)?,
+        };
+        t.values.get(e.i)?.get(e.j).copied()
+    }
 }
 
 /// The closed searches as Liberty's groups.
-pub fn tables_of(cell: &CellDef, point: Coded, g: &KitGrids, ss: &[Search], rounds: usize, probes: usize) -> Result<CellConstraints, String> {
+pub fn tables_of(cell: &CellDef, point: Coded, g: &KitGrids, ss: &[Search], rounds: usize, probes: usize, widened: usize) -> Result<CellConstraints, String> {
     let l = cell.latch.as_ref().ok_or_else(|| format!("cell {} is not a latch", cell.name))?;
     let value = |e: Entry| ss.iter().find(|s| s.entry == e).map(|s| s.hi).ok_or_else(|| format!("cell {}: no search for {}", cell.name, e.id()));
     let mut constraints = Vec::new();
@@ -339,10 +439,21 @@ pub fn tables_of(cell: &CellDef, point: Coded, g: &KitGrids, ss: &[Search], roun
         point,
         violation_delay_degrade_pct: g.degrade_pct,
         constraints,
-        min_pulse_width: MinPulseWidth { pin: l.enable.to_string(), related_output_pin: cell.output.to_string(), rise_constraint: greater(&dr, &df), data_rise: dr, data_fall: df },
+        min_pulse_width: MinPulseWidth { pin: l.enable.to_string(), related_output_pin: cell.output.to_string(), rise_constraint: written_pulse_width(&dr, &df), data_rise: dr, data_fall: df },
         rounds,
         probes,
+        widened,
     })
+}
+
+/// The min_pulse_width Liberty carries: entry by entry the greater of the
+/// two data edges' widths, and 0 where both are negative (a pulse that
+/// never reaches the 50 % threshold already moves the latch, so every
+/// pulse a timer measures is wide enough). The edges' own widths keep
+/// their sign: they are what is fitted (predict::constraint_model).
+pub fn written_pulse_width(data_rise: &Table, data_fall: &Table) -> Table {
+    let g = greater(data_rise, data_fall);
+    Table::new(g.index_1.clone(), g.index_2.clone(), g.values.iter().map(|r| r.iter().map(|v| v.max(0.0)).collect()).collect())
 }
 
 /// Entry by entry, the greater of two tables of one grid.
@@ -363,21 +474,29 @@ pub struct RunStats {
     pub ran: usize,
     pub cached: usize,
     pub wall_s: f64,
+    /// Seeded searches widened to their full bracket.
+    pub widened: usize,
 }
 
 /// Every latch of the setup at every point: its constraints, by rounds
 /// through the pool. The load on the output is the grid's smallest (as for
 /// the input-pin power runs).
-pub fn run(setup: &Setup, pool: &Pool, lib: &crate::liberty::Group, header: &crate::liberty::Header, points: &[NamedPoint]) -> Result<(Vec<CellConstraints>, RunStats), String> {
+/// `seeds`: the latches' nominal constraints, which seed every search's
+/// bracket (None: the full brackets, as the nominal set runs).
+pub fn run(setup: &Setup, pool: &Pool, lib: &crate::liberty::Group, header: &crate::liberty::Header, points: &[NamedPoint], seeds: Option<&[CellConstraints]>) -> Result<(Vec<CellConstraints>, RunStats), String> {
     let latches: Vec<&'static CellDef> = setup.cells.iter().copied().filter(|c| c.latch.is_some()).collect();
     let mut grids = BTreeMap::new();
     let mut units = Vec::new();
     let mut where_: BTreeMap<String, (&'static CellDef, &NamedPoint)> = BTreeMap::new();
     for c in &latches {
         let g = kit_grids(lib, header, c)?;
+        let seed = match seeds {
+            None => None,
+            Some(all) => Some(all.iter().find(|n| n.cell == c.name && n.point == Coded::NOMINAL).ok_or_else(|| format!("no nominal constraints of {} to seed the brackets from (run `irsmith characterise --set nominal --cells {}`)", c.name, c.name))?),
+        };
         for p in points {
             let u = format!("cell {} / point {}", c.name, p.name);
-            units.push((u.clone(), searches(&g, &setup.cond)));
+            units.push((u.clone(), searches(&g, &setup.cond, seed)?));
             where_.insert(u, (*c, p));
         }
         grids.insert(c.name, g);
@@ -417,11 +536,13 @@ pub fn run(setup: &Setup, pool: &Pool, lib: &crate::liberty::Group, header: &cra
             }
         }
     };
-    let (done, rounds, probes) = bisect(units, setup.cond.vdd, pcts[0], &mut runner).map_err(|e| e.join("\n"))?;
+    let (done, rounds, probes, widened) = bisect(units, setup.cond.vdd, pcts[0], &mut runner).map_err(|e| e.join("\n"))?;
+    stats.widened = widened;
     let mut out = Vec::new();
     for (u, ss) in done {
         let (cell, p) = where_[&u];
-        out.push(tables_of(cell, p.point, &grids[cell.name], &ss, rounds, probes)?);
+        let w = ss.iter().filter(|s| s.widened).count();
+        out.push(tables_of(cell, p.point, &grids[cell.name], &ss, rounds, probes, w)?);
     }
     Ok((out, stats))
 }
@@ -498,7 +619,7 @@ mod tests {
                 })
                 .collect()
         };
-        let (done, rounds, probes) = bisect(units(&c), 1.8, 10.0, &mut run).unwrap();
+        let (done, rounds, probes, _) = bisect(units(&c), 1.8, 10.0, &mut run).unwrap();
         for s in &done[0].1 {
             let t = th(&s.entry);
             assert!(s.hi >= t && s.hi - t <= RESOLUTION && s.lo < t, "{}: [{}, {}] vs {t}", s.describe(), s.lo, s.hi);
@@ -517,7 +638,7 @@ mod tests {
     /// of the captured level. A missing record is an error.
     #[test]
     fn judge_limits_on_each_side() {
-        let p = |kind, rise| Probe { entry: Entry { kind, data_rise: rise, i: 0, j: 0 }, tag: Tag::Mid, offset: 0.0, slew_en: 1e-11, slew_data: Some(1e-11) };
+        let p = |kind, rise| Probe { entry: Entry { kind, data_rise: rise, i: 0, j: 0 }, tag: Tag::Mid, offset: 0.0, slew_en: 1e-11, slew_data: Some(1e-11), window: (0.0, 1e-9) };
         let rec = |p: &Probe, dq: f64, end: f64, max: f64, min: f64| {
             let mut r = Records::new();
             for (q, v) in [("dq", dq), ("v_end", end), ("v_max", max), ("v_min", min)] {
@@ -648,5 +769,85 @@ mod tests {
         let b = Table::new(vec![1.0, 2.0], vec![], vec![vec![2.0], vec![4.0]]);
         assert_eq!(greater(&a, &b).values, vec![vec![3.0], vec![4.0]]);
         assert_eq!(greater(&b, &a).values, vec![vec![3.0], vec![4.0]]);
+        // The written width: the greater edge, 0 where both are negative
+        // (and where one is negative it is the other, in either order).
+        let c = Table::new(vec![1.0, 2.0, 3.0], vec![], vec![vec![-3.0], vec![-1.0], vec![2.0]]);
+        let d = Table::new(vec![1.0, 2.0, 3.0], vec![], vec![vec![-2.0], vec![5.0], vec![-4.0]]);
+        assert_eq!(written_pulse_width(&c, &d).values, vec![vec![0.0], vec![5.0], vec![2.0]]);
+        assert_eq!(written_pulse_width(&d, &c).values, vec![vec![0.0], vec![5.0], vec![2.0]]);
+    }
+
+    /// Seeded brackets: a seed around the threshold closes at it (within
+    /// the resolution) in fewer probes than the full bracket, and its setup
+    /// reference is simulated at the full bracket's hi end on the full
+    /// bracket's waveform; a seed that does not hold (the threshold outside
+    /// it) is widened to the full bracket, counted, and still closes at the
+    /// threshold; a full bracket that does not hold stays an error.
+    #[test]
+    fn seeded_brackets_close_or_widen_and_never_default() {
+        let c = cond();
+        let th = |e: &Entry| match e.kind {
+            Kind::Setup => 123.4e-12,
+            Kind::Hold => -87.65e-12,
+            Kind::MinPulseWidth => 0.3e-9,
+        };
+        let seeded = |v: &dyn Fn(&Entry) -> f64| -> Vec<(String, Vec<Search>)> {
+            units(&c).into_iter().map(|(u, ss)| (u, ss.into_iter().map(|s| Search::seeded(s.entry, s.slew_en, s.slew_data, &c, v(&s.entry))).collect())).collect()
+        };
+        let seen: std::cell::RefCell<Vec<Probe>> = std::cell::RefCell::new(Vec::new());
+        let mut run = |_k: usize, asks: &[(String, Vec<Probe>)]| -> Vec<Result<Records, String>> {
+            asks.iter()
+                .map(|(_, ps)| {
+                    let mut r = Records::new();
+                    for p in ps {
+                        seen.borrow_mut().push(*p);
+                        records(p, th(&p.entry), &mut r);
+                    }
+                    Ok(r)
+                })
+                .collect()
+        };
+        let (full, _, full_probes, w0) = bisect(units(&c), 1.8, 10.0, &mut run).unwrap();
+        assert_eq!(w0, 0);
+        seen.borrow_mut().clear();
+        let (done, _, probes, w) = bisect(seeded(&|e| th(e) + 10e-12), 1.8, 10.0, &mut run).unwrap();
+        assert_eq!(w, 0, "the seeds hold");
+        assert!(probes < full_probes, "{probes} probes seeded, {full_probes} on the full brackets");
+        for (s, f) in done[0].1.iter().zip(&full[0].1) {
+            let t = th(&s.entry);
+            assert!(s.hi >= t && s.hi - t <= RESOLUTION && !s.widened, "{}", s.describe());
+            assert!(s.window != s.full && f.window == f.full);
+        }
+        let seen = seen.borrow().clone();
+        let r: Vec<&Probe> = seen.iter().filter(|p| p.tag == Tag::Ref).collect();
+        assert_eq!(r.len(), 1, "one reference, of the setup search");
+        assert!(r[0].entry.kind == Kind::Setup && r[0].offset == done[0].1[0].full.1 && r[0].window == done[0].1[0].full);
+        assert!(seen.iter().filter(|p| p.tag != Tag::Ref).all(|p| p.window != done[0].1[0].full || p.entry.kind != Kind::Setup), "the other setup probes sit on the seeded window");
+        // Seeds far from the thresholds (above, then below): widened, closed.
+        for off in [1.5e-9, -2.0e-9] {
+            let (done, _, _, w) = bisect(seeded(&|e| th(e) + off), 1.8, 10.0, &mut run).unwrap();
+            assert!(w >= 1, "{off}");
+            for s in &done[0].1 {
+                let t = th(&s.entry);
+                assert!(s.hi >= t && s.hi - t <= RESOLUTION, "{off}: {}", s.describe());
+                assert!(!s.widened || s.window == s.full, "{off}: a widened search ends on its full bracket");
+            }
+            assert_eq!(done[0].1.iter().filter(|s| s.widened).count(), w);
+        }
+        // The hold threshold outside even the full bracket: an error.
+        let mut bad = |_k: usize, asks: &[(String, Vec<Probe>)]| -> Vec<Result<Records, String>> {
+            asks.iter()
+                .map(|(_, ps)| {
+                    let mut r = Records::new();
+                    for p in ps {
+                        let t = if p.entry.kind == Kind::Hold { -1.0 } else { th(&p.entry) };
+                        records(p, t, &mut r);
+                    }
+                    Ok(r)
+                })
+                .collect()
+        };
+        let e = bisect(seeded(&|e| th(e)), 1.8, 10.0, &mut bad).unwrap_err();
+        assert!(e.len() == 1 && e[0].contains("hold_falling") && e[0].contains("the bracket does not hold"), "{e:?}");
     }
 }

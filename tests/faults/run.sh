@@ -45,6 +45,7 @@ FAULTS=(
   "xnor2-power-swap.patch|validate|holdout|$LEFT xnor2_1 arc A when B internal_power: worst error"
   "o21ai1-nmos-length.patch||netlists|MISS o21ai_1"
   "o21ai1-nmos-length.patch|$NOMINAL|entries|miss: o21ai_1 A1"
+  "constraint-change-negated.patch|validate|holdout|$LEFT dlxtp_1 constraint GATE min_pulse_width: worst error"
 )
 
 for f in results/nominal.json results/train.json results/holdout.json results/corners.json model.json verdicts.json; do

@@ -15,7 +15,7 @@ leakage tables of a cell variant before it is simulated in full.
     make samples # copy this run's merged libraries into samples/ and its compass into reports/coverage.md
 
 `make` runs `irsmith characterise` on the nominal and training points of
-the seven cells (dlxtp_1, inv_4, mux2i_1, nand2_1, nand3_1, o21ai_1, xnor2_1; the latch dlxtp_1 also its timing constraints at the nominal point), `irsmith fit`,
+the seven cells (dlxtp_1, inv_4, mux2i_1, nand2_1, nand3_1, o21ai_1, xnor2_1; the latch dlxtp_1 also its timing constraints), `irsmith fit`,
 `irsmith validate` (the held-out and dVth pair-corner runs and the verdict
 of every Liberty entry, out/verdicts.json), `irsmith predict` (the nominal
 point) and `irsmith merge` into `out/lib/irsmith_tt_025C_1v80.lib`, then the
@@ -68,8 +68,12 @@ the error allowed there, their ratio, the table and grid point, the design
 point and whether it passes. The entries are `leakage when <state>`,
 `arc <arc> timing` (cell_rise, cell_fall, rise_transition, fall_transition
 and timing_sense), `arc <arc> internal_power` (rise_power, fall_power),
-`pin <pin> capacitance` and `pin <pin> when <vector> internal_power` (the
-input-pin power of one holding vector). An arc is an input pin with one
+`pin <pin> capacitance`, `pin <pin> when <vector> internal_power` (the
+input-pin power of one holding vector) and a latch's `constraint <pin>
+<timing_type>` (setup_falling and hold_falling of its data pin,
+min_pulse_width of its enable; each table entry under the delay limit).
+For a latch, `characterise` and `validate` also run its timing constraints
+at every point of the set (results/constraints_<set>.json). An arc is an input pin with one
 sensitising vector of the other inputs: `B1 when A1&!A2`, or the pin alone
 in a one-input cell. `predict` needs these verdicts, made for the
 model.json it reads (else: "run irsmith validate").
@@ -79,6 +83,10 @@ model.json it reads (else: "run irsmith validate").
 `study` compares training designs and fit choices on the selection set
 (reports/irsmith.md, "Surrogate study"); it needs the results of the sets
 select, pool, edges, dvends, score and nominal, which `make` does not run.
+`study --constraints` compares the latch constraints' training designs on
+the selection set; it needs the latch constraints of the sets nominal,
+train-study and select (`characterise --set train-study --cells dlxtp_1`
+runs the constraints alone).
 The sets `all` runs are nominal, train, holdout and corners.
 
 Global options: `--kit` (default sky130A, under $PDK_ROOT), `--out`
@@ -289,33 +297,52 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
   point is solved, so the value is the circuit's own operating point), and
   each state's output read after it and checked: a state that flipped is
   an error, not a value.
-- Timing constraints at the nominal point (`irsmith characterise --set
-  nominal`, out/results/constraints_nominal.json; decks/
-  latch_constraint_point.sp, src/sim/constraint.rs): setup_falling and
+- Timing constraints (`irsmith characterise`, out/results/
+  constraints_<set>.json; decks/latch_constraint_point.sp,
+  src/sim/constraint.rs): setup_falling and
   hold_falling of D against GATE on the kit cell's 3 x 3 constraint grid
   (index_1 GATE's slew, index_2 D's slew, read from the kit's Liberty at
   run time; rise_constraint is D rising, fall_constraint D falling) and
   min_pulse_width of GATE high on the kit's three GATE slews. Offsets are
-  between 50 % points. Each value is a bisection in rounds: round 0
-  simulates both ends of a bracket built from the two ramps, which must
-  fail at its low end and pass at its high end (else an error naming the
-  cell, table, grid point and both ends); each later round simulates the
-  midpoint of every open search, all searches of one point in one deck; a
-  search closes at 0.5 ps, and one still open after 14 rounds is an error.
-  The value written is the least offset found to pass. With p = the kit
-  groups' violation_delay_degrade_pct (10): setup passes when Q ends within
-  p % of VDD of the new value and the D -> Q delay is at most (1 + p/100)
-  times its value at the bracket's large end; hold passes when Q's
-  excursion from the captured value stays below p % of VDD (a kept hold has
-  no delay to degrade); min_pulse_width passes when Q ends within p % of
-  VDD of the new value, the greater width over D's two edges written. The
-  kit's min_pulse_width at 0.5 and 1.5 ns is the full 0-100 % ramp of the
-  pulse (0.833 and 2.5 ns); ours lets the pulse be a triangle below VDD and
-  finds the shorter width at which the latch still takes the value.
-  The constraints are characterised at the nominal point only and are not
-  fitted (a bisection costs about 210 CPU-s a point, 145 training points
-  would be over eight hours of CPU): the nominal library carries them, a
-  variant's library does not (UNMET.md).
+  between 50 % points. Each value is a bisection in rounds: the first round
+  simulates both ends of a bracket, which must fail at its low end and
+  pass at its high end; each later round simulates the midpoint of every
+  open search, all searches of one point in one deck; a search closes at
+  0.5 ps, and one that needs more than 14 halvings is an error. The value
+  written is the least offset found to pass. At the nominal point the
+  bracket is built from the two ramps alone; at every other point it is
+  seeded from the nominal value (v0 +- (0.5 |v0| + 50 ps + 0.2 x the longer
+  ramp)), and a seeded bracket that does not hold there is widened to the
+  full one and checked again; a full bracket that does not hold is an
+  error naming the cell, table, grid point and both ends, never a default.
+  With p = the kit groups' violation_delay_degrade_pct (10): setup passes
+  when Q ends within p % of VDD of the new value and the D -> Q delay is at
+  most (1 + p/100) times its value with D at the full bracket's large end
+  (simulated at every point on the full bracket's waveform); hold passes
+  when Q's excursion from the captured value stays below p % of VDD (a kept
+  hold has no delay to degrade); min_pulse_width passes when Q ends within
+  p % of VDD of the new value. The written min_pulse_width is the greater
+  width over D's two edges, and 0 where both are negative: the pulse may be
+  a triangle below VDD, down to one that peaks at 10 % of VDD, because at
+  a fast corner of the design a pulse that does not reach the 50 %
+  threshold already moves the latch at the 1.5 ns slew. The kit's
+  min_pulse_width at 0.5 and 1.5 ns is the full 0-100 % ramp of the pulse
+  (0.833 and 2.5 ns). The probes run at reltol=1e-3 (the cell deck's 1e-4
+  is for its picoamp leakage): at the nominal point this moved no
+  constraint by more than 0.28 ps, under the 0.5 ps resolution.
+  The constraints are Eq. (1) responses like the rest (each table entry,
+  and each of D's edges of min_pulse_width, the change from nominal,
+  weighted by the delay limit; src/predict/constraint_model.rs), fitted on
+  their own training design, a subset of the cells' (doe::
+  CONSTRAINT_DESIGN: the 21 all-corner D-optimal points, the 12 face
+  centres and the 16 dVth-pair end points, with the nominal point 50 runs;
+  a point costs about 85 CPU-s, so not all 145 training points are run),
+  chosen on the selection set (`irsmith study --constraints`,
+  reports/irsmith.md). Their held-out verdicts (entries `constraint D
+  setup_falling`, `constraint D hold_falling`, `constraint GATE
+  min_pulse_width`, under the delay limit) are judged with the rest at the
+  20 held-out points and the four dVth pair corners; a group whose verdict
+  misses is left out of a variant's library and listed on UNMET.md.
 - Widths: nfet_01v8 and pfet_01v8 have no model bin below W = 0.42 um at
   L = 0.15 um, so the devices the kit draws at 0.42 um and its three
   special_nfet_01v8 at 0.36 um are drawn at 0.47 um (SPEC.md, "The widths
@@ -540,7 +567,7 @@ its D -> Q cell_rise at (0,0) is 174 ps against the kit's 290 ps. The
 latch's arcs are judged as a class of their own under a wider pooled bound
 of 35 % (SPEC.md, "A wider kit bound for the latch's pooled delay
 median"); its cell_rise (36.3 %), cell_fall (34.5 %), input-pin rise power
-(53.2 %) and its five constraint classes (39.3 to 80.9 %) miss and are on
+(53.2 %) and its five constraint classes (39.1 to 80.9 %) miss and are on
 UNMET.md with their reasons, as are mux2i_1's fall_power (73.9 %) and
 input-pin rise power (42.9 %). dlxtp_1's devices at 0.47 um where the kit
 draws 0.42 and 0.36 um (SPEC.md, "The widths of dlxtp_1"): the same cell

@@ -21,13 +21,23 @@ and the held-out and corner gates report their measured error on every run.
 The library written at the nominal point keeps them: there the prediction is
 the characterised run itself, not the surrogate.
 
-None on the run of 2026-12-18 (`make`, ngspice-45, reports/irsmith.md): all
-130 entries of dlxtp_1, inv_4, mux2i_1, nand2_1, nand3_1, o21ai_1 and
-xnor2_1 are within the limits; the closest is nand3_1 arc C when A&B timing
-at 0.81 of its limit (cell_fall at 1.5 ns, 0.5 fF, held-out point hold-11),
-then o21ai_1 leakage when A1&!A2&B1 at 0.81; the new cells' closest are
-mux2i_1 leakage when A0&!A1&!S at 0.73 and dlxtp_1 leakage when D&!GATE&Q
-at 0.73 (hold-00). On the first fit of the five combinational cells of
+On the run of 2026-12-18 (`make`, ngspice-45, reports/irsmith.md), two of
+the 133 entries miss: dlxtp_1's setup_falling and hold_falling groups,
+which the variant libraries leave out (the nominal library keeps them: the
+characterised run). Both miss at the slowest slews (GATE and D at 1.5 ns),
+where the constraints swing through zero over the design's range (setup
+rise_constraint (2,2) from -17 to +305 ps over the selection set) and the
+2 ps floor rules; the constraints are fitted on 50 runs (the 49 points of
+doe::CONSTRAINT_DESIGN and nominal), not on the cells' 145, because a
+constraint point costs about 85 CPU-s. On the selection set (`irsmith study
+--constraints`) the larger of the two designs compared did not bring them
+within the limit either (setup_falling 2.45 and 2.38 of the limit,
+hold_falling 1.26 and 1.16); its min_pulse_width passes (0.70 there, held
+out 0.31). Every other entry passes; the closest is nand3_1 arc C when A&B
+timing at 0.81 (cell_fall at 1.5 ns, 0.5 fF, held-out point hold-11), then
+o21ai_1 leakage when A1&!A2&B1 at 0.81; mux2i_1's closest is leakage when
+A0&!A1&!S at 0.73 and dlxtp_1's leakage when D&!GATE&Q at 0.73 (hold-00).
+On the first fit of the five combinational cells of
 issue 6, three leakage states of xnor2_1 missed at held-out point hold-12
 (2.22 to 3.07 times the limit, all predicted 11 to 16 % high): a state that
 leaks through an off PMOS and through an off NMOS fed by an on PMOS at
@@ -39,6 +49,8 @@ the held-out set was then run once more on the new fit.
 
 | cell | entry | measured worst error | limit |
 |---|---|---|---|
+| dlxtp_1 | constraint D setup_falling | 4.15 ps (2.07 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, -18.44 ps predicted, -22.59 ps direct, at hold-02 | the delay limit, 5 % or 2 ps |
+| dlxtp_1 | constraint D hold_falling | 2.32 ps (1.16 x the limit): rise_constraint (2,0), GATE at 1.5 ns, D at 0.01 ns, -22.84 ps predicted, -25.16 ps direct, at hold-00 | the delay limit, 5 % or 2 ps |
 
 ## Misses found by independent draws
 
@@ -73,7 +85,7 @@ copy at 13.0 %).
 | dlxtp_1 | cell_fall | 34.5 % (hvt copy 22.9 %) | the specification's 25 % |
 | dlxtp_1 | input_rise_power | 53.2 % (hvt copy 54.9 %) | the specification's 40 % |
 | dlxtp_1 | setup_falling.rise_constraint | 39.7 % (no hvt copy run) | the specification's 25 % |
-| dlxtp_1 | setup_falling.fall_constraint | 39.3 % (no hvt copy run) | the specification's 25 % |
+| dlxtp_1 | setup_falling.fall_constraint | 39.1 % (no hvt copy run) | the specification's 25 % |
 | dlxtp_1 | hold_falling.rise_constraint | 39.7 % (no hvt copy run) | the specification's 25 % |
 | dlxtp_1 | hold_falling.fall_constraint | 48.5 % (no hvt copy run) | the specification's 25 % |
 | dlxtp_1 | min_pulse_width.rise_constraint | 80.9 % (no hvt copy run) | the specification's 25 % |
@@ -118,7 +130,6 @@ checked.
 
 | item | what | section |
 |---|---|---|
-| dlxtp_1's timing constraints at a variant point | setup_falling, hold_falling and min_pulse_width of dlxtp_1 are characterised at the nominal point only (a bisection of about 210 CPU-s a point; at the 145 training points over eight hours of CPU, past the CI's 60 minutes) and are not fitted: the nominal library carries them, a variant's library does not, and no held-out verdict judges them | the issue "mux2i_1 and dlxtp_1", item 5 |
 | pair fits | the one-variable-pair fits after the paper's Tables 4 and 5 | item 3 |
 | Lagrange search | Eqs. (9) and (10): the P/N L and W shift that keeps delay and minimises leakage, checked by direct runs | next release |
 | ss and ff corners | characterisation, fits and Liberty at ss and ff | next release |

@@ -4,10 +4,11 @@ The run that made the figures of this section: `make lib JOBS=8` then
 `make samples`, `irsmith check all -j 8` and `tests/faults/run.sh`, in
 /work/main on 2026-12-18 (ngspice-45, OpenSTA 3.1.0, Yosys 0.69, sky130A
 under /opt/pdk), the same seeds as below. Cells: dlxtp_1, inv_4, mux2i_1,
-nand2_1, nand3_1, o21ai_1, xnor2_1. `make` runs 1360 decks: 8 nominal (one
+nand2_1, nand3_1, o21ai_1, xnor2_1. `make` runs 1360 cell decks: 8 nominal (one
 per cell, and dlxtp_1's leakage deck), 1160 training (145 points x 8), 160
-held-out, 32 at the dVth pair corners, and the 15 rounds of dlxtp_1's
-constraint bisection at the nominal point (632 probes, about 213 CPU-s).
+held-out, 32 at the dVth pair corners; and dlxtp_1's constraint
+bisections at 74 points (nominal, the 49 of its training design, 20
+held-out, 4 corners: the next section).
 The sections after this one are the earlier runs' (five cells); their
 figures for those cells are unchanged on this run (the compass,
 reports/coverage.md, has every cell's).
@@ -17,9 +18,12 @@ reports/coverage.md, has every cell's).
 | mux2i_1 | 6 (A0, A1 each under two side vectors; S negative with A1=1, positive with A0=1) | 6 (S with A0 = A1, output held high and low: the hidden power; A0 unselected; A1 unselected) | 8 | 0.73 (leakage when A0&!A1&!S); timing 0.40 (cell_fall), output power 0.39 |
 | dlxtp_1 | 2 (D -> Q with GATE high, combinational; GATE -> Q, rising_edge, non_unate) | 4 (D with GATE low at either stored state: the hidden power; GATE with the output held) | 6 (D, GATE, Q consistent) | 0.73 (leakage when D&!GATE&Q); timing 0.18, output power 0.25, input-pin power 0.20, pin capacitance 0.01 |
 
-All 130 entries of the seven cells pass at the 20 held-out points and the
-four dVth pair corners (out/verdicts.json); the worst is still nand3_1 arc
-C when A&B timing at 0.81.
+Of the 133 entries of the seven cells (130 and dlxtp_1's three constraint
+groups) 131 pass at the 20 held-out points and the four dVth pair corners
+(out/verdicts.json); dlxtp_1's setup_falling (2.07 of the limit) and
+hold_falling (1.16) miss and are left out of the variant libraries
+(UNMET.md; the next section). Among the rest the worst is still nand3_1
+arc C when A&B timing at 0.81.
 
 Sign-off on this run: `signoff: 12 passed` (netlists, cache, verdicts,
 liberty, synth, holdout, corners, kit, entries, path, coverage, samples).
@@ -55,6 +59,60 @@ README, "Latches (dlxtp_1)"):
 | hold_falling rise | -110.7 (-183.5), -160.2 (-269.6), -170.2 (-303.0) | -62.9 (-85.3), -110.6 (-170.1), -117.5 (-202.3) | -31.8 (3.0), -79.1 (-84.3), -83.1 (-116.4) |
 | hold_falling fall | -30.0 (-26.1), -130.6 (-186.6), -226.1 (-356.7) | 76.2 (147.9), -20.5 (-12.6), -112.5 (-179.1) | 166.2 (326.5), 71.6 (166.0), -17.0 (2.0) |
 | min_pulse_width (GATE high) | 96.3 (177.5) | 158.9 (833.3) | 182.4 (2500) |
+
+## Latch constraints at every design point (`irsmith study --constraints`, out/reports/study-constraints.txt)
+
+Run on 2026-12-18 in /work/main with ngspice-45: `irsmith characterise
+--cells dlxtp_1` for the sets nominal, train-study, select, holdout and
+corners (-j 8, cache /tmp/st/cache), `irsmith study --constraints`, then
+`make samples JOBS=8` (which fits and validates on the same runs). Seeds
+as below (the constraints' design is a fixed subset of the training
+design; SELECTION_SEED, HOLDOUT_SEED).
+
+- The probes' tolerance: reltol=1e-3 (the cell deck's 1e-4 is for
+  leakage). At the nominal point the 40 constraint values moved by at most
+  0.28 ps against reltol=1e-4 (setup_falling fall_constraint (1,2): 114.15
+  against 114.43 ps), under the bisection's 0.5 ps; the nominal run took
+  124 CPU-s (15 rounds, 638 probes) against about 213 before.
+- The seeded bracket: v0 +- (0.5 |v0| + 50 ps + 0.2 x the longer ramp).
+  A first seed of v0 +- (0.5 |v0| + 100 ps) had to be widened for 5 and 7
+  searches at two of the four dVth pair corners (the slow-slew constraints
+  moved by up to 275 ps there, min_pulse_width with D falling at 1.5 ns
+  from 101 to -174 ps); with the ramp term no search at any point of the
+  train-study, select, held-out or corner sets was widened. A seeded point
+  takes 13 rounds; it costs about 85 CPU-s (train-study: 49 points, 4196
+  CPU-s user with other work on the machine).
+- min_pulse_width: the bracket's low end is now a pulse peaking at 10 % of
+  VDD (a negative width), because at the pair corner corner-02 (coded
+  (1, -1, 0, 0, 0, 0)) a pulse just touching 50 % already moved the latch
+  (D falling, GATE at 1.5 ns: the bracket [0, 3.5 ns] passed at both ends,
+  an error); the written value is the greater of D's two edges, and 0
+  where both are negative.
+
+The training design, chosen on the 20 selection points (worst error / the
+delay limit over every table entry; rule stated before the run: the design
+with the fewest points whose worst is at most 0.8 in every group, else the
+larger):
+
+| design | runs | setup_falling | hold_falling | min_pulse_width |
+|---|---|---|---|---|
+| C21+F12 (corners and face centres) | 33 + nominal | 2.45 | 1.26 | 0.89 |
+| C21+F12+E16 (and the dVth-pair end points) | 49 + nominal | 2.38 | 1.16 | 0.70 |
+
+Neither meets the rule; the larger is taken. The misses are at the
+slowest slews, where a constraint swings through zero over the range
+(setup_falling rise_constraint (2,2): -17 to +305 ps over the selection
+points, 139 ps at nominal) and the 2 ps floor rules: at the selection point
+that sets the worst it is 22.5 ps direct against 26.8 ps predicted. A
+Lawson (minimax) weighting did not help on the selection set (setup 2.16,
+computed outside the tool, not built).
+
+Held out (20 points and four dVth pair corners, `irsmith validate`):
+setup_falling 2.07 of the limit (rise_constraint (2,2), hold-02: -18.44 ps
+predicted, -22.59 ps direct), hold_falling 1.16 (rise_constraint (2,0),
+hold-00), min_pulse_width 0.31. The two that miss are left out of every
+variant library and listed on UNMET.md; the sample variant library
+(samples/) carries min_pulse_width and not the other two.
 
 # irsmith: the run of 2026-12-17 (five cells)
 
