@@ -85,6 +85,9 @@ pub struct KitFigures {
     pub timing: (String, bool),
     pub power: (String, bool),
     pub input_power: Option<(String, bool)>,
+    /// A latch's constraint groups (setup_falling, hold_falling,
+    /// min_pulse_width): the kit gate's class medians of each (25 % each).
+    pub constraints: Vec<(String, (String, bool))>,
 }
 
 pub fn kit_figures(ours: &CellMedians, hvt_delay: f64, wider_stands: bool) -> KitFigures {
@@ -101,7 +104,17 @@ pub fn kit_figures_with(ours: &CellMedians, hvt_delay: f64, wider: (f64, bool)) 
     let power = (format!("{:.1} % ({:.0} %)", 100.0 * ours.power, 100.0 * KIT_POWER_MEDIAN), pooled_power_ok(ours.power));
     let ins: Vec<(String, f64)> = INPUT_POWER_CLASSES.iter().filter_map(|c| ours.class(c).map(|m| (c.to_string(), m))).collect();
     let input_power = (!ins.is_empty()).then(|| (format!("{} ({:.0} %)", ins.iter().map(|(c, m)| format!("{} {:.1} %", c.trim_start_matches("input_").trim_end_matches("_power"), 100.0 * m)).collect::<Vec<_>>().join(", "), 100.0 * KIT_POWER_MEDIAN), ins.iter().all(|(_, m)| *m <= KIT_POWER_MEDIAN)));
-    KitFigures { timing, power, input_power }
+    let constraints = crate::check::entry::CONSTRAINT_ENTRY_TYPES
+        .iter()
+        .filter_map(|tt| {
+            let ms: Vec<(&str, f64)> = ["rise_constraint", "fall_constraint"].iter().filter_map(|t| ours.class(&format!("{tt}.{t}")).map(|m| (t.trim_end_matches("_constraint"), m))).collect();
+            (!ms.is_empty()).then(|| {
+                let text = format!("{} ({:.0} %)", ms.iter().map(|(t, m)| format!("{t} {:.1} %", 100.0 * m)).collect::<Vec<_>>().join(", "), 100.0 * KIT_DELAY_MEDIAN);
+                (tt.to_string(), (text, ms.iter().all(|(_, m)| *m <= KIT_DELAY_MEDIAN)))
+            })
+        })
+        .collect();
+    KitFigures { timing, power, input_power, constraints }
 }
 
 /// The rows of one cell from its verdicts and the kit gate's figures.
@@ -114,6 +127,7 @@ pub fn cell_rows(def: &cells::CellDef, verdicts: &[&EntryVerdict], kit: Option<&
             (Entry::Timing(_), Some(f)) => Some(f.timing.clone()),
             (Entry::InternalPower(_), Some(f)) => Some(f.power.clone()),
             (Entry::InputPower(_), Some(f)) => f.input_power.clone(),
+            (Entry::Constraint(l), Some(f)) => f.constraints.iter().find(|(tt, _)| l.ends_with(&format!(" {tt}"))).map(|(_, k)| k.clone()),
             _ => None,
         };
         if !v.ratio.is_finite() && v.pass {
@@ -176,12 +190,13 @@ pub fn render(rows: &[Row], model_sha: &str) -> String {
             let kit = r.kit.as_ref().map(|(t, _)| t.as_str()).unwrap_or_default();
             // The kit gate judges the input-pin power per class, where
             // UNMET.md may list a miss; a pooled median is never excused.
-            let gate = if r.arc_type == INPUT_POWER_ROW { "the kit gate fails unless UNMET.md lists the class or a wider bound of SPEC.md applies" } else { "the kit gate fails (a pooled median is not excused by UNMET.md)" };
+            let per_class = r.arc_type == INPUT_POWER_ROW || crate::check::entry::CONSTRAINT_ENTRY_TYPES.iter().any(|tt| r.arc_type == format!("timing {tt}"));
+            let gate = if per_class { "the kit gate fails unless UNMET.md lists the class or a wider bound of SPEC.md applies" } else { "the kit gate fails (a pooled median is not excused by UNMET.md)" };
             let _ = writeln!(s, "- {} {}: kit {kit} misses its bound, {gate}; held-out worst {:.2} of the limit ({})", r.cell, r.arc_type, r.worst, r.worst_entry);
         }
     }
     let _ = writeln!(s);
-    let _ = writeln!(s, "Not written, so not in the compass: other corners (ss, ff), SPEF and SDF (see UNMET.md). A latch's timing-constraint rows (setup_falling, hold_falling, min_pulse_width) carry their held-out verdicts; the kit gate judges their classes one by one (UNMET.md, \"Kit agreement per table class\"), not in a pooled figure, so their kit column reads \"not compared\".");
+    let _ = writeln!(s, "Not written, so not in the compass: other corners (ss, ff), SPEF and SDF (see UNMET.md). A latch's timing-constraint rows (setup_falling, hold_falling, min_pulse_width) carry their held-out verdicts and the kit gate's medians of their classes (25 % each, judged one by one; a miss is listed on UNMET.md, \"Kit agreement per table class\").");
     s
 }
 
@@ -203,7 +218,15 @@ pub fn coverage(paths: &Paths, kit: &Kit, jobs: usize) -> Result<String, String>
         if vs.is_empty() {
             return Err(format!("cell {}: no verdict in out/verdicts.json", m.cell));
         }
-        rows.extend(cell_rows(def, &vs, Some(&kit_figures_with(o, h.delay, measured.pooled_wider(k))))?);
+        // A latch's constraint classes are measured apart from the table
+        // classes (KitMeasurement::constraints): ours join the medians here.
+        let mut o = o.clone();
+        for c in measured.constraints.get(k).into_iter().flatten() {
+            if let Some(m) = c.ours {
+                o.classes.push((c.class.clone(), m));
+            }
+        }
+        rows.extend(cell_rows(def, &vs, Some(&kit_figures_with(&o, h.delay, measured.pooled_wider(k))))?);
     }
     Ok(render(&rows, &verdicts.model_sha256))
 }
@@ -405,6 +428,30 @@ mod tests {
             assert_eq!(get("timing combinational negative_unate"), tp, "{d} {p}");
             assert_eq!(get("internal_power (output, per arc)"), pp, "{d} {p}");
             assert!(get("leakage_power (per state)"), "leakage is not judged by the kit median");
+        }
+    }
+
+    /// A latch's constraint rows carry the kit gate's class medians of
+    /// their group: one class just past 25 % (the other inside) takes that
+    /// row out of the compass, with the per-class reason; just inside keeps
+    /// it; the other groups' rows are not moved.
+    #[test]
+    fn a_constraint_class_median_just_past_its_bound_fails_its_row() {
+        let def = cells::find("dlxtp_1").unwrap();
+        let vs = [v("dlxtp_1", "constraint D setup_falling", 0.2), v("dlxtp_1", "constraint D hold_falling", 0.3), v("dlxtp_1", "constraint GATE min_pulse_width", 0.1)];
+        for (fall, pass) in [(0.2501, false), (0.2499, true)] {
+            let mut m = medians(0.2, 0.3);
+            m.classes = vec![("setup_falling.rise_constraint".into(), 0.1), ("setup_falling.fall_constraint".into(), fall), ("hold_falling.rise_constraint".into(), 0.2), ("hold_falling.fall_constraint".into(), 0.24), ("min_pulse_width.rise_constraint".into(), 0.05)];
+            let rows = cell_rows(def, &vs.iter().collect::<Vec<_>>(), Some(&kit_figures(&m, 0.0, false))).unwrap();
+            let get = |ty: &str| rows.iter().find(|r| r.arc_type == ty).unwrap();
+            assert_eq!(get("timing setup_falling").pass, pass, "{fall}");
+            assert!(get("timing setup_falling").kit.as_ref().unwrap().0.contains(&format!("fall {:.1} %", 100.0 * fall)));
+            assert!(get("timing hold_falling").pass && get("timing min_pulse_width").pass);
+            let text = render(&rows, "h");
+            assert_eq!(text.contains("- dlxtp_1 timing setup_falling: kit rise 10.0 %"), !pass, "{text}");
+            if !pass {
+                assert!(text.contains("the kit gate fails unless UNMET.md lists the class"), "{text}");
+            }
         }
     }
 

@@ -86,17 +86,7 @@ fn same_grid(a: &Table, b: &Table, what: &str) -> Result<(), String> {
 /// Fit every constraint entry of one latch from its nominal run and its
 /// training runs (none of them a hold-out or selection point).
 pub fn fit_constraints(nominal: &CellConstraints, training: &[CellConstraints]) -> Result<ConstraintModel, String> {
-    for t in training {
-        if crate::doe::is_holdout_point(&t.point) {
-            return Err(format!("cell {}: a hold-out point {:?} was offered to the constraint fit", nominal.cell, t.point.0));
-        }
-        if crate::doe::is_selection_point(&t.point) {
-            return Err(format!("cell {}: a selection point {:?} was offered to the constraint fit", nominal.cell, t.point.0));
-        }
-        if t.cell != nominal.cell {
-            return Err(format!("cell {}: constraints of cell {} mixed in", nominal.cell, t.cell));
-        }
-    }
+    super::model::check_training(&nominal.cell, training.iter().map(|t| (t.cell.as_str(), &t.point)), "constraint fit", "constraints")?;
     let mut runs: Vec<&CellConstraints> = training.iter().collect();
     if !runs.iter().any(|r| r.point == nominal.point) {
         runs.push(nominal);

@@ -365,21 +365,29 @@ pub fn fit_cell(nominal: &CellResult, training: &[CellResult]) -> Result<CellMod
     fit_cell_with(nominal, training, FitOptions::CHOSEN)
 }
 
+/// A fit's training runs (cell, point): none at a hold-out or selection
+/// point, none of another cell. `fit` and `run` name the fit and a run in
+/// the message.
+pub fn check_training<'a>(cell: &str, training: impl Iterator<Item = (&'a str, &'a Coded)>, fit: &str, run: &str) -> Result<(), String> {
+    for (c, p) in training {
+        if crate::doe::is_holdout_point(p) {
+            return Err(format!("cell {cell}: a hold-out point {:?} was offered to the {fit}", p.0));
+        }
+        if crate::doe::is_selection_point(p) {
+            return Err(format!("cell {cell}: a selection point {:?} was offered to the {fit}", p.0));
+        }
+        if c != cell {
+            return Err(format!("cell {cell}: {run} of cell {c} mixed in"));
+        }
+    }
+    Ok(())
+}
+
 /// Fit every response of one cell from its nominal run and training runs.
 /// `training` must not contain a hold-out or selection point (the caller's
 /// contract, and checked here against both lists).
 pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOptions) -> Result<CellModel, String> {
-    for t in training {
-        if crate::doe::is_holdout_point(&t.point) {
-            return Err(format!("cell {}: a hold-out point {:?} was offered to the fit", nominal.cell, t.point.0));
-        }
-        if crate::doe::is_selection_point(&t.point) {
-            return Err(format!("cell {}: a selection point {:?} was offered to the fit", nominal.cell, t.point.0));
-        }
-        if t.cell != nominal.cell {
-            return Err(format!("cell {}: training result of cell {} mixed in", nominal.cell, t.cell));
-        }
-    }
+    check_training(&nominal.cell, training.iter().map(|t| (t.cell.as_str(), &t.point)), "fit", "training result")?;
     let mut runs: Vec<&CellResult> = training.iter().collect();
     if !runs.iter().any(|r| r.point == nominal.point) {
         runs.push(nominal);

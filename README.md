@@ -357,7 +357,7 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
 | verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict |
 | liberty | OpenSTA reads every Liberty written with no warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: the nominal library (out/lib) and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); each line names its library |
 | synth | Yosys maps tests/cases/signoff.v onto the merged nominal library and onto the merged variant library: the design's transparent latch (Yosys's own `$_DLATCH_P_`, read with `-icells`: an inferred latch draws Yosys's inference warning) by `dfflibmap` onto dlxtp_1 from its latch group, the logic by abc with an explicit script (an inverted 2:1 mux onto mux2i_1); the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning, the latch's enable `g` a clock (tests/cases/chain.sdc); each line names its library and the mapped cell counts |
-| holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged |
+| holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged (a class whose every entry is left out is judged in those entries, measured with nothing left out); a latch's constraint groups are judged like the rest |
 | corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
 | kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes and a latch's constraint classes (setup_falling, hold_falling, min_pulse_width; 25 %) included; every arc's timing_type and timing_sense, and a latch's `when`, against the kit cell's groups read at run time (a mismatch is a miss naming the arc) (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study |
 | entries | each entry type of the nominal Liberty (including cell_leakage_power, max_capacitance and input-pin power) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), every arc at its own side vector (both senses) and every holding vector, so a netlist of ours that differs from the kit cell shows as a value |

@@ -11,7 +11,6 @@ Held-out: the worst error / the specification's limit over the row's entries, at
 | dlxtp_1 | internal_power (output, per arc) | tt_025C_1v80 | Liberty | 2 | 0.25 | arc GATE internal_power | 3.2 % (40 %) | PASS |
 | dlxtp_1 | pin capacitance | tt_025C_1v80 | Liberty | 2 | 0.01 | pin GATE capacitance | not compared | PASS |
 | dlxtp_1 | timing rising_edge non_unate | tt_025C_1v80 | Liberty | 1 | 0.18 | arc GATE timing | 28.9 % (PASS-WIDER: 25 %, wider 35 %, hvt copy 18.2 %) | PASS |
-| dlxtp_1 | timing min_pulse_width | tt_025C_1v80 | Liberty | 1 | 0.31 | constraint GATE min_pulse_width | not compared | PASS |
 | inv_4 | leakage_power (per state) | tt_025C_1v80 | Liberty | 2 | 0.70 | leakage when A | not compared | PASS |
 | inv_4 | timing combinational negative_unate | tt_025C_1v80 | Liberty | 1 | 0.70 | arc A timing | 19.6 % (PASS: 25 %) | PASS |
 | inv_4 | internal_power (output, per arc) | tt_025C_1v80 | Liberty | 1 | 0.45 | arc A internal_power | 3.6 % (40 %) | PASS |
@@ -43,11 +42,12 @@ Held-out: the worst error / the specification's limit over the row's entries, at
 | xnor2_1 | pin capacitance | tt_025C_1v80 | Liberty | 2 | 0.07 | pin B capacitance | not compared | PASS |
 
 Left out of the compass and of the written library (listed on UNMET.md with their errors): 
-- dlxtp_1 timing setup_falling: held-out worst 2.07 of the limit (constraint D setup_falling)
-- dlxtp_1 timing hold_falling: held-out worst 1.16 of the limit (constraint D hold_falling)
+- dlxtp_1 timing setup_falling: held-out worst 2.07 of the limit (constraint D setup_falling), kit rise 39.7 %, fall 39.1 % (25 %), which misses its bound too
+- dlxtp_1 timing hold_falling: held-out worst 1.16 of the limit (constraint D hold_falling), kit rise 39.7 %, fall 48.5 % (25 %), which misses its bound too
 
 Left out of the compass on the kit figure alone (written in the library: every held-out verdict of the row passes):
 - dlxtp_1 internal_power (input pin, per holding vector): kit rise 53.2 %, fall 33.5 % (40 %) misses its bound, the kit gate fails unless UNMET.md lists the class or a wider bound of SPEC.md applies; held-out worst 0.20 of the limit (pin GATE when D&Q internal_power)
+- dlxtp_1 timing min_pulse_width: kit rise 80.9 % (25 %) misses its bound, the kit gate fails unless UNMET.md lists the class or a wider bound of SPEC.md applies; held-out worst 0.31 of the limit (constraint GATE min_pulse_width)
 - mux2i_1 internal_power (input pin, per holding vector): kit rise 42.9 %, fall 23.5 % (40 %) misses its bound, the kit gate fails unless UNMET.md lists the class or a wider bound of SPEC.md applies; held-out worst 0.16 of the limit (pin S when !A0&!A1 internal_power)
 
-Not written, so not in the compass: other corners (ss, ff), SPEF and SDF (see UNMET.md). A latch's timing-constraint rows (setup_falling, hold_falling, min_pulse_width) carry their held-out verdicts; the kit gate judges their classes one by one (UNMET.md, "Kit agreement per table class"), not in a pooled figure, so their kit column reads "not compared".
+Not written, so not in the compass: other corners (ss, ff), SPEF and SDF (see UNMET.md). A latch's timing-constraint rows (setup_falling, hold_falling, min_pulse_width) carry their held-out verdicts and the kit gate's medians of their classes (25 % each, judged one by one; a miss is listed on UNMET.md, "Kit agreement per table class").
