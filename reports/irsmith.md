@@ -306,6 +306,21 @@ is that run itself, so the fault shows there without a new training set.
 
 ## CI time
 
+The seven cells and the latch constraints (2026-12-18, this machine):
+`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a fresh clone of
+88fb87e (8 cores,
+JOBS=8): exit 0 in 3111 s (51.9 min), 18219 s user + 1086 s system CPU;
+458 unit tests and the integration tests, `make` from an empty cache
+(`characterise --set train`: 1160 decks in 1139 s wall, then dlxtp_1's
+constraints at the 49 points of its design in 566 s wall), `signoff: 12
+passed, 0 failed`, `faults: 12 passed, 0 failed`. On 2 cores that CPU alone
+is over 2.6 hours. A clean clone of c54374d pinned to 2 cores (taskset -c
+0,1, JOBS=2, beside a run on the other six cores) passed its 457 unit tests
+in 345 s and had run 409 of the 1160 training decks when it was stopped at
+40 min. The 2-core figure is not met (UNMET.md).
+
+The five combinational cells (the earlier runs):
+
 `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a
 fresh clone (2 cores, JOBS=2: build, `cargo test`, `make` with an empty
 cache, every gate, the planted faults, UNMET.md), on this machine:
