@@ -207,6 +207,10 @@ pub fn constraints_path(paths: &Paths, set: &str) -> PathBuf {
 /// design the constraint study compares) are run for that study only.
 pub const CONSTRAINT_SETS: [&str; 6] = ["nominal", "train", "holdout", "corners", "select", "train-study"];
 
+/// The constraint sets that have no cell runs (`characterise` runs only
+/// the latch constraints there).
+pub const CONSTRAINT_ONLY_SETS: [&str; 1] = ["train-study"];
+
 /// The named points of a constraint set: those of point_set, except that
 /// `train` holds the constraints' training design only, each point under
 /// its name in the training set, and `train-study` those of the largest
@@ -646,6 +650,46 @@ mod tests {
         m.nominal.arcs[0].fall_vpb_energy = None;
         assert!(vpb_report(std::slice::from_ref(&m)).contains("not recorded in its nominal run"));
     }
+    /// A set's latch constraints must hold every latch at every declared
+    /// point once: a missing or garbled file, a point missing, a point
+    /// twice or a point of another set is an error naming the command that
+    /// writes them; the exact set reads back; no latch among the cells
+    /// needs no file.
+    #[test]
+    fn set_constraints_hold_every_point_once_or_fail_named() {
+        let d = std::env::temp_dir().join(format!("irsmith-set-cons-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        let paths = Paths::new(Path::new(env!("CARGO_MANIFEST_DIR")), &d.join("out"), &d.join("cache"));
+        let latch = cells::find("dlxtp_1").unwrap();
+        let inv = cells::find("inv_4").unwrap();
+        assert!(set_constraints(&paths, &[inv], "holdout").unwrap().is_empty());
+        let e = set_constraints(&paths, &[inv, latch], "holdout").unwrap_err();
+        assert!(e.contains("constraints_holdout.json") && e.contains("irsmith characterise --set holdout --cells dlxtp_1"), "{e}");
+        let at = |p: &Coded| {
+            let mut c = crate::predict::liberty_out::tests::synthetic_constraints(latch);
+            c.point = *p;
+            c
+        };
+        let pts = point_set("holdout").unwrap();
+        let good: Vec<crate::sim::constraint::CellConstraints> = pts.iter().map(|p| at(&p.point)).collect();
+        let write = |v: &[crate::sim::constraint::CellConstraints]| write_atomic(&constraints_path(&paths, "holdout"), &serde_json::to_string(v).unwrap()).unwrap();
+        write(&good);
+        assert_eq!(set_constraints(&paths, &[latch], "holdout").unwrap(), good);
+        write(&good[1..]);
+        assert!(set_constraints(&paths, &[latch], "holdout").unwrap_err().contains("0 constraint runs of dlxtp_1 at point hold-00"));
+        let mut twice = good.clone();
+        twice.push(good[5].clone());
+        write(&twice);
+        assert!(set_constraints(&paths, &[latch], "holdout").unwrap_err().contains("2 constraint runs of dlxtp_1 at point hold-05"));
+        let mut other = good.clone();
+        other.push(at(&Coded::NOMINAL));
+        write(&other);
+        assert!(set_constraints(&paths, &[latch], "holdout").unwrap_err().contains("21 constraint runs of dlxtp_1, the set declares 20 points"));
+        write_atomic(&constraints_path(&paths, "holdout"), "[{\"cell\": ").unwrap();
+        assert!(set_constraints(&paths, &[latch], "holdout").unwrap_err().contains("not a constraints file"));
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
     /// A latch's nominal library needs its constraints: a missing file, a
     /// garbled one, one without the cell or with it at another point is an
     /// error naming the command that writes it; a cell that is not a latch

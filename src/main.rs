@@ -124,8 +124,7 @@ fn run(cli: Cli) -> Result<(), String> {
             let cells = flow::select_cells(&cells)?;
             let sets: Vec<String> = if set == "all" { flow::SETS.iter().map(|s| s.to_string()).collect() } else { vec![set] };
             for s in sets {
-                // train-study is a set of latch constraints alone.
-                if s != "train-study" {
+                if !flow::CONSTRAINT_ONLY_SETS.contains(&s.as_str()) {
                     let st = flow::characterise(&paths, &cli.kit, cells.clone(), &s, jobs, true)?;
                     let line = format!("set {s}: {} ngspice jobs, {} run, {} from cache, wall {:.1} s, {} workers", st.jobs, st.ran, st.cached, st.wall_s, jobs);
                     println!("{line}");

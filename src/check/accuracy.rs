@@ -902,6 +902,30 @@ mod tests {
         }
     }
 
+    /// The latches' direct constraint runs are an input of the held-out and
+    /// corner gates: a removed or garbled file, or one that lacks a point,
+    /// fails the gate as not run, never a pass.
+    #[test]
+    fn a_missing_or_garbled_constraints_file_fails_the_gate() {
+        for set in ["holdout", "corners"] {
+            let c = gate_case(&format!("cons-file-{set}"), &[], &models(), &|_, _| {}, false);
+            let f = flow::constraints_path(&c.paths, set);
+            let text = std::fs::read_to_string(&f).unwrap();
+            assert!(gate(&c, set).pass);
+            std::fs::remove_file(&f).unwrap();
+            let o = gate(&c, set);
+            assert!(!o.pass && o.report.contains("could not run") && o.report.contains(&format!("constraints_{set}.json")), "{}", o.report);
+            std::fs::write(&f, &text[..text.len() / 2]).unwrap();
+            let o = gate(&c, set);
+            assert!(!o.pass && o.report.contains("not a constraints file"), "{}", o.report);
+            let mut v: Vec<crate::sim::constraint::CellConstraints> = serde_json::from_str(&text).unwrap();
+            v.pop();
+            std::fs::write(&f, serde_json::to_string(&v).unwrap()).unwrap();
+            let o = gate(&c, set);
+            assert!(!o.pass && o.report.contains("0 constraint runs of dlxtp_1"), "{}", o.report);
+        }
+    }
+
     /// An entry whose verdict misses is left out, measured and reported; it
     /// fails the gate unless UNMET.md lists it.
     #[test]

@@ -77,7 +77,8 @@ pub struct CellConstraints {
     pub violation_delay_degrade_pct: f64,
     pub constraints: Vec<ConstraintResult>,
     pub min_pulse_width: MinPulseWidth,
-    /// Rounds run (round 0 included) and the probes simulated.
+    /// Rounds of the run that made it (round 0 included; every point of a
+    /// set runs in the same rounds) and the probes simulated for this point.
     pub rounds: usize,
     pub probes: usize,
     /// Searches seeded from the nominal value whose bracket did not hold
@@ -130,6 +131,8 @@ pub struct Search {
     pub checked: bool,
     /// Seeded, and widened to the full bracket when the seed did not hold.
     pub widened: bool,
+    /// Probes simulated for this search.
+    pub probes: usize,
 }
 
 /// A seeded bracket: the nominal value v0 +- (SEED_REL |v0| + SEED_ABS +
@@ -148,7 +151,7 @@ pub const SEED_RAMP: f64 = 0.2;
 impl Search {
     pub fn new(entry: Entry, slew_en: f64, slew_data: Option<f64>, c: &Conditions) -> Search {
         let full = bracket(entry.kind, slew_en, slew_data, c);
-        Search { entry, slew_en, slew_data, lo: full.0, hi: full.1, reference_dq: None, full, window: full, checked: false, widened: false }
+        Search { entry, slew_en, slew_data, lo: full.0, hi: full.1, reference_dq: None, full, window: full, checked: false, widened: false, probes: 0 }
     }
     /// A search whose bracket is seeded from the nominal value `v0`.
     pub fn seeded(entry: Entry, slew_en: f64, slew_data: Option<f64>, c: &Conditions, v0: f64) -> Search {
@@ -249,9 +252,11 @@ pub fn bisect(mut units: Vec<(String, Vec<Search>)>, vdd: f64, degrade_pct: f64,
             let ui = units.iter().position(|(v, _)| v == u).expect("asked unit");
             let ss = &mut units[ui].1;
             for (si, s) in ss.iter_mut().enumerate() {
-                if !probes.iter().any(|p| p.entry == s.entry) {
+                let asked = probes.iter().filter(|p| p.entry == s.entry).count();
+                if asked == 0 {
                     continue;
                 }
+                s.probes += asked;
                 if s.checked {
                     let p = probes.iter().find(|p| p.entry == s.entry && p.tag == Tag::Mid).expect("asked midpoint");
                     match judge(p, &recs, s.reference_dq, vdd, degrade_pct) {
@@ -536,13 +541,14 @@ pub fn run(setup: &Setup, pool: &Pool, lib: &crate::liberty::Group, header: &cra
             }
         }
     };
-    let (done, rounds, probes, widened) = bisect(units, setup.cond.vdd, pcts[0], &mut runner).map_err(|e| e.join("\n"))?;
+    let (done, rounds, _, widened) = bisect(units, setup.cond.vdd, pcts[0], &mut runner).map_err(|e| e.join("\n"))?;
     stats.widened = widened;
     let mut out = Vec::new();
     for (u, ss) in done {
         let (cell, p) = where_[&u];
         let w = ss.iter().filter(|s| s.widened).count();
-        out.push(tables_of(cell, p.point, &grids[cell.name], &ss, rounds, probes, w)?);
+        let n: usize = ss.iter().map(|s| s.probes).sum();
+        out.push(tables_of(cell, p.point, &grids[cell.name], &ss, rounds, n, w)?);
     }
     Ok((out, stats))
 }
@@ -595,17 +601,22 @@ mod tests {
         vec![("cell x / point nominal".to_string(), vec![s(Kind::Setup, true, 0, 1e-11, Some(1e-11)), s(Kind::Hold, false, 1, 5e-10, Some(1e-11)), s(Kind::MinPulseWidth, true, 0, 1.5e-9, None)])]
     }
 
+    /// The pass/fail thresholds of the synthetic latch of these tests.
+    fn threshold(e: &Entry) -> f64 {
+        match e.kind {
+            Kind::Setup => 123.4e-12,
+            Kind::Hold => -87.65e-12,
+            Kind::MinPulseWidth => 0.3e-9,
+        }
+    }
+
     /// Monotone pass/fail: every search closes within the resolution just
     /// at or above its threshold, in the expected number of rounds, with
     /// one deck per unit and round.
     #[test]
     fn monotone_searches_close_at_their_threshold() {
         let c = cond();
-        let th = |e: &Entry| match e.kind {
-            Kind::Setup => 123.4e-12,
-            Kind::Hold => -87.65e-12,
-            Kind::MinPulseWidth => 0.3e-9,
-        };
+        let th = threshold;
         let mut calls = Vec::new();
         let mut run = |k: usize, asks: &[(String, Vec<Probe>)]| -> Vec<Result<Records, String>> {
             calls.push((k, asks.len(), asks.iter().map(|a| a.1.len()).sum::<usize>()));
@@ -629,6 +640,7 @@ mod tests {
         assert_eq!(rounds, calls.len());
         assert!(rounds <= MAX_ROUNDS + 1);
         assert_eq!(probes, calls.iter().map(|c| c.2).sum::<usize>());
+        assert_eq!(done[0].1.iter().map(|s| s.probes).sum::<usize>(), probes, "each probe counted on its search");
     }
 
     /// The setup judgement: the delay just past the limit of its
@@ -786,11 +798,7 @@ mod tests {
     #[test]
     fn seeded_brackets_close_or_widen_and_never_default() {
         let c = cond();
-        let th = |e: &Entry| match e.kind {
-            Kind::Setup => 123.4e-12,
-            Kind::Hold => -87.65e-12,
-            Kind::MinPulseWidth => 0.3e-9,
-        };
+        let th = threshold;
         let seeded = |v: &dyn Fn(&Entry) -> f64| -> Vec<(String, Vec<Search>)> {
             units(&c).into_iter().map(|(u, ss)| (u, ss.into_iter().map(|s| Search::seeded(s.entry, s.slew_en, s.slew_data, &c, v(&s.entry))).collect())).collect()
         };

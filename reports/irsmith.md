@@ -298,7 +298,7 @@ with its error.
 | o21ai_1 NMOS X2 (gate A1) length doubled (the specification's form) | netlists | X2 L = 0.30 um has no kit device of that size, nor of that connectivity |
 | the same, its nominal point re-characterised | entries | o21ai_1 A1 cell_fall, arc A1 when !A2&B1, (0,0): 35.79 ps written against 27.10 ps on the kit's netlist (tolerance 0.27 ps) |
 | timing_sense written the other way | holdout | inv_4 arc A timing: timing_sense +1 against the simulated -1 |
-| a latch's predicted constraint change negated (added with the constraint fits; run of 2026-12-18 on the seven-cell outputs, `JOBS=8 OUT=out CACHE=/tmp/st/cache bash tests/faults/run.sh` for the other eleven, this one by the same steps by hand, then in CI) | holdout | dlxtp_1 constraint GATE min_pulse_width: rise_constraint (2,0) at hold-14, 437.9 ps against 2 ps allowed (218.9 x; 50 of 60 items past it) |
+| a latch's predicted constraint change negated (added with the constraint fits; run of 2026-12-18 on the seven-cell outputs, `JOBS=8 OUT=out CACHE=/tmp/st/cache bash tests/faults/run.sh` for the other eleven, this one alone through the same steps (copy, patch, build, `validate`, `check holdout`), then with the other eleven in CI) | holdout | dlxtp_1 constraint GATE min_pulse_width: rise_constraint (2,0) at hold-14, 437.9 ps against 2 ps allowed (218.9 x; 50 of 60 items past it) |
 
 The two netlist faults re-characterise only the nominal point of the copy
 (the training results are the main job's): the Liberty of the nominal point
