@@ -1,12 +1,23 @@
 # irsmith: the main job and the tests.
-#   make        characterise the default cells (nominal and training
-#               points), fit, validate (held-out and dVth pair-corner runs:
-#               out/verdicts.json), write the predicted Liberty of the
-#               nominal point and merge it (out/lib/)
-#   make test   everything CI runs: unit and integration tests, the main job,
-#               every sign-off gate, the planted faults, then UNMET.md
+#   make        the main job: characterise every cell of cells/ (nominal and
+#               training points), fit, validate (held-out and dVth
+#               pair-corner runs: out/verdicts.json), write the predicted
+#               Liberty of the nominal point and the sample variant, merge
+#               them (out/lib/, out/lib-variants/) and write the compass
+#   make check  every sign-off gate and every planted fault on the main
+#               job's outputs (every cell)
+#   make test   what CI runs (.ci/run): unit and integration tests, then the
+#               main job, every gate and the planted faults on the CI sample
+#               (SAMPLE=ci, into $(CI_OUT)): the sample's cells through
+#               every set, the other cells at the nominal point only (README,
+#               "The CI sample"); then UNMET.md
+#   make bench  the surrogate's cost per cell (README, "Benchmark")
+SHELL   := /bin/bash
 JOBS    ?= $(shell nproc)
+# The cells modelled: all (every cell of cells/) or ci (the CI sample).
+SAMPLE  ?= all
 OUT     ?= out
+CI_OUT  ?= out-ci
 CACHE   ?= cache
 IRSMITH := target/release/irsmith
 RUN     := $(IRSMITH) --out $(OUT) --cache $(CACHE)
@@ -19,38 +30,46 @@ VARIANT_ARGS := --dvth-p 50mV --l-n 1.05
 VARIANT      := vtp50_vtn0_lp1_ln1p05_wp1_wn1
 VARIANT_DIR  := $(OUT)/lib-variants/$(VARIANT)
 VARIANT_LIB  := $(VARIANT_DIR)/irsmith_tt_025C_1v80_$(VARIANT).lib
+# A stage's wall and CPU time (bash's `time`: the command and its children,
+# the ngspice runs included), on a line the CI budget is read from.
+STAGE = TIMEFORMAT="==== stage $(1): %R s wall, %U s user + %S s system CPU"; time
 
-.PHONY: all build characterise fit validate lib test unit signoff faults unmet clean samples coverage
+.PHONY: all build characterise fit validate lib test unit signoff faults check unmet clean samples coverage
 
 all: lib
 
 build:
-	cargo build --release --locked
+	$(call STAGE,build) cargo build --release --locked
 
+# Every cell at the nominal point (the nominal library holds every cell);
+# the sample's cells at their training designs.
 characterise: build
-	$(RUN) characterise --set nominal -j $(JOBS)
-	$(RUN) characterise --set train -j $(JOBS)
+	$(call STAGE,nominal ($(SAMPLE))) $(RUN) characterise --set nominal -j $(JOBS)
+	$(call STAGE,train ($(SAMPLE))) $(RUN) characterise --set train --sample $(SAMPLE) -j $(JOBS)
 
 fit: characterise
-	$(RUN) fit
+	$(call STAGE,fit ($(SAMPLE))) $(RUN) fit --sample $(SAMPLE)
 
 # The held-out and pair-corner runs and the verdict of every entry; predict
 # leaves out the entries whose verdict misses.
 validate: fit
-	$(RUN) validate -j $(JOBS)
+	$(call STAGE,validate ($(SAMPLE))) $(RUN) validate -j $(JOBS)
 
+# The nominal library holds every cell; the variant library the modelled
+# cells (every file predict wrote there).
 lib: validate
 	rm -rf $(OUT)/lib $(VARIANT_DIR)
 	$(RUN) predict
 	$(RUN) merge -o $(MERGED) $(addprefix $(OUT)/lib/,$(addsuffix .lib,$(CELLS)))
 	$(RUN) predict $(VARIANT_ARGS)
-	$(RUN) merge -o $(VARIANT_LIB) --name irsmith_tt_025C_1v80_$(VARIANT) $(addprefix $(VARIANT_DIR)/,$(addsuffix .lib,$(CELLS)))
-	$(RUN) coverage -j $(JOBS)
+	$(RUN) merge -o $(VARIANT_LIB) --name irsmith_tt_025C_1v80_$(VARIANT) $$(find $(VARIANT_DIR) -maxdepth 1 -name '*.lib' | sort)
+	$(call STAGE,coverage ($(SAMPLE))) $(RUN) coverage -j $(JOBS)
 
 # Copy this run's merged libraries and compass into the committed samples/
 # and reports/coverage.md (the `samples` and `coverage` gates compare them
-# with every later run).
+# with every later run). Only from a run of every cell.
 samples: lib
+	@[ "$(SAMPLE)" = all ] || { echo "make samples: the samples are written by a run of every cell (SAMPLE=all)"; exit 1; }
 	mkdir -p samples
 	for f in $(MERGED) $(VARIANT_LIB); do \
 	  { echo "/* samples/: $$(basename $$f) as \`make\` wrote it on $$(date -u +%F) with $$(ngspice -v 2>/dev/null | grep -m1 -o 'ngspice-[0-9]*') (irsmith predict, merge; \`make samples\` copied it here). */"; cat $$f; } > samples/$$(basename $$f); \
@@ -58,16 +77,17 @@ samples: lib
 	cp $(OUT)/reports/coverage.md reports/coverage.md
 
 coverage: lib
+	@[ "$(SAMPLE)" = all ] || { echo "make coverage: the committed compass is written by a run of every cell (SAMPLE=all)"; exit 1; }
 	cp $(OUT)/reports/coverage.md reports/coverage.md
 
 unit: build
-	cargo test --release --locked -- --test-threads=$(JOBS)
+	$(call STAGE,unit tests) cargo test --release --locked -- --test-threads=$(JOBS)
 
 signoff: lib
-	$(RUN) check all -j $(JOBS)
+	$(call STAGE,gates ($(SAMPLE))) $(RUN) check all -j $(JOBS)
 
 faults: lib
-	JOBS=$(JOBS) OUT=$(abspath $(OUT)) CACHE=$(abspath $(CACHE)) bash tests/faults/run.sh
+	$(call STAGE,faults ($(SAMPLE))) env JOBS=$(JOBS) SAMPLE=$(SAMPLE) OUT=$(abspath $(OUT)) CACHE=$(abspath $(CACHE)) bash tests/faults/run.sh
 
 unmet:
 	@echo "==== UNMET.md (unmet figures and what is not built yet)"
@@ -75,13 +95,19 @@ unmet:
 
 # Every step runs even when an earlier one fails, so the log shows them
 # all; the target fails if any did.
+check: build
+	@st=0; \
+	$(MAKE) --no-print-directory signoff || st=1; \
+	$(MAKE) --no-print-directory faults || st=1; \
+	exit $$st
+
 test: build
 	@st=0; \
 	$(MAKE) --no-print-directory unit || st=1; \
-	$(MAKE) --no-print-directory signoff || st=1; \
-	$(MAKE) --no-print-directory faults || st=1; \
+	$(MAKE) --no-print-directory signoff SAMPLE=ci OUT=$(CI_OUT) || st=1; \
+	$(MAKE) --no-print-directory faults SAMPLE=ci OUT=$(CI_OUT) || st=1; \
 	$(MAKE) --no-print-directory unmet; \
 	exit $$st
 
 clean:
-	rm -rf $(OUT)
+	rm -rf $(OUT) $(CI_OUT)

@@ -63,12 +63,13 @@ impl Paths {
     }
 }
 
-/// The named design points of a set.
+/// The named design points of a set that is the same for every cell. The
+/// training set is a cell's own (cell_point_set).
 pub fn point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
     let named = |prefix: &str, pts: Vec<Coded>| pts.into_iter().enumerate().map(|(k, p)| NamedPoint { name: format!("{prefix}-{k:02}"), point: p }).collect::<Vec<_>>();
     Ok(match set {
         "nominal" => vec![NamedPoint { name: "nominal".into(), point: Coded::NOMINAL }],
-        "train" => named("train", doe::training_design()),
+        "train" => return Err("the training set is each cell's own design (flow::cell_point_set)".into()),
         "select" => named("sel", doe::selection_points()),
         "pool" => named("pool", doe::candidate_pool()),
         "edges" => named("edge", doe::edge_points(CORNER_PAIR)),
@@ -78,6 +79,22 @@ pub fn point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
         "corners" => named("corner", doe::pair_corners(CORNER_PAIR.0, CORNER_PAIR.1)),
         other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, pool, edges, dvends, score)")),
     })
+}
+
+/// The points of a named training design, each named by its group and
+/// index ("L96-07").
+pub fn design_point_set(design: &str) -> Result<Vec<NamedPoint>, String> {
+    Ok(doe::design_points(design)?.into_iter().map(|(name, point)| NamedPoint { name, point }).collect())
+}
+
+/// The named points of a set for one cell: its own training design
+/// (`training_design` of its description) for `train`, the set's points
+/// otherwise.
+pub fn cell_point_set(set: &str, def: &CellDef) -> Result<Vec<NamedPoint>, String> {
+    match set {
+        "train" => design_point_set(def.design),
+        s => point_set(s),
+    }
 }
 
 pub const SETS: [&str; 4] = ["nominal", "train", "holdout", "corners"];
@@ -122,12 +139,14 @@ pub fn merge_results(old: Vec<CellResult>, new: Vec<CellResult>, run: &[&str]) -
 }
 
 /// The results kept from an earlier run of other cells must sit at the
-/// set's points of today: results at other points (a design that changed
-/// since) would be fitted or judged beside the new ones.
-fn check_kept_points(kept: &[CellResult], points: &[NamedPoint], file: &Path) -> Result<(), String> {
+/// set's points of today for their cell: results at other points (a design
+/// that changed since) would be fitted or judged beside the new ones. A
+/// kept result of a cell the set does not know is refused too.
+fn check_kept_points<'a>(kept: &[CellResult], points: &dyn Fn(&str) -> Option<&'a [NamedPoint]>, file: &Path) -> Result<(), String> {
     for r in kept {
-        if !points.iter().any(|p| doe::same_point(&p.point, &r.point)) {
-            return Err(format!("{}: cell {} has a result at {:?}, not a point of this set; run that cell again (--cells {}) or every cell", file.display(), r.cell, r.point.0, r.cell));
+        let ok = points(&r.cell).is_some_and(|pts| pts.iter().any(|p| doe::same_point(&p.point, &r.point)));
+        if !ok {
+            return Err(format!("{}: cell {} has a result at {:?}, not a point of this set for it; run that cell again (--cells {}) or every cell", file.display(), r.cell, r.point.0, r.cell));
         }
     }
     Ok(())
@@ -173,7 +192,11 @@ pub fn characterise(paths: &Paths, kit: &str, cells: Vec<&'static CellDef>, set:
     let cache = Cache::new(&paths.cache);
     cache.probe()?;
     let kit = Kit::locate(kit)?;
-    let points = point_set(set)?;
+    // Each cell's points: the training set is each cell's own design.
+    let mut points: std::collections::BTreeMap<&'static str, Vec<NamedPoint>> = std::collections::BTreeMap::new();
+    for c in cells::all() {
+        points.insert(c.name, cell_point_set(set, c)?);
+    }
     let run: Vec<&str> = cells.iter().map(|c| c.name).collect();
     let file = paths.results(set);
     let every_cell = cells::all().iter().all(|c| run.contains(&c.name));
@@ -183,12 +206,13 @@ pub fn characterise(paths: &Paths, kit: &str, cells: Vec<&'static CellDef>, set:
     } else {
         let old = read_results(&file).map_err(|e| format!("{e}; cannot keep the other cells' results (remove it, or run every cell)"))?;
         let kept: Vec<CellResult> = old.iter().filter(|r| !run.contains(&r.cell.as_str())).cloned().collect();
-        check_kept_points(&kept, &points, &file)?;
+        let of = |cell: &str| points.get(cell).map(|v| v.as_slice());
+        check_kept_points(&kept, &of, &file)?;
         old
     };
     let (setup, _, _) = Setup::from_kit(kit, &paths.root, cells)?;
     let pool = Pool { workers: jobs, run_root: paths.runs.clone(), cache, progress };
-    let (results, stats) = setup.run(&pool, &points).map_err(|e| e.join("\n"))?;
+    let (results, stats) = setup.run_cells(&pool, &|c: &CellDef| points[c.name].clone()).map_err(|e| e.join("\n"))?;
     let results = merge_results(old, results, &run).map_err(|e| format!("{}: {e}; nothing written", file.display()))?;
     write_atomic(&file, &serde_json::to_string(&results).map_err(|e| e.to_string())?)?;
     Ok(stats)
@@ -212,18 +236,21 @@ pub const CONSTRAINT_SETS: [&str; 6] = ["nominal", "train", "holdout", "corners"
 pub const CONSTRAINT_ONLY_SETS: [&str; 1] = ["train-study"];
 
 /// The named points of a constraint set: those of point_set, except that
-/// `train` holds the constraints' training design only, each point under
-/// its name in the training set, and `train-study` those of the largest
-/// design `irsmith study --constraints` compares (ConstraintDesign::
-/// CornersFacesEnds).
+/// `train` holds the constraints' training design (doe::CONSTRAINT_DESIGN)
+/// and `train-study` every point of the designs `irsmith study
+/// --constraints` compares (doe::CONSTRAINT_CANDIDATES), each named by its
+/// group and index.
 pub fn constraint_point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
     match set {
-        "train" | "train-study" => {
-            let all = point_set("train")?;
-            let want = if set == "train" { doe::constraint_training_design() } else { doe::ConstraintDesign::CornersFacesEnds.points() };
-            let v: Vec<NamedPoint> = all.into_iter().filter(|p| want.iter().any(|q| doe::same_point(q, &p.point))).collect();
-            if v.len() != want.len() {
-                return Err(format!("the constraints' training design holds {} points, {} of them in the training design", want.len(), v.len()));
+        "train" => design_point_set(doe::CONSTRAINT_DESIGN),
+        "train-study" => {
+            let mut v: Vec<NamedPoint> = Vec::new();
+            for d in doe::CONSTRAINT_CANDIDATES {
+                for p in design_point_set(d)? {
+                    if !v.iter().any(|q| q.name == p.name) {
+                        v.push(p);
+                    }
+                }
             }
             Ok(v)
         }
@@ -319,18 +346,22 @@ pub fn nominal_constraints(paths: &Paths, def: &CellDef) -> Result<Option<crate:
     Ok(Some(c))
 }
 
-/// Fit every cell from the nominal and training results and write
-/// model.json with its header (the checks `predict` makes pass first).
-pub fn fit(paths: &Paths) -> Result<Vec<CellModel>, String> {
+/// Fit every cell of the scope (every cell of cells/, or the CI sample)
+/// from the nominal and training results and write model.json with its
+/// header (the checks `predict` makes pass first). Each cell's training
+/// results must be exactly its own design's points (cell_point_set).
+pub fn fit(paths: &Paths, scope: crate::scope::Scope) -> Result<Vec<CellModel>, String> {
     let (nominal, nominal_sha) = read_results_hashed(&paths.results("nominal"))?;
     let (train, train_sha) = read_results_hashed(&paths.results("train"))?;
     let mut models = Vec::new();
     let mut digests = vec![ResultsDigest { file: "results/nominal.json".into(), sha256: nominal_sha }, ResultsDigest { file: "results/train.json".into(), sha256: train_sha }];
     let mut latch_files = false;
-    for n in &nominal {
-        let t: Vec<CellResult> = train.iter().filter(|r| r.cell == n.cell).cloned().collect();
+    for def in scope.cells()? {
+        let n = nominal.iter().find(|r| r.cell == def.name).ok_or_else(|| format!("results/nominal.json has no run of cell {} (run `irsmith characterise --set nominal`)", def.name))?;
+        let t: Vec<CellResult> = train.iter().filter(|r| r.cell == def.name).cloned().collect();
+        check_design_runs(def, &t)?;
         let mut m = fit_cell(n, &t)?;
-        let def = cells::find(&n.cell).ok_or_else(|| format!("results of unknown cell {}", n.cell))?;
+        m.design = def.design.to_string();
         if def.latch.is_some() {
             // A latch's constraints: the nominal run and the constraints'
             // training design (flow::constraint_point_set("train")).
@@ -348,16 +379,35 @@ pub fn fit(paths: &Paths) -> Result<Vec<CellModel>, String> {
             digests.push(ResultsDigest { file: format!("results/constraints_{set}.json"), sha256: crate::predict::model_file::sha256_hex(&t) });
         }
     }
-    let header = model_header(&models, &train, digests)?;
+    let train_fitted: Vec<CellResult> = train.into_iter().filter(|r| models.iter().any(|m| m.cell == r.cell)).collect();
+    let header = model_header(&models, &train_fitted, digests, scope)?;
     let file = ModelFile { header, cells: models };
     crate::predict::sanity::check_model_file(&file).map_err(|e| format!("the fitted model fails its own checks: {e}"))?;
     write_atomic(&paths.model(), &serde_json::to_string(&file).map_err(|e| e.to_string())?)?;
     Ok(file.cells)
 }
 
+/// A cell's training runs must be its design's points, each once: a run
+/// missing (a set run before the design changed), one twice, or one at a
+/// point of another design is an error naming the cell and the command.
+pub fn check_design_runs(def: &CellDef, runs: &[CellResult]) -> Result<(), String> {
+    let pts = cell_point_set("train", def)?;
+    let again = format!("run `irsmith characterise --set train --cells {}`", def.name);
+    for p in &pts {
+        let n = runs.iter().filter(|r| doe::same_point(&r.point, &p.point)).count();
+        if n != 1 {
+            return Err(format!("cell {}: {n} training runs at {} {:?} of its design {}, one expected ({again})", def.name, p.name, p.point.0, def.design));
+        }
+    }
+    if runs.len() != pts.len() {
+        return Err(format!("cell {}: {} training runs, its design {} has {} points ({again})", def.name, runs.len(), def.design, pts.len()));
+    }
+    Ok(())
+}
+
 /// The provenance of a fit. Nothing in it depends on the time or the
 /// folder, so model.json is byte-identical for the same inputs.
-pub fn model_header(models: &[CellModel], train: &[CellResult], results: Vec<ResultsDigest>) -> Result<ModelHeader, String> {
+pub fn model_header(models: &[CellModel], train: &[CellResult], results: Vec<ResultsDigest>, scope: crate::scope::Scope) -> Result<ModelHeader, String> {
     let ngspice = crate::predict::model_file::ngspice_id_line(&crate::sim::ngspice::ngspice_version()?)?;
     let mut points: Vec<[u64; crate::point::NVAR]> = train.iter().map(|r| r.point.0.map(f64::to_bits)).collect();
     points.sort_unstable();
@@ -371,6 +421,7 @@ pub fn model_header(models: &[CellModel], train: &[CellResult], results: Vec<Res
         lhs_seed: format!("{:#018x}", doe::LHS_SEED),
         dvth_ends_seed: format!("{:#018x}", doe::DVTH_ENDS_SEED),
         cells: models.iter().map(|m| m.cell.clone()).collect(),
+        sample: scope,
         results,
     })
 }
@@ -485,6 +536,14 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
         eprintln!("irsmith: left out of {}.lib (its verdict misses): {}", v.cell, v.describe());
     }
     let mut written = Vec::new();
+    file.header.sample.check_model_cells(&file.header.cells)?;
+    if *x == Coded::NOMINAL {
+        // The nominal library holds every cell of cells/: a cell the model
+        // does not hold (a CI run models its sample) is written from its
+        // characterised nominal run, which is what the model gives there
+        // for a modelled cell.
+        written.extend(write_nominal_only(paths, &kit, &header, &models, &model_sha, &file.header, dir)?);
+    }
     for m in &models {
         let def = cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?;
         // A missed pin capacitance leaves the whole cell out: a cell without
@@ -513,11 +572,45 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
         for v in left_out.iter().filter(|v| v.cell == def.name) {
             notes.push(format!("left out (its verdict misses the specification's limit): {}", v.describe()));
         }
+        notes.push(format!("training design of this cell: {} ({} runs with the nominal run)", m.design, m.n_points));
         let p = dir.join(format!("{}.lib", def.name));
         write_atomic(&p, &format!("{}{lib}", crate::liberty::comment_block(&notes)))?;
         written.push(p);
     }
+    written.sort();
     Ok(written)
+}
+
+/// The nominal Liberty of every cell of cells/ that the model does not
+/// hold, each from its characterised nominal run (results/nominal.json;
+/// a latch's constraints from results/constraints_nominal.json), each
+/// file's notes saying so. A cell without a nominal run is an error naming
+/// the command.
+fn write_nominal_only(paths: &Paths, kit: &Kit, header: &crate::liberty::Header, models: &[CellModel], model_sha: &str, h: &ModelHeader, dir: &Path) -> Result<Vec<PathBuf>, String> {
+    let others: Vec<&'static CellDef> = cells::all().iter().filter(|d| !models.iter().any(|m| m.cell == d.name)).collect();
+    if others.is_empty() {
+        return Ok(Vec::new());
+    }
+    let (nominal, nominal_sha) = read_results_hashed(&paths.results("nominal"))?;
+    let mut out = Vec::new();
+    for def in others {
+        let r = nominal.iter().find(|r| r.cell == def.name).ok_or_else(|| format!("results/nominal.json has no run of cell {} (run `irsmith characterise --set nominal`)", def.name))?;
+        let name = crate::predict::liberty_out::library_name(def.name, header, None)?;
+        let cons = nominal_constraints(paths, def)?;
+        let lib = crate::predict::liberty_out::cell_library_with_constraints(&name, def, r, header, Some(def.area_um2(kit)?), &[], cons.as_ref());
+        let problems = crate::liberty::check_power_pins(&lib);
+        if !problems.is_empty() {
+            return Err(format!("cell {}: written Liberty fails the power-pin checks: {}", def.name, problems.join("; ")));
+        }
+        let notes = vec![
+            format!("irsmith {}: Liberty of cell {} at the nominal point, its characterised run (results/nominal.json sha256 {nominal_sha})", env!("CARGO_PKG_VERSION"), def.name),
+            format!("not modelled on this run: the model (model.json sha256 {model_sha}) holds the cells of sample '{}' ({}), so no variant of this cell is written", h.sample.name(), h.cells.join(" ")),
+        ];
+        let p = dir.join(format!("{}.lib", def.name));
+        write_atomic(&p, &format!("{}{lib}", crate::liberty::comment_block(&notes)))?;
+        out.push(p);
+    }
+    Ok(out)
 }
 
 /// The entries left out of the library written at `x`, with their
@@ -625,10 +718,22 @@ mod tests {
     #[test]
     fn kept_results_must_sit_at_the_sets_points() {
         let points = vec![NamedPoint { name: "a".into(), point: result("x", 0.0, 1.0).point }, NamedPoint { name: "b".into(), point: result("x", 0.5, 1.0).point }];
+        let only_a = vec![points[0].clone()];
+        // nand3_1's design holds both points, nand2_1's only the first.
+        let of = |cell: &str| match cell {
+            "nand3_1" => Some(points.as_slice()),
+            "nand2_1" => Some(only_a.as_slice()),
+            _ => None,
+        };
         let f = Path::new("out/results/train.json");
-        assert!(check_kept_points(&[result("nand2_1", 0.5, 1.0), result("nand3_1", 0.0, 1.0)], &points, f).is_ok());
-        let e = check_kept_points(&[result("nand2_1", 0.5, 1.0), result("nand3_1", 0.25, 1.0)], &points, f).unwrap_err();
+        assert!(check_kept_points(&[result("nand2_1", 0.0, 1.0), result("nand3_1", 0.5, 1.0)], &of, f).is_ok());
+        let e = check_kept_points(&[result("nand2_1", 0.0, 1.0), result("nand3_1", 0.25, 1.0)], &of, f).unwrap_err();
         assert!(e.contains("train.json") && e.contains("cell nand3_1") && e.contains("--cells nand3_1"), "{e}");
+        // A point of another cell's design is not this cell's.
+        let e = check_kept_points(&[result("nand2_1", 0.5, 1.0), result("nand3_1", 0.5, 1.0)], &of, f).unwrap_err();
+        assert!(e.contains("cell nand2_1"), "{e}");
+        let e = check_kept_points(&[result("nokit_cell", 0.0, 1.0)], &of, f).unwrap_err();
+        assert!(e.contains("cell nokit_cell"), "{e}");
     }
 
     /// The greatest |E_VPB| of a cell, with VPB tables whose values are

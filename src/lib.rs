@@ -14,6 +14,7 @@ pub mod flow;
 pub mod liberty;
 pub mod point;
 pub mod predict;
+pub mod scope;
 pub mod sim;
 pub mod study;
 pub mod table;

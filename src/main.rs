@@ -35,12 +35,21 @@ enum Cmd {
         /// the other cells' results there stay.
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
+        /// Instead of --cells: the cells of a sample, `all` or `ci` (the CI
+        /// sample, SPEC.md "The CI sample").
+        #[arg(long, conflicts_with = "cells")]
+        sample: Option<String>,
         /// Parallel ngspice workers (one thread each).
         #[arg(long, short = 'j', default_value_t = 2)]
         jobs: usize,
     },
     /// Fit the quadratic surrogate of every response from nominal + training runs.
-    Fit,
+    Fit {
+        /// The cells to model: `all` (every cell of cells/) or `ci` (the CI
+        /// sample, SPEC.md "The CI sample"); recorded in model.json.
+        #[arg(long, default_value = "all")]
+        sample: String,
+    },
     /// Judge every Liberty entry of every modelled cell at the held-out and
     /// dVth pair-corner points against direct runs; write out/verdicts.json.
     Validate {
@@ -98,6 +107,12 @@ enum Cmd {
         /// train-study and select).
         #[arg(long, conflicts_with = "leakage")]
         constraints: bool,
+        /// Compare the per-cell training designs (doe::DESIGN_CANDIDATES) on
+        /// the selection set, the edge points and the dVth-pair end points
+        /// (needs results of the sets pool, select, edges, dvends and
+        /// nominal).
+        #[arg(long, conflicts_with_all = ["leakage", "constraints"])]
+        designs: bool,
     },
     /// Write the compass (out/reports/coverage.md): one row per cell x arc
     /// type x corner x format written, with its held-out and kit error.
@@ -120,8 +135,11 @@ fn run(cli: Cli) -> Result<(), String> {
     // The cell set of this root (cells/*.toml beside their netlists).
     irsmith::cells::init(&paths.root)?;
     match cli.cmd {
-        Cmd::Characterise { set, cells, jobs } => {
-            let cells = flow::select_cells(&cells)?;
+        Cmd::Characterise { set, cells, sample, jobs } => {
+            let cells = match sample {
+                Some(s) => irsmith::scope::Scope::parse(&s)?.cells()?,
+                None => flow::select_cells(&cells)?,
+            };
             let sets: Vec<String> = if set == "all" { flow::SETS.iter().map(|s| s.to_string()).collect() } else { vec![set] };
             for s in sets {
                 if !flow::CONSTRAINT_ONLY_SETS.contains(&s.as_str()) {
@@ -138,8 +156,8 @@ fn run(cli: Cli) -> Result<(), String> {
             }
             Ok(())
         }
-        Cmd::Fit => {
-            let models = flow::fit(&paths)?;
+        Cmd::Fit { sample } => {
+            let models = flow::fit(&paths, irsmith::scope::Scope::parse(&sample)?)?;
             let text = flow::fit_report(&models)?;
             print!("{text}");
             flow::write_atomic(&paths.reports().join("fit.txt"), &text)
@@ -171,8 +189,10 @@ fn run(cli: Cli) -> Result<(), String> {
             println!("wrote {}", output.display());
             Ok(())
         }
-        Cmd::Study { leakage, constraints } => {
-            let (text, file) = if constraints {
+        Cmd::Study { leakage, constraints, designs } => {
+            let (text, file) = if designs {
+                (irsmith::study::run_design_study(&paths)?, "study-designs.txt")
+            } else if constraints {
                 (irsmith::study::run_constraint_study(&paths)?, "study-constraints.txt")
             } else if leakage {
                 (irsmith::study::run_leakage_study(&paths)?, "study-leakage.txt")

@@ -248,22 +248,21 @@ pub fn run_leakage_study(paths: &Paths) -> Result<String, String> {
 /// the fewest points whose worst is within STUDY_MARGIN of the limit in
 /// every group.
 pub fn run_constraint_study(paths: &Paths) -> Result<String, String> {
-    use crate::doe::ConstraintDesign;
     use crate::predict::constraint_model::fit_constraints;
     let defs: Vec<&crate::cells::CellDef> = crate::cells::all().iter().filter(|c| c.latch.is_some()).collect();
     let train = crate::flow::set_constraints(paths, &defs, "train-study")?;
     let select = crate::flow::set_constraints(paths, &defs, "select")?;
     let mut s = String::new();
     let _ = writeln!(s, "Latch constraints' training design on the selection set: worst error / the delay limit (5 % or 2 ps) over every table entry and selection point, per latch and group; fitted on the nominal run and each design's points (results/constraints_train-study.json), limit-weighted; chosen: the design with the fewest points whose worst is at most {STUDY_MARGIN} in every group");
-    let mut chosen: Option<ConstraintDesign> = None;
-    for d in [ConstraintDesign::CornersFaces, ConstraintDesign::CornersFacesEnds] {
-        let pts = d.points();
+    let mut chosen: Option<&str> = None;
+    for d in crate::doe::CONSTRAINT_CANDIDATES {
+        let pts = crate::doe::design(d)?;
         let mut all_within = true;
         for def in &defs {
             let n = crate::flow::nominal_constraints(paths, def)?.expect("a latch");
             let tr: Vec<crate::sim::constraint::CellConstraints> = train.iter().filter(|c| c.cell == def.name && pts.iter().any(|p| crate::doe::same_point(p, &c.point))).cloned().collect();
             if tr.len() != pts.len() {
-                return Err(format!("cell {}: {} of the {} points of design {} in results/constraints_train-study.json", def.name, tr.len(), pts.len(), d.name()));
+                return Err(format!("cell {}: {} of the {} points of design {d} in results/constraints_train-study.json", def.name, tr.len(), pts.len()));
             }
             let m = fit_constraints(&n, &tr)?;
             let mut groups: Vec<(String, Vec<Item>)> = Vec::new();
@@ -286,7 +285,7 @@ pub fn run_constraint_study(paths: &Paths) -> Result<String, String> {
             for (g, items) in &groups {
                 let v = judge(items, crate::check::gates::DELAY_LIMIT).map_err(|e| format!("cell {} {g}: {e}", def.name))?;
                 all_within &= v.worst_ratio <= STUDY_MARGIN;
-                let _ = writeln!(s, "  {:<8} {:<12} ({:>2} points + nominal) {:<16} worst {:.2} at {}", def.name, d.name(), pts.len(), g, v.worst_ratio, v.worst_label);
+                let _ = writeln!(s, "  {:<8} {:<12} ({:>2} points + nominal) {:<16} worst {:.2} at {}", def.name, d, pts.len(), g, v.worst_ratio, v.worst_label);
             }
         }
         if all_within && chosen.is_none() {
@@ -295,12 +294,163 @@ pub fn run_constraint_study(paths: &Paths) -> Result<String, String> {
     }
     match chosen {
         Some(d) => {
-            let _ = writeln!(s, "chosen by the rule: {}{}", d.name(), if d == crate::doe::CONSTRAINT_DESIGN { " (the design in use)" } else { "; NOT the design in use: doe::CONSTRAINT_DESIGN must follow" });
+            let _ = writeln!(s, "chosen by the rule: {d}{}", if d == crate::doe::CONSTRAINT_DESIGN { " (the design in use)" } else { "; NOT the design in use: doe::CONSTRAINT_DESIGN must follow" });
         }
         None => {
-            let larger = ConstraintDesign::CornersFacesEnds;
-            let _ = writeln!(s, "no design meets the rule: the larger, {}, is taken{}, and the groups that miss their held-out verdict are left out of the written library", larger.name(), if larger == crate::doe::CONSTRAINT_DESIGN { " (the design in use)" } else { "; NOT the design in use: doe::CONSTRAINT_DESIGN must follow" });
+            let larger = crate::doe::CONSTRAINT_CANDIDATES[crate::doe::CONSTRAINT_CANDIDATES.len() - 1];
+            let _ = writeln!(s, "no design meets the rule: the largest, {larger}, is taken{}, and the groups that miss their held-out verdict are left out of the written library", if larger == crate::doe::CONSTRAINT_DESIGN { " (the design in use)" } else { "; NOT the design in use: doe::CONSTRAINT_DESIGN must follow" });
         }
+    }
+    Ok(s)
+}
+
+/// The input-pin power classes the per-cell design study judges beside
+/// CLASSES (only a cell with holding vectors has them).
+pub const INPUT_CLASSES: [&str; 2] = ["input_rise_power", "input_fall_power"];
+
+/// Items of one prediction against one direct run: result_items' classes
+/// and the input-pin power of every holding vector, each slew point.
+pub fn cell_items(pred: &CellResult, direct: &CellResult, tag: &str) -> Result<Vec<(&'static str, Vec<Item>)>, String> {
+    let mut out = result_items(pred, direct, tag)?;
+    let mut rise = Vec::new();
+    let mut fall = Vec::new();
+    for d in &direct.input_power {
+        let p = pred.input_power(&d.label()).ok_or_else(|| format!("{tag}: no predicted input-pin power {}", d.label()))?;
+        for (class, tp, td, v) in [("rise_power", &p.rise_power, &d.rise_power, &mut rise), ("fall_power", &p.fall_power, &d.fall_power, &mut fall)] {
+            if tp.index_1 != td.index_1 || tp.index_2 != td.index_2 {
+                return Err(format!("{tag} {} input {class}: grids differ", d.label()));
+            }
+            for (i, j, x) in td.iter_points() {
+                v.push(Item::new(format!("{tag} {} pin {} input {class} ({i},{j})", direct.cell, d.label()), tp.values[i][j], x));
+            }
+        }
+    }
+    if !rise.is_empty() {
+        out.push((INPUT_CLASSES[0], rise));
+        out.push((INPUT_CLASSES[1], fall));
+    }
+    Ok(out)
+}
+
+/// The worst error / limit per class over pairs of one cell, with where.
+pub fn cell_worst_by_class(pairs: &[(CellResult, &CellResult)]) -> Result<Vec<(&'static str, f64, String)>, String> {
+    let mut all: Vec<(&'static str, Vec<Item>)> = Vec::new();
+    for (pred, direct) in pairs {
+        let tag = format!("({})", direct.point.0.iter().map(|v| format!("{v:.3}")).collect::<Vec<_>>().join(", "));
+        for (class, items) in cell_items(pred, direct, &tag)? {
+            match all.iter_mut().find(|(c, _)| *c == class) {
+                Some(slot) => slot.1.extend(items),
+                None => all.push((class, items)),
+            }
+        }
+    }
+    all.into_iter()
+        .map(|(class, items)| {
+            let v = judge(&items, crate::check::validate::class_limit(class)).map_err(|e| format!("class {class}: {e}"))?;
+            Ok((class, v.worst_ratio, v.worst_label))
+        })
+        .collect()
+}
+
+/// One cell's figures for one design: its worst per class on each of the
+/// three study sets.
+#[derive(Clone, Debug)]
+pub struct DesignFigures {
+    pub design: &'static str,
+    pub runs: usize,
+    pub selection: Vec<(&'static str, f64, String)>,
+    pub edges: Vec<(&'static str, f64, String)>,
+    pub dvends: Vec<(&'static str, f64, String)>,
+}
+
+impl DesignFigures {
+    /// The worst over every class and the three sets.
+    pub fn worst(&self) -> f64 {
+        self.selection.iter().chain(&self.edges).chain(&self.dvends).map(|(_, r, _)| *r).fold(f64::NEG_INFINITY, f64::max)
+    }
+}
+
+/// The per-cell rule, stated before the run that applied it: of the
+/// designs in the order given (doe::DESIGN_CANDIDATES, fewest runs first),
+/// the first whose worst error per class is at most STUDY_MARGIN of the
+/// held-out limit on the selection set, the edge points and the dVth-pair
+/// end points alike; if none is, the one whose worst over those is least
+/// (the fewer runs on a tie). None only for an empty list.
+pub fn choose_design(figs: &[DesignFigures]) -> Option<&DesignFigures> {
+    if let Some(f) = figs.iter().find(|f| f.worst() <= STUDY_MARGIN) {
+        return Some(f);
+    }
+    figs.iter().fold(None, |best: Option<&DesignFigures>, f| match best {
+        Some(b) if b.worst() < f.worst() || (b.worst() == f.worst() && b.runs <= f.runs) => Some(b),
+        _ => Some(f),
+    })
+}
+
+/// The per-cell training design study (`irsmith study --designs`): every
+/// cell of the nominal results fitted (FitOptions::CHOSEN) on each of
+/// doe::DESIGN_CANDIDATES, from the pool's runs, and judged at the 20
+/// selection points, the 56 edge points and the 16 dVth-pair end test
+/// points; per cell and design the worst error / limit per class on each
+/// set, and the design the rule (choose_design) takes. The held-out set is
+/// not read.
+pub fn run_design_study(paths: &Paths) -> Result<String, String> {
+    let pool = read_results(&paths.results("pool"))?;
+    let select = read_results(&paths.results("select"))?;
+    let edges = read_results(&paths.results("edges"))?;
+    let dvends = read_results(&paths.results("dvends"))?;
+    let nominal = read_results(&paths.results("nominal"))?;
+    let mut s = String::new();
+    let _ = writeln!(s, "Per-cell training design: worst error / the specification's held-out limit per class, fitted on each design's points and the nominal run (limit-weighted, leakage parts by supply device), judged on the {} selection points (sel), the 56 edge points (edge) and the 16 dVth-pair end test points (ends); the held-out set is not read", crate::doe::N_SELECTION);
+    let _ = writeln!(s, "rule: per cell, the first design of the list (fewest runs first) whose worst per class is at most {STUDY_MARGIN} on all three sets; if none, the one with the least worst");
+    let _ = writeln!(s, "designs: {}", crate::doe::DESIGN_CANDIDATES.join(", "));
+    let mut summary = Vec::new();
+    for n in &nominal {
+        let def = crate::cells::find(&n.cell).ok_or_else(|| format!("results of unknown cell {}", n.cell))?;
+        let cell_pool = runs_of(&pool, &n.cell);
+        let sel = runs_of(&select, &n.cell);
+        let edg = runs_of(&edges, &n.cell);
+        let ends = runs_of(&dvends, &n.cell);
+        if sel.len() != crate::doe::N_SELECTION || edg.is_empty() || ends.is_empty() {
+            return Err(format!("cell {}: {} selection, {} edge and {} dVth-pair end runs (run `irsmith characterise` for the sets select, edges and dvends)", n.cell, sel.len(), edg.len(), ends.len()));
+        }
+        let mut figs = Vec::new();
+        for d in crate::doe::DESIGN_CANDIDATES {
+            let pts = crate::doe::design_points(d)?;
+            let mut train: Vec<CellResult> = Vec::new();
+            for (name, p) in &pts {
+                let r = cell_pool.iter().find(|r| same_point(&r.point, p)).ok_or_else(|| format!("cell {}: design {d} point {name} {:?} is not in results/pool.json (run `irsmith characterise --set pool`)", n.cell, p.0))?;
+                train.push((*r).clone());
+            }
+            let model = fit_cell_with(n, &train, FitOptions::CHOSEN)?;
+            let worst = |set: &[&CellResult]| -> Result<Vec<(&'static str, f64, String)>, String> {
+                let pairs: Vec<(CellResult, &CellResult)> = set.iter().map(|d| (model.predict(&d.point), *d)).collect();
+                cell_worst_by_class(&pairs)
+            };
+            figs.push(DesignFigures { design: d, runs: pts.len(), selection: worst(&sel)?, edges: worst(&edg)?, dvends: worst(&ends)? });
+        }
+        let chosen = choose_design(&figs).expect("a design list");
+        let _ = writeln!(s, "\n{} (its description names {})", n.cell, def.design);
+        let classes: Vec<&str> = figs[0].selection.iter().map(|(c, _, _)| *c).collect();
+        let _ = writeln!(s, "  {:<28} {:>4} {:>5}  {}", "design", "runs", "set", classes.iter().map(|c| format!("{:>9}", short(c))).collect::<Vec<_>>().join(" "));
+        for f in &figs {
+            let mark = if f.design == chosen.design { " *" } else { "" };
+            for (set, w) in [("sel", &f.selection), ("edge", &f.edges), ("ends", &f.dvends)] {
+                let name = if set == "sel" { format!("{}{mark}", f.design) } else { String::new() };
+                let _ = writeln!(s, "  {:<28} {:>4} {:>5}  {}", name, if set == "sel" { f.runs.to_string() } else { String::new() }, set, w.iter().map(|(_, r, _)| format!("{r:>9.2}")).collect::<Vec<_>>().join(" "));
+            }
+        }
+        let worst_at = chosen.selection.iter().chain(&chosen.edges).chain(&chosen.dvends).fold(None, |b: Option<&(&str, f64, String)>, x| match b {
+            Some(b) if b.1 >= x.1 => Some(b),
+            _ => Some(x),
+        });
+        if let Some((c, r, at)) = worst_at {
+            let _ = writeln!(s, "  chosen: {} ({} runs), worst {r:.2} ({c} at {at}){}", chosen.design, chosen.runs, if chosen.worst() <= STUDY_MARGIN { "" } else { "; no design meets the rule, the least worst is taken" });
+        }
+        summary.push(format!("{}: {} ({} runs){}", n.cell, chosen.design, chosen.runs, if chosen.design == def.design { "" } else { "; NOT the design its description names: cells/<cell>.toml's training_design must follow" }));
+    }
+    let _ = writeln!(s, "\nchosen per cell:");
+    for l in summary {
+        let _ = writeln!(s, "  {l}");
     }
     Ok(s)
 }
@@ -316,6 +466,8 @@ fn short(c: &str) -> &str {
         "rise_power" => "rise_pow",
         "fall_power" => "fall_pow",
         "pin_capacitance" => "pin_cap",
+        "input_rise_power" => "in_rise",
+        "input_fall_power" => "in_fall",
         other => other,
     }
 }

@@ -53,6 +53,10 @@ pub struct CellDef {
     /// specification names have no bin below W = 0.42 um at L = 0.15 um.
     /// None: every device as the kit's.
     pub min_width: Option<f64>,
+    /// The training design its Eq. (1) fits take (crate::doe::design_points;
+    /// `training_design` in the description, crate::doe::DEFAULT_DESIGN
+    /// where it names none).
+    pub design: &'static str,
 }
 
 /// A transparent latch as Liberty's `latch (state, state_n)` group has it:
@@ -260,6 +264,8 @@ struct CellFile {
     latch: Option<LatchFile>,
     #[serde(default)]
     min_width: Option<f64>,
+    #[serde(default)]
+    training_design: Option<String>,
 }
 
 #[derive(Deserialize)]
@@ -370,7 +376,9 @@ impl CellDef {
         if stem != f.name {
             return Err(format!("{at}: describes cell {} but is named {stem}.toml", f.name));
         }
-        let def = CellDef { name: leak(f.name), kit_name: leak(f.kit_cell), ports, inputs, output, function: leak(function), expr, area, source: source.to_path_buf(), latch, min_width: f.min_width };
+        let design = f.training_design.unwrap_or_else(|| crate::doe::DEFAULT_DESIGN.to_string());
+        crate::doe::design_points(&design).map_err(|e| format!("{at}: {e}"))?;
+        let def = CellDef { name: leak(f.name), kit_name: leak(f.kit_cell), ports, inputs, output, function: leak(function), expr, area, source: source.to_path_buf(), latch, min_width: f.min_width, design: leak(design) };
         if def.arcs().is_empty() {
             return Err(format!("{at}: the function has no sensitising arc"));
         }

@@ -200,18 +200,26 @@ fn not_written(def: &CellDef, written: &Cell, e: &Entry, at: &str) -> Result<(),
 /// must be modelled and every class must have a written item judged.
 pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result<Outcome, String> {
     let (models, verdicts) = read_model_and_verdicts(paths)?;
+    // The cells judged: the model's sample (every cell of cells/, or the
+    // CI sample), which the model must hold exactly.
+    let (mf, _) = flow::read_model_file(&paths.model())?;
+    let scope = mf.header.sample;
+    let scope_defs = scope.cells()?;
+    let not_modelled = scope.nominal_only()?;
     let missed = verdicts.exclusions()?;
     let listed = read_exclusions(&paths.root)?;
     let direct = read_results(&paths.results(set))?;
     let declared = flow::point_set(set)?;
-    let all_defs: Vec<&CellDef> = cells::all().iter().collect();
-    let direct_cons = flow::set_constraints(paths, &all_defs, set)?;
+    let direct_cons = flow::set_constraints(paths, &scope_defs, set)?;
     let (_, header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let mut report = String::new();
     let _ = writeln!(report, "{title}: predicted Liberty (written, read back) against direct ngspice runs at {} results", direct.len());
     let _ = writeln!(report, "limits: the specification's delay 5 % or 2 ps (also applied here to transitions), internal energy 5 % or 1 fJ, leakage 5 % or 1 pA; its 5 % applied to pin capacitance; timing_sense exact");
     let _ = writeln!(report, "left out: the {} entries whose verdict misses (out/verdicts.json, model sha256 {}); each is measured here as predicted with nothing left out; one that misses here and is not on UNMET.md's list fails the gate", missed.len(), verdicts.model_sha256);
-    let names: Vec<&str> = cells::all().iter().map(|c| c.name).collect();
+    let names: Vec<&str> = scope_defs.iter().map(|c| c.name).collect();
+    if !not_modelled.is_empty() {
+        let _ = writeln!(report, "sample '{}': the model holds {}; not judged on this run (characterised at the nominal point only): {}", scope.name(), names.join(", "), not_modelled.join(", "));
+    }
     if let Err(e) = check_direct_points(set, &declared, &direct, &names) {
         let _ = writeln!(report, "MISS direct runs: {e}");
         return Ok(Outcome { gate: set.to_string(), pass: false, report });
@@ -232,7 +240,20 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
     // The classes of the left-out entries, each measured above with nothing
     // left out: a class none of whose items is written is still judged.
     let mut left_out_classes: Vec<&'static str> = Vec::new();
-    for def in cells::all() {
+    // The classes the modelled cells' entries have: each must be judged.
+    let mut expected_classes: Vec<&'static str> = Vec::new();
+    for def in &scope_defs {
+        if let Some(m) = models.iter().find(|m| m.cell == def.name) {
+            for e in model_entries(def, m)? {
+                for c in entry_classes(&e) {
+                    if !expected_classes.contains(&c) {
+                        expected_classes.push(c);
+                    }
+                }
+            }
+        }
+    }
+    for def in scope_defs.iter().copied() {
         let Some(m) = models.iter().find(|m| m.cell == def.name) else {
             let _ = writeln!(report, "
 MISS cell {}: no model in model.json, nothing judged", def.name);
@@ -327,6 +348,8 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
         if ratios.is_empty() {
             if left_out_classes.contains(&class.as_str()) {
                 let _ = writeln!(report, "  {class}: none written, every entry of it is left out; measured above with nothing left out");
+            } else if !expected_classes.contains(&class.as_str()) {
+                let _ = writeln!(report, "  {class}: no entry of the cells judged here ({}) is of this class", names.join(", "));
             } else {
                 let _ = writeln!(report, "  MISS {class}: no written item judged at any cell or point");
                 pass = false;
@@ -341,6 +364,18 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
         let _ = writeln!(report, "\ncells with a miss that fails the gate: {}", missed_cells.join(", "));
     }
     Ok(Outcome { gate: set.to_string(), pass, report })
+}
+
+/// The verdict classes (check::validate::CLASSES) an entry's items fall in.
+pub fn entry_classes(e: &Entry) -> Vec<&'static str> {
+    match e {
+        Entry::Leakage(_) => vec!["leakage"],
+        Entry::Timing(_) => vec!["cell_rise", "cell_fall", "rise_transition", "fall_transition", "timing_sense"],
+        Entry::InternalPower(_) => vec!["rise_power", "fall_power"],
+        Entry::PinCapacitance(_) => vec!["pin_capacitance"],
+        Entry::InputPower(_) => vec!["input_rise_power", "input_fall_power"],
+        Entry::Constraint(c) => crate::check::entry::CONSTRAINT_ENTRY_TYPES.iter().copied().filter(|t| c.ends_with(t)).collect(),
+    }
 }
 
 fn ratio_of(it: &Item, limit: Limit) -> f64 {
@@ -434,7 +469,8 @@ pub(crate) mod fixtures {
                     nominal.leakage.iter().map(|l| crate::predict::model::LeakageModel { when: l.when.clone(), parts: vec![crate::predict::model::LeakagePart { part: "total".into(), nominal: l.current, beta: zero() }] }).collect()
                 },
                 adj_r2: vec![],
-                n_points: 0,
+                n_points: 146,
+                design: crate::doe::DEFAULT_DESIGN.into(),
                 constraints: def.latch.as_ref().map(|_| {
                     let nominal = crate::predict::liberty_out::tests::synthetic_constraints(def);
                     let t = |n1: usize, n2: usize| TableModel { beta: vec![vec![zero(); n2]; n1] };
@@ -1021,7 +1057,7 @@ mod tests {
     fn holdout_results_at_training_points_fail() {
         let plant = |s: &str, rs: &mut Vec<CellResult>| {
             if s == "holdout" {
-                let train = flow::point_set("train").unwrap();
+                let train = flow::design_point_set(crate::doe::DEFAULT_DESIGN).unwrap();
                 let mut k = 0;
                 for r in rs.iter_mut() {
                     r.point = train[k % train.len().min(20)].point;

@@ -236,7 +236,15 @@ pub fn coverage_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<super::gat
     let p = paths.root.join(COVERAGE_MD);
     let committed = std::fs::read_to_string(&p).map_err(|e| format!("cannot read {}: {e}", p.display()))?;
     let fresh = coverage(paths, kit, jobs)?;
-    let (pass, report) = compare_compass(&committed, &fresh);
+    let (mf, _) = crate::flow::read_model_file(&paths.model())?;
+    mf.header.sample.check_model_cells(&mf.header.cells)?;
+    let not_modelled = mf.header.sample.nominal_only()?;
+    let (pass, report) = if not_modelled.is_empty() {
+        compare_compass(&committed, &fresh)
+    } else {
+        let modelled: Vec<&str> = mf.header.cells.iter().map(|c| c.as_str()).collect();
+        compare_compass_cells(&committed, &fresh, &modelled, &not_modelled)
+    };
     flow_write(paths, &fresh)?;
     Ok(super::gates::Outcome { gate: "coverage".into(), pass, report })
 }
@@ -258,6 +266,47 @@ pub fn compare_compass(committed: &str, fresh: &str) -> (bool, String) {
     }
     let pass = diffs == 0 && !b.is_empty();
     let _ = writeln!(report, "{}", if pass { format!("PASS {} lines agree", a.len()) } else { format!("{diffs} lines differ: run `make coverage` and commit the new {COVERAGE_MD} when the change is meant") });
+    (pass, report)
+}
+
+/// The lines of a compass that belong to `cell`: its table rows and its
+/// lines in the lists of rows left out.
+fn cell_lines<'a>(text: &'a str, cell: &str) -> Vec<&'a str> {
+    text.lines().filter(|l| l.starts_with(&format!("| {cell} |")) || l.starts_with(&format!("- {cell} "))).collect()
+}
+
+/// On a run that models only some cells (the CI sample), the committed
+/// compass (made by `make`, every cell) against the fresh one, cell by
+/// cell: the lines of each modelled cell must agree, in order; the lines
+/// of the other cells and the text around the table (whose model sha256
+/// is the other run's) are not compared, and the report says so.
+pub fn compare_compass_cells(committed: &str, fresh: &str, modelled: &[&str], not_modelled: &[&str]) -> (bool, String) {
+    let mut report = format!("the committed {COVERAGE_MD} against the one this run generates, the lines of the cells this run models ({})\n", modelled.join(", "));
+    let mut pass = true;
+    for cell in modelled {
+        let (a, b) = (cell_lines(committed, cell), cell_lines(fresh, cell));
+        let mut diffs = 0;
+        for k in 0..a.len().max(b.len()) {
+            let (x, y) = (a.get(k).copied().unwrap_or("<none>"), b.get(k).copied().unwrap_or("<none>"));
+            if x != y {
+                diffs += 1;
+                let _ = writeln!(report, "MISS {cell} line {}:\n  committed: {x}\n  this run:  {y}", k + 1);
+            }
+        }
+        if a.is_empty() {
+            let _ = writeln!(report, "MISS {cell}: the committed compass has no line of it");
+            pass = false;
+        } else if diffs == 0 {
+            let _ = writeln!(report, "PASS {cell}: {} lines agree", a.len());
+        } else {
+            pass = false;
+        }
+    }
+    let skipped: usize = not_modelled.iter().map(|c| cell_lines(committed, c).len()).sum();
+    let _ = writeln!(report, "not compared: {skipped} lines of cells {} (not modelled on this run) and the text around the table (it names another run's model.json)", not_modelled.join(", "));
+    if !pass {
+        let _ = writeln!(report, "run `make coverage` and commit the new {COVERAGE_MD} when the change is meant");
+    }
     (pass, report)
 }
 

@@ -97,8 +97,13 @@ pub fn run_gates(paths: &Paths, kit: &str, gate: &str, jobs: usize) -> Result<()
     let list: Vec<&str> = if gate == "all" { GATES.to_vec() } else { vec![gate] };
     let mut failed = Vec::new();
     for g in &list {
+        let (t0, c0) = (std::time::Instant::now(), process_cpu_s());
         let o = run_one(paths, &kit, g, jobs);
-        println!("==== gate {}: {}", o.gate, if o.pass { "PASS" } else { "FAIL" });
+        let cpu = match (c0, process_cpu_s()) {
+            (Some(a), Some(b)) => format!("{:.0} CPU-s", b - a),
+            _ => "CPU-s not read".to_string(),
+        };
+        println!("==== gate {}: {} ({:.0} s wall, {cpu}, this process and its children)", o.gate, if o.pass { "PASS" } else { "FAIL" }, t0.elapsed().as_secs_f64());
         print!("{}", o.report);
         flow::write_atomic(&paths.reports().join(format!("{}.txt", o.gate)), &o.report)?;
         if !o.pass {
@@ -111,6 +116,20 @@ pub fn run_gates(paths: &Paths, kit: &str, gate: &str, jobs: usize) -> Result<()
     } else {
         Err(format!("gates failed: {}", failed.join(", ")))
     }
+}
+
+/// The CPU seconds of this process and of its children that have been
+/// waited for (user and system; /proc/self/stat fields utime, stime,
+/// cutime, cstime in clock ticks of 1/100 s, Linux's USER_HZ), for the
+/// budget lines of the gates; None where the file cannot be read.
+pub fn process_cpu_s() -> Option<f64> {
+    let t = std::fs::read_to_string("/proc/self/stat").ok()?;
+    // The command name may hold spaces: the fields start after its ')'.
+    let rest = &t[t.rfind(')')? + 2..];
+    let f: Vec<&str> = rest.split_whitespace().collect();
+    // After the name: state is field 3, utime field 14 (index 11 here).
+    let ticks: f64 = f.get(11..15)?.iter().map(|x| x.parse::<f64>().ok()).sum::<Option<f64>>()?;
+    Some(ticks / 100.0)
 }
 
 #[cfg(test)]

@@ -108,12 +108,30 @@ fn read(p: &Path) -> Result<Group, String> {
     crate::liberty::read_liberty(p).map_err(|e| e.to_string())
 }
 
-/// The gate over both samples.
+/// A library tree without the cell groups of `cells`.
+pub fn without_cells(g: &Group, cells: &[&str]) -> Group {
+    let mut out = g.clone();
+    out.items.retain(|it| !matches!(it, Item::Group(c) if c.name == "cell" && cells.contains(&c.arg())));
+    out
+}
+
+/// The gate over both samples. The nominal sample is compared whole (every
+/// run writes every cell at the nominal point). Of the variant sample,
+/// which `make` writes for every cell, a run that models only some cells
+/// (the CI sample: model.json's `sample`) compares the cells it wrote and
+/// names the others as not compared.
 pub fn samples_gate(paths: &Paths) -> Result<Outcome, String> {
     let mut report = format!("the committed samples against this run's merged libraries, value by value (|a - b| <= {REL_TOL:e} x the larger + {ABS_TOL:e} in the file's units; all else equal)\n");
+    let (mf, _) = crate::flow::read_model_file(&paths.model())?;
+    mf.header.sample.check_model_cells(&mf.header.cells)?;
+    let not_modelled = mf.header.sample.nominal_only()?;
     let mut pass = true;
-    for (sample, fresh) in sample_pairs(paths) {
-        let (a, b) = (read(&sample)?, read(&fresh)?);
+    for (k, (sample, fresh)) in sample_pairs(paths).into_iter().enumerate() {
+        let (mut a, b) = (read(&sample)?, read(&fresh)?);
+        if k == 1 && !not_modelled.is_empty() {
+            a = without_cells(&a, &not_modelled);
+            let _ = writeln!(report, "not compared in {}: cells {} (not modelled on this run: sample '{}'; `make` writes and compares them)", sample.display(), not_modelled.join(", "), mf.header.sample.name());
+        }
         let mut d = Vec::new();
         tree_diff("", &a, &b, &mut d);
         let _ = writeln!(report, "{} {} against {}: {}", if d.is_empty() { "PASS" } else { "MISS" }, sample.display(), fresh.display(), if d.is_empty() { "every value agrees".to_string() } else { format!("{} differences", d.len()) });
@@ -218,6 +236,7 @@ mod tests {
         let d = std::env::temp_dir().join(format!("irsmith-samples-{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&d);
         let paths = Paths::new(&d.join("root"), &d.join("out"), &d.join("cache"));
+        write_model(&paths, crate::scope::Scope::All);
         for (k, (sample, fresh)) in sample_pairs(&paths).into_iter().enumerate() {
             for (p, text) in [(sample, LIB.to_string()), (fresh, if k == 0 { nominal(LIB) } else { variant(LIB) })] {
                 std::fs::create_dir_all(p.parent().unwrap()).unwrap();
@@ -225,6 +244,55 @@ mod tests {
             }
         }
         (d, paths)
+    }
+
+    /// A model file of the scope's cells (the fixtures' models), as `fit`
+    /// would write it for that sample.
+    fn write_model(paths: &Paths, scope: crate::scope::Scope) {
+        let names: Vec<&str> = scope.cells().unwrap().iter().map(|c| c.name).collect();
+        let models: Vec<_> = crate::check::accuracy::fixtures::models().into_iter().filter(|m| names.contains(&m.cell.as_str())).collect();
+        let mut f = crate::predict::model_file::file_for_test(models);
+        f.header.sample = scope;
+        crate::flow::write_atomic(&paths.model(), &serde_json::to_string(&f).unwrap()).unwrap();
+    }
+
+    /// On a run of the CI sample the variant sample's cells that the run
+    /// does not model are not compared and are named; a modelled cell
+    /// that differs still fails, and one missing from the fresh file too.
+    /// On a run of every cell the same fresh file fails (a cell missing).
+    #[test]
+    fn a_sample_run_compares_the_cells_it_models_and_names_the_rest() {
+        let two = r#"library (l) { time_unit : "1ns"; cell (inv_4) { area : 5.0; pin (Y) { capacitance : 0.002; } } cell (dlxtp_1) { area : 15.0; pin (Q) { capacitance : 0.003; } } }"#;
+        let one = r#"library (l) { time_unit : "1ns"; cell (inv_4) { area : 5.0; pin (Y) { capacitance : 0.002; } } }"#;
+        let d = std::env::temp_dir().join(format!("irsmith-samples-ci-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        let paths = Paths::new(&d.join("root"), &d.join("out"), &d.join("cache"));
+        let put = |sample: &str, fresh: &str| {
+            for (k, (a, b)) in sample_pairs(&paths).into_iter().enumerate() {
+                for (p, t) in [(a, if k == 0 { LIB } else { sample }), (b, if k == 0 { LIB } else { fresh })] {
+                    std::fs::create_dir_all(p.parent().unwrap()).unwrap();
+                    std::fs::write(&p, t).unwrap();
+                }
+            }
+        };
+        put(two, one);
+        write_model(&paths, crate::scope::Scope::Ci);
+        let o = samples_gate(&paths).unwrap();
+        assert!(o.pass, "{}", o.report);
+        assert!(o.report.contains("not compared in") && o.report.contains("dlxtp_1") && o.report.contains("sample 'ci'"), "{}", o.report);
+        put(two, &one.replace("0.002", "0.0021"));
+        let o = samples_gate(&paths).unwrap();
+        assert!(!o.pass && o.report.contains("cell(inv_4)"), "{}", o.report);
+        put(two, &one.replace("cell (inv_4)", "cell (nand2_1)"));
+        assert!(!samples_gate(&paths).unwrap().pass);
+        put(two, one);
+        write_model(&paths, crate::scope::Scope::All);
+        let o = samples_gate(&paths).unwrap();
+        assert!(!o.pass && !o.report.contains("not compared"), "{}", o.report);
+        // No model file: the gate cannot run.
+        std::fs::remove_file(paths.model()).unwrap();
+        assert!(samples_gate(&paths).is_err());
+        let _ = std::fs::remove_dir_all(&d);
     }
 
     /// One sample agrees and the other differs by one value: the gate

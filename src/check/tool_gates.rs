@@ -93,10 +93,13 @@ pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
         return Err(format!("the merged library {} is missing (run `make` first)", nominal.display()));
     }
     let (variant, _, what) = variant_library(paths, kit)?;
-    let design = paths.root.join(super::path::PATH_DESIGN);
     let mut report = String::new();
     let mut pass = true;
     for (label, tag, lib) in [(format!("nominal library {}", nominal.display()), "nominal", nominal.clone()), (format!("{what} {}", variant.display()), "variant", variant)] {
+        // A library with no latch cell (a CI run's variant library holds
+        // only its modelled sample) is mapped with the design without the
+        // latch; every other with the sign-off design itself.
+        let design = paths.root.join(if has_latch_cell(&lib)? { super::path::PATH_DESIGN } else { PATH_DESIGN_NO_LATCH });
         let work = paths.out.join("check").join("synth").join(tag);
         let r = super::synth::map_every_cell(&lib, &design, super::path::PATH_TOP, &work)
             .and_then(|(mapped, counts)| super::sta::sta_times_clean(&lib, &mapped, super::path::PATH_TOP, &paths.root.join(super::path::PATH_SDC)).map(|rep| (counts, rep)));
@@ -117,6 +120,16 @@ pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
         }
     }
     Ok(Outcome { gate: "synth".into(), pass, report })
+}
+
+/// The sign-off design without its latch, for a library with no latch cell.
+pub const PATH_DESIGN_NO_LATCH: &str = "tests/cases/signoff_comb.v";
+
+/// Whether a Liberty library defines a cell with a `latch` group.
+pub fn has_latch_cell(lib: &std::path::Path) -> Result<bool, String> {
+    let g = liberty::read_liberty(lib).map_err(|e| format!("{}: {e}", lib.display()))?;
+    let found = g.groups("cell").any(|c| c.groups("latch").next().is_some());
+    Ok(found)
 }
 
 /// The timed path: OpenSTA from the predicted Liberty against ngspice on the

@@ -666,7 +666,7 @@ mod tests {
         let direct = runs_at(&m, &hold);
         check_direct_points("holdout", &hold, &direct, &names).unwrap();
         // Planted: the hold-out results are the first training points.
-        let train = flow::point_set("train").unwrap();
+        let train = flow::design_point_set(crate::doe::DEFAULT_DESIGN).unwrap();
         let planted = runs_at(&m, &train[..hold.len()]);
         let e = check_direct_points("holdout", &hold, &planted, &names).unwrap_err();
         assert!(e.contains("is a training point"), "{e}");

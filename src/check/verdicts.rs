@@ -242,9 +242,28 @@ pub fn read_model_and_verdicts(paths: &Paths) -> Result<(Vec<CellModel>, Verdict
 /// side only fails, named with its verdict.
 pub fn verdicts_gate(paths: &Paths) -> Result<Outcome, String> {
     let (_, v) = read_model_and_verdicts(paths)?;
+    let (mf, _) = crate::flow::read_model_file(&paths.model())?;
+    mf.header.sample.check_model_cells(&mf.header.cells)?;
     let listed = super::unmet::read_exclusions(&paths.root)?;
-    let (pass, report) = compare_with_list(&v, &listed)?;
+    let not_modelled = mf.header.sample.nominal_only()?;
+    let (pass, report) = compare_with_list_for(&v, &listed, &not_modelled)?;
     Ok(Outcome { gate: "verdicts".into(), pass, report })
+}
+
+/// compare_with_list, on a run that models only some cells (the CI
+/// sample): a listed row of a cell in `not_modelled` has no verdict on
+/// this run; it is named as not judged, neither a pass nor a miss. Every
+/// other row, and every verdict, is compared both ways as always.
+pub fn compare_with_list_for(v: &VerdictsFile, listed: &[Exclusion], not_modelled: &[&str]) -> Result<(bool, String), String> {
+    let (judged, unjudged): (Vec<Exclusion>, Vec<Exclusion>) = listed.iter().cloned().partition(|l| !not_modelled.contains(&l.cell.as_str()));
+    if let Some(vd) = v.verdicts.iter().find(|vd| not_modelled.contains(&vd.cell.as_str())) {
+        return Err(format!("the verdicts hold cell {}, which this run does not model", vd.cell));
+    }
+    let (pass, mut report) = compare_with_list(v, &judged)?;
+    for l in &unjudged {
+        let _ = writeln!(report, "not judged on this run (cell {} is not modelled: sample of the CI run, README \"The CI sample\"): {} {}", l.cell, l.cell, l.entry);
+    }
+    Ok((pass, report))
 }
 
 /// (pass, report) of the comparison of the missed verdicts with a list.

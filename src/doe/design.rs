@@ -127,65 +127,73 @@ pub fn dvth_pair_ends(seed: u64, draws: usize) -> Vec<Coded> {
 /// The training design: the all-corner D-optimal points, the face centres,
 /// the hypercube and the dVth-pair end points.
 pub fn training_design() -> Vec<Coded> {
-    let mut v = corner_points();
-    v.extend(face_centres());
-    v.extend(maximin_lhs(N_LHS, LHS_SEED, LHS_TRIES));
-    v.extend(dvth_pair_ends(DVTH_ENDS_SEED, DVTH_ENDS_DRAWS));
-    v
+    design(DEFAULT_DESIGN).expect("a design of known groups")
 }
 
-/// The training designs the latch constraints' fit may take, each a
-/// subset of the training design (the nominal point is added to each fit):
-/// - CornersFaces: the 21 all-corner D-optimal points and the 12 face
-///   centres, a face-centred composite design of 33 runs (34 with the
-///   nominal point for Eq. (1)'s 28 terms);
-/// - CornersFacesEnds: those and the 16 dVth-pair end points (49).
-/// The whole training design (145 points) is not a candidate: at about 90
-/// CPU-s a point it would take over three hours of CPU.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum ConstraintDesign {
-    CornersFaces,
-    CornersFacesEnds,
-}
+/// The training design of a cell whose description names none (the
+/// `training_design` key of cells/<cell>.toml): the design every cell took
+/// before the designs were chosen per cell, and the largest of the per-cell
+/// study's list but one.
+pub const DEFAULT_DESIGN: &str = "C21+F12+L96+V16";
 
-impl ConstraintDesign {
-    pub const ALL: [ConstraintDesign; 2] = [ConstraintDesign::CornersFaces, ConstraintDesign::CornersFacesEnds];
-    pub fn name(self) -> &'static str {
-        match self {
-            ConstraintDesign::CornersFaces => "C21+F12",
-            ConstraintDesign::CornersFacesEnds => "C21+F12+E16",
+/// The training designs the per-cell study compares (`irsmith study
+/// --designs`), in order of runs; each a union of study groups. A cell's
+/// design is the first of them that meets the rule of crate::study (its
+/// worst per class within 0.8 of the held-out limit on the selection set,
+/// the edge points and the dVth-pair end points), chosen before the
+/// held-out set is run for it. Each has at least 33 points: with the
+/// nominal run, more than Eq. (1)'s 28 terms.
+pub const DESIGN_CANDIDATES: [&str; 9] = ["C21+F12", "C21+F12+V16", "C21+L48", "C21+F12+L48", "C21+F12+L48+V16", "L96+V16", "C21+F12+L96", "C21+F12+L96+V16", "C21+L48+D15+F12+Z+L96+V16"];
+
+/// A training design's points, named by their group and their index in it
+/// ("C21-00", "L96-17"): the study groups of `name`, joined by '+', in the
+/// order named. An unknown group, a group named twice, or two groups that
+/// share a point is an error naming the design.
+pub fn design_points(name: &str) -> Result<Vec<(String, Coded)>, String> {
+    let groups = study_groups();
+    let mut out: Vec<(String, Coded)> = Vec::new();
+    let mut seen: Vec<&str> = Vec::new();
+    for g in name.split('+') {
+        let g = g.trim();
+        let (gname, pts) = groups.iter().find(|(n, _)| *n == g).ok_or_else(|| {
+            format!("training design '{name}': unknown group '{g}' (known: {})", groups.iter().map(|(n, _)| *n).collect::<Vec<_>>().join(", "))
+        })?;
+        if seen.contains(gname) {
+            return Err(format!("training design '{name}': group {g} named twice"));
+        }
+        seen.push(gname);
+        for (k, p) in pts.iter().enumerate() {
+            if let Some((other, _)) = out.iter().find(|(_, q)| super::same_point(q, p)) {
+                return Err(format!("training design '{name}': {g}-{k:02} is the point of {other}"));
+            }
+            out.push((format!("{g}-{k:02}"), *p));
         }
     }
-    pub fn points(self) -> Vec<Coded> {
-        match self {
-            ConstraintDesign::CornersFaces => {
-                let mut v = corner_points();
-                v.extend(face_centres());
-                v
-            }
-            ConstraintDesign::CornersFacesEnds => {
-                let mut v = corner_points();
-                v.extend(face_centres());
-                v.extend(dvth_pair_ends(DVTH_ENDS_SEED, DVTH_ENDS_DRAWS));
-                v
-            }
-        }
-    }
+    Ok(out)
 }
 
-/// The design the latch constraints are fitted on. A constraint point costs
-/// one bisection of every table entry (about 13 transients each, about 85
-/// CPU-s a point), several times a cell deck's CPU, so the rule is the
-/// smallest of ConstraintDesign::ALL whose fit is within 0.8 of the delay
+/// The points of a named design, unnamed.
+pub fn design(name: &str) -> Result<Vec<Coded>, String> {
+    design_points(name).map(|v| v.into_iter().map(|(_, p)| p).collect())
+}
+
+/// The designs the latch constraints' fit may take (`irsmith study
+/// --constraints`), each a union of study groups, in order of runs. A
+/// constraint point costs a bisection of every table entry, several times
+/// a cell deck's CPU, so the candidates are few.
+pub const CONSTRAINT_CANDIDATES: [&str; 2] = ["C21+F12", "C21+F12+V16"];
+
+/// The design the latch constraints are fitted on. The rule is the
+/// smallest of CONSTRAINT_CANDIDATES whose fit is within 0.8 of the delay
 /// limit in every group on the selection set, else the larger
 /// (`irsmith study --constraints`, reports/irsmith.md, "Latch constraints
 /// at every design point"). Neither met it on the run of 2026-12-18
 /// (setup_falling 2.45 and 2.38 of the limit, hold_falling 1.26 and 1.16,
 /// min_pulse_width 0.89 and 0.70): the larger is taken.
-pub const CONSTRAINT_DESIGN: ConstraintDesign = ConstraintDesign::CornersFacesEnds;
+pub const CONSTRAINT_DESIGN: &str = "C21+F12+V16";
 
 pub fn constraint_training_design() -> Vec<Coded> {
-    CONSTRAINT_DESIGN.points()
+    design(CONSTRAINT_DESIGN).expect("a design of known groups")
 }
 
 /// The groups of candidate points the surrogate study assembles training
@@ -193,8 +201,10 @@ pub fn constraint_training_design() -> Vec<Coded> {
 /// order: C21 the all-corner D-optimal points, L48 the spine's hypercube,
 /// D15 the other D-optimal points, F12 the face centres, Z the centre, L96
 /// the training hypercube. No gate reads them.
-pub fn study_groups() -> Vec<(&'static str, Vec<Coded>)> {
-    vec![
+pub fn study_groups() -> &'static [(&'static str, Vec<Coded>)] {
+    // Computed once: each hypercube is the best of LHS_TRIES draws.
+    static GROUPS: std::sync::OnceLock<Vec<(&'static str, Vec<Coded>)>> = std::sync::OnceLock::new();
+    GROUPS.get_or_init(|| vec![
         ("C21", corner_points()),
         ("L48", maximin_lhs(N_LHS48, LHS48_SEED, LHS_TRIES)),
         ("D15", d_optimal_design().into_iter().filter(|p| p.0.iter().any(|x| x.abs() != 1.0)).collect()),
@@ -202,12 +212,12 @@ pub fn study_groups() -> Vec<(&'static str, Vec<Coded>)> {
         ("Z", vec![Coded([0.0; NVAR])]),
         ("L96", maximin_lhs(N_LHS, LHS_SEED, LHS_TRIES)),
         ("V16", dvth_pair_ends(DVTH_ENDS_SEED, DVTH_ENDS_DRAWS)),
-    ]
+    ])
 }
 
 /// Every point of the study groups, in group order.
 pub fn candidate_pool() -> Vec<Coded> {
-    study_groups().into_iter().flat_map(|(_, p)| p).collect()
+    study_groups().iter().flat_map(|(_, p)| p.iter().copied()).collect()
 }
 
 #[cfg(test)]

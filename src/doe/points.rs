@@ -1,5 +1,4 @@
 //! Hold-out and check points: everything that is not the training design.
-use super::design::training_design;
 use super::splitmix::SplitMix64;
 use crate::point::{Coded, NVAR};
 
@@ -107,7 +106,7 @@ pub fn is_holdout_point(p: &Coded) -> bool {
 /// True when `p` coincides (to 1e-9 in every coordinate) with a point of
 /// the training design.
 pub fn is_training_point(p: &Coded) -> bool {
-    training_design().iter().any(|t| same_point(t, p))
+    super::design::candidate_pool().iter().any(|t| same_point(t, p))
 }
 
 pub fn same_point(a: &Coded, b: &Coded) -> bool {
@@ -161,6 +160,7 @@ pub fn pairs_with_all_corners(points: &[Coded]) -> Vec<(usize, usize)> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::doe::design::training_design;
 
     #[test]
     fn holdout_is_fixed_in_range_distinct_and_off_the_training_design() {

@@ -72,6 +72,9 @@ pub struct CellModel {
     /// Adjusted R^2 per response, by class.
     pub adj_r2: Vec<(String, Vec<f64>)>,
     pub n_points: usize,
+    /// The training design it was fitted on (crate::doe::design_points), as
+    /// the cell's description named it when `fit` ran.
+    pub design: String,
     /// A latch's timing constraints (their own training design: absent
     /// from every other cell's model).
     #[serde(default, skip_serializing_if = "Option::is_none")]
@@ -555,6 +558,7 @@ pub fn fit_cell_with(nominal: &CellResult, training: &[CellResult], opt: FitOpti
             .collect(),
         adj_r2: adj,
         n_points: points.len(),
+        design: String::new(),
         constraints: None,
     })
 }

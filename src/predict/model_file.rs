@@ -34,6 +34,9 @@ pub struct ModelHeader {
     pub dvth_ends_seed: String,
     /// The cells modelled, in file order.
     pub cells: Vec<String>,
+    /// The cells it was asked to model: every cell of cells/ or the CI
+    /// sample (crate::scope); `cells` must be exactly that scope's.
+    pub sample: crate::scope::Scope,
     pub results: Vec<ResultsDigest>,
 }
 
@@ -74,7 +77,7 @@ pub fn provenance_notes(h: &ModelHeader, model_sha256: &str) -> Vec<String> {
     let results = h.results.iter().map(|r| format!("{} sha256 {}", r.file, r.sha256)).collect::<Vec<_>>().join(", ");
     vec![
         format!("model: model.json sha256 {model_sha256}, fitted by irsmith {} (ngspice at fit: {})", h.irsmith, h.ngspice),
-        format!("fitted from: training set {} ({} design points) and the nominal run, TRAIN_SEED {}, LHS_SEED {}, DVTH_ENDS_SEED {}; cells {}", h.training_set, h.training_points, h.train_seed, h.lhs_seed, h.dvth_ends_seed, h.cells.join(" ")),
+        format!("fitted from: training set {} ({} design points over the cells, each cell its own design) and the nominal run, TRAIN_SEED {}, LHS_SEED {}, DVTH_ENDS_SEED {}; cells {} (sample {})", h.training_set, h.training_points, h.train_seed, h.lhs_seed, h.dvth_ends_seed, h.cells.join(" "), h.sample.name()),
         format!("results fitted from: {results}"),
     ]
 }
@@ -111,6 +114,7 @@ pub fn file_for_test(cells: Vec<CellModel>) -> ModelFile {
             lhs_seed: format!("{:#018x}", crate::doe::LHS_SEED),
             dvth_ends_seed: format!("{:#018x}", crate::doe::DVTH_ENDS_SEED),
             cells: cells.iter().map(|m| m.cell.clone()).collect(),
+            sample: crate::scope::Scope::All,
             results: vec![ResultsDigest { file: "results/train.json".into(), sha256: "ab".repeat(32) }],
         },
         cells,

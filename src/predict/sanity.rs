@@ -161,6 +161,12 @@ pub fn check_cell_model(m: &CellModel) -> Result<(), String> {
     if n.cell != *c {
         return Err(format!("cell {c}: its nominal run is of cell {}", n.cell));
     }
+    // The design it names, and the runs it was fitted on: that design's
+    // points and the nominal run.
+    let design = crate::doe::design(&m.design).map_err(|e| format!("cell {c}: {e}"))?;
+    if m.n_points != design.len() + 1 {
+        return Err(format!("cell {c}: fitted on {} runs, its design {} has {} points and the nominal run", m.n_points, m.design, design.len()));
+    }
     for (entry, b) in coefficient_sets(m) {
         if b.len() != NTERMS {
             return Err(format!("cell {c} {entry}: {} coefficients, the Eq. (1) quadratic in 6 variables has {NTERMS}", b.len()));
@@ -418,7 +424,8 @@ mod tests {
             pin_caps: pins.iter().map(|p| (p.to_string(), vec![0.0; NTERMS], vec![0.0; NTERMS])).collect(),
             leakage: vec![total_part("!A", 1e-10), total_part("A", 3e-10)],
             adj_r2: vec![],
-            n_points: 70,
+            n_points: 146,
+            design: crate::doe::DEFAULT_DESIGN.into(),
             constraints: None,
         }
     }
@@ -434,6 +441,7 @@ mod tests {
                 lhs_seed: "0x1a750c0be5eed003".into(),
                 dvth_ends_seed: "0x0e4d5eed00000005".into(),
                 cells: cells.iter().map(|m| m.cell.clone()).collect(),
+                sample: crate::scope::Scope::All,
                 results: vec![ResultsDigest { file: "results/train.json".into(), sha256: "ab".repeat(32) }],
             },
             cells,

@@ -50,9 +50,14 @@ impl Setup {
     /// The jobs for every cell at every point, sorted: one deck per cell and
     /// point, and for a latch a second one for its leakage states.
     pub fn plan(&self, points: &[NamedPoint]) -> Vec<Job> {
+        self.plan_cells(&|_| points.to_vec())
+    }
+
+    /// The jobs for every cell at its own points (`points_of`), sorted.
+    pub fn plan_cells(&self, points_of: &dyn Fn(&CellDef) -> Vec<NamedPoint>) -> Vec<Job> {
         let mut jobs = Vec::new();
         for cell in &self.cells {
-            for p in points {
+            for p in &points_of(cell) {
                 let (netlist, grid) = (&self.netlists[cell.name], &self.grids[cell.name]);
                 if cell.latch.is_some() {
                     jobs.push(Job {
@@ -84,9 +89,15 @@ impl Setup {
     /// Run the plan and build the results; every failure is reported, none
     /// gets a default.
     pub fn run(&self, pool: &Pool, points: &[NamedPoint]) -> Result<(Vec<CellResult>, PoolStats), Vec<String>> {
-        let jobs = self.plan(points);
+        self.run_cells(pool, &|_| points.to_vec())
+    }
+
+    /// Run every cell at its own points (`points_of`: a cell's training
+    /// design is its own) and build the results.
+    pub fn run_cells(&self, pool: &Pool, points_of: &dyn Fn(&CellDef) -> Vec<NamedPoint>) -> Result<(Vec<CellResult>, PoolStats), Vec<String>> {
+        let jobs = self.plan_cells(points_of);
         let (results, stats) = pool.run(jobs).map_err(|e| vec![e])?;
-        let by_name: BTreeMap<&str, &NamedPoint> = points.iter().map(|p| (p.name.as_str(), p)).collect();
+        let cell_points: BTreeMap<&str, Vec<NamedPoint>> = self.cells.iter().map(|c| (c.name, points_of(c))).collect();
         let mut out = Vec::new();
         let mut errors = Vec::new();
         // Merge the records of every deck of one (cell, point): a latch has
@@ -109,7 +120,7 @@ impl Setup {
         for ((cell_name, point), recs) in merged {
             let Ok(recs) = recs else { continue };
             let cell = self.cells.iter().find(|c| c.name == cell_name).expect("planned cell");
-            let p = by_name[point.as_str()];
+            let p = cell_points[cell.name].iter().find(|p| p.name == point).expect("planned point");
             match from_records(cell, &self.netlists[cell.name], &p.point, &self.cond, &self.grids[cell.name], self.split, &recs) {
                 Ok(c) => out.push(c),
                 Err(e) => errors.push(format!("cell {cell_name} / point {point}: {e}")),

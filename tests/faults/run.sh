@@ -18,6 +18,8 @@ ROOT="$(cd "$(dirname "$0")/../.." && pwd)"
 OUT="${OUT:-$ROOT/out}"
 CACHE="${CACHE:-$ROOT/cache}"
 JOBS="${JOBS:-3}"
+# The cells the main job modelled: all, or the CI sample (`make test`).
+SAMPLE="${SAMPLE:-all}"
 WORK="$(mktemp -d /tmp/irsmith-faults.XXXXXX)"
 
 # Steps a copy runs before its gate, one word each: `nominal` and `train`
@@ -31,21 +33,27 @@ WORK="$(mktemp -d /tmp/irsmith-faults.XXXXXX)"
 # training set of 145 points).
 NOMINAL="nominal fit validate predict"
 
-# patch | steps before the gate | gate | report text that must appear
+# patch | steps before the gate | gate | report text that must appear |
+# the cell whose model the gate judges (empty: the gate reads no model of
+# a cell: the netlists, the cache, or the nominal library, which holds
+# every cell). A row whose cell the main job did not model (the CI sample
+# leaves the latch out, README "The CI sample") cannot be judged on its
+# outputs: it is counted and named as not run on this model, and
+# `make check` (every cell) runs it.
 LEFT="MISS left out (its verdict misses), not on UNMET.md:"
 FAULTS=(
-  "beta-negated.patch|fit validate|corners|$LEFT nand2_1 arc B when A timing: worst error"
-  "cache-key-drops-l.patch||cache|MISS x3 LrP"
-  "cache-key-drops-w.patch||cache|MISS x5 WrP"
-  "power-swap.patch|validate|holdout|$LEFT nand2_1 arc A when B internal_power: worst error"
-  "energy-unit.patch|validate|holdout|$LEFT inv_4 arc A internal_power: worst error"
-  "nand2-nmos-length.patch||netlists|MISS nand2_1"
-  "nand2-nmos-length.patch|$NOMINAL|entries|miss: nand2_1 B cell_fall"
-  "timing-sense.patch|validate|holdout|$LEFT inv_4 arc A timing: worst error 2.000e0 (allowed 0.000e0, ratio infinite)"
-  "xnor2-power-swap.patch|validate|holdout|$LEFT xnor2_1 arc A when B internal_power: worst error"
-  "o21ai1-nmos-length.patch||netlists|MISS o21ai_1"
-  "o21ai1-nmos-length.patch|$NOMINAL|entries|miss: o21ai_1 A1"
-  "constraint-change-negated.patch|validate|holdout|$LEFT dlxtp_1 constraint GATE min_pulse_width: worst error"
+  "beta-negated.patch|fit validate|corners|$LEFT nand2_1 arc B when A timing: worst error|nand2_1"
+  "cache-key-drops-l.patch||cache|MISS x3 LrP|"
+  "cache-key-drops-w.patch||cache|MISS x5 WrP|"
+  "power-swap.patch|validate|holdout|$LEFT nand2_1 arc A when B internal_power: worst error|nand2_1"
+  "energy-unit.patch|validate|holdout|$LEFT inv_4 arc A internal_power: worst error|inv_4"
+  "nand2-nmos-length.patch||netlists|MISS nand2_1|"
+  "nand2-nmos-length.patch|$NOMINAL|entries|miss: nand2_1 B cell_fall|"
+  "timing-sense.patch|validate|holdout|$LEFT inv_4 arc A timing: worst error 2.000e0 (allowed 0.000e0, ratio infinite)|inv_4"
+  "xnor2-power-swap.patch|validate|holdout|$LEFT xnor2_1 arc A when B internal_power: worst error|xnor2_1"
+  "o21ai1-nmos-length.patch||netlists|MISS o21ai_1|"
+  "o21ai1-nmos-length.patch|$NOMINAL|entries|miss: o21ai_1 A1|"
+  "constraint-change-negated.patch|validate|holdout|$LEFT dlxtp_1 constraint GATE min_pulse_width: worst error|dlxtp_1"
 )
 
 for f in results/nominal.json results/train.json results/holdout.json results/corners.json model.json verdicts.json; do
@@ -77,17 +85,28 @@ step() {
   case "$word" in
     nominal|train) "$bin" "$@" characterise --set "$word" -j "$JOBS" ;;
     validate) "$bin" "$@" validate -j "$JOBS" ;;
+    fit) "$bin" "$@" fit --sample "$SAMPLE" ;;
     *) "$bin" "$@" "$word" ;;
   esac
 }
 
-caught=0; missed=0
+# The cells the main job's model holds (model.json's header).
+MODELLED="$(grep -o '"cells":\[[^]]*\]' "$OUT/model.json" | head -1 | tr -d '"[]' | sed 's/^cells://')"
+[ -n "$MODELLED" ] || { echo "faults: cannot run: no cell list in $OUT/model.json"; echo "faults: 0 passed, ${#FAULTS[@]} failed"; exit 1; }
+
+caught=0; missed=0; notrun=0; notrun_names=""
 for row_index in "${!FAULTS[@]}"; do
   row="${FAULTS[$row_index]}"
-  IFS='|' read -r patch pre gate expect <<<"$row"
+  IFS='|' read -r patch pre gate expect cell <<<"$row"
   name="${patch%.patch}-$gate"
   src="$WORK/$name"
+  if [ -n "$cell" ] && ! tr ',' '\n' <<<"$MODELLED" | grep -qx "$cell"; then
+    echo "==== fault ${patch%.patch} (gate $gate): NOT RUN on this model: its cell $cell is not modelled (sample $SAMPLE: $MODELLED); make check runs it"
+    notrun=$((notrun+1)); notrun_names="$notrun_names ${patch%.patch}"
+    continue
+  fi
   echo "==== fault ${patch%.patch} (gate $gate${pre:+, after: $pre})"
+  fault_t0=$SECONDS
   copy_project "$src" || { echo "  MISSED: could not copy the project"; missed=$((missed+1)); continue; }
   if ! patch -s -p1 -d "$src" < "$ROOT/tests/faults/$patch"; then
     echo "  MISSED: the patch does not apply"; missed=$((missed+1)); continue
@@ -131,7 +150,7 @@ for row_index in "${!FAULTS[@]}"; do
   "$bin" "${args[@]}" check "$gate" -j "$JOBS" > "$WORK/$name.gate" 2>&1
   st=$?
   if [ $st -ne 0 ] && grep -q -- "$expect" "$WORK/$name.gate" && ! grep -q "could not run" "$WORK/$name.gate"; then
-    echo "  caught: $(grep -m1 -- "$expect" "$WORK/$name.gate" | sed 's/^ *//')"
+    echo "  caught ($((SECONDS - fault_t0)) s wall): $(grep -m1 -- "$expect" "$WORK/$name.gate" | sed 's/^ *//')"
     caught=$((caught+1))
   else
     echo "  MISSED: gate exit $st; expected '$expect' in its report"
@@ -145,5 +164,5 @@ for row_index in "${!FAULTS[@]}"; do
   done
   [ "$later" = 1 ] || rm -rf "$target"
 done
-echo "faults: $caught passed, $missed failed (logs in $WORK)"
+echo "faults: $caught passed, $missed failed, $notrun not run on this model${notrun_names:+ (their cell is not modelled:$notrun_names)} (logs in $WORK)"
 [ "$missed" -eq 0 ]

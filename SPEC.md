@@ -42,6 +42,38 @@ fails that test.
 | path.sdc.input_transition_ns | 0.05 | the project's choice for the timed path (the specification gives no SDC value) |
 | path.sdc.load_pf | 0.01 | the project's choice for the timed path |
 | ci.minutes | 60 | specification, CI ("ends within 60 minutes") |
+| ci.sample | inv_4, nand2_1, xnor2_1 | specification, CI ("run ngspice on a fixed sample of cells or nets"); the rule below, "The CI sample" |
+
+## The CI sample
+
+The specification's CI runs "ngspice on a fixed sample of cells or nets"
+and "ends within 60 minutes"; `make` (the main job) keeps every cell. The
+rule that picks the sample, stated before it was applied, and applied to
+the cell set alone (never to the commit, the date or the machine):
+
+1. every combinational cell that a planted fault judged by the held-out
+   or corner gate names (tests/faults/run.sh): inv_4 (the energy unit, the
+   timing sense), nand2_1 (the negated cross term, the power swap) and
+   xnor2_1 (the specification's rise/fall power swap on the xnor2 arc);
+2. with them, every entry type a combinational cell's library writes:
+   leakage per state, timing of both senses (xnor2_1's positive-unate
+   arcs), output internal_power, pin capacitance and input-pin power
+   (nand2_1's holding vectors), arcs with and without `when`; a cell is
+   added only where a type is missing (none is);
+3. the latch (dlxtp_1) only if its surrogate fits the budget at a reduced
+   design. It does not: its cell decks and constraint searches at its
+   training, held-out and corner points cost more than the rest of CI
+   together (reports/irsmith.md, "CI budget"), so it is not in the
+   sample, and what CI does not run of it is said: its training, held-out
+   and corner runs, its held-out and corner verdicts, and the planted
+   fault of its constraint prediction (`make check` runs all of them).
+
+The sample's cells run through every set (nominal, training, held-out,
+dVth pair corners) and every gate; every other cell runs at the nominal
+point only, so the nominal library holds every cell and the netlists,
+cache, kit, entries, liberty, synth and path gates see all of them.
+tests/ci_sample.rs checks the sample against rules 1 and 2 and this
+table's row.
 
 ## A wider kit bound for the pooled delay median
 
