@@ -364,9 +364,10 @@ pub struct DesignFigures {
 }
 
 impl DesignFigures {
-    /// The worst over every class and the three sets.
+    /// The worst over every class and the three sets; an undecided ratio
+    /// (NaN) is the worst of all, never a pass.
     pub fn worst(&self) -> f64 {
-        self.selection.iter().chain(&self.edges).chain(&self.dvends).map(|(_, r, _)| *r).fold(f64::NEG_INFINITY, f64::max)
+        self.selection.iter().chain(&self.edges).chain(&self.dvends).map(|(_, r, _)| if r.is_nan() { f64::INFINITY } else { *r }).fold(f64::NEG_INFINITY, f64::max)
     }
 }
 
@@ -494,5 +495,47 @@ mod tests {
         for split in [LeakageSplit::Total, LeakageSplit::Parts, LeakageSplit::SupplyParts] {
             assert_eq!(FitOptions { leakage: split, ..FitOptions::CHOSEN }, FitOptions { weights: Weights::Limit, leakage: split });
         }
+    }
+
+    fn figs(design: &'static str, runs: usize, worst: f64) -> DesignFigures {
+        let w = |r: f64| vec![("cell_fall", r, String::new()), ("leakage", r / 2.0, String::new())];
+        DesignFigures { design, runs, selection: w(worst / 2.0), edges: w(worst), dvends: w(worst / 3.0) }
+    }
+
+    /// The rule takes the first design (in the list's order) whose worst
+    /// over the three sets is within the margin, never a later smaller
+    /// worst; with none within it, the least worst whatever the order of
+    /// the list, the fewer runs on a tie; the worst is the greatest over
+    /// the classes and sets, in either order.
+    #[test]
+    fn the_design_rule_takes_the_first_within_else_the_least_worst() {
+        let a = figs("C21+F12", 33, 0.95);
+        let b = figs("C21+L48", 69, 0.79);
+        let c = figs("C21+F12+L96+V16", 145, 0.60);
+        assert_eq!(choose_design(&[a.clone(), b.clone(), c.clone()]).unwrap().design, "C21+L48");
+        assert_eq!(choose_design(&[a.clone(), c.clone(), b.clone()]).unwrap().design, "C21+F12+L96+V16");
+        // Just within and just past the margin.
+        let at = figs("C21+F12", 33, STUDY_MARGIN);
+        assert_eq!(choose_design(&[at, c.clone()]).unwrap().design, "C21+F12");
+        let past = figs("C21+F12", 33, STUDY_MARGIN + 1e-9);
+        assert_eq!(choose_design(&[past, c.clone()]).unwrap().design, "C21+F12+L96+V16");
+        // None within: the least worst, in both orders; a tie goes to fewer runs.
+        let (x, y) = (figs("C21+F12", 33, 1.4), figs("L96+V16", 112, 1.1));
+        assert_eq!(choose_design(&[x.clone(), y.clone()]).unwrap().design, "L96+V16");
+        assert_eq!(choose_design(&[y.clone(), x.clone()]).unwrap().design, "L96+V16");
+        let (p, q) = (figs("C21+F12+L48", 81, 1.1), figs("L96+V16", 112, 1.1));
+        assert_eq!(choose_design(&[q.clone(), p.clone()]).unwrap().design, "C21+F12+L48");
+        assert_eq!(choose_design(&[p, q]).unwrap().design, "C21+F12+L48");
+        assert!(choose_design(&[]).is_none());
+        // The worst is the greatest of every class and set, in either order.
+        let mut f = figs("C21+F12", 33, 0.5);
+        f.dvends[1].1 = 0.9;
+        assert_eq!(f.worst(), 0.9);
+        f.dvends.reverse();
+        assert_eq!(f.worst(), 0.9);
+        let mut nan = figs("C21+F12", 33, 0.5);
+        nan.edges[0].1 = f64::NAN;
+        assert_eq!(nan.worst(), f64::INFINITY, "an undecided ratio is never within the margin");
+        assert_eq!(choose_design(&[nan, figs("L96+V16", 112, 1.3)]).unwrap().design, "L96+V16");
     }
 }

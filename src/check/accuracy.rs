@@ -521,7 +521,19 @@ pub(crate) mod fixtures {
 
     /// gate_case with a plant in the latches' direct constraint runs too.
     pub fn gate_case_with(name: &str, unmet_rows: &[&str], models: &[CellModel], plant: &dyn Fn(&str, &mut Vec<CellResult>), plant_cons: &dyn Fn(&str, &mut Vec<crate::sim::constraint::CellConstraints>), verdicts_from_planted: bool) -> GateCase {
+        gate_case_scoped(name, unmet_rows, models, plant, plant_cons, verdicts_from_planted, crate::scope::Scope::All)
+    }
+
+    /// gate_case_with for a model of sample `scope`: the model file's
+    /// header names it, and the set results hold the scope's cells only (as
+    /// `validate` writes them for that model).
+    #[allow(clippy::too_many_arguments)]
+    pub fn gate_case_scoped(name: &str, unmet_rows: &[&str], models: &[CellModel], plant: &dyn Fn(&str, &mut Vec<CellResult>), plant_cons: &dyn Fn(&str, &mut Vec<crate::sim::constraint::CellConstraints>), verdicts_from_planted: bool, scope: crate::scope::Scope) -> GateCase {
         use crate::check::validate::{judge_sets, SetRuns};
+        // The results hold the scope's cells and the model's (a planted
+        // model of other cells than its scope's is judged on its runs).
+        let mut in_scope: Vec<&str> = scope.cells().unwrap().iter().map(|c| c.name).collect();
+        in_scope.extend(models.iter().map(|m| m.cell.as_str()));
         let dir = std::env::temp_dir().join(format!("irsmith-gate-{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&dir);
         let root = dir.join("root");
@@ -536,7 +548,9 @@ pub(crate) mod fixtures {
         }
         std::fs::write(root.join("UNMET.md"), unmet).unwrap();
         let paths = Paths::new(&root, &dir.join("out"), &dir.join("cache"));
-        let text = serde_json::to_string(&crate::predict::model_file::file_for_test(models.to_vec())).unwrap();
+        let mut mf = crate::predict::model_file::file_for_test(models.to_vec());
+        mf.header.sample = scope;
+        let text = serde_json::to_string(&mf).unwrap();
         flow::write_atomic(&paths.model(), &text).unwrap();
         let hash = crate::sim::cache::sha256_hex(text.as_bytes());
         let all = self::models();
@@ -544,12 +558,13 @@ pub(crate) mod fixtures {
         for s in ["holdout", "corners"] {
             let points = flow::point_set(s).unwrap();
             let clean = runs_at(&all, &points);
+            let clean: Vec<CellResult> = clean.into_iter().filter(|r| in_scope.contains(&r.cell.as_str())).collect();
             let mut planted = clean.clone();
             plant(s, &mut planted);
             flow::write_atomic(&paths.results(s), &serde_json::to_string(&planted).unwrap()).unwrap();
             let direct = if verdicts_from_planted { planted } else { clean };
             let direct: Vec<CellResult> = direct.into_iter().filter(|r| models.iter().any(|m| m.cell == r.cell)).collect();
-            let clean_cons = cons_at(&all, &points);
+            let clean_cons: Vec<crate::sim::constraint::CellConstraints> = cons_at(&all, &points).into_iter().filter(|c| in_scope.contains(&c.cell.as_str())).collect();
             let mut planted_cons = clean_cons.clone();
             plant_cons(s, &mut planted_cons);
             flow::write_atomic(&flow::constraints_path(&paths, s), &serde_json::to_string(&planted_cons).unwrap()).unwrap();
@@ -863,6 +878,41 @@ mod tests {
         d.arcs[0].cell_rise.values[3][3] *= 2.0;
         d.arcs[1].fall_power.values[3][3] *= 2.0;
         assert_eq!(misses(&lib, &d, &ex), vec![("cell_rise".to_string(), 1), ("fall_power".to_string(), 1)]);
+    }
+
+    /// A model of the CI sample: the held-out and corner gates judge its
+    /// cells, name the cells not modelled, and report the latch's
+    /// constraint classes as of no judged cell, not as a miss; a value of
+    /// one sample cell just past its limit still fails, and a model of the
+    /// sample that lacks one of its cells (or holds one more) cannot run.
+    #[test]
+    fn a_ci_sample_model_is_judged_on_its_cells_and_names_the_rest() {
+        use crate::scope::{Scope, CI_SAMPLE};
+        let sample: Vec<CellModel> = models().into_iter().filter(|m| CI_SAMPLE.contains(&m.cell.as_str())).collect();
+        let none = |_: &str, _: &mut Vec<crate::sim::constraint::CellConstraints>| {};
+        let c = fixtures::gate_case_scoped("ci-ok", &[], &sample, &|_, _| {}, &none, false, Scope::Ci);
+        for set in ["holdout", "corners"] {
+            let o = gate(&c, set);
+            assert!(o.pass, "{set}: {}", o.report);
+            assert!(o.report.contains("not judged on this run") && o.report.contains("dlxtp_1") && o.report.contains("mux2i_1"), "{}", o.report);
+            assert!(o.report.contains("setup_falling: no entry of the cells judged here"), "{}", o.report);
+            assert!(!o.report.contains("cell dlxtp_1 ("), "{}", o.report);
+        }
+        // One value of xnor2_1 past the limit, the rest within.
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "holdout" {
+                nudge(rs, "xnor2_1", 3, &|r| r.arcs[0].cell_rise.values[6][6] *= 1.2);
+            }
+        };
+        let c = fixtures::gate_case_scoped("ci-miss", &[], &sample, &plant, &none, false, Scope::Ci);
+        let o = gate(&c, "holdout");
+        assert!(!o.pass && o.report.contains("cells with a miss that fails the gate: xnor2_1"), "{}", o.report);
+        // The sample's model lacking a cell, or holding one more.
+        for cells in [&sample[..2], &models()[..4]] {
+            let c = fixtures::gate_case_scoped("ci-short", &[], cells, &|_, _| {}, &none, false, Scope::Ci);
+            let o = gate(&c, "holdout");
+            assert!(!o.pass, "{}", o.report);
+        }
     }
 
     fn gate(c: &fixtures::GateCase, set: &str) -> Outcome {

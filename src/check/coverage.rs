@@ -533,4 +533,24 @@ mod tests {
         assert!(cell_rows(def, &[&v("nand2_1", "arc Q timing", 0.1)], None).is_err());
         assert!(cell_rows(def, &[&v("nand2_1", "arc A delay", 0.1)], None).is_err());
     }
+
+    /// On a run of some cells, only their compass lines are compared: a
+    /// line of a modelled cell that differs fails, naming it; a line of a
+    /// cell not modelled, or the text around the table, may differ and is
+    /// named as not compared; a modelled cell with no committed line fails.
+    #[test]
+    fn a_sample_run_compares_its_cells_lines() {
+        let committed = "# Coverage\nmodel.json sha256 aa\n| inv_4 | leakage | tt | Liberty | 2 | 0.70 | x | y | PASS |\n| dlxtp_1 | leakage | tt | Liberty | 6 | 0.73 | x | y | PASS |\n- dlxtp_1 timing setup_falling: held-out worst 2.07\n";
+        let fresh_ok = "# Coverage\nmodel.json sha256 bb\n| inv_4 | leakage | tt | Liberty | 2 | 0.70 | x | y | PASS |\n";
+        let (pass, r) = compare_compass_cells(committed, fresh_ok, &["inv_4"], &["dlxtp_1"]);
+        assert!(pass && r.contains("PASS inv_4: 1 lines agree") && r.contains("not compared: 2 lines of cells dlxtp_1"), "{r}");
+        let fresh_bad = fresh_ok.replace("0.70", "0.71");
+        let (pass, r) = compare_compass_cells(committed, &fresh_bad, &["inv_4"], &["dlxtp_1"]);
+        assert!(!pass && r.contains("MISS inv_4 line 1"), "{r}");
+        let (pass, r) = compare_compass_cells(committed, fresh_ok, &["inv_4", "nand2_1"], &["dlxtp_1"]);
+        assert!(!pass && r.contains("MISS nand2_1: the committed compass has no line of it"), "{r}");
+        // A fresh line more for a modelled cell fails too.
+        let extra = format!("{fresh_ok}- inv_4 leakage: held-out worst 1.20\n");
+        assert!(!compare_compass_cells(committed, &extra, &["inv_4"], &["dlxtp_1"]).0);
+    }
 }

@@ -464,4 +464,29 @@ pub(crate) mod tests {
         let o = run();
         assert!(!o.pass && o.report.contains("could not run") && o.report.contains("run irsmith validate"), "{}", o.report);
     }
+
+    /// On a run of the CI sample, a listed row of a cell the run does not
+    /// model is named as not judged (neither pass nor miss); a listed row
+    /// of a modelled cell is compared both ways as always; a verdict of a
+    /// cell the run does not model is an error.
+    #[test]
+    fn a_sample_run_names_the_listed_rows_it_cannot_judge() {
+        let models = crate::check::accuracy::fixtures::models();
+        let sample: Vec<CellModel> = models.iter().filter(|m| crate::scope::CI_SAMPLE.contains(&m.cell.as_str())).cloned().collect();
+        let ex = |c: &str, e: Entry| Exclusion { cell: c.into(), entry: e };
+        let latch_row = ex("dlxtp_1", Entry::Constraint("D setup_falling".into()));
+        let v = verdicts_for(&sample, &"ab".repeat(32), &[]);
+        let (pass, r) = compare_with_list_for(&v, &[latch_row.clone()], &["dlxtp_1", "mux2i_1"]).unwrap();
+        assert!(pass && r.contains("not judged on this run") && r.contains("dlxtp_1 constraint D setup_falling"), "{r}");
+        // Without the sample the same row is a miss: no verdict holds it.
+        let (pass, r) = compare_with_list_for(&v, &[latch_row.clone()], &[]).unwrap();
+        assert!(!pass && r.contains("no verdict holds it"), "{r}");
+        // A modelled cell's listed row whose verdict passes still fails.
+        let inv_row = ex("inv_4", Entry::Leakage("A".into()));
+        let (pass, _) = compare_with_list_for(&v, &[latch_row.clone(), inv_row], &["dlxtp_1"]).unwrap();
+        assert!(!pass);
+        // A verdict of a cell the run does not model.
+        let all = verdicts_for(&models, &"ab".repeat(32), &[]);
+        assert!(compare_with_list_for(&all, &[latch_row], &["dlxtp_1"]).unwrap_err().contains("dlxtp_1"));
+    }
 }

@@ -322,4 +322,38 @@ mod tests {
         assert_eq!(c.len(), 21);
         assert!(c.iter().all(|p| p.0.iter().all(|v| v.abs() == 1.0)));
     }
+
+    /// Designs by name: points named by group and index in the order
+    /// named; an unknown group, a group named twice or a malformed name is
+    /// an error naming the design; every candidate of the per-cell study
+    /// has distinct points, more than Eq. (1)'s terms with the nominal run,
+    /// grows with the list's order, and the default is today's design.
+    #[test]
+    fn designs_by_name() {
+        let d = design_points("C21+F12").unwrap();
+        assert_eq!(d.len(), 33);
+        assert_eq!(d[0].0, "C21-00");
+        assert_eq!(d[21].0, "F12-00");
+        assert_eq!(d[32].0, "F12-11");
+        assert_eq!(d[21].1, face_centres()[0]);
+        let r = design_points("F12+C21").unwrap();
+        assert_eq!(r[0].0, "F12-00", "the order named");
+        for bad in ["C21+X9", "C21+C21", "", "C21+", "c21"] {
+            let e = design_points(bad).unwrap_err();
+            assert!(e.contains(&format!("'{bad}'")), "{bad}: {e}");
+        }
+        assert_eq!(design(DEFAULT_DESIGN).unwrap(), training_design());
+        let mut last = 0;
+        for name in DESIGN_CANDIDATES {
+            let p = design(name).unwrap();
+            assert!(p.len() + 1 > crate::fit::NTERMS, "{name}");
+            assert!(p.len() >= last, "{name}: the list is in order of runs");
+            last = p.len();
+            let (_, cond) = crate::doe::design_stats(&p);
+            assert!(cond.is_finite(), "{name}: rank");
+        }
+        assert!(DESIGN_CANDIDATES.contains(&DEFAULT_DESIGN));
+        assert!(CONSTRAINT_CANDIDATES.contains(&CONSTRAINT_DESIGN));
+        assert_eq!(design_points("C21+F12+V16").unwrap().len(), 49);
+    }
 }
