@@ -881,4 +881,62 @@ mod tests {
             assert!(predict(&c.paths, "sky130A", &p, &dir).unwrap_err().contains("run irsmith validate"));
         }
     }
+
+    /// A model of the CI sample: at the nominal point every cell of cells/
+    /// is written, the unmodelled ones from their nominal run (its notes
+    /// say so), and each equals what a model would give there; at a
+    /// variant point only the modelled cells; an unmodelled cell without a
+    /// nominal run is an error naming the command.
+    #[test]
+    fn a_sample_model_writes_every_cell_at_the_nominal_point_only() {
+        use crate::scope::{Scope, CI_SAMPLE};
+        let sample: Vec<CellModel> = models().into_iter().filter(|m| CI_SAMPLE.contains(&m.cell.as_str())).collect();
+        let none = |_: &str, _: &mut Vec<crate::sim::constraint::CellConstraints>| {};
+        let c = crate::check::accuracy::fixtures::gate_case_scoped("predict-ci", &[], &sample, &|_, _| {}, &none, false, Scope::Ci);
+        let nominal: Vec<CellResult> = cells::all().iter().map(crate::check::accuracy::fixtures::synthetic_cell).collect();
+        write_atomic(&c.paths.results("nominal"), &serde_json::to_string(&nominal).unwrap()).unwrap();
+        let cons: Vec<crate::sim::constraint::CellConstraints> = cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
+        write_atomic(&constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
+        let files = predict(&c.paths, "sky130A", &Coded::NOMINAL, &c.dir.join("nominal")).unwrap();
+        let names: Vec<String> = files.iter().map(|f| f.file_name().unwrap().to_string_lossy().to_string()).collect();
+        let all: Vec<String> = cells::all().iter().map(|d| format!("{}.lib", d.name)).collect();
+        assert_eq!(names, all);
+        let latch = std::fs::read_to_string(c.dir.join("nominal/dlxtp_1.lib")).unwrap();
+        assert!(latch.contains("not modelled on this run") && latch.contains("sample 'ci'") && latch.contains("setup_falling"), "{}", &latch[..600.min(latch.len())]);
+        let inv = std::fs::read_to_string(c.dir.join("nominal/inv_4.lib")).unwrap();
+        assert!(!inv.contains("not modelled on this run") && inv.contains("training design of this cell"));
+        // The unmodelled cell's file is its nominal run, value for value,
+        // as a model of it would write it there.
+        let def = cells::find("nand3_1").unwrap();
+        let from_model = crate::check::accuracy::written_cell(&models().into_iter().find(|m| m.cell == "nand3_1").unwrap(), &Coded::NOMINAL, &crate::check::accuracy::fixtures::header(), &c.dir.join("m"), &[]).unwrap();
+        let (g, h) = crate::liberty::read_library(&c.dir.join("nominal/nand3_1.lib")).unwrap();
+        let written = crate::liberty::read_cell(&g, &h, def.name).unwrap();
+        assert_eq!(format!("{:?}", written.pins), format!("{:?}", from_model.pins));
+        let x = doe::holdout_points()[3];
+        let files = predict(&c.paths, "sky130A", &x, &c.dir.join("variant")).unwrap();
+        let names: Vec<String> = files.iter().map(|f| f.file_name().unwrap().to_string_lossy().to_string()).collect();
+        assert_eq!(names, CI_SAMPLE.iter().map(|c| format!("{c}.lib")).collect::<Vec<_>>());
+        let short: Vec<CellResult> = nominal.iter().filter(|r| r.cell != "mux2i_1").cloned().collect();
+        write_atomic(&c.paths.results("nominal"), &serde_json::to_string(&short).unwrap()).unwrap();
+        let e = predict(&c.paths, "sky130A", &Coded::NOMINAL, &c.dir.join("nominal2")).unwrap_err();
+        assert!(e.contains("no run of cell mux2i_1") && e.contains("characterise --set nominal"), "{e}");
+    }
+
+    /// A cell's training runs must be its design's points, each once.
+    #[test]
+    fn a_cells_training_runs_are_its_designs_points() {
+        let def = cells::find("inv_4").unwrap();
+        let pts = cell_point_set("train", def).unwrap();
+        let at = |p: &Coded| CellResult { point: *p, ..result("inv_4", 0.0, 1.8) };
+        let good: Vec<CellResult> = pts.iter().map(|p| at(&p.point)).collect();
+        check_design_runs(def, &good).unwrap();
+        let e = check_design_runs(def, &good[1..]).unwrap_err();
+        assert!(e.contains("0 training runs at") && e.contains("--cells inv_4"), "{e}");
+        let mut twice = good.clone();
+        twice[5] = twice[4].clone();
+        assert!(check_design_runs(def, &twice).unwrap_err().contains("2 training runs at"));
+        let mut extra = good.clone();
+        extra.push(at(&doe::selection_points()[0]));
+        assert!(check_design_runs(def, &extra).unwrap_err().contains("training runs, its design"));
+    }
 }

@@ -149,6 +149,35 @@ mod tests {
     use crate::predict::liberty_out;
     use crate::cells;
     use crate::sim::result::CellResult;
+    use std::path::Path;
+
+    /// A library with a latch cell is mapped with the sign-off design, one
+    /// without (a CI run's variant library: the sample's cells) with the
+    /// design without its latch, onto every cell it defines; the sign-off
+    /// design itself cannot map onto a library without a latch cell; a
+    /// garbled library is an error, not a choice.
+    #[test]
+    fn a_library_without_a_latch_cell_maps_the_design_without_the_latch() {
+        let _g = crate::check::sta::tests::lock();
+        let d = std::env::temp_dir().join(format!("irsmith-nolatch-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        let full = crate::check::sta::tests::scalar_lib();
+        let g = crate::liberty::parse::parse_liberty(&full, "scalar").unwrap();
+        let others: Vec<&str> = crate::scope::Scope::Ci.nominal_only().unwrap();
+        let sample = crate::check::samples::without_cells(&g, &others);
+        std::fs::write(d.join("full.lib"), &full).unwrap();
+        std::fs::write(d.join("sample.lib"), sample.to_string()).unwrap();
+        assert!(has_latch_cell(&d.join("full.lib")).unwrap());
+        assert!(!has_latch_cell(&d.join("sample.lib")).unwrap());
+        std::fs::write(d.join("garbled.lib"), full.replacen("cell (", "cell ((", 1)).unwrap();
+        assert!(has_latch_cell(&d.join("garbled.lib")).is_err());
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (_, counts) = crate::check::synth::map_every_cell(&d.join("sample.lib"), &root.join(PATH_DESIGN_NO_LATCH), crate::check::path::PATH_TOP, &d.join("w1")).unwrap();
+        assert_eq!(counts.keys().map(|s| s.as_str()).collect::<Vec<_>>(), crate::scope::CI_SAMPLE.to_vec());
+        assert!(crate::check::synth::map_every_cell(&d.join("sample.lib"), &root.join(crate::check::path::PATH_DESIGN), crate::check::path::PATH_TOP, &d.join("w2")).is_err());
+        std::fs::remove_dir_all(&d).ok();
+    }
 
     /// Several files: one with a pg_pin whose voltage_name has no
     /// voltage_map fails while the others pass, and the line names it.
