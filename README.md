@@ -8,22 +8,66 @@ Leakage Current Variation due to Manufacturing Variability" in six variables
 few dozen runs, and writes the predicted Liberty delay, internal-power and
 leakage tables of a cell variant before it is simulated in full.
 
-## Two commands
+## Three commands
 
     make         # the main job: characterise the cells of cells/, fit, validate, write out/lib/*.lib
-    make test    # every test; .ci/run calls this
-    make samples # copy this run's merged libraries into samples/ and its compass into reports/coverage.md
+    make check   # every sign-off gate and planted fault on the main job's outputs (every cell)
+    make test    # what CI runs (.ci/run calls it): the tests, then the main job, gates and faults on the CI sample
+    make samples # copy the main job's merged libraries into samples/ and its compass into reports/coverage.md
 
-`make` runs `irsmith characterise` on the nominal and training points of
-the seven cells (dlxtp_1, inv_4, mux2i_1, nand2_1, nand3_1, o21ai_1, xnor2_1; the latch dlxtp_1 also its timing constraints), `irsmith fit`,
-`irsmith validate` (the held-out and dVth pair-corner runs and the verdict
-of every Liberty entry, out/verdicts.json), `irsmith predict` (the nominal
-point) and `irsmith merge` into `out/lib/irsmith_tt_025C_1v80.lib`, then the
-same for the variant of the committed sample (`predict --dvth-p 50mV --l-n
-1.05`, merged into out/lib-variants/vtp50_vtn0_lp1_ln1p05_wp1_wn1/) and
-`irsmith coverage` (the compass, out/reports/coverage.md). `make test` runs the unit and integration
-tests (`cargo test`), the main job, every sign-off gate (`irsmith check all`),
-the planted faults (`tests/faults/run.sh`) and prints UNMET.md.
+`make` runs `irsmith characterise` on the nominal point of every cell and
+on each cell's own training design (the seven cells dlxtp_1, inv_4,
+mux2i_1, nand2_1, nand3_1, o21ai_1, xnor2_1; the latch dlxtp_1 also its
+timing constraints), `irsmith fit`, `irsmith validate` (the held-out and
+dVth pair-corner runs and the verdict of every Liberty entry,
+out/verdicts.json), `irsmith predict` (the nominal point) and `irsmith
+merge` into `out/lib/irsmith_tt_025C_1v80.lib`, then the same for the
+variant of the committed sample (`predict --dvth-p 50mV --l-n 1.05`,
+merged into out/lib-variants/vtp50_vtn0_lp1_ln1p05_wp1_wn1/) and `irsmith
+coverage` (the compass, out/reports/coverage.md). `make check` runs every
+sign-off gate (`irsmith check all`) and the planted faults
+(`tests/faults/run.sh`) on those outputs. `make test` runs the unit and
+integration tests (`cargo test`), then the main job, every gate and the
+planted faults with SAMPLE=ci into out-ci/ (below, "The CI sample"), and
+prints UNMET.md. Each step prints a `==== stage` line with its wall time
+and CPU seconds (the command and its children), and each gate its own;
+reports/irsmith.md ("CI budget") is made from them.
+
+## The CI sample
+
+The specification's CI runs ngspice "on a fixed sample of cells or nets"
+and ends within 60 minutes; `make` keeps every cell. The sample is
+inv_4, nand2_1 and xnor2_1 (irsmith::scope::CI_SAMPLE), picked by a rule
+stated in SPEC.md ("The CI sample") before it was applied: every
+combinational cell that a planted fault judged by the held-out or corner
+gate names, and with them every entry type a combinational cell's
+library writes (both timing senses, `when` and no `when`, output and
+input-pin internal_power, leakage per state, pin capacitance).
+tests/ci_sample.rs checks the sample against that rule.
+
+With SAMPLE=ci (`make test`): every cell is characterised at the nominal
+point, so the nominal library holds all seven and the netlists, cache,
+kit, entries, liberty, synth and path gates judge all of them (the latch's
+nominal constraint search runs too); the sample's cells run through their
+training designs, the held-out and dVth pair-corner sets, `fit --sample
+ci` models them alone (model.json records `sample: ci`), and the
+held-out, corner, verdicts, coverage and samples gates judge them and name
+the cells they do not judge. In particular:
+
+- not in CI: the latch's surrogate (its training, held-out and corner
+  runs, cell decks and constraint searches), the held-out and corner
+  verdicts of dlxtp_1, mux2i_1, nand3_1 and o21ai_1, and the planted fault
+  of the latch's constraint prediction (tests/faults/run.sh names it "NOT
+  RUN on this model"). `make` and `make check` run all of them. The latch
+  is left out because its surrogate costs more than the rest of CI
+  together (reports/irsmith.md, "CI budget");
+- the variant library of a CI run holds the sample's cells only: the
+  samples gate compares those cells with samples/ and names the others,
+  the coverage gate compares the compass lines of the sample's cells, and
+  the synth gate maps the variant library, which has no latch cell, with
+  tests/cases/signoff_comb.v (the sign-off design without its latch);
+- the verdicts gate names each row of UNMET.md's "Left out" table whose
+  cell the run does not model as not judged on this run.
 
 Needs, for `make` and `make test` (each is run, none is optional):
 
@@ -48,14 +92,14 @@ when one of them is missing.
 
 ## The CLI
 
-    irsmith characterise --set nominal|train|holdout|corners|all|select|pool|edges|dvends|score [--cells inv_4,...] [-j N]
-    irsmith fit
+    irsmith characterise --set nominal|train|holdout|corners|all|select|pool|edges|dvends|score [--cells inv_4,... | --sample all|ci] [-j N]
+    irsmith fit [--sample all|ci]
     irsmith validate [-j N]
     irsmith predict [--dvth-p 50mV] [--dvth-n -20mV] [--l-p 1.05] [--l-n 1.00] [--w-p 0.95] [--w-n 1.10] [--lib-dir DIR]
     irsmith predict --point x1,x2,x3,x4,x5,x6 [--lib-dir DIR]
     irsmith merge -o OUT.lib [--name LIB] IN.lib...
     irsmith coverage
-    irsmith study
+    irsmith study [--leakage | --constraints | --designs]
     irsmith check all|netlists|cache|verdicts|liberty|synth|holdout|corners|kit|entries|path|coverage|samples [-j N]
 
 `validate` characterises the 20 held-out points and the four dVth P x dVth N
@@ -86,8 +130,13 @@ select, pool, edges, dvends, score and nominal, which `make` does not run.
 `study --constraints` compares the latch constraints' training designs on
 the selection set; it needs the latch constraints of the sets nominal,
 train-study and select (`characterise --set train-study --cells dlxtp_1`
-runs the constraints alone).
-The sets `all` runs are nominal, train, holdout and corners.
+runs the constraints alone). `study --designs` compares each cell's
+training designs (doe::DESIGN_CANDIDATES) on the selection set, the edge
+points and the dVth-pair end points and names the design the rule takes
+per cell; it needs the results of the sets pool, select, edges, dvends
+and nominal.
+The sets `all` runs are nominal, train, holdout and corners; `train` is
+each cell's own design.
 
 Global options: `--kit` (default sky130A, under $PDK_ROOT), `--out`
 (default out), `--cache` (default cache; it must be writable:
@@ -229,14 +278,24 @@ entry.
   point), the deck path, the exit status and the tail of stderr.
   `characterise` takes any netlist; the comparison of sizes with the kit
   cell is the `netlists` gate's, for the committed cells.
-- `src/doe`: the training design (145 points: the 21 all-corner points of a
-  D-optimal 3-level design, the 12 face centres, a 96-point maximin Latin
-  hypercube and 16 points at the ends of the dVth P x dVth N pair; fixed
-  seeds; src/doe/design.rs says why), the 20 selection points (a Latin
-  hypercube from SELECTION_SEED: every choice of design, weights and
-  responses was judged on them) and the 20 held-out points (a Latin
-  hypercube from HOLDOUT_SEED, redrawn once for this: judged by the held-out
-  gate only, never fitted, never used to choose).
+- `src/doe`: the training designs and the sets. A design is a union of
+  study groups, named by them: C21 (the 21 all-corner points of a
+  D-optimal 3-level design), F12 (the 12 face centres), L48 and L96
+  (maximin Latin hypercubes of 48 and 96 points), D15 (the other D-optimal
+  points), Z (the centre) and V16 (16 points at the ends of the dVth P x
+  dVth N pair); fixed seeds; src/doe/design.rs says why. Each cell takes
+  its own (`training_design` in its description, e.g.
+  "C21+F12+L96+V16", the 145-point design every cell took before; a
+  description that names none takes that one), chosen by `irsmith study
+  --designs` on the selection set, the edge points and the dVth-pair end
+  points under a rule stated before the run (reports/irsmith.md,
+  "Training design per cell"); its points are named by group and index
+  ("L96-07") and model.json records each cell's design. Also the 20
+  selection points (a Latin hypercube from SELECTION_SEED: every choice
+  of design, weights and responses was judged on them) and the 20
+  held-out points (a Latin hypercube from HOLDOUT_SEED, redrawn once for
+  this: judged by the held-out gate only, never fitted, never used to
+  choose).
 - `src/fit`: the 28-term quadratic of Eq. (1), fitted by linear least
   squares (QR): delay change Td1 - Td0 (Eq. (4)), transitions and internal
   energy at each table point and pin capacitances, each training value
