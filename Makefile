@@ -20,7 +20,7 @@ VARIANT      := vtp50_vtn0_lp1_ln1p05_wp1_wn1
 VARIANT_DIR  := $(OUT)/lib-variants/$(VARIANT)
 VARIANT_LIB  := $(VARIANT_DIR)/irsmith_tt_025C_1v80_$(VARIANT).lib
 
-.PHONY: all build characterise fit validate lib test unit signoff faults unmet clean samples coverage
+.PHONY: all build characterise fit validate lib test unit signoff faults unmet clean samples coverage bench
 
 all: lib
 
@@ -85,3 +85,14 @@ test: build
 
 clean:
 	rm -rf $(OUT)
+
+# A benchmark, not a test (no figure is judged; `make test` does not run
+# it): each cell's ngspice CPU for one full characterisation, for its
+# training and validation in units of that, and predict's time for the
+# sample variant against one full characterisation of the modelled cells
+# (needs this OUT's model and verdicts: run `make` first). Every step runs
+# fresh in a temporary cache of its own: over every cell, hours of CPU.
+# BENCH_ARGS narrows it: "--sets nominal" (minutes), "--cells inv_4",
+# "--corners" (tt, ss and ff model sections, a cost measurement only).
+bench: build
+	$(RUN) bench -j $(JOBS) $(BENCH_ARGS)

@@ -5,6 +5,7 @@
 //! training runs, `predict` writes Liberty for a variant point and `check`
 //! holds the sign-off gates.
 
+pub mod bench;
 pub mod cells;
 pub mod check;
 pub mod deck;

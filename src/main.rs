@@ -106,6 +106,31 @@ enum Cmd {
         #[arg(long, short = 'j', default_value_t = 2)]
         jobs: usize,
     },
+    /// Measure ngspice CPU, fresh (a temporary cache per step): each cell's
+    /// one full characterisation at the nominal point, its training and
+    /// validation in units of that (the surrogate's cost in full sweeps),
+    /// and predict's time for the sample variant against one full
+    /// characterisation of the modelled cells (<out>/reports/bench.txt).
+    /// A benchmark: nothing is judged.
+    Bench {
+        /// Cells, comma-separated (default: every cell).
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// nominal (one full characterisation per cell, always run), fit
+        /// (training design, held-out points and dVth pair corners),
+        /// predict (needs this --out's model.json and verdicts.json).
+        #[arg(long, value_delimiter = ',', default_value = "nominal,fit,predict")]
+        sets: Vec<String>,
+        /// Instead: one full characterisation of each cell at the tt, ss
+        /// and ff model sections, CPU-s and the ratio to tt
+        /// (<out>/reports/bench-corners.txt); a cost measurement only, no
+        /// Liberty is written at ss or ff.
+        #[arg(long, conflicts_with = "sets")]
+        corners: bool,
+        /// Parallel ngspice workers (one thread each).
+        #[arg(long, short = 'j', default_value_t = 2)]
+        jobs: usize,
+    },
     /// Run sign-off gates (all, or one by name).
     Check {
         #[arg(default_value = "all")]
@@ -188,6 +213,11 @@ fn run(cli: Cli) -> Result<(), String> {
             let p = paths.reports().join("coverage.md");
             flow::write_atomic(&p, &text)?;
             println!("wrote {}", p.display());
+            Ok(())
+        }
+        Cmd::Bench { cells, sets, corners, jobs } => {
+            let text = if corners { irsmith::bench::run_corners(&paths, &cli.kit, &cells, jobs)? } else { irsmith::bench::run(&paths, &cli.kit, &cells, &sets, jobs)? };
+            print!("{text}");
             Ok(())
         }
         Cmd::Check { gate, jobs } => irsmith::check::run_gates(&paths, &cli.kit, &gate, jobs),
