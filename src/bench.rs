@@ -592,6 +592,34 @@ pub enum GridFrom {
     Own,
 }
 
+/// The grids of `--grids` (`tt`, `own`), each once, in that order; none
+/// named is both.
+pub fn parse_grids(given: &[String]) -> Result<Vec<GridFrom>, String> {
+    let mut out = Vec::new();
+    for g in given {
+        let v = match g.as_str() {
+            "tt" => GridFrom::Tt,
+            "own" => GridFrom::Own,
+            other => return Err(format!("unknown grid '{other}' (tt, own)")),
+        };
+        if !out.contains(&v) {
+            out.push(v);
+        }
+    }
+    if out.is_empty() {
+        out = vec![GridFrom::Tt, GridFrom::Own];
+    }
+    out.sort_by_key(|g| *g == GridFrom::Own);
+    Ok(out)
+}
+
+fn grid_name(g: GridFrom) -> &'static str {
+    match g {
+        GridFrom::Tt => "tt",
+        GridFrom::Own => "own",
+    }
+}
+
 /// A run of the corner bench: which corner, grid and conditions.
 #[derive(Clone, Debug, PartialEq)]
 pub struct CornerRun {
@@ -671,10 +699,7 @@ pub fn render_corners(info: &RunInfo, rows: &[CornerRow]) -> Result<String, Stri
     }
     s.push_str(&format!("\n{:<9} {:<18} {:<6} {:<5} {:>6} {:>6} {:>10} {:>9} {:>8}\n", "cell", "part", "corner", "grid", "ran", "cached", "CPU-s", "wall-s", "/ tt"));
     for r in rows {
-        let g = match r.run.grid {
-            GridFrom::Tt => "tt",
-            GridFrom::Own => "own",
-        };
+        let g = grid_name(r.run.grid);
         s.push_str(&format!(
             "{:<9} {:<18} {:<6} {:<5} {:>6} {:>6} {:>10.2} {:>9.1} {:>8.3}\n",
             r.step.cell,
@@ -693,9 +718,10 @@ pub fn render_corners(info: &RunInfo, rows: &[CornerRow]) -> Result<String, Stri
 
 /// `irsmith bench --corners`: the text, also written to
 /// <out>/reports/bench-corners.txt.
-pub fn run_corners(paths: &Paths, kit_name: &str, cell_names: &[String], jobs: usize) -> Result<String, String> {
+pub fn run_corners(paths: &Paths, kit_name: &str, cell_names: &[String], grid_names: &[String], jobs: usize) -> Result<String, String> {
     let cells = flow::select_cells(cell_names)?;
-    let command = format!("irsmith bench --corners --cells {} -j {jobs}", cells.iter().map(|c| c.name).collect::<Vec<_>>().join(","));
+    let grids = parse_grids(grid_names)?;
+    let command = format!("irsmith bench --corners --cells {} --grids {} -j {jobs}", cells.iter().map(|c| c.name).collect::<Vec<_>>().join(","), grids.iter().map(|g| grid_name(*g)).collect::<Vec<_>>().join(","));
     let mut info = run_info(paths, jobs, command)?;
     let kit = Kit::locate(kit_name)?;
     let (tt, header, lib) = Setup::from_kit(kit, &paths.root, cells.clone())?;
@@ -703,14 +729,15 @@ pub fn run_corners(paths: &Paths, kit_name: &str, cell_names: &[String], jobs: u
     // before anything is measured.
     let mut setups = vec![(tt.clone(), lib.clone(), header.clone(), CornerRun { corner: "tt", grid: GridFrom::Tt, vdd: tt.cond.vdd, temp_c: tt.cond.temp_c, source: "the tt Liberty that every run reads".into() })];
     for c in &CORNERS[1..] {
-        for g in [GridFrom::Tt, GridFrom::Own] {
+        for g in &grids {
+            let g = *g;
             setups.push(corner_setup(&tt, &lib, &header, c, g)?);
         }
     }
     let mut rows = Vec::new();
     for c in &cells {
         for (s, l, h, run) in &setups {
-            let (steps, _) = nominal_steps(s, l, h, c, jobs)?;
+            let (steps, _) = nominal_steps(s, l, h, c, jobs).map_err(|e| format!("corner {} on the {} grid: {e}", run.corner, grid_name(run.grid)))?;
             for step in steps {
                 rows.push(CornerRow { run: run.clone(), step });
             }
@@ -842,7 +869,7 @@ mod tests {
         let paths = Paths::new(Path::new(env!("CARGO_MANIFEST_DIR")), &d.join("out"), &d.join("cache"));
         let e = run(&paths, "no-such-kit", &["inv_4".into(), "nokit_cell".into()], &["nominal".into()], 1).unwrap_err();
         assert!(e.contains("unknown cell 'nokit_cell'"), "{e}");
-        let e = run_corners(&paths, "no-such-kit", &["nokit_cell".into()], 1).unwrap_err();
+        let e = run_corners(&paths, "no-such-kit", &["nokit_cell".into()], &[], 1).unwrap_err();
         assert!(e.contains("unknown cell 'nokit_cell'"), "{e}");
         assert!(!d.exists(), "nothing was written");
     }
@@ -852,6 +879,15 @@ mod tests {
         assert_eq!(utc_date(0), "1970-01-01 00:00 UTC");
         assert_eq!(utc_date(951_782_400), "2000-02-29 00:00 UTC");
         assert_eq!(utc_date(1_798_675_200 + 3_723), "2026-12-31 01:02 UTC");
+    }
+
+    #[test]
+    fn grids_are_known_and_both_by_default() {
+        let g = |v: &[&str]| parse_grids(&v.iter().map(|x| x.to_string()).collect::<Vec<_>>());
+        assert_eq!(g(&[]).unwrap(), vec![GridFrom::Tt, GridFrom::Own]);
+        assert_eq!(g(&["own", "tt", "own"]).unwrap(), vec![GridFrom::Tt, GridFrom::Own]);
+        assert_eq!(g(&["tt"]).unwrap(), vec![GridFrom::Tt]);
+        assert!(g(&["ss"]).unwrap_err().contains("unknown grid 'ss'"));
     }
 
     /// Each row against the tt row of its own cell and part, in either

@@ -127,6 +127,10 @@ enum Cmd {
         /// Liberty is written at ss or ff.
         #[arg(long, conflicts_with = "sets")]
         corners: bool,
+        /// With --corners: the grids run at ss and ff, `tt` (the tt
+        /// Liberty's) and `own` (the corner Liberty's) [default: both].
+        #[arg(long, value_delimiter = ',', requires = "corners")]
+        grids: Vec<String>,
         /// Parallel ngspice workers (one thread each).
         #[arg(long, short = 'j', default_value_t = 2)]
         jobs: usize,
@@ -215,8 +219,8 @@ fn run(cli: Cli) -> Result<(), String> {
             println!("wrote {}", p.display());
             Ok(())
         }
-        Cmd::Bench { cells, sets, corners, jobs } => {
-            let text = if corners { irsmith::bench::run_corners(&paths, &cli.kit, &cells, jobs)? } else { irsmith::bench::run(&paths, &cli.kit, &cells, &sets, jobs)? };
+        Cmd::Bench { cells, sets, corners, grids, jobs } => {
+            let text = if corners { irsmith::bench::run_corners(&paths, &cli.kit, &cells, &grids, jobs)? } else { irsmith::bench::run(&paths, &cli.kit, &cells, &sets, jobs)? };
             print!("{text}");
             Ok(())
         }

@@ -13,6 +13,7 @@ leakage tables of a cell variant before it is simulated in full.
     make         # the main job: characterise the cells of cells/, fit, validate, write out/lib/*.lib
     make test    # every test; .ci/run calls this
     make samples # copy this run's merged libraries into samples/ and its compass into reports/coverage.md
+    make bench   # a benchmark, not a test (after `make`): ngspice CPU per cell, predict's time; out/reports/bench.txt
 
 `make` runs `irsmith characterise` on the nominal and training points of
 the seven cells (dlxtp_1, inv_4, mux2i_1, nand2_1, nand3_1, o21ai_1, xnor2_1; the latch dlxtp_1 also its timing constraints), `irsmith fit`,
@@ -57,6 +58,8 @@ when one of them is missing.
     irsmith coverage
     irsmith study
     irsmith check all|netlists|cache|verdicts|liberty|synth|holdout|corners|kit|entries|path|coverage|samples [-j N]
+    irsmith bench [--cells inv_4,...] [--sets nominal,fit,predict] [-j N]
+    irsmith bench --corners [--cells inv_4,...] [--grids tt,own] [-j N]
 
 `validate` characterises the 20 held-out points and the four dVth P x dVth N
 corners (the cache makes a rerun free), writes the predicted Liberty of every
@@ -88,6 +91,33 @@ the selection set; it needs the latch constraints of the sets nominal,
 train-study and select (`characterise --set train-study --cells dlxtp_1`
 runs the constraints alone).
 The sets `all` runs are nominal, train, holdout and corners.
+
+`bench` (also `make bench`, with BENCH_ARGS) is a benchmark, not a test: it
+judges nothing. For each cell it runs, each step fresh in an empty
+temporary cache of its own (removed after), one full characterisation at
+the nominal point (every deck of the cell; a latch's constraint search on a
+line of its own), then its training and validation (the training design,
+the 20 held-out points and the 4 dVth pair corners; a latch's constraint
+runs at their points), and gives the latter in units of the former: the
+surrogate's cost in full sweeps. CPU is the user + system time of the
+ngspice processes (getrusage of the children around each step). `predict`
+is then timed in-process for the committed sample's variant (`--dvth-p 50mV
+--l-n 1.05`, into a temporary folder) against one full characterisation of
+every cell of the --out's model.json, which it needs with its verdicts (run
+`make` with that --out first, or leave predict out: `--sets nominal,fit`). The table goes to
+`<out>/reports/bench.txt` with the date, the ngspice release, the jobs, the
+host's `nproc` and the load average before and after. `--sets nominal`
+gives the full characterisations alone (minutes); training and validation
+over every cell take hours of CPU. A failed deck fails the bench naming it,
+and no table is written. `bench --corners` runs one full characterisation
+of each cell at the tt, ss and ff sections of the kit's combined model
+library (ss and ff at the nom_voltage and nom_temperature of the kit's
+sky130_fd_sc_hd__ss_100C_1v60 and __ff_n40C_1v95 Liberty: 1.60 V, 100 C and
+1.95 V, -40 C), on the tt grid and on the corner Liberty's own grid
+(`--grids` names one), and gives each one's CPU-s and its ratio to tt
+(`<out>/reports/bench-corners.txt`): a cost measurement only, no Liberty is
+written at ss or ff. The tt decks are the ones `characterise` runs, byte
+for byte.
 
 Global options: `--kit` (default sky130A, under $PDK_ROOT), `--out`
 (default out), `--cache` (default cache; it must be writable:
@@ -197,6 +227,41 @@ entry.
   (switching_power_split_model is true in the kit header). Then every
   holding vector over the grid's seven slews at its smallest load: the
   input-pin energy of each input edge (below, "Input-pin power").
+- How the decks precondition a cell's internal stack nodes (a node between
+  two series devices, such as mux2i_1's n1 between its A1 and S NMOS when
+  both are off): every grid point of an arc or a holding vector is one
+  `tran` after its `alter` lines, and each `tran` starts from its own
+  operating point (no `uic`; `destroy all` after it), so nothing carries
+  over from one grid point, arc or vector to the next. In that run the pin
+  rises once at 0.1 ns and falls once a window w later (w = twice the input
+  ramp + 4 ns + 60 ns per pF of load; the ramp is the 20-80 % slew times
+  slew_derate_from_library, 1.0, over 0.6); the pulse's period, 4 w, is
+  longer than the run (2 w), so it never repeats. The first input edge
+  therefore meets every stack node at its operating point, the balance of
+  the leakage of the devices around it: the state an input held still for
+  ever leaves, the limit of an infinitely long period. The second edge meets
+  the nodes as the first edge left them, w - ramp later (at mux2i_1's
+  slowest slew, 1.5 ns, and smallest load, 0.5 fF, the ramp is 2.5 ns and w
+  9.03 ns). So the values of the output edge that follows the input's rise
+  (cell_fall, fall_transition and fall_power of a negative-unate arc; the
+  rise values of a positive-unate arc) are those of an input at rest before
+  it, and the others those of an edge w after one; no written value depends
+  on a period, and a periodic input, whose earlier cycles leave charge on
+  those nodes, would give other values. How much: the independent score of
+  2026-12-18 (issue 12) measured that a shorter input period moved mux2i_1
+  entries at the slowest slew and smallest load by up to 0.76 ps (cell
+  delay) and 1.3 ps (transition), each below 2 ps, the least the
+  specification's delay limit allows. The latch's decks set their own
+  sequences: its arc decks open and close the enable around fast data edges,
+  and its input-pin power decks run the pin's pulse twice and write the
+  second cycle, so that the nodes between two off devices of its tri-state
+  stacks carry the charge a cycle leaves, not their leakage balance (GATE
+  when D&Q at slew point 3: 9.518 fJ from the operating point, 9.263 fJ
+  after a cycle, as the comment in src/deck/mod.rs records). What was run
+  for this paragraph: nothing; it was written from the deck templates
+  (decks/cell.sp, decks/arc_point.sp, decks/hold_point.sp, the latch's) and
+  the code that fills them (src/deck/mod.rs). No deck here was rerun with
+  another period or sequence, and no deck was changed.
 - The supply: the decks hold VPWR and VPB on two sources at the same voltage
   and the written energy and leakage count both (what the cell draws from
   its supply rail, the n-well tie included); the kit's related_pg_pin names
