@@ -34,7 +34,7 @@ VARIANT_LIB  := $(VARIANT_DIR)/irsmith_tt_025C_1v80_$(VARIANT).lib
 # the ngspice runs included), on a line the CI budget is read from.
 STAGE = TIMEFORMAT="==== stage $(1): %R s wall, %U s user + %S s system CPU"; time
 
-.PHONY: all build characterise fit validate lib test unit signoff faults check unmet clean samples coverage
+.PHONY: all build characterise fit validate lib test unit signoff faults check unmet clean samples coverage bench
 
 all: lib
 
@@ -111,3 +111,14 @@ test: build
 
 clean:
 	rm -rf $(OUT) $(CI_OUT)
+
+# A benchmark, not a test (no figure is judged; `make test` does not run
+# it): each cell's ngspice CPU for one full characterisation, for its
+# training and validation in units of that, and predict's time for the
+# sample variant against one full characterisation of the modelled cells
+# (needs this OUT's model and verdicts: run `make` first). Every step runs
+# fresh in a temporary cache of its own: over every cell, hours of CPU.
+# BENCH_ARGS narrows it: "--sets nominal" (minutes), "--cells inv_4",
+# "--corners" (tt, ss and ff model sections, a cost measurement only).
+bench: build
+	$(RUN) bench -j $(JOBS) $(BENCH_ARGS)
