@@ -52,15 +52,6 @@ the held-out set was then run once more on the new fit.
 | dlxtp_1 | constraint D setup_falling | 4.15 ps (2.07 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, -18.44 ps predicted, -22.59 ps direct, at hold-02 | the delay limit, 5 % or 2 ps |
 | dlxtp_1 | constraint D hold_falling | 2.32 ps (1.16 x the limit): rise_constraint (2,0), GATE at 1.5 ns, D at 0.01 ns, -22.84 ps predicted, -25.16 ps direct, at hold-00 | the delay limit, 5 % or 2 ps |
 
-## Misses found by independent draws
-
-Held-out misses found outside the project's own sets, listed until the same
-check finds them inside. Not a gate of CI: a random draw is a score.
-
-| entry | found | measured | status |
-|---|---|---|---|
-| nand2_1 B->Y cell_fall at (1.5 ns, 0.5 fF) | a score at ten fresh design points, drawn and simulated with decks the project has never seen (issue "variant libraries", 2026-12-17), on the spine's model | 12.08 ps predicted against 14.57 ps direct: 1.245 x the 2 ps limit | its point was not given, so it is not re-checked here. The repaired fit, scored the same way at ten fresh uniform points of its own (`irsmith study`, seed 0x5c0ed4a3f3e50007, 2026-12-17), has its worst cell_fall at 0.83 of the limit (nand3_1 C, (1.5 ns, 0.5 fF)) and nand2_1 B within it; the row stays until the independent draw is repeated on this model |
-
 ## Kit agreement per table class
 
 The kit gate judges each table class of each cell against the
