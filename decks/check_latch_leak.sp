@@ -1,5 +1,6 @@
-* leakage state {{K}}: when "{{WHEN}}". The state is written by an enable
-* pulse and held by a transient, not solved for by an operating point:
+* leakage state {{K}}: written by the sequence below and held by a transient,
+* not solved for by an operating point; it is named by where the sequence
+* leaves the inputs and the output's level read back at the end:
 * {{SEQUENCE}} The ground-side current (VGND and VNB) is averaged over the
 * last {{WINDOW}} s of a {{TSTOP}} s hold, when only leakage moves charge.
 alter @v{{EN_LC}}[pwl] = [ {{EN_PWL}} ]

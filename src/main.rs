@@ -77,6 +77,11 @@ enum Cmd {
         #[arg(long)]
         lib_dir: Option<PathBuf>,
     },
+    /// Write the Liberty of the nominal run itself into <out>/lib (one file
+    /// per cell, from results/nominal.json and a latch's
+    /// results/constraints_nominal.json): what predict writes at the nominal
+    /// point, with no model or training set.
+    NominalLib,
     /// Merge per-cell Liberty files into one library.
     Merge {
         #[arg(long, short = 'o')]
@@ -162,6 +167,12 @@ fn run(cli: Cli) -> Result<(), String> {
             println!("point (coded):    {}", variant::describe_coded(&x));
             let dir = lib_dir.unwrap_or_else(|| flow::default_lib_dir(&paths, &x));
             for f in flow::predict(&paths, &cli.kit, &x, &dir)? {
+                println!("wrote {}", f.display());
+            }
+            Ok(())
+        }
+        Cmd::NominalLib => {
+            for f in irsmith::predict::nominal::write_nominal_library(&paths, &cli.kit, &paths.lib_dir())? {
                 println!("wrote {}", f.display());
             }
             Ok(())

@@ -201,11 +201,63 @@ impl Item {
     }
 }
 
+/// The level of every pin in a state the gate put the cell in: each input
+/// at the level its deck applied, the output at the level the deck read
+/// back, inputs first in the cell's order. The gate names its states by
+/// these levels (`state_name`), never by the cell description's `when`
+/// strings, so that a written `when` is judged against what was simulated
+/// (written_when.rs).
+pub type Levels = Vec<(String, bool)>;
+
+/// A state's name in Liberty's `when` syntax, pins in the order given:
+/// "!D&GATE&!Q".
+pub fn state_name(levels: &[(String, bool)]) -> String {
+    levels.iter().map(|(p, h)| if *h { p.clone() } else { format!("!{p}") }).collect::<Vec<_>>().join("&")
+}
+
+/// The level of a node read back: high or low when within SETTLED of VDD
+/// of that rail, None between (the deck did not show a level).
+pub fn read_level(v: f64, vdd: f64) -> Option<bool> {
+    if (v - vdd).abs() <= SETTLED * vdd {
+        Some(true)
+    } else if v.abs() <= SETTLED * vdd {
+        Some(false)
+    } else {
+        None
+    }
+}
+
+/// The levels of the inputs in `applied` (in the cell's input order) and
+/// the output at `out`.
+pub(super) fn levels_with_output(cell: &CellDef, applied: &[(&str, bool)], out: bool) -> Levels {
+    let mut v: Levels = cell.inputs.iter().filter_map(|p| applied.iter().find(|(q, _)| q == p).map(|(_, h)| (p.to_string(), *h))).collect();
+    v.push((cell.output.to_string(), out));
+    v
+}
+
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct LeakItem {
+    /// The state's name from `levels` (`state_name`).
     pub when: String,
     /// VDD times the VGND+VNB current (W).
     pub power: f64,
+    /// The levels the deck applied and the output it read back.
+    #[serde(default)]
+    pub levels: Levels,
+}
+
+/// What the gate saw an input pin's toggling do: with the other inputs at
+/// the levels its deck applied and the output at the level read just
+/// before the pin's edge (`levels`, the pin itself not in them), the output
+/// held through both of the pin's edges (a holding vector's deck) or moved
+/// (an arc's deck).
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PinSeen {
+    pub pin: String,
+    pub levels: Levels,
+    pub moves: bool,
+    /// The deck that saw it, for the report.
+    pub deck: String,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -214,6 +266,9 @@ pub struct Independent {
     pub vdd: f64,
     pub items: Vec<Item>,
     pub leakage: Vec<LeakItem>,
+    /// Every holding vector and arc the decks drove, as they saw it.
+    #[serde(default)]
+    pub pin_seen: Vec<PinSeen>,
 }
 
 pub(super) fn label(cell: &CellDef, part: String) -> JobLabel {
@@ -648,18 +703,21 @@ pub(super) fn ccap_deck(setup: &Setup, cell: &CellDef, pin: &str) -> (String, Ve
     (deck, expected)
 }
 
+/// The input vectors of the leakage deck: every combination, in binary
+/// order with the first input as the most significant bit.
+pub(super) fn leak_vectors(cell: &CellDef) -> Vec<Vec<(&'static str, bool)>> {
+    crate::cells::binary_vectors(cell.inputs.len()).into_iter().map(|v| cell.inputs.iter().copied().zip(v).collect()).collect()
+}
+
 fn leak_deck(setup: &Setup, cell: &CellDef) -> (String, Vec<String>) {
     let mut body = String::new();
     let mut expected = Vec::new();
-    for (k, (vals, when)) in cell.leakage_states().iter().enumerate() {
-        let set: Vec<String> = cell
-            .inputs
-            .iter()
-            .zip(vals)
-            .map(|(p, b)| format!("alter v{} dc = {}", p.to_lowercase(), num(if *b { setup.cond.vdd } else { 0.0 })))
-            .collect();
-        body.push_str(&fill(LEAK, &[("K", k.to_string()), ("WHEN", when.clone()), ("SET_INPUTS", set.join("\n"))]));
+    for (k, vector) in leak_vectors(cell).iter().enumerate() {
+        let set: Vec<String> = vector.iter().map(|(p, b)| format!("alter v{} dc = {}", p.to_lowercase(), num(if *b { setup.cond.vdd } else { 0.0 }))).collect();
+        let shown = vector.iter().map(|(p, b)| format!("{p}={}", u8::from(*b))).collect::<Vec<_>>().join(" ");
+        body.push_str(&fill(LEAK, &[("K", k.to_string()), ("VECTOR", shown), ("SET_INPUTS", set.join("\n")), ("OUTPUT", cell.output.to_lowercase())]));
         expected.push(format!("leak.s{k}"));
+        expected.push(format!("leak.s{k}.out"));
     }
     let sources: String = cell.inputs.iter().map(|p| format!("v{} {} 0 dc 0\n", p.to_lowercase(), p.to_lowercase())).collect();
     // The output unloaded: any load would return its current outside VGND.
@@ -907,37 +965,77 @@ pub(super) fn cap_items(setup: &Setup, cell: &CellDef, pin: &str, sides: &[(&'st
 /// Input-pin power of one holding vector at each checked slew: each edge's
 /// energy from the ground-side charge balance, and the supply's energy
 /// over the whole pulse (input_cycle_energy), which the written rise and
-/// fall energies must add up to.
-pub(super) fn hold_items(setup: &Setup, cell: &CellDef, h: &HoldSpec, by_job: &BTreeMap<JobLabel, Records>) -> Result<Vec<Item>, String> {
+/// fall energies must add up to. The vector is named by what the deck did:
+/// `applied`, the levels its side inputs held while the pin toggled, and
+/// the output's level read at the start of the first measured edge, which
+/// every window must then start and end at and never leave by HELD.
+pub(super) fn hold_items(setup: &Setup, cell: &CellDef, h: &HoldSpec, applied: &[(&str, bool)], by_job: &BTreeMap<JobLabel, Records>) -> Result<(Vec<Item>, PinSeen), String> {
     let vdd = setup.cond.vdd;
     let grid = &setup.grids[cell.name];
     let load = hold_load(grid);
     let part = hold_part(h);
     let r = records_of(cell, &part, by_job)?;
     let get = getter(cell, &part, r);
-    let level = if h.out { vdd } else { 0.0 };
+    let slews = hold_check_slews(grid);
+    let first = format!("hold.{}.{}.inrise.ybeg", h.id(), slews[0]);
+    let y = get(&first)?;
+    let held = read_level(y, vdd).ok_or_else(|| format!("cell {} input-pin power deck of {} ({part}): the output is {y:.4} V before the pin's first edge, at neither rail", cell.name, h.pin))?;
+    let levels = levels_with_output(cell, applied, held);
+    let when = Some(state_name(&levels));
+    let name = crate::cells::label_with_when(h.pin, &when);
+    let level = if held { vdd } else { 0.0 };
+    let word = if held { "high" } else { "low" };
     let mut items = Vec::new();
-    for i in hold_check_slews(grid) {
+    for i in slews {
         for (edge, in_rise) in EDGES {
             let key = format!("hold.{}.{i}.{edge}", h.id());
-            let at = format!("cell {} input-pin power {} slew point {i}, input {edge}", cell.name, h.label());
+            let at = format!("cell {} input-pin power {name} slew point {i}, input {edge}", cell.name);
             let (y0, y1) = (get(&format!("{key}.ybeg"))?, get(&format!("{key}.yend"))?);
             let (ymin, ymax) = (get(&format!("{key}.ymin"))?, get(&format!("{key}.ymax"))?);
             if (y0 - level).abs() > SETTLED * vdd || (y1 - level).abs() > SETTLED * vdd {
-                return Err(format!("{at}: the function holds {} {}, the output starts at {y0:.4} V and ends at {y1:.4} V", cell.output, if h.out { "high" } else { "low" }));
+                return Err(format!("{at}: {} was {word} before the first edge, the output starts at {y0:.4} V and ends at {y1:.4} V", cell.output));
             }
             if (ymin - level).abs() > HELD * vdd || (ymax - level).abs() > HELD * vdd {
-                return Err(format!("{at}: the function holds {} {}, the output moved between {ymin:.4} V and {ymax:.4} V", cell.output, if h.out { "high" } else { "low" }));
+                return Err(format!("{at}: {} was {word} before the first edge, the output moved between {ymin:.4} V and {ymax:.4} V", cell.output));
             }
             let energy = vdd * supply_charge(cell, &get, &key, load, y0, y1)?;
             let q = if in_rise { "input_rise_power" } else { "input_fall_power" };
-            items.push(item(h.pin, &h.when(), q, Some((i, 0)), Some(load), energy));
+            items.push(item(h.pin, &when, q, Some((i, 0)), Some(load), energy));
         }
         // i(vvpwr) is negative while the supply delivers charge.
         let qsup = get(&format!("hold.{}.{i}.cycle.qsup", h.id()))?;
-        items.push(item(h.pin, &h.when(), "input_cycle_energy", Some((i, 0)), Some(load), -vdd * qsup));
+        items.push(item(h.pin, &when, "input_cycle_energy", Some((i, 0)), Some(load), -vdd * qsup));
     }
-    Ok(items)
+    let seen = PinSeen { pin: h.pin.to_string(), levels, moves: false, deck: format!("the input-pin power deck '{part}'") };
+    Ok((items, seen))
+}
+
+/// What an arc's timing deck saw at its first check point: with the side
+/// inputs at the arc's vector (its DC sources), the output's level read at
+/// the start of each input edge's window and the output moving to the
+/// other level by its end.
+pub(super) fn arc_seen(setup: &Setup, cell: &CellDef, arc: &ArcSpec, by_job: &BTreeMap<JobLabel, Records>) -> Result<Vec<PinSeen>, String> {
+    let part = timing_part(arc);
+    let r = records_of(cell, &part, by_job)?;
+    let get = getter(cell, &part, r);
+    let (i, j) = check_points(&setup.grids[cell.name])[0];
+    let mut out = Vec::new();
+    for (edge, _) in EDGES {
+        let key = format!("{}.{i}.{j}.{edge}", arc.id());
+        out.push(edge_seen(cell, arc.pin, &arc.sides, get(&format!("{key}.ybeg"))?, get(&format!("{key}.yend"))?, setup.cond.vdd, &format!("the timing deck '{part}', grid point ({i},{j}), input {edge}"))?);
+    }
+    Ok(out)
+}
+
+/// One output edge a deck saw follow `pin`'s edge with the other inputs at
+/// `applied`: named by the output's level at the window's start `y0`; it
+/// moved when its level at the end `y1` is the other one.
+pub(super) fn edge_seen(cell: &CellDef, pin: &str, applied: &[(&str, bool)], y0: f64, y1: f64, vdd: f64, deck: &str) -> Result<PinSeen, String> {
+    let (b, e) = (read_level(y0, vdd), read_level(y1, vdd));
+    let (Some(b), Some(e)) = (b, e) else {
+        return Err(format!("cell {} {deck}: the output starts at {y0:.4} V and ends at {y1:.4} V, not both at a rail", cell.name));
+    };
+    Ok(PinSeen { pin: pin.to_string(), levels: levels_with_output(cell, applied, b), moves: b != e, deck: deck.to_string() })
 }
 
 /// Build the independent values from the records of `independent_jobs`.
@@ -947,33 +1045,44 @@ pub fn independent_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLa
     }
     let vdd = setup.cond.vdd;
     let mut items = Vec::new();
+    let mut pin_seen = Vec::new();
     for arc in cell.arcs() {
         items.extend(arc_items(setup, cell, &arc, by_job)?);
+        pin_seen.extend(arc_seen(setup, cell, &arc, by_job)?);
     }
     for pin in &cell.inputs {
         items.extend(cap_items(setup, cell, pin, &first_arc_sides(cell, pin), CapOutput::Follows, by_job)?);
     }
-    // Input-pin power of every holding vector.
+    // Input-pin power of every holding vector; its side inputs are the
+    // deck's DC sources.
     for h in cell.holds() {
-        items.extend(hold_items(setup, cell, &h, by_job)?);
+        let (it, seen) = hold_items(setup, cell, &h, &h.sides, by_job)?;
+        items.extend(it);
+        pin_seen.push(seen);
     }
     let part = "independent leakage";
     let r = records_of(cell, part, by_job)?;
     let get = getter(cell, part, r);
     let mut leakage = Vec::new();
-    for (k, (_, when)) in cell.leakage_states().iter().enumerate() {
+    for (k, vector) in leak_vectors(cell).iter().enumerate() {
+        // The state is the vector applied and the output read back.
+        let shown = vector.iter().map(|(p, b)| format!("{p}={}", u8::from(*b))).collect::<Vec<_>>().join(" ");
+        let y = get(&format!("leak.s{k}.out"))?;
+        let out = read_level(y, vdd).ok_or_else(|| format!("cell {} leakage state {k} (inputs {shown}): the output is {y:.4} V, at neither rail", cell.name))?;
+        let levels = levels_with_output(cell, vector, out);
+        let when = state_name(&levels);
         let i = get(&format!("leak.s{k}"))?;
         if !(i > 0.0) {
             return Err(format!("cell {} leakage state {when}: VGND current {i:e} A is not positive", cell.name));
         }
-        leakage.push(LeakItem { when: when.clone(), power: vdd * i });
+        leakage.push(LeakItem { when, power: vdd * i, levels });
     }
-    finish(cell, vdd, items, leakage)
+    finish(cell, vdd, items, leakage, pin_seen)
 }
 
 /// The cell items that follow from the others: max_capacitance and
 /// cell_leakage_power.
-pub(super) fn finish(cell: &CellDef, vdd: f64, mut items: Vec<Item>, leakage: Vec<LeakItem>) -> Result<Independent, String> {
+pub(super) fn finish(cell: &CellDef, vdd: f64, mut items: Vec<Item>, leakage: Vec<LeakItem>, pin_seen: Vec<PinSeen>) -> Result<Independent, String> {
     // Every timing item comes from an edge whose output settled at its
     // function's levels (checked, else an error): their greatest load is
     // the greatest the independent decks drove.
@@ -981,7 +1090,7 @@ pub(super) fn finish(cell: &CellDef, vdd: f64, mut items: Vec<Item>, leakage: Ve
     items.push(item(cell.output, &None, "max_capacitance", None, Some(cmax), cmax));
     // cell_leakage_power: each state equally likely, as the kit's is.
     items.push(item("", &None, "cell_leakage_power", None, None, mean_leakage(&leakage)));
-    Ok(Independent { cell: cell.name.to_string(), vdd, items, leakage })
+    Ok(Independent { cell: cell.name.to_string(), vdd, items, leakage, pin_seen })
 }
 
 /// The greatest load of the timing items (cell_rise/cell_fall), or None
@@ -1032,19 +1141,31 @@ pub fn run_independent_cells(cases: &[(&Setup, &CellDef)], pool: &Pool) -> Resul
 
 /// The cell deck's value of an entry, in the terms of `compare`'s
 /// `lib_values` (`label` an arc's or holding vector's label, a pin, a
-/// leakage state's `when`), as the Liberty writer has it: capacitance is
+/// leakage state's name; a state and a holding vector are matched by
+/// evaluating the run's `when`s on them), as the Liberty writer has it: capacitance is
 /// the mean of rise and fall, timing_sense the sense the run simulated on
 /// that arc (the settled output after the input rose against after it
 /// fell, as the accuracy gates read it), max_capacitance the greatest load
 /// of the tables and cell_leakage_power the mean over the states.
 pub fn cell_result_value(r: &CellResult, label: &str, q: &str, point: Option<(usize, usize)>) -> Option<f64> {
+    use super::written_when::{holds_in, levels_of};
     let pin = label;
+    // A leakage state and a holding vector by evaluation of the run's
+    // `when`s on the gate's names, exactly one.
+    let one = |mut hits: Vec<usize>| if hits.len() == 1 { hits.pop() } else { None };
     match q {
-        "leakage_power" => return r.leakage.iter().find(|l| l.when == pin).map(|l| r.vdd * l.current),
+        "leakage_power" => {
+            let s = levels_of(label).ok()?;
+            let k = one(r.leakage.iter().enumerate().filter(|(_, l)| holds_in(Some(&l.when), &s) == Ok(true)).map(|(k, _)| k).collect())?;
+            return Some(r.vdd * r.leakage[k].current);
+        }
         "cell_leakage_power" => return (!r.leakage.is_empty()).then(|| r.cell_leakage_power()),
         "max_capacitance" => return crate::predict::liberty_out::max_load(r),
         "input_rise_power" | "input_fall_power" => {
-            let t = r.input_power(label)?.table(input_power_table(q)?)?;
+            let (p, vector) = label.split_once(" when ").unwrap_or((label, ""));
+            let s = if vector.is_empty() { Levels::new() } else { levels_of(vector).ok()? };
+            let k = one(r.input_power.iter().enumerate().filter(|(_, ip)| ip.pin == p && holds_in(ip.when.as_deref(), &s) == Ok(true)).map(|(k, _)| k).collect())?;
+            let t = r.input_power[k].table(input_power_table(q)?)?;
             let (i, j) = point?;
             return t.values.get(i)?.get(j).copied();
         }
@@ -1376,7 +1497,7 @@ pub fn edge_separation(indep: &Independent, tol: &Tolerances) -> Vec<Separation>
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::cells;
     use crate::deck::{Conditions, Kit, Netlist};
@@ -1396,7 +1517,7 @@ mod tests {
         v.pop().ok_or_else(|| format!("cell {}: no independent values", cell.name))
     }
 
-    fn setup() -> Setup {
+    pub(crate) fn setup() -> Setup {
         let cell = cells::find("inv_4").unwrap();
         let mut netlists = BTreeMap::new();
         netlists.insert("inv_4".to_string(), Netlist::parse(INV, "inv").unwrap());
@@ -1461,12 +1582,16 @@ mod tests {
         let l = &jobs[2].deck;
         assert!(l.contains("gmin=1e-18"));
         assert!(l.contains("let ignd = i(vvgnd)") && !l.contains("i(vvpwr)"));
-        assert_eq!(jobs[2].expected, vec!["leak.s0".to_string(), "leak.s1".into()]);
+        assert_eq!(jobs[2].expected, vec!["leak.s0".to_string(), "leak.s0.out".into(), "leak.s1".into(), "leak.s1.out".into()]);
+        // Each state named by its vector, the output read back; no `when`
+        // of the cell description in the deck.
+        assert!(l.contains("* leakage state 1: inputs A=1;") && l.contains("let yo = v(y)\necho IRS leak.s0 $&ignd\necho IRS leak.s0.out $&yo"), "{l}");
+        assert!(!l.contains("when"));
     }
 
     /// The test setup of `name` on its netlist in cells/ (no simulator runs
     /// here), with the same small grid as `setup`.
-    fn setup_for(name: &str) -> Setup {
+    pub(crate) fn setup_for(name: &str) -> Setup {
         let cell = cells::find(name).unwrap();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let mut s = setup();
@@ -1496,7 +1621,7 @@ mod tests {
     /// record its jobs expect: the output at the function's level after each
     /// edge of each arc (falling 30 ps and rising 40 ps after the input
     /// edge), held with a 50 mV bump on each holding vector.
-    fn records(s: &Setup) -> BTreeMap<JobLabel, Records> {
+    pub(crate) fn records(s: &Setup) -> BTreeMap<JobLabel, Records> {
         let vdd = s.cond.vdd;
         let cell = s.cells[0];
         let lvl = |b: bool| if b { vdd } else { 0.0 };
@@ -1518,7 +1643,13 @@ mod tests {
                     }
                 };
                 let v = if parts[0] == "leak" {
-                    1e-12
+                    if last == "out" {
+                        // The output at the state's input vector.
+                        let k: usize = parts[1][1..].parse().unwrap();
+                        lvl(cell.eval(&cells::binary_vectors(cell.inputs.len())[k]))
+                    } else {
+                        1e-12
+                    }
                 } else if parts[0] == "hold" {
                     let h = holds.iter().find(|h| h.id() == parts[1]).unwrap_or_else(|| panic!("{name}"));
                     let level = lvl(h.out);
@@ -1605,7 +1736,13 @@ mod tests {
         assert!(close(find(&ind, "rise_capacitance", None).value, i0 * (1e-9 - 0.5e-12) / vdd));
         assert_eq!(ind.leakage.len(), 2);
         assert!(close(ind.leakage[1].power, 1.8e-12));
-        assert_eq!(ind.leakage[1].when, "A");
+        // Each state named by the vector applied and the output read.
+        assert_eq!((ind.leakage[0].when.as_str(), ind.leakage[1].when.as_str()), ("!A&Y", "A&!Y"));
+        assert_eq!(ind.leakage[1].levels, vec![("A".to_string(), true), ("Y".to_string(), false)]);
+        // The arc's two edges as the timing deck saw them, at the first
+        // check point: the output before each edge, moving.
+        let seen: Vec<(String, bool)> = ind.pin_seen.iter().map(|p| (state_name(&p.levels), p.moves)).collect();
+        assert_eq!(seen, vec![("Y".to_string(), true), ("!Y".to_string(), true)]);
         assert_eq!(find(&ind, "max_capacitance", None).value, 100e-15);
         assert_eq!(find(&ind, "max_capacitance", None).pin, "Y");
         assert!(close(find(&ind, "cell_leakage_power", None).value, 1.8e-12));
@@ -1820,7 +1957,7 @@ mod tests {
             Item { pin: "Y".into(), when: None, quantity: "max_capacitance".into(), point: None, load: Some(20e-15), value: 20e-15 },
             Item { pin: "".into(), when: None, quantity: "cell_leakage_power".into(), point: None, load: None, value: 0.5 * (1e-12 + 2e-9) },
         ]);
-        Independent { cell: "inv_4".into(), vdd: 1.8, items, leakage: vec![LeakItem { when: "!A".into(), power: 1e-12 }, LeakItem { when: "A".into(), power: 2e-9 }] }
+        Independent { cell: "inv_4".into(), vdd: 1.8, items, leakage: vec![LeakItem { when: "!A".into(), power: 1e-12, levels: vec![] }, LeakItem { when: "A".into(), power: 2e-9, levels: vec![] }], pin_seen: vec![] }
     }
 
     /// `sample` and, as a cell of two inputs has them, a second arc (B when
@@ -2043,7 +2180,7 @@ mod tests {
         lib.insert(("A".into(), "capacitance".into(), None), f64::NAN);
         assert_eq!(failed(&run(&ind, &lib)), vec!["A capacitance None".to_string()]);
         // An empty measurement fails as a whole.
-        let empty = Independent { cell: "inv_4".into(), vdd: 1.8, items: vec![], leakage: vec![] };
+        let empty = Independent { cell: "inv_4".into(), vdd: 1.8, items: vec![], leakage: vec![], pin_seen: vec![] };
         assert_eq!(failed(&run(&empty, &Lib::new())).len(), 1);
         // A quantity without a tolerance fails.
         let mut odd = sample();
@@ -2294,7 +2431,8 @@ mod tests {
         let planted = |fault: &dyn Fn(&str, &str, Option<(usize, usize)>) -> Option<f64>| failed(&compare(&ind, fault, &PROJECT_TOLERANCES));
         let p = Some((3, 0));
         for h in cells::find("o21ai_1").unwrap().holds() {
-            let hl = h.label();
+            // The gate's name of the vector: the sides and the held output.
+            let hl = format!("{}&{}Y", h.label(), if h.out { "" } else { "!" });
             for q in ["input_rise_power", "input_fall_power"] {
                 for k in [2.0, 0.5, -1.0] {
                     let mut bad = planted(&|l, qq, pt| lib(l, qq, pt).map(|v| if l == hl && qq == q && pt == p { k * v } else { v }));
@@ -2514,21 +2652,30 @@ mod tests {
         let e_fall = vdd * (MOCK_HOLD_QGND.1 + (MOCK_HOLD_QIN + 2.0 * MOCK_QIN_SIDE));
         for i in 0..3 {
             let p = Some((i, 0));
-            for l in ["A1 when A2&B1", "B1 when !A1&!A2", "A2 when A1&!B1"] {
+            // Each named by the vector applied and the output seen held.
+            for l in ["A1 when A2&B1&!Y", "B1 when !A1&!A2&Y", "A2 when A1&!B1&Y"] {
                 let r = item(&ind, l, "input_rise_power", p);
                 assert!(close(r.value, e_rise), "{l} {i}: {:e}", r.value);
                 assert_eq!(r.load, Some(1e-15));
                 assert!(close(item(&ind, l, "input_fall_power", p).value, e_fall), "{l} {i}");
             }
         }
-        assert!(close(item(&ind, "A1 when !A2&!B1", "input_rise_power", Some((1, 0))).value, e_rise + vdd * 1e-15 * -0.015));
-        assert_eq!(item(&ind, "A1 when A2&B1", "input_rise_power", Some((0, 0))).pin, "A1");
-        assert_eq!(item(&ind, "A1 when A2&B1", "input_rise_power", Some((0, 0))).when.as_deref(), Some("A2&B1"));
+        assert!(close(item(&ind, "A1 when !A2&!B1&Y", "input_rise_power", Some((1, 0))).value, e_rise + vdd * 1e-15 * -0.015));
+        assert_eq!(item(&ind, "A1 when A2&B1&!Y", "input_rise_power", Some((0, 0))).pin, "A1");
+        assert_eq!(item(&ind, "A1 when A2&B1&!Y", "input_rise_power", Some((0, 0))).when.as_deref(), Some("A2&B1&!Y"));
+        // What the decks saw each pin do: seven holding vectors, and both
+        // edges of each of the five arcs moving the output.
+        let held: Vec<String> = ind.pin_seen.iter().filter(|p| !p.moves).map(|p| format!("{} {}", p.pin, state_name(&p.levels))).collect();
+        assert_eq!(held.len(), 7);
+        assert!(held.contains(&"B1 !A1&!A2&Y".to_string()) && held.contains(&"A1 A2&B1&!Y".to_string()), "{held:?}");
+        let moved: Vec<String> = ind.pin_seen.iter().filter(|p| p.moves).map(|p| format!("{} {}", p.pin, state_name(&p.levels))).collect();
+        assert_eq!(moved.len(), 10);
+        assert!(moved.contains(&"B1 A1&!A2&Y".to_string()) && moved.contains(&"B1 A1&!A2&!Y".to_string()), "{moved:?}");
         // Five arcs of 5 x 7 and a sense, three pins' capacitances, seven
         // holding vectors of 3 slews x (2 edges and the whole pulse), and
         // the two cell items.
         // The whole pulse's supply energy of each holding vector and slew.
-        for l in ["A1 when A2&B1", "B1 when !A1&!A2"] {
+        for l in ["A1 when A2&B1&!Y", "B1 when !A1&!A2&Y"] {
             for i in 0..3 {
                 assert!(close(item(&ind, l, "input_cycle_energy", Some((i, 0))).value, -vdd * MOCK_HOLD_QSUP), "{l} {i}");
             }
@@ -2552,7 +2699,7 @@ mod tests {
             independent_values(&s, cell, &b)
         };
         // A1 when A2&B1 holds Y low, A1 when A2&!B1 holds it high.
-        for (l, id, level, away) in [("A1 when A2&B1", "A1_11", 0.0, 1.0), ("A1 when A2&!B1", "A1_10", vdd, -1.0)] {
+        for (l, named, id, level, away) in [("A1 when A2&B1", "A1 when A2&B1&!Y", "A1_11", 0.0, 1.0), ("A1 when A2&!B1", "A1 when A2&!B1&Y", "A1_10", vdd, -1.0)] {
             for (q, lim, what) in [("ymax", HELD, "moved between"), ("ymin", HELD, "moved between"), ("ybeg", SETTLED, "starts at"), ("yend", SETTLED, "ends at")] {
                 // ymin below a low level and ymax above a high one move
                 // towards the rail only: the limit there is the same.
@@ -2560,9 +2707,15 @@ mod tests {
                     let name = format!("hold.{id}.1.infall.{q}");
                     assert!(try_with(l, &name, level + dir * 0.99 * lim * vdd).is_ok(), "{l} {q} just inside ({dir})");
                     let e = try_with(l, &name, level + dir * 1.01 * lim * vdd).unwrap_err();
-                    assert!(e.contains(&format!("cell o21ai_1 input-pin power {l} slew point 1, input infall")) && e.contains(what), "{l} {q} {dir}: {e}");
+                    assert!(e.contains(&format!("cell o21ai_1 input-pin power {named} slew point 1, input infall")) && e.contains(what), "{l} {q} {dir}: {e}");
                 }
             }
+            // The level that names the vector: read before the first
+            // edge, at a rail within SETTLED, else no name and an error.
+            let name = format!("hold.{id}.0.inrise.ybeg");
+            assert!(try_with(l, &name, level - away * 0.99 * SETTLED * vdd).is_ok());
+            let e = try_with(l, &name, level - away * 1.01 * SETTLED * vdd).unwrap_err();
+            assert!(e.contains("before the pin's first edge, at neither rail"), "{e}");
         }
         let mut b = base.clone();
         b.get_mut(&label(cell, "independent input power A2 when A1&B1".into())).unwrap().remove("hold.A2_11.2.inrise.qgnd");
@@ -2693,11 +2846,11 @@ mod tests {
             lib.insert(key, v + side * 1.01 * t.delay.limit(v));
             assert_eq!(failed(&run(&ind, &lib)), vec!["B1 when A1&!A2 cell_fall Some((2, 0))".to_string()]);
             let mut lib = lib_of(&ind);
-            let key = ("A2 when A1&B1".to_string(), "input_fall_power".to_string(), Some((1, 0)));
+            let key = ("A2 when A1&B1&!Y".to_string(), "input_fall_power".to_string(), Some((1, 0)));
             let v = lib[&key];
             lib.insert(key, v + side * 1.01 * t.input_energy.limit(v));
             // The whole pulse's energy moves by as much, and misses too.
-            assert_eq!(failed(&run(&ind, &lib)), vec!["A2 when A1&B1 input_fall_power Some((1, 0))".to_string(), "A2 when A1&B1 input_cycle_energy Some((1, 0))".to_string()]);
+            assert_eq!(failed(&run(&ind, &lib)), vec!["A2 when A1&B1&!Y input_fall_power Some((1, 0))".to_string(), "A2 when A1&B1&!Y input_cycle_energy Some((1, 0))".to_string()]);
         }
         // B1's arcs differ at one point; a lookup by pin alone misses there.
         let mut ind = ind;
@@ -2752,6 +2905,10 @@ mod tests {
         assert_eq!(cell_result_value(&r, "A when C", "input_fall_power", Some((0, 0))), Some(4.0));
         assert_eq!(cell_result_value(&r, "A when C", "input_fall_power", Some((0, 1))), None);
         assert_eq!(cell_result_value(&r, "A when !C", "input_fall_power", Some((0, 0))), None);
+        // By evaluation of the run's `when` on the gate's name of the
+        // vector, which carries the output's level too.
+        assert_eq!(cell_result_value(&r, "A when C&Y", "input_fall_power", Some((0, 0))), Some(4.0));
+        assert_eq!(cell_result_value(&r, "A when C|Y", "input_fall_power", Some((0, 0))), None, "not a state's name");
         assert_eq!(cell_result_value(&r, "A", "cell_rise", Some((0, 0))), None);
     }
 }

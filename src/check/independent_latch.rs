@@ -28,7 +28,7 @@
 //! - The setup time against the written setup_falling constraint
 //!   (`setup_check`): the latest data edge whose value is still captured
 //!   when the enable falls.
-use super::{arc_items, cap_items, cell_deck, dut_ports, edge_items, finish, getter, hold_items, hold_part, input_charge_lines, label, records_of, timing_deck, timing_part, CapOutput, Independent, Item, LeakItem, SETTLED, TRAN_OPTIONS};
+use super::{arc_items, arc_seen, cap_items, cell_deck, dut_ports, edge_items, edge_seen, finish, getter, hold_items, hold_part, input_charge_lines, label, levels_with_output, read_level, records_of, state_name, timing_deck, timing_part, CapOutput, Independent, Item, LeakItem, SETTLED, TRAN_OPTIONS};
 use crate::cells::{ArcKind, CellDef, HoldSpec, Latch};
 use crate::deck::template::fill;
 use crate::deck::{hold_load, num, ramp_time};
@@ -75,6 +75,35 @@ fn pwl(points: &[(f64, f64)]) -> String {
     points.iter().map(|(t, v)| format!("{} {}", num(*t), num(*v))).collect::<Vec<_>>().join(" ")
 }
 
+/// The value of a PWL source at `t`, as ngspice interpolates it (the first
+/// value before the first point, the last after the last).
+pub fn pwl_at(points: &[(f64, f64)], t: f64) -> f64 {
+    let Some(k) = points.iter().position(|(tp, _)| *tp > t) else { return points.last().map_or(0.0, |p| p.1) };
+    if k == 0 {
+        return points[0].1;
+    }
+    let ((t0, v0), (t1, v1)) = (points[k - 1], points[k]);
+    v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+}
+
+/// The level a PWL source applies at `t`: a rail, else None.
+pub fn pwl_level(points: &[(f64, f64)], t: f64, vdd: f64) -> Option<bool> {
+    read_level(pwl_at(points, t), vdd)
+}
+
+/// The level a PWL source holds over [from, to] (at both ends, and at
+/// every point of it between): an error naming `what` when it moves or is
+/// at no rail.
+fn held_level(points: &[(f64, f64)], from: f64, to: f64, vdd: f64, what: &str) -> Result<bool, String> {
+    let at = |t: f64| pwl_level(points, t, vdd);
+    let l = at(from).ok_or_else(|| format!("{what} is at no rail at {from:e} s"))?;
+    let inner = points.iter().filter(|(t, _)| *t > from && *t < to).map(|(t, _)| *t);
+    if std::iter::once(to).chain(inner).any(|t| at(t) != Some(l)) {
+        return Err(format!("{what} does not hold one level from {from:e} to {to:e} s"));
+    }
+    Ok(l)
+}
+
 fn latch_of(cell: &CellDef) -> &Latch {
     cell.latch.as_ref().expect("a latch")
 }
@@ -84,6 +113,40 @@ fn latch_of(cell: &CellDef) -> &Latch {
 fn latch_sources(l: &Latch) -> String {
     let (d, g) = (l.data_in.to_lowercase(), l.enable.to_lowercase());
     format!("v{d} {d} 0 pwl(0 0 1 0)\nv{g} {g} 0 pwl(0 0 1 0)")
+}
+
+/// The waveforms of the enable's rising_edge deck at grid point (i, j):
+/// the enable's and the data's PWL points, the two measured windows (the
+/// output's fall from t1, its rise from t2), the write pulse's end and the
+/// enable's ramp.
+struct EdgeWaves {
+    en: Vec<(f64, f64)>,
+    data: Vec<(f64, f64)>,
+    t1: f64,
+    t1_end: f64,
+    t2: f64,
+    t2_end: f64,
+    t_w: f64,
+    tr: f64,
+}
+
+fn edge_waves(setup: &Setup, cell: &CellDef, i: usize, j: usize) -> EdgeWaves {
+    let grid = &setup.grids[cell.name];
+    let vdd = setup.cond.vdd;
+    let (slew, load) = (grid.slews[i], grid.loads[j]);
+    let tr = ramp_time(slew, &setup.cond);
+    let w = window(tr, load);
+    // Write 1: the enable up, the output rises and settles, down.
+    let t_w = T_WRITE + FAST + window(FAST, load);
+    let td1 = t_w + FAST + SETTLE;
+    let t1 = td1 + FAST + SETTLE;
+    let t1_end = t1 + w;
+    let td2 = t1_end + FAST + SETTLE;
+    let t2 = td2 + FAST + SETTLE;
+    let t2_end = t2 + w;
+    let en = vec![(0.0, 0.0), (T_WRITE, 0.0), (T_WRITE + FAST, vdd), (t_w, vdd), (t_w + FAST, 0.0), (t1, 0.0), (t1 + tr, vdd), (t1_end, vdd), (t1_end + FAST, 0.0), (t2, 0.0), (t2 + tr, vdd)];
+    let data = vec![(0.0, vdd), (td1, vdd), (td1 + FAST, 0.0), (td2, 0.0), (td2 + FAST, vdd)];
+    EdgeWaves { en, data, t1, t1_end, t2, t2_end, t_w, tr }
 }
 
 /// The enable's rising_edge arc: at each check point one tran (write 1,
@@ -99,18 +162,8 @@ fn edge_deck(setup: &Setup, cell: &CellDef, arc_id: &str) -> (String, Vec<String
     let mut expected = Vec::new();
     for (i, j) in super::check_points(grid) {
         let (slew, load) = (grid.slews[i], grid.loads[j]);
-        let tr = ramp_time(slew, c);
-        let w = window(tr, load);
-        // Write 1: the enable up, the output rises and settles, down.
-        let t_w = T_WRITE + FAST + window(FAST, load);
-        let td1 = t_w + FAST + SETTLE;
-        let t1 = td1 + FAST + SETTLE;
-        let t1_end = t1 + w;
-        let td2 = t1_end + FAST + SETTLE;
-        let t2 = td2 + FAST + SETTLE;
-        let t2_end = t2 + w;
-        let en = pwl(&[(0.0, 0.0), (T_WRITE, 0.0), (T_WRITE + FAST, vdd), (t_w, vdd), (t_w + FAST, 0.0), (t1, 0.0), (t1 + tr, vdd), (t1_end, vdd), (t1_end + FAST, 0.0), (t2, 0.0), (t2 + tr, vdd)]);
-        let data = pwl(&[(0.0, vdd), (td1, vdd), (td1 + FAST, 0.0), (td2, 0.0), (td2 + FAST, vdd)]);
+        let EdgeWaves { en, data, t1, t1_end, t2, t2_end, t_w, tr } = edge_waves(setup, cell, i, j);
+        let (en, data) = (pwl(&en), pwl(&data));
         let key_f = format!("{arc_id}.{i}.{j}.outfall");
         let key_r = format!("{arc_id}.{i}.{j}.outrise");
         let mut qin = input_charge_lines(cell, &key_f, t1, t1_end, "_f", &mut expected);
@@ -209,32 +262,70 @@ fn hold_edge_order(l: &Latch, h: &HoldSpec) -> (&'static str, &'static str) {
     }
 }
 
-fn latch_hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String>) {
+/// The waveforms of a latch holding vector's tran at slew point i: the
+/// enable's and the data's PWL points, the windows, and the sequence in
+/// words. The stored value is written by an enable pulse with the data at
+/// `h.stored`; then the data toggles with the enable low (the hidden
+/// power), or the enable toggles with the data at the stored value.
+struct HoldWaves {
+    en: Vec<(f64, f64)>,
+    data: Vec<(f64, f64)>,
+    t: HoldTimes,
+    sequence: String,
+}
+
+fn hold_waves(setup: &Setup, cell: &CellDef, h: &HoldSpec, i: usize) -> HoldWaves {
     let l = latch_of(cell);
-    let c = &setup.cond;
     let grid = &setup.grids[cell.name];
-    let vdd = c.vdd;
+    let vdd = setup.cond.vdd;
     let q = h.stored.expect("a latch's holding vector has its state");
     let vq = if q { vdd } else { 0.0 };
+    let t = hold_times(setup, grid.slews[i], hold_load(grid));
+    let write = [(0.0, 0.0), (T_WRITE, 0.0), (T_WRITE + FAST, vdd), (t.t_w, vdd), (t.t_w + FAST, 0.0)];
+    let w = t.t2 - t.t1;
+    let (en, data, sequence) = if h.pin == l.data_in {
+        let d = vec![(0.0, vq), (t.t0, vq), (t.t0 + t.tr, vdd - vq), (t.t0 + w, vdd - vq), (t.t0 + w + t.tr, vq), (t.t1, vq), (t.t1 + t.tr, vdd - vq), (t.t2, vdd - vq), (t.t2 + t.tr, vq)];
+        (write.to_vec(), d, format!("The enable stays low; {} leaves the stored value at {} and comes back at {}, and again at {} and {} (measured).", l.data_in, num(t.t0), num(t.t0 + w), num(t.t1), num(t.t2)))
+    } else {
+        let mut e = write.to_vec();
+        e.extend([(t.t0, 0.0), (t.t0 + t.tr, vdd), (t.t0 + w, vdd), (t.t0 + w + t.tr, 0.0)]);
+        e.extend([(t.t1, 0.0), (t.t1 + t.tr, vdd), (t.t2, vdd), (t.t2 + t.tr, 0.0)]);
+        (e, vec![(0.0, vq), (1.0, vq)], format!("{} stays at the stored value; the enable rises at {} and falls at {}, and again at {} and {} (measured).", l.data_in, num(t.t0), num(t.t0 + w), num(t.t1), num(t.t2)))
+    };
+    HoldWaves { en, data, t, sequence }
+}
+
+/// The levels the other input of a latch holding vector's deck holds over
+/// its measured windows, read from the deck's own waveforms.
+fn hold_applied(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> Result<Vec<(&'static str, bool)>, String> {
+    let l = latch_of(cell);
+    let vdd = setup.cond.vdd;
+    let mut out = Vec::new();
+    for i in super::hold_check_slews(&setup.grids[cell.name]) {
+        let w = hold_waves(setup, cell, h, i);
+        let (other, pts) = if h.pin == l.data_in { (l.enable, &w.en) } else { (l.data_in, &w.data) };
+        let lvl = held_level(pts, w.t.t1, w.t.t3, vdd, &format!("cell {} input-pin power deck of {}, slew point {i}: {other}", cell.name, h.pin))?;
+        match out.first() {
+            None => out.push((other, lvl)),
+            Some((_, l0)) if *l0 != lvl => return Err(format!("cell {} input-pin power deck of {}: {other} is at another level at slew point {i}", cell.name, h.pin)),
+            Some(_) => {}
+        }
+    }
+    Ok(out)
+}
+
+fn latch_hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String>) {
+    let l = latch_of(cell);
+    let grid = &setup.grids[cell.name];
+    let q = h.stored.expect("a latch's holding vector has its state");
     let load = hold_load(grid);
     let out = cell.output.to_lowercase();
     let mut body = String::new();
     let mut expected = Vec::new();
     for i in super::hold_check_slews(grid) {
         let slew = grid.slews[i];
-        let t = hold_times(setup, slew, load);
-        let write = [(0.0, 0.0), (T_WRITE, 0.0), (T_WRITE + FAST, vdd), (t.t_w, vdd), (t.t_w + FAST, 0.0)];
-        let (en, data, sequence) = if h.pin == l.data_in {
-            let w = t.t2 - t.t1;
-            let d = pwl(&[(0.0, vq), (t.t0, vq), (t.t0 + t.tr, vdd - vq), (t.t0 + w, vdd - vq), (t.t0 + w + t.tr, vq), (t.t1, vq), (t.t1 + t.tr, vdd - vq), (t.t2, vdd - vq), (t.t2 + t.tr, vq)]);
-            (pwl(&write), d, format!("The enable stays low; {} leaves the stored value at {} and comes back at {}, and again at {} and {} (measured).", l.data_in, num(t.t0), num(t.t0 + w), num(t.t1), num(t.t2)))
-        } else {
-            let w = t.t2 - t.t1;
-            let mut e = write.to_vec();
-            e.extend([(t.t0, 0.0), (t.t0 + t.tr, vdd), (t.t0 + w, vdd), (t.t0 + w + t.tr, 0.0)]);
-            e.extend([(t.t1, 0.0), (t.t1 + t.tr, vdd), (t.t2, vdd), (t.t2 + t.tr, 0.0)]);
-            (pwl(&e), pwl(&[(0.0, vq), (1.0, vq)]), format!("{} stays at the stored value; the enable rises at {} and falls at {}, and again at {} and {} (measured).", l.data_in, num(t.t0), num(t.t0 + w), num(t.t1), num(t.t2)))
-        };
+        let HoldWaves { en, data, t, sequence } = hold_waves(setup, cell, h, i);
+        let (en, data) = (pwl(&en), pwl(&data));
         let (e1, e2) = hold_edge_order(l, h);
         let (key_1, key_2, key_c) = (format!("hold.{}.{i}.{e1}", h.id()), format!("hold.{}.{i}.{e2}", h.id()), format!("hold.{}.{i}.cycle", h.id()));
         let mut qin = input_charge_lines(cell, &key_1, t.t1, t.t2, "_1", &mut expected);
@@ -242,9 +333,9 @@ fn latch_hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<
         body.push_str(&fill(
             LATCH_HOLD,
             &[
-                ("LABEL", h.label()),
+                ("LABEL", format!("of {} toggling", h.pin)),
                 ("OUTPUT", out.clone()),
-                ("LEVEL", (if h.out { "high" } else { "low" }).to_string()),
+                ("LEVEL", format!("at the stored {}", u8::from(q))),
                 ("I", i.to_string()),
                 ("TR", num(t.tr)),
                 ("SLEW", num(slew)),
@@ -282,7 +373,7 @@ fn latch_hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<
     let deck = cell_deck(
         setup,
         cell,
-        &format!("{} input-pin power {}: {} held {}", cell.name, h.label(), cell.output, if h.out { "high" } else { "low" }),
+        &format!("{} input-pin power of {} toggling: {} written {} by the enable pulse", cell.name, h.pin, cell.output, u8::from(q)),
         "PWL sources, Gear integration; the stored value written by an enable pulse; energy of each edge from the ground-side current, and the supply's over the whole pulse.",
         TRAN_OPTIONS,
         &instances,
@@ -292,33 +383,64 @@ fn latch_hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<
     (deck, expected)
 }
 
-/// The leakage of every consistent state by a transient that holds it.
+/// One write sequence of the latch's leakage deck: the enable's and the
+/// data's PWL points, the value it writes, and the sequence in words.
+pub struct LeakSequence {
+    pub en: Vec<(f64, f64)>,
+    pub data: Vec<(f64, f64)>,
+    /// The stored value the sequence writes (with the enable high at the
+    /// end, the data's).
+    pub writes: bool,
+    pub text: String,
+}
+
+/// The leakage deck's write sequences, in binary order of (data, enable)
+/// with the stored value last: with the enable high at the end, one (the
+/// data at its level, the enable up: transparent); with it low, two, an
+/// enable pulse writing 0 or 1, then the data at its level. The gate names
+/// each state by where the sequence leaves the inputs and the output level
+/// read back (latch_values), not by the cell description's states.
+pub fn leak_sequences(l: &Latch, vdd: f64) -> Vec<LeakSequence> {
+    let lv = |b: bool| if b { vdd } else { 0.0 };
+    let t_w = T_WRITE + FAST + SETTLE;
+    let td = t_w + FAST + SETTLE;
+    let mut out = Vec::new();
+    for v in crate::cells::binary_vectors(2) {
+        let (d, g) = (v[0], v[1]);
+        if g {
+            out.push(LeakSequence {
+                en: vec![(0.0, 0.0), (T_WRITE, 0.0), (T_WRITE + FAST, vdd)],
+                data: vec![(0.0, lv(d)), (1.0, lv(d))],
+                writes: d,
+                text: format!("{} at {} and the enable up at {} s (transparent: the stored value is the data's), held.", l.data_in, u8::from(d), num(T_WRITE)),
+            });
+            continue;
+        }
+        for q in [false, true] {
+            out.push(LeakSequence {
+                en: vec![(0.0, 0.0), (T_WRITE, 0.0), (T_WRITE + FAST, vdd), (t_w, vdd), (t_w + FAST, 0.0)],
+                data: vec![(0.0, lv(q)), (td, lv(q)), (td + FAST, lv(d))],
+                writes: q,
+                text: format!("{} at {} while an enable pulse writes it ({} to {} s), then {} at {}, held.", l.data_in, u8::from(q), num(T_WRITE), num(t_w), l.data_in, u8::from(d)),
+            });
+        }
+    }
+    out
+}
+
+/// The leakage of every state the write sequences leave, by a transient
+/// that holds it.
 fn latch_leak_deck(setup: &Setup, cell: &CellDef) -> (String, Vec<String>) {
     let l = latch_of(cell);
     let vdd = setup.cond.vdd;
-    let lv = |b: bool| if b { vdd } else { 0.0 };
     let mut body = String::new();
     let mut expected = Vec::new();
-    let t_w = T_WRITE + FAST + SETTLE;
-    for (k, (_, when)) in cell.leakage_states().iter().enumerate() {
-        let (d, g, q) = cell.latch_states(l)[k];
-        // The enable pulse writes q; with the enable low at the state the
-        // data then goes to the state's value.
-        let (en, data, sequence) = if g {
-            (pwl(&[(0.0, 0.0), (T_WRITE, 0.0), (T_WRITE + FAST, vdd)]), pwl(&[(0.0, lv(q)), (1.0, lv(q))]), format!("{} at {} and the enable up at {} s (transparent: the state is the data's), held.", l.data_in, u8::from(q), num(T_WRITE)))
-        } else {
-            let td = t_w + FAST + SETTLE;
-            (
-                pwl(&[(0.0, 0.0), (T_WRITE, 0.0), (T_WRITE + FAST, vdd), (t_w, vdd), (t_w + FAST, 0.0)]),
-                pwl(&[(0.0, lv(q)), (td, lv(q)), (td + FAST, lv(d))]),
-                format!("{} at {} while an enable pulse writes it ({} to {} s), then {} at {}, held.", l.data_in, u8::from(q), num(T_WRITE), num(t_w), l.data_in, u8::from(d)),
-            )
-        };
+    for (k, seq) in leak_sequences(l, vdd).into_iter().enumerate() {
+        let (en, data, sequence) = (pwl(&seq.en), pwl(&seq.data), seq.text);
         body.push_str(&fill(
             LATCH_LEAK,
             &[
                 ("K", k.to_string()),
-                ("WHEN", when.clone()),
                 ("SEQUENCE", sequence),
                 ("EN_LC", l.enable.to_lowercase()),
                 ("DATA_LC", l.data_in.to_lowercase()),
@@ -384,9 +506,11 @@ pub fn latch_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLabel, R
     let vdd = setup.cond.vdd;
     let grid = &setup.grids[cell.name];
     let mut items: Vec<Item> = Vec::new();
+    let mut pin_seen = Vec::new();
     for arc in cell.arcs() {
         if arc.kind != ArcKind::RisingEdge {
             items.extend(arc_items(setup, cell, &arc, by_job)?);
+            pin_seen.extend(arc_seen(setup, cell, &arc, by_job)?);
             continue;
         }
         let part = timing_part(&arc);
@@ -402,31 +526,63 @@ pub fn latch_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLabel, R
         // Both output edges followed a rising enable (each checked above at
         // its levels): non_unate, as liberty_sense reads it (0).
         items.push(Item { pin: pin.to_string(), when, quantity: "timing_sense".into(), point: None, load: None, value: 0.0 });
+        pin_seen.extend(enable_seen(setup, cell, &id, &get)?);
     }
     for pin in &cell.inputs {
         let out = if *pin == l.enable { CapOutput::Held(true) } else { CapOutput::Follows };
         items.extend(cap_items(setup, cell, pin, &super::cap_sides(cell, pin), out, by_job)?);
     }
     for h in cell.holds() {
-        items.extend(hold_items(setup, cell, &h, by_job)?);
+        let (it, seen) = hold_items(setup, cell, &h, &hold_applied(setup, cell, &h)?, by_job)?;
+        items.extend(it);
+        pin_seen.push(seen);
     }
     let part = "independent leakage";
     let r = records_of(cell, part, by_job)?;
     let get = getter(cell, part, r);
     let mut leakage = Vec::new();
-    for (k, (_, when)) in cell.leakage_states().iter().enumerate() {
-        let want = cell.state_output(k);
-        let out = get(&format!("leak.s{k}.out"))?;
-        if (out - if want { vdd } else { 0.0 }).abs() > SETTLED * vdd {
-            return Err(format!("cell {} leakage state {when}: the output is {out:.4} V at the end of the hold, not the state's {} (the stored value did not hold)", cell.name, u8::from(want)));
-        }
+    for (k, seq) in leak_sequences(l, vdd).iter().enumerate() {
+        let (levels, when) = leak_state(cell, l, k, seq, get(&format!("leak.s{k}.out"))?, vdd)?;
         let i = get(&format!("leak.s{k}"))?;
         if !(i > 0.0) {
             return Err(format!("cell {} leakage state {when}: mean VGND current {i:e} A is not positive", cell.name));
         }
-        leakage.push(LeakItem { when: when.clone(), power: vdd * i });
+        leakage.push(LeakItem { when, power: vdd * i, levels });
     }
-    finish(cell, vdd, items, leakage)
+    finish(cell, vdd, items, leakage, pin_seen)
+}
+
+/// The state write sequence `k` left: the data and the enable where the
+/// sequence leaves them at the end of the hold, the output read back
+/// there (`y`), which must be the value the sequence wrote (else the state
+/// did not hold: an error). Its levels and name.
+fn leak_state(cell: &CellDef, l: &Latch, k: usize, seq: &LeakSequence, y: f64, vdd: f64) -> Result<(super::Levels, String), String> {
+    let at_end = |pts: &[(f64, f64)], pin: &str| pwl_level(pts, LEAK_HOLD, vdd).ok_or_else(|| format!("cell {} leakage sequence {k}: {pin} ends at no rail", cell.name));
+    let applied = [(l.data_in, at_end(&seq.data, l.data_in)?), (l.enable, at_end(&seq.en, l.enable)?)];
+    let levels = levels_with_output(cell, &applied, seq.writes);
+    let name = state_name(&levels);
+    if read_level(y, vdd) != Some(seq.writes) {
+        return Err(format!("cell {} leakage sequence {k} (meant to leave {name}): the output is {y:.4} V at the end of the hold, not the written {} (the stored value did not hold)", cell.name, u8::from(seq.writes)));
+    }
+    Ok((levels, name))
+}
+
+/// What the enable's rising_edge deck saw at its first check point: the
+/// output's level before each measured enable rise, with the data where
+/// the deck's waveform holds it over that window, and the output moving.
+fn enable_seen(setup: &Setup, cell: &CellDef, id: &str, get: &dyn Fn(&str) -> Result<f64, String>) -> Result<Vec<super::PinSeen>, String> {
+    let l = latch_of(cell);
+    let vdd = setup.cond.vdd;
+    let (i, j) = super::check_points(&setup.grids[cell.name])[0];
+    let w = edge_waves(setup, cell, i, j);
+    let mut out = Vec::new();
+    for (edge, from, to) in [("outfall", w.t1, w.t1_end), ("outrise", w.t2, w.t2_end)] {
+        let deck = format!("the timing deck '{}', grid point ({i},{j}), enable rise of its {edge} window", edge_part(l));
+        let d = held_level(&w.data, from, to, vdd, &format!("cell {} {deck}: {}", cell.name, l.data_in))?;
+        let key = format!("{id}.{i}.{j}.{edge}");
+        out.push(edge_seen(cell, l.enable, &[(l.data_in, d)], get(&format!("{key}.ybeg"))?, get(&format!("{key}.yend"))?, vdd, &deck)?);
+    }
+    Ok(out)
 }
 
 // ---- the setup time (setup_falling on the data pin, related to the enable)
@@ -835,20 +991,20 @@ pub fn pool_runner(pool: &crate::sim::pool::Pool) -> impl FnMut(Vec<Job>) -> Res
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::super::{compare, Finding, Verdict, PROJECT_TOLERANCES};
     use super::*;
     use crate::deck::{Grid, Kit, Netlist};
     use std::collections::HashMap;
 
-    fn cell() -> &'static CellDef {
+    pub(crate) fn cell() -> &'static CellDef {
         crate::cells::find("dlxtp_1").unwrap()
     }
 
     /// dlxtp_1 on its netlist in cells/ (no simulator runs here), on a
     /// 7 x 3 grid (slews 0.01..0.64 ns, loads 1, 10, 100 fF), with the tt
     /// conditions of the kit's header.
-    fn setup() -> Setup {
+    pub(crate) fn setup() -> Setup {
         let c = cell();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let kit = Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
@@ -879,7 +1035,7 @@ mod tests {
     /// jobs expect: each output edge settled at its levels (the enable's
     /// output falling 120 ps and rising 150 ps after its crossing), each
     /// held output held with a 50 mV bump, each state's output at its level.
-    fn records(s: &Setup) -> BTreeMap<JobLabel, Records> {
+    pub(crate) fn records(s: &Setup) -> BTreeMap<JobLabel, Records> {
         let vdd = s.cond.vdd;
         let c = s.cells[0];
         let lvl = |b: bool| if b { vdd } else { 0.0 };
@@ -1014,7 +1170,8 @@ mod tests {
         assert!(l.contains(&format!(".option {LATCH_LEAK_OPTIONS}")));
         assert!(LATCH_LEAK_OPTIONS.starts_with(super::super::LEAK_OPTIONS), "the leakage operating points' options, with Gear");
         assert!(l.contains("integ i(vvgnd)") && !l.contains("i(vvpwr)"));
-        assert!(l.contains("* leakage state 1: when \"!D&!GATE&Q\""));
+        assert!(l.contains("* leakage state 1: written by the sequence below"));
+        assert!(!l.contains("when \"") && !l.contains("GATE&"), "the leakage deck names no state by the cell description's `when`");
         assert_eq!(jobs.iter().find(|j| j.label.part == "independent leakage").unwrap().expected.len(), 12);
     }
 
@@ -1076,7 +1233,7 @@ mod tests {
                 let key = format!("leak.s{k}.out");
                 assert!(with("independent leakage", &key, level + dir * 0.99 * SETTLED * vdd).is_ok());
                 let e = with("independent leakage", &key, level + dir * 1.01 * SETTLED * vdd).unwrap_err();
-                assert!(e.contains(&format!("leakage state {when}: the output is")) && e.contains("did not hold"), "{e}");
+                assert!(e.contains(&format!("leakage sequence {k} (meant to leave {when}): the output is")) && e.contains("did not hold"), "{e}");
             }
         }
         let e = with("independent leakage", "leak.s3", -1e-12).unwrap_err();

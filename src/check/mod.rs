@@ -16,4 +16,5 @@ pub mod unmet;
 pub mod validate;
 pub mod verdicts;
 pub mod vth;
+pub mod written_when;
 pub use gates::run_gates;

@@ -222,27 +222,34 @@ pub fn cache_verdict(what: &str, via: &crate::sim::Records, fresh: &crate::sim::
 /// The written value of one entry in the terms of `independent::compare`'s
 /// `lib_values`: `label` is an arc or holding vector ("B1 when A1&!A2"), a
 /// pin (capacitances, max_capacitance on the output), a leakage state's
-/// `when` (leakage_power) or empty (cell_leakage_power). An arc's tables
+/// name (leakage_power) or empty (cell_leakage_power). An arc's tables
 /// and timing_sense come from the output's timing and internal_power group
-/// with its related_pin and `when`; input-pin power from the input pin's
-/// internal_power group with that `when`. Anything missing is None, and so
+/// with its related_pin and `when`; a leakage state's value and a holding
+/// vector's input-pin power from the one group whose written `when` holds
+/// in the state or vector the gate named (written_when.rs). Anything missing is None, and so
 /// is a timing_sense that is not a Liberty sense (accuracy::liberty_sense).
 pub fn liberty_value(def: &cells::CellDef, cell: &liberty::Cell, label: &str, q: &str, point: Option<(usize, usize)>) -> Option<f64> {
-    use super::accuracy::{liberty_input_power, liberty_sense, timing_group};
+    use super::accuracy::{liberty_sense, timing_group};
     use super::independent::input_power_table;
     let at = |t: &crate::table::Table| -> Option<f64> {
         let (i, j) = point?;
         t.values.get(i)?.get(j).copied()
     };
     match q {
-        "leakage_power" => cell.leakage_power.iter().find(|l| l.when.as_deref() == Some(label)).map(|l| l.value),
+        // By evaluation: the written group whose `when` holds in the
+        // gate's state (written_when.rs), exactly one.
+        "leakage_power" => super::written_when::leakage_group(cell, label).ok().map(|l| l.value),
         "cell_leakage_power" => cell.cell_leakage_power,
         "max_capacitance" => cell.pin(label)?.max_capacitance,
         "capacitance" => cell.pin(label)?.capacitance,
         "rise_capacitance" => cell.pin(label)?.rise_capacitance,
         "fall_capacitance" => cell.pin(label)?.fall_capacitance,
         "timing_sense" => liberty_sense(timing_group(cell, def.output, label).ok()?.timing_sense.as_deref()),
-        q if input_power_table(q).is_some() => at(liberty_input_power(cell, input_power_table(q)?, label).ok()?),
+        q if input_power_table(q).is_some() => {
+            let (pin, vector) = label.split_once(" when ").unwrap_or((label, ""));
+            let g = super::written_when::input_power_group(cell, pin, vector).ok()?;
+            at(if input_power_table(q)? == "rise_power" { g.rise_power.as_ref()? } else { g.fall_power.as_ref()? })
+        }
         _ => at(liberty_table(cell, def.output, q, label).ok()?),
     }
 }
@@ -328,6 +335,7 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
             let _ = writeln!(report, "    ({} misses in all)", bad.len());
         }
         pass &= bad.is_empty();
+        pass &= report_whens(&mut report, def, cell, &indep);
     }
     // A latch's written setup_falling against the least setup whose value is
     // still captured when the enable falls (another criterion than the
@@ -349,6 +357,31 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
         pass &= bad.is_empty();
     }
     Ok(Outcome { gate: "entries".into(), pass, report })
+}
+
+/// The written `when`s of one cell against the states its decks named
+/// (written_when.rs): a line with the counts, then every miss. True when
+/// none misses.
+fn report_whens(report: &mut String, def: &cells::CellDef, cell: &liberty::Cell, indep: &super::independent::Independent) -> bool {
+    use super::written_when::{when_findings, when_line};
+    let f = when_findings(cell, &def.inputs, def.output, indep);
+    let bad: Vec<_> = f.iter().filter(|f| !f.pass).collect();
+    let (held, moved) = (indep.pin_seen.iter().filter(|s| !s.moves).count(), indep.pin_seen.iter().filter(|s| s.moves).count());
+    let _ = writeln!(
+        report,
+        "{} {} when: {} of {} agree (each written leakage_power and input-pin internal_power `when` holds in a state the decks wrote and read back, and in none where the pin's toggling moved the output; each state seen is named by one written `when`): {} leakage states, {} holding vectors, {} arc edges seen",
+        if bad.is_empty() { "PASS" } else { "MISS" },
+        def.name,
+        f.len() - bad.len(),
+        f.len(),
+        indep.leakage.len(),
+        held,
+        moved
+    );
+    for b in &bad {
+        let _ = writeln!(report, "    {}", when_line(def.name, b));
+    }
+    bad.is_empty()
 }
 
 /// One miss of the entries gate: cell, pin and quantity first (the words
@@ -381,7 +414,7 @@ pub fn worst_by_quantity(findings: &[super::independent::Finding]) -> Vec<(Strin
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     fn kit_spice() -> String {
@@ -572,7 +605,7 @@ mod tests {
     /// A nominal run of `def` with a distinct value in every table of every
     /// arc and holding vector (so that a lookup of the wrong group shows),
     /// as the cell deck's result would carry it, on a 3 x 3 grid.
-    fn distinct_result(def: &cells::CellDef) -> crate::sim::result::CellResult {
+    pub(crate) fn distinct_result(def: &cells::CellDef) -> crate::sim::result::CellResult {
         use crate::sim::result::{ArcResult, CellResult, InputPower, Leakage, PinCap};
         use crate::table::Table;
         let (slews, loads) = (vec![0.01e-9, 0.1e-9, 1.0e-9], vec![1e-15, 10e-15, 100e-15]);
@@ -613,7 +646,7 @@ mod tests {
     }
 
     /// The Liberty writer's text of `r`, read back as a tool reads it.
-    fn written_and_read(def: &cells::CellDef, r: &crate::sim::result::CellResult) -> liberty::Cell {
+    pub(crate) fn written_and_read(def: &cells::CellDef, r: &crate::sim::result::CellResult) -> liberty::Cell {
         let kit = Kit::locate(crate::deck::kit::DEFAULT_KIT).expect("sky130A under $PDK_ROOT");
         let (_, header) = liberty::read_library(&kit.liberty_tt).unwrap();
         let lib = crate::predict::liberty_out::cell_library("t", def, r, &header, None, &[]);
@@ -706,8 +739,8 @@ mod tests {
                 push(p, None, q, None);
             }
         }
-        let leakage = r.leakage.iter().map(|l| LeakItem { when: l.when.clone(), power: r.vdd * l.current }).collect();
-        Independent { cell: def.name.to_string(), vdd: r.vdd, items, leakage }
+        let leakage = r.leakage.iter().map(|l| LeakItem { when: l.when.clone(), power: r.vdd * l.current, levels: vec![] }).collect();
+        Independent { cell: def.name.to_string(), vdd: r.vdd, items, leakage, pin_seen: vec![] }
     }
 
     /// A timing group whose timing_sense is missing or is no Liberty sense

@@ -4,5 +4,6 @@
 pub mod constraint_model;
 pub mod model;
 pub mod model_file;
+pub mod nominal;
 pub mod sanity;
 pub mod liberty_out;
