@@ -38,6 +38,10 @@ use crate::sim::pool::Job;
 use crate::sim::Records;
 use std::collections::BTreeMap;
 
+/// The written min_pulse_width against full-swing pulses of its own decks.
+#[path = "independent_mpw.rs"]
+pub mod mpw;
+
 pub const LATCH_EDGE: &str = include_str!("../../decks/check_latch_edge.sp");
 pub const LATCH_HOLD: &str = include_str!("../../decks/check_latch_hold.sp");
 pub const LATCH_LEAK: &str = include_str!("../../decks/check_latch_leak.sp");
@@ -1363,7 +1367,7 @@ pub(crate) mod tests {
 
     // ---- the setup check
 
-    const LIB_HEAD: &str = r#"library ("t") {
+    pub(crate) const LIB_HEAD: &str = r#"library ("t") {
     delay_model : "table_lookup";
     time_unit : "1ns";
     voltage_unit : "1V";

@@ -355,8 +355,40 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
             let _ = writeln!(report, "    miss: {} setup_falling {:?} {:?}: {why}", def.name, b.edge, b.point);
         }
         pass &= bad.is_empty();
+        pass &= report_mpw(&mut report, kit, s, def, g, h, &pool)?;
     }
     Ok(Outcome { gate: "entries".into(), pass, report })
+}
+
+/// A latch's written min_pulse_width against full-swing pulses of the
+/// gate's own decks (independent_mpw.rs), judged with the kit cell's
+/// violation_delay_degrade_pct: a line with the counts, then each slew. A
+/// missing or garbled group, or a failed run, is an error (the gate could
+/// not run). True when every slew passes.
+fn report_mpw(report: &mut String, kit: &Kit, s: &crate::sim::characterise::Setup, def: &cells::CellDef, g: &liberty::Group, h: &liberty::Header, pool: &crate::sim::pool::Pool) -> Result<bool, String> {
+    use super::independent::latch::mpw::{kit_degrade_pct, mpw_check, MPW_STEP};
+    use super::independent::latch::pool_runner;
+    let (kit_lib, kit_header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
+    let pct = kit_degrade_pct(&kit_lib, &kit_header, def)?;
+    let f = mpw_check(s, def, g, h, pct, &mut pool_runner(pool))?;
+    let bad = f.iter().filter(|x| !x.pass).count();
+    let _ = writeln!(
+        report,
+        "{} {} min_pulse_width: {} of {} slews agree (a full-swing pulse of the written width takes the data on both of its edges, and one {:.0} ps narrower, never below one full ramp, misses at least one; the output within the kit's {pct} % of VDD of the new value)",
+        if bad == 0 { "PASS" } else { "MISS" },
+        def.name,
+        f.len() - bad,
+        f.len(),
+        MPW_STEP * 1e12
+    );
+    for x in &f {
+        if x.slew.is_finite() {
+            let _ = writeln!(report, "    {}: {} min_pulse_width slew point {} ({:.4e} s, full ramp floor {:.4e} s), written {:.4e} s: {}", if x.pass { "pass" } else { "miss" }, def.name, x.i, x.slew, x.floor, x.written, x.reason);
+        } else {
+            let _ = writeln!(report, "    miss: {} min_pulse_width: {}", def.name, x.reason);
+        }
+    }
+    Ok(bad == 0)
 }
 
 /// The written `when`s of one cell against the states its decks named

@@ -30,6 +30,9 @@ WORK="$(mktemp -d /tmp/irsmith-faults.XXXXXX)"
 # points: about 150 CPU-s for o21ai_1, against about 1000 for a new
 # training set of 145 points).
 NOMINAL="nominal fit validate predict"
+# A fault that changes only what the nominal run is named or written as
+# runs `nominal nominal-lib`: the nominal set, then <out>/lib written from
+# that run alone (no model, no held-out runs).
 
 # patch | steps before the gate | gate | report text that must appear
 LEFT="MISS left out (its verdict misses), not on UNMET.md:"
@@ -46,6 +49,8 @@ FAULTS=(
   "o21ai1-nmos-length.patch||netlists|MISS o21ai_1"
   "o21ai1-nmos-length.patch|$NOMINAL|entries|miss: o21ai_1 A1"
   "constraint-change-negated.patch|validate|holdout|$LEFT dlxtp_1 constraint GATE min_pulse_width: worst error"
+  "latch-state-q-inverted.patch|nominal nominal-lib|entries|miss: dlxtp_1 leakage_power when \"!D&GATE&Q\": names a state the cell cannot hold"
+  "latch-hidden-power-gate-high.patch|nominal nominal-lib|entries|miss: dlxtp_1 D internal_power when \"GATE&Q\": under it the toggling of D moves Q"
 )
 
 for f in results/nominal.json results/train.json results/holdout.json results/corners.json model.json verdicts.json; do
