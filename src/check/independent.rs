@@ -1006,7 +1006,8 @@ pub(super) fn hold_items(setup: &Setup, cell: &CellDef, h: &HoldSpec, applied: &
         let qsup = get(&format!("hold.{}.{i}.cycle.qsup", h.id()))?;
         items.push(item(h.pin, &when, "input_cycle_energy", Some((i, 0)), Some(load), -vdd * qsup));
     }
-    let seen = PinSeen { pin: h.pin.to_string(), levels, moves: false, deck: format!("the input-pin power deck '{part}'") };
+    let sides: Vec<(String, bool)> = applied.iter().map(|(p, b)| (p.to_string(), *b)).collect();
+    let seen = PinSeen { pin: h.pin.to_string(), levels, moves: false, deck: format!("the input-pin power deck of {} toggling with {} applied", h.pin, state_name(&sides)) };
     Ok((items, seen))
 }
 

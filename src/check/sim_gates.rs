@@ -401,7 +401,7 @@ fn report_whens(report: &mut String, def: &cells::CellDef, cell: &liberty::Cell,
     let (held, moved) = (indep.pin_seen.iter().filter(|s| !s.moves).count(), indep.pin_seen.iter().filter(|s| s.moves).count());
     let _ = writeln!(
         report,
-        "{} {} when: {} of {} agree (each written leakage_power and input-pin internal_power `when` holds in a state the decks wrote and read back, and in none where the pin's toggling moved the output; each state seen is named by one written `when`): {} leakage states, {} holding vectors, {} arc edges seen",
+        "{} {} when: {} of {} agree (each written leakage_power and input-pin internal_power `when` holds in a state the decks wrote and read back, and in none where the pin's toggling moved the output; each state seen is named by one written `when`; each arc's `when` holds where the decks saw its pin move the output): {} leakage states, {} holding vectors, {} arc edges seen",
         if bad.is_empty() { "PASS" } else { "MISS" },
         def.name,
         f.len() - bad.len(),

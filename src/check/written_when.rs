@@ -196,15 +196,48 @@ fn input_pin_findings(cell: &Cell, pin: &str, ind: &Independent, output: &str) -
     out
 }
 
-/// Every written leakage_power `when` and every input pin's internal_power
-/// `when` of `cell` against the states of `ind`, and each of those states
-/// against the written `when`s. `inputs` are the cell's input pins,
-/// `output` its output.
+/// Each `when` of the output's timing and internal_power groups (an arc:
+/// related_pin P) must hold in at least one vector under which the decks
+/// saw P's toggling move the output (a group without `when` holds in
+/// every one). Their values are still looked up by related_pin and `when`.
+fn arc_findings(cell: &Cell, output: &str, ind: &Independent) -> Vec<WhenFinding> {
+    let Some(out_pin) = cell.pin(output) else { return vec![WhenFinding::new(&format!("{output} pin"), None, false, format!("cell {} has no pin {output}", cell.name))] };
+    let groups = out_pin.timing.iter().map(|t| (t.related_pin.as_str(), "timing", t.when.as_deref())).chain(out_pin.internal_power.iter().map(|p| (p.related_pin.as_deref().unwrap_or(""), "internal_power", p.when.as_deref())));
+    let mut out = Vec::new();
+    for (pin, kind, w) in groups {
+        let group = format!("arc {pin} {kind}");
+        let moved: Vec<&Levels> = ind.pin_seen.iter().filter(|s| s.pin == pin && s.moves).map(|s| &s.levels).collect();
+        let mut hits = Vec::new();
+        let mut err = None;
+        for s in &moved {
+            match holds_in(w, s) {
+                Ok(true) => hits.push(*s),
+                Ok(false) => {}
+                Err(e) => {
+                    err = Some(e);
+                    break;
+                }
+            }
+        }
+        out.push(match (err, hits.is_empty()) {
+            (Some(e), _) => WhenFinding::new(&group, w, false, format!("cannot be judged: {e}")),
+            (None, true) => WhenFinding::new(&group, w, false, format!("names no vector under which the decks saw {pin}'s toggling move {output} ({})", listed(&moved))),
+            (None, false) => WhenFinding::new(&group, w, true, format!("holds in {}", listed(&hits))),
+        });
+    }
+    out
+}
+
+/// Every written leakage_power `when`, every input pin's internal_power
+/// `when` and every arc's `when` of `cell` against the states of `ind`,
+/// and each leakage state and holding vector against the written `when`s.
+/// `inputs` are the cell's input pins, `output` its output.
 pub fn when_findings(cell: &Cell, inputs: &[&str], output: &str, ind: &Independent) -> Vec<WhenFinding> {
     let mut out = leakage_findings(cell, ind);
     for p in inputs {
         out.extend(input_pin_findings(cell, p, ind, output));
     }
+    out.extend(arc_findings(cell, output, ind));
     out
 }
 
@@ -301,8 +334,9 @@ mod tests {
             assert!(misses(&f).is_empty(), "{name}: {:#?}", f.iter().filter(|f| !f.pass).collect::<Vec<_>>());
             let def = cells::find(name).unwrap();
             // Each written leakage `when` and each state seen, each written
-            // input-pin `when` and each holding vector seen.
-            assert_eq!(f.len(), 2 * def.leakage_states().len() + 2 * def.holds().len(), "{name}");
+            // input-pin `when` and each holding vector seen, each arc's
+            // timing and internal_power `when`.
+            assert_eq!(f.len(), 2 * def.leakage_states().len() + 2 * def.holds().len() + 2 * def.arcs().len(), "{name}");
         }
     }
 
@@ -423,5 +457,23 @@ mod tests {
         // by "!A&!B", twice; the second by it alone.
         assert_eq!(bad, vec!["leakage_power !A&!B&Y".to_string()]);
         assert!(f.iter().any(|x| !x.pass && x.reason.contains("2 written leakage_power groups' `when`s hold in state !A&!B&Y")), "{f:#?}");
+    }
+
+    /// An arc's `when` that names a vector under which the decks never saw
+    /// the pin move the output (o21ai_1's B1 arc written under a holding
+    /// vector of B1), or that cannot be read, fails; its value lookup is by
+    /// name and would pass.
+    #[test]
+    fn an_arc_when_under_which_the_pin_never_moved_the_output_fails() {
+        let mut cell = written("o21ai_1");
+        let out = cell.pins.iter_mut().find(|p| p.name == "Y").unwrap();
+        out.timing.iter_mut().find(|t| t.related_pin == "B1" && t.when.as_deref() == Some("A1&!A2")).unwrap().when = Some("!A1&!A2".into());
+        out.internal_power.iter_mut().find(|t| t.related_pin.as_deref() == Some("B1") && t.when.as_deref() == Some("!A1&A2")).unwrap().when = Some("!A1&A2&".into());
+        let f = judge("o21ai_1", &cell);
+        assert_eq!(misses(&f), vec!["arc B1 timing !A1&!A2".to_string(), "arc B1 internal_power !A1&A2&".to_string()]);
+        let m = f.iter().find(|x| !x.pass).unwrap();
+        assert!(m.reason.starts_with("names no vector under which the decks saw B1's toggling move Y"), "{}", m.reason);
+        // The latch's arcs have no `when`: each holds where its pin moved Q.
+        assert!(misses(&judge("dlxtp_1", &written("dlxtp_1"))).is_empty());
     }
 }

@@ -145,7 +145,7 @@ checked.
 |---|---|---|
 | L up to +-10 % (item 3) | L ratio 1.00 to 1.10 | the kit has no model bin below L = 0.15 um, where our cells are drawn; a deck at 0.135 um stops with "could not find a valid modelname" (tests/l_below_bin.rs) |
 | beta_ij caught at +-3-level corners (Proof) | met as the specification means it if its "+-3-level corners" are the corners of a three-level design, the ends of the range: the negated beta_12 is caught at the four +-1 coded corners of the dVth P x dVth N pair (+-100 mV) | the coded range has no level beyond +-1 |
-| each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) but two of a latch's constraints, and setup_falling from one side | dlxtp_1's hold_falling and min_pulse_width have no independent deck; its setup_falling is checked only from below (each written setup at or above the least setup at which the data is still captured, a criterion of its own), so a setup written twice too large would pass that check (the held-out gate compares the fit with direct runs of the same decks, not with another criterion). The energy drawn through VPB per edge, which `irsmith fit` reports and the README quotes (at most 2.22 fJ, o21ai_1), comes from the cell decks alone; no independent deck measures it yet |
+| each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) but one of a latch's constraints, and setup_falling from one side | dlxtp_1's hold_falling has no independent deck (its min_pulse_width has: a full-swing pulse of the written width must take the data and one 2 ps narrower must not, which the written 159 and 182 ps at the 0.5 and 1.5 ns slews fail until they are full-swing widths: one full ramp there is 833 and 2500 ps); its setup_falling is checked only from below (each written setup at or above the least setup at which the data is still captured, a criterion of its own), so a setup written twice too large would pass that check (the held-out gate compares the fit with direct runs of the same decks, not with another criterion). The energy drawn through VPB per edge, which `irsmith fit` reports and the README quotes (at most 2.22 fJ, o21ai_1), comes from the cell decks alone; no independent deck measures it yet |
 | rise/fall capacitance swap | caught for a factor of 2; a separable pair's swap is caught in the entries gate's unit test | rise_capacitance and fall_capacitance of our cells differ by at most 2.2 % (nand3_1 C, on the kit-netlist decks), under twice the check's 2 % tolerance, so a swap of the two is not sure to be caught on our cells; two xnor2_1 timing pairs are also close (cell_rise and cell_fall of A when B at (0,6), the transitions of B when A at (3,3)) |
 | a positive-unate arc on the timed path | the path gate times an xnor2_1 arc and an o21ai_1 arc against ngspice | on the mapped sign-off design the xnor2_1 arc on the timed path is the negative-unate one (B when !A); a positive-unate arc is timed against OpenSTA only in the path gate's unit tests, not against ngspice |
 | energy in pJ labelled fJ (Proof, planted faults) | a unit off by 1000 is planted and caught (tests/faults/energy-unit.patch: energies written in fJ under the library's pJ unit, 1000 times too large; the held-out gate, 20434 x the limit) | the specification's form is the other direction, pJ values under an fJ label (1000 times too small); it is not planted on its own, and no gate compares a report's fJ figures with an independent simulation |
