@@ -1828,7 +1828,22 @@ pub(crate) mod tests {
         let e = edit(&|b| {
             b.get_mut(&label(cell, "independent leakage".into())).unwrap().insert("leak.s0".into(), -1e-12);
         });
-        assert!(e.contains("state !A") && e.contains("not positive"), "{e}");
+        assert!(e.contains("state !A&Y") && e.contains("not positive"), "{e}");
+        // The output read back names the state: within SETTLED of a rail,
+        // just inside and just past, else no name and an error.
+        let leak = label(cell, "independent leakage".into());
+        let vdd = s.cond.vdd;
+        let mut b = base.clone();
+        b.get_mut(&leak).unwrap().insert("leak.s0.out".into(), vdd * (1.0 - 0.99 * SETTLED));
+        assert_eq!(independent_values(&s, cell, &b).unwrap().leakage[0].when, "!A&Y");
+        let e = edit(&|b| {
+            b.get_mut(&leak).unwrap().insert("leak.s0.out".into(), vdd * (1.0 - 1.01 * SETTLED));
+        });
+        assert!(e.contains("leakage state 0 (inputs A=0): the output is 1.7818 V, at neither rail"), "{e}");
+        let e = edit(&|b| {
+            b.get_mut(&leak).unwrap().remove("leak.s1.out");
+        });
+        assert!(e.contains("leak.s1.out missing"), "{e}");
         let e = edit(&|b| {
             b.get_mut(&timing).unwrap().insert("A.0.0.inrise.qgnd".into(), f64::NAN);
         });

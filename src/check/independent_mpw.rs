@@ -14,10 +14,10 @@
 //! written width; the latch took the data when the output ends within the
 //! kit's violation_delay_degrade_pct of VDD of the new value, MPW_HOLD after
 //! the pulse. The written width must take both edges, and a pulse MPW_STEP
-//! narrower (never below the floor) must miss at least one of them (the
-//! value is the greater of the two edges' least widths). Where the written
-//! value is the floor (within FLOOR_REL) there is no narrower full-swing
-//! pulse: it must take both edges.
+//! narrower must miss at least one of them (the value is the greater of
+//! the two edges' least widths). Where the written value is the floor
+//! (within FLOOR_REL) there is no narrower full-swing pulse, and within the
+//! step above it none the step narrower: it must take both edges.
 use super::{latch_of, latch_sources, pwl, window, DataEdge, FAST, SETTLE, SETUP_TMAX, T_WRITE};
 use crate::cells::{CellDef, Latch};
 use crate::check::independent::{cell_deck, dut_ports, label, read_level, records_of, getter, SETTLED, TRAN_OPTIONS};
@@ -112,7 +112,11 @@ pub enum Against {
     BelowFloor,
     /// The floor itself: only the written width is simulated.
     Floor,
-    /// Wider: the written width and a narrower one (never below the floor).
+    /// Above the floor by less than the step: there is no full-swing pulse
+    /// the step narrower, so only the written width is simulated (a value
+    /// within the step of the boundary passes here as it does elsewhere).
+    NearFloor,
+    /// Wider: the written width and the one the step narrower.
     Above { narrower: f64 },
 }
 
@@ -121,8 +125,10 @@ pub fn against_floor(w: f64, floor: f64) -> Against {
         Against::Floor
     } else if w < floor {
         Against::BelowFloor
+    } else if w - MPW_STEP < floor {
+        Against::NearFloor
     } else {
-        Against::Above { narrower: (w - MPW_STEP).max(floor) }
+        Against::Above { narrower: w - MPW_STEP }
     }
 }
 
@@ -147,7 +153,7 @@ pub fn probes_of(t: &MpwTable, i: usize, c: &Conditions) -> Vec<MpwProbe> {
     let (w, floor) = (t.widths[i], floor_width(t.slews[i], c));
     let widths: Vec<(bool, f64)> = match against_floor(w, floor) {
         Against::BelowFloor => vec![],
-        Against::Floor => vec![(false, w)],
+        Against::Floor | Against::NearFloor => vec![(false, w)],
         Against::Above { narrower } => vec![(false, w), (true, narrower)],
     };
     let mut out = Vec::new();
@@ -297,14 +303,18 @@ pub fn judge_slew(t: &MpwTable, i: usize, c: &Conditions, pct: f64, got: &dyn Fn
             let ok = at.iter().all(|x| x.1);
             f(ok, format!("the written value is the floor (one full ramp, {floor:.4e} s; there is no narrower full-swing pulse): {}", shown(&at)))
         }
+        Against::NearFloor => {
+            let at = took_at(false)?;
+            let ok = at.iter().all(|x| x.1);
+            f(ok, format!("the written value is within the step of the floor (one full ramp, {floor:.4e} s; there is no full-swing pulse the step narrower): {}", shown(&at)))
+        }
         Against::Above { narrower } => {
             let at = took_at(false)?;
             let below = took_at(true)?;
             if !at.iter().all(|x| x.1) {
                 f(false, format!("too small: at the written {w:.4e} s {}", shown(&at)))
             } else if below.iter().all(|x| x.1) {
-                let which = if narrower > w - MPW_STEP { "the floor, less than the step narrower" } else { "the step narrower" };
-                f(false, format!("too large: at {narrower:.4e} s ({which}) {}", shown(&below)))
+                f(false, format!("too large: at {narrower:.4e} s (the step narrower) {}", shown(&below)))
             } else {
                 f(true, format!("at the written {w:.4e} s {}; at {narrower:.4e} s {}", shown(&at), shown(&below)))
             }
@@ -563,10 +573,19 @@ mod tests {
         let f = judge_all(&table(w), &at_floor);
         assert_eq!(f.iter().filter(|x| !x.pass).map(|x| x.i).collect::<Vec<_>>(), vec![1]);
         assert!(f[1].reason.contains("narrower than the narrowest full-swing pulse"), "{}", f[1].reason);
-        // Just above the floor by less than the step: the narrower pulse is
-        // the floor itself.
-        w[1] = floors[1] + 1e-12;
-        assert_eq!(probes_of(&table(w), 1, &c).iter().filter(|p| p.narrower).map(|p| p.width).collect::<Vec<_>>(), vec![floors[1]; 2]);
+        // Above the floor by less than the step: no full-swing pulse the
+        // step narrower; the written width must take both edges. By the
+        // step or more: the narrower pulse is judged.
+        w[1] = floors[1] + MPW_STEP - 0.1e-12;
+        assert!(probes_of(&table(w), 1, &c).iter().all(|p| !p.narrower));
+        let f = judge_all(&table(w), &at_floor);
+        assert!(f[1].pass && f[1].reason.starts_with("the written value is within the step of the floor"), "{}", f[1].reason);
+        let f = judge_all(&table(w), &|i, e| if i == 1 && e == DataEdge::Rise { w[1] + 0.1e-12 } else { at_floor(i, e) });
+        assert!(!f[1].pass && f[1].reason.contains("data rise not taken"), "{}", f[1].reason);
+        w[1] = floors[1] + MPW_STEP + 0.1e-12;
+        assert_eq!(probes_of(&table(w), 1, &c).iter().filter(|p| p.narrower).count(), 2);
+        let f = judge_all(&table(w), &at_floor);
+        assert!(!f[1].pass && f[1].reason.starts_with("too large"), "{}", f[1].reason);
         let today = table([96.05e-12, 158.8e-12, 182.3e-12]);
         let f = judge_all(&today, &least);
         assert_eq!(f.iter().filter(|x| !x.pass).map(|x| x.i).collect::<Vec<_>>(), vec![1, 2]);

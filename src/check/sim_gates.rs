@@ -374,7 +374,7 @@ fn report_mpw(report: &mut String, kit: &Kit, s: &crate::sim::characterise::Setu
     let bad = f.iter().filter(|x| !x.pass).count();
     let _ = writeln!(
         report,
-        "{} {} min_pulse_width: {} of {} slews agree (a full-swing pulse of the written width takes the data on both of its edges, and one {:.0} ps narrower, never below one full ramp, misses at least one; the output within the kit's {pct} % of VDD of the new value)",
+        "{} {} min_pulse_width: {} of {} slews agree (a full-swing pulse of the written width takes the data on both of its edges, and one {:.0} ps narrower misses at least one; none below one full ramp, the narrowest full-swing pulse; the output within the kit's {pct} % of VDD of the new value)",
         if bad == 0 { "PASS" } else { "MISS" },
         def.name,
         f.len() - bad,
