@@ -542,7 +542,7 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
         // does not hold (a CI run models its sample) is written from its
         // characterised nominal run, which is what the model gives there
         // for a modelled cell.
-        written.extend(write_nominal_only(paths, &kit, &header, &models, &model_sha, &file.header, dir)?);
+        written.extend(write_nominal_only(paths, &kit.name, &models, &model_sha, &file.header, dir)?);
     }
     for m in &models {
         let def = cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?;
@@ -582,43 +582,21 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
 }
 
 /// The nominal Liberty of every cell of cells/ that the model does not
-/// hold, each from its characterised nominal run (results/nominal.json;
-/// a latch's constraints from results/constraints_nominal.json), each
-/// file's notes saying so. A cell without a nominal run is an error naming
-/// the command.
-fn write_nominal_only(paths: &Paths, kit: &Kit, header: &crate::liberty::Header, models: &[CellModel], model_sha: &str, h: &ModelHeader, dir: &Path) -> Result<Vec<PathBuf>, String> {
+/// hold, each from its characterised nominal run (predict::nominal), each
+/// file's notes saying so.
+fn write_nominal_only(paths: &Paths, kit: &str, models: &[CellModel], model_sha: &str, h: &ModelHeader, dir: &Path) -> Result<Vec<PathBuf>, String> {
     let others: Vec<&'static CellDef> = cells::all().iter().filter(|d| !models.iter().any(|m| m.cell == d.name)).collect();
     if others.is_empty() {
         return Ok(Vec::new());
     }
-    let (nominal, nominal_sha) = read_results_hashed(&paths.results("nominal"))?;
-    let mut out = Vec::new();
-    for def in others {
-        let r = nominal.iter().find(|r| r.cell == def.name).ok_or_else(|| format!("results/nominal.json has no run of cell {} (run `irsmith characterise --set nominal`)", def.name))?;
-        let name = crate::predict::liberty_out::library_name(def.name, header, None)?;
-        let cons = nominal_constraints(paths, def)?;
-        let lib = crate::predict::liberty_out::cell_library_with_constraints(&name, def, r, header, Some(def.area_um2(kit)?), &[], cons.as_ref());
-        let problems = crate::liberty::check_power_pins(&lib);
-        if !problems.is_empty() {
-            return Err(format!("cell {}: written Liberty fails the power-pin checks: {}", def.name, problems.join("; ")));
-        }
-        let notes = vec![
-            format!("irsmith {}: Liberty of cell {} at the nominal point, its characterised run (results/nominal.json sha256 {nominal_sha})", env!("CARGO_PKG_VERSION"), def.name),
+    crate::predict::nominal::write_nominal_cells(paths, kit, &others, dir, &|def, _| {
+        vec![
+            format!("irsmith {}: Liberty of cell {} at the nominal point, its characterised run (results/nominal.json)", env!("CARGO_PKG_VERSION"), def.name),
             format!("not modelled on this run: the model (model.json sha256 {model_sha}) holds the cells of sample '{}' ({}), so no variant of this cell is written", h.sample.name(), h.cells.join(" ")),
-        ];
-        let p = dir.join(format!("{}.lib", def.name));
-        write_atomic(&p, &format!("{}{lib}", crate::liberty::comment_block(&notes)))?;
-        out.push(p);
-    }
-    Ok(out)
+        ]
+    })
 }
 
-/// The entries left out of the library written at `x`, with their
-/// verdicts: none at the nominal point, where the prediction is the
-/// characterised run itself (anchored, see predict::model), and everywhere
-/// else exactly the entries whose verdict misses. The verdicts
-/// (out/verdicts.json) are read and checked against model.json at every
-/// point, the nominal one too: missing, garbled or made for another model
 /// is an error.
 pub fn exclusions_at(paths: &Paths, models: &[CellModel], model_sha256: &str, x: &Coded) -> Result<Vec<crate::check::verdicts::EntryVerdict>, String> {
     let v = crate::check::verdicts::read_verdicts(paths, models, model_sha256)?;
@@ -919,7 +897,7 @@ mod tests {
         let short: Vec<CellResult> = nominal.iter().filter(|r| r.cell != "mux2i_1").cloned().collect();
         write_atomic(&c.paths.results("nominal"), &serde_json::to_string(&short).unwrap()).unwrap();
         let e = predict(&c.paths, "sky130A", &Coded::NOMINAL, &c.dir.join("nominal2")).unwrap_err();
-        assert!(e.contains("no run of cell mux2i_1") && e.contains("characterise --set nominal"), "{e}");
+        assert!(e.contains("no nominal result of cell mux2i_1") && e.contains("characterise --set nominal"), "{e}");
     }
 
     /// A cell's training runs must be its design's points, each once.

@@ -23,15 +23,15 @@ SAMPLE="${SAMPLE:-all}"
 WORK="$(mktemp -d /tmp/irsmith-faults.XXXXXX)"
 
 # Steps a copy runs before its gate, one word each: `nominal` and `train`
-# characterise that point set, `validate` runs with -j, any other word is
-# that irsmith command. NOMINAL re-characterises the copy's nominal point
-# (the training results are the main job's), fits, validates and writes its
-# nominal Liberty: the Liberty written at the nominal point is that
-# characterised run itself, so a netlist fault shows in it without a new
-# training set (`validate` runs the faulty cell's 24 held-out and corner
-# points: about 150 CPU-s for o21ai_1, against about 1000 for a new
-# training set of 145 points).
-NOMINAL="nominal fit validate predict"
+# characterise that point set, `validate` runs with -j, `fit` fits the
+# main job's sample, any other word is that irsmith command. NOMINAL
+# re-characterises the copy's nominal point and writes <out>/lib from that
+# run alone (`nominal-lib`: no model, no held-out runs): the Liberty
+# written at the nominal point is the characterised run itself, so a
+# netlist fault, or a change of what the nominal run is named or written
+# as, shows there without a new training set. The gates after it (entries)
+# read <out>/lib only.
+NOMINAL="nominal nominal-lib"
 
 # patch | steps before the gate | gate | report text that must appear |
 # the cell whose model the gate judges (empty: the gate reads no model of
@@ -54,6 +54,8 @@ FAULTS=(
   "o21ai1-nmos-length.patch||netlists|MISS o21ai_1|"
   "o21ai1-nmos-length.patch|$NOMINAL|entries|miss: o21ai_1 A1|"
   "constraint-change-negated.patch|validate|holdout|$LEFT dlxtp_1 constraint GATE min_pulse_width: worst error|dlxtp_1"
+  "latch-state-q-inverted.patch|$NOMINAL|entries|miss: dlxtp_1 leakage_power when \"!D&GATE&Q\": names a state the cell cannot hold|"
+  "latch-hidden-power-gate-high.patch|$NOMINAL|entries|miss: dlxtp_1 D internal_power when \"GATE&Q\": under it the toggling of D moves Q|"
 )
 
 for f in results/nominal.json results/train.json results/holdout.json results/corners.json model.json verdicts.json; do
