@@ -18,11 +18,23 @@ fn scratch(tag: &str) -> PathBuf {
     d
 }
 
+/// A project root whose cell set is inv_4 alone (its two files copied from
+/// the project's cells/): the test's results are of inv_4, and `fit`
+/// models every cell of its root's cell set.
+fn one_cell_root(out: &Path) -> PathBuf {
+    let root = out.join("root");
+    std::fs::create_dir_all(root.join("cells")).unwrap();
+    for f in ["inv_4.toml", "inv_4.spice"] {
+        std::fs::copy(Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(f), root.join("cells").join(f)).unwrap();
+    }
+    root
+}
+
 /// (exit code, stdout, stderr); a panic is exit code 101.
 fn irsmith(out: &Path, args: &[&str]) -> (i32, String, String) {
-    let root = env!("CARGO_MANIFEST_DIR");
+    let root = one_cell_root(out);
     let cache = out.join("cache");
-    let o = Command::new(env!("CARGO_BIN_EXE_irsmith")).args(["--root", root, "--out", out.to_str().unwrap(), "--cache", cache.to_str().unwrap()]).args(args).output().expect("run irsmith");
+    let o = Command::new(env!("CARGO_BIN_EXE_irsmith")).args(["--root", root.to_str().unwrap(), "--out", out.to_str().unwrap(), "--cache", cache.to_str().unwrap()]).args(args).output().expect("run irsmith");
     (o.status.code().unwrap_or(-1), String::from_utf8_lossy(&o.stdout).to_string(), String::from_utf8_lossy(&o.stderr).to_string())
 }
 
@@ -148,7 +160,8 @@ fn result(x: &Coded) -> CellResult {
 fn write_results(out: &Path) {
     std::fs::create_dir_all(out.join("results")).unwrap();
     let nominal = vec![result(&Coded::NOMINAL)];
-    let train: Vec<CellResult> = irsmith::doe::training_design().iter().map(result).collect();
+    let design = irsmith::cells::find("inv_4").unwrap().design;
+    let train: Vec<CellResult> = irsmith::doe::design(design).unwrap().iter().map(result).collect();
     std::fs::write(out.join("results/nominal.json"), serde_json::to_string(&nominal).unwrap()).unwrap();
     std::fs::write(out.join("results/train.json"), serde_json::to_string(&train).unwrap()).unwrap();
 }
@@ -173,7 +186,8 @@ fn a_variant_goes_to_its_own_folder_and_records_its_point_and_model() {
     let header: serde_json::Value = serde_json::from_slice::<serde_json::Value>(&model).unwrap()["header"].clone();
     let sha = |p: &str| irsmith::predict::model_file::sha256_hex(&std::fs::read(d.join(p)).unwrap());
     assert_eq!(header["cells"], serde_json::json!(["inv_4"]));
-    assert_eq!(header["training_points"], serde_json::json!(irsmith::doe::training_design().len()));
+    assert_eq!(header["training_points"], serde_json::json!(irsmith::doe::design(irsmith::cells::find("inv_4").unwrap().design).unwrap().len()));
+    assert_eq!(header["sample"], serde_json::json!("all"));
     assert_eq!(header["results"][1]["sha256"], serde_json::json!(sha("results/train.json")));
     assert_eq!(header["results"][0]["sha256"], serde_json::json!(sha("results/nominal.json")));
     assert!(header["ngspice"].as_str().unwrap().starts_with("ngspice"), "{header}");
