@@ -18,7 +18,7 @@ ROOT="$(cd "$(dirname "$0")/../.." && pwd)"
 OUT="${OUT:-$ROOT/out}"
 CACHE="${CACHE:-$ROOT/cache}"
 JOBS="${JOBS:-3}"
-WORK="$(mktemp -d /tmp/irsmith-faults.XXXXXX)"
+WORK="$(mktemp -d)"
 
 # Steps a copy runs before its gate, one word each: `nominal` and `train`
 # characterise that point set, `validate` runs with -j, any other word is

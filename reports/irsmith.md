@@ -1,9 +1,9 @@
 # irsmith: the run of 2026-12-18 (seven cells)
 
 The run that made the figures of this section: `make lib JOBS=8` then
-`make samples`, `irsmith check all -j 8` and `tests/faults/run.sh`, in
-/work/main on 2026-12-18 (ngspice-45, OpenSTA 3.1.0, Yosys 0.69, sky130A
-under /opt/pdk), the same seeds as below. Cells: dlxtp_1, inv_4, mux2i_1,
+`make samples`, `irsmith check all -j 8` and `tests/faults/run.sh`, at
+the project's root on 2026-12-18 (ngspice-45, OpenSTA 3.1.0, Yosys 0.69,
+sky130A under $PDK_ROOT), the same seeds as below. Cells: dlxtp_1, inv_4, mux2i_1,
 nand2_1, nand3_1, o21ai_1, xnor2_1. `make` runs 1360 cell decks: 8 nominal (one
 per cell, and dlxtp_1's leakage deck), 1160 training (145 points x 8), 160
 held-out, 32 at the dVth pair corners; and dlxtp_1's constraint
@@ -62,9 +62,9 @@ README, "Latches (dlxtp_1)"):
 
 ## Latch constraints at every design point (`irsmith study --constraints`, out/reports/study-constraints.txt)
 
-Run on 2026-12-18 in /work/main with ngspice-45: `irsmith characterise
---cells dlxtp_1` for the sets nominal, train-study, select, holdout and
-corners (-j 8, cache /tmp/st/cache), `irsmith study --constraints`, then
+Run on 2026-12-18 at the project's root with ngspice-45: `irsmith
+characterise --cells dlxtp_1` for the sets nominal, train-study, select,
+holdout and corners (-j 8, `--cache` a cache folder of that run's own), `irsmith study --constraints`, then
 `make samples JOBS=8` (which fits and validates on the same runs). Seeds
 as below (the constraints' design is a fixed subset of the training
 design; SELECTION_SEED, HOLDOUT_SEED).
@@ -120,9 +120,9 @@ The run that made these figures: `make JOBS=6` (`irsmith characterise --set
 nominal`, `--set train`, `irsmith fit`, `irsmith validate`, `irsmith
 predict`, `irsmith merge`, the sample variant `irsmith predict --dvth-p
 50mV --l-n 1.05` and its merge, `irsmith coverage`), then `irsmith check
-all -j 6` and `tests/faults/run.sh`, in /work/main on 2026-12-17 and
-2026-12-18, ngspice-45 (`ngspice -v`: "ngspice-45 : Circuit level
-simulation program"), OpenSTA 3.1.0, Yosys 0.69, sky130A under /opt/pdk.
+all -j 6` and `tests/faults/run.sh`, at the project's root on 2026-12-17
+and 2026-12-18, ngspice-45 (`ngspice -v`: "ngspice-45 : Circuit level
+simulation program"), OpenSTA 3.1.0, Yosys 0.69, sky130A under $PDK_ROOT.
 Cells: inv_4, nand2_1, nand3_1, o21ai_1, xnor2_1 (cells/*.toml). Corner tt,
 25 C, 1.8 V. Seeds (src/doe): TRAIN_SEED 0x1b5e7a11d0e00001, LHS_SEED
 0x9001c0de5eed0004, DVTH_ENDS_SEED 0x0e4d5eed00000005 (the training design,
@@ -280,7 +280,7 @@ records equal for all six variables.
 ## Planted faults (tests/faults/run.sh)
 
 Each caught by a value outside its tolerance, the gate's report naming it
-(`JOBS=5 OUT=out CACHE=cache bash tests/faults/run.sh` in /work/main on 2026-12-18 against the outputs of the run above: `faults: 11 passed, 0 failed`). The faults judged by the held-out and corner gates run
+(`JOBS=5 OUT=out CACHE=cache bash tests/faults/run.sh` at the project's root on 2026-12-18 against the outputs of the run above: `faults: 11 passed, 0 failed`). The faults judged by the held-out and corner gates run
 `validate` with the faulty copy first: the verdicts leave the missed entries
 out, and the gate fails on each missed entry that UNMET.md does not list,
 with its error.
@@ -298,7 +298,7 @@ with its error.
 | o21ai_1 NMOS X2 (gate A1) length doubled (the specification's form) | netlists | X2 L = 0.30 um has no kit device of that size, nor of that connectivity |
 | the same, its nominal point re-characterised | entries | o21ai_1 A1 cell_fall, arc A1 when !A2&B1, (0,0): 35.79 ps written against 27.10 ps on the kit's netlist (tolerance 0.27 ps) |
 | timing_sense written the other way | holdout | inv_4 arc A timing: timing_sense +1 against the simulated -1 |
-| a latch's predicted constraint change negated (added with the constraint fits; run of 2026-12-18 on the seven-cell outputs, `JOBS=8 OUT=out CACHE=/tmp/st/cache bash tests/faults/run.sh` for the other eleven, this one alone through the same steps (copy, patch, build, `validate`, `check holdout`), then with the other eleven in CI) | holdout | dlxtp_1 constraint GATE min_pulse_width: rise_constraint (2,0) at hold-14, 437.9 ps against 2 ps allowed (218.9 x; 50 of 60 items past it) |
+| a latch's predicted constraint change negated (added with the constraint fits; run of 2026-12-18 on the seven-cell outputs, `JOBS=8 OUT=out CACHE=<the run's cache folder> bash tests/faults/run.sh` for the other eleven, this one alone through the same steps (copy, patch, build, `validate`, `check holdout`), then with the other eleven in CI) | holdout | dlxtp_1 constraint GATE min_pulse_width: rise_constraint (2,0) at hold-14, 437.9 ps against 2 ps allowed (218.9 x; 50 of 60 items past it) |
 
 The two netlist faults re-characterise only the nominal point of the copy
 (the training results are the main job's): the Liberty of the nominal point
