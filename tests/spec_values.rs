@@ -98,6 +98,34 @@ fn wider_kit_bounds_match_spec_md() {
     assert!(KIT_WIDER_POOLED_DELAY > KIT_DELAY_MEDIAN && KIT_WIDER_POOLED_DELAY <= 2.0 * KIT_DELAY_MEDIAN);
 }
 
+/// The text of SPEC.md's section `heading`, to the next heading.
+fn section<'a>(text: &'a str, heading: &str) -> &'a str {
+    let at = text.find(heading).unwrap_or_else(|| panic!("SPEC.md has no section {heading}"));
+    let rest = &text[at + heading.len()..];
+    &rest[..rest.find("\n## ").unwrap_or(rest.len())]
+}
+
+/// Each wider figure is fixed and applied per cell: its section names the
+/// run it was measured on, applies it where the cell's own hvt copy is
+/// within the specification's figure, and sets no condition on the run's
+/// other cells (a run-wide least shift made a cell added to cells/ fail
+/// four untouched cells).
+#[test]
+fn each_wider_figure_is_fixed_and_applied_per_cell() {
+    let text = std::fs::read_to_string(root().join("SPEC.md")).unwrap();
+    let mut headings: Vec<String> = KIT_WIDER.iter().map(|(c, _)| format!("## A wider kit bound for {c}")).collect();
+    headings.push("## A wider kit bound for the pooled delay median".into());
+    headings.push("## A wider kit bound for the latch's pooled delay median".into());
+    for h in &headings {
+        let s = section(&text, h).replace('\n', " ");
+        assert!(s.contains("irsmith check kit") && s.contains("ngspice-45"), "{h}: no named run");
+        assert!(s.contains("own hvt copy") && s.contains("whatever other cells") || s.contains("own hvt copy") && s.contains("never changes another cell's verdict"), "{h}: not applied per cell");
+        for run_wide in ["stands only while", "drops the wider bound", "least shift of that run", "least latch shift of that run"] {
+            assert!(!s.contains(run_wide), "{h}: a run-wide condition: {run_wide}");
+        }
+    }
+}
+
 /// The row removed, its value garbled or changed, or a row the code does
 /// not have: each fails.
 #[test]

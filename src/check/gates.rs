@@ -28,17 +28,16 @@ pub const KIT_POWER_MEDIAN: f64 = 0.40;
 /// Wider kit-median bounds, one figure per table class, each at most twice
 /// the specification's (its CI paragraph: "a wider bound needs a measured
 /// reason, and is one figure for a class of arcs, twice this brief's at
-/// most"). SPEC.md gives each with its measured reason; the kit gate
-/// applies one to a class of a cell only where that run's hvt copy of the
-/// cell is within the specification's figure (src/check/kit_gate.rs).
+/// most"). SPEC.md gives each with its measured reason from a named run;
+/// the kit gate applies one to a class of a cell where that cell's own hvt
+/// copy, re-measured on the run being judged, is within the specification's
+/// figure, whatever other cells the run holds (src/check/kit_gate.rs).
 pub const KIT_WIDER: &[(&str, f64)] = &[("cell_rise", 0.33)];
 /// The wider bound of a cell's pooled median over its delay and transition
-/// tables, under the same CI paragraph and the same rule as KIT_WIDER: it
-/// applies to a cell only where its hvt copy's pooled median is within the
-/// specification's 25 % on the same run, and stands only while it is no
-/// more than 25 % plus the least pooled shift (ours minus the hvt copy's)
-/// over every cell of the run. Measured reason: SPEC.md, "A wider kit bound
-/// for the pooled delay median".
+/// tables, under the same CI paragraph and the same rule as KIT_WIDER: a
+/// fixed figure that applies to a cell where its own hvt copy's pooled
+/// median is within the specification's 25 %. Measured reason, from a named
+/// run: SPEC.md, "A wider kit bound for the pooled delay median".
 pub const KIT_WIDER_POOLED_DELAY: f64 = 0.26;
 
 pub const GATES: [&str; 12] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "kit", "entries", "path", "coverage", "samples"];

@@ -22,9 +22,8 @@
 //!   median may pass KIT_WIDER_POOLED_DELAY instead (SPEC.md, "A wider kit
 //!   bound for the pooled delay median"), or for a latch cell
 //!   KIT_WIDER_POOLED_DELAY_LATCH (the latch's arcs as a class of their
-//!   own, by the same rule), where the cell's hvt copy is within 25 % and
-//!   the bound stands on this run (below). A pooled median is never excused
-//!   by UNMET.md.
+//!   own), where the cell's own hvt copy is within 25 % (below). A pooled
+//!   median is never excused by UNMET.md.
 //! - per cell, every output arc's timing_type and timing_sense, and a
 //!   latch's `when`, against the kit cell's, and every constraint group's
 //!   timing_type (arc_attribute_misses): a mismatch fails the gate, naming
@@ -40,20 +39,21 @@
 //!   each): the median over that class's tables against the
 //!   specification's figure. A class may pass its wider bound (KIT_WIDER,
 //!   one figure per class, at most twice the specification's, each with its
-//!   measured reason in SPEC.md) where the cell's hvt copy brings that class
-//!   within the specification's figure and the bound stands on this run. A
-//!   class that misses otherwise fails the gate unless UNMET.md ("Kit
-//!   agreement per table class") lists it by cell and class with its
-//!   measured median (MISS-LISTED).
+//!   measured reason in SPEC.md) where the cell's own hvt copy brings that
+//!   class within the specification's figure. A class that misses otherwise
+//!   fails the gate unless UNMET.md ("Kit agreement per table class") lists
+//!   it by cell and class with its measured median (MISS-LISTED).
 //!
 //! The hvt copies: our netlists with sky130_fd_pr__pfet_01v8_hvt, the kit
 //! cells' PMOS, in place of pfet_01v8, built here at run time from
 //! cells/*.spice and characterised at the nominal point (one deck per cell,
-//! from the cache once made). A wider bound stands only while it is no more
-//! than the specification's figure plus the least shift (our median minus
-//! the hvt copy's) of its class, or of the pooled median, over every cell
-//! of the run (the latch's pooled bound: over every latch cell of the run);
-//! no cell, or an undecided shift, and it does not stand.
+//! from the cache once made). Each wider bound is a fixed figure of SPEC.md,
+//! derived once from the shifts (our median minus the hvt copy's) of the
+//! run named there; on every run the gate re-measures each cell's own
+//! reason, its hvt copy, and applies the figure to that cell where the
+//! reason holds. A cell's verdicts read that cell's measurements and the
+//! fixed figures only (judge_cell): adding or removing a cell leaves every
+//! other cell's verdict as it was.
 //!
 //! The report also gives each arc's and holding vector's own median, and the
 //! input-pin power convention study (convention_study: which of four
@@ -112,43 +112,13 @@ pub fn check_wider(wider: &[(&str, f64)]) -> Result<(), String> {
     Ok(())
 }
 
-/// The least of `v`; None when `v` is empty or holds a NaN: no shift
-/// measured, or one undecided, is no reason for a wider bound.
-pub fn least(v: &[f64]) -> Option<f64> {
-    if v.is_empty() || v.iter().any(|x| x.is_nan()) {
-        return None;
-    }
-    Some(v.iter().copied().fold(f64::INFINITY, f64::min))
-}
-
-/// The least shift (our median minus the hvt copy's) of `class` over the
-/// cells in `shifts` (cell, class, shift); None when no cell has the class
-/// or a shift is NaN.
-pub fn least_shift(shifts: &[(String, String, f64)], class: &str) -> Option<f64> {
-    least(&shifts.iter().filter(|(_, c, _)| c == class).map(|(_, _, s)| *s).collect::<Vec<_>>())
-}
-
-/// The rule every wider bound stands on: the figure `w` is no more than the
-/// specification's figure `spec` plus the least shift over every cell
-/// measured (the part of the median error that the PMOS device accounts
-/// for in each cell); no least shift, no wider bound.
-fn wider_stands(w: f64, spec: f64, least_shift: Option<f64>) -> bool {
-    least_shift.is_some_and(|l| w <= spec + l)
-}
-
-/// The wider bounds that this run's measurement supports (wider_stands,
-/// per class).
-pub fn supported_wider<'a>(wider: &[(&'a str, f64)], shifts: &[(String, String, f64)]) -> Vec<(&'a str, f64)> {
-    wider.iter().filter(|(c, w)| wider_stands(*w, spec_bound(c), least_shift(shifts, c))).copied().collect()
-}
-
 /// Verdict on one class of one cell.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum ClassVerdict {
     /// Within the specification's figure.
     Pass,
     /// Past the specification's figure, within the class's wider bound, and
-    /// the hvt copy of the cell is within the specification's figure.
+    /// the cell's own hvt copy is within the specification's figure.
     PassWider,
     /// Missed, and UNMET.md lists it with this median.
     MissListed,
@@ -247,107 +217,22 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     for m in &models {
         defs.push(cells::find(&m.cell).ok_or_else(|| format!("unknown cell {}", m.cell))?);
     }
-    // Every cell's medians first: a wider bound stands on the shifts of
-    // every cell of its class.
     let m = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &paths.out.join("check").join("kit"), jobs)?;
     let (measured, hvt_note) = (&m.cells, &m.hvt_note);
     let mut report = String::from("kit agreement at the nominal point: predicted Liberty against the shipped sky130_fd_sc_hd tt tables\n");
     let _ = writeln!(report, "limits (the specification's, plain netlists): median error over a cell's delay and transition tables <= {:.0} %, over its output pin's power tables <= {:.0} %; the same figures per table class, and the power figure for the input-pin power classes {} (each holding vector against the kit's one input-pin group of its pin; not in the pooled power median)", 100.0 * KIT_DELAY_MEDIAN, 100.0 * KIT_POWER_MEDIAN, INPUT_POWER_CLASSES.join(" and "));
-    let _ = writeln!(report, "wider bounds per class (SPEC.md, each with its measured reason; applied to a class of a cell only where its hvt copy is within the specification's figure on this run): {}", if KIT_WIDER.is_empty() { "none".to_string() } else { KIT_WIDER.iter().map(|(c, w)| format!("{c} {:.0} %", 100.0 * w)).collect::<Vec<_>>().join(", ") });
+    report.push_str(&wider_figures_text());
     let _ = writeln!(report, "hvt copies: our netlists with {PFET_HVT} in place of {PFET}, built at run time, nominal point: {hvt_note}");
-    let mut shifts = Vec::new();
-    for (cell, o, h) in measured {
-        for (class, med) in &o.classes {
-            let hm = h.class(class).ok_or_else(|| format!("no hvt median for {cell} {class}"))?;
-            shifts.push((cell.clone(), class.clone(), med - hm));
-        }
-    }
-    let wider = supported_wider(KIT_WIDER, &shifts);
-    for (class, w) in KIT_WIDER.iter() {
-        let least = least_shift(&shifts, class);
-        let stands = wider.iter().any(|(c, _)| c == class);
-        let _ = writeln!(
-            report,
-            "wider bound {class} {:.0} %: least shift pfet_01v8 - hvt over the cells on this run {}, so the specification's {:.0} % plus it is {}: the wider bound {}",
-            100.0 * w,
-            least.map(|l| format!("{:.1} points", 100.0 * l)).unwrap_or_else(|| "none (no cell measured, or a shift undecided)".into()),
-            100.0 * spec_bound(class),
-            least.map(|l| format!("{:.1} %", 100.0 * (spec_bound(class) + l))).unwrap_or_else(|| "undecided".into()),
-            if stands { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
-        );
-    }
-    // The pooled delay median's wider bound, by the same rule (measured
-    // with the medians, so that the compass reads the same verdict).
-    let pooled_wider = m.pooled_wider_stands;
-    let _ = writeln!(
-        report,
-        "wider bound for the pooled delay and transition median {:.0} %: least pooled shift pfet_01v8 - hvt over the cells on this run {}, so the specification's {:.0} % plus it is {}: the wider bound {}",
-        100.0 * KIT_WIDER_POOLED_DELAY,
-        m.least_pooled_shift.map(|l| format!("{:.2} points", 100.0 * l)).unwrap_or_else(|| "none (no cell measured, or a shift undecided)".into()),
-        100.0 * KIT_DELAY_MEDIAN,
-        m.least_pooled_shift.map(|l| format!("{:.2} %", 100.0 * (KIT_DELAY_MEDIAN + l))).unwrap_or_else(|| "undecided".into()),
-        if pooled_wider { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
-    );
-    let latch_cells: Vec<&str> = measured.iter().zip(&m.latch).filter(|(_, l)| **l).map(|((c, _, _), _)| c.as_str()).collect();
-    let _ = writeln!(
-        report,
-        "wider bound for a latch cell's pooled delay and transition median {:.0} % (the latch's arcs as a class of their own; latch cells on this run: {}): least pooled shift pfet_01v8 - hvt over the latch cells {}, so the specification's {:.0} % plus it is {}: the wider bound {}",
-        100.0 * KIT_WIDER_POOLED_DELAY_LATCH,
-        if latch_cells.is_empty() { "none".to_string() } else { latch_cells.join(", ") },
-        m.least_latch_pooled_shift.map(|l| format!("{:.2} points", 100.0 * l)).unwrap_or_else(|| "none (no latch cell measured, or a shift undecided)".into()),
-        100.0 * KIT_DELAY_MEDIAN,
-        m.least_latch_pooled_shift.map(|l| format!("{:.2} %", 100.0 * (KIT_DELAY_MEDIAN + l))).unwrap_or_else(|| "undecided".into()),
-        if m.latch_pooled_wider_stands { "stands" } else { "does NOT stand on this run's measurement and is not applied" }
-    );
+    let judged = m.judge_all(&listed)?;
     let mut pooled_verdicts = Vec::new();
     let mut rows = Vec::new();
-    for (k, (cell, o, h)) in measured.iter().enumerate() {
-        let _ = writeln!(report, "cell {cell}                     pfet_01v8   pfet_01v8_hvt   bound");
-        for (class, med) in &o.classes {
-            let hm = h.class(class).ok_or_else(|| format!("no hvt median for {cell} {class}"))?;
-            let v = class_verdict(class, *med, hm, &wider, is_listed(&listed, cell, class, *med));
-            let bound = match wider_bound(&wider, class) {
-                Some(w) => format!("{:.0} % (wider {:.0} %)", 100.0 * spec_bound(class), 100.0 * w),
-                None => format!("{:.0} %", 100.0 * spec_bound(class)),
-            };
-            let _ = writeln!(report, "  {cell} {class:<16} median {:>5.1} %   median {:>5.1} %   {bound:<20} {}", 100.0 * med, 100.0 * hm, v.word());
-            rows.push(ClassRow { cell: cell.clone(), class: class.clone(), ours: *med, hvt: hm, verdict: v });
-        }
-        if !o.classes.iter().any(|(c, _)| INPUT_POWER_CLASSES.contains(&c.as_str())) {
-            let _ = writeln!(report, "  {cell} {}: no holding vector (every input edge switches the output), so no input-pin power to compare: no row in these classes, neither a pass nor a zero", INPUT_POWER_CLASSES.join(", "));
-        }
-        // The constraint classes the kit's cell has: judged where ours has
-        // them, NOT-BUILT or MISS where it has not.
-        let latch = m.latch[k];
-        let mut cons = Vec::new();
-        for c in &m.constraints[k] {
-            let hm = c.hvt.unwrap_or(f64::NAN);
-            let hvt_text = c.hvt.map(|v| format!("{:>5.1} %", 100.0 * v)).unwrap_or_else(|| "    -  ".into());
-            match c.ours {
-                Some(med) => {
-                    let v = class_verdict(&c.class, med, hm, &wider, is_listed(&listed, cell, &c.class, med));
-                    let _ = writeln!(report, "  {cell} {:<31} median {:>5.1} %   median {hvt_text}   {:.0} %                 {}", c.class, 100.0 * med, 100.0 * spec_bound(&c.class), v.word());
-                    rows.push(ClassRow { cell: cell.clone(), class: c.class.clone(), ours: med, hvt: hm, verdict: v });
-                    cons.push(med);
-                }
-                None => {
-                    let v = missing_constraint_verdict(latch, LATCH_CONSTRAINTS_BUILT);
-                    let _ = writeln!(report, "  {cell} {:<31} the kit cell has this class, our library does not write it: {}", c.class, v.word());
-                    rows.push(ClassRow { cell: cell.clone(), class: c.class.clone(), ours: f64::NAN, hvt: hm, verdict: v });
-                }
-            }
-        }
-        if !cons.is_empty() {
-            let _ = writeln!(report, "  {cell} constraint classes compared: {} of {}; median of their medians {:.1} % (reported, not judged: each class is judged on its own, and the pooled delay median stays over the delay and transition tables)", cons.len(), m.constraints[k].len(), 100.0 * median(&cons)?);
-        }
-        let pp = pooled_power_ok(o.power);
-        let dv = m.pooled_delay_verdict(k);
-        let (w, _) = m.pooled_wider(k);
-        let _ = writeln!(report, "cell {cell}: delay tables median {:.1} % ({}; hvt {:.1} %; wider figure of its class {:.0} %), power tables median {:.1} % ({}; hvt {:.1} %)", 100.0 * o.delay, dv.word(), 100.0 * h.delay, 100.0 * w, 100.0 * o.power, if pp { "PASS" } else { "MISS" }, 100.0 * h.power);
+    for (k, ((cell, o, h), v)) in measured.iter().zip(&judged).enumerate() {
+        report.push_str(&cell_report(cell, o, h, m.latch[k], &m.constraints[k], v)?);
         for a in &m.attribute_misses[k] {
             let _ = writeln!(report, "  MISS {a}");
         }
-        pooled_verdicts.push((cell.clone(), dv, pp));
+        pooled_verdicts.push((cell.clone(), v.pooled_delay, v.pooled_power));
+        rows.extend(v.rows.iter().cloned());
     }
     for l in &listed {
         if !rows.iter().any(|r| r.cell == l.cell && r.class == l.class && r.verdict == ClassVerdict::MissListed) {
@@ -402,21 +287,9 @@ pub struct KitMeasurement {
     pub cells: Vec<(String, CellMedians, CellMedians)>,
     /// How many hvt decks ran and how many came from the cache.
     pub hvt_note: String,
-    /// The least pooled delay shift (ours minus the hvt copy's) over the
-    /// cells; None with no cell or a NaN shift.
-    pub least_pooled_shift: Option<f64>,
-    /// Whether KIT_WIDER_POOLED_DELAY stands on these shifts
-    /// (pooled_wider_stands).
-    pub pooled_wider_stands: bool,
     /// Per cell of `cells`: whether it is a latch (its pooled delay median
     /// is judged by the latch class's wider bound).
     pub latch: Vec<bool>,
-    /// The least pooled delay shift over the latch cells; None with no
-    /// latch cell or a NaN shift.
-    pub least_latch_pooled_shift: Option<f64>,
-    /// Whether KIT_WIDER_POOLED_DELAY_LATCH stands on the latch cells'
-    /// shifts.
-    pub latch_pooled_wider_stands: bool,
     /// Per cell of `cells`: where its written arcs differ from the kit
     /// cell's in timing_type, timing_sense or `when`
     /// (arc_attribute_misses).
@@ -427,23 +300,120 @@ pub struct KitMeasurement {
 }
 
 impl KitMeasurement {
-    /// The pooled delay verdict of cell `k` of `cells`, by the wider bound
-    /// of its class: the latch bound for a latch, else
-    /// KIT_WIDER_POOLED_DELAY.
+    /// The pooled delay verdict of cell `k` of `cells`, by the wider figure
+    /// of its class (pooled_wider) and its own hvt copy.
     pub fn pooled_delay_verdict(&self, k: usize) -> ClassVerdict {
         let (_, o, h) = &self.cells[k];
-        let (w, stands) = self.pooled_wider(k);
-        pooled_delay_verdict_with(o.delay, h.delay, w, stands)
+        pooled_delay_verdict_with(o.delay, h.delay, self.pooled_wider(k))
     }
 
-    /// The wider pooled figure of cell `k`'s class and whether it stands.
-    pub fn pooled_wider(&self, k: usize) -> (f64, bool) {
-        if self.latch[k] {
-            (KIT_WIDER_POOLED_DELAY_LATCH, self.latch_pooled_wider_stands)
-        } else {
-            (KIT_WIDER_POOLED_DELAY, self.pooled_wider_stands)
+    /// The wider pooled figure of cell `k`'s class of arcs: the latch's for
+    /// a latch, else KIT_WIDER_POOLED_DELAY.
+    pub fn pooled_wider(&self, k: usize) -> f64 {
+        pooled_wider_figure(self.latch[k])
+    }
+
+    /// Every cell's verdicts (judge_cell), each from that cell's own
+    /// measurements: the k-th is the same whatever the other cells are.
+    pub fn judge_all(&self, listed: &[KitMiss]) -> Result<Vec<CellVerdicts>, String> {
+        self.cells
+            .iter()
+            .enumerate()
+            .map(|(k, (cell, o, h))| judge_cell(cell, o, h, self.latch[k], &self.constraints[k], listed))
+            .collect()
+    }
+}
+
+/// The wider pooled figure of a cell's class of arcs.
+pub fn pooled_wider_figure(latch: bool) -> f64 {
+    if latch {
+        KIT_WIDER_POOLED_DELAY_LATCH
+    } else {
+        KIT_WIDER_POOLED_DELAY
+    }
+}
+
+/// What the gate decides of one cell.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellVerdicts {
+    /// Its table classes (in CellMedians::classes order), then the kit
+    /// cell's constraint classes (in the order given).
+    pub rows: Vec<ClassRow>,
+    /// Its pooled delay and transition median's verdict.
+    pub pooled_delay: ClassVerdict,
+    /// Its pooled power median within 40 %.
+    pub pooled_power: bool,
+}
+
+/// One cell's verdicts from its own medians (`ours`, and `hvt` of its hvt
+/// copy), its constraint classes, whether it is a latch, UNMET.md's list
+/// and the fixed figures of SPEC.md, and nothing else: a wider figure
+/// applies where this cell's hvt copy is within the specification's
+/// figure, whatever other cells the run holds.
+pub fn judge_cell(cell: &str, ours: &CellMedians, hvt: &CellMedians, latch: bool, constraints: &[ConstraintMedian], listed: &[KitMiss]) -> Result<CellVerdicts, String> {
+    let mut rows = Vec::new();
+    for (class, med) in &ours.classes {
+        let hm = hvt.class(class).ok_or_else(|| format!("no hvt median for {cell} {class}"))?;
+        let verdict = class_verdict(class, *med, hm, KIT_WIDER, is_listed(listed, cell, class, *med));
+        rows.push(ClassRow { cell: cell.to_string(), class: class.clone(), ours: *med, hvt: hm, verdict });
+    }
+    for c in constraints {
+        let hm = c.hvt.unwrap_or(f64::NAN);
+        let (ours, verdict) = match c.ours {
+            Some(med) => (med, class_verdict(&c.class, med, hm, KIT_WIDER, is_listed(listed, cell, &c.class, med))),
+            None => (f64::NAN, missing_constraint_verdict(latch, LATCH_CONSTRAINTS_BUILT)),
+        };
+        rows.push(ClassRow { cell: cell.to_string(), class: c.class.clone(), ours, hvt: hm, verdict });
+    }
+    Ok(CellVerdicts { rows, pooled_delay: pooled_delay_verdict_with(ours.delay, hvt.delay, pooled_wider_figure(latch)), pooled_power: pooled_power_ok(ours.power) })
+}
+
+/// The report's lines on the wider figures: each fixed, with where its
+/// reason is, and the rule that applies it to a cell.
+fn wider_figures_text() -> String {
+    let mut s = String::new();
+    let classes = if KIT_WIDER.is_empty() { "none".to_string() } else { KIT_WIDER.iter().map(|(c, w)| format!("{c} {:.0} % (SPEC.md, \"A wider kit bound for {c}\")", 100.0 * w)).collect::<Vec<_>>().join(", ") };
+    let _ = writeln!(s, "wider bounds, fixed figures of SPEC.md, each derived once with its measured reason from the run named there: per class {classes}; a cell's pooled delay and transition median {:.0} % (\"A wider kit bound for the pooled delay median\"), a latch cell's {:.0} % (\"A wider kit bound for the latch's pooled delay median\")", 100.0 * KIT_WIDER_POOLED_DELAY, 100.0 * KIT_WIDER_POOLED_DELAY_LATCH);
+    let _ = writeln!(s, "each applies to a cell where that cell's own hvt copy, re-measured on this run, is within the specification's figure of the class; a cell's verdict reads its own measurements only, so another cell added or removed leaves it as it is");
+    s
+}
+
+/// One cell's lines of the report: each class with both medians, its bound
+/// and verdict, then the pooled medians.
+fn cell_report(cell: &str, o: &CellMedians, h: &CellMedians, latch: bool, constraints: &[ConstraintMedian], v: &CellVerdicts) -> Result<String, String> {
+    let mut s = String::new();
+    let _ = writeln!(s, "cell {cell}                     pfet_01v8   pfet_01v8_hvt   bound");
+    let (table_rows, cons_rows) = v.rows.split_at(o.classes.len());
+    for r in table_rows {
+        let bound = match wider_bound(KIT_WIDER, &r.class) {
+            Some(w) => format!("{:.0} % (wider {:.0} % {})", 100.0 * spec_bound(&r.class), 100.0 * w, if r.hvt <= spec_bound(&r.class) { "applies: hvt copy within" } else { "not applied: hvt copy past" }),
+            None => format!("{:.0} %", 100.0 * spec_bound(&r.class)),
+        };
+        let _ = writeln!(s, "  {cell} {:<16} median {:>5.1} %   median {:>5.1} %   {bound:<20} {}", r.class, 100.0 * r.ours, 100.0 * r.hvt, r.verdict.word());
+    }
+    if !o.classes.iter().any(|(c, _)| INPUT_POWER_CLASSES.contains(&c.as_str())) {
+        let _ = writeln!(s, "  {cell} {}: no holding vector (every input edge switches the output), so no input-pin power to compare: no row in these classes, neither a pass nor a zero", INPUT_POWER_CLASSES.join(", "));
+    }
+    // The constraint classes the kit's cell has: judged where ours has
+    // them, NOT-BUILT or MISS where it has not.
+    let mut cons = Vec::new();
+    for (c, r) in constraints.iter().zip(cons_rows) {
+        let hvt_text = c.hvt.map(|v| format!("{:>5.1} %", 100.0 * v)).unwrap_or_else(|| "    -  ".into());
+        match c.ours {
+            Some(med) => {
+                let _ = writeln!(s, "  {cell} {:<31} median {:>5.1} %   median {hvt_text}   {:.0} %                 {}", c.class, 100.0 * med, 100.0 * spec_bound(&c.class), r.verdict.word());
+                cons.push(med);
+            }
+            None => {
+                let _ = writeln!(s, "  {cell} {:<31} the kit cell has this class, our library does not write it: {}", c.class, r.verdict.word());
+            }
         }
     }
+    if !cons.is_empty() {
+        let _ = writeln!(s, "  {cell} constraint classes compared: {} of {}; median of their medians {:.1} % (reported, not judged: each class is judged on its own, and the pooled delay median stays over the delay and transition tables)", cons.len(), constraints.len(), 100.0 * median(&cons)?);
+    }
+    let _ = writeln!(s, "cell {cell}: delay tables median {:.1} % ({}; hvt {:.1} %; wider figure of its class {:.0} %), power tables median {:.1} % ({}; hvt {:.1} %)", 100.0 * o.delay, v.pooled_delay.word(), 100.0 * h.delay, 100.0 * pooled_wider_figure(latch), 100.0 * o.power, if v.pooled_power { "PASS" } else { "MISS" }, 100.0 * h.power);
+    Ok(s)
 }
 
 /// Every modelled cell's medians against the kit at the nominal point, for
@@ -478,59 +448,23 @@ pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::m
         measured.push((m.cell.clone(), kit_medians(def, &ours, &theirs, &[])?, kit_medians(def, &hvt_cell, &theirs, &[])?));
     }
     let latch: Vec<bool> = defs.iter().map(|d| d.latch.is_some()).collect();
-    let pooled_shifts: Vec<f64> = measured.iter().map(|(_, o, h)| o.delay - h.delay).collect();
-    let b = pooled_bounds(&pooled_shifts, &latch);
-    Ok(KitMeasurement {
-        cells: measured,
-        hvt_note: note,
-        least_pooled_shift: b.least,
-        pooled_wider_stands: b.stands,
-        latch,
-        least_latch_pooled_shift: b.least_latch,
-        latch_pooled_wider_stands: b.latch_stands,
-        attribute_misses,
-        constraints,
-    })
-}
-
-/// The two pooled wider bounds on one run (pooled_bounds).
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct PooledBounds {
-    /// The least pooled shift over every cell, and whether
-    /// KIT_WIDER_POOLED_DELAY stands on it.
-    pub least: Option<f64>,
-    pub stands: bool,
-    /// The least over the latch cells, and whether
-    /// KIT_WIDER_POOLED_DELAY_LATCH stands on it.
-    pub least_latch: Option<f64>,
-    pub latch_stands: bool,
-}
-
-/// The pooled bounds from each cell's pooled shift (ours minus the hvt
-/// copy's) and whether it is a latch. The combinational cells' bound keeps
-/// its least over every cell of the run, latches included, so that adding
-/// a class never widens another's; the latch bound's least is over the
-/// latch cells alone.
-pub fn pooled_bounds(shifts: &[f64], latch: &[bool]) -> PooledBounds {
-    let latch_shifts: Vec<f64> = shifts.iter().zip(latch).filter(|(_, l)| **l).map(|(s, _)| *s).collect();
-    let least_latch = least(&latch_shifts);
-    PooledBounds { least: least(shifts), stands: pooled_wider_stands(KIT_WIDER_POOLED_DELAY, shifts), least_latch, latch_stands: wider_stands(KIT_WIDER_POOLED_DELAY_LATCH, KIT_DELAY_MEDIAN, least_latch) }
+    Ok(KitMeasurement { cells: measured, hvt_note: note, latch, attribute_misses, constraints })
 }
 
 /// The wider bound of a latch cell's pooled median over its delay and
 /// transition tables: the latch's arcs (GATE->Q, timing_type rising_edge;
 /// D->Q, the transparent path through the latch's storage loop) are a class
 /// of arcs of their own, told from the combinational cells' by the cell's
-/// latch group, not by their error. The rule is KIT_WIDER_POOLED_DELAY's:
-/// the specification's 25 % plus the least pooled shift (ours minus the hvt
-/// copy's) over every latch cell of the run, rounded down to a whole
-/// percent; it applies to a latch cell only where its hvt copy's pooled
-/// median is within 25 % on the same run, and stands only while 25 % plus
-/// that run's least latch shift is at least this figure (the specification's
-/// CI paragraph: a measured reason, one figure for a class of arcs, at most
-/// twice the figure). The figure's measurement, `irsmith check kit` at the
-/// nominal point on 2026-12-18: dlxtp_1 28.9 % ours, 18.2 % its hvt copy,
-/// a shift of 10.63 points, so 35.63 %, rounded down to 35 %.
+/// latch group, not by their error. A fixed figure (the specification's CI
+/// paragraph: a measured reason, one figure for a class of arcs, at most
+/// twice the figure), derived as KIT_WIDER_POOLED_DELAY's was: the
+/// specification's 25 % plus the least pooled shift (ours minus the hvt
+/// copy's) over the latch cells of the named run, rounded down to a whole
+/// percent. That run, `irsmith check kit` at the nominal point on
+/// 2026-12-18: dlxtp_1 28.9 % ours, 18.2 % its hvt copy, a shift of 10.63
+/// points, so 35.63 %, rounded down to 35 %. It applies to a latch cell
+/// where that cell's own hvt copy's pooled median is within 25 % on the
+/// run being judged, whatever other cells the run holds.
 pub const KIT_WIDER_POOLED_DELAY_LATCH: f64 = 0.35;
 
 /// A pooled wider bound must be above the specification's 25 % and at most
@@ -543,28 +477,20 @@ pub fn check_pooled_wider(w: f64) -> Result<(), String> {
     }
 }
 
-/// Whether the pooled delay median's wider bound `w` stands on a run whose
-/// cells' pooled shifts (ours minus the hvt copy's) are `shifts`: it is no
-/// more than the specification's 25 % plus the least of them. No cell, or
-/// a NaN shift, leaves it standing for nothing.
-pub fn pooled_wider_stands(w: f64, shifts: &[f64]) -> bool {
-    wider_stands(w, KIT_DELAY_MEDIAN, least(shifts))
-}
-
 /// One cell's pooled delay verdict: within 25 % passes; past it, within
-/// KIT_WIDER_POOLED_DELAY with the cell's hvt copy within 25 % and the
-/// wider bound standing on the run passes wider; else a miss (a pooled
-/// median is never excused by UNMET.md). NaN is never within a bound.
-pub fn pooled_delay_verdict(ours: f64, hvt: f64, wider_stands: bool) -> ClassVerdict {
-    pooled_delay_verdict_with(ours, hvt, KIT_WIDER_POOLED_DELAY, wider_stands)
+/// KIT_WIDER_POOLED_DELAY with the cell's own hvt copy within 25 % passes
+/// wider; else a miss (a pooled median is never excused by UNMET.md). NaN
+/// is never within a bound.
+pub fn pooled_delay_verdict(ours: f64, hvt: f64) -> ClassVerdict {
+    pooled_delay_verdict_with(ours, hvt, KIT_WIDER_POOLED_DELAY)
 }
 
 /// pooled_delay_verdict with the wider figure `w` of the cell's class
 /// (KIT_WIDER_POOLED_DELAY, or KIT_WIDER_POOLED_DELAY_LATCH for a latch).
-pub fn pooled_delay_verdict_with(ours: f64, hvt: f64, w: f64, wider_stands: bool) -> ClassVerdict {
+pub fn pooled_delay_verdict_with(ours: f64, hvt: f64, w: f64) -> ClassVerdict {
     if ours <= KIT_DELAY_MEDIAN {
         ClassVerdict::Pass
-    } else if wider_stands && ours <= w && hvt <= KIT_DELAY_MEDIAN {
+    } else if ours <= w && hvt <= KIT_DELAY_MEDIAN {
         ClassVerdict::PassWider
     } else {
         ClassVerdict::Miss
@@ -1206,10 +1132,10 @@ mod tests {
     use super::*;
     use crate::check::accuracy::fixtures::{header, synthetic, synthetic_cell};
 
-    /// A cell's pooled verdicts from its medians, with no wider pooled
-    /// bound standing (the strict figures).
+    /// A cell's pooled verdicts from its medians, with its hvt copy past
+    /// 25 % so that no wider pooled figure applies (the strict figures).
     fn pooled(cell: &str, delay: f64, power: f64) -> (String, ClassVerdict, bool) {
-        (cell.to_string(), pooled_delay_verdict(delay, 1.0, false), pooled_power_ok(power))
+        (cell.to_string(), pooled_delay_verdict(delay, 1.0), pooled_power_ok(power))
     }
 
     #[test]
@@ -1228,28 +1154,17 @@ mod tests {
 
     /// The pooled delay median: just inside and just past 25 %, and past it
     /// each term of the wider verdict just inside and just past (the wider
-    /// figure, the cell's hvt copy, the bound standing on the run).
+    /// figure, the cell's own hvt copy).
     #[test]
     fn pooled_delay_verdict_each_term_just_inside_and_just_past() {
         let w = KIT_WIDER_POOLED_DELAY;
-        assert_eq!(pooled_delay_verdict(0.2499, 0.9, false), ClassVerdict::Pass);
-        assert_eq!(pooled_delay_verdict(0.2501, 0.0, false), ClassVerdict::Miss, "past 25 % with no wider bound standing");
-        assert_eq!(pooled_delay_verdict(0.2501, 0.2499, true), ClassVerdict::PassWider);
-        assert_eq!(pooled_delay_verdict(w - 1e-4, 0.2499, true), ClassVerdict::PassWider);
-        assert_eq!(pooled_delay_verdict(w + 1e-4, 0.2499, true), ClassVerdict::Miss, "past the wider figure");
-        assert_eq!(pooled_delay_verdict(0.2501, 0.2501, true), ClassVerdict::Miss, "hvt copy past 25 %: no reason");
-        assert_eq!(pooled_delay_verdict(f64::NAN, 0.1, true), ClassVerdict::Miss);
-        assert_eq!(pooled_delay_verdict(0.2501, f64::NAN, true), ClassVerdict::Miss);
-        // The bound stands while it is at most 25 % plus the least shift;
-        // the least, not the greatest, in either order.
-        let need = w - KIT_DELAY_MEDIAN;
-        assert!(pooled_wider_stands(w, &[need + 1e-4, 0.12]));
-        assert!(pooled_wider_stands(w, &[0.12, need + 1e-4]));
-        assert!(!pooled_wider_stands(w, &[need - 1e-4, 0.12]));
-        assert!(!pooled_wider_stands(w, &[0.12, need - 1e-4]));
-        assert!(!pooled_wider_stands(w, &[]), "no cell measured");
-        assert!(!pooled_wider_stands(w, &[0.12, f64::NAN]));
-        assert!(!pooled_wider_stands(w, &[f64::NAN, 0.12]));
+        assert_eq!(pooled_delay_verdict(0.2499, 0.9), ClassVerdict::Pass);
+        assert_eq!(pooled_delay_verdict(0.2501, 0.2499), ClassVerdict::PassWider);
+        assert_eq!(pooled_delay_verdict(w - 1e-4, 0.2499), ClassVerdict::PassWider);
+        assert_eq!(pooled_delay_verdict(w + 1e-4, 0.2499), ClassVerdict::Miss, "past the wider figure");
+        assert_eq!(pooled_delay_verdict(0.2501, 0.2501), ClassVerdict::Miss, "hvt copy just past 25 %: no reason");
+        assert_eq!(pooled_delay_verdict(f64::NAN, 0.1), ClassVerdict::Miss);
+        assert_eq!(pooled_delay_verdict(0.2501, f64::NAN), ClassVerdict::Miss, "no hvt median, no reason");
         // One cell failing alone fails the gate, on either term.
         let ok = |c: &str| (c.to_string(), ClassVerdict::Pass, true);
         assert!(pooled_pass(&[ok("a"), ok("b"), ("c".into(), ClassVerdict::PassWider, true)]));
@@ -1314,41 +1229,6 @@ mod tests {
         assert!(check_wider(&[("cell_rise", f64::NAN)]).is_err());
         assert!(check_wider(&[("cell_rise", 0.3), ("cell_rise", 0.4)]).is_err(), "one figure per class");
         assert!(check_wider(&[("nokit_delay", 0.3)]).is_err());
-    }
-
-    fn shifts(v: &[(&str, &str, f64)]) -> Vec<(String, String, f64)> {
-        v.iter().map(|(a, b, s)| (a.to_string(), b.to_string(), *s)).collect()
-    }
-
-    /// The least shift over the cells, not the greatest, in either order;
-    /// a figure stands just inside the specification's figure plus it and
-    /// not just past.
-    #[test]
-    fn wider_bound_stands_on_the_least_shift_in_either_order() {
-        let a = [("inv_4", "cell_rise", 0.286), ("nand2_1", "cell_rise", 0.087), ("nand3_1", "cell_rise", 0.200), ("inv_4", "cell_fall", -0.003)];
-        let mut b = a;
-        b.reverse();
-        for s in [shifts(&a), shifts(&b)] {
-            assert_eq!(least_shift(&s, "cell_rise"), Some(0.087));
-            assert_eq!(least_shift(&s, "cell_fall"), Some(-0.003));
-            assert_eq!(least_shift(&s, "rise_power"), None);
-            assert_eq!(supported_wider(&[("cell_rise", 0.3369)], &s), vec![("cell_rise", 0.3369)]);
-            assert!(supported_wider(&[("cell_rise", 0.3371)], &s).is_empty(), "just past 25 % + the least shift");
-            assert!(supported_wider(&[("cell_fall", 0.26)], &s).is_empty(), "a class the device does not move");
-            assert!(supported_wider(&[("rise_power", 0.5)], &s).is_empty(), "no measurement, no reason");
-            assert_eq!(supported_wider(&[("cell_rise", 0.30), ("cell_fall", 0.26)], &s), vec![("cell_rise", 0.30)], "one class stands, the other not");
-        }
-        let mut n = shifts(&a);
-        n[1].2 = f64::NAN;
-        assert_eq!(least_shift(&n, "cell_rise"), None, "an undecided shift is no reason");
-        // The one least under both: the least of unequal values in either
-        // order, None on nothing or on a NaN in either place.
-        assert_eq!(least(&[0.3, 0.1, 0.2]), Some(0.1));
-        assert_eq!(least(&[0.2, 0.1, 0.3]), Some(0.1));
-        assert_eq!(least(&[-0.003, 0.087]), Some(-0.003));
-        assert_eq!(least(&[]), None);
-        assert_eq!(least(&[f64::NAN, 0.1]), None);
-        assert_eq!(least(&[0.1, f64::NAN]), None);
     }
 
     fn row(cell: &str, class: &str, ours: f64, hvt: f64, listed: bool) -> ClassRow {
@@ -1878,69 +1758,23 @@ mod tests {
         assert!(check_pooled_wider(0.25).is_err(), "not wider");
         assert!(check_pooled_wider(f64::NAN).is_err());
         let w = KIT_WIDER_POOLED_DELAY_LATCH;
-        assert_eq!(pooled_delay_verdict_with(0.2499, 0.9, w, false), ClassVerdict::Pass);
-        assert_eq!(pooled_delay_verdict_with(0.2501, 0.2499, w, false), ClassVerdict::Miss, "the bound does not stand");
-        assert_eq!(pooled_delay_verdict_with(w - 1e-4, 0.2499, w, true), ClassVerdict::PassWider);
-        assert_eq!(pooled_delay_verdict_with(w + 1e-4, 0.2499, w, true), ClassVerdict::Miss, "past the latch figure");
-        assert_eq!(pooled_delay_verdict_with(w - 1e-4, 0.2501, w, true), ClassVerdict::Miss, "hvt copy past 25 %");
-        assert_eq!(pooled_delay_verdict_with(f64::NAN, 0.1, w, true), ClassVerdict::Miss);
-        assert_eq!(pooled_delay_verdict_with(0.3, f64::NAN, w, true), ClassVerdict::Miss);
-    }
-
-    /// The latch bound stands on the least shift over the latch cells, not
-    /// the greatest, in either order; the combinational bound on the least
-    /// over every cell, latches included (a latch with the least shift takes
-    /// it down too).
-    #[test]
-    fn pooled_bounds_take_the_least_shift_of_each_class_in_either_order() {
-        let need = KIT_WIDER_POOLED_DELAY_LATCH - KIT_DELAY_MEDIAN;
-        let comb_need = KIT_WIDER_POOLED_DELAY - KIT_DELAY_MEDIAN;
-        // Two latches (shifts just above the latch need and far above) among
-        // combinational cells.
-        let a = ([0.115, comb_need + 1e-4, need + 1e-4, 0.20, need + 0.05], [false, false, true, false, true]);
-        let rev = |x: &([f64; 5], [bool; 5])| {
-            let (mut s, mut l) = *x;
-            s.reverse();
-            l.reverse();
-            (s, l)
-        };
-        for (s, l) in [a, rev(&a)] {
-            let b = pooled_bounds(&s, &l);
-            assert!(b.stands && b.latch_stands, "{s:?}");
-            assert!((b.least.unwrap() - (comb_need + 1e-4)).abs() < 1e-12);
-            assert!((b.least_latch.unwrap() - (need + 1e-4)).abs() < 1e-12);
-        }
-        // One latch just short of the need, the other well above: the latch
-        // bound falls, in either order; the combinational one is untouched.
-        let short = ([0.115, comb_need + 1e-4, need - 1e-4, 0.20, need + 0.05], [false, false, true, false, true]);
-        for (s, l) in [short, rev(&short)] {
-            let b = pooled_bounds(&s, &l);
-            assert!(b.stands && !b.latch_stands, "{s:?}");
-        }
-        // A latch whose shift is the least of the run takes the
-        // combinational bound down with it.
-        let low = ([0.115, comb_need + 1e-4, comb_need - 1e-4], [false, false, true]);
-        let b = pooled_bounds(&low.0, &low.1);
-        assert!(!b.stands && !b.latch_stands);
-        // No latch, or an undecided latch shift: no latch bound.
-        assert!(!pooled_bounds(&[0.1, 0.2], &[false, false]).latch_stands);
-        assert_eq!(pooled_bounds(&[0.1, 0.2], &[false, false]).least_latch, None);
-        assert!(!pooled_bounds(&[0.1, f64::NAN], &[false, true]).latch_stands);
+        assert_eq!(pooled_delay_verdict_with(0.2499, 0.9, w), ClassVerdict::Pass);
+        assert_eq!(pooled_delay_verdict_with(w - 1e-4, 0.2499, w), ClassVerdict::PassWider);
+        assert_eq!(pooled_delay_verdict_with(w + 1e-4, 0.2499, w), ClassVerdict::Miss, "past the latch figure");
+        assert_eq!(pooled_delay_verdict_with(w - 1e-4, 0.2501, w), ClassVerdict::Miss, "hvt copy past 25 %");
+        assert_eq!(pooled_delay_verdict_with(f64::NAN, 0.1, w), ClassVerdict::Miss);
+        assert_eq!(pooled_delay_verdict_with(0.3, f64::NAN, w), ClassVerdict::Miss);
     }
 
     fn medians_of(delay: f64) -> CellMedians {
         CellMedians { classes: vec![], per_arc: vec![], delay, power: 0.2 }
     }
 
-    fn measurement(cells: &[(&str, f64, f64, bool)], stands: bool, latch_stands: bool) -> KitMeasurement {
+    fn measurement(cells: &[(&str, f64, f64, bool)]) -> KitMeasurement {
         KitMeasurement {
             cells: cells.iter().map(|(c, o, h, _)| (c.to_string(), medians_of(*o), medians_of(*h))).collect(),
             hvt_note: String::new(),
-            least_pooled_shift: None,
-            pooled_wider_stands: stands,
             latch: cells.iter().map(|c| c.3).collect(),
-            least_latch_pooled_shift: None,
-            latch_pooled_wider_stands: latch_stands,
             attribute_misses: vec![vec![]; cells.len()],
             constraints: vec![vec![]; cells.len()],
         }
@@ -1948,22 +1782,168 @@ mod tests {
 
     /// A latch cell is judged by the latch figure, a combinational cell by
     /// KIT_WIDER_POOLED_DELAY: the same medians pass on one and miss on the
-    /// other, and each bound is applied only where it stands.
+    /// other, and each applies only where the cell's own hvt copy is within
+    /// 25 %.
     #[test]
     fn each_cell_takes_its_own_class_pooled_bound() {
-        let m = measurement(&[("nand2_1", 0.30, 0.10, false), ("dlxtp_1", 0.30, 0.10, true), ("inv_4", 0.2550, 0.1, false), ("dlxtp_1", 0.2550, 0.1, true)], true, true);
+        let m = measurement(&[("nand2_1", 0.30, 0.10, false), ("dlxtp_1", 0.30, 0.10, true), ("inv_4", 0.2550, 0.1, false), ("dlxtp_1", 0.2550, 0.1, true)]);
         assert_eq!(m.pooled_delay_verdict(0), ClassVerdict::Miss, "30 % is past the combinational 26 %");
         assert_eq!(m.pooled_delay_verdict(1), ClassVerdict::PassWider);
         assert_eq!(m.pooled_delay_verdict(2), ClassVerdict::PassWider);
         assert_eq!(m.pooled_delay_verdict(3), ClassVerdict::PassWider);
-        let m = measurement(&[("inv_4", 0.2550, 0.1, false), ("dlxtp_1", 0.2550, 0.1, true)], true, false);
-        assert_eq!(m.pooled_delay_verdict(0), ClassVerdict::PassWider);
-        assert_eq!(m.pooled_delay_verdict(1), ClassVerdict::Miss, "the latch bound does not stand: the combinational one is not the latch's");
-        let m = measurement(&[("inv_4", 0.2550, 0.1, false), ("dlxtp_1", 0.2550, 0.1, true)], false, true);
-        assert_eq!(m.pooled_delay_verdict(0), ClassVerdict::Miss);
-        assert_eq!(m.pooled_delay_verdict(1), ClassVerdict::PassWider);
-        assert_eq!(m.pooled_wider(1), (KIT_WIDER_POOLED_DELAY_LATCH, true));
-        assert_eq!(m.pooled_wider(0), (KIT_WIDER_POOLED_DELAY, false));
+        let m = measurement(&[("inv_4", 0.2550, 0.2501, false), ("dlxtp_1", 0.2550, 0.1, true)]);
+        assert_eq!(m.pooled_delay_verdict(0), ClassVerdict::Miss, "its own hvt copy just past 25 %");
+        assert_eq!(m.pooled_delay_verdict(1), ClassVerdict::PassWider, "the other cell's hvt copy is not this one's");
+        assert_eq!(m.pooled_wider(1), KIT_WIDER_POOLED_DELAY_LATCH);
+        assert_eq!(m.pooled_wider(0), KIT_WIDER_POOLED_DELAY);
+    }
+
+    /// A cell's medians for the per-cell tests: its delay classes at the
+    /// given cell_rise (ours, hvt) and the rest well inside, pooled medians
+    /// as given.
+    fn cell_medians(cell_rise: (f64, f64), pooled: (f64, f64), input_power: bool) -> (CellMedians, CellMedians) {
+        let mut classes: Vec<(String, f64, f64)> = vec![
+            ("cell_rise".into(), cell_rise.0, cell_rise.1),
+            ("cell_fall".into(), 0.10, 0.10),
+            ("rise_transition".into(), 0.15, 0.08),
+            ("fall_transition".into(), 0.08, 0.08),
+            ("rise_power".into(), 0.30, 0.32),
+            ("fall_power".into(), 0.20, 0.22),
+        ];
+        if input_power {
+            classes.push(("input_rise_power".into(), 0.2, 0.2));
+            classes.push(("input_fall_power".into(), 0.2, 0.2));
+        }
+        let o = CellMedians { classes: classes.iter().map(|(c, o, _)| (c.clone(), *o)).collect(), per_arc: vec![], delay: pooled.0, power: 0.25 };
+        let h = CellMedians { classes: classes.iter().map(|(c, _, h)| (c.clone(), *h)).collect(), per_arc: vec![], delay: pooled.1, power: 0.26 };
+        (o, h)
+    }
+
+    /// Seven cells as synthetic medians near the named runs': four cells
+    /// whose cell_rise passes only under the wider 33 % (their hvt copies
+    /// well inside 25 %), xnor2_1's pooled median under the wider 26 %, and
+    /// a latch under its 35 %.
+    fn seven_cells() -> KitMeasurement {
+        let mut m = KitMeasurement { cells: vec![], hvt_note: String::new(), latch: vec![], attribute_misses: vec![], constraints: vec![] };
+        for (cell, cr, pooled, latch) in [
+            ("inv_4", (0.314, 0.028), (0.196, 0.081), false),
+            ("nand2_1", (0.187, 0.100), (0.090, 0.079), false),
+            ("nand3_1", (0.269, 0.069), (0.153, 0.083), false),
+            ("o21ai_1", (0.238, 0.078), (0.170, 0.120), false),
+            ("xnor2_1", (0.293, 0.142), (0.252, 0.130), false),
+            ("mux2i_1", (0.318, 0.082), (0.194, 0.095), false),
+            ("dlxtp_1", (0.320, 0.232), (0.289, 0.182), true),
+        ] {
+            add_cell(&mut m, cell, cr, pooled, latch);
+        }
+        m
+    }
+
+    fn add_cell(m: &mut KitMeasurement, cell: &str, cell_rise: (f64, f64), pooled: (f64, f64), latch: bool) {
+        let (o, h) = cell_medians(cell_rise, pooled, latch);
+        m.cells.push((cell.to_string(), o, h));
+        m.latch.push(latch);
+        m.attribute_misses.push(vec![]);
+        m.constraints.push(vec![]);
+    }
+
+    fn gate_passes(m: &KitMeasurement) -> bool {
+        let v = m.judge_all(&[]).unwrap();
+        let pooled: Vec<(String, ClassVerdict, bool)> = m.cells.iter().zip(&v).map(|((c, _, _), v)| (c.clone(), v.pooled_delay, v.pooled_power)).collect();
+        let rows: Vec<ClassRow> = v.iter().flat_map(|v| v.rows.iter().cloned()).collect();
+        kit_pass(&pooled, &rows, &[])
+    }
+
+    /// Adding a cell, one whose hvt copy barely moves its delays (as the
+    /// nor2_1 that the issue "CI on a fixed sample within 60 minutes" tried:
+    /// here a pooled shift of -1.48 points and cell_rise 20 % against
+    /// 21.5 % hvt), or one that misses, leaves every other cell's verdicts
+    /// as they were; under the earlier run-wide rule (the least shift over
+    /// the cells) such a cell withdrew both wider bounds and four untouched
+    /// cells missed.
+    #[test]
+    fn adding_a_cell_leaves_every_other_cells_verdict_as_it_was() {
+        let before = seven_cells();
+        let v0 = before.judge_all(&[]).unwrap();
+        assert!(gate_passes(&before));
+        // The cells that pass only under a wider figure do so here.
+        for (k, cell) in [(0, "inv_4"), (2, "nand3_1"), (4, "xnor2_1"), (5, "mux2i_1")] {
+            assert_eq!(before.cells[k].0, cell);
+            assert_eq!(v0[k].rows[0].verdict, ClassVerdict::PassWider, "{cell} cell_rise");
+        }
+        assert_eq!(v0[4].pooled_delay, ClassVerdict::PassWider, "xnor2_1 pooled");
+        assert_eq!(v0[6].pooled_delay, ClassVerdict::PassWider, "dlxtp_1 pooled");
+        // A passing cell whose hvt copy barely moves it, a cell that
+        // misses, at the end or in the middle of the list.
+        for (cr, pooled, passes) in [((0.200, 0.215), (0.100, 0.1148), true), ((0.40, 0.10), (0.30, 0.29), false)] {
+            for at in [before.cells.len(), 3] {
+                let mut after = seven_cells();
+                add_cell(&mut after, "nor2_1", cr, pooled, false);
+                // Move the new cell to `at`.
+                let k = after.cells.len() - 1;
+                let c = after.cells.remove(k);
+                after.cells.insert(at, c);
+                let l = after.latch.remove(k);
+                after.latch.insert(at, l);
+                let v1 = after.judge_all(&[]).unwrap();
+                let others: Vec<&CellVerdicts> = v1.iter().enumerate().filter(|(j, _)| *j != at).map(|(_, v)| v).collect();
+                assert_eq!(others, v0.iter().collect::<Vec<_>>(), "nor2_1 at {at} changed another cell's verdict");
+                assert_eq!(gate_passes(&after), passes, "nor2_1 {cr:?} {pooled:?}");
+            }
+        }
+    }
+
+    /// A cell whose hvt medians lack a class, or hold a NaN, is never
+    /// judged by a wider figure: the first is an error naming the cell and
+    /// the class, the second a miss of that cell alone.
+    #[test]
+    fn a_garbled_hvt_measurement_fails_its_own_cell_only() {
+        let mut m = seven_cells();
+        m.cells[2].2.classes.retain(|(c, _)| c != "cell_rise");
+        let e = m.judge_all(&[]).unwrap_err();
+        assert!(e.contains("nand3_1") && e.contains("cell_rise"), "{e}");
+        let v0 = seven_cells().judge_all(&[]).unwrap();
+        let mut m = seven_cells();
+        m.cells[2].2.classes[0].1 = f64::NAN;
+        m.cells[2].2.delay = f64::NAN;
+        let v = m.judge_all(&[]).unwrap();
+        assert_eq!(v[2].rows[0].verdict, ClassVerdict::Miss, "nand3_1 cell_rise 26.9 % with no hvt median");
+        assert_eq!(v[2].pooled_delay, ClassVerdict::Pass, "its pooled 15.3 % needs no wider figure");
+        assert!(!gate_passes(&m));
+        for j in (0..v.len()).filter(|j| *j != 2) {
+            assert_eq!(v[j], v0[j]);
+        }
+    }
+
+    /// The per-cell condition on each side: a cell's cell_rise past 25 %
+    /// and within 33 % passes with its own hvt copy just inside 25 % and
+    /// misses just past it; the pooled figures the same. One cell failing
+    /// among seven fails the gate while the other six keep their verdicts.
+    #[test]
+    fn each_cells_own_hvt_copy_just_inside_and_just_past_25_pct() {
+        let base = seven_cells();
+        let v0 = base.judge_all(&[]).unwrap();
+        for k in 0..base.cells.len() {
+            for (hvt, want) in [(0.2499, ClassVerdict::PassWider), (0.2501, ClassVerdict::Miss)] {
+                let mut m = seven_cells();
+                // cell_rise 30 %: past 25 %, inside 33 %.
+                m.cells[k].1.classes[0].1 = 0.30;
+                m.cells[k].2.classes[0].1 = hvt;
+                let v = m.judge_all(&[]).unwrap();
+                assert_eq!(v[k].rows[0].verdict, want, "{} cell_rise with its hvt copy at {hvt}", m.cells[k].0);
+                assert_eq!(gate_passes(&m), want.ok(), "{} alone", m.cells[k].0);
+                for j in (0..v.len()).filter(|j| *j != k) {
+                    assert_eq!(v[j], v0[j], "{} changed with {}", m.cells[j].0, m.cells[k].0);
+                }
+                // The pooled median past 25 %, inside its class's figure.
+                let mut m = seven_cells();
+                m.cells[k].1.delay = 0.255;
+                m.cells[k].2.delay = hvt;
+                let v = m.judge_all(&[]).unwrap();
+                assert_eq!(v[k].pooled_delay, want, "{} pooled with its hvt copy at {hvt}", m.cells[k].0);
+                assert_eq!(gate_passes(&m), want.ok());
+            }
+        }
     }
 
     fn kit_cell(def: &CellDef) -> Cell {

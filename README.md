@@ -599,18 +599,22 @@ the shipped tables per table class. On 2026-12-17 the hvt copies put
 cell_rise at 2.8 % (inv_4), 10.0 % (nand2_1), 6.9 % (nand3_1), 7.8 %
 (o21ai_1) and 14.2 % (xnor2_1), and xnor2_1's pooled delay and transition
 median at 13.0 % (25.2 % with pfet_01v8). These measured shifts are the
-reasons for the two wider bounds the gate applies, each only to a cell
-whose hvt copy is within the specification's 25 % on the same run and only
-while the run's least shift over every cell supports it: 33 % for the
-cell_rise class (SPEC.md, "A wider kit bound for cell_rise") and 26 % for a
-cell's pooled delay and transition median (SPEC.md, "A wider kit bound for
-the pooled delay median"; on this run it stands with a margin of 0.03
-points). The classes that miss without such a reason fail the gate unless
-UNMET.md lists them with their median (section "Kit agreement per table
-class"): nand3_1 fall_power 58.1 %, o21ai_1 fall_power 42.3 % and xnor2_1
+reasons for the wider bounds, fixed figures of SPEC.md each derived once
+from its named run: 33 % for the cell_rise class (SPEC.md, "A wider kit
+bound for cell_rise"), 26 % for a cell's pooled delay and transition median
+(SPEC.md, "A wider kit bound for the pooled delay median") and 35 % for a
+latch cell's (SPEC.md, "A wider kit bound for the latch's pooled delay
+median"). The gate applies each to a cell where that cell's own hvt copy,
+re-measured on the run, is within the specification's 25 %, and nowhere
+else: a cell's verdict reads its own measurements and these figures only,
+so a cell added to cells/ (or removed) changes no other cell's verdict.
+The classes that miss without such a reason fail the gate unless UNMET.md
+lists them with their median (section "Kit agreement per table class"):
+nand3_1 fall_power 58.1 %, o21ai_1 fall_power 42.3 % and xnor2_1
 fall_power 68.8 % (their hvt copies are worse: the device does not explain
-them) and xnor2_1 rise_transition 26.0 % (hvt 10.5 %, but the least
-rise_transition shift over the cells is negative, so no wider bound).
+them) and xnor2_1 rise_transition 26.0 % (hvt 10.5 %; no figure was set
+for rise_transition, as another cell's shift in that class was negative in
+the named run).
 
 ## Numbers
 

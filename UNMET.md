@@ -65,7 +65,8 @@ check finds them inside. Not a gate of CI: a random draw is a score.
 
 The kit gate judges each table class of each cell against the
 specification's kit medians (25 % delay, 40 % power, plain netlists); a wider
-bound stands only with a measured reason (SPEC.md, "A wider kit bound for
+bound is a fixed figure with a measured reason, applied to a cell where
+that cell's own hvt copy is within the specification's figure (SPEC.md, "A wider kit bound for
 cell_rise", and for a cell's pooled delay median "A wider kit bound for the
 pooled delay median"). A class that misses even that is listed here by cell
 and class with its measured median (the gate reads this table); the pooled
@@ -117,9 +118,9 @@ not found. The kit writes one internal_power group per pin; each of our
 side vectors is compared with it, and for xnor2_1 the kit's group is near
 our positive-unate vector (A when B: fall_power 25.1 %) and far from the
 negative one (A when !B: 114.3 %). xnor2_1 rise_transition is explained by
-the PMOS (hvt copy 10.5 %), but no wider bound for its class can stand: the
-least rise_transition shift over the cells is negative (SPEC.md, "A wider
-kit bound for the pooled delay median"). Our netlists have no
+the PMOS (hvt copy 10.5 %), but no wider figure was set for its class: in
+the named run another cell's rise_transition shift is negative (SPEC.md, "A
+wider kit bound for the pooled delay median"). Our netlists have no
 diffusion areas and no wiring parasitics, and the kit's power tables come
 from its own bench whose load split is not documented here.
 

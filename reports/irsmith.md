@@ -240,10 +240,10 @@ Limits (the specification's, plain netlists): 25 % and 40 %, per cell and
 per table class. cell_rise passes the wider 33 % where the hvt copy is
 inside 25 % (SPEC.md, "A wider kit bound for cell_rise"); xnor2_1's pooled
 delay and transition median passes the wider 26 % (SPEC.md, "A wider kit
-bound for the pooled delay median"; the least pooled shift over the cells
-is 1.03 points, so the bound stands while 25 % plus that shift, 26.03 %,
-is at least 26 %: 0.03 points to spare for the rule; xnor2_1's 25.2 % is
-0.8 points under the bound). The classes listed
+bound for the pooled delay median"; the figure is 25 % plus the least
+pooled shift over the cells of this run, 1.03 points, rounded down, and it
+applies to xnor2_1 because its own hvt copy is at 13.0 %; xnor2_1's 25.2 %
+is 0.8 points under it). The classes listed
 on UNMET.md ("Kit agreement per table class"): nand3_1, o21ai_1 and xnor2_1
 fall_power, xnor2_1 rise_transition.
 
