@@ -17,4 +17,5 @@ pub mod predict;
 pub mod sim;
 pub mod study;
 pub mod table;
+pub mod tool_run;
 pub mod variant;

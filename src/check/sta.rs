@@ -6,11 +6,10 @@
 //! A run passes only if the binary starts, exits 0, prints no line with
 //! "Warning" or "Error", and prints the completion marker that each script
 //! writes as its last act, so a crash or a silent early exit is never a pass.
-use std::io::Read;
+use crate::tool_run::STA_LIMIT;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::time::{Duration, Instant};
+use std::process::Command;
+use std::time::Duration;
 
 const READ_LIBERTY_TCL: &str = include_str!("../../sta/read_liberty.tcl");
 const LOAD_DESIGN_TCL: &str = include_str!("../../sta/load_design.tcl");
@@ -19,24 +18,22 @@ const PATH_ARRIVAL_TCL: &str = include_str!("../../sta/path_arrival.tcl");
 
 /// Printed by every script as its last line.
 pub const DONE_MARKER: &str = "IRSMITH_STA_DONE";
-/// No OpenSTA run here takes more than seconds; a hang is a failure.
-const STA_TIMEOUT: Duration = Duration::from_secs(300);
 
 /// The OpenSTA binary: $IRSMITH_STA, else `sta` on PATH.
 pub fn sta_bin() -> String {
     std::env::var("IRSMITH_STA").unwrap_or_else(|_| "sta".to_string())
 }
 
-/// Output of one external tool run.
-pub(crate) struct ToolRun {
-    pub stdout: String,
-    pub stderr: String,
-    pub status: Option<i32>,
-}
+pub(crate) use crate::tool_run::ToolRun;
+use crate::tool_run::{limit_text, run_limited, tail, RunError};
 
-/// Run `bin args` in `dir` with extra environment, reading both pipes while
-/// it runs and killing it past `timeout`. `tool` and `env_var` name the tool
-/// and its override in messages.
+/// Run `bin args` in `dir` with extra environment under the time limit
+/// `limit` (crate::tool_run: both pipes read while it runs, its process
+/// group killed past the limit). `tool` and `env_var` name the tool and its
+/// override, `script` the script it runs, in messages: a run past its
+/// limit is an error naming the script, the limit, the exit status and the
+/// tail of stderr, never a result.
+#[allow(clippy::too_many_arguments)]
 pub(crate) fn run_tool(
     tool: &str,
     env_var: &str,
@@ -44,51 +41,40 @@ pub(crate) fn run_tool(
     args: &[&str],
     envs: &[(&str, String)],
     dir: &Path,
-    timeout: Duration,
+    script: &str,
+    limit: Duration,
 ) -> Result<ToolRun, String> {
     let mut cmd = Command::new(bin);
-    cmd.args(args).current_dir(dir).stdin(Stdio::null()).stdout(Stdio::piped()).stderr(Stdio::piped());
+    cmd.args(args).current_dir(dir);
     for (k, v) in envs {
         cmd.env(k, v);
     }
-    let mut child = cmd.spawn().map_err(|e| format!("cannot run {tool} ('{bin}'): {e}; install {tool} or set {env_var} to its binary"))?;
-    let mut out_pipe = child.stdout.take().expect("piped stdout");
-    let mut err_pipe = child.stderr.take().expect("piped stderr");
-    let t_out = std::thread::spawn(move || {
-        let mut s = Vec::new();
-        out_pipe.read_to_end(&mut s).ok();
-        s
-    });
-    let t_err = std::thread::spawn(move || {
-        let mut s = Vec::new();
-        err_pipe.read_to_end(&mut s).ok();
-        s
-    });
-    let start = Instant::now();
-    let status = loop {
-        match child.try_wait() {
-            Ok(Some(st)) => break st,
-            Ok(None) if start.elapsed() > timeout => {
-                child.kill().ok();
-                child.wait().ok();
-                return Err(format!("{tool} ('{bin}') did not finish within {} s in {}", timeout.as_secs(), dir.display()));
-            }
-            Ok(None) => std::thread::sleep(Duration::from_millis(10)),
-            Err(e) => return Err(format!("waiting for {tool} ('{bin}') failed: {e}")),
-        }
-    };
-    let stdout = String::from_utf8_lossy(&t_out.join().unwrap_or_default()).to_string();
-    let stderr = String::from_utf8_lossy(&t_err.join().unwrap_or_default()).to_string();
-    Ok(ToolRun { stdout, stderr, status: status.code() })
+    run_limited(&mut cmd, limit).map_err(|e| match e {
+        RunError::Start(e) => format!("cannot run {tool} ('{bin}'): {e}; install {tool} or set {env_var} to its binary"),
+        RunError::Wait(e) => format!("waiting for {tool} ('{bin}') running {script} in {} failed: {e}", dir.display()),
+        RunError::TimedOut { limit, stderr, .. } => format!(
+            "{tool} ('{bin}') running {script} in {} did not finish within its time limit of {} and was killed\n  exit status: none (killed at the limit)\n  stderr tail:\n{}",
+            dir.display(),
+            limit_text(limit),
+            indent_tail(&stderr)
+        ),
+    })
 }
 
-/// A fresh folder under the system temp dir, for runs that get no work dir.
+/// The last lines of a tool's stderr, indented, as the time-out messages
+/// give them.
+fn indent_tail(stderr: &str) -> String {
+    let t = tail(stderr, 15);
+    if t.trim().is_empty() {
+        return "    (empty)".into();
+    }
+    t.lines().map(|l| format!("    {l}")).collect::<Vec<_>>().join("\n")
+}
+
+/// A fresh folder under the system's temporary folder, for runs that get
+/// no work folder (crate::tool_run::temp_dir_unique).
 pub(crate) fn scratch_dir(tag: &str) -> Result<PathBuf, String> {
-    static N: AtomicUsize = AtomicUsize::new(0);
-    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.subsec_nanos()).unwrap_or(0);
-    let d = std::env::temp_dir().join(format!("irsmith-{tag}-{}-{}-{nanos}", std::process::id(), N.fetch_add(1, Ordering::Relaxed)));
-    std::fs::create_dir_all(&d).map_err(|e| format!("cannot create scratch folder {}: {e}", d.display()))?;
-    Ok(d)
+    crate::tool_run::temp_dir_unique(tag)
 }
 
 /// Judge one OpenSTA run: exit status, Warning/Error lines, marker.
@@ -112,8 +98,14 @@ pub fn judge_sta_output(what: &str, stdout: &str, stderr: &str, status: Option<i
     }
 }
 
-/// Write the scripts into `dir` and run `script` there with `envs`.
+/// Write the scripts into `dir` and run `script` there with `envs`, under
+/// OpenSTA's time limit (crate::tool_run::STA_LIMIT).
 fn run_sta_script(what: &str, script: &str, envs: &[(&str, String)], dir: &Path) -> Result<String, String> {
+    run_sta_script_with(&sta_bin(), STA_LIMIT, what, script, envs, dir)
+}
+
+/// run_sta_script with the binary and the time limit given.
+fn run_sta_script_with(bin: &str, limit: Duration, what: &str, script: &str, envs: &[(&str, String)], dir: &Path) -> Result<String, String> {
     for (name, text) in [
         ("read_liberty.tcl", READ_LIBERTY_TCL),
         ("load_design.tcl", LOAD_DESIGN_TCL),
@@ -123,8 +115,7 @@ fn run_sta_script(what: &str, script: &str, envs: &[(&str, String)], dir: &Path)
         std::fs::write(dir.join(name), text).map_err(|e| format!("cannot write {}: {e}", dir.join(name).display()))?;
     }
     let script_path = dir.join(script).display().to_string();
-    let bin = sta_bin();
-    let run = run_tool("OpenSTA", "IRSMITH_STA", &bin, &["-no_init", "-no_splash", "-exit", &script_path], envs, dir, STA_TIMEOUT)?;
+    let run = run_tool("OpenSTA", "IRSMITH_STA", bin, &["-no_init", "-no_splash", "-exit", &script_path], envs, dir, &format!("{script} on {what}"), limit)?;
     std::fs::write(dir.join("sta.log"), format!("{}\n--- stderr ---\n{}", run.stdout, run.stderr)).ok();
     judge_sta_output(what, &run.stdout, &run.stderr, run.status)?;
     Ok(run.stdout)
@@ -538,6 +529,27 @@ pub(crate) mod tests {
         let p = write_tmp("t-warn", "w.lib", &MINI_LIB.replace("related_pin : \"A\";", "related_pin : \"Z\";"));
         let e = sta_reads_clean(&p).unwrap_err();
         assert!(e.contains("Warning") && e.contains("port Z not found"), "{e}");
+    }
+
+    #[test]
+    fn an_sta_run_past_its_time_limit_fails_naming_the_script_and_the_limit() {
+        let (d, bin) = crate::tool_run::tests::stand_in("t-sta-hang", "echo 'stand-in sta' >&2; sleep 30");
+        let w = scratch_dir("t-sta-hang-w").unwrap();
+        let t = std::time::Instant::now();
+        let e = run_sta_script_with(bin.to_str().unwrap(), Duration::from_millis(400), "Liberty x.lib", "read_liberty.tcl", &[], &w).unwrap_err();
+        assert!(t.elapsed() < Duration::from_secs(5), "{:?}", t.elapsed());
+        assert!(e.contains("read_liberty.tcl on Liberty x.lib") && e.contains("time limit of 0.400 s") && e.contains("exit status: none") && e.contains("stand-in sta"), "{e}");
+        // Just inside: a stand-in that prints the completion marker in
+        // 0.3 s passes a 1.5 s limit.
+        let (d2, ok) = crate::tool_run::tests::stand_in("t-sta-inside", &format!("sleep 0.3; echo {DONE_MARKER}"));
+        run_sta_script_with(ok.to_str().unwrap(), Duration::from_millis(1500), "Liberty x.lib", "read_liberty.tcl", &[], &w).unwrap();
+        assert!(run_sta_script_with(ok.to_str().unwrap(), Duration::from_millis(150), "Liberty x.lib", "read_liberty.tcl", &[], &w).unwrap_err().contains("time limit"));
+        // Garbled output inside the limit: no marker, a failure still.
+        let (d3, bad) = crate::tool_run::tests::stand_in("t-sta-garbled", "echo IRSMITH_STA_DON");
+        assert!(run_sta_script_with(bad.to_str().unwrap(), Duration::from_secs(5), "Liberty x.lib", "read_liberty.tcl", &[], &w).unwrap_err().contains("no completion marker"));
+        for x in [d, d2, d3, w] {
+            std::fs::remove_dir_all(x).ok();
+        }
     }
 
     #[test]

@@ -5,12 +5,12 @@
 //! gate also fails if a cell the library defines is never used
 //! (map_every_cell), so the test design exercises the whole library.
 use super::sta::run_tool;
+use crate::tool_run::YOSYS_LIMIT;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::time::Duration;
 
 const SYNTH_TMPL: &str = include_str!("../../sta/synth.ys.tmpl");
-const YOSYS_TIMEOUT: Duration = Duration::from_secs(600);
 
 /// The Yosys binary: $IRSMITH_YOSYS, else `yosys` on PATH.
 pub fn yosys_bin() -> String {
@@ -204,6 +204,11 @@ struct Mapped {
 /// Run Yosys (map_design's work), judge its output, and read the mapped
 /// netlist and the library's cell names, once for every check made on them.
 fn map_and_read(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<Mapped, String> {
+    map_and_read_with(&yosys_bin(), YOSYS_LIMIT, lib, design, top, work)
+}
+
+/// map_and_read with the Yosys binary and its time limit given.
+fn map_and_read_with(bin: &str, limit: Duration, lib: &Path, design: &Path, top: &str, work: &Path) -> Result<Mapped, String> {
     std::fs::create_dir_all(work).map_err(|e| format!("cannot create {}: {e}", work.display()))?;
     let lib_s = plain_path(lib, "Liberty")?;
     let design_s = plain_path(design, "design")?;
@@ -221,16 +226,16 @@ fn map_and_read(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<Map
     std::fs::write(Path::new(&work_abs).join("synth.ys"), &script).map_err(|e| format!("cannot write synth.ys in {work_abs}: {e}"))?;
     // abc keeps its files under TMPDIR and stalls when the path is long or
     // TERM is unset: give each run a short TMPDIR of its own.
-    let tmp = short_tmpdir()?;
-    let bin = yosys_bin();
+    let tmp = abc_tmpdir()?;
     let run = run_tool(
         "Yosys",
         "IRSMITH_YOSYS",
-        &bin,
+        bin,
         &["-q", "-l", "yosys.log", "-s", "synth.ys"],
         &[("TMPDIR", tmp.display().to_string()), ("TERM", "xterm".to_string())],
         Path::new(&work_abs),
-        YOSYS_TIMEOUT,
+        &format!("{}/synth.ys (mapping {} onto {})", work_abs, design.display(), lib.display()),
+        limit,
     );
     std::fs::remove_dir_all(&tmp).ok();
     let run = run?;
@@ -243,12 +248,11 @@ fn map_and_read(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<Map
     Ok(Mapped { out, netlist, lib_cells: liberty_cell_names(&lib_text), what })
 }
 
-fn short_tmpdir() -> Result<PathBuf, String> {
-    use std::sync::atomic::{AtomicUsize, Ordering};
-    static N: AtomicUsize = AtomicUsize::new(0);
-    let d = PathBuf::from(format!("/tmp/ys.{}.{}", std::process::id(), N.fetch_add(1, Ordering::Relaxed)));
-    std::fs::create_dir_all(&d).map_err(|e| format!("cannot create {}: {e}", d.display()))?;
-    Ok(d)
+/// ABC's TMPDIR: a folder of its own under the system's temporary folder
+/// (crate::tool_run::temp_dir_unique, a short name unique to the process
+/// and the call, made new, removed after the run).
+fn abc_tmpdir() -> Result<PathBuf, String> {
+    crate::tool_run::temp_dir_unique("ys")
 }
 
 /// Judge a Yosys run: exit status, ERROR lines and Yosys's own warnings.
@@ -577,5 +581,31 @@ endmodule
         std::env::remove_var("IRSMITH_YOSYS");
         let e = r.unwrap_err();
         assert!(e.contains("cannot run Yosys") && e.contains("IRSMITH_YOSYS"), "{e}");
+    }
+
+    #[test]
+    fn a_yosys_run_past_its_time_limit_fails_naming_the_script_and_the_limit() {
+        let (d, bin) = crate::tool_run::tests::stand_in("t-ys-hang", "echo 'stand-in yosys' >&2; sleep 30");
+        let lib = d.join("cells.lib");
+        std::fs::write(&lib, scalar_lib()).unwrap();
+        let design = d.join("chain.v");
+        std::fs::write(&design, "module chain(a, y); input a; output y; assign y = ~a; endmodule\n").unwrap();
+        let t = std::time::Instant::now();
+        let e = map_and_read_with(bin.to_str().unwrap(), Duration::from_millis(400), &lib, &design, "chain", &d.join("w")).err().unwrap();
+        assert!(t.elapsed() < Duration::from_secs(5), "{:?}", t.elapsed());
+        assert!(e.contains("synth.ys") && e.contains("chain.v") && e.contains("time limit of 0.400 s") && e.contains("exit status: none") && e.contains("stand-in yosys"), "{e}");
+        // Just inside: a stand-in that writes a log and a mapped netlist in
+        // 0.3 s passes a 1.5 s limit, and fails a 0.15 s one.
+        let body = format!("sleep 0.3; echo 'End of script.' > yosys.log; cat > mapped.v <<'EOF'\n{MAPPED}EOF");
+        let (d2, ok) = crate::tool_run::tests::stand_in("t-ys-inside", &body);
+        let m = map_and_read_with(ok.to_str().unwrap(), Duration::from_millis(1500), &lib, &design, "chain", &d2.join("w")).map_err(|e| e.to_string()).unwrap();
+        assert!(!m.netlist.instances.is_empty());
+        assert!(map_and_read_with(ok.to_str().unwrap(), Duration::from_millis(150), &lib, &design, "chain", &d2.join("w")).err().unwrap().contains("time limit"));
+        // Garbled output inside the limit: no mapped netlist, a failure.
+        let (d3, bad) = crate::tool_run::tests::stand_in("t-ys-garbled", "echo 'End of script.' > yosys.log");
+        assert!(map_and_read_with(bad.to_str().unwrap(), Duration::from_secs(5), &lib, &design, "chain", &d3.join("w")).err().unwrap().contains("no mapped netlist"));
+        for x in [d, d2, d3] {
+            std::fs::remove_dir_all(x).ok();
+        }
     }
 }

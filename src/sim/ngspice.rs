@@ -3,10 +3,12 @@
 //! records. Every failure names the cell, arc, grid point, deck path, exit
 //! status and the tail of stderr.
 use super::records::{parse_records, Records};
+use crate::tool_run::{limit_text, run_limited, RunError, NGSPICE_LIMIT};
 use std::fmt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
+use std::time::Duration;
 
 /// What a job is, for messages: cell, arc (or the deck's part) and the design
 /// point. Grid points are named by the record that failed.
@@ -56,10 +58,7 @@ fn indent(s: &str) -> String {
     s.lines().map(|l| format!("    {l}")).collect::<Vec<_>>().join("\n")
 }
 
-fn tail(s: &str, n: usize) -> String {
-    let lines: Vec<&str> = s.lines().collect();
-    lines[lines.len().saturating_sub(n)..].join("\n")
-}
+use crate::tool_run::tail;
 
 /// The ngspice binary: $IRSMITH_NGSPICE, else `ngspice` on PATH.
 pub fn ngspice_bin() -> String {
@@ -99,14 +98,14 @@ pub fn ngspice_version() -> Result<String, String> {
     static V: OnceLock<Result<String, String>> = OnceLock::new();
     V.get_or_init(|| {
         let bin = ngspice_bin();
-        let out = Command::new(&bin)
-            .arg("-v")
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .map_err(|e| format!("cannot run ngspice ('{bin}'): {e}; install ngspice 45 or set IRSMITH_NGSPICE"))?;
-        let text = String::from_utf8_lossy(&out.stdout).to_string();
-        if !out.status.success() || !text.contains("ngspice") {
-            return Err(format!("'{bin} -v' did not identify ngspice (status {:?}): {}", out.status.code(), tail(&text, 3)));
+        let out = run_limited(Command::new(&bin).arg("-v").env("OMP_NUM_THREADS", "1"), NGSPICE_LIMIT).map_err(|e| match e {
+            RunError::Start(e) => format!("cannot run ngspice ('{bin}'): {e}; install ngspice 45 or set IRSMITH_NGSPICE"),
+            RunError::Wait(e) => format!("waiting for '{bin} -v' failed: {e}"),
+            RunError::TimedOut { limit, stderr, .. } => format!("'{bin} -v' did not finish within its time limit of {} and was killed; stderr tail: {}", limit_text(limit), tail(&stderr, 3).replace('\n', " / ")),
+        })?;
+        let text = out.stdout.clone();
+        if out.status != Some(0) || !text.contains("ngspice") {
+            return Err(format!("'{bin} -v' did not identify ngspice (status {:?}): {}", out.status, tail(&text, 3)));
         }
         check_version(&bin, &text)?;
         // Keep the identifying lines only; drop build dates that vary by binary? No:
@@ -117,8 +116,15 @@ pub fn ngspice_version() -> Result<String, String> {
 }
 
 /// Run one deck in `run_dir` (created if absent) and return its records. All
-/// names in `expected` must be present with finite values.
+/// names in `expected` must be present with finite values. The run has
+/// ngspice's time limit (crate::tool_run::NGSPICE_LIMIT): past it, ngspice
+/// is killed and the deck fails.
 pub fn run_deck(label: &JobLabel, deck_text: &str, staged: &[(String, std::sync::Arc<str>)], run_dir: &Path, expected: &[String]) -> Result<Records, SimError> {
+    run_deck_with(&ngspice_bin(), NGSPICE_LIMIT, label, deck_text, staged, run_dir, expected)
+}
+
+/// run_deck with the ngspice binary and the time limit given.
+pub fn run_deck_with(bin: &str, limit: Duration, label: &JobLabel, deck_text: &str, staged: &[(String, std::sync::Arc<str>)], run_dir: &Path, expected: &[String]) -> Result<Records, SimError> {
     let deck = run_dir.join("deck.sp");
     let err = |what: String, status: Option<i32>, stderr: &str| SimError {
         label: label.clone(),
@@ -133,18 +139,20 @@ pub fn run_deck(label: &JobLabel, deck_text: &str, staged: &[(String, std::sync:
         std::fs::write(&p, text.as_bytes()).map_err(|e| err(format!("cannot write {}: {e}", p.display()), None, ""))?;
     }
     std::fs::write(&deck, deck_text).map_err(|e| err(format!("cannot write deck: {e}"), None, ""))?;
-    let bin = ngspice_bin();
-    let out = Command::new(&bin)
-        .args(["-b", "-n", "deck.sp"])
-        .current_dir(run_dir)
-        .env("OMP_NUM_THREADS", "1")
-        .env_remove("SPICE_SCRIPTS")
-        .output()
-        .map_err(|e| err(format!("cannot start '{bin}': {e}"), None, ""))?;
-    let stdout = String::from_utf8_lossy(&out.stdout);
-    let stderr = String::from_utf8_lossy(&out.stderr);
+    let mut cmd = Command::new(bin);
+    cmd.args(["-b", "-n", "deck.sp"]).current_dir(run_dir).env("OMP_NUM_THREADS", "1").env_remove("SPICE_SCRIPTS");
+    let out = match run_limited(&mut cmd, limit) {
+        Ok(out) => out,
+        Err(RunError::Start(e)) => return Err(err(format!("cannot start '{bin}': {e}"), None, "")),
+        Err(RunError::Wait(e)) => return Err(err(format!("waiting for '{bin}' failed: {e}"), None, "")),
+        Err(RunError::TimedOut { limit, stdout, stderr }) => {
+            std::fs::write(run_dir.join("ngspice.log"), format!("{stdout}\n--- stderr ---\n{stderr}")).ok();
+            return Err(err(format!("did not finish within the time limit of an ngspice run, {}, and was killed (a hung or runaway deck gives no result)", limit_text(limit)), None, &stderr));
+        }
+    };
+    let (stdout, stderr) = (out.stdout.as_str(), out.stderr.as_str());
     std::fs::write(run_dir.join("ngspice.log"), format!("{stdout}\n--- stderr ---\n{stderr}")).ok();
-    let status = out.status.code();
+    let status = out.status;
     // ngspice exits 0 after many errors in batch mode: its error lines about
     // the circuit are failures too, and they name the cause when it exits
     // non-zero.
@@ -162,23 +170,23 @@ pub fn run_deck(label: &JobLabel, deck_text: &str, staged: &[(String, std::sync:
             break;
         }
     }
-    if !out.status.success() {
+    if status != Some(0) {
         let what = match &cause {
             Some(c) => format!("non-zero exit; ngspice reported: {c}"),
             None => "non-zero exit".to_string(),
         };
-        return Err(err(what, status, &stderr));
+        return Err(err(what, status, stderr));
     }
     if let Some(c) = cause {
-        return Err(err(format!("ngspice reported: {c}"), status, &stderr));
+        return Err(err(format!("ngspice reported: {c}"), status, stderr));
     }
-    let (recs, bad) = parse_records(&stdout);
+    let (recs, bad) = parse_records(stdout);
     if let Some(b) = bad.first() {
-        return Err(err(format!("measure {b} failed (no value){}", more(&bad)), status, &stderr));
+        return Err(err(format!("measure {b} failed (no value){}", more(&bad)), status, stderr));
     }
     let missing: Vec<String> = expected.iter().filter(|n| !recs.contains_key(*n)).cloned().collect();
     if let Some(m) = missing.first() {
-        return Err(err(format!("measure {m} missing from the output{}", more(&missing)), status, &stderr));
+        return Err(err(format!("measure {m} missing from the output{}", more(&missing)), status, stderr));
     }
     Ok(recs)
 }
@@ -212,5 +220,47 @@ mod tests {
             let e = check_version("ngspice", text).unwrap_err();
             assert!(e.contains("no line names an ngspice release"), "{e}");
         }
+    }
+
+    /// A stand-in ngspice (a shell script) that prints one record after
+    /// `secs`, as a deck that measures `a.tf` would.
+    fn stand_in(tag: &str, secs: &str) -> (std::path::PathBuf, std::path::PathBuf) {
+        crate::tool_run::tests::stand_in(tag, &format!("echo 'stand-in ngspice on' >&2; sleep {secs}; echo 'IRS a.tf 1.5e-10'"))
+    }
+
+    fn label() -> JobLabel {
+        JobLabel { cell: "inv_4".into(), part: "arcs+leakage".into(), point: "nominal".into() }
+    }
+
+    #[test]
+    fn a_deck_past_the_time_limit_fails_naming_the_deck_and_the_limit() {
+        let (d, bin) = stand_in("ng-hang", "30");
+        let run = d.join("run");
+        let t = std::time::Instant::now();
+        let e = run_deck_with(bin.to_str().unwrap(), Duration::from_millis(400), &label(), "* deck\n.end\n", &[], &run, &["a.tf".to_string()]).unwrap_err();
+        assert!(t.elapsed() < Duration::from_secs(5), "not ended at its limit: {:?}", t.elapsed());
+        let text = e.to_string();
+        assert!(text.contains("time limit") && text.contains("0.400 s") && text.contains(&run.join("deck.sp").display().to_string()), "{text}");
+        assert!(text.contains("cell inv_4 / arcs+leakage / point nominal") && text.contains("exit status: none") && text.contains("stand-in ngspice on"), "{text}");
+        std::fs::remove_dir_all(d).ok();
+    }
+
+    #[test]
+    fn a_deck_just_inside_the_time_limit_gives_its_records() {
+        let (d, bin) = stand_in("ng-inside", "0.3");
+        let r = run_deck_with(bin.to_str().unwrap(), Duration::from_millis(1500), &label(), "* deck\n.end\n", &[], &d.join("run"), &["a.tf".to_string()]).unwrap();
+        assert_eq!(r["a.tf"], 1.5e-10);
+        // The same run with a limit just under its length fails.
+        let e = run_deck_with(bin.to_str().unwrap(), Duration::from_millis(150), &label(), "* deck\n.end\n", &[], &d.join("run"), &["a.tf".to_string()]).unwrap_err();
+        assert!(e.to_string().contains("time limit"), "{e}");
+        std::fs::remove_dir_all(d).ok();
+    }
+
+    #[test]
+    fn a_garbled_record_from_a_run_inside_the_limit_is_still_an_error() {
+        let (d, bin) = crate::tool_run::tests::stand_in("ng-garbled", "echo 'IRS a.tf 1.5e-1x'");
+        let e = run_deck_with(bin.to_str().unwrap(), Duration::from_secs(5), &label(), "* deck\n.end\n", &[], &d.join("run"), &["a.tf".to_string()]).unwrap_err();
+        assert!(e.to_string().contains("measure a.tf failed"), "{e}");
+        std::fs::remove_dir_all(d).ok();
     }
 }

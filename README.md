@@ -46,6 +46,33 @@ Needs, for `make` and `make test` (each is run, none is optional):
 they are missing and fails naming cargo, ngspice, sta, yosys or the kit
 when one of them is missing.
 
+### Time limits of the outside tools
+
+Every run of ngspice, OpenSTA and Yosys has a time limit, so a hung run
+fails rather than hanging CI: the tool runs in a process group of its own,
+and past its limit the group (the tool and whatever it started, such as
+Yosys's ABC) is killed and the run is an error naming the deck or script,
+the limit, the exit status and the tail of stderr, never a result. The
+limits are fixed figures, one per tool (src/tool_run.rs), each 20 times the
+longest run measured and at least a minute:
+
+- ngspice: 700 s a deck. The longest decks measured (2026-12-19, a timing
+  wrapper on every deck of `irsmith characterise --set nominal` with an
+  empty cache, `check entries`, `check kit` and `check path`; three
+  workers on 8 cores under a load of 5 to 7): the path gate's timed-path
+  decks 18.7 s of wall time, dlxtp_1's cell deck 15.5 s, round 0 of its
+  constraint search 15.1 s; the issue "CI on a fixed sample within 60
+  minutes" measured dlxtp_1's cell deck at 34 CPU-s on a loaded machine.
+  20 times 35 s is 700 s.
+- OpenSTA: 60 s a script. The longest measured on `check liberty`, `check
+  synth` and `check path`: path_arrival.tcl at 0.07 s.
+- Yosys: 60 s a mapping. The longest measured: the synth gate's mapping of
+  tests/cases/signoff.v at 0.24 s.
+
+`.ci/run` gives each tool's version call a minute (`timeout 60`). A Ctrl-C
+reaches irsmith and not the tool's own process group: a deck under way runs
+to its end after irsmith has stopped, with no limit then.
+
 ## The CLI
 
     irsmith characterise --set nominal|train|holdout|corners|all|select|pool|edges|dvends|score [--cells inv_4,...] [-j N]
