@@ -178,15 +178,10 @@ pub fn run_limited(cmd: &mut Command, limit: Duration) -> Result<ToolRun, RunErr
 /// it is unique to the process and the call. It is made with create_dir:
 /// a folder already there is an error, never shared. The caller removes it.
 pub fn temp_dir_unique(tag: &str) -> Result<std::path::PathBuf, String> {
-    temp_dir_under(&std::env::temp_dir(), tag)
-}
-
-/// temp_dir_unique under `base` (Yosys's ABC wants a short TMPDIR).
-pub fn temp_dir_under(base: &std::path::Path, tag: &str) -> Result<std::path::PathBuf, String> {
     use std::sync::atomic::{AtomicUsize, Ordering};
     static N: AtomicUsize = AtomicUsize::new(0);
     let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.subsec_nanos()).unwrap_or(0);
-    let d = base.join(format!("irsmith-{tag}-{}-{}-{nanos}", std::process::id(), N.fetch_add(1, Ordering::Relaxed)));
+    let d = std::env::temp_dir().join(format!("irsmith-{tag}-{}-{}-{nanos}", std::process::id(), N.fetch_add(1, Ordering::Relaxed)));
     std::fs::create_dir(&d).map_err(|e| format!("cannot create the temporary folder {}: {e}", d.display()))?;
     Ok(d)
 }
