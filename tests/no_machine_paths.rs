@@ -18,8 +18,8 @@ fn machine_roots() -> Vec<String> {
 
 /// Where a machine path starts: at the beginning of a line or after a
 /// character that cannot end a folder name (space, quote, bracket, `=`,
-/// `:`, ...); `out/tmp/x` or `$HOME/work/x` are relative, not the
-/// machine's.
+/// `:`, ...); a folder under `out` or under `$HOME` is relative, not
+/// the machine's.
 fn starts_a_path(text: &str, at: usize) -> bool {
     match text[..at].chars().next_back() {
         None => true,
