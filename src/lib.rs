@@ -19,4 +19,5 @@ pub mod scope;
 pub mod sim;
 pub mod study;
 pub mod table;
+pub mod tool_run;
 pub mod variant;

@@ -20,7 +20,7 @@ CACHE="${CACHE:-$ROOT/cache}"
 JOBS="${JOBS:-3}"
 # The cells the main job modelled: all, or the CI sample (`make test`).
 SAMPLE="${SAMPLE:-all}"
-WORK="$(mktemp -d /tmp/irsmith-faults.XXXXXX)"
+WORK="$(mktemp -d)"
 
 # Steps a copy runs before its gate, one word each: `nominal` and `train`
 # characterise that point set, `validate` runs with -j, `fit` fits the

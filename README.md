@@ -91,6 +91,33 @@ Needs, for `make` and `make test` (each is run, none is optional):
 they are missing and fails naming cargo, ngspice, sta, yosys or the kit
 when one of them is missing.
 
+### Time limits of the outside tools
+
+Every run of ngspice, OpenSTA and Yosys has a time limit, so a hung run
+fails rather than hanging CI: the tool runs in a process group of its own,
+and past its limit the group (the tool and whatever it started, such as
+Yosys's ABC) is killed and the run is an error naming the deck or script,
+the limit, the exit status and the tail of stderr, never a result. The
+limits are fixed figures, one per tool (src/tool_run.rs), each 20 times the
+longest run measured and at least a minute:
+
+- ngspice: 700 s a deck. The longest decks measured (2026-12-19, a timing
+  wrapper on every deck of `irsmith characterise --set nominal` with an
+  empty cache, `check entries`, `check kit` and `check path`; three
+  workers on 8 cores under a load of 5 to 7): the path gate's timed-path
+  decks 18.7 s of wall time, dlxtp_1's cell deck 15.5 s, round 0 of its
+  constraint search 15.1 s; the issue "CI on a fixed sample within 60
+  minutes" measured dlxtp_1's cell deck at 34 CPU-s on a loaded machine.
+  20 times 35 s is 700 s.
+- OpenSTA: 60 s a script. The longest measured on `check liberty`, `check
+  synth` and `check path`: path_arrival.tcl at 0.07 s.
+- Yosys: 60 s a mapping. The longest measured: the synth gate's mapping of
+  tests/cases/signoff.v at 0.24 s.
+
+`.ci/run` gives each tool's version call a minute (`timeout 60`). A Ctrl-C
+reaches irsmith and not the tool's own process group: a deck under way runs
+to its end after irsmith has stopped, with no limit then.
+
 ## The CLI
 
     irsmith characterise --set nominal|train|holdout|corners|all|select|pool|edges|dvends|score [--cells inv_4,... | --sample all|ci] [-j N]
@@ -728,18 +755,22 @@ the shipped tables per table class. On 2026-12-17 the hvt copies put
 cell_rise at 2.8 % (inv_4), 10.0 % (nand2_1), 6.9 % (nand3_1), 7.8 %
 (o21ai_1) and 14.2 % (xnor2_1), and xnor2_1's pooled delay and transition
 median at 13.0 % (25.2 % with pfet_01v8). These measured shifts are the
-reasons for the two wider bounds the gate applies, each only to a cell
-whose hvt copy is within the specification's 25 % on the same run and only
-while the run's least shift over every cell supports it: 33 % for the
-cell_rise class (SPEC.md, "A wider kit bound for cell_rise") and 26 % for a
-cell's pooled delay and transition median (SPEC.md, "A wider kit bound for
-the pooled delay median"; on this run it stands with a margin of 0.03
-points). The classes that miss without such a reason fail the gate unless
-UNMET.md lists them with their median (section "Kit agreement per table
-class"): nand3_1 fall_power 58.1 %, o21ai_1 fall_power 42.3 % and xnor2_1
+reasons for the wider bounds, fixed figures of SPEC.md each derived once
+from its named run: 33 % for the cell_rise class (SPEC.md, "A wider kit
+bound for cell_rise"), 26 % for a cell's pooled delay and transition median
+(SPEC.md, "A wider kit bound for the pooled delay median") and 35 % for a
+latch cell's (SPEC.md, "A wider kit bound for the latch's pooled delay
+median"). The gate applies each to a cell where that cell's own hvt copy,
+re-measured on the run, is within the specification's 25 %, and nowhere
+else: a cell's verdict reads its own measurements and these figures only,
+so a cell added to cells/ (or removed) changes no other cell's verdict.
+The classes that miss without such a reason fail the gate unless UNMET.md
+lists them with their median (section "Kit agreement per table class"):
+nand3_1 fall_power 58.1 %, o21ai_1 fall_power 42.3 % and xnor2_1
 fall_power 68.8 % (their hvt copies are worse: the device does not explain
-them) and xnor2_1 rise_transition 26.0 % (hvt 10.5 %, but the least
-rise_transition shift over the cells is negative, so no wider bound).
+them) and xnor2_1 rise_transition 26.0 % (hvt 10.5 %; no figure was set
+for rise_transition, as another cell's shift in that class was negative in
+the named run).
 
 ## Numbers
 
