@@ -210,7 +210,7 @@ pub fn coverage(paths: &Paths, kit: &Kit, jobs: usize) -> Result<String, String>
     for m in &models {
         defs.push(cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?);
     }
-    let measured = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &dir, jobs)?;
+    let measured = measure_against_kit(paths, kit, &defs, &kit_lib, &kit_header, &dir, jobs)?;
     let mut rows = Vec::new();
     for (k, ((m, def), (_, o, h))) in models.iter().zip(&defs).zip(&measured.cells).enumerate() {
         let vs: Vec<&EntryVerdict> = verdicts.verdicts.iter().filter(|v| v.cell == m.cell).collect();

@@ -65,7 +65,7 @@ use super::unmet::{parse_kit_misses, KitMiss, KIT_SECTION};
 use crate::cells::{self, CellDef};
 use crate::deck::netlist::{PFET, PFET_HVT};
 use crate::deck::{Kit, Netlist};
-use crate::flow::{read_models, write_atomic, Paths};
+use crate::flow::{write_atomic, Paths};
 use crate::liberty::constraint::{cell_constraints, Constraint};
 use crate::liberty::{self, Cell};
 use crate::predict::liberty_out;
@@ -76,7 +76,7 @@ use crate::sim::result::{CellResult, PINCAP_SLEW_INDEX};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use super::gates::*;
-use super::accuracy::{liberty_input_power, liberty_table, written_cell};
+use super::accuracy::{liberty_input_power, liberty_table};
 use super::independent::input_power_table;
 
 /// The specification's median bound of a table class: 40 % for the power
@@ -211,13 +211,11 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     check_wider(KIT_WIDER)?;
     check_pooled_wider(KIT_WIDER_POOLED_DELAY)?;
     check_pooled_wider(KIT_WIDER_POOLED_DELAY_LATCH)?;
-    let models = read_models(&paths.model())?;
     let (kit_lib, kit_header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
-    let mut defs = Vec::new();
-    for m in &models {
-        defs.push(cells::find(&m.cell).ok_or_else(|| format!("unknown cell {}", m.cell))?);
-    }
-    let m = measure_against_kit(paths, kit, &models, &defs, &kit_lib, &kit_header, &paths.out.join("check").join("kit"), jobs)?;
+    // Every cell of cells/: the nominal library holds each, modelled on
+    // this run or not (a CI run models its sample only).
+    let defs: Vec<&'static CellDef> = cells::all().iter().collect();
+    let m = measure_against_kit(paths, kit, &defs, &kit_lib, &kit_header, &paths.out.join("check").join("kit"), jobs)?;
     let (measured, hvt_note) = (&m.cells, &m.hvt_note);
     let mut report = String::from("kit agreement at the nominal point: predicted Liberty against the shipped sky130_fd_sc_hd tt tables\n");
     let _ = writeln!(report, "limits (the specification's, plain netlists): median error over a cell's delay and transition tables <= {:.0} %, over its output pin's power tables <= {:.0} %; the same figures per table class, and the power figure for the input-pin power classes {} (each holding vector against the kit's one input-pin group of its pin; not in the pooled power median)", 100.0 * KIT_DELAY_MEDIAN, 100.0 * KIT_POWER_MEDIAN, INPUT_POWER_CLASSES.join(" and "));
@@ -277,6 +275,13 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     let attribute_misses: Vec<String> = m.attribute_misses.iter().flatten().cloned().collect();
     let _ = writeln!(report, "timing_type, timing_sense and (latch) `when` of every arc against the kit cell's: {}", if attribute_misses.is_empty() { "every arc matches".to_string() } else { format!("{} misses (not excused by UNMET.md): {}", attribute_misses.len(), attribute_misses.join("; ")) });
     Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled_verdicts, &rows, &attribute_misses), report })
+}
+
+/// A cell of the nominal library as written (out/lib/<cell>.lib), read
+/// back; a missing or garbled file is an error naming it.
+pub fn nominal_written_cell(file: &std::path::Path, def: &CellDef) -> Result<Cell, String> {
+    let (g, h) = liberty::read_library(file).map_err(|e| format!("{}: {e} (run `make` to write the nominal library)", file.display()))?;
+    liberty::read_cell(&g, &h, def.name).map_err(|e| format!("{}: {e}", file.display()))
 }
 
 /// What measure_against_kit finds: the kit gate and the compass both judge
@@ -422,7 +427,7 @@ fn cell_report(cell: &str, o: &CellMedians, h: &CellMedians, latch: bool, constr
 /// them. The nominal library is the characterised run, so nothing is left
 /// out.
 #[allow(clippy::too_many_arguments)]
-pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::model::CellModel], defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, dir: &std::path::Path, jobs: usize) -> Result<KitMeasurement, String> {
+pub fn measure_against_kit(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, dir: &std::path::Path, jobs: usize) -> Result<KitMeasurement, String> {
     let (hvt, note) = hvt_nominal(paths, kit, defs, jobs)?;
     let mut measured = Vec::new();
     let (mut attribute_misses, mut constraints) = (Vec::new(), Vec::new());
@@ -431,21 +436,23 @@ pub fn measure_against_kit(paths: &Paths, kit: &Kit, models: &[crate::predict::m
         let (g, h) = liberty::read_library(&p).map_err(|e| e.to_string())?;
         cell_constraints(&g, &h, cell).map_err(|e| e.to_string())
     };
-    for (m, def) in models.iter().zip(defs) {
-        let ours = written_cell(m, &crate::point::Coded::NOMINAL, kit_header, dir, &[])?;
+    for def in defs {
+        // Ours: the nominal library as written (out/lib/<cell>.lib), which
+        // holds every cell whether or not the run modelled it.
+        let written = paths.lib_dir().join(format!("{}.lib", def.name));
+        let ours = nominal_written_cell(&written, def)?;
         let theirs = liberty::read_cell(kit_lib, kit_header, def.kit_name).map_err(|e| e.to_string())?;
-        let r = hvt.iter().find(|r| r.cell == m.cell).ok_or_else(|| format!("no hvt run of cell {}", m.cell))?;
+        let r = hvt.iter().find(|r| r.cell == def.name).ok_or_else(|| format!("no hvt run of cell {}", def.name))?;
         let hvt_dir = dir.join("hvt");
         let hvt_cell = written_result(def, r, kit_header, &hvt_dir)?;
         let kit_c = cell_constraints(kit_lib, kit_header, def.kit_name).map_err(|e| e.to_string())?;
-        // A latch's copy carries its constraints: written_cell writes the
-        // model's prediction at the nominal point, which is the
+        // A latch's nominal library carries its constraints: the
         // characterised nominal run (results/constraints_nominal.json).
-        let ours_c = written_constraints(dir.join(format!("{}.lib", def.name)), def.name)?;
+        let ours_c = written_constraints(written.clone(), def.name)?;
         let hvt_c = written_constraints(hvt_dir.join(format!("{}.lib", def.name)), def.name)?;
         attribute_misses.push(arc_attribute_misses(def, &ours, &theirs, &ours_c, &kit_c)?);
         constraints.push(constraint_medians(&ours_c, &hvt_c, &kit_c).map_err(|e| format!("cell {}: {e}", def.name))?);
-        measured.push((m.cell.clone(), kit_medians(def, &ours, &theirs, &[])?, kit_medians(def, &hvt_cell, &theirs, &[])?));
+        measured.push((def.name.to_string(), kit_medians(def, &ours, &theirs, &[])?, kit_medians(def, &hvt_cell, &theirs, &[])?));
     }
     let latch: Vec<bool> = defs.iter().map(|d| d.latch.is_some()).collect();
     Ok(KitMeasurement { cells: measured, hvt_note: note, latch, attribute_misses, constraints })
@@ -723,9 +730,8 @@ pub const CONSTRAINT_CLASSES: [(&str, &str, &str); 6] = [
 /// does not fail the gate; once true, it is a MISS. A class that is built is
 /// judged either way, and a constraint group of ours that the kit has not
 /// is always a miss (arc_attribute_misses). Our constraint groups are read
-/// from the cell Liberty that measure_against_kit writes from the model's
-/// nominal prediction (the nominal constraint run, as the nominal library
-/// has them): built, so a class the kit has and ours lacks is a miss.
+/// from the nominal library as written (out/lib/<cell>.lib: the nominal
+/// constraint run): built, so a class the kit has and ours lacks is a miss.
 pub const LATCH_CONSTRAINTS_BUILT: bool = true;
 
 /// The verdict of a constraint class the kit has and our library lacks: on
