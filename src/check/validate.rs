@@ -469,14 +469,14 @@ mod tests {
         let c = find(&mut sets);
         let mp = &mut c.min_pulse_width;
         mp.data_rise.values[1][0] += 50e-12;
-        mp.rise_constraint = crate::sim::constraint::written_pulse_width(&mp.data_rise, &mp.data_fall);
+        mp.rise_constraint = crate::sim::constraint::written_pulse_width(&mp.data_rise, &mp.data_fall).unwrap();
         let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
         assert_eq!(v.missed().iter().map(|x| x.entry.clone()).collect::<Vec<_>>(), vec!["constraint GATE min_pulse_width".to_string()]);
         let mut sets = sets_from(&m);
         let c = find(&mut sets);
         let mp = &mut c.min_pulse_width;
         mp.data_fall.values[1][0] -= 50e-12;
-        mp.rise_constraint = crate::sim::constraint::written_pulse_width(&mp.data_rise, &mp.data_fall);
+        mp.rise_constraint = crate::sim::constraint::written_pulse_width(&mp.data_rise, &mp.data_fall).unwrap();
         assert!(judge_sets(&m, "h", &header(), &w, &sets).unwrap().missed().is_empty(), "the lesser edge is not written");
         drop(base);
         let _ = std::fs::remove_dir_all(&w);

@@ -19,11 +19,12 @@
 //! min_pulse_width: the enable starts high with the data at the old value,
 //! closes with a fast edge, the data moves to the new value with a fast
 //! edge while it is closed, then the enable pulses high with its grid slew
-//! on both edges and a width w between its 50 % points. When w is shorter
-//! than the full ramp, the pulse is a triangle of the same slopes whose
-//! peak is below VDD; a negative w is a triangle whose peak stays below
-//! the 50 % threshold (down to MPW_LO_PEAK_PCT of VDD at the bracket's lo
-//! end). It passes when the output ends at the new value.
+//! on both edges and a width w between its 50 % points. Every pulse is
+//! full swing, as a timer reads a pulse: a ramp of the table's slew from 0
+//! to VDD, a plateau at VDD of w less the full ramp's width, and a ramp
+//! back to 0; at the bracket's lo end the plateau is empty (a triangle
+//! touching VDD), the narrowest full-swing pulse. It passes when the output
+//! ends at the new value.
 //!
 //! Every probe then opens the enable again (fast edge) after the time at
 //! which it is judged: the output follows the data's final value, so the
@@ -66,8 +67,8 @@ pub enum Tag {
     Lo,
     Hi,
     Mid,
-    /// The setup reference of a seeded search: the full bracket's hi end,
-    /// placed on the full bracket (the data long before the closing edge).
+    /// The setup reference: beyond the full bracket's hi end (the data
+    /// long before the closing edge), on a waveform of its own.
     Ref,
 }
 
@@ -142,12 +143,10 @@ pub const JUDGE_SETTLE: f64 = 1.0e-9;
 /// - hold: at lo the data's ramp ends JUDGE_SETTLE before the enable's
 ///   starts (the output follows: the captured value is lost); at hi it
 ///   starts LATCH_SETTLE after the enable's has ended;
-/// - min_pulse_width: at lo the pulse is a triangle whose peak is
-///   MPW_LO_PEAK_PCT of VDD (a negative width: it never reaches the 50 %
-///   threshold), hi = the full ramp plus JUDGE_SETTLE of full swing. Why
-///   not lo = 0, the triangle that just touches 50 %: at a fast corner of
-///   the design (dVth -100 mV) that pulse already moves the latch at the
-///   1.5 ns slew, and a bracket that does not hold is an error.
+/// - min_pulse_width: lo is the narrowest full-swing pulse, the triangle
+///   of one full ramp up and one down (full_swing_width); where it already
+///   passes it is the value (sim::constraint's floor), so lo need not
+///   fail. hi is that pulse with JUDGE_SETTLE of plateau at VDD.
 pub fn bracket(kind: Kind, slew_en: f64, slew_data: Option<f64>, c: &Conditions) -> (f64, f64) {
     let tr_g = ramp_time(slew_en, c);
     let tr_d = slew_data.map_or(LATCH_FAST_EDGE, |s| ramp_time(s, c));
@@ -155,13 +154,21 @@ pub fn bracket(kind: Kind, slew_en: f64, slew_data: Option<f64>, c: &Conditions)
     match kind {
         Kind::Setup => (-(half + LATCH_SETTLE), half + JUDGE_SETTLE),
         Kind::Hold => (-(half + JUDGE_SETTLE), half + LATCH_SETTLE),
-        Kind::MinPulseWidth => (-tr_g * (c.input_threshold_pct_rise + c.input_threshold_pct_fall - 2.0 * MPW_LO_PEAK_PCT) / 100.0, tr_g + JUDGE_SETTLE),
+        Kind::MinPulseWidth => {
+            let w = full_swing_width(slew_en, c);
+            (w, w + JUDGE_SETTLE)
+        }
     }
 }
 
-/// The peak of the min_pulse_width bracket's lo pulse, % of VDD: 0.18 V
-/// at 1.8 V, below every device's threshold over the design's range.
-pub const MPW_LO_PEAK_PCT: f64 = 10.0;
+/// The width between the 50 % points (the kit's input thresholds) of the
+/// narrowest full-swing pulse at an enable slew: one full ramp (0-100 %,
+/// deck::ramp_time: the 20-80 % slew over 0.6) up to VDD and one down,
+/// tr (2 - (rise threshold + fall threshold) / 100); the ramp itself at
+/// 50 % thresholds.
+pub fn full_swing_width(slew_en: f64, c: &Conditions) -> f64 {
+    ramp_time(slew_en, c) * (2.0 - (c.input_threshold_pct_rise + c.input_threshold_pct_fall) / 100.0)
+}
 
 /// Start of a ramp of length `tr` that crosses `pct` % of the swing at `t`.
 fn ramp_start(t: f64, tr: f64, rising: bool, pct: f64) -> f64 {
@@ -222,7 +229,7 @@ pub fn probe_block(cell: &CellDef, l: &Latch, p: &Probe, c: &Conditions, load: f
                 num(t_open)
             );
             let crit = if p.entry.kind == Kind::Setup {
-                "setup passes when the output ends within violation_delay_degrade_pct of VDD of the new value and its delay from the data (dq) is at most (1 + violation_delay_degrade_pct/100) times dq at the bracket's large end".to_string()
+                "setup passes when the output ends within violation_delay_degrade_pct of VDD of the new value and its delay from the data (dq) is at most (1 + violation_delay_degrade_pct/100) times dq of the reference probe (the data long before the closing edge)".to_string()
             } else {
                 "hold passes when the output's excursion from the captured (old) value stays below violation_delay_degrade_pct of VDD up to the judging time".to_string()
             };
@@ -233,17 +240,18 @@ pub fn probe_block(cell: &CellDef, l: &Latch, p: &Probe, c: &Conditions, load: f
             let t_dc = t_close + LATCH_FAST_EDGE + LATCH_SETTLE;
             let ps = t_dc + LATCH_FAST_EDGE + LATCH_SETTLE;
             let w = p.offset;
-            // Full swing when the plateau exists, else a triangle of the
-            // same slopes: its 50 %-to-50 % width is tr_g (2 Vp - thr - thf) / VDD.
-            let full = tr_g * (2.0 - (th_r + th_f) / 100.0);
+            // Full swing: a plateau of w less the narrowest pulse's width,
+            // or none (the triangle touching VDD) when that is below what a
+            // PWL time can hold apart. A narrower pulse is not one a timer
+            // reads, and no search asks for it.
+            let full = full_swing_width(p.slew_en, c);
+            assert!(w >= full - MIN_PLATEAU, "{}: a pulse of {w} s is narrower than the full-swing {full} s", p.id());
             let mut pts = vec![(0.0, v), (t_close, v), (t_close + LATCH_FAST_EDGE, 0.0), (ps, 0.0)];
             if w - full >= MIN_PLATEAU {
                 let fs = ps + tr_g + (w - full);
                 pts.extend([(ps + tr_g, v), (fs, v), (fs + tr_g, 0.0)]);
             } else {
-                let vp = (0.5 * (th_r + th_f) / 100.0 * v + w * v / (2.0 * tr_g)).min(v);
-                let tp = tr_g * vp / v;
-                pts.extend([(ps + tp, vp), (ps + 2.0 * tp, 0.0)]);
+                pts.extend([(ps + tr_g, v), (ps + 2.0 * tr_g, 0.0)]);
             }
             // The pulse ends by ps + 2 tr_g + w - full <= ps + 2 tr_g + hi.
             let t_chk = ps + tr_g + hi + tr_g + JUDGE_SETTLE;
@@ -261,7 +269,7 @@ pub fn probe_block(cell: &CellDef, l: &Latch, p: &Probe, c: &Conditions, load: f
                 num(t_chk),
                 num(t_open)
             );
-            let crit = "min_pulse_width passes when the output ends within violation_delay_degrade_pct of VDD of the new value".to_string();
+            let crit = "min_pulse_width passes when, after a full-swing pulse, the output ends within violation_delay_degrade_pct of VDD of the new value".to_string();
             (pwl(&pts), d, t_chk, seq, crit)
         }
     };
@@ -292,7 +300,7 @@ pub fn probe_block(cell: &CellDef, l: &Latch, p: &Probe, c: &Conditions, load: f
         ("DATA_PWL", data_pwl),
         ("TSTEP", num(1e-12)),
         ("TSTOP", num(tstop)),
-        ("TMAX", num(PROBE_TMAX)),
+        ("TMAX", num(probe_tmax(p.slew_en, c))),
         ("VIN_TH", pct(th_d)),
         ("DATA_EDGE", edge_word.to_string()),
         ("OUTPUT", cell.output.to_lowercase()),
@@ -304,10 +312,21 @@ pub fn probe_block(cell: &CellDef, l: &Latch, p: &Probe, c: &Conditions, load: f
     fill(LATCH_CONSTRAINT_POINT, &vars)
 }
 
-/// The largest time step of a probe: the searches resolve 0.5 ps, and the
-/// sources' corners are breakpoints; between them 5 ps keeps the output's
-/// waveform smooth at the smallest load.
-pub const PROBE_TMAX: f64 = 5e-12;
+/// The largest time step of a probe (see probe_tmax).
+pub const PROBE_TMAX: f64 = 20e-12;
+/// The largest time step of a probe whose enable ramp (0-100 %) is longer
+/// than SLOW_ENABLE_RAMP.
+pub const PROBE_TMAX_SLOW: f64 = 10e-12;
+pub const SLOW_ENABLE_RAMP: f64 = 1.0e-9;
+
+/// The largest time step of a probe at an enable slew.
+pub fn probe_tmax(slew_en: f64, c: &Conditions) -> f64 {
+    if ramp_time(slew_en, c) > SLOW_ENABLE_RAMP {
+        PROBE_TMAX_SLOW
+    } else {
+        PROBE_TMAX
+    }
+}
 
 /// The probes' tolerance, set in .control before the first transient: the
 /// deck's reltol=1e-4 is for the cell deck's picoamp leakage and its delays
@@ -399,7 +418,9 @@ mod tests {
                     let (lo, hi) = bracket(kind, se, Some(sd), &c);
                     // The full bracket, and narrow seeded windows on either
                     // side of 0 (the enable's ramp then rules the placement).
-                    for (wlo, whi, offs) in [(lo, hi, vec![lo, hi, 0.5 * (lo + hi), -0.1234e-9]), (-0.05e-9, 0.08e-9, vec![-0.05e-9, 0.08e-9, 0.01e-9]), (0.1e-9, 0.3e-9, vec![0.1e-9, 0.3e-9]), (-0.3e-9, -0.2e-9, vec![-0.3e-9, -0.25e-9])] {
+                    // And the one-offset window of a setup reference beyond hi.
+                    let r = hi + 0.3e-9;
+                    for (wlo, whi, offs) in [(lo, hi, vec![lo, hi, 0.5 * (lo + hi), -0.1234e-9]), (r, r, vec![r]), (-0.05e-9, 0.08e-9, vec![-0.05e-9, 0.08e-9, 0.01e-9]), (0.1e-9, 0.3e-9, vec![0.1e-9, 0.3e-9]), (-0.3e-9, -0.2e-9, vec![-0.3e-9, -0.25e-9])] {
                     for off in offs {
                         let p = Probe { entry: Entry { kind, data_rise: rise, i: 0, j: 0 }, tag: Tag::Mid, offset: off, slew_en: se, slew_data: Some(sd), window: (wlo, whi) };
                         let t = probe_block(cell, l, &p, &c, 0.5e-15);
@@ -422,9 +443,10 @@ mod tests {
     }
 
     /// min_pulse_width: the enable's width between its 50 % points is the
-    /// offset, as a triangle below the full ramp and a trapezoid above it,
-    /// just either side of the full ramp and at the bracket's ends; the
-    /// data's edge comes while the enable is closed, before the pulse.
+    /// offset, every pulse full swing (it reaches VDD and 0): at the
+    /// bracket's lo end the triangle of one full ramp up and down (the
+    /// narrowest), just above it, and at the hi end; the data's edge comes
+    /// while the enable is closed, before the pulse.
     #[test]
     fn the_pulse_width_is_the_offset() {
         let c = cond();
@@ -433,7 +455,9 @@ mod tests {
         for se in [0.01e-9, 0.5e-9, 1.5e-9] {
             let full = ramp_time(se, &c);
             let (lo, hi) = bracket(Kind::MinPulseWidth, se, None, &c);
-            for w in [0.3 * full, full - 1e-13, full + 1e-13, full + 2e-15, hi, 1e-12] {
+            assert_eq!(lo, full_swing_width(se, &c), "the bracket starts at the narrowest full-swing pulse");
+            assert!((lo - full).abs() < 1e-18, "one full ramp at 50 % thresholds");
+            for w in [lo, lo + 2e-15, full + 1e-13, 1.7 * full, hi] {
                 let p = Probe { entry: Entry { kind: Kind::MinPulseWidth, data_rise: false, i: 0, j: 0 }, tag: Tag::Mid, offset: w, slew_en: se, slew_data: None, window: (lo, hi) };
                 let t = probe_block(cell, l, &p, &c, 0.5e-15);
                 let g = pwl_of(&t, "gate");
@@ -441,10 +465,25 @@ mod tests {
                 assert_eq!(x.len(), 4, "close, pulse up and down, reopen: {t}");
                 assert!((x[2] - x[1] - w).abs() < 6e-15, "{se} {w}: {}", x[2] - x[1]);
                 assert!(g.windows(2).all(|p| p[1].0 > p[0].0), "PWL times increase: {g:?}");
+                let peak = g.iter().filter(|(t, _)| *t > x[1] && *t < x[2]).map(|p| p.1).fold(f64::MIN, f64::max);
+                assert_eq!(peak, c.vdd, "{se} {w}: full swing");
+                let ramps: Vec<f64> = g.windows(2).filter(|p| (p[1].1 - p[0].1).abs() == c.vdd && p[0].0 > x[0]).map(|p| p[1].0 - p[0].0).collect();
+                assert!(ramps.len() >= 2 && (ramps[0] - full).abs() < 1e-15 && (ramps[1] - full).abs() < 1e-15, "{se} {w}: both pulse ramps of the table's slew: {g:?}");
                 let d = crossings(&pwl_of(&t, "d"), half);
                 assert!(d.len() == 1 && d[0] > x[0] && d[0] < x[1]);
             }
         }
+    }
+
+    /// A pulse narrower than full swing is no probe this deck draws.
+    #[test]
+    #[should_panic(expected = "narrower than the full-swing")]
+    fn a_pulse_below_full_swing_is_refused() {
+        let c = cond();
+        let (cell, l) = latch();
+        let (lo, hi) = bracket(Kind::MinPulseWidth, 0.5e-9, None, &c);
+        let p = Probe { entry: Entry { kind: Kind::MinPulseWidth, data_rise: true, i: 0, j: 0 }, tag: Tag::Mid, offset: lo - 1e-12, slew_en: 0.5e-9, slew_data: None, window: (lo, hi) };
+        probe_block(cell, l, &p, &c, 0.5e-15);
     }
 
     /// The deck is the same bytes for the same probes, and another offset

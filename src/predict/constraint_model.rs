@@ -6,7 +6,7 @@
 //! (5 % or 2 ps) that the held-out check judges constraints by.
 //!
 //! The written min_pulse_width is the greater of the two data edges' widths
-//! and at least 0 (sim::constraint::written_pulse_width), so each edge is
+//! (sim::constraint::written_pulse_width), so each edge is
 //! fitted on its own, sign kept, and the written value formed from the two
 //! predictions: the greater of two smooth responses has a kink where they
 //! cross, which one quadratic would not follow.
@@ -67,7 +67,7 @@ impl ConstraintModel {
         let m = &mut c.min_pulse_width;
         m.data_rise = table_at(&m.data_rise, &self.mpw_data_rise, x);
         m.data_fall = table_at(&m.data_fall, &self.mpw_data_fall, x);
-        m.rise_constraint = written_pulse_width(&m.data_rise, &m.data_fall);
+        m.rise_constraint = written_pulse_width(&m.data_rise, &m.data_fall).map_err(|e| format!("cell {} predicted at {:?}: {e}", c.cell, x.0))?;
         c.rounds = 0;
         c.probes = 0;
         c.widened = 0;
@@ -152,7 +152,7 @@ pub mod tests {
                 row[0] += f((s * 7 + i) as f64) * if s == 0 { 1.0 } else { -2.0 };
             }
         }
-        m.rise_constraint = written_pulse_width(&m.data_rise, &m.data_fall);
+        m.rise_constraint = written_pulse_width(&m.data_rise, &m.data_fall).unwrap();
         c
     }
 
