@@ -312,11 +312,23 @@ pub fn probe_block(cell: &CellDef, l: &Latch, p: &Probe, c: &Conditions, load: f
     fill(LATCH_CONSTRAINT_POINT, &vars)
 }
 
-/// The largest time step of a probe (see probe_tmax).
+/// The largest time step of a probe (see probe_tmax). The sources'
+/// corners are breakpoints and the transitions are stepped by the
+/// truncation error; the limit rules the idle stretches, most of a probe.
+/// Measured on dlxtp_1 at the nominal point and two training points (a
+/// corner and a dVth-pair end, 126 values, each search closed to 0.02 ps;
+/// the report, "Latch constraints at every design point"): against 5 ps,
+/// 20 ps moved no threshold by more than 0.21 ps where the enable's slew
+/// is 0.5 ns or less, but setup_falling by up to 0.38 ps at the 1.5 ns
+/// enable slew, where 15 ps moved it by up to 0.25 ps (10 ps: 0.33 ps).
+/// With the bisection, 20 ps everywhere took 0.53 to 0.56 of its CPU time
+/// at 5 ps, 10 ps everywhere 0.63 to 0.67.
 pub const PROBE_TMAX: f64 = 20e-12;
 /// The largest time step of a probe whose enable ramp (0-100 %) is longer
-/// than SLOW_ENABLE_RAMP.
-pub const PROBE_TMAX_SLOW: f64 = 10e-12;
+/// than SLOW_ENABLE_RAMP (the kit grid's 1.5 ns slew, a 2.5 ns ramp, where
+/// the latch decides during the ramp and the limit, not the truncation
+/// error, sets the steps).
+pub const PROBE_TMAX_SLOW: f64 = 15e-12;
 pub const SLOW_ENABLE_RAMP: f64 = 1.0e-9;
 
 /// The largest time step of a probe at an enable slew.
@@ -333,7 +345,7 @@ pub fn probe_tmax(slew_en: f64, c: &Conditions) -> f64 {
 /// to 0.3 %; a probe is judged pass or fail at a 10 % criterion and its
 /// offset resolved to 0.5 ps, where 1e-3 moves the found constraint by
 /// less than the resolution at the nominal point and costs a fraction of
-/// the time (reports/irsmith.md, "Latch constraints at every design point").
+/// the time (the report, "Latch constraints at every design point").
 pub const PROBE_OPTIONS: &str = "* the probes' tolerance (deck::constraint::PROBE_OPTIONS)\noption reltol=1e-3\n";
 
 /// A latch's constraint deck: the cell deck (decks/cell.sp) with the data

@@ -95,7 +95,8 @@ pub const STRADDLE: f64 = 0.15e-12;
 /// at most this far from 0: e^3 = 20 times the criterion's quantity or a
 /// twentieth of it (the logarithmic margins), a delay excess a third of
 /// the allowed one (Follow). Beyond, the sweep at the nominal point
-/// (reports/irsmith.md) shows the quantities flat or noisy.
+/// (the report, "Latch constraints at every design point") shows the
+/// quantities flat or noisy.
 pub const LINE_TRUST: f64 = 3.0;
 /// The reference probe of a setup search sits this much beyond the full
 /// bracket's hi end (s): the data long before the closing edge, and never
@@ -219,7 +220,8 @@ fn approach(e: f64, vdd: f64) -> Option<Margin> {
 /// without it there is none). A missing or non-numeric record is an error, never a
 /// verdict. The margins are logarithms because the quantities grow about
 /// exponentially toward the latch's tipping point (a sweep at the nominal
-/// point, reports/irsmith.md), which a line in the logarithm follows.
+/// point, the report's "Latch constraints at every design point"),
+/// which a line in the logarithm follows.
 pub fn observe(p: &Probe, recs: &Records, reference_dq: Option<f64>, vdd: f64, degrade_pct: f64) -> Result<Observation, String> {
     let (old, new) = levels(p, vdd);
     let tol = degrade_pct / 100.0 * vdd;
@@ -356,8 +358,9 @@ pub const SEED_ABS: f64 = 50e-12;
 pub const SEED_RAMP: f64 = 0.2;
 /// A seeded search starts from the inner part of its window, v0 +-
 /// SEED_INNER x the half-width: at two training points (a corner and a
-/// dVth-pair end, reports/irsmith.md) 60 of the 72 setup and hold values
-/// moved from nominal by less than a quarter of the half-width. Where the
+/// dVth-pair end, the report's "Latch constraints at every design point")
+/// 65 of the 72 setup and hold values moved from nominal by less than a
+/// quarter of the half-width. Where the
 /// inner bracket does not hold, its end that passed (or failed) is kept
 /// and the other goes out to the window's end: one probe more, and the
 /// bracket is then narrower than the window.
