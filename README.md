@@ -304,39 +304,68 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
   (index_1 GATE's slew, index_2 D's slew, read from the kit's Liberty at
   run time; rise_constraint is D rising, fall_constraint D falling) and
   min_pulse_width of GATE high on the kit's three GATE slews. Offsets are
-  between 50 % points. Each value is a bisection in rounds: the first round
-  simulates both ends of a bracket, which must fail at its low end and
-  pass at its high end; each later round simulates the midpoint of every
-  open search, all searches of one point in one deck; a search closes at
-  0.5 ps, and one that needs more than 14 halvings is an error. The value
-  written is the least offset found to pass. At the nominal point the
-  bracket is built from the two ramps alone; at every other point it is
-  seeded from the nominal value (v0 +- (0.5 |v0| + 50 ps + 0.2 x the longer
-  ramp)), and a seeded bracket that does not hold there is widened to the
-  full one and checked again; a full bracket that does not hold is an
-  error naming the cell, table, grid point and both ends, never a default.
-  With p = the kit groups' violation_delay_degrade_pct (10): setup passes
-  when Q ends within p % of VDD of the new value and the D -> Q delay is at
-  most (1 + p/100) times its value with D at the full bracket's large end
-  (simulated at every point on the full bracket's waveform); hold passes
-  when Q's excursion from the captured value stays below p % of VDD (a kept
-  hold has no delay to degrade); min_pulse_width passes when Q ends within
-  p % of VDD of the new value. The written min_pulse_width is the greater
-  width over D's two edges, and 0 where both are negative: the pulse may be
-  a triangle below VDD, down to one that peaks at 10 % of VDD, because at
-  a fast corner of the design a pulse that does not reach the 50 %
-  threshold already moves the latch at the 1.5 ns slew. The kit's
-  min_pulse_width at 0.5 and 1.5 ns is the full 0-100 % ramp of the pulse
-  (0.833 and 2.5 ns). The probes run at reltol=1e-3 (the cell deck's 1e-4
-  is for its picoamp leakage): at the nominal point this moved no
-  constraint by more than 0.28 ps, under the 0.5 ps resolution.
+  between 50 % points. Each value is a search in rounds: the first round
+  of a search simulates both ends of a bracket, which must fail at its low
+  end and pass at its high end; each later round simulates one offset of
+  every open search, all searches of one point in one deck; a search
+  closes when its bracket is at most 0.5 ps wide with the low end failing
+  and the high end passing, and one still open after 16 rounds of its own
+  is an error. The value written is the least offset found to pass. The
+  offset comes from a smooth quantity of each probe beside its verdict
+  (setup: the D -> Q delay's excess over the reference; hold: Q's
+  excursion toward D's new value; where Q did not switch, its excursion
+  against VDD/2; where Q followed D in a hold probe, the delay's excess):
+  the regula-falsi step between the bracket's ends (Illinois rule) or the
+  line through two points of one side, else bisection, and bisection
+  wherever two rounds did not halve the bracket; every offset is kept
+  within the radius around the midpoint that closes the bracket within
+  bisection's round count plus 2 (the ITP method's projection), so a
+  quantity that misleads costs at most two rounds. Setup and hold of one
+  D edge and grid point share one waveform (a setup offset s is the hold
+  offset -s), so their probes are one transient where they meet: both
+  ends of the first round, and the bisection while neither has an
+  estimate. At the nominal point the bracket is built from the two ramps
+  alone; at every other point it is seeded from the nominal value: a
+  window v0 +- w, w = 0.5 |v0| + 50 ps + 0.2 x the longer ramp, and a
+  first bracket v0 +- w/4 inside it; where that does not hold, its end on
+  the wrong side is kept and the other moves out to the window's end (one
+  probe), and a window that does not hold is widened to the full bracket
+  and checked again; a full bracket that does not hold is an error naming
+  the cell, table, grid point and both ends, never a default. With p =
+  the kit groups' violation_delay_degrade_pct (10): setup passes when Q
+  ends within p % of VDD of the new value and the D -> Q delay is at most
+  (1 + p/100) times that of the search's reference probe, a transient of
+  its own with D 0.3 ns before the full bracket's high end (D long before
+  the closing edge), against which the high end is judged too; hold
+  passes when Q's excursion from the captured value stays below p % of
+  VDD (a kept hold has no delay to degrade). min_pulse_width is read as
+  a timer reads it: the least width (50 % to 50 %) of a full-swing pulse
+  on GATE, both ramps of the table's slew (0-100 % = the slew / 0.6 of the
+  kit's 20-80 % thresholds) reaching VDD and 0, after which Q ends within
+  p % of VDD of D's new value; the greater over D's two edges is written.
+  The narrowest full-swing pulse is one full ramp up and one down (width
+  one full ramp at the kit's 50 % thresholds); where the latch takes the
+  data already there, that floor is the value, as the kit's 833 and
+  2500 ps at 0.5 and 1.5 ns are. The probes run at reltol=1e-3 (the cell
+  deck's 1e-4 is for its picoamp leakage: at the nominal point this moved
+  no constraint by more than 0.28 ps) and a largest time step of 20 ps,
+  15 ps where GATE's ramp is over 1 ns: against 5 ps that moved no
+  threshold by more than 0.25 ps at the nominal point and two training
+  points. Measured there (2026-12-18, ngspice-45, CPU-s user+sys): the
+  nominal point 26.6 CPU-s, 15 rounds, 383 probes (the bisection at 5 ps
+  before: 88.5 to 95.3 CPU-s, 638 probes), a seeded point 16 to 20 CPU-s,
+  11 or 12 rounds, about 295 probes (before: 62 to 82 CPU-s, 13 rounds,
+  569 probes), so a point costs 0.21 to 0.32 of what it did; every setup
+  and hold value stayed within 0.44 ps of the bisection's (the report,
+  "Latch constraints at every design point").
   The constraints are Eq. (1) responses like the rest (each table entry,
   and each of D's edges of min_pulse_width, the change from nominal,
   weighted by the delay limit; src/predict/constraint_model.rs), fitted on
   their own training design, a subset of the cells' (doe::
   CONSTRAINT_DESIGN: the 21 all-corner D-optimal points, the 12 face
   centres and the 16 dVth-pair end points, with the nominal point 50 runs;
-  a point costs about 85 CPU-s, so not all 145 training points are run),
+  a point cost about 85 CPU-s when this design was chosen, so not all 145
+  training points are run),
   chosen on the selection set (`irsmith study --constraints`,
   reports/irsmith.md). Their held-out verdicts (entries `constraint D
   setup_falling`, `constraint D hold_falling`, `constraint GATE

@@ -106,10 +106,12 @@ nodes feel more than a one-stage cell's. Its input_rise_power is not the
 device's (hvt 54.9 %). Its constraints are ours a latch 40 % faster than
 the kit's would give (setup and hold smaller in size, with the kit's signs
 and trends; the kit gate runs no hvt copy of the constraints, so the
-device's share is not measured); its min_pulse_width is the least width at
-which the latch still takes the data, a pulse that may be a triangle below
-VDD, where the kit's at 0.5 and 1.5 ns is the full 0-100 % ramp of the
-pulse (0.833 and 2.5 ns).
+device's share is not measured). The min_pulse_width row is of the
+earlier criterion (the least width at which the latch takes the data, a
+pulse that could be a triangle below VDD); the written value is now the
+least full-swing pulse, at least one full ramp (README, "Latches
+(dlxtp_1)"): at the nominal point 96.0, 833.3 and 2500 ps against the
+kit's 177.5, 833.3 and 2500 ps, and the kit gate has not been run on it.
 
 Why: for the three fall_power rows the hvt copy of the netlist, the kit
 cell's own PMOS, does not explain them (its median is worse); the cause is

@@ -114,6 +114,72 @@ hold-00), min_pulse_width 0.31. The two that miss are left out of every
 variant library and listed on UNMET.md; the sample variant library
 (samples/) carries min_pulse_width and not the other two.
 
+### The search of issue 12: fewer probes, a coarser time step, min_pulse_width as a timer reads it
+
+Run on 2026-12-18 with ngspice-45 (sky130A under $PDK_ROOT), every
+constraint deck simulated (none from a cache), three ngspice processes at
+most: the nominal point with `irsmith characterise --set nominal --cells
+dlxtp_1 -j 3` (its cell decks from the cache), and two training points of the constraints' design, the
+corner train-16 (coded (1, 1, -1, -1, -1, -1)) and the dVth-pair end
+train-131 ((1, -1, -0.24, -0.91, 0.59, -0.14)), with a program outside
+the repository that calls `sim::constraint::run` on those two points
+alone, seeded from the nominal result as `characterise --set train` seeds
+them. CPU-s are user+sys of the process and its ngspice children
+(/usr/bin/time); the machine ran other batches, so each figure was taken
+two or three times, the old code (544be10) and the new back to back.
+
+| point | before: CPU-s | rounds | probes | after: CPU-s | rounds | probes | after / before |
+|---|---|---|---|---|---|---|---|
+| nominal | 88.5, 95.3, 94.2 | 15 | 638 | 26.6, 25.9, 24.6 | 15 | 383 | 0.26 to 0.30 |
+| train-16 | 61.5, 70.3, 78.8 | 13 | 569 | 18.4, 16.7, 16.4 | 11 | 291 | 0.21 to 0.30 |
+| train-131 | 62.0, 71.6, 82.1 | 13 | 569 | 19.9, 17.5, 17.0 | 12 | 298 | 0.21 to 0.32 |
+
+The largest change of a written value against the bisection's, per kind:
+setup_falling -0.29, +0.44 and -0.37 ps, hold_falling -0.29, -0.34 and
+-0.40 ps (nominal, train-16, train-131): within the bisection's 0.5 ps
+step. min_pulse_width changes by design (written value, GATE slews 0.01,
+0.5 and 1.5 ns): nominal 96.05, 158.83, 182.34 ps before, 96.00, 833.33,
+2500 ps after; train-16 115.45, 229.38, 351.71 before, 115.40, 833.33,
+2500 after; train-131 102.39, 73.83, 0 before, 102.12, 833.33, 2500
+after. At 0.5 and 1.5 ns the narrowest full-swing pulse already takes the
+data at all three points, so the value there is that floor, one full
+ramp, as the kit's is.
+
+What makes the difference, measured the same way:
+- The probes' largest time step. Each search closed to 0.02 ps (126 values
+  at the three points), against 5 ps: 20 ps moved no threshold by more
+  than 0.21 ps where GATE's slew is 0.5 ns or less, but setup_falling by up
+  to 0.38 ps at GATE's 1.5 ns slew (rise_constraint (2,1), nominal), where
+  15 ps moved it by up to 0.25 ps and 10 ps by up to 0.33 ps; 20 ps is
+  used, 15 ps where GATE's ramp is over 1 ns. With the bisection, 20 ps
+  everywhere took 0.53 to 0.56 of the CPU time at 5 ps (values within
+  0.49 ps), 10 ps 0.63 to 0.67.
+- The search (about half the probes). A sweep of 31 offsets around the
+  nominal value of eight searches showed the quantities growing about
+  exponentially near the offset where the latch tips over (Q no longer
+  takes D, or no longer holds): the D -> Q delay's excess over the
+  reference (setup at
+  GATE 0.01 ns: 35, 22, 17, 14, 11 ps at 0.5 ps steps past the tip), Q's
+  excursion toward D's new value before it tips (hold, 0.03 to 0.5 V over
+  about 6 ps). Setup's criterion lies 1.3 ps (GATE 0.01 ns) to 3.5 ps
+  (GATE 0.5 ns) past the tip and 30 to 60 ps at GATE 1.5 ns, where the
+  delay falls slowly; hold's about 2 ps from it (rise_constraint), or at the
+  tip itself where Q's excursion never reaches 10 % of VDD before it tips
+  (fall_constraint). Their logarithms give the regula-falsi steps;
+  bisection is kept where no
+  quantity gives one. Setup and hold of one D edge and grid point share
+  their transients where their offsets meet (both ends of the first round
+  and the bisection until they part), and a seeded search starts from a
+  quarter of its window: at the two training points 65 of the 72 setup and
+  hold values moved from nominal by less than a quarter of the
+  half-window. No search was widened to the full bracket at the three
+  points.
+- Repairs: the setup reference is a transient of its own, D 0.3 ns before
+  the full bracket's high end, and the high end is judged against it (it
+  was judged against itself without a seed); a min_pulse_width entry that
+  is not a number on either of D's edges is an error naming it (f64::max
+  had taken the other edge).
+
 # irsmith: the run of 2026-12-17 (five cells)
 
 The run that made these figures: `make JOBS=6` (`irsmith characterise --set
