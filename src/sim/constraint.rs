@@ -30,8 +30,8 @@
 //! the same quantity the next offset is the regula-falsi step between
 //! them, with the Illinois rule (the end that stayed twice running has its
 //! margin halved); else the line through the two nearest points of one
-//! side, extended to the criterion; else, and wherever the last two rounds
-//! did not halve the bracket, the midpoint. An estimate is placed STRADDLE
+//! side, extended to the criterion; else, and wherever the last round's
+//! estimate did not halve the bracket, the midpoint. An estimate is placed STRADDLE
 //! past itself toward the farther end, so that where the nearer end is
 //! within RESOLUTION the probe closes the bracket. Every proposal is held
 //! within the radius around the midpoint that still closes the bracket
@@ -532,11 +532,12 @@ impl Search {
     /// Where the next probe goes, before the projection: the regula-falsi
     /// step between the ends when both carry margins of one quantity; else
     /// the line through the two nearest points of one side extended to 0
-    /// (the mean where both sides give one); else the midpoint.
+    /// (the mean where both sides give one); else the midpoint, as after a
+    /// round whose estimate did not halve the bracket.
     pub fn plan(&self) -> Step {
         let (lo, hi) = (self.lo, self.hi);
-        // Safeguard (as Brent's method has it): where the last two rounds
-        // did not halve the bracket, this one bisects.
+        // Safeguard (as in Brent's method): where the last round's
+        // estimate did not halve the bracket, this one bisects.
         if let [.., w2, _] = self.widths[..] {
             if hi - lo > 0.5 * w2 && !matches!(self.last_step, Some(Step::Mid)) {
                 return Step::Mid;

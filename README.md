@@ -317,8 +317,8 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
   against VDD/2; where Q followed D in a hold probe, the delay's excess):
   the regula-falsi step between the bracket's ends (Illinois rule) or the
   line through two points of one side, else bisection, and bisection
-  wherever two rounds did not halve the bracket; every offset is kept
-  within the radius around the midpoint that closes the bracket within
+  after a round whose estimate did not halve the bracket; every offset is
+  kept within the radius around the midpoint that closes the bracket within
   bisection's round count plus 2 (the ITP method's projection), so a
   quantity that misleads costs at most two rounds. Setup and hold of one
   D edge and grid point share one waveform (a setup offset s is the hold
