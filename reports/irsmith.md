@@ -126,7 +126,8 @@ the repository that calls `sim::constraint::run` on those two points
 alone, seeded from the nominal result as `characterise --set train` seeds
 them. CPU-s are user+sys of the process and its ngspice children
 (/usr/bin/time); the machine ran other batches, so each figure was taken
-two or three times, the old code (544be10) and the new back to back.
+two or three times (twice the old code, 544be10, and the new back to
+back).
 
 | point | before: CPU-s | rounds | probes | after: CPU-s | rounds | probes | after / before |
 |---|---|---|---|---|---|---|---|
