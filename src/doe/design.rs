@@ -179,9 +179,10 @@ pub fn design(name: &str) -> Result<Vec<Coded>, String> {
 
 /// The designs the latch constraints' fit may take (`irsmith study
 /// --constraints`), each a union of study groups, in order of runs. A
-/// constraint point costs a bisection of every table entry, several times
-/// a cell deck's CPU, so the candidates are few.
-pub const CONSTRAINT_CANDIDATES: [&str; 2] = ["C21+F12", "C21+F12+V16"];
+/// constraint point costs a search of every table entry, about 20 CPU-s
+/// (the search of issue 12; about 85 CPU-s before it, when only the first
+/// two were candidates), so the hypercube designs are candidates too.
+pub const CONSTRAINT_CANDIDATES: [&str; 4] = ["C21+F12", "C21+F12+V16", "C21+F12+L48+V16", "C21+F12+L96+V16"];
 
 /// The design the latch constraints are fitted on. The rule is the
 /// smallest of CONSTRAINT_CANDIDATES whose fit is within 0.8 of the delay
