@@ -428,6 +428,13 @@ fn cell_report(cell: &str, o: &CellMedians, h: &CellMedians, latch: bool, constr
 /// out.
 #[allow(clippy::too_many_arguments)]
 pub fn measure_against_kit(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, dir: &std::path::Path, jobs: usize) -> Result<KitMeasurement, String> {
+    // Ours first: a missing or garbled nominal library fails before any
+    // hvt deck runs.
+    let mut ours_all = Vec::new();
+    for def in defs {
+        let written = paths.lib_dir().join(format!("{}.lib", def.name));
+        ours_all.push((nominal_written_cell(&written, def)?, written));
+    }
     let (hvt, note) = hvt_nominal(paths, kit, defs, jobs)?;
     let mut measured = Vec::new();
     let (mut attribute_misses, mut constraints) = (Vec::new(), Vec::new());
@@ -436,11 +443,9 @@ pub fn measure_against_kit(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], 
         let (g, h) = liberty::read_library(&p).map_err(|e| e.to_string())?;
         cell_constraints(&g, &h, cell).map_err(|e| e.to_string())
     };
-    for def in defs {
-        // Ours: the nominal library as written (out/lib/<cell>.lib), which
-        // holds every cell whether or not the run modelled it.
-        let written = paths.lib_dir().join(format!("{}.lib", def.name));
-        let ours = nominal_written_cell(&written, def)?;
+    // Ours: the nominal library as written (out/lib/<cell>.lib), which
+    // holds every cell whether or not the run modelled it.
+    for (def, (ours, written)) in defs.iter().zip(ours_all) {
         let theirs = liberty::read_cell(kit_lib, kit_header, def.kit_name).map_err(|e| e.to_string())?;
         let r = hvt.iter().find(|r| r.cell == def.name).ok_or_else(|| format!("no hvt run of cell {}", def.name))?;
         let hvt_dir = dir.join("hvt");

@@ -1,8 +1,13 @@
-//! The training design: the 21 all-corner points of the D-optimal 3-level
-//! design, the 12 face centres, a 96-point maximin Latin hypercube and 16
-//! points at the ends of the dVth P x dVth N pair (145 runs a cell).
+//! The training designs: unions of the study groups (C21 the 21
+//! all-corner points of the D-optimal 3-level design, L48 and L96 maximin
+//! Latin hypercubes, D15 the other D-optimal points, F12 the 12 face
+//! centres, Z the centre, V16 16 points at the ends of the dVth P x dVth N
+//! pair), named by them ("C21+F12+L96+V16"). Each cell takes its own
+//! (cells/<cell>.toml, `training_design`), the first of DESIGN_CANDIDATES
+//! that meets the per-cell rule (crate::study::choose_design); the latch's
+//! constraints take CONSTRAINT_DESIGN.
 //!
-//! Why this design (the surrogate study, reports/irsmith.md "Surrogate
+//! Why these groups (the surrogate study, reports/irsmith.md "Surrogate
 //! study", `irsmith study`; no held-out point was used):
 //! - Eq. (1) cannot follow every response exactly over the +-100 mV range:
 //!   the delays at the slowest input slew swing through zero, where the
@@ -12,16 +17,16 @@
 //! - The hypercube (one point per stratum of every variable, spread by the
 //!   maximin distance) covers the interior evenly, as the held-out and
 //!   selection sets do; the face centres pin each variable's ends.
-//! - The first choice, face centres and hypercube alone (108 runs), was the
-//!   best on the selection set (worst 0.49 of the limit); run through the
-//!   gates it passed the held-out set but missed the dVth-pair corners
-//!   (nand3_1 B and C cell_fall up to 1.29 times the limit). A separate set
-//!   of dVth-pair end points (DVTH_ENDS_TEST_SEED, not the gate's points)
-//!   was then drawn, and the design chosen again on the worst over the
-//!   selection set, the 56 edge points and those end points: adding the cube
-//!   corners and 16 dVth-pair end points costs the interior (selection
-//!   worst 0.80) and brings every set within 0.90 of the limit.
-//! Every point is distinct.
+//! - The first choice for every cell, face centres and hypercube alone (108
+//!   runs), was the best on the selection set (worst 0.49 of the limit);
+//!   run through the gates it passed the held-out set but missed the
+//!   dVth-pair corners (nand3_1 B and C cell_fall up to 1.29 times the
+//!   limit). A separate set of dVth-pair end points (DVTH_ENDS_TEST_SEED,
+//!   not the gate's points) was then drawn, and the design chosen again on
+//!   the worst over the selection set, the 56 edge points and those end
+//!   points: C21+F12+L96+V16 (DEFAULT_DESIGN, 145 runs), every set within
+//!   0.90 of the limit. The per-cell rule judges the same three sets.
+//! Every point of a design is distinct.
 use super::dopt::d_optimal_design;
 use super::splitmix::SplitMix64;
 use crate::point::{Coded, NVAR};

@@ -34,42 +34,6 @@ prints UNMET.md. Each step prints a `==== stage` line with its wall time
 and CPU seconds (the command and its children), and each gate its own;
 reports/irsmith.md ("CI budget") is made from them.
 
-## The CI sample
-
-The specification's CI runs ngspice "on a fixed sample of cells or nets"
-and ends within 60 minutes; `make` keeps every cell. The sample is
-inv_4, nand2_1 and xnor2_1 (irsmith::scope::CI_SAMPLE), picked by a rule
-stated in SPEC.md ("The CI sample") before it was applied: every
-combinational cell that a planted fault judged by the held-out or corner
-gate names, and with them every entry type a combinational cell's
-library writes (both timing senses, `when` and no `when`, output and
-input-pin internal_power, leakage per state, pin capacitance).
-tests/ci_sample.rs checks the sample against that rule.
-
-With SAMPLE=ci (`make test`): every cell is characterised at the nominal
-point, so the nominal library holds all seven and the netlists, cache,
-kit, entries, liberty, synth and path gates judge all of them (the latch's
-nominal constraint search runs too); the sample's cells run through their
-training designs, the held-out and dVth pair-corner sets, `fit --sample
-ci` models them alone (model.json records `sample: ci`), and the
-held-out, corner, verdicts, coverage and samples gates judge them and name
-the cells they do not judge. In particular:
-
-- not in CI: the latch's surrogate (its training, held-out and corner
-  runs, cell decks and constraint searches), the held-out and corner
-  verdicts of dlxtp_1, mux2i_1, nand3_1 and o21ai_1, and the planted fault
-  of the latch's constraint prediction (tests/faults/run.sh names it "NOT
-  RUN on this model"). `make` and `make check` run all of them. The latch
-  is left out because its surrogate costs more than the rest of CI
-  together (reports/irsmith.md, "CI budget");
-- the variant library of a CI run holds the sample's cells only: the
-  samples gate compares those cells with samples/ and names the others,
-  the coverage gate compares the compass lines of the sample's cells, and
-  the synth gate maps the variant library, which has no latch cell, with
-  tests/cases/signoff_comb.v (the sign-off design without its latch);
-- the verdicts gate names each row of UNMET.md's "Left out" table whose
-  cell the run does not model as not judged on this run.
-
 Needs, for `make` and `make test` (each is run, none is optional):
 
 - Rust stable with `cargo` (crates: rayon, nalgebra, clap, nom; also sha2,
@@ -117,6 +81,42 @@ longest run measured and at least a minute:
 `.ci/run` gives each tool's version call a minute (`timeout 60`). A Ctrl-C
 reaches irsmith and not the tool's own process group: a deck under way runs
 to its end after irsmith has stopped, with no limit then.
+
+## The CI sample
+
+The specification's CI runs ngspice "on a fixed sample of cells or nets"
+and ends within 60 minutes; `make` keeps every cell. The sample is
+inv_4, nand2_1 and xnor2_1 (irsmith::scope::CI_SAMPLE), picked by a rule
+stated in SPEC.md ("The CI sample") before it was applied: every
+combinational cell that a planted fault judged by the held-out or corner
+gate names, and with them every entry type a combinational cell's
+library writes (both timing senses, `when` and no `when`, output and
+input-pin internal_power, leakage per state, pin capacitance).
+tests/ci_sample.rs checks the sample against that rule.
+
+With SAMPLE=ci (`make test`): every cell is characterised at the nominal
+point, so the nominal library holds all seven and the netlists, cache,
+kit, entries, liberty, synth and path gates judge all of them (the latch's
+nominal constraint search runs too); the sample's cells run through their
+training designs, the held-out and dVth pair-corner sets, `fit --sample
+ci` models them alone (model.json records `sample: ci`), and the
+held-out, corner, verdicts, coverage and samples gates judge them and name
+the cells they do not judge. In particular:
+
+- not in CI: the latch's surrogate (its training, held-out and corner
+  runs, cell decks and constraint searches), the held-out and corner
+  verdicts of dlxtp_1, mux2i_1, nand3_1 and o21ai_1, and the planted fault
+  of the latch's constraint prediction (tests/faults/run.sh names it "NOT
+  RUN on this model"). `make` and `make check` run all of them. The latch
+  is left out because its surrogate costs more than the rest of CI
+  together (reports/irsmith.md, "CI budget");
+- the variant library of a CI run holds the sample's cells only: the
+  samples gate compares those cells with samples/ and names the others,
+  the coverage gate compares the compass lines of the sample's cells, and
+  the synth gate maps the variant library, which has no latch cell, with
+  tests/cases/signoff_comb.v (the sign-off design without its latch);
+- the verdicts gate names each row of UNMET.md's "Left out" table whose
+  cell the run does not model as not judged on this run.
 
 ## The CLI
 
