@@ -191,12 +191,13 @@ pub const CONSTRAINT_CANDIDATES: [&str; 4] = ["C21+F12", "C21+F12+V16", "C21+F12
 
 /// The design the latch constraints are fitted on. The rule is the
 /// smallest of CONSTRAINT_CANDIDATES whose fit is within 0.8 of the delay
-/// limit in every group on the selection set, else the larger
-/// (`irsmith study --constraints`, reports/irsmith.md, "Latch constraints
-/// at every design point"). Neither met it on the run of 2026-12-18
-/// (setup_falling 2.45 and 2.38 of the limit, hold_falling 1.26 and 1.16,
-/// min_pulse_width 0.89 and 0.70): the larger is taken.
-pub const CONSTRAINT_DESIGN: &str = "C21+F12+V16";
+/// limit in every group on the selection set, else the largest (`irsmith
+/// study --constraints`, reports/irsmith.md, "Latch constraints at every
+/// design point"). None met it on the run of 2026-12-19 with the search of
+/// issue 12 (setup_falling 2.33, 2.28, 1.96 and 1.57 of the limit in the
+/// list's order, hold_falling 1.13, 1.16, 1.01 and 0.85, min_pulse_width
+/// at most 0.11): the largest is taken.
+pub const CONSTRAINT_DESIGN: &str = "C21+F12+L96+V16";
 
 pub fn constraint_training_design() -> Vec<Coded> {
     design(CONSTRAINT_DESIGN).expect("a design of known groups")
