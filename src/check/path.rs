@@ -638,7 +638,10 @@ pub fn path_deck(models: &crate::deck::Models, subckts: &BTreeMap<String, String
     // xnor2_1 arc keeps the edge).
     let out_rise = sp.output_edge(Edge::Rise).name();
     let out_fall = sp.output_edge(Edge::Fall).name();
-    d.push_str("\n.control\nset noaskquit\n");
+    // One thread, as every cell deck (decks/cell.sp): ngspice's default
+    // took two threads here (34.5 CPU-s in 18.7 s wall, 2026-12-19), which
+    // a 2-core CI shares with the other worker.
+    d.push_str("\n.control\nset noaskquit\nset num_threads=1\n");
     d.push_str(&format!("tran 1p {} 0 2p\n", f(tstop)));
     d.push_str(&format!("meas tran drise trig v({vin}) val={half} rise=1 targ v({vout}) val={half} {out_rise}=1\n"));
     d.push_str(&format!("meas tran dfall trig v({vin}) val={half} fall=1 targ v({vout}) val={half} td={} {out_fall}=1\n", f(t2)));
