@@ -21,22 +21,21 @@ and the held-out and corner gates report their measured error on every run.
 The library written at the nominal point keeps them: there the prediction is
 the characterised run itself, not the surrogate.
 
-On the run of 2026-12-18 (`make`, ngspice-45, reports/irsmith.md), two of
-the 133 entries miss: dlxtp_1's setup_falling and hold_falling groups,
-which the variant libraries leave out (the nominal library keeps them: the
-characterised run). Both miss at the slowest slews (GATE and D at 1.5 ns),
-where the constraints swing through zero over the design's range (setup
-rise_constraint (2,2) from -17 to +305 ps over the selection set) and the
-2 ps floor rules; the constraints are fitted on 50 runs (the 49 points of
-doe::CONSTRAINT_DESIGN and nominal), not on the cells' 145, because a
-constraint point costs about 85 CPU-s. On the selection set (`irsmith study
---constraints`) the larger of the two designs compared did not bring them
-within the limit either (setup_falling 2.45 and 2.38 of the limit,
-hold_falling 1.26 and 1.16); its min_pulse_width passes (0.70 there, held
-out 0.31). Every other entry passes; the closest is nand3_1 arc C when A&B
-timing at 0.81 (cell_fall at 1.5 ns, 0.5 fF, held-out point hold-11), then
-o21ai_1 leakage when A1&!A2&B1 at 0.81; mux2i_1's closest is leakage when
-A0&!A1&!S at 0.73 and dlxtp_1's leakage when D&!GATE&Q at 0.73 (hold-00).
+On the run of 2026-12-19 (`make`, ngspice-45, reports/irsmith.md), one of
+the 133 entries misses: dlxtp_1's setup_falling group, which the variant
+libraries leave out (the nominal library keeps it: the characterised run).
+It misses at the slowest slews (GATE and D at 1.5 ns), where the
+constraint swings through zero over the design's range and the 2 ps floor
+rules. Its constraints are fitted on the largest design the constraint
+study compares (C21+F12+L96+V16, 145 runs and nominal; a point costs about
+18 CPU-s with the search of issue 12, against about 85 before it): on the
+selection set (`irsmith study --constraints`) none of the four designs
+brought setup_falling within the limit (2.33, 2.28, 1.96 and 1.57 of it
+from 33 to 145 runs); hold_falling, 1.16 of the limit held out on the 49
+runs of the run of 2026-12-18, is 0.68 on the 145 and is written in every
+variant library again, and min_pulse_width 0.09. Every other entry passes;
+the closest is nand3_1 arc C when A&B timing at 0.81 (cell_fall at 1.5 ns,
+0.5 fF, held-out point hold-11), then inv_4 leakage when A at 0.76.
 On the first fit of the five combinational cells of
 issue 6, three leakage states of xnor2_1 missed at held-out point hold-12
 (2.22 to 3.07 times the limit, all predicted 11 to 16 % high): a state that
@@ -49,8 +48,7 @@ the held-out set was then run once more on the new fit.
 
 | cell | entry | measured worst error | limit |
 |---|---|---|---|
-| dlxtp_1 | constraint D setup_falling | 4.15 ps (2.07 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, -18.44 ps predicted, -22.59 ps direct, at hold-02 | the delay limit, 5 % or 2 ps |
-| dlxtp_1 | constraint D hold_falling | 2.32 ps (1.16 x the limit): rise_constraint (2,0), GATE at 1.5 ns, D at 0.01 ns, -22.84 ps predicted, -25.16 ps direct, at hold-00 | the delay limit, 5 % or 2 ps |
+| dlxtp_1 | constraint D setup_falling | 3.93 ps (1.97 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, 4.25 ps predicted, 0.32 ps direct, at hold-05 | the delay limit, 5 % or 2 ps |
 
 ## Kit agreement per table class
 
