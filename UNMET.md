@@ -75,10 +75,9 @@ copy at 13.0 %).
 | dlxtp_1 | cell_fall | 34.5 % (hvt copy 22.9 %) | the specification's 25 % |
 | dlxtp_1 | input_rise_power | 53.2 % (hvt copy 54.9 %) | the specification's 40 % |
 | dlxtp_1 | setup_falling.rise_constraint | 39.7 % (no hvt copy run) | the specification's 25 % |
-| dlxtp_1 | setup_falling.fall_constraint | 39.1 % (no hvt copy run) | the specification's 25 % |
-| dlxtp_1 | hold_falling.rise_constraint | 39.7 % (no hvt copy run) | the specification's 25 % |
-| dlxtp_1 | hold_falling.fall_constraint | 48.5 % (no hvt copy run) | the specification's 25 % |
-| dlxtp_1 | min_pulse_width.rise_constraint | 80.9 % (no hvt copy run) | the specification's 25 % |
+| dlxtp_1 | setup_falling.fall_constraint | 39.2 % (no hvt copy run) | the specification's 25 % |
+| dlxtp_1 | hold_falling.rise_constraint | 39.6 % (no hvt copy run) | the specification's 25 % |
+| dlxtp_1 | hold_falling.fall_constraint | 48.3 % (no hvt copy run) | the specification's 25 % |
 
 Why, for the rows of mux2i_1 and dlxtp_1 (run of 2026-12-18): mux2i_1's
 fall_power and input_rise_power are not the PMOS model's (the hvt copy is
@@ -96,12 +95,12 @@ nodes feel more than a one-stage cell's. Its input_rise_power is not the
 device's (hvt 54.9 %). Its constraints are ours a latch 40 % faster than
 the kit's would give (setup and hold smaller in size, with the kit's signs
 and trends; the kit gate runs no hvt copy of the constraints, so the
-device's share is not measured). The min_pulse_width row is of the
-earlier criterion (the least width at which the latch takes the data, a
-pulse that could be a triangle below VDD); the written value is now the
-least full-swing pulse, at least one full ramp (README, "Latches
-(dlxtp_1)"): at the nominal point 96.0, 833.3 and 2500 ps against the
-kit's 177.5, 833.3 and 2500 ps, and the kit gate has not been run on it.
+device's share is not measured). Its setup and hold medians moved by at
+most 0.2 points with the search of issue 12 (the run of 2026-12-19). Its
+min_pulse_width, now the least full-swing pulse, at least one full ramp
+(README, "Latches (dlxtp_1)"), passes: 96.0, 833.3 and 2500 ps at the
+nominal point against the kit's 177.5, 833.3 and 2500 ps, median 0.0 %
+(it was 80.9 % with pulses that could peak below VDD).
 
 Why: for the three fall_power rows the hvt copy of the netlist, the kit
 cell's own PMOS, does not explain them (its median is worse); the cause is
@@ -124,7 +123,7 @@ checked.
 |---|---|---|
 | pair fits | the one-variable-pair fits after the paper's Tables 4 and 5 | item 3 |
 | Lagrange search | Eqs. (9) and (10): the P/N L and W shift that keeps delay and minimises leakage, checked by direct runs | next release |
-| ss and ff corners | characterisation, fits and Liberty at ss and ff | next release |
+| ss and ff corners | characterisation, fits and Liberty at ss and ff; only their deck costs are measured (`irsmith bench --corners`, reports/irsmith.md "CI budget"), and there the latch's constraint search at ss on the ss Liberty's own grid (slews to 5 ns) failed (round 3: a dq measure found no value), so its windows are not yet corner-aware | next release |
 | SPEF and SDF | none is written, so none is read by OpenSTA (the timing groups carry `sdf_cond` for a later SDF); with no SPEF there is no RC corner, so the specification's test of corner-RC pairs against its values has nothing to compare yet (SDC, thresholds, limits and the tt corner are compared, tests/spec_values.rs) | CI |
 | surrogate playback | the fitted model (out/model.json) is read by neither tool and is not yet played back in ngspice against the transistor netlist | CI |
 | extracted netlists | only plain netlists; the 10 % kit median for extracted netlists is not attempted | CI |
@@ -137,7 +136,7 @@ checked.
 |---|---|---|
 | L up to +-10 % (item 3) | L ratio 1.00 to 1.10 | the kit has no model bin below L = 0.15 um, where our cells are drawn; a deck at 0.135 um stops with "could not find a valid modelname" (tests/l_below_bin.rs) |
 | beta_ij caught at +-3-level corners (Proof) | met as the specification means it if its "+-3-level corners" are the corners of a three-level design, the ends of the range: the negated beta_12 is caught at the four +-1 coded corners of the dVth P x dVth N pair (+-100 mV) | the coded range has no level beyond +-1 |
-| each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) but one of a latch's constraints, and setup_falling from one side | dlxtp_1's hold_falling has no independent deck (its min_pulse_width has: a full-swing pulse of the written width must take the data and one 2 ps narrower must not, which the written 159 and 182 ps at the 0.5 and 1.5 ns slews fail until they are full-swing widths: one full ramp there is 833 and 2500 ps); its setup_falling is checked only from below (each written setup at or above the least setup at which the data is still captured, a criterion of its own), so a setup written twice too large would pass that check (the held-out gate compares the fit with direct runs of the same decks, not with another criterion). The energy drawn through VPB per edge, which `irsmith fit` reports and the README quotes (at most 2.22 fJ, o21ai_1), comes from the cell decks alone; no independent deck measures it yet |
+| each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) but one of a latch's constraints, and setup_falling from one side | dlxtp_1's hold_falling has no independent deck (its min_pulse_width has: a full-swing pulse of the written width must take the data and one 2 ps narrower must not; at the 0.5 and 1.5 ns slews the written value is the floor, one full ramp (833 and 2500 ps), where no narrower full-swing pulse exists and the check is that the value is that floor and takes the data); its setup_falling is checked only from below (each written setup at or above the least setup at which the data is still captured, a criterion of its own), so a setup written twice too large would pass that check (the held-out gate compares the fit with direct runs of the same decks, not with another criterion). The energy drawn through VPB per edge, which `irsmith fit` reports and the README quotes (at most 2.22 fJ, o21ai_1), comes from the cell decks alone; no independent deck measures it yet |
 | rise/fall capacitance swap | caught for a factor of 2; a separable pair's swap is caught in the entries gate's unit test | rise_capacitance and fall_capacitance of our cells differ by at most 2.2 % (nand3_1 C, on the kit-netlist decks), under twice the check's 2 % tolerance, so a swap of the two is not sure to be caught on our cells; two xnor2_1 timing pairs are also close (cell_rise and cell_fall of A when B at (0,6), the transitions of B when A at (3,3)) |
 | a positive-unate arc on the timed path | the path gate times an xnor2_1 arc and an o21ai_1 arc against ngspice | on the mapped sign-off design the xnor2_1 arc on the timed path is the negative-unate one (B when !A); a positive-unate arc is timed against OpenSTA only in the path gate's unit tests, not against ngspice |
 | energy in pJ labelled fJ (Proof, planted faults) | a unit off by 1000 is planted and caught (tests/faults/energy-unit.patch: energies written in fJ under the library's pJ unit, 1000 times too large; the held-out gate, 20434 x the limit) | the specification's form is the other direction, pJ values under an fJ label (1000 times too small); it is not planted on its own, and no gate compares a report's fJ figures with an independent simulation |
