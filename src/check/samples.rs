@@ -115,6 +115,50 @@ pub fn without_cells(g: &Group, cells: &[&str]) -> Group {
     out
 }
 
+/// Whether two library-level items are the same item (by kind, name and,
+/// for a group, its arguments; a complex attribute such as `define` by its
+/// values too, since a library holds several).
+fn same_item(a: &Item, b: &Item) -> bool {
+    match (a, b) {
+        (Item::Attr(n, _), Item::Attr(m, _)) => n == m,
+        (Item::Complex(n, v), Item::Complex(m, w)) => n == m && v == w,
+        (Item::Group(g), Item::Group(h)) => g.name == h.name && g.args == h.args,
+        _ => false,
+    }
+}
+
+/// A library written for some of the sample's cells (a run that models
+/// only some) against the sample: every item of the fresh library must be
+/// in the sample (matched by same_item, in the same order) and agree with
+/// it value by value; the sample's items the fresh library has not (the
+/// cells not modelled, and the templates and defines only they use) are
+/// returned by name as not compared.
+pub fn subset_diff(sample: &Group, fresh: &Group, out: &mut Vec<String>) -> Vec<String> {
+    let here = format!("/{}({})", sample.name, sample.args.join(","));
+    if sample.name != fresh.name || sample.args != fresh.args {
+        out.push(format!("{here}: this run has {}({}) here", fresh.name, fresh.args.join(",")));
+        return Vec::new();
+    }
+    let mut next = 0;
+    let mut matched = vec![false; sample.items.len()];
+    for y in &fresh.items {
+        match sample.items[next..].iter().position(|x| same_item(x, y)) {
+            None => out.push(format!("{here}: this run has {} where the sample has none (or not in this order)", item_name(y))),
+            Some(k) => {
+                let i = next + k;
+                matched[i] = true;
+                next = i + 1;
+                match (&sample.items[i], y) {
+                    (Item::Attr(n, v), Item::Attr(_, w)) => value_diff(&format!("{here}/{n}"), v, w, out),
+                    (Item::Group(g), Item::Group(h)) => tree_diff(&here, g, h, out),
+                    _ => {}
+                }
+            }
+        }
+    }
+    sample.items.iter().zip(&matched).filter(|(_, m)| !**m).map(|(x, _)| item_name(x)).collect()
+}
+
 /// The gate over both samples. The nominal sample is compared whole (every
 /// run writes every cell at the nominal point). Of the variant sample,
 /// which `make` writes for every cell, a run that models only some cells
@@ -127,13 +171,27 @@ pub fn samples_gate(paths: &Paths) -> Result<Outcome, String> {
     let not_modelled = mf.header.sample.nominal_only()?;
     let mut pass = true;
     for (k, (sample, fresh)) in sample_pairs(paths).into_iter().enumerate() {
-        let (mut a, b) = (read(&sample)?, read(&fresh)?);
-        if k == 1 && !not_modelled.is_empty() {
-            a = without_cells(&a, &not_modelled);
-            let _ = writeln!(report, "not compared in {}: cells {} (not modelled on this run: sample '{}'; `make` writes and compares them)", sample.display(), not_modelled.join(", "), mf.header.sample.name());
-        }
+        let (a, b) = (read(&sample)?, read(&fresh)?);
         let mut d = Vec::new();
-        tree_diff("", &a, &b, &mut d);
+        if k == 1 && !not_modelled.is_empty() {
+            let skipped = subset_diff(&a, &b, &mut d);
+            // Every cell the run models must be in the fresh library (a
+            // cell left out whole by a missed pin capacitance is left out
+            // of the sample too).
+            for c in b.groups("cell") {
+                if not_modelled.contains(&c.arg()) {
+                    d.push(format!("this run wrote cell {}, which it does not model", c.arg()));
+                }
+            }
+            for c in a.groups("cell") {
+                if !not_modelled.contains(&c.arg()) && b.group("cell", c.arg()).is_none() {
+                    d.push(format!("the sample's cell {} is missing from this run, which models it", c.arg()));
+                }
+            }
+            let _ = writeln!(report, "not compared in {}: {} (of cells not modelled on this run: {}, sample '{}'; `make` writes and compares them)", sample.display(), skipped.join(", "), not_modelled.join(", "), mf.header.sample.name());
+        } else {
+            tree_diff("", &a, &b, &mut d);
+        }
         let _ = writeln!(report, "{} {} against {}: {}", if d.is_empty() { "PASS" } else { "MISS" }, sample.display(), fresh.display(), if d.is_empty() { "every value agrees".to_string() } else { format!("{} differences", d.len()) });
         for x in d.iter().take(20) {
             let _ = writeln!(report, "  {x}");
@@ -262,7 +320,7 @@ mod tests {
     /// On a run of every cell the same fresh file fails (a cell missing).
     #[test]
     fn a_sample_run_compares_the_cells_it_models_and_names_the_rest() {
-        let two = r#"library (l) { time_unit : "1ns"; cell (inv_4) { area : 5.0; pin (Y) { capacitance : 0.002; } } cell (dlxtp_1) { area : 15.0; pin (Q) { capacitance : 0.003; } } }"#;
+        let two = r#"library (l) { time_unit : "1ns"; lu_table_template (vio_3_3_1) { variable_1 : x; } cell (inv_4) { area : 5.0; pin (Y) { capacitance : 0.002; } } cell (dlxtp_1) { area : 15.0; pin (Q) { capacitance : 0.003; } } }"#;
         let one = r#"library (l) { time_unit : "1ns"; cell (inv_4) { area : 5.0; pin (Y) { capacitance : 0.002; } } }"#;
         let d = std::env::temp_dir().join(format!("irsmith-samples-ci-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&d);
@@ -279,7 +337,15 @@ mod tests {
         write_model(&paths, crate::scope::Scope::Ci);
         let o = samples_gate(&paths).unwrap();
         assert!(o.pass, "{}", o.report);
-        assert!(o.report.contains("not compared in") && o.report.contains("dlxtp_1") && o.report.contains("sample 'ci'"), "{}", o.report);
+        assert!(o.report.contains("not compared in") && o.report.contains("cell(dlxtp_1)") && o.report.contains("lu_table_template(vio_3_3_1)") && o.report.contains("sample 'ci'"), "{}", o.report);
+        // A modelled cell missing from this run's library fails; so does a
+        // library-level item of this run the sample lacks.
+        let empty = r#"library (l) { time_unit : "1ns"; }"#;
+        put(two, empty);
+        let o = samples_gate(&paths).unwrap();
+        assert!(!o.pass && o.report.contains("cell inv_4 is missing from this run"), "{}", o.report);
+        put(two, &one.replace("time_unit : \"1ns\";", "time_unit : \"1ns\"; voltage_unit : \"1V\";"));
+        assert!(!samples_gate(&paths).unwrap().pass);
         put(two, &one.replace("0.002", "0.0021"));
         let o = samples_gate(&paths).unwrap();
         assert!(!o.pass && o.report.contains("cell(inv_4)"), "{}", o.report);
