@@ -11,7 +11,7 @@
 #               (SAMPLE=ci, into $(CI_OUT)): the sample's cells through
 #               every set, the other cells at the nominal point only (README,
 #               "The CI sample"); then UNMET.md
-#   make bench  the surrogate's cost per cell (README, "Benchmark")
+#   make bench  the surrogate's cost per cell (README, "The CLI": bench)
 SHELL   := /bin/bash
 JOBS    ?= $(shell nproc)
 # The cells modelled: all (every cell of cells/) or ci (the CI sample).
