@@ -1,4 +1,305 @@
-# irsmith: the run of 2026-12-18 (seven cells)
+# irsmith: the run of 2026-12-19 (issue 12: the CI sample, per-cell designs, the latch at a third)
+
+The run that made the figures of this section: `make samples JOBS=8
+CACHE=<cache>` and `make check JOBS=8 CACHE=<cache>` at the project's root
+on 2026-12-19 (ngspice-45, OpenSTA 3.1.0, Yosys 0.69, sky130A under
+$PDK_ROOT), the seeds of the earlier runs (below). The cache folder was
+that run's own, filled first by the studies' runs of the same decks
+(`irsmith characterise --set nominal|pool|edges|dvends|select` for every
+cell, and `characterise --set nominal|select|train-study --cells dlxtp_1`
+for the latch's constraints), so `make`'s training sets came from it and
+its held-out and corner sets ran (`validate`: 490 CPU-s). Results:
+`verdicts: 133 entries, 1 miss` (dlxtp_1 constraint D setup_falling, 1.97
+of the limit, listed on UNMET.md and left out of the variant libraries);
+`signoff: 12 passed, 0 failed` (the first `make check` failed the kit
+gate on three of UNMET.md's rows of the latch's constraint classes, whose
+medians had moved by 0.1 to 0.2 points with the new search; the rows were
+updated and `irsmith check kit` passed); `faults: 14 passed, 0 failed, 0
+not run`.
+
+Held out (20 points and the four dVth pair corners): the worst entry per
+cell is dlxtp_1 constraint D setup_falling 1.97 (listed), then nand3_1 arc
+C when A&B timing 0.81 (cell_fall (6,0) at hold-11), inv_4 leakage when A
+0.76, xnor2_1 leakage when A&!B 0.74, mux2i_1 arc S when !A0&A1 timing
+0.73, nand2_1 leakage when A&B 0.71, o21ai_1 leakage when A1&!A2&B1 0.70;
+dlxtp_1 hold_falling 0.68 (it missed at 1.16 on the 49-run design of the
+run of 2026-12-18) and min_pulse_width 0.09. Timed paths and the synth
+gate's counts are those of the run of 2026-12-18 (c1 -> y 2.81 % and
+2.19 %, a0 -> m 0.89 % and 1.10 %). Entries gate: every entry of the
+seven cells agrees (117, 43, 289, 102, 208, 262 and 156), every written
+`when` names a state the gate's own decks wrote and read back, and
+dlxtp_1's min_pulse_width takes the data at its written width on both of
+D's edges at all three slews (at 0.01 ns a pulse 2 ps narrower misses D
+rising; at 0.5 and 1.5 ns the written value is the floor, one full ramp).
+
+## Training design per cell (`irsmith study --designs`, out/reports/study-designs.txt)
+
+The rule, written in src/study.rs (choose_design) and committed before the
+run that applied it: of doe::DESIGN_CANDIDATES, fewest runs first
+(C21+F12 33, C21+F12+V16 49, C21+L48 69, C21+F12+L48 81, C21+F12+L48+V16
+97, L96+V16 112, C21+F12+L96 129, C21+F12+L96+V16 145, all seven groups
+209), the first whose worst error per class is at most 0.8 of the
+specification's held-out limit on the 20 selection points, the 56 edge
+points and the 16 dVth-pair end test points alike; if none is, the one
+whose worst is least. Each cell fitted on the study pool's runs of its
+points and the nominal run (FitOptions::CHOSEN); the held-out set was not
+read. Worst / limit per class of the chosen design (selection / edge /
+ends):
+
+| cell | design | runs | cell_rise | cell_fall | rise_tran | fall_tran | rise_pow | fall_pow | leakage | pin_cap | input rise / fall | worst |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dlxtp_1 | C21+F12+L96 | 129 | 0.14 / 0.16 / 0.20 | 0.14 / 0.11 / 0.45 | 0.14 / 0.19 / 0.22 | 0.06 / 0.09 / 0.07 | 0.13 / 0.15 / 0.25 | 0.20 / 0.20 / 0.24 | 0.58 / 0.67 / 0.79 | 0.01 | 0.23 / 0.21 (ends) | 0.79 (leakage when !D&!GATE&Q, a dVth-pair end) |
+| inv_4 | all seven groups | 209 | 0.38 / 0.52 / 0.54 | 0.61 / 0.61 / 0.48 | 0.22 / 0.22 / 0.36 | 0.22 / 0.18 / 0.24 | 0.18 / 0.21 / 0.43 | 0.45 / 0.73 / 0.80 | 0.78 / 0.53 / 0.39 | 0.02 | none | 0.80 (fall_power (6,2), a dVth-pair end) |
+| mux2i_1 | L96+V16 | 112 | 0.21 / 0.37 / 0.53 | 0.59 / 0.77 / 0.53 | 0.35 / 0.41 / 0.56 | 0.11 / 0.17 / 0.44 | 0.14 / 0.23 / 0.28 | 0.25 / 0.41 / 0.63 | 0.42 / 0.45 / 0.47 | 0.04 | 0.21 / 0.19 (ends) | 0.77 (cell_fall of S when !A0&A1, an edge point) |
+| nand2_1 | C21+F12+L96+V16 | 145 | 0.22 / 0.50 / 0.71 | 0.74 / 0.69 / 0.83 | 0.19 / 0.24 / 0.53 | 0.19 / 0.21 / 0.30 | 0.12 / 0.18 / 0.20 | 0.44 / 0.44 / 0.41 | 0.73 / 0.68 / 0.40 | 0.03 | 0.04 / 0.01 | 0.83: no design meets the rule, the least worst |
+| nand3_1 | C21+F12+L96+V16 | 145 | 0.17 / 0.38 / 0.67 | 0.80 / 0.90 / 0.70 | 0.19 / 0.24 / 0.56 | 0.25 / 0.32 / 0.26 | 0.11 / 0.17 / 0.19 | 0.47 / 0.47 / 0.46 | 0.75 / 0.68 / 0.40 | 0.08 | 0.07 / 0.01 | 0.90: no design meets the rule, the least worst |
+| o21ai_1 | C21+F12+L96 | 129 | 0.20 / 0.22 / 0.67 | 0.61 / 0.56 / 0.64 | 0.31 / 0.32 / 0.67 | 0.17 / 0.20 / 0.26 | 0.13 / 0.16 / 0.36 | 0.29 / 0.26 / 0.48 | 0.59 / 0.65 / 0.75 | 0.04 | 0.04 / 0.02 | 0.75 (leakage when A1&A2&B1, a dVth-pair end) |
+| xnor2_1 | C21+F12+L96+V16 | 145 | 0.29 / 0.28 / 0.46 | 0.51 / 0.53 / 0.55 | 0.29 / 0.33 / 0.60 | 0.38 / 0.46 / 0.24 | 0.21 / 0.25 / 0.26 | 0.30 / 0.29 / 0.36 | 0.72 / 0.68 / 0.48 | 0.08 | none | 0.72 (leakage when A&B, a selection point) |
+
+No cell's responses are near enough to quadratic for a small design:
+with 33 to 97 runs every cell has a class past 0.8 on one of the three
+sets (the slowest-slew delays, the fall_power of the output edge whose
+stack swings through zero, the leakage at the dVth-pair ends), and inv_4,
+the cheapest cell, needs every group. The runs per cell are 129, 209,
+112, 145, 145, 129 and 145 (1014 training decks with the latch's second
+deck, against 1160 at 145 each); the training's ngspice CPU of `make`
+falls by about 0.8 thousand CPU-s (dlxtp_1 and mux2i_1 run 16 and 33
+points fewer). model.json records each cell's design, and each written
+file's notes name it.
+
+## Latch constraints at every design point, with the search of issue 12
+
+The search (the subsection below, and README "Latches (dlxtp_1)") costs 0.21
+to 0.32 of the bisection's CPU at the points it was measured on; with it
+a constraint point costs about 18 CPU-s (`characterise --set select
+--cells dlxtp_1 -j 8`: 20 points, 352 CPU-s user; `--set train-study`:
+193 points, 3293 CPU-s user, 509 s wall), so the constraint study could
+compare the hypercube designs too. `irsmith study --constraints`
+(out/reports/study-constraints.txt), worst / the delay limit on the 20
+selection points, the rule as before (the smallest design within 0.8 in
+every group, else the largest):
+
+| design | runs | setup_falling | hold_falling | min_pulse_width |
+|---|---|---|---|---|
+| C21+F12 | 33 + nominal | 2.33 | 1.13 | 0.11 |
+| C21+F12+V16 | 49 + nominal | 2.28 | 1.16 | 0.10 |
+| C21+F12+L48+V16 | 97 + nominal | 1.96 | 1.01 | 0.11 |
+| C21+F12+L96+V16 | 145 + nominal | 1.57 | 0.85 | 0.09 |
+
+None meets the rule; the largest is taken (doe::CONSTRAINT_DESIGN). Every
+worst setup_falling is rise_constraint (2,2) (GATE and D at 1.5 ns) at
+one selection point. Held out (`irsmith validate`): setup_falling 1.97
+(rise_constraint (2,2), hold-05: 4.25 ps predicted, 0.32 ps direct),
+hold_falling 0.68, min_pulse_width 0.09. setup_falling stays left out of
+the variant libraries and listed on UNMET.md; hold_falling is written in
+them again. `make`'s constraint runs: 145 training points (from the
+study's cache), 20 held-out (about 490 CPU-s with the held-out cell
+decks) and 4 corners (49 decks, 28.8 s wall at 8 workers).
+
+dlxtp_1's constraints at the nominal point, ours (kit) in ps, rows
+GATE's slew 0.01 / 0.5 / 1.5 ns, columns D's slew 0.01 / 0.5 / 1.5 ns
+(results/constraints_nominal.json; 15 rounds, 383 probes):
+
+| table | GATE 0.01 ns | GATE 0.5 ns | GATE 1.5 ns |
+|---|---|---|---|
+| setup_falling rise | 114.1 (194.9), 163.1 (279.7), 173.0 (311.8) | 84.5 (106.4), 126.6 (190.0), 132.5 (219.7) | 114.0 (47.4), 142.4 (127.3), 139.1 (155.8) |
+| setup_falling fall | 35.2 (37.4), 133.9 (196.7), 229.0 (365.6) | -72.0 (-136.5), 23.1 (22.8), 114.2 (188.0) | -160.6 (-312.7), -68.5 (-154.7), 19.3 (6.9) |
+| hold_falling rise | -110.9 (-183.5), -160.0 (-269.6), -170.4 (-303.0) | -62.9 (-85.3), -110.6 (-170.1), -117.8 (-202.3) | -32.0 (3.0), -79.0 (-84.3), -83.4 (-116.4) |
+| hold_falling fall | -29.8 (-26.1), -130.6 (-186.6), -226.4 (-356.7) | 76.5 (147.9), -20.7 (-12.6), -112.5 (-179.1) | 166.1 (326.5), 71.7 (166.0), -17.0 (2.0) |
+| min_pulse_width (GATE high) | 96.0 (177.5) | 833.3 (833.3) | 2500.0 (2500) |
+
+The kit gate's medians of the constraint classes: setup_falling 39.7 %
+(rise) and 39.2 % (fall), hold_falling 39.6 % and 48.3 % (all four on
+UNMET.md), min_pulse_width 0.0 % (it was 80.9 % when the written width
+could be a pulse peaking below VDD).
+
+### The search of issue 12: fewer probes, a coarser time step, min_pulse_width as a timer reads it
+
+Run on 2026-12-18 with ngspice-45 (sky130A under $PDK_ROOT), every
+constraint deck simulated (none from a cache), three ngspice processes at
+most: the nominal point with `irsmith characterise --set nominal --cells
+dlxtp_1 -j 3` (its cell decks from the cache), and two training points of the constraints' design, the
+corner train-16 (coded (1, 1, -1, -1, -1, -1)) and the dVth-pair end
+train-131 ((1, -1, -0.24, -0.91, 0.59, -0.14)), with a program outside
+the repository that calls `sim::constraint::run` on those two points
+alone, seeded from the nominal result as `characterise --set train` seeds
+them. CPU-s are user+sys of the process and its ngspice children
+(/usr/bin/time); the machine ran other batches, so each figure was taken
+two or three times (twice the old code, 544be10, and the new back to
+back).
+
+| point | before: CPU-s | rounds | probes | after: CPU-s | rounds | probes | after / before |
+|---|---|---|---|---|---|---|---|
+| nominal | 88.5, 95.3, 94.2 | 15 | 638 | 26.6, 25.9, 24.6 | 15 | 383 | 0.26 to 0.30 |
+| train-16 | 61.5, 70.3, 78.8 | 13 | 569 | 18.4, 16.7, 16.4 | 11 | 291 | 0.21 to 0.30 |
+| train-131 | 62.0, 71.6, 82.1 | 13 | 569 | 19.9, 17.5, 17.0 | 12 | 298 | 0.21 to 0.32 |
+
+The largest change of a written value against the bisection's, per kind:
+setup_falling -0.29, +0.44 and -0.37 ps, hold_falling -0.29, -0.34 and
+-0.40 ps (nominal, train-16, train-131): within the bisection's 0.5 ps
+step. min_pulse_width changes by design (written value, GATE slews 0.01,
+0.5 and 1.5 ns): nominal 96.05, 158.83, 182.34 ps before, 96.00, 833.33,
+2500 ps after; train-16 115.45, 229.38, 351.71 before, 115.40, 833.33,
+2500 after; train-131 102.39, 73.83, 0 before, 102.12, 833.33, 2500
+after. At 0.5 and 1.5 ns the narrowest full-swing pulse already takes the
+data at all three points, so the value there is that floor, one full
+ramp, as the kit's is.
+
+What makes the difference, measured the same way:
+- The probes' largest time step. Each search closed to 0.02 ps (126 values
+  at the three points), against 5 ps: 20 ps moved no threshold by more
+  than 0.21 ps where GATE's slew is 0.5 ns or less, but setup_falling by up
+  to 0.38 ps at GATE's 1.5 ns slew (rise_constraint (2,1), nominal), where
+  15 ps moved it by up to 0.25 ps and 10 ps by up to 0.33 ps; 20 ps is
+  used, 15 ps where GATE's ramp is over 1 ns. With the bisection, 20 ps
+  everywhere took 0.53 to 0.56 of the CPU time at 5 ps (values within
+  0.49 ps), 10 ps 0.63 to 0.67.
+- The search (about half the probes). A sweep of 31 offsets around the
+  nominal value of eight searches showed the quantities growing about
+  exponentially near the offset where the latch tips over (Q no longer
+  takes D, or no longer holds): the D -> Q delay's excess over the
+  reference (setup at
+  GATE 0.01 ns: 35, 22, 17, 14, 11 ps at 0.5 ps steps past the tip), Q's
+  excursion toward D's new value before it tips (hold, 0.03 to 0.5 V over
+  about 6 ps). Setup's criterion lies 1.3 ps (GATE 0.01 ns) to 3.5 ps
+  (GATE 0.5 ns) past the tip and 30 to 60 ps at GATE 1.5 ns, where the
+  delay falls slowly; hold's about 2 ps from it (rise_constraint), or at the
+  tip itself where Q's excursion never reaches 10 % of VDD before it tips
+  (fall_constraint). Their logarithms give the regula-falsi steps;
+  bisection is kept where no
+  quantity gives one. Setup and hold of one D edge and grid point share
+  their transients where their offsets meet (both ends of the first round
+  and the bisection until they part), and a seeded search starts from a
+  quarter of its window: at the two training points 65 of the 72 setup and
+  hold values moved from nominal by less than a quarter of the
+  half-window. No search was widened to the full bracket at the three
+  points.
+- Repairs: the setup reference is a transient of its own, D 0.3 ns before
+  the full bracket's high end, and the high end is judged against it (it
+  was judged against itself without a seed); a min_pulse_width entry that
+  is not a number on either of D's edges is an error naming it (f64::max
+  had taken the other edge).
+
+## Planted faults (`make check`: tests/faults/run.sh on this run's outputs)
+
+`faults: 14 passed, 0 failed, 0 not run` (`make check JOBS=8`, 2026-12-19,
+every cell modelled). Each caught by a value (or a state) outside its
+tolerance, the gate's report naming it. The netlist faults and the two
+latch `when` faults re-characterise the copy's nominal point and write its
+nominal library from that run alone (`irsmith nominal-lib`), since the
+Liberty written at the nominal point is the characterised run itself.
+
+| fault | gate | caught at |
+|---|---|---|
+| beta_12 (dVth P x dVth N) negated | corners | nand2_1 arc B when A timing: cell_rise (6,0) at corner-01, 18.3 ps against 2.56 ps allowed (7.2 x) |
+| L left out of the cache key | cache | x3 (L ratio P 1.10): 586 of 688 records differ between the cached and the fresh run |
+| W left out of the cache key | cache | x5 (W ratio P 1.10): 590 of 688 records differ |
+| rise_power / fall_power swapped on nand2_1 A when B | holdout | fall_power (6,4) at hold-09, 49.1 x the limit |
+| rise_power / fall_power swapped on xnor2_1 A when B (the specification's form) | holdout | fall_power (6,5) at hold-09, 80.0 x the limit (1896 of 1960 items past it) |
+| energy written in fJ under a pJ header | holdout | inv_4 arc A internal_power: 20414 x the limit |
+| nand2_1 NMOS X2 length doubled | netlists | X2 L = 0.30 um has no kit device of that size, nor of that connectivity |
+| the same, its nominal point re-characterised | entries | nand2_1 B cell_fall, arc B when A, (0,0): 25.41 ps written against 19.41 ps on the kit's netlist (tolerance 0.2 ps) |
+| o21ai_1 NMOS X2 (gate A1) length doubled (the specification's form) | netlists | X2 L = 0.30 um has no kit device of that size, nor of that connectivity |
+| the same, its nominal point re-characterised | entries | o21ai_1 A1 cell_fall, arc A1 when !A2&B1, (0,0): 35.79 ps against 27.10 ps (tolerance 0.27 ps) |
+| timing_sense written the other way | holdout | inv_4 arc A timing: timing_sense +1 against the simulated -1 |
+| a latch's predicted constraint change negated | holdout | dlxtp_1 constraint GATE min_pulse_width rise_constraint (0) at hold-00, 37.9 ps against 5.75 ps allowed (6.6 x; 15 of 60 items past it): with the full-swing criterion min_pulse_width at 0.5 and 1.5 ns is the floor at every point (no change to negate), so the catch moved from the 1.5 ns slew to the 0.01 ns slew |
+| Q inverted in every latch state's `when` (new) | entries | dlxtp_1 leakage_power when "!D&GATE&Q" names a state the cell cannot hold: none of the six states the gate wrote and read back satisfies it |
+| D's hidden power written `when : "GATE&Q"` (new) | entries | under GATE&Q the toggling of D moves Q (the gate's own D -> Q timing deck saw Q follow D) |
+
+On a run of the CI sample (`make test`) the fault of the latch's
+constraint prediction is named "NOT RUN on this model" (its cell is not
+modelled) and the other thirteen run.
+
+## CI budget (`make test` on the CI sample)
+
+CI runs `make test` (README, "The CI sample"): the unit and integration
+tests, then with SAMPLE=ci the nominal point of every cell (and the
+latch's nominal constraint search), the training designs, held-out points
+and dVth pair corners of inv_4, nand2_1 and xnor2_1, every gate, and the
+planted faults (thirteen; the latch's constraint fault is named as not
+run, its cell not modelled), then UNMET.md.
+
+CI on 2 cores: 33.9 min (commit 81973fe, 2026-12-19: a clean clone,
+`HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run`, JOBS=2
+from nproc, nothing else on those two cores; the bench below ran on cores
+2 to 7 at the same time): exit 0 in 2034 s, 3401 s user + 262 s system
+CPU; 520 unit tests and the integration tests, `signoff: 12 passed, 0
+failed`, `faults: 13 passed, 0 failed, 1 not run on this model`.
+CI on 8 cores: @@CI8@@
+
+The stages of the 2-core run (the `==== stage` and `==== gate` lines of
+its log; CPU-s are user + system of the command and its children):
+
+| stage | wall s | CPU-s | 2-core min |
+|---|---|---|---|
+| build (`cargo build --release`, empty target) | 84.6 | 152.5 | 1.4 |
+| unit and integration tests (`cargo test --release`, their build included) | 198.3 | 308.2 | 3.3 |
+| nominal, every cell (8 decks) and the latch's constraint search (15 rounds, one deck each) | 53.9 | 74.6 | 0.9 |
+| training designs of the sample (inv_4 209, nand2_1 145, xnor2_1 145 points: 499 decks) | 933.9 | 1857.6 | 15.6 |
+| fit | 1.0 | 1.0 | 0.0 |
+| validate: 20 held-out and 4 corner points of the sample (72 decks) | 147.6 | 279.6 | 2.5 |
+| coverage (the kit gate's hvt copies of every cell: 8 decks) | 9.7 | 11.6 | 0.2 |
+| gate netlists, verdicts, liberty, synth, holdout, corners, coverage, samples | 2 | 2 | 0.0 |
+| gate cache (12 inv_4 decks) | 9 | 16 | 0.2 |
+| gate kit (hvt copies from the cache, the convention study) | 24 | 41 | 0.4 |
+| gate entries (independent decks of every cell) | 70 | 135 | 1.2 |
+| gate path (two timed paths, four decks) | 40 | 41 | 0.7 |
+| planted faults (10 builds of irsmith, each about 70 CPU-s; the rows' steps and gates) | 452.5 | 736.3 | 7.5 |
+| the rest (apt check, tool versions, predict and merge, UNMET.md) | 7 | | 0.1 |
+| total | 2034 | 3663 | 33.9 |
+
+What ss and ff of the sample would add, from decks run at those corners'
+model sections (`irsmith bench --corners --cells inv_4,nand2_1,xnor2_1`,
+2026-12-18/19, one full characterisation each, on the tt grid and on
+each corner Liberty's own grid; a loaded machine, so each a range over
+two to five runs): against tt, ss 0.61 to 1.10 (inv_4), 0.95 to 1.24
+(nand2_1), 0.87 to 1.12 (xnor2_1), ff 0.68 to 1.18, 1.03 to 1.25, 0.96
+to 1.09. The sample's ngspice at tt in the run above is about 2150 CPU-s
+(its nominal decks, training, held-out and corners; xnor2_1 is three
+quarters of it), so each of ss and ff would add about 2150 to 2400 CPU-s,
+18 to 20 min on 2 cores: about 36 to 40 min for both, past the 26 min
+left in the hour. At ff, BSIM4 writes about 1,600 lines of parameter
+warnings per deck and its wall time is about twice its CPU time (xnor2_1
+15.6 to 16.6 s wall for 8.3 to 9.0 CPU-s), so ff would take longer in wall
+time still. The aim of 40 min for tt is met; the room for ss and ff is
+not: the next release's CI needs a smaller sample or smaller designs at
+those corners, or the ff warnings silenced (UNMET.md, "ss and ff
+corners").
+
+## Benchmark (`irsmith bench`, out/reports/bench.txt)
+
+`taskset -c 2-7 irsmith bench -j 6` at commit 81973fe on 2026-12-19
+(01:14 to 01:54 UTC, ngspice-45, beside the 2-core CI run on cores 0 and
+1; load average 5.6 to 6.9 at its end): every step fresh in an empty
+temporary cache of its own, CPU-s the ngspice children's user + system.
+
+| cell | one full characterisation, CPU-s | training + held-out + corners, CPU-s | in full sweeps |
+|---|---|---|---|
+| dlxtp_1 (cell decks) | 18.46 | 2446.70 | 132.5 |
+| dlxtp_1 (constraint search) | 30.06 | 3069.70 | 102.1 |
+| dlxtp_1 (both) | 48.53 | 5516.41 | 113.7 |
+| inv_4 | 1.18 | 329.24 | 278.6 |
+| mux2i_1 | 14.42 | 1948.29 | 135.1 |
+| nand2_1 | 2.16 | 330.95 | 152.9 |
+| nand3_1 | 4.66 | 769.64 | 165.3 |
+| o21ai_1 | 6.62 | 1036.05 | 156.6 |
+| xnor2_1 | 7.96 | 1506.29 | 189.3 |
+
+So the surrogate of a cell costs 100 to 280 full sweeps of that cell
+before its first prediction (its design's points, 112 to 209, plus 24
+validation points, each point somewhat dearer than the nominal one at the
+design's far corners). Predicting and writing the seven-cell variant
+library (`--dvth-p 50mV --l-n 1.05`) took 0.160 CPU-s in-process, against
+85.53 CPU-s for one full characterisation of the seven cells: 533 times
+faster. The latch's constraint search at the nominal point took 30.06
+CPU-s here (96.3 CPU-s with the bisection, the bench of 2026-12-18 on
+544be10's search: 0.31 of it).
+
+# irsmith: the run of 2026-12-18 (seven cells, before issue 12)
+
+An earlier run: where the section above gives a figure of the same thing
+(the latch's constraints, the training designs, the CI time), that one
+is this commit's.
 
 The run that made the figures of this section: `make lib JOBS=8` then
 `make samples`, `irsmith check all -j 8` and `tests/faults/run.sh`, at
@@ -113,73 +414,6 @@ predicted, -22.59 ps direct), hold_falling 1.16 (rise_constraint (2,0),
 hold-00), min_pulse_width 0.31. The two that miss are left out of every
 variant library and listed on UNMET.md; the sample variant library
 (samples/) carries min_pulse_width and not the other two.
-
-### The search of issue 12: fewer probes, a coarser time step, min_pulse_width as a timer reads it
-
-Run on 2026-12-18 with ngspice-45 (sky130A under $PDK_ROOT), every
-constraint deck simulated (none from a cache), three ngspice processes at
-most: the nominal point with `irsmith characterise --set nominal --cells
-dlxtp_1 -j 3` (its cell decks from the cache), and two training points of the constraints' design, the
-corner train-16 (coded (1, 1, -1, -1, -1, -1)) and the dVth-pair end
-train-131 ((1, -1, -0.24, -0.91, 0.59, -0.14)), with a program outside
-the repository that calls `sim::constraint::run` on those two points
-alone, seeded from the nominal result as `characterise --set train` seeds
-them. CPU-s are user+sys of the process and its ngspice children
-(/usr/bin/time); the machine ran other batches, so each figure was taken
-two or three times (twice the old code, 544be10, and the new back to
-back).
-
-| point | before: CPU-s | rounds | probes | after: CPU-s | rounds | probes | after / before |
-|---|---|---|---|---|---|---|---|
-| nominal | 88.5, 95.3, 94.2 | 15 | 638 | 26.6, 25.9, 24.6 | 15 | 383 | 0.26 to 0.30 |
-| train-16 | 61.5, 70.3, 78.8 | 13 | 569 | 18.4, 16.7, 16.4 | 11 | 291 | 0.21 to 0.30 |
-| train-131 | 62.0, 71.6, 82.1 | 13 | 569 | 19.9, 17.5, 17.0 | 12 | 298 | 0.21 to 0.32 |
-
-The largest change of a written value against the bisection's, per kind:
-setup_falling -0.29, +0.44 and -0.37 ps, hold_falling -0.29, -0.34 and
--0.40 ps (nominal, train-16, train-131): within the bisection's 0.5 ps
-step. min_pulse_width changes by design (written value, GATE slews 0.01,
-0.5 and 1.5 ns): nominal 96.05, 158.83, 182.34 ps before, 96.00, 833.33,
-2500 ps after; train-16 115.45, 229.38, 351.71 before, 115.40, 833.33,
-2500 after; train-131 102.39, 73.83, 0 before, 102.12, 833.33, 2500
-after. At 0.5 and 1.5 ns the narrowest full-swing pulse already takes the
-data at all three points, so the value there is that floor, one full
-ramp, as the kit's is.
-
-What makes the difference, measured the same way:
-- The probes' largest time step. Each search closed to 0.02 ps (126 values
-  at the three points), against 5 ps: 20 ps moved no threshold by more
-  than 0.21 ps where GATE's slew is 0.5 ns or less, but setup_falling by up
-  to 0.38 ps at GATE's 1.5 ns slew (rise_constraint (2,1), nominal), where
-  15 ps moved it by up to 0.25 ps and 10 ps by up to 0.33 ps; 20 ps is
-  used, 15 ps where GATE's ramp is over 1 ns. With the bisection, 20 ps
-  everywhere took 0.53 to 0.56 of the CPU time at 5 ps (values within
-  0.49 ps), 10 ps 0.63 to 0.67.
-- The search (about half the probes). A sweep of 31 offsets around the
-  nominal value of eight searches showed the quantities growing about
-  exponentially near the offset where the latch tips over (Q no longer
-  takes D, or no longer holds): the D -> Q delay's excess over the
-  reference (setup at
-  GATE 0.01 ns: 35, 22, 17, 14, 11 ps at 0.5 ps steps past the tip), Q's
-  excursion toward D's new value before it tips (hold, 0.03 to 0.5 V over
-  about 6 ps). Setup's criterion lies 1.3 ps (GATE 0.01 ns) to 3.5 ps
-  (GATE 0.5 ns) past the tip and 30 to 60 ps at GATE 1.5 ns, where the
-  delay falls slowly; hold's about 2 ps from it (rise_constraint), or at the
-  tip itself where Q's excursion never reaches 10 % of VDD before it tips
-  (fall_constraint). Their logarithms give the regula-falsi steps;
-  bisection is kept where no
-  quantity gives one. Setup and hold of one D edge and grid point share
-  their transients where their offsets meet (both ends of the first round
-  and the bisection until they part), and a seeded search starts from a
-  quarter of its window: at the two training points 65 of the 72 setup and
-  hold values moved from nominal by less than a quarter of the
-  half-window. No search was widened to the full bracket at the three
-  points.
-- Repairs: the setup reference is a transient of its own, D 0.3 ns before
-  the full bracket's high end, and the high end is judged against it (it
-  was judged against itself without a seed); a min_pulse_width entry that
-  is not a number on either of D's edges is an error naming it (f64::max
-  had taken the other edge).
 
 # irsmith: the run of 2026-12-17 (five cells)
 
@@ -371,7 +605,7 @@ The two netlist faults re-characterise only the nominal point of the copy
 (the training results are the main job's): the Liberty of the nominal point
 is that run itself, so the fault shows there without a new training set.
 
-## CI time
+## CI time (the earlier runs; the CI budget of the run of 2026-12-19 is at the top)
 
 The seven cells and the latch constraints (2026-12-18, this machine):
 `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` on a fresh clone of
