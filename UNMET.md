@@ -123,7 +123,7 @@ checked.
 |---|---|---|
 | pair fits | the one-variable-pair fits after the paper's Tables 4 and 5 | item 3 |
 | Lagrange search | Eqs. (9) and (10): the P/N L and W shift that keeps delay and minimises leakage, checked by direct runs | next release |
-| ss and ff corners | characterisation, fits and Liberty at ss and ff; only their deck costs are measured (`irsmith bench --corners`, reports/irsmith.md "CI budget"), and there the latch's constraint search at ss on the ss Liberty's own grid (slews to 5 ns) failed (round 3: a dq measure found no value), so its windows are not yet corner-aware | next release |
+| ss and ff corners | characterisation, fits and Liberty at ss and ff; only their deck costs are measured (`irsmith bench --corners`, reports/irsmith.md "CI budget"): the CI sample at ss and ff would add about 36 to 40 min of CPU on 2 cores to CI's 33.9 min, past the hour (ff's wall time is about twice its CPU, BSIM4's parameter warnings), so their CI needs a smaller sample or design at those corners; and the latch's constraint search at ss on the ss Liberty's own grid (slews to 5 ns) failed (round 3: a dq measure found no value), so its windows are not yet corner-aware | next release |
 | SPEF and SDF | none is written, so none is read by OpenSTA (the timing groups carry `sdf_cond` for a later SDF); with no SPEF there is no RC corner, so the specification's test of corner-RC pairs against its values has nothing to compare yet (SDC, thresholds, limits and the tt corner are compared, tests/spec_values.rs) | CI |
 | surrogate playback | the fitted model (out/model.json) is read by neither tool and is not yet played back in ngspice against the transistor netlist | CI |
 | extracted netlists | only plain netlists; the 10 % kit median for extracted netlists is not attempted | CI |
@@ -140,5 +140,4 @@ checked.
 | rise/fall capacitance swap | caught for a factor of 2; a separable pair's swap is caught in the entries gate's unit test | rise_capacitance and fall_capacitance of our cells differ by at most 2.2 % (nand3_1 C, on the kit-netlist decks), under twice the check's 2 % tolerance, so a swap of the two is not sure to be caught on our cells; two xnor2_1 timing pairs are also close (cell_rise and cell_fall of A when B at (0,6), the transitions of B when A at (3,3)) |
 | a positive-unate arc on the timed path | the path gate times an xnor2_1 arc and an o21ai_1 arc against ngspice | on the mapped sign-off design the xnor2_1 arc on the timed path is the negative-unate one (B when !A); a positive-unate arc is timed against OpenSTA only in the path gate's unit tests, not against ngspice |
 | energy in pJ labelled fJ (Proof, planted faults) | a unit off by 1000 is planted and caught (tests/faults/energy-unit.patch: energies written in fJ under the library's pJ unit, 1000 times too large; the held-out gate, 20434 x the limit) | the specification's form is the other direction, pJ values under an fJ label (1000 times too small); it is not planted on its own, and no gate compares a report's fJ figures with an independent simulation |
-| CI ends within 60 minutes on a 2-core machine (CI) | met only with the five combinational cells, on the machine of the earlier runs of 2026-12-18 (2879 s and 2986 s pinned to 2 cores, reports/irsmith.md, "CI time") | not met with the seven cells and the latch constraints: the clean-clone CI of 88fb87e on 8 cores took 3111 s and 18219 s user + 1086 s system CPU, over 2.6 hours of CPU for 2 cores; a clean clone of c54374d pinned to 2 cores (taskset -c 0,1, JOBS=2, 2026-12-18, beside a run of the same clone on the other six cores) passed its 457 unit tests in 345 s and had run 409 of the 1160 training decks when it was stopped at 40 min; the training set alone would take well over the hour there. The two new cells add about 60 % to the training CPU (dlxtp_1's deck about 30 CPU-s a point) and the latch constraints run at 74 points of about 85 CPU-s each. No cheaper CI plan is built yet: the training set is most of the time, and the CI still runs all of it |
 | input-pin power at the fastest slew | within the held-out and entries tolerances | the cell deck's time step puts nand3_1 A when B&!C rising at -1.191 fJ where a 0.2 ps fixed-step run converges on -1.150 fJ (3.6 %, inside the entries gate's 0.05 fJ; found by the entries gate's work, not corrected) |
