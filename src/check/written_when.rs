@@ -62,6 +62,18 @@ pub fn holds_in(when: Option<&str>, levels: &[(String, bool)]) -> Result<bool, S
     e.eval(&|p: &str| levels.iter().find(|(q, _)| q == p).map(|(_, h)| *h)).map_err(|m| format!("when \"{w}\": {m}"))
 }
 
+/// The items among `items` (each with its levels) in which a written
+/// `when` holds, or the first reason it cannot be judged.
+fn where_holds<'a, T>(when: Option<&str>, items: &[&'a T], levels: impl Fn(&T) -> &[(String, bool)]) -> Result<Vec<&'a T>, String> {
+    let mut hits = Vec::new();
+    for s in items {
+        if holds_in(when, levels(s))? {
+            hits.push(*s);
+        }
+    }
+    Ok(hits)
+}
+
 /// The one written group among `whens` that names the state `levels`: an
 /// error when none does, or more than one.
 fn the_one<'a, T>(groups: &'a [T], when: impl Fn(&T) -> Option<&str>, levels: &[(String, bool)], what: &str) -> Result<&'a T, String> {
@@ -123,18 +135,10 @@ fn leakage_findings(cell: &Cell, ind: &Independent) -> Vec<WhenFinding> {
     let seen: Vec<&Levels> = ind.leakage.iter().map(|l| &l.levels).collect();
     for g in &cell.leakage_power {
         let w = g.when.as_deref();
-        let mut hits = Vec::new();
-        let mut err = None;
-        for s in &seen {
-            match holds_in(w, s) {
-                Ok(true) => hits.push(*s),
-                Ok(false) => {}
-                Err(e) => {
-                    err = Some(e);
-                    break;
-                }
-            }
-        }
+        let (err, hits) = match where_holds(w, &seen, |l| l.as_slice()) {
+            Ok(h) => (None, h),
+            Err(e) => (Some(e), Vec::new()),
+        };
         out.push(match (err, hits.is_empty()) {
             (Some(e), _) => WhenFinding::new("leakage_power", w, false, format!("cannot be judged: {e}")),
             (None, true) => WhenFinding::new("leakage_power", w, false, format!("names a state the cell cannot hold: none of the {} states the gate wrote and read back satisfies it ({})", seen.len(), listed(&seen))),
@@ -161,20 +165,12 @@ fn input_pin_findings(cell: &Cell, pin: &str, ind: &Independent, output: &str) -
     let groups: &[InternalPower] = cell.pin(pin).map(|p| p.internal_power.as_slice()).unwrap_or(&[]);
     for g in groups {
         let w = g.when.as_deref();
-        let mut held = Vec::new();
-        let mut moved = Vec::new();
-        let mut err = None;
-        for s in &seen {
-            match holds_in(w, &s.levels) {
-                Ok(true) if s.moves => moved.push(*s),
-                Ok(true) => held.push(&s.levels),
-                Ok(false) => {}
-                Err(e) => {
-                    err = Some(e);
-                    break;
-                }
-            }
-        }
+        let (err, hits) = match where_holds(w, &seen, |s| s.levels.as_slice()) {
+            Ok(h) => (None, h),
+            Err(e) => (Some(e), Vec::new()),
+        };
+        let moved: Vec<&PinSeen> = hits.iter().copied().filter(|s| s.moves).collect();
+        let held: Vec<&Levels> = hits.iter().filter(|s| !s.moves).map(|s| &s.levels).collect();
         let holding: Vec<&Levels> = seen.iter().filter(|s| !s.moves).map(|s| &s.levels).collect();
         out.push(if let Some(e) = err {
             WhenFinding::new(&group, w, false, format!("cannot be judged: {e}"))
@@ -207,18 +203,10 @@ fn arc_findings(cell: &Cell, output: &str, ind: &Independent) -> Vec<WhenFinding
     for (pin, kind, w) in groups {
         let group = format!("arc {pin} {kind}");
         let moved: Vec<&Levels> = ind.pin_seen.iter().filter(|s| s.pin == pin && s.moves).map(|s| &s.levels).collect();
-        let mut hits = Vec::new();
-        let mut err = None;
-        for s in &moved {
-            match holds_in(w, s) {
-                Ok(true) => hits.push(*s),
-                Ok(false) => {}
-                Err(e) => {
-                    err = Some(e);
-                    break;
-                }
-            }
-        }
+        let (err, hits) = match where_holds(w, &moved, |l| l.as_slice()) {
+            Ok(h) => (None, h),
+            Err(e) => (Some(e), Vec::new()),
+        };
         out.push(match (err, hits.is_empty()) {
             (Some(e), _) => WhenFinding::new(&group, w, false, format!("cannot be judged: {e}")),
             (None, true) => WhenFinding::new(&group, w, false, format!("names no vector under which the decks saw {pin}'s toggling move {output} ({})", listed(&moved))),

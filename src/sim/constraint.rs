@@ -515,14 +515,7 @@ impl Search {
         if !(o.offset > self.lo && o.offset < self.hi) {
             return;
         }
-        if o.pass {
-            self.hi = o.offset;
-            self.hi_margin = o.margin;
-        } else {
-            self.lo = o.offset;
-            self.lo_margin = o.margin;
-        }
-        self.seen.push(o);
+        self.narrow(o);
         self.last_moved = None;
         if let Some(w) = self.widths.last_mut() {
             *w = self.hi - self.lo;
@@ -582,6 +575,19 @@ impl Search {
         beyond.then_some(x)
     }
 
+    /// An observation inside the bracket becomes its end: a pass hi, a
+    /// fail lo, with its margin; it is kept among those seen.
+    fn narrow(&mut self, o: Observation) {
+        if o.pass {
+            self.hi = o.offset;
+            self.hi_margin = o.margin;
+        } else {
+            self.lo = o.offset;
+            self.lo_margin = o.margin;
+        }
+        self.seen.push(o);
+    }
+
     /// Take one round's observation: a fail becomes lo, a pass hi. An
     /// offset outside the bracket is an error (the search is wrong).
     pub fn update(&mut self, o: Observation) -> Result<(), String> {
@@ -604,14 +610,7 @@ impl Search {
             }
             _ => self.last_moved = None,
         }
-        if o.pass {
-            self.hi = o.offset;
-            self.hi_margin = o.margin;
-        } else {
-            self.lo = o.offset;
-            self.lo_margin = o.margin;
-        }
-        self.seen.push(o);
+        self.narrow(o);
         self.steps += 1;
         self.widths.push(self.hi - self.lo);
         Ok(())

@@ -225,7 +225,11 @@ from nproc, nothing else on those two cores; the bench below ran on cores
 2 to 7 at the same time): exit 0 in 2034 s, 3401 s user + 262 s system
 CPU; 520 unit tests and the integration tests, `signoff: 12 passed, 0
 failed`, `faults: 13 passed, 0 failed, 1 not run on this model`.
-CI on 8 cores: @@CI8@@
+CI on 8 cores: 14.3 min (the same commit 81973fe, a clean clone,
+`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, JOBS=8, nothing else
+running): exit 0 in 858 s, 3481 s user + 276 s system CPU; the same
+tests, `signoff: 12 passed, 0 failed`, `faults: 13 passed, 0 failed, 1
+not run on this model`.
 
 The stages of the 2-core run (the `==== stage` and `==== gate` lines of
 its log; CPU-s are user + system of the command and its children):
