@@ -251,12 +251,15 @@ of one that is not.
 `fit` writes `<out>/model.json` as a header and the cells' models. The
 header records the irsmith version, the first line of `ngspice -v` as `fit`
 ran it (the results files do not record their simulator; each run's cache
-key holds the full text), the training set (`train`), its number of design
-points, TRAIN_SEED, LHS_SEED and DVTH_ENDS_SEED, the cell list and the SHA-256 of
-results/nominal.json and results/train.json; it holds no date, so the same
-inputs give the same bytes. `predict` and the gates check the file before
-use: a header with its provenance, a cell set equal to the header's list,
-28 coefficients per response, each a number, and every coefficient table
+key holds the full text), the training set (`train`), its number of
+distinct design points over the cells, TRAIN_SEED, LHS_SEED and
+DVTH_ENDS_SEED, the cell list, the sample it models (`all` or `ci`) and
+the SHA-256 of results/nominal.json and results/train.json; each cell's
+model records its training design and its number of runs. It holds no
+date, so the same inputs give the same bytes. `predict` and the gates
+check the file before use: a header with its provenance, a cell set equal
+to the header's list, each cell's design a known one fitted on that
+design's points and the nominal run, 28 coefficients per response, each a number, and every coefficient table
 shaped as its nominal table and that as its grid. `predict` then checks
 what each cell's model gives at the requested point before any file is
 written: every value a number; transitions, pin capacitances and leakage
@@ -517,13 +520,12 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
   The constraints are Eq. (1) responses like the rest (each table entry,
   and each of D's edges of min_pulse_width, the change from nominal,
   weighted by the delay limit; src/predict/constraint_model.rs), fitted on
-  their own training design, a subset of the cells' (doe::
-  CONSTRAINT_DESIGN: the 21 all-corner D-optimal points, the 12 face
-  centres and the 16 dVth-pair end points, with the nominal point 50 runs;
-  a point cost about 85 CPU-s when this design was chosen, so not all 145
-  training points are run),
-  chosen on the selection set (`irsmith study --constraints`,
-  reports/irsmith.md). Their held-out verdicts (entries `constraint D
+  their own training design (doe::CONSTRAINT_DESIGN, C21+F12+L96+V16: 145
+  points and the nominal run, about 18 CPU-s a point), the largest of the
+  four designs `irsmith study --constraints` compares on the selection set
+  (doe::CONSTRAINT_CANDIDATES, 33 to 145 points; none brought
+  setup_falling within 0.8 of the limit there, reports/irsmith.md). Their
+  held-out verdicts (entries `constraint D
   setup_falling`, `constraint D hold_falling`, `constraint GATE
   min_pulse_width`, under the delay limit) are judged with the rest at the
   20 held-out points and the four dVth pair corners; a group whose verdict
