@@ -2087,7 +2087,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(&d);
     }
 
-    /// A latch's constraints, written by hand in Liberty: ours, the kit's.
+    /// A latch's constraints, written as Liberty text in the test: ours, the kit's.
     /// `scale(table, i, j)` multiplies the kit's value at each point of
     /// ours; `groups` picks which of our groups are written.
     fn constraint_lib(groups: &[(&str, &str, &str, [[f64; 3]; 3], Option<[[f64; 3]; 3]>)], mpw: Option<[f64; 3]>) -> Vec<Constraint> {

@@ -391,9 +391,10 @@ mod tests {
         let count = |c: &CellDef| c.leakage_states().len() + 2 * c.arcs().len() + c.inputs.len() + c.holds().len() + if c.latch.is_some() { 3 } else { 0 };
         let want: usize = crate::cells::all().iter().map(|c| count(c)).sum();
         assert_eq!(v.verdicts.len(), want, "every state, arc, pin and holding vector");
-        // The count, and the verdicts, of the six cells counted by hand
-        // (states + 2 x arcs + pins + holding vectors); a cell added to the
-        // set is counted by the sum above.
+        // The count, and the verdicts, of the seven cells as fixed numbers
+        // (states + 2 x arcs + pins + holding vectors, and a latch's three
+        // constraint groups), read off their descriptions; a cell added to
+        // the set is counted by the sum above.
         for (name, n) in [("inv_4", 2 + 2 + 1), ("mux2i_1", 8 + 12 + 3 + 6), ("nand2_1", 4 + 4 + 2 + 2), ("nand3_1", 8 + 6 + 3 + 9), ("o21ai_1", 8 + 10 + 3 + 7), ("xnor2_1", 4 + 8 + 2), ("dlxtp_1", 6 + 4 + 2 + 4 + 3)] {
             assert_eq!(count(crate::cells::find(name).unwrap()), n, "{name}");
             assert_eq!(v.verdicts.iter().filter(|x| x.cell == name).count(), n, "{name}");
