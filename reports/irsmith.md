@@ -229,7 +229,13 @@ CI on 8 cores: 14.3 min (the same commit 81973fe, a clean clone,
 `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, JOBS=8, nothing else
 running): exit 0 in 858 s, 3481 s user + 276 s system CPU; the same
 tests, `signoff: 12 passed, 0 failed`, `faults: 13 passed, 0 failed, 1
-not run on this model`.
+not run on this model`. Its last code commit, f3dc43f (two refactors
+and text after 81973fe), as a clean clone on 8 cores the same way: exit 0
+in 1208 s (20.1 min), 4946 s user + 359 s system CPU, the same results;
+the same machine with nothing else of this session running took 1.4
+times the CPU of the 81973fe run (its training stage 2585 CPU-s against
+2168), a spread between runs that a 2-core figure of 33.9 min leaves room
+for under 60 but not under the 40 min aim.
 
 The stages of the 2-core run (the `==== stage` and `==== gate` lines of
 its log; CPU-s are user + system of the command and its children):
