@@ -349,6 +349,17 @@ mod tests {
         put(two, &one.replace("0.002", "0.0021"));
         let o = samples_gate(&paths).unwrap();
         assert!(!o.pass && o.report.contains("cell(inv_4)"), "{}", o.report);
+        // Just past the tolerance on each side fails, just inside passes.
+        for (v, bad) in [("0.0020003", true), ("0.0019997", true), ("0.0020001", false), ("0.0019999", false)] {
+            put(two, &one.replace("0.002", v));
+            assert_eq!(!samples_gate(&paths).unwrap().pass, bad, "{v}");
+        }
+        // A garbled model file: the gate cannot run.
+        let model = std::fs::read_to_string(paths.model()).unwrap();
+        std::fs::write(paths.model(), &model[..model.len() / 2]).unwrap();
+        put(two, one);
+        assert!(samples_gate(&paths).is_err());
+        std::fs::write(paths.model(), &model).unwrap();
         put(two, &one.replace("cell (inv_4)", "cell (nand2_1)"));
         assert!(!samples_gate(&paths).unwrap().pass);
         put(two, one);

@@ -99,8 +99,16 @@ pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
         // A library with no latch cell (a CI run's variant library holds
         // only its modelled sample) is mapped with the design without the
         // latch; every other with the sign-off design itself.
-        let design = paths.root.join(if has_latch_cell(&lib)? { super::path::PATH_DESIGN } else { PATH_DESIGN_NO_LATCH });
         let work = paths.out.join("check").join("synth").join(tag);
+        let signoff = paths.root.join(super::path::PATH_DESIGN);
+        let design = if has_latch_cell(&lib)? {
+            signoff
+        } else {
+            let text = std::fs::read_to_string(&signoff).map_err(|e| format!("cannot read {}: {e}", signoff.display()))?;
+            let p = work.join("signoff_without_latch.v");
+            flow::write_atomic(&p, &design_without_latch(&text).map_err(|e| format!("{}: {e}", signoff.display()))?)?;
+            p
+        };
         let r = super::synth::map_every_cell(&lib, &design, super::path::PATH_TOP, &work)
             .and_then(|(mapped, counts)| super::sta::sta_times_clean(&lib, &mapped, super::path::PATH_TOP, &paths.root.join(super::path::PATH_SDC)).map(|rep| (counts, rep)));
         match r {
@@ -122,8 +130,33 @@ pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
     Ok(Outcome { gate: "synth".into(), pass, report })
 }
 
-/// The sign-off design without its latch, for a library with no latch cell.
-pub const PATH_DESIGN_NO_LATCH: &str = "tests/cases/signoff_comb.v";
+/// The sign-off design without its latch, for a library with no latch
+/// cell (a CI run's variant library holds only the sample's cells): the
+/// one instance of Yosys's `$_DLATCH_P_` becomes a wire from its D net to
+/// its Q net (`assign q = y;`), everything else as written, so the two
+/// designs cannot drift apart. A design with no such instance, or more
+/// than one, or one whose D or Q cannot be read, is an error.
+pub fn design_without_latch(text: &str) -> Result<String, String> {
+    let lines: Vec<&str> = text.lines().collect();
+    let at: Vec<usize> = lines.iter().enumerate().filter(|(_, l)| l.contains("$_DLATCH_P_") && !l.trim_start().starts_with("//")).map(|(k, _)| k).collect();
+    let [k] = at.as_slice() else {
+        return Err(format!("{} instances of $_DLATCH_P_, one expected", at.len()));
+    };
+    let l = lines[*k];
+    let net = |port: &str| -> Result<String, String> {
+        let i = l.find(&format!(".{port}(")).ok_or_else(|| format!("the latch instance names no .{port}(): {l}"))?;
+        let rest = &l[i + port.len() + 2..];
+        let n = rest.split(')').next().unwrap_or("").trim();
+        if n.is_empty() || !n.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            return Err(format!("the latch instance's .{port}() is not a plain net: {l}"));
+        }
+        Ok(n.to_string())
+    };
+    let (d, q) = (net("D")?, net("Q")?);
+    let mut out: Vec<String> = lines.iter().map(|s| s.to_string()).collect();
+    out[*k] = format!("  assign {q} = {d}; // the latch taken out: no latch cell in the library");
+    Ok(out.join("\n") + "\n")
+}
 
 /// Whether a Liberty library defines a cell with a `latch` group.
 pub fn has_latch_cell(lib: &std::path::Path) -> Result<bool, String> {
@@ -173,10 +206,30 @@ mod tests {
         std::fs::write(d.join("garbled.lib"), full.replacen("cell (", "cell ((", 1)).unwrap();
         assert!(has_latch_cell(&d.join("garbled.lib")).is_err());
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let (_, counts) = crate::check::synth::map_every_cell(&d.join("sample.lib"), &root.join(PATH_DESIGN_NO_LATCH), crate::check::path::PATH_TOP, &d.join("w1")).unwrap();
+        let text = std::fs::read_to_string(root.join(crate::check::path::PATH_DESIGN)).unwrap();
+        let without = design_without_latch(&text).unwrap();
+        assert!(without.contains("assign q = y;") && !without.lines().any(|l| l.contains("$_DLATCH_P_") && !l.trim_start().starts_with("//")), "{without}");
+        assert_eq!(without.lines().count(), text.lines().count(), "one line changed, none added");
+        std::fs::write(d.join("nolatch.v"), &without).unwrap();
+        let (_, counts) = crate::check::synth::map_every_cell(&d.join("sample.lib"), &d.join("nolatch.v"), crate::check::path::PATH_TOP, &d.join("w1")).unwrap();
         assert_eq!(counts.keys().map(|s| s.as_str()).collect::<Vec<_>>(), crate::scope::CI_SAMPLE.to_vec());
         assert!(crate::check::synth::map_every_cell(&d.join("sample.lib"), &root.join(crate::check::path::PATH_DESIGN), crate::check::path::PATH_TOP, &d.join("w2")).is_err());
         std::fs::remove_dir_all(&d).ok();
+    }
+
+    /// The latch-free design: no latch instance, two, or one whose D or Q
+    /// is not a plain net is an error; a commented-out instance is not one.
+    #[test]
+    fn the_design_without_latch_refuses_what_it_cannot_read() {
+        let one = "module m (g, y, q);\n  \\$_DLATCH_P_ l (.E(g), .D(y), .Q(q));\nendmodule\n";
+        assert_eq!(design_without_latch(one).unwrap().lines().nth(1).unwrap().trim_start().split(';').next().unwrap(), "assign q = y");
+        assert!(design_without_latch("module m; endmodule").unwrap_err().contains("0 instances"));
+        let two = one.replace("endmodule", "  \\$_DLATCH_P_ k (.E(g), .D(y), .Q(r));\nendmodule");
+        assert!(design_without_latch(&two).unwrap_err().contains("2 instances"));
+        let commented = format!("// \\$_DLATCH_P_ in a comment\n{one}");
+        assert!(design_without_latch(&commented).is_ok());
+        assert!(design_without_latch(&one.replace(".D(y)", ".D(y[0])")).unwrap_err().contains("not a plain net"));
+        assert!(design_without_latch(&one.replace(".Q(q)", "")).unwrap_err().contains("names no .Q()"));
     }
 
     /// Several files: one with a pg_pin whose voltage_name has no

@@ -114,7 +114,8 @@ the cells they do not judge. In particular:
   samples gate compares those cells with samples/ and names the others,
   the coverage gate compares the compass lines of the sample's cells, and
   the synth gate maps the variant library, which has no latch cell, with
-  tests/cases/signoff_comb.v (the sign-off design without its latch);
+  tests/cases/signoff.v with its one latch instance made a wire from D to Q
+  (written at run time, so the two cannot drift apart);
 - the verdicts gate names each row of UNMET.md's "Left out" table whose
   cell the run does not model as not judged on this run.
 
@@ -543,7 +544,7 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
 | cache | for each of the six variables, inv_4 at the point that differs from the nominal point in that variable only, run through a cache that first held the nominal result, gives exactly (every record equal) what it gives with an empty cache |
 | verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict; a row of a cell the run does not model (the CI sample) is named as not judged |
 | liberty | OpenSTA reads every Liberty written with no warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: the nominal library (out/lib) and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); each line names its library |
-| synth | Yosys maps tests/cases/signoff.v onto the merged nominal library and onto the merged variant library: the design's transparent latch (Yosys's own `$_DLATCH_P_`, read with `-icells`: an inferred latch draws Yosys's inference warning) by `dfflibmap` onto dlxtp_1 from its latch group, the logic by abc with an explicit script (an inverted 2:1 mux onto mux2i_1); the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning, the latch's enable `g` a clock (tests/cases/chain.sdc); each line names its library and the mapped cell counts; a library with no latch cell (a CI run's variant library, which holds the sample's cells only) is mapped with tests/cases/signoff_comb.v, the same design without its latch |
+| synth | Yosys maps tests/cases/signoff.v onto the merged nominal library and onto the merged variant library: the design's transparent latch (Yosys's own `$_DLATCH_P_`, read with `-icells`: an inferred latch draws Yosys's inference warning) by `dfflibmap` onto dlxtp_1 from its latch group, the logic by abc with an explicit script (an inverted 2:1 mux onto mux2i_1); the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning, the latch's enable `g` a clock (tests/cases/chain.sdc); each line names its library and the mapped cell counts; a library with no latch cell (a CI run's variant library, which holds the sample's cells only) is mapped with tests/cases/signoff.v with its latch instance made a wire from D to Q (written at run time) |
 | holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged (a class whose every entry is left out is judged in those entries, measured with nothing left out); a latch's constraint groups are judged like the rest; the cells judged are the model's sample (every cell, or the CI sample, which the model must hold exactly), and the report names the cells not judged |
 | corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
 | kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes and a latch's constraint classes (setup_falling, hold_falling, min_pulse_width; 25 %) included; every arc's timing_type and timing_sense, and a latch's `when`, against the kit cell's groups read at run time (a mismatch is a miss naming the arc) (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study; ours is the nominal library as written (out/lib), which holds every cell on every run |
