@@ -77,7 +77,11 @@ pub fn point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
         "score" => named("score", doe::uniform_points(doe::SCORE_SEED, doe::SCORE_POINTS)),
         "holdout" => named("hold", doe::holdout_points()),
         "corners" => named("corner", doe::pair_corners(CORNER_PAIR.0, CORNER_PAIR.1)),
-        other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, pool, edges, dvends, score)")),
+        // The pair fits' 5 x 5 grids (73 distinct points) and their off-grid
+        // check points (crate::pairs::design).
+        "pairs" => crate::pairs::design::all_grid_points().into_iter().map(|(name, point)| NamedPoint { name, point }).collect(),
+        "pairs-check" => crate::pairs::design::all_check_points().into_iter().map(|(name, point)| NamedPoint { name, point }).collect(),
+        other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, pairs, pairs-check, pool, edges, dvends, score)")),
     })
 }
 

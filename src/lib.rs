@@ -13,6 +13,7 @@ pub mod doe;
 pub mod fit;
 pub mod flow;
 pub mod liberty;
+pub mod pairs;
 pub mod point;
 pub mod predict;
 pub mod scope;
@@ -21,3 +22,4 @@ pub mod study;
 pub mod table;
 pub mod tool_run;
 pub mod variant;
+

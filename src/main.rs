@@ -155,6 +155,15 @@ enum Cmd {
         #[arg(long, short = 'j', default_value_t = 2)]
         jobs: usize,
     },
+    /// The one-variable-pair fits after the paper's Tables 4 and 5 (needs
+    /// results of the sets nominal, train, pairs and pairs-check, and
+    /// model.json): out/reports/pairs.json, pairs.txt, pairs.md and a
+    /// contour map per cell and pair.
+    Pairs {
+        /// The cells: `all` (every cell) or `ci` (nand2_1, SPEC.md "The CI sample").
+        #[arg(long, default_value = "all")]
+        sample: String,
+    },
     /// Run sign-off gates (all, or one by name).
     Check {
         #[arg(default_value = "all")]
@@ -253,6 +262,12 @@ fn run(cli: Cli) -> Result<(), String> {
         Cmd::Bench { cells, sets, corners, grids, jobs } => {
             let text = if corners { irsmith::bench::run_corners(&paths, &cli.kit, &cells, &grids, jobs)? } else { irsmith::bench::run(&paths, &cli.kit, &cells, &sets, jobs)? };
             print!("{text}");
+            Ok(())
+        }
+        Cmd::Pairs { sample } => {
+            let f = irsmith::pairs::run(&paths, irsmith::scope::Scope::parse(&sample)?)?;
+            print!("{}", irsmith::pairs::report::summary(&f));
+            println!("wrote {}", irsmith::pairs::pairs_path(&paths).display());
             Ok(())
         }
         Cmd::Check { gate, jobs } => irsmith::check::run_gates(&paths, &cli.kit, &gate, jobs),

@@ -21,6 +21,13 @@ use serde::{Deserialize, Serialize};
 /// budget"); `make` runs it.
 pub const CI_SAMPLE: [&str; 3] = ["inv_4", "nand2_1", "xnor2_1"];
 
+/// The cells whose pair fits (crate::pairs) CI runs: nand2_1, the 2-input
+/// NAND of the paper's Section 6 and a cell of the CI sample (its
+/// six-variable model is there to compare with), about 3 CPU-s a deck, so
+/// its 73 grid runs and 18 check points take a few minutes of one core
+/// (SPEC.md, "The CI sample"). `make` fits every cell.
+pub const CI_PAIR_CELLS: [&str; 1] = ["nand2_1"];
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Scope {
@@ -56,6 +63,23 @@ impl Scope {
                     }
                 }
                 Ok(all.iter().filter(|c| CI_SAMPLE.contains(&c.name)).collect())
+            }
+        }
+    }
+    /// The cells whose pair fits this scope runs, in name order: every
+    /// cell, or CI_PAIR_CELLS (each must be in the CI sample: its model is
+    /// compared with).
+    pub fn pair_cells(self) -> Result<Vec<&'static crate::cells::CellDef>, String> {
+        match self {
+            Scope::All => self.cells(),
+            Scope::Ci => {
+                let m = self.cells()?;
+                for n in CI_PAIR_CELLS {
+                    if !m.iter().any(|c| c.name == n) {
+                        return Err(format!("the CI pair-fit cell {n} is not in the CI sample ({})", CI_SAMPLE.join(", ")));
+                    }
+                }
+                Ok(m.into_iter().filter(|c| CI_PAIR_CELLS.contains(&c.name)).collect())
             }
         }
     }

@@ -40,7 +40,7 @@ pub const KIT_WIDER: &[(&str, f64)] = &[("cell_rise", 0.33)];
 /// run: SPEC.md, "A wider kit bound for the pooled delay median".
 pub const KIT_WIDER_POOLED_DELAY: f64 = 0.26;
 
-pub const GATES: [&str; 12] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "kit", "entries", "path", "coverage", "samples"];
+pub const GATES: [&str; 13] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "kit", "entries", "path", "pairs", "coverage", "samples"];
 
 pub struct Outcome {
     pub gate: String,
@@ -78,6 +78,7 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
         "entries" => entries_gate(paths, kit, jobs),
         "coverage" => super::coverage::coverage_gate(paths, kit, jobs),
         "samples" => super::samples::samples_gate(paths),
+        "pairs" => super::pairs::pairs_gate(paths),
         other => Err(format!("unknown gate '{other}' (known: {})", GATES.join(", "))),
     };
     match r {

@@ -11,7 +11,7 @@ pub const SECTION: &str = "## Left out of the written library";
 /// The rows of the four-column table under `section` (its heading line):
 /// (line number, the four cells). The column-name row and the rule row are
 /// skipped; a row of another width is an error naming `columns`.
-fn section_rows<'a>(text: &'a str, section: &str, columns: &str) -> Result<Vec<(usize, Vec<&'a str>)>, String> {
+pub(crate) fn section_rows<'a>(text: &'a str, section: &str, columns: &str) -> Result<Vec<(usize, Vec<&'a str>)>, String> {
     let mut out = Vec::new();
     let mut in_section = false;
     let mut header_seen = false;

@@ -260,6 +260,49 @@ pub fn fit_weighted(points: &[Coded], response: &[f64], weights: &[f64]) -> Resu
     Ok(Quadratic { beta, r2, adj_r2: adjusted_r2(r2, n, p), rms: (sse / n as f64).sqrt(), n })
 }
 
+/// The covariance of a fitted Eq. (1) surface's 28 coefficients,
+/// s^2 (X'WX)^-1 with s^2 = sum w r^2 / (n - 28), r the residuals of `beta`
+/// at the training values `y` (W = I when `weights` is None). The scale of
+/// the weights cancels. Used to say whether a coefficient is larger than
+/// its standard error (the pair fits' comparison, crate::pairs); no
+/// residual degree of freedom is an error.
+pub fn coefficient_covariance(points: &[Coded], y: &[f64], weights: Option<&[f64]>, beta: &[f64; NTERMS]) -> Result<DMatrix<f64>, FitError> {
+    let n = points.len();
+    let p = NTERMS;
+    if n <= p {
+        return Err(FitError::TooFewPoints { n, p: p + 1 });
+    }
+    if y.len() != n {
+        return Err(FitError::LengthMismatch { response: 0, len: y.len(), n });
+    }
+    let w: Vec<f64> = match weights {
+        Some(w) => {
+            if w.len() != n {
+                return Err(FitError::LengthMismatch { response: 0, len: w.len(), n });
+            }
+            if let Some(point) = w.iter().position(|v| !(v.is_finite() && *v > 0.0)) {
+                return Err(FitError::BadWeight { point, value: w[point] });
+            }
+            w.to_vec()
+        }
+        None => vec![1.0; n],
+    };
+    let x = design_matrix(points);
+    let mut s2 = 0.0;
+    for k in 0..n {
+        let f: f64 = terms(&points[k].0).iter().zip(beta).map(|(t, b)| t * b).sum();
+        if !(y[k].is_finite()) {
+            return Err(FitError::NonFiniteResponse { response: 0, point: k, value: y[k] });
+        }
+        s2 += w[k] * (y[k] - f).powi(2);
+    }
+    s2 /= (n - p) as f64;
+    let xw = DMatrix::from_fn(n, p, |r, c| w[r].sqrt() * x[(r, c)]);
+    let xtx = xw.transpose() * &xw;
+    let inv = xtx.try_inverse().ok_or(FitError::RankDeficient { n, rank: 0, p })?;
+    Ok(inv * s2)
+}
+
 /// Fit Eq. (1) to one response.
 pub fn fit(points: &[Coded], response: &[f64]) -> Result<Quadratic, FitError> {
     Ok(fit_many(points, &[response.to_vec()])?.remove(0))
@@ -270,7 +313,7 @@ pub fn fit(points: &[Coded], response: &[f64]) -> Result<Quadratic, FitError> {
 /// all-zero response), 1.0 if the fit reproduces it to CONSTANT_FIT_REL of
 /// `scale`, else 0.0. With an intercept in the model a constant is always
 /// reproduced, so the 0.0 branch only guards against a broken solve.
-fn r_squared(sst: f64, sse: f64, n: usize, scale: f64) -> f64 {
+pub(crate) fn r_squared(sst: f64, sse: f64, n: usize, scale: f64) -> f64 {
     let nf = n as f64;
     if (sst / nf).sqrt() <= ZERO_VARIANCE_REL * scale {
         if (sse / nf).sqrt() <= CONSTANT_FIT_REL * scale {
@@ -284,7 +327,7 @@ fn r_squared(sst: f64, sse: f64, n: usize, scale: f64) -> f64 {
 }
 
 /// 1 - (1 - R^2)(n - 1)/(n - p); NaN when n == p.
-fn adjusted_r2(r2: f64, n: usize, p: usize) -> f64 {
+pub(crate) fn adjusted_r2(r2: f64, n: usize, p: usize) -> f64 {
     if n <= p {
         return f64::NAN;
     }

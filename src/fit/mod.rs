@@ -4,9 +4,9 @@ mod lsq;
 mod summary;
 mod terms;
 
-pub(crate) use lsq::numerical_rank;
+pub(crate) use lsq::{adjusted_r2, numerical_rank, r_squared};
 pub use lsq::{
-    design_matrix, fit, fit_many, fit_weighted, FitError, Quadratic, CONSTANT_FIT_REL, ZERO_VARIANCE_REL,
+    coefficient_covariance, design_matrix, fit, fit_many, fit_weighted, FitError, Quadratic, CONSTANT_FIT_REL, ZERO_VARIANCE_REL,
 };
 pub use summary::{class_summary, Summary, SummaryError};
 pub use terms::{linear_index, term_index, terms, NTERMS};
