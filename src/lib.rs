@@ -13,6 +13,7 @@ pub mod doe;
 pub mod fit;
 pub mod flow;
 pub mod liberty;
+pub mod plot;
 pub mod point;
 pub mod predict;
 pub mod scope;

@@ -360,6 +360,13 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
             let _ = writeln!(report, "  {line}");
         }
     }
+    // The same ratios drawn beside the text form: a panel per class the
+    // cells judged have (or that holds a value).
+    let drawn: Vec<(String, Vec<f64>)> = all_ratios.iter().filter(|(c, r)| !r.is_empty() || expected_classes.contains(&c.as_str())).cloned().collect();
+    let svg_path = paths.reports().join(format!("{set}-histograms.svg"));
+    let svg = crate::plot::histogram::histogram_svg(&format!("{title}: error histograms per arc class"), &drawn, 1.0).map_err(|e| format!("{}: {e}", svg_path.display()))?;
+    flow::write_atomic(&svg_path, &svg).map_err(|e| format!("{}: {e}", svg_path.display()))?;
+    let _ = writeln!(report, "  the same histograms as SVG: {}", svg_path.display());
     if !missed_cells.is_empty() {
         let _ = writeln!(report, "\ncells with a miss that fails the gate: {}", missed_cells.join(", "));
     }
@@ -932,7 +939,23 @@ mod tests {
             let o = gate(&c, set);
             assert!(o.pass, "{}", o.report);
             assert!(!o.report.contains("MISS"), "{}", o.report);
+            let svg_path = c.paths.reports().join(format!("{set}-histograms.svg"));
+            let svg = std::fs::read_to_string(&svg_path).unwrap();
+            assert!(svg.starts_with("<svg") && svg.trim_end().ends_with("</svg>") && svg.contains("cell_rise ("), "{svg}");
+            assert!(o.report.contains(&format!("the same histograms as SVG: {}", svg_path.display())), "{}", o.report);
         }
+    }
+
+    /// The SVG histograms are part of the gate's output: where they cannot
+    /// be written (the reports folder is a file) the gate fails, naming the
+    /// file.
+    #[test]
+    fn histograms_that_cannot_be_written_fail_the_gate() {
+        let c = gate_case("svg-unwritable", &[], &models(), &|_, _| {}, false);
+        let _ = std::fs::remove_dir_all(c.paths.reports());
+        std::fs::write(c.paths.reports(), "not a folder").unwrap();
+        let o = gate(&c, "holdout");
+        assert!(!o.pass && o.report.contains("could not run") && o.report.contains("holdout-histograms.svg"), "{}", o.report);
     }
 
     /// The corner gate on its own: one cell_fall item of nand3_1 at one
