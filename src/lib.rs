@@ -14,6 +14,7 @@ pub mod fit;
 pub mod flow;
 pub mod liberty;
 pub mod pairs;
+pub mod plot;
 pub mod point;
 pub mod predict;
 pub mod scope;
