@@ -21,3 +21,6 @@ pub mod study;
 pub mod table;
 pub mod tool_run;
 pub mod variant;
+
+#[cfg(test)]
+mod golden_tests;
