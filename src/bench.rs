@@ -482,7 +482,7 @@ pub fn parse_sets(given: &[String]) -> Result<Vec<String>, String> {
 fn modelled_cells(paths: &Paths) -> Result<Vec<String>, String> {
     let hint = "the predict part of the bench times `irsmith predict` on this --out's model: run `make` (or characterise, fit and validate) with it first, or leave predict out (--sets nominal,fit)";
     let (file, sha) = flow::read_model_file(&paths.model()).map_err(|e| format!("{e}; {hint}"))?;
-    crate::check::verdicts::read_verdicts(paths, &file.cells, &sha).map_err(|e| format!("{e}; {hint}"))?;
+    crate::validate::verdicts::read_verdicts(paths, &file.cells, &sha).map_err(|e| format!("{e}; {hint}"))?;
     Ok(file.cells.iter().map(|m| m.cell.clone()).collect())
 }
 

@@ -531,7 +531,7 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
     let kit = Kit::locate(kit)?;
     let (_, header) = crate::liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let left_out = exclusions_at(paths, &models, &model_sha, x)?;
-    let ex: Vec<crate::check::entry::Exclusion> = left_out.iter().map(|v| v.exclusion()).collect::<Result<_, _>>()?;
+    let ex: Vec<crate::validate::entry::Exclusion> = left_out.iter().map(|v| v.exclusion()).collect::<Result<_, _>>()?;
     for v in &left_out {
         eprintln!("irsmith: left out of {}.lib (its verdict misses): {}", v.cell, v.describe());
     }
@@ -548,7 +548,7 @@ pub fn predict(paths: &Paths, kit: &str, x: &Coded, dir: &Path) -> Result<Vec<Pa
         let def = cells::find(&m.cell).ok_or_else(|| format!("model of unknown cell {}", m.cell))?;
         // A missed pin capacitance leaves the whole cell out: a cell without
         // its pin capacitance is not usable by a tool.
-        if crate::check::entry::cell_left_out(&ex, def.name) {
+        if crate::validate::entry::cell_left_out(&ex, def.name) {
             eprintln!("irsmith: cell {} is not written: a pin capacitance of it misses", def.name);
             continue;
         }
@@ -598,8 +598,8 @@ fn write_nominal_only(paths: &Paths, kit: &str, models: &[CellModel], model_sha:
 }
 
 /// is an error.
-pub fn exclusions_at(paths: &Paths, models: &[CellModel], model_sha256: &str, x: &Coded) -> Result<Vec<crate::check::verdicts::EntryVerdict>, String> {
-    let v = crate::check::verdicts::read_verdicts(paths, models, model_sha256)?;
+pub fn exclusions_at(paths: &Paths, models: &[CellModel], model_sha256: &str, x: &Coded) -> Result<Vec<crate::validate::verdicts::EntryVerdict>, String> {
+    let v = crate::validate::verdicts::read_verdicts(paths, models, model_sha256)?;
     Ok(if *x == Coded::NOMINAL { Vec::new() } else { v.missed().into_iter().cloned().collect() })
 }
 
@@ -721,7 +721,7 @@ mod tests {
     #[test]
     fn vpb_report_names_the_greatest_magnitude_in_either_order() {
         use crate::table::Table;
-        let mut m = crate::check::accuracy::fixtures::models().into_iter().find(|m| m.cell == "inv_4").unwrap();
+        let mut m = crate::validate::fixtures::models().into_iter().find(|m| m.cell == "inv_4").unwrap();
         let t = |v: [f64; 2]| Table::new(vec![1e-11, 2e-11], vec![1e-15], vec![vec![v[0]], vec![v[1]]]);
         for (rise, fall) in [([0.2e-15, -0.9e-15], [0.5e-15, 0.1e-15]), ([0.5e-15, 0.1e-15], [0.2e-15, -0.9e-15])] {
             m.nominal.arcs[0].rise_vpb_energy = Some(t(rise));
@@ -815,8 +815,8 @@ mod tests {
         let _ = std::fs::remove_dir_all(&d);
     }
 
-    use crate::check::accuracy::fixtures::{gate_case, models};
-    use crate::check::verdicts::verdicts_path;
+    use crate::validate::fixtures::{gate_case, models};
+    use crate::validate::verdicts::verdicts_path;
 
     /// predict needs verdicts made for the model it reads, at the nominal
     /// point too; a missed pin capacitance leaves the cell's file out.
@@ -870,8 +870,8 @@ mod tests {
         use crate::scope::{Scope, CI_SAMPLE};
         let sample: Vec<CellModel> = models().into_iter().filter(|m| CI_SAMPLE.contains(&m.cell.as_str())).collect();
         let none = |_: &str, _: &mut Vec<crate::sim::constraint::CellConstraints>| {};
-        let c = crate::check::accuracy::fixtures::gate_case_scoped("predict-ci", &[], &sample, &|_, _| {}, &none, false, Scope::Ci);
-        let nominal: Vec<CellResult> = cells::all().iter().map(crate::check::accuracy::fixtures::synthetic_cell).collect();
+        let c = crate::validate::fixtures::gate_case_scoped("predict-ci", &[], &sample, &|_, _| {}, &none, false, Scope::Ci);
+        let nominal: Vec<CellResult> = cells::all().iter().map(crate::validate::fixtures::synthetic_cell).collect();
         write_atomic(&c.paths.results("nominal"), &serde_json::to_string(&nominal).unwrap()).unwrap();
         let cons: Vec<crate::sim::constraint::CellConstraints> = cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
         write_atomic(&constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
@@ -886,7 +886,7 @@ mod tests {
         // The unmodelled cell's file is its nominal run, value for value,
         // as a model of it would write it there.
         let def = cells::find("nand3_1").unwrap();
-        let from_model = crate::check::accuracy::written_cell(&models().into_iter().find(|m| m.cell == "nand3_1").unwrap(), &Coded::NOMINAL, &crate::check::accuracy::fixtures::header(), &c.dir.join("m"), &[]).unwrap();
+        let from_model = crate::validate::written::written_cell(&models().into_iter().find(|m| m.cell == "nand3_1").unwrap(), &Coded::NOMINAL, &crate::validate::fixtures::header(), &c.dir.join("m"), &[]).unwrap();
         let (g, h) = crate::liberty::read_library(&c.dir.join("nominal/nand3_1.lib")).unwrap();
         let written = crate::liberty::read_cell(&g, &h, def.name).unwrap();
         assert_eq!(format!("{:?}", written.pins), format!("{:?}", from_model.pins));

@@ -6,9 +6,9 @@
 //! entries left out. A move of code that must not change behaviour keeps
 //! these bytes. The golden files are written only with IRSMITH_BLESS=1;
 //! otherwise a missing or different file fails.
-use crate::check::accuracy::fixtures::{gate_case_with, header, models};
-use crate::check::validate::{judge_sets, SetRuns};
-use crate::check::verdicts::verdicts_path;
+use crate::validate::fixtures::{gate_case_with, header, models};
+use crate::validate::{judge_sets, SetRuns};
+use crate::validate::verdicts::verdicts_path;
 use crate::sim::constraint::CellConstraints;
 use crate::sim::result::CellResult;
 use std::path::{Path, PathBuf};
@@ -76,7 +76,7 @@ fn validate_and_predict_write_the_golden_bytes() {
     // The sets as `validate` reads them back from the written results.
     let cells: Vec<&'static crate::cells::CellDef> = m.iter().map(|x| crate::cells::find(&x.cell).unwrap()).collect();
     let mut sets = Vec::new();
-    for s in crate::check::verdicts::VERDICT_SETS {
+    for s in crate::validate::verdicts::VERDICT_SETS {
         sets.push(SetRuns {
             set: s.to_string(),
             points: crate::flow::point_set(s).unwrap(),

@@ -13,6 +13,7 @@ pub mod doe;
 pub mod fit;
 pub mod flow;
 pub mod liberty;
+pub mod limits;
 pub mod point;
 pub mod predict;
 pub mod scope;
@@ -20,6 +21,7 @@ pub mod sim;
 pub mod study;
 pub mod table;
 pub mod tool_run;
+pub mod validate;
 pub mod variant;
 
 #[cfg(test)]

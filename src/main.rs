@@ -197,14 +197,14 @@ fn run(cli: Cli) -> Result<(), String> {
             flow::write_atomic(&paths.reports().join("fit.txt"), &text)
         }
         Cmd::Validate { jobs } => {
-            let (v, lines) = irsmith::check::validate::validate(&paths, &cli.kit, jobs)?;
+            let (v, lines) = irsmith::validate::validate(&paths, &cli.kit, jobs)?;
             for l in lines {
                 println!("{l}");
             }
             for e in &v.verdicts {
                 println!("{} {}", if e.pass { "PASS" } else { "MISS" }, e.describe());
             }
-            println!("verdicts: {} entries, {} miss; wrote {}", v.verdicts.len(), v.missed().len(), irsmith::check::verdicts::verdicts_path(&paths).display());
+            println!("verdicts: {} entries, {} miss; wrote {}", v.verdicts.len(), v.missed().len(), irsmith::validate::verdicts::verdicts_path(&paths).display());
             Ok(())
         }
         Cmd::Predict { dvth_p, dvth_n, l_p, l_n, w_p, w_n, point, lib_dir } => {

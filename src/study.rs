@@ -10,8 +10,8 @@
 //! corners gate's own). The figure per class is the worst error over every
 //! cell, entry and point, as a fraction of the specification's held-out
 //! limit; the table is written to <out>/reports/study.txt.
-use crate::check::compare::{judge, Item};
-use crate::check::gates::TABLE_CLASSES;
+use crate::validate::compare::{judge, Item};
+use crate::limits::TABLE_CLASSES;
 use crate::doe::{same_point, study_groups};
 use crate::flow::{read_results, Paths};
 use crate::predict::model::{fit_cell_with, FitOptions, LeakageSplit, Weights};
@@ -112,7 +112,7 @@ pub fn worst_by_class(pairs: &[(CellResult, &CellResult)]) -> Result<Vec<(&'stat
     }
     all.into_iter()
         .map(|(class, items)| {
-            let v = judge(&items, crate::check::validate::class_limit(class)).map_err(|e| format!("class {class}: {e}"))?;
+            let v = judge(&items, crate::validate::class_limit(class)).map_err(|e| format!("class {class}: {e}"))?;
             Ok((class, v.worst_ratio, v.worst_label))
         })
         .collect()
@@ -229,7 +229,7 @@ pub fn run_leakage_study(paths: &Paths) -> Result<String, String> {
                     items.push(Item::new(format!("{} leakage when {} at ({})", n.cell, l.when, d.point.0.iter().map(|v| format!("{v:.3}")).collect::<Vec<_>>().join(", ")), q.current, l.current));
                 }
             }
-            let v = judge(&items, crate::check::gates::LEAKAGE_LIMIT).map_err(|e| format!("cell {}: {e}", n.cell))?;
+            let v = judge(&items, crate::limits::LEAKAGE_LIMIT).map_err(|e| format!("cell {}: {e}", n.cell))?;
             let mark = if split == FitOptions::CHOSEN.leakage { " (chosen)" } else { "" };
             let _ = writeln!(s, "  {:<8} {:<42} worst {:.2} at {}{mark}", n.cell, name, v.worst_ratio, v.worst_label);
         }
@@ -283,7 +283,7 @@ pub fn run_constraint_study(paths: &Paths) -> Result<String, String> {
                 push("min_pulse_width", "rise_constraint", &p.min_pulse_width.rise_constraint, &direct.min_pulse_width.rise_constraint);
             }
             for (g, items) in &groups {
-                let v = judge(items, crate::check::gates::DELAY_LIMIT).map_err(|e| format!("cell {} {g}: {e}", def.name))?;
+                let v = judge(items, crate::limits::DELAY_LIMIT).map_err(|e| format!("cell {} {g}: {e}", def.name))?;
                 all_within &= v.worst_ratio <= STUDY_MARGIN;
                 let _ = writeln!(s, "  {:<8} {:<12} ({:>2} points + nominal) {:<16} worst {:.2} at {}", def.name, d, pts.len(), g, v.worst_ratio, v.worst_label);
             }
@@ -346,7 +346,7 @@ pub fn cell_worst_by_class(pairs: &[(CellResult, &CellResult)]) -> Result<Vec<(&
     }
     all.into_iter()
         .map(|(class, items)| {
-            let v = judge(&items, crate::check::validate::class_limit(class)).map_err(|e| format!("class {class}: {e}"))?;
+            let v = judge(&items, crate::validate::class_limit(class)).map_err(|e| format!("class {class}: {e}"))?;
             Ok((class, v.worst_ratio, v.worst_label))
         })
         .collect()

@@ -43,7 +43,7 @@ fn irsmith(out: &Path, args: &[&str]) -> (i32, String, String) {
 /// held-out and corner points (so every entry passes), made here without
 /// ngspice.
 fn write_verdicts(out: &Path) {
-    use irsmith::check::validate::{judge_sets, SetRuns};
+    use irsmith::validate::{judge_sets, SetRuns};
     let (file, sha) = irsmith::flow::read_model_file(&out.join("model.json")).unwrap();
     let models = file.cells;
     let kit = irsmith::deck::Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");

@@ -2,8 +2,8 @@
 //! against SPEC.md, which records the specification's figures with their
 //! section. A row that cannot be read, or a key the test expects and SPEC.md
 //! lacks, fails.
-use irsmith::check::gates::{DELAY_LIMIT, ENERGY_LIMIT, KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, KIT_WIDER, KIT_WIDER_POOLED_DELAY, LEAKAGE_LIMIT};
-use irsmith::check::path::{chain_sdc, CORNER, PATH_LIMIT, TEMP_C, VDD};
+use irsmith::check::path::chain_sdc;
+use irsmith::limits::{CORNER, DELAY_LIMIT, ENERGY_LIMIT, KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, KIT_WIDER, KIT_WIDER_POOLED_DELAY, KIT_WIDER_POOLED_DELAY_LATCH, LEAKAGE_LIMIT, PATH_LIMIT, TEMP_C, VDD};
 use irsmith::point::{DVTH_HALF_RANGE_V, L_RATIO_MAX, L_RATIO_MIN, W_RATIO_MAX, W_RATIO_MIN};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -156,7 +156,7 @@ fn code_matches_spec_md() {
     let checks: Vec<(&str, f64)> = vec![
         ("holdout.points", irsmith::doe::holdout_points().len() as f64),
         ("kit.wider_pooled.delay", KIT_WIDER_POOLED_DELAY),
-        ("kit.wider_pooled.latch_delay", irsmith::check::kit_gate::KIT_WIDER_POOLED_DELAY_LATCH),
+        ("kit.wider_pooled.latch_delay", KIT_WIDER_POOLED_DELAY_LATCH),
         ("holdout.delay.rel", DELAY_LIMIT.rel),
         ("holdout.delay.abs_s", DELAY_LIMIT.abs),
         ("holdout.energy.rel", ENERGY_LIMIT.rel),

@@ -1,115 +1,21 @@
 //! The held-out and corner accuracy gates: predicted Liberty, written and
 //! read back, against direct ngspice runs, entry by entry.
-use super::compare::{histogram, judge, Item, Limit, Verdict};
-use super::entry::{cell_entries, cell_left_out, model_entries, Entry, Exclusion};
+use crate::validate::compare::{histogram, judge, Item, Limit, Verdict};
+use crate::validate::entry::{cell_entries, cell_left_out, model_entries, Entry, Exclusion};
 use super::unmet::read_exclusions;
-use super::validate::{check_direct_points, class_limit, entry_items, worst, Judged, CLASSES};
-use super::verdicts::read_model_and_verdicts;
+use crate::validate::{check_direct_points, class_limit, entry_items, worst, Judged, CLASSES};
+use crate::validate::verdicts::read_model_and_verdicts;
 use crate::cells::{self, CellDef};
 use crate::deck::Kit;
 use crate::flow::{self, read_results, Paths};
 use crate::liberty::{self, Cell};
-use crate::predict::liberty_out;
-use crate::predict::model::CellModel;
 use crate::sim::result::CellResult;
 use std::fmt::Write;
-use std::path::Path;
 use super::gates::*;
-
-/// Split an arc or holding-vector label ("B1 when A1&!A2") into its pin
-/// and `when`.
-pub fn split_label(label: &str) -> (&str, Option<&str>) {
-    match label.split_once(" when ") {
-        Some((p, w)) => (p, Some(w)),
-        None => (label, None),
-    }
-}
-
-/// `when` strings compared without spaces and with `*` as `&`.
-pub fn same_when(a: Option<&str>, b: Option<&str>) -> bool {
-    let n = |w: Option<&str>| w.map(|w| w.replace(' ', "").replace('*', "&"));
-    n(a) == n(b)
-}
-
-/// The output pin's timing group of arc `label` ("B1 when A1&!A2"): the one
-/// with its related_pin and `when`.
-pub fn timing_group<'a>(cell: &'a Cell, output: &str, label: &str) -> Result<&'a liberty::Timing, String> {
-    let out = cell.pin(output).ok_or_else(|| format!("cell {}: no pin {output}", cell.name))?;
-    let (pin, when) = split_label(label);
-    out.timing
-        .iter()
-        .find(|g| g.related_pin == pin && same_when(g.when.as_deref(), when))
-        .ok_or_else(|| format!("cell {}: no timing group with related_pin {pin} and when {when:?}", cell.name))
-}
-
-/// The output pin's internal_power group of arc `label`: the one with its
-/// related_pin and `when`.
-pub fn output_power_group<'a>(cell: &'a Cell, output: &str, label: &str) -> Result<&'a liberty::InternalPower, String> {
-    let out = cell.pin(output).ok_or_else(|| format!("cell {}: no pin {output}", cell.name))?;
-    let (pin, when) = split_label(label);
-    out.internal_power
-        .iter()
-        .find(|g| g.related_pin.as_deref() == Some(pin) && same_when(g.when.as_deref(), when))
-        .ok_or_else(|| format!("cell {}: no internal_power with related_pin {pin} and when {when:?}", cell.name))
-}
-
-/// The input pin's internal_power group of holding vector `label` ("A1
-/// when A2&B1"): the group of pin A1 with that `when`.
-pub fn input_power_group<'a>(cell: &'a Cell, label: &str) -> Result<&'a liberty::InternalPower, String> {
-    let (pin, when) = split_label(label);
-    let p = cell.pin(pin).ok_or_else(|| format!("cell {}: no pin {pin}", cell.name))?;
-    p.internal_power
-        .iter()
-        .find(|g| same_when(g.when.as_deref(), when))
-        .ok_or_else(|| format!("cell {}: pin {pin} has no internal_power with when {when:?}", cell.name))
-}
-
-/// Timing sense as a number: -1 negative_unate, +1 positive_unate, 0
-/// non_unate (the terms of `simulated_sense`). A missing or unknown sense
-/// gives None: no value, so whatever compares it fails.
-pub fn liberty_sense(s: Option<&str>) -> Option<f64> {
-    match s {
-        Some("negative_unate") => Some(-1.0),
-        Some("positive_unate") => Some(1.0),
-        Some("non_unate") => Some(0.0),
-        _ => None,
-    }
-}
-
-/// The written table of class `class` of arc `label` on the output pin: a
-/// delay or transition table of its timing group, or rise_power or
-/// fall_power of its internal_power group. Any other class is an error.
-pub fn liberty_table<'a>(cell: &'a Cell, output: &str, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    let t = match class {
-        "rise_power" => output_power_group(cell, output, label)?.rise_power.as_ref(),
-        "fall_power" => output_power_group(cell, output, label)?.fall_power.as_ref(),
-        "cell_rise" => timing_group(cell, output, label)?.cell_rise.as_ref(),
-        "cell_fall" => timing_group(cell, output, label)?.cell_fall.as_ref(),
-        "rise_transition" => timing_group(cell, output, label)?.rise_transition.as_ref(),
-        "fall_transition" => timing_group(cell, output, label)?.fall_transition.as_ref(),
-        _ => return Err(format!("cell {}: '{class}' is not a table class of an arc", cell.name)),
-    };
-    t.ok_or_else(|| format!("cell {}: arc {label} has no {class} table", cell.name))
-}
-
-/// The written input-pin power table (`class` rise_power or fall_power) of
-/// holding vector `label` on its input pin. Any other class is an error.
-pub fn liberty_input_power<'a>(cell: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    let t = match class {
-        "rise_power" => input_power_group(cell, label)?.rise_power.as_ref(),
-        "fall_power" => input_power_group(cell, label)?.fall_power.as_ref(),
-        _ => return Err(format!("cell {}: '{class}' is not an input-pin power table (rise_power or fall_power)", cell.name)),
-    };
-    t.ok_or_else(|| format!("cell {}: input-pin power {label} has no {class} table", cell.name))
-}
-
-pub fn result_table<'a>(r: &'a CellResult, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    let a = r.arc(label).ok_or_else(|| format!("cell {}: no arc {label} in the results", r.cell))?;
-    a.table(class).ok_or_else(|| format!("unknown table class {class}"))
-}
+use crate::validate::written::{input_power_group, output_power_group, timing_group, written_cell, written_constraint};
 
 /// Items comparing a written-and-read-back Liberty cell with direct results,
-/// by class (check::validate::CLASSES, in order), over every entry of the
+/// by class (validate::CLASSES, in order), over every entry of the
 /// cell that `ex` does not leave out.
 pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, direct_cons: Option<&crate::sim::constraint::CellConstraints>, tag: &str, ex: &[Exclusion]) -> Result<Vec<(String, Vec<Item>)>, String> {
     let mut out: Vec<(String, Vec<Item>)> = CLASSES.iter().map(|c| (c.to_string(), Vec::new())).collect();
@@ -122,51 +28,6 @@ pub fn cell_items(def: &CellDef, lib: &Cell, direct: &CellResult, direct_cons: O
         }
     }
     Ok(out)
-}
-
-/// The written constraint group of entry label `label` ("D setup_falling"):
-/// the one group of that pin and timing_type.
-pub fn written_constraint<'a>(cell: &'a Cell, label: &str) -> Result<&'a liberty::constraint::Constraint, String> {
-    let (pin, tt) = label.split_once(' ').ok_or_else(|| format!("'{label}' is not `<pin> <timing_type>`"))?;
-    let v: Vec<&liberty::constraint::Constraint> = cell.constraints.iter().filter(|c| c.pin == pin && c.timing_type == tt).collect();
-    match v.len() {
-        1 => Ok(v[0]),
-        0 => Err(format!("cell {}: pin {pin} has no {tt} group", cell.name)),
-        n => Err(format!("cell {}: pin {pin} has {n} {tt} groups", cell.name)),
-    }
-}
-
-/// The sense an arc simulated, from its settled output after the input
-/// rose and after it fell: -1 negative_unate, +1 positive_unate, 0 when the
-/// output moved by less than half the supply either way (non_unate here).
-pub fn simulated_sense(a: &crate::sim::result::ArcResult, vdd: f64) -> f64 {
-    let swing = a.out_after_input_rise - a.out_after_input_fall;
-    if swing < -0.5 * vdd {
-        -1.0
-    } else if swing > 0.5 * vdd {
-        1.0
-    } else {
-        0.0
-    }
-}
-
-/// Write the predicted Liberty of `model` at `x` into `dir`, read it back and
-/// return the typed cell: comparisons see what a tool would read. A cell
-/// whose pin capacitance is left out is not written at all (see
-/// check::entry), so asking for it is an error.
-pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty::Header, dir: &Path, ex: &[Exclusion]) -> Result<Cell, String> {
-    let def = cells::find(&model.cell).ok_or_else(|| format!("unknown cell {}", model.cell))?;
-    if cell_left_out(ex, def.name) {
-        return Err(format!("cell {} is left out of the written library (a pin capacitance misses): no Liberty to read", def.name));
-    }
-    let r = model.predict(x);
-    let cons = model.constraints.as_ref().map(|c| c.predict(x)).transpose()?;
-    // A copy to read back and compare, not a written library: no area.
-    let lib = liberty_out::cell_library_with_constraints(&format!("irsmith_{}", def.name), def, &r, header, None, ex, cons.as_ref());
-    let p = dir.join(format!("{}.lib", def.name));
-    flow::write_atomic(&p, &lib.to_string())?;
-    let (g, h) = liberty::read_library(&p).map_err(|e| e.to_string())?;
-    liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())
 }
 
 /// Whether a written cell holds the group of an entry (a left-out entry
@@ -273,7 +134,7 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
             let dir = paths.out.join("check").join(set).join(format!("{}-{k:02}", def.name));
             let written = if cell_left_out(&ex, def.name) { None } else { Some(written_cell(m, &r.point, &header, &dir, &ex)?) };
             let full = if ex.is_empty() { None } else { Some(written_cell(m, &r.point, &header, &dir.join("nothing-left-out"), &[])?) };
-            let dc = if def.latch.is_some() { Some(super::validate::direct_constraints(set, &direct_cons, def.name, &r.point)?) } else { None };
+            let dc = if def.latch.is_some() { Some(crate::validate::direct_constraints(set, &direct_cons, def.name, &r.point)?) } else { None };
             for e in &entries {
                 let is_out = written.is_none() || ex.iter().any(|x| x.entry == *e);
                 if is_out {
@@ -366,7 +227,7 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
     Ok(Outcome { gate: set.to_string(), pass, report })
 }
 
-/// The verdict classes (check::validate::CLASSES) an entry's items fall in.
+/// The verdict classes (validate::CLASSES) an entry's items fall in.
 pub fn entry_classes(e: &Entry) -> Vec<&'static str> {
     match e {
         Entry::Leakage(_) => vec!["leakage"],
@@ -374,7 +235,7 @@ pub fn entry_classes(e: &Entry) -> Vec<&'static str> {
         Entry::InternalPower(_) => vec!["rise_power", "fall_power"],
         Entry::PinCapacitance(_) => vec!["pin_capacitance"],
         Entry::InputPower(_) => vec!["input_rise_power", "input_fall_power"],
-        Entry::Constraint(c) => crate::check::entry::CONSTRAINT_ENTRY_TYPES.iter().copied().filter(|t| c.ends_with(t)).collect(),
+        Entry::Constraint(c) => crate::validate::entry::CONSTRAINT_ENTRY_TYPES.iter().copied().filter(|t| c.ends_with(t)).collect(),
     }
 }
 
@@ -389,206 +250,14 @@ fn ratio_of(it: &Item, limit: Limit) -> f64 {
     }
 }
 
-/// Test fixtures shared by the gate tests.
-#[cfg(test)]
-pub(crate) mod fixtures {
-    use super::*;
-    use crate::predict::model::{ArcModel, TableModel};
-    use crate::sim::characterise::NamedPoint;
-    use crate::sim::result::{ArcResult, Leakage, PinCap};
-    use crate::table::Table;
-
-    pub fn header() -> liberty::Header {
-        let kit = Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
-        liberty::read_library(&kit.liberty_tt).unwrap().1
-    }
-
-    /// A result of `def` whose table corners all differ. Every table has a
-    /// point where the absolute term of its limit rules (the smallest value:
-    /// delays under 40 ps, energies under 20 fJ) and one where the relative
-    /// term rules (the largest).
-    pub fn synthetic_cell(def: &CellDef) -> CellResult {
-        let s: Vec<f64> = (0..7).map(|i| 0.01e-9 * (1.0 + i as f64)).collect();
-        let l: Vec<f64> = (0..7).map(|j| 0.001e-12 * (1.0 + 2.0 * j as f64)).collect();
-        let t = |base: f64, a: f64, b: f64| Table::new(s.clone(), l.clone(), (0..7).map(|i| (0..7).map(|j| base + a * i as f64 + b * j as f64 + 1e-3 * base * (i * j) as f64).collect()).collect());
-        let arc = |a: &crate::cells::ArcSpec, k: f64| ArcResult {
-            pin: a.pin.into(),
-            when: a.when(),
-            sense: a.sense.liberty().into(),
-            cell_rise: t(10e-12 * k, 20e-12, 30e-12),
-            cell_fall: t(8e-12 * k, 15e-12, 25e-12),
-            rise_transition: t(6e-12 * k, 10e-12, 40e-12),
-            fall_transition: t(5e-12 * k, 9e-12, 35e-12),
-            rise_power: t(2e-15 * k, 2e-15, 3e-15),
-            fall_power: t(-10e-15 * k, 0.5e-15, -3e-15),
-            rise_vpb_energy: None,
-            fall_vpb_energy: None,
-            out_after_input_rise: 1.8 * a.sense.settled_levels().0,
-            out_after_input_fall: 1.8 * a.sense.settled_levels().1,
-        };
-        CellResult {
-            cell: def.name.into(),
-            point: crate::point::Coded::NOMINAL,
-            vdd: 1.8,
-            arcs: def.arcs().iter().enumerate().map(|(k, a)| arc(a, 1.0 + 0.3 * k as f64)).collect(),
-            input_power: def
-                .holds()
-                .iter()
-                .enumerate()
-                .map(|(k, h)| {
-                    let col = |base: f64| Table::new(s.clone(), vec![l[0]], (0..7).map(|i| vec![base * (1.0 + 0.01 * i as f64) * (1.0 + 0.1 * k as f64)]).collect());
-                    crate::sim::result::InputPower { pin: h.pin.into(), when: h.when(), output_high: h.out, rise_power: col(-3e-15), fall_power: col(4e-15) }
-                })
-                .collect(),
-            pin_caps: def.inputs.iter().enumerate().map(|(k, p)| PinCap { pin: p.to_string(), rise: 2.4e-15 + 0.1e-15 * k as f64, fall: 2.3e-15 - 0.1e-15 * k as f64 }).collect(),
-            leakage: def.leakage_states().into_iter().enumerate().map(|(k, (_, w))| Leakage { when: w, current: 1e-12 * 10f64.powi((k % 4) as i32), vpb: None, devices: vec![] }).collect(),
-        }
-    }
-
-    /// The nand2_1 result (states !A&!B .. A&B at 1 pA .. 1 nA).
-    pub fn synthetic() -> CellResult {
-        synthetic_cell(cells::find("nand2_1").unwrap())
-    }
-
-    /// A model of every cell of the cell set whose prediction is its
-    /// synthetic result at every point (every coefficient 0).
-    pub fn models() -> Vec<CellModel> {
-        let zero = || vec![0.0; crate::fit::NTERMS];
-        let table = || TableModel { beta: vec![vec![zero(); 7]; 7] };
-        let column = || TableModel { beta: vec![vec![zero(); 1]; 7] };
-        cells::all()
-            .iter()
-            .map(|def| CellModel {
-                cell: def.name.into(),
-                nominal: synthetic_cell(def),
-                arcs: def.arcs().iter().map(|a| ArcModel { pin: a.pin.to_string(), when: a.when(), d_cell_rise: table(), d_cell_fall: table(), rise_transition: table(), fall_transition: table(), rise_power: table(), fall_power: table() }).collect(),
-                input_power: def.holds().iter().map(|h| crate::predict::model::InputPowerModel { pin: h.pin.to_string(), when: h.when(), rise_power: column(), fall_power: column() }).collect(),
-                pin_caps: def.inputs.iter().map(|p| (p.to_string(), zero(), zero())).collect(),
-                leakage: {
-                    let nominal = synthetic_cell(def);
-                    nominal.leakage.iter().map(|l| crate::predict::model::LeakageModel { when: l.when.clone(), parts: vec![crate::predict::model::LeakagePart { part: "total".into(), nominal: l.current, beta: zero() }] }).collect()
-                },
-                adj_r2: vec![],
-                n_points: 146,
-                design: crate::doe::DEFAULT_DESIGN.into(),
-                constraints: def.latch.as_ref().map(|_| {
-                    let nominal = crate::predict::liberty_out::tests::synthetic_constraints(def);
-                    let t = |n1: usize, n2: usize| TableModel { beta: vec![vec![zero(); n2]; n1] };
-                    crate::predict::constraint_model::ConstraintModel {
-                        tables: nominal.constraints.iter().map(|c| crate::predict::constraint_model::ConstraintTables { timing_type: c.timing_type.clone(), rise_constraint: t(3, 3), fall_constraint: t(3, 3) }).collect(),
-                        mpw_data_rise: t(3, 1),
-                        mpw_data_fall: t(3, 1),
-                        nominal,
-                        n_points: 0,
-                        adj_r2: vec![],
-                    }
-                }),
-            })
-            .collect()
-    }
-
-    /// Direct runs equal to each model's prediction at `points`, cell by
-    /// cell.
-    pub fn runs_at(models: &[CellModel], points: &[NamedPoint]) -> Vec<CellResult> {
-        models.iter().flat_map(|m| points.iter().map(move |p| m.predict(&p.point))).collect()
-    }
-
-    /// Direct constraint runs equal to each latch model's prediction at
-    /// `points`.
-    pub fn cons_at(models: &[CellModel], points: &[NamedPoint]) -> Vec<crate::sim::constraint::CellConstraints> {
-        models.iter().filter_map(|m| m.constraints.as_ref()).flat_map(|c| points.iter().map(move |p| c.predict(&p.point).unwrap())).collect()
-    }
-
-    /// An output and project folder for a gate: the cells' netlists, an
-    /// UNMET.md with `unmet_rows` in its left-out table, the models, the
-    /// held-out and corner runs equal to the predictions (changed by
-    /// `plant`), and verdicts made from `verdict_sets` (the runs before
-    /// `plant` when None).
-    pub struct GateCase {
-        pub dir: std::path::PathBuf,
-        pub paths: Paths,
-    }
-
-    impl Drop for GateCase {
-        fn drop(&mut self) {
-            let _ = std::fs::remove_dir_all(&self.dir);
-        }
-    }
-
-    pub fn gate_case(name: &str, unmet_rows: &[&str], models: &[CellModel], plant: &dyn Fn(&str, &mut Vec<CellResult>), verdicts_from_planted: bool) -> GateCase {
-        gate_case_with(name, unmet_rows, models, plant, &|_, _| {}, verdicts_from_planted)
-    }
-
-    /// gate_case with a plant in the latches' direct constraint runs too.
-    pub fn gate_case_with(name: &str, unmet_rows: &[&str], models: &[CellModel], plant: &dyn Fn(&str, &mut Vec<CellResult>), plant_cons: &dyn Fn(&str, &mut Vec<crate::sim::constraint::CellConstraints>), verdicts_from_planted: bool) -> GateCase {
-        gate_case_scoped(name, unmet_rows, models, plant, plant_cons, verdicts_from_planted, crate::scope::Scope::All)
-    }
-
-    /// gate_case_with for a model of sample `scope`: the model file's
-    /// header names it, and the set results hold the scope's cells only (as
-    /// `validate` writes them for that model).
-    #[allow(clippy::too_many_arguments)]
-    pub fn gate_case_scoped(name: &str, unmet_rows: &[&str], models: &[CellModel], plant: &dyn Fn(&str, &mut Vec<CellResult>), plant_cons: &dyn Fn(&str, &mut Vec<crate::sim::constraint::CellConstraints>), verdicts_from_planted: bool, scope: crate::scope::Scope) -> GateCase {
-        use crate::check::validate::{judge_sets, SetRuns};
-        // The results hold the scope's cells and the model's (a planted
-        // model of other cells than its scope's is judged on its runs).
-        let mut in_scope: Vec<&str> = scope.cells().unwrap().iter().map(|c| c.name).collect();
-        in_scope.extend(models.iter().map(|m| m.cell.as_str()));
-        let dir = std::env::temp_dir().join(format!("irsmith-gate-{name}-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&dir);
-        let root = dir.join("root");
-        std::fs::create_dir_all(&root).unwrap();
-        for d in ["cells", "tests"] {
-            std::os::unix::fs::symlink(Path::new(env!("CARGO_MANIFEST_DIR")).join(d), root.join(d)).unwrap();
-        }
-        let mut unmet = String::from("# UNMET\n\n## Left out of the written library\n\n| cell | entry | measured worst error | limit |\n|---|---|---|---|\n");
-        for r in unmet_rows {
-            unmet.push_str(r);
-            unmet.push('\n');
-        }
-        std::fs::write(root.join("UNMET.md"), unmet).unwrap();
-        let paths = Paths::new(&root, &dir.join("out"), &dir.join("cache"));
-        let mut mf = crate::predict::model_file::file_for_test(models.to_vec());
-        mf.header.sample = scope;
-        let text = serde_json::to_string(&mf).unwrap();
-        flow::write_atomic(&paths.model(), &text).unwrap();
-        let hash = crate::sim::cache::sha256_hex(text.as_bytes());
-        let all = self::models();
-        let mut sets = Vec::new();
-        for s in ["holdout", "corners"] {
-            let points = flow::point_set(s).unwrap();
-            let clean = runs_at(&all, &points);
-            let clean: Vec<CellResult> = clean.into_iter().filter(|r| in_scope.contains(&r.cell.as_str())).collect();
-            let mut planted = clean.clone();
-            plant(s, &mut planted);
-            flow::write_atomic(&paths.results(s), &serde_json::to_string(&planted).unwrap()).unwrap();
-            let direct = if verdicts_from_planted { planted } else { clean };
-            let direct: Vec<CellResult> = direct.into_iter().filter(|r| models.iter().any(|m| m.cell == r.cell)).collect();
-            let clean_cons: Vec<crate::sim::constraint::CellConstraints> = cons_at(&all, &points).into_iter().filter(|c| in_scope.contains(&c.cell.as_str())).collect();
-            let mut planted_cons = clean_cons.clone();
-            plant_cons(s, &mut planted_cons);
-            flow::write_atomic(&flow::constraints_path(&paths, s), &serde_json::to_string(&planted_cons).unwrap()).unwrap();
-            let cons = if verdicts_from_planted { planted_cons } else { clean_cons };
-            let constraints = cons.into_iter().filter(|c| models.iter().any(|m| m.cell == c.cell)).collect();
-            sets.push(SetRuns { set: s.to_string(), points, direct, constraints });
-        }
-        if !models.is_empty() {
-            let v = judge_sets(models, &hash, &header(), &dir.join("work"), &sets).unwrap();
-            flow::write_atomic(&crate::check::verdicts::verdicts_path(&paths), &serde_json::to_string(&v).unwrap()).unwrap();
-        } else {
-            let mut v = crate::check::verdicts::tests::verdicts_for(&[], &hash, &[]);
-            v.verdicts.clear();
-            flow::write_atomic(&crate::check::verdicts::verdicts_path(&paths), &serde_json::to_string(&v).unwrap()).unwrap();
-        }
-        GateCase { dir, paths }
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::entry::Entry;
-    use super::fixtures::{gate_case, gate_case_with, header, models, synthetic};
+    use crate::predict::liberty_out;
+    use crate::predict::model::CellModel;
+    use crate::validate::entry::Entry;
+    use crate::validate::fixtures::{self, gate_case, gate_case_with, header, models, synthetic};
+    use crate::validate::written::result_table;
 
     fn written(r: &CellResult, ex: &[Exclusion]) -> Cell {
         let def = cells::find("nand2_1").unwrap();
@@ -712,49 +381,6 @@ mod tests {
                 }
             }
         }
-    }
-
-    #[test]
-    fn liberty_sense_is_a_liberty_sense_or_none() {
-        assert_eq!(liberty_sense(Some("negative_unate")), Some(-1.0));
-        assert_eq!(liberty_sense(Some("positive_unate")), Some(1.0));
-        assert_eq!(liberty_sense(Some("non_unate")), Some(0.0));
-        for bad in [None, Some("foo"), Some(""), Some("Negative_unate"), Some("negative_unate ")] {
-            assert_eq!(liberty_sense(bad), None, "{bad:?}");
-        }
-    }
-
-    /// Each group finder takes the group of its label's pin and `when`
-    /// only: an arc's timing and output internal_power group, a holding
-    /// vector's input-pin group; a label of the other kind, an unknown pin
-    /// or output, or a table class of the other kind is an error.
-    #[test]
-    fn group_finders_take_the_group_of_the_label() {
-        let r = synthetic();
-        let lib = written(&r, &[]);
-        for arc in ["A when B", "B when A"] {
-            let (pin, when) = split_label(arc);
-            let t = timing_group(&lib, "Y", arc).unwrap();
-            assert!(t.related_pin == pin && same_when(t.when.as_deref(), when), "{arc}");
-            let g = output_power_group(&lib, "Y", arc).unwrap();
-            assert!(g.related_pin.as_deref() == Some(pin) && same_when(g.when.as_deref(), when), "{arc}");
-            assert!(input_power_group(&lib, arc).is_err(), "{arc} is an arc, not a holding vector");
-            assert!(liberty_table(&lib, "Y", "cell_rise", arc).is_ok());
-            for bad in ["input_rise_power", "timing_sense", "cycle_energy", "rise_powerx"] {
-                assert!(liberty_table(&lib, "Y", bad, arc).is_err(), "{bad}");
-            }
-        }
-        for hold in ["A when !B", "B when !A"] {
-            assert!(input_power_group(&lib, hold).unwrap().when.as_deref() == split_label(hold).1);
-            assert!(timing_group(&lib, "Y", hold).is_err() && output_power_group(&lib, "Y", hold).is_err(), "{hold} is a holding vector");
-            assert!(liberty_input_power(&lib, "rise_power", hold).is_ok() && liberty_input_power(&lib, "fall_power", hold).is_ok());
-            for bad in ["input_rise_power", "cell_rise", ""] {
-                assert!(liberty_input_power(&lib, bad, hold).is_err(), "{bad}");
-            }
-        }
-        assert!(timing_group(&lib, "Z", "A when B").is_err());
-        assert!(timing_group(&lib, "Y", "A").is_err(), "every arc of nand2_1 has its when");
-        assert!(input_power_group(&lib, "C when !B").is_err());
     }
 
     /// A left-out entry found in the written cell (a writer that ignored
@@ -1122,7 +748,7 @@ mod tests {
         let first = cells::all()[0].name;
         assert!(o.report.contains(&format!("MISS direct runs: the holdout run of {first} at")) && o.report.contains("is a training point"), "{}", o.report);
         // A missing verdicts file or one for another model: cannot run.
-        std::fs::remove_file(crate::check::verdicts::verdicts_path(&c.paths)).unwrap();
+        std::fs::remove_file(crate::validate::verdicts::verdicts_path(&c.paths)).unwrap();
         let o = gate(&c, "corners");
         assert!(!o.pass && o.report.contains("could not run") && o.report.contains("run irsmith validate"), "{}", o.report);
     }

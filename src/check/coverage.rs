@@ -11,10 +11,10 @@
 //! `irsmith coverage` from the run's own files; the committed copy must be
 //! the fresh one (the `coverage` gate), so a change of any figure shows in
 //! review.
-use super::entry::Entry;
-use super::gates::{KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, KIT_WIDER_POOLED_DELAY};
+use crate::validate::entry::Entry;
+use crate::limits::{KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, KIT_WIDER_POOLED_DELAY};
 use super::kit_gate::{measure_against_kit, pooled_power_ok, CellMedians, INPUT_POWER_CLASSES};
-use super::verdicts::{read_model_and_verdicts, EntryVerdict};
+use crate::validate::verdicts::{read_model_and_verdicts, EntryVerdict};
 use crate::cells;
 use crate::deck::Kit;
 use crate::flow::Paths;
@@ -103,7 +103,7 @@ pub fn kit_figures_with(ours: &CellMedians, hvt_delay: f64, wider_figure: f64) -
     let power = (format!("{:.1} % ({:.0} %)", 100.0 * ours.power, 100.0 * KIT_POWER_MEDIAN), pooled_power_ok(ours.power));
     let ins: Vec<(String, f64)> = INPUT_POWER_CLASSES.iter().filter_map(|c| ours.class(c).map(|m| (c.to_string(), m))).collect();
     let input_power = (!ins.is_empty()).then(|| (format!("{} ({:.0} %)", ins.iter().map(|(c, m)| format!("{} {:.1} %", c.trim_start_matches("input_").trim_end_matches("_power"), 100.0 * m)).collect::<Vec<_>>().join(", "), 100.0 * KIT_POWER_MEDIAN), ins.iter().all(|(_, m)| *m <= KIT_POWER_MEDIAN)));
-    let constraints = crate::check::entry::CONSTRAINT_ENTRY_TYPES
+    let constraints = crate::validate::entry::CONSTRAINT_ENTRY_TYPES
         .iter()
         .filter_map(|tt| {
             let ms: Vec<(&str, f64)> = ["rise_constraint", "fall_constraint"].iter().filter_map(|t| ours.class(&format!("{tt}.{t}")).map(|m| (t.trim_end_matches("_constraint"), m))).collect();
@@ -189,7 +189,7 @@ pub fn render(rows: &[Row], model_sha: &str) -> String {
             let kit = r.kit.as_ref().map(|(t, _)| t.as_str()).unwrap_or_default();
             // The kit gate judges the input-pin power per class, where
             // UNMET.md may list a miss; a pooled median is never excused.
-            let per_class = r.arc_type == INPUT_POWER_ROW || crate::check::entry::CONSTRAINT_ENTRY_TYPES.iter().any(|tt| r.arc_type == format!("timing {tt}"));
+            let per_class = r.arc_type == INPUT_POWER_ROW || crate::validate::entry::CONSTRAINT_ENTRY_TYPES.iter().any(|tt| r.arc_type == format!("timing {tt}"));
             let gate = if per_class { "the kit gate fails unless UNMET.md lists the class or a wider bound of SPEC.md applies" } else { "the kit gate fails (a pooled median is not excused by UNMET.md)" };
             let _ = writeln!(s, "- {} {}: kit {kit} misses its bound, {gate}; held-out worst {:.2} of the limit ({})", r.cell, r.arc_type, r.worst, r.worst_entry);
         }
@@ -316,7 +316,7 @@ fn flow_write(paths: &Paths, text: &str) -> Result<(), String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::verdicts::PointRef;
+    use crate::validate::verdicts::PointRef;
 
     fn v(cell: &str, entry: &str, ratio: f64) -> EntryVerdict {
         EntryVerdict {
@@ -358,7 +358,7 @@ mod tests {
         assert!(!kit_figures(&medians(KIT_WIDER_POOLED_DELAY + 1e-4, 0.3), 0.13).timing.1, "past the wider figure");
         // A latch's own figure: the same median passes under it, and just
         // past it misses; the row names the figure it was judged by.
-        let w = super::super::kit_gate::KIT_WIDER_POOLED_DELAY_LATCH;
+        let w = crate::limits::KIT_WIDER_POOLED_DELAY_LATCH;
         let l = kit_figures_with(&medians(w - 1e-4, 0.3), 0.13, w);
         assert!(l.timing.1 && l.timing.0.contains(&format!("wider {:.0} %", 100.0 * w)), "{:?}", l.timing);
         assert!(!kit_figures_with(&medians(w + 1e-4, 0.3), 0.13, w).timing.1, "past the latch's figure");

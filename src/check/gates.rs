@@ -2,43 +2,11 @@
 //! <out>/reports/<gate>.txt and gives a verdict; a gate that cannot run (a
 //! missing tool, file or result) fails, it is never a pass or a skip.
 use super::accuracy::accuracy_gate;
-use super::compare::Limit;
 use super::kit_gate::kit_gate;
 use super::sim_gates::{cache_gate, entries_gate, netlists_gate};
 use super::tool_gates::{liberty_gate, path_gate, synth_gate};
 use crate::deck::Kit;
 use crate::flow::{self, Paths};
-
-/// The specification's held-out limits ("Proof"): delay worst error 5 % or
-/// 2 ps, whichever is larger; internal energy 5 % or 1 fJ per transition;
-/// leakage 5 % or 1 pA per state.
-pub const DELAY_LIMIT: Limit = Limit { rel: 0.05, abs: 2e-12 };
-pub const ENERGY_LIMIT: Limit = Limit { rel: 0.05, abs: 1e-15 };
-pub const LEAKAGE_LIMIT: Limit = Limit { rel: 0.05, abs: 1e-12 };
-/// Pin capacitance: the specification's 5 % relative limit; it names no
-/// absolute floor for capacitance, so none is used.
-pub const PIN_CAP_LIMIT: Limit = Limit { rel: 0.05, abs: 0.0 };
-/// Timing sense must match the simulated direction exactly.
-pub const SENSE_LIMIT: Limit = Limit { rel: 0.0, abs: 0.0 };
-/// The specification's kit-agreement limits at the nominal point: median
-/// error over a cell's delay tables 25 % (plain netlists), over its power
-/// tables 40 %.
-pub const KIT_DELAY_MEDIAN: f64 = 0.25;
-pub const KIT_POWER_MEDIAN: f64 = 0.40;
-/// Wider kit-median bounds, one figure per table class, each at most twice
-/// the specification's (its CI paragraph: "a wider bound needs a measured
-/// reason, and is one figure for a class of arcs, twice this brief's at
-/// most"). SPEC.md gives each with its measured reason from a named run;
-/// the kit gate applies one to a class of a cell where that cell's own hvt
-/// copy, re-measured on the run being judged, is within the specification's
-/// figure, whatever other cells the run holds (src/check/kit_gate.rs).
-pub const KIT_WIDER: &[(&str, f64)] = &[("cell_rise", 0.33)];
-/// The wider bound of a cell's pooled median over its delay and transition
-/// tables, under the same CI paragraph and the same rule as KIT_WIDER: a
-/// fixed figure that applies to a cell where its own hvt copy's pooled
-/// median is within the specification's 25 %. Measured reason, from a named
-/// run: SPEC.md, "A wider kit bound for the pooled delay median".
-pub const KIT_WIDER_POOLED_DELAY: f64 = 0.26;
 
 pub const GATES: [&str; 12] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "kit", "entries", "path", "coverage", "samples"];
 
@@ -47,17 +15,6 @@ pub struct Outcome {
     pub pass: bool,
     pub report: String,
 }
-
-/// Arc classes and the limit each is judged by. Transitions are judged by
-/// the delay limit: they are delay tables of the same timing group.
-pub const TABLE_CLASSES: [(&str, Limit); 6] = [
-    ("cell_rise", DELAY_LIMIT),
-    ("cell_fall", DELAY_LIMIT),
-    ("rise_transition", DELAY_LIMIT),
-    ("fall_transition", DELAY_LIMIT),
-    ("rise_power", ENERGY_LIMIT),
-    ("fall_power", ENERGY_LIMIT),
-];
 
 /// Every table value of a Liberty cell, by (class, pin, i, j), in SI units.
 
@@ -68,7 +25,7 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
     let r = match gate {
         "netlists" => netlists_gate(paths, kit),
         "cache" => cache_gate(paths, kit, jobs),
-        "verdicts" => super::verdicts::verdicts_gate(paths),
+        "verdicts" => super::verdicts_gate::verdicts_gate(paths),
         "liberty" => liberty_gate(paths, kit),
         "synth" => synth_gate(paths, kit),
         "holdout" => accuracy_gate(paths, kit, "holdout", "held-out accuracy"),

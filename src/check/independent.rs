@@ -77,6 +77,7 @@ use crate::deck::template::fill;
 use crate::deck::{hold_load, num, ramp_time, Grid};
 use crate::point::Coded;
 use crate::sim::characterise::Setup;
+use crate::validate::written::input_power_table;
 use crate::sim::ngspice::JobLabel;
 use crate::sim::pool::{Job, Pool};
 use crate::sim::result::CellResult;
@@ -1182,22 +1183,11 @@ pub fn cell_result_value(r: &CellResult, label: &str, q: &str, point: Option<(us
     }
     let a = r.arc(label)?;
     if q == "timing_sense" {
-        return Some(super::accuracy::simulated_sense(a, r.vdd));
+        return Some(crate::validate::written::simulated_sense(a, r.vdd));
     }
     let t = a.table(q)?;
     let (i, j) = point?;
     t.values.get(i)?.get(j).copied()
-}
-
-/// The table of the input pin's internal_power group that an input-pin
-/// power quantity names: rise_power for input_rise_power, fall_power for
-/// input_fall_power.
-pub fn input_power_table(q: &str) -> Option<&'static str> {
-    match q {
-        "input_rise_power" => Some("rise_power"),
-        "input_fall_power" => Some("fall_power"),
-        _ => None,
-    }
 }
 
 /// One tolerance: |Liberty - independent| <= max(rel * |independent|, abs).

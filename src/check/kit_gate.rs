@@ -59,8 +59,8 @@
 //! input-pin power convention study (convention_study: which of four
 //! conventions for the energy of an input edge reproduces the kit's
 //! input-pin tables); the study is reported, not judged.
-use super::compare::{median, rel_error};
-use super::entry::{input_power_left_out, table_left_out, Exclusion};
+use crate::validate::compare::{median, rel_error};
+use crate::validate::entry::{input_power_left_out, table_left_out, Exclusion};
 use super::unmet::{parse_kit_misses, KitMiss, KIT_SECTION};
 use crate::cells::{self, CellDef};
 use crate::deck::netlist::{PFET, PFET_HVT};
@@ -76,8 +76,9 @@ use crate::sim::result::{CellResult, PINCAP_SLEW_INDEX};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use super::gates::*;
-use super::accuracy::{liberty_input_power, liberty_table};
-use super::independent::input_power_table;
+use crate::limits::*;
+use crate::validate::written::{liberty_input_power, liberty_table};
+use crate::validate::written::input_power_table;
 
 /// The specification's median bound of a table class: 40 % for the power
 /// tables, 25 % for the delay and transition tables.
@@ -463,22 +464,6 @@ pub fn measure_against_kit(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], 
     Ok(KitMeasurement { cells: measured, hvt_note: note, latch, attribute_misses, constraints })
 }
 
-/// The wider bound of a latch cell's pooled median over its delay and
-/// transition tables: the latch's arcs (GATE->Q, timing_type rising_edge;
-/// D->Q, the transparent path through the latch's storage loop) are a class
-/// of arcs of their own, told from the combinational cells' by the cell's
-/// latch group, not by their error. A fixed figure (the specification's CI
-/// paragraph: a measured reason, one figure for a class of arcs, at most
-/// twice the figure), derived as KIT_WIDER_POOLED_DELAY's was: the
-/// specification's 25 % plus the least pooled shift (ours minus the hvt
-/// copy's) over the latch cells of the named run, rounded down to a whole
-/// percent. That run, `irsmith check kit` at the nominal point on
-/// 2026-12-18: dlxtp_1 28.9 % ours, 18.2 % its hvt copy, a shift of 10.63
-/// points, so 35.63 %, rounded down to 35 %. It applies to a latch cell
-/// where that cell's own hvt copy's pooled median is within 25 % on the
-/// run being judged, whatever other cells the run holds.
-pub const KIT_WIDER_POOLED_DELAY_LATCH: f64 = 0.35;
-
 /// A pooled wider bound must be above the specification's 25 % and at most
 /// twice it.
 pub fn check_pooled_wider(w: f64) -> Result<(), String> {
@@ -573,7 +558,7 @@ pub fn timing_type_of(g: &liberty::Timing) -> &str {
 /// our arcs of a pin is compared with it; none or several candidates is an
 /// error.
 pub fn kit_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    use super::accuracy::split_label;
+    use crate::validate::written::split_label;
     let spec = def.arc(label).ok_or_else(|| format!("cell {}: no arc {label}", def.name))?;
     let (pin, when) = split_label(label);
     let out = theirs.pin(def.output).ok_or_else(|| format!("kit cell {}: no pin {}", theirs.name, def.output))?;
@@ -608,7 +593,7 @@ fn group_for_when<'a>(groups: impl Iterator<Item = &'a liberty::cell::InternalPo
     for g in groups {
         if g.when.is_none() {
             plain.push(g);
-        } else if super::accuracy::same_when(g.when.as_deref(), when) {
+        } else if crate::validate::written::same_when(g.when.as_deref(), when) {
             with_when.push(g);
         }
     }
@@ -687,7 +672,7 @@ pub fn kit_medians(def: &CellDef, ours: &Cell, theirs: &Cell, ex: &[Exclusion]) 
 /// falling), so one median over both would let a wrong sign or size on one
 /// edge hide behind the other; and the output arcs' power is judged per
 /// edge (rise_power, fall_power) too. The names are the held-out and
-/// corner gates' classes of the same tables (check::validate::CLASSES).
+/// corner gates' classes of the same tables (validate::CLASSES).
 pub const INPUT_POWER_CLASSES: [&str; 2] = ["input_rise_power", "input_fall_power"];
 
 /// Every class the kit gate judges: the output pin's table classes, then
@@ -863,7 +848,7 @@ pub fn arc_attribute_misses(def: &CellDef, ours: &Cell, theirs: &Cell, our_const
             misses.push(format!("{arc}: timing_type {} where the kit's groups of {} have {}", timing_type_of(g), g.related_pin, list(&same_pin, &|t| timing_type_of(t).to_string())));
         } else if same_sense.is_empty() {
             misses.push(format!("{arc}: timing_sense {} where the kit's {} groups of {} have {}", sense(g), timing_type_of(g), g.related_pin, list(&same_type, &sense)));
-        } else if latch && !same_sense.iter().any(|t| super::accuracy::same_when(t.when.as_deref(), g.when.as_deref())) {
+        } else if latch && !same_sense.iter().any(|t| crate::validate::written::same_when(t.when.as_deref(), g.when.as_deref())) {
             misses.push(format!("{arc}: when {:?} where the kit's {} {} group of {} has {}", g.when.as_deref().unwrap_or("none"), timing_type_of(g), sense(g), g.related_pin, list(&same_sense, &|t| format!("{:?}", t.when.as_deref().unwrap_or("none")))));
         }
     }
@@ -876,7 +861,7 @@ pub fn arc_attribute_misses(def: &CellDef, ours: &Cell, theirs: &Cell, our_const
         for g in &o.internal_power {
             let pin = g.related_pin.as_deref().unwrap_or("-");
             let kit_pin: Vec<&liberty::InternalPower> = k.internal_power.iter().filter(|p| p.related_pin == g.related_pin).collect();
-            if !kit_pin.is_empty() && !kit_pin.iter().any(|p| super::accuracy::same_when(p.when.as_deref(), g.when.as_deref())) {
+            if !kit_pin.is_empty() && !kit_pin.iter().any(|p| crate::validate::written::same_when(p.when.as_deref(), g.when.as_deref())) {
                 misses.push(format!("{} output internal_power of {pin}: when {:?} where the kit's has {}", def.name, g.when.as_deref().unwrap_or("none"), kit_pin.iter().map(|p| format!("{:?}", p.when.as_deref().unwrap_or("none"))).collect::<Vec<_>>().join(", ")));
             }
         }
@@ -899,7 +884,7 @@ pub fn arc_attribute_misses(def: &CellDef, ours: &Cell, theirs: &Cell, our_const
 /// without input-pin power, or with several candidate groups, or a group
 /// without the table, is an error: nothing to compare is not a pass.
 pub fn kit_input_table<'a>(def: &CellDef, theirs: &'a Cell, class: &str, label: &str) -> Result<&'a crate::table::Table, String> {
-    use super::accuracy::split_label;
+    use crate::validate::written::split_label;
     let name = input_power_table(class).ok_or_else(|| format!("'{class}' is not an input-pin power class"))?;
     if !def.holds().iter().any(|h| h.label() == label) {
         return Err(format!("cell {}: no holding vector {label}", def.name));
@@ -1117,13 +1102,13 @@ pub fn convention_study(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit
     let _ = writeln!(s, "  per cell, pin and edge, median relative error per convention (a) (b) (c) (d):");
     let mut groups: Vec<(String, String, String)> = Vec::new();
     for p in &all {
-        let key = (p.cell.clone(), crate::check::accuracy::split_label(&p.label).0.to_string(), p.class.clone());
+        let key = (p.cell.clone(), crate::validate::written::split_label(&p.label).0.to_string(), p.class.clone());
         if !groups.contains(&key) {
             groups.push(key);
         }
     }
     for (cell, pin, class) in &groups {
-        let sub: Vec<StudyPoint> = all.iter().filter(|p| &p.cell == cell && crate::check::accuracy::split_label(&p.label).0 == pin && &p.class == class).cloned().collect();
+        let sub: Vec<StudyPoint> = all.iter().filter(|p| &p.cell == cell && crate::validate::written::split_label(&p.label).0 == pin && &p.class == class).cloned().collect();
         let f = convention_fits(&sub)?;
         let _ = writeln!(s, "    {cell} {pin} {class:<16} {}", f.iter().map(|f| format!("{:>7.1} %", 100.0 * f.median)).collect::<Vec<_>>().join(" "));
     }
@@ -1141,7 +1126,7 @@ pub fn convention_study(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::accuracy::fixtures::{header, synthetic, synthetic_cell};
+    use crate::validate::fixtures::{header, synthetic, synthetic_cell};
 
     /// A cell's pooled verdicts from its medians, with its hvt copy past
     /// 25 % so that no wider pooled figure applies (the strict figures).
@@ -1746,7 +1731,7 @@ mod tests {
         }
         assert!(constraint_class("setup_rising", "rise_constraint").unwrap_err().contains("not a class the kit gate knows"));
         assert!(constraint_class("hold_falling", "cell_rise").is_err());
-        assert!(INPUT_POWER_CLASSES.iter().all(|c| crate::check::validate::CLASSES.contains(c)), "the held-out gate's names of the same tables");
+        assert!(INPUT_POWER_CLASSES.iter().all(|c| crate::validate::CLASSES.contains(c)), "the held-out gate's names of the same tables");
         // The kit gate reads each input-pin class's table through the
         // held-out gate's map of the same names.
         assert_eq!(INPUT_POWER_CLASSES.map(input_power_table), [Some("rise_power"), Some("fall_power")]);

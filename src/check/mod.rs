@@ -1,8 +1,9 @@
-//! The sign-off gates (`irsmith check`) and what they compare with.
+//! The sign-off gates (`irsmith check`) and what they compare with. The
+//! product's own stages they judge (`irsmith validate`, its verdicts, the
+//! rules of what is left out) are in crate::validate, the specification's
+//! limits in crate::limits.
 pub mod accuracy;
-pub mod compare;
 pub mod coverage;
-pub mod entry;
 pub mod gates;
 pub mod independent;
 pub mod kit_gate;
@@ -13,8 +14,7 @@ pub mod sta;
 pub mod synth;
 pub mod tool_gates;
 pub mod unmet;
-pub mod validate;
-pub mod verdicts;
+pub mod verdicts_gate;
 pub mod vth;
 pub mod written_when;
 pub use gates::run_gates;

@@ -31,11 +31,10 @@ use crate::cells;
 use crate::deck::Kit;
 use crate::sim::ngspice::run_deck;
 use crate::sim::{JobLabel, Records};
+use crate::limits::{CORNER, PATH_LIMIT, TEMP_C, VDD};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
-/// The specification's timed-path limit: |sta - spice| / spice.
-pub const PATH_LIMIT: f64 = 0.10;
 /// A timed path goes through at least this many cells.
 pub const MIN_PATH_CELLS: usize = 5;
 /// Cells the timed path must cross, one arc of each at least: o21ai_1, a
@@ -49,10 +48,6 @@ pub const LATCH_PATH_MUST_CROSS: [&str; 1] = ["dlxtp_1"];
 /// The timed paths, each by the cells it must cross: the combinational
 /// path, then the path through the latch.
 pub const TIMED_PATHS: [&[&str]; 2] = [&PATH_MUST_CROSS, &LATCH_PATH_MUST_CROSS];
-/// Supply and temperature of the tt corner the cells are characterised at.
-pub const VDD: f64 = 1.8;
-pub const TEMP_C: f64 = 25.0;
-pub const CORNER: &str = "tt";
 
 /// The test design of the synth and timed-path gates, under the project
 /// root, and its constraints (chain.sdc: all inputs and outputs, so it

@@ -308,7 +308,7 @@ mod tests {
     /// would write it for that sample.
     fn write_model(paths: &Paths, scope: crate::scope::Scope) {
         let names: Vec<&str> = scope.cells().unwrap().iter().map(|c| c.name).collect();
-        let models: Vec<_> = crate::check::accuracy::fixtures::models().into_iter().filter(|m| names.contains(&m.cell.as_str())).collect();
+        let models: Vec<_> = crate::validate::fixtures::models().into_iter().filter(|m| names.contains(&m.cell.as_str())).collect();
         let mut f = crate::predict::model_file::file_for_test(models);
         f.header.sample = scope;
         crate::flow::write_atomic(&paths.model(), &serde_json::to_string(&f).unwrap()).unwrap();

@@ -6,7 +6,7 @@ use crate::flow::Paths;
 use crate::liberty::{self};
 use std::fmt::Write;
 use super::gates::*;
-use super::accuracy::liberty_table;
+use crate::validate::written::liberty_table;
 
 /// One netlist the netlists gate judges: our netlist file, the kit cell it
 /// is sized like, and the function its output must compute.
@@ -227,10 +227,10 @@ pub fn cache_verdict(what: &str, via: &crate::sim::Records, fresh: &crate::sim::
 /// with its related_pin and `when`; a leakage state's value and a holding
 /// vector's input-pin power from the one group whose written `when` holds
 /// in the state or vector the gate named (written_when.rs). Anything missing is None, and so
-/// is a timing_sense that is not a Liberty sense (accuracy::liberty_sense).
+/// is a timing_sense that is not a Liberty sense (validate::written::liberty_sense).
 pub fn liberty_value(def: &cells::CellDef, cell: &liberty::Cell, label: &str, q: &str, point: Option<(usize, usize)>) -> Option<f64> {
-    use super::accuracy::{liberty_sense, timing_group};
-    use super::independent::input_power_table;
+    use crate::validate::written::{liberty_sense, timing_group};
+    use crate::validate::written::input_power_table;
     let at = |t: &crate::table::Table| -> Option<f64> {
         let (i, j) = point?;
         t.values.get(i)?.get(j).copied()
@@ -794,7 +794,7 @@ pub(crate) mod tests {
                 for sense in [None, Some("foo".to_string())] {
                     let mut cell = clean.clone();
                     let out = cell.pins.iter_mut().find(|p| p.name == def.output).unwrap();
-                    let g = out.timing.iter_mut().find(|g| g.related_pin == a.pin && crate::check::accuracy::same_when(g.when.as_deref(), a.when().as_deref())).unwrap();
+                    let g = out.timing.iter_mut().find(|g| g.related_pin == a.pin && crate::validate::written::same_when(g.when.as_deref(), a.when().as_deref())).unwrap();
                     g.timing_sense = sense.clone();
                     assert_eq!(liberty_value(def, &cell, &a.label(), "timing_sense", None), None, "{name} {} {sense:?}", a.label());
                     let bad: Vec<(String, String)> = judge(&cell).into_iter().filter(|f| f.verdict == V::Fail).map(|f| (f.label(), f.quantity)).collect();

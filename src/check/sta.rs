@@ -746,9 +746,9 @@ Path Type: max
     #[test]
     fn the_written_latch_library_reads_clean_and_a_bad_latch_group_fails() {
         let _g = lock();
-        let h = crate::check::accuracy::fixtures::header();
+        let h = crate::validate::fixtures::header();
         let def = crate::cells::find("dlxtp_1").unwrap();
-        let r = crate::check::accuracy::fixtures::synthetic_cell(def);
+        let r = crate::validate::fixtures::synthetic_cell(def);
         let text = crate::predict::liberty_out::cell_library("t", def, &r, &h, Some(15.0144), &[]).to_string();
         for want in ["latch (\"IQ\", \"IQ_N\")", "enable : \"GATE\"", "data_in : \"D\"", "clock : \"true\"", "clock : \"false\"", "timing_type : rising_edge", "function : \"IQ\""] {
             assert!(text.contains(want), "{want}: {text}");
@@ -757,7 +757,7 @@ Path Type: max
         sta_reads_clean(&p).unwrap();
         let nand = crate::cells::find("nand2_1").unwrap();
         let mut lib = crate::predict::liberty_out::cell_library("t", def, &r, &h, Some(15.0144), &[]);
-        lib.push_group(crate::predict::liberty_out::cell_group(nand, &crate::check::accuracy::fixtures::synthetic_cell(nand), &h, Some(3.7536), &[]));
+        lib.push_group(crate::predict::liberty_out::cell_group(nand, &crate::validate::fixtures::synthetic_cell(nand), &h, Some(3.7536), &[]));
         sta_reads_clean(&write_tmp("t-latch2", "two.lib", &lib.to_string())).unwrap();
         sta_reads_clean(&write_tmp("t-latch-scalar", "scalar.lib", &scalar_lib())).unwrap();
         let e = sta_reads_clean(&write_tmp("t-latch-en", "en.lib", &text.replace("enable : \"GATE\"", "enable : \"GX\""))).unwrap_err();

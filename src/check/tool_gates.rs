@@ -178,7 +178,7 @@ pub fn path_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::accuracy::fixtures::{gate_case, header, models, synthetic};
+    use crate::validate::fixtures::{gate_case, header, models, synthetic};
     use crate::predict::liberty_out;
     use crate::cells;
     use crate::sim::result::CellResult;
@@ -304,7 +304,7 @@ mod tests {
         assert!(o.report.lines().any(|l| l.starts_with("MISS nominal library") && l.contains("never uses nand2_spare of the library")), "{}", o.report);
         assert!(o.report.lines().any(|l| l.starts_with("PASS variant library")), "{}", o.report);
         std::fs::write(&merged, &text).unwrap();
-        std::fs::remove_file(crate::check::verdicts::verdicts_path(&c.paths)).unwrap();
+        std::fs::remove_file(crate::validate::verdicts::verdicts_path(&c.paths)).unwrap();
         for e in [liberty_gate(&c.paths, &kit).err(), synth_gate(&c.paths, &kit).err()] {
             assert!(e.as_deref().is_some_and(|e| e.contains("run irsmith validate")), "{e:?}");
         }

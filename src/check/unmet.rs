@@ -4,7 +4,7 @@
 //! left out); the `verdicts` gate compares it with them both ways, and the
 //! held-out and corner gates read it to tell a listed miss from one that
 //! is not on the list.
-use super::entry::{Entry, Exclusion};
+use crate::validate::entry::{Entry, Exclusion};
 
 pub const SECTION: &str = "## Left out of the written library";
 
@@ -109,7 +109,7 @@ pub fn read_exclusions(root: &std::path::Path) -> Result<Vec<Exclusion>, String>
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::entry::{leakage_left_out, timing_left_out};
+    use crate::validate::entry::{leakage_left_out, timing_left_out};
 
     const T: &str = "# x\n## Other\n| a | b | c | d |\n| inv_4 | arc A timing | 1 | 2 |\n## Left out of the written library\ntext\n| cell | entry | worst error | limit |\n|---|---|---|---|\n| inv_4 | leakage when A | 8.6 % | 5 % or 1 pA |\n| nand3_1 | arc B timing | 2.3 ps | 5 % or 2 ps |\n## Next\n| inv_4 | arc A timing | 1 | 2 |\n";
 

@@ -124,7 +124,7 @@ impl Group {
 /// Significant digits of every number written to Liberty. The tightest
 /// comparison of written Liberty numbers in the project is 1e-6 relative
 /// (the written table indexes against the direct run's grid in
-/// check::validate::same_grid, and max_capacitance in the entries gate's
+/// validate::same_grid, and max_capacitance in the entries gate's
 /// PROJECT_TOLERANCES); 7 digits round by at most 5e-7 relative, inside it,
 /// where 6 would round by up to 5e-6. The kit's grids have at most 6
 /// significant digits, so they are written back exactly.

@@ -3,7 +3,7 @@
 //! header, so our tables and the kit's mean the same thing; every number in
 //! a table comes from our own runs or the fitted surrogate.
 use crate::cells::CellDef;
-use crate::check::entry::{input_power_left_out, leakage_left_out, power_left_out, timing_left_out, Exclusion};
+use crate::validate::entry::{input_power_left_out, leakage_left_out, power_left_out, timing_left_out, Exclusion};
 use crate::liberty::ast::format_number;
 use crate::liberty::{Group, Header, Value};
 use crate::sim::constraint::CellConstraints;
@@ -189,7 +189,7 @@ pub fn max_load(r: &CellResult) -> Option<f64> {
 }
 
 /// One cell's group in Liberty units. The entries left out (those whose
-/// verdict misses, see check::verdicts) are not written: a left-out leakage
+/// verdict misses, see validate::verdicts) are not written: a left-out leakage
 /// state takes cell_leakage_power (the mean over every state) with it; a
 /// left-out `arc <pin> timing` its timing group; a left-out `arc <pin>
 /// internal_power` its internal_power group. A left-out pin capacitance
@@ -359,7 +359,7 @@ fn constraint_table(kind: &str, t: &Table, h: &Header) -> Group {
 /// violation_delay_degrade_pct, declared by a define as in the kit's
 /// header), and the templates they name.
 pub fn add_constraints(lib: &mut Group, cell: &mut Group, c: &CellConstraints, h: &Header, ex: &[Exclusion]) {
-    use crate::check::entry::constraint_left_out;
+    use crate::validate::entry::constraint_left_out;
     let groups: Vec<&crate::sim::constraint::ConstraintResult> = c.constraints.iter().filter(|k| !constraint_left_out(ex, &c.cell, &format!("{} {}", k.pin, k.timing_type))).collect();
     let mpw = !constraint_left_out(ex, &c.cell, &format!("{} min_pulse_width", c.min_pulse_width.pin));
     if groups.is_empty() && !mpw {
@@ -468,7 +468,7 @@ pub(crate) mod tests {
     /// voltage, as the kit's names do.
     #[test]
     fn per_cell_and_merged_library_names_agree_on_the_corner() {
-        let h = crate::check::accuracy::fixtures::header();
+        let h = crate::validate::fixtures::header();
         assert_eq!(corner_name(&h), CORNER);
         let kit = crate::deck::Kit::locate(crate::deck::kit::DEFAULT_KIT).unwrap();
         assert!(kit.liberty_tt.to_string_lossy().ends_with(&format!("__{CORNER}.lib")), "{}", kit.liberty_tt.display());
@@ -521,9 +521,9 @@ pub(crate) mod tests {
     /// templates and the define come only with the constraints.
     #[test]
     fn latch_constraints_are_written_and_read_back() {
-        let h = crate::check::accuracy::fixtures::header();
+        let h = crate::validate::fixtures::header();
         let def = crate::cells::find("dlxtp_1").unwrap();
-        let r = crate::check::accuracy::fixtures::synthetic_cell(def);
+        let r = crate::validate::fixtures::synthetic_cell(def);
         let plain = cell_library("t", def, &r, &h, Some(1.0), &[]).to_string();
         assert_eq!(cell_library_with_constraints("t", def, &r, &h, Some(1.0), &[], None).to_string(), plain);
         assert!(!plain.contains("vio_") && !plain.contains("constraint_3_0_1") && !plain.contains("violation_delay_degrade_pct"));
@@ -573,10 +573,10 @@ pub(crate) mod tests {
     /// each sense on S alone.
     #[test]
     fn every_written_timing_sense_is_the_functions() {
-        let h = crate::check::accuracy::fixtures::header();
+        let h = crate::validate::fixtures::header();
         let mut written = std::collections::BTreeMap::new();
         for def in crate::cells::all() {
-            let mut r = crate::check::accuracy::fixtures::synthetic_cell(def);
+            let mut r = crate::validate::fixtures::synthetic_cell(def);
             for a in &mut r.arcs {
                 a.sense = "garbled".into();
             }

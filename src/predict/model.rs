@@ -31,7 +31,7 @@
 //! leakage times exp(g(x) - g(x_nominal)). At the nominal point the written
 //! Liberty is the characterised one; elsewhere the least-squares surface
 //! moves it.
-use crate::check::gates::{DELAY_LIMIT, ENERGY_LIMIT, PIN_CAP_LIMIT};
+use crate::limits::{DELAY_LIMIT, ENERGY_LIMIT, PIN_CAP_LIMIT};
 use crate::fit::{class_summary, fit_many, fit_weighted, Quadratic, NTERMS};
 use crate::point::Coded;
 use crate::sim::result::{ArcResult, CellResult, InputPower, Leakage, PinCap};

@@ -2,14 +2,20 @@
 //! cell. At every hold-out point and every dVth pair corner, the predicted
 //! Liberty is written with nothing left out, read back (what a tool would
 //! read) and compared with the direct ngspice run entry by entry, under the
-//! specification's limits ("Proof"; constants in check::gates). The worst
+//! specification's limits ("Proof"; constants in crate::limits). The worst
 //! item of each entry over both sets is its verdict (out/verdicts.json).
-use super::accuracy::{liberty_input_power, liberty_sense, liberty_table, result_table, timing_group, written_cell};
-use super::compare::{rel_error, Item, Limit};
-use super::entry::{model_entries, Entry};
-use super::gates::*;
-use super::independent::input_power_table;
-use super::verdicts::{verdicts_path, EntryVerdict, PointRef, SetPoints, VerdictsFile, VERDICT_SETS};
+pub mod compare;
+pub mod entry;
+#[cfg(test)]
+pub(crate) mod fixtures;
+pub mod verdicts;
+pub mod written;
+
+use crate::limits::{DELAY_LIMIT, ENERGY_LIMIT, LEAKAGE_LIMIT, PIN_CAP_LIMIT, SENSE_LIMIT, TABLE_CLASSES};
+use compare::{rel_error, Item, Limit};
+use entry::{model_entries, Entry};
+use written::{input_power_table, liberty_input_power, liberty_sense, liberty_table, result_table, timing_group, written_cell};
+use verdicts::{verdicts_path, EntryVerdict, PointRef, SetPoints, VerdictsFile, VERDICT_SETS};
 use crate::cells::{self, CellDef};
 use crate::flow::{self, Paths};
 use crate::liberty::{self, Cell};
@@ -99,10 +105,10 @@ pub fn same_grid(written: &Table, direct: &Table, what: &str) -> Result<(), Stri
 }
 
 /// The sense arc `label` simulated in the direct run, from its settled
-/// output levels (accuracy::simulated_sense), in liberty_sense's terms.
+/// output levels (written::simulated_sense), in liberty_sense's terms.
 fn simulated_sense(direct: &CellResult, label: &str) -> Result<f64, String> {
     let a = direct.arc(label).ok_or_else(|| format!("cell {}: no arc {label} in the direct run", direct.cell))?;
-    Ok(super::accuracy::simulated_sense(a, direct.vdd))
+    Ok(written::simulated_sense(a, direct.vdd))
 }
 
 /// Every item of one entry of a written-and-read-back cell against the
@@ -116,9 +122,9 @@ pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, direct_cons: 
             if dc.cell != def.name || !crate::doe::same_point(&dc.point, &direct.point) {
                 return Err(format!("cell {} {entry}: the direct constraints are of cell {} at {:?}, the direct run's point is {:?}", def.name, dc.cell, dc.point.0, direct.point.0));
             }
-            let w = super::accuracy::written_constraint(lib, label)?;
+            let w = written::written_constraint(lib, label)?;
             let (pin, tt) = label.split_once(' ').expect("a constraint entry names its pin and timing_type");
-            let class: &'static str = super::entry::CONSTRAINT_ENTRY_TYPES.iter().find(|t| **t == tt).expect("a parsed constraint entry");
+            let class: &'static str = entry::CONSTRAINT_ENTRY_TYPES.iter().find(|t| **t == tt).expect("a parsed constraint entry");
             let tables: Vec<(&'static str, Option<&Table>, &Table)> = if tt == "min_pulse_width" {
                 if dc.min_pulse_width.pin != pin {
                     return Err(format!("cell {} {entry}: the direct run's min_pulse_width is of pin {}", def.name, dc.min_pulse_width.pin));
@@ -178,7 +184,7 @@ pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, direct_cons: 
             let lp = lib
                 .leakage_power
                 .iter()
-                .find(|g| super::accuracy::same_when(g.when.as_deref(), Some(when)))
+                .find(|g| written::same_when(g.when.as_deref(), Some(when)))
                 .ok_or_else(|| format!("cell {}: no leakage_power for when \"{when}\"", def.name))?;
             // Leakage power over VDD: the current the state draws.
             out.push(Judged { class: "leakage", table: "leakage_power", grid: None, index: None, item: Item::new(format!("{tag} {} leakage when {when}", def.name), lp.value / direct.vdd, l.current) });
@@ -359,12 +365,12 @@ pub fn validate(paths: &Paths, kit: &str, jobs: usize) -> Result<(VerdictsFile, 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::accuracy::fixtures::{header, models, runs_at};
+    use crate::validate::fixtures::{header, models, runs_at};
 
     fn sets_from(models: &[CellModel]) -> Vec<SetRuns> {
         VERDICT_SETS.iter().map(|s| {
             let points = flow::point_set(s).unwrap();
-            SetRuns { set: s.to_string(), direct: runs_at(models, &points), constraints: crate::check::accuracy::fixtures::cons_at(models, &points), points }
+            SetRuns { set: s.to_string(), direct: runs_at(models, &points), constraints: crate::validate::fixtures::cons_at(models, &points), points }
         }).collect()
     }
 
@@ -578,7 +584,7 @@ mod tests {
     #[test]
     fn a_bad_written_input_pin_power_or_sense_is_an_error() {
         let def = crate::cells::find("nand2_1").unwrap();
-        let r = crate::check::accuracy::fixtures::synthetic();
+        let r = crate::validate::fixtures::synthetic();
         let text = crate::predict::liberty_out::cell_library("t", def, &r, &header(), None, &[]).to_string();
         let (g, h) = liberty::parse_library(&text, "t").unwrap();
         let lib = liberty::read_cell(&g, &h, "nand2_1").unwrap();

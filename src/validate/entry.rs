@@ -55,7 +55,7 @@ impl std::str::FromStr for Entry {
         let bad = || format!("entry '{s}' is none of `leakage when <state>`, `arc <arc> timing`, `arc <arc> internal_power`, `pin <pin> capacitance`, `pin <pin> when <vector> internal_power`, `constraint <pin> <timing_type>`");
         let plain = |p: &str| !p.is_empty() && p.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
         // An arc or holding vector: "B1" or "B1 when A1&!A2".
-        let label = |l: &str| match super::accuracy::split_label(l) {
+        let label = |l: &str| match crate::validate::written::split_label(l) {
             (p, None) => plain(p),
             (p, Some(w)) => plain(p) && !w.is_empty() && w.split('&').all(|t| plain(t.strip_prefix('!').unwrap_or(t))),
         };
@@ -86,7 +86,7 @@ impl std::str::FromStr for Entry {
         // A holding vector always names its side vector (the output is held
         // only by some other input's level), so `pin A internal_power`
         // names none.
-        if let Some(p) = s.strip_prefix("pin ").and_then(|r| r.strip_suffix(" internal_power")).filter(|p| label(p) && super::accuracy::split_label(p).1.is_some()) {
+        if let Some(p) = s.strip_prefix("pin ").and_then(|r| r.strip_suffix(" internal_power")).filter(|p| label(p) && crate::validate::written::split_label(p).1.is_some()) {
             return Ok(Entry::InputPower(p.to_string()));
         }
         Err(bad())

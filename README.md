@@ -423,8 +423,14 @@ entry.
   internal_power group per arc with related_pin, `when` and
   related_pg_pin), one file per cell. Numbers are written with 7
   significant digits.
-- `src/check` and `sta/`: `validate` and the verdicts (check::validate,
-  check::verdicts, check::entry) and the sign-off gates (below).
+- `src/validate`: `irsmith validate` and its verdicts (validate,
+  validate::verdicts), the rules of what is left out (validate::entry), the
+  comparison of a value with a limit (validate::compare) and the reading
+  back of written Liberty (validate::written); `predict` and the gates use
+  them.
+- `src/limits.rs`: the specification's limits and figures, which a test
+  compares with SPEC.md.
+- `src/check` and `sta/`: the sign-off gates (below).
 
 ## Latches (dlxtp_1)
 
