@@ -8,6 +8,7 @@
 //! leaves a fit that misses out of the tables it would feed, compares each
 //! with the six-variable model on the same plane (restrict), and writes
 //! out/reports/pairs.json, pairs.txt, pairs.md and the contour maps.
+pub mod contours;
 pub mod design;
 pub mod fit;
 pub mod paper;
@@ -15,7 +16,7 @@ pub mod report;
 pub mod responses;
 pub mod restrict;
 
-use crate::check::compare::{judge, Item};
+use crate::validate::compare::{judge, Item};
 use crate::flow::{self, Paths};
 use crate::sim::result::CellResult;
 use design::{centred, check_points, grid_points, PAIRS};
@@ -184,6 +185,12 @@ pub fn run(paths: &Paths, scope: crate::scope::Scope) -> Result<PairsFile, Strin
     flow::write_atomic(&pairs_path(paths), &serde_json::to_string_pretty(&file).map_err(|e| e.to_string())?)?;
     flow::write_atomic(&paths.reports().join("pairs.txt"), &report::text(&file))?;
     flow::write_atomic(&paths.reports().join("pairs.md"), &report::markdown(&file))?;
+    for c in &file.cells {
+        for p in 0..PAIRS.len() {
+            let (name, svg) = contours::contour_map(c, p)?;
+            flow::write_atomic(&paths.reports().join(name), &svg)?;
+        }
+    }
     Ok(file)
 }
 
@@ -200,7 +207,7 @@ pub fn read_pairs(paths: &Paths) -> Result<PairsFile, String> {
 #[cfg(test)]
 pub mod fixtures {
     use super::*;
-    use crate::check::accuracy::fixtures::models;
+    use crate::validate::fixtures::models;
     use crate::point::Coded;
     use crate::predict::model::CellModel;
 

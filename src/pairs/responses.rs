@@ -15,8 +15,8 @@
 //!   states (cell_leakage_power / VDD), in A; the fit is of
 //!   ln(I / I0) (Eq. (9)).
 use crate::sim::result::CellResult;
-use crate::check::gates::{DELAY_LIMIT, ENERGY_LIMIT, LEAKAGE_LIMIT};
-use crate::check::compare::Limit;
+use crate::limits::{DELAY_LIMIT, ENERGY_LIMIT, LEAKAGE_LIMIT};
+use crate::validate::compare::Limit;
 use serde::{Deserialize, Serialize};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
@@ -143,7 +143,7 @@ mod tests {
     #[test]
     fn a_run_gives_its_responses_in_order() {
         let def = crate::cells::find("nand2_1").unwrap();
-        let r = crate::check::accuracy::fixtures::synthetic_cell(def);
+        let r = crate::validate::fixtures::synthetic_cell(def);
         let v = responses(&r).unwrap();
         let arcs = r.arcs.len();
         assert_eq!(v.len(), 4 * arcs + 1 + r.leakage.len() + 1);

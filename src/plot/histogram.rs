@@ -1,12 +1,12 @@
 //! Error histograms per arc class as SVG: the distribution of error /
 //! allowed ratios over the same bins as the text histogram the accuracy
-//! gates write (check::compare::histogram), one panel per class, the limit
+//! gates write (validate::compare::histogram), one panel per class, the limit
 //! drawn as a line and every bin's count written above its bar.
 use super::{draw_err, short_number, PALETTE};
 use plotters::prelude::*;
 use plotters::style::text_anchor::{HPos, Pos, VPos};
 
-/// The bins' upper edges, as in check::compare::histogram: bin k holds the
+/// The bins' upper edges, as in validate::compare::histogram: bin k holds the
 /// ratios r with r <= edge k and above edge k - 1; the last bin holds every
 /// ratio above the last edge and any ratio that is not a number (a
 /// comparison with NaN is false there too).
@@ -134,7 +134,7 @@ mod tests {
         for e in RATIO_BIN_EDGES {
             r.extend([e, e * (1.0 - 1e-12), e * (1.0 + 1e-12)]);
         }
-        let text = crate::check::compare::histogram("t", &r);
+        let text = crate::validate::compare::histogram("t", &r);
         let counts = ratio_counts(&r);
         let text_counts: Vec<usize> = text.lines().skip(1).map(|l| l.split_whitespace().find_map(|w| w.parse::<usize>().ok().filter(|_| !w.contains('.'))).expect("a count")).collect();
         assert_eq!(text_counts, counts.to_vec(), "{text}");
