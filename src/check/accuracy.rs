@@ -335,6 +335,9 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
                 let _ = writeln!(report, "  left out ({why}), listed on UNMET.md: {what}");
             } else {
                 let _ = writeln!(report, "  MISS left out ({why}), not on UNMET.md: {what}");
+                for line in table_misses(&m.cell, entry, items)? {
+                    let _ = writeln!(report, "    {line}");
+                }
                 cell_pass = false;
             }
         }
@@ -364,6 +367,35 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
         let _ = writeln!(report, "\ncells with a miss that fails the gate: {}", missed_cells.join(", "));
     }
     Ok(Outcome { gate: set.to_string(), pass, report })
+}
+
+/// One MISS line per table of a left-out entry that has an item past its
+/// limit, in the order the tables were judged: the cell, the entry (arc or
+/// pin, with its `when`), the table, then the table's worst error against
+/// its allowed error and their ratio, where, and how many items are past.
+/// The entry's own line gives the worst over all its tables; these name
+/// each table a fault moved (a planted fault's row begins with one).
+pub fn table_misses(cell: &str, entry: &Entry, items: &[Judged]) -> Result<Vec<String>, String> {
+    let mut tables: Vec<&'static str> = Vec::new();
+    for j in items {
+        if !tables.contains(&j.table) {
+            tables.push(j.table);
+        }
+    }
+    let mut out = Vec::new();
+    for t in tables {
+        let of_t: Vec<&Judged> = items.iter().filter(|j| j.table == t).collect();
+        // The worst first: a value that is not a number is an error here,
+        // never a table without a line.
+        let (w, _) = worst(of_t.iter().map(|j| (*j, ())))?.expect("a table has an item");
+        let past = of_t.iter().filter(|j| j.misses()).count();
+        if past == 0 {
+            continue;
+        }
+        let ratio = if w.ratio().is_finite() { format!("{:.3}", w.ratio()) } else { "infinite".into() };
+        out.push(format!("MISS {cell} {entry}, table {t}: worst error {:.3e} (allowed {:.3e}, ratio {ratio}) at {}; {past} of {} items past the limit", w.item.error(), w.allowed(), w.item.label, of_t.len()));
+    }
+    Ok(out)
 }
 
 /// The verdict classes (check::validate::CLASSES) an entry's items fall in.
@@ -1025,6 +1057,11 @@ mod tests {
         let o = gate(&c, "holdout");
         assert!(!o.pass, "{}", o.report);
         assert!(o.report.contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 arc A when B internal_power: worst error"), "{}", o.report);
+        // Under it, the one table moved (rise_power), with its value against
+        // its limit; fall_power, within, has no line.
+        let t: Vec<&str> = o.report.lines().map(str::trim_start).filter(|l| l.starts_with("MISS nand2_1 arc A when B internal_power, table ")).collect();
+        assert_eq!(t.len(), 1, "{}", o.report);
+        assert!(t[0].starts_with("MISS nand2_1 arc A when B internal_power, table rise_power: worst error ") && t[0].contains(" (allowed ") && t[0].contains("; 1 of "), "{}", t[0]);
         assert!(o.report.contains("rise_power       PASS"), "the written entries pass: {}", o.report);
         let c = gate_case("leftout-listed", &["| nand2_1 | arc A when B internal_power | 20 % | 5 % or 1 fJ |"], &models(), &plant, true);
         let o = gate(&c, "holdout");
@@ -1033,6 +1070,38 @@ mod tests {
         // The corner gate measures the same entry within its limits there.
         let o = gate(&c, "corners");
         assert!(o.pass && o.report.contains("within the limits at these points"), "{}", o.report);
+    }
+
+    /// A left-out entry's table lines: one per table with an item past its
+    /// limit, none for a table at its limit; each table's worst is the
+    /// largest error / allowed in either order of its items; just past the
+    /// limit (1.001) prints, at it (1.000) and within (0.999) does not.
+    #[test]
+    fn table_misses_name_each_table_past_its_limit_and_its_worst() {
+        let j = |table: &'static str, label: &str, value: f64| Judged { class: table, table, grid: Some((0, 0)), index: None, item: Item::new(label, value, 100.0) };
+        let e = Entry::Timing("B when A".into());
+        // In units where 5 % of the reference 100 is exact (the 2 ps floor is
+        // far below): cell_rise has two items past (ratios 2 and 3),
+        // cell_fall one at its limit.
+        let (a, b) = (j("cell_rise", "a", 110.0), j("cell_rise", "b", 115.0));
+        let at = j("cell_fall", "c", 105.0);
+        for items in [vec![a.clone(), b.clone(), at.clone()], vec![at.clone(), b.clone(), a.clone()]] {
+            let l = table_misses("nand2_1", &e, &items).unwrap();
+            assert_eq!(l, vec!["MISS nand2_1 arc B when A timing, table cell_rise: worst error 1.500e1 (allowed 5.000e0, ratio 3.000) at b; 2 of 2 items past the limit".to_string()]);
+        }
+        for (v, lines) in [(105.005, 1), (105.0, 0), (104.995, 0), (94.995, 1), (95.0, 0), (95.005, 0)] {
+            let l = table_misses("nand2_1", &e, &[j("cell_fall", "c", v)]).unwrap();
+            assert_eq!(l.len(), lines, "{v:e}: {l:?}");
+            if lines == 1 {
+                assert!(l[0].contains("(allowed 5.000e0, ratio 1.001)"), "{l:?}");
+            }
+        }
+        // timing_sense: an exact limit prints "infinite".
+        let sense = Judged { class: "timing_sense", table: "timing_sense", grid: None, index: None, item: Item::new("s", 1.0, -1.0) };
+        let l = table_misses("inv_4", &Entry::Timing("A".into()), &[sense]).unwrap();
+        assert_eq!(l, vec!["MISS inv_4 arc A timing, table timing_sense: worst error 2.000e0 (allowed 0.000e0, ratio infinite) at s; 1 of 1 items past the limit".to_string()]);
+        // A value that is not a number is an error, not a line.
+        assert!(table_misses("nand2_1", &e, &[j("cell_fall", "c", f64::NAN)]).is_err());
     }
 
     /// An input-pin power whose verdict misses (nand2_1 pin A when !B, one
@@ -1050,8 +1119,11 @@ mod tests {
         let o = gate(&c, "holdout");
         assert!(!o.pass, "{}", o.report);
         let miss: Vec<&str> = o.report.lines().filter(|l| l.contains("MISS")).collect();
-        assert_eq!(miss.len(), 1, "{}", o.report);
+        assert_eq!(miss.len(), 2, "{}", o.report);
         assert!(miss[0].contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 pin A when !B internal_power: worst error"), "{}", o.report);
+        // Its one table past the limit, with its value against the limit:
+        // 2 fJ against the 1 fJ floor.
+        assert!(miss[1].trim_start().starts_with("MISS nand2_1 pin A when !B internal_power, table rise_power: worst error 2.000e-15 (allowed 1.000e-15, ratio 2.000) at "), "{}", miss[1]);
         assert!(o.report.contains("input_rise_power PASS"), "the written holding vectors pass: {}", o.report);
         assert!(o.report.contains("cells with a miss that fails the gate: nand2_1"), "{}", o.report);
         let c = gate_case("leftout-input-listed", &["| nand2_1 | pin A when !B internal_power | 2.0 fJ | 5 % or 1 fJ |"], &models(), &plant, true);

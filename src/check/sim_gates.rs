@@ -146,7 +146,7 @@ pub fn cache_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, Stri
     let (setup, _, _) = Setup::from_kit(kit.clone(), &paths.root, vec![cell])?;
     let work = paths.out.join("check").join("cache");
     let _ = std::fs::remove_dir_all(&work);
-    let run_point = |p: &NamedPoint, cache: &Path, runs: &Path| -> Result<Records, String> {
+    let run_point = |p: &NamedPoint, cache: &Path, runs: &Path| -> Result<(String, Records), String> {
         let pool = Pool { workers: 1, run_root: runs.to_path_buf(), cache: Cache::new(cache), progress: false };
         let (results, _) = pool.run(setup.plan(std::slice::from_ref(p)))?;
         let (label, r) = results.into_iter().next().ok_or_else(|| format!("inv_4 at {}: no job was planned", p.name))?;
@@ -154,11 +154,11 @@ pub fn cache_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, Stri
         if r.is_empty() {
             return Err(format!("{label}: no records"));
         }
-        Ok(r)
+        Ok((label.to_string(), r))
     };
     let nominal = NamedPoint { name: "nominal".into(), point: crate::point::Coded::NOMINAL };
     let seed = work.join("seed");
-    let nominal_records = run_point(&nominal, &seed, &work.join("runs-seed"))?;
+    let (_, nominal_records) = run_point(&nominal, &seed, &work.join("runs-seed"))?;
     let points = one_variable_points();
     // Twelve runs: each point through its copy of the seed cache, and with
     // an empty cache of its own; `jobs` at a time.
@@ -170,7 +170,7 @@ pub fn cache_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, Stri
         tasks.push((k, false, work.join(format!("empty-x{}", k + 1))));
     }
     let next = std::sync::atomic::AtomicUsize::new(0);
-    let done: std::sync::Mutex<Vec<Option<Result<Records, String>>>> = std::sync::Mutex::new(vec![None; tasks.len()]);
+    let done: std::sync::Mutex<Vec<Option<Result<(String, Records), String>>>> = std::sync::Mutex::new(vec![None; tasks.len()]);
     std::thread::scope(|sc| {
         for _ in 0..jobs.max(1).min(tasks.len()) {
             sc.spawn(|| loop {
@@ -188,13 +188,13 @@ pub fn cache_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, Stri
     );
     let mut pass = true;
     for (k, p) in points.iter().enumerate() {
-        let get = |via: bool| -> Result<&Records, String> {
+        let get = |via: bool| -> Result<&(String, Records), String> {
             let t = tasks.iter().position(|(kk, v, _)| *kk == k && *v == via).expect("planned");
             done[t].as_ref().expect("every task ran").as_ref().map_err(|e| e.clone())
         };
-        let (via, fresh) = (get(true)?, get(false)?);
+        let ((deck, via), (_, fresh)) = (get(true)?, get(false)?);
         let what = format!("{} ({})", p.name, physical_change(k, &p.point));
-        let (ok, verdict) = cache_verdict(&what, via, fresh, &nominal_records);
+        let (ok, verdict) = cache_verdict(&what, deck, via, fresh, &nominal_records);
         pass &= ok;
         let _ = writeln!(report, "  {verdict}");
     }
@@ -204,18 +204,26 @@ pub fn cache_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, Stri
 /// One point of the cache gate: the run through the cache must equal the
 /// fresh run exactly, and the fresh run must differ from the nominal one
 /// (else the point cannot show that the cache kept them apart: undecided,
-/// a miss).
-pub fn cache_verdict(what: &str, via: &crate::sim::Records, fresh: &crate::sim::Records, nominal: &crate::sim::Records) -> (bool, String) {
+/// a miss). The line names the variable (`what`) and the deck, and on a
+/// miss the first record with a value on both sides that differs, its
+/// error against the allowed error (0: equality is exact) and their ratio
+/// ("infinite"); a miss only of records on one side prints no ratio.
+pub fn cache_verdict(what: &str, deck: &str, via: &crate::sim::Records, fresh: &crate::sim::Records, nominal: &crate::sim::Records) -> (bool, String) {
     let d = unequal_records(via, fresh, "cached", "fresh");
     let moved = unequal_records(nominal, fresh, "nominal", "fresh").len();
     if !d.is_empty() {
-        (false, format!("MISS {what}: {} of {} records differ between the run through the cache and the fresh run (first: {})", d.len(), fresh.len().max(via.len()), d[0]))
+        let value = via.iter().find_map(|(k, a)| fresh.get(k).filter(|b| *b != a).map(|b| (k, *a, *b)));
+        let first = match value {
+            Some((k, a, b)) => format!("first with a value on both sides: {k}: cached {a:e}, fresh {b:e}, error {:.3e} (allowed {:.3e}, ratio {})", (a - b).abs(), 0.0, error_ratio((a - b).abs(), 0.0)),
+            None => format!("none with a value on both sides (first: {})", d[0]),
+        };
+        (false, format!("MISS {what}, deck {deck}: {} of {} records differ between the run through the cache and the fresh run; {first}", d.len(), fresh.len().max(via.len())))
     } else if fresh.is_empty() {
-        (false, format!("MISS {what}: undecided: the runs gave no records"))
+        (false, format!("MISS {what}, deck {deck}: undecided: the runs gave no records"))
     } else if moved == 0 {
-        (false, format!("MISS {what}: undecided: every record equals the nominal point's, so the run cannot show whether the cache kept them apart"))
+        (false, format!("MISS {what}, deck {deck}: undecided: every record equals the nominal point's, so the run cannot show whether the cache kept them apart"))
     } else {
-        (true, format!("PASS {what}: {} records, all equal; {moved} of them differ from the nominal point's", fresh.len()))
+        (true, format!("PASS {what}, deck {deck}: {} records, all equal; {moved} of them differ from the nominal point's", fresh.len()))
     }
 }
 
@@ -416,9 +424,12 @@ fn report_whens(report: &mut String, def: &cells::CellDef, cell: &liberty::Cell,
     bad.is_empty()
 }
 
-/// One miss of the entries gate: cell, pin and quantity first (the words
-/// the planted-fault run looks for), then the arc or holding vector when
-/// it has a side vector, then the grid or slew point, both values and why.
+/// One miss of the entries gate: cell, pin and quantity (the table) first,
+/// then the arc or holding vector when it has a side vector (the words a
+/// planted fault's row begins with), then the grid or slew point, both
+/// values, the error against the allowed error and their ratio, and why.
+/// A finding with no error (a missing value) prints "error none" and
+/// "ratio none": no value was judged against its limit.
 pub fn miss_line(cell: &str, b: &super::independent::Finding) -> String {
     let what = match &b.when {
         Some(_) if b.quantity.starts_with("input_") => format!(", pin {}", b.label()),
@@ -428,7 +439,26 @@ pub fn miss_line(cell: &str, b: &super::independent::Finding) -> String {
     let at = b.at();
     let at = if at.is_empty() { at } else { format!(", {at}") };
     let lib = b.liberty.map_or("none".to_string(), |v| format!("{v:.4e}"));
-    format!("miss: {cell} {} {}{what}{at}: Liberty {lib} vs independent {:.4e}: {}", b.pin, b.quantity, b.independent, b.reason)
+    let (error, ratio) = match b.error {
+        Some(e) => (format!("{:.4e}", e.abs()), error_ratio(e.abs(), b.limit)),
+        None => ("none".to_string(), "none".to_string()),
+    };
+    format!("miss: {cell} {} {}{what}{at}: Liberty {lib} vs independent {:.4e}, error {error} (allowed {:.4e}, ratio {ratio}): {}", b.pin, b.quantity, b.independent, b.limit, b.reason)
+}
+
+/// |error| / allowed as the gates print it: three decimals; "infinite"
+/// for an error against an allowed error of 0; "none" where either is not
+/// a number (no value judged).
+pub fn error_ratio(error: f64, allowed: f64) -> String {
+    if !error.is_finite() || !allowed.is_finite() || allowed < 0.0 {
+        "none".to_string()
+    } else if allowed > 0.0 {
+        format!("{:.3}", error / allowed)
+    } else if error == 0.0 {
+        format!("{:.3}", 0.0)
+    } else {
+        "infinite".to_string()
+    }
 }
 
 /// The greatest |error| / tolerance per quantity, in first-seen order; a
@@ -624,13 +654,22 @@ pub(crate) mod tests {
         use crate::sim::Records;
         let rec = |v: f64| -> Records { [("A.0.0.cell_rise".to_string(), v), ("leak.s0".to_string(), 1e-12)].into_iter().collect() };
         let (nominal, point) = (rec(2.5e-11), rec(2.7e-11));
-        let (ok, v) = cache_verdict("x5 WrP", &point, &point.clone(), &nominal);
-        assert!(ok && v.starts_with("PASS x5 WrP"), "{v}");
-        let (ok, v) = cache_verdict("x5 WrP", &nominal, &point, &nominal);
-        assert!(!ok && v.starts_with("MISS x5 WrP") && v.contains("1 of 2 records differ"), "{v}");
-        let (ok, v) = cache_verdict("x5 WrP", &nominal, &nominal.clone(), &nominal);
+        let deck = "cell inv_4 / arcs+leakage / point x5 WrP";
+        let (ok, v) = cache_verdict("x5 WrP", deck, &point, &point.clone(), &nominal);
+        assert!(ok && v.starts_with("PASS x5 WrP, deck cell inv_4 / arcs+leakage / point x5 WrP:"), "{v}");
+        let (ok, v) = cache_verdict("x5 WrP", deck, &nominal, &point, &nominal);
+        assert_eq!(
+            (ok, v.as_str()),
+            (false, "MISS x5 WrP, deck cell inv_4 / arcs+leakage / point x5 WrP: 1 of 2 records differ between the run through the cache and the fresh run; first with a value on both sides: A.0.0.cell_rise: cached 2.5e-11, fresh 2.7e-11, error 2.000e-12 (allowed 0.000e0, ratio infinite)")
+        );
+        // A record on one side only: a miss, but no value to print a ratio of.
+        let mut short = point.clone();
+        short.remove("leak.s0");
+        let (ok, v) = cache_verdict("x5 WrP", deck, &short, &point, &nominal);
+        assert!(!ok && v.contains("none with a value on both sides (first: leak.s0 only in the fresh run)") && !v.contains("ratio"), "{v}");
+        let (ok, v) = cache_verdict("x5 WrP", deck, &nominal, &nominal.clone(), &nominal);
         assert!(!ok && v.contains("undecided"), "{v}");
-        let (ok, _) = cache_verdict("x5 WrP", &Records::new(), &Records::new(), &nominal);
+        let (ok, _) = cache_verdict("x5 WrP", deck, &Records::new(), &Records::new(), &nominal);
         assert!(!ok, "no records is no pass");
     }
 
@@ -822,14 +861,36 @@ pub(crate) mod tests {
             reason: "past".into(),
         };
         let m = miss_line("nand2_1", &f("B", Some("A"), "cell_fall", Some((2, 6))));
-        assert!(m.starts_with("miss: nand2_1 B cell_fall, arc B when A, grid point (2,6): Liberty 2.0000e-11 vs independent 1.0000e-11: past"), "{m}");
+        assert_eq!(m, "miss: nand2_1 B cell_fall, arc B when A, grid point (2,6): Liberty 2.0000e-11 vs independent 1.0000e-11, error 1.0000e-11 (allowed 1.0000e-13, ratio 100.000): past");
         let m = miss_line("o21ai_1", &f("A1", Some("A2&!B1"), "input_rise_power", Some((3, 0))));
         assert!(m.starts_with("miss: o21ai_1 A1 input_rise_power, pin A1 when A2&!B1, slew point 3: "), "{m}");
         let m = miss_line("inv_4", &f("A", None, "capacitance", None));
         assert!(m.starts_with("miss: inv_4 A capacitance: Liberty"), "{m}");
         let mut none = f("A", None, "cell_rise", Some((0, 0)));
         none.liberty = None;
-        assert!(miss_line("inv_4", &none).contains("Liberty none vs"));
+        none.error = None;
+        assert!(miss_line("inv_4", &none).contains("Liberty none vs independent 1.0000e-11, error none (allowed 1.0000e-13, ratio none)"), "{}", miss_line("inv_4", &none));
+        // A negative error prints its magnitude; just past the limit and at
+        // it, on each side.
+        for (e, r) in [(-1.001e-13, "1.001"), (1.001e-13, "1.001"), (1e-13, "1.000"), (-0.999e-13, "0.999")] {
+            let mut x = f("B", Some("A"), "cell_fall", Some((0, 0)));
+            x.error = Some(e);
+            let m = miss_line("nand2_1", &x);
+            assert!(m.contains(&format!(", error {:.4e} (allowed 1.0000e-13, ratio {r}): ", e.abs())), "{m}");
+        }
+    }
+
+    /// The ratio the gates print: three decimals, "infinite" only for an
+    /// error against an allowed 0, "none" where nothing was judged.
+    #[test]
+    fn error_ratio_is_three_decimals_infinite_or_none() {
+        assert_eq!(error_ratio(1.001, 1.0), "1.001");
+        assert_eq!(error_ratio(0.999, 1.0), "0.999");
+        assert_eq!(error_ratio(2e-12, 0.0), "infinite");
+        assert_eq!(error_ratio(0.0, 0.0), "0.000");
+        assert_eq!(error_ratio(f64::NAN, 1.0), "none");
+        assert_eq!(error_ratio(1.0, f64::NAN), "none");
+        assert_eq!(error_ratio(f64::INFINITY, 1.0), "none");
     }
 
     /// The entries gate reads every cell's Liberty before any run: a

@@ -21,6 +21,7 @@ JOBS="${JOBS:-3}"
 # The cells the main job modelled: all, or the CI sample (`make test`).
 SAMPLE="${SAMPLE:-all}"
 WORK="$(mktemp -d)"
+. "$ROOT/tests/faults/match.sh"
 
 # Steps a copy runs before its gate, one word each: `nominal` and `train`
 # characterise that point set, `validate` runs with -j, `fit` fits the
@@ -33,27 +34,45 @@ WORK="$(mktemp -d)"
 # read <out>/lib only.
 NOMINAL="nominal nominal-lib"
 
-# patch | steps before the gate | gate | report text that must appear |
-# the cell whose model the gate judges (empty: the gate reads no model of
-# a cell: the netlists, the cache, or the nominal library, which holds
-# every cell). A row whose cell the main job did not model (the CI sample
+# patch | steps before the gate | gate | the start of the MISS line that
+# must appear | the cell whose model the gate judges (empty: the gate reads
+# no model of a cell: the cache, or the nominal library, which holds every
+# cell). A row whose cell the main job did not model (the CI sample
 # leaves the latch out, README "The CI sample") cannot be judged on its
 # outputs: it is counted and named as not run on this model, and
 # `make check` (every cell) runs it.
-LEFT="MISS left out (its verdict misses), not on UNMET.md:"
+#
+# The catch (tests/faults/match.sh, tested by tests/faults/match_test.sh):
+# one whole line of the gate's report begins with the row's text, which
+# names the cell, the arc (pin and `when`) or pin, and the table (the
+# cache gate: the variable and the deck), and that line's value is outside
+# its tolerance: its "(allowed A, ratio R)" has R above 1 as printed (or
+# "infinite" against an allowed 0). A line of the same pin in another
+# table (its capacitance, its input-pin power) does not begin with the
+# row's text; an unparsed ratio is no catch.
+#
+# The held-out and corner gates' rows name the table line under a
+# left-out entry's MISS (accuracy::table_misses): the entry left out by
+# the faulty copy's verdicts, not on UNMET.md's list, and one table it
+# moved past its limit. The entries gate's rows name the arc and table
+# of the miss line (sim_gates::miss_line).
+#
+# The two NMOS-length faults are caught by the entries gate on the arc
+# whose pull-down goes through the lengthened device: its cell_fall past
+# the tolerance. The netlists gate also reports both (a device size that
+# differs from the kit cell's), but a size comparison is no value against
+# a limit, so it has no row here.
 FAULTS=(
-  "beta-negated.patch|fit validate|corners|$LEFT nand2_1 arc B when A timing: worst error|nand2_1"
-  "cache-key-drops-l.patch||cache|MISS x3 LrP|"
-  "cache-key-drops-w.patch||cache|MISS x5 WrP|"
-  "power-swap.patch|validate|holdout|$LEFT nand2_1 arc A when B internal_power: worst error|nand2_1"
-  "energy-unit.patch|validate|holdout|$LEFT inv_4 arc A internal_power: worst error|inv_4"
-  "nand2-nmos-length.patch||netlists|MISS nand2_1|"
-  "nand2-nmos-length.patch|$NOMINAL|entries|miss: nand2_1 B cell_fall|"
-  "timing-sense.patch|validate|holdout|$LEFT inv_4 arc A timing: worst error 2.000e0 (allowed 0.000e0, ratio infinite)|inv_4"
-  "xnor2-power-swap.patch|validate|holdout|$LEFT xnor2_1 arc A when B internal_power: worst error|xnor2_1"
-  "o21ai1-nmos-length.patch||netlists|MISS o21ai_1|"
-  "o21ai1-nmos-length.patch|$NOMINAL|entries|miss: o21ai_1 A1|"
-  "constraint-change-negated.patch|validate|holdout|$LEFT dlxtp_1 constraint GATE min_pulse_width: worst error|dlxtp_1"
+  "beta-negated.patch|fit validate|corners|MISS nand2_1 arc B when A timing, table cell_rise:|nand2_1"
+  "cache-key-drops-l.patch||cache|MISS x3 LrP (L ratio P 1.10), deck cell inv_4 / arcs+leakage / point x3 LrP:|"
+  "cache-key-drops-w.patch||cache|MISS x5 WrP (W ratio P 1.10), deck cell inv_4 / arcs+leakage / point x5 WrP:|"
+  "power-swap.patch|validate|holdout|MISS nand2_1 arc A when B internal_power, table fall_power:|nand2_1"
+  "energy-unit.patch|validate|holdout|MISS inv_4 arc A internal_power, table rise_power:|inv_4"
+  "nand2-nmos-length.patch|$NOMINAL|entries|miss: nand2_1 B cell_fall, arc B when A,|"
+  "timing-sense.patch|validate|holdout|MISS inv_4 arc A timing, table timing_sense: worst error 2.000e0 (allowed 0.000e0, ratio infinite)|inv_4"
+  "xnor2-power-swap.patch|validate|holdout|MISS xnor2_1 arc A when B internal_power, table fall_power:|xnor2_1"
+  "o21ai1-nmos-length.patch|$NOMINAL|entries|miss: o21ai_1 A1 cell_fall, arc A1 when !A2&B1,|"
+  "constraint-change-negated.patch|validate|holdout|MISS dlxtp_1 constraint GATE min_pulse_width, table rise_constraint:|dlxtp_1"
   "latch-state-q-inverted.patch|$NOMINAL|entries|miss: dlxtp_1 leakage_power when \"!D&GATE&Q\": names a state the cell cannot hold|"
   "latch-hidden-power-gate-high.patch|$NOMINAL|entries|miss: dlxtp_1 D internal_power when \"GATE&Q\": under it the toggling of D moves Q|"
 )
@@ -151,11 +170,11 @@ for row_index in "${!FAULTS[@]}"; do
   fi
   "$bin" "${args[@]}" check "$gate" -j "$JOBS" > "$WORK/$name.gate" 2>&1
   st=$?
-  if [ $st -ne 0 ] && grep -q -- "$expect" "$WORK/$name.gate" && ! grep -q "could not run" "$WORK/$name.gate"; then
-    echo "  caught ($((SECONDS - fault_t0)) s wall): $(grep -m1 -- "$expect" "$WORK/$name.gate" | sed 's/^ *//')"
+  if [ $st -ne 0 ] && line="$(fault_caught "$WORK/$name.gate" "$expect" 2> "$WORK/$name.why")"; then
+    echo "  caught ($((SECONDS - fault_t0)) s wall): $line"
     caught=$((caught+1))
   else
-    echo "  MISSED: gate exit $st; expected '$expect' in its report"
+    echo "  MISSED: gate exit $st; expected a line beginning '$expect' with a value past its limit (allowed, ratio above 1): $(cat "$WORK/$name.why")"
     sed 's/^/    /' "$WORK/$name.gate" | head -40
     missed=$((missed+1))
   fi
