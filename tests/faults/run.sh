@@ -62,6 +62,14 @@ NOMINAL="nominal nominal-lib"
 # the tolerance. The netlists gate also reports both (a device size that
 # differs from the kit cell's), but a size comparison is no value against
 # a limit, so it has no row here.
+#
+# The latch's hidden-power fault (D's internal_power written `when :
+# "GATE&Q"`) moves no value: the entries gate finds no written group for
+# the holding vector its deck measured (D when !GATE&Q: "Liberty none",
+# ratio none) and reports the written `when` as one under which D moves Q,
+# a state finding with no value against a limit. Its row keeps that line;
+# the matcher finds no ratio on it, so run.sh reports it MISSED: it is not
+# caught by a value outside its tolerance.
 FAULTS=(
   "beta-negated.patch|fit validate|corners|MISS nand2_1 arc B when A timing, table cell_rise:|nand2_1"
   "cache-key-drops-l.patch||cache|MISS x3 LrP (L ratio P 1.10), deck cell inv_4 / arcs+leakage / point x3 LrP:|"
@@ -73,7 +81,7 @@ FAULTS=(
   "xnor2-power-swap.patch|validate|holdout|MISS xnor2_1 arc A when B internal_power, table fall_power:|xnor2_1"
   "o21ai1-nmos-length.patch|$NOMINAL|entries|miss: o21ai_1 A1 cell_fall, arc A1 when !A2&B1,|"
   "constraint-change-negated.patch|validate|holdout|MISS dlxtp_1 constraint GATE min_pulse_width, table rise_constraint:|dlxtp_1"
-  "latch-state-q-inverted.patch|$NOMINAL|entries|miss: dlxtp_1 leakage_power when \"!D&GATE&Q\": names a state the cell cannot hold|"
+  "latch-state-q-inverted.patch|$NOMINAL|entries|miss: dlxtp_1 D&!GATE&Q leakage_power:|"
   "latch-hidden-power-gate-high.patch|$NOMINAL|entries|miss: dlxtp_1 D internal_power when \"GATE&Q\": under it the toggling of D moves Q|"
 )
 
