@@ -10,6 +10,7 @@ use crate::flow::{self, Paths};
 
 pub const GATES: [&str; 13] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "kit", "entries", "path", "pairs", "coverage", "samples"];
 
+#[derive(Debug)]
 pub struct Outcome {
     pub gate: String,
     pub pass: bool,

@@ -155,3 +155,222 @@ pub fn judge_file(file: &crate::pairs::PairsFile, scope: crate::scope::Scope, no
     let _ = writeln!(report, "{fits} fits judged, {left} left out; {}", if unjudged.is_empty() { "every listed row judged".to_string() } else { format!("listed rows of cells this sample does not fit, not judged: {}", unjudged.join(", ")) });
     Ok(Outcome { gate: "pairs".into(), pass, report })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::pairs::fixtures::{case, case_with, file_of, Case};
+    use crate::pairs::report::text;
+    use crate::pairs::PairsFile;
+    use crate::scope::Scope;
+
+    fn judge(c: &Case, f: &PairsFile, listed: &[Listed]) -> Outcome {
+        judge_file(f, Scope::Ci, std::slice::from_ref(&c.nominal), &c.check, listed, &text(f)).unwrap()
+    }
+
+    fn fit_mut<'a>(f: &'a mut PairsFile, pair: &str, response: &str) -> &'a mut crate::pairs::ResponseFit {
+        f.cells[0].fits.iter_mut().find(|x| x.pair == pair && x.response == response).unwrap()
+    }
+
+    #[test]
+    fn a_clean_file_passes() {
+        let c = case();
+        let o = judge(&c, &file_of(&c), &[]);
+        assert!(o.pass, "{}", o.report);
+        assert!(o.report.contains("fits judged, 0 left out"), "{}", o.report);
+    }
+
+    /// The planted tables: beta_11 and beta_22 swapped, and
+    /// beta_12's sign flipped, in the file as written; each fails the
+    /// direct check by value.
+    #[test]
+    fn swapped_quadratics_or_a_flipped_cross_term_fail_the_direct_check() {
+        let c = case();
+        for plant in [0usize, 1] {
+            let mut f = file_of(&c);
+            for x in f.cells[0].fits.iter_mut() {
+                if plant == 0 {
+                    x.fit.beta.swap(2, 3);
+                } else {
+                    x.fit.beta[4] = -x.fit.beta[4];
+                }
+                // Keep the written differences consistent, so that only
+                // the direct check can catch the plant.
+                for b in 0..NCOEF {
+                    x.six_variable.diff[b] = x.fit.beta[b] - x.six_variable.beta[b];
+                }
+            }
+            let o = judge(&c, &f, &[]);
+            assert!(!o.pass, "plant {plant}: {}", o.report);
+            assert!(o.report.contains("MISS pair fit nand2_1 Vth arc A when B cell_rise is in the tables: worst error"), "plant {plant}: {}", o.report);
+            assert!(o.report.contains("MISS pair fit nand2_1 L leakage when") && o.report.contains("MISS pair fit nand2_1 W arc"), "plant {plant}: {}", o.report);
+        }
+    }
+
+    /// One check value just past the limit, each side, each kind and each
+    /// term of the limit (relative and absolute), one fit failing while
+    /// the rest pass; just inside it passes.
+    #[test]
+    fn one_check_value_just_past_its_limit_fails_that_fit_alone() {
+        // A delay small enough for the 2 ps floor, an energy large enough
+        // for the 5 %.
+        let c0 = case_with(&|n| {
+            let (i, j) = crate::pairs::responses::reference_index(&n.arcs[0].cell_fall.index_1, &n.arcs[0].cell_fall.index_2);
+            n.arcs[0].cell_fall.values[i][j] = 30e-12;
+            n.arcs[0].fall_power.values[i][j] = 200e-15;
+        });
+        let f = file_of(&c0);
+        // (response, kind, whether the relative term rules at its value)
+        let a = c0.nominal.arcs[0].label();
+        // The absolute term: a state near 10 pA (1 pA off leaves it
+        // positive); the relative term: the largest.
+        let leak_lo = c0.nominal.leakage.iter().min_by(|x, y| (x.current - 10e-12).abs().total_cmp(&(y.current - 10e-12).abs())).unwrap().when.clone();
+        let leak_hi = c0.nominal.leakage.iter().max_by(|x, y| x.current.total_cmp(&y.current)).unwrap().when.clone();
+        let cases = [
+            (format!("arc {a} cell_rise"), true),
+            (format!("arc {a} cell_fall"), false),
+            (format!("arc {a} rise_power"), false),
+            (format!("arc {a} fall_power"), true),
+            (format!("leakage when {leak_lo}"), false),
+            (format!("leakage when {leak_hi}"), true),
+        ];
+        for (resp, rel_rules) in &cases {
+            for sign in [1.0, -1.0] {
+                for (factor, fails) in [(1.001, true), (0.999, false)] {
+                    let mut c = case_with(&|n| {
+                        let (i, j) = crate::pairs::responses::reference_index(&n.arcs[0].cell_fall.index_1, &n.arcs[0].cell_fall.index_2);
+                        n.arcs[0].cell_fall.values[i][j] = 30e-12;
+                        n.arcs[0].fall_power.values[i][j] = 200e-15;
+                    });
+                    // The W plane's third check point.
+                    let at = crate::pairs::design::check_points(2)[3].1;
+                    let run = c.check.iter_mut().find(|r| crate::doe::same_point(&r.point, &at)).unwrap();
+                    let fit = f.cells[0].fits.iter().find(|x| x.pair == "W" && &x.response == resp).unwrap();
+                    let limit = fit.kind.limit();
+                    let pred = fit.kind.value(crate::pairs::fit::eval(&fit.fit.beta, centred(2, &at)), fit.nominal);
+                    // direct = pred + sign * factor * allowed(direct).
+                    let direct = if *rel_rules { pred / (1.0 - sign * factor * limit.rel) } else { pred + sign * factor * limit.abs };
+                    assert_eq!(limit.rel * direct.abs() > limit.abs, *rel_rules, "{resp}: the term that rules");
+                    let (i, j) = crate::pairs::responses::reference_index(&run.arcs[0].cell_rise.index_1, &run.arcs[0].cell_rise.index_2);
+                    if let Some(w) = resp.strip_prefix("leakage when ") {
+                        run.leakage.iter_mut().find(|l| l.when == w).unwrap().current = direct;
+                    } else {
+                        let t = resp.rsplit(' ').next().unwrap();
+                        let v = match t {
+                            "cell_rise" => &mut run.arcs[0].cell_rise,
+                            "cell_fall" => &mut run.arcs[0].cell_fall,
+                            "rise_power" => &mut run.arcs[0].rise_power,
+                            _ => &mut run.arcs[0].fall_power,
+                        };
+                        v.values[i][j] = direct;
+                    }
+                    let o = judge(&c, &f, &[]);
+                    let line = format!("MISS pair fit nand2_1 W {resp} is in the tables");
+                    assert_eq!(!o.pass, fails, "{resp} {sign} {factor}: {}", o.report);
+                    assert_eq!(o.report.contains(&line), fails, "{resp} {sign} {factor}: {}", o.report);
+                    if fails {
+                        assert_eq!(o.report.matches("MISS").count(), 1, "one fit alone: {}", o.report);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn a_left_out_fit_must_miss_and_be_listed_with_its_figures() {
+        let mut c = case();
+        // A miss at a Vth check point: 10 ps off a cell_rise.
+        let at = crate::pairs::design::check_points(0)[1].1;
+        let run = c.check.iter_mut().find(|r| crate::doe::same_point(&r.point, &at)).unwrap();
+        run.arcs[0].cell_rise.values[3][3] += 10e-12;
+        let resp = format!("arc {} cell_rise", c.nominal.arcs[0].label());
+        let mut f = file_of(&c);
+        let x = fit_mut(&mut f, "Vth", &resp).clone();
+        assert!(x.left_out && !x.check.pass, "{:?}", x.check);
+        let figures = check_figures(&x);
+        let row = |fig: &str, lim: &str| (40usize, "nand2_1".to_string(), format!("Vth {resp}"), fig.to_string(), lim.to_string());
+        // Not listed: fails.
+        let o = judge(&c, &f, &[]);
+        assert!(!o.pass && o.report.contains("is left out, not on UNMET.md"), "{}", o.report);
+        // Listed with its figures: passes.
+        let o = judge(&c, &f, &[row(&figures, "the delay limit, 5 % or 2 ps")]);
+        assert!(o.pass, "{}", o.report);
+        // Listed with the error one digit off, up and down, or the limit of
+        // another kind: fails.
+        let e = format!("{:.3} ps", x.check.worst_error * 1e12);
+        for d in [0.001, -0.001] {
+            let off = figures.replacen(&e, &format!("{:.3} ps", x.check.worst_error * 1e12 + d), 1);
+            assert_ne!(off, figures);
+            let o = judge(&c, &f, &[row(&off, "the delay limit, 5 % or 2 ps")]);
+            assert!(!o.pass && o.report.contains("MISS UNMET.md line 40"), "{}", o.report);
+        }
+        let r = format!("ratio {:.3}", x.check.ratio);
+        let off = figures.replacen(&r, &format!("ratio {:.3}", x.check.ratio + 0.001), 1);
+        let o = judge(&c, &f, &[row(&off, "the delay limit, 5 % or 2 ps")]);
+        assert!(!o.pass, "{}", o.report);
+        let o = judge(&c, &f, &[row(&figures, "the energy limit, 5 % or 1 fJ")]);
+        assert!(!o.pass, "{}", o.report);
+        // A listed row whose fit is in the tables: fails.
+        let o = judge(&c, &f, &[row(&figures, "the delay limit, 5 % or 2 ps"), (41, "nand2_1".into(), "L mean delay".into(), "x".into(), "y".into())]);
+        assert!(!o.pass && o.report.contains("line 41") && o.report.contains("not a left-out fit"), "{}", o.report);
+        // A fit marked left out that passes: fails.
+        let c2 = case();
+        let mut f2 = file_of(&c2);
+        fit_mut(&mut f2, "L", "mean delay").left_out = true;
+        let o = judge(&c2, &f2, &[]);
+        assert!(!o.pass && o.report.contains("L mean delay is left out but passes"), "{}", o.report);
+    }
+
+    #[test]
+    fn the_written_comparison_must_follow_from_the_coefficients() {
+        let c = case();
+        let mut f = file_of(&c);
+        fit_mut(&mut f, "Vth", "mean delay").six_variable.diff[0] *= 1.01;
+        let o = judge(&c, &f, &[]);
+        assert!(!o.pass && o.report.contains("beta_1 difference written"), "{}", o.report);
+        let mut f = file_of(&c);
+        fit_mut(&mut f, "W", "cell_leakage_power").six_variable.sign_conflicts.push("beta_2".into());
+        let o = judge(&c, &f, &[]);
+        assert!(!o.pass && o.report.contains("sign differences named"), "{}", o.report);
+        // A six-variable coefficient past its standard error with the other
+        // sign must be named.
+        let mut f = file_of(&c);
+        let x = fit_mut(&mut f, "Vth", "mean delay");
+        x.six_variable.beta[2] = -x.fit.beta[2];
+        x.six_variable.se[2] = 0.5 * x.fit.beta[2].abs();
+        x.six_variable.diff[2] = x.fit.beta[2] - x.six_variable.beta[2];
+        let o = judge(&c, &f, &[]);
+        assert!(!o.pass && o.report.contains("the coefficients give [\"beta_11\"]"), "{}", o.report);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_input_cannot_be_judged() {
+        let c = case();
+        let f = file_of(&c);
+        // A fit missing, a check run missing, a report section missing.
+        let mut g = f.clone();
+        g.cells[0].fits.retain(|x| !(x.pair == "L" && x.response == "mean delay"));
+        assert!(judge_file(&g, Scope::Ci, std::slice::from_ref(&c.nominal), &c.check, &[], &text(&g)).unwrap_err().contains("no L fit of mean delay"));
+        let short: Vec<_> = c.check[1..].to_vec();
+        assert!(judge_file(&f, Scope::Ci, std::slice::from_ref(&c.nominal), &short, &[], &text(&f)).unwrap_err().contains("no run at the pair point"));
+        assert!(judge_file(&f, Scope::Ci, std::slice::from_ref(&c.nominal), &c.check, &[], "pair fits: ").unwrap_err().contains("no section of cell nand2_1"));
+        let t = text(&f).replace("pair fits: ", "pair fit ");
+        assert!(judge_file(&f, Scope::Ci, std::slice::from_ref(&c.nominal), &c.check, &[], &t).unwrap_err().contains("no summary"));
+        assert!(judge_file(&f, Scope::Ci, &[], &c.check, &[], &text(&f)).unwrap_err().contains("nominal.json has no run"));
+        // A non-finite coefficient cannot be judged.
+        let mut g = f.clone();
+        g.cells[0].fits[0].fit.beta[0] = f64::NAN;
+        assert!(judge_file(&g, Scope::Ci, std::slice::from_ref(&c.nominal), &c.check, &[], &text(&g)).is_err());
+        // The files: missing and garbled pairs.json, a garbled UNMET row.
+        let d = std::env::temp_dir().join(format!("irsmith-pairs-gate-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(d.join("out/reports")).unwrap();
+        let paths = Paths::new(&d, &d.join("out"), &d.join("cache"));
+        assert!(pairs_gate(&paths).unwrap_err().contains("run `irsmith pairs`"));
+        std::fs::write(d.join("out/reports/pairs.json"), "{\"sample\": \"ci\", \"cells\": [").unwrap();
+        assert!(pairs_gate(&paths).unwrap_err().contains("not a pair-fits file"));
+        let _ = std::fs::remove_dir_all(&d);
+        let bad = format!("{UNMET_SECTION}\n\n| cell | pair fit | measured worst error | limit |\n|---|---|---|---|\n| nand2_1 | Vth mean delay | 1 ps |\n");
+        assert!(parse_listed(&bad).unwrap_err().contains("expected | cell | pair fit"));
+    }
+}
