@@ -1,6 +1,7 @@
 # irsmith: the main job and the tests.
 #   make        the main job: characterise every cell of cells/ (nominal and
-#               training points), fit, validate (held-out and dVth
+#               training points), fit, the pair fits (out/reports/pairs.*),
+#               validate (held-out and dVth
 #               pair-corner runs: out/verdicts.json), write the predicted
 #               Liberty of the nominal point and the sample variant, merge
 #               them (out/lib/, out/lib-variants/) and write the compass
@@ -34,7 +35,7 @@ VARIANT_LIB  := $(VARIANT_DIR)/irsmith_tt_025C_1v80_$(VARIANT).lib
 # the ngspice runs included), on a line the CI budget is read from.
 STAGE = TIMEFORMAT="==== stage $(1): %R s wall, %U s user + %S s system CPU"; time
 
-.PHONY: all build characterise fit validate lib test unit signoff faults check unmet clean samples coverage bench
+.PHONY: all build characterise fit pairs validate lib test unit signoff faults check unmet clean samples coverage bench
 
 all: lib
 
@@ -50,14 +51,22 @@ characterise: build
 fit: characterise
 	$(call STAGE,fit ($(SAMPLE))) $(RUN) fit --sample $(SAMPLE)
 
+# The one-variable-pair fits after the paper's Tables 4 and 5: the pair
+# grids and their off-grid check points of the sample's pair cells (every
+# cell; SAMPLE=ci: nand2_1), fitted and checked (out/reports/pairs.*).
+pairs: fit
+	$(call STAGE,pairs runs ($(SAMPLE))) $(RUN) characterise --set pairs --sample $(SAMPLE) -j $(JOBS) && $(RUN) characterise --set pairs-check --sample $(SAMPLE) -j $(JOBS)
+	$(call STAGE,pairs fit ($(SAMPLE))) $(RUN) pairs --sample $(SAMPLE)
+
 # The held-out and pair-corner runs and the verdict of every entry; predict
 # leaves out the entries whose verdict misses.
 validate: fit
 	$(call STAGE,validate ($(SAMPLE))) $(RUN) validate -j $(JOBS)
 
 # The nominal library holds every cell; the variant library the modelled
-# cells (every file predict wrote there).
-lib: validate
+# cells (every file predict wrote there). The compass at its end reads the
+# pair fits too.
+lib: validate pairs
 	rm -rf $(OUT)/lib $(VARIANT_DIR)
 	$(RUN) predict
 	$(RUN) merge -o $(MERGED) $(addprefix $(OUT)/lib/,$(addsuffix .lib,$(CELLS)))

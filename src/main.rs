@@ -26,7 +26,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Cmd {
-    /// Run ngspice on a set of design points (nominal, train, holdout, corners, all; select and the latch constraints' train-study for `study`).
+    /// Run ngspice on a set of design points (nominal, train, holdout, corners, all; pairs and pairs-check for `pairs`; select and the latch constraints' train-study for `study`).
     Characterise {
         #[arg(long, default_value = "all")]
         set: String,
@@ -36,7 +36,8 @@ enum Cmd {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
         /// Instead of --cells: the cells of a sample, `all` or `ci` (the CI
-        /// sample, SPEC.md "The CI sample").
+        /// sample, SPEC.md "The CI sample"); for the sets pairs and
+        /// pairs-check, the sample's pair-fit cells (ci: nand2_1).
         #[arg(long, conflicts_with = "cells")]
         sample: Option<String>,
         /// Parallel ngspice workers (one thread each).
@@ -180,6 +181,8 @@ fn run(cli: Cli) -> Result<(), String> {
     match cli.cmd {
         Cmd::Characterise { set, cells, sample, jobs } => {
             let cells = match sample {
+                // The pair sets run the sample's pair-fit cells.
+                Some(s) if [irsmith::pairs::GRID_SET, irsmith::pairs::CHECK_SET].contains(&set.as_str()) => irsmith::scope::Scope::parse(&s)?.pair_cells()?,
                 Some(s) => irsmith::scope::Scope::parse(&s)?.cells()?,
                 None => flow::select_cells(&cells)?,
             };

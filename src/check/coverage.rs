@@ -227,7 +227,63 @@ pub fn coverage(paths: &Paths, kit: &Kit, jobs: usize) -> Result<String, String>
         }
         rows.extend(cell_rows(def, &vs, Some(&kit_figures_with(&o, h.delay, measured.pooled_wider(k))))?);
     }
-    Ok(render(&rows, &verdicts.model_sha256))
+    let mut text = render(&rows, &verdicts.model_sha256);
+    let pairs = crate::pairs::read_pairs(paths)?;
+    let (mf, _) = crate::flow::read_model_file(&paths.model())?;
+    text.push_str(&render_pairs(&pairs, &mf.header.sample.pair_cells()?.iter().map(|c| c.name).collect::<Vec<_>>())?);
+    Ok(text)
+}
+
+/// The first column of a pair-fit row: apart from the cell's Liberty rows,
+/// so that a run that fits the pairs of fewer cells (CI) compares them on
+/// their own.
+fn pair_cell(cell: &str) -> String {
+    format!("{cell} (pair fits)")
+}
+
+/// The kinds of pair fits, one compass row each per cell.
+const PAIR_KINDS: [(crate::pairs::responses::Kind, &str); 3] = [
+    (crate::pairs::responses::Kind::Delay, "delay change (cell_rise, cell_fall, mean)"),
+    (crate::pairs::responses::Kind::Energy, "internal energy change (rise_power, fall_power)"),
+    (crate::pairs::responses::Kind::Leakage, "ln leakage (per state, cell_leakage_power)"),
+];
+
+/// The pair fits as a report format of the compass: per cell and kind, the
+/// fits written in the tables, their worst direct-check error / limit at
+/// the off-grid points and their least adjusted R^2; the fits left out
+/// are listed under the table by name.
+pub fn render_pairs(file: &crate::pairs::PairsFile, cells: &[&str]) -> Result<String, String> {
+    let mut s = String::new();
+    let _ = writeln!(s);
+    let _ = writeln!(s, "## Pair fits");
+    let _ = writeln!(s);
+    let _ = writeln!(s, "The one-variable-pair fits after the paper's Tables 4 and 5 (`irsmith pairs`, out/reports/pairs.txt, pairs.json and one contour map per cell and pair as SVG), cells {}. Direct check: each fit against ngspice at 6 off-grid points of its pair's plane, the worst error / the specification's held-out limit over the fits written in the tables; 1.00 is the limit. A fit that misses is left out of the tables and listed on UNMET.md (\"Pair fits left out\").", cells.join(", "));
+    let _ = writeln!(s);
+    let _ = writeln!(s, "| cell | fits of | corner | format | fits written | direct check worst / limit | worst fit | least adj. R^2 | verdict |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|");
+    let mut left = Vec::new();
+    for cell in cells {
+        let c = file.cells.iter().find(|c| c.cell == *cell).ok_or_else(|| format!("pairs.json has no cell {cell}"))?;
+        for (kind, what) in PAIR_KINDS {
+            let all: Vec<&crate::pairs::ResponseFit> = c.fits.iter().filter(|f| f.kind == kind).collect();
+            let written: Vec<&&crate::pairs::ResponseFit> = all.iter().filter(|f| !f.left_out).collect();
+            for f in all.iter().filter(|f| f.left_out) {
+                left.push(format!("- {} {} {}: direct check {:.2} of the limit", pair_cell(cell), f.pair, f.response, f.check.ratio));
+            }
+            let Some(w) = written.iter().max_by(|a, b| a.check.ratio.total_cmp(&b.check.ratio)) else {
+                let _ = writeln!(s, "| {} | {what} | {CORNER} | pair tables | 0 of {} | - | - | - | every fit left out |", pair_cell(cell), all.len());
+                continue;
+            };
+            let least = written.iter().map(|f| f.fit.adj_r2).fold(f64::INFINITY, f64::min);
+            let _ = writeln!(s, "| {} | {what} | {CORNER} | pair tables | {} of {} | {:.2} | {} {} | {:.4} | PASS |", pair_cell(cell), written.len(), all.len(), w.check.ratio, w.pair, w.response, least);
+        }
+    }
+    let _ = writeln!(s);
+    let _ = writeln!(s, "Pair fits left out of the tables: {}", if left.is_empty() { "none" } else { "" });
+    for l in left {
+        let _ = writeln!(s, "{l}");
+    }
+    Ok(s)
 }
 
 /// The gate: the committed compass is the fresh one, line for line.
@@ -242,7 +298,8 @@ pub fn coverage_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<super::gat
         compare_compass(&committed, &fresh)
     } else {
         let modelled: Vec<&str> = mf.header.cells.iter().map(|c| c.as_str()).collect();
-        compare_compass_cells(&committed, &fresh, &modelled, &not_modelled)
+        let pair_cells: Vec<&str> = mf.header.sample.pair_cells()?.iter().map(|c| c.name).collect();
+        compare_compass_cells(&committed, &fresh, &modelled, &not_modelled, &pair_cells)
     };
     flow_write(paths, &fresh)?;
     Ok(super::gates::Outcome { gate: "coverage".into(), pass, report })
@@ -271,7 +328,13 @@ pub fn compare_compass(committed: &str, fresh: &str) -> (bool, String) {
 /// The lines of a compass that belong to `cell`: its table rows and its
 /// lines in the lists of rows left out.
 fn cell_lines<'a>(text: &'a str, cell: &str) -> Vec<&'a str> {
-    text.lines().filter(|l| l.starts_with(&format!("| {cell} |")) || l.starts_with(&format!("- {cell} "))).collect()
+    text.lines().filter(|l| l.starts_with(&format!("| {cell} |")) || l.starts_with(&format!("- {cell} ")) && !l.starts_with(&format!("- {} ", pair_cell(cell)))).collect()
+}
+
+/// The lines of a compass that belong to `cell`'s pair fits.
+fn pair_lines<'a>(text: &'a str, cell: &str) -> Vec<&'a str> {
+    let p = pair_cell(cell);
+    text.lines().filter(|l| l.starts_with(&format!("| {p} |")) || l.starts_with(&format!("- {p} "))).collect()
 }
 
 /// On a run that models only some cells (the CI sample), the committed
@@ -279,11 +342,16 @@ fn cell_lines<'a>(text: &'a str, cell: &str) -> Vec<&'a str> {
 /// cell: the lines of each modelled cell must agree, in order; the lines
 /// of the other cells and the text around the table (whose model sha256
 /// is the other run's) are not compared, and the report says so.
-pub fn compare_compass_cells(committed: &str, fresh: &str, modelled: &[&str], not_modelled: &[&str]) -> (bool, String) {
-    let mut report = format!("the committed {COVERAGE_MD} against the one this run generates, the lines of the cells this run models ({})\n", modelled.join(", "));
+pub fn compare_compass_cells(committed: &str, fresh: &str, modelled: &[&str], not_modelled: &[&str], pair_cells: &[&str]) -> (bool, String) {
+    let mut report = format!("the committed {COVERAGE_MD} against the one this run generates, the lines of the cells this run models ({}) and of the cells whose pair fits it runs ({})\n", modelled.join(", "), pair_cells.join(", "));
     let mut pass = true;
-    for cell in modelled {
-        let (a, b) = (cell_lines(committed, cell), cell_lines(fresh, cell));
+    let groups: Vec<(String, Vec<&str>, Vec<&str>)> = modelled
+        .iter()
+        .map(|c| (c.to_string(), cell_lines(committed, c), cell_lines(fresh, c)))
+        .chain(pair_cells.iter().map(|c| (pair_cell(c), pair_lines(committed, c), pair_lines(fresh, c))))
+        .collect();
+    for (cell, a, b) in &groups {
+        let (a, b) = (a.clone(), b.clone());
         let mut diffs = 0;
         for k in 0..a.len().max(b.len()) {
             let (x, y) = (a.get(k).copied().unwrap_or("<none>"), b.get(k).copied().unwrap_or("<none>"));
@@ -302,7 +370,9 @@ pub fn compare_compass_cells(committed: &str, fresh: &str, modelled: &[&str], no
         }
     }
     let skipped: usize = not_modelled.iter().map(|c| cell_lines(committed, c).len()).sum();
-    let _ = writeln!(report, "not compared: {skipped} lines of cells {} (not modelled on this run) and the text around the table (it names another run's model.json)", not_modelled.join(", "));
+    let all_pairs: Vec<&str> = committed.lines().filter(|l| l.contains(" (pair fits) |") || l.contains(" (pair fits) ")).collect();
+    let pair_skipped = all_pairs.len() - pair_cells.iter().map(|c| pair_lines(committed, c).len()).sum::<usize>();
+    let _ = writeln!(report, "not compared: {skipped} lines of cells {} (not modelled on this run), {pair_skipped} pair-fit lines of cells whose pair fits this run does not run, and the text around the tables (it names another run's model.json)", not_modelled.join(", "));
     if !pass {
         let _ = writeln!(report, "run `make coverage` and commit the new {COVERAGE_MD} when the change is meant");
     }
@@ -542,15 +612,55 @@ mod tests {
     fn a_sample_run_compares_its_cells_lines() {
         let committed = "# Coverage\nmodel.json sha256 aa\n| inv_4 | leakage | tt | Liberty | 2 | 0.70 | x | y | PASS |\n| dlxtp_1 | leakage | tt | Liberty | 6 | 0.73 | x | y | PASS |\n- dlxtp_1 timing setup_falling: held-out worst 2.07\n";
         let fresh_ok = "# Coverage\nmodel.json sha256 bb\n| inv_4 | leakage | tt | Liberty | 2 | 0.70 | x | y | PASS |\n";
-        let (pass, r) = compare_compass_cells(committed, fresh_ok, &["inv_4"], &["dlxtp_1"]);
+        let (pass, r) = compare_compass_cells(committed, fresh_ok, &["inv_4"], &["dlxtp_1"], &[]);
         assert!(pass && r.contains("PASS inv_4: 1 lines agree") && r.contains("not compared: 2 lines of cells dlxtp_1"), "{r}");
         let fresh_bad = fresh_ok.replace("0.70", "0.71");
-        let (pass, r) = compare_compass_cells(committed, &fresh_bad, &["inv_4"], &["dlxtp_1"]);
+        let (pass, r) = compare_compass_cells(committed, &fresh_bad, &["inv_4"], &["dlxtp_1"], &[]);
         assert!(!pass && r.contains("MISS inv_4 line 1"), "{r}");
-        let (pass, r) = compare_compass_cells(committed, fresh_ok, &["inv_4", "nand2_1"], &["dlxtp_1"]);
+        let (pass, r) = compare_compass_cells(committed, fresh_ok, &["inv_4", "nand2_1"], &["dlxtp_1"], &[]);
         assert!(!pass && r.contains("MISS nand2_1: the committed compass has no line of it"), "{r}");
         // A fresh line more for a modelled cell fails too.
         let extra = format!("{fresh_ok}- inv_4 leakage: held-out worst 1.20\n");
-        assert!(!compare_compass_cells(committed, &extra, &["inv_4"], &["dlxtp_1"]).0);
+        assert!(!compare_compass_cells(committed, &extra, &["inv_4"], &["dlxtp_1"], &[]).0);
+    }
+
+    /// The pair-fit rows: those of the cells whose pairs the run fits are
+    /// compared on their own (a cell's Liberty lines do not take them in),
+    /// the others are counted as not compared.
+    #[test]
+    fn a_sample_run_compares_the_pair_rows_of_its_pair_cells() {
+        let committed = "| inv_4 | leakage | tt | Liberty | 2 | 0.70 | x | y | PASS |\n| nand2_1 | leakage | tt | Liberty | 4 | 0.70 | x | y | PASS |\n| inv_4 (pair fits) | delay | tt | pair tables | 9 of 9 | 0.30 | Vth mean delay | 0.9990 | PASS |\n| nand2_1 (pair fits) | delay | tt | pair tables | 15 of 15 | 0.40 | L mean delay | 0.9980 | PASS |\n- nand2_1 (pair fits) W leakage when A&B: direct check 1.20 of the limit\n";
+        let fresh = "| inv_4 | leakage | tt | Liberty | 2 | 0.70 | x | y | PASS |\n| nand2_1 | leakage | tt | Liberty | 4 | 0.70 | x | y | PASS |\n| nand2_1 (pair fits) | delay | tt | pair tables | 15 of 15 | 0.40 | L mean delay | 0.9980 | PASS |\n- nand2_1 (pair fits) W leakage when A&B: direct check 1.20 of the limit\n";
+        let (pass, r) = compare_compass_cells(committed, fresh, &["inv_4", "nand2_1"], &[], &["nand2_1"]);
+        assert!(pass && r.contains("PASS nand2_1 (pair fits): 2 lines agree") && r.contains("1 pair-fit lines of cells whose pair fits"), "{r}");
+        assert!(r.contains("PASS inv_4: 1 lines agree") && r.contains("PASS nand2_1: 1 lines agree"), "{r}");
+        let bad = fresh.replace("0.40", "0.41");
+        let (pass, r) = compare_compass_cells(committed, &bad, &["inv_4", "nand2_1"], &[], &["nand2_1"]);
+        assert!(!pass && r.contains("MISS nand2_1 (pair fits) line 1"), "{r}");
+        let gone = fresh.replace("- nand2_1 (pair fits) W leakage when A&B: direct check 1.20 of the limit\n", "");
+        assert!(!compare_compass_cells(committed, &gone, &["inv_4", "nand2_1"], &[], &["nand2_1"]).0);
+    }
+
+    #[test]
+    fn the_pair_rows_give_the_worst_check_and_the_least_r2_in_either_order() {
+        let mut f = crate::pairs::fixtures::file_of(&crate::pairs::fixtures::case());
+        let idx: Vec<usize> = f.cells[0].fits.iter().enumerate().filter(|(_, x)| x.kind == crate::pairs::responses::Kind::Delay).map(|(k, _)| k).take(2).collect();
+        for (hi, lo) in [(idx[0], idx[1]), (idx[1], idx[0])] {
+            for x in f.cells[0].fits.iter_mut() {
+                x.check.ratio = 0.1;
+                x.fit.adj_r2 = 0.999;
+            }
+            f.cells[0].fits[hi].check.ratio = 0.8;
+            f.cells[0].fits[lo].check.ratio = 0.3;
+            f.cells[0].fits[hi].fit.adj_r2 = 0.95;
+            f.cells[0].fits[lo].fit.adj_r2 = 0.97;
+            let t = render_pairs(&f, &["nand2_1"]).unwrap();
+            let name = format!("{} {}", f.cells[0].fits[hi].pair, f.cells[0].fits[hi].response);
+            assert!(t.contains(&format!("| 0.80 | {name} | 0.9500 | PASS |")), "{t}");
+        }
+        f.cells[0].fits[idx[0]].left_out = true;
+        let t = render_pairs(&f, &["nand2_1"]).unwrap();
+        assert!(t.contains("- nand2_1 (pair fits) ") && t.contains("of the limit"), "{t}");
+        assert!(render_pairs(&f, &["inv_4"]).unwrap_err().contains("no cell inv_4"));
     }
 }
