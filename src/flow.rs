@@ -457,14 +457,12 @@ pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
             continue;
         }
         let sm = adj_r2_summary(models, c)?;
-        let paper = match c {
-            "delay" => "paper (inverter delay): 0.995",
-            "leakage" => "paper (inverter leakage): 0.968; here the channel part of each state",
-            "leakage_other" => "junction and GIDL parts; paper: no figure",
-            _ => "paper: no figure",
-        };
+        let paper = crate::predict::fit_report::paper_note(c);
         s.push_str(&format!("{c:<16} min {:.5}  median {:.5}  ({} responses)   {paper}\n", sm.min, sm.median, sm.count));
     }
+    // A latch's constraints are fitted on their own design: their figures
+    // beside the cells' classes.
+    s.push_str(&crate::predict::fit_report::constraint_section(models)?);
     s.push_str(&vpb_report(models));
     Ok(s)
 }

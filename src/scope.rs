@@ -21,6 +21,12 @@ use serde::{Deserialize, Serialize};
 /// budget"); `make` runs it.
 pub const CI_SAMPLE: [&str; 3] = ["inv_4", "nand2_1", "xnor2_1"];
 
+/// The specification's CI budget (CI: "ends within 60 minutes"), in
+/// minutes: the reason the CI sample exists. Measured against it by hand
+/// from the `==== stage` lines of a CI log (reports/irsmith.md, "CI
+/// budget"); no gate times itself.
+pub const CI_MINUTES: u32 = 60;
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Scope {
@@ -35,7 +41,7 @@ impl Scope {
         match s {
             "all" => Ok(Scope::All),
             "ci" => Ok(Scope::Ci),
-            other => Err(format!("unknown sample '{other}' (all: every cell of cells/; ci: the CI sample, {})", CI_SAMPLE.join(", "))),
+            other => Err(format!("unknown sample '{other}' (all: every cell of cells/; ci: the CI sample, {}, for CI's budget of {CI_MINUTES} minutes)", CI_SAMPLE.join(", "))),
         }
     }
     pub fn name(self) -> &'static str {

@@ -149,10 +149,65 @@ fn missing_or_garbled_wider_row_fails() {
     assert!(spec_table(&text.replace(&line, &format!("| kit.wider.{class} | {v} |"))).is_err());
 }
 
+/// Each row against its code figure: a row missing, a value that does not
+/// read or one that differs is an error naming the row.
+fn rows_match_code(m: &BTreeMap<String, String>, checks: &[(&str, f64)]) -> Result<(), String> {
+    let mut bad = Vec::new();
+    for (k, code) in checks {
+        match m.get(*k).map(|v| v.parse::<f64>().map_err(|_| v)) {
+            None => bad.push(format!("{k}: SPEC.md has no row, the code has {code}")),
+            Some(Err(v)) => bad.push(format!("{k}: SPEC.md '{v}' is not a number")),
+            Some(Ok(s)) if !close(s, *code) => bad.push(format!("{k}: SPEC.md {s}, code {code}")),
+            Some(Ok(_)) => {}
+        }
+    }
+    if bad.is_empty() {
+        Ok(())
+    } else {
+        Err(bad.join("\n"))
+    }
+}
+
+/// The paper's figures the fit report prints for comparison, and the CI
+/// budget, with the constants that hold them.
+fn comparison_rows() -> Vec<(&'static str, f64)> {
+    vec![
+        ("paper.adj_r2_delay", irsmith::predict::fit_report::PAPER_ADJ_R2_DELAY),
+        ("paper.adj_r2_leakage", irsmith::predict::fit_report::PAPER_ADJ_R2_LEAKAGE),
+        ("ci.minutes", irsmith::scope::CI_MINUTES as f64),
+    ]
+}
+
+/// Each of those rows removed, garbled, or one in its last printed digit
+/// off either way: each fails, naming the row; the file as it is passes.
+#[test]
+fn comparison_rows_missing_garbled_or_off_by_a_digit_fail() {
+    let text = std::fs::read_to_string(root().join("SPEC.md")).unwrap();
+    let rows = comparison_rows();
+    rows_match_code(&spec_table(&text).unwrap(), &rows).unwrap();
+    for (key, v, step) in [("paper.adj_r2_delay", "0.995", 0.001), ("paper.adj_r2_leakage", "0.968", 0.001), ("ci.minutes", "60", 1.0)] {
+        let line = text.lines().find(|l| l.starts_with(&format!("| {key} | "))).expect("the row").to_string();
+        let at = |x: f64| line.replacen(&format!("| {v} |"), &format!("| {} |", (x * 1000.0).round() / 1000.0), 1);
+        let n: f64 = v.parse().unwrap();
+        let cases = [
+            ("removed", text.replace(&format!("{line}\n"), "")),
+            ("garbled", text.replace(&line, &line.replacen(&format!("| {v} |"), "| O.995 |", 1))),
+            ("one digit up", text.replace(&line, &at(n + step))),
+            ("one digit down", text.replace(&line, &at(n - step))),
+        ];
+        for (what, t) in cases {
+            assert_ne!(t, text, "{key} {what}: the case did not change SPEC.md");
+            let e = rows_match_code(&spec_table(&t).unwrap(), &rows).unwrap_err();
+            assert!(e.starts_with(key) && !e.contains('\n'), "{key} {what}: {e}");
+        }
+    }
+}
+
 #[test]
 fn code_matches_spec_md() {
     let text = std::fs::read_to_string(root().join("SPEC.md")).expect("SPEC.md at the project root");
     let m = spec_table(&text).unwrap();
+    rows_match_code(&m, &comparison_rows()).unwrap();
     let checks: Vec<(&str, f64)> = vec![
         ("holdout.points", irsmith::doe::holdout_points().len() as f64),
         ("kit.wider_pooled.delay", KIT_WIDER_POOLED_DELAY),

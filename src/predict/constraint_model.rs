@@ -73,6 +73,43 @@ impl ConstraintModel {
         c.widened = 0;
         Ok(c)
     }
+
+    /// The fitted tables, named, in the order fit_constraints fits them:
+    /// each group's rise_constraint then fall_constraint, then the two data
+    /// edges' min_pulse_width columns.
+    fn named_tables(&self) -> Vec<(String, &TableModel)> {
+        let mut v: Vec<(String, &TableModel)> = Vec::new();
+        for t in &self.tables {
+            v.push((format!("{} rise_constraint", t.timing_type), &t.rise_constraint));
+            v.push((format!("{} fall_constraint", t.timing_type), &t.fall_constraint));
+        }
+        v.push(("min_pulse_width (data rising)".into(), &self.mpw_data_rise));
+        v.push(("min_pulse_width (data falling)".into(), &self.mpw_data_fall));
+        v
+    }
+
+    /// The adjusted R^2 of every response split by table (named as
+    /// named_tables), in the order fit_constraints recorded them; a model
+    /// whose count of values is not its count of fitted entries is an error
+    /// naming the cell (the split would give a table another's values).
+    pub fn adj_r2_by_table(&self) -> Result<Vec<(String, Vec<f64>)>, String> {
+        let named = self.named_tables();
+        let sizes: Vec<usize> = named.iter().map(|(_, m)| m.beta.iter().map(|r| r.len()).sum()).collect();
+        let want: usize = sizes.iter().sum();
+        if want != self.adj_r2.len() {
+            return Err(format!("cell {}: the constraint model holds {} adjusted R^2 values for {want} fitted constraint entries", self.nominal.cell, self.adj_r2.len()));
+        }
+        let mut at = 0;
+        Ok(named
+            .into_iter()
+            .zip(sizes)
+            .map(|((name, _), n)| {
+                let v = self.adj_r2[at..at + n].to_vec();
+                at += n;
+                (name, v)
+            })
+            .collect())
+    }
 }
 
 /// The same grids, table by table, or an error naming the run.
@@ -114,6 +151,8 @@ pub fn fit_constraints(nominal: &CellConstraints, training: &[CellConstraints]) 
         }
         Ok(TableModel { beta })
     };
+    // The order of the fits below is the order adj_r2_by_table splits
+    // their adjusted R^2 in (named_tables).
     let mut tables = Vec::new();
     for kind in [Kind::Setup, Kind::Hold] {
         let tt = kind.timing_type();
@@ -182,6 +221,44 @@ pub mod tests {
             let (r, f) = (g.data_rise.values[i][0], g.data_fall.values[i][0]);
             assert_eq!(g.rise_constraint.values[i][0], r.max(f).max(0.0));
             assert!((g.rise_constraint.values[i][0] - want.min_pulse_width.rise_constraint.values[i][0]).abs() < 1e-16);
+        }
+    }
+
+    /// The adjusted R^2 split by table lands on the table it was fitted
+    /// for: a cubic term planted in hold_falling fall_constraint alone
+    /// lowers that table's values and no other's (each of them an exact
+    /// quadratic, adjusted R^2 1); a model with a value too few or too
+    /// many is an error naming the cell.
+    #[test]
+    fn adj_r2_by_table_follows_the_fit_order() {
+        let design = crate::doe::constraint_training_design();
+        let nominal = synthetic_at(&Coded::NOMINAL);
+        let plant = |x: &Coded| {
+            let mut c = synthetic_at(x);
+            let g = c.constraints.iter_mut().find(|g| g.timing_type == "hold_falling").unwrap();
+            for v in g.fall_constraint.values.iter_mut().flatten() {
+                *v += 30e-12 * x.0[0].powi(3);
+            }
+            c
+        };
+        let train: Vec<CellConstraints> = design.iter().map(plant).collect();
+        let m = fit_constraints(&nominal, &train).unwrap();
+        let by = m.adj_r2_by_table().unwrap();
+        let names: Vec<&str> = by.iter().map(|(n, _)| n.as_str()).collect();
+        assert_eq!(names, ["setup_falling rise_constraint", "setup_falling fall_constraint", "hold_falling rise_constraint", "hold_falling fall_constraint", "min_pulse_width (data rising)", "min_pulse_width (data falling)"]);
+        assert_eq!(by.iter().map(|(_, v)| v.len()).collect::<Vec<_>>(), [9, 9, 9, 9, 3, 3]);
+        for (name, v) in &by {
+            if name == "hold_falling fall_constraint" {
+                assert!(v.iter().all(|a| *a < 0.999), "{name}: {v:?}");
+            } else {
+                assert!(v.iter().all(|a| (a - 1.0).abs() < 1e-9), "{name}: {v:?}");
+            }
+        }
+        for n in [m.adj_r2.len() - 1, m.adj_r2.len() + 1] {
+            let mut bad = m.clone();
+            bad.adj_r2.resize(n, 1.0);
+            let e = bad.adj_r2_by_table().unwrap_err();
+            assert!(e.contains("cell dlxtp_1") && e.contains(&format!("{n} adjusted R^2 values for 42")), "{e}");
         }
     }
 

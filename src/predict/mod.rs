@@ -2,6 +2,7 @@
 //! it, the checks on both before use, and the Liberty it writes.
 
 pub mod constraint_model;
+pub mod fit_report;
 pub mod model;
 pub mod model_file;
 pub mod nominal;
