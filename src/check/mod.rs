@@ -6,6 +6,7 @@ pub mod entry;
 pub mod gates;
 pub mod independent;
 pub mod kit_gate;
+pub mod listed;
 pub mod path;
 pub mod samples;
 pub mod sim_gates;
