@@ -13,6 +13,8 @@ pub mod doe;
 pub mod fit;
 pub mod flow;
 pub mod liberty;
+pub mod limits;
+pub mod plot;
 pub mod point;
 pub mod predict;
 pub mod scope;
@@ -20,4 +22,8 @@ pub mod sim;
 pub mod study;
 pub mod table;
 pub mod tool_run;
+pub mod validate;
 pub mod variant;
+
+#[cfg(test)]
+mod golden_tests;
