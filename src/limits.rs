@@ -69,3 +69,8 @@ pub const PATH_LIMIT: f64 = 0.10;
 pub const VDD: f64 = 1.8;
 pub const TEMP_C: f64 = 25.0;
 pub const CORNER: &str = "tt";
+/// The specification's CI budget (CI: "ends within 60 minutes"), in
+/// minutes: the reason for the CI sample (crate::scope). A run is measured
+/// against it from the `==== stage` lines of its log (reports/irsmith.md,
+/// "CI budget"); no gate times itself.
+pub const CI_MINUTES: u32 = 60;

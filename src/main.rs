@@ -205,6 +205,12 @@ fn run(cli: Cli) -> Result<(), String> {
                 println!("{} {}", if e.pass { "PASS" } else { "MISS" }, e.describe());
             }
             println!("verdicts: {} entries, {} miss; wrote {}", v.verdicts.len(), v.missed().len(), irsmith::validate::verdicts::verdicts_path(&paths).display());
+            // Each miss as its row of UNMET.md's table "Left out of the
+            // written library", which the verdicts gate compares with these
+            // verdicts figure by figure.
+            for e in v.missed() {
+                println!("UNMET.md row: {}", e.unmet_row()?);
+            }
             Ok(())
         }
         Cmd::Predict { dvth_p, dvth_n, l_p, l_n, w_p, w_n, point, lib_dir } => {

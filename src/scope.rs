@@ -5,6 +5,7 @@
 //! netlists, kit, entries, liberty, synth and path gates still see all of
 //! them, while the surrogate's sets (training, held-out, dVth pair corners)
 //! and the gates that judge them run on the sample.
+use crate::limits::CI_MINUTES;
 use serde::{Deserialize, Serialize};
 
 /// The cells CI runs through every set. The rule (SPEC.md, "The CI
@@ -20,12 +21,6 @@ use serde::{Deserialize, Serialize};
 /// not fit CI's budget beside the others (reports/irsmith.md, "CI
 /// budget"); `make` runs it.
 pub const CI_SAMPLE: [&str; 3] = ["inv_4", "nand2_1", "xnor2_1"];
-
-/// The specification's CI budget (CI: "ends within 60 minutes"), in
-/// minutes: the reason the CI sample exists. Measured against it by hand
-/// from the `==== stage` lines of a CI log (reports/irsmith.md, "CI
-/// budget"); no gate times itself.
-pub const CI_MINUTES: u32 = 60;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]

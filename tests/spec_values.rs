@@ -174,7 +174,7 @@ fn comparison_rows() -> Vec<(&'static str, f64)> {
     vec![
         ("paper.adj_r2_delay", irsmith::predict::fit_report::PAPER_ADJ_R2_DELAY),
         ("paper.adj_r2_leakage", irsmith::predict::fit_report::PAPER_ADJ_R2_LEAKAGE),
-        ("ci.minutes", irsmith::scope::CI_MINUTES as f64),
+        ("ci.minutes", irsmith::limits::CI_MINUTES as f64),
     ]
 }
 

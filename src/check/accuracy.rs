@@ -623,7 +623,7 @@ mod tests {
                 }
             }
         };
-        let row = "| dlxtp_1 | constraint D setup_falling | 3 ps | 5 % or 2 ps |";
+        let row = "| dlxtp_1 | constraint D setup_falling | 3.00 ps (1.50 x the limit) | the delay limit, 5 % or 2 ps |";
         for (listed, d, pass) in [(true, 3e-12, true), (false, 3e-12, false), (false, 1.9e-12, true)] {
             let rows: Vec<&str> = if listed { vec![row] } else { vec![] };
             let c = gate_case_with(&format!("cons-{listed}-{pass}"), &rows, &models(), &|_, _| {}, &plant(d), true);
@@ -675,7 +675,7 @@ mod tests {
         assert!(!o.pass, "{}", o.report);
         assert!(o.report.contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 arc A when B internal_power: worst error"), "{}", o.report);
         assert!(o.report.contains("rise_power       PASS"), "the written entries pass: {}", o.report);
-        let c = gate_case("leftout-listed", &["| nand2_1 | arc A when B internal_power | 20 % | 5 % or 1 fJ |"], &models(), &plant, true);
+        let c = gate_case("leftout-listed", &["| nand2_1 | arc A when B internal_power | 20.0 fJ (4.00 x the limit) | the energy limit, 5 % or 1 fJ |"], &models(), &plant, true);
         let o = gate(&c, "holdout");
         assert!(o.pass, "{}", o.report);
         assert!(o.report.contains("left out (its verdict misses), listed on UNMET.md: nand2_1 arc A when B internal_power"), "{}", o.report);
@@ -703,12 +703,12 @@ mod tests {
         assert!(miss[0].contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 pin A when !B internal_power: worst error"), "{}", o.report);
         assert!(o.report.contains("input_rise_power PASS"), "the written holding vectors pass: {}", o.report);
         assert!(o.report.contains("cells with a miss that fails the gate: nand2_1"), "{}", o.report);
-        let c = gate_case("leftout-input-listed", &["| nand2_1 | pin A when !B internal_power | 2.0 fJ | 5 % or 1 fJ |"], &models(), &plant, true);
+        let c = gate_case("leftout-input-listed", &["| nand2_1 | pin A when !B internal_power | 2.00 fJ (2.00 x the limit) | the energy limit, 5 % or 1 fJ |"], &models(), &plant, true);
         let o = gate(&c, "holdout");
         assert!(o.pass, "{}", o.report);
         assert!(o.report.contains("left out (its verdict misses), listed on UNMET.md: nand2_1 pin A when !B internal_power: worst error"), "{}", o.report);
         // Another cell's row, or another vector's, does not list it.
-        for (k, row) in ["| nand3_1 | pin A when !B internal_power | 2.0 fJ | 5 % or 1 fJ |", "| nand2_1 | pin B when !A internal_power | 2.0 fJ | 5 % or 1 fJ |"].iter().enumerate() {
+        for (k, row) in ["| nand3_1 | pin A when !B internal_power | 2.00 fJ (2.00 x the limit) | the energy limit, 5 % or 1 fJ |", "| nand2_1 | pin B when !A internal_power | 2.00 fJ (2.00 x the limit) | the energy limit, 5 % or 1 fJ |"].iter().enumerate() {
             let c = gate_case(&format!("leftout-input-other{k}"), &[row], &models(), &plant, true);
             let o = gate(&c, "holdout");
             assert!(!o.pass && o.report.contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 pin A when !B internal_power"), "{row}: {}", o.report);

@@ -7,7 +7,6 @@ pub mod coverage;
 pub mod gates;
 pub mod independent;
 pub mod kit_gate;
-pub mod listed;
 pub mod path;
 pub mod samples;
 pub mod sim_gates;

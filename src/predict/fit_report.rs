@@ -99,7 +99,7 @@ mod tests {
     /// every class of every cell, `cons` for the latch's constraint entries
     /// (42: two groups of two 3 x 3 tables, two 3-entry columns).
     fn models(cells: &[f64], cons: &dyn Fn(usize) -> f64) -> Vec<CellModel> {
-        let mut ms = crate::check::accuracy::fixtures::models();
+        let mut ms = crate::validate::fixtures::models();
         for m in ms.iter_mut() {
             m.adj_r2 = CLASSES.iter().map(|c| (c.to_string(), cells.to_vec())).collect();
             if let Some(c) = m.constraints.as_mut() {

@@ -6,6 +6,7 @@
 //! item of each entry over both sets is its verdict (out/verdicts.json).
 pub mod compare;
 pub mod entry;
+pub mod listed;
 #[cfg(test)]
 pub(crate) mod fixtures;
 pub mod verdicts;

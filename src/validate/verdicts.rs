@@ -111,7 +111,87 @@ pub fn unit_of(table: &str) -> &'static str {
     }
 }
 
+/// A number as a person reads it: up to four decimals, trailing zeros
+/// dropped (1.5, 0.01, 5).
+fn trimmed(v: f64) -> String {
+    let s = format!("{v:.4}");
+    let s = s.trim_end_matches('0').trim_end_matches('.');
+    if s.is_empty() || s == "-" || s == "-0" {
+        "0".into()
+    } else {
+        s.to_string()
+    }
+}
+
+/// A time in ns, as trimmed.
+fn ns(t: f64) -> String {
+    trimmed(t * 1e9)
+}
+
+/// The limit an entry is judged by, as UNMET.md's fourth column names it:
+/// the specification's (crate::limits), by the table of the worst item.
+pub fn limit_text(table: &str) -> String {
+    use crate::limits::{DELAY_LIMIT, ENERGY_LIMIT, LEAKAGE_LIMIT, PIN_CAP_LIMIT};
+    let pct = |r: f64| format!("{} %", trimmed(r * 100.0));
+    match unit_of(table) {
+        "s" => format!("the delay limit, {} or {} ps", pct(DELAY_LIMIT.rel), trimmed(DELAY_LIMIT.abs * 1e12)),
+        "J" => format!("the energy limit, {} or {} fJ", pct(ENERGY_LIMIT.rel), trimmed(ENERGY_LIMIT.abs * 1e15)),
+        "A" => format!("the leakage limit, {} or {} pA", pct(LEAKAGE_LIMIT.rel), trimmed(LEAKAGE_LIMIT.abs * 1e12)),
+        "(sense)" => "timing_sense, exact".into(),
+        _ => format!("the pin capacitance limit, {}", pct(PIN_CAP_LIMIT.rel)),
+    }
+}
+
 impl EntryVerdict {
+    /// The verdict's figures as a listed miss (super::listed): its worst
+    /// error, ratio, table, grid point (one index for a one-column table:
+    /// min_pulse_width and input-pin power), the index values in words,
+    /// predicted, direct and point; the same figures describe() gives.
+    pub fn measured_figure(&self) -> Result<super::listed::MeasuredFigure, String> {
+        let entry: Entry = self.entry.parse()?;
+        let one_column = matches!(&entry, Entry::InputPower(_)) || self.entry.ends_with(" min_pulse_width");
+        let index_text = match (&entry, self.grid, self.index) {
+            (Entry::Constraint(label), Some(_), Some([s, c])) => {
+                let (pin, _) = label.split_once(' ').ok_or_else(|| format!("entry '{}' names no pin", self.entry))?;
+                let def = cells::find(&self.cell).ok_or_else(|| format!("verdict of unknown cell {}", self.cell))?;
+                let related = def.latch.as_ref().map(|l| l.enable).ok_or_else(|| format!("cell {} has a constraint verdict but no latch", self.cell))?;
+                Some(if one_column {
+                    format!("{related} at {} ns", ns(s))
+                } else if ns(s) == ns(c) {
+                    format!("{related} and {pin} at {} ns", ns(s))
+                } else {
+                    format!("{related} at {} ns and {pin} at {} ns", ns(s), ns(c))
+                })
+            }
+            (_, Some(_), Some([s, _])) if one_column => Some(format!("input transition {} ns", ns(s))),
+            (_, Some(_), Some([s, c])) => Some(format!("input transition {} ns and load {} fF", ns(s), trimmed(c * 1e15))),
+            _ => None,
+        };
+        Ok(super::listed::MeasuredFigure {
+            error: self.worst_error,
+            base: match unit_of(&self.table) {
+                "(sense)" => "sense",
+                u => u,
+            },
+            ratio: self.ratio,
+            table: Some(self.table.clone()),
+            grid: self.grid.map(|[i, j]| if one_column { vec![i] } else { vec![i, j] }),
+            index_text,
+            predicted: Some(self.predicted),
+            direct: Some(self.direct),
+            point: Some(self.point.name.clone()),
+        })
+    }
+
+    /// The row of UNMET.md's table "Left out of the written library" for
+    /// this verdict, as `irsmith validate` prints it for each miss: `| cell
+    /// | entry | measured worst error | limit |`, the third column written
+    /// by super::listed::format_listed.
+    pub fn unmet_row(&self) -> Result<String, String> {
+        let figures = super::listed::format_listed(&self.measured_figure()?)?;
+        Ok(format!("| {} | {} | {figures} | {} |", self.cell, self.entry, limit_text(&self.table)))
+    }
+
     pub fn exclusion(&self) -> Result<Exclusion, String> {
         Ok(Exclusion { cell: self.cell.clone(), entry: self.entry.parse::<Entry>()? })
     }

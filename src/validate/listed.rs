@@ -18,10 +18,12 @@
 //! measured value rounded to the printed digits; a value exactly half way
 //! agrees with both neighbours).
 //!
-//! `format_listed` writes the column from a measured figure (the verdict's
-//! `listed_figures` gives one for a verdict), so a row can be pasted from
-//! a run; any kind of listed miss (a surrogate entry's verdict, a pair
-//! fit's check) that gives a MeasuredFigure is judged by `compare_listed`.
+//! `format_listed` writes the column from a measured figure
+//! (EntryVerdict::measured_figure gives one for a verdict, and
+//! EntryVerdict::unmet_row the whole row, which `irsmith validate` prints
+//! for each miss), so a row can be pasted from a run; any kind of listed
+//! miss (a surrogate entry's verdict, a pair fit's check) that gives a
+//! MeasuredFigure is judged by `compare_listed`.
 
 /// A number as a row prints it: its value and its count of decimals.
 #[derive(Clone, Copy, Debug, PartialEq)]

@@ -141,7 +141,10 @@ compares it with the direct run entry by entry under the specification's
 limits ("Proof"). It writes out/verdicts.json: the SHA-256 of the model.json
 it judged, the sets and points, and per entry of every cell its worst error,
 the error allowed there, their ratio, the table and grid point, the design
-point and whether it passes. The entries are `leakage when <state>`,
+point and whether it passes; for each miss it prints the row of UNMET.md's
+table "Left out of the written library" (`UNMET.md row: | cell | entry |
+measured worst error | limit |`), whose third column the `verdicts` gate
+compares with the verdict figure by figure. The entries are `leakage when <state>`,
 `arc <arc> timing` (cell_rise, cell_fall, rise_transition, fall_transition
 and timing_sense), `arc <arc> internal_power` (rise_power, fall_power),
 `pin <pin> capacitance`, `pin <pin> when <vector> internal_power` (the
@@ -424,7 +427,9 @@ entry.
   related_pg_pin), one file per cell. Numbers are written with 7
   significant digits.
 - `src/validate`: `irsmith validate` and its verdicts (validate,
-  validate::verdicts), the rules of what is left out (validate::entry), the
+  validate::verdicts), the form of a listed miss's figures on UNMET.md,
+  written from a verdict, read and compared (validate::listed), the
+  rules of what is left out (validate::entry), the
   comparison of a value with a limit (validate::compare) and the reading
   back of written Liberty (validate::written); `predict` and the gates use
   them.
@@ -548,7 +553,7 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
 |---|---|
 | netlists | our netlists against the kit cells' pins, W, L and finger counts; against the kit cell's netlist device by device up to internal node names (type, model, gate, {drain, source}, body, W, L); and, at switch level, the output for every input vector against the cell's function (a floating, conflicting or unresolved output is a miss) |
 | cache | for each of the six variables, inv_4 at the point that differs from the nominal point in that variable only, run through a cache that first held the nominal result, gives exactly (every record equal) what it gives with an empty cache |
-| verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict; a row of a cell the run does not model (the CI sample) is named as not judged |
+| verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict; each listed miss's measured figures (worst error with its unit, ratio to the limit, and where the row names them its table, grid point, predicted and direct values and point) against its verdict's, to the digits the row prints: a difference fails, naming the row's line, the listed and the measured values and the row as measured; a row whose figures do not read, or whose unit is not of its entry's kind, fails as not run; a row of a cell the run does not model (the CI sample) is named as not judged |
 | liberty | OpenSTA reads every Liberty written with no warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: the nominal library (out/lib) and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); each line names its library |
 | synth | Yosys maps tests/cases/signoff.v onto the merged nominal library and onto the merged variant library: the design's transparent latch (Yosys's own `$_DLATCH_P_`, read with `-icells`: an inferred latch draws Yosys's inference warning) by `dfflibmap` onto dlxtp_1 from its latch group, the logic by abc with an explicit script (an inverted 2:1 mux onto mux2i_1); the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning, the latch's enable `g` a clock (tests/cases/chain.sdc); each line names its library and the mapped cell counts; a library with no latch cell (a CI run's variant library, which holds the sample's cells only) is mapped with tests/cases/signoff.v with its latch instance made a wire from D to Q (written at run time) |
 | holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged (a class whose every entry is left out is judged in those entries, measured with nothing left out); a latch's constraint groups are judged like the rest; the cells judged are the model's sample (every cell, or the CI sample, which the model must hold exactly), and the report names the cells not judged |

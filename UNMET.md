@@ -9,7 +9,12 @@ no release while it holds a row. `make test` prints it at its end.
 Entries whose Eq. (1) surrogate misses the specification's held-out limits
 (section "Proof") at the 20 held-out points or at the four dVth pair corners:
 exactly the entries whose verdict in out/verdicts.json (`irsmith validate`)
-misses, which the `verdicts` gate checks both ways. The entry column uses the
+misses, which the `verdicts` gate checks both ways, each row's measured
+figures with them too: the third column is the row `irsmith validate`
+prints for the miss (`UNMET.md row: ...`): the worst error with its unit,
+its ratio to the limit, then the table and grid point, the index values,
+the predicted and direct values and the point, and the gate fails where a
+figure differs from the verdict's beyond the digits written. The entry column uses the
 verdicts' names: `leakage when <state>`, `arc <arc> timing`, `arc <arc>
 internal_power` (an arc is its pin and side vector, `B1 when A1&!A2`, or
 its pin alone in a one-input cell), `pin <pin> capacitance` and `pin <pin>
