@@ -5,6 +5,7 @@
 //! netlists, kit, entries, liberty, synth and path gates still see all of
 //! them, while the surrogate's sets (training, held-out, dVth pair corners)
 //! and the gates that judge them run on the sample.
+use crate::limits::CI_MINUTES;
 use serde::{Deserialize, Serialize};
 
 /// The cells CI runs through every set. The rule (SPEC.md, "The CI
@@ -35,7 +36,7 @@ impl Scope {
         match s {
             "all" => Ok(Scope::All),
             "ci" => Ok(Scope::Ci),
-            other => Err(format!("unknown sample '{other}' (all: every cell of cells/; ci: the CI sample, {})", CI_SAMPLE.join(", "))),
+            other => Err(format!("unknown sample '{other}' (all: every cell of cells/; ci: the CI sample, {}, for CI's budget of {CI_MINUTES} minutes)", CI_SAMPLE.join(", "))),
         }
     }
     pub fn name(self) -> &'static str {
