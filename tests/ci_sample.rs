@@ -87,3 +87,23 @@ fn spec_md_names_the_sample() {
     assert_eq!(listed, CI_SAMPLE, "SPEC.md's ci.sample row against scope::CI_SAMPLE");
     assert!(text.contains("## The CI sample"), "SPEC.md states the rule");
 }
+
+/// The CI's pair-fit cell: SPEC.md's row ci.pair_cells is the code's, and
+/// each is a cell of the CI sample (its model is compared with); a row
+/// missing or naming another cell fails.
+#[test]
+fn the_pair_fit_cells_of_ci_are_spec_mds_and_in_the_sample() {
+    let text = std::fs::read_to_string(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("SPEC.md")).unwrap();
+    let read = |t: &str| -> Option<Vec<String>> {
+        let row = t.lines().find(|l| l.starts_with("| ci.pair_cells |"))?;
+        Some(row.split('|').nth(2)?.split(',').map(|c| c.trim().to_string()).collect())
+    };
+    let listed = read(&text).expect("SPEC.md row ci.pair_cells");
+    assert_eq!(listed, irsmith::scope::CI_PAIR_CELLS, "SPEC.md's ci.pair_cells row against scope::CI_PAIR_CELLS");
+    for c in irsmith::scope::CI_PAIR_CELLS {
+        assert!(CI_SAMPLE.contains(&c), "{c} is not in the CI sample");
+    }
+    let other = text.replace("| ci.pair_cells | nand2_1 |", "| ci.pair_cells | inv_4 |");
+    assert_ne!(read(&other).unwrap(), irsmith::scope::CI_PAIR_CELLS);
+    assert!(read(&text.replace("| ci.pair_cells |", "| ci.pairs |")).is_none());
+}

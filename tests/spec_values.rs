@@ -285,3 +285,36 @@ fn garbled_spec_table_fails() {
     let m = spec_table("| key | value | section |\n|---|---|---|\n| a | 1 | s |\n").unwrap();
     assert_eq!(m["a"], "1");
 }
+
+/// The pair fits' five levels (paper, Sections 3.1 and 3.2) against the
+/// code's LEVELS, and the limits their direct check uses against the
+/// held-out rows; a row one level off fails.
+#[test]
+fn the_pair_levels_and_the_pair_check_limits_are_spec_mds() {
+    let text = std::fs::read_to_string(root().join("SPEC.md")).unwrap();
+    let read = |t: &str| -> Result<Vec<f64>, String> {
+        let m = spec_table(t)?;
+        let v = m.get("pairs.levels").ok_or("SPEC.md has no row pairs.levels")?;
+        v.split(',')
+            .map(|x| {
+                let x = x.trim();
+                match x.split_once('/') {
+                    Some((a, b)) => Ok(a.trim().parse::<f64>().map_err(|e| e.to_string())? / b.trim().parse::<f64>().map_err(|e| e.to_string())?),
+                    None => x.parse::<f64>().map_err(|e| format!("'{x}': {e}")),
+                }
+            })
+            .collect()
+    };
+    let code = irsmith::pairs::design::LEVELS;
+    let same = |v: &[f64]| v.len() == code.len() && v.iter().zip(code).all(|(a, b)| close(*a, b));
+    assert!(same(&read(&text).unwrap()), "SPEC.md pairs.levels against pairs::design::LEVELS");
+    assert!(!same(&read(&text.replace("| pairs.levels | -1, -1/3, 0, 1/3, 1 |", "| pairs.levels | -1, -1/2, 0, 1/2, 1 |")).unwrap()));
+    assert!(read(&text.replace("| pairs.levels | -1, -1/3, 0, 1/3, 1 |", "| pairs.levels | -1, -1/3, 0, one third, 1 |")).is_err());
+    // The pair check's limits are the held-out rows'.
+    use irsmith::pairs::responses::Kind;
+    let m = spec_table(&text).unwrap();
+    for (kind, rel, abs) in [(Kind::Delay, "holdout.delay.rel", "holdout.delay.abs_s"), (Kind::Energy, "holdout.energy.rel", "holdout.energy.abs_j"), (Kind::Leakage, "holdout.leakage.rel", "holdout.leakage.abs_a")] {
+        let l = kind.limit();
+        assert!(close(l.rel, m[rel].parse().unwrap()) && close(l.abs, m[abs].parse().unwrap()), "{kind:?}");
+    }
+}

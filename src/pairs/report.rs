@@ -244,3 +244,35 @@ pub fn markdown(file: &PairsFile) -> String {
     let _ = writeln!(s, "```\n{}```", summary(file));
     s
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::pairs::fixtures::{case, file_of};
+
+    /// The summary's worst ratio and least adjusted R^2 per kind, on
+    /// unequal inputs in both orders.
+    #[test]
+    fn the_summary_names_the_worst_and_the_least_in_either_order() {
+        let mut f = file_of(&case());
+        let idx: Vec<usize> = f.cells[0].fits.iter().enumerate().filter(|(_, x)| x.kind == Kind::Leakage).map(|(k, _)| k).take(2).collect();
+        for (hi, lo) in [(idx[0], idx[1]), (idx[1], idx[0])] {
+            for x in f.cells[0].fits.iter_mut() {
+                x.check.ratio = 0.1;
+                x.fit.adj_r2 = 0.999;
+            }
+            f.cells[0].fits[hi].check.ratio = 0.9;
+            f.cells[0].fits[lo].check.ratio = 0.4;
+            f.cells[0].fits[hi].fit.adj_r2 = 0.91;
+            f.cells[0].fits[lo].fit.adj_r2 = 0.97;
+            let s = summary(&f);
+            let x = &f.cells[0].fits[hi];
+            assert!(s.contains(&format!("nand2_1 Leakage: worst direct-check ratio 0.900 ({} {}), least adjusted R^2 0.9100", x.pair, x.response)), "{s}");
+        }
+        f.cells[0].fits[idx[0]].left_out = true;
+        let s = summary(&f);
+        assert!(s.contains("1 miss their direct check") && s.contains("  MISS nand2_1 "), "{s}");
+        let t = text(&f);
+        assert!(t.contains("left out"), "{t}");
+    }
+}

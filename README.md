@@ -119,10 +119,74 @@ the cells they do not judge. In particular:
 - the verdicts gate names each row of UNMET.md's "Left out" table whose
   cell the run does not model as not judged on this run.
 
+## Pair fits (the paper's Tables 4 and 5)
+
+The specification's item 3 ends: "Also report the one-variable-pair fits
+that follow the paper's Tables 4 and 5." `irsmith pairs` (run by `make`
+after `fit`) fits, for every cell and each of the pairs (Vth P, Vth N),
+(L P, L N) and (W P, W N) (W stands in for the paper's Tox, as in the
+six-variable model), the form of the paper's Eqs. (9) and (10):
+
+    y = beta_1 u1 + beta_2 u2 + beta_11 u1^2 + beta_22 u2^2 + beta_12 u1 u2
+
+with no constant (the change is zero at the nominal point), by least
+squares on the pair's 25 runs, the other four variables nominal.
+
+- Levels: the paper's five, -3 sigma, -sigma, 0, sigma, 3 sigma of the
+  range, are the coded values -1, -1/3, 0, 1/3 and 1 of each variable of
+  the six-variable coding: dVth -100, -33.3, 0, 33.3, 100 mV; W ratio 0.90,
+  0.967, 1.00, 1.033, 1.10; L ratio 1.00, 1.033, 1.05, 1.067, 1.10 (the
+  range is the upper half of the specification's +-10 %, SPEC.md "The L
+  range", so the nominal L is the grid's lowest level and its corner).
+  The nominal point is a node of all three grids: 73 runs a cell
+  (`irsmith characterise --set pairs`).
+- Centring: u = x - x_nominal in coded units (the paper's variables are
+  differences from the nominal), so u runs -1..1 for dVth and W and 0..2
+  for L; the physical tables divide by 100 mV, 0.05 and 0.10 of a ratio
+  per coded unit (ps per mV, ps per unit ratio, and their squares).
+- Responses: the change of every arc's cell_rise and cell_fall and of its
+  rise_power and fall_power at the tables' middle slew and load (the
+  kit's fourth of seven on each axis), the mean of the cell's delays
+  there (the contour maps' delay), and ln(I/I0) of every leakage state
+  and of cell_leakage_power.
+- Direct check: at 6 points a pair off the five-level grid (uniform from a
+  fixed seed, each coordinate at least 0.05 coded from every level;
+  `irsmith characterise --set pairs-check`), every fit against the ngspice
+  run under the specification's held-out limits (delay 5 % or 2 ps, energy
+  5 % or 1 fJ, leakage 5 % or 1 pA). A fit that misses is left out of the
+  tables it would feed and stands on UNMET.md ("Pair fits left out") with
+  the figures the `pairs` gate measures.
+- The six-variable model on the same plane: a table response's Eq. (1)
+  surface restricted to the plane is exactly of the pair form (a linear
+  map of its 28 coefficients, so its standard errors follow from the
+  fit's covariance); a leakage response of the model is a sum of parts,
+  so its pair form is the least-squares projection over the 25 grid
+  points, its standard errors carried by the first-order (delta) method.
+  Every coefficient's difference (pair minus six-variable) is reported;
+  a coefficient whose sign differs where both exceed their standard
+  errors is named.
+- Outputs, under out/reports/: pairs.txt (every response of every cell,
+  coded and physical, adjusted R^2, direct check, six-variable
+  comparison), pairs.json, pairs.md (each cell's mean delay in the layout
+  of Table 4 and its cell_leakage_power in that of Table 5, with the
+  paper's inverter values beside ours for sign and proportion only: its
+  process, circuit and units differ) and one contour map per cell and pair
+  after the paper's Fig. 6 (pairs-<cell>-<pair>.svg: the mean delay change
+  in solid lines, ln of cell_leakage_power over its nominal value in bold,
+  the 0 contours labelled, the grid runs as dots and the check points as
+  crosses). One map per pair of nand2_1 is committed as a sample:
+  reports/pairs-nand2_1-Vth.svg, reports/pairs-nand2_1-L.svg and
+  reports/pairs-nand2_1-W.svg. The held-out and corner gates also draw
+  their error histograms per arc class as SVG (out/reports/holdout-histograms.svg,
+  corners-histograms.svg) beside their text form.
+- CI (SAMPLE=ci) runs the pair fits of nand2_1 alone, the 2-input NAND of
+  the paper's Section 6 (SPEC.md, "The CI sample"); `make` every cell.
+
 ## The CLI
 
-    irsmith characterise --set nominal|train|holdout|corners|all|select|pool|edges|dvends|score [--cells inv_4,... | --sample all|ci] [-j N]
+    irsmith characterise --set nominal|train|holdout|corners|all|pairs|pairs-check|select|pool|edges|dvends|score [--cells inv_4,... | --sample all|ci] [-j N]
     irsmith fit [--sample all|ci]
+    irsmith pairs [--sample all|ci]
     irsmith validate [-j N]
     irsmith predict [--dvth-p 50mV] [--dvth-n -20mV] [--l-p 1.05] [--l-n 1.00] [--w-p 0.95] [--w-n 1.10] [--lib-dir DIR]
     irsmith predict --point x1,x2,x3,x4,x5,x6 [--lib-dir DIR]
@@ -561,7 +625,8 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
 | kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes and a latch's constraint classes (setup_falling, hold_falling, min_pulse_width; 25 %) included; every arc's timing_type and timing_sense, and a latch's `when`, against the kit cell's groups read at run time (a mismatch is a miss naming the arc) (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study; ours is the nominal library as written (out/lib), which holds every cell on every run |
 | entries | each entry type of the nominal Liberty (including cell_leakage_power, max_capacitance and input-pin power) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), every arc at its own side vector (both senses) and every holding vector, so a netlist of ours that differs from the kit cell shows as a value; every written `when` (leakage_power, input-pin internal_power, a latch's hidden power) evaluated on the states the gate's own decks named (a leakage state by the vector applied, or the latch's write sequence, and the output read back; a holding vector by the vector applied and the output seen to hold; an arc's edge by the output seen to move): a `when` that no such state satisfies (a state the cell cannot hold), or that holds where the pin's toggling moved the output, is a miss naming it, and the values are matched to the written groups by that evaluation, not by name; an arc's `when` must hold where the decks saw its pin move the output; a latch's setup_falling against the least captured setup; a latch's min_pulse_width with decks of its own at each written slew: a full-swing enable pulse (ramps of the table's slew reaching VDD and 0) of the written width takes the data on both of D's edges (Q within the kit's violation_delay_degrade_pct of VDD of the new value) and one 2 ps narrower misses at least one; a written value below one full ramp (the narrowest full-swing pulse) names no full-swing pulse and misses; at one full ramp, or within 2 ps above it, it must take both edges |
 | path | two paths of the mapped tests/cases/signoff.v: the longest that crosses at least one o21ai_1 and one xnor2_1 arc, and the longest through the latch's D pin in its transparent phase (`g` held high), each sensitised by the first side vector in binary order: OpenSTA's arrival (side inputs held by set_case_analysis) against ngspice on the transistor netlists, both input edges of both paths within the specification's 10 % over the whole path; the report names each arc taken (pin, `when`, sense) |
-| coverage | the committed compass, reports/coverage.md, is the one this run generates (`irsmith coverage`), line for line; on a run of the CI sample, the lines of the sample's cells, in order, and the report names the lines not compared |
+| pairs | the pair fits (out/reports/pairs.json) judged again from the file: every cell of the model's pair sample holds a fit of every response of its nominal run on each pair; each fit's coefficients as written, evaluated at its plane's check points from the nominal run's value, against those ngspice runs under the specification's held-out limits (a fit in the tables that misses fails; a fit left out must miss and stand on UNMET.md's "Pair fits left out" with the figures measured here, as printed, and every row there must be such a fit); each written difference from the six-variable model and each named sign difference must follow from the coefficients and standard errors written; pairs.txt must hold every cell's section and the summary |
+| coverage | the committed compass, reports/coverage.md, is the one this run generates (`irsmith coverage`), line for line; on a run of the CI sample, the lines of the sample's cells and the pair-fit rows of its pair cell (nand2_1), in order, and the report names the lines not compared |
 | samples | the committed samples/ (the merged nominal library and the merged library of the sample variant) against this run's, value by value; on a run of the CI sample the variant library holds the sample's cells only: its items are matched in the sample by name and compared, and the sample's items it lacks (the other cells, and the templates and defines only they use) are named as not compared |
 
 The Liberty written for a variant point leaves out exactly the entries whose

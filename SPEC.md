@@ -43,6 +43,8 @@ fails that test.
 | path.sdc.load_pf | 0.01 | the project's choice for the timed path |
 | ci.minutes | 60 | specification, CI ("ends within 60 minutes") |
 | ci.sample | inv_4, nand2_1, xnor2_1 | specification, CI ("run ngspice on a fixed sample of cells or nets"); the rule below, "The CI sample" |
+| ci.pair_cells | nand2_1 | specification, item 3 (the pair fits) and CI; the rule below, "The CI sample", rule 4 |
+| pairs.levels | -1, -1/3, 0, 1/3, 1 | paper, Section 3.1 and 3.2 ("5-level experiment {-3 sigma, -sigma, 0, sigma, 3 sigma}", Tables 4 and 5 "obtained from 25 times of simulation"), in the coded units of each variable's range |
 
 ## The CI sample
 
@@ -67,6 +69,13 @@ the cell set alone (never to the commit, the date or the machine):
    sample, and what CI does not run of it is said: its training, held-out
    and corner runs, its held-out and corner verdicts, and the planted
    fault of its constraint prediction (`make check` runs all of them).
+
+4. the pair fits (the paper's Tables 4 and 5; README, "Pair fits") of one
+   cell: nand2_1, the 2-input NAND of the paper's Section 6, a cell of
+   the sample (its six-variable model is there to compare with) and the
+   cheapest deck of the sample but inv_4 (about 3 CPU-s); its 73 grid
+   runs and 18 check points take a few minutes of one core. `make` fits
+   every cell's pairs.
 
 The sample's cells run through every set (nominal, training, held-out,
 dVth pair corners) and every gate; every other cell runs at the nominal
