@@ -55,6 +55,20 @@ the held-out set was then run once more on the new fit.
 |---|---|---|---|
 | dlxtp_1 | constraint D setup_falling | 3.93 ps (1.97 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, 4.25 ps predicted, 0.32 ps direct, at hold-05 | the delay limit, 5 % or 2 ps |
 
+## Pair fits left out
+
+The one-variable-pair fits after the paper's Tables 4 and 5 (`irsmith
+pairs`, README "Pair fits") whose direct check misses: each fit's
+coefficients against ngspice at the 6 off-grid check points of its pair's
+plane under the specification's held-out limits ("Proof"). They are left
+out of the tables they would feed (pairs.txt, pairs.md, pairs.json's
+tables); the `pairs` gate measures each again from the written
+coefficients and compares its figures with the row, as printed (the
+third column is the gate's own line).
+
+| cell | pair fit | measured worst error | limit |
+|---|---|---|---|
+
 ## Kit agreement per table class
 
 The kit gate judges each table class of each cell against the
@@ -126,7 +140,6 @@ checked.
 
 | item | what | section |
 |---|---|---|
-| pair fits | the one-variable-pair fits after the paper's Tables 4 and 5 | item 3 |
 | Lagrange search | Eqs. (9) and (10): the P/N L and W shift that keeps delay and minimises leakage, checked by direct runs | next release |
 | ss and ff corners | characterisation, fits and Liberty at ss and ff; only their deck costs are measured (`irsmith bench --corners`, reports/irsmith.md "CI budget"): the CI sample at ss and ff would add about 36 to 40 min of CPU on 2 cores to CI's 33.9 min, past the hour (ff's wall time is about twice its CPU, BSIM4's parameter warnings), so their CI needs a smaller sample or design at those corners; and the latch's constraint search at ss on the ss Liberty's own grid (slews to 5 ns) failed (round 3: a dq measure found no value), so its windows are not yet corner-aware | next release |
 | SPEF and SDF | none is written, so none is read by OpenSTA (the timing groups carry `sdf_cond` for a later SDF); with no SPEF there is no RC corner, so the specification's test of corner-RC pairs against its values has nothing to compare yet (SDC, thresholds, limits and the tt corner are compared, tests/spec_values.rs) | CI |
