@@ -185,6 +185,10 @@ pub fn run(paths: &Paths, scope: crate::scope::Scope) -> Result<PairsFile, Strin
     flow::write_atomic(&pairs_path(paths), &serde_json::to_string_pretty(&file).map_err(|e| e.to_string())?)?;
     flow::write_atomic(&paths.reports().join("pairs.txt"), &report::text(&file))?;
     flow::write_atomic(&paths.reports().join("pairs.md"), &report::markdown(&file))?;
+    // The pair fits' adjusted R^2 in the fit report, beside the others'.
+    let fit_txt = paths.reports().join("fit.txt");
+    let fr = std::fs::read_to_string(&fit_txt).map_err(|e| format!("cannot read {}: {e} (run `irsmith fit` first)", fit_txt.display()))?;
+    flow::write_atomic(&fit_txt, &report::with_r2_section(&fr, &report::r2_section(&file)?))?;
     for c in &file.cells {
         for p in 0..PAIRS.len() {
             let (name, svg) = contours::contour_map(c, p)?;

@@ -276,3 +276,73 @@ mod tests {
         assert!(t.contains("left out"), "{t}");
     }
 }
+
+/// The marker that starts the pair fits' section of the fit report.
+pub const FIT_REPORT_SECTION: &str = "pair fits (irsmith pairs): adjusted R^2";
+
+/// The pair fits' adjusted R^2 per cell and kind (least, median,
+/// greatest), the section `irsmith pairs` puts in the fit report
+/// (out/reports/fit.txt) beside the six-variable and constraint fits'.
+pub fn r2_section(file: &PairsFile) -> Result<String, String> {
+    let mut s = String::new();
+    let _ = writeln!(s, "{FIT_REPORT_SECTION} per cell and kind over its fits (every pair and response, 25 runs each, 5 coefficients): least, median, greatest; the paper reports more than 0.95 for its pair fits (Section 3.3), a comparison only");
+    for c in &file.cells {
+        for kind in [Kind::Delay, Kind::Energy, Kind::Leakage] {
+            let v: Vec<f64> = c.fits.iter().filter(|f| f.kind == kind).map(|f| f.fit.adj_r2).collect();
+            if v.is_empty() {
+                continue;
+            }
+            let least = v.iter().cloned().fold(f64::INFINITY, f64::min);
+            let greatest = v.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
+            let med = crate::validate::compare::median(&v).map_err(|e| format!("cell {} {kind:?}: {e}", c.cell))?;
+            let _ = writeln!(s, "  {:<8} {:<8} {:>3} fits: {least:.4} / {med:.4} / {greatest:.4}", c.cell, format!("{kind:?}").to_lowercase(), v.len());
+        }
+    }
+    Ok(s)
+}
+
+/// The fit report with the pair section replaced (or added): everything
+/// from an earlier section's marker on is dropped first.
+pub fn with_r2_section(fit_report: &str, section: &str) -> String {
+    let keep = match fit_report.find(FIT_REPORT_SECTION) {
+        Some(k) => &fit_report[..k],
+        None => fit_report,
+    };
+    let mut out = keep.trim_end_matches('\n').to_string();
+    out.push_str("\n\n");
+    out.push_str(section);
+    out
+}
+
+#[cfg(test)]
+mod r2_tests {
+    use super::*;
+    use crate::pairs::fixtures::{case, file_of};
+
+    #[test]
+    fn the_r2_section_gives_least_median_greatest_in_either_order() {
+        let mut f = file_of(&case());
+        let idx: Vec<usize> = f.cells[0].fits.iter().enumerate().filter(|(_, x)| x.kind == Kind::Energy).map(|(k, _)| k).collect();
+        for order in [0, 1] {
+            for (n, k) in idx.iter().enumerate() {
+                f.cells[0].fits[*k].fit.adj_r2 = 0.99;
+                if n == 0 {
+                    f.cells[0].fits[*k].fit.adj_r2 = if order == 0 { 0.5 } else { 0.999 };
+                }
+                if n == 1 {
+                    f.cells[0].fits[*k].fit.adj_r2 = if order == 0 { 0.999 } else { 0.5 };
+                }
+            }
+            let s = r2_section(&f).unwrap();
+            assert!(s.contains(&format!("nand2_1  energy   {:>3} fits: 0.5000 / 0.9900 / 0.9990", idx.len())), "{s}");
+        }
+        let r = with_r2_section("fit report\nclasses\n", &r2_section(&f).unwrap());
+        assert!(r.starts_with("fit report\nclasses\n\npair fits"));
+        // Replaced, not added twice.
+        let again = with_r2_section(&r, &r2_section(&f).unwrap());
+        assert_eq!(again.matches(FIT_REPORT_SECTION).count(), 1);
+        assert_eq!(again, r);
+        f.cells[0].fits[0].fit.adj_r2 = f64::NAN;
+        assert!(r2_section(&f).is_err());
+    }
+}
