@@ -1,4 +1,4 @@
-* input-pin power {{LABEL}}: {{OUTPUT}} held {{LEVEL}}; slew point {{I}}: PWL ramp {{TR}} s
+* input-pin power {{LABEL}}: {{OUTPUT}} {{LEVEL}}; slew point {{I}}: PWL ramp {{TR}} s
 * (20-80 % slew {{SLEW}} s), load {{LOAD}} F. The input rises from the
 * settled state and falls after the rise, as in the cell deck (a node no
 * device drives keeps the charge the rising edge left on it); each edge's

@@ -1,7 +1,5 @@
-* latch input-pin power {{LABEL}}: {{OUTPUT}} held {{LEVEL}}; slew point {{I}}: PWL ramp {{TR}} s
-* (20-80 % slew {{SLEW}} s), load {{LOAD}} F. The stored value is written by
-* an enable pulse ({{DATA}} at the state, {{ENABLE}} up at 2e-11 s and down at
-* {{T_W}}), not taken from a transparent operating point. {{SEQUENCE}}
+* latch input-pin power {{LABEL}}: {{OUTPUT}} {{LEVEL}}; slew point {{I}}: PWL ramp {{TR}} s
+* (20-80 % slew {{SLEW}} s), load {{LOAD}} F. {{WRITE}} {{SEQUENCE}}
 * Each edge's window gives the charge that left through VGND/VNB, the input
 * sources' charge and the output's level at each end; their balance with
 * the load's change of charge is the charge the supply delivered. The

@@ -516,6 +516,16 @@ pub(super) fn timing_deck(setup: &Setup, cell: &CellDef, arc: &ArcSpec) -> (Stri
 /// checked slew one tran in which the pin rises from the settled state and
 /// falls after it, as in the cell deck.
 fn hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String>) {
+    let level = format!("held {}", if h.out { "high" } else { "low" });
+    let title = format!("{} input-pin power {}: {} {level}", cell.name, h.label(), cell.output);
+    input_power_bench(setup, cell, h, &title, &level)
+}
+
+/// The input-pin power bench of `hold_deck` with its title and the words
+/// on the output ("held high") given: the same bench measures the pin
+/// toggling under a written `when` that names no holding vector, where the
+/// output may move (written_when_power.rs).
+pub(super) fn input_power_bench(setup: &Setup, cell: &CellDef, h: &HoldSpec, title: &str, level: &str) -> (String, Vec<String>) {
     let c = &setup.cond;
     let grid = &setup.grids[cell.name];
     let vdd = c.vdd;
@@ -537,7 +547,7 @@ fn hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String
             &[
                 ("LABEL", h.label()),
                 ("OUTPUT", out.clone()),
-                ("LEVEL", (if h.out { "high" } else { "low" }).to_string()),
+                ("LEVEL", level.to_string()),
                 ("I", i.to_string()),
                 ("TR", num(et.tr)),
                 ("SLEW", num(slew)),
@@ -570,7 +580,7 @@ fn hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String
     let deck = cell_deck(
         setup,
         cell,
-        &format!("{} input-pin power {}: {} held {}", cell.name, h.label(), cell.output, if h.out { "high" } else { "low" }),
+        title,
         "PWL input, Gear integration, the rising edge from the settled state and the falling edge after it; energy from the ground-side current.",
         TRAN_OPTIONS,
         &instances,

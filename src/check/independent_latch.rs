@@ -257,7 +257,7 @@ fn hold_times(setup: &Setup, slew: f64, load: f64) -> HoldTimes {
 /// the data leaves the stored value first (rises from a stored 0, falls
 /// from a stored 1); the enable rises first (the cell deck closes it
 /// first). (first window's key suffix, second's).
-fn hold_edge_order(l: &Latch, h: &HoldSpec) -> (&'static str, &'static str) {
+pub(in crate::check) fn hold_edge_order(l: &Latch, h: &HoldSpec) -> (&'static str, &'static str) {
     let q = h.stored.expect("a latch's holding vector has its state");
     if h.pin == l.data_in && q {
         ("infall", "inrise")
@@ -278,7 +278,12 @@ struct HoldWaves {
     sequence: String,
 }
 
-fn hold_waves(setup: &Setup, cell: &CellDef, h: &HoldSpec, i: usize) -> HoldWaves {
+/// `enable_high`: the enable's level while the data toggles, after the
+/// write pulse: low for the hidden power (every holding vector of the
+/// data); high only for a written `when` that names the data toggling with
+/// the enable high (written_when_power.rs), the enable then rising with
+/// the write pulse and staying up, so that the output follows the data.
+fn hold_waves(setup: &Setup, cell: &CellDef, h: &HoldSpec, enable_high: bool, i: usize) -> HoldWaves {
     let l = latch_of(cell);
     let grid = &setup.grids[cell.name];
     let vdd = setup.cond.vdd;
@@ -289,7 +294,11 @@ fn hold_waves(setup: &Setup, cell: &CellDef, h: &HoldSpec, i: usize) -> HoldWave
     let w = t.t2 - t.t1;
     let (en, data, sequence) = if h.pin == l.data_in {
         let d = vec![(0.0, vq), (t.t0, vq), (t.t0 + t.tr, vdd - vq), (t.t0 + w, vdd - vq), (t.t0 + w + t.tr, vq), (t.t1, vq), (t.t1 + t.tr, vdd - vq), (t.t2, vdd - vq), (t.t2 + t.tr, vq)];
-        (write.to_vec(), d, format!("The enable stays low; {} leaves the stored value at {} and comes back at {}, and again at {} and {} (measured).", l.data_in, num(t.t0), num(t.t0 + w), num(t.t1), num(t.t2)))
+        if enable_high {
+            (write[..3].to_vec(), d, format!("The enable stays high; {} leaves its first level at {} and comes back at {}, and again at {} and {} (measured).", l.data_in, num(t.t0), num(t.t0 + w), num(t.t1), num(t.t2)))
+        } else {
+            (write.to_vec(), d, format!("The enable stays low; {} leaves the stored value at {} and comes back at {}, and again at {} and {} (measured).", l.data_in, num(t.t0), num(t.t0 + w), num(t.t1), num(t.t2)))
+        }
     } else {
         let mut e = write.to_vec();
         e.extend([(t.t0, 0.0), (t.t0 + t.tr, vdd), (t.t0 + w, vdd), (t.t0 + w + t.tr, 0.0)]);
@@ -301,12 +310,12 @@ fn hold_waves(setup: &Setup, cell: &CellDef, h: &HoldSpec, i: usize) -> HoldWave
 
 /// The levels the other input of a latch holding vector's deck holds over
 /// its measured windows, read from the deck's own waveforms.
-fn hold_applied(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> Result<Vec<(&'static str, bool)>, String> {
+pub(in crate::check) fn hold_applied(setup: &Setup, cell: &CellDef, h: &HoldSpec, enable_high: bool) -> Result<Vec<(&'static str, bool)>, String> {
     let l = latch_of(cell);
     let vdd = setup.cond.vdd;
     let mut out = Vec::new();
     for i in super::hold_check_slews(&setup.grids[cell.name]) {
-        let w = hold_waves(setup, cell, h, i);
+        let w = hold_waves(setup, cell, h, enable_high, i);
         let (other, pts) = if h.pin == l.data_in { (l.enable, &w.en) } else { (l.data_in, &w.data) };
         let lvl = held_level(pts, w.t.t1, w.t.t3, vdd, &format!("cell {} input-pin power deck of {}, slew point {i}: {other}", cell.name, h.pin))?;
         match out.first() {
@@ -319,16 +328,30 @@ fn hold_applied(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> Result<Vec<(&'st
 }
 
 fn latch_hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<String>) {
+    let q = h.stored.expect("a latch's holding vector has its state");
+    let title = format!("{} input-pin power of {} toggling: {} written {} by the enable pulse", cell.name, h.pin, cell.output, u8::from(q));
+    latch_input_power_bench(setup, cell, h, false, &title, &format!("held at the stored {}", u8::from(q)))
+}
+
+/// The bench of `latch_hold_deck` with the enable's level while the data
+/// toggles (`hold_waves`), its title and the words on the output ("held at
+/// the stored 1") given: the same bench measures the data toggling under a
+/// written `when` that names the enable high (written_when_power.rs).
+pub(in crate::check) fn latch_input_power_bench(setup: &Setup, cell: &CellDef, h: &HoldSpec, enable_high: bool, title: &str, level: &str) -> (String, Vec<String>) {
     let l = latch_of(cell);
     let grid = &setup.grids[cell.name];
-    let q = h.stored.expect("a latch's holding vector has its state");
     let load = hold_load(grid);
     let out = cell.output.to_lowercase();
     let mut body = String::new();
     let mut expected = Vec::new();
     for i in super::hold_check_slews(grid) {
         let slew = grid.slews[i];
-        let HoldWaves { en, data, t, sequence } = hold_waves(setup, cell, h, i);
+        let HoldWaves { en, data, t, sequence } = hold_waves(setup, cell, h, enable_high, i);
+        let write = if h.pin == l.data_in && enable_high {
+            format!("The enable rises at 2e-11 s and stays up ({} at\n* its first level): the latch is open while {} toggles.", l.data_in, l.data_in)
+        } else {
+            format!("The stored value is written by\n* an enable pulse ({} at the state, {} up at 2e-11 s and down at\n* {}), not taken from a transparent operating point.", l.data_in, l.enable, num(t.t_w))
+        };
         let (en, data) = (pwl(&en), pwl(&data));
         let (e1, e2) = hold_edge_order(l, h);
         let (key_1, key_2, key_c) = (format!("hold.{}.{i}.{e1}", h.id()), format!("hold.{}.{i}.{e2}", h.id()), format!("hold.{}.{i}.cycle", h.id()));
@@ -339,20 +362,18 @@ fn latch_hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<
             &[
                 ("LABEL", format!("of {} toggling", h.pin)),
                 ("OUTPUT", out.clone()),
-                ("LEVEL", format!("at the stored {}", u8::from(q))),
+                ("LEVEL", level.to_string()),
                 ("I", i.to_string()),
                 ("TR", num(t.tr)),
                 ("SLEW", num(slew)),
                 ("LOAD", num(load)),
-                ("ENABLE", l.enable.to_string()),
-                ("DATA", l.data_in.to_string()),
+                ("WRITE", write),
                 ("PIN", h.pin.to_string()),
                 ("SEQUENCE", sequence),
                 ("EN_LC", l.enable.to_lowercase()),
                 ("DATA_LC", l.data_in.to_lowercase()),
                 ("EN_PWL", en),
                 ("DATA_PWL", data),
-                ("T_W", num(t.t_w)),
                 ("T1", num(t.t1)),
                 ("T2", num(t.t2)),
                 ("T3", num(t.t3)),
@@ -377,7 +398,7 @@ fn latch_hold_deck(setup: &Setup, cell: &CellDef, h: &HoldSpec) -> (String, Vec<
     let deck = cell_deck(
         setup,
         cell,
-        &format!("{} input-pin power of {} toggling: {} written {} by the enable pulse", cell.name, h.pin, cell.output, u8::from(q)),
+        title,
         "PWL sources, Gear integration; the stored value written by an enable pulse; energy of each edge from the ground-side current, and the supply's over the whole pulse.",
         TRAN_OPTIONS,
         &instances,
@@ -537,7 +558,7 @@ pub fn latch_values(setup: &Setup, cell: &CellDef, by_job: &BTreeMap<JobLabel, R
         items.extend(cap_items(setup, cell, pin, &super::cap_sides(cell, pin), out, by_job)?);
     }
     for h in cell.holds() {
-        let (it, seen) = hold_items(setup, cell, &h, &hold_applied(setup, cell, &h)?, by_job)?;
+        let (it, seen) = hold_items(setup, cell, &h, &hold_applied(setup, cell, &h, false)?, by_job)?;
         items.extend(it);
         pin_seen.push(seen);
     }

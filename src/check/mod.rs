@@ -17,4 +17,5 @@ pub mod unmet;
 pub mod verdicts_gate;
 pub mod vth;
 pub mod written_when;
+pub mod written_when_power;
 pub use gates::run_gates;

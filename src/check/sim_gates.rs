@@ -296,10 +296,10 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
     let mut pass = true;
     // The nominal library holds every entry (it is the characterised run):
     // every independent item is compared.
-    for ((def, cell, _), indep) in cases.iter().zip(values) {
-        let findings = compare(&indep, |label, q, point| liberty_value(def, cell, label, q, point), &PROJECT_TOLERANCES);
+    for ((def, cell, _), indep) in cases.iter().zip(&values) {
+        let findings = compare(indep, |label, q, point| liberty_value(def, cell, label, q, point), &PROJECT_TOLERANCES);
         let bad: Vec<_> = findings.iter().filter(|f| f.verdict == V::Fail).collect();
-        let sep = edge_separation(&indep, &PROJECT_TOLERANCES);
+        let sep = edge_separation(indep, &PROJECT_TOLERANCES);
         let seen = sep.iter().filter(|s| s.distinguishable).count();
         let _ = writeln!(
             report,
@@ -343,7 +343,17 @@ pub fn entries_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, St
             let _ = writeln!(report, "    ({} misses in all)", bad.len());
         }
         pass &= bad.is_empty();
-        pass &= report_whens(&mut report, def, cell, &indep);
+        pass &= report_whens(&mut report, def, cell, indep);
+    }
+    // A written input-pin group whose `when` names no holding vector is
+    // looked up by none above (the `when` check names it): its values
+    // against the same bench run under that `when` (written_when_power.rs).
+    {
+        use super::written_when_power::{when_power_section, CellCase};
+        let when_cases: Vec<CellCase> = cases.iter().zip(&values).map(|((def, cell, setup), indep)| CellCase { def, cell, setup, indep }).collect();
+        let (ok, section) = when_power_section(&when_cases, crate::limits::ENERGY_LIMIT, &mut super::independent::latch::pool_runner(&pool))?;
+        report.push_str(&section);
+        pass &= ok;
     }
     // A latch's written setup_falling against the least setup whose value is
     // still captured when the enable falls (another criterion than the
