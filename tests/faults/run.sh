@@ -64,12 +64,15 @@ NOMINAL="nominal nominal-lib"
 # a limit, so it has no row here.
 #
 # The latch's hidden-power fault (D's internal_power written `when :
-# "GATE&Q"`) moves no value: the entries gate finds no written group for
-# the holding vector its deck measured (D when !GATE&Q: "Liberty none",
-# ratio none) and reports the written `when` as one under which D moves Q,
-# a state finding with no value against a limit. Its row keeps that line;
-# the matcher finds no ratio on it, so run.sh reports it MISSED: it is not
-# caught by a value outside its tolerance.
+# "GATE&Q"`) changes a name, not a value: the entries gate finds no
+# written group for the holding vector its deck measured (D when !GATE&Q:
+# "Liberty none", ratio none) and reports the written `when` as one under
+# which D moves Q (a state finding, no value). The catch is the gate's
+# value line for a written `when` that names no holding vector
+# (written_when_power.rs): its input-pin power bench toggles D under
+# "GATE&Q" (the enable kept high, D and Q starting at 1, Q following D),
+# and the written fall_power, measured with the enable low, is past the
+# specification's energy limit against that bench's energy of D's fall.
 FAULTS=(
   "beta-negated.patch|fit validate|corners|MISS nand2_1 arc B when A timing, table cell_rise:|nand2_1"
   "cache-key-drops-l.patch||cache|MISS x3 LrP (L ratio P 1.10), deck cell inv_4 / arcs+leakage / point x3 LrP:|"
@@ -82,7 +85,7 @@ FAULTS=(
   "o21ai1-nmos-length.patch|$NOMINAL|entries|miss: o21ai_1 A1 cell_fall, arc A1 when !A2&B1,|"
   "constraint-change-negated.patch|validate|holdout|MISS dlxtp_1 constraint GATE min_pulse_width, table rise_constraint:|dlxtp_1"
   "latch-state-q-inverted.patch|$NOMINAL|entries|miss: dlxtp_1 D&!GATE&Q leakage_power:|"
-  "latch-hidden-power-gate-high.patch|$NOMINAL|entries|miss: dlxtp_1 D internal_power when \"GATE&Q\": under it the toggling of D moves Q|"
+  "latch-hidden-power-gate-high.patch|$NOMINAL|entries|miss: dlxtp_1 D fall_power, when \"GATE&Q\",|"
 )
 
 for f in results/nominal.json results/train.json results/holdout.json results/corners.json model.json verdicts.json; do

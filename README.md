@@ -554,7 +554,7 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
 | holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged (a class whose every entry is left out is judged in those entries, measured with nothing left out); a latch's constraint groups are judged like the rest; the cells judged are the model's sample (every cell, or the CI sample, which the model must hold exactly), and the report names the cells not judged |
 | corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
 | kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes and a latch's constraint classes (setup_falling, hold_falling, min_pulse_width; 25 %) included; every arc's timing_type and timing_sense, and a latch's `when`, against the kit cell's groups read at run time (a mismatch is a miss naming the arc) (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study; ours is the nominal library as written (out/lib), which holds every cell on every run |
-| entries | each entry type of the nominal Liberty (including cell_leakage_power, max_capacitance and input-pin power) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), every arc at its own side vector (both senses) and every holding vector, so a netlist of ours that differs from the kit cell shows as a value; every written `when` (leakage_power, input-pin internal_power, a latch's hidden power) evaluated on the states the gate's own decks named (a leakage state by the vector applied, or the latch's write sequence, and the output read back; a holding vector by the vector applied and the output seen to hold; an arc's edge by the output seen to move): a `when` that no such state satisfies (a state the cell cannot hold), or that holds where the pin's toggling moved the output, is a miss naming it, and the values are matched to the written groups by that evaluation, not by name; an arc's `when` must hold where the decks saw its pin move the output; a latch's setup_falling against the least captured setup; a latch's min_pulse_width with decks of its own at each written slew: a full-swing enable pulse (ramps of the table's slew reaching VDD and 0) of the written width takes the data on both of D's edges (Q within the kit's violation_delay_degrade_pct of VDD of the new value) and one 2 ps narrower misses at least one; a written value below one full ramp (the narrowest full-swing pulse) names no full-swing pulse and misses; at one full ramp, or within 2 ps above it, it must take both edges |
+| entries | each entry type of the nominal Liberty (including cell_leakage_power, max_capacitance and input-pin power) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), every arc at its own side vector (both senses) and every holding vector, so a netlist of ours that differs from the kit cell shows as a value; every written `when` (leakage_power, input-pin internal_power, a latch's hidden power) evaluated on the states the gate's own decks named (a leakage state by the vector applied, or the latch's write sequence, and the output read back; a holding vector by the vector applied and the output seen to hold; an arc's edge by the output seen to move): a `when` that no such state satisfies (a state the cell cannot hold), or that holds where the pin's toggling moved the output, is a miss naming it, and the values are matched to the written groups by that evaluation, not by name; an input pin's group whose written `when` names no holding vector the decks saw is judged by value as well: the same input-pin power bench toggles the pin under the vector that `when` names (a latch's data with the enable kept high when it names the enable high), and the written rise_power and fall_power must be within the specification's energy limit (5 % or 1 fJ) of the supply's energy over each edge at each checked slew, the output's switching included where it follows the pin (a `when` that names no one vector the bench can apply, or under which the bench does not find the cell before either edge, is a miss with no value); an arc's `when` must hold where the decks saw its pin move the output; a latch's setup_falling against the least captured setup; a latch's min_pulse_width with decks of its own at each written slew: a full-swing enable pulse (ramps of the table's slew reaching VDD and 0) of the written width takes the data on both of D's edges (Q within the kit's violation_delay_degrade_pct of VDD of the new value) and one 2 ps narrower misses at least one; a written value below one full ramp (the narrowest full-swing pulse) names no full-swing pulse and misses; at one full ramp, or within 2 ps above it, it must take both edges |
 | path | two paths of the mapped tests/cases/signoff.v: the longest that crosses at least one o21ai_1 and one xnor2_1 arc, and the longest through the latch's D pin in its transparent phase (`g` held high), each sensitised by the first side vector in binary order: OpenSTA's arrival (side inputs held by set_case_analysis) against ngspice on the transistor netlists, both input edges of both paths within the specification's 10 % over the whole path; the report names each arc taken (pin, `when`, sense) |
 | coverage | the committed compass, reports/coverage.md, is the one this run generates (`irsmith coverage`), line for line; on a run of the CI sample, the lines of the sample's cells, in order, and the report names the lines not compared |
 | samples | the committed samples/ (the merged nominal library and the merged library of the sample variant) against this run's, value by value; on a run of the CI sample the variant library holds the sample's cells only: its items are matched in the sample by name and compared, and the sample's items it lacks (the other cells, and the templates and defines only they use) are named as not compared |
