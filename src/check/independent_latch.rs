@@ -348,7 +348,7 @@ pub(in crate::check) fn latch_input_power_bench(setup: &Setup, cell: &CellDef, h
         let slew = grid.slews[i];
         let HoldWaves { en, data, t, sequence } = hold_waves(setup, cell, h, enable_high, i);
         let write = if h.pin == l.data_in && enable_high {
-            format!("The enable rises at 2e-11 s and stays up ({} at\n* its first level): the latch is open while {} toggles.", l.data_in, l.data_in)
+            format!("The enable rises at 2e-11 s with {} at its\n* first level.", l.data_in)
         } else {
             format!("The stored value is written by\n* an enable pulse ({} at the state, {} up at 2e-11 s and down at\n* {}), not taken from a transparent operating point.", l.data_in, l.enable, num(t.t_w))
         };
@@ -395,11 +395,16 @@ pub(in crate::check) fn latch_input_power_bench(setup: &Setup, cell: &CellDef, h
         expected.push(format!("{key_c}.qsup"));
     }
     let instances = format!("Xdut {} {}\ncload {out} 0 {}", dut_ports(cell, ""), cell.name, num(load));
+    let method = if h.pin == l.data_in && enable_high {
+        "PWL sources, Gear integration; the enable kept high (the latch open); energy of each edge from the ground-side current, and the supply's over the whole pulse."
+    } else {
+        "PWL sources, Gear integration; the stored value written by an enable pulse; energy of each edge from the ground-side current, and the supply's over the whole pulse."
+    };
     let deck = cell_deck(
         setup,
         cell,
         title,
-        "PWL sources, Gear integration; the stored value written by an enable pulse; energy of each edge from the ground-side current, and the supply's over the whole pulse.",
+        method,
         TRAN_OPTIONS,
         &instances,
         &latch_sources(l),

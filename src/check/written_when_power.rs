@@ -112,14 +112,10 @@ pub fn when_part(v: &WhenVector) -> String {
 
 /// The bench of `v` on `def` (the cell's kit-netlist setup).
 pub fn when_job(setup: &Setup, def: &CellDef, v: &WhenVector) -> Job {
-    let title = format!("{} input-pin power of {} toggling under the written when {}, which names no holding vector", def.name, v.spec.pin, state_name(&side_levels(&v.spec)));
+    let title = format!("{} input-pin power of {} toggling under {}, the vector of a written when that names no holding vector", def.name, v.spec.pin, v.spec.when().unwrap_or_default());
     let level = "read at each edge's ends (it may follow the pin)";
     let (deck, expected) = if def.latch.is_some() { super::independent::latch::latch_input_power_bench(setup, def, &v.spec, v.enable_high, &title, level) } else { input_power_bench(setup, def, &v.spec, &title, level) };
     Job { label: label(def, when_part(v)), deck, expected, staged: setup.staged() }
-}
-
-fn side_levels(h: &HoldSpec) -> Levels {
-    h.sides.iter().map(|(p, b)| (p.to_string(), *b)).collect()
 }
 
 /// One measured edge of the pin's pulse.
@@ -439,7 +435,8 @@ mod tests {
         assert!(j.deck.contains("alter @vgate[pwl] = [ 0.000000e0 0.000000e0 2.000000e-11 0.000000e0 4.000000e-11 1.800000e0 ]\n"), "{}", j.deck);
         assert!(j.deck.contains("alter @vd[pwl] = [ 0.000000e0 1.800000e0 "));
         assert!(j.deck.contains("echo IRS hold.D_1_q1.0.infall.qgnd $&qgnd_1") && j.deck.contains("echo IRS hold.D_1_q1.0.inrise.qgnd $&qgnd_2"));
-        assert!(j.deck.contains("The enable stays high;") && !j.deck.contains("down at"), "{}", j.deck);
+        assert!(j.deck.contains("The enable stays high;") && !j.deck.contains("down at") && !j.deck.contains("written by an enable pulse"), "{}", j.deck);
+        assert!(j.deck.starts_with("* irsmith independent check deck: dlxtp_1 input-pin power of D toggling under GATE&Q, the vector of a written when"), "{}", j.deck);
         let s = crate::check::independent::tests::setup_for("o21ai_1");
         let o = def("o21ai_1");
         let j = when_job(&s, o, &vector_of(o, "A1", Some("!A2&B1")).unwrap());
