@@ -179,7 +179,7 @@ pub fn summary(file: &PairsFile) -> String {
 /// the paper's layout, with the paper's inverter beside it.
 fn md_table(s: &mut String, c: &CellPairs, response: &str, kind: Kind, paper: &[[f64; 6]; 3]) {
     let (k, unit) = scale(kind);
-    let _ = writeln!(s, "| {} | Vth coded | L coded | W coded | Vth per mV | L per unit ratio | W per unit ratio | paper Vth | paper L | paper Tox |", response);
+    let _ = writeln!(s, "| {} | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |", response);
     let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|---|");
     for b in 0..NCOEF {
         let mut row = format!("| {} |", COEF_NAMES[b]);
@@ -230,7 +230,7 @@ fn md_table(s: &mut String, c: &CellPairs, response: &str, kind: Kind, paper: &[
             format!("{}: {same} of 5 signs as the paper's", PAIRS[p].0)
         })
         .collect();
-    let _ = writeln!(s, "\nUnits: coded in {unit} per coded unit of u (and its square); physical {} and {}. Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): {}.\n", physical_unit(kind, 0, false), physical_unit(kind, 1, true), agree.join("; "));
+    let _ = writeln!(s, "\nUnits: coded in {unit} per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in {} (or per unit ratio), the others in {} (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): {}.\n", physical_unit(kind, 0, false), physical_unit(kind, 1, true), agree.join("; "));
 }
 
 pub fn markdown(file: &PairsFile) -> String {
