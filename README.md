@@ -10,7 +10,7 @@ leakage tables of a cell variant before it is simulated in full.
 
 ## Four commands
 
-    make         # the main job: characterise the cells of cells/, fit, validate, write out/lib/*.lib
+    make         # the main job: characterise the cells of cells/, fit, pair fits, validate, write out/lib/*.lib
     make check   # every sign-off gate and planted fault on the main job's outputs (every cell)
     make test    # what CI runs (.ci/run calls it): the tests, then the main job, gates and faults on the CI sample
     make samples # copy the main job's merged libraries into samples/ and its compass into reports/coverage.md
@@ -19,7 +19,9 @@ leakage tables of a cell variant before it is simulated in full.
 `make` runs `irsmith characterise` on the nominal point of every cell and
 on each cell's own training design (the seven cells dlxtp_1, inv_4,
 mux2i_1, nand2_1, nand3_1, o21ai_1, xnor2_1; the latch dlxtp_1 also its
-timing constraints), `irsmith fit`, `irsmith validate` (the held-out and
+timing constraints), `irsmith fit`, `irsmith pairs` (the one-variable-pair
+fits after the paper's Tables 4 and 5 and their contour maps, below "Pair
+fits"), `irsmith validate` (the held-out and
 dVth pair-corner runs and the verdict of every Liberty entry,
 out/verdicts.json), `irsmith predict` (the nominal point) and `irsmith
 merge` into `out/lib/irsmith_tt_025C_1v80.lib`, then the same for the
@@ -37,7 +39,9 @@ reports/irsmith.md ("CI budget") is made from them.
 Needs, for `make` and `make test` (each is run, none is optional):
 
 - Rust stable with `cargo` (crates: rayon, nalgebra, clap, nom; also sha2,
-  serde, serde_json and toml, the last for the cell descriptions);
+  serde, serde_json and toml, the last for the cell descriptions; plotters
+  with its SVG backend only and contour, for the contour maps and the
+  error histograms);
 - ngspice release 45: `ngspice` on PATH, or the binary named by the
   environment variable `IRSMITH_NGSPICE`. Another release is refused with
   an error naming the release it reports;
