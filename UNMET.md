@@ -53,7 +53,7 @@ the held-out set was then run once more on the new fit.
 
 | cell | entry | measured worst error | limit |
 |---|---|---|---|
-| dlxtp_1 | constraint D setup_falling | 3.93 ps (1.97 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, 4.25 ps predicted, 0.32 ps direct, at hold-05 | the delay limit, 5 % or 2 ps |
+| dlxtp_1 | constraint D setup_falling | 3.93 ps (1.97 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, 4.25 ps predicted, 0.319 ps direct, at hold-05 | the delay limit, 5 % or 2 ps |
 
 ## Pair fits left out
 

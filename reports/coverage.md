@@ -51,3 +51,33 @@ Left out of the compass on the kit figure alone (written in the library: every h
 - mux2i_1 internal_power (input pin, per holding vector): kit rise 42.9 %, fall 23.5 % (40 %) misses its bound, the kit gate fails unless UNMET.md lists the class or a wider bound of SPEC.md applies; held-out worst 0.15 of the limit (pin S when !A0&!A1 internal_power)
 
 Not written, so not in the compass: other corners (ss, ff), SPEF and SDF (see UNMET.md). A latch's timing-constraint rows (setup_falling, hold_falling, min_pulse_width) carry their held-out verdicts and the kit gate's medians of their classes (25 % each, judged one by one; a miss is listed on UNMET.md, "Kit agreement per table class").
+
+## Pair fits
+
+The one-variable-pair fits after the paper's Tables 4 and 5 (`irsmith pairs`, out/reports/pairs.txt, pairs.json and one contour map per cell and pair as SVG), cells dlxtp_1, inv_4, mux2i_1, nand2_1, nand3_1, o21ai_1, xnor2_1. Direct check: each fit against ngspice at 6 off-grid points of its pair's plane, the worst error / the specification's held-out limit over the fits written in the tables; 1.00 is the limit. A fit that misses is left out of the tables and listed on UNMET.md ("Pair fits left out").
+
+| cell | fits of | corner | format | fits written | direct check worst / limit | worst fit | least adj. R^2 | verdict |
+|---|---|---|---|---|---|---|---|---|
+| dlxtp_1 (pair fits) | delay change (cell_rise, cell_fall, mean) | tt_025C_1v80 | pair tables | 15 of 15 | 0.02 | W arc D cell_rise | 0.9993 | PASS |
+| dlxtp_1 (pair fits) | internal energy change (rise_power, fall_power) | tt_025C_1v80 | pair tables | 12 of 12 | 0.06 | W arc GATE fall_power | 0.9896 | PASS |
+| dlxtp_1 (pair fits) | ln leakage (per state, cell_leakage_power) | tt_025C_1v80 | pair tables | 21 of 21 | 0.26 | Vth leakage when D&!GATE&!Q | 0.9975 | PASS |
+| inv_4 (pair fits) | delay change (cell_rise, cell_fall, mean) | tt_025C_1v80 | pair tables | 9 of 9 | 0.04 | W arc A cell_fall | 0.9978 | PASS |
+| inv_4 (pair fits) | internal energy change (rise_power, fall_power) | tt_025C_1v80 | pair tables | 6 of 6 | 0.02 | Vth arc A fall_power | 0.9955 | PASS |
+| inv_4 (pair fits) | ln leakage (per state, cell_leakage_power) | tt_025C_1v80 | pair tables | 9 of 9 | 0.31 | W leakage when A | 0.9882 | PASS |
+| mux2i_1 (pair fits) | delay change (cell_rise, cell_fall, mean) | tt_025C_1v80 | pair tables | 39 of 39 | 0.03 | W arc S when A0&!A1 cell_rise | 0.9994 | PASS |
+| mux2i_1 (pair fits) | internal energy change (rise_power, fall_power) | tt_025C_1v80 | pair tables | 36 of 36 | 0.03 | L arc A0 when !A1&!S rise_power | 0.3628 | PASS |
+| mux2i_1 (pair fits) | ln leakage (per state, cell_leakage_power) | tt_025C_1v80 | pair tables | 27 of 27 | 0.31 | W leakage when !A0&!A1&S | 0.9881 | PASS |
+| nand2_1 (pair fits) | delay change (cell_rise, cell_fall, mean) | tt_025C_1v80 | pair tables | 15 of 15 | 0.02 | Vth arc A when B cell_fall | 0.9998 | PASS |
+| nand2_1 (pair fits) | internal energy change (rise_power, fall_power) | tt_025C_1v80 | pair tables | 12 of 12 | 0.01 | W arc A when B fall_power | 0.9922 | PASS |
+| nand2_1 (pair fits) | ln leakage (per state, cell_leakage_power) | tt_025C_1v80 | pair tables | 15 of 15 | 0.31 | W leakage when A&B | 0.9882 | PASS |
+| nand3_1 (pair fits) | delay change (cell_rise, cell_fall, mean) | tt_025C_1v80 | pair tables | 21 of 21 | 0.02 | W arc C when A&B cell_rise | 0.9998 | PASS |
+| nand3_1 (pair fits) | internal energy change (rise_power, fall_power) | tt_025C_1v80 | pair tables | 18 of 18 | 0.01 | W arc B when A&C fall_power | 0.9943 | PASS |
+| nand3_1 (pair fits) | ln leakage (per state, cell_leakage_power) | tt_025C_1v80 | pair tables | 27 of 27 | 0.31 | W leakage when A&B&C | 0.9882 | PASS |
+| o21ai_1 (pair fits) | delay change (cell_rise, cell_fall, mean) | tt_025C_1v80 | pair tables | 33 of 33 | 0.03 | W arc B1 when A1&A2 cell_fall | 0.9970 | PASS |
+| o21ai_1 (pair fits) | internal energy change (rise_power, fall_power) | tt_025C_1v80 | pair tables | 30 of 30 | 0.02 | Vth arc A1 when !A2&B1 rise_power | 0.9756 | PASS |
+| o21ai_1 (pair fits) | ln leakage (per state, cell_leakage_power) | tt_025C_1v80 | pair tables | 27 of 27 | 0.44 | Vth leakage when A1&A2&B1 | 0.9961 | PASS |
+| xnor2_1 (pair fits) | delay change (cell_rise, cell_fall, mean) | tt_025C_1v80 | pair tables | 27 of 27 | 0.03 | W arc A when !B cell_rise | 0.9993 | PASS |
+| xnor2_1 (pair fits) | internal energy change (rise_power, fall_power) | tt_025C_1v80 | pair tables | 24 of 24 | 0.02 | Vth arc A when B rise_power | 0.9805 | PASS |
+| xnor2_1 (pair fits) | ln leakage (per state, cell_leakage_power) | tt_025C_1v80 | pair tables | 15 of 15 | 0.31 | W leakage when A&B | 0.9882 | PASS |
+
+Pair fits left out of the tables: none
