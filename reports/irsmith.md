@@ -1,3 +1,310 @@
+# irsmith: the run of 2026-12-19, evening (issue 13: the pair fits after the paper's Tables 4 and 5)
+
+The run that made the figures of this section: `make JOBS=6
+CACHE=<cache>` and `make check JOBS=6 CACHE=<cache>` at the project's root
+on 2026-12-19 (commit ab1a8de for `make`, ngspice-45, OpenSTA 3.1.0, Yosys
+0.69, sky130A under $PDK_ROOT; the seeds of the earlier runs, and the pair
+fits' check points from CHECK_SEED 0x9a12c4ec5eed0d0e plus the pair's
+index). The cache was filled by the same decks run earlier that day
+(`irsmith characterise --set nominal|train|holdout|corners|pairs|pairs-check`),
+so the cell decks of this `make` came from it. Its six-variable figures are
+those of the run of 2026-12-19 below, run again: `verdicts: 133 entries, 1
+miss` (dlxtp_1 constraint D setup_falling, 3.93 ps, 1.97 of the limit,
+listed), the same adjusted R^2 and held-out worst entries.
+
+## Pair fits (`irsmith pairs`, out/reports/pairs.txt, pairs.json, pairs.md)
+
+Every cell's three pairs (Vth, L, W) on the 5 x 5 grid of the paper's
+five levels (73 runs a cell, 584 decks for the seven cells: the latch runs
+two decks a point), each fit checked at 6 off-grid points a pair (144
+decks). 438 fits (per cell: every arc's cell_rise, cell_fall, rise_power
+and fall_power at the tables' middle slew and load, the mean delay, every
+leakage state and cell_leakage_power, on each pair): none misses its
+direct check, so "Pair fits left out" on UNMET.md is empty and every fit
+is in the tables. The worst direct-check error / limit per kind, over the
+cells: delay 0.04 (inv_4 W arc A cell_fall), energy 0.06 (dlxtp_1 W arc
+GATE fall_power), leakage 0.44 (o21ai_1 Vth leakage when A1&A2&B1; the W
+fits of the states of the other cells stand at 0.31 to 0.32).
+
+Adjusted R^2 of the pair fits (out/reports/fit.txt, least / median /
+greatest per cell and kind): delay 0.9970 (o21ai_1) to 1.0000, leakage
+0.9881 (mux2i_1 W) to 1.0000, energy 0.3628 (mux2i_1 W arc A1 when !A0&S
+fall_power) to 1.0000: four energy fits are under 0.98 (mux2i_1 0.36 and
+0.94, o21ai_1 0.976 and 0.978), each a response that hardly moves on its
+plane (residual rms 0.004 to 0.008 fJ against the 1 fJ floor of the
+limit; direct check 0.009 to 0.018 of it), where the ratio of noise to
+variation rules R^2. The paper reports more than 0.95 for its pair fits
+(Section 3.3); for comparison only.
+
+Against the six-variable model on the same planes (pairs.txt gives every
+coefficient of both and their differences): 40 coefficients of 2190 differ
+in sign where both exceed their standard errors, 19 of them beta_22 (W N
+squared) of a leakage state's or a cell's leakage on the W plane, in six
+of the seven cells; the rest on the L plane (energy beta_12 6, leakage
+beta_1 4 and beta_11 3, delay beta_12 3 and beta_11 2) and single ones on
+W. Each is small beside the fit's linear terms (the direct checks of
+those fits stand at 0.31 and below); the cause of the W N curvature's sign
+is not investigated here. The six-variable leakage coefficients are a
+projection of its sum of parts onto the pair form (README, "Pair fits").
+
+Signs against the paper's inverter (its Vth P read as the signed threshold,
+so its Vth beta_1 and beta_12 flipped; W is not compared with Tox): the
+mean delay's Vth column has the paper's five signs in every cell, its L
+column three of five (four in inv_4); cell_leakage_power's Vth column four
+of five and its L column three of five in every cell. The paper's process (a 45 nm
+predictive model at 1.0 V), circuit and units differ: its values stand
+beside ours for sign and proportion only.
+
+Per cell, the mean delay change in the layout of the paper's Table 4 and
+cell_leakage_power in that of Table 5, coded (per coded unit of u: 100 mV,
+0.05 L ratio, 0.10 W ratio) and physical, with the paper's inverter (out/reports/pairs.md
+of the run above; the contour maps of nand2_1 are committed as
+reports/pairs-nand2_1-Vth.svg, -L.svg and -W.svg):
+
+### dlxtp_1
+
+Reference point: slew 0.1225 ns, load 0.00895 pF. Table 4 (the cell's mean delay change over its arcs' cell_rise and cell_fall, ps; the paper's columns in seconds, its inverter's two-stage delay):
+
+| mean delay | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | 1.608e1 | 9.443e0 | -3.873e0 | 1.608e-1 | 1.889e2 | -3.873e1 | -1.86e-11 | 2.20e-11 | -3.29e-12 |
+| beta_2 | 2.013e1 | 3.947e0 | -1.065e0 | 2.013e-1 | 7.894e1 | -1.065e1 | 1.63e-11 | 4.04e-11 | -1.68e-12 |
+| beta_11 | 2.310e0 | 2.850e-1 | 4.544e-1 | 2.310e-4 | 1.140e2 | 4.544e1 | 3.01e-11 | -9.73e-12 | 2.87e-12 |
+| beta_22 | 1.104e0 | 5.876e-2 | 7.235e-1 | 1.104e-4 | 2.350e1 | 7.235e1 | 2.35e-11 | -2.53e-11 | 2.43e-12 |
+| beta_12 | 8.254e-1 | 9.554e-2 | -6.394e-1 | 8.254e-5 | 3.822e1 | -6.394e1 | -2.97e-11 | 2.54e-11 | 2.65e-12 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9993 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.008 | 0.003 | 0.014 | | | | | | |
+
+Units: coded in ps per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ps per mV (or per unit ratio), the others in ps per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 5 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+Table 5 (ln of cell_leakage_power over its nominal value; the paper's ln(I_leak/I_leak0)):
+
+| cell_leakage_power | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | -1.917e0 | -1.098e0 | 1.943e-1 | -1.917e-2 | -2.196e1 | 1.943e0 | 1.14e1 | -1.88e1 | -1.60e0 |
+| beta_2 | -7.039e-3 | 8.663e-4 | 1.295e-4 | -7.039e-5 | 1.733e-2 | 1.295e-3 | -9.43e0 | -1.34e1 | -2.29e0 |
+| beta_11 | -1.793e-1 | 4.618e-2 | -5.310e-2 | -1.793e-5 | 1.847e1 | -5.310e0 | 3.21e1 | 1.14e2 | 9.17e-1 |
+| beta_22 | 3.905e-3 | -2.003e-4 | -3.667e-3 | 3.905e-7 | -8.011e-2 | -3.667e-1 | 2.66e1 | 8.34e1 | 6.33e0 |
+| beta_12 | -1.128e-2 | -4.535e-4 | -2.536e-5 | -1.128e-6 | -1.814e-1 | -2.536e-3 | 4.37e1 | -9.11e1 | -3.64e0 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9987 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.241 | 0.070 | 0.207 | | | | | | |
+
+Units: coded in ln(I/I0) per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ln(I/I0) per mV (or per unit ratio), the others in ln(I/I0) per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 4 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+### inv_4
+
+Reference point: slew 0.1225 ns, load 0.01678 pF. Table 4 (the cell's mean delay change over its arcs' cell_rise and cell_fall, ps; the paper's columns in seconds, its inverter's two-stage delay):
+
+| mean delay | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | 4.536e0 | 2.324e0 | -1.681e0 | 4.536e-2 | 4.647e1 | -1.681e1 | -1.86e-11 | 2.20e-11 | -3.29e-12 |
+| beta_2 | 5.513e0 | 4.301e-1 | -1.601e0 | 5.513e-2 | 8.601e0 | -1.601e1 | 1.63e-11 | 4.04e-11 | -1.68e-12 |
+| beta_11 | 3.339e-1 | -3.365e-2 | 6.482e-2 | 3.339e-5 | -1.346e1 | 6.482e0 | 3.01e-11 | -9.73e-12 | 2.87e-12 |
+| beta_22 | 2.175e-1 | -1.231e-2 | 2.035e-1 | 2.175e-5 | -4.922e0 | 2.035e1 | 2.35e-11 | -2.53e-11 | 2.43e-12 |
+| beta_12 | 2.965e-1 | -1.278e-2 | -2.025e-2 | 2.965e-5 | -5.111e0 | -2.025e0 | -2.97e-11 | 2.54e-11 | 2.65e-12 |
+| adj. R^2 | 1.0000 | 0.9999 | 0.9999 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.009 | 0.009 | 0.012 | | | | | | |
+
+Units: coded in ps per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ps per mV (or per unit ratio), the others in ps per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 5 of 5 signs as the paper's; L: 4 of 5 signs as the paper's.
+
+Table 5 (ln of cell_leakage_power over its nominal value; the paper's ln(I_leak/I_leak0)):
+
+| cell_leakage_power | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | -1.852e0 | -1.229e0 | 9.607e-2 | -1.852e-2 | -2.457e1 | 9.607e-1 | 1.14e1 | -1.88e1 | -1.60e0 |
+| beta_2 | -5.740e-3 | 9.931e-4 | 8.607e-5 | -5.740e-5 | 1.986e-2 | 8.607e-4 | -9.43e0 | -1.34e1 | -2.29e0 |
+| beta_11 | -1.974e-1 | 1.583e-2 | -6.359e-2 | -1.974e-5 | 6.333e0 | -6.359e0 | 3.21e1 | 1.14e2 | 9.17e-1 |
+| beta_22 | 3.135e-3 | -2.400e-4 | -6.107e-3 | 3.135e-7 | -9.600e-2 | -6.107e-1 | 2.66e1 | 8.34e1 | 6.33e0 |
+| beta_12 | -9.064e-3 | -4.015e-4 | -8.488e-6 | -9.064e-7 | -1.606e-1 | -8.488e-4 | 4.37e1 | -9.11e1 | -3.64e0 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9882 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.120 | 0.072 | 0.315 | | | | | | |
+
+Units: coded in ln(I/I0) per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ln(I/I0) per mV (or per unit ratio), the others in ln(I/I0) per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 4 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+### mux2i_1
+
+Reference point: slew 0.1225 ns, load 0.00586 pF. Table 4 (the cell's mean delay change over its arcs' cell_rise and cell_fall, ps; the paper's columns in seconds, its inverter's two-stage delay):
+
+| mean delay | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | 9.443e0 | 4.149e0 | -3.795e0 | 9.443e-2 | 8.297e1 | -3.795e1 | -1.86e-11 | 2.20e-11 | -3.29e-12 |
+| beta_2 | 7.403e0 | 9.393e-1 | -2.200e0 | 7.403e-2 | 1.879e1 | -2.200e1 | 1.63e-11 | 4.04e-11 | -1.68e-12 |
+| beta_11 | 1.294e0 | 1.116e-1 | 1.689e-1 | 1.294e-4 | 4.464e1 | 1.689e1 | 3.01e-11 | -9.73e-12 | 2.87e-12 |
+| beta_22 | 3.736e-1 | 1.017e-2 | 3.543e-1 | 3.736e-5 | 4.069e0 | 3.543e1 | 2.35e-11 | -2.53e-11 | 2.43e-12 |
+| beta_12 | 1.691e-1 | 1.617e-2 | -1.658e-1 | 1.691e-5 | 6.466e0 | -1.658e1 | -2.97e-11 | 2.54e-11 | 2.65e-12 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9997 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.009 | 0.003 | 0.015 | | | | | | |
+
+Units: coded in ps per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ps per mV (or per unit ratio), the others in ps per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 5 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+Table 5 (ln of cell_leakage_power over its nominal value; the paper's ln(I_leak/I_leak0)):
+
+| cell_leakage_power | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | -1.869e0 | -1.221e0 | 9.311e-2 | -1.869e-2 | -2.441e1 | 9.311e-1 | 1.14e1 | -1.88e1 | -1.60e0 |
+| beta_2 | -6.361e-3 | 9.930e-4 | 9.448e-5 | -6.361e-5 | 1.986e-2 | 9.448e-4 | -9.43e0 | -1.34e1 | -2.29e0 |
+| beta_11 | -1.932e-1 | 1.826e-2 | -6.143e-2 | -1.932e-5 | 7.303e0 | -6.143e0 | 3.21e1 | 1.14e2 | 9.17e-1 |
+| beta_22 | 3.544e-3 | -2.408e-4 | -5.890e-3 | 3.544e-7 | -9.630e-2 | -5.890e-1 | 2.66e1 | 8.34e1 | 6.33e0 |
+| beta_12 | -1.008e-2 | -4.091e-4 | -8.963e-6 | -1.008e-6 | -1.636e-1 | -8.963e-4 | 4.37e1 | -9.11e1 | -3.64e0 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9883 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.138 | 0.072 | 0.304 | | | | | | |
+
+Units: coded in ln(I/I0) per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ln(I/I0) per mV (or per unit ratio), the others in ln(I/I0) per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 4 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+### nand2_1
+
+Reference point: slew 0.1225 ns, load 0.00913 pF. Table 4 (the cell's mean delay change over its arcs' cell_rise and cell_fall, ps; the paper's columns in seconds, its inverter's two-stage delay):
+
+| mean delay | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | 5.628e0 | 2.389e0 | -2.507e0 | 5.628e-2 | 4.778e1 | -2.507e1 | -1.86e-11 | 2.20e-11 | -3.29e-12 |
+| beta_2 | 7.795e0 | 6.295e-1 | -3.317e0 | 7.795e-2 | 1.259e1 | -3.317e1 | 1.63e-11 | 4.04e-11 | -1.68e-12 |
+| beta_11 | 6.096e-1 | 1.121e-1 | 1.032e-1 | 6.096e-5 | 4.485e1 | 1.032e1 | 3.01e-11 | -9.73e-12 | 2.87e-12 |
+| beta_22 | 4.692e-1 | 2.300e-2 | 4.186e-1 | 4.692e-5 | 9.201e0 | 4.186e1 | 2.35e-11 | -2.53e-11 | 2.43e-12 |
+| beta_12 | 1.079e-1 | 6.520e-3 | -5.188e-2 | 1.079e-5 | 2.608e0 | -5.188e0 | -2.97e-11 | 2.54e-11 | 2.65e-12 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9998 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.008 | 0.003 | 0.014 | | | | | | |
+
+Units: coded in ps per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ps per mV (or per unit ratio), the others in ps per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 5 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+Table 5 (ln of cell_leakage_power over its nominal value; the paper's ln(I_leak/I_leak0)):
+
+| cell_leakage_power | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | -1.852e0 | -1.229e0 | 9.607e-2 | -1.852e-2 | -2.457e1 | 9.607e-1 | 1.14e1 | -1.88e1 | -1.60e0 |
+| beta_2 | -5.393e-3 | 9.781e-4 | 8.093e-5 | -5.393e-5 | 1.956e-2 | 8.093e-4 | -9.43e0 | -1.34e1 | -2.29e0 |
+| beta_11 | -1.974e-1 | 1.593e-2 | -6.358e-2 | -1.974e-5 | 6.374e0 | -6.358e0 | 3.21e1 | 1.14e2 | 9.17e-1 |
+| beta_22 | 2.862e-3 | -2.310e-4 | -6.104e-3 | 2.862e-7 | -9.238e-2 | -6.104e-1 | 2.66e1 | 8.34e1 | 6.33e0 |
+| beta_12 | -8.514e-3 | -4.126e-4 | -8.232e-6 | -8.514e-7 | -1.651e-1 | -8.232e-4 | 4.37e1 | -9.11e1 | -3.64e0 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9882 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.122 | 0.073 | 0.315 | | | | | | |
+
+Units: coded in ln(I/I0) per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ln(I/I0) per mV (or per unit ratio), the others in ln(I/I0) per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 4 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+### nand3_1
+
+Reference point: slew 0.1225 ns, load 0.00856 pF. Table 4 (the cell's mean delay change over its arcs' cell_rise and cell_fall, ps; the paper's columns in seconds, its inverter's two-stage delay):
+
+| mean delay | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | 5.745e0 | 2.466e0 | -2.330e0 | 5.745e-2 | 4.932e1 | -2.330e1 | -1.86e-11 | 2.20e-11 | -3.29e-12 |
+| beta_2 | 1.024e1 | 9.853e-1 | -4.601e0 | 1.024e-1 | 1.971e1 | -4.601e1 | 1.63e-11 | 4.04e-11 | -1.68e-12 |
+| beta_11 | 6.266e-1 | 1.112e-1 | 9.909e-2 | 6.266e-5 | 4.446e1 | 9.909e0 | 3.01e-11 | -9.73e-12 | 2.87e-12 |
+| beta_22 | 1.026e0 | 4.209e-2 | 7.026e-1 | 1.026e-4 | 1.683e1 | 7.026e1 | 2.35e-11 | -2.53e-11 | 2.43e-12 |
+| beta_12 | 7.457e-2 | 1.010e-2 | -1.023e-1 | 7.457e-6 | 4.040e0 | -1.023e1 | -2.97e-11 | 2.54e-11 | 2.65e-12 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9999 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.008 | 0.002 | 0.013 | | | | | | |
+
+Units: coded in ps per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ps per mV (or per unit ratio), the others in ps per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 5 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+Table 5 (ln of cell_leakage_power over its nominal value; the paper's ln(I_leak/I_leak0)):
+
+| cell_leakage_power | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | -1.852e0 | -1.229e0 | 9.605e-2 | -1.852e-2 | -2.457e1 | 9.605e-1 | 1.14e1 | -1.88e1 | -1.60e0 |
+| beta_2 | -5.523e-3 | 9.860e-4 | 8.499e-5 | -5.523e-5 | 1.972e-2 | 8.499e-4 | -9.43e0 | -1.34e1 | -2.29e0 |
+| beta_11 | -1.969e-1 | 1.631e-2 | -6.357e-2 | -1.969e-5 | 6.525e0 | -6.357e0 | 3.21e1 | 1.14e2 | 9.17e-1 |
+| beta_22 | 2.890e-3 | -2.318e-4 | -6.104e-3 | 2.890e-7 | -9.272e-2 | -6.104e-1 | 2.66e1 | 8.34e1 | 6.33e0 |
+| beta_12 | -8.715e-3 | -4.226e-4 | -8.012e-6 | -8.715e-7 | -1.690e-1 | -8.012e-4 | 4.37e1 | -9.11e1 | -3.64e0 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9882 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.120 | 0.072 | 0.315 | | | | | | |
+
+Units: coded in ln(I/I0) per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ln(I/I0) per mV (or per unit ratio), the others in ln(I/I0) per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 4 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+### o21ai_1
+
+Reference point: slew 0.1225 ns, load 0.00635 pF. Table 4 (the cell's mean delay change over its arcs' cell_rise and cell_fall, ps; the paper's columns in seconds, its inverter's two-stage delay):
+
+| mean delay | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | 7.387e0 | 3.341e0 | -3.257e0 | 7.387e-2 | 6.682e1 | -3.257e1 | -1.86e-11 | 2.20e-11 | -3.29e-12 |
+| beta_2 | 7.077e0 | 6.327e-1 | -2.434e0 | 7.077e-2 | 1.265e1 | -2.434e1 | 1.63e-11 | 4.04e-11 | -1.68e-12 |
+| beta_11 | 9.226e-1 | 4.213e-2 | 3.029e-1 | 9.226e-5 | 1.685e1 | 3.029e1 | 3.01e-11 | -9.73e-12 | 2.87e-12 |
+| beta_22 | 2.766e-1 | 1.525e-2 | 3.417e-1 | 2.766e-5 | 6.101e0 | 3.417e1 | 2.35e-11 | -2.53e-11 | 2.43e-12 |
+| beta_12 | 1.065e-1 | 1.252e-2 | -9.100e-2 | 1.065e-5 | 5.008e0 | -9.100e0 | -2.97e-11 | 2.54e-11 | 2.65e-12 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9999 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.010 | 0.003 | 0.012 | | | | | | |
+
+Units: coded in ps per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ps per mV (or per unit ratio), the others in ps per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 5 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+Table 5 (ln of cell_leakage_power over its nominal value; the paper's ln(I_leak/I_leak0)):
+
+| cell_leakage_power | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | -1.929e0 | -1.098e0 | 1.827e-1 | -1.929e-2 | -2.197e1 | 1.827e0 | 1.14e1 | -1.88e1 | -1.60e0 |
+| beta_2 | -9.555e-3 | 7.958e-4 | 1.370e-4 | -9.555e-5 | 1.592e-2 | 1.370e-3 | -9.43e0 | -1.34e1 | -2.29e0 |
+| beta_11 | -1.863e-1 | 3.482e-2 | -4.570e-2 | -1.863e-5 | 1.393e1 | -4.570e0 | 3.21e1 | 1.14e2 | 9.17e-1 |
+| beta_22 | 5.572e-3 | -2.040e-4 | -2.628e-3 | 5.572e-7 | -8.162e-2 | -2.628e-1 | 2.66e1 | 8.34e1 | 6.33e0 |
+| beta_12 | -1.538e-2 | -3.372e-4 | -2.505e-5 | -1.538e-6 | -1.349e-1 | -2.505e-3 | 4.37e1 | -9.11e1 | -3.64e0 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9992 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.279 | 0.058 | 0.157 | | | | | | |
+
+Units: coded in ln(I/I0) per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ln(I/I0) per mV (or per unit ratio), the others in ln(I/I0) per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 4 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+### xnor2_1
+
+Reference point: slew 0.1225 ns, load 0.00590 pF. Table 4 (the cell's mean delay change over its arcs' cell_rise and cell_fall, ps; the paper's columns in seconds, its inverter's two-stage delay):
+
+| mean delay | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | 8.620e0 | 3.946e0 | -2.751e0 | 8.620e-2 | 7.892e1 | -2.751e1 | -1.86e-11 | 2.20e-11 | -3.29e-12 |
+| beta_2 | 8.886e0 | 1.011e0 | -2.422e0 | 8.886e-2 | 2.022e1 | -2.422e1 | 1.63e-11 | 4.04e-11 | -1.68e-12 |
+| beta_11 | 9.994e-1 | 1.087e-1 | 7.905e-2 | 9.994e-5 | 4.347e1 | 7.905e0 | 3.01e-11 | -9.73e-12 | 2.87e-12 |
+| beta_22 | 5.359e-1 | 3.467e-2 | 4.232e-1 | 5.359e-5 | 1.387e1 | 4.232e1 | 2.35e-11 | -2.53e-11 | 2.43e-12 |
+| beta_12 | 1.963e-1 | 1.702e-2 | -1.889e-1 | 1.963e-5 | 6.809e0 | -1.889e1 | -2.97e-11 | 2.54e-11 | 2.65e-12 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9996 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.007 | 0.003 | 0.016 | | | | | | |
+
+Units: coded in ps per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ps per mV (or per unit ratio), the others in ps per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 5 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+Table 5 (ln of cell_leakage_power over its nominal value; the paper's ln(I_leak/I_leak0)):
+
+| cell_leakage_power | Vth coded | L coded | W coded | Vth per mV (mV^2) | L per unit ratio (ratio^2) | W per unit ratio (ratio^2) | paper Vth | paper L | paper Tox |
+|---|---|---|---|---|---|---|---|---|---|
+| beta_1 | -1.869e0 | -1.223e0 | 9.397e-2 | -1.869e-2 | -2.447e1 | 9.397e-1 | 1.14e1 | -1.88e1 | -1.60e0 |
+| beta_2 | -4.746e-3 | 9.459e-4 | 6.988e-5 | -4.746e-5 | 1.892e-2 | 6.988e-4 | -9.43e0 | -1.34e1 | -2.29e0 |
+| beta_11 | -1.984e-1 | 1.649e-2 | -6.202e-2 | -1.984e-5 | 6.594e0 | -6.202e0 | 3.21e1 | 1.14e2 | 9.17e-1 |
+| beta_22 | 2.413e-3 | -2.202e-4 | -5.945e-3 | 2.413e-7 | -8.809e-2 | -5.945e-1 | 2.66e1 | 8.34e1 | 6.33e0 |
+| beta_12 | -7.537e-3 | -4.018e-4 | -6.593e-6 | -7.537e-7 | -1.607e-1 | -6.593e-4 | 4.37e1 | -9.11e1 | -3.64e0 |
+| adj. R^2 | 1.0000 | 1.0000 | 0.9883 | | | | 0.95 or more (Section 3.3) | | |
+| direct check (error / allowed) | 0.118 | 0.071 | 0.307 | | | | | | |
+
+Units: coded in ln(I/I0) per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ln(I/I0) per mV (or per unit ratio), the others in ln(I/I0) per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 4 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
+
+## Sign-off and planted faults of this run (`make check JOBS=6`)
+
+`signoff: 13 passed, 0 failed` (the twelve gates of the run below and
+`pairs`: 438 fits judged from pairs.json, none left out, every written
+difference and sign difference following from its coefficients).
+`faults: 12 passed, 0 failed, 0 not run on this model`. Each row's
+expected text is now the start of one whole MISS line naming the cell,
+the arc or pin and the table, and the line must show a value past its
+limit (`(allowed A, ratio R)`, R above 1; tests/faults/match.sh): a
+capacitance or input-pin power line of the same pin no longer matches,
+and the netlists gate's size comparison of the two NMOS-length faults is
+no longer counted as their catch (its rows are gone; the gate still
+reports the sizes). The caught lines:
+
+| fault | gate | caught line (start) |
+|---|---|---|
+| beta_12 (dVth P x dVth N) negated | corners | nand2_1 arc B when A timing, table cell_rise: 18.33 ps (allowed 2.556 ps, ratio 7.169) at corner-01, (6,0) |
+| L left out of the cache key | cache | x3 LrP (L ratio P 1.10), inv_4: 586 of 688 records differ; A.0.0.cell_fall cached 8.708 ps, fresh 8.839 ps (allowed 0, ratio infinite) |
+| W left out of the cache key | cache | x5 WrP (W ratio P 1.10), inv_4: 590 of 688 records differ (ratio infinite) |
+| rise_power / fall_power swapped on nand2_1 A when B | holdout | nand2_1 arc A when B internal_power, table fall_power: ratio 49.080 at hold-09 (6,4) |
+| energy written in fJ under a pJ header | holdout | inv_4 arc A internal_power, table rise_power: ratio 20186.983 at hold-09 (6,1) |
+| nand2_1 NMOS X2 length doubled, its nominal point re-characterised | entries | nand2_1 B cell_fall, arc B when A, (0,0): 25.41 ps written against 19.41 ps on the kit's netlist (allowed 0.20 ps, ratio 30.047) |
+| timing_sense written the other way | holdout | inv_4 arc A timing, table timing_sense: ratio infinite at hold-00 |
+| rise_power / fall_power swapped on xnor2_1 A when B (the specification's form) | holdout | xnor2_1 arc A when B internal_power, table fall_power: ratio 80.028 at hold-09 (6,5) |
+| o21ai_1 NMOS X2 (gate A1) length doubled (the specification's form) | entries | o21ai_1 A1 cell_fall, arc A1 when !A2&B1, (0,0): 35.79 ps against 27.10 ps (allowed 0.27 ps, ratio 32.087) |
+| a latch's predicted constraint change negated | holdout | dlxtp_1 constraint GATE min_pulse_width, table rise_constraint: 37.93 ps (allowed 5.75 ps, ratio 6.597) at hold-00 |
+| Q inverted in every latch state's `when` | entries | dlxtp_1 D&!GATE&Q leakage_power: 973.95 pA written (the value of D&!GATE&!Q) against 894.78 pA (allowed 26.8 pA, ratio 2.949) |
+| D's hidden power written `when : "GATE&Q"` | entries | dlxtp_1 D fall_power, when "GATE&Q", slew point 0: 5.327 fJ written against 20.64 fJ with D falling from GATE&Q, Q following (allowed 1.03 fJ, ratio 14.838): the entries gate now also simulates an input-pin power group under a written `when` that is no holding vector |
+
+The pair tables have no planted fault of their own: the `pairs` gate's
+unit tests plant tables into a pair-fits file (beta_11 and beta_22
+swapped in every fit, and beta_12's sign flipped) and the gate fails each
+on its direct check (src/check/pairs.rs).
+
 # irsmith: the run of 2026-12-19 (issue 12: the CI sample, per-cell designs, the latch at a third)
 
 The run that made the figures of this section: `make samples JOBS=8
