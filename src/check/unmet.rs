@@ -250,22 +250,24 @@ mod tests {
         let v = EntryVerdict {
             cell: "dlxtp_1".into(),
             entry: "constraint D setup_falling".into(),
-            items: 360,
-            worst_error: 3.9349e-12,
+            // The verdict of the run of 2026-12-19, evening (out/verdicts.json
+            // of `make`, reports/irsmith.md), whose row UNMET.md holds.
+            items: 432,
+            worst_error: 3.9342e-12,
             allowed: 2e-12,
-            ratio: 1.96745,
+            ratio: 1.96710,
             table: "rise_constraint".into(),
             grid: Some([2, 2]),
             index: Some([1.5e-9, 1.5e-9]),
-            predicted: 4.2512e-12,
-            direct: 0.3163e-12,
+            predicted: 4.2536e-12,
+            direct: 0.3194e-12,
             point: PointRef { set: "holdout".into(), name: hold05.name, coded: hold05.point },
             pass: false,
         };
         let m = v.measured_figure().unwrap();
         compare_listed(&row.figure, &m).unwrap();
         let written = v.unmet_row().unwrap();
-        assert_eq!(written, "| dlxtp_1 | constraint D setup_falling | 3.93 ps (1.97 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, 4.25 ps predicted, 0.316 ps direct, at hold-05 | the delay limit, 5 % or 2 ps |");
+        assert_eq!(written, "| dlxtp_1 | constraint D setup_falling | 3.93 ps (1.97 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, 4.25 ps predicted, 0.319 ps direct, at hold-05 | the delay limit, 5 % or 2 ps |");
         let back = parse_listed_misses(&format!("## Left out of the written library\n| cell | entry | measured worst error | limit |\n|---|---|---|---|\n{written}\n")).unwrap();
         assert_eq!(back[0].exclusion, row.exclusion);
         compare_listed(&back[0].figure, &m).unwrap();
