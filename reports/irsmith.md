@@ -271,6 +271,33 @@ Table 5 (ln of cell_leakage_power over its nominal value; the paper's ln(I_leak/
 
 Units: coded in ln(I/I0) per coded unit of u (beta_1, beta_2) and per its square (beta_11, beta_22, beta_12); physical: beta_1 and beta_2 in ln(I/I0) per mV (or per unit ratio), the others in ln(I/I0) per unit ratio^2 (or per mV^2). Signs against the paper's (its Vth P read as the signed threshold, so its Vth beta_1 and beta_12 flipped; no sign compared for W against Tox): Vth: 4 of 5 signs as the paper's; L: 3 of 5 signs as the paper's.
 
+## CI budget of this run (`make test` on the CI sample, with the pair fits of nand2_1)
+
+CI on 2 cores: more than 60 min: its stages before the planted faults took 3776 s (62.9 min) (commit 47f8b8e, 2026-12-19 evening: a clean clone,
+`HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run`, JOBS=2
+from nproc, nothing else of this session running after its first ten
+minutes): every test and gate passed (`signoff: 13 passed, 0 failed`); the faults stage was still running when this report was written, its first rows caught in about 120 s each. Past the specification's 60 minutes: UNMET.md,
+"Figures met only in part", holds it. The host was slower that evening:
+the training decks of the CI sample, the same decks as in the 33.9 min
+run of 81973fe below, cost 4026 CPU-s against 1858 CPU-s there (8.1
+against 3.7 CPU-s a deck); so did the full run's (`make`: 1132 training
+decks in 5949 s wall on 5 workers). On this machine's 8 cores a clean
+clone of ee121b2 (the same code but for one unit test that read the old
+UNMET.md row, mended in 47f8b8e) ran in 2264 s (37.7 min) with every gate
+passing and `faults: 11 passed, 0 failed, 1 not run on this model`.
+
+| stage (2 cores, 47f8b8e) | wall s | CPU-s |
+|---|---|---|
+| build (`cargo build --release`, empty target; plotters and contour added) | 206.9 | 379.1 |
+| unit and integration tests (their build included) | 544.6 | 829.8 |
+| nominal, every cell, and the latch's nominal constraint search | 111.5 | 156.9 |
+| training designs of the sample (499 decks) | 2032.7 | 4026.5 |
+| validate: held-out and corner points of the sample | 339.6 | 650.6 |
+| pair runs of nand2_1 (73 grid and 18 check decks) and the pair fit | 162.2 | 320.3 |
+| coverage | 20.6 | 25.3 |
+| gates (13; entries 169 s, path 110 s, kit 52 s) | 355.2 | 568.4 |
+| planted faults (11 builds, 11 rows run, 1 not run) | not finished when written | - |
+
 ## Sign-off and planted faults of this run (`make check JOBS=6`)
 
 `signoff: 13 passed, 0 failed` (the twelve gates of the run below and
