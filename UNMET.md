@@ -152,7 +152,7 @@ checked.
 
 | figure | what is met | why not all |
 |---|---|---|
-| CI ends within 60 minutes on a 2-core machine (CI) | on this machine's 8 cores a clean clone of ee121b2 ran in 2264 s (37.7 min, its one failing unit test since mended); on 2 cores 81973fe ran in 33.9 min on 2026-12-19 | a clean clone of 47f8b8e pinned to 2 cores on the evening of 2026-12-19 took more than 60 min: its stages before the planted faults took 3776 s (62.9 min) (reports/irsmith.md, "CI budget of this run"): the same training decks of the CI sample cost 4026 CPU-s there against 1858 CPU-s in the 81973fe run (2.2 times; identical decks, ngspice-45), so the host ran slower that evening; the pair fits of nand2_1 that this issue adds took 162 s of that run; the figure must be measured again on a quiet host, and the sample or its designs cut if it stays past 60 |
+| CI ends within 60 minutes on a 2-core machine (CI) | on this machine's 8 cores a clean clone of ee121b2 ran in 2264 s (37.7 min, its one failing unit test since mended); on 2 cores 81973fe ran in 33.9 min on 2026-12-19 | a clean clone of 47f8b8e pinned to 2 cores on the evening of 2026-12-19 took 81.7 min (exit 0 in 4903 s, 8344 s user + 480 s system CPU) (reports/irsmith.md, "CI budget of this run"): the same training decks of the CI sample cost 4026 CPU-s there against 1858 CPU-s in the 81973fe run (2.2 times; identical decks, ngspice-45), so the host ran slower that evening; the pair fits of nand2_1 that this issue adds took 162 s of that run; the figure must be measured again on a quiet host, and the sample or its designs cut if it stays past 60 |
 | L up to +-10 % (item 3) | L ratio 1.00 to 1.10 | the kit has no model bin below L = 0.15 um, where our cells are drawn; a deck at 0.135 um stops with "could not find a valid modelname" (tests/l_below_bin.rs) |
 | beta_ij caught at +-3-level corners (Proof) | met as the specification means it if its "+-3-level corners" are the corners of a three-level design, the ends of the range: the negated beta_12 is caught at the four +-1 coded corners of the dVth P x dVth N pair (+-100 mV) | the coded range has no level beyond +-1 |
 | each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) but one of a latch's constraints, and setup_falling from one side | dlxtp_1's hold_falling has no independent deck (its min_pulse_width has: a full-swing pulse of the written width must take the data and one 2 ps narrower must not; at the 0.5 and 1.5 ns slews the written value is the floor, one full ramp (833 and 2500 ps), where no narrower full-swing pulse exists and the check is that the value is that floor and takes the data); its setup_falling is checked only from below (each written setup at or above the least setup at which the data is still captured, a criterion of its own), so a setup written twice too large would pass that check (the held-out gate compares the fit with direct runs of the same decks, not with another criterion). The energy drawn through VPB per edge, which `irsmith fit` reports and the README quotes (at most 2.22 fJ, o21ai_1), comes from the cell decks alone; no independent deck measures it yet |

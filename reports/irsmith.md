@@ -273,10 +273,10 @@ Units: coded in ln(I/I0) per coded unit of u (beta_1, beta_2) and per its square
 
 ## CI budget of this run (`make test` on the CI sample, with the pair fits of nand2_1)
 
-CI on 2 cores: more than 60 min: its stages before the planted faults took 3776 s (62.9 min) (commit 47f8b8e, 2026-12-19 evening: a clean clone,
+CI on 2 cores: 81.7 min (exit 0 in 4903 s, 8344 s user + 480 s system CPU) (commit 47f8b8e, 2026-12-19 evening: a clean clone,
 `HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run`, JOBS=2
 from nproc, nothing else of this session running after its first ten
-minutes): every test and gate passed (`signoff: 13 passed, 0 failed`); the faults stage was still running when this report was written, its first rows caught in about 120 s each. Past the specification's 60 minutes: UNMET.md,
+minutes): every test and gate passed: `signoff: 13 passed, 0 failed`, `faults: 11 passed, 0 failed, 1 not run on this model`. Past the specification's 60 minutes: UNMET.md,
 "Figures met only in part", holds it. The host was slower that evening:
 the training decks of the CI sample, the same decks as in the 33.9 min
 run of 81973fe below, cost 4026 CPU-s against 1858 CPU-s there (8.1
@@ -296,7 +296,7 @@ passing and `faults: 11 passed, 0 failed, 1 not run on this model`.
 | pair runs of nand2_1 (73 grid and 18 check decks) and the pair fit | 162.2 | 320.3 |
 | coverage | 20.6 | 25.3 |
 | gates (13; entries 169 s, path 110 s, kit 52 s) | 355.2 | 568.4 |
-| planted faults (11 builds, 11 rows run, 1 not run) | not finished when written | - |
+| planted faults (11 rows run, 1 not run; a build per patch) | 1061.2 | 1756.4 |
 
 ## Sign-off and planted faults of this run (`make check JOBS=6`)
 
