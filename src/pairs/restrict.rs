@@ -90,6 +90,12 @@ fn beta_at(t: &TableModel, ij: (usize, usize)) -> Result<[f64; NTERMS], String> 
 /// `pair`. `training` holds the cell's training runs (results/train.json);
 /// `ij` is the reference point of the tables.
 pub fn restrict(m: &CellModel, training: &[CellResult], response: &str, kind: Kind, pair: usize, ij: (usize, usize)) -> Result<Restricted, String> {
+    // The table responses' covariance below takes the weights `fit` gives
+    // under FitOptions::CHOSEN (1 / allowed^2); under other weights it
+    // would be another fit's, so it is refused rather than reported.
+    if FitOptions::CHOSEN.weights != crate::predict::model::Weights::Limit {
+        return Err(format!("cell {}: the six-variable comparison assumes the limit-weighted fit; FitOptions::CHOSEN weighs otherwise", m.cell));
+    }
     let runs = fit_runs(m, training)?;
     let points: Vec<Coded> = runs.iter().map(|r| r.point).collect();
     let a = restriction_map(pair);
