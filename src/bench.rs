@@ -38,7 +38,7 @@ use std::time::Instant;
 pub const BENCH_SETS: [&str; 3] = ["nominal", "fit", "predict"];
 
 /// The sets of the surrogate's training and validation, in the order run.
-pub const FIT_SETS: [&str; 3] = ["train", "holdout", "corners"];
+pub const FIT_SETS: [&str; 4] = ["train", "holdout", "corners", "vertices"];
 
 /// The variant point of the committed variant sample (samples/; the
 /// Makefile's VARIANT_ARGS), in `predict`'s physical options.
@@ -371,14 +371,14 @@ pub fn render(b: &Bench) -> Result<String, String> {
     s.push_str(&step_rows(&nominal));
     let costs = fit_costs(&b.steps)?;
     if !costs.is_empty() {
-        s.push_str("\n== training and validation: the training design, the 20 held-out points and the 4 dVth pair corners (a latch's constraint runs at their points)\n");
+        s.push_str("\n== training and validation: the training design, the 20 held-out points, the 4 dVth pair corners and the 64 vertices of the coded box (a latch's constraint runs at their points)\n");
         let fit: Vec<Step> = b.steps.iter().filter(|x| x.set != "nominal").cloned().collect();
         s.push_str(&step_rows(&fit));
         s.push_str("\n== the surrogate's cost in full sweeps (training and validation CPU-s / one full characterisation's CPU-s)\n");
-        s.push_str(&format!("{:<9} {:<34} {:>10} {:>10} {:>10} {:>10} {:>10} {:>12}\n", "cell", "part", "nominal", "train", "holdout", "corners", "total", "full sweeps"));
+        s.push_str(&format!("{:<9} {:<34} {:>10} {:>10} {:>10} {:>10} {:>10} {:>10} {:>12}\n", "cell", "part", "nominal", "train", "holdout", "corners", "vertices", "total", "full sweeps"));
         for c in &costs {
             let set = |k: usize| c.sets.get(k).map(|x| format!("{:.2}", x.1)).unwrap_or_default();
-            s.push_str(&format!("{:<9} {:<34} {:>10.2} {:>10} {:>10} {:>10} {:>10.2} {:>12.1}\n", c.cell, c.part, c.nominal_s, set(0), set(1), set(2), c.total_s, c.sweeps));
+            s.push_str(&format!("{:<9} {:<34} {:>10.2} {:>10} {:>10} {:>10} {:>10} {:>10.2} {:>12.1}\n", c.cell, c.part, c.nominal_s, set(0), set(1), set(2), set(3), c.total_s, c.sweeps));
         }
     }
     if let Some(p) = &b.predict {
@@ -779,27 +779,30 @@ mod tests {
             step("inv_4", Part::CellDecks, "train", 145, 600.0, 300.0),
             step("inv_4", Part::CellDecks, "holdout", 20, 80.0, 40.0),
             step("inv_4", Part::CellDecks, "corners", 4, 20.0, 10.0),
+            step("inv_4", Part::CellDecks, "vertices", 64, 300.0, 150.0),
             step("dlxtp_1", Part::CellDecks, "train", 145, 4350.0, 2200.0),
             step("dlxtp_1", Part::CellDecks, "holdout", 20, 600.0, 300.0),
             step("dlxtp_1", Part::CellDecks, "corners", 4, 120.0, 60.0),
+            step("dlxtp_1", Part::CellDecks, "vertices", 64, 1900.0, 950.0),
             step("dlxtp_1", Part::Constraints, "train", 49, 7000.0, 3600.0),
             step("dlxtp_1", Part::Constraints, "holdout", 20, 2900.0, 1500.0),
             step("dlxtp_1", Part::Constraints, "corners", 4, 600.0, 300.0),
+            step("dlxtp_1", Part::Constraints, "vertices", 64, 9500.0, 4800.0),
         ]
     }
 
-    /// Units of full sweeps: (600 + 80 + 20) / 4 = 175 for inv_4; a latch
-    /// per part and both together ((5070 + 10500) / 200 = 77.85).
+    /// Units of full sweeps: (600 + 80 + 20 + 300) / 4 = 250 for inv_4; a
+    /// latch per part and both together ((6970 + 20000) / 200 = 134.85).
     #[test]
     fn training_and_validation_in_full_sweeps() {
         let c = fit_costs(&steps()).unwrap();
         let names: Vec<(&str, &str)> = c.iter().map(|x| (x.cell.as_str(), x.part.as_str())).collect();
         assert_eq!(names, vec![("inv_4", "cell decks"), ("dlxtp_1", "cell decks"), ("dlxtp_1", "constraint search"), ("dlxtp_1", "cell decks and constraint search")]);
-        assert_eq!((c[0].total_s, c[0].nominal_s, c[0].sweeps), (700.0, 4.0, 175.0));
-        assert_eq!(c[0].sets, vec![("train".to_string(), 600.0), ("holdout".to_string(), 80.0), ("corners".to_string(), 20.0)]);
-        assert_eq!((c[1].total_s, c[1].sweeps), (5070.0, 169.0));
-        assert_eq!((c[2].total_s, c[2].sweeps), (10500.0, 10500.0 / 170.0));
-        assert_eq!((c[3].nominal_s, c[3].total_s, c[3].sweeps), (200.0, 15570.0, 77.85));
+        assert_eq!((c[0].total_s, c[0].nominal_s, c[0].sweeps), (1000.0, 4.0, 250.0));
+        assert_eq!(c[0].sets, vec![("train".to_string(), 600.0), ("holdout".to_string(), 80.0), ("corners".to_string(), 20.0), ("vertices".to_string(), 300.0)]);
+        assert_eq!((c[1].total_s, c[1].sweeps), (6970.0, 6970.0 / 30.0));
+        assert_eq!((c[2].total_s, c[2].sweeps), (20000.0, 20000.0 / 170.0));
+        assert_eq!((c[3].nominal_s, c[3].total_s, c[3].sweeps), (200.0, 26970.0, 134.85));
         assert_eq!(c[3].sets[0], ("train".to_string(), 11350.0));
     }
 
@@ -815,7 +818,7 @@ mod tests {
         assert!(fit_costs(&s).unwrap_err().contains("2 steps of cell inv_4 cell decks at set corners"));
         let mut s = steps();
         s[0].cpu_s = 0.0;
-        assert!(fit_costs(&s).unwrap_err().contains("cell inv_4 cell decks: cannot express 700 CPU-s in full sweeps of 0 CPU-s"));
+        assert!(fit_costs(&s).unwrap_err().contains("cell inv_4 cell decks: cannot express 1000 CPU-s in full sweeps of 0 CPU-s"));
         assert!(full_sweeps(1.0, f64::NAN).is_err());
         assert!(full_sweeps(f64::NAN, 1.0).is_err());
         assert_eq!(full_sweeps(0.0, 2.0).unwrap(), 0.0);
@@ -841,8 +844,8 @@ mod tests {
         let t = render(&b).unwrap();
         assert!(t.contains("one full characterisation of those cells (the nominal steps above): 204.00 CPU-s, wall 108.0 s at 2 jobs"), "{t}");
         assert!(t.contains("ratio, one full characterisation / predict: 408 (CPU-s / CPU-s), 180 (wall / wall)"), "{t}");
-        assert!(t.contains("inv_4     cell decks                               4.00     600.00      80.00      20.00     700.00        175.0"), "{t}");
-        assert!(t.contains("dlxtp_1   cell decks and constraint search       200.00   11350.00    3500.00     720.00   15570.00         77.8"), "{t}");
+        assert!(t.contains("inv_4     cell decks                               4.00     600.00      80.00      20.00     300.00    1000.00        250.0"), "{t}");
+        assert!(t.contains("dlxtp_1   cell decks and constraint search       200.00   11350.00    3500.00     720.00   11400.00   26970.00        134.8"), "{t}");
         for l in ["date: 2026-12-19 10:00 UTC", "ngspice: ngspice-45 : Circuit level", "jobs: 2 ngspice workers; host nproc: 8", "commit: abc1234"] {
             assert!(t.contains(l), "{l} missing:\n{t}");
         }

@@ -77,11 +77,12 @@ pub fn point_set(set: &str) -> Result<Vec<NamedPoint>, String> {
         "score" => named("score", doe::uniform_points(doe::SCORE_SEED, doe::SCORE_POINTS)),
         "holdout" => named("hold", doe::holdout_points()),
         "corners" => named("corner", doe::pair_corners(CORNER_PAIR.0, CORNER_PAIR.1)),
+        "vertices" => named("vert", doe::box_vertices()),
         // The pair fits' 5 x 5 grids (73 distinct points) and their off-grid
         // check points (crate::pairs::design).
         "pairs" => crate::pairs::design::all_grid_points().into_iter().map(|(name, point)| NamedPoint { name, point }).collect(),
         "pairs-check" => crate::pairs::design::all_check_points().into_iter().map(|(name, point)| NamedPoint { name, point }).collect(),
-        other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, pairs, pairs-check, pool, edges, dvends, score)")),
+        other => return Err(format!("unknown point set '{other}' (nominal, train, select, holdout, corners, vertices, pairs, pairs-check, pool, edges, dvends, score)")),
     })
 }
 
@@ -101,7 +102,7 @@ pub fn cell_point_set(set: &str, def: &CellDef) -> Result<Vec<NamedPoint>, Strin
     }
 }
 
-pub const SETS: [&str; 4] = ["nominal", "train", "holdout", "corners"];
+pub const SETS: [&str; 5] = ["nominal", "train", "holdout", "corners", "vertices"];
 
 /// The cells named on the command line, each once, in the order first
 /// named (`--cells inv_4,inv_4` runs inv_4 once); every cell when none is
@@ -233,7 +234,7 @@ pub fn constraints_path(paths: &Paths, set: &str) -> PathBuf {
 /// design, doe::constraint_training_design), and the sets `validate`
 /// judges them on; `select` and `train-study` (the points of the largest
 /// design the constraint study compares) are run for that study only.
-pub const CONSTRAINT_SETS: [&str; 6] = ["nominal", "train", "holdout", "corners", "select", "train-study"];
+pub const CONSTRAINT_SETS: [&str; 7] = ["nominal", "train", "holdout", "corners", "vertices", "select", "train-study"];
 
 /// The constraint sets that have no cell runs (`characterise` runs only
 /// the latch constraints there).

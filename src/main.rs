@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 #[derive(Parser)]
-#[command(name = "irsmith", version, about = "Predict sky130 Liberty delay, internal-power and leakage tables from a few ngspice runs")]
+#[command(name = "irsmith", version, about = "Predict sky130 Liberty delay, internal-power and leakage tables of a cell variant from quadratic fits to each cell's training runs of ngspice (112 to 209 runs a cell for the committed cells; model.json records each cell's count)")]
 struct Cli {
     /// Project root (cells/, decks/ live here).
     #[arg(long, global = true, default_value = ".")]
@@ -26,7 +26,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Cmd {
-    /// Run ngspice on a set of design points (nominal, train, holdout, corners, all; pairs and pairs-check for `pairs`; select and the latch constraints' train-study for `study`).
+    /// Run ngspice on a set of design points (nominal, train, holdout, corners, vertices, all; pairs and pairs-check for `pairs`; select and the latch constraints' train-study for `study`).
     Characterise {
         #[arg(long, default_value = "all")]
         set: String,
@@ -51,8 +51,9 @@ enum Cmd {
         #[arg(long, default_value = "all")]
         sample: String,
     },
-    /// Judge every Liberty entry of every modelled cell at the held-out and
-    /// dVth pair-corner points against direct runs; write out/verdicts.json.
+    /// Judge every Liberty entry of every modelled cell at the held-out
+    /// points, the dVth pair corners and the vertices of the coded box
+    /// against direct runs; write out/verdicts.json.
     Validate {
         /// Parallel ngspice workers (one thread each).
         #[arg(long, short = 'j', default_value_t = 2)]
@@ -138,7 +139,8 @@ enum Cmd {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
         /// nominal (one full characterisation per cell, always run), fit
-        /// (training design, held-out points and dVth pair corners),
+        /// (training design, held-out points, dVth pair corners and box
+        /// vertices),
         /// predict (needs this --out's model.json and verdicts.json).
         #[arg(long, value_delimiter = ',', default_value = "nominal,fit,predict")]
         sets: Vec<String>,

@@ -2,7 +2,7 @@
 //! read back, against direct ngspice runs, entry by entry.
 use crate::validate::compare::{histogram, judge, Item, Limit, Verdict};
 use crate::validate::entry::{cell_entries, cell_left_out, model_entries, Entry, Exclusion};
-use super::unmet::read_exclusions;
+use super::unmet::{read_listed_misses, ListedMiss};
 use crate::validate::{check_direct_points, class_limit, entry_items, worst, Judged, CLASSES};
 use crate::validate::verdicts::read_model_and_verdicts;
 use crate::cells::{self, CellDef};
@@ -68,7 +68,7 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
     let scope_defs = scope.cells()?;
     let not_modelled = scope.nominal_only()?;
     let missed = verdicts.exclusions()?;
-    let listed = read_exclusions(&paths.root)?;
+    let listed: Vec<ListedMiss> = read_listed_misses(&paths.root)?;
     let direct = read_results(&paths.results(set))?;
     let declared = flow::point_set(set)?;
     let direct_cons = flow::set_constraints(paths, &scope_defs, set)?;
@@ -188,11 +188,24 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
             let past = items.iter().filter(|j| j.misses()).count();
             let ratio = if w.ratio().is_finite() { format!("{:.3}", w.ratio()) } else { "infinite".into() };
             let what = format!("{} {entry}: worst error {:.3e} (allowed {:.3e}, ratio {ratio}) at {}; {past} of {} items past the limit", m.cell, w.item.error(), w.allowed(), w.item.label, items.len());
-            let is_listed = listed.contains(&Exclusion { cell: m.cell.clone(), entry: entry.clone() });
+            let ex = Exclusion { cell: m.cell.clone(), entry: entry.clone() };
+            let row = listed.iter().find(|l| l.exclusion == ex);
             let why = if cell_ex.iter().any(|x| x.entry == *entry) { "its verdict misses" } else { "with its cell: a pin capacitance misses" };
-            if past == 0 {
+            // A listed row states the entry's worst error over every point
+            // its verdict judged, these among them: a ratio measured here
+            // past the row's, beyond its printed digits, is a value the list
+            // does not account for (the model or the writer changed since).
+            let bound = row.map(|l| listed_bound(l));
+            let over = bound.filter(|b| w.ratio() > *b);
+            if let (Some(l), Some(b)) = (row, over) {
+                let _ = writeln!(report, "  MISS left out ({why}), listed on UNMET.md line {} at ratio at most {b:.4}, measured here past it: {what}", l.line);
+                for line in tables_past(&m.cell, entry, items, b)? {
+                    let _ = writeln!(report, "    {line}");
+                }
+                cell_pass = false;
+            } else if past == 0 {
                 let _ = writeln!(report, "  left out ({why}): {what}; within the limits at these points");
-            } else if is_listed {
+            } else if row.is_some() {
                 let _ = writeln!(report, "  left out ({why}), listed on UNMET.md: {what}");
             } else {
                 let _ = writeln!(report, "  MISS left out ({why}), not on UNMET.md: {what}");
@@ -237,6 +250,24 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
     Ok(Outcome { gate: set.to_string(), pass, report })
 }
 
+/// The greatest ratio a listed row allows a measurement to print as: its
+/// ratio plus half a unit of its last printed digit (a row that writes
+/// `infinite` bounds nothing). A row without a ratio reads as infinite
+/// too: validate::listed requires the ratio, so none reaches here.
+pub fn listed_bound(l: &ListedMiss) -> f64 {
+    match l.figure.ratio {
+        Some(p) => p.value + p.half_step() * (1.0 + 1e-9),
+        None => f64::INFINITY,
+    }
+}
+
+/// The table lines of a listed left-out entry measured past its row's
+/// bound: one per table whose worst ratio is past `bound`, in the form of
+/// [`table_misses`] (a planted fault's row begins with one).
+pub fn tables_past(cell: &str, entry: &Entry, items: &[Judged], bound: f64) -> Result<Vec<String>, String> {
+    table_lines(cell, entry, items, bound)
+}
+
 /// One MISS line per table of a left-out entry that has an item past its
 /// limit, in the order the tables were judged: the cell, the entry (arc or
 /// pin, with its `when`), the table, then the table's worst error against
@@ -244,6 +275,12 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
 /// The entry's own line gives the worst over all its tables; these name
 /// each table a fault moved (a planted fault's row begins with one).
 pub fn table_misses(cell: &str, entry: &Entry, items: &[Judged]) -> Result<Vec<String>, String> {
+    table_lines(cell, entry, items, 1.0)
+}
+
+/// The lines of [`table_misses`] for the tables whose worst error /
+/// allowed ratio is past `bound` (1: past the specification's limit).
+fn table_lines(cell: &str, entry: &Entry, items: &[Judged], bound: f64) -> Result<Vec<String>, String> {
     let mut tables: Vec<&'static str> = Vec::new();
     for j in items {
         if !tables.contains(&j.table) {
@@ -256,10 +293,10 @@ pub fn table_misses(cell: &str, entry: &Entry, items: &[Judged]) -> Result<Vec<S
         // The worst first: a value that is not a number is an error here,
         // never a table without a line.
         let (w, _) = worst(of_t.iter().map(|j| (*j, ())))?.expect("a table has an item");
-        let past = of_t.iter().filter(|j| j.misses()).count();
-        if past == 0 {
+        if !(w.ratio() > bound) {
             continue;
         }
+        let past = of_t.iter().filter(|j| j.misses()).count();
         let ratio = if w.ratio().is_finite() { format!("{:.3}", w.ratio()) } else { "infinite".into() };
         out.push(format!("MISS {cell} {entry}, table {t}: worst error {:.3e} (allowed {:.3e}, ratio {ratio}) at {}; {past} of {} items past the limit", w.item.error(), w.allowed(), w.item.label, of_t.len()));
     }
@@ -556,7 +593,7 @@ mod tests {
         let sample: Vec<CellModel> = models().into_iter().filter(|m| CI_SAMPLE.contains(&m.cell.as_str())).collect();
         let none = |_: &str, _: &mut Vec<crate::sim::constraint::CellConstraints>| {};
         let c = fixtures::gate_case_scoped("ci-ok", &[], &sample, &|_, _| {}, &none, false, Scope::Ci);
-        for set in ["holdout", "corners"] {
+        for set in crate::validate::verdicts::VERDICT_SETS {
             let o = gate(&c, set);
             assert!(o.pass, "{set}: {}", o.report);
             assert!(o.report.contains("not judged on this run") && o.report.contains("dlxtp_1") && o.report.contains("mux2i_1"), "{}", o.report);
@@ -591,8 +628,8 @@ mod tests {
     }
 
     #[test]
-    fn holdout_and_corner_gates_pass_clean_runs() {
-        for set in ["holdout", "corners"] {
+    fn holdout_corner_and_vertex_gates_pass_clean_runs() {
+        for set in crate::validate::verdicts::VERDICT_SETS {
             let c = gate_case(&format!("clean-{set}"), &[], &models(), &|_, _| {}, false);
             let o = gate(&c, set);
             assert!(o.pass, "{}", o.report);
@@ -641,6 +678,83 @@ mod tests {
         }
     }
 
+    /// The vertices gate on its own, at vertex 41 (x1, x3 and x6 high): one
+    /// item just past its limit fails that class of that cell while every
+    /// other item, class and cell passes; just inside passes. Each side of
+    /// the direct value and each term of the limit: nand3_1's cell_fall at
+    /// (0,0), small, under the 2 ps floor; its cell_rise at (6,6), large,
+    /// under 5 % of the direct value (the planted error moves the direct
+    /// value, so the relative limit is 0.05 |v0 + e|).
+    #[test]
+    fn vertices_gate_fails_on_one_item_just_past_its_limit() {
+        let k = 41;
+        let base = {
+            let mut v = fixtures::runs_at(&models(), &flow::point_set("vertices").unwrap());
+            v.retain(|r| r.cell == "nand3_1");
+            (v[k].arcs[1].cell_fall.values[0][0], v[k].arcs[1].cell_rise.values[6][6])
+        };
+        assert!(0.05 * base.0.abs() < 2e-12 && 0.05 * base.1.abs() > 2e-12 && base.1 > 0.0, "{base:?}");
+        for (table, sign, past) in [("cell_fall", 1.0, true), ("cell_fall", -1.0, true), ("cell_fall", 1.0, false), ("cell_fall", -1.0, false), ("cell_rise", 1.0, true), ("cell_rise", -1.0, true), ("cell_rise", 1.0, false), ("cell_rise", -1.0, false)] {
+            let f = if past { 1.01 } else { 0.99 };
+            // The error e (direct moved by e from the prediction, which is the
+            // fixture's clean value) at f times the limit it gives.
+            let e = if table == "cell_fall" { sign * f * 2e-12 } else { sign * f * 0.05 * base.1 / (1.0 - 0.05 * sign * f) };
+            let plant = move |s: &str, rs: &mut Vec<CellResult>| {
+                if s == "vertices" {
+                    nudge(rs, "nand3_1", k, &|r| {
+                        if table == "cell_fall" {
+                            r.arcs[1].cell_fall.values[0][0] += e
+                        } else {
+                            r.arcs[1].cell_rise.values[6][6] += e
+                        }
+                    });
+                }
+            };
+            let c = gate_case(&format!("vertex-{table}-{sign}-{past}"), &[], &models(), &plant, false);
+            let o = gate(&c, "vertices");
+            assert_eq!(o.pass, !past, "{table} {sign} {past}: {}", o.report);
+            if past {
+                let miss: Vec<&str> = o.report.lines().filter(|l| l.contains("MISS")).collect();
+                assert_eq!(miss.len(), 1, "{}", o.report);
+                let grid = if table == "cell_fall" { "(0,0)" } else { "(6,6)" };
+                assert!(miss[0].contains(&format!("{table:<16} MISS")) && miss[0].contains(&format!("vert-41 nand3_1 B when A&C->Y {table} {grid}")), "{}", miss[0]);
+                assert!(o.report.contains("cells with a miss that fails the gate: nand3_1"), "{}", o.report);
+            }
+            // Neither other set sees it.
+            assert!(gate(&c, "holdout").pass && gate(&c, "corners").pass);
+        }
+    }
+
+    /// The vertices gate's input: results that lack a vertex, hold one
+    /// twice, or sit elsewhere fail it as a MISS of its direct runs; a
+    /// garbled or missing results file cannot run.
+    #[test]
+    fn vertex_results_off_the_declared_points_fail() {
+        let c = gate_case("vertex-points", &[], &models(), &|_, _| {}, false);
+        let f = c.paths.results("vertices");
+        let text = std::fs::read_to_string(&f).unwrap();
+        assert!(gate(&c, "vertices").pass);
+        let all: Vec<CellResult> = serde_json::from_str(&text).unwrap();
+        let mut short = all.clone();
+        let k = short.iter().position(|r| r.cell == "nand2_1").unwrap();
+        short.remove(k);
+        let mut moved = all.clone();
+        moved[k].point.0[0] = 0.97;
+        let mut twice = all.clone();
+        twice[k + 1] = twice[k].clone();
+        for (name, v) in [("short", short), ("moved", moved), ("twice", twice)] {
+            std::fs::write(&f, serde_json::to_string(&v).unwrap()).unwrap();
+            let o = gate(&c, "vertices");
+            assert!(!o.pass && o.report.contains("MISS direct runs: vertices results hold"), "{name}: {}", o.report);
+        }
+        std::fs::write(&f, &text[..text.len() / 3]).unwrap();
+        let o = gate(&c, "vertices");
+        assert!(!o.pass && o.report.contains("could not run"), "{}", o.report);
+        std::fs::remove_file(&f).unwrap();
+        let o = gate(&c, "vertices");
+        assert!(!o.pass && o.report.contains("could not run") && o.report.contains("vertices.json"), "{}", o.report);
+    }
+
     /// A latch's constraint group whose verdict misses (one setup_falling
     /// value 3 ps past the direct run at one held-out point) is left out
     /// and measured: listed on UNMET.md the gate passes, its class written
@@ -674,7 +788,7 @@ mod tests {
     /// fails the gate as not run, never a pass.
     #[test]
     fn a_missing_or_garbled_constraints_file_fails_the_gate() {
-        for set in ["holdout", "corners"] {
+        for set in crate::validate::verdicts::VERDICT_SETS {
             let c = gate_case(&format!("cons-file-{set}"), &[], &models(), &|_, _| {}, false);
             let f = flow::constraints_path(&c.paths, set);
             let text = std::fs::read_to_string(&f).unwrap();
@@ -719,6 +833,53 @@ mod tests {
         // The corner gate measures the same entry within its limits there.
         let o = gate(&c, "corners");
         assert!(o.pass && o.report.contains("within the limits at these points"), "{}", o.report);
+    }
+
+    /// A listed left-out entry measured here past its row's ratio (beyond
+    /// the row's printed digits) fails, naming the row's line and each table
+    /// past it; at the row's ratio as printed, or under a row that writes
+    /// `infinite`, it passes. Rows just past and just inside the bound (one
+    /// unit of the last digit either side of the measured ratio).
+    #[test]
+    fn a_listed_miss_measured_past_its_row_fails() {
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "holdout" {
+                nudge(rs, "nand2_1", 5, &|r| r.arcs[0].rise_power.values[6][6] *= 1.2);
+            }
+        };
+        let row = |ratio: &str| format!("| nand2_1 | arc A when B internal_power | 20.0 fJ ({ratio} x the limit) | the energy limit, 5 % or 1 fJ |");
+        let c = gate_case("listed-bound-inf", &["| nand2_1 | arc A when B internal_power | 20.0 fJ (infinite x the limit) | the energy limit, 5 % or 1 fJ |"], &models(), &plant, true);
+        let o = gate(&c, "holdout");
+        assert!(o.pass, "{}", o.report);
+        // The ratio measured here, from the entry's line.
+        let line = o.report.lines().find(|l| l.contains("listed on UNMET.md: nand2_1 arc A when B internal_power")).unwrap_or_else(|| panic!("{}", o.report));
+        let r: f64 = line.split("ratio ").nth(1).unwrap().split(')').next().unwrap().parse().unwrap();
+        assert!(r > 1.0, "{r}");
+        let at = format!("{:.2}", r);
+        let below = format!("{:.2}", (r * 100.0).round() / 100.0 - 0.01);
+        let above = format!("{:.2}", (r * 100.0).round() / 100.0 + 0.01);
+        for (ratio, pass) in [(at.as_str(), true), (above.as_str(), true), (below.as_str(), false)] {
+            let c = gate_case(&format!("listed-bound-{ratio}"), &[&row(ratio)], &models(), &plant, true);
+            let o = gate(&c, "holdout");
+            assert_eq!(o.pass, pass, "{ratio} against {r}: {}", o.report);
+            if !pass {
+                assert!(o.report.contains("MISS left out (its verdict misses), listed on UNMET.md line 7 at ratio at most"), "{}", o.report);
+                let t: Vec<&str> = o.report.lines().map(str::trim_start).filter(|l| l.starts_with("MISS nand2_1 arc A when B internal_power, table ")).collect();
+                assert_eq!(t.len(), 1, "{}", o.report);
+                assert!(t[0].starts_with("MISS nand2_1 arc A when B internal_power, table rise_power: worst error ") && t[0].contains(&format!("ratio {r:.3})")), "{}", t[0]);
+            } else {
+                assert!(!o.report.contains("MISS"), "{}", o.report);
+            }
+        }
+    }
+
+    /// The bound a row allows: its ratio plus half a unit of its last digit.
+    #[test]
+    fn a_rows_bound_is_its_ratio_and_half_its_last_digit() {
+        let l = |t: &str| crate::check::unmet::parse_listed_misses(&format!("## Left out of the written library\n| cell | entry | measured worst error | limit |\n|---|---|---|---|\n| nand2_1 | arc A when B timing | {t} | the delay limit |\n")).unwrap().remove(0);
+        assert!((listed_bound(&l("2.0 ps (1.10 x the limit)")) - 1.105).abs() < 1e-9);
+        assert!((listed_bound(&l("2.0 ps (1.1 x the limit)")) - 1.15).abs() < 1e-9);
+        assert!(listed_bound(&l("2.0 ps (infinite x the limit)")).is_infinite());
     }
 
     /// A left-out entry's table lines: one per table with an item past its
@@ -810,13 +971,13 @@ mod tests {
     fn a_model_short_of_cells_fails() {
         let one: Vec<CellModel> = models().into_iter().filter(|m| m.cell == "nand2_1").collect();
         let c = gate_case("onecell", &[], &one, &|_, _| {}, false);
-        for set in ["holdout", "corners"] {
+        for set in crate::validate::verdicts::VERDICT_SETS {
             let o = gate(&c, set);
             assert!(!o.pass, "{}", o.report);
             assert!(o.report.contains("MISS cell inv_4: no model in model.json"), "{}", o.report);
         }
         let c = gate_case("nocell", &[], &[], &|_, _| {}, false);
-        for set in ["holdout", "corners"] {
+        for set in crate::validate::verdicts::VERDICT_SETS {
             let o = gate(&c, set);
             assert!(!o.pass, "{}", o.report);
         }

@@ -8,7 +8,7 @@ use super::tool_gates::{liberty_gate, path_gate, synth_gate};
 use crate::deck::Kit;
 use crate::flow::{self, Paths};
 
-pub const GATES: [&str; 13] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "kit", "entries", "path", "pairs", "coverage", "samples"];
+pub const GATES: [&str; 14] = ["netlists", "cache", "verdicts", "liberty", "synth", "holdout", "corners", "vertices", "kit", "entries", "path", "pairs", "coverage", "samples"];
 
 #[derive(Debug)]
 pub struct Outcome {
@@ -31,6 +31,7 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
         "synth" => synth_gate(paths, kit),
         "holdout" => accuracy_gate(paths, kit, "holdout", "held-out accuracy"),
         "corners" => accuracy_gate(paths, kit, "corners", "cross-term corners"),
+        "vertices" => accuracy_gate(paths, kit, "vertices", "the ends of the range (the 64 vertices of the coded box)"),
         "kit" => kit_gate(paths, kit, jobs),
         "path" => path_gate(paths, kit),
         "entries" => entries_gate(paths, kit, jobs),

@@ -93,6 +93,30 @@ pub fn edge_points(except: (usize, usize)) -> Vec<Coded> {
     v
 }
 
+/// The 2^6 = 64 vertices of the coded box, every variable at an end of its
+/// range: the `vertices` set, judged by `irsmith validate` beside the
+/// held-out points and the dVth pair corners. A quadratic's error against a
+/// response with higher-order terms grows towards the ends of the range and
+/// is greatest where every variable is at an end at once, which neither the
+/// held-out Latin hypercube nor the pair corners (the other four variables
+/// nominal) reach. Vertex k has x_(d+1) = +1 where bit 5 - d of k is set,
+/// -1 elsewhere (x1 the most significant bit): vertex 0 is all -1, 63 all
+/// +1. Some vertices are training points of a design that holds all-corner
+/// groups; they are judged all the same (a fit's residual at a point it saw
+/// is an error of what is written there too), and no vertex is called held
+/// out.
+pub fn box_vertices() -> Vec<Coded> {
+    (0..1usize << NVAR)
+        .map(|k| {
+            let mut c = [0.0; NVAR];
+            for (d, v) in c.iter_mut().enumerate() {
+                *v = if k >> (NVAR - 1 - d) & 1 == 1 { 1.0 } else { -1.0 };
+            }
+            Coded(c)
+        })
+        .collect()
+}
+
 /// True when `p` is one of the selection points.
 pub fn is_selection_point(p: &Coded) -> bool {
     selection_points().iter().any(|t| same_point(t, p))
@@ -244,6 +268,27 @@ mod tests {
         assert_eq!(pairs_with_all_corners(&e).len(), 14);
         assert!(!pairs_with_all_corners(&e).contains(&(0, 1)));
         assert!(pairs_with_all_corners(&edge_points((2, 5))).contains(&(0, 1)));
+    }
+
+    /// The 64 vertices: each once, every coordinate at +-1, in the order
+    /// of the binary count with x1 the most significant bit; each in range.
+    #[test]
+    fn box_vertices_are_every_sign_combination_once_in_binary_order() {
+        let v = box_vertices();
+        assert_eq!(v.len(), 64);
+        assert_eq!(v[0].0, [-1.0; NVAR]);
+        assert_eq!(v[63].0, [1.0; NVAR]);
+        // 0b100000: x1 high alone; 0b000001: x6 high alone; 0b101001.
+        assert_eq!(v[32].0, [1.0, -1.0, -1.0, -1.0, -1.0, -1.0]);
+        assert_eq!(v[1].0, [-1.0, -1.0, -1.0, -1.0, -1.0, 1.0]);
+        assert_eq!(v[41].0, [1.0, -1.0, 1.0, -1.0, -1.0, 1.0]);
+        for (k, p) in v.iter().enumerate() {
+            assert!(p.in_range() && p.0.iter().all(|x| x.abs() == 1.0), "vertex {k}");
+            for q in &v[k + 1..] {
+                assert!(!same_point(p, q), "vertex {k} twice");
+            }
+        }
+        assert_eq!(pairs_with_all_corners(&v).len(), 15, "every pair of variables at all four of its corners");
     }
 
     #[test]

@@ -171,7 +171,7 @@ pub fn gate_case_scoped(name: &str, unmet_rows: &[&str], models: &[CellModel], p
     let hash = crate::sim::cache::sha256_hex(text.as_bytes());
     let all = self::models();
     let mut sets = Vec::new();
-    for s in ["holdout", "corners"] {
+    for s in crate::validate::verdicts::VERDICT_SETS {
         let points = flow::point_set(s).unwrap();
         let clean = runs_at(&all, &points);
         let clean: Vec<CellResult> = clean.into_iter().filter(|r| in_scope.contains(&r.cell.as_str())).collect();

@@ -1,9 +1,10 @@
 //! `irsmith validate`: the verdict of every Liberty entry of every modelled
-//! cell. At every hold-out point and every dVth pair corner, the predicted
+//! cell. At every hold-out point, every dVth pair corner and every vertex of
+//! the coded box (VERDICT_SETS), the predicted
 //! Liberty is written with nothing left out, read back (what a tool would
 //! read) and compared with the direct ngspice run entry by entry, under the
 //! specification's limits ("Proof"; constants in crate::limits). The worst
-//! item of each entry over both sets is its verdict (out/verdicts.json).
+//! item of each entry over every set is its verdict (out/verdicts.json).
 pub mod compare;
 pub mod entry;
 pub mod listed;
@@ -329,8 +330,8 @@ pub fn judge_sets(models: &[CellModel], model_sha256: &str, header: &liberty::He
     Ok(VerdictsFile { model_sha256: model_sha256.to_string(), sets: set_points, verdicts })
 }
 
-/// The command: characterise the hold-out and pair-corner sets for the
-/// modelled cells (the cache makes a rerun free), judge, and write
+/// The command: characterise the sets of VERDICT_SETS for the modelled
+/// cells (the cache makes a rerun free), judge, and write
 /// out/verdicts.json atomically. Returns the verdicts and one line per set
 /// run.
 pub fn validate(paths: &Paths, kit: &str, jobs: usize) -> Result<(VerdictsFile, Vec<String>), String> {
@@ -490,6 +491,35 @@ mod tests {
         let _ = std::fs::remove_dir_all(&w);
     }
 
+    /// A vertex is judged like any other point: one cell_fall item of
+    /// nand2_1 at vertex 63 (every variable high), just past the 2 ps floor
+    /// on either side of the direct value, misses alone and names that
+    /// vertex; just inside, nothing misses.
+    #[test]
+    fn one_item_past_its_limit_at_a_vertex_misses_alone() {
+        let m = models();
+        let w = work("vertex");
+        let s = VERDICT_SETS.iter().position(|x| *x == "vertices").expect("the vertices set is judged");
+        for sign in [1.0, -1.0] {
+            for (f, miss) in [(1.01, true), (0.99, false)] {
+                let mut sets = sets_from(&m);
+                let r = run_at(&mut sets, s, 63, "nand2_1");
+                let v0 = r.arcs[0].cell_fall.values[0][0];
+                assert!(0.05 * v0.abs() < 2e-12, "the absolute term rules at (0,0)");
+                r.arcs[0].cell_fall.values[0][0] = v0 + sign * f * 2e-12;
+                let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
+                let missed: Vec<String> = v.missed().iter().map(|x| format!("{} {} {}", x.cell, x.entry, x.point.name)).collect();
+                if miss {
+                    assert_eq!(missed, vec!["nand2_1 arc A when B timing vert-63".to_string()], "{sign}");
+                    assert_eq!(verdict(&v, "nand2_1", "arc A when B timing").point.set, "vertices");
+                } else {
+                    assert!(missed.is_empty(), "{sign} {f}: {missed:?}");
+                }
+            }
+        }
+        let _ = std::fs::remove_dir_all(&w);
+    }
+
     /// The verdict is the worst item whichever set (and order) holds it.
     #[test]
     fn the_verdict_is_the_worst_item_in_either_order() {
@@ -504,6 +534,17 @@ mod tests {
             let v = judge_sets(&m, "h", &header(), &w, &sets).unwrap();
             let x = verdict(&v, "inv_4", "arc A timing");
             assert_eq!(x.point.set, if hold > corner { "holdout" } else { "corners" });
+            assert!((x.worst_error - 1.5e-12).abs() < 1e-17, "{}", x.worst_error);
+        }
+        // A vertex against a held-out point, both orders.
+        for (hold, vertex) in [(1.5e-12, 0.5e-12), (0.5e-12, 1.5e-12)] {
+            let mut sets = sets_from(&m);
+            for (s, d) in [(0usize, hold), (2usize, vertex)] {
+                let r = sets[s].direct.iter_mut().find(|r| r.cell == "inv_4").unwrap();
+                r.arcs[0].cell_rise.values[0][0] += d;
+            }
+            let x = verdict(&judge_sets(&m, "h", &header(), &w, &sets).unwrap(), "inv_4", "arc A timing").clone();
+            assert_eq!(x.point.set, if hold > vertex { "holdout" } else { "vertices" });
             assert!((x.worst_error - 1.5e-12).abs() < 1e-17, "{}", x.worst_error);
         }
         let a = Judged { class: "cell_rise", table: "cell_rise", grid: None, index: None, item: Item::new("a", 101e-12, 100e-12) };

@@ -1,5 +1,5 @@
 //! out/verdicts.json: one verdict per Liberty entry of every modelled cell,
-//! written by `irsmith validate` from the held-out and pair-corner runs, for
+//! written by `irsmith validate` from the held-out, pair-corner and box-vertex runs, for
 //! the model.json whose SHA-256 it records. `predict` leaves out exactly the
 //! entries whose verdict misses; the `verdicts` gate compares those with
 //! UNMET.md's list. A file that is missing, garbled, incomplete or made for
@@ -11,8 +11,12 @@ use crate::point::Coded;
 use crate::predict::model::CellModel;
 use serde::{Deserialize, Serialize};
 
-/// The point sets a verdict is judged over, in order.
-pub const VERDICT_SETS: [&str; 2] = ["holdout", "corners"];
+/// The point sets a verdict is judged over, in order: the held-out Latin
+/// hypercube, the dVth pair corners (the cross term the paper's Tables 4 and
+/// 5 stress) and the 64 vertices of the coded box (doe::box_vertices: the
+/// ends of every range at once, where the quadratic's error is greatest and
+/// which neither other set reaches).
+pub const VERDICT_SETS: [&str; 3] = ["holdout", "corners", "vertices"];
 
 /// One design point of a set, as the verdicts file names it.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]

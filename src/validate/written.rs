@@ -145,8 +145,14 @@ pub fn written_cell(model: &CellModel, x: &crate::point::Coded, header: &liberty
     let lib = liberty_out::cell_library_with_constraints(&format!("irsmith_{}", def.name), def, &r, header, None, ex, cons.as_ref());
     let p = dir.join(format!("{}.lib", def.name));
     flow::write_atomic(&p, &lib.to_string())?;
-    let (g, h) = liberty::read_library(&p).map_err(|e| e.to_string())?;
-    liberty::read_cell(&g, &h, def.name).map_err(|e| e.to_string())
+    written_cell_file(&p, def.name)
+}
+
+/// Cell `cell` of the Liberty file `path`, read by the project's reader as
+/// a tool would read it.
+pub fn written_cell_file(path: &Path, cell: &str) -> Result<Cell, String> {
+    let (g, h) = liberty::read_library(path).map_err(|e| e.to_string())?;
+    liberty::read_cell(&g, &h, cell).map_err(|e| e.to_string())
 }
 
 /// The table of the input pin's internal_power group that an input-pin

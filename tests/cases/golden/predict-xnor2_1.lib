@@ -5,7 +5,7 @@
  * model: model.json sha256 0283a09eb6ac46d0e15212b3061d3a4c5fe7d8e7a0322fd6fbf1e0e440820ab3, fitted by irsmith 0.1.0 (ngspice at fit: ngspice-45 : Circuit level simulation program)
  * fitted from: training set train (145 design points over the cells, each cell its own design) and the nominal run, TRAIN_SEED 0x1b5e7a11d0e00001, LHS_SEED 0x9001c0de5eed0004, DVTH_ENDS_SEED 0x0e4d5eed00000005; cells dlxtp_1 inv_4 mux2i_1 nand2_1 nand3_1 o21ai_1 xnor2_1 (sample all)
  * results fitted from: results/train.json sha256 abababababababababababababababababababababababababababababababab
- * left out (its verdict misses the specification's limit): xnor2_1 arc A when !B internal_power: worst error 4.805e-15 J (allowed 1.041e-15 J, ratio 4.615) in rise_power (4,2) at slew 0.0500 ns, load 5.0000 fF, predicted 1.6016e-14 against direct 2.0821e-14, at corners point corner-00 (coded -1.0000, -1.0000, 0.0000, 0.0000, 0.0000, 0.0000), over 2352 items
+ * left out (its verdict misses the specification's limit): xnor2_1 arc A when !B internal_power: worst error 4.805e-15 J (allowed 1.041e-15 J, ratio 4.615) in rise_power (4,2) at slew 0.0500 ns, load 5.0000 fF, predicted 1.6016e-14 against direct 2.0821e-14, at corners point corner-00 (coded -1.0000, -1.0000, 0.0000, 0.0000, 0.0000, 0.0000), over 8624 items
  * training design of this cell: C21+F12+L96+V16 (146 runs with the nominal run)
  */
 library ("irsmith_xnor2_1_tt_025C_1v80_vtpm35p756247_vtn54p649119_lp1p000732343_ln1p024609597_wp1p071049402_wn0p954222727") {

@@ -4,9 +4,14 @@ A command-line tool for library and timing engineers on the open sky130
 process. It characterises standard cells with ngspice 45 in batch mode, fits
 the full quadratic response surface of Eq. (1) of "An Approach for Reducing
 Leakage Current Variation due to Manufacturing Variability" in six variables
-(dVth of P and N through BSIM4 delvto, L ratio and W ratio of P and N) from a
-few dozen runs, and writes the predicted Liberty delay, internal-power and
-leakage tables of a cell variant before it is simulated in full.
+(dVth of P and N through BSIM4 delvto, L ratio and W ratio of P and N) on
+each cell's own training design of ngspice runs, and writes the predicted
+Liberty delay, internal-power and leakage tables of a cell variant before it
+is simulated in full. The designs are not the specification's "sparse design
+of a few dozen points": the seven cells here take 112 to 209 training runs
+each, and the nominal run (below, "Training runs per cell"); designs of a
+few dozen runs left more entries past the specification's held-out limits
+on the selection set, so UNMET.md lists that figure as met only in part.
 
 ## Four commands
 
@@ -21,8 +26,8 @@ on each cell's own training design (the seven cells dlxtp_1, inv_4,
 mux2i_1, nand2_1, nand3_1, o21ai_1, xnor2_1; the latch dlxtp_1 also its
 timing constraints), `irsmith fit`, `irsmith pairs` (the one-variable-pair
 fits after the paper's Tables 4 and 5 and their contour maps, below "Pair
-fits"), `irsmith validate` (the held-out and
-dVth pair-corner runs and the verdict of every Liberty entry,
+fits"), `irsmith validate` (the held-out,
+dVth pair-corner and box-vertex runs and the verdict of every Liberty entry,
 out/verdicts.json), `irsmith predict` (the nominal point) and `irsmith
 merge` into `out/lib/irsmith_tt_025C_1v80.lib`, then the same for the
 variant of the committed sample (`predict --dvth-p 50mV --l-n 1.05`,
@@ -102,14 +107,14 @@ With SAMPLE=ci (`make test`): every cell is characterised at the nominal
 point, so the nominal library holds all seven and the netlists, cache,
 kit, entries, liberty, synth and path gates judge all of them (the latch's
 nominal constraint search runs too); the sample's cells run through their
-training designs, the held-out and dVth pair-corner sets, `fit --sample
+training designs, the held-out, dVth pair-corner and vertex sets, `fit --sample
 ci` models them alone (model.json records `sample: ci`), and the
-held-out, corner, verdicts, coverage and samples gates judge them and name
+held-out, corner, vertices, verdicts, coverage and samples gates judge them and name
 the cells they do not judge. In particular:
 
-- not in CI: the latch's surrogate (its training, held-out and corner
-  runs, cell decks and constraint searches), the held-out and corner
-  verdicts of dlxtp_1, mux2i_1, nand3_1 and o21ai_1, and the planted fault
+- not in CI: the latch's surrogate (its training, held-out, corner and
+  vertex runs, cell decks and constraint searches), the held-out, corner
+  and vertex verdicts of dlxtp_1, mux2i_1, nand3_1 and o21ai_1, and the planted fault
   of the latch's constraint prediction (tests/faults/run.sh names it "NOT
   RUN on this model"). `make` and `make check` run all of them. The latch
   is left out because its surrogate costs more than the rest of CI
@@ -188,7 +193,7 @@ squares on the pair's 25 runs, the other four variables nominal.
 
 ## The CLI
 
-    irsmith characterise --set nominal|train|holdout|corners|all|pairs|pairs-check|select|pool|edges|dvends|score [--cells inv_4,... | --sample all|ci] [-j N]
+    irsmith characterise --set nominal|train|holdout|corners|vertices|all|pairs|pairs-check|select|pool|edges|dvends|score [--cells inv_4,... | --sample all|ci] [-j N]
     irsmith fit [--sample all|ci]
     irsmith pairs [--sample all|ci]
     irsmith validate [-j N]
@@ -198,12 +203,13 @@ squares on the pair's 25 runs, the other four variables nominal.
     irsmith nominal-lib
     irsmith coverage
     irsmith study [--leakage | --constraints | --designs]
-    irsmith check all|netlists|cache|verdicts|liberty|synth|holdout|corners|kit|entries|path|coverage|samples [-j N]
+    irsmith check all|netlists|cache|verdicts|liberty|synth|holdout|corners|vertices|kit|entries|path|coverage|samples [-j N]
     irsmith bench [--cells inv_4,...] [--sets nominal,fit,predict] [-j N]
     irsmith bench --corners [--cells inv_4,...] [--grids tt,own] [-j N]
 
-`validate` characterises the 20 held-out points and the four dVth P x dVth N
-corners (the cache makes a rerun free), writes the predicted Liberty of every
+`validate` characterises the 20 held-out points, the four dVth P x dVth N
+corners and the 64 vertices of the coded box (below, "The ends of the
+range"; the cache makes a rerun free), writes the predicted Liberty of every
 modelled cell at each of them with nothing left out, reads it back and
 compares it with the direct run entry by entry under the specification's
 limits ("Proof"). It writes out/verdicts.json: the SHA-256 of the model.json
@@ -250,8 +256,8 @@ judges nothing. For each cell it runs, each step fresh in an empty
 temporary cache of its own (removed after), one full characterisation at
 the nominal point (every deck of the cell; a latch's constraint search on a
 line of its own), then its training and validation (the training design,
-the 20 held-out points and the 4 dVth pair corners; a latch's constraint
-runs at their points), and gives the latter in units of the former: the
+the 20 held-out points, the 4 dVth pair corners and the 64 box vertices; a
+latch's constraint runs at their points), and gives the latter in units of the former: the
 surrogate's cost in full sweeps. CPU is the user + system time of the
 ngspice processes (getrusage of the children around each step). `predict`
 is then timed in-process for the committed sample's variant (`--dvth-p 50mV
@@ -462,7 +468,9 @@ entry.
   --designs` on the selection set, the edge points and the dVth-pair end
   points under a rule stated before the run (reports/irsmith.md,
   "Training design per cell"); its points are named by group and index
-  ("L96-07") and model.json records each cell's design. Also the 20
+  ("L96-07") and model.json records each cell's design and its number of
+  runs (`n_points`, the nominal run included; `irsmith fit` prints them as
+  "points per fit"). The counts per cell are in the table below. Also the 20
   selection points (a Latin hypercube from SELECTION_SEED: every choice
   of design, weights and responses was judged on them) and the 20
   held-out points (a Latin hypercube from HOLDOUT_SEED, redrawn once for
@@ -504,6 +512,37 @@ entry.
 - `src/limits.rs`: the specification's limits and figures, which a test
   compares with SPEC.md.
 - `src/check` and `sta/`: the sign-off gates (below).
+
+### Training runs per cell
+
+The designs the cell descriptions name (`training_design`), with their
+runs; each fit adds the nominal run. tests/readme_counts.rs compares this
+table, and the range the first paragraph gives, with cells/*.toml and the
+designs' points.
+
+| cell | training design | training runs | runs per fit |
+|---|---|---|---|
+| dlxtp_1 | C21+F12+L96 | 129 | 130 |
+| inv_4 | C21+L48+D15+F12+Z+L96+V16 | 209 | 210 |
+| mux2i_1 | L96+V16 | 112 | 113 |
+| nand2_1 | C21+F12+L96+V16 | 145 | 146 |
+| nand3_1 | C21+F12+L96+V16 | 145 | 146 |
+| o21ai_1 | C21+F12+L96 | 129 | 130 |
+| xnor2_1 | C21+F12+L96+V16 | 145 | 146 |
+
+dlxtp_1's timing constraints take a design of their own,
+doe::CONSTRAINT_DESIGN (C21+F12+L96+V16, 145 constraint searches and the
+nominal one). The specification asks for "a sparse design of a few
+dozen points" (item 3). Eq. (1) has 28 coefficients, so a few dozen runs
+is close to its least; the designs of 33 to 97 runs that `irsmith study
+--designs` compared each left some class of some cell past 0.8 of the
+specification's held-out limit on the selection set, the edge points or
+the dVth-pair end points, and the 69-run design of the first study
+(C21+L48) left cell_fall at 1.54 of the limit on the selection set
+(reports/irsmith.md, "Training design per cell" and "Surrogate study"):
+an entry past its limit is left out of every variant library, so the
+designs were chosen larger. UNMET.md ("Figures met only in part") holds
+the specification's figure.
 
 ## Latches (dlxtp_1)
 
@@ -608,7 +647,7 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
   held-out verdicts (entries `constraint D
   setup_falling`, `constraint D hold_falling`, `constraint GATE
   min_pulse_width`, under the delay limit) are judged with the rest at the
-  20 held-out points and the four dVth pair corners; a group whose verdict
+  20 held-out points, the four dVth pair corners and the 64 box vertices; a group whose verdict
   misses is left out of a variant's library and listed on UNMET.md.
 - Widths: nfet_01v8 and pfet_01v8 have no model bin below W = 0.42 um at
   L = 0.15 um, so the devices the kit draws at 0.42 um and its three
@@ -626,6 +665,7 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
 | synth | Yosys maps tests/cases/signoff.v onto the merged nominal library and onto the merged variant library: the design's transparent latch (Yosys's own `$_DLATCH_P_`, read with `-icells`: an inferred latch draws Yosys's inference warning) by `dfflibmap` onto dlxtp_1 from its latch group, the logic by abc with an explicit script (an inverted 2:1 mux onto mux2i_1); the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning, the latch's enable `g` a clock (tests/cases/chain.sdc); each line names its library and the mapped cell counts; a library with no latch cell (a CI run's variant library, which holds the sample's cells only) is mapped with tests/cases/signoff.v with its latch instance made a wire from D to Q (written at run time) |
 | holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged (a class whose every entry is left out is judged in those entries, measured with nothing left out); a latch's constraint groups are judged like the rest; the cells judged are the model's sample (every cell, or the CI sample, which the model must hold exactly), and the report names the cells not judged |
 | corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
+| vertices | the same at the 64 vertices of the coded box, every variable at an end of its range (its runs must be exactly those 64 points; some are training points of a design with all-corner groups, and none is called held out): below, "The ends of the range" |
 | kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes and a latch's constraint classes (setup_falling, hold_falling, min_pulse_width; 25 %) included; every arc's timing_type and timing_sense, and a latch's `when`, against the kit cell's groups read at run time (a mismatch is a miss naming the arc) (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study; ours is the nominal library as written (out/lib), which holds every cell on every run |
 | entries | each entry type of the nominal Liberty (including cell_leakage_power, max_capacitance and input-pin power) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), every arc at its own side vector (both senses) and every holding vector, so a netlist of ours that differs from the kit cell shows as a value; every written `when` (leakage_power, input-pin internal_power, a latch's hidden power) evaluated on the states the gate's own decks named (a leakage state by the vector applied, or the latch's write sequence, and the output read back; a holding vector by the vector applied and the output seen to hold; an arc's edge by the output seen to move): a `when` that no such state satisfies (a state the cell cannot hold), or that holds where the pin's toggling moved the output, is a miss naming it, and the values are matched to the written groups by that evaluation, not by name; an input pin's group whose written `when` names no holding vector the decks saw is judged by value as well: the same input-pin power bench toggles the pin under the vector that `when` names (a latch's data with the enable kept high when it names the enable high), and the written rise_power and fall_power must be within the specification's energy limit (5 % or 1 fJ) of the supply's energy over each edge at each checked slew, the output's switching included where it follows the pin (a `when` that names no one vector the bench can apply, or under which the bench does not find the cell before either edge, is a miss with no value); an arc's `when` must hold where the decks saw its pin move the output; a latch's setup_falling against the least captured setup; a latch's min_pulse_width with decks of its own at each written slew: a full-swing enable pulse (ramps of the table's slew reaching VDD and 0) of the written width takes the data on both of D's edges (Q within the kit's violation_delay_degrade_pct of VDD of the new value) and one 2 ps narrower misses at least one; a written value below one full ramp (the narrowest full-swing pulse) names no full-swing pulse and misses; at one full ramp, or within 2 ps above it, it must take both edges |
 | path | two paths of the mapped tests/cases/signoff.v: the longest that crosses at least one o21ai_1 and one xnor2_1 arc, and the longest through the latch's D pin in its transparent phase (`g` held high), each sensitised by the first side vector in binary order: OpenSTA's arrival (side inputs held by set_case_analysis) against ngspice on the transistor netlists, both input edges of both paths within the specification's 10 % over the whole path; the report names each arc taken (pin, `when`, sense) |
@@ -643,9 +683,52 @@ not usable). Each written file names each left-out entry and its verdict in
 the comment block at its top. At the nominal point nothing is left out: the
 prediction there is the characterised run (the verdicts are still read and
 checked). UNMET.md must list exactly the entries whose verdict misses (the
-`verdicts` gate). The held-out and corner gates judge everything written and
+`verdicts` gate). The held-out, corner and vertices gates judge everything written and
 report each left-out entry with its error at their points; one that misses
-there and is not on UNMET.md's list fails the gate.
+there and is not on UNMET.md's list fails the gate, and so does a listed one
+measured there past the ratio its row gives (beyond the row's printed
+digits): the row states the entry's worst over every point its verdict
+judged, so a larger error at one of them is a value the list does not
+account for (the model or the writer changed since the row was written).
+
+### The ends of the range
+
+`predict` takes every point of the ranges above, the ends included, and
+what it writes there must be within the specification's limits of a
+direct run or left out. The held-out points (a Latin hypercube) and the
+four dVth pair corners (the other variables nominal) never come near the
+corners of the six-variable box, where the quadratic's error is greatest:
+the issue "Predicted Liberty past the held-out limits near the ends of the
+variant range" found written entries of all three CI cells past their
+limits at points with every coordinate at +-0.97 (its case,
+tests/fixtures/c-corners). So every verdict is also judged at the 64
+vertices of the coded box (the set `vertices`, doe::box_vertices: every
+variable at an end of its range), and an entry that misses there is left
+out of every variant library and listed on UNMET.md like any other miss;
+the `vertices` gate judges the written libraries there. Some vertices are
+training points of designs with an all-corner group (C21, D15): they are
+judged all the same (a fit's residual at a point it saw is an error of
+what it writes there), their runs come from the cache, and none is called
+held out.
+
+What it costs and what it leaves out, on the CI sample (`make test`,
+2026-12-20, ngspice-45): 192 vertex decks, 63 of them training points
+from the cache, 302 s of wall time on 6 workers on a loaded 8-core host;
+12 of the 31 entries of the three cells miss at a vertex, most at
+vert-05 (dVth P and N -100 mV, L ratio P 1.00 and N 1.10, W ratio P
+0.90 and N 1.10): every timing group of inv_4, nand2_1 and xnor2_1 (the
+slowest-slew cell_fall or cell_rise, 1.12 to 2.69 times the limit), the
+internal_power of inv_4's arc and nand2_1's two arcs (fall_power at the
+slowest slew, 1.04 to 1.81 times), and one leakage state each of nand2_1
+and xnor2_1 (1.01 and 1.19 times). So the variant libraries of those
+cells keep no timing group: Eq. (1)'s quadratic does not follow the
+slowest-slew delays over the whole box (the surrogate study found a full
+cubic within 0.53 ps of nand3_1's cell_fall where the quadratic misses by
+6.2 ps: reports/irsmith.md, "Surrogate study"), and the specification
+keeps only Eq. (1) fits and leaves out what misses. The case c-corners
+(`make test`, stage `cases`: tests/case_corners.rs) predicts at its four
+points and runs the cell decks there: every entry written is within its
+limit, and each one it found past its limit is left out and listed.
 
 ## Input-pin power
 

@@ -53,6 +53,18 @@ the held-out set was then run once more on the new fit.
 
 | cell | entry | measured worst error | limit |
 |---|---|---|---|
+| inv_4 | arc A timing | 4.79 ps (1.12 x the limit): cell_fall (6,1), input transition 1.5 ns and load 1.6128 fF, -80.9 ps predicted, -85.7 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| inv_4 | arc A internal_power | 3.10 fJ (1.81 x the limit): fall_power (6,3), input transition 1.5 ns and load 16.7788 fF, -31.1 fJ predicted, -34.2 fJ direct, at vert-60 | the energy limit, 5 % or 1 fJ |
+| nand2_1 | leakage when A&B | 155 pA (1.01 x the limit): leakage_power, 3233 pA predicted, 3078 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| nand2_1 | arc A when B timing | 5.38 ps (2.69 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -30.5 ps predicted, -35.9 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| nand2_1 | arc A when B internal_power | 1.04 fJ (1.04 x the limit): fall_power (6,3), input transition 1.5 ns and load 9.1279 fF, -2.04 fJ predicted, -1.00 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
+| nand2_1 | arc B when A timing | 5.60 ps (2.34 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -42.3 ps predicted, -47.9 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| nand2_1 | arc B when A internal_power | 1.10 fJ (1.10 x the limit): fall_power (6,3), input transition 1.5 ns and load 9.1279 fF, -3.10 fJ predicted, -2.00 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
+| xnor2_1 | leakage when A&!B | 138 pA (1.19 x the limit): leakage_power, 2453 pA predicted, 2316 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| xnor2_1 | arc A when !B timing | 3.01 ps (1.50 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -16.7 ps predicted, -19.7 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| xnor2_1 | arc A when B timing | 3.41 ps (1.67 x the limit): cell_rise (6,0), input transition 1.5 ns and load 0.5 fF, 44.2 ps predicted, 40.8 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| xnor2_1 | arc B when !A timing | 3.02 ps (1.36 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -41.4 ps predicted, -44.5 ps direct, at vert-00 | the delay limit, 5 % or 2 ps |
+| xnor2_1 | arc B when A timing | 4.25 ps (1.46 x the limit): cell_rise (6,0), input transition 1.5 ns and load 0.5 fF, 62.4 ps predicted, 58.1 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
 | dlxtp_1 | constraint D setup_falling | 3.93 ps (1.97 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, 4.25 ps predicted, 0.319 ps direct, at hold-05 | the delay limit, 5 % or 2 ps |
 
 ## Pair fits left out
@@ -153,6 +165,7 @@ checked.
 | figure | what is met | why not all |
 |---|---|---|
 | CI ends within 60 minutes on a 2-core machine (CI) | on this machine's 8 cores a clean clone of ee121b2 ran in 2264 s (37.7 min, its one failing unit test since mended); on 2 cores 81973fe ran in 33.9 min on 2026-12-19 | a clean clone of 47f8b8e pinned to 2 cores on the evening of 2026-12-19 took 81.7 min (exit 0 in 4903 s, 8344 s user + 480 s system CPU) (reports/irsmith.md, "CI budget of this run"): the same training decks of the CI sample cost 4026 CPU-s there against 1858 CPU-s in the 81973fe run (2.2 times; identical decks, ngspice-45), so the host ran slower that evening; the pair fits of nand2_1 that this issue adds took 162 s of that run; the figure must be measured again on a quiet host, and the sample or its designs cut if it stays past 60 |
+| a sparse design of a few dozen points (item 3) | Eq. (1) fitted by linear least squares on a fixed design per cell, named in its description: 112 (mux2i_1), 129 (dlxtp_1, o21ai_1), 145 (nand2_1, nand3_1, xnor2_1) and 209 (inv_4) training runs, each fit with the nominal run too; dlxtp_1's constraints on 145 (README, "Training runs per cell") | designs of a few dozen runs missed on the selection set: the 69-run C21+L48 left cell_fall at 1.54 of the specification's held-out limit ("Surrogate study"), and of the designs of 33 to 97 runs that `irsmith study --designs` compared, each left some class of every cell past 0.8 of the limit on the selection, edge or dVth-pair end points; the latch's setup_falling missed at 2.33 of the limit on 33 runs (reports/irsmith.md, "Training design per cell", "Latch constraints at every design point"); what misses is left out of the written library, so the designs were chosen larger |
 | L up to +-10 % (item 3) | L ratio 1.00 to 1.10 | the kit has no model bin below L = 0.15 um, where our cells are drawn; a deck at 0.135 um stops with "could not find a valid modelname" (tests/l_below_bin.rs) |
 | beta_ij caught at +-3-level corners (Proof) | met as the specification means it if its "+-3-level corners" are the corners of a three-level design, the ends of the range: the negated beta_12 is caught at the four +-1 coded corners of the dVth P x dVth N pair (+-100 mV) | the coded range has no level beyond +-1 |
 | each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) but one of a latch's constraints, and setup_falling from one side | dlxtp_1's hold_falling has no independent deck (its min_pulse_width has: a full-swing pulse of the written width must take the data and one 2 ps narrower must not; at the 0.5 and 1.5 ns slews the written value is the floor, one full ramp (833 and 2500 ps), where no narrower full-swing pulse exists and the check is that the value is that floor and takes the data); its setup_falling is checked only from below (each written setup at or above the least setup at which the data is still captured, a criterion of its own), so a setup written twice too large would pass that check (the held-out gate compares the fit with direct runs of the same decks, not with another criterion). The energy drawn through VPB per edge, which `irsmith fit` reports and the README quotes (at most 2.22 fJ, o21ai_1), comes from the cell decks alone; no independent deck measures it yet |
