@@ -7,7 +7,8 @@ no release while it holds a row. `make test` prints it at its end.
 ## Left out of the written library
 
 Entries whose Eq. (1) surrogate misses the specification's held-out limits
-(section "Proof") at the 20 held-out points or at the four dVth pair corners:
+(section "Proof") at the 20 held-out points, the four dVth pair corners or
+the 64 vertices of the coded box (README, "The ends of the range"):
 exactly the entries whose verdict in out/verdicts.json (`irsmith validate`)
 misses, which the `verdicts` gate checks both ways, each row's measured
 figures with them too: the third column is the row `irsmith validate`
@@ -22,7 +23,8 @@ when <vector> internal_power` (input-pin power). `irsmith predict` leaves each o
 them out of the Liberty it writes for a variant point (a left-out leakage
 state takes the cell's cell_leakage_power with it; a left-out timing or
 internal_power entry its group; a left-out pin capacitance the whole cell),
-and the held-out and corner gates report their measured error on every run.
+and the held-out, corner and vertices gates report their measured error on
+every run (and fail where it is past the ratio the row gives).
 The library written at the nominal point keeps them: there the prediction is
 the characterised run itself, not the surrogate.
 
