@@ -616,7 +616,7 @@ pub fn merge(files: &[PathBuf], name: &str, output: &Path) -> Result<(), String>
     }
     // The notes of the inputs (what made each: point, model, seeds, left-out
     // entries), each line once, under a line naming the merge.
-    let mut notes = vec![format!("irsmith {} merge of {} per-cell files ({}) into library {name}; their notes follow", env!("CARGO_PKG_VERSION"), files.len(), files.iter().map(|f| f.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default()).collect::<Vec<_>>().join(", "))];
+    let mut notes = vec![merge_note(files, name)];
     for f in files {
         let text = std::fs::read_to_string(f).map_err(|e| format!("cannot read {}: {e}", f.display()))?;
         for l in leading_comment(&text) {
@@ -626,6 +626,29 @@ pub fn merge(files: &[PathBuf], name: &str, output: &Path) -> Result<(), String>
         }
     }
     write_atomic(output, &format!("{}{lib}", crate::liberty::comment_block(&notes)))
+}
+
+/// The first line of what `merge` writes at the top of its output: the
+/// files merged and the library's name. merged_library_name reads it back.
+fn merge_note(files: &[PathBuf], name: &str) -> String {
+    let names: Vec<String> = files.iter().map(|f| f.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default()).collect();
+    format!("irsmith {} merge of {} per-cell files ({}) into library {name}{MERGE_NOTE_END}", env!("CARGO_PKG_VERSION"), files.len(), names.join(", "))
+}
+const MERGE_NOTE_END: &str = "; their notes follow";
+
+/// The library name of a Liberty text that `merge` wrote, from the first
+/// line of its leading note (merge_note); None for any other file (a
+/// per-cell file of `predict`, or a file whose note is not merge's). The
+/// gates that read every written library tell merged libraries from
+/// per-cell files by this, not by a file name.
+pub fn merged_library_name(text: &str) -> Option<String> {
+    let first = leading_comment(text).into_iter().next()?;
+    let rest = first.strip_prefix("irsmith ")?;
+    if !rest.contains(" merge of ") || !rest.contains(" per-cell files (") {
+        return None;
+    }
+    let name = rest.strip_suffix(MERGE_NOTE_END)?.rsplit_once(" into library ")?.1;
+    (!name.is_empty() && !name.contains(char::is_whitespace)).then(|| name.to_string())
 }
 
 /// The lines of a file's leading `/* ... */` block, without their ` * `.
@@ -639,6 +662,29 @@ pub fn leading_comment(text: &str) -> Vec<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// What `merge` writes is told from a per-cell file by its note, not by
+    /// its name; a note garbled or cut is not merge's.
+    #[test]
+    fn a_merged_library_is_told_by_its_note() {
+        let d = std::env::temp_dir().join(format!("irsmith-mergenote-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        let body = "library (x) {\n}\n";
+        let a = d.join("a.lib");
+        write_atomic(&a, &format!("{}{body}", crate::liberty::comment_block(&["irsmith 0.1: predicted Liberty of cell a".to_string()]))).unwrap();
+        let text = std::fs::read_to_string(&a).unwrap();
+        assert_eq!(merged_library_name(&text), None, "a per-cell file");
+        let note = merge_note(&[a.clone(), d.join("b.lib")], "lib_v");
+        assert!(note.contains("merge of 2 per-cell files (a.lib, b.lib) into library lib_v"), "{note}");
+        let merged = format!("{}{body}", crate::liberty::comment_block(&[note.clone(), "irsmith 0.1: predicted Liberty of cell a".to_string()]));
+        assert_eq!(merged_library_name(&merged).as_deref(), Some("lib_v"));
+        for bad in [note.replace(" merge of ", " merged "), note.replace(MERGE_NOTE_END, ""), note.replace("lib_v", "")] {
+            assert_eq!(merged_library_name(&format!("{}{body}", crate::liberty::comment_block(&[bad.clone()]))), None, "{bad}");
+        }
+        assert_eq!(merged_library_name(body), None, "no note");
+        assert_eq!(merged_library_name(&format!("/* {note}\n{body}")), None, "a note never closed");
+        let _ = std::fs::remove_dir_all(&d);
+    }
 
     #[test]
     fn leading_comment_lines() {

@@ -19,4 +19,5 @@ pub mod verdicts_gate;
 pub mod vth;
 pub mod written_when;
 pub mod written_when_power;
+pub mod written_libs;
 pub use gates::run_gates;

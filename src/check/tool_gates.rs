@@ -6,21 +6,8 @@ use crate::liberty::{self};
 use std::fmt::Write;
 use std::path::PathBuf;
 use super::gates::*;
+use super::written_libs::{classify_files, unread_libraries, written_libraries, WrittenLib, Written};
 
-fn liberty_files(paths: &Paths) -> Result<Vec<PathBuf>, String> {
-    let dir = paths.lib_dir();
-    let mut v: Vec<PathBuf> = std::fs::read_dir(&dir)
-        .map_err(|e| format!("cannot read {}: {e} (run `make` first)", dir.display()))?
-        .flatten()
-        .map(|e| e.path())
-        .filter(|p| p.extension().is_some_and(|x| x == "lib"))
-        .collect();
-    v.sort();
-    if v.is_empty() {
-        return Err(format!("no Liberty files in {}", dir.display()));
-    }
-    Ok(v)
-}
 /// The variant library the liberty and synth gates also read: the
 /// predicted Liberty at the first held-out point, written by `predict` with
 /// the entries whose verdict misses left out, one file per cell under
@@ -44,16 +31,22 @@ pub fn variant_library(paths: &Paths, kit: &Kit) -> Result<(PathBuf, Vec<PathBuf
 }
 
 /// OpenSTA and the project's reader on each file; (all clean, report lines
-/// naming `library` and the file).
-pub fn liberty_files_clean(library: &str, files: &[PathBuf]) -> (bool, String) {
+/// naming `library`, the file and whether `merge` wrote it).
+pub fn liberty_files_clean(library: &str, files: &[WrittenLib]) -> (bool, String) {
     let mut report = String::new();
     let mut pass = true;
-    for f in files {
+    for w in files {
+        let f = &w.path;
         let sta = super::sta::sta_reads_clean(f);
         let own = liberty::read_liberty(f).map_err(|e| e.to_string()).map(|g| liberty::check_power_pins(&g));
         let ok = sta.is_ok() && matches!(&own, Ok(p) if p.is_empty());
-        let _ = writeln!(report, "{} {library}: {}: OpenSTA {}; power-pin check {}", if ok { "PASS" } else { "MISS" }, f.display(), match &sta {
-            Ok(()) => "clean".to_string(),
+        let kind = match &w.merged {
+            Some(name) => format!("merged library {name}"),
+            None => "not merged".to_string(),
+        };
+        // sta_reads_clean's error opens with "OpenSTA on <file>".
+        let _ = writeln!(report, "{} {library}: {} ({kind}): {}; power-pin check {}", if ok { "PASS" } else { "MISS" }, f.display(), match &sta {
+            Ok(()) => "OpenSTA clean".to_string(),
             Err(e) => e.clone(),
         }, match &own {
             Ok(p) if p.is_empty() => "clean".to_string(),
@@ -65,54 +58,124 @@ pub fn liberty_files_clean(library: &str, files: &[PathBuf]) -> (bool, String) {
     (pass, report)
 }
 
-/// OpenSTA reads every Liberty written with no error or warning, and our
-/// own reader finds no power-pin problem in any of them: the nominal
-/// library (out/lib) and the variant library at the first held-out point.
-pub fn liberty_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
-    let files = liberty_files(paths)?;
-    if !files.iter().any(|f| f.ends_with(MERGED_LIB)) {
-        return Err(format!("the merged library {MERGED_LIB} is missing from {}", paths.lib_dir().display()));
+/// The lines that name what the gate found and did not read: the
+/// lib-variants folders with no Liberty, a missing lib-variants, and the
+/// other .lib files under <out> (the per-point copies of validate and of
+/// the holdout and corners gates), with the reason they are not read.
+fn not_read_lines(paths: &Paths, written: &Written, own: &std::path::Path) -> Result<String, String> {
+    let mut s = String::new();
+    if written.no_variants {
+        let _ = writeln!(s, "no folder {}: no variant library was written, none read", paths.out.join("lib-variants").display());
     }
-    let mut report = String::from("every Liberty written, read by OpenSTA and by the project's reader\n");
-    let (p1, r1) = liberty_files_clean(&format!("nominal library ({})", paths.lib_dir().display()), &files);
-    report.push_str(&r1);
-    let (merged, mut vfiles, what) = variant_library(paths, kit)?;
-    vfiles.push(merged);
-    let (p2, r2) = liberty_files_clean(&what, &vfiles);
-    report.push_str(&r2);
-    Ok(Outcome { gate: "liberty".into(), pass: p1 && p2, report })
+    for d in &written.empty {
+        let _ = writeln!(s, "no Liberty file in {}: nothing read there", d.display());
+    }
+    for (d, n) in unread_libraries(paths, &[own.to_path_buf()])? {
+        let _ = writeln!(
+            s,
+            "not read by OpenSTA: {n} Liberty file(s) under {}: the per-point copies that `validate` and the holdout and corners gates write at each point they judge and read back with the project's reader to compare with the direct runs (no area, library irsmith_<cell>; the same writer as every file read above); they are not written for a user, and the holdout and corners gates run after this one, so these may be from an earlier run",
+            d.display()
+        );
+    }
+    Ok(s)
 }
 
-/// Yosys maps the test design with the merged library onto every cell the
-/// library defines (a cell never used fails, named), OpenSTA links and
-/// times the mapped netlist with no warning: the nominal library and the
-/// variant library at the first held-out point, each on its own line.
-pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
-    let nominal = paths.lib_dir().join(MERGED_LIB);
-    if !nominal.is_file() {
-        return Err(format!("the merged library {} is missing (run `make` first)", nominal.display()));
-    }
-    let (variant, _, what) = variant_library(paths, kit)?;
-    let mut report = String::new();
+/// OpenSTA reads every Liberty written for the user with no error or
+/// warning, and our own reader finds no power-pin problem in any of them:
+/// every .lib under out/lib and under each folder of out/lib-variants as
+/// found when the gate runs (per-cell and merged; a folder with no merged
+/// library is a miss), and the gate's own variant library at the first
+/// held-out point. The report names each file read and each written
+/// Liberty file it does not read, with why.
+pub fn liberty_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
+    let written = written_libraries(paths)?;
+    let (merged, vfiles, what) = variant_library(paths, kit)?;
+    let own = merged.parent().map(|p| p.to_path_buf()).unwrap_or_default();
+    let mut vfiles = classify_files(vfiles)?;
+    vfiles.extend(classify_files(vec![merged])?);
+    let mut report = format!(
+        "every Liberty written for the user, as found when the gate ran ({} file(s) in {} folder(s) under {} and {}), and the gate's own variant library under {}: each read by OpenSTA and by the project's reader\n",
+        written.files(),
+        written.folders.len(),
+        paths.lib_dir().display(),
+        paths.out.join("lib-variants").display(),
+        own.display()
+    );
     let mut pass = true;
-    for (label, tag, lib) in [(format!("nominal library {}", nominal.display()), "nominal", nominal.clone()), (format!("{what} {}", variant.display()), "variant", variant)] {
+    for f in &written.folders {
+        let (p, r) = liberty_files_clean(&f.what, &f.files);
+        report.push_str(&r);
+        pass &= p;
+        if let Some(m) = f.missing_merged() {
+            let _ = writeln!(report, "MISS {m}");
+            pass = false;
+        }
+    }
+    let (p, r) = liberty_files_clean(&what, &vfiles);
+    report.push_str(&r);
+    pass &= p;
+    report.push_str(&not_read_lines(paths, &written, &own)?);
+    Ok(Outcome { gate: "liberty".into(), pass, report })
+}
+
+/// Every merged library written for the user (each folder's, found as the
+/// liberty gate finds them) and the gate's own variant library, each with
+/// its report label; a folder with no merged library is a miss line.
+fn merged_libraries(paths: &Paths, kit: &Kit) -> Result<(Vec<(String, PathBuf)>, Vec<String>), String> {
+    let written = written_libraries(paths)?;
+    let (variant, _, what) = variant_library(paths, kit)?;
+    let mut libs = Vec::new();
+    let mut misses = Vec::new();
+    for f in &written.folders {
+        if let Some(m) = f.missing_merged() {
+            misses.push(m);
+        }
+        for w in f.merged() {
+            libs.push((format!("{} merged library {} {}", f.what, w.merged.as_deref().unwrap_or_default(), w.path.display()), w.path.clone()));
+        }
+    }
+    libs.push((format!("{what} {}", variant.display()), variant));
+    Ok((libs, misses))
+}
+
+/// Yosys maps the test design with every merged library written (out/lib's
+/// and each folder's of out/lib-variants, found when the gate runs) and
+/// the variant library at the first held-out point, onto every cell the
+/// library defines (a cell never used fails, named); OpenSTA links and
+/// times the mapped netlist with no warning; each library on its own line.
+/// A folder of Liberty with no merged library is a miss: nothing there to
+/// map.
+pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
+    let (libs, misses) = merged_libraries(paths, kit)?;
+    let mut report = String::new();
+    let mut pass = misses.is_empty();
+    for m in &misses {
+        let _ = writeln!(report, "MISS {m}");
+    }
+    for (label, lib) in libs {
         // A library with no latch cell (a CI run's variant library holds
         // only its modelled sample) is mapped with the design without the
-        // latch; every other with the sign-off design itself.
-        let work = paths.out.join("check").join("synth").join(tag);
+        // latch; every other with the sign-off design itself. Each library
+        // maps in a folder of its own, named after its place under out.
+        let rel = lib.strip_prefix(&paths.out).unwrap_or(&lib).with_extension("");
+        let work = paths.out.join("check").join("synth").join(rel);
         let signoff = paths.root.join(super::path::PATH_DESIGN);
-        let design = if has_latch_cell(&lib)? {
-            signoff
-        } else {
-            let text = std::fs::read_to_string(&signoff).map_err(|e| format!("cannot read {}: {e}", signoff.display()))?;
-            let p = work.join("signoff_without_latch.v");
-            flow::write_atomic(&p, &design_without_latch(&text).map_err(|e| format!("{}: {e}", signoff.display()))?)?;
-            p
-        };
-        let r = super::synth::map_every_cell(&lib, &design, super::path::PATH_TOP, &work)
-            .and_then(|(mapped, counts)| super::sta::sta_times_clean(&lib, &mapped, super::path::PATH_TOP, &paths.root.join(super::path::PATH_SDC)).map(|rep| (counts, rep)));
+        // A library that cannot be read is this line's miss, not the gate's.
+        let r = has_latch_cell(&lib).and_then(|latch| {
+            let design = if latch {
+                signoff
+            } else {
+                let text = std::fs::read_to_string(&signoff).map_err(|e| format!("cannot read {}: {e}", signoff.display()))?;
+                let p = work.join("signoff_without_latch.v");
+                flow::write_atomic(&p, &design_without_latch(&text).map_err(|e| format!("{}: {e}", signoff.display()))?)?;
+                p
+            };
+            let (mapped, counts) = super::synth::map_every_cell(&lib, &design, super::path::PATH_TOP, &work)?;
+            let rep = super::sta::sta_times_clean(&lib, &mapped, super::path::PATH_TOP, &paths.root.join(super::path::PATH_SDC))?;
+            Ok((design, counts, rep))
+        });
         match r {
-            Ok((counts, rep)) => {
+            Ok((design, counts, rep)) => {
                 let _ = writeln!(
                     report,
                     "PASS {label}: Yosys mapped {} onto every cell of the library ({}); OpenSTA timed it with no warning; worst path arrival {:.4} ns",
@@ -241,59 +304,143 @@ mod tests {
         std::fs::create_dir_all(&d).unwrap();
         let r = synthetic();
         let good = liberty_out::cell_library("t", cells::find("nand2_1").unwrap(), &r, &header(), Some(1.0), &[]).to_string();
-        let files: Vec<PathBuf> = ["a.lib", "b.lib", MERGED_LIB].iter().map(|f| d.join(f)).collect();
+        let files: Vec<WrittenLib> = ["a.lib", "b.lib", MERGED_LIB].iter().map(|f| WrittenLib { path: d.join(f), merged: None }).collect();
         for f in &files {
-            std::fs::write(f, &good).unwrap();
+            std::fs::write(&f.path, &good).unwrap();
         }
         let (pass, report) = liberty_files_clean("some library", &files);
         assert!(pass, "{report}");
-        std::fs::write(&files[1], good.replace("voltage_name : \"VPB\"", "voltage_name : \"VNW\"")).unwrap();
+        std::fs::write(&files[1].path, good.replace("voltage_name : \"VPB\"", "voltage_name : \"VNW\"")).unwrap();
         let (pass, report) = liberty_files_clean("some library", &files);
         assert!(!pass, "{report}");
         assert_eq!(report.matches("MISS").count(), 1, "{report}");
-        assert!(report.lines().any(|l| l.starts_with("MISS some library: ") && l.contains("b.lib")), "{report}");
+        assert!(report.lines().any(|l| l.starts_with("MISS some library: ") && l.contains("b.lib (not merged)")), "{report}");
         let _ = std::fs::remove_dir_all(&d);
     }
 
-    /// Both gates read the nominal library and the variant library at the
-    /// first held-out point, which leaves out the entry whose verdict misses
-    /// and names it at its top. Without verdicts no variant can be written
-    /// and both gates fail.
-    #[test]
-    fn liberty_and_synth_gates_read_the_nominal_and_the_variant_library() {
-        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+    /// The written Liberty of a variant point as `make` writes it: predict
+    /// into lib-variants/<name>/ and merge there under
+    /// irsmith_tt_025C_1v80_<name>; (folder, merged library).
+    fn write_variant(paths: &Paths, x: &crate::point::Coded) -> (PathBuf, PathBuf) {
+        let dir = flow::default_lib_dir(paths, x);
+        let files = flow::predict(paths, "sky130A", x, &dir).unwrap();
+        let name = format!("{}_{}", liberty_out::MERGED_LIB_NAME, crate::variant::variant_name(x).unwrap());
+        let merged = dir.join(format!("{name}.lib"));
+        flow::merge(&files, &name, &merged).unwrap();
+        (dir, merged)
+    }
+
+    /// The sample variant's point (--dvth-p 50mV --l-n 1.05) and another,
+    /// as `irsmith predict --point` writes it.
+    fn variant_points() -> [crate::point::Coded; 2] {
+        [crate::point::Coded([0.5, 0.0, -1.0, 0.0, 0.0, 0.0]), crate::point::Coded([-0.3, 0.4, -0.5, -1.0, 0.2, -0.6])]
+    }
+
+    /// A gate case with the nominal library (per-cell and merged) and two
+    /// variant folders (variant_points) written and merged; the variants
+    /// leave out nand2_1's arc A internal_power (its verdict misses) and,
+    /// with `cap_miss`, the whole of o21ai_1 (a pin capacitance misses).
+    fn case_with_variants(name: &str, cap_miss: bool) -> (crate::validate::fixtures::GateCase, Kit, [(PathBuf, PathBuf); 2]) {
+        let plant = move |s: &str, rs: &mut Vec<CellResult>| {
             if s == "holdout" {
                 let r = rs.iter_mut().filter(|r| r.cell == "nand2_1").nth(5).unwrap();
                 r.arcs[0].rise_power.values[6][6] *= 1.2;
+                if cap_miss {
+                    let r = rs.iter_mut().filter(|r| r.cell == "o21ai_1").nth(3).unwrap();
+                    r.pin_caps[0].rise *= 1.5;
+                    r.pin_caps[0].fall *= 1.5;
+                }
             }
         };
-        let c = gate_case("toolgates", &[], &models(), &plant, true);
+        let c = gate_case(name, &[], &models(), &plant, true);
         // A latch's nominal library carries its constraints, from their file.
         let cons: Vec<crate::sim::constraint::CellConstraints> = crate::cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
         flow::write_atomic(&flow::constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
         let kit = Kit::locate("sky130A").unwrap();
         let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
         flow::merge(&files, liberty_out::MERGED_LIB_NAME, &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
+        let [a, b] = variant_points();
+        let v = [write_variant(&c.paths, &a), write_variant(&c.paths, &b)];
+        (c, kit, v)
+    }
+
+    fn lines_starting<'a>(report: &'a str, head: &str) -> Vec<&'a str> {
+        report.lines().filter(|l| l.starts_with(head)).collect()
+    }
+
+    /// Each MISS line with the indented lines under it (a tool's output).
+    fn misses(report: &str) -> Vec<String> {
+        let mut out: Vec<String> = Vec::new();
+        let mut open = false;
+        for l in report.lines() {
+            if l.starts_with("MISS ") {
+                out.push(l.to_string());
+                open = true;
+            } else if open && l.starts_with(' ') {
+                out.last_mut().unwrap().push_str(l);
+            } else {
+                open = false;
+            }
+        }
+        out
+    }
+
+    /// Both gates read what is there: the nominal folder, every variant
+    /// folder (the sample variant's and one `predict --point` wrote, each
+    /// leaving out the entry whose verdict misses) and the gate's own
+    /// variant at the first held-out point, which names what it leaves out
+    /// at its top; the liberty gate every file, per-cell and merged, and
+    /// the synth gate every merged library, each on its own line. The other
+    /// .lib files under out are named as not read. Without verdicts no
+    /// variant can be written and both gates fail.
+    #[test]
+    fn liberty_and_synth_gates_read_every_written_library() {
+        let _g = crate::check::sta::tests::lock();
+        let (c, kit, [(va, ma), (vb, mb)]) = case_with_variants("toolgates", false);
+        // A per-point copy as the holdout gate leaves them.
+        flow::write_atomic(&c.paths.out.join("check/holdout/nand2_1-00/nand2_1.lib"), &std::fs::read_to_string(c.paths.lib_dir().join("nand2_1.lib")).unwrap()).unwrap();
         let o = liberty_gate(&c.paths, &kit).unwrap();
         assert!(o.pass, "{}", o.report);
-        assert!(o.report.lines().any(|l| l.starts_with("PASS nominal library")), "{}", o.report);
-        assert!(o.report.lines().any(|l| l.starts_with("PASS variant library irsmith_hold00_tt_025C_1v80 (held-out point hold-00") && l.contains("irsmith_hold00_tt_025C_1v80.lib")), "{}", o.report);
+        let n_cells = crate::cells::all().len();
+        // Each cell's file and the merged one, in each of the two folders
+        // and the nominal one, and the gate's own variant.
+        assert_eq!(lines_starting(&o.report, "PASS ").len(), 4 * (n_cells + 1), "{}", o.report);
+        assert!(!o.report.contains("MISS"), "{}", o.report);
+        assert!(o.report.starts_with(&format!("every Liberty written for the user, as found when the gate ran ({} file(s) in 3 folder(s)", 3 * (n_cells + 1))), "{}", o.report);
+        assert_eq!(lines_starting(&o.report, "PASS nominal folder ").len(), n_cells + 1, "{}", o.report);
+        for (dir, merged) in [(&va, &ma), (&vb, &mb)] {
+            let name = dir.file_name().unwrap().to_string_lossy().to_string();
+            let head = format!("PASS variant folder {name} ({}): ", dir.display());
+            assert_eq!(lines_starting(&o.report, &head).len(), n_cells + 1, "{}", o.report);
+            assert!(o.report.contains(&format!("{head}{} (merged library irsmith_tt_025C_1v80_{name})", merged.display())), "{}", o.report);
+            assert!(o.report.contains(&format!("{head}{} (not merged)", dir.join("nand2_1.lib").display())), "{}", o.report);
+        }
+        assert!(o.report.lines().any(|l| l.starts_with("PASS variant library irsmith_hold00_tt_025C_1v80 (held-out point hold-00") && l.contains("irsmith_hold00_tt_025C_1v80.lib (merged library irsmith_hold00_tt_025C_1v80)")), "{}", o.report);
+        assert!(o.report.lines().any(|l| l.starts_with(&format!("not read by OpenSTA: 1 Liberty file(s) under {}:", c.paths.out.join("check/holdout").display()))), "{}", o.report);
+        assert_eq!(lines_starting(&o.report, "not read by OpenSTA: ").len(), 1, "the gate's own variant is read: {}", o.report);
         let text = std::fs::read_to_string(c.paths.out.join("check/variant/lib/nand2_1.lib")).unwrap();
         assert!(text.contains("left out (its verdict misses the specification's limit): nand2_1 arc A when B internal_power: worst error"), "{text}");
-        let (g, h) = liberty::parse_library(&text, "variant").unwrap();
-        let cell = liberty::read_cell(&g, &h, "nand2_1").unwrap();
-        let y = cell.pin("Y").unwrap();
-        assert!(y.internal_power.iter().all(|p| p.related_pin.as_deref() != Some("A")));
-        assert_eq!(y.timing.len(), 2);
+        for t in [text, std::fs::read_to_string(vb.join("nand2_1.lib")).unwrap()] {
+            let (g, h) = liberty::parse_library(&t, "variant").unwrap();
+            let cell = liberty::read_cell(&g, &h, "nand2_1").unwrap();
+            let y = cell.pin("Y").unwrap();
+            assert!(y.internal_power.iter().all(|p| p.related_pin.as_deref() != Some("A")));
+            assert_eq!(y.timing.len(), 2);
+        }
         let nominal = std::fs::read_to_string(c.paths.lib_dir().join("nand2_1.lib")).unwrap();
         assert!(!nominal.contains("left out"), "nothing is left out at the nominal point");
         let o = synth_gate(&c.paths, &kit).unwrap();
         assert!(o.pass, "{}", o.report);
-        assert!(o.report.lines().any(|l| l.starts_with("PASS nominal library")) && o.report.lines().any(|l| l.starts_with("PASS variant library")), "{}", o.report);
+        assert_eq!(lines_starting(&o.report, "PASS ").len(), 4, "{}", o.report);
+        assert!(o.report.lines().any(|l| l.starts_with("PASS nominal folder ") && l.contains(&format!("merged library {} ", liberty_out::MERGED_LIB_NAME))), "{}", o.report);
+        for m in [&ma, &mb] {
+            assert!(o.report.lines().any(|l| l.starts_with("PASS variant folder ") && l.contains(&format!(" {}: Yosys mapped", m.display()))), "{}", o.report);
+        }
+        assert!(o.report.lines().any(|l| l.starts_with("PASS variant library")), "{}", o.report);
         // Counts of tests/cases/signoff.v on this synthetic library.
         assert!(o.report.contains("onto every cell of the library (dlxtp_1 x1, inv_4 x5, mux2i_1 x1, nand2_1 x1, nand3_1 x1, o21ai_1 x1, xnor2_1 x17)"), "{}", o.report);
         // One cell more in the nominal library, which abc may not use: the
-        // nominal line misses naming it, the variant line still passes.
+        // nominal line misses naming it, the variants' lines still pass.
         let merged = c.paths.lib_dir().join(MERGED_LIB);
         let text = std::fs::read_to_string(&merged).unwrap();
         let end = text.rfind('}').unwrap();
@@ -301,12 +448,106 @@ mod tests {
         std::fs::write(&merged, format!("{}{spare}{}", &text[..end], &text[end..])).unwrap();
         let o = synth_gate(&c.paths, &kit).unwrap();
         assert!(!o.pass, "{}", o.report);
-        assert!(o.report.lines().any(|l| l.starts_with("MISS nominal library") && l.contains("never uses nand2_spare of the library")), "{}", o.report);
-        assert!(o.report.lines().any(|l| l.starts_with("PASS variant library")), "{}", o.report);
+        assert!(o.report.lines().any(|l| l.starts_with("MISS nominal folder") && l.contains("never uses nand2_spare of the library")), "{}", o.report);
+        assert_eq!(lines_starting(&o.report, "PASS ").len(), 3, "{}", o.report);
         std::fs::write(&merged, &text).unwrap();
         std::fs::remove_file(crate::validate::verdicts::verdicts_path(&c.paths)).unwrap();
         for e in [liberty_gate(&c.paths, &kit).err(), synth_gate(&c.paths, &kit).err()] {
             assert!(e.as_deref().is_some_and(|e| e.contains("run irsmith validate")), "{e:?}");
         }
+    }
+
+    /// A file garbled (cut in half) or one OpenSTA warns on (a timing arc
+    /// from a pin the cell lacks), each in a per-cell and in a merged file,
+    /// in the first and in the last variant folder: the liberty gate fails
+    /// with one MISS line, naming that file, while every other file passes. A folder
+    /// with Liberty but no merged library fails both gates naming the
+    /// folder, its files still read; an empty variant folder is named; a
+    /// lib/ with no Liberty, or none, and neither gate runs.
+    #[test]
+    fn a_bad_or_unmerged_variant_folder_fails_naming_it_while_the_rest_pass() {
+        let _g = crate::check::sta::tests::lock();
+        let (c, kit, [(va, ma), (vb, mb)]) = case_with_variants("toolgates-bad", false);
+        let n_cells = crate::cells::all().len();
+        let total = 4 * (n_cells + 1);
+        // Each kind of bad file in a per-cell and in a merged file, in the
+        // first folder and in the last.
+        let garbled = |t: &str| t[..t.len() / 2].to_string();
+        let warned = |t: &str| t.replacen("related_pin : \"A\";", "related_pin : \"Z\";", 1);
+        let plants: [(&str, PathBuf, &dyn Fn(&str) -> String, &str); 4] = [
+            ("garbled per-cell file, first folder", va.join("nand2_1.lib"), &garbled, "Error: "),
+            ("warned merged library, first folder", ma.clone(), &warned, "port Z not found."),
+            ("warned per-cell file, last folder", vb.join("xnor2_1.lib"), &warned, "port Z not found."),
+            ("garbled merged library, last folder", mb.clone(), &garbled, "Error: "),
+        ];
+        for (label, f, plant, says) in plants {
+            let text = std::fs::read_to_string(&f).unwrap();
+            assert!(text.contains("related_pin : \"A\";"), "{label}");
+            std::fs::write(&f, plant(&text)).unwrap();
+            let o = liberty_gate(&c.paths, &kit).unwrap();
+            assert!(!o.pass, "{label}: {}", o.report);
+            let misses = misses(&o.report);
+            assert_eq!(misses.len(), 1, "{label}: {}", o.report);
+            assert!(misses[0].contains(&format!("{} (", f.display())) && misses[0].contains(says), "{label}: {}", misses[0]);
+            // A warning is OpenSTA's alone: the project's reader takes the file.
+            assert!(says == "Error: " || misses[0].ends_with("power-pin check clean"), "{label}: {}", misses[0]);
+            assert_eq!(lines_starting(&o.report, "PASS ").len(), total - 1, "{label}: {}", o.report);
+            std::fs::write(&f, &text).unwrap();
+        }
+        // A garbled merged library: the synth gate's line for it misses,
+        // naming it; the other three libraries pass.
+        let text = std::fs::read_to_string(&ma).unwrap();
+        std::fs::write(&ma, &text[..text.len() / 2]).unwrap();
+        let o = synth_gate(&c.paths, &kit).unwrap();
+        assert!(!o.pass, "{}", o.report);
+        let misses = lines_starting(&o.report, "MISS ");
+        assert!(misses.len() == 1 && misses[0].contains(&ma.display().to_string()), "{}", o.report);
+        assert_eq!(lines_starting(&o.report, "PASS ").len(), 3, "{}", o.report);
+        std::fs::write(&ma, &text).unwrap();
+        // The last folder without its merged library (what `predict` alone
+        // writes), and an empty folder: both gates miss naming the folder;
+        // the liberty gate still reads the folder's per-cell files.
+        std::fs::remove_file(&mb).unwrap();
+        std::fs::create_dir_all(c.paths.out.join("lib-variants/zz_empty")).unwrap();
+        let o = liberty_gate(&c.paths, &kit).unwrap();
+        assert!(!o.pass, "{}", o.report);
+        let misses = lines_starting(&o.report, "MISS ");
+        assert!(misses.len() == 1 && misses[0].starts_with(&format!("MISS variant folder {} ({}): {} Liberty file(s) and no merged library", vb.file_name().unwrap().to_string_lossy(), vb.display(), n_cells)), "{}", o.report);
+        assert_eq!(lines_starting(&o.report, "PASS ").len(), total - 1, "{}", o.report);
+        assert!(o.report.contains(&format!("no Liberty file in {}: nothing read there", c.paths.out.join("lib-variants/zz_empty").display())), "{}", o.report);
+        let o = synth_gate(&c.paths, &kit).unwrap();
+        assert!(!o.pass, "{}", o.report);
+        let misses = lines_starting(&o.report, "MISS ");
+        assert!(misses.len() == 1 && misses[0].contains(&format!("({}): {} Liberty file(s) and no merged library", vb.display(), n_cells)), "{}", o.report);
+        assert_eq!(lines_starting(&o.report, "PASS ").len(), 3, "{}", o.report);
+        // No Liberty in lib/, then no lib/: neither gate runs.
+        let lib = c.paths.lib_dir();
+        let keep = c.paths.out.join("lib-kept");
+        std::fs::rename(&lib, &keep).unwrap();
+        std::fs::create_dir_all(&lib).unwrap();
+        for e in [liberty_gate(&c.paths, &kit).err(), synth_gate(&c.paths, &kit).err()] {
+            assert!(e.as_deref().is_some_and(|e| e.contains("no Liberty file in") && e.contains(&lib.display().to_string())), "{e:?}");
+        }
+        std::fs::remove_dir_all(&lib).unwrap();
+        for e in [liberty_gate(&c.paths, &kit).err(), synth_gate(&c.paths, &kit).err()] {
+            assert!(e.as_deref().is_some_and(|e| e.contains("no folder") && e.contains(&lib.display().to_string())), "{e:?}");
+        }
+    }
+
+    /// A variant folder whose library lacks a whole cell (o21ai_1: a pin
+    /// capacitance's verdict misses) besides the group left out: both
+    /// gates read it and pass, the synth gate mapping the design onto the
+    /// cells the library has.
+    #[test]
+    fn a_variant_library_without_a_cell_is_read_and_mapped() {
+        let _g = crate::check::sta::tests::lock();
+        let (c, kit, [(va, ma), _]) = case_with_variants("toolgates-nocell", true);
+        assert!(!va.join("o21ai_1.lib").exists() && !crate::check::synth::liberty_cell_names(&std::fs::read_to_string(&ma).unwrap()).contains("o21ai_1"));
+        let o = liberty_gate(&c.paths, &kit).unwrap();
+        assert!(o.pass, "{}", o.report);
+        let o = synth_gate(&c.paths, &kit).unwrap();
+        assert!(o.pass, "{}", o.report);
+        let line = o.report.lines().find(|l| l.contains(&format!(" {}: Yosys mapped", ma.display()))).unwrap();
+        assert!(line.starts_with("PASS ") && !line.contains("o21ai_1"), "{line}");
     }
 }
