@@ -6,7 +6,7 @@ use crate::liberty::{self};
 use std::fmt::Write;
 use std::path::PathBuf;
 use super::gates::*;
-use super::written_libs::{classify_files, unread_libraries, written_libraries, WrittenLib, Written};
+use super::written_libs::{classify_files, unread_libraries, why_not_read, written_libraries, Written, WrittenLib};
 
 /// The variant library the liberty and synth gates also read: the
 /// predicted Liberty at the first held-out point, written by `predict` with
@@ -61,7 +61,8 @@ pub fn liberty_files_clean(library: &str, files: &[WrittenLib]) -> (bool, String
 /// The lines that name what the gate found and did not read: the
 /// lib-variants folders with no Liberty, a missing lib-variants, and the
 /// other .lib files under <out> (the per-point copies of validate and of
-/// the holdout and corners gates), with the reason they are not read.
+/// the holdout and corners gates, the kit gate's hvt copies), each folder
+/// with the reason they are not read.
 fn not_read_lines(paths: &Paths, written: &Written, own: &std::path::Path) -> Result<String, String> {
     let mut s = String::new();
     if written.no_variants {
@@ -71,11 +72,7 @@ fn not_read_lines(paths: &Paths, written: &Written, own: &std::path::Path) -> Re
         let _ = writeln!(s, "no Liberty file in {}: nothing read there", d.display());
     }
     for (d, n) in unread_libraries(paths, &[own.to_path_buf()])? {
-        let _ = writeln!(
-            s,
-            "not read by OpenSTA: {n} Liberty file(s) under {}: the per-point copies that `validate` and the holdout and corners gates write at each point they judge and read back with the project's reader to compare with the direct runs (no area, library irsmith_<cell>; the same writer as every file read above); they are not written for a user, and the holdout and corners gates run after this one, so these may be from an earlier run",
-            d.display()
-        );
+        let _ = writeln!(s, "not read by OpenSTA: {n} Liberty file(s) under {}: {}", d.display(), why_not_read(paths, &d));
     }
     Ok(s)
 }

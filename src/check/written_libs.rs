@@ -160,6 +160,18 @@ pub fn unread_libraries(paths: &Paths, read: &[PathBuf]) -> Result<Vec<(PathBuf,
     Ok(counts)
 }
 
+/// Why the .lib files of a folder that unread_libraries counts are not
+/// given to OpenSTA: what writes them there and what reads them back.
+pub fn why_not_read(paths: &Paths, folder: &Path) -> &'static str {
+    let rel = folder.strip_prefix(&paths.out).unwrap_or(folder);
+    match rel.to_str() {
+        Some("check/validate") => "the per-point copies that `validate` writes at each held-out and corner point it judges and reads back with the project's reader to compare with the direct runs (library irsmith_<cell>, no area; the same writer as the files read above): not written for a user",
+        Some("check/holdout") | Some("check/corners") => "the per-point copies that the holdout and corners gates write at each point they judge and read back with the project's reader to compare with the direct runs (library irsmith_<cell>, no area; the same writer as the files read above): not written for a user; those gates run after this one, so these may be from an earlier run",
+        Some("check/kit") | Some("check/coverage") => "the Liberty of the hvt copies of the project's netlists at the nominal point, which the kit gate and `coverage` write and read back with the project's reader to compare with the kit's tables (library irsmith_hvt_<cell>, no area): a study of the kit's convention, not a library of the project's",
+        _ => "no step of irsmith that this gate knows of writes Liberty there",
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -213,8 +225,13 @@ mod tests {
         assert_eq!(w.folders.iter().map(|f| f.missing_merged().is_some()).collect::<Vec<_>>(), vec![false, false, true]);
         let miss = w.folders[2].missing_merged().unwrap();
         assert!(miss.starts_with("variant folder v2 (") && miss.contains("2 Liberty file(s) and no merged library"), "{miss}");
+        put(&out.join("check/kit/hvt/a.lib"), PER_CELL);
+        put(&out.join("elsewhere/a.lib"), PER_CELL);
         let unread = unread_libraries(&paths, &[out.join("check/variant")]).unwrap();
-        assert_eq!(unread, vec![(out.join("check/holdout"), 2), (out.join("check/validate"), 1)]);
+        assert_eq!(unread, vec![(out.join("check/holdout"), 2), (out.join("check/kit"), 1), (out.join("check/validate"), 1), (out.join("elsewhere"), 1)]);
+        let why: Vec<&str> = unread.iter().map(|(d, _)| why_not_read(&paths, d)).collect();
+        assert!(why[0].contains("holdout and corners gates") && why[1].contains("hvt copies") && why[2].contains("`validate` writes"), "{why:?}");
+        assert!(why[3].starts_with("no step of irsmith"), "{why:?}");
         let unread = unread_libraries(&paths, &[]).unwrap();
         assert_eq!(unread.iter().find(|(d, _)| *d == out.join("check/variant")).map(|x| x.1), Some(1));
         let _ = std::fs::remove_dir_all(&d);
