@@ -8,10 +8,12 @@
 #   make check  every sign-off gate and every planted fault on the main
 #               job's outputs (every cell)
 #   make test   what CI runs (.ci/run): unit and integration tests, then the
-#               main job, every gate and the planted faults on the CI sample
+#               main job, every gate, the shared cases and the planted
+#               faults on the CI sample
 #               (SAMPLE=ci, into $(CI_OUT)): the sample's cells through
 #               every set, the other cells at the nominal point only (README,
 #               "The CI sample"); then UNMET.md
+#   make cases  the shared cases (tests/case_*.rs) on OUT's finished run
 #   make bench  the surrogate's cost per cell (README, "The CLI": bench)
 SHELL   := /bin/bash
 JOBS    ?= $(shell nproc)
@@ -35,7 +37,7 @@ VARIANT_LIB  := $(VARIANT_DIR)/irsmith_tt_025C_1v80_$(VARIANT).lib
 # the ngspice runs included), on a line the CI budget is read from.
 STAGE = TIMEFORMAT="==== stage $(1): %R s wall, %U s user + %S s system CPU"; time
 
-.PHONY: all build characterise fit pairs validate lib test unit signoff faults check unmet clean samples coverage bench
+.PHONY: all build characterise fit pairs validate lib test unit signoff cases faults check unmet clean samples coverage bench
 
 all: lib
 
@@ -95,6 +97,13 @@ unit: build
 signoff: lib
 	$(call STAGE,gates ($(SAMPLE))) $(RUN) check all -j $(JOBS)
 
+# The shared cases (tests/case_*.rs, `test = false` in Cargo.toml): tests on
+# the outputs of a finished run of OUT (after the main job, e.g. `signoff`;
+# a missing output fails them). c-pairs-rerun: the pairs gate twice leaves
+# reports/pairs.txt as `irsmith pairs` wrote it.
+cases: build
+	$(call STAGE,cases) IRSMITH_CASE_OUT=$(abspath $(OUT)) cargo test --release --locked --test case_pairs_rerun
+
 faults: lib
 	$(call STAGE,faults ($(SAMPLE))) env JOBS=$(JOBS) SAMPLE=$(SAMPLE) OUT=$(abspath $(OUT)) CACHE=$(abspath $(CACHE)) bash tests/faults/run.sh
 
@@ -114,6 +123,7 @@ test: build
 	@st=0; \
 	$(MAKE) --no-print-directory unit || st=1; \
 	$(MAKE) --no-print-directory signoff SAMPLE=ci OUT=$(CI_OUT) || st=1; \
+	$(MAKE) --no-print-directory cases OUT=$(CI_OUT) || st=1; \
 	$(MAKE) --no-print-directory faults SAMPLE=ci OUT=$(CI_OUT) || st=1; \
 	$(MAKE) --no-print-directory unmet; \
 	exit $$st

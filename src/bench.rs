@@ -557,7 +557,7 @@ pub fn run(paths: &Paths, kit_name: &str, cell_names: &[String], sets: &[String]
     }
     info.load_after = load_average();
     let text = render(&Bench { run: info, sets, steps, predict })?;
-    flow::write_atomic(&paths.reports().join("bench.txt"), &text)?;
+    flow::write_atomic(&paths.report("bench.txt")?, &text)?;
     Ok(text)
 }
 
@@ -745,7 +745,7 @@ pub fn run_corners(paths: &Paths, kit_name: &str, cell_names: &[String], grid_na
     }
     info.load_after = load_average();
     let text = render_corners(&info, &rows)?;
-    flow::write_atomic(&paths.reports().join("bench-corners.txt"), &text)?;
+    flow::write_atomic(&paths.report("bench-corners.txt")?, &text)?;
     Ok(text)
 }
 

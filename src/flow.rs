@@ -1,7 +1,8 @@
 //! The steps the CLI runs, with their files under the output folder:
 //! results/<set>.json (CellResults), model.json (surrogates under a header
 //! naming the run that made them), lib/*.lib (Liberty of the nominal point),
-//! lib-variants/<name>/*.lib (Liberty of a variant), reports/*.txt. Bulk
+//! lib-variants/<name>/*.lib (Liberty of a variant), reports/* (the
+//! products' reports) and reports/check/* (the gates' reports). Bulk
 //! results stay out of the repository.
 use crate::cells::{self, CellDef};
 use crate::deck::Kit;
@@ -58,9 +59,54 @@ impl Paths {
     pub fn variant_lib_dir(&self, name: &str) -> PathBuf {
         self.out.join("lib-variants").join(name)
     }
-    pub fn reports(&self) -> PathBuf {
+    /// The reports folder, <out>/reports/. Private: a product writes its
+    /// report through `report` (a file directly in it) and a gate through
+    /// `gate_report` (a file in its folder of gates' reports), so no caller
+    /// can put a path of one where the other writes.
+    fn reports(&self) -> PathBuf {
         self.out.join("reports")
     }
+    /// A product's report (`irsmith pairs`' pairs.txt, `fit`'s fit.txt,
+    /// the compass coverage.md, ...): <out>/reports/<name>, `name` one plain
+    /// file name that is not the gates' folder, so that no product report
+    /// lies where a gate writes.
+    pub fn report(&self, name: &str) -> Result<PathBuf, String> {
+        plain_file_name(name, "report")?;
+        if name == GATE_REPORTS {
+            return Err(format!("report name '{name}' is the folder of the gates' reports"));
+        }
+        Ok(self.reports().join(name))
+    }
+    /// The sign-off gates' folder, <out>/reports/check/: each gate's report
+    /// (`irsmith check`) and any file a gate draws beside it. It is a
+    /// folder no product writes into, so a gate named as a product report
+    /// (the pairs gate and `irsmith pairs`' pairs.txt) never replaces it.
+    pub fn gate_reports(&self) -> PathBuf {
+        self.reports().join(GATE_REPORTS)
+    }
+    /// A file of a gate's in the gates' folder: its report `<gate>.txt`
+    /// (`gate_report`) or what it draws beside it (the histograms).
+    pub fn gate_file(&self, name: &str) -> Result<PathBuf, String> {
+        plain_file_name(name, "gate file")?;
+        Ok(self.gate_reports().join(name))
+    }
+    /// A gate's report: <out>/reports/check/<gate>.txt.
+    pub fn gate_report(&self, gate: &str) -> Result<PathBuf, String> {
+        self.gate_file(&format!("{gate}.txt")).map_err(|e| format!("gate '{gate}': {e}"))
+    }
+}
+
+/// The folder under <out>/reports/ that holds the gates' reports and no
+/// product's (Paths::gate_reports).
+pub const GATE_REPORTS: &str = "check";
+
+/// A report's name must be one plain file name: no folder in it, no `..`,
+/// nothing hidden, so it lands in the folder its kind of report owns.
+fn plain_file_name(name: &str, what: &str) -> Result<(), String> {
+    if name.is_empty() || name.starts_with('.') || name.contains(['/', '\\']) {
+        return Err(format!("{what} name '{name}' is not a plain file name"));
+    }
+    Ok(())
 }
 
 /// The named design points of a set that is the same for every cell. The
@@ -432,7 +478,7 @@ pub fn model_header(models: &[CellModel], train: &[CellResult], results: Vec<Res
 
 pub fn append_run_log(paths: &Paths, line: &str) -> Result<(), String> {
     use std::io::Write;
-    let p = paths.reports().join("runs.txt");
+    let p = paths.report("runs.txt")?;
     std::fs::create_dir_all(paths.reports()).map_err(|e| e.to_string())?;
     let mut f = std::fs::OpenOptions::new().create(true).append(true).open(&p).map_err(|e| format!("{}: {e}", p.display()))?;
     writeln!(f, "{line}").map_err(|e| e.to_string())

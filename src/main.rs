@@ -165,7 +165,8 @@ enum Cmd {
         #[arg(long, default_value = "all")]
         sample: String,
     },
-    /// Run sign-off gates (all, or one by name).
+    /// Run sign-off gates (all, or one by name); each gate's report goes
+    /// to out/reports/check/<gate>.txt, apart from the products' reports.
     Check {
         #[arg(default_value = "all")]
         gate: String,
@@ -206,7 +207,7 @@ fn run(cli: Cli) -> Result<(), String> {
             let models = flow::fit(&paths, irsmith::scope::Scope::parse(&sample)?)?;
             let text = flow::fit_report(&models)?;
             print!("{text}");
-            flow::write_atomic(&paths.reports().join("fit.txt"), &text)
+            flow::write_atomic(&paths.report("fit.txt")?, &text)
         }
         Cmd::Validate { jobs } => {
             let (v, lines) = irsmith::validate::validate(&paths, &cli.kit, jobs)?;
@@ -258,12 +259,12 @@ fn run(cli: Cli) -> Result<(), String> {
                 (irsmith::study::run_study(&paths)?, "study.txt")
             };
             print!("{text}");
-            flow::write_atomic(&paths.reports().join(file), &text)
+            flow::write_atomic(&paths.report(file)?, &text)
         }
         Cmd::Coverage { jobs } => {
             let kit = irsmith::deck::Kit::locate(&cli.kit)?;
             let text = irsmith::check::coverage::coverage(&paths, &kit, jobs)?;
-            let p = paths.reports().join("coverage.md");
+            let p = paths.report("coverage.md")?;
             flow::write_atomic(&p, &text)?;
             println!("wrote {}", p.display());
             Ok(())
@@ -276,7 +277,7 @@ fn run(cli: Cli) -> Result<(), String> {
         Cmd::Pairs { sample } => {
             let f = irsmith::pairs::run(&paths, irsmith::scope::Scope::parse(&sample)?)?;
             print!("{}", irsmith::pairs::report::summary(&f));
-            println!("wrote {}", irsmith::pairs::pairs_path(&paths).display());
+            println!("wrote {}", irsmith::pairs::pairs_path(&paths)?.display());
             Ok(())
         }
         Cmd::Check { gate, jobs } => irsmith::check::run_gates(&paths, &cli.kit, &gate, jobs),

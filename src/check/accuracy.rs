@@ -227,7 +227,7 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
     // The same ratios drawn beside the text form: a panel per class the
     // cells judged have (or that holds a value).
     let drawn: Vec<(String, Vec<f64>)> = all_ratios.iter().filter(|(c, r)| !r.is_empty() || expected_classes.contains(&c.as_str())).cloned().collect();
-    let svg_path = paths.reports().join(format!("{set}-histograms.svg"));
+    let svg_path = paths.gate_file(&format!("{set}-histograms.svg"))?;
     let svg = crate::plot::histogram::histogram_svg(&format!("{title}: error histograms per arc class"), &drawn, 1.0).map_err(|e| format!("{}: {e}", svg_path.display()))?;
     flow::write_atomic(&svg_path, &svg).map_err(|e| format!("{}: {e}", svg_path.display()))?;
     let _ = writeln!(report, "  the same histograms as SVG: {}", svg_path.display());
@@ -597,7 +597,7 @@ mod tests {
             let o = gate(&c, set);
             assert!(o.pass, "{}", o.report);
             assert!(!o.report.contains("MISS"), "{}", o.report);
-            let svg_path = c.paths.reports().join(format!("{set}-histograms.svg"));
+            let svg_path = c.paths.gate_file(&format!("{set}-histograms.svg")).unwrap();
             let svg = std::fs::read_to_string(&svg_path).unwrap();
             assert!(svg.starts_with("<svg") && svg.trim_end().ends_with("</svg>") && svg.contains("cell_rise ("), "{svg}");
             assert!(o.report.contains(&format!("the same histograms as SVG: {}", svg_path.display())), "{}", o.report);
@@ -605,13 +605,14 @@ mod tests {
     }
 
     /// The SVG histograms are part of the gate's output: where they cannot
-    /// be written (the reports folder is a file) the gate fails, naming the
+    /// be written (the gates' reports folder is a file) the gate fails, naming the
     /// file.
     #[test]
     fn histograms_that_cannot_be_written_fail_the_gate() {
         let c = gate_case("svg-unwritable", &[], &models(), &|_, _| {}, false);
-        let _ = std::fs::remove_dir_all(c.paths.reports());
-        std::fs::write(c.paths.reports(), "not a folder").unwrap();
+        let _ = std::fs::remove_dir_all(c.paths.gate_reports());
+        std::fs::create_dir_all(c.paths.gate_reports().parent().unwrap()).unwrap();
+        std::fs::write(c.paths.gate_reports(), "not a folder").unwrap();
         let o = gate(&c, "holdout");
         assert!(!o.pass && o.report.contains("could not run") && o.report.contains("holdout-histograms.svg"), "{}", o.report);
     }

@@ -294,14 +294,15 @@ pub fn coverage_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<super::gat
     let (mf, _) = crate::flow::read_model_file(&paths.model())?;
     mf.header.sample.check_model_cells(&mf.header.cells)?;
     let not_modelled = mf.header.sample.nominal_only()?;
-    let (pass, report) = if not_modelled.is_empty() {
+    let (pass, mut report) = if not_modelled.is_empty() {
         compare_compass(&committed, &fresh)
     } else {
         let modelled: Vec<&str> = mf.header.cells.iter().map(|c| c.as_str()).collect();
         let pair_cells: Vec<&str> = mf.header.sample.pair_cells()?.iter().map(|c| c.name).collect();
         compare_compass_cells(&committed, &fresh, &modelled, &not_modelled, &pair_cells)
     };
-    flow_write(paths, &fresh)?;
+    let written = flow_write(paths, &fresh)?;
+    let _ = writeln!(report, "this run's compass: {}", written.display());
     Ok(super::gates::Outcome { gate: "coverage".into(), pass, report })
 }
 
@@ -379,8 +380,12 @@ pub fn compare_compass_cells(committed: &str, fresh: &str, modelled: &[&str], no
     (pass, report)
 }
 
-fn flow_write(paths: &Paths, text: &str) -> Result<(), String> {
-    crate::flow::write_atomic(&paths.reports().join("coverage.md"), text)
+/// The gate's fresh compass goes beside its report, not over the one
+/// `irsmith coverage` wrote (a product's report is never a gate's output).
+fn flow_write(paths: &Paths, text: &str) -> Result<std::path::PathBuf, String> {
+    let p = paths.gate_file("coverage.md")?;
+    crate::flow::write_atomic(&p, text)?;
+    Ok(p)
 }
 
 #[cfg(test)]

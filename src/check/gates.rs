@@ -1,6 +1,10 @@
 //! The sign-off gates run by `irsmith check`. Each gate writes its report to
-//! <out>/reports/<gate>.txt and gives a verdict; a gate that cannot run (a
-//! missing tool, file or result) fails, it is never a pass or a skip.
+//! <out>/reports/check/<gate>.txt (Paths::gate_report), a folder no product
+//! writes into: a gate's report never replaces a product's report of the
+//! same name (the pairs gate reads `irsmith pairs`' reports/pairs.txt), so
+//! a gate passes as often as it is run on the same outputs. Each gives a
+//! verdict; a gate that cannot run (a missing tool, file or result) fails,
+//! it is never a pass or a skip.
 use super::accuracy::accuracy_gate;
 use super::kit_gate::kit_gate;
 use super::sim_gates::{cache_gate, entries_gate, netlists_gate};
@@ -63,7 +67,7 @@ pub fn run_gates(paths: &Paths, kit: &str, gate: &str, jobs: usize) -> Result<()
         };
         println!("==== gate {}: {} ({:.0} s wall, {cpu}, this process and its children)", o.gate, if o.pass { "PASS" } else { "FAIL" }, t0.elapsed().as_secs_f64());
         print!("{}", o.report);
-        flow::write_atomic(&paths.reports().join(format!("{}.txt", o.gate)), &o.report)?;
+        flow::write_atomic(&paths.gate_report(&o.gate)?, &o.report)?;
         if !o.pass {
             failed.push(o.gate.clone());
         }
@@ -94,6 +98,63 @@ pub fn process_cpu_s() -> Option<f64> {
 mod tests {
     use super::*;
     use std::path::Path;
+
+    /// No gate's report can be a product's report: every gate's report and
+    /// drawn file lies in the gates' folder, every product report directly
+    /// in reports/, and a product cannot take the gates' folder's name or a
+    /// path into it. Checked over every gate against the products' reports
+    /// (`pairs`' pairs.txt, the same name as the pairs gate's report file
+    /// had, among them) and against a product named like each gate's
+    /// report.
+    #[test]
+    fn no_gate_report_path_is_a_product_report_path() {
+        let paths = Paths::new(Path::new("/irsmith-root"), Path::new("/irsmith-out"), Path::new("/irsmith-cache"));
+        let mut products: Vec<String> = ["pairs.txt", "pairs.json", "pairs.md", "pairs-nand2_1-Vth.svg", "fit.txt", "coverage.md", "runs.txt", "bench.txt", "bench-corners.txt", "study.txt", "study-designs.txt", "study-constraints.txt", "study-leakage.txt"].iter().map(|s| s.to_string()).collect();
+        products.extend(GATES.iter().map(|g| format!("{g}.txt")));
+        products.extend(["holdout-histograms.svg".to_string(), "corners-histograms.svg".to_string()]);
+        let product_paths: Vec<std::path::PathBuf> = products.iter().map(|n| paths.report(n).unwrap()).collect();
+        for p in &product_paths {
+            assert_eq!(p.parent(), Some(paths.gate_reports().parent().unwrap()), "{}: a product report directly in reports/", p.display());
+        }
+        for g in GATES {
+            let gp = paths.gate_report(g).unwrap();
+            assert_eq!(gp.parent(), Some(paths.gate_reports().as_path()), "{g}: {}", gp.display());
+            assert!(!product_paths.contains(&gp), "gate {g}'s report {} is a product's", gp.display());
+        }
+        for drawn in ["holdout-histograms.svg", "corners-histograms.svg", "coverage.md"] {
+            let gp = paths.gate_file(drawn).unwrap();
+            assert!(!product_paths.contains(&gp), "{}", gp.display());
+        }
+        // A product cannot be the gates' folder nor reach into it.
+        for bad in [crate::flow::GATE_REPORTS.to_string(), format!("{}/pairs.txt", crate::flow::GATE_REPORTS), "../reports/check/pairs.txt".into(), "..".into(), "".into(), "a\\b".into()] {
+            assert!(paths.report(&bad).is_err(), "taken as a product report: '{bad}'");
+        }
+        // Nor a gate out of its folder.
+        for bad in ["../pairs", "x/../../pairs", ""] {
+            assert!(paths.gate_report(bad).is_err(), "gate '{bad}'");
+        }
+    }
+
+    /// The pairs gate run twice on the same outputs: the product's
+    /// pairs.txt is left as `irsmith pairs` wrote it, byte for byte, and
+    /// the gate's report goes to its own file (issue 19: the gate's report
+    /// replaced pairs.txt, and the second run could not find its sections).
+    #[test]
+    fn a_gate_report_leaves_the_product_report_of_its_name() {
+        let d = std::env::temp_dir().join(format!("irsmith-gates-apart-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        let paths = Paths::new(Path::new(env!("CARGO_MANIFEST_DIR")), &d.join("out"), &d.join("cache"));
+        let product = "cell nand2_1: reference point\npair fits: 1 fit\n";
+        flow::write_atomic(&paths.report("pairs.txt").unwrap(), product).unwrap();
+        for _ in 0..2 {
+            // The gate fails (no pairs.json here) but writes its report.
+            assert!(run_gates(&paths, "sky130A", "pairs", 1).is_err());
+            assert_eq!(std::fs::read_to_string(paths.report("pairs.txt").unwrap()).unwrap(), product);
+            let r = std::fs::read_to_string(paths.gate_report("pairs").unwrap()).unwrap();
+            assert!(r.starts_with("gate pairs could not run"), "{r}");
+        }
+        let _ = std::fs::remove_dir_all(&d);
+    }
 
     /// `check bogus` fails naming the gate and the known ones, and writes
     /// nothing: no reports folder, no report file.

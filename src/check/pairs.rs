@@ -16,6 +16,9 @@
 //!   differences are exactly the coefficients whose signs differ where
 //!   both exceed their standard errors.
 //! - The reports: pairs.txt holds every cell's section and the summary.
+//!   The gate reads it and never writes it: its own report goes to the
+//!   gates' folder (Paths::gate_report), so a second run reads the same
+//!   pairs.txt as the first.
 use super::gates::Outcome;
 use super::unmet::section_rows;
 use crate::flow::{self, Paths};
@@ -61,7 +64,8 @@ pub fn pairs_gate(paths: &Paths) -> Result<Outcome, String> {
     let check = flow::read_results(&paths.results(CHECK_SET))?;
     let unmet = std::fs::read_to_string(paths.root.join("UNMET.md")).map_err(|e| format!("cannot read UNMET.md: {e}"))?;
     let listed = parse_listed(&unmet).map_err(|e| format!("UNMET.md: {e}"))?;
-    let text = std::fs::read_to_string(paths.reports().join("pairs.txt")).map_err(|e| format!("cannot read {}: {e}", paths.reports().join("pairs.txt").display()))?;
+    let txt = paths.report(crate::pairs::PAIRS_TXT)?;
+    let text = std::fs::read_to_string(&txt).map_err(|e| format!("cannot read {}: {e} (run `irsmith pairs`)", txt.display()))?;
     judge_file(&file, scope, &nominal, &check, &listed, &text)
 }
 

@@ -92,8 +92,12 @@ pub struct PairsFile {
     pub cells: Vec<CellPairs>,
 }
 
-pub fn pairs_path(paths: &Paths) -> std::path::PathBuf {
-    paths.reports().join("pairs.json")
+/// The pair fits as text, the product's report (the `pairs` gate reads it
+/// and writes its own report apart, Paths::gate_report).
+pub const PAIRS_TXT: &str = "pairs.txt";
+
+pub fn pairs_path(paths: &Paths) -> Result<std::path::PathBuf, String> {
+    paths.report("pairs.json")
 }
 
 /// The runs of `cell` at `points` among `runs`, in the points' order; a
@@ -182,17 +186,17 @@ pub fn run(paths: &Paths, scope: crate::scope::Scope) -> Result<PairsFile, Strin
         cells.push(cell_pairs(m, n, &t, &grid, &check)?);
     }
     let file = PairsFile { sample: scope.name().into(), model_sha256: model_sha, cells };
-    flow::write_atomic(&pairs_path(paths), &serde_json::to_string_pretty(&file).map_err(|e| e.to_string())?)?;
-    flow::write_atomic(&paths.reports().join("pairs.txt"), &report::text(&file))?;
-    flow::write_atomic(&paths.reports().join("pairs.md"), &report::markdown(&file))?;
+    flow::write_atomic(&pairs_path(paths)?, &serde_json::to_string_pretty(&file).map_err(|e| e.to_string())?)?;
+    flow::write_atomic(&paths.report(PAIRS_TXT)?, &report::text(&file))?;
+    flow::write_atomic(&paths.report("pairs.md")?, &report::markdown(&file))?;
     // The pair fits' adjusted R^2 in the fit report, beside the others'.
-    let fit_txt = paths.reports().join("fit.txt");
+    let fit_txt = paths.report("fit.txt")?;
     let fr = std::fs::read_to_string(&fit_txt).map_err(|e| format!("cannot read {}: {e} (run `irsmith fit` first)", fit_txt.display()))?;
     flow::write_atomic(&fit_txt, &report::with_r2_section(&fr, &report::r2_section(&file)?))?;
     for c in &file.cells {
         for p in 0..PAIRS.len() {
             let (name, svg) = contours::contour_map(c, p)?;
-            flow::write_atomic(&paths.reports().join(name), &svg)?;
+            flow::write_atomic(&paths.report(&name)?, &svg)?;
         }
     }
     Ok(file)
@@ -200,7 +204,7 @@ pub fn run(paths: &Paths, scope: crate::scope::Scope) -> Result<PairsFile, Strin
 
 /// Read out/reports/pairs.json.
 pub fn read_pairs(paths: &Paths) -> Result<PairsFile, String> {
-    let p = pairs_path(paths);
+    let p = pairs_path(paths)?;
     let t = std::fs::read_to_string(&p).map_err(|e| format!("cannot read {}: {e} (run `irsmith pairs`)", p.display()))?;
     serde_json::from_str(&t).map_err(|e| format!("{}: not a pair-fits file: {e}", p.display()))
 }

@@ -12,7 +12,7 @@ leakage tables of a cell variant before it is simulated in full.
 
     make         # the main job: characterise the cells of cells/, fit, pair fits, validate, write out/lib/*.lib
     make check   # every sign-off gate and planted fault on the main job's outputs (every cell)
-    make test    # what CI runs (.ci/run calls it): the tests, then the main job, gates and faults on the CI sample
+    make test    # what CI runs (.ci/run calls it): the tests, then the main job, gates, shared cases and faults on the CI sample
     make samples # copy the main job's merged libraries into samples/ and its compass into reports/coverage.md
     make bench   # a benchmark, not a test (after `make`): ngspice CPU per cell, predict's time; out/reports/bench.txt
 
@@ -30,9 +30,13 @@ merged into out/lib-variants/vtp50_vtn0_lp1_ln1p05_wp1_wn1/) and `irsmith
 coverage` (the compass, out/reports/coverage.md). `make check` runs every
 sign-off gate (`irsmith check all`) and the planted faults
 (`tests/faults/run.sh`) on those outputs. `make test` runs the unit and
-integration tests (`cargo test`), then the main job, every gate and the
-planted faults with SAMPLE=ci into out-ci/ (below, "The CI sample"), and
-prints UNMET.md. Each step prints a `==== stage` line with its wall time
+integration tests (`cargo test`), then the main job, every gate, the
+shared cases (`make cases`: the tests tests/case_*.rs, which a plain
+`cargo test` leaves out, on the finished run's outputs named by
+IRSMITH_CASE_OUT; c-pairs-rerun runs the pairs gate twice and checks that
+out-ci/reports/pairs.txt is still the report `irsmith pairs` wrote, byte
+for byte) and the planted faults with SAMPLE=ci into out-ci/ (below, "The
+CI sample"), and prints UNMET.md. Each step prints a `==== stage` line with its wall time
 and CPU seconds (the command and its children), and each gate its own;
 reports/irsmith.md ("CI budget") is made from them.
 
@@ -181,8 +185,8 @@ squares on the pair's 25 runs, the other four variables nominal.
   crosses). One map per pair of nand2_1 is committed as a sample:
   reports/pairs-nand2_1-Vth.svg, reports/pairs-nand2_1-L.svg and
   reports/pairs-nand2_1-W.svg. The held-out and corner gates also draw
-  their error histograms per arc class as SVG (out/reports/holdout-histograms.svg,
-  corners-histograms.svg) beside their text form.
+  their error histograms per arc class as SVG beside their reports
+  (out/reports/check/holdout-histograms.svg, corners-histograms.svg).
 - CI (SAMPLE=ci) runs the pair fits of nand2_1 alone, the 2-input NAND of
   the paper's Section 6 (SPEC.md, "The CI sample"); `make` every cell.
 
@@ -198,7 +202,7 @@ squares on the pair's 25 runs, the other four variables nominal.
     irsmith nominal-lib
     irsmith coverage
     irsmith study [--leakage | --constraints | --designs]
-    irsmith check all|netlists|cache|verdicts|liberty|synth|holdout|corners|kit|entries|path|coverage|samples [-j N]
+    irsmith check all|netlists|cache|verdicts|liberty|synth|holdout|corners|kit|entries|path|pairs|coverage|samples [-j N]
     irsmith bench [--cells inv_4,...] [--sets nominal,fit,predict] [-j N]
     irsmith bench --corners [--cells inv_4,...] [--grids tt,own] [-j N]
 
@@ -616,6 +620,14 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
   of dlxtp_1").
 
 ## Sign-off gates (`irsmith check`)
+
+Each gate prints its report and writes it to out/reports/check/<gate>.txt
+(the held-out and corner gates their SVG histograms beside it, the coverage
+gate the compass it generates as out/reports/check/coverage.md). No
+product writes into out/reports/check/ (a product's report is a file
+directly in out/reports/, such as `irsmith pairs`' pairs.txt or `irsmith
+coverage`'s coverage.md), so a gate never replaces a report it reads, and
+a gate passes as often as it is run on the same outputs.
 
 | gate | what it does |
 |---|---|

@@ -820,8 +820,10 @@ held-out and the corner points.
 
 The new cells' arcs all pass: o21ai_1's worst is B1 when !A1&A2 timing at
 0.72, xnor2_1's B when !A timing at 0.54 and its positive-unate arcs at
-0.30. Per-class text histograms are in out/reports/holdout.txt and
-corners.txt. reports/coverage.md is the compass of this run.
+0.30. Per-class text histograms are in the held-out and corner gates'
+reports (written to out/reports/ on this run; the gates now write theirs
+to out/reports/check/holdout.txt and corners.txt). reports/coverage.md
+is the compass of this run.
 
 ## Leakage by supply device (`irsmith study --leakage`, out/reports/study-leakage.txt)
 
@@ -870,8 +872,10 @@ any state above the 1 pA floor.
 
 ## Kit agreement at the nominal point (median error against the shipped tt tables)
 
-From `irsmith check kit` (out/reports/kit.txt); in brackets the hvt copy of
-our netlist (the kit cells' own PMOS, pfet_01v8_hvt, in place of pfet_01v8).
+From `irsmith check kit` (its report, out/reports/kit.txt on this run;
+the gates now write theirs under out/reports/check/); in brackets the hvt
+copy of our netlist (the kit cells' own PMOS, pfet_01v8_hvt, in place of
+pfet_01v8).
 
 | cell | delay + transition tables | output power tables | cell_rise | cell_fall | rise_tran | fall_tran | rise_power | fall_power | input rise / fall power |
 |---|---|---|---|---|---|---|---|---|---|
