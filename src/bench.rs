@@ -867,9 +867,9 @@ mod tests {
     fn an_unknown_cell_fails_naming_it() {
         let d = std::env::temp_dir().join(format!("irsmith-bench-unknown-{}", std::process::id()));
         let paths = Paths::new(Path::new(env!("CARGO_MANIFEST_DIR")), &d.join("out"), &d.join("cache"));
-        let e = run(&paths, "no-such-kit", &["inv_4".into(), "nokit_cell".into()], &["nominal".into()], 1).unwrap_err();
+        let e = run(&paths, "nokit", &["inv_4".into(), "nokit_cell".into()], &["nominal".into()], 1).unwrap_err();
         assert!(e.contains("unknown cell 'nokit_cell'"), "{e}");
-        let e = run_corners(&paths, "no-such-kit", &["nokit_cell".into()], &[], 1).unwrap_err();
+        let e = run_corners(&paths, "nokit", &["nokit_cell".into()], &[], 1).unwrap_err();
         assert!(e.contains("unknown cell 'nokit_cell'"), "{e}");
         assert!(!d.exists(), "nothing was written");
     }

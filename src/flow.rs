@@ -851,15 +851,15 @@ mod tests {
         assert_eq!(nominal_constraints(&paths, latch).unwrap(), Some(c));
         // Not a set of CONSTRAINT_SETS, or no latch among the cells: nothing
         // runs (no kit, cache or ngspice is asked).
-        assert!(characterise_constraints(&paths, "no-such-kit", vec![latch], "edges", 1, false).unwrap().is_none());
-        assert!(characterise_constraints(&paths, "no-such-kit", vec![inv], "train", 1, false).unwrap().is_none());
+        assert!(characterise_constraints(&paths, "nokit", vec![latch], "edges", 1, false).unwrap().is_none());
+        assert!(characterise_constraints(&paths, "nokit", vec![inv], "train", 1, false).unwrap().is_none());
         // A set after the nominal one needs the nominal constraints to seed
         // its brackets: without them it is an error naming the command.
         let _ = std::fs::remove_file(constraints_path(&paths, "nominal"));
-        let e = characterise_constraints(&paths, "no-such-kit", vec![latch], "train", 1, false).unwrap_err();
+        let e = characterise_constraints(&paths, "nokit", vec![latch], "train", 1, false).unwrap_err();
         assert!(e.contains("irsmith characterise --set nominal --cells dlxtp_1"), "{e}");
-        assert!(characterise_constraints(&paths, "no-such-kit", vec![inv], "nominal", 1, false).unwrap().is_none());
-        assert!(characterise_constraints(&paths, "no-such-kit", vec![inv, latch], "nominal", 1, false).is_err());
+        assert!(characterise_constraints(&paths, "nokit", vec![inv], "nominal", 1, false).unwrap().is_none());
+        assert!(characterise_constraints(&paths, "nokit", vec![inv, latch], "nominal", 1, false).is_err());
         let _ = std::fs::remove_dir_all(&d);
     }
 

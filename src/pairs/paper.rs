@@ -2,10 +2,11 @@
 //! Approach for Reducing Leakage Current Variation due to Manufacturing
 //! Variability" (Section 3.2), as printed: beta_0 (its fits carry a
 //! constant), beta_1, beta_2, beta_11, beta_22, beta_12 for the pairs Vth,
-//! L and Tox. Delay in seconds, leakage as ln(I/I0); its process (a 45 nm
-//! predictive model at 1.0 V), its circuit (a two-stage inverter delay)
-//! and its variables' units (its variation ranges, Table 1) differ from
-//! ours, so they stand beside ours for sign and proportion only.
+//! L and Tox. Delay in seconds, leakage as ln(I/I0); its process (the
+//! paper's Section 3.1, "Experimental Setup", Table 1), its circuit (a
+//! two-stage inverter delay) and its variables' units (its variation
+//! ranges, Table 1) differ from ours, so they stand beside ours for sign
+//! and proportion only.
 //!
 //! Its signs say that its Vth P is the signed PMOS threshold: its delay
 //! falls (beta_1 < 0) and its leakage rises (beta_1 > 0) as Vth P grows,

@@ -51,9 +51,9 @@ Signs against the paper's inverter (its Vth P read as the signed threshold,
 so its Vth beta_1 and beta_12 flipped; W is not compared with Tox): the
 mean delay's Vth column has the paper's five signs in every cell, its L
 column three of five (four in inv_4); cell_leakage_power's Vth column four
-of five and its L column three of five in every cell. The paper's process (a 45 nm
-predictive model at 1.0 V), circuit and units differ: its values stand
-beside ours for sign and proportion only.
+of five and its L column three of five in every cell. The paper's process
+(its Section 3.1, "Experimental Setup", Table 1), circuit and units differ
+from ours: its values stand beside ours for sign and proportion only.
 
 Per cell, the mean delay change in the layout of the paper's Table 4 and
 cell_leakage_power in that of Table 5, coded (per coded unit of u: 100 mV,
