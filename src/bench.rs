@@ -557,7 +557,7 @@ pub fn run(paths: &Paths, kit_name: &str, cell_names: &[String], sets: &[String]
     }
     info.load_after = load_average();
     let text = render(&Bench { run: info, sets, steps, predict })?;
-    flow::write_atomic(&paths.reports().join("bench.txt"), &text)?;
+    flow::write_atomic(&paths.report("bench.txt")?, &text)?;
     Ok(text)
 }
 
@@ -745,7 +745,7 @@ pub fn run_corners(paths: &Paths, kit_name: &str, cell_names: &[String], grid_na
     }
     info.load_after = load_average();
     let text = render_corners(&info, &rows)?;
-    flow::write_atomic(&paths.reports().join("bench-corners.txt"), &text)?;
+    flow::write_atomic(&paths.report("bench-corners.txt")?, &text)?;
     Ok(text)
 }
 
@@ -870,9 +870,9 @@ mod tests {
     fn an_unknown_cell_fails_naming_it() {
         let d = std::env::temp_dir().join(format!("irsmith-bench-unknown-{}", std::process::id()));
         let paths = Paths::new(Path::new(env!("CARGO_MANIFEST_DIR")), &d.join("out"), &d.join("cache"));
-        let e = run(&paths, "no-such-kit", &["inv_4".into(), "nokit_cell".into()], &["nominal".into()], 1).unwrap_err();
+        let e = run(&paths, "nokit", &["inv_4".into(), "nokit_cell".into()], &["nominal".into()], 1).unwrap_err();
         assert!(e.contains("unknown cell 'nokit_cell'"), "{e}");
-        let e = run_corners(&paths, "no-such-kit", &["nokit_cell".into()], &[], 1).unwrap_err();
+        let e = run_corners(&paths, "nokit", &["nokit_cell".into()], &[], 1).unwrap_err();
         assert!(e.contains("unknown cell 'nokit_cell'"), "{e}");
         assert!(!d.exists(), "nothing was written");
     }

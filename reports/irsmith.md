@@ -51,9 +51,9 @@ Signs against the paper's inverter (its Vth P read as the signed threshold,
 so its Vth beta_1 and beta_12 flipped; W is not compared with Tox): the
 mean delay's Vth column has the paper's five signs in every cell, its L
 column three of five (four in inv_4); cell_leakage_power's Vth column four
-of five and its L column three of five in every cell. The paper's process (a 45 nm
-predictive model at 1.0 V), circuit and units differ: its values stand
-beside ours for sign and proportion only.
+of five and its L column three of five in every cell. The paper's process
+(its Section 3.1, "Experimental Setup", Table 1), circuit and units differ
+from ours: its values stand beside ours for sign and proportion only.
 
 Per cell, the mean delay change in the layout of the paper's Table 4 and
 cell_leakage_power in that of Table 5, coded (per coded unit of u: 100 mV,
@@ -820,8 +820,10 @@ held-out and the corner points.
 
 The new cells' arcs all pass: o21ai_1's worst is B1 when !A1&A2 timing at
 0.72, xnor2_1's B when !A timing at 0.54 and its positive-unate arcs at
-0.30. Per-class text histograms are in out/reports/holdout.txt and
-corners.txt. reports/coverage.md is the compass of this run.
+0.30. Per-class text histograms are in the held-out and corner gates'
+reports (written to out/reports/ on this run; the gates now write theirs
+to out/reports/check/holdout.txt and corners.txt). reports/coverage.md
+is the compass of this run.
 
 ## Leakage by supply device (`irsmith study --leakage`, out/reports/study-leakage.txt)
 
@@ -870,8 +872,10 @@ any state above the 1 pA floor.
 
 ## Kit agreement at the nominal point (median error against the shipped tt tables)
 
-From `irsmith check kit` (out/reports/kit.txt); in brackets the hvt copy of
-our netlist (the kit cells' own PMOS, pfet_01v8_hvt, in place of pfet_01v8).
+From `irsmith check kit` (its report, out/reports/kit.txt on this run;
+the gates now write theirs under out/reports/check/); in brackets the hvt
+copy of our netlist (the kit cells' own PMOS, pfet_01v8_hvt, in place of
+pfet_01v8).
 
 | cell | delay + transition tables | output power tables | cell_rise | cell_fall | rise_tran | fall_tran | rise_power | fall_power | input rise / fall power |
 |---|---|---|---|---|---|---|---|---|---|
