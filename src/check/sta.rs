@@ -14,6 +14,7 @@ use std::time::Duration;
 const READ_LIBERTY_TCL: &str = include_str!("../../sta/read_liberty.tcl");
 const LOAD_DESIGN_TCL: &str = include_str!("../../sta/load_design.tcl");
 const TIME_DESIGN_TCL: &str = include_str!("../../sta/time_design.tcl");
+const LINK_DESIGN_TCL: &str = include_str!("../../sta/link_design.tcl");
 const PATH_ARRIVAL_TCL: &str = include_str!("../../sta/path_arrival.tcl");
 
 /// Printed by every script as its last line.
@@ -110,6 +111,7 @@ fn run_sta_script_with(bin: &str, limit: Duration, what: &str, script: &str, env
         ("read_liberty.tcl", READ_LIBERTY_TCL),
         ("load_design.tcl", LOAD_DESIGN_TCL),
         ("time_design.tcl", TIME_DESIGN_TCL),
+        ("link_design.tcl", LINK_DESIGN_TCL),
         ("path_arrival.tcl", PATH_ARRIVAL_TCL),
     ] {
         std::fs::write(dir.join(name), text).map_err(|e| format!("cannot write {}: {e}", dir.join(name).display()))?;
@@ -322,6 +324,18 @@ pub fn sta_times_clean(lib: &Path, netlist: &Path, top: &str, sdc: &Path) -> Res
     check_units(&text)?;
     let worst = parse_path_report(report_block(&text, "worst")?).map_err(|e| format!("{what}: {e}"))?;
     Ok(StaReport { worst, text })
+}
+
+/// OpenSTA links `netlist` (top `top`) against `lib` and reads `sdc` with
+/// no Warning or Error, and times nothing: for a library with a cell that
+/// holds no timing group (see tool_gates::cells_without_timing).
+pub fn sta_links_clean(lib: &Path, netlist: &Path, top: &str, sdc: &Path) -> Result<(), String> {
+    let envs = design_env(lib, netlist, top, sdc)?;
+    let dir = scratch_dir("sta-link")?;
+    let what = format!("netlist {} with {} and {}", netlist.display(), lib.display(), sdc.display());
+    let r = run_sta_script(&what, "link_design.tcl", &envs, &dir);
+    std::fs::remove_dir_all(&dir).ok();
+    check_units(&r?)
 }
 
 /// Rise and fall path reports from port `from` to port `to`, with the side

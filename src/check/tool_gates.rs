@@ -168,18 +168,27 @@ pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
                 p
             };
             let (mapped, counts) = super::synth::map_every_cell(&lib, &design, super::path::PATH_TOP, &work)?;
-            let rep = super::sta::sta_times_clean(&lib, &mapped, super::path::PATH_TOP, &paths.root.join(super::path::PATH_SDC))?;
-            Ok((design, counts, rep))
+            let sdc = paths.root.join(super::path::PATH_SDC);
+            // A cell with no timing group (its timing left out of a variant:
+            // every arc's verdict misses) has no delay to time a path
+            // through: OpenSTA links and reads the SDC with no warning, and
+            // nothing is timed. The nominal library keeps every group, so
+            // there a cell without timing is a miss.
+            let untimed = cells_without_timing(&lib)?;
+            let timed = if untimed.is_empty() {
+                let rep = super::sta::sta_times_clean(&lib, &mapped, super::path::PATH_TOP, &sdc)?;
+                format!("OpenSTA timed it with no warning; worst path arrival {:.4} ns", rep.worst.arrival_ns)
+            } else if lib.starts_with(paths.lib_dir()) {
+                return Err(format!("the nominal library holds no timing group of {}: nothing is left out at the nominal point", untimed.join(", ")));
+            } else {
+                super::sta::sta_links_clean(&lib, &mapped, super::path::PATH_TOP, &sdc)?;
+                format!("OpenSTA linked it and read the SDC with no warning; not timed: the library holds no timing group of {} (left out: every arc's verdict misses, UNMET.md), so no path through them has a delay", untimed.join(", "))
+            };
+            Ok((design, counts, timed))
         });
         match r {
-            Ok((design, counts, rep)) => {
-                let _ = writeln!(
-                    report,
-                    "PASS {label}: Yosys mapped {} onto every cell of the library ({}); OpenSTA timed it with no warning; worst path arrival {:.4} ns",
-                    design.display(),
-                    super::synth::counts_text(&counts),
-                    rep.worst.arrival_ns
-                );
+            Ok((design, counts, timed)) => {
+                let _ = writeln!(report, "PASS {label}: Yosys mapped {} onto every cell of the library ({}); {timed}", design.display(), super::synth::counts_text(&counts));
             }
             Err(e) => {
                 let _ = writeln!(report, "MISS {label}: {e}");
@@ -216,6 +225,21 @@ pub fn design_without_latch(text: &str) -> Result<String, String> {
     let mut out: Vec<String> = lines.iter().map(|s| s.to_string()).collect();
     out[*k] = format!("  assign {q} = {d}; // the latch taken out: no latch cell in the library");
     Ok(out.join("\n") + "\n")
+}
+
+/// The cells of a Liberty library that have an output pin with no timing
+/// group, in the library's order: what a variant leaves out when every
+/// arc's timing verdict of a cell misses.
+pub fn cells_without_timing(lib: &std::path::Path) -> Result<Vec<String>, String> {
+    let g = liberty::read_liberty(lib).map_err(|e| format!("{}: {e}", lib.display()))?;
+    let mut out = Vec::new();
+    for c in g.groups("cell") {
+        let outputs: Vec<&liberty::Group> = c.groups("pin").filter(|p| p.attr("direction").and_then(|v| v.as_str()) == Some("output")).collect();
+        if outputs.iter().any(|p| p.groups("timing").next().is_none()) {
+            out.push(c.arg().to_string());
+        }
+    }
+    Ok(out)
 }
 
 /// Whether a Liberty library defines a cell with a `latch` group.
@@ -359,6 +383,64 @@ mod tests {
         let [a, b] = variant_points();
         let v = [write_variant(&c.paths, &a), write_variant(&c.paths, &b)];
         (c, kit, v)
+    }
+
+    /// A variant whose cell has no timing group left (the latch dlxtp_1's
+    /// two arcs, their verdicts planted past the limit at a held-out point;
+    /// dfflibmap maps the latch from its latch group, whatever its timing)
+    /// is mapped and linked, and its line says it is not timed and why;
+    /// the nominal library is timed. The same cell without timing in the
+    /// nominal library is a miss: nothing is left out at the nominal point.
+    #[test]
+    fn a_variant_whose_cell_has_no_timing_is_linked_not_timed_the_nominal_must_time() {
+        let _g = crate::check::sta::tests::lock();
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "holdout" {
+                let r = rs.iter_mut().filter(|r| r.cell == "dlxtp_1").nth(2).unwrap();
+                assert_eq!(r.arcs.len(), 2, "D and GATE");
+                for a in r.arcs.iter_mut() {
+                    a.cell_rise.values[3][3] *= 1.5;
+                }
+            }
+        };
+        let c = gate_case("untimed", &[], &models(), &plant, true);
+        let cons: Vec<crate::sim::constraint::CellConstraints> = crate::cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
+        flow::write_atomic(&flow::constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
+        let kit = Kit::locate("sky130A").unwrap();
+        let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
+        flow::merge(&files, liberty_out::MERGED_LIB_NAME, &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
+        let (dir, merged) = write_variant(&c.paths, &variant_points()[0]);
+        assert_eq!(cells_without_timing(&merged).unwrap(), vec!["dlxtp_1".to_string()]);
+        assert!(cells_without_timing(&c.paths.lib_dir().join(MERGED_LIB)).unwrap().is_empty());
+        let o = synth_gate(&c.paths, &kit).unwrap();
+        assert!(o.pass, "{}", o.report);
+        let untimed = "OpenSTA linked it and read the SDC with no warning; not timed: the library holds no timing group of dlxtp_1 (left out: every arc's verdict misses, UNMET.md)";
+        assert!(o.report.lines().any(|l| l.starts_with("PASS variant folder ") && l.contains(&format!(" {}: Yosys mapped", merged.display())) && l.contains(untimed)), "{}", o.report);
+        assert!(o.report.lines().any(|l| l.starts_with("PASS nominal folder ") && l.contains("OpenSTA timed it with no warning")), "{}", o.report);
+        // The variant's dlxtp_1 in the nominal folder: a miss naming it.
+        let nominal = c.paths.lib_dir();
+        std::fs::copy(dir.join("dlxtp_1.lib"), nominal.join("dlxtp_1.lib")).unwrap();
+        let files: Vec<PathBuf> = crate::cells::all().iter().map(|d| nominal.join(format!("{}.lib", d.name))).collect();
+        flow::merge(&files, liberty_out::MERGED_LIB_NAME, &nominal.join(MERGED_LIB)).unwrap();
+        let o = synth_gate(&c.paths, &kit).unwrap();
+        assert!(!o.pass && o.report.lines().any(|l| l.starts_with("MISS nominal folder") && l.contains("the nominal library holds no timing group of dlxtp_1")), "{}", o.report);
+    }
+
+    /// The cells without a timing group, in the library's order, whichever
+    /// cell lacks it; a cell whose one output has a timing group is timed.
+    #[test]
+    fn cells_without_timing_names_each_in_order() {
+        let d = std::env::temp_dir().join(format!("irsmith-untimed-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let cell = |n: &str, timed: bool| format!("  cell ({n}) {{\n    pin (A) {{ direction : input; }}\n    pin (Y) {{ direction : output; function : \"!A\";{} }}\n  }}\n", if timed { " timing () { related_pin : \"A\"; }" } else { "" });
+        for (a, b, want) in [(true, false, vec!["b"]), (false, true, vec!["a"]), (false, false, vec!["a", "b"]), (true, true, vec![])] {
+            let p = d.join("l.lib");
+            std::fs::write(&p, format!("library (l) {{\n{}{}}}\n", cell("a", a), cell("b", b))).unwrap();
+            assert_eq!(cells_without_timing(&p).unwrap(), want, "{a} {b}");
+        }
+        std::fs::write(d.join("bad.lib"), "library (l) { cell (a) {").unwrap();
+        assert!(cells_without_timing(&d.join("bad.lib")).is_err());
+        let _ = std::fs::remove_dir_all(&d);
     }
 
     fn lines_starting<'a>(report: &'a str, head: &str) -> Vec<&'a str> {
