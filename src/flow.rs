@@ -471,6 +471,10 @@ pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
     Ok(s)
 }
 
+/// The heading of the fit report's VPB section, which the pairs gate reads
+/// back (crate::check::printed::read_vpb).
+pub const VPB_HEADING: &str = "energy drawn through VPB per edge at the nominal run (the written energy counts VPWR and VPB together):";
+
 /// The part of each edge's internal energy drawn through VPB at the nominal
 /// run: rise_power and fall_power count VPWR and VPB together (the decks
 /// hold them on two sources at one voltage), while the kit's related_pg_pin
@@ -478,7 +482,7 @@ pub fn fit_report(models: &[CellModel]) -> Result<String, String> {
 pub fn vpb_report(models: &[CellModel]) -> String {
     // A report, not a check: a nominal run without the VPB tables (results
     // written before they were recorded) is said so.
-    let mut s = String::from("energy drawn through VPB per edge at the nominal run (the written energy counts VPWR and VPB together):\n");
+    let mut s = format!("{VPB_HEADING}\n");
     for m in models {
         let mut worst: Option<(f64, String)> = None;
         let mut missing = false;
@@ -496,7 +500,7 @@ pub fn vpb_report(models: &[CellModel]) -> String {
             }
         }
         match worst {
-            Some((w, at)) if !missing => s.push_str(&format!("  {:<8} greatest |E_VPB| {:.2} fJ at {at}\n", m.cell, w * 1e15)),
+            Some((w, at)) if !missing => s.push_str(&format!("  {:<8} greatest |E_VPB| {} at {at}\n", m.cell, crate::units::ENERGY.fixed(w, 2))),
             _ => s.push_str(&format!("  {:<8} not recorded in its nominal run\n", m.cell)),
         }
     }

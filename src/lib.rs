@@ -18,11 +18,13 @@ pub mod pairs;
 pub mod plot;
 pub mod point;
 pub mod predict;
+pub mod readback;
 pub mod scope;
 pub mod sim;
 pub mod study;
 pub mod table;
 pub mod tool_run;
+pub mod units;
 pub mod validate;
 pub mod variant;
 

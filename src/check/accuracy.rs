@@ -75,7 +75,21 @@ pub fn accuracy_gate(paths: &Paths, kit: &Kit, set: &str, title: &str) -> Result
     let (_, header) = liberty::read_library(&kit.liberty_tt).map_err(|e| e.to_string())?;
     let mut report = String::new();
     let _ = writeln!(report, "{title}: predicted Liberty (written, read back) against direct ngspice runs at {} results", direct.len());
-    let _ = writeln!(report, "limits: the specification's delay 5 % or 2 ps (also applied here to transitions), internal energy 5 % or 1 fJ, leakage 5 % or 1 pA; its 5 % applied to pin capacitance; timing_sense exact");
+    let limits_read_back = {
+        use crate::limits::{DELAY_LIMIT, ENERGY_LIMIT, LEAKAGE_LIMIT, PIN_CAP_LIMIT};
+        use crate::units::{limit_terms, CAPACITANCE, CURRENT, ENERGY, TIME};
+        let terms = [("delay", DELAY_LIMIT, TIME), ("internal energy", ENERGY_LIMIT, ENERGY), ("leakage", LEAKAGE_LIMIT, CURRENT), ("pin capacitance", PIN_CAP_LIMIT, CAPACITANCE)].map(|(n, l, u)| (n, l, limit_terms(l, u)));
+        let _ = writeln!(report, "limits: the specification's delay {} (also applied here to transitions), internal energy {}, leakage {}; its {} applied to pin capacitance; timing_sense exact", terms[0].2, terms[1].2, terms[2].2, terms[3].2);
+        // Each limit as printed, read back against the specification's.
+        let mut r = crate::readback::Readback::new("this report's limits line");
+        for (name, limit, text) in &terms {
+            crate::readback::limit_terms(&mut r, "limits", name, text, *limit)?;
+        }
+        r
+    };
+    if !limits_read_back.pass() {
+        report.push_str(&limits_read_back.report("crate::limits"));
+    }
     let _ = writeln!(report, "left out: the {} entries whose verdict misses (out/verdicts.json, model sha256 {}); each is measured here as predicted with nothing left out; one that misses here and is not on UNMET.md's list fails the gate", missed.len(), verdicts.model_sha256);
     let names: Vec<&str> = scope_defs.iter().map(|c| c.name).collect();
     if !not_modelled.is_empty() {
@@ -234,7 +248,7 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
     if !missed_cells.is_empty() {
         let _ = writeln!(report, "\ncells with a miss that fails the gate: {}", missed_cells.join(", "));
     }
-    Ok(Outcome { gate: set.to_string(), pass, report })
+    Ok(Outcome { gate: set.to_string(), pass: pass && limits_read_back.pass(), report })
 }
 
 /// One MISS line per table of a left-out entry that has an item past its

@@ -259,7 +259,8 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
             }
         }
     }
-    report.push_str(&convention_study(paths, kit, &defs, &kit_lib, &kit_header, jobs)?);
+    let (study, study_read_back) = convention_study(paths, kit, &defs, &kit_lib, &kit_header, jobs)?;
+    report.push_str(&study);
     let misses: Vec<String> = rows.iter().filter(|r| !r.verdict.ok()).map(|r| format!("{} {} {:.1} %", r.cell, r.class, 100.0 * r.ours)).collect();
     if !misses.is_empty() {
         let _ = writeln!(report, "classes that miss and are not on UNMET.md ({KIT_SECTION}, with the measured median): {}", misses.join(", "));
@@ -275,7 +276,7 @@ pub fn kit_gate(paths: &Paths, kit: &Kit, jobs: usize) -> Result<Outcome, String
     }
     let attribute_misses: Vec<String> = m.attribute_misses.iter().flatten().cloned().collect();
     let _ = writeln!(report, "timing_type, timing_sense and (latch) `when` of every arc against the kit cell's: {}", if attribute_misses.is_empty() { "every arc matches".to_string() } else { format!("{} misses (not excused by UNMET.md): {}", attribute_misses.len(), attribute_misses.join("; ")) });
-    Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled_verdicts, &rows, &attribute_misses), report })
+    Ok(Outcome { gate: "kit".into(), pass: kit_pass(&pooled_verdicts, &rows, &attribute_misses) && study_read_back, report })
 }
 
 /// A cell of the nominal library as written (out/lib/<cell>.lib), read
@@ -1063,7 +1064,7 @@ pub fn records_per_cell(decks: Vec<(String, crate::sim::records::Records)>) -> V
 /// cell, pin and edge, and each vector's values at the middle slew. Checks
 /// first that (a) from the raw records is what the characterisation
 /// writes (from_records on the same records).
-pub fn convention_study(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, jobs: usize) -> Result<String, String> {
+pub fn convention_study(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit_lib: &liberty::Group, kit_header: &liberty::Header, jobs: usize) -> Result<(String, bool), String> {
     let (setup, recs, note) = plain_nominal_records(paths, kit, defs, jobs)?;
     let mut all = Vec::new();
     for def in defs {
@@ -1083,12 +1084,11 @@ pub fn convention_study(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit
         }
         all.extend(pts);
     }
-    let fj = |v: f64| format!("{:+.3}", v * 1e15);
     let mut s = String::new();
     let _ = writeln!(s, "input-pin power convention study: the nominal hold decks of the plain netlists ({note}), every holding vector, both edges, every slew of our index_1, against the kit's input-pin rise_power/fall_power looked up there; (a) is what is written");
     if all.is_empty() {
         let _ = writeln!(s, "  no cell has a holding vector: nothing to study");
-        return Ok(s);
+        return Ok((s, true));
     }
     let fits = convention_fits(&all)?;
     for f in &fits {
@@ -1113,14 +1113,56 @@ pub fn convention_study(paths: &Paths, kit: &Kit, defs: &[&'static CellDef], kit
         let _ = writeln!(s, "    {cell} {pin} {class:<16} {}", f.iter().map(|f| format!("{:>7.1} %", 100.0 * f.median)).collect::<Vec<_>>().join(" "));
     }
     let mid = PINCAP_SLEW_INDEX;
-    let _ = writeln!(s, "  values at slew point {mid} of our index_1 (fJ): kit, then (a) (b) (c) (d)");
-    for def in defs {
+    let shown: Vec<&StudyPoint> = defs.iter().flat_map(|def| {
         let slew = setup.grids[def.name].slews[mid];
-        for p in all.iter().filter(|p| p.cell == def.name && p.slew == slew) {
-            let _ = writeln!(s, "    {} {:<22} {:<16} kit {}   ours {}", p.cell, p.label, p.class, fj(p.kit), p.values.iter().map(|v| fj(*v)).collect::<Vec<_>>().join(" "));
+        all.iter().filter(move |p| p.cell == def.name && p.slew == slew)
+    }).collect();
+    let values = study_values(mid, &shown);
+    s.push_str(&values);
+    // The values as printed, read back against the points they come from:
+    // (a) is what the characterisation writes, which the entries gate
+    // compares with its independent decks; the kit's is its Liberty's.
+    let r = read_back_study_values(&values, &shown)?;
+    s.push_str(&r.report("the study's points (the nominal hold records and the kit's Liberty)"));
+    Ok((s, r.pass()))
+}
+
+/// The study's values at one slew point, in the reports' energy unit.
+pub fn study_values(mid: usize, shown: &[&StudyPoint]) -> String {
+    let mut s = String::new();
+    let e = crate::units::ENERGY;
+    let _ = writeln!(s, "  values at slew point {mid} of our index_1 ({}): kit, then (a) (b) (c) (d)", e.label);
+    let fj = |v: f64| format!("{:+.3}", e.of(v));
+    for p in shown {
+        let _ = writeln!(s, "    {} {:<22} {:<16} kit {}   ours {}", p.cell, p.label, p.class, fj(p.kit), p.values.iter().map(|v| fj(*v)).collect::<Vec<_>>().join(" "));
+    }
+    s
+}
+
+/// study_values' text read back against its points, one line each in
+/// order: the kit's value and ours under each convention, in the unit the
+/// heading names (crate::readback).
+pub fn read_back_study_values(text: &str, shown: &[&StudyPoint]) -> Result<crate::readback::Readback, String> {
+    let mut l = crate::readback::Lines::new("the input-pin power study", text);
+    let mut r = crate::readback::Readback::new("the input-pin power study's values");
+    let head = l.prefixed("  values at slew point ")?;
+    let unit = head.split_once("of our index_1 (").and_then(|(_, u)| u.split_once("): kit, then (a) (b) (c) (d)")).map(|(u, _)| u).ok_or_else(|| l.err("expected 'of our index_1 (<unit>): kit, then (a) (b) (c) (d)'"))?;
+    for p in shown {
+        let line = l.prefixed(&format!("    {} {}", p.cell, p.label))?;
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let [class, "kit", kit, "ours", ours @ ..] = words.as_slice() else { return Err(l.err("expected '<class> kit <value> ours <values>'")) };
+        let group = format!("{} {} {}", p.cell, p.label, p.class);
+        r.word(&group, "class", class, &p.class);
+        r.figure(&group, "kit", kit, unit, p.kit)?;
+        if ours.len() != p.values.len() {
+            return Err(l.err(&format!("expected {} values after 'ours'", p.values.len())));
+        }
+        for (k, (o, v)) in ours.iter().zip(&p.values).enumerate() {
+            r.figure(&group, &format!("({})", (b'a' + k as u8) as char), o, unit, *v)?;
         }
     }
-    Ok(s)
+    l.end()?;
+    Ok(r)
 }
 
 #[cfg(test)]
@@ -1694,6 +1736,34 @@ mod tests {
         let get = |n: &str| short.get(n).copied().ok_or_else(|| format!("record {n} missing"));
         assert!(study_points(def, vdd, &slews, &get, &ours).is_err());
         let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// The study's printed values read back against their points; a value
+    /// printed in pJ under the label fJ (1000 times too small), or twice
+    /// what it is, is a MISS naming the cell, the vector, the table, the
+    /// convention, the printed value and the value it should print.
+    #[test]
+    fn the_study_values_read_back_and_a_wrong_scale_is_caught() {
+        let p = |label: &str, class: &str, kit: f64, a: f64| StudyPoint { cell: "nand2_1".into(), label: label.into(), class: class.into(), slew: 0.1e-9, kit, values: vec![a, 0.8 * a, 1.3 * a, 0.6 * a] };
+        let pts = [p("A when !B", "input_rise_power", -3.97e-15, -3.551e-15), p("A when !B", "input_fall_power", 3.99e-15, 3.552e-15), p("B when !A", "input_rise_power", -4.1e-15, -3.2e-15)];
+        let shown: Vec<&StudyPoint> = pts.iter().collect();
+        let text = study_values(3, &shown);
+        assert!(text.contains("    nand2_1 A when !B              input_fall_power kit +3.990   ours +3.552 +2.842 +4.618 +2.131"), "{text}");
+        let r = read_back_study_values(&text, &shown).unwrap();
+        assert!(r.pass() && r.ties.len() == 15, "{:?}", r.miss_lines());
+        for (from, to, says) in [("ours +3.552", "ours +0.004", "(a): printed +0.004 fJ, should print +3.552 fJ, 888.0 times"), ("kit +3.990", "kit +7.980", "kit: printed +7.980 fJ, should print +3.990 fJ, 0.5000 times")] {
+            let r = read_back_study_values(&text.replacen(from, to, 1), &shown).unwrap();
+            let m = r.miss_lines();
+            assert_eq!(m.len(), 1, "{m:?}");
+            assert!(m[0].starts_with(&format!("MISS nand2_1 A when !B input_fall_power, the input-pin power study's values, {says}")), "{}", m[0]);
+        }
+        // The heading's unit is the one read: the values under pJ are
+        // 1000 times too large.
+        let r = read_back_study_values(&text.replacen("(fJ)", "(pJ)", 1), &shown).unwrap();
+        assert_eq!(r.miss_lines().len(), 3);
+        // A line cut or added: the read fails.
+        assert!(read_back_study_values(&text.replacen("    nand2_1 B when !A", "", 1), &shown).is_err());
+        assert!(read_back_study_values(&format!("{text}    nand2_1 extra\n"), &shown).is_err());
     }
 
     /// The best convention is the least median, not the greatest, in either

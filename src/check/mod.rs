@@ -8,6 +8,7 @@ pub mod gates;
 pub mod independent;
 pub mod kit_gate;
 pub mod pairs;
+pub mod printed;
 pub mod path;
 pub mod samples;
 pub mod sim_gates;

@@ -15,7 +15,13 @@
 //!   pair coefficient minus the six-variable one, and the named sign
 //!   differences are exactly the coefficients whose signs differ where
 //!   both exceed their standard errors.
-//! - The reports: pairs.txt holds every cell's section and the summary.
+//! - The reports: every figure pairs.txt and pairs.md print, read back
+//!   against pairs.json in the unit each names (super::printed), so a
+//!   coefficient or check figure printed at a wrong scale (pJ under the
+//!   label fJ, a factor of 2) is a MISS naming the cell, the response, the
+//!   figure, the printed value, the value it should print and the ratio;
+//!   and fit.txt's energy through VPB per edge against model.json's
+//!   nominal runs (`irsmith pairs` rewrites fit.txt's pair section).
 use super::gates::Outcome;
 use super::unmet::section_rows;
 use crate::flow::{self, Paths};
@@ -28,12 +34,14 @@ use std::fmt::Write;
 
 pub const UNMET_SECTION: &str = "## Pair fits left out";
 
-/// The limit column of an UNMET row for a kind of response.
-pub fn limit_text(kind: Kind) -> &'static str {
+/// The limit column of an UNMET row for a kind of response: the
+/// specification's limit, its terms in the reports' units.
+pub fn limit_text(kind: Kind) -> String {
+    use crate::units::{limit_terms, CURRENT, ENERGY, TIME};
     match kind {
-        Kind::Delay => "the delay limit, 5 % or 2 ps",
-        Kind::Energy => "the energy limit, 5 % or 1 fJ",
-        Kind::Leakage => "the leakage limit, 5 % or 1 pA",
+        Kind::Delay => format!("the delay limit, {}", limit_terms(kind.limit(), TIME)),
+        Kind::Energy => format!("the energy limit, {}", limit_terms(kind.limit(), ENERGY)),
+        Kind::Leakage => format!("the leakage limit, {}", limit_terms(kind.limit(), CURRENT)),
     }
 }
 
@@ -61,8 +69,32 @@ pub fn pairs_gate(paths: &Paths) -> Result<Outcome, String> {
     let check = flow::read_results(&paths.results(CHECK_SET))?;
     let unmet = std::fs::read_to_string(paths.root.join("UNMET.md")).map_err(|e| format!("cannot read UNMET.md: {e}"))?;
     let listed = parse_listed(&unmet).map_err(|e| format!("UNMET.md: {e}"))?;
-    let text = std::fs::read_to_string(paths.reports().join("pairs.txt")).map_err(|e| format!("cannot read {}: {e}", paths.reports().join("pairs.txt").display()))?;
-    judge_file(&file, scope, &nominal, &check, &listed, &text)
+    let read = |name: &str| std::fs::read_to_string(paths.reports().join(name)).map_err(|e| format!("cannot read {}: {e}", paths.reports().join(name).display()));
+    let (text, md, fit_txt) = (read("pairs.txt")?, read("pairs.md")?, read("fit.txt")?);
+    let mut o = judge_file(&file, scope, &nominal, &check, &listed, &text)?;
+    let (pass, report) = judge_printed(&file, &model_file.cells, &text, &md, &fit_txt)?;
+    o.report.push_str(&report);
+    o.pass &= pass;
+    Ok(o)
+}
+
+/// The figures the reports print, read back (super::printed): pairs.txt
+/// and pairs.md against pairs.json, whose fits this gate judges against
+/// the direct runs, and fit.txt's energy through VPB against model.json's
+/// nominal runs. A figure past its printed digits, or a word that is not
+/// its source's, fails the gate; a report that does not read is an error.
+pub fn judge_printed(file: &crate::pairs::PairsFile, models: &[crate::predict::model::CellModel], text: &str, md: &str, fit_txt: &str) -> Result<(bool, String), String> {
+    let mut report = String::from("the figures the reports print, read back against their sources, each to half a unit of its last printed digit in the unit the report names:\n");
+    let mut pass = true;
+    for (r, source) in [
+        (super::printed::read_text(file, text)?, "out/reports/pairs.json"),
+        (super::printed::read_markdown(file, md)?, "out/reports/pairs.json"),
+        (super::printed::read_vpb(models, fit_txt)?, "model.json's nominal runs (no independent deck measures the VPB part: UNMET.md)"),
+    ] {
+        pass &= r.pass();
+        report.push_str(&r.report(source));
+    }
+    Ok((pass, report))
 }
 
 /// The gate's verdict on a pair-fits file and its inputs.
@@ -372,5 +404,27 @@ mod tests {
         let _ = std::fs::remove_dir_all(&d);
         let bad = format!("{UNMET_SECTION}\n\n| cell | pair fit | measured worst error | limit |\n|---|---|---|---|\n| nand2_1 | Vth mean delay | 1 ps |\n");
         assert!(parse_listed(&bad).unwrap_err().contains("expected | cell | pair fit"));
+        // The printed reports: read back clean as written; each one empty,
+        // cut or garbled cannot be judged (an error, never a pass).
+        let models = vec![c.model.clone()];
+        let (t, md, vpb) = (text(&f), crate::pairs::report::markdown(&f), crate::flow::vpb_report(&models));
+        let (ok, rep) = judge_printed(&f, &models, &t, &md, &vpb).unwrap();
+        assert!(ok && rep.contains("pairs.txt: ") && rep.contains("pairs.md: ") && rep.contains("fit.txt: "), "{rep}");
+        let cut = |x: &str| x.lines().take(x.lines().count() / 2).collect::<Vec<_>>().join("\n");
+        for (k, (tt, mm, vv)) in [
+            (String::new(), md.clone(), vpb.clone()),
+            (t.clone(), String::new(), vpb.clone()),
+            (t.clone(), md.clone(), String::new()),
+            (cut(&t), md.clone(), vpb.clone()),
+            (t.clone(), cut(&md), vpb.clone()),
+            (t.replacen("(nominal ", "(nominal about ", 1), md.clone(), vpb.clone()),
+            (t.clone(), md.replacen("| beta_12 |", "| beta_21 |", 1), vpb.clone()),
+            (t.clone(), md.clone(), vpb.replacen("  nand2_1 ", "  nand3_1 ", 1)),
+        ]
+        .into_iter()
+        .enumerate()
+        {
+            assert!(judge_printed(&f, &models, &tt, &mm, &vv).is_err(), "case {k}");
+        }
     }
 }

@@ -7,7 +7,8 @@
 use super::gates::Outcome;
 use super::unmet::ListedMiss;
 use crate::flow::Paths;
-use crate::validate::listed::compare_listed;
+use crate::readback::Readback;
+use crate::validate::listed::{compare_listed, parse_listed};
 use crate::validate::verdicts::{read_model_and_verdicts, VerdictsFile};
 use std::fmt::Write;
 
@@ -22,8 +23,62 @@ pub fn verdicts_gate(paths: &Paths) -> Result<Outcome, String> {
     mf.header.sample.check_model_cells(&mf.header.cells)?;
     let listed = super::unmet::read_listed_misses(&paths.root)?;
     let not_modelled = mf.header.sample.nominal_only()?;
-    let (pass, report) = compare_with_list_for(&v, &listed, &not_modelled)?;
-    Ok(Outcome { gate: "verdicts".into(), pass, report })
+    let (pass, mut report) = compare_with_list_for(&v, &listed, &not_modelled)?;
+    let rows = read_back_rows(&v)?;
+    report.push_str(&rows.report("out/verdicts.json"));
+    Ok(Outcome { gate: "verdicts".into(), pass: pass && rows.pass(), report })
+}
+
+/// Every verdict's row of UNMET.md as `irsmith validate` prints it for a
+/// miss (EntryVerdict::unmet_row: the figures by
+/// validate::listed::format_listed in the reports' units, the limit by
+/// validate::verdicts::limit_text), read back against the verdict
+/// (crate::readback, its own SI prefixes): the worst error, the predicted
+/// and direct values in the unit the row names, the ratio, and the limit's
+/// terms against the specification's. Every verdict, not only the misses:
+/// a row printed at a wrong scale (an energy in pJ under the label fJ) is
+/// caught on a run where no entry misses.
+pub fn read_back_rows(v: &VerdictsFile) -> Result<Readback, String> {
+    let mut r = Readback::new("its UNMET.md row as `irsmith validate` prints it");
+    for vd in &v.verdicts {
+        read_back_row(&mut r, vd, &vd.unmet_row()?)?;
+    }
+    Ok(r)
+}
+
+/// One verdict's row (`| cell | entry | figures | limit |`) read back
+/// against the verdict into `r`.
+pub fn read_back_row(r: &mut Readback, vd: &crate::validate::verdicts::EntryVerdict, row: &str) -> Result<(), String> {
+    {
+        let group = format!("{} {}", vd.cell, vd.entry);
+        let cols: Vec<&str> = row.trim_matches('|').split(" | ").map(str::trim).collect();
+        let [cell, entry, figures, limit] = cols.as_slice() else { return Err(format!("{group}: the row '{row}' is not | cell | entry | figures | limit |")) };
+        r.word(&group, "cell", cell, &vd.cell);
+        r.word(&group, "entry", entry, &vd.entry);
+        let m = vd.measured_figure()?;
+        let f = parse_listed(figures).map_err(|e| format!("{group}: the row's figures '{figures}' do not read: {e}"))?;
+        // A timing_sense mismatch is written in the senses' codes, no unit.
+        if m.base != "sense" {
+            for (what, q, si) in [("worst error", Some(&f.error), Some(m.error)), ("predicted", f.predicted.as_ref(), m.predicted), ("direct", f.direct.as_ref(), m.direct)] {
+                match (q, si) {
+                    (Some(q), Some(si)) => r.figure(&group, what, &q.number.to_string(), &q.unit.text, si)?,
+                    _ => return Err(format!("{group}: the row '{figures}' has no {what} where the verdict has one")),
+                }
+            }
+        }
+        match &f.ratio {
+            Some(p) => r.figure(&group, "ratio", &p.to_string(), "", m.ratio)?,
+            None => r.word(&group, "ratio", "infinite", if m.ratio.is_finite() { "finite" } else { "infinite" }),
+        }
+        match crate::validate::verdicts::limit_of(&vd.table) {
+            Some(l) => {
+                let terms = limit.split_once(" limit, ").map(|x| x.1).ok_or_else(|| format!("{group}: the limit '{limit}' is not 'the <kind> limit, <terms>'"))?;
+                crate::readback::limit_terms(r, &group, "the row's", terms, l)?;
+            }
+            None => r.word(&group, "limit", limit, "timing_sense, exact"),
+        }
+    }
+    Ok(())
 }
 
 /// compare_with_list, on a run that models only some cells (the CI
@@ -135,6 +190,49 @@ mod tests {
         assert!(!pass);
         assert_eq!(rep.matches("MISS").count(), 1, "{rep}");
         assert!(rep.contains("MISS on UNMET.md (line 12) but its verdict passes: nand2_1 arc A when B internal_power: worst error 1.000e-12"), "{rep}");
+    }
+
+    /// Verdicts of each kind of table (energy, delay, leakage, pin
+    /// capacitance, timing_sense), as the fixture's with other figures.
+    fn verdicts_of_every_kind() -> VerdictsFile {
+        let models = crate::validate::fixtures::models();
+        let mut v = verdicts_for(&models, "h", &[("inv_4", "leakage when A")]);
+        let kinds = [("rise_power", 1.2345e-15, 0.6, -3.25e-15, -4.4845e-15), ("leakage_power", 2.5e-12, 0.45, 1.1e-10, 1.125e-10), ("rise_capacitance", 0.02e-15, 0.1, 2.4e-15, 2.42e-15), ("timing_sense", 2.0, f64::INFINITY, -1.0, 1.0)];
+        for (vd, (table, e, ratio, p, d)) in v.verdicts.iter_mut().filter(|x| x.pass).zip(kinds) {
+            vd.table = table.into();
+            (vd.worst_error, vd.ratio, vd.predicted, vd.direct) = (e, ratio, p, d);
+            if table == "timing_sense" {
+                (vd.grid, vd.index, vd.pass) = (None, None, false);
+            }
+        }
+        v
+    }
+
+    /// Every verdict's row as `irsmith validate` prints it reads back
+    /// against its verdict; an energy row printed in pJ under the label fJ
+    /// (1000 times too small) or twice too large is a MISS naming the cell,
+    /// the entry, the figure, the printed value, the value it should print
+    /// and the ratio; a limit printed at a wrong scale too.
+    #[test]
+    fn every_row_reads_back_and_a_wrong_scale_is_caught() {
+        let v = verdicts_of_every_kind();
+        let r = read_back_rows(&v).unwrap();
+        assert!(r.pass(), "{:?}", r.miss_lines());
+        assert!(r.ties.len() >= 5 * v.verdicts.len() - 20, "{}", r.ties.len());
+        let vd = v.verdicts.iter().find(|x| x.table == "rise_power").unwrap();
+        let row = vd.unmet_row().unwrap();
+        assert!(row.contains("1.23 fJ (0.60 x the limit)") && row.contains("-3.25 fJ predicted, -4.48 fJ direct") && row.ends_with("| the energy limit, 5 % or 1 fJ |"), "{row}");
+        for (from, to, figure) in [("1.23 fJ (", "0.00123 fJ (", "worst error: printed 0.00123 fJ, should print 1.23450 fJ, 1004 times"), ("-4.48 fJ direct", "-8.97 fJ direct", "direct: printed -8.97 fJ, should print -4.48 fJ, 0.4999 times"), ("or 1 fJ |", "or 0.001 fJ |", "the row's limit, absolute: printed 0.001 fJ, should print 1.000 fJ, 1000 times")] {
+            let mut r = Readback::new("row");
+            read_back_row(&mut r, vd, &row.replacen(from, to, 1)).unwrap();
+            let m = r.miss_lines();
+            assert_eq!(m.len(), 1, "{to}: {m:?}");
+            assert!(m[0].starts_with(&format!("MISS {} {}, row, {figure}", vd.cell, vd.entry)), "{}", m[0]);
+        }
+        // A row that does not read is an error, not a pass.
+        let mut r = Readback::new("row");
+        assert!(read_back_row(&mut r, vd, &row.replacen(" fJ (", " qJ (", 1)).is_err());
+        assert!(read_back_row(&mut r, vd, "| nand2_1 | arc A when B internal_power |").is_err());
     }
 
     /// Two listed misses, one of them planted past the printed digits: that

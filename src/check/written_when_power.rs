@@ -259,11 +259,17 @@ pub fn when_power_section(cases: &[CellCase], limit: Limit, run: &mut dyn FnMut(
         }
     }
     let mut report = String::new();
+    let terms = crate::units::limit_terms(limit, crate::units::ENERGY);
     let head = format!(
-        "input-pin power under written `when`s that name no holding vector: each such group's pin toggled under its `when` by the input-pin power bench, the supply's energy over each edge against the written rise_power/fall_power (specification's energy limit, {} % or {:.0} fJ)",
-        limit.rel * 100.0,
-        limit.abs * 1e15
+        "input-pin power under written `when`s that name no holding vector: each such group's pin toggled under its `when` by the input-pin power bench, the supply's energy over each edge against the written rise_power/fall_power (specification's energy limit, {terms})"
     );
+    // The limit as printed, read back against the one judged by.
+    let mut limit_read = crate::readback::Readback::new("this section's heading");
+    crate::readback::limit_terms(&mut limit_read, "input-pin power under written `when`s", "energy", &terms, limit)?;
+    if !limit_read.pass() {
+        report.push_str(&limit_read.report("the energy limit judged by"));
+        return Ok((false, report));
+    }
     if planned.is_empty() {
         let _ = writeln!(report, "PASS {head}: none (every written input-pin `when` holds in a vector the decks saw the output hold under)");
         return Ok((true, report));

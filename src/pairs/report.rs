@@ -8,13 +8,16 @@ use super::fit::{to_physical, COEF_NAMES, NCOEF};
 use super::paper::{in_our_signs, TABLE_4_DELAY, TABLE_5_LEAKAGE};
 use super::responses::{Kind, CELL_LEAKAGE, MEAN_DELAY};
 use super::{CellPairs, PairsFile, ResponseFit};
+use crate::units;
 use std::fmt::Write;
 
-/// The scale and unit a response's values are printed in.
+/// The scale and unit a response's fitted values (its coefficients) are
+/// printed in: the reports' units (crate::units) for delay and energy; a
+/// leakage response is fitted as ln(I/I0), a number without a unit.
 fn scale(kind: Kind) -> (f64, &'static str) {
     match kind {
-        Kind::Delay => (1e12, "ps"),
-        Kind::Energy => (1e15, "fJ"),
+        Kind::Delay => (units::TIME.of(1.0), units::TIME.label),
+        Kind::Energy => (units::ENERGY.of(1.0), units::ENERGY.label),
         Kind::Leakage => (1.0, "ln(I/I0)"),
     }
 }
@@ -31,12 +34,12 @@ fn physical_unit(kind: Kind, pair: usize, quad: bool) -> String {
     }
 }
 
-/// Describe a value with its unit (s, J, A) for the check figures.
+/// Describe a value (s, J, A) with its unit for the check figures.
 pub fn si(v: f64, kind: Kind) -> String {
     match kind {
-        Kind::Delay => format!("{:.3} ps", v * 1e12),
-        Kind::Energy => format!("{:.3} fJ", v * 1e15),
-        Kind::Leakage => format!("{:.4} pA", v * 1e12),
+        Kind::Delay => units::TIME.fixed(v, 3),
+        Kind::Energy => units::ENERGY.fixed(v, 3),
+        Kind::Leakage => units::CURRENT.fixed(v, 4),
     }
 }
 
@@ -119,7 +122,7 @@ fn fmt5(v: &[f64; NCOEF], k: f64) -> String {
 }
 
 /// Every response's names in the order of the fits (each once).
-fn response_names(c: &CellPairs, kind: Kind) -> Vec<&str> {
+pub fn response_names(c: &CellPairs, kind: Kind) -> Vec<&str> {
     let mut v: Vec<&str> = Vec::new();
     for f in c.fits.iter().filter(|f| f.kind == kind) {
         if !v.contains(&f.response.as_str()) {
@@ -129,16 +132,24 @@ fn response_names(c: &CellPairs, kind: Kind) -> Vec<&str> {
     v
 }
 
+/// How pairs.txt names the unit of its physical columns.
+pub const PHYSICAL_NOTE: &str = "units: each response's coefficients and their standard errors in the unit its column heading names after \"coded,\", per coded unit of u (beta_1, beta_2) or its square; physical: that unit per mV (Vth) or per unit ratio (L, W), or per their square";
+
+/// The sections of a cell in pairs.txt: their titles and kinds.
+pub const TEXT_TABLES: [(&str, Kind); 3] = [("Table 4: delay change", Kind::Delay), ("Table 4 (internal energy): energy change", Kind::Energy), ("Table 5: leakage, ln(I/I0)", Kind::Leakage)];
+
 pub fn text(file: &PairsFile) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "pair fits after Tables 4 and 5 of \"An Approach for Reducing Leakage Current Variation due to Manufacturing Variability\" (sample {}, model sha256 {})", file.sample, file.model_sha256);
     let _ = writeln!(s, "form: y = beta_1 u1 + beta_2 u2 + beta_11 u1^2 + beta_22 u2^2 + beta_12 u1 u2, no constant (Eqs. (9), (10)); u = x - x_nominal of the pair (P first), the rest nominal");
     let _ = writeln!(s, "coded u: 1 = 100 mV (Vth), 0.05 L ratio (L: u from 0 at the nominal 1.00 to 2 at 1.10), 0.10 W ratio; 25 runs a pair on the levels -1, -1/3, 0, 1/3, 1 of each range");
+    let _ = writeln!(s, "{PHYSICAL_NOTE}");
     let _ = writeln!(s, "delay and energy: the change from the nominal run at the tables' middle slew and load; leakage: ln(I/I0)");
-    let _ = writeln!(s, "direct check: each fit against ngspice at {} off-grid points of its plane, the specification's held-out limits (delay 5 % or 2 ps, energy 5 % or 1 fJ, leakage 5 % or 1 pA); a miss is left out of the tables", super::design::CHECK_POINTS);
+    let terms = |k: Kind| units::limit_terms(k.limit(), if k == Kind::Delay { units::TIME } else if k == Kind::Energy { units::ENERGY } else { units::CURRENT });
+    let _ = writeln!(s, "direct check: each fit against ngspice at {} off-grid points of its plane, the specification's held-out limits (delay {}, energy {}, leakage {}); a miss is left out of the tables", super::design::CHECK_POINTS, terms(Kind::Delay), terms(Kind::Energy), terms(Kind::Leakage));
     for c in &file.cells {
         let _ = writeln!(s, "\ncell {}: reference point slew {:.4} ns, load {:.5} pF (index {}, {})", c.cell, c.slew * 1e9, c.load * 1e12, c.slew_index, c.load_index);
-        for (title, kind) in [("Table 4: delay change", Kind::Delay), ("Table 4 (internal energy): energy change", Kind::Energy), ("Table 5: leakage, ln(I/I0)", Kind::Leakage)] {
+        for (title, kind) in TEXT_TABLES {
             let _ = writeln!(s, " {title}");
             for r in response_names(c, kind) {
                 response_block(&mut s, c, r);

@@ -70,9 +70,10 @@ impl std::fmt::Display for Printed {
 }
 
 /// The units a listed figure is written in: an SI prefix on the base unit
-/// of the measured value (s, J, A, F), or `sense` for a timing_sense
-/// mismatch (the senses' codes: -1 negative, +1 positive, 0 non-unate).
-const PREFIXES: [(&str, f64); 7] = [("a", 1e-18), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("", 1.0)];
+/// of the measured value (s, J, A, F), read with the reading side's SI
+/// prefixes (crate::readback::SI_PREFIXES, never the scales the rows are
+/// written with, crate::units), or `sense` for a timing_sense mismatch (the
+/// senses' codes: -1 negative, +1 positive, 0 non-unate).
 pub const BASES: [&str; 5] = ["s", "J", "A", "F", "sense"];
 
 /// A unit as written: `ps` is base s, scale 1e-12.
@@ -90,25 +91,23 @@ impl Unit {
         }
         for b in BASES.iter().filter(|b| **b != "sense") {
             if let Some(p) = s.strip_suffix(b) {
-                if let Some((_, scale)) = PREFIXES.iter().find(|(q, _)| *q == p) {
+                if let Some((_, scale)) = crate::readback::SI_PREFIXES.iter().find(|(q, _)| *q == p) {
                     return Some(Unit { text: s.into(), base: b, scale: *scale });
                 }
             }
         }
         None
     }
+}
 
-    /// The unit a row is written in for values of SI base `base`: ps, fJ,
-    /// pA, fF (the scale of the specification's limits: 2 ps, 1 fJ, 1 pA).
-    pub fn for_base(base: &str) -> Option<Unit> {
-        Unit::parse(match base {
-            "s" => "ps",
-            "J" => "fJ",
-            "A" => "pA",
-            "F" => "fF",
-            "sense" => "sense",
-            _ => return None,
-        })
+/// The label a row is written under for values of SI base `base` and
+/// the factor that scales them (the reports' units, crate::units: ps, fJ,
+/// pA, fF, the scale of the specification's limits: 2 ps, 1 fJ, 1 pA), or
+/// `sense` unscaled.
+fn written_unit(base: &str) -> Option<(&'static str, f64)> {
+    match base {
+        "sense" => Some(("sense", 1.0)),
+        b => crate::units::PrintUnit::for_base(b).map(|u| (u.label, u.of(1.0))),
     }
 }
 
@@ -231,11 +230,12 @@ fn sig3(x: f64) -> String {
 
 /// The third column of a row for `m`: the worst error and the predicted
 /// and direct values to three significant digits in the unit of
-/// Unit::for_base, the ratio to two decimals. parse_listed reads it back
-/// and compare_listed passes it against `m`.
+/// the reports' unit of its base (crate::units), the ratio to two
+/// decimals. parse_listed reads it back and compare_listed passes it
+/// against `m`.
 pub fn format_listed(m: &MeasuredFigure) -> Result<String, String> {
-    let u = Unit::for_base(m.base).ok_or_else(|| format!("no unit for values in '{}'", m.base))?;
-    let q = |v: f64| format!("{} {}", sig3(v / u.scale), u.text);
+    let (label, per_si) = written_unit(m.base).ok_or_else(|| format!("no unit for values in '{}'", m.base))?;
+    let q = |v: f64| format!("{} {label}", sig3(v * per_si));
     if !m.error.is_finite() || m.ratio.is_nan() {
         return Err(format!("error {} and ratio {} do not make a listed figure", m.error, m.ratio));
     }

@@ -9,6 +9,7 @@ use crate::cells;
 use crate::flow::Paths;
 use crate::point::Coded;
 use crate::predict::model::CellModel;
+use crate::units::{self, trimmed};
 use serde::{Deserialize, Serialize};
 
 /// The point sets a verdict is judged over, in order.
@@ -111,35 +112,37 @@ pub fn unit_of(table: &str) -> &'static str {
     }
 }
 
-/// A number as a person reads it: up to four decimals, trailing zeros
-/// dropped (1.5, 0.01, 5).
-fn trimmed(v: f64) -> String {
-    let s = format!("{v:.4}");
-    let s = s.trim_end_matches('0').trim_end_matches('.');
-    if s.is_empty() || s == "-" || s == "-0" {
-        "0".into()
-    } else {
-        s.to_string()
-    }
-}
-
 /// A time in ns, as trimmed.
 fn ns(t: f64) -> String {
     trimmed(t * 1e9)
 }
 
-/// The limit an entry is judged by, as UNMET.md's fourth column names it:
-/// the specification's (crate::limits), by the table of the worst item.
-pub fn limit_text(table: &str) -> String {
+/// The specification's limit of a table's values (crate::limits); None
+/// for timing_sense, which must match exactly.
+pub fn limit_of(table: &str) -> Option<crate::validate::compare::Limit> {
     use crate::limits::{DELAY_LIMIT, ENERGY_LIMIT, LEAKAGE_LIMIT, PIN_CAP_LIMIT};
-    let pct = |r: f64| format!("{} %", trimmed(r * 100.0));
     match unit_of(table) {
-        "s" => format!("the delay limit, {} or {} ps", pct(DELAY_LIMIT.rel), trimmed(DELAY_LIMIT.abs * 1e12)),
-        "J" => format!("the energy limit, {} or {} fJ", pct(ENERGY_LIMIT.rel), trimmed(ENERGY_LIMIT.abs * 1e15)),
-        "A" => format!("the leakage limit, {} or {} pA", pct(LEAKAGE_LIMIT.rel), trimmed(LEAKAGE_LIMIT.abs * 1e12)),
-        "(sense)" => "timing_sense, exact".into(),
-        _ => format!("the pin capacitance limit, {}", pct(PIN_CAP_LIMIT.rel)),
+        "s" => Some(DELAY_LIMIT),
+        "J" => Some(ENERGY_LIMIT),
+        "A" => Some(LEAKAGE_LIMIT),
+        "(sense)" => None,
+        _ => Some(PIN_CAP_LIMIT),
     }
+}
+
+/// The limit an entry is judged by, as UNMET.md's fourth column names it:
+/// the specification's (crate::limits), by the table of the worst item,
+/// its terms in the reports' units (crate::units).
+pub fn limit_text(table: &str) -> String {
+    let base = unit_of(table);
+    let (Some(limit), Some(unit)) = (limit_of(table), units::PrintUnit::for_base(base)) else { return "timing_sense, exact".into() };
+    let name = match base {
+        "s" => "delay",
+        "J" => "energy",
+        "A" => "leakage",
+        _ => "pin capacitance",
+    };
+    format!("the {name} limit, {}", units::limit_terms(limit, unit))
 }
 
 impl EntryVerdict {
@@ -164,7 +167,7 @@ impl EntryVerdict {
                 })
             }
             (_, Some(_), Some([s, _])) if one_column => Some(format!("input transition {} ns", ns(s))),
-            (_, Some(_), Some([s, c])) => Some(format!("input transition {} ns and load {} fF", ns(s), trimmed(c * 1e15))),
+            (_, Some(_), Some([s, c])) => Some(format!("input transition {} ns and load {} {}", ns(s), trimmed(units::CAPACITANCE.of(c)), units::CAPACITANCE.label)),
             _ => None,
         };
         Ok(super::listed::MeasuredFigure {
@@ -205,7 +208,7 @@ impl EntryVerdict {
         let grid = match (self.grid, self.index) {
             (Some([i, _]), Some([s, _])) if constraint && self.entry.ends_with(" min_pulse_width") => format!(" ({i}) at related pin transition {:.4} ns", s * 1e9),
             (Some([i, j]), Some([s, c])) if constraint => format!(" ({i},{j}) at related pin transition {:.4} ns, constrained pin transition {:.4} ns", s * 1e9, c * 1e9),
-            (Some([i, j]), Some([s, c])) => format!(" ({i},{j}) at slew {:.4} ns, load {:.4} fF", s * 1e9, c * 1e15),
+            (Some([i, j]), Some([s, c])) => format!(" ({i},{j}) at slew {:.4} ns, load {:.4} {}", s * 1e9, units::CAPACITANCE.of(c), units::CAPACITANCE.label),
             _ => String::new(),
         };
         let coded: Vec<String> = self.point.coded.0.iter().map(|v| format!("{v:.4}")).collect();

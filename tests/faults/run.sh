@@ -25,7 +25,9 @@ WORK="$(mktemp -d)"
 
 # Steps a copy runs before its gate, one word each: `nominal` and `train`
 # characterise that point set, `validate` runs with -j, `fit` fits the
-# main job's sample, any other word is that irsmith command. NOMINAL
+# main job's sample, `pairs` makes the pair fits of its pair cells and
+# their reports (after `fit`, whose report it adds to), any other word is
+# that irsmith command. NOMINAL
 # re-characterises the copy's nominal point and writes <out>/lib from that
 # run alone (`nominal-lib`: no model, no held-out runs): the Liberty
 # written at the nominal point is the characterised run itself, so a
@@ -73,6 +75,14 @@ NOMINAL="nominal nominal-lib"
 # "GATE&Q" (the enable kept high, D and Q starting at 1, Q following D),
 # and the written fall_power, measured with the enable low, is past the
 # specification's energy limit against that bench's energy of D's fall.
+#
+# The specification's "report energy in pJ labelled fJ" is planted in the
+# pair-fit reports (pairs.txt, pairs.md): the copy fits and writes them
+# again from the main job's runs, and the pairs gate reads every printed
+# figure back against pairs.json, whose fits it judges against the direct
+# runs. The catch is the MISS line of a nand2_1 energy response with its
+# printed value, the value it should print (1000 times it) and the ratio
+# past half a unit of the printed last digit.
 FAULTS=(
   "beta-negated.patch|fit validate|corners|MISS nand2_1 arc B when A timing, table cell_rise:|nand2_1"
   "cache-key-drops-l.patch||cache|MISS x3 LrP (L ratio P 1.10), deck cell inv_4 / arcs+leakage / point x3 LrP:|"
@@ -86,6 +96,7 @@ FAULTS=(
   "constraint-change-negated.patch|validate|holdout|MISS dlxtp_1 constraint GATE min_pulse_width, table rise_constraint:|dlxtp_1"
   "latch-state-q-inverted.patch|$NOMINAL|entries|miss: dlxtp_1 D&!GATE&Q leakage_power:|"
   "latch-hidden-power-gate-high.patch|$NOMINAL|entries|miss: dlxtp_1 D fall_power, when \"GATE&Q\",|"
+  "pairs-energy-pj-as-fj.patch|fit pairs|pairs|MISS nand2_1 arc A when B rise_power, pairs.txt, |nand2_1"
 )
 
 for f in results/nominal.json results/train.json results/holdout.json results/corners.json model.json verdicts.json; do
@@ -118,6 +129,7 @@ step() {
     nominal|train) "$bin" "$@" characterise --set "$word" -j "$JOBS" ;;
     validate) "$bin" "$@" validate -j "$JOBS" ;;
     fit) "$bin" "$@" fit --sample "$SAMPLE" ;;
+    pairs) "$bin" "$@" pairs --sample "$SAMPLE" ;;
     *) "$bin" "$@" "$word" ;;
   esac
 }
