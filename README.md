@@ -673,18 +673,49 @@ a gate passes as often as it is run on the same outputs.
 |---|---|
 | netlists | our netlists against the kit cells' pins, W, L and finger counts; against the kit cell's netlist device by device up to internal node names (type, model, gate, {drain, source}, body, W, L); and, at switch level, the output for every input vector against the cell's function (a floating, conflicting or unresolved output is a miss) |
 | cache | for each of the six variables, inv_4 at the point that differs from the nominal point in that variable only, run through a cache that first held the nominal result, gives exactly (every record equal) what it gives with an empty cache |
-| verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict; each listed miss's measured figures (worst error with its unit, ratio to the limit, and where the row names them its table, grid point, predicted and direct values and point) against its verdict's, to the digits the row prints: a difference fails, naming the row's line, the listed and the measured values and the row as measured; a row whose figures do not read, or whose unit is not of its entry's kind, fails as not run; a row of a cell the run does not model (the CI sample) is named as not judged |
+| verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict; each listed miss's measured figures (worst error with its unit, ratio to the limit, and where the row names them its table, grid point, predicted and direct values and point) against its verdict's, to the digits the row prints: a difference fails, naming the row's line, the listed and the measured values and the row as measured; a row whose figures do not read, or whose unit is not of its entry's kind, fails as not run; a row of a cell the run does not model (the CI sample) is named as not judged; and every verdict's row as `irsmith validate` prints it (its figures and its limit) read back against the verdict (below, "Printed figures"), so a row printed at a wrong scale fails on a run where nothing misses |
 | liberty | OpenSTA reads every Liberty written for the user with no error or warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: every .lib under out/lib and under each folder of out/lib-variants as found when the gate runs (per-cell files and merged libraries: the sample variant that `make` writes and any folder `predict` wrote at another point), and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); a merged library is told from a per-cell file by the note `irsmith merge` writes at its top, not by its name; each line names its folder, the file and whether it is merged. A folder with Liberty but no merged library among it is a miss naming the folder (the merged library is what `make` writes in every folder and what a tool is given; without it the synth gate has nothing to map there), its files still read; an empty folder of out/lib-variants, or no out/lib-variants, is named; with out/lib missing, or holding no .lib, the gate cannot run (a failure). Not read, and named in the report with their count per folder and why: the other .lib files under out, which are not written for a user: the per-point copies that `validate` (out/check/validate) and the holdout and corners gates (out/check/holdout, out/check/corners; they run after this gate) write at each point they judge and read back with the project's reader to compare with the direct runs (no area, library `irsmith_<cell>`, from the same writer as the files read), and the Liberty of the hvt copies of our netlists that the kit gate and `coverage` write and read back to compare with the kit's tables (out/check/kit, out/check/coverage; library `irsmith_hvt_<cell>`) |
 | synth | Yosys maps tests/cases/signoff.v onto every merged library written (out/lib's and each out/lib-variants folder's, found as the liberty gate finds them) and onto the merged variant library at the first held-out point: the design's transparent latch (Yosys's own `$_DLATCH_P_`, read with `-icells`: an inferred latch draws Yosys's inference warning) by `dfflibmap` onto dlxtp_1 from its latch group, the logic by abc with an explicit script (an inverted 2:1 mux onto mux2i_1); the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning, the latch's enable `g` a clock (tests/cases/chain.sdc); a variant library with a cell whose output holds no timing group (every arc of it left out, its verdicts missing: on the CI sample every timing group of inv_4, nand2_1 and xnor2_1, README "The ends of the range") is mapped and linked with its SDC with no warning but not timed, as no path through that cell has a delay, and its line says so and names the cells (sta/link_design.tcl); the nominal library keeps every group, and a cell without timing there is a miss; each line names its library and the mapped cell counts, a library that cannot be read or mapped is a miss on its own line; a folder with Liberty but no merged library is a miss naming it; a library with no latch cell (a CI run's variant libraries, which hold the sample's cells only) is mapped with tests/cases/signoff.v with its latch instance made a wire from D to Q (written at run time). On a CI run three libraries (the nominal, the sample variant and hold-00): on out-ci of the CI sample (8 cores under a load of 13 to 17) the gate took 2.6 to 3.1 s of wall time against 2.0 to 2.3 s with the nominal and hold-00 alone, and the liberty gate 2.4 to 3.0 s for its 16 files against 1.9 to 2.4 s for 12 |
 | holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged (a class whose every entry is left out is judged in those entries, measured with nothing left out); a latch's constraint groups are judged like the rest; the cells judged are the model's sample (every cell, or the CI sample, which the model must hold exactly), and the report names the cells not judged |
 | corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
 | vertices | the same at the 64 vertices of the coded box, every variable at an end of its range (its runs must be exactly those 64 points; some are training points of a design with all-corner groups, and none is called held out): below, "The ends of the range" |
-| kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes and a latch's constraint classes (setup_falling, hold_falling, min_pulse_width; 25 %) included; every arc's timing_type and timing_sense, and a latch's `when`, against the kit cell's groups read at run time (a mismatch is a miss naming the arc) (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study; ours is the nominal library as written (out/lib), which holds every cell on every run |
+| kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes and a latch's constraint classes (setup_falling, hold_falling, min_pulse_width; 25 %) included; every arc's timing_type and timing_sense, and a latch's `when`, against the kit cell's groups read at run time (a mismatch is a miss naming the arc) (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study, whose printed values are read back against its points (below, "Printed figures"); ours is the nominal library as written (out/lib), which holds every cell on every run |
 | entries | each entry type of the nominal Liberty (including cell_leakage_power, max_capacitance and input-pin power) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), every arc at its own side vector (both senses) and every holding vector, so a netlist of ours that differs from the kit cell shows as a value; every written `when` (leakage_power, input-pin internal_power, a latch's hidden power) evaluated on the states the gate's own decks named (a leakage state by the vector applied, or the latch's write sequence, and the output read back; a holding vector by the vector applied and the output seen to hold; an arc's edge by the output seen to move): a `when` that no such state satisfies (a state the cell cannot hold), or that holds where the pin's toggling moved the output, is a miss naming it, and the values are matched to the written groups by that evaluation, not by name; an input pin's group whose written `when` names no holding vector the decks saw is judged by value as well: the same input-pin power bench toggles the pin under the vector that `when` names (a latch's data with the enable kept high when it names the enable high), and the written rise_power and fall_power must be within the specification's energy limit (5 % or 1 fJ) of the supply's energy over each edge at each checked slew, the output's switching included where it follows the pin (a `when` that names no one vector the bench can apply, or under which the bench does not find the cell before either edge, is a miss with no value); an arc's `when` must hold where the decks saw its pin move the output; a latch's setup_falling against the least captured setup; a latch's min_pulse_width with decks of its own at each written slew: a full-swing enable pulse (ramps of the table's slew reaching VDD and 0) of the written width takes the data on both of D's edges (Q within the kit's violation_delay_degrade_pct of VDD of the new value) and one 2 ps narrower misses at least one; a written value below one full ramp (the narrowest full-swing pulse) names no full-swing pulse and misses; at one full ramp, or within 2 ps above it, it must take both edges |
 | path | two paths of the mapped tests/cases/signoff.v: the longest that crosses at least one o21ai_1 and one xnor2_1 arc, and the longest through the latch's D pin in its transparent phase (`g` held high), each sensitised by the first side vector in binary order: OpenSTA's arrival (side inputs held by set_case_analysis) against ngspice on the transistor netlists, both input edges of both paths within the specification's 10 % over the whole path; the report names each arc taken (pin, `when`, sense) |
-| pairs | the pair fits (out/reports/pairs.json) judged again from the file: every cell of the model's pair sample holds a fit of every response of its nominal run on each pair; each fit's coefficients as written, evaluated at its plane's check points from the nominal run's value, against those ngspice runs under the specification's held-out limits (a fit in the tables that misses fails; a fit left out must miss and stand on UNMET.md's "Pair fits left out" with the figures measured here, as printed, and every row there must be such a fit); each written difference from the six-variable model and each named sign difference must follow from the coefficients and standard errors written; pairs.txt must hold every cell's section and the summary |
+| pairs | the pair fits (out/reports/pairs.json) judged again from the file: every cell of the model's pair sample holds a fit of every response of its nominal run on each pair; each fit's coefficients as written, evaluated at its plane's check points from the nominal run's value, against those ngspice runs under the specification's held-out limits (a fit in the tables that misses fails; a fit left out must miss and stand on UNMET.md's "Pair fits left out" with the figures measured here, as printed, and every row there must be such a fit); each written difference from the six-variable model and each named sign difference must follow from the coefficients and standard errors written; every line of pairs.txt and pairs.md read back against pairs.json (below, "Printed figures"), and fit.txt's energy drawn through VPB per edge against model.json's nominal runs: a figure outside its printed digits in the unit the report names (an energy in pJ under the label fJ, or twice what it is) fails, naming the cell, the response (arc and table), the figure, the printed value, the value it should print and the ratio; a line that does not read fails as not run |
 | coverage | the committed compass, reports/coverage.md, is the one this run generates (`irsmith coverage`), line for line; on a run of the CI sample, the lines of the sample's cells and the pair-fit rows of its pair cell (nand2_1), in order, and the report names the lines not compared |
 | samples | the committed samples/ (the merged nominal library and the merged library of the sample variant) against this run's, value by value; on a run of the CI sample the variant library holds the sample's cells only: its items are matched in the sample by name and compared, and the sample's items it lacks (the other cells, and the templates and defines only they use) are named as not compared |
+
+### Printed figures
+
+Every report that prints an energy in a prefixed unit prints it in fJ,
+scaled in one place (src/units.rs: so are the pair-fit reports' times and
+currents, the UNMET.md rows' figures and the limits' terms), each figure
+beside its unit or under a heading that names it. The gates read what a
+report prints back against the figure's source (src/readback.rs), with SI
+prefixes of their own (not the scales the reports print with): each
+number, in the unit the report names, must be the source's value to half
+a unit of its last printed digit. A MISS line names the group (a cell's
+response, a verdict's entry), the report, the figure, the printed value,
+the value it should print, their ratio and the error against that half
+unit; an energy printed in pJ under the label fJ is 1000 times off.
+Read back:
+
+| report | against | gate |
+|---|---|---|
+| out/reports/pairs.txt (every line: coefficients coded and physical, standard errors, the six-variable comparison, nominal values, direct check figures, the limits, the summary) and pairs.md (its tables, the paper's columns included, and the summary; of its prose, the unit each table's units line names) | pairs.json, whose fits the gate judges against the direct runs | pairs |
+| out/reports/fit.txt, the energy drawn through VPB per edge | model.json's nominal runs (no independent deck measures the VPB part: UNMET.md) | pairs |
+| each verdict's UNMET.md row as `irsmith validate` prints it (figures and limit) | out/verdicts.json, whose figures the held-out and corner gates measure against direct runs | verdicts |
+| the kit gate's input-pin power study, values at the middle slew | the study's points: the nominal hold records ((a) is what the characterisation writes, which the entries gate compares with its independent decks) and the kit's Liberty | kit |
+
+The other reports print no energy in a prefixed unit: the gates' figures
+and `irsmith validate`'s verdict lines are in SI with an exponent
+(`2.000e-15`, and `J` where a unit is named), coverage.md and the gates'
+medians print ratios and percentages. The limits the reports name (`5 %
+or 1 fJ`) are written from crate::limits through src/units.rs and read
+back where they are printed: pairs.txt's heading, the held-out and corner
+gates' limits line, the entries gate's section on written `when`s, and
+each UNMET.md row's limit column.
 
 The Liberty written for a variant point leaves out exactly the entries whose
 verdict misses: a leakage state takes its leakage_power group and the cell's
