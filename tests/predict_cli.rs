@@ -48,7 +48,7 @@ fn write_verdicts(out: &Path) {
     let models = file.cells;
     let kit = irsmith::deck::Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
     let (_, header) = irsmith::liberty::read_library(&kit.liberty_tt).unwrap();
-    let sets: Vec<SetRuns> = ["holdout", "corners"]
+    let sets: Vec<SetRuns> = irsmith::validate::verdicts::VERDICT_SETS
         .iter()
         .map(|s| {
             let points = irsmith::flow::point_set(s).unwrap();
