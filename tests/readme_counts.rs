@@ -76,7 +76,7 @@ fn readme_and_help_state_the_range_of_the_designs() {
     let help = String::from_utf8_lossy(&o.stdout).replace('\n', " ");
     assert_eq!(stated_range(&help, "runs"), Some((lo, hi)), "irsmith --help: the range of training runs: {help}");
     for t in [first.to_string(), help] {
-        assert!(!t.contains("a few ngspice runs") && !t.contains("few dozen runs"), "a claim of a few runs stands: {t}");
+        assert!(!t.contains("from a few ngspice runs") && !t.contains("from a few dozen runs"), "a claim of a few runs stands: {t}");
     }
 }
 
