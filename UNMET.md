@@ -28,21 +28,33 @@ every run (and fail where it is past the ratio the row gives).
 The library written at the nominal point keeps them: there the prediction is
 the characterised run itself, not the surrogate.
 
-On the run of 2026-12-19 (`make`, ngspice-45, reports/irsmith.md), one of
-the 133 entries misses: dlxtp_1's setup_falling group, which the variant
-libraries leave out (the nominal library keeps it: the characterised run).
-It misses at the slowest slews (GATE and D at 1.5 ns), where the
-constraint swings through zero over the design's range and the 2 ps floor
-rules. Its constraints are fitted on the largest design the constraint
-study compares (C21+F12+L96+V16, 145 runs and nominal; a point costs about
-18 CPU-s with the search of issue 12, against about 85 before it): on the
-selection set (`irsmith study --constraints`) none of the four designs
-brought setup_falling within the limit (2.33, 2.28, 1.96 and 1.57 of it
-from 33 to 145 runs); hold_falling, 1.16 of the limit held out on the 49
-runs of the run of 2026-12-18, is 0.68 on the 145 and is written in every
-variant library again, and min_pulse_width 0.09. Every other entry passes;
-the closest is nand3_1 arc C when A&B timing at 0.81 (cell_fall at 1.5 ns,
-0.5 fF, held-out point hold-11), then inv_4 leakage when A at 0.76.
+On the run of 2026-12-20 (`make samples JOBS=6`, ngspice-45,
+reports/irsmith.md), 45 of the 133 entries miss, all but one of them at a
+vertex of the box (the set the issue "Predicted Liberty past the held-out
+limits near the ends of the variant range" added; README, "The ends of
+the range"): the timing of every arc of inv_4, nand2_1, nand3_1, o21ai_1
+and xnor2_1 (the slowest-slew cell_fall or cell_rise at the smallest
+loads, 1.12 to 2.69 times the limit, most at vert-05: dVth P and N -100
+mV, L ratio P 1.00 and N 1.10, W ratio P 0.90 and N 1.10), dlxtp_1's GATE
+arc (1.02) and mux2i_1's S when !A0&A1 (1.00); the fall_power at the
+slowest slew of the arcs of inv_4, nand2_1, nand3_1 and mux2i_1 whose
+stack swings through zero there (1.04 to 1.95, most at vert-03); leakage
+states of every cell but inv_4 (1.01 to 2.15, most at vert-18: dVth P
+-100 mV, dVth N +100 mV, W ratio P 1.10); and dlxtp_1's hold_falling
+(3.49 at vert-57) with its setup_falling (1.97 at hold-05, the one miss
+that is not at a vertex, as on the runs before). So the variant libraries
+keep no timing group of those five cells: Eq. (1)'s quadratic does not
+follow the slowest-slew delays over the whole box (a full cubic did,
+within 0.53 ps where the quadratic missed by 6.2 ps: reports/irsmith.md,
+"Surrogate study"), and the specification keeps only Eq. (1) fits and
+leaves out what misses. At the held-out points and the dVth pair corners
+alone every entry but setup_falling stays within its limit, as on the
+run of 2026-12-19 (the held-out and corners gates). Before the vertices,
+dlxtp_1's setup_falling was the one miss: it misses at the slowest slews
+(GATE and D at 1.5 ns), where the constraint swings through zero over the
+design's range and the 2 ps floor rules; none of the four designs the
+constraint study compares brought it within the limit on the selection
+set (2.33, 2.28, 1.96 and 1.57 of it from 33 to 145 runs).
 On the first fit of the five combinational cells of
 issue 6, three leakage states of xnor2_1 missed at held-out point hold-12
 (2.22 to 3.07 times the limit, all predicted 11 to 16 % high): a state that
@@ -55,19 +67,51 @@ the held-out set was then run once more on the new fit.
 
 | cell | entry | measured worst error | limit |
 |---|---|---|---|
+| dlxtp_1 | leakage when !D&!GATE&!Q | 206 pA (1.57 x the limit): leakage_power, 2840 pA predicted, 2634 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| dlxtp_1 | leakage when !D&!GATE&Q | 3.67 pA (1.71 x the limit): leakage_power, 46.7 pA predicted, 43.0 pA direct, at vert-33 | the leakage limit, 5 % or 1 pA |
+| dlxtp_1 | leakage when !D&GATE&!Q | 247 pA (1.72 x the limit): leakage_power, 3130 pA predicted, 2882 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| dlxtp_1 | leakage when D&!GATE&!Q | 337 pA (1.79 x the limit): leakage_power, 4108 pA predicted, 3771 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| dlxtp_1 | leakage when D&!GATE&Q | 288 pA (1.80 x the limit): leakage_power, 3497 pA predicted, 3209 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| dlxtp_1 | leakage when D&GATE&Q | 288 pA (1.80 x the limit): leakage_power, 3497 pA predicted, 3209 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| dlxtp_1 | arc GATE timing | 6.09 ps (1.02 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, 125 ps predicted, 119 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| dlxtp_1 | constraint D setup_falling | 3.93 ps (1.97 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, 4.25 ps predicted, 0.319 ps direct, at hold-05 | the delay limit, 5 % or 2 ps |
+| dlxtp_1 | constraint D hold_falling | 6.98 ps (3.49 x the limit): rise_constraint (2,0), GATE at 1.5 ns and D at 0.01 ns, -20.2 ps predicted, -13.2 ps direct, at vert-57 | the delay limit, 5 % or 2 ps |
 | inv_4 | arc A timing | 4.79 ps (1.12 x the limit): cell_fall (6,1), input transition 1.5 ns and load 1.6128 fF, -80.9 ps predicted, -85.7 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
 | inv_4 | arc A internal_power | 3.10 fJ (1.81 x the limit): fall_power (6,3), input transition 1.5 ns and load 16.7788 fF, -31.1 fJ predicted, -34.2 fJ direct, at vert-60 | the energy limit, 5 % or 1 fJ |
+| mux2i_1 | leakage when !A0&!A1&S | 75.4 pA (1.18 x the limit): leakage_power, 1202 pA predicted, 1278 pA direct, at vert-20 | the leakage limit, 5 % or 1 pA |
+| mux2i_1 | leakage when A0&!A1&S | 75.4 pA (1.18 x the limit): leakage_power, 1202 pA predicted, 1278 pA direct, at vert-20 | the leakage limit, 5 % or 1 pA |
+| mux2i_1 | leakage when A0&A1&!S | 72.8 pA (1.11 x the limit): leakage_power, 1241 pA predicted, 1313 pA direct, at vert-20 | the leakage limit, 5 % or 1 pA |
+| mux2i_1 | leakage when A0&A1&S | 145 pA (1.12 x the limit): leakage_power, 2446 pA predicted, 2591 pA direct, at vert-20 | the leakage limit, 5 % or 1 pA |
+| mux2i_1 | arc A0 when !A1&!S internal_power | 1.09 fJ (1.09 x the limit): fall_power (6,4), input transition 1.5 ns and load 13.3103 fF, -11.7 fJ predicted, -10.6 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
+| mux2i_1 | arc A0 when A1&!S internal_power | 1.04 fJ (1.04 x the limit): fall_power (6,4), input transition 1.5 ns and load 13.3103 fF, -13.3 fJ predicted, -12.2 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
+| mux2i_1 | arc A1 when !A0&S internal_power | 1.09 fJ (1.09 x the limit): fall_power (6,4), input transition 1.5 ns and load 13.3103 fF, -11.8 fJ predicted, -10.8 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
+| mux2i_1 | arc A1 when A0&S internal_power | 1.05 fJ (1.05 x the limit): fall_power (6,4), input transition 1.5 ns and load 13.3103 fF, -13.3 fJ predicted, -12.2 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
+| mux2i_1 | arc S when !A0&A1 timing | 2.01 ps (1.00 x the limit): cell_fall (6,1), input transition 1.5 ns and load 1.1357 fF, -20.6 ps predicted, -18.6 ps direct, at vert-42 | the delay limit, 5 % or 2 ps |
+| mux2i_1 | arc S when !A0&A1 internal_power | 1.95 fJ (1.95 x the limit): fall_power (6,4), input transition 1.5 ns and load 13.3103 fF, 11.5 fJ predicted, 13.5 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
 | nand2_1 | leakage when A&B | 155 pA (1.01 x the limit): leakage_power, 3233 pA predicted, 3078 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
 | nand2_1 | arc A when B timing | 5.38 ps (2.69 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -30.5 ps predicted, -35.9 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
 | nand2_1 | arc A when B internal_power | 1.04 fJ (1.04 x the limit): fall_power (6,3), input transition 1.5 ns and load 9.1279 fF, -2.04 fJ predicted, -1.00 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
 | nand2_1 | arc B when A timing | 5.60 ps (2.34 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -42.3 ps predicted, -47.9 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
 | nand2_1 | arc B when A internal_power | 1.10 fJ (1.10 x the limit): fall_power (6,3), input transition 1.5 ns and load 9.1279 fF, -3.10 fJ predicted, -2.00 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
+| nand3_1 | leakage when A&B&C | 232 pA (1.01 x the limit): leakage_power, 4850 pA predicted, 4617 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| nand3_1 | arc A when B&C timing | 4.84 ps (2.42 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, 10.2 ps predicted, 5.33 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| nand3_1 | arc B when A&C timing | 5.00 ps (2.50 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, 3.61 ps predicted, -1.39 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| nand3_1 | arc B when A&C internal_power | 1.06 fJ (1.06 x the limit): fall_power (6,3), input transition 1.5 ns and load 8.5585 fF, -3.66 fJ predicted, -2.60 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
+| nand3_1 | arc C when A&B timing | 4.34 ps (2.17 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -22.9 ps predicted, -27.3 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| nand3_1 | arc C when A&B internal_power | 1.15 fJ (1.15 x the limit): fall_power (6,3), input transition 1.5 ns and load 8.5585 fF, -3.12 fJ predicted, -1.97 fJ direct, at vert-03 | the energy limit, 5 % or 1 fJ |
+| o21ai_1 | leakage when !A1&A2&B1 | 198 pA (1.56 x the limit): leakage_power, 2732 pA predicted, 2535 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| o21ai_1 | leakage when A1&!A2&B1 | 176 pA (1.99 x the limit): leakage_power, 1949 pA predicted, 1772 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| o21ai_1 | leakage when A1&A2&B1 | 111 pA (2.15 x the limit): leakage_power, 1142 pA predicted, 1031 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
+| o21ai_1 | arc A1 when !A2&B1 timing | 4.53 ps (2.26 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -16.9 ps predicted, -21.4 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| o21ai_1 | arc A2 when !A1&B1 timing | 5.19 ps (1.88 x the limit): cell_fall (6,1), input transition 1.5 ns and load 1.1664 fF, -50.2 ps predicted, -55.4 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| o21ai_1 | arc B1 when !A1&A2 timing | 5.25 ps (2.10 x the limit): cell_fall (6,1), input transition 1.5 ns and load 1.1664 fF, -44.7 ps predicted, -50.0 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| o21ai_1 | arc B1 when A1&!A2 timing | 4.31 ps (2.15 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -18.9 ps predicted, -23.2 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
+| o21ai_1 | arc B1 when A1&A2 timing | 3.97 ps (1.98 x the limit): cell_fall (6,2), input transition 1.5 ns and load 2.7209 fF, -21.1 ps predicted, -25.0 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
 | xnor2_1 | leakage when A&!B | 138 pA (1.19 x the limit): leakage_power, 2453 pA predicted, 2316 pA direct, at vert-18 | the leakage limit, 5 % or 1 pA |
 | xnor2_1 | arc A when !B timing | 3.01 ps (1.50 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -16.7 ps predicted, -19.7 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
 | xnor2_1 | arc A when B timing | 3.41 ps (1.67 x the limit): cell_rise (6,0), input transition 1.5 ns and load 0.5 fF, 44.2 ps predicted, 40.8 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
 | xnor2_1 | arc B when !A timing | 3.02 ps (1.36 x the limit): cell_fall (6,0), input transition 1.5 ns and load 0.5 fF, -41.4 ps predicted, -44.5 ps direct, at vert-00 | the delay limit, 5 % or 2 ps |
 | xnor2_1 | arc B when A timing | 4.25 ps (1.46 x the limit): cell_rise (6,0), input transition 1.5 ns and load 0.5 fF, 62.4 ps predicted, 58.1 ps direct, at vert-05 | the delay limit, 5 % or 2 ps |
-| dlxtp_1 | constraint D setup_falling | 3.93 ps (1.97 x the limit): rise_constraint (2,2), GATE and D at 1.5 ns, 4.25 ps predicted, 0.319 ps direct, at hold-05 | the delay limit, 5 % or 2 ps |
 
 ## Pair fits left out
 
