@@ -45,16 +45,21 @@ struct CasePoint {
     physical: Vec<String>,
 }
 
-/// points.csv: name, x1..x6, physical options; comment lines start with #.
+/// The data lines of one of the case's CSV files, after its header line
+/// (which must be `header`); comment lines start with #, blank lines are
+/// skipped; a file with no data line fails.
+fn data_lines<'a>(text: &'a str, header: &str, file: &str) -> Vec<&'a str> {
+    let mut lines = text.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty());
+    assert_eq!(lines.next(), Some(header), "{file}: its header");
+    let v: Vec<&str> = lines.collect();
+    assert!(!v.is_empty(), "{file} holds no data line");
+    v
+}
+
+/// points.csv: name, x1..x6, physical options.
 fn read_points(text: &str) -> Vec<CasePoint> {
     let mut out = Vec::new();
-    let mut header = false;
-    for line in text.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()) {
-        if !header {
-            assert_eq!(line, "name,x1,x2,x3,x4,x5,x6,physical", "points.csv header");
-            header = true;
-            continue;
-        }
+    for line in data_lines(text, "name,x1,x2,x3,x4,x5,x6,physical", "points.csv") {
         let f: Vec<&str> = line.split(',').collect();
         assert_eq!(f.len(), 8, "points.csv line {line:?}");
         let mut c = [0.0; 6];
@@ -63,7 +68,6 @@ fn read_points(text: &str) -> Vec<CasePoint> {
         }
         out.push(CasePoint { name: f[0].to_string(), coded: Coded(c), physical: f[7].split_whitespace().map(str::to_string).collect() });
     }
-    assert!(!out.is_empty(), "points.csv holds no point");
     out
 }
 
@@ -84,13 +88,7 @@ struct Expected {
 
 fn read_expected(text: &str) -> Vec<Expected> {
     let mut out = Vec::new();
-    let mut header = false;
-    for line in text.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()) {
-        if !header {
-            assert_eq!(line, "point,cell,entry,table,i,j,slew_ns,load_pF,predicted,direct,unit,limit,ratio", "expected.csv header");
-            header = true;
-            continue;
-        }
+    for line in data_lines(text, "point,cell,entry,table,i,j,slew_ns,load_pF,predicted,direct,unit,limit,ratio", "expected.csv") {
         let f: Vec<&str> = line.split(',').collect();
         assert_eq!(f.len(), 13, "expected.csv line {line:?}");
         let num = |s: &str| -> f64 { s.parse().unwrap_or_else(|e| panic!("expected.csv line {line:?}: {s:?} {e}")) };
@@ -110,7 +108,6 @@ fn read_expected(text: &str) -> Vec<Expected> {
             unit: f[10].into(),
         });
     }
-    assert!(!out.is_empty(), "expected.csv holds no row");
     out
 }
 

@@ -27,6 +27,8 @@
 //! out where they are used (`plant`), so that this file holds none of them.
 //! A file that cannot be read, a missing git or an unreadable $PDK_ROOT
 //! fails the test: a check that cannot run is not a pass.
+mod common;
+use common::committed_files;
 use std::path::Path;
 use std::process::Command;
 
@@ -312,18 +314,6 @@ fn foreign(text: &str, kits: &[String]) -> Vec<String> {
         }
     }
     hits
-}
-
-fn committed_files(root: &Path) -> Result<Vec<String>, String> {
-    let out = Command::new("git").args(["ls-files", "-z"]).current_dir(root).output().map_err(|e| format!("cannot run git ls-files: {e}"))?;
-    if !out.status.success() {
-        return Err(format!("git ls-files failed: {}", String::from_utf8_lossy(&out.stderr)));
-    }
-    let files: Vec<String> = String::from_utf8_lossy(&out.stdout).split('\0').filter(|f| !f.is_empty()).map(String::from).collect();
-    if files.is_empty() {
-        return Err("git ls-files lists no file".into());
-    }
-    Ok(files)
 }
 
 fn kits_here() -> Vec<String> {

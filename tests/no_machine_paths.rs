@@ -7,6 +7,8 @@
 //! out, as its defaults for the tool chain and the kit are where a machine's
 //! folders belong. A file that cannot be read fails the test, and so does a
 //! missing git: a check that cannot run is not a pass.
+mod common;
+use common::committed_files;
 use std::path::Path;
 use std::process::Command;
 
@@ -44,18 +46,6 @@ fn machine_paths(text: &str) -> Vec<(usize, String)> {
         }
     }
     hits
-}
-
-fn committed_files(root: &Path) -> Result<Vec<String>, String> {
-    let out = Command::new("git").args(["ls-files", "-z"]).current_dir(root).output().map_err(|e| format!("cannot run git ls-files: {e}"))?;
-    if !out.status.success() {
-        return Err(format!("git ls-files failed: {}", String::from_utf8_lossy(&out.stderr)));
-    }
-    let files: Vec<String> = String::from_utf8_lossy(&out.stdout).split('\0').filter(|f| !f.is_empty()).map(String::from).collect();
-    if files.is_empty() {
-        return Err("git ls-files lists no file".into());
-    }
-    Ok(files)
 }
 
 /// Every machine path in the committed files but CI's script, as
