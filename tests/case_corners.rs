@@ -22,7 +22,7 @@ use irsmith::point::Coded;
 use irsmith::sim::cache::Cache;
 use irsmith::sim::characterise::{NamedPoint, Setup};
 use irsmith::sim::pool::Pool;
-use irsmith::validate::entry::{cell_left_out, model_entries, Exclusion};
+use irsmith::validate::entry::{cell_left_out, left_out_why, model_entries, Exclusion};
 use irsmith::validate::verdicts::read_model_and_verdicts;
 use irsmith::validate::{entry_items, written::written_cell_file};
 use std::path::{Path, PathBuf};
@@ -190,6 +190,11 @@ fn c_corners() {
                 if missed.contains(&ex) {
                     // Not written: its verdict misses, and UNMET.md lists it.
                     assert!(listed.contains(&ex), "{} {e}: left out at {} (its verdict misses) but not listed on UNMET.md", def.name, p.name);
+                    continue;
+                }
+                // Left out with an entry that misses (its cell, or a latch's
+                // enable arc): that entry is the one listed.
+                if left_out_why(&missed, def.name, &e).is_some() {
                     continue;
                 }
                 let Some(cell) = cell.as_ref() else { continue };

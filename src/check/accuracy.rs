@@ -1,7 +1,7 @@
 //! The held-out and corner accuracy gates: predicted Liberty, written and
 //! read back, against direct ngspice runs, entry by entry.
 use crate::validate::compare::{histogram, judge, Item, Limit, Verdict};
-use crate::validate::entry::{cell_entries, cell_left_out, model_entries, Entry, Exclusion};
+use crate::validate::entry::{cell_entries, cell_left_out, left_out_why, model_entries, Entry, Exclusion};
 use super::unmet::{read_listed_misses, ListedMiss};
 use crate::validate::{check_direct_points, class_limit, entry_items, worst, Judged, CLASSES};
 use crate::validate::verdicts::read_model_and_verdicts;
@@ -150,7 +150,7 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
             let full = if ex.is_empty() { None } else { Some(written_cell(m, &r.point, &header, &dir.join("nothing-left-out"), &[])?) };
             let dc = if def.latch.is_some() { Some(crate::validate::direct_constraints(set, &direct_cons, def.name, &r.point)?) } else { None };
             for e in &entries {
-                let is_out = written.is_none() || ex.iter().any(|x| x.entry == *e);
+                let is_out = written.is_none() || left_out_why(&ex, def.name, e).is_some();
                 if is_out {
                     if let Some(w) = &written {
                         not_written(def, w, e, &p.name)?;
@@ -204,7 +204,7 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
             let what = format!("{} {entry}: worst error {:.3e} (allowed {:.3e}, ratio {ratio}) at {}; {past} of {} items past the limit", m.cell, w.item.error(), w.allowed(), w.item.label, items.len());
             let ex = Exclusion { cell: m.cell.clone(), entry: entry.clone() };
             let row = listed.iter().find(|l| l.exclusion == ex);
-            let why = if cell_ex.iter().any(|x| x.entry == *entry) { "its verdict misses" } else { "with its cell: a pin capacitance misses" };
+            let why = left_out_why(&cell_ex, &m.cell, entry).ok_or_else(|| format!("{title} {} {entry}: measured as left out, but nothing leaves it out", m.cell))?;
             // A listed row states the entry's worst error over every point
             // its verdict judged, these among them: a ratio measured here
             // past the row's, beyond its printed digits, is a value the list
@@ -961,6 +961,27 @@ mod tests {
             let o = gate(&c, "holdout");
             assert!(!o.pass && o.report.contains("MISS left out (its verdict misses), not on UNMET.md: nand2_1 pin A when !B internal_power"), "{row}: {}", o.report);
         }
+    }
+
+    /// A latch's data arc goes with its enable arc: GATE's timing planted
+    /// past the limit at a held-out point and listed, the gate measures D's
+    /// timing as left out with it (within its limits there) and passes;
+    /// the enable arc not listed fails it.
+    #[test]
+    fn a_latch_data_arc_is_left_out_with_its_enable_arc() {
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "holdout" {
+                nudge(rs, "dlxtp_1", 2, &|r| r.arcs.iter_mut().find(|a| a.label() == "GATE").unwrap().cell_rise.values[3][3] *= 1.5);
+            }
+        };
+        let c = gate_case("enable-listed", &["| dlxtp_1 | arc GATE timing | 81.6 ps (6.67 x the limit) | the delay limit, 5 % or 2 ps |"], &models(), &plant, true);
+        let o = gate(&c, "holdout");
+        assert!(o.pass, "{}", o.report);
+        assert!(o.report.contains("left out (its verdict misses), listed on UNMET.md: dlxtp_1 arc GATE timing"), "{}", o.report);
+        assert!(o.report.contains("left out (with its latch's enable arc, whose timing verdict misses): dlxtp_1 arc D timing"), "{}", o.report);
+        let c = gate_case("enable-unlisted", &[], &models(), &plant, true);
+        let o = gate(&c, "holdout");
+        assert!(!o.pass && o.report.contains("MISS left out (its verdict misses), not on UNMET.md: dlxtp_1 arc GATE timing"), "{}", o.report);
     }
 
     /// A pin capacitance that misses leaves the whole cell out; the gate

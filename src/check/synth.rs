@@ -183,11 +183,32 @@ fn plain_path(p: &Path, what: &str) -> Result<String, String> {
     Ok(s)
 }
 
+/// How abc maps the logic: by delay from the library's timing tables, or
+/// by area, for a library with a cell that holds no timing group (a
+/// variant whose every arc of a cell is left out), where abc has no delay
+/// of that cell to weigh.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum AbcMap {
+    Delay,
+    Area,
+}
+
+impl AbcMap {
+    /// The abc command of the script (sta/synth.ys.tmpl's {{ABC_MAP}}).
+    fn command(self) -> &'static str {
+        match self {
+            AbcMap::Delay => "map",
+            AbcMap::Area => "map -a",
+        }
+    }
+}
+
 /// Map `design` (top module `top`) onto the Liberty `lib` with Yosys in
-/// `work`; return the path of the mapped netlist (`work/mapped.v`) and the
-/// netlist as read from it, checked (check_mapped).
+/// `work`, abc by delay; return the path of the mapped netlist
+/// (`work/mapped.v`) and the netlist as read from it, checked
+/// (check_mapped).
 pub fn map_design(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<(PathBuf, Netlist), String> {
-    let m = map_and_read(lib, design, top, work)?;
+    let m = map_and_read(lib, design, top, work, AbcMap::Delay)?;
     check_mapped(&m.netlist, &m.lib_cells, &m.what)?;
     Ok((m.out, m.netlist))
 }
@@ -203,12 +224,12 @@ struct Mapped {
 
 /// Run Yosys (map_design's work), judge its output, and read the mapped
 /// netlist and the library's cell names, once for every check made on them.
-fn map_and_read(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<Mapped, String> {
-    map_and_read_with(&yosys_bin(), YOSYS_LIMIT, lib, design, top, work)
+fn map_and_read(lib: &Path, design: &Path, top: &str, work: &Path, abc: AbcMap) -> Result<Mapped, String> {
+    map_and_read_with(&yosys_bin(), YOSYS_LIMIT, lib, design, top, work, abc)
 }
 
 /// map_and_read with the Yosys binary and its time limit given.
-fn map_and_read_with(bin: &str, limit: Duration, lib: &Path, design: &Path, top: &str, work: &Path) -> Result<Mapped, String> {
+fn map_and_read_with(bin: &str, limit: Duration, lib: &Path, design: &Path, top: &str, work: &Path, abc: AbcMap) -> Result<Mapped, String> {
     std::fs::create_dir_all(work).map_err(|e| format!("cannot create {}: {e}", work.display()))?;
     let lib_s = plain_path(lib, "Liberty")?;
     let design_s = plain_path(design, "design")?;
@@ -222,6 +243,7 @@ fn map_and_read_with(bin: &str, limit: Duration, lib: &Path, design: &Path, top:
         .replace("{{DESIGN}}", &design_s)
         .replace("{{TOP}}", top)
         .replace("{{LIB}}", &lib_s)
+        .replace("{{ABC_MAP}}", abc.command())
         .replace("{{OUT}}", &out.display().to_string());
     std::fs::write(Path::new(&work_abs).join("synth.ys"), &script).map_err(|e| format!("cannot write synth.ys in {work_abs}: {e}"))?;
     // abc keeps its files under TMPDIR and stalls when the path is long or
@@ -335,10 +357,10 @@ pub fn counts_text(counts: &BTreeMap<String, usize>) -> String {
     counts.iter().map(|(c, n)| format!("{c} x{n}")).collect::<Vec<_>>().join(", ")
 }
 
-/// map_design, then check that the mapped netlist uses every cell of `lib`;
-/// (mapped netlist, instances per cell).
-pub fn map_every_cell(lib: &Path, design: &Path, top: &str, work: &Path) -> Result<(PathBuf, BTreeMap<String, usize>), String> {
-    let m = map_and_read(lib, design, top, work)?;
+/// map_design with abc's mapping `abc`, then check that the mapped
+/// netlist uses every cell of `lib`; (mapped netlist, instances per cell).
+pub fn map_every_cell(lib: &Path, design: &Path, top: &str, work: &Path, abc: AbcMap) -> Result<(PathBuf, BTreeMap<String, usize>), String> {
+    let m = map_and_read(lib, design, top, work, abc)?;
     check_mapped(&m.netlist, &m.lib_cells, &m.what)?;
     let counts = check_every_cell_used(&m.netlist, &m.lib_cells, &m.what)?;
     Ok((m.out, counts))
@@ -452,11 +474,11 @@ endmodule
         let design = Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::check::path::PATH_DESIGN);
         let d = scratch_dir("t-ys-every").unwrap();
         std::fs::write(d.join("all.lib"), scalar_lib()).unwrap();
-        let (_, counts) = map_every_cell(&d.join("all.lib"), &design, crate::check::path::PATH_TOP, &d.join("w5")).unwrap();
+        let (_, counts) = map_every_cell(&d.join("all.lib"), &design, crate::check::path::PATH_TOP, &d.join("w5"), AbcMap::Delay).unwrap();
         assert_eq!(counts.keys().map(|s| s.as_str()).collect::<Vec<_>>(), vec!["dlxtp_1", "inv_4", "mux2i_1", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"]);
         assert_eq!(counts["dlxtp_1"], 1, "the design's one latch, mapped by dfflibmap");
         std::fs::write(d.join("spare.lib"), lib_with_spare_cell()).unwrap();
-        let e = map_every_cell(&d.join("spare.lib"), &design, crate::check::path::PATH_TOP, &d.join("w6")).unwrap_err();
+        let e = map_every_cell(&d.join("spare.lib"), &design, crate::check::path::PATH_TOP, &d.join("w6"), AbcMap::Delay).unwrap_err();
         assert!(e.contains("never uses nand2_spare of the library") && e.contains("spare.lib"), "{e}");
         for c in ["dlxtp_1", "inv_4", "mux2i_1", "nand2_1", "nand3_1", "o21ai_1", "xnor2_1"] {
             assert!(!e.contains(&format!("{c},")) && !e.contains(&format!("uses {c} ")), "only the spare cell is named as unused: {e}");
@@ -498,7 +520,7 @@ endmodule
         // The scalar library holds mux2i_1 (as the cell set does): the
         // design's `m = !(s ? m1 : q)` maps onto one.
         std::fs::write(d.join("mux.lib"), scalar_lib()).unwrap();
-        let (_, counts) = map_every_cell(&d.join("mux.lib"), &design, crate::check::path::PATH_TOP, &d.join("w")).unwrap();
+        let (_, counts) = map_every_cell(&d.join("mux.lib"), &design, crate::check::path::PATH_TOP, &d.join("w"), AbcMap::Delay).unwrap();
         assert_eq!(counts.get("mux2i_1"), Some(&1), "{}", counts_text(&counts));
         std::fs::remove_dir_all(d).ok();
     }
@@ -591,19 +613,19 @@ endmodule
         let design = d.join("chain.v");
         std::fs::write(&design, "module chain(a, y); input a; output y; assign y = ~a; endmodule\n").unwrap();
         let t = std::time::Instant::now();
-        let e = map_and_read_with(bin.to_str().unwrap(), Duration::from_millis(400), &lib, &design, "chain", &d.join("w")).err().unwrap();
+        let e = map_and_read_with(bin.to_str().unwrap(), Duration::from_millis(400), &lib, &design, "chain", &d.join("w"), AbcMap::Delay).err().unwrap();
         assert!(t.elapsed() < Duration::from_secs(5), "{:?}", t.elapsed());
         assert!(e.contains("synth.ys") && e.contains("chain.v") && e.contains("time limit of 0.400 s") && e.contains("exit status: none") && e.contains("stand-in yosys"), "{e}");
         // Just inside: a stand-in that writes a log and a mapped netlist in
         // 0.3 s passes a 1.5 s limit, and fails a 0.15 s one.
         let body = format!("sleep 0.3; echo 'End of script.' > yosys.log; cat > mapped.v <<'EOF'\n{MAPPED}EOF");
         let (d2, ok) = crate::tool_run::tests::stand_in("t-ys-inside", &body);
-        let m = map_and_read_with(ok.to_str().unwrap(), Duration::from_millis(1500), &lib, &design, "chain", &d2.join("w")).map_err(|e| e.to_string()).unwrap();
+        let m = map_and_read_with(ok.to_str().unwrap(), Duration::from_millis(1500), &lib, &design, "chain", &d2.join("w"), AbcMap::Delay).map_err(|e| e.to_string()).unwrap();
         assert!(!m.netlist.instances.is_empty());
-        assert!(map_and_read_with(ok.to_str().unwrap(), Duration::from_millis(150), &lib, &design, "chain", &d2.join("w")).err().unwrap().contains("time limit"));
+        assert!(map_and_read_with(ok.to_str().unwrap(), Duration::from_millis(150), &lib, &design, "chain", &d2.join("w"), AbcMap::Delay).err().unwrap().contains("time limit"));
         // Garbled output inside the limit: no mapped netlist, a failure.
         let (d3, bad) = crate::tool_run::tests::stand_in("t-ys-garbled", "echo 'End of script.' > yosys.log");
-        assert!(map_and_read_with(bad.to_str().unwrap(), Duration::from_secs(5), &lib, &design, "chain", &d3.join("w")).err().unwrap().contains("no mapped netlist"));
+        assert!(map_and_read_with(bad.to_str().unwrap(), Duration::from_secs(5), &lib, &design, "chain", &d3.join("w"), AbcMap::Delay).err().unwrap().contains("no mapped netlist"));
         for x in [d, d2, d3] {
             std::fs::remove_dir_all(x).ok();
         }

@@ -167,22 +167,31 @@ pub fn synth_gate(paths: &Paths, kit: &Kit) -> Result<Outcome, String> {
                 flow::write_atomic(&p, &design_without_latch(&text).map_err(|e| format!("{}: {e}", signoff.display()))?)?;
                 p
             };
-            let (mapped, counts) = super::synth::map_every_cell(&lib, &design, super::path::PATH_TOP, &work)?;
-            let sdc = paths.root.join(super::path::PATH_SDC);
             // A cell with no timing group (its timing left out of a variant:
-            // every arc's verdict misses) has no delay to time a path
-            // through: OpenSTA links and reads the SDC with no warning, and
-            // nothing is timed. The nominal library keeps every group, so
-            // there a cell without timing is a miss.
+            // every arc's verdict misses) has no delay: abc maps by area
+            // (it has no delay of that cell to map by), and OpenSTA links
+            // and reads the SDC with no warning but times nothing, as no
+            // path through that cell has a delay. The nominal library keeps
+            // every group, so there a cell without timing is a miss.
             let untimed = cells_without_timing(&lib)?;
+            if !untimed.is_empty() && lib.starts_with(paths.lib_dir()) {
+                return Err(format!("the nominal library holds no timing group of {}: nothing is left out at the nominal point", untimed.join(", ")));
+            }
+            // abc maps the logic only (dfflibmap takes the latch from its
+            // latch group), so a latch without timing leaves it by delay.
+            let abc = if combinational_without_timing(&lib)?.is_empty() { super::synth::AbcMap::Delay } else { super::synth::AbcMap::Area };
+            let (mapped, counts) = super::synth::map_every_cell(&lib, &design, super::path::PATH_TOP, &work, abc)?;
+            let sdc = paths.root.join(super::path::PATH_SDC);
             let timed = if untimed.is_empty() {
                 let rep = super::sta::sta_times_clean(&lib, &mapped, super::path::PATH_TOP, &sdc)?;
                 format!("OpenSTA timed it with no warning; worst path arrival {:.4} ns", rep.worst.arrival_ns)
-            } else if lib.starts_with(paths.lib_dir()) {
-                return Err(format!("the nominal library holds no timing group of {}: nothing is left out at the nominal point", untimed.join(", ")));
             } else {
                 super::sta::sta_links_clean(&lib, &mapped, super::path::PATH_TOP, &sdc)?;
-                format!("OpenSTA linked it and read the SDC with no warning; not timed: the library holds no timing group of {} (left out: every arc's verdict misses, UNMET.md), so no path through them has a delay", untimed.join(", "))
+                let how = match abc {
+                    super::synth::AbcMap::Area => "abc mapped the logic by area (map -a), having no delay of the logic cells among them to map by",
+                    super::synth::AbcMap::Delay => "abc mapped the logic by delay (none of them is a logic cell abc maps)",
+                };
+                format!("{how}; OpenSTA linked it and read the SDC with no warning; not timed: the library holds no timing group of {} (left out: every arc's verdict misses, UNMET.md), so no path through them has a delay", untimed.join(", "))
             };
             Ok((design, counts, timed))
         });
@@ -242,6 +251,14 @@ pub fn cells_without_timing(lib: &std::path::Path) -> Result<Vec<String>, String
     Ok(out)
 }
 
+/// The cells of [`cells_without_timing`] that abc maps: those with no
+/// `latch` or `ff` group (dfflibmap maps the sequential ones).
+pub fn combinational_without_timing(lib: &std::path::Path) -> Result<Vec<String>, String> {
+    let g = liberty::read_liberty(lib).map_err(|e| format!("{}: {e}", lib.display()))?;
+    let untimed = cells_without_timing(lib)?;
+    Ok(g.groups("cell").filter(|c| c.groups("latch").next().is_none() && c.groups("ff").next().is_none()).map(|c| c.arg().to_string()).filter(|n| untimed.contains(n)).collect())
+}
+
 /// Whether a Liberty library defines a cell with a `latch` group.
 pub fn has_latch_cell(lib: &std::path::Path) -> Result<bool, String> {
     let g = liberty::read_liberty(lib).map_err(|e| format!("{}: {e}", lib.display()))?;
@@ -295,9 +312,9 @@ mod tests {
         assert!(without.contains("assign q = y;") && !without.lines().any(|l| l.contains("$_DLATCH_P_") && !l.trim_start().starts_with("//")), "{without}");
         assert_eq!(without.lines().count(), text.lines().count(), "one line changed, none added");
         std::fs::write(d.join("nolatch.v"), &without).unwrap();
-        let (_, counts) = crate::check::synth::map_every_cell(&d.join("sample.lib"), &d.join("nolatch.v"), crate::check::path::PATH_TOP, &d.join("w1")).unwrap();
+        let (_, counts) = crate::check::synth::map_every_cell(&d.join("sample.lib"), &d.join("nolatch.v"), crate::check::path::PATH_TOP, &d.join("w1"), crate::check::synth::AbcMap::Delay).unwrap();
         assert_eq!(counts.keys().map(|s| s.as_str()).collect::<Vec<_>>(), crate::scope::CI_SAMPLE.to_vec());
-        assert!(crate::check::synth::map_every_cell(&d.join("sample.lib"), &root.join(crate::check::path::PATH_DESIGN), crate::check::path::PATH_TOP, &d.join("w2")).is_err());
+        assert!(crate::check::synth::map_every_cell(&d.join("sample.lib"), &root.join(crate::check::path::PATH_DESIGN), crate::check::path::PATH_TOP, &d.join("w2"), crate::check::synth::AbcMap::Delay).is_err());
         std::fs::remove_dir_all(&d).ok();
     }
 
@@ -385,12 +402,13 @@ mod tests {
         (c, kit, v)
     }
 
-    /// A variant whose cell has no timing group left (the latch dlxtp_1's
-    /// two arcs, their verdicts planted past the limit at a held-out point;
-    /// dfflibmap maps the latch from its latch group, whatever its timing)
-    /// is mapped and linked, and its line says it is not timed and why;
-    /// the nominal library is timed. The same cell without timing in the
-    /// nominal library is a miss: nothing is left out at the nominal point.
+    /// A variant whose cells have no timing group left (the latch dlxtp_1's
+    /// two arcs and inv_4's one, their verdicts planted past the limit at a
+    /// held-out point) is mapped by area, every cell used (abc by delay left
+    /// o21ai_1 unused on such a library: the run of 2026-12-20), and linked,
+    /// and its line says it is not timed and why; the nominal library is
+    /// mapped by delay and timed. A cell without timing in the nominal
+    /// library is a miss: nothing is left out at the nominal point.
     #[test]
     fn a_variant_whose_cell_has_no_timing_is_linked_not_timed_the_nominal_must_time() {
         let _g = crate::check::sta::tests::lock();
@@ -401,6 +419,7 @@ mod tests {
                 for a in r.arcs.iter_mut() {
                     a.cell_rise.values[3][3] *= 1.5;
                 }
+                rs.iter_mut().filter(|r| r.cell == "inv_4").nth(2).unwrap().arcs[0].cell_rise.values[3][3] *= 1.5;
             }
         };
         let c = gate_case("untimed", &[], &models(), &plant, true);
@@ -410,13 +429,20 @@ mod tests {
         let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
         flow::merge(&files, liberty_out::MERGED_LIB_NAME, &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
         let (dir, merged) = write_variant(&c.paths, &variant_points()[0]);
-        assert_eq!(cells_without_timing(&merged).unwrap(), vec!["dlxtp_1".to_string()]);
+        assert_eq!(cells_without_timing(&merged).unwrap(), vec!["dlxtp_1".to_string(), "inv_4".to_string()]);
         assert!(cells_without_timing(&c.paths.lib_dir().join(MERGED_LIB)).unwrap().is_empty());
         let o = synth_gate(&c.paths, &kit).unwrap();
         assert!(o.pass, "{}", o.report);
-        let untimed = "OpenSTA linked it and read the SDC with no warning; not timed: the library holds no timing group of dlxtp_1 (left out: every arc's verdict misses, UNMET.md)";
+        let untimed = "abc mapped the logic by area (map -a), having no delay of the logic cells among them to map by; OpenSTA linked it and read the SDC with no warning; not timed: the library holds no timing group of dlxtp_1, inv_4 (left out: every arc's verdict misses, UNMET.md)";
         assert!(o.report.lines().any(|l| l.starts_with("PASS variant folder ") && l.contains(&format!(" {}: Yosys mapped", merged.display())) && l.contains(untimed)), "{}", o.report);
         assert!(o.report.lines().any(|l| l.starts_with("PASS nominal folder ") && l.contains("OpenSTA timed it with no warning")), "{}", o.report);
+        // The scripts Yosys ran: by area for the variant, by delay for the
+        // nominal library.
+        let script = |rel: &str| std::fs::read_to_string(c.paths.out.join("check/synth").join(rel).join("synth.ys")).unwrap();
+        let vrel = merged.strip_prefix(&c.paths.out).unwrap().with_extension("");
+        assert!(script(vrel.to_str().unwrap()).contains("+strash;dch;map -a;topo"));
+        let nrel = c.paths.lib_dir().join(MERGED_LIB).strip_prefix(&c.paths.out).unwrap().with_extension("");
+        assert!(script(nrel.to_str().unwrap()).contains("+strash;dch;map;topo"));
         // The variant's dlxtp_1 in the nominal folder: a miss naming it.
         let nominal = c.paths.lib_dir();
         std::fs::copy(dir.join("dlxtp_1.lib"), nominal.join("dlxtp_1.lib")).unwrap();
@@ -424,6 +450,43 @@ mod tests {
         flow::merge(&files, liberty_out::MERGED_LIB_NAME, &nominal.join(MERGED_LIB)).unwrap();
         let o = synth_gate(&c.paths, &kit).unwrap();
         assert!(!o.pass && o.report.lines().any(|l| l.starts_with("MISS nominal folder") && l.contains("the nominal library holds no timing group of dlxtp_1")), "{}", o.report);
+    }
+
+    /// A latch whose enable arc's verdict misses (GATE's timing planted past
+    /// the limit at a held-out point, D's within) is written without either
+    /// timing group: OpenSTA reads the variant with no warning (with D -> Q
+    /// alone it finds no latch enable: Warning 1121, the run of 2026-12-20),
+    /// and both gates pass.
+    #[test]
+    fn a_latch_without_its_enable_arc_is_written_without_its_data_arc() {
+        let _g = crate::check::sta::tests::lock();
+        let plant = |s: &str, rs: &mut Vec<CellResult>| {
+            if s == "holdout" {
+                let r = rs.iter_mut().filter(|r| r.cell == "dlxtp_1").nth(2).unwrap();
+                let g = r.arcs.iter_mut().find(|a| a.label() == "GATE").expect("the enable arc");
+                g.cell_rise.values[3][3] *= 1.5;
+            }
+        };
+        let c = gate_case("enable-out", &[], &models(), &plant, true);
+        let cons: Vec<crate::sim::constraint::CellConstraints> = crate::cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
+        flow::write_atomic(&flow::constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
+        let kit = Kit::locate("sky130A").unwrap();
+        let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
+        flow::merge(&files, liberty_out::MERGED_LIB_NAME, &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
+        let (dir, merged) = write_variant(&c.paths, &variant_points()[0]);
+        let missed: Vec<String> = crate::validate::verdicts::read_model_and_verdicts(&c.paths).unwrap().1.missed().iter().map(|v| format!("{} {}", v.cell, v.entry)).collect();
+        assert_eq!(missed, vec!["dlxtp_1 arc GATE timing".to_string()], "only the enable arc's verdict misses");
+        let text = std::fs::read_to_string(dir.join("dlxtp_1.lib")).unwrap();
+        let (g, h) = liberty::parse_library(&text, "variant").unwrap();
+        let cell = liberty::read_cell(&g, &h, "dlxtp_1").unwrap();
+        assert!(cell.pin("Q").unwrap().timing.is_empty(), "neither D -> Q nor GATE -> Q is written");
+        assert_eq!(cells_without_timing(&merged).unwrap(), vec!["dlxtp_1".to_string()]);
+        assert!(combinational_without_timing(&merged).unwrap().is_empty(), "the latch is no cell abc maps");
+        let o = liberty_gate(&c.paths, &kit).unwrap();
+        assert!(o.pass && !o.report.contains("Warning"), "{}", o.report);
+        let o = synth_gate(&c.paths, &kit).unwrap();
+        assert!(o.pass, "{}", o.report);
+        assert!(o.report.lines().any(|l| l.starts_with("PASS variant folder ") && l.contains("abc mapped the logic by delay (none of them is a logic cell abc maps)") && l.contains("no timing group of dlxtp_1 ")), "{}", o.report);
     }
 
     /// The cells without a timing group, in the library's order, whichever
@@ -438,6 +501,11 @@ mod tests {
             std::fs::write(&p, format!("library (l) {{\n{}{}}}\n", cell("a", a), cell("b", b))).unwrap();
             assert_eq!(cells_without_timing(&p).unwrap(), want, "{a} {b}");
         }
+        // A latch without timing is no cell abc maps.
+        let p = d.join("seq.lib");
+        std::fs::write(&p, format!("library (l) {{\n{}  cell (q) {{\n    latch (\"IQ\",\"IQN\") {{ enable : \"G\"; data_in : \"D\"; }}\n    pin (D) {{ direction : input; }}\n    pin (G) {{ direction : input; }}\n    pin (Q) {{ direction : output; function : \"IQ\"; }}\n  }}\n}}\n", cell("a", false))).unwrap();
+        assert_eq!(cells_without_timing(&p).unwrap(), vec!["a", "q"]);
+        assert_eq!(combinational_without_timing(&p).unwrap(), vec!["a"]);
         std::fs::write(d.join("bad.lib"), "library (l) { cell (a) {").unwrap();
         assert!(cells_without_timing(&d.join("bad.lib")).is_err());
         let _ = std::fs::remove_dir_all(&d);
@@ -523,7 +591,7 @@ mod tests {
         let merged = c.paths.lib_dir().join(MERGED_LIB);
         let text = std::fs::read_to_string(&merged).unwrap();
         let end = text.rfind('}').unwrap();
-        let spare = "  cell (nand2_spare) {\n    area : 3.7536;\n    dont_use : true;\n    pin (A) { direction : input; capacitance : 0.0024; }\n    pin (B) { direction : input; capacitance : 0.0024; }\n    pin (Y) { direction : output; function : \"(!A) | (!B)\"; }\n  }\n";
+        let spare = "  cell (nand2_spare) {\n    area : 3.7536;\n    dont_use : true;\n    pin (A) { direction : input; capacitance : 0.0024; }\n    pin (B) { direction : input; capacitance : 0.0024; }\n    pin (Y) { direction : output; function : \"(!A) | (!B)\"; timing () { related_pin : \"A\"; } }\n  }\n";
         std::fs::write(&merged, format!("{}{spare}{}", &text[..end], &text[end..])).unwrap();
         let o = synth_gate(&c.paths, &kit).unwrap();
         assert!(!o.pass, "{}", o.report);

@@ -108,9 +108,39 @@ pub fn leakage_left_out(ex: &[Exclusion], cell: &str, when: &str) -> bool {
     has(ex, cell, Entry::Leakage(when.to_string()))
 }
 
-/// Whether the timing group of arc `label` is left out.
+/// Whether the timing group of arc `label` is left out: its own verdict
+/// misses, or it is a latch's data arc whose enable arc is left out
+/// ([`with_enable_left_out`]).
 pub fn timing_left_out(ex: &[Exclusion], cell: &str, label: &str) -> bool {
-    has(ex, cell, Entry::Timing(label.to_string()))
+    has(ex, cell, Entry::Timing(label.to_string())) || with_enable_left_out(ex, cell, label)
+}
+
+/// A latch's data arc (D -> Q through the open latch, written without
+/// `when`) is written only beside its enable arc (GATE -> Q, rising_edge):
+/// without it OpenSTA finds no latch enable for D -> Q (its Warning 1121)
+/// and the data arc alone times no latch. So when the enable arc's timing
+/// is left out, the data arc's goes with it, whatever its own verdict.
+pub fn with_enable_left_out(ex: &[Exclusion], cell: &str, label: &str) -> bool {
+    match crate::cells::find(cell).and_then(|d| d.latch.as_ref()) {
+        Some(l) => label == l.data_in && has(ex, cell, Entry::Timing(l.enable.to_string())),
+        None => false,
+    }
+}
+
+/// Why entry `e` of `cell` is left out of a written library, or None when
+/// it is written: its own verdict misses; its cell is left out whole (a pin
+/// capacitance misses); or it is a latch's data arc left out with its
+/// enable arc.
+pub fn left_out_why(ex: &[Exclusion], cell: &str, e: &Entry) -> Option<&'static str> {
+    if has(ex, cell, e.clone()) {
+        Some("its verdict misses")
+    } else if cell_left_out(ex, cell) {
+        Some("with its cell: a pin capacitance misses")
+    } else if matches!(e, Entry::Timing(l) if with_enable_left_out(ex, cell, l)) {
+        Some("with its latch's enable arc, whose timing verdict misses")
+    } else {
+        None
+    }
 }
 
 /// Whether the output internal_power group of arc `label` is left out.
@@ -248,10 +278,35 @@ mod tests {
         }
     }
 
+    /// A latch's enable arc left out takes its data arc's timing with it;
+    /// the data arc left out leaves the enable arc; another cell, or the
+    /// latch's power groups, are not touched.
+    #[test]
+    fn a_left_out_enable_arc_takes_the_latch_data_arc_with_it() {
+        let l = crate::cells::find("dlxtp_1").unwrap().latch.clone().unwrap();
+        let (d, g) = (l.data_in.to_string(), l.enable.to_string());
+        let only = |c: &str, e: Entry| vec![Exclusion { cell: c.into(), entry: e }];
+        let ex = only("dlxtp_1", Entry::Timing(g.clone()));
+        assert!(timing_left_out(&ex, "dlxtp_1", &g) && timing_left_out(&ex, "dlxtp_1", &d));
+        assert_eq!(left_out_why(&ex, "dlxtp_1", &Entry::Timing(g.clone())), Some("its verdict misses"));
+        assert_eq!(left_out_why(&ex, "dlxtp_1", &Entry::Timing(d.clone())), Some("with its latch's enable arc, whose timing verdict misses"));
+        assert_eq!(left_out_why(&ex, "dlxtp_1", &Entry::InternalPower(d.clone())), None);
+        assert!(!power_left_out(&ex, "dlxtp_1", &d) && !table_left_out(&ex, "dlxtp_1", &d, "rise_power") && table_left_out(&ex, "dlxtp_1", &d, "cell_rise"));
+        let ex = only("dlxtp_1", Entry::Timing(d.clone()));
+        assert!(timing_left_out(&ex, "dlxtp_1", &d) && !timing_left_out(&ex, "dlxtp_1", &g));
+        assert_eq!(left_out_why(&ex, "dlxtp_1", &Entry::Timing(g.clone())), None);
+        // Another cell's arc named like the enable, and a combinational cell.
+        let ex = only("inv_4", Entry::Timing(g.clone()));
+        assert!(!timing_left_out(&ex, "dlxtp_1", &d));
+        let ex = only("nand2_1", Entry::Timing("A when B".into()));
+        assert!(!timing_left_out(&ex, "nand2_1", "B when A") && left_out_why(&ex, "nand2_1", &Entry::Timing("B when A".into())).is_none());
+    }
+
     #[test]
     fn a_left_out_pin_capacitance_leaves_the_cell_out() {
         let ex = vec![Exclusion { cell: "nand2_1".into(), entry: Entry::PinCapacitance("B".into()) }, Exclusion { cell: "inv_4".into(), entry: Entry::Timing("A".into()) }];
         assert!(cell_left_out(&ex, "nand2_1"));
+        assert_eq!(left_out_why(&ex, "nand2_1", &Entry::Timing("A when B".into())), Some("with its cell: a pin capacitance misses"));
         assert!(!cell_left_out(&ex, "inv_4"));
         assert!(table_left_out(&ex, "inv_4", "A", "cell_fall"));
         assert!(!table_left_out(&ex, "inv_4", "A", "rise_power"));
