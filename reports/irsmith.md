@@ -1,3 +1,69 @@
+# irsmith: the run of 2026-12-20 (issues 17 to 22: the ends of the range, training runs, gate reports, every Liberty written, printed energies, kit names)
+
+The runs that made the figures of this section, on 2026-12-20 at the
+project's root (ngspice-45, OpenSTA 3.1.0, Yosys 0.69, sky130A under
+$PDK_ROOT, the seeds of the earlier runs): `make lib SAMPLE=ci OUT=out-ci
+JOBS=6` and `make signoff SAMPLE=ci OUT=out-ci JOBS=4` (the CI sample),
+then `make samples JOBS=6` (every cell; the cache filled by the same
+decks run the same day with `irsmith characterise --set
+nominal|train|vertices|holdout|corners|pairs|pairs-check`), `irsmith check
+all -j 6` on its outputs, and the planted faults (tests/faults/run.sh) on
+both.
+
+## The ends of the range (issue 17; README, "The ends of the range")
+
+Every verdict is now judged at the 64 vertices of the coded box too (set
+and gate `vertices`). `verdicts: 31 entries, 12 miss` on the CI sample and
+`verdicts: 133 entries, 45 miss` on every cell, all but dlxtp_1's
+setup_falling at a vertex; before, the held-out points and the dVth pair
+corners found one miss (setup_falling). Where they miss, per kind (UNMET.md
+lists each entry with its figures):
+
+| kind | entries missing | worst / limit | where |
+|---|---|---|---|
+| timing (slowest-slew cell_fall or cell_rise, smallest loads) | every arc of inv_4, nand2_1, nand3_1, o21ai_1, xnor2_1; dlxtp_1 GATE; mux2i_1 S when !A0&A1 | 1.00 to 2.69 | vert-05 for most, vert-00, vert-42 |
+| output internal_power (fall_power at the slowest slew) | 9 arcs: inv_4 A; nand2_1 A, B; nand3_1 B, C; mux2i_1 A0 and A1 (two vectors each), S when !A0&A1 | 1.04 to 1.95 | vert-03, vert-60 |
+| leakage states | dlxtp_1 (all 6), mux2i_1 (4 of 8), o21ai_1 (3 of 8), nand2_1, nand3_1 and xnor2_1 (1 each) | 1.01 to 2.15 | vert-18, vert-20, vert-33 |
+| latch constraints | dlxtp_1 hold_falling, setup_falling | 3.49, 1.97 | vert-57, hold-05 |
+
+At the held-out points and the dVth pair corners alone every left-out
+entry but setup_falling is within its limit (the holdout and corners
+gates' reports: 45 and 46 left-out entries "within the limits at these
+points", the 46th dlxtp_1's D arc, left out with its enable arc). The
+case c-corners (tests/fixtures/c-corners, `make cases`): 4 points, 3
+cells, 1772 written items judged against the cell decks run there, none
+past its limit, and each of the 7 direct values of the case reproduced
+within 0.5 ps or 0.05 fJ (and half a unit of the printed digit) by the
+project's own deck. The accuracy gates also fail a listed left-out entry
+measured past its row's ratio; the planted faults whose entries are now
+left out (the power swap on nand2_1, the energy unit and the timing sense
+on inv_4, the negated beta_12 on nand2_1) are caught that way, with the
+lines of before.
+
+Two faults of what a left-out timing group does to a written library
+showed only on the run of every cell, and are mended: a latch whose enable
+arc was left out kept its data arc, and OpenSTA warned that it found no
+latch enable for D -> Q (so the data arc now goes with its enable arc);
+and with the timing groups of five logic cells left out, abc mapping by
+delay left o21ai_1 unused (so the synth gate maps such a library by area,
+and links it without timing it).
+
+## Sign-off and planted faults of this run
+
+Every cell: `signoff: 14 passed, 0 failed` (`irsmith check all -j 6` on
+the outputs of `make samples`, built from commit cd83f50: the gates of
+commit 9107a41 had failed liberty and synth on the two faults above);
+`faults: 13 passed, 0 failed, 0 not run on this model` (`make check
+JOBS=6` of a clean clone of 9107a41 on those outputs). The CI sample:
+`signoff: 14 passed` but for coverage and samples before the compass and
+the samples of the run of every cell were committed (both passed after),
+`faults: 12 passed, 0 failed, 1 not run on this model` (a clean clone of
+05118e4). The new fault, the specification's "report energy in pJ labelled
+fJ" (tests/faults/pairs-energy-pj-as-fj.patch, issue 21), is caught by the
+pairs gate: "MISS nand2_1 arc A when B rise_power, pairs.txt, L beta_1
+physical: printed 8.6285e-4 fJ, should print 8.6285e-1 fJ, 1000.0 times
+the printed value".
+
 # irsmith: the run of 2026-12-19, evening (issue 13: the pair fits after the paper's Tables 4 and 5)
 
 The run that made the figures of this section: `make JOBS=6
