@@ -190,9 +190,10 @@ squares on the pair's 25 runs, the other four variables nominal.
   the 0 contours labelled, the grid runs as dots and the check points as
   crosses). One map per pair of nand2_1 is committed as a sample:
   reports/pairs-nand2_1-Vth.svg, reports/pairs-nand2_1-L.svg and
-  reports/pairs-nand2_1-W.svg. The held-out and corner gates also draw
-  their error histograms per arc class as SVG beside their reports
-  (out/reports/check/holdout-histograms.svg, corners-histograms.svg).
+  reports/pairs-nand2_1-W.svg. The held-out, corner and vertices gates
+  also draw their error histograms per arc class as SVG beside their
+  reports (out/reports/check/holdout-histograms.svg, corners-histograms.svg,
+  vertices-histograms.svg).
 - CI (SAMPLE=ci) runs the pair fits of nand2_1 alone, the 2-input NAND of
   the paper's Section 6 (SPEC.md, "The CI sample"); `make` every cell.
 
@@ -662,7 +663,7 @@ and IQ_N. Its switch-level function is checked where the inputs decide it
 ## Sign-off gates (`irsmith check`)
 
 Each gate prints its report and writes it to out/reports/check/<gate>.txt
-(the held-out and corner gates their SVG histograms beside it, the coverage
+(the held-out, corner and vertices gates their SVG histograms beside it, the coverage
 gate the compass it generates as out/reports/check/coverage.md). No
 product writes into out/reports/check/ (a product's report is a file
 directly in out/reports/, such as `irsmith pairs`' pairs.txt or `irsmith
@@ -705,7 +706,7 @@ Read back:
 |---|---|---|
 | out/reports/pairs.txt (every line: coefficients coded and physical, standard errors, the six-variable comparison, nominal values, direct check figures, the limits, the summary) and pairs.md (its tables, the paper's columns included, and the summary; of its prose, the unit each table's units line names) | pairs.json, whose fits the gate judges against the direct runs | pairs |
 | out/reports/fit.txt, the energy drawn through VPB per edge | model.json's nominal runs (no independent deck measures the VPB part: UNMET.md) | pairs |
-| each verdict's UNMET.md row as `irsmith validate` prints it (figures and limit) | out/verdicts.json, whose figures the held-out and corner gates measure against direct runs | verdicts |
+| each verdict's UNMET.md row as `irsmith validate` prints it (figures and limit) | out/verdicts.json, whose figures the held-out, corner and vertices gates measure against direct runs | verdicts |
 | the kit gate's input-pin power study, values at the middle slew | the study's points: the nominal hold records ((a) is what the characterisation writes, which the entries gate compares with its independent decks) and the kit's Liberty | kit |
 
 The other reports print no energy in a prefixed unit: the gates' figures
