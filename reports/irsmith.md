@@ -48,6 +48,32 @@ and with the timing groups of five logic cells left out, abc mapping by
 delay left o21ai_1 unused (so the synth gate maps such a library by area,
 and links it without timing it).
 
+## CI budget of the run of 2026-12-20 (`.ci/run` on clean clones with an empty HOME)
+
+Two clean clones ran at once on this 8-core host, each pinned to its own
+cores: 9107a41 on two (`HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1
+bash .ci/run`, JOBS=2 from nproc) in 100.8 min, and 4a58089 (9107a41 with
+the latch's data-arc rule, the synth gate's area mapping and their tests)
+on six (`taskset -c 2-7`, JOBS=6) in 47.3 min; both exit 0 with
+`signoff: 14 passed, 0 failed`, both shared cases passed and `faults: 12
+passed, 0 failed, 1 not run on this model`. The 2-core figure is past
+the specification's 60 minutes and stays on UNMET.md; the training decks
+cost 3938 CPU-s there against 1858 CPU-s on the quiet host of 81973fe, so
+the host ran about twice as slow as that one.
+
+| stage (2 cores, 9107a41) | wall s | CPU-s |
+|---|---|---|
+| build (`cargo build --release`, empty target) | 178.1 | 326.9 |
+| unit and integration tests (their build included) | 682.7 | 1045.0 |
+| nominal, every cell, and the latch's nominal constraint search | 120.4 | 165.8 |
+| training designs of the sample (499 decks) | 2155.2 | 4220.1 |
+| validate: held-out, corner and vertex points of the sample | 875.7 | 1715.4 |
+| pair runs of nand2_1 and the pair fit | 167.7 | 330.1 |
+| coverage | 18.9 | 23.4 |
+| gates (14) | 353.5 | 557.7 |
+| shared cases (c-pairs-rerun, c-corners) | 65.2 | 116.2 |
+| planted faults (12 rows run, 1 not run; a build per patch) | 1350.7 | 2237.9 |
+
 ## Sign-off and planted faults of this run
 
 Every cell: `signoff: 14 passed, 0 failed` (`irsmith check all -j 6` on
