@@ -390,16 +390,22 @@ mod tests {
                 }
             }
         };
-        let c = gate_case(name, &[], &models(), &plant, true);
-        // A latch's nominal library carries its constraints, from their file.
-        let cons: Vec<crate::sim::constraint::CellConstraints> = crate::cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
-        flow::write_atomic(&flow::constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
-        let kit = Kit::locate("sky130A").unwrap();
-        let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
-        flow::merge(&files, liberty_out::MERGED_LIB_NAME, &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
+        let (c, kit) = case_with_nominal(name, &plant);
         let [a, b] = variant_points();
         let v = [write_variant(&c.paths, &a), write_variant(&c.paths, &b)];
         (c, kit, v)
+    }
+
+    /// A gate case whose held-out runs `plant` moves (the verdicts made from
+    /// them), with the nominal library written and merged.
+    fn case_with_nominal(name: &str, plant: &dyn Fn(&str, &mut Vec<CellResult>)) -> (crate::validate::fixtures::GateCase, Kit) {
+        let c = gate_case(name, &[], &models(), plant, true);
+        // A latch's nominal library carries its constraints, from their file.
+        let cons: Vec<crate::sim::constraint::CellConstraints> = crate::cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
+        flow::write_atomic(&flow::constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
+        let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
+        flow::merge(&files, liberty_out::MERGED_LIB_NAME, &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
+        (c, Kit::locate("sky130A").unwrap())
     }
 
     /// A variant whose cells have no timing group left (the latch dlxtp_1's
@@ -422,12 +428,7 @@ mod tests {
                 rs.iter_mut().filter(|r| r.cell == "inv_4").nth(2).unwrap().arcs[0].cell_rise.values[3][3] *= 1.5;
             }
         };
-        let c = gate_case("untimed", &[], &models(), &plant, true);
-        let cons: Vec<crate::sim::constraint::CellConstraints> = crate::cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
-        flow::write_atomic(&flow::constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
-        let kit = Kit::locate("sky130A").unwrap();
-        let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
-        flow::merge(&files, liberty_out::MERGED_LIB_NAME, &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
+        let (c, kit) = case_with_nominal("untimed", &plant);
         let (dir, merged) = write_variant(&c.paths, &variant_points()[0]);
         assert_eq!(cells_without_timing(&merged).unwrap(), vec!["dlxtp_1".to_string(), "inv_4".to_string()]);
         assert!(cells_without_timing(&c.paths.lib_dir().join(MERGED_LIB)).unwrap().is_empty());
@@ -467,12 +468,7 @@ mod tests {
                 g.cell_rise.values[3][3] *= 1.5;
             }
         };
-        let c = gate_case("enable-out", &[], &models(), &plant, true);
-        let cons: Vec<crate::sim::constraint::CellConstraints> = crate::cells::all().iter().filter(|d| d.latch.is_some()).map(crate::predict::liberty_out::tests::synthetic_constraints).collect();
-        flow::write_atomic(&flow::constraints_path(&c.paths, "nominal"), &serde_json::to_string(&cons).unwrap()).unwrap();
-        let kit = Kit::locate("sky130A").unwrap();
-        let files = flow::predict(&c.paths, "sky130A", &crate::point::Coded::NOMINAL, &c.paths.lib_dir()).unwrap();
-        flow::merge(&files, liberty_out::MERGED_LIB_NAME, &c.paths.lib_dir().join(MERGED_LIB)).unwrap();
+        let (c, kit) = case_with_nominal("enable-out", &plant);
         let (dir, merged) = write_variant(&c.paths, &variant_points()[0]);
         let missed: Vec<String> = crate::validate::verdicts::read_model_and_verdicts(&c.paths).unwrap().1.missed().iter().map(|v| format!("{} {}", v.cell, v.entry)).collect();
         assert_eq!(missed, vec!["dlxtp_1 arc GATE timing".to_string()], "only the enable arc's verdict misses");
