@@ -275,13 +275,6 @@ pub fn listed_bound(l: &ListedMiss) -> f64 {
     }
 }
 
-/// The table lines of a listed left-out entry measured past its row's
-/// bound: one per table whose worst ratio is past `bound`, in the form of
-/// [`table_misses`] (a planted fault's row begins with one).
-pub fn tables_past(cell: &str, entry: &Entry, items: &[Judged], bound: f64) -> Result<Vec<String>, String> {
-    table_lines(cell, entry, items, bound)
-}
-
 /// One MISS line per table of a left-out entry that has an item past its
 /// limit, in the order the tables were judged: the cell, the entry (arc or
 /// pin, with its `when`), the table, then the table's worst error against
@@ -289,12 +282,13 @@ pub fn tables_past(cell: &str, entry: &Entry, items: &[Judged], bound: f64) -> R
 /// The entry's own line gives the worst over all its tables; these name
 /// each table a fault moved (a planted fault's row begins with one).
 pub fn table_misses(cell: &str, entry: &Entry, items: &[Judged]) -> Result<Vec<String>, String> {
-    table_lines(cell, entry, items, 1.0)
+    tables_past(cell, entry, items, 1.0)
 }
 
 /// The lines of [`table_misses`] for the tables whose worst error /
-/// allowed ratio is past `bound` (1: past the specification's limit).
-fn table_lines(cell: &str, entry: &Entry, items: &[Judged], bound: f64) -> Result<Vec<String>, String> {
+/// allowed ratio is past `bound`: 1, past the specification's limit; a
+/// listed left-out entry's row bound, past what UNMET.md gives for it.
+pub fn tables_past(cell: &str, entry: &Entry, items: &[Judged], bound: f64) -> Result<Vec<String>, String> {
     let mut tables: Vec<&'static str> = Vec::new();
     for j in items {
         if !tables.contains(&j.table) {

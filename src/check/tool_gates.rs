@@ -237,26 +237,30 @@ pub fn design_without_latch(text: &str) -> Result<String, String> {
 }
 
 /// The cells of a Liberty library that have an output pin with no timing
-/// group, in the library's order: what a variant leaves out when every
-/// arc's timing verdict of a cell misses.
-pub fn cells_without_timing(lib: &std::path::Path) -> Result<Vec<String>, String> {
+/// group, in the library's order, each with whether abc maps it (no
+/// `latch` or `ff` group: dfflibmap maps the sequential ones): what a
+/// variant leaves out when every arc's timing verdict of a cell misses.
+fn untimed_cells(lib: &std::path::Path) -> Result<Vec<(String, bool)>, String> {
     let g = liberty::read_liberty(lib).map_err(|e| format!("{}: {e}", lib.display()))?;
     let mut out = Vec::new();
     for c in g.groups("cell") {
         let outputs: Vec<&liberty::Group> = c.groups("pin").filter(|p| p.attr("direction").and_then(|v| v.as_str()) == Some("output")).collect();
         if outputs.iter().any(|p| p.groups("timing").next().is_none()) {
-            out.push(c.arg().to_string());
+            let logic = c.groups("latch").next().is_none() && c.groups("ff").next().is_none();
+            out.push((c.arg().to_string(), logic));
         }
     }
     Ok(out)
 }
 
-/// The cells of [`cells_without_timing`] that abc maps: those with no
-/// `latch` or `ff` group (dfflibmap maps the sequential ones).
+/// The cells of [`untimed_cells`], every one.
+pub fn cells_without_timing(lib: &std::path::Path) -> Result<Vec<String>, String> {
+    Ok(untimed_cells(lib)?.into_iter().map(|(n, _)| n).collect())
+}
+
+/// The cells of [`untimed_cells`] that abc maps.
 pub fn combinational_without_timing(lib: &std::path::Path) -> Result<Vec<String>, String> {
-    let g = liberty::read_liberty(lib).map_err(|e| format!("{}: {e}", lib.display()))?;
-    let untimed = cells_without_timing(lib)?;
-    Ok(g.groups("cell").filter(|c| c.groups("latch").next().is_none() && c.groups("ff").next().is_none()).map(|c| c.arg().to_string()).filter(|n| untimed.contains(n)).collect())
+    Ok(untimed_cells(lib)?.into_iter().filter(|(_, logic)| *logic).map(|(n, _)| n).collect())
 }
 
 /// Whether a Liberty library defines a cell with a `latch` group.
