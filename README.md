@@ -768,7 +768,7 @@ nand2_1, nand3_1, o21ai_1 and xnor2_1, dlxtp_1's enable arc (and so its
 data arc, above) and one of mux2i_1's twelve arcs, the slowest-slew
 fall_power of 9 arcs, leakage states of every cell but inv_4, and the
 latch's hold_falling (UNMET.md lists each with its figures). The vertex
-set costs 64 cell decks a cell (448, of which the training points of the
+set costs 64 points a cell (512 ngspice jobs over the seven cells, the latch two a point; those at training points of the
 designs with an all-corner group come from the cache) and 64 constraint
 searches of the latch (760 ngspice jobs in 14 rounds, 735 s of wall time
 on 4 workers). On the CI sample (`make test`, 2026-12-20): 192 vertex
