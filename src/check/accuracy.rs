@@ -1,5 +1,5 @@
-//! The held-out and corner accuracy gates: predicted Liberty, written and
-//! read back, against direct ngspice runs, entry by entry.
+//! The held-out, corner and vertices accuracy gates: predicted Liberty,
+//! written and read back, against direct ngspice runs, entry by entry.
 use crate::validate::compare::{histogram, judge, Item, Limit, Verdict};
 use crate::validate::entry::{cell_entries, cell_left_out, left_out_why, model_entries, Entry, Exclusion};
 use super::unmet::{read_listed_misses, ListedMiss};
@@ -265,9 +265,8 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
 }
 
 /// The greatest ratio a listed row allows a measurement to print as: its
-/// ratio plus half a unit of its last printed digit (a row that writes
-/// `infinite` bounds nothing). A row without a ratio reads as infinite
-/// too: validate::listed requires the ratio, so none reaches here.
+/// ratio plus half a unit of its last printed digit; a row that writes
+/// `infinite` (validate::listed's None) bounds nothing.
 pub fn listed_bound(l: &ListedMiss) -> f64 {
     match l.figure.ratio {
         Some(p) => p.value + p.half_step() * (1.0 + 1e-9),
