@@ -102,9 +102,11 @@ signoff: lib
 # a missing output fails them). c-pairs-rerun: the pairs gate twice leaves
 # reports/pairs.txt as `irsmith pairs` wrote it. c-corners: predict at four
 # points near the ends of every range, against the cell decks run there
-# (through CACHE) with JOBS workers.
+# (through CACHE) with JOBS workers. c-compass: the run's compass against
+# its merged variant libraries, and the committed compass against the
+# committed samples.
 cases: build
-	$(call STAGE,cases) env IRSMITH_CASE_OUT=$(abspath $(OUT)) IRSMITH_CASE_CACHE=$(abspath $(CACHE)) JOBS=$(JOBS) cargo test --release --locked --test case_pairs_rerun --test case_corners -- --test-threads=1
+	$(call STAGE,cases) env IRSMITH_CASE_OUT=$(abspath $(OUT)) IRSMITH_CASE_CACHE=$(abspath $(CACHE)) JOBS=$(JOBS) cargo test --release --locked --test case_pairs_rerun --test case_corners --test case_compass -- --test-threads=1
 
 faults: lib
 	$(call STAGE,faults ($(SAMPLE))) env JOBS=$(JOBS) SAMPLE=$(SAMPLE) OUT=$(abspath $(OUT)) CACHE=$(abspath $(CACHE)) bash tests/faults/run.sh

@@ -11,7 +11,7 @@
 //! `irsmith coverage` from the run's own files; the committed copy must be
 //! the fresh one (the `coverage` gate), so a change of any figure shows in
 //! review.
-use crate::validate::entry::Entry;
+use crate::validate::entry::{left_out_why, Entry, Exclusion};
 use crate::limits::{KIT_DELAY_MEDIAN, KIT_POWER_MEDIAN, KIT_WIDER_POOLED_DELAY};
 use super::kit_gate::{measure_against_kit, pooled_power_ok, CellMedians, INPUT_POWER_CLASSES};
 use crate::validate::verdicts::{read_model_and_verdicts, EntryVerdict};
@@ -46,24 +46,43 @@ pub fn arc_type(def: &cells::CellDef, e: &Entry) -> Result<String, String> {
     })
 }
 
-/// One row of the compass.
+/// An entry of a row's class that the written library leaves out, with
+/// its own held-out figure and why it is out.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LeftOut {
+    pub entry: String,
+    /// Its own worst error / limit (it may pass: an entry left out with its
+    /// cell or with its latch's enable arc).
+    pub ratio: f64,
+    /// validate::entry::left_out_why: "its verdict misses", or the entry it
+    /// is left out with.
+    pub why: &'static str,
+}
+
+/// One class of a cell (its arc type), with the entries of it the written
+/// library holds and those it leaves out. A class of which the library
+/// holds an entry is a row of the compass, its figure over the entries
+/// written; each entry left out is listed under the table by name.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Row {
     pub cell: String,
     pub arc_type: String,
+    /// Every entry of the class (the nominal library holds them all).
     pub entries: usize,
-    /// The worst error / limit over the row's entries, and that entry.
+    /// The entries the variant library writes: those predict does not leave
+    /// out (validate::entry::left_out_why, what predict itself asks).
+    pub written: usize,
+    /// The worst error / limit over the written entries, and that entry
+    /// (NaN and empty when none is written).
     pub worst: f64,
     pub worst_entry: String,
-    /// Every entry's held-out verdict passes and the worst is within its
-    /// limit: false is what leaves the row's entries out of the written
-    /// library.
-    pub held_out_pass: bool,
+    /// The entries left out, in verdict order.
+    pub left: Vec<LeftOut>,
     /// The kit gate's figure for the row, as the report shows it, and
     /// whether the gate's verdict on it is ok; None where the kit gate does
     /// not compare the row.
     pub kit: Option<(String, bool)>,
-    /// held_out_pass and the kit figure (where there is one) ok.
+    /// An entry written and its kit figure (where there is one) ok.
     pub pass: bool,
 }
 
@@ -116,8 +135,14 @@ pub fn kit_figures_with(ours: &CellMedians, hvt_delay: f64, wider_figure: f64) -
     KitFigures { timing, power, input_power, constraints }
 }
 
-/// The rows of one cell from its verdicts and the kit gate's figures.
+/// The rows of one cell from its verdicts and the kit gate's figures. What
+/// is written is what predict writes at a variant point: every entry but
+/// those validate::entry::left_out_why leaves out given the verdicts that
+/// miss (an entry's own miss, its cell's pin capacitance, a latch's enable
+/// arc). A written entry's verdict must pass within its limit: one that
+/// does not is an error of the verdicts, not a figure.
 pub fn cell_rows(def: &cells::CellDef, verdicts: &[&EntryVerdict], kit: Option<&KitFigures>) -> Result<Vec<Row>, String> {
+    let ex: Vec<Exclusion> = verdicts.iter().filter(|v| !v.pass).map(|v| v.exclusion()).collect::<Result<_, _>>()?;
     let mut rows: Vec<Row> = Vec::new();
     for v in verdicts {
         let e: Entry = v.entry.parse()?;
@@ -129,69 +154,100 @@ pub fn cell_rows(def: &cells::CellDef, verdicts: &[&EntryVerdict], kit: Option<&
             (Entry::Constraint(l), Some(f)) => f.constraints.iter().find(|(tt, _)| l.ends_with(&format!(" {tt}"))).map(|(_, k)| k.clone()),
             _ => None,
         };
-        if !v.ratio.is_finite() && v.pass {
-            return Err(format!("cell {} {}: a passing verdict with an infinite ratio", def.name, v.entry));
+        let why = left_out_why(&ex, def.name, &e);
+        if why.is_none() && !(v.ratio <= 1.0) {
+            return Err(format!("cell {} {}: a passing verdict with ratio {} (past its limit or undecided)", def.name, v.entry, v.ratio));
         }
-        match rows.iter_mut().find(|r| r.arc_type == t) {
-            Some(r) => {
-                r.entries += 1;
-                // The worst is the greatest ratio; a NaN ratio is never
-                // taken as smaller, and a NaN worst stays: it is undecided
-                // whichever entry comes first.
-                if !r.worst.is_nan() && !(v.ratio <= r.worst) {
+        let r = match rows.iter_mut().find(|r| r.arc_type == t) {
+            Some(r) => r,
+            None => {
+                rows.push(Row { cell: def.name.to_string(), arc_type: t, entries: 0, written: 0, worst: f64::NAN, worst_entry: String::new(), left: Vec::new(), kit: k, pass: false });
+                rows.last_mut().expect("just pushed")
+            }
+        };
+        r.entries += 1;
+        match why {
+            Some(why) => r.left.push(LeftOut { entry: v.entry.clone(), ratio: v.ratio, why }),
+            None => {
+                // The worst is the greatest ratio of the written entries
+                // (each within 1, so a number): the first sets it.
+                if r.written == 0 || v.ratio > r.worst {
                     r.worst = v.ratio;
                     r.worst_entry = v.entry.clone();
                 }
-                r.held_out_pass &= v.pass;
+                r.written += 1;
             }
-            None => rows.push(Row { cell: def.name.to_string(), arc_type: t, entries: 1, worst: v.ratio, worst_entry: v.entry.clone(), held_out_pass: v.pass, kit: k, pass: false }),
         }
     }
     for r in &mut rows {
-        r.held_out_pass &= r.worst <= 1.0;
-        r.pass = r.held_out_pass && !r.kit_misses();
+        r.pass = r.written > 0 && !r.kit_misses();
     }
     Ok(rows)
 }
 
-/// The compass as markdown.
+/// A left-out entry's line: its own miss with its figure, or what it is
+/// left out with and its own figure.
+fn left_out_line(r: &Row, l: &LeftOut) -> String {
+    if l.why == OWN_MISS {
+        format!("- {} {}: {}, held-out worst {:.2} of the limit", r.cell, r.arc_type, l.entry, l.ratio)
+    } else {
+        format!("- {} {}: {}, left out {} (its own held-out worst {:.2} of the limit)", r.cell, r.arc_type, l.entry, l.why, l.ratio)
+    }
+}
+
+/// left_out_why's word for an entry whose own verdict misses.
+const OWN_MISS: &str = "its verdict misses";
+
+/// The compass as markdown: a row for every class of which the written
+/// library holds an entry, its figure over those entries; then every entry
+/// left out, by name; then the classes of which no entry is written, with
+/// the kit figure the kit gate judges them by; then the rows whose kit
+/// figure misses, with what the kit gate does with them.
 pub fn render(rows: &[Row], model_sha: &str) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "# Coverage: the compass");
     let _ = writeln!(s);
     let _ = writeln!(s, "Generated by `irsmith coverage` from the run's verdicts (out/verdicts.json, model.json sha256 {model_sha}) and its nominal Liberty against the shipped sky130_fd_sc_hd tt tables; do not edit: `make coverage` rewrites it, and the `coverage` gate fails when it differs from the fresh one.");
     let _ = writeln!(s);
-    let _ = writeln!(s, "Held-out: the worst error / the specification's limit over the row's entries, at the 20 held-out points, the four dVth pair corners and the 64 vertices of the coded box (`irsmith validate`); 1.00 is the limit. Kit: the kit gate's figure for the row against the shipped tables: the cell's pooled median over its delay and transition tables (timing rows; the specification's 25 %, or the wider pooled bound of SPEC.md for the cell's class of arcs where the cell's own hvt copy is within 25 %), over its output power tables (40 %), and its input-pin power classes (40 %); leakage and pin capacitance are not compared with the kit by a gate. Per-class kit misses are listed on UNMET.md (\"Kit agreement per table class\").");
+    let _ = writeln!(s, "A row is a class of a cell (its arc type) of which the variant library that `irsmith predict` writes holds at least one entry; \"entries written\" counts them against the class's entries in the nominal library. Held-out: the worst error / the specification's limit over the row's written entries, at the 20 held-out points, the four dVth pair corners and the 64 vertices of the coded box (`irsmith validate`); 1.00 is the limit. Each entry left out of the written library is listed under the table by name. Kit: the kit gate's figure for the class against the shipped tables, from the nominal library (every entry): the cell's pooled median over its delay and transition tables (timing rows; the specification's 25 %, or the wider pooled bound of SPEC.md for the cell's class of arcs where the cell's own hvt copy is within 25 %), over its output power tables (40 %), and its input-pin power classes (40 %); leakage and pin capacitance are not compared with the kit by a gate. Per-class kit misses are listed on UNMET.md (\"Kit agreement per table class\").");
     let _ = writeln!(s);
-    let _ = writeln!(s, "| cell | arc type | corner | format | entries | held-out worst / limit | worst entry | kit median (bound) | verdict |");
+    let _ = writeln!(s, "| cell | arc type | corner | format | entries written | held-out worst / limit | worst entry | kit median (bound) | verdict |");
     let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|");
-    for r in rows.iter().filter(|r| r.pass) {
+    for r in rows.iter().filter(|r| r.written > 0) {
         let kit = r.kit.as_ref().map(|(t, _)| t.clone()).unwrap_or_else(|| "not compared".into());
-        let _ = writeln!(s, "| {} | {} | {CORNER} | {FORMAT} | {} | {:.2} | {} | {kit} | PASS |", r.cell, r.arc_type, r.entries, r.worst, r.worst_entry);
+        let verdict = if r.pass { "PASS" } else { "MISS (kit figure, below)" };
+        let _ = writeln!(s, "| {} | {} | {CORNER} | {FORMAT} | {} of {} | {:.2} | {} | {kit} | {verdict} |", r.cell, r.arc_type, r.written, r.entries, r.worst, r.worst_entry);
     }
-    // Two reasons, each under its own heading: only a held-out miss leaves
-    // entries out of the written library (flow::exclusions_at takes the
-    // verdicts that miss, VerdictsFile::missed); a row whose held-out
-    // verdicts pass but whose kit figure misses is written, and it is the
-    // kit gate's to judge.
-    let held_out: Vec<&Row> = rows.iter().filter(|r| !r.held_out_pass).collect();
-    let kit_only: Vec<&Row> = rows.iter().filter(|r| r.held_out_pass && !r.pass).collect();
+    // Only a held-out miss leaves entries out of the written library
+    // (flow::exclusions_at takes the verdicts that miss), and with them
+    // what left_out_why takes along; a row whose kit figure misses is
+    // written, and it is the kit gate's to judge.
+    let left: Vec<String> = rows.iter().flat_map(|r| r.left.iter().map(move |l| left_out_line(r, l))).collect();
     let _ = writeln!(s);
-    let _ = writeln!(s, "Left out of the compass and of the written library (listed on UNMET.md with their errors): {}", if held_out.is_empty() { "none".to_string() } else { String::new() });
-    for r in held_out {
-        let kit = r.kit.as_ref().map(|(t, ok)| format!(", kit {t}{}", if *ok { "" } else { ", which misses its bound too" })).unwrap_or_default();
-        let _ = writeln!(s, "- {} {}: held-out worst {:.2} of the limit ({}){kit}", r.cell, r.arc_type, r.worst, r.worst_entry);
+    let _ = writeln!(s, "Entries left out of the written library and of the compass's figures (each miss is listed on UNMET.md with its errors): {}", if left.is_empty() { "none" } else { "" });
+    for l in left {
+        let _ = writeln!(s, "{l}");
     }
-    if !kit_only.is_empty() {
+    let none_written: Vec<&Row> = rows.iter().filter(|r| r.written == 0).collect();
+    if !none_written.is_empty() {
         let _ = writeln!(s);
-        let _ = writeln!(s, "Left out of the compass on the kit figure alone (written in the library: every held-out verdict of the row passes):");
-        for r in kit_only {
+        let _ = writeln!(s, "Classes of which no entry is written (each entry is listed above), so no row; the kit figure the kit gate judges them by on the nominal library:");
+        for r in none_written {
+            let kit = r.kit.as_ref().map(|(t, ok)| format!("kit {t}{}", if *ok { "" } else { ", which misses its bound" })).unwrap_or_else(|| "kit not compared".into());
+            let _ = writeln!(s, "- {} {}: 0 of {} written, {kit}", r.cell, r.arc_type, r.entries);
+        }
+    }
+    let kit_miss: Vec<&Row> = rows.iter().filter(|r| r.written > 0 && r.kit_misses()).collect();
+    if !kit_miss.is_empty() {
+        let _ = writeln!(s);
+        let _ = writeln!(s, "Rows whose kit figure misses its bound (written in the library; the held-out verdicts of their written entries pass):");
+        for r in kit_miss {
             let kit = r.kit.as_ref().map(|(t, _)| t.as_str()).unwrap_or_default();
             // The kit gate judges the input-pin power per class, where
             // UNMET.md may list a miss; a pooled median is never excused.
             let per_class = r.arc_type == INPUT_POWER_ROW || crate::validate::entry::CONSTRAINT_ENTRY_TYPES.iter().any(|tt| r.arc_type == format!("timing {tt}"));
             let gate = if per_class { "the kit gate fails unless UNMET.md lists the class or a wider bound of SPEC.md applies" } else { "the kit gate fails (a pooled median is not excused by UNMET.md)" };
-            let _ = writeln!(s, "- {} {}: kit {kit} misses its bound, {gate}; held-out worst {:.2} of the limit ({})", r.cell, r.arc_type, r.worst, r.worst_entry);
+            let _ = writeln!(s, "- {} {}: kit {kit} misses its bound, {gate}", r.cell, r.arc_type);
         }
     }
     let _ = writeln!(s);
@@ -446,10 +502,12 @@ mod tests {
         assert!(kit_figures(&medians(0.1, 0.3), 1.0).input_power.is_none(), "no holding vector: not compared");
     }
 
-    /// The row's worst is the greatest ratio in either order, and one entry
-    /// past its limit takes its row (alone) out of the compass.
+    /// The row's worst is the greatest ratio of its written entries in
+    /// either order; one entry just past its limit is left out on its own:
+    /// its row stays with the other entry, its figure over that entry alone,
+    /// and the entry is listed by name. Just inside, both are written.
     #[test]
-    fn worst_is_the_greatest_in_either_order_and_a_miss_leaves_its_row_out() {
+    fn worst_is_the_greatest_written_in_either_order_and_a_miss_is_listed_by_entry() {
         let def = cells::find("xnor2_1").unwrap();
         let a = v("xnor2_1", "arc A when !B timing", 0.30);
         let b = v("xnor2_1", "arc B when !A timing", 0.80);
@@ -457,85 +515,146 @@ mod tests {
         for order in [vec![&a, &b, &p], vec![&b, &a, &p]] {
             let rows = cell_rows(def, &order, Some(&figs(0.1, 0.2))).unwrap();
             let neg = rows.iter().find(|r| r.arc_type == "timing combinational negative_unate").unwrap();
-            assert_eq!((neg.worst, neg.worst_entry.as_str(), neg.entries), (0.80, "arc B when !A timing", 2));
-            assert!(neg.pass);
+            assert_eq!((neg.worst, neg.worst_entry.as_str(), neg.written, neg.entries), (0.80, "arc B when !A timing", 2, 2));
+            assert!(neg.pass && neg.left.is_empty());
             let pos = rows.iter().find(|r| r.arc_type == "timing combinational positive_unate").unwrap();
             assert_eq!(pos.worst, 0.10);
         }
-        // Just past the held-out limit: its row only.
+        // Just past the held-out limit: that entry out, its row kept with
+        // the other, in either order; the left-out entry's greater ratio is
+        // not the row's figure.
         let past = v("xnor2_1", "arc B when !A timing", 1.0001);
-        let rows = cell_rows(def, &[&a, &past, &p], Some(&figs(0.1, 0.2))).unwrap();
-        let text = render(&rows, "h");
-        assert!(!text.contains("| xnor2_1 | timing combinational negative_unate |"), "{text}");
-        assert!(text.contains("| xnor2_1 | timing combinational positive_unate |"), "{text}");
-        assert!(text.contains("- xnor2_1 timing combinational negative_unate: held-out worst 1.00 of the limit (arc B when !A timing)"), "{text}");
-        // Just inside passes.
+        for order in [vec![&a, &past, &p], vec![&past, &a, &p]] {
+            let rows = cell_rows(def, &order, Some(&figs(0.1, 0.2))).unwrap();
+            let text = render(&rows, "h");
+            assert!(text.contains("| xnor2_1 | timing combinational negative_unate | tt_025C_1v80 | Liberty | 1 of 2 | 0.30 | arc A when !B timing |"), "{text}");
+            assert!(text.contains("| xnor2_1 | timing combinational positive_unate | tt_025C_1v80 | Liberty | 1 of 1 | 0.10 |"), "{text}");
+            assert!(text.contains("\n- xnor2_1 timing combinational negative_unate: arc B when !A timing, held-out worst 1.00 of the limit\n"), "{text}");
+            assert!(!text.contains("Classes of which no entry is written"), "{text}");
+        }
+        // Just inside: both written.
         let inside = v("xnor2_1", "arc B when !A timing", 0.9999);
-        assert!(cell_rows(def, &[&a, &inside], Some(&figs(0.1, 0.2))).unwrap().iter().all(|r| r.pass));
+        let rows = cell_rows(def, &[&a, &inside], Some(&figs(0.1, 0.2))).unwrap();
+        assert!(rows.iter().all(|r| r.pass && r.written == r.entries), "{rows:?}");
+        assert!(render(&rows, "h").contains("(each miss is listed on UNMET.md with its errors): none\n"));
     }
 
-    /// A NaN ratio makes the row's worst NaN whichever entry comes first,
-    /// names that entry, and the row misses both ways.
+    /// Of unequal written entries the greatest is the worst in either
+    /// order, beside a left-out entry whose own ratio is the greatest of all
+    /// and one whose ratio is the least.
     #[test]
-    fn a_nan_worst_sticks_in_either_order() {
-        let def = cells::find("xnor2_1").unwrap();
-        let a = v("xnor2_1", "arc A when !B timing", 0.30);
-        let n = v("xnor2_1", "arc B when !A timing", f64::NAN);
-        for order in [vec![&n, &a], vec![&a, &n]] {
-            let rows = cell_rows(def, &order, Some(&figs(0.1, 0.2))).unwrap();
-            let r = rows.iter().find(|r| r.arc_type == "timing combinational negative_unate").unwrap();
-            assert!(r.worst.is_nan(), "{order:?}: worst {}", r.worst);
-            assert_eq!(r.worst_entry, "arc B when !A timing");
-            assert!(!r.pass && !r.held_out_pass);
+    fn a_left_out_entry_is_never_the_rows_worst_in_either_order() {
+        let def = cells::find("nand3_1").unwrap();
+        let hi = v("nand3_1", "leakage when !A&B&C", 0.90);
+        let lo = v("nand3_1", "leakage when A&!B&C", 0.40);
+        let out_hi = v("nand3_1", "leakage when A&B&C", 1.50);
+        let out_nan = v("nand3_1", "leakage when !A&!B&!C", f64::NAN);
+        for order in [vec![&hi, &lo, &out_hi, &out_nan], vec![&out_nan, &out_hi, &lo, &hi], vec![&lo, &out_nan, &hi, &out_hi]] {
+            let rows = cell_rows(def, &order, None).unwrap();
+            let r = &rows[0];
+            assert_eq!((r.worst, r.worst_entry.as_str(), r.written, r.entries), (0.90, "leakage when !A&B&C", 2, 4), "{order:?}");
+            let text = render(&rows, "h");
+            assert!(text.contains("- nand3_1 leakage_power (per state): leakage when A&B&C, held-out worst 1.50 of the limit\n"), "{text}");
+            assert!(text.contains("- nand3_1 leakage_power (per state): leakage when !A&!B&!C, held-out worst NaN of the limit\n"), "{text}");
         }
     }
 
-    /// Each row out of the compass is listed with its own reason: a
-    /// held-out miss under the library's heading (its kit figure marked
-    /// where it misses too), a kit figure missing alone under its own
-    /// heading with what the kit gate does with it (a pooled median is never
-    /// excused; an input-pin class may be listed on UNMET.md). With none of
-    /// either the text is the committed compass's.
+    /// A class of which every entry is left out has no row: its entries are
+    /// listed by name, and the class with its kit figure on a list of its
+    /// own (marked where that misses too).
     #[test]
-    fn a_row_out_of_the_compass_is_listed_with_its_reason() {
+    fn a_class_with_no_entry_written_has_no_row() {
+        let def = cells::find("nand2_1").unwrap();
+        let t1 = v("nand2_1", "arc A when B timing", 2.69);
+        let t2 = v("nand2_1", "arc B when A timing", 1.0001);
+        let l = v("nand2_1", "leakage when A&B", 0.3);
+        for (d, mark) in [(0.2, ""), (0.2501, ", which misses its bound")] {
+            let rows = cell_rows(def, &[&t1, &t2, &l], Some(&figs(d, 0.3))).unwrap();
+            let text = render(&rows, "h");
+            assert!(!text.contains("| nand2_1 | timing combinational negative_unate |"), "{text}");
+            assert!(text.contains("- nand2_1 timing combinational negative_unate: arc A when B timing, held-out worst 2.69 of the limit\n- nand2_1 timing combinational negative_unate: arc B when A timing, held-out worst 1.00 of the limit\n"), "{text}");
+            assert!(text.contains(&format!("Classes of which no entry is written (each entry is listed above), so no row; the kit figure the kit gate judges them by on the nominal library:\n- nand2_1 timing combinational negative_unate: 0 of 2 written, kit {:.1} % ({}: 25 %){mark}\n", 100.0 * d, if mark.is_empty() { "PASS" } else { "MISS" })), "{text}");
+            assert!(text.contains("| nand2_1 | leakage_power (per state) | tt_025C_1v80 | Liberty | 1 of 1 | 0.30 |"), "{text}");
+            assert!(!text.contains("Rows whose kit figure misses"), "a class with no row has no kit row: {text}");
+        }
+    }
+
+    /// What predict leaves out with another entry is left out of the
+    /// compass's figures too, with its reason: a latch's data arc with its
+    /// enable arc; every entry of a cell whose pin capacitance misses.
+    #[test]
+    fn entries_left_out_with_another_are_listed_with_their_reason() {
+        let def = cells::find("dlxtp_1").unwrap();
+        let g = v("dlxtp_1", "arc GATE timing", 1.02);
+        let d = v("dlxtp_1", "arc D timing", 0.89);
+        let p = v("dlxtp_1", "arc D internal_power", 0.5);
+        let rows = cell_rows(def, &[&g, &d, &p], Some(&figs(0.1, 0.2))).unwrap();
+        let text = render(&rows, "h");
+        assert!(text.contains("- dlxtp_1 timing combinational positive_unate: arc D timing, left out with its latch's enable arc, whose timing verdict misses (its own held-out worst 0.89 of the limit)\n"), "{text}");
+        assert!(text.contains("- dlxtp_1 timing rising_edge non_unate: arc GATE timing, held-out worst 1.02 of the limit\n"), "{text}");
+        assert!(text.contains("| dlxtp_1 | internal_power (output, per arc) | tt_025C_1v80 | Liberty | 1 of 1 | 0.50 |"), "{text}");
+        assert!(!text.contains("| dlxtp_1 | timing"), "{text}");
+        let def = cells::find("nand2_1").unwrap();
+        let c = v("nand2_1", "pin A capacitance", 1.2);
+        let t = v("nand2_1", "arc A when B timing", 0.2);
+        let rows = cell_rows(def, &[&t, &c], Some(&figs(0.1, 0.2))).unwrap();
+        assert!(rows.iter().all(|r| r.written == 0), "{rows:?}");
+        let text = render(&rows, "h");
+        assert!(text.contains("- nand2_1 timing combinational negative_unate: arc A when B timing, left out with its cell: a pin capacitance misses (its own held-out worst 0.20 of the limit)\n"), "{text}");
+        assert!(!text.contains("| nand2_1 |"), "{text}");
+    }
+
+    /// A verdict that says it passes with a ratio past 1 or undecided is an
+    /// error of the verdicts, never a figure of a written row.
+    #[test]
+    fn a_passing_verdict_past_its_limit_is_an_error() {
+        let def = cells::find("nand2_1").unwrap();
+        for r in [1.0001, f64::NAN, f64::INFINITY] {
+            let mut bad = v("nand2_1", "arc A when B timing", r);
+            bad.pass = true;
+            assert!(cell_rows(def, &[&bad], None).unwrap_err().contains("a passing verdict with ratio"), "{r}");
+        }
+    }
+
+    /// Each written row whose kit figure misses is in the table with a
+    /// MISS verdict and listed with its reason: a pooled median is never
+    /// excused; an input-pin power class may be listed on UNMET.md. A
+    /// held-out miss beside it is listed by entry. With neither, the
+    /// text has no kit list.
+    #[test]
+    fn a_row_whose_kit_figure_misses_is_listed_with_its_reason() {
         let def = cells::find("nand2_1").unwrap();
         let t = v("nand2_1", "arc A when B timing", 0.2);
-        let t_past = v("nand2_1", "arc A when B timing", 1.0001);
+        let t2 = v("nand2_1", "arc B when A timing", 0.1);
+        let t2_past = v("nand2_1", "arc B when A timing", 1.0001);
         let ip = v("nand2_1", "arc A when B internal_power", 0.2);
         let inp = v("nand2_1", "pin A when !B internal_power", 0.2);
-        let library = "Left out of the compass and of the written library (listed on UNMET.md with their errors): ";
-        let kit_alone = "Left out of the compass on the kit figure alone";
-        // Every row passes: the committed text, no second heading.
-        let rows = cell_rows(def, &[&t, &ip, &inp], Some(&figs(0.2, 0.3))).unwrap();
+        let kit_list = "Rows whose kit figure misses its bound";
+        let rows = cell_rows(def, &[&t, &t2, &ip, &inp], Some(&figs(0.2, 0.3))).unwrap();
         let text = render(&rows, "h");
-        assert!(text.contains(&format!("\n\n{library}none\n\nNot written, so not in the compass:")), "{text}");
-        assert!(!text.contains(kit_alone), "{text}");
-        // The timing row's kit figure just past 25 % alone: written, the
-        // kit gate fails; nothing under the library's heading.
-        let rows = cell_rows(def, &[&t, &ip, &inp], Some(&figs(0.2501, 0.3))).unwrap();
+        assert!(text.contains("(each miss is listed on UNMET.md with its errors): none\n\nNot written, so not in the compass:"), "{text}");
+        assert!(!text.contains(kit_list), "{text}");
+        // The timing row's kit figure just past 25 %: in the table with a
+        // MISS, and on the kit list.
+        let rows = cell_rows(def, &[&t, &t2, &ip, &inp], Some(&figs(0.2501, 0.3))).unwrap();
         let text = render(&rows, "h");
-        assert!(text.contains(&format!("{library}none\n")), "{text}");
-        assert!(text.contains("- nand2_1 timing combinational negative_unate: kit 25.0 % (MISS: 25 %) misses its bound, the kit gate fails (a pooled median is not excused by UNMET.md); held-out worst 0.20 of the limit (arc A when B timing)"), "{text}");
+        assert!(text.contains("| nand2_1 | timing combinational negative_unate | tt_025C_1v80 | Liberty | 2 of 2 | 0.20 | arc A when B timing | 25.0 % (MISS: 25 %) | MISS (kit figure, below) |"), "{text}");
+        assert!(text.contains("- nand2_1 timing combinational negative_unate: kit 25.0 % (MISS: 25 %) misses its bound, the kit gate fails (a pooled median is not excused by UNMET.md)\n"), "{text}");
         assert_eq!(text.matches("\n- ").count(), 1, "{text}");
-        // The same row past its held-out limit: under the library's heading,
-        // its kit figure marked, not under the kit heading.
-        let rows = cell_rows(def, &[&t_past, &ip, &inp], Some(&figs(0.2501, 0.3))).unwrap();
+        // One arc past its held-out limit besides: listed by entry, the row
+        // kept with the other arc and still on the kit list.
+        let rows = cell_rows(def, &[&t, &t2_past, &ip, &inp], Some(&figs(0.2501, 0.3))).unwrap();
         let text = render(&rows, "h");
-        assert!(text.contains(&format!("{library}\n- nand2_1 timing combinational negative_unate: held-out worst 1.00 of the limit (arc A when B timing), kit 25.0 % (MISS: 25 %), which misses its bound too\n")), "{text}");
-        assert!(!text.contains(kit_alone), "{text}");
-        // A held-out miss with its kit figure inside: no mark.
-        let rows = cell_rows(def, &[&t_past, &ip, &inp], Some(&figs(0.2, 0.3))).unwrap();
-        let text = render(&rows, "h");
-        assert!(text.contains("held-out worst 1.00 of the limit (arc A when B timing), kit 20.0 % (PASS: 25 %)\n"), "{text}");
+        assert!(text.contains("\n- nand2_1 timing combinational negative_unate: arc B when A timing, held-out worst 1.00 of the limit\n"), "{text}");
+        assert!(text.contains("| 1 of 2 | 0.20 | arc A when B timing | 25.0 % (MISS: 25 %) |"), "{text}");
         // An input-pin power class just past 40 % alone: UNMET.md may list
-        // it; the output power row stays in the compass.
+        // it; the output power row passes.
         let mut m = medians(0.2, 0.3);
         m.classes = vec![("input_rise_power".into(), 0.2), ("input_fall_power".into(), 0.4001)];
         let rows = cell_rows(def, &[&t, &ip, &inp], Some(&kit_figures(&m, 1.0))).unwrap();
         let text = render(&rows, "h");
         assert!(text.contains("- nand2_1 internal_power (input pin, per holding vector): kit rise 20.0 %, fall 40.0 % (40 %) misses its bound, the kit gate fails unless UNMET.md lists the class or a wider bound of SPEC.md applies"), "{text}");
-        assert!(text.contains("| nand2_1 | internal_power (output, per arc) |"), "{text}");
-        assert!(text.contains(&format!("{library}none\n")), "{text}");
+        assert!(text.contains("| nand2_1 | internal_power (output, per arc) | tt_025C_1v80 | Liberty | 1 of 1 | 0.20 | arc A when B internal_power | 30.0 % (40 %) | PASS |"), "{text}");
     }
 
     /// The kit median just past its bound takes the timing or power row out;

@@ -3,6 +3,7 @@
 //! rules of what is left out) are in crate::validate, the specification's
 //! limits in crate::limits.
 pub mod accuracy;
+pub mod compass_written;
 pub mod coverage;
 pub mod gates;
 pub mod independent;

@@ -876,16 +876,27 @@ run, ngspice-45), then `irsmith --out out --cache <its cache> check kit -j
 ## The compass and the samples
 
 reports/coverage.md is the specification's compass: one row per cell, arc
-type (timing by sense, output internal_power, input-pin internal_power,
-leakage_power per state, pin capacitance), corner (tt_025C_1v80, the one
-written) and format (Liberty), with the worst held-out error over the row's
-entries as a fraction of the specification's limit (out/verdicts.json) and,
-for the timing and output power rows, the cell's pooled median against the
-shipped tables. A row with an entry that misses is left out of it, as the
-entry is left out of the written library, and listed under the table (and
-on UNMET.md). `irsmith coverage` writes it from the run's own files;
-`make samples` copies it to reports/coverage.md, and the `coverage` gate
-fails when the committed one differs from the fresh one.
+type (timing by type and sense, output internal_power, input-pin
+internal_power, leakage_power per state, pin capacitance), corner
+(tt_025C_1v80, the one written) and format (Liberty) of which the variant
+library holds at least one entry. Its "entries written" counts those
+entries against the class's entries in the nominal library, and its figure
+is the worst held-out error over the written entries as a fraction of the
+specification's limit (out/verdicts.json); the timing and power rows add
+the cell's pooled median against the shipped tables. An entry that misses
+is left out of the written library and of the row's figure, and it is
+listed under the table by name (and on UNMET.md), as is each entry left out
+with another (a latch's data arc with its enable arc, every entry of a
+cell whose pin capacitance misses). A class of which no entry is written
+has no row; it is listed with its kit figure. What is written is what
+`irsmith predict` leaves in at a variant point (the same function,
+validate::entry::left_out_why, decides both). `irsmith coverage` writes it
+from the run's own files; `make samples` copies it to reports/coverage.md,
+and the `coverage` gate fails when the committed one differs from the fresh
+one. The case c-compass (`make cases`: tests/case_compass.rs) reads the
+run's compass against every merged variant library it wrote, and the
+committed compass against the committed variant sample, class by class
+and entry by entry, from the Liberty groups alone.
 
 samples/ holds the merged nominal library (irsmith_tt_025C_1v80.lib) and the
 merged library of one variant point, `--dvth-p 50mV --l-n 1.05`
