@@ -52,6 +52,26 @@ fn not_written(def: &CellDef, written: &Cell, e: &Entry, at: &str) -> Result<(),
     Ok(())
 }
 
+/// The folder under <out> where the accuracy gate of a verdict set (the
+/// gate named like the set, VERDICT_SETS) writes the predicted Liberty it
+/// reads back, one folder per cell and point (<cell>-<k>/, with
+/// nothing-left-out/ under it where an entry is left out): <out>/check/<set>.
+/// The liberty gate names these copies from here (written_libs).
+pub fn copies_dir(paths: &Paths, set: &str) -> std::path::PathBuf {
+    paths.out.join("check").join(set)
+}
+
+/// The title of the accuracy gate of a verdict set, for its report's first
+/// line; None for a name that is not a verdict set.
+pub fn accuracy_title(set: &str) -> Option<&'static str> {
+    match set {
+        "holdout" => Some("held-out accuracy"),
+        "corners" => Some("cross-term corners"),
+        "vertices" => Some("the ends of the range (the 64 vertices of the coded box)"),
+        _ => None,
+    }
+}
+
 /// Compare predictions (through written Liberty) with direct runs at the
 /// points of a result set, per cell and class. What is written follows the
 /// verdicts (out/verdicts.json, checked against model.json): an entry whose
@@ -145,7 +165,7 @@ MISS cell {}: no model in model.json, nothing judged", def.name);
             // At the nominal point the prediction is the characterised run:
             // nothing is left out there.
             let ex = if r.point == crate::point::Coded::NOMINAL { Vec::new() } else { cell_ex.clone() };
-            let dir = paths.out.join("check").join(set).join(format!("{}-{k:02}", def.name));
+            let dir = copies_dir(paths, set).join(format!("{}-{k:02}", def.name));
             let written = if cell_left_out(&ex, def.name) { None } else { Some(written_cell(m, &r.point, &header, &dir, &ex)?) };
             let full = if ex.is_empty() { None } else { Some(written_cell(m, &r.point, &header, &dir.join("nothing-left-out"), &[])?) };
             let dc = if def.latch.is_some() { Some(crate::validate::direct_constraints(set, &direct_cons, def.name, &r.point)?) } else { None };

@@ -5,7 +5,8 @@
 //! a gate passes as often as it is run on the same outputs. Each gives a
 //! verdict; a gate that cannot run (a missing tool, file or result) fails,
 //! it is never a pass or a skip.
-use super::accuracy::accuracy_gate;
+use super::accuracy::{accuracy_gate, accuracy_title};
+use crate::validate::verdicts::VERDICT_SETS;
 use super::kit_gate::kit_gate;
 use super::sim_gates::{cache_gate, entries_gate, netlists_gate};
 use super::tool_gates::{liberty_gate, path_gate, synth_gate};
@@ -33,9 +34,11 @@ pub fn run_one(paths: &Paths, kit: &Kit, gate: &str, jobs: usize) -> Outcome {
         "verdicts" => super::verdicts_gate::verdicts_gate(paths),
         "liberty" => liberty_gate(paths, kit),
         "synth" => synth_gate(paths, kit),
-        "holdout" => accuracy_gate(paths, kit, "holdout", "held-out accuracy"),
-        "corners" => accuracy_gate(paths, kit, "corners", "cross-term corners"),
-        "vertices" => accuracy_gate(paths, kit, "vertices", "the ends of the range (the 64 vertices of the coded box)"),
+        // The accuracy gates: one per verdict set, named like it.
+        set if VERDICT_SETS.contains(&set) => match accuracy_title(set) {
+            Some(title) => accuracy_gate(paths, kit, set, title),
+            None => Err(format!("verdict set '{set}' has no accuracy gate title")),
+        },
         "kit" => kit_gate(paths, kit, jobs),
         "path" => path_gate(paths, kit),
         "entries" => entries_gate(paths, kit, jobs),

@@ -61,8 +61,8 @@ pub fn liberty_files_clean(library: &str, files: &[WrittenLib]) -> (bool, String
 /// The lines that name what the gate found and did not read: the
 /// lib-variants folders with no Liberty, a missing lib-variants, and the
 /// other .lib files under <out> (the per-point copies of validate and of
-/// the holdout and corners gates, the kit gate's hvt copies), each folder
-/// with the reason they are not read.
+/// the accuracy gates, one per verdict set, the kit gate's hvt copies),
+/// each folder with the reason they are not read.
 fn not_read_lines(paths: &Paths, written: &Written, own: &std::path::Path) -> Result<String, String> {
     let mut s = String::new();
     if written.no_variants {

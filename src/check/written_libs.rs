@@ -5,9 +5,13 @@
 //! per-cell files), by folder. A merged library is told by the note `merge`
 //! writes at its top (flow::merged_library_name), not by its file name. The
 //! other .lib files under <out> (the per-point copies that `validate` and
-//! the holdout and corners gates write and read back with the project's own
-//! reader) are counted so that the report can name them as not read.
+//! the accuracy gates, one per verdict set, write and read back with the
+//! project's own reader) are counted so that the report can name them as
+//! not read; their folders are named from the functions that write them
+//! (validate::copies_dir, accuracy::copies_dir over VERDICT_SETS), not from
+//! a list of names here.
 use crate::flow::{self, Paths};
+use crate::validate::verdicts::VERDICT_SETS;
 use std::path::{Path, PathBuf};
 
 /// One written Liberty file and, if `merge` wrote it, its library name.
@@ -161,14 +165,28 @@ pub fn unread_libraries(paths: &Paths, read: &[PathBuf]) -> Result<Vec<(PathBuf,
 }
 
 /// Why the .lib files of a folder that unread_libraries counts are not
-/// given to OpenSTA: what writes them there and what reads them back.
-pub fn why_not_read(paths: &Paths, folder: &Path) -> &'static str {
+/// given to OpenSTA: what writes them there and what reads them back. The
+/// per-point folders of `validate` and of the accuracy gates are those
+/// their writers name (validate::copies_dir, and accuracy::copies_dir for
+/// each verdict set, whose gate is named like it), so a set added to
+/// VERDICT_SETS is named here with no change.
+pub fn why_not_read(paths: &Paths, folder: &Path) -> String {
+    const COPIES: &str = "read back with the project's reader to compare with the direct runs (library irsmith_<cell>, no area; the same writer as the files read above): not written for a user";
+    if folder == crate::validate::copies_dir(paths) {
+        return format!("the per-point copies that `validate` writes at each point of the sets it judges ({}) and {COPIES}", VERDICT_SETS.join(", "));
+    }
+    if let Some(set) = VERDICT_SETS.iter().find(|s| folder == super::accuracy::copies_dir(paths, s)) {
+        let at = |g: &str| super::gates::GATES.iter().position(|x| *x == g);
+        let later = match (at(set), at("liberty")) {
+            (Some(a), Some(l)) if a > l => "; that gate runs after this one, so these may be from an earlier run",
+            _ => "",
+        };
+        return format!("the per-point copies that the {set} gate writes at each point it judges and {COPIES}{later}");
+    }
     let rel = folder.strip_prefix(&paths.out).unwrap_or(folder);
     match rel.to_str() {
-        Some("check/validate") => "the per-point copies that `validate` writes at each held-out and corner point it judges and reads back with the project's reader to compare with the direct runs (library irsmith_<cell>, no area; the same writer as the files read above): not written for a user",
-        Some("check/holdout") | Some("check/corners") => "the per-point copies that the holdout and corners gates write at each point they judge and read back with the project's reader to compare with the direct runs (library irsmith_<cell>, no area; the same writer as the files read above): not written for a user; those gates run after this one, so these may be from an earlier run",
-        Some("check/kit") | Some("check/coverage") => "the Liberty of the hvt copies of the project's netlists at the nominal point, which the kit gate and `coverage` write and read back with the project's reader to compare with the kit's tables (library irsmith_hvt_<cell>, no area): a study of the kit's convention, not a library of the project's",
-        _ => "no step of irsmith that this gate knows of writes Liberty there",
+        Some("check/kit") | Some("check/coverage") => "the Liberty of the hvt copies of the project's netlists at the nominal point, which the kit gate and `coverage` write and read back with the project's reader to compare with the kit's tables (library irsmith_hvt_<cell>, no area): a study of the kit's convention, not a library of the project's".to_string(),
+        _ => "no step of irsmith that this gate knows of writes Liberty there".to_string(),
     }
 }
 
@@ -229,11 +247,55 @@ mod tests {
         put(&out.join("elsewhere/a.lib"), PER_CELL);
         let unread = unread_libraries(&paths, &[out.join("check/variant")]).unwrap();
         assert_eq!(unread, vec![(out.join("check/holdout"), 2), (out.join("check/kit"), 1), (out.join("check/validate"), 1), (out.join("elsewhere"), 1)]);
-        let why: Vec<&str> = unread.iter().map(|(d, _)| why_not_read(&paths, d)).collect();
-        assert!(why[0].contains("holdout and corners gates") && why[1].contains("hvt copies") && why[2].contains("`validate` writes"), "{why:?}");
+        let why: Vec<String> = unread.iter().map(|(d, _)| why_not_read(&paths, d)).collect();
+        assert!(why[0].contains("the holdout gate writes") && why[1].contains("hvt copies") && why[2].contains("`validate` writes"), "{why:?}");
         assert!(why[3].starts_with("no step of irsmith"), "{why:?}");
         let unread = unread_libraries(&paths, &[]).unwrap();
         assert_eq!(unread.iter().find(|(d, _)| *d == out.join("check/variant")).map(|x| x.1), Some(1));
+        let _ = std::fs::remove_dir_all(&d);
+    }
+
+    /// Each verdict set's accuracy gate writes its copies where the liberty
+    /// gate names them as that gate's, the set a gate of GATES (so the gate
+    /// named exists); validate's copies name every verdict set; a folder no
+    /// step writes to is still reported as unknown.
+    #[test]
+    fn every_verdict_sets_copies_are_named_as_its_gates() {
+        let (d, paths) = case("sets");
+        let out = paths.out.clone();
+        for (k, set) in VERDICT_SETS.iter().enumerate() {
+            assert!(super::super::gates::GATES.contains(set), "verdict set {set} has no gate of its name");
+            assert!(super::super::accuracy::accuracy_title(set).is_some(), "verdict set {set} has no accuracy gate title");
+            let dir = super::super::accuracy::copies_dir(&paths, set);
+            for n in 0..=k {
+                put(&dir.join(format!("a-{n:02}/a.lib")), PER_CELL);
+            }
+            put(&crate::validate::copies_dir(&paths).join(set).join("a-00/a.lib"), PER_CELL);
+        }
+        put(&out.join("check/unknown/a-00/a.lib"), PER_CELL);
+        let unread = unread_libraries(&paths, &[]).unwrap();
+        for (k, set) in VERDICT_SETS.iter().enumerate() {
+            let dir = super::super::accuracy::copies_dir(&paths, set);
+            assert_eq!(unread.iter().find(|(x, _)| *x == dir).map(|x| x.1), Some(k + 1), "{set}: {unread:?}");
+            let why = why_not_read(&paths, &dir);
+            assert!(why.starts_with(&format!("the per-point copies that the {set} gate writes at each point it judges")), "{set}: {why}");
+            assert!(why.contains("that gate runs after this one"), "{set}: {why}");
+        }
+        let v = crate::validate::copies_dir(&paths);
+        assert_eq!(unread.iter().find(|(x, _)| *x == v).map(|x| x.1), Some(VERDICT_SETS.len()), "{unread:?}");
+        let why = why_not_read(&paths, &v);
+        assert!(why.starts_with(&format!("the per-point copies that `validate` writes at each point of the sets it judges ({})", VERDICT_SETS.join(", "))), "{why}");
+        let u = out.join("check/unknown");
+        assert_eq!(unread.iter().find(|(x, _)| *x == u).map(|x| x.1), Some(1), "{unread:?}");
+        assert_eq!(why_not_read(&paths, &u), "no step of irsmith that this gate knows of writes Liberty there");
+        assert_eq!(unread.len(), VERDICT_SETS.len() + 2, "{unread:?}");
+        // The README's row of the liberty gate names each of these folders.
+        let readme = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("README.md")).unwrap();
+        let row = readme.lines().find(|l| l.starts_with("| liberty |")).expect("README's row of the liberty gate");
+        for set in VERDICT_SETS {
+            assert!(row.contains(&format!("out/check/{set},")) || row.contains(&format!("out/check/{set};")), "README's liberty row does not name out/check/{set}");
+        }
+        assert!(row.contains("(out/check/validate)"), "README's liberty row does not name out/check/validate");
         let _ = std::fs::remove_dir_all(&d);
     }
 

@@ -330,6 +330,14 @@ pub fn judge_sets(models: &[CellModel], model_sha256: &str, header: &liberty::He
     Ok(VerdictsFile { model_sha256: model_sha256.to_string(), sets: set_points, verdicts })
 }
 
+/// The folder under <out> where `validate` writes the predicted Liberty it
+/// judges, one folder per set of VERDICT_SETS, cell and point
+/// (<set>/<cell>-<k>/): <out>/check/validate. The liberty gate names these
+/// copies from here (check::written_libs).
+pub fn copies_dir(paths: &Paths) -> std::path::PathBuf {
+    paths.out.join("check").join("validate")
+}
+
 /// The command: characterise the sets of VERDICT_SETS for the modelled
 /// cells (the cache makes a rerun free), judge, and write
 /// out/verdicts.json atomically. Returns the verdicts and one line per set
@@ -358,7 +366,7 @@ pub fn validate(paths: &Paths, kit: &str, jobs: usize) -> Result<(VerdictsFile, 
         }
         sets.push(SetRuns { set: s.to_string(), points: flow::point_set(s)?, direct: flow::read_results(&paths.results(s))?, constraints: flow::set_constraints(paths, &cells, s)? });
     }
-    let v = judge_sets(&models, &hash, &header, &paths.out.join("check").join("validate"), &sets)?;
+    let v = judge_sets(&models, &hash, &header, &copies_dir(paths), &sets)?;
     let text = serde_json::to_string_pretty(&v).map_err(|e| format!("cannot write the verdicts: {e}"))?;
     flow::write_atomic(&verdicts_path(paths), &text)?;
     Ok((v, lines))

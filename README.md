@@ -675,7 +675,7 @@ a gate passes as often as it is run on the same outputs.
 | netlists | our netlists against the kit cells' pins, W, L and finger counts; against the kit cell's netlist device by device up to internal node names (type, model, gate, {drain, source}, body, W, L); and, at switch level, the output for every input vector against the cell's function (a floating, conflicting or unresolved output is a miss) |
 | cache | for each of the six variables, inv_4 at the point that differs from the nominal point in that variable only, run through a cache that first held the nominal result, gives exactly (every record equal) what it gives with an empty cache |
 | verdicts | the entries whose verdict (out/verdicts.json, made for the present model.json) misses against UNMET.md's table "Left out of the written library", both ways: an entry on one side only fails, named with its verdict; each listed miss's measured figures (worst error with its unit, ratio to the limit, and where the row names them its table, grid point, predicted and direct values and point) against its verdict's, to the digits the row prints: a difference fails, naming the row's line, the listed and the measured values and the row as measured; a row whose figures do not read, or whose unit is not of its entry's kind, fails as not run; a row of a cell the run does not model (the CI sample) is named as not judged; and every verdict's row as `irsmith validate` prints it (its figures and its limit) read back against the verdict (below, "Printed figures"), so a row printed at a wrong scale fails on a run where nothing misses |
-| liberty | OpenSTA reads every Liberty written for the user with no error or warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: every .lib under out/lib and under each folder of out/lib-variants as found when the gate runs (per-cell files and merged libraries: the sample variant that `make` writes and any folder `predict` wrote at another point), and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); a merged library is told from a per-cell file by the note `irsmith merge` writes at its top, not by its name; each line names its folder, the file and whether it is merged. A folder with Liberty but no merged library among it is a miss naming the folder (the merged library is what `make` writes in every folder and what a tool is given; without it the synth gate has nothing to map there), its files still read; an empty folder of out/lib-variants, or no out/lib-variants, is named; with out/lib missing, or holding no .lib, the gate cannot run (a failure). Not read, and named in the report with their count per folder and why: the other .lib files under out, which are not written for a user: the per-point copies that `validate` (out/check/validate) and the holdout and corners gates (out/check/holdout, out/check/corners; they run after this gate) write at each point they judge and read back with the project's reader to compare with the direct runs (no area, library `irsmith_<cell>`, from the same writer as the files read), and the Liberty of the hvt copies of our netlists that the kit gate and `coverage` write and read back to compare with the kit's tables (out/check/kit, out/check/coverage; library `irsmith_hvt_<cell>`) |
+| liberty | OpenSTA reads every Liberty written for the user with no error or warning, and our reader checks voltage_map, pg_pin voltage names and related power/ground pins: every .lib under out/lib and under each folder of out/lib-variants as found when the gate runs (per-cell files and merged libraries: the sample variant that `make` writes and any folder `predict` wrote at another point), and the variant library at the first held-out point (written by the gate under out/check/variant/ with the verdicts' exclusions, merged as irsmith_hold00_tt_025C_1v80); a merged library is told from a per-cell file by the note `irsmith merge` writes at its top, not by its name; each line names its folder, the file and whether it is merged. A folder with Liberty but no merged library among it is a miss naming the folder (the merged library is what `make` writes in every folder and what a tool is given; without it the synth gate has nothing to map there), its files still read; an empty folder of out/lib-variants, or no out/lib-variants, is named; with out/lib missing, or holding no .lib, the gate cannot run (a failure). Not read, and named in the report with their count per folder and why: the other .lib files under out, which are not written for a user: the per-point copies that `validate` (out/check/validate) and the accuracy gates, one per verdict set (the holdout, corners and vertices gates: out/check/holdout, out/check/corners, out/check/vertices; they run after this gate), write at each point they judge and read back with the project's reader to compare with the direct runs (no area, library `irsmith_<cell>`, from the same writer as the files read), and the Liberty of the hvt copies of our netlists that the kit gate and `coverage` write and read back to compare with the kit's tables (out/check/kit, out/check/coverage; library `irsmith_hvt_<cell>`) |
 | synth | Yosys maps tests/cases/signoff.v onto every merged library written (out/lib's and each out/lib-variants folder's, found as the liberty gate finds them) and onto the merged variant library at the first held-out point: the design's transparent latch (Yosys's own `$_DLATCH_P_`, read with `-icells`: an inferred latch draws Yosys's inference warning) by `dfflibmap` onto dlxtp_1 from its latch group, the logic by abc with an explicit script (an inverted 2:1 mux onto mux2i_1); the mapped netlist must use every cell the library defines (a cell never used fails, named), and OpenSTA links and times each with no warning, the latch's enable `g` a clock (tests/cases/chain.sdc); a variant library with a cell whose output holds no timing group (every arc of it left out, its verdicts missing: on the CI sample every timing group of inv_4, nand2_1 and xnor2_1, on the run of every cell those of nand3_1 and o21ai_1 and dlxtp_1's too, README "The ends of the range") is mapped, by area (abc `map -a`) where such a cell is a logic cell abc maps, as abc has no delay of it to map by (by delay abc left o21ai_1 unused on the full variant of 2026-12-20), and linked with its SDC with no warning but not timed, as no path through that cell has a delay; its line says so and names the cells (sta/link_design.tcl); the nominal library keeps every group, and a cell without timing there is a miss; each line names its library and the mapped cell counts, a library that cannot be read or mapped is a miss on its own line; a folder with Liberty but no merged library is a miss naming it; a library with no latch cell (a CI run's variant libraries, which hold the sample's cells only) is mapped with tests/cases/signoff.v with its latch instance made a wire from D to Q (written at run time). On a CI run three libraries (the nominal, the sample variant and hold-00): on out-ci of the CI sample (8 cores under a load of 13 to 17) the gate took 2.6 to 3.1 s of wall time against 2.0 to 2.3 s with the nominal and hold-00 alone, and the liberty gate 2.4 to 3.0 s for its 16 files against 1.9 to 2.4 s for 12 |
 | holdout | predicted Liberty at the 20 held-out points against direct runs, with the verdicts' exclusions: the specification's limits, with a histogram per arc class; its direct runs must be exactly the declared held-out points, none a training or selection point; every cell of the cell set and every class must be judged (a class whose every entry is left out is judged in those entries, measured with nothing left out); a latch's constraint groups are judged like the rest; the cells judged are the model's sample (every cell, or the CI sample, which the model must hold exactly), and the report names the cells not judged |
 | corners | the same at the four corners of the dVth P x dVth N pair (its runs must be exactly those four points) |
