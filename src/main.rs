@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 #[derive(Parser)]
-#[command(name = "irsmith", version, about = "Predict sky130 Liberty delay, internal-power and leakage tables of a cell variant from quadratic fits to each cell's training runs of ngspice (112 to 209 runs a cell for the committed cells; model.json records each cell's count)")]
+#[command(name = "irsmith", version, about = "Predict sky130 Liberty delay, internal-power and leakage tables of a cell variant from quadratic fits to each cell's training runs of ngspice (112 to 209 runs a cell for the committed cells; model.json records each cell's count). A variant library holds only the entries within the specification's held-out limits: on the committed run of every cell that leaves out the delay tables (cell_rise, cell_fall) of dlxtp_1, inv_4, nand2_1, nand3_1, o21ai_1 and xnor2_1 (mux2i_1 keeps 5 of its 6 arcs); README, \"The ends of the range\", and UNMET.md")]
 struct Cli {
     /// Project root (cells/, decks/ live here).
     #[arg(long, global = true, default_value = ".")]

@@ -1,17 +1,23 @@
 # irsmith
 
 A command-line tool for library and timing engineers on the open sky130
-process. It characterises standard cells with ngspice 45 in batch mode, fits
-the full quadratic response surface of Eq. (1) of "An Approach for Reducing
-Leakage Current Variation due to Manufacturing Variability" in six variables
-(dVth of P and N through BSIM4 delvto, L ratio and W ratio of P and N) on
-each cell's own training design of ngspice runs, and writes the predicted
-Liberty delay, internal-power and leakage tables of a cell variant before it
-is simulated in full. The designs are not the specification's "sparse design
-of a few dozen points": the seven cells here take 112 to 209 training runs
-each, and the nominal run (below, "Training runs per cell"); designs of a
-few dozen runs left more entries past the specification's held-out limits
-on the selection set, so UNMET.md lists that figure as met only in part.
+process. It characterises standard cells with ngspice 45 in batch mode,
+fits the full quadratic response surface of Eq. (1) of "An Approach for
+Reducing Leakage Current Variation due to Manufacturing Variability" in six
+variables (dVth of P and N through BSIM4 delvto, L ratio and W ratio of P
+and N) on each cell's own training design of ngspice runs, and writes the
+predicted Liberty delay, internal-power and leakage tables of a cell
+variant before it is simulated in full. A variant library holds only the
+entries whose fit is within the specification's held-out limits at every
+point it is judged: on the committed run of every cell that leaves out the
+delay tables (cell_rise, cell_fall) of dlxtp_1, inv_4, nand2_1, nand3_1,
+o21ai_1 and xnor2_1 (mux2i_1 keeps 5 of its 6 arcs), at every variant point
+(below, "The ends of the range"; UNMET.md lists each entry left out). The
+designs are not the specification's "sparse design of a few dozen points":
+the seven cells here take 112 to 209 training runs each, and the nominal
+run (below, "Training runs per cell"); designs of a few dozen runs left
+more entries past the specification's held-out limits on the selection set,
+so UNMET.md lists that figure as met only in part.
 
 ## Four commands
 
@@ -765,7 +771,7 @@ What it costs and what it leaves out. On the run of every cell (`make
 samples JOBS=6`, 2026-12-20, ngspice-45) 45 of the 133 entries miss, all
 but dlxtp_1's setup_falling at a vertex: every timing group of inv_4,
 nand2_1, nand3_1, o21ai_1 and xnor2_1, dlxtp_1's enable arc (and so its
-data arc, above) and one of mux2i_1's twelve arcs, the slowest-slew
+data arc, above) and one of mux2i_1's six arcs, the slowest-slew
 fall_power of 9 arcs, leakage states of every cell but inv_4, and the
 latch's hold_falling (UNMET.md lists each with its figures). The vertex
 set costs 64 points a cell (512 ngspice jobs over the seven cells, the latch two a point; those at training points of the
