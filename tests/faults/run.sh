@@ -107,18 +107,51 @@ copy_project() {
   mkdir -p "$1" && ( cd "$ROOT" && git ls-files -z | rsync -a --from0 --files-from=- ./ "$1/" )
 }
 
-# One build of the unpatched project gives the dependencies every copy
-# starts from, and the binary of the patches that touch only cells/. Every
-# other patch builds once, in a target folder of its own with no irsmith
-# artifact in it, so its binary is built from its copy even when the patch
-# touches no Rust file (a deck is compiled in).
-# The project's own release build, when there is one, seeds it: the crates
-# it depends on are the same (Cargo.lock), so only irsmith is compiled again.
-BASE_TARGET="$WORK/target-base"
+# The builds: every build, the unpatched one first, runs in one source
+# folder ($BUILD_SRC) and one target folder, with rustc's incremental
+# compilation, so that a patch recompiles only what it changes. The source
+# folder takes each copy by content (rsync --checksum, without keeping
+# times): a file whose text differs from the last build's is written anew,
+# with a new time, so cargo rebuilds from it (a patched file, or one a
+# previous patch changed and this copy restores; a deck compiled in with
+# include_str! counts too); files of no copy are deleted. Each binary is
+# copied out of the target folder for the rows that run it. The project's
+# own release build, when there is one, seeds the target folder: the crates
+# it depends on are the same (Cargo.lock), so only irsmith is compiled.
+BUILD_SRC="$WORK/build"
+BUILD_TARGET="$WORK/target"
 if [ -d "$ROOT/target/release/deps" ]; then
-  mkdir -p "$BASE_TARGET" && cp -a "$ROOT/target/release" "$BASE_TARGET/release"
+  mkdir -p "$BUILD_TARGET" && cp -a "$ROOT/target/release" "$BUILD_TARGET/release"
+  rm -rf "$BUILD_TARGET"/release/irsmith "$BUILD_TARGET"/release/irsmith.d "$BUILD_TARGET"/release/libirsmith.* \
+    "$BUILD_TARGET"/release/deps/irsmith-* "$BUILD_TARGET"/release/deps/libirsmith-* \
+    "$BUILD_TARGET"/release/.fingerprint/irsmith-* "$BUILD_TARGET"/release/build/irsmith-*
 fi
-if ! copy_project "$WORK/base" || ! CARGO_TARGET_DIR="$BASE_TARGET" cargo build -q --release --locked -j "$JOBS" --manifest-path "$WORK/base/Cargo.toml" 2> "$WORK/base.build"; then
+
+# build_copy <copy> <binary out> <log>: the copy's binary, built in
+# $BUILD_SRC. Fails when the copy does not build, or when a file the binary
+# is built from (cargo's dep-info of it, irsmith.d: every source and
+# compiled-in deck) is newer than the binary: a build that should have
+# compiled and did not.
+build_copy() {
+  local copy="$1" out="$2" log="$3"
+  mkdir -p "$BUILD_SRC" "$(dirname "$out")"
+  rsync -r --checksum --delete --exclude=/target "$copy/" "$BUILD_SRC/" || return 1
+  CARGO_INCREMENTAL=1 CARGO_TARGET_DIR="$BUILD_TARGET" cargo build -q --release --locked -j "$JOBS" --manifest-path "$BUILD_SRC/Cargo.toml" 2> "$log" || return 1
+  local bin="$BUILD_TARGET/release/irsmith" deps f
+  [ -x "$bin" ] || { echo "no binary $bin" >> "$log"; return 1; }
+  deps="$(sed 's/^[^:]*: //' "$BUILD_TARGET/release/irsmith.d" | tr ' ' '\n' | grep "^$BUILD_SRC/")"
+  [ -n "$deps" ] || { echo "no source of the binary under $BUILD_SRC in its dep-info" >> "$log"; return 1; }
+  for f in $deps; do
+    [ "$f" -nt "$bin" ] && { echo "$f is newer than the binary built from it" >> "$log"; return 1; }
+  done
+  cp -p "$bin" "$out"
+}
+
+# One build of the unpatched project: the binary of the patches that touch
+# only cells/ (read at run time, never compiled in), and the start of every
+# incremental build after it.
+BASE_BIN="$WORK/bin-base/irsmith"
+if ! copy_project "$WORK/base" || ! build_copy "$WORK/base" "$BASE_BIN" "$WORK/base.build"; then
   echo "faults: cannot run: the unpatched project does not build"; tail -5 "$WORK/base.build"
   echo "faults: 0 passed, ${#FAULTS[@]} failed"; exit 1
 fi
@@ -159,24 +192,14 @@ for row_index in "${!FAULTS[@]}"; do
   # files) share its binary, built from the first row's copy. A patch that
   # touches only cells/ (netlists and descriptions, read at run time, never
   # compiled in) runs the unpatched build: its binary would be the same.
-  target="$WORK/target-${patch%.patch}"
-  bin="$target/release/irsmith"
+  bin="$WORK/bin-${patch%.patch}/irsmith"
   touched="$(grep '^+++ ' "$ROOT/tests/faults/$patch" | awk '{print $2}' | sed 's#^b/##')"
   if [ -n "$touched" ] && ! grep -qv '^cells/' <<<"$touched"; then
-    bin="$BASE_TARGET/release/irsmith"
-    [ -x "$bin" ] || { echo "  MISSED: no unpatched build to run"; missed=$((missed+1)); continue; }
-  elif [ ! -e "$target/.built" ]; then
-    cp -a "$BASE_TARGET" "$target"
-    rm -rf "$target"/release/irsmith "$target"/release/irsmith.d "$target"/release/libirsmith.* \
-      "$target"/release/deps/irsmith-* "$target"/release/deps/libirsmith-* \
-      "$target"/release/.fingerprint/irsmith-* "$target"/release/build/irsmith-*
-    if [ -e "$bin" ]; then
-      echo "  MISSED: could not clear the previous binary from $target"; missed=$((missed+1)); continue
-    fi
-    if ! CARGO_TARGET_DIR="$target" cargo build -q --release --locked -j "$JOBS" --manifest-path "$src/Cargo.toml" 2> "$WORK/$name.build" || [ ! -x "$bin" ]; then
+    bin="$BASE_BIN"
+  elif [ ! -x "$bin" ]; then
+    if ! build_copy "$src" "$bin" "$WORK/$name.build"; then
       echo "  MISSED: the faulty copy does not build"; tail -5 "$WORK/$name.build"; missed=$((missed+1)); continue
     fi
-    touch "$target/.built"
   fi
   fout="$WORK/out-$name"
   mkdir -p "$fout"
@@ -201,12 +224,6 @@ for row_index in "${!FAULTS[@]}"; do
     sed 's/^/    /' "$WORK/$name.gate" | head -40
     missed=$((missed+1))
   fi
-  # The patch's target folder is not needed once its last row has run.
-  later=0
-  for r in "${FAULTS[@]:$((row_index+1))}"; do
-    [ "${r%%|*}" = "$patch" ] && later=1
-  done
-  [ "$later" = 1 ] || rm -rf "$target"
 done
 echo "faults: $caught passed, $missed failed, $notrun not run on this model${notrun_names:+ (their cell is not modelled:$notrun_names)} (logs in $WORK)"
 [ "$missed" -eq 0 ]
