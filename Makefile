@@ -37,7 +37,7 @@ VARIANT_LIB  := $(VARIANT_DIR)/irsmith_tt_025C_1v80_$(VARIANT).lib
 # the ngspice runs included), on a line the CI budget is read from.
 STAGE = TIMEFORMAT="==== stage $(1): %R s wall, %U s user + %S s system CPU"; time
 
-.PHONY: all build characterise fit pairs validate lib test unit signoff cases faults check unmet clean samples coverage bench
+.PHONY: all build characterise fit pairs validate lib test unit signoff cases faults faults-on-run check unmet clean samples coverage bench
 
 all: lib
 
@@ -109,6 +109,12 @@ cases: build
 	$(call STAGE,cases) env IRSMITH_CASE_OUT=$(abspath $(OUT)) IRSMITH_CASE_CACHE=$(abspath $(CACHE)) JOBS=$(JOBS) cargo test --release --locked --test case_pairs_rerun --test case_corners --test case_compass -- --test-threads=1
 
 faults: lib
+	@$(MAKE) --no-print-directory faults-on-run
+
+# The planted faults on OUT's finished run, without making it again:
+# `check` and `test` run them after `signoff`, which made it (a missing
+# output fails them: tests/faults/run.sh checks its inputs first).
+faults-on-run: build
 	$(call STAGE,faults ($(SAMPLE))) env JOBS=$(JOBS) SAMPLE=$(SAMPLE) OUT=$(abspath $(OUT)) CACHE=$(abspath $(CACHE)) bash tests/faults/run.sh
 
 unmet:
@@ -120,7 +126,7 @@ unmet:
 check: build
 	@st=0; \
 	$(MAKE) --no-print-directory signoff || st=1; \
-	$(MAKE) --no-print-directory faults || st=1; \
+	$(MAKE) --no-print-directory faults-on-run || st=1; \
 	exit $$st
 
 test: build
@@ -128,7 +134,7 @@ test: build
 	$(MAKE) --no-print-directory unit || st=1; \
 	$(MAKE) --no-print-directory signoff SAMPLE=ci OUT=$(CI_OUT) || st=1; \
 	$(MAKE) --no-print-directory cases OUT=$(CI_OUT) || st=1; \
-	$(MAKE) --no-print-directory faults SAMPLE=ci OUT=$(CI_OUT) || st=1; \
+	$(MAKE) --no-print-directory faults-on-run SAMPLE=ci OUT=$(CI_OUT) || st=1; \
 	$(MAKE) --no-print-directory unmet; \
 	exit $$st
 

@@ -139,9 +139,60 @@ pub fn format_number(x: f64) -> String {
         // -0 too: no sign on a zero.
         return "0".to_string();
     }
-    // The exponent form rounds to the digits wanted; reading it back gives
-    // the f64 nearest to the rounded decimal, whose shortest text is that
-    // decimal with its trailing zeros dropped.
+    // The exponent form rounds to the digits wanted. Reading it back would
+    // give the f64 nearest to that decimal, whose shortest text is the
+    // decimal itself with its trailing zeros dropped (two decimals of 7
+    // significant digits are never one f64 apart, for normal numbers), so
+    // the text is laid out here from the rounded digits, without a parse
+    // and a second format: the numbers of a written library go through
+    // here by the hundred thousand. Numbers that are not finite, or so
+    // small that an f64 holds fewer digits than that, take the round trip
+    // (format_number_round_trip), which this equals everywhere else.
+    if !x.is_finite() || x.abs() < 1e-290 {
+        return format_number_round_trip(x);
+    }
+    let text = format!("{:.*e}", SIGNIFICANT_DIGITS - 1, x);
+    let Some((mantissa, exp)) = text.split_once('e') else { return format_number_round_trip(x) };
+    let Ok(exp) = exp.parse::<i32>() else { return format_number_round_trip(x) };
+    let sign = if mantissa.starts_with('-') { "-" } else { "" };
+    let all: String = mantissa.chars().filter(char::is_ascii_digit).collect();
+    let digits = all.trim_end_matches('0');
+    let mut out = String::with_capacity(24);
+    out.push_str(sign);
+    // Display's plain decimals for 1e-4 <= |r| < 1e15, its exponent form
+    // (`{:e}`) elsewhere; the rounded decimal's exponent tells which, as
+    // the f64 nearest to it would.
+    if (-4..15).contains(&exp) {
+        let point = exp + 1;
+        if point <= 0 {
+            out.push_str("0.");
+            out.extend(std::iter::repeat_n('0', (-point) as usize));
+            out.push_str(digits);
+        } else if point as usize >= digits.len() {
+            out.push_str(digits);
+            out.extend(std::iter::repeat_n('0', point as usize - digits.len()));
+        } else {
+            out.push_str(&digits[..point as usize]);
+            out.push('.');
+            out.push_str(&digits[point as usize..]);
+        }
+    } else {
+        out.push_str(&digits[..1]);
+        if digits.len() > 1 {
+            out.push('.');
+            out.push_str(&digits[1..]);
+        }
+        let _ = write!(out, "e{exp}");
+    }
+    out
+}
+
+/// format_number by its definition: the exponent form rounded to
+/// SIGNIFICANT_DIGITS, read back, and the f64's shortest text.
+pub fn format_number_round_trip(x: f64) -> String {
+    if x == 0.0 {
+        return "0".to_string();
+    }
     let r: f64 = format!("{:.*e}", SIGNIFICANT_DIGITS - 1, x).parse().unwrap_or(x);
     let a = r.abs();
     if (1e-4..1e15).contains(&a) {
@@ -226,6 +277,34 @@ impl fmt::Display for Group {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The laid-out text is the round trip's, byte for byte: on values of
+    /// every size the tables hold, on random bit patterns, and where the
+    /// rounding carries across a power of ten or the ends of the plain form.
+    #[test]
+    fn format_number_is_its_round_trip() {
+        let mut xs: Vec<f64> = vec![25.0, 0.12247399999999999, 1e-4, 9.9999995e-5, 9.999999e-5, 1e15, 999999950000000.0, 999999949999999.0, 1e-5, 1.5e20, 0.5, 0.0001234567, 123456789.0, 1.0, 10.0, 9.9999996, 0.099999996, 2.0000004e-12, -3.0516e-11, 1e-290, 2e-290, 1e300, -1e300, 0.001458831, 4.8495e-9];
+        let mut s: u64 = 0x9E3779B97F4A7C15;
+        for _ in 0..200_000 {
+            s ^= s << 13;
+            s ^= s >> 7;
+            s ^= s << 17;
+            let bits = f64::from_bits(s);
+            if bits.is_finite() {
+                xs.push(bits);
+            }
+            // Numbers of the sizes a library holds, 1e-18 to 1e3.
+            let m = (s >> 11) as f64 / (1u64 << 53) as f64;
+            xs.push((if s & 1 == 0 { 1.0 } else { -1.0 }) * 10f64.powf(-18.0 + 21.0 * m));
+        }
+        for x in xs {
+            assert_eq!(format_number(x), format_number_round_trip(x), "{x:e}");
+            assert_eq!(format_number(-x), format_number_round_trip(-x), "{:e}", -x);
+        }
+        for x in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY, 0.0, -0.0, 5e-324] {
+            assert_eq!(format_number(x), format_number_round_trip(x));
+        }
+    }
 
     #[test]
     fn comment_block_reads_back_as_nothing() {
