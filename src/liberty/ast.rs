@@ -151,11 +151,16 @@ pub fn format_number(x: f64) -> String {
     if !x.is_finite() || x.abs() < 1e-290 {
         return format_number_round_trip(x);
     }
-    let text = format!("{:.*e}", SIGNIFICANT_DIGITS - 1, x);
-    let Some((mantissa, exp)) = text.split_once('e') else { return format_number_round_trip(x) };
-    let Ok(exp) = exp.parse::<i32>() else { return format_number_round_trip(x) };
-    let sign = if mantissa.starts_with('-') { "-" } else { "" };
-    let all: String = mantissa.chars().filter(char::is_ascii_digit).collect();
+    let (all, exp) = match rounded_digits(x.abs()) {
+        Some(d) => d,
+        None => {
+            let text = format!("{:.*e}", SIGNIFICANT_DIGITS - 1, x);
+            let Some((mantissa, exp)) = text.split_once('e') else { return format_number_round_trip(x) };
+            let Ok(exp) = exp.parse::<i32>() else { return format_number_round_trip(x) };
+            (mantissa.chars().filter(char::is_ascii_digit).collect(), exp)
+        }
+    };
+    let sign = if x < 0.0 { "-" } else { "" };
     let digits = all.trim_end_matches('0');
     let mut out = String::with_capacity(24);
     out.push_str(sign);
@@ -185,6 +190,47 @@ pub fn format_number(x: f64) -> String {
         let _ = write!(out, "e{exp}");
     }
     out
+}
+
+/// The SIGNIFICANT_DIGITS digits of a positive normal x rounded to them,
+/// and the decimal exponent of the first, as `{:.6e}` gives them, without
+/// its exact arithmetic: x scaled by a power of ten (exact up to 1e22, one
+/// or two roundings of the f64, far below a thousandth of the last digit)
+/// and rounded. None where the scaled value lies within a thousandth of a
+/// tie, or the scale is out of reach: the caller formats those exactly.
+fn rounded_digits(x: f64) -> Option<(String, i32)> {
+    const POW: [f64; 23] = [1e0, 1e1, 1e2, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9, 1e10, 1e11, 1e12, 1e13, 1e14, 1e15, 1e16, 1e17, 1e18, 1e19, 1e20, 1e21, 1e22];
+    let lo = 10f64.powi(SIGNIFICANT_DIGITS as i32 - 1);
+    let hi = lo * 10.0;
+    let mut e = x.log10().floor() as i32;
+    for _ in 0..3 {
+        // m = x * 10^(digits - 1 - e), in [lo, hi) when e is right.
+        let k = SIGNIFICANT_DIGITS as i32 - 1 - e;
+        let m = if (0..=22).contains(&k) {
+            x * POW[k as usize]
+        } else if (23..=44).contains(&k) {
+            x * POW[22] * POW[(k - 22) as usize]
+        } else if (-22..0).contains(&k) {
+            x / POW[(-k) as usize]
+        } else {
+            return None;
+        };
+        if m < lo * (1.0 - 1e-12) {
+            e -= 1;
+            continue;
+        }
+        if m >= hi {
+            e += 1;
+            continue;
+        }
+        let f = m - m.floor();
+        if (f - 0.5).abs() < 1e-3 {
+            return None;
+        }
+        let n = m.round() as u64;
+        return Some(if n >= hi as u64 { (format!("{}", n / 10), e + 1) } else if n < lo as u64 { return None } else { (format!("{n}"), e) });
+    }
+    None
 }
 
 /// format_number by its definition: the exponent form rounded to

@@ -15,8 +15,15 @@ use crate::sim::result::{ArcResult, Leakage, PinCap};
 use crate::table::Table;
 
 pub fn header() -> liberty::Header {
-    let kit = Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
-    liberty::read_library(&kit.liberty_tt).unwrap().1
+    // The kit's tt library is read once per test process: its header is
+    // the same for every test, and the file is large.
+    static HEADER: std::sync::OnceLock<liberty::Header> = std::sync::OnceLock::new();
+    HEADER
+        .get_or_init(|| {
+            let kit = Kit::locate("sky130A").expect("sky130A under $PDK_ROOT");
+            liberty::read_library(&kit.liberty_tt).unwrap().1
+        })
+        .clone()
 }
 
 /// A result of `def` whose table corners all differ. Every table has a
@@ -189,7 +196,24 @@ pub fn gate_case_scoped(name: &str, unmet_rows: &[&str], models: &[CellModel], p
         sets.push(SetRuns { set: s.to_string(), points, direct, constraints });
     }
     if !models.is_empty() {
-        let v = judge_sets(models, &hash, &header(), &dir.join("work"), &sets).unwrap();
+        // The verdicts of clean runs depend on the model text and the runs
+        // alone, which the same models and scope make the same: judged once
+        // per test process for each (planted verdicts are judged each time).
+        type Key = (String, String);
+        static CLEAN: std::sync::OnceLock<std::sync::Mutex<Vec<(Key, crate::validate::verdicts::VerdictsFile)>>> = std::sync::OnceLock::new();
+        let key: Key = (hash.clone(), format!("{scope:?} {in_scope:?}"));
+        let memo = CLEAN.get_or_init(Default::default);
+        let known = if verdicts_from_planted { None } else { memo.lock().unwrap().iter().find(|(k, _)| *k == key).map(|(_, v)| v.clone()) };
+        let v = match known {
+            Some(v) => v,
+            None => {
+                let v = judge_sets(models, &hash, &header(), &dir.join("work"), &sets).unwrap();
+                if !verdicts_from_planted {
+                    memo.lock().unwrap().push((key, v.clone()));
+                }
+                v
+            }
+        };
         flow::write_atomic(&crate::validate::verdicts::verdicts_path(&paths), &serde_json::to_string(&v).unwrap()).unwrap();
     } else {
         let mut v = crate::validate::verdicts::tests::verdicts_for(&[], &hash, &[]);

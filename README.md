@@ -46,7 +46,9 @@ shared cases (`make cases`: the tests tests/case_*.rs, which a plain
 `cargo test` leaves out, on the finished run's outputs named by
 IRSMITH_CASE_OUT; c-pairs-rerun runs the pairs gate twice and checks that
 out-ci/reports/pairs.txt is still the report `irsmith pairs` wrote, byte
-for byte) and the planted faults with SAMPLE=ci into out-ci/ (below, "The
+for byte; c-corners predicts near the ends of every range against the cell
+decks run there; c-compass reads the run's compass against its merged
+variant libraries, below "The compass and the samples") and the planted faults with SAMPLE=ci into out-ci/ (below, "The
 CI sample"), and prints UNMET.md. Each step prints a `==== stage` line with its wall time
 and CPU seconds (the command and its children), and each gate its own;
 reports/irsmith.md ("CI budget") is made from them.
