@@ -24,7 +24,11 @@
 //!   label fJ, a factor of 2) is a MISS naming the cell, the response, the
 //!   figure, the printed value, the value it should print and the ratio;
 //!   and fit.txt's energy through VPB per edge against model.json's
-//!   nominal runs (`irsmith pairs` rewrites fit.txt's pair section).
+//!   nominal runs (`irsmith pairs` rewrites fit.txt's pair section); and
+//!   the README's and UNMET.md's quotes of those VPB figures against
+//!   fit.txt and model.json's nominal leakage records, for the cells this
+//!   run modelled, the others named as not compared
+//!   (super::printed::read_quoted_vpb).
 use super::gates::Outcome;
 use super::unmet::section_rows;
 use crate::flow::{self, Paths};
@@ -83,6 +87,11 @@ pub fn pairs_gate(paths: &Paths) -> Result<Outcome, String> {
     let (pass, report) = judge_printed(&file, &model_file.cells, &text, &md, &fit_txt)?;
     o.report.push_str(&report);
     o.pass &= pass;
+    // The README's and UNMET.md's quotes of fit.txt's VPB figures.
+    let readme = std::fs::read_to_string(paths.root.join("README.md")).map_err(|e| format!("cannot read README.md: {e}"))?;
+    let quoted = super::printed::read_quoted_vpb(&model_file.cells, &fit_txt, &readme, &unmet)?;
+    o.report.push_str(&quoted.report());
+    o.pass &= quoted.pass();
     Ok(o)
 }
 

@@ -3,7 +3,11 @@
 //! pairs.json, whose coefficients the pairs gate judges against direct
 //! ngspice runs, and fit.txt's energy drawn through VPB per edge against
 //! the nominal run model.json holds (a figure no independent deck
-//! measures: UNMET.md, "Figures met only in part").
+//! measures: UNMET.md, "Figures met only in part"). The README quotes
+//! those figures (its item "The supply": every cell's greatest, the
+//! greatest of them and the greatest VPB part of the leakage) and UNMET.md
+//! their greatest: read_quoted_vpb reads them back against fit.txt and the
+//! nominal leakage records, for the cells the run modelled.
 //!
 //! Every line of pairs.txt, and every table row and the summary of
 //! pairs.md, is read: its figures (each with the unit the line or its
@@ -382,6 +386,283 @@ pub fn read_vpb(models: &[crate::predict::model::CellModel], fit_txt: &str) -> R
     Ok(r)
 }
 
+/// The README's item of "Design notes" that quotes fit.txt's VPB figures
+/// (its first line begins so; its lines go on indented by two blanks).
+pub const README_SUPPLY: &str = "- The supply: ";
+/// Before the README's list of every cell's greatest |E_VPB|, each as
+/// "<q> (<cell>)", parted by ", " and " and ".
+pub const README_ENERGY_LEAD: &str = "the greatest |E_VPB| per output edge is ";
+/// After the list: the greatest of them, "<q> (<cell>, arc <pin>
+/// <edge>_power (<i>,<j>))".
+pub const README_AT_MOST: &str = "; at most ";
+/// The VPB part of the leakage: "<q> (<cell> `<state>`".
+pub const README_LEAKAGE_LEAD: &str = "Of leakage the VPB part is at most ";
+/// UNMET.md's row "each reported figure against an independent
+/// simulation": "<q>, <cell>," or "<q>, <cell>)" follows.
+pub const UNMET_VPB_LEAD: &str = "The energy drawn through VPB per edge, which `irsmith fit` prints and the README quotes (at most ";
+
+/// One cell's line of fit.txt's VPB section: the table point it names
+/// ("S rise_power (0,0)") and the signed value there (J), or None where
+/// its nominal run did not record the VPB tables.
+type FitVpb = (String, Option<(String, f64)>);
+
+/// fit.txt's VPB section as printed (crate::flow::vpb_report): a line per
+/// cell, each read with the readback's own SI prefixes.
+fn fit_vpb_lines(fit_txt: &str) -> Result<Vec<FitVpb>, String> {
+    let mut l = Lines::new("fit.txt", fit_txt);
+    while l.peek().is_some_and(|x| x != VPB_HEADING) {
+        l.next("")?;
+    }
+    l.exact(VPB_HEADING)?;
+    let mut out = Vec::new();
+    while l.peek().is_some_and(|x| x.starts_with("  ")) {
+        let line = l.next("")?.trim();
+        let (cell, rest) = line.split_once(' ').ok_or_else(|| l.err("expected '<cell> greatest |E_VPB| ...'"))?;
+        let rest = rest.trim_start();
+        if rest == "not recorded in its nominal run" {
+            out.push((cell.to_string(), None));
+            continue;
+        }
+        let at = rest.strip_prefix("greatest |E_VPB| ").and_then(|x| x.split_once(" at arc ")).map(|(_, at)| at).ok_or_else(|| l.err("expected 'greatest |E_VPB| <q> at arc <pin> <edge>_power (<i>,<j>): <value> <unit>'"))?;
+        let (place, value) = at.split_once(": ").ok_or_else(|| l.err("expected ': <value> <unit>' after the table point"))?;
+        let si = energy_si(value).ok_or_else(|| l.err("the value is not '<number> <energy unit>'"))?;
+        out.push((cell.to_string(), Some((place.to_string(), si))));
+    }
+    if out.is_empty() {
+        return Err(l.err("no cell's line under the VPB heading"));
+    }
+    Ok(out)
+}
+
+/// "3.046e-15 J" or "3.05 fJ" as its SI value; None where it is not a
+/// number and an SI prefix on J.
+fn energy_si(q: &str) -> Option<f64> {
+    let (n, u) = quantity(q)?;
+    u.ends_with('J').then_some(())?;
+    Some(crate::readback::Number::parse(n)?.value * crate::readback::unit_scale(u)?)
+}
+
+/// A figure the README or UNMET.md quotes: its number and unit as printed,
+/// the cell it names and (the greatest) the place it names.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Quote {
+    pub number: String,
+    pub unit: String,
+    pub cell: String,
+    pub place: String,
+}
+
+impl Quote {
+    /// The quoted SI value, the unit checked to be of `base` (J, A).
+    fn si(&self, base: &str) -> Result<f64, String> {
+        let scale = crate::readback::unit_scale(&self.unit).filter(|_| self.unit.ends_with(base)).ok_or_else(|| format!("'{} {}' ({}) is not a figure in an SI prefix on {base}", self.number, self.unit, self.cell))?;
+        let n = crate::readback::Number::parse(&self.number).ok_or_else(|| format!("'{}' ({}) is not a number", self.number, self.cell))?;
+        Ok(n.value * scale)
+    }
+    fn half_step_si(&self) -> f64 {
+        crate::readback::Number::parse(&self.number).map_or(0.0, |n| n.half_step()) * crate::readback::unit_scale(&self.unit).unwrap_or(1.0)
+    }
+}
+
+/// The README's "The supply" as it quotes the VPB part: every cell's
+/// greatest |E_VPB| per output edge, the greatest of them, and the
+/// greatest leakage part.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SupplyQuotes {
+    pub per_cell: Vec<Quote>,
+    pub at_most: Quote,
+    pub leakage: Quote,
+}
+
+/// "<number> <unit> (" and the rest after the bracket.
+fn number_unit_open(s: &str) -> Option<(&str, &str, &str)> {
+    let (n, rest) = s.split_once(' ')?;
+    let (u, rest) = rest.split_once(" (")?;
+    (!u.contains(' ')).then_some((n, u, rest))
+}
+
+/// The README's item "The supply", its lines joined, and its VPB quotes.
+pub fn readme_supply(readme: &str) -> Result<SupplyQuotes, String> {
+    let bad = |what: &str| format!("README.md, item \"The supply\": {what}");
+    let mut lines = readme.lines().skip_while(|l| !l.starts_with(README_SUPPLY));
+    let first = lines.next().ok_or_else(|| format!("README.md has no item beginning '{README_SUPPLY}'"))?;
+    let mut item = first.to_string();
+    for l in lines.take_while(|l| l.starts_with("  ") && !l.trim().is_empty()) {
+        item.push(' ');
+        item.push_str(l.trim());
+    }
+    let item = item.split_whitespace().collect::<Vec<_>>().join(" ");
+    let (_, list) = item.split_once(README_ENERGY_LEAD).ok_or_else(|| bad(&format!("no '{README_ENERGY_LEAD}'")))?;
+    let (list, rest) = list.split_once(README_AT_MOST).ok_or_else(|| bad(&format!("no '{README_AT_MOST}' after the list of cells")))?;
+    let mut per_cell = Vec::new();
+    for part in list.split(", ").flat_map(|p| p.split(" and ")) {
+        let part = part.strip_prefix("and ").unwrap_or(part);
+        let (n, u, cell) = number_unit_open(part).and_then(|(n, u, r)| Some((n, u, r.strip_suffix(')')?))).filter(|(_, _, c)| !c.contains([' ', ',', '('])).ok_or_else(|| bad(&format!("'{part}' is not '<number> <unit> (<cell>)'")))?;
+        per_cell.push(Quote { number: n.into(), unit: u.into(), cell: cell.into(), place: String::new() });
+    }
+    let at_most = {
+        let (n, u, r) = number_unit_open(rest).ok_or_else(|| bad("the greatest is not '<number> <unit> (<cell>, arc <pin> <edge>_power (<i>,<j>))'"))?;
+        let (cell, r) = r.split_once(", arc ").ok_or_else(|| bad("the greatest names no ', arc <pin> <edge>_power (<i>,<j>)'"))?;
+        let end = r.find(")").ok_or_else(|| bad("the greatest's table point is not closed"))?;
+        if !r[end + 1..].starts_with(')') {
+            return Err(bad("expected '))' after the greatest's table point"));
+        }
+        Quote { number: n.into(), unit: u.into(), cell: cell.into(), place: r[..=end].to_string() }
+    };
+    let (_, leak) = item.split_once(README_LEAKAGE_LEAD).ok_or_else(|| bad(&format!("no '{README_LEAKAGE_LEAD}'")))?;
+    let leakage = {
+        let (n, u, r) = number_unit_open(leak).ok_or_else(|| bad("the leakage part is not '<number> <unit> (<cell> `<state>`'"))?;
+        let (cell, r) = r.split_once(" `").ok_or_else(|| bad("the leakage part names no state in backticks"))?;
+        let (state, _) = r.split_once('`').ok_or_else(|| bad("the leakage part's state is not closed"))?;
+        Quote { number: n.into(), unit: u.into(), cell: cell.into(), place: state.into() }
+    };
+    Ok(SupplyQuotes { per_cell, at_most, leakage })
+}
+
+/// UNMET.md's "at most <q>, <cell>" of the energy through VPB.
+pub fn unmet_vpb(unmet: &str) -> Result<Quote, String> {
+    let bad = |what: &str| format!("UNMET.md, row \"each reported figure against an independent simulation\": {what}");
+    let (_, rest) = unmet.split_once(UNMET_VPB_LEAD).ok_or_else(|| bad(&format!("no '{UNMET_VPB_LEAD}'")))?;
+    let (q, rest) = rest.split_once(", ").ok_or_else(|| bad("expected '<number> <unit>, <cell>'"))?;
+    let (n, u) = quantity(q).ok_or_else(|| bad(&format!("'{q}' is not '<number> <unit>'")))?;
+    let end = rest.find([',', ')']).ok_or_else(|| bad("the cell is not followed by ',' or ')'"))?;
+    let cell = &rest[..end];
+    if cell.is_empty() || cell.contains(' ') {
+        return Err(bad(&format!("'{cell}' is not a cell's name")));
+    }
+    Ok(Quote { number: n.into(), unit: u.into(), cell: cell.into(), place: String::new() })
+}
+
+/// The README's and UNMET.md's VPB figures read back: the README's list
+/// must name every committed cell once; each figure of a cell this run
+/// modelled is tied to fit.txt's value at the point its line names (which
+/// read_vpb ties to model.json's nominal run); the greatest the README and
+/// UNMET.md quote must name the greatest of the README's list, to its
+/// figure, and the greatest of this run's cells (no modelled cell's value
+/// past it by more than half a unit of its last digit). The leakage part:
+/// against the nominal runs' leakage records (model.json), the same way.
+pub struct QuotedVpb {
+    pub readme: Readback,
+    pub unmet: Readback,
+    /// The README's cells this run did not model: their figures not
+    /// compared.
+    pub not_compared: Vec<String>,
+}
+
+impl QuotedVpb {
+    pub fn pass(&self) -> bool {
+        self.readme.pass() && self.unmet.pass()
+    }
+    pub fn report(&self) -> String {
+        let mut s = self.readme.report("out/reports/fit.txt (energy) and model.json's nominal leakage records (the VPB part), for the cells this run modelled");
+        s.push_str(&self.unmet.report("README.md's list and out/reports/fit.txt"));
+        if self.not_compared.is_empty() {
+            s.push_str("README.md, \"The supply\": every listed cell compared on this run\n");
+        } else {
+            s.push_str(&format!("README.md, \"The supply\": not compared on this run (cells it did not model): {}\n", self.not_compared.join(", ")));
+        }
+        s
+    }
+}
+
+/// The quote of the greatest, against the README's list (it must name the
+/// list's greatest, at that figure) and the run's modelled cells.
+fn greatest_quote(r: &mut Readback, group: &str, q: &Quote, list: &[Quote], fit: &[(String, String, f64)]) -> Result<(), String> {
+    let mut best: Option<(&Quote, f64)> = None;
+    for x in list {
+        let v = x.si("J")?;
+        if best.is_none_or(|(_, b)| v > b) {
+            best = Some((x, v));
+        }
+    }
+    let (top, top_v) = best.ok_or_else(|| format!("{} {group}: the README lists no cell", r.report))?;
+    let named = list.iter().find(|x| x.cell == q.cell);
+    let expected = match named {
+        Some(x) if x.si("J")? == top_v => q.cell.clone(),
+        _ => top.cell.clone(),
+    };
+    r.word(group, "cell named the greatest of the README's list", &q.cell, &expected);
+    q.si("J")?;
+    r.figure(group, "the greatest of the README's list", &q.number, &q.unit, top_v)?;
+    if let Some((_, place, v)) = fit.iter().find(|f| f.0 == q.cell) {
+        r.figure(group, "against fit.txt", &q.number, &q.unit, v.abs())?;
+        if !q.place.is_empty() {
+            r.word(group, "table point", &q.place, place);
+        }
+    }
+    // No modelled cell past it (the greatest of them named, once).
+    let bound = q.si("J")? + q.half_step_si() * (1.0 + 1e-9);
+    if let Some((cell, _, v)) = fit.iter().filter(|f| f.2.abs() > bound).max_by(|a, b| a.2.abs().total_cmp(&b.2.abs())) {
+        r.word(group, "cell named the greatest of this run's cells", &q.cell, &format!("{cell} ({})", crate::units::ENERGY.fixed(v.abs(), 3)));
+    }
+    Ok(())
+}
+
+pub fn read_quoted_vpb(models: &[crate::predict::model::CellModel], fit_txt: &str, readme: &str, unmet: &str) -> Result<QuotedVpb, String> {
+    let lines = fit_vpb_lines(fit_txt)?;
+    let mut fit: Vec<(String, String, f64)> = Vec::new();
+    for m in models {
+        match lines.iter().find(|l| l.0 == m.cell) {
+            Some((_, Some((place, v)))) => fit.push((m.cell.clone(), place.clone(), *v)),
+            Some((_, None)) => return Err(format!("fit.txt: cell {}'s VPB energy is not recorded in its nominal run: the README's figure of it cannot be compared (run `irsmith characterise --set nominal` and `irsmith fit` again)", m.cell)),
+            None => return Err(format!("fit.txt: no line of cell {} under its VPB heading", m.cell)),
+        }
+    }
+    let quotes = readme_supply(readme)?;
+    let mut r = Readback::new("README.md");
+    let committed: Vec<&str> = crate::cells::all().iter().map(|c| c.name).collect();
+    for c in &committed {
+        let n = quotes.per_cell.iter().filter(|q| q.cell == *c).count();
+        r.word(&format!("{c} greatest |E_VPB|"), "times in the list of \"The supply\"", &n.to_string(), "1");
+    }
+    for q in &quotes.per_cell {
+        if !committed.contains(&q.cell.as_str()) {
+            r.word(&format!("{} greatest |E_VPB|", q.cell), "in the list of \"The supply\"", &q.cell, "a committed cell");
+        }
+        let group = format!("{} greatest |E_VPB|", q.cell);
+        q.si("J")?;
+        if let Some((_, _, v)) = fit.iter().find(|f| f.0 == q.cell) {
+            r.figure(&group, "against fit.txt", &q.number, &q.unit, v.abs())?;
+        }
+    }
+    greatest_quote(&mut r, "the greatest |E_VPB| (at most)", &quotes.at_most, &quotes.per_cell, &fit)?;
+    // The leakage part, from the nominal runs' leakage records.
+    let mut leak: Vec<(String, String, f64)> = Vec::new();
+    for m in models {
+        for s in &m.nominal.leakage {
+            let v = s.vpb.ok_or_else(|| format!("model.json: cell {} state {}: the nominal run has no VPB part of its leakage: the README's figure cannot be compared", m.cell, s.when))?;
+            leak.push((m.cell.clone(), s.when.clone(), v.abs()));
+        }
+    }
+    let lq = &quotes.leakage;
+    let lv = lq.si("A")?;
+    let group = "the greatest leakage VPB part (at most)";
+    if !committed.contains(&lq.cell.as_str()) {
+        r.word(group, "cell", &lq.cell, "a committed cell");
+    }
+    if models.iter().any(|m| m.cell == lq.cell) {
+        match leak.iter().find(|x| x.0 == lq.cell && x.1 == lq.place) {
+            Some((_, _, v)) => r.figure(group, "against model.json's nominal leakage", &lq.number, &lq.unit, *v)?,
+            None => r.word(group, "state", &lq.place, &format!("a leakage state of {}", lq.cell)),
+        }
+    }
+    let bound = lv + lq.half_step_si() * (1.0 + 1e-9);
+    if let Some((cell, state, v)) = leak.iter().filter(|x| x.2 > bound).max_by(|a, b| a.2.total_cmp(&b.2)) {
+        r.word(group, "state named the greatest of this run's cells", &format!("{} `{}`", lq.cell, lq.place), &format!("{cell} `{state}` ({})", crate::units::CURRENT.fixed(*v, 3)));
+    }
+    let mut u = Readback::new("UNMET.md");
+    let uq = unmet_vpb(unmet)?;
+    greatest_quote(&mut u, "the energy drawn through VPB per edge (at most)", &uq, &quotes.per_cell, &fit)?;
+    let modelled = |c: &str| models.iter().any(|m| m.cell == c);
+    let mut not_compared: Vec<String> = quotes.per_cell.iter().filter(|q| !modelled(&q.cell)).map(|q| q.cell.clone()).collect();
+    for (what, q) in [("the greatest |E_VPB|", &quotes.at_most), ("UNMET.md's greatest |E_VPB|", &uq), ("the leakage part", lq)] {
+        if !modelled(&q.cell) {
+            not_compared.push(format!("{what} (of {}: bounded only by this run's cells)", q.cell));
+        }
+    }
+    Ok(QuotedVpb { readme: r, unmet: u, not_compared })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -612,5 +893,245 @@ mod tests {
         assert!(read_vpb(&models, VPB_HEADING).is_err());
         assert!(read_vpb(&models, &text.replacen("greatest |E_VPB|", "largest", 1)).is_err());
         assert!(read_vpb(&models, "no such section\n").is_err());
+    }
+
+    /// The committed cells' figures of a planted README, greatest last:
+    /// mux2i_1 is the greatest, o21ai_1 the next.
+    const LIST: [(&str, &str); 7] = [("inv_4", "0.48"), ("nand2_1", "0.47"), ("nand3_1", "1.00"), ("o21ai_1", "2.22"), ("xnor2_1", "2.07"), ("dlxtp_1", "1.50"), ("mux2i_1", "3.05")];
+
+    /// The README's item "The supply" quoting `list`, the greatest as
+    /// `at_most` (cell, figure) and the leakage part, wrapped as the README
+    /// wraps it, between two other items.
+    fn readme_of(list: &[(&str, &str)], at_most: (&str, &str), leak: (&str, &str, &str)) -> String {
+        let items: Vec<String> = list.iter().map(|(c, v)| format!("{v} fJ ({c})")).collect();
+        let (last, first) = items.split_last().unwrap();
+        let body = format!(
+            "{README_SUPPLY}the decks hold VPWR and VPB on two sources. VPWR alone would give less or more per edge by the VPB part, which `irsmith fit` prints: in the run of every cell {README_ENERGY_LEAD}{} and {last}{README_AT_MOST}{} fJ ({}, arc S rise_power (0,0)). {README_LEAKAGE_LEAD}{} pA ({} `{}`, the GIDL of the off PMOS into the n-well), from the nominal run's leakage records.",
+            first.join(", "),
+            at_most.1,
+            at_most.0,
+            leak.0,
+            leak.1,
+            leak.2
+        );
+        // Wrapped at 72 columns, its lines after the first indented by two.
+        let mut out = String::from("## Design notes\n\n- The decks: one per cell.\n");
+        let mut line = String::new();
+        for w in body.split(' ') {
+            if line.len() + 1 + w.len() > 72 {
+                out.push_str(&line);
+                out.push('\n');
+                line = String::from(" ");
+            }
+            if !line.is_empty() {
+                line.push(' ');
+            }
+            line.push_str(w);
+        }
+        out.push_str(&line);
+        out.push_str("\n- The device models: a subset.\n");
+        out
+    }
+
+    fn unmet_of(v: &str, cell: &str) -> String {
+        format!("| each reported figure against an independent simulation (CI) | ... | {UNMET_VPB_LEAD}{v} fJ, {cell}, in the run of every cell), comes from the cell decks alone |\n")
+    }
+
+    /// fit.txt's VPB section with the signed value `v` (J) of each cell,
+    /// as crate::flow::vpb_report prints it, between the fit report's
+    /// other sections.
+    fn fit_of(values: &[(&str, f64)]) -> String {
+        let mut s = format!("Adjusted R^2 ...\n{VPB_HEADING}\n");
+        for (c, v) in values {
+            s.push_str(&format!("  {c:<8} greatest |E_VPB| {} at arc S rise_power (0,0): {v:.4e} J\n", crate::units::ENERGY.fixed(v.abs(), 2)));
+        }
+        s.push_str("pair fits (irsmith pairs): ...\n");
+        s
+    }
+
+    /// The CI sample's models (inv_4, nand2_1, xnor2_1), each leakage
+    /// state's VPB part 1, 2, ... pA, inv_4's `A` 5.4 pA the greatest.
+    fn ci_models() -> Vec<crate::predict::model::CellModel> {
+        let mut ms: Vec<_> = crate::validate::fixtures::models().into_iter().filter(|m| ["inv_4", "nand2_1", "xnor2_1"].contains(&m.cell.as_str())).collect();
+        for m in ms.iter_mut() {
+            for (k, l) in m.nominal.leakage.iter_mut().enumerate() {
+                l.vpb = Some(if m.cell == "inv_4" && l.when == "A" { -5.4e-12 } else { 1e-12 * (1.0 + k as f64) });
+            }
+        }
+        assert!(ms.len() == 3 && ms.iter().any(|m| m.cell == "inv_4" && m.nominal.leakage.iter().any(|l| l.when == "A")));
+        ms
+    }
+
+    fn ci_fit(inv_4: f64) -> String {
+        fit_of(&[("inv_4", inv_4), ("nand2_1", 0.471e-15), ("xnor2_1", -2.068e-15)])
+    }
+
+    fn judged(models: &[crate::predict::model::CellModel], fit: &str, readme: &str, unmet: &str) -> QuotedVpb {
+        read_quoted_vpb(models, fit, readme, unmet).unwrap_or_else(|e| panic!("{e}"))
+    }
+
+    const LEAK: (&str, &str, &str) = ("5.4", "inv_4", "A");
+
+    #[test]
+    fn the_quoted_vpb_figures_read_back_and_name_what_was_not_compared() {
+        let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&LIST, ("mux2i_1", "3.05"), LEAK), &unmet_of("3.05", "mux2i_1"));
+        assert!(q.pass(), "{}", q.report());
+        // inv_4, nand2_1 and xnor2_1 against fit.txt, and the leakage part.
+        assert_eq!(q.readme.ties.iter().filter(|t| t.figure == "against fit.txt").count(), 3, "{:?}", q.readme.ties);
+        assert!(q.readme.ties.iter().any(|t| t.figure == "against model.json's nominal leakage"));
+        assert_eq!(q.not_compared[..4], ["nand3_1", "o21ai_1", "dlxtp_1", "mux2i_1"]);
+        assert!(q.report().contains("not compared on this run (cells it did not model): nand3_1, o21ai_1, dlxtp_1, mux2i_1, the greatest |E_VPB| (of mux2i_1"), "{}", q.report());
+        // Every cell modelled (a run of every cell): nothing left out.
+        let mut all = crate::validate::fixtures::models();
+        for m in all.iter_mut() {
+            for l in m.nominal.leakage.iter_mut() {
+                l.vpb = Some(if m.cell == "inv_4" && l.when == "A" { 5.4e-12 } else { 1e-12 });
+            }
+        }
+        let values: Vec<(&str, f64)> = LIST.iter().map(|(c, v)| (*c, v.parse::<f64>().unwrap() * 1e-15)).collect();
+        let q = judged(&all, &fit_of(&values), &readme_of(&LIST, ("mux2i_1", "3.05"), LEAK), &unmet_of("3.05", "mux2i_1"));
+        assert!(q.pass() && q.not_compared.is_empty(), "{}", q.report());
+        assert!(q.report().contains("every listed cell compared on this run"));
+        // fit.txt says mux2i_1's greatest is 3.20 fJ: the list, the README's
+        // greatest and UNMET.md's each miss.
+        let mut v2 = values.clone();
+        v2[6].1 = 3.2e-15;
+        let q = judged(&all, &fit_of(&v2), &readme_of(&LIST, ("mux2i_1", "3.05"), LEAK), &unmet_of("3.05", "mux2i_1"));
+        let m = q.readme.miss_lines();
+        assert!(m.iter().any(|x| x.starts_with("MISS mux2i_1 greatest |E_VPB|, README.md, against fit.txt: printed 3.05 fJ, should print 3.20 fJ")), "{m:?}");
+        assert!(m.iter().any(|x| x.starts_with("MISS the greatest |E_VPB| (at most), README.md, ")), "{m:?}");
+        assert!(!q.unmet.pass(), "{}", q.report());
+    }
+
+    /// One modelled cell's figure just inside and just past half a unit of
+    /// its last printed digit, on each side.
+    #[test]
+    fn a_quoted_figure_past_half_a_unit_on_either_side_misses() {
+        let (readme, unmet) = (readme_of(&LIST, ("mux2i_1", "3.05"), LEAK), unmet_of("3.05", "mux2i_1"));
+        for (v, pass) in [(0.4751e-15, true), (0.4749e-15, false), (0.4849e-15, true), (0.4851e-15, false), (-0.4851e-15, false), (-0.4849e-15, true)] {
+            let q = judged(&ci_models(), &ci_fit(v), &readme, &unmet);
+            assert_eq!(q.pass(), pass, "{v}: {}", q.report());
+            if !pass {
+                let m = q.readme.miss_lines();
+                assert!(m.len() == 1 && m[0].starts_with("MISS inv_4 greatest |E_VPB|, README.md, against fit.txt: printed 0.48 fJ, should print "), "{v}: {m:?}");
+            }
+        }
+        // The leakage part, likewise (5.4 pA printed; 5.35 and 5.45 pA the
+        // edges).
+        for (v, pass) in [(5.3501e-12, true), (5.3499e-12, false), (5.4499e-12, true), (5.4501e-12, false)] {
+            let mut ms = ci_models();
+            ms[0].nominal.leakage.iter_mut().find(|l| l.when == "A").unwrap().vpb = Some(v);
+            let q = judged(&ms, &ci_fit(-0.4812e-15), &readme, &unmet);
+            assert_eq!(q.pass(), pass, "{v}: {}", q.report());
+        }
+    }
+
+    /// A cell missing from the README's list (modelled on this run or
+    /// not), a cell twice, or one no description names: each misses.
+    #[test]
+    fn a_cell_missing_from_the_list_misses() {
+        let unmet = unmet_of("3.05", "mux2i_1");
+        for gone in ["inv_4", "dlxtp_1", "mux2i_1"] {
+            let list: Vec<(&str, &str)> = LIST.iter().copied().filter(|(c, _)| *c != gone).collect();
+            let at = if gone == "mux2i_1" { ("o21ai_1", "2.22") } else { ("mux2i_1", "3.05") };
+            let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&list, at, LEAK), &unmet_of(at.1, at.0));
+            let m = q.readme.miss_lines();
+            assert!(m.iter().any(|x| x.starts_with(&format!("MISS {gone} greatest |E_VPB|, README.md, times in the list of \"The supply\": printed '0', the source gives '1'"))), "{gone}: {m:?}");
+            let _ = &unmet;
+        }
+        let mut twice = LIST.to_vec();
+        twice.push(("nand2_1", "0.47"));
+        assert!(!judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&twice, ("mux2i_1", "3.05"), LEAK), &unmet).pass());
+        let mut other = LIST.to_vec();
+        other.push(("nokit_cell", "0.10"));
+        let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&other, ("mux2i_1", "3.05"), LEAK), &unmet);
+        assert!(q.readme.miss_lines().iter().any(|x| x.contains("nokit_cell") && x.contains("a committed cell")), "{}", q.report());
+    }
+
+    /// The greatest named wrong: the README's "at most" or UNMET.md's
+    /// naming a smaller cell of the list (the list in either order), or a
+    /// figure that is not its cell's; and a modelled cell greater than
+    /// the quoted greatest.
+    #[test]
+    fn an_at_most_that_does_not_name_the_greatest_misses() {
+        let mut reversed = LIST.to_vec();
+        reversed.reverse();
+        for list in [LIST.to_vec(), reversed] {
+            let good = (readme_of(&list, ("mux2i_1", "3.05"), LEAK), unmet_of("3.05", "mux2i_1"));
+            assert!(judged(&ci_models(), &ci_fit(-0.4812e-15), &good.0, &good.1).pass());
+            // The README's greatest and UNMET.md's name o21ai_1 (2.22 fJ).
+            let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&list, ("o21ai_1", "2.22"), LEAK), &good.1);
+            let m = q.readme.miss_lines();
+            assert!(m.iter().any(|x| x.contains("cell named the greatest of the README's list: printed 'o21ai_1', the source gives 'mux2i_1'")), "{m:?}");
+            assert!(q.unmet.pass());
+            let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &good.0, &unmet_of("2.22", "o21ai_1"));
+            assert!(q.readme.pass() && !q.unmet.pass(), "{}", q.report());
+            assert!(q.unmet.miss_lines().iter().any(|x| x.starts_with("MISS the energy drawn through VPB per edge (at most), UNMET.md, cell named the greatest of the README's list: printed 'o21ai_1'")), "{}", q.report());
+            // The least named the greatest, at the greatest's figure.
+            let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&list, ("nand2_1", "3.05"), LEAK), &unmet_of("3.05", "nand2_1"));
+            assert!(!q.readme.pass() && !q.unmet.pass(), "{}", q.report());
+            // The right cell at another figure.
+            let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&list, ("mux2i_1", "2.22"), LEAK), &unmet_of("2.22", "mux2i_1"));
+            assert!(q.readme.miss_lines().iter().any(|x| x.contains("the greatest of the README's list: printed 2.22 fJ, should print 3.05 fJ")), "{}", q.report());
+            assert!(!q.unmet.pass());
+        }
+        // A modelled cell past the quoted greatest (the list and its
+        // greatest agree with each other, not with the run): xnor2_1 at
+        // 3.10 fJ misses its own figure and bounds the greatest.
+        let fit = fit_of(&[("inv_4", -0.4812e-15), ("nand2_1", 0.471e-15), ("xnor2_1", -3.1e-15)]);
+        let q = judged(&ci_models(), &fit, &readme_of(&LIST, ("mux2i_1", "3.05"), LEAK), &unmet_of("3.05", "mux2i_1"));
+        assert!(q.readme.miss_lines().iter().any(|x| x.contains("cell named the greatest of this run's cells: printed 'mux2i_1', the source gives 'xnor2_1 (3.1")), "{}", q.report());
+        assert!(q.unmet.miss_lines().iter().any(|x| x.contains("the source gives 'xnor2_1")), "{}", q.report());
+        // The leakage part named at a smaller state, and at a greater
+        // state of a cell the run did not model (bounded by inv_4's).
+        let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&LIST, ("mux2i_1", "3.05"), ("1.0", "inv_4", "!A")), &unmet_of("3.05", "mux2i_1"));
+        assert!(q.readme.miss_lines().iter().any(|x| x.contains("state named the greatest of this run's cells: printed 'inv_4 `!A`', the source gives 'inv_4 `A` (5.4")), "{}", q.report());
+        let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&LIST, ("mux2i_1", "3.05"), ("2.0", "mux2i_1", "S")), &unmet_of("3.05", "mux2i_1"));
+        assert!(!q.readme.pass(), "{}", q.report());
+        let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&LIST, ("mux2i_1", "3.05"), ("6.0", "mux2i_1", "S")), &unmet_of("3.05", "mux2i_1"));
+        assert!(q.pass() && q.report().contains("the leakage part (of mux2i_1"), "{}", q.report());
+        // A state the named cell does not have.
+        let q = judged(&ci_models(), &ci_fit(-0.4812e-15), &readme_of(&LIST, ("mux2i_1", "3.05"), ("5.4", "inv_4", "B")), &unmet_of("3.05", "mux2i_1"));
+        assert!(!q.readme.pass(), "{}", q.report());
+    }
+
+    /// What does not read is an error (the gate cannot run, which fails),
+    /// never a pass or a skip.
+    #[test]
+    fn a_missing_or_unreadable_quote_does_not_read() {
+        let (ms, fit) = (ci_models(), ci_fit(-0.4812e-15));
+        let (readme, unmet) = (readme_of(&LIST, ("mux2i_1", "3.05"), LEAK), unmet_of("3.05", "mux2i_1"));
+        assert!(read_quoted_vpb(&ms, &fit, &readme, &unmet).is_ok());
+        for bad in [
+            readme.replace(README_SUPPLY, "- The rails: "),
+            readme.replace("the greatest |E_VPB|", "the largest |E_VPB|"),
+            readme.replacen("0.48 fJ (inv_4)", "0.48 fJ inv_4", 1),
+            readme.replacen("0.48 fJ (inv_4)", "about 0.48 fJ (inv_4)", 1),
+            readme.replacen("0.48 fJ (inv_4)", "0.48 ps (inv_4)", 1),
+            readme.replacen("0.48 fJ (inv_4)", "0.4x8 fJ (inv_4)", 1),
+            readme.replacen("(mux2i_1);", "(mux2i_1),", 1),
+            readme.replacen(", arc S", " arc S", 1),
+            readme.replacen("Of leakage the VPB", "Of leakage, the VPB", 1),
+            readme.replacen("5.4 pA", "5.4 fJ", 1),
+            readme.replacen("(inv_4 `A`", "(inv_4 A", 1),
+            String::new(),
+        ] {
+            assert_ne!(bad, readme);
+            assert!(read_quoted_vpb(&ms, &fit, &bad, &unmet).is_err(), "{bad}");
+        }
+        for bad in [unmet.replace("prints and the README quotes", "reports and the README quotes"), unmet.replacen("3.05 fJ", "3.05fJ", 1), unmet.replacen("3.05 fJ", "3.05 fF", 1), String::new()] {
+            assert_ne!(bad, unmet);
+            assert!(read_quoted_vpb(&ms, &fit, &readme, &bad).is_err(), "{bad}");
+        }
+        // fit.txt without its VPB section, without a modelled cell's line,
+        // or with it not recorded; a nominal run without the leakage's VPB
+        // part.
+        for bad in [fit.replace(VPB_HEADING, "energy through VPB:"), fit.replace("  nand2_1 ", "  nand3_1 "), fit.replacen("greatest |E_VPB| 0.48 fJ at arc S rise_power (0,0): -4.8120e-16 J", "not recorded in its nominal run", 1), fit.replacen("-4.8120e-16 J", "-4.8120e-16 A", 1)] {
+            assert_ne!(bad, fit);
+            assert!(read_quoted_vpb(&ms, &bad, &readme, &unmet).is_err(), "{bad}");
+        }
+        let mut ms = ci_models();
+        ms[1].nominal.leakage[0].vpb = None;
+        assert!(read_quoted_vpb(&ms, &fit, &readme, &unmet).is_err());
     }
 }

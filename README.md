@@ -683,7 +683,7 @@ a gate passes as often as it is run on the same outputs.
 | kit | medians against the shipped tt tables at the nominal point, per cell (delay and transition tables, output power tables) and per table class, the input-pin power classes and a latch's constraint classes (setup_falling, hold_falling, min_pulse_width; 25 %) included; every arc's timing_type and timing_sense, and a latch's `when`, against the kit cell's groups read at run time (a mismatch is a miss naming the arc) (each holding vector against the kit's one input-pin group of its pin); each of our arcs against the kit's group of its pin and sense (the kit writes no `when`), with a median per arc in the report; also characterises hvt copies of our netlists (below), prints both medians per class and runs the input-pin power convention study, whose printed values are read back against its points (below, "Printed figures"); ours is the nominal library as written (out/lib), which holds every cell on every run |
 | entries | each entry type of the nominal Liberty (including cell_leakage_power, max_capacitance and input-pin power) against an independent deck that measures it another way on the kit's own transistor netlist of the cell (pfet_01v8_hvt as pfet_01v8), every arc at its own side vector (both senses) and every holding vector, so a netlist of ours that differs from the kit cell shows as a value; every written `when` (leakage_power, input-pin internal_power, a latch's hidden power) evaluated on the states the gate's own decks named (a leakage state by the vector applied, or the latch's write sequence, and the output read back; a holding vector by the vector applied and the output seen to hold; an arc's edge by the output seen to move): a `when` that no such state satisfies (a state the cell cannot hold), or that holds where the pin's toggling moved the output, is a miss naming it, and the values are matched to the written groups by that evaluation, not by name; an input pin's group whose written `when` names no holding vector the decks saw is judged by value as well: the same input-pin power bench toggles the pin under the vector that `when` names (a latch's data with the enable kept high when it names the enable high), and the written rise_power and fall_power must be within the specification's energy limit (5 % or 1 fJ) of the supply's energy over each edge at each checked slew, the output's switching included where it follows the pin (a `when` that names no one vector the bench can apply, or under which the bench does not find the cell before either edge, is a miss with no value); an arc's `when` must hold where the decks saw its pin move the output; a latch's setup_falling against the least captured setup; a latch's min_pulse_width with decks of its own at each written slew: a full-swing enable pulse (ramps of the table's slew reaching VDD and 0) of the written width takes the data on both of D's edges (Q within the kit's violation_delay_degrade_pct of VDD of the new value) and one 2 ps narrower misses at least one; a written value below one full ramp (the narrowest full-swing pulse) names no full-swing pulse and misses; at one full ramp, or within 2 ps above it, it must take both edges |
 | path | two paths of the mapped tests/cases/signoff.v: the longest that crosses at least one o21ai_1 and one xnor2_1 arc, and the longest through the latch's D pin in its transparent phase (`g` held high), each sensitised by the first side vector in binary order: OpenSTA's arrival (side inputs held by set_case_analysis) against ngspice on the transistor netlists, both input edges of both paths within the specification's 10 % over the whole path; the report names each arc taken (pin, `when`, sense) |
-| pairs | the pair fits (out/reports/pairs.json) judged again from the file: every cell of the model's pair sample holds a fit of every response of its nominal run on each pair; each fit's coefficients as written, evaluated at its plane's check points from the nominal run's value, against those ngspice runs under the specification's held-out limits (a fit in the tables that misses fails; a fit left out must miss and stand on UNMET.md's "Pair fits left out" with the figures measured here, as printed, and every row there must be such a fit); each written difference from the six-variable model and each named sign difference must follow from the coefficients and standard errors written; every line of pairs.txt and pairs.md read back against pairs.json (below, "Printed figures"), and fit.txt's energy drawn through VPB per edge against model.json's nominal runs: a figure outside its printed digits in the unit the report names (an energy in pJ under the label fJ, or twice what it is) fails, naming the cell, the response (arc and table), the figure, the printed value, the value it should print and the ratio; a line that does not read fails as not run |
+| pairs | the pair fits (out/reports/pairs.json) judged again from the file: every cell of the model's pair sample holds a fit of every response of its nominal run on each pair; each fit's coefficients as written, evaluated at its plane's check points from the nominal run's value, against those ngspice runs under the specification's held-out limits (a fit in the tables that misses fails; a fit left out must miss and stand on UNMET.md's "Pair fits left out" with the figures measured here, as printed, and every row there must be such a fit); each written difference from the six-variable model and each named sign difference must follow from the coefficients and standard errors written; every line of pairs.txt and pairs.md read back against pairs.json (below, "Printed figures"), and fit.txt's energy drawn through VPB per edge against model.json's nominal runs; and the VPB figures this README quotes ("How it works", item "The supply") and UNMET.md's "at most" of them, against fit.txt and model.json's nominal leakage records for the cells the run modelled (the list must name every committed cell once, and the greatest each names must be the greatest of the list and of the run's cells; the cells the run did not model are named as not compared): a figure outside its printed digits in the unit the report names (an energy in pJ under the label fJ, or twice what it is) fails, naming the cell, the response (arc and table), the figure, the printed value, the value it should print and the ratio; a line that does not read fails as not run |
 | coverage | the committed compass, reports/coverage.md, is the one this run generates (`irsmith coverage`), line for line; on a run of the CI sample, the lines of the sample's cells and the pair-fit rows of its pair cell (nand2_1), in order, and the report names the lines not compared |
 | samples | the committed samples/ (the merged nominal library and the merged library of the sample variant) against this run's, value by value; on a run of the CI sample the variant library holds the sample's cells only: its items are matched in the sample by name and compared, and the sample's items it lacks (the other cells, and the templates and defines only they use) are named as not compared |
 
@@ -706,6 +706,7 @@ Read back:
 |---|---|---|
 | out/reports/pairs.txt (every line: coefficients coded and physical, standard errors, the six-variable comparison, nominal values, direct check figures, the limits, the summary) and pairs.md (its tables, the paper's columns included, and the summary; of its prose, the unit each table's units line names) | pairs.json, whose fits the gate judges against the direct runs | pairs |
 | out/reports/fit.txt, the energy drawn through VPB per edge | model.json's nominal runs (no independent deck measures the VPB part: UNMET.md) | pairs |
+| this README's item "The supply" (each cell's greatest energy through VPB per output edge, the greatest of them, the greatest VPB part of the leakage) and UNMET.md's "at most" of that energy | out/reports/fit.txt's VPB lines and model.json's nominal leakage records, for the cells the run modelled (a CI run: the CI sample's; the others named as not compared) | pairs |
 | each verdict's UNMET.md row as `irsmith validate` prints it (figures and limit) | out/verdicts.json, whose figures the held-out, corner and vertices gates measure against direct runs | verdicts |
 | the kit gate's input-pin power study, values at the middle slew | the study's points: the nominal hold records ((a) is what the characterisation writes, which the entries gate compares with its independent decks) and the kit's Liberty | kit |
 
