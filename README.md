@@ -434,12 +434,22 @@ entry.
   and the written energy and leakage count both (what the cell draws from
   its supply rail, the n-well tie included); the kit's related_pg_pin names
   VPWR. VPWR alone would give less or more per edge by the VPB part, which
-  `irsmith fit` reports: at the nominal run (2026-12-17, ngspice-45) at most
-  0.48 fJ (inv_4), 0.47 fJ (nand2_1), 1.00 fJ (nand3_1), 2.22 fJ (o21ai_1)
-  and 2.07 fJ (xnor2_1) per output edge, and 5.4 pA (inv_4 `A`, the GIDL of
-  the off PMOS into the n-well) of leakage. On the input edges of a
-  holding vector the VPB part can be all of it (o21ai_1 A2 when A1&B1:
-  VPWR alone delivers 0.00 fJ; README "Input-pin power").
+  `irsmith fit` prints in out/reports/fit.txt, a line per cell under
+  "energy drawn through VPB per edge at the nominal run". In the run of
+  every cell (`make lib JOBS=6`, 2026-12-20, ngspice-45) the greatest
+  |E_VPB| per output edge is 0.48 fJ (inv_4), 0.47 fJ (nand2_1), 1.00 fJ
+  (nand3_1), 2.22 fJ (o21ai_1), 2.07 fJ (xnor2_1), 1.22 fJ (dlxtp_1) and
+  3.05 fJ (mux2i_1); at most 3.05 fJ (mux2i_1, arc S rise_power (0,0)).
+  Of leakage the VPB part is at most 5.44 pA (inv_4 `A`, mostly the GIDL
+  and GISL of its four off PMOS into the n-well), which `irsmith fit` does
+  not print: each leakage state's record of the nominal run holds it
+  (`vpb` in out/results/nominal.json, and in the nominal run model.json
+  keeps). The pairs gate reads these figures back against fit.txt and
+  model.json for the cells the run modelled (a CI run: the CI sample's;
+  the others it names as not compared), the list naming every cell
+  (README "Printed figures"). On the input edges of a holding vector the
+  VPB part can be all of it (o21ai_1 A2 when A1&B1: VPWR alone delivers
+  0.00 fJ; README "Input-pin power").
 - The device models: ngspice loads, instead of the kit's whole
   combined/sky130.lib.spice (about 6 s a run), a model text built at run time
   from it, read in place (src/deck/models.rs): the corner section's `.param`

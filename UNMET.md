@@ -214,7 +214,7 @@ checked.
 | a sparse design of a few dozen points (item 3) | Eq. (1) fitted by linear least squares on a fixed design per cell, named in its description: 112 (mux2i_1), 129 (dlxtp_1, o21ai_1), 145 (nand2_1, nand3_1, xnor2_1) and 209 (inv_4) training runs, each fit with the nominal run too; dlxtp_1's constraints on 145 (README, "Training runs per cell") | designs of a few dozen runs missed on the selection set: the 69-run C21+L48 left cell_fall at 1.54 of the specification's held-out limit ("Surrogate study"), and of the designs of 33 to 97 runs that `irsmith study --designs` compared, each left some class of every cell past 0.8 of the limit on the selection, edge or dVth-pair end points; the latch's setup_falling missed at 2.33 of the limit on 33 runs (reports/irsmith.md, "Training design per cell", "Latch constraints at every design point"); what misses is left out of the written library, so the designs were chosen larger |
 | L up to +-10 % (item 3) | L ratio 1.00 to 1.10 | the kit has no model bin below L = 0.15 um, where our cells are drawn; a deck at 0.135 um stops with "could not find a valid modelname" (tests/l_below_bin.rs) |
 | beta_ij caught at +-3-level corners (Proof) | met as the specification means it if its "+-3-level corners" are the corners of a three-level design, the ends of the range: the negated beta_12 is caught at the four +-1 coded corners of the dVth P x dVth N pair (+-100 mV) | the coded range has no level beyond +-1 |
-| each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) but one of a latch's constraints, and setup_falling from one side | dlxtp_1's hold_falling has no independent deck (its min_pulse_width has: a full-swing pulse of the written width must take the data and one 2 ps narrower must not; at the 0.5 and 1.5 ns slews the written value is the floor, one full ramp (833 and 2500 ps), where no narrower full-swing pulse exists and the check is that the value is that floor and takes the data); its setup_falling is checked only from below (each written setup at or above the least setup at which the data is still captured, a criterion of its own), so a setup written twice too large would pass that check (the held-out gate compares the fit with direct runs of the same decks, not with another criterion). The energy drawn through VPB per edge, which `irsmith fit` reports and the README quotes (at most 2.22 fJ, o21ai_1), comes from the cell decks alone; no independent deck measures it yet |
+| each reported figure against an independent simulation (CI) | every Liberty entry type of the nominal library (the entries gate, on the kit's own netlists) but one of a latch's constraints, and setup_falling from one side | dlxtp_1's hold_falling has no independent deck (its min_pulse_width has: a full-swing pulse of the written width must take the data and one 2 ps narrower must not; at the 0.5 and 1.5 ns slews the written value is the floor, one full ramp (833 and 2500 ps), where no narrower full-swing pulse exists and the check is that the value is that floor and takes the data); its setup_falling is checked only from below (each written setup at or above the least setup at which the data is still captured, a criterion of its own), so a setup written twice too large would pass that check (the held-out gate compares the fit with direct runs of the same decks, not with another criterion). The energy drawn through VPB per edge, which `irsmith fit` prints and the README quotes (at most 3.05 fJ, mux2i_1, arc S rise_power (0,0), in the run of every cell: `make lib JOBS=6`, 2026-12-20, ngspice-45), comes from the cell decks alone; no independent deck measures it yet (the pairs gate reads the README's and this figure back against fit.txt, which it reads back against model.json's nominal runs: the same decks) |
 | rise/fall capacitance swap | caught for a factor of 2; a separable pair's swap is caught in the entries gate's unit test | rise_capacitance and fall_capacitance of our cells differ by at most 2.2 % (nand3_1 C, on the kit-netlist decks), under twice the check's 2 % tolerance, so a swap of the two is not sure to be caught on our cells; two xnor2_1 timing pairs are also close (cell_rise and cell_fall of A when B at (0,6), the transitions of B when A at (3,3)) |
 | a positive-unate arc on the timed path | the path gate times an xnor2_1 arc and an o21ai_1 arc against ngspice | on the mapped sign-off design the xnor2_1 arc on the timed path is the negative-unate one (B when !A); a positive-unate arc is timed against OpenSTA only in the path gate's unit tests, not against ngspice |
 | energy in pJ labelled fJ (Proof, planted faults) | both directions are planted and caught by a value: fJ values under the library's pJ unit (tests/faults/energy-unit.patch, 1000 times too large; the held-out gate, 20434 x the limit) and the specification's form, pJ values under the label fJ in the pair-fit reports (tests/faults/pairs-energy-pj-as-fj.patch, 1000 times too small; the pairs gate on the CI sample, 2026-12-20: nand2_1 arc A when B rise_power, L beta_1 physical printed 8.6285e-4 fJ where it should print 8.6285e-1 fJ, 172396908 times half its last digit). Every report that prints an energy in fJ scales it in one place (src/units.rs) and a gate reads every such figure back against its source with SI prefixes of its own, to half a unit of the printed last digit (README, "Printed figures"): pairs.txt and pairs.md against pairs.json, whose fits the pairs gate judges against direct runs; each verdict's UNMET.md row against out/verdicts.json, whose figures the held-out, corner and vertices gates measure against direct runs; the kit gate's input-pin power study against its points, (a) being what the characterisation writes, which the entries gate compares with its independent decks | some printed energies are tied to a source that no independent simulation measures: fit.txt's energy drawn through VPB per edge (read back against model.json's nominal runs; no deck measures the VPB part apart: the row "each reported figure against an independent simulation") and the kit study's conventions (b), (c) and (d), computed from the same hold records as (a), beside the kit's own values from its Liberty; and pairs.txt's six-variable comparison (its coefficients and standard errors) is read back against pairs.json, whose six-variable figures come from model.json, judged at the held-out points, not on the pair planes |
