@@ -113,6 +113,16 @@ fn simulated_sense(direct: &CellResult, label: &str) -> Result<f64, String> {
     Ok(written::simulated_sense(a, direct.vdd))
 }
 
+/// "<prefix>i,j)": an item's label, its table's part written once (a
+/// table's items are judged by the hundred thousand over a set).
+fn grid_label(prefix: &str, i: usize, j: usize) -> String {
+    use std::fmt::Write;
+    let mut l = String::with_capacity(prefix.len() + 8);
+    l.push_str(prefix);
+    let _ = write!(l, "{i},{j})");
+    l
+}
+
 /// Every item of one entry of a written-and-read-back cell against the
 /// direct run. The entry must be written; a missing group or value is an
 /// error, never a skipped item.
@@ -140,8 +150,9 @@ pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, direct_cons: 
                 let what = format!("cell {} {entry} {table}", def.name);
                 let l = l.ok_or_else(|| format!("{what}: not written"))?;
                 same_grid(l, d, &what)?;
+                let prefix = format!("{tag} {} {label} {table} (", def.name);
                 for (i, j, v) in d.iter_points() {
-                    let label = format!("{tag} {} {label} {table} ({i},{j})", def.name);
+                    let label = grid_label(&prefix, i, j);
                     out.push(Judged { class, table, grid: Some((i, j)), index: Some((d.index_1[i], d.index_2.get(j).copied().unwrap_or(0.0))), item: Item::new(label, l.values[i][j], v) });
                 }
             }
@@ -152,8 +163,9 @@ pub fn entry_items(def: &CellDef, lib: &Cell, direct: &CellResult, direct_cons: 
                 let l = liberty_table(lib, def.output, class, pin)?;
                 let d = result_table(direct, class, pin)?;
                 same_grid(l, d, &format!("cell {} arc {pin} {class}", def.name))?;
+                let prefix = format!("{tag} {} {pin}->{} {class} (", def.name, def.output);
                 for (i, j, v) in d.iter_points() {
-                    let label = format!("{tag} {} {pin}->{} {class} ({i},{j})", def.name, def.output);
+                    let label = grid_label(&prefix, i, j);
                     out.push(Judged { class, table: class, grid: Some((i, j)), index: Some((d.index_1[i], d.index_2[j])), item: Item::new(label, l.values[i][j], v) });
                 }
             }
