@@ -368,14 +368,21 @@ pub fn path_arrivals(
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
-    use std::sync::Mutex;
+    use std::sync::RwLock;
 
-    /// Tests that set IRSMITH_STA / IRSMITH_YOSYS hold this lock, and so do
-    /// tests that run the tools, so no test sees another's override.
-    pub(crate) static TOOL_ENV: Mutex<()> = Mutex::new(());
+    /// Tests that set IRSMITH_STA / IRSMITH_YOSYS hold this lock alone
+    /// (lock_env), and tests that run the tools hold it shared (lock), so no
+    /// test sees another's override while the tool runs go on side by side
+    /// (one exclusive lock made every other tool test wait out the timed
+    /// path's few minutes).
+    pub(crate) static TOOL_ENV: RwLock<()> = RwLock::new(());
 
-    pub(crate) fn lock() -> std::sync::MutexGuard<'static, ()> {
-        TOOL_ENV.lock().unwrap_or_else(|e| e.into_inner())
+    pub(crate) fn lock() -> std::sync::RwLockReadGuard<'static, ()> {
+        TOOL_ENV.read().unwrap_or_else(|e| e.into_inner())
+    }
+
+    pub(crate) fn lock_env() -> std::sync::RwLockWriteGuard<'static, ()> {
+        TOOL_ENV.write().unwrap_or_else(|e| e.into_inner())
     }
 
     /// A minimal clean library: one inverter with scalar tables.
@@ -568,7 +575,7 @@ pub(crate) mod tests {
 
     #[test]
     fn missing_sta_binary_is_a_clear_error() {
-        let _g = lock();
+        let _g = crate::check::sta::tests::lock_env();
         let p = write_tmp("t-nobin", "mini.lib", MINI_LIB);
         std::env::set_var("IRSMITH_STA", "/nonexistent/irsmith-no-sta");
         let r = sta_reads_clean(&p);

@@ -596,7 +596,7 @@ endmodule
 
     #[test]
     fn missing_yosys_binary_is_a_clear_error() {
-        let _g = lock();
+        let _g = crate::check::sta::tests::lock_env();
         let d = setup("t-ys-nobin", NAND_DESIGN);
         std::env::set_var("IRSMITH_YOSYS", "/nonexistent/irsmith-no-yosys");
         let r = map_design(&d.join("cells.lib"), &d.join("top.v"), "top", &d.join("work"));
