@@ -874,17 +874,29 @@ pub fn spice_paths(kit: &Kit, root: &Path, nl: &Netlist, paths: &[StaPath], sdc:
     let subckts = read_subckts(root, nl)?;
     let netlists: Vec<crate::deck::Netlist> = subckts.iter().map(|(c, t)| crate::deck::Netlist::parse(t, c)).collect::<Result<_, _>>()?;
     let models = crate::sim::characterise::models_for(kit, CORNER, netlists.iter())?;
-    let mut out = Vec::new();
-    for (k, p) in paths.iter().enumerate() {
-        let sp = &p.path;
-        let deck = path_deck(&models, &subckts, nl, sp, sdc)?;
-        let label = JobLabel { cell: nl.module.clone(), part: format!("timed path {} -> {}", sp.path.input, sp.path.output), point: "nominal".into() };
-        let staged = vec![(crate::deck::models::STAGED_NAME.to_string(), models.text.clone())];
-        let recs = run_deck(&label, &deck, &staged, &work.join(format!("spice-{k}")), &path_records()).map_err(|e| e.to_string())?;
-        check_settled(sp, &recs)?;
-        out.push((recs["path.rise"], recs["path.fall"]));
-    }
-    Ok(out)
+    // One thread per path deck (the design has two paths, each one ngspice
+    // run of its own folder), their results in path order.
+    let decks: Vec<String> = paths.iter().map(|p| path_deck(&models, &subckts, nl, &p.path, sdc)).collect::<Result<_, _>>()?;
+    let staged = vec![(crate::deck::models::STAGED_NAME.to_string(), models.text.clone())];
+    let results: Vec<Result<(f64, f64), String>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = paths
+            .iter()
+            .zip(&decks)
+            .enumerate()
+            .map(|(k, (p, deck))| {
+                let staged = &staged;
+                scope.spawn(move || -> Result<(f64, f64), String> {
+                    let sp = &p.path;
+                    let label = JobLabel { cell: nl.module.clone(), part: format!("timed path {} -> {}", sp.path.input, sp.path.output), point: "nominal".into() };
+                    let recs = run_deck(&label, deck, staged, &work.join(format!("spice-{k}")), &path_records()).map_err(|e| e.to_string())?;
+                    check_settled(sp, &recs)?;
+                    Ok((recs["path.rise"], recs["path.fall"]))
+                })
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("a timed-path ngspice thread panicked".to_string()))).collect()
+    });
+    results.into_iter().collect()
 }
 
 /// Each path's STA delays against its spice delays (one (rise, fall) pair
