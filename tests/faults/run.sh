@@ -107,52 +107,69 @@ copy_project() {
   mkdir -p "$1" && ( cd "$ROOT" && git ls-files -z | rsync -a --from0 --files-from=- ./ "$1/" )
 }
 
-# The builds: every build, the unpatched one first, runs in one source
-# folder ($BUILD_SRC) and one target folder, with rustc's incremental
-# compilation, so that a patch recompiles only what it changes. The source
-# folder takes each copy by content (rsync --checksum, without keeping
-# times): a file whose text differs from the last build's is written anew,
-# with a new time, so cargo rebuilds from it (a patched file, or one a
-# previous patch changed and this copy restores; a deck compiled in with
-# include_str! counts too); files of no copy are deleted. Each binary is
-# copied out of the target folder for the rows that run it. The project's
-# own release build, when there is one, seeds the target folder: the crates
-# it depends on are the same (Cargo.lock), so only irsmith is compiled.
+# The builds: every patched build runs in one source folder ($BUILD_SRC)
+# and one target folder, with rustc's incremental compilation, so that a
+# patch recompiles only what it changes. The source folder takes each copy
+# by content (rsync --checksum, without keeping times): a file whose text
+# differs from the last build's is written anew, with a new time, so cargo
+# rebuilds from it (a patched file, or one a previous patch changed and
+# this copy restores; a deck compiled in with include_str! counts too);
+# files of no copy are deleted. Each binary is copied out of the target
+# folder for the rows that run it. The project's own release build seeds
+# the target folder: the crates it depends on are the same (Cargo.lock) and
+# keep the release profile, so only irsmith is compiled, at opt-level 1
+# (`--config`): a fault's binary is built for its patch, not for speed, and
+# irsmith compiles in about 70 % of the time there (2026-12-20, 2 cores: a
+# whole build 103 s against 143 s at opt-level 3, a one-file patch 40 s
+# against 55 s; `irsmith validate` on the CI sample's cached runs 7.8 s
+# against 5.9 s). No optimisation level changes a floating-point result in
+# Rust (no fast-math, no contraction), so the values a gate judges are
+# the same.
 BUILD_SRC="$WORK/build"
 BUILD_TARGET="$WORK/target"
+BUILD_OPT=(--config "profile.release.package.irsmith.opt-level=1")
 if [ -d "$ROOT/target/release/deps" ]; then
   mkdir -p "$BUILD_TARGET" && cp -a "$ROOT/target/release" "$BUILD_TARGET/release"
   rm -rf "$BUILD_TARGET"/release/irsmith "$BUILD_TARGET"/release/irsmith.d "$BUILD_TARGET"/release/libirsmith.* \
     "$BUILD_TARGET"/release/deps/irsmith-* "$BUILD_TARGET"/release/deps/libirsmith-* \
-    "$BUILD_TARGET"/release/.fingerprint/irsmith-* "$BUILD_TARGET"/release/build/irsmith-*
+    "$BUILD_TARGET"/release/.fingerprint/irsmith-* "$BUILD_TARGET"/release/build/irsmith-* "$BUILD_TARGET"/release/incremental
 fi
 
+# fresh_binary <binary> <dep-info> <source root>: fails naming the file when
+# a file the binary is built from (cargo's dep-info of it: every source and
+# compiled-in deck under the source root) is newer than the binary.
+fresh_binary() {
+  local bin="$1" depinfo="$2" src="$3" deps f
+  [ -x "$bin" ] || { echo "no binary $bin"; return 1; }
+  [ -f "$depinfo" ] || { echo "no dep-info $depinfo"; return 1; }
+  deps="$(sed 's/^[^:]*: //' "$depinfo" | tr ' ' '\n' | grep "^$src/")"
+  [ -n "$deps" ] || { echo "no source of $bin under $src in its dep-info"; return 1; }
+  for f in $deps; do
+    [ "$f" -nt "$bin" ] && { echo "$f is newer than the binary $bin built from it"; return 1; }
+  done
+  return 0
+}
+
 # build_copy <copy> <binary out> <log>: the copy's binary, built in
-# $BUILD_SRC. Fails when the copy does not build, or when a file the binary
-# is built from (cargo's dep-info of it, irsmith.d: every source and
-# compiled-in deck) is newer than the binary: a build that should have
-# compiled and did not.
+# $BUILD_SRC. Fails when the copy does not build, or when the binary is
+# older than a file it is built from: a build that should have compiled
+# and did not.
 build_copy() {
   local copy="$1" out="$2" log="$3"
   mkdir -p "$BUILD_SRC" "$(dirname "$out")"
   rsync -r --checksum --delete --exclude=/target "$copy/" "$BUILD_SRC/" || return 1
-  CARGO_INCREMENTAL=1 CARGO_TARGET_DIR="$BUILD_TARGET" cargo build -q --release --locked -j "$JOBS" --manifest-path "$BUILD_SRC/Cargo.toml" 2> "$log" || return 1
-  local bin="$BUILD_TARGET/release/irsmith" deps f
-  [ -x "$bin" ] || { echo "no binary $bin" >> "$log"; return 1; }
-  deps="$(sed 's/^[^:]*: //' "$BUILD_TARGET/release/irsmith.d" | tr ' ' '\n' | grep "^$BUILD_SRC/")"
-  [ -n "$deps" ] || { echo "no source of the binary under $BUILD_SRC in its dep-info" >> "$log"; return 1; }
-  for f in $deps; do
-    [ "$f" -nt "$bin" ] && { echo "$f is newer than the binary built from it" >> "$log"; return 1; }
-  done
-  cp -p "$bin" "$out"
+  CARGO_INCREMENTAL=1 CARGO_TARGET_DIR="$BUILD_TARGET" cargo build -q --release --locked "${BUILD_OPT[@]}" -j "$JOBS" --manifest-path "$BUILD_SRC/Cargo.toml" 2> "$log" || return 1
+  fresh_binary "$BUILD_TARGET/release/irsmith" "$BUILD_TARGET/release/irsmith.d" "$BUILD_SRC" >> "$log" || return 1
+  cp -p "$BUILD_TARGET/release/irsmith" "$out"
 }
 
-# One build of the unpatched project: the binary of the patches that touch
-# only cells/ (read at run time, never compiled in), and the start of every
-# incremental build after it.
-BASE_BIN="$WORK/bin-base/irsmith"
-if ! copy_project "$WORK/base" || ! build_copy "$WORK/base" "$BASE_BIN" "$WORK/base.build"; then
-  echo "faults: cannot run: the unpatched project does not build"; tail -5 "$WORK/base.build"
+# The unpatched binary, for the patches that touch only cells/ (read at run
+# time, never compiled in): the project's own release build (`make`
+# builds it before this script runs), which must be no older than any
+# file it is built from.
+BASE_BIN="$ROOT/target/release/irsmith"
+if ! why="$(fresh_binary "$BASE_BIN" "$ROOT/target/release/irsmith.d" "$ROOT")"; then
+  echo "faults: cannot run: the project's release build is not there or is older than its sources ($why): run \`cargo build --release\` (make does)"
   echo "faults: 0 passed, ${#FAULTS[@]} failed"; exit 1
 fi
 
