@@ -141,6 +141,23 @@ the cells they do not judge. In particular:
 - the verdicts gate names each row of UNMET.md's "Left out" table whose
   cell the run does not model as not judged on this run.
 
+CI's time on two cores. The specification's 60 minutes are for the whole
+of `.ci/run`, and a machine of this kind may have two cores. Most of it is
+ngspice on the sample's decks (training, held-out, corner and vertex
+points, pairs: about 2100 s of wall time on two quiet cores), which no
+change here cut: the designs and sets are what the gates judge. What was
+cut is work done twice or waiting: `make test` and `make check` run the
+planted faults on the finished run without making it again
+(`faults-on-run`); the faulty copies build incrementally in one folder,
+irsmith itself at opt-level 1 and its crates from the project's build
+(tests/faults/run.sh says why that changes no value), and the unpatched
+rows run the project's own binary; the tool tests share their lock, so
+the timed path's minutes no longer hold every other OpenSTA and Yosys test;
+the timed path's two ngspice decks run side by side; and the test
+fixtures read the kit's header and judge clean runs once per process.
+reports/irsmith.md, "CI budget", gives each stage's time on the runs that
+measured it.
+
 ## Pair fits (the paper's Tables 4 and 5)
 
 The specification's item 3 ends: "Also report the one-variable-pair fits

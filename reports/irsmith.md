@@ -1,4 +1,50 @@
-# irsmith: the run of 2026-12-20 (issues 17 to 22: the ends of the range, training runs, gate reports, every Liberty written, printed energies, kit names)
+# irsmith: the runs of 2026-12-20 (issues 25 to 27: the compass by entry, CI's time on two cores, claims against the run; then issues 17 to 22)
+
+## Issues 25 to 27 (the second session of 2026-12-20)
+
+The run that made the figures of this part: `make lib JOBS=6` of every
+cell from an empty cache (a clean clone of 0898908, its own OUT and CACHE,
+2026-12-20, ngspice-45, 164 min wall on 6 workers), then `make samples
+JOBS=6` on the same outputs and cache with the code of this part (3 min,
+every deck from the cache). Its verdicts are those of the first session:
+`verdicts: 133 entries, 45 miss`, and it wrote the same compass byte for
+byte with the code of before, the same samples with the code of now.
+
+The compass (issue 25; README, "The compass and the samples"). A row is
+now a class of a cell of which the variant library holds an entry, its
+figure the worst over the entries written ("3 of 4"), and every entry left
+out is listed by name, with its reason where it goes with another (the
+latch's data arc with its enable arc). Written is what predict writes:
+the same function (validate::entry::left_out_why) decides both. On the
+run of every cell the compass has 26 rows (before: 17) and names 45
+entries left out plus dlxtp_1's D arc; the classes the case c-compass
+names all have their rows (nand2_1 leakage 3 of 4, nand3_1 leakage 7 of 8
+and internal_power 1 of 3, o21ai_1 leakage 5 of 8, xnor2_1 leakage 3 of
+4, mux2i_1 negative_unate timing 4 of 5, its internal_power 1 of 6 and
+leakage 4 of 8). The old compass also had a row for dlxtp_1's
+positive_unate timing (arc D, 0.89) though predict leaves that arc out
+with the enable arc; it is now listed as left out. The case
+(tests/case_compass.rs, `make cases`) reads the classes and entries from
+the Liberty groups alone and compares them with the compass; on the run
+of every cell: every cell PASS (for example "mux2i_1: 19 of 29 entries
+written in 6 classes, 10 left out, each named"), on the committed compass
+and samples too. The compass of before fails it (a row without "W of N",
+and each class listed whole).
+
+Claims against the run (issue 27). The first paragraph of the README,
+`--help` and Cargo's description now say that a variant library keeps only
+the entries within the held-out limits, and name the cells whose delay
+tables that leaves out; tests/readme_arcs.rs reads each of those
+statements, and every counted claim of arcs, states and holding vectors
+in the README, against the committed samples (mux2i_1 has six arcs, not
+twelve). The supply paragraph lists every cell's greatest VPB energy per
+output edge from fit.txt of the run above (mux2i_1 3.05 fJ the greatest,
+dlxtp_1 1.22 fJ) and the pairs gate reads those figures and UNMET.md's
+"at most" back against the run's fit.txt. The liberty gate names the
+vertices gate's per-point copies as its own (the folders of the accuracy
+gates come from the verdict sets).
+
+## Issues 17 to 22 (the first session of 2026-12-20)
 
 The runs that made the figures of this section, on 2026-12-20 at the
 project's root (ngspice-45, OpenSTA 3.1.0, Yosys 0.69, sky130A under
