@@ -106,7 +106,8 @@ to its end after irsmith has stopped, with no limit then.
 ## The CI sample
 
 The specification's CI runs ngspice "on a fixed sample of cells or nets"
-and ends within 60 minutes; `make` keeps every cell. The sample is
+and is to end within 60 minutes, which is not shown on two cores (below,
+"CI's time on two cores"; UNMET.md); `make` keeps every cell. The sample is
 inv_4, nand2_1 and xnor2_1 (irsmith::scope::CI_SAMPLE), picked by a rule
 stated in SPEC.md ("The CI sample") before it was applied: every
 combinational cell that a planted fault judged by the held-out or corner
@@ -155,8 +156,14 @@ rows run the project's own binary; the tool tests share their lock, so
 the timed path's minutes no longer hold every other OpenSTA and Yosys test;
 the timed path's two ngspice decks run side by side; and the test
 fixtures read the kit's header and judge clean runs once per process.
-reports/irsmith.md, "CI budget", gives each stage's time on the runs that
-measured it.
+reports/irsmith.md, "CI budget of the second session of 2026-12-20",
+gives each stage's time on the runs that measured it. Whether the whole of
+`.ci/run` now ends within 60 minutes on two cores is not shown: on this
+host a 2-core clean clone of the final commit built in 256 s and ran the
+unit and integration tests in 607 s (the issue's 2-core host: 145 s and
+393 s), and no 2-core run of it ended on a quiet host in this session; a
+6-core clean clone ended in 38.1 min. UNMET.md keeps the
+figure.
 
 ## Pair fits (the paper's Tables 4 and 5)
 

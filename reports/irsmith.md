@@ -44,6 +44,54 @@ dlxtp_1 1.22 fJ) and the pairs gate reads those figures and UNMET.md's
 vertices gate's per-point copies as its own (the folders of the accuracy
 gates come from the verdict sets).
 
+## CI budget of the second session of 2026-12-20 (issue 26)
+
+The issue measured `.ci/run` on an idle 2-core machine in 62.9 min
+(3772 s: build 145 s, unit and integration tests 393 s, training 1329 s,
+validate 552 s, gates 234 s, planted faults 859 s). What was cut, each
+measured on this host, 2 cores (`taskset -c 0,1`), the same day:
+
+- the planted faults ran `make lib` again from the cache before their
+  stage (27 s of stages on the loaded 2-core run begun at 12:14);
+  `faults-on-run`
+  runs them on the finished run;
+- each faulty copy was built from scratch in a target folder of its own,
+  irsmith at opt-level 3 (143 s a whole build with incremental
+  compilation, 55 s and 53 s for a one-file patch after it); now every
+  copy builds in one folder, incrementally, irsmith at opt-level 1 (103 s
+  a whole build, 40 s and 39 s a one-file patch), and the rows that patch
+  cells/ only run the project's own binary instead of a build of their
+  own; `irsmith validate` on the CI sample's cached runs took 7.8 s with
+  that build against 5.9 s;
+- the tool tests held one lock while the timed-path test ran its two
+  ngspice decks (230 to 260 s), so two other tool tests waited 228 and
+  248 s and held a test thread each; the lock is now shared by the tests
+  that run the tools and taken alone only by the two that set
+  IRSMITH_STA or IRSMITH_YOSYS, and the two path decks run side by side
+  (the path tests: 140 s for all 30);
+- the test fixtures read the kit's header once and judge clean runs once
+  per process, and the Liberty writer lays its numbers out from their
+  rounded digits (byte for byte its round trip over 400 000 values): the
+  vertices gate's test took 33 s against 71 s, both beside other runs
+  loading the host alike.
+
+The runs of the final commit (clean clones with an empty HOME, CI=true):
+
+| stage | 2 cores, wall s (`taskset -c 0,1`, JOBS=2, begun 14:29:52; the 6-core run beside it from 14:44:26) | 6 cores, wall s (`taskset -c 2-7`, JOBS=6, begun 14:44:26) | 6 cores, CPU-s |
+|---|---|---|---|
+| build (`cargo build --release`, empty target) | 256.1 (quiet host) | 111.6 | 450.3 |
+| unit and integration tests (their build included) | 607.4 (quiet for its first 10 min) | 352.7 | 1071.4 |
+| nominal, every cell, and the latch's nominal constraint search | 121.9 | 99.3 | 180.7 |
+| training designs of the sample (499 decks) | 1934.0 (385 decks in 878 s, then about four times slower beside the other run's decks) | 679.4 | 3953.2 |
+| validate: held-out, corner and vertex points of the sample | 788.9 (its first 3 min beside the 6-core run) | 311.8 | 1722.2 |
+| pair runs and fit | not ended when this was written (15:33) | 53.1 | 293.6 |
+| coverage | - | 20.1 | 27.4 |
+| gates (14) | - | 196.9 | 621.4 |
+| shared cases (c-pairs-rerun, c-corners, c-compass) | - | 33.4 | 115.1 |
+| planted faults (12 rows run, 1 not run) | - | 406.9 | 1160.0 |
+| whole `.ci/run` | past 60 min at its validate stage (62 min at 15:32); not ended in this session | 2286 (38.1 min), exit 0, `signoff: 14 passed, 0 failed`, the three cases passed, `faults: 12 passed, 0 failed, 1 not run on this model` | |
+
+
 ## Issues 17 to 22 (the first session of 2026-12-20)
 
 The runs that made the figures of this section, on 2026-12-20 at the
