@@ -210,7 +210,7 @@ checked.
 
 | figure | what is met | why not all |
 |---|---|---|
-| CI ends within 60 minutes on a 2-core machine (CI) | the issue "CI takes longer than the specification's 60 minutes on a 2-core machine" measured 62.9 min on an idle 2-core machine (3772 s; faults 859 s, unit tests 393 s, training 1329 s); the work that was done twice or waited is cut (README, "The CI sample", CI's time on two cores): on this host, 2 cores, the same day, a whole incremental build of a faulty copy took 103 s against 143 s at opt-level 3 and a one-file patch 40 s against 55 s, the unpatched fault rows build nothing, the lib tests no longer wait out the timed path behind one lock (two tool tests had waited 228 and 248 s), and the timed path's two decks run side by side; on 6 cores a clean clone of the final commit with an empty HOME ran `.ci/run` in 38.1 min (2026-12-20, `taskset -c 2-7`, JOBS=6, exit 0) | not shown on 2 cores: a clean clone of the final commit pinned to 2 cores (`taskset -c 0,1`, JOBS=2, empty HOME, 2026-12-20) took 256 s to build and 607 s for the unit and integration tests on a quiet host (the issue's host: 145 s and 393 s, so this host compiled about 1.7 times slower), then ran beside the 6-core run, which slowed its training decks about fourfold, and was past 60 minutes by the end of its validate stage (62 min at 15:32; training 1934 s, validate 789 s); no 2-core run of the final commit ended on a quiet host in this session, so the figure is not shown met; reports/irsmith.md, "CI budget of the second session of 2026-12-20" |
+| CI ends within 60 minutes on a 2-core machine (CI) | the issue "CI takes longer than the specification's 60 minutes on a 2-core machine" measured 62.9 min on an idle 2-core machine (3772 s; faults 859 s, unit tests 393 s, training 1329 s); the work that was done twice or waited is cut (README, "The CI sample", CI's time on two cores): on this host, 2 cores, the same day, a whole incremental build of a faulty copy took 103 s against 143 s at opt-level 3 and a one-file patch 40 s against 55 s, the unpatched fault rows build nothing, the lib tests no longer wait out the timed path behind one lock (two tool tests had waited 228 and 248 s), and the timed path's two decks run side by side; on 6 cores a clean clone of the final commit with an empty HOME ran `.ci/run` in 38.1 min (2026-12-20, `taskset -c 2-7`, JOBS=6, exit 0) | not shown on 2 cores: a clean clone of the final commit pinned to 2 cores (`taskset -c 0,1`, JOBS=2, empty HOME, 2026-12-20) took 256 s to build and 607 s for the unit and integration tests on a quiet host (the issue's host: 145 s and 393 s, so this host compiled about 1.7 times slower), then ran beside the 6-core run, which slowed its training decks about fourfold, and was past 60 minutes by the end of its validate stage (62 min at 15:32; training 1934 s, validate 789 s) and ended, exit 0, in 80.6 min (its planted faults 585 s on the quiet host, the issue's 859 s); no 2-core run of the final commit ended on a quiet host in this session, so the figure is not shown met; reports/irsmith.md, "CI budget of the second session of 2026-12-20" |
 | a sparse design of a few dozen points (item 3) | Eq. (1) fitted by linear least squares on a fixed design per cell, named in its description: 112 (mux2i_1), 129 (dlxtp_1, o21ai_1), 145 (nand2_1, nand3_1, xnor2_1) and 209 (inv_4) training runs, each fit with the nominal run too; dlxtp_1's constraints on 145 (README, "Training runs per cell") | designs of a few dozen runs missed on the selection set: the 69-run C21+L48 left cell_fall at 1.54 of the specification's held-out limit ("Surrogate study"), and of the designs of 33 to 97 runs that `irsmith study --designs` compared, each left some class of every cell past 0.8 of the limit on the selection, edge or dVth-pair end points; the latch's setup_falling missed at 2.33 of the limit on 33 runs (reports/irsmith.md, "Training design per cell", "Latch constraints at every design point"); what misses is left out of the written library, so the designs were chosen larger |
 | L up to +-10 % (item 3) | L ratio 1.00 to 1.10 | the kit has no model bin below L = 0.15 um, where our cells are drawn; a deck at 0.135 um stops with "could not find a valid modelname" (tests/l_below_bin.rs) |
 | beta_ij caught at +-3-level corners (Proof) | met as the specification means it if its "+-3-level corners" are the corners of a three-level design, the ends of the range: the negated beta_12 is caught at the four +-1 coded corners of the dVth P x dVth N pair (+-100 mV) | the coded range has no level beyond +-1 |

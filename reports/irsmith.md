@@ -84,12 +84,12 @@ The runs of the final commit (clean clones with an empty HOME, CI=true):
 | nominal, every cell, and the latch's nominal constraint search | 121.9 | 99.3 | 180.7 |
 | training designs of the sample (499 decks) | 1934.0 (385 decks in 878 s, then about four times slower beside the other run's decks) | 679.4 | 3953.2 |
 | validate: held-out, corner and vertex points of the sample | 788.9 (its first 3 min beside the 6-core run) | 311.8 | 1722.2 |
-| pair runs and fit | not ended when this was written (15:33) | 53.1 | 293.6 |
-| coverage | - | 20.1 | 27.4 |
-| gates (14) | - | 196.9 | 621.4 |
-| shared cases (c-pairs-rerun, c-corners, c-compass) | - | 33.4 | 115.1 |
-| planted faults (12 rows run, 1 not run) | - | 406.9 | 1160.0 |
-| whole `.ci/run` | past 60 min at its validate stage (62 min at 15:32); not ended in this session | 2286 (38.1 min), exit 0, `signoff: 14 passed, 0 failed`, the three cases passed, `faults: 12 passed, 0 failed, 1 not run on this model` | |
+| pair runs and fit | 123.9 | 53.1 | 293.6 |
+| coverage | 19.2 | 20.1 | 27.4 |
+| gates (14) | 302.4 | 196.9 | 621.4 |
+| shared cases (c-pairs-rerun, c-corners, c-compass) | 58.3 | 33.4 | 115.1 |
+| planted faults (12 rows run, 1 not run) | 584.7 (quiet host; the issue's host: 859 s) | 406.9 | 1160.0 |
+| whole `.ci/run` | 4836 (80.6 min), exit 0, `signoff: 14 passed, 0 failed`, `faults: 12 passed, 0 failed, 1 not run on this model`: past 60 min | 2286 (38.1 min), exit 0, `signoff: 14 passed, 0 failed`, the three cases passed, `faults: 12 passed, 0 failed, 1 not run on this model` | |
 
 
 ## Issues 17 to 22 (the first session of 2026-12-20)
