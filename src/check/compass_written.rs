@@ -24,8 +24,8 @@ pub struct LibEntry {
 }
 
 /// The timing types of a latch's constraint groups, written on the
-/// constrained pin.
-const CONSTRAINT_TYPES: [&str; 3] = ["setup_falling", "hold_falling", "min_pulse_width"];
+/// constrained pin: Liberty's names, the ones the verdicts use.
+use crate::validate::entry::CONSTRAINT_ENTRY_TYPES as CONSTRAINT_TYPES;
 
 fn text_attr(g: &Group, name: &str) -> Option<String> {
     g.attr(name).and_then(|v| v.as_str()).map(|s| s.trim().to_string())
